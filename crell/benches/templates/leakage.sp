@@ -1,0 +1,21 @@
+* Crell leakage bench: ${cell} at ${temp} C, ${vdd} V, every input state by .op
+* leakage = power drawn from VPWR and VPB (body current is real leakage)
+${models}
+* the default gmin (1e-12) adds ~1.8 pA per junction; leakage must not see it
+.option gmin=1e-18
+.temp ${temp}
+
+${subckt}
+Xdut ${pins} ${cell}
+VVPWR VPWR 0 ${vdd}
+VVPB VPB 0 ${vdd}
+VVGND VGND 0 0
+VVNB VNB 0 0
+${sources}
+
+.control
+set num_threads=1
+set numdgt=10
+${states}
+.endc
+.end

@@ -1,0 +1,128 @@
+"""The process kit: find sky130A under $PDK_ROOT and make the trimmed model library.
+
+The full tt library (libs.tech/combined/sky130.lib.spice) takes ~4.5 s to load per ngspice
+process.  The benches load a trimmed copy instead: the tt corner's parameters, the global
+model file and only the device subcircuits a cell uses, written at run time into the cache
+folder (outside the repo).  tests/test_kit.py proves it gives the numbers of the full library.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import CrellError
+
+
+class NoKit(CrellError):
+    """The process kit is not on this machine ('nokit')."""
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path          # $PDK_ROOT/sky130A
+    corner: str = "tt"
+
+    @property
+    def combined(self) -> Path:
+        return self.root / "libs.tech" / "combined"
+
+    @property
+    def full_lib(self) -> Path:
+        return self.combined / "sky130.lib.spice"
+
+    @property
+    def cell_liberty(self) -> Path:
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+    @property
+    def cell_spice(self) -> Path:
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+    @property
+    def models_fet(self) -> Path:
+        return self.combined / "continuous" / "models_fet.spice"
+
+    def full_lib_line(self) -> str:
+        return f".lib {self.full_lib} {self.corner}"
+
+    def devices(self) -> set[str]:
+        """Device subcircuit names the kit's FET model file defines."""
+        return set(_fet_blocks(self.models_fet))
+
+    def trimmed_lib(self, devices: set[str], cache: Path | None = None) -> Path:
+        """Write (once) and return a trimmed model file holding only `devices`."""
+        blocks = _fet_blocks(self.models_fet)
+        unknown = sorted(set(devices) - set(blocks))
+        if unknown:
+            raise CrellError(f"{self.models_fet}: no device subckt {', '.join(unknown)} in the kit")
+        text = _trimmed_text(self, blocks, sorted(devices))
+        key = hashlib.sha256(text.encode()).hexdigest()[:16]
+        out = (cache or cache_dir()) / "models" / f"sky130_{self.corner}_{key}.spice"
+        if not out.exists():
+            atomic_write(out, text)
+        return out
+
+
+def find_kit(name: str = "sky130A") -> Kit:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NoKit("nokit: PDK_ROOT is not set; the sky130A kit is part of this machine")
+    path = Path(root) / name
+    kit = Kit(name, path)
+    if not kit.full_lib.is_file():
+        raise NoKit(f"nokit: {kit.full_lib} not found (PDK_ROOT={root})")
+    return kit
+
+
+def cache_dir() -> Path:
+    d = Path(os.environ.get("CRELL_CACHE") or Path.home() / ".cache" / "crell")
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def atomic_write(path: Path, text: str) -> None:
+    """Write to a temp file beside `path`, then rename: nothing is half-written."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+_BLOCK_CACHE: dict[Path, dict[str, str]] = {}
+
+
+def _fet_blocks(models_fet: Path) -> dict[str, str]:
+    """Map device name -> its `.subckt ... .ends` text in the kit's FET model file."""
+    if models_fet not in _BLOCK_CACHE:
+        text = models_fet.read_text()
+        blocks = {}
+        for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I):
+            blocks[m.group(1)] = m.group(0)
+        _BLOCK_CACHE[models_fet] = blocks
+    return _BLOCK_CACHE[models_fet]
+
+
+def _trimmed_text(kit: Kit, blocks: dict[str, str], devices: list[str]) -> str:
+    """The corner section of the combined library with models_fet.spice cut down to `devices`."""
+    lib = kit.full_lib.read_text()
+    m = re.search(rf"^\.lib\s+{kit.corner}\s*\n(.*?)^\.endl", lib, re.M | re.S)
+    if not m:
+        raise CrellError(f"{kit.full_lib}: no .lib {kit.corner} section")
+    out = [f"* Crell trimmed model library: {kit.full_lib} corner {kit.corner}, devices {' '.join(devices)}\n"]
+    for line in m.group(1).splitlines():
+        inc = re.match(r"\.include\s+(\S+)", line)
+        if not inc:
+            out.append(line + "\n")
+            continue
+        rel = inc.group(1)
+        if rel == "continuous/models_fet.spice":
+            out.extend(blocks[d] for d in devices)
+        elif rel.startswith("continuous/"):   # parameters and global options; other device models are left out
+            if rel.split("/")[1].startswith(("parameters_", "models_global")):
+                out.append((kit.combined / rel).read_text() + "\n")
+    return "".join(out)

@@ -1,0 +1,145 @@
+"""Write a cell's Liberty: the kit's header, then pg_pins, function, leakage per state, NLDM tables.
+
+Groups are built as liberty-parser objects and written with its formatter; the file is
+written to a temp name and renamed, so a failed run leaves the last good file in place.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.types import Attribute, EscapedString, Group
+
+from ..corner import Corner
+from ..kit import atomic_write
+from ..netlist.parse import DIFF_LEN, Cell
+from ..states.states import when
+from .header import TAKEN, units
+
+Q = EscapedString
+TEMPLATE = "crell_delay_template"
+# the kit's pg_pin types (sky130_fd_sc_hd): (pin, pg_type, related_bias_pin)
+PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+           ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB"))
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+@dataclass
+class CellResult:
+    """What the benches measured for one cell at one corner (SI units)."""
+    cell: Cell
+    function: str
+    leakage: dict[str, float]                       # state -> W
+    arcs: list = field(default_factory=list)        # [(Arc, tables)] from benches.timing
+    slews: list[float] = field(default_factory=list)
+    loads: list[float] = field(default_factory=list)
+
+
+def _attr(g: Group, name: str, value) -> None:
+    g.attributes.append(Attribute(name, value))
+
+
+def _nums(values) -> EscapedString:
+    return Q(", ".join(f"{v:.6g}" for v in values))
+
+
+def library_name(cell_name: str, corner: Corner) -> str:
+    return f"{cell_name}__{corner.name}"
+
+
+def library(name: str, header: Group, corner: Corner, results: list[CellResult]) -> Group:
+    lib = Group("library", [Q(name)])
+    for a in header.attributes:
+        if a.name in TAKEN:
+            value = a.value
+            if a.name == "nom_temperature":
+                value = float(corner.temp)
+            lib.attributes.append(Attribute(a.name, value))
+    op = Group("operating_conditions", [Q(corner.name)])
+    for k, v in (("process", float(header["nom_process"])), ("voltage", corner.vdd),
+                 ("temperature", float(corner.temp))):
+        _attr(op, k, v)
+    _attr(op, "tree_type", Q("balanced_tree"))
+    lib.groups.append(op)
+    _attr(lib, "default_operating_conditions", Q(corner.name))
+    u = units(header)
+    for r in results:
+        if r.arcs:
+            lib.groups.append(_template(r, u))
+            break
+    for r in results:
+        lib.groups.append(_cell(r, u))
+    return lib
+
+
+def _template(r: CellResult, u) -> Group:
+    t = Group("lu_table_template", [Q(TEMPLATE)])
+    _attr(t, "variable_1", "input_net_transition")
+    _attr(t, "variable_2", "total_output_net_capacitance")
+    t.attributes.append(Attribute("index_1", [_nums(np.array(r.slews) / u["time"])]))
+    t.attributes.append(Attribute("index_2", [_nums(np.array(r.loads) / u["capacitance"])]))
+    return t
+
+
+def area(cell: Cell) -> float:
+    """Active-area estimate (um^2): each device's W x (L + 2 DIFF_LEN).  Not a layout area."""
+    return sum(d.w * (d.params["l"] + 2 * DIFF_LEN) for d in cell.devices)
+
+
+def _cell(r: CellResult, u) -> Group:
+    cell = r.cell
+    g = Group("cell", [Q(cell.name)])
+    _attr(g, "area", round(area(cell), 4))
+    leak = {st: p / u["leakage_power"] for st, p in r.leakage.items()}
+    _attr(g, "cell_leakage_power", float(f"{np.mean(list(leak.values())):.6g}"))
+    for st, p in leak.items():
+        lp = Group("leakage_power", [])
+        _attr(lp, "value", float(f"{p:.6g}"))
+        _attr(lp, "when", Q(when(cell.inputs, st)))
+        g.groups.append(lp)
+    for pin, pg_type, bias in PG_PINS:
+        pg = Group("pg_pin", [Q(pin)])
+        _attr(pg, "pg_type", pg_type)
+        if bias:
+            _attr(pg, "related_bias_pin", Q(bias))
+        _attr(pg, "voltage_name", Q(pin))
+        g.groups.append(pg)
+    caps = {arc.pin: t for arc, t in r.arcs}
+    for p in cell.inputs:
+        pin = Group("pin", [Q(p)])
+        _attr(pin, "direction", "input")
+        if p in caps:
+            rc, fc = caps[p]["rise_capacitance"] / u["capacitance"], caps[p]["fall_capacitance"] / u["capacitance"]
+            _attr(pin, "capacitance", float(f"{(rc + fc) / 2:.6g}"))
+            _attr(pin, "rise_capacitance", float(f"{rc:.6g}"))
+            _attr(pin, "fall_capacitance", float(f"{fc:.6g}"))
+        _attr(pin, "related_power_pin", Q("VPWR"))
+        _attr(pin, "related_ground_pin", Q("VGND"))
+        g.groups.append(pin)
+    out = Group("pin", [Q(cell.output)])
+    _attr(out, "direction", "output")
+    _attr(out, "function", Q(r.function))
+    if r.loads:
+        _attr(out, "max_capacitance", float(f"{max(r.loads) / u['capacitance']:.6g}"))
+    _attr(out, "related_power_pin", Q("VPWR"))
+    _attr(out, "related_ground_pin", Q("VGND"))
+    for arc, tables in r.arcs:
+        t = Group("timing", [])
+        _attr(t, "related_pin", Q(arc.pin))
+        _attr(t, "timing_sense", arc.sense)
+        _attr(t, "timing_type", "combinational")
+        for name in TABLES:
+            tab = Group(name, [Q(TEMPLATE)])
+            tab.attributes.append(Attribute("index_1", [_nums(np.array(r.slews) / u["time"])]))
+            tab.attributes.append(Attribute("index_2", [_nums(np.array(r.loads) / u["capacitance"])]))
+            tab.attributes.append(Attribute("values", [_nums(row) for row in tables[name] / u["time"]]))
+            t.groups.append(tab)
+        out.groups.append(t)
+    g.groups.append(out)
+    return g
+
+
+def write_library(path: Path, lib: Group) -> Path:
+    atomic_write(path, f"/* Written by Crell from its own ngspice runs; header from the kit's Liberty. */\n{lib}\n")
+    return path

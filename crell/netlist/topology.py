@@ -1,0 +1,208 @@
+"""The cell's logic function, derived from its transistor network.
+
+Each channel-connected stage drives one node.  Its pull-down (nfets to VGND) and pull-up
+(pfets to VPWR) are reduced to series/parallel expressions (series = AND, parallel = OR);
+the stage is static CMOS only if the two conduct in complementary input states, and then
+node = !(pull-down).  Stages compose into the output pin's Liberty `function`.  Operands
+are sorted, so two stack orders of one function (the OAI21 of 000 Sec. 3.1, Fig. 3 (a)/(b))
+give the identical string.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+from ..errors import CrellError
+from .parse import GROUND, POWER, SUPPLIES, Cell, Device
+
+
+# ---- Boolean expressions in Liberty's syntax -------------------------------------------
+@dataclass(frozen=True)
+class Expr:
+    op: str                 # 'var', 'not', 'and', 'or', 'const'
+    args: tuple = ()
+    name: str = ""
+
+    def eval(self, v: dict[str, bool]) -> bool:
+        if self.op == "var":
+            return v[self.name]
+        if self.op == "const":
+            return self.name == "1"
+        if self.op == "not":
+            return not self.args[0].eval(v)
+        vals = (a.eval(v) for a in self.args)
+        return all(vals) if self.op == "and" else any(vals)
+
+    def vars(self) -> set[str]:
+        if self.op == "var":
+            return {self.name}
+        return set().union(*(a.vars() for a in self.args)) if self.args else set()
+
+    def subst(self, m: dict[str, "Expr"]) -> "Expr":
+        if self.op == "var":
+            return m.get(self.name, self)
+        return make(self.op, *(a.subst(m) for a in self.args))
+
+    def __str__(self) -> str:
+        if self.op in ("var", "const"):
+            return self.name
+        if self.op == "not":
+            a = self.args[0]
+            return f"!{a}" if a.op == "var" else f"!({a})"
+        sym = "&" if self.op == "and" else "|"
+        return sym.join(f"({a})" if a.op in ("and", "or") else str(a) for a in self.args)
+
+
+def var(name: str) -> Expr:
+    return Expr("var", name=name)
+
+
+def make(op: str, *args: Expr) -> Expr:
+    """Build with double negation removed, nested AND/OR flattened, operands sorted."""
+    if op == "not":
+        a = args[0]
+        return a.args[0] if a.op == "not" else Expr("not", (a,))
+    flat: list[Expr] = []
+    for a in args:
+        flat.extend(a.args if a.op == op else (a,))
+    if len(flat) == 1:
+        return flat[0]
+    flat.sort(key=lambda e: (e.op not in ("var", "not") or (e.op == "not" and e.args[0].op != "var"), str(e)))
+    return Expr(op, tuple(flat))
+
+
+# ---- series/parallel reduction of one network -------------------------------------------
+def _reduce(edges: list[tuple[str, str, Expr]], top: str, rail: str, where: str) -> Expr | None:
+    """Reduce a two-terminal switch network between `top` and `rail` to one expression."""
+    edges = [e for e in edges if e[0] != e[1]]
+    while True:
+        changed = False
+        # parallel: same pair of nodes -> OR
+        groups: dict[frozenset, list[Expr]] = {}
+        for a, b, x in edges:
+            groups.setdefault(frozenset((a, b)), []).append(x)
+        if any(len(v) > 1 for v in groups.values()):
+            edges = [(*sorted(k), make("or", *v)) if len(v) > 1 else (*sorted(k), v[0]) for k, v in groups.items()]
+            changed = True
+        # series: an inner node on exactly two devices -> AND; dangling inner nodes drop out
+        deg: dict[str, list[int]] = {}
+        for i, (a, b, _) in enumerate(edges):
+            deg.setdefault(a, []).append(i)
+            deg.setdefault(b, []).append(i)
+        for node, idx in deg.items():
+            if node in (top, rail):
+                continue
+            if len(idx) == 1:
+                edges.pop(idx[0])
+                changed = True
+                break
+            if len(idx) == 2:
+                (a1, b1, x1), (a2, b2, x2) = edges[idx[0]], edges[idx[1]]
+                o1 = a1 if b1 == node else b1
+                o2 = a2 if b2 == node else b2
+                edges = [e for i, e in enumerate(edges) if i not in idx] + [(o1, o2, make("and", x1, x2))]
+                changed = True
+                break
+        if not changed:
+            break
+    if not edges:
+        return None
+    if len(edges) == 1 and {edges[0][0], edges[0][1]} == {top, rail}:
+        return edges[0][2]
+    raise CrellError(f"{where}: network from {top} to {rail} is not series-parallel (bridge); not supported")
+
+
+@dataclass
+class Stage:
+    node: str
+    pull_down: Expr       # conducts node -> VGND
+    pull_up: Expr         # conducts node -> VPWR
+    devices: list[Device]
+
+    @property
+    def function(self) -> Expr:
+        return make("not", self.pull_down)
+
+
+def stages(cell: Cell) -> list[Stage]:
+    """Split the cell into channel-connected stages, each a complementary CMOS gate."""
+    where = f"{cell.path}:{cell.line} ({cell.name})"
+    # channel-connected components over non-supply nodes
+    parent: dict[str, str] = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+
+    for d in cell.devices:
+        ends = [x for x in (d.d, d.s) if x not in SUPPLIES]
+        for x in ends:
+            find(x)
+        if len(ends) == 2:
+            parent[find(ends[0])] = find(ends[1])
+    groups: dict[str, list[Device]] = {}
+    for d in cell.devices:
+        ends = [x for x in (d.d, d.s) if x not in SUPPLIES]
+        if not ends:
+            raise CrellError(f"{cell.path}:{d.line}: device {d.name} ties supply to supply")
+        groups.setdefault(find(ends[0]), []).append(d)
+    gate_nodes = {d.g for d in cell.devices} | {cell.output}
+    out: list[Stage] = []
+    for devs in groups.values():
+        nodes = {x for d in devs for x in (d.d, d.s) if x not in SUPPLIES}
+        driven = sorted(n for n in nodes if n in gate_nodes)
+        if len(driven) != 1:
+            raise CrellError(f"{where}: stage with nodes {sorted(nodes)} drives {len(driven)} gate/output nodes; "
+                             "only static CMOS stages with one output are supported")
+        node = driven[0]
+        for d in devs:
+            rail = GROUND if d.polarity == "n" else POWER
+            if {d.d, d.s} & set(SUPPLIES) - {rail}:
+                raise CrellError(f"{cell.path}:{d.line}: {d.polarity}fet {d.name} connects to the wrong rail")
+        pdn = [(d.d, d.s, var(d.g)) for d in devs if d.polarity == "n"]
+        pun = [(d.d, d.s, make("not", var(d.g))) for d in devs if d.polarity == "p"]
+        down = _reduce(pdn, node, GROUND, where)
+        up = _reduce(pun, node, POWER, where)
+        if down is None or up is None:
+            raise CrellError(f"{where}: node {node} has no {'pull-down' if down is None else 'pull-up'}")
+        # complementary: exactly one network conducts in every state of its gates
+        names = sorted(down.vars() | up.vars())
+        for bits in itertools.product((False, True), repeat=len(names)):
+            v = dict(zip(names, bits))
+            if down.eval(v) == up.eval(v):
+                state = "".join("1" if b else "0" for b in bits)
+                what = "both conduct" if down.eval(v) else "neither conducts"
+                raise CrellError(f"{where}: pull-up and pull-down of {node} are not complementary: "
+                                 f"{what} at {' '.join(names)}={state}")
+        out.append(Stage(node, down, up, devs))
+    return out
+
+
+def function(cell: Cell) -> Expr:
+    """The output pin's function in the cell's inputs."""
+    by_node = {s.node: s for s in stages(cell)}
+    done: dict[str, Expr] = {}
+
+    def resolve(node: str, seen: tuple) -> Expr:
+        if node in cell.inputs:
+            return var(node)
+        if node in seen:
+            raise CrellError(f"{cell.path}:{cell.line} ({cell.name}): feedback loop through {node}; "
+                             "sequential cells are not supported")
+        if node not in by_node:
+            raise CrellError(f"{cell.path}:{cell.line} ({cell.name}): gate node {node} is not driven")
+        if node not in done:
+            f = by_node[node].function
+            done[node] = f.subst({n: resolve(n, seen + (node,)) for n in f.vars()})
+        return done[node]
+
+    return resolve(cell.output, ())
+
+
+def truth_table(f: Expr, inputs: list[str]) -> dict[str, bool]:
+    """State string (bits in `inputs` order) -> output value."""
+    return {"".join("1" if b else "0" for b in bits): f.eval(dict(zip(inputs, bits)))
+            for bits in itertools.product((False, True), repeat=len(inputs))}

@@ -43,15 +43,16 @@ def leakage_deck(cell: Cell, corner: Corner, models: str) -> str:
         output=cell.output, states="\n".join(blocks))
 
 
-def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck: str) -> dict[str, StateLeakage]:
-    """Read every state's currents out of ngspice's stdout; check convergence and output level."""
+def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states: list[str] | None = None) -> dict[str, StateLeakage]:
+    """Read each state's currents out of ngspice's stdout (`@state` blocks); check convergence
+    and the output level.  `states` defaults to every input state."""
     expect = truth_table(function(cell), cell.inputs)
     segs = {}
     for part in out.split("@state ")[1:]:
         st, _, rest = part.partition("\n")
         segs[st.strip()] = rest
     res = {}
-    for st in all_states(cell.inputs):
+    for st in states or all_states(cell.inputs):
         where = f"{cell.name} state {cell_state(cell, st)} ({label}, deck {deck})"
         seg = segs.get(st)
         if seg is None:

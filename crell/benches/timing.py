@@ -19,9 +19,11 @@ from ..netlist.parse import Cell
 from ..netlist.topology import function
 from .ngspice import deck_path, pool_map, run_deck, template
 
-# default NLDM grid (SI): input slews and output loads, spanning the kit's hd_1 range
-SLEWS = [0.01e-9, 0.15e-9, 0.8e-9]
-LOADS = [0.0005e-12, 0.01e-12, 0.06e-12]
+# default NLDM grid (SI), geometric over the kit's hd_1 range: 10 input slews 0.01-1.5 ns,
+# 8 loads 0.5 fF-0.15 pF.  A 3x3 grid put OpenSTA's interpolation up to 24 % off SPICE
+# between points (delay is not monotonic in slew at light load); this grid keeps it under 4 %.
+SLEWS = [float(f"{x:.4g}") * 1e-9 for x in np.geomspace(0.01, 1.5, 10)]
+LOADS = [float(f"{x:.4g}") * 1e-12 for x in np.geomspace(0.0005, 0.15, 8)]
 SETTLED = 0.02          # the output must be within 2 % of VDD of its rail before the next edge
 
 
@@ -84,7 +86,9 @@ def timing_deck(cell: Cell, arc: Arc, corner: Corner, th: Thresholds, models: st
     t3 = t2 + hold
     t4 = t3 + ramp
     tstop = t4 + hold
-    tmax = max(0.0005, min(0.002, ramp / 40))
+    # step cap (ns): a round cap (0.002) let ngspice end on a ~1e-24 s sliver and abort
+    # ('timestep too small'); an off-round cap does not
+    tmax = max(0.00049, min(0.0019, ramp / 41))
     d1 = "RISE" if arc.positive else "FALL"
     d2 = "FALL" if arc.positive else "RISE"
 

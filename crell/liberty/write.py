@@ -143,3 +143,31 @@ def _cell(r: CellResult, u) -> Group:
 def write_library(path: Path, lib: Group) -> Path:
     atomic_write(path, f"/* Written by Crell from its own ngspice runs; header from the kit's Liberty. */\n{lib}\n")
     return path
+
+
+def merge_libraries(paths: list[Path], out: Path, name: str = "crell_merged") -> Path:
+    """One Liberty holding the cells of several (ABC maps onto a single library).
+
+    The files must share their header (one corner, one grid): anything but the library name
+    and the cell groups differing is an error.
+    """
+    from liberty.parser import parse_liberty
+    from ..errors import CrellError
+    merged, first, seen = None, None, {}
+    for p in map(Path, paths):
+        lib = parse_liberty(Path(p).read_text())
+        cells = lib.get_groups("cell")
+        rest = Group("library", [], lib.attributes, [g for g in lib.groups if g.group_name != "cell"])
+        if merged is None:
+            merged, first, head = Group("library", [Q(name)], list(lib.attributes), list(rest.groups)), p, str(rest)
+        elif str(rest) != head:
+            raise CrellError(f"{p}: library header differs from {first}; cannot merge")
+        for c in cells:
+            cname = str(c.args[0]).strip('"')
+            if cname in seen:
+                raise CrellError(f"{p}: cell {cname} also in {seen[cname]}")
+            seen[cname] = p
+            merged.groups.append(c)
+    if merged is None:
+        raise CrellError("no Liberty files to merge")
+    return write_library(Path(out), merged)

@@ -2,7 +2,7 @@
 * input slew ${slew} ns (${slew_lo}-${slew_hi} % x derate ${derate}), load ${load} pF, ${temp} C
 ${models}
 .temp ${temp}
-.option reltol=1e-4 gmin=1e-15
+.option reltol=1e-4 gmin=1e-15 method=gear
 
 ${subckt}
 Xdut ${pins} ${cell}

@@ -1,0 +1,70 @@
+"""Read Crell's Liberty back with liberty-parser (the checks read what was written, not memory)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Group
+
+from ..errors import CrellError
+from .header import units
+
+
+@dataclass
+class LibCell:
+    name: str
+    function: str
+    output: str
+    cell_leakage_power: float                            # library units
+    leakage: list[tuple[str, float]]                     # (when, value) in file order, library units
+    timing: dict[str, dict[str, tuple]] = field(default_factory=dict)   # related_pin -> table -> (i1, i2, values)
+    capacitance: dict[str, float] = field(default_factory=dict)
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    group: Group
+    units: dict[str, float]
+    cells: dict[str, LibCell]
+
+
+def _s(v) -> str:
+    return str(v).strip('"')
+
+
+def _floats(v) -> list[float]:
+    parts = v if isinstance(v, list) else [v]
+    return [float(x) for p in parts for x in _s(p).replace("\\", "").split(",") if x.strip()]
+
+
+def read_library(path: Path) -> Library:
+    path = Path(path)
+    try:
+        lib = parse_liberty(path.read_text())
+    except Exception as e:
+        raise CrellError(f"{path}: cannot parse Liberty: {e}") from None
+    cells = {}
+    for c in lib.get_groups("cell"):
+        name = _s(c.args[0])
+        outs = [p for p in c.get_groups("pin") if _s(p["direction"]) == "output"]
+        if len(outs) != 1:
+            raise CrellError(f"{path}: cell {name} has {len(outs)} output pins")
+        out = outs[0]
+        lc = LibCell(name, _s(out["function"]), _s(out.args[0]), float(c["cell_leakage_power"]),
+                     [(_s(g["when"]), float(g["value"])) for g in c.get_groups("leakage_power")])
+        for p in c.get_groups("pin"):
+            if _s(p["direction"]) == "input" and p["capacitance"] is not None:
+                lc.capacitance[_s(p.args[0])] = float(p["capacitance"])
+        for t in out.get_groups("timing"):
+            tabs = {}
+            for g in t.groups:
+                tabs[g.group_name] = (np.array(_floats(g["index_1"])), np.array(_floats(g["index_2"])),
+                                      np.array([_floats(r) for r in g.get_attributes("values")[0]]
+                                               if isinstance(g["values"], list) else [_floats(g["values"])]))
+            lc.timing[_s(t["related_pin"])] = tabs
+        cells[name] = lc
+    return Library(path, _s(lib.args[0]), lib, units(lib), cells)

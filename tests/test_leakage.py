@@ -1,0 +1,86 @@
+"""Leakage per input state: Liberty against direct full-library ngspice runs and OpenSTA."""
+import numpy as np
+import pytest
+
+from crell.benches.leakage import parse_states
+from crell.checks.leakage import ABS_CURRENT, REL, check_leakage
+from crell.errors import CrellError
+from crell.liberty.read import read_library
+from crell.sta.driver import leakage_per_state, read_libs
+from crell.states.states import parse_when
+
+from conftest import JOBS, TEMPS
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_liberty_leakage_matches_direct_spice(kit, spine, spine_cells, temp):
+    corner, _, libs = spine[temp]
+    rows = check_leakage(kit, {c.name: c for c in spine_cells}, libs, corner, JOBS)
+    assert len(rows) == sum(2 ** len(c.inputs) for c in spine_cells)
+    worst = max(rows, key=lambda r: r.error / r.limit)
+    rel = max(r.error / abs(r.direct) for r in rows)
+    print(f"\nFIGURE leakage {corner.name}: {len(rows)} states, worst relative error {rel:.2e}, "
+          f"worst error/limit {worst.error / worst.limit:.3f} ({worst.cell} {worst.state}); "
+          f"bound {REL:.0%} or {ABS_CURRENT * 1e12:g} pA")
+    bad = [r for r in rows if not r.ok]
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_opensta_leakage_per_state_equals_liberty(spine, spine_cells, temp, tmp_path):
+    _, _, libs = spine[temp]
+    read_libs(libs, tmp_path / "read")       # any Warning/Error line raises
+    cells = {c.name: c for c in spine_cells}
+    want = {}
+    for path in libs:
+        lib = read_library(path)
+        for name, lc in lib.cells.items():
+            for w, v in lc.leakage:
+                want[(name, parse_when(cells[name].inputs, w))] = v * lib.units["leakage_power"]
+            # cell_leakage_power is the mean over the states
+            assert lc.cell_leakage_power == pytest.approx(np.mean([v for _, v in lc.leakage]), rel=1e-5)
+    got = leakage_per_state(libs, [(cells[n], st) for n, st in want], tmp_path / "power")
+    worst = max(abs(got[k] - want[k]) / want[k] for k in want)
+    print(f"\nFIGURE OpenSTA report_power vs Liberty at {temp:g} C: {len(want)} states, worst {worst:.1e}")
+    assert worst < 1e-5
+
+
+def test_planted_when_swap_is_caught(kit, spine, spine_cells, tmp_path):
+    """Swap the `when` strings of two states that differ by more than the bound (125 C):
+    the check must fail on exactly that cell and those two states."""
+    corner, results, libs = spine[125.0]
+    r = next(r for r in results if r.cell.name == "crell_oai21_t1")
+    limit = lambda p: max(REL * p, ABS_CURRENT * corner.vdd)
+    lo, hi = min(r.leakage, key=r.leakage.get), max(r.leakage, key=r.leakage.get)
+    assert r.leakage[hi] - r.leakage[lo] > limit(r.leakage[hi])
+    path = next(p for p in libs if p.name.startswith("crell_oai21_t1__"))
+    lib = read_library(path)
+    text = path.read_text()
+    wlo_text = next(s for s, _ in lib.cells["crell_oai21_t1"].leakage if parse_when(r.cell.inputs, s) == lo)
+    whi_text = next(s for s, _ in lib.cells["crell_oai21_t1"].leakage if parse_when(r.cell.inputs, s) == hi)
+    text = (text.replace(f'when : "{wlo_text}"', "@LO@").replace(f'when : "{whi_text}"', f'when : "{wlo_text}"')
+            .replace("@LO@", f'when : "{whi_text}"'))
+    faulty = tmp_path / path.name
+    faulty.write_text(text)
+    others = [p for p in libs if p != path]
+    rows = check_leakage(kit, {c.name: c for c in spine_cells}, others + [faulty], corner, JOBS)
+    failed = {(x.cell, x.state) for x in rows if not x.ok}
+    print(f"\nFIGURE planted fault: swapped {whi_text} <-> {wlo_text} in crell_oai21_t1 at 125 C; "
+          f"check failed on {sorted(failed)}")
+    assert failed == {("crell_oai21_t1", lo), ("crell_oai21_t1", hi)}
+
+
+def test_bench_errors_name_cell_and_state(spine_cells):
+    from crell.corner import Corner
+    nand = next(c for c in spine_cells if c.name == "crell_nand2")
+    corner = Corner("tt", 1.8, 25.0)
+    ok = "i(vvpwr) = -1e-12\ni(vvpb) = 0\nv(y) = {v}\n"
+    out = "".join(f"@state {s}\n" + ok.format(v=0.0 if s == "11" else 1.8) for s in ("00", "01", "10"))
+    with pytest.raises(CrellError, match=r"crell_nand2 state A=1 B=1 .*never reached"):
+        parse_states(nand, corner, out, "leakage", "deck.sp")
+    out2 = out + "@state 11\ndoAnalyses: iteration limit reached\nrun simulation(s) aborted\n"
+    with pytest.raises(CrellError, match=r"crell_nand2 state A=1 B=1 .*did not converge"):
+        parse_states(nand, corner, out2, "leakage", "deck.sp")
+    out3 = out + "@state 11\n" + ok.format(v=0.9)
+    with pytest.raises(CrellError, match=r"crell_nand2 state A=1 B=1 .*not a full logic 0"):
+        parse_states(nand, corner, out3, "leakage", "deck.sp")

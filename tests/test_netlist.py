@@ -1,0 +1,80 @@
+"""Netlist reading and the function derived from the transistor network."""
+import pytest
+
+from crell.errors import CrellError
+from crell.netlist import cases
+from crell.netlist.parse import DIFF_LEN, read_cell, spice_number
+from crell.netlist.topology import function, truth_table
+
+from conftest import CASES, SPINE
+
+WANT = {"crell_inv": "!A", "crell_buf": "A", "crell_nand2": "!(A&B)",
+        "crell_oai21_t1": "!(A&(B|C))", "crell_oai21_t2": "!(A&(B|C))"}
+
+
+def test_committed_cases_are_what_the_generator_writes():
+    for name in SPINE:
+        assert (CASES / f"{name}.spice").read_text() == cases.netlist(name), name
+
+
+@pytest.mark.parametrize("name", SPINE)
+def test_function_from_network(kit, name):
+    cell = read_cell(CASES / f"{name}.spice", known_devices=kit.devices())
+    assert str(function(cell)) == WANT[name]
+    assert cell.name == name
+
+
+def test_oai21_orders_give_identical_function(kit):
+    t1 = read_cell(CASES / "crell_oai21_t1.spice", known_devices=kit.devices())
+    t2 = read_cell(CASES / "crell_oai21_t2.spice", known_devices=kit.devices())
+    # the networks differ (000 Fig. 3 (a) vs (b)) ...
+    assert {(d.d, d.g, d.s) for d in t1.devices} != {(d.d, d.g, d.s) for d in t2.devices}
+    # ... the function string does not
+    assert str(function(t1)) == str(function(t2)) == "!(A&(B|C))"
+    tt = truth_table(function(t1), t1.inputs)
+    assert [s for s, v in tt.items() if not v] == ["101", "110", "111"]
+
+
+def test_device_geometry_from_width(kit):
+    cell = read_cell(CASES / "crell_nand2.spice", known_devices=kit.devices())
+    for d in cell.devices:
+        assert d.params["ad"] == pytest.approx(d.w * DIFF_LEN)
+        assert d.params["ps"] == pytest.approx(2 * (d.w + DIFF_LEN))
+
+
+def test_unseen_netlist_and_missing_geometry(kit):
+    cell = read_cell(CASES / "other_nor2.spice", known_devices=kit.devices())
+    assert (cell.inputs, cell.output, str(function(cell))) == (["IN1", "IN2"], "OUT", "!(IN1|IN2)")
+    assert "ad=0.145 " in cell.subckt()      # 0.5 um x DIFF_LEN, filled in
+
+
+@pytest.mark.parametrize("name, kit_function", [
+    ("sky130_fd_sc_hd__inv_1", "!A"), ("sky130_fd_sc_hd__nand2_1", "!(A&B)"),
+    ("sky130_fd_sc_hd__o21ai_1", "!(B1&(A1|A2))"), ("sky130_fd_sc_hd__and2_1", "A&B")])
+def test_kit_cells(kit, name, kit_function):
+    assert str(function(read_cell(kit.cell_spice, name, kit.devices()))) == kit_function
+
+
+@pytest.mark.parametrize("case, line, words", [
+    ("unknown_device", 3, "unknown device 'sky130_fd_pr__nfet_99v9'"),
+    ("no_ends", 2, "has no .ends"),
+    ("bad_value", 3, "bad value 'w=0.6.5'"),
+    ("no_supply", 2, "lacks supply pin(s) VPB"),
+])
+def test_bad_netlists_name_file_and_line(kit, case, line, words):
+    path = CASES / "bad" / f"{case}.spice"
+    with pytest.raises(CrellError) as e:
+        read_cell(path, known_devices=kit.devices())
+    assert f"{path}:{line}:" in str(e.value) and words in str(e.value)
+
+
+def test_not_complementary_is_refused(kit):
+    cell = read_cell(CASES / "bad" / "not_complementary.spice", known_devices=kit.devices())
+    with pytest.raises(CrellError, match="not complementary"):
+        function(cell)
+
+
+def test_spice_numbers():
+    assert spice_number("650000u") == pytest.approx(0.65)
+    assert spice_number("1e+06u") == pytest.approx(1.0)
+    assert spice_number("2MEG") == 2e6

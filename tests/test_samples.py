@@ -1,0 +1,33 @@
+"""The committed samples/sky130 Liberty equals what fresh ngspice runs give (regenerated, not trusted)."""
+import numpy as np
+import pytest
+
+from crell.liberty.read import read_library
+
+from conftest import ROOT, SPINE, TEMPS
+
+SAMPLES = ROOT / "samples" / "sky130"
+REL = 1e-4      # same kit, same ngspice: only the last printed digit may move
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_samples_equal_fresh_runs(spine, temp):
+    corner, _, libs = spine[temp]
+    assert sorted(p.name for p in SAMPLES.glob(f"*__{corner.name}.lib")) == sorted(p.name for p in libs)
+    for fresh in libs:
+        a, b = read_library(fresh).cells, read_library(SAMPLES / fresh.name).cells
+        for name in a:
+            x, y = a[name], b[name]
+            assert x.function == y.function
+            assert [w for w, _ in x.leakage] == [w for w, _ in y.leakage]
+            assert np.allclose([v for _, v in x.leakage], [v for _, v in y.leakage], rtol=REL, atol=0), name
+            assert x.capacitance == pytest.approx(y.capacitance, rel=REL)
+            for pin in x.timing:
+                for t in x.timing[pin]:
+                    for u, v in zip(x.timing[pin][t], y.timing[pin][t]):
+                        assert np.allclose(u, v, rtol=REL, atol=0), (name, pin, t)
+
+
+def test_samples_hold_no_kit_cell():
+    for p in SAMPLES.glob("*.lib"):
+        assert "sky130_fd_sc_hd__" not in p.read_text().split("cell (", 1)[1]

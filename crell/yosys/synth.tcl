@@ -9,14 +9,7 @@
 #   CRELL_STAT     output: `stat -json` of the mapped design
 yosys -import
 
-proc crell_lines {name} {
-    set out {}
-    foreach l [split $::env($name) "\n"] {
-        if {[string trim $l] ne ""} { lappend out $l }
-    }
-    if {[llength $out] == 0} { error "$name is empty" }
-    return $out
-}
+source [file join [file dirname [info script]] common.tcl]
 
 set top $::env(CRELL_TOP)
 

@@ -4,7 +4,7 @@ import pytest
 
 from crell.liberty.read import read_library
 
-from conftest import ROOT, SPINE, TEMPS
+from conftest import ROOT, TEMPS
 
 SAMPLES = ROOT / "samples" / "sky130"
 REL = 1e-4      # same kit, same ngspice: only the last printed digit may move

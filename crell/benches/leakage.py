@@ -10,10 +10,10 @@ from dataclasses import dataclass
 
 from ..corner import Corner
 from ..errors import CrellError
-from ..netlist.parse import SUPPLIES, Cell
+from ..netlist.parse import Cell
 from ..netlist.topology import function, truth_table
 from ..states.states import all_states
-from .ngspice import _FAIL, deck_path, printed, run_deck, template
+from .ngspice import FAILED, deck_path, printed, run_deck, template
 
 FULL_LEVEL = 0.01     # an output within 1 % of VDD of its rail is a full logic level
 
@@ -57,7 +57,7 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
         seg = segs.get(st)
         if seg is None:
             raise CrellError(f"{where}: ngspice never reached this state")
-        bad = _FAIL.search(seg)
+        bad = FAILED.search(seg)
         v = printed(seg)
         keys = ("i(vvpwr)", "i(vvpb)", f"v({cell.output.lower()})")
         if bad or not all(k in v for k in keys):

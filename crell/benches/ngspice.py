@@ -21,7 +21,7 @@ from ..errors import CrellError
 from ..kit import atomic_write, cache_dir
 
 TEMPLATES = Path(__file__).parent / "templates"
-_FAIL = re.compile(r"(simulation\(s\) aborted|Timestep too small|singular matrix|"
+FAILED = re.compile(r"(simulation\(s\) aborted|Timestep too small|singular matrix|"
                    r"no such vector|Error:|error:|could not find|unknown subckt|cannot open)", re.I)
 
 
@@ -65,7 +65,7 @@ def run_deck(deck: str, label: str, check: bool = True) -> str:
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
                        env={**os.environ, "OMP_NUM_THREADS": "1"})
     out = p.stdout
-    bad = _FAIL.search(out + "\n" + p.stderr)
+    bad = FAILED.search(out + "\n" + p.stderr)
     if p.returncode != 0 or (bad and check):
         keep = cache_dir() / "failed" / key
         shutil.rmtree(keep, ignore_errors=True)

@@ -162,12 +162,6 @@ def read_point(cell: Cell, arc: Arc, corner: Corner, task: tuple[str, str], m: d
     return Point(rise_d, fall_d, rise_s, fall_s, abs(m["q1"]) / vdd, abs(m["q2"]) / vdd)
 
 
-def measure_points(cell: Cell, arc: Arc, corner: Corner, th: Thresholds, models: str,
-                   points: list[tuple[float, float]], jobs: int = 1) -> list[Point]:
-    tasks = point_tasks(cell, arc, corner, th, models, points)
-    return [read_point(cell, arc, corner, t, m) for t, m in zip(tasks, pool_map(run_point, tasks, jobs))]
-
-
 def tables(points: list[Point], n_slews: int, n_loads: int) -> dict:
     """NLDM tables (index_1 = input_net_transition, index_2 = total_output_net_capacitance)
     from the grid's points in slew-major order, and the pin capacitance at the grid's middle."""

@@ -13,7 +13,7 @@ python3 -m pytest -s -ra tests
 ```
 
 The first installs Crell and characterises the five bundled spine cells at 25 and 125 C into
-`out/sky130/<cell>__tt_025C_1v80.lib` and `..._tt_125C_1v80.lib` (about 5 min on 2 cores).
+`out/sky130/<cell>__tt_025C_1v80.lib` and `..._tt_125C_1v80.lib` (about 8 minutes on 2 cores; `.ci/run` takes about 20).
 The second runs every check; `.ci/run` runs it with an empty ngspice cache and prints `UNMET.md`.
 The figures (worst leakage error, worst delay error, kit median error) print as `FIGURE` lines.
 

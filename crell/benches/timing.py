@@ -78,17 +78,18 @@ def timing_deck(cell: Cell, arc: Arc, corner: Corner, th: Thresholds, models: st
     """Deck for one arc at input slew `slew` (s) and load `load` (F)."""
     vdd = corner.vdd
     ns = 1e9
-    frac = (th.slew_upper_rise - th.slew_lower_rise) / 100.0
-    ramp = slew / th.derate / frac * ns             # 0-100 % ramp time, ns
-    hold = 3 * ramp + 0.5 + 60.0 * load * 1e12     # ns: 60 ns per pF of load
+    # 0-100 % ramp times (ns) whose lower-upper threshold time, derated, is the input slew
+    ramp = slew / th.derate / ((th.slew_upper_rise - th.slew_lower_rise) / 100.0) * ns
+    ramp_f = slew / th.derate / ((th.slew_upper_fall - th.slew_lower_fall) / 100.0) * ns
+    hold = 3 * max(ramp, ramp_f) + 0.5 + 60.0 * load * 1e12     # ns: 60 ns per pF of load
     t1 = 0.1
     t2 = t1 + ramp
     t3 = t2 + hold
-    t4 = t3 + ramp
+    t4 = t3 + ramp_f
     tstop = t4 + hold
     # step cap (ns): a round cap (0.002) let ngspice end on a ~1e-24 s sliver and abort
     # ('timestep too small'); an off-round cap does not
-    tmax = max(0.00049, min(0.0019, ramp / 41))
+    tmax = max(0.00049, min(0.0019, min(ramp, ramp_f) / 41))
     d1 = "RISE" if arc.positive else "FALL"
     d2 = "FALL" if arc.positive else "RISE"
 

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from .errors import CrellError
@@ -29,6 +30,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def _char(args) -> int:
+    from .benches.ngspice import RunStats
     from .char import characterise, load_cells, write_cell_libraries
     from .corner import Corner
     from .kit import find_kit
@@ -36,10 +38,14 @@ def _char(args) -> int:
     if args.cell and len(args.cell) != len(args.netlists):
         raise CrellError("--cell must be given once per netlist")
     cells = load_cells(kit, args.netlists, args.cell)
+    stats, t0 = RunStats(), time.monotonic()
     for t in args.temp or [25.0]:
         corner = Corner("tt", 1.8, t)
-        for p in write_cell_libraries(kit, characterise(kit, cells, corner, args.jobs), corner, args.out):
+        for p in write_cell_libraries(kit, characterise(kit, cells, corner, args.jobs, stats=stats), corner, args.out):
             print(p)
+    print(f"crell: {len(cells)} cells x {len(args.temp or [25.0])} corners: {stats.decks} ngspice decks run, "
+          f"{stats.cached} from the cache, ngspice CPU {stats.cpu:.1f} s, wall {time.monotonic() - t0:.1f} s",
+          file=sys.stderr)
     return 0
 
 

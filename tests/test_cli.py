@@ -20,7 +20,7 @@ def test_char_unseen_netlist(tmp_path):
     cell = read_library(lib).cells["other_nor2"]
     assert cell.function == "!(IN1|IN2)" and cell.output == "OUT"
     assert [w for w, _ in cell.leakage] == ["!IN1&!IN2", "!IN1&IN2", "IN1&!IN2", "IN1&IN2"]
-    assert set(cell.timing) == {"IN1", "IN2"}
+    assert set(cell.timing) == {("IN1", "negative_unate"), ("IN2", "negative_unate")}
     read_libs([lib], tmp_path / "sta")
 
 

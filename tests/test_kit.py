@@ -42,11 +42,11 @@ def test_trimmed_library_timing_equals_full(kit, spine_cells):
     for cell in spine_cells:
         arc = timing.arcs(cell)[0]
         for m in (models_line(kit, spine_cells), models_line(kit, spine_cells, full=True)):
-            tasks.append((cell, arc, timing.point_tasks(cell, arc, corner, th, m, [(0.1e-9, 0.01e-12)])[0]))
-    meas = pool_map(timing.run_point, [t for *_, t in tasks], JOBS)
-    pts = [timing.read_point(c, a, corner, t, m) for (c, a, t), m in zip(tasks, meas)]
-    for (c, *_), t, f in zip(tasks[::2], pts[::2], pts[1::2]):
-        assert astuple(t) == pytest.approx(astuple(f), rel=1e-6), c.name
+            tasks.append(timing.task(cell, arc, arc.sides[0], corner, th, m, [(0.1e-9, 0.01e-12), (1e-9, 0.1e-12)]))
+    meas = pool_map(timing.measure, tasks, JOBS)
+    for t, (a, _), (b, _) in zip(tasks[::2], meas[::2], meas[1::2]):
+        for pa, pb in zip(a, b):
+            assert astuple(pa) == pytest.approx(astuple(pb), rel=1e-6), t.label
 
 
 def test_trimmed_library_holds_only_used_devices(kit, spine_cells):

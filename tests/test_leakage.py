@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from crell.benches.leakage import parse_states
+from crell.benches import leakage, ngspice
+from crell.benches.leakage import SIDES_ABS, SIDES_REL, leakage_deck, parse_states
 from crell.checks.leakage import ABS_CURRENT, REL, check_leakage
 from crell.errors import CrellError
 from crell.liberty.read import read_library
@@ -74,7 +75,7 @@ def test_bench_errors_name_cell_and_state(spine_cells):
     from crell.corner import Corner
     nand = next(c for c in spine_cells if c.name == "crell_nand2")
     corner = Corner("tt", 1.8, 25.0)
-    ok = "i(vvpwr) = -1e-12\ni(vvpb) = 0\nv(y) = {v}\n"
+    ok = "i(vvpwr) = -1e-12\ni(vvpb) = 0\ni(vvgnd) = 1e-12\ni(vvnb) = 0\nv(y) = {v}\n"
     out = "".join(f"@state {s}\n" + ok.format(v=0.0 if s == "11" else 1.8) for s in ("00", "01", "10"))
     with pytest.raises(CrellError, match=r"crell_nand2 state A=1 B=1 .*never reached"):
         parse_states(nand, corner, out, "leakage", "deck.sp")
@@ -84,3 +85,70 @@ def test_bench_errors_name_cell_and_state(spine_cells):
     out3 = out + "@state 11\n" + ok.format(v=0.9)
     with pytest.raises(CrellError, match=r"crell_nand2 state A=1 B=1 .*not a full logic 0"):
         parse_states(nand, corner, out3, "leakage", "deck.sp")
+
+
+def _nand2_deck(kit, spine_cells, optran):
+    """The real bench deck for the spine NAND2 at 25 C, its NO_OPTRAN line replaced by `optran`."""
+    from crell.char import models_line
+    from crell.corner import Corner
+    nand = next(c for c in spine_cells if c.name == "crell_nand2")
+    corner = Corner("tt", 1.8, 25.0)
+    deck = leakage_deck(nand, corner, models_line(kit, [nand]))
+    assert f"\n{ngspice.NO_OPTRAN}\n" in deck
+    return nand, corner, deck.replace(ngspice.NO_OPTRAN, optran)
+
+
+def test_transient_op_fallback_is_rejected(kit, spine_cells, monkeypatch):
+    """With the fallback forced on (no direct, gmin or source stepping) ngspice 45 reports a
+    charging transient (~1e-7 A) as the operating point; the bench must reject the first state."""
+    nand, corner, deck = _nand2_deck(kit, spine_cells, "optran 0 0 0 100n 10u 0")
+    r = ngspice.run(deck, "nand2 forced transient op", check=False)
+    with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=0 \(leakage tt, deck .*\): .*Transient op"):
+        parse_states(nand, corner, r.out, "leakage tt", r.deck)
+    # the bench itself moves the rejected run out of the cache and names the kept deck
+    monkeypatch.setattr(leakage, "leakage_deck", lambda *a: deck)
+    with pytest.raises(ngspice.NgspiceError, match=r"crell_nand2 state A=0 B=0 .*Transient op.*deck .*failed"):
+        leakage.measure_leakage(nand, corner, "unused")
+    assert not ngspice.deck_path(deck).exists()
+    assert (ngspice.deck_path(deck).parents[2] / "failed" / ngspice.deck_path(deck).parent.name / "deck.sp").exists()
+
+
+def test_failed_op_is_rejected(kit, spine_cells, monkeypatch):
+    """Every op method and the fallback off: the op fails, ngspice prints no values and exits 1.
+    run(check=False) returns the run kept under failed/ (never cached); the bench names the
+    first state and the kept deck."""
+    nand, corner, deck = _nand2_deck(kit, spine_cells, "optran 0 0 0 0 10u 0")
+    r = ngspice.run(deck, "nand2 failed op", check=False)
+    assert r.rc != 0 and r.deck.parent.parent.name == "failed" and not ngspice.deck_path(deck).exists()
+    with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=0 .*did not converge \((Error|could not be simulated)"):
+        parse_states(nand, corner, r.out, "leakage tt", r.deck)
+    monkeypatch.setattr(leakage, "leakage_deck", lambda *a: deck)
+    with pytest.raises(ngspice.NgspiceError, match=r"crell_nand2 state A=0 B=0 .*did not converge.*deck .*failed"):
+        leakage.measure_leakage(nand, corner, "unused")
+    assert not ngspice.deck_path(deck).exists()
+
+
+@pytest.mark.parametrize("i_supply", [1e-10, 1e-15])
+def test_supply_and_ground_sides_must_agree(spine_cells, i_supply):
+    """Ground side off by just beyond / just inside the gate: 1e-3 relative at 1e-10 A, the
+    5e-16 A floor at 1e-15 A.  Both directions, both sides of each limit."""
+    from crell.corner import Corner
+    nand = next(c for c in spine_cells if c.name == "crell_nand2")
+    corner = Corner("tt", 1.8, 25.0)
+    assert (SIDES_REL, SIDES_ABS) == (1e-3, 5e-16)
+    gate = 1e-3 * i_supply if i_supply == 1e-10 else 5e-16     # A: relative, then the floor governs
+
+    def out(i_gnd_01):
+        blk = "@state {s}\ni(vvpwr) = {p!r}\ni(vvpb) = 0\ni(vvgnd) = {g!r}\ni(vvnb) = 0\nv(y) = {v}\n"
+        return "".join(blk.format(s=s, p=-i_supply, g=i_gnd_01 if s == "01" else i_supply,
+                                  v=0.0 if s == "11" else 1.8) for s in ("00", "01", "10", "11"))
+
+    for sign in (1, -1):
+        # relative gate is of the larger side; 0.99 x keeps inside whichever side is larger
+        inside = i_supply + sign * 0.99 * gate
+        got = parse_states(nand, corner, out(inside), "leakage tt", "deck.sp")
+        assert got["01"].power == pytest.approx(1.8 * i_supply, rel=1e-12)
+        assert got["01"].power_ground == pytest.approx(1.8 * inside, rel=1e-12)
+        with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=1 \(leakage tt, deck deck.sp\): supply side "
+                                             r"\S+ W and ground side \S+ W disagree"):
+            parse_states(nand, corner, out(i_supply + sign * 1.01 * gate * (1 + 1e-3)), "leakage tt", "deck.sp")

@@ -9,7 +9,8 @@ from crell.netlist.topology import function, truth_table
 from conftest import CASES, SPINE
 
 WANT = {"crell_inv": "!A", "crell_buf": "A", "crell_nand2": "!(A&B)",
-        "crell_oai21_t1": "!(A&(B|C))", "crell_oai21_t2": "!(A&(B|C))"}
+        "crell_oai21_t1": "!(A&(B|C))", "crell_oai21_t2": "!(A&(B|C))",
+        "crell_xor2": "!((!A&!B)|(A&B))"}
 
 
 def test_committed_cases_are_what_the_generator_writes():

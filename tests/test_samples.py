@@ -22,10 +22,13 @@ def test_samples_equal_fresh_runs(spine, temp):
             assert [w for w, _ in x.leakage] == [w for w, _ in y.leakage]
             assert np.allclose([v for _, v in x.leakage], [v for _, v in y.leakage], rtol=REL, atol=0), name
             assert x.capacitance == pytest.approx(y.capacitance, rel=REL)
-            for pin in x.timing:
-                for t in x.timing[pin]:
-                    for u, v in zip(x.timing[pin][t], y.timing[pin][t]):
-                        assert np.allclose(u, v, rtol=REL, atol=0), (name, pin, t)
+            assert set(x.timing) == set(y.timing), name
+            for key in x.timing:
+                for t in x.timing[key]:
+                    for u, v in zip(x.timing[key][t], y.timing[key][t]):
+                        assert np.allclose(u, v, rtol=REL, atol=0), (name, key, t)
+            for attr in ("max_capacitance", "max_transition"):
+                assert float(x.pins[x.output][attr]) == pytest.approx(float(y.pins[y.output][attr]), rel=REL)
 
 
 def test_samples_hold_no_kit_cell():

@@ -1,29 +1,58 @@
-"""NLDM delay and slew: OpenSTA's report_dcalc between grid points against direct transient runs."""
+"""NLDM delay and slew: the batched bench against a tight-step reference, edges that do not
+depend on the hold time, failing points named, every arc kind, and OpenSTA's report_dcalc
+between grid points against direct transient runs."""
+import re
+
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from crell.benches.timing import arcs
-from crell.checks.timing import ABS, REL, check_timing
+from crell.benches import timing
+from crell.benches.ngspice import NgspiceError, Run
+from crell.char import models_line
+from crell.checks.timing import ABS, REL, arc_kind, check_timing
+from crell.corner import Corner
+from crell.liberty.header import kit_header, thresholds, units
 from crell.liberty.read import read_library
+from crell.liberty.write import CellResult, max_capacitance
 
 from conftest import JOBS, TEMPS
+
+KIND_NAMES = {"unate, one side state", "unate, several side states", "non-unate"}
+
+
+def _cells(cells):
+    return {c.name: c for c in cells}
 
 
 def _report(rows, name):
     worst = max(rows, key=lambda r: r.error / r.limit)
     rel = max(r.error / abs(r.spice) for r in rows)
-    print(f"\nFIGURE delay/slew {name}: {len(rows)} values at {len(rows) // 4} off-grid points, worst error "
-          f"{worst.error * 1e12:.2f} ps = {worst.error / abs(worst.spice):.1%} ({worst.cell} {worst.pin} {worst.table} "
-          f"slew {worst.slew * 1e9:.3g} ns load {worst.load * 1e12:.3g} pF), worst/limit {worst.error / worst.limit:.2f}, "
-          f"max relative {rel:.1%}; bound {REL:.0%} or {ABS * 1e12:g} ps")
+    print(f"\nFIGURE delay/slew {name}: {len(rows)} values at {len(rows) // 4} off-grid (point, group) pairs, "
+          f"worst error {worst.error * 1e12:.2f} ps = {worst.error / abs(worst.spice):.1%} ({worst.cell} {worst.pin} "
+          f"{worst.sense} {worst.table} slew {worst.slew * 1e9:.3g} ns load {worst.load * 1e12:.3g} pF), "
+          f"worst/limit {worst.error / worst.limit:.2f}, max relative {rel:.1%}; bound {REL:.0%} or {ABS * 1e12:g} ps")
 
 
 @pytest.mark.parametrize("temp", TEMPS)
 def test_dcalc_matches_direct_transient(kit, spine, spine_cells, temp, tmp_path):
     corner, _, libs = spine[temp]
-    rows = check_timing(kit, {c.name: c for c in spine_cells}, libs, corner, tmp_path, jobs=JOBS)
+    cells = _cells(spine_cells)
+    rows = check_timing(kit, cells, libs, corner, tmp_path, jobs=JOBS)
     _report(rows, corner.name)
-    assert len(rows) == 4 * 7 * sum(len(c.inputs) for c in spine_cells)
+    groups = [(c, a) for c in spine_cells for a in timing.arcs(c)]
+    assert len(rows) == 4 * 7 * len(groups)
+    # every kind of arc is covered, and a several-side-state group is checked against all its sides
+    kinds = {arc_kind(a, c) for c, a in groups}
+    assert kinds == KIND_NAMES, kinds
+    for kind in sorted(kinds):
+        rk = [r for r in rows if arc_kind(next(a for a in timing.arcs(cells[r.cell])
+                                               if a.pin == r.pin and a.sense == r.sense), cells[r.cell]) == kind]
+        w = max(rk, key=lambda r: r.error / r.limit)
+        print(f"FIGURE delay/slew {corner.name} {kind}: {len(rk)} values, worst/limit {w.error / w.limit:.2f} "
+              f"({w.cell} {w.pin} {w.sense} {w.table})")
+    assert {r.sides for r in rows if r.cell == "crell_oai21_t1" and r.pin == "A"} == {3}
+    assert {r.sense for r in rows if r.cell == "crell_xor2"} == {"positive_unate", "negative_unate"}
     bad = [r for r in rows if not r.ok]
     assert not bad, bad
 
@@ -38,26 +67,247 @@ def test_dcalc_check_catches_a_wrong_table(kit, spine, spine_cells, tmp_path):
         tab.set_array("values", tab.get_array("values") * 1.1)
     bad = tmp_path / path.name
     bad.write_text(str(lib))
-    rows = check_timing(kit, {c.name: c for c in spine_cells}, [bad], corner, tmp_path / "sta", jobs=JOBS)
+    rows = check_timing(kit, _cells(spine_cells), [bad], corner, tmp_path / "sta", jobs=JOBS)
     failed = {(r.cell, r.table) for r in rows if not r.ok}
     assert failed == {("crell_nand2", "cell_rise")}
 
 
+def test_dcalc_check_catches_smallest_side_state_written(kit, spine, spine_cells, tmp_path):
+    """crell_oai21_t1 A's tables replaced by its smallest side state's, value by value (the
+    smallest written where the largest belongs): the check must fail on that group."""
+    corner, results, libs = spine[25.0]
+    r = next(r for r in results if r.cell.name == "crell_oai21_t1")
+    arc, tabs = next((a, t) for a, t in r.arcs if a.pin == "A")
+    path = next(p for p in libs if p.name.startswith("crell_oai21_t1__"))
+    lib = parse_liberty(path.read_text())
+    u = units(lib)
+    for t in lib.get_group("cell").get_group("pin", "Y").get_groups("timing"):
+        if str(t["related_pin"]).strip('"') == "A":
+            for k in timing.TABLES:
+                t.get_group(k).set_array("values", np.min([p[k] for p in tabs["per_side"]], axis=0) / u["time"])
+    bad = tmp_path / path.name
+    bad.write_text(str(lib))
+    rows = check_timing(kit, _cells(spine_cells), [bad], corner, tmp_path / "sta", jobs=JOBS)
+    failed = {(x.cell, x.pin) for x in rows if not x.ok}
+    print(f"\nFIGURE smallest side state written for crell_oai21_t1 A: failed on {sorted(failed)}, "
+          f"{sum(not x.ok for x in rows)} values")
+    assert failed == {("crell_oai21_t1", "A")}
+
+
 @pytest.mark.parametrize("temp", TEMPS)
-def test_liberty_timing_groups(spine, spine_cells, temp):
+def test_liberty_timing_groups(kit, spine, spine_cells, temp):
     _, results, libs = spine[temp]
+    header = kit_header(kit.cell_liberty)
     for cell, path in zip(spine_cells, libs):
         lc = read_library(path).cells[cell.name]
-        assert set(lc.timing) == set(cell.inputs)
         assert set(lc.capacitance) == set(cell.inputs)
-        for arc in arcs(cell):
-            tabs = lc.timing[arc.pin]
-            assert set(tabs) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+        assert set(lc.timing) == {(a.pin, a.sense) for a in timing.arcs(cell)}
+        for (pin, sense), tabs in lc.timing.items():
+            assert set(tabs) == set(timing.TABLES)
             for i1, i2, v in tabs.values():
                 assert v.shape == (len(i1), len(i2)) and (v[:, -1] > v[:, 0]).all()   # slower with load
-        # a 1x cell's input is a couple of fF (the kit's inv_1: 2.3 fF)
+        # a 1x cell's input is a couple of fF (the kit's inv_1: 2.3 fF; xor2_1: 4.4 fF)
         assert all(1e-3 < c < 5e-3 for c in lc.capacitance.values()), lc.capacitance
-    text = libs[0].read_text()
-    assert "timing_sense : negative_unate" in libs[[c.name for c in spine_cells].index("crell_inv")].read_text()
-    assert "timing_sense : positive_unate" in libs[[c.name for c in spine_cells].index("crell_buf")].read_text()
-    assert "related_power_pin" in text and 'pg_type : primary_power' in text
+        out = lc.pins[lc.output]
+        assert float(out["max_transition"]) == float(header["default_max_transition"])
+        assert 0 < float(out["max_capacitance"]) <= max(timing.LOADS) / 1e-12 * (1 + 1e-6)
+    by = {c.name: p.read_text() for c, p in zip(spine_cells, libs)}
+    assert "timing_sense : negative_unate" in by["crell_inv"]
+    assert "timing_sense : positive_unate" in by["crell_buf"]
+    assert "related_power_pin" in by["crell_inv"] and 'pg_type : primary_power' in by["crell_inv"]
+
+
+def test_arc_kinds(spine, spine_cells):
+    """OAI21's A has three sensitising side states: its group holds, value by value, the
+    largest over them.  XOR2's pins are non-unate: one positive_unate and one negative_unate
+    group each, each from its own side state."""
+    cells = _cells(spine_cells)
+    a = [x for x in timing.arcs(cells["crell_oai21_t1"]) if x.pin == "A"]
+    assert [(x.sense, x.sides) for x in a] == [("negative_unate", ((("B", 0), ("C", 1)), (("B", 1), ("C", 0)),
+                                                                 (("B", 1), ("C", 1))))]
+    assert [(x.pin, x.sense, x.sides) for x in timing.arcs(cells["crell_xor2"])] == [
+        ("A", "positive_unate", ((("B", 0),),)), ("A", "negative_unate", ((("B", 1),),)),
+        ("B", "positive_unate", ((("A", 0),),)), ("B", "negative_unate", ((("A", 1),),))]
+    assert timing.pin_sense(cells["crell_xor2"], "A") == "non_unate"
+    _, results, libs = spine[25.0]
+    r = next(r for r in results if r.cell.name == "crell_oai21_t1")
+    tabs = next(t for arc, t in r.arcs if arc.pin == "A")
+    assert len(tabs["per_side"]) == 3
+    for k in timing.TABLES:
+        stack = np.array([p[k] for p in tabs["per_side"]])
+        assert np.array_equal(tabs[k], stack.max(axis=0)), k
+        # the side states differ (the max is a real choice), and no one side is the max everywhere
+        assert (stack.max(axis=0) > stack.min(axis=0) * 1.01).any(), k
+    assert not any(all(np.array_equal(p[k], tabs[k]) for k in timing.TABLES) for p in tabs["per_side"])
+    lib = read_library(next(p for p in libs if p.name.startswith("crell_xor2__")))
+    assert set(lib.cells["crell_xor2"].timing) == {("A", "positive_unate"), ("A", "negative_unate"),
+                                                   ("B", "positive_unate"), ("B", "negative_unate")}
+
+
+def test_max_capacitance_rule():
+    """The grid's largest load when every transition is within max_transition; else the
+    load where the worst transition (over arcs, tables and input slews) reaches it."""
+    loads = [1e-15, 2e-15, 4e-15]
+    tr = np.array([[0.2e-9, 0.4e-9, 0.8e-9], [0.3e-9, 0.5e-9, 1.7e-9]])    # slews x loads
+    r = CellResult(None, "", {}, [(None, {"rise_transition": tr, "fall_transition": tr * 0.5})], [1, 2], loads)
+    assert max_capacitance(r, 2.0e-9) == 4e-15
+    # worst at 2 fF is 0.5 ns, at 4 fF 1.7 ns: 1.5 ns is reached at 2 + 2 * (1.0 / 1.2) fF
+    assert max_capacitance(r, 1.5e-9) == pytest.approx(2e-15 + 2e-15 * 1.0 / 1.2, rel=1e-12)
+    with pytest.raises(Exception, match="already at the smallest load"):
+        max_capacitance(CellResult(type("C", (), {"path": "x", "line": 1, "name": "c"})(), "", {},
+                                   [(None, {"rise_transition": tr, "fall_transition": tr})], [1, 2], loads), 0.25e-9)
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_max_capacitance_written(kit, spine, spine_cells, temp):
+    """At the written max_capacitance, every transition of every group, interpolated as an
+    NLDM table is, stays within max_transition; below the grid's largest load it meets it."""
+    _, results, libs = spine[temp]
+    for r, path in zip(results, libs):
+        lc = read_library(path).cells[r.cell.name]
+        u = read_library(path).units
+        out = lc.pins[lc.output]
+        mc, mt = float(out["max_capacitance"]) * u["capacitance"], float(out["max_transition"]) * u["time"]
+        worst = max(np.interp(mc, np.array(i2) * u["capacitance"], v[s] * u["time"])
+                    for tabs in lc.timing.values() for k in ("rise_transition", "fall_transition")
+                    for i1, i2, v in [tabs[k]] for s in range(len(i1)))
+        assert worst <= mt * (1 + 1e-6), (r.cell.name, worst, mt)
+        if mc < max(timing.LOADS) * (1 - 1e-6):
+            assert worst == pytest.approx(mt, rel=1e-4), r.cell.name
+        print(f"FIGURE {r.cell.name} {temp:g} C: max_capacitance {mc * 1e12:.5g} pF, worst transition there "
+              f"{worst * 1e9:.4g} ns (max_transition {mt * 1e9:g} ns)")
+
+
+# -- the bench itself -------------------------------------------------------------------------
+
+SAMPLE = [("crell_nand2", "A", 0), ("crell_oai21_t1", "A", 0), ("crell_oai21_t1", "C", 0),
+          ("crell_xor2", "A", 1), ("crell_inv", "A", 0)]
+SAMPLE_POINTS = [(timing.SLEWS[0], timing.LOADS[0]), (timing.SLEWS[4], timing.LOADS[3]),
+                 (timing.SLEWS[9], timing.LOADS[7]), (timing.SLEWS[7], timing.LOADS[1])]
+REF_REL, REF_ABS = 0.005, 0.2e-12          # 0.5 % or 0.2 ps
+
+
+def _sample_tasks(kit, cells, accuracy, corner):
+    th = thresholds(kit_header(kit.cell_liberty))
+    models = models_line(kit, list(cells.values()))
+    out = []
+    for name, pin, k in SAMPLE:
+        arc = [a for a in timing.arcs(cells[name]) if a.pin == pin][k if name == "crell_xor2" else 0]
+        out.append(timing.task(cells[name], arc, arc.sides[0], corner, th, models, SAMPLE_POINTS, accuracy))
+    return out
+
+
+def test_bench_agrees_with_tight_step_reference(kit, spine_cells):
+    """The bench (no small fixed step, chgtol 1e-16, trtol 0.5) against a reference with a
+    0.2 ps maximum step and reltol 1e-5, on a fixed sample of arcs and points: 0.5 % or 0.2 ps."""
+    from crell.benches.ngspice import pool_map
+    cells, corner = _cells(spine_cells), Corner("tt", 1.8, 25.0)
+    bench = _sample_tasks(kit, cells, "bench", corner)
+    ref = _sample_tasks(kit, cells, "reference", corner)
+    got = pool_map(timing.measure, bench + ref, JOBS)
+    worst = (0.0, None)
+    for t, (b, _), (r, _) in zip(bench, got[:len(bench)], got[len(bench):]):
+        for (s, l), pb, pr in zip(t.points, b, r):
+            for k in timing.TABLES:
+                x, y = getattr(pb, k), getattr(pr, k)
+                ratio = abs(x - y) / max(REF_REL * abs(y), REF_ABS)
+                if ratio > worst[0]:
+                    worst = (ratio, (t.label, k, s, l, x, y))
+                assert ratio <= 1, (t.label, k, s, l, x, y)
+    print(f"\nFIGURE bench vs tight-step reference: {len(bench) * len(SAMPLE_POINTS) * 4} values, "
+          f"worst/limit {worst[0]:.2f} ({worst[1][0]} {worst[1][1]} slew {worst[1][2] * 1e9:.3g} ns "
+          f"load {worst[1][3] * 1e12:.3g} pF: {worst[1][4] * 1e12:.3f} vs {worst[1][5] * 1e12:.3f} ps); "
+          f"bound {REF_REL:.1%} or {REF_ABS * 1e12:g} ps")
+
+
+def test_doubling_the_hold_changes_nothing(kit, spine, spine_cells):
+    """Every edge starts from its own operating point: doubling the time after each edge, and
+    waiting 0.5 ns at the operating point before it, moves no table value of OAI21 (all its
+    side states) or XOR2 by more than 0.2 % (pin capacitance, an integral of the pin's
+    current, by no more than 1 %)."""
+    from crell.benches.ngspice import pool_map
+    cells, corner = _cells(spine_cells), Corner("tt", 1.8, 25.0)
+    th = thresholds(kit_header(kit.cell_liberty))
+    models = models_line(kit, spine_cells)
+    grid = [(s, c) for s in timing.SLEWS for c in timing.LOADS]
+    names = ("crell_oai21_t1", "crell_xor2")
+    one = [t for n in names for t in timing.tasks(cells[n], corner, th, models, grid, hold=1.0)]
+    two = [t for n in names for t in timing.tasks(cells[n], corner, th, models, grid, hold=2.0, lead=0.5)]
+    got = pool_map(timing.measure, one + two, JOBS)
+    worst = {}
+    for t, (a, _), (b, _) in zip(one, got[:len(one)], got[len(one):]):
+        for (s, l), pa, pb in zip(t.points, a, b):
+            for k in timing.TABLES + ("rise_capacitance", "fall_capacitance"):
+                rel = abs(getattr(pa, k) - getattr(pb, k)) / abs(getattr(pa, k))
+                kind = "table" if k in timing.TABLES else "capacitance"
+                if rel >= worst.get(kind, (0.0,))[0]:
+                    worst[kind] = (rel, f"{t.label} {k} slew {s * 1e9:.3g} ns load {l * 1e12:.3g} pF")
+    print(f"\nFIGURE hold doubled and 0.5 ns lead: {len(one) * len(grid) * 4} table values, worst change "
+          f"{worst['table'][0]:.2e} ({worst['table'][1]}), bound 0.2 %; pin capacitance worst "
+          f"{worst['capacitance'][0]:.2e} ({worst['capacitance'][1]}), bound 1 %")
+    assert worst["table"][0] <= 0.002, worst
+    assert worst["capacitance"][0] <= 0.01, worst
+
+
+def test_failing_point_is_named_and_nothing_taken(kit, spine_cells, tmp_path, monkeypatch):
+    """One point of a batched deck cut short (its transient stops before the output has
+    switched): the error names the cell, arc, side state, slew, load and the deck; the deck
+    leaves the cache; no value of it is returned."""
+    monkeypatch.setenv("CRELL_CACHE", str(tmp_path))
+    cells, corner = _cells(spine_cells), Corner("tt", 1.8, 25.0)
+    th = thresholds(kit_header(kit.cell_liberty))
+    models = models_line(kit, [cells["crell_nand2"]])
+    arc = timing.arcs(cells["crell_nand2"])[0]
+    pts = [(timing.SLEWS[2], timing.LOADS[2]), (timing.SLEWS[5], timing.LOADS[6]), (timing.SLEWS[8], timing.LOADS[1])]
+    t = timing.task(cells["crell_nand2"], arc, arc.sides[0], corner, th, models, pts, stop_scale={1: 0.05})
+    with pytest.raises(NgspiceError) as e:
+        timing.measure(t)
+    msg = str(e.value)
+    print(f"\nFIGURE failing point: {msg}")
+    s, l = pts[1]
+    assert re.search(rf"crell_nand2 arc A->Y negative_unate side B=1 tt_025C_1v80 slew {s * 1e9:.4g} ns "
+                     rf"load {l * 1e12:.4g} pF \(A rise\): .*; deck \S+/failed/\w+/deck\.sp$", msg), msg
+    assert not list((tmp_path / "runs").glob("*/stdout.txt"))      # never served from the cache
+    # the same deck with every point whole gives values
+    ok = timing.task(cells["crell_nand2"], arc, arc.sides[0], corner, th, models, pts)
+    assert len(timing.measure(ok)[0]) == 3
+
+
+def test_failed_block_never_reads_another_points_values(spine_cells, tmp_path):
+    """A point whose block holds an ngspice error (here a transient that aborted) fails, even
+    though its measurements printed (e.g. from another plot): no value is taken from it."""
+    cells, corner = _cells(spine_cells), Corner("tt", 1.8, 25.0)
+    arc = timing.arcs(cells["crell_inv"])[0]
+
+    class Th:
+        input_rise = input_fall = output_rise = output_fall = 50.0
+        slew_lower_rise = slew_lower_fall = 20.0
+        slew_upper_rise = slew_upper_fall = 80.0
+        derate = 1.0
+    t = timing.task(cells["crell_inv"], arc, arc.sides[0], corner, Th, "* no models", [(1e-11, 1e-15), (2e-11, 2e-15)])
+    good = lambda k, e, vend: (f"@edge {k} {e}\ndelay = 1e-11\nslew = 2e-11\ncharge = -3e-15\nvend = {vend}\n"
+                               f"tlast = {t.tstops[k][0 if e == 'rise' else 1] * 1e-9}\n@done {k} {e}\n")
+    out = good(0, "rise", 0.0) + good(0, "fall", 1.8) + good(1, "rise", 0.0) + good(1, "fall", 1.8)
+    deck = tmp_path / "deck.sp"
+    assert len(timing.read_task(t, Run(out, deck))) == 2
+    bad = out.replace("@edge 1 rise\n", "@edge 1 rise\ndoAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+    with pytest.raises(NgspiceError, match=r"crell_inv arc A->Y .* slew 0.02 ns load 0.002 pF \(A rise\): "
+                                           r"point failed \(Timestep too small\)"):
+        timing.read_task(t, Run(bad, deck))
+    cut = out.replace("@done 1 fall\n", "")
+    with pytest.raises(NgspiceError, match=r"slew 0.02 ns load 0.002 pF \(A fall\): ngspice never finished"):
+        timing.read_task(t, Run(cut, deck))
+
+
+def test_bench_figures(spine_run):
+    """The benchmark's figures for this run (the set is the session's spine + XOR2 run)."""
+    _, fig = spine_run
+    print()
+    for line in fig.lines():
+        print(f"FIGURE bench: {line}")
+    assert fig.nldm_points == sum(len(timing.arcs(c)) for c in fig_cells(spine_run)) * 80 * len(TEMPS)
+
+
+def fig_cells(spine_run):
+    results = spine_run[0][TEMPS[0]][1]
+    return [r.cell for r in results]

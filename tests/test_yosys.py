@@ -45,14 +45,19 @@ def test_mapped_is_equivalent(mapped):
     assert "SUCCESS" in log
 
 
+# cell types with the same input pins, and their output pins: one becomes the other
+SWAPS = {"crell_inv": ("crell_buf", "Y", "X"), "crell_buf": ("crell_inv", "X", "Y"),
+         "crell_xor2": ("crell_nand2", "X", "Y"), "crell_nand2": ("crell_xor2", "Y", "X")}
+
+
 def _swap_cell_type(text: str) -> str:
-    """First inverter becomes a buffer (output pin Y -> X), or the reverse."""
+    """The first instance of a swappable type becomes the other type (an inverter a buffer,
+    an XOR2 a NAND2, ... with the output pin renamed)."""
     for m in INST.finditer(text):
-        if m.group(2) == "crell_inv":
-            return text[:m.start()] + m.group(1) + "crell_buf" + m.group(3).replace(".Y(", ".X(") + text[m.end():]
-        if m.group(2) == "crell_buf":
-            return text[:m.start()] + m.group(1) + "crell_inv" + m.group(3).replace(".X(", ".Y(") + text[m.end():]
-    raise AssertionError("no crell_inv/crell_buf instance to mutate")
+        if m.group(2) in SWAPS:
+            other, old, new = SWAPS[m.group(2)]
+            return text[:m.start()] + m.group(1) + other + m.group(3).replace(f".{old}(", f".{new}(") + text[m.end():]
+    raise AssertionError("no instance of a swappable cell type to mutate")
 
 
 def _swap_connection(text: str) -> str:

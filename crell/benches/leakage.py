@@ -2,7 +2,16 @@
 
 Leakage power = -VDD * (i(VPWR) + i(VPB)): what the cell draws from its power and n-well
 pins.  A state that does not converge, or whose output is not a full logic level of the
-cell's function, is an error naming the cell, the state and the deck.
+cell's function, or whose supply side disagrees with its ground side (VDD * (i(VGND) +
+i(VNB)), the same current leaving), is an error naming the cell, the state and the deck.
+
+ngspice 45, when .op fails, silently falls back to a "transient op" and prints its end
+state: capacitor charging currents, ~1e-7 A where the true leakage is ~1e-14 A, said only
+on stderr ("Note: Transient op started").  The decks switch that fallback off
+(ngspice.NO_OPTRAN); stderr is merged into each `@state` block, so the fallback or a
+failed op ("could not be simulated", "... not available or has zero length") rejects
+exactly that state, and a state ngspice got wrong some other way cannot hide behind one
+side: both sides are read and must agree.
 """
 from __future__ import annotations
 
@@ -13,18 +22,42 @@ from ..errors import CrellError
 from ..netlist.parse import Cell
 from ..netlist.topology import function, truth_table
 from ..states.states import all_states
-from .ngspice import FAILED, deck_path, printed, run_deck, template
+from .ngspice import FAILED, NO_OPTRAN, Run, keep_failed, printed, run, template
 
 FULL_LEVEL = 0.01     # an output within 1 % of VDD of its rail is a full logic level
+# Supply side -VDD*(i(VVPWR)+i(VVPB)) against ground side VDD*(i(VVGND)+i(VVNB)) (the input
+# sources carry exactly 0: the kit's models have igcmod=igbmod=0).  They must agree within
+# SIDES_REL of the larger, or SIDES_ABS of current (x VDD for power), whichever is larger.
+# The floor is set by measured roundoff, not by physics: on the spine cells the two sides
+# differ by up to 1.7e-16 A whatever reltol/abstol/gmin/pivtol are, because ngspice's branch
+# currents are quantised (i(VVPB) = +4.163336342344e-17 = 0.75*2^-54 A in two states of a
+# NAND2 whose p-bodies carry no current; KLU gives other, equally quantised values).
+SIDES_REL = 1e-3
+SIDES_ABS = 5e-16     # A
 
 
 @dataclass(frozen=True)
 class StateLeakage:
     state: str
-    power: float        # W
+    power: float        # W, supply side: -VDD * (i_vpwr + i_vpb); the value written
+    power_ground: float     # W, ground side: VDD * (i_vgnd + i_vnb); agrees with power
     i_vpwr: float       # A, as ngspice gives it (negative = drawn from the supply)
     i_vpb: float
+    i_vgnd: float       # A, positive = flowing out of the cell into ground
+    i_vnb: float
     v_out: float
+
+
+class StateError(CrellError):
+    """A state the bench rejects: `where` names cell, state and label (and deck if given)."""
+    def __init__(self, where: str, why: str):
+        super().__init__(f"{where}: {why}")
+        self.where, self.why = where, why
+
+
+def sides_limit(power: float, power_ground: float, vdd: float) -> float:
+    """How far the supply and ground sides may differ (W): see SIDES_REL, SIDES_ABS."""
+    return max(SIDES_REL * max(abs(power), abs(power_ground)), SIDES_ABS * vdd)
 
 
 def sources(cell: Cell, levels: dict[str, float]) -> str:
@@ -38,14 +71,16 @@ def leakage_deck(cell: Cell, corner: Corner, models: str) -> str:
         alters = "\n".join(f"alter VIN_{p} dc={corner.vdd if b == '1' else 0:g}" for p, b in zip(cell.inputs, st))
         blocks.append(state_t.substitute(state=st, alters=alters, output=cell.output))
     return template("leakage.sp").substitute(
-        cell=cell.name, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", models=models,
+        cell=cell.name, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", models=models, no_optran=NO_OPTRAN,
         subckt=cell.subckt(), pins=" ".join(cell.ports), sources=sources(cell, {}),
         output=cell.output, states="\n".join(blocks))
 
 
 def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states: list[str] | None = None) -> dict[str, StateLeakage]:
-    """Read each state's currents out of ngspice's stdout (`@state` blocks); check convergence
-    and the output level.  `states` defaults to every input state."""
+    """Read each state's currents out of ngspice's output (`@state` blocks, stderr merged in);
+    check convergence, the output level and that supply and ground sides agree.  `states`
+    defaults to every input state.  Raises StateError; `deck` None leaves the deck unnamed
+    (the caller names it)."""
     expect = truth_table(function(cell), cell.inputs)
     segs = {}
     for part in out.split("@state ")[1:]:
@@ -53,21 +88,26 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
         segs[st.strip()] = rest
     res = {}
     for st in states or all_states(cell.inputs):
-        where = f"{cell.name} state {cell_state(cell, st)} ({label}, deck {deck})"
+        where = f"{cell.name} state {cell_state(cell, st)} ({label}" + (f", deck {deck})" if deck else ")")
         seg = segs.get(st)
         if seg is None:
-            raise CrellError(f"{where}: ngspice never reached this state")
+            raise StateError(where, "ngspice never reached this state")
         bad = FAILED.search(seg)
         v = printed(seg)
-        keys = ("i(vvpwr)", "i(vvpb)", f"v({cell.output.lower()})")
-        if bad or not all(k in v for k in keys):
-            raise CrellError(f"{where}: operating point did not converge ({bad.group(0) if bad else 'no values'})")
-        vout, want = v[keys[2]], corner.vdd if expect[st] else 0.0
+        vkey = f"v({cell.output.lower()})"
+        if bad or not all(k in v for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey)):
+            raise StateError(where, f"operating point did not converge ({bad.group(0) if bad else 'no values'})")
+        vout, want = v[vkey], corner.vdd if expect[st] else 0.0
         if abs(vout - want) > FULL_LEVEL * corner.vdd:
-            raise CrellError(f"{where}: output {cell.output} = {vout:.4g} V is not a full logic "
-                             f"{int(expect[st])} (want {want:g} V within {FULL_LEVEL:.0%} of VDD)")
+            raise StateError(where, f"output {cell.output} = {vout:.4g} V is not a full logic "
+                                    f"{int(expect[st])} (want {want:g} V within {FULL_LEVEL:.0%} of VDD)")
         p = -corner.vdd * (v["i(vvpwr)"] + v["i(vvpb)"])
-        res[st] = StateLeakage(st, p, v["i(vvpwr)"], v["i(vvpb)"], vout)
+        pg = corner.vdd * (v["i(vvgnd)"] + v["i(vvnb)"])
+        if abs(p - pg) > sides_limit(p, pg, corner.vdd):
+            raise StateError(where, f"supply side {p:.6g} W and ground side {pg:.6g} W disagree by "
+                                    f"{abs(p - pg):.3g} W (limit {sides_limit(p, pg, corner.vdd):.3g} W: "
+                                    f"{SIDES_REL:g} relative or {SIDES_ABS:g} A x VDD)")
+        res[st] = StateLeakage(st, p, pg, v["i(vvpwr)"], v["i(vvpb)"], v["i(vvgnd)"], v["i(vvnb)"], vout)
     return res
 
 
@@ -76,7 +116,17 @@ def cell_state(cell: Cell, st: str) -> str:
 
 
 def measure_leakage(cell: Cell, corner: Corner, models: str) -> dict[str, StateLeakage]:
+    return measure_leakage_run(cell, corner, models)[0]
+
+
+def measure_leakage_run(cell: Cell, corner: Corner, models: str) -> tuple[dict[str, StateLeakage], Run]:
+    """measure_leakage, with the run (its cost).  Pool-friendly."""
     deck = leakage_deck(cell, corner, models)
     label = f"leakage {corner.name}"
-    out = run_deck(deck, f"{cell.name} {label}", check=False)
-    return parse_states(cell, corner, out, label, deck_path(deck))
+    r = run(deck, f"{cell.name} {label}", check=False)
+    try:
+        got = parse_states(cell, corner, r.out, label, None)
+    except StateError as e:     # a rejected run leaves the cache; the error names the kept deck
+        raise keep_failed(r, e.where, e.why) from e
+    r.raise_on_exit(f"{cell.name} {label}")
+    return got, r

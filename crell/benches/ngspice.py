@@ -4,15 +4,25 @@ The cache key is a hash of the deck text and of every model file it loads (path,
 mtime), so a changed deck or kit is run again.  The cache lives outside the repo
 ($CRELL_CACHE, default ~/.cache/crell).  A deck that ngspice cannot finish raises
 NgspiceError naming the deck.
+
+ngspice writes results to stdout and its warnings (a failed gmin step, the silent
+"Transient op" fallback, a failed .meas) to stderr.  Both go into ONE stream, stdout
+line-buffered (coreutils `stdbuf`), so each message lands in the state or point block it
+belongs to and a bench can name the state or point that failed.  Each run records its
+CPU time (the child's rusage) and ngspice's own analysis time (`rusage all`).
 """
 from __future__ import annotations
 
 import hashlib
+import json
 import os
 import re
+import resource
 import shutil
 import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 from typing import Callable, Iterable
@@ -22,7 +32,14 @@ from ..kit import atomic_write, cache_dir
 
 TEMPLATES = Path(__file__).parent / "templates"
 FAILED = re.compile(r"(simulation\(s\) aborted|Timestep too small|singular matrix|"
-                   r"no such vector|Error:|error:|could not find|unknown subckt|cannot open)", re.I)
+                   r"no such vector|Error:|error:|could not find|unknown subckt|cannot open|"
+                   # ngspice 45's silent fallback when .op does not converge (README.optran):
+                   # its end state is a charging transient, never an operating point
+                   r"Transient op started|gmin stepping failed|source stepping failed|"
+                   r"could not be simulated|not available or has zero length)", re.I)
+# every deck switches the fallback off; the messages above still catch it if it ran
+NO_OPTRAN = "optran 1 1 1 0 10u 0"
+_ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 class NgspiceError(CrellError):
@@ -48,39 +65,107 @@ def deck_path(deck: str) -> Path:
     return cache_dir() / "runs" / _fingerprint(deck) / "deck.sp"
 
 
+@dataclass(frozen=True)
+class Run:
+    """One deck's output (stdout and stderr in order) and what it cost."""
+    out: str
+    deck: Path          # where the deck is kept (named in errors)
+    cpu: float = 0.0    # s, ngspice's user + system CPU; 0 when served from the cache
+    analysis: float = 0.0   # s, ngspice's own 'Total analysis time' (its clock, not CPU)
+    wall: float = 0.0       # s, the ngspice process's wall time
+    fresh: bool = False     # run now, not served from the cache
+    rc: int = 0             # ngspice's exit code; non-zero runs are kept under failed/, never cached
+
+    def raise_on_exit(self, label: str) -> None:
+        """After a reader found nothing to name: a non-zero exit is still an error."""
+        if self.rc != 0:
+            raise NgspiceError(f"{label}: ngspice exited {self.rc}; deck {self.deck}")
+
+
+@dataclass
+class RunStats:
+    """Summed over runs: decks run now, decks from the cache, CPU and analysis seconds."""
+    decks: int = 0
+    cached: int = 0
+    cpu: float = 0.0
+    analysis: float = 0.0
+    wall: float = 0.0
+
+    def add(self, r: Run) -> None:
+        if r.fresh:
+            self.decks += 1
+            self.cpu += r.cpu
+            self.analysis += r.analysis
+            self.wall += r.wall
+        else:
+            self.cached += 1
+
+
+def _child_cpu() -> float:
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
 def run_deck(deck: str, label: str, check: bool = True) -> str:
-    """Run `deck` (text) in batch mode and return its stdout; `label` names it in errors.
+    """Run `deck` (text) in batch mode and return its output; `label` names it in errors.
 
     check=False leaves reading failures to the caller (a bench that names the failing state).
     """
+    return run(deck, label, check).out
+
+
+def run(deck: str, label: str, check: bool = True) -> Run:
+    """As run_deck, with the run's cost.  With check=False a failed run (a non-zero exit) is
+    returned, not raised, so the caller's reader can name the state or point that failed
+    (then `raise_on_exit`); it is kept under failed/, never cached."""
     key = _fingerprint(deck)
     folder = cache_dir() / "runs" / key
     done = folder / "stdout.txt"
     if done.exists():
-        return done.read_text()
+        return Run(done.read_text(), folder / "deck.sp")
     work = folder.with_name(f".{key}.{os.getpid()}")
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     (work / "deck.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True,
+    # one process runs one ngspice at a time (a pool worker), so the children's CPU delta is this run's
+    cpu0, t0 = _child_cpu(), time.monotonic()
+    p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work, text=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                        env={**os.environ, "OMP_NUM_THREADS": "1"})
+    cpu, wall = _child_cpu() - cpu0, time.monotonic() - t0
     out = p.stdout
-    bad = FAILED.search(out + "\n" + p.stderr)
+    m = _ANALYSIS.search(out)
+    bad = FAILED.search(out)
     if p.returncode != 0 or (bad and check):
         keep = cache_dir() / "failed" / key
         shutil.rmtree(keep, ignore_errors=True)
         keep.parent.mkdir(parents=True, exist_ok=True)
-        (work / "stderr.txt").write_text(p.stderr)
         (work / "stdout.txt").write_text(out)
         os.replace(work, keep)
+        if not check:
+            return Run(out, keep / "deck.sp", cpu, float(m.group(1)) if m else 0.0, wall, True, p.returncode)
         why = bad.group(0) if bad else f"exit {p.returncode}"
         raise NgspiceError(f"{label}: ngspice failed ({why}); deck {keep / 'deck.sp'}")
+    analysis = float(m.group(1)) if m else 0.0
+    atomic_write(work / "stats.json", json.dumps({"cpu": cpu, "analysis": analysis, "wall": wall}))
     atomic_write(work / "stdout.txt", out)
     if folder.exists():
         shutil.rmtree(work, ignore_errors=True)   # another worker finished the same deck
     else:
         os.replace(work, folder)
-    return out
+    return Run(out, folder / "deck.sp", cpu, analysis, wall, True)
+
+
+def keep_failed(r: Run, label: str, why: str) -> NgspiceError:
+    """A run whose output a bench found wrong: move it out of the cache (a failure is never
+    served as a result) and return the error naming `label`, `why` and the kept deck."""
+    folder = r.deck.parent
+    keep = cache_dir() / "failed" / folder.name
+    if folder.exists() and folder.parent == cache_dir() / "runs":
+        shutil.rmtree(keep, ignore_errors=True)
+        keep.parent.mkdir(parents=True, exist_ok=True)
+        os.replace(folder, keep)
+    return NgspiceError(f"{label}: {why}; deck {keep / 'deck.sp'}")
 
 
 def pool_map(fn: Callable, tasks: Iterable, jobs: int) -> list:

@@ -1,13 +1,26 @@
-"""Timing bench: NLDM cell_rise / cell_fall / rise_transition / fall_transition per arc, and
-input pin capacitance, from transient runs (one deck per arc, input slew and load).
+"""Timing bench: NLDM cell_rise / cell_fall / rise_transition / fall_transition per timing
+arc, and input pin capacitance, from transient runs.
 
-Side inputs sit at a non-controlling (sensitising) state.  Delay and slew thresholds are
-the kit header's.  Results are SI: seconds and farads.
+One ngspice process per (arc, side state): every (input slew, load) point of the grid is
+run in it by `alter` of the input ramp and the load, with control-mode `meas` and
+`destroy all` between points (a failed point can never read the previous point's
+vectors).  Every measured edge is its own transient starting from its own operating
+point, so every internal node (the one between series pull-up devices too) starts
+settled, whatever the bench's hold times.  Integration: gear, chgtol=1e-16 and trtol=0.5
+with no small fixed step (at the default chgtol the truncation-error control hardly acts
+on fF nodes); tests/test_timing.py holds it against a tight-step reference.
+
+Arcs: a pin whose output changes the same way in every sensitising side state is unate
+and gets one Liberty timing group; a pin that is positive in some side states and negative
+in others (XOR) gets one `positive_unate` and one `negative_unate` group, each from its
+own side states.  A group with several side states (OAI21's A has three) holds, value by
+value, the largest over them: the sign-off convention.  Results are SI: seconds, farads.
 """
 from __future__ import annotations
 
 import itertools
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -17,54 +30,74 @@ from ..errors import CrellError
 from ..liberty.header import Thresholds
 from ..netlist.parse import Cell
 from ..netlist.topology import function
-from .ngspice import deck_path, pool_map, run_deck, template
+from .ngspice import FAILED, NO_OPTRAN, Run, keep_failed, run, template
 
 # default NLDM grid (SI), geometric over the kit's hd_1 range: 10 input slews 0.01-1.5 ns,
 # 8 loads 0.5 fF-0.15 pF.  A 3x3 grid put OpenSTA's interpolation up to 24 % off SPICE
 # between points (delay is not monotonic in slew at light load); this grid keeps it under 4 %.
 SLEWS = [float(f"{x:.4g}") * 1e-9 for x in np.geomspace(0.01, 1.5, 10)]
 LOADS = [float(f"{x:.4g}") * 1e-12 for x in np.geomspace(0.0005, 0.15, 8)]
-SETTLED = 0.02          # the output must be within 2 % of VDD of its rail before the next edge
+SETTLED = 0.02          # the output must end within 2 % of VDD of its rail
+LEAD = 0.0              # ns before the edge: none, the transient starts from its operating point
+
+# integration accuracy per use (.option line, and a fixed maximum step in ns or None)
+ACCURACY = {
+    # the bench: no small fixed step; the step cap is a tenth of the edge's base stop time
+    # (ngspice's own default, a fiftieth, costs 20 % more CPU for no accuracy: measured
+    # against the reference on NAND2 and OAI21, worst 0.26 % either way)
+    "bench": ("reltol=1e-4 gmin=1e-15 method=gear chgtol=1e-16 trtol=0.5", None),
+    # the tight-step reference the bench is tested against (tests only: ~1.4 s CPU a point)
+    "reference": ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp: 0.0002),
+    # the off-grid check's direct runs: the spine bench's small fixed step, a 41st of the
+    # ramp within 0.49-1.9 ps (off-round: a round cap let ngspice end on a ~1e-24 s sliver)
+    "check": ("reltol=1e-4 gmin=1e-15 method=gear", lambda ramp: max(0.00049, min(0.0019, ramp / 41))),
+}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @dataclass(frozen=True)
 class Arc:
+    """One Liberty timing group: related pin, sense, and the side states it is measured in."""
     pin: str
-    side: tuple[tuple[str, int], ...]     # the other inputs' sensitising values
-    sense: str                            # Liberty timing_sense over all side states
-    positive: bool                        # the output follows the pin in this side state
+    sense: str                                     # positive_unate | negative_unate
+    sides: tuple[tuple[tuple[str, int], ...], ...]  # each: the other inputs' values
 
     @property
-    def side_text(self) -> str:
-        return " ".join(f"{p}={v}" for p, v in self.side) or "none"
+    def positive(self) -> bool:
+        return self.sense == "positive_unate"
+
+
+def side_text(side: tuple[tuple[str, int], ...]) -> str:
+    return " ".join(f"{p}={v}" for p, v in side) or "none"
 
 
 def arcs(cell: Cell) -> list[Arc]:
-    """One arc per input pin, the first sensitising side state in binary order."""
+    """Every timing group of the cell: one per unate pin, two per non-unate pin."""
     f = function(cell)
     out = []
     for pin in cell.inputs:
         others = [p for p in cell.inputs if p != pin]
-        pos = neg = False
-        first = None
+        by_sense: dict[str, list] = {"positive_unate": [], "negative_unate": []}
         for bits in itertools.product((0, 1), repeat=len(others)):
             v = dict(zip(others, map(bool, bits)))
             lo, hi = f.eval({**v, pin: False}), f.eval({**v, pin: True})
             if lo != hi:
-                pos |= hi
-                neg |= lo
-                if first is None:
-                    first = (tuple(zip(others, bits)), hi)
-        if first is None:
+                by_sense["positive_unate" if hi else "negative_unate"].append(tuple(zip(others, bits)))
+        if not any(by_sense.values()):
             raise CrellError(f"{cell.path}:{cell.line} ({cell.name}): output does not depend on {pin}")
-        sense = "non_unate" if pos and neg else ("positive_unate" if pos else "negative_unate")
-        out.append(Arc(pin, first[0], sense, first[1]))
+        out.extend(Arc(pin, s, tuple(sides)) for s, sides in by_sense.items() if sides)
     return out
+
+
+def pin_sense(cell: Cell, pin: str) -> str:
+    """The pin's sense over all its side states (non_unate if it has both kinds of arc)."""
+    senses = {a.sense for a in arcs(cell) if a.pin == pin}
+    return senses.pop() if len(senses) == 1 else "non_unate"
 
 
 @dataclass(frozen=True)
 class Point:
-    """One measured grid point of one arc (SI units)."""
+    """One measured grid point of one arc in one side state (SI units)."""
     cell_rise: float
     cell_fall: float
     rise_transition: float
@@ -73,50 +106,115 @@ class Point:
     fall_capacitance: float
 
 
-def timing_deck(cell: Cell, arc: Arc, corner: Corner, th: Thresholds, models: str,
-                slew: float, load: float) -> str:
-    """Deck for one arc at input slew `slew` (s) and load `load` (F)."""
+@dataclass(frozen=True)
+class Task:
+    """One deck: an arc in one side state over a list of (input slew s, load F) points."""
+    cell: Cell
+    arc: Arc
+    side: tuple[tuple[str, int], ...]
+    corner: Corner
+    points: tuple[tuple[float, float], ...]
+    deck: str
+    tstops: tuple[tuple[float, float], ...]      # per point: (rise edge, fall edge) stop times, ns
+
+    @property
+    def label(self) -> str:
+        return (f"{self.cell.name} arc {self.arc.pin}->{self.cell.output} {self.arc.sense} "
+                f"side {side_text(self.side)} {self.corner.name}")
+
+
+def _ramp(slew: float, th: Thresholds, edge: str) -> float:
+    """0-100 % ramp time (ns) whose lower-upper threshold time, derated, is the input slew."""
+    lo, hi = ((th.slew_lower_rise, th.slew_upper_rise) if edge == "rise"
+              else (th.slew_lower_fall, th.slew_upper_fall))
+    return slew / th.derate / ((hi - lo) / 100.0) * 1e9
+
+
+def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str,
+         points, accuracy: str = "bench", hold: float = 1.0, lead: float = LEAD,
+         stop_scale: dict | None = None) -> Task:
+    """The deck for `arc` in side state `side` at every (input slew s, load F) point.
+
+    `hold` scales the time after each edge and `lead` (ns) is the wait at the operating point
+    before it (tests: doubling the one and adding the other must change nothing);
+    `stop_scale` {point index: factor} cuts single points short (tests of a failing point).
+    """
     vdd = corner.vdd
-    ns = 1e9
-    # 0-100 % ramp times (ns) whose lower-upper threshold time, derated, is the input slew
-    ramp = slew / th.derate / ((th.slew_upper_rise - th.slew_lower_rise) / 100.0) * ns
-    ramp_f = slew / th.derate / ((th.slew_upper_fall - th.slew_lower_fall) / 100.0) * ns
-    hold = 3 * max(ramp, ramp_f) + 0.5 + 60.0 * load * 1e12     # ns: 60 ns per pF of load
-    t1 = 0.1
-    t2 = t1 + ramp
-    t3 = t2 + hold
-    t4 = t3 + ramp_f
-    tstop = t4 + hold
-    # step cap (ns): a round cap (0.002) let ngspice end on a ~1e-24 s sliver and abort
-    # ('timestep too small'); an off-round cap does not
-    tmax = max(0.00049, min(0.0019, min(ramp, ramp_f) / 41))
-    d1 = "RISE" if arc.positive else "FALL"
-    d2 = "FALL" if arc.positive else "RISE"
+    options, tmax = ACCURACY[accuracy]
+    g = lambda x: f"{x:.6g}"
+    out_th = {"rise": th.output_rise / 100 * vdd, "fall": th.output_fall / 100 * vdd}
+    in_th = {"rise": th.input_rise / 100 * vdd, "fall": th.input_fall / 100 * vdd}
 
     def slew_vals(d):   # trigger first crossing, target second, in the edge's direction
-        if d == "RISE":
+        if d == "rise":
             return th.slew_lower_rise / 100 * vdd, th.slew_upper_rise / 100 * vdd
         return th.slew_upper_fall / 100 * vdd, th.slew_lower_fall / 100 * vdd
 
-    s1a, s1b = slew_vals(d1)
-    s2a, s2b = slew_vals(d2)
-    out_th = lambda d: (th.output_rise if d == "RISE" else th.output_fall) / 100 * vdd
-    g = lambda x: f"{x:.6g}"
-    return template("timing.sp").substitute(
-        cell=cell.name, pin=arc.pin, output=cell.output, sense=arc.sense, side=arc.side_text,
-        slew=g(slew * ns), load=g(load * 1e12), slew_lo=g(th.slew_lower_rise), slew_hi=g(th.slew_upper_rise),
-        derate=g(th.derate), temp=g(corner.temp), vdd=g(vdd), models=models, subckt=cell.subckt(),
-        pins=" ".join(cell.ports),
-        sources="\n".join(f"VIN_{p} {p} 0 {vdd * v:g}" for p, v in arc.side),
-        t1=g(t1), t2=g(t2), t3=g(t3), t4=g(t4), tstop=g(tstop), tend=g(tstop + 0.05), tstep=g(tmax), tmax=g(tmax),
-        dir1=d1.lower(), dir2=d2.lower(), DIR1=d1, DIR2=d2,
-        vin_r=g(th.input_rise / 100 * vdd), vin_f=g(th.input_fall / 100 * vdd),
-        vout1=g(out_th(d1)), vout2=g(out_th(d2)), s1a=g(s1a), s1b=g(s1b), s2a=g(s2a), s2b=g(s2b))
+    edge_t = template("timing_edge.sp")
+    blocks, stops = [], []
+    for k, (slew, load) in enumerate(points):
+        pair = []
+        for edge in ("rise", "fall"):
+            ramp = _ramp(slew, th, edge)
+            out_edge = edge if arc.positive else ("fall" if edge == "rise" else "rise")
+            # after the edge: 3 ramps + 0.5 ns + 60 ns per pF of load; the output must be
+            # settled by then (checked), and the step cap stays that of the base stop time
+            after = 3 * ramp + 0.5 + 60.0 * load * 1e12
+            base = lead + ramp + after
+            tstop = (lead + ramp + hold * after) * (stop_scale or {}).get(k, 1.0)
+            # ngspice's first step is min(tstop / 100, tstep) / 10: a tstep of base / 100 makes
+            # it, and so every step up to the measured crossings, independent of the hold
+            cap = tmax(ramp) if tmax else base / 10
+            tran = f"{g(min(cap, base / 100))}n {g(tstop)}n 0 {g(cap)}n"
+            s1, s2 = slew_vals(out_edge)
+            v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            blocks.append(edge_t.substitute(
+                k=k, edge=edge, slew=g(slew * 1e9), ramp=g(ramp), load=g(load * 1e12), output=cell.output,
+                out_edge=out_edge, pin=arc.pin, v0=g(v0), v1=g(v1), t0=g(lead), tran=tran,
+                vin=g(in_th[edge]), EDGE=edge.upper(), vout=g(out_th[out_edge]), OUT_EDGE=out_edge.upper(),
+                s1=g(s1), s2=g(s2), tend=g(tstop * (1 - 1e-4)),
+                # the pin's charge over the edge's base window: a node that creeps on for
+                # nanoseconds after the output has switched (XOR2's n1) must not make the
+                # pin capacitance depend on the hold
+                tq=g(min(base, tstop) * (1 - 1e-4))))
+            pair.append(tstop)
+        stops.append(tuple(pair))
+    deck = template("timing.sp").substitute(
+        cell=cell.name, pin=arc.pin, output=cell.output, sense=arc.sense, side=side_text(side),
+        temp=g(corner.temp), npoints=len(points), models=models, options=options, subckt=cell.subckt(),
+        pins=" ".join(cell.ports), vdd=g(vdd), no_optran=NO_OPTRAN,
+        sources="\n".join(f"VIN_{p} {p} 0 {vdd * v:g}" for p, v in side),
+        edges="\n".join(blocks))
+    return Task(cell, arc, tuple(side), corner, tuple(points), deck, tuple(stops))
 
 
-def _meas(out: str) -> dict[str, float]:
+def tasks(cell: Cell, corner: Corner, th: Thresholds, models: str, points, accuracy: str = "bench",
+          hold: float = 1.0, lead: float = LEAD) -> list[Task]:
+    """One task per (timing group, side state) of the cell."""
+    return [task(cell, a, side, corner, th, models, points, accuracy, hold, lead)
+            for a in arcs(cell) for side in a.sides]
+
+
+def run_task(t: Task) -> Run:
+    """Run one task's deck (pool-friendly); read it with read_task."""
+    return run(t.deck, t.label, check=False)
+
+
+def _blocks(out: str) -> dict[tuple[int, str], str | None]:
+    """Each edge's output, from its `@edge k rise` line to its `@done k rise` line (None if
+    ngspice never printed the end)."""
+    blocks = {}
+    for part in re.split(r"^@edge ", out, flags=re.M)[1:]:
+        head, _, rest = part.partition("\n")
+        k, edge = head.split()
+        done = re.search(rf"^@done {k} {edge}$", rest, re.M)
+        blocks[(int(k), edge)] = rest[:done.start()] if done else None
+    return blocks
+
+
+def _values(text: str) -> dict[str, float]:
     vals = {}
-    for line in out.splitlines():
+    for line in text.splitlines():
         parts = line.split()
         if len(parts) >= 3 and parts[1] == "=":
             try:
@@ -126,50 +224,58 @@ def _meas(out: str) -> dict[str, float]:
     return vals
 
 
-def _run(task) -> dict[str, float]:
-    deck, label = task
-    return _meas(run_deck(deck, label))
+def read_task(t: Task, r: Run) -> list[Point]:
+    """Every point's values; any point that failed (ngspice error, a measurement missing, the
+    transient cut short, the output not settled) is an error naming the cell, arc, side state,
+    input slew, load and deck, and no value of the deck is used."""
+    vdd = t.corner.vdd
+    blocks = _blocks(r.out)
+    res = []
+    for k, (slew, load) in enumerate(t.points):
+        m = {}
+        for j, edge in enumerate(("rise", "fall")):
+            where = f"{t.label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF ({t.arc.pin} {edge})"
+            text = blocks.get((k, edge))
+            if text is None:
+                raise keep_failed(r, where, "ngspice never finished this point")
+            bad = FAILED.search(text)
+            v = _values(text)
+            miss = [x for x in ("delay", "slew", "charge", "vend", "tlast") if x not in v or not math.isfinite(v[x])]
+            if bad or miss:
+                why = bad.group(0).strip() if bad else f"measurement(s) {' '.join(miss)} failed"
+                raise keep_failed(r, where, f"point failed ({why})")
+            if v["tlast"] < t.tstops[k][j] * 1e-9 * (1 - 1e-5):
+                raise keep_failed(r, where, f"transient stopped at {v['tlast']:.4g} s of {t.tstops[k][j]:.4g} ns")
+            out_rises = (edge == "rise") == t.arc.positive
+            want = vdd if out_rises else 0.0
+            if abs(v["vend"] - want) > SETTLED * vdd:
+                raise keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vend']:.4g} V at the end, "
+                                            f"want {want:g})")
+            m[edge] = v
+        # the output rises on the pin's rising edge if the arc is positive
+        up, down = (m["rise"], m["fall"]) if t.arc.positive else (m["fall"], m["rise"])
+        res.append(Point(up["delay"], down["delay"], up["slew"], down["slew"],
+                         abs(m["rise"]["charge"]) / vdd, abs(m["fall"]["charge"]) / vdd))
+    r.raise_on_exit(t.label)
+    return res
 
 
-def point_tasks(cell: Cell, arc: Arc, corner: Corner, th: Thresholds, models: str,
-                points: list[tuple[float, float]]) -> list[tuple[str, str]]:
-    """(deck, label) per (input slew, load) point, to run with run_point."""
-    return [(timing_deck(cell, arc, corner, th, models, s, c),
-             f"{cell.name} arc {arc.pin}->{cell.output} slew {s * 1e9:.4g} ns load {c * 1e12:.4g} pF {corner.name}")
-            for s, c in points]
+def measure(t: Task) -> tuple[list[Point], Run]:
+    """Run and read one task (pool-friendly)."""
+    r = run_task(t)
+    return read_task(t, r), r
 
 
-def run_point(task: tuple[str, str]) -> dict[str, float]:
-    """Run one timing deck; its .meas values by name.  Pool-friendly."""
-    deck, label = task
-    return _meas(run_deck(deck, label))
-
-
-def read_point(cell: Cell, arc: Arc, corner: Corner, task: tuple[str, str], m: dict[str, float]) -> Point:
-    deck, label = task
-    need = ("delay1", "delay2", "slew1", "slew2", "q1", "q2", "vend1", "vend2")
-    miss = [k for k in need if k not in m or not math.isfinite(m[k])]
-    if miss:
-        raise CrellError(f"{label}: measurement(s) {' '.join(miss)} failed; deck {deck_path(deck)}")
-    vdd = corner.vdd
-    end1 = vdd if arc.positive else 0.0
-    for k, want in (("vend1", end1), ("vend2", vdd - end1)):
-        if abs(m[k] - want) > SETTLED * vdd:
-            raise CrellError(f"{label}: output did not settle ({k} = {m[k]:.4g} V, want {want:g}); "
-                             f"deck {deck_path(deck)}")
-    # edge 1 is the pin rising; the output rises on it if the arc is positive
-    rise_d, fall_d = (m["delay1"], m["delay2"]) if arc.positive else (m["delay2"], m["delay1"])
-    rise_s, fall_s = (m["slew1"], m["slew2"]) if arc.positive else (m["slew2"], m["slew1"])
-    return Point(rise_d, fall_d, rise_s, fall_s, abs(m["q1"]) / vdd, abs(m["q2"]) / vdd)
-
-
-def tables(points: list[Point], n_slews: int, n_loads: int) -> dict:
-    """NLDM tables (index_1 = input_net_transition, index_2 = total_output_net_capacitance)
-    from the grid's points in slew-major order, and the pin capacitance at the grid's middle."""
+def tables(sides: list[list[Point]], n_slews: int, n_loads: int) -> dict:
+    """NLDM tables of one timing group (index_1 = input_net_transition, index_2 =
+    total_output_net_capacitance) from its side states' points in slew-major order: value by
+    value the largest over the side states.  Pin capacitance: the grid's middle, the largest
+    over the side states.  `per_side` keeps each side state's own tables."""
     shape = (n_slews, n_loads)
-    out = {k: np.array([getattr(p, k) for p in points]).reshape(shape)
-           for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    mid = points[(n_slews // 2) * n_loads + n_loads // 2]
-    out["rise_capacitance"] = mid.rise_capacitance
-    out["fall_capacitance"] = mid.fall_capacitance
+    per = [{k: np.array([getattr(p, k) for p in pts]).reshape(shape) for k in TABLES} for pts in sides]
+    out = {k: np.max([p[k] for p in per], axis=0) for k in TABLES}
+    mid = (n_slews // 2) * n_loads + n_loads // 2
+    out["rise_capacitance"] = max(pts[mid].rise_capacitance for pts in sides)
+    out["fall_capacitance"] = max(pts[mid].fall_capacitance for pts in sides)
+    out["per_side"] = per
     return out

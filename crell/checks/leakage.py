@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..benches.leakage import cell_state, parse_states, sources
-from ..benches.ngspice import deck_path, pool_map, run_deck, template
+from ..benches.ngspice import NO_OPTRAN, deck_path, pool_map, run_deck, template
 from ..corner import Corner
 from ..kit import Kit
 from ..liberty.read import read_library
@@ -41,7 +41,7 @@ def direct_deck(kit: Kit, cell: Cell, corner: Corner, state: str) -> str:
     return template("leakage_direct.sp").substitute(
         cell=cell.name, state=cell_state(cell, state), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         models=kit.full_lib_line(), subckt=cell.subckt(), pins=" ".join(cell.ports),
-        sources=sources(cell, levels), output=cell.output)
+        sources=sources(cell, levels), output=cell.output, no_optran=NO_OPTRAN)
 
 
 def _direct(task):

@@ -1,6 +1,10 @@
 """Independent delay and slew check: OpenSTA's report_dcalc, at points the NLDM grid never saw,
-against a direct transient run (the FULL kit model library) at the same input slew and load.
-Bound: 5 % or 2 ps, whichever is larger.
+against direct transient runs (the FULL kit model library, a small fixed step) at the same
+input slew and load.  Bound: 5 % or 2 ps, whichever is larger.
+
+Every kind of arc is covered: a unate pin with one side state, a unate pin with several
+(the direct value is the largest over its side states, as the Liberty must hold), and a
+non-unate pin (each sense's group against its own side states).
 """
 from __future__ import annotations
 
@@ -11,6 +15,7 @@ from pathlib import Path
 from ..benches import timing
 from ..benches.ngspice import pool_map
 from ..corner import Corner
+from ..errors import CrellError
 from ..kit import Kit
 from ..liberty.header import kit_header, thresholds
 from ..liberty.read import read_library
@@ -25,6 +30,8 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 class DelayRow:
     cell: str
     pin: str
+    sense: str
+    sides: int      # side states the direct value is the largest over
     table: str
     slew: float     # s
     load: float     # F
@@ -58,29 +65,51 @@ def check_points(slews: list[float], loads: list[float]) -> list[tuple[float, fl
     return [(s[i], c[j]) for i, j in dict.fromkeys(picks)]
 
 
+def arc_kind(arc: timing.Arc, cell: Cell) -> str:
+    """'non-unate', 'unate, several side states' or 'unate, one side state'."""
+    if timing.pin_sense(cell, arc.pin) == "non_unate":
+        return "non-unate"
+    return "unate, several side states" if len(arc.sides) > 1 else "unate, one side state"
+
+
 def check_timing(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Corner, work: Path,
                  models: str | None = None, grid=None,
                  jobs: int = 1) -> list[DelayRow]:
     th = thresholds(kit_header(kit.cell_liberty))
     models = models or kit.full_lib_line()
-    points = []             # (cell, arc, slew s, load F)
+    points = []             # (cell, pin, slew s, load F)
+    tasks = []              # (cell, arc, side, [(slew, load)])
     lib_units = None
     for path in libs:
         lib = read_library(path)
         lib_units = lib.units
         for name, lc in lib.cells.items():
             cell = cells[name]
-            for arc in timing.arcs(cell):
-                i1, i2, _ = lc.timing[arc.pin]["cell_rise"]
-                for s, c in (grid(list(i1), list(i2)) if grid else check_points(list(i1), list(i2))):
-                    points.append((cell, arc, s * lib_units["time"], c * lib_units["capacitance"]))
+            for pin in cell.inputs:
+                i1, i2, _ = next(iter(lc.pin_timing(pin).values()))["cell_rise"]
+                pts = [(s * lib_units["time"], c * lib_units["capacitance"])
+                       for s, c in (grid(list(i1), list(i2)) if grid else check_points(list(i1), list(i2)))]
+                points.extend((cell, pin, s, l) for s, l in pts)
+                for arc in timing.arcs(cell):
+                    if arc.pin == pin:
+                        tasks.extend((cell, arc, side, pts) for side in arc.sides)
     t, cap = lib_units["time"], lib_units["capacitance"]
-    sta = dcalc(libs, [(c, a.pin, s / t, l / cap) for c, a, s, l in points], work)
-    tasks = [timing.point_tasks(c, a, corner, th, models, [(s, l)])[0] for c, a, s, l in points]
-    spice = [timing.read_point(c, a, corner, task, m)
-             for (c, a, _, _), task, m in zip(points, tasks, pool_map(timing.run_point, tasks, jobs))]
+    sta = dcalc(libs, [(c, pin, s / t, l / cap) for c, pin, s, l in points], work)
+    decks = [timing.task(c, a, side, corner, th, models, pts, accuracy="check") for c, a, side, pts in tasks]
+    measured = pool_map(timing.measure, decks, jobs)
+    spice: dict[tuple, list] = {}       # (cell, pin, sense, slew, load) -> [Point per side state]
+    for (c, a, _, pts), (got, _) in zip(tasks, measured):
+        for (s, l), p in zip(pts, got):
+            spice.setdefault((c.name, a.pin, a.sense, s, l), []).append(p)
     rows = []
-    for (c, a, s, l), st, sp in zip(points, sta, spice):
-        for k in KINDS:
-            rows.append(DelayRow(c.name, a.pin, k, s, l, st[k] * t, getattr(sp, k)))
+    for (c, pin, s, l), st in zip(points, sta):
+        for arc in timing.arcs(c):
+            if arc.pin != pin:
+                continue
+            sides = spice[(c.name, pin, arc.sense, s, l)]
+            for k in KINDS:
+                if (arc.sense, k) not in st:
+                    raise CrellError(f"{c.name} {pin}: OpenSTA reports no {arc.sense} {k} arc")
+                rows.append(DelayRow(c.name, pin, arc.sense, len(sides), k, s, l, st[(arc.sense, k)] * t,
+                                     max(getattr(p, k) for p in sides)))
     return rows

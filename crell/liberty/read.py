@@ -19,8 +19,14 @@ class LibCell:
     output: str
     cell_leakage_power: float                            # library units
     leakage: list[tuple[str, float]]                     # (when, value) in file order, library units
-    timing: dict[str, dict[str, tuple]] = field(default_factory=dict)   # related_pin -> table -> (i1, i2, values)
+    # (related_pin, timing_sense) -> table -> (index_1, index_2, values)
+    timing: dict[tuple[str, str], dict[str, tuple]] = field(default_factory=dict)
     capacitance: dict[str, float] = field(default_factory=dict)
+    pins: dict[str, Group] = field(default_factory=dict)    # every pin group by name
+
+    def pin_timing(self, pin: str) -> dict[str, dict[str, tuple]]:
+        """timing_sense -> tables of the groups whose related_pin is `pin`."""
+        return {sense: t for (p, sense), t in self.timing.items() if p == pin}
 
 
 @dataclass
@@ -57,6 +63,7 @@ def read_library(path: Path) -> Library:
         lc = LibCell(name, _s(out["function"]), _s(out.args[0]), float(c["cell_leakage_power"]),
                      [(_s(g["when"]), float(g["value"])) for g in c.get_groups("leakage_power")])
         for p in c.get_groups("pin"):
+            lc.pins[_s(p.args[0])] = p
             if _s(p["direction"]) == "input" and p["capacitance"] is not None:
                 lc.capacitance[_s(p.args[0])] = float(p["capacitance"])
         for t in out.get_groups("timing"):
@@ -65,6 +72,9 @@ def read_library(path: Path) -> Library:
                 tabs[g.group_name] = (np.array(_floats(g["index_1"])), np.array(_floats(g["index_2"])),
                                       np.array([_floats(r) for r in g.get_attributes("values")[0]]
                                                if isinstance(g["values"], list) else [_floats(g["values"])]))
-            lc.timing[_s(t["related_pin"])] = tabs
+            key = (_s(t["related_pin"]), _s(t["timing_sense"]))
+            if key in lc.timing:
+                raise CrellError(f"{path}: cell {name}: two timing groups for related_pin {key[0]} {key[1]}")
+            lc.timing[key] = tabs
         cells[name] = lc
     return Library(path, _s(lib.args[0]), lib, units(lib), cells)

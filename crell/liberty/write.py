@@ -5,6 +5,7 @@ written to a temp name and renamed, so a failed run leaves the last good file in
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,6 +13,7 @@ import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from ..corner import Corner
+from ..errors import CrellError
 from ..kit import atomic_write
 from ..netlist.parse import DIFF_LEN, Cell
 from ..states.states import when
@@ -68,8 +70,9 @@ def library(name: str, header: Group, corner: Corner, results: list[CellResult])
         if r.arcs:
             lib.groups.append(_template(r, u))
             break
+    max_tr = float(header["default_max_transition"])
     for r in results:
-        lib.groups.append(_cell(r, u))
+        lib.groups.append(_cell(r, u, max_tr))
     return lib
 
 
@@ -87,7 +90,26 @@ def area(cell: Cell) -> float:
     return sum(d.w * (d.params["l"] + 2 * DIFF_LEN) for d in cell.devices)
 
 
-def _cell(r: CellResult, u) -> Group:
+def max_capacitance(r: CellResult, max_transition: float) -> float:
+    """The largest load (F) at which every output transition of every arc, at every input
+    slew of the grid, is within `max_transition` (s): the grid's largest load if it is,
+    else the load where the worst transition reaches it (linear in load, as NLDM tables
+    interpolate; the worst over slews interpolated this way is never below the true one)."""
+    worst = np.max([np.max(t[k], axis=0) for _, t in r.arcs for k in ("rise_transition", "fall_transition")],
+                   axis=0)               # per load: the worst over arcs, tables and input slews
+    loads = np.array(r.loads)
+    if worst[-1] <= max_transition:
+        return float(loads[-1])
+    j = int(np.argmax(worst > max_transition))
+    if j == 0:
+        raise CrellError(f"{r.cell.path}:{r.cell.line} ({r.cell.name}): output transition "
+                         f"{worst[0] * 1e9:.4g} ns exceeds max_transition {max_transition * 1e9:g} ns "
+                         f"already at the smallest load {loads[0] * 1e12:.4g} pF")
+    f = (max_transition - worst[j - 1]) / (worst[j] - worst[j - 1])
+    return float(loads[j - 1] + f * (loads[j] - loads[j - 1]))
+
+
+def _cell(r: CellResult, u, max_transition: float) -> Group:
     cell = r.cell
     g = Group("cell", [Q(cell.name)])
     _attr(g, "area", round(area(cell), 4))
@@ -105,12 +127,15 @@ def _cell(r: CellResult, u) -> Group:
             _attr(pg, "related_bias_pin", Q(bias))
         _attr(pg, "voltage_name", Q(pin))
         g.groups.append(pg)
-    caps = {arc.pin: t for arc, t in r.arcs}
+    caps: dict[str, tuple[float, float]] = {}      # per pin: the largest over its timing groups
+    for arc, t in r.arcs:
+        old = caps.get(arc.pin, (0.0, 0.0))
+        caps[arc.pin] = (max(old[0], t["rise_capacitance"]), max(old[1], t["fall_capacitance"]))
     for p in cell.inputs:
         pin = Group("pin", [Q(p)])
         _attr(pin, "direction", "input")
         if p in caps:
-            rc, fc = caps[p]["rise_capacitance"] / u["capacitance"], caps[p]["fall_capacitance"] / u["capacitance"]
+            rc, fc = caps[p][0] / u["capacitance"], caps[p][1] / u["capacitance"]
             _attr(pin, "capacitance", float(f"{(rc + fc) / 2:.6g}"))
             _attr(pin, "rise_capacitance", float(f"{rc:.6g}"))
             _attr(pin, "fall_capacitance", float(f"{fc:.6g}"))
@@ -120,8 +145,11 @@ def _cell(r: CellResult, u) -> Group:
     out = Group("pin", [Q(cell.output)])
     _attr(out, "direction", "output")
     _attr(out, "function", Q(r.function))
-    if r.loads:
-        _attr(out, "max_capacitance", float(f"{max(r.loads) / u['capacitance']:.6g}"))
+    if r.arcs:
+        mc = max_capacitance(r, max_transition * u["time"]) / u["capacitance"]
+        step = 10.0 ** (math.floor(math.log10(mc)) - 5)       # 6 digits, rounded down
+        _attr(out, "max_capacitance", float(f"{math.floor(mc / step) * step:.6g}"))
+        _attr(out, "max_transition", max_transition)
     _attr(out, "related_power_pin", Q("VPWR"))
     _attr(out, "related_ground_pin", Q("VGND"))
     for arc, tables in r.arcs:

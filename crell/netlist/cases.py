@@ -47,6 +47,22 @@ CELLS = {
         ("MPA", "Y", "A", "VPWR", "VPB", PFET, WP),
         ("MPB", "Y", "B", "p1", "VPB", PFET, WP),
         ("MPC", "p1", "C", "VPWR", "VPB", PFET, WP)]),
+    # 000 Sec. 3.1, Fig. 4: XOR2 as a CMOS complex gate with inverted inputs (An, Bn from
+    # two input inverters inside the cell); PDN (A-B)|(An-Bn), PUN (A|B)-(An|Bn)
+    "crell_xor2": ("A B VGND VNB VPB VPWR X",
+                   "X = A^B, complex gate with inverted inputs: PDN (A-B)|(An-Bn), PUN (A|B)-(An|Bn)", [
+        ("MNIA", "An", "A", "VGND", "VNB", NFET, WN_BUF),
+        ("MPIA", "An", "A", "VPWR", "VPB", PFET, WP_BUF),
+        ("MNIB", "Bn", "B", "VGND", "VNB", NFET, WN_BUF),
+        ("MPIB", "Bn", "B", "VPWR", "VPB", PFET, WP_BUF),
+        ("MNA", "X", "A", "n1", "VNB", NFET, WN),
+        ("MNB", "n1", "B", "VGND", "VNB", NFET, WN),
+        ("MNAN", "X", "An", "n2", "VNB", NFET, WN),
+        ("MNBN", "n2", "Bn", "VGND", "VNB", NFET, WN),
+        ("MPA", "X", "A", "p1", "VPB", PFET, WP),
+        ("MPB", "X", "B", "p1", "VPB", PFET, WP),
+        ("MPAN", "p1", "An", "VPWR", "VPB", PFET, WP),
+        ("MPBN", "p1", "Bn", "VPWR", "VPB", PFET, WP)]),
 }
 
 

@@ -120,15 +120,15 @@ def measure(kit: Kit, cells=CELLS, slew_idx=SLEW_IDX, load_idx=LOAD_IDX, jobs: i
             for name, (_, _, v) in tabs.items():
                 for (a, b), (s, l) in zip([(a, b) for a in slew_idx for b in load_idx], pts):
                     kit_vals[(c.name, arc.pin, name, s, l)] = float(v[a, b]) * u["time"]
-            jobs_of.append((c, arc, pts, timing.point_tasks(c, arc, corner, th, models, pts)))
+            jobs_of.append((c, arc, pts, [timing.task(c, arc, side, corner, th, models, pts) for side in arc.sides]))
     flat = [t for *_, ts in jobs_of for t in ts]
-    meas = iter(pool_map(timing.run_point, flat, jobs))
+    meas = iter(pool_map(timing.measure, flat, jobs))
     crell_vals = {}
     for c, arc, pts, tasks in jobs_of:
-        for (s, l), t in zip(pts, tasks):
-            p = timing.read_point(c, arc, corner, t, next(meas))
-            for name in TABLES:
-                crell_vals[(c.name, arc.pin, name, s, l)] = getattr(p, name)
+        sides = [next(meas)[0] for _ in tasks]
+        for k, (s, l) in enumerate(pts):
+            for name in TABLES:       # the largest over side states, as Crell's Liberty holds
+                crell_vals[(c.name, arc.pin, name, s, l)] = max(getattr(pts_[k], name) for pts_ in sides)
     return crell_vals, kit_vals
 
 

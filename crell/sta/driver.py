@@ -90,10 +90,12 @@ def leakage_per_state(libs: list[Path], cases: list[tuple[Cell, str]], work: Pat
     return {(c.name, st): power[i.name] for i, (c, st) in zip(insts, cases)}
 
 
-def dcalc(libs: list[Path], points: list[tuple[Cell, str, float, float]], work: Path) -> list[dict[str, float]]:
+def dcalc(libs: list[Path], points: list[tuple[Cell, str, float, float]], work: Path) -> list[dict[tuple[str, str], float]]:
     """OpenSTA report_dcalc at (cell, input pin, slew, load) points, in library units.
 
-    Returns per point {'cell_rise', 'cell_fall', 'rise_transition', 'fall_transition'}.
+    Returns per point {(timing_sense, table): value}: each edge OpenSTA reports ('A ^ -> Y v')
+    gives the sense (the output follows the input: positive_unate) and the table
+    (cell_rise / rise_transition for a rising output).  A non-unate pin gives both senses.
     """
     insts = [instance(f"u{k}", c) for k, (c, *_) in enumerate(points)]
     work.mkdir(parents=True, exist_ok=True)
@@ -111,12 +113,13 @@ def dcalc(libs: list[Path], points: list[tuple[Cell, str, float, float]], work: 
         # each edge block: 'A ^ -> Y v' then Delay = ..., Slew = ...
         for m in re.finditer(r"^\S+ ([\^v]) -> \S+ ([\^v])\n(.*?)(?=^\S+ [\^v] -> |\Z)", text, re.M | re.S):
             out_edge = "rise" if m.group(2) == "^" else "fall"
+            sense = "positive_unate" if m.group(1) == m.group(2) else "negative_unate"
             d = re.search(r"^Delay = ([-0-9.eE+]+)", m.group(3), re.M)
             s = re.search(r"^Slew = ([-0-9.eE+]+)", m.group(3), re.M)
             if d and s:
-                got[f"cell_{out_edge}"] = float(d.group(1))
-                got[f"{out_edge}_transition"] = float(s.group(1))
-        if len(got) != 4:
+                got[(sense, f"cell_{out_edge}")] = float(d.group(1))
+                got[(sense, f"{out_edge}_transition")] = float(s.group(1))
+        if not got or len(got) % 4:
             raise StaError(f"sta dcalc.tcl (work {work}): incomplete report_dcalc for {i.name}")
         res.append(got)
     return res

@@ -113,9 +113,9 @@ library ("crell_buf__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0013849;
-      rise_capacitance : 0.00138466;
-      fall_capacitance : 0.00138514;
+      capacitance : 0.00138448;
+      rise_capacitance : 0.00138444;
+      fall_capacitance : 0.00138452;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -123,6 +123,7 @@ library ("crell_buf__tt_025C_1v80") {
       direction : output;
       function : "A";
       max_capacitance : 0.15;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -137,16 +138,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0416755, 0.0458508, 0.0545591, 0.0730483, 0.113561, 0.203988, 0.407747, 0.867703", \
-            "0.0442857, 0.0484525, 0.0571418, 0.075621, 0.116151, 0.206594, 0.410357, 0.870312", \
-            "0.048985, 0.0531197, 0.061756, 0.080199, 0.12076, 0.211256, 0.415049, 0.875017", \
-            "0.0571231, 0.0612139, 0.0697642, 0.0881443, 0.128733, 0.219318, 0.423177, 0.883176", \
-            "0.0686068, 0.0728323, 0.0815086, 0.0998547, 0.140415, 0.231067, 0.435005, 0.895051", \
-            "0.0825111, 0.0870123, 0.0959155, 0.114385, 0.155048, 0.245696, 0.449697, 0.909795", \
-            "0.0986097, 0.103704, 0.113205, 0.13189, 0.172439, 0.263305, 0.467314, 0.927454", \
-            "0.116006, 0.122139, 0.132985, 0.152508, 0.193014, 0.283716, 0.487993, 0.948136", \
-            "0.13285, 0.140366, 0.153547, 0.175412, 0.216609, 0.307223, 0.51145, 0.97182", \
-            "0.145296, 0.154453, 0.17079, 0.197329, 0.241452, 0.332814, 0.537444, 0.997915" \
+            "0.0416833, 0.0458676, 0.0545784, 0.0730607, 0.113616, 0.204091, 0.407953, 0.867978", \
+            "0.0442913, 0.0484641, 0.0571567, 0.0756422, 0.116208, 0.206697, 0.410534, 0.870782", \
+            "0.0489691, 0.0531145, 0.0617584, 0.0802159, 0.120814, 0.211344, 0.415186, 0.875349", \
+            "0.0570791, 0.0611809, 0.069747, 0.088162, 0.128794, 0.21942, 0.423325, 0.883649", \
+            "0.0685627, 0.072788, 0.0814703, 0.0998373, 0.140434, 0.231105, 0.435198, 0.895424", \
+            "0.0824964, 0.0869892, 0.0958984, 0.114377, 0.155044, 0.245769, 0.449879, 0.910257", \
+            "0.0986096, 0.103696, 0.113194, 0.131882, 0.172437, 0.263317, 0.467508, 0.927908", \
+            "0.11599, 0.122128, 0.132977, 0.152503, 0.193029, 0.283761, 0.488106, 0.948587", \
+            "0.132833, 0.140338, 0.153549, 0.175407, 0.21662, 0.307273, 0.511572, 0.972253", \
+            "0.145251, 0.15441, 0.170754, 0.197333, 0.241481, 0.332867, 0.537697, 0.998494" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -157,16 +158,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0149451, 0.019692, 0.0307418, 0.0565081, 0.115637, 0.249411, 0.551658, 1.23429", \
-            "0.0149577, 0.0197016, 0.0307485, 0.0565087, 0.115638, 0.249411, 0.551658, 1.23429", \
-            "0.0150157, 0.019729, 0.0307713, 0.0565169, 0.115639, 0.249412, 0.551659, 1.23429", \
-            "0.0152838, 0.0199416, 0.0308659, 0.0565358, 0.115644, 0.249415, 0.55166, 1.23429", \
-            "0.016501, 0.0210173, 0.0315522, 0.0567954, 0.115658, 0.249415, 0.55166, 1.23429", \
-            "0.0186289, 0.022831, 0.0328596, 0.0575884, 0.116005, 0.249438, 0.551659, 1.23429", \
-            "0.0222, 0.0261096, 0.0353103, 0.0587314, 0.116535, 0.249832, 0.551699, 1.23429", \
-            "0.027401, 0.0314981, 0.0400324, 0.0614896, 0.11733, 0.250278, 0.552117, 1.23429", \
-            "0.0343386, 0.0392852, 0.0482653, 0.0677601, 0.12004, 0.251011, 0.552655, 1.23471", \
-            "0.0435459, 0.0498353, 0.0607314, 0.0800224, 0.127601, 0.254165, 0.554161, 1.23537" \
+            "0.0149654, 0.0197168, 0.0307665, 0.056547, 0.115737, 0.249624, 0.552026, 1.23529", \
+            "0.0149652, 0.0197127, 0.0307629, 0.0565556, 0.115738, 0.249628, 0.551938, 1.23538", \
+            "0.0149795, 0.0197298, 0.0307855, 0.0565337, 0.115738, 0.249584, 0.55207, 1.23513", \
+            "0.0151579, 0.0198679, 0.0308696, 0.0565768, 0.115742, 0.249613, 0.552071, 1.23535", \
+            "0.016364, 0.0209209, 0.0315162, 0.0568012, 0.115752, 0.249618, 0.551956, 1.23516", \
+            "0.0185267, 0.022727, 0.0328229, 0.0575997, 0.11608, 0.24966, 0.551976, 1.23542", \
+            "0.0221231, 0.026063, 0.0352805, 0.0587436, 0.116574, 0.249892, 0.552197, 1.23537", \
+            "0.0273541, 0.0314602, 0.0401003, 0.0615086, 0.117373, 0.250396, 0.552429, 1.23541", \
+            "0.0343395, 0.0393275, 0.0483557, 0.0678072, 0.120157, 0.251192, 0.553118, 1.2353", \
+            "0.0435537, 0.0498752, 0.0608731, 0.0802713, 0.127782, 0.254396, 0.554674, 1.23618" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -177,16 +178,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0506124, 0.0542545, 0.0611342, 0.0738886, 0.0988405, 0.151983, 0.270954, 0.539422", \
-            "0.0532469, 0.0568817, 0.0637568, 0.0765168, 0.101475, 0.154621, 0.273594, 0.542062", \
-            "0.0581851, 0.061805, 0.0686659, 0.0814294, 0.106403, 0.159562, 0.278542, 0.547014", \
-            "0.067234, 0.0708392, 0.0776929, 0.0904742, 0.115487, 0.16868, 0.287682, 0.556152", \
-            "0.0824626, 0.0861466, 0.0930906, 0.105983, 0.131102, 0.184359, 0.303395, 0.57191", \
-            "0.102774, 0.106873, 0.114448, 0.128151, 0.153967, 0.207357, 0.326394, 0.594888", \
-            "0.12812, 0.132877, 0.141411, 0.156196, 0.183081, 0.237486, 0.356601, 0.625042", \
-            "0.159132, 0.164751, 0.17478, 0.191424, 0.219921, 0.275011, 0.394928, 0.663416", \
-            "0.198133, 0.204695, 0.216508, 0.235961, 0.267198, 0.323836, 0.443675, 0.713044", \
-            "0.249505, 0.257161, 0.271055, 0.294154, 0.330159, 0.390083, 0.510688, 0.779577" \
+            "0.0506154, 0.0542634, 0.061147, 0.0739108, 0.098858, 0.151997, 0.271021, 0.539574", \
+            "0.0532478, 0.0568883, 0.0637661, 0.0765318, 0.101486, 0.154637, 0.273658, 0.542217", \
+            "0.0581875, 0.0618124, 0.068677, 0.0814478, 0.106423, 0.159578, 0.278611, 0.547175", \
+            "0.0672261, 0.0708333, 0.0776875, 0.090479, 0.1155, 0.168707, 0.287759, 0.556323", \
+            "0.082454, 0.0861342, 0.0930805, 0.10598, 0.1311, 0.18436, 0.303435, 0.571972", \
+            "0.102769, 0.106868, 0.114443, 0.12815, 0.15396, 0.207344, 0.326411, 0.59498", \
+            "0.128125, 0.132887, 0.141421, 0.156209, 0.183097, 0.237479, 0.356596, 0.625136", \
+            "0.159137, 0.164753, 0.174785, 0.191457, 0.219955, 0.275037, 0.394944, 0.663488", \
+            "0.198138, 0.204711, 0.216508, 0.235979, 0.267245, 0.32389, 0.443688, 0.713017", \
+            "0.249529, 0.25719, 0.271057, 0.294146, 0.330215, 0.390157, 0.510745, 0.779655" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0122295, 0.0151047, 0.0211055, 0.033957, 0.0630101, 0.130733, 0.286617, 0.6397", \
-            "0.0122489, 0.0151242, 0.0211215, 0.0339642, 0.0630134, 0.130733, 0.286618, 0.639701", \
-            "0.012305, 0.0151799, 0.0211704, 0.0340022, 0.0630271, 0.130736, 0.286619, 0.639701", \
-            "0.012453, 0.0153409, 0.021308, 0.034068, 0.0630525, 0.130744, 0.286622, 0.639703", \
-            "0.0132671, 0.0160034, 0.0218206, 0.0343987, 0.0631801, 0.130771, 0.286622, 0.639703", \
-            "0.0155777, 0.018404, 0.0242088, 0.0365673, 0.0644847, 0.131083, 0.286637, 0.639703", \
-            "0.0191626, 0.0221152, 0.0278398, 0.0397763, 0.0672001, 0.132845, 0.287088, 0.639704", \
-            "0.0239531, 0.0273323, 0.0334417, 0.0450219, 0.0710559, 0.135054, 0.288517, 0.640205", \
-            "0.0299555, 0.0338566, 0.0408787, 0.0529331, 0.0775518, 0.138495, 0.289903, 0.641501", \
-            "0.0380171, 0.0424636, 0.0506275, 0.0643326, 0.0885216, 0.145505, 0.292317, 0.642663" \
+            "0.0122423, 0.0151298, 0.0211378, 0.034005, 0.0630633, 0.130852, 0.286877, 0.640333", \
+            "0.0122494, 0.0151337, 0.0211452, 0.0340093, 0.0630667, 0.130816, 0.286882, 0.640306", \
+            "0.0122677, 0.0151575, 0.0211694, 0.0340238, 0.0630698, 0.130829, 0.286878, 0.640322", \
+            "0.0123299, 0.0152258, 0.0212345, 0.0340638, 0.0630724, 0.130817, 0.286879, 0.640349", \
+            "0.0131267, 0.0159076, 0.02175, 0.0343737, 0.0632002, 0.130841, 0.286879, 0.640262", \
+            "0.015462, 0.0183067, 0.0241502, 0.0365515, 0.0645261, 0.131174, 0.28689, 0.640259", \
+            "0.0190894, 0.0220648, 0.0278248, 0.0397658, 0.0672515, 0.132955, 0.287333, 0.640341", \
+            "0.0239392, 0.027316, 0.0334529, 0.0450853, 0.0711494, 0.135184, 0.288718, 0.640772", \
+            "0.0299715, 0.0338673, 0.0409023, 0.0530522, 0.0776721, 0.138625, 0.290154, 0.642046", \
+            "0.0380444, 0.0425011, 0.0507084, 0.064465, 0.0887007, 0.145719, 0.292574, 0.643281" \
           );
         }
       }

@@ -113,9 +113,9 @@ library ("crell_buf__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00143726;
-      rise_capacitance : 0.00143702;
-      fall_capacitance : 0.00143751;
+      capacitance : 0.00143705;
+      rise_capacitance : 0.00143708;
+      fall_capacitance : 0.00143701;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -123,6 +123,7 @@ library ("crell_buf__tt_125C_1v80") {
       direction : output;
       function : "A";
       max_capacitance : 0.15;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -137,16 +138,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0433134, 0.047363, 0.0555874, 0.072568, 0.109376, 0.19147, 0.376439, 0.793962", \
-            "0.0456795, 0.0497204, 0.0579308, 0.0749051, 0.111724, 0.19383, 0.378802, 0.796324", \
-            "0.050025, 0.0540403, 0.0622043, 0.0791446, 0.115985, 0.198126, 0.38312, 0.800652", \
-            "0.0576666, 0.0616361, 0.0697148, 0.0865797, 0.123421, 0.205622, 0.390662, 0.808218", \
-            "0.0684447, 0.0726042, 0.0808838, 0.0977742, 0.134558, 0.216786, 0.401877, 0.819464", \
-            "0.0816455, 0.0861673, 0.0948305, 0.111999, 0.148951, 0.231133, 0.416242, 0.833855", \
-            "0.0976933, 0.102904, 0.112416, 0.130166, 0.167145, 0.249572, 0.434634, 0.852247", \
-            "0.116845, 0.12297, 0.134066, 0.153322, 0.190945, 0.27346, 0.458843, 0.876388", \
-            "0.139405, 0.1465, 0.159679, 0.182008, 0.221591, 0.305237, 0.491337, 0.909167", \
-            "0.165573, 0.173695, 0.189143, 0.216027, 0.260352, 0.346561, 0.535886, 0.955313" \
+            "0.0433224, 0.0473774, 0.0556067, 0.0725826, 0.109404, 0.19154, 0.37657, 0.794243", \
+            "0.0456819, 0.0497347, 0.0579448, 0.0749165, 0.111752, 0.193901, 0.378964, 0.796719", \
+            "0.0500106, 0.0540318, 0.0622031, 0.0791522, 0.116007, 0.198188, 0.383289, 0.800989", \
+            "0.0576217, 0.0615959, 0.0696895, 0.0865715, 0.123437, 0.205678, 0.390819, 0.808591", \
+            "0.0684145, 0.0725709, 0.080853, 0.0977555, 0.134555, 0.216828, 0.402021, 0.819751", \
+            "0.081636, 0.086151, 0.0948108, 0.111986, 0.148948, 0.231171, 0.416348, 0.834252", \
+            "0.0976809, 0.102896, 0.1124, 0.130165, 0.16715, 0.249592, 0.434748, 0.85257", \
+            "0.116816, 0.122947, 0.134055, 0.153319, 0.19096, 0.273496, 0.458921, 0.87664", \
+            "0.139368, 0.146468, 0.159659, 0.182008, 0.221618, 0.30529, 0.491501, 0.909438", \
+            "0.16554, 0.173654, 0.189117, 0.216032, 0.260397, 0.346605, 0.536079, 0.955782" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -157,16 +158,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0157204, 0.0200587, 0.0300647, 0.0535641, 0.108149, 0.232285, 0.512902, 1.14667", \
-            "0.01573, 0.0200699, 0.0300731, 0.0535671, 0.10815, 0.232285, 0.512902, 1.14667", \
-            "0.015795, 0.0201163, 0.0301117, 0.0535819, 0.108152, 0.232287, 0.512903, 1.14667", \
-            "0.016138, 0.0203869, 0.0302736, 0.0536437, 0.108159, 0.232289, 0.512904, 1.14667", \
-            "0.0177162, 0.0218574, 0.03132, 0.0540973, 0.108226, 0.232288, 0.512903, 1.14667", \
-            "0.0202457, 0.0241967, 0.0331997, 0.0553852, 0.108796, 0.232378, 0.512904, 1.14667", \
-            "0.0239452, 0.0280337, 0.0366663, 0.0574808, 0.109808, 0.232917, 0.513016, 1.14667", \
-            "0.0287837, 0.0336016, 0.0425584, 0.06214, 0.112203, 0.234092, 0.513637, 1.14672", \
-            "0.0349928, 0.0408257, 0.0513764, 0.070831, 0.118078, 0.237518, 0.515674, 1.14742", \
-            "0.0436921, 0.0503908, 0.063167, 0.0850154, 0.130073, 0.245687, 0.522284, 1.15066" \
+            "0.0157373, 0.0200795, 0.0300964, 0.053595, 0.108228, 0.232487, 0.513241, 1.14748", \
+            "0.0157378, 0.0200927, 0.0300899, 0.0536098, 0.108227, 0.232508, 0.51337, 1.14757", \
+            "0.0157634, 0.0201159, 0.0301321, 0.0536176, 0.108222, 0.232376, 0.513359, 1.1477", \
+            "0.0160079, 0.0203247, 0.0302678, 0.0536602, 0.108243, 0.232454, 0.51336, 1.14771", \
+            "0.0175886, 0.0217588, 0.0312704, 0.054104, 0.10832, 0.23253, 0.513378, 1.14706", \
+            "0.020152, 0.0240927, 0.0331743, 0.0553895, 0.108868, 0.232586, 0.513325, 1.14775", \
+            "0.0238841, 0.0279914, 0.0366595, 0.0575232, 0.109873, 0.233118, 0.513429, 1.14765", \
+            "0.0287107, 0.0335888, 0.0425943, 0.0622233, 0.112256, 0.234149, 0.513833, 1.14752", \
+            "0.0349851, 0.0408379, 0.051435, 0.0709836, 0.118201, 0.237743, 0.515935, 1.14834", \
+            "0.0437171, 0.0504607, 0.0632574, 0.0851674, 0.130293, 0.245934, 0.52282, 1.15164" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -177,16 +178,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0494815, 0.0534255, 0.0609963, 0.0752381, 0.103494, 0.164309, 0.300778, 0.608753", \
-            "0.0516912, 0.0556259, 0.0631903, 0.0774377, 0.105702, 0.166525, 0.302997, 0.610974", \
-            "0.0558892, 0.0598054, 0.0673536, 0.0816066, 0.109894, 0.170737, 0.307222, 0.615205", \
-            "0.063533, 0.0674286, 0.0749643, 0.0892435, 0.117584, 0.178475, 0.314991, 0.62298", \
-            "0.0749723, 0.0790661, 0.086857, 0.101351, 0.129826, 0.190773, 0.327322, 0.635351", \
-            "0.0885217, 0.0928815, 0.101211, 0.116597, 0.146026, 0.207153, 0.34368, 0.651684", \
-            "0.104349, 0.109123, 0.118104, 0.134403, 0.164717, 0.226836, 0.363563, 0.671507", \
-            "0.123066, 0.128394, 0.138302, 0.155877, 0.187549, 0.250196, 0.387675, 0.695731", \
-            "0.145313, 0.151357, 0.162587, 0.182184, 0.21624, 0.280617, 0.418143, 0.727147", \
-            "0.17087, 0.177862, 0.190871, 0.213522, 0.251749, 0.320448, 0.460632, 0.76965" \
+            "0.049487, 0.0534331, 0.0610119, 0.0752594, 0.103508, 0.164339, 0.300877, 0.608969", \
+            "0.0516927, 0.0556313, 0.0632041, 0.0774543, 0.10571, 0.166549, 0.303093, 0.611087", \
+            "0.0558929, 0.0598127, 0.0673691, 0.0816291, 0.109912, 0.170773, 0.307336, 0.615448", \
+            "0.0635223, 0.067419, 0.0749627, 0.0892505, 0.117592, 0.178501, 0.315092, 0.623219", \
+            "0.0749606, 0.0790562, 0.0868429, 0.101345, 0.129818, 0.190784, 0.327357, 0.635444", \
+            "0.0885159, 0.0928779, 0.101207, 0.116602, 0.146028, 0.207145, 0.343714, 0.651842", \
+            "0.104342, 0.109121, 0.11811, 0.134401, 0.164733, 0.226838, 0.363586, 0.671585", \
+            "0.123054, 0.128392, 0.138304, 0.155886, 0.187568, 0.250204, 0.387678, 0.695691", \
+            "0.145285, 0.15135, 0.162576, 0.18219, 0.216257, 0.280635, 0.418135, 0.727089", \
+            "0.170852, 0.177844, 0.19085, 0.213508, 0.251784, 0.320481, 0.460655, 0.76968" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0133107, 0.0166136, 0.0235375, 0.038501, 0.072659, 0.152282, 0.334854, 0.747926", \
-            "0.0133264, 0.0166324, 0.0235593, 0.0385107, 0.0726623, 0.152282, 0.334854, 0.747926", \
-            "0.0134185, 0.0167012, 0.0236131, 0.0385438, 0.0726719, 0.152286, 0.334855, 0.747927", \
-            "0.0136011, 0.0168956, 0.0237931, 0.0386632, 0.0727145, 0.152295, 0.334859, 0.747928", \
-            "0.0149763, 0.0182355, 0.0249167, 0.0393459, 0.0729808, 0.152341, 0.33486, 0.747928", \
-            "0.0170951, 0.0204627, 0.0273231, 0.0418648, 0.0747392, 0.152829, 0.334872, 0.747927", \
-            "0.0200772, 0.0235158, 0.0304099, 0.0447881, 0.0772248, 0.154642, 0.335463, 0.747929", \
-            "0.0241845, 0.0278028, 0.0348692, 0.0490752, 0.0805796, 0.15648, 0.336821, 0.748486", \
-            "0.0300603, 0.0340219, 0.0415597, 0.0559832, 0.0867142, 0.160136, 0.338287, 0.749752", \
-            "0.0387584, 0.0432633, 0.051716, 0.0671208, 0.0979878, 0.169568, 0.34337, 0.751722" \
+            "0.0133258, 0.0166366, 0.0235933, 0.0385622, 0.0727409, 0.152454, 0.335237, 0.748503", \
+            "0.0133344, 0.0166494, 0.0235959, 0.0385688, 0.0727238, 0.152447, 0.335238, 0.74878", \
+            "0.0133609, 0.0166783, 0.0236377, 0.0385791, 0.0727404, 0.152422, 0.335161, 0.748567", \
+            "0.0134903, 0.0168189, 0.023745, 0.0386564, 0.0727547, 0.152426, 0.335179, 0.748655", \
+            "0.0148744, 0.0181447, 0.02488, 0.0393455, 0.0730328, 0.152467, 0.335242, 0.748708", \
+            "0.016967, 0.0203416, 0.0272789, 0.0418881, 0.0748183, 0.152951, 0.335238, 0.748527", \
+            "0.0200031, 0.0234422, 0.0304101, 0.0448083, 0.0773333, 0.154742, 0.335792, 0.748852", \
+            "0.0241418, 0.0277605, 0.0348655, 0.0491368, 0.0806892, 0.156646, 0.337111, 0.749237", \
+            "0.0300499, 0.0340298, 0.0415869, 0.0560679, 0.0868619, 0.16035, 0.338625, 0.750527", \
+            "0.0387706, 0.0432954, 0.0517563, 0.0672671, 0.0982478, 0.16981, 0.343679, 0.75246" \
           );
         }
       }

@@ -113,9 +113,9 @@ library ("crell_inv__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.002142;
-      rise_capacitance : 0.00214159;
-      fall_capacitance : 0.00214241;
+      capacitance : 0.00214128;
+      rise_capacitance : 0.00214128;
+      fall_capacitance : 0.00214128;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -123,6 +123,7 @@ library ("crell_inv__tt_025C_1v80") {
       direction : output;
       function : "!A";
       max_capacitance : 0.15;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -137,16 +138,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0164692, 0.0203325, 0.0287274, 0.0469594, 0.0872892, 0.177629, 0.38136, 0.841308", \
-            "0.0191885, 0.022937, 0.0312558, 0.0495447, 0.0900029, 0.180449, 0.384241, 0.84422", \
-            "0.024202, 0.0279888, 0.0360946, 0.0542885, 0.09482, 0.185388, 0.389267, 0.849293", \
-            "0.0303087, 0.0356367, 0.0451146, 0.063012, 0.103445, 0.19409, 0.398071, 0.858152", \
-            "0.0378109, 0.0450071, 0.0578223, 0.0788898, 0.118946, 0.209489, 0.413532, 0.873713", \
-            "0.0468628, 0.0564197, 0.0736746, 0.102123, 0.146713, 0.236771, 0.440672, 0.900843", \
-            "0.0582894, 0.0704774, 0.0930923, 0.131293, 0.190996, 0.285227, 0.488473, 0.948428", \
-            "0.0736027, 0.0887053, 0.117273, 0.16724, 0.247498, 0.368551, 0.572943, 1.03197", \
-            "0.0949779, 0.113486, 0.1488, 0.211966, 0.317521, 0.480578, 0.722418, 1.17909", \
-            "0.125968, 0.148415, 0.191681, 0.269895, 0.404241, 0.620531, 0.946357, 1.43887" \
+            "0.0164817, 0.0203509, 0.0287506, 0.0469922, 0.0873312, 0.177713, 0.381557, 0.84176", \
+            "0.0191916, 0.0229453, 0.0312627, 0.0495762, 0.0900489, 0.18051, 0.384358, 0.84453", \
+            "0.0242112, 0.0279923, 0.0361147, 0.0543404, 0.0948599, 0.185482, 0.389417, 0.849661", \
+            "0.0303238, 0.0356539, 0.0451365, 0.0630381, 0.103505, 0.194162, 0.398243, 0.858617", \
+            "0.0378114, 0.0450206, 0.0578365, 0.0789254, 0.118986, 0.209579, 0.413736, 0.874159", \
+            "0.0468665, 0.0564421, 0.0736776, 0.102139, 0.146804, 0.236858, 0.440859, 0.901109", \
+            "0.0582968, 0.0704898, 0.0931131, 0.131284, 0.191034, 0.285342, 0.488637, 0.948779", \
+            "0.0736113, 0.0887499, 0.117312, 0.167242, 0.247513, 0.368706, 0.573135, 1.03239", \
+            "0.0950042, 0.11352, 0.148859, 0.212001, 0.317521, 0.480559, 0.722848, 1.17936", \
+            "0.12602, 0.148453, 0.191725, 0.269937, 0.404365, 0.620584, 0.94642, 1.43946" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -157,16 +158,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0127662, 0.0179065, 0.0295276, 0.0557582, 0.115036, 0.248804, 0.551041, 1.23366", \
-            "0.0129164, 0.0179109, 0.0295305, 0.0557594, 0.115036, 0.248804, 0.551041, 1.23366", \
-            "0.0156048, 0.0195675, 0.0298275, 0.0557635, 0.115039, 0.248805, 0.551041, 1.23366", \
-            "0.0218717, 0.0253074, 0.0335522, 0.0564936, 0.115043, 0.248806, 0.551042, 1.23367", \
-            "0.0295668, 0.034697, 0.0438345, 0.0626441, 0.115715, 0.248807, 0.551042, 1.23367", \
-            "0.0403266, 0.0473433, 0.0596123, 0.0797538, 0.124581, 0.248919, 0.551042, 1.23367", \
-            "0.0550121, 0.0644607, 0.0813667, 0.108555, 0.15172, 0.259563, 0.551043, 1.23367", \
-            "0.0762245, 0.0881889, 0.110688, 0.148148, 0.204946, 0.300286, 0.559839, 1.23367", \
-            "0.109294, 0.123554, 0.151562, 0.201411, 0.279709, 0.394568, 0.616151, 1.2368", \
-            "0.163542, 0.179753, 0.212867, 0.275112, 0.380443, 0.537947, 0.768883, 1.30485" \
+            "0.0127795, 0.0179253, 0.0295533, 0.0558054, 0.115134, 0.248926, 0.551484, 1.2347", \
+            "0.0129221, 0.0179162, 0.0295561, 0.0558054, 0.115132, 0.249009, 0.551448, 1.23454", \
+            "0.0155974, 0.019563, 0.0298469, 0.0558087, 0.115107, 0.249007, 0.551492, 1.23445", \
+            "0.0217868, 0.0252463, 0.0335636, 0.0565396, 0.115131, 0.248978, 0.551369, 1.23446", \
+            "0.0295263, 0.0346941, 0.0438546, 0.0627187, 0.11585, 0.249011, 0.551507, 1.23478", \
+            "0.0403538, 0.0474011, 0.0597056, 0.0798431, 0.124785, 0.249132, 0.551432, 1.23457", \
+            "0.0550702, 0.0645716, 0.081515, 0.108742, 0.151969, 0.259907, 0.551514, 1.23437", \
+            "0.0763438, 0.0883265, 0.11092, 0.148464, 0.205311, 0.301027, 0.560791, 1.23473", \
+            "0.109449, 0.123774, 0.151853, 0.201786, 0.280311, 0.395378, 0.617487, 1.23863", \
+            "0.163702, 0.180005, 0.213334, 0.275729, 0.381314, 0.538878, 0.770983, 1.30771" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -177,16 +178,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0122128, 0.0144536, 0.0192926, 0.0298342, 0.0532822, 0.105953, 0.22483, 0.493262", \
-            "0.0148175, 0.0170517, 0.021923, 0.0325329, 0.0560435, 0.108752, 0.227648, 0.496089", \
-            "0.0182284, 0.0212659, 0.0266773, 0.0373117, 0.0608845, 0.113642, 0.232566, 0.50102", \
-            "0.0221077, 0.0262292, 0.0336161, 0.0458319, 0.0694094, 0.122208, 0.241163, 0.509635", \
-            "0.0263225, 0.0318677, 0.0418491, 0.058375, 0.0844938, 0.137257, 0.256223, 0.524707", \
-            "0.0304651, 0.0378317, 0.0511822, 0.0734451, 0.108325, 0.16372, 0.282582, 0.551035", \
-            "0.033777, 0.0434784, 0.06112, 0.0908062, 0.137693, 0.208776, 0.328819, 0.59707", \
-            "0.0345931, 0.0472991, 0.0704699, 0.109652, 0.172208, 0.267607, 0.41025, 0.677752", \
-            "0.0298986, 0.0463588, 0.0765794, 0.127976, 0.210628, 0.33812, 0.5292, 0.81954", \
-            "0.0144205, 0.0353585, 0.0743129, 0.141278, 0.24976, 0.418629, 0.67437, 1.05394" \
+            "0.0122154, 0.0144604, 0.0192967, 0.0298388, 0.0532891, 0.105976, 0.224902, 0.493416", \
+            "0.0148197, 0.0170559, 0.0219326, 0.0325412, 0.0560525, 0.108763, 0.227673, 0.496155", \
+            "0.018237, 0.0212728, 0.0266835, 0.0373186, 0.0608981, 0.113657, 0.232616, 0.501158", \
+            "0.0221247, 0.0262489, 0.0336229, 0.0458441, 0.0694244, 0.122208, 0.241197, 0.509678", \
+            "0.0263215, 0.0318604, 0.0418613, 0.0583848, 0.0845055, 0.137253, 0.256216, 0.524715", \
+            "0.0304749, 0.0378347, 0.0511642, 0.0734386, 0.108309, 0.163701, 0.282549, 0.551003", \
+            "0.0337674, 0.0434619, 0.06109, 0.0907714, 0.137603, 0.208762, 0.328812, 0.597053", \
+            "0.0345826, 0.0473158, 0.0704579, 0.109584, 0.172071, 0.267429, 0.410254, 0.677725", \
+            "0.0299062, 0.046341, 0.076553, 0.127888, 0.210599, 0.337812, 0.529116, 0.819502", \
+            "0.0144644, 0.0353695, 0.0742822, 0.141239, 0.249569, 0.418287, 0.674177, 1.05381" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.00653388, 0.00917472, 0.0151713, 0.0287259, 0.0593799, 0.128569, 0.284903, 0.637996", \
-            "0.00725965, 0.0095165, 0.0151796, 0.0287312, 0.0593824, 0.12857, 0.284903, 0.637996", \
-            "0.0100305, 0.0119588, 0.0165739, 0.028886, 0.0593897, 0.128574, 0.284905, 0.637997", \
-            "0.0139964, 0.0166717, 0.0215661, 0.0316483, 0.0595824, 0.128583, 0.284908, 0.637998", \
-            "0.0197181, 0.0232627, 0.0296049, 0.0403909, 0.0637541, 0.128583, 0.284908, 0.637998", \
-            "0.0281497, 0.0328245, 0.0412267, 0.0552411, 0.078024, 0.133704, 0.284908, 0.637998", \
-            "0.0410196, 0.0470634, 0.0580165, 0.0764746, 0.105916, 0.155219, 0.289083, 0.637998", \
-            "0.061112, 0.0688627, 0.0829705, 0.10695, 0.14565, 0.205807, 0.318854, 0.639289", \
-            "0.0931176, 0.102956, 0.121077, 0.151969, 0.202327, 0.281249, 0.402951, 0.675045", \
-            "0.14564, 0.157575, 0.180492, 0.220284, 0.285212, 0.388294, 0.547237, 0.799926" \
+            "0.00652692, 0.00917671, 0.0151788, 0.0287487, 0.0594335, 0.128685, 0.285165, 0.638592", \
+            "0.00724216, 0.00951223, 0.0151777, 0.0287489, 0.0594376, 0.128667, 0.285106, 0.638473", \
+            "0.00994283, 0.0119252, 0.0165531, 0.0288874, 0.0594321, 0.128699, 0.28517, 0.638581", \
+            "0.0138817, 0.016558, 0.0214783, 0.0316257, 0.0596304, 0.128651, 0.285142, 0.638445", \
+            "0.0196626, 0.0232242, 0.0295753, 0.0403674, 0.0638422, 0.128702, 0.285144, 0.638487", \
+            "0.0281576, 0.0328505, 0.0412862, 0.0552889, 0.0781399, 0.133861, 0.285102, 0.638548", \
+            "0.0410798, 0.0471406, 0.0581175, 0.076618, 0.106127, 0.155576, 0.289428, 0.638602", \
+            "0.0612001, 0.0689959, 0.083125, 0.107125, 0.145867, 0.206346, 0.319458, 0.640108", \
+            "0.09332, 0.103176, 0.121352, 0.152334, 0.202839, 0.281896, 0.404013, 0.675898", \
+            "0.145849, 0.157812, 0.180918, 0.22081, 0.285914, 0.389166, 0.54876, 0.801902" \
           );
         }
       }

@@ -113,9 +113,9 @@ library ("crell_inv__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00222261;
-      rise_capacitance : 0.00222224;
-      fall_capacitance : 0.00222297;
+      capacitance : 0.00222208;
+      rise_capacitance : 0.00222229;
+      fall_capacitance : 0.00222187;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -123,6 +123,7 @@ library ("crell_inv__tt_125C_1v80") {
       direction : output;
       function : "!A";
       max_capacitance : 0.15;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -137,16 +138,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0152235, 0.018723, 0.0263326, 0.0428675, 0.0794609, 0.161453, 0.346373, 0.763863", \
-            "0.0175704, 0.0209444, 0.0284653, 0.0450335, 0.0817245, 0.163799, 0.348767, 0.766281", \
-            "0.0212614, 0.0253018, 0.0326228, 0.0490565, 0.0857712, 0.167923, 0.35295, 0.770497", \
-            "0.0250045, 0.0302846, 0.0398775, 0.0565388, 0.0930824, 0.17523, 0.3603, 0.77787", \
-            "0.0290352, 0.035823, 0.0483418, 0.0695569, 0.106358, 0.188258, 0.373263, 0.79085", \
-            "0.0335772, 0.041948, 0.0578031, 0.0854495, 0.13012, 0.211562, 0.396166, 0.81356", \
-            "0.0387554, 0.048973, 0.0684497, 0.103402, 0.161739, 0.253326, 0.436858, 0.853608", \
-            "0.0442327, 0.0567832, 0.0806456, 0.123679, 0.197911, 0.317472, 0.509454, 0.924463", \
-            "0.0491938, 0.064646, 0.0940618, 0.146896, 0.238748, 0.392419, 0.633884, 1.05041", \
-            "0.0523652, 0.0711756, 0.107393, 0.17262, 0.285478, 0.477172, 0.790684, 1.27445" \
+            "0.0152321, 0.0187314, 0.0263421, 0.0428827, 0.0794919, 0.161523, 0.346547, 0.764247", \
+            "0.0175711, 0.0209479, 0.0284757, 0.0450423, 0.0817576, 0.16387, 0.348932, 0.766627", \
+            "0.0212677, 0.0253124, 0.0326279, 0.0490758, 0.0858059, 0.167998, 0.353136, 0.770806", \
+            "0.0250118, 0.0303025, 0.0398995, 0.0565644, 0.093124, 0.175314, 0.360478, 0.778236", \
+            "0.0290403, 0.0358352, 0.048362, 0.0695974, 0.106395, 0.188326, 0.373409, 0.791206", \
+            "0.0335824, 0.0419576, 0.0578197, 0.0854789, 0.130191, 0.211636, 0.396315, 0.813838", \
+            "0.038756, 0.0489724, 0.0684574, 0.103453, 0.161832, 0.25347, 0.437016, 0.853844", \
+            "0.0442298, 0.0567938, 0.0806587, 0.123687, 0.197962, 0.31767, 0.50965, 0.924782", \
+            "0.0492004, 0.0646696, 0.0940533, 0.146916, 0.238766, 0.392564, 0.634244, 1.05068", \
+            "0.0524113, 0.0711884, 0.107407, 0.17262, 0.285478, 0.477421, 0.791062, 1.2751" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -157,16 +158,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0124247, 0.0171951, 0.0279814, 0.0523343, 0.107367, 0.231557, 0.512151, 1.14589", \
-            "0.0130474, 0.0172809, 0.0279813, 0.0523357, 0.107368, 0.231557, 0.512151, 1.14589", \
-            "0.0166086, 0.0199638, 0.0289791, 0.0523363, 0.107371, 0.231557, 0.512152, 1.14589", \
-            "0.0226688, 0.0269508, 0.0341214, 0.0543119, 0.107375, 0.23156, 0.512153, 1.14589", \
-            "0.0293088, 0.0349556, 0.045155, 0.0627813, 0.109807, 0.23156, 0.512153, 1.14589", \
-            "0.0385335, 0.0456904, 0.0590792, 0.0815917, 0.122712, 0.23341, 0.512153, 1.14589", \
-            "0.0524294, 0.0610093, 0.0776975, 0.107202, 0.154593, 0.251219, 0.51246, 1.14589", \
-            "0.074385, 0.0845008, 0.104408, 0.141281, 0.203507, 0.301599, 0.533144, 1.14589", \
-            "0.109809, 0.121695, 0.145297, 0.189508, 0.268218, 0.395514, 0.608977, 1.16208", \
-            "0.168663, 0.182143, 0.209874, 0.262487, 0.357696, 0.521377, 0.777864, 1.26713" \
+            "0.0124333, 0.0172145, 0.0280124, 0.0523856, 0.107433, 0.231758, 0.512562, 1.14681", \
+            "0.0130491, 0.0172896, 0.0279927, 0.0523768, 0.107477, 0.231775, 0.512602, 1.14698", \
+            "0.0165904, 0.0199779, 0.0290125, 0.0523907, 0.107441, 0.231765, 0.512614, 1.14709", \
+            "0.0226068, 0.0269181, 0.0341298, 0.0543534, 0.107459, 0.231773, 0.51257, 1.14698", \
+            "0.0292834, 0.0349409, 0.0451677, 0.0628499, 0.109927, 0.23177, 0.512629, 1.14682", \
+            "0.0385376, 0.0457367, 0.0591519, 0.0817181, 0.12294, 0.233723, 0.512574, 1.14636", \
+            "0.0524983, 0.0611435, 0.0778335, 0.107369, 0.154864, 0.251575, 0.512958, 1.14703", \
+            "0.0744895, 0.0846627, 0.10467, 0.141559, 0.20382, 0.302176, 0.533923, 1.14682", \
+            "0.11008, 0.121977, 0.145648, 0.19016, 0.268778, 0.396276, 0.610427, 1.16314", \
+            "0.168983, 0.182639, 0.210297, 0.263175, 0.358709, 0.522612, 0.779212, 1.26921" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -177,16 +178,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.013631, 0.016214, 0.0217965, 0.0339372, 0.060876, 0.121321, 0.257704, 0.565643", \
-            "0.016035, 0.0185995, 0.0242063, 0.0364226, 0.0634423, 0.12394, 0.260351, 0.568304", \
-            "0.0195355, 0.022786, 0.028649, 0.0408745, 0.0679636, 0.128525, 0.264974, 0.572946", \
-            "0.0234593, 0.0277567, 0.035626, 0.0489064, 0.075977, 0.13658, 0.273067, 0.58106", \
-            "0.0281432, 0.0337004, 0.0439693, 0.0615115, 0.0902649, 0.15079, 0.287271, 0.595271", \
-            "0.0336932, 0.0408442, 0.0540709, 0.0768824, 0.113987, 0.17591, 0.312204, 0.62013", \
-            "0.0401298, 0.0492827, 0.0662555, 0.0956189, 0.143895, 0.219942, 0.356118, 0.663694", \
-            "0.0474352, 0.0590402, 0.0806874, 0.118335, 0.180544, 0.279716, 0.433845, 0.740288", \
-            "0.0555476, 0.0700645, 0.0973956, 0.145362, 0.225187, 0.353237, 0.554184, 0.875458", \
-            "0.0643736, 0.0822145, 0.116278, 0.176827, 0.278651, 0.443211, 0.703397, 1.10708" \
+            "0.0136339, 0.0162151, 0.0218026, 0.0339504, 0.0608806, 0.121351, 0.25779, 0.565828", \
+            "0.0160341, 0.0186021, 0.0242086, 0.0364327, 0.063457, 0.123963, 0.260403, 0.568493", \
+            "0.0195425, 0.022791, 0.0286556, 0.0408902, 0.0679805, 0.128549, 0.265003, 0.573126", \
+            "0.0234672, 0.0277673, 0.0356301, 0.0489199, 0.0759885, 0.136586, 0.273089, 0.581093", \
+            "0.0281376, 0.0336945, 0.0439743, 0.0614983, 0.0902708, 0.150792, 0.287274, 0.595335", \
+            "0.0336881, 0.0408451, 0.0540535, 0.0768795, 0.114002, 0.175903, 0.312194, 0.620157", \
+            "0.0401188, 0.0492661, 0.0662228, 0.0955822, 0.143819, 0.219927, 0.356115, 0.663681", \
+            "0.0474247, 0.059032, 0.080654, 0.118324, 0.180454, 0.279539, 0.433838, 0.740237", \
+            "0.0555398, 0.0700507, 0.0973466, 0.145274, 0.225094, 0.353167, 0.55411, 0.875397", \
+            "0.0643862, 0.0822236, 0.116248, 0.176746, 0.278494, 0.4429, 0.703149, 1.10691" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.00770535, 0.0108016, 0.0178133, 0.0336723, 0.0695338, 0.150476, 0.333366, 0.74644", \
-            "0.00820173, 0.0109567, 0.0178188, 0.0336759, 0.0695358, 0.150477, 0.333366, 0.74644", \
-            "0.0110941, 0.0132353, 0.0188856, 0.0336898, 0.0695435, 0.15048, 0.333368, 0.74644", \
-            "0.0151776, 0.0182149, 0.023668, 0.0360663, 0.0695577, 0.150484, 0.33337, 0.746441", \
-            "0.0211782, 0.0250314, 0.032098, 0.0443882, 0.0730764, 0.150486, 0.333371, 0.746442", \
-            "0.0305458, 0.0353763, 0.044247, 0.0597799, 0.0864801, 0.154343, 0.333369, 0.746441", \
-            "0.0451914, 0.0513534, 0.0625812, 0.0819601, 0.114788, 0.174229, 0.33593, 0.746441", \
-            "0.0683753, 0.0762839, 0.0906657, 0.11517, 0.156048, 0.224061, 0.362574, 0.746656", \
-            "0.105673, 0.115683, 0.134206, 0.165717, 0.21724, 0.301851, 0.441994, 0.776201", \
-            "0.167165, 0.179359, 0.202818, 0.243568, 0.309743, 0.415782, 0.589823, 0.892387" \
+            "0.00770823, 0.0108098, 0.0178261, 0.0337055, 0.0696199, 0.150634, 0.333733, 0.747176", \
+            "0.00818585, 0.0109547, 0.0178305, 0.0337051, 0.0695996, 0.150668, 0.333629, 0.747327", \
+            "0.011037, 0.013202, 0.0188817, 0.0337078, 0.0696023, 0.150664, 0.333676, 0.747281", \
+            "0.01506, 0.0181111, 0.0236225, 0.0360465, 0.0696236, 0.150604, 0.333629, 0.747238", \
+            "0.0211227, 0.0249687, 0.0320926, 0.044431, 0.0731687, 0.150656, 0.333659, 0.747312", \
+            "0.0305184, 0.0353659, 0.0442783, 0.0598432, 0.0866146, 0.154689, 0.333779, 0.747299", \
+            "0.0452253, 0.051404, 0.0626441, 0.0821064, 0.114989, 0.174497, 0.336449, 0.747069", \
+            "0.0684418, 0.076396, 0.0908035, 0.115394, 0.156367, 0.224513, 0.363365, 0.747621", \
+            "0.10581, 0.115851, 0.13444, 0.166019, 0.217702, 0.30253, 0.442886, 0.777662", \
+            "0.167404, 0.179642, 0.203147, 0.244036, 0.310334, 0.416704, 0.590967, 0.894379" \
           );
         }
       }

@@ -121,17 +121,17 @@ library ("crell_nand2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00214214;
-      rise_capacitance : 0.00214178;
-      fall_capacitance : 0.00214249;
+      capacitance : 0.00214134;
+      rise_capacitance : 0.00214137;
+      fall_capacitance : 0.00214132;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00210012;
-      rise_capacitance : 0.00211545;
-      fall_capacitance : 0.00208478;
+      capacitance : 0.00209959;
+      rise_capacitance : 0.00211539;
+      fall_capacitance : 0.00208378;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -139,6 +139,7 @@ library ("crell_nand2__tt_025C_1v80") {
       direction : output;
       function : "!(A&B)";
       max_capacitance : 0.15;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -153,16 +154,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0198354, 0.0237079, 0.032098, 0.0503113, 0.0906258, 0.18096, 0.384688, 0.844634", \
-            "0.0224159, 0.0262375, 0.03464, 0.0529698, 0.0934247, 0.183859, 0.387644, 0.847617", \
-            "0.0273856, 0.0310737, 0.0393586, 0.0577001, 0.0982878, 0.188853, 0.39272, 0.852736", \
-            "0.0346434, 0.0393992, 0.0481381, 0.0662798, 0.106889, 0.197583, 0.401559, 0.861627", \
-            "0.0434383, 0.0498368, 0.0617071, 0.0818963, 0.122251, 0.212959, 0.417037, 0.87721", \
-            "0.054007, 0.0625785, 0.0785816, 0.105842, 0.149744, 0.240113, 0.444154, 0.904348", \
-            "0.0668023, 0.0779365, 0.0991278, 0.135834, 0.194354, 0.288278, 0.491833, 0.951905", \
-            "0.0829234, 0.0969599, 0.124111, 0.17249, 0.251345, 0.371457, 0.575986, 1.03532", \
-            "0.10379, 0.1213, 0.155372, 0.217191, 0.321425, 0.483529, 0.724844, 1.18207", \
-            "0.131326, 0.153033, 0.195507, 0.273104, 0.406837, 0.62259, 0.948261, 1.44104" \
+            "0.019854, 0.0237287, 0.0321255, 0.0503505, 0.0906749, 0.181063, 0.384883, 0.845097", \
+            "0.0224223, 0.0262584, 0.0346678, 0.0529903, 0.0934604, 0.183925, 0.38785, 0.847986", \
+            "0.0273865, 0.0310801, 0.0393721, 0.057749, 0.0983395, 0.188975, 0.392944, 0.853213", \
+            "0.0346536, 0.039419, 0.0481486, 0.0663045, 0.106947, 0.197667, 0.401704, 0.861875", \
+            "0.043438, 0.0498423, 0.0617253, 0.0819305, 0.122326, 0.213027, 0.41724, 0.877481", \
+            "0.0540055, 0.0625836, 0.0785827, 0.105883, 0.149802, 0.240211, 0.444346, 0.904617", \
+            "0.066817, 0.0779458, 0.0991242, 0.135851, 0.194399, 0.288395, 0.492031, 0.952164", \
+            "0.0829551, 0.0970059, 0.124141, 0.172469, 0.251324, 0.371613, 0.576175, 1.03554", \
+            "0.10381, 0.121323, 0.155388, 0.217201, 0.321442, 0.483518, 0.725267, 1.1826", \
+            "0.131373, 0.153062, 0.195606, 0.273165, 0.406823, 0.622552, 0.948444, 1.44162" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -173,16 +174,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0170014, 0.0221344, 0.0337469, 0.0599717, 0.119247, 0.253014, 0.55525, 1.23787", \
-            "0.0170039, 0.0221365, 0.0337473, 0.0599731, 0.119248, 0.253014, 0.55525, 1.23787", \
-            "0.0186937, 0.0229984, 0.0337609, 0.0599738, 0.11925, 0.253014, 0.555251, 1.23787", \
-            "0.0246215, 0.0278824, 0.0367393, 0.0603614, 0.119251, 0.253018, 0.555252, 1.23787", \
-            "0.0339122, 0.038295, 0.0462935, 0.065839, 0.119679, 0.253016, 0.555252, 1.23787", \
-            "0.0466338, 0.0525454, 0.0634935, 0.0823939, 0.127929, 0.253058, 0.555252, 1.23787", \
-            "0.0641561, 0.0722457, 0.0872657, 0.112543, 0.154637, 0.263139, 0.555252, 1.23787", \
-            "0.0890259, 0.099552, 0.119795, 0.154547, 0.209003, 0.303528, 0.563669, 1.23787", \
-            "0.126655, 0.139585, 0.165315, 0.211892, 0.286673, 0.398773, 0.619748, 1.24086", \
-            "0.186471, 0.201783, 0.233026, 0.29201, 0.392792, 0.545818, 0.773508, 1.30878" \
+            "0.0170153, 0.0221457, 0.0337757, 0.0600219, 0.119348, 0.253236, 0.555524, 1.23894", \
+            "0.0170177, 0.0221562, 0.0337802, 0.0600251, 0.119331, 0.253222, 0.555734, 1.23864", \
+            "0.0186785, 0.0229984, 0.0337843, 0.0600298, 0.119341, 0.253217, 0.555482, 1.23895", \
+            "0.0245841, 0.0278542, 0.036762, 0.0604095, 0.119347, 0.25322, 0.555623, 1.23882", \
+            "0.0338963, 0.0383008, 0.0463455, 0.0659177, 0.119811, 0.25315, 0.555751, 1.23876", \
+            "0.0466496, 0.0525857, 0.0635733, 0.082571, 0.128166, 0.253274, 0.555742, 1.23877", \
+            "0.0642555, 0.0723602, 0.0874141, 0.112811, 0.15499, 0.263465, 0.555606, 1.2389", \
+            "0.0891402, 0.0997429, 0.120043, 0.154835, 0.209457, 0.304119, 0.564394, 1.23881", \
+            "0.126811, 0.139874, 0.16566, 0.212362, 0.287295, 0.399735, 0.62107, 1.24234", \
+            "0.186779, 0.202052, 0.233451, 0.292733, 0.393678, 0.547007, 0.774987, 1.31155" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -193,16 +194,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0206257, 0.0242408, 0.0321786, 0.0496648, 0.0887, 0.176438, 0.374478, 0.821668", \
-            "0.0227655, 0.0264189, 0.0344401, 0.0520446, 0.0911836, 0.178986, 0.377059, 0.824265", \
-            "0.0269301, 0.0305503, 0.0386005, 0.0563098, 0.0955769, 0.183473, 0.381598, 0.828829", \
-            "0.0330956, 0.0376389, 0.0462715, 0.0639714, 0.103344, 0.191354, 0.389553, 0.836822", \
-            "0.0401456, 0.0461795, 0.0576463, 0.0778056, 0.117124, 0.205213, 0.403495, 0.850816", \
-            "0.0478421, 0.0558054, 0.0709797, 0.0976179, 0.141633, 0.229597, 0.427899, 0.875259", \
-            "0.0557937, 0.0661184, 0.0859378, 0.121044, 0.178927, 0.272663, 0.4707, 0.917992", \
-            "0.0631401, 0.076398, 0.101924, 0.147565, 0.223724, 0.344033, 0.546043, 0.992858", \
-            "0.0678848, 0.0848364, 0.117519, 0.176157, 0.275184, 0.433451, 0.678202, 1.12434", \
-            "0.0662567, 0.0877501, 0.129385, 0.204353, 0.331601, 0.537964, 0.859733, 1.356" \
+            "0.0206289, 0.0242446, 0.0321863, 0.0496709, 0.0887147, 0.176467, 0.374566, 0.821835", \
+            "0.022769, 0.0264209, 0.0344427, 0.0520509, 0.0911948, 0.179025, 0.377134, 0.824429", \
+            "0.0269356, 0.0305565, 0.0386046, 0.0563181, 0.0955882, 0.183509, 0.381659, 0.828998", \
+            "0.0331137, 0.0376542, 0.0462833, 0.0639799, 0.103355, 0.191384, 0.389619, 0.837009", \
+            "0.0401414, 0.0461735, 0.0576452, 0.0778183, 0.117124, 0.205223, 0.40354, 0.85095", \
+            "0.0478317, 0.055786, 0.0709423, 0.0976176, 0.14165, 0.229587, 0.427906, 0.875368", \
+            "0.0557742, 0.0660947, 0.0859194, 0.120979, 0.178947, 0.272676, 0.470693, 0.918", \
+            "0.0631156, 0.0763811, 0.101864, 0.147534, 0.223564, 0.344048, 0.54603, 0.992853", \
+            "0.0678638, 0.0848485, 0.117445, 0.176037, 0.274996, 0.433207, 0.67824, 1.12428", \
+            "0.0663273, 0.0877344, 0.129344, 0.204227, 0.331585, 0.537523, 0.859473, 1.35606" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -213,16 +214,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0158676, 0.0203839, 0.0305736, 0.0535596, 0.105487, 0.222655, 0.487379, 1.08527", \
-            "0.0158332, 0.020371, 0.0305754, 0.0535606, 0.105487, 0.222655, 0.487379, 1.08527", \
-            "0.0168405, 0.0208556, 0.0305456, 0.0535703, 0.105492, 0.222657, 0.48738, 1.08527", \
-            "0.021489, 0.0247628, 0.0329627, 0.0539167, 0.105497, 0.222662, 0.487382, 1.08527", \
-            "0.0279115, 0.0324215, 0.0412276, 0.0588746, 0.106027, 0.222662, 0.487382, 1.08527", \
-            "0.0378992, 0.0434566, 0.0541775, 0.073749, 0.114085, 0.222863, 0.487382, 1.08527", \
-            "0.0526601, 0.0597307, 0.0732665, 0.0974195, 0.139308, 0.233569, 0.487382, 1.08527", \
-            "0.0751904, 0.0840477, 0.101063, 0.131655, 0.18357, 0.27303, 0.497715, 1.08527", \
-            "0.110339, 0.121447, 0.142782, 0.181199, 0.246992, 0.355232, 0.554347, 1.09065", \
-            "0.166548, 0.180294, 0.207018, 0.255211, 0.337969, 0.474968, 0.69835, 1.16302" \
+            "0.0158781, 0.0203941, 0.0305981, 0.0535861, 0.105542, 0.222769, 0.487823, 1.08615", \
+            "0.015828, 0.0203758, 0.0305863, 0.0536032, 0.105546, 0.222853, 0.487778, 1.08607", \
+            "0.0168245, 0.0208619, 0.0305547, 0.0536016, 0.105536, 0.222854, 0.487623, 1.08611", \
+            "0.0213885, 0.0247181, 0.0329515, 0.0539489, 0.105561, 0.222841, 0.487775, 1.08627", \
+            "0.0278927, 0.0323783, 0.0412441, 0.0589291, 0.106162, 0.222843, 0.487787, 1.08616", \
+            "0.0378804, 0.0435175, 0.0542406, 0.0738454, 0.114269, 0.223101, 0.487779, 1.0862", \
+            "0.0527462, 0.0598362, 0.0734202, 0.0976197, 0.139544, 0.233975, 0.487811, 1.08585", \
+            "0.0753464, 0.0842262, 0.101285, 0.131962, 0.183827, 0.273542, 0.498549, 1.08625", \
+            "0.110546, 0.121721, 0.143117, 0.181615, 0.247518, 0.355918, 0.555477, 1.09225", \
+            "0.166863, 0.180715, 0.207516, 0.255805, 0.33868, 0.475649, 0.699504, 1.16548" \
           );
         }
       }
@@ -238,16 +239,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0279306, 0.0316934, 0.039951, 0.0580984, 0.0984504, 0.188876, 0.3927, 0.852721", \
-            "0.0304989, 0.034288, 0.0425952, 0.0608136, 0.10123, 0.1917, 0.395547, 0.855579", \
-            "0.0353026, 0.0390902, 0.047414, 0.0656813, 0.10617, 0.1967, 0.400585, 0.860636", \
-            "0.0443058, 0.0479669, 0.0561937, 0.0744208, 0.114932, 0.205517, 0.409447, 0.869511", \
-            "0.0570156, 0.0619607, 0.0717207, 0.0901267, 0.130499, 0.221057, 0.425009, 0.885123", \
-            "0.072934, 0.0795469, 0.0926307, 0.116449, 0.158154, 0.24843, 0.452277, 0.912337", \
-            "0.0924132, 0.101164, 0.118632, 0.150687, 0.204744, 0.296812, 0.500169, 0.960025", \
-            "0.116495, 0.127762, 0.150528, 0.193111, 0.265908, 0.381106, 0.58457, 1.04364", \
-            "0.147428, 0.161559, 0.190368, 0.245292, 0.341839, 0.497096, 0.73367, 1.19064", \
-            "0.188695, 0.206251, 0.242117, 0.311103, 0.435337, 0.641942, 0.960521, 1.44991" \
+            "0.0279299, 0.031694, 0.0399515, 0.0581026, 0.0984603, 0.188899, 0.392768, 0.852823", \
+            "0.0304969, 0.0342877, 0.042595, 0.0608141, 0.101237, 0.191716, 0.39561, 0.855756", \
+            "0.035309, 0.0390961, 0.0474221, 0.0656916, 0.106184, 0.196726, 0.400653, 0.860834", \
+            "0.0443125, 0.0479775, 0.0562095, 0.0744371, 0.114954, 0.205552, 0.409516, 0.869703", \
+            "0.0570232, 0.0619693, 0.0717273, 0.090139, 0.130512, 0.221078, 0.425051, 0.885294", \
+            "0.0729359, 0.0795552, 0.0926326, 0.116457, 0.158176, 0.248453, 0.452307, 0.912544", \
+            "0.0924049, 0.101179, 0.118638, 0.150694, 0.204749, 0.296856, 0.500192, 0.960189", \
+            "0.116494, 0.127777, 0.150544, 0.193128, 0.265916, 0.381122, 0.584654, 1.0438", \
+            "0.147432, 0.161586, 0.190409, 0.245328, 0.341865, 0.497098, 0.733752, 1.19089", \
+            "0.188728, 0.206285, 0.242151, 0.311147, 0.435402, 0.641985, 0.960513, 1.45016" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -258,16 +259,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0242358, 0.0293631, 0.0409707, 0.0672149, 0.126571, 0.260487, 0.562916, 1.24575", \
-            "0.0242352, 0.0293671, 0.0409731, 0.0672158, 0.126572, 0.260488, 0.562916, 1.24575", \
-            "0.0243971, 0.0293344, 0.0409761, 0.0672194, 0.126575, 0.260488, 0.562917, 1.24575", \
-            "0.0277654, 0.032051, 0.0422878, 0.067239, 0.126578, 0.260491, 0.562918, 1.24575", \
-            "0.0370414, 0.0410022, 0.0494324, 0.0711084, 0.126717, 0.260491, 0.562918, 1.24575", \
-            "0.0505228, 0.0559039, 0.0662653, 0.0853319, 0.133496, 0.260497, 0.562918, 1.24575", \
-            "0.069398, 0.0767992, 0.0908086, 0.115205, 0.158038, 0.26932, 0.562917, 1.24575", \
-            "0.094887, 0.105055, 0.12444, 0.157933, 0.211511, 0.30775, 0.57057, 1.24575", \
-            "0.13016, 0.143651, 0.16977, 0.215886, 0.289579, 0.401157, 0.624962, 1.24845", \
-            "0.18196, 0.199271, 0.233077, 0.294243, 0.395496, 0.548091, 0.776237, 1.31498" \
+            "0.0242533, 0.0293853, 0.0410055, 0.0672597, 0.126625, 0.260632, 0.563112, 1.24624", \
+            "0.0242481, 0.0293866, 0.0409926, 0.0672592, 0.126663, 0.260626, 0.563047, 1.24643", \
+            "0.0243957, 0.02934, 0.0409822, 0.0672561, 0.126645, 0.260653, 0.562991, 1.24644", \
+            "0.0277403, 0.0320136, 0.0422972, 0.0672677, 0.126659, 0.260657, 0.563208, 1.24645", \
+            "0.037021, 0.0409965, 0.0494617, 0.0711992, 0.126846, 0.26057, 0.563232, 1.24638", \
+            "0.0505598, 0.0559463, 0.066321, 0.0854353, 0.133661, 0.260656, 0.563011, 1.24645", \
+            "0.0694825, 0.0768519, 0.0909403, 0.115409, 0.158316, 0.269628, 0.563232, 1.24643", \
+            "0.0949906, 0.105161, 0.124595, 0.15815, 0.211845, 0.308186, 0.571243, 1.24649", \
+            "0.1303, 0.143893, 0.170033, 0.216092, 0.289825, 0.401729, 0.625844, 1.24955", \
+            "0.182244, 0.199505, 0.233445, 0.29472, 0.396013, 0.548925, 0.777114, 1.31683" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -278,16 +279,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.026465, 0.0300282, 0.0378893, 0.0552999, 0.0942841, 0.181995, 0.380022, 0.827206", \
-            "0.0288637, 0.0324745, 0.0404189, 0.057932, 0.097, 0.184762, 0.382815, 0.830011", \
-            "0.0328081, 0.0364435, 0.0444512, 0.0620762, 0.101258, 0.189098, 0.387193, 0.83441", \
-            "0.0388467, 0.0428524, 0.0511037, 0.0688291, 0.108154, 0.196111, 0.394276, 0.841528", \
-            "0.0467114, 0.0515515, 0.0612752, 0.080371, 0.119906, 0.208052, 0.406342, 0.85366", \
-            "0.0559586, 0.0623304, 0.0747362, 0.0976117, 0.140239, 0.228723, 0.427248, 0.874699", \
-            "0.0653213, 0.0739445, 0.0905796, 0.120297, 0.171402, 0.264538, 0.463561, 0.911292", \
-            "0.0730741, 0.0847769, 0.107213, 0.146959, 0.213037, 0.322548, 0.526576, 0.974972", \
-            "0.0766211, 0.0923762, 0.122463, 0.17552, 0.263193, 0.402388, 0.633623, 1.08559", \
-            "0.0729217, 0.0934785, 0.132968, 0.202953, 0.318846, 0.502038, 0.788378, 1.27698" \
+            "0.0264639, 0.0300277, 0.0378912, 0.055306, 0.0942996, 0.182027, 0.380087, 0.827362", \
+            "0.0288603, 0.0324726, 0.0404207, 0.0579388, 0.0970159, 0.184787, 0.3829, 0.830174", \
+            "0.0327897, 0.0364293, 0.0444437, 0.0620735, 0.101264, 0.189131, 0.387263, 0.834557", \
+            "0.0388349, 0.0428454, 0.0510968, 0.0688316, 0.108166, 0.196139, 0.394364, 0.8417", \
+            "0.0467054, 0.0515489, 0.061291, 0.0803972, 0.11994, 0.208106, 0.406435, 0.85384", \
+            "0.0559282, 0.0623091, 0.0747262, 0.0976536, 0.140312, 0.228804, 0.427378, 0.874909", \
+            "0.0652738, 0.0739013, 0.0905433, 0.120282, 0.171502, 0.264689, 0.463753, 0.911571", \
+            "0.0730116, 0.0847148, 0.107157, 0.146913, 0.21304, 0.322759, 0.52686, 0.975338", \
+            "0.0765582, 0.0923082, 0.122385, 0.175438, 0.263124, 0.402448, 0.634013, 1.08604", \
+            "0.0728897, 0.0934244, 0.132877, 0.202832, 0.318704, 0.501901, 0.788672, 1.2777" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -298,16 +299,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0158925, 0.0203954, 0.0305772, 0.0535601, 0.105487, 0.222655, 0.487379, 1.08527", \
-            "0.0159093, 0.0204001, 0.0305787, 0.0535623, 0.105487, 0.222655, 0.487379, 1.08527", \
-            "0.0161173, 0.0205091, 0.0306084, 0.0535668, 0.105493, 0.222657, 0.48738, 1.08527", \
-            "0.0182391, 0.022142, 0.031523, 0.0536854, 0.105503, 0.222662, 0.487382, 1.08527", \
-            "0.0230848, 0.0271287, 0.0358876, 0.0561297, 0.105824, 0.222661, 0.487382, 1.08527", \
-            "0.0314404, 0.0359005, 0.0452385, 0.0648709, 0.110148, 0.22292, 0.487382, 1.08527", \
-            "0.0447512, 0.0500689, 0.0608737, 0.0821025, 0.125568, 0.229095, 0.487383, 1.08527", \
-            "0.0661159, 0.0724272, 0.0852908, 0.110056, 0.156974, 0.253208, 0.494166, 1.08527", \
-            "0.100988, 0.10825, 0.123426, 0.152945, 0.207491, 0.309533, 0.52845, 1.08999", \
-            "0.156146, 0.164564, 0.182691, 0.218541, 0.284243, 0.401575, 0.623896, 1.13375" \
+            "0.0158953, 0.0204075, 0.0305942, 0.0536028, 0.105575, 0.222822, 0.487693, 1.08612", \
+            "0.0159091, 0.0204093, 0.0305971, 0.0536028, 0.105577, 0.222757, 0.487815, 1.08615", \
+            "0.0160949, 0.0204957, 0.0306076, 0.0535826, 0.105555, 0.222838, 0.48778, 1.08603", \
+            "0.0181716, 0.0221087, 0.0315114, 0.0537046, 0.105537, 0.222758, 0.487822, 1.08616", \
+            "0.023052, 0.0270912, 0.0358855, 0.0561706, 0.105893, 0.222848, 0.487779, 1.08613", \
+            "0.0314334, 0.0359169, 0.045284, 0.0649946, 0.110273, 0.223095, 0.487791, 1.08615", \
+            "0.0447907, 0.0501153, 0.060922, 0.0822889, 0.125858, 0.229377, 0.487814, 1.0862", \
+            "0.0661931, 0.0725354, 0.0853906, 0.110171, 0.15716, 0.25374, 0.494752, 1.0862", \
+            "0.101154, 0.108418, 0.123582, 0.153116, 0.207727, 0.310212, 0.529354, 1.09088", \
+            "0.156397, 0.16478, 0.182991, 0.218846, 0.284617, 0.402477, 0.62583, 1.13543" \
           );
         }
       }

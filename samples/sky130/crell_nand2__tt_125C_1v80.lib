@@ -121,17 +121,17 @@ library ("crell_nand2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00222262;
-      rise_capacitance : 0.00222229;
-      fall_capacitance : 0.00222295;
+      capacitance : 0.00222209;
+      rise_capacitance : 0.00222221;
+      fall_capacitance : 0.00222197;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00218288;
-      rise_capacitance : 0.00219333;
-      fall_capacitance : 0.00217243;
+      capacitance : 0.00218234;
+      rise_capacitance : 0.00219308;
+      fall_capacitance : 0.0021716;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -139,6 +139,7 @@ library ("crell_nand2__tt_125C_1v80") {
       direction : output;
       function : "!(A&B)";
       max_capacitance : 0.15;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -153,16 +154,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0183455, 0.0218343, 0.0294126, 0.0459037, 0.0824654, 0.164429, 0.349301, 0.766688", \
-            "0.0205907, 0.0240281, 0.0315987, 0.0481662, 0.084827, 0.166865, 0.351779, 0.769187", \
-            "0.0248145, 0.0282225, 0.0356611, 0.0521989, 0.0889298, 0.17105, 0.356019, 0.773455", \
-            "0.0293738, 0.0341463, 0.0431042, 0.0595536, 0.0962216, 0.178382, 0.363402, 0.78086", \
-            "0.0341097, 0.040334, 0.0521327, 0.0726079, 0.109329, 0.191362, 0.376363, 0.793852", \
-            "0.0388293, 0.0466827, 0.0618591, 0.0887837, 0.132809, 0.214445, 0.39918, 0.816533", \
-            "0.043169, 0.0529297, 0.0719095, 0.106379, 0.164307, 0.255651, 0.439568, 0.856443", \
-            "0.0457845, 0.057993, 0.0816628, 0.124774, 0.199199, 0.319023, 0.511381, 0.926867", \
-            "0.0438864, 0.0592005, 0.0889068, 0.142805, 0.236171, 0.391351, 0.634169, 1.05168", \
-            "0.0325089, 0.0515946, 0.0888613, 0.15661, 0.273415, 0.46919, 0.786455, 1.27315" \
+            "0.0183491, 0.0218397, 0.0294188, 0.0459212, 0.082497, 0.164511, 0.349432, 0.767069", \
+            "0.0205936, 0.0240298, 0.0316007, 0.0481781, 0.0848554, 0.166935, 0.351895, 0.769478", \
+            "0.0248209, 0.0282243, 0.0356648, 0.052212, 0.0889547, 0.17112, 0.356179, 0.773863", \
+            "0.0293845, 0.0341626, 0.0431233, 0.0595675, 0.0962542, 0.178448, 0.363546, 0.781233", \
+            "0.0341202, 0.0403504, 0.0521588, 0.0726476, 0.10935, 0.191416, 0.376514, 0.7942", \
+            "0.038833, 0.0466899, 0.0618764, 0.0888264, 0.132889, 0.214491, 0.39933, 0.816896", \
+            "0.0431643, 0.0529472, 0.0719106, 0.106427, 0.164398, 0.255805, 0.439709, 0.856685", \
+            "0.0457894, 0.0579772, 0.0816671, 0.124798, 0.199236, 0.319189, 0.511576, 0.927086", \
+            "0.0438803, 0.0591884, 0.0889418, 0.142776, 0.236168, 0.391354, 0.634501, 1.05197", \
+            "0.0325291, 0.0515942, 0.0888268, 0.156604, 0.273384, 0.469155, 0.786907, 1.27378" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -173,16 +174,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0163834, 0.0211481, 0.0319269, 0.0562716, 0.1113, 0.235481, 0.516061, 1.14977", \
-            "0.0164284, 0.0211503, 0.0319274, 0.0562736, 0.1113, 0.235481, 0.516061, 1.14977", \
-            "0.0190954, 0.022867, 0.0323969, 0.0562785, 0.111302, 0.235483, 0.516061, 1.14977", \
-            "0.0261222, 0.0290834, 0.0367886, 0.0576697, 0.111308, 0.235484, 0.516062, 1.14977", \
-            "0.0343036, 0.039134, 0.0482605, 0.0655581, 0.11328, 0.235485, 0.516063, 1.14977", \
-            "0.045803, 0.0520423, 0.0639976, 0.0849344, 0.12576, 0.237076, 0.516063, 1.14977", \
-            "0.0627369, 0.0704283, 0.0856019, 0.112973, 0.158095, 0.254599, 0.516309, 1.14977", \
-            "0.088882, 0.0982255, 0.116771, 0.151333, 0.210405, 0.305877, 0.536848, 1.14977", \
-            "0.129818, 0.141292, 0.164032, 0.206403, 0.28148, 0.404079, 0.614081, 1.166", \
-            "0.195423, 0.209294, 0.237284, 0.289504, 0.382001, 0.539542, 0.788863, 1.273" \
+            "0.0164024, 0.0211711, 0.0319589, 0.0563248, 0.111383, 0.235669, 0.516428, 1.15077", \
+            "0.0164421, 0.021171, 0.031955, 0.0563306, 0.11134, 0.235704, 0.516557, 1.15093", \
+            "0.0190871, 0.0228746, 0.0324197, 0.0563197, 0.111405, 0.235612, 0.516547, 1.15066", \
+            "0.0260562, 0.0290621, 0.0368287, 0.0577204, 0.111396, 0.2357, 0.516272, 1.15079", \
+            "0.0342944, 0.0391232, 0.0482946, 0.0656386, 0.11343, 0.235641, 0.516544, 1.15076", \
+            "0.0458401, 0.0520946, 0.0640655, 0.0850602, 0.126027, 0.237368, 0.516512, 1.15067", \
+            "0.0628171, 0.0705914, 0.0858157, 0.113162, 0.158325, 0.255191, 0.516892, 1.15028", \
+            "0.0890433, 0.0984638, 0.117064, 0.151712, 0.210768, 0.306435, 0.537764, 1.15052", \
+            "0.130134, 0.141639, 0.164439, 0.206945, 0.282025, 0.404839, 0.615068, 1.16741", \
+            "0.195803, 0.209811, 0.237796, 0.290377, 0.383099, 0.540986, 0.790508, 1.27476" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -193,16 +194,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.02431, 0.028607, 0.0380578, 0.0588606, 0.105214, 0.209298, 0.444163, 0.97447", \
-            "0.0261166, 0.0304495, 0.0399906, 0.0609382, 0.107435, 0.211615, 0.446531, 0.976861", \
-            "0.0298706, 0.0341649, 0.043715, 0.0647641, 0.111416, 0.215725, 0.450717, 0.981085", \
-            "0.0362792, 0.0412192, 0.0508141, 0.071808, 0.118551, 0.222992, 0.45808, 0.988501", \
-            "0.0439815, 0.0503053, 0.062598, 0.0848073, 0.131388, 0.235864, 0.471032, 1.00151", \
-            "0.053829, 0.0617595, 0.0772605, 0.105538, 0.154586, 0.258725, 0.493809, 1.02428", \
-            "0.0667494, 0.0766764, 0.0960553, 0.131551, 0.193051, 0.299566, 0.534024, 1.06423", \
-            "0.0839785, 0.0964081, 0.120661, 0.165011, 0.24223, 0.371143, 0.60544, 1.13458", \
-            "0.107501, 0.122997, 0.153302, 0.208771, 0.305239, 0.467534, 0.732951, 1.25899", \
-            "0.140669, 0.159826, 0.197494, 0.266749, 0.387368, 0.590191, 0.925529, 1.48018" \
+            "0.0243152, 0.028612, 0.0380665, 0.0588753, 0.105236, 0.209338, 0.444259, 0.974671", \
+            "0.026119, 0.0304531, 0.0399986, 0.06095, 0.107454, 0.211652, 0.446615, 0.977108", \
+            "0.0298749, 0.0341668, 0.0437187, 0.064773, 0.111434, 0.215766, 0.450807, 0.981279", \
+            "0.036291, 0.0412337, 0.0508227, 0.0718129, 0.118564, 0.223021, 0.458167, 0.988706", \
+            "0.0439765, 0.0503193, 0.0626129, 0.084822, 0.131386, 0.235875, 0.471097, 1.00166", \
+            "0.0538372, 0.0617456, 0.077242, 0.105562, 0.154608, 0.258714, 0.493846, 1.02441", \
+            "0.0667644, 0.0766438, 0.096032, 0.131551, 0.193077, 0.299574, 0.534024, 1.06432", \
+            "0.0839503, 0.0963592, 0.120597, 0.164922, 0.242205, 0.37119, 0.605424, 1.13461", \
+            "0.107529, 0.122964, 0.153316, 0.208671, 0.305155, 0.467523, 0.733013, 1.25897", \
+            "0.140702, 0.159791, 0.197522, 0.266643, 0.387212, 0.589845, 0.925585, 1.48025" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -213,16 +214,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0197389, 0.0252204, 0.0375911, 0.0654921, 0.128523, 0.270747, 0.592083, 1.31784", \
-            "0.0197088, 0.0252094, 0.0375917, 0.0654933, 0.128524, 0.270748, 0.592083, 1.31784", \
-            "0.0202347, 0.0253311, 0.0375642, 0.065498, 0.128526, 0.270749, 0.592084, 1.31784", \
-            "0.0244604, 0.0287035, 0.0392239, 0.065521, 0.128535, 0.270753, 0.592084, 1.31784", \
-            "0.0312775, 0.0366504, 0.0467535, 0.0695142, 0.128605, 0.270752, 0.592086, 1.31784", \
-            "0.0414784, 0.0476572, 0.0600367, 0.0832037, 0.134991, 0.270747, 0.592085, 1.31784", \
-            "0.0580018, 0.0653381, 0.0797596, 0.107126, 0.157675, 0.278383, 0.592086, 1.31784", \
-            "0.0841771, 0.0932292, 0.110696, 0.142879, 0.201841, 0.313154, 0.59801, 1.31784", \
-            "0.125551, 0.136948, 0.158813, 0.198146, 0.267591, 0.392619, 0.646263, 1.31919", \
-            "0.192068, 0.206284, 0.233889, 0.2834, 0.368146, 0.514964, 0.778775, 1.37624" \
+            "0.019752, 0.0252346, 0.037627, 0.0655343, 0.1286, 0.270954, 0.592569, 1.31878", \
+            "0.019718, 0.0252223, 0.0376131, 0.0655575, 0.128647, 0.270954, 0.592505, 1.31865", \
+            "0.020219, 0.0253278, 0.0375759, 0.0655288, 0.12865, 0.270999, 0.592562, 1.31884", \
+            "0.0244136, 0.0286908, 0.0392325, 0.0655399, 0.128622, 0.270976, 0.592557, 1.31889", \
+            "0.0312359, 0.0366368, 0.046784, 0.0696235, 0.12874, 0.270999, 0.592652, 1.31882", \
+            "0.0414657, 0.0476767, 0.060088, 0.0833098, 0.135185, 0.27095, 0.592563, 1.31891", \
+            "0.0580455, 0.0654182, 0.079864, 0.107261, 0.157907, 0.278735, 0.592333, 1.31907", \
+            "0.0842943, 0.0933701, 0.110874, 0.143121, 0.202124, 0.313546, 0.598807, 1.319", \
+            "0.125781, 0.13722, 0.159064, 0.198512, 0.268024, 0.393315, 0.647672, 1.32072", \
+            "0.192386, 0.206618, 0.234341, 0.283979, 0.368864, 0.515807, 0.779875, 1.37816" \
           );
         }
       }
@@ -238,16 +239,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0254749, 0.0289264, 0.0364703, 0.0529874, 0.0896366, 0.171706, 0.356669, 0.774117", \
-            "0.0276065, 0.0310783, 0.0386601, 0.0552314, 0.0919294, 0.174032, 0.359012, 0.776469", \
-            "0.0316933, 0.035144, 0.0427204, 0.0593097, 0.0960465, 0.178184, 0.363186, 0.780655", \
-            "0.0388794, 0.0426931, 0.0502296, 0.0667238, 0.103418, 0.185551, 0.370561, 0.788026", \
-            "0.047284, 0.0522229, 0.0620666, 0.0801707, 0.116636, 0.198624, 0.383566, 0.801024", \
-            "0.0565393, 0.062865, 0.0756156, 0.0993801, 0.140318, 0.221846, 0.406476, 0.823747", \
-            "0.0666895, 0.0745454, 0.0905701, 0.121129, 0.174814, 0.263248, 0.447012, 0.863743", \
-            "0.0777701, 0.0874121, 0.107128, 0.145204, 0.214122, 0.328934, 0.519065, 0.934316", \
-            "0.0890566, 0.100959, 0.125233, 0.172036, 0.257794, 0.40588, 0.643247, 1.0594", \
-            "0.098635, 0.113419, 0.143522, 0.2013, 0.306686, 0.491719, 0.80028, 1.28149" \
+            "0.0254744, 0.0289272, 0.036474, 0.0529955, 0.0896608, 0.171755, 0.356776, 0.77441", \
+            "0.0276028, 0.0310756, 0.0386611, 0.0552389, 0.0919466, 0.174082, 0.359152, 0.776745", \
+            "0.0316962, 0.0351444, 0.0427245, 0.0593219, 0.0960704, 0.178242, 0.363328, 0.78098", \
+            "0.0388871, 0.0426975, 0.0502361, 0.0667371, 0.103447, 0.185602, 0.37071, 0.788318", \
+            "0.0472826, 0.0522312, 0.062071, 0.080174, 0.116657, 0.198674, 0.383682, 0.801296", \
+            "0.0565429, 0.0628672, 0.0756154, 0.0993834, 0.140331, 0.221887, 0.406582, 0.824081", \
+            "0.0666919, 0.0745387, 0.0905624, 0.121126, 0.17482, 0.263282, 0.447124, 0.863989", \
+            "0.0777533, 0.0873891, 0.107106, 0.145183, 0.214125, 0.328954, 0.519158, 0.934556", \
+            "0.089027, 0.100922, 0.125201, 0.172007, 0.257783, 0.405899, 0.64331, 1.05967", \
+            "0.0986028, 0.113399, 0.143485, 0.201233, 0.306624, 0.491714, 0.800335, 1.28165" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -258,16 +259,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0238404, 0.0285554, 0.0392668, 0.0635669, 0.118631, 0.242947, 0.523729, 1.15767", \
-            "0.0237958, 0.0285386, 0.0392669, 0.0635681, 0.118631, 0.242947, 0.523729, 1.15767", \
-            "0.0245934, 0.0289539, 0.0392396, 0.0635704, 0.118634, 0.242947, 0.523729, 1.15767", \
-            "0.0294285, 0.0331135, 0.0420944, 0.0642459, 0.11864, 0.24295, 0.52373, 1.15767", \
-            "0.0391936, 0.0435034, 0.0515771, 0.0706281, 0.119992, 0.24295, 0.52373, 1.15767", \
-            "0.0517448, 0.0574417, 0.0685299, 0.0883983, 0.131099, 0.244164, 0.52373, 1.15767", \
-            "0.0688319, 0.0762569, 0.0908588, 0.117254, 0.16156, 0.26049, 0.523887, 1.15767", \
-            "0.0932796, 0.102678, 0.121287, 0.155674, 0.214093, 0.30998, 0.543422, 1.15767", \
-            "0.129956, 0.141782, 0.165099, 0.208411, 0.284242, 0.406995, 0.618927, 1.17327", \
-            "0.186783, 0.201829, 0.231201, 0.285107, 0.380164, 0.540078, 0.790989, 1.27868" \
+            "0.0238657, 0.0285829, 0.0393067, 0.0636031, 0.118722, 0.243055, 0.523863, 1.15854", \
+            "0.0238149, 0.0285489, 0.0393043, 0.0636191, 0.118727, 0.24309, 0.524076, 1.15815", \
+            "0.0245924, 0.0289711, 0.0392654, 0.0636032, 0.118726, 0.243151, 0.52394, 1.15843", \
+            "0.0294109, 0.0331091, 0.0420774, 0.0643208, 0.11868, 0.242987, 0.524109, 1.15871", \
+            "0.0391997, 0.0435234, 0.0516358, 0.0706511, 0.120077, 0.243172, 0.523919, 1.15841", \
+            "0.051776, 0.0574615, 0.0686131, 0.0884507, 0.13125, 0.244407, 0.523921, 1.15853", \
+            "0.0689097, 0.0763202, 0.0909717, 0.117358, 0.161876, 0.260933, 0.524372, 1.15805", \
+            "0.0933921, 0.102892, 0.121499, 0.155955, 0.214441, 0.310322, 0.543979, 1.15848", \
+            "0.130224, 0.142049, 0.165513, 0.208831, 0.284782, 0.407584, 0.620027, 1.17439", \
+            "0.187159, 0.202319, 0.231635, 0.285794, 0.381078, 0.540824, 0.792147, 1.28057" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -278,16 +279,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0309037, 0.0351602, 0.0445376, 0.0652526, 0.111539, 0.215585, 0.450431, 0.980728", \
-            "0.0329413, 0.0372555, 0.0467436, 0.0676073, 0.114023, 0.218151, 0.45304, 0.983357", \
-            "0.0363336, 0.0406655, 0.050228, 0.0712418, 0.117828, 0.22208, 0.457038, 0.98739", \
-            "0.04176, 0.0463679, 0.0559885, 0.0770768, 0.123836, 0.228252, 0.463316, 0.993722", \
-            "0.0486471, 0.0540476, 0.0651213, 0.0871708, 0.134041, 0.238641, 0.473849, 1.00434", \
-            "0.0573444, 0.064078, 0.0774106, 0.102903, 0.151996, 0.256737, 0.492105, 1.0227", \
-            "0.0676105, 0.0763551, 0.0933599, 0.124483, 0.180882, 0.288583, 0.524051, 1.05473", \
-            "0.0799353, 0.0912293, 0.113136, 0.152719, 0.221129, 0.34244, 0.580199, 1.11083", \
-            "0.0962428, 0.11041, 0.138091, 0.188409, 0.27463, 0.419379, 0.678483, 1.2093", \
-            "0.118251, 0.135883, 0.1705, 0.233833, 0.342978, 0.523603, 0.826484, 1.38221" \
+            "0.0309059, 0.0351647, 0.0445429, 0.0652639, 0.11156, 0.21563, 0.450534, 0.980977", \
+            "0.0329416, 0.0372568, 0.0467486, 0.0676175, 0.114043, 0.218198, 0.453149, 0.983562", \
+            "0.0363123, 0.0406472, 0.0502183, 0.0712452, 0.117842, 0.222119, 0.457125, 0.987572", \
+            "0.041736, 0.0463477, 0.0559676, 0.0770666, 0.12384, 0.228281, 0.463404, 0.993914", \
+            "0.0486309, 0.0540418, 0.0651276, 0.087181, 0.134055, 0.238684, 0.473941, 1.0046", \
+            "0.0573087, 0.0640506, 0.0774053, 0.102948, 0.152059, 0.256812, 0.49222, 1.02297", \
+            "0.0675705, 0.0763178, 0.0933273, 0.124486, 0.181001, 0.288717, 0.524215, 1.05502", \
+            "0.0798952, 0.0911874, 0.113089, 0.152683, 0.221172, 0.342686, 0.580457, 1.1111", \
+            "0.0962126, 0.110367, 0.138038, 0.188341, 0.274576, 0.419548, 0.678955, 1.20971", \
+            "0.118226, 0.135851, 0.170437, 0.233743, 0.342855, 0.523534, 0.826937, 1.3829" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -298,16 +299,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0197662, 0.025233, 0.0375945, 0.0654921, 0.128523, 0.270747, 0.592083, 1.31784", \
-            "0.0197785, 0.0252397, 0.0375973, 0.0654943, 0.128524, 0.270748, 0.592083, 1.31784", \
-            "0.0199117, 0.0253072, 0.0376136, 0.0655014, 0.128527, 0.270749, 0.592084, 1.31784", \
-            "0.0218971, 0.0267939, 0.038334, 0.0655486, 0.128532, 0.270753, 0.592085, 1.31784", \
-            "0.0271648, 0.0320324, 0.0424836, 0.0677073, 0.128639, 0.270753, 0.592085, 1.31784", \
-            "0.0362176, 0.0412741, 0.0522755, 0.0760444, 0.132498, 0.270784, 0.592085, 1.31784", \
-            "0.0521418, 0.057591, 0.0691842, 0.0936949, 0.146618, 0.275978, 0.592085, 1.31784", \
-            "0.0785496, 0.084631, 0.0975115, 0.123849, 0.178292, 0.297506, 0.597063, 1.31784", \
-            "0.119298, 0.126637, 0.142034, 0.172552, 0.231725, 0.352468, 0.627003, 1.32041", \
-            "0.180397, 0.189646, 0.209191, 0.247269, 0.317123, 0.447495, 0.716108, 1.35743" \
+            "0.0197797, 0.025252, 0.0376235, 0.0655296, 0.128617, 0.270998, 0.592639, 1.31879", \
+            "0.0197896, 0.0252474, 0.0376284, 0.065524, 0.128597, 0.270935, 0.592458, 1.31891", \
+            "0.0198982, 0.0253038, 0.0376294, 0.0655296, 0.128645, 0.270968, 0.592538, 1.31882", \
+            "0.0218492, 0.0267565, 0.0383262, 0.065557, 0.128644, 0.270967, 0.592559, 1.31885", \
+            "0.0271406, 0.032034, 0.0425402, 0.0677574, 0.128744, 0.270999, 0.592526, 1.3191", \
+            "0.0362142, 0.0412825, 0.0523084, 0.0761281, 0.132647, 0.271046, 0.592577, 1.31909", \
+            "0.0521802, 0.0576445, 0.0692598, 0.0938357, 0.146928, 0.276301, 0.592654, 1.31916", \
+            "0.0786546, 0.0847329, 0.0976222, 0.124003, 0.178591, 0.298181, 0.597457, 1.31885", \
+            "0.119469, 0.12683, 0.142229, 0.172827, 0.232036, 0.353182, 0.628058, 1.32133", \
+            "0.180608, 0.189943, 0.209527, 0.247579, 0.317574, 0.448198, 0.71745, 1.35958" \
           );
         }
       }

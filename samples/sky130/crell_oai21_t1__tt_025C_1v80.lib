@@ -137,32 +137,33 @@ library ("crell_oai21_t1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00209946;
-      rise_capacitance : 0.00211538;
-      fall_capacitance : 0.00208353;
+      capacitance : 0.00210057;
+      rise_capacitance : 0.00211666;
+      fall_capacitance : 0.00208447;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00214223;
-      rise_capacitance : 0.00214183;
-      fall_capacitance : 0.00214262;
+      capacitance : 0.00214139;
+      rise_capacitance : 0.00214147;
+      fall_capacitance : 0.00214131;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00211888;
-      rise_capacitance : 0.00211862;
-      fall_capacitance : 0.00211913;
+      capacitance : 0.0021235;
+      rise_capacitance : 0.00211853;
+      fall_capacitance : 0.00212847;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0842744;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -177,16 +178,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.033649, 0.0373965, 0.0456748, 0.0639144, 0.104428, 0.195064, 0.399161, 0.859601", \
-            "0.0362405, 0.0400121, 0.0483315, 0.0666294, 0.107196, 0.197869, 0.401987, 0.862437", \
-            "0.0410228, 0.0448048, 0.0531506, 0.0714991, 0.112132, 0.20286, 0.407011, 0.867478", \
-            "0.0498601, 0.0535856, 0.0618903, 0.080228, 0.120892, 0.211672, 0.415865, 0.876345", \
-            "0.0645715, 0.0689306, 0.0777668, 0.0958856, 0.136447, 0.22721, 0.431425, 0.891954", \
-            "0.0833541, 0.0891664, 0.100952, 0.123125, 0.164064, 0.254577, 0.458693, 0.919168", \
-            "0.106608, 0.11434, 0.130105, 0.15988, 0.211564, 0.302935, 0.506585, 0.966859", \
-            "0.135255, 0.145315, 0.166035, 0.205728, 0.275295, 0.387704, 0.590975, 1.05048", \
-            "0.171504, 0.184216, 0.210648, 0.262205, 0.354732, 0.506171, 0.740046, 1.19748", \
-            "0.219226, 0.235024, 0.268014, 0.333064, 0.452668, 0.654489, 0.969072, 1.45673" \
+            "0.0378448, 0.0415432, 0.0497409, 0.067895, 0.108317, 0.198839, 0.402767, 0.86296", \
+            "0.0404302, 0.0441483, 0.0523933, 0.070607, 0.111094, 0.201664, 0.405631, 0.865824", \
+            "0.0451893, 0.0489172, 0.057189, 0.0754526, 0.116018, 0.206665, 0.410669, 0.870871", \
+            "0.0539434, 0.0576461, 0.0658805, 0.084135, 0.124737, 0.215451, 0.419521, 0.879714", \
+            "0.0692572, 0.0733233, 0.0816349, 0.0997309, 0.140222, 0.230924, 0.43505, 0.895346", \
+            "0.0895093, 0.094937, 0.106045, 0.127275, 0.167794, 0.258233, 0.462246, 0.92254", \
+            "0.114665, 0.121941, 0.136855, 0.165386, 0.215676, 0.306562, 0.510093, 0.970163", \
+            "0.145536, 0.155099, 0.17484, 0.213063, 0.280801, 0.391542, 0.594475, 1.05374", \
+            "0.184212, 0.196351, 0.22176, 0.271722, 0.362134, 0.511357, 0.743639, 1.20083", \
+            "0.23462, 0.249812, 0.281614, 0.344935, 0.462345, 0.661631, 0.973741, 1.46014" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0412597, 0.0467281, 0.058997, 0.0861961, 0.146363, 0.280683, 0.583414, 1.26657", \
-            "0.0413001, 0.0467712, 0.0590396, 0.0862318, 0.146387, 0.280695, 0.58342, 1.26657", \
-            "0.0412441, 0.0467806, 0.0590989, 0.0862902, 0.146428, 0.280717, 0.58343, 1.26658", \
-            "0.043433, 0.0483587, 0.0597728, 0.0863659, 0.146492, 0.280754, 0.583449, 1.26658", \
-            "0.051797, 0.0559481, 0.0657758, 0.0893265, 0.146599, 0.280809, 0.583477, 1.2666", \
-            "0.0707558, 0.0747291, 0.0827587, 0.102369, 0.152546, 0.280896, 0.583522, 1.26662", \
-            "0.0979739, 0.103084, 0.113613, 0.133964, 0.175938, 0.288962, 0.58359, 1.26665", \
-            "0.135379, 0.142277, 0.156454, 0.183386, 0.230754, 0.326314, 0.590783, 1.26671", \
-            "0.18624, 0.195434, 0.214555, 0.251374, 0.315471, 0.419658, 0.6442, 1.26927", \
-            "0.257633, 0.269347, 0.294153, 0.343296, 0.431405, 0.572725, 0.794401, 1.33495" \
+            "0.0441363, 0.0496565, 0.0620086, 0.0892112, 0.149131, 0.283036, 0.58529, 1.26819", \
+            "0.0441313, 0.0496546, 0.0620071, 0.0892072, 0.149131, 0.283057, 0.585488, 1.26844", \
+            "0.0440139, 0.0496036, 0.0619981, 0.0892134, 0.149142, 0.283036, 0.585241, 1.2684", \
+            "0.0460885, 0.0510775, 0.0625862, 0.0892063, 0.149148, 0.28307, 0.585305, 1.26819", \
+            "0.0542722, 0.0585222, 0.0684499, 0.0920815, 0.149158, 0.283042, 0.585255, 1.26806", \
+            "0.0736641, 0.0774571, 0.0852273, 0.104956, 0.155044, 0.283064, 0.585309, 1.26833", \
+            "0.101581, 0.106464, 0.116621, 0.136459, 0.17836, 0.291148, 0.585307, 1.26831", \
+            "0.139662, 0.146275, 0.160057, 0.186432, 0.233035, 0.32857, 0.592593, 1.2682", \
+            "0.191229, 0.200198, 0.218798, 0.254906, 0.318255, 0.421799, 0.646364, 1.27085", \
+            "0.263163, 0.274722, 0.299016, 0.347327, 0.434513, 0.575378, 0.796208, 1.33798" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -217,16 +218,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0400451, 0.0439022, 0.0522913, 0.0704477, 0.110218, 0.198577, 0.397066, 0.844555", \
-            "0.0427023, 0.0465758, 0.0549993, 0.0732093, 0.113036, 0.201437, 0.39995, 0.847449", \
-            "0.0470641, 0.0509488, 0.0594048, 0.0776745, 0.117577, 0.206041, 0.404591, 0.85211", \
-            "0.0541056, 0.0579638, 0.0664198, 0.084747, 0.124746, 0.213301, 0.411912, 0.859464", \
-            "0.0652645, 0.0694224, 0.078228, 0.0965526, 0.136671, 0.225371, 0.424088, 0.8717", \
-            "0.0802931, 0.0852371, 0.0955012, 0.116091, 0.157175, 0.246128, 0.445047, 0.892779", \
-            "0.0985342, 0.104917, 0.117998, 0.143281, 0.190621, 0.282051, 0.481402, 0.929395", \
-            "0.118306, 0.126768, 0.14409, 0.177262, 0.236709, 0.341728, 0.544478, 0.993093", \
-            "0.137223, 0.148464, 0.171494, 0.215588, 0.293978, 0.425438, 0.652339, 1.10374", \
-            "0.151408, 0.166253, 0.19671, 0.255089, 0.358914, 0.531503, 0.810215, 1.29521" \
+            "0.0400375, 0.0438912, 0.0522837, 0.0704433, 0.11022, 0.198589, 0.397097, 0.844618", \
+            "0.0426911, 0.0465638, 0.0549876, 0.0732049, 0.113032, 0.201442, 0.399974, 0.847509", \
+            "0.0470482, 0.0509305, 0.0593892, 0.0776633, 0.117571, 0.206043, 0.404611, 0.852171", \
+            "0.0540904, 0.0579481, 0.0663987, 0.0847275, 0.12473, 0.213298, 0.411933, 0.859527", \
+            "0.0652503, 0.0694057, 0.0782194, 0.0965554, 0.136681, 0.225387, 0.424126, 0.871769", \
+            "0.0802656, 0.0852159, 0.0954819, 0.116088, 0.157211, 0.24618, 0.44511, 0.892875", \
+            "0.0984832, 0.104867, 0.117952, 0.143248, 0.190627, 0.282156, 0.481523, 0.929544", \
+            "0.118228, 0.126691, 0.144017, 0.1772, 0.236668, 0.341782, 0.544702, 0.99335", \
+            "0.137121, 0.148367, 0.171389, 0.215491, 0.293884, 0.425401, 0.652515, 1.10416", \
+            "0.151277, 0.166118, 0.196566, 0.254934, 0.358766, 0.531348, 0.810184, 1.29563" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -237,16 +238,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0286839, 0.0332228, 0.0434266, 0.0663807, 0.118258, 0.235457, 0.500333, 1.09847", \
-            "0.0286765, 0.033219, 0.0434264, 0.0663825, 0.118259, 0.235457, 0.500334, 1.09847", \
-            "0.0286195, 0.0331817, 0.0434124, 0.0663872, 0.118263, 0.235459, 0.500335, 1.09847", \
-            "0.0289161, 0.0333432, 0.0433807, 0.0663555, 0.118271, 0.235464, 0.500336, 1.09847", \
-            "0.0322203, 0.0361694, 0.0454803, 0.0672725, 0.118256, 0.235464, 0.500336, 1.09847", \
-            "0.0402366, 0.0443901, 0.053499, 0.0733041, 0.120991, 0.235479, 0.500337, 1.09847", \
-            "0.0541192, 0.0588011, 0.0687782, 0.089514, 0.133508, 0.240208, 0.500335, 1.09847", \
-            "0.075956, 0.0816846, 0.0935915, 0.11727, 0.163833, 0.261634, 0.505929, 1.09847", \
-            "0.110206, 0.117266, 0.131905, 0.160548, 0.214184, 0.316317, 0.537947, 1.10253", \
-            "0.164546, 0.173309, 0.191449, 0.226728, 0.29155, 0.408132, 0.631032, 1.14449" \
+            "0.0286958, 0.0332452, 0.0434462, 0.0664283, 0.118326, 0.235597, 0.500561, 1.09933", \
+            "0.0286845, 0.0332352, 0.043448, 0.0664314, 0.118306, 0.235585, 0.500557, 1.09933", \
+            "0.0286063, 0.0331807, 0.0434291, 0.0664057, 0.118347, 0.235575, 0.500607, 1.09929", \
+            "0.0288563, 0.0332949, 0.0433654, 0.0663696, 0.118332, 0.235538, 0.500716, 1.09929", \
+            "0.0321684, 0.0361391, 0.0454646, 0.0673038, 0.118326, 0.235641, 0.500695, 1.09932", \
+            "0.040217, 0.0443694, 0.0535251, 0.0733591, 0.121067, 0.235657, 0.500603, 1.09933", \
+            "0.0541751, 0.0588692, 0.0688664, 0.0896124, 0.133663, 0.240412, 0.500617, 1.09925", \
+            "0.0760578, 0.0817525, 0.0937041, 0.117442, 0.164136, 0.261996, 0.506479, 1.09931", \
+            "0.114952, 0.120783, 0.133368, 0.160822, 0.214526, 0.316826, 0.538374, 1.10351", \
+            "0.177741, 0.184002, 0.198404, 0.228993, 0.291946, 0.408821, 0.632344, 1.14593" \
           );
         }
       }
@@ -262,16 +263,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0416407, 0.0495292, 0.0668252, 0.104752, 0.18904, 0.378065, 0.80441, 1.76696", \
-            "0.0430062, 0.0509249, 0.0683641, 0.106579, 0.191172, 0.380415, 0.806883, 1.76949", \
-            "0.0463149, 0.0541399, 0.0715536, 0.109947, 0.194882, 0.384424, 0.811082, 1.77379", \
-            "0.0534755, 0.0610277, 0.0781574, 0.116439, 0.201586, 0.391477, 0.818399, 1.78125", \
-            "0.0664742, 0.0747192, 0.0912607, 0.128976, 0.213922, 0.404027, 0.831255, 1.79434", \
-            "0.0826625, 0.0933143, 0.114176, 0.152696, 0.236719, 0.426511, 0.853887, 1.81716", \
-            "0.102538, 0.116245, 0.143242, 0.192372, 0.278706, 0.467103, 0.893976, 1.85726", \
-            "0.127811, 0.144884, 0.179102, 0.242463, 0.35083, 0.54065, 0.96546, 1.92791", \
-            "0.162098, 0.182806, 0.224756, 0.304422, 0.444134, 0.672149, 1.09359, 2.05299", \
-            "0.21055, 0.235632, 0.286407, 0.383676, 0.559537, 0.854135, 1.32395, 2.27572" \
+            "0.0416568, 0.0495476, 0.0668479, 0.104787, 0.189099, 0.378156, 0.804643, 1.76745", \
+            "0.0430237, 0.0509463, 0.0683802, 0.106602, 0.191229, 0.380527, 0.807097, 1.77002", \
+            "0.0463283, 0.0541538, 0.0715736, 0.109973, 0.194921, 0.384545, 0.811333, 1.77425", \
+            "0.0534874, 0.0610368, 0.0781805, 0.116464, 0.201628, 0.391576, 0.81861, 1.78185", \
+            "0.0664955, 0.0747467, 0.0912862, 0.129001, 0.213963, 0.404134, 0.831458, 1.79485", \
+            "0.0826706, 0.0933381, 0.114225, 0.152748, 0.236772, 0.426618, 0.854087, 1.81767", \
+            "0.102545, 0.11624, 0.14327, 0.192447, 0.278794, 0.467231, 0.894228, 1.85769", \
+            "0.127827, 0.144921, 0.179109, 0.242497, 0.350947, 0.540794, 0.965722, 1.92839", \
+            "0.162124, 0.182844, 0.224799, 0.304438, 0.444259, 0.672367, 1.09386, 2.05353", \
+            "0.210602, 0.235685, 0.286451, 0.383733, 0.559691, 0.854339, 1.32436, 2.27626" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -282,16 +283,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0474967, 0.057927, 0.0814126, 0.134283, 0.253618, 0.522798, 1.13091, 2.50432", \
-            "0.0474151, 0.0578844, 0.0814021, 0.134283, 0.253618, 0.522798, 1.13091, 2.50432", \
-            "0.0471388, 0.0577336, 0.0813648, 0.134284, 0.25362, 0.522799, 1.13091, 2.50432", \
-            "0.0484096, 0.0580369, 0.0810609, 0.134269, 0.253623, 0.522801, 1.13091, 2.50432", \
-            "0.0561735, 0.0643523, 0.0843825, 0.134175, 0.253623, 0.5228, 1.13091, 2.50432", \
-            "0.0714859, 0.0812096, 0.0980989, 0.14151, 0.253629, 0.522801, 1.13091, 2.50432", \
-            "0.0903325, 0.101988, 0.124978, 0.166337, 0.264926, 0.522779, 1.13091, 2.50432", \
-            "0.117125, 0.131661, 0.160457, 0.212994, 0.305854, 0.535596, 1.13091, 2.50432", \
-            "0.155615, 0.173198, 0.209001, 0.275843, 0.39011, 0.597797, 1.13997, 2.50432", \
-            "0.2148, 0.235195, 0.277651, 0.360516, 0.507043, 0.746157, 1.22491, 2.50558" \
+            "0.0475396, 0.0579828, 0.0814626, 0.134409, 0.253722, 0.522975, 1.13162, 2.50575", \
+            "0.0474388, 0.0579263, 0.0814765, 0.134381, 0.253848, 0.523161, 1.13153, 2.50546", \
+            "0.0471504, 0.0577642, 0.081386, 0.13436, 0.253699, 0.523208, 1.13132, 2.5055", \
+            "0.0484308, 0.0580841, 0.0810922, 0.134342, 0.253694, 0.52314, 1.13157, 2.50531", \
+            "0.0562294, 0.0644015, 0.0844654, 0.13427, 0.253727, 0.523083, 1.1316, 2.50498", \
+            "0.07157, 0.0812636, 0.0982289, 0.14169, 0.253941, 0.523186, 1.13161, 2.5056", \
+            "0.0904544, 0.102072, 0.125139, 0.166623, 0.265203, 0.523184, 1.1316, 2.50555", \
+            "0.117279, 0.131806, 0.160641, 0.21326, 0.306361, 0.536241, 1.13132, 2.50571", \
+            "0.155899, 0.173499, 0.209329, 0.276171, 0.390533, 0.598636, 1.1411, 2.50508", \
+            "0.215146, 0.235595, 0.278101, 0.361011, 0.507648, 0.747066, 1.22599, 2.50734" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -302,16 +303,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0234882, 0.0270536, 0.0349329, 0.0523851, 0.0914144, 0.179156, 0.3772, 0.824392", \
-            "0.025838, 0.0294522, 0.0374203, 0.0549789, 0.0941021, 0.181904, 0.37998, 0.827187", \
-            "0.0300867, 0.0337108, 0.0417469, 0.0594254, 0.0986697, 0.186558, 0.384683, 0.831914", \
-            "0.0371847, 0.0413129, 0.0494477, 0.0671927, 0.106563, 0.194563, 0.392756, 0.840023", \
-            "0.0454713, 0.0509994, 0.0617203, 0.0809938, 0.1204, 0.208502, 0.406778, 0.854092", \
-            "0.0544622, 0.0618266, 0.0761392, 0.101758, 0.144851, 0.232914, 0.43123, 0.878583", \
-            "0.0636158, 0.0732659, 0.0921379, 0.126138, 0.182875, 0.275916, 0.474042, 0.921344", \
-            "0.0716559, 0.084225, 0.108818, 0.153401, 0.228466, 0.347649, 0.54932, 0.996209", \
-            "0.0754738, 0.0918535, 0.123874, 0.181904, 0.280266, 0.437691, 0.681419, 1.12761", \
-            "0.069061, 0.0903214, 0.131956, 0.207455, 0.335481, 0.54207, 0.863395, 1.35903" \
+            "0.0234907, 0.0270593, 0.0349354, 0.0523907, 0.091426, 0.179185, 0.377265, 0.824568", \
+            "0.0258408, 0.0294545, 0.0374237, 0.0549834, 0.094112, 0.181932, 0.380058, 0.827331", \
+            "0.0300912, 0.0337154, 0.0417516, 0.0594292, 0.09868, 0.186586, 0.384749, 0.832082", \
+            "0.0371918, 0.0413288, 0.0494554, 0.0671988, 0.10657, 0.19459, 0.392822, 0.840191", \
+            "0.0454778, 0.0510075, 0.061729, 0.0810045, 0.120397, 0.208502, 0.406833, 0.854254", \
+            "0.0544434, 0.0618191, 0.0761422, 0.101767, 0.144864, 0.232885, 0.43122, 0.878676", \
+            "0.0636086, 0.0732264, 0.0921308, 0.126058, 0.182872, 0.275924, 0.474008, 0.921384", \
+            "0.071655, 0.0842008, 0.108747, 0.153293, 0.228367, 0.347669, 0.549283, 0.996181", \
+            "0.0754879, 0.0918358, 0.123836, 0.181768, 0.280151, 0.437444, 0.681434, 1.12755", \
+            "0.069046, 0.0903421, 0.131895, 0.207313, 0.335302, 0.541661, 0.863285, 1.35907" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -322,16 +323,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0195162, 0.0240428, 0.034249, 0.0572501, 0.109188, 0.226362, 0.49109, 1.08899", \
-            "0.0194716, 0.0240191, 0.0342445, 0.0572516, 0.109188, 0.226363, 0.49109, 1.08899", \
-            "0.0198219, 0.0240818, 0.0341848, 0.0572563, 0.109192, 0.226365, 0.491091, 1.08899", \
-            "0.0234421, 0.0270114, 0.0357261, 0.0573255, 0.109201, 0.22637, 0.491094, 1.08899", \
-            "0.0307163, 0.0348632, 0.0430297, 0.0614217, 0.109459, 0.22637, 0.491094, 1.08899", \
-            "0.0415198, 0.0465859, 0.0566135, 0.0755581, 0.116677, 0.226447, 0.491093, 1.08899", \
-            "0.0577745, 0.0641636, 0.0767203, 0.0998057, 0.141014, 0.236377, 0.491093, 1.08899", \
-            "0.0823012, 0.0904004, 0.106264, 0.135344, 0.185859, 0.274962, 0.500818, 1.08899", \
-            "0.11996, 0.130325, 0.150495, 0.187212, 0.250858, 0.357426, 0.556637, 1.09406", \
-            "0.178628, 0.191959, 0.217898, 0.264705, 0.345037, 0.479023, 0.700513, 1.16572" \
+            "0.0195249, 0.0240525, 0.0342725, 0.0572868, 0.109277, 0.226517, 0.491366, 1.08989", \
+            "0.0194677, 0.0240294, 0.0342574, 0.0572816, 0.10928, 0.22654, 0.491508, 1.08953", \
+            "0.0198089, 0.0240808, 0.0341934, 0.0572781, 0.109277, 0.226491, 0.4914, 1.08987", \
+            "0.0234139, 0.0269794, 0.035717, 0.0573583, 0.10924, 0.226558, 0.491456, 1.08988", \
+            "0.0306566, 0.0348187, 0.0430314, 0.0614837, 0.109593, 0.226532, 0.491532, 1.08995", \
+            "0.0415569, 0.0466362, 0.0566608, 0.0755997, 0.116802, 0.226572, 0.491344, 1.0898", \
+            "0.0578655, 0.0642428, 0.0768563, 0.0999782, 0.141233, 0.236631, 0.491479, 1.0899", \
+            "0.0824276, 0.0905173, 0.106457, 0.135565, 0.186106, 0.275495, 0.501399, 1.08991", \
+            "0.120198, 0.130588, 0.150781, 0.187604, 0.251365, 0.358207, 0.557366, 1.09557", \
+            "0.179012, 0.192314, 0.218369, 0.265242, 0.345826, 0.479832, 0.701845, 1.1681" \
           );
         }
       }
@@ -347,16 +348,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0546741, 0.0624199, 0.0795266, 0.117315, 0.201603, 0.390756, 0.817312, 1.7801", \
-            "0.0570008, 0.064802, 0.0820478, 0.120067, 0.204586, 0.393907, 0.820558, 1.78339", \
-            "0.0611762, 0.0689624, 0.086259, 0.124474, 0.209285, 0.398857, 0.825674, 1.78861", \
-            "0.0684142, 0.0761148, 0.0933184, 0.131574, 0.216644, 0.406538, 0.833596, 1.79667", \
-            "0.0804629, 0.088337, 0.105432, 0.143525, 0.228675, 0.418886, 0.846258, 1.80956", \
-            "0.0959476, 0.105529, 0.125285, 0.164384, 0.249405, 0.439805, 0.867538, 1.8311", \
-            "0.116034, 0.127989, 0.151916, 0.197933, 0.28591, 0.47632, 0.904363, 1.86831", \
-            "0.141269, 0.156719, 0.187228, 0.243782, 0.346381, 0.540641, 0.968836, 1.93315", \
-            "0.175922, 0.195269, 0.233838, 0.305379, 0.430806, 0.651518, 1.08211, 2.04661", \
-            "0.226262, 0.250228, 0.298128, 0.387783, 0.545254, 0.812055, 1.2807, 2.24555" \
+            "0.0567839, 0.0645144, 0.0815935, 0.119312, 0.203475, 0.392479, 0.818901, 1.78175", \
+            "0.05905, 0.0668436, 0.0840608, 0.122023, 0.206424, 0.395607, 0.822132, 1.78503", \
+            "0.0632969, 0.0710685, 0.0883478, 0.126504, 0.211215, 0.400646, 0.827315, 1.79021", \
+            "0.0706515, 0.0783379, 0.0955108, 0.133717, 0.218695, 0.408446, 0.835354, 1.79848", \
+            "0.0828468, 0.0906006, 0.107643, 0.145679, 0.23073, 0.420828, 0.848072, 1.81139", \
+            "0.0986169, 0.108055, 0.127608, 0.166432, 0.251378, 0.441702, 0.869349, 1.83295", \
+            "0.118478, 0.130302, 0.154053, 0.199889, 0.287678, 0.478071, 0.906064, 1.87015", \
+            "0.142761, 0.158202, 0.188691, 0.245237, 0.347896, 0.542146, 0.970408, 1.93482", \
+            "0.176229, 0.195643, 0.234324, 0.306041, 0.431729, 0.652858, 1.08355, 2.04821", \
+            "0.226279, 0.25025, 0.298155, 0.387871, 0.545549, 0.81282, 1.28216, 2.24721" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -367,16 +368,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0476441, 0.058007, 0.0814342, 0.134284, 0.253618, 0.522798, 1.13091, 2.50432", \
-            "0.0476551, 0.0580137, 0.0814364, 0.134285, 0.253619, 0.522798, 1.13091, 2.50432", \
-            "0.047696, 0.0580367, 0.0814426, 0.134287, 0.25362, 0.522799, 1.13091, 2.50432", \
-            "0.048034, 0.0582063, 0.081485, 0.134292, 0.253623, 0.522801, 1.13091, 2.50432", \
-            "0.0520034, 0.0612504, 0.0829444, 0.134379, 0.253623, 0.522801, 1.13091, 2.50432", \
-            "0.0634575, 0.0716152, 0.0908274, 0.138483, 0.253719, 0.522801, 1.13091, 2.50432", \
-            "0.0818799, 0.0908342, 0.110585, 0.153534, 0.260605, 0.522809, 1.13091, 2.50432", \
-            "0.110133, 0.120262, 0.142016, 0.187702, 0.285762, 0.531222, 1.13091, 2.50432", \
-            "0.149191, 0.161257, 0.187133, 0.239753, 0.344348, 0.569238, 1.13769, 2.50432", \
-            "0.204052, 0.218206, 0.249063, 0.312478, 0.434335, 0.667684, 1.18971, 2.50629" \
+            "0.0476773, 0.0580346, 0.0814857, 0.134418, 0.253782, 0.523158, 1.13172, 2.50495", \
+            "0.0476759, 0.0580517, 0.0815099, 0.134405, 0.253834, 0.523162, 1.13176, 2.50595", \
+            "0.0476989, 0.0580571, 0.0814861, 0.134406, 0.253778, 0.523159, 1.13161, 2.50546", \
+            "0.0479101, 0.0581707, 0.0815359, 0.134403, 0.253815, 0.523168, 1.13161, 2.50614", \
+            "0.0512065, 0.0606445, 0.0826052, 0.134464, 0.253686, 0.523174, 1.13159, 2.50536", \
+            "0.0620411, 0.0703218, 0.0900347, 0.138161, 0.253841, 0.52318, 1.13152, 2.50532", \
+            "0.0801345, 0.0892729, 0.109399, 0.152845, 0.260443, 0.523226, 1.13149, 2.50537", \
+            "0.108922, 0.119128, 0.141049, 0.187095, 0.285497, 0.531602, 1.13171, 2.50562", \
+            "0.14913, 0.161129, 0.186974, 0.239636, 0.344491, 0.569708, 1.13851, 2.50519", \
+            "0.204252, 0.218607, 0.24949, 0.312675, 0.434696, 0.668757, 1.19082, 2.50812" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -387,16 +388,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0318886, 0.035695, 0.0440014, 0.0620564, 0.101739, 0.190042, 0.3885, 0.835974", \
-            "0.0341973, 0.0380169, 0.0463446, 0.0644249, 0.104129, 0.192446, 0.390912, 0.838388", \
-            "0.0384454, 0.0422777, 0.0506351, 0.0687577, 0.108503, 0.196848, 0.395329, 0.842813", \
-            "0.0463697, 0.0500783, 0.0583873, 0.0765387, 0.116336, 0.204722, 0.403228, 0.850723", \
-            "0.0588221, 0.0633173, 0.072424, 0.0904512, 0.13024, 0.218653, 0.41718, 0.864689", \
-            "0.0735449, 0.0794467, 0.0913927, 0.113939, 0.154841, 0.24316, 0.441654, 0.889151", \
-            "0.090126, 0.0978527, 0.113554, 0.14327, 0.195512, 0.28633, 0.484569, 0.931946", \
-            "0.107643, 0.117662, 0.138127, 0.177144, 0.24606, 0.359883, 0.560021, 1.00691", \
-            "0.124088, 0.13701, 0.163467, 0.214176, 0.304555, 0.454606, 0.692771, 1.13848", \
-            "0.13527, 0.151886, 0.185955, 0.251409, 0.368697, 0.56551, 0.878991, 1.37013" \
+            "0.0318853, 0.0356896, 0.0439965, 0.0620522, 0.101737, 0.190047, 0.388525, 0.83604", \
+            "0.0341947, 0.0380125, 0.0463382, 0.0644183, 0.104125, 0.192449, 0.390934, 0.838439", \
+            "0.0384469, 0.042279, 0.0506335, 0.0687511, 0.108497, 0.196851, 0.395353, 0.842865", \
+            "0.0463768, 0.0500885, 0.0583878, 0.0765366, 0.116328, 0.204721, 0.403246, 0.85079", \
+            "0.0588207, 0.0633123, 0.0724155, 0.0904374, 0.130217, 0.218623, 0.417172, 0.864731", \
+            "0.0735211, 0.0794264, 0.0913753, 0.113909, 0.154814, 0.243113, 0.441608, 0.889136", \
+            "0.0901028, 0.0978192, 0.113521, 0.143232, 0.195467, 0.286283, 0.484494, 0.931878", \
+            "0.107608, 0.117609, 0.138069, 0.177086, 0.245993, 0.359814, 0.559945, 1.00677", \
+            "0.124009, 0.136936, 0.163394, 0.214086, 0.304462, 0.4545, 0.69263, 1.13836", \
+            "0.135186, 0.151772, 0.18585, 0.251284, 0.368544, 0.565302, 0.878743, 1.36985" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -407,16 +408,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0288402, 0.0333456, 0.0435003, 0.0664059, 0.11826, 0.235457, 0.500333, 1.09847", \
-            "0.0287664, 0.0333002, 0.0434823, 0.0664023, 0.118261, 0.235458, 0.500333, 1.09847", \
-            "0.0283535, 0.0330141, 0.0433962, 0.0663991, 0.118263, 0.23546, 0.500334, 1.09847", \
-            "0.029923, 0.034071, 0.0436683, 0.0662579, 0.118272, 0.235463, 0.500336, 1.09847", \
-            "0.0368681, 0.0405908, 0.0487736, 0.068767, 0.118253, 0.235462, 0.500336, 1.09847", \
-            "0.0480443, 0.052759, 0.0622918, 0.0806479, 0.123942, 0.235453, 0.500337, 1.09847", \
-            "0.0649864, 0.0709208, 0.0828016, 0.105158, 0.146082, 0.24403, 0.500338, 1.09847", \
-            "0.089624, 0.0973704, 0.112705, 0.141069, 0.190888, 0.280524, 0.509118, 1.09847", \
-            "0.125723, 0.135909, 0.155972, 0.192729, 0.256121, 0.362262, 0.563124, 1.10311", \
-            "0.179576, 0.193135, 0.219625, 0.267605, 0.349475, 0.483946, 0.705305, 1.17327" \
+            "0.0288605, 0.0333659, 0.0435171, 0.0664329, 0.11835, 0.2356, 0.500575, 1.09931", \
+            "0.0287669, 0.0333044, 0.0435016, 0.0664302, 0.118351, 0.235645, 0.500692, 1.09932", \
+            "0.0283429, 0.0330052, 0.0434055, 0.0664291, 0.118348, 0.235634, 0.500701, 1.09932", \
+            "0.0298979, 0.0340412, 0.0436449, 0.0662777, 0.118351, 0.235639, 0.500629, 1.09914", \
+            "0.0368199, 0.0405647, 0.0487799, 0.0687932, 0.118331, 0.235559, 0.500526, 1.09928", \
+            "0.048021, 0.0527558, 0.0623386, 0.0806935, 0.124098, 0.23565, 0.500677, 1.09933", \
+            "0.0650381, 0.0709757, 0.0828441, 0.105228, 0.146285, 0.24425, 0.500723, 1.09926", \
+            "0.0897528, 0.0975115, 0.112854, 0.141243, 0.191128, 0.280806, 0.509861, 1.09931", \
+            "0.125945, 0.136149, 0.156183, 0.192939, 0.256581, 0.362858, 0.564068, 1.10422", \
+            "0.179818, 0.19345, 0.219992, 0.267916, 0.349994, 0.48462, 0.706529, 1.17537" \
           );
         }
       }

@@ -137,32 +137,33 @@ library ("crell_oai21_t1__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00218175;
-      rise_capacitance : 0.00219264;
-      fall_capacitance : 0.00217086;
+      capacitance : 0.00218356;
+      rise_capacitance : 0.0021946;
+      fall_capacitance : 0.00217252;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00222273;
-      rise_capacitance : 0.00222234;
-      fall_capacitance : 0.00222311;
+      capacitance : 0.00222197;
+      rise_capacitance : 0.00222218;
+      fall_capacitance : 0.00222177;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.0022095;
-      rise_capacitance : 0.00220927;
-      fall_capacitance : 0.00220974;
+      capacitance : 0.00221012;
+      rise_capacitance : 0.00220918;
+      fall_capacitance : 0.00221106;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0893174;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -177,16 +178,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0315301, 0.0349742, 0.0425751, 0.0592912, 0.0963523, 0.179157, 0.365351, 0.784157", \
-            "0.0336774, 0.0371399, 0.0447719, 0.0615328, 0.0986332, 0.181464, 0.367673, 0.786485", \
-            "0.0377173, 0.0411788, 0.0488213, 0.0656046, 0.102743, 0.185605, 0.371833, 0.790654", \
-            "0.0453987, 0.0487275, 0.0562668, 0.0729976, 0.110107, 0.192968, 0.3792, 0.798015", \
-            "0.0562153, 0.0605317, 0.0693627, 0.0863895, 0.123304, 0.206037, 0.392204, 0.811007", \
-            "0.0685945, 0.0741495, 0.0856038, 0.107614, 0.146954, 0.229245, 0.415113, 0.83373", \
-            "0.0825566, 0.0895173, 0.104042, 0.132465, 0.183653, 0.270623, 0.455646, 0.873725", \
-            "0.098505, 0.10702, 0.124917, 0.160521, 0.226448, 0.338206, 0.527676, 0.944291", \
-            "0.116667, 0.127021, 0.148825, 0.192433, 0.274687, 0.419028, 0.652938, 1.06935", \
-            "0.136627, 0.149174, 0.175691, 0.228856, 0.329496, 0.510039, 0.813966, 1.29142" \
+            "0.0347007, 0.0380738, 0.0455464, 0.0620548, 0.0987686, 0.180947, 0.36608, 0.784261", \
+            "0.0368465, 0.0402368, 0.0477439, 0.0643022, 0.101069, 0.183303, 0.368432, 0.786584", \
+            "0.0408627, 0.0442547, 0.0517719, 0.068362, 0.105179, 0.187442, 0.372634, 0.790763", \
+            "0.0483668, 0.0517146, 0.0591768, 0.0757121, 0.112511, 0.194792, 0.379997, 0.79813", \
+            "0.0599043, 0.0640034, 0.0724378, 0.0890591, 0.125658, 0.207822, 0.39298, 0.811072", \
+            "0.0730404, 0.0783694, 0.0893755, 0.110682, 0.149305, 0.231012, 0.41585, 0.833784", \
+            "0.0876001, 0.0943539, 0.108453, 0.136163, 0.18636, 0.272432, 0.456422, 0.873738", \
+            "0.103805, 0.112134, 0.129685, 0.164661, 0.22965, 0.340212, 0.528604, 0.94428", \
+            "0.121601, 0.131843, 0.153429, 0.196602, 0.278145, 0.421418, 0.654107, 1.06949", \
+            "0.139671, 0.152379, 0.179121, 0.232299, 0.332741, 0.512789, 0.815801, 1.29231" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0442589, 0.0491391, 0.0601777, 0.0849293, 0.140317, 0.26479, 0.545726, 1.1798", \
-            "0.0442667, 0.0491679, 0.0602194, 0.0849662, 0.14034, 0.264801, 0.54573, 1.1798", \
-            "0.0444541, 0.0491884, 0.0602253, 0.0850209, 0.140376, 0.264819, 0.545737, 1.1798", \
-            "0.0481673, 0.052334, 0.0621321, 0.0853788, 0.140436, 0.264848, 0.545747, 1.17981", \
-            "0.0585366, 0.0620837, 0.0705082, 0.0908645, 0.141431, 0.264893, 0.545765, 1.17981", \
-            "0.0779887, 0.0819311, 0.0902756, 0.10754, 0.151645, 0.26587, 0.54579, 1.17982", \
-            "0.103596, 0.108736, 0.119549, 0.140865, 0.181105, 0.281348, 0.545914, 1.17982", \
-            "0.138585, 0.145115, 0.159005, 0.186802, 0.237862, 0.329859, 0.564652, 1.17983", \
-            "0.188445, 0.196489, 0.21375, 0.248974, 0.315527, 0.429563, 0.639151, 1.19489", \
-            "0.262524, 0.272358, 0.293488, 0.336866, 0.420725, 0.569723, 0.811699, 1.29929" \
+            "0.0456405, 0.0504822, 0.0614374, 0.0860181, 0.141166, 0.265326, 0.546317, 1.18074", \
+            "0.0455877, 0.0504425, 0.0614324, 0.0860075, 0.141148, 0.265301, 0.546295, 1.18073", \
+            "0.0456711, 0.050376, 0.0613581, 0.0860091, 0.14115, 0.265421, 0.546317, 1.18073", \
+            "0.049223, 0.0533743, 0.0631198, 0.0862732, 0.141136, 0.265462, 0.546117, 1.1807", \
+            "0.0593909, 0.0629289, 0.0713359, 0.0916246, 0.142061, 0.265423, 0.546342, 1.18031", \
+            "0.0788113, 0.0827073, 0.0909467, 0.108133, 0.152194, 0.266354, 0.546316, 1.18017", \
+            "0.104347, 0.109449, 0.120185, 0.1414, 0.181542, 0.28169, 0.54643, 1.18065", \
+            "0.139189, 0.145719, 0.159538, 0.187301, 0.238276, 0.330291, 0.565172, 1.18025", \
+            "0.188917, 0.196957, 0.214264, 0.249389, 0.315922, 0.430021, 0.63976, 1.19595", \
+            "0.262919, 0.272801, 0.293924, 0.337309, 0.421284, 0.570341, 0.812379, 1.30043" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -217,16 +218,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0488826, 0.0533913, 0.0632413, 0.0846485, 0.131672, 0.236307, 0.471538, 1.00206", \
-            "0.0512426, 0.055774, 0.0656712, 0.0871553, 0.134265, 0.238966, 0.474235, 1.00477", \
-            "0.0551033, 0.0596542, 0.069596, 0.091166, 0.138389, 0.243187, 0.478519, 1.00909", \
-            "0.0612465, 0.0657907, 0.0757503, 0.0973915, 0.144742, 0.249673, 0.485099, 1.01572", \
-            "0.0713961, 0.0761292, 0.0860919, 0.107695, 0.155151, 0.260239, 0.495797, 1.0265", \
-            "0.0851832, 0.0905685, 0.101965, 0.125359, 0.173168, 0.278397, 0.51411, 1.04492", \
-            "0.1033, 0.109838, 0.123459, 0.150651, 0.203821, 0.310219, 0.546052, 1.07696", \
-            "0.125728, 0.134008, 0.151173, 0.184783, 0.247572, 0.365148, 0.602131, 1.13303", \
-            "0.153374, 0.163883, 0.185712, 0.228382, 0.306619, 0.445128, 0.700602, 1.23141", \
-            "0.18887, 0.20202, 0.229458, 0.283391, 0.382471, 0.554206, 0.851156, 1.40417" \
+            "0.0488736, 0.0533864, 0.0632382, 0.0846505, 0.131687, 0.236352, 0.471634, 1.00223", \
+            "0.0512311, 0.0557639, 0.0656642, 0.0871493, 0.13427, 0.238999, 0.474316, 1.00499", \
+            "0.0550848, 0.0596363, 0.0695814, 0.091158, 0.138392, 0.243221, 0.478589, 1.00927", \
+            "0.0612185, 0.0657609, 0.0757195, 0.0973659, 0.14473, 0.249692, 0.485151, 1.01588", \
+            "0.0713734, 0.0761089, 0.086075, 0.107683, 0.155141, 0.260255, 0.495879, 1.02669", \
+            "0.0851534, 0.0905403, 0.101946, 0.125365, 0.173201, 0.278443, 0.514182, 1.04511", \
+            "0.103257, 0.109789, 0.123424, 0.150632, 0.203853, 0.310337, 0.546185, 1.07723", \
+            "0.125664, 0.133941, 0.151112, 0.184737, 0.247557, 0.365253, 0.602374, 1.1333", \
+            "0.153303, 0.163807, 0.185636, 0.2283, 0.306552, 0.445136, 0.700891, 1.23181", \
+            "0.188792, 0.201939, 0.229362, 0.283285, 0.382341, 0.554077, 0.851179, 1.40474" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -237,16 +238,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0381204, 0.0436224, 0.0560265, 0.0839683, 0.147084, 0.289507, 0.611165, 1.33732", \
-            "0.0381129, 0.0436195, 0.0560256, 0.0839687, 0.147085, 0.289507, 0.611165, 1.33732", \
-            "0.0380788, 0.0435993, 0.0560179, 0.0839726, 0.147087, 0.289509, 0.611166, 1.33732", \
-            "0.0381176, 0.0435474, 0.055963, 0.0839565, 0.147094, 0.289511, 0.611168, 1.33732", \
-            "0.0410185, 0.0460617, 0.0577094, 0.084573, 0.14708, 0.289511, 0.611168, 1.33732", \
-            "0.0496732, 0.0546332, 0.0656304, 0.0900397, 0.149252, 0.289509, 0.611167, 1.33732", \
-            "0.0649826, 0.070215, 0.0816397, 0.106356, 0.160502, 0.293193, 0.611167, 1.33732", \
-            "0.0914145, 0.0972294, 0.10969, 0.135752, 0.190693, 0.3122, 0.615099, 1.33732", \
-            "0.134204, 0.141082, 0.155599, 0.18501, 0.243647, 0.365111, 0.642957, 1.33939", \
-            "0.200121, 0.208774, 0.226838, 0.262537, 0.330157, 0.459769, 0.729278, 1.37474" \
+            "0.03814, 0.0436582, 0.0560747, 0.0840335, 0.147165, 0.28977, 0.611691, 1.33837", \
+            "0.0381279, 0.0436504, 0.0560643, 0.0840364, 0.147215, 0.289772, 0.611734, 1.33864", \
+            "0.0380796, 0.043598, 0.0560553, 0.084026, 0.147204, 0.289773, 0.611709, 1.33801", \
+            "0.0380896, 0.0435396, 0.0559746, 0.0839823, 0.147159, 0.289766, 0.611737, 1.33799", \
+            "0.0410225, 0.046062, 0.0577168, 0.084617, 0.147195, 0.289774, 0.611444, 1.33836", \
+            "0.0496733, 0.0546732, 0.0656778, 0.0901068, 0.149375, 0.289776, 0.611746, 1.33835", \
+            "0.0650408, 0.0702714, 0.0817313, 0.106468, 0.160677, 0.293563, 0.611786, 1.33866", \
+            "0.0914966, 0.0973432, 0.109791, 0.135891, 0.190943, 0.31258, 0.61568, 1.33833", \
+            "0.137017, 0.142309, 0.155804, 0.185265, 0.243983, 0.365739, 0.64379, 1.34047", \
+            "0.206253, 0.213076, 0.228046, 0.262932, 0.33057, 0.460533, 0.73056, 1.37678" \
           );
         }
       }
@@ -262,16 +263,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0376464, 0.0446338, 0.0599753, 0.0936484, 0.16852, 0.336433, 0.715158, 1.57019", \
-            "0.0387892, 0.0457932, 0.0612398, 0.0951318, 0.170232, 0.338313, 0.717133, 1.57221", \
-            "0.0415711, 0.0484656, 0.0638568, 0.0978493, 0.173179, 0.341469, 0.720423, 1.57557", \
-            "0.0477347, 0.0542839, 0.0693348, 0.103138, 0.178529, 0.347006, 0.726117, 1.58135", \
-            "0.0564915, 0.0645272, 0.0804591, 0.11354, 0.188531, 0.356955, 0.736152, 1.59148", \
-            "0.0663371, 0.0762835, 0.0962118, 0.133556, 0.207409, 0.375081, 0.753993, 1.60923", \
-            "0.0780177, 0.0900038, 0.114379, 0.160708, 0.242808, 0.408511, 0.786094, 1.64069", \
-            "0.0925233, 0.106851, 0.135994, 0.192302, 0.294457, 0.470335, 0.84451, 1.69687", \
-            "0.11008, 0.127517, 0.162661, 0.230047, 0.354442, 0.57133, 0.951537, 1.79821", \
-            "0.130156, 0.151668, 0.194812, 0.276479, 0.425575, 0.691488, 1.14246, 1.98262" \
+            "0.0376585, 0.0446468, 0.0599976, 0.0936783, 0.168586, 0.336549, 0.715412, 1.57078", \
+            "0.0388041, 0.0458078, 0.06126, 0.0951491, 0.170287, 0.338423, 0.717374, 1.57277", \
+            "0.0415811, 0.0484771, 0.0638717, 0.097869, 0.173231, 0.341576, 0.720681, 1.57616", \
+            "0.0477365, 0.0542992, 0.0693475, 0.103161, 0.178585, 0.347113, 0.726374, 1.58185", \
+            "0.0565169, 0.0645517, 0.0804791, 0.113569, 0.188574, 0.357066, 0.736398, 1.59203", \
+            "0.0663635, 0.0763139, 0.0962585, 0.133603, 0.207458, 0.375192, 0.754222, 1.6098", \
+            "0.0780309, 0.0900221, 0.114424, 0.160771, 0.24288, 0.408609, 0.786301, 1.64115", \
+            "0.0925332, 0.106888, 0.136019, 0.19237, 0.294562, 0.470491, 0.844652, 1.69731", \
+            "0.110076, 0.127509, 0.162674, 0.230129, 0.354545, 0.571534, 0.951806, 1.7987", \
+            "0.130181, 0.151675, 0.194841, 0.276561, 0.425594, 0.691767, 1.1428, 1.9831" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -282,16 +283,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0462909, 0.0558882, 0.0774803, 0.126063, 0.23571, 0.483052, 1.04184, 2.30387", \
-            "0.0461655, 0.0558156, 0.0774579, 0.126061, 0.23571, 0.483053, 1.04184, 2.30387", \
-            "0.0457424, 0.0555458, 0.0773716, 0.126056, 0.235711, 0.483053, 1.04184, 2.30387", \
-            "0.0486943, 0.0571891, 0.0774097, 0.12599, 0.235714, 0.483053, 1.04184, 2.30387", \
-            "0.0581537, 0.0654658, 0.0832585, 0.127239, 0.2357, 0.483054, 1.04184, 2.30387", \
-            "0.0708729, 0.080995, 0.0994248, 0.138514, 0.23772, 0.483054, 1.04184, 2.30387", \
-            "0.0867169, 0.0984281, 0.122257, 0.166727, 0.255973, 0.484423, 1.04184, 2.30387", \
-            "0.111851, 0.125025, 0.152551, 0.206443, 0.303129, 0.509991, 1.0418, 2.30387", \
-            "0.152263, 0.16716, 0.19824, 0.260645, 0.378258, 0.586271, 1.07011, 2.30387", \
-            "0.216748, 0.234152, 0.270051, 0.341188, 0.478726, 0.728419, 1.18655, 2.32334" \
+            "0.0463187, 0.05593, 0.0775, 0.126179, 0.23591, 0.483204, 1.04256, 2.30612", \
+            "0.0461956, 0.0558164, 0.0775251, 0.126168, 0.235867, 0.483382, 1.04224, 2.30451", \
+            "0.0457678, 0.0555482, 0.0774389, 0.126172, 0.235863, 0.48331, 1.04237, 2.30611", \
+            "0.0487481, 0.0572384, 0.0774317, 0.126098, 0.2359, 0.48338, 1.04235, 2.30584", \
+            "0.0581682, 0.0655016, 0.0833538, 0.127342, 0.235898, 0.48328, 1.04286, 2.30518", \
+            "0.0709542, 0.0810903, 0.0995414, 0.138664, 0.237956, 0.483531, 1.04209, 2.30442", \
+            "0.0868185, 0.0985544, 0.1224, 0.166896, 0.256244, 0.485068, 1.04263, 2.30576", \
+            "0.112079, 0.125276, 0.152851, 0.20675, 0.303408, 0.510574, 1.04279, 2.30554", \
+            "0.152607, 0.167579, 0.198755, 0.261252, 0.378822, 0.587002, 1.07153, 2.30619", \
+            "0.217289, 0.234813, 0.270726, 0.341871, 0.479588, 0.729184, 1.18795, 2.32663" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -302,16 +303,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0278631, 0.032103, 0.0414812, 0.0622346, 0.108575, 0.212663, 0.447533, 0.977842", \
-            "0.0299655, 0.0342547, 0.0437296, 0.0646133, 0.111082, 0.215257, 0.450174, 0.980507", \
-            "0.0338363, 0.0381319, 0.0476683, 0.0686799, 0.115297, 0.21959, 0.454577, 0.984945", \
-            "0.0409235, 0.0453664, 0.0547837, 0.0758417, 0.12259, 0.227016, 0.462093, 0.992509", \
-            "0.0496889, 0.0555586, 0.0671448, 0.0887396, 0.135468, 0.23998, 0.475143, 1.00561", \
-            "0.0600321, 0.0675569, 0.0824807, 0.109975, 0.158478, 0.26282, 0.497959, 1.02843", \
-            "0.0723476, 0.081953, 0.100979, 0.136137, 0.197061, 0.303401, 0.538102, 1.06838", \
-            "0.0866527, 0.0989383, 0.123235, 0.168019, 0.24575, 0.37454, 0.609171, 1.1386", \
-            "0.102571, 0.118237, 0.149244, 0.206398, 0.305385, 0.469701, 0.735675, 1.26254", \
-            "0.119298, 0.13911, 0.178451, 0.251221, 0.377496, 0.586647, 0.926086, 1.48238" \
+            "0.0278665, 0.0321082, 0.0414841, 0.0622414, 0.108587, 0.212705, 0.447619, 0.978091", \
+            "0.0299686, 0.0342553, 0.0437306, 0.0646177, 0.111095, 0.215299, 0.45026, 0.980713", \
+            "0.0338361, 0.0381343, 0.0476703, 0.0686865, 0.115312, 0.219633, 0.454678, 0.985189", \
+            "0.0409345, 0.0453748, 0.0547913, 0.0758457, 0.122592, 0.227052, 0.462187, 0.992747", \
+            "0.0496885, 0.0555688, 0.0671595, 0.0887467, 0.135463, 0.23999, 0.475215, 1.00578", \
+            "0.0600123, 0.0675348, 0.0824719, 0.10999, 0.158487, 0.262806, 0.497974, 1.02856", \
+            "0.0723532, 0.0819399, 0.100929, 0.136161, 0.197089, 0.303399, 0.538076, 1.06846", \
+            "0.0866152, 0.0989198, 0.123166, 0.167919, 0.245692, 0.37456, 0.60913, 1.13861", \
+            "0.102533, 0.118218, 0.149151, 0.206395, 0.305191, 0.469724, 0.735706, 1.26254", \
+            "0.119251, 0.139045, 0.178382, 0.25109, 0.377313, 0.586389, 0.926117, 1.4824" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -322,16 +323,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0243377, 0.0298273, 0.0422106, 0.0701236, 0.133165, 0.275396, 0.596736, 1.32249", \
-            "0.0242985, 0.0298045, 0.0422045, 0.0701233, 0.133165, 0.275397, 0.596736, 1.32249", \
-            "0.0242512, 0.0296602, 0.0421636, 0.0701279, 0.133169, 0.275398, 0.596737, 1.32249", \
-            "0.0272553, 0.0318606, 0.0429744, 0.0700462, 0.133172, 0.275402, 0.596739, 1.32249", \
-            "0.0347387, 0.0397897, 0.0493795, 0.0730227, 0.133113, 0.275401, 0.596738, 1.32249", \
-            "0.0456076, 0.0514189, 0.0632295, 0.0857676, 0.138557, 0.275395, 0.596738, 1.32249", \
-            "0.0634017, 0.0702824, 0.0840405, 0.110557, 0.160481, 0.282211, 0.596738, 1.32249", \
-            "0.0914797, 0.100052, 0.116844, 0.148124, 0.205741, 0.316394, 0.602184, 1.32249", \
-            "0.135316, 0.146329, 0.167671, 0.206321, 0.274458, 0.397218, 0.650019, 1.3237", \
-            "0.204205, 0.218478, 0.246154, 0.295685, 0.379899, 0.52435, 0.784293, 1.38048" \
+            "0.0243408, 0.029847, 0.0422421, 0.070148, 0.13329, 0.275642, 0.597184, 1.32319", \
+            "0.0243079, 0.0298192, 0.0422351, 0.0701462, 0.133252, 0.275619, 0.597188, 1.32358", \
+            "0.0242528, 0.0296682, 0.0421822, 0.0701513, 0.133283, 0.275573, 0.597294, 1.32359", \
+            "0.0272315, 0.0318609, 0.0429727, 0.0700909, 0.133279, 0.275527, 0.597308, 1.32314", \
+            "0.0347158, 0.0397953, 0.0493898, 0.0731038, 0.133206, 0.275571, 0.597234, 1.32353", \
+            "0.0456251, 0.0514155, 0.0632582, 0.0858443, 0.138739, 0.275577, 0.597202, 1.32344", \
+            "0.0634737, 0.0703572, 0.0841434, 0.110703, 0.160712, 0.282594, 0.597208, 1.32364", \
+            "0.0915911, 0.1002, 0.117038, 0.148337, 0.206033, 0.316934, 0.603005, 1.32372", \
+            "0.135528, 0.146558, 0.167944, 0.20666, 0.274897, 0.397796, 0.650996, 1.32556", \
+            "0.204543, 0.218814, 0.24652, 0.296209, 0.380598, 0.525194, 0.785511, 1.38295" \
           );
         }
       }
@@ -347,16 +348,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0511168, 0.0579995, 0.0731912, 0.106756, 0.181635, 0.349669, 0.728573, 1.58378", \
-            "0.0529523, 0.0599116, 0.0752536, 0.109028, 0.184101, 0.352272, 0.731254, 1.5865", \
-            "0.0559057, 0.0628938, 0.0783421, 0.112338, 0.187675, 0.356055, 0.73517, 1.59049", \
-            "0.0607255, 0.0676702, 0.0830858, 0.117198, 0.192816, 0.361477, 0.740787, 1.5962", \
-            "0.0673064, 0.0751864, 0.0911211, 0.12511, 0.200835, 0.369788, 0.749352, 1.60494", \
-            "0.073845, 0.0829802, 0.10184, 0.139229, 0.214784, 0.383783, 0.763567, 1.61933", \
-            "0.0816852, 0.0924404, 0.114488, 0.157753, 0.240359, 0.408837, 0.788442, 1.64424", \
-            "0.0920849, 0.104843, 0.13079, 0.181205, 0.276466, 0.454658, 0.833085, 1.68823", \
-            "0.104358, 0.119904, 0.151268, 0.211163, 0.322216, 0.526783, 0.913967, 1.76683", \
-            "0.115246, 0.134578, 0.173472, 0.246906, 0.379557, 0.618026, 1.0535, 1.90831" \
+            "0.0520407, 0.0589146, 0.0740597, 0.107551, 0.182313, 0.350211, 0.729039, 1.58439", \
+            "0.0538653, 0.0608042, 0.0761182, 0.109817, 0.184773, 0.352801, 0.731707, 1.58714", \
+            "0.0568459, 0.0638214, 0.0792236, 0.113158, 0.188367, 0.356607, 0.735647, 1.59112", \
+            "0.0615989, 0.0685444, 0.0839463, 0.118, 0.193509, 0.36204, 0.74126, 1.59678", \
+            "0.0681249, 0.0759937, 0.0918456, 0.12581, 0.201472, 0.370325, 0.749832, 1.60553", \
+            "0.0743969, 0.0835372, 0.102396, 0.139779, 0.215296, 0.384282, 0.764036, 1.62", \
+            "0.0818982, 0.092674, 0.114743, 0.158063, 0.240757, 0.409217, 0.788872, 1.64488", \
+            "0.0921056, 0.104871, 0.130839, 0.18131, 0.276666, 0.455038, 0.833489, 1.68885", \
+            "0.104345, 0.119902, 0.151256, 0.21117, 0.322317, 0.527056, 0.91449, 1.76765", \
+            "0.115245, 0.134552, 0.173436, 0.246847, 0.379557, 0.61819, 1.05414, 1.90908" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -367,16 +368,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0465294, 0.0560298, 0.0775271, 0.126067, 0.23571, 0.483052, 1.04184, 2.30387", \
-            "0.0465474, 0.0560405, 0.0775305, 0.126068, 0.23571, 0.483052, 1.04184, 2.30387", \
-            "0.0466401, 0.0560933, 0.0775467, 0.126071, 0.235712, 0.483053, 1.04184, 2.30387", \
-            "0.0478231, 0.05675, 0.0777321, 0.126084, 0.235714, 0.483055, 1.04184, 2.30387", \
-            "0.0545273, 0.0624169, 0.0814342, 0.127009, 0.235717, 0.483055, 1.04184, 2.30387", \
-            "0.068496, 0.0764826, 0.0934644, 0.134865, 0.237586, 0.483054, 1.04184, 2.30387", \
-            "0.0875626, 0.0962056, 0.115289, 0.156343, 0.250298, 0.484796, 1.04184, 2.30387", \
-            "0.115352, 0.124735, 0.145681, 0.190871, 0.285022, 0.502862, 1.04223, 2.30387", \
-            "0.157118, 0.167413, 0.19039, 0.240239, 0.344389, 0.556506, 1.06387, 2.30387", \
-            "0.220971, 0.232719, 0.258762, 0.314331, 0.429609, 0.662486, 1.14339, 2.32187" \
+            "0.046555, 0.056064, 0.0775329, 0.126181, 0.235866, 0.483327, 1.04222, 2.30477", \
+            "0.0465703, 0.0560744, 0.077552, 0.126187, 0.235855, 0.483431, 1.04247, 2.306", \
+            "0.0466498, 0.0561274, 0.0775446, 0.126092, 0.235921, 0.483173, 1.04289, 2.30562", \
+            "0.0475909, 0.0566162, 0.0777144, 0.126103, 0.235885, 0.483528, 1.04203, 2.30541", \
+            "0.0541704, 0.0621535, 0.0812851, 0.126957, 0.235885, 0.483512, 1.04278, 2.30499", \
+            "0.0682026, 0.0762306, 0.0932353, 0.134878, 0.237762, 0.483289, 1.04238, 2.30615", \
+            "0.0874785, 0.0961826, 0.115326, 0.156292, 0.250496, 0.485283, 1.04287, 2.30575", \
+            "0.115562, 0.124937, 0.145948, 0.191181, 0.28528, 0.503502, 1.04333, 2.30611", \
+            "0.157401, 0.167739, 0.190739, 0.240663, 0.345002, 0.557087, 1.06528, 2.30609", \
+            "0.221366, 0.233092, 0.259204, 0.314715, 0.430238, 0.663855, 1.14505, 2.32409" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -387,16 +388,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0396018, 0.044033, 0.0537563, 0.0750065, 0.121892, 0.226436, 0.461617, 0.992111", \
-            "0.0415852, 0.0460368, 0.0557916, 0.0770809, 0.124001, 0.228568, 0.463762, 0.99426", \
-            "0.0453649, 0.0498415, 0.0596401, 0.0809884, 0.127967, 0.232576, 0.467795, 0.998305", \
-            "0.0524712, 0.0569344, 0.0667495, 0.0881441, 0.135183, 0.239843, 0.475094, 1.00562", \
-            "0.0651843, 0.0700177, 0.0798632, 0.101109, 0.148129, 0.252798, 0.488061, 1.0186", \
-            "0.081166, 0.0873077, 0.0999385, 0.124269, 0.171276, 0.275747, 0.510906, 1.04139", \
-            "0.100791, 0.108528, 0.124502, 0.155518, 0.211805, 0.316524, 0.551176, 1.08138", \
-            "0.125293, 0.134998, 0.155076, 0.194199, 0.265751, 0.388835, 0.622479, 1.15173", \
-            "0.156251, 0.168394, 0.193565, 0.242747, 0.332927, 0.489276, 0.749373, 1.27592", \
-            "0.19612, 0.21124, 0.242661, 0.304255, 0.417588, 0.614558, 0.944581, 1.49624" \
+            "0.0396015, 0.0440324, 0.0537558, 0.0750058, 0.121901, 0.226474, 0.461711, 0.992285", \
+            "0.0415853, 0.0460365, 0.0557903, 0.0770783, 0.124004, 0.228602, 0.463855, 0.994458", \
+            "0.0453666, 0.0498419, 0.0596398, 0.0809883, 0.127973, 0.232613, 0.467874, 0.998519", \
+            "0.0524772, 0.0569378, 0.0667482, 0.0881384, 0.135183, 0.239875, 0.475167, 1.00578", \
+            "0.0651889, 0.0700105, 0.0798572, 0.101098, 0.148104, 0.2528, 0.488109, 1.01878", \
+            "0.0811554, 0.0873036, 0.0999259, 0.124259, 0.171258, 0.275717, 0.510924, 1.04149", \
+            "0.100773, 0.1085, 0.124472, 0.155483, 0.211783, 0.316504, 0.551163, 1.08149", \
+            "0.125244, 0.13495, 0.155017, 0.194139, 0.265693, 0.388783, 0.62245, 1.15173", \
+            "0.156175, 0.16831, 0.193487, 0.242649, 0.332817, 0.489175, 0.749293, 1.27576", \
+            "0.196002, 0.211145, 0.242546, 0.304126, 0.417435, 0.6144, 0.944357, 1.49607" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -407,16 +408,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0382638, 0.0437318, 0.0560878, 0.0839862, 0.147086, 0.289507, 0.611165, 1.33732", \
-            "0.0382477, 0.0437224, 0.0560861, 0.0839872, 0.147086, 0.289507, 0.611165, 1.33732", \
-            "0.0380288, 0.0436206, 0.0560683, 0.0839947, 0.14709, 0.289509, 0.611166, 1.33732", \
-            "0.0387828, 0.0439686, 0.0559574, 0.0839655, 0.147097, 0.289512, 0.611167, 1.33732", \
-            "0.0450515, 0.0495535, 0.0600993, 0.0854092, 0.147078, 0.289512, 0.611168, 1.33732", \
-            "0.057422, 0.0627207, 0.0737238, 0.0958747, 0.150971, 0.289516, 0.611168, 1.33732", \
-            "0.0763242, 0.0826067, 0.0955162, 0.120915, 0.170703, 0.295147, 0.611168, 1.33732", \
-            "0.105847, 0.113569, 0.12918, 0.159259, 0.215738, 0.327249, 0.615913, 1.33732", \
-            "0.151521, 0.1614, 0.18106, 0.217877, 0.284834, 0.406744, 0.661902, 1.33832", \
-            "0.222364, 0.235428, 0.26109, 0.308003, 0.389933, 0.533719, 0.793567, 1.39353" \
+            "0.0382872, 0.0437626, 0.0561276, 0.084039, 0.147214, 0.289782, 0.611668, 1.33837", \
+            "0.0382582, 0.0437549, 0.056133, 0.0840253, 0.147177, 0.289761, 0.611681, 1.33859", \
+            "0.0380207, 0.0436289, 0.0561056, 0.084023, 0.147175, 0.289743, 0.611565, 1.33846", \
+            "0.0387468, 0.0439596, 0.0559694, 0.0840183, 0.147219, 0.289776, 0.611739, 1.33834", \
+            "0.0450215, 0.0495502, 0.0601279, 0.085472, 0.147158, 0.289796, 0.61172, 1.3383", \
+            "0.0574093, 0.0627317, 0.073737, 0.0959379, 0.151127, 0.289764, 0.611651, 1.33829", \
+            "0.0763389, 0.0826593, 0.095587, 0.121, 0.170891, 0.295546, 0.611577, 1.33864", \
+            "0.105943, 0.113669, 0.129308, 0.159425, 0.216002, 0.327591, 0.616493, 1.33849", \
+            "0.151685, 0.1616, 0.181253, 0.218141, 0.285129, 0.407196, 0.662807, 1.33953", \
+            "0.222821, 0.235803, 0.261392, 0.30838, 0.390426, 0.534372, 0.794392, 1.39572" \
           );
         }
       }

@@ -137,32 +137,33 @@ library ("crell_oai21_t2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00214209;
-      rise_capacitance : 0.00214176;
-      fall_capacitance : 0.00214243;
+      capacitance : 0.00214142;
+      rise_capacitance : 0.00214148;
+      fall_capacitance : 0.00214135;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00209861;
-      rise_capacitance : 0.00211384;
-      fall_capacitance : 0.00208338;
+      capacitance : 0.00209818;
+      rise_capacitance : 0.00211418;
+      fall_capacitance : 0.00208219;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00207538;
-      rise_capacitance : 0.00209087;
-      fall_capacitance : 0.0020599;
+      capacitance : 0.00208005;
+      rise_capacitance : 0.00209086;
+      fall_capacitance : 0.00206924;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0836423;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -177,16 +178,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0201471, 0.024025, 0.032431, 0.0506763, 0.0910459, 0.181473, 0.385374, 0.845665", \
-            "0.0227623, 0.0265937, 0.0350076, 0.0533648, 0.093872, 0.184398, 0.388355, 0.848673", \
-            "0.0277751, 0.0314686, 0.0397595, 0.0581236, 0.0987593, 0.189412, 0.39345, 0.853811", \
-            "0.0352618, 0.0399314, 0.0485694, 0.0667377, 0.107385, 0.198161, 0.402303, 0.862715", \
-            "0.0443842, 0.0506447, 0.0623408, 0.0823774, 0.12277, 0.213554, 0.417794, 0.878308", \
-            "0.0554484, 0.0638095, 0.0795429, 0.106538, 0.150285, 0.240726, 0.444924, 0.905456", \
-            "0.0689469, 0.0797848, 0.100586, 0.136887, 0.195082, 0.288912, 0.49262, 0.953025", \
-            "0.0860727, 0.0996796, 0.126283, 0.174092, 0.252452, 0.372217, 0.576794, 1.03646", \
-            "0.10849, 0.125339, 0.158587, 0.2196, 0.323136, 0.484702, 0.725686, 1.18323", \
-            "0.138546, 0.159197, 0.200366, 0.276727, 0.409477, 0.624459, 0.949574, 1.44223" \
+            "0.0204554, 0.0243305, 0.032732, 0.050977, 0.0913545, 0.181807, 0.38575, 0.846162", \
+            "0.0230603, 0.0268887, 0.035302, 0.0536578, 0.0941739, 0.184718, 0.388743, 0.849164", \
+            "0.0280458, 0.0317503, 0.0400484, 0.0584146, 0.0990585, 0.189738, 0.393817, 0.854303", \
+            "0.0356354, 0.0402581, 0.0488386, 0.0670193, 0.107675, 0.198482, 0.402669, 0.863197", \
+            "0.0448709, 0.0510681, 0.0626807, 0.0826373, 0.12305, 0.213857, 0.418141, 0.878763", \
+            "0.0560759, 0.064364, 0.0799852, 0.106869, 0.150556, 0.241016, 0.445251, 0.905917", \
+            "0.0697171, 0.0804749, 0.101162, 0.137314, 0.19539, 0.289219, 0.492963, 0.953433", \
+            "0.0870139, 0.100532, 0.126998, 0.174662, 0.252866, 0.372515, 0.57714, 1.03685", \
+            "0.10965, 0.126399, 0.15949, 0.220341, 0.323712, 0.485096, 0.726035, 1.18368", \
+            "0.140113, 0.160604, 0.201547, 0.277705, 0.410259, 0.625042, 0.949949, 1.44272" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0262075, 0.0320209, 0.0448022, 0.0725027, 0.132907, 0.267159, 0.569669, 1.25255", \
-            "0.0262402, 0.0320574, 0.0448407, 0.0725371, 0.132931, 0.267171, 0.569675, 1.25255", \
-            "0.0279638, 0.0329695, 0.0449056, 0.0725916, 0.132972, 0.267193, 0.569685, 1.25255", \
-            "0.0339395, 0.0378879, 0.0479618, 0.0730547, 0.133035, 0.26723, 0.569703, 1.25256", \
-            "0.0478488, 0.0503791, 0.0576383, 0.0786606, 0.133553, 0.267285, 0.569731, 1.25257", \
-            "0.0666445, 0.0704406, 0.0786251, 0.0953599, 0.141944, 0.267411, 0.569776, 1.2526", \
-            "0.0928767, 0.0978591, 0.108516, 0.129206, 0.168792, 0.277612, 0.569844, 1.25263", \
-            "0.129324, 0.135704, 0.14979, 0.177484, 0.225781, 0.318149, 0.578364, 1.25268", \
-            "0.181836, 0.189386, 0.207014, 0.24381, 0.30936, 0.414646, 0.634576, 1.25576", \
-            "0.260967, 0.269298, 0.289853, 0.335949, 0.424084, 0.567018, 0.788571, 1.32378" \
+            "0.028655, 0.0345967, 0.0475901, 0.0754377, 0.135667, 0.269434, 0.571707, 1.25402", \
+            "0.0286562, 0.0345957, 0.0475921, 0.0754373, 0.135656, 0.269497, 0.571665, 1.25433", \
+            "0.0303101, 0.0354465, 0.0476015, 0.0754402, 0.13566, 0.269428, 0.571662, 1.25403", \
+            "0.0361514, 0.0402565, 0.0505732, 0.0758305, 0.135673, 0.269521, 0.571656, 1.25424", \
+            "0.0505634, 0.0525314, 0.06009, 0.0813077, 0.136104, 0.269454, 0.571677, 1.25404", \
+            "0.0701724, 0.0736498, 0.081354, 0.097881, 0.144457, 0.269596, 0.571678, 1.25403", \
+            "0.0972091, 0.101822, 0.111907, 0.131933, 0.17112, 0.279884, 0.571722, 1.25432", \
+            "0.134423, 0.140413, 0.153842, 0.180667, 0.22824, 0.320375, 0.58039, 1.25429", \
+            "0.187546, 0.194768, 0.211789, 0.247632, 0.312195, 0.416982, 0.636672, 1.25761", \
+            "0.266951, 0.275056, 0.295146, 0.340376, 0.427363, 0.569515, 0.791196, 1.3261" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -217,16 +218,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0291061, 0.0330982, 0.0416625, 0.0599809, 0.0998545, 0.188263, 0.386773, 0.834269", \
-            "0.0314199, 0.0354261, 0.0440263, 0.0624094, 0.102356, 0.190818, 0.389358, 0.836868", \
-            "0.0356947, 0.0396876, 0.0483005, 0.0667418, 0.106776, 0.195315, 0.393901, 0.841436", \
-            "0.0439107, 0.0476144, 0.0560325, 0.0744637, 0.114577, 0.203209, 0.401862, 0.849433", \
-            "0.0556189, 0.0604266, 0.0699867, 0.0883148, 0.12838, 0.217083, 0.415811, 0.863431", \
-            "0.0694719, 0.0757003, 0.0881818, 0.111432, 0.152864, 0.241469, 0.44022, 0.887877", \
-            "0.085074, 0.0931641, 0.109461, 0.139972, 0.193116, 0.284491, 0.483015, 0.930611", \
-            "0.101845, 0.112218, 0.133252, 0.17306, 0.242927, 0.357737, 0.558323, 1.00547", \
-            "0.118349, 0.131561, 0.158446, 0.209711, 0.30085, 0.45184, 0.690946, 1.13692", \
-            "0.131201, 0.147995, 0.182256, 0.247813, 0.365194, 0.562461, 0.876711, 1.36851" \
+            "0.0291017, 0.0330918, 0.0416608, 0.0599755, 0.0998539, 0.188274, 0.386802, 0.834338", \
+            "0.0314178, 0.0354222, 0.0440204, 0.062404, 0.102354, 0.190826, 0.389385, 0.836938", \
+            "0.0357021, 0.0396904, 0.0483008, 0.0667416, 0.106775, 0.195323, 0.393929, 0.841506", \
+            "0.0439243, 0.0476242, 0.0560411, 0.0744651, 0.114576, 0.203215, 0.401884, 0.849506", \
+            "0.0556265, 0.0604221, 0.0699772, 0.088305, 0.128365, 0.217064, 0.415815, 0.863471", \
+            "0.0694508, 0.0756869, 0.0881649, 0.111413, 0.152844, 0.241439, 0.44019, 0.887882", \
+            "0.0850418, 0.0931374, 0.109435, 0.139937, 0.193079, 0.284457, 0.48296, 0.930554", \
+            "0.101811, 0.11217, 0.133199, 0.173001, 0.24286, 0.357662, 0.558257, 1.00537", \
+            "0.118291, 0.13151, 0.158386, 0.20964, 0.300743, 0.451709, 0.690791, 1.13678", \
+            "0.131159, 0.147915, 0.182183, 0.247711, 0.365059, 0.562272, 0.876445, 1.36826" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -237,16 +238,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0251804, 0.0297405, 0.0399642, 0.0629273, 0.114806, 0.232005, 0.496883, 1.09502", \
-            "0.0250644, 0.0296781, 0.0399482, 0.0629274, 0.114807, 0.232006, 0.496883, 1.09502", \
-            "0.024584, 0.0292238, 0.0398103, 0.0629151, 0.114809, 0.232008, 0.496884, 1.09502", \
-            "0.0265444, 0.0306196, 0.0401751, 0.0626967, 0.114815, 0.232012, 0.496886, 1.09502", \
-            "0.0333651, 0.0375522, 0.0456292, 0.0654178, 0.114762, 0.232012, 0.496886, 1.09502", \
-            "0.04369, 0.0487699, 0.0588413, 0.0776435, 0.120622, 0.231978, 0.496885, 1.09502", \
-            "0.0591126, 0.0656272, 0.0783167, 0.101587, 0.143071, 0.240672, 0.496886, 1.09502", \
-            "0.0818207, 0.0902282, 0.10658, 0.136271, 0.187332, 0.277413, 0.505705, 1.09502", \
-            "0.116268, 0.127103, 0.148088, 0.186113, 0.251195, 0.358788, 0.559865, 1.09966", \
-            "0.169925, 0.18404, 0.211141, 0.259659, 0.342516, 0.478963, 0.701908, 1.16988" \
+            "0.0251935, 0.0297538, 0.0399915, 0.0629543, 0.114884, 0.232146, 0.497179, 1.09568", \
+            "0.0250703, 0.0296828, 0.0399631, 0.0629653, 0.114869, 0.232154, 0.497077, 1.0958", \
+            "0.0245832, 0.029218, 0.0398142, 0.0629485, 0.114882, 0.232136, 0.497221, 1.0957", \
+            "0.02648, 0.0305857, 0.0401621, 0.0627009, 0.114859, 0.232172, 0.497232, 1.09569", \
+            "0.0333038, 0.0375108, 0.0456138, 0.0654658, 0.114856, 0.232153, 0.497062, 1.0958", \
+            "0.0436434, 0.0487659, 0.0588363, 0.0777318, 0.120723, 0.232148, 0.497102, 1.0958", \
+            "0.0591808, 0.0657047, 0.0784308, 0.101697, 0.143276, 0.240924, 0.497233, 1.09577", \
+            "0.0819089, 0.0903357, 0.10678, 0.136382, 0.187549, 0.277775, 0.506375, 1.09572", \
+            "0.116477, 0.127243, 0.148288, 0.186361, 0.251582, 0.359385, 0.560387, 1.10096", \
+            "0.17018, 0.184415, 0.211469, 0.260075, 0.343139, 0.479772, 0.703181, 1.1719" \
           );
         }
       }
@@ -262,16 +263,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0581746, 0.0659552, 0.083135, 0.121054, 0.205497, 0.394765, 0.821347, 1.78407", \
-            "0.0596865, 0.0675358, 0.0848318, 0.122906, 0.207489, 0.396848, 0.823479, 1.78623", \
-            "0.0630255, 0.0709039, 0.0882873, 0.12652, 0.211293, 0.400802, 0.827522, 1.79031", \
-            "0.0699363, 0.077761, 0.0951, 0.133375, 0.218304, 0.407993, 0.83484, 1.79769", \
-            "0.0834301, 0.0910785, 0.108193, 0.146233, 0.231086, 0.420871, 0.847849, 1.81081", \
-            "0.105597, 0.114519, 0.132676, 0.170038, 0.254312, 0.443831, 0.870793, 1.83378", \
-            "0.133282, 0.144757, 0.168086, 0.21242, 0.296528, 0.484934, 0.911344, 1.87416", \
-            "0.167815, 0.182365, 0.212213, 0.269378, 0.371036, 0.558867, 0.983382, 1.94523", \
-            "0.212635, 0.230559, 0.267733, 0.340267, 0.471341, 0.691474, 1.11204, 2.07087", \
-            "0.274457, 0.29611, 0.341227, 0.430496, 0.596233, 0.880334, 1.34283, 2.29423" \
+            "0.0581779, 0.065956, 0.0831388, 0.121064, 0.205525, 0.394823, 0.821483, 1.78439", \
+            "0.059683, 0.0675331, 0.0848316, 0.122912, 0.207511, 0.396906, 0.823642, 1.78656", \
+            "0.0630225, 0.0709054, 0.0882902, 0.12653, 0.211319, 0.40087, 0.827686, 1.79073", \
+            "0.0699365, 0.077764, 0.0951067, 0.133391, 0.218334, 0.408061, 0.834981, 1.79815", \
+            "0.0834369, 0.0910847, 0.108198, 0.146242, 0.231112, 0.420929, 0.848011, 1.81124", \
+            "0.105594, 0.114523, 0.132687, 0.170059, 0.254334, 0.443887, 0.870968, 1.83421", \
+            "0.133278, 0.14478, 0.168095, 0.212439, 0.296574, 0.484998, 0.911473, 1.8746", \
+            "0.16783, 0.18239, 0.212243, 0.269414, 0.371074, 0.558948, 0.98354, 1.94564", \
+            "0.21266, 0.230595, 0.267786, 0.340337, 0.471405, 0.691566, 1.11224, 2.07121", \
+            "0.274477, 0.296162, 0.341299, 0.430606, 0.596366, 0.880446, 1.34304, 2.29472" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -282,16 +283,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0586231, 0.069073, 0.0926422, 0.145716, 0.265406, 0.535073, 1.14375, 2.51776", \
-            "0.0586124, 0.0690669, 0.0926412, 0.145717, 0.265406, 0.535073, 1.14375, 2.51776", \
-            "0.0585734, 0.0690461, 0.0926389, 0.14572, 0.265408, 0.535074, 1.14375, 2.51776", \
-            "0.0582631, 0.0687967, 0.0925897, 0.145722, 0.265411, 0.535076, 1.14375, 2.51776", \
-            "0.0622314, 0.0715806, 0.0934712, 0.145597, 0.26541, 0.535075, 1.14375, 2.51776", \
-            "0.0761904, 0.0843034, 0.103462, 0.150021, 0.265312, 0.535075, 1.14375, 2.51776", \
-            "0.0957087, 0.106935, 0.12934, 0.171146, 0.273921, 0.535071, 1.14375, 2.51776", \
-            "0.123117, 0.137344, 0.165393, 0.217017, 0.311249, 0.545781, 1.14375, 2.51776", \
-            "0.160258, 0.178376, 0.214368, 0.280512, 0.393848, 0.604529, 1.15164, 2.51776", \
-            "0.21229, 0.234844, 0.280061, 0.364706, 0.511002, 0.749652, 1.23345, 2.51874" \
+            "0.0586515, 0.069122, 0.0927271, 0.145809, 0.265623, 0.535398, 1.14454, 2.51832", \
+            "0.0586406, 0.0691241, 0.0926926, 0.145809, 0.26561, 0.535481, 1.14409, 2.5187", \
+            "0.0585925, 0.0690815, 0.0927082, 0.145824, 0.265454, 0.535221, 1.14415, 2.5195", \
+            "0.0582874, 0.0688282, 0.0926457, 0.145803, 0.265493, 0.535488, 1.14454, 2.51959", \
+            "0.0622688, 0.071673, 0.0935864, 0.145705, 0.265526, 0.535489, 1.14422, 2.51836", \
+            "0.0762565, 0.0843443, 0.103604, 0.150231, 0.265441, 0.535453, 1.14398, 2.51969", \
+            "0.0958127, 0.10699, 0.129468, 0.171433, 0.274068, 0.535477, 1.14458, 2.51865", \
+            "0.123288, 0.137494, 0.165559, 0.217238, 0.311675, 0.546602, 1.14402, 2.51845", \
+            "0.160522, 0.178624, 0.214618, 0.280749, 0.394169, 0.605564, 1.15262, 2.519", \
+            "0.212655, 0.235231, 0.280495, 0.365093, 0.511331, 0.750073, 1.23471, 2.52053" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -302,16 +303,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0290482, 0.0326238, 0.0404944, 0.0579187, 0.0969163, 0.184636, 0.382668, 0.829855", \
-            "0.0316746, 0.0353202, 0.0432953, 0.0608275, 0.099912, 0.187684, 0.385743, 0.832942", \
-            "0.0359039, 0.0396103, 0.0477003, 0.0653746, 0.10458, 0.192432, 0.390534, 0.837753", \
-            "0.0423991, 0.0463606, 0.0546101, 0.0724455, 0.111816, 0.199788, 0.397957, 0.845211", \
-            "0.0507808, 0.0555557, 0.0651851, 0.0841125, 0.123737, 0.211908, 0.410199, 0.857515", \
-            "0.0607046, 0.0669262, 0.0791186, 0.101747, 0.14411, 0.232661, 0.431193, 0.878637", \
-            "0.0708548, 0.0792379, 0.0955288, 0.124865, 0.175597, 0.268482, 0.467547, 0.915276", \
-            "0.0790245, 0.0904696, 0.112549, 0.151889, 0.217557, 0.326674, 0.53055, 0.978975", \
-            "0.0809296, 0.0967285, 0.126917, 0.180089, 0.267735, 0.406697, 0.63761, 1.08956", \
-            "0.0697952, 0.0913851, 0.132484, 0.204424, 0.321983, 0.505981, 0.792392, 1.28081" \
+            "0.0290573, 0.0326298, 0.0405016, 0.0579299, 0.0969369, 0.184679, 0.382755, 0.830021", \
+            "0.0316768, 0.0353235, 0.0433007, 0.0608349, 0.0999257, 0.18772, 0.385813, 0.833137", \
+            "0.0358955, 0.0396049, 0.0476987, 0.0653792, 0.104598, 0.192474, 0.390595, 0.837912", \
+            "0.0423834, 0.0463499, 0.0545986, 0.0724428, 0.111828, 0.199822, 0.398043, 0.845382", \
+            "0.0507751, 0.0555572, 0.0652029, 0.0841342, 0.123765, 0.211963, 0.410291, 0.857683", \
+            "0.0606859, 0.0669124, 0.0791161, 0.101794, 0.144177, 0.232731, 0.431318, 0.878865", \
+            "0.0708148, 0.079201, 0.0955043, 0.124859, 0.175716, 0.268634, 0.467731, 0.915535", \
+            "0.078967, 0.0904141, 0.112502, 0.151853, 0.21756, 0.326892, 0.53083, 0.979343", \
+            "0.0808622, 0.0966563, 0.126847, 0.180019, 0.267685, 0.40677, 0.638027, 1.09002", \
+            "0.0697404, 0.0913058, 0.132383, 0.204312, 0.321853, 0.505874, 0.792739, 1.28158" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -322,16 +323,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0161109, 0.020612, 0.0308015, 0.0537983, 0.105738, 0.222914, 0.487642, 1.08554", \
-            "0.0161233, 0.0206203, 0.0308055, 0.0538005, 0.105739, 0.222914, 0.487642, 1.08554", \
-            "0.0162408, 0.0206874, 0.0308312, 0.0538078, 0.105744, 0.222917, 0.487643, 1.08554", \
-            "0.0177682, 0.0218102, 0.0313644, 0.0538603, 0.105754, 0.222921, 0.487645, 1.08554", \
-            "0.022345, 0.0263283, 0.0350557, 0.0557564, 0.105914, 0.222921, 0.487645, 1.08554", \
-            "0.0304737, 0.0348305, 0.0440849, 0.0637948, 0.109694, 0.223067, 0.487644, 1.08554", \
-            "0.0436463, 0.0488735, 0.0595397, 0.0806747, 0.124326, 0.228729, 0.487646, 1.08554", \
-            "0.0646873, 0.0710452, 0.0839218, 0.108576, 0.15541, 0.25205, 0.493985, 1.08554", \
-            "0.0991556, 0.106725, 0.122228, 0.151863, 0.20613, 0.308, 0.527565, 1.09001", \
-            "0.155787, 0.164433, 0.182825, 0.218792, 0.284098, 0.400538, 0.622527, 1.13318" \
+            "0.0161171, 0.0206218, 0.0308199, 0.053831, 0.105813, 0.22309, 0.488015, 1.08636", \
+            "0.0161229, 0.0206222, 0.0308205, 0.0538353, 0.105797, 0.223091, 0.487991, 1.08636", \
+            "0.0162117, 0.0206667, 0.0308328, 0.0538221, 0.105821, 0.223079, 0.487921, 1.08634", \
+            "0.0177005, 0.0217648, 0.0313556, 0.0538768, 0.10581, 0.223086, 0.488012, 1.08636", \
+            "0.0222976, 0.0262975, 0.0350436, 0.0557923, 0.105954, 0.223094, 0.488004, 1.08602", \
+            "0.0304729, 0.0348243, 0.044104, 0.0638862, 0.109796, 0.223169, 0.488034, 1.08635", \
+            "0.0436818, 0.0489163, 0.0595798, 0.0807427, 0.12457, 0.228993, 0.488032, 1.08611", \
+            "0.064763, 0.0711289, 0.0840049, 0.108704, 0.155764, 0.252624, 0.494531, 1.08638", \
+            "0.0992919, 0.10686, 0.122377, 0.152034, 0.206299, 0.308702, 0.528434, 1.0906", \
+            "0.155981, 0.164631, 0.183075, 0.218985, 0.284436, 0.401428, 0.623793, 1.13492" \
           );
         }
       }
@@ -347,16 +348,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0705976, 0.0783435, 0.0954919, 0.133424, 0.217964, 0.407413, 0.834229, 1.7972", \
-            "0.0731633, 0.0809479, 0.0981615, 0.136179, 0.220792, 0.410289, 0.837131, 1.80012", \
-            "0.0776441, 0.0854591, 0.102735, 0.140855, 0.225588, 0.415181, 0.842089, 1.80512", \
-            "0.0851348, 0.0929431, 0.110235, 0.148425, 0.233284, 0.423008, 0.850014, 1.8131", \
-            "0.0976774, 0.105464, 0.122728, 0.160915, 0.245851, 0.435709, 0.862835, 1.82602", \
-            "0.117087, 0.125776, 0.144024, 0.182219, 0.267187, 0.457168, 0.884443, 1.84772", \
-            "0.14278, 0.153141, 0.174709, 0.217952, 0.304197, 0.494312, 0.921769, 1.88521", \
-            "0.176557, 0.189537, 0.216175, 0.268177, 0.366656, 0.55919, 0.986855, 1.95049", \
-            "0.221778, 0.238121, 0.271702, 0.33655, 0.455485, 0.671364, 1.10074, 2.06453", \
-            "0.285592, 0.305813, 0.347577, 0.428832, 0.576924, 0.836107, 1.2999, 2.26412" \
+            "0.0727375, 0.0804663, 0.0975689, 0.135416, 0.219818, 0.409086, 0.83575, 1.79876", \
+            "0.0752435, 0.0830146, 0.100188, 0.13813, 0.222612, 0.411932, 0.83865, 1.80162", \
+            "0.0797818, 0.0875839, 0.104828, 0.142882, 0.227494, 0.416929, 0.843666, 1.80662", \
+            "0.0873675, 0.0951645, 0.112428, 0.150558, 0.235308, 0.424872, 0.851716, 1.8148", \
+            "0.0999172, 0.107688, 0.124922, 0.163052, 0.247896, 0.437609, 0.864587, 1.82774", \
+            "0.119456, 0.128069, 0.146116, 0.184256, 0.269147, 0.459025, 0.886184, 1.84946", \
+            "0.144994, 0.155283, 0.176731, 0.219808, 0.305952, 0.496025, 0.923434, 1.88687", \
+            "0.178004, 0.190971, 0.217597, 0.269602, 0.368066, 0.560683, 0.988401, 1.95206", \
+            "0.222113, 0.238513, 0.272198, 0.337203, 0.456341, 0.672478, 1.10212, 2.06614", \
+            "0.285548, 0.305792, 0.347581, 0.428914, 0.577174, 0.836738, 1.30107, 2.26566" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -367,16 +368,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0586496, 0.0690886, 0.092647, 0.145717, 0.265406, 0.535073, 1.14375, 2.51776", \
-            "0.058653, 0.0690913, 0.0926489, 0.145717, 0.265406, 0.535073, 1.14375, 2.51776", \
-            "0.0586662, 0.0691014, 0.0926536, 0.14572, 0.265408, 0.535074, 1.14375, 2.51776", \
-            "0.0587256, 0.0691406, 0.0926723, 0.145726, 0.265411, 0.535076, 1.14375, 2.51776", \
-            "0.0604994, 0.070376, 0.0930212, 0.145745, 0.265411, 0.535075, 1.14375, 2.51776", \
-            "0.0687101, 0.0776683, 0.0987382, 0.148315, 0.265433, 0.535075, 1.14375, 2.51776", \
-            "0.0858051, 0.0952199, 0.115782, 0.160806, 0.270792, 0.535078, 1.14375, 2.51776", \
-            "0.113008, 0.123528, 0.145923, 0.192693, 0.293483, 0.542263, 1.14375, 2.51776", \
-            "0.151104, 0.163883, 0.190567, 0.243949, 0.349759, 0.578135, 1.14981, 2.51776", \
-            "0.201806, 0.217703, 0.250801, 0.31602, 0.438921, 0.673758, 1.20002, 2.51948" \
+            "0.0586876, 0.069146, 0.0927154, 0.145839, 0.265512, 0.535473, 1.14403, 2.51916", \
+            "0.0586966, 0.0691439, 0.0927067, 0.145839, 0.265517, 0.5354, 1.14438, 2.51966", \
+            "0.0586932, 0.0691488, 0.0926758, 0.145842, 0.265495, 0.53545, 1.1443, 2.51888", \
+            "0.0587098, 0.0691663, 0.092681, 0.145814, 0.265603, 0.535382, 1.14421, 2.51947", \
+            "0.0600765, 0.0700518, 0.0929156, 0.14582, 0.265531, 0.535432, 1.14444, 2.51967", \
+            "0.0677403, 0.0768695, 0.0982221, 0.148139, 0.265535, 0.535455, 1.1445, 2.51966", \
+            "0.0845963, 0.0941205, 0.114903, 0.160189, 0.270713, 0.535295, 1.14435, 2.51892", \
+            "0.11196, 0.122619, 0.145158, 0.192169, 0.293188, 0.542608, 1.14404, 2.51888", \
+            "0.151047, 0.163704, 0.19031, 0.243856, 0.349915, 0.578386, 1.15023, 2.51862", \
+            "0.202064, 0.21792, 0.251167, 0.316276, 0.439461, 0.674304, 1.20096, 2.52155" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -387,16 +388,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0370091, 0.0408928, 0.0492962, 0.0674363, 0.107168, 0.195491, 0.393956, 0.841432", \
-            "0.0396534, 0.0435457, 0.0519632, 0.0701186, 0.109863, 0.198193, 0.396662, 0.844138", \
-            "0.0440216, 0.0479299, 0.0563737, 0.0745639, 0.114337, 0.202686, 0.401165, 0.848646", \
-            "0.051125, 0.0550051, 0.0634476, 0.0816897, 0.121522, 0.209912, 0.408413, 0.855904", \
-            "0.061943, 0.0662379, 0.075197, 0.0936032, 0.133544, 0.222028, 0.420583, 0.868103", \
-            "0.0763113, 0.0814965, 0.0920947, 0.112983, 0.154187, 0.242902, 0.441601, 0.889194", \
-            "0.0933037, 0.100068, 0.11371, 0.139651, 0.187463, 0.278985, 0.478072, 0.925867", \
-            "0.110964, 0.119983, 0.138197, 0.172486, 0.232976, 0.338563, 0.541305, 0.989667", \
-            "0.126119, 0.13826, 0.16275, 0.208725, 0.288956, 0.421733, 0.649182, 1.10045", \
-            "0.133754, 0.149998, 0.182784, 0.244309, 0.351379, 0.526451, 0.806573, 1.29203" \
+            "0.0370036, 0.0408873, 0.0492916, 0.0674356, 0.107172, 0.195504, 0.393989, 0.841501", \
+            "0.039646, 0.0435387, 0.0519551, 0.0701145, 0.109863, 0.198202, 0.396691, 0.84421", \
+            "0.0440179, 0.0479266, 0.0563707, 0.0745617, 0.114337, 0.202697, 0.401194, 0.848715", \
+            "0.0511112, 0.054998, 0.0634399, 0.0816833, 0.121517, 0.209924, 0.408447, 0.855977", \
+            "0.0619461, 0.0662329, 0.0751937, 0.0936151, 0.133558, 0.22205, 0.420626, 0.868183", \
+            "0.0763056, 0.0814877, 0.0920777, 0.112978, 0.154229, 0.242956, 0.441669, 0.889308", \
+            "0.093275, 0.10003, 0.113677, 0.139636, 0.187477, 0.279096, 0.478192, 0.926019", \
+            "0.110907, 0.119931, 0.138149, 0.172435, 0.232957, 0.338625, 0.541546, 0.989938", \
+            "0.126034, 0.138183, 0.162666, 0.208648, 0.28888, 0.421706, 0.649337, 1.10088", \
+            "0.133629, 0.149862, 0.182645, 0.244167, 0.351251, 0.52634, 0.806537, 1.29244" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -407,16 +408,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0251366, 0.0297089, 0.0399514, 0.062927, 0.114806, 0.232005, 0.496883, 1.09502", \
-            "0.0251248, 0.0297016, 0.0399483, 0.0629278, 0.114807, 0.232006, 0.496883, 1.09502", \
-            "0.0250674, 0.0296626, 0.0399334, 0.0629324, 0.114811, 0.232008, 0.496884, 1.09502", \
-            "0.0255922, 0.029995, 0.0400361, 0.0629158, 0.114817, 0.232012, 0.496886, 1.09502", \
-            "0.0291498, 0.0331635, 0.0423632, 0.0640479, 0.11485, 0.232012, 0.496886, 1.09502", \
-            "0.0369753, 0.0412197, 0.0504658, 0.0704231, 0.117848, 0.23208, 0.496886, 1.09502", \
-            "0.0504163, 0.055316, 0.0655576, 0.0865847, 0.130735, 0.237056, 0.496886, 1.09502", \
-            "0.0713988, 0.077456, 0.0898781, 0.114099, 0.161043, 0.258875, 0.50271, 1.09502", \
-            "0.103824, 0.111501, 0.1271, 0.156835, 0.211248, 0.31369, 0.535117, 1.09922", \
-            "0.154286, 0.164104, 0.183965, 0.221426, 0.288141, 0.405547, 0.628555, 1.14153" \
+            "0.0251509, 0.029724, 0.0399754, 0.0629697, 0.114878, 0.232098, 0.497167, 1.09579", \
+            "0.0251303, 0.0297131, 0.0399667, 0.0629643, 0.114891, 0.232155, 0.497198, 1.0958", \
+            "0.0250554, 0.0296538, 0.0399434, 0.0629639, 0.114889, 0.232147, 0.49708, 1.09571", \
+            "0.0255228, 0.029962, 0.0400049, 0.0629317, 0.11488, 0.232155, 0.497157, 1.0957", \
+            "0.0290889, 0.0331223, 0.0423557, 0.0640818, 0.114893, 0.23212, 0.497221, 1.09574", \
+            "0.0369543, 0.0412158, 0.0504701, 0.0704779, 0.117938, 0.23219, 0.497094, 1.0957", \
+            "0.0504431, 0.0553209, 0.0656223, 0.0866939, 0.130866, 0.237298, 0.497235, 1.09578", \
+            "0.0714441, 0.0775338, 0.0899348, 0.114266, 0.161306, 0.259304, 0.50306, 1.09553", \
+            "0.103961, 0.111612, 0.1272, 0.156988, 0.211572, 0.314178, 0.535778, 1.10014", \
+            "0.154537, 0.164338, 0.184163, 0.221623, 0.288511, 0.406053, 0.629624, 1.14299" \
           );
         }
       }

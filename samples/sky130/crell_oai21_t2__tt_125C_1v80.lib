@@ -137,32 +137,33 @@ library ("crell_oai21_t2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00222259;
-      rise_capacitance : 0.00222228;
-      fall_capacitance : 0.0022229;
+      capacitance : 0.00222216;
+      rise_capacitance : 0.00222221;
+      fall_capacitance : 0.00222211;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00218114;
-      rise_capacitance : 0.00219158;
-      fall_capacitance : 0.00217069;
+      capacitance : 0.00218061;
+      rise_capacitance : 0.00219176;
+      fall_capacitance : 0.00216946;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00216794;
-      rise_capacitance : 0.00217851;
-      fall_capacitance : 0.00215738;
+      capacitance : 0.00216869;
+      rise_capacitance : 0.00217877;
+      fall_capacitance : 0.00215862;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.15;
+      max_capacitance : 0.0886163;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -177,16 +178,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0192536, 0.0227679, 0.0304115, 0.0470464, 0.0839101, 0.166495, 0.352525, 0.771249", \
-            "0.0215466, 0.0250063, 0.0326343, 0.0493429, 0.0863029, 0.168961, 0.355031, 0.773774", \
-            "0.0259147, 0.0292488, 0.0367475, 0.0534143, 0.0904374, 0.173173, 0.359294, 0.778064", \
-            "0.0311307, 0.0356892, 0.0443617, 0.0608098, 0.0977656, 0.180532, 0.366697, 0.785485", \
-            "0.03673, 0.0426415, 0.0540201, 0.0740769, 0.110904, 0.193539, 0.37968, 0.79849", \
-            "0.0426737, 0.0501063, 0.0647151, 0.0910136, 0.134526, 0.216653, 0.40252, 0.821185", \
-            "0.0489322, 0.0580526, 0.0762175, 0.109834, 0.16697, 0.257912, 0.442935, 0.86111", \
-            "0.0548715, 0.065998, 0.088312, 0.130124, 0.203445, 0.322323, 0.514783, 0.931553", \
-            "0.0590375, 0.0724253, 0.0997018, 0.151291, 0.242899, 0.396684, 0.638317, 1.05639", \
-            "0.0591228, 0.0746103, 0.107292, 0.170657, 0.284148, 0.47764, 0.792884, 1.2779" \
+            "0.0194487, 0.0229631, 0.0306104, 0.0472572, 0.0841389, 0.166737, 0.3527, 0.771353", \
+            "0.0217272, 0.0251893, 0.0328242, 0.0495371, 0.0865145, 0.16919, 0.355199, 0.773873", \
+            "0.0260738, 0.0294072, 0.0369193, 0.0536075, 0.0906439, 0.17338, 0.359461, 0.778156", \
+            "0.031351, 0.0358796, 0.0445171, 0.0609768, 0.0979664, 0.180735, 0.366859, 0.785593", \
+            "0.0369995, 0.0428956, 0.0542276, 0.0742466, 0.111059, 0.193716, 0.379814, 0.798552", \
+            "0.0429916, 0.0503994, 0.0649659, 0.0912158, 0.134683, 0.216809, 0.402632, 0.821242", \
+            "0.0492719, 0.0583677, 0.0764955, 0.110056, 0.167135, 0.258049, 0.443027, 0.861128", \
+            "0.0551998, 0.0663171, 0.0885871, 0.130349, 0.203595, 0.322429, 0.514848, 0.931555", \
+            "0.059354, 0.0726678, 0.0999613, 0.151456, 0.243008, 0.396726, 0.63834, 1.05635", \
+            "0.059238, 0.0747411, 0.107417, 0.170736, 0.284159, 0.477575, 0.792794, 1.27784" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -197,16 +198,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0292894, 0.0345589, 0.0461574, 0.0714491, 0.127089, 0.251499, 0.532203, 1.16597", \
-            "0.0293908, 0.0346098, 0.0462044, 0.0714862, 0.127111, 0.25151, 0.532206, 1.16597", \
-            "0.0320935, 0.0363945, 0.0467402, 0.0715457, 0.127148, 0.251528, 0.532213, 1.16597", \
-            "0.0391614, 0.0425683, 0.0512084, 0.0730222, 0.127206, 0.251558, 0.532224, 1.16597", \
-            "0.0534575, 0.0566038, 0.0627196, 0.0810068, 0.129267, 0.2516, 0.532241, 1.16598", \
-            "0.0713835, 0.075351, 0.0839378, 0.100692, 0.14183, 0.253249, 0.532265, 1.16598", \
-            "0.0964371, 0.101291, 0.11209, 0.134055, 0.174157, 0.270832, 0.532544, 1.16599", \
-            "0.132961, 0.138567, 0.151504, 0.179131, 0.231093, 0.322156, 0.553098, 1.166", \
-            "0.187787, 0.194219, 0.209313, 0.242601, 0.308632, 0.423353, 0.630328, 1.18221", \
-            "0.271096, 0.278701, 0.296641, 0.336472, 0.417208, 0.56473, 0.806325, 1.28915" \
+            "0.0306135, 0.0358531, 0.0473771, 0.0725352, 0.127921, 0.252113, 0.532793, 1.16681", \
+            "0.0306492, 0.035851, 0.0473782, 0.0725322, 0.127898, 0.252131, 0.532805, 1.16658", \
+            "0.0332548, 0.0375324, 0.0478225, 0.0725371, 0.127922, 0.252163, 0.532795, 1.1662", \
+            "0.0401299, 0.0435455, 0.0521627, 0.0738937, 0.127884, 0.252047, 0.532804, 1.16678", \
+            "0.0544217, 0.057308, 0.0635027, 0.081745, 0.129897, 0.252115, 0.532795, 1.16654", \
+            "0.0723313, 0.0762163, 0.0846808, 0.101258, 0.142351, 0.253745, 0.532807, 1.16605", \
+            "0.0972733, 0.102076, 0.112786, 0.134609, 0.174551, 0.271213, 0.533073, 1.16671", \
+            "0.133596, 0.139184, 0.152092, 0.179642, 0.231512, 0.322526, 0.553474, 1.16674", \
+            "0.188195, 0.194632, 0.209746, 0.243011, 0.30906, 0.423797, 0.630851, 1.18324", \
+            "0.271398, 0.279039, 0.297027, 0.33689, 0.417767, 0.56529, 0.806958, 1.2903" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -217,16 +218,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0363629, 0.0410085, 0.0510446, 0.072634, 0.119781, 0.224477, 0.459733, 0.990262", \
-            "0.0383917, 0.0430495, 0.0531231, 0.0747893, 0.122034, 0.226808, 0.462111, 0.992661", \
-            "0.0422448, 0.0468996, 0.0569863, 0.0787106, 0.126058, 0.230934, 0.466304, 0.996891", \
-            "0.0495638, 0.0540917, 0.0641065, 0.0858238, 0.133241, 0.238222, 0.473677, 1.00431", \
-            "0.0622056, 0.0672503, 0.0774951, 0.0987622, 0.146098, 0.251114, 0.486639, 1.01733", \
-            "0.0778098, 0.0841574, 0.0971181, 0.121949, 0.1692, 0.273968, 0.509422, 1.0401", \
-            "0.0976597, 0.105519, 0.121672, 0.152982, 0.209759, 0.314718, 0.549622, 1.08005", \
-            "0.123471, 0.133211, 0.15328, 0.192305, 0.263833, 0.38723, 0.620966, 1.15039", \
-            "0.157489, 0.169592, 0.194585, 0.243255, 0.332575, 0.488275, 0.748281, 1.27475", \
-            "0.203239, 0.218252, 0.249352, 0.310106, 0.421714, 0.616383, 0.944802, 1.49579" \
+            "0.0363616, 0.0410066, 0.0510434, 0.0726366, 0.119793, 0.22452, 0.459832, 0.990434", \
+            "0.038388, 0.0430478, 0.0531203, 0.0747898, 0.122044, 0.226843, 0.462185, 0.992834", \
+            "0.0422455, 0.0468989, 0.0569838, 0.0787119, 0.126069, 0.230972, 0.46639, 0.997131", \
+            "0.0495719, 0.0541009, 0.0641057, 0.0858217, 0.133245, 0.238255, 0.473762, 1.00449", \
+            "0.0622051, 0.0672546, 0.0774908, 0.0987547, 0.146087, 0.251123, 0.486694, 1.01752", \
+            "0.0778116, 0.0841483, 0.0971091, 0.121942, 0.16919, 0.273945, 0.509451, 1.04026", \
+            "0.0976359, 0.105494, 0.121648, 0.152955, 0.209727, 0.314706, 0.549604, 1.08009", \
+            "0.123437, 0.133166, 0.153234, 0.192264, 0.263797, 0.38719, 0.620954, 1.15038", \
+            "0.157442, 0.169527, 0.19451, 0.243177, 0.332512, 0.488159, 0.748214, 1.27476", \
+            "0.203154, 0.218199, 0.249275, 0.310044, 0.421595, 0.616201, 0.944659, 1.49563" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -237,16 +238,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0338023, 0.0393191, 0.0517404, 0.0796964, 0.142821, 0.285249, 0.606911, 1.33307", \
-            "0.0337472, 0.03929, 0.0517323, 0.0796968, 0.142822, 0.28525, 0.606911, 1.33307", \
-            "0.0332845, 0.0390417, 0.0516685, 0.0796964, 0.142825, 0.285252, 0.606912, 1.33307", \
-            "0.0342434, 0.0394626, 0.0514852, 0.0796038, 0.14283, 0.285255, 0.606913, 1.33307", \
-            "0.0408179, 0.0452744, 0.05582, 0.0810827, 0.142759, 0.285253, 0.606914, 1.33307", \
-            "0.0517015, 0.057453, 0.0691371, 0.0916454, 0.146687, 0.285248, 0.606914, 1.33307", \
-            "0.0687272, 0.0755422, 0.089308, 0.115872, 0.166372, 0.290843, 0.606914, 1.33307", \
-            "0.0959537, 0.104248, 0.120761, 0.152118, 0.210295, 0.322752, 0.611593, 1.33307", \
-            "0.138807, 0.149312, 0.169911, 0.207984, 0.276637, 0.400906, 0.657234, 1.33403", \
-            "0.206431, 0.220017, 0.246428, 0.29438, 0.37785, 0.524013, 0.787146, 1.38875" \
+            "0.0338268, 0.0393338, 0.051761, 0.0797375, 0.142942, 0.285501, 0.60718, 1.33387", \
+            "0.0337571, 0.0393071, 0.0517728, 0.0797478, 0.142933, 0.285496, 0.607452, 1.33403", \
+            "0.0332894, 0.039036, 0.0516941, 0.0797364, 0.142928, 0.285496, 0.607441, 1.33429", \
+            "0.0342161, 0.0394385, 0.0514926, 0.0796416, 0.142945, 0.285439, 0.607356, 1.33406", \
+            "0.0407866, 0.0452807, 0.0558284, 0.0811424, 0.142815, 0.285497, 0.60744, 1.3341", \
+            "0.051688, 0.0574453, 0.0691761, 0.0916889, 0.146852, 0.285473, 0.607346, 1.33424", \
+            "0.0687741, 0.075577, 0.0893836, 0.116007, 0.166576, 0.291289, 0.607273, 1.33408", \
+            "0.0960362, 0.104376, 0.120884, 0.152304, 0.210584, 0.323195, 0.612347, 1.33409", \
+            "0.138956, 0.149501, 0.170136, 0.20824, 0.276904, 0.401399, 0.658066, 1.33584", \
+            "0.206751, 0.220301, 0.246789, 0.294823, 0.378321, 0.524703, 0.7883, 1.39034" \
           );
         }
       }
@@ -262,16 +263,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0522197, 0.0591785, 0.0745157, 0.108291, 0.183377, 0.35154, 0.730476, 1.58565", \
-            "0.053315, 0.0603285, 0.0757596, 0.109657, 0.184852, 0.353087, 0.732061, 1.58725", \
-            "0.0559144, 0.0629439, 0.0784274, 0.112432, 0.187759, 0.356098, 0.735133, 1.59036", \
-            "0.0615768, 0.0685322, 0.0839225, 0.117877, 0.193242, 0.36166, 0.74076, 1.59601", \
-            "0.0729374, 0.0798497, 0.0948414, 0.128418, 0.203489, 0.371784, 0.750856, 1.60612", \
-            "0.0879341, 0.0964994, 0.114117, 0.148487, 0.222631, 0.390202, 0.768879, 1.62395", \
-            "0.105931, 0.11636, 0.137992, 0.180259, 0.258304, 0.424003, 0.801285, 1.65558", \
-            "0.128376, 0.140784, 0.166731, 0.218323, 0.31453, 0.486308, 0.860144, 1.71205", \
-            "0.157831, 0.172568, 0.203315, 0.264735, 0.381871, 0.591039, 0.96785, 1.81387", \
-            "0.197137, 0.214915, 0.251795, 0.324786, 0.464012, 0.719614, 1.1613, 1.99916" \
+            "0.0522271, 0.0591859, 0.0745252, 0.108315, 0.183428, 0.35164, 0.730699, 1.58619", \
+            "0.0533199, 0.0603336, 0.0757676, 0.109674, 0.184895, 0.353186, 0.73228, 1.58771", \
+            "0.0559156, 0.0629459, 0.0784332, 0.112449, 0.187811, 0.35622, 0.735359, 1.59085", \
+            "0.0615813, 0.0685364, 0.0839293, 0.117892, 0.193296, 0.36177, 0.741028, 1.59649", \
+            "0.0729366, 0.0798504, 0.0948507, 0.128431, 0.203526, 0.371896, 0.751063, 1.60669", \
+            "0.0879445, 0.0965157, 0.114131, 0.148507, 0.222665, 0.390296, 0.769117, 1.62446", \
+            "0.10593, 0.116377, 0.138009, 0.18028, 0.258345, 0.424059, 0.801502, 1.6561", \
+            "0.128362, 0.140787, 0.166748, 0.218356, 0.314581, 0.486384, 0.860304, 1.71255", \
+            "0.157805, 0.172556, 0.203308, 0.264761, 0.381934, 0.591148, 0.968076, 1.81433", \
+            "0.197083, 0.21489, 0.251762, 0.324766, 0.464052, 0.719733, 1.16149, 1.9996" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -282,16 +283,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0581355, 0.0676548, 0.0891968, 0.137853, 0.247773, 0.495581, 1.05497, 2.31767", \
-            "0.0581162, 0.0676435, 0.0891935, 0.137853, 0.247773, 0.495582, 1.05497, 2.31767", \
-            "0.0580191, 0.0675932, 0.0891767, 0.137853, 0.247775, 0.495583, 1.05497, 2.31767", \
-            "0.0584293, 0.0675849, 0.0889177, 0.137844, 0.247778, 0.495584, 1.05497, 2.31767", \
-            "0.0647686, 0.0729874, 0.0922105, 0.138164, 0.247774, 0.495584, 1.05497, 2.31767", \
-            "0.0792137, 0.0882363, 0.10555, 0.146963, 0.248915, 0.495584, 1.05497, 2.31767", \
-            "0.0951935, 0.106576, 0.129664, 0.172446, 0.264805, 0.496459, 1.05497, 2.31767", \
-            "0.118452, 0.132022, 0.159793, 0.213193, 0.309206, 0.519833, 1.05496, 2.31767", \
-            "0.153261, 0.169251, 0.202028, 0.266046, 0.38393, 0.593136, 1.08133, 2.31767", \
-            "0.206936, 0.226055, 0.264787, 0.340019, 0.481364, 0.732636, 1.19451, 2.33607" \
+            "0.0581628, 0.0677194, 0.0892203, 0.137888, 0.247973, 0.495847, 1.05532, 2.31928", \
+            "0.0581456, 0.067707, 0.0892449, 0.137967, 0.247901, 0.495662, 1.0556, 2.31857", \
+            "0.0580369, 0.0676367, 0.0892496, 0.137979, 0.247881, 0.495974, 1.05533, 2.3181", \
+            "0.0584757, 0.0676218, 0.0889821, 0.137937, 0.247921, 0.49597, 1.05598, 2.31833", \
+            "0.0648474, 0.0730051, 0.0922848, 0.138226, 0.247829, 0.496022, 1.05545, 2.31983", \
+            "0.0792773, 0.0883069, 0.105681, 0.147154, 0.24905, 0.495712, 1.0559, 2.3191", \
+            "0.0953323, 0.106721, 0.129822, 0.172666, 0.265102, 0.496745, 1.05566, 2.31961", \
+            "0.118572, 0.132216, 0.160017, 0.2134, 0.309614, 0.520482, 1.05607, 2.31996", \
+            "0.153462, 0.169543, 0.202478, 0.266326, 0.384423, 0.594059, 1.08277, 2.32008", \
+            "0.207333, 0.226636, 0.265432, 0.340595, 0.482162, 0.733659, 1.19635, 2.33936" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -302,16 +303,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0339551, 0.0382409, 0.04764, 0.0683762, 0.114683, 0.218744, 0.453598, 0.983899", \
-            "0.0362761, 0.040641, 0.0501785, 0.0710723, 0.117513, 0.221657, 0.456555, 0.986877", \
-            "0.0399729, 0.0443966, 0.0540718, 0.0751692, 0.121795, 0.226067, 0.461035, 0.991391", \
-            "0.045796, 0.0503384, 0.0600979, 0.0813634, 0.128218, 0.232668, 0.467744, 0.998155", \
-            "0.0531502, 0.0585196, 0.0695569, 0.0915412, 0.138609, 0.243289, 0.478521, 1.00902", \
-            "0.0621206, 0.0687762, 0.0820307, 0.107467, 0.156504, 0.261439, 0.496874, 1.02749", \
-            "0.0718125, 0.0805323, 0.0975693, 0.128812, 0.185321, 0.293118, 0.528792, 1.05954", \
-            "0.0807326, 0.0923803, 0.114913, 0.155397, 0.224721, 0.346551, 0.584665, 1.11555", \
-            "0.0874939, 0.102825, 0.132482, 0.185566, 0.274825, 0.421907, 0.682109, 1.2136", \
-            "0.091217, 0.110721, 0.148743, 0.217423, 0.333366, 0.52055, 0.827659, 1.38526" \
+            "0.0339657, 0.038249, 0.0476493, 0.0683895, 0.11471, 0.21879, 0.453698, 0.984142", \
+            "0.0362819, 0.0406453, 0.0501837, 0.0710782, 0.117534, 0.221698, 0.456665, 0.987079", \
+            "0.039963, 0.0443911, 0.0540691, 0.0751756, 0.121812, 0.226115, 0.461135, 0.991644", \
+            "0.0457717, 0.05031, 0.0600779, 0.0813539, 0.128218, 0.232709, 0.467831, 0.998347", \
+            "0.0531383, 0.0585178, 0.0695666, 0.0915521, 0.138621, 0.243327, 0.478624, 1.00927", \
+            "0.0620904, 0.0687594, 0.0820382, 0.107516, 0.156562, 0.2615, 0.497005, 1.02775", \
+            "0.0717711, 0.0804987, 0.0975435, 0.128819, 0.185431, 0.293247, 0.528967, 1.05982", \
+            "0.0806839, 0.0923359, 0.11487, 0.155361, 0.224775, 0.346804, 0.584919, 1.11587", \
+            "0.0874398, 0.102775, 0.132421, 0.185499, 0.274773, 0.42211, 0.6826, 1.21403", \
+            "0.0911721, 0.110674, 0.148669, 0.217322, 0.333249, 0.520475, 0.828139, 1.38601" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -322,16 +323,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0201105, 0.0255826, 0.0379533, 0.0658668, 0.128913, 0.271146, 0.592486, 1.31824", \
-            "0.0201225, 0.0255902, 0.0379573, 0.065869, 0.128914, 0.271146, 0.592486, 1.31824", \
-            "0.0202026, 0.0256339, 0.0379763, 0.0658751, 0.128917, 0.271148, 0.592487, 1.31824", \
-            "0.0215495, 0.0265815, 0.0383343, 0.065911, 0.128925, 0.271149, 0.592488, 1.31824", \
-            "0.0264696, 0.0313113, 0.0418208, 0.0675008, 0.128965, 0.271151, 0.592489, 1.31824", \
-            "0.0351846, 0.0402156, 0.0512264, 0.0750476, 0.132228, 0.271165, 0.592488, 1.31824", \
-            "0.0505732, 0.0561147, 0.0678608, 0.0925029, 0.145633, 0.275818, 0.592488, 1.31824", \
-            "0.0764264, 0.0827952, 0.096073, 0.122779, 0.177336, 0.296776, 0.597093, 1.31824", \
-            "0.118606, 0.126007, 0.14156, 0.17237, 0.231752, 0.352121, 0.626634, 1.32064", \
-            "0.183226, 0.192491, 0.211925, 0.24978, 0.319515, 0.449447, 0.716567, 1.35741" \
+            "0.0201212, 0.0256005, 0.0379807, 0.0658884, 0.129033, 0.271337, 0.592885, 1.31938", \
+            "0.0201281, 0.0256019, 0.0379822, 0.065921, 0.128983, 0.271338, 0.593011, 1.31911", \
+            "0.0201999, 0.0256423, 0.0379928, 0.065903, 0.128996, 0.271378, 0.592908, 1.31925", \
+            "0.0215141, 0.0265498, 0.0383292, 0.0659134, 0.129026, 0.271359, 0.59289, 1.31905", \
+            "0.0264584, 0.0313118, 0.041853, 0.0675504, 0.129035, 0.271357, 0.592914, 1.3193", \
+            "0.0351817, 0.0402134, 0.0512746, 0.0751465, 0.132365, 0.271385, 0.592981, 1.31919", \
+            "0.0506047, 0.0561542, 0.0679129, 0.0925827, 0.145822, 0.276093, 0.592854, 1.31919", \
+            "0.0765212, 0.0828943, 0.0961802, 0.122929, 0.177619, 0.297325, 0.597722, 1.31922", \
+            "0.118778, 0.126179, 0.141714, 0.172558, 0.232069, 0.352851, 0.627899, 1.32204", \
+            "0.183491, 0.192776, 0.212197, 0.250155, 0.319922, 0.45009, 0.717807, 1.35952" \
           );
         }
       }
@@ -347,16 +348,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.065167, 0.0720956, 0.0874083, 0.121204, 0.196391, 0.364729, 0.74387, 1.59923", \
-            "0.0671903, 0.0741533, 0.0895202, 0.123381, 0.198623, 0.366998, 0.74616, 1.60153", \
-            "0.0704664, 0.0774665, 0.0929016, 0.12686, 0.202201, 0.370652, 0.749865, 1.60526", \
-            "0.0755627, 0.0825794, 0.0980605, 0.132114, 0.20758, 0.376142, 0.755431, 1.61087", \
-            "0.0839425, 0.0909473, 0.106383, 0.140452, 0.216014, 0.384701, 0.764088, 1.6196", \
-            "0.0937924, 0.102082, 0.119562, 0.154914, 0.230367, 0.399069, 0.778518, 1.63407", \
-            "0.106019, 0.115579, 0.135717, 0.176455, 0.256273, 0.424521, 0.803714, 1.65916", \
-            "0.123029, 0.13407, 0.157272, 0.204138, 0.295562, 0.470787, 0.848784, 1.70343", \
-            "0.14618, 0.159254, 0.186547, 0.241047, 0.346417, 0.545847, 0.930307, 1.78249", \
-            "0.175339, 0.191242, 0.224269, 0.289434, 0.412901, 0.643179, 1.07228, 1.92477" \
+            "0.0661209, 0.0730276, 0.0882952, 0.122011, 0.197072, 0.365276, 0.744307, 1.59986", \
+            "0.0681177, 0.0750635, 0.0903887, 0.124173, 0.199288, 0.36752, 0.74662, 1.60216", \
+            "0.0714083, 0.0783951, 0.0937908, 0.127676, 0.202901, 0.371213, 0.750316, 1.60586", \
+            "0.0764745, 0.0834784, 0.0989318, 0.132921, 0.208278, 0.376709, 0.755905, 1.61152", \
+            "0.0847022, 0.0917042, 0.107131, 0.141168, 0.216654, 0.385256, 0.764554, 1.62026", \
+            "0.094355, 0.10264, 0.120109, 0.155444, 0.230891, 0.39957, 0.778958, 1.63463", \
+            "0.106214, 0.115795, 0.135967, 0.176739, 0.256608, 0.424888, 0.804174, 1.65982", \
+            "0.123024, 0.134073, 0.157301, 0.204231, 0.295737, 0.471096, 0.849207, 1.70411", \
+            "0.146138, 0.159204, 0.1865, 0.241031, 0.346499, 0.546071, 0.930784, 1.7833", \
+            "0.17527, 0.191152, 0.22418, 0.289354, 0.412878, 0.643327, 1.07272, 1.92563" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -367,16 +368,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0581739, 0.0676804, 0.0892073, 0.137855, 0.247773, 0.495581, 1.05497, 2.31767", \
-            "0.058179, 0.067683, 0.0892081, 0.137855, 0.247773, 0.495582, 1.05497, 2.31767", \
-            "0.0581982, 0.0676977, 0.0892166, 0.137859, 0.247774, 0.495583, 1.05497, 2.31767", \
-            "0.0583719, 0.0678017, 0.089256, 0.137864, 0.247777, 0.495585, 1.05497, 2.31767", \
-            "0.0625665, 0.0712531, 0.0913463, 0.138148, 0.247778, 0.495585, 1.05497, 2.31767", \
-            "0.0747615, 0.0827709, 0.100788, 0.144418, 0.248998, 0.495584, 1.05497, 2.31767", \
-            "0.0931278, 0.10212, 0.121672, 0.163191, 0.260223, 0.496904, 1.05497, 2.31767", \
-            "0.118863, 0.129064, 0.151094, 0.197285, 0.292408, 0.513668, 1.05524, 2.31767", \
-            "0.15545, 0.167139, 0.192272, 0.244637, 0.350688, 0.565022, 1.07578, 2.31767", \
-            "0.210042, 0.22372, 0.252805, 0.312549, 0.43241, 0.668469, 1.15318, 2.33494" \
+            "0.0582109, 0.0677115, 0.0892626, 0.137926, 0.247879, 0.495789, 1.05534, 2.31976", \
+            "0.0582199, 0.0676986, 0.0892865, 0.137983, 0.247898, 0.495728, 1.05569, 2.31891", \
+            "0.0582239, 0.0677037, 0.0892667, 0.137937, 0.247956, 0.495701, 1.05528, 2.31893", \
+            "0.0583399, 0.0677911, 0.089316, 0.137972, 0.247912, 0.495706, 1.05602, 2.31995", \
+            "0.0623424, 0.0710554, 0.091227, 0.138205, 0.247885, 0.495911, 1.05542, 2.31995", \
+            "0.0745319, 0.082526, 0.100677, 0.144452, 0.249205, 0.495787, 1.05539, 2.31841", \
+            "0.0931226, 0.102051, 0.121697, 0.163199, 0.260415, 0.497303, 1.05583, 2.31948", \
+            "0.119042, 0.129275, 0.151249, 0.197582, 0.292709, 0.514276, 1.05627, 2.31938", \
+            "0.155745, 0.167482, 0.192514, 0.244946, 0.351362, 0.565742, 1.07726, 2.31956", \
+            "0.2104, 0.224103, 0.253223, 0.312969, 0.4332, 0.669734, 1.15474, 2.33755" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -387,16 +388,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0453135, 0.0498236, 0.0596465, 0.0809836, 0.127918, 0.232481, 0.467667, 0.998162", \
-            "0.0476651, 0.0521907, 0.0620374, 0.0834014, 0.130358, 0.234934, 0.470128, 1.00062", \
-            "0.0515465, 0.0560997, 0.0659918, 0.0874128, 0.13442, 0.23903, 0.474242, 1.00475", \
-            "0.0577204, 0.0622872, 0.0722211, 0.0937248, 0.14082, 0.245494, 0.480743, 1.01127", \
-            "0.0674628, 0.072336, 0.0825889, 0.104147, 0.151359, 0.256136, 0.491448, 1.02201", \
-            "0.0804465, 0.0860785, 0.0978297, 0.121576, 0.169509, 0.27443, 0.509838, 1.04044", \
-            "0.0966122, 0.103629, 0.118001, 0.146054, 0.19985, 0.306364, 0.541889, 1.07254", \
-            "0.115194, 0.124261, 0.142739, 0.178096, 0.242505, 0.360979, 0.598016, 1.12867", \
-            "0.136264, 0.147908, 0.171714, 0.217231, 0.298647, 0.439565, 0.696159, 1.22698", \
-            "0.161431, 0.176016, 0.206029, 0.263944, 0.368091, 0.544765, 0.844887, 1.39919" \
+            "0.0453106, 0.0498225, 0.0596475, 0.0809904, 0.127934, 0.232525, 0.467764, 0.998402", \
+            "0.0476615, 0.0521873, 0.0620365, 0.0834034, 0.130372, 0.234974, 0.470224, 1.00083", \
+            "0.0515399, 0.0560916, 0.0659862, 0.087412, 0.134431, 0.239073, 0.474343, 1.00496", \
+            "0.0577037, 0.0622666, 0.0722017, 0.0937112, 0.140825, 0.245536, 0.480839, 1.01147", \
+            "0.0674511, 0.0723219, 0.0825801, 0.104143, 0.151354, 0.256165, 0.491548, 1.02226", \
+            "0.0804249, 0.0860609, 0.0978144, 0.121576, 0.169545, 0.274472, 0.509939, 1.04064", \
+            "0.0965747, 0.103594, 0.117971, 0.14604, 0.199877, 0.30648, 0.542015, 1.07281", \
+            "0.115136, 0.124207, 0.142683, 0.178051, 0.242489, 0.361084, 0.59824, 1.12898", \
+            "0.136179, 0.147821, 0.171626, 0.217141, 0.298564, 0.439562, 0.69639, 1.22738", \
+            "0.161317, 0.175895, 0.205894, 0.2638, 0.367944, 0.544649, 0.844911, 1.3998" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -407,16 +408,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0337614, 0.0392919, 0.0517304, 0.079696, 0.142822, 0.285249, 0.606911, 1.33307", \
-            "0.0337537, 0.0392867, 0.0517299, 0.079697, 0.142823, 0.28525, 0.606911, 1.33307", \
-            "0.0337238, 0.03927, 0.0517261, 0.0797019, 0.142826, 0.285251, 0.606912, 1.33307", \
-            "0.0340769, 0.039477, 0.0517513, 0.0797006, 0.142831, 0.285255, 0.606913, 1.33307", \
-            "0.0373991, 0.0423443, 0.0538764, 0.0805909, 0.142834, 0.285255, 0.606913, 1.33307", \
-            "0.0459448, 0.0509848, 0.0620403, 0.0864531, 0.145336, 0.28526, 0.606914, 1.33307", \
-            "0.0613403, 0.0667113, 0.0782885, 0.103068, 0.157104, 0.289267, 0.606914, 1.33307", \
-            "0.0874325, 0.0935327, 0.106408, 0.132866, 0.187813, 0.308866, 0.611097, 1.33307", \
-            "0.129681, 0.136998, 0.152167, 0.182305, 0.241463, 0.362703, 0.639563, 1.33527", \
-            "0.194887, 0.204326, 0.223553, 0.260443, 0.328857, 0.458779, 0.727387, 1.37122" \
+            "0.0337858, 0.0393124, 0.0517702, 0.0797609, 0.142927, 0.285495, 0.607194, 1.33424", \
+            "0.0337627, 0.0393021, 0.0517691, 0.0797329, 0.142891, 0.285496, 0.607225, 1.33419", \
+            "0.0337265, 0.0392702, 0.0517531, 0.0797525, 0.142928, 0.285498, 0.607294, 1.33385", \
+            "0.0340269, 0.0394512, 0.0517508, 0.0797141, 0.142934, 0.285498, 0.607196, 1.33423", \
+            "0.0373566, 0.0423108, 0.0538697, 0.0806398, 0.142927, 0.285489, 0.607263, 1.33429", \
+            "0.0459437, 0.0509715, 0.0620605, 0.0865133, 0.145466, 0.285486, 0.607197, 1.33424", \
+            "0.0613734, 0.0667456, 0.0783609, 0.103172, 0.157284, 0.289608, 0.607479, 1.33423", \
+            "0.0875029, 0.0936314, 0.106512, 0.133016, 0.188083, 0.309302, 0.611636, 1.33414", \
+            "0.129856, 0.137166, 0.152345, 0.182521, 0.241786, 0.363192, 0.640215, 1.33662", \
+            "0.195183, 0.204656, 0.223833, 0.260784, 0.329231, 0.459383, 0.72853, 1.37308" \
           );
         }
       }

@@ -16,6 +16,8 @@ ${sources}
 .control
 set num_threads=1
 set numdgt=10
+* no transient-op fallback: a failed .op must fail, not report a charging transient
+${no_optran}
 ${states}
 .endc
 .end

@@ -14,7 +14,9 @@ ${sources}
 .control
 set num_threads=1
 set numdgt=10
+* no transient-op fallback: a failed .op must fail, not report a charging transient
+${no_optran}
 op
-print i(VVPWR) i(VVPB) v(${output})
+print i(VVPWR) i(VVPB) i(VVGND) i(VVNB) v(${output})
 .endc
 .end

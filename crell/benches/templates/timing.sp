@@ -1,8 +1,9 @@
-* Crell timing bench: ${cell} arc ${pin} -> ${output} (${sense}), side inputs ${side}
-* input slew ${slew} ns (${slew_lo}-${slew_hi} % x derate ${derate}), load ${load} pF, ${temp} C
+* Crell timing bench: ${cell} arc ${pin} -> ${output} (${sense}), side inputs ${side}, ${temp} C
+* ${npoints} (input slew, load) points in one ngspice process.  Every measured edge is its
+* own transient from its own operating point, so every internal node starts settled.
 ${models}
 .temp ${temp}
-.option reltol=1e-4 gmin=1e-15 method=gear
+.option ${options}
 
 ${subckt}
 Xdut ${pins} ${cell}
@@ -11,26 +12,17 @@ VVPB VPB 0 ${vdd}
 VVGND VGND 0 0
 VVNB VNB 0 0
 ${sources}
-* full-swing linear ramp: its ${slew_lo}-${slew_hi} % time is the table's input slew
-VIN_${pin} ${pin} 0 PWL(0 0 ${t1}n 0 ${t2}n ${vdd} ${t3}n ${vdd} ${t4}n 0)
-CL ${output} 0 ${load}p
-
-.tran ${tstep}n ${tend}n 0 ${tmax}n
-
-* edge 1: ${pin} rises, ${output} ${dir1}s; edge 2: ${pin} falls, ${output} ${dir2}s
-.meas tran delay1 TRIG v(${pin}) VAL=${vin_r} RISE=1 TARG v(${output}) VAL=${vout1} ${DIR1}=1
-.meas tran delay2 TRIG v(${pin}) VAL=${vin_f} FALL=1 TARG v(${output}) VAL=${vout2} ${DIR2}=1
-.meas tran slew1 TRIG v(${output}) VAL=${s1a} ${DIR1}=1 TARG v(${output}) VAL=${s1b} ${DIR1}=1
-.meas tran slew2 TRIG v(${output}) VAL=${s2a} ${DIR2}=1 TARG v(${output}) VAL=${s2b} ${DIR2}=1
-* input pin charge over each edge (Miller included) -> pin capacitance
-.meas tran q1 INTEG i(VIN_${pin}) FROM=${t1}n TO=${t3}n
-.meas tran q2 INTEG i(VIN_${pin}) FROM=${t3}n TO=${tstop}n
-* settled before the next edge
-.meas tran vend1 FIND v(${output}) AT=${t3}n
-.meas tran vend2 FIND v(${output}) AT=${tstop}n
+* full-swing linear ramp; each edge alters its levels, start and ramp time
+VIN_${pin} ${pin} 0 PULSE(0 ${vdd} 0.05n 0.1n 0.1n 1 2)
+CL ${output} 0 1f
 
 .control
 set num_threads=1
-run
+set numdgt=10
+* a failed operating point is an error here, never ngspice's transient-op fallback
+${no_optran}
+${edges}
+rusage all
+quit
 .endc
 .end

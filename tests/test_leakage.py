@@ -98,34 +98,24 @@ def _nand2_deck(kit, spine_cells, optran):
     return nand, corner, deck.replace(ngspice.NO_OPTRAN, optran)
 
 
-def test_transient_op_fallback_is_rejected(kit, spine_cells, monkeypatch):
-    """With the fallback forced on (no direct, gmin or source stepping) ngspice 45 reports a
-    charging transient (~1e-7 A) as the operating point; the bench must reject the first state."""
-    nand, corner, deck = _nand2_deck(kit, spine_cells, "optran 0 0 0 100n 10u 0")
-    r = ngspice.run(deck, "nand2 forced transient op", check=False)
-    with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=0 \(leakage tt, deck .*\): .*Transient op"):
+@pytest.mark.parametrize("optran, why", [
+    # the fallback forced on (no direct, gmin or source stepping): ngspice 45 reports a charging
+    # transient (~1e-7 A) as the operating point, saying so only on stderr
+    ("optran 0 0 0 100n 10u 0", r"Transient op"),
+    # every op method and the fallback off: the op fails, no values, exit 1
+    ("optran 0 0 0 0 10u 0", r"did not converge \((Error|could not be simulated)")])
+def test_failed_operating_point_is_rejected(kit, spine_cells, monkeypatch, optran, why):
+    """The bench rejects the first state, naming the cell and state; the run is kept under
+    failed/ and never served from the cache."""
+    nand, corner, deck = _nand2_deck(kit, spine_cells, optran)
+    r = ngspice.run(deck, "nand2 forced op failure", check=False)
+    with pytest.raises(CrellError, match=rf"crell_nand2 state A=0 B=0 \(leakage tt, deck .*\): .*{why}"):
         parse_states(nand, corner, r.out, "leakage tt", r.deck)
-    # the bench itself moves the rejected run out of the cache and names the kept deck
     monkeypatch.setattr(leakage, "leakage_deck", lambda *a: deck)
-    with pytest.raises(ngspice.NgspiceError, match=r"crell_nand2 state A=0 B=0 .*Transient op.*deck .*failed"):
+    with pytest.raises(ngspice.NgspiceError, match=rf"crell_nand2 state A=0 B=0 .*{why}.*deck .*failed"):
         leakage.measure_leakage(nand, corner, "unused")
     assert not ngspice.deck_path(deck).exists()
     assert (ngspice.deck_path(deck).parents[2] / "failed" / ngspice.deck_path(deck).parent.name / "deck.sp").exists()
-
-
-def test_failed_op_is_rejected(kit, spine_cells, monkeypatch):
-    """Every op method and the fallback off: the op fails, ngspice prints no values and exits 1.
-    run(check=False) returns the run kept under failed/ (never cached); the bench names the
-    first state and the kept deck."""
-    nand, corner, deck = _nand2_deck(kit, spine_cells, "optran 0 0 0 0 10u 0")
-    r = ngspice.run(deck, "nand2 failed op", check=False)
-    assert r.rc != 0 and r.deck.parent.parent.name == "failed" and not ngspice.deck_path(deck).exists()
-    with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=0 .*did not converge \((Error|could not be simulated)"):
-        parse_states(nand, corner, r.out, "leakage tt", r.deck)
-    monkeypatch.setattr(leakage, "leakage_deck", lambda *a: deck)
-    with pytest.raises(ngspice.NgspiceError, match=r"crell_nand2 state A=0 B=0 .*did not converge.*deck .*failed"):
-        leakage.measure_leakage(nand, corner, "unused")
-    assert not ngspice.deck_path(deck).exists()
 
 
 @pytest.mark.parametrize("i_supply", [1e-10, 1e-15])

@@ -205,7 +205,7 @@ def test_bench_agrees_with_tight_step_reference(kit, spine_cells):
     bench = _sample_tasks(kit, cells, "bench", corner)
     ref = _sample_tasks(kit, cells, "reference", corner)
     got = pool_map(timing.measure, bench + ref, JOBS)
-    worst = (0.0, None)
+    worst, cap = (0.0, None), 0.0
     for t, (b, _), (r, _) in zip(bench, got[:len(bench)], got[len(bench):]):
         for (s, l), pb, pr in zip(t.points, b, r):
             for k in timing.TABLES:
@@ -214,10 +214,15 @@ def test_bench_agrees_with_tight_step_reference(kit, spine_cells):
                 if ratio > worst[0]:
                     worst = (ratio, (t.label, k, s, l, x, y))
                 assert ratio <= 1, (t.label, k, s, l, x, y)
+            # pin charge too (trap integration, 21 % cheaper, was off by up to 52 % here)
+            for k in ("rise_capacitance", "fall_capacitance"):
+                x, y = getattr(pb, k), getattr(pr, k)
+                cap = max(cap, abs(x - y) / abs(y))
+                assert abs(x - y) <= REF_REL * abs(y), (t.label, k, s, l, x, y)
     print(f"\nFIGURE bench vs tight-step reference: {len(bench) * len(SAMPLE_POINTS) * 4} values, "
           f"worst/limit {worst[0]:.2f} ({worst[1][0]} {worst[1][1]} slew {worst[1][2] * 1e9:.3g} ns "
           f"load {worst[1][3] * 1e12:.3g} pF: {worst[1][4] * 1e12:.3f} vs {worst[1][5] * 1e12:.3f} ps); "
-          f"bound {REF_REL:.1%} or {REF_ABS * 1e12:g} ps")
+          f"bound {REF_REL:.1%} or {REF_ABS * 1e12:g} ps; pin capacitance worst {cap:.2%}, bound {REF_REL:.1%}")
 
 
 def _changes(one, two, got):
@@ -307,6 +312,25 @@ def test_failed_block_never_reads_another_points_values(spine_cells, tmp_path):
     cut = out.replace("@done 1 fall\n", "")
     with pytest.raises(NgspiceError, match=r"slew 0.02 ns load 0.002 pF \(A fall\): ngspice never finished"):
         timing.read_task(t, Run(cut, deck))
+    # the settled gate (the output within 2 % of VDD of its rail at the end), just inside and
+    # just past, at both rails; and a transient that stopped just short
+    vdd, lim = corner.vdd, timing.SETTLED * corner.vdd
+    for edge, rail, sign in (("rise", 0.0, 1), ("fall", vdd, -1)):
+        for f, fails in ((0.99, False), (1.01, True)):
+            v = rail + sign * f * lim
+            o = good(0, "rise", v if edge == "rise" else 0.0) + good(0, "fall", v if edge == "fall" else vdd)
+            o += good(1, "rise", 0.0) + good(1, "fall", vdd)
+            if fails:
+                with pytest.raises(NgspiceError, match=rf"slew 0.01 ns load 0.001 pF \(A {edge}\): output did not settle"):
+                    timing.read_task(t, Run(o, deck))
+            else:
+                assert len(timing.read_task(t, Run(o, deck))) == 2
+    head, tail = out.split("@edge 1 fall\n")
+    short = head + "@edge 1 fall\n" + tail.replace(f"tlast = {t.tstops[1][1] * 1e-9}",
+                                                    f"tlast = {t.tstops[1][1] * 1e-9 * (1 - 2e-5)}")
+    assert short != out
+    with pytest.raises(NgspiceError, match=r"\(A fall\): transient stopped at"):
+        timing.read_task(t, Run(short, deck))
 
 
 def test_bench_figures(spine_run):

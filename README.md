@@ -12,13 +12,16 @@ python3 -m pip install -e '.[test]' && crell char tests/cases/crell_*.spice --te
 python3 -m pytest -s -ra tests
 ```
 
-The first installs Crell and characterises the five bundled spine cells at 25 and 125 C into
-`out/sky130/<cell>__tt_025C_1v80.lib` and `..._tt_125C_1v80.lib` (about 8 minutes on 2 cores; `.ci/run` takes about 20).
-The second runs every check; `.ci/run` runs it with an empty ngspice cache and prints `UNMET.md`.
-The figures (worst leakage error, worst delay error, kit median error) print as `FIGURE` lines.
+The first installs Crell and characterises the six bundled cells (the spine: inv, buf, nand2,
+the two OAI21 orders; and the XOR2) at 25 and 125 C into `out/sky130/<cell>__tt_025C_1v80.lib`
+and `..._tt_125C_1v80.lib` (about 35 s on 2 cores, 10 s on 8; it ends with a line of decks
+run, ngspice CPU and wall).  The second runs every check; `.ci/run` runs it with an empty
+ngspice cache and prints `UNMET.md` (6 minutes on 2 cores, `taskset -c 0,1`).  The figures
+(worst leakage error, worst delay error per arc kind, kit median error, the bench against its
+tight-step reference, the benchmark) print as `FIGURE` lines.
 
-The machine must have `ngspice`, `sta` (OpenSTA), `yosys` on PATH and the sky130A kit under
-`$PDK_ROOT` (a test that cannot find the kit fails with `nokit`).
+The machine must have `ngspice`, `sta` (OpenSTA), `yosys` and coreutils' `stdbuf` on PATH and
+the sky130A kit under `$PDK_ROOT` (a test that cannot find the kit fails with `nokit`).
 
 ## What comes out
 
@@ -27,11 +30,26 @@ The machine must have `ngspice`, `sta` (OpenSTA), `yosys` on PATH and the sky130
   with the corner's `operating_conditions`; per cell `pg_pin`s (VPWR, VGND, VPB, VNB with the
   kit's `pg_type`s), the output's `function` derived from the transistor network,
   `related_power_pin`/`related_ground_pin`, `leakage_power` per input state, `cell_leakage_power`
-  (the mean), input `capacitance` (`rise_`/`fall_capacitance`), and a `timing` group per input
+  (the mean), input `capacitance` (`rise_`/`fall_capacitance`), and `timing` groups
   (`related_pin`, `timing_sense`, `cell_rise`, `cell_fall`, `rise_transition`,
   `fall_transition` over 10 input slews x 8 loads).  `area` is an active-area estimate from
   the devices (W x (L + 2 diffusion lengths)), not a layout area.
-- `samples/sky130/`: the spine cells' Liberty at 25 and 125 C, regenerated and compared in CI.
+- Timing groups, by arc kind (`crell/benches/timing.py`, `arcs`):
+  - a unate pin gets one group; where it has several sensitising side states (OAI21's A:
+    B C = 01, 10, 11) each is characterised and the group holds, **value by value, the largest
+    over them** (the sign-off convention; input pin capacitances likewise take the largest);
+  - a non-unate pin (XOR2's A and B) gets one `positive_unate` and one `negative_unate` group,
+    each from its own side states, as the kit's `xor2_1` does.
+- Output pins carry `max_transition` (the header's `default_max_transition`, 1.5 ns) and
+  `max_capacitance`: the largest load characterised if every output transition there (every
+  group, both edges, every input slew of the grid) is within `max_transition`, else the load
+  where the worst transition reaches it, interpolated linearly in load as the NLDM table is
+  (written rounded down).  Measured: 0.15 pF for inv, buf, nand2; 0.084 pF (25 C) for the
+  OAI21s and 0.082 pF for the XOR2 (the kit's `xor2_1`: 0.077 pF).
+- `tests/cases/crell_xor2.spice`: XOR2 as a complex gate with inverted inputs (paper 000
+  Sec. 3.1, Fig. 4): two input inverters inside the cell and one stage with PDN (A-B)|(An-Bn),
+  PUN (A|B)-(An|Bn); its `function`, derived from the transistors, is `!((!A&!B)|(A&B))`.
+- `samples/sky130/`: the six cells' Liberty at 25 and 125 C, regenerated and compared in CI.
 
 ## The flow, one folder a step
 
@@ -42,6 +60,7 @@ The machine must have `ngspice`, `sta` (OpenSTA), `yosys` on PATH and the sky130
 | input states and `when` strings | `crell/states/states.py` |
 | kit discovery, trimmed model library | `crell/kit.py` |
 | benches: deck templates and measurement | `crell/benches/templates/*.sp`, `crell/benches/{leakage,timing,ngspice}.py` |
+| the benchmark (`python -m crell.bench`) | `crell/bench.py` |
 | Liberty header, writing, reading | `crell/liberty/{header,write,read}.py` |
 | OpenSTA drivers (Tcl) | `crell/sta/*.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
@@ -49,9 +68,72 @@ The machine must have `ngspice`, `sta` (OpenSTA), `yosys` on PATH and the sky130
 
 Decks run on a process pool (`-j N`), one run folder and one ngspice thread each, cached
 by a hash of the deck text and model files under `$CRELL_CACHE` (default `~/.cache/crell`),
-outside the repo.  A trimmed model file (the tt parameters and only the device subcircuits
-used) is written there at run time: it loads in ~0.07 s where the full library takes ~4 s, and
-the tests prove it gives the full library's numbers.
+outside the repo; a run the bench rejects is moved to `failed/` and never served again.
+ngspice's stderr is merged into its stdout, line-buffered (`stdbuf -oL`), so each warning
+lands in the state or point block it belongs to.  A trimmed model file (the tt parameters and
+only the device subcircuits used) is written there at run time: it loads in ~0.07 s where the
+full library takes ~4 s, and the tests prove it gives the full library's numbers.
+
+## The timing bench
+
+- **One ngspice process per (timing group, side state)**: all 80 grid points run in it, each
+  by `alter` of the input ramp (a `PULSE` with the point's ramp time) and of the load, with
+  control-mode `meas` and `destroy all` before each point (a point whose transient fails can
+  never read the previous point's vectors), and `quit` (without it batch mode runs twice).
+- **Every measured edge is its own transient from its own operating point**: the rising and
+  the falling input edge of a point are two runs, so every internal node (the one between
+  series pull-up devices too) starts settled whatever the hold times.  Tested: doubling the
+  time after each edge changes no table value at all on OAI21 (all side states) and XOR2
+  (worst 0, 2880 values); waiting 0.5 ns at the operating point first changes none by more
+  than 0.13 % (the step sequence differs; bound 0.5 %, the bench's own accuracy).  The
+  previous bench's two edges in one run moved OAI21 A's rising slew by 1.1 % when its hold
+  was halved.  Pin capacitance is the pin's charge over the edge's base window.
+- **Integration**: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.5`, no small fixed step (the
+  cap is a tenth of the edge's base stop time).  Against a tight-step reference (0.2 ps
+  maximum step, `reltol=1e-5`) on a fixed sample (5 arcs of inv, nand2, OAI21, XOR2 x 4
+  points, 80 values): worst 0.25 % (half the 0.5 % / 0.2 ps bound); pin capacitance within
+  0.5 % too.  `method=trap` costs 21 % fewer iterations, but its input-pin current rings: the
+  pin charge came out up to 52 % off, so the bench keeps gear.
+- **A failing point** (an ngspice error in its block, a measurement missing, the transient
+  cut short, the output not within 2 % of its rail at the end) is an error naming the cell,
+  arc, side state, input slew, load, edge and the kept deck; no value of that deck is used.
+
+## Leakage that cannot be silently wrong
+
+- ngspice 45, when `.op` does not converge, silently falls back to a "transient op" and reports
+  its end state (capacitor charging currents, ~1e-7 A where the leakage is ~1e-14 A).  Every
+  deck switches that fallback off (`optran 1 1 1 0 10u 0`: a zero step deselects it), and the
+  fallback's messages (`Transient op started`, `gmin stepping failed`, ...) and a failed op
+  (`could not be simulated`) are errors naming the cell and state.  Tested by forcing both.
+- Each state is read on both sides: power delivered by VPWR and VPB, and current absorbed by
+  VGND and VNB times VDD; they must agree within 1e-3 relative or **5e-16 A** x VDD, whichever
+  is larger.  The floor is ngspice's own roundoff, measured: on the spine the two sides differ
+  by up to 1.7e-16 A whatever `reltol`, `abstol`, `gmin` or `pivtol` (a NAND2's p-body
+  current, which is 0, prints as +4.163336342344e-17 A = 0.75 x 2^-54 in two states); at
+  25 C the lowest states (1e-14 A) differ by 0.49 %.  The issue asked for a floor in the
+  1e-18 A range; that row is in `UNMET.md`.
+
+## The benchmark
+
+`python -m crell.bench -j N` characterises a fixed set (the six bundled cells at 25 and
+125 C, 48 decks) with an empty cache and prints decks, NLDM points, summed ngspice CPU, wall,
+CPU ms per NLDM point and ngspice's share of its own time in analysis.  `.ci/run` prints the
+same figures for its own run (`FIGURE bench:`).  NLDM points are counted two ways: written
+(timing groups x 10 slews x 8 loads x 2 corners = 2240) and simulated (x side states = 2880).
+
+| run | wall | ngspice CPU | CPU per NLDM point, written | per simulated point | analysis share |
+|---|---|---|---|---|---|
+| 2 workers, `taskset -c 0,1`, median of 3 (`farm-bench`) | 34 s | 62 s | 27.6 ms | 21.5 ms | 90 % |
+| 8 workers, 3 runs | 10-11 s | 55-70 s | 24.7-31.1 ms | 19.2-24.2 ms | 90-92 % |
+
+Per cell (one run, 2 workers): inv 7.6 ms, buf 14.8, nand2 13.4, OAI21 18.5, XOR2 42.9 ms per
+simulated point; the cost per time point grows with the devices (21 us for inv, 85 us for XOR2).
+The machine is shared and noisy: the same decks vary by +-15 % in CPU between runs.
+
+Target: at most 25 ms CPU per NLDM point, averaged over the set.  Per simulated point it is
+met; per written point it is not in every run (the XOR2, 12 devices, costs 43 ms a point and
+OAI21's A simulates three side states per written point), so it is a row in `UNMET.md`.  The
+previous bench ran one ngspice per point at 0.33-0.43 s CPU a point.
 
 ## Checks (each fails CI on a miss)
 
@@ -59,8 +141,12 @@ the tests prove it gives the full library's numbers.
   FULL kit library: 5 % or 1 pA, whichever is larger; OpenSTA `report_power -instances` with
   `set_case_analysis` on every input equals the Liberty per state; a planted swap of two `when`
   strings is caught on exactly that cell and those states.
-- delay and slew: OpenSTA `report_dcalc` at off-grid points against direct transient runs
-  (FULL library): 5 % or 2 ps; a table scaled by 1.1 is caught.
+- delay and slew: OpenSTA `report_dcalc` at 7 off-grid points per timing group against direct
+  transient runs (FULL library, a 0.49-1.9 ps fixed step): 5 % or 2 ps, on every arc kind
+  (unate with one side state, unate with several where the direct value is the largest over
+  them, non-unate per sense).  Worst 3.6 % at 25 C, 3.1 % at 125 C (NLDM interpolation between
+  grid points).  A table scaled by 1.1 is caught on that table only; OAI21 A's tables written
+  from its smallest side state are caught on that group.
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's timing
   bench at the kit's index points, against the kit's shipped tables: median error at most 25 %.
 - Yosys: a 4-bit ripple adder (`tests/cases/adder4.v`) mapped with `abc -liberty` holds only
@@ -74,4 +160,5 @@ the tests prove it gives the full library's numbers.
   formats the Liberty groups Crell writes.  Chosen as the field's Liberty library on PyPI.
 - `numpy`: NLDM tables.
 - `pytest`: the tests.
-- Tools used where they lie: ngspice 45, OpenSTA (`sta`), Yosys; the sky130A kit in `$PDK_ROOT`.
+- Tools used where they lie: ngspice 45, OpenSTA (`sta`), Yosys, coreutils' `stdbuf`; the
+  sky130A kit in `$PDK_ROOT`.

@@ -6,7 +6,9 @@ run in it by `alter` of the input ramp and the load, with control-mode `meas` an
 `destroy all` between points (a failed point can never read the previous point's
 vectors).  Every measured edge is its own transient starting from its own operating
 point, so every internal node (the one between series pull-up devices too) starts
-settled, whatever the bench's hold times.  Integration: gear, chgtol=1e-16 and trtol=0.5
+settled, whatever the bench's hold times; it stops (ngspice `stop when`) once the input
+edge is over and the output is within 2 % of VDD of its rail, so no time is spent on a
+settled tail.  Integration: gear, chgtol=1e-16 and trtol=0.5
 with no small fixed step (at the default chgtol the truncation-error control hardly acts
 on fF nodes); tests/test_timing.py holds it against a tight-step reference.
 
@@ -37,7 +39,7 @@ from .ngspice import FAILED, NO_OPTRAN, Run, keep_failed, run, template
 # between points (delay is not monotonic in slew at light load); this grid keeps it under 4 %.
 SLEWS = [float(f"{x:.4g}") * 1e-9 for x in np.geomspace(0.01, 1.5, 10)]
 LOADS = [float(f"{x:.4g}") * 1e-12 for x in np.geomspace(0.0005, 0.15, 8)]
-SETTLED = 0.02          # the output must end within 2 % of VDD of its rail
+SETTLED = 0.02          # an edge ends when the output is within 2 % of VDD of its rail
 LEAD = 0.0              # ns before the edge: none, the transient starts from its operating point
 
 # integration accuracy per use (.option line, and a fixed maximum step in ns or None)
@@ -115,7 +117,7 @@ class Task:
     corner: Corner
     points: tuple[tuple[float, float], ...]
     deck: str
-    tstops: tuple[tuple[float, float], ...]      # per point: (rise edge, fall edge) stop times, ns
+    t_in: tuple[tuple[float, float], ...]       # per point: (rise, fall) end of the input edge, ns
 
     @property
     def label(self) -> str:
@@ -157,11 +159,12 @@ def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str
         for edge in ("rise", "fall"):
             ramp = _ramp(slew, th, edge)
             out_edge = edge if arc.positive else ("fall" if edge == "rise" else "rise")
-            # after the edge: 3 ramps + 0.5 ns + 60 ns per pF of load; the output must be
-            # settled by then (checked), and the step cap stays that of the base stop time
+            # after the edge: 3 ramps + 0.5 ns + 60 ns per pF of load sets the step cap; the
+            # run stops by itself once the output has settled, twice that is only a bound
+            # (an output not settled by then is an error)
             after = 3 * ramp + 0.5 + 60.0 * load * 1e12
             base = lead + ramp + after
-            tstop = (lead + ramp + hold * after) * (stop_scale or {}).get(k, 1.0)
+            tstop = (lead + ramp + hold * 2 * after) * (stop_scale or {}).get(k, 1.0)
             # ngspice's first step is min(tstop / 100, tstep) / 10: a tstep of base / 100 makes
             # it, and so every step up to the measured crossings, independent of the hold
             cap = tmax(ramp) if tmax else base / 10
@@ -172,12 +175,10 @@ def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str
                 k=k, edge=edge, slew=g(slew * 1e9), ramp=g(ramp), load=g(load * 1e12), output=cell.output,
                 out_edge=out_edge, pin=arc.pin, v0=g(v0), v1=g(v1), t0=g(lead), tran=tran,
                 vin=g(in_th[edge]), EDGE=edge.upper(), vout=g(out_th[out_edge]), OUT_EDGE=out_edge.upper(),
-                s1=g(s1), s2=g(s2), tend=g(tstop * (1 - 1e-4)),
-                # the pin's charge over the edge's base window: a node that creeps on for
-                # nanoseconds after the output has switched (XOR2's n1) must not make the
-                # pin capacitance depend on the hold
-                tq=g(min(base, tstop) * (1 - 1e-4))))
-            pair.append(tstop)
+                s1=g(s1), s2=g(s2), settled=g(100 * SETTLED), tin=g(lead + ramp),
+                cmp=">" if out_edge == "rise" else "<",
+                vsettled=g(vdd * (1 - SETTLED) if out_edge == "rise" else vdd * SETTLED)))
+            pair.append(lead + ramp)
         stops.append(tuple(pair))
     deck = template("timing.sp").substitute(
         cell=cell.name, pin=arc.pin, output=cell.output, sense=arc.sense, side=side_text(side),
@@ -240,17 +241,18 @@ def read_task(t: Task, r: Run) -> list[Point]:
                 raise keep_failed(r, where, "ngspice never finished this point")
             bad = FAILED.search(text)
             v = _values(text)
-            miss = [x for x in ("delay", "slew", "charge", "vend", "tlast") if x not in v or not math.isfinite(v[x])]
+            miss = [x for x in ("delay", "slew", "charge", "vlast", "tlast") if x not in v or not math.isfinite(v[x])]
             if bad or miss:
                 why = bad.group(0).strip() if bad else f"measurement(s) {' '.join(miss)} failed"
                 raise keep_failed(r, where, f"point failed ({why})")
-            if v["tlast"] < t.tstops[k][j] * 1e-9 * (1 - 1e-5):
-                raise keep_failed(r, where, f"transient stopped at {v['tlast']:.4g} s of {t.tstops[k][j]:.4g} ns")
             out_rises = (edge == "rise") == t.arc.positive
             want = vdd if out_rises else 0.0
-            if abs(v["vend"] - want) > SETTLED * vdd:
-                raise keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vend']:.4g} V at the end, "
-                                            f"want {want:g})")
+            if abs(v["vlast"] - want) > SETTLED * vdd:
+                raise keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vlast']:.4g} V at the "
+                                            f"end, {v['tlast'] * 1e9:.4g} ns; want {want:g} V within {SETTLED:.0%})")
+            if v["tlast"] < t.t_in[k][j] * 1e-9 * (1 - 1e-5):
+                raise keep_failed(r, where, f"transient ended at {v['tlast'] * 1e9:.4g} ns, before the input edge "
+                                            f"was over ({t.t_in[k][j]:.4g} ns)")
             m[edge] = v
         # the output rises on the pin's rising edge if the arc is positive
         up, down = (m["rise"], m["fall"]) if t.arc.positive else (m["fall"], m["rise"])

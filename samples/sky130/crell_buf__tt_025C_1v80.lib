@@ -113,9 +113,9 @@ library ("crell_buf__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00138448;
-      rise_capacitance : 0.00138444;
-      fall_capacitance : 0.00138452;
+      capacitance : 0.00138279;
+      rise_capacitance : 0.00138423;
+      fall_capacitance : 0.00138136;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -113,9 +113,9 @@ library ("crell_buf__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00143705;
-      rise_capacitance : 0.00143708;
-      fall_capacitance : 0.00143701;
+      capacitance : 0.00143589;
+      rise_capacitance : 0.00143678;
+      fall_capacitance : 0.00143499;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

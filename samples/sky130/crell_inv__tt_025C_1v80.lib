@@ -113,9 +113,9 @@ library ("crell_inv__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00214128;
-      rise_capacitance : 0.00214128;
-      fall_capacitance : 0.00214128;
+      capacitance : 0.00212986;
+      rise_capacitance : 0.00213073;
+      fall_capacitance : 0.00212898;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -113,9 +113,9 @@ library ("crell_inv__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00222208;
-      rise_capacitance : 0.00222229;
-      fall_capacitance : 0.00222187;
+      capacitance : 0.00221026;
+      rise_capacitance : 0.00221208;
+      fall_capacitance : 0.00220845;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

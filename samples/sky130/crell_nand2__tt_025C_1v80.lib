@@ -121,17 +121,17 @@ library ("crell_nand2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00214134;
-      rise_capacitance : 0.00214137;
-      fall_capacitance : 0.00214132;
+      capacitance : 0.00212756;
+      rise_capacitance : 0.00212713;
+      fall_capacitance : 0.00212799;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00209959;
-      rise_capacitance : 0.00211539;
-      fall_capacitance : 0.00208378;
+      capacitance : 0.00208639;
+      rise_capacitance : 0.00210921;
+      fall_capacitance : 0.00206357;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

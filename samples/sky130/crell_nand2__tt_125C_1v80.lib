@@ -121,17 +121,17 @@ library ("crell_nand2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00222209;
-      rise_capacitance : 0.00222221;
-      fall_capacitance : 0.00222197;
+      capacitance : 0.00220853;
+      rise_capacitance : 0.00220863;
+      fall_capacitance : 0.00220842;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00218234;
-      rise_capacitance : 0.00219308;
-      fall_capacitance : 0.0021716;
+      capacitance : 0.00216856;
+      rise_capacitance : 0.00218723;
+      fall_capacitance : 0.00214988;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -137,25 +137,25 @@ library ("crell_oai21_t1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00210057;
-      rise_capacitance : 0.00211666;
-      fall_capacitance : 0.00208447;
+      capacitance : 0.00208768;
+      rise_capacitance : 0.00210932;
+      fall_capacitance : 0.00206604;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00214139;
-      rise_capacitance : 0.00214147;
-      fall_capacitance : 0.00214131;
+      capacitance : 0.00212556;
+      rise_capacitance : 0.00212724;
+      fall_capacitance : 0.00212389;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.0021235;
-      rise_capacitance : 0.00211853;
-      fall_capacitance : 0.00212847;
+      capacitance : 0.00210971;
+      rise_capacitance : 0.00209933;
+      fall_capacitance : 0.00212008;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -137,25 +137,25 @@ library ("crell_oai21_t1__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00218356;
-      rise_capacitance : 0.0021946;
-      fall_capacitance : 0.00217252;
+      capacitance : 0.00216944;
+      rise_capacitance : 0.00218735;
+      fall_capacitance : 0.00215153;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00222197;
-      rise_capacitance : 0.00222218;
-      fall_capacitance : 0.00222177;
+      capacitance : 0.0022063;
+      rise_capacitance : 0.00220854;
+      fall_capacitance : 0.00220407;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00221012;
-      rise_capacitance : 0.00220918;
-      fall_capacitance : 0.00221106;
+      capacitance : 0.00219737;
+      rise_capacitance : 0.00219138;
+      fall_capacitance : 0.00220336;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -137,25 +137,25 @@ library ("crell_oai21_t2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00214142;
-      rise_capacitance : 0.00214148;
-      fall_capacitance : 0.00214135;
+      capacitance : 0.00212904;
+      rise_capacitance : 0.00212886;
+      fall_capacitance : 0.00212922;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00209818;
-      rise_capacitance : 0.00211418;
-      fall_capacitance : 0.00208219;
+      capacitance : 0.00208427;
+      rise_capacitance : 0.00210822;
+      fall_capacitance : 0.00206031;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00208005;
-      rise_capacitance : 0.00209086;
-      fall_capacitance : 0.00206924;
+      capacitance : 0.00206914;
+      rise_capacitance : 0.00208058;
+      fall_capacitance : 0.00205769;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -137,25 +137,25 @@ library ("crell_oai21_t2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00222216;
-      rise_capacitance : 0.00222221;
-      fall_capacitance : 0.00222211;
+      capacitance : 0.00220952;
+      rise_capacitance : 0.0022095;
+      fall_capacitance : 0.00220953;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00218061;
-      rise_capacitance : 0.00219176;
-      fall_capacitance : 0.00216946;
+      capacitance : 0.00216591;
+      rise_capacitance : 0.00218623;
+      fall_capacitance : 0.00214559;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00216869;
-      rise_capacitance : 0.00217877;
-      fall_capacitance : 0.00215862;
+      capacitance : 0.00215775;
+      rise_capacitance : 0.00216918;
+      fall_capacitance : 0.00214632;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

@@ -121,17 +121,17 @@ library ("crell_xor2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00352617;
-      rise_capacitance : 0.00352618;
-      fall_capacitance : 0.00352616;
+      capacitance : 0.00351018;
+      rise_capacitance : 0.00351182;
+      fall_capacitance : 0.00350854;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00348397;
-      rise_capacitance : 0.00349982;
-      fall_capacitance : 0.00346812;
+      capacitance : 0.00347017;
+      rise_capacitance : 0.00349395;
+      fall_capacitance : 0.00344639;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

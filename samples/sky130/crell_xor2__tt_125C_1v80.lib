@@ -121,17 +121,17 @@ library ("crell_xor2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00365932;
-      rise_capacitance : 0.00365951;
-      fall_capacitance : 0.00365913;
+      capacitance : 0.00364309;
+      rise_capacitance : 0.00364579;
+      fall_capacitance : 0.00364039;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00361953;
-      rise_capacitance : 0.00363077;
-      fall_capacitance : 0.00360829;
+      capacitance : 0.00360561;
+      rise_capacitance : 0.00362527;
+      fall_capacitance : 0.00358596;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }

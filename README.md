@@ -82,12 +82,15 @@ full library takes ~4 s, and the tests prove it gives the full library's numbers
   never read the previous point's vectors), and `quit` (without it batch mode runs twice).
 - **Every measured edge is its own transient from its own operating point**: the rising and
   the falling input edge of a point are two runs, so every internal node (the one between
-  series pull-up devices too) starts settled whatever the hold times.  Tested: doubling the
-  time after each edge changes no table value at all on OAI21 (all side states) and XOR2
-  (worst 0, 2880 values); waiting 0.5 ns at the operating point first changes none by more
-  than 0.13 % (the step sequence differs; bound 0.5 %, the bench's own accuracy).  The
-  previous bench's two edges in one run moved OAI21 A's rising slew by 1.1 % when its hold
-  was halved.  Pin capacitance is the pin's charge over the edge's base window.
+  series pull-up devices too) starts settled whatever the hold times.  Each run stops
+  (`stop when`) once its input edge is over and the output is within 2 % of VDD of its rail;
+  an output not there within 2 x (3 ramps + 0.5 ns + 60 ns per pF of load) after the edge is
+  an error.  Tested: doubling that time changes no table value at all on OAI21 (all side
+  states) and XOR2 (2880 values); waiting 0.5 ns at the operating point first changes none
+  by more than 0.13 % (the step sequence differs; bound 0.5 %, the bench's own accuracy).
+  The previous bench's two edges in one run moved OAI21 A's rising slew by 1.1 % when its
+  hold was halved.  Pin capacitance is the pin's charge from the start of the edge to the
+  stop, over VDD.
 - **Integration**: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.5`, no small fixed step (the
   cap is a tenth of the edge's base stop time).  Against a tight-step reference (0.2 ps
   maximum step, `reltol=1e-5`) on a fixed sample (5 arcs of inv, nand2, OAI21, XOR2 x 4
@@ -95,7 +98,7 @@ full library takes ~4 s, and the tests prove it gives the full library's numbers
   0.5 % too.  `method=trap` costs 21 % fewer iterations, but its input-pin current rings: the
   pin charge came out up to 52 % off, so the bench keeps gear.
 - **A failing point** (an ngspice error in its block, a measurement missing, the transient
-  cut short, the output not within 2 % of its rail at the end) is an error naming the cell,
+  ended before its input edge, the output not within 2 % of its rail at the end) is an error naming the cell,
   arc, side state, input slew, load, edge and the kept deck; no value of that deck is used.
 
 ## Leakage that cannot be silently wrong
@@ -123,17 +126,16 @@ same figures for its own run (`FIGURE bench:`).  NLDM points are counted two way
 
 | run | wall | ngspice CPU | CPU per NLDM point, written | per simulated point | analysis share |
 |---|---|---|---|---|---|
-| 2 workers, `taskset -c 0,1`, median of 3 (`farm-bench`) | 34 s | 62 s | 27.6 ms | 21.5 ms | 90 % |
-| 8 workers, 3 runs | 10-11 s | 55-70 s | 24.7-31.1 ms | 19.2-24.2 ms | 90-92 % |
+| 2 workers, `taskset -c 0,1`, median of 3 (`farm-bench`) | 22.7 s | 41 s | 18.2 ms | 14.1 ms | 88 % |
+| 8 workers, 2 runs | 7.2-7.4 s | 47-48 s | 21.0-21.5 ms | 16.3-16.7 ms | 88 % |
 
-Per cell (one run, 2 workers): inv 7.6 ms, buf 14.8, nand2 13.4, OAI21 18.5, XOR2 42.9 ms per
-simulated point; the cost per time point grows with the devices (21 us for inv, 85 us for XOR2).
-The machine is shared and noisy: the same decks vary by +-15 % in CPU between runs.
-
-Target: at most 25 ms CPU per NLDM point, averaged over the set.  Per simulated point it is
-met; per written point it is not in every run (the XOR2, 12 devices, costs 43 ms a point and
-OAI21's A simulates three side states per written point), so it is a row in `UNMET.md`.  The
-previous bench ran one ngspice per point at 0.33-0.43 s CPU a point.
+Target: at most 25 ms CPU per NLDM point, averaged over the set: met (18.2 ms on 2 cores;
+more CPU per point with 8 busy workers, as the cores share caches).  Per cell (one run, 2
+workers): inv 5.2 ms, buf 12.3, nand2 9.6, OAI21 11.9, XOR2 27.8 ms per simulated point; the
+cost per time point grows with the devices (18 us for inv, 64 us for XOR2).  Stopping each
+edge once the output has settled saved a third of the time points (27.6 ms per written point
+before).  The previous bench ran one ngspice per point at 0.33-0.43 s CPU a point.  The
+machine is shared: the same decks vary by up to 15 % in CPU between runs.
 
 ## Checks (each fails CI on a miss)
 

@@ -5,5 +5,4 @@ the measured value.  `.ci/run` prints this file.  No release while a row stands.
 
 | figure | bound | measured | since |
 |---|---|---|---|
-| CPU per NLDM point (written: timing groups x slews x loads), `python -m crell.bench` set | at most 25 ms | 27.6 ms median on 2 cores (24.7-31.1 ms over runs); 21.5 ms per simulated point (x side states) | issue 5 |
 | leakage: supply and ground sides must agree, absolute floor | in the 1e-18 A range | 5e-16 A used: ngspice's branch-current roundoff reaches 1.7e-16 A on the spine whatever the tolerances | issue 5 |

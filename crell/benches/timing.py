@@ -8,9 +8,9 @@ vectors).  Every measured edge is its own transient starting from its own operat
 point, so every internal node (the one between series pull-up devices too) starts
 settled, whatever the bench's hold times; it stops (ngspice `stop when`) once the input
 edge is over and the output is within 2 % of VDD of its rail, so no time is spent on a
-settled tail.  Integration: gear, chgtol=1e-16 and trtol=0.5
-with no small fixed step (at the default chgtol the truncation-error control hardly acts
-on fF nodes); tests/test_timing.py holds it against a tight-step reference.
+settled tail.  Integration: gear, chgtol=1e-16 and trtol=0.5 with no small fixed step (at
+the default chgtol the truncation-error control hardly acts on fF nodes);
+tests/test_timing.py holds it against a tight-step reference.
 
 Arcs: a pin whose output changes the same way in every sensitising side state is unate
 and gets one Liberty timing group; a pin that is positive in some side states and negative
@@ -44,9 +44,9 @@ LEAD = 0.0              # ns before the edge: none, the transient starts from it
 
 # integration accuracy per use (.option line, and a fixed maximum step in ns or None)
 ACCURACY = {
-    # the bench: no small fixed step; the step cap is a tenth of the edge's base stop time
-    # (ngspice's own default, a fiftieth, costs 20 % more CPU for no accuracy: measured
-    # against the reference on NAND2 and OAI21, worst 0.26 % either way)
+    # the bench: no small fixed step; the step cap is a tenth of the edge's base window (it
+    # hardly binds: a 5th to a 20th, and ngspice's own 50th, gave the same Newton iterations
+    # within 2 % and the same accuracy against the reference on NAND2 and OAI21)
     "bench": ("reltol=1e-4 gmin=1e-15 method=gear chgtol=1e-16 trtol=0.5", None),
     # the tight-step reference the bench is tested against (tests only: ~1.4 s CPU a point)
     "reference": ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp: 0.0002),
@@ -153,7 +153,7 @@ def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str
         return th.slew_upper_fall / 100 * vdd, th.slew_lower_fall / 100 * vdd
 
     edge_t = template("timing_edge.sp")
-    blocks, stops = [], []
+    blocks, t_in = [], []
     for k, (slew, load) in enumerate(points):
         pair = []
         for edge in ("rise", "fall"):
@@ -179,14 +179,14 @@ def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str
                 cmp=">" if out_edge == "rise" else "<",
                 vsettled=g(vdd * (1 - SETTLED) if out_edge == "rise" else vdd * SETTLED)))
             pair.append(lead + ramp)
-        stops.append(tuple(pair))
+        t_in.append(tuple(pair))
     deck = template("timing.sp").substitute(
         cell=cell.name, pin=arc.pin, output=cell.output, sense=arc.sense, side=side_text(side),
         temp=g(corner.temp), npoints=len(points), models=models, options=options, subckt=cell.subckt(),
         pins=" ".join(cell.ports), vdd=g(vdd), no_optran=NO_OPTRAN,
         sources="\n".join(f"VIN_{p} {p} 0 {vdd * v:g}" for p, v in side),
         edges="\n".join(blocks))
-    return Task(cell, arc, tuple(side), corner, tuple(points), deck, tuple(stops))
+    return Task(cell, arc, tuple(side), corner, tuple(points), deck, tuple(t_in))
 
 
 def tasks(cell: Cell, corner: Corner, th: Thresholds, models: str, points, accuracy: str = "bench",

@@ -121,21 +121,23 @@ full library takes ~4 s, and the tests prove it gives the full library's numbers
 `python -m crell.bench -j N` characterises a fixed set (the six bundled cells at 25 and
 125 C, 48 decks) with an empty cache and prints decks, NLDM points, summed ngspice CPU, wall,
 CPU ms per NLDM point and ngspice's share of its own time in analysis.  `.ci/run` prints the
-same figures for its own run (`FIGURE bench:`).  NLDM points are counted two ways: written
+same figures for its own run (`FIGURE bench:`; its 12 leakage decks were run, and cached, by
+an earlier test, so it counts 36 decks).  NLDM points are counted two ways: written
 (timing groups x 10 slews x 8 loads x 2 corners = 2240) and simulated (x side states = 2880).
 
 | run | wall | ngspice CPU | CPU per NLDM point, written | per simulated point | analysis share |
 |---|---|---|---|---|---|
 | 2 workers, `taskset -c 0,1`, median of 3 (`farm-bench`) | 22.7 s | 41 s | 18.2 ms | 14.1 ms | 88 % |
+| 2 workers, later runs and `.ci/run` (`FIGURE bench:`) | 22-29 s | 43-53 s | 19.9-23.7 ms | 15.5-18.4 ms | 88-89 % |
 | 8 workers, 2 runs | 7.2-7.4 s | 47-48 s | 21.0-21.5 ms | 16.3-16.7 ms | 88 % |
 
-Target: at most 25 ms CPU per NLDM point, averaged over the set: met (18.2 ms on 2 cores;
-more CPU per point with 8 busy workers, as the cores share caches).  Per cell (one run, 2
+Target: at most 25 ms CPU per NLDM point, averaged over the set: met in every run (18.2 ms
+median on 2 cores; the shared host's speed drifts by up to 30 % over an hour, and 8 busy
+workers cost more CPU per point than 2).  Per cell (one run, 2
 workers): inv 5.2 ms, buf 12.3, nand2 9.6, OAI21 11.9, XOR2 27.8 ms per simulated point; the
 cost per time point grows with the devices (18 us for inv, 64 us for XOR2).  Stopping each
 edge once the output has settled saved a third of the time points (27.6 ms per written point
-before).  The previous bench ran one ngspice per point at 0.33-0.43 s CPU a point.  The
-machine is shared: the same decks vary by up to 15 % in CPU between runs.
+before).  The previous bench ran one ngspice per point at 0.33-0.43 s CPU a point.
 
 ## Checks (each fails CI on a miss)
 

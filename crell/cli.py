@@ -38,12 +38,12 @@ def _char(args) -> int:
     if args.cell and len(args.cell) != len(args.netlists):
         raise CrellError("--cell must be given once per netlist")
     cells = load_cells(kit, args.netlists, args.cell)
-    stats, t0 = RunStats(), time.monotonic()
-    for t in args.temp or [25.0]:
+    temps, stats, t0 = args.temp or [25.0], RunStats(), time.monotonic()
+    for t in temps:
         corner = Corner("tt", 1.8, t)
         for p in write_cell_libraries(kit, characterise(kit, cells, corner, args.jobs, stats=stats), corner, args.out):
             print(p)
-    print(f"crell: {len(cells)} cells x {len(args.temp or [25.0])} corners: {stats.decks} ngspice decks run, "
+    print(f"crell: {len(cells)} cells x {len(temps)} corners: {stats.decks} ngspice decks run, "
           f"{stats.cached} from the cache, ngspice CPU {stats.cpu:.1f} s, wall {time.monotonic() - t0:.1f} s",
           file=sys.stderr)
     return 0

@@ -14,7 +14,6 @@ CPU time (the child's rusage) and ngspice's own analysis time (`rusage all`).
 from __future__ import annotations
 
 import hashlib
-import json
 import os
 import re
 import resource
@@ -135,6 +134,7 @@ def run(deck: str, label: str, check: bool = True) -> Run:
     cpu, wall = _child_cpu() - cpu0, time.monotonic() - t0
     out = p.stdout
     m = _ANALYSIS.search(out)
+    analysis = float(m.group(1)) if m else 0.0
     bad = FAILED.search(out)
     if p.returncode != 0 or (bad and check):
         keep = cache_dir() / "failed" / key
@@ -143,11 +143,9 @@ def run(deck: str, label: str, check: bool = True) -> Run:
         (work / "stdout.txt").write_text(out)
         os.replace(work, keep)
         if not check:
-            return Run(out, keep / "deck.sp", cpu, float(m.group(1)) if m else 0.0, wall, True, p.returncode)
+            return Run(out, keep / "deck.sp", cpu, analysis, wall, True, p.returncode)
         why = bad.group(0) if bad else f"exit {p.returncode}"
         raise NgspiceError(f"{label}: ngspice failed ({why}); deck {keep / 'deck.sp'}")
-    analysis = float(m.group(1)) if m else 0.0
-    atomic_write(work / "stats.json", json.dumps({"cpu": cpu, "analysis": analysis, "wall": wall}))
     atomic_write(work / "stdout.txt", out)
     if folder.exists():
         shutil.rmtree(work, ignore_errors=True)   # another worker finished the same deck
@@ -177,11 +175,12 @@ def pool_map(fn: Callable, tasks: Iterable, jobs: int) -> list:
         return list(ex.map(fn, tasks))
 
 
-_PRINT = re.compile(r"^([\w()@\[\].:]+)\s*=\s*([-+0-9.eE]+)\s*$")
+# `print` writes 'name = value'; control-mode `meas` writes 'name = value targ= ... trig= ...'
+_PRINT = re.compile(r"^([\w()@\[\].:]+)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
 
 
 def printed(text: str) -> dict[str, float]:
-    """The `name = value` lines that `print` wrote, names lower-case."""
+    """The `name = value` lines that `print` and `meas` wrote, names lower-case."""
     vals = {}
     for line in text.splitlines():
         m = _PRINT.match(line.strip())

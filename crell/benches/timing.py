@@ -23,7 +23,7 @@ from __future__ import annotations
 import itertools
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import astuple, dataclass
 
 import numpy as np
 
@@ -32,7 +32,7 @@ from ..errors import CrellError
 from ..liberty.header import Thresholds
 from ..netlist.parse import Cell
 from ..netlist.topology import function
-from .ngspice import FAILED, NO_OPTRAN, Run, keep_failed, run, template
+from .ngspice import FAILED, NO_OPTRAN, Run, keep_failed, printed, run, template
 
 # default NLDM grid (SI), geometric over the kit's hd_1 range: 10 input slews 0.01-1.5 ns,
 # 8 loads 0.5 fF-0.15 pF.  A 3x3 grid put OpenSTA's interpolation up to 24 % off SPICE
@@ -213,18 +213,6 @@ def _blocks(out: str) -> dict[tuple[int, str], str | None]:
     return blocks
 
 
-def _values(text: str) -> dict[str, float]:
-    vals = {}
-    for line in text.splitlines():
-        parts = line.split()
-        if len(parts) >= 3 and parts[1] == "=":
-            try:
-                vals[parts[0].lower()] = float(parts[2])
-            except ValueError:
-                pass
-    return vals
-
-
 def read_task(t: Task, r: Run) -> list[Point]:
     """Every point's values; any point that failed (ngspice error, a measurement missing, the
     transient cut short, the output not settled) is an error naming the cell, arc, side state,
@@ -240,7 +228,7 @@ def read_task(t: Task, r: Run) -> list[Point]:
             if text is None:
                 raise keep_failed(r, where, "ngspice never finished this point")
             bad = FAILED.search(text)
-            v = _values(text)
+            v = printed(text)
             miss = [x for x in ("delay", "slew", "charge", "vlast", "tlast") if x not in v or not math.isfinite(v[x])]
             if bad or miss:
                 why = bad.group(0).strip() if bad else f"measurement(s) {' '.join(miss)} failed"
@@ -268,16 +256,21 @@ def measure(t: Task) -> tuple[list[Point], Run]:
     return read_task(t, r), r
 
 
+def largest(sides: list[list[Point]]) -> list[Point]:
+    """Point by point and value by value, the largest over the side states' points."""
+    return [Point(*(max(v) for v in zip(*(astuple(p) for p in pts)))) for pts in zip(*sides)]
+
+
 def tables(sides: list[list[Point]], n_slews: int, n_loads: int) -> dict:
     """NLDM tables of one timing group (index_1 = input_net_transition, index_2 =
     total_output_net_capacitance) from its side states' points in slew-major order: value by
     value the largest over the side states.  Pin capacitance: the grid's middle, the largest
     over the side states.  `per_side` keeps each side state's own tables."""
     shape = (n_slews, n_loads)
-    per = [{k: np.array([getattr(p, k) for p in pts]).reshape(shape) for k in TABLES} for pts in sides]
-    out = {k: np.max([p[k] for p in per], axis=0) for k in TABLES}
-    mid = (n_slews // 2) * n_loads + n_loads // 2
-    out["rise_capacitance"] = max(pts[mid].rise_capacitance for pts in sides)
-    out["fall_capacitance"] = max(pts[mid].fall_capacitance for pts in sides)
-    out["per_side"] = per
+    grid = lambda pts: {k: np.array([getattr(p, k) for p in pts]).reshape(shape) for k in TABLES}
+    top = largest(sides)
+    out = grid(top)
+    mid = top[(n_slews // 2) * n_loads + n_loads // 2]
+    out["rise_capacitance"], out["fall_capacitance"] = mid.rise_capacitance, mid.fall_capacitance
+    out["per_side"] = [grid(pts) for pts in sides]
     return out

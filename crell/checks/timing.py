@@ -79,20 +79,20 @@ def check_timing(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Cor
     models = models or kit.full_lib_line()
     points = []             # (cell, pin, slew s, load F)
     tasks = []              # (cell, arc, side, [(slew, load)])
+    arcs: dict[str, list[timing.Arc]] = {}      # per cell, by pin order
     lib_units = None
     for path in libs:
         lib = read_library(path)
         lib_units = lib.units
         for name, lc in lib.cells.items():
             cell = cells[name]
+            arcs[name] = timing.arcs(cell)
             for pin in cell.inputs:
                 i1, i2, _ = next(iter(lc.pin_timing(pin).values()))["cell_rise"]
                 pts = [(s * lib_units["time"], c * lib_units["capacitance"])
                        for s, c in (grid(list(i1), list(i2)) if grid else check_points(list(i1), list(i2)))]
                 points.extend((cell, pin, s, l) for s, l in pts)
-                for arc in timing.arcs(cell):
-                    if arc.pin == pin:
-                        tasks.extend((cell, arc, side, pts) for side in arc.sides)
+                tasks.extend((cell, arc, side, pts) for arc in arcs[name] if arc.pin == pin for side in arc.sides)
     t, cap = lib_units["time"], lib_units["capacitance"]
     sta = dcalc(libs, [(c, pin, s / t, l / cap) for c, pin, s, l in points], work)
     decks = [timing.task(c, a, side, corner, th, models, pts, accuracy="check") for c, a, side, pts in tasks]
@@ -103,9 +103,7 @@ def check_timing(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Cor
             spice.setdefault((c.name, a.pin, a.sense, s, l), []).append(p)
     rows = []
     for (c, pin, s, l), st in zip(points, sta):
-        for arc in timing.arcs(c):
-            if arc.pin != pin:
-                continue
+        for arc in (a for a in arcs[c.name] if a.pin == pin):
             sides = spice[(c.name, pin, arc.sense, s, l)]
             for k in KINDS:
                 if (arc.sense, k) not in st:

@@ -125,10 +125,10 @@ def measure(kit: Kit, cells=CELLS, slew_idx=SLEW_IDX, load_idx=LOAD_IDX, jobs: i
     meas = iter(pool_map(timing.measure, flat, jobs))
     crell_vals = {}
     for c, arc, pts, tasks in jobs_of:
-        sides = [next(meas)[0] for _ in tasks]
-        for k, (s, l) in enumerate(pts):
-            for name in TABLES:       # the largest over side states, as Crell's Liberty holds
-                crell_vals[(c.name, arc.pin, name, s, l)] = max(getattr(pts_[k], name) for pts_ in sides)
+        # the largest over side states, as Crell's Liberty holds
+        for (s, l), p in zip(pts, timing.largest([next(meas)[0] for _ in tasks])):
+            for name in TABLES:
+                crell_vals[(c.name, arc.pin, name, s, l)] = getattr(p, name)
     return crell_vals, kit_vals
 
 

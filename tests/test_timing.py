@@ -1,6 +1,7 @@
 """NLDM delay and slew: the batched bench against a tight-step reference, edges that do not
 depend on the hold time, failing points named, every arc kind, and OpenSTA's report_dcalc
 between grid points against direct transient runs."""
+import dataclasses
 import re
 
 import numpy as np
@@ -10,7 +11,7 @@ from liberty.parser import parse_liberty
 from crell.benches import timing
 from crell.benches.ngspice import NgspiceError, Run
 from crell.char import models_line
-from crell.checks.timing import ABS, REL, arc_kind, check_timing
+from crell.checks.timing import ABS, REL, MaxCapRow, arc_kind, check_max_capacitance, check_timing
 from crell.corner import Corner
 from crell.liberty.header import kit_header, thresholds, units
 from crell.liberty.read import read_library
@@ -176,6 +177,59 @@ def test_max_capacitance_written(kit, spine, spine_cells, temp):
             assert worst == pytest.approx(mt, rel=1e-4), r.cell.name
         print(f"FIGURE {r.cell.name} {temp:g} C: max_capacitance {mc * 1e12:.5g} pF, worst transition there "
               f"{worst * 1e9:.4g} ns (max_transition {mt * 1e9:g} ns)")
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_max_capacitance_against_direct_runs(kit, spine, spine_cells, temp):
+    """Direct runs (FULL library) at each cell's written max_capacitance, every input slew of
+    the grid, every group and side state: the worst output transition is within
+    max_transition (5 % or 2 ps, the load being interpolated), and reaches it where the value
+    is below the grid's largest load.  Each real value moved just past its limit fails."""
+    corner, _, libs = spine[temp]
+    rows = check_max_capacitance(kit, _cells(spine_cells), libs, corner, jobs=JOBS)
+    for r in rows:
+        print(f"FIGURE max_capacitance {r.cell} {temp:g} C: {r.max_capacitance * 1e12:.5g} pF"
+              f"{' (grid edge)' if r.grid_edge else ''}, direct worst transition {r.worst * 1e9:.4g} ns "
+              f"({r.where}), max_transition {r.max_transition * 1e9:g} ns, limit +-{r.limit * 1e12:.0f} ps")
+    assert sorted(r.cell for r in rows) == sorted(c.name for c in spine_cells)
+    assert {r.grid_edge for r in rows} == {True, False}          # both kinds of value covered
+    assert all(r.ok for r in rows), [r for r in rows if not r.ok]
+    for r in rows:
+        assert not dataclasses.replace(r, worst=r.max_transition + 1.01 * r.limit).ok
+        assert dataclasses.replace(r, worst=r.max_transition + 0.99 * r.limit).ok
+        # below the limit: only a value under the grid's largest load must reach it
+        assert dataclasses.replace(r, worst=r.max_transition - 1.01 * r.limit).ok == r.grid_edge
+        assert dataclasses.replace(r, worst=r.max_transition - 0.99 * r.limit).ok
+
+
+def test_max_capacitance_gate_floor():
+    """Where 5 % of max_transition is under 2 ps the absolute floor governs, on both sides."""
+    r = MaxCapRow("c", 1e-14, False, 0.0, 20e-12, "")
+    assert r.limit == ABS
+    for d, ok in ((1.01, False), (0.99, True)):
+        assert dataclasses.replace(r, worst=20e-12 + d * ABS).ok == ok
+        assert dataclasses.replace(r, worst=20e-12 - d * ABS).ok == ok
+
+
+def test_max_capacitance_check_catches_a_wrong_value(kit, spine, spine_cells, tmp_path):
+    """crell_xor2's max_capacitance written x2 and x0.5: the check fails on both copies."""
+    corner, _, libs = spine[25.0]
+    path = next(p for p in libs if p.name.startswith("crell_xor2__"))
+    bad = []
+    for f in (2.0, 0.5):
+        lib = parse_liberty(path.read_text())
+        out = lib.get_group("cell").get_group("pin", "X")
+        mc = float(out["max_capacitance"])
+        for a in out.attributes:
+            if a.name == "max_capacitance":
+                a.value = mc * f
+        bad.append(tmp_path / f"x{f:g}" / path.name)
+        bad[-1].parent.mkdir()
+        bad[-1].write_text(str(lib))
+    rows = check_max_capacitance(kit, _cells(spine_cells), bad, corner, jobs=JOBS)
+    print(f"\nFIGURE max_capacitance x2 / x0.5 on crell_xor2: worst transition "
+          f"{rows[0].worst * 1e9:.4g} / {rows[1].worst * 1e9:.4g} ns against {rows[0].max_transition * 1e9:g} ns")
+    assert [r.ok for r in rows] == [False, False]
 
 
 # -- the bench itself -------------------------------------------------------------------------

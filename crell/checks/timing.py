@@ -111,3 +111,57 @@ def check_timing(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Cor
                 rows.append(DelayRow(c.name, pin, arc.sense, len(sides), k, s, l, st[(arc.sense, k)] * t,
                                      max(getattr(p, k) for p in sides)))
     return rows
+
+
+@dataclass(frozen=True)
+class MaxCapRow:
+    """A cell's written max_capacitance against direct runs at that load, every input slew of
+    the grid, every timing group and side state: the worst output transition there."""
+    cell: str
+    max_capacitance: float      # F, as written
+    grid_edge: bool             # it is the grid's largest load (no transition reached the limit)
+    worst: float                # s, the largest direct output transition at that load
+    max_transition: float       # s, as written
+    where: str                  # the arc, side state, slew and edge of the worst
+
+    @property
+    def limit(self) -> float:
+        return max(REL * self.max_transition, ABS)
+
+    @property
+    def ok(self) -> bool:
+        """Within max_transition (the delay bound's tolerance, the load being interpolated);
+        below the grid's largest load the limit must also be reached there (not too small)."""
+        return (self.worst <= self.max_transition + self.limit
+                and (self.grid_edge or self.worst >= self.max_transition - self.limit))
+
+
+def check_max_capacitance(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Corner,
+                          models: str | None = None, jobs: int = 1) -> list[MaxCapRow]:
+    """One row per cell: direct transient runs (FULL library) at its written max_capacitance."""
+    th = thresholds(kit_header(kit.cell_liberty))
+    models = models or kit.full_lib_line()
+    todo = []           # (cell, max_capacitance F, grid edge, max_transition s, [tasks])
+    for path in libs:
+        lib = read_library(path)
+        u = lib.units
+        for name, lc in lib.cells.items():
+            cell, out = cells[name], lc.pins[lc.output]
+            i1, i2, _ = next(iter(lc.timing.values()))["rise_transition"]
+            mc = float(out["max_capacitance"])
+            pts = [(s * u["time"], mc * u["capacitance"]) for s in i1]
+            tasks = [timing.task(cell, a, side, corner, th, models, pts, accuracy="check")
+                     for a in timing.arcs(cell) for side in a.sides]
+            todo.append((cell, mc * u["capacitance"], mc >= max(i2) * (1 - 1e-6),
+                         float(out["max_transition"]) * u["time"], tasks))
+    measured = iter(pool_map(timing.measure, [t for *_, ts in todo for t in ts], jobs))
+    rows = []
+    for cell, mc, edge, mt, tasks in todo:
+        worst = (0.0, "")
+        for t in tasks:
+            for (s, _), p in zip(t.points, next(measured)[0]):
+                for k in ("rise_transition", "fall_transition"):
+                    if getattr(p, k) > worst[0]:
+                        worst = (getattr(p, k), f"{t.label} {k} slew {s * 1e9:.4g} ns")
+        rows.append(MaxCapRow(cell.name, mc, edge, worst[0], mt, worst[1]))
+    return rows

@@ -151,6 +151,11 @@ before).  The previous bench ran one ngspice per point at 0.33-0.43 s CPU a poin
   them, non-unate per sense).  Worst 3.6 % at 25 C, 3.1 % at 125 C (NLDM interpolation between
   grid points).  A table scaled by 1.1 is caught on that table only; OAI21 A's tables written
   from its smallest side state are caught on that group.
+- `max_capacitance`: direct runs (FULL library) at each cell's written value, every input
+  slew of the grid, every group and side state: the worst output transition is within
+  `max_transition` (5 % or 2 ps), and reaches it where the value is below the grid's largest
+  load.  Measured 1.481-1.483 ns for the OAI21s and XOR2 (1.5 ns), at most 1.38 ns for the
+  cells at the grid edge; XOR2's value written x2 (2.77 ns) and x0.5 (0.93 ns) is caught.
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's timing
   bench at the kit's index points, against the kit's shipped tables: median error at most 25 %.
 - Yosys: a 4-bit ripple adder (`tests/cases/adder4.v`) mapped with `abc -liberty` holds only

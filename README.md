@@ -16,7 +16,7 @@ The first installs Crell and characterises the six bundled cells (the spine: inv
 the two OAI21 orders; and the XOR2) at 25 and 125 C into `out/sky130/<cell>__tt_025C_1v80.lib`
 and `..._tt_125C_1v80.lib` (about 35 s on 2 cores, 10 s on 8; it ends with a line of decks
 run, ngspice CPU and wall).  The second runs every check; `.ci/run` runs it with an empty
-ngspice cache and prints `UNMET.md` (4-5 minutes on 2 cores, `taskset -c 0,1`).  The figures
+ngspice cache and prints `UNMET.md` (about 6 minutes on 2 cores, `taskset -c 0,1`).  The figures
 (worst leakage error, worst delay error per arc kind, kit median error, the bench against its
 tight-step reference, the benchmark) print as `FIGURE` lines.
 

@@ -1,13 +1,17 @@
 """The characterisation benchmark: a fixed set of cells at fixed corners, with fresh ngspice
 runs, and what it cost.
 
-  python -m crell.bench [-j N] [--keep-cache]
+  python -m crell.bench [-j N] [--keep-cache] [--family]
 
 The set is the spine cells and the XOR2 (written by crell.netlist.cases into a temp folder)
-at 25 and 125 C.  It prints decks, NLDM points, summed ngspice CPU, wall, CPU ms per NLDM
-point and the share of ngspice's time spent in its own analysis.  Speed is a printed figure
-here, never a timed test; the target (at most 25 ms CPU per NLDM point) and the measured
-figures are in the README, and a target not met is a row in UNMET.md.
+at 25 and 125 C; with --family, the stack-order family instead: the seven functions'
+reference cells in both flavours, every order written by `crell orders` (176 cells).  It
+prints decks, NLDM points, summed ngspice CPU, wall, CPU ms per NLDM point, parallel
+efficiency (summed ngspice CPU / (wall x workers)) and the share of ngspice's time spent in
+its own analysis.  Speed is a printed figure here, never a timed test; the targets (at most
+25 ms CPU per NLDM point on the set; the family within 15 minutes on 8 cores at an
+efficiency of at least 0.8) and the measured figures are in the README, and a target not
+met is a row in UNMET.md.
 """
 from __future__ import annotations
 
@@ -19,6 +23,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from .benches import timing
 from .benches.ngspice import RunStats
 from .corner import Corner
@@ -26,6 +32,9 @@ from .corner import Corner
 SET = ("crell_inv", "crell_buf", "crell_nand2", "crell_oai21_t1", "crell_oai21_t2", "crell_xor2")
 TEMPS = (25.0, 125.0)
 TARGET_MS = 25.0        # CPU per NLDM point, averaged over the set
+FAMILY_WALL = 15 * 60   # s, the whole family on 8 cores
+FAMILY_EFFICIENCY = 0.8
+YARDSTICK_MS = 17.5     # the spine set's ms per simulated point on 8 workers at the host's usual speed
 
 
 @dataclass
@@ -36,15 +45,21 @@ class Figures:
     stats: RunStats
     wall: float             # s, the whole characterisation
     nldm_points: int        # written: timing groups x input slews x loads, every corner
-    simulated_points: int   # run: (timing group, side state) x input slews x loads, every corner
+    simulated_points: int   # run: every timing deck's points (side states, screens), every corner
+    spine: bool = False     # the spine set, whose CPU per NLDM point has a target
 
     @property
     def ms_per_nldm_point(self) -> float:
-        return 1e3 * self.stats.cpu / self.nldm_points
+        return 1e3 * self.stats.cpu / self.nldm_points if self.nldm_points else float("nan")
 
     @property
     def ms_per_simulated_point(self) -> float:
-        return 1e3 * self.stats.cpu / self.simulated_points
+        return 1e3 * self.stats.cpu / self.simulated_points if self.simulated_points else float("nan")
+
+    @property
+    def efficiency(self) -> float:
+        """Summed ngspice CPU over the wall time the workers had."""
+        return self.stats.cpu / (self.wall * self.jobs) if self.wall else 0.0
 
     @property
     def analysis_share(self) -> float:
@@ -57,30 +72,82 @@ class Figures:
             f"set: {self.cells} cells x {self.corners} corners, {self.jobs} workers",
             f"decks: {s.decks} run, {s.cached} from the cache",
             f"NLDM points: {self.nldm_points} written (timing groups x slews x loads), "
-            f"{self.simulated_points} simulated (x side states)",
-            f"ngspice CPU (summed): {s.cpu:.1f} s; wall: {self.wall:.1f} s",
-            f"CPU per NLDM point: {self.ms_per_nldm_point:.1f} ms (target {TARGET_MS:g} ms); "
+            f"{self.simulated_points} simulated (side states and screens)",
+            f"ngspice CPU (summed): {s.cpu:.1f} s; wall: {self.wall:.1f} s; "
+            f"parallel efficiency {self.efficiency:.2f} (CPU / (wall x {self.jobs} workers))",
+            f"CPU per NLDM point: {self.ms_per_nldm_point:.1f} ms"
+            + (f" (target {TARGET_MS:g} ms)" if self.spine else "") + "; "
             f"per simulated point: {self.ms_per_simulated_point:.1f} ms",
             f"ngspice analysis share: {self.analysis_share:.0%} of ngspice's process time "
             f"({s.analysis:.1f} s of {s.wall:.1f} s)",
         ]
 
 
-def characterise_set(kit, cells, temps=TEMPS, jobs: int = 1) -> tuple[dict, Figures]:
-    """{temp: (corner, results)} for `cells` at `temps`, and the run's figures."""
-    from .char import characterise
+def characterise_set(kit, cells, temps=TEMPS, jobs: int = 1, progress=None) -> tuple[dict, Figures]:
+    """{temp: (corner, results)} for `cells` at `temps` (one pool), and the run's figures."""
+    from .char import characterise_corners
     stats = RunStats()
-    out = {}
+    corners = [Corner("tt", 1.8, t) for t in temps]
     t0 = time.monotonic()
-    for t in temps:
-        corner = Corner("tt", 1.8, t)
-        out[t] = (corner, characterise(kit, cells, corner, jobs, stats=stats))
+    got = characterise_corners(kit, cells, corners, jobs, stats=stats, progress=progress)
     wall = time.monotonic() - t0
     grid = len(timing.SLEWS) * len(timing.LOADS)
     groups = sum(len(timing.arcs(c)) for c in cells)
-    sides = sum(len(a.sides) for c in cells for a in timing.arcs(c))
-    return out, Figures(len(cells), len(temps), jobs, stats, wall,
-                        groups * grid * len(temps), sides * grid * len(temps))
+    return ({c.temp: (c, got[c]) for c in corners},
+            Figures(len(cells), len(temps), jobs, stats, wall, groups * grid * len(temps), stats.points,
+                    {c.name for c in cells} == set(SET)))
+
+
+def family_netlists(folder: Path) -> list[Path]:
+    """Every order of the family's reference cells, written as `crell orders` writes them."""
+    from .char import load_cells
+    from .kit import find_kit
+    from .netlist.cases import FAMILY, netlist
+    from .orders.write import write_orders
+    refs = []
+    for name in FAMILY:
+        p = Path(folder) / "refs" / f"{name}.spice"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(netlist(name))
+        refs.append(p)
+    return [p for _, p in write_orders(load_cells(find_kit(), refs), Path(folder) / "orders")]
+
+
+def every_side(kit, cells, got: dict, jobs: int) -> list[str]:
+    """The screened groups of `got` ({temp: (corner, results)}) against every side state run
+    on the whole grid: the worst relative difference of any table or pin capacitance."""
+    from .char import characterise_corners
+    corners = [corner for corner, _ in got.values()]
+    screened = [c for c in cells if any(len(a.sides) > 2 for a in timing.arcs(c))]
+    full = characterise_corners(kit, screened, corners, jobs, screen_above=10 ** 6)
+    worst, where, groups, chosen, sides = 0.0, "", 0, 0, 0
+    for corner, results in got.values():
+        by_name = {r.cell.name: r for r in results}
+        for rf in full[corner]:
+            for (arc, ts), (_, tf) in zip(by_name[rf.cell.name].arcs, rf.arcs):
+                if not ts["screened"]:
+                    continue
+                groups, chosen, sides = groups + 1, chosen + len(ts["sides"]), sides + len(arc.sides)
+                for k in timing.TABLES + ("rise_capacitance", "fall_capacitance"):
+                    d = float(np.max(np.abs(np.asarray(ts[k]) - tf[k]) / np.abs(tf[k])))
+                    if d > worst:
+                        worst, where = d, f"{rf.cell.name} {arc.pin} {k} {corner.name}"
+    return [f"screening against every side state on the whole grid: {groups} screened groups, "
+            f"{chosen} of {sides} side states run on the whole grid; worst difference {worst:.3%} ({where})"]
+
+
+def _yardstick(kit, cells, jobs: int, cache: Path) -> float:
+    """ms of ngspice CPU per simulated point of the spine set, run fresh into its own cache."""
+    old = os.environ.get("CRELL_CACHE")
+    os.environ["CRELL_CACHE"] = str(cache)
+    try:
+        _, fig = characterise_set(kit, cells, TEMPS, jobs)
+    finally:
+        if old is None:
+            os.environ.pop("CRELL_CACHE")
+        else:
+            os.environ["CRELL_CACHE"] = old
+    return fig.ms_per_simulated_point
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -88,23 +155,49 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="ngspice worker processes")
     ap.add_argument("--keep-cache", action="store_true",
                     help="use $CRELL_CACHE as it is (default: a fresh empty cache, so every deck runs)")
+    ap.add_argument("--family", action="store_true",
+                    help="the stack-order family (176 cells) instead of the spine set")
+    ap.add_argument("--every-side", metavar="PREFIX", action="append",
+                    help="then run every side state of the screened groups of the cells named PREFIX* on "
+                         "the whole grid and print the screen's worst difference (repeatable)")
     args = ap.parse_args(argv)
     from .char import load_cells
     from .kit import find_kit
-    from .netlist.cases import netlist
+    from .netlist.cases import FUNCTIONS, netlist
+    kit = find_kit()
+    from .cli import Progress
     with tempfile.TemporaryDirectory(prefix="crell_bench_") as tmp:
         if not args.keep_cache:
             os.environ["CRELL_CACHE"] = str(Path(tmp) / "cache")
-        paths = []
+        spine = []
         for name in SET:
             p = Path(tmp) / f"{name}.spice"
             p.write_text(netlist(name))
-            paths.append(p)
-        kit = find_kit()
-        _, fig = characterise_set(kit, load_cells(kit, paths), TEMPS, args.jobs)
-    print("crell bench: " + ", ".join(SET) + f" at {', '.join(f'{t:g}' for t in TEMPS)} C")
-    for line in fig.lines():
+            spine.append(p)
+        yardstick = []
+        if args.family:
+            # the host's speed drifts: the spine set, fresh, just before and just after is the yardstick
+            yardstick.append(_yardstick(kit, load_cells(kit, spine), args.jobs, Path(tmp) / "y1"))
+            paths = family_netlists(Path(tmp))
+            what = f"the family ({len(paths)} orders of {len(FUNCTIONS)} functions x 2 flavours)"
+        else:
+            paths, what = spine, ", ".join(SET)
+        cells = load_cells(kit, paths)
+        got, fig = characterise_set(kit, cells, TEMPS, args.jobs, Progress(len(TEMPS)))
+        if args.family:
+            yardstick.append(_yardstick(kit, load_cells(kit, spine), args.jobs, Path(tmp) / "y2"))
+        checked = [c for c in cells if any(c.name.startswith(p) for p in args.every_side or [])]
+        extra = every_side(kit, checked, got, args.jobs) if checked else []
+    print(f"crell bench: {what} at {', '.join(f'{t:g}' for t in TEMPS)} C")
+    for line in fig.lines() + extra:
         print("  " + line)
+    if args.family:
+        print(f"  targets: wall at most {FAMILY_WALL / 60:g} min on 8 cores ({fig.wall / 60:.1f} min on {args.jobs} "
+              f"workers), efficiency at least {FAMILY_EFFICIENCY} ({fig.efficiency:.2f})")
+        print(f"  yardstick: the spine set, fresh, on {args.jobs} workers just before and after: "
+              f"{yardstick[0]:.1f} and {yardstick[1]:.1f} ms ngspice CPU per simulated point "
+              f"(README: {YARDSTICK_MS:g} ms at the host's usual speed); the family's wall at that speed: "
+              f"{fig.wall * YARDSTICK_MS / (sum(yardstick) / 2) / 60:.1f} min")
     return 0
 
 

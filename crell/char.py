@@ -1,20 +1,46 @@
-"""Characterise cells at a corner: leakage in every input state and NLDM timing, into Liberty.
+"""Characterise cells at one or more corners: leakage in every input state and NLDM timing,
+into Liberty.
 
-All ngspice decks of a call (one leakage deck per cell, one timing deck per timing arc and
-side state) go to one process pool; `stats` sums what they cost.
+Every ngspice deck of a call, every corner's, goes to one process pool: one leakage deck
+per cell and corner, one timing deck per (timing group, side state).  Workers build their
+own decks and return only values and costs, so a family of a few hundred cells stays small.
+
+Side states: a timing group's table holds, value by value, the largest over its sensitising
+side states (the sign-off convention).  A group with more than SCREEN_ABOVE side states
+(OAI21's A has 3, OAI311's D and E 7, AOI221's E 9) is screened first: all its side states
+run, in one deck, on a screen of the grid (screen_points: 13 of 80), and only the side
+states needed to reach every table's (and pin capacitance's) largest value there within
+SCREEN_TOL run the rest of the grid, again in one deck.  Measured against every side state
+on the whole grid (the standard-flavour OAI21, AOI21, OAI311 and AOI221 orders, 416 groups
+at 25 and 125 C): this screen misses nothing by more than 0.17 %; a 3 x 3 screen missed
+AOI221 E's rise_transition by 2.7 % at a slow input, and a screen at the smallest load only
+missed OAI311 E's fall_transition by 14 % at the largest.  tests/test_family.py holds the
+screen to the bench's 0.5 % on every CI run.
 """
 from __future__ import annotations
 
+import dataclasses
+from collections import deque
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
+
+import numpy as np
 
 from .benches import leakage, timing
-from .benches.ngspice import RunStats, pool_map
+from .benches.ngspice import RunStats, run
 from .corner import Corner
+from .errors import CrellError
 from .kit import Kit
 from .liberty.header import kit_header, thresholds
 from .liberty.write import CellResult, library, library_name, write_library
 from .netlist.parse import Cell, read_cell
 from .netlist.topology import function
+
+SCREEN_ABOVE = 2        # a timing group with more side states than this is screened first
+SCREEN_TOL = 1e-3       # a side state within 0.1 % of the chosen ones at every screen point is left out
+SCREEN_FLOOR = {"time": 1e-14, "capacitance": 1e-18}    # the magnitude 0.1 % is taken of, at least
 
 
 def load_cells(kit: Kit, paths: list[Path], names: list[str] | None = None) -> list[Cell]:
@@ -30,43 +56,226 @@ def models_line(kit: Kit, cells: list[Cell], full: bool = False) -> str:
     return f".include {kit.trimmed_lib(set().union(*(c.models for c in cells)))}"
 
 
-def _leak(task):
-    cell, corner, models = task
-    return leakage.measure_leakage_run(cell, corner, models)
+def screen_points(n_slews: int, n_loads: int) -> list[int]:
+    """The screen, as indices into the slew-major grid: every other input slew and the
+    largest at the smallest and the largest load (delay and slew vary with the input slew in
+    ways a coarse screen misses), and the middle point (the pin capacitance's): 13 of 80."""
+    slews = sorted(set(range(0, n_slews, 2)) | {n_slews - 1})
+    pts = {i * n_loads + j for i in slews for j in (0, n_loads - 1)}
+    return sorted(pts | {(n_slews // 2) * n_loads + n_loads // 2})
+
+
+# ---- jobs: built and run in the workers -------------------------------------------------
+@dataclass(frozen=True)
+class Job:
+    kind: str                   # 'leakage' | 'timing'
+    cell: Cell
+    corner: Corner
+    models: str
+    th: object = None           # Thresholds (timing)
+    arc: timing.Arc | None = None
+    sides: tuple = ()           # side states, one deck for all (timing.merged) if several
+    points: tuple = ()          # ((slew s, load F), ...)
+    screen: bool = False        # on the screen points only
+
+    @property
+    def cost(self) -> int:
+        return len(self.cell.devices) * max(len(self.points) * len(self.sides), 8)
+
+
+def _run(job: Job):
+    """Run one job in a worker: its values (timing: [points] per side state) and its run's
+    cost; the output text stays in the worker."""
+    if job.kind == "leakage":
+        got, r = leakage.measure_leakage_run(job.cell, job.corner, job.models)
+    elif len(job.sides) == 1:
+        t = timing.task(job.cell, job.arc, job.sides[0], job.corner, job.th, job.models, job.points)
+        pts, r = timing.measure(t)
+        got = [pts]
+    else:
+        deck, tasks = timing.merged(job.cell, [(job.arc, side, job.points) for side in job.sides], job.corner,
+                                    job.th, job.models, accuracy="bench")
+        r = run(deck, f"{job.cell.name} arc {job.arc.pin} {len(job.sides)} side states {job.corner.name}",
+                check=False)
+        got = [timing.read_task(t, r) for t in tasks]
+    return got, dataclasses.replace(r, out="")
+
+
+def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers: int,
+             progress: Callable[[Job], None] | None = None) -> RunStats:
+    """Run `jobs` (in the order given) on `workers` processes; `then(job, values)` may return
+    new jobs, which go to the front of the queue.  The first error stops the pool and is raised."""
+    stats = RunStats()
+
+    def done(job, result):
+        got, r = result
+        stats.add(r, len(job.points) * len(job.sides))
+        new = then(job, got)
+        if progress:
+            progress(job)
+        return new
+
+    queue = deque(jobs)
+    if workers <= 1:
+        while queue:
+            job = queue.popleft()
+            queue.extendleft(reversed(done(job, _run(job))))
+        return stats
+    # a few jobs in flight per worker, the rest queued here (waiting on thousands of futures
+    # would cost this process more CPU than the workers' ngspice); new jobs go first
+    with ProcessPoolExecutor(max_workers=workers) as ex:
+        pending = {}
+        try:
+            while queue or pending:
+                while queue and len(pending) < 2 * workers:
+                    job = queue.popleft()
+                    pending[ex.submit(_run, job)] = job
+                finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+                for f in finished:
+                    job = pending.pop(f)
+                    queue.extendleft(reversed(done(job, f.result())))
+        except BaseException:
+            ex.shutdown(wait=True, cancel_futures=True)
+            raise
+    return stats
+
+
+# ---- a characterisation -----------------------------------------------------------------
+@dataclass
+class _Group:
+    """One timing group of one cell at one corner, and what its side states gave."""
+    cell: int
+    corner: Corner
+    arc: timing.Arc
+    screened: bool
+    screen: dict = field(default_factory=dict)     # side index -> [Point] on the screen points
+    full: dict = field(default_factory=dict)       # side index -> [Point] on the whole grid
+    chosen: list = field(default_factory=list)     # side indices run on the whole grid
+
+
+def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
+    """The side states to run on the whole grid: the one largest most often at the screen
+    points, then, while some side state exceeds the chosen ones' largest value of some table
+    at some screen point (or a pin capacitance at the middle point, `mid`) by more than
+    SCREEN_TOL of that value (delays can be negative: of its magnitude, at least
+    SCREEN_FLOOR), the one that exceeds it most."""
+    sides = sorted(screen)
+    rows, floors = [], []
+    for i in sides:
+        pts = screen[i]
+        rows.append([getattr(p, q) for q in timing.TABLES for p in pts]
+                    + [pts[mid].rise_capacitance, pts[mid].fall_capacitance])
+    floors = [SCREEN_FLOOR["time"]] * (len(rows[0]) - 2) + [SCREEN_FLOOR["capacitance"]] * 2
+    v = np.array(rows)
+    chosen = [int(np.argmax((v >= v.max(axis=0)).sum(axis=1)))]
+    while True:
+        top = v[chosen].max(axis=0)
+        excess = ((v - top) / np.maximum(np.abs(top), floors)).max(axis=1)
+        k = int(np.argmax(excess))
+        if not excess[k] > SCREEN_TOL:         # a chosen side's excess is <= 0: never chosen twice
+            return sorted(sides[i] for i in chosen)
+        chosen.append(k)
+
+
+def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int = 1,
+                         slews=None, loads=None, stats: RunStats | None = None,
+                         progress: Callable[[int, int, int, int], None] | None = None,
+                         screen_above: int = SCREEN_ABOVE) -> dict[Corner, list[CellResult]]:
+    """Every cell at every corner; `progress(decks done, decks known, cells done, cells)`."""
+    slews, loads = list(slews or timing.SLEWS), list(loads or timing.LOADS)
+    th = thresholds(kit_header(kit.cell_liberty))
+    models = models_line(kit, cells)
+    funcs = [str(function(c)) for c in cells]          # fails early on a bad network
+    grid = tuple((s, c) for s in slews for c in loads)
+    sub = screen_points(len(slews), len(loads))
+    rest = [k for k in range(len(grid)) if k not in sub]
+    subgrid, restgrid = tuple(grid[k] for k in sub), tuple(grid[k] for k in rest)
+    mid = sub.index((len(slews) // 2) * len(loads) + len(loads) // 2)      # the pin capacitance's point
+    groups: list[_Group] = []
+    first: list[Job] = []
+    gid: dict[tuple, int] = {}          # (cell, corner, arc) -> group index
+    for corner in corners:
+        for ci, c in enumerate(cells):
+            for arc in timing.arcs(c):
+                g = _Group(ci, corner, arc, len(arc.sides) > screen_above)
+                gid[(ci, corner, arc)] = len(groups)
+                groups.append(g)
+                if g.screened:      # every side state on the screen, in one deck
+                    first.append(Job("timing", c, corner, models, th, arc, arc.sides, subgrid, True))
+                else:
+                    first += [Job("timing", c, corner, models, th, arc, (side,), grid) for side in arc.sides]
+            first.append(Job("leakage", c, corner, models))
+    # screens first (they unlock their groups' whole-grid decks), then the costliest first
+    first.sort(key=lambda j: (not j.screen, -j.cost))
+    index = {c.name: i for i, c in enumerate(cells)}
+    if len(index) < len(cells):
+        raise CrellError("two cells share a name: " + ", ".join(sorted({c.name for c in cells
+                                                                         if sum(x.name == c.name for x in cells) > 1})))
+    leaks: dict[tuple, dict] = {}
+    known, finished, cells_done = [len(first)], [0], [0]
+    open_decks = {ci: 0 for ci in range(len(cells))}
+    for j in first:
+        open_decks[index[j.cell.name]] += 1
+
+    def then(job: Job, got) -> list[Job]:
+        ci = index[job.cell.name]
+        open_decks[ci] -= 1
+        if job.kind == "leakage":
+            leaks[(ci, job.corner)] = got
+            return []
+        g = groups[gid[(ci, job.corner, job.arc)]]
+        idx = [job.arc.sides.index(side) for side in job.sides]
+        if job.screen:
+            g.screen = dict(zip(idx, got))
+            g.chosen = choose_sides(g.screen, mid)
+            open_decks[ci] += 1
+            known[0] += 1
+            # the chosen side states on the rest of the grid, in one deck
+            return [dataclasses.replace(job, sides=tuple(job.arc.sides[k] for k in g.chosen), points=restgrid,
+                                        screen=False)]
+        for i, pts in zip(idx, got):
+            if g.screened:          # the rest of the grid: put the screen's points back in place
+                full = [None] * len(grid)
+                for k, p in zip(sub, g.screen[i]):
+                    full[k] = p
+                for k, p in zip(rest, pts):
+                    full[k] = p
+                pts = full
+            g.full[i] = pts
+        return []
+
+    def tick(job: Job) -> None:
+        finished[0] += 1
+        if open_decks[index[job.cell.name]] == 0:
+            cells_done[0] += 1
+        if progress:
+            progress(finished[0], known[0], cells_done[0], len(cells))
+
+    run_stats = run_jobs(first, then, jobs, tick)
+    if stats is not None:
+        for k in ("decks", "cached", "cpu", "analysis", "wall", "points"):
+            setattr(stats, k, getattr(stats, k) + getattr(run_stats, k))
+    out: dict[Corner, list[CellResult]] = {}
+    for corner in corners:
+        results = []
+        for ci, c in enumerate(cells):
+            r = CellResult(c, funcs[ci], {st: x.power for st, x in leaks[(ci, corner)].items()}, [], slews, loads)
+            for arc in timing.arcs(c):
+                g = groups[gid[(ci, corner, arc)]]
+                sides = [g.full[i] for i in sorted(g.full)]
+                tabs = timing.tables(sides, len(slews), len(loads))
+                tabs["sides"] = [arc.sides[i] for i in sorted(g.full)]
+                tabs["screened"] = len(arc.sides) if g.screened else 0
+                r.arcs.append((arc, tabs))
+            results.append(r)
+        out[corner] = results
+    return out
 
 
 def characterise(kit: Kit, cells: list[Cell], corner: Corner, jobs: int = 1,
                  slews=None, loads=None, stats: RunStats | None = None) -> list[CellResult]:
-    slews, loads = slews or timing.SLEWS, loads or timing.LOADS
-    th = thresholds(kit_header(kit.cell_liberty))
-    models = models_line(kit, cells)
-    funcs = [str(function(c)) for c in cells]          # fails early on a bad network
-    grid = [(s, c) for s in slews for c in loads]
-    tasks = [(i, t) for i, c in enumerate(cells) for t in timing.tasks(c, corner, th, models, grid)]
-    # leakage and timing decks on one pool, the costliest (most devices) first
-    work = [("timing", t) for _, t in tasks] + [("leakage", (c, corner, models)) for c in cells]
-    cost = [len(x.cell.devices) * 10 if k == "timing" else len(x[0].devices) for k, x in work]
-    order = sorted(range(len(work)), key=lambda i: -cost[i])
-    done = [None] * len(work)
-    for i, d in zip(order, pool_map(_work, [work[i] for i in order], jobs)):
-        done[i] = d
-    stats = stats if stats is not None else RunStats()
-    for _, r in done:
-        stats.add(r)
-    leaks = [x for x, _ in done[len(tasks):]]
-    results = [CellResult(c, f, {st: x.power for st, x in lk.items()}, [], list(slews), list(loads))
-               for c, f, lk in zip(cells, funcs, leaks)]
-    measured = {(i, t.arc, t.side): pts for (i, t), (pts, _) in zip(tasks, done)}
-    for i, c in enumerate(cells):
-        for arc in timing.arcs(c):
-            sides = [measured[(i, arc, s)] for s in arc.sides]
-            results[i].arcs.append((arc, timing.tables(sides, len(slews), len(loads))))
-    return results
-
-
-def _work(job):
-    kind, x = job
-    return timing.measure(x) if kind == "timing" else _leak(x)
+    """Every cell at one corner."""
+    return characterise_corners(kit, cells, [corner], jobs, slews, loads, stats)[corner]
 
 
 def write_cell_libraries(kit: Kit, results: list[CellResult], corner: Corner, out: Path) -> list[Path]:

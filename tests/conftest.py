@@ -50,3 +50,39 @@ def spine_run(kit, spine_cells, tmp_path_factory):
 def spine(spine_run):
     """{temp: (corner, results, [liberty paths])} for the spine cells and the XOR2 at 25 and 125 C."""
     return spine_run[0]
+
+
+# ---- the stack-order family: a fixed sample, characterised by fresh runs ------------------
+ORDERS = CASES / "orders"
+
+
+def family_sample_names() -> list[str]:
+    """For each function and flavour: its reference order and one other (the last by name),
+    as committed in tests/cases/orders (test_orders proves them equal to `crell orders`)."""
+    from crell.netlist.cases import FUNCTIONS
+    names = []
+    for f in FUNCTIONS:
+        for flavour in ("", "_hvt"):
+            base = f"crell_{f}{flavour}"
+            paths = sorted(p for p in ORDERS.glob(f"{base}_*.spice") if flavour or "_hvt_" not in p.name)
+            ref = [p.stem for p in paths if "(reference" in p.read_text().splitlines()[0]]
+            names += ref + [paths[-1].stem]
+    return names
+
+
+@pytest.fixture(scope="session")
+def family_cells(kit):
+    from crell.char import load_cells
+    return load_cells(kit, [ORDERS / f"{n}.spice" for n in family_sample_names()])
+
+
+@pytest.fixture(scope="session")
+def family(kit, family_cells, tmp_path_factory):
+    """{temp: (corner, results, [liberty paths])} for the family sample at 25 and 125 C."""
+    from crell.bench import characterise_set
+    from crell.char import write_cell_libraries
+    out = tmp_path_factory.mktemp("family_libs")
+    got, figures = characterise_set(kit, family_cells, TEMPS, JOBS)
+    print("\n" + "\n".join(f"FIGURE family sample: {line}" for line in figures.lines()))
+    return {t: (corner, results, write_cell_libraries(kit, results, corner, out))
+            for t, (corner, results) in got.items()}

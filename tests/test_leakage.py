@@ -1,4 +1,6 @@
 """Leakage per input state: Liberty against direct full-library ngspice runs and OpenSTA."""
+import re
+
 import numpy as np
 import pytest
 
@@ -142,3 +144,40 @@ def test_supply_and_ground_sides_must_agree(spine_cells, i_supply):
         with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=1 \(leakage tt, deck deck.sp\): supply side "
                                              r"\S+ W and ground side \S+ W disagree"):
             parse_states(nand, corner, out(i_supply + sign * 1.01 * gate * (1 + 1e-3)), "leakage tt", "deck.sp")
+
+
+def test_direct_check_runs_one_full_library_deck_per_cell(kit, spine, spine_cells, monkeypatch):
+    """The direct check loads the full library once per cell and runs every state in that deck."""
+    from crell.checks import leakage as check
+    corner, _, libs = spine[25.0]
+    decks = []
+    real = check.run
+    monkeypatch.setattr(check, "run", lambda deck, *a, **k: decks.append(deck) or real(deck, *a, **k))
+    rows = check_leakage(kit, {c.name: c for c in spine_cells}, libs, corner, 1)     # in-process: counted
+    assert len(rows) == sum(2 ** len(c.inputs) for c in spine_cells)
+    by_cell = {re.search(r"check: (\S+) at", d).group(1): d for d in decks}
+    assert len(decks) == len(by_cell) == len(spine_cells)
+    for c in spine_cells:
+        deck = by_cell[c.name]
+        assert deck.count(kit.full_lib_line()) == 1 and f"\n{ngspice.NO_OPTRAN}\n" in deck
+        assert deck.count("\nop\n") == deck.count("\necho @state ") == 2 ** len(c.inputs)
+
+
+def test_direct_check_names_the_failed_state(kit, spine, spine_cells, monkeypatch):
+    """An op that fails in one state (not the first) of the per-cell deck is an error naming the
+    cell, that state and the deck, kept under failed/; the states around it still ran."""
+    from crell.checks import leakage as check
+    corner, _, libs = spine[25.0]
+    nand = [p for p in libs if p.name.startswith("crell_nand2__")]
+    real = check.direct_deck
+    # every op method and the fallback off for state 10 only
+    forced = lambda *a: real(*a).replace("echo @state 10\ndestroy all\nop\n", "echo @state 10\ndestroy all\n"
+                                         f"optran 0 0 0 0 10u 0\nop\n{ngspice.NO_OPTRAN}\n")
+    monkeypatch.setattr(check, "direct_deck", forced)
+    with pytest.raises(ngspice.NgspiceError, match=r"crell_nand2 state A=1 B=0 \(direct tt_025C_1v80\): operating "
+                                                   r"point did not converge .*; deck \S*failed\S*deck.sp"):
+        check_leakage(kit, {c.name: c for c in spine_cells}, nand, corner, 1)
+    deck = forced(kit, next(c for c in spine_cells if c.name == "crell_nand2"), corner, ["00", "01", "10", "11"])
+    assert "optran 0 0 0 0" in deck and not ngspice.deck_path(deck).exists()
+    kept = ngspice.deck_path(deck).parents[2] / "failed" / ngspice.deck_path(deck).parent.name / "stdout.txt"
+    assert kept.read_text().count("i(vvpwr) = ") == 3

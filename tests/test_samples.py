@@ -14,8 +14,24 @@ REL = 1e-4      # same kit, same ngspice: only the last printed digit may move
 def test_samples_equal_fresh_runs(spine, temp):
     corner, _, libs = spine[temp]
     assert sorted(p.name for p in SAMPLES.glob(f"*__{corner.name}.lib")) == sorted(p.name for p in libs)
+    _same(libs, SAMPLES)
+
+
+def test_family_samples_equal_fresh_runs(family):
+    """samples/sky130/family: one non-reference order per function and flavour at 25 C."""
+    corner, _, libs = family[25.0]
+    committed = sorted(p.name for p in (SAMPLES / "family").glob("*.lib"))
+    assert len(committed) == 14
+    fresh = [p for p in libs if p.name in committed]
+    assert sorted(p.name for p in fresh) == committed
+    assert not any("(reference" in (ROOT / "tests" / "cases" / "orders" / f"{p.name.split('__')[0]}.spice")
+                   .read_text().splitlines()[0] for p in fresh)
+    _same(fresh, SAMPLES / "family")
+
+
+def _same(libs, folder):
     for fresh in libs:
-        a, b = read_library(fresh).cells, read_library(SAMPLES / fresh.name).cells
+        a, b = read_library(fresh).cells, read_library(folder / fresh.name).cells
         for name in a:
             x, y = a[name], b[name]
             assert x.function == y.function
@@ -32,5 +48,5 @@ def test_samples_equal_fresh_runs(spine, temp):
 
 
 def test_samples_hold_no_kit_cell():
-    for p in SAMPLES.glob("*.lib"):
+    for p in SAMPLES.rglob("*.lib"):
         assert "sky130_fd_sc_hd__" not in p.read_text().split("cell (", 1)[1]

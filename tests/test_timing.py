@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 
 from crell.benches import timing
 from crell.benches.ngspice import NgspiceError, Run
-from crell.char import models_line
+from crell.char import SCREEN_TOL, characterise_corners, models_line
 from crell.checks.timing import ABS, REL, MaxCapRow, arc_kind, check_max_capacitance, check_timing
 from crell.corner import Corner
 from crell.liberty.header import kit_header, thresholds, units
@@ -77,8 +77,7 @@ def test_dcalc_check_catches_smallest_side_state_written(kit, spine, spine_cells
     """crell_oai21_t1 A's tables replaced by its smallest side state's, value by value (the
     smallest written where the largest belongs): the check must fail on that group."""
     corner, results, libs = spine[25.0]
-    r = next(r for r in results if r.cell.name == "crell_oai21_t1")
-    arc, tabs = next((a, t) for a, t in r.arcs if a.pin == "A")
+    tabs = _every_side(kit, spine_cells, corner)
     path = next(p for p in libs if p.name.startswith("crell_oai21_t1__"))
     lib = parse_liberty(path.read_text())
     u = units(lib)
@@ -118,7 +117,14 @@ def test_liberty_timing_groups(kit, spine, spine_cells, temp):
     assert "related_power_pin" in by["crell_inv"] and 'pg_type : primary_power' in by["crell_inv"]
 
 
-def test_arc_kinds(spine, spine_cells):
+def _every_side(kit, spine_cells, corner):
+    """crell_oai21_t1 A's tables with every side state on the whole grid (no screening)."""
+    t1 = [c for c in spine_cells if c.name == "crell_oai21_t1"]
+    r = characterise_corners(kit, t1, [corner], JOBS, screen_above=99)[corner][0]
+    return next(t for arc, t in r.arcs if arc.pin == "A")
+
+
+def test_arc_kinds(kit, spine, spine_cells):
     """OAI21's A has three sensitising side states: its group holds, value by value, the
     largest over them.  XOR2's pins are non-unate: one positive_unate and one negative_unate
     group each, each from its own side state."""
@@ -130,13 +136,17 @@ def test_arc_kinds(spine, spine_cells):
         ("A", "positive_unate", ((("B", 0),),)), ("A", "negative_unate", ((("B", 1),),)),
         ("B", "positive_unate", ((("A", 0),),)), ("B", "negative_unate", ((("A", 1),),))]
     assert timing.pin_sense(cells["crell_xor2"], "A") == "non_unate"
-    _, results, libs = spine[25.0]
+    corner, results, libs = spine[25.0]
     r = next(r for r in results if r.cell.name == "crell_oai21_t1")
-    tabs = next(t for arc, t in r.arcs if arc.pin == "A")
+    written = next(t for arc, t in r.arcs if arc.pin == "A")        # screened: some side states on the grid
+    assert 1 <= len(written["per_side"]) == len(written["sides"]) <= 3 and written["screened"] == 3
+    tabs = _every_side(kit, spine_cells, corner)
     assert len(tabs["per_side"]) == 3
     for k in timing.TABLES:
         stack = np.array([p[k] for p in tabs["per_side"]])
         assert np.array_equal(tabs[k], stack.max(axis=0)), k
+        # what is written is that largest over every side state, within the screen's tolerance
+        assert np.allclose(written[k], tabs[k], rtol=SCREEN_TOL, atol=0), k
         # the side states differ (the max is a real choice), and no one side is the max everywhere
         assert (stack.max(axis=0) > stack.min(axis=0) * 1.01).any(), k
     assert not any(all(np.array_equal(p[k], tabs[k]) for k in timing.TABLES) for p in tabs["per_side"])

@@ -89,10 +89,12 @@ class RunStats:
     cpu: float = 0.0
     analysis: float = 0.0
     wall: float = 0.0
+    points: int = 0         # NLDM points simulated in the decks run now (timing decks)
 
-    def add(self, r: Run) -> None:
+    def add(self, r: Run, points: int = 0) -> None:
         if r.fresh:
             self.decks += 1
+            self.points += points
             self.cpu += r.cpu
             self.analysis += r.analysis
             self.wall += r.wall

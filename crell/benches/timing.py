@@ -118,6 +118,7 @@ class Task:
     points: tuple[tuple[float, float], ...]
     deck: str
     t_in: tuple[tuple[float, float], ...]       # per point: (rise, fall) end of the input edge, ns
+    offset: int = 0             # its first point's number in a merged deck (see merged)
 
     @property
     def label(self) -> str:
@@ -141,6 +142,45 @@ def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str
     before it (tests: doubling the one and adding the other must change nothing);
     `stop_scale` {point index: factor} cuts single points short (tests of a failing point).
     """
+    vdd = corner.vdd
+    blocks, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, 0, False)
+    sources = [f"VIN_{p} {p} 0 {vdd * v:g}" for p, v in side]
+    sources.append(f"VIN_{arc.pin} {arc.pin} 0 PULSE(0 {vdd:g} 0.05n 0.1n 0.1n 1 2)")
+    deck = _deck(cell, corner, models, accuracy, len(points), f"arc {arc.pin} -> {cell.output} ({arc.sense}), "
+                 f"side inputs {side_text(side)}", sources, blocks)
+    return Task(cell, arc, tuple(side), corner, tuple(points), deck, tuple(t_in))
+
+
+def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
+           accuracy: str = "check") -> tuple[str, list[Task]]:
+    """One deck for several (arc, side state, points) of one cell, so a deck that loads the
+    FULL model library loads it once: every input is a PULSE source and every edge first sets
+    every input (the side inputs to constant levels).  Returns the deck and one Task per
+    segment (sharing the deck; read each with read_task on the deck's run)."""
+    vdd = corner.vdd
+    blocks, out, k = [], [], 0
+    for arc, side, points in segments:
+        b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, 1.0, LEAD, None, k, True)
+        blocks.extend(b)
+        out.append(Task(cell, arc, tuple(side), corner, tuple(points), "", tuple(t_in), k))
+        k += len(points)
+    sources = [f"VIN_{p} {p} 0 PULSE(0 {vdd:g} 0.05n 0.1n 0.1n 1 2)" for p in cell.inputs]
+    deck = _deck(cell, corner, models, accuracy, k, f"{len(segments)} (arc, side state) segments", sources, blocks)
+    return deck, [Task(t.cell, t.arc, t.side, t.corner, t.points, deck, t.t_in, t.offset) for t in out]
+
+
+def _deck(cell, corner, models, accuracy, npoints, what, sources, blocks) -> str:
+    g = lambda x: f"{x:.6g}"
+    return template("timing.sp").substitute(
+        cell=cell.name, what=what, output=cell.output, temp=g(corner.temp), npoints=npoints, models=models,
+        options=ACCURACY[accuracy][0], subckt=cell.subckt(), pins=" ".join(cell.ports), vdd=g(corner.vdd),
+        no_optran=NO_OPTRAN, sources="\n".join(sources), edges="\n".join(blocks))
+
+
+def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, offset, set_sides):
+    """The edge blocks of one (arc, side state) over `points`, numbered from `offset`; with
+    `set_sides` each block also sets the side inputs (constant PULSEs with the edge's timing,
+    so they add no breakpoint of their own)."""
     vdd = corner.vdd
     options, tmax = ACCURACY[accuracy]
     g = lambda x: f"{x:.6g}"
@@ -171,22 +211,18 @@ def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str
             tran = f"{g(min(cap, base / 100))}n {g(tstop)}n 0 {g(cap)}n"
             s1, s2 = slew_vals(out_edge)
             v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            levels = "\n".join(f"alter @VIN_{p}[pulse] = [ {g(vdd * v)} {g(vdd * v)} {g(lead)}n {g(ramp)}n "
+                               f"{g(ramp)}n 1 2 ]" for p, v in side) if set_sides else "* side inputs: DC sources"
             blocks.append(edge_t.substitute(
-                k=k, edge=edge, slew=g(slew * 1e9), ramp=g(ramp), load=g(load * 1e12), output=cell.output,
-                out_edge=out_edge, pin=arc.pin, v0=g(v0), v1=g(v1), t0=g(lead), tran=tran,
+                k=offset + k, edge=edge, slew=g(slew * 1e9), ramp=g(ramp), load=g(load * 1e12), output=cell.output,
+                out_edge=out_edge, pin=arc.pin, v0=g(v0), v1=g(v1), t0=g(lead), tran=tran, levels=levels,
                 vin=g(in_th[edge]), EDGE=edge.upper(), vout=g(out_th[out_edge]), OUT_EDGE=out_edge.upper(),
                 s1=g(s1), s2=g(s2), settled=g(100 * SETTLED), tin=g(lead + ramp),
                 cmp=">" if out_edge == "rise" else "<",
                 vsettled=g(vdd * (1 - SETTLED) if out_edge == "rise" else vdd * SETTLED)))
             pair.append(lead + ramp)
         t_in.append(tuple(pair))
-    deck = template("timing.sp").substitute(
-        cell=cell.name, pin=arc.pin, output=cell.output, sense=arc.sense, side=side_text(side),
-        temp=g(corner.temp), npoints=len(points), models=models, options=options, subckt=cell.subckt(),
-        pins=" ".join(cell.ports), vdd=g(vdd), no_optran=NO_OPTRAN,
-        sources="\n".join(f"VIN_{p} {p} 0 {vdd * v:g}" for p, v in side),
-        edges="\n".join(blocks))
-    return Task(cell, arc, tuple(side), corner, tuple(points), deck, tuple(t_in))
+    return blocks, t_in
 
 
 def tasks(cell: Cell, corner: Corner, th: Thresholds, models: str, points, accuracy: str = "bench",
@@ -224,7 +260,7 @@ def read_task(t: Task, r: Run) -> list[Point]:
         m = {}
         for j, edge in enumerate(("rise", "fall")):
             where = f"{t.label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF ({t.arc.pin} {edge})"
-            text = blocks.get((k, edge))
+            text = blocks.get((t.offset + k, edge))
             if text is None:
                 raise keep_failed(r, where, "ngspice never finished this point")
             bad = FAILED.search(text)

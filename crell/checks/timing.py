@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..benches import timing
-from ..benches.ngspice import pool_map
+from ..benches.ngspice import pool_map, run
 from ..corner import Corner
 from ..errors import CrellError
 from ..kit import Kit
@@ -95,10 +95,9 @@ def check_timing(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Cor
                 tasks.extend((cell, arc, side, pts) for arc in arcs[name] if arc.pin == pin for side in arc.sides)
     t, cap = lib_units["time"], lib_units["capacitance"]
     sta = dcalc(libs, [(c, pin, s / t, l / cap) for c, pin, s, l in points], work)
-    decks = [timing.task(c, a, side, corner, th, models, pts, accuracy="check") for c, a, side, pts in tasks]
-    measured = pool_map(timing.measure, decks, jobs)
+    measured = _per_cell(tasks, corner, th, models, jobs)
     spice: dict[tuple, list] = {}       # (cell, pin, sense, slew, load) -> [Point per side state]
-    for (c, a, _, pts), (got, _) in zip(tasks, measured):
+    for (c, a, _, pts), (_, got) in zip(tasks, measured):
         for (s, l), p in zip(pts, got):
             spice.setdefault((c.name, a.pin, a.sense, s, l), []).append(p)
     rows = []
@@ -111,6 +110,27 @@ def check_timing(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Cor
                 rows.append(DelayRow(c.name, pin, arc.sense, len(sides), k, s, l, st[(arc.sense, k)] * t,
                                      max(getattr(p, k) for p in sides)))
     return rows
+
+
+def _merged(job):
+    deck, tasks = job
+    r = run(deck, f"{tasks[0].cell.name} timing check {tasks[0].corner.name}", check=False)
+    return [(t, timing.read_task(t, r)) for t in tasks]
+
+
+def _per_cell(tasks, corner: Corner, th, models: str, jobs: int) -> list[list]:
+    """Direct runs of (cell, arc, side, points) tasks, one deck per cell (the FULL library
+    loads once per cell): (Task, its points) per task, in the order given."""
+    by_cell: dict[str, list[int]] = {}
+    for i, (c, *_) in enumerate(tasks):
+        by_cell.setdefault(c.name, []).append(i)
+    jobs_ = [timing.merged(tasks[idx[0]][0], [tasks[i][1:] for i in idx], corner, th, models, accuracy="check")
+             for idx in by_cell.values()]
+    out: list = [None] * len(tasks)
+    for idx, got in zip(by_cell.values(), pool_map(_merged, jobs_, jobs)):
+        for i, pts in zip(idx, got):
+            out[i] = pts
+    return out
 
 
 @dataclass(frozen=True)
@@ -150,16 +170,16 @@ def check_max_capacitance(kit: Kit, cells: dict[str, Cell], libs: list[Path], co
             i1, i2, _ = next(iter(lc.timing.values()))["rise_transition"]
             mc = float(out["max_capacitance"])
             pts = [(s * u["time"], mc * u["capacitance"]) for s in i1]
-            tasks = [timing.task(cell, a, side, corner, th, models, pts, accuracy="check")
-                     for a in timing.arcs(cell) for side in a.sides]
+            tasks = [(cell, a, side, pts) for a in timing.arcs(cell) for side in a.sides]
             todo.append((cell, mc * u["capacitance"], mc >= max(i2) * (1 - 1e-6),
                          float(out["max_transition"]) * u["time"], tasks))
-    measured = iter(pool_map(timing.measure, [t for *_, ts in todo for t in ts], jobs))
+    measured = iter(_per_cell([t for *_, ts in todo for t in ts], corner, th, models, jobs))
     rows = []
     for cell, mc, edge, mt, tasks in todo:
         worst = (0.0, "")
-        for t in tasks:
-            for (s, _), p in zip(t.points, next(measured)[0]):
+        for _ in tasks:
+            t, got = next(measured)
+            for (s, _), p in zip(t.points, got):
                 for k in ("rise_transition", "fall_transition"):
                     if getattr(p, k) > worst[0]:
                         worst = (getattr(p, k), f"{t.label} {k} slew {s * 1e9:.4g} ns")

@@ -90,12 +90,15 @@ def area(cell: Cell) -> float:
     return sum(d.w * (d.params["l"] + 2 * DIFF_LEN) for d in cell.devices)
 
 
-def max_capacitance(r: CellResult, max_transition: float) -> float:
+def max_capacitance(r: CellResult, max_transition: float, time_unit: float | None = None) -> float:
     """The largest load (F) at which every output transition of every arc, at every input
     slew of the grid, is within `max_transition` (s): the grid's largest load if it is,
     else the load where the worst transition reaches it (linear in load, as NLDM tables
-    interpolate; the worst over slews interpolated this way is never below the true one)."""
-    worst = np.max([np.max(t[k], axis=0) for _, t in r.arcs for k in ("rise_transition", "fall_transition")],
+    interpolate; the worst over slews interpolated this way is never below the true one).
+    With `time_unit`, from the table values as written (6 digits in that unit), so a reader
+    interpolating the Liberty finds every transition there within max_transition."""
+    written = (lambda v: v) if time_unit is None else np.vectorize(lambda v: float(f"{v / time_unit:.6g}") * time_unit)
+    worst = np.max([np.max(written(t[k]), axis=0) for _, t in r.arcs for k in ("rise_transition", "fall_transition")],
                    axis=0)               # per load: the worst over arcs, tables and input slews
     loads = np.array(r.loads)
     if worst[-1] <= max_transition:
@@ -146,7 +149,7 @@ def _cell(r: CellResult, u, max_transition: float) -> Group:
     _attr(out, "direction", "output")
     _attr(out, "function", Q(r.function))
     if r.arcs:
-        mc = max_capacitance(r, max_transition * u["time"]) / u["capacitance"]
+        mc = max_capacitance(r, max_transition * u["time"], u["time"]) / u["capacitance"]
         step = 10.0 ** (math.floor(math.log10(mc)) - 5)       # 6 digits, rounded down
         _attr(out, "max_capacitance", float(f"{math.floor(mc / step) * step:.6g}"))
         _attr(out, "max_transition", max_transition)

@@ -84,13 +84,13 @@ library ("crell_buf__tt_025C_1v80") {
   }
   cell ("crell_buf") {
     area : 1.9856;
-    cell_leakage_power : 0.35457;
+    cell_leakage_power : 1.90085;
     leakage_power () {
-      value : 0.504464;
+      value : 2.69106;
       when : "!A";
     }
     leakage_power () {
-      value : 0.204675;
+      value : 1.11064;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -113,9 +113,9 @@ library ("crell_buf__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00138279;
-      rise_capacitance : 0.00138423;
-      fall_capacitance : 0.00138136;
+      capacitance : 0.00140392;
+      rise_capacitance : 0.00140507;
+      fall_capacitance : 0.00140278;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -138,16 +138,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0416833, 0.0458676, 0.0545784, 0.0730607, 0.113616, 0.204091, 0.407953, 0.867978", \
-            "0.0442913, 0.0484641, 0.0571567, 0.0756422, 0.116208, 0.206697, 0.410534, 0.870782", \
-            "0.0489691, 0.0531145, 0.0617584, 0.0802159, 0.120814, 0.211344, 0.415186, 0.875349", \
-            "0.0570791, 0.0611809, 0.069747, 0.088162, 0.128794, 0.21942, 0.423325, 0.883649", \
-            "0.0685627, 0.072788, 0.0814703, 0.0998373, 0.140434, 0.231105, 0.435198, 0.895424", \
-            "0.0824964, 0.0869892, 0.0958984, 0.114377, 0.155044, 0.245769, 0.449879, 0.910257", \
-            "0.0986096, 0.103696, 0.113194, 0.131882, 0.172437, 0.263317, 0.467508, 0.927908", \
-            "0.11599, 0.122128, 0.132977, 0.152503, 0.193029, 0.283761, 0.488106, 0.948587", \
-            "0.132833, 0.140338, 0.153549, 0.175407, 0.21662, 0.307273, 0.511572, 0.972253", \
-            "0.145251, 0.15441, 0.170754, 0.197333, 0.241481, 0.332867, 0.537697, 0.998494" \
+            "0.0411036, 0.0448625, 0.0525537, 0.0686262, 0.103699, 0.181986, 0.358344, 0.756518", \
+            "0.0437528, 0.0475011, 0.055182, 0.0712525, 0.106335, 0.184636, 0.360977, 0.759216", \
+            "0.0485473, 0.0522789, 0.0599127, 0.0759598, 0.111072, 0.189414, 0.365785, 0.764026", \
+            "0.0569845, 0.0606762, 0.0682482, 0.0842458, 0.119386, 0.197793, 0.374213, 0.772486", \
+            "0.0694372, 0.0732821, 0.0810001, 0.096992, 0.132087, 0.210539, 0.387088, 0.785201", \
+            "0.0851796, 0.0893798, 0.0974456, 0.113639, 0.148842, 0.227267, 0.403877, 0.802174", \
+            "0.104774, 0.109704, 0.118567, 0.135196, 0.17035, 0.248969, 0.425527, 0.823873", \
+            "0.129019, 0.135028, 0.145518, 0.163428, 0.198802, 0.277283, 0.454044, 0.852406", \
+            "0.158874, 0.16622, 0.179139, 0.200054, 0.236817, 0.315506, 0.492389, 0.890653", \
+            "0.195594, 0.204418, 0.220358, 0.246321, 0.287363, 0.367404, 0.545406, 0.944219" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -158,16 +158,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0149654, 0.0197168, 0.0307665, 0.056547, 0.115737, 0.249624, 0.552026, 1.23529", \
-            "0.0149652, 0.0197127, 0.0307629, 0.0565556, 0.115738, 0.249628, 0.551938, 1.23538", \
-            "0.0149795, 0.0197298, 0.0307855, 0.0565337, 0.115738, 0.249584, 0.55207, 1.23513", \
-            "0.0151579, 0.0198679, 0.0308696, 0.0565768, 0.115742, 0.249613, 0.552071, 1.23535", \
-            "0.016364, 0.0209209, 0.0315162, 0.0568012, 0.115752, 0.249618, 0.551956, 1.23516", \
-            "0.0185267, 0.022727, 0.0328229, 0.0575997, 0.11608, 0.24966, 0.551976, 1.23542", \
-            "0.0221231, 0.026063, 0.0352805, 0.0587436, 0.116574, 0.249892, 0.552197, 1.23537", \
-            "0.0273541, 0.0314602, 0.0401003, 0.0615086, 0.117373, 0.250396, 0.552429, 1.23541", \
-            "0.0343395, 0.0393275, 0.0483557, 0.0678072, 0.120157, 0.251192, 0.553118, 1.2353", \
-            "0.0435537, 0.0498752, 0.0608731, 0.0802713, 0.127782, 0.254396, 0.554674, 1.23618" \
+            "0.0139641, 0.0180536, 0.0275878, 0.0499325, 0.101541, 0.218689, 0.483372, 1.08104", \
+            "0.0139646, 0.0180616, 0.0275917, 0.0499204, 0.101581, 0.218684, 0.483385, 1.0807", \
+            "0.013979, 0.0180859, 0.0275923, 0.0499288, 0.101582, 0.218678, 0.483383, 1.08069", \
+            "0.0141597, 0.0182334, 0.0276951, 0.0499669, 0.101581, 0.218668, 0.483348, 1.08078", \
+            "0.015548, 0.0194181, 0.0284681, 0.0502709, 0.101581, 0.218616, 0.483327, 1.08109", \
+            "0.0180489, 0.0215956, 0.0300715, 0.0512414, 0.101995, 0.218718, 0.483295, 1.08078", \
+            "0.0218765, 0.0253448, 0.0331047, 0.0528122, 0.102635, 0.219126, 0.483458, 1.08085", \
+            "0.0270528, 0.0310741, 0.0386316, 0.0564771, 0.103956, 0.219629, 0.483711, 1.08104", \
+            "0.0337848, 0.038788, 0.0474713, 0.0641863, 0.107967, 0.220971, 0.484464, 1.08122", \
+            "0.0425505, 0.0489448, 0.0599632, 0.078014, 0.117783, 0.225552, 0.487199, 1.08248" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -178,16 +178,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0506154, 0.0542634, 0.061147, 0.0739108, 0.098858, 0.151997, 0.271021, 0.539574", \
-            "0.0532478, 0.0568883, 0.0637661, 0.0765318, 0.101486, 0.154637, 0.273658, 0.542217", \
-            "0.0581875, 0.0618124, 0.068677, 0.0814478, 0.106423, 0.159578, 0.278611, 0.547175", \
-            "0.0672261, 0.0708333, 0.0776875, 0.090479, 0.1155, 0.168707, 0.287759, 0.556323", \
-            "0.082454, 0.0861342, 0.0930805, 0.10598, 0.1311, 0.18436, 0.303435, 0.571972", \
-            "0.102769, 0.106868, 0.114443, 0.12815, 0.15396, 0.207344, 0.326411, 0.59498", \
-            "0.128125, 0.132887, 0.141421, 0.156209, 0.183097, 0.237479, 0.356596, 0.625136", \
-            "0.159137, 0.164753, 0.174785, 0.191457, 0.219955, 0.275037, 0.394944, 0.663488", \
-            "0.198138, 0.204711, 0.216508, 0.235979, 0.267245, 0.32389, 0.443688, 0.713017", \
-            "0.249529, 0.25719, 0.271057, 0.294146, 0.330215, 0.390157, 0.510745, 0.779655" \
+            "0.0481946, 0.0518869, 0.0589114, 0.0720706, 0.0982129, 0.154588, 0.281109, 0.566754", \
+            "0.0507192, 0.0544057, 0.0614223, 0.074585, 0.100739, 0.157126, 0.283643, 0.569351", \
+            "0.0554177, 0.0590881, 0.0660882, 0.0792592, 0.105439, 0.161846, 0.288444, 0.574058", \
+            "0.0639174, 0.0675675, 0.0745598, 0.0877608, 0.113997, 0.170458, 0.29701, 0.582717", \
+            "0.0772333, 0.0810553, 0.0882371, 0.101609, 0.12797, 0.184479, 0.311152, 0.596812", \
+            "0.0935495, 0.0977116, 0.105505, 0.119749, 0.146961, 0.203629, 0.33027, 0.615929", \
+            "0.112283, 0.116988, 0.12562, 0.140867, 0.169012, 0.226645, 0.353417, 0.639103", \
+            "0.132559, 0.13799, 0.147844, 0.164671, 0.19425, 0.25242, 0.379899, 0.66555", \
+            "0.154072, 0.160327, 0.171713, 0.190898, 0.222766, 0.282245, 0.409627, 0.696148", \
+            "0.176193, 0.183456, 0.196713, 0.219168, 0.255148, 0.317593, 0.445718, 0.731781" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0122423, 0.0151298, 0.0211378, 0.034005, 0.0630633, 0.130852, 0.286877, 0.640333", \
-            "0.0122494, 0.0151337, 0.0211452, 0.0340093, 0.0630667, 0.130816, 0.286882, 0.640306", \
-            "0.0122677, 0.0151575, 0.0211694, 0.0340238, 0.0630698, 0.130829, 0.286878, 0.640322", \
-            "0.0123299, 0.0152258, 0.0212345, 0.0340638, 0.0630724, 0.130817, 0.286879, 0.640349", \
-            "0.0131267, 0.0159076, 0.02175, 0.0343737, 0.0632002, 0.130841, 0.286879, 0.640262", \
-            "0.015462, 0.0183067, 0.0241502, 0.0365515, 0.0645261, 0.131174, 0.28689, 0.640259", \
-            "0.0190894, 0.0220648, 0.0278248, 0.0397658, 0.0672515, 0.132955, 0.287333, 0.640341", \
-            "0.0239392, 0.027316, 0.0334529, 0.0450853, 0.0711494, 0.135184, 0.288718, 0.640772", \
-            "0.0299715, 0.0338673, 0.0409023, 0.0530522, 0.0776721, 0.138625, 0.290154, 0.642046", \
-            "0.0380444, 0.0425011, 0.0507084, 0.064465, 0.0887007, 0.145719, 0.292574, 0.643281" \
+            "0.0121639, 0.0151522, 0.0214272, 0.0350343, 0.0661269, 0.138529, 0.304492, 0.679855", \
+            "0.0121669, 0.0151662, 0.021441, 0.03504, 0.066121, 0.138534, 0.304492, 0.679723", \
+            "0.0121885, 0.0151923, 0.0214672, 0.035059, 0.0661304, 0.138514, 0.30451, 0.679821", \
+            "0.0122769, 0.0152818, 0.0215544, 0.0351104, 0.0661402, 0.138519, 0.304494, 0.679843", \
+            "0.0134057, 0.0163347, 0.0223903, 0.0355921, 0.0663229, 0.13857, 0.304464, 0.67984", \
+            "0.0155156, 0.0185536, 0.0247414, 0.0379576, 0.0678781, 0.138961, 0.30448, 0.679897", \
+            "0.0187946, 0.0219196, 0.0281037, 0.0409742, 0.0703968, 0.140737, 0.305052, 0.679877", \
+            "0.0232175, 0.0266449, 0.0330827, 0.0456598, 0.0738469, 0.142653, 0.306449, 0.68045", \
+            "0.0288642, 0.0327083, 0.0398107, 0.0525813, 0.0794807, 0.14559, 0.30763, 0.681578", \
+            "0.0366454, 0.041019, 0.0491041, 0.0631349, 0.0894096, 0.152055, 0.310011, 0.682964" \
           );
         }
       }

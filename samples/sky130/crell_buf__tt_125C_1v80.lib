@@ -84,13 +84,13 @@ library ("crell_buf__tt_125C_1v80") {
   }
   cell ("crell_buf") {
     area : 1.9856;
-    cell_leakage_power : 37.6511;
+    cell_leakage_power : 114.573;
     leakage_power () {
-      value : 51.744;
+      value : 161.442;
       when : "!A";
     }
     leakage_power () {
-      value : 23.5582;
+      value : 67.7032;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -113,9 +113,9 @@ library ("crell_buf__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00143589;
-      rise_capacitance : 0.00143678;
-      fall_capacitance : 0.00143499;
+      capacitance : 0.00145312;
+      rise_capacitance : 0.00145384;
+      fall_capacitance : 0.00145239;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -138,16 +138,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0433224, 0.0473774, 0.0556067, 0.0725826, 0.109404, 0.19154, 0.37657, 0.794243", \
-            "0.0456819, 0.0497347, 0.0579448, 0.0749165, 0.111752, 0.193901, 0.378964, 0.796719", \
-            "0.0500106, 0.0540318, 0.0622031, 0.0791522, 0.116007, 0.198188, 0.383289, 0.800989", \
-            "0.0576217, 0.0615959, 0.0696895, 0.0865715, 0.123437, 0.205678, 0.390819, 0.808591", \
-            "0.0684145, 0.0725709, 0.080853, 0.0977555, 0.134555, 0.216828, 0.402021, 0.819751", \
-            "0.081636, 0.086151, 0.0948108, 0.111986, 0.148948, 0.231171, 0.416348, 0.834252", \
-            "0.0976809, 0.102896, 0.1124, 0.130165, 0.16715, 0.249592, 0.434748, 0.85257", \
-            "0.116816, 0.122947, 0.134055, 0.153319, 0.19096, 0.273496, 0.458921, 0.87664", \
-            "0.139368, 0.146468, 0.159659, 0.182008, 0.221618, 0.30529, 0.491501, 0.909438", \
-            "0.16554, 0.173654, 0.189117, 0.216032, 0.260397, 0.346605, 0.536079, 0.955782" \
+            "0.0430738, 0.0468463, 0.0543756, 0.0696336, 0.102421, 0.175489, 0.340121, 0.711788", \
+            "0.0454847, 0.0492502, 0.0567666, 0.0720239, 0.104814, 0.177902, 0.34256, 0.714189", \
+            "0.049946, 0.0536881, 0.0611672, 0.0764012, 0.109214, 0.182331, 0.34698, 0.718649", \
+            "0.0579194, 0.0616197, 0.0690309, 0.0842022, 0.117018, 0.190173, 0.354884, 0.726607", \
+            "0.0697906, 0.0736939, 0.08132, 0.096542, 0.129298, 0.20244, 0.367198, 0.738949", \
+            "0.085116, 0.0894659, 0.0975846, 0.113203, 0.146148, 0.219255, 0.383995, 0.755653", \
+            "0.105069, 0.110189, 0.119358, 0.135811, 0.168972, 0.242302, 0.406945, 0.778727", \
+            "0.131529, 0.137516, 0.14841, 0.166783, 0.200978, 0.27466, 0.43966, 0.811308", \
+            "0.167576, 0.17447, 0.187366, 0.209224, 0.246074, 0.321197, 0.487565, 0.859488", \
+            "0.21829, 0.226172, 0.241209, 0.267572, 0.310285, 0.388547, 0.558571, 0.933507" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -158,16 +158,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0157373, 0.0200795, 0.0300964, 0.053595, 0.108228, 0.232487, 0.513241, 1.14748", \
-            "0.0157378, 0.0200927, 0.0300899, 0.0536098, 0.108227, 0.232508, 0.51337, 1.14757", \
-            "0.0157634, 0.0201159, 0.0301321, 0.0536176, 0.108222, 0.232376, 0.513359, 1.1477", \
-            "0.0160079, 0.0203247, 0.0302678, 0.0536602, 0.108243, 0.232454, 0.51336, 1.14771", \
-            "0.0175886, 0.0217588, 0.0312704, 0.054104, 0.10832, 0.23253, 0.513378, 1.14706", \
-            "0.020152, 0.0240927, 0.0331743, 0.0553895, 0.108868, 0.232586, 0.513325, 1.14775", \
-            "0.0238841, 0.0279914, 0.0366595, 0.0575232, 0.109873, 0.233118, 0.513429, 1.14765", \
-            "0.0287107, 0.0335888, 0.0425943, 0.0622233, 0.112256, 0.234149, 0.513833, 1.14752", \
-            "0.0349851, 0.0408379, 0.051435, 0.0709836, 0.118201, 0.237743, 0.515935, 1.14834", \
-            "0.0437171, 0.0504607, 0.0632574, 0.0851674, 0.130293, 0.245934, 0.52282, 1.15164" \
+            "0.0152125, 0.0190912, 0.0279897, 0.0489536, 0.0980107, 0.209993, 0.463379, 1.03567", \
+            "0.015203, 0.0190998, 0.0280004, 0.04897, 0.0980071, 0.209928, 0.463371, 1.03566", \
+            "0.0152225, 0.0191204, 0.0280216, 0.0489925, 0.097967, 0.210051, 0.46338, 1.03567", \
+            "0.015463, 0.0193313, 0.0281861, 0.0490661, 0.0980308, 0.209961, 0.463385, 1.0356", \
+            "0.017242, 0.0209014, 0.0292905, 0.0495764, 0.0980921, 0.210052, 0.463399, 1.03563", \
+            "0.0200222, 0.0236176, 0.0315702, 0.0511024, 0.0987455, 0.210168, 0.463439, 1.0356", \
+            "0.0239208, 0.0278397, 0.0356626, 0.0538302, 0.100189, 0.210776, 0.463538, 1.03559", \
+            "0.0287781, 0.0336008, 0.0422041, 0.0595843, 0.103402, 0.212306, 0.464353, 1.03533", \
+            "0.0351694, 0.0409453, 0.0514206, 0.06951, 0.110711, 0.216897, 0.467005, 1.03666", \
+            "0.0443329, 0.0507755, 0.0633881, 0.0847817, 0.124976, 0.226648, 0.475356, 1.04185" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -178,16 +178,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.049487, 0.0534331, 0.0610119, 0.0752594, 0.103508, 0.164339, 0.300877, 0.608969", \
-            "0.0516927, 0.0556313, 0.0632041, 0.0774543, 0.10571, 0.166549, 0.303093, 0.611087", \
-            "0.0558929, 0.0598127, 0.0673691, 0.0816291, 0.109912, 0.170773, 0.307336, 0.615448", \
-            "0.0635223, 0.067419, 0.0749627, 0.0892505, 0.117592, 0.178501, 0.315092, 0.623219", \
-            "0.0749606, 0.0790562, 0.0868429, 0.101345, 0.129818, 0.190784, 0.327357, 0.635444", \
-            "0.0885159, 0.0928779, 0.101207, 0.116602, 0.146028, 0.207145, 0.343714, 0.651842", \
-            "0.104342, 0.109121, 0.11811, 0.134401, 0.164733, 0.226838, 0.363586, 0.671585", \
-            "0.123054, 0.128392, 0.138304, 0.155886, 0.187568, 0.250204, 0.387678, 0.695691", \
-            "0.145285, 0.15135, 0.162576, 0.18219, 0.216257, 0.280635, 0.418135, 0.727089", \
-            "0.170852, 0.177844, 0.19085, 0.213508, 0.251784, 0.320481, 0.460655, 0.76968" \
+            "0.0480996, 0.0521077, 0.0598657, 0.0746392, 0.104352, 0.16888, 0.313968, 0.641309", \
+            "0.0502172, 0.0542151, 0.0619642, 0.0767428, 0.106467, 0.171018, 0.316019, 0.64345", \
+            "0.0542021, 0.0581797, 0.065914, 0.0807038, 0.110464, 0.175043, 0.320138, 0.647497", \
+            "0.061246, 0.0651968, 0.0729209, 0.0877408, 0.11757, 0.182197, 0.327261, 0.654727", \
+            "0.0708465, 0.0750218, 0.0830977, 0.0982118, 0.128185, 0.192867, 0.338038, 0.66533", \
+            "0.0811195, 0.0855427, 0.0940819, 0.110067, 0.141051, 0.205936, 0.351042, 0.678277", \
+            "0.0915617, 0.0963184, 0.105416, 0.12222, 0.154005, 0.219822, 0.365184, 0.692488", \
+            "0.101337, 0.10658, 0.116446, 0.134368, 0.167414, 0.233662, 0.37969, 0.707024", \
+            "0.108216, 0.114118, 0.125185, 0.144907, 0.180223, 0.24827, 0.394387, 0.722572", \
+            "0.106992, 0.113786, 0.126532, 0.149054, 0.188284, 0.26096, 0.410213, 0.738525" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0133258, 0.0166366, 0.0235933, 0.0385622, 0.0727409, 0.152454, 0.335237, 0.748503", \
-            "0.0133344, 0.0166494, 0.0235959, 0.0385688, 0.0727238, 0.152447, 0.335238, 0.74878", \
-            "0.0133609, 0.0166783, 0.0236377, 0.0385791, 0.0727404, 0.152422, 0.335161, 0.748567", \
-            "0.0134903, 0.0168189, 0.023745, 0.0386564, 0.0727547, 0.152426, 0.335179, 0.748655", \
-            "0.0148744, 0.0181447, 0.02488, 0.0393455, 0.0730328, 0.152467, 0.335242, 0.748708", \
-            "0.016967, 0.0203416, 0.0272789, 0.0418881, 0.0748183, 0.152951, 0.335238, 0.748527", \
-            "0.0200031, 0.0234422, 0.0304101, 0.0448083, 0.0773333, 0.154742, 0.335792, 0.748852", \
-            "0.0241418, 0.0277605, 0.0348655, 0.0491368, 0.0806892, 0.156646, 0.337111, 0.749237", \
-            "0.0300499, 0.0340298, 0.0415869, 0.0560679, 0.0868619, 0.16035, 0.338625, 0.750527", \
-            "0.0387706, 0.0432954, 0.0517563, 0.0672671, 0.0982478, 0.16981, 0.343679, 0.75246" \
+            "0.0134172, 0.0168512, 0.0241121, 0.039945, 0.076391, 0.161181, 0.355078, 0.793291", \
+            "0.0134264, 0.0168633, 0.0241256, 0.0399537, 0.0763992, 0.161198, 0.355051, 0.793257", \
+            "0.0134572, 0.0169005, 0.0241635, 0.0399946, 0.0763984, 0.161208, 0.355036, 0.79331", \
+            "0.0136466, 0.0170827, 0.0243199, 0.0400895, 0.0764404, 0.161213, 0.355048, 0.793248", \
+            "0.0152045, 0.0186656, 0.0257225, 0.0409867, 0.0767562, 0.161244, 0.355081, 0.793286", \
+            "0.0172194, 0.0207562, 0.028058, 0.0435348, 0.0786725, 0.161837, 0.355063, 0.793288", \
+            "0.0200267, 0.0236275, 0.030969, 0.0463314, 0.0810334, 0.163558, 0.355696, 0.793327", \
+            "0.0239989, 0.0277107, 0.0351386, 0.0504063, 0.0842472, 0.165336, 0.357023, 0.793864", \
+            "0.0299065, 0.0339212, 0.0416903, 0.0570921, 0.0904486, 0.169178, 0.358593, 0.79509", \
+            "0.0387774, 0.0433232, 0.0518936, 0.0680654, 0.101827, 0.179503, 0.364501, 0.797347" \
           );
         }
       }

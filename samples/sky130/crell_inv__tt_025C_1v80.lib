@@ -84,13 +84,13 @@ library ("crell_inv__tt_025C_1v80") {
   }
   cell ("crell_inv") {
     area : 1.2045;
-    cell_leakage_power : 0.252307;
+    cell_leakage_power : 1.34556;
     leakage_power () {
-      value : 0.000204942;
+      value : 8.08353e-05;
       when : "!A";
     }
     leakage_power () {
-      value : 0.504409;
+      value : 2.69103;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -113,9 +113,9 @@ library ("crell_inv__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00212986;
-      rise_capacitance : 0.00213073;
-      fall_capacitance : 0.00212898;
+      capacitance : 0.00216138;
+      rise_capacitance : 0.00216218;
+      fall_capacitance : 0.00216058;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -138,16 +138,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0164817, 0.0203509, 0.0287506, 0.0469922, 0.0873312, 0.177713, 0.381557, 0.84176", \
-            "0.0191916, 0.0229453, 0.0312627, 0.0495762, 0.0900489, 0.18051, 0.384358, 0.84453", \
-            "0.0242112, 0.0279923, 0.0361147, 0.0543404, 0.0948599, 0.185482, 0.389417, 0.849661", \
-            "0.0303238, 0.0356539, 0.0451365, 0.0630381, 0.103505, 0.194162, 0.398243, 0.858617", \
-            "0.0378114, 0.0450206, 0.0578365, 0.0789254, 0.118986, 0.209579, 0.413736, 0.874159", \
-            "0.0468665, 0.0564421, 0.0736776, 0.102139, 0.146804, 0.236858, 0.440859, 0.901109", \
-            "0.0582968, 0.0704898, 0.0931131, 0.131284, 0.191034, 0.285342, 0.488637, 0.948779", \
-            "0.0736113, 0.0887499, 0.117312, 0.167242, 0.247513, 0.368706, 0.573135, 1.03239", \
-            "0.0950042, 0.11352, 0.148859, 0.212001, 0.317521, 0.480559, 0.722848, 1.17936", \
-            "0.12602, 0.148453, 0.191725, 0.269937, 0.404365, 0.620584, 0.94642, 1.43946" \
+            "0.0147768, 0.0181137, 0.0253655, 0.0411307, 0.0760277, 0.154221, 0.330547, 0.728689", \
+            "0.0173826, 0.020616, 0.0277941, 0.0435979, 0.0785959, 0.156883, 0.333296, 0.731362", \
+            "0.02156, 0.0254108, 0.0324113, 0.0481277, 0.0831679, 0.161534, 0.338006, 0.736224", \
+            "0.0261092, 0.0312861, 0.0405074, 0.0564044, 0.0913529, 0.169774, 0.346271, 0.744554", \
+            "0.0309213, 0.0379149, 0.0503913, 0.0708592, 0.106006, 0.184277, 0.360868, 0.759126", \
+            "0.03563, 0.0448004, 0.0614931, 0.0891704, 0.132135, 0.210056, 0.386373, 0.784615", \
+            "0.0400512, 0.0515418, 0.0730956, 0.11005, 0.168072, 0.25583, 0.431442, 0.829364", \
+            "0.0436141, 0.0577611, 0.0846835, 0.132241, 0.209921, 0.327595, 0.51115, 0.908088", \
+            "0.0448885, 0.0622067, 0.0952759, 0.15478, 0.255541, 0.413874, 0.648429, 1.04683", \
+            "0.0411031, 0.0621825, 0.102737, 0.176065, 0.302665, 0.510203, 0.826839, 1.29196" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -158,16 +158,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0127795, 0.0179253, 0.0295533, 0.0558054, 0.115134, 0.248926, 0.551484, 1.2347", \
-            "0.0129221, 0.0179162, 0.0295561, 0.0558054, 0.115132, 0.249009, 0.551448, 1.23454", \
-            "0.0155974, 0.019563, 0.0298469, 0.0558087, 0.115107, 0.249007, 0.551492, 1.23445", \
-            "0.0217868, 0.0252463, 0.0335636, 0.0565396, 0.115131, 0.248978, 0.551369, 1.23446", \
-            "0.0295263, 0.0346941, 0.0438546, 0.0627187, 0.11585, 0.249011, 0.551507, 1.23478", \
-            "0.0403538, 0.0474011, 0.0597056, 0.0798431, 0.124785, 0.249132, 0.551432, 1.23457", \
-            "0.0550702, 0.0645716, 0.081515, 0.108742, 0.151969, 0.259907, 0.551514, 1.23437", \
-            "0.0763438, 0.0883265, 0.11092, 0.148464, 0.205311, 0.301027, 0.560791, 1.23473", \
-            "0.109449, 0.123774, 0.151853, 0.201786, 0.280311, 0.395378, 0.617487, 1.23863", \
-            "0.163702, 0.180005, 0.213334, 0.275729, 0.381314, 0.538878, 0.770983, 1.30771" \
+            "0.0113973, 0.01589, 0.0260561, 0.0490371, 0.100915, 0.218008, 0.482735, 1.0804", \
+            "0.0119554, 0.0159682, 0.0260673, 0.049041, 0.100924, 0.217987, 0.482544, 1.07981", \
+            "0.0152815, 0.0184324, 0.0269339, 0.0490422, 0.100934, 0.218081, 0.482698, 1.08024", \
+            "0.0212769, 0.0251221, 0.0317558, 0.0507303, 0.100925, 0.217994, 0.48275, 1.08039", \
+            "0.0287864, 0.0338365, 0.0428283, 0.0588372, 0.103077, 0.218076, 0.482538, 1.08039", \
+            "0.0389256, 0.0459318, 0.0581419, 0.0780014, 0.115338, 0.21964, 0.482751, 1.08048", \
+            "0.0527673, 0.0619948, 0.0788162, 0.105871, 0.147447, 0.236247, 0.482895, 1.08049", \
+            "0.0733404, 0.0846981, 0.106369, 0.143535, 0.200003, 0.286317, 0.501578, 1.08047", \
+            "0.106034, 0.119283, 0.145628, 0.193713, 0.271489, 0.384942, 0.575241, 1.09435", \
+            "0.15994, 0.174941, 0.205618, 0.264275, 0.366348, 0.523301, 0.74878, 1.19431" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -178,16 +178,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0122154, 0.0144604, 0.0192967, 0.0298388, 0.0532891, 0.105976, 0.224902, 0.493416", \
-            "0.0148197, 0.0170559, 0.0219326, 0.0325412, 0.0560525, 0.108763, 0.227673, 0.496155", \
-            "0.018237, 0.0212728, 0.0266835, 0.0373186, 0.0608981, 0.113657, 0.232616, 0.501158", \
-            "0.0221247, 0.0262489, 0.0336229, 0.0458441, 0.0694244, 0.122208, 0.241197, 0.509678", \
-            "0.0263215, 0.0318604, 0.0418613, 0.0583848, 0.0845055, 0.137253, 0.256216, 0.524715", \
-            "0.0304749, 0.0378347, 0.0511642, 0.0734386, 0.108309, 0.163701, 0.282549, 0.551003", \
-            "0.0337674, 0.0434619, 0.06109, 0.0907714, 0.137603, 0.208762, 0.328812, 0.597053", \
-            "0.0345826, 0.0473158, 0.0704579, 0.109584, 0.172071, 0.267429, 0.410254, 0.677725", \
-            "0.0299062, 0.046341, 0.076553, 0.127888, 0.210599, 0.337812, 0.529116, 0.819502", \
-            "0.0144644, 0.0353695, 0.0742822, 0.141239, 0.249569, 0.418287, 0.674177, 1.05381" \
+            "0.0129406, 0.0153521, 0.0205336, 0.0317898, 0.0567646, 0.11281, 0.239242, 0.524849", \
+            "0.0156059, 0.0180047, 0.0232248, 0.0345531, 0.0595944, 0.115694, 0.242202, 0.527783", \
+            "0.0195512, 0.0226112, 0.0281138, 0.0394826, 0.0646024, 0.120765, 0.247291, 0.532874", \
+            "0.0242861, 0.0284208, 0.0358651, 0.0482825, 0.0734151, 0.129639, 0.256204, 0.541783", \
+            "0.0301089, 0.0355964, 0.0455637, 0.0622083, 0.0890433, 0.145203, 0.271776, 0.557431", \
+            "0.0373391, 0.0445444, 0.0576925, 0.0798783, 0.115026, 0.172673, 0.299139, 0.584684", \
+            "0.0463351, 0.0557485, 0.0729254, 0.102146, 0.148945, 0.220577, 0.347164, 0.632453", \
+            "0.05748, 0.0696615, 0.09204, 0.130159, 0.191779, 0.287278, 0.431744, 0.716272", \
+            "0.0714004, 0.0870013, 0.115917, 0.165469, 0.246023, 0.372027, 0.564068, 0.863589", \
+            "0.0891463, 0.108799, 0.145641, 0.209691, 0.314424, 0.479717, 0.733763, 1.11564" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.00652692, 0.00917671, 0.0151788, 0.0287487, 0.0594335, 0.128685, 0.285165, 0.638592", \
-            "0.00724216, 0.00951223, 0.0151777, 0.0287489, 0.0594376, 0.128667, 0.285106, 0.638473", \
-            "0.00994283, 0.0119252, 0.0165531, 0.0288874, 0.0594321, 0.128699, 0.28517, 0.638581", \
-            "0.0138817, 0.016558, 0.0214783, 0.0316257, 0.0596304, 0.128651, 0.285142, 0.638445", \
-            "0.0196626, 0.0232242, 0.0295753, 0.0403674, 0.0638422, 0.128702, 0.285144, 0.638487", \
-            "0.0281576, 0.0328505, 0.0412862, 0.0552889, 0.0781399, 0.133861, 0.285102, 0.638548", \
-            "0.0410798, 0.0471406, 0.0581175, 0.076618, 0.106127, 0.155576, 0.289428, 0.638602", \
-            "0.0612001, 0.0689959, 0.083125, 0.107125, 0.145867, 0.206346, 0.319458, 0.640108", \
-            "0.09332, 0.103176, 0.121352, 0.152334, 0.202839, 0.281896, 0.404013, 0.675898", \
-            "0.145849, 0.157812, 0.180918, 0.22081, 0.285914, 0.389166, 0.54876, 0.801902" \
+            "0.00690451, 0.00971944, 0.0160957, 0.0305013, 0.0631066, 0.136642, 0.302783, 0.678282", \
+            "0.00740579, 0.00989513, 0.0160953, 0.0305102, 0.0631006, 0.136622, 0.302841, 0.678286", \
+            "0.0100225, 0.012008, 0.0170965, 0.0305154, 0.0630879, 0.13663, 0.302816, 0.678269", \
+            "0.0139641, 0.0166952, 0.0216015, 0.0327356, 0.0631225, 0.13662, 0.302797, 0.678032", \
+            "0.0196987, 0.0232925, 0.0297961, 0.0407243, 0.0664104, 0.136647, 0.302862, 0.678248", \
+            "0.028224, 0.0328985, 0.0413734, 0.0556806, 0.0792485, 0.140355, 0.302782, 0.678218", \
+            "0.0413234, 0.0473048, 0.0582016, 0.0767846, 0.106763, 0.159322, 0.305476, 0.678076", \
+            "0.0617993, 0.0695049, 0.0834868, 0.107306, 0.146284, 0.207742, 0.33083, 0.678503", \
+            "0.0944772, 0.104193, 0.122192, 0.152857, 0.202971, 0.282767, 0.407617, 0.707125", \
+            "0.148092, 0.159911, 0.182718, 0.222273, 0.286518, 0.389418, 0.551252, 0.818296" \
           );
         }
       }

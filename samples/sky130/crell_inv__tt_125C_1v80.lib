@@ -84,13 +84,13 @@ library ("crell_inv__tt_125C_1v80") {
   }
   cell ("crell_inv") {
     area : 1.2045;
-    cell_leakage_power : 25.8877;
+    cell_leakage_power : 80.7294;
     leakage_power () {
-      value : 0.0616997;
+      value : 0.0391319;
       when : "!A";
     }
     leakage_power () {
-      value : 51.7137;
+      value : 161.42;
       when : "A";
     }
     pg_pin ("VGND") {
@@ -113,9 +113,9 @@ library ("crell_inv__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00221026;
-      rise_capacitance : 0.00221208;
-      fall_capacitance : 0.00220845;
+      capacitance : 0.00223559;
+      rise_capacitance : 0.00223741;
+      fall_capacitance : 0.00223376;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -138,16 +138,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0152321, 0.0187314, 0.0263421, 0.0428827, 0.0794919, 0.161523, 0.346547, 0.764247", \
-            "0.0175711, 0.0209479, 0.0284757, 0.0450423, 0.0817576, 0.16387, 0.348932, 0.766627", \
-            "0.0212677, 0.0253124, 0.0326279, 0.0490758, 0.0858059, 0.167998, 0.353136, 0.770806", \
-            "0.0250118, 0.0303025, 0.0398995, 0.0565644, 0.093124, 0.175314, 0.360478, 0.778236", \
-            "0.0290403, 0.0358352, 0.048362, 0.0695974, 0.106395, 0.188326, 0.373409, 0.791206", \
-            "0.0335824, 0.0419576, 0.0578197, 0.0854789, 0.130191, 0.211636, 0.396315, 0.813838", \
-            "0.038756, 0.0489724, 0.0684574, 0.103453, 0.161832, 0.25347, 0.437016, 0.853844", \
-            "0.0442298, 0.0567938, 0.0806587, 0.123687, 0.197962, 0.31767, 0.50965, 0.924782", \
-            "0.0492004, 0.0646696, 0.0940533, 0.146916, 0.238766, 0.392564, 0.634244, 1.05068", \
-            "0.0524113, 0.0711884, 0.107407, 0.17262, 0.285478, 0.477421, 0.791062, 1.2751" \
+            "0.0139107, 0.0170121, 0.0237589, 0.0384479, 0.0709981, 0.143948, 0.308568, 0.68011", \
+            "0.0161642, 0.0191486, 0.025816, 0.0405187, 0.0731441, 0.146177, 0.310784, 0.682431", \
+            "0.0189726, 0.0228875, 0.0297835, 0.0443635, 0.076986, 0.150077, 0.314733, 0.686338", \
+            "0.0213718, 0.0265155, 0.0358357, 0.0514663, 0.0839225, 0.156973, 0.321644, 0.693294", \
+            "0.0231886, 0.0297462, 0.0419156, 0.0625345, 0.0964783, 0.169261, 0.333847, 0.705443", \
+            "0.0240723, 0.0321124, 0.0474019, 0.0742277, 0.117625, 0.19126, 0.355413, 0.72679", \
+            "0.0229733, 0.0328168, 0.0515097, 0.0852205, 0.14186, 0.230392, 0.393761, 0.764467", \
+            "0.0175517, 0.0296547, 0.0526555, 0.0940191, 0.165617, 0.281851, 0.46216, 0.831171", \
+            "0.00356029, 0.0184876, 0.0469146, 0.097799, 0.186107, 0.334724, 0.569452, 0.949836", \
+            "-0.0262246, -0.00798501, 0.0270558, 0.0901566, 0.19881, 0.383116, 0.687128, 1.1566" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -158,16 +158,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0124333, 0.0172145, 0.0280124, 0.0523856, 0.107433, 0.231758, 0.512562, 1.14681", \
-            "0.0130491, 0.0172896, 0.0279927, 0.0523768, 0.107477, 0.231775, 0.512602, 1.14698", \
-            "0.0165904, 0.0199779, 0.0290125, 0.0523907, 0.107441, 0.231765, 0.512614, 1.14709", \
-            "0.0226068, 0.0269181, 0.0341298, 0.0543534, 0.107459, 0.231773, 0.51257, 1.14698", \
-            "0.0292834, 0.0349409, 0.0451677, 0.0628499, 0.109927, 0.23177, 0.512629, 1.14682", \
-            "0.0385376, 0.0457367, 0.0591519, 0.0817181, 0.12294, 0.233723, 0.512574, 1.14636", \
-            "0.0524983, 0.0611435, 0.0778335, 0.107369, 0.154864, 0.251575, 0.512958, 1.14703", \
-            "0.0744895, 0.0846627, 0.10467, 0.141559, 0.20382, 0.302176, 0.533923, 1.14682", \
-            "0.11008, 0.121977, 0.145648, 0.19016, 0.268778, 0.396276, 0.610427, 1.16314", \
-            "0.168983, 0.182639, 0.210297, 0.263175, 0.358709, 0.522612, 0.779212, 1.26921" \
+            "0.0114258, 0.0157296, 0.0254742, 0.0474621, 0.097152, 0.209262, 0.462455, 1.03466", \
+            "0.0124796, 0.0161463, 0.0254744, 0.0474595, 0.097082, 0.209263, 0.462542, 1.03467", \
+            "0.016594, 0.0193753, 0.0271182, 0.0474721, 0.0971312, 0.209252, 0.462608, 1.03466", \
+            "0.0222231, 0.0263778, 0.0331598, 0.0505906, 0.0971506, 0.209247, 0.462612, 1.03481", \
+            "0.028765, 0.0343214, 0.0442549, 0.0606262, 0.101442, 0.209227, 0.462271, 1.03481", \
+            "0.0379419, 0.0448879, 0.0580027, 0.0800295, 0.117142, 0.213586, 0.462613, 1.0348", \
+            "0.0520256, 0.0602894, 0.0763499, 0.105231, 0.15146, 0.236432, 0.464904, 1.03463", \
+            "0.0743952, 0.0840601, 0.103261, 0.138797, 0.199587, 0.293889, 0.494705, 1.03475", \
+            "0.110516, 0.122002, 0.144756, 0.187222, 0.263359, 0.388043, 0.584373, 1.06637", \
+            "0.170701, 0.183479, 0.210277, 0.260897, 0.352376, 0.511548, 0.762651, 1.19853" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -178,16 +178,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0136339, 0.0162151, 0.0218026, 0.0339504, 0.0608806, 0.121351, 0.25779, 0.565828", \
-            "0.0160341, 0.0186021, 0.0242086, 0.0364327, 0.063457, 0.123963, 0.260403, 0.568493", \
-            "0.0195425, 0.022791, 0.0286556, 0.0408902, 0.0679805, 0.128549, 0.265003, 0.573126", \
-            "0.0234672, 0.0277673, 0.0356301, 0.0489199, 0.0759885, 0.136586, 0.273089, 0.581093", \
-            "0.0281376, 0.0336945, 0.0439743, 0.0614983, 0.0902708, 0.150792, 0.287274, 0.595335", \
-            "0.0336881, 0.0408451, 0.0540535, 0.0768795, 0.114002, 0.175903, 0.312194, 0.620157", \
-            "0.0401188, 0.0492661, 0.0662228, 0.0955822, 0.143819, 0.219927, 0.356115, 0.663681", \
-            "0.0474247, 0.059032, 0.080654, 0.118324, 0.180454, 0.279539, 0.433838, 0.740237", \
-            "0.0555398, 0.0700507, 0.0973466, 0.145274, 0.225094, 0.353167, 0.55411, 0.875397", \
-            "0.0643862, 0.0822236, 0.116248, 0.176746, 0.278494, 0.4429, 0.703149, 1.10691" \
+            "0.0144573, 0.017222, 0.0231929, 0.0361235, 0.0647961, 0.129067, 0.274017, 0.601216", \
+            "0.01693, 0.0196717, 0.0256559, 0.0386945, 0.0674329, 0.131738, 0.27674, 0.603943", \
+            "0.0209506, 0.0242304, 0.0302618, 0.0432862, 0.0721249, 0.136519, 0.281463, 0.608881", \
+            "0.0258397, 0.0301357, 0.0380349, 0.0516403, 0.0804351, 0.144873, 0.289878, 0.617187", \
+            "0.0323144, 0.037826, 0.0480472, 0.0656145, 0.0953103, 0.159644, 0.304718, 0.631985", \
+            "0.0411016, 0.0481412, 0.0612332, 0.0839085, 0.121141, 0.18583, 0.330628, 0.657809", \
+            "0.0532997, 0.062283, 0.0790013, 0.10808, 0.156135, 0.232463, 0.376475, 0.703269", \
+            "0.0709369, 0.0822335, 0.103443, 0.140483, 0.20207, 0.300855, 0.457696, 0.782957", \
+            "0.0974031, 0.111437, 0.138029, 0.184897, 0.26356, 0.390459, 0.591389, 0.924247", \
+            "0.138693, 0.155793, 0.188639, 0.247549, 0.347187, 0.509694, 0.768271, 1.17274" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_inv__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.00770823, 0.0108098, 0.0178261, 0.0337055, 0.0696199, 0.150634, 0.333733, 0.747176", \
-            "0.00818585, 0.0109547, 0.0178305, 0.0337051, 0.0695996, 0.150668, 0.333629, 0.747327", \
-            "0.011037, 0.013202, 0.0188817, 0.0337078, 0.0696023, 0.150664, 0.333676, 0.747281", \
-            "0.01506, 0.0181111, 0.0236225, 0.0360465, 0.0696236, 0.150604, 0.333629, 0.747238", \
-            "0.0211227, 0.0249687, 0.0320926, 0.044431, 0.0731687, 0.150656, 0.333659, 0.747312", \
-            "0.0305184, 0.0353659, 0.0442783, 0.0598432, 0.0866146, 0.154689, 0.333779, 0.747299", \
-            "0.0452253, 0.051404, 0.0626441, 0.0821064, 0.114989, 0.174497, 0.336449, 0.747069", \
-            "0.0684418, 0.076396, 0.0908035, 0.115394, 0.156367, 0.224513, 0.363365, 0.747621", \
-            "0.10581, 0.115851, 0.13444, 0.166019, 0.217702, 0.30253, 0.442886, 0.777662", \
-            "0.167404, 0.179642, 0.203147, 0.244036, 0.310334, 0.416704, 0.590967, 0.894379" \
+            "0.00812033, 0.0114025, 0.0188509, 0.0356774, 0.0737286, 0.159606, 0.35355, 0.79184", \
+            "0.00840269, 0.0114136, 0.0188509, 0.0356731, 0.0737241, 0.159589, 0.353658, 0.791823", \
+            "0.0110126, 0.0133547, 0.0195834, 0.0356754, 0.0737239, 0.159603, 0.353621, 0.791785", \
+            "0.0151747, 0.0182546, 0.0237945, 0.0374415, 0.0737302, 0.159596, 0.353615, 0.791861", \
+            "0.0213633, 0.0252099, 0.0323485, 0.0448885, 0.0763326, 0.159595, 0.353598, 0.791877", \
+            "0.031037, 0.0358868, 0.0447748, 0.0603447, 0.0882282, 0.162246, 0.353615, 0.791853", \
+            "0.0462449, 0.0524249, 0.0636529, 0.0830133, 0.115925, 0.179485, 0.354915, 0.791765", \
+            "0.0703896, 0.0783295, 0.0927401, 0.117229, 0.157935, 0.226336, 0.377114, 0.791926", \
+            "0.109367, 0.119408, 0.137978, 0.169525, 0.220937, 0.305232, 0.448488, 0.813511", \
+            "0.173754, 0.186039, 0.209567, 0.250402, 0.316573, 0.422139, 0.595963, 0.915972" \
           );
         }
       }

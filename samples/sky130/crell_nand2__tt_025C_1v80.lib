@@ -84,21 +84,21 @@ library ("crell_nand2__tt_025C_1v80") {
   }
   cell ("crell_nand2") {
     area : 2.409;
-    cell_leakage_power : 0.2523;
+    cell_leakage_power : 1.34554;
     leakage_power () {
-      value : 1.88786e-05;
+      value : 8.98812e-06;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.000204889;
+      value : 8.07698e-05;
       when : "!A&B";
     }
     leakage_power () {
-      value : 0.000158709;
+      value : 6.35039e-05;
       when : "A&!B";
     }
     leakage_power () {
-      value : 1.00882;
+      value : 5.382;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -121,17 +121,17 @@ library ("crell_nand2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00212756;
-      rise_capacitance : 0.00212713;
-      fall_capacitance : 0.00212799;
+      capacitance : 0.00215974;
+      rise_capacitance : 0.00215917;
+      fall_capacitance : 0.0021603;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00208639;
-      rise_capacitance : 0.00210921;
-      fall_capacitance : 0.00206357;
+      capacitance : 0.00211654;
+      rise_capacitance : 0.00214058;
+      fall_capacitance : 0.00209249;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -154,16 +154,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.019854, 0.0237287, 0.0321255, 0.0503505, 0.0906749, 0.181063, 0.384883, 0.845097", \
-            "0.0224223, 0.0262584, 0.0346678, 0.0529903, 0.0934604, 0.183925, 0.38785, 0.847986", \
-            "0.0273865, 0.0310801, 0.0393721, 0.057749, 0.0983395, 0.188975, 0.392944, 0.853213", \
-            "0.0346536, 0.039419, 0.0481486, 0.0663045, 0.106947, 0.197667, 0.401704, 0.861875", \
-            "0.043438, 0.0498423, 0.0617253, 0.0819305, 0.122326, 0.213027, 0.41724, 0.877481", \
-            "0.0540055, 0.0625836, 0.0785827, 0.105883, 0.149802, 0.240211, 0.444346, 0.904617", \
-            "0.066817, 0.0779458, 0.0991242, 0.135851, 0.194399, 0.288395, 0.492031, 0.952164", \
-            "0.0829551, 0.0970059, 0.124141, 0.172469, 0.251324, 0.371613, 0.576175, 1.03554", \
-            "0.10381, 0.121323, 0.155388, 0.217201, 0.321442, 0.483518, 0.725267, 1.1826", \
-            "0.131373, 0.153062, 0.195606, 0.273165, 0.406823, 0.622552, 0.948444, 1.44162" \
+            "0.0176711, 0.0210132, 0.0282498, 0.0439965, 0.0788767, 0.157047, 0.333429, 0.7315", \
+            "0.0201666, 0.0234605, 0.0306988, 0.046538, 0.0815238, 0.159776, 0.336138, 0.734256", \
+            "0.0248292, 0.0280915, 0.0352257, 0.0510518, 0.0861449, 0.164499, 0.340935, 0.739143", \
+            "0.0303275, 0.0349451, 0.0434978, 0.0592154, 0.0943028, 0.172742, 0.349276, 0.747495", \
+            "0.0363595, 0.0425922, 0.0541598, 0.0737638, 0.10883, 0.187264, 0.363803, 0.762035", \
+            "0.0423046, 0.0506051, 0.0661573, 0.0927403, 0.134825, 0.21289, 0.389344, 0.787606", \
+            "0.0475911, 0.0582352, 0.0785742, 0.114187, 0.171235, 0.258378, 0.43427, 0.832345", \
+            "0.0511848, 0.0644876, 0.0902783, 0.136661, 0.213206, 0.330189, 0.513685, 0.910888", \
+            "0.0506235, 0.0672426, 0.0994953, 0.158223, 0.258275, 0.415852, 0.650374, 1.04918", \
+            "0.0411259, 0.0617717, 0.10206, 0.175564, 0.302696, 0.510404, 0.827653, 1.29321" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -174,16 +174,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0170153, 0.0221457, 0.0337757, 0.0600219, 0.119348, 0.253236, 0.555524, 1.23894", \
-            "0.0170177, 0.0221562, 0.0337802, 0.0600251, 0.119331, 0.253222, 0.555734, 1.23864", \
-            "0.0186785, 0.0229984, 0.0337843, 0.0600298, 0.119341, 0.253217, 0.555482, 1.23895", \
-            "0.0245841, 0.0278542, 0.036762, 0.0604095, 0.119347, 0.25322, 0.555623, 1.23882", \
-            "0.0338963, 0.0383008, 0.0463455, 0.0659177, 0.119811, 0.25315, 0.555751, 1.23876", \
-            "0.0466496, 0.0525857, 0.0635733, 0.082571, 0.128166, 0.253274, 0.555742, 1.23877", \
-            "0.0642555, 0.0723602, 0.0874141, 0.112811, 0.15499, 0.263465, 0.555606, 1.2389", \
-            "0.0891402, 0.0997429, 0.120043, 0.154835, 0.209457, 0.304119, 0.564394, 1.23881", \
-            "0.126811, 0.139874, 0.16566, 0.212362, 0.287295, 0.399735, 0.62107, 1.24234", \
-            "0.186779, 0.202052, 0.233451, 0.292733, 0.393678, 0.547007, 0.774987, 1.31155" \
+            "0.015103, 0.0195989, 0.0297592, 0.0527168, 0.104626, 0.221737, 0.486207, 1.08413", \
+            "0.015161, 0.0195956, 0.0297553, 0.0527321, 0.104587, 0.221762, 0.486147, 1.08416", \
+            "0.0176664, 0.0211833, 0.0301655, 0.0527085, 0.104593, 0.221722, 0.486293, 1.08404", \
+            "0.0243595, 0.0271318, 0.0342909, 0.0539311, 0.104595, 0.221762, 0.486387, 1.08396", \
+            "0.033095, 0.0373845, 0.0455255, 0.061381, 0.106321, 0.221702, 0.486204, 1.08354", \
+            "0.0453473, 0.0512488, 0.0620873, 0.0806216, 0.118072, 0.223085, 0.486241, 1.08379", \
+            "0.0620592, 0.0700493, 0.0849828, 0.110079, 0.149841, 0.239219, 0.486335, 1.08401", \
+            "0.086306, 0.0963722, 0.116011, 0.150534, 0.204325, 0.289274, 0.504949, 1.08398", \
+            "0.123504, 0.135728, 0.160147, 0.205334, 0.279326, 0.389865, 0.578911, 1.09786", \
+            "0.183004, 0.197621, 0.227074, 0.283123, 0.38095, 0.53278, 0.754667, 1.19693" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -194,16 +194,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0206289, 0.0242446, 0.0321863, 0.0496709, 0.0887147, 0.176467, 0.374566, 0.821835", \
-            "0.022769, 0.0264209, 0.0344427, 0.0520509, 0.0911948, 0.179025, 0.377134, 0.824429", \
-            "0.0269356, 0.0305565, 0.0386046, 0.0563181, 0.0955882, 0.183509, 0.381659, 0.828998", \
-            "0.0331137, 0.0376542, 0.0462833, 0.0639799, 0.103355, 0.191384, 0.389619, 0.837009", \
-            "0.0401414, 0.0461735, 0.0576452, 0.0778183, 0.117124, 0.205223, 0.40354, 0.85095", \
-            "0.0478317, 0.055786, 0.0709423, 0.0976176, 0.14165, 0.229587, 0.427906, 0.875368", \
-            "0.0557742, 0.0660947, 0.0859194, 0.120979, 0.178947, 0.272676, 0.470693, 0.918", \
-            "0.0631156, 0.0763811, 0.101864, 0.147534, 0.223564, 0.344048, 0.54603, 0.992853", \
-            "0.0678638, 0.0848485, 0.117445, 0.176037, 0.274996, 0.433207, 0.67824, 1.12428", \
-            "0.0663273, 0.0877344, 0.129344, 0.204227, 0.331585, 0.537523, 0.859473, 1.35606" \
+            "0.022093, 0.0259842, 0.0345103, 0.053251, 0.0950106, 0.188796, 0.400421, 0.8783", \
+            "0.0242413, 0.0281687, 0.0367887, 0.0556701, 0.0975549, 0.19142, 0.403112, 0.881005", \
+            "0.0285076, 0.032403, 0.0410438, 0.0600421, 0.102086, 0.196076, 0.407828, 0.885789", \
+            "0.0355292, 0.0401408, 0.0489723, 0.0679476, 0.110111, 0.204239, 0.416102, 0.894082", \
+            "0.0441567, 0.0502218, 0.0618053, 0.0823079, 0.124388, 0.21861, 0.430556, 0.908624", \
+            "0.054955, 0.0627998, 0.0779298, 0.104769, 0.149918, 0.243962, 0.455931, 0.934035", \
+            "0.0688651, 0.0788777, 0.0982977, 0.133171, 0.191473, 0.288851, 0.500489, 0.978497", \
+            "0.0871456, 0.0998939, 0.124612, 0.169245, 0.244905, 0.366317, 0.579043, 1.05646", \
+            "0.111564, 0.127768, 0.159183, 0.215867, 0.312676, 0.470545, 0.718187, 1.19366", \
+            "0.145169, 0.16553, 0.20526, 0.27726, 0.400265, 0.602629, 0.925073, 1.43558" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -214,16 +214,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0158781, 0.0203941, 0.0305981, 0.0535861, 0.105542, 0.222769, 0.487823, 1.08615", \
-            "0.015828, 0.0203758, 0.0305863, 0.0536032, 0.105546, 0.222853, 0.487778, 1.08607", \
-            "0.0168245, 0.0208619, 0.0305547, 0.0536016, 0.105536, 0.222854, 0.487623, 1.08611", \
-            "0.0213885, 0.0247181, 0.0329515, 0.0539489, 0.105561, 0.222841, 0.487775, 1.08627", \
-            "0.0278927, 0.0323783, 0.0412441, 0.0589291, 0.106162, 0.222843, 0.487787, 1.08616", \
-            "0.0378804, 0.0435175, 0.0542406, 0.0738454, 0.114269, 0.223101, 0.487779, 1.0862", \
-            "0.0527462, 0.0598362, 0.0734202, 0.0976197, 0.139544, 0.233975, 0.487811, 1.08585", \
-            "0.0753464, 0.0842262, 0.101285, 0.131962, 0.183827, 0.273542, 0.498549, 1.08625", \
-            "0.110546, 0.121721, 0.143117, 0.181615, 0.247518, 0.355918, 0.555477, 1.09225", \
-            "0.166863, 0.180715, 0.207516, 0.255805, 0.33868, 0.475649, 0.699504, 1.16548" \
+            "0.0167411, 0.0215471, 0.0323965, 0.0568439, 0.112133, 0.236819, 0.518349, 1.15442", \
+            "0.0167112, 0.0215323, 0.0323846, 0.0568467, 0.112115, 0.236747, 0.518383, 1.15446", \
+            "0.0173633, 0.0217588, 0.0323557, 0.0568634, 0.11211, 0.236811, 0.518389, 1.15462", \
+            "0.0215182, 0.0251096, 0.0341132, 0.0569481, 0.112128, 0.236733, 0.518431, 1.15445", \
+            "0.0281772, 0.0328045, 0.041641, 0.0610049, 0.112327, 0.23682, 0.518352, 1.15443", \
+            "0.038027, 0.0437071, 0.0546993, 0.0747755, 0.118805, 0.23677, 0.518365, 1.15447", \
+            "0.0529268, 0.0599728, 0.0735854, 0.0983798, 0.141648, 0.245, 0.518384, 1.15439", \
+            "0.0759839, 0.0847329, 0.101565, 0.132217, 0.185476, 0.279768, 0.525348, 1.15449", \
+            "0.112031, 0.12299, 0.144095, 0.182076, 0.24812, 0.359533, 0.574059, 1.15748", \
+            "0.16965, 0.183258, 0.209823, 0.257458, 0.339344, 0.477548, 0.708295, 1.21528" \
           );
         }
       }
@@ -239,16 +239,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0279299, 0.031694, 0.0399515, 0.0581026, 0.0984603, 0.188899, 0.392768, 0.852823", \
-            "0.0304969, 0.0342877, 0.042595, 0.0608141, 0.101237, 0.191716, 0.39561, 0.855756", \
-            "0.035309, 0.0390961, 0.0474221, 0.0656916, 0.106184, 0.196726, 0.400653, 0.860834", \
-            "0.0443125, 0.0479775, 0.0562095, 0.0744371, 0.114954, 0.205552, 0.409516, 0.869703", \
-            "0.0570232, 0.0619693, 0.0717273, 0.090139, 0.130512, 0.221078, 0.425051, 0.885294", \
-            "0.0729359, 0.0795552, 0.0926326, 0.116457, 0.158176, 0.248453, 0.452307, 0.912544", \
-            "0.0924049, 0.101179, 0.118638, 0.150694, 0.204749, 0.296856, 0.500192, 0.960189", \
-            "0.116494, 0.127777, 0.150544, 0.193128, 0.265916, 0.381122, 0.584654, 1.0438", \
-            "0.147432, 0.161586, 0.190409, 0.245328, 0.341865, 0.497098, 0.733752, 1.19089", \
-            "0.188728, 0.206285, 0.242151, 0.311147, 0.435402, 0.641985, 0.960513, 1.45016" \
+            "0.0242846, 0.0275715, 0.0347582, 0.0505068, 0.0854663, 0.163755, 0.340188, 0.738298", \
+            "0.0267343, 0.0300444, 0.0372717, 0.0530764, 0.088088, 0.166413, 0.342847, 0.740973", \
+            "0.0313218, 0.0346169, 0.0418523, 0.0576938, 0.0927583, 0.171128, 0.34759, 0.745753", \
+            "0.0393505, 0.042984, 0.0501816, 0.065965, 0.101031, 0.179435, 0.355925, 0.754097", \
+            "0.0491868, 0.054037, 0.0635478, 0.0807909, 0.115718, 0.194058, 0.370547, 0.768696", \
+            "0.0601894, 0.066687, 0.0794868, 0.102725, 0.141792, 0.219853, 0.39619, 0.794314", \
+            "0.0715905, 0.0801147, 0.0971087, 0.128376, 0.181013, 0.26546, 0.441282, 0.839092", \
+            "0.0826186, 0.0934324, 0.115291, 0.156429, 0.227241, 0.339215, 0.520822, 0.917786", \
+            "0.0919557, 0.105414, 0.132819, 0.185181, 0.278129, 0.429048, 0.658359, 1.05625", \
+            "0.0965986, 0.113334, 0.147396, 0.212689, 0.330729, 0.529747, 0.839498, 1.30027" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -259,16 +259,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0242533, 0.0293853, 0.0410055, 0.0672597, 0.126625, 0.260632, 0.563112, 1.24624", \
-            "0.0242481, 0.0293866, 0.0409926, 0.0672592, 0.126663, 0.260626, 0.563047, 1.24643", \
-            "0.0243957, 0.02934, 0.0409822, 0.0672561, 0.126645, 0.260653, 0.562991, 1.24644", \
-            "0.0277403, 0.0320136, 0.0422972, 0.0672677, 0.126659, 0.260657, 0.563208, 1.24645", \
-            "0.037021, 0.0409965, 0.0494617, 0.0711992, 0.126846, 0.26057, 0.563232, 1.24638", \
-            "0.0505598, 0.0559463, 0.066321, 0.0854353, 0.133661, 0.260656, 0.563011, 1.24645", \
-            "0.0694825, 0.0768519, 0.0909403, 0.115409, 0.158316, 0.269628, 0.563232, 1.24643", \
-            "0.0949906, 0.105161, 0.124595, 0.15815, 0.211845, 0.308186, 0.571243, 1.24649", \
-            "0.1303, 0.143893, 0.170033, 0.216092, 0.289825, 0.401729, 0.625844, 1.24955", \
-            "0.182244, 0.199505, 0.233445, 0.29472, 0.396013, 0.548925, 0.777114, 1.31683" \
+            "0.0212225, 0.0256843, 0.0358091, 0.0587113, 0.110645, 0.227876, 0.492515, 1.09011", \
+            "0.0211838, 0.0256737, 0.0358096, 0.0587049, 0.110633, 0.227749, 0.492306, 1.09037", \
+            "0.0218565, 0.0260009, 0.0357762, 0.0587243, 0.110604, 0.227865, 0.492306, 1.08998", \
+            "0.0263236, 0.0298041, 0.0382514, 0.059249, 0.11067, 0.227809, 0.49236, 1.0903", \
+            "0.0358161, 0.0398044, 0.0473268, 0.0650903, 0.111744, 0.227844, 0.492316, 1.09037", \
+            "0.0488878, 0.0542585, 0.0644261, 0.0823859, 0.121956, 0.228831, 0.492304, 1.0903", \
+            "0.0666179, 0.0740598, 0.0880917, 0.112185, 0.151804, 0.243751, 0.492468, 1.09037", \
+            "0.0904344, 0.100458, 0.119689, 0.153185, 0.20615, 0.291884, 0.509701, 1.09042", \
+            "0.123868, 0.136834, 0.16237, 0.20786, 0.281264, 0.391486, 0.581819, 1.10333", \
+            "0.173829, 0.190463, 0.222668, 0.281855, 0.381509, 0.533768, 0.75595, 1.20172" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -279,16 +279,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0264639, 0.0300277, 0.0378912, 0.055306, 0.0942996, 0.182027, 0.380087, 0.827362", \
-            "0.0288603, 0.0324726, 0.0404207, 0.0579388, 0.0970159, 0.184787, 0.3829, 0.830174", \
-            "0.0327897, 0.0364293, 0.0444437, 0.0620735, 0.101264, 0.189131, 0.387263, 0.834557", \
-            "0.0388349, 0.0428454, 0.0510968, 0.0688316, 0.108166, 0.196139, 0.394364, 0.8417", \
-            "0.0467054, 0.0515489, 0.061291, 0.0803972, 0.11994, 0.208106, 0.406435, 0.85384", \
-            "0.0559282, 0.0623091, 0.0747262, 0.0976536, 0.140312, 0.228804, 0.427378, 0.874909", \
-            "0.0652738, 0.0739013, 0.0905433, 0.120282, 0.171502, 0.264689, 0.463753, 0.911571", \
-            "0.0730116, 0.0847148, 0.107157, 0.146913, 0.21304, 0.322759, 0.52686, 0.975338", \
-            "0.0765582, 0.0923082, 0.122385, 0.175438, 0.263124, 0.402448, 0.634013, 1.08604", \
-            "0.0728897, 0.0934244, 0.132877, 0.202832, 0.318704, 0.501901, 0.788672, 1.2777" \
+            "0.0282979, 0.0321317, 0.0405704, 0.0592224, 0.100916, 0.194666, 0.406291, 0.884172", \
+            "0.0307547, 0.0346407, 0.0431797, 0.0619575, 0.10376, 0.197581, 0.40924, 0.887126", \
+            "0.0348975, 0.0388066, 0.0474135, 0.0663263, 0.108278, 0.202194, 0.413926, 0.891817", \
+            "0.0416245, 0.0457862, 0.0544635, 0.0734673, 0.11558, 0.209648, 0.421455, 0.899413", \
+            "0.0508382, 0.0558006, 0.0658718, 0.0857845, 0.12807, 0.222336, 0.43428, 0.912381", \
+            "0.0626933, 0.0691252, 0.0817207, 0.105274, 0.149792, 0.244358, 0.456541, 0.934777", \
+            "0.0771514, 0.0857352, 0.102349, 0.132323, 0.184845, 0.282664, 0.495269, 0.973731", \
+            "0.0946791, 0.106207, 0.128331, 0.167738, 0.234169, 0.346954, 0.562689, 1.04164", \
+            "0.116741, 0.132019, 0.161288, 0.213179, 0.299746, 0.439921, 0.679209, 1.15991", \
+            "0.147334, 0.166899, 0.204662, 0.27213, 0.385007, 0.565992, 0.856231, 1.36538" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -299,16 +299,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0158953, 0.0204075, 0.0305942, 0.0536028, 0.105575, 0.222822, 0.487693, 1.08612", \
-            "0.0159091, 0.0204093, 0.0305971, 0.0536028, 0.105577, 0.222757, 0.487815, 1.08615", \
-            "0.0160949, 0.0204957, 0.0306076, 0.0535826, 0.105555, 0.222838, 0.48778, 1.08603", \
-            "0.0181716, 0.0221087, 0.0315114, 0.0537046, 0.105537, 0.222758, 0.487822, 1.08616", \
-            "0.023052, 0.0270912, 0.0358855, 0.0561706, 0.105893, 0.222848, 0.487779, 1.08613", \
-            "0.0314334, 0.0359169, 0.045284, 0.0649946, 0.110273, 0.223095, 0.487791, 1.08615", \
-            "0.0447907, 0.0501153, 0.060922, 0.0822889, 0.125858, 0.229377, 0.487814, 1.0862", \
-            "0.0661931, 0.0725354, 0.0853906, 0.110171, 0.15716, 0.25374, 0.494752, 1.0862", \
-            "0.101154, 0.108418, 0.123582, 0.153116, 0.207727, 0.310212, 0.529354, 1.09088", \
-            "0.156397, 0.16478, 0.182991, 0.218846, 0.284617, 0.402477, 0.62583, 1.13543" \
+            "0.0167633, 0.0215557, 0.032401, 0.0568632, 0.112125, 0.236805, 0.518436, 1.15451", \
+            "0.016769, 0.0215547, 0.0324005, 0.0568619, 0.1121, 0.236767, 0.518486, 1.15448", \
+            "0.0168688, 0.021604, 0.0324036, 0.0568631, 0.112133, 0.236769, 0.518514, 1.15442", \
+            "0.0185551, 0.0228569, 0.0329991, 0.056887, 0.112087, 0.236761, 0.518369, 1.15442", \
+            "0.0232153, 0.0275184, 0.036773, 0.0587965, 0.112206, 0.236763, 0.518338, 1.15485", \
+            "0.0312992, 0.0359574, 0.0458542, 0.0666605, 0.115722, 0.236769, 0.518357, 1.15472", \
+            "0.0445749, 0.0499772, 0.0610745, 0.0832596, 0.12933, 0.241577, 0.518356, 1.15451", \
+            "0.0663337, 0.0725942, 0.0854869, 0.110639, 0.159588, 0.262781, 0.523047, 1.15437", \
+            "0.101676, 0.108908, 0.124043, 0.153537, 0.208895, 0.316182, 0.552658, 1.15688", \
+            "0.156096, 0.164817, 0.183407, 0.219515, 0.28541, 0.405278, 0.640746, 1.19298" \
           );
         }
       }

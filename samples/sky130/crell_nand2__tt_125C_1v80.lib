@@ -84,21 +84,21 @@ library ("crell_nand2__tt_125C_1v80") {
   }
   cell ("crell_nand2") {
     area : 2.409;
-    cell_leakage_power : 25.8976;
+    cell_leakage_power : 80.6888;
     leakage_power () {
-      value : 0.0375328;
+      value : 0.0304597;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.0616995;
+      value : 0.0391319;
       when : "!A&B";
     }
     leakage_power () {
-      value : 0.0859781;
+      value : 0.0680333;
       when : "A&!B";
     }
     leakage_power () {
-      value : 103.405;
+      value : 322.617;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -121,17 +121,17 @@ library ("crell_nand2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00220853;
-      rise_capacitance : 0.00220863;
-      fall_capacitance : 0.00220842;
+      capacitance : 0.00223315;
+      rise_capacitance : 0.00223386;
+      fall_capacitance : 0.00223243;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00216856;
-      rise_capacitance : 0.00218723;
-      fall_capacitance : 0.00214988;
+      capacitance : 0.00219125;
+      rise_capacitance : 0.00221108;
+      fall_capacitance : 0.00217141;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -154,16 +154,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0183491, 0.0218397, 0.0294188, 0.0459212, 0.082497, 0.164511, 0.349432, 0.767069", \
-            "0.0205936, 0.0240298, 0.0316007, 0.0481781, 0.0848554, 0.166935, 0.351895, 0.769478", \
-            "0.0248209, 0.0282243, 0.0356648, 0.052212, 0.0889547, 0.17112, 0.356179, 0.773863", \
-            "0.0293845, 0.0341626, 0.0431233, 0.0595675, 0.0962542, 0.178448, 0.363546, 0.781233", \
-            "0.0341202, 0.0403504, 0.0521588, 0.0726476, 0.10935, 0.191416, 0.376514, 0.7942", \
-            "0.038833, 0.0466899, 0.0618764, 0.0888264, 0.132889, 0.214491, 0.39933, 0.816896", \
-            "0.0431643, 0.0529472, 0.0719106, 0.106427, 0.164398, 0.255805, 0.439709, 0.856685", \
-            "0.0457894, 0.0579772, 0.0816671, 0.124798, 0.199236, 0.319189, 0.511576, 0.927086", \
-            "0.0438803, 0.0591884, 0.0889418, 0.142776, 0.236168, 0.391354, 0.634501, 1.05197", \
-            "0.0325291, 0.0515942, 0.0888268, 0.156604, 0.273384, 0.469155, 0.786907, 1.27378" \
+            "0.0166343, 0.0197192, 0.0264301, 0.041073, 0.0735839, 0.146493, 0.310956, 0.682284", \
+            "0.0188067, 0.0218444, 0.0285401, 0.0432267, 0.0758142, 0.148774, 0.313284, 0.68461", \
+            "0.0223905, 0.025852, 0.032435, 0.047084, 0.0797079, 0.152728, 0.317261, 0.688576", \
+            "0.0255672, 0.0302203, 0.0389065, 0.0540707, 0.0866109, 0.159643, 0.324206, 0.695603", \
+            "0.0279031, 0.033974, 0.0454733, 0.0653895, 0.0989935, 0.171864, 0.336379, 0.707737", \
+            "0.028641, 0.0362473, 0.0509761, 0.0772297, 0.120044, 0.193623, 0.35781, 0.729051", \
+            "0.026134, 0.0356253, 0.0539969, 0.0874214, 0.143911, 0.232223, 0.395811, 0.766433", \
+            "0.0168717, 0.0287558, 0.0517622, 0.0935519, 0.165742, 0.28263, 0.463338, 0.83266", \
+            "-0.00573041, 0.00923676, 0.0382399, 0.0906211, 0.181093, 0.33193, 0.568574, 0.949982", \
+            "-0.0530397, -0.0343661, 0.00204505, 0.0681834, 0.181656, 0.371345, 0.680169, 1.15367" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -174,16 +174,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0164024, 0.0211711, 0.0319589, 0.0563248, 0.111383, 0.235669, 0.516428, 1.15077", \
-            "0.0164421, 0.021171, 0.031955, 0.0563306, 0.11134, 0.235704, 0.516557, 1.15093", \
-            "0.0190871, 0.0228746, 0.0324197, 0.0563197, 0.111405, 0.235612, 0.516547, 1.15066", \
-            "0.0260562, 0.0290621, 0.0368287, 0.0577204, 0.111396, 0.2357, 0.516272, 1.15079", \
-            "0.0342944, 0.0391232, 0.0482946, 0.0656386, 0.11343, 0.235641, 0.516544, 1.15076", \
-            "0.0458401, 0.0520946, 0.0640655, 0.0850602, 0.126027, 0.237368, 0.516512, 1.15067", \
-            "0.0628171, 0.0705914, 0.0858157, 0.113162, 0.158325, 0.255191, 0.516892, 1.15028", \
-            "0.0890433, 0.0984638, 0.117064, 0.151712, 0.210768, 0.306435, 0.537764, 1.15052", \
-            "0.130134, 0.141639, 0.164439, 0.206945, 0.282025, 0.404839, 0.615068, 1.16741", \
-            "0.195803, 0.209811, 0.237796, 0.290377, 0.383099, 0.540986, 0.790508, 1.27476" \
+            "0.0149734, 0.0192598, 0.0290086, 0.0509842, 0.100669, 0.212706, 0.466008, 1.03806", \
+            "0.0153359, 0.0192754, 0.029011, 0.0509874, 0.10066, 0.212748, 0.466053, 1.03813", \
+            "0.0185566, 0.0217553, 0.0300228, 0.050988, 0.100671, 0.212705, 0.466006, 1.03814", \
+            "0.0255467, 0.0289163, 0.0354027, 0.0534108, 0.100662, 0.212775, 0.465678, 1.03755", \
+            "0.0337702, 0.0384795, 0.0473429, 0.0629789, 0.104391, 0.212757, 0.466036, 1.03792", \
+            "0.0452917, 0.0513956, 0.0630822, 0.0834457, 0.119829, 0.216739, 0.466084, 1.03784", \
+            "0.0625497, 0.0699832, 0.0847039, 0.111454, 0.155302, 0.23967, 0.468402, 1.03808", \
+            "0.089214, 0.0983264, 0.116293, 0.149797, 0.207542, 0.298349, 0.498382, 1.03817", \
+            "0.131084, 0.142348, 0.164573, 0.205641, 0.278429, 0.398171, 0.589731, 1.06985", \
+            "0.198085, 0.211887, 0.23949, 0.290502, 0.380118, 0.532913, 0.776153, 1.20353" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -194,16 +194,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0243152, 0.028612, 0.0380665, 0.0588753, 0.105236, 0.209338, 0.444259, 0.974671", \
-            "0.026119, 0.0304531, 0.0399986, 0.06095, 0.107454, 0.211652, 0.446615, 0.977108", \
-            "0.0298749, 0.0341668, 0.0437187, 0.064773, 0.111434, 0.215766, 0.450807, 0.981279", \
-            "0.036291, 0.0412337, 0.0508227, 0.0718129, 0.118564, 0.223021, 0.458167, 0.988706", \
-            "0.0439765, 0.0503193, 0.0626129, 0.084822, 0.131386, 0.235875, 0.471097, 1.00166", \
-            "0.0538372, 0.0617456, 0.077242, 0.105562, 0.154608, 0.258714, 0.493846, 1.02441", \
-            "0.0667644, 0.0766438, 0.096032, 0.131551, 0.193077, 0.299574, 0.534024, 1.06432", \
-            "0.0839503, 0.0963592, 0.120597, 0.164922, 0.242205, 0.37119, 0.605424, 1.13461", \
-            "0.107529, 0.122964, 0.153316, 0.208671, 0.305155, 0.467523, 0.733013, 1.25897", \
-            "0.140702, 0.159791, 0.197522, 0.266643, 0.387212, 0.589845, 0.925585, 1.48025" \
+            "0.0260638, 0.0306696, 0.040795, 0.063052, 0.112583, 0.223734, 0.474467, 1.04067", \
+            "0.0278771, 0.0325214, 0.0427441, 0.065166, 0.114864, 0.226135, 0.476957, 1.0431", \
+            "0.0317552, 0.0363479, 0.0465694, 0.0690981, 0.118975, 0.230396, 0.481311, 1.04755", \
+            "0.0389906, 0.0439918, 0.0539811, 0.0764139, 0.126377, 0.237955, 0.488984, 1.05529", \
+            "0.0485369, 0.0548711, 0.0672163, 0.0900566, 0.139776, 0.251353, 0.502477, 1.06881", \
+            "0.0618861, 0.0697383, 0.085145, 0.113485, 0.164187, 0.275286, 0.52626, 1.09259", \
+            "0.0810793, 0.0908854, 0.110101, 0.145288, 0.206924, 0.318274, 0.568383, 1.13439", \
+            "0.109582, 0.121808, 0.145686, 0.189446, 0.266135, 0.395575, 0.643522, 1.20808", \
+            "0.153029, 0.168185, 0.197892, 0.252371, 0.34765, 0.509119, 0.778313, 1.33886", \
+            "0.221574, 0.240112, 0.276866, 0.344606, 0.46337, 0.663619, 0.998276, 1.57218" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -214,16 +214,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.019752, 0.0252346, 0.037627, 0.0655343, 0.1286, 0.270954, 0.592569, 1.31878", \
-            "0.019718, 0.0252223, 0.0376131, 0.0655575, 0.128647, 0.270954, 0.592505, 1.31865", \
-            "0.020219, 0.0253278, 0.0375759, 0.0655288, 0.12865, 0.270999, 0.592562, 1.31884", \
-            "0.0244136, 0.0286908, 0.0392325, 0.0655399, 0.128622, 0.270976, 0.592557, 1.31889", \
-            "0.0312359, 0.0366368, 0.046784, 0.0696235, 0.12874, 0.270999, 0.592652, 1.31882", \
-            "0.0414657, 0.0476767, 0.060088, 0.0833098, 0.135185, 0.27095, 0.592563, 1.31891", \
-            "0.0580455, 0.0654182, 0.079864, 0.107261, 0.157907, 0.278735, 0.592333, 1.31907", \
-            "0.0842943, 0.0933701, 0.110874, 0.143121, 0.202124, 0.313546, 0.598807, 1.319", \
-            "0.125781, 0.13722, 0.159064, 0.198512, 0.268024, 0.393315, 0.647672, 1.32072", \
-            "0.192386, 0.206618, 0.234341, 0.283979, 0.368864, 0.515807, 0.779875, 1.37816" \
+            "0.0207315, 0.026563, 0.039699, 0.0693483, 0.136249, 0.287351, 0.628537, 1.39944", \
+            "0.020709, 0.0265469, 0.0396925, 0.0693462, 0.136236, 0.287366, 0.628651, 1.39972", \
+            "0.0209192, 0.0264613, 0.039668, 0.0693495, 0.136231, 0.287346, 0.628651, 1.39943", \
+            "0.0245791, 0.0292684, 0.0407617, 0.069312, 0.136255, 0.287374, 0.628651, 1.39949", \
+            "0.0316879, 0.0371933, 0.0473909, 0.0723324, 0.136221, 0.287262, 0.628658, 1.39895", \
+            "0.0421351, 0.0483638, 0.0608856, 0.0845291, 0.141098, 0.287339, 0.628674, 1.39931", \
+            "0.0593454, 0.0667112, 0.0811491, 0.108667, 0.161065, 0.292663, 0.628593, 1.39942", \
+            "0.0866575, 0.095779, 0.1133, 0.14546, 0.204735, 0.322444, 0.632032, 1.39955", \
+            "0.129933, 0.141436, 0.1634, 0.202884, 0.272165, 0.398238, 0.671731, 1.39959", \
+            "0.199602, 0.21397, 0.24185, 0.291759, 0.376531, 0.523008, 0.792164, 1.44314" \
           );
         }
       }
@@ -239,16 +239,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0254744, 0.0289272, 0.036474, 0.0529955, 0.0896608, 0.171755, 0.356776, 0.77441", \
-            "0.0276028, 0.0310756, 0.0386611, 0.0552389, 0.0919466, 0.174082, 0.359152, 0.776745", \
-            "0.0316962, 0.0351444, 0.0427245, 0.0593219, 0.0960704, 0.178242, 0.363328, 0.78098", \
-            "0.0388871, 0.0426975, 0.0502361, 0.0667371, 0.103447, 0.185602, 0.37071, 0.788318", \
-            "0.0472826, 0.0522312, 0.062071, 0.080174, 0.116657, 0.198674, 0.383682, 0.801296", \
-            "0.0565429, 0.0628672, 0.0756154, 0.0993834, 0.140331, 0.221887, 0.406582, 0.824081", \
-            "0.0666919, 0.0745387, 0.0905624, 0.121126, 0.17482, 0.263282, 0.447124, 0.863989", \
-            "0.0777533, 0.0873891, 0.107106, 0.145183, 0.214125, 0.328954, 0.519158, 0.934556", \
-            "0.089027, 0.100922, 0.125201, 0.172007, 0.257783, 0.405899, 0.64331, 1.05967", \
-            "0.0986028, 0.113399, 0.143485, 0.201233, 0.306624, 0.491714, 0.800335, 1.28165" \
+            "0.022609, 0.0257097, 0.0324618, 0.0471991, 0.0798429, 0.152874, 0.31749, 0.688847", \
+            "0.0246473, 0.0277616, 0.0345432, 0.0493234, 0.081999, 0.155065, 0.319667, 0.691113", \
+            "0.0285842, 0.0316446, 0.038402, 0.053187, 0.0858876, 0.158978, 0.323589, 0.694989", \
+            "0.0345025, 0.0382249, 0.0455224, 0.0601975, 0.0928344, 0.165901, 0.330511, 0.701923", \
+            "0.040376, 0.0452322, 0.0548621, 0.0725265, 0.105296, 0.178186, 0.342722, 0.714043", \
+            "0.0454632, 0.0516449, 0.0640896, 0.0873003, 0.127113, 0.200041, 0.364217, 0.735359", \
+            "0.048748, 0.0563869, 0.0719352, 0.101631, 0.153941, 0.238842, 0.40232, 0.772901", \
+            "0.0482207, 0.0576048, 0.0767361, 0.11354, 0.180333, 0.292097, 0.469972, 0.839189", \
+            "0.0395224, 0.0511523, 0.0747883, 0.120086, 0.202798, 0.346266, 0.577207, 0.95672", \
+            "0.0145902, 0.0291093, 0.0585158, 0.114646, 0.216379, 0.39462, 0.693955, 1.1613" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -259,16 +259,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0238657, 0.0285829, 0.0393067, 0.0636031, 0.118722, 0.243055, 0.523863, 1.15854", \
-            "0.0238149, 0.0285489, 0.0393043, 0.0636191, 0.118727, 0.24309, 0.524076, 1.15815", \
-            "0.0245924, 0.0289711, 0.0392654, 0.0636032, 0.118726, 0.243151, 0.52394, 1.15843", \
-            "0.0294109, 0.0331091, 0.0420774, 0.0643208, 0.11868, 0.242987, 0.524109, 1.15871", \
-            "0.0391997, 0.0435234, 0.0516358, 0.0706511, 0.120077, 0.243172, 0.523919, 1.15841", \
-            "0.051776, 0.0574615, 0.0686131, 0.0884507, 0.13125, 0.244407, 0.523921, 1.15853", \
-            "0.0689097, 0.0763202, 0.0909717, 0.117358, 0.161876, 0.260933, 0.524372, 1.15805", \
-            "0.0933921, 0.102892, 0.121499, 0.155955, 0.214441, 0.310322, 0.543979, 1.15848", \
-            "0.130224, 0.142049, 0.165513, 0.208831, 0.284782, 0.407584, 0.620027, 1.17439", \
-            "0.187159, 0.202319, 0.231635, 0.285794, 0.381078, 0.540824, 0.792147, 1.28057" \
+            "0.0215208, 0.0257671, 0.0353922, 0.0572386, 0.10693, 0.219122, 0.472551, 1.04418", \
+            "0.0213963, 0.0257139, 0.0353817, 0.0572443, 0.106904, 0.218997, 0.472563, 1.04421", \
+            "0.0228781, 0.0266546, 0.0356555, 0.0572433, 0.106933, 0.219013, 0.472506, 1.04478", \
+            "0.028701, 0.03182, 0.0394898, 0.0587837, 0.106903, 0.219007, 0.472442, 1.04422", \
+            "0.0382195, 0.0424397, 0.0505503, 0.0669201, 0.109821, 0.219048, 0.47256, 1.04481", \
+            "0.0505515, 0.0561739, 0.0671093, 0.0866081, 0.123875, 0.22231, 0.472537, 1.04479", \
+            "0.0674909, 0.0747607, 0.0891176, 0.115021, 0.158307, 0.24409, 0.474549, 1.04473", \
+            "0.0921082, 0.101297, 0.119371, 0.15303, 0.210313, 0.301252, 0.503781, 1.0442", \
+            "0.129291, 0.140955, 0.163671, 0.205814, 0.279664, 0.399784, 0.593477, 1.0758", \
+            "0.187204, 0.202195, 0.230954, 0.283502, 0.375643, 0.531437, 0.776884, 1.2078" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -279,16 +279,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0309059, 0.0351647, 0.0445429, 0.0652639, 0.11156, 0.21563, 0.450534, 0.980977", \
-            "0.0329416, 0.0372568, 0.0467486, 0.0676175, 0.114043, 0.218198, 0.453149, 0.983562", \
-            "0.0363123, 0.0406472, 0.0502183, 0.0712452, 0.117842, 0.222119, 0.457125, 0.987572", \
-            "0.041736, 0.0463477, 0.0559676, 0.0770666, 0.12384, 0.228281, 0.463404, 0.993914", \
-            "0.0486309, 0.0540418, 0.0651276, 0.087181, 0.134055, 0.238684, 0.473941, 1.0046", \
-            "0.0573087, 0.0640506, 0.0774053, 0.102948, 0.152059, 0.256812, 0.49222, 1.02297", \
-            "0.0675705, 0.0763178, 0.0933273, 0.124486, 0.181001, 0.288717, 0.524215, 1.05502", \
-            "0.0798952, 0.0911874, 0.113089, 0.152683, 0.221172, 0.342686, 0.580457, 1.1111", \
-            "0.0962126, 0.110367, 0.138038, 0.188341, 0.274576, 0.419548, 0.678955, 1.20971", \
-            "0.118226, 0.135851, 0.170437, 0.233743, 0.342855, 0.523534, 0.826937, 1.3829" \
+            "0.0329735, 0.0375509, 0.0476061, 0.0697719, 0.119226, 0.230328, 0.481068, 1.04722", \
+            "0.0350762, 0.0397036, 0.049877, 0.0722128, 0.121824, 0.233024, 0.483832, 1.04996", \
+            "0.0386699, 0.0433123, 0.0535545, 0.0760622, 0.125878, 0.237238, 0.48809, 1.05433", \
+            "0.0448049, 0.0495109, 0.0597328, 0.0822918, 0.132291, 0.24385, 0.49484, 1.06114", \
+            "0.0531249, 0.0586847, 0.070176, 0.0932103, 0.143262, 0.255002, 0.506151, 1.07258", \
+            "0.0648049, 0.0716035, 0.0851556, 0.111406, 0.162769, 0.274524, 0.525801, 1.09228", \
+            "0.0807332, 0.0894846, 0.106534, 0.13797, 0.195919, 0.309139, 0.560301, 1.12675", \
+            "0.103509, 0.114699, 0.136452, 0.175935, 0.244959, 0.369815, 0.621282, 1.18733", \
+            "0.138693, 0.152594, 0.179819, 0.229557, 0.315424, 0.461848, 0.729508, 1.29409", \
+            "0.193878, 0.211119, 0.244989, 0.307163, 0.415001, 0.595146, 0.903128, 1.48295" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -299,16 +299,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0197797, 0.025252, 0.0376235, 0.0655296, 0.128617, 0.270998, 0.592639, 1.31879", \
-            "0.0197896, 0.0252474, 0.0376284, 0.065524, 0.128597, 0.270935, 0.592458, 1.31891", \
-            "0.0198982, 0.0253038, 0.0376294, 0.0655296, 0.128645, 0.270968, 0.592538, 1.31882", \
-            "0.0218492, 0.0267565, 0.0383262, 0.065557, 0.128644, 0.270967, 0.592559, 1.31885", \
-            "0.0271406, 0.032034, 0.0425402, 0.0677574, 0.128744, 0.270999, 0.592526, 1.3191", \
-            "0.0362142, 0.0412825, 0.0523084, 0.0761281, 0.132647, 0.271046, 0.592577, 1.31909", \
-            "0.0521802, 0.0576445, 0.0692598, 0.0938357, 0.146928, 0.276301, 0.592654, 1.31916", \
-            "0.0786546, 0.0847329, 0.0976222, 0.124003, 0.178591, 0.298181, 0.597457, 1.31885", \
-            "0.119469, 0.12683, 0.142229, 0.172827, 0.232036, 0.353182, 0.628058, 1.32133", \
-            "0.180608, 0.189943, 0.209527, 0.247579, 0.317574, 0.448198, 0.71745, 1.35958" \
+            "0.0207534, 0.0265694, 0.0396978, 0.0693513, 0.136249, 0.287366, 0.628648, 1.39946", \
+            "0.0207592, 0.0265691, 0.0397093, 0.0693495, 0.136246, 0.287255, 0.628695, 1.39916", \
+            "0.0208281, 0.026597, 0.0397097, 0.0693526, 0.136236, 0.287366, 0.628757, 1.39956", \
+            "0.0223819, 0.0276957, 0.0401212, 0.0693598, 0.136306, 0.287324, 0.628433, 1.39952", \
+            "0.0274759, 0.0326632, 0.0437806, 0.071001, 0.136304, 0.287361, 0.628613, 1.39948", \
+            "0.0365051, 0.041747, 0.0533015, 0.0783664, 0.139332, 0.287374, 0.628677, 1.39976", \
+            "0.0528423, 0.0584261, 0.0703499, 0.0958016, 0.15177, 0.291083, 0.628681, 1.39943", \
+            "0.0800039, 0.0862498, 0.0994525, 0.126388, 0.18273, 0.309965, 0.631805, 1.39953", \
+            "0.121629, 0.129279, 0.145171, 0.176452, 0.236984, 0.362236, 0.657429, 1.40045", \
+            "0.184366, 0.194052, 0.214274, 0.253452, 0.324825, 0.45838, 0.738271, 1.43008" \
           );
         }
       }

@@ -84,37 +84,37 @@ library ("crell_oai21_t1__tt_025C_1v80") {
   }
   cell ("crell_oai21_t1") {
     area : 3.6135;
-    cell_leakage_power : 0.279819;
+    cell_leakage_power : 1.52445;
     leakage_power () {
-      value : 2.27256e-05;
+      value : 1.20169e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.000161279;
+      value : 6.60675e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.000161291;
+      value : 6.60737e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.000164133;
+      value : 6.72056e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.000410086;
+      value : 0.000161835;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.717261;
+      value : 4.05693;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 1.0088;
+      value : 5.38171;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.511566;
+      value : 2.75656;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -137,32 +137,32 @@ library ("crell_oai21_t1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00208768;
-      rise_capacitance : 0.00210932;
-      fall_capacitance : 0.00206604;
+      capacitance : 0.00211672;
+      rise_capacitance : 0.00214024;
+      fall_capacitance : 0.00209319;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00212556;
-      rise_capacitance : 0.00212724;
-      fall_capacitance : 0.00212389;
+      capacitance : 0.00215668;
+      rise_capacitance : 0.00215899;
+      fall_capacitance : 0.00215436;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00210971;
-      rise_capacitance : 0.00209933;
-      fall_capacitance : 0.00212008;
+      capacitance : 0.00214403;
+      rise_capacitance : 0.00213601;
+      fall_capacitance : 0.00215206;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.0842744;
+      max_capacitance : 0.0953306;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -178,16 +178,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0378448, 0.0415432, 0.0497409, 0.067895, 0.108317, 0.198839, 0.402767, 0.86296", \
-            "0.0404302, 0.0441483, 0.0523933, 0.070607, 0.111094, 0.201664, 0.405631, 0.865824", \
-            "0.0451893, 0.0489172, 0.057189, 0.0754526, 0.116018, 0.206665, 0.410669, 0.870871", \
-            "0.0539434, 0.0576461, 0.0658805, 0.084135, 0.124737, 0.215451, 0.419521, 0.879714", \
-            "0.0692572, 0.0733233, 0.0816349, 0.0997309, 0.140222, 0.230924, 0.43505, 0.895346", \
-            "0.0895093, 0.094937, 0.106045, 0.127275, 0.167794, 0.258233, 0.462246, 0.92254", \
-            "0.114665, 0.121941, 0.136855, 0.165386, 0.215676, 0.306562, 0.510093, 0.970163", \
-            "0.145536, 0.155099, 0.17484, 0.213063, 0.280801, 0.391542, 0.594475, 1.05374", \
-            "0.184212, 0.196351, 0.22176, 0.271722, 0.362134, 0.511357, 0.743639, 1.20083", \
-            "0.23462, 0.249812, 0.281614, 0.344935, 0.462345, 0.661631, 0.973741, 1.46014" \
+            "0.0327213, 0.0359452, 0.0430867, 0.0588486, 0.0938814, 0.172266, 0.348768, 0.746916", \
+            "0.0351876, 0.0384311, 0.0456059, 0.0614178, 0.0965053, 0.174931, 0.351442, 0.749619", \
+            "0.0397151, 0.0429629, 0.0501562, 0.0660103, 0.101158, 0.179639, 0.356186, 0.754419", \
+            "0.0480305, 0.0512406, 0.0583939, 0.0742261, 0.109389, 0.187917, 0.364518, 0.762779", \
+            "0.0609784, 0.0649512, 0.073054, 0.0889634, 0.12401, 0.202493, 0.379108, 0.777347", \
+            "0.0762306, 0.0815629, 0.0924482, 0.113123, 0.150028, 0.228241, 0.404724, 0.802964", \
+            "0.0929949, 0.100115, 0.114717, 0.14262, 0.191557, 0.273808, 0.449781, 0.84773", \
+            "0.11022, 0.119433, 0.138569, 0.175722, 0.24174, 0.349294, 0.529317, 0.926374", \
+            "0.126647, 0.138256, 0.16255, 0.210444, 0.297874, 0.443034, 0.667709, 1.06492", \
+            "0.14002, 0.154433, 0.184693, 0.244784, 0.356733, 0.549121, 0.852634, 1.30918" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0441363, 0.0496565, 0.0620086, 0.0892112, 0.149131, 0.283036, 0.58529, 1.26819", \
-            "0.0441313, 0.0496546, 0.0620071, 0.0892072, 0.149131, 0.283057, 0.585488, 1.26844", \
-            "0.0440139, 0.0496036, 0.0619981, 0.0892134, 0.149142, 0.283036, 0.585241, 1.2684", \
-            "0.0460885, 0.0510775, 0.0625862, 0.0892063, 0.149148, 0.28307, 0.585305, 1.26819", \
-            "0.0542722, 0.0585222, 0.0684499, 0.0920815, 0.149158, 0.283042, 0.585255, 1.26806", \
-            "0.0736641, 0.0774571, 0.0852273, 0.104956, 0.155044, 0.283064, 0.585309, 1.26833", \
-            "0.101581, 0.106464, 0.116621, 0.136459, 0.17836, 0.291148, 0.585307, 1.26831", \
-            "0.139662, 0.146275, 0.160057, 0.186432, 0.233035, 0.32857, 0.592593, 1.2682", \
-            "0.191229, 0.200198, 0.218798, 0.254906, 0.318255, 0.421799, 0.646364, 1.27085", \
-            "0.263163, 0.274722, 0.299016, 0.347327, 0.434513, 0.575378, 0.796208, 1.33798" \
+            "0.040285, 0.0449612, 0.055476, 0.0788906, 0.130974, 0.248079, 0.512389, 1.11024", \
+            "0.0402593, 0.0449464, 0.0554731, 0.0788858, 0.130981, 0.248079, 0.512677, 1.11033", \
+            "0.0403314, 0.0448836, 0.055433, 0.0788873, 0.130972, 0.248075, 0.51267, 1.11031", \
+            "0.0435715, 0.047595, 0.0569406, 0.0790664, 0.13097, 0.248069, 0.51263, 1.11032", \
+            "0.05352, 0.0568007, 0.0647176, 0.0839215, 0.131656, 0.248073, 0.512651, 1.11034", \
+            "0.0731907, 0.0767443, 0.0841999, 0.099893, 0.14091, 0.248725, 0.512655, 1.11028", \
+            "0.0999637, 0.104765, 0.114595, 0.133599, 0.169468, 0.262616, 0.512417, 1.10967", \
+            "0.135883, 0.14247, 0.156036, 0.181931, 0.227464, 0.309454, 0.52908, 1.11032", \
+            "0.184481, 0.193185, 0.211343, 0.247127, 0.309926, 0.411152, 0.599789, 1.12274", \
+            "0.253271, 0.264067, 0.287514, 0.334483, 0.42054, 0.5605, 0.773499, 1.21946" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -218,16 +218,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0400375, 0.0438912, 0.0522837, 0.0704433, 0.11022, 0.198589, 0.397097, 0.844618", \
-            "0.0426911, 0.0465638, 0.0549876, 0.0732049, 0.113032, 0.201442, 0.399974, 0.847509", \
-            "0.0470482, 0.0509305, 0.0593892, 0.0776633, 0.117571, 0.206043, 0.404611, 0.852171", \
-            "0.0540904, 0.0579481, 0.0663987, 0.0847275, 0.12473, 0.213298, 0.411933, 0.859527", \
-            "0.0652503, 0.0694057, 0.0782194, 0.0965554, 0.136681, 0.225387, 0.424126, 0.871769", \
-            "0.0802656, 0.0852159, 0.0954819, 0.116088, 0.157211, 0.24618, 0.44511, 0.892875", \
-            "0.0984832, 0.104867, 0.117952, 0.143248, 0.190627, 0.282156, 0.481523, 0.929544", \
-            "0.118228, 0.126691, 0.144017, 0.1772, 0.236668, 0.341782, 0.544702, 0.99335", \
-            "0.137121, 0.148367, 0.171389, 0.215491, 0.293884, 0.425401, 0.652515, 1.10416", \
-            "0.151277, 0.166118, 0.196566, 0.254934, 0.358766, 0.531348, 0.810184, 1.29563" \
+            "0.0439282, 0.0480022, 0.0568971, 0.076205, 0.11861, 0.212935, 0.42495, 0.903034", \
+            "0.0466514, 0.050745, 0.0596777, 0.0790525, 0.121529, 0.215907, 0.427948, 0.906068", \
+            "0.0512276, 0.0553414, 0.0643119, 0.0837618, 0.12633, 0.220793, 0.432883, 0.911028", \
+            "0.0586478, 0.0627526, 0.0717401, 0.0912607, 0.133944, 0.228525, 0.440695, 0.91886", \
+            "0.0709404, 0.075228, 0.0842873, 0.103813, 0.146627, 0.241365, 0.453668, 0.931938", \
+            "0.0883982, 0.0933976, 0.103878, 0.125178, 0.168495, 0.263467, 0.475968, 0.954384", \
+            "0.111481, 0.117821, 0.130898, 0.1565, 0.205345, 0.301861, 0.514737, 0.993348", \
+            "0.140589, 0.148862, 0.16591, 0.19886, 0.258858, 0.367285, 0.582203, 1.06132", \
+            "0.177099, 0.187965, 0.210336, 0.253487, 0.331126, 0.463883, 0.698983, 1.1796", \
+            "0.223959, 0.238113, 0.267305, 0.32373, 0.425027, 0.595929, 0.878714, 1.385" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -238,16 +238,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0286958, 0.0332452, 0.0434462, 0.0664283, 0.118326, 0.235597, 0.500561, 1.09933", \
-            "0.0286845, 0.0332352, 0.043448, 0.0664314, 0.118306, 0.235585, 0.500557, 1.09933", \
-            "0.0286063, 0.0331807, 0.0434291, 0.0664057, 0.118347, 0.235575, 0.500607, 1.09929", \
-            "0.0288563, 0.0332949, 0.0433654, 0.0663696, 0.118332, 0.235538, 0.500716, 1.09929", \
-            "0.0321684, 0.0361391, 0.0454646, 0.0673038, 0.118326, 0.235641, 0.500695, 1.09932", \
-            "0.040217, 0.0443694, 0.0535251, 0.0733591, 0.121067, 0.235657, 0.500603, 1.09933", \
-            "0.0541751, 0.0588692, 0.0688664, 0.0896124, 0.133663, 0.240412, 0.500617, 1.09925", \
-            "0.0760578, 0.0817525, 0.0937041, 0.117442, 0.164136, 0.261996, 0.506479, 1.09931", \
-            "0.114952, 0.120783, 0.133368, 0.160822, 0.214526, 0.316826, 0.538374, 1.10351", \
-            "0.177741, 0.184002, 0.198404, 0.228993, 0.291946, 0.408821, 0.632344, 1.14593" \
+            "0.0313978, 0.0362562, 0.0471652, 0.0716708, 0.127001, 0.251733, 0.533638, 1.17006", \
+            "0.0313927, 0.0362468, 0.0471533, 0.0716835, 0.12698, 0.251733, 0.533657, 1.17008", \
+            "0.0313524, 0.0362245, 0.0471413, 0.0716809, 0.127004, 0.251773, 0.533661, 1.17006", \
+            "0.0313711, 0.0361648, 0.0470688, 0.0716415, 0.127001, 0.25174, 0.533715, 1.16988", \
+            "0.0339988, 0.0384151, 0.0486054, 0.0721726, 0.12698, 0.251743, 0.533762, 1.17024", \
+            "0.0418338, 0.0462328, 0.055914, 0.0772442, 0.128908, 0.251729, 0.533716, 1.17018", \
+            "0.055598, 0.0604737, 0.0708426, 0.0926441, 0.139666, 0.255179, 0.533576, 1.17005", \
+            "0.0778809, 0.0836014, 0.0956067, 0.119786, 0.168636, 0.273573, 0.53739, 1.17002", \
+            "0.115273, 0.12096, 0.134695, 0.163141, 0.217879, 0.324921, 0.564672, 1.17206", \
+            "0.177694, 0.184107, 0.198667, 0.230557, 0.295087, 0.414408, 0.649673, 1.20649" \
           );
         }
       }
@@ -263,16 +263,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0416568, 0.0495476, 0.0668479, 0.104787, 0.189099, 0.378156, 0.804643, 1.76745", \
-            "0.0430237, 0.0509463, 0.0683802, 0.106602, 0.191229, 0.380527, 0.807097, 1.77002", \
-            "0.0463283, 0.0541538, 0.0715736, 0.109973, 0.194921, 0.384545, 0.811333, 1.77425", \
-            "0.0534874, 0.0610368, 0.0781805, 0.116464, 0.201628, 0.391576, 0.81861, 1.78185", \
-            "0.0664955, 0.0747467, 0.0912862, 0.129001, 0.213963, 0.404134, 0.831458, 1.79485", \
-            "0.0826706, 0.0933381, 0.114225, 0.152748, 0.236772, 0.426618, 0.854087, 1.81767", \
-            "0.102545, 0.11624, 0.14327, 0.192447, 0.278794, 0.467231, 0.894228, 1.85769", \
-            "0.127827, 0.144921, 0.179109, 0.242497, 0.350947, 0.540794, 0.965722, 1.92839", \
-            "0.162124, 0.182844, 0.224799, 0.304438, 0.444259, 0.672367, 1.09386, 2.05353", \
-            "0.210602, 0.235685, 0.286451, 0.383733, 0.559691, 0.854339, 1.32436, 2.27626" \
+            "0.0361262, 0.0428714, 0.0576781, 0.0901547, 0.162361, 0.324343, 0.689674, 1.51453", \
+            "0.0375083, 0.0442785, 0.0591949, 0.0918993, 0.16436, 0.326503, 0.691931, 1.51683", \
+            "0.0407015, 0.0473785, 0.0622635, 0.0951045, 0.167831, 0.330203, 0.69582, 1.52075", \
+            "0.0475456, 0.0539069, 0.0685024, 0.101221, 0.174087, 0.336726, 0.702518, 1.52758", \
+            "0.0576723, 0.0655151, 0.0808205, 0.112935, 0.185551, 0.348286, 0.714302, 1.53946", \
+            "0.0687999, 0.0789587, 0.0988541, 0.135073, 0.206735, 0.369064, 0.73507, 1.56041", \
+            "0.080575, 0.0935186, 0.11911, 0.165914, 0.245697, 0.406628, 0.771949, 1.59703", \
+            "0.0929984, 0.108882, 0.14084, 0.200741, 0.303879, 0.474787, 0.837862, 1.6619", \
+            "0.106052, 0.125219, 0.164072, 0.238136, 0.370223, 0.587236, 0.95638, 1.77694", \
+            "0.118236, 0.141526, 0.188531, 0.278479, 0.442162, 0.721349, 1.16663, 1.98239" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -283,16 +283,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0475396, 0.0579828, 0.0814626, 0.134409, 0.253722, 0.522975, 1.13162, 2.50575", \
-            "0.0474388, 0.0579263, 0.0814765, 0.134381, 0.253848, 0.523161, 1.13153, 2.50546", \
-            "0.0471504, 0.0577642, 0.081386, 0.13436, 0.253699, 0.523208, 1.13132, 2.5055", \
-            "0.0484308, 0.0580841, 0.0810922, 0.134342, 0.253694, 0.52314, 1.13157, 2.50531", \
-            "0.0562294, 0.0644015, 0.0844654, 0.13427, 0.253727, 0.523083, 1.1316, 2.50498", \
-            "0.07157, 0.0812636, 0.0982289, 0.14169, 0.253941, 0.523186, 1.13161, 2.5056", \
-            "0.0904544, 0.102072, 0.125139, 0.166623, 0.265203, 0.523184, 1.1316, 2.50555", \
-            "0.117279, 0.131806, 0.160641, 0.21326, 0.306361, 0.536241, 1.13132, 2.50571", \
-            "0.155899, 0.173499, 0.209329, 0.276171, 0.390533, 0.598636, 1.1411, 2.50508", \
-            "0.215146, 0.235595, 0.278101, 0.361011, 0.507648, 0.747066, 1.22599, 2.50734" \
+            "0.0424623, 0.0515623, 0.0720284, 0.118166, 0.222119, 0.457049, 0.987422, 2.18505", \
+            "0.0423568, 0.0514823, 0.0720488, 0.118149, 0.222245, 0.457037, 0.987396, 2.18526", \
+            "0.041956, 0.051261, 0.0719718, 0.118176, 0.222272, 0.456978, 0.987431, 2.1853", \
+            "0.0447712, 0.0527307, 0.0719551, 0.118077, 0.22222, 0.457043, 0.98741, 2.18531", \
+            "0.0543073, 0.0610123, 0.0775732, 0.119143, 0.222268, 0.456719, 0.987417, 2.1849", \
+            "0.0681739, 0.0773465, 0.0941409, 0.130161, 0.223846, 0.456734, 0.987439, 2.18524", \
+            "0.0860015, 0.0972584, 0.119375, 0.159421, 0.24135, 0.458131, 0.987386, 2.18473", \
+            "0.111224, 0.125072, 0.152773, 0.203595, 0.290471, 0.482182, 0.987473, 2.18513", \
+            "0.148682, 0.164885, 0.19846, 0.262515, 0.373105, 0.560102, 1.01267, 2.18537", \
+            "0.207449, 0.22606, 0.26516, 0.342457, 0.482947, 0.714265, 1.129, 2.20131" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -303,16 +303,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0234907, 0.0270593, 0.0349354, 0.0523907, 0.091426, 0.179185, 0.377265, 0.824568", \
-            "0.0258408, 0.0294545, 0.0374237, 0.0549834, 0.094112, 0.181932, 0.380058, 0.827331", \
-            "0.0300912, 0.0337154, 0.0417516, 0.0594292, 0.09868, 0.186586, 0.384749, 0.832082", \
-            "0.0371918, 0.0413288, 0.0494554, 0.0671988, 0.10657, 0.19459, 0.392822, 0.840191", \
-            "0.0454778, 0.0510075, 0.061729, 0.0810045, 0.120397, 0.208502, 0.406833, 0.854254", \
-            "0.0544434, 0.0618191, 0.0761422, 0.101767, 0.144864, 0.232885, 0.43122, 0.878676", \
-            "0.0636086, 0.0732264, 0.0921308, 0.126058, 0.182872, 0.275924, 0.474008, 0.921384", \
-            "0.071655, 0.0842008, 0.108747, 0.153293, 0.228367, 0.347669, 0.549283, 0.996181", \
-            "0.0754879, 0.0918358, 0.123836, 0.181768, 0.280151, 0.437444, 0.681434, 1.12755", \
-            "0.069046, 0.0903421, 0.131895, 0.207313, 0.335302, 0.541661, 0.863285, 1.35907" \
+            "0.0253014, 0.0291326, 0.0375926, 0.0562844, 0.0980319, 0.191826, 0.403485, 0.88134", \
+            "0.0276697, 0.0315598, 0.0401242, 0.0589458, 0.100814, 0.194677, 0.40637, 0.88431", \
+            "0.0320044, 0.0359104, 0.0445476, 0.0635127, 0.105525, 0.199512, 0.411252, 0.889209", \
+            "0.0397236, 0.0439169, 0.0524693, 0.0715147, 0.113676, 0.207798, 0.419662, 0.897663", \
+            "0.0495045, 0.0550779, 0.0659541, 0.0857922, 0.128004, 0.222247, 0.434198, 0.912225", \
+            "0.0613724, 0.0687225, 0.0830467, 0.108951, 0.153416, 0.247609, 0.459605, 0.937694", \
+            "0.0760928, 0.0855835, 0.104185, 0.138085, 0.195447, 0.29239, 0.504143, 0.982214", \
+            "0.0943331, 0.10658, 0.130688, 0.17451, 0.249381, 0.369927, 0.582618, 1.06014", \
+            "0.116656, 0.132447, 0.163583, 0.220153, 0.31692, 0.474522, 0.721384, 1.19717", \
+            "0.143367, 0.163729, 0.203784, 0.277064, 0.402033, 0.605922, 0.928419, 1.43874" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0195249, 0.0240525, 0.0342725, 0.0572868, 0.109277, 0.226517, 0.491366, 1.08989", \
-            "0.0194677, 0.0240294, 0.0342574, 0.0572816, 0.10928, 0.22654, 0.491508, 1.08953", \
-            "0.0198089, 0.0240808, 0.0341934, 0.0572781, 0.109277, 0.226491, 0.4914, 1.08987", \
-            "0.0234139, 0.0269794, 0.035717, 0.0573583, 0.10924, 0.226558, 0.491456, 1.08988", \
-            "0.0306566, 0.0348187, 0.0430314, 0.0614837, 0.109593, 0.226532, 0.491532, 1.08995", \
-            "0.0415569, 0.0466362, 0.0566608, 0.0755997, 0.116802, 0.226572, 0.491344, 1.0898", \
-            "0.0578655, 0.0642428, 0.0768563, 0.0999782, 0.141233, 0.236631, 0.491479, 1.0899", \
-            "0.0824276, 0.0905173, 0.106457, 0.135565, 0.186106, 0.275495, 0.501399, 1.08991", \
-            "0.120198, 0.130588, 0.150781, 0.187604, 0.251365, 0.358207, 0.557366, 1.09557", \
-            "0.179012, 0.192314, 0.218369, 0.265242, 0.345826, 0.479832, 0.701845, 1.1681" \
+            "0.0206104, 0.0254264, 0.0362888, 0.0607684, 0.116037, 0.240743, 0.522426, 1.15833", \
+            "0.0205736, 0.0254068, 0.0362861, 0.0607565, 0.116045, 0.240714, 0.522323, 1.15877", \
+            "0.0206573, 0.0253027, 0.0362317, 0.060762, 0.116037, 0.240741, 0.522274, 1.15864", \
+            "0.023723, 0.0276548, 0.0372036, 0.0606796, 0.116013, 0.240665, 0.522483, 1.15879", \
+            "0.0310517, 0.0353485, 0.0436787, 0.0638626, 0.116062, 0.240668, 0.522324, 1.15827", \
+            "0.0417986, 0.0469914, 0.0573182, 0.0766761, 0.121706, 0.240705, 0.522311, 1.15825", \
+            "0.0581121, 0.0645409, 0.0772277, 0.100902, 0.143637, 0.24804, 0.522327, 1.15842", \
+            "0.0830474, 0.0911429, 0.106917, 0.13624, 0.187993, 0.282082, 0.528719, 1.15836", \
+            "0.121503, 0.131826, 0.151973, 0.188504, 0.252528, 0.362098, 0.576632, 1.16132", \
+            "0.181492, 0.194756, 0.220735, 0.267406, 0.347197, 0.48267, 0.711063, 1.21835" \
           );
         }
       }
@@ -348,16 +348,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0567839, 0.0645144, 0.0815935, 0.119312, 0.203475, 0.392479, 0.818901, 1.78175", \
-            "0.05905, 0.0668436, 0.0840608, 0.122023, 0.206424, 0.395607, 0.822132, 1.78503", \
-            "0.0632969, 0.0710685, 0.0883478, 0.126504, 0.211215, 0.400646, 0.827315, 1.79021", \
-            "0.0706515, 0.0783379, 0.0955108, 0.133717, 0.218695, 0.408446, 0.835354, 1.79848", \
-            "0.0828468, 0.0906006, 0.107643, 0.145679, 0.23073, 0.420828, 0.848072, 1.81139", \
-            "0.0986169, 0.108055, 0.127608, 0.166432, 0.251378, 0.441702, 0.869349, 1.83295", \
-            "0.118478, 0.130302, 0.154053, 0.199889, 0.287678, 0.478071, 0.906064, 1.87015", \
-            "0.142761, 0.158202, 0.188691, 0.245237, 0.347896, 0.542146, 0.970408, 1.93482", \
-            "0.176229, 0.195643, 0.234324, 0.306041, 0.431729, 0.652858, 1.08355, 2.04821", \
-            "0.226279, 0.25025, 0.298155, 0.387871, 0.545549, 0.81282, 1.28216, 2.24721" \
+            "0.049574, 0.0561875, 0.0707953, 0.103081, 0.175163, 0.337064, 0.702391, 1.52718", \
+            "0.0517802, 0.0584466, 0.0731765, 0.105664, 0.177941, 0.339954, 0.705356, 1.53022", \
+            "0.0555979, 0.0622605, 0.0770479, 0.109709, 0.18222, 0.344469, 0.709974, 1.53484", \
+            "0.0619019, 0.0685104, 0.0832384, 0.115947, 0.188703, 0.351194, 0.716886, 1.54188", \
+            "0.0712082, 0.0785868, 0.0935501, 0.12618, 0.199034, 0.36183, 0.727757, 1.55294", \
+            "0.0813565, 0.0901943, 0.10829, 0.143849, 0.216713, 0.379735, 0.746006, 1.57144", \
+            "0.0918651, 0.103132, 0.125561, 0.168206, 0.247856, 0.410978, 0.777634, 1.60342", \
+            "0.102071, 0.116425, 0.144979, 0.198066, 0.293215, 0.466248, 0.833046, 1.65914", \
+            "0.113683, 0.131317, 0.166689, 0.233077, 0.350353, 0.554183, 0.930698, 1.75687", \
+            "0.124829, 0.146637, 0.190304, 0.272483, 0.418573, 0.667504, 1.09776, 1.92865" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -368,16 +368,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0476773, 0.0580346, 0.0814857, 0.134418, 0.253782, 0.523158, 1.13172, 2.50495", \
-            "0.0476759, 0.0580517, 0.0815099, 0.134405, 0.253834, 0.523162, 1.13176, 2.50595", \
-            "0.0476989, 0.0580571, 0.0814861, 0.134406, 0.253778, 0.523159, 1.13161, 2.50546", \
-            "0.0479101, 0.0581707, 0.0815359, 0.134403, 0.253815, 0.523168, 1.13161, 2.50614", \
-            "0.0512065, 0.0606445, 0.0826052, 0.134464, 0.253686, 0.523174, 1.13159, 2.50536", \
-            "0.0620411, 0.0703218, 0.0900347, 0.138161, 0.253841, 0.52318, 1.13152, 2.50532", \
-            "0.0801345, 0.0892729, 0.109399, 0.152845, 0.260443, 0.523226, 1.13149, 2.50537", \
-            "0.108922, 0.119128, 0.141049, 0.187095, 0.285497, 0.531602, 1.13171, 2.50562", \
-            "0.14913, 0.161129, 0.186974, 0.239636, 0.344491, 0.569708, 1.13851, 2.50519", \
-            "0.204252, 0.218607, 0.24949, 0.312675, 0.434696, 0.668757, 1.19082, 2.50812" \
+            "0.0426355, 0.0516559, 0.0720557, 0.11814, 0.222239, 0.457038, 0.987426, 2.18532", \
+            "0.0426431, 0.051683, 0.0720458, 0.118175, 0.222261, 0.456821, 0.987427, 2.18525", \
+            "0.0426822, 0.0517067, 0.0720525, 0.118167, 0.2221, 0.457023, 0.987416, 2.18505", \
+            "0.0432847, 0.0520037, 0.0721492, 0.11818, 0.222235, 0.457038, 0.987412, 2.18529", \
+            "0.0485527, 0.0563092, 0.0748073, 0.118581, 0.222281, 0.457031, 0.987315, 2.1853", \
+            "0.0611752, 0.0688209, 0.0850992, 0.125105, 0.223405, 0.45689, 0.986759, 2.18503", \
+            "0.0810195, 0.0891568, 0.106845, 0.144927, 0.234435, 0.458062, 0.987409, 2.18527", \
+            "0.109856, 0.119267, 0.139358, 0.181303, 0.26746, 0.473773, 0.98751, 2.1853", \
+            "0.14914, 0.160011, 0.183902, 0.233421, 0.330282, 0.524976, 1.00538, 2.18541", \
+            "0.205432, 0.218046, 0.245905, 0.304584, 0.419459, 0.635577, 1.08012, 2.19893" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -388,16 +388,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0318853, 0.0356896, 0.0439965, 0.0620522, 0.101737, 0.190047, 0.388525, 0.83604", \
-            "0.0341947, 0.0380125, 0.0463382, 0.0644183, 0.104125, 0.192449, 0.390934, 0.838439", \
-            "0.0384469, 0.042279, 0.0506335, 0.0687511, 0.108497, 0.196851, 0.395353, 0.842865", \
-            "0.0463768, 0.0500885, 0.0583878, 0.0765366, 0.116328, 0.204721, 0.403246, 0.85079", \
-            "0.0588207, 0.0633123, 0.0724155, 0.0904374, 0.130217, 0.218623, 0.417172, 0.864731", \
-            "0.0735211, 0.0794264, 0.0913753, 0.113909, 0.154814, 0.243113, 0.441608, 0.889136", \
-            "0.0901028, 0.0978192, 0.113521, 0.143232, 0.195467, 0.286283, 0.484494, 0.931878", \
-            "0.107608, 0.117609, 0.138069, 0.177086, 0.245993, 0.359814, 0.559945, 1.00677", \
-            "0.124009, 0.136936, 0.163394, 0.214086, 0.304462, 0.4545, 0.69263, 1.13836", \
-            "0.135186, 0.151772, 0.18585, 0.251284, 0.368544, 0.565302, 0.878743, 1.36985" \
+            "0.0352572, 0.0392658, 0.048051, 0.06723, 0.109518, 0.20377, 0.415741, 0.893825", \
+            "0.0376031, 0.0416299, 0.0504461, 0.0696587, 0.111979, 0.206252, 0.418243, 0.896289", \
+            "0.0419529, 0.0460044, 0.0548659, 0.0741365, 0.116513, 0.210825, 0.422829, 0.900936", \
+            "0.049979, 0.0540035, 0.0628711, 0.0821964, 0.124641, 0.219008, 0.431049, 0.90917", \
+            "0.0638621, 0.068355, 0.0774856, 0.0966215, 0.139071, 0.233477, 0.445562, 0.923705", \
+            "0.0815439, 0.0873872, 0.0992984, 0.121957, 0.164676, 0.258978, 0.471015, 0.949137", \
+            "0.103571, 0.111121, 0.126603, 0.156213, 0.208814, 0.303976, 0.51571, 0.993686", \
+            "0.131303, 0.140963, 0.160853, 0.199202, 0.26789, 0.382745, 0.594405, 1.07181", \
+            "0.166597, 0.178919, 0.204341, 0.253478, 0.342255, 0.492187, 0.733308, 1.20898", \
+            "0.211971, 0.227686, 0.260051, 0.322829, 0.43655, 0.630334, 0.944644, 1.45075" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -408,16 +408,16 @@ library ("crell_oai21_t1__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0288605, 0.0333659, 0.0435171, 0.0664329, 0.11835, 0.2356, 0.500575, 1.09931", \
-            "0.0287669, 0.0333044, 0.0435016, 0.0664302, 0.118351, 0.235645, 0.500692, 1.09932", \
-            "0.0283429, 0.0330052, 0.0434055, 0.0664291, 0.118348, 0.235634, 0.500701, 1.09932", \
-            "0.0298979, 0.0340412, 0.0436449, 0.0662777, 0.118351, 0.235639, 0.500629, 1.09914", \
-            "0.0368199, 0.0405647, 0.0487799, 0.0687932, 0.118331, 0.235559, 0.500526, 1.09928", \
-            "0.048021, 0.0527558, 0.0623386, 0.0806935, 0.124098, 0.23565, 0.500677, 1.09933", \
-            "0.0650381, 0.0709757, 0.0828441, 0.105228, 0.146285, 0.24425, 0.500723, 1.09926", \
-            "0.0897528, 0.0975115, 0.112854, 0.141243, 0.191128, 0.280806, 0.509861, 1.09931", \
-            "0.125945, 0.136149, 0.156183, 0.192939, 0.256581, 0.362858, 0.564068, 1.10422", \
-            "0.179818, 0.19345, 0.219992, 0.267916, 0.349994, 0.48462, 0.706529, 1.17537" \
+            "0.0315038, 0.0363208, 0.0471971, 0.0716742, 0.126997, 0.251732, 0.533633, 1.17008", \
+            "0.0314722, 0.036314, 0.0471902, 0.0716903, 0.127003, 0.25181, 0.533587, 1.16997", \
+            "0.0312034, 0.0361697, 0.0471521, 0.0716905, 0.126996, 0.251759, 0.533547, 1.17019", \
+            "0.0320914, 0.0366332, 0.0471337, 0.0716145, 0.126991, 0.251813, 0.533659, 1.17024", \
+            "0.0384007, 0.0422313, 0.0512945, 0.0732422, 0.126962, 0.251746, 0.533545, 1.17026", \
+            "0.0500802, 0.0548003, 0.064495, 0.0836506, 0.131057, 0.251746, 0.533631, 1.17004", \
+            "0.0674336, 0.0733798, 0.0852909, 0.10796, 0.150676, 0.257801, 0.533753, 1.17023", \
+            "0.0930258, 0.100581, 0.115691, 0.144009, 0.194728, 0.289732, 0.539246, 1.1703", \
+            "0.131019, 0.140816, 0.160223, 0.196327, 0.259853, 0.368573, 0.585117, 1.17215", \
+            "0.18828, 0.201293, 0.226819, 0.273319, 0.35376, 0.489098, 0.717084, 1.22872" \
           );
         }
       }

@@ -84,37 +84,37 @@ library ("crell_oai21_t1__tt_125C_1v80") {
   }
   cell ("crell_oai21_t1") {
     area : 3.6135;
-    cell_leakage_power : 30.1314;
+    cell_leakage_power : 94.6043;
     leakage_power () {
-      value : 0.0677898;
+      value : 0.0575719;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.119903;
+      value : 0.102038;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.119903;
+      value : 0.102038;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.120622;
+      value : 0.102398;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.123399;
+      value : 0.0782638;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 81.8533;
+      value : 258.294;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 103.316;
+      value : 321.825;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 55.3302;
+      value : 176.273;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -137,32 +137,32 @@ library ("crell_oai21_t1__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00216944;
-      rise_capacitance : 0.00218735;
-      fall_capacitance : 0.00215153;
+      capacitance : 0.00219118;
+      rise_capacitance : 0.0022101;
+      fall_capacitance : 0.00217226;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.0022063;
-      rise_capacitance : 0.00220854;
-      fall_capacitance : 0.00220407;
+      capacitance : 0.00223092;
+      rise_capacitance : 0.00223349;
+      fall_capacitance : 0.00222834;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00219737;
-      rise_capacitance : 0.00219138;
-      fall_capacitance : 0.00220336;
+      capacitance : 0.00222532;
+      rise_capacitance : 0.00222131;
+      fall_capacitance : 0.00222932;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.0893174;
+      max_capacitance : 0.0976671;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -178,16 +178,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0347007, 0.0380738, 0.0455464, 0.0620548, 0.0987686, 0.180947, 0.36608, 0.784261", \
-            "0.0368465, 0.0402368, 0.0477439, 0.0643022, 0.101069, 0.183303, 0.368432, 0.786584", \
-            "0.0408627, 0.0442547, 0.0517719, 0.068362, 0.105179, 0.187442, 0.372634, 0.790763", \
-            "0.0483668, 0.0517146, 0.0591768, 0.0757121, 0.112511, 0.194792, 0.379997, 0.79813", \
-            "0.0599043, 0.0640034, 0.0724378, 0.0890591, 0.125658, 0.207822, 0.39298, 0.811072", \
-            "0.0730404, 0.0783694, 0.0893755, 0.110682, 0.149305, 0.231012, 0.41585, 0.833784", \
-            "0.0876001, 0.0943539, 0.108453, 0.136163, 0.18636, 0.272432, 0.456422, 0.873738", \
-            "0.103805, 0.112134, 0.129685, 0.164661, 0.22965, 0.340212, 0.528604, 0.94428", \
-            "0.121601, 0.131843, 0.153429, 0.196602, 0.278145, 0.421418, 0.654107, 1.06949", \
-            "0.139671, 0.152379, 0.179121, 0.232299, 0.332741, 0.512789, 0.815801, 1.29231" \
+            "0.0307279, 0.0337546, 0.0404448, 0.0551846, 0.0878997, 0.161059, 0.3264, 0.698348", \
+            "0.0327772, 0.0358179, 0.0425362, 0.0573142, 0.0900709, 0.163251, 0.32858, 0.700541", \
+            "0.0366025, 0.0396414, 0.0463622, 0.0611577, 0.0939485, 0.167163, 0.332489, 0.704433", \
+            "0.0437415, 0.0467321, 0.0533744, 0.068115, 0.100871, 0.174078, 0.339397, 0.711344", \
+            "0.0526595, 0.0566791, 0.0649178, 0.0807023, 0.113285, 0.186361, 0.351571, 0.723521", \
+            "0.0615071, 0.0667288, 0.0775057, 0.0983252, 0.135491, 0.208207, 0.373082, 0.744836", \
+            "0.0690509, 0.0756157, 0.0893562, 0.116355, 0.165286, 0.247129, 0.411156, 0.782335", \
+            "0.0736123, 0.0817126, 0.0987339, 0.132607, 0.195695, 0.30331, 0.478809, 0.848636", \
+            "0.0722711, 0.082011, 0.102623, 0.144291, 0.223013, 0.36193, 0.588191, 0.96615", \
+            "0.0605038, 0.0721986, 0.0970868, 0.147245, 0.242769, 0.416074, 0.710018, 1.17221" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0456405, 0.0504822, 0.0614374, 0.0860181, 0.141166, 0.265326, 0.546317, 1.18074", \
-            "0.0455877, 0.0504425, 0.0614324, 0.0860075, 0.141148, 0.265301, 0.546295, 1.18073", \
-            "0.0456711, 0.050376, 0.0613581, 0.0860091, 0.14115, 0.265421, 0.546317, 1.18073", \
-            "0.049223, 0.0533743, 0.0631198, 0.0862732, 0.141136, 0.265462, 0.546117, 1.1807", \
-            "0.0593909, 0.0629289, 0.0713359, 0.0916246, 0.142061, 0.265423, 0.546342, 1.18031", \
-            "0.0788113, 0.0827073, 0.0909467, 0.108133, 0.152194, 0.266354, 0.546316, 1.18017", \
-            "0.104347, 0.109449, 0.120185, 0.1414, 0.181542, 0.28169, 0.54643, 1.18065", \
-            "0.139189, 0.145719, 0.159538, 0.187301, 0.238276, 0.330291, 0.565172, 1.18025", \
-            "0.188917, 0.196957, 0.214264, 0.249389, 0.315922, 0.430021, 0.63976, 1.19595", \
-            "0.262919, 0.272801, 0.293924, 0.337309, 0.421284, 0.570341, 0.812379, 1.30043" \
+            "0.042076, 0.0463545, 0.0561018, 0.0780659, 0.127677, 0.239675, 0.492839, 1.06441", \
+            "0.0419529, 0.046276, 0.0560803, 0.0780879, 0.127677, 0.239673, 0.492739, 1.06492", \
+            "0.0424868, 0.0465374, 0.0560112, 0.0780564, 0.127657, 0.239667, 0.492613, 1.06474", \
+            "0.0470063, 0.050541, 0.0588813, 0.0789299, 0.12761, 0.239647, 0.492621, 1.06419", \
+            "0.0586495, 0.0615115, 0.0686225, 0.0860191, 0.129841, 0.239631, 0.492895, 1.06475", \
+            "0.0779736, 0.0816971, 0.0895305, 0.105042, 0.142906, 0.242453, 0.492669, 1.06447", \
+            "0.103311, 0.1082, 0.118573, 0.139064, 0.176488, 0.263189, 0.494665, 1.06514", \
+            "0.138019, 0.144289, 0.157634, 0.184548, 0.234164, 0.319305, 0.522437, 1.06518", \
+            "0.18801, 0.195788, 0.212382, 0.246359, 0.311001, 0.422216, 0.611509, 1.0948", \
+            "0.262836, 0.272455, 0.292988, 0.334872, 0.415802, 0.560842, 0.796643, 1.22592" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -218,16 +218,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0488736, 0.0533864, 0.0632382, 0.0846505, 0.131687, 0.236352, 0.471634, 1.00223", \
-            "0.0512311, 0.0557639, 0.0656642, 0.0871493, 0.13427, 0.238999, 0.474316, 1.00499", \
-            "0.0550848, 0.0596363, 0.0695814, 0.091158, 0.138392, 0.243221, 0.478589, 1.00927", \
-            "0.0612185, 0.0657609, 0.0757195, 0.0973659, 0.14473, 0.249692, 0.485151, 1.01588", \
-            "0.0713734, 0.0761089, 0.086075, 0.107683, 0.155141, 0.260255, 0.495879, 1.02669", \
-            "0.0851534, 0.0905403, 0.101946, 0.125365, 0.173201, 0.278443, 0.514182, 1.04511", \
-            "0.103257, 0.109789, 0.123424, 0.150632, 0.203853, 0.310337, 0.546185, 1.07723", \
-            "0.125664, 0.133941, 0.151112, 0.184737, 0.247557, 0.365253, 0.602374, 1.1333", \
-            "0.153303, 0.163807, 0.185636, 0.2283, 0.306552, 0.445136, 0.700891, 1.23181", \
-            "0.188792, 0.201939, 0.229362, 0.283285, 0.382341, 0.554077, 0.851179, 1.40474" \
+            "0.0530446, 0.0578024, 0.0682344, 0.0909895, 0.141095, 0.252724, 0.503796, 1.07013", \
+            "0.0554595, 0.0602431, 0.0707269, 0.0935718, 0.14378, 0.255492, 0.506609, 1.07297", \
+            "0.0595249, 0.064326, 0.0748634, 0.0978084, 0.148152, 0.259975, 0.511181, 1.07762", \
+            "0.0660851, 0.0708853, 0.0814378, 0.104454, 0.154938, 0.266929, 0.518269, 1.08472", \
+            "0.0773475, 0.0821193, 0.0925672, 0.11555, 0.166126, 0.278272, 0.529748, 1.09633", \
+            "0.0936829, 0.0991714, 0.110873, 0.135115, 0.185625, 0.297837, 0.54944, 1.11613", \
+            "0.117108, 0.123644, 0.137336, 0.165003, 0.219923, 0.332369, 0.583908, 1.1506", \
+            "0.149574, 0.157773, 0.17483, 0.208441, 0.272062, 0.39347, 0.644777, 1.21115", \
+            "0.195507, 0.205832, 0.227344, 0.269611, 0.347703, 0.488111, 0.752628, 1.31778", \
+            "0.263776, 0.276603, 0.303438, 0.356449, 0.454463, 0.625964, 0.928117, 1.50636" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -238,16 +238,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.03814, 0.0436582, 0.0560747, 0.0840335, 0.147165, 0.28977, 0.611691, 1.33837", \
-            "0.0381279, 0.0436504, 0.0560643, 0.0840364, 0.147215, 0.289772, 0.611734, 1.33864", \
-            "0.0380796, 0.043598, 0.0560553, 0.084026, 0.147204, 0.289773, 0.611709, 1.33801", \
-            "0.0380896, 0.0435396, 0.0559746, 0.0839823, 0.147159, 0.289766, 0.611737, 1.33799", \
-            "0.0410225, 0.046062, 0.0577168, 0.084617, 0.147195, 0.289774, 0.611444, 1.33836", \
-            "0.0496733, 0.0546732, 0.0656778, 0.0901068, 0.149375, 0.289776, 0.611746, 1.33835", \
-            "0.0650408, 0.0702714, 0.0817313, 0.106468, 0.160677, 0.293563, 0.611786, 1.33866", \
-            "0.0914966, 0.0973432, 0.109791, 0.135891, 0.190943, 0.31258, 0.61568, 1.33833", \
-            "0.137017, 0.142309, 0.155804, 0.185265, 0.243983, 0.365739, 0.64379, 1.34047", \
-            "0.206253, 0.213076, 0.228046, 0.262932, 0.33057, 0.460533, 0.73056, 1.37678" \
+            "0.0414921, 0.0473805, 0.0606251, 0.0904085, 0.157582, 0.308822, 0.650382, 1.42174", \
+            "0.0415023, 0.0473653, 0.0606221, 0.0904069, 0.157555, 0.30898, 0.650354, 1.42183", \
+            "0.0414738, 0.0473531, 0.0606026, 0.0903914, 0.15755, 0.308958, 0.65038, 1.42192", \
+            "0.0413485, 0.0472574, 0.0605461, 0.0903807, 0.157572, 0.308972, 0.650605, 1.42172", \
+            "0.0437068, 0.0492, 0.0617983, 0.0906696, 0.157575, 0.308965, 0.650644, 1.42181", \
+            "0.0520071, 0.0572586, 0.0686614, 0.0953233, 0.159033, 0.308871, 0.650611, 1.42184", \
+            "0.0675556, 0.0729583, 0.0847962, 0.110636, 0.16873, 0.311461, 0.650585, 1.42186", \
+            "0.0951068, 0.10101, 0.113661, 0.14035, 0.197404, 0.327815, 0.652949, 1.42193", \
+            "0.139971, 0.146857, 0.161511, 0.191232, 0.251085, 0.377218, 0.676373, 1.42233", \
+            "0.209073, 0.217637, 0.235806, 0.271763, 0.340275, 0.472681, 0.753775, 1.45019" \
           );
         }
       }
@@ -263,16 +263,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0376585, 0.0446468, 0.0599976, 0.0936783, 0.168586, 0.336549, 0.715412, 1.57078", \
-            "0.0388041, 0.0458078, 0.06126, 0.0951491, 0.170287, 0.338423, 0.717374, 1.57277", \
-            "0.0415811, 0.0484771, 0.0638717, 0.097869, 0.173231, 0.341576, 0.720681, 1.57616", \
-            "0.0477365, 0.0542992, 0.0693475, 0.103161, 0.178585, 0.347113, 0.726374, 1.58185", \
-            "0.0565169, 0.0645517, 0.0804791, 0.113569, 0.188574, 0.357066, 0.736398, 1.59203", \
-            "0.0663635, 0.0763139, 0.0962585, 0.133603, 0.207458, 0.375192, 0.754222, 1.6098", \
-            "0.0780309, 0.0900221, 0.114424, 0.160771, 0.24288, 0.408609, 0.786301, 1.64115", \
-            "0.0925332, 0.106888, 0.136019, 0.19237, 0.294562, 0.470491, 0.844652, 1.69731", \
-            "0.110076, 0.127509, 0.162674, 0.230129, 0.354545, 0.571534, 0.951806, 1.7987", \
-            "0.130181, 0.151675, 0.194841, 0.276561, 0.425594, 0.691767, 1.1428, 1.9831" \
+            "0.0336506, 0.0398299, 0.0534048, 0.0832206, 0.149571, 0.298392, 0.634058, 1.39193", \
+            "0.0347983, 0.0409826, 0.0546295, 0.0846194, 0.151148, 0.300088, 0.635852, 1.39371", \
+            "0.0374632, 0.0435405, 0.0571232, 0.0871698, 0.153852, 0.302967, 0.63879, 1.39677", \
+            "0.043102, 0.0490172, 0.0622494, 0.0920977, 0.158764, 0.308004, 0.643956, 1.40199", \
+            "0.0488927, 0.0565967, 0.0720215, 0.101721, 0.167974, 0.317061, 0.653007, 1.41104", \
+            "0.0544449, 0.0639361, 0.0830028, 0.118752, 0.185323, 0.333574, 0.669143, 1.42701", \
+            "0.0592112, 0.0705638, 0.0936896, 0.137906, 0.216576, 0.36417, 0.698271, 1.45534", \
+            "0.0619289, 0.075569, 0.10321, 0.156563, 0.253995, 0.420453, 0.751533, 1.50599", \
+            "0.0589884, 0.0757203, 0.109265, 0.173258, 0.291148, 0.498209, 0.849286, 1.59821", \
+            "0.0435296, 0.0643018, 0.105658, 0.183822, 0.325229, 0.577435, 1.00864, 1.76655" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -283,16 +283,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0463187, 0.05593, 0.0775, 0.126179, 0.23591, 0.483204, 1.04256, 2.30612", \
-            "0.0461956, 0.0558164, 0.0775251, 0.126168, 0.235867, 0.483382, 1.04224, 2.30451", \
-            "0.0457678, 0.0555482, 0.0774389, 0.126172, 0.235863, 0.48331, 1.04237, 2.30611", \
-            "0.0487481, 0.0572384, 0.0774317, 0.126098, 0.2359, 0.48338, 1.04235, 2.30584", \
-            "0.0581682, 0.0655016, 0.0833538, 0.127342, 0.235898, 0.48328, 1.04286, 2.30518", \
-            "0.0709542, 0.0810903, 0.0995414, 0.138664, 0.237956, 0.483531, 1.04209, 2.30442", \
-            "0.0868185, 0.0985544, 0.1224, 0.166896, 0.256244, 0.485068, 1.04263, 2.30576", \
-            "0.112079, 0.125276, 0.152851, 0.20675, 0.303408, 0.510574, 1.04279, 2.30554", \
-            "0.152607, 0.167579, 0.198755, 0.261252, 0.378822, 0.587002, 1.07153, 2.30619", \
-            "0.217289, 0.234813, 0.270726, 0.341871, 0.479588, 0.729184, 1.18795, 2.32663" \
+            "0.0426758, 0.0513473, 0.0707924, 0.114723, 0.213732, 0.437061, 0.941672, 2.08108", \
+            "0.0425199, 0.0512473, 0.0708275, 0.114673, 0.213692, 0.437064, 0.941592, 2.07954", \
+            "0.0424287, 0.0508613, 0.0706488, 0.114721, 0.213712, 0.437069, 0.941635, 2.08099", \
+            "0.0464615, 0.0538161, 0.0714892, 0.114486, 0.213734, 0.437056, 0.941224, 2.08042", \
+            "0.0573022, 0.0635648, 0.078996, 0.117459, 0.21362, 0.437075, 0.941595, 2.0811", \
+            "0.0684394, 0.0780284, 0.0972977, 0.131548, 0.218432, 0.436757, 0.941604, 2.08114", \
+            "0.0844214, 0.0955198, 0.118193, 0.161448, 0.241426, 0.441904, 0.94166, 2.08116", \
+            "0.110213, 0.12258, 0.148584, 0.199883, 0.293506, 0.476622, 0.943924, 2.0809", \
+            "0.151827, 0.16591, 0.19522, 0.254064, 0.366186, 0.5628, 0.989284, 2.08101", \
+            "0.218123, 0.234709, 0.268962, 0.336265, 0.466137, 0.704948, 1.12659, 2.12519" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -303,16 +303,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0278665, 0.0321082, 0.0414841, 0.0622414, 0.108587, 0.212705, 0.447619, 0.978091", \
-            "0.0299686, 0.0342553, 0.0437306, 0.0646177, 0.111095, 0.215299, 0.45026, 0.980713", \
-            "0.0338361, 0.0381343, 0.0476703, 0.0686865, 0.115312, 0.219633, 0.454678, 0.985189", \
-            "0.0409345, 0.0453748, 0.0547913, 0.0758457, 0.122592, 0.227052, 0.462187, 0.992747", \
-            "0.0496885, 0.0555688, 0.0671595, 0.0887467, 0.135463, 0.23999, 0.475215, 1.00578", \
-            "0.0600123, 0.0675348, 0.0824719, 0.10999, 0.158487, 0.262806, 0.497974, 1.02856", \
-            "0.0723532, 0.0819399, 0.100929, 0.136161, 0.197089, 0.303399, 0.538076, 1.06846", \
-            "0.0866152, 0.0989198, 0.123166, 0.167919, 0.245692, 0.37456, 0.60913, 1.13861", \
-            "0.102533, 0.118218, 0.149151, 0.206395, 0.305191, 0.469724, 0.735706, 1.26254", \
-            "0.119251, 0.139045, 0.178382, 0.25109, 0.377313, 0.586389, 0.926117, 1.4824" \
+            "0.0300087, 0.0345563, 0.0445962, 0.066793, 0.116308, 0.227457, 0.478226, 1.04439", \
+            "0.0321366, 0.0367324, 0.0468831, 0.0692328, 0.118899, 0.230153, 0.480958, 1.04718", \
+            "0.0360991, 0.0407103, 0.0509259, 0.073416, 0.123255, 0.234663, 0.485551, 1.05181", \
+            "0.0437074, 0.048186, 0.0583075, 0.080836, 0.130816, 0.242379, 0.493382, 1.05971", \
+            "0.0541816, 0.0600741, 0.0717857, 0.0943046, 0.144217, 0.255869, 0.506979, 1.07335", \
+            "0.0677554, 0.0752658, 0.0901883, 0.117869, 0.168357, 0.279739, 0.530804, 1.09718", \
+            "0.0860339, 0.0955185, 0.114462, 0.149529, 0.210812, 0.322337, 0.572827, 1.13891", \
+            "0.110902, 0.123024, 0.147056, 0.191499, 0.269139, 0.398777, 0.647447, 1.21239", \
+            "0.145834, 0.161227, 0.191695, 0.248148, 0.34628, 0.510445, 0.780851, 1.34258", \
+            "0.196323, 0.21559, 0.254011, 0.325354, 0.450195, 0.657709, 0.997606, 1.57397" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0243408, 0.029847, 0.0422421, 0.070148, 0.13329, 0.275642, 0.597184, 1.32319", \
-            "0.0243079, 0.0298192, 0.0422351, 0.0701462, 0.133252, 0.275619, 0.597188, 1.32358", \
-            "0.0242528, 0.0296682, 0.0421822, 0.0701513, 0.133283, 0.275573, 0.597294, 1.32359", \
-            "0.0272315, 0.0318609, 0.0429727, 0.0700909, 0.133279, 0.275527, 0.597308, 1.32314", \
-            "0.0347158, 0.0397953, 0.0493898, 0.0731038, 0.133206, 0.275571, 0.597234, 1.32353", \
-            "0.0456251, 0.0514155, 0.0632582, 0.0858443, 0.138739, 0.275577, 0.597202, 1.32344", \
-            "0.0634737, 0.0703572, 0.0841434, 0.110703, 0.160712, 0.282594, 0.597208, 1.32364", \
-            "0.0915911, 0.1002, 0.117038, 0.148337, 0.206033, 0.316934, 0.603005, 1.32372", \
-            "0.135528, 0.146558, 0.167944, 0.20666, 0.274897, 0.397796, 0.650996, 1.32556", \
-            "0.204543, 0.218814, 0.24652, 0.296209, 0.380598, 0.525194, 0.785511, 1.38295" \
+            "0.0256106, 0.0314225, 0.0445866, 0.0742234, 0.141138, 0.292225, 0.633578, 1.40439", \
+            "0.02558, 0.0314055, 0.0445796, 0.0742255, 0.14116, 0.292187, 0.633391, 1.4044", \
+            "0.025401, 0.0313149, 0.0445458, 0.0742186, 0.141198, 0.292283, 0.633396, 1.40437", \
+            "0.0277822, 0.0328276, 0.0449315, 0.074199, 0.141203, 0.292274, 0.633333, 1.4039", \
+            "0.0352719, 0.0401619, 0.0504197, 0.0761729, 0.141127, 0.292236, 0.633555, 1.4045", \
+            "0.0463424, 0.0521902, 0.0641951, 0.087461, 0.145057, 0.292196, 0.633579, 1.40444", \
+            "0.0647239, 0.071649, 0.0854904, 0.11226, 0.164326, 0.296683, 0.633604, 1.40449", \
+            "0.0938606, 0.102511, 0.119427, 0.150813, 0.208875, 0.326251, 0.636422, 1.40459", \
+            "0.139624, 0.150699, 0.172199, 0.211036, 0.27935, 0.40334, 0.676238, 1.40465", \
+            "0.211878, 0.226232, 0.25407, 0.303936, 0.388435, 0.533115, 0.798468, 1.44623" \
           );
         }
       }
@@ -348,16 +348,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0520407, 0.0589146, 0.0740597, 0.107551, 0.182313, 0.350211, 0.729039, 1.58439", \
-            "0.0538653, 0.0608042, 0.0761182, 0.109817, 0.184773, 0.352801, 0.731707, 1.58714", \
-            "0.0568459, 0.0638214, 0.0792236, 0.113158, 0.188367, 0.356607, 0.735647, 1.59112", \
-            "0.0615989, 0.0685444, 0.0839463, 0.118, 0.193509, 0.36204, 0.74126, 1.59678", \
-            "0.0681249, 0.0759937, 0.0918456, 0.12581, 0.201472, 0.370325, 0.749832, 1.60553", \
-            "0.0743969, 0.0835372, 0.102396, 0.139779, 0.215296, 0.384282, 0.764036, 1.62", \
-            "0.0818982, 0.092674, 0.114743, 0.158063, 0.240757, 0.409217, 0.788872, 1.64488", \
-            "0.0921056, 0.104871, 0.130839, 0.18131, 0.276666, 0.455038, 0.833489, 1.68885", \
-            "0.104345, 0.119902, 0.151256, 0.21117, 0.322317, 0.527056, 0.91449, 1.76765", \
-            "0.115245, 0.134552, 0.173436, 0.246847, 0.379557, 0.61819, 1.05414, 1.90908" \
+            "0.0467511, 0.052827, 0.0662456, 0.095893, 0.162133, 0.310899, 0.646593, 1.40455", \
+            "0.0484243, 0.0545758, 0.0681245, 0.0979543, 0.164359, 0.313242, 0.648957, 1.40696", \
+            "0.0509399, 0.0571245, 0.0707824, 0.100809, 0.167425, 0.316435, 0.652323, 1.41035", \
+            "0.0547861, 0.0609766, 0.0746335, 0.104793, 0.171653, 0.320946, 0.656943, 1.41492", \
+            "0.0586188, 0.0659398, 0.0810185, 0.111212, 0.178185, 0.327711, 0.663936, 1.42217", \
+            "0.0609311, 0.0694835, 0.0871167, 0.121892, 0.189688, 0.339205, 0.675578, 1.43392", \
+            "0.06204, 0.0720461, 0.0926172, 0.133044, 0.209866, 0.360057, 0.696128, 1.45438", \
+            "0.0608711, 0.0727272, 0.0969146, 0.14404, 0.23311, 0.39843, 0.733348, 1.49077", \
+            "0.0522956, 0.0667962, 0.0961765, 0.152427, 0.25662, 0.44803, 0.801589, 1.55623", \
+            "0.0264481, 0.0444755, 0.0809891, 0.150314, 0.275517, 0.499612, 0.906666, 1.67522" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -368,16 +368,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.046555, 0.056064, 0.0775329, 0.126181, 0.235866, 0.483327, 1.04222, 2.30477", \
-            "0.0465703, 0.0560744, 0.077552, 0.126187, 0.235855, 0.483431, 1.04247, 2.306", \
-            "0.0466498, 0.0561274, 0.0775446, 0.126092, 0.235921, 0.483173, 1.04289, 2.30562", \
-            "0.0475909, 0.0566162, 0.0777144, 0.126103, 0.235885, 0.483528, 1.04203, 2.30541", \
-            "0.0541704, 0.0621535, 0.0812851, 0.126957, 0.235885, 0.483512, 1.04278, 2.30499", \
-            "0.0682026, 0.0762306, 0.0932353, 0.134878, 0.237762, 0.483289, 1.04238, 2.30615", \
-            "0.0874785, 0.0961826, 0.115326, 0.156292, 0.250496, 0.485283, 1.04287, 2.30575", \
-            "0.115562, 0.124937, 0.145948, 0.191181, 0.28528, 0.503502, 1.04333, 2.30611", \
-            "0.157401, 0.167739, 0.190739, 0.240663, 0.345002, 0.557087, 1.06528, 2.30609", \
-            "0.221366, 0.233092, 0.259204, 0.314715, 0.430238, 0.663855, 1.14505, 2.32409" \
+            "0.0429463, 0.0514772, 0.070886, 0.114742, 0.213667, 0.437066, 0.941636, 2.08093", \
+            "0.0429677, 0.0515163, 0.0708519, 0.114645, 0.213724, 0.43703, 0.94164, 2.08052", \
+            "0.0431016, 0.0515965, 0.0708838, 0.114725, 0.213674, 0.437032, 0.941536, 2.07998", \
+            "0.0451811, 0.0529349, 0.0713587, 0.114699, 0.213685, 0.437068, 0.941437, 2.08113", \
+            "0.0534998, 0.0602115, 0.076662, 0.11693, 0.213737, 0.436977, 0.941168, 2.08104", \
+            "0.0683411, 0.075572, 0.0915149, 0.127156, 0.2177, 0.437067, 0.941575, 2.08123", \
+            "0.0883839, 0.096313, 0.113999, 0.151967, 0.234455, 0.441735, 0.941655, 2.0801", \
+            "0.117741, 0.12631, 0.145685, 0.187803, 0.275206, 0.466563, 0.944844, 2.08064", \
+            "0.162247, 0.171801, 0.192964, 0.239263, 0.33664, 0.531846, 0.977848, 2.07992", \
+            "0.230552, 0.241544, 0.265971, 0.317758, 0.425463, 0.643418, 1.07848, 2.11842" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -388,16 +388,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0396015, 0.0440324, 0.0537558, 0.0750058, 0.121901, 0.226474, 0.461711, 0.992285", \
-            "0.0415853, 0.0460365, 0.0557903, 0.0770783, 0.124004, 0.228602, 0.463855, 0.994458", \
-            "0.0453666, 0.0498419, 0.0596398, 0.0809883, 0.127973, 0.232613, 0.467874, 0.998519", \
-            "0.0524772, 0.0569378, 0.0667482, 0.0881384, 0.135183, 0.239875, 0.475167, 1.00578", \
-            "0.0651889, 0.0700105, 0.0798572, 0.101098, 0.148104, 0.2528, 0.488109, 1.01878", \
-            "0.0811554, 0.0873036, 0.0999259, 0.124259, 0.171258, 0.275717, 0.510924, 1.04149", \
-            "0.100773, 0.1085, 0.124472, 0.155483, 0.211783, 0.316504, 0.551163, 1.08149", \
-            "0.125244, 0.13495, 0.155017, 0.194139, 0.265693, 0.388783, 0.62245, 1.15173", \
-            "0.156175, 0.16831, 0.193487, 0.242649, 0.332817, 0.489175, 0.749293, 1.27576", \
-            "0.196002, 0.211145, 0.242546, 0.304126, 0.417435, 0.6144, 0.944357, 1.49607" \
+            "0.0432709, 0.0479361, 0.0582135, 0.0807733, 0.130706, 0.242229, 0.493251, 1.05955", \
+            "0.0452874, 0.0499764, 0.0602931, 0.0829013, 0.132881, 0.244428, 0.495478, 1.06178", \
+            "0.0491873, 0.0539042, 0.0642694, 0.0869497, 0.137005, 0.248603, 0.499667, 1.066", \
+            "0.0565603, 0.0612822, 0.0716703, 0.0943963, 0.144517, 0.256185, 0.507288, 1.07364", \
+            "0.0703377, 0.0751661, 0.0853257, 0.107956, 0.158033, 0.269685, 0.520812, 1.08718", \
+            "0.0895172, 0.0956114, 0.108209, 0.132676, 0.182328, 0.293709, 0.544685, 1.11098", \
+            "0.115123, 0.122736, 0.138538, 0.169421, 0.225979, 0.336571, 0.586866, 1.15281", \
+            "0.150441, 0.159943, 0.179693, 0.218374, 0.289594, 0.413451, 0.66179, 1.22648", \
+            "0.200843, 0.212642, 0.237247, 0.285586, 0.374766, 0.530539, 0.795653, 1.35689", \
+            "0.275382, 0.28996, 0.320428, 0.380551, 0.492001, 0.687039, 1.01661, 1.58893" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -408,16 +408,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0382872, 0.0437626, 0.0561276, 0.084039, 0.147214, 0.289782, 0.611668, 1.33837", \
-            "0.0382582, 0.0437549, 0.056133, 0.0840253, 0.147177, 0.289761, 0.611681, 1.33859", \
-            "0.0380207, 0.0436289, 0.0561056, 0.084023, 0.147175, 0.289743, 0.611565, 1.33846", \
-            "0.0387468, 0.0439596, 0.0559694, 0.0840183, 0.147219, 0.289776, 0.611739, 1.33834", \
-            "0.0450215, 0.0495502, 0.0601279, 0.085472, 0.147158, 0.289796, 0.61172, 1.3383", \
-            "0.0574093, 0.0627317, 0.073737, 0.0959379, 0.151127, 0.289764, 0.611651, 1.33829", \
-            "0.0763389, 0.0826593, 0.095587, 0.121, 0.170891, 0.295546, 0.611577, 1.33864", \
-            "0.105943, 0.113669, 0.129308, 0.159425, 0.216002, 0.327591, 0.616493, 1.33849", \
-            "0.151685, 0.1616, 0.181253, 0.218141, 0.285129, 0.407196, 0.662807, 1.33953", \
-            "0.222821, 0.235803, 0.261392, 0.30838, 0.390426, 0.534372, 0.794392, 1.39572" \
+            "0.0415932, 0.04744, 0.0606315, 0.0903902, 0.157574, 0.308978, 0.650682, 1.42177", \
+            "0.0415944, 0.0474517, 0.0606557, 0.0904102, 0.157555, 0.308845, 0.650658, 1.42184", \
+            "0.0414987, 0.0474132, 0.0606584, 0.0904091, 0.157509, 0.308853, 0.65064, 1.42183", \
+            "0.0417672, 0.0474093, 0.0604505, 0.0903882, 0.15756, 0.308919, 0.650506, 1.42169", \
+            "0.0471564, 0.0520989, 0.0636424, 0.0912072, 0.157583, 0.308961, 0.650609, 1.42195", \
+            "0.0599778, 0.0653197, 0.0761856, 0.100102, 0.160126, 0.30897, 0.650518, 1.42185", \
+            "0.079877, 0.0860895, 0.0989193, 0.124475, 0.177096, 0.312544, 0.650607, 1.42192", \
+            "0.111472, 0.119011, 0.134351, 0.164105, 0.220801, 0.339723, 0.652853, 1.42157", \
+            "0.160836, 0.170419, 0.189618, 0.225792, 0.291973, 0.414626, 0.690631, 1.42167", \
+            "0.237974, 0.250678, 0.275721, 0.321661, 0.402145, 0.544624, 0.809999, 1.46268" \
           );
         }
       }

@@ -84,37 +84,37 @@ library ("crell_oai21_t2__tt_025C_1v80") {
   }
   cell ("crell_oai21_t2") {
     area : 3.6135;
-    cell_leakage_power : 0.279823;
+    cell_leakage_power : 1.52445;
     leakage_power () {
-      value : 3.2499e-05;
+      value : 1.4568e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.000205111;
+      value : 8.09243e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.000205072;
+      value : 8.09228e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.000205059;
+      value : 8.09774e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.000309591;
+      value : 0.000122608;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.717261;
+      value : 4.05693;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 1.0088;
+      value : 5.38171;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.511567;
+      value : 2.75657;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -137,32 +137,32 @@ library ("crell_oai21_t2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00212904;
-      rise_capacitance : 0.00212886;
-      fall_capacitance : 0.00212922;
+      capacitance : 0.00215895;
+      rise_capacitance : 0.00215841;
+      fall_capacitance : 0.00215949;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00208427;
-      rise_capacitance : 0.00210822;
-      fall_capacitance : 0.00206031;
+      capacitance : 0.00211398;
+      rise_capacitance : 0.00213881;
+      fall_capacitance : 0.00208916;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00206914;
-      rise_capacitance : 0.00208058;
-      fall_capacitance : 0.00205769;
+      capacitance : 0.0021015;
+      rise_capacitance : 0.00211561;
+      fall_capacitance : 0.00208739;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.0836423;
+      max_capacitance : 0.094882;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -178,16 +178,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0204554, 0.0243305, 0.032732, 0.050977, 0.0913545, 0.181807, 0.38575, 0.846162", \
-            "0.0230603, 0.0268887, 0.035302, 0.0536578, 0.0941739, 0.184718, 0.388743, 0.849164", \
-            "0.0280458, 0.0317503, 0.0400484, 0.0584146, 0.0990585, 0.189738, 0.393817, 0.854303", \
-            "0.0356354, 0.0402581, 0.0488386, 0.0670193, 0.107675, 0.198482, 0.402669, 0.863197", \
-            "0.0448709, 0.0510681, 0.0626807, 0.0826373, 0.12305, 0.213857, 0.418141, 0.878763", \
-            "0.0560759, 0.064364, 0.0799852, 0.106869, 0.150556, 0.241016, 0.445251, 0.905917", \
-            "0.0697171, 0.0804749, 0.101162, 0.137314, 0.19539, 0.289219, 0.492963, 0.953433", \
-            "0.0870139, 0.100532, 0.126998, 0.174662, 0.252866, 0.372515, 0.57714, 1.03685", \
-            "0.10965, 0.126399, 0.15949, 0.220341, 0.323712, 0.485096, 0.726035, 1.18368", \
-            "0.140113, 0.160604, 0.201547, 0.277705, 0.410259, 0.625042, 0.949949, 1.44272" \
+            "0.0184694, 0.0218199, 0.0290914, 0.0448954, 0.0799058, 0.158347, 0.33518, 0.734082", \
+            "0.0209891, 0.0242954, 0.0315688, 0.0474593, 0.0825804, 0.161085, 0.337944, 0.73691", \
+            "0.0257532, 0.0289455, 0.0361114, 0.0519982, 0.087217, 0.16582, 0.342774, 0.741726", \
+            "0.0317545, 0.0361716, 0.044466, 0.060185, 0.0953834, 0.174094, 0.351073, 0.75011", \
+            "0.0384832, 0.0444235, 0.0555967, 0.0748206, 0.109931, 0.1886, 0.365637, 0.764713", \
+            "0.0454385, 0.0533277, 0.0683359, 0.0943153, 0.135901, 0.214246, 0.391182, 0.790264", \
+            "0.0521137, 0.0621888, 0.0818369, 0.116657, 0.172916, 0.259692, 0.436124, 0.834963", \
+            "0.0578087, 0.0703182, 0.0951053, 0.140436, 0.215993, 0.331999, 0.515477, 0.91347", \
+            "0.0608021, 0.0760821, 0.106762, 0.16389, 0.262642, 0.41906, 0.652373, 1.05173", \
+            "0.0578042, 0.0761501, 0.113572, 0.18441, 0.309487, 0.515717, 0.831241, 1.29547" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.028655, 0.0345967, 0.0475901, 0.0754377, 0.135667, 0.269434, 0.571707, 1.25402", \
-            "0.0286562, 0.0345957, 0.0475921, 0.0754373, 0.135656, 0.269497, 0.571665, 1.25433", \
-            "0.0303101, 0.0354465, 0.0476015, 0.0754402, 0.13566, 0.269428, 0.571662, 1.25403", \
-            "0.0361514, 0.0402565, 0.0505732, 0.0758305, 0.135673, 0.269521, 0.571656, 1.25424", \
-            "0.0505634, 0.0525314, 0.06009, 0.0813077, 0.136104, 0.269454, 0.571677, 1.25404", \
-            "0.0701724, 0.0736498, 0.081354, 0.097881, 0.144457, 0.269596, 0.571678, 1.25403", \
-            "0.0972091, 0.101822, 0.111907, 0.131933, 0.17112, 0.279884, 0.571722, 1.25432", \
-            "0.134423, 0.140413, 0.153842, 0.180667, 0.22824, 0.320375, 0.58039, 1.25429", \
-            "0.187546, 0.194768, 0.211789, 0.247632, 0.312195, 0.416982, 0.636672, 1.25761", \
-            "0.266951, 0.275056, 0.295146, 0.340376, 0.427363, 0.569515, 0.791196, 1.3261" \
+            "0.0272158, 0.0322855, 0.0433742, 0.0673075, 0.119649, 0.236714, 0.50083, 1.09852", \
+            "0.0272728, 0.0322892, 0.0433713, 0.0673188, 0.119664, 0.236721, 0.501094, 1.0985", \
+            "0.0297412, 0.0338649, 0.0437705, 0.0673172, 0.119662, 0.236717, 0.501023, 1.09853", \
+            "0.0365821, 0.0397131, 0.0478594, 0.0684863, 0.11966, 0.236693, 0.501097, 1.0981", \
+            "0.0511979, 0.0537735, 0.0590513, 0.0759372, 0.121332, 0.236715, 0.50109, 1.09856", \
+            "0.0701627, 0.0735167, 0.0807884, 0.0952312, 0.132968, 0.237989, 0.501108, 1.09855", \
+            "0.0959862, 0.100526, 0.110381, 0.129665, 0.164674, 0.253983, 0.5012, 1.09857", \
+            "0.131687, 0.137511, 0.150596, 0.176979, 0.22327, 0.303809, 0.519284, 1.09841", \
+            "0.18329, 0.190148, 0.206284, 0.241063, 0.30479, 0.406983, 0.593028, 1.11207", \
+            "0.261155, 0.268857, 0.287735, 0.330522, 0.415168, 0.555703, 0.769461, 1.21139" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -218,16 +218,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0291017, 0.0330918, 0.0416608, 0.0599755, 0.0998539, 0.188274, 0.386802, 0.834338", \
-            "0.0314178, 0.0354222, 0.0440204, 0.062404, 0.102354, 0.190826, 0.389385, 0.836938", \
-            "0.0357021, 0.0396904, 0.0483008, 0.0667416, 0.106775, 0.195323, 0.393929, 0.841506", \
-            "0.0439243, 0.0476242, 0.0560411, 0.0744651, 0.114576, 0.203215, 0.401884, 0.849506", \
-            "0.0556265, 0.0604221, 0.0699772, 0.088305, 0.128365, 0.217064, 0.415815, 0.863471", \
-            "0.0694508, 0.0756869, 0.0881649, 0.111413, 0.152844, 0.241439, 0.44019, 0.887882", \
-            "0.0850418, 0.0931374, 0.109435, 0.139937, 0.193079, 0.284457, 0.48296, 0.930554", \
-            "0.101811, 0.11217, 0.133199, 0.173001, 0.24286, 0.357662, 0.558257, 1.00537", \
-            "0.118291, 0.13151, 0.158386, 0.20964, 0.300743, 0.451709, 0.690791, 1.13678", \
-            "0.131159, 0.147915, 0.182183, 0.247711, 0.365059, 0.562272, 0.876445, 1.36826" \
+            "0.0323342, 0.0365382, 0.0456076, 0.0650861, 0.1076, 0.20198, 0.414014, 0.892128", \
+            "0.0346858, 0.0389093, 0.0480156, 0.0675698, 0.110171, 0.204621, 0.416692, 0.894804", \
+            "0.0390555, 0.043277, 0.0524041, 0.0720266, 0.114735, 0.209282, 0.421426, 0.899545", \
+            "0.0472584, 0.0513238, 0.060373, 0.0800083, 0.122806, 0.21747, 0.429697, 0.90789", \
+            "0.0607435, 0.0654988, 0.0750547, 0.0943372, 0.137113, 0.231861, 0.444179, 0.922423", \
+            "0.0776319, 0.0837725, 0.0961608, 0.119459, 0.162575, 0.257207, 0.469557, 0.947899", \
+            "0.0989148, 0.106778, 0.122742, 0.153027, 0.206435, 0.302038, 0.514102, 0.99236", \
+            "0.126348, 0.136271, 0.156547, 0.195456, 0.26491, 0.380632, 0.592631, 1.07027", \
+            "0.162238, 0.174754, 0.200418, 0.249852, 0.339041, 0.489621, 0.731487, 1.20742", \
+            "0.209844, 0.225622, 0.258078, 0.32077, 0.43421, 0.627937, 0.942656, 1.44915" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -238,16 +238,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0251935, 0.0297538, 0.0399915, 0.0629543, 0.114884, 0.232146, 0.497179, 1.09568", \
-            "0.0250703, 0.0296828, 0.0399631, 0.0629653, 0.114869, 0.232154, 0.497077, 1.0958", \
-            "0.0245832, 0.029218, 0.0398142, 0.0629485, 0.114882, 0.232136, 0.497221, 1.0957", \
-            "0.02648, 0.0305857, 0.0401621, 0.0627009, 0.114859, 0.232172, 0.497232, 1.09569", \
-            "0.0333038, 0.0375108, 0.0456138, 0.0654658, 0.114856, 0.232153, 0.497062, 1.0958", \
-            "0.0436434, 0.0487659, 0.0588363, 0.0777318, 0.120723, 0.232148, 0.497102, 1.0958", \
-            "0.0591808, 0.0657047, 0.0784308, 0.101697, 0.143276, 0.240924, 0.497233, 1.09577", \
-            "0.0819089, 0.0903357, 0.10678, 0.136382, 0.187549, 0.277775, 0.506375, 1.09572", \
-            "0.116477, 0.127243, 0.148288, 0.186361, 0.251582, 0.359385, 0.560387, 1.10096", \
-            "0.17018, 0.184415, 0.211469, 0.260075, 0.343139, 0.479772, 0.703181, 1.1719" \
+            "0.0276462, 0.0325251, 0.0434638, 0.0679859, 0.123282, 0.248129, 0.529864, 1.16652", \
+            "0.027589, 0.0324938, 0.0434412, 0.0679805, 0.123313, 0.248108, 0.53001, 1.16623", \
+            "0.0270969, 0.0322291, 0.0433657, 0.0679813, 0.123318, 0.248082, 0.529847, 1.16641", \
+            "0.0283574, 0.0328774, 0.0433527, 0.0678652, 0.123303, 0.248082, 0.52999, 1.16642", \
+            "0.0350137, 0.0389268, 0.0478338, 0.0696073, 0.123231, 0.248092, 0.530036, 1.16631", \
+            "0.0455931, 0.0507358, 0.0609373, 0.0802767, 0.127493, 0.248097, 0.529857, 1.16647", \
+            "0.0614516, 0.0679218, 0.0806122, 0.104252, 0.147346, 0.254182, 0.529986, 1.16641", \
+            "0.0852407, 0.093318, 0.109373, 0.138968, 0.191037, 0.286275, 0.535713, 1.16639", \
+            "0.121708, 0.132044, 0.15233, 0.189442, 0.254475, 0.364587, 0.581768, 1.16838", \
+            "0.178566, 0.192126, 0.218214, 0.265199, 0.346319, 0.48386, 0.713279, 1.22464" \
           );
         }
       }
@@ -263,16 +263,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0581779, 0.065956, 0.0831388, 0.121064, 0.205525, 0.394823, 0.821483, 1.78439", \
-            "0.059683, 0.0675331, 0.0848316, 0.122912, 0.207511, 0.396906, 0.823642, 1.78656", \
-            "0.0630225, 0.0709054, 0.0882902, 0.12653, 0.211319, 0.40087, 0.827686, 1.79073", \
-            "0.0699365, 0.077764, 0.0951067, 0.133391, 0.218334, 0.408061, 0.834981, 1.79815", \
-            "0.0834369, 0.0910847, 0.108198, 0.146242, 0.231112, 0.420929, 0.848011, 1.81124", \
-            "0.105594, 0.114523, 0.132687, 0.170059, 0.254334, 0.443887, 0.870968, 1.83421", \
-            "0.133278, 0.14478, 0.168095, 0.212439, 0.296574, 0.484998, 0.911473, 1.8746", \
-            "0.16783, 0.18239, 0.212243, 0.269414, 0.371074, 0.558948, 0.98354, 1.94564", \
-            "0.21266, 0.230595, 0.267786, 0.340337, 0.471405, 0.691566, 1.11224, 2.07121", \
-            "0.274477, 0.296162, 0.341299, 0.430606, 0.596366, 0.880446, 1.34304, 2.29472" \
+            "0.0494894, 0.056212, 0.0710145, 0.10361, 0.176074, 0.338351, 0.703958, 1.529", \
+            "0.0509453, 0.0577246, 0.072624, 0.105345, 0.177921, 0.340276, 0.705923, 1.53096", \
+            "0.0540961, 0.0608979, 0.0758689, 0.108714, 0.181442, 0.343919, 0.709641, 1.5347", \
+            "0.0605504, 0.0673038, 0.0822231, 0.115083, 0.187919, 0.350519, 0.716345, 1.54143", \
+            "0.0731159, 0.0797917, 0.0943962, 0.127005, 0.199707, 0.362336, 0.728221, 1.5534", \
+            "0.0898, 0.0983877, 0.115761, 0.1491, 0.221192, 0.383455, 0.749232, 1.5744", \
+            "0.108688, 0.119694, 0.142013, 0.184365, 0.260321, 0.421377, 0.78643, 1.61123", \
+            "0.129296, 0.143063, 0.171343, 0.225722, 0.32257, 0.489841, 0.852802, 1.67634", \
+            "0.152016, 0.168763, 0.203509, 0.27159, 0.395766, 0.605186, 0.971745, 1.79183", \
+            "0.17736, 0.197568, 0.239498, 0.322286, 0.477157, 0.746169, 1.18334, 1.99795" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -283,16 +283,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0586515, 0.069122, 0.0927271, 0.145809, 0.265623, 0.535398, 1.14454, 2.51832", \
-            "0.0586406, 0.0691241, 0.0926926, 0.145809, 0.26561, 0.535481, 1.14409, 2.5187", \
-            "0.0585925, 0.0690815, 0.0927082, 0.145824, 0.265454, 0.535221, 1.14415, 2.5195", \
-            "0.0582874, 0.0688282, 0.0926457, 0.145803, 0.265493, 0.535488, 1.14454, 2.51959", \
-            "0.0622688, 0.071673, 0.0935864, 0.145705, 0.265526, 0.535489, 1.14422, 2.51836", \
-            "0.0762565, 0.0843443, 0.103604, 0.150231, 0.265441, 0.535453, 1.14398, 2.51969", \
-            "0.0958127, 0.10699, 0.129468, 0.171433, 0.274068, 0.535477, 1.14458, 2.51865", \
-            "0.123288, 0.137494, 0.165559, 0.217238, 0.311675, 0.546602, 1.14402, 2.51845", \
-            "0.160522, 0.178624, 0.214618, 0.280749, 0.394169, 0.605564, 1.15262, 2.519", \
-            "0.212655, 0.235231, 0.280495, 0.365093, 0.511331, 0.750073, 1.23471, 2.52053" \
+            "0.0514423, 0.0605367, 0.0810131, 0.127215, 0.231409, 0.46665, 0.997382, 2.19573", \
+            "0.0514592, 0.0605203, 0.0810112, 0.127217, 0.231473, 0.466614, 0.997006, 2.19563", \
+            "0.0513689, 0.060443, 0.0809939, 0.127216, 0.231527, 0.466372, 0.997153, 2.1955", \
+            "0.0516299, 0.0603825, 0.0808047, 0.127192, 0.231445, 0.466654, 0.997477, 2.19543", \
+            "0.0577123, 0.0654326, 0.0836476, 0.127367, 0.231401, 0.46663, 0.996989, 2.19564", \
+            "0.0721454, 0.080916, 0.0969254, 0.135645, 0.232313, 0.466685, 0.996876, 2.19556", \
+            "0.0901644, 0.10107, 0.122547, 0.161754, 0.247395, 0.467262, 0.99668, 2.19535", \
+            "0.115233, 0.12903, 0.156328, 0.206327, 0.293318, 0.488837, 0.997442, 2.19533", \
+            "0.149315, 0.166691, 0.201223, 0.26544, 0.375535, 0.563485, 1.02103, 2.19549", \
+            "0.198427, 0.219505, 0.262217, 0.342964, 0.484634, 0.715995, 1.13312, 2.21023" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -303,16 +303,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0290573, 0.0326298, 0.0405016, 0.0579299, 0.0969369, 0.184679, 0.382755, 0.830021", \
-            "0.0316768, 0.0353235, 0.0433007, 0.0608349, 0.0999257, 0.18772, 0.385813, 0.833137", \
-            "0.0358955, 0.0396049, 0.0476987, 0.0653792, 0.104598, 0.192474, 0.390595, 0.837912", \
-            "0.0423834, 0.0463499, 0.0545986, 0.0724428, 0.111828, 0.199822, 0.398043, 0.845382", \
-            "0.0507751, 0.0555572, 0.0652029, 0.0841342, 0.123765, 0.211963, 0.410291, 0.857683", \
-            "0.0606859, 0.0669124, 0.0791161, 0.101794, 0.144177, 0.232731, 0.431318, 0.878865", \
-            "0.0708148, 0.079201, 0.0955043, 0.124859, 0.175716, 0.268634, 0.467731, 0.915535", \
-            "0.078967, 0.0904141, 0.112502, 0.151853, 0.21756, 0.326892, 0.53083, 0.979343", \
-            "0.0808622, 0.0966563, 0.126847, 0.180019, 0.267685, 0.40677, 0.638027, 1.09002", \
-            "0.0697404, 0.0913058, 0.132383, 0.204312, 0.321853, 0.505874, 0.792739, 1.28158" \
+            "0.031185, 0.0350365, 0.043488, 0.062155, 0.103864, 0.197633, 0.409262, 0.887169", \
+            "0.0338451, 0.0377793, 0.0463565, 0.0651612, 0.106983, 0.20081, 0.412467, 0.890356", \
+            "0.0382436, 0.0422382, 0.0509475, 0.0699357, 0.111914, 0.205848, 0.417592, 0.89548", \
+            "0.0453147, 0.0494197, 0.0582302, 0.0773911, 0.119585, 0.21368, 0.425494, 0.903497", \
+            "0.0550317, 0.0599453, 0.0699473, 0.0897921, 0.132232, 0.226561, 0.438544, 0.916569", \
+            "0.0675234, 0.0738086, 0.0862083, 0.109568, 0.153942, 0.248633, 0.460873, 0.939061", \
+            "0.0825884, 0.0909543, 0.10727, 0.136925, 0.189176, 0.286902, 0.499619, 0.978117", \
+            "0.0999225, 0.111286, 0.133212, 0.172415, 0.238628, 0.351224, 0.566961, 1.04602", \
+            "0.118793, 0.134363, 0.164134, 0.21667, 0.303775, 0.444191, 0.683338, 1.16426", \
+            "0.139432, 0.160336, 0.200286, 0.270615, 0.3863, 0.569129, 0.860034, 1.36944" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0161171, 0.0206218, 0.0308199, 0.053831, 0.105813, 0.22309, 0.488015, 1.08636", \
-            "0.0161229, 0.0206222, 0.0308205, 0.0538353, 0.105797, 0.223091, 0.487991, 1.08636", \
-            "0.0162117, 0.0206667, 0.0308328, 0.0538221, 0.105821, 0.223079, 0.487921, 1.08634", \
-            "0.0177005, 0.0217648, 0.0313556, 0.0538768, 0.10581, 0.223086, 0.488012, 1.08636", \
-            "0.0222976, 0.0262975, 0.0350436, 0.0557923, 0.105954, 0.223094, 0.488004, 1.08602", \
-            "0.0304729, 0.0348243, 0.044104, 0.0638862, 0.109796, 0.223169, 0.488034, 1.08635", \
-            "0.0436818, 0.0489163, 0.0595798, 0.0807427, 0.12457, 0.228993, 0.488032, 1.08611", \
-            "0.064763, 0.0711289, 0.0840049, 0.108704, 0.155764, 0.252624, 0.494531, 1.08638", \
-            "0.0992919, 0.10686, 0.122377, 0.152034, 0.206299, 0.308702, 0.528434, 1.0906", \
-            "0.155981, 0.164631, 0.183075, 0.218985, 0.284436, 0.401428, 0.623793, 1.13492" \
+            "0.0169736, 0.0217703, 0.0326161, 0.0570845, 0.112368, 0.237063, 0.518687, 1.15501", \
+            "0.0169748, 0.021775, 0.0326097, 0.057085, 0.112365, 0.237022, 0.518622, 1.15478", \
+            "0.0170276, 0.0217954, 0.0326224, 0.0570949, 0.112366, 0.237007, 0.518787, 1.15478", \
+            "0.018142, 0.0225608, 0.0329049, 0.0571071, 0.112366, 0.237033, 0.518692, 1.15499", \
+            "0.0224384, 0.0266894, 0.0359947, 0.058458, 0.112387, 0.236998, 0.518799, 1.15481", \
+            "0.0302556, 0.0348564, 0.0446339, 0.0655248, 0.115325, 0.237036, 0.518718, 1.15462", \
+            "0.0432402, 0.0486099, 0.059647, 0.081858, 0.128172, 0.241284, 0.518726, 1.15501", \
+            "0.0644482, 0.0708855, 0.0839265, 0.109153, 0.158193, 0.261588, 0.522934, 1.15484", \
+            "0.0994693, 0.107055, 0.122637, 0.152454, 0.207775, 0.314841, 0.551702, 1.15729", \
+            "0.156345, 0.165139, 0.183733, 0.219928, 0.285675, 0.40499, 0.639771, 1.19291" \
           );
         }
       }
@@ -348,16 +348,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0727375, 0.0804663, 0.0975689, 0.135416, 0.219818, 0.409086, 0.83575, 1.79876", \
-            "0.0752435, 0.0830146, 0.100188, 0.13813, 0.222612, 0.411932, 0.83865, 1.80162", \
-            "0.0797818, 0.0875839, 0.104828, 0.142882, 0.227494, 0.416929, 0.843666, 1.80662", \
-            "0.0873675, 0.0951645, 0.112428, 0.150558, 0.235308, 0.424872, 0.851716, 1.8148", \
-            "0.0999172, 0.107688, 0.124922, 0.163052, 0.247896, 0.437609, 0.864587, 1.82774", \
-            "0.119456, 0.128069, 0.146116, 0.184256, 0.269147, 0.459025, 0.886184, 1.84946", \
-            "0.144994, 0.155283, 0.176731, 0.219808, 0.305952, 0.496025, 0.923434, 1.88687", \
-            "0.178004, 0.190971, 0.217597, 0.269602, 0.368066, 0.560683, 0.988401, 1.95206", \
-            "0.222113, 0.238513, 0.272198, 0.337203, 0.456341, 0.672478, 1.10212, 2.06614", \
-            "0.285548, 0.305792, 0.347581, 0.428914, 0.577174, 0.836738, 1.30107, 2.26566" \
+            "0.062449, 0.069122, 0.0838558, 0.116381, 0.18879, 0.351034, 0.716617, 1.54166", \
+            "0.0648361, 0.0715434, 0.0863352, 0.118932, 0.191407, 0.3537, 0.719311, 1.54433", \
+            "0.0688981, 0.0756333, 0.0904857, 0.123175, 0.195751, 0.358119, 0.723774, 1.5488", \
+            "0.0754219, 0.082163, 0.0970346, 0.129794, 0.202481, 0.364965, 0.730688, 1.55576", \
+            "0.0861099, 0.0928349, 0.107686, 0.140464, 0.21325, 0.375861, 0.741711, 1.56686", \
+            "0.099998, 0.107983, 0.124734, 0.158547, 0.231423, 0.3942, 0.760207, 1.58545", \
+            "0.116097, 0.125832, 0.145987, 0.18589, 0.262942, 0.425943, 0.792177, 1.61766", \
+            "0.133962, 0.146227, 0.171363, 0.220113, 0.311204, 0.481598, 0.848067, 1.67369", \
+            "0.154916, 0.170047, 0.201231, 0.26179, 0.372852, 0.571774, 0.946226, 1.77187", \
+            "0.179026, 0.19758, 0.235898, 0.310724, 0.44832, 0.689595, 1.11441, 1.94424" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -368,16 +368,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0586876, 0.069146, 0.0927154, 0.145839, 0.265512, 0.535473, 1.14403, 2.51916", \
-            "0.0586966, 0.0691439, 0.0927067, 0.145839, 0.265517, 0.5354, 1.14438, 2.51966", \
-            "0.0586932, 0.0691488, 0.0926758, 0.145842, 0.265495, 0.53545, 1.1443, 2.51888", \
-            "0.0587098, 0.0691663, 0.092681, 0.145814, 0.265603, 0.535382, 1.14421, 2.51947", \
-            "0.0600765, 0.0700518, 0.0929156, 0.14582, 0.265531, 0.535432, 1.14444, 2.51967", \
-            "0.0677403, 0.0768695, 0.0982221, 0.148139, 0.265535, 0.535455, 1.1445, 2.51966", \
-            "0.0845963, 0.0941205, 0.114903, 0.160189, 0.270713, 0.535295, 1.14435, 2.51892", \
-            "0.11196, 0.122619, 0.145158, 0.192169, 0.293188, 0.542608, 1.14404, 2.51888", \
-            "0.151047, 0.163704, 0.19031, 0.243856, 0.349915, 0.578386, 1.15023, 2.51862", \
-            "0.202064, 0.21792, 0.251167, 0.316276, 0.439461, 0.674304, 1.20096, 2.52155" \
+            "0.0514997, 0.0605324, 0.0810213, 0.127197, 0.231449, 0.466662, 0.997131, 2.19573", \
+            "0.051492, 0.0605403, 0.0810203, 0.127212, 0.231481, 0.466568, 0.997386, 2.19582", \
+            "0.0515119, 0.0605216, 0.0810188, 0.127197, 0.231428, 0.466541, 0.997008, 2.19543", \
+            "0.0515637, 0.060585, 0.0810359, 0.127198, 0.231506, 0.466678, 0.996946, 2.19564", \
+            "0.0545543, 0.0629485, 0.0823389, 0.127262, 0.231496, 0.466629, 0.997479, 2.19511", \
+            "0.0649492, 0.0726705, 0.0901626, 0.132118, 0.232177, 0.466682, 0.996733, 2.19546", \
+            "0.0832036, 0.0916027, 0.109964, 0.149109, 0.241546, 0.467331, 0.996937, 2.19564", \
+            "0.110975, 0.120835, 0.141588, 0.18428, 0.27204, 0.481635, 0.997533, 2.19575", \
+            "0.147802, 0.159765, 0.185193, 0.235731, 0.333683, 0.530764, 1.0139, 2.19579", \
+            "0.197096, 0.21198, 0.242922, 0.304913, 0.421872, 0.638858, 1.087, 2.20881" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -388,16 +388,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0370036, 0.0408873, 0.0492916, 0.0674356, 0.107172, 0.195504, 0.393989, 0.841501", \
-            "0.039646, 0.0435387, 0.0519551, 0.0701145, 0.109863, 0.198202, 0.396691, 0.84421", \
-            "0.0440179, 0.0479266, 0.0563707, 0.0745617, 0.114337, 0.202697, 0.401194, 0.848715", \
-            "0.0511112, 0.054998, 0.0634399, 0.0816833, 0.121517, 0.209924, 0.408447, 0.855977", \
-            "0.0619461, 0.0662329, 0.0751937, 0.0936151, 0.133558, 0.22205, 0.420626, 0.868183", \
-            "0.0763056, 0.0814877, 0.0920777, 0.112978, 0.154229, 0.242956, 0.441669, 0.889308", \
-            "0.093275, 0.10003, 0.113677, 0.139636, 0.187477, 0.279096, 0.478192, 0.926019", \
-            "0.110907, 0.119931, 0.138149, 0.172435, 0.232957, 0.338625, 0.541546, 0.989938", \
-            "0.126034, 0.138183, 0.162666, 0.208648, 0.28888, 0.421706, 0.649337, 1.10088", \
-            "0.133629, 0.149862, 0.182645, 0.244167, 0.351251, 0.52634, 0.806537, 1.29244" \
+            "0.0407207, 0.0448056, 0.0536813, 0.0729419, 0.115277, 0.209545, 0.421522, 0.899608", \
+            "0.0434392, 0.0475346, 0.056435, 0.0757179, 0.118072, 0.212355, 0.424335, 0.902416", \
+            "0.0480403, 0.0521624, 0.061097, 0.080431, 0.122829, 0.217136, 0.429134, 0.907208", \
+            "0.0555082, 0.0596342, 0.0686099, 0.0880184, 0.130491, 0.22486, 0.436889, 0.91496", \
+            "0.067553, 0.0719581, 0.0812288, 0.100702, 0.143297, 0.237766, 0.44986, 0.928013", \
+            "0.084398, 0.0896187, 0.100395, 0.121972, 0.165333, 0.260018, 0.472249, 0.950479", \
+            "0.106229, 0.112923, 0.126552, 0.152785, 0.202074, 0.298605, 0.511165, 0.989539", \
+            "0.13303, 0.141875, 0.159829, 0.193946, 0.255003, 0.363985, 0.578812, 1.05763", \
+            "0.165435, 0.177212, 0.201085, 0.24623, 0.325843, 0.459994, 0.695625, 1.17608", \
+            "0.205442, 0.220931, 0.252412, 0.31201, 0.416786, 0.590493, 0.874793, 1.38153" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -408,16 +408,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0251509, 0.029724, 0.0399754, 0.0629697, 0.114878, 0.232098, 0.497167, 1.09579", \
-            "0.0251303, 0.0297131, 0.0399667, 0.0629643, 0.114891, 0.232155, 0.497198, 1.0958", \
-            "0.0250554, 0.0296538, 0.0399434, 0.0629639, 0.114889, 0.232147, 0.49708, 1.09571", \
-            "0.0255228, 0.029962, 0.0400049, 0.0629317, 0.11488, 0.232155, 0.497157, 1.0957", \
-            "0.0290889, 0.0331223, 0.0423557, 0.0640818, 0.114893, 0.23212, 0.497221, 1.09574", \
-            "0.0369543, 0.0412158, 0.0504701, 0.0704779, 0.117938, 0.23219, 0.497094, 1.0957", \
-            "0.0504431, 0.0553209, 0.0656223, 0.0866939, 0.130866, 0.237298, 0.497235, 1.09578", \
-            "0.0714441, 0.0775338, 0.0899348, 0.114266, 0.161306, 0.259304, 0.50306, 1.09553", \
-            "0.103961, 0.111612, 0.1272, 0.156988, 0.211572, 0.314178, 0.535778, 1.10014", \
-            "0.154537, 0.164338, 0.184163, 0.221623, 0.288511, 0.406053, 0.629624, 1.14299" \
+            "0.0276024, 0.0324958, 0.0434477, 0.0679935, 0.123314, 0.2481, 0.530072, 1.16649", \
+            "0.0275935, 0.0324882, 0.0434388, 0.0679853, 0.123317, 0.248095, 0.529878, 1.16646", \
+            "0.027549, 0.0324582, 0.043429, 0.0679843, 0.123282, 0.248097, 0.529889, 1.16651", \
+            "0.0277549, 0.0325533, 0.0433998, 0.0679539, 0.123296, 0.248077, 0.530002, 1.16638", \
+            "0.0307197, 0.0350763, 0.0452162, 0.0686916, 0.123277, 0.248078, 0.530041, 1.16652", \
+            "0.0383768, 0.042875, 0.0526746, 0.0740537, 0.125499, 0.248111, 0.529998, 1.16652", \
+            "0.0518145, 0.0568478, 0.0674734, 0.0895424, 0.136647, 0.251768, 0.52991, 1.16644", \
+            "0.0732918, 0.0793508, 0.091869, 0.116609, 0.16565, 0.270546, 0.533842, 1.16647", \
+            "0.107011, 0.114517, 0.129917, 0.159506, 0.214888, 0.322443, 0.56127, 1.16843", \
+            "0.159645, 0.169188, 0.188557, 0.225299, 0.291603, 0.411755, 0.647425, 1.20325" \
           );
         }
       }

@@ -84,37 +84,37 @@ library ("crell_oai21_t2__tt_125C_1v80") {
   }
   cell ("crell_oai21_t2") {
     area : 3.6135;
-    cell_leakage_power : 30.1079;
+    cell_leakage_power : 94.5804;
     leakage_power () {
-      value : 0.0425139;
+      value : 0.032572;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.0616997;
+      value : 0.039132;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.0616997;
+      value : 0.0391321;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.0616997;
+      value : 0.039132;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.136646;
+      value : 0.101386;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 81.8533;
+      value : 258.294;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 103.316;
+      value : 321.825;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 55.3302;
+      value : 176.273;
       when : "A&B&C";
     }
     pg_pin ("VGND") {
@@ -137,32 +137,32 @@ library ("crell_oai21_t2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00220952;
-      rise_capacitance : 0.0022095;
-      fall_capacitance : 0.00220953;
+      capacitance : 0.00223255;
+      rise_capacitance : 0.00223298;
+      fall_capacitance : 0.00223211;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00216591;
-      rise_capacitance : 0.00218623;
-      fall_capacitance : 0.00214559;
+      capacitance : 0.00218868;
+      rise_capacitance : 0.00220868;
+      fall_capacitance : 0.00216868;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00215775;
-      rise_capacitance : 0.00216918;
-      fall_capacitance : 0.00214632;
+      capacitance : 0.00218302;
+      rise_capacitance : 0.00219633;
+      fall_capacitance : 0.00216972;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&(B|C))";
-      max_capacitance : 0.0886163;
+      max_capacitance : 0.0970604;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -178,16 +178,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0194487, 0.0229631, 0.0306104, 0.0472572, 0.0841389, 0.166737, 0.3527, 0.771353", \
-            "0.0217272, 0.0251893, 0.0328242, 0.0495371, 0.0865145, 0.16919, 0.355199, 0.773873", \
-            "0.0260738, 0.0294072, 0.0369193, 0.0536075, 0.0906439, 0.17338, 0.359461, 0.778156", \
-            "0.031351, 0.0358796, 0.0445171, 0.0609768, 0.0979664, 0.180735, 0.366859, 0.785593", \
-            "0.0369995, 0.0428956, 0.0542276, 0.0742466, 0.111059, 0.193716, 0.379814, 0.798552", \
-            "0.0429916, 0.0503994, 0.0649659, 0.0912158, 0.134683, 0.216809, 0.402632, 0.821242", \
-            "0.0492719, 0.0583677, 0.0764955, 0.110056, 0.167135, 0.258049, 0.443027, 0.861128", \
-            "0.0551998, 0.0663171, 0.0885871, 0.130349, 0.203595, 0.322429, 0.514848, 0.931555", \
-            "0.059354, 0.0726678, 0.0999613, 0.151456, 0.243008, 0.396726, 0.63834, 1.05635", \
-            "0.059238, 0.0747411, 0.107417, 0.170736, 0.284159, 0.477575, 0.792794, 1.27784" \
+            "0.0179106, 0.0210413, 0.0278608, 0.0427368, 0.0757084, 0.149485, 0.31507, 0.68691", \
+            "0.0201127, 0.0231974, 0.0299966, 0.0449107, 0.0779688, 0.151792, 0.317412, 0.689261", \
+            "0.024102, 0.0272378, 0.0339125, 0.0487974, 0.08188, 0.155757, 0.321417, 0.693304", \
+            "0.02813, 0.0324734, 0.0407739, 0.0557965, 0.0888038, 0.162689, 0.328362, 0.700262", \
+            "0.0317726, 0.0374027, 0.0483165, 0.067615, 0.101189, 0.174937, 0.340546, 0.712436", \
+            "0.0343983, 0.0414211, 0.0553597, 0.0806895, 0.122715, 0.196688, 0.362017, 0.733735", \
+            "0.0349917, 0.0435347, 0.0607215, 0.0928982, 0.148111, 0.235465, 0.400015, 0.771196", \
+            "0.0312061, 0.041446, 0.0623523, 0.102077, 0.172493, 0.287616, 0.46749, 0.83741", \
+            "0.0183748, 0.0303896, 0.0555122, 0.104104, 0.19148, 0.339623, 0.573915, 0.954693", \
+            "-0.0139895, 7.79207e-05, 0.0300494, 0.0893788, 0.197263, 0.382647, 0.687777, 1.1585" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0306135, 0.0358531, 0.0473771, 0.0725352, 0.127921, 0.252113, 0.532793, 1.16681", \
-            "0.0306492, 0.035851, 0.0473782, 0.0725322, 0.127898, 0.252131, 0.532805, 1.16658", \
-            "0.0332548, 0.0375324, 0.0478225, 0.0725371, 0.127922, 0.252163, 0.532795, 1.1662", \
-            "0.0401299, 0.0435455, 0.0521627, 0.0738937, 0.127884, 0.252047, 0.532804, 1.16678", \
-            "0.0544217, 0.057308, 0.0635027, 0.081745, 0.129897, 0.252115, 0.532795, 1.16654", \
-            "0.0723313, 0.0762163, 0.0846808, 0.101258, 0.142351, 0.253745, 0.532807, 1.16605", \
-            "0.0972733, 0.102076, 0.112786, 0.134609, 0.174551, 0.271213, 0.533073, 1.16671", \
-            "0.133596, 0.139184, 0.152092, 0.179642, 0.231512, 0.322526, 0.553474, 1.16674", \
-            "0.188195, 0.194632, 0.209746, 0.243011, 0.30906, 0.423797, 0.630851, 1.18324", \
-            "0.271398, 0.279039, 0.297027, 0.33689, 0.417767, 0.56529, 0.806958, 1.2903" \
+            "0.0289331, 0.0335592, 0.043819, 0.0662971, 0.116149, 0.228181, 0.481317, 1.05323", \
+            "0.0292762, 0.0335734, 0.0438186, 0.0662931, 0.116107, 0.228176, 0.481318, 1.0532", \
+            "0.0323913, 0.0359861, 0.0447936, 0.0663083, 0.116141, 0.228176, 0.481318, 1.05292", \
+            "0.0399941, 0.0427677, 0.0500482, 0.0686839, 0.116151, 0.22808, 0.481248, 1.05323", \
+            "0.0543758, 0.057214, 0.06274, 0.0781514, 0.119784, 0.228161, 0.481144, 1.0528", \
+            "0.0723187, 0.0760117, 0.084044, 0.100141, 0.135104, 0.232002, 0.481316, 1.05308", \
+            "0.0973453, 0.101913, 0.112148, 0.133126, 0.171477, 0.254677, 0.483378, 1.05322", \
+            "0.133986, 0.139343, 0.151639, 0.178114, 0.228333, 0.313478, 0.513328, 1.05296", \
+            "0.189126, 0.19543, 0.21006, 0.242021, 0.305659, 0.417127, 0.60472, 1.08432", \
+            "0.273, 0.280722, 0.298512, 0.337331, 0.415094, 0.557914, 0.792622, 1.21847" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -218,16 +218,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0363616, 0.0410066, 0.0510434, 0.0726366, 0.119793, 0.22452, 0.459832, 0.990434", \
-            "0.038388, 0.0430478, 0.0531203, 0.0747898, 0.122044, 0.226843, 0.462185, 0.992834", \
-            "0.0422455, 0.0468989, 0.0569838, 0.0787119, 0.126069, 0.230972, 0.46639, 0.997131", \
-            "0.0495719, 0.0541009, 0.0641057, 0.0858217, 0.133245, 0.238255, 0.473762, 1.00449", \
-            "0.0622051, 0.0672546, 0.0774908, 0.0987547, 0.146087, 0.251123, 0.486694, 1.01752", \
-            "0.0778116, 0.0841483, 0.0971091, 0.121942, 0.16919, 0.273945, 0.509451, 1.04026", \
-            "0.0976359, 0.105494, 0.121648, 0.152955, 0.209727, 0.314706, 0.549604, 1.08009", \
-            "0.123437, 0.133166, 0.153234, 0.192264, 0.263797, 0.38719, 0.620954, 1.15038", \
-            "0.157442, 0.169527, 0.19451, 0.243177, 0.332512, 0.488159, 0.748214, 1.27476", \
-            "0.203154, 0.218199, 0.249275, 0.310044, 0.421595, 0.616201, 0.944659, 1.49563" \
+            "0.0398838, 0.0447709, 0.0553819, 0.0783172, 0.128551, 0.240247, 0.491348, 1.05768", \
+            "0.0419524, 0.0468498, 0.0574992, 0.0805211, 0.13087, 0.242662, 0.4938, 1.06019", \
+            "0.0459344, 0.0508264, 0.0614862, 0.0845659, 0.135036, 0.246948, 0.498184, 1.06461", \
+            "0.0534707, 0.0582961, 0.0688975, 0.0919594, 0.142494, 0.254516, 0.505867, 1.07236", \
+            "0.0674505, 0.0724799, 0.0827412, 0.105499, 0.155903, 0.267955, 0.519379, 1.08593", \
+            "0.0864037, 0.0926582, 0.105533, 0.130421, 0.180178, 0.291876, 0.543176, 1.1097", \
+            "0.112431, 0.120135, 0.136047, 0.167099, 0.224048, 0.334731, 0.585285, 1.15147", \
+            "0.149286, 0.158824, 0.178519, 0.217001, 0.287995, 0.411994, 0.660305, 1.22509", \
+            "0.202954, 0.214769, 0.239176, 0.287015, 0.375229, 0.530035, 0.794729, 1.35587", \
+            "0.283592, 0.298134, 0.328376, 0.387799, 0.497579, 0.690117, 1.01754, 1.58889" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -238,16 +238,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0338268, 0.0393338, 0.051761, 0.0797375, 0.142942, 0.285501, 0.60718, 1.33387", \
-            "0.0337571, 0.0393071, 0.0517728, 0.0797478, 0.142933, 0.285496, 0.607452, 1.33403", \
-            "0.0332894, 0.039036, 0.0516941, 0.0797364, 0.142928, 0.285496, 0.607441, 1.33429", \
-            "0.0342161, 0.0394385, 0.0514926, 0.0796416, 0.142945, 0.285439, 0.607356, 1.33406", \
-            "0.0407866, 0.0452807, 0.0558284, 0.0811424, 0.142815, 0.285497, 0.60744, 1.3341", \
-            "0.051688, 0.0574453, 0.0691761, 0.0916889, 0.146852, 0.285473, 0.607346, 1.33424", \
-            "0.0687741, 0.075577, 0.0893836, 0.116007, 0.166576, 0.291289, 0.607273, 1.33408", \
-            "0.0960362, 0.104376, 0.120884, 0.152304, 0.210584, 0.323195, 0.612347, 1.33409", \
-            "0.138956, 0.149501, 0.170136, 0.20824, 0.276904, 0.401399, 0.658066, 1.33584", \
-            "0.206751, 0.220301, 0.246789, 0.294823, 0.378321, 0.524703, 0.7883, 1.39034" \
+            "0.0368877, 0.0427734, 0.0560446, 0.0858525, 0.153007, 0.304438, 0.6459, 1.41683", \
+            "0.03686, 0.0427671, 0.0560406, 0.0858563, 0.15304, 0.304386, 0.646193, 1.41734", \
+            "0.0366005, 0.0426266, 0.0559959, 0.0858526, 0.152988, 0.304388, 0.646131, 1.41744", \
+            "0.0368899, 0.0425797, 0.0556462, 0.0858011, 0.153, 0.304377, 0.646061, 1.41725", \
+            "0.0424611, 0.0474382, 0.0590086, 0.0865709, 0.152991, 0.304429, 0.646134, 1.41721", \
+            "0.0540976, 0.0598683, 0.0715299, 0.0955385, 0.155508, 0.30441, 0.645873, 1.41721", \
+            "0.0720512, 0.0787648, 0.0924304, 0.119148, 0.172481, 0.307876, 0.645938, 1.41721", \
+            "0.101151, 0.109264, 0.12551, 0.156524, 0.21495, 0.33496, 0.648484, 1.41719", \
+            "0.147177, 0.157406, 0.177582, 0.215066, 0.283068, 0.408299, 0.685689, 1.41724", \
+            "0.219881, 0.233045, 0.258784, 0.305964, 0.388467, 0.53379, 0.802934, 1.45818" \
           );
         }
       }
@@ -263,16 +263,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0522271, 0.0591859, 0.0745252, 0.108315, 0.183428, 0.35164, 0.730699, 1.58619", \
-            "0.0533199, 0.0603336, 0.0757676, 0.109674, 0.184895, 0.353186, 0.73228, 1.58771", \
-            "0.0559156, 0.0629459, 0.0784332, 0.112449, 0.187811, 0.35622, 0.735359, 1.59085", \
-            "0.0615813, 0.0685364, 0.0839293, 0.117892, 0.193296, 0.36177, 0.741028, 1.59649", \
-            "0.0729366, 0.0798504, 0.0948507, 0.128431, 0.203526, 0.371896, 0.751063, 1.60669", \
-            "0.0879445, 0.0965157, 0.114131, 0.148507, 0.222665, 0.390296, 0.769117, 1.62446", \
-            "0.10593, 0.116377, 0.138009, 0.18028, 0.258345, 0.424059, 0.801502, 1.6561", \
-            "0.128362, 0.140787, 0.166748, 0.218356, 0.314581, 0.486384, 0.860304, 1.71255", \
-            "0.157805, 0.172556, 0.203308, 0.264761, 0.381934, 0.591148, 0.968076, 1.81433", \
-            "0.197083, 0.21489, 0.251762, 0.324766, 0.464052, 0.719733, 1.16149, 1.9996" \
+            "0.0459314, 0.0521426, 0.0658079, 0.0958349, 0.162481, 0.311633, 0.647593, 1.40562", \
+            "0.0469778, 0.0532338, 0.0669715, 0.0970948, 0.163823, 0.313024, 0.649005, 1.40706", \
+            "0.0494081, 0.0556743, 0.0694483, 0.0996445, 0.166475, 0.315756, 0.651772, 1.40983", \
+            "0.0546405, 0.0608377, 0.0745246, 0.104645, 0.171468, 0.320781, 0.656827, 1.41494", \
+            "0.0639779, 0.0707735, 0.0845569, 0.114327, 0.180809, 0.329943, 0.665901, 1.42395", \
+            "0.0743985, 0.0826518, 0.0996011, 0.132561, 0.198342, 0.346659, 0.682147, 1.43997", \
+            "0.0850874, 0.0950699, 0.115729, 0.15621, 0.230669, 0.377519, 0.711503, 1.4683", \
+            "0.0957778, 0.107588, 0.132208, 0.181192, 0.273016, 0.434355, 0.76512, 1.51941", \
+            "0.10532, 0.119426, 0.148679, 0.206752, 0.317591, 0.517132, 0.86359, 1.61193", \
+            "0.110351, 0.12753, 0.162848, 0.232184, 0.363498, 0.605257, 1.02694, 1.78121" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -283,16 +283,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0581628, 0.0677194, 0.0892203, 0.137888, 0.247973, 0.495847, 1.05532, 2.31928", \
-            "0.0581456, 0.067707, 0.0892449, 0.137967, 0.247901, 0.495662, 1.0556, 2.31857", \
-            "0.0580369, 0.0676367, 0.0892496, 0.137979, 0.247881, 0.495974, 1.05533, 2.3181", \
-            "0.0584757, 0.0676218, 0.0889821, 0.137937, 0.247921, 0.49597, 1.05598, 2.31833", \
-            "0.0648474, 0.0730051, 0.0922848, 0.138226, 0.247829, 0.496022, 1.05545, 2.31983", \
-            "0.0792773, 0.0883069, 0.105681, 0.147154, 0.24905, 0.495712, 1.0559, 2.3191", \
-            "0.0953323, 0.106721, 0.129822, 0.172666, 0.265102, 0.496745, 1.05566, 2.31961", \
-            "0.118572, 0.132216, 0.160017, 0.2134, 0.309614, 0.520482, 1.05607, 2.31996", \
-            "0.153462, 0.169543, 0.202478, 0.266326, 0.384423, 0.594059, 1.08277, 2.32008", \
-            "0.207333, 0.226636, 0.265432, 0.340595, 0.482162, 0.733659, 1.19635, 2.33936" \
+            "0.0527985, 0.0612937, 0.0806922, 0.124487, 0.223698, 0.447215, 0.952374, 2.09184", \
+            "0.0527596, 0.0612863, 0.0806761, 0.124511, 0.223722, 0.447129, 0.952541, 2.09223", \
+            "0.0524925, 0.0611882, 0.0806496, 0.124504, 0.223713, 0.447432, 0.952472, 2.09098", \
+            "0.0539356, 0.0619405, 0.0805656, 0.124455, 0.223566, 0.447351, 0.952436, 2.09222", \
+            "0.0618604, 0.0690039, 0.0858063, 0.125993, 0.223658, 0.447309, 0.952519, 2.09134", \
+            "0.0753135, 0.0844501, 0.101404, 0.137718, 0.227172, 0.447431, 0.952447, 2.09272", \
+            "0.0909882, 0.101934, 0.124179, 0.16649, 0.247959, 0.451172, 0.952397, 2.0923", \
+            "0.113973, 0.126848, 0.153498, 0.204863, 0.297778, 0.483743, 0.954324, 2.09273", \
+            "0.148955, 0.164231, 0.195521, 0.256439, 0.369777, 0.56754, 0.997772, 2.09268", \
+            "0.20333, 0.221608, 0.258915, 0.330403, 0.464832, 0.706662, 1.132, 2.13561" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -303,16 +303,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0339657, 0.038249, 0.0476493, 0.0683895, 0.11471, 0.21879, 0.453698, 0.984142", \
-            "0.0362819, 0.0406453, 0.0501837, 0.0710782, 0.117534, 0.221698, 0.456665, 0.987079", \
-            "0.039963, 0.0443911, 0.0540691, 0.0751756, 0.121812, 0.226115, 0.461135, 0.991644", \
-            "0.0457717, 0.05031, 0.0600779, 0.0813539, 0.128218, 0.232709, 0.467831, 0.998347", \
-            "0.0531383, 0.0585178, 0.0695666, 0.0915521, 0.138621, 0.243327, 0.478624, 1.00927", \
-            "0.0620904, 0.0687594, 0.0820382, 0.107516, 0.156562, 0.2615, 0.497005, 1.02775", \
-            "0.0717711, 0.0804987, 0.0975435, 0.128819, 0.185431, 0.293247, 0.528967, 1.05982", \
-            "0.0806839, 0.0923359, 0.11487, 0.155361, 0.224775, 0.346804, 0.584919, 1.11587", \
-            "0.0874398, 0.102775, 0.132421, 0.185499, 0.274773, 0.42211, 0.6826, 1.21403", \
-            "0.0911721, 0.110674, 0.148669, 0.217322, 0.333249, 0.520475, 0.828139, 1.38601" \
+            "0.0363041, 0.0409315, 0.0510309, 0.0732266, 0.122703, 0.233829, 0.484573, 1.05073", \
+            "0.0386835, 0.0433819, 0.053626, 0.0760027, 0.125649, 0.236874, 0.487667, 1.05386", \
+            "0.0425691, 0.0473171, 0.0576991, 0.0803125, 0.130181, 0.24156, 0.492452, 1.05868", \
+            "0.0488997, 0.0536811, 0.0641128, 0.0868948, 0.137023, 0.248639, 0.499645, 1.06597", \
+            "0.0577259, 0.0632718, 0.0747622, 0.0978534, 0.14817, 0.260025, 0.511233, 1.07763", \
+            "0.0695167, 0.0762529, 0.0897659, 0.116056, 0.167529, 0.279562, 0.530969, 1.09746", \
+            "0.0845068, 0.0932683, 0.110415, 0.142097, 0.20035, 0.31391, 0.565381, 1.13195", \
+            "0.103079, 0.114716, 0.137249, 0.177854, 0.248104, 0.373821, 0.625952, 1.19237", \
+            "0.127584, 0.142726, 0.172098, 0.224906, 0.314265, 0.463618, 0.732953, 1.29855", \
+            "0.163328, 0.182392, 0.219658, 0.287303, 0.402374, 0.58989, 0.903147, 1.48569" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0201212, 0.0256005, 0.0379807, 0.0658884, 0.129033, 0.271337, 0.592885, 1.31938", \
-            "0.0201281, 0.0256019, 0.0379822, 0.065921, 0.128983, 0.271338, 0.593011, 1.31911", \
-            "0.0201999, 0.0256423, 0.0379928, 0.065903, 0.128996, 0.271378, 0.592908, 1.31925", \
-            "0.0215141, 0.0265498, 0.0383292, 0.0659134, 0.129026, 0.271359, 0.59289, 1.31905", \
-            "0.0264584, 0.0313118, 0.041853, 0.0675504, 0.129035, 0.271357, 0.592914, 1.3193", \
-            "0.0351817, 0.0402134, 0.0512746, 0.0751465, 0.132365, 0.271385, 0.592981, 1.31919", \
-            "0.0506047, 0.0561542, 0.0679129, 0.0925827, 0.145822, 0.276093, 0.592854, 1.31919", \
-            "0.0765212, 0.0828943, 0.0961802, 0.122929, 0.177619, 0.297325, 0.597722, 1.31922", \
-            "0.118778, 0.126179, 0.141714, 0.172558, 0.232069, 0.352851, 0.627899, 1.32204", \
-            "0.183491, 0.192776, 0.212197, 0.250155, 0.319922, 0.45009, 0.717807, 1.35952" \
+            "0.0211064, 0.0269123, 0.0400529, 0.0696926, 0.136659, 0.287734, 0.629051, 1.39975", \
+            "0.0211089, 0.0269215, 0.0400553, 0.0697188, 0.136665, 0.287743, 0.629012, 1.39985", \
+            "0.0211547, 0.0269477, 0.0400705, 0.0697137, 0.136633, 0.287641, 0.629035, 1.39988", \
+            "0.0220984, 0.0275269, 0.0402222, 0.0697236, 0.136694, 0.287743, 0.629118, 1.39981", \
+            "0.0267662, 0.0318054, 0.0431802, 0.0708183, 0.136629, 0.287685, 0.628919, 1.39972", \
+            "0.0352792, 0.040565, 0.0521769, 0.0774324, 0.139134, 0.287743, 0.629031, 1.39995", \
+            "0.050855, 0.056605, 0.0687662, 0.0944596, 0.150912, 0.29102, 0.629075, 1.39959", \
+            "0.0773423, 0.0839085, 0.0975474, 0.125066, 0.181755, 0.309415, 0.631872, 1.39988", \
+            "0.120567, 0.128217, 0.144211, 0.175783, 0.236683, 0.362111, 0.65699, 1.40026", \
+            "0.186434, 0.196101, 0.216284, 0.255171, 0.326583, 0.460111, 0.738844, 1.43046" \
           );
         }
       }
@@ -348,16 +348,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0661209, 0.0730276, 0.0882952, 0.122011, 0.197072, 0.365276, 0.744307, 1.59986", \
-            "0.0681177, 0.0750635, 0.0903887, 0.124173, 0.199288, 0.36752, 0.74662, 1.60216", \
-            "0.0714083, 0.0783951, 0.0937908, 0.127676, 0.202901, 0.371213, 0.750316, 1.60586", \
-            "0.0764745, 0.0834784, 0.0989318, 0.132921, 0.208278, 0.376709, 0.755905, 1.61152", \
-            "0.0847022, 0.0917042, 0.107131, 0.141168, 0.216654, 0.385256, 0.764554, 1.62026", \
-            "0.094355, 0.10264, 0.120109, 0.155444, 0.230891, 0.39957, 0.778958, 1.63463", \
-            "0.106214, 0.115795, 0.135967, 0.176739, 0.256608, 0.424888, 0.804174, 1.65982", \
-            "0.123024, 0.134073, 0.157301, 0.204231, 0.295737, 0.471096, 0.849207, 1.70411", \
-            "0.146138, 0.159204, 0.1865, 0.241031, 0.346499, 0.546071, 0.930784, 1.7833", \
-            "0.17527, 0.191152, 0.22418, 0.289354, 0.412878, 0.643327, 1.07272, 1.92563" \
+            "0.0586179, 0.0647863, 0.0783912, 0.108362, 0.174973, 0.324107, 0.660084, 1.41824", \
+            "0.060438, 0.0666389, 0.0802912, 0.110313, 0.176973, 0.326134, 0.662105, 1.42026", \
+            "0.0632311, 0.0694683, 0.0831832, 0.113292, 0.180028, 0.329236, 0.665273, 1.42343", \
+            "0.0673444, 0.0736026, 0.087372, 0.117582, 0.184435, 0.333763, 0.669849, 1.42804", \
+            "0.0734988, 0.0802373, 0.0940921, 0.124302, 0.191262, 0.340708, 0.67689, 1.43513", \
+            "0.0788869, 0.0866533, 0.102977, 0.136003, 0.203023, 0.352426, 0.688685, 1.44696", \
+            "0.0841927, 0.0931237, 0.111951, 0.150016, 0.224153, 0.373563, 0.709448, 1.46752", \
+            "0.089687, 0.0999883, 0.121638, 0.165388, 0.250724, 0.412549, 0.746992, 1.50407", \
+            "0.0924371, 0.10469, 0.130277, 0.181287, 0.279773, 0.465883, 0.815782, 1.56991", \
+            "0.0859798, 0.100951, 0.132039, 0.19332, 0.309089, 0.524464, 0.924443, 1.68972" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -368,16 +368,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0582109, 0.0677115, 0.0892626, 0.137926, 0.247879, 0.495789, 1.05534, 2.31976", \
-            "0.0582199, 0.0676986, 0.0892865, 0.137983, 0.247898, 0.495728, 1.05569, 2.31891", \
-            "0.0582239, 0.0677037, 0.0892667, 0.137937, 0.247956, 0.495701, 1.05528, 2.31893", \
-            "0.0583399, 0.0677911, 0.089316, 0.137972, 0.247912, 0.495706, 1.05602, 2.31995", \
-            "0.0623424, 0.0710554, 0.091227, 0.138205, 0.247885, 0.495911, 1.05542, 2.31995", \
-            "0.0745319, 0.082526, 0.100677, 0.144452, 0.249205, 0.495787, 1.05539, 2.31841", \
-            "0.0931226, 0.102051, 0.121697, 0.163199, 0.260415, 0.497303, 1.05583, 2.31948", \
-            "0.119042, 0.129275, 0.151249, 0.197582, 0.292709, 0.514276, 1.05627, 2.31938", \
-            "0.155745, 0.167482, 0.192514, 0.244946, 0.351362, 0.565742, 1.07726, 2.31956", \
-            "0.2104, 0.224103, 0.253223, 0.312969, 0.4332, 0.669734, 1.15474, 2.33755" \
+            "0.0528243, 0.0613603, 0.0807005, 0.124516, 0.22364, 0.447328, 0.952329, 2.09265", \
+            "0.0528336, 0.0613633, 0.0806583, 0.124513, 0.223598, 0.447365, 0.952249, 2.09175", \
+            "0.0528408, 0.0613735, 0.0807161, 0.124524, 0.223723, 0.447133, 0.952299, 2.09185", \
+            "0.0534508, 0.0616355, 0.0808008, 0.124561, 0.223697, 0.447442, 0.952517, 2.0927", \
+            "0.0591646, 0.0666674, 0.0843745, 0.125728, 0.223543, 0.447295, 0.952527, 2.0917", \
+            "0.0729021, 0.080437, 0.0964566, 0.134358, 0.226764, 0.447278, 0.952321, 2.09227", \
+            "0.0921001, 0.100494, 0.118598, 0.157079, 0.241927, 0.451312, 0.952489, 2.09266", \
+            "0.118556, 0.128207, 0.1489, 0.192084, 0.280626, 0.475034, 0.955254, 2.09178", \
+            "0.156984, 0.167893, 0.191582, 0.24085, 0.34057, 0.537638, 0.987216, 2.09227", \
+            "0.215004, 0.227892, 0.255237, 0.311626, 0.424562, 0.646449, 1.08516, 2.1292" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -388,16 +388,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0453106, 0.0498225, 0.0596475, 0.0809904, 0.127934, 0.232525, 0.467764, 0.998402", \
-            "0.0476615, 0.0521873, 0.0620365, 0.0834034, 0.130372, 0.234974, 0.470224, 1.00083", \
-            "0.0515399, 0.0560916, 0.0659862, 0.087412, 0.134431, 0.239073, 0.474343, 1.00496", \
-            "0.0577037, 0.0622666, 0.0722017, 0.0937112, 0.140825, 0.245536, 0.480839, 1.01147", \
-            "0.0674511, 0.0723219, 0.0825801, 0.104143, 0.151354, 0.256165, 0.491548, 1.02226", \
-            "0.0804249, 0.0860609, 0.0978144, 0.121576, 0.169545, 0.274472, 0.509939, 1.04064", \
-            "0.0965747, 0.103594, 0.117971, 0.14604, 0.199877, 0.30648, 0.542015, 1.07281", \
-            "0.115136, 0.124207, 0.142683, 0.178051, 0.242489, 0.361084, 0.59824, 1.12898", \
-            "0.136179, 0.147821, 0.171626, 0.217141, 0.298564, 0.439562, 0.69639, 1.22738", \
-            "0.161317, 0.175895, 0.205894, 0.2638, 0.367944, 0.544649, 0.844911, 1.3998" \
+            "0.0492994, 0.0540379, 0.0644078, 0.0870494, 0.137025, 0.248568, 0.499577, 1.06588", \
+            "0.0517167, 0.0564751, 0.0668768, 0.0895543, 0.139565, 0.251106, 0.502138, 1.06845", \
+            "0.0558171, 0.0606097, 0.0710673, 0.0938208, 0.143899, 0.255496, 0.506547, 1.07287", \
+            "0.0624007, 0.0672166, 0.0777327, 0.100583, 0.150774, 0.26245, 0.513568, 1.0799", \
+            "0.0732905, 0.0783237, 0.0889108, 0.111805, 0.162108, 0.27389, 0.525066, 1.09144", \
+            "0.0887768, 0.0945068, 0.106559, 0.131162, 0.181737, 0.293605, 0.544858, 1.1113", \
+            "0.11014, 0.117149, 0.131606, 0.160152, 0.215725, 0.328245, 0.579451, 1.14585", \
+            "0.138541, 0.14753, 0.165911, 0.201313, 0.266624, 0.389022, 0.640322, 1.20636", \
+            "0.177681, 0.189093, 0.212534, 0.257656, 0.33901, 0.481997, 0.747777, 1.31292", \
+            "0.235487, 0.249625, 0.278864, 0.335659, 0.438722, 0.615389, 0.921037, 1.50067" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -408,16 +408,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0337858, 0.0393124, 0.0517702, 0.0797609, 0.142927, 0.285495, 0.607194, 1.33424", \
-            "0.0337627, 0.0393021, 0.0517691, 0.0797329, 0.142891, 0.285496, 0.607225, 1.33419", \
-            "0.0337265, 0.0392702, 0.0517531, 0.0797525, 0.142928, 0.285498, 0.607294, 1.33385", \
-            "0.0340269, 0.0394512, 0.0517508, 0.0797141, 0.142934, 0.285498, 0.607196, 1.33423", \
-            "0.0373566, 0.0423108, 0.0538697, 0.0806398, 0.142927, 0.285489, 0.607263, 1.33429", \
-            "0.0459437, 0.0509715, 0.0620605, 0.0865133, 0.145466, 0.285486, 0.607197, 1.33424", \
-            "0.0613734, 0.0667456, 0.0783609, 0.103172, 0.157284, 0.289608, 0.607479, 1.33423", \
-            "0.0875029, 0.0936314, 0.106512, 0.133016, 0.188083, 0.309302, 0.611636, 1.33414", \
-            "0.129856, 0.137166, 0.152345, 0.182521, 0.241786, 0.363192, 0.640215, 1.33662", \
-            "0.195183, 0.204656, 0.223833, 0.260784, 0.329231, 0.459383, 0.72853, 1.37308" \
+            "0.0368499, 0.0427488, 0.0560416, 0.0858569, 0.15304, 0.304356, 0.646138, 1.41734", \
+            "0.0368424, 0.0427566, 0.0560324, 0.0858537, 0.15299, 0.304426, 0.646019, 1.41728", \
+            "0.0368182, 0.0427352, 0.056026, 0.0858557, 0.153024, 0.304433, 0.646074, 1.41734", \
+            "0.0369123, 0.0427418, 0.0559953, 0.0858465, 0.153004, 0.304336, 0.646156, 1.41704", \
+            "0.039697, 0.0451436, 0.0576268, 0.0863638, 0.153021, 0.304389, 0.64619, 1.41736", \
+            "0.0481056, 0.0533792, 0.0650349, 0.0914007, 0.154766, 0.304429, 0.64604, 1.41734", \
+            "0.0638266, 0.0693506, 0.081336, 0.107207, 0.164986, 0.307174, 0.646144, 1.41731", \
+            "0.0912834, 0.0973871, 0.110422, 0.137467, 0.194461, 0.324115, 0.648433, 1.41733", \
+            "0.136125, 0.143377, 0.15856, 0.18887, 0.249092, 0.374854, 0.672821, 1.41785", \
+            "0.2054, 0.214863, 0.23409, 0.271044, 0.339799, 0.472184, 0.751914, 1.4469" \
           );
         }
       }

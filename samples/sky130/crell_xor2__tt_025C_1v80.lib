@@ -84,21 +84,21 @@ library ("crell_xor2__tt_025C_1v80") {
   }
   cell ("crell_xor2") {
     area : 6.3802;
-    cell_leakage_power : 0.56333;
+    cell_leakage_power : 3.13897;
     leakage_power () {
-      value : 0.425815;
+      value : 2.73189;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.204889;
+      value : 1.11073;
       when : "!A&B";
     }
     leakage_power () {
-      value : 0.204889;
+      value : 1.11073;
       when : "A&!B";
     }
     leakage_power () {
-      value : 1.41773;
+      value : 7.60254;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -121,24 +121,24 @@ library ("crell_xor2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00351018;
-      rise_capacitance : 0.00351182;
-      fall_capacitance : 0.00350854;
+      capacitance : 0.00356273;
+      rise_capacitance : 0.00356424;
+      fall_capacitance : 0.00356122;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00347017;
-      rise_capacitance : 0.00349395;
-      fall_capacitance : 0.00344639;
+      capacitance : 0.00352104;
+      rise_capacitance : 0.00354546;
+      fall_capacitance : 0.00349663;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : output;
       function : "!((!A&!B)|(A&B))";
-      max_capacitance : 0.0824961;
+      max_capacitance : 0.0934068;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -154,16 +154,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.102885, 0.10995, 0.12582, 0.161733, 0.243843, 0.43114, 0.856529, 1.8188", \
-            "0.105454, 0.112563, 0.128504, 0.164494, 0.246631, 0.433883, 0.8592, 1.82141", \
-            "0.109702, 0.116899, 0.133005, 0.169218, 0.251505, 0.438767, 0.864042, 1.82614", \
-            "0.11674, 0.124078, 0.140484, 0.17712, 0.259773, 0.447178, 0.872425, 1.83442", \
-            "0.127149, 0.134625, 0.151281, 0.18836, 0.271507, 0.459178, 0.884444, 1.84653", \
-            "0.139997, 0.147625, 0.164546, 0.202036, 0.285718, 0.473812, 0.899196, 1.86117", \
-            "0.155148, 0.162962, 0.18026, 0.218313, 0.302376, 0.491026, 0.916635, 1.87863", \
-            "0.172684, 0.180555, 0.197896, 0.236245, 0.321538, 0.510526, 0.936636, 1.89875", \
-            "0.192018, 0.200054, 0.2176, 0.256009, 0.341309, 0.531902, 0.958174, 1.92062", \
-            "0.209486, 0.218179, 0.23655, 0.275515, 0.36107, 0.551785, 0.980128, 1.94214" \
+            "0.0932545, 0.0993563, 0.113029, 0.143892, 0.214332, 0.374879, 0.739341, 1.56369", \
+            "0.0958771, 0.102013, 0.11574, 0.146664, 0.217121, 0.377642, 0.742075, 1.56637", \
+            "0.100358, 0.106559, 0.120417, 0.151512, 0.222084, 0.382606, 0.746996, 1.57126", \
+            "0.107931, 0.114256, 0.128348, 0.159782, 0.230651, 0.391268, 0.755636, 1.57983", \
+            "0.119542, 0.125982, 0.140294, 0.172099, 0.24337, 0.404206, 0.768556, 1.59274", \
+            "0.134499, 0.14115, 0.155711, 0.187876, 0.259599, 0.420781, 0.785192, 1.60932", \
+            "0.153618, 0.160347, 0.175204, 0.207956, 0.280179, 0.441795, 0.80648, 1.6306", \
+            "0.178714, 0.185564, 0.200546, 0.233427, 0.306419, 0.468737, 0.833726, 1.65793", \
+            "0.211426, 0.218627, 0.234041, 0.267197, 0.340323, 0.503459, 0.869089, 1.69348", \
+            "0.252557, 0.260656, 0.27746, 0.311827, 0.385495, 0.54908, 0.915911, 1.74051" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -174,16 +174,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0644187, 0.0748627, 0.0984158, 0.151484, 0.271153, 0.54098, 1.14955, 2.52418", \
-            "0.0644316, 0.0748375, 0.098395, 0.151491, 0.271088, 0.54098, 1.14977, 2.52418", \
-            "0.0644494, 0.0748837, 0.098419, 0.151483, 0.271089, 0.540952, 1.14943, 2.52345", \
-            "0.0645083, 0.0748768, 0.0983996, 0.151474, 0.271091, 0.54098, 1.14951, 2.52383", \
-            "0.0646144, 0.074983, 0.0984512, 0.15148, 0.271086, 0.540949, 1.14945, 2.52472", \
-            "0.0628443, 0.0734161, 0.0973543, 0.151477, 0.271174, 0.540979, 1.14952, 2.52409", \
-            "0.0586112, 0.0692045, 0.093276, 0.147514, 0.268574, 0.540991, 1.1499, 2.52369", \
-            "0.056584, 0.0668336, 0.0902354, 0.143723, 0.265394, 0.537106, 1.14976, 2.52489", \
-            "0.0575468, 0.0673343, 0.0900148, 0.142192, 0.262116, 0.534014, 1.14549, 2.52437", \
-            "0.0628797, 0.0720733, 0.0934641, 0.143903, 0.261737, 0.531559, 1.1427, 2.5205" \
+            "0.0569219, 0.0659629, 0.0863889, 0.132545, 0.236808, 0.471769, 1.00198, 2.20066", \
+            "0.0569189, 0.0659289, 0.0863781, 0.132506, 0.236788, 0.471952, 1.00238, 2.20064", \
+            "0.0569163, 0.0659348, 0.0863652, 0.132505, 0.236841, 0.471786, 1.00238, 2.20071", \
+            "0.0569778, 0.0659711, 0.0864047, 0.132558, 0.236846, 0.471731, 1.00259, 2.2008", \
+            "0.0571208, 0.0660958, 0.086421, 0.132561, 0.236801, 0.471807, 1.00232, 2.20065", \
+            "0.0556488, 0.0647392, 0.0854086, 0.1323, 0.236843, 0.471935, 1.00195, 2.20072", \
+            "0.0524706, 0.0615495, 0.0822026, 0.129273, 0.234502, 0.471848, 1.0024, 2.20076", \
+            "0.0516723, 0.0603691, 0.0803594, 0.126406, 0.231909, 0.468255, 1.00221, 2.20061", \
+            "0.0543531, 0.0625222, 0.0815405, 0.126175, 0.22977, 0.46622, 0.998413, 2.2009", \
+            "0.0623555, 0.0698826, 0.0875371, 0.129786, 0.230758, 0.464649, 0.996694, 2.19712" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -194,16 +194,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0794151, 0.0831928, 0.0914691, 0.109502, 0.149176, 0.237543, 0.436148, 0.88381", \
-            "0.0821083, 0.0858845, 0.0941586, 0.112189, 0.151851, 0.240209, 0.438799, 0.886442", \
-            "0.0871382, 0.090919, 0.0991886, 0.117208, 0.15685, 0.245177, 0.443747, 0.891381", \
-            "0.0962795, 0.100068, 0.108357, 0.126378, 0.166001, 0.254269, 0.452795, 0.90041", \
-            "0.11165, 0.115479, 0.123831, 0.141898, 0.181515, 0.26974, 0.468201, 0.915756", \
-            "0.133283, 0.137336, 0.145968, 0.164225, 0.203901, 0.292079, 0.490461, 0.937962", \
-            "0.160674, 0.164868, 0.173827, 0.192675, 0.232906, 0.321215, 0.519479, 0.966875", \
-            "0.195519, 0.199981, 0.209394, 0.228838, 0.269524, 0.35814, 0.556406, 1.00362", \
-            "0.24041, 0.245255, 0.255324, 0.2757, 0.317244, 0.406094, 0.604291, 1.05124", \
-            "0.299567, 0.30511, 0.3164, 0.338479, 0.381672, 0.471349, 0.669708, 1.1165" \
+            "0.0798955, 0.0837885, 0.0923951, 0.111342, 0.153414, 0.24756, 0.459543, 0.937654", \
+            "0.082506, 0.0863997, 0.0949991, 0.113939, 0.156002, 0.250125, 0.462084, 0.940161", \
+            "0.0873101, 0.0912052, 0.0998121, 0.118746, 0.160778, 0.254865, 0.466788, 0.944881", \
+            "0.0958869, 0.0998061, 0.108432, 0.12738, 0.169394, 0.263427, 0.475302, 0.953357", \
+            "0.109481, 0.113452, 0.122158, 0.141181, 0.183211, 0.27719, 0.488991, 0.966966", \
+            "0.127143, 0.131241, 0.140265, 0.159553, 0.201668, 0.295611, 0.507328, 0.985255", \
+            "0.14783, 0.152177, 0.161513, 0.181323, 0.223785, 0.317741, 0.529333, 1.00717", \
+            "0.171345, 0.175925, 0.185668, 0.206038, 0.249145, 0.343424, 0.554594, 1.03223", \
+            "0.197889, 0.20277, 0.213058, 0.234209, 0.278046, 0.372709, 0.584088, 1.06099", \
+            "0.227225, 0.232619, 0.243841, 0.266377, 0.311713, 0.407251, 0.619085, 1.09589" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -214,16 +214,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0393013, 0.0439513, 0.0542156, 0.0770806, 0.128781, 0.246102, 0.511262, 1.10984", \
-            "0.0392947, 0.0439398, 0.0542083, 0.0770778, 0.128765, 0.246118, 0.511267, 1.11038", \
-            "0.0392825, 0.0439359, 0.0542004, 0.0770731, 0.128805, 0.246119, 0.511375, 1.11023", \
-            "0.0392996, 0.0439414, 0.0542087, 0.0770709, 0.128796, 0.246126, 0.511267, 1.11002", \
-            "0.0394984, 0.0441189, 0.0543474, 0.0771589, 0.128805, 0.246097, 0.511435, 1.11032", \
-            "0.0396561, 0.0443096, 0.0545593, 0.0773779, 0.129089, 0.246124, 0.511415, 1.10999", \
-            "0.0391829, 0.0438464, 0.0540806, 0.0768072, 0.128468, 0.245685, 0.511435, 1.11029", \
-            "0.0417575, 0.046366, 0.0563725, 0.078349, 0.128357, 0.244816, 0.510374, 1.11038", \
-            "0.0470077, 0.0515176, 0.0612219, 0.0824143, 0.130943, 0.244958, 0.509431, 1.1092", \
-            "0.0554879, 0.0601393, 0.0698, 0.0901827, 0.136457, 0.247478, 0.509532, 1.10779" \
+            "0.0433985, 0.048349, 0.059366, 0.0838889, 0.139175, 0.26421, 0.546466, 1.18299", \
+            "0.0433889, 0.0483499, 0.0593515, 0.0838947, 0.139212, 0.264145, 0.546468, 1.18298", \
+            "0.043384, 0.0483367, 0.0593499, 0.0838915, 0.139211, 0.264172, 0.5464, 1.18295", \
+            "0.0433947, 0.0483595, 0.0593633, 0.0838885, 0.139211, 0.264179, 0.546467, 1.18297", \
+            "0.0437267, 0.0486298, 0.0595579, 0.0840025, 0.13919, 0.264181, 0.546408, 1.18303", \
+            "0.0433599, 0.0483821, 0.0593666, 0.083838, 0.1394, 0.264217, 0.546452, 1.18313", \
+            "0.0426361, 0.0475921, 0.0584881, 0.0828177, 0.138249, 0.26334, 0.546447, 1.18309", \
+            "0.0448774, 0.0497721, 0.0604817, 0.0840916, 0.137795, 0.262188, 0.544885, 1.18309", \
+            "0.0492369, 0.0540606, 0.0645038, 0.0874449, 0.13986, 0.262013, 0.543745, 1.18158", \
+            "0.0568885, 0.0617375, 0.0720333, 0.0941961, 0.144735, 0.264416, 0.543788, 1.18046" \
           );
         }
       }
@@ -239,16 +239,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0292523, 0.0351979, 0.0533451, 0.0928022, 0.177835, 0.367586, 0.794479, 1.75753", \
-            "0.0312569, 0.0370774, 0.0550529, 0.0948887, 0.18022, 0.370185, 0.79721, 1.76023", \
-            "0.0355139, 0.0410819, 0.0585102, 0.0986712, 0.184317, 0.374567, 0.801784, 1.76491", \
-            "0.0439654, 0.0491803, 0.0655494, 0.105765, 0.191551, 0.38213, 0.809613, 1.77289", \
-            "0.0552157, 0.0623026, 0.0797176, 0.119138, 0.204582, 0.39532, 0.82308, 1.78661", \
-            "0.0690486, 0.0784447, 0.101522, 0.143915, 0.228098, 0.418439, 0.846267, 1.80998", \
-            "0.0859374, 0.0981918, 0.128272, 0.183399, 0.270647, 0.459448, 0.886644, 1.85015", \
-            "0.107492, 0.122993, 0.161166, 0.232366, 0.342593, 0.533134, 0.958049, 1.92073", \
-            "0.136546, 0.155968, 0.203479, 0.292745, 0.434288, 0.664241, 1.08571, 2.0451", \
-            "0.177157, 0.201834, 0.261137, 0.370216, 0.547076, 0.843891, 1.3151, 2.26621" \
+            "0.0256342, 0.0304428, 0.0445085, 0.0789643, 0.151824, 0.3144, 0.680157, 1.50511", \
+            "0.0276273, 0.0323596, 0.0462281, 0.080967, 0.154064, 0.31681, 0.682648, 1.50766", \
+            "0.0317441, 0.0362947, 0.0496542, 0.0845799, 0.157914, 0.320892, 0.686867, 1.51207", \
+            "0.0390388, 0.0440849, 0.0565087, 0.0912864, 0.164706, 0.327916, 0.694103, 1.51938", \
+            "0.0473991, 0.0540593, 0.0694364, 0.103778, 0.176863, 0.34014, 0.706468, 1.53191", \
+            "0.0563754, 0.0651962, 0.0852171, 0.126683, 0.198674, 0.361464, 0.727738, 1.55318", \
+            "0.065457, 0.0767814, 0.102488, 0.156608, 0.238167, 0.399301, 0.764817, 1.59001", \
+            "0.0743726, 0.0884609, 0.120484, 0.18992, 0.295152, 0.467386, 0.8305, 1.65442", \
+            "0.0820808, 0.0995619, 0.138975, 0.225237, 0.359285, 0.578537, 0.948325, 1.76851", \
+            "0.0857969, 0.107675, 0.156597, 0.262221, 0.427857, 0.709355, 1.15682, 1.97235" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -259,16 +259,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0444044, 0.0573026, 0.0840555, 0.142215, 0.268788, 0.541106, 1.14969, 2.52439", \
-            "0.0438206, 0.0568603, 0.08373, 0.14207, 0.268759, 0.541117, 1.14987, 2.52479", \
-            "0.0432241, 0.0562006, 0.08317, 0.141664, 0.268608, 0.540956, 1.14971, 2.52479", \
-            "0.046201, 0.0581419, 0.0832537, 0.141016, 0.268433, 0.541099, 1.14964, 2.52344", \
-            "0.055578, 0.0664545, 0.0891182, 0.142171, 0.267706, 0.541104, 1.14976, 2.5245", \
-            "0.0705553, 0.0844715, 0.105277, 0.152764, 0.268593, 0.541059, 1.14974, 2.52454", \
-            "0.0901393, 0.107177, 0.134459, 0.181, 0.284158, 0.540744, 1.14946, 2.52437", \
-            "0.119824, 0.140599, 0.1738, 0.231353, 0.329396, 0.559253, 1.14968, 2.52429", \
-            "0.165528, 0.189083, 0.228759, 0.299783, 0.417754, 0.629708, 1.16231, 2.52436", \
-            "0.238703, 0.26339, 0.308175, 0.393573, 0.541876, 0.788612, 1.25527, 2.52675" \
+            "0.0379092, 0.0496267, 0.0731455, 0.123857, 0.23416, 0.47176, 1.00209, 2.20047", \
+            "0.0373035, 0.0492033, 0.0728592, 0.123689, 0.234198, 0.47175, 1.00202, 2.20046", \
+            "0.0372578, 0.0488117, 0.0723223, 0.123289, 0.234026, 0.471828, 1.00199, 2.20022", \
+            "0.0412587, 0.0520225, 0.0735683, 0.122554, 0.23369, 0.471937, 1.00261, 2.20054", \
+            "0.052434, 0.0617912, 0.0812631, 0.12589, 0.232766, 0.471984, 1.00199, 2.20028", \
+            "0.0637073, 0.0783004, 0.0997284, 0.139583, 0.236954, 0.471813, 1.00199, 2.20068", \
+            "0.0813722, 0.099247, 0.12641, 0.171684, 0.25822, 0.474251, 1.00216, 2.2", \
+            "0.108206, 0.129596, 0.162939, 0.218696, 0.310707, 0.503999, 1.00271, 2.20023", \
+            "0.150716, 0.174904, 0.214145, 0.282486, 0.398236, 0.590001, 1.03233, 2.20081", \
+            "0.220406, 0.246767, 0.290407, 0.370555, 0.516419, 0.753896, 1.15686, 2.21932" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -279,16 +279,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0224423, 0.0258496, 0.0335196, 0.0508701, 0.0899155, 0.177686, 0.375792, 0.823054", \
-            "0.0247942, 0.0282439, 0.035996, 0.0534579, 0.0925957, 0.180431, 0.378567, 0.825875", \
-            "0.0290996, 0.0325548, 0.0403574, 0.0579329, 0.0971938, 0.18512, 0.383302, 0.830644", \
-            "0.0359985, 0.0400675, 0.0481298, 0.0657469, 0.10513, 0.193164, 0.39143, 0.83878", \
-            "0.0439335, 0.0493593, 0.0600237, 0.0795987, 0.119003, 0.20712, 0.40546, 0.852874", \
-            "0.0524427, 0.0596812, 0.0738403, 0.0998306, 0.143487, 0.231548, 0.42992, 0.877386", \
-            "0.0608498, 0.07035, 0.0889953, 0.123398, 0.181033, 0.274574, 0.472732, 0.920116", \
-            "0.0677966, 0.0801464, 0.104444, 0.14941, 0.225746, 0.345997, 0.548007, 0.994941", \
-            "0.0702432, 0.086315, 0.117917, 0.176155, 0.276342, 0.435164, 0.680055, 1.12635", \
-            "0.0621699, 0.0830891, 0.124313, 0.199782, 0.33016, 0.538405, 0.861066, 1.35795" \
+            "0.024147, 0.0278101, 0.0360461, 0.0546346, 0.0963939, 0.190195, 0.401844, 0.879717", \
+            "0.0265343, 0.0302444, 0.0385755, 0.0573019, 0.0991742, 0.193063, 0.40478, 0.882679", \
+            "0.0309437, 0.03466, 0.0430462, 0.0619044, 0.103939, 0.197939, 0.409698, 0.887675", \
+            "0.0385384, 0.0426659, 0.0510514, 0.0699585, 0.112144, 0.206281, 0.418133, 0.896112", \
+            "0.0479814, 0.0534583, 0.064248, 0.0842923, 0.12651, 0.220776, 0.432753, 0.910818", \
+            "0.059355, 0.0665541, 0.0807364, 0.107002, 0.151928, 0.246151, 0.458174, 0.936287", \
+            "0.0732091, 0.0825181, 0.100926, 0.135317, 0.193503, 0.290902, 0.502726, 0.980819", \
+            "0.0902805, 0.102294, 0.12604, 0.170394, 0.246598, 0.368146, 0.581134, 1.05874", \
+            "0.111056, 0.12665, 0.157416, 0.214438, 0.313149, 0.471918, 0.719841, 1.19578", \
+            "0.136061, 0.156285, 0.196226, 0.269748, 0.397171, 0.602655, 0.9263, 1.4374" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -299,16 +299,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0183189, 0.0228819, 0.0332613, 0.0566321, 0.108965, 0.226291, 0.49126, 1.08929", \
-            "0.0182768, 0.0228604, 0.0332582, 0.0566505, 0.10895, 0.226286, 0.491251, 1.08962", \
-            "0.018822, 0.0230612, 0.0331958, 0.0566219, 0.108952, 0.226295, 0.491245, 1.08961", \
-            "0.0227484, 0.0262814, 0.0350599, 0.0568145, 0.108923, 0.226266, 0.491267, 1.08961", \
-            "0.0297823, 0.0340883, 0.0427528, 0.0613866, 0.109423, 0.226249, 0.491256, 1.08963", \
-            "0.0404046, 0.045615, 0.0562032, 0.076006, 0.117269, 0.226447, 0.491249, 1.08969", \
-            "0.0561459, 0.0627238, 0.0760526, 0.100352, 0.142453, 0.237074, 0.491273, 1.08961", \
-            "0.0797575, 0.088033, 0.104997, 0.135911, 0.187998, 0.276609, 0.501563, 1.08949", \
-            "0.116249, 0.126824, 0.148323, 0.18764, 0.253582, 0.360102, 0.558374, 1.09563", \
-            "0.173876, 0.187609, 0.215083, 0.265312, 0.348363, 0.482974, 0.703424, 1.16821" \
+            "0.0193601, 0.0242, 0.035241, 0.0601119, 0.11571, 0.240401, 0.522006, 1.15803", \
+            "0.0193267, 0.024188, 0.0352341, 0.0601131, 0.115736, 0.240405, 0.522195, 1.15818", \
+            "0.0195825, 0.0241814, 0.0351852, 0.060105, 0.115726, 0.240479, 0.522037, 1.15822", \
+            "0.0229694, 0.0268343, 0.0364421, 0.0600737, 0.115701, 0.240415, 0.522042, 1.15806", \
+            "0.0301364, 0.0345603, 0.0432687, 0.0636584, 0.115821, 0.240442, 0.522208, 1.15846", \
+            "0.0406058, 0.0459343, 0.0568126, 0.0769432, 0.122097, 0.240417, 0.522064, 1.1582", \
+            "0.0562575, 0.0628629, 0.0764156, 0.101314, 0.144837, 0.248221, 0.52219, 1.15851", \
+            "0.0802324, 0.0885017, 0.105493, 0.136593, 0.189913, 0.283208, 0.528609, 1.15825", \
+            "0.11766, 0.128279, 0.149897, 0.188879, 0.254975, 0.364105, 0.577479, 1.1609", \
+            "0.177242, 0.191028, 0.218842, 0.268474, 0.350535, 0.485718, 0.712308, 1.21908" \
           );
         }
       }
@@ -324,16 +324,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.106111, 0.11371, 0.130609, 0.168156, 0.252207, 0.441162, 0.867618, 1.83043", \
-            "0.108687, 0.116299, 0.133223, 0.1708, 0.254855, 0.4438, 0.870233, 1.83305", \
-            "0.113218, 0.120848, 0.137817, 0.175461, 0.259571, 0.448533, 0.874937, 1.83777", \
-            "0.121027, 0.128682, 0.145706, 0.18346, 0.267689, 0.456705, 0.883138, 1.84594", \
-            "0.132383, 0.140047, 0.157114, 0.194963, 0.27933, 0.468449, 0.894929, 1.85772", \
-            "0.146433, 0.154117, 0.171214, 0.209124, 0.293616, 0.482875, 0.909425, 1.87222", \
-            "0.163535, 0.171181, 0.188212, 0.226001, 0.31057, 0.499972, 0.926619, 1.88946", \
-            "0.183183, 0.190855, 0.207932, 0.245795, 0.330234, 0.519558, 0.94632, 1.90925", \
-            "0.204284, 0.212066, 0.229257, 0.267222, 0.351784, 0.541124, 0.967715, 1.93083", \
-            "0.223818, 0.231956, 0.249629, 0.288009, 0.372902, 0.562576, 0.98928, 1.95214" \
+            "0.0961158, 0.102653, 0.117174, 0.149396, 0.221464, 0.3834, 0.748763, 1.57356", \
+            "0.0987458, 0.105294, 0.119834, 0.15208, 0.22415, 0.386078, 0.751437, 1.57631", \
+            "0.103434, 0.109997, 0.12457, 0.156871, 0.228981, 0.390912, 0.756263, 1.58112", \
+            "0.111609, 0.118194, 0.132817, 0.165208, 0.237413, 0.399396, 0.764738, 1.58951", \
+            "0.123989, 0.130579, 0.145242, 0.177716, 0.250038, 0.412103, 0.777477, 1.60234", \
+            "0.140002, 0.146627, 0.161329, 0.193857, 0.266286, 0.428474, 0.793888, 1.61867", \
+            "0.160883, 0.167485, 0.182139, 0.214598, 0.287064, 0.449351, 0.814885, 1.6398", \
+            "0.187728, 0.194396, 0.209127, 0.24166, 0.314083, 0.476318, 0.841922, 1.66684", \
+            "0.222104, 0.228967, 0.243965, 0.276714, 0.349314, 0.511633, 0.877119, 1.70217", \
+            "0.265487, 0.272935, 0.288828, 0.322399, 0.395521, 0.55836, 0.924103, 1.74891" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -344,16 +344,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0655784, 0.0758894, 0.099253, 0.152062, 0.271411, 0.541138, 1.14982, 2.52491", \
-            "0.0655847, 0.0759074, 0.0992394, 0.15207, 0.271523, 0.541119, 1.14964, 2.52472", \
-            "0.0656143, 0.0759164, 0.0992528, 0.152028, 0.271472, 0.541113, 1.14987, 2.52432", \
-            "0.0656238, 0.075918, 0.0992548, 0.152073, 0.2715, 0.541134, 1.14942, 2.52418", \
-            "0.0656313, 0.075932, 0.099259, 0.152073, 0.271561, 0.541128, 1.1498, 2.52491", \
-            "0.0656405, 0.075944, 0.0992909, 0.152061, 0.271433, 0.541105, 1.14939, 2.52452", \
-            "0.0656011, 0.075814, 0.0989406, 0.151854, 0.271322, 0.54115, 1.14946, 2.52437", \
-            "0.066389, 0.0764932, 0.0994881, 0.151851, 0.271119, 0.540843, 1.14992, 2.52437", \
-            "0.0682639, 0.0781944, 0.100823, 0.152681, 0.271317, 0.54066, 1.14917, 2.5244", \
-            "0.0733225, 0.0827864, 0.104579, 0.155256, 0.272843, 0.541256, 1.14928, 2.52394" \
+            "0.0578858, 0.0668034, 0.087108, 0.133057, 0.237135, 0.47193, 1.00197, 2.20051", \
+            "0.057886, 0.0668077, 0.0871107, 0.133058, 0.237135, 0.471921, 1.00224, 2.20022", \
+            "0.057899, 0.0668378, 0.0870749, 0.133062, 0.237136, 0.47189, 1.0022, 2.20071", \
+            "0.0579204, 0.0668222, 0.0870647, 0.133045, 0.237122, 0.472057, 1.00196, 2.20048", \
+            "0.0579409, 0.0668777, 0.0871252, 0.133061, 0.237107, 0.471926, 1.00205, 2.20061", \
+            "0.0580284, 0.0669212, 0.0871803, 0.133053, 0.237139, 0.472066, 1.00196, 2.20048", \
+            "0.0582148, 0.067026, 0.0870409, 0.132938, 0.237024, 0.471924, 1.00206, 2.20083", \
+            "0.0594285, 0.0680898, 0.087857, 0.133121, 0.236681, 0.471844, 1.00239, 2.20085", \
+            "0.0625504, 0.0708635, 0.0901004, 0.134571, 0.237438, 0.471526, 1.00196, 2.20037", \
+            "0.0699214, 0.0777208, 0.095906, 0.138641, 0.239692, 0.472685, 1.0025, 2.20045" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -364,16 +364,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0878268, 0.0916651, 0.100063, 0.118285, 0.158202, 0.246754, 0.445477, 0.893191", \
-            "0.0904846, 0.0943247, 0.10273, 0.120948, 0.160858, 0.249402, 0.448116, 0.895842", \
-            "0.0954619, 0.0993076, 0.107708, 0.125927, 0.165823, 0.254352, 0.453055, 0.900768", \
-            "0.104545, 0.108404, 0.116818, 0.135044, 0.174925, 0.26342, 0.462093, 0.909794", \
-            "0.119931, 0.123823, 0.132283, 0.150557, 0.190445, 0.278913, 0.477541, 0.925196", \
-            "0.141478, 0.14547, 0.154083, 0.172523, 0.212516, 0.300991, 0.499588, 0.947237", \
-            "0.168578, 0.172747, 0.181695, 0.200636, 0.241083, 0.329723, 0.52833, 0.975947", \
-            "0.203322, 0.207686, 0.216985, 0.236431, 0.277379, 0.366349, 0.565019, 1.01263", \
-            "0.248342, 0.252982, 0.262772, 0.282958, 0.324724, 0.414119, 0.612745, 1.06019", \
-            "0.308183, 0.313309, 0.323925, 0.345276, 0.388345, 0.478651, 0.677718, 1.12496" \
+            "0.0888969, 0.0928446, 0.101562, 0.120691, 0.162981, 0.257301, 0.46939, 0.947584", \
+            "0.0914716, 0.0954253, 0.104145, 0.123268, 0.165547, 0.259848, 0.471931, 0.950107", \
+            "0.0962243, 0.100187, 0.108903, 0.128028, 0.170289, 0.264567, 0.476624, 0.954785", \
+            "0.104771, 0.108751, 0.117492, 0.136634, 0.178876, 0.273112, 0.48513, 0.963278", \
+            "0.118355, 0.122375, 0.131189, 0.1504, 0.192662, 0.286867, 0.498831, 0.976937", \
+            "0.135689, 0.139876, 0.148893, 0.168298, 0.210699, 0.304926, 0.51687, 0.994942", \
+            "0.156132, 0.160466, 0.169811, 0.18971, 0.232282, 0.326646, 0.538582, 1.01663", \
+            "0.179471, 0.18399, 0.193676, 0.214103, 0.257464, 0.352025, 0.563633, 1.04167", \
+            "0.206039, 0.21078, 0.220891, 0.241968, 0.286059, 0.38118, 0.592936, 1.07033", \
+            "0.23573, 0.240837, 0.251583, 0.273624, 0.318855, 0.414836, 0.627243, 1.10452" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -384,16 +384,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0390427, 0.043728, 0.0540905, 0.0770778, 0.128873, 0.246148, 0.511287, 1.11035", \
-            "0.0390393, 0.0437272, 0.0540953, 0.077072, 0.128875, 0.246149, 0.511248, 1.1103", \
-            "0.0390397, 0.0437168, 0.0540775, 0.0770724, 0.128874, 0.246046, 0.511399, 1.1103", \
-            "0.0390498, 0.0437274, 0.0540888, 0.0770766, 0.128878, 0.246152, 0.511261, 1.10998", \
-            "0.0391202, 0.0437969, 0.054148, 0.0771145, 0.128883, 0.246112, 0.51146, 1.11037", \
-            "0.0390714, 0.0437745, 0.0541881, 0.0773379, 0.129005, 0.246125, 0.511354, 1.11016", \
-            "0.0377634, 0.0424887, 0.0528955, 0.0761272, 0.128056, 0.245688, 0.511474, 1.11033", \
-            "0.0387592, 0.0434, 0.0536381, 0.0762474, 0.127214, 0.244286, 0.510233, 1.11024", \
-            "0.041908, 0.0464088, 0.0563394, 0.0783862, 0.128449, 0.243803, 0.50865, 1.10887", \
-            "0.047606, 0.0520108, 0.0616636, 0.0828488, 0.131348, 0.244899, 0.508204, 1.1074" \
+            "0.0432416, 0.0482332, 0.0593144, 0.0839406, 0.139237, 0.264178, 0.546459, 1.18325", \
+            "0.0432375, 0.0482309, 0.0592993, 0.0839234, 0.139261, 0.264153, 0.546246, 1.18304", \
+            "0.0432407, 0.0482267, 0.0593193, 0.0839233, 0.139235, 0.264218, 0.546405, 1.18303", \
+            "0.0432537, 0.0482432, 0.0593208, 0.0839302, 0.13927, 0.264226, 0.546458, 1.18329", \
+            "0.043367, 0.048352, 0.0594102, 0.0839949, 0.139264, 0.264229, 0.546352, 1.18297", \
+            "0.0429338, 0.0479461, 0.0590745, 0.0838641, 0.139442, 0.264236, 0.546465, 1.18326", \
+            "0.0412979, 0.0463174, 0.057441, 0.0822251, 0.137898, 0.263375, 0.546449, 1.1832", \
+            "0.0420793, 0.0470384, 0.0579966, 0.0822121, 0.136742, 0.261621, 0.54481, 1.1832", \
+            "0.0445477, 0.0493874, 0.0600992, 0.0838348, 0.13762, 0.260866, 0.542965, 1.18132", \
+            "0.0493925, 0.0541052, 0.0644882, 0.087482, 0.139954, 0.261757, 0.542224, 1.17964" \
           );
         }
       }
@@ -409,16 +409,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0457462, 0.0529208, 0.0694986, 0.107113, 0.191426, 0.380603, 0.807217, 1.77013", \
-            "0.0477178, 0.0549172, 0.0715716, 0.109319, 0.193768, 0.383043, 0.809707, 1.77265", \
-            "0.051697, 0.0588711, 0.0755471, 0.113417, 0.198037, 0.387453, 0.814208, 1.77719", \
-            "0.0594819, 0.0665121, 0.0830392, 0.120892, 0.20563, 0.395209, 0.822075, 1.78512", \
-            "0.0742483, 0.081031, 0.0970133, 0.134513, 0.219121, 0.408747, 0.835719, 1.79884", \
-            "0.0946713, 0.103556, 0.122095, 0.159116, 0.243046, 0.432339, 0.859233, 1.82243", \
-            "0.119989, 0.131492, 0.155471, 0.20129, 0.28575, 0.473796, 0.900012, 1.86299", \
-            "0.151511, 0.166062, 0.196681, 0.25576, 0.359718, 0.547806, 0.971961, 1.93375", \
-            "0.192654, 0.210534, 0.248459, 0.323032, 0.456973, 0.679788, 1.10008, 2.05858", \
-            "0.249691, 0.271417, 0.317442, 0.408698, 0.577337, 0.864762, 1.32973, 2.28031" \
+            "0.0387026, 0.0447246, 0.0587865, 0.0910003, 0.163312, 0.32546, 0.690994, 1.51587", \
+            "0.0406113, 0.0466426, 0.0607523, 0.093068, 0.165488, 0.327713, 0.693274, 1.51825", \
+            "0.0444215, 0.0504072, 0.0645003, 0.0968986, 0.169451, 0.331783, 0.6974, 1.52243", \
+            "0.0518409, 0.0576446, 0.0715408, 0.103872, 0.176492, 0.338938, 0.704687, 1.52964", \
+            "0.0645325, 0.0709691, 0.0846709, 0.11654, 0.188981, 0.351407, 0.717185, 1.54227", \
+            "0.0795809, 0.0878883, 0.105453, 0.139442, 0.211076, 0.373082, 0.73865, 1.56367", \
+            "0.096191, 0.106819, 0.129472, 0.173314, 0.250567, 0.411261, 0.776049, 1.60072", \
+            "0.113912, 0.127156, 0.155653, 0.211847, 0.31117, 0.479615, 0.842075, 1.66539", \
+            "0.132857, 0.149007, 0.183799, 0.253729, 0.380814, 0.59317, 0.960319, 1.7798", \
+            "0.152727, 0.17241, 0.214556, 0.299313, 0.457078, 0.729551, 1.17001, 1.9841" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -429,16 +429,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.056449, 0.0679489, 0.0935516, 0.14961, 0.27094, 0.54097, 1.14958, 2.52467", \
-            "0.0561857, 0.0677152, 0.0933751, 0.149548, 0.270928, 0.540953, 1.14936, 2.52434", \
-            "0.0557061, 0.0672886, 0.0930561, 0.149415, 0.270974, 0.540974, 1.14944, 2.52462", \
-            "0.0560544, 0.0671093, 0.0924012, 0.149041, 0.270913, 0.54099, 1.14937, 2.52485", \
-            "0.0620429, 0.0721023, 0.0952883, 0.14888, 0.270828, 0.540997, 1.14963, 2.52489", \
-            "0.0776866, 0.0870508, 0.107869, 0.156221, 0.270669, 0.540995, 1.1497, 2.52434", \
-            "0.0982336, 0.110601, 0.135387, 0.180685, 0.282382, 0.540764, 1.14993, 2.52418", \
-            "0.127795, 0.143118, 0.173583, 0.22907, 0.323909, 0.554109, 1.1498, 2.52408", \
-            "0.168617, 0.187716, 0.225925, 0.295899, 0.410729, 0.617094, 1.15957, 2.52433", \
-            "0.227533, 0.250858, 0.297799, 0.385716, 0.533366, 0.767972, 1.24647, 2.52699" \
+            "0.0487912, 0.0588227, 0.0811833, 0.130288, 0.236414, 0.471621, 1.00256, 2.20024", \
+            "0.0484929, 0.0585664, 0.0809607, 0.130186, 0.236407, 0.471631, 1.00241, 2.20047", \
+            "0.0479477, 0.0580938, 0.0806299, 0.129981, 0.2365, 0.471923, 1.00202, 2.20041", \
+            "0.0495495, 0.0589228, 0.0803785, 0.129512, 0.236491, 0.471585, 1.00255, 2.20045", \
+            "0.0573178, 0.0658323, 0.0853362, 0.130809, 0.236321, 0.471919, 1.00239, 2.20054", \
+            "0.0721448, 0.0822081, 0.100697, 0.141592, 0.238195, 0.471925, 1.00201, 2.20092", \
+            "0.0914472, 0.103412, 0.127263, 0.170326, 0.256397, 0.472856, 1.00236, 2.20056", \
+            "0.118299, 0.133096, 0.162759, 0.216745, 0.306023, 0.497479, 1.00185, 2.20065", \
+            "0.155669, 0.173918, 0.210616, 0.278689, 0.39221, 0.576949, 1.02837, 2.20094", \
+            "0.211118, 0.233153, 0.277605, 0.361495, 0.50679, 0.734786, 1.14654, 2.21697" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -449,16 +449,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0294331, 0.0329647, 0.0407917, 0.058181, 0.0971631, 0.184905, 0.382988, 0.830258", \
-            "0.0320288, 0.0356166, 0.043532, 0.061018, 0.100081, 0.18786, 0.385975, 0.833265", \
-            "0.0360872, 0.0397268, 0.0477404, 0.0653492, 0.10453, 0.192389, 0.390547, 0.837811", \
-            "0.0424701, 0.0463346, 0.0544744, 0.0722396, 0.111576, 0.199554, 0.397782, 0.845133", \
-            "0.0509863, 0.0555986, 0.0650388, 0.0838322, 0.123425, 0.211599, 0.409938, 0.857349", \
-            "0.061308, 0.0672904, 0.0791558, 0.1015, 0.14376, 0.232327, 0.430902, 0.878437", \
-            "0.0721331, 0.0801751, 0.095991, 0.124808, 0.175276, 0.268169, 0.467284, 0.915131", \
-            "0.0815032, 0.0923719, 0.113672, 0.152227, 0.217348, 0.326439, 0.530363, 0.978913", \
-            "0.0857747, 0.100517, 0.129283, 0.181096, 0.267878, 0.406403, 0.637561, 1.08956", \
-            "0.0789093, 0.098712, 0.137383, 0.206949, 0.322963, 0.505942, 0.792308, 1.28115" \
+            "0.0315897, 0.0353857, 0.0437814, 0.0623954, 0.104081, 0.197841, 0.409456, 0.887326", \
+            "0.0342653, 0.0381283, 0.0466331, 0.0653689, 0.107158, 0.200977, 0.412649, 0.890547", \
+            "0.0385187, 0.0424382, 0.0510562, 0.0699532, 0.111889, 0.205819, 0.417537, 0.895434", \
+            "0.0454504, 0.0494536, 0.0581572, 0.0772171, 0.119354, 0.213435, 0.425237, 0.903248", \
+            "0.0552354, 0.0599895, 0.0697998, 0.0895031, 0.131893, 0.226198, 0.438148, 0.916233", \
+            "0.0680928, 0.0741417, 0.0862131, 0.109255, 0.153526, 0.248199, 0.460428, 0.938605", \
+            "0.0838094, 0.0918197, 0.107657, 0.136781, 0.188711, 0.286403, 0.499113, 0.977598", \
+            "0.102411, 0.113142, 0.134228, 0.172616, 0.238279, 0.350659, 0.566409, 1.0455", \
+            "0.123819, 0.138277, 0.166554, 0.217646, 0.303834, 0.443605, 0.682738, 1.16364", \
+            "0.148713, 0.167906, 0.205541, 0.27352, 0.387592, 0.569201, 0.85952, 1.36884" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -469,16 +469,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0193893, 0.0238935, 0.0340735, 0.0570474, 0.109001, 0.226298, 0.491249, 1.08957", \
-            "0.0193929, 0.0238884, 0.0340733, 0.05705, 0.109013, 0.226235, 0.491263, 1.08962", \
-            "0.019463, 0.0239221, 0.0340667, 0.0570595, 0.10902, 0.226292, 0.49126, 1.08921", \
-            "0.0210033, 0.0250958, 0.0346724, 0.0570985, 0.108994, 0.226271, 0.491239, 1.08966", \
-            "0.0258467, 0.0297734, 0.0384142, 0.0591192, 0.109225, 0.226269, 0.491231, 1.0896", \
-            "0.0345457, 0.0387404, 0.0477802, 0.0672873, 0.11314, 0.226482, 0.491182, 1.0895", \
-            "0.0485511, 0.053514, 0.0637906, 0.0845274, 0.127928, 0.232323, 0.491256, 1.08967", \
-            "0.0703614, 0.0763827, 0.0888234, 0.113018, 0.159472, 0.255943, 0.497858, 1.08966", \
-            "0.105205, 0.112491, 0.127577, 0.156895, 0.21075, 0.312274, 0.532284, 1.09423", \
-            "0.160877, 0.169686, 0.188218, 0.224405, 0.289485, 0.40543, 0.627781, 1.13848" \
+            "0.0204766, 0.0252591, 0.0360843, 0.0605221, 0.11579, 0.240404, 0.522001, 1.15804", \
+            "0.0204755, 0.0252564, 0.0360832, 0.0605303, 0.115786, 0.240432, 0.522059, 1.15814", \
+            "0.0205132, 0.0252777, 0.036084, 0.06052, 0.115784, 0.240485, 0.522058, 1.15802", \
+            "0.0216878, 0.0261165, 0.036412, 0.0605398, 0.115776, 0.240483, 0.522021, 1.15852", \
+            "0.0262188, 0.0303903, 0.0395649, 0.0620136, 0.115812, 0.240415, 0.522007, 1.15844", \
+            "0.0345826, 0.0389845, 0.0485071, 0.0691001, 0.118867, 0.240415, 0.522045, 1.15806", \
+            "0.0482573, 0.0533753, 0.0640377, 0.0858037, 0.131792, 0.244855, 0.522049, 1.15812", \
+            "0.0701113, 0.0762266, 0.0888389, 0.113669, 0.162205, 0.265436, 0.526487, 1.1582", \
+            "0.105383, 0.112763, 0.127999, 0.157569, 0.212449, 0.318877, 0.555471, 1.16057", \
+            "0.161268, 0.170342, 0.189339, 0.225879, 0.291114, 0.409358, 0.643487, 1.19649" \
           );
         }
       }

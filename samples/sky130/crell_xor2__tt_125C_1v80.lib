@@ -84,21 +84,21 @@ library ("crell_xor2__tt_125C_1v80") {
   }
   cell ("crell_xor2") {
     area : 6.3802;
-    cell_leakage_power : 64.481;
+    cell_leakage_power : 196.477;
     leakage_power () {
-      value : 60.356;
+      value : 193.96;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 23.6743;
+      value : 67.7938;
       when : "!A&B";
     }
     leakage_power () {
-      value : 23.6743;
+      value : 67.7938;
       when : "A&!B";
     }
     leakage_power () {
-      value : 150.219;
+      value : 456.361;
       when : "A&B";
     }
     pg_pin ("VGND") {
@@ -121,24 +121,24 @@ library ("crell_xor2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00364309;
-      rise_capacitance : 0.00364579;
-      fall_capacitance : 0.00364039;
+      capacitance : 0.0036848;
+      rise_capacitance : 0.00368789;
+      fall_capacitance : 0.0036817;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00360561;
-      rise_capacitance : 0.00362527;
-      fall_capacitance : 0.00358596;
+      capacitance : 0.00364406;
+      rise_capacitance : 0.00366534;
+      fall_capacitance : 0.00362278;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : output;
       function : "!((!A&!B)|(A&B))";
-      max_capacitance : 0.0869817;
+      max_capacitance : 0.0950481;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -154,16 +154,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0979997, 0.10432, 0.118493, 0.150505, 0.22359, 0.390127, 0.76817, 1.62321", \
-            "0.100358, 0.106703, 0.120916, 0.152968, 0.226067, 0.392576, 0.770605, 1.62562", \
-            "0.10445, 0.110855, 0.125176, 0.157362, 0.230533, 0.397057, 0.775046, 1.62998", \
-            "0.111206, 0.117733, 0.132283, 0.164779, 0.238196, 0.404779, 0.78274, 1.63763", \
-            "0.121058, 0.127724, 0.142529, 0.175427, 0.249229, 0.415979, 0.793926, 1.64878", \
-            "0.133306, 0.140146, 0.155271, 0.188602, 0.262883, 0.429933, 0.807869, 1.66272", \
-            "0.148938, 0.156003, 0.171527, 0.205376, 0.279737, 0.447255, 0.825378, 1.68008", \
-            "0.168054, 0.175331, 0.19113, 0.225519, 0.301346, 0.468722, 0.847164, 1.70198", \
-            "0.191456, 0.199199, 0.215641, 0.250612, 0.32697, 0.496489, 0.874514, 1.72951", \
-            "0.218548, 0.22727, 0.245345, 0.281915, 0.359268, 0.529971, 0.910948, 1.76494" \
+            "0.0914274, 0.0970776, 0.109715, 0.138187, 0.203067, 0.350788, 0.685978, 1.4439", \
+            "0.0938418, 0.0995142, 0.112182, 0.140686, 0.205567, 0.35325, 0.688453, 1.44647", \
+            "0.0981351, 0.103855, 0.116609, 0.145213, 0.210164, 0.357828, 0.692972, 1.45098", \
+            "0.105407, 0.111222, 0.124164, 0.153017, 0.218151, 0.365887, 0.700988, 1.45895", \
+            "0.11646, 0.122407, 0.13557, 0.164782, 0.230239, 0.378113, 0.7132, 1.47107", \
+            "0.131077, 0.137158, 0.150663, 0.180268, 0.246141, 0.394249, 0.729322, 1.48717", \
+            "0.150708, 0.157064, 0.170907, 0.20107, 0.267219, 0.415698, 0.750959, 1.50872", \
+            "0.17741, 0.184035, 0.198274, 0.228893, 0.296149, 0.444845, 0.780317, 1.53809", \
+            "0.214209, 0.22149, 0.236636, 0.268089, 0.335904, 0.486231, 0.821724, 1.57958", \
+            "0.265632, 0.273889, 0.290886, 0.32463, 0.393704, 0.545225, 0.88318, 1.64057" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -174,16 +174,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0639648, 0.0734094, 0.094944, 0.143556, 0.253503, 0.501261, 1.06099, 2.32343", \
-            "0.0639526, 0.073435, 0.0949408, 0.143555, 0.253529, 0.501241, 1.06098, 2.32367", \
-            "0.0639612, 0.0734257, 0.0949449, 0.143555, 0.253528, 0.501369, 1.06139, 2.32375", \
-            "0.0640445, 0.073506, 0.0949671, 0.143528, 0.25353, 0.501258, 1.06126, 2.32389", \
-            "0.0642823, 0.073673, 0.0950514, 0.143571, 0.253359, 0.501265, 1.06127, 2.32355", \
-            "0.0626061, 0.0721357, 0.0938567, 0.143112, 0.253516, 0.501242, 1.06068, 2.32375", \
-            "0.0593453, 0.068808, 0.0904854, 0.139979, 0.250934, 0.501465, 1.06136, 2.32409", \
-            "0.0592718, 0.0682466, 0.0890622, 0.13718, 0.248184, 0.497719, 1.06083, 2.32344", \
-            "0.0636687, 0.0720268, 0.0916652, 0.138005, 0.246487, 0.495414, 1.05708, 2.32476", \
-            "0.0743795, 0.0820455, 0.100104, 0.143809, 0.249304, 0.495459, 1.0556, 2.3214" \
+            "0.0585589, 0.0670457, 0.0863169, 0.130076, 0.229108, 0.452705, 0.957982, 2.09815", \
+            "0.0585419, 0.0670592, 0.0863436, 0.130017, 0.229142, 0.452705, 0.957992, 2.09827", \
+            "0.0585453, 0.0670686, 0.0862958, 0.130006, 0.229137, 0.452597, 0.957979, 2.09831", \
+            "0.0586399, 0.0670975, 0.086341, 0.129993, 0.229206, 0.452883, 0.957973, 2.09772", \
+            "0.0589259, 0.0673465, 0.0864897, 0.130075, 0.22908, 0.452897, 0.957991, 2.09681", \
+            "0.0577541, 0.0661682, 0.0855597, 0.129633, 0.22926, 0.45273, 0.957906, 2.09807", \
+            "0.0556146, 0.063903, 0.0830758, 0.127341, 0.226808, 0.452385, 0.958016, 2.0982", \
+            "0.0572543, 0.0650068, 0.0831235, 0.125693, 0.224867, 0.449658, 0.956994, 2.09832", \
+            "0.0641647, 0.0712049, 0.0879104, 0.128271, 0.22473, 0.448161, 0.954432, 2.09685", \
+            "0.0774135, 0.0839831, 0.0994353, 0.136821, 0.229528, 0.449765, 0.954002, 2.09411" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -194,16 +194,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0861987, 0.0904582, 0.0999128, 0.120812, 0.167352, 0.271694, 0.50683, 1.03744", \
-            "0.0884702, 0.0927313, 0.102186, 0.123085, 0.169616, 0.273939, 0.509059, 1.03963", \
-            "0.0927741, 0.0970376, 0.106494, 0.127387, 0.173894, 0.278174, 0.51327, 1.04383", \
-            "0.100451, 0.104744, 0.11423, 0.135138, 0.181619, 0.285844, 0.520878, 1.05141", \
-            "0.112217, 0.116567, 0.126133, 0.147114, 0.193606, 0.297756, 0.532732, 1.06313", \
-            "0.127152, 0.131578, 0.141446, 0.162701, 0.209275, 0.313362, 0.548193, 1.0786", \
-            "0.145045, 0.149777, 0.159978, 0.181676, 0.228196, 0.332244, 0.566913, 1.09711", \
-            "0.166424, 0.171383, 0.182001, 0.20435, 0.251914, 0.355891, 0.589894, 1.11992", \
-            "0.193184, 0.198471, 0.209694, 0.232988, 0.281556, 0.386475, 0.620362, 1.14943", \
-            "0.225795, 0.231603, 0.243847, 0.268876, 0.319863, 0.427088, 0.662395, 1.19059" \
+            "0.0876931, 0.0921179, 0.102004, 0.124036, 0.173427, 0.284559, 0.535357, 1.10156", \
+            "0.0899011, 0.0943322, 0.104214, 0.126243, 0.175615, 0.286722, 0.5375, 1.1037", \
+            "0.0939991, 0.0984354, 0.108327, 0.130352, 0.179694, 0.290751, 0.541493, 1.1077", \
+            "0.101045, 0.105506, 0.115445, 0.137493, 0.186817, 0.297793, 0.548497, 1.1146", \
+            "0.111054, 0.115585, 0.125624, 0.147771, 0.197117, 0.308039, 0.558642, 1.12463", \
+            "0.122815, 0.127375, 0.13748, 0.159981, 0.209441, 0.320296, 0.570757, 1.13673", \
+            "0.135532, 0.140432, 0.15106, 0.173804, 0.222829, 0.333459, 0.583777, 1.14959", \
+            "0.147724, 0.152856, 0.16392, 0.187413, 0.237755, 0.348021, 0.5973, 1.16294", \
+            "0.158746, 0.164192, 0.175856, 0.200315, 0.251796, 0.363431, 0.612338, 1.17662", \
+            "0.164143, 0.170077, 0.182719, 0.208946, 0.263068, 0.377474, 0.628337, 1.1912" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -214,16 +214,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.052895, 0.0585047, 0.0710134, 0.0990158, 0.16216, 0.305003, 0.627382, 1.35474", \
-            "0.0528807, 0.0585009, 0.0710176, 0.0990087, 0.162214, 0.305004, 0.62742, 1.35439", \
-            "0.052877, 0.0584975, 0.0710115, 0.0990096, 0.162216, 0.30492, 0.627475, 1.35473", \
-            "0.0529162, 0.0585183, 0.0710291, 0.099011, 0.162217, 0.305054, 0.627409, 1.35464", \
-            "0.0533926, 0.0589239, 0.0713181, 0.0991642, 0.162255, 0.304971, 0.627485, 1.35444", \
-            "0.0526641, 0.0583135, 0.0708156, 0.0988133, 0.162382, 0.305076, 0.627461, 1.35474", \
-            "0.0514145, 0.0570312, 0.0694798, 0.0973664, 0.160821, 0.30398, 0.627465, 1.35452", \
-            "0.0532935, 0.0588693, 0.0711102, 0.0981574, 0.159766, 0.302437, 0.625805, 1.3544", \
-            "0.0577706, 0.0633594, 0.0754889, 0.102063, 0.16236, 0.302108, 0.624278, 1.3527", \
-            "0.0660473, 0.0717346, 0.0839734, 0.110416, 0.169842, 0.307136, 0.624675, 1.3514" \
+            "0.0583552, 0.0643281, 0.077698, 0.107572, 0.174924, 0.326713, 0.66863, 1.4404", \
+            "0.0583344, 0.0643118, 0.0776934, 0.107587, 0.174916, 0.326713, 0.668811, 1.44045", \
+            "0.0583262, 0.0642952, 0.0776887, 0.10758, 0.174911, 0.326703, 0.668676, 1.44047", \
+            "0.0583966, 0.0643689, 0.0777162, 0.107583, 0.174892, 0.326666, 0.668669, 1.4401", \
+            "0.0590655, 0.0648944, 0.0780829, 0.107775, 0.174965, 0.326696, 0.66866, 1.44058", \
+            "0.0576436, 0.0636789, 0.0770482, 0.106953, 0.174751, 0.326722, 0.668591, 1.44051", \
+            "0.0560875, 0.0620376, 0.0752925, 0.105098, 0.172856, 0.325176, 0.6689, 1.4401", \
+            "0.057921, 0.0638223, 0.0768454, 0.105772, 0.171474, 0.323352, 0.666639, 1.44053", \
+            "0.062332, 0.0682665, 0.081213, 0.109753, 0.174242, 0.322726, 0.664826, 1.43846", \
+            "0.0705309, 0.0765786, 0.0897438, 0.118365, 0.182331, 0.328485, 0.665532, 1.43648" \
           );
         }
       }
@@ -239,16 +239,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0265882, 0.0316673, 0.0463083, 0.0810655, 0.156487, 0.325113, 0.704446, 1.56003", \
-            "0.0283232, 0.0333204, 0.0478194, 0.0828173, 0.158446, 0.327239, 0.706663, 1.56231", \
-            "0.0320067, 0.0368086, 0.0508386, 0.0859679, 0.161776, 0.330758, 0.710284, 1.56607", \
-            "0.038449, 0.0438314, 0.0569843, 0.0918947, 0.16765, 0.33679, 0.716437, 1.57237", \
-            "0.045439, 0.0523286, 0.0686224, 0.103132, 0.178317, 0.347294, 0.726994, 1.58289", \
-            "0.0531375, 0.061837, 0.0824038, 0.123698, 0.197706, 0.365833, 0.745157, 1.60083", \
-            "0.0619052, 0.0726224, 0.0979572, 0.149477, 0.233407, 0.399198, 0.77699, 1.63191", \
-            "0.0717965, 0.0851128, 0.116079, 0.178939, 0.282839, 0.460443, 0.834537, 1.68706", \
-            "0.081899, 0.098759, 0.137268, 0.213761, 0.339381, 0.558909, 0.939983, 1.78625", \
-            "0.0902845, 0.111902, 0.160429, 0.255396, 0.405588, 0.673892, 1.12761, 1.96732" \
+            "0.0238448, 0.0281859, 0.040192, 0.0713031, 0.13815, 0.287636, 0.62381, 1.38231", \
+            "0.0255553, 0.0298435, 0.0417075, 0.0729685, 0.139987, 0.289601, 0.625902, 1.38437", \
+            "0.0291124, 0.0332271, 0.0446732, 0.0759446, 0.143076, 0.292827, 0.629222, 1.38776", \
+            "0.0341303, 0.0392033, 0.0506482, 0.0814915, 0.14856, 0.298365, 0.634849, 1.39343", \
+            "0.0386203, 0.045132, 0.0598396, 0.0919016, 0.158404, 0.308014, 0.644432, 1.40301", \
+            "0.0422213, 0.0503675, 0.0688189, 0.108773, 0.176167, 0.324909, 0.660763, 1.41913", \
+            "0.0441668, 0.0541447, 0.0766577, 0.126337, 0.20696, 0.355356, 0.689674, 1.44708", \
+            "0.0422474, 0.0546222, 0.0820608, 0.142487, 0.241958, 0.410929, 0.742018, 1.49671", \
+            "0.031702, 0.0473013, 0.0813163, 0.154984, 0.275208, 0.485137, 0.838063, 1.58675", \
+            "0.00397165, 0.0237158, 0.0663292, 0.157217, 0.303654, 0.558443, 0.992852, 1.75159" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -259,16 +259,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0421015, 0.0543385, 0.0792007, 0.132805, 0.249948, 0.501605, 1.06147, 2.32384", \
-            "0.0415655, 0.0539374, 0.0789125, 0.132651, 0.24996, 0.501604, 1.06147, 2.32344", \
-            "0.0416982, 0.0536258, 0.0783801, 0.132271, 0.249678, 0.5016, 1.0609, 2.32411", \
-            "0.0460267, 0.0571106, 0.0798854, 0.131459, 0.249395, 0.501594, 1.06097, 2.32505", \
-            "0.0571526, 0.0669645, 0.0878356, 0.135229, 0.248269, 0.501374, 1.06114, 2.324", \
-            "0.0685418, 0.0829536, 0.105834, 0.149304, 0.253435, 0.501413, 1.06136, 2.32424", \
-            "0.0861154, 0.102494, 0.130518, 0.180089, 0.275453, 0.504613, 1.06128, 2.3242", \
-            "0.115674, 0.133662, 0.165291, 0.223362, 0.325743, 0.537236, 1.0617, 2.32372", \
-            "0.164289, 0.183859, 0.218778, 0.28464, 0.406574, 0.622062, 1.09625, 2.32503", \
-            "0.24367, 0.264841, 0.303511, 0.377169, 0.518972, 0.774513, 1.22312, 2.34817" \
+            "0.0370705, 0.0485032, 0.0712541, 0.119614, 0.225433, 0.452857, 0.957491, 2.0982", \
+            "0.0365275, 0.048092, 0.0709902, 0.119384, 0.225251, 0.452916, 0.958058, 2.09719", \
+            "0.0373291, 0.0483116, 0.0704897, 0.119075, 0.225158, 0.452841, 0.957894, 2.09816", \
+            "0.0425004, 0.052697, 0.0732355, 0.118894, 0.224528, 0.452815, 0.95807, 2.09766", \
+            "0.0537687, 0.0638123, 0.0824612, 0.124362, 0.224275, 0.452781, 0.958045, 2.09783", \
+            "0.0635025, 0.0778008, 0.101658, 0.140595, 0.232339, 0.452321, 0.957409, 2.09796", \
+            "0.0809139, 0.0968109, 0.124343, 0.172326, 0.25843, 0.460931, 0.957903, 2.0979", \
+            "0.110023, 0.127532, 0.158505, 0.214103, 0.313492, 0.501814, 0.961439, 2.09811", \
+            "0.157651, 0.177327, 0.211975, 0.274572, 0.392225, 0.596082, 1.01372, 2.09818", \
+            "0.235416, 0.257594, 0.296854, 0.367605, 0.502683, 0.746769, 1.16168, 2.14918" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -279,16 +279,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0266524, 0.0307203, 0.039861, 0.06047, 0.106824, 0.210952, 0.445886, 0.976327", \
-            "0.0287595, 0.0328677, 0.0420989, 0.0628419, 0.109324, 0.213539, 0.44853, 0.978969", \
-            "0.0327118, 0.0368169, 0.0460884, 0.0669532, 0.113582, 0.217928, 0.452976, 0.983494", \
-            "0.0397031, 0.0441339, 0.0532899, 0.0741669, 0.120919, 0.225392, 0.460536, 0.991115", \
-            "0.04808, 0.0538254, 0.065342, 0.0870887, 0.133797, 0.238332, 0.473547, 1.00414", \
-            "0.0577613, 0.0651024, 0.0798553, 0.107756, 0.156741, 0.261074, 0.496261, 1.02686", \
-            "0.0691059, 0.0784677, 0.0971768, 0.132809, 0.194764, 0.301535, 0.536256, 1.06664", \
-            "0.082245, 0.094268, 0.118162, 0.163429, 0.242507, 0.372431, 0.607222, 1.13669", \
-            "0.0969626, 0.112399, 0.143147, 0.20085, 0.301616, 0.466979, 0.733905, 1.26066", \
-            "0.112764, 0.132608, 0.172067, 0.245719, 0.374578, 0.584446, 0.924155, 1.4808" \
+            "0.0286949, 0.0330543, 0.0428345, 0.0648681, 0.114388, 0.225549, 0.476357, 1.04247", \
+            "0.0308445, 0.0352453, 0.0451234, 0.0673144, 0.11699, 0.228273, 0.479091, 1.04531", \
+            "0.0349166, 0.0393095, 0.0492282, 0.071551, 0.121396, 0.23283, 0.483759, 1.05", \
+            "0.0424958, 0.0468918, 0.0566966, 0.0790195, 0.128996, 0.240572, 0.491618, 1.05793", \
+            "0.0525294, 0.0583009, 0.0699281, 0.0924867, 0.142396, 0.254045, 0.505161, 1.07154", \
+            "0.0653855, 0.0727084, 0.0874433, 0.115531, 0.166406, 0.277802, 0.528881, 1.09527", \
+            "0.0826292, 0.0919127, 0.110531, 0.146111, 0.208392, 0.320254, 0.570754, 1.13682", \
+            "0.106436, 0.118288, 0.142017, 0.187108, 0.265912, 0.396584, 0.645306, 1.21029", \
+            "0.140334, 0.155526, 0.185893, 0.243195, 0.343152, 0.508021, 0.778925, 1.34054", \
+            "0.190738, 0.210092, 0.248834, 0.321524, 0.448678, 0.656688, 0.996173, 1.57241" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -299,16 +299,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0228659, 0.0283751, 0.0409539, 0.0693235, 0.132793, 0.275262, 0.59681, 1.32323", \
-            "0.0228299, 0.0283539, 0.0409476, 0.0693025, 0.132811, 0.275201, 0.5968, 1.32308", \
-            "0.0229399, 0.0282529, 0.0409033, 0.0693101, 0.132784, 0.27526, 0.596777, 1.3233", \
-            "0.0262467, 0.0308134, 0.0419846, 0.0691899, 0.132787, 0.275211, 0.59681, 1.32322", \
-            "0.0335462, 0.0387671, 0.0487737, 0.0727268, 0.132793, 0.275208, 0.596767, 1.32309", \
-            "0.0439774, 0.0499983, 0.0625156, 0.0860205, 0.139018, 0.275195, 0.596777, 1.3232", \
-            "0.0609863, 0.0681401, 0.0828906, 0.110949, 0.161949, 0.282776, 0.596786, 1.3232", \
-            "0.0882793, 0.0972079, 0.115387, 0.148687, 0.208125, 0.318176, 0.602858, 1.32307", \
-            "0.131911, 0.143424, 0.166653, 0.207788, 0.277771, 0.400153, 0.651845, 1.32508", \
-            "0.202686, 0.217693, 0.247744, 0.300157, 0.385526, 0.528848, 0.786925, 1.38263" \
+            "0.0240515, 0.0298807, 0.0432199, 0.0733153, 0.140706, 0.2919, 0.633223, 1.40353", \
+            "0.0240268, 0.0298699, 0.0432089, 0.0733299, 0.140687, 0.291887, 0.633246, 1.404", \
+            "0.0239323, 0.0297759, 0.0431788, 0.0733187, 0.140715, 0.291864, 0.633112, 1.40408", \
+            "0.0266494, 0.0316331, 0.0437741, 0.0732619, 0.140698, 0.291905, 0.63314, 1.40402", \
+            "0.0340048, 0.0392841, 0.0496255, 0.0757002, 0.14063, 0.291884, 0.633286, 1.40408", \
+            "0.0445524, 0.0506447, 0.0633736, 0.087528, 0.145135, 0.291832, 0.633193, 1.40404", \
+            "0.0621766, 0.0694285, 0.0842932, 0.11257, 0.165544, 0.296806, 0.633187, 1.40399", \
+            "0.0907591, 0.0998484, 0.118168, 0.151439, 0.211111, 0.327306, 0.636279, 1.40403", \
+            "0.136843, 0.148627, 0.17197, 0.212895, 0.282613, 0.405736, 0.676696, 1.40432", \
+            "0.212155, 0.227534, 0.257713, 0.309487, 0.394417, 0.536896, 0.799795, 1.44672" \
           );
         }
       }
@@ -324,16 +324,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.101206, 0.108001, 0.123089, 0.156559, 0.231357, 0.399346, 0.778331, 1.63396", \
-            "0.103559, 0.110365, 0.125468, 0.158955, 0.233747, 0.401725, 0.78069, 1.63629", \
-            "0.107791, 0.114611, 0.129747, 0.163279, 0.238099, 0.406092, 0.785047, 1.64064", \
-            "0.115065, 0.121904, 0.137105, 0.170722, 0.245634, 0.413639, 0.792573, 1.64822", \
-            "0.125668, 0.132534, 0.147782, 0.181498, 0.256522, 0.424609, 0.803572, 1.65918", \
-            "0.138927, 0.145846, 0.161161, 0.19496, 0.270101, 0.438296, 0.817319, 1.67289", \
-            "0.155928, 0.162836, 0.178114, 0.211852, 0.287046, 0.455394, 0.834525, 1.69012", \
-            "0.176865, 0.183891, 0.199346, 0.233273, 0.308489, 0.476744, 0.855962, 1.71162", \
-            "0.202074, 0.209381, 0.225257, 0.259646, 0.335371, 0.503966, 0.882995, 1.73876", \
-            "0.231512, 0.2395, 0.256487, 0.292039, 0.368679, 0.5385, 0.918276, 1.77366" \
+            "0.0943486, 0.100398, 0.113815, 0.143533, 0.209884, 0.358865, 0.694822, 1.45335", \
+            "0.0967622, 0.102821, 0.11625, 0.14598, 0.212337, 0.361299, 0.697264, 1.45577", \
+            "0.101149, 0.107222, 0.120679, 0.15044, 0.216821, 0.365762, 0.701757, 1.46024", \
+            "0.108803, 0.114897, 0.128409, 0.158249, 0.2247, 0.373682, 0.709664, 1.46813", \
+            "0.120478, 0.126598, 0.140158, 0.170086, 0.236642, 0.385688, 0.72169, 1.48012", \
+            "0.135929, 0.14211, 0.155754, 0.185769, 0.252436, 0.401569, 0.737591, 1.49605", \
+            "0.156984, 0.163175, 0.176822, 0.206822, 0.273543, 0.422785, 0.758932, 1.51738", \
+            "0.185309, 0.191656, 0.205537, 0.23578, 0.302583, 0.451787, 0.787956, 1.54653", \
+            "0.223945, 0.230697, 0.245163, 0.276001, 0.343334, 0.493007, 0.829087, 1.58757", \
+            "0.277754, 0.285244, 0.301073, 0.333567, 0.401914, 0.552757, 0.889882, 1.64818" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -344,16 +344,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0649784, 0.0743559, 0.0956418, 0.144022, 0.253764, 0.501372, 1.06139, 2.32481", \
-            "0.0649537, 0.0743527, 0.0956372, 0.14407, 0.253848, 0.501325, 1.0612, 2.32493", \
-            "0.0649731, 0.0743594, 0.0956276, 0.144068, 0.253851, 0.501663, 1.06141, 2.32424", \
-            "0.0649925, 0.0743718, 0.0956987, 0.144066, 0.25385, 0.501474, 1.06066, 2.32481", \
-            "0.065074, 0.0744153, 0.095731, 0.144097, 0.253812, 0.501398, 1.06075, 2.32503", \
-            "0.0652949, 0.0745783, 0.0958428, 0.144198, 0.253847, 0.501434, 1.06117, 2.3244", \
-            "0.0657462, 0.0749025, 0.0957604, 0.144027, 0.253757, 0.501727, 1.0614, 2.3252", \
-            "0.0680406, 0.0769316, 0.0974556, 0.144747, 0.253606, 0.501201, 1.06124, 2.3237", \
-            "0.0732783, 0.0817779, 0.101474, 0.147685, 0.255283, 0.501443, 1.06073, 2.32487", \
-            "0.0838301, 0.0917545, 0.110253, 0.154447, 0.259732, 0.504641, 1.0615, 2.32406" \
+            "0.0594086, 0.06782, 0.0869611, 0.130457, 0.229509, 0.452957, 0.957325, 2.09743", \
+            "0.0594114, 0.0678256, 0.0869627, 0.130502, 0.229476, 0.452959, 0.958022, 2.09745", \
+            "0.0594041, 0.067829, 0.0869851, 0.130558, 0.229448, 0.452976, 0.958025, 2.09816", \
+            "0.0594373, 0.0678171, 0.0869897, 0.130521, 0.229419, 0.452986, 0.957851, 2.09826", \
+            "0.0595455, 0.0679277, 0.0870397, 0.130546, 0.229518, 0.452955, 0.958024, 2.09657", \
+            "0.0599614, 0.0682746, 0.087216, 0.130685, 0.229471, 0.45293, 0.958054, 2.09794", \
+            "0.0609592, 0.0690348, 0.0876229, 0.130802, 0.229331, 0.45299, 0.958001, 2.09659", \
+            "0.0644282, 0.072166, 0.090143, 0.132052, 0.229551, 0.452937, 0.957969, 2.09816", \
+            "0.0717827, 0.0790114, 0.0959607, 0.136371, 0.232116, 0.453361, 0.958005, 2.09679", \
+            "0.0847824, 0.091615, 0.107488, 0.145592, 0.238268, 0.457365, 0.959407, 2.09684" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -364,16 +364,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0952118, 0.099532, 0.109098, 0.130179, 0.176921, 0.281424, 0.516656, 1.04725", \
-            "0.0974676, 0.101786, 0.111356, 0.132437, 0.179176, 0.283673, 0.518911, 1.04954", \
-            "0.101735, 0.10606, 0.115634, 0.13671, 0.183434, 0.287902, 0.523131, 1.05373", \
-            "0.109408, 0.113758, 0.123357, 0.144454, 0.191155, 0.29558, 0.530764, 1.06132", \
-            "0.121018, 0.125413, 0.135091, 0.156265, 0.202995, 0.307374, 0.54251, 1.07307", \
-            "0.135181, 0.139763, 0.149675, 0.171074, 0.217939, 0.322317, 0.557371, 1.08786", \
-            "0.152391, 0.157128, 0.167362, 0.189172, 0.235844, 0.340363, 0.575387, 1.10583", \
-            "0.172904, 0.177831, 0.188437, 0.21089, 0.258726, 0.362979, 0.597447, 1.12786", \
-            "0.198598, 0.20376, 0.214805, 0.23797, 0.286662, 0.391937, 0.626218, 1.15581", \
-            "0.229989, 0.235503, 0.247228, 0.271505, 0.321707, 0.428416, 0.663978, 1.19262" \
+            "0.0972855, 0.10177, 0.11177, 0.133969, 0.183557, 0.29485, 0.545742, 1.11197", \
+            "0.0994709, 0.103958, 0.11396, 0.136157, 0.185735, 0.297011, 0.5479, 1.11414", \
+            "0.103547, 0.108039, 0.118046, 0.140242, 0.189794, 0.301025, 0.551905, 1.11816", \
+            "0.110604, 0.115129, 0.125172, 0.147393, 0.196929, 0.308112, 0.558951, 1.12513", \
+            "0.12036, 0.124941, 0.135078, 0.157405, 0.206979, 0.318114, 0.568869, 1.13501", \
+            "0.131152, 0.135762, 0.146185, 0.16878, 0.218519, 0.329658, 0.580371, 1.14647", \
+            "0.143208, 0.148122, 0.158786, 0.181628, 0.230811, 0.341967, 0.592618, 1.15866", \
+            "0.154456, 0.159576, 0.170655, 0.194265, 0.244863, 0.355396, 0.605166, 1.1712", \
+            "0.164241, 0.169578, 0.181086, 0.205414, 0.256966, 0.368923, 0.618216, 1.18306", \
+            "0.168153, 0.173818, 0.18595, 0.211365, 0.264475, 0.378101, 0.629127, 1.19254" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -384,16 +384,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0527229, 0.0583848, 0.0709595, 0.0990514, 0.16226, 0.305017, 0.627362, 1.35453", \
-            "0.0527333, 0.0583822, 0.0709689, 0.0990557, 0.162273, 0.304949, 0.627198, 1.35451", \
-            "0.0527369, 0.0583727, 0.070972, 0.0990542, 0.162281, 0.304907, 0.627398, 1.35429", \
-            "0.052748, 0.0583805, 0.0709877, 0.0990688, 0.162281, 0.305046, 0.627475, 1.35474", \
-            "0.052942, 0.0585775, 0.0711221, 0.0991544, 0.162289, 0.305044, 0.627478, 1.35471", \
-            "0.0522998, 0.0579654, 0.0705884, 0.0988331, 0.16251, 0.30499, 0.62748, 1.35412", \
-            "0.0503686, 0.0560406, 0.0686808, 0.0970333, 0.160567, 0.303992, 0.627395, 1.35422", \
-            "0.0510375, 0.0566209, 0.0690519, 0.0966479, 0.158927, 0.301974, 0.625716, 1.35428", \
-            "0.0537095, 0.0592156, 0.0714466, 0.09858, 0.160126, 0.300872, 0.62335, 1.35295", \
-            "0.0593479, 0.0647395, 0.0766737, 0.103301, 0.163763, 0.303029, 0.622677, 1.35055" \
+            "0.0582462, 0.0642537, 0.0776777, 0.107639, 0.174962, 0.326684, 0.668614, 1.44034", \
+            "0.0582505, 0.0642562, 0.077681, 0.107625, 0.174935, 0.326699, 0.668608, 1.44004", \
+            "0.0582384, 0.0642427, 0.0776837, 0.107644, 0.174978, 0.326706, 0.668771, 1.44035", \
+            "0.0582803, 0.0642787, 0.0777025, 0.107627, 0.174983, 0.326686, 0.668679, 1.4406", \
+            "0.0585545, 0.0645118, 0.0778873, 0.107756, 0.175012, 0.326604, 0.668596, 1.44039", \
+            "0.0574122, 0.0634332, 0.0769264, 0.107099, 0.175125, 0.326716, 0.668685, 1.44016", \
+            "0.0551051, 0.0611517, 0.0746025, 0.104851, 0.172632, 0.325253, 0.668792, 1.44039", \
+            "0.0556703, 0.0616342, 0.0748598, 0.104289, 0.170703, 0.322935, 0.666723, 1.44052", \
+            "0.0582016, 0.0640969, 0.0771531, 0.10618, 0.1718, 0.321684, 0.66443, 1.43781", \
+            "0.0635801, 0.0693605, 0.0822261, 0.110855, 0.175651, 0.323907, 0.663328, 1.43583" \
           );
         }
       }
@@ -409,16 +409,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0402675, 0.0463523, 0.0606849, 0.0939227, 0.168882, 0.337039, 0.716121, 1.57171", \
-            "0.0418622, 0.0479502, 0.062321, 0.0956431, 0.170701, 0.338933, 0.718057, 1.5736", \
-            "0.0451942, 0.0512174, 0.0655384, 0.0989071, 0.174077, 0.342384, 0.72158, 1.57715", \
-            "0.0518873, 0.0577087, 0.0717661, 0.104975, 0.180134, 0.348488, 0.727719, 1.58339", \
-            "0.0631772, 0.0696641, 0.0836834, 0.116238, 0.191027, 0.359201, 0.738328, 1.59397", \
-            "0.0764286, 0.0844588, 0.101939, 0.137068, 0.210656, 0.377977, 0.756649, 1.61201", \
-            "0.0919195, 0.101706, 0.123172, 0.166751, 0.246424, 0.4117, 0.78879, 1.64319", \
-            "0.110997, 0.122733, 0.148426, 0.201416, 0.300099, 0.473409, 0.846689, 1.69854", \
-            "0.135435, 0.149668, 0.180433, 0.243474, 0.363078, 0.575221, 0.952806, 1.79815", \
-            "0.167175, 0.184798, 0.222415, 0.297875, 0.439678, 0.697924, 1.14292, 1.98012" \
+            "0.0352831, 0.0405563, 0.0530999, 0.0824747, 0.148974, 0.298075, 0.634074, 1.39239", \
+            "0.0368308, 0.0420939, 0.054641, 0.0840801, 0.150647, 0.299792, 0.635826, 1.39425", \
+            "0.0400178, 0.0452082, 0.057672, 0.0871111, 0.153748, 0.302962, 0.639064, 1.39747", \
+            "0.0464047, 0.0513555, 0.0635063, 0.0927365, 0.159319, 0.30854, 0.644647, 1.40311", \
+            "0.0550171, 0.0610889, 0.0744399, 0.103133, 0.169327, 0.318272, 0.654287, 1.41263", \
+            "0.0638112, 0.0713365, 0.0877275, 0.121368, 0.187283, 0.335393, 0.670804, 1.4287", \
+            "0.0721756, 0.0813034, 0.101215, 0.142691, 0.219175, 0.366145, 0.699862, 1.45688", \
+            "0.0794859, 0.0904507, 0.114166, 0.164112, 0.258423, 0.422182, 0.75255, 1.50672", \
+            "0.083749, 0.0971317, 0.125679, 0.185013, 0.298384, 0.500974, 0.849335, 1.59704", \
+            "0.0805036, 0.0971192, 0.132248, 0.203817, 0.338284, 0.582779, 1.008, 1.76298" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -429,16 +429,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0538605, 0.0644673, 0.0880831, 0.140149, 0.253022, 0.501507, 1.06138, 2.32523", \
-            "0.0535533, 0.06419, 0.0878965, 0.140047, 0.253004, 0.50141, 1.06138, 2.32463", \
-            "0.0529512, 0.0636961, 0.0874958, 0.139803, 0.252972, 0.501333, 1.06139, 2.32407", \
-            "0.0548894, 0.0647931, 0.0874092, 0.139315, 0.252828, 0.50143, 1.0614, 2.32524", \
-            "0.0629798, 0.0720319, 0.0928327, 0.140913, 0.252543, 0.501429, 1.06114, 2.32471", \
-            "0.0774394, 0.0882922, 0.108182, 0.152372, 0.2553, 0.501165, 1.06135, 2.3243", \
-            "0.0949457, 0.107408, 0.132951, 0.180241, 0.274718, 0.502906, 1.0614, 2.32418", \
-            "0.121028, 0.13559, 0.165452, 0.222726, 0.3232, 0.530407, 1.06111, 2.32478", \
-            "0.161316, 0.178182, 0.212827, 0.280119, 0.402109, 0.609314, 1.09154, 2.32491", \
-            "0.225015, 0.245118, 0.285539, 0.363403, 0.507543, 0.755665, 1.21171, 2.34702" \
+            "0.0481059, 0.0576861, 0.079036, 0.126182, 0.228397, 0.452776, 0.957343, 2.09828", \
+            "0.0477773, 0.0573871, 0.0788202, 0.126003, 0.228476, 0.45263, 0.957518, 2.09768", \
+            "0.0473866, 0.0568511, 0.0783868, 0.125773, 0.228385, 0.452615, 0.957906, 2.09754", \
+            "0.05038, 0.0591649, 0.0791758, 0.125154, 0.228235, 0.452675, 0.957606, 2.09764", \
+            "0.0598809, 0.0678203, 0.086206, 0.128708, 0.227587, 0.452519, 0.957977, 2.09696", \
+            "0.0728774, 0.0831832, 0.103474, 0.142614, 0.233812, 0.452751, 0.957979, 2.09809", \
+            "0.0899264, 0.101862, 0.126357, 0.172778, 0.257994, 0.458438, 0.957859, 2.09713", \
+            "0.115693, 0.129409, 0.157951, 0.21296, 0.31099, 0.494913, 0.960324, 2.09813", \
+            "0.155643, 0.171727, 0.204774, 0.269008, 0.386697, 0.583883, 1.00824, 2.09722", \
+            "0.219136, 0.238613, 0.277563, 0.352015, 0.489869, 0.730511, 1.14965, 2.14536" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -449,16 +449,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0346681, 0.0388884, 0.0482064, 0.0688676, 0.115149, 0.219222, 0.454137, 0.98455", \
-            "0.0369714, 0.0412625, 0.0507032, 0.0715068, 0.117909, 0.22207, 0.457023, 0.987463", \
-            "0.0405002, 0.044847, 0.0544112, 0.0753982, 0.121975, 0.226258, 0.461282, 0.991723", \
-            "0.0461875, 0.0506052, 0.0602357, 0.0813743, 0.128158, 0.232605, 0.467734, 0.998249", \
-            "0.0536814, 0.0588718, 0.06967, 0.0914367, 0.13842, 0.24307, 0.478338, 1.00896", \
-            "0.063051, 0.0694121, 0.0822743, 0.107346, 0.15621, 0.261102, 0.496574, 1.0273", \
-            "0.0736549, 0.0818606, 0.0981939, 0.128751, 0.184953, 0.292676, 0.528351, 1.05918", \
-            "0.0843911, 0.0951861, 0.116539, 0.155822, 0.224474, 0.346148, 0.584212, 1.1151", \
-            "0.0940484, 0.108166, 0.136127, 0.187433, 0.275506, 0.42188, 0.682054, 1.21332", \
-            "0.101227, 0.119361, 0.155484, 0.222175, 0.336623, 0.522043, 0.828371, 1.38571" \
+            "0.0371239, 0.0416545, 0.0516302, 0.0737175, 0.123158, 0.23427, 0.485025, 1.0511", \
+            "0.0395133, 0.0441161, 0.0542289, 0.076482, 0.126073, 0.23729, 0.488066, 1.0542", \
+            "0.043254, 0.0479097, 0.058147, 0.08061, 0.130405, 0.241769, 0.49267, 1.05888", \
+            "0.0494139, 0.0540823, 0.0643623, 0.0869715, 0.137006, 0.24857, 0.499588, 1.06589", \
+            "0.0582975, 0.0636654, 0.0748979, 0.0977678, 0.147969, 0.259759, 0.510958, 1.07733", \
+            "0.0704249, 0.0768534, 0.089951, 0.115845, 0.167147, 0.279106, 0.530449, 1.09694", \
+            "0.0863731, 0.094593, 0.110991, 0.141928, 0.199804, 0.313263, 0.56468, 1.13119", \
+            "0.106886, 0.117656, 0.138982, 0.178353, 0.247793, 0.373165, 0.625207, 1.19152", \
+            "0.134412, 0.148394, 0.176133, 0.227193, 0.315329, 0.463593, 0.732463, 1.2978", \
+            "0.173817, 0.191665, 0.227237, 0.293073, 0.406721, 0.592199, 0.903812, 1.4855" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -469,16 +469,16 @@ library ("crell_xor2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0241004, 0.029546, 0.0418846, 0.0697502, 0.132848, 0.275246, 0.596882, 1.32332", \
-            "0.024096, 0.0295393, 0.0418649, 0.0697465, 0.132873, 0.275249, 0.596862, 1.32306", \
-            "0.024144, 0.0295613, 0.0418668, 0.0697736, 0.132863, 0.275228, 0.596881, 1.32316", \
-            "0.0254976, 0.0305258, 0.042257, 0.0697617, 0.132849, 0.275249, 0.59687, 1.32322", \
-            "0.0305711, 0.0353108, 0.0457766, 0.0714699, 0.132883, 0.275213, 0.596759, 1.32333", \
-            "0.0394966, 0.0444541, 0.0553293, 0.0790563, 0.136325, 0.275258, 0.59694, 1.32344", \
-            "0.05508, 0.0604651, 0.0720699, 0.096733, 0.149888, 0.280115, 0.596784, 1.32319", \
-            "0.0809932, 0.0872295, 0.100431, 0.127295, 0.181972, 0.301494, 0.601692, 1.32311", \
-            "0.122705, 0.130306, 0.14619, 0.1776, 0.237006, 0.35728, 0.63196, 1.32568", \
-            "0.187308, 0.197248, 0.217579, 0.256729, 0.326489, 0.455254, 0.721978, 1.36375" \
+            "0.0253272, 0.0311015, 0.0441753, 0.0738053, 0.140723, 0.29187, 0.633193, 1.40416", \
+            "0.0253241, 0.0310862, 0.044187, 0.0738064, 0.140728, 0.291875, 0.632883, 1.4041", \
+            "0.0253573, 0.0311121, 0.0441856, 0.073787, 0.140764, 0.29176, 0.633165, 1.40397", \
+            "0.0263555, 0.0317626, 0.04435, 0.0738063, 0.140722, 0.291781, 0.633144, 1.40394", \
+            "0.0311303, 0.0359685, 0.0473468, 0.0750011, 0.140782, 0.291779, 0.63319, 1.40391", \
+            "0.0398244, 0.0449951, 0.0564569, 0.0815881, 0.143272, 0.291728, 0.633275, 1.40394", \
+            "0.0556213, 0.0611772, 0.0731676, 0.0988187, 0.155191, 0.295291, 0.633215, 1.4039", \
+            "0.0822509, 0.0886449, 0.102269, 0.129822, 0.186369, 0.313825, 0.636147, 1.40409", \
+            "0.125256, 0.13312, 0.149468, 0.181552, 0.242288, 0.366821, 0.661484, 1.40433", \
+            "0.192053, 0.202316, 0.223332, 0.263231, 0.334186, 0.465815, 0.743394, 1.43447" \
           );
         }
       }

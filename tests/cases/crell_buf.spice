@@ -1,9 +1,10 @@
 * crell_buf: X = A: inverter into inverter (internal node n1)
 * sky130_fd_pr devices, L = 0.15 um; widths (um): nfet_01v8 0.42, nfet_01v8 0.65, pfet_01v8 0.65, pfet_01v8 1
-* ad/as/pd/ps from the width with the diffusion length crell.netlist.parse.DIFF_LEN
+* ad/as/pd/ps from the width with the diffusion length crell.netlist.parse.DIFF_LEN;
+* sa/sb/sd: the kit's CDL stress distances
 .subckt crell_buf A VGND VNB VPB VPWR X
-XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0.265 sb=0.265 sd=0.28
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
 .ends crell_buf

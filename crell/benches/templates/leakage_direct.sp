@@ -1,4 +1,5 @@
-* Crell direct leakage check: ${cell} in state ${state} at ${temp} C, its own deck, the FULL kit library
+* Crell direct leakage check: ${cell} at ${temp} C, ${vdd} V, the FULL kit library loaded once,
+* then every state the Liberty holds, each its own .op (its own `@state` block)
 ${models}
 .option gmin=1e-18
 .temp ${temp}
@@ -16,7 +17,6 @@ set num_threads=1
 set numdgt=10
 * no transient-op fallback: a failed .op must fail, not report a charging transient
 ${no_optran}
-op
-print i(VVPWR) i(VVPB) i(VVGND) i(VVNB) v(${output})
+${states}
 .endc
 .end

@@ -1,4 +1,4 @@
-* Crell timing bench: ${cell} arc ${pin} -> ${output} (${sense}), side inputs ${side}, ${temp} C
+* Crell timing bench: ${cell} ${what}, ${temp} C
 * ${npoints} (input slew, load) points in one ngspice process.  Every measured edge is its
 * own transient from its own operating point, so every internal node starts settled.
 ${models}
@@ -11,9 +11,9 @@ VVPWR VPWR 0 ${vdd}
 VVPB VPB 0 ${vdd}
 VVGND VGND 0 0
 VVNB VNB 0 0
+* the side inputs, and the input under test: a full-swing linear ramp whose levels, start
+* and ramp time each edge alters
 ${sources}
-* full-swing linear ramp; each edge alters its levels, start and ramp time
-VIN_${pin} ${pin} 0 PULSE(0 ${vdd} 0.05n 0.1n 0.1n 1 2)
 CL ${output} 0 1f
 
 .control

@@ -1,6 +1,7 @@
 * point ${k} ${edge}: input slew ${slew} ns (ramp ${ramp} ns), load ${load} pF; ${output} ${out_edge}s
 destroy all
 delete all
+${levels}
 alter @VIN_${pin}[pulse] = [ ${v0} ${v1} ${t0}n ${ramp}n ${ramp}n 1 2 ]
 alter CL ${load}p
 * stop once the input edge is over and the output is within ${settled} % of VDD of its rail

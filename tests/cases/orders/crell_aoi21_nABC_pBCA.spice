@@ -1,0 +1,12 @@
+* crell_aoi21_nABC_pBCA: stack order 2 of 4 of crell_aoi21, Y = !(A|(B&C))
+* written by crell orders from crell_aoi21.spice; networks from the output to the rail:
+* PDN: Y-(A|(B-C))-VGND
+* PUN: Y-(B|C)-A-VPWR
+.subckt crell_aoi21_nABC_pBCA A B C VGND VNB VPB VPWR Y
+XMNA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMNB Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMNC n1 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMPA p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XMPB Y B p1 VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XMPC Y C p1 VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+.ends crell_aoi21_nABC_pBCA

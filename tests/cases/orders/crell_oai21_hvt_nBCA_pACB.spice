@@ -1,0 +1,12 @@
+* crell_oai21_hvt_nBCA_pACB: stack order 4 of 4 of crell_oai21_hvt, Y = !(A&(B|C))
+* written by crell orders from crell_oai21_hvt.spice; networks from the output to the rail:
+* PDN: Y-(B|C)-A-VGND
+* PUN: Y-(A|(C-B))-VPWR
+.subckt crell_oai21_hvt_nBCA_pACB A B C VGND VNB VPB VPWR Y
+XMNA n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMNB Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMNC Y C n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XMPB p1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XMPC Y C p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+.ends crell_oai21_hvt_nBCA_pACB

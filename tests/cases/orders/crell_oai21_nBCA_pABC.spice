@@ -1,0 +1,12 @@
+* crell_oai21_nBCA_pABC: stack order 3 of 4 of crell_oai21, Y = !(A&(B|C))
+* written by crell orders from crell_oai21.spice; networks from the output to the rail:
+* PDN: Y-(B|C)-A-VGND
+* PUN: Y-(A|(B-C))-VPWR
+.subckt crell_oai21_nBCA_pABC A B C VGND VNB VPB VPWR Y
+XMNA n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMNB Y B n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMNC Y C n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 sa=0.265 sb=0.265 sd=0.28
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XMPB Y B p1 VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XMPC p1 C VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+.ends crell_oai21_nBCA_pABC

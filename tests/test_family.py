@@ -1,0 +1,165 @@
+"""The stack-order family's CI sample (each function and flavour: the reference order and one
+other, 25 and 125 C), by fresh ngspice runs, under every check; and side-state screening
+held against every side state on the whole grid."""
+import dataclasses
+
+import numpy as np
+import pytest
+
+from crell.benches import timing
+from crell.char import SCREEN_TOL, choose_sides, characterise_corners
+from crell.checks.leakage import check_leakage
+from crell.checks.timing import arc_kind, check_max_capacitance, check_timing
+from crell.corner import Corner
+from crell.liberty.read import read_library
+from crell.sta.driver import leakage_per_state, read_libs
+from crell.states.states import all_states, parse_when
+
+from conftest import JOBS, TEMPS, family_sample_names
+from test_orders import FUNCTION
+
+
+def _cells(cells):
+    return {c.name: c for c in cells}
+
+
+def test_sample_covers_every_function_and_flavour(family_cells):
+    names = family_sample_names()
+    assert len(names) == len(set(names)) == 28
+    for f in FUNCTION:
+        for flavour in ("", "_hvt"):
+            got = [n for n in names if n.startswith(f"crell_{f}{flavour}_") and (flavour or "_hvt_" not in n)]
+            assert len(got) == 2, (f, flavour, got)
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_family_liberty(family, family_cells, temp, tmp_path):
+    """OpenSTA reads every sample library with no warning; each holds its function, a
+    leakage_power per state and the mean, and every timing group of the function."""
+    corner, results, libs = family[temp]
+    read_libs(libs, tmp_path / "read")              # any Warning/Error line raises
+    cells = _cells(family_cells)
+    for path in libs:
+        for name, lc in read_library(path).cells.items():
+            f = name.split("_")[1]
+            assert lc.function == FUNCTION[f], name
+            c = cells[name]
+            assert sorted(parse_when(c.inputs, w) for w, _ in lc.leakage) == all_states(c.inputs)
+            assert lc.cell_leakage_power == pytest.approx(np.mean([v for _, v in lc.leakage]), rel=1e-5)
+            assert set(lc.timing) == {(a.pin, a.sense) for a in timing.arcs(c)}
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_family_leakage_matches_direct_spice(kit, family, family_cells, temp, tmp_path):
+    corner, _, libs = family[temp]
+    rows = check_leakage(kit, _cells(family_cells), libs, corner, JOBS)
+    assert len(rows) == sum(2 ** len(c.inputs) for c in family_cells)
+    worst = max(rows, key=lambda r: r.error / r.limit)
+    print(f"\nFIGURE family leakage {corner.name}: {len(rows)} states of {len(family_cells)} orders, worst "
+          f"relative error {max(r.error / abs(r.direct) for r in rows):.2e}, worst error/limit "
+          f"{worst.error / worst.limit:.3f} ({worst.cell} {worst.state})")
+    assert not [r for r in rows if not r.ok]
+    # OpenSTA's report_power per state (set_case_analysis) equals the Liberty
+    cells = _cells(family_cells)
+    want = {}
+    for path in libs:
+        lib = read_library(path)
+        for name, lc in lib.cells.items():
+            for w, v in lc.leakage:
+                want[(name, parse_when(cells[name].inputs, w))] = v * lib.units["leakage_power"]
+    got = leakage_per_state(libs, [(cells[n], st) for n, st in want], tmp_path / "power")
+    assert max(abs(got[k] - want[k]) / want[k] for k in want) < 1e-5
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_family_dcalc_matches_direct_transient(kit, family, family_cells, temp, tmp_path):
+    corner, _, libs = family[temp]
+    cells = _cells(family_cells)
+    rows = check_timing(kit, cells, libs, corner, tmp_path, jobs=JOBS)
+    groups = [(c, a) for c in family_cells for a in timing.arcs(c)]
+    assert len(rows) == 4 * 7 * len(groups)
+    for kind in sorted({arc_kind(a, c) for c, a in groups}):
+        rk = [r for r in rows if arc_kind(next(a for a in timing.arcs(cells[r.cell])
+                                               if a.pin == r.pin and a.sense == r.sense), cells[r.cell]) == kind]
+        w = max(rk, key=lambda r: r.error / r.limit)
+        print(f"\nFIGURE family delay/slew {corner.name} {kind}: {len(rk)} values, worst error "
+              f"{w.error * 1e12:.2f} ps = {w.error / abs(w.spice):.1%}, worst/limit {w.error / w.limit:.2f} "
+              f"({w.cell} {w.pin} {w.sense} {w.table})")
+    # screened groups are checked against every side state, not only the ones run on the grid
+    assert {r.sides for r in rows if r.cell.startswith("crell_oai311_") and r.pin == "D"} == {7}
+    assert {r.sides for r in rows if r.cell.startswith("crell_aoi221_") and r.pin == "E"} == {9}
+    bad = [r for r in rows if not r.ok]
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_family_max_capacitance_against_direct_runs(kit, family, family_cells, temp):
+    corner, _, libs = family[temp]
+    rows = check_max_capacitance(kit, _cells(family_cells), libs, corner, jobs=JOBS)
+    assert len(rows) == len(family_cells)
+    w = max(rows, key=lambda r: abs(r.worst - r.max_transition) / r.limit)
+    print(f"\nFIGURE family max_capacitance {corner.name}: {min(r.max_capacitance for r in rows) * 1e12:.4g}-"
+          f"{max(r.max_capacitance for r in rows) * 1e12:.4g} pF; worst direct transition there "
+          f"{w.worst * 1e9:.4g} ns against {w.max_transition * 1e9:g} ns ({w.cell})")
+    bad = [r for r in rows if not r.ok]
+    assert not bad, bad
+
+
+# ---- side-state screening -----------------------------------------------------------------
+def _pt(v):
+    return timing.Point(v, v, v, v, v, v)
+
+
+def test_choose_sides_gate_just_past_its_limit():
+    """A side state is run on the whole grid if it exceeds the chosen ones anywhere at a
+    screen point by more than SCREEN_TOL; just under that it is left out, on either side."""
+    base = [_pt(1.0)] * 9
+    for sign in (+1, -1):
+        over = [dataclasses.replace(_pt(1.0), cell_rise=1.0 + sign * SCREEN_TOL * 1.1)] + [_pt(1.0)] * 8
+        under = [dataclasses.replace(_pt(1.0), cell_fall=1.0 + sign * SCREEN_TOL * 0.9)] + [_pt(1.0)] * 8
+        got = choose_sides({0: base, 1: over, 2: under}, mid=4)
+        # above: side 1 is needed (it covers side 0 too), side 2 is not; below: side 0 alone
+        assert got == ([1] if sign > 0 else [0]), (sign, got)
+    # delays can be negative (a slow input, a light load): larger is less negative
+    neg = lambda v: [timing.Point(v, v, v, v, 1e-15, 1e-15)] * 9
+    assert choose_sides({0: neg(-1e-12), 1: neg(-2e-12), 2: neg(-0.5e-12)}, mid=4) == [2]
+    first = [dataclasses.replace(neg(-1e-12)[0], cell_fall=-0.9e-12)] + neg(-1e-12)[1:]   # needed for cell_fall
+    for f, want in ((1.1, [0, 1]), (0.9, [0])):
+        second = [dataclasses.replace(neg(-1e-12)[0], cell_rise=-1e-12 * (1 - SCREEN_TOL * f))] + neg(-1e-12)[1:]
+        assert choose_sides({0: first, 1: second}, mid=4) == want, f
+    # the pin capacitance counts at the middle point only
+    cap = ([dataclasses.replace(_pt(1.0), cell_rise=0.9)] + [_pt(1.0)] * 3
+           + [dataclasses.replace(_pt(1.0), rise_capacitance=1.01)] + [_pt(1.0)] * 4)
+    assert choose_sides({0: base, 1: cap}, mid=4) == [0, 1]
+    assert choose_sides({0: base, 1: cap}, mid=3) == [0]
+
+
+def test_screened_tables_equal_every_side_state(kit, family_cells):
+    """OAI311's D and E (7 side states) and AOI221's A-D (3) and E (9), reference orders at 25 C: the
+    screened tables against the largest over every side state run on the whole grid.  Bound:
+    0.5 %, the bench's own accuracy.  Choosing the side states that give the smallest values
+    instead must fail it."""
+    cells = [c for c in family_cells if c.name in ("crell_oai311_nDEABC_pABCDE", "crell_aoi221_nABCDE_pEABCD")]
+    corner = Corner("tt", 1.8, 25.0)
+    screened = characterise_corners(kit, cells, [corner], JOBS)[corner]
+    full = characterise_corners(kit, cells, [corner], JOBS, screen_above=99)[corner]
+    worst, planted, n = 0.0, 0.0, 0
+    for rs, rf in zip(screened, full):
+        for (arc, ts), (_, tf) in zip(rs.arcs, rf.arcs):
+            if not ts["screened"]:
+                continue
+            n += 1
+            assert len(ts["sides"]) <= len(arc.sides) == len(tf["per_side"])
+            smallest = {k: np.min([p[k] for p in tf["per_side"]], axis=0) for k in timing.TABLES}
+            for k in timing.TABLES:
+                worst = max(worst, float(np.max(np.abs(ts[k] / tf[k] - 1))))
+                planted = max(planted, float(np.max(np.abs(smallest[k] / tf[k] - 1))))
+            for k in ("rise_capacitance", "fall_capacitance"):
+                worst = max(worst, abs(ts[k] / tf[k] - 1))
+            print(f"\nFIGURE screening {rs.cell.name} {arc.pin}: {len(ts['sides'])} of {len(arc.sides)} side "
+                  f"states on the whole grid")
+    print(f"FIGURE screening: {n} groups, worst difference against every side state {worst:.3%} (bound 0.5 %); "
+          f"the smallest side state instead: {planted:.1%}")
+    assert n == sum(len(a.sides) > 2 for c in cells for a in timing.arcs(c)) == 7
+    assert worst <= 0.005
+    assert planted > 0.005

@@ -8,20 +8,80 @@ tables — then proves every number against direct SPICE runs, OpenSTA and Yosys
 ## The two commands
 
 ```sh
-python3 -m pip install -e '.[test]' && crell char tests/cases/crell_*.spice --temp 25 --temp 125 --out out/sky130 -j "$(nproc)"
+python3 -m pip install -e '.[test]' && crell char tests/cases/orders/*.spice --temp 25 --temp 125 --out out/family -j "$(nproc)"
 python3 -m pytest -s -ra tests
 ```
 
-The first installs Crell and characterises the six bundled cells (the spine: inv, buf, nand2,
-the two OAI21 orders; and the XOR2) at 25 and 125 C into `out/sky130/<cell>__tt_025C_1v80.lib`
-and `..._tt_125C_1v80.lib` (about 35 s on 2 cores, 10 s on 8; it ends with a line of decks
-run, ngspice CPU and wall).  The second runs every check; `.ci/run` runs it with an empty
-ngspice cache and prints `UNMET.md` (about 6 minutes on 2 cores, `taskset -c 0,1`).  The figures
-(worst leakage error, worst delay error per arc kind, kit median error, the bench against its
-tight-step reference, the benchmark) print as `FIGURE` lines.
+The first installs Crell and characterises the stack-order family: every legal stack order of
+seven functions in two threshold flavours (176 cells, below), every input state's leakage
+and NLDM tables for every arc, at 25 and 125 C, into `out/family/<cell>__tt_025C_1v80.lib` and
+`..._tt_125C_1v80.lib` (FAMILY_WALL on 8 cores; a progress line of decks and cells done,
+and at the end a line of decks run, ngspice CPU and wall).  The second runs every check;
+`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (CI_TIME on 2 cores,
+`taskset -c 0,1`).  The figures (worst leakage error, worst delay error per arc kind, kit
+median error, the bench against its tight-step reference, the benchmarks) print as
+`FIGURE` lines.
 
 The machine must have `ngspice`, `sta` (OpenSTA), `yosys` and coreutils' `stdbuf` on PATH and
 the sky130A kit under `$PDK_ROOT` (a test that cannot find the kit fails with `nokit`).
+
+Other commands: `crell orders NETLIST... --out DIR` (below); `crell char NETLIST... --temp T
+--out DIR -j N` on any cell; `python -m crell.netlist.cases tests/cases` rewrites the
+project's own cells; `python -m crell.bench [--family] -j N` is the benchmark.
+
+## Stack orders: `crell orders`
+
+`crell orders NETLIST... --out DIR` reads any cell `crell char` reads and writes one netlist
+per legal stack order: in every stage's pull-down and pull-up, every permutation of the
+elements of every series chain, at every nesting level; a parallel group moves as one block,
+and the order of parallel branches is not an order (paper 000 Sec. 3-4).  Each device keeps
+its name, input, body, model and every instance parameter; internal stack nodes are renamed
+(`n1`.. in pull-downs, `p1`.. in pull-ups).  Two orders that are the same circuit (equal
+devices on one input swapped) are written once.
+
+- The name tells the order: `<cell>_n<gates>_p<gates>`, each network's gates from the output
+  to the rail (device names where one input drives several devices), a network with one
+  order left out: `crell_oai21_nBCA_pABC` is the OAI21 with B|C above A in the pull-down.
+  Names are legal in SPICE, Liberty and Verilog and unique.
+- The header states each network from the output to the rail, e.g. `* PDN: Y-(B|C)-A-VGND`,
+  `* PUN: Y-(A|(B-C))-VPWR`, and marks the input's own order `(reference: the input
+  netlist's own order)`.  One line per order is printed (name, networks, `(reference)`).
+- A cell that is not series-parallel (a bridge) or has a device leading nowhere is a one-line
+  error naming the file and line (`tests/cases/bad/bridge.spice:2 (bridge): network from Y to
+  VGND is not series-parallel`), exit 1, and nothing is written: every netlist is built
+  before the first file is, and each is written whole (temp file, then rename).
+
+### The family (`tests/cases/`, `tests/cases/orders/`)
+
+Reference cells written by `python -m crell.netlist.cases` (`crell/netlist/cases.py`), in
+two flavours: standard (`nfet_01v8` + `pfet_01v8`, `crell_<f>`) and mixed-threshold
+(`pfet_01v8_hvt` in every pull-up, the input inverters' too, `crell_<f>_hvt`).  L = 0.15 um;
+widths near the kit's hd_1 drive: nfet 0.65, pfet 1.0 um unless stated.
+
+| function | `function` (derived) | reference order | widths | orders |
+|---|---|---|---|---|
+| OAI21 `crell_oai21` | `!(A&(B|C))` | PDN Y-A-(B|C), PUN Y-(A|(B-C)) (= `crell_oai21_t2`) | | 4 |
+| AOI21 `crell_aoi21` | `!(A|(B&C))` | PDN Y-(A|(B-C)), PUN Y-A-(B|C) | | 4 |
+| NAND3 `crell_nand3` | `!(A&B&C)` | PDN Y-A-B-C | C's nfet widened to 1.0 | 6 |
+| NOR3 `crell_nor3` | `!(A|B|C)` | PUN Y-A-B-C | | 6 |
+| OAI311 `crell_oai311` | `!(D&E&(A|B|C))` | PDN Y-D-E-(A|B|C), PUN Y-((A-B-C)|D|E) | A/B/C nfets 0.65/0.55/0.42 | 36 |
+| XOR2 `crell_xor2` | `!((!A&!B)|(A&B))` | input inverters (nfet 0.42, pfet 0.65); PDN X-((A-B)|(An-Bn)), PUN X-(A|B)-(An|Bn) | | 8 |
+| AOI221 `crell_aoi221` | `!(E|(A&B)|(C&D))` | PDN Y-((A-B)|(C-D)|E), PUN Y-E-(A|B)-(C|D) | | 24 |
+
+88 orders per flavour, 176 cells, committed in `tests/cases/orders/` (written by `crell orders
+tests/cases/crell_{oai21,aoi21,nand3,nor3,oai311,xor2,aoi221}{,_hvt}.spice --out
+tests/cases/orders`; CI writes them again and compares).  Unequal widths where the paper's
+rules (000 Sec. 4) need W/L to differ between blocks: NAND3's widened nfet, OAI311's graded
+A|B|C block; parallel blocks differ from single devices in every other function.  The spine's
+`crell_oai21_t1` and `_t2` are two of the OAI21's orders (`crell_oai21_nBCA_pABC`,
+`crell_oai21_nABC_pABC`; tested).  The `function` string is identical for every order of a
+function and both flavours (tested on all 176), and every order's leakage bench confirms its
+truth table in every state (each state's output must be a full level of the function).
+
+**Stress distances.**  Every device of the project's cells carries `sa=0.265 sb=0.265
+sd=0.28` (um), the values the kit's own CDL netlists give its hd cells: without them BSIM4's
+stress model is off, and the hvt pfet drives 16 % weaker and the nfet 6 % stronger than in
+the kit's cells, which was most of the 17-19 % rise gap against the kit's tables.
 
 ## What comes out
 
@@ -44,29 +104,38 @@ the sky130A kit under `$PDK_ROOT` (a test that cannot find the kit fails with `n
   `max_capacitance`: the largest load characterised if every output transition there (every
   group, both edges, every input slew of the grid) is within `max_transition`, else the load
   where the worst transition reaches it, interpolated linearly in load as the NLDM table is
-  (written rounded down).  Measured: 0.15 pF for inv, buf, nand2; 0.084 pF (25 C) for the
-  OAI21s and 0.082 pF for the XOR2 (the kit's `xor2_1`: 0.077 pF).
+  (written rounded down, from the table values as written, so a reader interpolating the
+  Liberty finds every transition there within `max_transition`).  Measured: 0.15 pF for inv,
+  buf, nand2; 0.095 pF (25 C) for the OAI21s and 0.093 pF for the XOR2 (the kit's `xor2_1`:
+  0.077 pF); 0.049-0.15 pF over the family sample.
 - `tests/cases/crell_xor2.spice`: XOR2 as a complex gate with inverted inputs (paper 000
   Sec. 3.1, Fig. 4): two input inverters inside the cell and one stage with PDN (A-B)|(An-Bn),
   PUN (A|B)-(An|Bn); its `function`, derived from the transistors, is `!((!A&!B)|(A&B))`.
-- `samples/sky130/`: the six cells' Liberty at 25 and 125 C, regenerated and compared in CI.
+- `samples/sky130/`: the six spine cells' Liberty at 25 and 125 C; `samples/sky130/family/`:
+  one non-reference order per function and flavour at 25 C (14 files; never the whole
+  family's output).  All regenerated by fresh runs and compared in CI.
 
 ## The flow, one folder a step
 
 | step | where |
 |---|---|
-| netlist reading (file:line errors), spine cells' generator | `crell/netlist/parse.py`, `crell/netlist/cases.py` |
+| netlist reading (file:line errors), the project's cells (spine, family) | `crell/netlist/parse.py`, `crell/netlist/cases.py` |
 | function from the pull-down / pull-up networks | `crell/netlist/topology.py` |
+| stack orders: series-parallel trees, every order, the netlists (`crell orders`) | `crell/orders/tree.py`, `crell/orders/write.py` |
 | input states and `when` strings | `crell/states/states.py` |
 | kit discovery, trimmed model library | `crell/kit.py` |
 | benches: deck templates and measurement | `crell/benches/templates/*.sp`, `crell/benches/{leakage,timing,ngspice}.py` |
+| characterisation: one pool over every deck of every corner, side-state screening | `crell/char.py` |
 | the benchmark (`python -m crell.bench`) | `crell/bench.py` |
 | Liberty header, writing, reading | `crell/liberty/{header,write,read}.py` |
 | OpenSTA drivers (Tcl) | `crell/sta/*.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
 | independent checks | `crell/checks/{leakage,timing}.py`, `crell/reports/kit_compare.py` |
 
-Decks run on a process pool (`-j N`), one run folder and one ngspice thread each, cached
+Decks run on a process pool (`-j N`), every corner's at once, one run folder and one ngspice
+thread each; workers build their own decks and send back values only, and a few decks are
+in flight per worker (waiting on thousands of futures cost the parent more CPU than the
+workers' ngspice); decks are cached
 by a hash of the deck text and model files under `$CRELL_CACHE` (default `~/.cache/crell`),
 outside the repo; a run the bench rejects is moved to `failed/` and never served again.
 ngspice's stderr is merged into its stdout, line-buffered (`stdbuf -oL`), so each warning
@@ -97,6 +166,16 @@ full library takes ~4 s, and the tests prove it gives the full library's numbers
   points, 80 values): worst 0.25 % (half the 0.5 % / 0.2 ps bound); pin capacitance within
   0.5 % too.  `method=trap` costs 21 % fewer iterations, but its input-pin current rings: the
   pin charge came out up to 52 % off, so the bench keeps gear.
+- **Side-state screening** (`crell/char.py`): a group with more than two sensitising side
+  states (OAI21's A: 3, OAI311's D and E: 7, AOI221's E: 9) first runs every side state on
+  a screen of 21 grid points (every input slew at the smallest and the largest load, and the
+  middle point, where pin capacitance is read); only the side states needed to reach every
+  table's and pin capacitance's largest value there within 0.1 % (of its magnitude: delays
+  can be negative) run the other 59 points, and the group holds the largest over those.  A
+  3 x 3 screen was tried first and missed AOI221 E's `rise_transition` by 2.7 % at a slow
+  input (slew index 8 of 10, where no screen point was).  Measured against every side state
+  on the whole grid: SCREEN_FIGURE.  CI holds it on the sample to the bench's 0.5 %, and
+  holds the check (which runs every side state directly) to its usual bounds.
 - **A failing point** (an ngspice error in its block, a measurement missing, the transient
   ended before its input edge, the output not within 2 % of its rail at the end) is an error naming the cell,
   arc, side state, input slew, load, edge and the kept deck; no value of that deck is used.
@@ -139,14 +218,25 @@ cost per time point grows with the devices (18 us for inv, 64 us for XOR2).  Sto
 edge once the output has settled saved a third of the time points (27.6 ms per written point
 before).  The previous bench ran one ngspice per point at 0.33-0.43 s CPU a point.
 
+### The family benchmark
+
+`python -m crell.bench --family -j 8` writes the family's reference cells and every order
+(`crell orders`) into a temp folder and characterises all 176 at 25 and 125 C with an empty
+cache: every state's leakage, NLDM for every arc.  Targets: at most 15 minutes wall on 8
+cores, parallel efficiency (summed ngspice CPU / (wall x workers)) at least 0.8.
+
+FAMILY_TABLE
+
 ## Checks (each fails CI on a miss)
 
-- leakage: every `leakage_power` against a direct `.op` of that state in its own deck with the
-  FULL kit library: 5 % or 1 pA, whichever is larger; OpenSTA `report_power -instances` with
+- leakage: every `leakage_power` against a direct `.op` of that state with the FULL kit
+  library (one deck per cell and corner loads it once, each state its own `.op`): 5 % or
+  1 pA, whichever is larger; OpenSTA `report_power -instances` with
   `set_case_analysis` on every input equals the Liberty per state; a planted swap of two `when`
   strings is caught on exactly that cell and those states.
 - delay and slew: OpenSTA `report_dcalc` at 7 off-grid points per timing group against direct
-  transient runs (FULL library, a 0.49-1.9 ps fixed step): 5 % or 2 ps, on every arc kind
+  transient runs (FULL library, a 0.49-1.9 ps fixed step, one deck per cell; a screened
+  group against every side state): 5 % or 2 ps, on every arc kind
   (unate with one side state, unate with several where the direct value is the largest over
   them, non-unate per sense).  Worst 3.6 % at 25 C, 3.1 % at 125 C (NLDM interpolation between
   grid points).  A table scaled by 1.1 is caught on that table only; OAI21 A's tables written
@@ -157,11 +247,24 @@ before).  The previous bench ran one ngspice per point at 0.33-0.43 s CPU a poin
   load.  Measured 1.481-1.483 ns for the OAI21s and XOR2 (1.5 ns), at most 1.38 ns for the
   cells at the grid edge; XOR2's value written x2 (2.77 ns) and x0.5 (0.93 ns) is caught.
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's timing
-  bench at the kit's index points, against the kit's shipped tables: median error at most 25 %.
+  bench at the kit's index points, against the kit's shipped tables: median error at most 25 %
+  (measured 7.6 %; before the stress distances `sa`/`sb`/`sd` the rise tables were 17-19 % off).
 - Yosys: a 4-bit ripple adder (`tests/cases/adder4.v`) mapped with `abc -liberty` holds only
   Crell cells and is proven equivalent to the RTL (`miter -equiv`, `sat -prove`); broken
   netlists are not.
-- functions: the two OAI21 stack orders (paper 000, Fig. 3 (a)/(b)) give the identical string.
+- functions: the two OAI21 stack orders (paper 000, Fig. 3 (a)/(b)) give the identical string;
+  so do all 176 orders of the family, per function, in both flavours.
+- the family, in CI (`tests/test_family.py`): for each function and flavour the reference
+  order and one other (28 cells) at 25 and 125 C by fresh runs, under every check above:
+  leakage 400 states per corner, worst relative error 4.9e-6; OpenSTA `report_power` per
+  state equals the Liberty; delay and slew worst/limit 0.70 (25 C) and 0.81 (125 C), worst
+  3.5 % / 13.9 ps at 25 C; `max_capacitance` transitions at the written value 1.47-1.48 ns
+  against 1.5 ns; OpenSTA reads all 56 libraries with no warning; the screened tables of
+  OAI311's D, E and AOI221's A-E within 0.073 % of every side state on the whole grid (bound
+  0.5 %; the smallest side state written instead: 68 % off, caught).
+- `crell orders` in CI: the 176 netlists written again and compared with
+  `tests/cases/orders/`; counts per function; every device kept; headers read back against
+  the wiring; a bridge and a dead-end device refused with nothing written.
 
 ## Dependencies
 

@@ -8,14 +8,14 @@ own decks and return only values and costs, so a family of a few hundred cells s
 Side states: a timing group's table holds, value by value, the largest over its sensitising
 side states (the sign-off convention).  A group with more than SCREEN_ABOVE side states
 (OAI21's A has 3, OAI311's D and E 7, AOI221's E 9) is screened first: all its side states
-run, in one deck, on a screen of the grid (screen_points: 13 of 80), and only the side
+run, in one deck, on a screen of the grid (screen_points: 21 of 80), and only the side
 states needed to reach every table's (and pin capacitance's) largest value there within
 SCREEN_TOL run the rest of the grid, again in one deck.  Measured against every side state
-on the whole grid (the standard-flavour OAI21, AOI21, OAI311 and AOI221 orders, 416 groups
-at 25 and 125 C): this screen misses nothing by more than 0.17 %; a 3 x 3 screen missed
-AOI221 E's rise_transition by 2.7 % at a slow input, and a screen at the smallest load only
-missed OAI311 E's fall_transition by 14 % at the largest.  tests/test_family.py holds the
-screen to the bench's 0.5 % on every CI run.
+on the whole grid (the family's 800 screened groups, 4128 side states, both flavours, 25
+and 125 C): this screen misses nothing by more than 0.39 %, within the bench's own 0.5 %.
+Coarser screens did not: every other input slew 0.53 %, a 3 x 3 screen 2.7 % (AOI221 E's
+rise_transition at a slow input), the smallest load only 14 % (OAI311 E's fall_transition
+at the largest).  tests/test_family.py holds the screen to 0.5 % on every CI run.
 """
 from __future__ import annotations
 
@@ -57,11 +57,10 @@ def models_line(kit: Kit, cells: list[Cell], full: bool = False) -> str:
 
 
 def screen_points(n_slews: int, n_loads: int) -> list[int]:
-    """The screen, as indices into the slew-major grid: every other input slew and the
-    largest at the smallest and the largest load (delay and slew vary with the input slew in
-    ways a coarse screen misses), and the middle point (the pin capacitance's): 13 of 80."""
-    slews = sorted(set(range(0, n_slews, 2)) | {n_slews - 1})
-    pts = {i * n_loads + j for i in slews for j in (0, n_loads - 1)}
+    """The screen, as indices into the slew-major grid: every input slew at the smallest and
+    the largest load (delay and slew vary with the input slew in ways a coarse screen
+    misses), and the middle point (the pin capacitance's): 21 of 80."""
+    pts = {i * n_loads + j for i in range(n_slews) for j in (0, n_loads - 1)}
     return sorted(pts | {(n_slews // 2) * n_loads + n_loads // 2})
 
 

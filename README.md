@@ -15,9 +15,9 @@ python3 -m pytest -s -ra tests
 The first installs Crell and characterises the stack-order family: every legal stack order of
 seven functions in two threshold flavours (176 cells, below), every input state's leakage
 and NLDM tables for every arc, at 25 and 125 C, into `out/family/<cell>__tt_025C_1v80.lib` and
-`..._tt_125C_1v80.lib` (FAMILY_WALL on 8 cores; a progress line of decks and cells done,
+`..._tt_125C_1v80.lib` (16-17 minutes on 8 cores of this shared host, about 13.5 at its usual speed; a progress line of decks and cells done,
 and at the end a line of decks run, ngspice CPU and wall).  The second runs every check;
-`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (CI_TIME on 2 cores,
+`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (about 30 minutes on 2 cores,
 `taskset -c 0,1`).  The figures (worst leakage error, worst delay error per arc kind, kit
 median error, the bench against its tight-step reference, the benchmarks) print as
 `FIGURE` lines.
@@ -77,6 +77,31 @@ A|B|C block; parallel blocks differ from single devices in every other function.
 `crell_oai21_nABC_pABC`; tested).  The `function` string is identical for every order of a
 function and both flavours (tested on all 176), and every order's leakage bench confirms its
 truth table in every state (each state's output must be a full level of the function).
+
+What the family's Liberty shows (`out/family`, `cell_leakage_power`, the mean over input
+states): the least and the most leaky order of each function, and how much the least saves.
+The standard-flavour cells leak through their `pfet_01v8` pull-ups (nW where the hvt
+flavour leaks pW, as the kit's own hvt cells do: its `nand3_1` 1.03 pW, Crell's hvt NAND3
+1.09 pW at 25 C), and there the order changes little; in the mixed-threshold flavour the
+order matters.  Which order to build, per state and with its delay cost, is `crell reorder`
+(next issue).
+
+| function | flavour | 25 C: least / most leaky order, saving | 125 C |
+|---|---|---|---|
+| OAI21 | std | 1520 / 1520 pW, 0 % | 94.6 / 94.6 nW, 0 % |
+| OAI21 | hvt | 1.82 / 1.82 pW, 0 % | 285 / 309 pW, 8 % |
+| AOI21 | std | 1210 / 1350 pW, 10 % | 79.0 / 86.7 nW, 9 % |
+| AOI21 | hvt | 1.50 / 2.25 pW, 33 % | 280 / 303 pW, 7 % |
+| NAND3 | std | 1010 / 1010 pW, 0 % | 60.5 / 60.5 nW, 0 % |
+| NAND3 | hvt | 1.09 / 1.09 pW, 0 % | 194 / 204 pW, 5 % |
+| NOR3 | std | 692 / 692 pW, 0 % | 50.0 / 50.0 nW, 0 % |
+| NOR3 | hvt | 1.49 / 1.49 pW, 0 % | 219 / 219 pW, 0 % |
+| OAI311 | std | 1350 / 1350 pW, 0 % | 83.0 / 83.1 nW, 0 % |
+| OAI311 | hvt | 1.63 / 1.63 pW, 0 % | 260 / 319 pW, 18 % |
+| XOR2 | std | 3140 / 3140 pW, 0 % | 196 / 196 nW, 0 % |
+| XOR2 | hvt | 4.31 / 4.31 pW, 0 % | 742 / 742 pW, 0 % |
+| AOI221 | std | 1130 / 1250 pW, 10 % | 77.4 / 85.0 nW, 9 % |
+| AOI221 | hvt | 1.55 / 2.52 pW, 39 % | 321 / 371 pW, 13 % |
 
 **Stress distances.**  Every device of the project's cells carries `sa=0.265 sb=0.265
 sd=0.28` (um), the values the kit's own CDL netlists give its hd cells: without them BSIM4's
@@ -174,8 +199,14 @@ full library takes ~4 s, and the tests prove it gives the full library's numbers
   can be negative) run the other 59 points, and the group holds the largest over those.  A
   3 x 3 screen was tried first and missed AOI221 E's `rise_transition` by 2.7 % at a slow
   input (slew index 8 of 10, where no screen point was).  Measured against every side state
-  on the whole grid: SCREEN_FIGURE.  CI holds it on the sample to the bench's 0.5 %, and
-  holds the check (which runs every side state directly) to its usual bounds.
+  on the whole grid, over the family's 800 screened groups (4128 side states, both flavours,
+  25 and 125 C; `python -m crell.bench --family --every-side crell_oai311 --every-side
+  crell_aoi221 --every-side crell_oai21 --every-side crell_aoi21`): worst 0.39 %
+  (an hvt OAI311's D `cell_fall`), within the bench's own 0.5 %, with 1820 of the 4128 side
+  states run on the rest of the grid.  Coarser screens did not hold: every other input slew
+  (13 points) 0.53 %, the smallest load only 14 % (OAI311 E's `fall_transition` at the
+  largest load).  CI holds the screen on the sample to 0.5 %, and the delay check runs every
+  side state directly.
 - **A failing point** (an ngspice error in its block, a measurement missing, the transient
   ended before its input edge, the output not within 2 % of its rail at the end) is an error naming the cell,
   arc, side state, input slew, load, edge and the kept deck; no value of that deck is used.
@@ -225,7 +256,25 @@ before).  The previous bench ran one ngspice per point at 0.33-0.43 s CPU a poin
 cache: every state's leakage, NLDM for every arc.  Targets: at most 15 minutes wall on 8
 cores, parallel efficiency (summed ngspice CPU / (wall x workers)) at least 0.8.
 
-FAMILY_TABLE
+| run (8 workers, empty cache) | decks | NLDM points simulated | ngspice CPU | wall | efficiency | yardstick, ms/point |
+|---|---|---|---|---|---|---|
+| 3 x 3 screen, groups above 3 side states (rejected: missed 2.7 %) | 6336 | 274240 | 6542 s | 14.8 min | 0.92 | |
+| 21-point screen, groups above 2 side states, one deck per side state | 7100 | 257396 | 7150 s | 16.1 min | 0.93 | 17.8 (after) |
+| 13-point screen, one deck per group (rejected: missed 0.53 %) | 2720 | 238920 | 8306 s | 18.9 min | 0.92 | 26.8 (after) |
+| **21-point screen, one deck per group (the bench as committed)** | 2720 | 257396 | 7297 s | **16.5 min** | **0.92** | 22.2 / 20.3 |
+
+Without screening the family simulates 391680 points (every side state on the whole grid,
+4896 timing decks); screening runs 257396.  The yardstick is the spine set run fresh on the same 8 workers just before and after
+(printed by the benchmark): 17.5 ms ngspice CPU per simulated point at this host's usual
+speed, 20-27 ms in the hours these runs took, so the same work took up to 1.5 x longer.
+Parallel efficiency is met (0.92; the rest is the workers' Python, building decks and
+reading their output, ~0.1 s a deck).  The wall target is not met as measured (16.5 min);
+scaled by the yardstick to the host's usual speed it is 13.6 min.  That row stays in
+`UNMET.md` until a run on this host measures it under 15 minutes.  Per edge (one input
+transition and its transient), measured in the last run: 7 ms for NAND3, NOR3 and OAI21,
+11-16 ms for OAI311 and AOI221, 17 ms for XOR2 (12 devices).  ngspice's own analysis is
+91 % of its process time.  The parent waits on at most two decks per worker: with all 7000
+decks submitted at once it spent more CPU in `wait` than a worker in ngspice.
 
 ## Checks (each fails CI on a miss)
 

@@ -12,10 +12,11 @@ from crell.checks.leakage import check_leakage
 from crell.checks.timing import arc_kind, check_max_capacitance, check_timing
 from crell.corner import Corner
 from crell.liberty.read import read_library
-from crell.sta.driver import leakage_per_state, read_libs
+from crell.sta.driver import read_libs
 from crell.states.states import all_states, parse_when
 
 from conftest import JOBS, TEMPS, family_sample_names
+from test_leakage import opensta_against_liberty
 from test_orders import FUNCTION
 
 
@@ -60,15 +61,8 @@ def test_family_leakage_matches_direct_spice(kit, family, family_cells, temp, tm
           f"{worst.error / worst.limit:.3f} ({worst.cell} {worst.state})")
     assert not [r for r in rows if not r.ok]
     # OpenSTA's report_power per state (set_case_analysis) equals the Liberty
-    cells = _cells(family_cells)
-    want = {}
-    for path in libs:
-        lib = read_library(path)
-        for name, lc in lib.cells.items():
-            for w, v in lc.leakage:
-                want[(name, parse_when(cells[name].inputs, w))] = v * lib.units["leakage_power"]
-    got = leakage_per_state(libs, [(cells[n], st) for n, st in want], tmp_path / "power")
-    assert max(abs(got[k] - want[k]) / want[k] for k in want) < 1e-5
+    n, worst = opensta_against_liberty(libs, _cells(family_cells), tmp_path / "power")
+    assert n == len(rows) and worst < 1e-5
 
 
 @pytest.mark.parametrize("temp", TEMPS)

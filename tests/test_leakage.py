@@ -29,11 +29,9 @@ def test_liberty_leakage_matches_direct_spice(kit, spine, spine_cells, temp):
     assert not bad, bad
 
 
-@pytest.mark.parametrize("temp", TEMPS)
-def test_opensta_leakage_per_state_equals_liberty(spine, spine_cells, temp, tmp_path):
-    _, _, libs = spine[temp]
-    read_libs(libs, tmp_path / "read")       # any Warning/Error line raises
-    cells = {c.name: c for c in spine_cells}
+def opensta_against_liberty(libs, cells: dict, work) -> tuple[int, float]:
+    """OpenSTA's report_power per state (set_case_analysis on every input) against every
+    leakage_power of `libs`: (states, worst relative difference)."""
     want = {}
     for path in libs:
         lib = read_library(path)
@@ -42,9 +40,16 @@ def test_opensta_leakage_per_state_equals_liberty(spine, spine_cells, temp, tmp_
                 want[(name, parse_when(cells[name].inputs, w))] = v * lib.units["leakage_power"]
             # cell_leakage_power is the mean over the states
             assert lc.cell_leakage_power == pytest.approx(np.mean([v for _, v in lc.leakage]), rel=1e-5)
-    got = leakage_per_state(libs, [(cells[n], st) for n, st in want], tmp_path / "power")
-    worst = max(abs(got[k] - want[k]) / want[k] for k in want)
-    print(f"\nFIGURE OpenSTA report_power vs Liberty at {temp:g} C: {len(want)} states, worst {worst:.1e}")
+    got = leakage_per_state(libs, [(cells[n], st) for n, st in want], work)
+    return len(want), max(abs(got[k] - want[k]) / want[k] for k in want)
+
+
+@pytest.mark.parametrize("temp", TEMPS)
+def test_opensta_leakage_per_state_equals_liberty(spine, spine_cells, temp, tmp_path):
+    _, _, libs = spine[temp]
+    read_libs(libs, tmp_path / "read")       # any Warning/Error line raises
+    n, worst = opensta_against_liberty(libs, {c.name: c for c in spine_cells}, tmp_path / "power")
+    print(f"\nFIGURE OpenSTA report_power vs Liberty at {temp:g} C: {n} states, worst {worst:.1e}")
     assert worst < 1e-5
 
 

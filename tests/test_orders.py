@@ -9,7 +9,7 @@ from crell.errors import CrellError
 from crell.netlist import cases
 from crell.netlist.parse import read_cell
 from crell.netlist.topology import function
-from crell.orders import tree
+from crell.netlist import tree
 from crell.orders.write import networks, orders, write_orders
 
 from conftest import CASES

@@ -1,7 +1,8 @@
 """The cell's logic function, derived from its transistor network.
 
 Each channel-connected stage drives one node.  Its pull-down (nfets to VGND) and pull-up
-(pfets to VPWR) are reduced to series/parallel expressions (series = AND, parallel = OR);
+(pfets to VPWR) are series-parallel trees (crell.netlist.tree), read as expressions (series =
+AND, parallel = OR);
 the stage is static CMOS only if the two conduct in complementary input states, and then
 node = !(pull-down).  Stages compose into the output pin's Liberty `function`.  Operands
 are sorted, so two stack orders of one function (the OAI21 of 000 Sec. 3.1, Fig. 3 (a)/(b))
@@ -13,6 +14,7 @@ import itertools
 from dataclasses import dataclass
 
 from ..errors import CrellError
+from . import tree
 from .parse import GROUND, POWER, SUPPLIES, Cell, Device
 
 
@@ -71,45 +73,13 @@ def make(op: str, *args: Expr) -> Expr:
     return Expr(op, tuple(flat))
 
 
-# ---- series/parallel reduction of one network -------------------------------------------
-def _reduce(edges: list[tuple[str, str, Expr]], top: str, rail: str, where: str) -> Expr | None:
-    """Reduce a two-terminal switch network between `top` and `rail` to one expression."""
-    edges = [e for e in edges if e[0] != e[1]]
-    while True:
-        changed = False
-        # parallel: same pair of nodes -> OR
-        groups: dict[frozenset, list[Expr]] = {}
-        for a, b, x in edges:
-            groups.setdefault(frozenset((a, b)), []).append(x)
-        if any(len(v) > 1 for v in groups.values()):
-            edges = [(*sorted(k), make("or", *v)) if len(v) > 1 else (*sorted(k), v[0]) for k, v in groups.items()]
-            changed = True
-        # series: an inner node on exactly two devices -> AND; dangling inner nodes drop out
-        deg: dict[str, list[int]] = {}
-        for i, (a, b, _) in enumerate(edges):
-            deg.setdefault(a, []).append(i)
-            deg.setdefault(b, []).append(i)
-        for node, idx in deg.items():
-            if node in (top, rail):
-                continue
-            if len(idx) == 1:
-                edges.pop(idx[0])
-                changed = True
-                break
-            if len(idx) == 2:
-                (a1, b1, x1), (a2, b2, x2) = edges[idx[0]], edges[idx[1]]
-                o1 = a1 if b1 == node else b1
-                o2 = a2 if b2 == node else b2
-                edges = [e for i, e in enumerate(edges) if i not in idx] + [(o1, o2, make("and", x1, x2))]
-                changed = True
-                break
-        if not changed:
-            break
-    if not edges:
-        return None
-    if len(edges) == 1 and {edges[0][0], edges[0][1]} == {top, rail}:
-        return edges[0][2]
-    raise CrellError(f"{where}: network from {top} to {rail} is not series-parallel (bridge); not supported")
+# ---- a network's expression: series = AND, parallel = OR ------------------------------
+def _expr(t) -> Expr:
+    """The condition under which the network `t` (a crell.netlist.tree) conducts."""
+    if isinstance(t, tree.Leaf):
+        g = var(t.device.g)
+        return g if t.device.polarity == "n" else make("not", g)
+    return make("and" if isinstance(t, tree.Series) else "or", *(_expr(x) for x in t.items))
 
 
 @dataclass
@@ -162,12 +132,13 @@ def stages(cell: Cell) -> list[Stage]:
             rail = GROUND if d.polarity == "n" else POWER
             if {d.d, d.s} & set(SUPPLIES) - {rail}:
                 raise CrellError(f"{cell.path}:{d.line}: {d.polarity}fet {d.name} connects to the wrong rail")
-        pdn = [(d.d, d.s, var(d.g)) for d in devs if d.polarity == "n"]
-        pun = [(d.d, d.s, make("not", var(d.g))) for d in devs if d.polarity == "p"]
-        down = _reduce(pdn, node, GROUND, where)
-        up = _reduce(pun, node, POWER, where)
-        if down is None or up is None:
-            raise CrellError(f"{where}: node {node} has no {'pull-down' if down is None else 'pull-up'}")
+        nets = {}
+        for pol, rail, what in (("n", GROUND, "pull-down"), ("p", POWER, "pull-up")):
+            part = [d for d in devs if d.polarity == pol]
+            if not part:
+                raise CrellError(f"{where}: node {node} has no {what}")
+            nets[pol] = _expr(tree.network(part, node, rail, where))
+        down, up = nets["n"], nets["p"]
         # complementary: exactly one network conducts in every state of its gates
         names = sorted(down.vars() | up.vars())
         for bits in itertools.product((False, True), repeat=len(names)):

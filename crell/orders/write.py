@@ -1,7 +1,7 @@
 """`crell orders`: one netlist per legal stack order of a cell.
 
 Every stage of the cell (crell.netlist.topology.stages) has a pull-down and a pull-up tree
-(crell.orders.tree); the cell's orders are every combination of its networks' orders.  Each
+(crell.netlist.tree); the cell's orders are every combination of its networks' orders.  Each
 device keeps its name, input, body, model and every instance parameter; internal stack
 nodes are renamed (n1.. in pull-downs, p1.. in pull-ups, from the output down).  The cell
 name tells the order: `<cell>_n<gates>_p<gates>`, each network's gates from the output to
@@ -20,7 +20,7 @@ from ..errors import CrellError
 from ..kit import atomic_write
 from ..netlist.parse import GROUND, POWER, Cell, Device
 from ..netlist.topology import function, stages
-from . import tree
+from ..netlist import tree
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")    # legal in SPICE, Liberty and Verilog
 

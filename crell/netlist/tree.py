@@ -1,8 +1,9 @@
 """A stage's pull-down or pull-up network as a series-parallel tree, and its stack orders.
 
-A network between the stage's output and its rail reduces, as the function does
-(crell.netlist.topology), by merging parallel devices and series pairs; here the reduction
-keeps the devices and the order of every series chain from the output to the rail.  A stack
+A network between the stage's output and its rail reduces by merging parallel devices and
+series pairs; the tree keeps the devices and the order of every series chain from the
+output to the rail.  crell.netlist.topology reads the function from it (series = AND,
+parallel = OR); crell.orders.write writes its orders.  A stack
 order (000 Sec. 3, Fig. 3) is one permutation of the elements of every series chain, at
 every nesting level; a parallel group moves as one block and the order of parallel
 branches is not an order (000 Sec. 4: blocks and bindings).
@@ -13,7 +14,7 @@ import itertools
 from dataclasses import dataclass
 
 from ..errors import CrellError
-from ..netlist.parse import Device
+from .parse import Device
 
 
 @dataclass(frozen=True)
@@ -73,7 +74,7 @@ def network(devices: list[Device], top: str, rail: str, where: str):
     edges = [(d.d, d.s, Leaf(d)) for d in devices]          # (a, b, tree oriented a -> b)
     for d in devices:
         if d.d == d.s:
-            raise CrellError(f"{d_where(where, d)}: device {d.name} has drain and source on one node; cannot reorder")
+            raise CrellError(f"{d_where(where, d)}: device {d.name} has drain and source on one node; not supported")
     while True:
         # parallel: every edge on the same pair of nodes, oriented alike
         groups: dict[frozenset, list] = {}
@@ -96,7 +97,7 @@ def network(devices: list[Device], top: str, rail: str, where: str):
             if len(idx) == 1:
                 dead = edges[idx[0]][2].devices()[0]
                 raise CrellError(f"{d_where(where, dead)}: device {dead.name} ends at node {node}, which leads "
-                                 "nowhere; cannot reorder")
+                                 "nowhere; not supported")
             if len(idx) == 2:
                 (a1, b1, t1), (a2, b2, t2) = edges[idx[0]], edges[idx[1]]
                 t1, o1 = (t1, a1) if b1 == node else (reverse(t1), b1)      # o1 -> node
@@ -109,8 +110,7 @@ def network(devices: list[Device], top: str, rail: str, where: str):
     if len(edges) == 1 and {edges[0][0], edges[0][1]} == {top, rail}:
         a, _, t = edges[0]
         return t if a == top else reverse(t)
-    raise CrellError(f"{where}: network from {top} to {rail} is not series-parallel (a bridge); "
-                     "Crell cannot reorder it")
+    raise CrellError(f"{where}: network from {top} to {rail} is not series-parallel (a bridge); not supported")
 
 
 def d_where(where: str, d: Device) -> str:

@@ -145,8 +145,8 @@ the kit's cells, which was most of the 17-19 % rise gap against the kit's tables
 | step | where |
 |---|---|
 | netlist reading (file:line errors), the project's cells (spine, family) | `crell/netlist/parse.py`, `crell/netlist/cases.py` |
-| function from the pull-down / pull-up networks | `crell/netlist/topology.py` |
-| stack orders: series-parallel trees, every order, the netlists (`crell orders`) | `crell/orders/tree.py`, `crell/orders/write.py` |
+| series-parallel trees of the pull-down / pull-up networks; the function read from them | `crell/netlist/tree.py`, `crell/netlist/topology.py` |
+| stack orders: every order of the trees, the netlists (`crell orders`) | `crell/orders/write.py` |
 | input states and `when` strings | `crell/states/states.py` |
 | kit discovery, trimmed model library | `crell/kit.py` |
 | benches: deck templates and measurement | `crell/benches/templates/*.sp`, `crell/benches/{leakage,timing,ngspice}.py` |
@@ -202,7 +202,7 @@ full library takes ~4 s, and the tests prove it gives the full library's numbers
   on the whole grid, over the family's 800 screened groups (4128 side states, both flavours,
   25 and 125 C; `python -m crell.bench --family --every-side crell_oai311 --every-side
   crell_aoi221 --every-side crell_oai21 --every-side crell_aoi21`): worst 0.39 %
-  (an hvt OAI311's D `cell_fall`), within the bench's own 0.5 %, with 1820 of the 4128 side
+  (an hvt OAI311's D `cell_fall`), within the bench's own 0.5 %, with 1852 of the 4128 side
   states run on the rest of the grid.  Coarser screens did not hold: every other input slew
   (13 points) 0.53 %, the smallest load only 14 % (OAI311 E's `fall_transition` at the
   largest load).  CI holds the screen on the sample to 0.5 %, and the delay check runs every

@@ -17,7 +17,7 @@ seven functions in two threshold flavours (176 cells, below), every input state'
 and NLDM tables for every arc, at 25 and 125 C, into `out/family/<cell>__tt_025C_1v80.lib` and
 `..._tt_125C_1v80.lib` (16-17 minutes on 8 cores of this shared host, about 13.5 at its usual speed; a progress line of decks and cells done,
 and at the end a line of decks run, ngspice CPU and wall).  The second runs every check;
-`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (about 30 minutes on 2 cores,
+`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (27-29 minutes on 2 cores,
 `taskset -c 0,1`).  The figures (worst leakage error, worst delay error per arc kind, kit
 median error, the bench against its tight-step reference, the benchmarks) print as
 `FIGURE` lines.
@@ -228,22 +228,27 @@ full library takes ~4 s, and the tests prove it gives the full library's numbers
 
 ## The benchmark
 
-`python -m crell.bench -j N` characterises a fixed set (the six bundled cells at 25 and
-125 C, 48 decks) with an empty cache and prints decks, NLDM points, summed ngspice CPU, wall,
-CPU ms per NLDM point and ngspice's share of its own time in analysis.  `.ci/run` prints the
-same figures for its own run (`FIGURE bench:`; its 12 leakage decks were run, and cached, by
-an earlier test, so it counts 36 decks).  NLDM points are counted two ways: written
-(timing groups x 10 slews x 8 loads x 2 corners = 2240) and simulated (x side states = 2880).
+`python -m crell.bench -j N` characterises a fixed set (the six spine cells at 25 and
+125 C, 44 decks: OAI21's A is screened) with an empty cache and prints decks, NLDM points,
+summed ngspice CPU, wall, parallel efficiency, CPU ms per NLDM point and ngspice's share of
+its own time in analysis.  `.ci/run` prints the same figures for its own run (`FIGURE
+bench:`; its 12 leakage decks were run, and cached, by an earlier test, so it counts 32
+decks).  NLDM points are counted two ways: written (timing groups x 10 slews x 8 loads x 2
+corners = 2240) and simulated (every timing deck's points: 2478 with OAI21 A's screen, 2880
+before it).
 
 | run | wall | ngspice CPU | CPU per NLDM point, written | per simulated point | analysis share |
 |---|---|---|---|---|---|
 | 2 workers, `taskset -c 0,1`, median of 3 (`farm-bench`) | 22.7 s | 41 s | 18.2 ms | 14.1 ms | 88 % |
 | 2 workers, later runs and `.ci/run` (`FIGURE bench:`) | 22-29 s | 43-53 s | 19.9-23.7 ms | 15.5-18.4 ms | 88-89 % |
 | 8 workers, 2 runs | 7.2-7.4 s | 47-48 s | 21.0-21.5 ms | 16.3-16.7 ms | 88 % |
+| with `sa`/`sb`/`sd` and screening: `.ci/run`, 2 workers, 2 runs | 25.6-26.8 s | 47-49 s | 20.9-22.0 ms | 18.6-19.9 ms | 90 % |
+| the same, 8 workers, as the family benchmark's yardstick (6 runs over 2 hours) | 6.5-9.5 s | 45-67 s | 20-30 ms | 17.8-27.0 ms | 87-88 % |
 
-Target: at most 25 ms CPU per NLDM point, averaged over the set: met in every run (18.2 ms
-median on 2 cores; the shared host's speed drifts by up to 30 % over an hour, and 8 busy
-workers cost more CPU per point than 2).  Per cell (one run, 2
+Target: at most 25 ms CPU per NLDM point, averaged over the set: met in every run on 2
+cores (18.2 ms median; 20.9-22.0 ms in `.ci/run` today).  On 8 workers it reached 29.9 ms in
+the evening the family ran, when the shared host ran 1.5 x slower than its usual speed (8
+busy workers also cost more CPU per point than 2).  Per cell (one run, 2
 workers): inv 5.2 ms, buf 12.3, nand2 9.6, OAI21 11.9, XOR2 27.8 ms per simulated point; the
 cost per time point grows with the devices (18 us for inv, 64 us for XOR2).  Stopping each
 edge once the output has settled saved a third of the time points (27.6 ms per written point

@@ -15,7 +15,7 @@ python3 -m pytest -s -ra tests
 The first installs Crell and characterises the stack-order family: every legal stack order of
 seven functions in two threshold flavours (176 cells, below), every input state's leakage
 and NLDM tables for every arc, at 25 and 125 C, into `out/family/<cell>__tt_025C_1v80.lib` and
-`..._tt_125C_1v80.lib` (16-17 minutes on 8 cores of this shared host, about 13.5 at its usual speed; a progress line of decks and cells done,
+`..._tt_125C_1v80.lib` (13.3 minutes on 8 cores, 16.5 when this shared host ran slow; a progress line of decks and cells done,
 and at the end a line of decks run, ngspice CPU and wall).  The second runs every check;
 `.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (27-29 minutes on 2 cores,
 `taskset -c 0,1`).  The figures (worst leakage error, worst delay error per arc kind, kit
@@ -266,17 +266,18 @@ cores, parallel efficiency (summed ngspice CPU / (wall x workers)) at least 0.8.
 | 3 x 3 screen, groups above 3 side states (rejected: missed 2.7 %) | 6336 | 274240 | 6542 s | 14.8 min | 0.92 | |
 | 21-point screen, groups above 2 side states, one deck per side state | 7100 | 257396 | 7150 s | 16.1 min | 0.93 | 17.8 (after) |
 | 13-point screen, one deck per group (rejected: missed 0.53 %) | 2720 | 238920 | 8306 s | 18.9 min | 0.92 | 26.8 (after) |
-| **21-point screen, one deck per group (the bench as committed)** | 2720 | 257396 | 7297 s | **16.5 min** | **0.92** | 22.2 / 20.3 |
+| 21-point screen, one deck per group (as committed), host slow | 2720 | 257396 | 7297 s | 16.5 min | 0.92 | 22.2 / 20.3 |
+| **the same, host at its usual speed** | 2720 | 257396 | **5884 s** | **13.3 min** | **0.92** | 14.7 / 18.4 |
 
 Without screening the family simulates 391680 points (every side state on the whole grid,
-4896 timing decks); screening runs 257396.  The yardstick is the spine set run fresh on the same 8 workers just before and after
-(printed by the benchmark): 17.5 ms ngspice CPU per simulated point at this host's usual
-speed, 20-27 ms in the hours these runs took, so the same work took up to 1.5 x longer.
-Parallel efficiency is met (0.92; the rest is the workers' Python, building decks and
-reading their output, ~0.1 s a deck).  The wall target is not met as measured (16.5 min);
-scaled by the yardstick to the host's usual speed it is 13.6 min.  That row stays in
-`UNMET.md` until a run on this host measures it under 15 minutes.  Per edge (one input
-transition and its transient), measured in the last run: 7 ms for NAND3, NOR3 and OAI21,
+4896 timing decks); screening runs 257396.  The yardstick is the spine set run fresh on the
+same 8 workers just before and after (printed by the benchmark): 17.5 ms ngspice CPU per
+simulated point at this host's usual speed, 20-27 ms in the hours the middle runs took, so
+the same work took up to 1.5 x longer then.  Both targets are met by the committed bench:
+13.3 min wall (target 15) and a parallel efficiency of 0.92 (target 0.8; the rest is the
+workers' Python, building decks and reading their output, ~0.1 s a deck).  On a slow
+evening the same bench took 16.5 min.  Per edge (one input transition and its transient),
+measured in the 16.1 min run: 7 ms for NAND3, NOR3 and OAI21,
 11-16 ms for OAI311 and AOI221, 17 ms for XOR2 (12 devices).  ngspice's own analysis is
 91 % of its process time.  The parent waits on at most two decks per worker: with all 7000
 decks submitted at once it spent more CPU in `wait` than a worker in ngspice.

@@ -83,13 +83,8 @@ CELLS = {
 WN_WIDE = 1.0                      # NAND3's widened nfet (C, next to VGND in the reference)
 WN_ABC = (0.65, 0.55, 0.42)        # OAI311's parallel A|B|C nfets
 FAMILY_STD = {
-    "crell_oai21": ("A B C VGND VNB VPB VPWR Y", "Y = !(A&(B|C)); reference order as crell_oai21_t2", [
-        ("MNA", "Y", "A", "n1", "VNB", NFET, WN),
-        ("MNB", "n1", "B", "VGND", "VNB", NFET, WN),
-        ("MNC", "n1", "C", "VGND", "VNB", NFET, WN),
-        ("MPA", "Y", "A", "VPWR", "VPB", PFET, WP),
-        ("MPB", "Y", "B", "p1", "VPB", PFET, WP),
-        ("MPC", "p1", "C", "VPWR", "VPB", PFET, WP)]),
+    "crell_oai21": ("A B C VGND VNB VPB VPWR Y", "Y = !(A&(B|C)); reference order as crell_oai21_t2",
+                    CELLS["crell_oai21_t2"][2]),
     "crell_aoi21": ("A B C VGND VNB VPB VPWR Y", "Y = !(A|(B&C))", [
         ("MNA", "Y", "A", "VGND", "VNB", NFET, WN),
         ("MNB", "Y", "B", "n1", "VNB", NFET, WN),

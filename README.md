@@ -17,7 +17,7 @@ seven functions in two threshold flavours (176 cells, below), every input state'
 and NLDM tables for every arc, at 25 and 125 C, into `out/family/<cell>__tt_025C_1v80.lib` and
 `..._tt_125C_1v80.lib` (13.3 minutes on 8 cores, 16.5 when this shared host ran slow; a progress line of decks and cells done,
 and at the end a line of decks run, ngspice CPU and wall).  The second runs every check;
-`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (27-29 minutes on 2 cores,
+`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (22-29 minutes on 2 cores,
 `taskset -c 0,1`).  The figures (worst leakage error, worst delay error per arc kind, kit
 median error, the bench against its tight-step reference, the benchmarks) print as
 `FIGURE` lines.

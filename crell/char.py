@@ -29,7 +29,7 @@ from typing import Callable
 import numpy as np
 
 from .benches import leakage, timing
-from .benches.ngspice import RunStats, run
+from .benches.ngspice import RunStats
 from .corner import Corner
 from .errors import CrellError
 from .kit import Kit
@@ -94,17 +94,16 @@ def _run(job: Job):
     else:
         deck, tasks = timing.merged(job.cell, [(job.arc, side, job.points) for side in job.sides], job.corner,
                                     job.th, job.models, accuracy="bench")
-        r = run(deck, f"{job.cell.name} arc {job.arc.pin} {len(job.sides)} side states {job.corner.name}",
-                check=False)
-        got = [timing.read_task(t, r) for t in tasks]
+        got, r = timing.measure_merged(deck, tasks, f"{job.cell.name} arc {job.arc.pin} {len(job.sides)} "
+                                                    f"side states {job.corner.name}")
     return got, dataclasses.replace(r, out="")
 
 
-def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers: int,
-             progress: Callable[[Job], None] | None = None) -> RunStats:
-    """Run `jobs` (in the order given) on `workers` processes; `then(job, values)` may return
-    new jobs, which go to the front of the queue.  The first error stops the pool and is raised."""
-    stats = RunStats()
+def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers: int, stats: RunStats,
+             progress: Callable[[Job], None] | None = None) -> None:
+    """Run `jobs` (in the order given) on `workers` processes, their costs added to `stats`;
+    `then(job, values)` may return new jobs, which go to the front of the queue.  The first
+    error stops the pool and is raised."""
 
     def done(job, result):
         got, r = result
@@ -119,7 +118,7 @@ def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers:
         while queue:
             job = queue.popleft()
             queue.extendleft(reversed(done(job, _run(job))))
-        return stats
+        return
     # a few jobs in flight per worker, the rest queued here (waiting on thousands of futures
     # would cost this process more CPU than the workers' ngspice); new jobs go first
     with ProcessPoolExecutor(max_workers=workers) as ex:
@@ -136,20 +135,15 @@ def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers:
         except BaseException:
             ex.shutdown(wait=True, cancel_futures=True)
             raise
-    return stats
 
 
 # ---- a characterisation -----------------------------------------------------------------
 @dataclass
 class _Group:
-    """One timing group of one cell at one corner, and what its side states gave."""
-    cell: int
-    corner: Corner
-    arc: timing.Arc
+    """What one timing group's side states gave, at one corner."""
     screened: bool
     screen: dict = field(default_factory=dict)     # side index -> [Point] on the screen points
     full: dict = field(default_factory=dict)       # side index -> [Point] on the whole grid
-    chosen: list = field(default_factory=list)     # side indices run on the whole grid
 
 
 def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
@@ -159,7 +153,7 @@ def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
     SCREEN_TOL of that value (delays can be negative: of its magnitude, at least
     SCREEN_FLOOR), the one that exceeds it most."""
     sides = sorted(screen)
-    rows, floors = [], []
+    rows = []
     for i in sides:
         pts = screen[i]
         rows.append([getattr(p, q) for q in timing.TABLES for p in pts]
@@ -196,7 +190,7 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     for corner in corners:
         for ci, c in enumerate(cells):
             for arc in timing.arcs(c):
-                g = _Group(ci, corner, arc, len(arc.sides) > screen_above)
+                g = _Group(len(arc.sides) > screen_above)
                 gid[(ci, corner, arc)] = len(groups)
                 groups.append(g)
                 if g.screened:      # every side state on the screen, in one deck
@@ -226,12 +220,11 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         idx = [job.arc.sides.index(side) for side in job.sides]
         if job.screen:
             g.screen = dict(zip(idx, got))
-            g.chosen = choose_sides(g.screen, mid)
             open_decks[ci] += 1
             known[0] += 1
             # the chosen side states on the rest of the grid, in one deck
-            return [dataclasses.replace(job, sides=tuple(job.arc.sides[k] for k in g.chosen), points=restgrid,
-                                        screen=False)]
+            chosen = tuple(job.arc.sides[k] for k in choose_sides(g.screen, mid))
+            return [dataclasses.replace(job, sides=chosen, points=restgrid, screen=False)]
         for i, pts in zip(idx, got):
             if g.screened:          # the rest of the grid: put the screen's points back in place
                 full = [None] * len(grid)
@@ -250,10 +243,7 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         if progress:
             progress(finished[0], known[0], cells_done[0], len(cells))
 
-    run_stats = run_jobs(first, then, jobs, tick)
-    if stats is not None:
-        for k in ("decks", "cached", "cpu", "analysis", "wall", "points"):
-            setattr(stats, k, getattr(stats, k) + getattr(run_stats, k))
+    run_jobs(first, then, jobs, stats if stats is not None else RunStats(), tick)
     out: dict[Corner, list[CellResult]] = {}
     for corner in corners:
         results = []

@@ -23,6 +23,7 @@ from __future__ import annotations
 import itertools
 import math
 import re
+import dataclasses
 from dataclasses import astuple, dataclass
 
 import numpy as np
@@ -157,16 +158,21 @@ def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
     FULL model library loads it once: every input is a PULSE source and every edge first sets
     every input (the side inputs to constant levels).  Returns the deck and one Task per
     segment (sharing the deck; read each with read_task on the deck's run)."""
-    vdd = corner.vdd
     blocks, out, k = [], [], 0
     for arc, side, points in segments:
         b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, 1.0, LEAD, None, k, True)
         blocks.extend(b)
         out.append(Task(cell, arc, tuple(side), corner, tuple(points), "", tuple(t_in), k))
         k += len(points)
-    sources = [f"VIN_{p} {p} 0 PULSE(0 {vdd:g} 0.05n 0.1n 0.1n 1 2)" for p in cell.inputs]
+    sources = [f"VIN_{p} {p} 0 PULSE(0 {corner.vdd:g} 0.05n 0.1n 0.1n 1 2)" for p in cell.inputs]
     deck = _deck(cell, corner, models, accuracy, k, f"{len(segments)} (arc, side state) segments", sources, blocks)
-    return deck, [Task(t.cell, t.arc, t.side, t.corner, t.points, deck, t.t_in, t.offset) for t in out]
+    return deck, [dataclasses.replace(t, deck=deck) for t in out]
+
+
+def measure_merged(deck: str, tasks: list[Task], label: str) -> tuple[list[list[Point]], Run]:
+    """Run a merged deck once and read every task of it (pool-friendly)."""
+    r = run(deck, label, check=False)
+    return [read_task(t, r) for t in tasks], r
 
 
 def _deck(cell, corner, models, accuracy, npoints, what, sources, blocks) -> str:
@@ -182,7 +188,7 @@ def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_s
     `set_sides` each block also sets the side inputs (constant PULSEs with the edge's timing,
     so they add no breakpoint of their own)."""
     vdd = corner.vdd
-    options, tmax = ACCURACY[accuracy]
+    tmax = ACCURACY[accuracy][1]
     g = lambda x: f"{x:.6g}"
     out_th = {"rise": th.output_rise / 100 * vdd, "fall": th.output_fall / 100 * vdd}
     in_th = {"rise": th.input_rise / 100 * vdd, "fall": th.input_fall / 100 * vdd}

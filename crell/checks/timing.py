@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..benches import timing
-from ..benches.ngspice import pool_map, run
+from ..benches.ngspice import pool_map
 from ..corner import Corner
 from ..errors import CrellError
 from ..kit import Kit
@@ -114,8 +114,8 @@ def check_timing(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Cor
 
 def _merged(job):
     deck, tasks = job
-    r = run(deck, f"{tasks[0].cell.name} timing check {tasks[0].corner.name}", check=False)
-    return [(t, timing.read_task(t, r)) for t in tasks]
+    got, _ = timing.measure_merged(deck, tasks, f"{tasks[0].cell.name} timing check {tasks[0].corner.name}")
+    return list(zip(tasks, got))
 
 
 def _per_cell(tasks, corner: Corner, th, models: str, jobs: int) -> list[list]:

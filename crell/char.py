@@ -20,19 +20,23 @@ at the largest).  tests/test_family.py holds the screen to 0.5 % on every CI run
 from __future__ import annotations
 
 import dataclasses
+import hashlib
+import os
+import pickle
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 from typing import Callable
 
 import numpy as np
 
 from .benches import leakage, timing
-from .benches.ngspice import RunStats
+from .benches.ngspice import Run, RunStats
 from .corner import Corner
 from .errors import CrellError
-from .kit import Kit
+from .kit import Kit, cache_dir
 from .liberty.header import kit_header, thresholds
 from .liberty.write import CellResult, library, library_name, write_library
 from .netlist.parse import Cell, read_cell
@@ -99,25 +103,75 @@ def _run(job: Job):
     return got, dataclasses.replace(r, out="")
 
 
+# ---- values already read: a job's values are kept beside the deck cache, keyed by the job
+# and by the source of the code that builds and reads its deck, so a second characterisation
+# with nothing changed neither rebuilds nor re-reads its decks (2720 decks of the family:
+# 20 s of parsing on 8 workers before).  Only values a reader accepted are kept.
+_SOURCES = ("char.py", "benches/timing.py", "benches/leakage.py", "benches/ngspice.py", "benches/templates/*.sp")
+
+
+@lru_cache(maxsize=1)
+def _code_key() -> bytes:
+    h = hashlib.sha256()
+    for pattern in _SOURCES:
+        for p in sorted(Path(__file__).parent.glob(pattern)):
+            h.update(p.name.encode() + b"\0" + p.read_bytes())
+    return h.digest()
+
+
+def _kept(job: Job) -> Path:
+    c = job.cell
+    h = hashlib.sha256(_code_key())
+    h.update(repr((job.kind, c.subckt(), c.ports, c.inputs, c.output, job.corner, job.models, job.th, job.arc,
+                   job.sides, job.points, job.screen)).encode())
+    return cache_dir() / "values" / f"{h.hexdigest()[:32]}.pickle"
+
+
+def _keep(job: Job, got) -> None:
+    p = _kept(job)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_name(f".{p.name}.{os.getpid()}")
+    tmp.write_bytes(pickle.dumps(got))
+    os.replace(tmp, p)
+
+
+def _read_kept(job: Job):
+    p = _kept(job)
+    return pickle.loads(p.read_bytes()) if p.exists() else None
+
+
+KEPT = Run("", Path("(values kept from an earlier run)"))
+
+
 def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers: int, stats: RunStats,
              progress: Callable[[Job], None] | None = None) -> None:
     """Run `jobs` (in the order given) on `workers` processes, their costs added to `stats`;
-    `then(job, values)` may return new jobs, which go to the front of the queue.  The first
+    `then(job, values)` may return new jobs, which go to the front of the queue.  A job whose
+    values were kept by an earlier run is not run again (it counts as cached).  The first
     error stops the pool and is raised."""
 
     def done(job, result):
         got, r = result
+        if r is not KEPT:
+            _keep(job, got)
         stats.add(r, len(job.points) * len(job.sides))
         new = then(job, got)
         if progress:
             progress(job)
         return new
 
+    def kept(job) -> bool:
+        got = _read_kept(job)
+        if got is not None:
+            queue.extendleft(reversed(done(job, (got, KEPT))))
+        return got is not None
+
     queue = deque(jobs)
     if workers <= 1:
         while queue:
             job = queue.popleft()
-            queue.extendleft(reversed(done(job, _run(job))))
+            if not kept(job):
+                queue.extendleft(reversed(done(job, _run(job))))
         return
     # a few jobs in flight per worker, the rest queued here (waiting on thousands of futures
     # would cost this process more CPU than the workers' ngspice); new jobs go first
@@ -127,7 +181,10 @@ def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers:
             while queue or pending:
                 while queue and len(pending) < 2 * workers:
                     job = queue.popleft()
-                    pending[ex.submit(_run, job)] = job
+                    if not kept(job):
+                        pending[ex.submit(_run, job)] = job
+                if not pending:
+                    continue
                 finished, _ = wait(pending, return_when=FIRST_COMPLETED)
                 for f in finished:
                     job = pending.pop(f)
@@ -177,7 +234,9 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     """Every cell at every corner; `progress(decks done, decks known, cells done, cells)`."""
     slews, loads = list(slews or timing.SLEWS), list(loads or timing.LOADS)
     th = thresholds(kit_header(kit.cell_liberty))
-    models = models_line(kit, cells)
+    # each cell's own trimmed library (only its devices): a deck depends on its cell alone, so
+    # a cell characterised with other cells, or alone, finds its decks in the cache
+    models = [models_line(kit, [c]) for c in cells]
     funcs = [str(function(c)) for c in cells]          # fails early on a bad network
     grid = tuple((s, c) for s in slews for c in loads)
     sub = screen_points(len(slews), len(loads))
@@ -194,10 +253,10 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
                 gid[(ci, corner, arc)] = len(groups)
                 groups.append(g)
                 if g.screened:      # every side state on the screen, in one deck
-                    first.append(Job("timing", c, corner, models, th, arc, arc.sides, subgrid, True))
+                    first.append(Job("timing", c, corner, models[ci], th, arc, arc.sides, subgrid, True))
                 else:
-                    first += [Job("timing", c, corner, models, th, arc, (side,), grid) for side in arc.sides]
-            first.append(Job("leakage", c, corner, models))
+                    first += [Job("timing", c, corner, models[ci], th, arc, (side,), grid) for side in arc.sides]
+            first.append(Job("leakage", c, corner, models[ci]))
     # screens first (they unlock their groups' whole-grid decks), then the costliest first
     first.sort(key=lambda j: (not j.screen, -j.cost))
     index = {c.name: i for i, c in enumerate(cells)}

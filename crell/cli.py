@@ -2,10 +2,12 @@
 
   crell char NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--cell NAME]
   crell orders NETLIST... --out DIR [--cell NAME]
+  crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE]
 """
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -26,9 +28,18 @@ def main(argv: list[str] | None = None) -> int:
     od.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
     od.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
     od.add_argument("--out", type=Path, required=True, help="output folder: one <order>.spice per order")
+    ro = sub.add_parser("reorder", help="which stack order to build: every order characterised, ranked by "
+                                        "leakage, with its delay cost in OpenSTA")
+    ro.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
+    ro.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
+    ro.add_argument("--temp", type=float, action="append", help="temperature in C (repeatable; default 25)")
+    ro.add_argument("--out", type=Path, required=True, help="output folder: orders/, liberty/, findings.md/.json, plots")
+    ro.add_argument("-j", "--jobs", type=int, default=1, help="ngspice worker processes")
+    ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
+                                                    "'WHEN P' lines (default: every state equally likely)")
     args = ap.parse_args(argv)
     try:
-        return _char(args) if args.cmd == "char" else _orders(args)
+        return {"char": _char, "orders": _orders, "reorder": _reorder}[args.cmd](args)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
@@ -83,6 +94,50 @@ def _orders(args) -> int:
         print(o.summary())
     print(f"crell: {len(written)} orders of {len(cells)} cells written to {args.out}", file=sys.stderr)
     return 0
+
+
+def _reorder(args) -> int:
+    from .benches.ngspice import RunStats
+    from .char import load_cells
+    from .kit import find_kit
+    from .reorder import reorder, write_groups
+    from .reports.findings import pct
+    from .states.prob import read_state_prob, uniform
+    kit = find_kit()
+    if args.cell and len(args.cell) != len(args.netlists):
+        raise CrellError("--cell must be given once per netlist")
+    state_prob = read_state_prob(args.state_prob) if args.state_prob else uniform()
+    refs = load_cells(kit, args.netlists, args.cell)
+    for r in refs:                      # every probability is there before any ngspice run
+        state_prob.weights(r.inputs, r.name)
+    writable(args.out)
+    temps, stats, t0 = args.temp or [25.0], RunStats(), time.monotonic()
+    groups = write_groups(refs, args.out)
+    n = sum(len(g.orders) for g in groups)
+    print(f"crell: {n} orders of {len(refs)} cells written to {args.out / 'orders'}", file=sys.stderr)
+    found = reorder(kit, groups, temps, args.out, args.jobs, state_prob, stats, Progress(len(temps)))
+    for e in found["cells"]:
+        for corner, c in e["corners"].items():
+            sr = c["saving_vs_reference"]
+            print(f"{e['reference']} {corner}: build {c['build']}"
+                  + (f" (a tie of {len(c['ties']) + 1} orders)" if c["ties"] else "")
+                  + f", saving {pct(sr['fraction'], '')} against the reference, delay cost "
+                    f"{pct(c['delay_cost']['mid']['fraction'])} (middle) / "
+                    f"{pct(c['delay_cost']['max_load']['fraction'])} (largest load)")
+    print(f"crell: findings in {args.out / 'findings.md'}; {stats.decks} ngspice decks run, {stats.cached} from "
+          f"the cache, ngspice CPU {stats.cpu:.1f} s, wall {time.monotonic() - t0:.1f} s", file=sys.stderr)
+    return 0
+
+
+def writable(folder: Path) -> None:
+    """A one-line error now, not after an hour of ngspice, if the output folder cannot be written."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = folder / f".crell_probe_{os.getpid()}"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as e:
+        raise CrellError(f"{folder}: cannot write the output folder ({e.strerror})") from None
 
 
 if __name__ == "__main__":

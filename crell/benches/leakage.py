@@ -22,7 +22,7 @@ from ..errors import CrellError
 from ..netlist.parse import Cell
 from ..netlist.topology import function, truth_table
 from ..states.states import all_states
-from .ngspice import FAILED, NO_OPTRAN, Run, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, failure, keep_failed, printed, run, template
 
 FULL_LEVEL = 0.01     # an output within 1 % of VDD of its rail is a full logic level
 # Supply side -VDD*(i(VVPWR)+i(VVPB)) against ground side VDD*(i(VVGND)+i(VVNB)) (the input
@@ -92,11 +92,11 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
         seg = segs.get(st)
         if seg is None:
             raise StateError(where, "ngspice never reached this state")
-        bad = FAILED.search(seg)
+        bad = failure(seg)
         v = printed(seg)
         vkey = f"v({cell.output.lower()})"
         if bad or not all(k in v for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey)):
-            raise StateError(where, f"operating point did not converge ({bad.group(0) if bad else 'no values'})")
+            raise StateError(where, f"operating point did not converge ({bad or 'no values'})")
         vout, want = v[vkey], corner.vdd if expect[st] else 0.0
         if abs(vout - want) > FULL_LEVEL * corner.vdd:
             raise StateError(where, f"output {cell.output} = {vout:.4g} V is not a full logic "

@@ -30,12 +30,25 @@ from ..errors import CrellError
 from ..kit import atomic_write, cache_dir
 
 TEMPLATES = Path(__file__).parent / "templates"
-FAILED = re.compile(r"(simulation\(s\) aborted|Timestep too small|singular matrix|"
-                   r"no such vector|Error:|error:|could not find|unknown subckt|cannot open|"
-                   # ngspice 45's silent fallback when .op does not converge (README.optran):
-                   # its end state is a charging transient, never an operating point
-                   r"Transient op started|gmin stepping failed|source stepping failed|"
-                   r"could not be simulated|not available or has zero length)", re.I)
+# what ngspice says when a run, an analysis or a measurement failed (case-blind)
+FAILURES = ("simulation(s) aborted", "timestep too small", "singular matrix", "no such vector", "error:",
+            "could not find", "unknown subckt", "cannot open",
+            # ngspice 45's silent fallback when .op does not converge (README.optran):
+            # its end state is a charging transient, never an operating point
+            "transient op started", "gmin stepping failed", "source stepping failed",
+            "could not be simulated", "not available or has zero length")
+FAILED = re.compile("(" + "|".join(re.escape(w) for w in FAILURES) + ")", re.I)
+
+
+def failure(text: str) -> str | None:
+    """The first failure message in `text`, or None.  Literal search of the lower-cased text
+    first: the regex alone takes 0.1 s on a large deck's 0.8 MB of output."""
+    low = text.lower()
+    if not any(w in low for w in FAILURES):
+        return None
+    return FAILED.search(text).group(0)
+
+
 # every deck switches the fallback off; the messages above still catch it if it ran
 NO_OPTRAN = "optran 1 1 1 0 10u 0"
 _ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
@@ -137,7 +150,7 @@ def run(deck: str, label: str, check: bool = True) -> Run:
     out = p.stdout
     m = _ANALYSIS.search(out)
     analysis = float(m.group(1)) if m else 0.0
-    bad = FAILED.search(out)
+    bad = failure(out)
     if p.returncode != 0 or (bad and check):
         keep = cache_dir() / "failed" / key
         shutil.rmtree(keep, ignore_errors=True)
@@ -146,7 +159,7 @@ def run(deck: str, label: str, check: bool = True) -> Run:
         os.replace(work, keep)
         if not check:
             return Run(out, keep / "deck.sp", cpu, analysis, wall, True, p.returncode)
-        why = bad.group(0) if bad else f"exit {p.returncode}"
+        why = bad or f"exit {p.returncode}"
         raise NgspiceError(f"{label}: ngspice failed ({why}); deck {keep / 'deck.sp'}")
     atomic_write(work / "stdout.txt", out)
     if folder.exists():

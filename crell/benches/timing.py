@@ -22,9 +22,10 @@ from __future__ import annotations
 
 import itertools
 import math
+import operator
 import re
 import dataclasses
-from dataclasses import astuple, dataclass
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -33,7 +34,7 @@ from ..errors import CrellError
 from ..liberty.header import Thresholds
 from ..netlist.parse import Cell
 from ..netlist.topology import function
-from .ngspice import FAILED, NO_OPTRAN, Run, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, failure, keep_failed, printed, run, template
 
 # default NLDM grid (SI), geometric over the kit's hd_1 range: 10 input slews 0.01-1.5 ns,
 # 8 loads 0.5 fF-0.15 pF.  A 3x3 grid put OpenSTA's interpolation up to 24 % off SPICE
@@ -109,6 +110,9 @@ class Point:
     fall_capacitance: float
 
 
+_values = operator.attrgetter(*(f.name for f in dataclasses.fields(Point)))   # astuple without its deep copy
+
+
 @dataclass(frozen=True)
 class Task:
     """One deck: an arc in one side state over a list of (input slew s, load F) points."""
@@ -172,7 +176,8 @@ def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
 def measure_merged(deck: str, tasks: list[Task], label: str) -> tuple[list[list[Point]], Run]:
     """Run a merged deck once and read every task of it (pool-friendly)."""
     r = run(deck, label, check=False)
-    return [read_task(t, r) for t in tasks], r
+    blocks = _blocks(r.out)             # split once: a merged deck holds thousands of edges
+    return [read_task(t, r, blocks) for t in tasks], r
 
 
 def _deck(cell, corner, models, accuracy, npoints, what, sources, blocks) -> str:
@@ -250,17 +255,18 @@ def _blocks(out: str) -> dict[tuple[int, str], str | None]:
     for part in re.split(r"^@edge ", out, flags=re.M)[1:]:
         head, _, rest = part.partition("\n")
         k, edge = head.split()
-        done = re.search(rf"^@done {k} {edge}$", rest, re.M)
-        blocks[(int(k), edge)] = rest[:done.start()] if done else None
+        done = f"\n{rest}\n".find(f"\n@done {k} {edge}\n")     # the line '@done k edge'
+        blocks[(int(k), edge)] = rest[:done] if done >= 0 else None
     return blocks
 
 
-def read_task(t: Task, r: Run) -> list[Point]:
+def read_task(t: Task, r: Run, blocks: dict | None = None) -> list[Point]:
     """Every point's values; any point that failed (ngspice error, a measurement missing, the
     transient cut short, the output not settled) is an error naming the cell, arc, side state,
-    input slew, load and deck, and no value of the deck is used."""
+    input slew, load and deck, and no value of the deck is used.  `blocks`: the run's
+    output already split (_blocks), for a deck read task by task."""
     vdd = t.corner.vdd
-    blocks = _blocks(r.out)
+    blocks = _blocks(r.out) if blocks is None else blocks
     res = []
     for k, (slew, load) in enumerate(t.points):
         m = {}
@@ -269,11 +275,11 @@ def read_task(t: Task, r: Run) -> list[Point]:
             text = blocks.get((t.offset + k, edge))
             if text is None:
                 raise keep_failed(r, where, "ngspice never finished this point")
-            bad = FAILED.search(text)
+            bad = failure(text)
             v = printed(text)
             miss = [x for x in ("delay", "slew", "charge", "vlast", "tlast") if x not in v or not math.isfinite(v[x])]
             if bad or miss:
-                why = bad.group(0).strip() if bad else f"measurement(s) {' '.join(miss)} failed"
+                why = bad.strip() if bad else f"measurement(s) {' '.join(miss)} failed"
                 raise keep_failed(r, where, f"point failed ({why})")
             out_rises = (edge == "rise") == t.arc.positive
             want = vdd if out_rises else 0.0
@@ -300,7 +306,7 @@ def measure(t: Task) -> tuple[list[Point], Run]:
 
 def largest(sides: list[list[Point]]) -> list[Point]:
     """Point by point and value by value, the largest over the side states' points."""
-    return [Point(*(max(v) for v in zip(*(astuple(p) for p in pts)))) for pts in zip(*sides)]
+    return [Point(*(max(v) for v in zip(*(_values(p) for p in pts)))) for pts in zip(*sides)]
 
 
 def tables(sides: list[list[Point]], n_slews: int, n_loads: int) -> dict:

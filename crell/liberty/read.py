@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -48,7 +49,15 @@ def _floats(v) -> list[float]:
 
 
 def read_library(path: Path) -> Library:
+    """The library in `path`, parsed once per file version (path, size, mtime): several
+    checks read the same files; treat the result as read-only."""
     path = Path(path)
+    st = path.stat() if path.exists() else None
+    return _read(path, st and (st.st_size, st.st_mtime_ns))
+
+
+@lru_cache(maxsize=1024)
+def _read(path: Path, version) -> Library:
     try:
         lib = parse_liberty(path.read_text())
     except Exception as e:

@@ -1,0 +1,222 @@
+"""Independent checks of `crell reorder`'s findings (findings.json).
+
+- Which order leaks least: every order's netlist, taken from where the CALLER says (in CI
+  the committed tests/cases/orders, not the files the run wrote), run directly: every input
+  state its own .op with the FULL kit library, read here.  Each order's mean, weighted by
+  the probabilities the caller gives (computed here, not by crell.states.prob), must agree
+  with the findings' mean, and the findings' least-leaky order must be the direct minimum
+  (within the tie the findings allow, crell.orders.rank.TIE); the savings are recomputed
+  from the direct means.  So a netlist under another order's name, or a wrong weighting,
+  fails on that cell.
+- The delay cost: every order's worst arc delay, and every arc delay of the reference and
+  of the order to build, that the findings took from OpenSTA, against the orders' Liberty
+  tables interpolated here (bilinear in the tables' index values, as NLDM is looked up),
+  and the delay cost of the order to build recomputed from those.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..benches.ngspice import pool_map, run
+from ..corner import Corner
+from ..errors import CrellError
+from ..kit import Kit
+from ..liberty.read import read_library
+from ..netlist.parse import read_cell
+from .leakage import direct_deck
+
+MEAN_REL, MEAN_ABS = 1e-3, 1e-17    # a mean leakage: 0.1 % or 1e-17 A (x VDD), whichever is larger
+TIE = 1e-4                          # the pick may leak this much (relative) more than the direct minimum
+SAVING_ABS = 2e-3                   # a saving (fraction) recomputed from the direct means
+DELAY_REL, DELAY_ABS = 1e-4, 1e-15  # OpenSTA's delay against the table: 0.01 % or 1 fs
+COST_ABS = 5e-4                     # a delay cost (fraction) recomputed from the tables
+_CUR = re.compile(r"^(i\(vv(?:pwr|pb)\))\s*=\s*([-+0-9.eE]+)", re.M | re.I)
+
+
+@dataclass(frozen=True)
+class MeanRow:
+    order: str
+    corner: str
+    findings: float     # W
+    direct: float       # W
+    vdd: float
+
+    @property
+    def limit(self) -> float:
+        return max(MEAN_REL * abs(self.direct), MEAN_ABS * self.vdd)
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.findings - self.direct) <= self.limit
+
+
+@dataclass(frozen=True)
+class StateRow(MeanRow):
+    """One state's leakage (`order` names the order and the state)."""
+
+
+@dataclass(frozen=True)
+class PickRow:
+    cell: str           # the reference cell
+    corner: str
+    pick: str           # the findings' least_leaky
+    pick_direct: float  # W, its direct mean
+    best: str           # the direct minimum
+    best_direct: float
+
+    @property
+    def ok(self) -> bool:
+        return self.pick_direct <= self.best_direct * (1 + TIE)
+
+
+@dataclass(frozen=True)
+class SavingRow:
+    cell: str
+    corner: str
+    against: str        # 'most_leaky' | 'reference'
+    findings: float     # fraction
+    direct: float
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.findings - self.direct) <= SAVING_ABS
+
+
+@dataclass(frozen=True)
+class DelayRow:
+    order: str
+    corner: str
+    point: str
+    arc: str
+    findings: float     # s, OpenSTA's
+    table: float        # s, the Liberty table interpolated here
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.findings - self.table) <= max(DELAY_REL * abs(self.table), DELAY_ABS)
+
+
+@dataclass(frozen=True)
+class CostRow:
+    cell: str
+    corner: str
+    point: str
+    findings: float     # fraction
+    table: float
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.findings - self.table) <= COST_ABS
+
+
+def state_weights(inputs: list[str], p_one: dict[str, float] | None) -> dict[str, float]:
+    """{'when' string: probability}: uniform, or independent inputs with P(pin = 1)."""
+    out = {}
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        text = "&".join(p if b else f"!{p}" for p, b in zip(inputs, bits))
+        out[text] = (0.5 ** len(inputs) if p_one is None
+                     else math.prod(p_one[p] if b else 1 - p_one[p] for p, b in zip(inputs, bits)))
+    return out
+
+
+def _direct_states(job) -> dict[str, float]:
+    """{state bits: W} from one full-library deck of every state, read here."""
+    kit, cell, corner = job
+    states = ["".join(b) for b in itertools.product("01", repeat=len(cell.inputs))]
+    r = run(direct_deck(kit, cell, corner, states), f"{cell.name} reorder check {corner.name}", check=False)
+    out = {}
+    blocks = dict(part.split("\n", 1) for part in r.out.split("@state ")[1:])
+    for st in states:
+        text = blocks.get(st, "")
+        cur = {k.lower(): float(v) for k, v in _CUR.findall(text)}
+        if r.rc or len(cur) != 2 or re.search(r"error|failed|Transient op", text, re.I):
+            raise CrellError(f"{cell.name} state {st} at {corner.name}: the direct run gave no operating point; "
+                             f"deck {r.deck}")
+        out[st] = -corner.vdd * (cur["i(vvpwr)"] + cur["i(vvpb)"])
+    return out
+
+
+def direct_leakage(kit: Kit, netlists: dict[str, Path], corners: list[Corner], jobs: int = 1):
+    """{(order, corner name): {'when': W}} by direct runs of the netlists given."""
+    cells = {n: read_cell(p, n, kit.devices()) for n, p in netlists.items()}
+    todo = [(kit, cells[n], c) for c in corners for n in netlists]
+    got = pool_map(_direct_states, todo, jobs)
+    out = {}
+    for (_, cell, corner), states in zip(todo, got):
+        out[(cell.name, corner.name)] = {"&".join(p if b == "1" else f"!{p}" for p, b in zip(cell.inputs, st)): w
+                                         for st, w in states.items()}
+    return out
+
+
+def check_leakage_ranking(findings: dict, direct: dict, p_one: dict[str, float] | None = None):
+    """(MeanRows, PickRows, SavingRows) of every cell and corner in the findings; the MeanRows
+    hold a StateRow for every state of every order too."""
+    means, picks, savings = [], [], []
+    for e in findings["cells"]:
+        for cname, c in e["corners"].items():
+            w = state_weights(e["inputs"], p_one)
+            vdd = c["vdd"]
+            d = {o["cell"]: sum(w[s] * v for s, v in direct[(o["cell"], cname)].items()) for o in c["orders"]}
+            means += [MeanRow(o["cell"], cname, o["mean_leakage"], d[o["cell"]], vdd) for o in c["orders"]]
+            means += [StateRow(f"{o['cell']} {st}", cname, v, direct[(o["cell"], cname)][st], vdd)
+                      for o in c["orders"] for st, v in zip(e["states"], o["leakage"])]
+            best = min(d, key=d.get)
+            picks.append(PickRow(e["reference"], cname, c["least_leaky"], d[c["least_leaky"]], best, d[best]))
+            build = d[c["build"]]
+            for against, name in (("most_leaky", max(d, key=d.get)), ("reference", c["reference"])):
+                savings.append(SavingRow(e["reference"], cname, against, c[f"saving_vs_{against}"]["fraction"],
+                                         (d[name] - build) / d[name]))
+    return means, picks, savings
+
+
+def interpolate(index_1, index_2, values, x: float, y: float) -> float:
+    """Bilinear interpolation of an NLDM table (extrapolating from the edge cells)."""
+    def at(index, v):
+        i = int(np.clip(np.searchsorted(index, v) - 1, 0, len(index) - 2))
+        return i, (v - index[i]) / (index[i + 1] - index[i])
+    i, fx = at(np.asarray(index_1), x)
+    j, fy = at(np.asarray(index_2), y)
+    v = np.asarray(values)
+    return float((1 - fx) * (1 - fy) * v[i, j] + fx * (1 - fy) * v[i + 1, j]
+                 + (1 - fx) * fy * v[i, j + 1] + fx * fy * v[i + 1, j + 1])
+
+
+def check_delay_cost(findings: dict, libs: dict[tuple[str, str], Path]):
+    """(DelayRows, CostRows): `libs` maps (order, corner name) to its Liberty file."""
+    rows, costs = [], []
+    for e in findings["cells"]:
+        for cname, c in e["corners"].items():
+            table: dict[str, dict[str, dict[str, float]]] = {}
+            for o in c["orders"]:
+                lib = read_library(libs[(o["cell"], cname)])
+                t, cap = lib.units["time"], lib.units["capacitance"]
+                lc = lib.cells[o["cell"]]
+                table[o["cell"]] = {}
+                for point, pt in findings["points"].items():
+                    got = {}
+                    for (pin, sense), tabs in lc.timing.items():
+                        for kind in ("cell_rise", "cell_fall"):
+                            i1, i2, v = tabs[kind]
+                            got[f"{pin} {sense} {kind}"] = t * interpolate(i1, i2, v, pt["input_slew"] / t,
+                                                                           pt["load"] / cap)
+                    table[o["cell"]][point] = got
+                    worst = max(got, key=got.get)
+                    rows.append(DelayRow(o["cell"], cname, point, f"worst arc ({worst})", o["worst_arc_delay"][point],
+                                         got[worst]))
+                    if "delays" not in o:
+                        continue
+                    if set(got) != set(o["delays"][point]):
+                        raise CrellError(f"{o['cell']} at {cname}: the findings' arcs {sorted(o['delays'][point])} "
+                                         f"are not the Liberty's {sorted(got)}")
+                    rows += [DelayRow(o["cell"], cname, point, k, o["delays"][point][k], got[k]) for k in sorted(got)]
+            ref, build = table[c["reference"]], table[c["build"]]
+            for point in findings["points"]:
+                cost = max((build[point][k] - ref[point][k]) / abs(ref[point][k]) for k in ref[point])
+                costs.append(CostRow(e["reference"], cname, point, c["delay_cost"][point]["fraction"], cost))
+    return rows, costs

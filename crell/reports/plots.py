@@ -1,0 +1,124 @@
+"""The findings' plots (matplotlib), from findings.json alone: per function a heat map of
+leakage per order and state and the leakage-delay Pareto front; one figure of the checks'
+error histograms.  Small PNGs, committed beside reports/findings.md."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt     # noqa: E402
+import numpy as np                  # noqa: E402
+
+from .findings import _code, plot_stem  # noqa: E402
+
+DPI = 72
+META = {"Software": None}           # no version stamp: the same data gives the same file
+
+
+def _panels(data: dict, func: str):
+    """(cell entry, corner entry) for every reference cell of `func` and every corner."""
+    return [(e, c) for e in data["cells"] if e["function"] == func for c in e["corners"].values()]
+
+
+def heatmap(data: dict, func: str, path: Path) -> None:
+    panels = _panels(data, func)
+    ncol = len(panels[0][0]["corners"])
+    nrow = len(panels) // ncol
+    n_orders = panels[0][0]["orders"]
+    n_states = len(panels[0][0]["states"])
+    fig, axes = plt.subplots(nrow, ncol, squeeze=False,
+                             figsize=(2.4 + 0.16 * n_states * ncol, 1.2 + nrow * (0.9 + 0.12 * n_orders)))
+    for ax, (e, c) in zip(axes.flat, panels):
+        states = e["states"]
+        names = [o["cell"] for o in c["orders"]]
+        v = np.array([o["leakage"] for o in c["orders"]])
+        above = 100 * (v / v.min(axis=0) - 1)        # % above the state's least-leaky order
+        im = ax.imshow(above, aspect="auto", cmap="viridis", vmin=0, vmax=max(above.max(), 1.0))
+        # states as bits in input order: short labels (the `when` strings are in findings.md)
+        bits = ["".join("0" if t.startswith("!") else "1" for t in st.split("&")) for st in states]
+        ax.set_xticks(range(len(states)), bits, rotation=90, fontsize=5)
+        ax.set_xlabel(f"input state ({' '.join(e['inputs'])})", fontsize=6)
+        ax.set_yticks(range(len(names)),
+                      [_code(n, e["reference"]) + (" (ref)" if o["reference"] else "")
+                       for n, o in zip(names, c["orders"])], fontsize=5)
+        ax.set_title(f"{e['reference']}, {c['temperature']:g} C", fontsize=8)
+        bar = fig.colorbar(im, ax=ax, fraction=0.04, pad=0.02)
+        bar.ax.tick_params(labelsize=6)
+        bar.set_label("% above the state's least leaky", fontsize=6)
+    fig.suptitle(f"{func}: leakage per order (row) and input state (column)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI, metadata=META)
+    plt.close(fig)
+
+
+def pareto(data: dict, func: str, path: Path) -> None:
+    panels = _panels(data, func)
+    ncol = len(panels[0][0]["corners"])
+    nrow = len(panels) // ncol
+    fig, axes = plt.subplots(nrow, ncol, squeeze=False, figsize=(3.4 * ncol, 2.6 * nrow))
+    for ax, (e, c) in zip(axes.flat, panels):
+        d = np.array([o["worst_arc_delay"]["mid"] * 1e12 for o in c["orders"]])
+        lk = np.array([o["mean_leakage"] for o in c["orders"]])
+        on = np.array([o["pareto"]["mid"] for o in c["orders"]])
+        ax.scatter(d[~on], lk[~on], s=12, color="0.6", label="order")
+        idx = np.flatnonzero(on)[np.argsort(d[on])]
+        ax.plot(d[idx], lk[idx], "o-", ms=4, color="C0", label="Pareto front")
+        for o, x, y in zip(c["orders"], d, lk):
+            if o["reference"]:
+                ax.scatter([x], [y], s=60, facecolors="none", edgecolors="C3", label="reference")
+            if o["cell"] == c["build"]:
+                ax.scatter([x], [y], marker="*", s=70, color="C2", label="order to build")
+        ax.set_title(f"{e['reference']}, {c['temperature']:g} C", fontsize=8)
+        ax.set_xlabel("worst arc delay at the grid's middle (ps)", fontsize=7)
+        ax.set_ylabel("mean leakage (W)", fontsize=7)
+        ax.tick_params(labelsize=6)
+        ax.ticklabel_format(axis="y", style="sci", scilimits=(0, 0))
+        ax.yaxis.get_offset_text().set_fontsize(6)
+        ax.legend(fontsize=5, loc="best")
+    fig.suptitle(f"{func}: mean leakage against worst arc delay", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI, metadata=META)
+    plt.close(fig)
+
+
+def errors(data: dict, path: Path) -> None:
+    kinds = [("leakage", "leakage per state: Liberty vs direct .op"),
+             ("delay", "arc delay: OpenSTA vs direct transient"), ("slew", "output slew: OpenSTA vs direct")]
+    fig, axes = plt.subplots(1, len(kinds), figsize=(3.2 * len(kinds), 2.5))
+    for ax, (k, title) in zip(axes, kinds):
+        h = data["checks"][k]["histogram"]
+        edges = np.array(h["edges"])
+        ax.bar(range(len(h["counts"])), h["counts"], width=0.9, color="C0")
+        ax.set_xticks(range(len(h["counts"])), [f"<{x:.0e}" for x in edges[1:]], rotation=60, fontsize=6)
+        ax.set_title(f"{title}\n{data['checks'][k]['values']} values, worst {data['checks'][k]['worst']:.1e}",
+                     fontsize=7)
+        ax.set_xlabel("relative error", fontsize=7)
+        ax.tick_params(axis="y", labelsize=6)
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI, metadata=META)
+    plt.close(fig)
+
+
+def _figures(data: dict, out: Path):
+    """(path, draw) of every plot: per function a heat map and a Pareto plot, then the errors."""
+    for func in dict.fromkeys(e["function"] for e in data["cells"]):
+        stem = plot_stem(func, data)
+        yield out / f"heatmap_{stem}.png", lambda p, f=func: heatmap(data, f, p)
+        yield out / f"pareto_{stem}.png", lambda p, f=func: pareto(data, f, p)
+    yield out / "errors.png", lambda p: errors(data, p)
+
+
+def plot_files(data: dict, out: Path) -> list[Path]:
+    return [p for p, _ in _figures(data, out)]
+
+
+def write_plots(data: dict, out: Path) -> list[Path]:
+    paths = []
+    for p, draw in _figures(data, out):
+        tmp = p.with_name(f".{p.name}.tmp.png")     # written whole, then renamed
+        draw(tmp)
+        tmp.replace(p)
+        paths.append(p)
+    return paths

@@ -1,0 +1,318 @@
+"""`crell reorder` on a fixed sample (OAI21 and NAND3, both flavours, 25 and 125 C) by fresh
+ngspice runs, checked independently: the least-leaky order against direct full-library runs
+of the committed orders (uniform and non-uniform state probabilities), the delay cost
+against the Liberty tables, a planted swap of two orders' netlists caught, the committed
+report regenerated."""
+import json
+import re
+import shutil
+import time
+
+import pytest
+
+from crell.checks import reorder as chk
+from crell.cli import main
+from crell.corner import Corner
+from crell.reorder import Group, reorder
+from crell.reports.findings import markdown
+from crell.states.states import all_states
+
+from conftest import CASES, JOBS, ROOT, TEMPS
+
+SAMPLE = ["crell_oai21", "crell_oai21_hvt", "crell_nand3", "crell_nand3_hvt"]
+ORDERS = CASES / "orders"
+REPORTS = ROOT / "reports"
+# non-uniform: A and B mostly 1, C mostly 0 (the pick changes for some cells; tested)
+P_ONE = {"A": 0.9, "B": 0.8, "C": 0.1}
+CORNERS = [Corner("tt", 1.8, t) for t in TEMPS]
+
+
+def _run(out, *extra):
+    t0 = time.monotonic()
+    args = ["reorder", *(str(CASES / f"{n}.spice") for n in SAMPLE), *sum((["--temp", f"{t:g}"] for t in TEMPS), []),
+            "--out", str(out), "-j", str(JOBS), *extra]
+    assert main(args) == 0
+    return json.loads((out / "findings.json").read_text()), time.monotonic() - t0
+
+
+@pytest.fixture(scope="session")
+def sample(tmp_path_factory):
+    out = tmp_path_factory.mktemp("reorder")
+    found, wall = _run(out)
+    print(f"\nFIGURE reorder sample: {sum(e['orders'] for e in found['cells'])} orders x {len(TEMPS)} corners, "
+          f"fresh, {wall:.0f} s wall on {JOBS} workers")
+    return found, out
+
+
+@pytest.fixture(scope="session")
+def sample_prob(sample, tmp_path_factory):
+    out = tmp_path_factory.mktemp("reorder_prob")
+    p = out / "state_prob.txt"
+    p.write_text("".join(f"{k} {v}\n" for k, v in P_ONE.items()))
+    return _run(out, "--state-prob", str(p))[0], out
+
+
+@pytest.fixture(scope="session")
+def direct(kit, sample):
+    """Direct full-library runs of every order of the sample, from the COMMITTED netlists."""
+    found, _ = sample
+    names = [o["cell"] for e in found["cells"] for o in next(iter(e["corners"].values()))["orders"]]
+    return chk.direct_leakage(kit, {n: ORDERS / f"{n}.spice" for n in names}, CORNERS, JOBS)
+
+
+def _orders(found):
+    return [o for e in found["cells"] for c in e["corners"].values() for o in c["orders"]]
+
+
+def test_findings_hold_every_order_state_and_key(sample):
+    found, out = sample
+    assert [e["reference"] for e in found["cells"]] == SAMPLE
+    for e in found["cells"]:
+        f = e["reference"].split("_")[1]
+        assert e["orders"] == {"oai21": 4, "nand3": 6}[f]
+        assert set(e["corners"]) == {c.name for c in CORNERS}
+        for c in e["corners"].values():
+            names = [o["cell"] for o in c["orders"]]
+            assert sorted(names) == sorted(p.stem for p in ORDERS.glob(f"{e['reference']}_n*.spice"))
+            assert c["reference"] in names
+            assert "(reference" in (ORDERS / f"{c['reference']}.spice").read_text().splitlines()[0]
+            assert c["least_leaky"] in names and c["build"] in names and c["most_leaky"] in names
+            for o in c["orders"]:
+                assert (out / o["netlist"]).read_text() == (ORDERS / f"{o['cell']}.spice").read_text()
+                assert len(o["leakage"]) == len(e["states"]) == 2 ** len(e["inputs"])
+                assert o["mean_leakage"] == pytest.approx(sum(o["leakage"]) / len(o["leakage"]), rel=1e-5)
+                assert set(o["worst_arc_delay"]) == set(o["pareto"]) == {"mid", "max_load"}
+                # every arc's delay is kept for the two orders the delay cost compares
+                assert ("delays" in o) == (o["cell"] in (c["reference"], c["build"]))
+                if "delays" in o:
+                    assert o["worst_arc_delay"]["mid"] == max(o["delays"]["mid"].values())
+            # no order on the Pareto front is beaten on both leakage and delay
+            front = c["pareto_front"]["mid"]
+            for n in front:
+                a = next(o for o in c["orders"] if o["cell"] == n)
+                assert not any(b["mean_leakage"] < a["mean_leakage"] and
+                               b["worst_arc_delay"]["mid"] < a["worst_arc_delay"]["mid"] for b in c["orders"])
+    assert (out / "findings.md").is_file() and (out / "errors.png").stat().st_size > 1000
+    for stem in ("crell_oai21", "crell_nand3"):
+        for kind in ("heatmap", "pareto"):
+            assert (out / f"{kind}_{stem}.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def _report(rows, what):
+    bad = [r for r in rows if not r.ok]
+    print(f"\nFIGURE reorder check {what}: {len(rows)} rows, {len(bad)} outside their bound")
+    return bad
+
+
+def test_least_leaky_is_the_direct_minimum(sample, direct):
+    found, _ = sample
+    means, picks, savings = chk.check_leakage_ranking(found, direct)
+    orders = _orders(found)
+    assert len([r for r in means if type(r) is chk.MeanRow]) == len(orders)
+    assert len([r for r in means if type(r) is chk.StateRow]) == sum(len(o["leakage"]) for o in orders)
+    assert len(picks) == len(SAMPLE) * len(TEMPS)
+    worst = max(abs(r.findings - r.direct) / r.direct for r in means)
+    print(f"\nFIGURE reorder: every order's mean leakage against direct runs of the committed netlists: worst "
+          f"{worst:.1e} relative (bound {chk.MEAN_REL:g}); picks: "
+          + ", ".join(f"{r.cell} {r.corner}: {r.pick.replace(r.cell + '_', '')}" for r in picks))
+    assert not _report(means, "mean leakage") and not _report(picks, "least-leaky pick")
+    assert not _report(savings, "savings")
+
+
+def test_least_leaky_with_state_probabilities(sample, sample_prob, direct):
+    found, _ = sample_prob
+    assert found["state_probabilities"] == "state_prob.txt"
+    means, picks, savings = chk.check_leakage_ranking(found, direct, P_ONE)
+    assert not _report(means, "mean leakage, state probabilities") and not _report(picks, "pick, state probabilities")
+    assert not _report(savings, "savings, state probabilities")
+    # the probabilities matter: the uniform findings' pick fails the weighted check somewhere
+    # (it leaks more than TIE above the weighted minimum), where the weighted findings' passes
+    _, picks_uniform, _ = chk.check_leakage_ranking(sample[0], direct, P_ONE)
+    moved = [r for r in picks_uniform if not r.ok]
+    print(f"\nFIGURE reorder with {P_ONE}: the uniform pick leaks more than the weighted minimum for "
+          + ", ".join(f"{r.cell} {r.corner} ({r.pick_direct / r.best_direct - 1:.1%})" for r in moved))
+    assert moved
+
+
+def _libs(found, out):
+    return {(o["cell"], k): out / "liberty" / f"{o['cell']}__{k}.lib"
+            for e in found["cells"] for k, c in e["corners"].items() for o in c["orders"]}
+
+
+def test_delay_cost_equals_the_liberty_tables(sample):
+    found, out = sample
+    rows, costs = chk.check_delay_cost(found, _libs(found, out))
+    worst = max(abs(r.findings - r.table) / abs(r.table) for r in rows)
+    print(f"\nFIGURE reorder: OpenSTA's arc delays at the stated points against the Liberty tables: {len(rows)} "
+          f"values, worst {worst:.1e} relative; delay costs " + ", ".join(
+              f"{r.cell} {r.corner} {r.point} {100 * r.findings:+.1f} %" for r in costs))
+    assert not _report(rows, "arc delay vs tables") and not _report(costs, "delay cost vs tables")
+    assert len(costs) == 2 * len(SAMPLE) * len(TEMPS)
+    # the check is not vacuous: some order to build costs delay somewhere
+    assert any(abs(r.table) > 0.01 for r in costs)
+
+
+def test_planted_swap_of_two_orders_is_caught(kit, sample, direct, tmp_path):
+    """Two orders' netlists swapped under each other's names (OAI21 hvt at 125 C: the least
+    and the most leaky): crell reorder measures the swapped circuits, and the check, running
+    the committed netlists, fails on those orders' means and on the pick."""
+    found, out = sample
+    e = next(e for e in found["cells"] if e["reference"] == "crell_oai21_hvt")
+    c = e["corners"]["tt_125C_1v80"]
+    a, b = c["least_leaky"], c["most_leaky"]
+    assert c["saving_vs_most_leaky"]["fraction"] > 0.05
+    planted = tmp_path / "orders"
+    planted.mkdir()
+    for o in c["orders"]:
+        shutil.copy(out / o["netlist"], planted / f"{o['cell']}.spice")
+    ta, tb = (planted / f"{a}.spice").read_text(), (planted / f"{b}.spice").read_text()
+    (planted / f"{a}.spice").write_text(tb.replace(b, a))
+    (planted / f"{b}.spice").write_text(ta.replace(a, b))
+    from crell.char import load_cells
+    ref = load_cells(kit, [CASES / "crell_oai21_hvt.spice"])[0]
+    group = Group(ref, [(o["cell"], planted / f"{o['cell']}.spice", o["reference"]) for o in c["orders"]])
+    bad = reorder(kit, [group], [125.0], tmp_path / "out", JOBS, say=lambda _: None)
+    assert bad["cells"][0]["corners"]["tt_125C_1v80"]["least_leaky"] == b      # the swapped circuit
+    means, picks, _ = chk.check_leakage_ranking(bad, direct)
+    failed = sorted(r.order for r in means if not r.ok and type(r) is chk.MeanRow)
+    states = sorted(r.order for r in means if not r.ok and type(r) is chk.StateRow)
+    print(f"\nFIGURE reorder planted swap {a} <-> {b}: caught on their means, {len(states)} of their states, "
+          f"and the pick ({picks[0].pick_direct / picks[0].best_direct - 1:.1%} above the direct minimum)")
+    assert failed == sorted([a, b]) and {x.split()[0] for x in states} == {a, b}
+    assert [r.ok for r in picks] == [False]
+
+
+def test_second_run_reuses_the_cache(sample, capsys):
+    found, out = sample
+    capsys.readouterr()
+    again, wall = _run(out)
+    err = capsys.readouterr().err
+    assert re.search(r"\b0 ngspice decks run, \d+ from the cache", err), err
+    print(f"\nFIGURE reorder sample again, nothing changed: {wall:.1f} s wall, no ngspice run")
+    assert again == found
+
+
+# ---- the committed report -----------------------------------------------------------------
+def test_committed_report_regenerates_from_its_json():
+    data = json.loads((REPORTS / "findings.json").read_text())
+    assert markdown(data) == (REPORTS / "findings.md").read_text()
+    for e in data["cells"]:
+        stem = e["reference"].removesuffix("_hvt")
+        assert (REPORTS / f"heatmap_{stem}.png").is_file() and (REPORTS / f"pareto_{stem}.png").is_file()
+
+
+def test_committed_report_holds_the_fresh_sample(sample):
+    """The family report's OAI21 and NAND3 entries equal this run's fresh ones."""
+    fresh, _ = sample
+    committed = {e["reference"]: e for e in json.loads((REPORTS / "findings.json").read_text())["cells"]}
+    assert len(committed) == 14
+    for e in fresh["cells"]:
+        _same(e, committed[e["reference"]], e["reference"])
+
+
+def _same(a, b, where):
+    """Names exactly, numbers to 1e-4 relative (the samples' tolerance: the last digit may move)."""
+    if isinstance(a, dict):
+        assert set(a) == set(b), where
+        for k in a:
+            _same(a[k], b[k], f"{where}.{k}")
+    elif isinstance(a, list):
+        assert len(a) == len(b), where
+        for i, (x, y) in enumerate(zip(a, b)):
+            _same(x, y, f"{where}[{i}]")
+    elif isinstance(a, float) and not isinstance(a, bool):
+        assert a == pytest.approx(b, rel=1e-4, abs=1e-6 if "fraction" in where else 0), where
+    else:
+        assert a == b, where
+
+
+# ---- gates just past their limits ---------------------------------------------------------
+def test_mean_gate_just_past_its_limits():
+    d = 1e-9
+    for f, ok in ((1 + chk.MEAN_REL * 0.99, True), (1 + chk.MEAN_REL * 1.01, False),
+                  (1 - chk.MEAN_REL * 0.99, True), (1 - chk.MEAN_REL * 1.01, False)):
+        assert chk.MeanRow("x", "c", d * f, d, 1.8).ok == ok, f
+    small, floor = 1e-16, chk.MEAN_ABS * 1.8          # the absolute floor governs
+    for dx, ok in ((floor * 0.99, True), (floor * 1.01, False), (-floor * 0.99, True), (-floor * 1.01, False)):
+        assert chk.MeanRow("x", "c", small + dx, small, 1.8).ok == ok, dx
+
+
+def test_pick_gate_just_past_its_limit():
+    assert chk.PickRow("c", "k", "a", 1e-9 * (1 + chk.TIE * 0.99), "b", 1e-9).ok
+    assert not chk.PickRow("c", "k", "a", 1e-9 * (1 + chk.TIE * 1.01), "b", 1e-9).ok
+    assert chk.PickRow("c", "k", "a", 1e-9, "a", 1e-9).ok
+
+
+def test_delay_and_cost_gates_just_past_their_limits():
+    t = 300e-12
+    for f, ok in ((1 + chk.DELAY_REL * 0.99, True), (1 + chk.DELAY_REL * 1.01, False),
+                  (1 - chk.DELAY_REL * 0.99, True), (1 - chk.DELAY_REL * 1.01, False)):
+        assert chk.DelayRow("o", "c", "mid", "A", t * f, t).ok == ok
+    t = 1e-12                                          # the 1 fs floor governs
+    for dx, ok in ((chk.DELAY_ABS * 0.99, True), (chk.DELAY_ABS * 1.01, False),
+                   (-chk.DELAY_ABS * 0.99, True), (-chk.DELAY_ABS * 1.01, False)):
+        assert chk.DelayRow("o", "c", "mid", "A", t + dx, t).ok == ok
+    for dx, ok in ((chk.COST_ABS * 0.99, True), (chk.COST_ABS * 1.01, False),
+                   (-chk.COST_ABS * 0.99, True), (-chk.COST_ABS * 1.01, False)):
+        assert chk.CostRow("c", "k", "mid", 0.1 + dx, 0.1).ok == ok
+    for dx, ok in ((chk.SAVING_ABS * 0.99, True), (chk.SAVING_ABS * 1.01, False),
+                   (-chk.SAVING_ABS * 0.99, True), (-chk.SAVING_ABS * 1.01, False)):
+        assert chk.SavingRow("c", "k", "reference", 0.2 + dx, 0.2).ok == ok
+
+
+def test_wrong_findings_are_caught(sample, direct):
+    """On the real findings: the most leaky order written as the least leaky, a saving
+    doubled, one arc's delay doubled, the delay cost's sign flipped: each fails its check."""
+    found, out = sample
+    e = next(e for e in found["cells"] if e["reference"] == "crell_oai21_hvt")
+    c = e["corners"]["tt_125C_1v80"]
+
+    def planted(edit):
+        x = json.loads(json.dumps(found))
+        edit(next(e for e in x["cells"] if e["reference"] == "crell_oai21_hvt")["corners"]["tt_125C_1v80"])
+        return x
+
+    def flip(cc):
+        cc["least_leaky"] = cc["most_leaky"]
+    _, picks, _ = chk.check_leakage_ranking(planted(flip), direct)
+    assert [(r.cell, r.corner) for r in picks if not r.ok] == [("crell_oai21_hvt", "tt_125C_1v80")]
+
+    def double_saving(cc):
+        cc["saving_vs_most_leaky"]["fraction"] *= 2
+    _, _, savings = chk.check_leakage_ranking(planted(double_saving), direct)
+    assert [(r.cell, r.against) for r in savings if not r.ok] == [("crell_oai21_hvt", "most_leaky")]
+
+    def double_delay(cc):
+        o = next(o for o in cc["orders"] if o["cell"] == cc["build"])
+        k = sorted(o["delays"]["mid"])[0]
+        o["delays"]["mid"][k] *= 2
+    rows, _ = chk.check_delay_cost(planted(double_delay), _libs(found, out))
+    assert [(r.order, r.point) for r in rows if not r.ok] == [(c["build"], "mid")]
+
+    def flip_cost(cc):
+        cc["delay_cost"]["mid"]["fraction"] = -cc["delay_cost"]["mid"]["fraction"] - 0.01
+    _, costs = chk.check_delay_cost(planted(flip_cost), _libs(found, out))
+    assert [(r.cell, r.corner, r.point) for r in costs if not r.ok] == [("crell_oai21_hvt", "tt_125C_1v80", "mid")]
+
+
+# ---- bad input ----------------------------------------------------------------------------
+def test_bad_state_prob_and_unwritable_output(tmp_path, capsys):
+    p = tmp_path / "p.txt"
+    p.write_text("A 0.5\nB 2\n")
+    args = ["reorder", str(CASES / "crell_oai21.spice"), "--temp", "25", "--out", str(tmp_path / "o")]
+    assert main(args + ["--state-prob", str(p)]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert err == [f"crell: error: {p}:2: probability 2 is outside [0, 1]"]
+    p.write_text("A 0.5\nB 0.5\n")          # no probability for C: refused before any run
+    assert main(args + ["--state-prob", str(p)]) == 1
+    assert "no probability for input(s) C of crell_oai21" in capsys.readouterr().err
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    assert main(["reorder", str(CASES / "crell_oai21.spice"), "--temp", "25", "--out", str(blocker / "o")]) == 1
+    assert "cannot write the output folder" in capsys.readouterr().err
+    assert blocker.read_text() == "not a folder\n" and not (tmp_path / "o").exists()
+
+
+def test_uniform_weights_cover_every_state():
+    w = chk.state_weights(["A", "B", "C"], None)
+    assert len(w) == len(all_states(["A", "B", "C"])) and sum(w.values()) == pytest.approx(1.0)

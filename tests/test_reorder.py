@@ -122,6 +122,9 @@ def test_least_leaky_is_the_direct_minimum(sample, direct):
 def test_least_leaky_with_state_probabilities(sample, sample_prob, direct):
     found, _ = sample_prob
     assert found["state_probabilities"] == "state_prob.txt"
+    for e in found["cells"]:        # the weights the findings used are the check's own
+        w = chk.state_weights(e["inputs"], P_ONE)
+        assert e["state_weights"] == pytest.approx([w[st] for st in e["states"]], rel=1e-5)
     means, picks, savings = chk.check_leakage_ranking(found, direct, P_ONE)
     assert not _report(means, "mean leakage, state probabilities") and not _report(picks, "pick, state probabilities")
     assert not _report(savings, "savings, state probabilities")

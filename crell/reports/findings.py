@@ -66,9 +66,10 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob) -> d
         states = all_states(g.ref.inputs)
         entry = {"reference": g.ref.name, "function": str(function(g.ref)), "inputs": list(g.ref.inputs),
                  "output": g.ref.output, "flavour": _flavour(g.ref.models), "orders": len(g.orders),
-                 "states": [when(g.ref.inputs, st) for st in states], "corners": {}}
+                 "states": [when(g.ref.inputs, st) for st in states], "state_weights": None, "corners": {}}
         for corner in corners:
             rk = rankings[(g.ref.name, corner.name)]
+            entry["state_weights"] = [_r(rk.weights[st]) for st in states]       # the mean's weights
             ws = lambda st: when(g.ref.inputs, st)
             c = {"temperature": corner.temp, "vdd": corner.vdd, "reference": rk.ref.name, "least_leaky": rk.least.name,
                  "ties": rk.ties, "build": rk.build.name, "most_leaky": rk.most.name}
@@ -221,15 +222,20 @@ def markdown(data: dict) -> str:
     out += ["", "## The trade-off: mean leakage against worst arc delay", "",
             "Orders on the Pareto front at the grid's middle (no other order leaks less without being slower "
             "on its worst arc; tied leakages count as equal, so of tied orders the fastest), least leaky first, "
-            "with their mean leakage and worst arc delay.", "",
+            "with their mean leakage and worst arc delay; orders whose figures are equal as written share a "
+            "point.", "",
             "| cell | T | Pareto front (middle point) | front at the largest load |",
             "|---|---|---|---|"]
     for e in data["cells"]:
         ref = e["reference"]
         for c in e["corners"].values():
             orders = {o["cell"]: o for o in c["orders"]}
-            fr = "; ".join(f"`{_code(n, ref)}` {_w(orders[n]['mean_leakage'])} "
-                           f"{orders[n]['worst_arc_delay']['mid'] * 1e12:.1f} ps" for n in c["pareto_front"]["mid"])
+            # orders with the same (leakage, delay) as written share one point: name the first
+            pts: dict[tuple, list[str]] = {}
+            for n in c["pareto_front"]["mid"]:
+                pts.setdefault((orders[n]["mean_leakage"], orders[n]["worst_arc_delay"]["mid"]), []).append(n)
+            fr = "; ".join(f"`{_code(ns[0], ref)}`{f' (+{len(ns) - 1} equal)' if len(ns) > 1 else ''} {_w(lk)} "
+                           f"{d * 1e12:.1f} ps" for (lk, d), ns in pts.items())
             out.append(f"| {ref} | {_temp(c)} | {fr} | {len(c['pareto_front']['max_load'])} of {len(c['orders'])} |")
     out += ["", "## The least-leaky order per input state", "",
             "Per state (`when`): the order that leaks least in it (the reference where it is tied with it) and "

@@ -10,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt     # noqa: E402
 import numpy as np                  # noqa: E402
+from PIL import Image               # noqa: E402  (Pillow, matplotlib's own dependency)
 
 from .findings import _code, plot_stem  # noqa: E402
 
@@ -119,6 +120,8 @@ def write_plots(data: dict, out: Path) -> list[Path]:
     for p, draw in _figures(data, out):
         tmp = p.with_name(f".{p.name}.tmp.png")     # written whole, then renamed
         draw(tmp)
+        # 128 colours: a quarter of the size, small enough to commit beside the report
+        Image.open(tmp).convert("RGB").quantize(colors=128, method=Image.Quantize.MEDIANCUT).save(tmp, optimize=True)
         tmp.replace(p)
         paths.append(p)
     return paths

@@ -8,26 +8,134 @@ tables — then proves every number against direct SPICE runs, OpenSTA and Yosys
 ## The two commands
 
 ```sh
-python3 -m pip install -e '.[test]' && crell char tests/cases/orders/*.spice --temp 25 --temp 125 --out out/family -j "$(nproc)"
+python3 -m pip install -e '.[test]' && crell reorder tests/cases/crell_{oai21,aoi21,nand3,nor3,oai311,xor2,aoi221}{,_hvt}.spice --temp 25 --temp 125 --out out/family -j "$(nproc)"
 python3 -m pytest -s -ra tests
 ```
 
-The first installs Crell and characterises the stack-order family: every legal stack order of
-seven functions in two threshold flavours (176 cells, below), every input state's leakage
-and NLDM tables for every arc, at 25 and 125 C, into `out/family/<cell>__tt_025C_1v80.lib` and
-`..._tt_125C_1v80.lib` (13.3 minutes on 8 cores, 16.5 when this shared host ran slow; a progress line of decks and cells done,
-and at the end a line of decks run, ngspice CPU and wall).  The second runs every check;
-`.ci/run` runs it with an empty ngspice cache and prints `UNMET.md` (22-29 minutes on 2 cores,
-`taskset -c 0,1`).  The figures (worst leakage error, worst delay error per arc kind, kit
-median error, the bench against its tight-step reference, the benchmarks) print as
-`FIGURE` lines.
+The first installs Crell and answers its question for the stack-order family: for each of
+seven functions in two threshold flavours, which stack order to build.  It writes every
+legal order (176 cells, below), characterises every input state's leakage and NLDM tables
+for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
+checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
+`findings.json` and plots (committed as `reports/`; below).  Fresh: about 27 minutes on 8
+cores (17 for the characterisation, 11 for the direct checks); a progress line of decks and
+cells done, a line per step, one answer line per cell and corner.  Run again with nothing
+changed it reads no deck: 17 s.  The second runs every check; `.ci/run` runs it with an
+empty ngspice cache and prints `UNMET.md` (CI_TIME on 2 cores, `taskset -c 0,1`).  The
+figures (worst leakage error, worst delay error per arc kind, kit median error, the bench
+against its tight-step reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
 
 The machine must have `ngspice`, `sta` (OpenSTA), `yosys` and coreutils' `stdbuf` on PATH and
 the sky130A kit under `$PDK_ROOT` (a test that cannot find the kit fails with `nokit`).
 
 Other commands: `crell orders NETLIST... --out DIR` (below); `crell char NETLIST... --temp T
---out DIR -j N` on any cell; `python -m crell.netlist.cases tests/cases` rewrites the
-project's own cells; `python -m crell.bench [--family] -j N` is the benchmark.
+--out DIR -j N` on any cell; `python -m crell.reports.findings DIR` rewrites DIR's
+findings.md and plots from its findings.json; `python -m crell.netlist.cases tests/cases`
+rewrites the project's own cells; `python -m crell.bench [--family] -j N` is the benchmark.
+
+## Which order to build: `crell reorder`
+
+`crell reorder NETLIST... --temp 25 --temp 125 --out DIR -j N [--state-prob FILE]` takes a
+user's cells (each netlist is the reference order), and for each:
+
+1. writes every legal stack order (`crell orders`) into `DIR/orders/`;
+2. characterises them all, every corner in one pool (`crell char`: leakage in every input
+   state, NLDM for every arc), into `DIR/liberty/<order>__<corner>.lib`;
+3. asks OpenSTA for every arc's delay (`cell_rise`, `cell_fall` of every timing group) at
+   two stated points, `report_dcalc` through `crell/sta/dcalc.tcl`: the grid's middle
+   (input slew 0.1225 ns, load 0.00866 pF: the geometric middle of both indexes, off the
+   grid, so OpenSTA interpolates) and its largest load (0.1225 ns, 0.15 pF);
+4. ranks the orders (`crell/orders/rank.py`) and checks the numbers the ranking rests on
+   against direct runs: every state's leakage against a direct `.op` with the full kit
+   library, every arc at both points against a direct transient (5 % or 2 ps);
+5. writes `DIR/findings.json`, `DIR/findings.md` and the plots.
+
+A wrong input is refused before any run, with a one-line error: a state-probability file's
+bad line (`p.txt:2: probability 2 is outside [0, 1]`), an input it leaves out, an output
+folder that cannot be written.  A value outside its check bound is an error naming the
+cell, state or arc, after the findings are written.
+
+**The answer, per cell and temperature** (`findings.md`, one row each):
+
+- *Mean leakage*: over input states, weighted by their probabilities: uniform by default
+  (as `cell_leakage_power`), or from `--state-prob FILE`, lines of `PIN P` (P(PIN = 1),
+  inputs independent) or `WHEN P` (a state as a Liberty `when` string; a cell with state
+  lines over its inputs uses them, and they must sum to 1).
+- *Ties*: orders within 1e-4 of the least leaky one's mean are a tie.  The bench agrees
+  with direct full-library runs within 4.9e-6 on the family, so closer orders cannot be told
+  apart, and no engineer trades delay for 0.01 %.  `least_leaky` is the measured minimum;
+  the *order to build* is the tied order with the smallest delay cost: the reference when
+  it is tied, unless a tied order is faster on every arc.
+- *Saving* of the order to build against the most leaky order and against the reference,
+  in W and %.
+- *Delay cost*: the largest change, in %, of any arc's delay against the reference, at each
+  point (+: slower).
+- *Trade-off*: every order's mean leakage against its worst arc delay (the slowest arc at
+  the grid's middle), and the Pareto front (of orders that leak the same within the tie,
+  the fastest); the least-leaky order that costs no delay on any arc.
+- *Both temperatures*: the order to build at each, and whether it is the same (if not,
+  the report says so).
+- *Per state*: the least-leaky order in each input state and its saving there.
+
+`findings.json` holds, per cell and corner: every order's cell name, netlist path, leakage
+per state (in the order of the cell's `states`, Liberty `when` strings), mean leakage, worst
+arc delay at both points, Pareto membership and delay cost; `least_leaky`, `build`,
+`reference`, `most_leaky`, `ties`, the savings, the per-state best orders; every arc's
+delay for the reference and the order to build; and the checks' worst and median errors
+with their histograms.  Plots: a heat map per function (leakage per order and state, in %
+above the state's least leaky order), the leakage-delay Pareto front per function, and the
+checks' error histograms (`errors.png`).
+
+**What the family shows** (`reports/findings.md`, uniform state probabilities):
+
+- On the mean, the order matters in few cells.  AOI21 and AOI221 in the standard flavour
+  save 10.4 % / 8.9 % (AOI21, 25 / 125 C) and 9.6 % / 8.9 % (AOI221) against the reference
+  by moving the pull-up's single device (A, E) from the output to the rail, the parallel
+  pairs up to the output, at a delay cost of +19 to +21 % (AOI21) and +29 to +33 %
+  (AOI221) on one arc at the grid's middle, +3 to +5 % at the largest load.  Everywhere
+  else the reference order is the least leaky or tied with it, while the least leaky order
+  leaks up to 39 % less than the most leaky one (AOI221 hvt at 25 C), 33 % (AOI21 hvt),
+  18 % (OAI311 hvt at 125 C): the reference cells were drawn well.
+- The OAI21 hvt changes its pick with temperature: at 25 C its least-leaky order saves
+  only 0.05 % against the reference for +16 % delay on one arc (the report names the
+  reference as the least leaky order at no delay cost); at 125 C the reference is the
+  least leaky.
+- Per state the order matters far more: the best order in a state saves up to 92 %
+  against the reference there (NOR3 hvt at 25 C, states with A = 1; AOI221 hvt 90 %),
+  51 % in NAND3 at 125 C.  With
+  non-uniform probabilities (CI: P(A) = 0.9, P(B) = 0.8, P(C) = 0.1) the uniform pick of the
+  OAI21 and NAND3 leaks up to 63 % more than the weighted minimum.
+- Checks, over the family (8448 leakage values, 6272 delays and 6272 slews at the two
+  points): leakage worst 4.9e-6 relative (median 6.4e-7); OpenSTA's delay against direct
+  transients worst 2.4 % (median 0.03 %), slew worst 3.1 % (median 0.08 %), all at the
+  grid's middle where OpenSTA interpolates.
+
+**Checked in CI** (`tests/test_reorder.py`, `crell/checks/reorder.py`): `crell reorder` on a
+fixed sample (OAI21 and NAND3, both flavours, 25 and 125 C, 20 orders) with fresh runs,
+then, independently of the run:
+
+- every order of the sample is run directly from the *committed* netlists
+  (`tests/cases/orders/`, not the files the run wrote), every state its own `.op` with the
+  full kit library, read by the check's own reader; each order's mean and each state's
+  leakage must agree with the findings (0.1 % or 1e-17 A), the findings' `least_leaky` must
+  be the direct minimum within the tie (1e-4), and the savings recomputed from the direct
+  means within 0.2 points; the same with `--state-prob` (P(A) = 0.9, P(B) = 0.8,
+  P(C) = 0.1), where the uniform findings must fail (their pick leaks more than the
+  weighted minimum: 28-63 % for the OAI21s);
+- every order's worst arc delay, and every arc delay of the reference and of the order to
+  build, against the Liberty tables interpolated by the check itself (bilinear in the index
+  values; 0.01 % or 1 fs), and the delay cost recomputed from them (0.05 points): worst
+  4.4e-6;
+- planted: two orders' netlists swapped under each other's names (OAI21 hvt at 125 C, the
+  least and the most leaky): `crell reorder` characterises the swapped circuits, and the
+  check fails on both orders' means, on their states and on the pick (8.4 % above the
+  direct minimum); the most leaky order written as the least leaky, a saving doubled, one
+  arc's delay doubled and a delay cost's sign flipped each fail exactly there; each gate
+  just inside and just past its limit, both sides, relative and absolute;
+- a second run with nothing changed reads no deck and gives the same findings;
+- `reports/findings.md` is regenerated from `reports/findings.json` and must equal it, and
+  the sample's entries in `reports/findings.json` must equal the fresh ones (names exactly,
+  numbers to 1e-4).
 
 ## Stack orders: `crell orders`
 
@@ -78,13 +186,14 @@ A|B|C block; parallel blocks differ from single devices in every other function.
 function and both flavours (tested on all 176), and every order's leakage bench confirms its
 truth table in every state (each state's output must be a full level of the function).
 
-What the family's Liberty shows (`out/family`, `cell_leakage_power`, the mean over input
-states): the least and the most leaky order of each function, and how much the least saves.
+What the family's Liberty shows (`out/family/liberty`, `cell_leakage_power`, the mean over
+input states): the least and the most leaky order of each function, and how much the least
+saves.
 The standard-flavour cells leak through their `pfet_01v8` pull-ups (nW where the hvt
 flavour leaks pW, as the kit's own hvt cells do: its `nand3_1` 1.03 pW, Crell's hvt NAND3
 1.09 pW at 25 C), and there the order changes little; in the mixed-threshold flavour the
 order matters.  Which order to build, per state and with its delay cost, is `crell reorder`
-(next issue).
+(above; `reports/findings.md`).
 
 | function | flavour | 25 C: least / most leaky order, saving | 125 C |
 |---|---|---|---|
@@ -110,7 +219,8 @@ the kit's cells, which was most of the 17-19 % rise gap against the kit's tables
 
 ## What comes out
 
-- `DIR/<cell>__<corner>.lib`: one Liberty library per cell and corner. Header (units,
+- `crell char`: `DIR/<cell>__<corner>.lib` (`crell reorder`: `DIR/liberty/...`), one
+  Liberty library per cell and corner. Header (units,
   thresholds, `voltage_map`, `nom_*`) from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`,
   with the corner's `operating_conditions`; per cell `pg_pin`s (VPWR, VGND, VPB, VNB with the
   kit's `pg_type`s), the output's `function` derived from the transistor network,
@@ -147,15 +257,18 @@ the kit's cells, which was most of the 17-19 % rise gap against the kit's tables
 | netlist reading (file:line errors), the project's cells (spine, family) | `crell/netlist/parse.py`, `crell/netlist/cases.py` |
 | series-parallel trees of the pull-down / pull-up networks; the function read from them | `crell/netlist/tree.py`, `crell/netlist/topology.py` |
 | stack orders: every order of the trees, the netlists (`crell orders`) | `crell/orders/write.py` |
-| input states and `when` strings | `crell/states/states.py` |
+| input states and `when` strings; state probabilities (`--state-prob`) | `crell/states/{states,prob}.py` |
 | kit discovery, trimmed model library | `crell/kit.py` |
 | benches: deck templates and measurement | `crell/benches/templates/*.sp`, `crell/benches/{leakage,timing,ngspice}.py` |
 | characterisation: one pool over every deck of every corner, side-state screening | `crell/char.py` |
+| which order to build: orders, characterisation, OpenSTA, checks, findings (`crell reorder`) | `crell/reorder.py` |
+| ranking the orders: mean leakage, ties, savings, delay cost, Pareto front, per state | `crell/orders/rank.py` |
+| the findings: JSON, Markdown (from the JSON alone), plots | `crell/reports/{findings,plots}.py` |
 | the benchmark (`python -m crell.bench`) | `crell/bench.py` |
 | Liberty header, writing, reading | `crell/liberty/{header,write,read}.py` |
 | OpenSTA drivers (Tcl) | `crell/sta/*.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
-| independent checks | `crell/checks/{leakage,timing}.py`, `crell/reports/kit_compare.py` |
+| independent checks | `crell/checks/{leakage,timing,reorder}.py`, `crell/reports/kit_compare.py` |
 
 Decks run on a process pool (`-j N`), every corner's at once, one run folder and one ngspice
 thread each; workers build their own decks and send back values only, and a few decks are
@@ -165,8 +278,14 @@ by a hash of the deck text and model files under `$CRELL_CACHE` (default `~/.cac
 outside the repo; a run the bench rejects is moved to `failed/` and never served again.
 ngspice's stderr is merged into its stdout, line-buffered (`stdbuf -oL`), so each warning
 lands in the state or point block it belongs to.  A trimmed model file (the tt parameters and
-only the device subcircuits used) is written there at run time: it loads in ~0.07 s where the
-full library takes ~4 s, and the tests prove it gives the full library's numbers.
+only the device subcircuits a cell uses) is written there at run time: it loads in ~0.07 s
+where the full library takes ~4 s, and the tests prove it gives the full library's numbers.
+Each cell gets its own (one per set of devices), so a cell's decks are the same text, and
+found in the cache, whichever cells it is characterised with (the values are bit-identical
+to those from a shared file).  The values a reader accepted are kept beside the cache, keyed
+by the job and by the source of the code that builds and reads its deck (`crell/char.py`),
+so a second characterisation with nothing changed neither rebuilds nor re-reads its decks:
+the family's 2720 decks took 20 s of parsing on 8 workers, now 3 s.
 
 ## The timing bench
 
@@ -320,11 +439,15 @@ decks submitted at once it spent more CPU in `wait` than a worker in ngspice.
 - `crell orders` in CI: the 176 netlists written again and compared with
   `tests/cases/orders/`; counts per function; every device kept; headers read back against
   the wiring; a bridge and a dead-end device refused with nothing written.
+- `crell reorder` in CI: the least-leaky order against direct runs of the committed orders
+  (uniform and weighted), the delay cost against the Liberty tables, a planted swap of two
+  orders' netlists, the committed report regenerated: see "Checked in CI" above.
 
 ## Dependencies
 
 - `liberty-parser` (PyPI): reads the kit's Liberty header and Crell's own Liberty, and
   formats the Liberty groups Crell writes.  Chosen as the field's Liberty library on PyPI.
+- `matplotlib` (PyPI): the findings' plots (heat maps, Pareto fronts, error histograms).
 - `numpy`: NLDM tables.
 - `pytest`: the tests.
 - Tools used where they lie: ngspice 45, OpenSTA (`sta`), Yosys, coreutils' `stdbuf`; the

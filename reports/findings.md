@@ -61,38 +61,38 @@
 
 ## The trade-off: mean leakage against worst arc delay
 
-Orders on the Pareto front at the grid's middle (no other order leaks less without being slower on its worst arc; tied leakages count as equal, so of tied orders the fastest), least leaky first, with their mean leakage and worst arc delay.
+Orders on the Pareto front at the grid's middle (no other order leaks less without being slower on its worst arc; tied leakages count as equal, so of tied orders the fastest), least leaky first, with their mean leakage and worst arc delay; orders whose figures are equal as written share a point.
 
 | cell | T | Pareto front (middle point) | front at the largest load |
 |---|---|---|---|
-| crell_oai21 | 25 C | `nBCA_pABC` 1.52 nW 162.9 ps; `nBCA_pACB` 1.52 nW 162.9 ps | 2 of 4 |
-| crell_oai21 | 125 C | `nABC_pABC` 94.6 nW 156.1 ps; `nABC_pACB` 94.6 nW 156.1 ps; `nBCA_pACB` 94.6 nW 144.2 ps; `nBCA_pABC` 94.6 nW 144.2 ps | 4 of 4 |
-| crell_oai21_hvt | 25 C | `nBCA_pABC` 1.82 pW 215.2 ps; `nBCA_pACB` 1.82 pW 215.2 ps | 2 of 4 |
-| crell_oai21_hvt | 125 C | `nABC_pABC` 285 pW 209.2 ps; `nABC_pACB` 285 pW 209.2 ps; `nBCA_pACB` 309 pW 191.5 ps; `nBCA_pABC` 309 pW 191.5 ps | 4 of 4 |
-| crell_aoi21 | 25 C | `nACB_pBCA` 1.21 nW 182.7 ps; `nABC_pBCA` 1.21 nW 182.7 ps; `nABC_pABC` 1.35 nW 177.6 ps; `nACB_pABC` 1.35 nW 177.6 ps | 4 of 4 |
-| crell_aoi21 | 125 C | `nABC_pBCA` 79 nW 161.4 ps; `nACB_pBCA` 79 nW 161.4 ps; `nACB_pABC` 86.7 nW 156.1 ps; `nABC_pABC` 86.7 nW 156.1 ps | 4 of 4 |
-| crell_aoi21_hvt | 25 C | `nACB_pABC` 1.5 pW 235.0 ps; `nABC_pABC` 1.5 pW 235.0 ps | 2 of 4 |
-| crell_aoi21_hvt | 125 C | `nACB_pABC` 280 pW 209.5 ps; `nABC_pABC` 280 pW 209.5 ps | 2 of 4 |
-| crell_nand3 | 25 C | `nBAC` 1.01 nW 133.0 ps; `nABC` 1.01 nW 133.0 ps | 2 of 6 |
-| crell_nand3 | 125 C | `nBAC` 60.5 nW 148.3 ps; `nABC` 60.5 nW 148.3 ps | 2 of 6 |
+| crell_oai21 | 25 C | `nBCA_pABC` (+1 equal) 1.52 nW 162.9 ps | 2 of 4 |
+| crell_oai21 | 125 C | `nABC_pABC` (+1 equal) 94.6 nW 156.1 ps; `nBCA_pACB` (+1 equal) 94.6 nW 144.2 ps | 4 of 4 |
+| crell_oai21_hvt | 25 C | `nBCA_pABC` (+1 equal) 1.82 pW 215.2 ps | 2 of 4 |
+| crell_oai21_hvt | 125 C | `nABC_pABC` (+1 equal) 285 pW 209.2 ps; `nBCA_pACB` (+1 equal) 309 pW 191.5 ps | 4 of 4 |
+| crell_aoi21 | 25 C | `nACB_pBCA` (+1 equal) 1.21 nW 182.7 ps; `nABC_pABC` (+1 equal) 1.35 nW 177.6 ps | 4 of 4 |
+| crell_aoi21 | 125 C | `nABC_pBCA` (+1 equal) 79 nW 161.4 ps; `nACB_pABC` (+1 equal) 86.7 nW 156.1 ps | 4 of 4 |
+| crell_aoi21_hvt | 25 C | `nACB_pABC` (+1 equal) 1.5 pW 235.0 ps | 2 of 4 |
+| crell_aoi21_hvt | 125 C | `nACB_pABC` (+1 equal) 280 pW 209.5 ps | 2 of 4 |
+| crell_nand3 | 25 C | `nBAC` (+1 equal) 1.01 nW 133.0 ps | 2 of 6 |
+| crell_nand3 | 125 C | `nBAC` (+1 equal) 60.5 nW 148.3 ps | 2 of 6 |
 | crell_nand3_hvt | 25 C | `nBAC` 1.09 pW 148.3 ps; `nABC` 1.09 pW 148.3 ps | 2 of 6 |
-| crell_nand3_hvt | 125 C | `nABC` 194 pW 148.3 ps; `nBAC` 194 pW 148.3 ps | 2 of 6 |
-| crell_nor3 | 25 C | `pBCA` 692 pW 241.3 ps; `pABC` 692 pW 241.3 ps; `pBAC` 692 pW 241.3 ps; `pCBA` 692 pW 241.3 ps; `pACB` 692 pW 241.3 ps; `pCAB` 692 pW 241.3 ps | 6 of 6 |
-| crell_nor3 | 125 C | `pBCA` 50 nW 213.8 ps; `pBAC` 50 nW 213.8 ps; `pCAB` 50 nW 213.8 ps; `pACB` 50 nW 213.8 ps; `pCBA` 50 nW 213.8 ps; `pABC` 50 nW 213.8 ps | 6 of 6 |
-| crell_nor3_hvt | 25 C | `pBAC` 1.49 pW 320.5 ps; `pABC` 1.49 pW 320.5 ps; `pBCA` 1.49 pW 320.5 ps; `pCBA` 1.49 pW 320.5 ps; `pACB` 1.49 pW 320.5 ps; `pCAB` 1.49 pW 320.5 ps | 6 of 6 |
-| crell_nor3_hvt | 125 C | `pBCA` 219 pW 287.0 ps; `pBAC` 219 pW 287.0 ps; `pCBA` 219 pW 287.0 ps; `pABC` 219 pW 287.0 ps; `pACB` 219 pW 287.0 ps; `pCAB` 219 pW 287.0 ps | 6 of 6 |
-| crell_oai311 | 25 C | `nABCDE_pBACDE` 1.35 nW 251.3 ps; `nABCED_pBACDE` 1.35 nW 251.3 ps; `nABCED_pABCDE` 1.35 nW 251.3 ps; `nABCDE_pABCDE` 1.35 nW 251.3 ps | 4 of 36 |
-| crell_oai311 | 125 C | `nEDABC_pBACDE` 83 nW 262.3 ps; `nDEABC_pBACDE` 83 nW 262.3 ps; `nEDABC_pABCDE` 83 nW 262.3 ps; `nDEABC_pABCDE` 83 nW 262.3 ps; `nEABCD_pCABDE` 83.1 nW 245.0 ps; `nDABCE_pCABDE` 83.1 nW 245.0 ps; `nEABCD_pACBDE` 83.1 nW 245.0 ps; `nDABCE_pACBDE` 83.1 nW 245.0 ps; `nABCED_pCBADE` 83.1 nW 224.9 ps; `nABCDE_pCBADE` 83.1 nW 224.9 ps | 12 of 36 |
-| crell_oai311_hvt | 25 C | `nEDABC_pBACDE` 1.63 pW 393.8 ps; `nDEABC_pBACDE` 1.63 pW 393.8 ps; `nEDABC_pABCDE` 1.63 pW 393.8 ps; `nDEABC_pABCDE` 1.63 pW 393.8 ps; `nABCED_pABCDE` 1.63 pW 334.8 ps; `nABCDE_pABCDE` 1.63 pW 334.8 ps; `nABCED_pBACDE` 1.63 pW 334.8 ps; `nABCDE_pBACDE` 1.63 pW 334.8 ps | 8 of 36 |
-| crell_oai311_hvt | 125 C | `nEDABC_pABCDE` 260 pW 353.7 ps; `nEDABC_pBACDE` 260 pW 353.7 ps; `nDEABC_pABCDE` 260 pW 353.7 ps; `nDEABC_pBACDE` 260 pW 353.7 ps; `nEABCD_pBACDE` 281 pW 328.4 ps; `nEABCD_pABCDE` 281 pW 328.4 ps; `nDABCE_pBACDE` 281 pW 328.4 ps; `nDABCE_pABCDE` 281 pW 328.4 ps; `nABCDE_pABCDE` 319 pW 300.0 ps; `nABCDE_pBACDE` 319 pW 300.0 ps; `nABCED_pABCDE` 319 pW 300.0 ps; `nABCED_pBACDE` 319 pW 300.0 ps | 12 of 36 |
-| crell_xor2 | 25 C | `nA_B_An_Bn_pAn_Bn_A_B` 3.14 nW 190.0 ps; `nB_A_Bn_An_pAn_Bn_A_B` 3.14 nW 190.0 ps | 2 of 8 |
-| crell_xor2 | 125 C | `nA_B_An_Bn_pAn_Bn_A_B` 196 nW 180.5 ps; `nB_A_Bn_An_pAn_Bn_A_B` 196 nW 180.5 ps | 2 of 8 |
-| crell_xor2_hvt | 25 C | `nB_A_Bn_An_pAn_Bn_A_B` 4.31 pW 245.6 ps; `nA_B_An_Bn_pAn_Bn_A_B` 4.31 pW 245.6 ps | 2 of 8 |
-| crell_xor2_hvt | 125 C | `nA_B_An_Bn_pAn_Bn_A_B` 742 pW 219.6 ps; `nB_A_Bn_An_pAn_Bn_A_B` 742 pW 219.6 ps | 2 of 8 |
-| crell_aoi221 | 25 C | `nABCDE_pABCDE` 1.13 nW 316.5 ps; `nABDCE_pABCDE` 1.13 nW 316.5 ps; `nBACDE_pABCDE` 1.13 nW 316.5 ps; `nBADCE_pABCDE` 1.13 nW 316.5 ps; `nABCDE_pCDABE` 1.13 nW 316.5 ps; `nBACDE_pCDABE` 1.13 nW 316.5 ps; `nBADCE_pCDABE` 1.13 nW 316.5 ps; `nABDCE_pCDABE` 1.13 nW 316.5 ps; `nBADCE_pABECD` 1.14 nW 309.5 ps; `nBACDE_pABECD` 1.14 nW 309.5 ps; `nABDCE_pABECD` 1.14 nW 309.5 ps; `nABCDE_pABECD` 1.14 nW 309.5 ps; `nBADCE_pCDEAB` 1.14 nW 309.5 ps; `nABDCE_pCDEAB` 1.14 nW 309.5 ps; `nABCDE_pCDEAB` 1.14 nW 309.5 ps; `nBACDE_pCDEAB` 1.14 nW 309.5 ps; `nABDCE_pEABCD` 1.25 nW 307.2 ps; `nBACDE_pEABCD` 1.25 nW 307.2 ps; `nBADCE_pEABCD` 1.25 nW 307.2 ps; `nABCDE_pEABCD` 1.25 nW 307.2 ps; `nBACDE_pECDAB` 1.25 nW 307.2 ps; `nABDCE_pECDAB` 1.25 nW 307.2 ps; `nBADCE_pECDAB` 1.25 nW 307.2 ps; `nABCDE_pECDAB` 1.25 nW 307.2 ps | 24 of 24 |
-| crell_aoi221 | 125 C | `nBADCE_pCDABE` 77.4 nW 283.3 ps; `nABCDE_pABCDE` 77.4 nW 283.3 ps; `nBACDE_pABCDE` 77.4 nW 283.3 ps; `nBACDE_pCDABE` 77.4 nW 283.3 ps; `nABCDE_pCDABE` 77.4 nW 283.3 ps; `nABDCE_pCDABE` 77.4 nW 283.3 ps; `nABDCE_pABCDE` 77.4 nW 283.3 ps; `nBADCE_pABCDE` 77.4 nW 283.3 ps; `nABDCE_pCDEAB` 78.8 nW 276.2 ps; `nABCDE_pCDEAB` 78.8 nW 276.2 ps; `nBADCE_pCDEAB` 78.8 nW 276.2 ps; `nBACDE_pCDEAB` 78.8 nW 276.2 ps; `nABCDE_pABECD` 78.8 nW 276.2 ps; `nBACDE_pABECD` 78.8 nW 276.2 ps; `nABDCE_pABECD` 78.8 nW 276.2 ps; `nBADCE_pABECD` 78.8 nW 276.2 ps; `nABDCE_pECDAB` 85 nW 274.2 ps; `nABCDE_pECDAB` 85 nW 274.2 ps; `nBACDE_pECDAB` 85 nW 274.2 ps; `nBADCE_pECDAB` 85 nW 274.2 ps; `nABDCE_pEABCD` 85 nW 274.2 ps; `nABCDE_pEABCD` 85 nW 274.2 ps; `nBADCE_pEABCD` 85 nW 274.2 ps; `nBACDE_pEABCD` 85 nW 274.2 ps | 24 of 24 |
-| crell_aoi221_hvt | 25 C | `nABDCE_pEABCD` 1.55 pW 408.9 ps; `nBADCE_pEABCD` 1.55 pW 408.9 ps; `nBACDE_pEABCD` 1.55 pW 408.9 ps; `nABCDE_pEABCD` 1.55 pW 408.9 ps; `nABDCE_pECDAB` 1.55 pW 408.9 ps; `nBADCE_pECDAB` 1.55 pW 408.9 ps; `nBACDE_pECDAB` 1.55 pW 408.9 ps; `nABCDE_pECDAB` 1.55 pW 408.9 ps | 1 of 24 |
-| crell_aoi221_hvt | 125 C | `nBACDE_pECDAB` 321 pW 368.1 ps; `nBADCE_pECDAB` 321 pW 368.1 ps; `nBACDE_pEABCD` 321 pW 368.1 ps; `nABCDE_pECDAB` 321 pW 368.1 ps; `nABDCE_pEABCD` 321 pW 368.1 ps; `nABDCE_pECDAB` 321 pW 368.1 ps; `nABCDE_pEABCD` 321 pW 368.1 ps; `nBADCE_pEABCD` 321 pW 368.1 ps | 8 of 24 |
+| crell_nand3_hvt | 125 C | `nABC` (+1 equal) 194 pW 148.3 ps | 2 of 6 |
+| crell_nor3 | 25 C | `pBCA` (+5 equal) 692 pW 241.3 ps | 6 of 6 |
+| crell_nor3 | 125 C | `pBCA` (+5 equal) 50 nW 213.8 ps | 6 of 6 |
+| crell_nor3_hvt | 25 C | `pBAC` 1.49 pW 320.5 ps; `pABC` 1.49 pW 320.5 ps; `pBCA` (+1 equal) 1.49 pW 320.5 ps; `pACB` (+1 equal) 1.49 pW 320.5 ps | 6 of 6 |
+| crell_nor3_hvt | 125 C | `pBCA` (+5 equal) 219 pW 287.0 ps | 6 of 6 |
+| crell_oai311 | 25 C | `nABCDE_pBACDE` (+3 equal) 1.35 nW 251.3 ps | 4 of 36 |
+| crell_oai311 | 125 C | `nEDABC_pBACDE` (+1 equal) 83 nW 262.3 ps; `nEDABC_pABCDE` (+1 equal) 83 nW 262.3 ps; `nEABCD_pCABDE` (+1 equal) 83.1 nW 245.0 ps; `nEABCD_pACBDE` (+1 equal) 83.1 nW 245.0 ps; `nABCED_pCBADE` (+1 equal) 83.1 nW 224.9 ps | 12 of 36 |
+| crell_oai311_hvt | 25 C | `nEDABC_pBACDE` (+3 equal) 1.63 pW 393.8 ps; `nABCED_pABCDE` 1.63 pW 334.8 ps; `nABCDE_pABCDE` 1.63 pW 334.8 ps; `nABCED_pBACDE` (+1 equal) 1.63 pW 334.8 ps | 8 of 36 |
+| crell_oai311_hvt | 125 C | `nEDABC_pABCDE` (+3 equal) 260 pW 353.7 ps; `nEABCD_pBACDE` (+3 equal) 281 pW 328.4 ps; `nABCDE_pABCDE` (+3 equal) 319 pW 300.0 ps | 12 of 36 |
+| crell_xor2 | 25 C | `nA_B_An_Bn_pAn_Bn_A_B` (+1 equal) 3.14 nW 190.0 ps | 2 of 8 |
+| crell_xor2 | 125 C | `nA_B_An_Bn_pAn_Bn_A_B` (+1 equal) 196 nW 180.5 ps | 2 of 8 |
+| crell_xor2_hvt | 25 C | `nB_A_Bn_An_pAn_Bn_A_B` (+1 equal) 4.31 pW 245.6 ps | 2 of 8 |
+| crell_xor2_hvt | 125 C | `nA_B_An_Bn_pAn_Bn_A_B` (+1 equal) 742 pW 219.6 ps | 2 of 8 |
+| crell_aoi221 | 25 C | `nABCDE_pABCDE` (+7 equal) 1.13 nW 316.5 ps; `nBADCE_pABECD` (+7 equal) 1.14 nW 309.5 ps; `nABDCE_pEABCD` (+7 equal) 1.25 nW 307.2 ps | 24 of 24 |
+| crell_aoi221 | 125 C | `nBADCE_pCDABE` (+7 equal) 77.4 nW 283.3 ps; `nABDCE_pCDEAB` (+7 equal) 78.8 nW 276.2 ps; `nABDCE_pECDAB` (+7 equal) 85 nW 274.2 ps | 24 of 24 |
+| crell_aoi221_hvt | 25 C | `nABDCE_pEABCD` (+1 equal) 1.55 pW 408.9 ps; `nBACDE_pEABCD` (+1 equal) 1.55 pW 408.9 ps; `nABDCE_pECDAB` 1.55 pW 408.9 ps; `nBADCE_pECDAB` (+1 equal) 1.55 pW 408.9 ps; `nABCDE_pECDAB` 1.55 pW 408.9 ps | 1 of 24 |
+| crell_aoi221_hvt | 125 C | `nBACDE_pECDAB` (+7 equal) 321 pW 368.1 ps | 8 of 24 |
 
 ## The least-leaky order per input state
 

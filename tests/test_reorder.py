@@ -133,7 +133,7 @@ def test_least_leaky_with_state_probabilities(sample, sample_prob, direct):
     _, picks_uniform, _ = chk.check_leakage_ranking(sample[0], direct, P_ONE)
     moved = [r for r in picks_uniform if not r.ok]
     print(f"\nFIGURE reorder with {P_ONE}: the uniform pick leaks more than the weighted minimum for "
-          + ", ".join(f"{r.cell} {r.corner} ({r.pick_direct / r.best_direct - 1:.1%})" for r in moved))
+          + ", ".join(f"{r.cell} {r.corner} ({r.pick_direct / r.best_direct - 1:.2%})" for r in moved))
     assert moved
 
 
@@ -147,12 +147,33 @@ def test_delay_cost_equals_the_liberty_tables(sample):
     rows, costs = chk.check_delay_cost(found, _libs(found, out))
     worst = max(abs(r.findings - r.table) / abs(r.table) for r in rows)
     print(f"\nFIGURE reorder: OpenSTA's arc delays at the stated points against the Liberty tables: {len(rows)} "
-          f"values, worst {worst:.1e} relative; delay costs " + ", ".join(
-              f"{r.cell} {r.corner} {r.point} {100 * r.findings:+.1f} %" for r in costs))
+          f"values, worst {worst:.1e} relative; the order to build's delay costs " + ", ".join(
+              f"{r.cell} {r.corner} {r.point} {100 * r.findings:+.1f} %" for r in costs if r.cell in SAMPLE))
     assert not _report(rows, "arc delay vs tables") and not _report(costs, "delay cost vs tables")
-    assert len(costs) == 2 * len(SAMPLE) * len(TEMPS)
+    assert len(costs) == 2 * (len(SAMPLE) * len(TEMPS) + len(_orders(found)))
     # the check is not vacuous: some order to build costs delay somewhere
-    assert any(abs(r.table) > 0.01 for r in costs)
+    assert any(abs(r.table) > 0.01 for r in costs if r.cell in SAMPLE)
+
+
+def test_front_and_free_pick_follow_the_checked_numbers(sample):
+    """The Pareto front and the least-leaky order at no delay cost, recomputed here from the
+    findings' means and worst arc delays and delay costs (each checked against direct runs
+    and the tables above): of orders tied in leakage (1e-4), the faster dominates."""
+    found, _ = sample
+    tie = 1e-4
+    for e in found["cells"]:
+        for k, c in e["corners"].items():
+            for p in ("mid", "max_load"):
+                pts = {o["cell"]: (o["mean_leakage"], o["worst_arc_delay"][p]) for o in c["orders"]}
+                beaten = lambda a, b: (a[1] <= b[1] and a[0] <= b[0] * (1 + tie)
+                                       and (a[1] < b[1] or a[0] < b[0] * (1 - tie)))
+                front = {n for n, x in pts.items() if not any(beaten(y, x) for m, y in pts.items() if m != n)}
+                assert front == {o["cell"] for o in c["orders"] if o["pareto"][p]} == set(c["pareto_front"][p])
+            free = {o["cell"]: o["mean_leakage"] for o in c["orders"] if max(o["delay_cost"].values()) <= 0}
+            least, pick = min(free.values()), c["best_at_no_delay_cost"]
+            assert pick in free and free[pick] <= least * (1 + tie), (e["reference"], k)
+            if free[c["reference"]] <= least * (1 + tie):         # the reference, where it is tied
+                assert pick == c["reference"], (e["reference"], k)
 
 
 def test_planted_swap_of_two_orders_is_caught(kit, sample, direct, tmp_path):

@@ -11,7 +11,7 @@
 - The delay cost: every order's worst arc delay, and every arc delay of the reference and
   of the order to build, that the findings took from OpenSTA, against the orders' Liberty
   tables interpolated here (bilinear in the tables' index values, as NLDM is looked up),
-  and the delay cost of the order to build recomputed from those.
+  and every order's delay cost (the order to build's in particular) recomputed from those.
 """
 from __future__ import annotations
 
@@ -104,7 +104,7 @@ class DelayRow:
 
 @dataclass(frozen=True)
 class CostRow:
-    cell: str
+    cell: str           # the reference cell (the order to build's cost) or the order
     corner: str
     point: str
     findings: float     # fraction
@@ -215,8 +215,12 @@ def check_delay_cost(findings: dict, libs: dict[tuple[str, str], Path]):
                         raise CrellError(f"{o['cell']} at {cname}: the findings' arcs {sorted(o['delays'][point])} "
                                          f"are not the Liberty's {sorted(got)}")
                     rows += [DelayRow(o["cell"], cname, point, k, o["delays"][point][k], got[k]) for k in sorted(got)]
-            ref, build = table[c["reference"]], table[c["build"]]
+            ref = table[c["reference"]]
             for point in findings["points"]:
-                cost = max((build[point][k] - ref[point][k]) / abs(ref[point][k]) for k in ref[point])
-                costs.append(CostRow(e["reference"], cname, point, c["delay_cost"][point]["fraction"], cost))
+                cost = {n: max((t[point][k] - ref[point][k]) / abs(ref[point][k]) for k in ref[point])
+                        for n, t in table.items()}
+                costs.append(CostRow(e["reference"], cname, point, c["delay_cost"][point]["fraction"],
+                                     cost[c["build"]]))
+                costs += [CostRow(o["cell"], cname, point, o["delay_cost"][point], cost[o["cell"]])
+                          for o in c["orders"]]
     return rows, costs

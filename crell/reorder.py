@@ -16,13 +16,11 @@ ngspice and only reads, ranks and writes.
 """
 from __future__ import annotations
 
-import math
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .benches import timing
 from .benches.ngspice import RunStats
 from .char import characterise_corners, load_cells, write_cell_libraries
 from .checks.leakage import check_leakage
@@ -32,22 +30,10 @@ from .errors import CrellError
 from .kit import Kit
 from .liberty.header import kit_header, units
 from .netlist.parse import Cell
-from .orders.rank import OrderResult, Ranking, arc_key
+from .orders.rank import OrderResult, Ranking, arc_key, stated_points
 from .orders.write import write_orders
 from .sta.driver import dcalc
 from .states.prob import StateProb, uniform
-
-
-def _sig(x: float, digits: int = 4) -> float:
-    return float(f"{x:.{digits}g}")
-
-
-def stated_points(slews=None, loads=None) -> dict[str, tuple[float, float]]:
-    """The points (input slew s, load F) where the delay cost is stated: the grid's middle
-    (geometric, off the grid: OpenSTA interpolates) and its largest load at the middle slew."""
-    slews, loads = list(slews or timing.SLEWS), list(loads or timing.LOADS)
-    s = _sig(math.sqrt(slews[0] * slews[-1]))
-    return {"mid": (s, _sig(math.sqrt(loads[0] * loads[-1]))), "max_load": (s, loads[-1])}
 
 
 @dataclass

@@ -25,10 +25,22 @@ order unless the reference is tied with it.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
+
+from ..benches import timing
 
 TIE = 1e-4          # relative: orders this close to the least-leaky one are a tie
 POINTS = ("mid", "max_load")    # the stated points: the grid's middle, and its largest load
+
+
+def stated_points(slews=None, loads=None) -> dict[str, tuple[float, float]]:
+    """The points (input slew s, load F) where the delay cost is stated, 4 digits: the grid's
+    middle (geometric, off the grid: OpenSTA interpolates) and its largest load at the
+    middle slew."""
+    slews, loads = list(slews or timing.SLEWS), list(loads or timing.LOADS)
+    s = float(f"{math.sqrt(slews[0] * slews[-1]):.4g}")
+    return {"mid": (s, float(f"{math.sqrt(loads[0] * loads[-1]):.4g}")), "max_load": (s, loads[-1])}
 
 
 @dataclass
@@ -44,10 +56,11 @@ class OrderResult:
         return sum(weights[st] * self.leakage[st] for st in weights)
 
     def worst_delay(self, point: str) -> float:
-        """The largest delay of any arc at `point`, and which: (s, arc)."""
+        """The largest delay (s) of any arc at `point`."""
         return max(self.delays[point].values())
 
     def worst_arc(self, point: str) -> str:
+        """The arc with the largest delay at `point`."""
         d = self.delays[point]
         return max(d, key=d.get)
 

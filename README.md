@@ -21,7 +21,7 @@ checks the numbers against direct full-library runs, and writes `out/family/find
 cores (17 for the characterisation, 11 for the direct checks); a progress line of decks and
 cells done, a line per step, one answer line per cell and corner.  Run again with nothing
 changed it reads no deck: 17 s.  The second runs every check; `.ci/run` runs it with an
-empty ngspice cache and prints `UNMET.md` (CI_TIME on 2 cores, `taskset -c 0,1`).  The
+empty ngspice cache and prints `UNMET.md` (126 tests, 29 minutes on 2 cores, `taskset -c 0,1`, of which 3 for the reorder sample).  The
 figures (worst leakage error, worst delay error per arc kind, kit median error, the bench
 against its tight-step reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
 

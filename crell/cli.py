@@ -18,23 +18,19 @@ from .errors import CrellError
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="crell", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    ch = sub.add_parser("char", help="characterise cells into one Liberty file per cell and corner")
-    ch.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
-    ch.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
-    ch.add_argument("--temp", type=float, action="append", help="temperature in C (repeatable; default 25)")
+    cells = argparse.ArgumentParser(add_help=False)        # what every command reads
+    cells.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
+    cells.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
+    runs = argparse.ArgumentParser(add_help=False)         # what every command that runs ngspice takes
+    runs.add_argument("--temp", type=float, action="append", help="temperature in C (repeatable; default 25)")
+    runs.add_argument("-j", "--jobs", type=int, default=1, help="ngspice worker processes")
+    ch = sub.add_parser("char", parents=[cells, runs], help="characterise cells into one Liberty file per cell and corner")
     ch.add_argument("--out", type=Path, required=True, help="output folder")
-    ch.add_argument("-j", "--jobs", type=int, default=1, help="ngspice worker processes")
-    od = sub.add_parser("orders", help="write one netlist per legal stack order of each cell")
-    od.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
-    od.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
+    od = sub.add_parser("orders", parents=[cells], help="write one netlist per legal stack order of each cell")
     od.add_argument("--out", type=Path, required=True, help="output folder: one <order>.spice per order")
-    ro = sub.add_parser("reorder", help="which stack order to build: every order characterised, ranked by "
-                                        "leakage, with its delay cost in OpenSTA")
-    ro.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
-    ro.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
-    ro.add_argument("--temp", type=float, action="append", help="temperature in C (repeatable; default 25)")
+    ro = sub.add_parser("reorder", parents=[cells, runs], help="which stack order to build: every order "
+                        "characterised, ranked by leakage, with its delay cost in OpenSTA")
     ro.add_argument("--out", type=Path, required=True, help="output folder: orders/, liberty/, findings.md/.json, plots")
-    ro.add_argument("-j", "--jobs", type=int, default=1, help="ngspice worker processes")
     ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
                                                     "'WHEN P' lines (default: every state equally likely)")
     args = ap.parse_args(argv)
@@ -45,15 +41,20 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
 
+def _read_cells(args, kit) -> list:
+    from .char import load_cells
+    if args.cell and len(args.cell) != len(args.netlists):
+        raise CrellError("--cell must be given once per netlist")
+    return load_cells(kit, args.netlists, args.cell)
+
+
 def _char(args) -> int:
     from .benches.ngspice import RunStats
-    from .char import characterise_corners, load_cells, write_cell_libraries
+    from .char import characterise_corners, write_cell_libraries
     from .corner import Corner
     from .kit import find_kit
     kit = find_kit()
-    if args.cell and len(args.cell) != len(args.netlists):
-        raise CrellError("--cell must be given once per netlist")
-    cells = load_cells(kit, args.netlists, args.cell)
+    cells = _read_cells(args, kit)
     temps, stats, t0 = args.temp or [25.0], RunStats(), time.monotonic()
     corners = [Corner("tt", 1.8, t) for t in temps]
     got = characterise_corners(kit, cells, corners, args.jobs, stats=stats, progress=Progress(len(corners)))
@@ -83,12 +84,9 @@ class Progress:
 
 
 def _orders(args) -> int:
-    from .char import load_cells
     from .kit import find_kit
     from .orders.write import write_orders
-    if args.cell and len(args.cell) != len(args.netlists):
-        raise CrellError("--cell must be given once per netlist")
-    cells = load_cells(find_kit(), args.netlists, args.cell)
+    cells = _read_cells(args, find_kit())
     written = write_orders(cells, args.out)
     for o, _ in written:
         print(o.summary())
@@ -98,16 +96,13 @@ def _orders(args) -> int:
 
 def _reorder(args) -> int:
     from .benches.ngspice import RunStats
-    from .char import load_cells
     from .kit import find_kit
     from .reorder import reorder, write_groups
     from .reports.findings import pct
     from .states.prob import read_state_prob, uniform
     kit = find_kit()
-    if args.cell and len(args.cell) != len(args.netlists):
-        raise CrellError("--cell must be given once per netlist")
     state_prob = read_state_prob(args.state_prob) if args.state_prob else uniform()
-    refs = load_cells(kit, args.netlists, args.cell)
+    refs = _read_cells(args, kit)
     for r in refs:                      # every probability is there before any ngspice run
         state_prob.weights(r.inputs, r.name)
     writable(args.out)

@@ -5,7 +5,7 @@
   state its own .op with the FULL kit library, read here.  Each order's mean, weighted by
   the probabilities the caller gives (computed here, not by crell.states.prob), must agree
   with the findings' mean, and the findings' least-leaky order must be the direct minimum
-  (within the tie the findings allow, crell.orders.rank.TIE); the savings are recomputed
+  (within TIE, the tie the findings allow); the savings are recomputed
   from the direct means.  So a netlist under another order's name, or a wrong weighting,
   fails on that cell.
 - The delay cost: every order's worst arc delay, and every arc delay of the reference and
@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..benches.ngspice import pool_map, run
+from ..benches.ngspice import keep_failed, pool_map, run
 from ..corner import Corner
 from ..errors import CrellError
 from ..kit import Kit
@@ -115,29 +115,36 @@ class CostRow:
         return abs(self.findings - self.table) <= COST_ABS
 
 
+def _when(inputs: list[str], bits: str) -> str:
+    """'!A&B' for inputs A B and bits '01' (written here, not by crell.states)."""
+    return "&".join(p if b == "1" else f"!{p}" for p, b in zip(inputs, bits))
+
+
+def _all_bits(n: int) -> list[str]:
+    return ["".join(b) for b in itertools.product("01", repeat=n)]
+
+
 def state_weights(inputs: list[str], p_one: dict[str, float] | None) -> dict[str, float]:
     """{'when' string: probability}: uniform, or independent inputs with P(pin = 1)."""
-    out = {}
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
-        text = "&".join(p if b else f"!{p}" for p, b in zip(inputs, bits))
-        out[text] = (0.5 ** len(inputs) if p_one is None
-                     else math.prod(p_one[p] if b else 1 - p_one[p] for p, b in zip(inputs, bits)))
-    return out
+    return {_when(inputs, bits): (0.5 ** len(inputs) if p_one is None else
+                                  math.prod(p_one[p] if b == "1" else 1 - p_one[p] for p, b in zip(inputs, bits)))
+            for bits in _all_bits(len(inputs))}
 
 
 def _direct_states(job) -> dict[str, float]:
     """{state bits: W} from one full-library deck of every state, read here."""
     kit, cell, corner = job
-    states = ["".join(b) for b in itertools.product("01", repeat=len(cell.inputs))]
+    states = _all_bits(len(cell.inputs))
     r = run(direct_deck(kit, cell, corner, states), f"{cell.name} reorder check {corner.name}", check=False)
     out = {}
-    blocks = dict(part.split("\n", 1) for part in r.out.split("@state ")[1:])
+    blocks = {head.strip(): text for head, _, text in (part.partition("\n") for part in r.out.split("@state ")[1:])}
     for st in states:
         text = blocks.get(st, "")
         cur = {k.lower(): float(v) for k, v in _CUR.findall(text)}
         if r.rc or len(cur) != 2 or re.search(r"error|failed|Transient op", text, re.I):
-            raise CrellError(f"{cell.name} state {st} at {corner.name}: the direct run gave no operating point; "
-                             f"deck {r.deck}")
+            # a rejected run leaves the cache; the error names the kept deck
+            raise keep_failed(r, f"{cell.name} state {st} at {corner.name} (reorder check)",
+                              "the direct run gave no operating point")
         out[st] = -corner.vdd * (cur["i(vvpwr)"] + cur["i(vvpb)"])
     return out
 
@@ -149,8 +156,7 @@ def direct_leakage(kit: Kit, netlists: dict[str, Path], corners: list[Corner], j
     got = pool_map(_direct_states, todo, jobs)
     out = {}
     for (_, cell, corner), states in zip(todo, got):
-        out[(cell.name, corner.name)] = {"&".join(p if b == "1" else f"!{p}" for p, b in zip(cell.inputs, st)): w
-                                         for st, w in states.items()}
+        out[(cell.name, corner.name)] = {_when(cell.inputs, st): w for st, w in states.items()}
     return out
 
 
@@ -159,8 +165,8 @@ def check_leakage_ranking(findings: dict, direct: dict, p_one: dict[str, float] 
     hold a StateRow for every state of every order too."""
     means, picks, savings = [], [], []
     for e in findings["cells"]:
+        w = state_weights(e["inputs"], p_one)
         for cname, c in e["corners"].items():
-            w = state_weights(e["inputs"], p_one)
             vdd = c["vdd"]
             d = {o["cell"]: sum(w[s] * v for s, v in direct[(o["cell"], cname)].items()) for o in c["orders"]}
             means += [MeanRow(o["cell"], cname, o["mean_leakage"], d[o["cell"]], vdd) for o in c["orders"]]
@@ -217,8 +223,8 @@ def check_delay_cost(findings: dict, libs: dict[tuple[str, str], Path]):
                     rows += [DelayRow(o["cell"], cname, point, k, o["delays"][point][k], got[k]) for k in sorted(got)]
             ref = table[c["reference"]]
             for point in findings["points"]:
-                cost = {n: max((t[point][k] - ref[point][k]) / abs(ref[point][k]) for k in ref[point])
-                        for n, t in table.items()}
+                cost = {n: max((tab[point][k] - ref[point][k]) / abs(ref[point][k]) for k in ref[point])
+                        for n, tab in table.items()}
                 costs.append(CostRow(e["reference"], cname, point, c["delay_cost"][point]["fraction"],
                                      cost[c["build"]]))
                 costs += [CostRow(o["cell"], cname, point, o["delay_cost"][point], cost[o["cell"]])

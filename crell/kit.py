@@ -66,6 +66,35 @@ class Kit:
             atomic_write(out, text)
         return out
 
+    def whatif_gate_tunnelling_lib(self, devices: set[str], cache: Path | None = None) -> Path:
+        """WHAT-IF, NOT THE KIT (000 Sec. 4.2): the trimmed library with BSIM4 gate tunnelling on.
+
+        The kit's cards set igcmod = igbmod = 0: no gate current at all.  Here every card of
+        `devices` gets igcmod = igbmod = 1.  Where a card sets nigc = 0 it becomes 1, and
+        nigbacc = 0 / nigbinv = 0 become 1 / 3: the BSIM4 defaults.  The gate-current model
+        divides by them (Vtm * nigc ...) and ngspice refuses a non-positive one ("Fatal: nigc = 0
+        is non-positive").  Nothing else changes: the kit's dlcig = 0 keeps the edge
+        (gate-source/drain overlap) tunnelling Igs, Igd at 0.  Written at run time into the
+        cache folder, never into the repo; its first line says what it is."""
+        self.trimmed_lib(devices, cache)            # refuses an unknown device
+        text = _trimmed_text(self, _fet_blocks(self.models_fet), sorted(devices))
+        cards = len(re.findall(r"^\.model\s", text, re.M | re.I))
+        zero = r"\s*=\s*0(?=\s|$)"
+        for name, to, every in (("igcmod", 1, True), ("igbmod", 1, True), ("nigc", 1, False),
+                                ("nigbacc", 1, False), ("nigbinv", 3, False)):
+            text, n = re.subn(rf"\b{name}{zero}", f"{name} = {to}", text, flags=re.I | re.M)
+            if every and n != cards:
+                raise CrellError(f"{self.models_fet}: {n} of {cards} model cards of {', '.join(sorted(devices))} "
+                                 f"set {name} = 0; the what-if expects the kit's gate tunnelling off in every card")
+        text = (f"* WHAT-IF, NOT THE KIT: {self.name} {self.corner} models with BSIM4 gate tunnelling switched on "
+                f"(igcmod = igbmod = 1; nigc, nigbacc, nigbinv = 0 set to the BSIM4 defaults 1, 1, 3); "
+                f"the kit's own cards have igcmod = igbmod = 0\n" + text)
+        key = hashlib.sha256(text.encode()).hexdigest()[:16]
+        out = (cache or cache_dir()) / "models" / f"whatif_gate_tunnelling_{self.corner}_{key}.spice"
+        if not out.exists():
+            atomic_write(out, text)
+        return out
+
 
 def find_kit(name: str = "sky130A") -> Kit:
     root = os.environ.get("PDK_ROOT")

@@ -5,7 +5,10 @@ orders`), characterise them all at every corner (leakage in every input state, N
 every arc: crell.char, one pool over every deck), write their Liberty, ask OpenSTA for
 every arc's delay at the stated points (report_dcalc, crell/sta/dcalc.tcl), rank the
 orders (crell.orders.rank), prove the numbers the ranking rests on against direct
-full-library runs (crell.checks), and write the findings (crell.reports.findings).
+full-library runs (crell.checks), explain them (why an order leaks less: every device's
+steady state from the device bench, the paper's rules and the kit's own scored against every
+order, the switch-over count n measured on the kit: crell.orders.score,
+crell.benches.switchover), and write the findings (crell.reports.findings).
 
 OUT/orders/<order>.spice     every order's netlist
 OUT/liberty/<order>__<corner>.lib
@@ -21,8 +24,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .benches.ngspice import RunStats
-from .char import characterise_corners, load_cells, write_cell_libraries
+from .benches import switchover
+from .benches.devices import measure_devices_run
+from .benches.leakage import SIDES_ABS
+from .benches.ngspice import RunStats, pool_map
+from .char import characterise_corners, load_cells, models_line, write_cell_libraries
 from .checks.leakage import check_leakage
 from .checks.timing import check_timing
 from .corner import Corner
@@ -30,6 +36,7 @@ from .errors import CrellError
 from .kit import Kit
 from .liberty.header import kit_header, units
 from .netlist.parse import Cell
+from .orders import score
 from .orders.rank import OrderResult, Ranking, arc_key, stated_points
 from .orders.write import write_orders
 from .sta.driver import dcalc
@@ -99,7 +106,9 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
                                                               grid=grid, jobs=jobs)]
         say(f"crell: checked at {corner.name}: every state's leakage and every arc at the stated points against "
             f"direct full-library ngspice runs, {lap()}")
-    findings = write_findings(out, groups, corners, rankings, checks, points, state_prob)
+    why = explain(kit, groups, by_name, corners, rankings, jobs)
+    say(f"crell: every device's steady state in every state of every order, the rules scored and n measured, {lap()}")
+    findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why)
     say(f"crell: findings and plots written, {lap()}")
     bad = [f"{r.cell} state {r.state} at {c.name}: Liberty {r.liberty:.6g} W, direct {r.direct:.6g} W"
            for c, r in checks["leakage"] if not r.ok]
@@ -110,3 +119,48 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
         raise CrellError(f"{len(bad)} value(s) outside their check bound (findings written to {out}): "
                          + "; ".join(bad[:5]))
     return findings
+
+
+SAME_OP = 1e-4      # the device bench's supply current against the leakage bench's (the same .op)
+
+
+def _devices(task):
+    """Pool job: one order's device operating points in every state at one corner."""
+    cell, corner, models = task
+    return measure_devices_run(cell, corner, models)[0]
+
+
+def explain(kit: Kit, groups: list[Group], cells: dict[str, Cell], corners: list[Corner],
+            rankings: dict[tuple[str, str], Ranking], jobs: int) -> dict:
+    """Why the orders leak as measured: the device bench on every order at every corner, the
+    switch-over count n on the kit (and on the what-if models), the rules scored per state
+    and per cell (crell.orders.score), and the kit's rule formed where the training
+    functions are among the cells."""
+    tasks = [(cells[name], c, models_line(kit, [cells[name]])) for c in corners for g in groups for name, _, _ in g.orders]
+    ops = {(t[0].name, t[1].name): got for t, got in zip(tasks, pool_map(_devices, tasks, jobs))}
+    for c in corners:       # the classified .op is the one whose leakage was ranked
+        for g in groups:
+            for o in rankings[(g.ref.name, c.name)].orders:
+                for st, w in o.leakage.items():
+                    op = ops[(o.name, c.name)][st]
+                    p = -c.vdd * (op.rails["VVPWR"] + op.rails["VVPB"])
+                    if abs(p - w) > max(SAME_OP * abs(w), SIDES_ABS * c.vdd):
+                        raise CrellError(f"{o.name} state {st} at {c.name}: the device bench draws {p:.6g} W, the "
+                                         f"leakage bench {w:.6g} W: not the same operating point")
+    devices = sorted({d.model for g in groups for d in g.ref.devices} & set(switchover.DEVICES))
+    sw = switchover.measure_switchover(kit, devices=devices, temps=[c.temp for c in corners], jobs=jobs)
+    params = {d: switchover.gate_tunnelling_params(kit, d) for d in devices}
+    out = {"switchover": sw, "gate_tunnelling": params, "corners": {}}
+    for c in corners:
+        n_kit = {s.device: s.n for s in sw if s.temp == c.temp and s.model_set == "kit"}
+        rules = score.paper_rules(n_kit) + [score.kit_rule(score.frozen_kit_rule(c.temp))]
+        cases = []
+        for g in groups:
+            rk = rankings[(g.ref.name, c.name)]
+            orders = [score.OrderStates(cells[o.name], o.reference, o.leakage, ops[(o.name, c.name)]) for o in rk.orders]
+            cases.append((score.function_of(g.ref), orders, g.ref.name))
+        formed = score.form_kit_rule(cases, c.vdd)
+        out["corners"][c.name] = {
+            "rules": rules, "n_kit": n_kit, "formed": formed, "frozen": score.frozen_kit_rule(c.temp),
+            "cells": {ref: score.score_cell(rules, orders, rankings[(ref, c.name)], c.vdd) for _, orders, ref in cases}}
+    return out

@@ -96,6 +96,18 @@ def test_findings_hold_every_order_state_and_key(sample):
     for stem in ("crell_oai21", "crell_nand3"):
         for kind in ("heatmap", "pareto"):
             assert (out / f"{kind}_{stem}.png").read_bytes()[:4] == b"\x89PNG"
+    for name in ("rule_hits.png", "switchover.png"):
+        assert (out / name).read_bytes()[:4] == b"\x89PNG"
+    # the why: every state of every cell and corner, every rule, the devices' states
+    rules = [r["name"] for r in found["why"]["rules"][CORNERS[0].name]]
+    assert rules == ["bindings", "alg3_n3", "alg3_kit", "kit"]
+    for e in found["cells"]:
+        for c in e["corners"].values():
+            w = c["why"]
+            assert set(w["states"]) == set(e["states"]) and set(w["hit_rates"]) == set(rules)
+            for s in w["states"].values():
+                assert len(s["labels"]["reference"]) == len(w["devices"]) and "none" not in s["labels"]["reference"]
+                assert set(s["rules"]) == set(rules) and s["least"] in {o["cell"] for o in c["orders"]}
 
 
 def _report(rows, what):
@@ -245,7 +257,11 @@ def _same(a, b, where):
         for i, (x, y) in enumerate(zip(a, b)):
             _same(x, y, f"{where}[{i}]")
     elif isinstance(a, float) and not isinstance(a, bool):
-        assert a == pytest.approx(b, rel=1e-4, abs=1e-6 if "fraction" in where else 0), where
+        # fractions near 0 (a saving, an excess, a split's residual) and currents at roundoff
+        # (a mechanism's growth): an absolute floor too
+        floor = 1e-6 if any(k in where for k in ("fraction", "excess", "spread", "residual")) else \
+            1e-19 if any(k in where for k in ("grew_A", "mechanisms")) else 0
+        assert a == pytest.approx(b, rel=1e-4, abs=floor), where
     else:
         assert a == b, where
 

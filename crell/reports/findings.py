@@ -18,6 +18,7 @@ from ..kit import atomic_write
 from ..netlist.topology import function
 from ..orders.rank import POINTS, TIE
 from ..states.states import all_states, when
+from . import why as why_json
 
 HIST_EDGES = [10.0 ** e for e in range(-9, 0)] + [1.0]     # relative error bins: 1e-9 .. 1
 
@@ -53,7 +54,7 @@ def check_figures(checks: dict) -> dict:
     return out
 
 
-def build(out: Path, groups, corners, rankings, checks, points, state_prob) -> dict:
+def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=None) -> dict:
     def rel(p) -> str:
         p = Path(p)
         try:
@@ -96,11 +97,13 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob) -> d
                 if o["cell"] in (rk.ref.name, rk.build.name):
                     o["delays"] = {p: {k: _r(v) for k, v in sorted(rk.by_name[o["cell"]].delays[p].items())}
                                    for p in POINTS}
+            if why:
+                c["why"] = why_json.cell_json(why["corners"][corner.name]["cells"][g.ref.name], g.ref.inputs)
             entry["corners"][corner.name] = c
         picks = {c["build"] for c in entry["corners"].values()}
         entry["same_build_at_every_corner"] = len(picks) == 1
         cells.append(entry)
-    return {
+    data = {
         "tool": "crell reorder",
         "units": {"leakage": "W", "delay": "s", "slew": "s", "load": "F", "saving": "fraction", "delay_cost": "fraction"},
         "state_probabilities": str(state_prob.path.name) if state_prob.path else "uniform",
@@ -109,6 +112,9 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob) -> d
         "checks": check_figures(checks),
         "cells": cells,
     }
+    if why:
+        data["why"] = why_json.top_json(why)
+    return data
 
 
 def dumps(obj, indent: int = 0) -> str:
@@ -125,9 +131,9 @@ def dumps(obj, indent: int = 0) -> str:
     return "[\n" + ",\n".join(f"{inner}{dumps(v, indent + 1)}" for v in obj) + f"\n{pad}]"
 
 
-def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob) -> dict:
+def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob, why=None) -> dict:
     from .plots import plot_files, write_plots
-    data = build(out, groups, corners, rankings, checks, points, state_prob)
+    data = build(out, groups, corners, rankings, checks, points, state_prob, why)
     text, path = dumps(data) + "\n", Path(out) / "findings.json"
     same = path.exists() and path.read_text() == text
     atomic_write(path, text)
@@ -261,6 +267,7 @@ def markdown(data: dict) -> str:
         rest = len(e["states"]) - len(rows)
         out += [f"The reference is the least leaky in {'every' if not rows else 'the other'} {rest} state"
                 f"{'s' if rest != 1 else ''} at every temperature." if rest else "", ""]
+    out += why_json.markdown(data, _code)
     ch = data["checks"]
     out += ["## Checks: the numbers above against direct runs", "",
             "| what | values | worst relative error | median | bound |", "|---|---|---|---|---|"]
@@ -276,6 +283,10 @@ def markdown(data: dict) -> str:
         stem = plot_stem(f, data)
         out.append(f"- `heatmap_{stem}.png`, `pareto_{stem}.png`: `{f}`: leakage per order and state "
                    f"(against the state's least-leaky order), and mean leakage against worst arc delay.")
+    if data.get("why"):
+        out += ["- `rule_hits.png`: each rule's hit rate per cell and temperature (scored states).",
+                "- `switchover.png`: 000 Fig. 10 on sky130: dISUB against dIRG per number of NCBs, per device "
+                "and temperature, kit and what-if."]
     return "\n".join(out) + "\n"
 
 

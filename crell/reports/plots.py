@@ -102,6 +102,33 @@ def errors(data: dict, path: Path) -> None:
     plt.close(fig)
 
 
+def rule_hits(data: dict, path: Path) -> None:
+    """Each rule's hit rate (scored states) per cell, one panel per temperature."""
+    from .why import RULE_ORDER
+    temps = sorted({c["temperature"] for e in data["cells"] for c in e["corners"].values()})
+    cells = [e["reference"] for e in data["cells"]]
+    fig, axes = plt.subplots(len(temps), 1, squeeze=False, figsize=(7.5, 2.2 * len(temps)))
+    width = 0.8 / len(RULE_ORDER)
+    for ax, t in zip(axes.flat, temps):
+        for i, r in enumerate(RULE_ORDER):
+            rates = []
+            for e in data["cells"]:
+                c = next(c for c in e["corners"].values() if c["temperature"] == t)
+                h = c["why"]["hit_rates"][r]
+                rates.append(100 * h["hits"] / h["scored"] if h["scored"] else np.nan)
+            ax.bar(np.arange(len(cells)) + (i - (len(RULE_ORDER) - 1) / 2) * width, rates, width, label=r, color=f"C{i}")
+        ax.set_xticks(range(len(cells)), [c.replace("crell_", "") for c in cells], rotation=40, fontsize=6)
+        ax.set_ylabel("states hit (%)", fontsize=7)
+        ax.set_ylim(0, 105)
+        ax.set_title(f"{t:g} C: hit = every order the rule allows within {100 * data['why']['hit']:.1f} % "
+                     f"of the state's least leaky", fontsize=7)
+        ax.tick_params(axis="y", labelsize=6)
+        ax.legend(fontsize=5.5, ncol=len(RULE_ORDER), loc="upper right")
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI, metadata=META)
+    plt.close(fig)
+
+
 def _figures(data: dict, out: Path):
     """(path, draw) of every plot: per function a heat map and a Pareto plot, then the errors."""
     for func in dict.fromkeys(e["function"] for e in data["cells"]):
@@ -109,6 +136,10 @@ def _figures(data: dict, out: Path):
         yield out / f"heatmap_{stem}.png", lambda p, f=func: heatmap(data, f, p)
         yield out / f"pareto_{stem}.png", lambda p, f=func: pareto(data, f, p)
     yield out / "errors.png", lambda p: errors(data, p)
+    if data.get("why"):
+        from .plot_switchover import plot_switchover
+        yield out / "rule_hits.png", lambda p: rule_hits(data, p)
+        yield out / "switchover.png", lambda p: plot_switchover(data["why"]["switchover"], p)
 
 
 def plot_files(data: dict, out: Path) -> list[Path]:

@@ -1,0 +1,23 @@
+* Crell device bench: ${cell} at ${temp} C, ${vdd} V, every input state by .op;
+* every node voltage and every device's BSIM4 operating-point currents (000 Sec. 2.1, Fig. 1)
+${models}
+* the default gmin (1e-12) adds ~1.8 pA per junction; leakage must not see it
+.option gmin=1e-18
+.temp ${temp}
+
+${subckt}
+Xdut ${pins} ${cell}
+VVPWR VPWR 0 ${vdd}
+VVPB VPB 0 ${vdd}
+VVGND VGND 0 0
+VVNB VNB 0 0
+${sources}
+
+.control
+set num_threads=1
+set numdgt=10
+* no transient-op fallback: a failed .op must fail, not report a charging transient
+${no_optran}
+${states}
+.endc
+.end

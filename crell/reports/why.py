@@ -1,0 +1,240 @@
+"""The findings' "why" part (000 Sec. 2-4 on this kit): JSON from crell.reorder.explain, and its
+Markdown from the JSON alone.
+
+JSON, per cell and corner (`why`): the devices in netlist order; per state (by `when`) whether
+it is scored, the spread over orders, the least-leaky order, the off networks' bindings, every
+device's steady state for the reference, the order to build and the state's least-leaky order,
+their off networks annotated with states, the leakage split by mechanism (A), and each rule's
+verdict (orders that follow it, hit, excess, the worst such order, its pick as text, for a miss
+the mechanism); per rule the hit rate and its pick of the order to build.  At the top: the
+rules per corner, the switch-over measurement (n), the gate-tunnelling parameters and the
+kit's rule (frozen, formed, evidence).
+"""
+from __future__ import annotations
+
+from ..orders.score import HIT, TRAINING
+from ..states.states import when
+
+RULE_ORDER = ("bindings", "alg3_n3", "alg3_kit", "kit")
+
+
+def _r(x):
+    if isinstance(x, float):
+        return float(f"{x:.6g}")
+    if isinstance(x, dict):
+        return {k: _r(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_r(v) for v in x]
+    return x
+
+
+def cell_json(scored: dict, inputs: list[str]) -> dict:
+    out = {"devices": scored["devices"], "hit_rates": _r(scored["hit_rates"]), "build_pick": _r(scored["build_pick"]),
+           "states": {}}
+    for st, s in scored["states"].items():
+        out["states"][when(inputs, st)] = _r(s)
+    return out
+
+
+def top_json(why: dict) -> dict:
+    """The parts of the findings that are not per cell."""
+    kit_rule = {}
+    for cname, c in why["corners"].items():
+        choice, evidence = c["formed"]
+        kit_rule[cname] = {
+            "frozen": {("PDN" if p == "n" else "PUN"): pl.name for p, pl in sorted(c["frozen"].items())},
+            "formed": {("PDN" if p == "n" else "PUN"): pl.name for p, pl in sorted(choice.items())},
+            "evidence": _r(evidence)}
+        kit_rule[cname]["same"] = all(kit_rule[cname]["frozen"].get(k) == v for k, v in kit_rule[cname]["formed"].items())
+    return {
+        "rules": {cname: [{"name": r.name, "what": r.what} for r in c["rules"]] for cname, c in why["corners"].items()},
+        "n_kit": {cname: c["n_kit"] for cname, c in why["corners"].items()},
+        "hit": HIT,
+        "training": list(TRAINING),
+        "kit_rule": kit_rule,
+        "switchover": [_switchover(s.to_json()) for s in why["switchover"]],
+        "gate_tunnelling": _r(why["gate_tunnelling"]),
+    }
+
+
+def _switchover(e: dict) -> dict:
+    """A switch-over entry without each stack's node voltages and devices: each order's ISUB,
+    IRG and total, and the deltas."""
+    keep = ("isub", "irg", "ifg", "junction", "gidl", "total", "v_boundary", "v_incb1")
+    rows = [{**{k: v for k, v in r.items() if k not in ("isub_order", "irg_order")},
+             **{o: {k: r[o][k] for k in keep if k in r[o]} for o in ("isub_order", "irg_order")}} for r in e["rows"]]
+    return {**e, "rows": rows}
+
+
+# ---- Markdown ------------------------------------------------------------------------------
+def _pct(f: float) -> str:
+    return f"{100 * f:.1f} %"
+
+
+def _n(n) -> str:
+    return "none (m <= 5)" if n is None else str(n)
+
+
+def _amp(x: float) -> str:
+    for unit, s in (("nA", 1e-9), ("pA", 1e-12), ("fA", 1e-15), ("aA", 1e-18)):
+        if abs(x) >= s:
+            return f"{x / s:.3g} {unit}"
+    return f"{x:.2g} A"
+
+
+def _verdict(v: dict) -> str:
+    return "hit" if v["hit"] else f"+{_pct(v['excess'])}"
+
+
+def markdown(data: dict, code) -> list[str]:
+    """The "why" sections; `code(name, ref)` shortens an order's name."""
+    w = data.get("why")
+    if not w:
+        return []
+    out = ["## Why an order leaks less (000 Sec. 2-4, on this kit)", "",
+           "Every device of every order is classified in every input state from the device bench's `.op` "
+           "(terminal voltages read from ngspice, never from logic): a terminal within VDD/3 of the device's "
+           "body rail is near it, within VDD/3 of the other rail far, and a far level within 0.05 VDD of the "
+           "rail full (else weak: passed through a conducting device).  Then 000 Fig. 1: gate off, both ends "
+           "near: S1 (LEAST); on, both near: S2 (GATE); off, one end far: S3 (SUB2 if the far end is full, "
+           "SUB1 if weak: 000 Sec. 3, Fig. 2); on, both far: S4 (LG); off, both far: S5 (RG).  A device that "
+           "fits none is flagged `none`.  Each state's leakage splits by mechanism over the off networks: "
+           "channel current into the rail (subthreshold), junction, GIDL, and gate currents (BSIM4's own "
+           "operating-point values; they sum to the cell's leakage within the bench's roundoff).",
+           "",
+           f"Rules scored, per state, against every order's measured leakage: a **hit** when every order that "
+           f"follows the rule leaks within {100 * w['hit']:.1f} % of the state's least-leaky order, else its "
+           f"**excess** (the worst such order's).  States where all orders lie within {100 * w['hit']:.1f} % "
+           f"cannot tell rules apart and are not scored.", ""]
+    first = next(iter(w["rules"].values()))
+    out += [f"- `{r['name']}`: {r['what']}" for r in first]
+    out += ["", "### The switch-over count n on sky130 (000 Sec. 4.2, Tables 9-10, Fig. 10)", "",
+            "OAI-k11..1 stacks (one CB of W/L 4 over m NCBs, one of them k parallel unit devices), k = 2..4, "
+            "m = 2..5: dISUB (what the ISUB order saves in subthreshold) against dIRG (what the IRG order saves "
+            "in reverse gate current).  n is the smallest m at which dISUB < dIRG for every k.", "",
+            "| device | T | n, kit | n, what-if | dISUB, kit (m = 2 .. 5, k = 2) | largest gate current, kit / what-if "
+            "| m from which the IRG order leaks less in total |", "|---|---|---|---|---|---|---|"]
+    sw = w["switchover"]
+    for e in sw:
+        if e["model_set"] != "kit":
+            continue
+        wi = next((x for x in sw if x["device"] == e["device"] and x["temperature"] == e["temperature"]
+                   and x["model_set"] == "whatif"), None)
+        rows = sorted((r for r in e["rows"] if r["k"] == 2), key=lambda r: r["m"])
+        out.append(f"| `{e['device'].replace('sky130_fd_pr__', '')}` | {e['temperature']:g} C | {_n(e['n'])} | "
+                   f"{_n(wi['n']) if wi else '-'} | {' / '.join(_amp(r['d_isub']) for r in rows)} | "
+                   f"{_amp(e['max_gate_current']['value']) if e['max_gate_current']['value'] else '0'} / "
+                   f"{_amp(wi['max_gate_current']['value']) if wi else '-'} | {_n(e['n_total'])} |")
+    gt = w["gate_tunnelling"]
+    out += ["", "Gate tunnelling in the kit's model cards (the bin the unit device uses):", "",
+            "| device | bin | igcmod | igbmod | toxe (m) | aigc | bigc | cigc | nigc | agidl |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for d, p in gt.items():
+        out.append(f"| `{d.replace('sky130_fd_pr__', '')}` | {p['bin']} | {p['igcmod']:g} | {p['igbmod']:g} | "
+                   f"{p['toxe']:.4g} | {p['aigc']:g} | {p['bigc']:g} | {p['cigc']:g} | {p['nigc']:g} | {p['agidl']:g} |")
+    no_gate = all(p["igcmod"] == 0 and p["igbmod"] == 0 for p in gt.values())
+    if no_gate:
+        out += ["", "**The kit has no gate tunnelling**: every card sets igcmod = igbmod = 0, so every gate current "
+                "is exactly 0, dIRG = 0 and n does not exist: Algorithm 2 sorts the NCBs for ISUB (widest on the "
+                "output side) at every m, and Algorithm 3 with the kit's n is the paper's rule with the IRG "
+                "branch never taken.  The what-if copy of the models (written at run time outside the repository, "
+                "labelled *not the kit*: igcmod = igbmod = 1, the kit's own tunnelling parameters) gives gate "
+                "currents of at most the what-if column above, orders below dISUB: n still does not exist.  What "
+                "the paper's IRG does at 32 nm, junction leakage and GIDL do here: the last column gives the m "
+                "from which the IRG order leaks less *in total*."]
+    # hit rates
+    out += ["", "### Do the rules pick the least-leaky order?", "",
+            "Per cell and temperature: hits of scored states, the mean excess over them, and the rule's pick of "
+            "the order to build (the orders that follow it in the largest share of the reference's leakage) "
+            "against the order `crell reorder` builds.", "",
+            "| cell | T | scored states | " + " | ".join(f"`{r}`" for r in RULE_ORDER) + " | build: "
+            + " / ".join(f"`{r}`" for r in RULE_ORDER) + " |",
+            "|---|---|---|" + "---|" * len(RULE_ORDER) + "---|"]
+    totals: dict = {}
+    for e in data["cells"]:
+        for c in e["corners"].values():
+            y = c["why"]
+            hr = y["hit_rates"]
+            scored = hr[RULE_ORDER[0]]["scored"]
+            cells = [f"{hr[r]['hits']}/{hr[r]['scored']} ({_pct(hr[r]['mean_excess'])})" for r in RULE_ORDER]
+            picks = " / ".join(_verdict(y["build_pick"][r]) for r in RULE_ORDER)
+            out.append(f"| {e['reference']} | {c['temperature']:g} C | {scored} of {len(e['states'])} | "
+                       + " | ".join(cells) + f" | {picks} |")
+            for r in RULE_ORDER:
+                t = totals.setdefault((c["temperature"], r), [0, 0, 0.0, 0])
+                t[0] += hr[r]["hits"]
+                t[1] += hr[r]["scored"]
+                t[2] += hr[r]["mean_excess"] * hr[r]["scored"]
+                t[3] += y["build_pick"][r]["hit"]
+    for temp in sorted({t for t, _ in totals}):
+        cells = [f"**{totals[(temp, r)][0]}/{totals[(temp, r)][1]}** "
+                 f"({_pct(totals[(temp, r)][2] / max(totals[(temp, r)][1], 1))})" for r in RULE_ORDER]
+        n_cells = sum(1 for e in data["cells"] for c in e["corners"].values() if c["temperature"] == temp)
+        out.append(f"| all | {temp:g} C | | " + " | ".join(cells) + " | "
+                   + " / ".join(f"{totals[(temp, r)][3]} of {n_cells}" for r in RULE_ORDER) + " |")
+    # the kit's rule
+    out += ["", "### The kit's rule: formed on some functions, scored on the others", "",
+            f"Formed per temperature and network polarity on `{'`, `'.join(w['training'])}` (both flavours): "
+            "the member of the family (CBs on the output or the rail side; NCBs by W/L descending, ascending "
+            "or free from the output side; CBs by Algorithm 1 or free) that hits most scored states there, then "
+            "the least mean excess; scored on the other functions.  States whose off chains are of both "
+            "polarities are left out of the forming.", "",
+            "| corner | network | chosen | training: hits (mean excess) | scored on: hits (mean excess) | paper's "
+            "placement (CBs at the output, NCBs desc, Alg. 1): training / scored on |", "|---|---|---|---|---|---|"]
+    for cname, k in w["kit_rule"].items():
+        for net, ev in k["evidence"].items():
+            ch = next(m for m in ev["members"] if m["rule"] == ev["chosen"])
+            paper = next(m for m in ev["members"] if m["rule"] == "CBs at the output, NCBs desc, CBs alg1")
+            f = lambda m, s: f"{m[s]['hits']}/{m[s]['scored']} ({_pct(m[s]['mean_excess'])})"
+            out.append(f"| {cname} | {net} | {ev['chosen']} | {f(ch, 'training')} | {f(ch, 'scored_on')} | "
+                       f"{f(paper, 'training')} / {f(paper, 'scored_on')} |")
+        if not k["same"]:
+            out.append(f"| {cname} | | **formed here {k['formed']} differs from the frozen rule {k['frozen']}** | | | |")
+    # the verdict per cell
+    out += ["", "### Per function and flavour: do the paper's rules pick the order to build, and why", ""]
+    for e in data["cells"]:
+        ref = e["reference"]
+        lines = []
+        for c in e["corners"].values():
+            y = c["why"]
+            bp = y["build_pick"]["alg3_kit"]
+            misses = [s["rules"]["alg3_kit"]["miss"]["mechanism"] for s in y["states"].values()
+                      if s["scored"] and not s["rules"]["alg3_kit"]["hit"]]
+            mech = max(set(misses), key=misses.count) if misses else None
+            hr = y["hit_rates"]["alg3_kit"]
+            lines.append(f"{c['temperature']:g} C: Algorithm 3 {'picks' if bp['hit'] else 'does not pick'} the order "
+                         f"to build" + ("" if bp["hit"] else f" (its pick leaks {_pct(bp['excess'])} more)")
+                         + f"; {hr['hits']} of {hr['scored']} scored states hit"
+                         + (f", the misses' growing mechanism mostly {mech} ({misses.count(mech)} of {len(misses)})"
+                            if mech else "")
+                         + f"; the kit's rule: {'picks' if y['build_pick']['kit']['hit'] else 'does not pick'} it, "
+                         f"{y['hit_rates']['kit']['hits']} of {y['hit_rates']['kit']['scored']} states.")
+        out.append(f"- **{ref}** (`{e['function']}`, {e['flavour']}): " + " ".join(lines))
+    # per state
+    out += ["", "### Per state: steady states, bindings and each rule's verdict", "",
+            "Scored states only.  The off networks' non-conducting chains as the reference stands (CB1/CB2: "
+            "conducting block of Algorithm 1's case 1 or 2, with its conducting (CT) and non-conducting (NCT) "
+            "W/L; NCB with its W/L); the off networks from the output to the rail, each device with its steady "
+            "state (LEAST, GATE, SUB1, SUB2, LG, RG), for the state's least-leaky order and the reference; what "
+            "Algorithm 3 with the kit's n and the kit's rule build (`~`: either order); the verdicts in the order "
+            + ", ".join(f"`{r}`" for r in RULE_ORDER) + "; where `alg3_kit` misses, the mechanism that grew most "
+            "from the least-leaky order to its worst order.", ""]
+    for e in data["cells"]:
+        ref = e["reference"]
+        out += [f"#### {ref}: `{e['function']}`, {e['flavour']}", "",
+                "| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts "
+                "| `alg3_kit` miss |", "|---|---|---|---|---|---|---|---|---|"]
+        for c in e["corners"].values():
+            for stw, s in c["why"]["states"].items():
+                if not s["scored"]:
+                    continue
+                v = " / ".join(_verdict(s["rules"][r]) for r in RULE_ORDER)
+                miss = s["rules"]["alg3_kit"].get("miss")
+                mtxt = (f"{miss['mechanism']} +{_amp(miss['grew_A'][miss['mechanism']])}" if miss else "")
+                least = "reference" if s["least"] == c["reference"] else f"`{code(s['least'], ref)}`"
+                bind = "; ".join(b.split(": ", 1)[1] for b in s["bindings"])
+                out.append(f"| {c['temperature']:g} C | `{stw}` | {bind} | {least}: {s['off_networks']['least']} | "
+                           f"{s['off_networks']['reference']} | {s['rules']['alg3_kit']['pick']} | "
+                           f"{s['rules']['kit']['pick']} | {v} | {mtxt} |")
+        out.append("")
+    return out
+

@@ -1,0 +1,127 @@
+"""Why an order leaks less, recomputed by fresh ngspice runs on a fixed sample and held to the
+committed report (reports/findings.json): every device's steady state, every rule's verdict
+and hit count, and the switch-over count n.  The sample is two functions the kit's rule was
+not formed on (AOI21 hvt, XOR2), every order, 25 and 125 C, from the device bench alone (its
+supply current is the leakage the report ranked: checked first); OAI21 and NAND3 are held
+to the report in tests/test_reorder.py through `crell reorder` itself."""
+import json
+
+import pytest
+
+from crell.benches import switchover
+from crell.benches.devices import measure_devices_run
+from crell.benches.ngspice import pool_map
+from crell.char import load_cells, models_line
+from crell.corner import Corner
+from crell.orders import score
+from crell.states.states import all_states, when
+
+from conftest import CASES, JOBS, ROOT, TEMPS
+
+SAMPLE = ["crell_aoi21_hvt", "crell_xor2"]
+REPORT = json.loads((ROOT / "reports" / "findings.json").read_text())
+CORNERS = [Corner("tt", 1.8, t) for t in TEMPS]
+
+
+def _devices(task):
+    cell, corner, models = task
+    return measure_devices_run(cell, corner, models)[0]
+
+
+@pytest.fixture(scope="module")
+def fresh(kit):
+    """{(reference, corner name): (committed cell entry, committed corner entry, [OrderStates])}."""
+    entries = {e["reference"]: e for e in REPORT["cells"]}
+    out, tasks = {}, []
+    for ref in SAMPLE:
+        e = entries[ref]
+        names = [o["cell"] for o in next(iter(e["corners"].values()))["orders"]]
+        cells = load_cells(kit, [CASES / "orders" / f"{n}.spice" for n in names])
+        for c in CORNERS:
+            tasks += [(cell, c, models_line(kit, [cell])) for cell in cells]
+    got = dict(zip([(t[0].name, t[1].name) for t in tasks], pool_map(_devices, tasks, JOBS)))
+    for ref in SAMPLE:
+        e = entries[ref]
+        for c in CORNERS:
+            ce = e["corners"][c.name]
+            states = all_states(e["inputs"])
+            orders = []
+            for o in ce["orders"]:
+                ops = got[(o["cell"], c.name)]
+                cell = next(t[0] for t in tasks if t[0].name == o["cell"])
+                leak = {st: -c.vdd * (ops[st].rails["VVPWR"] + ops[st].rails["VVPB"]) for st in states}
+                for st, w in zip(states, o["leakage"]):        # the .op the report ranked
+                    assert leak[st] == pytest.approx(w, rel=2e-5, abs=5e-16 * c.vdd), (o["cell"], st)
+                orders.append(score.OrderStates(cell, o["reference"], leak, ops))
+            out[(ref, c.name)] = (e, ce, orders)
+    return out
+
+
+def _rules(c: Corner):
+    n_kit = REPORT["why"]["n_kit"][c.name]
+    return score.paper_rules(n_kit) + [score.kit_rule(score.frozen_kit_rule(c.temp))]
+
+
+@pytest.mark.parametrize("ref", SAMPLE)
+@pytest.mark.parametrize("temp", TEMPS)
+def test_fresh_labels_and_verdicts_equal_the_report(fresh, ref, temp):
+    c = next(x for x in CORNERS if x.temp == temp)
+    e, ce, orders = fresh[(ref, c.name)]
+    rules = _rules(c)
+    by = {o.cell.name: o for o in orders}
+    hits = {r.name: [0, 0] for r in rules}
+    for st in all_states(e["inputs"]):
+        want = ce["why"]["states"][when(e["inputs"], st)]
+        s = score.score_state(rules, orders, st, c.vdd, explain=False)
+        assert (s.scored, s.least) == (want["scored"], want["least"]), (ref, c.name, st)
+        for who, name in (("reference", ce["reference"]), ("least", s.least)):
+            labels = score.labels(by[name], st, c.vdd)
+            assert [labels[d] for d in ce["why"]["devices"]] == want["labels"][who], (ref, c.name, st, who)
+        for r in rules:
+            got, w = s.rules[r.name], want["rules"][r.name]
+            assert (got["hit"], got["worst"], got["orders"]) == (w["hit"], w["worst"], w["orders"]), (ref, st, r.name)
+            assert got["excess"] == pytest.approx(w["excess"], abs=1e-4), (ref, st, r.name)
+            if s.scored:
+                hits[r.name][0] += got["hit"]
+                hits[r.name][1] += 1
+    for r in rules:
+        h = ce["why"]["hit_rates"][r.name]
+        assert hits[r.name] == [h["hits"], h["scored"]], (ref, c.name, r.name)
+    print(f"\nFIGURE why {ref} {c.name}: " + ", ".join(f"{r} {h[0]}/{h[1]}" for r, h in hits.items()))
+
+
+def test_a_wrong_label_or_hit_in_the_report_is_caught(fresh):
+    """Plants: one label and one verdict changed in a copy of the report must differ from the
+    fresh values (the test above compares exactly these)."""
+    e, ce, orders = fresh[("crell_xor2", CORNERS[0].name)]
+    st = next(s for s in all_states(e["inputs"]) if ce["why"]["states"][when(e["inputs"], s)]["scored"])
+    want = json.loads(json.dumps(ce["why"]["states"][when(e["inputs"], st)]))
+    labels = score.labels(next(o for o in orders if o.reference), st, CORNERS[0].vdd)
+    fresh_labels = [labels[d] for d in ce["why"]["devices"]]
+    assert fresh_labels == want["labels"]["reference"]
+    want["labels"]["reference"][0] = "SSUB1" if want["labels"]["reference"][0] != "SSUB1" else "SSUB2"
+    assert fresh_labels != want["labels"]["reference"]
+    s = score.score_state(_rules(CORNERS[0]), orders, st, CORNERS[0].vdd, explain=False)
+    want["rules"]["kit"]["hit"] = not want["rules"]["kit"]["hit"]
+    assert s.rules["kit"]["hit"] != want["rules"]["kit"]["hit"]
+
+
+def test_fresh_switchover_equals_the_report(kit):
+    """n and every dISUB / dIRG of two devices, recomputed: nfet at 25 C and the hvt pfet at
+    125 C, the kit's models and the what-if."""
+    want = {(s["device"], s["temperature"], s["model_set"]): s for s in REPORT["why"]["switchover"]}
+    got = switchover.measure_switchover(kit, devices=[switchover.NFET], temps=[25.0], jobs=JOBS) + \
+        switchover.measure_switchover(kit, devices=[switchover.PFET_HVT], temps=[125.0], jobs=JOBS)
+    for s in got:
+        w = want[(s.device, s.temp, s.model_set)]
+        assert s.n == w["n"] and s.n_total == w["n_total"], (s.device, s.temp, s.model_set)
+        for r, wr in zip(s.rows, w["rows"]):
+            assert (r.k, r.m) == (wr["k"], wr["m"])
+            for k in ("d_isub", "d_irg", "d_total"):
+                assert getattr(r, k) == pytest.approx(wr[k], rel=1e-5, abs=1e-24), (s.device, s.temp, r.k, r.m, k)
+        if s.model_set == "kit":
+            assert s.max_gate[0] == 0.0 and all(r.d_irg == 0.0 for r in s.rows)
+        else:
+            assert s.max_gate[0] > 0.0
+    print("\nFIGURE switchover: " + "; ".join(f"{s.device.split('__')[1]} {s.temp:g} C {s.model_set}: n = {s.n}"
+                                             for s in got))

@@ -153,14 +153,15 @@ def explain(kit: Kit, groups: list[Group], cells: dict[str, Cell], corners: list
     out = {"switchover": sw, "gate_tunnelling": params, "corners": {}}
     for c in corners:
         n_kit = {s.device: s.n for s in sw if s.temp == c.temp and s.model_set == "kit"}
-        rules = score.paper_rules(n_kit) + [score.kit_rule(score.frozen_kit_rule(c.temp))]
+        n_total = {s.device: s.n_total for s in sw if s.temp == c.temp and s.model_set == "kit"}
+        rules = score.paper_rules(n_kit, n_total) + [score.kit_rule(score.frozen_kit_rule(c.temp), n_total)]
         cases = []
         for g in groups:
             rk = rankings[(g.ref.name, c.name)]
             orders = [score.OrderStates(cells[o.name], o.reference, o.leakage, ops[(o.name, c.name)]) for o in rk.orders]
             cases.append((score.function_of(g.ref), orders, g.ref.name))
-        formed = score.form_kit_rule(cases, c.vdd)
+        formed = score.form_kit_rule(cases, c.vdd, n_total)
         out["corners"][c.name] = {
-            "rules": rules, "n_kit": n_kit, "formed": formed, "frozen": score.frozen_kit_rule(c.temp),
+            "rules": rules, "n_kit": n_kit, "n_total": n_total, "formed": formed, "frozen": score.frozen_kit_rule(c.temp),
             "cells": {ref: score.score_cell(rules, orders, rankings[(ref, c.name)], c.vdd) for _, orders, ref in cases}}
     return out

@@ -29,6 +29,15 @@ def kit():
         pytest.fail(f"nokit: {e}")     # the kit is part of this machine: a missing kit fails
 
 
+@pytest.fixture(scope="module")
+def fresh_cache(tmp_path_factory):
+    """An empty ngspice cache for one test module: every run in it is fresh."""
+    with pytest.MonkeyPatch.context() as mp:
+        path = tmp_path_factory.mktemp("fresh_cache")
+        mp.setenv("CRELL_CACHE", str(path))
+        yield path
+
+
 @pytest.fixture(scope="session")
 def spine_cells(kit):
     from crell.char import load_cells

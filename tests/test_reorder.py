@@ -100,7 +100,7 @@ def test_findings_hold_every_order_state_and_key(sample):
         assert (out / name).read_bytes()[:4] == b"\x89PNG"
     # the why: every state of every cell and corner, every rule, the devices' states
     rules = [r["name"] for r in found["why"]["rules"][CORNERS[0].name]]
-    assert rules == ["bindings", "alg3_n3", "alg3_kit", "kit"]
+    assert rules == ["bindings", "alg3_n3", "alg3_kit", "alg3_total", "kit"]
     for e in found["cells"]:
         for c in e["corners"].values():
             w = c["why"]

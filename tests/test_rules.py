@@ -126,7 +126,12 @@ def test_placed_family_and_sorted_text():
     assert R.sorted_text(out_desc, t, is_on) == "A-B-C"
     assert R.sorted_text(R.Rule("b", "", "bindings"), t, is_on) == "A-B~C"      # B, C either way
     assert best_orders(list(items), rail_asc, is_on) == ["CBA"]
-    assert len(R.PLACEMENTS) == 12 and len({p.name for p in R.PLACEMENTS}) == 12
+    assert len(R.PLACEMENTS) == 16 and len({p.name for p in R.PLACEMENTS}) == 16
+    # 'alg2': Algorithm 2 with the n given: m = 2 NCBs, n = 3 -> widest at the output; n = 2 -> at the rail
+    alg2 = R.Placement("output", "alg2", "alg1")
+    for n, want in ((3, "ABC"), (2, "ACB"), (R.INF, "ABC")):
+        rule = R.Rule("a", "", "placed", n=((NMOS, n),), placement=(("n", alg2),))
+        assert best_orders(list(items), rule, is_on) == [want], n
 
 
 # ---- the hit gate: 0.5 % -----------------------------------------------------------------
@@ -186,7 +191,7 @@ def test_frozen_kit_rule_is_the_one_the_family_formed():
     data = json.loads((ROOT / "reports" / "findings.json").read_text())
     for cname, k in data["why"]["kit_rule"].items():
         temp = next(c["temperature"] for e in data["cells"] for n, c in e["corners"].items() if n == cname)
-        frozen = {("PDN" if p == "n" else "PUN"): pl.name for p, pl in score.frozen_kit_rule(temp).items()}
+        frozen = {score.net_name(m): pl.name for m, pl in score.frozen_kit_rule(temp).items()}
         assert k["formed"] == frozen == k["frozen"] and k["same"], (cname, k["formed"], frozen)
         for net, ev in k["evidence"].items():
             assert ev["members"][0]["training"]["scored"] > 0 and ev["members"][0]["scored_on"]["scored"] > 0

@@ -120,16 +120,7 @@ def test_boundaries(pol, term, u, rest, below, above):
 
 # ---- 2. real .op runs of the project's cells (device bench, fresh runs) -----------------------
 @pytest.fixture(scope="module")
-def cache(tmp_path_factory):
-    """An empty ngspice cache: every run here is fresh."""
-    with pytest.MonkeyPatch.context() as mp:
-        path = tmp_path_factory.mktemp("steady_cache")
-        mp.setenv("CRELL_CACHE", str(path))
-        yield path
-
-
-@pytest.fixture(scope="module")
-def bench(kit, cache):
+def bench(kit, fresh_cache):
     got = {}
 
     def at(name, temp=25.0):
@@ -221,7 +212,7 @@ def test_oai21_table2(bench, name, kind):
 
 # ---- 3. one hand-built single-device deck per state kind -------------------------------------
 @pytest.mark.parametrize("want", list(STATE))
-def test_single_device_deck(kit, cache, want):
+def test_single_device_deck(kit, fresh_cache, want):
     (gn, dn, sn), (gp, dp, sp) = BIAS["n"][want], BIAS["p"][want]
     deck = Template((CASES / "steady_states.sp").read_text()).substitute(
         models=f".include {kit.trimmed_lib({'sky130_fd_pr__nfet_01v8', 'sky130_fd_pr__pfet_01v8'})}",

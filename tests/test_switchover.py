@@ -21,16 +21,7 @@ SAMPLE = dict(devices=(NFET,), temps=(25.0,), ks=(2,), ms=(2, 3), jobs=1)
 
 
 @pytest.fixture(scope="module")
-def cache(tmp_path_factory):
-    """An empty ngspice cache: every run here is fresh."""
-    with pytest.MonkeyPatch.context() as mp:
-        path = tmp_path_factory.mktemp("switchover_cache")
-        mp.setenv("CRELL_CACHE", str(path))
-        yield path
-
-
-@pytest.fixture(scope="module")
-def sample(kit, cache):
+def sample(kit, fresh_cache):
     got = {s.model_set: s for s in sw.measure_switchover(kit, **SAMPLE)}
     assert set(got) == {"kit", "whatif"} and all(s.cpu > 0 for s in got.values()), "runs were not fresh"
     return got
@@ -115,20 +106,20 @@ def test_planted_faults_are_caught(sample):
         sw.read_switchover(doubled, NFET, 25.0, "kit", (2,), (2, 3))
 
 
-def test_broken_deck_is_named(kit, cache):
+def test_broken_deck_is_named(kit, fresh_cache):
     # the pfet's library for nfet stacks: ngspice knows no sky130_fd_pr__nfet_01v8
     deck = sw.switchover_deck(NFET, 25.0, sw.models_line(kit, PFET, "kit"), "kit", (2,), (2,))
     with pytest.raises(CrellError) as e:
         sw.measure_deck(deck, NFET, 25.0, "kit", (2,), (2,))
     msg = str(e.value)
     assert f"switchover {NFET} 25 C models kit: k=2 m=2 order isub" in msg and "; deck " in msg, msg
-    assert (cache / "failed").is_dir() and msg.rsplit("; deck ", 1)[1].endswith("deck.sp"), msg
+    assert (fresh_cache / "failed").is_dir() and msg.rsplit("; deck ", 1)[1].endswith("deck.sp"), msg
 
 
-def test_whatif_library_is_labelled_and_outside_the_repo(kit, cache):
+def test_whatif_library_is_labelled_and_outside_the_repo(kit, fresh_cache):
     path = kit.whatif_gate_tunnelling_lib({NFET})
     text = path.read_text()
-    assert not path.resolve().is_relative_to(ROOT) and path.is_relative_to(cache), path
+    assert not path.resolve().is_relative_to(ROOT) and path.is_relative_to(fresh_cache), path
     assert text.startswith("* WHAT-IF, NOT THE KIT:"), text.splitlines()[0]
     trimmed = kit.trimmed_lib({NFET}).read_text()
     assert trimmed.startswith("* Crell trimmed model library:") and "WHAT-IF" not in trimmed
@@ -139,7 +130,7 @@ def test_whatif_library_is_labelled_and_outside_the_repo(kit, cache):
     assert body != trimmed and body.count("\n") == trimmed.count("\n")
 
 
-def test_gate_tunnelling_params(kit, cache):
+def test_gate_tunnelling_params(kit, fresh_cache):
     p = sw.gate_tunnelling_params(kit, NFET)
     assert p["bin"].startswith("nshort_model.") and p["igcmod"] == 0 and p["igbmod"] == 0, p
     assert p["toxe"] == pytest.approx(4.148e-9) and p["nigc"] == 0 and p["agidl"] == 0, p

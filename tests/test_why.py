@@ -58,8 +58,8 @@ def fresh(kit):
 
 
 def _rules(c: Corner):
-    n_kit = REPORT["why"]["n_kit"][c.name]
-    return score.paper_rules(n_kit) + [score.kit_rule(score.frozen_kit_rule(c.temp))]
+    n_kit, n_total = REPORT["why"]["n_kit"][c.name], REPORT["why"]["n_total"][c.name]
+    return score.paper_rules(n_kit, n_total) + [score.kit_rule(score.frozen_kit_rule(c.temp), n_total)]
 
 
 @pytest.mark.parametrize("ref", SAMPLE)

@@ -1,6 +1,13 @@
-"""Read Crell's Liberty back with liberty-parser (the checks read what was written, not memory)."""
+"""Read Crell's Liberty back with liberty-parser (the checks read what was written, not memory).
+
+A file read once is kept, parsed, beside the deck cache (keyed by the file's bytes and this
+reader's source), so a second `crell reorder` with nothing changed does not parse its 352
+libraries again (13 s of liberty-parser on the family)."""
 from __future__ import annotations
 
+import hashlib
+import os
+import pickle
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -10,7 +17,10 @@ from liberty.parser import parse_liberty
 from liberty.types import Group
 
 from ..errors import CrellError
+from ..kit import cache_dir
 from .header import units
+
+_SOURCE = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
 
 
 @dataclass
@@ -59,7 +69,25 @@ def read_library(path: Path) -> Library:
 @lru_cache(maxsize=1024)
 def _read(path: Path, version) -> Library:
     try:
-        lib = parse_liberty(path.read_text())
+        text = path.read_text()
+    except OSError as e:
+        raise CrellError(f"{path}: cannot read Liberty: {e.strerror}") from None
+    kept = cache_dir() / "liberty" / f"{hashlib.sha256((_SOURCE + text).encode()).hexdigest()[:24]}.pickle"
+    if kept.exists():
+        got = pickle.loads(kept.read_bytes())
+        got.path = path
+        return got
+    got = _parse(path, text)
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    tmp = kept.with_name(f".{kept.name}.{os.getpid()}")
+    tmp.write_bytes(pickle.dumps(got))
+    os.replace(tmp, kept)
+    return got
+
+
+def _parse(path: Path, text: str) -> Library:
+    try:
+        lib = parse_liberty(text)
     except Exception as e:
         raise CrellError(f"{path}: cannot parse Liberty: {e}") from None
     cells = {}

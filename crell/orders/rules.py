@@ -14,8 +14,9 @@ every such chain of every stage's off network is sorted by the rule's keys.
   and Algorithm 2 in the NCBB (m NCBs: m < n by W/L descending from the top, for ISUB;
   else ascending, for IRG), with the switch-over count n per network device.
 - `placed`: the family the kit's rule is chosen from (crell.orders.score): the CBs on the
-  output or the rail side, the NCBs by W/L descending, ascending or free from the output
-  side, the CBs by Algorithm 1 or free; chosen per network polarity.
+  output or the rail side, the NCBs by W/L descending, ascending, free, or by Algorithm 2
+  with the n given, from the output side, the CBs by Algorithm 1 or free; chosen per network
+  device (its model; a model not given falls back to its polarity's entry, 'n' or 'p').
 """
 from __future__ import annotations
 
@@ -41,21 +42,25 @@ def key_alg2(b: Block, m: int, n) -> tuple:
 class Placement:
     """One member of the `placed` family: where the CBs go and how each binding is sorted."""
     cb_side: str        # 'output' | 'rail'
-    ncb_sort: str       # 'desc' | 'asc' | 'free' (W/L from the output side)
+    ncb_sort: str       # 'desc' | 'asc' | 'free' | 'alg2' (W/L from the output side; alg2: by m and n)
     cb_sort: str        # 'alg1' | 'free'
 
     @property
     def name(self) -> str:
-        return f"CBs at the {self.cb_side}, NCBs {self.ncb_sort}, CBs {self.cb_sort}"
+        ncb = "by Algorithm 2 with the total's n" if self.ncb_sort == "alg2" else self.ncb_sort
+        return f"CBs at the {self.cb_side}, NCBs {ncb}, CBs {self.cb_sort}"
 
-    def key(self, b: Block) -> tuple:
+    def key(self, b: Block, m: int = 0, n=INF) -> tuple:
         if b.conducting:
             return (0 if self.cb_side == "output" else 1,) + (key_alg1(b) if self.cb_sort == "alg1" else ())
-        w = {"desc": -b.wl_nct, "asc": b.wl_nct, "free": 0.0}[self.ncb_sort]
+        w = key_alg2(b, m, n)[0] if self.ncb_sort == "alg2" else \
+            {"desc": -b.wl_nct, "asc": b.wl_nct, "free": 0.0}[self.ncb_sort]
         return (1 if self.cb_side == "output" else 0, w)
 
 
-PLACEMENTS = [Placement(s, q, c) for s in ("output", "rail") for q in ("desc", "asc", "free") for c in ("alg1", "free")]
+# closest to the paper's Algorithm 3 first (a tie in the forming goes to the earlier member)
+PLACEMENTS = [Placement(s, q, c) for s in ("output", "rail") for q in ("alg2", "desc", "asc", "free")
+              for c in ("alg1", "free")]
 
 
 @dataclass(frozen=True)
@@ -63,8 +68,8 @@ class Rule:
     name: str
     what: str                       # one line: what the rule does, and where it comes from
     kind: str                       # 'bindings' | 'alg3' | 'placed'
-    n: tuple = ()                   # alg3: ((device model, n or None), ...)
-    placement: tuple = ()           # placed: (('n', Placement), ('p', Placement))
+    n: tuple = ()                   # alg3, placed 'alg2': ((device model, n or None), ...)
+    placement: tuple = ()           # placed: ((device model or 'n' / 'p', Placement), ...)
 
     def n_for(self, models: set[str]):
         """The switch-over count for a network of `models` (the smallest, if several)."""
@@ -72,12 +77,20 @@ class Rule:
         finite = [got[m] for m in models if got.get(m) is not None]
         return min(finite) if finite else INF
 
+    def placed(self, polarity: str, models: set[str]) -> Placement:
+        """The member this rule uses for a network of `models`."""
+        got = dict(self.placement)
+        for k in sorted(models) + [polarity]:
+            if k in got:
+                return got[k]
+        raise KeyError(f"rule {self.name}: no placement for {', '.join(sorted(models))}")
+
     def key(self, b: Block, m: int, polarity: str, models: set[str]) -> tuple:
         if self.kind == "bindings":
             return (0,) if b.conducting else (1,)
         if self.kind == "alg3":
             return (0,) + key_alg1(b) if b.conducting else (1,) + key_alg2(b, m, self.n_for(models))
-        return dict(self.placement)[polarity].key(b)
+        return self.placed(polarity, models).key(b, m, self.n_for(models))
 
 
 def _polarity(t) -> str:
@@ -95,9 +108,17 @@ def chain_keys(rule: Rule, t, is_on) -> list[tuple[object, list[tuple]]]:
     return out
 
 
+def sorted_by(rule: Rule, blocks: list[Block], polarity: str, models: set[str]) -> bool:
+    """One chain's blocks (from the output side) in the rule's order."""
+    m = sum(1 for b in blocks if not b.conducting)
+    ks = [rule.key(b, m, polarity, models) for b in blocks]
+    return all(a <= b for a, b in zip(ks, ks[1:]))
+
+
 def follows(rule: Rule, t, is_on) -> bool:
     """Every non-conducting chain of network `t` sorted by the rule's keys."""
-    return all(all(a <= b for a, b in zip(ks, ks[1:])) for _, ks in chain_keys(rule, t, is_on))
+    pol, models = _polarity(t), {d.model for d in t.devices()}
+    return all(sorted_by(rule, blocks, pol, models) for _, blocks in chains(t, is_on))
 
 
 def sorted_text(rule: Rule, t, is_on) -> str:

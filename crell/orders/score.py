@@ -18,7 +18,7 @@ the largest share of the reference's mean leakage (state probability x the refer
 leakage in the state: the rule has no magnitudes of its own), scored against the order
 `crell reorder` builds (the least mean leakage) in the same way.
 
-The kit's rule is formed, not assumed: for each temperature and network polarity, the member
+The kit's rule is formed, not assumed: for each temperature and network device, the member
 of the `placed` family (crell.orders.rules.PLACEMENTS) that hits most states of the TRAINING
 functions (then: least mean excess); it is scored on the others.
 """
@@ -45,11 +45,15 @@ MECHANISMS = ("channel", "junction", "gidl", "gate")
 SHORT = {"SLEAST": "LEAST", "SGATE": "GATE", "SSUB1": "SUB1", "SSUB2": "SUB2", "SLG": "LG", "SRG": "RG", "none": "none"}
 
 # The kit's rule as formed on the family (reports/findings.json, `kit_rule`; tests hold the two
-# equal): per temperature and network polarity, the `placed` member chosen.  At 125 C the nfet
-# networks want the CBs at the rail, narrowest NCB at the output: n+ junction leakage at the
-# output and at nodes a CB lifts to VDD - Vth outgrows the stack's subthreshold current.
-FROZEN = {25.0: {"n": R.Placement("output", "desc", "alg1"), "p": R.Placement("output", "desc", "alg1")},
-          125.0: {"n": R.Placement("rail", "asc", "alg1"), "p": R.Placement("output", "desc", "alg1")}}
+# equal): per temperature and network device, the `placed` member chosen.  Everywhere it is
+# Algorithm 3 with Algorithm 2's n asked of the total leakage, except that at 125 C the
+# nfet_01v8 and pfet_01v8_hvt networks want their CBs at the rail: junction leakage at nodes a
+# CB lifts to a weak level outgrows what the paper's placement saves in subthreshold current
+# (the standard-threshold pfet's subthreshold current stays larger than its junctions').
+_NFET, _PFET, _PFET_HVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+_ALG3_TOTAL, _RAIL = R.Placement("output", "alg2", "alg1"), R.Placement("rail", "alg2", "alg1")
+FROZEN = {25.0: {_NFET: _ALG3_TOTAL, _PFET: _ALG3_TOTAL, _PFET_HVT: _ALG3_TOTAL},
+          125.0: {_NFET: _RAIL, _PFET: _ALG3_TOTAL, _PFET_HVT: _RAIL}}
 
 
 def frozen_kit_rule(temp: float) -> dict:
@@ -57,9 +61,11 @@ def frozen_kit_rule(temp: float) -> dict:
     return FROZEN[min(FROZEN, key=lambda t: (abs(t - temp), t))]
 
 
-def paper_rules(n_kit: dict[str, object]) -> list[R.Rule]:
-    """The paper's rules: [14]'s bindings, Algorithm 3 with the paper's n = 3 (32 nm), and
-    Algorithm 3 with n measured on this kit (`n_kit`: device model -> n or None)."""
+def paper_rules(n_kit: dict[str, object], n_total: dict[str, object]) -> list[R.Rule]:
+    """The paper's rules: [14]'s bindings, Algorithm 3 with the paper's n = 3 (32 nm),
+    Algorithm 3 with n measured on this kit (`n_kit`: device model -> n or None), and
+    Algorithm 3 with n asked of the total leakage (`n_total`: the m from which the IRG order
+    leaks less in total; crell.benches.switchover)."""
     models = sorted(n_kit)
     return [
         R.Rule("bindings", "all CBs on the output side of the NCBs ([14]; 000 Sec. 3, Algorithm 3 step 2)", "bindings"),
@@ -67,17 +73,27 @@ def paper_rules(n_kit: dict[str, object]) -> list[R.Rule]:
                n=tuple((m, 3) for m in models)),
         R.Rule("alg3_kit", "Algorithm 3 with n measured on this kit (000 Sec. 4.2, Fig. 10; crell.benches.switchover)",
                "alg3", n=tuple(sorted(n_kit.items()))),
+        R.Rule("alg3_total", "Algorithm 3, Algorithm 2's n asked of the total leakage: the m from which the IRG "
+               "order leaks less in total on this kit (junction and GIDL in IRG's place)", "alg3",
+               n=tuple(sorted(n_total.items()))),
     ]
 
 
-def kit_rule(choice: dict[str, R.Placement]) -> R.Rule:
-    return R.Rule("kit", "formed on this kit: " + "; ".join(f"{'PDN' if p == 'n' else 'PUN'}: {pl.name}"
-                                                           for p, pl in sorted(choice.items())),
-                  "placed", placement=tuple(sorted(choice.items())))
+def net_name(k: str) -> str:
+    return {"n": "PDN", "p": "PUN"}.get(k, k.replace("sky130_fd_pr__", ""))
 
 
-def placed_rules() -> list[R.Rule]:
-    return [R.Rule(f"placed {i}", pl.name, "placed", placement=(("n", pl), ("p", pl)))
+def kit_rule(choice: dict[str, R.Placement], n_total: dict[str, object]) -> R.Rule:
+    """The kit's rule from `choice` (device model -> member).  A model it was not formed on
+    falls back to its polarity's standard device (nfet_01v8, pfet_01v8)."""
+    fall = {"n": choice.get("sky130_fd_pr__nfet_01v8"), "p": choice.get("sky130_fd_pr__pfet_01v8")}
+    placement = tuple(sorted(choice.items())) + tuple((k, v) for k, v in fall.items() if v)
+    return R.Rule("kit", "formed on this kit: " + "; ".join(f"{net_name(k)}: {pl.name}" for k, pl in sorted(choice.items())),
+                  "placed", n=tuple(sorted(n_total.items())), placement=placement)
+
+
+def placed_rules(n_total: dict[str, object]) -> list[R.Rule]:
+    return [R.Rule(f"placed {i}", pl.name, "placed", n=tuple(sorted(n_total.items())), placement=(("n", pl), ("p", pl)))
             for i, pl in enumerate(R.PLACEMENTS)]
 
 
@@ -89,6 +105,21 @@ class OrderStates:
     reference: bool
     leakage: dict[str, float]
     ops: dict           # state -> crell.benches.devices.StateOp
+    networks: list = field(default_factory=list)    # the cell's networks (crell.orders.write), found once
+    _off: dict = field(default_factory=dict, repr=False)
+
+    def __post_init__(self):
+        self.networks = self.networks or networks(self.cell)
+
+    def off_chains(self, st: str, vdd: float) -> list[tuple[str, set, list]]:
+        """The non-conducting chains of the off networks in `st`: (polarity, models, blocks),
+        found once per state."""
+        if st not in self._off:
+            is_on = _is_on(self, st, vdd)
+            self._off[st] = [(n.tree.devices()[0].polarity, {d.model for d in n.tree.devices()}, blocks)
+                             for n in self.networks if not conducts(n.tree, is_on)
+                             for _, blocks in chains(n.tree, is_on)]
+        return self._off[st]
 
 
 def _is_on(o: OrderStates, st: str, vdd: float):
@@ -116,7 +147,7 @@ def mechanisms(o: OrderStates, st: str, vdd: float) -> dict[str, float]:
     op = o.ops[st]
     is_on = _is_on(o, st, vdd)
     got = dict.fromkeys(MECHANISMS, 0.0)
-    for net in networks(o.cell):
+    for net in o.networks:
         if conducts(net.tree, is_on):
             continue
         for d in net.tree.devices():
@@ -138,21 +169,20 @@ def mechanisms(o: OrderStates, st: str, vdd: float) -> dict[str, float]:
 
 
 def follows(rule: R.Rule, o: OrderStates, st: str, vdd: float) -> bool:
-    is_on = _is_on(o, st, vdd)
-    return all(conducts(n.tree, is_on) or R.follows(rule, n.tree, is_on) for n in networks(o.cell))
+    return all(R.sorted_by(rule, blocks, pol, models) for pol, models, blocks in o.off_chains(st, vdd))
 
 
 def rule_text(rule: R.Rule, o: OrderStates, st: str, vdd: float) -> str:
     """The off networks as the rule builds them in `st` (from `o`'s order, ties as '~')."""
     is_on = _is_on(o, st, vdd)
     return "; ".join(f"{n.kind} {n.stage}-{R.sorted_text(rule, n.tree, is_on)}-{n.rail}"
-                     for n in networks(o.cell) if not conducts(n.tree, is_on) and chains(n.tree, is_on))
+                     for n in o.networks if not conducts(n.tree, is_on) and chains(n.tree, is_on))
 
 
 def osn_bindings(o: OrderStates, st: str, vdd: float) -> list[str]:
     """The off networks' chains and their blocks, as they stand in order `o`."""
     is_on = _is_on(o, st, vdd)
-    return [f"{n.kind} {n.stage}: {bindings(bl)}" for n in networks(o.cell) if not conducts(n.tree, is_on)
+    return [f"{n.kind} {n.stage}: {bindings(bl)}" for n in o.networks if not conducts(n.tree, is_on)
             for _, bl in chains(n.tree, is_on)]
 
 
@@ -169,7 +199,7 @@ def annotated(o: OrderStates, st: str, vdd: float) -> str:
             s = "-".join(walk(y, True) for y in x.items)
             return f"({s})" if inner else s
         return "(" + "|".join(walk(y, True) for y in x.items) + ")"
-    return "; ".join(f"{n.kind} {n.stage}-{walk(n.tree, False)}-{n.rail}" for n in networks(o.cell)
+    return "; ".join(f"{n.kind} {n.stage}-{walk(n.tree, False)}-{n.rail}" for n in o.networks
                      if not conducts(n.tree, is_on))
 
 
@@ -258,43 +288,44 @@ def score_cell(rules: list[R.Rule], orders: list[OrderStates], rk, vdd: float) -
                               "max_excess": max(t["excess"], default=0.0)} for k, t in tally.items()}}
 
 
-def form_kit_rule(cases: list[tuple[str, list[OrderStates], float]], vdd: float) -> tuple[dict, dict]:
-    """Choose, per network polarity, the `placed` member that hits most scored states of the
-    training cases (function, orders, _), then the least mean excess.  Returns the choice
-    (polarity -> Placement) and the evidence: per polarity and member, hits / scored and
-    mean excess on the training and on the other functions."""
-    fam = placed_rules()
-    tally = defaultdict(lambda: [0, 0, 0.0])      # (polarity, member, 'training'|'scored on') -> hits, n, excess
+def form_kit_rule(cases: list[tuple[str, list[OrderStates], float]], vdd: float, n_total: dict) -> tuple[dict, dict]:
+    """Choose, per network device (model), the `placed` member that hits most scored states of
+    the training cases (function, orders, _), then the least mean excess, then the one closest
+    to the paper (PLACEMENTS' order).  Returns the choice (model -> Placement) and the
+    evidence: per model and member, hits / scored and mean excess on the training and on the
+    other functions."""
+    fam = placed_rules(n_total)
+    tally = defaultdict(lambda: [0, 0, 0.0])      # (model, member, 'training'|'scored on') -> hits, n, excess
     for func, orders, _ in cases:
         split = "training" if func in TRAINING else "scored on"
         ref = next(o for o in orders if o.reference)
         for st in ref.leakage:
             is_on = _is_on(ref, st, vdd)
-            pols = {n.tree.devices()[0].polarity for n in networks(ref.cell)
-                    if not conducts(n.tree, is_on) and chains(n.tree, is_on)}
-            if len(pols) != 1:
-                continue        # no chain to order, or off chains of both polarities
+            models = {d.model for n in ref.networks if not conducts(n.tree, is_on) and chains(n.tree, is_on)
+                      for d in n.tree.devices()}
+            if len(models) != 1:
+                continue        # no chain to order, or off chains of several devices
             s = score_state(fam, orders, st, vdd, explain=False)
             if not s.scored:
                 continue
-            pol = pols.pop()
+            model = models.pop()
             for i, r in enumerate(fam):
-                t = tally[(pol, i, split)]
+                t = tally[(model, i, split)]
                 t[0] += s.rules[r.name]["hit"]
                 t[1] += 1
                 t[2] += s.rules[r.name]["excess"]
     choice, evidence = {}, {}
-    for pol in ("n", "p"):
+    for model in sorted({k[0] for k in tally}):
         rows = []
         for i, pl in enumerate(R.PLACEMENTS):
-            tr, te = tally[(pol, i, "training")], tally[(pol, i, "scored on")]
+            tr, te = tally[(model, i, "training")], tally[(model, i, "scored on")]
             rows.append({"rule": pl.name, "training": {"hits": tr[0], "scored": tr[1], "mean_excess": tr[2] / tr[1] if tr[1] else 0.0},
                          "scored_on": {"hits": te[0], "scored": te[1], "mean_excess": te[2] / te[1] if te[1] else 0.0}})
         if not any(r["training"]["scored"] for r in rows):
             continue
         best = min(range(len(rows)), key=lambda i: (-rows[i]["training"]["hits"], rows[i]["training"]["mean_excess"], i))
-        choice[pol] = R.PLACEMENTS[best]
-        evidence["PDN" if pol == "n" else "PUN"] = {"chosen": R.PLACEMENTS[best].name, "members": rows}
+        choice[model] = R.PLACEMENTS[best]
+        evidence[net_name(model)] = {"chosen": R.PLACEMENTS[best].name, "members": rows}
     return choice, evidence
 
 

@@ -6,16 +6,17 @@ it is scored, the spread over orders, the least-leaky order, the off networks' b
 device's steady state for the reference, the order to build and the state's least-leaky order,
 their off networks annotated with states, the leakage split by mechanism (A), and each rule's
 verdict (orders that follow it, hit, excess, the worst such order, its pick as text, for a miss
-the mechanism); per rule the hit rate and its pick of the order to build.  At the top: the
+the mechanism that grew most and by how much, A); per rule the hit rate and its pick of the
+order to build.  At the top: the
 rules per corner, the switch-over measurement (n), the gate-tunnelling parameters and the
 kit's rule (frozen, formed, evidence).
 """
 from __future__ import annotations
 
-from ..orders.score import HIT, TRAINING
+from ..orders.score import HIT, TRAINING, net_name
 from ..states.states import when
 
-RULE_ORDER = ("bindings", "alg3_n3", "alg3_kit", "kit")
+RULE_ORDER = ("bindings", "alg3_n3", "alg3_kit", "alg3_total", "kit")
 
 
 def _r(x):
@@ -32,6 +33,10 @@ def cell_json(scored: dict, inputs: list[str]) -> dict:
     out = {"devices": scored["devices"], "hit_rates": _r(scored["hit_rates"]), "build_pick": _r(scored["build_pick"]),
            "states": {}}
     for st, s in scored["states"].items():
+        s = {**s, "mechanisms": {k: {m: v for m, v in x.items() if m != "residual"} for k, x in s["mechanisms"].items()},
+             "rules": {r: {**v, **({"miss": {"mechanism": v["miss"]["mechanism"],
+                                             "grew_A": v["miss"]["grew_A"][v["miss"]["mechanism"]]}} if "miss" in v else {})}
+                       for r, v in s["rules"].items()}}
         out["states"][when(inputs, st)] = _r(s)
     return out
 
@@ -42,13 +47,14 @@ def top_json(why: dict) -> dict:
     for cname, c in why["corners"].items():
         choice, evidence = c["formed"]
         kit_rule[cname] = {
-            "frozen": {("PDN" if p == "n" else "PUN"): pl.name for p, pl in sorted(c["frozen"].items())},
-            "formed": {("PDN" if p == "n" else "PUN"): pl.name for p, pl in sorted(choice.items())},
+            "frozen": {net_name(p): pl.name for p, pl in sorted(c["frozen"].items())},
+            "formed": {net_name(p): pl.name for p, pl in sorted(choice.items())},
             "evidence": _r(evidence)}
         kit_rule[cname]["same"] = all(kit_rule[cname]["frozen"].get(k) == v for k, v in kit_rule[cname]["formed"].items())
     return {
         "rules": {cname: [{"name": r.name, "what": r.what} for r in c["rules"]] for cname, c in why["corners"].items()},
         "n_kit": {cname: c["n_kit"] for cname, c in why["corners"].items()},
+        "n_total": {cname: c["n_total"] for cname, c in why["corners"].items()},
         "hit": HIT,
         "training": list(TRAINING),
         "kit_rule": kit_rule,
@@ -80,6 +86,11 @@ def _amp(x: float) -> str:
         if abs(x) >= s:
             return f"{x / s:.3g} {unit}"
     return f"{x:.2g} A"
+
+
+def _t(text: str) -> str:
+    """Text for a table cell: a parallel group's '|' escaped (GFM)."""
+    return text.replace("|", "\\|")
 
 
 def _verdict(v: dict) -> str:
@@ -173,12 +184,12 @@ def markdown(data: dict, code) -> list[str]:
                    + " / ".join(f"{totals[(temp, r)][3]} of {n_cells}" for r in RULE_ORDER) + " |")
     # the kit's rule
     out += ["", "### The kit's rule: formed on some functions, scored on the others", "",
-            f"Formed per temperature and network polarity on `{'`, `'.join(w['training'])}` (both flavours): "
-            "the member of the family (CBs on the output or the rail side; NCBs by W/L descending, ascending "
-            "or free from the output side; CBs by Algorithm 1 or free) that hits most scored states there, then "
-            "the least mean excess; scored on the other functions.  States whose off chains are of both "
-            "polarities are left out of the forming.", "",
-            "| corner | network | chosen | training: hits (mean excess) | scored on: hits (mean excess) | paper's "
+            f"Formed per temperature and network device on `{'`, `'.join(w['training'])}` (both flavours): "
+            "the member of the family (CBs on the output or the rail side; NCBs by Algorithm 2 with the total's "
+            "n, by W/L descending, ascending or free from the output side; CBs by Algorithm 1 or free) that hits "
+            "most scored states there, then the least mean excess, then the one closest to the paper; scored on "
+            "the other functions.  States whose off chains are of several devices are left out of the forming.", "",
+            "| corner | network device | chosen | training: hits (mean excess) | scored on: hits (mean excess) | paper's "
             "placement (CBs at the output, NCBs desc, Alg. 1): training / scored on |", "|---|---|---|---|---|---|"]
     for cname, k in w["kit_rule"].items():
         for net, ev in k["evidence"].items():
@@ -229,12 +240,12 @@ def markdown(data: dict, code) -> list[str]:
                     continue
                 v = " / ".join(_verdict(s["rules"][r]) for r in RULE_ORDER)
                 miss = s["rules"]["alg3_kit"].get("miss")
-                mtxt = (f"{miss['mechanism']} +{_amp(miss['grew_A'][miss['mechanism']])}" if miss else "")
+                mtxt = f"{miss['mechanism']} +{_amp(miss['grew_A'])}" if miss else ""
                 least = "reference" if s["least"] == c["reference"] else f"`{code(s['least'], ref)}`"
                 bind = "; ".join(b.split(": ", 1)[1] for b in s["bindings"])
-                out.append(f"| {c['temperature']:g} C | `{stw}` | {bind} | {least}: {s['off_networks']['least']} | "
-                           f"{s['off_networks']['reference']} | {s['rules']['alg3_kit']['pick']} | "
-                           f"{s['rules']['kit']['pick']} | {v} | {mtxt} |")
+                out.append(f"| {c['temperature']:g} C | `{stw}` | {_t(bind)} | {least}: {_t(s['off_networks']['least'])} | "
+                           f"{_t(s['off_networks']['reference'])} | {_t(s['rules']['alg3_kit']['pick'])} | "
+                           f"{_t(s['rules']['kit']['pick'])} | {v} | {mtxt} |")
         out.append("")
     return out
 

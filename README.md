@@ -18,9 +18,11 @@ legal order (176 cells, below), characterises every input state's leakage and NL
 for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
 checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
 `findings.json` and plots (committed as `reports/`; below).  Fresh: about 27 minutes on 8
-cores (17 for the characterisation, 11 for the direct checks); a progress line of decks and
+cores (17 for the characterisation, 11 for the direct checks, under 1 for the device bench
+and n); a progress line of decks and
 cells done, a line per step, one answer line per cell and corner.  Run again with nothing
-changed it reads no deck: 17 s.  The second runs every check; `.ci/run` runs it with an
+changed it reads no deck and parses no Liberty file again: 38 s on 8 cores (9 s of it the
+device bench's outputs read back for the explanation).  The second runs every check; `.ci/run` runs it with an
 empty ngspice cache and prints `UNMET.md` (126 tests, 29 minutes on 2 cores, `taskset -c 0,1`, of which 3 for the reorder sample).  The
 figures (worst leakage error, worst delay error per arc kind, kit median error, the bench
 against its tight-step reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
@@ -48,7 +50,11 @@ user's cells (each netlist is the reference order), and for each:
 4. ranks the orders (`crell/orders/rank.py`) and checks the numbers the ranking rests on
    against direct runs: every state's leakage against a direct `.op` with the full kit
    library, every arc at both points against a direct transient (5 % or 2 ps);
-5. writes `DIR/findings.json`, `DIR/findings.md` and the plots.
+5. explains it: every device's steady state in every state of every order, the block
+   bindings, the paper's rules and the kit's own scored against every order, and the
+   switch-over count n measured on the kit (below: "Why an order leaks less");
+6. writes `DIR/findings.json`, `DIR/findings.md` and the plots (`rule_hits.png`,
+   `switchover.png` among them).
 
 A wrong input is refused before any run, with a one-line error: a state-probability file's
 bad line (`p.txt:2: probability 2 is outside [0, 1]`), an input it leaves out, an output
@@ -136,6 +142,117 @@ then, independently of the run:
 - `reports/findings.md` is regenerated from `reports/findings.json` and must equal it, and
   the sample's entries in `reports/findings.json` must equal the fresh ones (names exactly,
   numbers to 1e-4).
+
+## Why an order leaks less: states, bindings, the paper's rules on this kit
+
+`crell reorder` also explains its answer (000 Sec. 2-4), from its own runs, and writes it into
+the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `why`):
+
+1. **The device bench** (`crell/benches/devices.py`, `templates/devices*.sp`) runs every order
+   in every input state (one `.op` each) and reads every node voltage and every device's BSIM4
+   operating point: channel `id`, junctions `ibd`/`ibs`, GIDL `igidl`/`igisl`, gate
+   `igs`/`igd`/`igb`/`igcs`/`igcd`.  Its supply current must equal the leakage bench's (the
+   same operating point; 1e-4 or 5e-16 A x VDD, else an error naming order, state, corner).
+2. **The five steady states** (`crell/states/steady.py`, 000 Sec. 2.1, Fig. 1), decided from
+   each device's terminal voltages, never from logic.  *Near a rail*: a terminal within VDD/3
+   of the device's body rail is near, within VDD/3 of the other rail far; a far level within
+   0.05 VDD of its rail is *full*, else *weak* (passed through a conducting device).  Gate off
+   with both ends near: S1 (LEAST); on, both near: S2 (GATE); off, one end far: S3 (SUB2 if
+   full, SUB1 if weak: 000 Sec. 3, Fig. 2); on, both far: S4 (LG); off, both far: S5 (RG).  A
+   device that fits none (a terminal between the bands, a gate at no full level, a conducting
+   device with the swing across it) is flagged `none`.  The bands sit in the gaps of the
+   family's measured levels (176 orders, every state, 25 and 125 C): an inner node between off
+   devices lies within 0.19 V of its rail, a weak level 0.20-0.47 V short of its rail, a full
+   one within 2 mV; no device of the family is `none`.
+3. **Mechanisms**: each state's leakage splits over the off networks into channel current
+   into the rail (subthreshold), junction, GIDL and gate currents; they must sum to the
+   supply current (1e-3 or 5e-16 A), else an error.
+4. **Blocks and bindings** (`crell/orders/blocks.py`, 000 Sec. 4, Figs. 6-9): in each state,
+   every non-conducting series chain of an off network; its elements are blocks, CB if a
+   path through it conducts (case 1: conducting devices only; case 2: with a non-conducting
+   one in parallel), else NCB; parallel devices of one gate state merge into one W/L.
+5. **The rules** (`crell/orders/rules.py`): `bindings` (all CBs on the output side: [14],
+   Algorithm 3 step 2); Algorithm 3 with the paper's n = 3 (`alg3_n3`), with n measured on
+   the kit (`alg3_kit`), and with Algorithm 2's n asked of the total leakage
+   (`alg3_total`); and the kit's own rule (`kit`, below).
+6. **The switch-over count n** (`crell/benches/switchover.py`, `python -m
+   crell.benches.switchover --out DIR`; 000 Sec. 4.2, Tables 9-10, Fig. 10): OAI-k11..1 stacks,
+   one CB of W/L 4 over m NCBs (one of k parallel unit devices), k = 2..4, m = 2..5, both NCB
+   orders, for `nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt` at every corner, with the kit's
+   models and with a what-if copy that switches gate tunnelling on (igcmod = igbmod = 1;
+   written at run time into the cache, its first line `WHAT-IF, NOT THE KIT`).  Every stack
+   node is checked against Kirchhoff's law from the devices' own currents.
+7. **Scoring** (`crell/orders/score.py`): per state, the orders that follow a rule against
+   the state's least-leaky order: a *hit* if every one of them leaks within 0.5 % of it,
+   else its *excess*; states where all orders lie within 0.5 % are not scored.  A miss names
+   the mechanism that grew most from the least-leaky order to the rule's worst.  Per cell, a
+   rule's pick of the order to build (the orders that follow it in the largest share of the
+   reference's mean leakage) against the order `crell reorder` builds.
+8. **The kit's rule**, formed, not assumed: per temperature and network polarity, the
+   member of a 16-rule family (CBs on the output or rail side; NCBs by Algorithm 2 with the
+   total's n, descending, ascending or free; CBs by Algorithm 1 or free) that hits most
+   scored states of NAND3, NOR3 and OAI21 (both flavours; ties to the member closest to the
+   paper), scored on AOI21, OAI311, XOR2 and AOI221.  It is frozen in
+   `crell/orders/score.py` (`FROZEN`) so `crell reorder` applies it to any cell; the family
+   run forms it again and the report says whether the two agree (CI holds them equal).
+
+**What the family shows** (`reports/findings.md`, "Why an order leaks less"):
+
+- *The kit has no gate tunnelling*: every card of `nfet_01v8`, `pfet_01v8` and
+  `pfet_01v8_hvt` sets igcmod = igbmod = 0 (toxe 4.15 / 4.23 nm; aigc 0.43, bigc 0.054,
+  cigc 0.075 carried but inert), so every gate current is exactly 0 and the paper's n does
+  not exist (dIRG = 0 < dISUB at every m = 2..5, every k, both temperatures): Algorithm 2
+  always sorts for ISUB.  Switched on in the what-if copy, the kit's own parameters give at
+  most 5.4e-19 A of gate current (3.9e-18 A in a CB), orders below dISUB (50 aA to 3.3 nA):
+  n still does not exist.  What the paper's IRG does at 32 nm, junction leakage (and the
+  hvt pfet's GIDL) do here: the m from which the IRG order leaks less *in total* is 3 for
+  `nfet_01v8` at 25 C, 2 at 125 C, 2 for `pfet_01v8_hvt`, never for `pfet_01v8`.
+- *The paper's rules* hit few states on this kit: Algorithm 3 with the kit's n hits 99 of
+  181 scored states at 25 C (mean excess 13.6 %) and 46 of 181 at 125 C (101.8 %); the
+  bindings rule of [14] 81 and 32; Algorithm 3 with the paper's n = 3, 102 and 50.  Of the
+  misses, the mechanism that grows is the junction current in almost every one (the hvt
+  pull-ups' GIDL in 22 at 25 C): an off device under a conducting block keeps its node a
+  threshold below VDD (SUB1), and that node's n+ junctions leak more than the paper's SUB1
+  saves in subthreshold current.  The junction carries a median 2 % of a state's leakage at
+  25 C but 44 % at 125 C.
+- *Per cell* Algorithm 3 still picks the order to build in 12 of 14 cells at 25 C and 9 of 14
+  at 125 C, because the state-by-state misses mostly cancel on the mean; it does not for
+  AOI21 hvt and AOI221 hvt (+50 % and +63 % at 25 C: the hvt pull-up's GIDL), and at 125 C
+  the hvt OAI21, AOI21, NAND3, OAI311 (+5 to +8 %) and AOI221 (+16 %).
+- *The kit's rule* (formed on NAND3, NOR3, OAI21; scored on AOI21, OAI311, XOR2, AOI221):
+  Algorithm 3 with Algorithm 2's n asked of the total leakage, and at 125 C the CBs of
+  `nfet_01v8` and `pfet_01v8_hvt` networks at the rail instead of the output.  On the
+  functions it was not formed on it hits 129 of 141 scored states at 125 C (Algorithm 3: 36)
+  and 76 of 141 at 25 C (Algorithm 3: 71); over the family 164 / 181 at 125 C (mean excess
+  1.0 %) and 106 / 181 at 25 C (11.1 %); it picks the order to build in 13 of 14 cells at
+  125 C (NAND3 hvt: +1.7 %) and in the same 12 of 14 at 25 C.  At 25 C the nfet stacks stay the hard case (25 of 72 scored states on the other
+  functions): subthreshold and junction currents are of one size there and no placement
+  rule of this family orders both.
+
+
+**Checked in CI** (`tests/test_steady.py`, `test_rules.py`, `test_why.py`,
+`test_switchover.py`, and the sample of `test_reorder.py`), by fresh runs:
+
+- the classifier on hand-worked cases: every state of Fig. 1 for nfet and pfet, SUB1 and
+  SUB2, every way to fit no state, each band edge 1 mV either side; NAND2 in 10 and 01 as
+  000 Fig. 2(a) works them (SLG over SUB1; SUB2 over SGATE; the pull-ups too); OAI21 Type 1
+  and Type 2 in the states of Table 2, worked by hand from the circuit; one hand-built deck
+  per state kind (a lone nfet and pfet driven into each state); drain and source swapped
+  give the same state, a pfet read as an nfet does not; no device of a NAND3 / NOR3 hvt
+  sample at 25 and 125 C fits no state, and every level keeps 0.05 VDD from the bands;
+- Algorithms 1-3 on the paper's own examples (Table 7: CBs by W/L from the top; Table 8: CBs
+  by NCT W/L from the bottom; Tables 9-10: the wide NCB on top for m = 2 < n = 3, at the rail
+  for m = 3, on top at every m with the kit's n; Fig. 7: the four on-on-off-off orders); the
+  hit gate at 0.49 %, 0.5 % and 0.51 %; the mechanism split just inside and just past its
+  limits (relative and absolute); the frozen kit rule equal to the one the family formed;
+- AOI21 hvt and XOR2 (functions the kit's rule was not formed on), every order at 25 and
+  125 C through the device bench: its leakage equals the report's, and every device's
+  steady state (reference and least-leaky order), every rule's verdict, worst order and
+  excess, and every hit count equal the committed report; a planted wrong label and a
+  flipped hit are caught; OAI21 and NAND3 (both flavours) the same through `crell reorder`;
+- n recomputed (nfet at 25 C, hvt pfet at 125 C, kit and what-if): n and every dISUB, dIRG,
+  dTotal equal the report's; the kit's gate currents exactly 0, the what-if's not; the
+  what-if library outside the repository and labelled; a broken deck named.
 
 ## Stack orders: `crell orders`
 
@@ -260,10 +377,14 @@ the kit's cells, which was most of the 17-19 % rise gap against the kit's tables
 | input states and `when` strings; state probabilities (`--state-prob`) | `crell/states/{states,prob}.py` |
 | kit discovery, trimmed model library | `crell/kit.py` |
 | benches: deck templates and measurement | `crell/benches/templates/*.sp`, `crell/benches/{leakage,timing,ngspice}.py` |
+| device bench: every device's voltages and BSIM4 currents per state | `crell/benches/devices.py`, `templates/devices*.sp` |
+| the five steady states of a device, from its voltages | `crell/states/steady.py` |
+| blocks and bindings; the paper's rules and the kit's; scoring against every order | `crell/orders/{blocks,rules,score}.py` |
+| the switch-over count n (OAI-k11..1 stacks, kit and what-if models) | `crell/benches/switchover.py`, `templates/switchover*.sp` |
 | characterisation: one pool over every deck of every corner, side-state screening | `crell/char.py` |
 | which order to build: orders, characterisation, OpenSTA, checks, findings (`crell reorder`) | `crell/reorder.py` |
 | ranking the orders: mean leakage, ties, savings, delay cost, Pareto front, per state | `crell/orders/rank.py` |
-| the findings: JSON, Markdown (from the JSON alone), plots | `crell/reports/{findings,plots}.py` |
+| the findings: JSON, Markdown (from the JSON alone), plots; their "why" part | `crell/reports/{findings,plots,why,plot_switchover}.py` |
 | the benchmark (`python -m crell.bench`) | `crell/bench.py` |
 | Liberty header, writing, reading | `crell/liberty/{header,write,read}.py` |
 | OpenSTA drivers (Tcl) | `crell/sta/*.tcl`, `crell/sta/driver.py` |

@@ -10,13 +10,18 @@ bench hold (a failed or fallen-back .op is an error naming cell, state and deck)
 """
 from __future__ import annotations
 
+import hashlib
+import os
+import pickle
 from dataclasses import dataclass
+from pathlib import Path
 
 from ..corner import Corner
 from ..netlist.parse import GROUND, POWER, Cell, Device
 from ..states.states import all_states
 from .leakage import StateError, cell_state, sources
-from .ngspice import NO_OPTRAN, Run, failure, keep_failed, printed, run, template
+from ..kit import cache_dir
+from .ngspice import NO_OPTRAN, TEMPLATES, Run, deck_path, failure, keep_failed, printed, run, template
 
 OP_VALUES = ("id", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub", "vth")
 RAILS = (POWER, GROUND, "VPB", "VNB")
@@ -116,13 +121,28 @@ def parse_devices(cell: Cell, corner: Corner, out: str, label: str) -> dict[str,
     return res
 
 
+# values a reader accepted are kept beside the deck cache, keyed by the deck and by this
+# reader's source, so a second run neither re-reads nor re-parses the outputs
+_SOURCE = hashlib.sha256(b"".join(p.read_bytes() for p in [Path(__file__)] + sorted(TEMPLATES.glob("devices*.sp"))))\
+    .hexdigest()[:16]
+
+
 def measure_devices_run(cell: Cell, corner: Corner, models: str) -> tuple[dict[str, StateOp], Run]:
-    """Every state's device operating points, with the run.  Pool-friendly."""
+    """Every state's device operating points, with the run (empty output when the values were
+    kept).  Pool-friendly."""
     label = f"devices {corner.name}"
-    r = run(devices_deck(cell, corner, models), f"{cell.name} {label}", check=False)
+    deck = devices_deck(cell, corner, models)
+    kept = cache_dir() / "values" / f"devices_{deck_path(deck).parent.name}_{_SOURCE}.pickle"
+    if kept.exists():
+        return pickle.loads(kept.read_bytes()), Run("", deck_path(deck))
+    r = run(deck, f"{cell.name} {label}", check=False)
     try:
         got = parse_devices(cell, corner, r.out, label)
     except StateError as e:
         raise keep_failed(r, e.where, e.why) from e
     r.raise_on_exit(f"{cell.name} {label}")
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    tmp = kept.with_name(f".{kept.name}.{os.getpid()}")
+    tmp.write_bytes(pickle.dumps(got))
+    os.replace(tmp, kept)
     return got, r

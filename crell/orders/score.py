@@ -5,7 +5,8 @@ Per reference cell, corner and input state:
 - every device of every order classified (crell.states.steady) from the device bench's .op
   (crell.benches.devices), and the state's leakage split by mechanism: the off networks'
   channel current into their rails (subthreshold), their junction and GIDL currents, and
-  every gate current (KCL: these sum to the cell's leakage; `residual` says how closely);
+  every gate current (KCL: these sum to the cell's leakage within SPLIT_REL or the bench's
+  SIDES_ABS, else an error: a current the split misses);
 - each rule's orders (those that follow it in the state: crell.orders.rules) against the
   least-leaky order: a hit when the rule's worst order leaks within HIT of the least, and
   its excess.  States where every order leaks within HIT of the least cannot tell rules
@@ -20,7 +21,8 @@ leakage in the state: the rule has no magnitudes of its own), scored against the
 
 The kit's rule is formed, not assumed: for each temperature and network device, the member
 of the `placed` family (crell.orders.rules.PLACEMENTS) that hits most states of the TRAINING
-functions (then: least mean excess); it is scored on the others.
+functions (then: the least mean excess, then the member closest to the paper); it is scored
+on the others.
 """
 from __future__ import annotations
 

@@ -93,6 +93,12 @@ def _t(text: str) -> str:
     return text.replace("|", "\\|")
 
 
+def _carried(m: dict) -> str:
+    """'channel 62 %, junction 38 %': the mechanisms carrying at least 5 % of a state's leakage."""
+    parts = sorted(((m[k] / m["total"], k) for k in ("channel", "junction", "gidl", "gate") if m["total"]), reverse=True)
+    return ", ".join(f"{k} {100 * f:.0f} %" for f, k in parts if f >= 0.05)
+
+
 def _verdict(v: dict) -> str:
     return "hit" if v["hit"] else f"+{_pct(v['excess'])}"
 
@@ -225,15 +231,16 @@ def markdown(data: dict, code) -> list[str]:
             "Scored states only.  The off networks' non-conducting chains as the reference stands (CB1/CB2: "
             "conducting block of Algorithm 1's case 1 or 2, with its conducting (CT) and non-conducting (NCT) "
             "W/L; NCB with its W/L); the off networks from the output to the rail, each device with its steady "
-            "state (LEAST, GATE, SUB1, SUB2, LG, RG), for the state's least-leaky order and the reference; what "
+            "state (LEAST, GATE, SUB1, SUB2, LG, RG), for the state's least-leaky order and the reference, and "
+            "the mechanisms that carry the reference's leakage (5 % or more of it); what "
             "Algorithm 3 with the kit's n and the kit's rule build (`~`: either order); the verdicts in the order "
             + ", ".join(f"`{r}`" for r in RULE_ORDER) + "; where `alg3_kit` misses, the mechanism that grew most "
             "from the least-leaky order to its worst order.", ""]
     for e in data["cells"]:
         ref = e["reference"]
         out += [f"#### {ref}: `{e['function']}`, {e['flavour']}", "",
-                "| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts "
-                "| `alg3_kit` miss |", "|---|---|---|---|---|---|---|---|---|"]
+                "| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds "
+                "| verdicts | `alg3_kit` miss |", "|---|---|---|---|---|---|---|---|---|---|"]
         for c in e["corners"].values():
             for stw, s in c["why"]["states"].items():
                 if not s["scored"]:
@@ -244,7 +251,8 @@ def markdown(data: dict, code) -> list[str]:
                 least = "reference" if s["least"] == c["reference"] else f"`{code(s['least'], ref)}`"
                 bind = "; ".join(b.split(": ", 1)[1] for b in s["bindings"])
                 out.append(f"| {c['temperature']:g} C | `{stw}` | {_t(bind)} | {least}: {_t(s['off_networks']['least'])} | "
-                           f"{_t(s['off_networks']['reference'])} | {_t(s['rules']['alg3_kit']['pick'])} | "
+                           f"{_t(s['off_networks']['reference'])} | {_carried(s['mechanisms']['reference'])} | "
+                           f"{_t(s['rules']['alg3_kit']['pick'])} | "
                            f"{_t(s['rules']['kit']['pick'])} | {v} | {mtxt} |")
         out.append("")
     return out

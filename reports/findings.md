@@ -467,439 +467,439 @@ Formed per temperature and network device on `!(A&B&C)`, `!(A|B|C)`, `!(A&(B|C))
 
 ### Per state: steady states, bindings and each rule's verdict
 
-Scored states only.  The off networks' non-conducting chains as the reference stands (CB1/CB2: conducting block of Algorithm 1's case 1 or 2, with its conducting (CT) and non-conducting (NCT) W/L; NCB with its W/L); the off networks from the output to the rail, each device with its steady state (LEAST, GATE, SUB1, SUB2, LG, RG), for the state's least-leaky order and the reference; what Algorithm 3 with the kit's n and the kit's rule build (`~`: either order); the verdicts in the order `bindings`, `alg3_n3`, `alg3_kit`, `alg3_total`, `kit`; where `alg3_kit` misses, the mechanism that grew most from the least-leaky order to its worst order.
+Scored states only.  The off networks' non-conducting chains as the reference stands (CB1/CB2: conducting block of Algorithm 1's case 1 or 2, with its conducting (CT) and non-conducting (NCT) W/L; NCB with its W/L); the off networks from the output to the rail, each device with its steady state (LEAST, GATE, SUB1, SUB2, LG, RG), for the state's least-leaky order and the reference, and the mechanisms that carry the reference's leakage (5 % or more of it); what Algorithm 3 with the kit's n and the kit's rule build (`~`: either order); the verdicts in the order `bindings`, `alg3_n3`, `alg3_kit`, `alg3_total`, `kit`; where `alg3_kit` misses, the mechanism that grew most from the least-leaky order to its worst order.
 
 #### crell_oai21: `!(A&(B|C))`, nfet_01v8 + pfet_01v8
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nBCA_pABC`: PDN Y-(B:SUB2\|C:SUB2)-A:LEAST-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | +21.3 % / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pABC`: PDN Y-(B:RG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:LG\|C:RG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:LG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A-(B\|C)-VGND | PDN Y-A-(B\|C)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nABC_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +76.8 % / +76.8 % / +76.8 % / hit / hit | junction +14.1 pA |
-| 125 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nABC_pACB`: PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +161.7 % / +161.7 % / +161.7 % / +161.7 % / hit | junction +37.9 pA |
-| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nBCA_pABC`: PDN Y-(B:SUB2\|C:SUB2)-A:GATE-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A-(B\|C)-VGND | PDN Y-(B\|C)-A-VGND | +29.5 % / +29.5 % / +29.5 % / +29.5 % / hit | junction +19 pA |
-| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `nBCA_pABC`: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nBCA_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / hit |  |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nBCA_pABC`: PDN Y-(B:SUB2\|C:SUB2)-A:LEAST-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | channel 71 %, junction 28 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | +21.3 % / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pABC`: PDN Y-(B:RG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | channel 98 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:LG\|C:RG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | channel 98 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:LG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | channel 98 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | channel 96 % | PDN Y-A-(B\|C)-VGND | PDN Y-A-(B\|C)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | channel 100 % | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nABC_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | channel 100 % | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | junction 95 %, channel 5 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +76.8 % / +76.8 % / +76.8 % / hit / hit | junction +14.1 pA |
+| 125 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nABC_pACB`: PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +161.7 % / +161.7 % / +161.7 % / +161.7 % / hit | junction +37.9 pA |
+| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nBCA_pABC`: PDN Y-(B:SUB2\|C:SUB2)-A:GATE-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | junction 67 %, channel 33 % | PDN Y-A-(B\|C)-VGND | PDN Y-(B\|C)-A-VGND | +29.5 % / +29.5 % / +29.5 % / +29.5 % / hit | junction +19 pA |
+| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `nBCA_pABC`: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | channel 100 % | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nBCA_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | channel 100 % | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / hit |  |
 
 #### crell_oai21_hvt: `!(A&(B|C))`, nfet_01v8 + pfet_01v8_hvt
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nBCA_pACB`: PDN Y-(B:SUB2\|C:SUB2)-A:LEAST-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | +21.2 % / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:RG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:LG\|C:RG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | `nBCA_pABC`: PDN Y-(B:LG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A-(B\|C)-VGND | PDN Y-A-(B\|C)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nBCA_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +76.8 % / +76.8 % / +76.8 % / hit / hit | junction +14.1 pA |
-| 125 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +161.7 % / +161.7 % / +161.7 % / +161.7 % / hit | junction +37.9 pA |
-| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nBCA_pACB`: PDN Y-(B:SUB2\|C:SUB2)-A:GATE-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A-(B\|C)-VGND | PDN Y-(B\|C)-A-VGND | +29.5 % / +29.5 % / +29.5 % / +29.5 % / hit | junction +19 pA |
-| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / +4.3 % |  |
-| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nABC_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / +4.3 % |  |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nBCA_pACB`: PDN Y-(B:SUB2\|C:SUB2)-A:LEAST-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | channel 71 %, junction 28 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | +21.2 % / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:RG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | channel 98 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | `nBCA_pACB`: PDN Y-(B:LG\|C:RG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | channel 98 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | `nBCA_pABC`: PDN Y-(B:LG\|C:LG)-A:SUB1-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | channel 98 % | PDN Y-(B\|C)-A-VGND | PDN Y-(B\|C)-A-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | channel 96 % | PDN Y-A-(B\|C)-VGND | PDN Y-A-(B\|C)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | gidl 94 %, channel 6 % | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nBCA_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | gidl 96 % | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB (B\|C) W/L 8.67] | `nABC_pACB`: PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:LEAST)-VGND | junction 95 %, channel 5 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +76.8 % / +76.8 % / +76.8 % / hit / hit | junction +14.1 pA |
+| 125 C | `!A&!B&C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | PDN Y-A:SUB2-(B:LEAST\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&!C` | CBB [CB2 (B\|C) CT 4.33 NCT 4.33] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | PDN Y-A:SUB2-(B:GATE\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +160.8 % / +160.8 % / +160.8 % / +160.8 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&C` | CBB [CB1 (B\|C) CT 8.67] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | PDN Y-A:SUB2-(B:GATE\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-(B\|C)-A-VGND | PDN Y-A-(B\|C)-VGND | +161.7 % / +161.7 % / +161.7 % / +161.7 % / hit | junction +37.9 pA |
+| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB (B\|C) W/L 8.67] | `nBCA_pACB`: PDN Y-(B:SUB2\|C:SUB2)-A:GATE-VGND | PDN Y-A:LG-(B:SUB1\|C:SUB1)-VGND | junction 67 %, channel 33 % | PDN Y-A-(B\|C)-VGND | PDN Y-(B\|C)-A-VGND | +29.5 % / +29.5 % / +29.5 % / +29.5 % / hit | junction +19 pA |
+| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:LG-C:SUB1))-VPWR | channel 87 %, junction 12 % | PUN Y-(A\|(B-C))-VPWR | PUN Y-(A\|(C-B))-VPWR | hit / hit / hit / hit / +4.3 % |  |
+| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nABC_pACB`: PUN Y-(A:SUB2\|(C:LG-B:SUB1))-VPWR | PUN Y-(A:SUB2\|(B:SUB2-C:GATE))-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|(C-B))-VPWR | PUN Y-(A\|(B-C))-VPWR | hit / hit / hit / hit / +4.3 % |  |
 
 #### crell_aoi21: `!(A|(B&C))`, nfet_01v8 + pfet_01v8
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nACB_pABC`: PDN Y-(A:SUB2\|(C:LG-B:SUB1))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(C-B))-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | reference: PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(B-C))-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A-(B\|C)-VPWR | PUN Y-A-(B\|C)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:RG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pBCA`: PUN Y-(B:RG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | `nACB_pBCA`: PUN Y-(B:SUB2\|C:SUB2)-A:LEAST-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +67.9 % / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nABC_pBCA`: PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(B-C))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
-| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | `nACB_pABC`: PDN Y-(A:SUB2\|(C:SUB2-B:GATE))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(C-B))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
-| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A-(B\|C)-VPWR | PUN Y-A-(B\|C)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | `nACB_pBCA`: PUN Y-(B:LG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:RG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pBCA`: PUN Y-(B:RG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | `nABC_pBCA`: PUN Y-(B:SUB2\|C:SUB2)-A:LEAST-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +74.0 % / hit / hit / hit / hit |  |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nACB_pABC`: PDN Y-(A:SUB2\|(C:LG-B:SUB1))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | channel 98 % | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(C-B))-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | reference: PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | channel 97 % | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(B-C))-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | channel 100 % | PUN Y-A-(B\|C)-VPWR | PUN Y-A-(B\|C)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | channel 100 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:RG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | channel 100 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pBCA`: PUN Y-(B:RG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | channel 100 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | `nACB_pBCA`: PUN Y-(B:SUB2\|C:SUB2)-A:LEAST-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | channel 98 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +67.9 % / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nABC_pBCA`: PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | channel 56 %, junction 44 % | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(B-C))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
+| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | `nACB_pABC`: PDN Y-(A:SUB2\|(C:SUB2-B:GATE))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | junction 64 %, channel 36 % | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(C-B))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
+| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | channel 100 % | PUN Y-A-(B\|C)-VPWR | PUN Y-A-(B\|C)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | `nACB_pBCA`: PUN Y-(B:LG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | channel 100 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:RG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | channel 100 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pBCA`: PUN Y-(B:RG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | channel 100 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | `nABC_pBCA`: PUN Y-(B:SUB2\|C:SUB2)-A:LEAST-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | channel 100 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +74.0 % / hit / hit / hit / hit |  |
 
 #### crell_aoi21_hvt: `!(A|(B&C))`, nfet_01v8 + pfet_01v8_hvt
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nACB_pABC`: PDN Y-(A:SUB2\|(C:LG-B:SUB1))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(C-B))-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | reference: PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(B-C))-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A-(B\|C)-VPWR | PUN Y-A-(B\|C)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +11.9 % / +11.9 % / +11.9 % / +11.9 % / +11.9 % | gidl +197 fA |
-| 25 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +11.9 % / +11.9 % / +11.9 % / +11.9 % / +11.9 % | gidl +197 fA |
-| 25 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | `nACB_pABC`: PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +99.0 % / +99.0 % / +99.0 % / hit / hit | gidl +1.5 pA |
-| 125 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nABC_pBCA`: PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(B-C))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
-| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | `nACB_pBCA`: PDN Y-(A:SUB2\|(C:SUB2-B:GATE))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(C-B))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
-| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A-(B\|C)-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / +18.3 % |  |
-| 125 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | reference: PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +4.9 % / +4.9 % / +4.9 % / +4.9 % / hit | junction +51.2 pA |
-| 125 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +4.2 % / +4.2 % / +4.2 % / +4.2 % / hit | junction +51.2 pA |
-| 125 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +4.2 % / +4.2 % / +4.2 % / +4.2 % / hit | junction +51.2 pA |
-| 125 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | reference: PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +5.7 % / +5.7 % / +5.7 % / hit / hit | junction +20.8 pA |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nACB_pABC`: PDN Y-(A:SUB2\|(C:LG-B:SUB1))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | channel 98 % | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(C-B))-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | reference: PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | channel 97 % | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(B-C))-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | gidl 69 %, channel 30 % | PUN Y-A-(B\|C)-VPWR | PUN Y-A-(B\|C)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | `nABC_pBCA`: PUN Y-(B:LG\|C:LG)-A:SUB1-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | gidl 96 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | gidl 96 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +11.9 % / +11.9 % / +11.9 % / +11.9 % / +11.9 % | gidl +197 fA |
+| 25 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | gidl 96 % | PUN Y-(B\|C)-A-VPWR | PUN Y-(B\|C)-A-VPWR | +11.9 % / +11.9 % / +11.9 % / +11.9 % / +11.9 % | gidl +197 fA |
+| 25 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | `nACB_pABC`: PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | gidl 99 % | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +99.0 % / +99.0 % / +99.0 % / hit / hit | gidl +1.5 pA |
+| 125 C | `!A&!B&C` | CBB [CB1 C CT 4.33] NCBB [NCB B W/L 4.33] | `nABC_pBCA`: PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | PDN Y-(A:SUB2\|(B:SUB2-C:GATE))-VGND | channel 56 %, junction 44 % | PDN Y-(A\|(C-B))-VGND | PDN Y-(A\|(B-C))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
+| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB C W/L 4.33] | `nACB_pBCA`: PDN Y-(A:SUB2\|(C:SUB2-B:GATE))-VGND | PDN Y-(A:SUB2\|(B:LG-C:SUB1))-VGND | junction 64 %, channel 36 % | PDN Y-(A\|(B-C))-VGND | PDN Y-(A\|(C-B))-VGND | +36.9 % / +36.9 % / +36.9 % / +36.9 % / hit | junction +19 pA |
+| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB (B\|C) W/L 13.3] | reference: PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | PUN Y-A:LG-(B:SUB1\|C:SUB1)-VPWR | channel 86 %, junction 14 % | PUN Y-A-(B\|C)-VPWR | PUN Y-(B\|C)-A-VPWR | hit / hit / hit / hit / +18.3 % |  |
+| 125 C | `A&!B&!C` | CBB [CB1 (B\|C) CT 13.3] NCBB [NCB A W/L 6.67] | reference: PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | PUN Y-A:SUB2-(B:GATE\|C:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +4.9 % / +4.9 % / +4.9 % / +4.9 % / hit | junction +51.2 pA |
+| 125 C | `A&!B&C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:GATE\|C:LEAST)-VPWR | channel 93 %, junction 6 % | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +4.2 % / +4.2 % / +4.2 % / +4.2 % / hit | junction +51.2 pA |
+| 125 C | `A&B&!C` | CBB [CB2 (B\|C) CT 6.67 NCT 6.67] NCBB [NCB A W/L 6.67] | `nACB_pABC`: PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +4.2 % / +4.2 % / +4.2 % / +4.2 % / hit | junction +51.2 pA |
+| 125 C | `A&B&C` | CBB [] NCBB [NCB A W/L 6.67; NCB (B\|C) W/L 13.3] | reference: PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | PUN Y-A:SUB2-(B:LEAST\|C:LEAST)-VPWR | channel 58 %, junction 41 % | PUN Y-(B\|C)-A-VPWR | PUN Y-A-(B\|C)-VPWR | +5.7 % / +5.7 % / +5.7 % / hit / hit | junction +20.8 pA |
 
 #### crell_nand3: `!(A&B&C)`, nfet_01v8 + pfet_01v8
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +12.2 % / hit / +7.0 % / hit / hit | junction +640 aA |
-| 25 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | PDN Y-C-A~B-VGND | PDN Y-C-A~B-VGND | +34.3 % / +34.3 % / +34.3 % / +34.3 % / +34.3 % | junction +1.85 fA |
-| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nCAB`: PDN Y-C:SUB2-A:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | PDN Y-B-C-A-VGND | PDN Y-B-C-A-VGND | +41.3 % / +20.6 % / +20.6 % / +20.6 % / +20.6 % | junction +1.32 fA |
-| 25 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | `nBAC`: PDN Y-B:LG-A:SUB1-C:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | PDN Y-C-B-A-VGND | PDN Y-C-B-A-VGND | +2.7 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
-| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nCBA`: PDN Y-C:SUB2-B:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | PDN Y-A-C-B-VGND | PDN Y-A-C-B-VGND | +41.4 % / +20.7 % / +20.7 % / +20.7 % / +20.7 % | junction +1.32 fA |
-| 25 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | reference: PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-C-A-B-VGND | PDN Y-C-A-B-VGND | +2.7 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
-| 25 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nBAC`: PDN Y-B:LG-A:LG-C:SUB1-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | PDN Y-A~B-C-VGND | PDN Y-A~B-C-VGND | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +37.6 % / hit / +37.6 % / hit / hit | junction +6.36 pA |
-| 125 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +148.8 % / +148.8 % / +148.8 % / +148.8 % / hit | junction +25.3 pA |
-| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nACB`: PDN Y-A:SUB2-C:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | PDN Y-B-C-A-VGND | PDN Y-A-C-B-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
-| 125 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | `nACB`: PDN Y-A:SUB2-C:GATE-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | PDN Y-C-B-A-VGND | PDN Y-A-C-B-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
-| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nBCA`: PDN Y-B:SUB2-C:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | PDN Y-A-C-B-VGND | PDN Y-B-C-A-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
-| 125 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | `nBCA`: PDN Y-B:SUB2-C:GATE-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-C-A-B-VGND | PDN Y-B-C-A-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
-| 125 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nCAB`: PDN Y-C:SUB2-A:GATE-B:GATE-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | PDN Y-A~B-C-VGND | PDN Y-C-A~B-VGND | +104.8 % / +104.8 % / +104.8 % / +104.8 % / hit | junction +37.9 pA |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | junction 57 %, channel 42 % | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +12.2 % / hit / +7.0 % / hit / hit | junction +640 aA |
+| 25 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | channel 62 %, junction 36 % | PDN Y-C-A~B-VGND | PDN Y-C-A~B-VGND | +34.3 % / +34.3 % / +34.3 % / +34.3 % / +34.3 % | junction +1.85 fA |
+| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nCAB`: PDN Y-C:SUB2-A:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | channel 62 %, junction 37 % | PDN Y-B-C-A-VGND | PDN Y-B-C-A-VGND | +41.3 % / +20.6 % / +20.6 % / +20.6 % / +20.6 % | junction +1.32 fA |
+| 25 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | `nBAC`: PDN Y-B:LG-A:SUB1-C:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | channel 98 % | PDN Y-C-B-A-VGND | PDN Y-C-B-A-VGND | +2.7 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
+| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nCBA`: PDN Y-C:SUB2-B:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | channel 60 %, junction 40 % | PDN Y-A-C-B-VGND | PDN Y-A-C-B-VGND | +41.4 % / +20.7 % / +20.7 % / +20.7 % / +20.7 % | junction +1.32 fA |
+| 25 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | reference: PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | channel 94 %, junction 6 % | PDN Y-C-A-B-VGND | PDN Y-C-A-B-VGND | +2.7 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
+| 25 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nBAC`: PDN Y-B:LG-A:LG-C:SUB1-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | channel 94 %, junction 6 % | PDN Y-A~B-C-VGND | PDN Y-A~B-C-VGND | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | junction 100 % | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +37.6 % / hit / +37.6 % / hit / hit | junction +6.36 pA |
+| 125 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | junction 96 % | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +148.8 % / +148.8 % / +148.8 % / +148.8 % / hit | junction +25.3 pA |
+| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nACB`: PDN Y-A:SUB2-C:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | junction 97 % | PDN Y-B-C-A-VGND | PDN Y-A-C-B-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
+| 125 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | `nACB`: PDN Y-A:SUB2-C:GATE-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | channel 56 %, junction 44 % | PDN Y-C-B-A-VGND | PDN Y-A-C-B-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
+| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nBCA`: PDN Y-B:SUB2-C:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | junction 98 % | PDN Y-A-C-B-VGND | PDN Y-B-C-A-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
+| 125 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | `nBCA`: PDN Y-B:SUB2-C:GATE-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | junction 75 %, channel 25 % | PDN Y-C-A-B-VGND | PDN Y-B-C-A-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
+| 125 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nCAB`: PDN Y-C:SUB2-A:GATE-B:GATE-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | junction 79 %, channel 21 % | PDN Y-A~B-C-VGND | PDN Y-C-A~B-VGND | +104.8 % / +104.8 % / +104.8 % / +104.8 % / hit | junction +37.9 pA |
 
 #### crell_nand3_hvt: `!(A&B&C)`, nfet_01v8 + pfet_01v8_hvt
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +12.2 % / hit / +7.3 % / hit / hit | junction +640 aA |
-| 25 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | PDN Y-C-A~B-VGND | PDN Y-C-A~B-VGND | +34.1 % / +34.1 % / +34.1 % / +34.1 % / +34.1 % | junction +1.85 fA |
-| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nCAB`: PDN Y-C:SUB2-A:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | PDN Y-B-C-A-VGND | PDN Y-B-C-A-VGND | +41.5 % / +20.7 % / +20.7 % / +20.7 % / +20.7 % | junction +1.32 fA |
-| 25 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | `nBAC`: PDN Y-B:LG-A:SUB1-C:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | PDN Y-C-B-A-VGND | PDN Y-C-B-A-VGND | +2.6 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
-| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nCBA`: PDN Y-C:SUB2-B:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | PDN Y-A-C-B-VGND | PDN Y-A-C-B-VGND | +41.3 % / +20.5 % / +20.5 % / +20.5 % / +20.5 % | junction +1.32 fA |
-| 25 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | reference: PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-C-A-B-VGND | PDN Y-C-A-B-VGND | +2.6 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
-| 25 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nBAC`: PDN Y-B:LG-A:LG-C:SUB1-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | PDN Y-A~B-C-VGND | PDN Y-A~B-C-VGND | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | reference: PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +37.6 % / hit / +37.6 % / hit / hit | junction +6.36 pA |
-| 125 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | reference: PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +148.8 % / +148.8 % / +148.8 % / +148.8 % / hit | junction +25.3 pA |
-| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nACB`: PDN Y-A:SUB2-C:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | PDN Y-B-C-A-VGND | PDN Y-A-C-B-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
-| 125 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-B:GATE-C:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | PDN Y-C-B-A-VGND | PDN Y-A-C-B-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
-| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nBCA`: PDN Y-B:SUB2-C:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | PDN Y-A-C-B-VGND | PDN Y-B-C-A-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
-| 125 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | `nBCA`: PDN Y-B:SUB2-C:GATE-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-C-A-B-VGND | PDN Y-B-C-A-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
-| 125 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nCBA`: PDN Y-C:SUB2-B:GATE-A:GATE-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | PDN Y-A~B-C-VGND | PDN Y-C-A~B-VGND | +104.8 % / +104.8 % / +104.8 % / +104.8 % / hit | junction +37.9 pA |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | junction 57 %, channel 42 % | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +12.2 % / hit / +7.3 % / hit / hit | junction +640 aA |
+| 25 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | `nBAC`: PDN Y-B:SUB2-A:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | channel 62 %, junction 37 % | PDN Y-C-A~B-VGND | PDN Y-C-A~B-VGND | +34.1 % / +34.1 % / +34.1 % / +34.1 % / +34.1 % | junction +1.85 fA |
+| 25 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nCAB`: PDN Y-C:SUB2-A:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | channel 62 %, junction 37 % | PDN Y-B-C-A-VGND | PDN Y-B-C-A-VGND | +41.5 % / +20.7 % / +20.7 % / +20.7 % / +20.7 % | junction +1.32 fA |
+| 25 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | `nBAC`: PDN Y-B:LG-A:SUB1-C:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | channel 98 % | PDN Y-C-B-A-VGND | PDN Y-C-B-A-VGND | +2.6 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
+| 25 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nCBA`: PDN Y-C:SUB2-B:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | channel 60 %, junction 40 % | PDN Y-A-C-B-VGND | PDN Y-A-C-B-VGND | +41.3 % / +20.5 % / +20.5 % / +20.5 % / +20.5 % | junction +1.32 fA |
+| 25 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | reference: PDN Y-A:LG-B:SUB1-C:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | channel 94 %, junction 6 % | PDN Y-C-A-B-VGND | PDN Y-C-A-B-VGND | +2.6 % / +2.2 % / +2.2 % / +2.2 % / +2.2 % | junction +1.88 fA |
+| 25 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nBAC`: PDN Y-B:LG-A:LG-C:SUB1-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | channel 94 %, junction 6 % | PDN Y-A~B-C-VGND | PDN Y-A~B-C-VGND | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&!C` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33; NCB C W/L 6.67] | reference: PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | PDN Y-A:SUB2-B:LEAST-C:LEAST-VGND | junction 100 % | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +37.6 % / hit / +37.6 % / hit / hit | junction +6.36 pA |
+| 125 C | `!A&!B&C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 4.33; NCB B W/L 4.33] | reference: PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | PDN Y-A:SUB2-B:LEAST-C:GATE-VGND | junction 96 % | PDN Y-C-A~B-VGND | PDN Y-A~B-C-VGND | +148.8 % / +148.8 % / +148.8 % / +148.8 % / hit | junction +25.3 pA |
+| 125 C | `!A&B&!C` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33; NCB C W/L 6.67] | `nACB`: PDN Y-A:SUB2-C:LEAST-B:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:LEAST-VGND | junction 97 % | PDN Y-B-C-A-VGND | PDN Y-A-C-B-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
+| 125 C | `!A&B&C` | CBB [CB1 B CT 4.33; CB1 C CT 6.67] NCBB [NCB A W/L 4.33] | reference: PDN Y-A:SUB2-B:GATE-C:GATE-VGND | PDN Y-A:SUB2-B:GATE-C:GATE-VGND | channel 56 %, junction 44 % | PDN Y-C-B-A-VGND | PDN Y-A-C-B-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
+| 125 C | `A&!B&!C` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33; NCB C W/L 6.67] | `nBCA`: PDN Y-B:SUB2-C:LEAST-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:LEAST-VGND | junction 98 % | PDN Y-A-C-B-VGND | PDN Y-B-C-A-VGND | +132.8 % / +132.8 % / +132.8 % / +100.6 % / hit | junction +23.4 pA |
+| 125 C | `A&!B&C` | CBB [CB1 A CT 4.33; CB1 C CT 6.67] NCBB [NCB B W/L 4.33] | `nBCA`: PDN Y-B:SUB2-C:GATE-A:GATE-VGND | PDN Y-A:LG-B:SUB1-C:GATE-VGND | junction 75 %, channel 25 % | PDN Y-C-A-B-VGND | PDN Y-B-C-A-VGND | +193.4 % / +193.4 % / +193.4 % / +193.4 % / hit | junction +45.3 pA |
+| 125 C | `A&B&!C` | CBB [CB1 A CT 4.33; CB1 B CT 4.33] NCBB [NCB C W/L 6.67] | `nCBA`: PDN Y-C:SUB2-B:GATE-A:GATE-VGND | PDN Y-A:LG-B:LG-C:SUB1-VGND | junction 79 %, channel 21 % | PDN Y-A~B-C-VGND | PDN Y-C-A~B-VGND | +104.8 % / +104.8 % / +104.8 % / +104.8 % / hit | junction +37.9 pA |
 
 #### crell_nor3: `!(A|B|C)`, nfet_01v8 + pfet_01v8
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A~B-C-VPWR | PUN Y-A~B-C-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pACB`: PUN Y-A:LG-C:LG-B:SUB1-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | PUN Y-A~C-B-VPWR | PUN Y-A~C-B-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | reference: PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A-B~C-VPWR | PUN Y-A-B~C-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBCA`: PUN Y-B:LG-C:LG-A:SUB1-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | PUN Y-B~C-A-VPWR | PUN Y-B~C-A-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pBCA`: PUN Y-B:LG-C:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | PUN Y-B-A~C-VPWR | PUN Y-B-A~C-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pCBA`: PUN Y-C:LG-B:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | PUN Y-C-A~B-VPWR | PUN Y-C-A~B-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A~B-C-VPWR | PUN Y-A~B-C-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pCAB`: PUN Y-C:LG-A:LG-B:SUB1-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | PUN Y-A~C-B-VPWR | PUN Y-A~C-B-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | reference: PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A-B~C-VPWR | PUN Y-A-B~C-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBCA`: PUN Y-B:LG-C:LG-A:SUB1-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | PUN Y-B~C-A-VPWR | PUN Y-B~C-A-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pBAC`: PUN Y-B:LG-A:SUB1-C:LEAST-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | PUN Y-B-A~C-VPWR | PUN Y-B-A~C-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pCBA`: PUN Y-C:LG-B:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | PUN Y-C-A~B-VPWR | PUN Y-C-A~B-VPWR | hit / hit / hit / hit / hit |  |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | channel 100 % | PUN Y-A~B-C-VPWR | PUN Y-A~B-C-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pACB`: PUN Y-A:LG-C:LG-B:SUB1-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | channel 100 % | PUN Y-A~C-B-VPWR | PUN Y-A~C-B-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | reference: PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | channel 99 % | PUN Y-A-B~C-VPWR | PUN Y-A-B~C-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBCA`: PUN Y-B:LG-C:LG-A:SUB1-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | channel 100 % | PUN Y-B~C-A-VPWR | PUN Y-B~C-A-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pBCA`: PUN Y-B:LG-C:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | channel 96 % | PUN Y-B-A~C-VPWR | PUN Y-B-A~C-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pCBA`: PUN Y-C:LG-B:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | channel 96 % | PUN Y-C-A~B-VPWR | PUN Y-C-A~B-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | channel 100 % | PUN Y-A~B-C-VPWR | PUN Y-A~B-C-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pCAB`: PUN Y-C:LG-A:LG-B:SUB1-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | channel 100 % | PUN Y-A~C-B-VPWR | PUN Y-A~C-B-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | reference: PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | channel 99 % | PUN Y-A-B~C-VPWR | PUN Y-A-B~C-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBCA`: PUN Y-B:LG-C:LG-A:SUB1-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | channel 100 % | PUN Y-B~C-A-VPWR | PUN Y-B~C-A-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pBAC`: PUN Y-B:LG-A:SUB1-C:LEAST-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | channel 99 % | PUN Y-B-A~C-VPWR | PUN Y-B-A~C-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pCBA`: PUN Y-C:LG-B:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | channel 100 % | PUN Y-C-A~B-VPWR | PUN Y-C-A~B-VPWR | hit / hit / hit / hit / hit |  |
 
 #### crell_nor3_hvt: `!(A|B|C)`, nfet_01v8 + pfet_01v8_hvt
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A~B-C-VPWR | PUN Y-A~B-C-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pACB`: PUN Y-A:LG-C:LG-B:SUB1-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | PUN Y-A~C-B-VPWR | PUN Y-A~C-B-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | reference: PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A-B~C-VPWR | PUN Y-A-B~C-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBCA`: PUN Y-B:LG-C:LG-A:SUB1-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | PUN Y-B~C-A-VPWR | PUN Y-B~C-A-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pBCA`: PUN Y-B:LG-C:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | PUN Y-B-A~C-VPWR | PUN Y-B-A~C-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pCAB`: PUN Y-C:LG-A:SUB1-B:LEAST-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | PUN Y-C-A~B-VPWR | PUN Y-C-A~B-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `pBCA`: PUN Y-B:LG-C:SUB1-A:GATE-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A~B-C-VPWR | PUN Y-C-A~B-VPWR | +10.7 % / +10.7 % / +10.7 % / +10.7 % / +8.9 % | junction +25.6 pA |
-| 125 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pCBA`: PUN Y-C:LG-B:SUB1-A:GATE-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | PUN Y-A~C-B-VPWR | PUN Y-B-A~C-VPWR | +10.7 % / +10.7 % / +10.7 % / +10.7 % / +8.9 % | junction +25.6 pA |
-| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | `pBCA`: PUN Y-B:SUB2-C:LEAST-A:GATE-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A-B~C-VPWR | PUN Y-B~C-A-VPWR | +35.4 % / +35.4 % / +35.4 % / +35.4 % / hit | junction +24.6 pA |
-| 125 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBAC`: PUN Y-B:LG-A:SUB1-C:GATE-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | PUN Y-B~C-A-VPWR | PUN Y-A-B~C-VPWR | +10.7 % / +10.7 % / +10.7 % / +10.7 % / +8.9 % | junction +25.6 pA |
-| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pACB`: PUN Y-A:SUB2-C:LEAST-B:GATE-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | PUN Y-B-A~C-VPWR | PUN Y-A~C-B-VPWR | +35.4 % / +35.4 % / +35.4 % / +35.4 % / hit | junction +24.6 pA |
-| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pBAC`: PUN Y-B:SUB2-A:LEAST-C:GATE-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | PUN Y-C-A~B-VPWR | PUN Y-A~B-C-VPWR | +35.4 % / +35.4 % / +35.4 % / +35.4 % / hit | junction +24.6 pA |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-A:LG-B:LG-C:SUB1-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | gidl 66 %, channel 31 % | PUN Y-A~B-C-VPWR | PUN Y-A~B-C-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pACB`: PUN Y-A:LG-C:LG-B:SUB1-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | gidl 72 %, channel 27 % | PUN Y-A~C-B-VPWR | PUN Y-A~C-B-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | reference: PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | gidl 93 % | PUN Y-A-B~C-VPWR | PUN Y-A-B~C-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBCA`: PUN Y-B:LG-C:LG-A:SUB1-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | gidl 96 % | PUN Y-B~C-A-VPWR | PUN Y-B~C-A-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pBCA`: PUN Y-B:LG-C:SUB1-A:LEAST-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | gidl 99 % | PUN Y-B-A~C-VPWR | PUN Y-B-A~C-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pCAB`: PUN Y-C:LG-A:SUB1-B:LEAST-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | gidl 99 % | PUN Y-C-A~B-VPWR | PUN Y-C-A~B-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&C` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `pBCA`: PUN Y-B:LG-C:SUB1-A:GATE-VPWR | PUN Y-A:LG-B:LG-C:SUB1-VPWR | channel 71 %, junction 29 % | PUN Y-A~B-C-VPWR | PUN Y-C-A~B-VPWR | +10.7 % / +10.7 % / +10.7 % / +10.7 % / +8.9 % | junction +25.6 pA |
+| 125 C | `!A&B&!C` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `pCBA`: PUN Y-C:LG-B:SUB1-A:GATE-VPWR | PUN Y-A:LG-B:SUB1-C:GATE-VPWR | channel 81 %, junction 19 % | PUN Y-A~C-B-VPWR | PUN Y-B-A~C-VPWR | +10.7 % / +10.7 % / +10.7 % / +10.7 % / +8.9 % | junction +25.6 pA |
+| 125 C | `!A&B&C` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | `pBCA`: PUN Y-B:SUB2-C:LEAST-A:GATE-VPWR | PUN Y-A:LG-B:SUB1-C:LEAST-VPWR | junction 66 %, channel 33 % | PUN Y-A-B~C-VPWR | PUN Y-B~C-A-VPWR | +35.4 % / +35.4 % / +35.4 % / +35.4 % / hit | junction +24.6 pA |
+| 125 C | `A&!B&!C` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `pBAC`: PUN Y-B:LG-A:SUB1-C:GATE-VPWR | PUN Y-A:SUB2-B:GATE-C:GATE-VPWR | channel 93 %, junction 6 % | PUN Y-B~C-A-VPWR | PUN Y-A-B~C-VPWR | +10.7 % / +10.7 % / +10.7 % / +10.7 % / +8.9 % | junction +25.6 pA |
+| 125 C | `A&!B&C` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `pACB`: PUN Y-A:SUB2-C:LEAST-B:GATE-VPWR | PUN Y-A:SUB2-B:GATE-C:LEAST-VPWR | junction 61 %, channel 37 % | PUN Y-B-A~C-VPWR | PUN Y-A~C-B-VPWR | +35.4 % / +35.4 % / +35.4 % / +35.4 % / hit | junction +24.6 pA |
+| 125 C | `A&B&!C` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `pBAC`: PUN Y-B:SUB2-A:LEAST-C:GATE-VPWR | PUN Y-A:SUB2-B:LEAST-C:GATE-VPWR | junction 50 %, channel 48 % | PUN Y-C-A~B-VPWR | PUN Y-A~B-C-VPWR | +35.4 % / +35.4 % / +35.4 % / +35.4 % / hit | junction +24.6 pA |
 
 #### crell_oai311: `!(D&E&(A|B|C))`, nfet_01v8 + pfet_01v8
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +44.1 % / +1.6 % / +44.1 % / +1.6 % / +1.6 % | junction +2.12 fA |
-| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCDE_pABCDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-D:LEAST-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +27.0 % / +17.1 % / +17.1 % / +17.1 % / +17.1 % | junction +1.3 fA |
-| 25 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCED_pABCDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:LEAST-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +27.2 % / +17.2 % / +17.2 % / +17.2 % / +17.2 % | junction +1.3 fA |
-| 25 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nEDABC_pBACDE`: PDN Y-E:LG-D:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.7 % / +68.7 % / +68.7 % / +68.7 % / +68.7 % | junction +3.53 fA |
-| 25 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +5.3 % / +4.2 % / +4.2 % / +4.2 % / +4.2 % | junction +3.57 fA |
-| 25 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +5.3 % / +4.2 % / +4.2 % / +4.2 % / +4.2 % | junction +3.57 fA |
-| 25 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.8 % / +68.8 % / +68.8 % / +68.8 % / +68.8 % | junction +3.53 fA |
-| 25 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.5 % / +6.1 % / +6.1 % / +6.1 % / +6.1 % | junction +3.57 fA |
-| 25 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.4 % / +6.1 % / +6.1 % / +6.1 % / +6.1 % | junction +3.57 fA |
-| 25 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nABCED_pCABDE`: PUN Y-((C:LG-A:LG-B:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.1 % / +69.1 % / +69.1 % / +69.1 % / +69.1 % | junction +3.53 fA |
-| 25 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.7 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
-| 25 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.7 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
-| 25 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.0 % / +69.0 % / +69.0 % / +69.0 % / +69.0 % | junction +3.53 fA |
-| 25 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.8 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
-| 25 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.7 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
-| 25 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nDEABC_pBCADE`: PUN Y-((B:LG-C:LG-A:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.2 % / +69.2 % / +69.2 % / +69.2 % / +69.2 % | junction +3.53 fA |
-| 25 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.1 % / +7.1 % / +7.1 % / +7.1 % / +7.1 % | junction +3.57 fA |
-| 25 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +7.1 % / +7.1 % / +7.1 % / +7.1 % / +7.1 % | junction +3.57 fA |
-| 25 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.0 % / +69.0 % / +69.0 % / +69.0 % / +69.0 % | junction +3.53 fA |
-| 25 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.5 % / +7.5 % / +7.5 % / +7.5 % / +7.5 % | junction +3.57 fA |
-| 25 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +7.4 % / +7.4 % / +7.4 % / +7.4 % / +7.4 % | junction +3.57 fA |
-| 25 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.2 % / +69.2 % / +69.2 % / +69.2 % / +69.2 % | junction +3.54 fA |
-| 25 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-(A\|B\|C)-E-D-VGND | +7.5 % / +7.0 % / +7.0 % / +7.0 % / +7.0 % | junction +3.57 fA |
-| 25 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-(A\|B\|C)-D-E-VGND | +7.5 % / +7.0 % / +7.0 % / +7.0 % / +7.0 % | junction +3.57 fA |
-| 125 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +136.6 % / hit / +136.6 % / hit / hit | junction +23.1 pA |
-| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nDABCE_pCABDE`: PDN Y-D:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
-| 125 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEABCD_pCABDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
-| 125 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nABCED_pBACDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:GATE-D:GATE-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +56.7 % / +56.7 % / +56.7 % / +56.7 % / hit | junction +37.9 pA |
-| 125 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.0 % / +287.0 % / +287.0 % / +287.0 % / hit | junction +48.7 pA |
-| 125 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nDABCE_pCABDE`: PDN Y-D:SUB2-(A:LEAST\|B:LEAST\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +300.9 % / +300.5 % / +300.5 % / +300.5 % / hit | junction +68.9 pA |
-| 125 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nEABCD_pCABDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +300.9 % / +300.5 % / +300.5 % / +300.5 % / hit | junction +68.9 pA |
-| 125 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | reference: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.5 % / +287.5 % / +287.5 % / +287.5 % / hit | junction +48.8 pA |
-| 125 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nDABCE_pBCADE`: PDN Y-D:SUB2-(A:LEAST\|B:GATE\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
-| 125 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nEABCD_pBCADE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
-| 125 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nDEABC_pACBDE`: PUN Y-((A:LG-C:LG-B:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.8 % / +287.8 % / +287.8 % / +287.8 % / hit | junction +48.8 pA |
-| 125 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nDABCE_pBCADE`: PDN Y-D:SUB2-(A:LEAST\|B:GATE\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
-| 125 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | `nEABCD_pBCADE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.7 % / +287.7 % / +287.7 % / +287.7 % / hit | junction +48.8 pA |
-| 125 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | reference: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nABCDE_pBCADE`: PUN Y-((B:LG-C:LG-A:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.0 % / +288.0 % / +288.0 % / +288.0 % / hit | junction +48.8 pA |
-| 125 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
-| 125 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.2 % / +288.2 % / +288.2 % / +288.2 % / hit | junction +48.9 pA |
-| 125 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nDABCE_pBACDE`: PDN Y-D:SUB2-(A:GATE\|B:GATE\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
-| 125 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:GATE\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
-| 125 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.3 % / +288.3 % / +288.3 % / +288.3 % / hit | junction +48.9 pA |
-| 125 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
-| 125 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 59 %, channel 41 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +44.1 % / +1.6 % / +44.1 % / +1.6 % / +1.6 % | junction +2.12 fA |
+| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCDE_pABCDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-D:LEAST-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | channel 61 %, junction 39 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +27.0 % / +17.1 % / +17.1 % / +17.1 % / +17.1 % | junction +1.3 fA |
+| 25 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCED_pABCDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:LEAST-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | channel 59 %, junction 41 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +27.2 % / +17.2 % / +17.2 % / +17.2 % / +17.2 % | junction +1.3 fA |
+| 25 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nEDABC_pBACDE`: PDN Y-E:LG-D:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | channel 94 %, junction 6 % | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 63 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.7 % / +68.7 % / +68.7 % / +68.7 % / +68.7 % | junction +3.53 fA |
+| 25 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +5.3 % / +4.2 % / +4.2 % / +4.2 % / +4.2 % | junction +3.57 fA |
+| 25 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +5.3 % / +4.2 % / +4.2 % / +4.2 % / +4.2 % | junction +3.57 fA |
+| 25 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | channel 100 % | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 63 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.8 % / +68.8 % / +68.8 % / +68.8 % / +68.8 % | junction +3.53 fA |
+| 25 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.5 % / +6.1 % / +6.1 % / +6.1 % / +6.1 % | junction +3.57 fA |
+| 25 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.4 % / +6.1 % / +6.1 % / +6.1 % / +6.1 % | junction +3.57 fA |
+| 25 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nABCED_pCABDE`: PUN Y-((C:LG-A:LG-B:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | channel 100 % | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 63 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.1 % / +69.1 % / +69.1 % / +69.1 % / +69.1 % | junction +3.53 fA |
+| 25 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.7 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
+| 25 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.7 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
+| 25 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 63 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.0 % / +69.0 % / +69.0 % / +69.0 % / +69.0 % | junction +3.53 fA |
+| 25 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.8 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
+| 25 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.7 % / +6.7 % / +6.7 % / +6.7 % / +6.7 % | junction +3.57 fA |
+| 25 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nDEABC_pBCADE`: PUN Y-((B:LG-C:LG-A:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | channel 100 % | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 63 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.2 % / +69.2 % / +69.2 % / +69.2 % / +69.2 % | junction +3.53 fA |
+| 25 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.1 % / +7.1 % / +7.1 % / +7.1 % / +7.1 % | junction +3.57 fA |
+| 25 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +7.1 % / +7.1 % / +7.1 % / +7.1 % / +7.1 % | junction +3.57 fA |
+| 25 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 63 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.0 % / +69.0 % / +69.0 % / +69.0 % / +69.0 % | junction +3.53 fA |
+| 25 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.5 % / +7.5 % / +7.5 % / +7.5 % / +7.5 % | junction +3.57 fA |
+| 25 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +7.4 % / +7.4 % / +7.4 % / +7.4 % / +7.4 % | junction +3.57 fA |
+| 25 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 63 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +69.2 % / +69.2 % / +69.2 % / +69.2 % / +69.2 % | junction +3.54 fA |
+| 25 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 98 % | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-(A\|B\|C)-E-D-VGND | +7.5 % / +7.0 % / +7.0 % / +7.0 % / +7.0 % | junction +3.57 fA |
+| 25 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-(A\|B\|C)-D-E-VGND | +7.5 % / +7.0 % / +7.0 % / +7.0 % / +7.0 % | junction +3.57 fA |
+| 125 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 100 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +136.6 % / hit / +136.6 % / hit / hit | junction +23.1 pA |
+| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nDABCE_pCABDE`: PDN Y-D:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 97 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
+| 125 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEABCD_pCABDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 98 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
+| 125 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nABCED_pBACDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:GATE-D:GATE-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | junction 76 %, channel 24 % | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +56.7 % / +56.7 % / +56.7 % / +56.7 % / hit | junction +37.9 pA |
+| 125 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.0 % / +287.0 % / +287.0 % / +287.0 % / hit | junction +48.7 pA |
+| 125 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nDABCE_pCABDE`: PDN Y-D:SUB2-(A:LEAST\|B:LEAST\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +300.9 % / +300.5 % / +300.5 % / +300.5 % / hit | junction +68.9 pA |
+| 125 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nEABCD_pCABDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +300.9 % / +300.5 % / +300.5 % / +300.5 % / hit | junction +68.9 pA |
+| 125 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | reference: PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | channel 100 % | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | reference: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.5 % / +287.5 % / +287.5 % / +287.5 % / hit | junction +48.8 pA |
+| 125 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nDABCE_pBCADE`: PDN Y-D:SUB2-(A:LEAST\|B:GATE\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
+| 125 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nEABCD_pBCADE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
+| 125 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nDEABC_pACBDE`: PUN Y-((A:LG-C:LG-B:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | channel 100 % | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.8 % / +287.8 % / +287.8 % / +287.8 % / hit | junction +48.8 pA |
+| 125 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nDABCE_pBCADE`: PDN Y-D:SUB2-(A:LEAST\|B:GATE\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
+| 125 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | `nEABCD_pBCADE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.7 % / +287.7 % / +287.7 % / +287.7 % / hit | junction +48.8 pA |
+| 125 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | reference: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nABCDE_pBCADE`: PUN Y-((B:LG-C:LG-A:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | channel 100 % | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.0 % / +288.0 % / +288.0 % / +288.0 % / hit | junction +48.8 pA |
+| 125 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
+| 125 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.2 % / +288.2 % / +288.2 % / +288.2 % / hit | junction +48.9 pA |
+| 125 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nDABCE_pBACDE`: PDN Y-D:SUB2-(A:GATE\|B:GATE\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
+| 125 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:GATE\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
+| 125 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.3 % / +288.3 % / +288.3 % / +288.3 % / hit | junction +48.9 pA |
+| 125 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
+| 125 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
 
 #### crell_oai311_hvt: `!(D&E&(A|B|C))`, nfet_01v8 + pfet_01v8_hvt
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +42.5 % / hit / +42.5 % / hit / hit | junction +2.12 fA |
-| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCDE_pBCADE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-D:LEAST-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +26.0 % / +16.2 % / +16.2 % / +16.2 % / +16.2 % | junction +1.3 fA |
-| 25 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCED_pABCDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:LEAST-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +26.1 % / +16.2 % / +16.2 % / +16.2 % / +16.2 % | junction +1.3 fA |
-| 25 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nEDABC_pACBDE`: PDN Y-E:LG-D:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.0 % / +67.0 % / +67.0 % / +67.0 % / +67.0 % | junction +3.53 fA |
-| 25 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +5.2 % / +4.1 % / +4.1 % / +4.1 % / +4.1 % | junction +3.57 fA |
-| 25 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +5.1 % / +4.1 % / +4.1 % / +4.1 % / +4.1 % | junction +3.57 fA |
-| 25 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `nDEABC_pBACDE`: PUN Y-((B:LG-A:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.2 % / +67.2 % / +67.2 % / +67.2 % / +67.2 % | junction +3.53 fA |
-| 25 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.3 % / +5.9 % / +5.9 % / +5.9 % / +5.9 % | junction +3.57 fA |
-| 25 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nDEABC_pBCADE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.3 % / +6.0 % / +6.0 % / +6.0 % / +6.0 % | junction +3.57 fA |
-| 25 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nEDABC_pCABDE`: PUN Y-((C:LG-A:LG-B:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.5 % / +68.5 % / +68.5 % / +68.5 % / +68.5 % | junction +3.53 fA |
-| 25 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.9 % / +6.9 % / +6.9 % / +6.9 % / +6.9 % | junction +3.57 fA |
-| 25 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.9 % / +6.8 % / +6.8 % / +6.8 % / +6.8 % | junction +3.57 fA |
-| 25 C | `!A&B&C&D&E` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | `nABCDE_pABCDE`: PUN Y-((A:LG-B:SUB1-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A-B~C)\|D\|E)-VPWR | PUN Y-((A-B~C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.5 % / +67.5 % / +67.5 % / +67.5 % / +67.5 % | junction +3.53 fA |
-| 25 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.6 % / +6.5 % / +6.5 % / +6.5 % / +6.5 % | junction +3.57 fA |
-| 25 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.6 % / +6.6 % / +6.6 % / +6.6 % / +6.6 % | junction +3.57 fA |
-| 25 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nDEABC_pCBADE`: PUN Y-((C:LG-B:LG-A:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.1 % / +68.1 % / +68.1 % / +68.1 % / +68.1 % | junction +3.53 fA |
-| 25 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.5 % / +7.5 % / +7.5 % / +7.5 % / +7.5 % | junction +3.57 fA |
-| 25 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +7.3 % / +7.3 % / +7.3 % / +7.3 % / +7.3 % | junction +3.57 fA |
-| 25 C | `A&!B&C&D&E` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `nABCED_pBCADE`: PUN Y-((B:LG-C:SUB1-A:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((B-A~C)\|D\|E)-VPWR | PUN Y-((B-A~C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +72.1 % / +72.1 % / +72.1 % / +72.1 % / +72.1 % | junction +3.53 fA |
-| 25 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.8 % / +7.8 % / +7.8 % / +7.8 % / +7.8 % | junction +3.57 fA |
-| 25 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +8.2 % / +8.2 % / +8.2 % / +8.2 % / +8.2 % | junction +3.57 fA |
-| 25 C | `A&B&!C&D&E` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `nEDABC_pCABDE`: PUN Y-((C:LG-A:SUB1-B:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:LEAST-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((C-A~B)\|D\|E)-VPWR | PUN Y-((C-A~B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.0 % / +67.0 % / +67.0 % / +67.0 % / +67.0 % | junction +3.54 fA |
-| 25 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-(A\|B\|C)-E-D-VGND | +8.3 % / +7.5 % / +7.5 % / +7.5 % / +7.5 % | junction +3.57 fA |
-| 25 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nDEABC_pBCADE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-(A\|B\|C)-D-E-VGND | +8.2 % / +7.6 % / +7.6 % / +7.6 % / +7.6 % | junction +3.57 fA |
-| 125 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +136.6 % / hit / +136.6 % / hit / hit | junction +23.1 pA |
-| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nDABCE_pBACDE`: PDN Y-D:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
-| 125 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
-| 125 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nABCED_pBACDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:GATE-D:GATE-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +56.7 % / +56.7 % / +56.7 % / +56.7 % / hit | junction +37.9 pA |
-| 125 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.0 % / +287.0 % / +287.0 % / +287.0 % / hit | junction +48.7 pA |
-| 125 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +300.9 % / +300.4 % / +300.4 % / +300.4 % / hit | junction +68.9 pA |
-| 125 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +300.9 % / +300.5 % / +300.5 % / +300.5 % / hit | junction +68.9 pA |
-| 125 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `nDABCE_pBCADE`: PUN Y-((B:LG-C:SUB1-A:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((C-A~B)\|D\|E)-VPWR | +3.4 % / +3.4 % / +3.4 % / +3.4 % / +2.8 % | junction +25.6 pA |
-| 125 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.5 % / +287.5 % / +287.5 % / +287.5 % / hit | junction +48.8 pA |
-| 125 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
-| 125 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nEABCD_pACBDE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
-| 125 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nEABCD_pCBADE`: PUN Y-((C:LG-B:SUB1-A:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((B-A~C)\|D\|E)-VPWR | +3.4 % / +3.4 % / +3.4 % / +3.4 % / +2.8 % | junction +25.6 pA |
-| 125 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.8 % / +287.8 % / +287.8 % / +287.8 % / hit | junction +48.8 pA |
-| 125 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nDABCE_pABCDE`: PDN Y-D:SUB2-(A:LEAST\|B:GATE\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
-| 125 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | `nEABCD_pACBDE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
-| 125 C | `!A&B&C&D&E` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | `nEDABC_pCBADE`: PUN Y-((C:SUB2-B:LEAST-A:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A-B~C)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | +4.4 % / +4.4 % / +4.4 % / +4.4 % / hit | junction +24.6 pA |
-| 125 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.7 % / +287.7 % / +287.7 % / +287.7 % / hit | junction +48.8 pA |
-| 125 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | `nEABCD_pBCADE`: PDN Y-E:SUB2-(A:GATE\|B:LEAST\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nDEABC_pCABDE`: PUN Y-((C:LG-A:SUB1-B:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((A-B~C)\|D\|E)-VPWR | +3.4 % / +3.4 % / +3.4 % / +3.4 % / +2.8 % | junction +25.6 pA |
-| 125 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.0 % / +288.0 % / +288.0 % / +288.0 % / hit | junction +48.8 pA |
-| 125 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
-| 125 C | `A&!B&C&D&E` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `nEABCD_pCABDE`: PUN Y-((C:SUB2-A:LEAST-B:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((B-A~C)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | +4.4 % / +4.4 % / +4.4 % / +4.4 % / hit | junction +24.6 pA |
-| 125 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.2 % / +288.2 % / +288.2 % / +288.2 % / hit | junction +48.9 pA |
-| 125 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nDABCE_pACBDE`: PDN Y-D:SUB2-(A:GATE\|B:GATE\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
-| 125 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nEABCD_pACBDE`: PDN Y-E:SUB2-(A:GATE\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
-| 125 C | `A&B&!C&D&E` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `nEDABC_pBACDE`: PUN Y-((B:SUB2-A:LEAST-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:LEAST-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((C-A~B)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | +4.4 % / +4.4 % / +4.4 % / +4.4 % / hit | junction +24.6 pA |
-| 125 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | reference: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.3 % / +288.3 % / +288.3 % / +288.3 % / hit | junction +48.9 pA |
-| 125 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nDABCE_pBACDE`: PDN Y-D:SUB2-(A:GATE\|B:GATE\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
-| 125 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:GATE\|B:GATE\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 58 %, channel 40 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +42.5 % / hit / +42.5 % / hit / hit | junction +2.12 fA |
+| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCDE_pBCADE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-D:LEAST-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | channel 61 %, junction 39 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +26.0 % / +16.2 % / +16.2 % / +16.2 % / +16.2 % | junction +1.3 fA |
+| 25 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nABCED_pABCDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:LEAST-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | channel 58 %, junction 41 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +26.1 % / +16.2 % / +16.2 % / +16.2 % / +16.2 % | junction +1.3 fA |
+| 25 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nEDABC_pACBDE`: PDN Y-E:LG-D:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | channel 93 %, junction 6 % | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-D~E-(A\|B\|C)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 62 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.0 % / +67.0 % / +67.0 % / +67.0 % / +67.0 % | junction +3.53 fA |
+| 25 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +5.2 % / +4.1 % / +4.1 % / +4.1 % / +4.1 % | junction +3.57 fA |
+| 25 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +5.1 % / +4.1 % / +4.1 % / +4.1 % / +4.1 % | junction +3.57 fA |
+| 25 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `nDEABC_pBACDE`: PUN Y-((B:LG-A:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | gidl 95 % | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 62 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.2 % / +67.2 % / +67.2 % / +67.2 % / +67.2 % | junction +3.53 fA |
+| 25 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nEDABC_pACBDE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.3 % / +5.9 % / +5.9 % / +5.9 % / +5.9 % | junction +3.57 fA |
+| 25 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nDEABC_pBCADE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.3 % / +6.0 % / +6.0 % / +6.0 % / +6.0 % | junction +3.57 fA |
+| 25 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nEDABC_pCABDE`: PUN Y-((C:LG-A:LG-B:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | gidl 95 % | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 62 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.5 % / +68.5 % / +68.5 % / +68.5 % / +68.5 % | junction +3.53 fA |
+| 25 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:LG-D:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.9 % / +6.9 % / +6.9 % / +6.9 % / +6.9 % | junction +3.57 fA |
+| 25 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.9 % / +6.8 % / +6.8 % / +6.8 % / +6.8 % | junction +3.57 fA |
+| 25 C | `!A&B&C&D&E` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | `nABCDE_pABCDE`: PUN Y-((A:LG-B:SUB1-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | gidl 96 % | PUN Y-((A-B~C)\|D\|E)-VPWR | PUN Y-((A-B~C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 62 %, junction 37 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.5 % / +67.5 % / +67.5 % / +67.5 % / +67.5 % | junction +3.53 fA |
+| 25 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | `nEDABC_pBACDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +6.6 % / +6.5 % / +6.5 % / +6.5 % / +6.5 % | junction +3.57 fA |
+| 25 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +6.6 % / +6.6 % / +6.6 % / +6.6 % / +6.6 % | junction +3.57 fA |
+| 25 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nDEABC_pCBADE`: PUN Y-((C:LG-B:LG-A:SUB1)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | gidl 96 % | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCABDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 62 %, junction 36 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +68.1 % / +68.1 % / +68.1 % / +68.1 % / +68.1 % | junction +3.53 fA |
+| 25 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.5 % / +7.5 % / +7.5 % / +7.5 % / +7.5 % | junction +3.57 fA |
+| 25 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | reference: PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +7.3 % / +7.3 % / +7.3 % / +7.3 % / +7.3 % | junction +3.57 fA |
+| 25 C | `A&!B&C&D&E` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `nABCED_pBCADE`: PUN Y-((B:LG-C:SUB1-A:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | gidl 97 % | PUN Y-((B-A~C)\|D\|E)-VPWR | PUN Y-((B-A~C)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 62 %, junction 36 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +72.1 % / +72.1 % / +72.1 % / +72.1 % / +72.1 % | junction +3.53 fA |
+| 25 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 98 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +7.8 % / +7.8 % / +7.8 % / +7.8 % / +7.8 % | junction +3.57 fA |
+| 25 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 94 %, junction 6 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +8.2 % / +8.2 % / +8.2 % / +8.2 % / +8.2 % | junction +3.57 fA |
+| 25 C | `A&B&!C&D&E` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `nEDABC_pCABDE`: PUN Y-((C:LG-A:SUB1-B:LEAST)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:LEAST-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | gidl 97 % | PUN Y-((C-A~B)\|D\|E)-VPWR | PUN Y-((C-A~B)\|D\|E)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 62 %, junction 36 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +67.0 % / +67.0 % / +67.0 % / +67.0 % / +67.0 % | junction +3.54 fA |
+| 25 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:LG-D:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 98 % | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-(A\|B\|C)-E-D-VGND | +8.3 % / +7.5 % / +7.5 % / +7.5 % / +7.5 % | junction +3.57 fA |
+| 25 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nDEABC_pBCADE`: PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 94 %, junction 6 % | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-(A\|B\|C)-D-E-VGND | +8.2 % / +7.6 % / +7.6 % / +7.6 % / +7.6 % | junction +3.57 fA |
+| 125 C | `!A&!B&!C&!D&!E` | CBB [] NCBB [NCB D W/L 4.33; NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 100 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +136.6 % / hit / +136.6 % / hit / hit | junction +23.1 pA |
+| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 E CT 4.33] NCBB [NCB D W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nDABCE_pBACDE`: PDN Y-D:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 97 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
+| 125 C | `!A&!B&!C&D&!E` | CBB [CB1 D CT 4.33] NCBB [NCB E W/L 4.33; NCB (A\|B\|C) W/L 10.8] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:LEAST)-VGND | junction 98 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +205.2 % / +205.2 % / +205.2 % / +93.1 % / hit | junction +38.4 pA |
+| 125 C | `!A&!B&!C&D&E` | CBB [CB1 D CT 4.33; CB1 E CT 4.33] NCBB [NCB (A\|B\|C) W/L 10.8] | `nABCED_pBACDE`: PDN Y-(A:SUB2\|B:SUB2\|C:SUB2)-E:GATE-D:GATE-VGND | PDN Y-D:LG-E:LG-(A:SUB1\|B:SUB1\|C:SUB1)-VGND | junction 76 %, channel 24 % | PDN Y-D~E-(A\|B\|C)-VGND | PDN Y-(A\|B\|C)-D~E-VGND | +56.7 % / +56.7 % / +56.7 % / +56.7 % / hit | junction +37.9 pA |
+| 125 C | `!A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:LEAST\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.0 % / +287.0 % / +287.0 % / +287.0 % / hit | junction +48.7 pA |
+| 125 C | `!A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB D W/L 4.33] | `nDEABC_pBACDE`: PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:LEAST\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +300.9 % / +300.4 % / +300.4 % / +300.4 % / hit | junction +68.9 pA |
+| 125 C | `!A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 2.8 NCT 8] NCBB [NCB E W/L 4.33] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:LEAST\|B:LEAST\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:LEAST\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +300.9 % / +300.5 % / +300.5 % / +300.5 % / hit | junction +68.9 pA |
+| 125 C | `!A&!B&C&D&E` | CBB [CB1 A CT 6.67; CB1 B CT 6.67] NCBB [NCB C W/L 6.67] | `nDABCE_pBCADE`: PUN Y-((B:LG-C:SUB1-A:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:LG-C:SUB1)\|D:SUB2\|E:SUB2)-VPWR | channel 86 %, junction 14 % | PUN Y-((A~B-C)\|D\|E)-VPWR | PUN Y-((C-A~B)\|D\|E)-VPWR | +3.4 % / +3.4 % / +3.4 % / +3.4 % / +2.8 % | junction +25.6 pA |
+| 125 C | `!A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nDEABC_pACBDE`: PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:LEAST)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.5 % / +287.5 % / +287.5 % / +287.5 % / hit | junction +48.8 pA |
+| 125 C | `!A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB D W/L 4.33] | `nDEABC_pCABDE`: PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
+| 125 C | `!A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 3.67 NCT 7.13] NCBB [NCB E W/L 4.33] | `nEABCD_pACBDE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:LEAST)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.5 % / +301.0 % / +301.0 % / +301.0 % / hit | junction +68.9 pA |
+| 125 C | `!A&B&!C&D&E` | CBB [CB1 A CT 6.67; CB1 C CT 6.67] NCBB [NCB B W/L 6.67] | `nEABCD_pCBADE`: PUN Y-((C:LG-B:SUB1-A:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | channel 89 %, junction 10 % | PUN Y-((A~C-B)\|D\|E)-VPWR | PUN Y-((B-A~C)\|D\|E)-VPWR | +3.4 % / +3.4 % / +3.4 % / +3.4 % / +2.8 % | junction +25.6 pA |
+| 125 C | `!A&B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pABCDE`: PDN Y-E:SUB2-D:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:LEAST\|B:GATE\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.8 % / +287.8 % / +287.8 % / +287.8 % / hit | junction +48.8 pA |
+| 125 C | `!A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB D W/L 4.33] | `nDABCE_pABCDE`: PDN Y-D:SUB2-(A:LEAST\|B:GATE\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:LEAST\|B:GATE\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
+| 125 C | `!A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 6.47 NCT 4.33] NCBB [NCB E W/L 4.33] | `nEABCD_pACBDE`: PDN Y-E:SUB2-(A:LEAST\|B:GATE\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:LEAST\|B:GATE\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.3 % / +301.3 % / +301.3 % / hit | junction +68.9 pA |
+| 125 C | `!A&B&C&D&E` | CBB [CB1 A CT 6.67] NCBB [NCB B W/L 6.67; NCB C W/L 6.67] | `nEDABC_pCBADE`: PUN Y-((C:SUB2-B:LEAST-A:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:LG-B:SUB1-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | channel 84 %, junction 16 % | PUN Y-((A-B~C)\|D\|E)-VPWR | PUN Y-((B~C-A)\|D\|E)-VPWR | +4.4 % / +4.4 % / +4.4 % / +4.4 % / hit | junction +24.6 pA |
+| 125 C | `A&!B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:LEAST)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +287.7 % / +287.7 % / +287.7 % / +287.7 % / hit | junction +48.8 pA |
+| 125 C | `A&!B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB D W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 4.33 NCT 6.47] NCBB [NCB E W/L 4.33] | `nEABCD_pBCADE`: PDN Y-E:SUB2-(A:GATE\|B:LEAST\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:LEAST)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.6 % / +301.2 % / +301.2 % / +301.2 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&!C&D&E` | CBB [CB1 B CT 6.67; CB1 C CT 6.67] NCBB [NCB A W/L 6.67] | `nDEABC_pCABDE`: PUN Y-((C:LG-A:SUB1-B:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | channel 93 %, junction 6 % | PUN Y-((B~C-A)\|D\|E)-VPWR | PUN Y-((A-B~C)\|D\|E)-VPWR | +3.4 % / +3.4 % / +3.4 % / +3.4 % / +2.8 % | junction +25.6 pA |
+| 125 C | `A&!B&C&!D&!E` | CBB [CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:LEAST\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.0 % / +288.0 % / +288.0 % / +288.0 % / hit | junction +48.8 pA |
+| 125 C | `A&!B&C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB D W/L 4.33] | `nDEABC_pCBADE`: PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 7.13 NCT 3.67] NCBB [NCB E W/L 4.33] | `nEDABC_pCBADE`: PDN Y-E:SUB2-D:GATE-(A:GATE\|B:LEAST\|C:GATE)-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:LEAST\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +301.8 % / +301.4 % / +301.4 % / +301.4 % / hit | junction +68.9 pA |
+| 125 C | `A&!B&C&D&E` | CBB [CB1 B CT 6.67] NCBB [NCB A W/L 6.67; NCB C W/L 6.67] | `nEABCD_pCABDE`: PUN Y-((C:SUB2-A:LEAST-B:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:GATE-C:LEAST)\|D:SUB2\|E:SUB2)-VPWR | channel 85 %, junction 14 % | PUN Y-((B-A~C)\|D\|E)-VPWR | PUN Y-((A~C-B)\|D\|E)-VPWR | +4.4 % / +4.4 % / +4.4 % / +4.4 % / hit | junction +24.6 pA |
+| 125 C | `A&B&!C&!D&!E` | CBB [CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | `nEDABC_pBCADE`: PDN Y-E:SUB2-D:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:LEAST)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.2 % / +288.2 % / +288.2 % / +288.2 % / hit | junction +48.9 pA |
+| 125 C | `A&B&!C&!D&E` | CBB [CB1 E CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB D W/L 4.33] | `nDABCE_pACBDE`: PDN Y-D:SUB2-(A:GATE\|B:GATE\|C:LEAST)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:LEAST)-VGND | channel 56 %, junction 44 % | PDN Y-E-(A\|B\|C)-D-VGND | PDN Y-D-E-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
+| 125 C | `A&B&!C&D&!E` | CBB [CB1 D CT 4.33; CB2 (A\|B\|C) CT 8 NCT 2.8] NCBB [NCB E W/L 4.33] | `nEABCD_pACBDE`: PDN Y-E:SUB2-(A:GATE\|B:GATE\|C:LEAST)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:LEAST)-VGND | junction 75 %, channel 25 % | PDN Y-D-(A\|B\|C)-E-VGND | PDN Y-E-D-(A\|B\|C)-VGND | +302.0 % / +301.6 % / +301.6 % / +301.6 % / hit | junction +68.9 pA |
+| 125 C | `A&B&!C&D&E` | CBB [CB1 C CT 6.67] NCBB [NCB A W/L 6.67; NCB B W/L 6.67] | `nEDABC_pBACDE`: PUN Y-((B:SUB2-A:LEAST-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | PUN Y-((A:SUB2-B:LEAST-C:GATE)\|D:SUB2\|E:SUB2)-VPWR | channel 88 %, junction 11 % | PUN Y-((C-A~B)\|D\|E)-VPWR | PUN Y-((A~B-C)\|D\|E)-VPWR | +4.4 % / +4.4 % / +4.4 % / +4.4 % / hit | junction +24.6 pA |
+| 125 C | `A&B&C&!D&!E` | CBB [CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33; NCB E W/L 4.33] | reference: PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | PDN Y-D:SUB2-E:LEAST-(A:GATE\|B:GATE\|C:GATE)-VGND | junction 96 % | PDN Y-(A\|B\|C)-D~E-VGND | PDN Y-D~E-(A\|B\|C)-VGND | +288.3 % / +288.3 % / +288.3 % / +288.3 % / hit | junction +48.9 pA |
+| 125 C | `A&B&C&!D&E` | CBB [CB1 E CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB D W/L 4.33] | `nDABCE_pBACDE`: PDN Y-D:SUB2-(A:GATE\|B:GATE\|C:GATE)-E:GATE-VGND | PDN Y-D:SUB2-E:GATE-(A:GATE\|B:GATE\|C:GATE)-VGND | channel 56 %, junction 44 % | PDN Y-(A\|B\|C)-E-D-VGND | PDN Y-D-(A\|B\|C)-E-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
+| 125 C | `A&B&C&D&!E` | CBB [CB1 D CT 4.33; CB1 (A\|B\|C) CT 10.8] NCBB [NCB E W/L 4.33] | `nEABCD_pBACDE`: PDN Y-E:SUB2-(A:GATE\|B:GATE\|C:GATE)-D:GATE-VGND | PDN Y-D:LG-E:SUB1-(A:GATE\|B:GATE\|C:GATE)-VGND | junction 75 %, channel 25 % | PDN Y-(A\|B\|C)-D-E-VGND | PDN Y-E-(A\|B\|C)-D-VGND | +302.1 % / +302.1 % / +302.1 % / +302.1 % / hit | junction +68.9 pA |
 
 #### crell_xor2: `!((!A&!B)|(A&B))`, nfet_01v8 + pfet_01v8
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | reference: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | reference: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | reference: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | channel 100 % | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | channel 100 % | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | reference: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | channel 100 % | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | channel 100 % | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
 
 #### crell_xor2_hvt: `!((!A&!B)|(A&B))`, nfet_01v8 + pfet_01v8_hvt
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | `nB_A_An_Bn_pA_B_An_Bn`: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 An CT 4.33] NCBB [NCB Bn W/L 4.33] | `nB_A_An_Bn_pAn_Bn_A_B`: PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((B:LG-A:SUB1)\|(An:LG-Bn:SUB1))-VGND | PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((A:SUB2-B:GATE)\|(An:LG-Bn:SUB1))-VGND | PDN X-((B-A)\|(An-Bn))-VGND | PDN X-((B-A)\|(An-Bn))-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 Bn CT 4.33] NCBB [NCB An W/L 4.33] | `nA_B_Bn_An_pA_B_An_Bn`: PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((A:LG-B:SUB1)\|(Bn:LG-An:SUB1))-VGND | PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((A:LG-B:SUB1)\|(An:SUB2-Bn:GATE))-VGND | PDN X-((A-B)\|(Bn-An))-VGND | PDN X-((A-B)\|(Bn-An))-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | reference: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / +8.4 % |  |
-| 125 C | `!A&B` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 An CT 4.33] NCBB [NCB Bn W/L 4.33] | `nA_B_Bn_An_pAn_Bn_A_B`: PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((A:SUB2-B:GATE)\|(Bn:SUB2-An:GATE))-VGND | PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((A:SUB2-B:GATE)\|(An:LG-Bn:SUB1))-VGND | PDN X-((B-A)\|(An-Bn))-VGND | PDN X-((A-B)\|(Bn-An))-VGND | +14.7 % / +14.7 % / +14.7 % / +14.7 % / hit | junction +37.9 pA |
-| 125 C | `A&!B` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 Bn CT 4.33] NCBB [NCB An W/L 4.33] | `nB_A_An_Bn_pA_B_An_Bn`: PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((B:SUB2-A:GATE)\|(An:SUB2-Bn:GATE))-VGND | PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((A:LG-B:SUB1)\|(An:SUB2-Bn:GATE))-VGND | PDN X-((A-B)\|(Bn-An))-VGND | PDN X-((B-A)\|(An-Bn))-VGND | +14.7 % / +14.7 % / +14.7 % / +14.7 % / hit | junction +37.9 pA |
-| 125 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / +4.9 % |  |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | `nB_A_An_Bn_pA_B_An_Bn`: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | gidl 65 %, channel 33 % | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 An CT 4.33] NCBB [NCB Bn W/L 4.33] | `nB_A_An_Bn_pAn_Bn_A_B`: PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((B:LG-A:SUB1)\|(An:LG-Bn:SUB1))-VGND | PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((A:SUB2-B:GATE)\|(An:LG-Bn:SUB1))-VGND | gidl 90 %, channel 9 % | PDN X-((B-A)\|(An-Bn))-VGND | PDN X-((B-A)\|(An-Bn))-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 Bn CT 4.33] NCBB [NCB An W/L 4.33] | `nA_B_Bn_An_pA_B_An_Bn`: PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((A:LG-B:SUB1)\|(Bn:LG-An:SUB1))-VGND | PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((A:LG-B:SUB1)\|(An:SUB2-Bn:GATE))-VGND | gidl 90 %, channel 9 % | PDN X-((A-B)\|(Bn-An))-VGND | PDN X-((A-B)\|(Bn-An))-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | gidl 96 % | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB (An\|Bn) W/L 13.3] | reference: PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | PDN An-A:SUB2-VGND; PDN Bn-B:SUB2-VGND; PUN X-(A:LG\|B:LG)-(An:SUB1\|Bn:SUB1)-VPWR | channel 78 %, junction 22 % | PUN X-(A\|B)-(An\|Bn)-VPWR | PUN X-(An\|Bn)-(A\|B)-VPWR | hit / hit / hit / hit / +8.4 % |  |
+| 125 C | `!A&B` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 An CT 4.33] NCBB [NCB Bn W/L 4.33] | `nA_B_Bn_An_pAn_Bn_A_B`: PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((A:SUB2-B:GATE)\|(Bn:SUB2-An:GATE))-VGND | PDN An-A:SUB2-VGND; PUN Bn-B:SUB2-VPWR; PDN X-((A:SUB2-B:GATE)\|(An:LG-Bn:SUB1))-VGND | channel 76 %, junction 23 % | PDN X-((B-A)\|(An-Bn))-VGND | PDN X-((A-B)\|(Bn-An))-VGND | +14.7 % / +14.7 % / +14.7 % / +14.7 % / hit | junction +37.9 pA |
+| 125 C | `A&!B` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 Bn CT 4.33] NCBB [NCB An W/L 4.33] | `nB_A_An_Bn_pA_B_An_Bn`: PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((B:SUB2-A:GATE)\|(An:SUB2-Bn:GATE))-VGND | PUN An-A:SUB2-VPWR; PDN Bn-B:SUB2-VGND; PDN X-((A:LG-B:SUB1)\|(An:SUB2-Bn:GATE))-VGND | channel 76 %, junction 23 % | PDN X-((A-B)\|(Bn-An))-VGND | PDN X-((B-A)\|(An-Bn))-VGND | +14.7 % / +14.7 % / +14.7 % / +14.7 % / hit | junction +37.9 pA |
+| 125 C | `A&B` | CBB [CB1 (An\|Bn) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nA_B_An_Bn_pAn_Bn_A_B`: PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(An:LG\|Bn:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN An-A:SUB2-VPWR; PUN Bn-B:SUB2-VPWR; PUN X-(A:SUB2\|B:SUB2)-(An:GATE\|Bn:GATE)-VPWR | channel 93 %, junction 6 % | PUN X-(An\|Bn)-(A\|B)-VPWR | PUN X-(A\|B)-(An\|Bn)-VPWR | hit / hit / hit / hit / +4.9 % |  |
 
 #### crell_aoi221: `!(E|(A&B)|(C&D))`, nfet_01v8 + pfet_01v8
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:LG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:SUB2-A:LEAST)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pABECD`: PDN Y-((B:SUB2-A:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:LG-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +2.4 % / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +72.8 % / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:LG-A:SUB1)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pCDEAB`: PDN Y-((B:LG-A:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pABECD`: PDN Y-((B:LG-A:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBACDE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | reference: PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABDCE_pABECD`: PDN Y-((A:LG-B:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | reference: PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:LG-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +2.4 % / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +72.8 % / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:LG-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
-| 25 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
-| 25 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBACDE_pCDABE`: PUN Y-(C:SUB2\|D:SUB2)-(A:LEAST\|B:LEAST)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +37.9 % / +37.9 % / hit / hit / hit |  |
-| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pABCDE`: PDN Y-((B:SUB2-A:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABDCE_pABCDE`: PDN Y-((A:SUB2-B:LEAST)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:LG-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +1.4 % / hit / hit / hit / hit |  |
-| 125 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +70.6 % / hit / hit / hit / hit |  |
-| 125 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nABDCE_pEABCD`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
-| 125 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABCDE_pCDABE`: PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABDCE_pCDEAB`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBACDE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
-| 125 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
-| 125 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBADCE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | reference: PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
-| 125 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:LG-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +1.4 % / hit / hit / hit / hit |  |
-| 125 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABCDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +70.6 % / hit / hit / hit / hit |  |
-| 125 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:LG-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
-| 125 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABCDE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
-| 125 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
-| 125 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBACDE_pABCDE`: PUN Y-(A:SUB2\|B:SUB2)-(C:LEAST\|D:LEAST)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +42.7 % / +42.7 % / hit / hit / hit |  |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:LG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:SUB2-A:LEAST)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 96 % | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pABECD`: PDN Y-((B:SUB2-A:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | channel 95 %, junction 5 % | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:LG-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | channel 100 % | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +2.4 % / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | channel 98 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +72.8 % / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:LG-A:SUB1)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | channel 96 % | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pCDEAB`: PDN Y-((B:LG-A:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 98 % | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pABECD`: PDN Y-((B:LG-A:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | channel 97 % | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBACDE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | channel 100 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | channel 98 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | reference: PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | channel 95 %, junction 5 % | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +2.3 % / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABDCE_pABECD`: PDN Y-((A:LG-B:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 97 % | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | reference: PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | channel 96 % | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | channel 100 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | channel 98 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:LG-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +2.4 % / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | channel 98 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +72.8 % / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:LG-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | channel 98 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
+| 25 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | channel 98 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +69.8 % / hit / hit / hit / hit |  |
+| 25 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | channel 99 % | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBACDE_pCDABE`: PUN Y-(C:SUB2\|D:SUB2)-(A:LEAST\|B:LEAST)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | channel 96 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +37.9 % / +37.9 % / hit / hit / hit |  |
+| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pABCDE`: PDN Y-((B:SUB2-A:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABDCE_pABCDE`: PDN Y-((A:SUB2-B:LEAST)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | junction 71 %, channel 29 % | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:RG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:LG-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | channel 100 % | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +1.4 % / hit / hit / hit / hit |  |
+| 125 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | channel 99 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +70.6 % / hit / hit / hit / hit |  |
+| 125 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nABDCE_pEABCD`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
+| 125 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABCDE_pCDABE`: PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 56 %, junction 44 % | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABDCE_pCDEAB`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:LG\|B:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | channel 100 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBACDE_pABCDE`: PUN Y-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | channel 99 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
+| 125 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | junction 71 %, channel 29 % | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +1.2 % / hit / hit / hit / hit |  |
+| 125 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:LG\|D:RG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBADCE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | junction 68 %, channel 32 % | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:RG\|B:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | reference: PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | channel 100 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABCDE`: PUN Y-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | channel 99 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
+| 125 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:LG-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +1.4 % / hit / hit / hit / hit |  |
+| 125 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABCDE_pCDABE`: PUN Y-(C:LG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +70.6 % / hit / hit / hit / hit |  |
+| 125 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:LG-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nBACDE_pCDABE`: PUN Y-(C:LG\|D:RG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | channel 100 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
+| 125 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABCDE_pCDABE`: PUN Y-(C:RG\|D:LG)-(A:SUB1\|B:SUB1)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | channel 100 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +70.0 % / hit / hit / hit / hit |  |
+| 125 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | channel 99 % | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
+| 125 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBACDE_pABCDE`: PUN Y-(A:SUB2\|B:SUB2)-(C:LEAST\|D:LEAST)-E:LEAST-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | channel 99 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +42.7 % / +42.7 % / hit / hit / hit |  |
 
 #### crell_aoi221_hvt: `!(E|(A&B)|(C&D))`, nfet_01v8 + pfet_01v8_hvt
 
-| T | state | bindings | least leaky | reference | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
-|---|---|---|---|---|---|---|---|---|
-| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:SUB2-A:LEAST)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBACDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:SUB1-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +904.8 % / +82.4 % / +82.4 % / +82.4 % / +82.4 % | gidl +141 fA |
-| 25 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pCDABE`: PDN Y-((B:SUB2-A:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pABECD`: PUN Y-(A:LG\|B:LG)-E:SUB1-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +904.8 % / +82.4 % / +82.4 % / +82.4 % / +82.4 % | gidl +141 fA |
-| 25 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:LG-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +2.8 % / hit / hit / hit / hit |  |
-| 25 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABECD`: PUN Y-(A:LG\|B:LG)-E:SUB1-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +67.0 % / +67.0 % / +67.0 % / hit / hit | gidl +101 fA |
-| 25 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pCDABE`: PDN Y-((B:LG-A:SUB1)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABDCE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:SUB1-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +904.1 % / +82.2 % / +82.2 % / +82.2 % / +82.2 % | gidl +141 fA |
-| 25 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pABCDE`: PDN Y-((B:LG-A:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
-| 25 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pABECD`: PDN Y-((B:LG-A:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
-| 25 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +561.8 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
-| 25 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +18.5 % / +18.5 % / +18.5 % / +13.5 % / +13.5 % | gidl +281 fA |
-| 25 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nABDCE_pCDABE`: PDN Y-((A:LG-B:SUB1)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:SUB1-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +904.1 % / +82.3 % / +82.3 % / +82.3 % / +82.3 % | gidl +141 fA |
-| 25 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABDCE_pCDABE`: PDN Y-((A:LG-B:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
-| 25 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABCDE_pCDABE`: PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
-| 25 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
-| 25 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +561.8 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
-| 25 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBACDE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +18.5 % / +18.5 % / +18.5 % / +13.5 % / +13.5 % | gidl +281 fA |
-| 25 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:LG-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +2.8 % / hit / hit / hit / hit |  |
-| 25 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:SUB1-(A:LEAST\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +67.0 % / +67.0 % / +67.0 % / hit / hit | gidl +101 fA |
-| 25 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | reference: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +562.1 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
-| 25 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | reference: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +18.6 % / +18.6 % / +18.6 % / +13.5 % / +13.5 % | gidl +281 fA |
-| 25 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | reference: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +562.1 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
-| 25 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +18.6 % / +18.6 % / +18.6 % / +13.5 % / +13.5 % | gidl +281 fA |
-| 25 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
-| 25 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +99.5 % / hit / +99.5 % / hit / hit | gidl +1.5 pA |
-| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBADCE_pEABCD`: PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +26.4 % / +26.4 % / +26.4 % / +26.4 % / hit | junction +102 pA |
-| 125 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pCDABE`: PDN Y-((B:SUB2-A:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | reference: PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
-| 125 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBADCE_pCDABE`: PDN Y-((B:SUB2-A:LEAST)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pEABCD`: PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
-| 125 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:GATE\|B:GATE)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +12.3 % / +12.2 % / +12.2 % / +12.2 % / +18.3 % | junction +51.2 pA |
-| 125 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:GATE\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +59.7 % / +59.7 % / +59.7 % / +51.8 % / hit | junction +70.9 pA |
-| 125 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nABDCE_pCDEAB`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:GATE)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
-| 125 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABCDE_pABCDE`: PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
-| 125 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABDCE_pCDEAB`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
-| 125 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
-| 125 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
-| 125 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
-| 125 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:GATE)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
-| 125 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBACDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
-| 125 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBADCE_pECDAB`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
-| 125 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
-| 125 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
-| 125 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
-| 125 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nBADCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +12.3 % / +12.2 % / +12.2 % / +12.2 % / +18.3 % | junction +51.2 pA |
-| 125 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +59.7 % / +59.7 % / +59.7 % / +51.8 % / hit | junction +70.9 pA |
-| 125 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
-| 125 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
-| 125 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
-| 125 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | reference: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
-| 125 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBADCE_pCDABE`: PUN Y-(C:SUB2\|D:SUB2)-(A:LEAST\|B:LEAST)-E:GATE-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +14.2 % / +14.2 % / +14.2 % / +14.2 % / hit | junction +23.3 pA |
-| 125 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +36.3 % / hit / +36.3 % / hit / hit | junction +29.3 pA |
+| T | state | bindings | least leaky | reference | reference leaks by | `alg3_kit` builds | `kit` builds | verdicts | `alg3_kit` miss |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pABCDE`: PUN Y-(A:LG\|B:LG)-(C:LG\|D:LG)-E:SUB1-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | gidl 96 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pEABCD`: PDN Y-((B:SUB2-A:LEAST)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 96 % | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBACDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:SUB1-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | gidl 96 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +904.8 % / +82.4 % / +82.4 % / +82.4 % / +82.4 % | gidl +141 fA |
+| 25 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pCDABE`: PDN Y-((B:SUB2-A:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | channel 95 %, junction 5 % | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pABECD`: PUN Y-(A:LG\|B:LG)-E:SUB1-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | gidl 96 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +904.8 % / +82.4 % / +82.4 % / +82.4 % / +82.4 % | gidl +141 fA |
+| 25 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pABECD`: PUN Y-(A:LG\|B:LG)-E:LG-(C:SUB1\|D:SUB1)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | gidl 65 %, channel 32 % | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +2.8 % / hit / hit / hit / hit |  |
+| 25 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pABECD`: PUN Y-(A:LG\|B:LG)-E:SUB1-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | gidl 99 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +67.0 % / +67.0 % / +67.0 % / hit / hit | gidl +101 fA |
+| 25 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pCDABE`: PDN Y-((B:LG-A:SUB1)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | channel 96 % | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABDCE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:SUB1-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | gidl 96 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +904.1 % / +82.2 % / +82.2 % / +82.2 % / +82.2 % | gidl +141 fA |
+| 25 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBADCE_pABCDE`: PDN Y-((B:LG-A:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 98 % | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | gidl 96 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
+| 25 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBACDE_pABECD`: PDN Y-((B:LG-A:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | channel 97 % | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | gidl 96 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
+| 25 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | gidl 78 %, channel 21 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +561.8 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
+| 25 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | gidl 99 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +18.5 % / +18.5 % / +18.5 % / +13.5 % / +13.5 % | gidl +281 fA |
+| 25 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nABDCE_pCDABE`: PDN Y-((A:LG-B:SUB1)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | channel 95 %, junction 5 % | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:SUB1-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | gidl 96 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +904.1 % / +82.3 % / +82.3 % / +82.3 % / +82.3 % | gidl +141 fA |
+| 25 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABDCE_pCDABE`: PDN Y-((A:LG-B:SUB1)\|(D:LG-C:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 97 % | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | gidl 96 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
+| 25 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABCDE_pCDABE`: PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | channel 96 % | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | hit / hit / hit / hit / hit |  |
+| 25 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | gidl 96 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +20.1 % / +20.1 % / +20.1 % / +20.1 % / +20.1 % | gidl +323 fA |
+| 25 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | gidl 78 %, channel 21 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +561.8 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
+| 25 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBACDE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | gidl 99 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +18.5 % / +18.5 % / +18.5 % / +13.5 % / +13.5 % | gidl +281 fA |
+| 25 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:LG-(A:SUB1\|B:SUB1)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | gidl 69 %, channel 30 % | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +2.8 % / hit / hit / hit / hit |  |
+| 25 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABCDE_pCDEAB`: PUN Y-(C:LG\|D:LG)-E:SUB1-(A:LEAST\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | gidl 99 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +67.0 % / +67.0 % / +67.0 % / hit / hit | gidl +101 fA |
+| 25 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | reference: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | gidl 69 %, channel 30 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +562.1 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
+| 25 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | reference: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | gidl 99 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +18.6 % / +18.6 % / +18.6 % / +13.5 % / +13.5 % | gidl +281 fA |
+| 25 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | reference: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | gidl 69 %, channel 30 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +562.1 % / +37.4 % / +37.4 % / +37.4 % / +37.4 % | gidl +103 fA |
+| 25 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | gidl 99 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +18.6 % / +18.6 % / +18.6 % / +13.5 % / +13.5 % | gidl +281 fA |
+| 25 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | gidl 93 %, channel 5 % | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | hit / hit / hit / hit / hit |  |
+| 25 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | gidl 99 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +99.5 % / hit / +99.5 % / hit / hit | gidl +1.5 pA |
+| 125 C | `!A&!B&!C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBADCE_pEABCD`: PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +26.4 % / +26.4 % / +26.4 % / +26.4 % / hit | junction +102 pA |
+| 125 C | `!A&!B&!C&D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pCDABE`: PDN Y-((B:SUB2-A:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((A~B)\|(D-C)\|E)-VGND | PDN Y-((A~B)\|(C-D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `!A&!B&!C&D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | reference: PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
+| 125 C | `!A&!B&C&!D&!E` | CBB [] NCBB [NCB A W/L 4.33; NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBADCE_pCDABE`: PDN Y-((B:SUB2-A:LEAST)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:LEAST)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | junction 71 %, channel 29 % | PDN Y-((A~B)\|(C-D)\|E)-VGND | PDN Y-((A~B)\|(D-C)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `!A&!B&C&!D&E` | CBB [CB1 (A\|B) CT 13.3; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pEABCD`: PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
+| 125 C | `!A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB1 (A\|B) CT 13.3] NCBB [NCB (C\|D) W/L 13.3] | `nABCDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:GATE\|B:GATE)-VPWR | PUN Y-E:LG-(A:LG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | channel 75 %, junction 25 % | PUN Y-(A\|B)-E-(C\|D)-VPWR | PUN Y-(C\|D)-(A\|B)-E-VPWR | +12.3 % / +12.2 % / +12.2 % / +12.2 % / +18.3 % | junction +51.2 pA |
+| 125 C | `!A&!B&C&D&E` | CBB [CB1 (A\|B) CT 13.3] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:GATE\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | junction 56 %, channel 42 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +59.7 % / +59.7 % / +59.7 % / +51.8 % / hit | junction +70.9 pA |
+| 125 C | `!A&B&!C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nABDCE_pCDEAB`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((B-A)\|(C~D)\|E)-VGND | PDN Y-((A-B)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `!A&B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:GATE)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
+| 125 C | `!A&B&!C&D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nABCDE_pABCDE`: PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | channel 56 %, junction 44 % | PDN Y-((B-A)\|(D-C)\|E)-VGND | PDN Y-((A-B)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
+| 125 C | `!A&B&C&!D&!E` | CBB [CB1 B CT 4.33] NCBB [NCB A W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nABDCE_pCDEAB`: PDN Y-((A:SUB2-B:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:SUB2-B:GATE)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((B-A)\|(C-D)\|E)-VGND | PDN Y-((A-B)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `!A&B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nABCDE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
+| 125 C | `!A&B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nBACDE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:LG-(A:LG\|B:RG)-(C:SUB1\|D:SUB1)-VPWR | channel 75 %, junction 25 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
+| 125 C | `!A&B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:GATE\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:GATE\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | junction 56 %, channel 42 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
+| 125 C | `A&!B&!C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [] NCBB [NCB C W/L 4.33; NCB D W/L 4.33] | `nBADCE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:LEAST)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:LEAST)\|E:SUB2)-VGND | junction 71 %, channel 29 % | PDN Y-((A-B)\|(C~D)\|E)-VGND | PDN Y-((B-A)\|(C~D)\|E)-VGND | +26.6 % / +26.6 % / +26.6 % / +26.6 % / hit | junction +19 pA |
+| 125 C | `A&!B&!C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67] | `nBACDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:GATE)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +26.4 % / +25.7 % / +25.7 % / +25.7 % / hit | junction +102 pA |
+| 125 C | `A&!B&!C&D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 D CT 4.33] NCBB [NCB C W/L 4.33] | `nBACDE_pCDEAB`: PDN Y-((B:SUB2-A:GATE)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:SUB2-D:GATE)\|E:SUB2)-VGND | junction 58 %, channel 42 % | PDN Y-((A-B)\|(D-C)\|E)-VGND | PDN Y-((B-A)\|(C-D)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `A&!B&!C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBACDE_pECDAB`: PUN Y-E:SUB2-(C:GATE\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:GATE\|D:LEAST)-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
+| 125 C | `A&!B&C&!D&!E` | CBB [CB1 A CT 4.33] NCBB [NCB B W/L 4.33]; CBB [CB1 C CT 4.33] NCBB [NCB D W/L 4.33] | `nBADCE_pECDAB`: PDN Y-((B:SUB2-A:GATE)\|(D:SUB2-C:GATE)\|E:SUB2)-VGND | PDN Y-((A:LG-B:SUB1)\|(C:LG-D:SUB1)\|E:SUB2)-VGND | junction 68 %, channel 32 % | PDN Y-((A-B)\|(C-D)\|E)-VGND | PDN Y-((B-A)\|(D-C)\|E)-VGND | +49.2 % / +49.2 % / +49.2 % / +49.2 % / hit | junction +37.9 pA |
+| 125 C | `A&!B&C&!D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67] | `nBADCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:GATE)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:GATE)-VPWR | channel 93 %, junction 6 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +25.8 % / +25.8 % / +25.8 % / +25.8 % / hit | junction +102 pA |
+| 125 C | `A&!B&C&D&!E` | CBB [CB1 E CT 6.67; CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB (C\|D) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:LG-(C:SUB1\|D:SUB1)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:LG-(A:RG\|B:LG)-(C:SUB1\|D:SUB1)-VPWR | channel 75 %, junction 25 % | PUN Y-E-(A\|B)-(C\|D)-VPWR | PUN Y-(C\|D)-E-(A\|B)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
+| 125 C | `A&!B&C&D&E` | CBB [CB2 (A\|B) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (C\|D) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:GATE)-(C:LEAST\|D:LEAST)-VPWR | junction 56 %, channel 42 % | PUN Y-(A\|B)-(C\|D)-E-VPWR | PUN Y-E-(C\|D)-(A\|B)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
+| 125 C | `A&B&!C&!D&!E` | CBB [CB1 E CT 6.67; CB1 (C\|D) CT 13.3] NCBB [NCB (A\|B) W/L 13.3] | `nBADCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:GATE)-VPWR | channel 86 %, junction 14 % | PUN Y-(C\|D)-E-(A\|B)-VPWR | PUN Y-(A\|B)-(C\|D)-E-VPWR | +12.3 % / +12.2 % / +12.2 % / +12.2 % / +18.3 % | junction +51.2 pA |
+| 125 C | `A&B&!C&!D&E` | CBB [CB1 (C\|D) CT 13.3] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:GATE)-VPWR | channel 58 %, junction 41 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +59.7 % / +59.7 % / +59.7 % / +51.8 % / hit | junction +70.9 pA |
+| 125 C | `A&B&!C&D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:GATE\|D:LEAST)-VPWR | channel 86 %, junction 14 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
+| 125 C | `A&B&!C&D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | `nABDCE_pEABCD`: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:GATE\|D:LEAST)-VPWR | channel 58 %, junction 41 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
+| 125 C | `A&B&C&!D&!E` | CBB [CB1 E CT 6.67; CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB (A\|B) W/L 13.3] | `nBACDE_pEABCD`: PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:GATE)-VPWR | channel 86 %, junction 14 % | PUN Y-E-(C\|D)-(A\|B)-VPWR | PUN Y-(A\|B)-E-(C\|D)-VPWR | +12.0 % / +11.6 % / +11.6 % / +11.6 % / +18.3 % | junction +51.2 pA |
+| 125 C | `A&B&C&!D&E` | CBB [CB2 (C\|D) CT 6.67 NCT 6.67] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3] | reference: PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:GATE)-VPWR | channel 58 %, junction 41 % | PUN Y-(C\|D)-(A\|B)-E-VPWR | PUN Y-E-(A\|B)-(C\|D)-VPWR | +61.3 % / +61.3 % / +61.3 % / +53.1 % / hit | junction +70.7 pA |
+| 125 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBADCE_pCDABE`: PUN Y-(C:SUB2\|D:SUB2)-(A:LEAST\|B:LEAST)-E:GATE-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | junction 60 %, channel 39 % | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +14.2 % / +14.2 % / +14.2 % / +14.2 % / hit | junction +23.3 pA |
+| 125 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | junction 69 %, channel 29 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +36.3 % / hit / +36.3 % / hit / hit | junction +29.3 pA |
 
 ## Checks: the numbers above against direct runs
 

@@ -119,7 +119,8 @@ def rule_hits(data: dict, path: Path) -> None:
             ax.bar(np.arange(len(cells)) + (i - (len(RULE_ORDER) - 1) / 2) * width, rates, width, label=r, color=f"C{i}")
         ax.set_xticks(range(len(cells)), [c.replace("crell_", "") for c in cells], rotation=40, fontsize=6)
         ax.set_ylabel("states hit (%)", fontsize=7)
-        ax.set_ylim(0, 105)
+        ax.set_ylim(0, 128)             # room for the legend above 100 %
+        ax.set_yticks(range(0, 101, 20))
         ax.set_title(f"{t:g} C: hit = every order the rule allows within {100 * data['why']['hit']:.1f} % "
                      f"of the state's least leaky", fontsize=7)
         ax.tick_params(axis="y", labelsize=6)

@@ -9,7 +9,7 @@ tables — then proves every number against direct SPICE runs, OpenSTA and Yosys
 
 ```sh
 python3 -m pip install -e '.[test]' && crell reorder tests/cases/crell_{oai21,aoi21,nand3,nor3,oai311,xor2,aoi221}{,_hvt}.spice --temp 25 --temp 125 --out out/family -j "$(nproc)"
-python3 -m pytest -s -ra tests
+python3 -m pytest -s -ra --durations=25 tests
 ```
 
 The first installs Crell and answers its question for the stack-order family: for each of
@@ -23,7 +23,11 @@ and n); a progress line of decks and
 cells done, a line per step, one answer line per cell and corner.  Run again with nothing
 changed it reads no deck and parses no Liberty file again: 38 s on 8 cores (9 s of it the
 device bench's outputs read back for the explanation).  The second runs every check; `.ci/run` runs it with an
-empty ngspice cache and prints `UNMET.md` (126 tests, 29 minutes on 2 cores, `taskset -c 0,1`, of which 3 for the reorder sample).  The
+empty ngspice cache and prints `UNMET.md` (213 tests, `taskset -c 0,1`: 59 minutes of tests
+plus about 3 of installing, on a host whose benchmark ran 1.65 x slower than its yardstick
+that day (43.6 s against 25.6-26.8 s; the 126 tests before issue 8 took 29 minutes on a host at
+its usual speed); the family's `max_capacitance` check takes 20 of them, the explanation's
+tests under 2; the slowest 25 tests print their times: see `UNMET.md`).  The
 figures (worst leakage error, worst delay error per arc kind, kit median error, the bench
 against its tight-step reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
 

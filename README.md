@@ -21,8 +21,8 @@ checks the numbers against direct full-library runs, and writes `out/family/find
 cores (17 for the characterisation, 11 for the direct checks, under 1 for the device bench
 and n); a progress line of decks and
 cells done, a line per step, one answer line per cell and corner.  Run again with nothing
-changed it reads no deck and parses no Liberty file again: 38 s on 8 cores (9 s of it the
-device bench's outputs read back for the explanation).  The second runs every check; `.ci/run` runs it with an
+changed it reads no deck and parses no Liberty file again: 42 s on 8 cores (10 s of it the
+explanation: 21 rules scored over every order and state, in Python).  The second runs every check; `.ci/run` runs it with an
 empty ngspice cache and prints `UNMET.md` (213 tests, `taskset -c 0,1`: 59 minutes of tests
 plus about 3 of installing, on a host whose benchmark ran 1.65 x slower than its yardstick
 that day (43.6 s against 25.6-26.8 s; the 126 tests before issue 8 took 29 minutes on a host at

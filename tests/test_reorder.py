@@ -107,7 +107,8 @@ def test_findings_hold_every_order_state_and_key(sample):
             assert set(w["states"]) == set(e["states"]) and set(w["hit_rates"]) == set(rules)
             for s in w["states"].values():
                 assert len(s["labels"]["reference"]) == len(w["devices"]) and "none" not in s["labels"]["reference"]
-                assert set(s["rules"]) == set(rules) and s["least"] in {o["cell"] for o in c["orders"]}
+                assert s["least"] in {o["cell"] for o in c["orders"]}
+                assert set(s.get("rules", rules)) == set(rules) and ("rules" in s) == s["scored"]
 
 
 def _report(rows, what):

@@ -14,6 +14,7 @@ from crell.benches.ngspice import pool_map
 from crell.char import load_cells, models_line
 from crell.corner import Corner
 from crell.orders import score
+from crell.reports.why import order_code, verdict
 from crell.states.states import all_states, when
 
 from conftest import CASES, JOBS, ROOT, TEMPS
@@ -76,14 +77,19 @@ def test_fresh_labels_and_verdicts_equal_the_report(fresh, ref, temp):
         assert (s.scored, s.least) == (want["scored"], want["least"]), (ref, c.name, st)
         for who, name in (("reference", ce["reference"]), ("least", s.least)):
             labels = score.labels(by[name], st, c.vdd)
-            assert [labels[d] for d in ce["why"]["devices"]] == want["labels"][who], (ref, c.name, st, who)
+            # the report gives the least-leaky order's states only where it is not the reference
+            assert [score.SHORT[labels[d]] for d in ce["why"]["devices"]] == \
+                want["labels"].get(who, want["labels"]["reference"]), (ref, c.name, st, who)
+        if not s.scored:
+            assert "rules" not in want, (ref, c.name, st)
+            continue
         for r in rules:
-            got, w = s.rules[r.name], want["rules"][r.name]
-            assert (got["hit"], got["worst"], got["orders"]) == (w["hit"], w["worst"], w["orders"]), (ref, st, r.name)
+            got, w = s.rules[r.name], verdict(want, r.name)
+            assert (got["hit"], order_code(got["worst"], ref), got["orders"]) == (w["hit"], w["worst"], w["orders"]), \
+                (ref, st, r.name)
             assert got["excess"] == pytest.approx(w["excess"], abs=1e-4), (ref, st, r.name)
-            if s.scored:
-                hits[r.name][0] += got["hit"]
-                hits[r.name][1] += 1
+            hits[r.name][0] += got["hit"]
+            hits[r.name][1] += 1
     for r in rules:
         h = ce["why"]["hit_rates"][r.name]
         assert hits[r.name] == [h["hits"], h["scored"]], (ref, c.name, r.name)
@@ -97,13 +103,13 @@ def test_a_wrong_label_or_hit_in_the_report_is_caught(fresh):
     st = next(s for s in all_states(e["inputs"]) if ce["why"]["states"][when(e["inputs"], s)]["scored"])
     want = json.loads(json.dumps(ce["why"]["states"][when(e["inputs"], st)]))
     labels = score.labels(next(o for o in orders if o.reference), st, CORNERS[0].vdd)
-    fresh_labels = [labels[d] for d in ce["why"]["devices"]]
+    fresh_labels = [score.SHORT[labels[d]] for d in ce["why"]["devices"]]
     assert fresh_labels == want["labels"]["reference"]
-    want["labels"]["reference"][0] = "SSUB1" if want["labels"]["reference"][0] != "SSUB1" else "SSUB2"
+    want["labels"]["reference"][0] = "SUB1" if want["labels"]["reference"][0] != "SUB1" else "SUB2"
     assert fresh_labels != want["labels"]["reference"]
     s = score.score_state(_rules(CORNERS[0]), orders, st, CORNERS[0].vdd, explain=False)
-    want["rules"]["kit"]["hit"] = not want["rules"]["kit"]["hit"]
-    assert s.rules["kit"]["hit"] != want["rules"]["kit"]["hit"]
+    want["rules"]["kit"][0] = not want["rules"]["kit"][0]
+    assert s.rules["kit"]["hit"] != verdict(want, "kit")["hit"]
 
 
 def test_fresh_switchover_equals_the_report(kit):

@@ -98,7 +98,8 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
                     o["delays"] = {p: {k: _r(v) for k, v in sorted(rk.by_name[o["cell"]].delays[p].items())}
                                    for p in POINTS}
             if why:
-                c["why"] = why_json.cell_json(why["corners"][corner.name]["cells"][g.ref.name], g.ref.inputs)
+                c["why"] = why_json.cell_json(why["corners"][corner.name]["cells"][g.ref.name], g.ref.inputs,
+                                              g.ref.name, rk.ref.name)
             entry["corners"][corner.name] = c
         picks = {c["build"] for c in entry["corners"].values()}
         entry["same_build_at_every_corner"] = len(picks) == 1

@@ -3,20 +3,40 @@ Markdown from the JSON alone.
 
 JSON, per cell and corner (`why`): the devices in netlist order; per state (by `when`) whether
 it is scored, the spread over orders, the least-leaky order, the off networks' bindings, every
-device's steady state for the reference, the order to build and the state's least-leaky order,
-their off networks annotated with states, the leakage split by mechanism (A), and each rule's
-verdict (orders that follow it, hit, excess, the worst such order, its pick as text, for a miss
-the mechanism that grew most and by how much, A); per rule the hit rate and its pick of the
-order to build.  At the top: the
-rules per corner, the switch-over measurement (n), the gate-tunnelling parameters and the
-kit's rule (frozen, formed, evidence).
+device's steady state (LEAST, GATE, SUB1, SUB2, LG, RG, none) for the reference and, where it
+is another order, the state's least-leaky order, their off networks annotated with states, the
+reference's leakage split by mechanism (A), and, in a scored state, each rule's verdict as a
+list (RULE_FIELDS: hit, excess, how many orders follow the rule, the worst of them by its order
+code, the rule's pick as text, and for a miss the mechanism that grew most and by how much, A;
+`verdict` reads it); per rule the hit rate and its pick of the order to build.  At the top: the
+rules per corner, the switch-over measurement (n and every delta), the gate-tunnelling
+parameters and the kit's rule (frozen, formed, evidence).  Compact, to stay a short report:
+the family's findings.json is under 1 MB.
 """
 from __future__ import annotations
 
-from ..orders.score import HIT, TRAINING, net_name
+from ..orders.score import HIT, SHORT, TRAINING, net_name
 from ..states.states import when
 
 RULE_ORDER = ("bindings", "alg3_n3", "alg3_kit", "alg3_total", "kit")
+RULE_FIELDS = ("hit", "excess", "orders", "worst", "pick", "miss_mechanism", "miss_grew_A")
+
+
+def order_code(name: str, ref: str) -> str:
+    """An order's name without its reference cell's prefix (nBCA_pABC)."""
+    return name[len(ref) + 1:] if name.startswith(ref + "_") else name
+
+
+def verdict(state: dict, rule: str) -> dict:
+    """A scored state's verdict for `rule`, as a dict of RULE_FIELDS (`miss` when it missed)."""
+    v = dict(zip(RULE_FIELDS, state["rules"][rule]))
+    if "miss_mechanism" in v:
+        v["miss"] = {"mechanism": v.pop("miss_mechanism"), "grew_A": v.pop("miss_grew_A")}
+    return v
+
+
+def off_network(state: dict, who: str) -> str:
+    return state["off_networks"].get(who, state["off_networks"]["reference"])
 
 
 def _r(x):
@@ -29,15 +49,26 @@ def _r(x):
     return x
 
 
-def cell_json(scored: dict, inputs: list[str]) -> dict:
+def cell_json(scored: dict, inputs: list[str], ref: str, reference: str) -> dict:
+    """One cell at one corner; `ref` the reference cell's name (order codes), `reference` its
+    reference order."""
     out = {"devices": scored["devices"], "hit_rates": _r(scored["hit_rates"]), "build_pick": _r(scored["build_pick"]),
            "states": {}}
     for st, s in scored["states"].items():
-        s = {**s, "mechanisms": {k: {m: v for m, v in x.items() if m != "residual"} for k, x in s["mechanisms"].items()},
-             "rules": {r: {**v, **({"miss": {"mechanism": v["miss"]["mechanism"],
-                                             "grew_A": v["miss"]["grew_A"][v["miss"]["mechanism"]]}} if "miss" in v else {})}
-                       for r, v in s["rules"].items()}}
-        out["states"][when(inputs, st)] = _r(s)
+        other = s["least"] != reference
+        e = {"scored": s["scored"], "spread": s["spread"], "least": s["least"], "bindings": s["bindings"],
+             "labels": {k: [SHORT[x] for x in v] for k, v in s["labels"].items() if k == "reference" or other},
+             "off_networks": {k: v for k, v in s["off_networks"].items() if k == "reference" or other},
+             "mechanisms": {"reference": {m: v for m, v in s["mechanisms"]["reference"].items() if m != "residual"}}}
+        if s["scored"]:
+            e["rules"] = {}
+            for r, v in s["rules"].items():
+                row = [v["hit"], v["excess"], v["orders"], order_code(v["worst"], ref), v["pick"]]
+                if "miss" in v:
+                    k = v["miss"]["mechanism"]
+                    row += [k, v["miss"]["grew_A"][k]]
+                e["rules"][r] = row
+        out["states"][when(inputs, st)] = _r(e)
     return out
 
 
@@ -64,12 +95,10 @@ def top_json(why: dict) -> dict:
 
 
 def _switchover(e: dict) -> dict:
-    """A switch-over entry without each stack's node voltages and devices: each order's ISUB,
-    IRG and total, and the deltas."""
-    keep = ("isub", "irg", "ifg", "junction", "gidl", "total", "v_boundary", "v_incb1")
-    rows = [{**{k: v for k, v in r.items() if k not in ("isub_order", "irg_order")},
-             **{o: {k: r[o][k] for k in keep if k in r[o]} for o in ("isub_order", "irg_order")}} for r in e["rows"]]
-    return {**e, "rows": rows}
+    """A switch-over entry with its deltas per (k, m), without each stack's own values
+    (`python -m crell.benches.switchover` writes them all)."""
+    keep = ("k", "m", "d_isub", "d_irg", "d_total", "d_junction", "d_gidl")
+    return {**e, "rows": [{k: r[k] for k in keep} for r in e["rows"]]}
 
 
 # ---- Markdown ------------------------------------------------------------------------------
@@ -214,8 +243,8 @@ def markdown(data: dict, code) -> list[str]:
         for c in e["corners"].values():
             y = c["why"]
             bp = y["build_pick"]["alg3_kit"]
-            misses = [s["rules"]["alg3_kit"]["miss"]["mechanism"] for s in y["states"].values()
-                      if s["scored"] and not s["rules"]["alg3_kit"]["hit"]]
+            misses = [verdict(s, "alg3_kit")["miss"]["mechanism"] for s in y["states"].values()
+                      if s["scored"] and not verdict(s, "alg3_kit")["hit"]]
             mech = max(set(misses), key=misses.count) if misses else None
             hr = y["hit_rates"]["alg3_kit"]
             lines.append(f"{c['temperature']:g} C: Algorithm 3 {'picks' if bp['hit'] else 'does not pick'} the order "
@@ -245,15 +274,15 @@ def markdown(data: dict, code) -> list[str]:
             for stw, s in c["why"]["states"].items():
                 if not s["scored"]:
                     continue
-                v = " / ".join(_verdict(s["rules"][r]) for r in RULE_ORDER)
-                miss = s["rules"]["alg3_kit"].get("miss")
+                v = " / ".join(_verdict(verdict(s, r)) for r in RULE_ORDER)
+                miss = verdict(s, "alg3_kit").get("miss")
                 mtxt = f"{miss['mechanism']} +{_amp(miss['grew_A'])}" if miss else ""
                 least = "reference" if s["least"] == c["reference"] else f"`{code(s['least'], ref)}`"
                 bind = "; ".join(b.split(": ", 1)[1] for b in s["bindings"])
-                out.append(f"| {c['temperature']:g} C | `{stw}` | {_t(bind)} | {least}: {_t(s['off_networks']['least'])} | "
-                           f"{_t(s['off_networks']['reference'])} | {_carried(s['mechanisms']['reference'])} | "
-                           f"{_t(s['rules']['alg3_kit']['pick'])} | "
-                           f"{_t(s['rules']['kit']['pick'])} | {v} | {mtxt} |")
+                out.append(f"| {c['temperature']:g} C | `{stw}` | {_t(bind)} | {least}: {_t(off_network(s, 'least'))} | "
+                           f"{_t(off_network(s, 'reference'))} | {_carried(s['mechanisms']['reference'])} | "
+                           f"{_t(verdict(s, 'alg3_kit')['pick'])} | "
+                           f"{_t(verdict(s, 'kit')['pick'])} | {v} | {mtxt} |")
         out.append("")
     return out
 

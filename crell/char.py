@@ -21,8 +21,6 @@ from __future__ import annotations
 
 import dataclasses
 import hashlib
-import os
-import pickle
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -36,7 +34,7 @@ from .benches import leakage, timing
 from .benches.ngspice import Run, RunStats
 from .corner import Corner
 from .errors import CrellError
-from .kit import Kit, cache_dir
+from .kit import Kit, cache_dir, keep, kept
 from .liberty.header import kit_header, thresholds
 from .liberty.write import CellResult, library, library_name, write_library
 from .netlist.parse import Cell, read_cell
@@ -128,16 +126,11 @@ def _kept(job: Job) -> Path:
 
 
 def _keep(job: Job, got) -> None:
-    p = _kept(job)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    tmp = p.with_name(f".{p.name}.{os.getpid()}")
-    tmp.write_bytes(pickle.dumps(got))
-    os.replace(tmp, p)
+    keep(_kept(job), got)
 
 
 def _read_kept(job: Job):
-    p = _kept(job)
-    return pickle.loads(p.read_bytes()) if p.exists() else None
+    return kept(_kept(job))
 
 
 KEPT = Run("", Path("(values kept from an earlier run)"))

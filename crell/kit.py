@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import hashlib
 import os
+import pickle
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -120,6 +121,20 @@ def atomic_write(path: Path, text: str) -> None:
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     tmp.write_text(text)
     os.replace(tmp, path)
+
+
+def keep(path: Path, value) -> None:
+    """Keep a value a reader accepted (pickled beside the deck cache), written whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp.write_bytes(pickle.dumps(value))
+    os.replace(tmp, path)
+
+
+def kept(path: Path):
+    """The value kept at `path`, or None."""
+    return pickle.loads(Path(path).read_bytes()) if Path(path).exists() else None
 
 
 _BLOCK_CACHE: dict[Path, dict[str, str]] = {}

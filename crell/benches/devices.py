@@ -11,8 +11,6 @@ bench hold (a failed or fallen-back .op is an error naming cell, state and deck)
 from __future__ import annotations
 
 import hashlib
-import os
-import pickle
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,7 +18,7 @@ from ..corner import Corner
 from ..netlist.parse import GROUND, POWER, Cell, Device
 from ..states.states import all_states
 from .leakage import StateError, cell_state, sources
-from ..kit import cache_dir
+from ..kit import cache_dir, keep, kept
 from .ngspice import NO_OPTRAN, TEMPLATES, Run, deck_path, failure, keep_failed, printed, run, template
 
 OP_VALUES = ("id", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub", "vth")
@@ -132,17 +130,15 @@ def measure_devices_run(cell: Cell, corner: Corner, models: str) -> tuple[dict[s
     kept).  Pool-friendly."""
     label = f"devices {corner.name}"
     deck = devices_deck(cell, corner, models)
-    kept = cache_dir() / "values" / f"devices_{deck_path(deck).parent.name}_{_SOURCE}.pickle"
-    if kept.exists():
-        return pickle.loads(kept.read_bytes()), Run("", deck_path(deck))
+    where = cache_dir() / "values" / f"devices_{deck_path(deck).parent.name}_{_SOURCE}.pickle"
+    got = kept(where)
+    if got is not None:
+        return got, Run("", deck_path(deck))
     r = run(deck, f"{cell.name} {label}", check=False)
     try:
         got = parse_devices(cell, corner, r.out, label)
     except StateError as e:
         raise keep_failed(r, e.where, e.why) from e
     r.raise_on_exit(f"{cell.name} {label}")
-    kept.parent.mkdir(parents=True, exist_ok=True)
-    tmp = kept.with_name(f".{kept.name}.{os.getpid()}")
-    tmp.write_bytes(pickle.dumps(got))
-    os.replace(tmp, kept)
+    keep(where, got)
     return got, r

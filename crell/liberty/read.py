@@ -6,8 +6,6 @@ libraries again (13 s of liberty-parser on the family)."""
 from __future__ import annotations
 
 import hashlib
-import os
-import pickle
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -17,7 +15,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Group
 
 from ..errors import CrellError
-from ..kit import cache_dir
+from ..kit import cache_dir, keep, kept
 from .header import units
 
 _SOURCE = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
@@ -72,16 +70,13 @@ def _read(path: Path, version) -> Library:
         text = path.read_text()
     except OSError as e:
         raise CrellError(f"{path}: cannot read Liberty: {e.strerror}") from None
-    kept = cache_dir() / "liberty" / f"{hashlib.sha256((_SOURCE + text).encode()).hexdigest()[:24]}.pickle"
-    if kept.exists():
-        got = pickle.loads(kept.read_bytes())
+    where = cache_dir() / "liberty" / f"{hashlib.sha256((_SOURCE + text).encode()).hexdigest()[:24]}.pickle"
+    got = kept(where)
+    if got is not None:
         got.path = path
         return got
     got = _parse(path, text)
-    kept.parent.mkdir(parents=True, exist_ok=True)
-    tmp = kept.with_name(f".{kept.name}.{os.getpid()}")
-    tmp.write_bytes(pickle.dumps(got))
-    os.replace(tmp, kept)
+    keep(where, got)
     return got
 
 

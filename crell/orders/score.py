@@ -32,6 +32,7 @@ from dataclasses import dataclass, field
 from ..errors import CrellError
 from ..benches.leakage import SIDES_ABS
 from ..netlist import tree
+from ..netlist.cases import NFET, PFET, PFET_HVT
 from ..netlist.parse import Cell
 from ..netlist.topology import function
 from ..states.steady import classify
@@ -52,10 +53,9 @@ SHORT = {"SLEAST": "LEAST", "SGATE": "GATE", "SSUB1": "SUB1", "SSUB2": "SUB2", "
 # nfet_01v8 and pfet_01v8_hvt networks want their CBs at the rail: junction leakage at nodes a
 # CB lifts to a weak level outgrows what the paper's placement saves in subthreshold current
 # (the standard-threshold pfet's subthreshold current stays larger than its junctions').
-_NFET, _PFET, _PFET_HVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 _ALG3_TOTAL, _RAIL = R.Placement("output", "alg2", "alg1"), R.Placement("rail", "alg2", "alg1")
-FROZEN = {25.0: {_NFET: _ALG3_TOTAL, _PFET: _ALG3_TOTAL, _PFET_HVT: _ALG3_TOTAL},
-          125.0: {_NFET: _RAIL, _PFET: _ALG3_TOTAL, _PFET_HVT: _RAIL}}
+FROZEN = {25.0: {NFET: _ALG3_TOTAL, PFET: _ALG3_TOTAL, PFET_HVT: _ALG3_TOTAL},
+          125.0: {NFET: _RAIL, PFET: _ALG3_TOTAL, PFET_HVT: _RAIL}}
 
 
 def frozen_kit_rule(temp: float) -> dict:
@@ -88,7 +88,7 @@ def net_name(k: str) -> str:
 def kit_rule(choice: dict[str, R.Placement], n_total: dict[str, object]) -> R.Rule:
     """The kit's rule from `choice` (device model -> member).  A model it was not formed on
     falls back to its polarity's standard device (nfet_01v8, pfet_01v8)."""
-    fall = {"n": choice.get("sky130_fd_pr__nfet_01v8"), "p": choice.get("sky130_fd_pr__pfet_01v8")}
+    fall = {"n": choice.get(NFET), "p": choice.get(PFET)}
     placement = tuple(sorted(choice.items())) + tuple((k, v) for k, v in fall.items() if v)
     return R.Rule("kit", "formed on this kit: " + "; ".join(f"{net_name(k)}: {pl.name}" for k, pl in sorted(choice.items())),
                   "placed", n=tuple(sorted(n_total.items())), placement=placement)

@@ -165,7 +165,7 @@ def main(argv: list[str] | None = None) -> int:
     from .kit import find_kit
     from .netlist.cases import FUNCTIONS, netlist
     kit = find_kit()
-    from .cli import Progress
+    from .progress import Progress
     with tempfile.TemporaryDirectory(prefix="crell_bench_") as tmp:
         if not args.keep_cache:
             os.environ["CRELL_CACHE"] = str(Path(tmp) / "cache")
@@ -183,7 +183,7 @@ def main(argv: list[str] | None = None) -> int:
         else:
             paths, what = spine, ", ".join(SET)
         cells = load_cells(kit, paths)
-        got, fig = characterise_set(kit, cells, TEMPS, args.jobs, Progress(len(TEMPS)))
+        got, fig = characterise_set(kit, cells, TEMPS, args.jobs, Progress())
         if args.family:
             yardstick.append(_yardstick(kit, load_cells(kit, spine), args.jobs, Path(tmp) / "y2"))
         checked = [c for c in cells if any(c.name.startswith(p) for p in args.every_side or [])]

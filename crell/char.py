@@ -22,7 +22,7 @@ from __future__ import annotations
 import dataclasses
 import hashlib
 from collections import deque
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -39,6 +39,8 @@ from .liberty.header import kit_header, thresholds
 from .liberty.write import CellResult, library, library_name, write_library
 from .netlist.parse import Cell, read_cell
 from .netlist.topology import function
+from .pool import Pool
+from .progress import Tally
 
 SCREEN_ABOVE = 2        # a timing group with more side states than this is screened first
 SCREEN_TOL = 1e-3       # a side state within 0.1 % of the chosen ones at every screen point is left out
@@ -137,11 +139,12 @@ KEPT = Run("", Path("(values kept from an earlier run)"))
 
 
 def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers: int, stats: RunStats,
-             progress: Callable[[Job], None] | None = None) -> None:
+             progress: Callable[[Job, bool], None] | None = None) -> None:
     """Run `jobs` (in the order given) on `workers` processes, their costs added to `stats`;
     `then(job, values)` may return new jobs, which go to the front of the queue.  A job whose
     values were kept by an earlier run is not run again (it counts as cached).  The first
-    error stops the pool and is raised."""
+    error stops the pool and is raised.  `progress(job, fresh)` after each job (fresh: its
+    ngspice ran now)."""
 
     def done(job, result):
         got, r = result
@@ -150,7 +153,7 @@ def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers:
         stats.add(r, len(job.points) * len(job.sides))
         new = then(job, got)
         if progress:
-            progress(job)
+            progress(job, r.fresh)
         return new
 
     def kept(job) -> bool:
@@ -167,24 +170,21 @@ def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers:
                 queue.extendleft(reversed(done(job, _run(job))))
         return
     # a few jobs in flight per worker, the rest queued here (waiting on thousands of futures
-    # would cost this process more CPU than the workers' ngspice); new jobs go first
-    with ProcessPoolExecutor(max_workers=workers) as ex:
+    # would cost this process more CPU than the workers' ngspice); new jobs go first.  An
+    # error or an interrupt stops every worker at once (crell.pool).
+    with Pool(workers) as pool:
         pending = {}
-        try:
-            while queue or pending:
-                while queue and len(pending) < 2 * workers:
-                    job = queue.popleft()
-                    if not kept(job):
-                        pending[ex.submit(_run, job)] = job
-                if not pending:
-                    continue
-                finished, _ = wait(pending, return_when=FIRST_COMPLETED)
-                for f in finished:
-                    job = pending.pop(f)
-                    queue.extendleft(reversed(done(job, f.result())))
-        except BaseException:
-            ex.shutdown(wait=True, cancel_futures=True)
-            raise
+        while queue or pending:
+            while queue and len(pending) < 2 * workers:
+                job = queue.popleft()
+                if not kept(job):
+                    pending[pool.submit(_run, job)] = job
+            if not pending:
+                continue
+            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in finished:
+                job = pending.pop(f)
+                queue.extendleft(reversed(done(job, f.result())))
 
 
 # ---- a characterisation -----------------------------------------------------------------
@@ -222,9 +222,9 @@ def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
 
 def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int = 1,
                          slews=None, loads=None, stats: RunStats | None = None,
-                         progress: Callable[[int, int, int, int], None] | None = None,
+                         progress: Callable[[Tally], None] | None = None,
                          screen_above: int = SCREEN_ABOVE) -> dict[Corner, list[CellResult]]:
-    """Every cell at every corner; `progress(decks done, decks known, cells done, cells)`."""
+    """Every cell at every corner; `progress(Tally)` after every deck (crell.progress)."""
     slews, loads = list(slews or timing.SLEWS), list(loads or timing.LOADS)
     th = thresholds(kit_header(kit.cell_liberty))
     # each cell's own trimmed library (only its devices): a deck depends on its cell alone, so
@@ -250,17 +250,26 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
                 else:
                     first += [Job("timing", c, corner, models[ci], th, arc, (side,), grid) for side in arc.sides]
             first.append(Job("leakage", c, corner, models[ci]))
-    # screens first (they unlock their groups' whole-grid decks), then the costliest first
-    first.sort(key=lambda j: (not j.screen, -j.cost))
     index = {c.name: i for i, c in enumerate(cells)}
     if len(index) < len(cells):
         raise CrellError("two cells share a name: " + ", ".join(sorted({c.name for c in cells
                                                                          if sum(x.name == c.name for x in cells) > 1})))
+    # screens first (they unlock their groups' whole-grid decks); then cell by cell, the
+    # costliest cell first and its costliest deck first, so cells finish one after another
+    # (the progress line counts them) and the cheapest decks come last (the pool's tail)
+    cell_cost = [0.0] * len(cells)
+    for j in first:
+        cell_cost[index[j.cell.name]] += j.cost
+    first.sort(key=lambda j: (not j.screen, -cell_cost[index[j.cell.name]], index[j.cell.name], -j.cost))
     leaks: dict[tuple, dict] = {}
-    known, finished, cells_done = [len(first)], [0], [0]
+    # a screen always yields exactly one more deck (its chosen side states on the rest of the
+    # grid): the total is known now; that deck's cost is estimated at one side state
+    later = {(index[j.cell.name], j.corner, j.arc): dataclasses.replace(j, points=restgrid, screen=False).cost
+             for j in first if j.screen}
+    tally = Tally(len(first) + len(later), len(cells), len(corners), sum(j.cost for j in first) + sum(later.values()))
     open_decks = {ci: 0 for ci in range(len(cells))}
     for j in first:
-        open_decks[index[j.cell.name]] += 1
+        open_decks[index[j.cell.name]] += 1 + j.screen
 
     def then(job: Job, got) -> list[Job]:
         ci = index[job.cell.name]
@@ -272,11 +281,11 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         idx = [job.arc.sides.index(side) for side in job.sides]
         if job.screen:
             g.screen = dict(zip(idx, got))
-            open_decks[ci] += 1
-            known[0] += 1
             # the chosen side states on the rest of the grid, in one deck
             chosen = tuple(job.arc.sides[k] for k in choose_sides(g.screen, mid))
-            return [dataclasses.replace(job, sides=chosen, points=restgrid, screen=False)]
+            nxt = dataclasses.replace(job, sides=chosen, points=restgrid, screen=False)
+            tally.work_total += nxt.cost - later[(ci, job.corner, job.arc)]
+            return [nxt]
         for i, pts in zip(idx, got):
             if g.screened:          # the rest of the grid: put the screen's points back in place
                 full = [None] * len(grid)
@@ -288,12 +297,14 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
             g.full[i] = pts
         return []
 
-    def tick(job: Job) -> None:
-        finished[0] += 1
+    def tick(job: Job, fresh: bool) -> None:
+        tally.decks += 1
+        tally.work += job.cost
+        tally.fresh += job.cost if fresh else 0
         if open_decks[index[job.cell.name]] == 0:
-            cells_done[0] += 1
+            tally.cells += 1
         if progress:
-            progress(finished[0], known[0], cells_done[0], len(cells))
+            progress(tally)
 
     run_jobs(first, then, jobs, stats if stats is not None else RunStats(), tick)
     out: dict[Corner, list[CellResult]] = {}

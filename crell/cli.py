@@ -8,22 +8,56 @@ from __future__ import annotations
 
 import argparse
 import os
+import signal
 import sys
 import time
 from pathlib import Path
 
-from .errors import CrellError
+from .errors import CrellError, Interrupted
+from .kit import cache_dir
+from .pool import interruptible
+from .progress import Progress, Steps
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message: str):
+        """A bad option is one line, as every other input error (argparse prints the usage too)."""
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def _jobs(text: str) -> int:
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of worker processes") from None
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"{n}: at least 1 worker process")
+    return n
+
+
+def _temp(text: str) -> float:
+    from .corner import TEMP_RANGE
+    try:
+        t = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a temperature in C") from None
+    lo, hi = TEMP_RANGE
+    if not lo <= t <= hi:       # NaN fails both
+        raise argparse.ArgumentTypeError(f"{text} C is outside {lo:g} to {hi:g} C, the temperatures Crell takes "
+                                         "(the kit's models state no range; its own Liberty spans -40 to 100 C, "
+                                         "and 125 C is Crell's hot corner)")
+    return t
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="crell", description=__doc__.splitlines()[0])
-    sub = ap.add_subparsers(dest="cmd", required=True)
+    ap = _Parser(prog="crell", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     cells = argparse.ArgumentParser(add_help=False)        # what every command reads
     cells.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
     cells.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
     runs = argparse.ArgumentParser(add_help=False)         # what every command that runs ngspice takes
-    runs.add_argument("--temp", type=float, action="append", help="temperature in C (repeatable; default 25)")
-    runs.add_argument("-j", "--jobs", type=int, default=1, help="ngspice worker processes")
+    runs.add_argument("--temp", type=_temp, action="append", help="temperature in C (repeatable; default 25)")
+    runs.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes (at least 1)")
     ch = sub.add_parser("char", parents=[cells, runs], help="characterise cells into one Liberty file per cell and corner")
     ch.add_argument("--out", type=Path, required=True, help="output folder")
     od = sub.add_parser("orders", parents=[cells], help="write one netlist per legal stack order of each cell")
@@ -34,11 +68,29 @@ def main(argv: list[str] | None = None) -> int:
     ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
                                                     "'WHEN P' lines (default: every state equally likely)")
     args = ap.parse_args(argv)
+    old = signal.getsignal(signal.SIGTERM)
+    interruptible()
     try:
         return {"char": _char, "orders": _orders, "reorder": _reorder}[args.cmd](args)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as e:      # Ctrl-C, or SIGTERM (crell.pool.Interrupted)
+        name = e.args[0] if isinstance(e, Interrupted) and e.args else "SIGINT"
+        print(f"{chr(10) if sys.stderr.isatty() else ''}crell: error: interrupted by {name}: every ngspice deck that finished is kept in the cache "
+              f"({cache_dir()}) and the same command run again reuses it; no output file is left half-written",
+              file=sys.stderr)
+        return 128 + getattr(signal, name if name.startswith("SIG") else "SIGINT", signal.SIGINT)
+    finally:
+        signal.signal(signal.SIGTERM, old)
+
+
+def _temps(args) -> list[float]:
+    temps = args.temp or [25.0]
+    twice = sorted({t for t in temps if temps.count(t) > 1})
+    if twice:
+        raise CrellError(f"--temp {twice[0]:g} is given twice")
+    return temps
 
 
 def _read_cells(args, kit) -> list:
@@ -53,40 +105,30 @@ def _char(args) -> int:
     from .char import characterise_corners, write_cell_libraries
     from .corner import Corner
     from .kit import find_kit
+    temps = _temps(args)
     kit = find_kit()
     cells = _read_cells(args, kit)
-    temps, stats, t0 = args.temp or [25.0], RunStats(), time.monotonic()
+    writable(args.out)
+    stats, t0 = RunStats(), time.monotonic()
     corners = [Corner("tt", 1.8, t) for t in temps]
-    got = characterise_corners(kit, cells, corners, args.jobs, stats=stats, progress=Progress(len(corners)))
+    steps = Steps()
+    got = characterise_corners(kit, cells, corners, args.jobs, stats=stats, progress=Progress())
+    steps(f"{len(cells)} cells characterised at {len(corners)} corner(s)")
     for corner in corners:
         for p in write_cell_libraries(kit, got[corner], corner, args.out):
             print(p)
+    steps("Liberty written")
     print(f"crell: {len(cells)} cells x {len(temps)} corners: {stats.decks} ngspice decks run, "
           f"{stats.cached} from the cache, ngspice CPU {stats.cpu:.1f} s, wall {time.monotonic() - t0:.1f} s",
           file=sys.stderr)
     return 0
 
 
-class Progress:
-    """'crell: decks 340 of 4981 done, cells 12 of 176 (2 corners)' on stderr: rewritten in
-    place on a terminal, else a line at every tenth of the decks."""
-    def __init__(self, corners: int):
-        self.corners, self.step = corners, 0
-        self.tty = sys.stderr.isatty()
-
-    def __call__(self, decks: int, known: int, cells: int, total: int) -> None:
-        text = f"crell: decks {decks} of {known} done, cells {cells} of {total} ({self.corners} corners)"
-        if self.tty:
-            print("\r" + text, end="\n" if decks == known else "", file=sys.stderr, flush=True)
-        elif decks * 10 // known > self.step or decks == known:
-            self.step = decks * 10 // known
-            print(text, file=sys.stderr, flush=True)
-
-
 def _orders(args) -> int:
     from .kit import find_kit
     from .orders.write import write_orders
     cells = _read_cells(args, find_kit())
+    writable(args.out)
     written = write_orders(cells, args.out)
     for o, _ in written:
         print(o.summary())
@@ -100,17 +142,18 @@ def _reorder(args) -> int:
     from .reorder import reorder, write_groups
     from .reports.findings import pct
     from .states.prob import read_state_prob, uniform
+    temps = _temps(args)
     kit = find_kit()
     state_prob = read_state_prob(args.state_prob) if args.state_prob else uniform()
     refs = _read_cells(args, kit)
     for r in refs:                      # every probability is there before any ngspice run
         state_prob.weights(r.inputs, r.name)
     writable(args.out)
-    temps, stats, t0 = args.temp or [25.0], RunStats(), time.monotonic()
+    stats, t0 = RunStats(), time.monotonic()
     groups = write_groups(refs, args.out)
     n = sum(len(g.orders) for g in groups)
     print(f"crell: {n} orders of {len(refs)} cells written to {args.out / 'orders'}", file=sys.stderr)
-    found = reorder(kit, groups, temps, args.out, args.jobs, state_prob, stats, Progress(len(temps)))
+    found = reorder(kit, groups, temps, args.out, args.jobs, state_prob, stats, Progress())
     for e in found["cells"]:
         for corner, c in e["corners"].items():
             sr = c["saving_vs_reference"]
@@ -125,14 +168,18 @@ def _reorder(args) -> int:
 
 
 def writable(folder: Path) -> None:
-    """A one-line error now, not after an hour of ngspice, if the output folder cannot be written."""
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        probe = folder / f".crell_probe_{os.getpid()}"
-        probe.write_text("")
-        probe.unlink()
-    except OSError as e:
-        raise CrellError(f"{folder}: cannot write the output folder ({e.strerror})") from None
+    """A one-line error now, not after an hour of ngspice, if the output folder cannot be
+    made or written; nothing is created here (a later input error leaves no folder behind)."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise CrellError(f"{folder}: the output folder names a file that is not a folder")
+    base = folder
+    while not base.exists():            # the nearest folder that exists: the output is made in it
+        base = base.parent
+    if not base.is_dir():
+        raise CrellError(f"{folder}: cannot write the output folder ({base} is a file, not a folder)")
+    if not os.access(base, os.W_OK | os.X_OK):
+        raise CrellError(f"{folder}: cannot write the output folder ({base} is not writable)")
 
 
 if __name__ == "__main__":

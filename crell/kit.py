@@ -101,7 +101,7 @@ def find_kit(name: str = "sky130A") -> Kit:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise NoKit("nokit: PDK_ROOT is not set; the sky130A kit is part of this machine")
-    path = Path(root) / name
+    path = Path(root).resolve() / name     # decks name model files from their own run folders
     kit = Kit(name, path)
     if not kit.full_lib.is_file():
         raise NoKit(f"nokit: {kit.full_lib} not found (PDK_ROOT={root})")
@@ -109,7 +109,8 @@ def find_kit(name: str = "sky130A") -> Kit:
 
 
 def cache_dir() -> Path:
-    d = Path(os.environ.get("CRELL_CACHE") or Path.home() / ".cache" / "crell")
+    # absolute: decks .include the trimmed models from their own run folders inside it
+    d = Path(os.environ.get("CRELL_CACHE") or Path.home() / ".cache" / "crell").resolve()
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -119,8 +120,12 @@ def atomic_write(path: Path, text: str) -> None:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
+    try:
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    except BaseException:       # an interrupt or a full disk: the old file stays, no temp file
+        tmp.unlink(missing_ok=True)
+        raise
 
 
 def keep(path: Path, value) -> None:
@@ -128,8 +133,12 @@ def keep(path: Path, value) -> None:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_bytes(pickle.dumps(value))
-    os.replace(tmp, path)
+    try:
+        tmp.write_bytes(pickle.dumps(value))
+        os.replace(tmp, path)
+    except BaseException:
+        tmp.unlink(missing_ok=True)
+        raise
 
 
 def kept(path: Path):

@@ -19,8 +19,6 @@ ngspice and only reads, ranks and writes.
 """
 from __future__ import annotations
 
-import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -39,6 +37,7 @@ from .netlist.parse import Cell
 from .orders import score
 from .orders.rank import OrderResult, Ranking, arc_key, stated_points
 from .orders.write import write_orders
+from .progress import Steps
 from .sta.driver import dcalc
 from .states.prob import StateProb, uniform
 
@@ -58,8 +57,9 @@ def write_groups(refs: list[Cell], out: Path) -> list[Group]:
 
 def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: int = 1,
             state_prob: StateProb | None = None, stats: RunStats | None = None, progress=None,
-            say=lambda text: print(text, file=sys.stderr, flush=True)) -> dict:
-    """Characterise, rank, check and report; returns the findings (as written to findings.json)."""
+            say=None) -> dict:
+    """Characterise, rank, check and report; returns the findings (as written to findings.json).
+    `say(text)` reports each step (default: a line on stderr with the step's time, crell.progress)."""
     from .reports.findings import write_findings
     out = Path(out)
     state_prob = state_prob or uniform()
@@ -73,10 +73,9 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
             if name not in by_name:
                 raise CrellError(f"{p}: holds no .subckt {name}")
     weights = {g.ref.name: state_prob.weights(g.ref.inputs, g.ref.name) for g in groups}
-    t0 = time.monotonic()
-    lap = lambda: f"{time.monotonic() - t0:.1f} s"
+    say = say or Steps()
     got = characterise_corners(kit, cells, corners, jobs, stats=stats, progress=progress)
-    say(f"crell: {len(cells)} orders characterised at {len(corners)} corner(s), {lap()}")
+    say(f"{len(cells)} orders characterised at {len(corners)} corner(s)")
     points = stated_points()
     u = units(kit_header(kit.cell_liberty))
     rankings: dict[tuple[str, str], Ranking] = {}
@@ -87,7 +86,7 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
         queries = [(c, pin, s / u["time"], l / u["capacitance"]) for c in cells for pin in c.inputs
                    for s, l in points.values()]
         sta = iter(dcalc(libs, queries, out / "sta" / corner.name))
-        say(f"crell: OpenSTA report_dcalc at {corner.name}: {len(queries)} (pin, point) queries, {lap()}")
+        say(f"Liberty written and OpenSTA report_dcalc at {corner.name}: {len(queries)} (pin, point) queries")
         delays: dict[str, dict[str, dict[str, float]]] = {c.name: {p: {} for p in points} for c in cells}
         for c in cells:
             for pin in c.inputs:
@@ -101,15 +100,15 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
             rankings[(g.ref.name, corner.name)] = Ranking(g.ref.name, orders, weights[g.ref.name])
         # the numbers the ranking rests on, against direct full-library runs
         checks["leakage"] += [(corner, r) for r in check_leakage(kit, by_name, libs, corner, jobs)]
+        say(f"checked at {corner.name}: every state's leakage against direct full-library ngspice runs")
         grid = lambda i1, i2: [(s / u["time"], l / u["capacitance"]) for s, l in points.values()]
         checks["delay"] += [(corner, r) for r in check_timing(kit, by_name, libs, corner, out / "check" / corner.name,
                                                               grid=grid, jobs=jobs)]
-        say(f"crell: checked at {corner.name}: every state's leakage and every arc at the stated points against "
-            f"direct full-library ngspice runs, {lap()}")
+        say(f"checked at {corner.name}: every arc at the stated points against direct full-library ngspice runs")
     why = explain(kit, groups, by_name, corners, rankings, jobs)
-    say(f"crell: every device's steady state in every state of every order, the rules scored and n measured, {lap()}")
+    say("explained: every device's steady state in every state of every order, the rules scored and n measured")
     findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why)
-    say(f"crell: findings and plots written, {lap()}")
+    say("findings and plots written")
     bad = [f"{r.cell} state {r.state} at {c.name}: Liberty {r.liberty:.6g} W, direct {r.direct:.6g} W"
            for c, r in checks["leakage"] if not r.ok]
     bad += [f"{r.cell} {r.pin} {r.sense} {r.table} at {c.name} (slew {r.slew * 1e9:.4g} ns, load "

@@ -7,6 +7,7 @@ The run is the benchmark's set (crell.bench), so its figures are this run's benc
 from __future__ import annotations
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -19,6 +20,13 @@ CASES = ROOT / "tests" / "cases"
 SPINE = ["crell_inv", "crell_buf", "crell_nand2", "crell_oai21_t1", "crell_oai21_t2", "crell_xor2"]
 TEMPS = (25.0, 125.0)
 JOBS = int(os.environ.get("CRELL_JOBS") or os.cpu_count() or 2)
+
+
+def readme_commands() -> list[str]:
+    """The README's two commands, as written in its first ```sh block."""
+    block = re.search(r"```sh\n(.*?)```", (ROOT / "README.md").read_text(), re.S)
+    assert block, "README.md: no ```sh block"
+    return [line for line in block.group(1).splitlines() if line.strip()]
 
 
 @pytest.fixture(scope="session")
@@ -59,6 +67,27 @@ def spine_run(kit, spine_cells, tmp_path_factory):
 def spine(spine_run):
     """{temp: (corner, results, [liberty paths])} for the spine cells and the XOR2 at 25 and 125 C."""
     return spine_run[0]
+
+
+# ---- the progress lines a run prints on stderr -----------------------------------------------
+PROGRESS = re.compile(r"^crell: decks (\d+) of (\d+) done \((\d+) %\), cells (\d+) of (\d+) \((\d+) corners?\), "
+                      r"(\d+:\d\d) elapsed(, about (\d+:\d\d) left|, time left not known yet)?$")
+STEP = re.compile(r"^crell: .+, \d+\.\d s \(\d+:\d\d since the start\)$")
+
+
+def progress_lines(err: str) -> list[tuple[int, ...]]:
+    """(decks done, total, cells done, cells) of every progress line, in order."""
+    return [tuple(int(m.group(k)) for k in (1, 2, 4, 5)) for m in map(PROGRESS.match, err.splitlines()) if m]
+
+
+def check_progress(err: str, cells: int) -> None:
+    """The progress line never goes backwards: decks and cells done rise, the totals never
+    move, the last line is complete; each later step has its own timed line."""
+    got = progress_lines(err)
+    assert got, err
+    assert len({(t, c) for _, t, _, c in got}) == 1, got          # the totals never move
+    assert all(a[0] < b[0] and a[2] <= b[2] for a, b in zip(got, got[1:])), got
+    assert got[-1][0] == got[-1][1] and got[-1][2:] == (cells, cells), got
 
 
 # ---- the stack-order family: a fixed sample, characterised by fresh runs ------------------

@@ -1,15 +1,36 @@
-"""The command line: an unseen netlist characterised end to end; bad input fails cleanly."""
+"""The command line as a new user meets it: an unseen netlist characterised end to end; the
+three commands run from the repository root with relative paths; bad input refused in one
+line with nothing written; an interrupted run leaves nothing half-written and a rerun
+reuses what finished; the progress line never goes backwards."""
+import os
+import re
+import shutil
+import signal
 import subprocess
 import sys
+from pathlib import Path
+
+import pytest
 
 from crell.liberty.read import read_library
 from crell.sta.driver import read_libs
 
-from conftest import CASES, JOBS
+from conftest import CASES, JOBS, PROGRESS, ROOT, STEP, check_progress, progress_lines, readme_commands
+
+REL = Path("out") / "ci-relative"          # relative to the repository root, as a user's --out
 
 
-def crell(*args):
-    return subprocess.run([sys.executable, "-m", "crell.cli", *map(str, args)], capture_output=True, text=True)
+def crell(*args, cwd=None, env=None):
+    return subprocess.run([sys.executable, "-m", "crell.cli", *map(str, args)], capture_output=True, text=True,
+                          cwd=cwd, env=env)
+
+
+@pytest.fixture
+def rel():
+    """A relative output folder under the repository root, removed afterwards."""
+    shutil.rmtree(ROOT / REL, ignore_errors=True)
+    yield REL
+    shutil.rmtree(ROOT / REL, ignore_errors=True)
 
 
 def test_char_unseen_netlist(tmp_path):
@@ -33,3 +54,226 @@ def test_bad_netlist_fails_and_keeps_earlier_output(tmp_path):
     assert f"{bad}:3: unknown device" in p.stderr
     assert old.read_text() == "earlier output\n"
     assert sorted(x.name for x in tmp_path.iterdir()) == [old.name]
+
+
+def test_ci_runs_the_readme_commands():
+    """.ci/run installs with the README's install step and tests with its test command, as written."""
+    install = readme_commands()[0].split(" && ", 1)[0]
+    ci = (ROOT / ".ci" / "run").read_text().splitlines()
+    assert any(line.startswith(install + " ") or line == install for line in ci)
+    assert readme_commands()[1] in ci
+
+
+# ---- relative paths, from the repository root ----------------------------------------------
+def test_char_and_orders_with_relative_paths(rel):
+    """`crell char` and `crell orders` from the repository root, relative netlist and --out:
+    the Liberty is where the user asked and OpenSTA reads it by its relative path."""
+    p = crell("char", "tests/cases/crell_inv.spice", "--temp", "25", "--out", rel / "char", "-j", JOBS, cwd=ROOT)
+    assert p.returncode == 0, p.stderr
+    lib = rel / "char" / "crell_inv__tt_025C_1v80.lib"
+    assert p.stdout.split() == [str(lib)] and (ROOT / lib).is_file()
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        read_libs([lib], rel / "sta")       # a relative Liberty and a relative work folder
+    finally:
+        os.chdir(cwd)
+    p = crell("orders", "tests/cases/crell_oai21.spice", "--out", rel / "orders", cwd=ROOT)
+    assert p.returncode == 0, p.stderr
+    written = sorted(x.name for x in (ROOT / rel / "orders").iterdir())
+    assert written == sorted(x.name for x in (CASES / "orders").glob("crell_oai21_n*.spice"))
+    for name in written:
+        assert (ROOT / rel / "orders" / name).read_text() == (CASES / "orders" / name).read_text()
+
+
+def test_progress_line_never_goes_backwards():
+    from crell.progress import Progress, Tally
+    lines = []
+
+    class Out:
+        def isatty(self):
+            return False
+
+        def write(self, text):
+            lines.append(text)
+
+        def flush(self):
+            pass
+    p = Progress(Out())
+    t = Tally(total=40, cells_total=4, corners=2, work_total=400.0)
+    for k in range(40):
+        t.decks, t.work, t.fresh, t.cells = k + 1, 10.0 * (k + 1), 10.0 * (k + 1), (k + 1) // 10
+        p(t)
+    text = "".join(lines)
+    assert len(progress_lines(text)) == 21              # the first deck, then a line at every 5 %
+    check_progress(text, 4)
+    assert "about 0:00 left" in text.splitlines()[-2] and "left" not in text.splitlines()[-1]
+
+
+def test_reorder_with_relative_paths_interrupted_then_rerun(rel, tmp_path):
+    """`crell reorder` from the repository root, relative netlist and --out, on one small cell
+    at one temperature: stopped by SIGTERM while it characterises, it leaves no Liberty,
+    findings or half-written cache entry; run again, it reuses every deck that finished and
+    goes end to end through OpenSTA and the findings, its progress never going backwards."""
+    env = {**os.environ, "CRELL_CACHE": str(tmp_path / "cache")}
+    args = ["reorder", "tests/cases/crell_nand2.spice", "--temp", "25", "--out", rel / "reorder", "-j", JOBS]
+    stopped = _interrupt(args, env, signal.SIGTERM, group=False)
+    assert stopped.returncode == 128 + signal.SIGTERM
+    out = ROOT / rel / "reorder"
+    assert not list(out.glob("liberty/*.lib")) and not (out / "findings.json").exists()
+    finished = _cache_is_whole(tmp_path / "cache")
+    p = crell(*args, cwd=ROOT, env=env)
+    assert p.returncode == 0, p.stderr
+    m = re.search(r"(\d+) ngspice decks run, (\d+) from the cache", p.stderr)
+    assert m and int(m.group(2)) >= max(finished, 1), (finished, p.stderr)
+    check_progress(p.stderr, 2)                         # NAND2's two orders
+    for step in ("characterised", "OpenSTA report_dcalc", "leakage against direct", "every arc at the stated",
+                 "explained", "findings and plots written"):
+        assert any(step in line and STEP.match(line) for line in p.stderr.splitlines()), (step, p.stderr)
+    assert not any(PROGRESS.match(line) or STEP.match(line) for line in p.stdout.splitlines())
+    assert (out / "findings.json").is_file() and (out / "findings.md").is_file()
+    assert sorted(x.name for x in (out / "liberty").iterdir()) == ["crell_nand2_nAB__tt_025C_1v80.lib",
+                                                                   "crell_nand2_nBA__tt_025C_1v80.lib"]
+    assert (out / "sta" / "tt_025C_1v80" / "libs.txt").is_file()
+
+
+def test_char_interrupted_by_ctrl_c_then_rerun(rel, tmp_path):
+    """Ctrl-C (SIGINT to the whole process group) while `crell char` runs: exit 130, one
+    line, no Liberty, no half-written cache entry, no ngspice left running; the rerun
+    reuses the decks that finished and writes the same Liberty as the committed sample."""
+    env = {**os.environ, "CRELL_CACHE": str(tmp_path / "cache")}
+    args = ["char", "tests/cases/crell_xor2.spice", "tests/cases/crell_inv.spice", "--temp", "25",
+            "--out", rel / "char", "-j", JOBS]
+    stopped = _interrupt(args, env, signal.SIGINT, group=True)
+    assert stopped.returncode == 128 + signal.SIGINT
+    assert not list((ROOT / rel / "char").glob("*.lib"))
+    finished = _cache_is_whole(tmp_path / "cache")
+    p = crell(*args, cwd=ROOT, env=env)
+    assert p.returncode == 0, p.stderr
+    m = re.search(r"(\d+) ngspice decks run, (\d+) from the cache", p.stderr)
+    assert m and int(m.group(2)) >= max(finished, 1), (finished, p.stderr)
+    check_progress(p.stderr, 2)
+    new = read_library(ROOT / rel / "char" / "crell_xor2__tt_025C_1v80.lib").cells["crell_xor2"]
+    old = read_library(ROOT / "samples" / "sky130" / "crell_xor2__tt_025C_1v80.lib").cells["crell_xor2"]
+    assert [w for w, _ in new.leakage] == [w for w, _ in old.leakage]
+    assert [v for _, v in new.leakage] == pytest.approx([v for _, v in old.leakage], rel=1e-4)
+
+
+def _interrupt(args, env, sig, group: bool) -> subprocess.CompletedProcess:
+    """Start crell, wait for its first progress line (a deck has finished, others are
+    running), send `sig` to it (group: to its whole process group, as a terminal's Ctrl-C)."""
+    p = subprocess.Popen([sys.executable, "-m", "crell.cli", *map(str, args)], cwd=ROOT, env=env, text=True,
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
+    err = []
+    for line in p.stderr:
+        err.append(line)
+        if PROGRESS.match(line.strip()):
+            break
+    got = progress_lines("".join(err))
+    assert got and got[-1][0] < got[-1][1], "".join(err)      # stopped before the last deck
+    (os.killpg if group else os.kill)(p.pid, sig)
+    out, rest = p.communicate(timeout=120)
+    err = "".join(err) + rest
+    tail = [line for line in err.splitlines() if not PROGRESS.match(line)]
+    assert tail[-1].startswith(f"crell: error: interrupted by {signal.Signals(sig).name}: "), err
+    assert "Traceback" not in err and len([x for x in tail if "error" in x]) == 1, err
+    assert subprocess.run(["pgrep", "-g", str(p.pid)], capture_output=True).returncode == 1   # no worker left
+    assert not _ngspice_in(Path(env["CRELL_CACHE"]))
+    return subprocess.CompletedProcess(p.args, p.returncode, out, err)
+
+
+def _ngspice_in(cache: Path) -> list[int]:
+    """ngspice processes still running in a run folder of `cache`."""
+    pids = subprocess.run(["pgrep", "-x", "ngspice"], capture_output=True, text=True).stdout.split()
+    left = []
+    for pid in map(int, pids):
+        try:
+            if os.readlink(f"/proc/{pid}/cwd").startswith(str(cache)):
+                left.append(pid)
+        except OSError:
+            pass            # ended meanwhile
+    return left
+
+
+def _cache_is_whole(cache: Path) -> int:
+    """Every entry of the cache is whole (a run folder holds its deck and its output; no
+    temp file or run folder is left): the number of finished decks."""
+    runs = sorted((cache / "runs").iterdir()) if (cache / "runs").exists() else []
+    assert not [r for r in runs if r.name.startswith(".")], runs
+    for r in runs:
+        assert sorted(x.name for x in r.iterdir()) == ["deck.sp", "stdout.txt"], r
+        assert (r / "stdout.txt").stat().st_size > 0, r
+    assert not (cache / "failed").exists()
+    assert not [x for x in cache.rglob("*") if x.name.startswith(".") or x.name.endswith(".tmp")]
+    return len(runs)
+
+
+# ---- bad input: one line naming the input, a non-zero exit, nothing written ---------------
+BINARY = b"* a netlist\n.subckt x A Y VPWR VGND VPB VNB\n\xff\xfe\x00\x01 not text\n.ends\n"
+
+
+def _bad_cases(tmp: Path) -> list[tuple[str, list, str]]:
+    """(what, arguments, what the one line must name)."""
+    binary = tmp / "binary.spice"
+    binary.write_bytes(BINARY)
+    a_file = tmp / "a_file.txt"
+    a_file.write_text("not a folder\n")
+    prob_binary = tmp / "prob.txt"
+    prob_binary.write_bytes(b"A 0.5\n\xff\xfe 0.5\n")
+    prob_bad = tmp / "prob_bad.txt"
+    prob_bad.write_text("A 0.5\nB 2\n")
+    inv, out = CASES / "crell_inv.spice", tmp / "out"
+    return [
+        ("char: binary netlist", ["char", binary, "--out", out], f"{binary}:3: not a text netlist"),
+        ("orders: binary netlist", ["orders", binary, "--out", out], f"{binary}:3: not a text netlist"),
+        ("reorder: binary netlist", ["reorder", binary, "--out", out], f"{binary}:3: not a text netlist"),
+        ("char: missing netlist", ["char", tmp / "none.spice", "--out", out], f"{tmp / 'none.spice'}: no such"),
+        ("char: a folder as netlist", ["char", tmp, "--out", out], f"{tmp}: no such netlist"),
+        ("char: --out is a file", ["char", inv, "--out", a_file], f"{a_file}: the output folder names a file"),
+        ("orders: --out is a file", ["orders", inv, "--out", a_file], f"{a_file}: the output folder names a file"),
+        ("reorder: --out is a file", ["reorder", inv, "--out", a_file], f"{a_file}: the output folder names a file"),
+        ("char: --out cannot be made", ["char", inv, "--out", a_file / "sub"],
+         f"{a_file / 'sub'}: cannot write the output folder ({a_file} is a file"),
+        ("orders: --out cannot be made", ["orders", inv, "--out", a_file / "sub"],
+         f"{a_file / 'sub'}: cannot write the output folder ({a_file} is a file"),
+        ("char: -j 0", ["char", inv, "-j", "0", "--out", out], "-j/--jobs: 0: at least 1 worker"),
+        ("char: -j -3", ["char", inv, "-j", "-3", "--out", out], "-j/--jobs: -3: at least 1 worker"),
+        ("reorder: -j 0", ["reorder", inv, "-j", "0", "--out", out], "-j/--jobs: 0: at least 1 worker"),
+        ("char: -j two", ["char", inv, "-j", "two", "--out", out], "'two' is not a whole number"),
+        ("char: --temp 1e6", ["char", inv, "--temp", "1e6", "--out", out], "--temp: 1e6 C is outside -40 to 125 C"),
+        ("reorder: --temp 1e6", ["reorder", inv, "--temp", "1e6", "--out", out],
+         "--temp: 1e6 C is outside -40 to 125 C"),
+        ("char: --temp -41", ["char", inv, "--temp", "-41", "--out", out], "--temp: -41 C is outside -40 to 125 C"),
+        ("char: --temp 125.5", ["char", inv, "--temp", "125.5", "--out", out],
+         "--temp: 125.5 C is outside -40 to 125 C"),
+        ("char: --temp nan", ["char", inv, "--temp", "nan", "--out", out], "--temp: nan C is outside"),
+        ("char: --temp hot", ["char", inv, "--temp", "hot", "--out", out], "'hot' is not a temperature"),
+        ("char: --temp twice", ["char", inv, "--temp", "25", "--temp", "25.0", "--out", out], "--temp 25 is given twice"),
+        ("char: --cell not once per netlist", ["char", inv, inv, "--cell", "crell_inv", "--out", out],
+         "--cell must be given once per netlist"),
+        ("reorder: binary --state-prob", ["reorder", inv, "--state-prob", prob_binary, "--out", out],
+         f"{prob_binary}:2: not a text state-probability file"),
+        ("reorder: bad --state-prob line", ["reorder", inv, "--state-prob", prob_bad, "--out", out],
+         f"{prob_bad}:2: probability 2 is outside [0, 1]"),
+        ("reorder: missing --state-prob", ["reorder", inv, "--state-prob", tmp / "none.txt", "--out", out],
+         f"{tmp / 'none.txt'}: no such state-probability file"),
+        ("orders: a bridge", ["orders", CASES / "bad" / "bridge.spice", "--out", out],
+         f"{CASES / 'bad' / 'bridge.spice'}:2 (bridge)"),
+    ]
+
+
+def test_bad_input_is_one_line_naming_it_and_nothing_is_written(tmp_path):
+    cases = _bad_cases(tmp_path)
+    cache = tmp_path / "cache"
+    env = {**os.environ, "CRELL_CACHE": str(cache)}
+    before = {p: p.read_bytes() for p in tmp_path.iterdir() if p.is_file()}
+    for what, args, names in cases:
+        p = crell(*args, env=env)
+        lines = p.stderr.splitlines()
+        assert p.returncode != 0, what
+        assert len(lines) == 1 and "error:" in lines[0] and names in lines[0], (what, p.stderr)
+        assert not p.stdout, (what, p.stdout)
+        assert not (tmp_path / "out").exists(), what                   # nothing written
+        assert {q: q.read_bytes() for q in tmp_path.iterdir() if q.is_file()} == before, what
+        assert not (cache / "runs").exists(), what                     # refused before any ngspice run
+    assert len(cases) >= 13

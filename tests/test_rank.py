@@ -120,5 +120,5 @@ def test_state_prob_missing_input_or_bad_sum(tmp_path):
     p.write_text("!A&!B 0.5\nA&B 0.4\n")
     with pytest.raises(CrellError, match=r"p.txt:1: the state probabilities of nand2 \(A B\) sum to 0.9, not 1"):
         read_state_prob(p).weights(["A", "B"], "nand2")
-    with pytest.raises(CrellError, match="cannot read the state probabilities"):
+    with pytest.raises(CrellError, match="none.txt: no such state-probability file"):
         read_state_prob(tmp_path / "none.txt")

@@ -6,7 +6,9 @@ report regenerated."""
 import json
 import re
 import shutil
+import subprocess
 import time
+from pathlib import Path
 
 import pytest
 
@@ -17,7 +19,7 @@ from crell.reorder import Group, reorder
 from crell.reports.findings import markdown
 from crell.states.states import all_states
 
-from conftest import CASES, JOBS, ROOT, TEMPS
+from conftest import CASES, JOBS, PROGRESS, ROOT, STEP, TEMPS, check_progress, readme_commands
 
 SAMPLE = ["crell_oai21", "crell_oai21_hvt", "crell_nand3", "crell_nand3_hvt"]
 ORDERS = CASES / "orders"
@@ -35,13 +37,69 @@ def _run(out, *extra):
     return json.loads((out / "findings.json").read_text()), time.monotonic() - t0
 
 
+# ---- the README's first command, run as written on the sample -----------------------------
+OUT_REL = Path("out") / "ci-readme"         # relative to the repository root, as a user's --out
+
+
+def readme_sample_command() -> tuple[str, str]:
+    """The README's first command split at '&&': its install step, and its `crell reorder`
+    with the seven functions' list cut to the sample's two and the relative --out moved to
+    OUT_REL (every other word as written)."""
+    from crell.netlist.cases import FUNCTIONS
+    install, run = readme_commands()[0].split(" && ", 1)
+    m = re.search(r"tests/cases/crell_\{([a-z0-9,]+)\}\{,_hvt\}\.spice", run)
+    assert m and m.group(1).split(",") == list(FUNCTIONS), run
+    run = run.replace(m.group(0), "tests/cases/crell_{oai21,nand3}{,_hvt}.spice")
+    run, n = re.subn(r"--out out/\S+", f"--out {OUT_REL}", run)
+    assert n == 1 and run.startswith("crell reorder "), run
+    return install, run
+
+
 @pytest.fixture(scope="session")
-def sample(tmp_path_factory):
-    out = tmp_path_factory.mktemp("reorder")
-    found, wall = _run(out)
-    print(f"\nFIGURE reorder sample: {sum(e['orders'] for e in found['cells'])} orders x {len(TEMPS)} corners, "
-          f"fresh, {wall:.0f} s wall on {JOBS} workers")
+def readme_run():
+    """The README's first command on the sample, by bash from the repository root with a
+    relative --out and relative netlists: (the completed process, wall seconds)."""
+    install, cmd = readme_sample_command()
+    assert install in (ROOT / ".ci" / "run").read_text()        # CI's own install step is the README's
+    shutil.rmtree(ROOT / OUT_REL, ignore_errors=True)
+    t0 = time.monotonic()
+    p = subprocess.run(["bash", "-c", cmd], cwd=ROOT, capture_output=True, text=True)
+    wall = time.monotonic() - t0
+    assert p.returncode == 0, f"{cmd}\n{p.stderr[-4000:]}"
+    yield p, wall
+    shutil.rmtree(ROOT / OUT_REL, ignore_errors=True)
+
+
+@pytest.fixture(scope="session")
+def sample(readme_run):
+    p, wall = readme_run
+    out = ROOT / OUT_REL
+    found = json.loads((out / "findings.json").read_text())
+    print(f"\nFIGURE reorder sample (the README's first command): {sum(e['orders'] for e in found['cells'])} orders "
+          f"x {len(TEMPS)} corners, fresh, {wall:.0f} s wall on {JOBS} workers")
     return found, out
+
+
+def test_readme_command_lists_the_family_and_runs_on_the_sample(readme_run, sample):
+    """The README's glob names the 14 committed reference cells; the sample run wrote what
+    the README says, and said on stdout one answer line per cell and corner."""
+    from crell.netlist.cases import FUNCTIONS
+    _, run = readme_commands()[0].split(" && ", 1)
+    words = subprocess.run(["bash", "-c", "echo " + run.split("--temp")[0].removeprefix("crell reorder ")],
+                           cwd=ROOT, capture_output=True, text=True).stdout.split()
+    assert words == [f"tests/cases/crell_{f}{v}.spice" for f in FUNCTIONS for v in ("", "_hvt")] and all((ROOT / w).is_file() for w in words)
+    p, _ = readme_run
+    found, out = sample
+    assert [e["reference"] for e in found["cells"]] == SAMPLE
+    for name in ("findings.md", "findings.json", "errors.png"):
+        assert (out / name).is_file()
+    answers = p.stdout.splitlines()
+    assert len(answers) == len(SAMPLE) * len(TEMPS) and all(": build " in a for a in answers), p.stdout
+    # progress on stderr only, never backwards; a timed line for every step after it
+    check_progress(p.stderr, sum(e["orders"] for e in found["cells"]))
+    steps = [line for line in p.stderr.splitlines() if STEP.match(line)]
+    assert len(steps) == 1 + 3 * len(TEMPS) + 2, steps
+    assert not any(PROGRESS.match(line) or STEP.match(line) for line in answers)
 
 
 @pytest.fixture(scope="session")

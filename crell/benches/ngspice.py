@@ -18,16 +18,17 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 from typing import Callable, Iterable
 
-from ..errors import CrellError
+from ..errors import CrellError, Interrupted
 from ..kit import atomic_write, cache_dir
+from ..pool import Pool
 
 TEMPLATES = Path(__file__).parent / "templates"
 # what ngspice says when a run, an analysis or a measurement failed (case-blind)
@@ -143,10 +144,18 @@ def run(deck: str, label: str, check: bool = True) -> Run:
     (work / "deck.sp").write_text(deck)
     # one process runs one ngspice at a time (a pool worker), so the children's CPU delta is this run's
     cpu0, t0 = _child_cpu(), time.monotonic()
-    p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work, text=True,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                       env={**os.environ, "OMP_NUM_THREADS": "1"})
+    try:
+        # a session of its own: a Ctrl-C reaches Crell's main process only (crell.pool)
+        p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work, text=True,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
+                           env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except BaseException:       # interrupted: subprocess.run has killed ngspice; no entry is left
+        shutil.rmtree(work, ignore_errors=True)
+        raise
     cpu, wall = _child_cpu() - cpu0, time.monotonic() - t0
+    if p.returncode in (-signal.SIGINT, -signal.SIGTERM, -signal.SIGKILL, -signal.SIGHUP):
+        shutil.rmtree(work, ignore_errors=True)     # stopped from outside: neither a result nor a failure
+        raise Interrupted(f"ngspice stopped by signal {-p.returncode}; deck not kept ({label})")
     out = p.stdout
     m = _ANALYSIS.search(out)
     analysis = float(m.group(1)) if m else 0.0
@@ -186,8 +195,8 @@ def pool_map(fn: Callable, tasks: Iterable, jobs: int) -> list:
     tasks = list(tasks)
     if jobs <= 1 or len(tasks) <= 1:
         return [fn(t) for t in tasks]
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        return list(ex.map(fn, tasks))
+    with Pool(jobs) as pool:
+        return pool.map(fn, tasks)
 
 
 # `print` writes 'name = value'; control-mode `meas` writes 'name = value targ= ... trig= ...'

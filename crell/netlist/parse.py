@@ -106,6 +106,20 @@ def _logical_lines(path: Path, text: str):
         yield start, cur
 
 
+def read_text(path: Path, what: str) -> str:
+    """A text input, or a one-line error naming the file (and the line of a byte that is not UTF-8)."""
+    try:
+        data = path.read_bytes()
+    except OSError as e:
+        raise CrellError(f"{path}: cannot read the {what} ({e.strerror})") from None
+    try:
+        return data.decode()
+    except UnicodeDecodeError as e:
+        line = data.count(b"\n", 0, e.start) + 1
+        raise CrellError(f"{path}:{line}: not a text {what} (byte "
+                         f"0x{data[e.start]:02x} is not UTF-8)") from None
+
+
 def read_cell(path: Path | str, name: str | None = None, known_devices: set[str] | None = None) -> Cell:
     """Read the .subckt `name` (default: the file stem) from `path`.
 
@@ -117,7 +131,7 @@ def read_cell(path: Path | str, name: str | None = None, known_devices: set[str]
     name = name or path.stem
     cells: dict[str, Cell] = {}
     cur: Cell | None = None
-    for n, line in _logical_lines(path, path.read_text()):
+    for n, line in _logical_lines(path, read_text(path, "netlist")):
         tok = line.split()
         key = tok[0].lower()
         if key == ".subckt":

@@ -151,9 +151,13 @@ def write_plots(data: dict, out: Path) -> list[Path]:
     paths = []
     for p, draw in _figures(data, out):
         tmp = p.with_name(f".{p.name}.tmp.png")     # written whole, then renamed
-        draw(tmp)
-        # 128 colours: a quarter of the size, small enough to commit beside the report
-        Image.open(tmp).convert("RGB").quantize(colors=128, method=Image.Quantize.MEDIANCUT).save(tmp, optimize=True)
-        tmp.replace(p)
+        try:
+            draw(tmp)
+            # 128 colours: a quarter of the size, small enough to commit beside the report
+            Image.open(tmp).convert("RGB").quantize(colors=128, method=Image.Quantize.MEDIANCUT).save(tmp, optimize=True)
+            tmp.replace(p)
+        except BaseException:
+            tmp.unlink(missing_ok=True)
+            raise
         paths.append(p)
     return paths

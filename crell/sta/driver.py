@@ -24,9 +24,12 @@ class StaError(CrellError):
 
 
 def run_sta(script: str, libs: list[Path], env: dict[str, str], work: Path) -> str:
+    """Run `script` in `work`.  OpenSTA runs with `work` as its current folder, so every path
+    it is handed (the Liberty list, the files named in `env`) is absolute."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     lib_list = work / "libs.txt"
-    lib_list.write_text("\n".join(str(p) for p in libs) + "\n")
+    lib_list.write_text("\n".join(str(Path(p).resolve()) for p in libs) + "\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / script)],
                        capture_output=True, text=True, cwd=work,
                        env={**os.environ, "CRELL_LIBS": str(lib_list), **env})
@@ -73,6 +76,7 @@ def instance(name: str, cell: Cell) -> Instance:
 def leakage_per_state(libs: list[Path], cases: list[tuple[Cell, str]], work: Path) -> dict[tuple[str, str], float]:
     """OpenSTA's leakage (W) for each (cell, state), state bits in the cell's input order."""
     insts = [instance(f"u{k}", c) for k, (c, _) in enumerate(cases)]
+    work = Path(work).resolve()
     (work / "leakage.v").parent.mkdir(parents=True, exist_ok=True)
     (work / "leakage.v").write_text(netlist("crell_leakage", insts))
     (work / "cases.txt").write_text("".join(
@@ -98,6 +102,7 @@ def dcalc(libs: list[Path], points: list[tuple[Cell, str, float, float]], work: 
     (cell_rise / rise_transition for a rising output).  A non-unate pin gives both senses.
     """
     insts = [instance(f"u{k}", c) for k, (c, *_) in enumerate(points)]
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     (work / "dcalc.v").write_text(netlist("crell_dcalc", insts))
     (work / "points.txt").write_text("".join(

@@ -65,11 +65,11 @@ def uniform() -> StateProb:
 
 
 def read_state_prob(path: Path | str) -> StateProb:
+    from ..netlist.parse import read_text
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise CrellError(f"{path}: cannot read the state probabilities ({e.strerror})") from None
+    if not path.is_file():
+        raise CrellError(f"{path}: no such state-probability file")
+    text = read_text(path, "state-probability file")
     sp = StateProb(path)
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()

@@ -63,6 +63,7 @@ def _liberty_problems(log: str, libs: list[Path]) -> list[str]:
 
 
 def _run(script: Path, env_vars: dict[str, str], libs: list[Path], workdir: Path, tag: str) -> str:
+    workdir = Path(workdir).resolve()       # Yosys runs in it: the log path must not be relative to it
     workdir.mkdir(parents=True, exist_ok=True)
     log_path = workdir / f"{tag}.log"
     env = dict(os.environ, TMPDIR="/tmp", **env_vars)    # abc hangs with other TMPDIRs

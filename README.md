@@ -17,19 +17,17 @@ seven functions in two threshold flavours, which stack order to build.  It write
 legal order (176 cells, below), characterises every input state's leakage and NLDM tables
 for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
 checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
-`findings.json` and plots (committed as `reports/`; below).  Fresh: about 27 minutes on 8
-cores (17 for the characterisation, 11 for the direct checks, under 1 for the device bench
-and n); a progress line of decks and
-cells done, a line per step, one answer line per cell and corner.  Run again with nothing
-changed it reads no deck and parses no Liberty file again: 42 s on 8 cores (10 s of it the
-explanation: 21 rules scored over every order and state, in Python).  The second runs every check; `.ci/run` runs it with an
-empty ngspice cache and prints `UNMET.md` (213 tests, `taskset -c 0,1`: 59 minutes of tests
-plus about 3 of installing, on a host whose benchmark ran 1.65 x slower than its yardstick
-that day (43.6 s against 25.6-26.8 s; the 126 tests before issue 8 took 29 minutes on a host at
-its usual speed); the family's `max_capacitance` check takes 20 of them, the explanation's
-tests under 2; the slowest 25 tests print their times: see `UNMET.md`).  The
-figures (worst leakage error, worst delay error per arc kind, kit median error, the bench
-against its tight-step reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
+`findings.json` and plots (committed as `reports/`; below).  @@WHOLE@@  Run again with
+nothing changed it reads no deck and parses no Liberty file again: 42 s on 8 cores (10 s of
+it the explanation: 21 rules scored over every order and state, in Python; measured before
+the progress line below, on 7aed68d).  The second runs every check; `.ci/run` runs it with
+an empty ngspice cache and prints `UNMET.md` (@@CI@@).  The figures (worst leakage error,
+worst delay error per arc kind, kit median error, the bench against its tight-step
+reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
+
+CI runs the first command too, as the README writes it (`tests/test_reorder.py` reads it
+from this file): from the repository root, with the seven functions' list cut to OAI21 and
+NAND3 and its `--out` moved to `out/ci-readme`, every other word as written.
 
 The machine must have `ngspice`, `sta` (OpenSTA), `yosys` and coreutils' `stdbuf` on PATH and
 the sky130A kit under `$PDK_ROOT` (a test that cannot find the kit fails with `nokit`).
@@ -38,6 +36,53 @@ Other commands: `crell orders NETLIST... --out DIR` (below); `crell char NETLIST
 --out DIR -j N` on any cell; `python -m crell.reports.findings DIR` rewrites DIR's
 findings.md and plots from its findings.json; `python -m crell.netlist.cases tests/cases`
 rewrites the project's own cells; `python -m crell.bench [--family] -j N` is the benchmark.
+
+## Running Crell: paths, progress, interruptions, bad input
+
+- **Paths.**  Netlists and `--out` may be relative to where Crell is run.  Every path Crell
+  hands to a tool is absolute: OpenSTA and Yosys run in work folders of their own, and ngspice
+  in its run folder inside the cache (`$CRELL_CACHE` and `$PDK_ROOT` are made absolute too).
+  CI runs `crell char`, `crell orders` and `crell reorder` from the repository root with
+  relative netlists and a relative `--out` (`tests/test_cli.py`), and the README's first
+  command as written (above).
+- **Progress** goes to stderr, never into a file.  While it characterises:
+  `crell: decks 340 of 2566 done (13 %), cells 12 of 176 (2 corners), 2:05 elapsed, about 13:40 left`,
+  rewritten in place on a terminal, else a line at the first deck and at every 5 %.  The
+  total is every deck the run will run, known from the start (a screened group's second
+  deck, its chosen side states on the rest of the grid, is counted from the start: a screen
+  always yields exactly one), so it never moves; a cell counts as done when its last deck at
+  every corner is (decks run cell by cell, the costliest cell first, so cells finish one
+  after another); the time left is the ngspice work still to run (devices x points x side
+  states per deck, a screen's second deck estimated at one side state until its side states
+  are chosen) at the rate of the work done so far.  Then one line per step with its time and
+  the time since the start: the Liberty and OpenSTA's `report_dcalc` per corner, the leakage
+  check and the delay check per corner, the explanation, the findings.  CI holds a run's
+  progress lines to rising counts and fixed totals, and every step line present.
+- **Interrupted** (Ctrl-C, or SIGTERM to Crell): the main process stops its workers at once
+  (each kills its ngspice and removes its unfinished run folder; workers ignore the terminal's
+  SIGINT and ngspice runs in a session of its own, so only the main process takes it), prints
+  one line (`crell: error: interrupted by SIGINT: every ngspice deck that finished is kept in
+  the cache ...`) and exits 130 (SIGTERM: 143).  Every file Crell writes (Liberty, netlists,
+  findings, plots, cache entries, kept values) is written to a temp file and renamed, and a
+  temp file is removed on an interrupt, so nothing is left half-written.  The same command run
+  again reuses every deck that finished.  Tested (`tests/test_cli.py`): Ctrl-C to the process
+  group during `crell char` and SIGTERM to `crell reorder`, each after its first deck; no
+  Liberty or findings, no temp file, no worker or ngspice left; every cache entry whole; the
+  rerun serves at least as many decks from the cache as had finished and writes the same
+  Liberty as the committed sample.
+- **Bad input** is refused before any ngspice run with one line naming the input and a
+  non-zero exit, and nothing is written (the output folder is made only once the inputs are
+  read): a netlist that is missing, a folder, not text (`x.spice:3: not a text netlist
+  (byte 0xff is not UTF-8)`), or wrong in any way the reader names by file and line; `--out`
+  naming a file or under a file; `-j` below 1 or not a whole number; `--temp` outside the
+  temperatures Crell takes, not a number, or given twice; `--cell` not once per netlist; a
+  state-probability file missing, not text or with a bad line.  26 such inputs to `crell
+  char`, `crell orders` and `crell reorder` are tested, each for its one line, its exit, an
+  empty stdout, no output folder and no cache entry.
+- **Temperatures**: -40 to 125 C.  The kit states no temperature range for its device
+  models (`libs.tech`); its own cell Liberty is characterised from -40 C (the `_n40C_`
+  corners) to 100 C; 125 C is the statement of work's hot corner.  Anything else, NaN
+  included, is refused by name before any run.
 
 ## Which order to build: `crell reorder`
 

@@ -254,13 +254,14 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     if len(index) < len(cells):
         raise CrellError("two cells share a name: " + ", ".join(sorted({c.name for c in cells
                                                                          if sum(x.name == c.name for x in cells) > 1})))
-    # screens first (they unlock their groups' whole-grid decks); then cell by cell, the
-    # costliest cell first and its costliest deck first, so cells finish one after another
-    # (the progress line counts them) and the cheapest decks come last (the pool's tail)
+    # cell by cell, the costliest cell first, so cells finish one after another (the progress
+    # line counts them) and the cheapest decks come last (the pool's tail); in a cell its
+    # screens first (each unlocks its group's whole-grid deck, which goes to the front of the
+    # queue), then its costliest deck first
     cell_cost = [0.0] * len(cells)
     for j in first:
         cell_cost[index[j.cell.name]] += j.cost
-    first.sort(key=lambda j: (not j.screen, -cell_cost[index[j.cell.name]], index[j.cell.name], -j.cost))
+    first.sort(key=lambda j: (-cell_cost[index[j.cell.name]], index[j.cell.name], not j.screen, -j.cost))
     leaks: dict[tuple, dict] = {}
     # a screen always yields exactly one more deck (its chosen side states on the rest of the
     # grid): the total is known now; that deck's cost is estimated at one side state

@@ -97,15 +97,8 @@ ORDERS = CASES / "orders"
 def family_sample_names() -> list[str]:
     """For each function and flavour: its reference order and one other (the last by name),
     as committed in tests/cases/orders (test_orders proves them equal to `crell orders`)."""
-    from crell.netlist.cases import FUNCTIONS
-    names = []
-    for f in FUNCTIONS:
-        for flavour in ("", "_hvt"):
-            base = f"crell_{f}{flavour}"
-            paths = sorted(p for p in ORDERS.glob(f"{base}_*.spice") if flavour or "_hvt_" not in p.name)
-            ref = [p.stem for p in paths if "(reference" in p.read_text().splitlines()[0]]
-            names += ref + [paths[-1].stem]
-    return names
+    from crell.netlist.cases import family_sample
+    return family_sample(ORDERS)
 
 
 @pytest.fixture(scope="session")

@@ -118,13 +118,13 @@ def _merged(job):
     return list(zip(tasks, got))
 
 
-def _per_cell(tasks, corner: Corner, th, models: str, jobs: int) -> list[list]:
+def _per_cell(tasks, corner: Corner, th, models: str, jobs: int, accuracy: str = "check") -> list[list]:
     """Direct runs of (cell, arc, side, points) tasks, one deck per cell (the FULL library
     loads once per cell): (Task, its points) per task, in the order given."""
     by_cell: dict[str, list[int]] = {}
     for i, (c, *_) in enumerate(tasks):
         by_cell.setdefault(c.name, []).append(i)
-    jobs_ = [timing.merged(tasks[idx[0]][0], [tasks[i][1:] for i in idx], corner, th, models, accuracy="check")
+    jobs_ = [timing.merged(tasks[idx[0]][0], [tasks[i][1:] for i in idx], corner, th, models, accuracy=accuracy)
              for idx in by_cell.values()]
     out: list = [None] * len(tasks)
     for idx, got in zip(by_cell.values(), pool_map(_merged, jobs_, jobs)):
@@ -173,7 +173,7 @@ def check_max_capacitance(kit: Kit, cells: dict[str, Cell], libs: list[Path], co
             tasks = [(cell, a, side, pts) for a in timing.arcs(cell) for side in a.sides]
             todo.append((cell, mc * u["capacitance"], mc >= max(i2) * (1 - 1e-6),
                          float(out["max_transition"]) * u["time"], tasks))
-    measured = iter(_per_cell([t for *_, ts in todo for t in ts], corner, th, models, jobs))
+    measured = iter(_per_cell([t for *_, ts in todo for t in ts], corner, th, models, jobs, "max_capacitance"))
     rows = []
     for cell, mc, edge, mt, tasks in todo:
         worst = (0.0, "")

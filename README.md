@@ -166,8 +166,9 @@ checks' error histograms (`errors.png`).
   grid's middle where OpenSTA interpolates.
 
 **Checked in CI** (`tests/test_reorder.py`, `crell/checks/reorder.py`): `crell reorder` on a
-fixed sample (OAI21 and NAND3, both flavours, 25 and 125 C, 20 orders) with fresh runs,
-then, independently of the run:
+fixed sample (OAI21 and NAND3, both flavours, 25 and 125 C, 20 orders) with fresh runs, run
+as the README's first command is written (from the repository root by bash, relative
+netlists and `--out`, the cell list cut to the sample), then, independently of the run:
 
 - every order of the sample is run directly from the *committed* netlists
   (`tests/cases/orders/`, not the files the run wrote), every state its own `.op` with the
@@ -590,6 +591,13 @@ decks submitted at once it spent more CPU in `wait` than a worker in ngspice.
   `max_transition` (5 % or 2 ps), and reaches it where the value is below the grid's largest
   load.  Measured 1.481-1.483 ns for the OAI21s and XOR2 (1.5 ns), at most 1.38 ns for the
   cells at the grid edge; XOR2's value written x2 (2.77 ns) and x0.5 (0.93 ns) is caught.
+  These runs judge only output transitions, so their fixed step is 7.5 ps (a 200th of
+  `max_transition`) where the delay check's is 0.49-1.9 ps: run both ways on the family
+  sample (28 cells at 25 and 125 C, 9280 transitions: every slew, group, side state and
+  edge), the two agree within @@STEPDIFF@@ relative, and the 7.5 ps step takes @@STEPCPU@@ of the
+  CPU (`python -m crell.checks.max_capacitance_step out/family -j 2` on the README's first
+  command's output, @@STEPRUN@@).  CI time on 2 cores: this check took 18.3 of 57.6 minutes
+  before.
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's timing
   bench at the kit's index points, against the kit's shipped tables: median error at most 25 %
   (measured 7.6 %; before the stress distances `sa`/`sb`/`sd` the rise tables were 17-19 % off).

@@ -56,10 +56,10 @@ ACCURACY = {
     # ramp within 0.49-1.9 ps (off-round: a round cap let ngspice end on a ~1e-24 s sliver)
     "check": ("reltol=1e-4 gmin=1e-15 method=gear", lambda ramp: max(0.00049, min(0.0019, ramp / 41))),
     # the max_capacitance check's direct runs, which judge only output transitions at a load
-    # near max_transition's (236 ps to 1.5 ns over the family sample): 7.5 ps, a 200th of
+    # near max_transition's (228 ps to 1.5 ns over the family sample): 7.5 ps, a 200th of
     # max_transition.  Against the "check" step on the family sample (28 cells at 25 and
     # 125 C, 9280 transitions: every slew, group, side state and edge): within 7.0e-4
-    # relative, at 36 % of the CPU (694 s against 1933 s)
+    # relative, at 32 % of the CPU (python -m crell.checks.max_capacitance_step, README)
     "max_capacitance": ("reltol=1e-4 gmin=1e-15 method=gear", lambda ramp: 0.0075),
 }
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

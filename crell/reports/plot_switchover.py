@@ -65,8 +65,12 @@ def write_plot(data: list[dict], path: Path) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(f".{path.name}.tmp.png")     # written whole, then renamed
-    plot_switchover(data, tmp)
-    # 128 colours, as crell/reports/plots.py: small enough to commit beside a report
-    Image.open(tmp).convert("RGB").quantize(colors=128, method=Image.Quantize.MEDIANCUT).save(tmp, optimize=True)
-    tmp.replace(path)
+    try:
+        plot_switchover(data, tmp)
+        # 128 colours, as crell/reports/plots.py: small enough to commit beside a report
+        Image.open(tmp).convert("RGB").quantize(colors=128, method=Image.Quantize.MEDIANCUT).save(tmp, optimize=True)
+        tmp.replace(path)
+    except BaseException:       # an interrupt: no temp file left
+        tmp.unlink(missing_ok=True)
+        raise
     return path

@@ -17,11 +17,18 @@ seven functions in two threshold flavours, which stack order to build.  It write
 legal order (176 cells, below), characterises every input state's leakage and NLDM tables
 for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
 checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
-`findings.json` and plots (committed as `reports/`; below).  @@WHOLE@@  Run again with
+`findings.json` and plots (committed as `reports/`; below).  Fresh, the whole command took 59:32 on 6
+cores (ec6a46a, 2026-12-17, a fresh clone with an empty HOME, `taskset -c 2-7` while CI ran
+on the other two cores): 34:08 characterising 2720 decks, 11:18 of checks at 25 C and 13:03
+at 125 C, 0:29 explaining and 0:24 writing the findings, which equal the committed
+`reports/findings.json` (names exactly, numbers to 1e-4).  Run again with
 nothing changed it reads no deck and parses no Liberty file again: 42 s on 8 cores (10 s of
 it the explanation: 21 rules scored over every order and state, in Python; measured before
 the progress line below, on 7aed68d).  The second runs every check; `.ci/run` runs it with
-an empty ngspice cache and prints `UNMET.md` (@@CI@@).  The figures (worst leakage error,
+an empty ngspice cache and prints `UNMET.md` (46:55 on 2 cores with 220 tests, `taskset -c 2,3`, d979f1e,
+2026-12-17, a fresh clone with an empty HOME, while another job ran on two other cores (its
+benchmark figure 45.6 s against the 25.6-26.8 s yardstick, so a host at its usual speed runs
+it faster); the slowest 25 tests print their times).  The figures (worst leakage error,
 worst delay error per arc kind, kit median error, the bench against its tight-step
 reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
 
@@ -592,12 +599,13 @@ decks submitted at once it spent more CPU in `wait` than a worker in ngspice.
   load.  Measured 1.481-1.483 ns for the OAI21s and XOR2 (1.5 ns), at most 1.38 ns for the
   cells at the grid edge; XOR2's value written x2 (2.77 ns) and x0.5 (0.93 ns) is caught.
   These runs judge only output transitions, so their fixed step is 7.5 ps (a 200th of
-  `max_transition`) where the delay check's is 0.49-1.9 ps: run both ways on the family
-  sample (28 cells at 25 and 125 C, 9280 transitions: every slew, group, side state and
-  edge), the two agree within @@STEPDIFF@@ relative, and the 7.5 ps step takes @@STEPCPU@@ of the
-  CPU (`python -m crell.checks.max_capacitance_step out/family -j 2` on the README's first
-  command's output, @@STEPRUN@@).  CI time on 2 cores: this check took 18.3 of 57.6 minutes
-  before.
+  `max_transition`) where the delay check's is 0.49-1.9 ps.  Run both ways on the family
+  sample (28 cells at 25 and 125 C, 9280 transitions of 228-1497 ps: every slew, group, side
+  state and edge), the two agree within 7.0e-4 relative, and the 7.5 ps step takes 32 % of
+  the CPU (667 s against 2077 s): `python -m crell.checks.max_capacitance_step out/family -j
+  2` on the README's first command's output, d979f1e, 2026-12-17, 2 cores.  Before it, the
+  family's `max_capacitance` check took 18.3 of CI's 57.6 minutes of tests on 2 cores (7aed68d,
+  2026-12-17, with other jobs on the host's other cores).
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's timing
   bench at the kit's index points, against the kit's shipped tables: median error at most 25 %
   (measured 7.6 %; before the stress distances `sa`/`sb`/`sd` the rise tables were 17-19 % off).

@@ -5,7 +5,8 @@ second deck is counted from the start: a screen always yields exactly one), cell
 cell is done when its last deck at every corner is), the time since the start and an
 estimate of the time left, from the ngspice work still to run at the rate the run has done
 it so far (a screened group's second deck is estimated at one side state until the screen
-has chosen its side states).  After the characterisation, one line per step with the step's
+has chosen its side states), once 1 % of the work has run (the first deck to finish alone
+gave the family 8 hours).  After the characterisation, one line per step with the step's
 time and the time since the start (`Steps`).
 """
 from __future__ import annotations
@@ -13,6 +14,9 @@ from __future__ import annotations
 import sys
 import time
 from dataclasses import dataclass
+
+
+KNOWN = 0.01       # the time left is estimated once this share of the work has been run
 
 
 @dataclass
@@ -51,7 +55,7 @@ class Progress:
                 f"of {t.cells_total} ({t.corners} corner{'s' if t.corners != 1 else ''}), {clock(elapsed)} elapsed")
         if t.decks == t.total:
             return text
-        if t.fresh > 0:
+        if t.fresh >= KNOWN * t.work_total:
             return text + f", about {clock(elapsed * max(t.work_total - t.work, 0.0) / t.fresh)} left"
         return text + ", time left not known yet"
 

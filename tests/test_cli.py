@@ -106,6 +106,10 @@ def test_progress_line_never_goes_backwards():
         p(t)
     text = "".join(lines)
     assert len(progress_lines(text)) == 21              # the first deck, then a line at every 5 %
+    # no estimate before 1 % of the work has run, one from then on
+    assert p.line(Tally(40, 4, 2, 1000.0, decks=1, work=9.9, fresh=9.9)).endswith("time left not known yet")
+    assert "left" in p.line(Tally(40, 4, 2, 1000.0, decks=1, work=10.0, fresh=10.0)).split("elapsed")[1]
+    assert "about" in p.line(Tally(40, 4, 2, 1000.0, decks=1, work=10.0, fresh=10.0))
     check_progress(text, 4)
     assert "about 0:00 left" in text.splitlines()[-2] and "left" not in text.splitlines()[-1]
 

@@ -17,14 +17,17 @@ seven functions in two threshold flavours, which stack order to build.  It write
 legal order (176 cells, below), characterises every input state's leakage and NLDM tables
 for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
 checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
-`findings.json` and plots (committed as `reports/`; below).  Fresh, the whole command took 59:32 on 6
-cores (ec6a46a, 2026-12-17, a fresh clone with an empty HOME, `taskset -c 2-7` while CI ran
-on the other two cores): 34:08 characterising 2720 decks, 11:18 of checks at 25 C and 13:03
-at 125 C, 0:29 explaining and 0:24 writing the findings, which equal the committed
-`reports/findings.json` (names exactly, numbers to 1e-4).  Run again with
-nothing changed it reads no deck and parses no Liberty file again: 42 s on 8 cores (10 s of
-it the explanation: 21 rules scored over every order and state, in Python; measured before
-the progress line below, on 7aed68d).  The second runs every check; `.ci/run` runs it with
+`findings.json` and plots (committed as `reports/`; below).  Fresh, the whole command took 50:12 on 8
+cores (88acef0, 2026-12-17, a fresh clone with an empty HOME, nothing else running): 29:02
+characterising 2720 decks, 10:14 of Liberty, OpenSTA and checks at 25 C and 9:48 at 125 C,
+0:26 explaining and 0:28 writing the findings, which equal the committed `reports/findings.json` (names exactly,
+numbers to 1e-4).  The host ran slow that hour: `python -m crell.bench -j 8` right after
+gave 40.9 ms of ngspice CPU per simulated point against 17.5 at its usual speed, where the
+family's characterisation takes about 13 minutes (the family benchmark, below).  An earlier
+complete run (ec6a46a, 6 cores beside CI) took 59:32.  Run again with nothing changed it
+reads no deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the
+explanation: 21 rules scored over every order and state, in Python; 88acef0, 2026-12-17).
+The second runs every check; `.ci/run` runs it with
 an empty ngspice cache and prints `UNMET.md` (46:55 on 2 cores with 220 tests, `taskset -c 2,3`, d979f1e,
 2026-12-17, a fresh clone with an empty HOME, while another job ran on two other cores (its
 benchmark figure 45.6 s against the 25.6-26.8 s yardstick, so a host at its usual speed runs
@@ -53,18 +56,24 @@ rewrites the project's own cells; `python -m crell.bench [--family] -j N` is the
   relative netlists and a relative `--out` (`tests/test_cli.py`), and the README's first
   command as written (above).
 - **Progress** goes to stderr, never into a file.  While it characterises:
-  `crell: decks 340 of 2566 done (13 %), cells 12 of 176 (2 corners), 2:05 elapsed, about 13:40 left`,
-  rewritten in place on a terminal, else a line at the first deck and at every 5 %.  The
-  total is every deck the run will run, known from the start (a screened group's second
-  deck, its chosen side states on the rest of the grid, is counted from the start: a screen
-  always yields exactly one), so it never moves; a cell counts as done when its last deck at
-  every corner is (decks run cell by cell, the costliest cell first, so cells finish one
-  after another); the time left is the ngspice work still to run (devices x points x side
-  states per deck, a screen's second deck estimated at one side state until its side states
-  are chosen) at the rate of the work done so far.  Then one line per step with its time and
-  the time since the start: the Liberty and OpenSTA's `report_dcalc` per corner, the leakage
-  check and the delay check per corner, the explanation, the findings.  CI holds a run's
-  progress lines to rising counts and fixed totals, and every step line present.
+  `crell: decks 408 of 2720 done (15 %), cells 24 of 176 (2 corners), 4:53 elapsed, about
+  34:53 left` (the README's first command, 88acef0, 8 cores),
+  rewritten in place on a terminal, else a line at the first deck and at every
+  5 %.  The total is every deck the run will run, known from the start (a screened group's
+  second deck, its chosen side states on the rest of the grid, is counted from the start: a
+  screen always yields exactly one), so it never moves.  A cell counts as done when its last
+  deck at every corner is; decks run cell by cell, the costliest cell first (a cell's screens
+  first, their second decks next), so cells finish one after another from the start.  The
+  time left is the ngspice work still to run (devices x points x side states per deck, a
+  screen's second deck estimated at one side state until its side states are chosen) at the
+  rate of the work done so far, shown once 1 % of the work has run (the first deck alone
+  gave the family 8 hours).  It runs high while the costliest cells go first: in the run
+  named above the characterisation took 29:02, and the estimate of its whole length was
+  44:08 at 5 % of the decks, 35:53 at 40 % and 29:35 at 75 %.  Then one line per step with its time and the time since
+  the start: the Liberty and OpenSTA's `report_dcalc` per corner, the leakage check and the
+  delay check per corner, the explanation, the findings.  CI holds a run's progress lines to
+  rising counts and fixed totals, and every step line present (the README's command on the
+  sample, `crell reorder` and `crell char` with relative paths).
 - **Interrupted** (Ctrl-C, or SIGTERM to Crell): the main process stops its workers at once
   (each kills its ngspice and removes its unfinished run folder; workers ignore the terminal's
   SIGINT and ngspice runs in a session of its own, so only the main process takes it), prints

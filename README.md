@@ -28,10 +28,10 @@ complete run (ec6a46a, 6 cores beside CI) took 59:32.  Run again with nothing ch
 reads no deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the
 explanation: 21 rules scored over every order and state, in Python; 88acef0, 2026-12-17).
 The second runs every check; `.ci/run` runs it with
-an empty ngspice cache and prints `UNMET.md` (46:55 on 2 cores with 220 tests, `taskset -c 2,3`, d979f1e,
-2026-12-17, a fresh clone with an empty HOME, while another job ran on two other cores (its
-benchmark figure 45.6 s against the 25.6-26.8 s yardstick, so a host at its usual speed runs
-it faster); the slowest 25 tests print their times).  The figures (worst leakage error,
+an empty ngspice cache and prints `UNMET.md` (54:47 with 220 tests on 2 cores, `taskset -c
+0,1`, 70c3d03, 2026-12-17, a fresh clone with an empty HOME, nothing else running, on a host
+whose benchmark figure in that run was 44.7 s against its 25.6-26.8 s yardstick, so a host at
+its usual speed runs it faster); the slowest 25 tests print their times).  The figures (worst leakage error,
 worst delay error per arc kind, kit median error, the bench against its tight-step
 reference, the reorder checks, the benchmarks) print as `FIGURE` lines.
 
@@ -448,6 +448,7 @@ the kit's cells, which was most of the 17-19 % rise gap against the kit's tables
 | blocks and bindings; the paper's rules and the kit's; scoring against every order | `crell/orders/{blocks,rules,score}.py` |
 | the switch-over count n (OAI-k11..1 stacks, kit and what-if models) | `crell/benches/switchover.py`, `templates/switchover*.sp` |
 | characterisation: one pool over every deck of every corner, side-state screening | `crell/char.py` |
+| the process pool and what an interrupt does to it; the progress line and step lines | `crell/pool.py`, `crell/progress.py` |
 | which order to build: orders, characterisation, OpenSTA, checks, findings (`crell reorder`) | `crell/reorder.py` |
 | ranking the orders: mean leakage, ties, savings, delay cost, Pareto front, per state | `crell/orders/rank.py` |
 | the findings: JSON, Markdown (from the JSON alone), plots; their "why" part | `crell/reports/{findings,plots,why,plot_switchover}.py` |
@@ -456,6 +457,7 @@ the kit's cells, which was most of the 17-19 % rise gap against the kit's tables
 | OpenSTA drivers (Tcl) | `crell/sta/*.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
 | independent checks | `crell/checks/{leakage,timing,reorder}.py`, `crell/reports/kit_compare.py` |
+| the max_capacitance check's step against the delay check's (`python -m crell.checks.max_capacitance_step`) | `crell/checks/max_capacitance_step.py` |
 
 Decks run on a process pool (`-j N`), every corner's at once, one run folder and one ngspice
 thread each; workers build their own decks and send back values only, and a few decks are

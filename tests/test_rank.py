@@ -1,4 +1,4 @@
-"""Ranking stack orders and reading state probabilities, on hand-worked cases (no ngspice)."""
+"""Ranking stack orders and reading state probabilities, on cases worked out step by step in the tests (no ngspice)."""
 import pytest
 
 from crell.errors import CrellError

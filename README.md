@@ -299,11 +299,11 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
 **Checked in CI** (`tests/test_steady.py`, `test_rules.py`, `test_why.py`,
 `test_switchover.py`, and the sample of `test_reorder.py`), by fresh runs:
 
-- the classifier on hand-worked cases: every state of Fig. 1 for nfet and pfet, SUB1 and
+- the classifier on cases worked out in the tests from the definitions: every state of Fig. 1 for nfet and pfet, SUB1 and
   SUB2, every way to fit no state, each band edge 1 mV either side; NAND2 in 10 and 01 as
   000 Fig. 2(a) works them (SLG over SUB1; SUB2 over SGATE; the pull-ups too); OAI21 Type 1
-  and Type 2 in the states of Table 2, worked by hand from the circuit; one hand-built deck
-  per state kind (a lone nfet and pfet driven into each state); drain and source swapped
+  and Type 2 in the states of Table 2, worked out from the circuit in the test's comments; one
+  deck per state kind, written in the test (a lone nfet and pfet driven into each state); drain and source swapped
   give the same state, a pfet read as an nfet does not; no device of a NAND3 / NOR3 hvt
   sample at 25 and 125 C fits no state, and every level keeps 0.05 VDD from the bands;
 - Algorithms 1-3 on the paper's own examples (Table 7: CBs by W/L from the top; Table 8: CBs

@@ -21,32 +21,17 @@ from pathlib import Path
 
 import numpy as np
 
-from ..benches import timing
 from ..char import load_cells
 from ..corner import Corner
 from ..kit import find_kit
 from ..liberty.header import kit_header, thresholds
-from ..liberty.read import read_library
 from ..netlist.cases import family_sample
-from .timing import _per_cell
+from .timing import _per_cell, max_capacitance_tasks
 
 
 def _children_cpu() -> float:
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     return ru.ru_utime + ru.ru_stime
-
-
-def tasks(cells: dict, liberty: Path, corner: Corner) -> list:
-    """(cell, arc, side, points) at each cell's written max_capacitance, every input slew."""
-    out = []
-    for name, cell in cells.items():
-        lib = read_library(liberty / f"{name}__{corner.name}.lib")
-        u, lc = lib.units, lib.cells[name]
-        slews = next(iter(lc.timing.values()))["rise_transition"][0]
-        mc = float(lc.pins[lc.output]["max_capacitance"]) * u["capacitance"]
-        pts = [(s * u["time"], mc) for s in slews]
-        out += [(cell, a, side, pts) for a in timing.arcs(cell) for side in a.sides]
-    return out
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -65,8 +50,9 @@ def main(argv: list[str] | None = None) -> int:
         vals, cpu0 = [], _children_cpu()
         for t in args.temp or [25.0, 125.0]:
             corner = Corner("tt", 1.8, t)
-            for _, pts in _per_cell(tasks(cells, args.out / "liberty", corner), corner, th, kit.full_lib_line(),
-                                    args.jobs, step):
+            libs = [args.out / "liberty" / f"{n}__{corner.name}.lib" for n in cells]
+            tasks = [t for *_, ts in max_capacitance_tasks(cells, libs) for t in ts]
+            for _, pts in _per_cell(tasks, corner, th, kit.full_lib_line(), args.jobs, step):
                 vals += [v for p in pts for v in (p.rise_transition, p.fall_transition)]
         cpu[step] = _children_cpu() - cpu0         # the pool's workers are joined: their ngspice counted
         got[step] = np.array(vals)

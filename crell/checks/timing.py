@@ -156,12 +156,11 @@ class MaxCapRow:
                 and (self.grid_edge or self.worst >= self.max_transition - self.limit))
 
 
-def check_max_capacitance(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Corner,
-                          models: str | None = None, jobs: int = 1) -> list[MaxCapRow]:
-    """One row per cell: direct transient runs (FULL library) at its written max_capacitance."""
-    th = thresholds(kit_header(kit.cell_liberty))
-    models = models or kit.full_lib_line()
-    todo = []           # (cell, max_capacitance F, grid edge, max_transition s, [tasks])
+def max_capacitance_tasks(cells: dict[str, Cell], libs: list[Path]) -> list[tuple]:
+    """Per cell of `libs`: (cell, max_capacitance F, grid edge, max_transition s, [tasks]),
+    the tasks (cell, arc, side, points) at the written max_capacitance, every input slew of
+    the grid, every group and side state."""
+    todo = []
     for path in libs:
         lib = read_library(path)
         u = lib.units
@@ -173,6 +172,15 @@ def check_max_capacitance(kit: Kit, cells: dict[str, Cell], libs: list[Path], co
             tasks = [(cell, a, side, pts) for a in timing.arcs(cell) for side in a.sides]
             todo.append((cell, mc * u["capacitance"], mc >= max(i2) * (1 - 1e-6),
                          float(out["max_transition"]) * u["time"], tasks))
+    return todo
+
+
+def check_max_capacitance(kit: Kit, cells: dict[str, Cell], libs: list[Path], corner: Corner,
+                          models: str | None = None, jobs: int = 1) -> list[MaxCapRow]:
+    """One row per cell: direct transient runs (FULL library) at its written max_capacitance."""
+    th = thresholds(kit_header(kit.cell_liberty))
+    models = models or kit.full_lib_line()
+    todo = max_capacitance_tasks(cells, libs)
     measured = iter(_per_cell([t for *_, ts in todo for t in ts], corner, th, models, jobs, "max_capacitance"))
     rows = []
     for cell, mc, edge, mt, tasks in todo:

@@ -47,6 +47,8 @@ class Figures:
     nldm_points: int        # written: timing groups x input slews x loads, every corner
     simulated_points: int   # run: every timing deck's points (side states, screens), every corner
     spine: bool = False     # the spine set, whose CPU per NLDM point has a target
+    groups: int = 0         # timing groups x corners
+    history_groups: int = 0     # of them, those with an edge run after entries
 
     @property
     def ms_per_nldm_point(self) -> float:
@@ -73,6 +75,9 @@ class Figures:
             f"decks: {s.decks} run, {s.cached} from the cache",
             f"NLDM points: {self.nldm_points} written (timing groups x slews x loads), "
             f"{self.simulated_points} simulated (side states and screens)",
+            f"entry histories: {self.history_groups} of {self.groups} timing groups x corners have an edge with "
+            f"them; {s.entry_edges} of the {2 * self.simulated_points + s.entry_edges} edges simulated ran after "
+            f"an entry (crell.benches.history)",
             f"ngspice CPU (summed): {s.cpu:.1f} s; wall: {self.wall:.1f} s; "
             f"parallel efficiency {self.efficiency:.2f} (CPU / (wall x {self.jobs} workers))",
             f"CPU per NLDM point: {self.ms_per_nldm_point:.1f} ms"
@@ -93,9 +98,11 @@ def characterise_set(kit, cells, temps=TEMPS, jobs: int = 1, progress=None) -> t
     wall = time.monotonic() - t0
     grid = len(timing.SLEWS) * len(timing.LOADS)
     groups = sum(len(timing.arcs(c)) for c in cells)
+    hist = sum(any(h["spread"] is not None for h in tabs["history"].values())
+               for c in corners for r in got[c] for _, tabs in r.arcs)
     return ({c.temp: (c, got[c]) for c in corners},
             Figures(len(cells), len(temps), jobs, stats, wall, groups * grid * len(temps), stats.points,
-                    {c.name for c in cells} == set(SET)))
+                    {c.name for c in cells} == set(SET), groups * len(temps), hist))
 
 
 def family_netlists(folder: Path) -> list[Path]:

@@ -16,6 +16,14 @@ and 125 C): this screen misses nothing by more than 0.39 %, within the bench's o
 Coarser screens did not: every other input slew 0.53 %, a 3 x 3 screen 2.7 % (AOI221 E's
 rise_transition at a slow input), the smallest load only 14 % (OAI311 E's fall_transition
 at the largest).  tests/test_family.py holds the screen to 0.5 % on every CI run.
+
+Entry histories (crell.benches.history): a group with an edge whose start state holds a
+floating or weak node runs every entry of its side states on the screen too; each side
+state then runs on the rest of the grid only the entries that exceed its settled start and
+the other chosen entries by more than SCREEN_TOL at some screen point (choose_entries).  On
+the family sample at 25 C, 347 of 773 entries were chosen, and no entry left out exceeded
+the chosen runs by more than 0.099 % at any screen point; tests/test_family.py holds the
+tables to 0.5 % against every entry run on the whole grid.
 """
 from __future__ import annotations
 
@@ -30,7 +38,7 @@ from typing import Callable
 
 import numpy as np
 
-from .benches import leakage, timing
+from .benches import history, leakage, timing
 from .benches.ngspice import Run, RunStats
 from .corner import Corner
 from .errors import CrellError
@@ -80,26 +88,30 @@ class Job:
     sides: tuple = ()           # side states, one deck for all (timing.merged) if several
     points: tuple = ()          # ((slew s, load F), ...)
     screen: bool = False        # on the screen points only
+    entries: tuple = ()         # per side state: (rise, fall) entries (crell.benches.history)
 
     @property
     def cost(self) -> int:
-        return len(self.cell.devices) * max(len(self.points) * len(self.sides), 8)
+        # an entry's run is about two edges (its own edge, then the measured one)
+        runs = sum(2 + 2 * (len(r) + len(f)) for r, f in self.entries) / 2 if self.entries else len(self.sides)
+        return int(len(self.cell.devices) * max(len(self.points) * runs, 8))
 
 
 def _run(job: Job):
-    """Run one job in a worker: its values (timing: [points] per side state) and its run's
-    cost; the output text stays in the worker."""
+    """Run one job in a worker: its values (timing: [timing.Measured points] per side state)
+    and its run's cost; the output text stays in the worker."""
     if job.kind == "leakage":
         got, r = leakage.measure_leakage_run(job.cell, job.corner, job.models)
     elif len(job.sides) == 1:
-        t = timing.task(job.cell, job.arc, job.sides[0], job.corner, job.th, job.models, job.points)
-        pts, r = timing.measure(t)
+        t = timing.task(job.cell, job.arc, job.sides[0], job.corner, job.th, job.models, job.points,
+                        entries=job.entries[0])
+        pts, r = timing.measure_points(t)
         got = [pts]
     else:
-        deck, tasks = timing.merged(job.cell, [(job.arc, side, job.points) for side in job.sides], job.corner,
-                                    job.th, job.models, accuracy="bench")
+        deck, tasks = timing.merged(job.cell, [(job.arc, side, job.points, e) for side, e in zip(job.sides, job.entries)],
+                                    job.corner, job.th, job.models, accuracy="bench")
         got, r = timing.measure_merged(deck, tasks, f"{job.cell.name} arc {job.arc.pin} {len(job.sides)} "
-                                                    f"side states {job.corner.name}")
+                                                    f"side states {job.corner.name}", points=True)
     return got, dataclasses.replace(r, out="")
 
 
@@ -107,7 +119,8 @@ def _run(job: Job):
 # and by the source of the code that builds and reads its deck, so a second characterisation
 # with nothing changed neither rebuilds nor re-reads its decks (2720 decks of the family:
 # 20 s of parsing on 8 workers before).  Only values a reader accepted are kept.
-_SOURCES = ("char.py", "benches/timing.py", "benches/leakage.py", "benches/ngspice.py", "benches/templates/*.sp")
+_SOURCES = ("char.py", "benches/timing.py", "benches/history.py", "benches/leakage.py", "benches/ngspice.py",
+            "benches/templates/*.sp")
 
 
 @lru_cache(maxsize=1)
@@ -123,7 +136,7 @@ def _kept(job: Job) -> Path:
     c = job.cell
     h = hashlib.sha256(_code_key())
     h.update(repr((job.kind, c.subckt(), c.ports, c.inputs, c.output, job.corner, job.models, job.th, job.arc,
-                   job.sides, job.points, job.screen)).encode())
+                   job.sides, job.points, job.screen, job.entries)).encode())
     return cache_dir() / "values" / f"{h.hexdigest()[:32]}.pickle"
 
 
@@ -150,7 +163,7 @@ def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers:
         got, r = result
         if r is not KEPT:
             _keep(job, got)
-        stats.add(r, len(job.points) * len(job.sides))
+        stats.add(r, len(job.points) * len(job.sides), len(job.points) * sum(len(a) + len(b) for a, b in job.entries))
         new = then(job, got)
         if progress:
             progress(job, r.fresh)
@@ -220,11 +233,38 @@ def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
         chosen.append(k)
 
 
+def choose_entries(pts: list, entries) -> tuple[tuple[str, ...], tuple[str, ...]]:
+    """Per edge of the pin, the entries (crell.benches.history) to run on the rest of the grid,
+    from one side state's screen points (timing.Measured, every entry run): starting from the
+    settled start, while some entry's delay, slew or pin charge at some screen point exceeds
+    the largest of the chosen runs' by more than SCREEN_TOL of its magnitude (at least
+    SCREEN_FLOOR), the one that exceeds most.  An entry never above the settled start is
+    left out: the tables hold the largest values."""
+    out = []
+    for j, edge in enumerate(("rise", "fall")):
+        names = ("-",) + tuple(entries[j])
+        rows = [[x for m in pts for x in dict(m.runs)[(edge, e)]] for e in names]
+        floors = [SCREEN_FLOOR["time"], SCREEN_FLOOR["time"], SCREEN_FLOOR["capacitance"]] * len(pts)
+        v = np.array(rows)
+        chosen = [0]
+        while True:
+            top = v[chosen].max(axis=0)
+            excess = ((v - top) / np.maximum(np.abs(top), floors)).max(axis=1)
+            k = int(np.argmax(excess))
+            if not excess[k] > SCREEN_TOL:
+                break
+            chosen.append(k)
+        out.append(tuple(names[i] for i in sorted(chosen) if i))
+    return tuple(out)
+
+
 def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int = 1,
                          slews=None, loads=None, stats: RunStats | None = None,
                          progress: Callable[[Tally], None] | None = None,
-                         screen_above: int = SCREEN_ABOVE) -> dict[Corner, list[CellResult]]:
-    """Every cell at every corner; `progress(Tally)` after every deck (crell.progress)."""
+                         screen_above: int = SCREEN_ABOVE, screen_entries: bool = True) -> dict[Corner, list[CellResult]]:
+    """Every cell at every corner; `progress(Tally)` after every deck (crell.progress).
+    `screen_above` and `screen_entries` (tests: every side state, or every entry, on the
+    whole grid) set the screens."""
     slews, loads = list(slews or timing.SLEWS), list(loads or timing.LOADS)
     th = thresholds(kit_header(kit.cell_liberty))
     # each cell's own trimmed library (only its devices): a deck depends on its cell alone, so
@@ -236,55 +276,81 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     rest = [k for k in range(len(grid)) if k not in sub]
     subgrid, restgrid = tuple(grid[k] for k in sub), tuple(grid[k] for k in rest)
     mid = sub.index((len(slews) // 2) * len(loads) + len(loads) // 2)      # the pin capacitance's point
-    groups: list[_Group] = []
-    first: list[Job] = []
-    gid: dict[tuple, int] = {}          # (cell, corner, arc) -> group index
-    for corner in corners:
-        for ci, c in enumerate(cells):
-            for arc in timing.arcs(c):
-                g = _Group(len(arc.sides) > screen_above)
-                gid[(ci, corner, arc)] = len(groups)
-                groups.append(g)
-                if g.screened:      # every side state on the screen, in one deck
-                    first.append(Job("timing", c, corner, models[ci], th, arc, arc.sides, subgrid, True))
-                else:
-                    first += [Job("timing", c, corner, models[ci], th, arc, (side,), grid) for side in arc.sides]
-            first.append(Job("leakage", c, corner, models[ci]))
     index = {c.name: i for i, c in enumerate(cells)}
     if len(index) < len(cells):
         raise CrellError("two cells share a name: " + ", ".join(sorted({c.name for c in cells
                                                                          if sum(x.name == c.name for x in cells) > 1})))
-    # cell by cell, the costliest cell first, so cells finish one after another (the progress
-    # line counts them) and the cheapest decks come last (the pool's tail); in a cell its
-    # screens first (each unlocks its group's whole-grid deck, which goes to the front of the
-    # queue), then its costliest deck first
-    cell_cost = [0.0] * len(cells)
-    for j in first:
-        cell_cost[index[j.cell.name]] += j.cost
-    first.sort(key=lambda j: (-cell_cost[index[j.cell.name]], index[j.cell.name], not j.screen, -j.cost))
+    stats = stats if stats is not None else RunStats()
+    # first every cell's leakage deck at every corner, in the same pool: their operating
+    # points say which edges need entry histories (crell.benches.history); once the last is
+    # in, the timing decks are planned (plan) and the progress line starts
     leaks: dict[tuple, dict] = {}
-    # a screen always yields exactly one more deck (its chosen side states on the rest of the
-    # grid): the total is known now; that deck's cost is estimated at one side state
-    later = {(index[j.cell.name], j.corner, j.arc): dataclasses.replace(j, points=restgrid, screen=False).cost
-             for j in first if j.screen}
-    tally = Tally(len(first) + len(later), len(cells), len(corners), sum(j.cost for j in first) + sum(later.values()))
+    leak_jobs = [Job("leakage", c, corner, models[ci]) for corner in corners for ci, c in enumerate(cells)]
+    entries: dict[tuple, tuple] = {}
+    groups: list[_Group] = []
+    gid: dict[tuple, int] = {}          # (cell, corner, arc) -> group index
+    later: dict[tuple, int] = {}
     open_decks = {ci: 0 for ci in range(len(cells))}
-    for j in first:
-        open_decks[index[j.cell.name]] += 1 + j.screen
+    tally: Tally | None = None
+    leak_fresh = 0.0
+
+    def plan() -> list[Job]:
+        nonlocal tally
+        entries.update({(ci, corner, arc, side): history.entries(c, arc, side, leaks[(ci, corner)], corner.vdd)
+                        for corner in corners for ci, c in enumerate(cells) for arc in timing.arcs(c)
+                        for side in arc.sides})
+        # a group with more than `screen_above` side states, or with entry histories, runs its
+        # side states and entries on the screen first, then the chosen ones on the rest
+        first: list[Job] = []
+        for corner in corners:
+            for ci, c in enumerate(cells):
+                for arc in timing.arcs(c):
+                    ent = [entries[(ci, corner, arc, side)] for side in arc.sides]
+                    g = _Group(len(arc.sides) > screen_above or (screen_entries and any(any(e) for e in ent)))
+                    gid[(ci, corner, arc)] = len(groups)
+                    groups.append(g)
+                    if g.screened:      # every side state and entry on the screen, in one deck
+                        first.append(Job("timing", c, corner, models[ci], th, arc, arc.sides, subgrid, True, tuple(ent)))
+                    else:
+                        first += [Job("timing", c, corner, models[ci], th, arc, (side,), grid, False, (e,))
+                                  for side, e in zip(arc.sides, ent)]
+        # cell by cell, the costliest cell first, so cells finish one after another (the progress
+        # line counts them) and the cheapest decks come last (the pool's tail); in a cell its
+        # screens first (each unlocks its group's whole-grid deck, which goes to the front of the
+        # queue), then its costliest deck first
+        cell_cost = [0.0] * len(cells)
+        for j in first:
+            cell_cost[index[j.cell.name]] += j.cost
+        first.sort(key=lambda j: (-cell_cost[index[j.cell.name]], index[j.cell.name], not j.screen, -j.cost))
+        # a screen always yields exactly one more deck (its chosen side states and entries on the
+        # rest of the grid): the total is known now; that deck's cost is estimated at one side
+        # state without entries.  The leakage decks are done already.
+        later.update({(index[j.cell.name], j.corner, j.arc):
+                      dataclasses.replace(j, points=restgrid, screen=False, sides=j.sides[:1],
+                                          entries=(((), ()),)).cost for j in first if j.screen})
+        tally = Tally(len(leak_jobs) + len(first) + len(later), len(cells), len(corners),
+                      sum(j.cost for j in leak_jobs + first) + sum(later.values()), decks=len(leak_jobs),
+                      work=sum(j.cost for j in leak_jobs), fresh=leak_fresh)
+        for j in first:
+            open_decks[index[j.cell.name]] += 1 + j.screen
+        return first
 
     def then(job: Job, got) -> list[Job]:
         ci = index[job.cell.name]
-        open_decks[ci] -= 1
         if job.kind == "leakage":
             leaks[(ci, job.corner)] = got
-            return []
+            return plan() if len(leaks) == len(leak_jobs) else []
+        open_decks[ci] -= 1
         g = groups[gid[(ci, job.corner, job.arc)]]
         idx = [job.arc.sides.index(side) for side in job.sides]
         if job.screen:
             g.screen = dict(zip(idx, got))
-            # the chosen side states on the rest of the grid, in one deck
-            chosen = tuple(job.arc.sides[k] for k in choose_sides(g.screen, mid))
-            nxt = dataclasses.replace(job, sides=chosen, points=restgrid, screen=False)
+            # the chosen side states on the rest of the grid, each with its chosen entries, in one deck
+            keep = (choose_sides({i: [m.hi for m in pts] for i, pts in g.screen.items()}, mid)
+                    if len(job.arc.sides) > screen_above else sorted(g.screen))
+            chosen = tuple(job.arc.sides[k] for k in keep)
+            ent = tuple(choose_entries(g.screen[k], job.entries[k]) if screen_entries else job.entries[k] for k in keep)
+            nxt = dataclasses.replace(job, sides=chosen, points=restgrid, screen=False, entries=ent)
             tally.work_total += nxt.cost - later[(ci, job.corner, job.arc)]
             return [nxt]
         for i, pts in zip(idx, got):
@@ -299,6 +365,12 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         return []
 
     def tick(job: Job, fresh: bool) -> None:
+        nonlocal leak_fresh
+        if job.kind == "leakage":   # counted when the plan is made (the last one's tick comes after)
+            leak_fresh += job.cost if fresh else 0
+            if tally is not None:
+                tally.fresh += job.cost if fresh else 0
+            return
         tally.decks += 1
         tally.work += job.cost
         tally.fresh += job.cost if fresh else 0
@@ -307,7 +379,7 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         if progress:
             progress(tally)
 
-    run_jobs(first, then, jobs, stats if stats is not None else RunStats(), tick)
+    run_jobs(leak_jobs, then, jobs, stats, tick)
     out: dict[Corner, list[CellResult]] = {}
     for corner in corners:
         results = []
@@ -315,10 +387,12 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
             r = CellResult(c, funcs[ci], {st: x.power for st, x in leaks[(ci, corner)].items()}, [], slews, loads)
             for arc in timing.arcs(c):
                 g = groups[gid[(ci, corner, arc)]]
-                sides = [g.full[i] for i in sorted(g.full)]
-                tabs = timing.tables(sides, len(slews), len(loads))
-                tabs["sides"] = [arc.sides[i] for i in sorted(g.full)]
-                tabs["screened"] = len(arc.sides) if g.screened else 0
+                kept_sides = sorted(g.full)
+                tabs = timing.tables([[m.hi for m in g.full[i]] for i in kept_sides], len(slews), len(loads))
+                tabs["sides"] = [arc.sides[i] for i in kept_sides]
+                tabs["screened"] = len(arc.sides) if len(arc.sides) > screen_above else 0
+                tabs["history"] = timing.history_spread([g.full[i] for i in kept_sides], tabs["sides"], grid,
+                                                        [entries[(ci, corner, arc, arc.sides[i])] for i in kept_sides])
                 r.arcs.append((arc, tabs))
             results.append(r)
         out[corner] = results

@@ -107,7 +107,8 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
         say(f"checked at {corner.name}: every arc at the stated points against direct full-library ngspice runs")
     why = explain(kit, groups, by_name, corners, rankings, jobs)
     say("explained: every device's steady state in every state of every order, the rules scored and n measured")
-    findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why)
+    history = {(r.cell.name, corner.name): r.arcs for corner in corners for r in got[corner]}
+    findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why, history)
     say("findings and plots written")
     bad = [f"{r.cell} state {r.state} at {c.name}: Liberty {r.liberty:.6g} W, direct {r.direct:.6g} W"
            for c, r in checks["leakage"] if not r.ok]

@@ -1,6 +1,7 @@
-"""The stack-order family's CI sample (each function and flavour: the reference order and one
-other, 25 and 125 C), by fresh ngspice runs, under every check; and side-state screening
-held against every side state on the whole grid."""
+"""The stack-order family's CI sample (each function and flavour: one order other than the
+reference, 25 and 125 C, entry histories included), by fresh ngspice runs, under every check;
+side-state screening held against every side state on the whole grid, and entry screening
+against every entry on the whole grid."""
 import dataclasses
 
 import numpy as np
@@ -26,11 +27,11 @@ def _cells(cells):
 
 def test_sample_covers_every_function_and_flavour(family_cells):
     names = family_sample_names()
-    assert len(names) == len(set(names)) == 28
+    assert len(names) == len(set(names)) == 14
     for f in FUNCTION:
         for flavour in ("", "_hvt"):
             got = [n for n in names if n.startswith(f"crell_{f}{flavour}_") and (flavour or "_hvt_" not in n)]
-            assert len(got) == 2, (f, flavour, got)
+            assert len(got) == 1, (f, flavour, got)
 
 
 @pytest.mark.parametrize("temp", TEMPS)
@@ -129,11 +130,11 @@ def test_choose_sides_gate_just_past_its_limit():
 
 
 def test_screened_tables_equal_every_side_state(kit, family_cells):
-    """OAI311's D and E (7 side states) and AOI221's A-D (3) and E (9), reference orders at 25 C: the
+    """OAI311's D and E (7 side states) and AOI221's A-D (3) and E (9), one order each at 25 C: the
     screened tables against the largest over every side state run on the whole grid.  Bound:
     0.5 %, the bench's own accuracy.  Choosing the side states that give the smallest values
     instead must fail it."""
-    cells = [c for c in family_cells if c.name in ("crell_oai311_nDEABC_pABCDE", "crell_aoi221_nABCDE_pEABCD")]
+    cells = [c for c in family_cells if c.name in ("crell_oai311_nEDABC_pCBADE", "crell_aoi221_nBADCE_pECDAB")]
     corner = Corner("tt", 1.8, 25.0)
     screened = characterise_corners(kit, cells, [corner], JOBS)[corner]
     full = characterise_corners(kit, cells, [corner], JOBS, screen_above=99)[corner]
@@ -157,3 +158,32 @@ def test_screened_tables_equal_every_side_state(kit, family_cells):
     assert n == sum(len(a.sides) > 2 for c in cells for a in timing.arcs(c)) == 7
     assert worst <= 0.005
     assert planted > 0.005
+
+
+def test_screened_entries_equal_every_entry(kit, family_cells):
+    """Entry histories: the tables with screened entries (choose_entries) against every entry
+    of every side state run on the whole grid, for an OAI21 (weak and floating nodes) and an
+    XOR2 (B at the output) at 25 C.  Bound: 0.5 %, the bench's own accuracy.  The settled
+    start alone must miss the largest by more than that somewhere (else the gate could not
+    fail)."""
+    cells = [c for c in family_cells if c.name in ("crell_oai21_nBCA_pACB", "crell_xor2_nB_A_Bn_An_pAn_Bn_A_B")]
+    assert len(cells) == 2
+    corner = Corner("tt", 1.8, 25.0)
+    screened = characterise_corners(kit, cells, [corner], JOBS)[corner]
+    every = characterise_corners(kit, cells, [corner], JOBS, screen_entries=False)[corner]
+    worst, under, n = (0.0, ""), 0.0, 0
+    for rs, rf in zip(screened, every):
+        for (arc, ts), (_, tf) in zip(rs.arcs, rf.arcs):
+            if all(h["spread"] is None for h in tf["history"].values()):
+                continue
+            n += 1
+            for k in timing.TABLES + ("rise_capacitance", "fall_capacitance"):
+                d = float(np.max(np.abs(np.asarray(ts[k]) / tf[k] - 1)))
+                if d > worst[0]:
+                    worst = (d, f"{rs.cell.name} {arc.pin} {arc.sense} {k}")
+            under = max([under] + [h["settled_under"]["rel"] for h in tf["history"].values() if h["settled_under"]])
+    print(f"\nFIGURE entry screening: {n} groups with entry histories, worst difference against every entry "
+          f"{worst[0]:.3%} ({worst[1]}; bound 0.5 %); the settled start alone up to {under:.1%} below")
+    assert n >= 6
+    assert worst[0] <= 0.005, worst
+    assert under > 0.005

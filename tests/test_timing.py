@@ -364,16 +364,18 @@ def test_failed_block_never_reads_another_points_values(spine_cells, tmp_path):
         slew_upper_rise = slew_upper_fall = 80.0
         derate = 1.0
     t = timing.task(cells["crell_inv"], arc, arc.sides[0], corner, Th, "* no models", [(1e-11, 1e-15), (2e-11, 2e-15)])
-    good = lambda k, e, vend: (f"@edge {k} {e}\ndelay = 1e-11\nslew = 2e-11\ncharge = -3e-15\nvlast = {vend}\n"
-                               f"tlast = {t.t_in[k][0 if e == 'rise' else 1] * 1e-9}\n@done {k} {e}\n")
+    end = lambda k, e: dict(t.t_in[k])[(e, "-")]
+    good = lambda k, e, vend: (f"@edge {k} {e} -\ndelay = 1e-11\nslew = 2e-11\ncharge = -3e-15\n"
+                               f"vstart = {1.8 if e == 'rise' else 0.0}\nvlast = {vend}\n"
+                               f"tlast = {end(k, e) * 1e-9}\n@done {k} {e} -\n")
     out = good(0, "rise", 0.0) + good(0, "fall", 1.8) + good(1, "rise", 0.0) + good(1, "fall", 1.8)
     deck = tmp_path / "deck.sp"
     assert len(timing.read_task(t, Run(out, deck))) == 2
-    bad = out.replace("@edge 1 rise\n", "@edge 1 rise\ndoAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+    bad = out.replace("@edge 1 rise -\n", "@edge 1 rise -\ndoAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
     with pytest.raises(NgspiceError, match=r"crell_inv arc A->Y .* slew 0.02 ns load 0.002 pF \(A rise\): "
                                            r"point failed \(Timestep too small\)"):
         timing.read_task(t, Run(bad, deck))
-    cut = out.replace("@done 1 fall\n", "")
+    cut = out.replace("@done 1 fall -\n", "")
     with pytest.raises(NgspiceError, match=r"slew 0.02 ns load 0.002 pF \(A fall\): ngspice never finished"):
         timing.read_task(t, Run(cut, deck))
     # the settled gate (the output within 2 % of VDD of its rail at the end), just inside and
@@ -389,9 +391,9 @@ def test_failed_block_never_reads_another_points_values(spine_cells, tmp_path):
                     timing.read_task(t, Run(o, deck))
             else:
                 assert len(timing.read_task(t, Run(o, deck))) == 2
-    head, tail = out.split("@edge 1 fall\n")
-    short = head + "@edge 1 fall\n" + tail.replace(f"tlast = {t.t_in[1][1] * 1e-9}",
-                                                    f"tlast = {t.t_in[1][1] * 1e-9 * (1 - 2e-5)}")
+    head, tail = out.split("@edge 1 fall -\n")
+    short = head + "@edge 1 fall -\n" + tail.replace(f"tlast = {end(1, 'fall') * 1e-9}",
+                                                      f"tlast = {end(1, 'fall') * 1e-9 * (1 - 2e-5)}")
     assert short != out
     with pytest.raises(NgspiceError, match=r"\(A fall\): transient ended at .* before the input edge"):
         timing.read_task(t, Run(short, deck))

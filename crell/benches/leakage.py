@@ -15,7 +15,7 @@ side: both sides are read and must agree.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ..corner import Corner
 from ..errors import CrellError
@@ -46,6 +46,7 @@ class StateLeakage:
     i_vgnd: float       # A, positive = flowing out of the cell into ground
     i_vnb: float
     v_out: float
+    nodes: dict = field(default_factory=dict)     # V at every internal node (crell.benches.history)
 
 
 class StateError(CrellError):
@@ -60,6 +61,11 @@ def sides_limit(power: float, power_ground: float, vdd: float) -> float:
     return max(SIDES_REL * max(abs(power), abs(power_ground)), SIDES_ABS * vdd)
 
 
+def internal_nodes(cell: Cell) -> list[str]:
+    """The cell's nodes that are not ports (their voltages are read in every state)."""
+    return sorted({x for d in cell.devices for x in (d.d, d.g, d.s)} - set(cell.ports))
+
+
 def sources(cell: Cell, levels: dict[str, float]) -> str:
     return "\n".join(f"VIN_{p} {p} 0 {levels.get(p, 0.0):g}" for p in cell.inputs)
 
@@ -69,17 +75,20 @@ def leakage_deck(cell: Cell, corner: Corner, models: str) -> str:
     blocks = []
     for st in all_states(cell.inputs):
         alters = "\n".join(f"alter VIN_{p} dc={corner.vdd if b == '1' else 0:g}" for p, b in zip(cell.inputs, st))
-        blocks.append(state_t.substitute(state=st, alters=alters, output=cell.output))
+        blocks.append(state_t.substitute(state=st, alters=alters, output=cell.output,
+                                         nodes=" ".join(f"v(xdut.{n})" for n in internal_nodes(cell))))
     return template("leakage.sp").substitute(
         cell=cell.name, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", models=models, no_optran=NO_OPTRAN,
         subckt=cell.subckt(), pins=" ".join(cell.ports), sources=sources(cell, {}),
         output=cell.output, states="\n".join(blocks))
 
 
-def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states: list[str] | None = None) -> dict[str, StateLeakage]:
+def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states: list[str] | None = None,
+                 nodes: bool = False) -> dict[str, StateLeakage]:
     """Read each state's currents out of ngspice's output (`@state` blocks, stderr merged in);
     check convergence, the output level and that supply and ground sides agree.  `states`
-    defaults to every input state.  Raises StateError; `deck` None leaves the deck unnamed
+    defaults to every input state; `nodes`: every internal node's voltage must be there too
+    (the bench's deck prints them).  Raises StateError; `deck` None leaves the deck unnamed
     (the caller names it)."""
     expect = truth_table(function(cell), cell.inputs)
     segs = {}
@@ -95,7 +104,8 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
         bad = failure(seg)
         v = printed(seg)
         vkey = f"v({cell.output.lower()})"
-        if bad or not all(k in v for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey)):
+        nkeys = {n: f"v(xdut.{n.lower()})" for n in internal_nodes(cell)} if nodes else {}
+        if bad or not all(k in v for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey, *nkeys.values())):
             raise StateError(where, f"operating point did not converge ({bad or 'no values'})")
         vout, want = v[vkey], corner.vdd if expect[st] else 0.0
         if abs(vout - want) > FULL_LEVEL * corner.vdd:
@@ -107,7 +117,8 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
             raise StateError(where, f"supply side {p:.6g} W and ground side {pg:.6g} W disagree by "
                                     f"{abs(p - pg):.3g} W (limit {sides_limit(p, pg, corner.vdd):.3g} W: "
                                     f"{SIDES_REL:g} relative or {SIDES_ABS:g} A x VDD)")
-        res[st] = StateLeakage(st, p, pg, v["i(vvpwr)"], v["i(vvpb)"], v["i(vvgnd)"], v["i(vvnb)"], vout)
+        res[st] = StateLeakage(st, p, pg, v["i(vvpwr)"], v["i(vvpb)"], v["i(vvgnd)"], v["i(vvnb)"], vout,
+                               {n: v[k] for n, k in nkeys.items()})
     return res
 
 
@@ -125,7 +136,7 @@ def measure_leakage_run(cell: Cell, corner: Corner, models: str) -> tuple[dict[s
     label = f"leakage {corner.name}"
     r = run(deck, f"{cell.name} {label}", check=False)
     try:
-        got = parse_states(cell, corner, r.out, label, None)
+        got = parse_states(cell, corner, r.out, label, None, nodes=True)
     except StateError as e:     # a rejected run leaves the cache; the error names the kept deck
         raise keep_failed(r, e.where, e.why) from e
     r.raise_on_exit(f"{cell.name} {label}")

@@ -104,11 +104,13 @@ class RunStats:
     analysis: float = 0.0
     wall: float = 0.0
     points: int = 0         # NLDM points simulated in the decks run now (timing decks)
+    entry_edges: int = 0    # of their edges, those run after an entry (crell.benches.history)
 
-    def add(self, r: Run, points: int = 0) -> None:
+    def add(self, r: Run, points: int = 0, entry_edges: int = 0) -> None:
         if r.fresh:
             self.decks += 1
             self.points += points
+            self.entry_edges += entry_edges
             self.cpu += r.cpu
             self.analysis += r.analysis
             self.wall += r.wall

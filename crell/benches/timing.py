@@ -2,7 +2,7 @@
 arc, and input pin capacitance, from transient runs.
 
 One ngspice process per (arc, side state): every (input slew, load) point of the grid is
-run in it by `alter` of the input ramp and the load, with control-mode `meas` and
+run in it by `alter` of the input ramps and the load, with control-mode `meas` and
 `destroy all` between points (a failed point can never read the previous point's
 vectors).  Every measured edge is its own transient starting from its own operating
 point, so every internal node (the one between series pull-up devices too) starts
@@ -12,11 +12,22 @@ settled tail.  Integration: gear, chgtol=1e-16 and trtol=0.5 with no small fixed
 the default chgtol the truncation-error control hardly acts on fF nodes);
 tests/test_timing.py holds it against a tight-step reference.
 
+Entry histories (crell.benches.history): a node that every device leaves off at an edge's
+start state keeps, for about a millisecond, the charge the edge that entered that state left
+on it, not its operating-point level.  Where such a node is connected during the edge, the
+edge is also run after each way of entering its start state by one input changing: the
+transient starts at the operating point of the neighbouring state, that input's edge (the
+point's input slew) enters the start state, and the measured edge follows once the output
+has settled (checked: within 2 % of VDD of its rail).  Every value of the point is the
+largest over the settled start and the entries; the smallest is kept too (a hold check
+needs it; Liberty's tables do not carry it).
+
 Arcs: a pin whose output changes the same way in every sensitising side state is unate
 and gets one Liberty timing group; a pin that is positive in some side states and negative
 in others (XOR) gets one `positive_unate` and one `negative_unate` group, each from its
 own side states.  A group with several side states (OAI21's A has three) holds, value by
-value, the largest over them: the sign-off convention.  Results are SI: seconds, farads.
+value, the largest over them and over their entries: the sign-off convention.  Results
+are SI: seconds, farads.
 """
 from __future__ import annotations
 
@@ -128,8 +139,18 @@ class Task:
     corner: Corner
     points: tuple[tuple[float, float], ...]
     deck: str
-    t_in: tuple[tuple[float, float], ...]       # per point: (rise, fall) end of the input edge, ns
+    t_in: tuple       # per point: ((edge, entry), end of the measured input edge, ns) pairs
     offset: int = 0             # its first point's number in a merged deck (see merged)
+    entries: tuple = ((), ())   # (rise, fall) of the pin: inputs whose edge enters the start state
+
+    def runs(self, edge: str) -> tuple[str, ...]:
+        """The runs of each point's `edge`: '-' the settled start, then each entry."""
+        return ("-",) + tuple(self.entries[edge == "fall"])
+
+    def entry_rises(self, edge: str, entry: str) -> bool:
+        """Whether the entry's own edge rises: it enters the start state of the pin's `edge`."""
+        start = {**dict(self.side), self.arc.pin: int(edge == "fall")}
+        return bool(start[entry])
 
     @property
     def label(self) -> str:
@@ -146,44 +167,48 @@ def _ramp(slew: float, th: Thresholds, edge: str) -> float:
 
 def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str,
          points, accuracy: str = "bench", hold: float = 1.0, lead: float = LEAD,
-         stop_scale: dict | None = None) -> Task:
+         stop_scale: dict | None = None, entries=((), ())) -> Task:
     """The deck for `arc` in side state `side` at every (input slew s, load F) point.
 
-    `hold` scales the time after each edge and `lead` (ns) is the wait at the operating point
+    `entries` ((rise, fall) of the pin: the inputs whose edge enters each edge's start
+    state, crell.benches.history) adds one run per entry to each point's edge.  `hold`
+    scales the time after each edge and `lead` (ns) is the wait at the operating point
     before it (tests: doubling the one and adding the other must change nothing);
     `stop_scale` {point index: factor} cuts single points short (tests of a failing point).
     """
-    vdd = corner.vdd
-    blocks, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, 0, False)
-    sources = [f"VIN_{p} {p} 0 {vdd * v:g}" for p, v in side]
-    sources.append(f"VIN_{arc.pin} {arc.pin} 0 PULSE(0 {vdd:g} 0.05n 0.1n 0.1n 1 2)")
-    deck = _deck(cell, corner, models, accuracy, len(points), f"arc {arc.pin} -> {cell.output} ({arc.sense}), "
-                 f"side inputs {side_text(side)}", sources, blocks)
-    return Task(cell, arc, tuple(side), corner, tuple(points), deck, tuple(t_in))
+    deck, (t,) = merged(cell, [(arc, side, points, entries)], corner, th, models, accuracy, hold, lead, stop_scale)
+    return t
 
 
 def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
-           accuracy: str = "check") -> tuple[str, list[Task]]:
-    """One deck for several (arc, side state, points) of one cell, so a deck that loads the
-    FULL model library loads it once: every input is a PULSE source and every edge first sets
-    every input (the side inputs to constant levels).  Returns the deck and one Task per
-    segment (sharing the deck; read each with read_task on the deck's run)."""
+           accuracy: str = "check", hold: float = 1.0, lead: float = LEAD,
+           stop_scale: dict | None = None) -> tuple[str, list[Task]]:
+    """One deck for several (arc, side state, points[, entries]) of one cell, so a deck that
+    loads the FULL model library loads it once: every input is a PULSE source and every edge
+    sets every input (the side inputs to constant levels).  Returns the deck and one Task
+    per segment (sharing the deck; read each with read_task on the deck's run)."""
     blocks, out, k = [], [], 0
-    for arc, side, points in segments:
-        b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, 1.0, LEAD, None, k, True)
+    for seg in segments:
+        arc, side, points = seg[:3]
+        entries = tuple(tuple(e) for e in (seg[3] if len(seg) > 3 else ((), ())))
+        b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, k, entries)
         blocks.extend(b)
-        out.append(Task(cell, arc, tuple(side), corner, tuple(points), "", tuple(t_in), k))
+        out.append(Task(cell, arc, tuple(side), corner, tuple(points), "", tuple(t_in), k, entries))
         k += len(points)
     sources = [f"VIN_{p} {p} 0 PULSE(0 {corner.vdd:g} 0.05n 0.1n 0.1n 1 2)" for p in cell.inputs]
-    deck = _deck(cell, corner, models, accuracy, k, f"{len(segments)} (arc, side state) segments", sources, blocks)
+    what = (f"arc {segments[0][0].pin} -> {cell.output} ({segments[0][0].sense}), side inputs {side_text(segments[0][1])}"
+            if len(segments) == 1 else f"{len(segments)} (arc, side state) segments")
+    deck = _deck(cell, corner, models, accuracy, k, what, sources, blocks)
     return deck, [dataclasses.replace(t, deck=deck) for t in out]
 
 
-def measure_merged(deck: str, tasks: list[Task], label: str) -> tuple[list[list[Point]], Run]:
-    """Run a merged deck once and read every task of it (pool-friendly)."""
+def measure_merged(deck: str, tasks: list[Task], label: str, points: bool = False) -> tuple[list[list], Run]:
+    """Run a merged deck once and read every task of it (pool-friendly): each task's Points,
+    or with `points` its Measured points (read_points)."""
     r = run(deck, label, check=False)
     blocks = _blocks(r.out)             # split once: a merged deck holds thousands of edges
-    return [read_task(t, r, blocks) for t in tasks], r
+    read = read_points if points else read_task
+    return [read(t, r, blocks) for t in tasks], r
 
 
 def _deck(cell, corner, models, accuracy, npoints, what, sources, blocks) -> str:
@@ -194,51 +219,81 @@ def _deck(cell, corner, models, accuracy, npoints, what, sources, blocks) -> str
         no_optran=NO_OPTRAN, sources="\n".join(sources), edges="\n".join(blocks))
 
 
-def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, offset, set_sides):
-    """The edge blocks of one (arc, side state) over `points`, numbered from `offset`; with
-    `set_sides` each block also sets the side inputs (constant PULSEs with the edge's timing,
-    so they add no breakpoint of their own)."""
+def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, offset, entries):
+    """The edge blocks of one (arc, side state) over `points`, numbered from `offset`: per
+    point and edge the settled start, then one block per entry (entries[0] for the pin's
+    rise, entries[1] its fall).  Every block sets every input's PULSE (a constant input
+    gets the measured edge's timing, so it adds no breakpoint of its own)."""
     vdd = corner.vdd
     tmax = ACCURACY[accuracy][1]
     g = lambda x: f"{x:.6g}"
     out_th = {"rise": th.output_rise / 100 * vdd, "fall": th.output_fall / 100 * vdd}
     in_th = {"rise": th.input_rise / 100 * vdd, "fall": th.input_fall / 100 * vdd}
+    side = dict(side)
+    for q in set(entries[0]) | set(entries[1]):
+        if q not in side and q != arc.pin:
+            raise CrellError(f"{cell.name} arc {arc.pin}: entry {q} is not an input")
 
     def slew_vals(d):   # trigger first crossing, target second, in the edge's direction
         if d == "rise":
             return th.slew_lower_rise / 100 * vdd, th.slew_upper_rise / 100 * vdd
         return th.slew_upper_fall / 100 * vdd, th.slew_lower_fall / 100 * vdd
 
+    def pulse(v1, v2, td, tr, tf, pw="1", per="2"):
+        return f"{g(v1)} {g(v2)} {g(td)}n {g(tr)}n {g(tf)}n {pw} {per}"
+
+    def window(ramp, load):
+        # after an edge: 3 ramps + 0.5 ns + 60 ns per pF of load.  A measured edge's run stops
+        # by itself once the output has settled, twice this is only a bound (an output not
+        # settled by then is an error); an entry edge waits that bound before the measured one
+        return 3 * ramp + 0.5 + 60.0 * load * 1e12
+
     edge_t = template("timing_edge.sp")
     blocks, t_in = [], []
     for k, (slew, load) in enumerate(points):
-        pair = []
-        for edge in ("rise", "fall"):
+        ends = {}           # (edge, entry) -> end of the measured input edge, ns
+        for j, edge in enumerate(("rise", "fall")):
             ramp = _ramp(slew, th, edge)
             out_edge = edge if arc.positive else ("fall" if edge == "rise" else "rise")
-            # after the edge: 3 ramps + 0.5 ns + 60 ns per pF of load sets the step cap; the
-            # run stops by itself once the output has settled, twice that is only a bound
-            # (an output not settled by then is an error)
-            after = 3 * ramp + 0.5 + 60.0 * load * 1e12
-            base = lead + ramp + after
-            tstop = (lead + ramp + hold * 2 * after) * (stop_scale or {}).get(k, 1.0)
-            # ngspice's first step is min(tstop / 100, tstep) / 10: a tstep of base / 100 makes
-            # it, and so every step up to the measured crossings, independent of the hold
-            cap = tmax(ramp) if tmax else base / 10
-            tran = f"{g(min(cap, base / 100))}n {g(tstop)}n 0 {g(cap)}n"
-            s1, s2 = slew_vals(out_edge)
+            after = window(ramp, load)
             v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-            levels = "\n".join(f"alter @VIN_{p}[pulse] = [ {g(vdd * v)} {g(vdd * v)} {g(lead)}n {g(ramp)}n "
-                               f"{g(ramp)}n 1 2 ]" for p, v in side) if set_sides else "* side inputs: DC sources"
-            blocks.append(edge_t.substitute(
-                k=offset + k, edge=edge, slew=g(slew * 1e9), ramp=g(ramp), load=g(load * 1e12), output=cell.output,
-                out_edge=out_edge, pin=arc.pin, v0=g(v0), v1=g(v1), t0=g(lead), tran=tran, levels=levels,
-                vin=g(in_th[edge]), EDGE=edge.upper(), vout=g(out_th[out_edge]), OUT_EDGE=out_edge.upper(),
-                s1=g(s1), s2=g(s2), settled=g(100 * SETTLED), tin=g(lead + ramp),
-                cmp=">" if out_edge == "rise" else "<",
-                vsettled=g(vdd * (1 - SETTLED) if out_edge == "rise" else vdd * SETTLED)))
-            pair.append(lead + ramp)
-        t_in.append(tuple(pair))
+            s1, s2 = slew_vals(out_edge)
+            for entry in ("-",) + entries[j]:
+                start = {**side, arc.pin: int(edge == "fall")}      # the start state's input levels
+                if entry == "-":
+                    t0, pin_pulse = lead, pulse(v0, v1, lead, ramp, ramp)
+                    levels = {p: pulse(vdd * v, vdd * v, t0, ramp, ramp) for p, v in side.items()}
+                else:
+                    # the neighbouring state: `entry` at the other level; its edge (at this
+                    # point's input slew) enters the start state at `lead`
+                    e_dir = "rise" if start[entry] else "fall"
+                    e_ramp = _ramp(slew, th, e_dir)
+                    wait = 2 * window(e_ramp, load)
+                    t0 = lead + e_ramp + wait
+                    levels = {p: pulse(vdd * v, vdd * v, t0, ramp, ramp) for p, v in side.items() if p != entry}
+                    if entry == arc.pin:    # the pin itself: back to the neighbour's level, then the edge
+                        pin_pulse = pulse(v1, v0, lead, e_ramp, ramp, f"{g(wait)}n", f"{g(4 * t0 + 1)}n")
+                    else:
+                        levels[entry] = pulse(vdd * (1 - start[entry]), vdd * start[entry], lead, e_ramp, e_ramp)
+                        pin_pulse = pulse(v0, v1, t0, ramp, ramp)
+                base = t0 + ramp + after
+                tstop = (t0 + ramp + hold * 2 * after) * (stop_scale or {}).get(k, 1.0)
+                # ngspice's first step is min(tstop / 100, tstep) / 10: a tstep of base / 100
+                # makes it, and so every step up to the measured crossings, independent of the
+                # hold; the step cap is the settled run's, whatever the entry
+                cap = tmax(ramp) if tmax else (lead + ramp + after) / 10
+                tran = f"{g(min(cap, base / 100))}n {g(tstop)}n 0 {g(cap)}n"
+                blocks.append(edge_t.substitute(
+                    k=offset + k, edge=edge, entry=entry, slew=g(slew * 1e9), ramp=g(ramp), load=g(load * 1e12),
+                    output=cell.output, out_edge=out_edge, pin=arc.pin, pin_pulse=pin_pulse, t0=g(t0), tran=tran,
+                    levels="\n".join(f"alter @VIN_{p}[pulse] = [ {v} ]" for p, v in sorted(levels.items()))
+                    or "* no other input",
+                    vin=g(in_th[edge]), EDGE=edge.upper(), vout=g(out_th[out_edge]), OUT_EDGE=out_edge.upper(),
+                    s1=g(s1), s2=g(s2), settled=g(100 * SETTLED), tin=g(t0 + ramp),
+                    cmp=">" if out_edge == "rise" else "<",
+                    vsettled=g(vdd * (1 - SETTLED) if out_edge == "rise" else vdd * SETTLED)))
+                ends[(edge, entry)] = t0 + ramp
+        t_in.append(tuple(sorted(ends.items())))
     return blocks, t_in
 
 
@@ -254,60 +309,101 @@ def run_task(t: Task) -> Run:
     return run(t.deck, t.label, check=False)
 
 
-def _blocks(out: str) -> dict[tuple[int, str], str | None]:
-    """Each edge's output, from its `@edge k rise` line to its `@done k rise` line (None if
-    ngspice never printed the end)."""
+def _blocks(out: str) -> dict[tuple[int, str, str], str | None]:
+    """Each run's output, from its `@edge k rise entry` line to its `@done k rise entry` line
+    (None if ngspice never printed the end)."""
     blocks = {}
     for part in re.split(r"^@edge ", out, flags=re.M)[1:]:
         head, _, rest = part.partition("\n")
-        k, edge = head.split()
-        done = f"\n{rest}\n".find(f"\n@done {k} {edge}\n")     # the line '@done k edge'
-        blocks[(int(k), edge)] = rest[:done] if done >= 0 else None
+        k, edge, entry = head.split()
+        done = f"\n{rest}\n".find(f"\n@done {k} {edge} {entry}\n")     # the line '@done k edge entry'
+        blocks[(int(k), edge, entry)] = rest[:done] if done >= 0 else None
     return blocks
 
 
-def read_task(t: Task, r: Run, blocks: dict | None = None) -> list[Point]:
-    """Every point's values; any point that failed (ngspice error, a measurement missing, the
-    transient cut short, the output not settled) is an error naming the cell, arc, side state,
-    input slew, load and deck, and no value of the deck is used.  `blocks`: the run's
+@dataclass(frozen=True)
+class Measured:
+    """One point over its runs: value by value the largest (what the tables hold), the
+    smallest (what a hold check would need) and the settled start's; `runs` each run's
+    (delay, slew, pin capacitance) by (pin edge, entry), entry '-' the settled start."""
+    hi: Point
+    lo: Point
+    settled: Point
+    runs: tuple = ()
+
+
+def read_points(t: Task, r: Run, blocks: dict | None = None) -> list[Measured]:
+    """Every point's values over its runs; any run that failed (ngspice error, a measurement
+    missing, the transient cut short, the output not settled at its end or, after an entry,
+    not settled when the measured edge starts) is an error naming the cell, arc, side state,
+    input slew, load, entry and deck, and no value of the deck is used.  `blocks`: the run's
     output already split (_blocks), for a deck read task by task."""
     vdd = t.corner.vdd
     blocks = _blocks(r.out) if blocks is None else blocks
     res = []
     for k, (slew, load) in enumerate(t.points):
-        m = {}
-        for j, edge in enumerate(("rise", "fall")):
-            where = f"{t.label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF ({t.arc.pin} {edge})"
-            text = blocks.get((t.offset + k, edge))
-            if text is None:
-                raise keep_failed(r, where, "ngspice never finished this point")
-            bad = failure(text)
-            v = printed(text)
-            miss = [x for x in ("delay", "slew", "charge", "vlast", "tlast") if x not in v or not math.isfinite(v[x])]
-            if bad or miss:
-                why = bad.strip() if bad else f"measurement(s) {' '.join(miss)} failed"
-                raise keep_failed(r, where, f"point failed ({why})")
+        ends = dict(t.t_in[k])
+        m: dict[str, list] = {}
+        for edge in ("rise", "fall"):
             out_rises = (edge == "rise") == t.arc.positive
             want = vdd if out_rises else 0.0
-            if abs(v["vlast"] - want) > SETTLED * vdd:
-                raise keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vlast']:.4g} V at the "
-                                            f"end, {v['tlast'] * 1e9:.4g} ns; want {want:g} V within {SETTLED:.0%})")
-            if v["tlast"] < t.t_in[k][j] * 1e-9 * (1 - 1e-5):
-                raise keep_failed(r, where, f"transient ended at {v['tlast'] * 1e9:.4g} ns, before the input edge "
-                                            f"was over ({t.t_in[k][j]:.4g} ns)")
-            m[edge] = v
-        # the output rises on the pin's rising edge if the arc is positive
-        up, down = (m["rise"], m["fall"]) if t.arc.positive else (m["fall"], m["rise"])
-        res.append(Point(up["delay"], down["delay"], up["slew"], down["slew"],
-                         abs(m["rise"]["charge"]) / vdd, abs(m["fall"]["charge"]) / vdd))
+            m[edge] = []
+            for entry in t.runs(edge):
+                after = "" if entry == "-" else f" after {entry} {'rose' if t.entry_rises(edge, entry) else 'fell'}"
+                where = f"{t.label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF ({t.arc.pin} {edge}{after})"
+                text = blocks.get((t.offset + k, edge, entry))
+                if text is None:
+                    raise keep_failed(r, where, "ngspice never finished this point")
+                bad = failure(text)
+                v = printed(text)
+                miss = [x for x in ("delay", "slew", "charge", "vstart", "vlast", "tlast")
+                        if x not in v or not math.isfinite(v[x])]
+                if bad or miss:
+                    why = bad.strip() if bad else f"measurement(s) {' '.join(miss)} failed"
+                    raise keep_failed(r, where, f"point failed ({why})")
+                if abs(v["vlast"] - want) > SETTLED * vdd:
+                    raise keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vlast']:.4g} V at "
+                                                f"the end, {v['tlast'] * 1e9:.4g} ns; want {want:g} V within "
+                                                f"{SETTLED:.0%})")
+                if abs(v["vstart"] - (vdd - want)) > SETTLED * vdd:
+                    raise keep_failed(r, where, f"output not settled when the measured edge starts (v({t.cell.output})"
+                                                f" = {v['vstart']:.4g} V; want {vdd - want:g} V within {SETTLED:.0%})")
+                if v["tlast"] < ends[(edge, entry)] * 1e-9 * (1 - 1e-5):
+                    raise keep_failed(r, where, f"transient ended at {v['tlast'] * 1e9:.4g} ns, before the input "
+                                                f"edge was over ({ends[(edge, entry)]:.4g} ns)")
+                m[edge].append((entry, v))
+
+        def pick(f, runs):
+            # the output rises on the pin's rising edge if the arc is positive
+            up, down = (runs["rise"], runs["fall"]) if t.arc.positive else (runs["fall"], runs["rise"])
+            val = lambda rs, x: f(v[x] for _, v in rs)
+            return Point(val(up, "delay"), val(down, "delay"), val(up, "slew"), val(down, "slew"),
+                         f(abs(v["charge"]) for _, v in runs["rise"]) / vdd,
+                         f(abs(v["charge"]) for _, v in runs["fall"]) / vdd)
+
+        settled = {e: rs[:1] for e, rs in m.items()}
+        res.append(Measured(pick(max, m), pick(min, m), pick(max, settled),
+                            tuple(((e, entry), (v["delay"], v["slew"], abs(v["charge"]) / vdd))
+                                  for e, rs in m.items() for entry, v in rs)))
     r.raise_on_exit(t.label)
     return res
+
+
+def read_task(t: Task, r: Run, blocks: dict | None = None) -> list[Point]:
+    """Every point's values, each the largest over the point's runs (read_points)."""
+    return [p.hi for p in read_points(t, r, blocks)]
 
 
 def measure(t: Task) -> tuple[list[Point], Run]:
     """Run and read one task (pool-friendly)."""
     r = run_task(t)
     return read_task(t, r), r
+
+
+def measure_points(t: Task) -> tuple[list[Measured], Run]:
+    """Run and read one task, every point over its runs (pool-friendly)."""
+    r = run_task(t)
+    return read_points(t, r), r
 
 
 def largest(sides: list[list[Point]]) -> list[Point]:
@@ -327,4 +423,26 @@ def tables(sides: list[list[Point]], n_slews: int, n_loads: int) -> dict:
     mid = top[(n_slews // 2) * n_loads + n_loads // 2]
     out["rise_capacitance"], out["fall_capacitance"] = mid.rise_capacitance, mid.fall_capacitance
     out["per_side"] = [grid(pts) for pts in sides]
+    return out
+
+
+def history_spread(sides: list[list[Measured]], side_states, grid, entries) -> dict:
+    """How far entry histories move one timing group, per table (the output edge's delay
+    or slew), over its side states and grid points: `spread` the largest (largest - smallest)
+    over a point's runs, `settled_under` the largest (largest - settled start): what a table
+    of settled runs alone would miss.  Each as {abs: s, rel: of the largest, at: (side, slew,
+    load)} or None where no edge of the table has entries; `entries` per side (rise, fall)."""
+    out = {}
+    for table in TABLES:
+        best = {"spread": None, "settled_under": None}
+        for pts, side, ent in zip(sides, side_states, entries):
+            if not any(ent):
+                continue
+            for (s, l), m in zip(grid, pts):
+                hi, lo, st = (getattr(x, table) for x in (m.hi, m.lo, m.settled))
+                for what, d in (("spread", hi - lo), ("settled_under", hi - st)):
+                    if best[what] is None or d > best[what]["abs"]:
+                        best[what] = {"abs": d, "rel": d / abs(hi) if hi else 0.0,
+                                      "at": (side_text(side), s, l)}
+        out[table] = best
     return out

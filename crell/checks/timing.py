@@ -12,7 +12,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..benches import timing
+from ..benches import history, leakage, timing
 from ..benches.ngspice import pool_map
 from ..corner import Corner
 from ..errors import CrellError
@@ -118,18 +118,42 @@ def _merged(job):
     return list(zip(tasks, got))
 
 
+def _ops(job):
+    cell, corner, models = job
+    return leakage.measure_leakage(cell, corner, models)
+
+
 def _per_cell(tasks, corner: Corner, th, models: str, jobs: int, accuracy: str = "check") -> list[list]:
     """Direct runs of (cell, arc, side, points) tasks, one deck per cell (the FULL library
-    loads once per cell): (Task, its points) per task, in the order given."""
+    loads once per cell): (Task, its points) per task, in the order given, at `accuracy`.
+
+    Entry histories: every edge with a node whose level depends on how its start state was
+    entered (crell.benches.history, from the cell's operating points) also runs after each
+    entry, in a second deck per cell at the bench's integration accuracy (within 0.5 % of the
+    tight-step reference, tests/test_timing.py): a fixed small step through each entry's
+    wait for the output to settle costs ten times the rest.  Each value is the largest over
+    the settled start at `accuracy` and the entries."""
     by_cell: dict[str, list[int]] = {}
     for i, (c, *_) in enumerate(tasks):
         by_cell.setdefault(c.name, []).append(i)
-    jobs_ = [timing.merged(tasks[idx[0]][0], [tasks[i][1:] for i in idx], corner, th, models, accuracy=accuracy)
+    cells = [tasks[idx[0]][0] for idx in by_cell.values()]
+    ops = dict(zip(by_cell, pool_map(_ops, [(c, corner, models) for c in cells], jobs)))
+    ent = [history.entries(t[0], t[1], t[2], ops[t[0].name], corner.vdd) for t in tasks]
+    decks = [timing.merged(tasks[idx[0]][0], [tasks[i][1:] for i in idx], corner, th, models, accuracy=accuracy)
              for idx in by_cell.values()]
+    hist = {name: [i for i in idx if any(ent[i])] for name, idx in by_cell.items()}
+    hist = {name: idx for name, idx in hist.items() if idx}
+    decks += [timing.merged(tasks[idx[0]][0], [(*tasks[i][1:], ent[i]) for i in idx], corner, th, models,
+                            accuracy="bench") for idx in hist.values()]
     out: list = [None] * len(tasks)
-    for idx, got in zip(by_cell.values(), pool_map(_merged, jobs_, jobs)):
-        for i, pts in zip(idx, got):
-            out[i] = pts
+    got = pool_map(_merged, decks, jobs)
+    for idx, g in zip(by_cell.values(), got):
+        for i, (t, pts) in zip(idx, g):
+            out[i] = (t, pts)
+    for idx, g in zip(hist.values(), got[len(by_cell):]):
+        for i, (_, pts) in zip(idx, g):
+            t, settled = out[i]
+            out[i] = (t, timing.largest([settled, pts]))
     return out
 
 

@@ -161,16 +161,17 @@ def netlist(name: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def family_sample(orders: Path) -> list[str]:
+def family_sample(orders: Path, references: bool = True) -> list[str]:
     """The family's fixed sample, as committed in `orders` (tests/cases/orders): for each
-    function and flavour its reference order and one other (the last by name)."""
+    function and flavour its reference order (unless `references` is false) and one other
+    (the last by name)."""
     names = []
     for f in FUNCTIONS:
         for flavour in ("", "_hvt"):
             base = f"crell_{f}{flavour}"
             paths = sorted(p for p in Path(orders).glob(f"{base}_*.spice") if flavour or "_hvt_" not in p.name)
             ref = [p.stem for p in paths if "(reference" in p.read_text().splitlines()[0]]
-            names += ref + [paths[-1].stem]
+            names += (ref if references else []) + [paths[-1].stem]
     return names
 
 

@@ -54,7 +54,26 @@ def check_figures(checks: dict) -> dict:
     return out
 
 
-def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=None) -> dict:
+def history_json(arcs) -> dict:
+    """One order's entry-history figures per arc ('A negative_unate'): for delay and slew, the
+    largest spread over a point's histories (s and relative) and the largest amount by which
+    the settled start alone is below the largest (crell.benches.timing.history_spread)."""
+    out = {}
+    for arc, tabs in arcs:
+        h, d = tabs["history"], {}
+        for kind, tables in (("delay", ("cell_rise", "cell_fall")), ("slew", ("rise_transition", "fall_transition"))):
+            got = [h[t] for t in tables if h[t]["spread"] is not None]
+            if not got:
+                continue
+            sp = max(got, key=lambda x: x["spread"]["rel"])["spread"]
+            su = max(got, key=lambda x: x["settled_under"]["rel"])["settled_under"]
+            d[kind] = {"spread": _r(sp["rel"]), "spread_s": _r(sp["abs"]), "settled_under": _r(su["rel"])}
+        if d:
+            out[f"{arc.pin} {arc.sense}"] = d
+    return out
+
+
+def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None) -> dict:
     def rel(p) -> str:
         p = Path(p)
         try:
@@ -97,6 +116,8 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
                 if o["cell"] in (rk.ref.name, rk.build.name):
                     o["delays"] = {p: {k: _r(v) for k, v in sorted(rk.by_name[o["cell"]].delays[p].items())}
                                    for p in POINTS}
+            if history is not None:        # the order to build's arcs
+                c["history"] = history_json(history[(rk.build.name, corner.name)])
             if why:
                 c["why"] = why_json.cell_json(why["corners"][corner.name]["cells"][g.ref.name], g.ref.inputs,
                                               g.ref.name, rk.ref.name)
@@ -132,9 +153,9 @@ def dumps(obj, indent: int = 0) -> str:
     return "[\n" + ",\n".join(f"{inner}{dumps(v, indent + 1)}" for v in obj) + f"\n{pad}]"
 
 
-def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob, why=None) -> dict:
+def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None) -> dict:
     from .plots import plot_files, write_plots
-    data = build(out, groups, corners, rankings, checks, points, state_prob, why)
+    data = build(out, groups, corners, rankings, checks, points, state_prob, why, history)
     text, path = dumps(data) + "\n", Path(out) / "findings.json"
     same = path.exists() and path.read_text() == text
     atomic_write(path, text)
@@ -269,6 +290,7 @@ def markdown(data: dict) -> str:
         out += [f"The reference is the least leaky in {'every' if not rows else 'the other'} {rest} state"
                 f"{'s' if rest != 1 else ''} at every temperature." if rest else "", ""]
     out += why_json.markdown(data, _code)
+    out += history_markdown(data)
     ch = data["checks"]
     out += ["## Checks: the numbers above against direct runs", "",
             "| what | values | worst relative error | median | bound |", "|---|---|---|---|---|"]
@@ -289,6 +311,33 @@ def markdown(data: dict) -> str:
                 "- `switchover.png`: 000 Fig. 10 on sky130: dISUB against dIRG per number of NCBs, per device "
                 "and temperature, kit and what-if."]
     return "\n".join(out) + "\n"
+
+
+def history_markdown(data: dict) -> list[str]:
+    rows = []
+    for e in data["cells"]:
+        for k, c in e["corners"].items():
+            h = c.get("history")
+            if not h:
+                continue
+            worst = lambda kind, key: max(((v[kind][key], a) for a, v in h.items() if kind in v), default=(0.0, ""))
+            d, sl = worst("delay", "spread"), worst("slew", "spread")
+            du, su = worst("delay", "settled_under"), worst("slew", "settled_under")
+            rows.append(f"| {e['reference']} | {_temp(c)} | `{_code(c['build'], e['reference'])}` | {len(h)} | "
+                        f"{pct(d[0], '')} ({d[1]}) | {pct(sl[0], '')} ({sl[1]}) | {pct(du[0], '')} | {pct(su[0], '')} |")
+    if not rows:
+        return []
+    return ["## How far entry histories move each arc", "",
+            "A node inside a stack that every device leaves off, or holds only a threshold short of a rail, keeps "
+            "the charge the edge that entered the state left on it.  Each such edge is also characterised after "
+            "every way of entering its start state by one input changing (`crell.benches.history`); the tables "
+            "hold the largest.  Per order to build: the arcs with such edges, the largest spread of one grid "
+            "point's delay and slew over its histories (smallest to largest, relative to the largest; on the "
+            "screen points every history ran, elsewhere the histories the screen chose), and how far the "
+            "settled start alone fell below the largest.  A hold check needs the smallest value; Crell's tables "
+            "carry only the largest.", "",
+            "| cell | T | build | arcs | delay spread (arc) | slew spread (arc) | settled below largest: delay "
+            "| slew |", "|---|---|---|---:|---|---|---:|---:|"] + rows + [""]
 
 
 def plot_stem(func: str, data: dict) -> str:

@@ -299,16 +299,16 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0167633, 0.0215557, 0.032401, 0.0568632, 0.112125, 0.236805, 0.518436, 1.15451", \
-            "0.016769, 0.0215547, 0.0324005, 0.0568619, 0.1121, 0.236767, 0.518486, 1.15448", \
-            "0.0168688, 0.021604, 0.0324036, 0.0568631, 0.112133, 0.236769, 0.518514, 1.15442", \
-            "0.0185551, 0.0228569, 0.0329991, 0.056887, 0.112087, 0.236761, 0.518369, 1.15442", \
-            "0.0232153, 0.0275184, 0.036773, 0.0587965, 0.112206, 0.236763, 0.518338, 1.15485", \
-            "0.0312992, 0.0359574, 0.0458542, 0.0666605, 0.115722, 0.236769, 0.518357, 1.15472", \
-            "0.0445749, 0.0499772, 0.0610745, 0.0832596, 0.12933, 0.241577, 0.518356, 1.15451", \
-            "0.0663337, 0.0725942, 0.0854869, 0.110639, 0.159588, 0.262781, 0.523047, 1.15437", \
-            "0.101676, 0.108908, 0.124043, 0.153537, 0.208895, 0.316182, 0.552658, 1.15688", \
-            "0.156096, 0.164817, 0.183407, 0.219515, 0.28541, 0.405278, 0.640746, 1.19298" \
+            "0.0167673, 0.0215557, 0.032401, 0.0568632, 0.112125, 0.236805, 0.518545, 1.15463", \
+            "0.0167785, 0.0215592, 0.0324005, 0.0568627, 0.112123, 0.236767, 0.518486, 1.1545", \
+            "0.0169752, 0.0216453, 0.0324079, 0.0568631, 0.112133, 0.236769, 0.518514, 1.15481", \
+            "0.0191089, 0.0232763, 0.0332429, 0.0569154, 0.112118, 0.236805, 0.518515, 1.15448", \
+            "0.024245, 0.0283998, 0.0374641, 0.0591341, 0.112281, 0.236802, 0.518421, 1.15485", \
+            "0.0328708, 0.037378, 0.0469816, 0.0674581, 0.116044, 0.2368, 0.518387, 1.15472", \
+            "0.0467387, 0.0519228, 0.0626755, 0.0845222, 0.130177, 0.241797, 0.518416, 1.15459", \
+            "0.0689011, 0.0749631, 0.0874402, 0.112141, 0.160781, 0.263287, 0.523183, 1.15476", \
+            "0.103709, 0.110892, 0.125878, 0.155148, 0.210219, 0.317292, 0.553073, 1.15725", \
+            "0.15665, 0.165536, 0.184269, 0.220557, 0.28662, 0.40636, 0.641319, 1.19333" \
           );
         }
       }

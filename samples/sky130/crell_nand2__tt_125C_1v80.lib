@@ -288,7 +288,7 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0807332, 0.0894846, 0.106534, 0.13797, 0.195919, 0.309139, 0.560301, 1.12675", \
             "0.103509, 0.114699, 0.136452, 0.175935, 0.244959, 0.369815, 0.621282, 1.18733", \
             "0.138693, 0.152594, 0.179819, 0.229557, 0.315424, 0.461848, 0.729508, 1.29409", \
-            "0.193878, 0.211119, 0.244989, 0.307163, 0.415001, 0.595146, 0.903128, 1.48295" \
+            "0.193886, 0.211119, 0.244989, 0.307163, 0.415001, 0.595146, 0.903128, 1.48295" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -299,16 +299,16 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0207534, 0.0265694, 0.0396978, 0.0693513, 0.136249, 0.287366, 0.628648, 1.39946", \
-            "0.0207592, 0.0265691, 0.0397093, 0.0693495, 0.136246, 0.287255, 0.628695, 1.39916", \
-            "0.0208281, 0.026597, 0.0397097, 0.0693526, 0.136236, 0.287366, 0.628757, 1.39956", \
-            "0.0223819, 0.0276957, 0.0401212, 0.0693598, 0.136306, 0.287324, 0.628433, 1.39952", \
-            "0.0274759, 0.0326632, 0.0437806, 0.071001, 0.136304, 0.287361, 0.628613, 1.39948", \
-            "0.0365051, 0.041747, 0.0533015, 0.0783664, 0.139332, 0.287374, 0.628677, 1.39976", \
-            "0.0528423, 0.0584261, 0.0703499, 0.0958016, 0.15177, 0.291083, 0.628681, 1.39943", \
-            "0.0800039, 0.0862498, 0.0994525, 0.126388, 0.18273, 0.309965, 0.631805, 1.39953", \
-            "0.121629, 0.129279, 0.145171, 0.176452, 0.236984, 0.362236, 0.657429, 1.40045", \
-            "0.184366, 0.194052, 0.214274, 0.253452, 0.324825, 0.45838, 0.738271, 1.43008" \
+            "0.020763, 0.0265694, 0.0397088, 0.0693513, 0.136251, 0.287366, 0.628648, 1.39946", \
+            "0.0207691, 0.0265768, 0.0397093, 0.0693495, 0.136246, 0.287366, 0.628695, 1.39976", \
+            "0.0208656, 0.02662, 0.0397145, 0.0693526, 0.136248, 0.287366, 0.628757, 1.39956", \
+            "0.0227697, 0.0279853, 0.0402763, 0.0693598, 0.136306, 0.287361, 0.628708, 1.39952", \
+            "0.0281702, 0.0332551, 0.0442158, 0.0711814, 0.136304, 0.287361, 0.62865, 1.3995", \
+            "0.0375408, 0.0426736, 0.0540232, 0.0787774, 0.139528, 0.287374, 0.6287, 1.39976", \
+            "0.05406, 0.0595349, 0.0712883, 0.096489, 0.152152, 0.291338, 0.628681, 1.39951", \
+            "0.0808498, 0.0871081, 0.100284, 0.127112, 0.183256, 0.310217, 0.63186, 1.39976", \
+            "0.121818, 0.129515, 0.145558, 0.17697, 0.237508, 0.362714, 0.657474, 1.40065", \
+            "0.184393, 0.194052, 0.214282, 0.253511, 0.325083, 0.458724, 0.738535, 1.43036" \
           );
         }
       }

@@ -137,8 +137,8 @@ library ("crell_oai21_t1__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00219118;
-      rise_capacitance : 0.0022101;
+      capacitance : 0.00220014;
+      rise_capacitance : 0.00222803;
       fall_capacitance : 0.00217226;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -153,9 +153,9 @@ library ("crell_oai21_t1__tt_125C_1v80") {
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00222532;
+      capacitance : 0.00222562;
       rise_capacitance : 0.00222131;
-      fall_capacitance : 0.00222932;
+      fall_capacitance : 0.00222993;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -178,16 +178,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0307279, 0.0337546, 0.0404448, 0.0551846, 0.0878997, 0.161059, 0.3264, 0.698348", \
-            "0.0327772, 0.0358179, 0.0425362, 0.0573142, 0.0900709, 0.163251, 0.32858, 0.700541", \
-            "0.0366025, 0.0396414, 0.0463622, 0.0611577, 0.0939485, 0.167163, 0.332489, 0.704433", \
-            "0.0437415, 0.0467321, 0.0533744, 0.068115, 0.100871, 0.174078, 0.339397, 0.711344", \
-            "0.0526595, 0.0566791, 0.0649178, 0.0807023, 0.113285, 0.186361, 0.351571, 0.723521", \
+            "0.0307279, 0.0337546, 0.0404448, 0.0551846, 0.0878997, 0.161059, 0.326404, 0.698364", \
+            "0.0327772, 0.0358179, 0.0425362, 0.0573142, 0.0900709, 0.163251, 0.328582, 0.700563", \
+            "0.0366025, 0.0396414, 0.0463622, 0.0611577, 0.0939485, 0.167163, 0.332489, 0.70448", \
+            "0.0437415, 0.0467321, 0.0533744, 0.068115, 0.100871, 0.174078, 0.339397, 0.711387", \
+            "0.0526595, 0.0566791, 0.0649178, 0.0807023, 0.113285, 0.186361, 0.351577, 0.723521", \
             "0.0615071, 0.0667288, 0.0775057, 0.0983252, 0.135491, 0.208207, 0.373082, 0.744836", \
-            "0.0690509, 0.0756157, 0.0893562, 0.116355, 0.165286, 0.247129, 0.411156, 0.782335", \
-            "0.0736123, 0.0817126, 0.0987339, 0.132607, 0.195695, 0.30331, 0.478809, 0.848636", \
-            "0.0722711, 0.082011, 0.102623, 0.144291, 0.223013, 0.36193, 0.588191, 0.96615", \
-            "0.0605038, 0.0721986, 0.0970868, 0.147245, 0.242769, 0.416074, 0.710018, 1.17221" \
+            "0.0690509, 0.0756157, 0.0893562, 0.116355, 0.165286, 0.247129, 0.411157, 0.782346", \
+            "0.0736123, 0.0817126, 0.0987339, 0.132607, 0.195695, 0.30331, 0.478813, 0.848652", \
+            "0.0722711, 0.0820112, 0.102623, 0.144291, 0.223013, 0.36193, 0.588191, 0.966153", \
+            "0.0605111, 0.0722192, 0.0970868, 0.147245, 0.242769, 0.416074, 0.710018, 1.17221" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.042076, 0.0463545, 0.0561018, 0.0780659, 0.127677, 0.239675, 0.492839, 1.06441", \
-            "0.0419529, 0.046276, 0.0560803, 0.0780879, 0.127677, 0.239673, 0.492739, 1.06492", \
-            "0.0424868, 0.0465374, 0.0560112, 0.0780564, 0.127657, 0.239667, 0.492613, 1.06474", \
-            "0.0470063, 0.050541, 0.0588813, 0.0789299, 0.12761, 0.239647, 0.492621, 1.06419", \
-            "0.0586495, 0.0615115, 0.0686225, 0.0860191, 0.129841, 0.239631, 0.492895, 1.06475", \
-            "0.0779736, 0.0816971, 0.0895305, 0.105042, 0.142906, 0.242453, 0.492669, 1.06447", \
-            "0.103311, 0.1082, 0.118573, 0.139064, 0.176488, 0.263189, 0.494665, 1.06514", \
-            "0.138019, 0.144289, 0.157634, 0.184548, 0.234164, 0.319305, 0.522437, 1.06518", \
-            "0.18801, 0.195788, 0.212382, 0.246359, 0.311001, 0.422216, 0.611509, 1.0948", \
-            "0.262836, 0.272455, 0.292988, 0.334872, 0.415802, 0.560842, 0.796643, 1.22592" \
+            "0.042076, 0.0463545, 0.0561018, 0.0780659, 0.127677, 0.239675, 0.492839, 1.06519", \
+            "0.0419529, 0.046276, 0.0560803, 0.0780879, 0.127677, 0.239673, 0.493034, 1.06492", \
+            "0.0424868, 0.0465374, 0.0560112, 0.0780564, 0.127657, 0.239667, 0.49265, 1.06478", \
+            "0.0470063, 0.050541, 0.0588813, 0.0789299, 0.127628, 0.239655, 0.492821, 1.06517", \
+            "0.0586495, 0.0615115, 0.0686225, 0.0860191, 0.129841, 0.239653, 0.492895, 1.06492", \
+            "0.0779736, 0.0816971, 0.0895305, 0.105042, 0.142922, 0.242453, 0.492685, 1.06515", \
+            "0.103311, 0.1082, 0.118573, 0.13907, 0.176573, 0.263204, 0.494665, 1.06516", \
+            "0.138029, 0.144293, 0.157634, 0.184548, 0.234164, 0.319305, 0.522562, 1.06518", \
+            "0.188019, 0.195788, 0.212382, 0.246359, 0.311014, 0.422233, 0.611719, 1.09482", \
+            "0.262842, 0.272455, 0.292988, 0.334872, 0.415806, 0.56086, 0.796696, 1.22616" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -238,16 +238,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0414921, 0.0473805, 0.0606251, 0.0904085, 0.157582, 0.308822, 0.650382, 1.42174", \
-            "0.0415023, 0.0473653, 0.0606221, 0.0904069, 0.157555, 0.30898, 0.650354, 1.42183", \
-            "0.0414738, 0.0473531, 0.0606026, 0.0903914, 0.15755, 0.308958, 0.65038, 1.42192", \
-            "0.0413485, 0.0472574, 0.0605461, 0.0903807, 0.157572, 0.308972, 0.650605, 1.42172", \
-            "0.0437068, 0.0492, 0.0617983, 0.0906696, 0.157575, 0.308965, 0.650644, 1.42181", \
-            "0.0520071, 0.0572586, 0.0686614, 0.0953233, 0.159033, 0.308871, 0.650611, 1.42184", \
-            "0.0675556, 0.0729583, 0.0847962, 0.110636, 0.16873, 0.311461, 0.650585, 1.42186", \
-            "0.0951068, 0.10101, 0.113661, 0.14035, 0.197404, 0.327815, 0.652949, 1.42193", \
-            "0.139971, 0.146857, 0.161511, 0.191232, 0.251085, 0.377218, 0.676373, 1.42233", \
-            "0.209073, 0.217637, 0.235806, 0.271763, 0.340275, 0.472681, 0.753775, 1.45019" \
+            "0.0415043, 0.0473805, 0.0606251, 0.0904085, 0.157582, 0.308983, 0.650419, 1.42182", \
+            "0.0415023, 0.0473653, 0.0606221, 0.0904069, 0.157555, 0.30898, 0.650607, 1.42185", \
+            "0.0414738, 0.0473531, 0.0606074, 0.0903914, 0.15755, 0.308958, 0.650555, 1.42192", \
+            "0.0413892, 0.047263, 0.0605461, 0.0903807, 0.157577, 0.308982, 0.650708, 1.42181", \
+            "0.0441757, 0.0495954, 0.062079, 0.0908188, 0.157575, 0.308969, 0.650644, 1.42194", \
+            "0.0529163, 0.0581038, 0.0693784, 0.095766, 0.159224, 0.308953, 0.650611, 1.42184", \
+            "0.0688455, 0.0741516, 0.0858636, 0.111453, 0.169153, 0.311605, 0.650664, 1.42186", \
+            "0.096499, 0.102347, 0.114902, 0.141406, 0.198184, 0.328134, 0.652949, 1.42196", \
+            "0.140879, 0.147772, 0.162444, 0.192173, 0.251821, 0.377759, 0.676502, 1.42266", \
+            "0.209143, 0.217846, 0.236053, 0.27228, 0.340853, 0.473237, 0.754158, 1.45047" \
           );
         }
       }
@@ -349,15 +349,15 @@ library ("crell_oai21_t1__tt_125C_1v80") {
           );
           values ( \
             "0.0467511, 0.052827, 0.0662456, 0.095893, 0.162133, 0.310899, 0.646593, 1.40455", \
-            "0.0484243, 0.0545758, 0.0681245, 0.0979543, 0.164359, 0.313242, 0.648957, 1.40696", \
-            "0.0509399, 0.0571245, 0.0707824, 0.100809, 0.167425, 0.316435, 0.652323, 1.41035", \
-            "0.0547861, 0.0609766, 0.0746335, 0.104793, 0.171653, 0.320946, 0.656943, 1.41492", \
-            "0.0586188, 0.0659398, 0.0810185, 0.111212, 0.178185, 0.327711, 0.663936, 1.42217", \
-            "0.0609311, 0.0694835, 0.0871167, 0.121892, 0.189688, 0.339205, 0.675578, 1.43392", \
-            "0.06204, 0.0720461, 0.0926172, 0.133044, 0.209866, 0.360057, 0.696128, 1.45438", \
-            "0.0608711, 0.0727272, 0.0969146, 0.14404, 0.23311, 0.39843, 0.733348, 1.49077", \
-            "0.0522956, 0.0667962, 0.0961765, 0.152427, 0.25662, 0.44803, 0.801589, 1.55623", \
-            "0.0264481, 0.0444755, 0.0809891, 0.150314, 0.275517, 0.499612, 0.906666, 1.67522" \
+            "0.0484243, 0.0545758, 0.0681245, 0.0979543, 0.164359, 0.313242, 0.648983, 1.40697", \
+            "0.0509399, 0.0571245, 0.0707824, 0.100809, 0.167425, 0.316444, 0.652323, 1.41037", \
+            "0.0547861, 0.0609766, 0.0746335, 0.104793, 0.171653, 0.320946, 0.656948, 1.41506", \
+            "0.0586188, 0.0659398, 0.0810185, 0.111212, 0.178185, 0.327711, 0.663936, 1.42218", \
+            "0.0609311, 0.0694835, 0.0871167, 0.121892, 0.189688, 0.339205, 0.675578, 1.43395", \
+            "0.06204, 0.0720461, 0.0926172, 0.133049, 0.209866, 0.360073, 0.696128, 1.45438", \
+            "0.0608711, 0.0727295, 0.0969146, 0.14404, 0.23311, 0.398442, 0.733383, 1.49077", \
+            "0.0522956, 0.0667962, 0.0961765, 0.152431, 0.25662, 0.448032, 0.801648, 1.55626", \
+            "0.0264481, 0.0444758, 0.0809937, 0.150323, 0.275517, 0.499639, 0.906666, 1.67523" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -368,16 +368,16 @@ library ("crell_oai21_t1__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0429463, 0.0514772, 0.070886, 0.114742, 0.213667, 0.437066, 0.941636, 2.08093", \
-            "0.0429677, 0.0515163, 0.0708519, 0.114645, 0.213724, 0.43703, 0.94164, 2.08052", \
-            "0.0431016, 0.0515965, 0.0708838, 0.114725, 0.213674, 0.437032, 0.941536, 2.07998", \
-            "0.0451811, 0.0529349, 0.0713587, 0.114699, 0.213685, 0.437068, 0.941437, 2.08113", \
-            "0.0534998, 0.0602115, 0.076662, 0.11693, 0.213737, 0.436977, 0.941168, 2.08104", \
-            "0.0683411, 0.075572, 0.0915149, 0.127156, 0.2177, 0.437067, 0.941575, 2.08123", \
-            "0.0883839, 0.096313, 0.113999, 0.151967, 0.234455, 0.441735, 0.941655, 2.0801", \
-            "0.117741, 0.12631, 0.145685, 0.187803, 0.275206, 0.466563, 0.944844, 2.08064", \
-            "0.162247, 0.171801, 0.192964, 0.239263, 0.33664, 0.531846, 0.977848, 2.07992", \
-            "0.230552, 0.241544, 0.265971, 0.317758, 0.425463, 0.643418, 1.07848, 2.11842" \
+            "0.0429479, 0.0514937, 0.070886, 0.114743, 0.213674, 0.437066, 0.941654, 2.08123", \
+            "0.0429712, 0.0515163, 0.0709202, 0.114701, 0.213724, 0.43703, 0.94164, 2.08124", \
+            "0.0431089, 0.0516104, 0.0709405, 0.114725, 0.213674, 0.43705, 0.941536, 2.08115", \
+            "0.0452354, 0.0530016, 0.0713587, 0.114719, 0.213685, 0.437068, 0.941437, 2.08113", \
+            "0.053578, 0.0602547, 0.0766693, 0.11694, 0.213737, 0.437052, 0.941168, 2.08114", \
+            "0.0683751, 0.0755968, 0.0915371, 0.127173, 0.217704, 0.437077, 0.941653, 2.08124", \
+            "0.0884119, 0.096313, 0.114026, 0.151967, 0.234455, 0.441735, 0.941656, 2.08123", \
+            "0.117748, 0.126348, 0.145696, 0.187803, 0.275206, 0.466732, 0.944844, 2.08072", \
+            "0.162276, 0.171801, 0.193036, 0.239306, 0.336687, 0.531846, 0.978407, 2.08153", \
+            "0.230663, 0.241564, 0.265971, 0.317884, 0.425463, 0.643577, 1.07848, 2.11871" \
           );
         }
         cell_fall ("crell_delay_template") {

@@ -137,9 +137,9 @@ library ("crell_oai21_t2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00215895;
+      capacitance : 0.00215953;
       rise_capacitance : 0.00215841;
-      fall_capacitance : 0.00215949;
+      fall_capacitance : 0.00216066;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -206,8 +206,8 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0701627, 0.0735167, 0.0807884, 0.0952312, 0.132968, 0.237989, 0.501108, 1.09855", \
             "0.0959862, 0.100526, 0.110381, 0.129665, 0.164674, 0.253983, 0.5012, 1.09857", \
             "0.131687, 0.137511, 0.150596, 0.176979, 0.22327, 0.303809, 0.519284, 1.09841", \
-            "0.18329, 0.190148, 0.206284, 0.241063, 0.30479, 0.406983, 0.593028, 1.11207", \
-            "0.261155, 0.268857, 0.287735, 0.330522, 0.415168, 0.555703, 0.769461, 1.21139" \
+            "0.18329, 0.190148, 0.206284, 0.241063, 0.30479, 0.406983, 0.593028, 1.11224", \
+            "0.261155, 0.268857, 0.287735, 0.330522, 0.415168, 0.555703, 0.769592, 1.21139" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0169736, 0.0217703, 0.0326161, 0.0570845, 0.112368, 0.237063, 0.518687, 1.15501", \
-            "0.0169748, 0.021775, 0.0326097, 0.057085, 0.112365, 0.237022, 0.518622, 1.15478", \
-            "0.0170276, 0.0217954, 0.0326224, 0.0570949, 0.112366, 0.237007, 0.518787, 1.15478", \
-            "0.018142, 0.0225608, 0.0329049, 0.0571071, 0.112366, 0.237033, 0.518692, 1.15499", \
-            "0.0224384, 0.0266894, 0.0359947, 0.058458, 0.112387, 0.236998, 0.518799, 1.15481", \
-            "0.0302556, 0.0348564, 0.0446339, 0.0655248, 0.115325, 0.237036, 0.518718, 1.15462", \
-            "0.0432402, 0.0486099, 0.059647, 0.081858, 0.128172, 0.241284, 0.518726, 1.15501", \
-            "0.0644482, 0.0708855, 0.0839265, 0.109153, 0.158193, 0.261588, 0.522934, 1.15484", \
-            "0.0994693, 0.107055, 0.122637, 0.152454, 0.207775, 0.314841, 0.551702, 1.15729", \
-            "0.156345, 0.165139, 0.183733, 0.219928, 0.285675, 0.40499, 0.639771, 1.19291" \
+            "0.0169778, 0.0217703, 0.0326171, 0.0570881, 0.112369, 0.237063, 0.518687, 1.15507", \
+            "0.0169911, 0.0217761, 0.0326207, 0.057085, 0.112365, 0.237033, 0.518768, 1.15505", \
+            "0.0171105, 0.0218386, 0.0326332, 0.057096, 0.112373, 0.237022, 0.518796, 1.15496", \
+            "0.0187705, 0.0230299, 0.033155, 0.0571297, 0.112372, 0.237033, 0.518692, 1.15501", \
+            "0.0237503, 0.0278462, 0.0368886, 0.0588673, 0.112427, 0.237031, 0.518799, 1.15509", \
+            "0.0323763, 0.0367559, 0.0462012, 0.0666068, 0.11577, 0.237046, 0.518758, 1.15498", \
+            "0.0463321, 0.0514157, 0.0620047, 0.0835802, 0.129274, 0.241656, 0.518726, 1.15509", \
+            "0.0686235, 0.0746444, 0.0870796, 0.11156, 0.159837, 0.262583, 0.523242, 1.15493", \
+            "0.104186, 0.111354, 0.126323, 0.155335, 0.209871, 0.316256, 0.552454, 1.15739", \
+            "0.159543, 0.168304, 0.186785, 0.22272, 0.288067, 0.406418, 0.640775, 1.19309" \
           );
         }
       }
@@ -357,7 +357,7 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.116097, 0.125832, 0.145987, 0.18589, 0.262942, 0.425943, 0.792177, 1.61766", \
             "0.133962, 0.146227, 0.171363, 0.220113, 0.311204, 0.481598, 0.848067, 1.67369", \
             "0.154916, 0.170047, 0.201231, 0.26179, 0.372852, 0.571774, 0.946226, 1.77187", \
-            "0.179026, 0.19758, 0.235898, 0.310724, 0.44832, 0.689595, 1.11441, 1.94424" \
+            "0.179029, 0.19758, 0.235898, 0.310724, 0.44832, 0.689595, 1.11441, 1.94424" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -368,16 +368,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0514997, 0.0605324, 0.0810213, 0.127197, 0.231449, 0.466662, 0.997131, 2.19573", \
-            "0.051492, 0.0605403, 0.0810203, 0.127212, 0.231481, 0.466568, 0.997386, 2.19582", \
-            "0.0515119, 0.0605216, 0.0810188, 0.127197, 0.231428, 0.466541, 0.997008, 2.19543", \
-            "0.0515637, 0.060585, 0.0810359, 0.127198, 0.231506, 0.466678, 0.996946, 2.19564", \
-            "0.0545543, 0.0629485, 0.0823389, 0.127262, 0.231496, 0.466629, 0.997479, 2.19511", \
-            "0.0649492, 0.0726705, 0.0901626, 0.132118, 0.232177, 0.466682, 0.996733, 2.19546", \
-            "0.0832036, 0.0916027, 0.109964, 0.149109, 0.241546, 0.467331, 0.996937, 2.19564", \
-            "0.110975, 0.120835, 0.141588, 0.18428, 0.27204, 0.481635, 0.997533, 2.19575", \
-            "0.147802, 0.159765, 0.185193, 0.235731, 0.333683, 0.530764, 1.0139, 2.19579", \
-            "0.197096, 0.21198, 0.242922, 0.304913, 0.421872, 0.638858, 1.087, 2.20881" \
+            "0.0515031, 0.0605352, 0.0810213, 0.127215, 0.231523, 0.46669, 0.997492, 2.19573", \
+            "0.0515053, 0.0605457, 0.0810203, 0.127212, 0.231484, 0.466651, 0.997498, 2.19582", \
+            "0.0515144, 0.0605384, 0.0810202, 0.127211, 0.23149, 0.46666, 0.99731, 2.19575", \
+            "0.0516259, 0.0606247, 0.08104, 0.127205, 0.231517, 0.466678, 0.99696, 2.19571", \
+            "0.0549232, 0.0632936, 0.0825472, 0.127347, 0.231519, 0.466694, 0.997543, 2.19574", \
+            "0.0656275, 0.0732977, 0.0906282, 0.132367, 0.232235, 0.466682, 0.997217, 2.19546", \
+            "0.0839196, 0.0923241, 0.110643, 0.149513, 0.241657, 0.46738, 0.997158, 2.19564", \
+            "0.111314, 0.121192, 0.142001, 0.184692, 0.272287, 0.481635, 0.997533, 2.19575", \
+            "0.147856, 0.159839, 0.185231, 0.235794, 0.333809, 0.530764, 1.01451, 2.1959", \
+            "0.197165, 0.21199, 0.242923, 0.304964, 0.421872, 0.639174, 1.087, 2.20881" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -408,16 +408,16 @@ library ("crell_oai21_t2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0276024, 0.0324958, 0.0434477, 0.0679935, 0.123314, 0.2481, 0.530072, 1.16649", \
-            "0.0275935, 0.0324882, 0.0434388, 0.0679853, 0.123317, 0.248095, 0.529878, 1.16646", \
-            "0.027549, 0.0324582, 0.043429, 0.0679843, 0.123282, 0.248097, 0.529889, 1.16651", \
-            "0.0277549, 0.0325533, 0.0433998, 0.0679539, 0.123296, 0.248077, 0.530002, 1.16638", \
-            "0.0307197, 0.0350763, 0.0452162, 0.0686916, 0.123277, 0.248078, 0.530041, 1.16652", \
-            "0.0383768, 0.042875, 0.0526746, 0.0740537, 0.125499, 0.248111, 0.529998, 1.16652", \
-            "0.0518145, 0.0568478, 0.0674734, 0.0895424, 0.136647, 0.251768, 0.52991, 1.16644", \
-            "0.0732918, 0.0793508, 0.091869, 0.116609, 0.16565, 0.270546, 0.533842, 1.16647", \
-            "0.107011, 0.114517, 0.129917, 0.159506, 0.214888, 0.322443, 0.56127, 1.16843", \
-            "0.159645, 0.169188, 0.188557, 0.225299, 0.291603, 0.411755, 0.647425, 1.20325" \
+            "0.0276051, 0.0324958, 0.04345, 0.0679935, 0.123314, 0.248112, 0.530072, 1.1665", \
+            "0.0275935, 0.0324882, 0.0434459, 0.0679853, 0.123317, 0.248116, 0.530008, 1.16652", \
+            "0.027549, 0.0324582, 0.043429, 0.0679843, 0.123306, 0.2481, 0.53006, 1.16652", \
+            "0.027981, 0.0327187, 0.0434601, 0.0679565, 0.123296, 0.24808, 0.530002, 1.16653", \
+            "0.0315781, 0.0358065, 0.0457125, 0.0689613, 0.123314, 0.248108, 0.530041, 1.16652", \
+            "0.0398589, 0.0442638, 0.053879, 0.074895, 0.125841, 0.248138, 0.530048, 1.16652", \
+            "0.054028, 0.0589397, 0.0693341, 0.0910157, 0.137571, 0.251991, 0.530048, 1.16651", \
+            "0.0762011, 0.0821166, 0.0943652, 0.118693, 0.167203, 0.271462, 0.534031, 1.16657", \
+            "0.110326, 0.117696, 0.132811, 0.162064, 0.216846, 0.323638, 0.561792, 1.1687", \
+            "0.162173, 0.17169, 0.191076, 0.227754, 0.29389, 0.413316, 0.6484, 1.20365" \
           );
         }
       }

@@ -137,9 +137,9 @@ library ("crell_oai21_t2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00223255;
+      capacitance : 0.00223336;
       rise_capacitance : 0.00223298;
-      fall_capacitance : 0.00223211;
+      fall_capacitance : 0.00223373;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -178,16 +178,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0179106, 0.0210413, 0.0278608, 0.0427368, 0.0757084, 0.149485, 0.31507, 0.68691", \
-            "0.0201127, 0.0231974, 0.0299966, 0.0449107, 0.0779688, 0.151792, 0.317412, 0.689261", \
+            "0.0179106, 0.0210413, 0.0278608, 0.0427368, 0.0757084, 0.149485, 0.31507, 0.686934", \
+            "0.0201127, 0.0231974, 0.0299966, 0.0449107, 0.0779688, 0.151792, 0.317412, 0.689265", \
             "0.024102, 0.0272378, 0.0339125, 0.0487974, 0.08188, 0.155757, 0.321417, 0.693304", \
-            "0.02813, 0.0324734, 0.0407739, 0.0557965, 0.0888038, 0.162689, 0.328362, 0.700262", \
-            "0.0317726, 0.0374027, 0.0483165, 0.067615, 0.101189, 0.174937, 0.340546, 0.712436", \
-            "0.0343983, 0.0414211, 0.0553597, 0.0806895, 0.122715, 0.196688, 0.362017, 0.733735", \
-            "0.0349917, 0.0435347, 0.0607215, 0.0928982, 0.148111, 0.235465, 0.400015, 0.771196", \
-            "0.0312061, 0.041446, 0.0623523, 0.102077, 0.172493, 0.287616, 0.46749, 0.83741", \
-            "0.0183748, 0.0303896, 0.0555122, 0.104104, 0.19148, 0.339623, 0.573915, 0.954693", \
-            "-0.0139895, 7.79207e-05, 0.0300494, 0.0893788, 0.197263, 0.382647, 0.687777, 1.1585" \
+            "0.02813, 0.0324734, 0.0407739, 0.0557965, 0.0888038, 0.162689, 0.32837, 0.700262", \
+            "0.0317726, 0.0374027, 0.0483165, 0.067615, 0.101195, 0.174937, 0.340547, 0.712436", \
+            "0.0343983, 0.0414211, 0.0553597, 0.0806895, 0.122715, 0.196688, 0.362018, 0.733743", \
+            "0.0349917, 0.0435347, 0.0607215, 0.0928982, 0.148111, 0.235466, 0.400015, 0.771203", \
+            "0.0312073, 0.041446, 0.0623523, 0.102077, 0.172493, 0.28762, 0.46749, 0.837432", \
+            "0.0183748, 0.0303896, 0.0555122, 0.104105, 0.19148, 0.339623, 0.573915, 0.954699", \
+            "-0.0139841, 9.07548e-05, 0.0300799, 0.0893791, 0.197263, 0.382653, 0.687777, 1.1585" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -199,14 +199,14 @@ library ("crell_oai21_t2__tt_125C_1v80") {
           );
           values ( \
             "0.0289331, 0.0335592, 0.043819, 0.0662971, 0.116149, 0.228181, 0.481317, 1.05323", \
-            "0.0292762, 0.0335734, 0.0438186, 0.0662931, 0.116107, 0.228176, 0.481318, 1.0532", \
-            "0.0323913, 0.0359861, 0.0447936, 0.0663083, 0.116141, 0.228176, 0.481318, 1.05292", \
+            "0.0292762, 0.0335734, 0.0438186, 0.0662931, 0.116107, 0.228176, 0.481318, 1.05323", \
+            "0.0323913, 0.0359861, 0.0447936, 0.0663083, 0.116141, 0.228176, 0.481319, 1.05323", \
             "0.0399941, 0.0427677, 0.0500482, 0.0686839, 0.116151, 0.22808, 0.481248, 1.05323", \
-            "0.0543758, 0.057214, 0.06274, 0.0781514, 0.119784, 0.228161, 0.481144, 1.0528", \
-            "0.0723187, 0.0760117, 0.084044, 0.100141, 0.135104, 0.232002, 0.481316, 1.05308", \
-            "0.0973453, 0.101913, 0.112148, 0.133126, 0.171477, 0.254677, 0.483378, 1.05322", \
-            "0.133986, 0.139343, 0.151639, 0.178114, 0.228333, 0.313478, 0.513328, 1.05296", \
-            "0.189126, 0.19543, 0.21006, 0.242021, 0.305659, 0.417127, 0.60472, 1.08432", \
+            "0.0543758, 0.057214, 0.06274, 0.0781514, 0.119784, 0.228172, 0.48131, 1.05322", \
+            "0.0723187, 0.0760117, 0.084044, 0.100141, 0.135104, 0.232002, 0.481316, 1.05321", \
+            "0.0973453, 0.101913, 0.112148, 0.133126, 0.171477, 0.254677, 0.483378, 1.05323", \
+            "0.133999, 0.139343, 0.151651, 0.178115, 0.228333, 0.313478, 0.513328, 1.05296", \
+            "0.189128, 0.195452, 0.210107, 0.242021, 0.305677, 0.417127, 0.604851, 1.08441", \
             "0.273, 0.280722, 0.298512, 0.337331, 0.415094, 0.557914, 0.792622, 1.21847" \
           );
         }
@@ -323,16 +323,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0211064, 0.0269123, 0.0400529, 0.0696926, 0.136659, 0.287734, 0.629051, 1.39975", \
-            "0.0211089, 0.0269215, 0.0400553, 0.0697188, 0.136665, 0.287743, 0.629012, 1.39985", \
-            "0.0211547, 0.0269477, 0.0400705, 0.0697137, 0.136633, 0.287641, 0.629035, 1.39988", \
-            "0.0220984, 0.0275269, 0.0402222, 0.0697236, 0.136694, 0.287743, 0.629118, 1.39981", \
-            "0.0267662, 0.0318054, 0.0431802, 0.0708183, 0.136629, 0.287685, 0.628919, 1.39972", \
-            "0.0352792, 0.040565, 0.0521769, 0.0774324, 0.139134, 0.287743, 0.629031, 1.39995", \
-            "0.050855, 0.056605, 0.0687662, 0.0944596, 0.150912, 0.29102, 0.629075, 1.39959", \
-            "0.0773423, 0.0839085, 0.0975474, 0.125066, 0.181755, 0.309415, 0.631872, 1.39988", \
-            "0.120567, 0.128217, 0.144211, 0.175783, 0.236683, 0.362111, 0.65699, 1.40026", \
-            "0.186434, 0.196101, 0.216284, 0.255171, 0.326583, 0.460111, 0.738844, 1.43046" \
+            "0.0211064, 0.0269199, 0.0400614, 0.0697148, 0.136691, 0.287777, 0.629051, 1.3999", \
+            "0.0211183, 0.0269215, 0.0400592, 0.0697188, 0.136665, 0.287743, 0.62904, 1.39994", \
+            "0.0211978, 0.0269579, 0.0400705, 0.0697201, 0.136691, 0.287721, 0.629073, 1.39989", \
+            "0.0225194, 0.0278426, 0.0403382, 0.0697362, 0.136694, 0.287743, 0.629118, 1.3999", \
+            "0.027642, 0.0326399, 0.043735, 0.0710956, 0.136672, 0.28776, 0.62905, 1.39988", \
+            "0.0367148, 0.0418324, 0.0531999, 0.078096, 0.139381, 0.287743, 0.629039, 1.39995", \
+            "0.0528071, 0.0583796, 0.0702425, 0.0955542, 0.151477, 0.291218, 0.629075, 1.39986", \
+            "0.0794702, 0.0858715, 0.0992716, 0.126429, 0.18271, 0.309847, 0.631872, 1.39988", \
+            "0.121965, 0.129627, 0.145617, 0.177115, 0.237845, 0.362746, 0.657394, 1.40091", \
+            "0.186714, 0.196437, 0.21678, 0.255938, 0.327486, 0.460894, 0.739416, 1.43061" \
           );
         }
       }
@@ -348,16 +348,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0586179, 0.0647863, 0.0783912, 0.108362, 0.174973, 0.324107, 0.660084, 1.41824", \
-            "0.060438, 0.0666389, 0.0802912, 0.110313, 0.176973, 0.326134, 0.662105, 1.42026", \
-            "0.0632311, 0.0694683, 0.0831832, 0.113292, 0.180028, 0.329236, 0.665273, 1.42343", \
-            "0.0673444, 0.0736026, 0.087372, 0.117582, 0.184435, 0.333763, 0.669849, 1.42804", \
-            "0.0734988, 0.0802373, 0.0940921, 0.124302, 0.191262, 0.340708, 0.67689, 1.43513", \
-            "0.0788869, 0.0866533, 0.102977, 0.136003, 0.203023, 0.352426, 0.688685, 1.44696", \
-            "0.0841927, 0.0931237, 0.111951, 0.150016, 0.224153, 0.373563, 0.709448, 1.46752", \
-            "0.089687, 0.0999883, 0.121638, 0.165388, 0.250724, 0.412549, 0.746992, 1.50407", \
-            "0.0924371, 0.10469, 0.130277, 0.181287, 0.279773, 0.465883, 0.815782, 1.56991", \
-            "0.0859798, 0.100951, 0.132039, 0.19332, 0.309089, 0.524464, 0.924443, 1.68972" \
+            "0.0586179, 0.0647863, 0.0783912, 0.108362, 0.174973, 0.324107, 0.660088, 1.41824", \
+            "0.060438, 0.0666389, 0.0802912, 0.110313, 0.176973, 0.326134, 0.662123, 1.42028", \
+            "0.0632311, 0.0694683, 0.0831832, 0.113292, 0.180028, 0.329239, 0.665273, 1.42344", \
+            "0.0673444, 0.0736026, 0.087372, 0.117582, 0.184435, 0.333763, 0.669863, 1.42805", \
+            "0.0734988, 0.0802373, 0.0940921, 0.124302, 0.191262, 0.340708, 0.67689, 1.43514", \
+            "0.0788869, 0.0866533, 0.102977, 0.136003, 0.203023, 0.352426, 0.688685, 1.44697", \
+            "0.0841927, 0.0931237, 0.111951, 0.150016, 0.224153, 0.37357, 0.709448, 1.46752", \
+            "0.0896872, 0.0999886, 0.121638, 0.165388, 0.250724, 0.412549, 0.74702, 1.50409", \
+            "0.0924457, 0.104698, 0.130285, 0.181291, 0.279777, 0.465893, 0.81583, 1.56994", \
+            "0.0859928, 0.100951, 0.132039, 0.193327, 0.309089, 0.524481, 0.924464, 1.68975" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -368,16 +368,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0528243, 0.0613603, 0.0807005, 0.124516, 0.22364, 0.447328, 0.952329, 2.09265", \
-            "0.0528336, 0.0613633, 0.0806583, 0.124513, 0.223598, 0.447365, 0.952249, 2.09175", \
-            "0.0528408, 0.0613735, 0.0807161, 0.124524, 0.223723, 0.447133, 0.952299, 2.09185", \
-            "0.0534508, 0.0616355, 0.0808008, 0.124561, 0.223697, 0.447442, 0.952517, 2.0927", \
-            "0.0591646, 0.0666674, 0.0843745, 0.125728, 0.223543, 0.447295, 0.952527, 2.0917", \
-            "0.0729021, 0.080437, 0.0964566, 0.134358, 0.226764, 0.447278, 0.952321, 2.09227", \
-            "0.0921001, 0.100494, 0.118598, 0.157079, 0.241927, 0.451312, 0.952489, 2.09266", \
-            "0.118556, 0.128207, 0.1489, 0.192084, 0.280626, 0.475034, 0.955254, 2.09178", \
-            "0.156984, 0.167893, 0.191582, 0.24085, 0.34057, 0.537638, 0.987216, 2.09227", \
-            "0.215004, 0.227892, 0.255237, 0.311626, 0.424562, 0.646449, 1.08516, 2.1292" \
+            "0.0528243, 0.0613603, 0.0807005, 0.124537, 0.223641, 0.447355, 0.952413, 2.09265", \
+            "0.0528336, 0.0613658, 0.0807046, 0.124515, 0.223701, 0.4474, 0.952496, 2.0927", \
+            "0.0528494, 0.0613749, 0.0807161, 0.124524, 0.223724, 0.447437, 0.952451, 2.09274", \
+            "0.0534936, 0.0616766, 0.0808008, 0.124561, 0.223727, 0.447442, 0.952517, 2.0927", \
+            "0.0592401, 0.0667316, 0.0843745, 0.125746, 0.223558, 0.447416, 0.952527, 2.09271", \
+            "0.0729326, 0.080437, 0.0964806, 0.134374, 0.226764, 0.447368, 0.952471, 2.09227", \
+            "0.0921316, 0.100526, 0.118693, 0.157209, 0.241927, 0.451331, 0.952507, 2.09266", \
+            "0.118575, 0.128207, 0.1489, 0.192142, 0.280633, 0.475034, 0.955378, 2.09264", \
+            "0.156984, 0.167912, 0.191594, 0.24085, 0.340651, 0.537647, 0.987513, 2.0927", \
+            "0.215025, 0.227897, 0.255422, 0.311742, 0.424562, 0.64671, 1.08516, 2.1292" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -408,16 +408,16 @@ library ("crell_oai21_t2__tt_125C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0368499, 0.0427488, 0.0560416, 0.0858569, 0.15304, 0.304356, 0.646138, 1.41734", \
-            "0.0368424, 0.0427566, 0.0560324, 0.0858537, 0.15299, 0.304426, 0.646019, 1.41728", \
-            "0.0368182, 0.0427352, 0.056026, 0.0858557, 0.153024, 0.304433, 0.646074, 1.41734", \
-            "0.0369123, 0.0427418, 0.0559953, 0.0858465, 0.153004, 0.304336, 0.646156, 1.41704", \
-            "0.039697, 0.0451436, 0.0576268, 0.0863638, 0.153021, 0.304389, 0.64619, 1.41736", \
-            "0.0481056, 0.0533792, 0.0650349, 0.0914007, 0.154766, 0.304429, 0.64604, 1.41734", \
-            "0.0638266, 0.0693506, 0.081336, 0.107207, 0.164986, 0.307174, 0.646144, 1.41731", \
-            "0.0912834, 0.0973871, 0.110422, 0.137467, 0.194461, 0.324115, 0.648433, 1.41733", \
-            "0.136125, 0.143377, 0.15856, 0.18887, 0.249092, 0.374854, 0.672821, 1.41785", \
-            "0.2054, 0.214863, 0.23409, 0.271044, 0.339799, 0.472184, 0.751914, 1.4469" \
+            "0.0368542, 0.0427488, 0.0560416, 0.0858569, 0.15304, 0.304356, 0.646138, 1.41734", \
+            "0.0368425, 0.0427566, 0.0560385, 0.0858543, 0.15299, 0.304426, 0.646071, 1.41734", \
+            "0.0368182, 0.0427352, 0.056026, 0.0858557, 0.153024, 0.304439, 0.646189, 1.41734", \
+            "0.037074, 0.0428416, 0.056021, 0.0858465, 0.153018, 0.304336, 0.646156, 1.41738", \
+            "0.0402594, 0.0456173, 0.0579784, 0.086555, 0.153021, 0.30439, 0.64619, 1.41736", \
+            "0.0491408, 0.0543414, 0.0658666, 0.0919087, 0.155024, 0.304429, 0.646167, 1.41734", \
+            "0.0653498, 0.0707775, 0.0825667, 0.108182, 0.1655, 0.307271, 0.646144, 1.41742", \
+            "0.0930024, 0.0990397, 0.111922, 0.138703, 0.195368, 0.324462, 0.64867, 1.41739", \
+            "0.137375, 0.144653, 0.159856, 0.190068, 0.250105, 0.375567, 0.673092, 1.41821", \
+            "0.205811, 0.215302, 0.234592, 0.271697, 0.340646, 0.472813, 0.752413, 1.44714" \
           );
         }
       }

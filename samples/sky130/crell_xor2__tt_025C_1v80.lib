@@ -121,24 +121,24 @@ library ("crell_xor2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00356273;
-      rise_capacitance : 0.00356424;
-      fall_capacitance : 0.00356122;
+      capacitance : 0.00356391;
+      rise_capacitance : 0.00356574;
+      fall_capacitance : 0.00356208;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00352104;
+      capacitance : 0.00352177;
       rise_capacitance : 0.00354546;
-      fall_capacitance : 0.00349663;
+      fall_capacitance : 0.00349808;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : output;
       function : "!((!A&!B)|(A&B))";
-      max_capacitance : 0.0934068;
+      max_capacitance : 0.0927678;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -154,16 +154,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0932545, 0.0993563, 0.113029, 0.143892, 0.214332, 0.374879, 0.739341, 1.56369", \
-            "0.0958771, 0.102013, 0.11574, 0.146664, 0.217121, 0.377642, 0.742075, 1.56637", \
-            "0.100358, 0.106559, 0.120417, 0.151512, 0.222084, 0.382606, 0.746996, 1.57126", \
-            "0.107931, 0.114256, 0.128348, 0.159782, 0.230651, 0.391268, 0.755636, 1.57983", \
-            "0.119542, 0.125982, 0.140294, 0.172099, 0.24337, 0.404206, 0.768556, 1.59274", \
-            "0.134499, 0.14115, 0.155711, 0.187876, 0.259599, 0.420781, 0.785192, 1.60932", \
-            "0.153618, 0.160347, 0.175204, 0.207956, 0.280179, 0.441795, 0.80648, 1.6306", \
-            "0.178714, 0.185564, 0.200546, 0.233427, 0.306419, 0.468737, 0.833726, 1.65793", \
-            "0.211426, 0.218627, 0.234041, 0.267197, 0.340323, 0.503459, 0.869089, 1.69348", \
-            "0.252557, 0.260656, 0.27746, 0.311827, 0.385495, 0.54908, 0.915911, 1.74051" \
+            "0.0932545, 0.0993563, 0.113029, 0.143892, 0.215057, 0.376415, 0.741609, 1.56657", \
+            "0.0958771, 0.102013, 0.11574, 0.146664, 0.217378, 0.378671, 0.743803, 1.56868", \
+            "0.100358, 0.106559, 0.120417, 0.151512, 0.222084, 0.383204, 0.748273, 1.57313", \
+            "0.107931, 0.114256, 0.128348, 0.159782, 0.230651, 0.391537, 0.756602, 1.58139", \
+            "0.119542, 0.125982, 0.140294, 0.172099, 0.24337, 0.404206, 0.769199, 1.59403", \
+            "0.134499, 0.14115, 0.155711, 0.187876, 0.259599, 0.420781, 0.785607, 1.61033", \
+            "0.153618, 0.160347, 0.175204, 0.207956, 0.280179, 0.441795, 0.806589, 1.63131", \
+            "0.178714, 0.185564, 0.200546, 0.233427, 0.306419, 0.468737, 0.833726, 1.65845", \
+            "0.211426, 0.218627, 0.234041, 0.267197, 0.340323, 0.503459, 0.869089, 1.69382", \
+            "0.252557, 0.260656, 0.27746, 0.311827, 0.385495, 0.54908, 0.915911, 1.74064" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -174,16 +174,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0569219, 0.0659629, 0.0863889, 0.132545, 0.236808, 0.471769, 1.00198, 2.20066", \
-            "0.0569189, 0.0659289, 0.0863781, 0.132506, 0.236788, 0.471952, 1.00238, 2.20064", \
-            "0.0569163, 0.0659348, 0.0863652, 0.132505, 0.236841, 0.471786, 1.00238, 2.20071", \
-            "0.0569778, 0.0659711, 0.0864047, 0.132558, 0.236846, 0.471731, 1.00259, 2.2008", \
-            "0.0571208, 0.0660958, 0.086421, 0.132561, 0.236801, 0.471807, 1.00232, 2.20065", \
-            "0.0556488, 0.0647392, 0.0854086, 0.1323, 0.236843, 0.471935, 1.00195, 2.20072", \
-            "0.0524706, 0.0615495, 0.0822026, 0.129273, 0.234502, 0.471848, 1.0024, 2.20076", \
-            "0.0516723, 0.0603691, 0.0803594, 0.126406, 0.231909, 0.468255, 1.00221, 2.20061", \
-            "0.0543531, 0.0625222, 0.0815405, 0.126175, 0.22977, 0.46622, 0.998413, 2.2009", \
-            "0.0623555, 0.0698826, 0.0875371, 0.129786, 0.230758, 0.464649, 0.996694, 2.19712" \
+            "0.0575824, 0.0664672, 0.0867041, 0.132607, 0.236845, 0.471902, 1.00262, 2.20073", \
+            "0.0575551, 0.0664618, 0.0867244, 0.132591, 0.23681, 0.471952, 1.00245, 2.20072", \
+            "0.0575423, 0.0664278, 0.0867068, 0.132618, 0.236841, 0.471861, 1.0025, 2.20079", \
+            "0.0575309, 0.0664003, 0.0866417, 0.132642, 0.236846, 0.471944, 1.00259, 2.2008", \
+            "0.0576799, 0.0665317, 0.0867379, 0.132654, 0.236846, 0.471909, 1.00248, 2.20073", \
+            "0.0556736, 0.0647392, 0.0854086, 0.1323, 0.236868, 0.471937, 1.00241, 2.20096", \
+            "0.0526308, 0.0616124, 0.0822309, 0.129273, 0.234502, 0.471911, 1.0024, 2.20076", \
+            "0.0520268, 0.0606651, 0.0805544, 0.126418, 0.231909, 0.468379, 1.00221, 2.20067", \
+            "0.0548504, 0.0629703, 0.0818981, 0.126308, 0.22977, 0.46622, 0.998413, 2.2009", \
+            "0.0630518, 0.0704959, 0.0879753, 0.130006, 0.230831, 0.464892, 0.996787, 2.19721" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -198,12 +198,12 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.082506, 0.0863997, 0.0949991, 0.113939, 0.156002, 0.250125, 0.462084, 0.940161", \
             "0.0873101, 0.0912052, 0.0998121, 0.118746, 0.160778, 0.254865, 0.466788, 0.944881", \
             "0.0958869, 0.0998061, 0.108432, 0.12738, 0.169394, 0.263427, 0.475302, 0.953357", \
-            "0.109481, 0.113452, 0.122158, 0.141181, 0.183211, 0.27719, 0.488991, 0.966966", \
-            "0.127143, 0.131241, 0.140265, 0.159553, 0.201668, 0.295611, 0.507328, 0.985255", \
-            "0.14783, 0.152177, 0.161513, 0.181323, 0.223785, 0.317741, 0.529333, 1.00717", \
-            "0.171345, 0.175925, 0.185668, 0.206038, 0.249145, 0.343424, 0.554594, 1.03223", \
-            "0.197889, 0.20277, 0.213058, 0.234209, 0.278046, 0.372709, 0.584088, 1.06099", \
-            "0.227225, 0.232619, 0.243841, 0.266377, 0.311713, 0.407251, 0.619085, 1.09589" \
+            "0.109482, 0.113452, 0.122158, 0.141181, 0.183211, 0.27719, 0.488991, 0.966969", \
+            "0.127143, 0.131241, 0.140269, 0.159553, 0.201668, 0.295611, 0.507328, 0.985255", \
+            "0.147833, 0.152177, 0.161513, 0.181323, 0.223785, 0.317741, 0.529333, 1.00717", \
+            "0.171346, 0.175925, 0.18567, 0.206039, 0.249145, 0.343424, 0.554594, 1.03225", \
+            "0.197894, 0.20277, 0.213058, 0.234212, 0.278046, 0.37271, 0.584088, 1.06099", \
+            "0.227225, 0.232625, 0.243846, 0.266382, 0.311713, 0.407254, 0.619085, 1.09591" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -214,16 +214,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0433985, 0.048349, 0.059366, 0.0838889, 0.139175, 0.26421, 0.546466, 1.18299", \
-            "0.0433889, 0.0483499, 0.0593515, 0.0838947, 0.139212, 0.264145, 0.546468, 1.18298", \
-            "0.043384, 0.0483367, 0.0593499, 0.0838915, 0.139211, 0.264172, 0.5464, 1.18295", \
-            "0.0433947, 0.0483595, 0.0593633, 0.0838885, 0.139211, 0.264179, 0.546467, 1.18297", \
-            "0.0437267, 0.0486298, 0.0595579, 0.0840025, 0.13919, 0.264181, 0.546408, 1.18303", \
-            "0.0433599, 0.0483821, 0.0593666, 0.083838, 0.1394, 0.264217, 0.546452, 1.18313", \
-            "0.0426361, 0.0475921, 0.0584881, 0.0828177, 0.138249, 0.26334, 0.546447, 1.18309", \
-            "0.0448774, 0.0497721, 0.0604817, 0.0840916, 0.137795, 0.262188, 0.544885, 1.18309", \
-            "0.0492369, 0.0540606, 0.0645038, 0.0874449, 0.13986, 0.262013, 0.543745, 1.18158", \
-            "0.0568885, 0.0617375, 0.0720333, 0.0941961, 0.144735, 0.264416, 0.543788, 1.18046" \
+            "0.043407, 0.0483602, 0.0593699, 0.0838954, 0.139213, 0.26421, 0.546467, 1.18299", \
+            "0.0433967, 0.0483499, 0.0593608, 0.0838968, 0.139212, 0.264201, 0.546468, 1.183", \
+            "0.0433861, 0.0483377, 0.0593556, 0.0838926, 0.139212, 0.264206, 0.546466, 1.18328", \
+            "0.0434041, 0.0483595, 0.0593634, 0.0838969, 0.139211, 0.264217, 0.546467, 1.18307", \
+            "0.0437293, 0.0486298, 0.0595674, 0.0840025, 0.139203, 0.264202, 0.546446, 1.1831", \
+            "0.0433778, 0.0483822, 0.0593754, 0.0838491, 0.139401, 0.264226, 0.546452, 1.18313", \
+            "0.0426448, 0.0475943, 0.0585, 0.0828199, 0.13825, 0.263366, 0.546457, 1.18325", \
+            "0.0448774, 0.0497727, 0.0604823, 0.0840916, 0.137795, 0.262207, 0.544977, 1.18316", \
+            "0.0492465, 0.0540606, 0.0645038, 0.0874449, 0.13986, 0.262093, 0.543745, 1.18173", \
+            "0.0568943, 0.0617375, 0.0720333, 0.0942077, 0.144755, 0.264452, 0.543788, 1.18046" \
           );
         }
       }
@@ -239,16 +239,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0256342, 0.0304428, 0.0445085, 0.0789643, 0.151824, 0.3144, 0.680157, 1.50511", \
-            "0.0276273, 0.0323596, 0.0462281, 0.080967, 0.154064, 0.31681, 0.682648, 1.50766", \
-            "0.0317441, 0.0362947, 0.0496542, 0.0845799, 0.157914, 0.320892, 0.686867, 1.51207", \
-            "0.0390388, 0.0440849, 0.0565087, 0.0912864, 0.164706, 0.327916, 0.694103, 1.51938", \
-            "0.0473991, 0.0540593, 0.0694364, 0.103778, 0.176863, 0.34014, 0.706468, 1.53191", \
-            "0.0563754, 0.0651962, 0.0852171, 0.126683, 0.198674, 0.361464, 0.727738, 1.55318", \
-            "0.065457, 0.0767814, 0.102488, 0.156608, 0.238167, 0.399301, 0.764817, 1.59001", \
-            "0.0743726, 0.0884609, 0.120484, 0.18992, 0.295152, 0.467386, 0.8305, 1.65442", \
-            "0.0820808, 0.0995619, 0.138975, 0.225237, 0.359285, 0.578537, 0.948325, 1.76851", \
-            "0.0857969, 0.107675, 0.156597, 0.262221, 0.427857, 0.709355, 1.15682, 1.97235" \
+            "0.0259186, 0.0317979, 0.048246, 0.0823286, 0.15513, 0.31766, 0.683378, 1.50836", \
+            "0.0278392, 0.0335442, 0.0499352, 0.0843313, 0.157365, 0.320065, 0.68589, 1.51088", \
+            "0.0318736, 0.0372421, 0.0532443, 0.0879129, 0.161181, 0.32411, 0.690106, 1.51514", \
+            "0.0391481, 0.0448271, 0.0597048, 0.094434, 0.167783, 0.330952, 0.697095, 1.52228", \
+            "0.0475268, 0.0550036, 0.0727144, 0.106709, 0.17972, 0.342954, 0.709289, 1.53462", \
+            "0.05654, 0.0664157, 0.0895126, 0.129551, 0.20133, 0.364089, 0.730358, 1.55585", \
+            "0.0656988, 0.0783827, 0.108034, 0.160161, 0.240614, 0.401756, 0.767251, 1.59248", \
+            "0.0747783, 0.0906222, 0.12736, 0.194376, 0.298186, 0.469677, 0.832756, 1.65672", \
+            "0.0828309, 0.102634, 0.14735, 0.230757, 0.363086, 0.581091, 0.950482, 1.77067", \
+            "0.0872829, 0.112297, 0.167022, 0.269065, 0.432493, 0.712516, 1.15896, 1.97428" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -259,16 +259,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0379092, 0.0496267, 0.0731455, 0.123857, 0.23416, 0.47176, 1.00209, 2.20047", \
-            "0.0373035, 0.0492033, 0.0728592, 0.123689, 0.234198, 0.47175, 1.00202, 2.20046", \
-            "0.0372578, 0.0488117, 0.0723223, 0.123289, 0.234026, 0.471828, 1.00199, 2.20022", \
-            "0.0412587, 0.0520225, 0.0735683, 0.122554, 0.23369, 0.471937, 1.00261, 2.20054", \
-            "0.052434, 0.0617912, 0.0812631, 0.12589, 0.232766, 0.471984, 1.00199, 2.20028", \
-            "0.0637073, 0.0783004, 0.0997284, 0.139583, 0.236954, 0.471813, 1.00199, 2.20068", \
-            "0.0813722, 0.099247, 0.12641, 0.171684, 0.25822, 0.474251, 1.00216, 2.2", \
-            "0.108206, 0.129596, 0.162939, 0.218696, 0.310707, 0.503999, 1.00271, 2.20023", \
-            "0.150716, 0.174904, 0.214145, 0.282486, 0.398236, 0.590001, 1.03233, 2.20081", \
-            "0.220406, 0.246767, 0.290407, 0.370555, 0.516419, 0.753896, 1.15686, 2.21932" \
+            "0.042889, 0.0537525, 0.0768008, 0.126493, 0.234775, 0.471827, 1.0022, 2.20063", \
+            "0.0424042, 0.0533737, 0.0765079, 0.126422, 0.234725, 0.471765, 1.00225, 2.2006", \
+            "0.0424975, 0.0530121, 0.0759095, 0.126156, 0.234628, 0.471828, 1.00242, 2.20044", \
+            "0.0464228, 0.0560859, 0.0770451, 0.125374, 0.234332, 0.471952, 1.00261, 2.20054", \
+            "0.057005, 0.0656623, 0.0845163, 0.12852, 0.233524, 0.472, 1.00238, 2.20065", \
+            "0.0708266, 0.0831539, 0.102882, 0.142201, 0.236954, 0.47194, 1.00226, 2.20068", \
+            "0.0897396, 0.105108, 0.130515, 0.174308, 0.25822, 0.476528, 1.0024, 2.20079", \
+            "0.117969, 0.136711, 0.16783, 0.222176, 0.310707, 0.511749, 1.00271, 2.20057", \
+            "0.162004, 0.183176, 0.219829, 0.286696, 0.398236, 0.603996, 1.03756, 2.20081", \
+            "0.233135, 0.255907, 0.296716, 0.375457, 0.516419, 0.772578, 1.16747, 2.22204" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -279,7 +279,7 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.024147, 0.0278101, 0.0360461, 0.0546346, 0.0963939, 0.190195, 0.401844, 0.879717", \
+            "0.024147, 0.0278101, 0.0360461, 0.0546346, 0.0963939, 0.190195, 0.401844, 0.879724", \
             "0.0265343, 0.0302444, 0.0385755, 0.0573019, 0.0991742, 0.193063, 0.40478, 0.882679", \
             "0.0309437, 0.03466, 0.0430462, 0.0619044, 0.103939, 0.197939, 0.409698, 0.887675", \
             "0.0385384, 0.0426659, 0.0510514, 0.0699585, 0.112144, 0.206281, 0.418133, 0.896112", \
@@ -299,16 +299,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0193601, 0.0242, 0.035241, 0.0601119, 0.11571, 0.240401, 0.522006, 1.15803", \
-            "0.0193267, 0.024188, 0.0352341, 0.0601131, 0.115736, 0.240405, 0.522195, 1.15818", \
-            "0.0195825, 0.0241814, 0.0351852, 0.060105, 0.115726, 0.240479, 0.522037, 1.15822", \
-            "0.0229694, 0.0268343, 0.0364421, 0.0600737, 0.115701, 0.240415, 0.522042, 1.15806", \
-            "0.0301364, 0.0345603, 0.0432687, 0.0636584, 0.115821, 0.240442, 0.522208, 1.15846", \
-            "0.0406058, 0.0459343, 0.0568126, 0.0769432, 0.122097, 0.240417, 0.522064, 1.1582", \
-            "0.0562575, 0.0628629, 0.0764156, 0.101314, 0.144837, 0.248221, 0.52219, 1.15851", \
-            "0.0802324, 0.0885017, 0.105493, 0.136593, 0.189913, 0.283208, 0.528609, 1.15825", \
-            "0.11766, 0.128279, 0.149897, 0.188879, 0.254975, 0.364105, 0.577479, 1.1609", \
-            "0.177242, 0.191028, 0.218842, 0.268474, 0.350535, 0.485718, 0.712308, 1.21908" \
+            "0.0193601, 0.0242, 0.035241, 0.0601119, 0.115737, 0.24041, 0.522175, 1.15841", \
+            "0.0193267, 0.024188, 0.0352341, 0.0601131, 0.115736, 0.24044, 0.522195, 1.15818", \
+            "0.0195877, 0.0241814, 0.0351852, 0.060105, 0.115728, 0.240485, 0.522177, 1.15822", \
+            "0.0229949, 0.0268557, 0.0364447, 0.0600738, 0.11572, 0.24049, 0.522088, 1.15813", \
+            "0.0301675, 0.0345901, 0.0432951, 0.0636923, 0.115827, 0.240444, 0.522208, 1.15851", \
+            "0.0406488, 0.045979, 0.0568458, 0.0769627, 0.122117, 0.240471, 0.522183, 1.1582", \
+            "0.056312, 0.0629123, 0.0764523, 0.101355, 0.144837, 0.248253, 0.52219, 1.15851", \
+            "0.0802951, 0.0885562, 0.105549, 0.136637, 0.189939, 0.283208, 0.528686, 1.15847", \
+            "0.117719, 0.128342, 0.149944, 0.188909, 0.25501, 0.364105, 0.577479, 1.16114", \
+            "0.177339, 0.1911, 0.218894, 0.268517, 0.350549, 0.485723, 0.712308, 1.21908" \
           );
         }
       }
@@ -344,16 +344,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0578858, 0.0668034, 0.087108, 0.133057, 0.237135, 0.47193, 1.00197, 2.20051", \
-            "0.057886, 0.0668077, 0.0871107, 0.133058, 0.237135, 0.471921, 1.00224, 2.20022", \
-            "0.057899, 0.0668378, 0.0870749, 0.133062, 0.237136, 0.47189, 1.0022, 2.20071", \
-            "0.0579204, 0.0668222, 0.0870647, 0.133045, 0.237122, 0.472057, 1.00196, 2.20048", \
-            "0.0579409, 0.0668777, 0.0871252, 0.133061, 0.237107, 0.471926, 1.00205, 2.20061", \
-            "0.0580284, 0.0669212, 0.0871803, 0.133053, 0.237139, 0.472066, 1.00196, 2.20048", \
-            "0.0582148, 0.067026, 0.0870409, 0.132938, 0.237024, 0.471924, 1.00206, 2.20083", \
-            "0.0594285, 0.0680898, 0.087857, 0.133121, 0.236681, 0.471844, 1.00239, 2.20085", \
-            "0.0625504, 0.0708635, 0.0901004, 0.134571, 0.237438, 0.471526, 1.00196, 2.20037", \
-            "0.0699214, 0.0777208, 0.095906, 0.138641, 0.239692, 0.472685, 1.0025, 2.20045" \
+            "0.0579124, 0.0668441, 0.087108, 0.133057, 0.237135, 0.47193, 1.00197, 2.20051", \
+            "0.0579352, 0.0668161, 0.0871107, 0.133058, 0.237135, 0.472068, 1.0024, 2.20072", \
+            "0.0579371, 0.0668466, 0.0871139, 0.133062, 0.237136, 0.47189, 1.0022, 2.20072", \
+            "0.0579204, 0.0668631, 0.0870795, 0.133056, 0.237135, 0.472057, 1.00241, 2.20067", \
+            "0.057986, 0.0668829, 0.0871252, 0.133061, 0.237107, 0.471926, 1.0022, 2.20061", \
+            "0.0580971, 0.0669818, 0.0871885, 0.133121, 0.237139, 0.472066, 1.00239, 2.20082", \
+            "0.0583641, 0.0671135, 0.0870481, 0.132956, 0.237024, 0.471968, 1.00245, 2.20083", \
+            "0.0596724, 0.0682445, 0.0879594, 0.133206, 0.236749, 0.471844, 1.00249, 2.20085", \
+            "0.062945, 0.0711937, 0.0902739, 0.134625, 0.237464, 0.471598, 1.00196, 2.20037", \
+            "0.0704473, 0.078191, 0.0962654, 0.138894, 0.239756, 0.472724, 1.0025, 2.20053" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -384,16 +384,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0432416, 0.0482332, 0.0593144, 0.0839406, 0.139237, 0.264178, 0.546459, 1.18325", \
-            "0.0432375, 0.0482309, 0.0592993, 0.0839234, 0.139261, 0.264153, 0.546246, 1.18304", \
-            "0.0432407, 0.0482267, 0.0593193, 0.0839233, 0.139235, 0.264218, 0.546405, 1.18303", \
-            "0.0432537, 0.0482432, 0.0593208, 0.0839302, 0.13927, 0.264226, 0.546458, 1.18329", \
-            "0.043367, 0.048352, 0.0594102, 0.0839949, 0.139264, 0.264229, 0.546352, 1.18297", \
-            "0.0429338, 0.0479461, 0.0590745, 0.0838641, 0.139442, 0.264236, 0.546465, 1.18326", \
-            "0.0412979, 0.0463174, 0.057441, 0.0822251, 0.137898, 0.263375, 0.546449, 1.1832", \
-            "0.0420793, 0.0470384, 0.0579966, 0.0822121, 0.136742, 0.261621, 0.54481, 1.1832", \
-            "0.0445477, 0.0493874, 0.0600992, 0.0838348, 0.13762, 0.260866, 0.542965, 1.18132", \
-            "0.0493925, 0.0541052, 0.0644882, 0.087482, 0.139954, 0.261757, 0.542224, 1.17964" \
+            "0.0433044, 0.0482897, 0.0593694, 0.083973, 0.139253, 0.264219, 0.546475, 1.18325", \
+            "0.0432968, 0.0482887, 0.059367, 0.0839735, 0.139278, 0.264212, 0.546477, 1.18308", \
+            "0.0432997, 0.0482836, 0.0593632, 0.0839702, 0.139275, 0.264218, 0.546453, 1.18311", \
+            "0.0433139, 0.048294, 0.0593681, 0.0839678, 0.139287, 0.264226, 0.546467, 1.18329", \
+            "0.0434558, 0.0484298, 0.0594706, 0.0840374, 0.139264, 0.264229, 0.546479, 1.1833", \
+            "0.0429453, 0.0479628, 0.0590811, 0.0838641, 0.139452, 0.264253, 0.546469, 1.18326", \
+            "0.0414056, 0.046412, 0.057511, 0.0822367, 0.137898, 0.263375, 0.546462, 1.1832", \
+            "0.0423164, 0.047262, 0.0581813, 0.0823394, 0.136791, 0.261636, 0.544816, 1.18334", \
+            "0.0449417, 0.049746, 0.0604068, 0.0840624, 0.137711, 0.260922, 0.543056, 1.18149", \
+            "0.0500134, 0.0547009, 0.0650126, 0.0878817, 0.140193, 0.261849, 0.542378, 1.17964" \
           );
         }
       }
@@ -409,16 +409,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0387026, 0.0447246, 0.0587865, 0.0910003, 0.163312, 0.32546, 0.690994, 1.51587", \
-            "0.0406113, 0.0466426, 0.0607523, 0.093068, 0.165488, 0.327713, 0.693274, 1.51825", \
-            "0.0444215, 0.0504072, 0.0645003, 0.0968986, 0.169451, 0.331783, 0.6974, 1.52243", \
-            "0.0518409, 0.0576446, 0.0715408, 0.103872, 0.176492, 0.338938, 0.704687, 1.52964", \
-            "0.0645325, 0.0709691, 0.0846709, 0.11654, 0.188981, 0.351407, 0.717185, 1.54227", \
-            "0.0795809, 0.0878883, 0.105453, 0.139442, 0.211076, 0.373082, 0.73865, 1.56367", \
-            "0.096191, 0.106819, 0.129472, 0.173314, 0.250567, 0.411261, 0.776049, 1.60072", \
-            "0.113912, 0.127156, 0.155653, 0.211847, 0.31117, 0.479615, 0.842075, 1.66539", \
-            "0.132857, 0.149007, 0.183799, 0.253729, 0.380814, 0.59317, 0.960319, 1.7798", \
-            "0.152727, 0.17241, 0.214556, 0.299313, 0.457078, 0.729551, 1.17001, 1.9841" \
+            "0.0387631, 0.0448237, 0.0587865, 0.0910003, 0.163312, 0.32546, 0.690994, 1.5159", \
+            "0.0406676, 0.0467413, 0.0607523, 0.093068, 0.165488, 0.327713, 0.693282, 1.51825", \
+            "0.0444721, 0.050502, 0.0645048, 0.0968986, 0.169451, 0.331783, 0.697414, 1.52243", \
+            "0.0518829, 0.0577299, 0.0715679, 0.103872, 0.176492, 0.338938, 0.704688, 1.52966", \
+            "0.0645861, 0.0710614, 0.0847006, 0.11654, 0.188981, 0.351407, 0.717185, 1.54227", \
+            "0.0796476, 0.0880104, 0.105473, 0.139442, 0.211076, 0.373082, 0.738684, 1.56368", \
+            "0.0962846, 0.106974, 0.129472, 0.173314, 0.250571, 0.411261, 0.776049, 1.60073", \
+            "0.114019, 0.127336, 0.155653, 0.211854, 0.311173, 0.479618, 0.842094, 1.66539", \
+            "0.133005, 0.149217, 0.183815, 0.253754, 0.380838, 0.593184, 0.960342, 1.77989", \
+            "0.152925, 0.172657, 0.214596, 0.299377, 0.457123, 0.729576, 1.17003, 1.9841" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -429,16 +429,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0487912, 0.0588227, 0.0811833, 0.130288, 0.236414, 0.471621, 1.00256, 2.20024", \
-            "0.0484929, 0.0585664, 0.0809607, 0.130186, 0.236407, 0.471631, 1.00241, 2.20047", \
-            "0.0479477, 0.0580938, 0.0806299, 0.129981, 0.2365, 0.471923, 1.00202, 2.20041", \
-            "0.0495495, 0.0589228, 0.0803785, 0.129512, 0.236491, 0.471585, 1.00255, 2.20045", \
-            "0.0573178, 0.0658323, 0.0853362, 0.130809, 0.236321, 0.471919, 1.00239, 2.20054", \
-            "0.0721448, 0.0822081, 0.100697, 0.141592, 0.238195, 0.471925, 1.00201, 2.20092", \
-            "0.0914472, 0.103412, 0.127263, 0.170326, 0.256397, 0.472856, 1.00236, 2.20056", \
-            "0.118299, 0.133096, 0.162759, 0.216745, 0.306023, 0.497479, 1.00185, 2.20065", \
-            "0.155669, 0.173918, 0.210616, 0.278689, 0.39221, 0.576949, 1.02837, 2.20094", \
-            "0.211118, 0.233153, 0.277605, 0.361495, 0.50679, 0.734786, 1.14654, 2.21697" \
+            "0.0487912, 0.0588227, 0.0811833, 0.130288, 0.236574, 0.471828, 1.00256, 2.20071", \
+            "0.0484929, 0.0585664, 0.08098, 0.130224, 0.236585, 0.471667, 1.00246, 2.20075", \
+            "0.0479522, 0.0580957, 0.0806299, 0.130039, 0.236519, 0.471923, 1.00235, 2.20065", \
+            "0.0495495, 0.0589359, 0.0804077, 0.129594, 0.236491, 0.471904, 1.00265, 2.20076", \
+            "0.0573178, 0.0658323, 0.0853362, 0.130828, 0.236321, 0.471919, 1.00239, 2.20097", \
+            "0.0721448, 0.0822081, 0.100697, 0.141608, 0.238195, 0.471925, 1.00241, 2.20092", \
+            "0.0914472, 0.103412, 0.127263, 0.170326, 0.256397, 0.472857, 1.00236, 2.20081", \
+            "0.118302, 0.133137, 0.162759, 0.216751, 0.306066, 0.497605, 1.00189, 2.20089", \
+            "0.155766, 0.173973, 0.210652, 0.278729, 0.392246, 0.576987, 1.0288, 2.20094", \
+            "0.211248, 0.233159, 0.277607, 0.361576, 0.506845, 0.734995, 1.14654, 2.21763" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -469,16 +469,16 @@ library ("crell_xor2__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0204766, 0.0252591, 0.0360843, 0.0605221, 0.11579, 0.240404, 0.522001, 1.15804", \
-            "0.0204755, 0.0252564, 0.0360832, 0.0605303, 0.115786, 0.240432, 0.522059, 1.15814", \
-            "0.0205132, 0.0252777, 0.036084, 0.06052, 0.115784, 0.240485, 0.522058, 1.15802", \
-            "0.0216878, 0.0261165, 0.036412, 0.0605398, 0.115776, 0.240483, 0.522021, 1.15852", \
-            "0.0262188, 0.0303903, 0.0395649, 0.0620136, 0.115812, 0.240415, 0.522007, 1.15844", \
-            "0.0345826, 0.0389845, 0.0485071, 0.0691001, 0.118867, 0.240415, 0.522045, 1.15806", \
-            "0.0482573, 0.0533753, 0.0640377, 0.0858037, 0.131792, 0.244855, 0.522049, 1.15812", \
-            "0.0701113, 0.0762266, 0.0888389, 0.113669, 0.162205, 0.265436, 0.526487, 1.1582", \
-            "0.105383, 0.112763, 0.127999, 0.157569, 0.212449, 0.318877, 0.555471, 1.16057", \
-            "0.161268, 0.170342, 0.189339, 0.225879, 0.291114, 0.409358, 0.643487, 1.19649" \
+            "0.0204795, 0.0252591, 0.0360846, 0.0605305, 0.11579, 0.240404, 0.522026, 1.15851", \
+            "0.0204814, 0.0252613, 0.0360859, 0.0605303, 0.115787, 0.240432, 0.522199, 1.15851", \
+            "0.0205537, 0.0252977, 0.0360866, 0.060531, 0.115784, 0.240485, 0.522058, 1.15833", \
+            "0.0220765, 0.0264111, 0.0365993, 0.0605422, 0.115784, 0.240483, 0.522206, 1.15852", \
+            "0.0270686, 0.0311363, 0.0401249, 0.0622762, 0.115848, 0.240495, 0.522036, 1.15844", \
+            "0.0359472, 0.0402261, 0.0495341, 0.0698034, 0.119154, 0.240453, 0.522192, 1.15841", \
+            "0.0501887, 0.0551278, 0.0655179, 0.0869438, 0.13251, 0.245049, 0.522067, 1.15827", \
+            "0.072567, 0.0784636, 0.0907734, 0.115153, 0.163214, 0.265981, 0.52662, 1.15834", \
+            "0.107884, 0.115064, 0.130118, 0.159291, 0.213789, 0.319627, 0.555922, 1.1609", \
+            "0.162704, 0.171894, 0.190918, 0.227444, 0.29253, 0.410455, 0.644016, 1.19691" \
           );
         }
       }

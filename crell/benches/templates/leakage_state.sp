@@ -3,4 +3,4 @@ ${alters}
 echo "@state ${state}"
 destroy all
 op
-print i(VVPWR) i(VVPB) i(VVGND) i(VVNB) v(${output})
+print i(VVPWR) i(VVPB) i(VVGND) i(VVNB) v(${output}) ${nodes}

@@ -1,6 +1,8 @@
 * Crell timing bench: ${cell} ${what}, ${temp} C
 * ${npoints} (input slew, load) points in one ngspice process.  Every measured edge is its
-* own transient from its own operating point, so every internal node starts settled.
+* own transient from its own operating point, so every internal node starts settled; an
+* entry history first enters the edge's start state by one input's edge, so a node left
+* floating there holds the charge that edge left on it.
 ${models}
 .temp ${temp}
 .option ${options}
@@ -11,8 +13,7 @@ VVPWR VPWR 0 ${vdd}
 VVPB VPB 0 ${vdd}
 VVGND VGND 0 0
 VVNB VNB 0 0
-* the side inputs, and the input under test: a full-swing linear ramp whose levels, start
-* and ramp time each edge alters
+* every input: a full-swing linear ramp whose levels, start and ramp time each edge alters
 ${sources}
 CL ${output} 0 1f
 

@@ -137,9 +137,9 @@ library ("crell_aoi21_hvt_nACB_pBCA__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00204912;
+      capacitance : 0.00205068;
       rise_capacitance : 0.00203817;
-      fall_capacitance : 0.00206007;
+      fall_capacitance : 0.00206319;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -162,7 +162,7 @@ library ("crell_aoi21_hvt_nACB_pBCA__tt_025C_1v80") {
     pin ("Y") {
       direction : output;
       function : "!(A|(B&C))";
-      max_capacitance : 0.0772349;
+      max_capacitance : 0.0772343;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -198,16 +198,16 @@ library ("crell_aoi21_hvt_nACB_pBCA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0696443, 0.081183, 0.107126, 0.165591, 0.297523, 0.594676, 1.265, 2.77881", \
-            "0.06966, 0.0811751, 0.107155, 0.165594, 0.297526, 0.594627, 1.26522, 2.7789", \
-            "0.0696687, 0.0811518, 0.107129, 0.165585, 0.297441, 0.594511, 1.26489, 2.77913", \
-            "0.0696806, 0.081197, 0.10715, 0.165596, 0.297505, 0.594616, 1.26521, 2.77956", \
-            "0.0698146, 0.081286, 0.107169, 0.165649, 0.297514, 0.594526, 1.26512, 2.77933", \
-            "0.0733169, 0.0840955, 0.108765, 0.16585, 0.297524, 0.594631, 1.26488, 2.77831", \
-            "0.0866741, 0.0968269, 0.119287, 0.172545, 0.298771, 0.594599, 1.26531, 2.77895", \
-            "0.11109, 0.122174, 0.146155, 0.196864, 0.312972, 0.596418, 1.26526, 2.77878", \
-            "0.156094, 0.166058, 0.191969, 0.246805, 0.359686, 0.619758, 1.26594, 2.7793", \
-            "0.229281, 0.241555, 0.267845, 0.327985, 0.450748, 0.698255, 1.29695, 2.77927" \
+            "0.0696623, 0.081183, 0.107162, 0.165677, 0.297538, 0.594676, 1.2652, 2.7794", \
+            "0.0696637, 0.0811833, 0.107161, 0.165594, 0.297526, 0.594627, 1.26522, 2.77967", \
+            "0.0696716, 0.0811896, 0.107159, 0.165625, 0.297546, 0.594658, 1.26539, 2.77958", \
+            "0.0697006, 0.0812056, 0.10715, 0.165598, 0.297507, 0.594616, 1.26522, 2.77956", \
+            "0.0700208, 0.0814094, 0.107239, 0.165666, 0.297541, 0.594625, 1.26539, 2.7796", \
+            "0.0748114, 0.0853886, 0.109707, 0.166076, 0.297544, 0.594672, 1.26516, 2.77967", \
+            "0.0897303, 0.099819, 0.121581, 0.173912, 0.299155, 0.594659, 1.26532, 2.77895", \
+            "0.115989, 0.126755, 0.150189, 0.200075, 0.314446, 0.59652, 1.26528, 2.77921", \
+            "0.165181, 0.174499, 0.197448, 0.251363, 0.362552, 0.620741, 1.26622, 2.77957", \
+            "0.236955, 0.248611, 0.27434, 0.332379, 0.454711, 0.700857, 1.29773, 2.77957" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_aoi21_hvt_nACB_pBCA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0208393, 0.0256325, 0.036463, 0.0609212, 0.116185, 0.240803, 0.522563, 1.15864", \
-            "0.0208381, 0.0256256, 0.0364531, 0.0609094, 0.116172, 0.240802, 0.522372, 1.15884", \
-            "0.0208693, 0.0256406, 0.036468, 0.0609033, 0.116165, 0.240806, 0.522443, 1.15854", \
-            "0.0220269, 0.0264762, 0.0368054, 0.0609193, 0.116181, 0.240825, 0.522417, 1.15851", \
-            "0.0264856, 0.0306822, 0.0399286, 0.0624163, 0.116182, 0.240814, 0.522519, 1.15881", \
-            "0.0349166, 0.0393079, 0.0488667, 0.0695252, 0.119318, 0.240788, 0.522442, 1.15854", \
-            "0.0488255, 0.054015, 0.06465, 0.0863112, 0.132313, 0.245276, 0.522439, 1.15842", \
-            "0.0703228, 0.0767768, 0.0897115, 0.114708, 0.162903, 0.266066, 0.526876, 1.15869", \
-            "0.103372, 0.111518, 0.127835, 0.158607, 0.214435, 0.319987, 0.556355, 1.16123", \
-            "0.154742, 0.164842, 0.185556, 0.224532, 0.293237, 0.413527, 0.645448, 1.19695" \
+            "0.0208418, 0.0256325, 0.036463, 0.0609212, 0.116185, 0.240803, 0.522563, 1.15864", \
+            "0.0208416, 0.0256339, 0.0364556, 0.0609209, 0.116176, 0.240885, 0.522556, 1.15884", \
+            "0.020918, 0.0256664, 0.0364709, 0.0609213, 0.116173, 0.240806, 0.522589, 1.15857", \
+            "0.022423, 0.0267679, 0.0369752, 0.0609313, 0.116182, 0.240882, 0.522422, 1.15852", \
+            "0.027362, 0.0314436, 0.0404968, 0.0627083, 0.11621, 0.240865, 0.522519, 1.15881", \
+            "0.0363662, 0.0406343, 0.0499382, 0.0702533, 0.11961, 0.240879, 0.522442, 1.15861", \
+            "0.050994, 0.0559296, 0.0662976, 0.0875348, 0.133032, 0.245498, 0.522439, 1.15851", \
+            "0.0732919, 0.0794151, 0.0920696, 0.11649, 0.164276, 0.266505, 0.526972, 1.15888", \
+            "0.107122, 0.11488, 0.130816, 0.160989, 0.216008, 0.321244, 0.55655, 1.1613", \
+            "0.158583, 0.168481, 0.188748, 0.227163, 0.295395, 0.414977, 0.646339, 1.19767" \
           );
         }
       }

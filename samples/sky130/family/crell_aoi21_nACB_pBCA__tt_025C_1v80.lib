@@ -137,9 +137,9 @@ library ("crell_aoi21_nACB_pBCA__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00214543;
+      capacitance : 0.00214596;
       rise_capacitance : 0.00213854;
-      fall_capacitance : 0.00215232;
+      fall_capacitance : 0.00215338;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -187,7 +187,7 @@ library ("crell_aoi21_nACB_pBCA__tt_025C_1v80") {
             "0.124103, 0.133455, 0.152986, 0.192085, 0.26833, 0.431259, 0.797724, 1.62347", \
             "0.142264, 0.154191, 0.17876, 0.226763, 0.316987, 0.48673, 0.853283, 1.6792", \
             "0.163264, 0.178062, 0.208765, 0.268747, 0.379118, 0.577236, 0.951299, 1.77709", \
-            "0.189475, 0.207451, 0.244918, 0.318865, 0.455777, 0.69622, 1.12007, 1.94954" \
+            "0.18948, 0.207451, 0.244918, 0.318865, 0.455777, 0.69622, 1.12007, 1.94954" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -198,16 +198,16 @@ library ("crell_aoi21_nACB_pBCA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0556023, 0.0646442, 0.0851478, 0.13137, 0.235673, 0.470675, 1.00128, 2.19935", \
-            "0.0556057, 0.0646446, 0.085122, 0.131383, 0.235649, 0.470748, 1.00124, 2.19827", \
-            "0.055586, 0.0646525, 0.0851253, 0.131359, 0.23555, 0.470579, 1.00122, 2.19949", \
-            "0.055729, 0.0647331, 0.0851535, 0.131403, 0.235673, 0.470601, 1.00073, 2.19942", \
-            "0.0579709, 0.0664852, 0.0860051, 0.131498, 0.235684, 0.47044, 1.00091, 2.19956", \
-            "0.0679343, 0.075465, 0.093229, 0.135656, 0.236016, 0.470789, 1.00138, 2.19941", \
-            "0.0869699, 0.0952577, 0.11331, 0.151846, 0.244937, 0.471242, 1.00116, 2.19943", \
-            "0.122425, 0.129136, 0.146, 0.187888, 0.275025, 0.484944, 1.00121, 2.19953", \
-            "0.168389, 0.176617, 0.19521, 0.240818, 0.336892, 0.533397, 1.01771, 2.19965", \
-            "0.230214, 0.239567, 0.261946, 0.311632, 0.426197, 0.641416, 1.08927, 2.21192" \
+            "0.0556023, 0.0646548, 0.0851655, 0.13137, 0.235673, 0.470682, 1.00136, 2.19973", \
+            "0.0556115, 0.0646583, 0.0851221, 0.131396, 0.235652, 0.470748, 1.00124, 2.19962", \
+            "0.05563, 0.0646601, 0.0851309, 0.131399, 0.235624, 0.470585, 1.00122, 2.19955", \
+            "0.0557832, 0.0647908, 0.0852164, 0.131407, 0.235673, 0.470601, 1.00121, 2.19972", \
+            "0.0585351, 0.06692, 0.0862876, 0.131498, 0.235684, 0.470641, 1.00091, 2.19957", \
+            "0.0690828, 0.0764495, 0.0939343, 0.136006, 0.236127, 0.470795, 1.00138, 2.19956", \
+            "0.0889246, 0.0965179, 0.114428, 0.152727, 0.245352, 0.471254, 1.00116, 2.19971", \
+            "0.123703, 0.130346, 0.146862, 0.188644, 0.275471, 0.485297, 1.00121, 2.19958", \
+            "0.168593, 0.176823, 0.195458, 0.241094, 0.337506, 0.533899, 1.01789, 2.19965", \
+            "0.230226, 0.239704, 0.261946, 0.311774, 0.426322, 0.642115, 1.08957, 2.21205" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_aoi21_nACB_pBCA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0204491, 0.0252385, 0.0360723, 0.0605309, 0.115783, 0.240403, 0.522059, 1.15852", \
-            "0.0204531, 0.0252359, 0.0360746, 0.0605312, 0.115749, 0.240487, 0.522223, 1.15811", \
-            "0.0204838, 0.0252576, 0.0360765, 0.0605288, 0.115757, 0.240491, 0.522037, 1.1585", \
-            "0.0216689, 0.0260969, 0.0364123, 0.0605411, 0.115785, 0.240495, 0.522073, 1.15825", \
-            "0.026241, 0.0304236, 0.0396238, 0.0620284, 0.115808, 0.240404, 0.522008, 1.15843", \
-            "0.0346003, 0.0390338, 0.0486329, 0.069248, 0.118941, 0.240413, 0.522054, 1.15852", \
-            "0.0484104, 0.0534925, 0.0641453, 0.0859506, 0.131909, 0.244854, 0.52209, 1.15838", \
-            "0.0706349, 0.0767002, 0.089174, 0.113735, 0.162124, 0.265486, 0.526403, 1.15835", \
-            "0.10627, 0.113555, 0.128522, 0.157551, 0.212214, 0.318792, 0.555545, 1.1605", \
-            "0.162051, 0.170928, 0.189509, 0.225295, 0.290313, 0.408886, 0.643632, 1.19611" \
+            "0.0204547, 0.0252407, 0.0360723, 0.0605333, 0.115783, 0.240486, 0.522059, 1.15852", \
+            "0.0204544, 0.0252456, 0.0360754, 0.0605312, 0.115752, 0.240487, 0.522223, 1.15852", \
+            "0.0205236, 0.0252688, 0.0360822, 0.0605323, 0.115786, 0.240491, 0.52205, 1.1585", \
+            "0.022072, 0.0264109, 0.0365827, 0.0605487, 0.115785, 0.240495, 0.522073, 1.15852", \
+            "0.027083, 0.031173, 0.0401914, 0.0623231, 0.115842, 0.240494, 0.522047, 1.15846", \
+            "0.0359624, 0.0402761, 0.0496203, 0.069915, 0.119214, 0.240413, 0.522123, 1.15852", \
+            "0.0503531, 0.0552861, 0.0656255, 0.0870285, 0.132604, 0.245132, 0.52209, 1.15838", \
+            "0.0731144, 0.0789619, 0.0910837, 0.115219, 0.163201, 0.265969, 0.526675, 1.15853", \
+            "0.108795, 0.115897, 0.130626, 0.15936, 0.213502, 0.31962, 0.555922, 1.16084", \
+            "0.163468, 0.172493, 0.191116, 0.226879, 0.291768, 0.410212, 0.644335, 1.19652" \
           );
         }
       }

@@ -233,40 +233,40 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00200504;
-      rise_capacitance : 0.002011;
-      fall_capacitance : 0.00199909;
+      capacitance : 0.00200625;
+      rise_capacitance : 0.00201137;
+      fall_capacitance : 0.00200114;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00204533;
-      rise_capacitance : 0.00202979;
-      fall_capacitance : 0.00206087;
+      capacitance : 0.00204729;
+      rise_capacitance : 0.00203073;
+      fall_capacitance : 0.00206384;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00200551;
-      rise_capacitance : 0.00201607;
-      fall_capacitance : 0.00199495;
+      capacitance : 0.00200609;
+      rise_capacitance : 0.00201659;
+      fall_capacitance : 0.00199558;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00204502;
-      rise_capacitance : 0.00203499;
-      fall_capacitance : 0.00205506;
+      capacitance : 0.0020468;
+      rise_capacitance : 0.00203523;
+      fall_capacitance : 0.00205837;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("E") {
       direction : input;
-      capacitance : 0.00206846;
-      rise_capacitance : 0.00207281;
+      capacitance : 0.00206879;
+      rise_capacitance : 0.00207347;
       fall_capacitance : 0.00206411;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -274,7 +274,7 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
     pin ("Y") {
       direction : output;
       function : "!(E|(A&B)|(C&D))";
-      max_capacitance : 0.048902;
+      max_capacitance : 0.0488834;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -310,16 +310,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.136607, 0.15424, 0.193767, 0.282238, 0.481092, 0.927648, 1.93415, 4.20638", \
-            "0.136629, 0.154238, 0.193677, 0.282266, 0.480974, 0.927478, 1.9344, 4.20634", \
-            "0.136645, 0.154237, 0.193684, 0.282329, 0.48109, 0.927491, 1.93415, 4.20704", \
-            "0.136629, 0.154258, 0.193732, 0.282269, 0.481038, 0.927469, 1.93424, 4.20485", \
-            "0.136668, 0.154252, 0.19372, 0.282329, 0.481091, 0.927336, 1.93415, 4.20639", \
-            "0.136672, 0.154266, 0.193807, 0.282256, 0.480958, 0.927518, 1.93412, 4.20637", \
-            "0.138535, 0.155668, 0.194492, 0.28242, 0.480994, 0.927271, 1.9345, 4.20592", \
-            "0.151625, 0.167917, 0.204857, 0.289241, 0.482742, 0.927657, 1.93454, 4.2064", \
-            "0.179591, 0.196983, 0.235023, 0.317722, 0.501588, 0.931774, 1.93462, 4.20553", \
-            "0.231788, 0.250283, 0.290816, 0.377617, 0.562117, 0.968858, 1.94012, 4.20548" \
+            "0.136647, 0.154253, 0.193784, 0.282241, 0.481093, 0.927648, 1.93456, 4.20658", \
+            "0.136651, 0.154238, 0.19377, 0.282317, 0.481086, 0.927636, 1.93455, 4.20683", \
+            "0.136666, 0.154257, 0.193788, 0.282329, 0.48109, 0.92766, 1.93449, 4.20704", \
+            "0.136675, 0.154273, 0.193771, 0.282329, 0.481078, 0.927469, 1.93453, 4.20621", \
+            "0.136716, 0.154302, 0.193758, 0.282329, 0.481091, 0.927496, 1.93435, 4.20704", \
+            "0.136979, 0.154449, 0.193832, 0.282324, 0.48109, 0.927518, 1.93434, 4.20637", \
+            "0.141036, 0.157874, 0.196045, 0.282819, 0.481086, 0.927588, 1.93454, 4.20703", \
+            "0.157573, 0.17367, 0.20964, 0.292501, 0.484125, 0.927662, 1.93454, 4.20655", \
+            "0.189762, 0.206591, 0.243939, 0.325075, 0.50604, 0.933591, 1.93463, 4.20638", \
+            "0.248289, 0.266193, 0.305299, 0.3897, 0.570783, 0.973457, 1.94101, 4.20656" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -330,16 +330,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0435942, 0.0488325, 0.0599137, 0.0827841, 0.129869, 0.228931, 0.444747, 0.925525", \
-            "0.0464649, 0.051691, 0.0627578, 0.0856087, 0.132678, 0.231734, 0.447549, 0.928328", \
-            "0.0511263, 0.0563185, 0.0673417, 0.0901556, 0.137195, 0.236243, 0.45206, 0.932835", \
-            "0.0590171, 0.0640637, 0.074921, 0.0976086, 0.144601, 0.243642, 0.459465, 0.940256", \
-            "0.0729985, 0.0779269, 0.0882624, 0.110476, 0.157294, 0.256352, 0.472211, 0.953018", \
-            "0.0939216, 0.0993239, 0.110589, 0.133278, 0.179489, 0.278504, 0.494454, 0.975321", \
-            "0.122789, 0.129218, 0.142421, 0.168299, 0.217977, 0.317089, 0.533275, 1.0143", \
-            "0.159389, 0.167554, 0.184275, 0.21644, 0.275391, 0.383582, 0.600761, 1.08226", \
-            "0.202399, 0.213009, 0.234823, 0.27689, 0.352664, 0.483219, 0.717409, 1.20043", \
-            "0.247994, 0.261969, 0.29083, 0.346805, 0.447646, 0.617446, 0.898448, 1.40471" \
+            "0.0435946, 0.0488326, 0.0599137, 0.0827841, 0.129869, 0.228931, 0.444749, 0.925525", \
+            "0.0464649, 0.051691, 0.0627588, 0.0856087, 0.132678, 0.231734, 0.447549, 0.928328", \
+            "0.0511263, 0.0563185, 0.0673427, 0.0901571, 0.137195, 0.236244, 0.452061, 0.932839", \
+            "0.0590173, 0.0640637, 0.074921, 0.0976086, 0.144601, 0.243642, 0.459465, 0.940257", \
+            "0.0729988, 0.0779277, 0.0882649, 0.110479, 0.157297, 0.256353, 0.472211, 0.953023", \
+            "0.0939249, 0.0993268, 0.110593, 0.133278, 0.179491, 0.278511, 0.494456, 0.975321", \
+            "0.122789, 0.129218, 0.142421, 0.1683, 0.217979, 0.317092, 0.533277, 1.0143", \
+            "0.159402, 0.167555, 0.184275, 0.216453, 0.275396, 0.383582, 0.600765, 1.08226", \
+            "0.202399, 0.213009, 0.234823, 0.276901, 0.352668, 0.483219, 0.71741, 1.20043", \
+            "0.247996, 0.261973, 0.29083, 0.34681, 0.447646, 0.617447, 0.898454, 1.40474" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -350,16 +350,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0570588, 0.0621044, 0.0733525, 0.0982748, 0.153613, 0.277638, 0.558702, 1.19487", \
-            "0.056803, 0.0618539, 0.0731259, 0.0981102, 0.153507, 0.277631, 0.558628, 1.19497", \
-            "0.056357, 0.0614494, 0.0727978, 0.097866, 0.153339, 0.277589, 0.558688, 1.19476", \
-            "0.0561676, 0.0610825, 0.0722229, 0.0974663, 0.153163, 0.277461, 0.558719, 1.19499", \
-            "0.0582813, 0.0627789, 0.0732147, 0.0973735, 0.152814, 0.277449, 0.558672, 1.19451", \
-            "0.0664441, 0.0703017, 0.0792671, 0.101209, 0.153801, 0.277261, 0.558703, 1.1948", \
-            "0.0823263, 0.0863196, 0.0953398, 0.115612, 0.162812, 0.279618, 0.558653, 1.19468", \
-            "0.108219, 0.112732, 0.122778, 0.144385, 0.190835, 0.296115, 0.561636, 1.19493", \
-            "0.14821, 0.153824, 0.165999, 0.191384, 0.242303, 0.346687, 0.587275, 1.19664", \
-            "0.208193, 0.215562, 0.231249, 0.263191, 0.324332, 0.439719, 0.67143, 1.22996" \
+            "0.0571106, 0.0621506, 0.0734026, 0.0983152, 0.15364, 0.277651, 0.558702, 1.19487", \
+            "0.056803, 0.0618539, 0.0731316, 0.0981131, 0.153525, 0.277631, 0.558628, 1.19497", \
+            "0.056357, 0.0614494, 0.0727978, 0.097866, 0.153386, 0.277589, 0.558688, 1.19489", \
+            "0.0561725, 0.0610825, 0.0722229, 0.0974663, 0.153193, 0.277558, 0.558719, 1.19499", \
+            "0.0585121, 0.0629693, 0.0733312, 0.097384, 0.152814, 0.277452, 0.558687, 1.19489", \
+            "0.0670637, 0.0709052, 0.0797553, 0.101509, 0.153943, 0.277261, 0.558703, 1.1948", \
+            "0.0833518, 0.087307, 0.0962643, 0.116398, 0.163259, 0.279773, 0.558653, 1.19488", \
+            "0.109752, 0.114245, 0.124192, 0.145627, 0.191739, 0.296522, 0.561772, 1.19494", \
+            "0.150327, 0.155834, 0.167921, 0.193081, 0.243723, 0.347495, 0.587669, 1.1967", \
+            "0.210588, 0.217982, 0.233628, 0.265285, 0.326253, 0.440894, 0.672154, 1.23011" \
           );
         }
       }
@@ -395,16 +395,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.11313, 0.130534, 0.169833, 0.257922, 0.45612, 0.901909, 1.90756, 4.17838", \
-            "0.113192, 0.130592, 0.169792, 0.257903, 0.456104, 0.902101, 1.90827, 4.1794", \
-            "0.113229, 0.130644, 0.169851, 0.257911, 0.456168, 0.901781, 1.90841, 4.17871", \
-            "0.113268, 0.130651, 0.169865, 0.25787, 0.456077, 0.902141, 1.90834, 4.17925", \
-            "0.113298, 0.13071, 0.169873, 0.257951, 0.456125, 0.901867, 1.90743, 4.17989", \
-            "0.113494, 0.1308, 0.169935, 0.257934, 0.456145, 0.901877, 1.90834, 4.17922", \
-            "0.116841, 0.133592, 0.171567, 0.258262, 0.456147, 0.902144, 1.90801, 4.17813", \
-            "0.132215, 0.148524, 0.184295, 0.267036, 0.458707, 0.901931, 1.90842, 4.17947", \
-            "0.160339, 0.177644, 0.215729, 0.298273, 0.479767, 0.907245, 1.90813, 4.17934", \
-            "0.213359, 0.231982, 0.27249, 0.359164, 0.543188, 0.946951, 1.91465, 4.17839" \
+            "0.113219, 0.130634, 0.169848, 0.257934, 0.456171, 0.902154, 1.90835, 4.1793", \
+            "0.113246, 0.130618, 0.169848, 0.257905, 0.456104, 0.902101, 1.90827, 4.17985", \
+            "0.113267, 0.130644, 0.169851, 0.257947, 0.45619, 0.902152, 1.90841, 4.17988", \
+            "0.113312, 0.1307, 0.16987, 0.257917, 0.456151, 0.90216, 1.90844, 4.17933", \
+            "0.113435, 0.130789, 0.169918, 0.257951, 0.456125, 0.902161, 1.90833, 4.17993", \
+            "0.11411, 0.131279, 0.170142, 0.258004, 0.45617, 0.901927, 1.90839, 4.17961", \
+            "0.120462, 0.136725, 0.17393, 0.259135, 0.456181, 0.902144, 1.90832, 4.18001", \
+            "0.139346, 0.155373, 0.190515, 0.27102, 0.460351, 0.902131, 1.90842, 4.17951", \
+            "0.172918, 0.189449, 0.226081, 0.306622, 0.484729, 0.909234, 1.90835, 4.17951", \
+            "0.233217, 0.250763, 0.289429, 0.372849, 0.552595, 0.951774, 1.91558, 4.18001" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -435,16 +435,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0577237, 0.0627115, 0.0738543, 0.0986138, 0.153786, 0.277686, 0.558702, 1.19458", \
-            "0.0571752, 0.0622333, 0.0734759, 0.0983682, 0.153606, 0.277663, 0.558683, 1.19486", \
-            "0.0559934, 0.0612732, 0.0728061, 0.0979391, 0.153409, 0.277594, 0.558642, 1.19488", \
-            "0.0560346, 0.0607636, 0.0717243, 0.0971749, 0.15316, 0.277492, 0.558697, 1.19451", \
-            "0.0605439, 0.0645488, 0.0740914, 0.0971247, 0.15248, 0.27741, 0.558661, 1.19494", \
-            "0.0741777, 0.077606, 0.0853922, 0.104867, 0.154352, 0.277069, 0.55858, 1.19454", \
-            "0.0964772, 0.100739, 0.109917, 0.12902, 0.170772, 0.280834, 0.558631, 1.19493", \
-            "0.129707, 0.135104, 0.146692, 0.170072, 0.215239, 0.309541, 0.562641, 1.19494", \
+            "0.0577249, 0.0627115, 0.0738543, 0.0986138, 0.153786, 0.277686, 0.558702, 1.19486", \
+            "0.0571798, 0.0622333, 0.0734759, 0.0983682, 0.153606, 0.277663, 0.558683, 1.19486", \
+            "0.0559936, 0.0612732, 0.0728061, 0.0979391, 0.153409, 0.277594, 0.558642, 1.19488", \
+            "0.0560346, 0.0607636, 0.0717243, 0.0971749, 0.15316, 0.277492, 0.558697, 1.1949", \
+            "0.0605487, 0.0645488, 0.0740914, 0.0971247, 0.15248, 0.27741, 0.558661, 1.19495", \
+            "0.0741777, 0.077606, 0.0853922, 0.104867, 0.154402, 0.277069, 0.55858, 1.1949", \
+            "0.0964772, 0.100739, 0.109917, 0.12902, 0.170772, 0.280834, 0.558631, 1.19496", \
+            "0.12973, 0.135104, 0.146692, 0.170072, 0.215239, 0.309541, 0.562641, 1.19494", \
             "0.177863, 0.184983, 0.200204, 0.230281, 0.286631, 0.388204, 0.605575, 1.19631", \
-            "0.24685, 0.256535, 0.276939, 0.316972, 0.39027, 0.517498, 0.736654, 1.24995" \
+            "0.246877, 0.256535, 0.276939, 0.316972, 0.39027, 0.517498, 0.736654, 1.24997" \
           );
         }
       }
@@ -460,16 +460,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.171767, 0.184766, 0.213813, 0.278626, 0.423674, 0.749191, 1.48299, 3.13901", \
-            "0.173981, 0.187018, 0.216135, 0.281038, 0.426196, 0.751775, 1.48564, 3.1417", \
-            "0.178347, 0.191414, 0.220622, 0.285655, 0.430963, 0.756686, 1.4906, 3.14672", \
-            "0.186542, 0.199639, 0.2289, 0.294062, 0.439561, 0.765487, 1.49952, 3.15574", \
-            "0.200953, 0.214046, 0.243312, 0.308539, 0.454209, 0.780369, 1.51464, 3.17097", \
-            "0.22516, 0.238219, 0.267437, 0.332635, 0.478352, 0.804722, 1.53924, 3.19577", \
-            "0.266187, 0.279298, 0.308553, 0.37368, 0.519362, 0.845827, 1.58063, 3.23753", \
-            "0.328858, 0.343947, 0.376551, 0.444665, 0.590574, 0.917144, 1.65224, 3.30933", \
-            "0.415001, 0.433605, 0.47316, 0.553868, 0.7137, 1.04162, 1.77711, 3.43465", \
-            "0.525968, 0.550498, 0.602107, 0.70484, 0.898369, 1.25797, 1.99521, 3.65363" \
+            "0.17189, 0.184886, 0.213936, 0.278749, 0.4238, 0.7493, 1.48308, 3.13918", \
+            "0.174105, 0.187136, 0.216265, 0.281162, 0.426317, 0.751901, 1.48576, 3.1419", \
+            "0.178472, 0.191537, 0.220746, 0.285786, 0.431085, 0.756806, 1.49073, 3.14697", \
+            "0.186673, 0.19976, 0.229034, 0.294183, 0.439692, 0.765608, 1.49965, 3.15587", \
+            "0.201074, 0.214166, 0.243444, 0.30867, 0.454348, 0.78051, 1.51476, 3.17099", \
+            "0.2253, 0.23837, 0.267577, 0.33277, 0.478494, 0.804883, 1.53939, 3.19583", \
+            "0.266333, 0.279442, 0.308684, 0.373823, 0.519494, 0.845976, 1.58076, 3.23767", \
+            "0.329045, 0.344128, 0.376715, 0.444806, 0.590706, 0.917281, 1.65239, 3.30948", \
+            "0.415181, 0.433809, 0.473342, 0.554011, 0.713842, 1.04174, 1.77724, 3.43471", \
+            "0.526142, 0.550673, 0.602299, 0.705006, 0.898513, 1.25812, 1.99534, 3.65376" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -480,16 +480,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.136609, 0.15417, 0.193768, 0.282195, 0.481066, 0.927459, 1.93405, 4.20569", \
-            "0.136608, 0.154191, 0.193697, 0.282317, 0.481087, 0.927257, 1.93385, 4.20502", \
-            "0.136619, 0.154239, 0.193777, 0.282268, 0.481093, 0.927216, 1.93455, 4.20612", \
-            "0.136592, 0.154167, 0.193761, 0.282322, 0.480974, 0.927407, 1.93457, 4.206", \
-            "0.136643, 0.154181, 0.193759, 0.282326, 0.480874, 0.927183, 1.93446, 4.20565", \
-            "0.136885, 0.154443, 0.193786, 0.282228, 0.480843, 0.927479, 1.93457, 4.20635", \
-            "0.143021, 0.159648, 0.197271, 0.283062, 0.481102, 0.927646, 1.93418, 4.20688", \
-            "0.166049, 0.181761, 0.216286, 0.296476, 0.485196, 0.927245, 1.93399, 4.20623", \
-            "0.20951, 0.226455, 0.2637, 0.342102, 0.514441, 0.934426, 1.93456, 4.20546", \
-            "0.281494, 0.301487, 0.343595, 0.42945, 0.602812, 0.985059, 1.94002, 4.20634" \
+            "0.136615, 0.154225, 0.193769, 0.282325, 0.481093, 0.927459, 1.93448, 4.2065", \
+            "0.136617, 0.154224, 0.193734, 0.282317, 0.481087, 0.927582, 1.93447, 4.20685", \
+            "0.136619, 0.154239, 0.193781, 0.282268, 0.481093, 0.927216, 1.93455, 4.20663", \
+            "0.136627, 0.15419, 0.193768, 0.282328, 0.481094, 0.927619, 1.93457, 4.20637", \
+            "0.136675, 0.154252, 0.193785, 0.282326, 0.48104, 0.927648, 1.93456, 4.2058", \
+            "0.137258, 0.154691, 0.1939, 0.282284, 0.481086, 0.927653, 1.93457, 4.20644", \
+            "0.145192, 0.161563, 0.19877, 0.283852, 0.481113, 0.927646, 1.93458, 4.20688", \
+            "0.170414, 0.186061, 0.219838, 0.298804, 0.48614, 0.927586, 1.93456, 4.20625", \
+            "0.215739, 0.232699, 0.269203, 0.346762, 0.517047, 0.934681, 1.93464, 4.20657", \
+            "0.287729, 0.307536, 0.349123, 0.434768, 0.607372, 0.987123, 1.94018, 4.20634" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -520,16 +520,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0449882, 0.049566, 0.0600513, 0.0840401, 0.138882, 0.263387, 0.545145, 1.18148", \
-            "0.0449652, 0.0495466, 0.0600406, 0.0840327, 0.138879, 0.263306, 0.54513, 1.18125", \
-            "0.0448469, 0.0494627, 0.0599981, 0.0840206, 0.138867, 0.263368, 0.54513, 1.18143", \
-            "0.0448976, 0.0494199, 0.0598454, 0.0839509, 0.138871, 0.263388, 0.545175, 1.18134", \
-            "0.0473742, 0.0515929, 0.0614225, 0.0845356, 0.138838, 0.263305, 0.545148, 1.18168", \
-            "0.0558675, 0.0597691, 0.0686027, 0.0895437, 0.140856, 0.263282, 0.54516, 1.18135", \
-            "0.0716621, 0.0757914, 0.0850268, 0.105432, 0.151597, 0.266885, 0.545155, 1.18131", \
-            "0.0975105, 0.102389, 0.112854, 0.134908, 0.18149, 0.285335, 0.548967, 1.18173", \
-            "0.137372, 0.143427, 0.156242, 0.182577, 0.234153, 0.33828, 0.576269, 1.18372", \
-            "0.197421, 0.205098, 0.22162, 0.254584, 0.316975, 0.432648, 0.663111, 1.21861" \
+            "0.0449925, 0.0495718, 0.0600606, 0.0840445, 0.138882, 0.263387, 0.545145, 1.18148", \
+            "0.0449652, 0.0495466, 0.0600406, 0.0840345, 0.138879, 0.263313, 0.54513, 1.1814", \
+            "0.0448469, 0.0494627, 0.0599981, 0.0840206, 0.138875, 0.263368, 0.545154, 1.18144", \
+            "0.0449756, 0.0494736, 0.0598566, 0.0839509, 0.138874, 0.263388, 0.545175, 1.1817", \
+            "0.0477932, 0.0519553, 0.0616874, 0.0846731, 0.138838, 0.263375, 0.545148, 1.18174", \
+            "0.0567774, 0.0606395, 0.0693251, 0.0900399, 0.141036, 0.263379, 0.54516, 1.18135", \
+            "0.0731513, 0.0771928, 0.0863013, 0.10637, 0.152172, 0.267053, 0.545169, 1.18162", \
+            "0.0996948, 0.104388, 0.11468, 0.136498, 0.182471, 0.285827, 0.54909, 1.18173", \
+            "0.140104, 0.146051, 0.158716, 0.184572, 0.235647, 0.339222, 0.576838, 1.18372", \
+            "0.20057, 0.208213, 0.224426, 0.257098, 0.319098, 0.434049, 0.663693, 1.21876" \
           );
         }
       }
@@ -545,16 +545,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.142007, 0.155201, 0.18454, 0.249618, 0.394778, 0.720222, 1.4539, 3.10984", \
-            "0.14395, 0.15722, 0.186716, 0.252046, 0.397492, 0.723177, 1.457, 3.113", \
-            "0.147645, 0.160982, 0.190623, 0.25624, 0.402083, 0.72814, 1.4622, 3.11829", \
-            "0.154981, 0.168321, 0.198016, 0.26385, 0.410131, 0.736662, 1.47107, 3.12741", \
-            "0.168635, 0.181898, 0.211498, 0.277315, 0.423879, 0.750961, 1.48588, 3.14268", \
-            "0.192342, 0.205501, 0.234897, 0.300443, 0.446932, 0.774412, 1.50996, 3.16707", \
-            "0.231983, 0.245799, 0.275456, 0.340803, 0.48692, 0.814413, 1.55051, 3.20826", \
-            "0.287794, 0.304203, 0.339018, 0.41065, 0.55738, 0.88463, 1.62101, 3.27943", \
-            "0.362032, 0.383123, 0.426846, 0.513059, 0.678468, 1.00822, 1.74468, 3.40374", \
-            "0.454739, 0.482869, 0.540862, 0.652847, 0.856192, 1.22327, 1.96186, 3.62136" \
+            "0.142131, 0.155328, 0.184665, 0.249742, 0.394899, 0.720364, 1.45401, 3.10996", \
+            "0.144072, 0.157347, 0.18684, 0.25217, 0.397618, 0.723302, 1.45712, 3.11314", \
+            "0.147768, 0.161102, 0.190745, 0.256363, 0.402208, 0.72825, 1.46233, 3.11842", \
+            "0.155106, 0.168449, 0.198139, 0.263973, 0.410255, 0.736788, 1.47123, 3.12745", \
+            "0.168765, 0.182029, 0.211628, 0.277442, 0.424005, 0.751105, 1.48602, 3.14268", \
+            "0.192484, 0.20564, 0.235031, 0.300582, 0.447073, 0.77455, 1.51012, 3.16723", \
+            "0.232143, 0.245952, 0.275603, 0.340946, 0.487062, 0.814557, 1.55067, 3.20849", \
+            "0.287979, 0.304377, 0.339192, 0.410803, 0.557513, 0.884752, 1.62115, 3.27956", \
+            "0.362262, 0.383317, 0.427043, 0.513232, 0.678635, 1.00836, 1.74479, 3.40388", \
+            "0.454961, 0.483075, 0.541059, 0.653009, 0.856338, 1.22341, 1.96197, 3.6215" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -565,16 +565,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.113142, 0.13058, 0.169828, 0.25785, 0.456063, 0.902147, 1.90785, 4.1799", \
-            "0.11318, 0.1306, 0.169837, 0.257938, 0.456007, 0.902148, 1.90819, 4.17866", \
-            "0.113185, 0.13062, 0.169802, 0.257913, 0.456172, 0.901851, 1.90826, 4.17928", \
-            "0.113218, 0.130633, 0.169844, 0.257951, 0.456086, 0.902168, 1.90766, 4.17984", \
-            "0.113244, 0.130637, 0.169861, 0.257948, 0.45603, 0.902148, 1.90834, 4.17951", \
-            "0.114035, 0.131202, 0.170079, 0.257952, 0.456117, 0.902149, 1.90767, 4.17917", \
-            "0.123181, 0.139195, 0.175848, 0.259969, 0.456191, 0.902011, 1.90821, 4.17975", \
-            "0.148687, 0.164876, 0.199184, 0.276437, 0.461978, 0.901844, 1.90844, 4.17923", \
-            "0.192697, 0.210109, 0.247544, 0.326181, 0.494868, 0.910353, 1.90844, 4.17871", \
-            "0.263528, 0.284018, 0.327175, 0.41402, 0.588058, 0.964995, 1.91485, 4.17928" \
+            "0.113146, 0.130591, 0.169828, 0.25785, 0.456161, 0.902171, 1.90837, 4.17999", \
+            "0.11318, 0.130607, 0.169837, 0.257938, 0.456148, 0.902148, 1.90835, 4.17994", \
+            "0.113198, 0.13062, 0.169822, 0.257936, 0.456173, 0.9021, 1.90841, 4.18", \
+            "0.113218, 0.130633, 0.169844, 0.257951, 0.456129, 0.902168, 1.90838, 4.18", \
+            "0.113333, 0.130712, 0.169861, 0.257948, 0.456158, 0.90217, 1.90835, 4.17961", \
+            "0.115196, 0.131889, 0.170393, 0.257999, 0.456177, 0.902149, 1.90833, 4.17952", \
+            "0.126484, 0.142006, 0.177864, 0.261156, 0.456191, 0.902135, 1.90847, 4.18024", \
+            "0.154162, 0.16992, 0.203917, 0.279389, 0.463228, 0.902157, 1.90844, 4.17971", \
+            "0.20031, 0.217453, 0.2542, 0.331291, 0.497715, 0.911322, 1.9085, 4.18019", \
+            "0.270575, 0.29103, 0.333752, 0.420096, 0.591903, 0.967081, 1.91528, 4.18" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -586,15 +586,15 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
           );
           values ( \
             "0.0354624, 0.0396696, 0.0487932, 0.0684499, 0.111279, 0.206071, 0.418614, 0.897398", \
-            "0.0380903, 0.0423068, 0.0514449, 0.0711179, 0.113963, 0.208768, 0.421321, 0.900105", \
-            "0.0427331, 0.0469548, 0.0561136, 0.0758203, 0.118703, 0.213535, 0.4261, 0.904881", \
-            "0.0510531, 0.0552016, 0.0643209, 0.0840562, 0.126996, 0.221871, 0.434464, 0.913265", \
-            "0.06535, 0.0698887, 0.0790558, 0.0985511, 0.14151, 0.236433, 0.449061, 0.927881", \
-            "0.0833432, 0.0892781, 0.101298, 0.124017, 0.167035, 0.261931, 0.47455, 0.95338", \
+            "0.0380915, 0.0423068, 0.0514449, 0.0711179, 0.113963, 0.208768, 0.421321, 0.900105", \
+            "0.0427334, 0.0469548, 0.0561136, 0.0758203, 0.118703, 0.213535, 0.4261, 0.904882", \
+            "0.0510533, 0.0552016, 0.0643209, 0.0840562, 0.126996, 0.221871, 0.434464, 0.913265", \
+            "0.0653506, 0.0698887, 0.0790558, 0.0985511, 0.14151, 0.236433, 0.449061, 0.927882", \
+            "0.0833432, 0.0892781, 0.101298, 0.124017, 0.167037, 0.261931, 0.47455, 0.95338", \
             "0.104576, 0.112407, 0.128301, 0.15833, 0.211112, 0.306722, 0.519165, 0.997907", \
             "0.128266, 0.138594, 0.159639, 0.199544, 0.269585, 0.385035, 0.597519, 1.07585", \
             "0.152075, 0.165673, 0.193488, 0.2465, 0.339836, 0.492966, 0.735413, 1.21251", \
-            "0.17054, 0.188458, 0.22516, 0.295385, 0.419613, 0.623805, 0.944159, 1.45272" \
+            "0.170548, 0.188458, 0.22516, 0.295385, 0.419613, 0.623805, 0.944159, 1.45272" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -605,16 +605,16 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0451747, 0.0497162, 0.0601511, 0.0840795, 0.138887, 0.263379, 0.54496, 1.18128", \
-            "0.0450563, 0.0496293, 0.0601019, 0.0840514, 0.138863, 0.263378, 0.545132, 1.18134", \
-            "0.0446459, 0.0493605, 0.0599784, 0.084015, 0.13888, 0.263304, 0.545127, 1.18151", \
-            "0.0450865, 0.0494575, 0.0597132, 0.0838979, 0.138828, 0.263311, 0.545154, 1.18143", \
+            "0.0451747, 0.0497162, 0.0601511, 0.0840795, 0.138887, 0.263379, 0.54496, 1.18139", \
+            "0.0450563, 0.0496293, 0.0601019, 0.0840514, 0.138863, 0.263378, 0.545132, 1.18168", \
+            "0.0446465, 0.0493605, 0.0599784, 0.084015, 0.13888, 0.263304, 0.545127, 1.18168", \
+            "0.0450865, 0.0494575, 0.0597132, 0.0838979, 0.138828, 0.263311, 0.545154, 1.18148", \
             "0.0506211, 0.0543441, 0.0632238, 0.0850675, 0.1388, 0.26338, 0.545115, 1.18135", \
-            "0.0645179, 0.0682873, 0.0763205, 0.0947385, 0.14236, 0.26337, 0.545176, 1.18134", \
-            "0.0862199, 0.0907961, 0.100535, 0.120354, 0.161386, 0.268834, 0.54516, 1.18158", \
-            "0.118619, 0.124497, 0.136757, 0.161227, 0.207643, 0.300509, 0.550491, 1.18153", \
+            "0.0645179, 0.0682873, 0.0763205, 0.0947385, 0.142393, 0.26337, 0.545176, 1.18167", \
+            "0.0862584, 0.0907961, 0.100535, 0.120354, 0.161386, 0.268834, 0.54516, 1.18158", \
+            "0.118619, 0.124497, 0.136757, 0.161227, 0.207643, 0.300509, 0.550491, 1.18169", \
             "0.165652, 0.173324, 0.189384, 0.220938, 0.278832, 0.381465, 0.596481, 1.18352", \
-            "0.233276, 0.243739, 0.265212, 0.30714, 0.382444, 0.511138, 0.730487, 1.24022" \
+            "0.233368, 0.243739, 0.265212, 0.30714, 0.382444, 0.511138, 0.730487, 1.24028" \
           );
         }
       }

@@ -233,40 +233,40 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00210047;
-      rise_capacitance : 0.00211181;
-      fall_capacitance : 0.00208912;
+      capacitance : 0.00210152;
+      rise_capacitance : 0.00211278;
+      fall_capacitance : 0.00209027;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00214082;
-      rise_capacitance : 0.00213023;
-      fall_capacitance : 0.00215141;
+      capacitance : 0.00214263;
+      rise_capacitance : 0.00213159;
+      fall_capacitance : 0.00215367;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00210037;
-      rise_capacitance : 0.00211666;
-      fall_capacitance : 0.00208408;
+      capacitance : 0.00210366;
+      rise_capacitance : 0.00211752;
+      fall_capacitance : 0.00208981;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00214149;
-      rise_capacitance : 0.00213536;
-      fall_capacitance : 0.00214763;
+      capacitance : 0.00214354;
+      rise_capacitance : 0.00213622;
+      fall_capacitance : 0.00215086;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("E") {
       direction : input;
-      capacitance : 0.00215801;
-      rise_capacitance : 0.00216299;
+      capacitance : 0.00215848;
+      rise_capacitance : 0.00216394;
       fall_capacitance : 0.00215302;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -310,16 +310,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.111121, 0.124983, 0.156279, 0.226244, 0.383703, 0.737976, 1.53587, 3.3379", \
-            "0.111076, 0.124997, 0.156224, 0.226288, 0.383858, 0.737998, 1.53647, 3.33832", \
-            "0.11114, 0.124978, 0.156288, 0.226281, 0.383771, 0.738033, 1.5364, 3.33867", \
-            "0.111162, 0.125004, 0.156295, 0.22634, 0.383781, 0.738031, 1.53664, 3.33771", \
-            "0.111236, 0.125105, 0.15624, 0.226339, 0.383728, 0.737991, 1.53667, 3.33815", \
-            "0.112416, 0.125984, 0.156842, 0.226495, 0.383877, 0.738028, 1.53654, 3.3391", \
-            "0.122467, 0.135102, 0.164253, 0.231015, 0.38445, 0.738026, 1.53565, 3.3385", \
-            "0.146369, 0.159392, 0.188349, 0.251522, 0.397162, 0.740033, 1.53657, 3.33819", \
-            "0.187954, 0.201649, 0.232031, 0.29779, 0.439588, 0.763542, 1.5385, 3.33772", \
-            "0.252292, 0.267264, 0.300288, 0.371169, 0.520443, 0.837238, 1.57329, 3.33925" \
+            "0.111148, 0.125031, 0.156287, 0.226382, 0.383811, 0.738008, 1.53641, 3.33909", \
+            "0.111153, 0.125021, 0.156292, 0.226392, 0.383858, 0.738002, 1.53649, 3.33916", \
+            "0.11116, 0.12505, 0.156291, 0.226393, 0.383771, 0.738041, 1.53669, 3.33867", \
+            "0.111167, 0.125015, 0.156303, 0.226393, 0.38382, 0.738031, 1.5367, 3.33907", \
+            "0.111355, 0.125141, 0.156366, 0.226398, 0.383773, 0.73804, 1.53667, 3.33896", \
+            "0.113427, 0.126772, 0.157178, 0.226604, 0.383883, 0.738028, 1.53664, 3.33917", \
+            "0.124812, 0.137293, 0.165955, 0.232074, 0.384831, 0.738026, 1.53665, 3.3391", \
+            "0.149804, 0.162669, 0.191259, 0.253852, 0.398446, 0.740452, 1.53661, 3.33906", \
+            "0.191674, 0.205287, 0.235159, 0.300477, 0.441577, 0.764446, 1.53868, 3.33914", \
+            "0.253815, 0.268863, 0.301904, 0.372552, 0.522012, 0.838411, 1.57374, 3.33926" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -330,16 +330,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0483342, 0.0535128, 0.0644751, 0.0871353, 0.133876, 0.232524, 0.447936, 0.92834", \
-            "0.0511217, 0.0562946, 0.0672488, 0.0898992, 0.136636, 0.235283, 0.4507, 0.93111", \
-            "0.0556441, 0.0608028, 0.0717434, 0.0943747, 0.1411, 0.239749, 0.455169, 0.935584", \
-            "0.0632316, 0.0683037, 0.07915, 0.101725, 0.148444, 0.247101, 0.462528, 0.942943", \
-            "0.0769975, 0.0817904, 0.09215, 0.114405, 0.161054, 0.259768, 0.475242, 0.95569", \
-            "0.0982683, 0.103512, 0.114559, 0.136973, 0.183119, 0.281882, 0.497466, 0.977984", \
-            "0.128156, 0.134299, 0.147047, 0.172379, 0.221575, 0.320431, 0.536283, 1.01695", \
-            "0.167309, 0.17499, 0.190873, 0.221928, 0.279745, 0.387126, 0.603885, 1.08496", \
-            "0.216746, 0.226522, 0.246864, 0.286717, 0.359862, 0.488201, 0.721046, 1.20338", \
-            "0.278426, 0.290981, 0.317201, 0.368838, 0.463857, 0.62766, 0.904558, 1.40881" \
+            "0.0483343, 0.0535128, 0.0644751, 0.0871353, 0.133876, 0.232525, 0.447942, 0.92834", \
+            "0.0511217, 0.0562946, 0.0672494, 0.0898992, 0.136636, 0.235283, 0.450703, 0.93111", \
+            "0.0556454, 0.0608052, 0.0717434, 0.0943769, 0.1411, 0.239749, 0.455169, 0.935584", \
+            "0.0632329, 0.0683037, 0.0791504, 0.101728, 0.148447, 0.247101, 0.462529, 0.942944", \
+            "0.0770017, 0.0817906, 0.0921517, 0.114405, 0.161055, 0.259768, 0.475244, 0.955691", \
+            "0.0982703, 0.103513, 0.114563, 0.136973, 0.183119, 0.281882, 0.497471, 0.977989", \
+            "0.128156, 0.134299, 0.14705, 0.172384, 0.221575, 0.320434, 0.536285, 1.01696", \
+            "0.167316, 0.17499, 0.190873, 0.221933, 0.279746, 0.387126, 0.603886, 1.08496", \
+            "0.216746, 0.226522, 0.246867, 0.286728, 0.359862, 0.488201, 0.721061, 1.20338", \
+            "0.278427, 0.290987, 0.317201, 0.368843, 0.463862, 0.62766, 0.904558, 1.40882" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -350,16 +350,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0616804, 0.0665894, 0.0776435, 0.102278, 0.157406, 0.281517, 0.562841, 1.19896", \
-            "0.0614215, 0.0663412, 0.0774185, 0.102134, 0.157344, 0.28146, 0.562729, 1.19905", \
-            "0.0609643, 0.0659504, 0.0771068, 0.101913, 0.15721, 0.281487, 0.562734, 1.19921", \
-            "0.0605832, 0.0654428, 0.0764999, 0.101546, 0.157119, 0.281448, 0.562727, 1.19894", \
-            "0.0622987, 0.0668189, 0.0772623, 0.101353, 0.156751, 0.281385, 0.562727, 1.19922", \
-            "0.0699948, 0.073773, 0.0828993, 0.104965, 0.157682, 0.281192, 0.562743, 1.19889", \
-            "0.0861201, 0.0900791, 0.0990006, 0.119174, 0.166527, 0.283632, 0.562802, 1.19898", \
-            "0.112867, 0.117252, 0.127, 0.148236, 0.194352, 0.30009, 0.56574, 1.19925", \
-            "0.154956, 0.160181, 0.171661, 0.195931, 0.245851, 0.349815, 0.591351, 1.20073", \
-            "0.219122, 0.225787, 0.240075, 0.269642, 0.328028, 0.441715, 0.673979, 1.23401" \
+            "0.061729, 0.0666439, 0.0776785, 0.102323, 0.157438, 0.281517, 0.562841, 1.19896", \
+            "0.0614215, 0.0663487, 0.0774433, 0.102143, 0.157353, 0.281499, 0.56283, 1.19905", \
+            "0.0609643, 0.0659504, 0.0771068, 0.101917, 0.15721, 0.281509, 0.562798, 1.19921", \
+            "0.0605832, 0.0654428, 0.0764999, 0.101546, 0.157119, 0.28147, 0.562732, 1.19915", \
+            "0.0624853, 0.0669588, 0.0773422, 0.101356, 0.156751, 0.281385, 0.562727, 1.19922", \
+            "0.070589, 0.0743448, 0.0833452, 0.105236, 0.157839, 0.281192, 0.562743, 1.19889", \
+            "0.0871038, 0.0910318, 0.099901, 0.119898, 0.16694, 0.283778, 0.562802, 1.19898", \
+            "0.114315, 0.118676, 0.128322, 0.149347, 0.195206, 0.300518, 0.565814, 1.19925", \
+            "0.156726, 0.161958, 0.173337, 0.197378, 0.247054, 0.350683, 0.591643, 1.20073", \
+            "0.220802, 0.22747, 0.241701, 0.271221, 0.329354, 0.442886, 0.67474, 1.23423" \
           );
         }
       }
@@ -395,16 +395,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0931377, 0.106887, 0.137858, 0.207648, 0.364655, 0.718328, 1.51636, 3.318", \
-            "0.0931341, 0.106904, 0.137865, 0.207551, 0.364611, 0.718172, 1.51629, 3.31742", \
-            "0.0931848, 0.106927, 0.137877, 0.207619, 0.364744, 0.718329, 1.51646, 3.31773", \
-            "0.0932159, 0.10694, 0.137895, 0.207657, 0.364709, 0.718302, 1.51626, 3.31859", \
-            "0.0934597, 0.107121, 0.137957, 0.207555, 0.364587, 0.718387, 1.51617, 3.31737", \
-            "0.0959466, 0.109035, 0.139066, 0.207942, 0.364746, 0.718365, 1.5165, 3.31767", \
-            "0.108711, 0.120777, 0.148678, 0.213867, 0.365969, 0.718346, 1.51647, 3.31761", \
-            "0.133536, 0.146293, 0.174827, 0.237296, 0.380244, 0.721007, 1.51663, 3.31708", \
-            "0.176623, 0.190046, 0.219773, 0.284747, 0.425797, 0.746002, 1.51891, 3.31747", \
-            "0.248303, 0.258578, 0.290279, 0.359296, 0.507449, 0.82297, 1.55432, 3.31726" \
+            "0.0931903, 0.106912, 0.137873, 0.207648, 0.364655, 0.718328, 1.51642, 3.31818", \
+            "0.0932119, 0.106928, 0.137883, 0.207593, 0.364611, 0.718379, 1.51654, 3.31856", \
+            "0.0932456, 0.106955, 0.137889, 0.207628, 0.364744, 0.718329, 1.51646, 3.31858", \
+            "0.0933362, 0.107015, 0.137896, 0.207657, 0.364709, 0.718395, 1.51648, 3.31859", \
+            "0.0937128, 0.107296, 0.138049, 0.207683, 0.364708, 0.718387, 1.51655, 3.31799", \
+            "0.0974218, 0.110334, 0.139816, 0.208118, 0.364746, 0.718365, 1.51657, 3.31855", \
+            "0.111841, 0.123625, 0.150866, 0.21522, 0.366518, 0.718413, 1.51655, 3.31761", \
+            "0.137793, 0.150333, 0.178266, 0.240033, 0.381504, 0.721347, 1.51663, 3.31855", \
+            "0.18107, 0.194038, 0.223463, 0.287743, 0.427802, 0.746673, 1.51898, 3.318", \
+            "0.25122, 0.261224, 0.292052, 0.361382, 0.509172, 0.824092, 1.55548, 3.31864" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -435,16 +435,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0624097, 0.0672449, 0.0781439, 0.102633, 0.15758, 0.281529, 0.562767, 1.19924", \
-            "0.061844, 0.0667606, 0.0777804, 0.102368, 0.157479, 0.281528, 0.562798, 1.19923", \
-            "0.0606031, 0.0657956, 0.0771356, 0.102004, 0.157313, 0.281489, 0.562789, 1.19902", \
-            "0.0601701, 0.0649123, 0.0758819, 0.101268, 0.157021, 0.281481, 0.56273, 1.19913", \
-            "0.0640902, 0.0681713, 0.0778387, 0.101029, 0.15643, 0.281378, 0.562667, 1.19897", \
-            "0.0774598, 0.0806994, 0.0886278, 0.108332, 0.158204, 0.281089, 0.562691, 1.19902", \
-            "0.100444, 0.104586, 0.113509, 0.13217, 0.174165, 0.284806, 0.562738, 1.19927", \
-            "0.134702, 0.13986, 0.150919, 0.173663, 0.218272, 0.313, 0.566624, 1.19927", \
-            "0.184915, 0.191549, 0.205635, 0.234291, 0.289288, 0.390474, 0.609385, 1.2008", \
-            "0.259047, 0.267773, 0.286138, 0.322839, 0.392264, 0.517437, 0.737795, 1.25331" \
+            "0.0624097, 0.0672451, 0.0781455, 0.102633, 0.15758, 0.281579, 0.562767, 1.19924", \
+            "0.061844, 0.0667606, 0.0777835, 0.102369, 0.157479, 0.28153, 0.562798, 1.19923", \
+            "0.0606031, 0.0657956, 0.0771358, 0.102006, 0.157318, 0.281491, 0.562827, 1.19909", \
+            "0.0601701, 0.0649123, 0.0758952, 0.101268, 0.157052, 0.281481, 0.56273, 1.19913", \
+            "0.0640957, 0.0681722, 0.0778471, 0.101029, 0.15644, 0.281393, 0.562701, 1.19897", \
+            "0.0774598, 0.0806994, 0.0886299, 0.108342, 0.158204, 0.281111, 0.562741, 1.19902", \
+            "0.10045, 0.104587, 0.11351, 0.13217, 0.174165, 0.284834, 0.562739, 1.19927", \
+            "0.134706, 0.139861, 0.15093, 0.173663, 0.218272, 0.313083, 0.566624, 1.19927", \
+            "0.184932, 0.191549, 0.205653, 0.234291, 0.289288, 0.390474, 0.609385, 1.2008", \
+            "0.25907, 0.267777, 0.286138, 0.322839, 0.392282, 0.517479, 0.737795, 1.25369" \
           );
         }
       }
@@ -460,16 +460,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.128352, 0.138299, 0.160515, 0.209974, 0.320466, 0.56819, 1.12635, 2.38579", \
-            "0.130182, 0.140163, 0.162425, 0.211955, 0.322524, 0.570305, 1.1285, 2.38797", \
-            "0.133705, 0.143707, 0.166037, 0.215657, 0.326342, 0.574226, 1.13249, 2.39201", \
-            "0.139815, 0.14984, 0.172206, 0.221928, 0.332758, 0.580785, 1.13915, 2.39873", \
-            "0.149966, 0.15999, 0.182378, 0.232142, 0.343091, 0.59129, 1.1498, 2.4095", \
-            "0.167056, 0.177115, 0.199522, 0.249305, 0.360341, 0.608733, 1.16744, 2.42722", \
-            "0.192111, 0.20352, 0.228137, 0.27915, 0.390289, 0.638853, 1.19787, 2.45789", \
-            "0.223056, 0.236619, 0.265536, 0.32498, 0.443326, 0.692012, 1.25113, 2.51144", \
-            "0.261195, 0.2779, 0.313274, 0.384779, 0.523253, 0.786801, 1.34557, 2.6056", \
-            "0.310268, 0.330381, 0.373231, 0.460452, 0.627899, 0.935729, 1.51352, 2.77196" \
+            "0.13043, 0.140379, 0.162594, 0.212044, 0.322524, 0.570208, 1.12827, 2.38758", \
+            "0.132223, 0.142196, 0.164461, 0.213986, 0.324543, 0.57229, 1.13039, 2.38972", \
+            "0.13572, 0.145721, 0.168045, 0.217664, 0.32834, 0.576189, 1.13436, 2.39374", \
+            "0.141892, 0.151919, 0.174282, 0.223997, 0.334813, 0.582808, 1.1411, 2.4004", \
+            "0.15211, 0.16213, 0.184507, 0.234258, 0.3452, 0.593368, 1.15183, 2.41131", \
+            "0.169204, 0.179253, 0.201642, 0.251406, 0.362418, 0.610759, 1.16939, 2.42906", \
+            "0.194331, 0.205695, 0.230226, 0.281091, 0.39223, 0.640758, 1.1997, 2.45957", \
+            "0.224848, 0.238385, 0.267254, 0.326636, 0.444871, 0.693627, 1.25275, 2.51299", \
+            "0.261847, 0.278593, 0.314014, 0.385632, 0.524225, 0.787873, 1.34681, 2.60684", \
+            "0.310314, 0.330419, 0.373293, 0.460601, 0.628196, 0.936244, 1.51425, 2.77286" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -480,16 +480,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.111102, 0.124935, 0.15627, 0.226341, 0.383685, 0.738026, 1.5367, 3.33774", \
-            "0.111105, 0.124981, 0.156267, 0.226372, 0.383745, 0.738013, 1.53598, 3.33909", \
-            "0.11105, 0.124954, 0.156262, 0.226378, 0.383866, 0.738017, 1.53672, 3.3382", \
-            "0.111095, 0.124983, 0.15627, 0.226374, 0.383875, 0.738041, 1.5367, 3.33895", \
-            "0.111299, 0.125141, 0.156372, 0.22638, 0.383768, 0.737851, 1.53625, 3.33804", \
-            "0.115477, 0.128609, 0.15846, 0.226833, 0.383701, 0.738033, 1.53647, 3.33847", \
-            "0.132037, 0.143857, 0.171307, 0.235492, 0.385799, 0.737995, 1.5367, 3.33894", \
-            "0.163373, 0.176474, 0.205136, 0.26539, 0.404142, 0.740993, 1.53658, 3.33806", \
-            "0.209025, 0.224375, 0.256818, 0.323854, 0.460281, 0.770797, 1.53708, 3.3379", \
-            "0.267673, 0.28601, 0.324975, 0.404326, 0.559584, 0.864273, 1.57783, 3.33848" \
+            "0.111106, 0.124993, 0.15627, 0.22637, 0.383852, 0.738026, 1.5367, 3.33914", \
+            "0.111105, 0.124992, 0.156269, 0.226385, 0.383811, 0.738013, 1.53653, 3.33909", \
+            "0.11111, 0.124995, 0.156268, 0.226378, 0.38388, 0.73804, 1.53672, 3.33848", \
+            "0.111132, 0.12502, 0.156275, 0.226374, 0.383875, 0.738041, 1.5367, 3.33903", \
+            "0.111443, 0.125247, 0.156394, 0.226402, 0.383768, 0.738024, 1.53662, 3.33915", \
+            "0.116134, 0.129204, 0.158849, 0.226834, 0.383853, 0.73804, 1.53647, 3.33905", \
+            "0.133212, 0.144867, 0.17212, 0.23601, 0.38613, 0.737995, 1.5367, 3.33907", \
+            "0.164443, 0.177381, 0.206143, 0.266144, 0.404324, 0.741135, 1.53659, 3.33912", \
+            "0.209442, 0.224661, 0.257061, 0.324235, 0.460608, 0.77104, 1.53801, 3.33808", \
+            "0.267673, 0.28601, 0.325003, 0.404606, 0.559697, 0.864393, 1.57794, 3.33922" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -509,7 +509,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.110688, 0.117104, 0.130326, 0.15614, 0.205227, 0.301991, 0.515064, 0.994046", \
             "0.139572, 0.147974, 0.165244, 0.198508, 0.258789, 0.367457, 0.582638, 1.06208", \
             "0.174401, 0.185539, 0.208421, 0.252343, 0.330752, 0.463991, 0.699348, 1.18044", \
-            "0.215625, 0.230347, 0.260588, 0.318731, 0.422416, 0.595186, 0.878824, 1.38569" \
+            "0.215636, 0.230347, 0.260588, 0.318731, 0.422416, 0.595186, 0.878824, 1.38569" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -520,16 +520,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0466035, 0.0511883, 0.0616953, 0.0857225, 0.140612, 0.265103, 0.546924, 1.18344", \
-            "0.0465907, 0.0511785, 0.0616865, 0.0857187, 0.140599, 0.265136, 0.546962, 1.1831", \
+            "0.0466075, 0.0511951, 0.0616995, 0.0857225, 0.140617, 0.265126, 0.546951, 1.18344", \
+            "0.0465907, 0.0511785, 0.0616865, 0.0857187, 0.140615, 0.265136, 0.547009, 1.18338", \
             "0.0465002, 0.0511159, 0.0616587, 0.0857138, 0.140625, 0.265137, 0.546993, 1.18319", \
-            "0.0465253, 0.0510616, 0.0615255, 0.0856718, 0.140626, 0.265117, 0.54693, 1.18344", \
-            "0.0489977, 0.0532335, 0.0630806, 0.0862281, 0.140607, 0.265106, 0.54697, 1.18341", \
-            "0.0575982, 0.0614922, 0.0702523, 0.091231, 0.14261, 0.265194, 0.546972, 1.18343", \
-            "0.0736696, 0.0777664, 0.0869255, 0.107189, 0.153312, 0.268648, 0.54699, 1.18324", \
-            "0.100007, 0.104693, 0.114891, 0.136692, 0.183056, 0.287121, 0.550767, 1.18346", \
-            "0.141241, 0.146833, 0.158937, 0.184169, 0.235016, 0.339333, 0.577984, 1.18554", \
-            "0.204247, 0.211302, 0.226337, 0.257232, 0.317118, 0.431746, 0.663756, 1.21998" \
+            "0.0466006, 0.0511219, 0.0615259, 0.0856718, 0.140626, 0.265134, 0.54693, 1.18344", \
+            "0.0494129, 0.0535896, 0.0633644, 0.086363, 0.140607, 0.265138, 0.54697, 1.18341", \
+            "0.0585134, 0.0623413, 0.0709906, 0.0917413, 0.142809, 0.265194, 0.546993, 1.18345", \
+            "0.0750727, 0.079104, 0.0880824, 0.10813, 0.153922, 0.268783, 0.54699, 1.18324", \
+            "0.101918, 0.106465, 0.116505, 0.138047, 0.183988, 0.287562, 0.550848, 1.18346", \
+            "0.143424, 0.148928, 0.160897, 0.185853, 0.236317, 0.340044, 0.578214, 1.18564", \
+            "0.206121, 0.213167, 0.228231, 0.258917, 0.318601, 0.432883, 0.664338, 1.21999" \
           );
         }
       }
@@ -545,16 +545,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.105872, 0.115979, 0.138407, 0.188048, 0.29859, 0.546239, 1.10422, 2.36362", \
-            "0.107496, 0.117663, 0.140214, 0.190036, 0.300805, 0.548621, 1.10674, 2.36606", \
-            "0.110523, 0.120731, 0.14339, 0.193435, 0.304494, 0.552575, 1.1109, 2.37033", \
-            "0.116007, 0.126215, 0.148909, 0.199112, 0.310497, 0.558943, 1.11753, 2.3772", \
-            "0.125559, 0.135728, 0.15836, 0.208556, 0.320142, 0.568997, 1.12795, 2.38774", \
-            "0.141798, 0.152176, 0.174893, 0.224997, 0.336576, 0.585755, 1.14517, 2.40546", \
-            "0.161928, 0.174291, 0.200556, 0.254168, 0.365804, 0.615068, 1.175, 2.43573", \
-            "0.185859, 0.201023, 0.232622, 0.295654, 0.4181, 0.667483, 1.22748, 2.48877", \
-            "0.214005, 0.232756, 0.271855, 0.34889, 0.493345, 0.761678, 1.32113, 2.5821", \
-            "0.250929, 0.273369, 0.320469, 0.414436, 0.590558, 0.906222, 1.48839, 2.74773" \
+            "0.107946, 0.118054, 0.14048, 0.190116, 0.300644, 0.548252, 1.10622, 2.36529", \
+            "0.10953, 0.119697, 0.142246, 0.192064, 0.302817, 0.550606, 1.10866, 2.36789", \
+            "0.112534, 0.122744, 0.1454, 0.195442, 0.306488, 0.554537, 1.11279, 2.37211", \
+            "0.11808, 0.128288, 0.15098, 0.201178, 0.312548, 0.560961, 1.11945, 2.37896", \
+            "0.127721, 0.137878, 0.160501, 0.210685, 0.32226, 0.571079, 1.12996, 2.38968", \
+            "0.144037, 0.154363, 0.177033, 0.227106, 0.338659, 0.587803, 1.14715, 2.40728", \
+            "0.164279, 0.176577, 0.202719, 0.256104, 0.367716, 0.616959, 1.17682, 2.4374", \
+            "0.187698, 0.20282, 0.234354, 0.29732, 0.419635, 0.66908, 1.22907, 2.49022", \
+            "0.214636, 0.233424, 0.272596, 0.34974, 0.494314, 0.762724, 1.32237, 2.58338", \
+            "0.250954, 0.273404, 0.320532, 0.414574, 0.590852, 0.906738, 1.48911, 2.74855" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -565,16 +565,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0930496, 0.106842, 0.13783, 0.207625, 0.364649, 0.718326, 1.51646, 3.31761", \
-            "0.0931088, 0.106856, 0.137845, 0.207589, 0.364739, 0.718327, 1.51641, 3.31671", \
-            "0.0930788, 0.106853, 0.137835, 0.207589, 0.364687, 0.718383, 1.51649, 3.31764", \
-            "0.0931238, 0.106898, 0.137868, 0.207633, 0.364516, 0.718357, 1.51642, 3.31763", \
-            "0.0936992, 0.107292, 0.138055, 0.207632, 0.364727, 0.718209, 1.5164, 3.31758", \
-            "0.100251, 0.112874, 0.141821, 0.208666, 0.364624, 0.718362, 1.51643, 3.31794", \
-            "0.120318, 0.132227, 0.157827, 0.219644, 0.367658, 0.718342, 1.51599, 3.31803", \
-            "0.151453, 0.164646, 0.193419, 0.253735, 0.388391, 0.722257, 1.51651, 3.31856", \
-            "0.195946, 0.211305, 0.244201, 0.311845, 0.448684, 0.754244, 1.51851, 3.31778", \
-            "0.255107, 0.273057, 0.311908, 0.391858, 0.548071, 0.851577, 1.56017, 3.31729" \
+            "0.0930698, 0.106854, 0.137833, 0.207628, 0.364667, 0.718338, 1.51648, 3.31853", \
+            "0.0931137, 0.10686, 0.137858, 0.207603, 0.364739, 0.718363, 1.51654, 3.3186", \
+            "0.0931159, 0.106859, 0.137868, 0.207605, 0.364689, 0.718383, 1.51649, 3.31852", \
+            "0.0931934, 0.106908, 0.137868, 0.207633, 0.364707, 0.718387, 1.51647, 3.31846", \
+            "0.0939405, 0.107455, 0.138169, 0.207682, 0.364727, 0.718362, 1.51645, 3.31847", \
+            "0.101179, 0.113673, 0.142438, 0.208914, 0.364771, 0.718362, 1.51643, 3.31857", \
+            "0.121683, 0.133537, 0.158935, 0.220201, 0.367928, 0.718342, 1.51635, 3.31808", \
+            "0.15255, 0.165686, 0.194278, 0.254554, 0.388917, 0.722366, 1.51652, 3.31859", \
+            "0.196331, 0.211716, 0.244522, 0.31231, 0.448935, 0.754332, 1.51855, 3.31863", \
+            "0.25511, 0.273057, 0.311908, 0.391883, 0.548177, 0.851577, 1.56026, 3.31769" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -585,16 +585,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0373618, 0.0414989, 0.0505126, 0.0700264, 0.112699, 0.207339, 0.419727, 0.898338", \
-            "0.0399358, 0.0440902, 0.0531311, 0.0726776, 0.115381, 0.210035, 0.422432, 0.901058", \
-            "0.0444716, 0.0486485, 0.0577312, 0.0773355, 0.120098, 0.214793, 0.427212, 0.905846", \
-            "0.0525869, 0.0567362, 0.0658278, 0.0854952, 0.128342, 0.223104, 0.435564, 0.914219", \
-            "0.0669501, 0.0713719, 0.0803839, 0.0999032, 0.142794, 0.237626, 0.450144, 0.928824", \
-            "0.0855669, 0.0913134, 0.103041, 0.125415, 0.168307, 0.263099, 0.475611, 0.954307", \
-            "0.108488, 0.115937, 0.131223, 0.160513, 0.212638, 0.307974, 0.520248, 0.998853", \
-            "0.136734, 0.146314, 0.16606, 0.204189, 0.272496, 0.386751, 0.598808, 1.07686", \
-            "0.171269, 0.18359, 0.209042, 0.258321, 0.347204, 0.496861, 0.737443, 1.21393", \
-            "0.214067, 0.22987, 0.262401, 0.325564, 0.440101, 0.634913, 0.949264, 1.4553" \
+            "0.0373618, 0.0414989, 0.0505126, 0.0700264, 0.112699, 0.207339, 0.419727, 0.898344", \
+            "0.039937, 0.0440907, 0.0531311, 0.0726776, 0.115381, 0.210036, 0.422433, 0.901058", \
+            "0.0444716, 0.0486485, 0.0577312, 0.0773371, 0.120098, 0.214794, 0.427213, 0.905847", \
+            "0.0525873, 0.0567362, 0.0658278, 0.0854952, 0.128342, 0.223104, 0.435565, 0.91422", \
+            "0.0669501, 0.0713734, 0.080385, 0.0999042, 0.142794, 0.237626, 0.450144, 0.928825", \
+            "0.0855669, 0.0913138, 0.103043, 0.125415, 0.168307, 0.263099, 0.475611, 0.95431", \
+            "0.108488, 0.115937, 0.131223, 0.160515, 0.212638, 0.307974, 0.520248, 0.99886", \
+            "0.136734, 0.146315, 0.166061, 0.204189, 0.272496, 0.386751, 0.598813, 1.07686", \
+            "0.171272, 0.18359, 0.209042, 0.258326, 0.347212, 0.496861, 0.737443, 1.21395", \
+            "0.214067, 0.22987, 0.262401, 0.325564, 0.440101, 0.634922, 0.949294, 1.45534" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -605,16 +605,16 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0467321, 0.0512934, 0.0617593, 0.0857481, 0.140628, 0.265139, 0.546957, 1.18337", \
-            "0.046663, 0.051246, 0.0617286, 0.0857392, 0.140629, 0.265191, 0.546967, 1.18347", \
-            "0.0463608, 0.05106, 0.0616544, 0.0857124, 0.140625, 0.265202, 0.547006, 1.18335", \
-            "0.0466859, 0.0510939, 0.0614012, 0.0856239, 0.140622, 0.265137, 0.547009, 1.1831", \
-            "0.0521399, 0.0558902, 0.0648431, 0.0867221, 0.14058, 0.265108, 0.546929, 1.18342", \
-            "0.0662099, 0.0699578, 0.0778025, 0.0963323, 0.144121, 0.265207, 0.546964, 1.18345", \
-            "0.0880096, 0.0925221, 0.102109, 0.121853, 0.162902, 0.270637, 0.546963, 1.18313", \
-            "0.120542, 0.126178, 0.138086, 0.162189, 0.208457, 0.301923, 0.552245, 1.18322", \
-            "0.168744, 0.175911, 0.190986, 0.221222, 0.27842, 0.381755, 0.597573, 1.18532", \
-            "0.240589, 0.249986, 0.269581, 0.308234, 0.380038, 0.507494, 0.729089, 1.24155" \
+            "0.0467321, 0.051294, 0.0617598, 0.0857481, 0.140628, 0.265139, 0.546959, 1.18337", \
+            "0.046666, 0.051246, 0.0617333, 0.0857392, 0.140629, 0.265199, 0.547009, 1.18347", \
+            "0.0463646, 0.05106, 0.0616549, 0.0857124, 0.140626, 0.26521, 0.547008, 1.18335", \
+            "0.0466859, 0.0510939, 0.0614012, 0.0856239, 0.140622, 0.265137, 0.547009, 1.18348", \
+            "0.0521523, 0.0558902, 0.0648431, 0.0867284, 0.14058, 0.2652, 0.547029, 1.18348", \
+            "0.0662099, 0.0699578, 0.0778025, 0.0963323, 0.14413, 0.265207, 0.546969, 1.18345", \
+            "0.0880097, 0.0925221, 0.102138, 0.121853, 0.162945, 0.270668, 0.547009, 1.18315", \
+            "0.120562, 0.126178, 0.138086, 0.162205, 0.208536, 0.301938, 0.552294, 1.18322", \
+            "0.168755, 0.175911, 0.190986, 0.221222, 0.27842, 0.381755, 0.597573, 1.18556", \
+            "0.240603, 0.249986, 0.269589, 0.308234, 0.380059, 0.507494, 0.729146, 1.24155" \
           );
         }
       }

@@ -145,8 +145,8 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00202423;
-      rise_capacitance : 0.00204608;
+      capacitance : 0.00202645;
+      rise_capacitance : 0.00205052;
       fall_capacitance : 0.00200238;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -238,16 +238,16 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0336673, 0.0396211, 0.0530584, 0.083356, 0.151745, 0.306024, 0.65458, 1.44209", \
-            "0.0336661, 0.0396267, 0.0530337, 0.0833354, 0.151777, 0.306115, 0.654753, 1.44224", \
-            "0.0336874, 0.039626, 0.0530597, 0.0833678, 0.151733, 0.306086, 0.654528, 1.4422", \
-            "0.0337963, 0.0396904, 0.0530545, 0.0833712, 0.151736, 0.306025, 0.654712, 1.44219", \
-            "0.0357153, 0.041279, 0.0540902, 0.0836023, 0.151809, 0.306114, 0.654849, 1.44196", \
-            "0.0418605, 0.0473329, 0.0594871, 0.0871614, 0.152817, 0.306027, 0.654534, 1.442", \
-            "0.0535558, 0.059223, 0.0717887, 0.0992253, 0.160396, 0.307852, 0.654628, 1.44165", \
-            "0.0741783, 0.0805806, 0.0942366, 0.1229, 0.183587, 0.320711, 0.656333, 1.4422", \
-            "0.10754, 0.115368, 0.131607, 0.163974, 0.227587, 0.361459, 0.674536, 1.44205", \
-            "0.161299, 0.17071, 0.190512, 0.22943, 0.302267, 0.442135, 0.738526, 1.46385" \
+            "0.0336852, 0.0396211, 0.0530588, 0.0833563, 0.151786, 0.306033, 0.65458, 1.44212", \
+            "0.033684, 0.0396272, 0.0530559, 0.0833496, 0.151777, 0.306115, 0.654849, 1.4423", \
+            "0.0337117, 0.039634, 0.0530624, 0.0833678, 0.151748, 0.306086, 0.654742, 1.4422", \
+            "0.0341009, 0.0398688, 0.0531365, 0.0833718, 0.151773, 0.306031, 0.654771, 1.44219", \
+            "0.0370555, 0.0423677, 0.0548537, 0.0839527, 0.151809, 0.30612, 0.654849, 1.44221", \
+            "0.0445338, 0.0497655, 0.0615421, 0.0884052, 0.153284, 0.306027, 0.654674, 1.44225", \
+            "0.0582586, 0.0635704, 0.0754924, 0.101808, 0.161741, 0.308147, 0.654734, 1.44225", \
+            "0.0814444, 0.0873401, 0.100149, 0.127462, 0.186417, 0.321977, 0.656333, 1.4422", \
+            "0.117957, 0.12499, 0.139969, 0.170521, 0.232468, 0.363841, 0.675373, 1.44205", \
+            "0.175019, 0.183413, 0.201446, 0.238231, 0.308671, 0.446185, 0.740512, 1.46411" \
           );
         }
       }
@@ -303,16 +303,16 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0437273, 0.0483673, 0.0587165, 0.081806, 0.133635, 0.250306, 0.513721, 1.10857", \
-            "0.046102, 0.050793, 0.061223, 0.0844135, 0.136332, 0.253054, 0.516498, 1.11136", \
-            "0.0504057, 0.0551411, 0.0656628, 0.0889791, 0.141023, 0.257836, 0.521335, 1.11621", \
-            "0.0579439, 0.0627059, 0.073292, 0.0967383, 0.148944, 0.265888, 0.529462, 1.1244", \
-            "0.0704012, 0.0756914, 0.0866634, 0.110245, 0.162644, 0.279784, 0.54349, 1.1385", \
-            "0.0870933, 0.0937228, 0.107253, 0.13369, 0.186568, 0.304003, 0.567934, 1.16305", \
-            "0.107106, 0.115998, 0.133885, 0.167456, 0.227894, 0.346198, 0.610543, 1.20593", \
-            "0.128702, 0.140836, 0.165104, 0.210059, 0.287666, 0.419542, 0.68475, 1.28066", \
-            "0.148678, 0.165302, 0.198421, 0.259386, 0.363207, 0.531034, 0.813685, 1.41082", \
-            "0.16218, 0.18472, 0.229546, 0.31192, 0.451779, 0.674861, 1.02437, 1.63697" \
+            "0.0439834, 0.0486228, 0.058972, 0.0820612, 0.133893, 0.250563, 0.513981, 1.10883", \
+            "0.0463535, 0.0510423, 0.0614727, 0.0846637, 0.13658, 0.253309, 0.516749, 1.11162", \
+            "0.0506588, 0.055394, 0.0659159, 0.0892335, 0.141275, 0.258087, 0.521592, 1.11648", \
+            "0.0582001, 0.0629626, 0.0735485, 0.0969972, 0.149202, 0.266146, 0.529719, 1.12466", \
+            "0.0706921, 0.0759722, 0.086919, 0.1105, 0.162894, 0.280037, 0.54374, 1.13875", \
+            "0.087458, 0.094066, 0.107557, 0.13395, 0.186814, 0.304252, 0.568176, 1.16331", \
+            "0.107585, 0.116438, 0.134266, 0.167768, 0.228136, 0.346436, 0.610775, 1.20616", \
+            "0.1293, 0.141386, 0.165584, 0.210447, 0.287965, 0.41978, 0.684982, 1.28088", \
+            "0.149376, 0.165951, 0.198991, 0.259853, 0.363567, 0.531308, 0.813903, 1.41104", \
+            "0.16283, 0.185347, 0.23012, 0.312419, 0.452193, 0.675163, 1.02461, 1.63721" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0336736, 0.0396125, 0.0530553, 0.0833583, 0.151769, 0.306027, 0.654638, 1.44209", \
-            "0.0336796, 0.0396261, 0.0530343, 0.0833379, 0.151789, 0.306048, 0.654705, 1.44187", \
-            "0.0336894, 0.0396299, 0.0530568, 0.0833307, 0.151758, 0.306021, 0.654833, 1.44191", \
-            "0.0340217, 0.0398123, 0.053106, 0.0833681, 0.151808, 0.306052, 0.654778, 1.44222", \
-            "0.0379068, 0.043046, 0.0551769, 0.0838945, 0.151798, 0.306068, 0.654836, 1.44229", \
-            "0.0480442, 0.0533105, 0.0645699, 0.0899057, 0.153247, 0.306078, 0.654601, 1.44199", \
-            "0.0644571, 0.070487, 0.0831823, 0.109199, 0.165066, 0.307793, 0.654553, 1.44229", \
-            "0.0898872, 0.0972228, 0.112547, 0.142472, 0.200332, 0.326569, 0.655368, 1.44188", \
-            "0.128388, 0.13766, 0.156654, 0.193468, 0.260605, 0.386595, 0.679566, 1.44169", \
-            "0.186745, 0.198173, 0.221818, 0.268248, 0.351426, 0.497309, 0.772418, 1.46486" \
+            "0.0336826, 0.039623, 0.0530553, 0.0833636, 0.151788, 0.306062, 0.654638, 1.44224", \
+            "0.0336836, 0.0396261, 0.0530511, 0.0833642, 0.151789, 0.30615, 0.654766, 1.44225", \
+            "0.0337184, 0.0396397, 0.0530586, 0.0833677, 0.151762, 0.306035, 0.654833, 1.44223", \
+            "0.0344842, 0.0400997, 0.053185, 0.0833731, 0.151808, 0.306088, 0.654778, 1.44222", \
+            "0.0392804, 0.0441674, 0.0559367, 0.0842071, 0.151798, 0.306077, 0.654836, 1.44229", \
+            "0.0502646, 0.0553765, 0.0663407, 0.0910683, 0.153602, 0.306144, 0.654838, 1.44224", \
+            "0.0677324, 0.0735821, 0.0859004, 0.111212, 0.166279, 0.308153, 0.654818, 1.44229", \
+            "0.0943683, 0.101345, 0.116126, 0.145372, 0.202265, 0.327571, 0.655635, 1.4423", \
+            "0.133818, 0.142614, 0.161145, 0.197054, 0.26341, 0.388006, 0.680106, 1.44232", \
+            "0.192056, 0.203179, 0.226369, 0.27188, 0.354643, 0.499493, 0.773541, 1.46514" \
           );
         }
       }

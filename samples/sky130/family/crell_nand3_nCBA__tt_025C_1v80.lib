@@ -145,8 +145,8 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00211481;
-      rise_capacitance : 0.00213596;
+      capacitance : 0.00211702;
+      rise_capacitance : 0.00214037;
       fall_capacitance : 0.00209367;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -238,16 +238,16 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0329443, 0.0388892, 0.0523317, 0.0826267, 0.151084, 0.305368, 0.653856, 1.44121", \
-            "0.0329539, 0.0388936, 0.0523201, 0.0826432, 0.151057, 0.305321, 0.654046, 1.44124", \
-            "0.0329586, 0.0388969, 0.0523272, 0.0826351, 0.15106, 0.305308, 0.653825, 1.44156", \
-            "0.0330525, 0.0389462, 0.0523464, 0.0826313, 0.151018, 0.305383, 0.654052, 1.44091", \
-            "0.0350472, 0.0406034, 0.0533892, 0.0828767, 0.151054, 0.305449, 0.653891, 1.44099", \
-            "0.0412771, 0.0467683, 0.0589297, 0.0865411, 0.152088, 0.305321, 0.65393, 1.44101", \
-            "0.0529961, 0.0586977, 0.0712558, 0.0986883, 0.15979, 0.307165, 0.653884, 1.44137", \
-            "0.0743755, 0.0805273, 0.0938852, 0.122182, 0.182875, 0.320079, 0.655482, 1.44158", \
-            "0.111773, 0.118567, 0.133143, 0.16359, 0.226186, 0.360324, 0.673978, 1.44168", \
-            "0.175849, 0.18298, 0.198836, 0.232453, 0.30028, 0.438472, 0.736709, 1.46303" \
+            "0.0329525, 0.038894, 0.0523317, 0.0826318, 0.151084, 0.305368, 0.653976, 1.44155", \
+            "0.0329539, 0.0388936, 0.0523221, 0.082646, 0.151057, 0.305438, 0.654064, 1.44124", \
+            "0.032981, 0.0389065, 0.0523338, 0.0826351, 0.151089, 0.30531, 0.653831, 1.44156", \
+            "0.0333933, 0.0391581, 0.0524032, 0.0826386, 0.151072, 0.305383, 0.654052, 1.44145", \
+            "0.0364444, 0.0417401, 0.0541535, 0.08325, 0.151054, 0.305449, 0.654002, 1.44145", \
+            "0.0439994, 0.0492341, 0.0610264, 0.0877596, 0.152587, 0.305373, 0.65393, 1.4414", \
+            "0.0576599, 0.0629767, 0.0748938, 0.101323, 0.161138, 0.307436, 0.653984, 1.44139", \
+            "0.0813596, 0.0870065, 0.0993647, 0.126387, 0.185562, 0.321155, 0.655782, 1.44158", \
+            "0.120912, 0.127022, 0.140394, 0.169306, 0.230282, 0.362403, 0.674717, 1.44168", \
+            "0.184136, 0.190784, 0.205914, 0.238548, 0.305147, 0.441786, 0.738521, 1.46303" \
           );
         }
       }
@@ -303,16 +303,16 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0436686, 0.0483481, 0.0587619, 0.0819209, 0.133812, 0.250519, 0.513958, 1.10881", \
-            "0.0459025, 0.0506393, 0.0611518, 0.0844457, 0.136456, 0.253239, 0.516722, 1.1116", \
-            "0.0500625, 0.0548408, 0.0654444, 0.0888921, 0.141067, 0.257976, 0.521527, 1.11644", \
-            "0.057487, 0.0622768, 0.0729266, 0.0964988, 0.148871, 0.265955, 0.529618, 1.12461", \
-            "0.06983, 0.0751606, 0.0861979, 0.109865, 0.162429, 0.279753, 0.543585, 1.13867", \
-            "0.0864104, 0.0931011, 0.106716, 0.133255, 0.186239, 0.303851, 0.567945, 1.16318", \
-            "0.106899, 0.115764, 0.133622, 0.167188, 0.227647, 0.34601, 0.610493, 1.206", \
-            "0.132123, 0.143824, 0.167329, 0.211326, 0.288186, 0.419687, 0.684811, 1.28075", \
-            "0.164699, 0.180005, 0.21064, 0.26778, 0.367598, 0.532899, 0.81446, 1.41122", \
-            "0.210507, 0.230024, 0.269173, 0.342396, 0.470587, 0.683735, 1.028, 1.63865" \
+            "0.0439247, 0.0486056, 0.0590164, 0.0821785, 0.134068, 0.250775, 0.514213, 1.10907", \
+            "0.046154, 0.0508897, 0.0614014, 0.0846955, 0.136706, 0.253492, 0.516972, 1.11185", \
+            "0.050315, 0.0550959, 0.065699, 0.0891457, 0.141322, 0.25823, 0.521784, 1.11671", \
+            "0.0577449, 0.0625332, 0.0731846, 0.0967574, 0.149128, 0.266214, 0.529882, 1.12486", \
+            "0.0701232, 0.0754381, 0.0864553, 0.110119, 0.16268, 0.280002, 0.543844, 1.13891", \
+            "0.0867675, 0.0934347, 0.107014, 0.133512, 0.186486, 0.304098, 0.568196, 1.16344", \
+            "0.107325, 0.116163, 0.133977, 0.167486, 0.227889, 0.346249, 0.610731, 1.20623", \
+            "0.13257, 0.14425, 0.167716, 0.211656, 0.288459, 0.419908, 0.685038, 1.28098", \
+            "0.165057, 0.18036, 0.210979, 0.268098, 0.367882, 0.533123, 0.814665, 1.41146", \
+            "0.210648, 0.230176, 0.269363, 0.342619, 0.470828, 0.683965, 1.02822, 1.63886" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -323,16 +323,16 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0329408, 0.0388929, 0.0523247, 0.0826056, 0.151033, 0.305421, 0.653932, 1.44119", \
-            "0.0329449, 0.038892, 0.0523238, 0.0826289, 0.151089, 0.305306, 0.653903, 1.44101", \
-            "0.0329553, 0.0388993, 0.0523181, 0.0826335, 0.151049, 0.305351, 0.653837, 1.44135", \
-            "0.0333174, 0.0390878, 0.0523877, 0.082646, 0.15106, 0.305307, 0.653985, 1.44128", \
-            "0.0373077, 0.042435, 0.0545065, 0.0831894, 0.151035, 0.305441, 0.653857, 1.44132", \
-            "0.0475118, 0.0528107, 0.0640613, 0.0893208, 0.152495, 0.305355, 0.653981, 1.44124", \
-            "0.0636729, 0.069719, 0.0825094, 0.108552, 0.164397, 0.307186, 0.653993, 1.44141", \
-            "0.0894663, 0.0964432, 0.111218, 0.141038, 0.19921, 0.325769, 0.654715, 1.44097", \
-            "0.131238, 0.139098, 0.155997, 0.190526, 0.257503, 0.384461, 0.678533, 1.44111", \
-            "0.196278, 0.20542, 0.225243, 0.265888, 0.344545, 0.490896, 0.769499, 1.46342" \
+            "0.0329477, 0.0388929, 0.0523247, 0.0826476, 0.151089, 0.305441, 0.653932, 1.44155", \
+            "0.0329524, 0.0388956, 0.0523243, 0.0826448, 0.151089, 0.305412, 0.65391, 1.44144", \
+            "0.0329845, 0.0389024, 0.0523362, 0.0826431, 0.151073, 0.305351, 0.654117, 1.44137", \
+            "0.0337771, 0.0393914, 0.0524571, 0.082646, 0.151064, 0.305386, 0.653985, 1.44128", \
+            "0.0387171, 0.0435946, 0.0552747, 0.0834992, 0.151052, 0.305441, 0.654098, 1.44147", \
+            "0.0496709, 0.054831, 0.0658284, 0.0903925, 0.152879, 0.305385, 0.653981, 1.44134", \
+            "0.0666465, 0.0725233, 0.0848663, 0.110483, 0.165518, 0.307377, 0.654024, 1.44141", \
+            "0.0931657, 0.0998812, 0.114199, 0.14345, 0.201014, 0.326646, 0.654811, 1.44097", \
+            "0.134691, 0.142372, 0.158966, 0.193063, 0.259414, 0.38616, 0.679129, 1.44149", \
+            "0.197728, 0.206921, 0.226964, 0.267895, 0.346436, 0.492499, 0.770393, 1.46436" \
           );
         }
       }

@@ -145,9 +145,9 @@ library ("crell_nor3_hvt_pCBA__tt_025C_1v80") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00204682;
+      capacitance : 0.00204734;
       rise_capacitance : 0.00203772;
-      fall_capacitance : 0.00205593;
+      fall_capacitance : 0.00205697;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -162,7 +162,7 @@ library ("crell_nor3_hvt_pCBA__tt_025C_1v80") {
     pin ("Y") {
       direction : output;
       function : "!(A|B|C)";
-      max_capacitance : 0.0507097;
+      max_capacitance : 0.0506936;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -198,16 +198,16 @@ library ("crell_nor3_hvt_pCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0865906, 0.103806, 0.142644, 0.230225, 0.427627, 0.873015, 1.8778, 4.14975", \
-            "0.0866073, 0.103807, 0.142574, 0.230226, 0.427652, 0.87277, 1.8783, 4.14895", \
-            "0.0866478, 0.103854, 0.142653, 0.230215, 0.427699, 0.872643, 1.8782, 4.14814", \
-            "0.0866938, 0.103883, 0.142668, 0.23023, 0.427766, 0.872652, 1.87767, 4.14969", \
-            "0.086772, 0.10394, 0.142673, 0.230227, 0.427583, 0.872817, 1.87807, 4.14824", \
-            "0.0880487, 0.104777, 0.143009, 0.230263, 0.427687, 0.872598, 1.87826, 4.14883", \
-            "0.0970073, 0.112532, 0.148679, 0.232593, 0.427724, 0.872897, 1.87778, 4.1487", \
-            "0.115059, 0.131324, 0.167544, 0.246704, 0.433748, 0.872992, 1.87813, 4.14822", \
-            "0.147653, 0.164701, 0.202352, 0.283944, 0.461263, 0.881799, 1.87824, 4.14829", \
-            "0.206897, 0.22532, 0.265341, 0.350655, 0.531306, 0.928184, 1.88777, 4.14766" \
+            "0.0866225, 0.103806, 0.142659, 0.230225, 0.427772, 0.873015, 1.87829, 4.14975", \
+            "0.0866785, 0.103854, 0.142644, 0.230226, 0.427742, 0.87277, 1.87877, 4.14992", \
+            "0.0867316, 0.103854, 0.142681, 0.230225, 0.427723, 0.872795, 1.87829, 4.14987", \
+            "0.0867575, 0.103929, 0.142668, 0.23023, 0.427774, 0.872763, 1.87841, 4.15", \
+            "0.0870718, 0.104106, 0.142763, 0.230227, 0.427764, 0.872872, 1.8783, 4.14985", \
+            "0.0900825, 0.10623, 0.14358, 0.230337, 0.427758, 0.872765, 1.87866, 4.14988", \
+            "0.10153, 0.116507, 0.151504, 0.234122, 0.427812, 0.872897, 1.87778, 4.14947", \
+            "0.12226, 0.137931, 0.173043, 0.250542, 0.435303, 0.872992, 1.87813, 4.1488", \
+            "0.159778, 0.17579, 0.211646, 0.290602, 0.465255, 0.883359, 1.87826, 4.14994", \
+            "0.223078, 0.240228, 0.278375, 0.360507, 0.537728, 0.931183, 1.88846, 4.14992" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -263,16 +263,16 @@ library ("crell_nor3_hvt_pCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0997133, 0.11287, 0.142055, 0.206787, 0.351474, 0.676501, 1.4098, 3.06575", \
-            "0.101206, 0.114401, 0.143725, 0.20874, 0.353778, 0.679026, 1.41258, 3.0686", \
-            "0.105063, 0.118217, 0.147508, 0.212691, 0.358087, 0.683751, 1.41753, 3.07364", \
-            "0.113077, 0.126101, 0.155257, 0.220362, 0.365944, 0.692025, 1.42609, 3.08239", \
-            "0.127185, 0.140134, 0.169106, 0.233962, 0.379489, 0.705814, 1.44041, 3.09699", \
-            "0.150689, 0.163812, 0.192746, 0.257369, 0.402593, 0.728995, 1.46387, 3.12103", \
-            "0.183833, 0.199438, 0.232308, 0.298057, 0.443082, 0.76923, 1.50435, 3.16172", \
-            "0.228558, 0.248067, 0.287538, 0.364582, 0.513969, 0.840116, 1.57524, 3.23313", \
-            "0.283839, 0.310041, 0.361986, 0.458194, 0.632283, 0.964323, 1.69975, 3.35759", \
-            "0.356149, 0.390366, 0.458592, 0.58456, 0.801956, 1.17889, 1.91789, 3.57623" \
+            "0.0997832, 0.112934, 0.142128, 0.20685, 0.351534, 0.676541, 1.40997, 3.06585", \
+            "0.101289, 0.11448, 0.143798, 0.208824, 0.353853, 0.679128, 1.41265, 3.06865", \
+            "0.105155, 0.118292, 0.14758, 0.212774, 0.358143, 0.683784, 1.41761, 3.07366", \
+            "0.113152, 0.126177, 0.155312, 0.220433, 0.366014, 0.692096, 1.42619, 3.08245", \
+            "0.127276, 0.140215, 0.169176, 0.234039, 0.37956, 0.705936, 1.4405, 3.09716", \
+            "0.150779, 0.163896, 0.192841, 0.257447, 0.402681, 0.729072, 1.46401, 3.12103", \
+            "0.183941, 0.199537, 0.232387, 0.298144, 0.443161, 0.769335, 1.50444, 3.16176", \
+            "0.228682, 0.24818, 0.287635, 0.364672, 0.514066, 0.840183, 1.57531, 3.23316", \
+            "0.283991, 0.310177, 0.362104, 0.458291, 0.632348, 0.964423, 1.69975, 3.35772", \
+            "0.356247, 0.390458, 0.458683, 0.584644, 0.80203, 1.17892, 1.91795, 3.5764" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -283,16 +283,16 @@ library ("crell_nor3_hvt_pCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0866104, 0.103806, 0.142647, 0.230215, 0.427768, 0.872971, 1.87767, 4.14843", \
-            "0.0866248, 0.103783, 0.142641, 0.230156, 0.427712, 0.872857, 1.8783, 4.14763", \
-            "0.0866756, 0.103849, 0.142637, 0.230145, 0.427739, 0.872999, 1.87818, 4.14996", \
-            "0.0866893, 0.103842, 0.142656, 0.23023, 0.427695, 0.872838, 1.87787, 4.14812", \
-            "0.0869579, 0.104003, 0.142736, 0.230233, 0.427682, 0.872811, 1.87846, 4.14929", \
-            "0.0914514, 0.107426, 0.14419, 0.230375, 0.427749, 0.873037, 1.878, 4.14846", \
-            "0.106924, 0.121185, 0.154996, 0.235738, 0.427777, 0.872824, 1.87859, 4.14888", \
-            "0.133506, 0.14972, 0.184714, 0.258061, 0.437398, 0.872804, 1.87791, 4.1496", \
-            "0.179055, 0.197015, 0.234964, 0.312768, 0.476661, 0.884337, 1.87866, 4.1479", \
-            "0.24651, 0.267688, 0.312504, 0.400941, 0.574128, 0.944694, 1.88601, 4.14848" \
+            "0.0866104, 0.103806, 0.142652, 0.230215, 0.427768, 0.873031, 1.87817, 4.14973", \
+            "0.086639, 0.103819, 0.142661, 0.230224, 0.427755, 0.872857, 1.8783, 4.14987", \
+            "0.0866756, 0.103849, 0.142637, 0.230229, 0.427769, 0.873008, 1.87867, 4.14999", \
+            "0.086699, 0.103885, 0.142675, 0.23023, 0.427695, 0.872838, 1.87876, 4.14874", \
+            "0.0873195, 0.104263, 0.142821, 0.23024, 0.42771, 0.872941, 1.87846, 4.14929", \
+            "0.0933301, 0.109035, 0.145272, 0.230489, 0.427764, 0.873037, 1.87862, 4.14884", \
+            "0.110939, 0.124576, 0.157377, 0.237012, 0.427945, 0.872889, 1.8787, 4.14949", \
+            "0.138961, 0.15469, 0.188765, 0.26074, 0.43848, 0.872874, 1.87817, 4.1496", \
+            "0.18523, 0.202804, 0.239804, 0.316656, 0.479101, 0.885125, 1.87866, 4.1496", \
+            "0.249961, 0.271409, 0.315935, 0.404555, 0.577355, 0.946301, 1.88672, 4.14956" \
           );
         }
         cell_fall ("crell_delay_template") {

@@ -145,9 +145,9 @@ library ("crell_nor3_pCBA__tt_025C_1v80") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00214315;
+      capacitance : 0.00214596;
       rise_capacitance : 0.00213847;
-      fall_capacitance : 0.00214783;
+      fall_capacitance : 0.00215345;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -198,16 +198,16 @@ library ("crell_nor3_pCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.071742, 0.0852882, 0.11599, 0.185428, 0.341993, 0.695148, 1.49177, 3.29283", \
-            "0.0717742, 0.085309, 0.116054, 0.18539, 0.341834, 0.694811, 1.4923, 3.29239", \
-            "0.0718197, 0.0853562, 0.116065, 0.185431, 0.341891, 0.694813, 1.49238, 3.29302", \
-            "0.0719278, 0.0854375, 0.116098, 0.185332, 0.341876, 0.694723, 1.49283, 3.29407", \
-            "0.0728051, 0.0860193, 0.11632, 0.185427, 0.341837, 0.694779, 1.49199, 3.29222", \
-            "0.0796177, 0.0917119, 0.120276, 0.186677, 0.342076, 0.694952, 1.49228, 3.29412", \
-            "0.0957811, 0.107867, 0.134789, 0.196735, 0.345338, 0.6952, 1.4927, 3.29362", \
-            "0.122916, 0.135261, 0.163065, 0.224914, 0.363625, 0.699872, 1.49274, 3.29283", \
-            "0.166119, 0.178956, 0.208074, 0.272575, 0.41288, 0.72835, 1.49599, 3.29285", \
-            "0.226283, 0.239787, 0.270877, 0.340702, 0.49116, 0.808338, 1.53481, 3.29285" \
+            "0.0717693, 0.0853113, 0.116031, 0.185428, 0.34202, 0.695148, 1.4923, 3.29365", \
+            "0.0718136, 0.0853493, 0.11606, 0.185425, 0.34206, 0.694846, 1.49241, 3.29348", \
+            "0.0718655, 0.0853876, 0.116079, 0.185431, 0.342056, 0.69503, 1.49238, 3.29396", \
+            "0.0720385, 0.085512, 0.116098, 0.185427, 0.34197, 0.695178, 1.49283, 3.29407", \
+            "0.0734883, 0.0865097, 0.116542, 0.185427, 0.341984, 0.695092, 1.49243, 3.29411", \
+            "0.081459, 0.0933698, 0.121339, 0.18722, 0.342076, 0.694952, 1.49228, 3.29412", \
+            "0.0987063, 0.110489, 0.137025, 0.197972, 0.345915, 0.6952, 1.4927, 3.29391", \
+            "0.12647, 0.138472, 0.165712, 0.226978, 0.364872, 0.69989, 1.49287, 3.29283", \
+            "0.168156, 0.180818, 0.209762, 0.274051, 0.414043, 0.729262, 1.49613, 3.29319", \
+            "0.226566, 0.239951, 0.271041, 0.341229, 0.491861, 0.808893, 1.53539, 3.29335" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -263,16 +263,16 @@ library ("crell_nor3_pCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0752914, 0.0853531, 0.107629, 0.156944, 0.267047, 0.514254, 1.07196, 2.33114", \
-            "0.0765836, 0.0866702, 0.109044, 0.158567, 0.26891, 0.516334, 1.07416, 2.33339", \
-            "0.0796807, 0.0897288, 0.112083, 0.16172, 0.272349, 0.520025, 1.07804, 2.33737", \
-            "0.0854911, 0.0954638, 0.117703, 0.167277, 0.278049, 0.526045, 1.08429, 2.34377", \
-            "0.0952297, 0.105275, 0.127453, 0.176873, 0.287596, 0.535801, 1.09438, 2.35406", \
-            "0.107274, 0.119204, 0.143942, 0.193684, 0.304289, 0.552578, 1.11149, 2.37149", \
-            "0.120815, 0.135142, 0.164326, 0.221838, 0.334073, 0.582282, 1.14138, 2.40173", \
-            "0.136479, 0.15438, 0.190381, 0.258716, 0.386038, 0.635599, 1.19447, 2.45497", \
-            "0.159159, 0.180482, 0.224006, 0.307381, 0.45829, 0.731478, 1.28936, 2.54907", \
-            "0.190996, 0.21624, 0.268012, 0.368535, 0.552463, 0.874508, 1.45908, 2.71633" \
+            "0.0765673, 0.0866235, 0.108908, 0.158219, 0.268314, 0.515506, 1.07319, 2.3322", \
+            "0.077819, 0.0879061, 0.110271, 0.159803, 0.270161, 0.517548, 1.07531, 2.3344", \
+            "0.0809036, 0.0909528, 0.113313, 0.162952, 0.273572, 0.521237, 1.0792, 2.3384", \
+            "0.0867744, 0.096737, 0.118975, 0.168556, 0.279327, 0.527306, 1.08554, 2.34495", \
+            "0.0965884, 0.1066, 0.128761, 0.178159, 0.288864, 0.537054, 1.09557, 2.35522", \
+            "0.108849, 0.12072, 0.145272, 0.194951, 0.305515, 0.553787, 1.11265, 2.37259", \
+            "0.122255, 0.136522, 0.165625, 0.223005, 0.335169, 0.583361, 1.14246, 2.40282", \
+            "0.137136, 0.155063, 0.191096, 0.259477, 0.386828, 0.636446, 1.19537, 2.45585", \
+            "0.159194, 0.180534, 0.224103, 0.307563, 0.458616, 0.73194, 1.29, 2.54977", \
+            "0.190996, 0.216264, 0.268021, 0.368543, 0.552496, 0.874662, 1.45942, 2.71686" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -283,16 +283,16 @@ library ("crell_nor3_pCBA__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0717203, 0.0852851, 0.116038, 0.185428, 0.34204, 0.694986, 1.4923, 3.29412", \
-            "0.0716868, 0.0853124, 0.116045, 0.185308, 0.341974, 0.695144, 1.49253, 3.29358", \
-            "0.0717486, 0.0853343, 0.116054, 0.185428, 0.342044, 0.694877, 1.49283, 3.29385", \
-            "0.07196, 0.0854756, 0.116114, 0.185436, 0.341935, 0.695002, 1.49177, 3.29289", \
-            "0.0750301, 0.0876275, 0.116888, 0.185536, 0.341814, 0.69469, 1.49272, 3.29425", \
-            "0.0865125, 0.0976746, 0.124537, 0.188733, 0.342005, 0.695203, 1.49282, 3.29393", \
-            "0.10778, 0.120081, 0.146318, 0.203474, 0.347449, 0.694914, 1.49186, 3.2924", \
-            "0.13759, 0.151236, 0.180399, 0.241272, 0.371942, 0.700391, 1.49272, 3.29417", \
-            "0.175679, 0.191505, 0.225988, 0.295776, 0.434516, 0.735913, 1.49556, 3.29403", \
-            "0.229107, 0.246744, 0.285977, 0.368291, 0.528687, 0.8355, 1.53919, 3.29229" \
+            "0.0717203, 0.0852934, 0.116038, 0.185428, 0.34204, 0.694986, 1.49281, 3.29412", \
+            "0.0717465, 0.0853126, 0.116045, 0.185436, 0.342003, 0.695171, 1.49253, 3.29358", \
+            "0.0717955, 0.0853343, 0.116054, 0.185428, 0.342044, 0.694938, 1.49283, 3.29385", \
+            "0.0720613, 0.0855372, 0.116114, 0.185436, 0.342047, 0.695002, 1.49265, 3.29414", \
+            "0.0757498, 0.0882104, 0.117167, 0.185574, 0.341953, 0.694755, 1.49272, 3.29425", \
+            "0.0878008, 0.0987298, 0.125222, 0.189157, 0.342126, 0.695214, 1.49284, 3.29393", \
+            "0.109063, 0.121142, 0.147338, 0.204165, 0.347757, 0.694914, 1.4928, 3.29388", \
+            "0.138066, 0.151716, 0.180897, 0.241693, 0.372126, 0.700459, 1.49288, 3.29417", \
+            "0.175741, 0.191636, 0.225988, 0.295965, 0.434516, 0.736167, 1.49556, 3.29403", \
+            "0.229107, 0.246744, 0.285977, 0.368357, 0.528738, 0.8355, 1.53933, 3.29429" \
           );
         }
         cell_fall ("crell_delay_template") {

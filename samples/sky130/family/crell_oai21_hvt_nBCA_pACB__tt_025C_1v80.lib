@@ -137,9 +137,9 @@ library ("crell_oai21_hvt_nBCA_pACB__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00202613;
-      rise_capacitance : 0.00205012;
-      fall_capacitance : 0.00200213;
+      capacitance : 0.00203579;
+      rise_capacitance : 0.00206882;
+      fall_capacitance : 0.00200276;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -238,16 +238,16 @@ library ("crell_oai21_hvt_nBCA_pACB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0302941, 0.0351281, 0.0459942, 0.0704612, 0.12572, 0.25049, 0.532277, 1.16842", \
-            "0.0302817, 0.03512, 0.0459992, 0.0704617, 0.125717, 0.250478, 0.532198, 1.16888", \
-            "0.0302295, 0.035086, 0.0459824, 0.0704577, 0.125707, 0.250466, 0.532229, 1.16873", \
-            "0.0302653, 0.0350303, 0.0459012, 0.070432, 0.125711, 0.25044, 0.532352, 1.16887", \
-            "0.0329105, 0.0372791, 0.047427, 0.0709638, 0.125687, 0.250464, 0.532388, 1.16849", \
-            "0.0405668, 0.0449519, 0.0546342, 0.0760111, 0.127631, 0.250393, 0.532204, 1.16842", \
-            "0.0541625, 0.0590487, 0.0694435, 0.0913091, 0.138393, 0.253815, 0.532224, 1.16857", \
-            "0.0758249, 0.0817768, 0.0941192, 0.118762, 0.167482, 0.272507, 0.536076, 1.16885", \
-            "0.110177, 0.117257, 0.132093, 0.162287, 0.217921, 0.324817, 0.563483, 1.17083", \
-            "0.165882, 0.174398, 0.192334, 0.227793, 0.296283, 0.4169, 0.650599, 1.20541" \
+            "0.0302941, 0.0351281, 0.0459942, 0.0704612, 0.12572, 0.25049, 0.532277, 1.16889", \
+            "0.0302817, 0.03512, 0.0459992, 0.0704626, 0.125717, 0.250478, 0.532198, 1.16888", \
+            "0.0302295, 0.035086, 0.0459824, 0.0704577, 0.125716, 0.250484, 0.532229, 1.1689", \
+            "0.0304421, 0.0351616, 0.0459012, 0.070432, 0.125711, 0.250469, 0.532352, 1.16888", \
+            "0.0336967, 0.0379406, 0.0479078, 0.0711983, 0.125687, 0.250464, 0.532388, 1.16887", \
+            "0.0420153, 0.0463194, 0.0558321, 0.0768085, 0.127966, 0.250447, 0.532204, 1.16871", \
+            "0.0564284, 0.0611872, 0.0714247, 0.0928624, 0.139358, 0.254132, 0.532344, 1.16886", \
+            "0.0796133, 0.0848472, 0.0969788, 0.121094, 0.169173, 0.273202, 0.536289, 1.1689", \
+            "0.116526, 0.123057, 0.136722, 0.16533, 0.220283, 0.326209, 0.563963, 1.17101", \
+            "0.172666, 0.180658, 0.197803, 0.232092, 0.299248, 0.418784, 0.651651, 1.20587" \
           );
         }
       }
@@ -283,16 +283,16 @@ library ("crell_oai21_hvt_nBCA_pACB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0533197, 0.064773, 0.0906086, 0.148857, 0.28037, 0.576938, 1.24725, 2.76082", \
-            "0.0533315, 0.0647581, 0.0905886, 0.14886, 0.280346, 0.577176, 1.24706, 2.76139", \
-            "0.0533617, 0.064748, 0.090559, 0.148872, 0.280398, 0.577032, 1.24733, 2.76128", \
-            "0.0534171, 0.0648061, 0.0906129, 0.148866, 0.280393, 0.57712, 1.2474, 2.76132", \
-            "0.0546187, 0.0654443, 0.0907467, 0.148828, 0.28041, 0.576943, 1.24744, 2.76112", \
-            "0.0618295, 0.0716954, 0.0950048, 0.150063, 0.280409, 0.577039, 1.24744, 2.76123", \
-            "0.0773592, 0.0876148, 0.109839, 0.159942, 0.283046, 0.577097, 1.24715, 2.76034", \
-            "0.103706, 0.114806, 0.138566, 0.188829, 0.30065, 0.579786, 1.24742, 2.76113", \
-            "0.146269, 0.1592, 0.186109, 0.240599, 0.351796, 0.606562, 1.24857, 2.7605", \
-            "0.209456, 0.225071, 0.257594, 0.321828, 0.444216, 0.689698, 1.28189, 2.76058" \
+            "0.0533197, 0.064773, 0.0906086, 0.14886, 0.28037, 0.576938, 1.24725, 2.76084", \
+            "0.0533534, 0.0647705, 0.0906055, 0.148871, 0.280391, 0.577176, 1.24727, 2.76139", \
+            "0.0533617, 0.0647859, 0.090608, 0.148872, 0.280417, 0.577032, 1.24733, 2.76128", \
+            "0.053458, 0.0648412, 0.0906186, 0.148866, 0.280393, 0.57712, 1.2474, 2.76132", \
+            "0.0554104, 0.066051, 0.0909073, 0.148873, 0.28041, 0.577007, 1.24744, 2.76112", \
+            "0.0637439, 0.073249, 0.0960404, 0.150536, 0.280415, 0.577039, 1.24744, 2.76123", \
+            "0.0805235, 0.0904073, 0.112113, 0.161236, 0.283494, 0.577141, 1.24719, 2.76134", \
+            "0.108326, 0.11889, 0.141958, 0.191123, 0.301818, 0.580291, 1.24742, 2.76137", \
+            "0.15152, 0.163937, 0.190249, 0.243801, 0.353953, 0.607437, 1.24872, 2.7609", \
+            "0.212718, 0.228001, 0.260564, 0.324565, 0.446826, 0.691567, 1.28249, 2.76117" \
           );
         }
         cell_fall ("crell_delay_template") {

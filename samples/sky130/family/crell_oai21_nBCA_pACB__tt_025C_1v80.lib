@@ -137,8 +137,8 @@ library ("crell_oai21_nBCA_pACB__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00211672;
-      rise_capacitance : 0.00214024;
+      capacitance : 0.00212632;
+      rise_capacitance : 0.00215944;
       fall_capacitance : 0.00209319;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -204,10 +204,10 @@ library ("crell_oai21_nBCA_pACB__tt_025C_1v80") {
             "0.0435715, 0.047595, 0.0569406, 0.0790664, 0.13097, 0.248069, 0.51263, 1.11032", \
             "0.05352, 0.0568007, 0.0647176, 0.0839215, 0.131656, 0.248073, 0.512651, 1.11034", \
             "0.0731907, 0.0767443, 0.0841999, 0.099893, 0.14091, 0.248725, 0.512655, 1.11028", \
-            "0.0999637, 0.104765, 0.114595, 0.133599, 0.169468, 0.262616, 0.512417, 1.10967", \
+            "0.0999637, 0.104765, 0.114595, 0.133599, 0.169468, 0.262616, 0.512417, 1.10978", \
             "0.135883, 0.14247, 0.156036, 0.181931, 0.227464, 0.309454, 0.52908, 1.11032", \
-            "0.184481, 0.193185, 0.211343, 0.247127, 0.309926, 0.411152, 0.599789, 1.12274", \
-            "0.253271, 0.264067, 0.287514, 0.334483, 0.42054, 0.5605, 0.773499, 1.21946" \
+            "0.184481, 0.193185, 0.211343, 0.247127, 0.309926, 0.411152, 0.599848, 1.12274", \
+            "0.253271, 0.264067, 0.287514, 0.334483, 0.42054, 0.5605, 0.773499, 1.21966" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -238,16 +238,16 @@ library ("crell_oai21_nBCA_pACB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0313978, 0.0362562, 0.0471652, 0.0716708, 0.127001, 0.251733, 0.533638, 1.17006", \
-            "0.0313927, 0.0362468, 0.0471533, 0.0716835, 0.12698, 0.251733, 0.533657, 1.17007", \
-            "0.0313524, 0.0362245, 0.0471414, 0.0716809, 0.127004, 0.251773, 0.533661, 1.17006", \
-            "0.0313711, 0.0361647, 0.0470686, 0.0716421, 0.127001, 0.251741, 0.533716, 1.16988", \
-            "0.0339988, 0.0384151, 0.0486054, 0.0721727, 0.12698, 0.251743, 0.533762, 1.17024", \
-            "0.0418341, 0.0462328, 0.055914, 0.0772442, 0.128908, 0.251729, 0.533716, 1.17018", \
-            "0.0555979, 0.0604737, 0.0708427, 0.0926442, 0.139666, 0.255179, 0.533576, 1.17004", \
-            "0.0778809, 0.0836014, 0.0956067, 0.119786, 0.168636, 0.273573, 0.53739, 1.17002", \
-            "0.115273, 0.12096, 0.134695, 0.163141, 0.217879, 0.324921, 0.564672, 1.17206", \
-            "0.177694, 0.184107, 0.198667, 0.230557, 0.295087, 0.414408, 0.649673, 1.20649" \
+            "0.031399, 0.0362562, 0.0471652, 0.0716823, 0.127001, 0.251812, 0.533638, 1.17026", \
+            "0.0313927, 0.0362468, 0.0471631, 0.0716835, 0.127004, 0.251811, 0.533657, 1.17019", \
+            "0.0313524, 0.0362245, 0.0471414, 0.0716809, 0.127004, 0.251773, 0.533723, 1.17024", \
+            "0.0315478, 0.0362918, 0.0470797, 0.0716433, 0.127003, 0.251743, 0.533716, 1.1701", \
+            "0.0347867, 0.039058, 0.0490706, 0.0724099, 0.12698, 0.251746, 0.533762, 1.17024", \
+            "0.0432754, 0.0475799, 0.057051, 0.078013, 0.129252, 0.251729, 0.533716, 1.17023", \
+            "0.0577363, 0.0624873, 0.072601, 0.0941283, 0.140587, 0.255501, 0.533576, 1.17024", \
+            "0.0806464, 0.0862279, 0.097976, 0.12191, 0.17013, 0.2744, 0.537549, 1.17011", \
+            "0.119542, 0.124976, 0.137463, 0.16563, 0.219711, 0.32648, 0.565129, 1.1722", \
+            "0.179765, 0.1863, 0.200992, 0.232757, 0.297113, 0.415911, 0.650975, 1.20683" \
           );
         }
       }
@@ -272,7 +272,7 @@ library ("crell_oai21_nBCA_pACB__tt_025C_1v80") {
             "0.0918651, 0.103132, 0.125561, 0.168206, 0.247856, 0.410978, 0.777634, 1.60342", \
             "0.102071, 0.116425, 0.144979, 0.198066, 0.293215, 0.466248, 0.833046, 1.65914", \
             "0.113683, 0.131317, 0.166689, 0.233077, 0.350353, 0.554183, 0.930698, 1.75687", \
-            "0.124829, 0.146637, 0.190304, 0.272483, 0.418573, 0.667504, 1.09776, 1.92865" \
+            "0.12485, 0.146637, 0.190304, 0.272483, 0.418573, 0.667504, 1.09776, 1.92865" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -283,16 +283,16 @@ library ("crell_oai21_nBCA_pACB__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0426355, 0.0516559, 0.0720557, 0.11814, 0.222239, 0.457038, 0.987426, 2.18532", \
-            "0.0426431, 0.051683, 0.0720458, 0.118175, 0.222261, 0.456821, 0.987427, 2.18525", \
-            "0.0426822, 0.0517067, 0.0720525, 0.118167, 0.2221, 0.457023, 0.987416, 2.18505", \
-            "0.0432847, 0.0520037, 0.0721492, 0.11818, 0.222235, 0.457038, 0.987412, 2.18529", \
-            "0.0485527, 0.0563092, 0.0748073, 0.118581, 0.222281, 0.457031, 0.987315, 2.1853", \
-            "0.0611752, 0.0688209, 0.0850992, 0.125105, 0.223405, 0.45689, 0.986759, 2.18503", \
-            "0.0810195, 0.0891568, 0.106845, 0.144927, 0.234435, 0.458062, 0.987409, 2.18527", \
-            "0.109856, 0.119267, 0.139358, 0.181303, 0.26746, 0.473773, 0.98751, 2.1853", \
-            "0.14914, 0.160011, 0.183902, 0.233421, 0.330282, 0.524976, 1.00538, 2.18541", \
-            "0.205432, 0.218046, 0.245905, 0.304584, 0.419459, 0.635577, 1.08012, 2.19893" \
+            "0.042638, 0.051675, 0.0720637, 0.118157, 0.222243, 0.457049, 0.987427, 2.18532", \
+            "0.0426667, 0.051683, 0.0720546, 0.118175, 0.222262, 0.457048, 0.987427, 2.18532", \
+            "0.0427222, 0.051714, 0.0720586, 0.118176, 0.222168, 0.457023, 0.987418, 2.18525", \
+            "0.0435486, 0.0521453, 0.0722157, 0.118188, 0.222244, 0.457038, 0.987412, 2.18529", \
+            "0.0492109, 0.0568523, 0.0751648, 0.118739, 0.222281, 0.457031, 0.98743, 2.18532", \
+            "0.0621144, 0.0696755, 0.0857745, 0.125448, 0.223512, 0.457064, 0.98744, 2.18531", \
+            "0.0819359, 0.090015, 0.107593, 0.145461, 0.234668, 0.458111, 0.987409, 2.18527", \
+            "0.110303, 0.11963, 0.139846, 0.18162, 0.26785, 0.473925, 0.987524, 2.1853", \
+            "0.149187, 0.16014, 0.184074, 0.23361, 0.330466, 0.525297, 1.00573, 2.18541", \
+            "0.205466, 0.218046, 0.245905, 0.304677, 0.41971, 0.635577, 1.08012, 2.19893" \
           );
         }
         cell_fall ("crell_delay_template") {

@@ -257,24 +257,24 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00202486;
-      rise_capacitance : 0.00204681;
-      fall_capacitance : 0.00200291;
+      capacitance : 0.00202736;
+      rise_capacitance : 0.00204975;
+      fall_capacitance : 0.00200496;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("E") {
       direction : input;
-      capacitance : 0.00206834;
+      capacitance : 0.00206911;
       rise_capacitance : 0.0020685;
-      fall_capacitance : 0.00206818;
+      fall_capacitance : 0.00206973;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(D&E&(A|B|C))";
-      max_capacitance : 0.0485468;
+      max_capacitance : 0.0485322;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -310,16 +310,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.146039, 0.163447, 0.202544, 0.290698, 0.489041, 0.935416, 1.94274, 4.21511", \
-            "0.146019, 0.163456, 0.202636, 0.29067, 0.489028, 0.935145, 1.94276, 4.21486", \
-            "0.146044, 0.163464, 0.202608, 0.29068, 0.488879, 0.935637, 1.94215, 4.21502", \
-            "0.146035, 0.163389, 0.202639, 0.290708, 0.488957, 0.935288, 1.94274, 4.21473", \
-            "0.146037, 0.163463, 0.202585, 0.290643, 0.489094, 0.935215, 1.94262, 4.21506", \
-            "0.146066, 0.163423, 0.202592, 0.290689, 0.488888, 0.935639, 1.94251, 4.21383", \
-            "0.149227, 0.166038, 0.204216, 0.290923, 0.489031, 0.935377, 1.94274, 4.21476", \
-            "0.164372, 0.180438, 0.216661, 0.299829, 0.491829, 0.935645, 1.94273, 4.21504", \
-            "0.195011, 0.21204, 0.249532, 0.331368, 0.513195, 0.941445, 1.94282, 4.21398", \
-            "0.25105, 0.269314, 0.309039, 0.394477, 0.576918, 0.981425, 1.94946, 4.21496" \
+            "0.146074, 0.163447, 0.202626, 0.290698, 0.489041, 0.935529, 1.94274, 4.21532", \
+            "0.146074, 0.163456, 0.202637, 0.290708, 0.489063, 0.935145, 1.94276, 4.21486", \
+            "0.146074, 0.163464, 0.202608, 0.290702, 0.489038, 0.935637, 1.94274, 4.21507", \
+            "0.146087, 0.163389, 0.202639, 0.290735, 0.489132, 0.9355, 1.94274, 4.21511", \
+            "0.146079, 0.163463, 0.202627, 0.290719, 0.489127, 0.93541, 1.94272, 4.21509", \
+            "0.146177, 0.163493, 0.202652, 0.290689, 0.489095, 0.935639, 1.94254, 4.2153", \
+            "0.151023, 0.167635, 0.205333, 0.291364, 0.4891, 0.935471, 1.94281, 4.21507", \
+            "0.168387, 0.184281, 0.219943, 0.302018, 0.492837, 0.935645, 1.94273, 4.21504", \
+            "0.201691, 0.218412, 0.255275, 0.336056, 0.516144, 0.942518, 1.94282, 4.21511", \
+            "0.261094, 0.278645, 0.317761, 0.401699, 0.582158, 0.98415, 1.95017, 4.21496" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -350,16 +350,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0582816, 0.0654011, 0.0812885, 0.116487, 0.195319, 0.373009, 0.774893, 1.68271", \
-            "0.0582024, 0.0653537, 0.0812334, 0.1165, 0.19532, 0.372898, 0.774736, 1.68255", \
-            "0.0581446, 0.0652882, 0.0811748, 0.116478, 0.195324, 0.373022, 0.774802, 1.68257", \
-            "0.0579867, 0.065157, 0.0810909, 0.116441, 0.195308, 0.372964, 0.774909, 1.68275", \
-            "0.0579932, 0.0650782, 0.0809155, 0.116278, 0.19528, 0.372961, 0.774901, 1.68214", \
-            "0.060852, 0.0675749, 0.0828368, 0.117219, 0.1952, 0.372992, 0.774781, 1.68276", \
-            "0.0694072, 0.0761534, 0.0910937, 0.123811, 0.198914, 0.373289, 0.774922, 1.68253", \
-            "0.0863897, 0.0932886, 0.108535, 0.1418, 0.214281, 0.381035, 0.775138, 1.68279", \
-            "0.117437, 0.12515, 0.141652, 0.176512, 0.250138, 0.409984, 0.786967, 1.68283", \
-            "0.168066, 0.177576, 0.197462, 0.237569, 0.316463, 0.478045, 0.834573, 1.69617" \
+            "0.0582992, 0.0654315, 0.0813052, 0.116537, 0.195355, 0.373009, 0.774893, 1.68275", \
+            "0.0582163, 0.0653537, 0.0812438, 0.116514, 0.195328, 0.373024, 0.774902, 1.68273", \
+            "0.0581446, 0.0652882, 0.0811782, 0.116478, 0.195324, 0.373022, 0.774923, 1.68275", \
+            "0.0579867, 0.065157, 0.0810909, 0.116441, 0.195323, 0.372965, 0.774909, 1.68275", \
+            "0.0581713, 0.0651876, 0.0809501, 0.116278, 0.19528, 0.372991, 0.774901, 1.68276", \
+            "0.0619581, 0.0685229, 0.0835426, 0.117659, 0.195386, 0.372992, 0.774881, 1.68276", \
+            "0.071704, 0.0782733, 0.0929709, 0.125293, 0.199633, 0.373517, 0.774922, 1.68276", \
+            "0.0907034, 0.0973984, 0.112232, 0.14476, 0.216339, 0.381875, 0.775273, 1.68279", \
+            "0.124173, 0.131664, 0.147729, 0.181712, 0.253748, 0.412169, 0.787737, 1.68283", \
+            "0.177391, 0.18665, 0.205954, 0.245137, 0.322326, 0.481774, 0.836302, 1.69673" \
           );
         }
       }
@@ -375,16 +375,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.169047, 0.182521, 0.212431, 0.278458, 0.424936, 0.751815, 1.48671, 3.14352", \
-            "0.171242, 0.184737, 0.214669, 0.280722, 0.427217, 0.754117, 1.48902, 3.14583", \
-            "0.175642, 0.189166, 0.219137, 0.285264, 0.431825, 0.758771, 1.49373, 3.15053", \
-            "0.183813, 0.197363, 0.22742, 0.29365, 0.440339, 0.76738, 1.50238, 3.15921", \
-            "0.197783, 0.211372, 0.241468, 0.307809, 0.45466, 0.781857, 1.51698, 3.17386", \
-            "0.221401, 0.23497, 0.265085, 0.331476, 0.478458, 0.805857, 1.54114, 3.19812", \
-            "0.262193, 0.275752, 0.30582, 0.37225, 0.519309, 0.846911, 1.58243, 3.23958", \
-            "0.324865, 0.34045, 0.373899, 0.443143, 0.590465, 0.918333, 1.65418, 3.31163", \
-            "0.411899, 0.430919, 0.471158, 0.552786, 0.713656, 1.0429, 1.77932, 3.43722", \
-            "0.525617, 0.550392, 0.602365, 0.705408, 0.899323, 1.25938, 1.99767, 3.65643" \
+            "0.169123, 0.182598, 0.212503, 0.278533, 0.42501, 0.751882, 1.48678, 3.14357", \
+            "0.171314, 0.184809, 0.214745, 0.280795, 0.427287, 0.754183, 1.4891, 3.1459", \
+            "0.175713, 0.189234, 0.21921, 0.285334, 0.431895, 0.75884, 1.49379, 3.15062", \
+            "0.183883, 0.197441, 0.227486, 0.293724, 0.440415, 0.767455, 1.50246, 3.15934", \
+            "0.197877, 0.211448, 0.241544, 0.307892, 0.454739, 0.781938, 1.51705, 3.17397", \
+            "0.221472, 0.235063, 0.26516, 0.331563, 0.478538, 0.805939, 1.54122, 3.19826", \
+            "0.262287, 0.275831, 0.30591, 0.372325, 0.51939, 0.84699, 1.58251, 3.23968", \
+            "0.324952, 0.340552, 0.373982, 0.443224, 0.590557, 0.918412, 1.65425, 3.31172", \
+            "0.411997, 0.431023, 0.47125, 0.552882, 0.713738, 1.04297, 1.77939, 3.43736", \
+            "0.525749, 0.5505, 0.602445, 0.705493, 0.899411, 1.25945, 1.99774, 3.6565" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -395,16 +395,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.146027, 0.163464, 0.202627, 0.290669, 0.488939, 0.935536, 1.94273, 4.21509", \
-            "0.14605, 0.163457, 0.202637, 0.290669, 0.488897, 0.935264, 1.94273, 4.21456", \
-            "0.146045, 0.163465, 0.202554, 0.290703, 0.489061, 0.935487, 1.94272, 4.2144", \
-            "0.146087, 0.163379, 0.202625, 0.290704, 0.489029, 0.935265, 1.94272, 4.21506", \
-            "0.146076, 0.163464, 0.202581, 0.290694, 0.489106, 0.935484, 1.94278, 4.21508", \
-            "0.146226, 0.163533, 0.202665, 0.29067, 0.489127, 0.935546, 1.94277, 4.21482", \
-            "0.152929, 0.169355, 0.206466, 0.291622, 0.489037, 0.935325, 1.94276, 4.21455", \
-            "0.17671, 0.192036, 0.225898, 0.305494, 0.493434, 0.935559, 1.9425, 4.21511", \
-            "0.220858, 0.237776, 0.274101, 0.351669, 0.523187, 0.942217, 1.94217, 4.21508", \
-            "0.293596, 0.31293, 0.354851, 0.439479, 0.612047, 0.993426, 1.94849, 4.21446" \
+            "0.146065, 0.163464, 0.202627, 0.29067, 0.489132, 0.935536, 1.94276, 4.21509", \
+            "0.146074, 0.163461, 0.202637, 0.29067, 0.489036, 0.935451, 1.94273, 4.2151", \
+            "0.146075, 0.163465, 0.202627, 0.290721, 0.489061, 0.935487, 1.94272, 4.21511", \
+            "0.146087, 0.163461, 0.202628, 0.290704, 0.489062, 0.935661, 1.94272, 4.2151", \
+            "0.14608, 0.163464, 0.202597, 0.290694, 0.489127, 0.935563, 1.94278, 4.21508", \
+            "0.146382, 0.163617, 0.202665, 0.290715, 0.489127, 0.935546, 1.94277, 4.21511", \
+            "0.154365, 0.170517, 0.207491, 0.292193, 0.489129, 0.93554, 1.94278, 4.21511", \
+            "0.179673, 0.194861, 0.22825, 0.306953, 0.493985, 0.935559, 1.94272, 4.21511", \
+            "0.224917, 0.241482, 0.277781, 0.354704, 0.524695, 0.94267, 1.94259, 4.21511", \
+            "0.297191, 0.316657, 0.358229, 0.443115, 0.615037, 0.995306, 1.94877, 4.21498" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -435,16 +435,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0501244, 0.0575631, 0.0743938, 0.112221, 0.197699, 0.390341, 0.825423, 1.80762", \
-            "0.0501214, 0.0575646, 0.0743769, 0.112219, 0.197689, 0.390355, 0.825393, 1.80678", \
-            "0.0501007, 0.0575688, 0.0743909, 0.112238, 0.197657, 0.390356, 0.825409, 1.80697", \
-            "0.050098, 0.0575557, 0.0743892, 0.112242, 0.197676, 0.390226, 0.825303, 1.80678", \
-            "0.0502607, 0.0576403, 0.0744031, 0.11221, 0.197694, 0.390336, 0.825342, 1.8074", \
-            "0.0536672, 0.0606394, 0.0766245, 0.113296, 0.197706, 0.390363, 0.825368, 1.80688", \
-            "0.0634673, 0.0705656, 0.0862434, 0.120855, 0.201433, 0.39048, 0.825108, 1.80732", \
-            "0.0825934, 0.0901279, 0.106464, 0.141853, 0.2184, 0.397952, 0.825248, 1.80686", \
-            "0.11581, 0.124525, 0.143129, 0.181132, 0.259661, 0.428815, 0.835701, 1.80746", \
-            "0.16851, 0.179396, 0.202224, 0.247317, 0.333208, 0.505303, 0.884332, 1.8169" \
+            "0.0501244, 0.057568, 0.0743938, 0.112221, 0.197699, 0.390341, 0.825423, 1.80768", \
+            "0.0501227, 0.0575646, 0.0743882, 0.112222, 0.197696, 0.390355, 0.825393, 1.80767", \
+            "0.0501133, 0.0575688, 0.0743909, 0.112238, 0.197695, 0.390356, 0.825409, 1.80747", \
+            "0.0501075, 0.057568, 0.0743892, 0.112243, 0.19769, 0.390226, 0.825383, 1.80727", \
+            "0.0507368, 0.0580206, 0.0745398, 0.112223, 0.197694, 0.390336, 0.825391, 1.8074", \
+            "0.0554395, 0.0621957, 0.0777753, 0.113948, 0.197809, 0.390363, 0.825422, 1.80739", \
+            "0.0669385, 0.073808, 0.0890547, 0.122922, 0.202482, 0.39054, 0.825399, 1.80732", \
+            "0.0885915, 0.0958164, 0.111613, 0.145935, 0.221103, 0.398883, 0.82526, 1.80739", \
+            "0.124693, 0.133103, 0.150947, 0.187685, 0.264364, 0.431298, 0.836652, 1.80766", \
+            "0.180636, 0.190982, 0.213043, 0.25619, 0.340227, 0.510028, 0.886531, 1.81761" \
           );
         }
       }
@@ -520,16 +520,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0411129, 0.0493737, 0.0680673, 0.110157, 0.205108, 0.419206, 0.902382, 1.99481", \
-            "0.0411076, 0.049385, 0.0680457, 0.110162, 0.20507, 0.419226, 0.902675, 1.99453", \
-            "0.0411154, 0.0493877, 0.0680557, 0.11016, 0.205127, 0.41919, 0.902577, 1.99424", \
-            "0.0411353, 0.0494098, 0.0680523, 0.110164, 0.20511, 0.419148, 0.902713, 1.99484", \
-            "0.0416141, 0.04971, 0.0681851, 0.110174, 0.2051, 0.419214, 0.902581, 1.99463", \
-            "0.0464876, 0.0537925, 0.0709786, 0.111262, 0.205125, 0.419135, 0.902451, 1.99458", \
-            "0.058507, 0.0660688, 0.0828629, 0.119927, 0.208601, 0.419171, 0.902745, 1.99479", \
-            "0.0803244, 0.0886848, 0.106632, 0.144727, 0.226891, 0.425397, 0.902761, 1.99448", \
-            "0.115588, 0.125707, 0.146945, 0.189265, 0.274205, 0.45696, 0.910043, 1.99488", \
-            "0.1712, 0.183887, 0.21006, 0.260841, 0.355788, 0.542285, 0.957095, 1.99928" \
+            "0.0411285, 0.0493878, 0.0680673, 0.110158, 0.205117, 0.419206, 0.90264, 1.99485", \
+            "0.041128, 0.0493956, 0.0680457, 0.110162, 0.205116, 0.419226, 0.902798, 1.99485", \
+            "0.0411511, 0.049393, 0.068065, 0.11016, 0.205127, 0.41922, 0.902751, 1.99476", \
+            "0.041264, 0.0494739, 0.0680957, 0.110164, 0.20511, 0.419187, 0.902713, 1.99484", \
+            "0.0426712, 0.0504555, 0.0684743, 0.110189, 0.205129, 0.419214, 0.902712, 1.99489", \
+            "0.0497175, 0.0566323, 0.0729215, 0.112201, 0.205202, 0.419225, 0.902664, 1.9946", \
+            "0.0643031, 0.0713398, 0.0872717, 0.122964, 0.209805, 0.419262, 0.902745, 1.99479", \
+            "0.08945, 0.0972066, 0.114079, 0.15024, 0.230248, 0.426482, 0.902768, 1.99483", \
+            "0.128798, 0.138074, 0.157802, 0.197833, 0.279956, 0.459906, 0.910745, 1.99488", \
+            "0.189316, 0.200732, 0.224682, 0.272662, 0.364622, 0.547142, 0.959315, 1.99982" \
           );
         }
       }
@@ -545,15 +545,15 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0373196, 0.0415603, 0.0509725, 0.071838, 0.118416, 0.222913, 0.458498, 0.990125", \
-            "0.040341, 0.0446217, 0.0541002, 0.075049, 0.121703, 0.226247, 0.461853, 0.993511", \
-            "0.0456777, 0.0499942, 0.0595429, 0.0805982, 0.127364, 0.231992, 0.467645, 0.999339", \
-            "0.0552657, 0.0595921, 0.0691738, 0.0903161, 0.137209, 0.241958, 0.47769, 1.00941", \
-            "0.0722149, 0.0768311, 0.086358, 0.107495, 0.154475, 0.259347, 0.495184, 1.02698", \
-            "0.0961328, 0.102325, 0.114768, 0.137929, 0.184851, 0.28979, 0.525733, 1.0576", \
-            "0.127942, 0.136393, 0.153335, 0.1847, 0.238341, 0.343165, 0.579112, 1.11105", \
-            "0.169556, 0.181117, 0.204333, 0.247322, 0.320223, 0.436895, 0.672599, 1.20446", \
-            "0.224252, 0.239768, 0.27118, 0.329877, 0.429845, 0.587249, 0.83644, 1.36787", \
+            "0.0373196, 0.0415605, 0.0509729, 0.0718384, 0.118419, 0.222913, 0.458502, 0.990156", \
+            "0.040341, 0.0446222, 0.0541004, 0.075049, 0.121703, 0.226253, 0.461862, 0.993533", \
+            "0.0456777, 0.049995, 0.0595429, 0.0805986, 0.127365, 0.231992, 0.467645, 0.999339", \
+            "0.0552665, 0.0595921, 0.0691738, 0.0903169, 0.137211, 0.24196, 0.47769, 1.00942", \
+            "0.0722159, 0.0768324, 0.0863581, 0.107496, 0.154475, 0.259352, 0.495191, 1.02698", \
+            "0.096134, 0.102327, 0.114768, 0.137929, 0.184856, 0.28979, 0.525733, 1.05761", \
+            "0.127945, 0.136393, 0.153335, 0.1847, 0.238341, 0.343168, 0.579112, 1.11106", \
+            "0.169559, 0.181117, 0.204338, 0.247322, 0.320224, 0.436896, 0.672617, 1.20447", \
+            "0.224252, 0.239768, 0.27118, 0.329877, 0.429848, 0.587249, 0.836441, 1.36788", \
             "0.297086, 0.317461, 0.359084, 0.438036, 0.574571, 0.790332, 1.11457, 1.65393" \
           );
         }
@@ -585,16 +585,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0652928, 0.0717032, 0.0854926, 0.114731, 0.17742, 0.335562, 0.697668, 1.51537", \
-            "0.0677827, 0.0742177, 0.0880483, 0.117355, 0.180048, 0.338145, 0.700293, 1.51802", \
-            "0.072083, 0.0785314, 0.092391, 0.121767, 0.184479, 0.342558, 0.704786, 1.52251", \
-            "0.0792942, 0.0857183, 0.0995748, 0.128994, 0.191711, 0.349788, 0.71211, 1.52992", \
-            "0.0920546, 0.0983184, 0.112002, 0.141378, 0.204204, 0.362117, 0.724608, 1.54252", \
-            "0.113203, 0.119887, 0.134044, 0.163128, 0.225951, 0.383587, 0.746363, 1.56443", \
-            "0.143148, 0.150899, 0.167047, 0.199535, 0.263897, 0.421067, 0.784311, 1.60267", \
-            "0.181215, 0.191068, 0.211444, 0.251155, 0.325555, 0.486404, 0.850471, 1.66937", \
-            "0.225151, 0.238052, 0.264757, 0.316621, 0.410845, 0.594698, 0.965542, 1.78561", \
-            "0.271509, 0.288459, 0.323666, 0.392327, 0.516818, 0.745783, 1.16339, 1.98768" \
+            "0.0654542, 0.0718642, 0.0856535, 0.114889, 0.177602, 0.335776, 0.697884, 1.51558", \
+            "0.067944, 0.0743738, 0.0882082, 0.117515, 0.180223, 0.338355, 0.700498, 1.51823", \
+            "0.0722508, 0.0786955, 0.0925624, 0.121936, 0.184667, 0.342775, 0.704985, 1.52275", \
+            "0.0794655, 0.0858896, 0.0997471, 0.12917, 0.191905, 0.35001, 0.712326, 1.53015", \
+            "0.0922175, 0.0984833, 0.112179, 0.141555, 0.204379, 0.362335, 0.724837, 1.54273", \
+            "0.113381, 0.120054, 0.134219, 0.163298, 0.22612, 0.38381, 0.746574, 1.56468", \
+            "0.143348, 0.151101, 0.167237, 0.199716, 0.26406, 0.421284, 0.784509, 1.60287", \
+            "0.18146, 0.191323, 0.211675, 0.251349, 0.325725, 0.486603, 0.850669, 1.66957", \
+            "0.225437, 0.238339, 0.265018, 0.316842, 0.411046, 0.594907, 0.965732, 1.78582", \
+            "0.271823, 0.288756, 0.323934, 0.392571, 0.517064, 0.746007, 1.16355, 1.98793" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -605,16 +605,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0581287, 0.0652623, 0.081127, 0.11642, 0.205107, 0.419199, 0.902743, 1.99486", \
-            "0.0581282, 0.0652484, 0.081139, 0.116398, 0.205128, 0.41918, 0.902668, 1.99447", \
-            "0.0580453, 0.0652056, 0.0811023, 0.116426, 0.205065, 0.419132, 0.902756, 1.99489", \
-            "0.0576011, 0.0648416, 0.0808983, 0.116332, 0.205136, 0.419194, 0.902465, 1.99472", \
-            "0.0581203, 0.0650796, 0.0806761, 0.115959, 0.205132, 0.419166, 0.902605, 1.99457", \
-            "0.0637222, 0.0699161, 0.0843652, 0.117772, 0.205515, 0.419194, 0.902559, 1.99465", \
-            "0.077387, 0.0839646, 0.0983282, 0.128805, 0.212535, 0.41943, 0.902558, 1.99476", \
-            "0.101205, 0.108724, 0.124518, 0.159476, 0.239077, 0.4292, 0.902735, 1.99472", \
-            "0.138152, 0.147285, 0.166623, 0.209585, 0.295584, 0.47144, 0.912699, 1.9949", \
-            "0.192632, 0.204621, 0.229143, 0.285095, 0.386431, 0.573189, 0.97202, 2.00046" \
+            "0.0581349, 0.0652639, 0.0811284, 0.11642, 0.205114, 0.419237, 0.902743, 1.99489", \
+            "0.0581317, 0.0652647, 0.081139, 0.116424, 0.205128, 0.41918, 0.902809, 1.99489", \
+            "0.0580555, 0.0652056, 0.0811293, 0.116426, 0.20508, 0.419135, 0.902808, 1.99489", \
+            "0.0576011, 0.0648416, 0.0809082, 0.116341, 0.205136, 0.419194, 0.902805, 1.99489", \
+            "0.0582377, 0.0651733, 0.0807213, 0.115968, 0.205132, 0.419209, 0.902733, 1.99466", \
+            "0.0644545, 0.070555, 0.0848215, 0.118066, 0.205717, 0.419228, 0.902794, 1.99477", \
+            "0.0785936, 0.085179, 0.0993723, 0.130295, 0.213167, 0.41951, 0.902775, 1.99489", \
+            "0.103007, 0.110445, 0.126117, 0.161795, 0.240501, 0.429743, 0.902765, 1.99472", \
+            "0.140288, 0.149433, 0.168513, 0.212395, 0.297734, 0.472627, 0.912955, 1.9949", \
+            "0.19494, 0.206921, 0.232614, 0.288011, 0.388671, 0.574877, 0.973243, 2.00049" \
           );
         }
       }
@@ -630,16 +630,16 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0275388, 0.0318843, 0.0414005, 0.0622891, 0.108793, 0.213142, 0.44858, 0.980141", \
-            "0.0304521, 0.0348239, 0.0444283, 0.0654626, 0.112097, 0.21655, 0.452036, 0.983988", \
-            "0.0358097, 0.0401612, 0.049788, 0.0709443, 0.117739, 0.222334, 0.457884, 0.989679", \
-            "0.0455728, 0.0498438, 0.0593957, 0.0805755, 0.127529, 0.232276, 0.46796, 0.999993", \
-            "0.059908, 0.0656113, 0.0765925, 0.0976843, 0.144691, 0.249618, 0.485431, 1.01734", \
-            "0.0788468, 0.0866264, 0.10151, 0.127657, 0.174955, 0.279937, 0.515918, 1.04837", \
-            "0.103553, 0.114243, 0.134685, 0.170351, 0.228103, 0.333172, 0.569193, 1.10181", \
-            "0.135637, 0.150146, 0.178091, 0.227129, 0.305956, 0.426765, 0.662524, 1.1949", \
-            "0.178185, 0.197367, 0.234837, 0.301578, 0.409801, 0.573913, 0.826245, 1.35835", \
-            "0.236027, 0.260842, 0.309834, 0.398878, 0.546436, 0.771622, 1.10256, 1.64405" \
+            "0.0275388, 0.0318843, 0.0414008, 0.0622891, 0.108793, 0.213144, 0.448582, 0.980141", \
+            "0.0304525, 0.0348242, 0.0444286, 0.0654634, 0.112098, 0.21655, 0.452036, 0.983988", \
+            "0.0358097, 0.0401633, 0.0497888, 0.0709443, 0.117739, 0.222334, 0.457893, 0.989679", \
+            "0.0455728, 0.0498438, 0.0593971, 0.0805781, 0.127531, 0.23228, 0.46796, 0.999993", \
+            "0.0599094, 0.0656122, 0.0765925, 0.0976893, 0.144691, 0.24962, 0.485443, 1.01734", \
+            "0.0788473, 0.0866273, 0.101512, 0.127657, 0.174955, 0.279937, 0.515923, 1.04837", \
+            "0.103553, 0.114254, 0.134686, 0.170351, 0.228103, 0.333172, 0.569196, 1.10181", \
+            "0.13564, 0.150146, 0.178095, 0.227131, 0.305957, 0.426765, 0.662533, 1.1949", \
+            "0.178185, 0.197367, 0.234837, 0.30158, 0.409803, 0.573916, 0.826254, 1.35835", \
+            "0.236027, 0.260844, 0.309834, 0.398878, 0.546436, 0.771625, 1.10256, 1.64405" \
           );
         }
         rise_transition ("crell_delay_template") {

@@ -241,9 +241,9 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00195512;
+      capacitance : 0.00195787;
       rise_capacitance : 0.00197092;
-      fall_capacitance : 0.00193932;
+      fall_capacitance : 0.00194482;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -257,17 +257,17 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00211508;
-      rise_capacitance : 0.00213682;
-      fall_capacitance : 0.00209334;
+      capacitance : 0.00211725;
+      rise_capacitance : 0.00213928;
+      fall_capacitance : 0.00209521;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("E") {
       direction : input;
-      capacitance : 0.00215937;
+      capacitance : 0.0021599;
       rise_capacitance : 0.00215875;
-      fall_capacitance : 0.00215999;
+      fall_capacitance : 0.00216105;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -310,16 +310,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.117637, 0.131342, 0.162164, 0.231687, 0.388525, 0.742641, 1.54113, 3.342", \
-            "0.11771, 0.13134, 0.162124, 0.231714, 0.388682, 0.74246, 1.54112, 3.34297", \
-            "0.117676, 0.131344, 0.162169, 0.231715, 0.388721, 0.742596, 1.54043, 3.34393", \
-            "0.117672, 0.131266, 0.162177, 0.231706, 0.388476, 0.742201, 1.54088, 3.34393", \
-            "0.117652, 0.131324, 0.162068, 0.231642, 0.388645, 0.742415, 1.54124, 3.34372", \
-            "0.119634, 0.132903, 0.162941, 0.231726, 0.388716, 0.742458, 1.54121, 3.34354", \
-            "0.130714, 0.143131, 0.171601, 0.237489, 0.389997, 0.742618, 1.54058, 3.3439", \
-            "0.155185, 0.168063, 0.196729, 0.25922, 0.403821, 0.745122, 1.54126, 3.34344", \
-            "0.195944, 0.209678, 0.239838, 0.305504, 0.44711, 0.770043, 1.5435, 3.34352", \
-            "0.255658, 0.270927, 0.304443, 0.376067, 0.526935, 0.844163, 1.57927, 3.34339" \
+            "0.117713, 0.131346, 0.162164, 0.231718, 0.388721, 0.742641, 1.54118, 3.34389", \
+            "0.11771, 0.131348, 0.162178, 0.231714, 0.388715, 0.742473, 1.5413, 3.34392", \
+            "0.11769, 0.131344, 0.162178, 0.231719, 0.388721, 0.742641, 1.54132, 3.34394", \
+            "0.117672, 0.131315, 0.162178, 0.231715, 0.388717, 0.742448, 1.54121, 3.34393", \
+            "0.117672, 0.131365, 0.162161, 0.231642, 0.38872, 0.742614, 1.54124, 3.34391", \
+            "0.120359, 0.133474, 0.163368, 0.23185, 0.388716, 0.742458, 1.54127, 3.34389", \
+            "0.132317, 0.144508, 0.172779, 0.238161, 0.390282, 0.742618, 1.54139, 3.3439", \
+            "0.157326, 0.17003, 0.198439, 0.260762, 0.404563, 0.745365, 1.54137, 3.34396", \
+            "0.197724, 0.211305, 0.241503, 0.306979, 0.448235, 0.770578, 1.54383, 3.34386", \
+            "0.256004, 0.271373, 0.304958, 0.376554, 0.527601, 0.844874, 1.57927, 3.34342" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -350,16 +350,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0618853, 0.0689917, 0.084862, 0.12014, 0.19913, 0.376863, 0.778809, 1.68699", \
-            "0.0618196, 0.0689484, 0.0848323, 0.120146, 0.199088, 0.376853, 0.778776, 1.68699", \
-            "0.0617558, 0.0689009, 0.0847897, 0.120112, 0.199114, 0.376925, 0.778761, 1.68626", \
-            "0.0616361, 0.0687851, 0.0847266, 0.120104, 0.199114, 0.376908, 0.778825, 1.68646", \
-            "0.0615959, 0.0686799, 0.0845249, 0.119999, 0.199073, 0.376853, 0.778736, 1.68687", \
-            "0.0643247, 0.0710618, 0.0864029, 0.120905, 0.199013, 0.376891, 0.778781, 1.68644", \
-            "0.0730709, 0.0798219, 0.0947375, 0.127488, 0.202788, 0.37717, 0.778972, 1.68692", \
-            "0.0905378, 0.0973789, 0.112526, 0.145753, 0.218193, 0.384962, 0.779058, 1.68693", \
-            "0.123345, 0.130773, 0.146838, 0.180953, 0.254157, 0.4139, 0.790911, 1.68644", \
-            "0.179226, 0.18793, 0.206467, 0.244222, 0.320554, 0.48108, 0.838159, 1.70032" \
+            "0.0618919, 0.0690057, 0.0848634, 0.120162, 0.199133, 0.376863, 0.778809, 1.68699", \
+            "0.0618264, 0.0689484, 0.0848377, 0.120158, 0.199106, 0.376861, 0.778964, 1.68699", \
+            "0.0617558, 0.0689009, 0.0847897, 0.120132, 0.199114, 0.376925, 0.778808, 1.68691", \
+            "0.0616361, 0.0687851, 0.0847266, 0.120104, 0.199114, 0.376908, 0.778825, 1.68691", \
+            "0.0617673, 0.0687967, 0.0845758, 0.119999, 0.19908, 0.376854, 0.778837, 1.68693", \
+            "0.0653923, 0.0720082, 0.0870984, 0.121347, 0.199185, 0.376891, 0.778853, 1.68697", \
+            "0.0753634, 0.0819349, 0.0966426, 0.128942, 0.203545, 0.377363, 0.779023, 1.68697", \
+            "0.0948133, 0.101426, 0.116216, 0.148671, 0.220133, 0.385902, 0.779163, 1.68695", \
+            "0.129831, 0.137013, 0.152611, 0.185867, 0.257469, 0.415865, 0.791616, 1.68658", \
+            "0.187307, 0.195749, 0.213772, 0.250694, 0.325739, 0.484473, 0.839886, 1.7007" \
           );
         }
       }
@@ -375,16 +375,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.125439, 0.135837, 0.158826, 0.209377, 0.321114, 0.56999, 1.12907, 2.38915", \
-            "0.127236, 0.137647, 0.160654, 0.211219, 0.322976, 0.571864, 1.13094, 2.39104", \
-            "0.13072, 0.141154, 0.164196, 0.214819, 0.326621, 0.57554, 1.13465, 2.39475", \
-            "0.136655, 0.147121, 0.170223, 0.220926, 0.332819, 0.58181, 1.14098, 2.40111", \
-            "0.146506, 0.156997, 0.18014, 0.230935, 0.342951, 0.592064, 1.15131, 2.41146", \
-            "0.163519, 0.173972, 0.197126, 0.248008, 0.360177, 0.609475, 1.16886, 2.42907", \
-            "0.188672, 0.200514, 0.225869, 0.277862, 0.390207, 0.639746, 1.19938, 2.45979", \
-            "0.220147, 0.234081, 0.263633, 0.323951, 0.443205, 0.693031, 1.25287, 2.51342", \
-            "0.258465, 0.27547, 0.311354, 0.383567, 0.522934, 0.787355, 1.34715, 2.60764", \
-            "0.304312, 0.324906, 0.36851, 0.456723, 0.625313, 0.934508, 1.51381, 2.77336" \
+            "0.126727, 0.137126, 0.160113, 0.210661, 0.322392, 0.571252, 1.13029, 2.39028", \
+            "0.128485, 0.138897, 0.161901, 0.212466, 0.324215, 0.573089, 1.13212, 2.39214", \
+            "0.13196, 0.142392, 0.165437, 0.216059, 0.327853, 0.576763, 1.13583, 2.3958", \
+            "0.137934, 0.1484, 0.171499, 0.222201, 0.334091, 0.583068, 1.14219, 2.40223", \
+            "0.147806, 0.158289, 0.181432, 0.232218, 0.34423, 0.59333, 1.15253, 2.41258", \
+            "0.164773, 0.175231, 0.198379, 0.249247, 0.361404, 0.610684, 1.17001, 2.43022", \
+            "0.189948, 0.201761, 0.227075, 0.278982, 0.391331, 0.640861, 1.20047, 2.46077", \
+            "0.221111, 0.235039, 0.264587, 0.324882, 0.444094, 0.693958, 1.25381, 2.51439", \
+            "0.258818, 0.275853, 0.311771, 0.384066, 0.523526, 0.787993, 1.34791, 2.60838", \
+            "0.304357, 0.324931, 0.368559, 0.456824, 0.625526, 0.934879, 1.5143, 2.77394" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -395,16 +395,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.117703, 0.131338, 0.162172, 0.23169, 0.388721, 0.742608, 1.54138, 3.34391", \
-            "0.117649, 0.131344, 0.162137, 0.231712, 0.388599, 0.742643, 1.54136, 3.34389", \
-            "0.117647, 0.131343, 0.162177, 0.231719, 0.388691, 0.742405, 1.54125, 3.3436", \
-            "0.117639, 0.131346, 0.162129, 0.231651, 0.388628, 0.742523, 1.54119, 3.34342", \
-            "0.117699, 0.131372, 0.162188, 0.231715, 0.388627, 0.742418, 1.54119, 3.34387", \
-            "0.122218, 0.135089, 0.164462, 0.231922, 0.388708, 0.742458, 1.54122, 3.34365", \
-            "0.138614, 0.150119, 0.177229, 0.240818, 0.390818, 0.742594, 1.54114, 3.34386", \
-            "0.169737, 0.182825, 0.210973, 0.27048, 0.409026, 0.745402, 1.54135, 3.34185", \
-            "0.215847, 0.230919, 0.262847, 0.329288, 0.465161, 0.775323, 1.5428, 3.3438", \
-            "0.276486, 0.294632, 0.333729, 0.412998, 0.567351, 0.869996, 1.58247, 3.3429" \
+            "0.117715, 0.131344, 0.162178, 0.231718, 0.388721, 0.742608, 1.54138, 3.34395", \
+            "0.117688, 0.131344, 0.162178, 0.231716, 0.388705, 0.742643, 1.54136, 3.34392", \
+            "0.117695, 0.131347, 0.162178, 0.231719, 0.388717, 0.742619, 1.54129, 3.34391", \
+            "0.117696, 0.131347, 0.162177, 0.231715, 0.38872, 0.742523, 1.54131, 3.3437", \
+            "0.117768, 0.131398, 0.162199, 0.231715, 0.388688, 0.742509, 1.54121, 3.34396", \
+            "0.122654, 0.135493, 0.16477, 0.232067, 0.388712, 0.742615, 1.5414, 3.3439", \
+            "0.1394, 0.150956, 0.177726, 0.241264, 0.390979, 0.742611, 1.54114, 3.34389", \
+            "0.170543, 0.183414, 0.211645, 0.271036, 0.409206, 0.745705, 1.54138, 3.34386", \
+            "0.216018, 0.23107, 0.263343, 0.329711, 0.465644, 0.775803, 1.5428, 3.3438", \
+            "0.276497, 0.294708, 0.333735, 0.413038, 0.567405, 0.870231, 1.58295, 3.34396" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -435,16 +435,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0516385, 0.0591213, 0.0759814, 0.113885, 0.199408, 0.392117, 0.827162, 1.8094", \
-            "0.0516408, 0.0591104, 0.0759835, 0.113889, 0.199411, 0.392107, 0.827082, 1.80881", \
-            "0.05164, 0.0591171, 0.0759804, 0.11389, 0.199408, 0.392118, 0.826977, 1.80921", \
-            "0.0516373, 0.0591035, 0.0759798, 0.113906, 0.199408, 0.392109, 0.827028, 1.80911", \
-            "0.0517939, 0.0592096, 0.075991, 0.113903, 0.199341, 0.39212, 0.826911, 1.80886", \
-            "0.0552493, 0.0622302, 0.0782502, 0.114957, 0.199416, 0.392106, 0.827135, 1.80891", \
-            "0.0652928, 0.0723835, 0.0880703, 0.122623, 0.20323, 0.392076, 0.827157, 1.80925", \
-            "0.0847833, 0.0922325, 0.108526, 0.143793, 0.220309, 0.399615, 0.827191, 1.80897", \
-            "0.11928, 0.127709, 0.145683, 0.183047, 0.261327, 0.430455, 0.837614, 1.80935", \
-            "0.176661, 0.186788, 0.207985, 0.250487, 0.333909, 0.505912, 0.885564, 1.81864" \
+            "0.0516428, 0.0591213, 0.0759814, 0.113885, 0.199409, 0.392117, 0.827174, 1.8094", \
+            "0.051641, 0.0591104, 0.0759893, 0.113897, 0.199411, 0.392107, 0.827147, 1.80901", \
+            "0.05164, 0.0591171, 0.0759804, 0.11389, 0.199408, 0.392118, 0.827159, 1.8093", \
+            "0.0516394, 0.059104, 0.0759847, 0.113906, 0.199408, 0.392109, 0.827167, 1.80947", \
+            "0.0522642, 0.059551, 0.076122, 0.113903, 0.199405, 0.39212, 0.826911, 1.80929", \
+            "0.0570469, 0.0637933, 0.0794316, 0.115639, 0.199515, 0.392106, 0.827135, 1.80927", \
+            "0.0687737, 0.075639, 0.0908571, 0.124664, 0.204223, 0.39238, 0.827157, 1.80943", \
+            "0.0905729, 0.0976974, 0.113391, 0.147627, 0.22278, 0.40065, 0.827191, 1.80925", \
+            "0.127553, 0.135627, 0.152922, 0.188985, 0.265396, 0.432799, 0.838178, 1.80936", \
+            "0.186782, 0.196444, 0.216916, 0.258126, 0.339743, 0.509582, 0.887268, 1.81946" \
           );
         }
       }
@@ -520,16 +520,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0400666, 0.0483577, 0.0670322, 0.109155, 0.20408, 0.418204, 0.901608, 1.99378", \
-            "0.040078, 0.0483637, 0.0670245, 0.109157, 0.204078, 0.418228, 0.901773, 1.99358", \
-            "0.0400816, 0.0483698, 0.0670393, 0.109133, 0.204088, 0.418226, 0.901745, 1.99365", \
-            "0.0401318, 0.0483788, 0.0670538, 0.10916, 0.204088, 0.418228, 0.90168, 1.99334", \
-            "0.0406254, 0.0486849, 0.0671675, 0.10913, 0.204081, 0.418222, 0.901717, 1.99377", \
-            "0.0456969, 0.0529888, 0.0700869, 0.110271, 0.20413, 0.418148, 0.901598, 1.9937", \
-            "0.0577603, 0.0653379, 0.0821466, 0.119143, 0.207645, 0.418154, 0.90175, 1.99384", \
-            "0.0795764, 0.0879124, 0.10584, 0.143955, 0.226085, 0.424419, 0.901793, 1.99354", \
-            "0.116897, 0.126419, 0.146687, 0.188061, 0.272773, 0.455632, 0.908801, 1.99377", \
-            "0.180179, 0.191233, 0.214563, 0.261361, 0.353151, 0.539458, 0.955354, 1.99843" \
+            "0.0400937, 0.0483711, 0.0670322, 0.109155, 0.20408, 0.418204, 0.901716, 1.99382", \
+            "0.0401016, 0.0483719, 0.0670537, 0.109157, 0.204078, 0.418228, 0.901782, 1.9938", \
+            "0.0401225, 0.0483813, 0.067062, 0.109148, 0.204088, 0.418226, 0.901778, 1.99383", \
+            "0.0402398, 0.0484567, 0.0670712, 0.10916, 0.204088, 0.418228, 0.90168, 1.99381", \
+            "0.0417122, 0.0494693, 0.0674789, 0.109196, 0.204081, 0.418222, 0.901717, 1.99385", \
+            "0.0489372, 0.0558717, 0.072042, 0.111238, 0.204201, 0.418148, 0.901691, 1.99386", \
+            "0.0634431, 0.0705389, 0.0865013, 0.122165, 0.208805, 0.418213, 0.90175, 1.99384", \
+            "0.0882995, 0.0960096, 0.112798, 0.149254, 0.229214, 0.425453, 0.901793, 1.99378", \
+            "0.129127, 0.137786, 0.156516, 0.195727, 0.277943, 0.45849, 0.909608, 1.99392", \
+            "0.195312, 0.205174, 0.226694, 0.27118, 0.360338, 0.543807, 0.957504, 1.99898" \
           );
         }
       }
@@ -545,15 +545,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0282934, 0.0315143, 0.0386412, 0.054385, 0.0894438, 0.167995, 0.345012, 0.74415", \
-            "0.0308321, 0.0340817, 0.0412541, 0.0570575, 0.0921765, 0.170765, 0.347726, 0.746878", \
-            "0.0354004, 0.0386574, 0.0458629, 0.0617255, 0.0969115, 0.175552, 0.352534, 0.751652", \
-            "0.0437304, 0.0469502, 0.0541047, 0.0699658, 0.105185, 0.183887, 0.360901, 0.760016", \
-            "0.0548749, 0.0592725, 0.0681036, 0.0846518, 0.119802, 0.198494, 0.375538, 0.774646", \
-            "0.067603, 0.0734843, 0.0853791, 0.107532, 0.145699, 0.224206, 0.401135, 0.800216", \
-            "0.0813807, 0.0891459, 0.104957, 0.134701, 0.185809, 0.269578, 0.446139, 0.844977", \
-            "0.0951027, 0.105044, 0.125529, 0.16485, 0.233706, 0.344013, 0.525461, 0.923558", \
-            "0.107382, 0.119797, 0.145601, 0.195925, 0.286648, 0.43549, 0.663207, 1.06187", \
+            "0.0283738, 0.0315984, 0.0387288, 0.0544818, 0.0895723, 0.168169, 0.345217, 0.744308", \
+            "0.0309156, 0.0341648, 0.0413425, 0.0571618, 0.0922983, 0.170946, 0.348003, 0.74711", \
+            "0.035482, 0.0387412, 0.0459504, 0.0618243, 0.0970321, 0.175724, 0.352832, 0.751945", \
+            "0.0438176, 0.0470319, 0.0541911, 0.0700633, 0.105313, 0.184058, 0.361181, 0.760344", \
+            "0.0550044, 0.0593962, 0.0682115, 0.0847465, 0.119933, 0.198665, 0.375826, 0.77499", \
+            "0.067739, 0.0736493, 0.0855505, 0.107675, 0.145828, 0.224386, 0.401435, 0.800557", \
+            "0.0813807, 0.0891459, 0.104957, 0.134733, 0.185984, 0.269741, 0.446426, 0.845306", \
+            "0.0951027, 0.105044, 0.125529, 0.16485, 0.233706, 0.344066, 0.52567, 0.923817", \
+            "0.107382, 0.119797, 0.145601, 0.195925, 0.286648, 0.43549, 0.663207, 1.06193", \
             "0.115271, 0.130612, 0.162635, 0.22557, 0.341277, 0.538038, 0.84588, 1.30544" \
           );
         }
@@ -585,16 +585,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0689642, 0.0753014, 0.0889584, 0.118003, 0.180209, 0.335845, 0.697971, 1.5157", \
-            "0.0713718, 0.0777277, 0.0914354, 0.120557, 0.182854, 0.338392, 0.700593, 1.51833", \
-            "0.0755728, 0.0819405, 0.0956776, 0.124879, 0.187291, 0.342744, 0.705022, 1.52283", \
-            "0.0826277, 0.088985, 0.10272, 0.131983, 0.194518, 0.349872, 0.712315, 1.5302", \
-            "0.095086, 0.101326, 0.114961, 0.144213, 0.206878, 0.362058, 0.724739, 1.54275", \
-            "0.116416, 0.122973, 0.136922, 0.165819, 0.228513, 0.383376, 0.746377, 1.56463", \
-            "0.147188, 0.154709, 0.170501, 0.20255, 0.2665, 0.4208, 0.784229, 1.60276", \
-            "0.188451, 0.197794, 0.217254, 0.255785, 0.329066, 0.486573, 0.850513, 1.66947", \
-            "0.242325, 0.254043, 0.278597, 0.327252, 0.417978, 0.596817, 0.96648, 1.78608", \
-            "0.314329, 0.329034, 0.359931, 0.42142, 0.536519, 0.7553, 1.16755, 1.98975" \
+            "0.0691248, 0.0754621, 0.0891169, 0.118164, 0.180366, 0.33606, 0.698192, 1.51591", \
+            "0.0715307, 0.0778881, 0.0915898, 0.120717, 0.183015, 0.338599, 0.700792, 1.51854", \
+            "0.0757479, 0.0821094, 0.0958436, 0.12505, 0.18746, 0.342962, 0.705252, 1.52305", \
+            "0.0828006, 0.0891598, 0.102896, 0.132157, 0.194692, 0.350109, 0.712548, 1.53042", \
+            "0.0952562, 0.101496, 0.115128, 0.144391, 0.207049, 0.362285, 0.724962, 1.54295", \
+            "0.116587, 0.123147, 0.137088, 0.165992, 0.228681, 0.383582, 0.74659, 1.56484", \
+            "0.147377, 0.154897, 0.17068, 0.20272, 0.266658, 0.420999, 0.784437, 1.60297", \
+            "0.188655, 0.197985, 0.217444, 0.255972, 0.329226, 0.486751, 0.850704, 1.66967", \
+            "0.242507, 0.254227, 0.278772, 0.327424, 0.418139, 0.597017, 0.966657, 1.78627", \
+            "0.314455, 0.329157, 0.360049, 0.421562, 0.536662, 0.755483, 1.16773, 1.98997" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -605,16 +605,16 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0618048, 0.0689134, 0.0847876, 0.120065, 0.20413, 0.418224, 0.901787, 1.99387", \
-            "0.0617818, 0.0689064, 0.084761, 0.120106, 0.204111, 0.418099, 0.901738, 1.9935", \
-            "0.0616845, 0.0688221, 0.0847496, 0.120051, 0.204128, 0.418226, 0.901789, 1.99351", \
-            "0.0612444, 0.0684936, 0.0845291, 0.120027, 0.204107, 0.418174, 0.901791, 1.99334", \
-            "0.0615918, 0.0685735, 0.0842515, 0.119632, 0.204073, 0.418101, 0.901727, 1.99361", \
-            "0.0668582, 0.0731471, 0.0878, 0.121425, 0.204582, 0.418193, 0.901752, 1.99351", \
-            "0.0808539, 0.087438, 0.101713, 0.132232, 0.211561, 0.418452, 0.901775, 1.99379", \
-            "0.104674, 0.112005, 0.127676, 0.160195, 0.237722, 0.428272, 0.901774, 1.99378", \
-            "0.142583, 0.151258, 0.169507, 0.206455, 0.291938, 0.469258, 0.911469, 1.99376", \
-            "0.201754, 0.212287, 0.234446, 0.280658, 0.377682, 0.56614, 0.969539, 1.9991" \
+            "0.061806, 0.0689171, 0.0847889, 0.120103, 0.20413, 0.418224, 0.901787, 1.99387", \
+            "0.0617929, 0.0689065, 0.0847897, 0.120106, 0.20412, 0.418177, 0.901762, 1.99379", \
+            "0.0617058, 0.068829, 0.0847594, 0.120099, 0.204128, 0.418226, 0.901789, 1.99383", \
+            "0.061253, 0.0685041, 0.0845538, 0.12003, 0.20413, 0.4182, 0.901791, 1.99376", \
+            "0.0616915, 0.0686637, 0.0842943, 0.119683, 0.204126, 0.418182, 0.901727, 1.99384", \
+            "0.0675504, 0.073759, 0.0882012, 0.121645, 0.204728, 0.418224, 0.901768, 1.99378", \
+            "0.0819758, 0.0885118, 0.10269, 0.133028, 0.212194, 0.418452, 0.901775, 1.99386", \
+            "0.106116, 0.113479, 0.129068, 0.161424, 0.239058, 0.428677, 0.901797, 1.99381", \
+            "0.144144, 0.152808, 0.171055, 0.207812, 0.293597, 0.470571, 0.911796, 1.99391", \
+            "0.202962, 0.213571, 0.235738, 0.282059, 0.378837, 0.567554, 0.970172, 1.99938" \
           );
         }
       }
@@ -630,15 +630,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0210927, 0.0243875, 0.0315857, 0.0473567, 0.0823639, 0.160858, 0.337774, 0.736833", \
-            "0.0236274, 0.0269053, 0.034124, 0.0499649, 0.0850748, 0.163646, 0.340613, 0.739674", \
-            "0.0283674, 0.0315833, 0.0387486, 0.054606, 0.089764, 0.168409, 0.345426, 0.744541", \
-            "0.0354409, 0.0394647, 0.0470995, 0.0628542, 0.0980347, 0.176693, 0.353768, 0.752924", \
-            "0.0432876, 0.0487307, 0.0591891, 0.0775909, 0.112625, 0.191252, 0.368375, 0.767564", \
-            "0.0515536, 0.058805, 0.0728828, 0.0978576, 0.138508, 0.21692, 0.39393, 0.79309", \
-            "0.0596333, 0.0690304, 0.0876171, 0.121142, 0.17618, 0.262252, 0.438853, 0.837822", \
-            "0.0665617, 0.078343, 0.102002, 0.145949, 0.220084, 0.334943, 0.518073, 0.91629", \
-            "0.0703065, 0.0848532, 0.114371, 0.170104, 0.26739, 0.422572, 0.654964, 1.05446", \
+            "0.021133, 0.0244233, 0.0316262, 0.0473923, 0.0824045, 0.160894, 0.337801, 0.736833", \
+            "0.0236968, 0.0269782, 0.0342013, 0.0500479, 0.0851524, 0.163698, 0.340666, 0.739687", \
+            "0.028439, 0.0316549, 0.0388302, 0.0546976, 0.0898901, 0.168525, 0.345539, 0.74458", \
+            "0.0355457, 0.039557, 0.0471771, 0.0629447, 0.0981549, 0.176855, 0.353919, 0.753013", \
+            "0.043446, 0.0488741, 0.0593095, 0.0776843, 0.112748, 0.191431, 0.36855, 0.767684", \
+            "0.0516317, 0.0589172, 0.0730535, 0.0980122, 0.138632, 0.217092, 0.394136, 0.793249", \
+            "0.0596333, 0.0690304, 0.0876171, 0.121143, 0.176328, 0.262422, 0.439053, 0.837945", \
+            "0.0665617, 0.078343, 0.102002, 0.145949, 0.220084, 0.334972, 0.518217, 0.916415", \
+            "0.0703065, 0.0848532, 0.114371, 0.170104, 0.26739, 0.422572, 0.654964, 1.05448", \
             "0.0669541, 0.0845396, 0.120805, 0.190349, 0.31416, 0.51933, 0.834056, 1.29778" \
           );
         }

@@ -129,8 +129,8 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00340672;
-      rise_capacitance : 0.0033941;
+      capacitance : 0.00340703;
+      rise_capacitance : 0.00339471;
       fall_capacitance : 0.00341935;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -138,7 +138,7 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "!((!A&!B)|(A&B))";
-      max_capacitance : 0.0775794;
+      max_capacitance : 0.0775458;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -154,14 +154,14 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0892195, 0.0979146, 0.117204, 0.159892, 0.255052, 0.468454, 0.949603, 2.03552", \
-            "0.0920373, 0.100739, 0.120038, 0.162743, 0.257914, 0.471314, 0.95246, 2.03843", \
-            "0.0967762, 0.105483, 0.124813, 0.167572, 0.262801, 0.476237, 0.957394, 2.04331", \
+            "0.0892211, 0.0979146, 0.117204, 0.159892, 0.255052, 0.468454, 0.949603, 2.03556", \
+            "0.0920377, 0.100739, 0.120038, 0.162743, 0.257915, 0.471323, 0.952463, 2.03844", \
+            "0.0967762, 0.105483, 0.124813, 0.167572, 0.262801, 0.476247, 0.957394, 2.04342", \
             "0.104742, 0.113465, 0.132838, 0.175694, 0.271051, 0.484585, 0.965796, 2.05175", \
-            "0.11652, 0.125241, 0.144634, 0.187565, 0.283057, 0.496723, 0.978, 2.06408", \
+            "0.11652, 0.125241, 0.144634, 0.187565, 0.283057, 0.496723, 0.978014, 2.0641", \
             "0.13165, 0.140369, 0.159696, 0.202626, 0.298205, 0.512012, 0.993402, 2.07956", \
             "0.150155, 0.158807, 0.178128, 0.221065, 0.316637, 0.530513, 1.01201, 2.0982", \
-            "0.171989, 0.18053, 0.199703, 0.242492, 0.338065, 0.551963, 1.03352, 2.11978", \
+            "0.171989, 0.18053, 0.199703, 0.242492, 0.338065, 0.551963, 1.03352, 2.11979", \
             "0.195946, 0.204382, 0.223322, 0.265833, 0.361171, 0.575068, 1.05657, 2.14294", \
             "0.218661, 0.227197, 0.246031, 0.288145, 0.383071, 0.596679, 1.07818, 2.16424" \
           );
@@ -174,16 +174,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0717272, 0.0833421, 0.109474, 0.167963, 0.299565, 0.596374, 1.26725, 2.78044", \
-            "0.0717445, 0.0833528, 0.109498, 0.167936, 0.299594, 0.596364, 1.26732, 2.78098", \
-            "0.0717454, 0.0833907, 0.109437, 0.167964, 0.299665, 0.59644, 1.26699, 2.78089", \
-            "0.0717107, 0.0833545, 0.109479, 0.16796, 0.29962, 0.596391, 1.2673, 2.78103", \
-            "0.0715191, 0.0831764, 0.109356, 0.167927, 0.299669, 0.596372, 1.26702, 2.781", \
-            "0.0714691, 0.0831295, 0.109337, 0.167891, 0.299589, 0.596376, 1.26716, 2.78153", \
-            "0.0713525, 0.0829694, 0.109173, 0.167982, 0.299632, 0.596554, 1.26715, 2.78126", \
-            "0.0718388, 0.0832641, 0.109273, 0.167964, 0.299871, 0.596677, 1.26725, 2.78116", \
-            "0.0739718, 0.08483, 0.110056, 0.168158, 0.299943, 0.596871, 1.2672, 2.78148", \
-            "0.0799462, 0.0899878, 0.11342, 0.169371, 0.300384, 0.596905, 1.26746, 2.78045" \
+            "0.0717454, 0.0833634, 0.10949, 0.167963, 0.299649, 0.596661, 1.26725, 2.78095", \
+            "0.0717693, 0.0833877, 0.109498, 0.167956, 0.299677, 0.596646, 1.26732, 2.78098", \
+            "0.0717454, 0.083395, 0.109478, 0.167964, 0.299665, 0.59647, 1.26727, 2.78153", \
+            "0.0717172, 0.0833545, 0.109479, 0.16796, 0.29967, 0.596579, 1.2673, 2.78103", \
+            "0.0715191, 0.0831765, 0.109357, 0.167927, 0.299669, 0.596576, 1.26702, 2.78154", \
+            "0.0714691, 0.0831417, 0.109337, 0.167905, 0.299656, 0.596583, 1.26716, 2.78153", \
+            "0.0713525, 0.0829987, 0.109173, 0.167992, 0.299709, 0.596633, 1.26715, 2.7813", \
+            "0.0718436, 0.0832641, 0.109274, 0.167964, 0.299871, 0.596677, 1.26725, 2.78123", \
+            "0.0739828, 0.0848537, 0.110056, 0.168158, 0.29999, 0.596871, 1.2672, 2.78148", \
+            "0.07995, 0.0899878, 0.113426, 0.169379, 0.300384, 0.596905, 1.26748, 2.78052" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -214,16 +214,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0246028, 0.0294045, 0.0401208, 0.0641145, 0.118675, 0.242988, 0.524736, 1.16081", \
-            "0.0246015, 0.0294106, 0.0401198, 0.0640895, 0.118661, 0.243012, 0.524731, 1.16099", \
-            "0.0246085, 0.0294146, 0.0401265, 0.0641097, 0.118673, 0.243003, 0.524742, 1.16076", \
-            "0.0246192, 0.0294148, 0.0401202, 0.0641058, 0.11868, 0.243013, 0.524789, 1.1609", \
-            "0.0246542, 0.0294448, 0.0401347, 0.0641069, 0.118671, 0.243029, 0.524747, 1.16093", \
-            "0.0252158, 0.0299495, 0.040515, 0.0643142, 0.118739, 0.243024, 0.524726, 1.16071", \
-            "0.0266128, 0.0312885, 0.0417398, 0.0653567, 0.119336, 0.243128, 0.524781, 1.16092", \
-            "0.0293673, 0.0338296, 0.0439179, 0.0669489, 0.12035, 0.243711, 0.524845, 1.16094", \
-            "0.0342921, 0.0385503, 0.0480783, 0.0700545, 0.122063, 0.24435, 0.525336, 1.16117", \
-            "0.0416414, 0.0458562, 0.0550865, 0.075893, 0.125569, 0.24564, 0.525513, 1.1613" \
+            "0.0247541, 0.0295412, 0.0402209, 0.0641717, 0.118694, 0.243013, 0.524786, 1.16094", \
+            "0.0247543, 0.0295408, 0.0402186, 0.0641721, 0.118691, 0.243041, 0.524782, 1.16099", \
+            "0.0247554, 0.0295406, 0.0402148, 0.0641712, 0.118697, 0.243032, 0.524782, 1.16076", \
+            "0.024764, 0.0295408, 0.040212, 0.0641618, 0.118703, 0.243038, 0.524792, 1.1609", \
+            "0.024792, 0.0295695, 0.0402315, 0.0641619, 0.118702, 0.243029, 0.524799, 1.16093", \
+            "0.0254763, 0.0301669, 0.040678, 0.0644096, 0.118784, 0.243035, 0.524796, 1.16103", \
+            "0.0270393, 0.0316353, 0.0419992, 0.0655138, 0.1194, 0.243139, 0.524781, 1.16102", \
+            "0.0300568, 0.0344185, 0.0443394, 0.0672028, 0.120474, 0.243726, 0.524939, 1.16104", \
+            "0.0352796, 0.039424, 0.0487755, 0.0705087, 0.122266, 0.244412, 0.525336, 1.16117", \
+            "0.0428931, 0.0469802, 0.0560401, 0.0765504, 0.125885, 0.245724, 0.525586, 1.16132" \
           );
         }
       }
@@ -259,16 +259,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.070546, 0.0821883, 0.108384, 0.167207, 0.29924, 0.596312, 1.2671, 2.7811", \
-            "0.0705349, 0.0821588, 0.108373, 0.167213, 0.299294, 0.596505, 1.26674, 2.78081", \
-            "0.0705285, 0.0821692, 0.108378, 0.167205, 0.299301, 0.596525, 1.26719, 2.78093", \
-            "0.0705243, 0.0821987, 0.108377, 0.167211, 0.299314, 0.596394, 1.26713, 2.78087", \
-            "0.0706964, 0.0822524, 0.108386, 0.167194, 0.29931, 0.596534, 1.2672, 2.78133", \
-            "0.0736881, 0.0847186, 0.109764, 0.167385, 0.299181, 0.596476, 1.26725, 2.78131", \
-            "0.0860677, 0.0964862, 0.119635, 0.173635, 0.300396, 0.596437, 1.26714, 2.78123", \
-            "0.109642, 0.12109, 0.145652, 0.197144, 0.314166, 0.598141, 1.26712, 2.78131", \
-            "0.150276, 0.163415, 0.191013, 0.246954, 0.360098, 0.621319, 1.26784, 2.78133", \
-            "0.214823, 0.230893, 0.263978, 0.328861, 0.452107, 0.699228, 1.29863, 2.78054" \
+            "0.070546, 0.0821883, 0.108384, 0.167207, 0.299302, 0.596388, 1.2671, 2.78112", \
+            "0.0705349, 0.0821588, 0.108373, 0.167213, 0.299297, 0.596505, 1.26721, 2.78107", \
+            "0.0705285, 0.0821692, 0.108378, 0.167205, 0.299301, 0.596527, 1.26719, 2.78128", \
+            "0.0705243, 0.0821987, 0.108377, 0.167211, 0.299314, 0.59651, 1.26713, 2.78101", \
+            "0.0707265, 0.0823154, 0.108395, 0.167194, 0.29931, 0.596534, 1.26722, 2.78154", \
+            "0.0752778, 0.0861363, 0.110809, 0.167617, 0.299296, 0.596488, 1.26725, 2.78144", \
+            "0.0896389, 0.1, 0.1225, 0.175377, 0.30093, 0.596437, 1.26717, 2.78123", \
+            "0.115514, 0.126709, 0.150575, 0.201062, 0.316234, 0.598415, 1.26732, 2.78131", \
+            "0.158581, 0.171405, 0.198133, 0.252735, 0.364285, 0.623041, 1.26802, 2.78141", \
+            "0.223915, 0.239682, 0.272261, 0.33562, 0.457733, 0.702727, 1.2997, 2.78085" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -300,15 +300,15 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
           );
           values ( \
             "0.0361794, 0.041208, 0.0525479, 0.0781507, 0.134725, 0.25978, 0.541763, 1.17854", \
-            "0.036109, 0.041148, 0.0525128, 0.078136, 0.134688, 0.259713, 0.541782, 1.17814", \
-            "0.0358105, 0.040916, 0.052355, 0.0780597, 0.134677, 0.259794, 0.541785, 1.17831", \
-            "0.0357453, 0.0407359, 0.051992, 0.0777506, 0.134606, 0.259755, 0.541768, 1.17854", \
-            "0.0383272, 0.0429754, 0.0536508, 0.0784296, 0.134438, 0.259754, 0.541684, 1.17813", \
-            "0.0462842, 0.0509927, 0.0612409, 0.084174, 0.137343, 0.259729, 0.541681, 1.17848", \
-            "0.0603096, 0.0656116, 0.0769185, 0.100803, 0.149828, 0.264111, 0.541724, 1.17853", \
-            "0.0824384, 0.0890021, 0.102649, 0.130086, 0.181786, 0.28438, 0.546261, 1.17838", \
-            "0.115625, 0.124133, 0.141635, 0.175722, 0.236297, 0.339537, 0.57517, 1.18075", \
-            "0.164952, 0.176112, 0.199005, 0.243158, 0.319958, 0.435852, 0.664682, 1.21667" \
+            "0.036109, 0.041148, 0.0525128, 0.078136, 0.134688, 0.25976, 0.541782, 1.17857", \
+            "0.0358105, 0.040916, 0.052355, 0.0780597, 0.134677, 0.259794, 0.541785, 1.17853", \
+            "0.0357453, 0.0407359, 0.051992, 0.0777506, 0.134606, 0.259757, 0.541768, 1.17854", \
+            "0.0384147, 0.0430235, 0.0536508, 0.0784296, 0.134438, 0.259773, 0.541684, 1.17849", \
+            "0.0467121, 0.0514016, 0.061613, 0.0843674, 0.137533, 0.259729, 0.541716, 1.17854", \
+            "0.0611389, 0.0664317, 0.0776252, 0.101374, 0.150415, 0.264366, 0.541724, 1.17853", \
+            "0.083717, 0.0902434, 0.103778, 0.131014, 0.182826, 0.285013, 0.546261, 1.17857", \
+            "0.117404, 0.125833, 0.143139, 0.177019, 0.237709, 0.340577, 0.575404, 1.18075", \
+            "0.167048, 0.17813, 0.200796, 0.244732, 0.321591, 0.437371, 0.665685, 1.21701" \
           );
         }
       }
@@ -324,16 +324,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0854026, 0.0934575, 0.111532, 0.152334, 0.245321, 0.456891, 0.936868, 2.02225", \
-            "0.0882013, 0.0962985, 0.114446, 0.155327, 0.248336, 0.459887, 0.939817, 2.02524", \
-            "0.0926206, 0.100804, 0.119128, 0.160244, 0.253423, 0.465012, 0.944892, 2.03018", \
-            "0.099733, 0.108079, 0.126713, 0.168289, 0.261879, 0.473639, 0.953535, 2.03878", \
-            "0.11044, 0.118916, 0.137836, 0.179882, 0.273998, 0.486066, 0.966045, 2.05128", \
-            "0.124104, 0.132785, 0.152014, 0.194444, 0.289106, 0.501602, 0.98172, 2.06694", \
-            "0.140226, 0.148977, 0.168587, 0.212067, 0.307274, 0.520273, 1.00066, 2.08587", \
-            "0.160158, 0.168724, 0.18805, 0.231349, 0.327897, 0.541706, 1.02245, 2.10779", \
-            "0.182636, 0.191169, 0.210149, 0.252945, 0.349096, 0.564458, 1.04567, 2.13115", \
-            "0.203222, 0.212485, 0.231809, 0.274016, 0.369525, 0.584261, 1.06779, 2.15292" \
+            "0.0874645, 0.0957445, 0.114228, 0.155635, 0.249281, 0.461397, 0.941708, 2.0272", \
+            "0.089819, 0.0981014, 0.116592, 0.158006, 0.251613, 0.463646, 0.943877, 2.02938", \
+            "0.093786, 0.102125, 0.120741, 0.162334, 0.256086, 0.46815, 0.948365, 2.03382", \
+            "0.10048, 0.108943, 0.127821, 0.169826, 0.263991, 0.476274, 0.956526, 2.04206", \
+            "0.110875, 0.119441, 0.138543, 0.180952, 0.275619, 0.488253, 0.968609, 2.05408", \
+            "0.124346, 0.133073, 0.152426, 0.195136, 0.290281, 0.503377, 0.983927, 2.06948", \
+            "0.140344, 0.149124, 0.168793, 0.212462, 0.308057, 0.52162, 1.00249, 2.08812", \
+            "0.160224, 0.168804, 0.18815, 0.23153, 0.328362, 0.542642, 1.02393, 2.10961", \
+            "0.18267, 0.191208, 0.210204, 0.253006, 0.349301, 0.564992, 1.04675, 2.1329", \
+            "0.203261, 0.212509, 0.231833, 0.274047, 0.369588, 0.584511, 1.06842, 2.15407" \
           );
         }
         rise_transition ("crell_delay_template") {
@@ -344,16 +344,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0700495, 0.0818077, 0.108305, 0.167239, 0.299335, 0.59649, 1.26713, 2.78126", \
-            "0.0700646, 0.0818832, 0.108315, 0.167243, 0.299233, 0.596495, 1.26717, 2.78106", \
-            "0.0700369, 0.0818606, 0.108292, 0.167254, 0.299239, 0.596374, 1.26716, 2.78078", \
-            "0.0698762, 0.081765, 0.108227, 0.167232, 0.299337, 0.596496, 1.26716, 2.78104", \
-            "0.0695999, 0.0815084, 0.108065, 0.167204, 0.299323, 0.596483, 1.26717, 2.78132", \
-            "0.0664504, 0.0784957, 0.105483, 0.165785, 0.299306, 0.596516, 1.26718, 2.78131", \
-            "0.0623644, 0.0745385, 0.101973, 0.162425, 0.296251, 0.596485, 1.26704, 2.78106", \
-            "0.0606297, 0.0722454, 0.0987592, 0.158817, 0.29335, 0.592451, 1.2673, 2.78035", \
-            "0.0624442, 0.0731762, 0.0981983, 0.156678, 0.290053, 0.589894, 1.26335, 2.78076", \
-            "0.0694919, 0.0791501, 0.101875, 0.157121, 0.288555, 0.586832, 1.26034, 2.77759" \
+            "0.0701796, 0.0819467, 0.108348, 0.167259, 0.299335, 0.596494, 1.26727, 2.78126", \
+            "0.0701752, 0.0819276, 0.10836, 0.167255, 0.299315, 0.5965, 1.26723, 2.78156", \
+            "0.0701181, 0.0818918, 0.108353, 0.167254, 0.299254, 0.5965, 1.26717, 2.7808", \
+            "0.0699602, 0.0818107, 0.108278, 0.167249, 0.299337, 0.596496, 1.26721, 2.78156", \
+            "0.0696617, 0.0815498, 0.108084, 0.167213, 0.299327, 0.596489, 1.26717, 2.78132", \
+            "0.0664632, 0.0784972, 0.105536, 0.165855, 0.299309, 0.596537, 1.26718, 2.78131", \
+            "0.0623732, 0.0745552, 0.102012, 0.162527, 0.296251, 0.596499, 1.26716, 2.78156", \
+            "0.0607181, 0.0722607, 0.0987592, 0.158818, 0.293447, 0.592656, 1.2673, 2.78103", \
+            "0.0626881, 0.073351, 0.09835, 0.156719, 0.290069, 0.589894, 1.26335, 2.78151", \
+            "0.0696117, 0.0793066, 0.102013, 0.157239, 0.288607, 0.586832, 1.26041, 2.77776" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -366,14 +366,14 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
           values ( \
             "0.0720804, 0.0764201, 0.0855039, 0.104599, 0.146265, 0.239824, 0.451318, 0.929143", \
             "0.0748742, 0.0792237, 0.0883242, 0.107433, 0.149102, 0.24265, 0.454153, 0.931988", \
-            "0.0801697, 0.0845295, 0.09366, 0.112799, 0.154476, 0.248019, 0.459514, 0.937288", \
+            "0.0801697, 0.0845295, 0.09366, 0.112799, 0.154476, 0.248019, 0.459514, 0.937313", \
             "0.0899021, 0.0942814, 0.103461, 0.122674, 0.164403, 0.257957, 0.469448, 0.947258", \
             "0.107154, 0.111577, 0.120852, 0.140208, 0.182067, 0.275677, 0.487161, 0.964919", \
-            "0.134037, 0.138667, 0.148231, 0.167884, 0.209944, 0.303639, 0.515161, 0.992905", \
-            "0.170469, 0.175367, 0.185423, 0.20578, 0.248505, 0.342301, 0.553805, 1.0315", \
-            "0.218278, 0.223704, 0.234532, 0.255796, 0.299108, 0.393452, 0.604978, 1.08261", \
-            "0.280025, 0.286341, 0.298606, 0.321408, 0.365843, 0.46033, 0.67229, 1.14977", \
-            "0.361019, 0.368533, 0.382876, 0.408558, 0.455103, 0.550154, 0.761807, 1.23982" \
+            "0.134037, 0.138667, 0.148231, 0.167884, 0.209944, 0.303639, 0.515161, 0.99293", \
+            "0.170476, 0.175368, 0.185423, 0.20578, 0.248505, 0.342301, 0.553805, 1.03154", \
+            "0.218295, 0.223704, 0.234532, 0.255797, 0.299108, 0.393452, 0.604978, 1.08263", \
+            "0.280025, 0.286341, 0.298606, 0.321408, 0.365843, 0.460334, 0.67229, 1.1498", \
+            "0.361019, 0.368537, 0.382876, 0.408558, 0.455103, 0.550154, 0.761807, 1.23982" \
           );
         }
         fall_transition ("crell_delay_template") {
@@ -384,16 +384,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0255147, 0.030182, 0.040641, 0.0642607, 0.118622, 0.242981, 0.524751, 1.1609", \
-            "0.0255102, 0.030182, 0.0406454, 0.0642698, 0.118596, 0.242959, 0.524719, 1.16077", \
-            "0.0255095, 0.0301891, 0.040632, 0.0642617, 0.118607, 0.242972, 0.524786, 1.16084", \
-            "0.025541, 0.0302013, 0.0406396, 0.064249, 0.118573, 0.242924, 0.5246, 1.16106", \
-            "0.0256764, 0.0303032, 0.040686, 0.0642505, 0.118609, 0.242945, 0.524784, 1.16077", \
-            "0.0270743, 0.0315858, 0.0416954, 0.064793, 0.118726, 0.242923, 0.524663, 1.16083", \
-            "0.0297935, 0.0341613, 0.0440226, 0.0667466, 0.119909, 0.243296, 0.524806, 1.16076", \
-            "0.0347852, 0.0388912, 0.0482091, 0.0698516, 0.121733, 0.244301, 0.525081, 1.16079", \
-            "0.0423853, 0.0464589, 0.0552616, 0.0755284, 0.125049, 0.245584, 0.525914, 1.16105", \
-            "0.0524448, 0.0569305, 0.0659561, 0.0850695, 0.131176, 0.248121, 0.526946, 1.16246" \
+            "0.0255174, 0.0301936, 0.0406571, 0.0642684, 0.118626, 0.243002, 0.524752, 1.1609", \
+            "0.0255155, 0.0301843, 0.0406505, 0.0642698, 0.118596, 0.242969, 0.524721, 1.16096", \
+            "0.0255194, 0.0301891, 0.0406414, 0.0642617, 0.118607, 0.243009, 0.524786, 1.16095", \
+            "0.025541, 0.0302013, 0.0406396, 0.0642496, 0.118583, 0.243008, 0.524788, 1.16107", \
+            "0.0256772, 0.0303062, 0.0406949, 0.0642611, 0.118609, 0.242966, 0.524788, 1.1608", \
+            "0.0270762, 0.0315868, 0.0417046, 0.0647957, 0.11875, 0.242961, 0.524799, 1.16092", \
+            "0.0298083, 0.0341788, 0.0440234, 0.0667466, 0.119909, 0.243297, 0.524806, 1.16103", \
+            "0.0347852, 0.0388992, 0.0482277, 0.0698787, 0.121735, 0.244342, 0.525129, 1.1611", \
+            "0.0423853, 0.0464822, 0.055318, 0.0755284, 0.125052, 0.24561, 0.525999, 1.16118", \
+            "0.0524488, 0.0569305, 0.0659644, 0.0850695, 0.131198, 0.248122, 0.526946, 1.16246" \
           );
         }
       }
@@ -409,9 +409,9 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0756775, 0.0846041, 0.104224, 0.147318, 0.242832, 0.456467, 0.937744, 2.02377", \
-            "0.078032, 0.0870334, 0.106832, 0.150207, 0.245987, 0.459814, 0.941178, 2.02726", \
-            "0.0827536, 0.0917504, 0.111625, 0.155252, 0.251376, 0.465464, 0.946993, 2.03317", \
+            "0.0756775, 0.0846041, 0.104224, 0.147318, 0.242832, 0.456467, 0.937744, 2.02431", \
+            "0.078032, 0.0870334, 0.106832, 0.150207, 0.245987, 0.459814, 0.941185, 2.02785", \
+            "0.0827536, 0.0917504, 0.111625, 0.155252, 0.251376, 0.465464, 0.946993, 2.03372", \
             "0.0917767, 0.100678, 0.120467, 0.164184, 0.260636, 0.475098, 0.956863, 2.04324", \
             "0.107319, 0.116108, 0.135689, 0.179246, 0.275845, 0.490688, 0.972841, 2.05937", \
             "0.132021, 0.141276, 0.160904, 0.204179, 0.300635, 0.515741, 0.998286, 2.08522", \
@@ -429,16 +429,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.067768, 0.079826, 0.106784, 0.166767, 0.299442, 0.596398, 1.26709, 2.78093", \
-            "0.0677276, 0.0797924, 0.106764, 0.166769, 0.299402, 0.596627, 1.26695, 2.78086", \
-            "0.0676135, 0.0797071, 0.106744, 0.166726, 0.299531, 0.596634, 1.26698, 2.78086", \
-            "0.0675484, 0.0795942, 0.1066, 0.166686, 0.299431, 0.596398, 1.26712, 2.78148", \
-            "0.0677436, 0.0796321, 0.106463, 0.166514, 0.299502, 0.596645, 1.26715, 2.78086", \
-            "0.0728662, 0.0840645, 0.109511, 0.167319, 0.299409, 0.596489, 1.26693, 2.78146", \
-            "0.0876106, 0.0987193, 0.122433, 0.176726, 0.302061, 0.596402, 1.26702, 2.78081", \
-            "0.113328, 0.125041, 0.151457, 0.205722, 0.32007, 0.599391, 1.26725, 2.78043", \
-            "0.158002, 0.170439, 0.198704, 0.260033, 0.373448, 0.626517, 1.26819, 2.7805", \
-            "0.227947, 0.244004, 0.275126, 0.344546, 0.473458, 0.711957, 1.30235, 2.78139" \
+            "0.067768, 0.079826, 0.106784, 0.166767, 0.299495, 0.596499, 1.26709, 2.78123", \
+            "0.0677276, 0.0797924, 0.106764, 0.166769, 0.299462, 0.596627, 1.2671, 2.78128", \
+            "0.0676135, 0.0797071, 0.106744, 0.166726, 0.299531, 0.596634, 1.267, 2.78132", \
+            "0.0675484, 0.0795942, 0.1066, 0.166686, 0.299431, 0.596583, 1.26712, 2.78148", \
+            "0.0677436, 0.0796321, 0.106463, 0.166514, 0.299502, 0.596645, 1.26715, 2.78124", \
+            "0.0735668, 0.0841588, 0.109542, 0.167402, 0.299409, 0.596629, 1.26716, 2.78146", \
+            "0.0907629, 0.100226, 0.123402, 0.17752, 0.302411, 0.596585, 1.26704, 2.78127", \
+            "0.121305, 0.12971, 0.153288, 0.207688, 0.321421, 0.599822, 1.26725, 2.78123", \
+            "0.171596, 0.181027, 0.202395, 0.262518, 0.375889, 0.627507, 1.26847, 2.781", \
+            "0.245343, 0.258895, 0.282986, 0.346507, 0.476017, 0.71354, 1.30303, 2.78139" \
           );
         }
         cell_fall ("crell_delay_template") {
@@ -469,16 +469,16 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
             "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
           );
           values ( \
-            "0.0348769, 0.0400492, 0.0515632, 0.0774292, 0.134532, 0.259774, 0.541815, 1.17844", \
-            "0.0345583, 0.0398, 0.0513941, 0.0773365, 0.134517, 0.259705, 0.541677, 1.17854", \
-            "0.033796, 0.0391126, 0.051014, 0.0771981, 0.134478, 0.259724, 0.54171, 1.17854", \
-            "0.0349438, 0.0398689, 0.051037, 0.0767876, 0.134422, 0.259718, 0.541797, 1.17846", \
-            "0.0413484, 0.0456662, 0.0556762, 0.0794548, 0.134374, 0.259785, 0.541806, 1.17813", \
-            "0.053238, 0.0586547, 0.0695476, 0.0911113, 0.140544, 0.259696, 0.541722, 1.17856", \
-            "0.071015, 0.0778363, 0.0914994, 0.117465, 0.162901, 0.267558, 0.541726, 1.17833", \
-            "0.0968043, 0.105727, 0.123429, 0.156503, 0.211911, 0.302402, 0.548416, 1.17852", \
-            "0.133527, 0.145406, 0.168819, 0.212169, 0.284486, 0.386753, 0.59708, 1.18099", \
-            "0.185992, 0.202044, 0.233173, 0.290459, 0.386637, 0.518185, 0.735188, 1.23999" \
+            "0.0348769, 0.0400492, 0.0515632, 0.0774292, 0.134532, 0.259774, 0.541815, 1.1785", \
+            "0.0345583, 0.0398, 0.0513941, 0.0773365, 0.134517, 0.259761, 0.541733, 1.17854", \
+            "0.033796, 0.0391126, 0.051014, 0.0771981, 0.134478, 0.259805, 0.54171, 1.17854", \
+            "0.0349438, 0.0398689, 0.051037, 0.0767876, 0.134422, 0.259718, 0.541809, 1.17854", \
+            "0.0413484, 0.0456662, 0.0556762, 0.0794548, 0.134406, 0.259785, 0.541806, 1.17848", \
+            "0.053238, 0.0586547, 0.0695476, 0.0911113, 0.140546, 0.259696, 0.541722, 1.17856", \
+            "0.071015, 0.0778363, 0.0914994, 0.117465, 0.16295, 0.267558, 0.541731, 1.17833", \
+            "0.0968043, 0.105727, 0.123436, 0.156503, 0.211936, 0.302402, 0.548416, 1.17852", \
+            "0.133534, 0.145417, 0.168826, 0.212169, 0.284492, 0.386761, 0.597236, 1.18108", \
+            "0.186075, 0.202045, 0.233173, 0.290459, 0.386637, 0.518238, 0.735188, 1.23999" \
           );
         }
       }

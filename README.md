@@ -515,9 +515,38 @@ the family's 2720 decks took 20 s of parsing on 8 workers, now 3 s.
   (13 points) 0.53 %, the smallest load only 14 % (OAI311 E's `fall_transition` at the
   largest load).  CI holds the screen on the sample to 0.5 %, and the delay check runs every
   side state directly.
+- **Entry histories** (`crell/benches/history.py`): a settled start is not the only start a
+  cell sees.  A node inside a stack that every device leaves off keeps, for about a
+  millisecond, the charge that the edge which entered the state left on it; a node held only
+  through a device that passes a level a threshold short of its rail (a *weak* node) sits
+  wherever that edge left it, not at its operating-point level.  From the leakage bench's
+  operating point of every state (the gate levels and every internal node's voltage), an
+  edge gets entry histories when its start state has a floating node that a device connects
+  at its end state, or a weak node.  It then also runs once per input: the transient starts
+  at the operating point of the neighbouring state (that input at its other level), that
+  input's edge (at the point's input slew) enters the start state, and the measured edge
+  follows after 2 x (3 ramps + 0.5 ns + 60 ns per pF), the output checked settled (within 2 %
+  of VDD) when it starts.  Each table value is the largest over side states and entries.
+  Measured over every edge of the family sample at 25 C, settled and after every entry, at
+  the seven off-grid check points (`python -m crell.reports.histories OUT -j 6`,
+  `reports/histories.md`): through floating nodes (XOR2) an entry put a value up to 10.7 %
+  above the settled start; through weak nodes up to 11.6 % (AOI221 with hvt pull-ups; NAND3
+  8.8 %, NOR3 7.8 %, OAI311 10.4 %, AOI21 5.2 %, OAI21 6.0 %); through nodes floating during
+  the whole edge at most 0.12 % (0.5 ps), so those get none.  Every function but INV and BUF
+  has such edges; their tables moved, INV's and BUF's samples are byte for byte what they
+  were.  The smallest value over histories (what a hold check needs) is not in Liberty's
+  tables; the findings give each arc's spread.
+- **Entry screening**: a group with entry histories runs every entry of its side states on
+  the 21 screen points; each side state then runs on the other 59 points only the entries
+  that exceed its settled start and the entries already chosen by more than 0.1 % somewhere
+  on the screen.  On the family sample at 25 C: 347 of 773 entries chosen; no entry left out
+  exceeded the chosen runs by more than 0.099 % at any screen point.  Lighter screens (the
+  smallest load at 3, 5 or 10 input slews) missed up to 0.62 %.  CI holds the tables to
+  0.5 % against every entry run on the whole grid (an OAI21 and an XOR2).
 - **A failing point** (an ngspice error in its block, a measurement missing, the transient
-  ended before its input edge, the output not within 2 % of its rail at the end) is an error naming the cell,
-  arc, side state, input slew, load, edge and the kept deck; no value of that deck is used.
+  ended before its input edge, the output not within 2 % of its rail at the end, or after an
+  entry not settled when the measured edge starts) is an error naming the cell, arc, side
+  state, input slew, load, edge, entry and the kept deck; no value of that deck is used.
 
 ## Leakage that cannot be silently wrong
 
@@ -601,7 +630,13 @@ decks submitted at once it spent more CPU in `wait` than a worker in ngspice.
   transient runs (FULL library, a 0.49-1.9 ps fixed step, one deck per cell; a screened
   group against every side state): 5 % or 2 ps, on every arc kind
   (unate with one side state, unate with several where the direct value is the largest over
-  them, non-unate per sense).  Worst 3.6 % at 25 C, 3.1 % at 125 C (NLDM interpolation between
+  them, non-unate per sense).  An edge with entry histories also runs after every entry (no
+  screen), in a second deck per cell, and the direct value is the largest over side states
+  and entries.  Those entry runs use the bench's integration (within 0.5 % of the tight-step
+  reference), not the check's fixed step: through an entry's wait for the output to settle
+  the fixed step cost more than ten times the check's CPU (measured on the 14 sample orders
+  at 25 C, stopped after 9 minutes on 6 cores against 224 s of CPU for the settled runs);
+  `UNMET.md` holds this row.  Worst 3.6 % at 25 C, 3.1 % at 125 C (NLDM interpolation between
   grid points).  A table scaled by 1.1 is caught on that table only; OAI21 A's tables written
   from its smallest side state are caught on that group.
 - `max_capacitance`: direct runs (FULL library) at each cell's written value, every input

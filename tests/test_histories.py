@@ -278,3 +278,43 @@ def test_entries_only_where_a_floating_node_is_shared_or_a_node_is_weak(kit):
         k = history.kinds(c, timing.arcs(c)[1], (("B", 1),), "fall", ops, VDD)
         assert "n2" in k["floating"], k
         assert got[("A", "negative_unate", (("B", 1),))][1] == ("A", "B")
+
+
+# ---- the largest spread, excess and shortfall reported: unequal inputs, both orders --------
+@pytest.mark.parametrize("flip", [False, True])
+def test_history_spread_reports_the_largest(flip):
+    """timing.history_spread over two side states whose spreads differ: the larger is reported,
+    whichever comes first; the settled shortfall likewise."""
+    def m(hi, lo, st):
+        p = lambda d: timing.Point(d, d, d, d, 1e-15, 1e-15)
+        return timing.Measured(p(hi), p(lo), p(st))
+    small, big = [m(1.0e-10, 0.99e-10, 1.0e-10)], [m(1.2e-10, 0.9e-10, 1.0e-10)]
+    sides = [big, small] if flip else [small, big]
+    names = [(("B", 1),), (("B", 0),)] if flip else [(("B", 0),), (("B", 1),)]
+    h = timing.history_spread(sides, names, [(1e-11, 1e-15)], [((), ("A",)), ((), ("A",))])
+    for t in timing.TABLES:
+        assert h[t]["spread"]["abs"] == pytest.approx(0.3e-10) and h[t]["spread"]["at"][0] == "B=1"
+        assert h[t]["settled_under"]["rel"] == pytest.approx(0.2e-10 / 1.2e-10)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_findings_and_survey_report_the_largest(flip):
+    from crell.reports import findings, histories
+    arc = timing.Arc("A", "negative_unate", ((("B", 1),),))
+
+    def tabs(d_rel, s_rel):
+        cell = lambda r: {"spread": {"rel": r, "abs": r * 1e-10, "at": ("B=1", 1e-11, 1e-15)},
+                          "settled_under": {"rel": r / 2, "abs": 0.0, "at": ("B=1", 1e-11, 1e-15)}}
+        return {"history": {"cell_rise": cell(d_rel[0]), "cell_fall": cell(d_rel[1]),
+                            "rise_transition": cell(s_rel[0]), "fall_transition": cell(s_rel[1])}}
+    pair = ((0.02, 0.07), (0.05, 0.01))
+    got = findings.history_json([(arc, tabs(*(p[::-1] if flip else p for p in pair)))])["A negative_unate"]
+    assert got["delay"]["spread"] == 0.07 and got["slew"]["spread"] == 0.05
+    assert got["delay"]["settled_under"] == 0.035
+    row = lambda c, ex: {"temp": 25.0, "cell": f"crell_nand3_{c}", "pin": "A", "sense": "negative_unate",
+                         "side": "B=1 C=1", "table": "cell_fall", "kind": "weak", "excess": ex, "excess_ps": ex * 100,
+                         "excess_at": None, "shortfall": 0.5 - ex, "shortfall_ps": 1.0, "shortfall_at": None}
+    rows = [row("nABC", 0.02), row("nCBA", 0.09)]
+    s, = histories.summary(rows[::-1] if flip else rows)
+    assert s["excess"]["excess"] == 0.09 and "nCBA" in s["excess"]["where"]
+    assert s["shortfall"]["shortfall"] == 0.48 and "nABC" in s["shortfall"]["where"]

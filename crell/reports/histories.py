@@ -9,9 +9,11 @@ cell, group, table and node kind: the largest excess of an entry over the settle
 check would miss), relative and in ps.  This is the measurement behind the kinds of node
 that give an edge histories in the product (crell.benches.history.NEEDS).
 
-    python -m crell.reports.histories OUT [-j N] [--temp T] [NETLIST ...]
+    python -m crell.reports.histories OUT [-j N] [--temp T ...] [NETLIST ...]
 
-writes OUT/histories.json and OUT/histories.md (default: the family sample at 25 C).
+writes OUT/histories.md and OUT/histories.json (the summary: per function, node kind and
+temperature) and OUT/histories_rows.json (every group, table and edge: bulk, not committed);
+default: the family sample at 25 and 125 C.
 """
 from __future__ import annotations
 
@@ -69,7 +71,7 @@ def survey(cells, corner: Corner, jobs: int) -> list[dict]:
                 st, hi, lo = (getattr(x, table) for x in (m.settled, m.hi, m.lo))
                 up = max(up, ((hi - st) / st, hi - st, (s, l)), key=lambda x: x[0])
                 dn = max(dn, ((st - lo) / st, st - lo, (s, l)), key=lambda x: x[0])
-            rows.append({"cell": c.name, "pin": arc.pin, "sense": arc.sense, "side": timing.side_text(side),
+            rows.append({"temp": corner.temp, "cell": c.name, "pin": arc.pin, "sense": arc.sense, "side": timing.side_text(side),
                          "table": table, "edge": edge, "kind": kind, "nodes": nodes,
                          "excess": up[0], "excess_ps": up[1] * 1e12, "excess_at": _at(up[2]),
                          "shortfall": dn[0], "shortfall_ps": dn[1] * 1e12, "shortfall_at": _at(dn[2])})
@@ -85,11 +87,12 @@ def function_of(name: str) -> str:
 
 
 def summary(rows: list[dict]) -> list[dict]:
-    """Per function and node kind: the largest excess and shortfall, and where."""
+    """Per function, node kind and temperature: the largest excess and shortfall, and where."""
     out: dict[tuple, dict] = {}
     for r in rows:
-        key = (function_of(r["cell"]), r["kind"])
-        s = out.setdefault(key, {"function": key[0], "kind": key[1], "edges": 0, "excess": None, "shortfall": None})
+        key = (function_of(r["cell"]), r["kind"], r["temp"])
+        s = out.setdefault(key, {"function": key[0], "kind": key[1], "temp": key[2], "edges": 0, "excess": None,
+                                 "shortfall": None})
         s["edges"] += 1
         for what in ("excess", "shortfall"):
             if s[what] is None or r[what] > s[what][what]:
@@ -105,11 +108,11 @@ def markdown(summ: list[dict], run: str) -> str:
              "the largest excess of an entry over the settled start (what settled runs miss in a table "
              "of largest values) and the largest shortfall (what a hold check would need), over every "
              "group, side state, table and the seven off-grid check points.", "",
-             "| function | node kinds | tables | largest excess | where | largest shortfall | where |",
-             "|---|---|---:|---:|---|---:|---|"]
+             "| function | node kinds | T | tables | largest excess | where | largest shortfall | where |",
+             "|---|---|---:|---:|---:|---|---:|---|"]
     for s in summ:
         e, d = s["excess"], s["shortfall"]
-        lines.append(f"| {s['function']} | {s['kind']} | {s['edges']} | {100 * e['excess']:.2f} % "
+        lines.append(f"| {s['function']} | {s['kind']} | {s['temp']:g} C | {s['edges']} | {100 * e['excess']:.2f} % "
                      f"({e['excess_ps']:.1f} ps) | {e['where']} | {100 * d['shortfall']:.2f} % "
                      f"({d['shortfall_ps']:.1f} ps) | {d['where']} |")
     return "\n".join(lines) + "\n"
@@ -120,17 +123,17 @@ def main(argv=None) -> int:
     ap.add_argument("out", type=Path)
     ap.add_argument("netlists", nargs="*", type=Path)
     ap.add_argument("-j", type=int, default=1)
-    ap.add_argument("--temp", type=float, default=25.0)
+    ap.add_argument("--temp", type=float, action="append", help="C (repeatable; default 25 and 125)")
     ap.add_argument("--run", default="python -m crell.reports.histories")
     a = ap.parse_args(argv)
     kit = find_kit()
     paths = a.netlists or [Path("tests/cases/orders") / f"{n}.spice" for n in family_sample(Path("tests/cases/orders"))]
     cells = load_cells(kit, paths)
-    corner = Corner("tt", 1.8, a.temp)
-    rows = survey(cells, corner, a.j)
+    rows = [r for t in (a.temp or [25.0, 125.0]) for r in survey(cells, Corner("tt", 1.8, t), a.j)]
     summ = summary(rows)
     a.out.mkdir(parents=True, exist_ok=True)
-    atomic_write(a.out / "histories.json", json.dumps({"run": a.run, "summary": summ, "rows": rows}, indent=1) + "\n")
+    atomic_write(a.out / "histories.json", json.dumps({"run": a.run, "summary": summ}, indent=1) + "\n")
+    atomic_write(a.out / "histories_rows.json", json.dumps({"run": a.run, "rows": rows}) + "\n")
     atomic_write(a.out / "histories.md", markdown(summ, a.run))
     sys.stdout.write(markdown(summ, a.run))
     return 0

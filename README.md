@@ -533,8 +533,10 @@ the family's 2720 decks took 20 s of parsing on 8 workers, now 3 s.
   above the settled start; through weak nodes up to 11.6 % (AOI221 with hvt pull-ups; NAND3
   8.8 %, NOR3 7.8 %, OAI311 10.4 %, AOI21 5.2 %, OAI21 6.0 %); through nodes floating during
   the whole edge at most 0.12 % (0.5 ps), so those get none.  Every function but INV and BUF
-  has such edges; their tables moved, INV's and BUF's samples are byte for byte what they
-  were.  The smallest value over histories (what a hold check needs) is not in Liberty's
+  has such edges: in the family's 176 orders, 728 of the 784 timing groups at each corner,
+  2992 of the 4896 (side state, edge) pairs (from the operating points of the README's first
+  command's run, 03e2ac1).  Their tables moved; INV's and BUF's samples are byte for byte what
+  they were.  The smallest value over histories (what a hold check needs) is not in Liberty's
   tables; the findings give each arc's spread.
 - **Entry screening**: a group with entry histories runs every entry of its side states on
   the 21 screen points; each side state then runs on the other 59 points only the entries
@@ -583,7 +585,11 @@ before it).
 | the same, 8 workers, as the family benchmark's yardstick (6 runs over 2 hours) | 6.5-9.5 s | 45-67 s | 20-30 ms | 17.8-27.0 ms | 87-88 % |
 
 Target: at most 25 ms CPU per NLDM point, averaged over the set: met in every run on 2
-cores (18.2 ms median; 20.9-22.0 ms in `.ci/run` today).  On 8 workers it reached 29.9 ms in
+cores before entry histories (18.2 ms median; 20.9-22.0 ms in `.ci/run`).  **Not met with
+them**: 95.5 ms on 6 workers (the test run of the code committed as 03e2ac1, 2026-12-17): 20
+of the set's 28 timing groups x corners have an edge with entry histories, and 4840 edges run
+after an entry beside the 9732 settled ones, each about two edges long (the entry's own edge,
+then the measured one).  A row in `UNMET.md`.  On 8 workers it reached 29.9 ms in
 the evening the family ran, when the shared host ran 1.5 x slower than its usual speed (8
 busy workers also cost more CPU per point than 2).  Per cell (one run, 2
 workers): inv 5.2 ms, buf 12.3, nand2 9.6, OAI21 11.9, XOR2 27.8 ms per simulated point; the
@@ -660,14 +666,26 @@ decks submitted at once it spent more CPU in `wait` than a worker in ngspice.
   netlists are not.
 - functions: the two OAI21 stack orders (paper 000, Fig. 3 (a)/(b)) give the identical string;
   so do all 176 orders of the family, per function, in both flavours.
-- the family, in CI (`tests/test_family.py`): for each function and flavour the reference
-  order and one other (28 cells) at 25 and 125 C by fresh runs, under every check above:
-  leakage 400 states per corner, worst relative error 4.9e-6; OpenSTA `report_power` per
-  state equals the Liberty; delay and slew worst/limit 0.70 (25 C) and 0.81 (125 C), worst
-  3.5 % / 13.9 ps at 25 C; `max_capacitance` transitions at the written value 1.47-1.48 ns
-  against 1.5 ns; OpenSTA reads all 56 libraries with no warning; the screened tables of
-  OAI311's D, E and AOI221's A-E within 0.073 % of every side state on the whole grid (bound
-  0.5 %; the smallest side state written instead: 68 % off, caught).
+- the family, in CI (`tests/test_family.py`): for each function and flavour one order other
+  than the reference (14 cells; the reference orders left CI with entry histories, a row in
+  `UNMET.md`) at 25 and 125 C by fresh runs, entry histories included, under every check
+  above.  Measured in the test run of the code committed as 03e2ac1 (2026-12-17, 6
+  workers): delay and slew worst/limit 0.70 (25 C) and 0.81 (125 C), worst 3.5 % / 11.9 ps
+  at 25 C; `max_capacitance` transitions at the written value 1.476-1.482 ns against 1.5 ns;
+  the screened tables of OAI311's D, E and AOI221's A-E within 0.008 % of every side state on
+  the whole grid (bound 0.5 %; the smallest side state written instead: 66 % off, caught);
+  the screened entries of an OAI21 and an XOR2 within 0.159 % of every entry on the whole
+  grid (bound 0.5 %; the settled start alone up to 8.7 % below).  The characterisation: 88
+  of 104 timing groups x corners have an edge with entry histories; 1750 s of ngspice CPU.
+- entry histories against a direct deck (`tests/test_histories.py`): `crell_xor2` (A at the
+  output of both nfet stacks) and the reordered `crell_xor2_nB_A_Bn_An_pAn_Bn_A_B` (B there),
+  every arc, every history (settled, entered by A's edge, by B's edge) at five off-grid
+  points, one in the grid's last input-slew interval.  The deck shares nothing with the bench
+  (`tests/decks/entry_direct.sp`: one instance per run in one batch transient, PWL inputs,
+  `.meas` in the netlist, its own reader and arcs, the FULL library).  OpenSTA on Crell's
+  Liberty against the largest history: worst 2.90 % of 160 values (bound 5 % or 2 ps).  A copy
+  of Crell with `tests/patches/settled_only.diff` (a deliberate test bug: no entries) fails
+  on both cells.
 - `crell orders` in CI: the 176 netlists written again and compared with
   `tests/cases/orders/`; counts per function; every device kept; headers read back against
   the wiring; a bridge and a dead-end device refused with nothing written.

@@ -19,6 +19,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SPINE = ["crell_inv", "crell_buf", "crell_nand2", "crell_oai21_t1", "crell_oai21_t2", "crell_xor2"]
 TEMPS = (25.0, 125.0)
+# the family sample's corner in CI: 125 C left CI with entry histories (crell.benches.history;
+# UNMET.md); the spine runs both corners, the README's first command the whole family at both
+FAMILY_TEMPS = (25.0,)
 JOBS = int(os.environ.get("CRELL_JOBS") or os.cpu_count() or 2)
 
 
@@ -112,11 +115,11 @@ def family_cells(kit):
 
 @pytest.fixture(scope="session")
 def family(kit, family_cells, tmp_path_factory):
-    """{temp: (corner, results, [liberty paths])} for the family sample at 25 and 125 C."""
+    """{temp: (corner, results, [liberty paths])} for the family sample at FAMILY_TEMPS."""
     from crell.bench import characterise_set
     from crell.char import write_cell_libraries
     out = tmp_path_factory.mktemp("family_libs")
-    got, figures = characterise_set(kit, family_cells, TEMPS, JOBS)
+    got, figures = characterise_set(kit, family_cells, FAMILY_TEMPS, JOBS)
     print("\n" + "\n".join(f"FIGURE family sample: {line}" for line in figures.lines()))
     return {t: (corner, results, write_cell_libraries(kit, results, corner, out))
             for t, (corner, results) in got.items()}

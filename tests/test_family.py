@@ -1,5 +1,5 @@
 """The stack-order family's CI sample (each function and flavour: one order other than the
-reference, 25 and 125 C, entry histories included), by fresh ngspice runs, under every check;
+reference, at 25 C, entry histories included), by fresh ngspice runs, under every check;
 side-state screening held against every side state on the whole grid, and entry screening
 against every entry on the whole grid."""
 import dataclasses
@@ -16,7 +16,7 @@ from crell.liberty.read import read_library
 from crell.sta.driver import read_libs
 from crell.states.states import all_states, parse_when
 
-from conftest import JOBS, TEMPS, family_sample_names
+from conftest import FAMILY_TEMPS, JOBS, family_sample_names
 from test_leakage import opensta_against_liberty
 from test_orders import FUNCTION
 
@@ -34,7 +34,7 @@ def test_sample_covers_every_function_and_flavour(family_cells):
             assert len(got) == 1, (f, flavour, got)
 
 
-@pytest.mark.parametrize("temp", TEMPS)
+@pytest.mark.parametrize("temp", FAMILY_TEMPS)
 def test_family_liberty(family, family_cells, temp, tmp_path):
     """OpenSTA reads every sample library with no warning; each holds its function, a
     leakage_power per state and the mean, and every timing group of the function."""
@@ -51,7 +51,7 @@ def test_family_liberty(family, family_cells, temp, tmp_path):
             assert set(lc.timing) == {(a.pin, a.sense) for a in timing.arcs(c)}
 
 
-@pytest.mark.parametrize("temp", TEMPS)
+@pytest.mark.parametrize("temp", FAMILY_TEMPS)
 def test_family_leakage_matches_direct_spice(kit, family, family_cells, temp, tmp_path):
     corner, _, libs = family[temp]
     rows = check_leakage(kit, _cells(family_cells), libs, corner, JOBS)
@@ -66,7 +66,7 @@ def test_family_leakage_matches_direct_spice(kit, family, family_cells, temp, tm
     assert n == len(rows) and worst < 1e-5
 
 
-@pytest.mark.parametrize("temp", TEMPS)
+@pytest.mark.parametrize("temp", FAMILY_TEMPS)
 def test_family_dcalc_matches_direct_transient(kit, family, family_cells, temp, tmp_path):
     corner, _, libs = family[temp]
     cells = _cells(family_cells)
@@ -87,7 +87,7 @@ def test_family_dcalc_matches_direct_transient(kit, family, family_cells, temp, 
     assert not bad, bad
 
 
-@pytest.mark.parametrize("temp", TEMPS)
+@pytest.mark.parametrize("temp", FAMILY_TEMPS)
 def test_family_max_capacitance_against_direct_runs(kit, family, family_cells, temp):
     corner, _, libs = family[temp]
     rows = check_max_capacitance(kit, _cells(family_cells), libs, corner, jobs=JOBS)

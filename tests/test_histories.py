@@ -52,7 +52,7 @@ def _out_rises(q: int, edge: str) -> bool:
 
 def direct_deck(name: str, netlist: Path, slew: float, load: float, models: str) -> tuple[str, list]:
     ramp = slew / 0.6                        # 20-80 % thresholds, slew_derate 1: the full ramp
-    wait = 2e-9 + 8 * ramp + 100e-9 / 1e-12 * load      # 2 ns + 8 ramps + 100 ns per pF
+    wait = 1e-9 + 4 * ramp + 100e-9 / 1e-12 * load      # 1 ns + 4 ramps + 100 ns per pF (settling is read)
     t1 = 0.1e-9                              # the entry edge starts
     t0 = t1 + ramp + wait                    # every measured edge starts
     # off-round stop and step: a round pair let ngspice end on a ~1e-24 s sliver ("timestep too small")

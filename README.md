@@ -667,11 +667,12 @@ decks submitted at once it spent more CPU in `wait` than a worker in ngspice.
 - functions: the two OAI21 stack orders (paper 000, Fig. 3 (a)/(b)) give the identical string;
   so do all 176 orders of the family, per function, in both flavours.
 - the family, in CI (`tests/test_family.py`): for each function and flavour one order other
-  than the reference (14 cells; the reference orders left CI with entry histories, a row in
-  `UNMET.md`) at 25 and 125 C by fresh runs, entry histories included, under every check
-  above.  Measured in the test run of the code committed as 03e2ac1 (2026-12-17, 6
-  workers): delay and slew worst/limit 0.70 (25 C) and 0.81 (125 C), worst 3.5 % / 11.9 ps
-  at 25 C; `max_capacitance` transitions at the written value 1.476-1.482 ns against 1.5 ns;
+  than the reference (14 cells) at 25 C by fresh runs, entry histories included, under every
+  check above (the reference orders and 125 C left CI with entry histories, a row in
+  `UNMET.md`; the spine runs both corners).  Measured in the test run of the code committed
+  as 03e2ac1 (2026-12-17, 6 workers, then still at both corners): delay and slew worst/limit
+  0.70 (25 C) and 0.81 (125 C), worst 3.5 % / 11.9 ps at 25 C; `max_capacitance`
+  transitions at the written value 1.476-1.482 ns against 1.5 ns;
   the screened tables of OAI311's D, E and AOI221's A-E within 0.008 % of every side state on
   the whole grid (bound 0.5 %; the smallest side state written instead: 66 % off, caught);
   the screened entries of an OAI21 and an XOR2 within 0.159 % of every entry on the whole

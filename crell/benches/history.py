@@ -20,11 +20,12 @@ cell are inputs or stage outputs, all at full levels there).  A node is
 An edge needs entry histories (crell.benches.timing runs one per input: the neighbouring
 state with that input at its other level, then that input's edge, then the measured edge)
 when its start state has a floating node that a device connects at its end state, or a weak
-node.  Measured over every edge of the family sample at 25 C at the seven off-grid check
-points (python -m crell.reports.histories, reports/histories.md): an entry put a table up to
-10.7 % above its settled start through floating nodes (XOR2), up to 11.6 % through weak
-nodes (AOI221, mixed threshold; NAND3 8.8 %, NOR3 7.8 %, OAI311 10.4 %), and at most 0.12 %
-(0.5 ps) through nodes floating through the whole edge, which share no charge with it.
+node.  Measured over every edge of the family sample (28 orders) at the seven off-grid
+check points (python -m crell.reports.histories, reports/histories.md): at 25 C an entry put
+a table up to 10.7 % above its settled start through floating nodes (XOR2), up to 11.6 %
+through weak nodes (AOI221, mixed threshold; NAND3 8.8 %, NOR3 7.8 %, OAI311 10.4 %); through
+nodes floating during the whole edge, which share no charge with it, at most 0.12 % (0.5 ps)
+at 25 C and 0.39 % (0.1 ps) at 125 C, within the bench's own 0.5 %.
 """
 from __future__ import annotations
 

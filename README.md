@@ -527,12 +527,14 @@ the family's 2720 decks took 20 s of parsing on 8 workers, now 3 s.
   input's edge (at the point's input slew) enters the start state, and the measured edge
   follows after 2 x (3 ramps + 0.5 ns + 60 ns per pF), the output checked settled (within 2 %
   of VDD) when it starts.  Each table value is the largest over side states and entries.
-  Measured over every edge of the family sample at 25 C, settled and after every entry, at
-  the seven off-grid check points (`python -m crell.reports.histories OUT -j 6`,
-  `reports/histories.md`): through floating nodes (XOR2) an entry put a value up to 10.7 %
-  above the settled start; through weak nodes up to 11.6 % (AOI221 with hvt pull-ups; NAND3
-  8.8 %, NOR3 7.8 %, OAI311 10.4 %, AOI21 5.2 %, OAI21 6.0 %); through nodes floating during
-  the whole edge at most 0.12 % (0.5 ps), so those get none.  Every function but INV and BUF
+  Measured over every edge of the family sample (28 orders), settled and after every entry,
+  at the seven off-grid check points (`python -m crell.reports.histories OUT -j 2`, c4f943b,
+  2026-12-17, `reports/histories.md`): at 25 C through floating nodes (XOR2) an entry put a
+  value up to 10.7 % above the settled start (15.7 % at 125 C); through weak nodes up to
+  11.6 % (AOI221 with hvt pull-ups; NAND3 8.8 %, NOR3 7.8 %, OAI311 10.4 %, AOI21 5.2 %,
+  OAI21 6.0 %); through nodes floating during the whole edge at most 0.12 % (0.5 ps), 0.39 %
+  (0.1 ps) at 125 C, within the bench's 0.5 %, so those get none.  The smallest over entries
+  fell up to 25 % below the settled start (an hvt XOR2's B `cell_rise`).  Every function but INV and BUF
   has such edges: in the family's 176 orders, 728 of the 784 timing groups at each corner,
   2992 of the 4896 (side state, edge) pairs (from the operating points of the README's first
   command's run, 03e2ac1).  Their tables moved; INV's and BUF's samples are byte for byte what

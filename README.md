@@ -17,16 +17,16 @@ seven functions in two threshold flavours, which stack order to build.  It write
 legal order (176 cells, below), characterises every input state's leakage and NLDM tables
 for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
 checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
-`findings.json` and plots (committed as `reports/`; below).  Fresh, the whole command took 50:12 on 8
-cores (88acef0, 2026-12-17, a fresh clone with an empty HOME, nothing else running): 29:02
-characterising 2720 decks, 10:14 of Liberty, OpenSTA and checks at 25 C and 9:48 at 125 C,
-0:26 explaining and 0:28 writing the findings, which equal the committed `reports/findings.json` (names exactly,
-numbers to 1e-4).  The host ran slow that hour: `python -m crell.bench -j 8` right after
-gave 40.9 ms of ngspice CPU per simulated point against 17.5 at its usual speed, where the
-family's characterisation takes about 13 minutes (the family benchmark, below).  An earlier
-complete run (ec6a46a, 6 cores beside CI) took 59:32.  Run again with nothing changed it
-reads no deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the
-explanation: 21 rules scored over every order and state, in Python; 88acef0, 2026-12-17).
+`findings.json` and plots (committed as `reports/`; below).  Fresh, with entry histories
+(below), the whole command took 2:07:26 (03e2ac1, 2026-12-17, a fresh clone with an empty
+HOME; 6 of the host's 8 cores for its first 95 minutes, CI running on the other two for 66
+of them, then all 8): 1:37:31 characterising 3376 decks (35810 s of ngspice CPU over the whole run), 14:20
+of Liberty, OpenSTA and checks at 25 C and 14:38 at 125 C, 0:22 explaining and 0:19 writing
+the findings, committed as `reports/`.  Before entry histories it took 50:12 on 8 cores
+(88acef0, 2026-12-17, 29:02 characterising 2720 decks, on a host running slow that hour).
+Run again with nothing changed it reads no deck and parses no Liberty file again: 42.8 s on
+8 cores (11 s of it the explanation: 21 rules scored over every order and state, in Python;
+88acef0, 2026-12-17).
 The second runs every check; `.ci/run` runs it with
 an empty ngspice cache and prints `UNMET.md` (54:47 with 220 tests on 2 cores, `taskset -c
 0,1`, 70c3d03, 2026-12-17, a fresh clone with an empty HOME, nothing else running, on a host
@@ -588,7 +588,8 @@ before it).
 
 Target: at most 25 ms CPU per NLDM point, averaged over the set: met in every run on 2
 cores before entry histories (18.2 ms median; 20.9-22.0 ms in `.ci/run`).  **Not met with
-them**: 95.5 ms on 6 workers (the test run of the code committed as 03e2ac1, 2026-12-17): 20
+them**: 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17; 181 s of ngspice CPU, 93 s
+wall) and 95.5 ms on 6 workers (the test run of 03e2ac1's code): 20
 of the set's 28 timing groups x corners have an edge with entry histories, and 4840 edges run
 after an entry beside the 9732 settled ones, each about two edges long (the entry's own edge,
 then the measured one).  A row in `UNMET.md`.  On 8 workers it reached 29.9 ms in
@@ -613,6 +614,12 @@ cores, parallel efficiency (summed ngspice CPU / (wall x workers)) at least 0.8.
 | 13-point screen, one deck per group (rejected: missed 0.53 %) | 2720 | 238920 | 8306 s | 18.9 min | 0.92 | 26.8 (after) |
 | 21-point screen, one deck per group (as committed), host slow | 2720 | 257396 | 7297 s | 16.5 min | 0.92 | 22.2 / 20.3 |
 | **the same, host at its usual speed** | 2720 | 257396 | **5884 s** | **13.3 min** | **0.92** | 14.7 / 18.4 |
+
+With entry histories the family's characterisation took 1:37:31 (3376 decks; 6 workers on 6
+cores for its first 95 minutes, then 8), inside the README's first command (03e2ac1,
+2026-12-17): the target of 15 minutes is not met, a row in `UNMET.md`; `python -m crell.bench
+--family` itself was not run again.  728 of the family's 784 timing groups (at each corner)
+have an edge with entry histories.
 
 Without screening the family simulates 391680 points (every side state on the whole grid,
 4896 timing decks); screening runs 257396.  The yardstick is the spine set run fresh on the

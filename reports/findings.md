@@ -73,8 +73,8 @@ Orders on the Pareto front at the grid's middle (no other order leaks less witho
 | crell_aoi21 | 125 C | `nABC_pBCA` (+1 equal) 79 nW 161.4 ps; `nACB_pABC` (+1 equal) 86.7 nW 156.1 ps | 4 of 4 |
 | crell_aoi21_hvt | 25 C | `nACB_pABC` (+1 equal) 1.5 pW 235.0 ps | 2 of 4 |
 | crell_aoi21_hvt | 125 C | `nACB_pABC` (+1 equal) 280 pW 209.5 ps | 2 of 4 |
-| crell_nand3 | 25 C | `nBAC` (+1 equal) 1.01 nW 133.0 ps | 2 of 6 |
-| crell_nand3 | 125 C | `nBAC` (+1 equal) 60.5 nW 148.3 ps | 2 of 6 |
+| crell_nand3 | 25 C | `nBAC` (+1 equal) 1.01 nW 133.2 ps | 2 of 6 |
+| crell_nand3 | 125 C | `nBAC` (+1 equal) 60.5 nW 148.4 ps | 2 of 6 |
 | crell_nand3_hvt | 25 C | `nBAC` 1.09 pW 148.3 ps; `nABC` 1.09 pW 148.3 ps | 2 of 6 |
 | crell_nand3_hvt | 125 C | `nABC` (+1 equal) 194 pW 148.3 ps | 2 of 6 |
 | crell_nor3 | 25 C | `pBCA` (+5 equal) 692 pW 241.3 ps | 6 of 6 |
@@ -82,7 +82,7 @@ Orders on the Pareto front at the grid's middle (no other order leaks less witho
 | crell_nor3_hvt | 25 C | `pBAC` 1.49 pW 320.5 ps; `pABC` 1.49 pW 320.5 ps; `pBCA` (+1 equal) 1.49 pW 320.5 ps; `pACB` (+1 equal) 1.49 pW 320.5 ps | 6 of 6 |
 | crell_nor3_hvt | 125 C | `pBCA` (+5 equal) 219 pW 287.0 ps | 6 of 6 |
 | crell_oai311 | 25 C | `nABCDE_pBACDE` (+3 equal) 1.35 nW 251.3 ps | 4 of 36 |
-| crell_oai311 | 125 C | `nEDABC_pBACDE` (+1 equal) 83 nW 262.3 ps; `nEDABC_pABCDE` (+1 equal) 83 nW 262.3 ps; `nEABCD_pCABDE` (+1 equal) 83.1 nW 245.0 ps; `nEABCD_pACBDE` (+1 equal) 83.1 nW 245.0 ps; `nABCED_pCBADE` (+1 equal) 83.1 nW 224.9 ps | 12 of 36 |
+| crell_oai311 | 125 C | `nEDABC_pBACDE` (+1 equal) 83 nW 262.3 ps; `nEDABC_pABCDE` (+1 equal) 83 nW 262.3 ps; `nEABCD_pCABDE` (+1 equal) 83.1 nW 245.0 ps; `nEABCD_pACBDE` (+1 equal) 83.1 nW 245.0 ps; `nABCED_pCBADE` (+1 equal) 83.1 nW 224.9 ps | 10 of 36 |
 | crell_oai311_hvt | 25 C | `nEDABC_pBACDE` (+3 equal) 1.63 pW 393.8 ps; `nABCED_pABCDE` 1.63 pW 334.8 ps; `nABCDE_pABCDE` 1.63 pW 334.8 ps; `nABCED_pBACDE` (+1 equal) 1.63 pW 334.8 ps | 8 of 36 |
 | crell_oai311_hvt | 125 C | `nEDABC_pABCDE` (+3 equal) 260 pW 353.7 ps; `nEABCD_pBACDE` (+3 equal) 281 pW 328.4 ps; `nABCDE_pABCDE` (+3 equal) 319 pW 300.0 ps | 12 of 36 |
 | crell_xor2 | 25 C | `nA_B_An_Bn_pAn_Bn_A_B` (+1 equal) 3.14 nW 190.0 ps | 2 of 8 |
@@ -901,13 +901,48 @@ Scored states only.  The off networks' non-conducting chains as the reference st
 | 125 C | `A&B&C&D&!E` | CBB [CB1 E CT 6.67] NCBB [NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nBADCE_pCDABE`: PUN Y-(C:SUB2\|D:SUB2)-(A:LEAST\|B:LEAST)-E:GATE-VPWR | PUN Y-E:LG-(A:SUB1\|B:SUB1)-(C:LEAST\|D:LEAST)-VPWR | junction 60 %, channel 39 % | PUN Y-E-(A\|B)~(C\|D)-VPWR | PUN Y-(A\|B)~(C\|D)-E-VPWR | +14.2 % / +14.2 % / +14.2 % / +14.2 % / hit | junction +23.3 pA |
 | 125 C | `A&B&C&D&E` | CBB [] NCBB [NCB E W/L 6.67; NCB (A\|B) W/L 13.3; NCB (C\|D) W/L 13.3] | `nABDCE_pECDAB`: PUN Y-E:SUB2-(C:LEAST\|D:LEAST)-(A:LEAST\|B:LEAST)-VPWR | PUN Y-E:SUB2-(A:LEAST\|B:LEAST)-(C:LEAST\|D:LEAST)-VPWR | junction 69 %, channel 29 % | PUN Y-(A\|B)~(C\|D)-E-VPWR | PUN Y-E-(A\|B)~(C\|D)-VPWR | +36.3 % / hit / +36.3 % / hit / hit | junction +29.3 pA |
 
+## How far entry histories move each arc
+
+A node inside a stack that every device leaves off, or holds only a threshold short of a rail, keeps the charge the edge that entered the state left on it.  Each such edge is also characterised after every way of entering its start state by one input changing (`crell.benches.history`); the tables hold the largest.  Per order to build: the arcs with such edges, the largest spread of one grid point's delay and slew over its histories (smallest to largest, relative to the largest; on the screen points every history ran, elsewhere the histories the screen chose), and how far the settled start alone fell below the largest.  A hold check needs the smallest value; Crell's tables carry only the largest.
+
+| cell | T | build | arcs | delay spread (arc) | slew spread (arc) | settled below largest: delay | slew |
+|---|---|---|---:|---|---|---:|---:|
+| crell_oai21 | 25 C | `nABC_pABC` | 3 | 4.5 % (B negative_unate) | 4.5 % (B negative_unate) | 0.0 % | 4.5 % |
+| crell_oai21 | 125 C | `nABC_pABC` | 3 | 3.3 % (B negative_unate) | 2.7 % (B negative_unate) | 0.1 % | 2.7 % |
+| crell_oai21_hvt | 25 C | `nBCA_pABC` | 2 | 8.5 % (A negative_unate) | 6.3 % (A negative_unate) | 3.0 % | 3.9 % |
+| crell_oai21_hvt | 125 C | `nABC_pABC` | 3 | 3.6 % (B negative_unate) | 3.4 % (B negative_unate) | 0.0 % | 3.4 % |
+| crell_aoi21 | 25 C | `nABC_pBCA` | 2 | 3.8 % (A negative_unate) | 3.1 % (A negative_unate) | 0.8 % | 2.5 % |
+| crell_aoi21 | 125 C | `nABC_pBCA` | 2 | 1.9 % (C negative_unate) | 1.4 % (C negative_unate) | 0.6 % | 1.4 % |
+| crell_aoi21_hvt | 25 C | `nABC_pABC` | 3 | 4.7 % (B negative_unate) | 6.3 % (B negative_unate) | 0.0 % | 6.3 % |
+| crell_aoi21_hvt | 125 C | `nABC_pABC` | 3 | 3.7 % (B negative_unate) | 3.0 % (B negative_unate) | 0.0 % | 3.0 % |
+| crell_nand3 | 25 C | `nABC` | 2 | 6.6 % (C negative_unate) | 7.6 % (C negative_unate) | 0.2 % | 7.6 % |
+| crell_nand3 | 125 C | `nABC` | 2 | 4.9 % (C negative_unate) | 4.2 % (C negative_unate) | 0.0 % | 4.2 % |
+| crell_nand3_hvt | 25 C | `nABC` | 2 | 10.3 % (C negative_unate) | 7.9 % (C negative_unate) | 0.3 % | 7.9 % |
+| crell_nand3_hvt | 125 C | `nABC` | 2 | 4.6 % (C negative_unate) | 4.0 % (C negative_unate) | 0.0 % | 4.0 % |
+| crell_nor3 | 25 C | `pABC` | 2 | 4.5 % (C negative_unate) | 2.8 % (C negative_unate) | 1.4 % | 2.8 % |
+| crell_nor3 | 125 C | `pABC` | 2 | 2.1 % (C negative_unate) | 0.1 % (B negative_unate) | 1.2 % | 0.0 % |
+| crell_nor3_hvt | 25 C | `pABC` | 2 | 5.7 % (C negative_unate) | 7.3 % (C negative_unate) | 0.0 % | 7.3 % |
+| crell_nor3_hvt | 125 C | `pABC` | 2 | 5.3 % (C negative_unate) | 3.2 % (C negative_unate) | 0.5 % | 3.2 % |
+| crell_oai311 | 25 C | `nDEABC_pABCDE` | 5 | 7.4 % (A negative_unate) | 7.7 % (A negative_unate) | 3.4 % | 7.7 % |
+| crell_oai311 | 125 C | `nDEABC_pABCDE` | 5 | 17.0 % (D negative_unate) | 4.3 % (A negative_unate) | 11.2 % | 4.3 % |
+| crell_oai311_hvt | 25 C | `nDEABC_pABCDE` | 5 | 10.7 % (A negative_unate) | 9.6 % (A negative_unate) | 0.1 % | 9.6 % |
+| crell_oai311_hvt | 125 C | `nDEABC_pABCDE` | 5 | 5.0 % (C negative_unate) | 3.7 % (A negative_unate) | 0.0 % | 3.7 % |
+| crell_xor2 | 25 C | `nA_B_An_Bn_pA_B_An_Bn` | 4 | 8.2 % (A negative_unate) | 13.4 % (A negative_unate) | 6.2 % | 2.4 % |
+| crell_xor2 | 125 C | `nA_B_An_Bn_pA_B_An_Bn` | 4 | 10.9 % (A negative_unate) | 12.1 % (A negative_unate) | 11.2 % | 2.0 % |
+| crell_xor2_hvt | 25 C | `nA_B_An_Bn_pA_B_An_Bn` | 4 | 5.6 % (B positive_unate) | 15.9 % (A negative_unate) | 3.6 % | 6.0 % |
+| crell_xor2_hvt | 125 C | `nA_B_An_Bn_pA_B_An_Bn` | 4 | 8.0 % (A negative_unate) | 14.2 % (A negative_unate) | 4.2 % | 5.2 % |
+| crell_aoi221 | 25 C | `nABCDE_pABCDE` | 5 | 7.9 % (E negative_unate) | 5.0 % (E negative_unate) | 2.8 % | 5.4 % |
+| crell_aoi221 | 125 C | `nABCDE_pABCDE` | 5 | 5.7 % (E negative_unate) | 2.6 % (B negative_unate) | 2.9 % | 1.1 % |
+| crell_aoi221_hvt | 25 C | `nABCDE_pEABCD` | 5 | 10.6 % (C negative_unate) | 13.5 % (C negative_unate) | 1.6 % | 11.7 % |
+| crell_aoi221_hvt | 125 C | `nABCDE_pEABCD` | 5 | 8.7 % (C negative_unate) | 6.4 % (C negative_unate) | 2.2 % | 4.6 % |
+
 ## Checks: the numbers above against direct runs
 
 | what | values | worst relative error | median | bound |
 |---|---|---|---|---|
 | leakage per state (Liberty) | 8448 | 4.92e-06 (crell_aoi221_nBACDE_pCDEAB !A&!B&!C&!D&!E tt_125C_1v80) | 6.42e-07 | 5 % or 1 pA (direct .op, full kit library) |
-| arc delay at the stated points (OpenSTA) | 6272 | 2.39e-02 (crell_nand3_nBCA B negative_unate cell_rise slew 0.1225 ns load 0.00866 pF tt_125C_1v80) | 2.96e-04 | 5 % or 2 ps (OpenSTA report_dcalc against direct transient runs, full kit library) |
-| output slew at the stated points (OpenSTA) | 6272 | 3.14e-02 (crell_oai311_hvt_nEABCD_pCBADE E negative_unate fall_transition slew 0.1225 ns load 0.00866 pF tt_025C_1v80) | 7.57e-04 | 5 % or 2 ps (OpenSTA report_dcalc against direct transient runs, full kit library) |
+| arc delay at the stated points (OpenSTA) | 6272 | 2.39e-02 (crell_nand3_nBCA B negative_unate cell_rise slew 0.1225 ns load 0.00866 pF tt_125C_1v80) | 2.49e-04 | 5 % or 2 ps (OpenSTA report_dcalc against direct transient runs, full kit library) |
+| output slew at the stated points (OpenSTA) | 6272 | 3.14e-02 (crell_oai311_hvt_nEABCD_pCBADE E negative_unate fall_transition slew 0.1225 ns load 0.00866 pF tt_025C_1v80) | 2.66e-04 | 5 % or 2 ps (OpenSTA report_dcalc against direct transient runs, full kit library) |
 
 Every value within its bound.
 

@@ -1,7 +1,7 @@
 """The characterisation benchmark: a fixed set of cells at fixed corners, with fresh ngspice
 runs, and what it cost.
 
-  python -m crell.bench [-j N] [--keep-cache] [--family]
+  python -m crell.bench [-j N] [--keep-cache] [--family] [--kit NAME]
 
 The set is the spine cells and the XOR2 (written by crell.netlist.cases into a temp folder)
 at 25 and 125 C; with --family, the stack-order family instead: the seven functions'
@@ -28,6 +28,7 @@ import numpy as np
 from .benches import timing
 from .benches.ngspice import RunStats
 from .corner import Corner
+from .kit import DEFAULT_KIT
 
 SET = ("crell_inv", "crell_buf", "crell_nand2", "crell_oai21_t1", "crell_oai21_t2", "crell_xor2")
 TEMPS = (25.0, 125.0)
@@ -105,10 +106,9 @@ def characterise_set(kit, cells, temps=TEMPS, jobs: int = 1, progress=None) -> t
                     {c.name for c in cells} == set(SET), groups * len(temps), hist))
 
 
-def family_netlists(folder: Path) -> list[Path]:
+def family_netlists(folder: Path, kit) -> list[Path]:
     """Every order of the family's reference cells, written as `crell orders` writes them."""
     from .char import load_cells
-    from .kit import find_kit
     from .netlist.cases import FAMILY, netlist
     from .orders.write import write_orders
     refs = []
@@ -117,7 +117,7 @@ def family_netlists(folder: Path) -> list[Path]:
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(netlist(name))
         refs.append(p)
-    return [p for _, p in write_orders(load_cells(find_kit(), refs), Path(folder) / "orders")]
+    return [p for _, p in write_orders(load_cells(kit, refs), Path(folder) / "orders")]
 
 
 def every_side(kit, cells, got: dict, jobs: int) -> list[str]:
@@ -167,11 +167,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--every-side", metavar="PREFIX", action="append",
                     help="then run every side state of the screened groups of the cells named PREFIX* on "
                          "the whole grid and print the screen's worst difference (repeatable)")
+    ap.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                    help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
     from .char import load_cells
-    from .kit import find_kit
+    from .kit import NoKit, find_kit
     from .netlist.cases import FUNCTIONS, netlist
-    kit = find_kit()
+    try:
+        kit = find_kit(args.kit)
+    except NoKit as e:
+        ap.exit(1, f"{ap.prog}: error: {e}\n")
     from .progress import Progress
     with tempfile.TemporaryDirectory(prefix="crell_bench_") as tmp:
         if not args.keep_cache:
@@ -185,7 +190,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.family:
             # the host's speed drifts: the spine set, fresh, just before and just after is the yardstick
             yardstick.append(_yardstick(kit, load_cells(kit, spine), args.jobs, Path(tmp) / "y1"))
-            paths = family_netlists(Path(tmp))
+            paths = family_netlists(Path(tmp), kit)
             what = f"the family ({len(paths)} orders of {len(FUNCTIONS)} functions x 2 flavours)"
         else:
             paths, what = spine, ", ".join(SET)

@@ -32,7 +32,6 @@ import hashlib
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 from typing import Callable
 
@@ -40,6 +39,7 @@ import numpy as np
 
 from .benches import history, leakage, timing
 from .benches.ngspice import Run, RunStats
+from .cachekey import code_key, models_key
 from .corner import Corner
 from .errors import CrellError
 from .kit import Kit, cache_dir, keep, kept
@@ -115,26 +115,14 @@ def _run(job: Job):
     return got, dataclasses.replace(r, out="")
 
 
-# ---- values already read: a job's values are kept beside the deck cache, keyed by the job
-# and by the source of the code that builds and reads its deck, so a second characterisation
-# with nothing changed neither rebuilds nor re-reads its decks (2720 decks of the family:
-# 20 s of parsing on 8 workers before).  Only values a reader accepted are kept.
-_SOURCES = ("char.py", "benches/timing.py", "benches/history.py", "benches/leakage.py", "benches/ngspice.py",
-            "benches/templates/*.sp")
-
-
-@lru_cache(maxsize=1)
-def _code_key() -> bytes:
-    h = hashlib.sha256()
-    for pattern in _SOURCES:
-        for p in sorted(Path(__file__).parent.glob(pattern)):
-            h.update(p.name.encode() + b"\0" + p.read_bytes())
-    return h.digest()
-
-
+# ---- values already read: a job's values are kept beside the deck cache, keyed by the job,
+# by the bytes of every model file its deck loads and by every Crell source and template
+# this module reaches (crell.cachekey), so a second characterisation with nothing changed
+# neither rebuilds nor re-reads its decks (2720 decks of the family: 20 s of parsing on 8
+# workers before).  Only values a reader accepted are kept.
 def _kept(job: Job) -> Path:
     c = job.cell
-    h = hashlib.sha256(_code_key())
+    h = hashlib.sha256(f"{code_key(__name__)}\0{models_key(job.models, c.name + ' models')}".encode())
     h.update(repr((job.kind, c.subckt(), c.ports, c.inputs, c.output, job.corner, job.models, job.th, job.arc,
                    job.sides, job.points, job.screen, job.entries)).encode())
     return cache_dir() / "values" / f"{h.hexdigest()[:32]}.pickle"

@@ -1,8 +1,8 @@
 """crell: characterise CMOS cells' leakage per input state and NLDM timing into Liberty.
 
-  crell char NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--cell NAME]
-  crell orders NETLIST... --out DIR [--cell NAME]
-  crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE]
+  crell char NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--cell NAME] [--kit NAME]
+  crell orders NETLIST... --out DIR [--cell NAME] [--kit NAME]
+  crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE] [--kit NAME]
 """
 from __future__ import annotations
 
@@ -14,7 +14,7 @@ import time
 from pathlib import Path
 
 from .errors import CrellError, Interrupted
-from .kit import cache_dir
+from .kit import DEFAULT_KIT, SUPPORTED, cache_dir
 from .pool import interruptible
 from .progress import Progress, Steps
 
@@ -55,6 +55,9 @@ def main(argv: list[str] | None = None) -> int:
     cells = argparse.ArgumentParser(add_help=False)        # what every command reads
     cells.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
     cells.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
+    cells.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                       help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT}; "
+                            f"Crell supports {', '.join(SUPPORTED)})")
     runs = argparse.ArgumentParser(add_help=False)         # what every command that runs ngspice takes
     runs.add_argument("--temp", type=_temp, action="append", help="temperature in C (repeatable; default 25)")
     runs.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes (at least 1)")
@@ -106,7 +109,7 @@ def _char(args) -> int:
     from .corner import Corner
     from .kit import find_kit
     temps = _temps(args)
-    kit = find_kit()
+    kit = find_kit(args.kit)
     cells = _read_cells(args, kit)
     writable(args.out)
     stats, t0 = RunStats(), time.monotonic()
@@ -127,7 +130,7 @@ def _char(args) -> int:
 def _orders(args) -> int:
     from .kit import find_kit
     from .orders.write import write_orders
-    cells = _read_cells(args, find_kit())
+    cells = _read_cells(args, find_kit(args.kit))
     writable(args.out)
     written = write_orders(cells, args.out)
     for o, _ in written:
@@ -143,7 +146,7 @@ def _reorder(args) -> int:
     from .reports.findings import pct
     from .states.prob import read_state_prob, uniform
     temps = _temps(args)
-    kit = find_kit()
+    kit = find_kit(args.kit)
     state_prob = read_state_prob(args.state_prob) if args.state_prob else uniform()
     refs = _read_cells(args, kit)
     for r in refs:                      # every probability is there before any ngspice run

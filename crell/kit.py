@@ -1,9 +1,10 @@
-"""The process kit: find sky130A under $PDK_ROOT and make the trimmed model library.
+"""The process kit: find it by name under $PDK_ROOT (sky130A, the one Crell supports) and make
+the trimmed model library.
 
 The full tt library (libs.tech/combined/sky130.lib.spice) takes ~4.5 s to load per ngspice
 process.  The benches load a trimmed copy instead: the tt corner's parameters, the global
 model file and only the device subcircuits a cell uses, written at run time into the cache
-folder (outside the repo).  tests/test_kit.py proves it gives the numbers of the full library.
+folder (outside the repo).  tests/test_kit.py compares its numbers with the full library's.
 """
 from __future__ import annotations
 
@@ -14,17 +15,18 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .cachekey import version
 from .errors import CrellError
 
 
 class NoKit(CrellError):
-    """The process kit is not on this machine ('nokit')."""
+    """The kit asked for is not one Crell supports, or not on this machine."""
 
 
 @dataclass(frozen=True)
 class Kit:
-    name: str
-    root: Path          # $PDK_ROOT/sky130A
+    name: str           # its folder under $PDK_ROOT (find_kit: one of SUPPORTED)
+    root: Path          # $PDK_ROOT/<name>
     corner: str = "tt"
 
     @property
@@ -68,7 +70,7 @@ class Kit:
         return out
 
     def whatif_gate_tunnelling_lib(self, devices: set[str], cache: Path | None = None) -> Path:
-        """WHAT-IF, NOT THE KIT (000 Sec. 4.2): the trimmed library with BSIM4 gate tunnelling on.
+        """WHAT-IF, NOT THE KIT ('Transistor and pin reordering', Sec. 4.2): the trimmed library with BSIM4 gate tunnelling on.
 
         The kit's cards set igcmod = igbmod = 0: no gate current at all.  Here every card of
         `devices` gets igcmod = igbmod = 1.  Where a card sets nigc = 0 it becomes 1, and
@@ -97,14 +99,28 @@ class Kit:
         return out
 
 
-def find_kit(name: str = "sky130A") -> Kit:
+SUPPORTED = ("sky130A",)        # the kits Crell characterises on, by their folder name under $PDK_ROOT
+LATER = ("ihp-sg13g2",)         # kits a later release will support
+DEFAULT_KIT = SUPPORTED[0]
+
+
+def find_kit(name: str = DEFAULT_KIT) -> Kit:
+    """The kit `name` under $PDK_ROOT; a kit Crell does not support, or one not on this
+    machine, is a one-line error naming it (NoKit), raised before anything runs."""
     root = os.environ.get("PDK_ROOT")
+    supports = f"Crell supports {', '.join(SUPPORTED)}"
+    if name in LATER:
+        raise NoKit(f"kit {name}: not supported in this release ({supports})")
     if not root:
-        raise NoKit("nokit: PDK_ROOT is not set; the sky130A kit is part of this machine")
+        raise NoKit(f"kit {name}: not on this machine (PDK_ROOT is not set; {supports})")
     path = Path(root).resolve() / name     # decks name model files from their own run folders
+    if name not in SUPPORTED:
+        if name and "/" not in name and path.is_dir():
+            raise NoKit(f"kit {name}: not supported ({path} is there; {supports})")
+        raise NoKit(f"kit {name}: not on this machine (PDK_ROOT={root}; {supports})")
     kit = Kit(name, path)
     if not kit.full_lib.is_file():
-        raise NoKit(f"nokit: {kit.full_lib} not found (PDK_ROOT={root})")
+        raise NoKit(f"kit {name}: not on this machine ({kit.full_lib} not found; PDK_ROOT={root})")
     return kit
 
 
@@ -146,18 +162,20 @@ def kept(path: Path):
     return pickle.loads(Path(path).read_bytes()) if Path(path).exists() else None
 
 
-_BLOCK_CACHE: dict[Path, dict[str, str]] = {}
+_BLOCK_CACHE: dict[tuple, dict[str, str]] = {}
 
 
 def _fet_blocks(models_fet: Path) -> dict[str, str]:
-    """Map device name -> its `.subckt ... .ends` text in the kit's FET model file."""
-    if models_fet not in _BLOCK_CACHE:
+    """Map device name -> its `.subckt ... .ends` text in the kit's FET model file (read once
+    per version of the file)."""
+    key = (models_fet, version(models_fet))
+    if key not in _BLOCK_CACHE:
         text = models_fet.read_text()
         blocks = {}
         for m in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I):
             blocks[m.group(1)] = m.group(0)
-        _BLOCK_CACHE[models_fet] = blocks
-    return _BLOCK_CACHE[models_fet]
+        _BLOCK_CACHE[key] = blocks
+    return _BLOCK_CACHE[key]
 
 
 def _trimmed_text(kit: Kit, blocks: dict[str, str], devices: list[str]) -> str:

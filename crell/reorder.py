@@ -4,7 +4,7 @@ For each cell the user gives (the reference order): write every legal stack orde
 orders`), characterise them all at every corner (leakage in every input state, NLDM for
 every arc: crell.char, one pool over every deck), write their Liberty, ask OpenSTA for
 every arc's delay at the stated points (report_dcalc, crell/sta/dcalc.tcl), rank the
-orders (crell.orders.rank), prove the numbers the ranking rests on against direct
+orders (crell.orders.rank), check the numbers the ranking rests on against direct
 full-library runs (crell.checks), explain them (why an order leaks less: every device's
 steady state from the device bench, the paper's rules and the kit's own scored against every
 order, the switch-over count n measured on the kit: crell.orders.score,
@@ -12,13 +12,16 @@ crell.benches.switchover), and write the findings (crell.reports.findings).
 
 OUT/orders/<order>.spice     every order's netlist
 OUT/liberty/<order>__<corner>.lib
-OUT/findings.json, OUT/findings.md, OUT/*.png
+OUT/findings.json (with the run header: the command, Crell's commit, the date, the cores),
+OUT/findings_full.md (per state), OUT/findings.md (short), OUT/*.png
 
 Every deck is cached (crell.benches.ngspice), so a second run with nothing changed runs no
 ngspice and only reads, ranks and writes.
 """
 from __future__ import annotations
 
+import shlex
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,7 +34,7 @@ from .checks.leakage import check_leakage
 from .checks.timing import check_timing
 from .corner import Corner
 from .errors import CrellError
-from .kit import Kit
+from .kit import DEFAULT_KIT, Kit
 from .liberty.header import kit_header, units
 from .netlist.parse import Cell
 from .orders import score
@@ -57,11 +60,14 @@ def write_groups(refs: list[Cell], out: Path) -> list[Group]:
 
 def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: int = 1,
             state_prob: StateProb | None = None, stats: RunStats | None = None, progress=None,
-            say=None) -> dict:
+            say=None, command: str | None = None) -> dict:
     """Characterise, rank, check and report; returns the findings (as written to findings.json).
-    `say(text)` reports each step (default: a line on stderr with the step's time, crell.progress)."""
-    from .reports.findings import write_findings
+    `say(text)` reports each step (default: a line on stderr with the step's time, crell.progress);
+    `command` is the command line the findings' run header names (default: this process's own
+    `crell reorder` command line, else one written from the arguments)."""
+    from .reports.findings import run_header, write_findings
     out = Path(out)
+    run = run_header(command or command_line(kit, groups, temps, out, jobs, state_prob), jobs)
     state_prob = state_prob or uniform()
     stats = stats if stats is not None else RunStats()
     corners = [Corner("tt", 1.8, t) for t in temps]
@@ -108,7 +114,7 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
     why = explain(kit, groups, by_name, corners, rankings, jobs)
     say("explained: every device's steady state in every state of every order, the rules scored and n measured")
     history = {(r.cell.name, corner.name): r.arcs for corner in corners for r in got[corner]}
-    findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why, history)
+    findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why, history, run)
     say("findings and plots written")
     bad = [f"{r.cell} state {r.state} at {c.name}: Liberty {r.liberty:.6g} W, direct {r.direct:.6g} W"
            for c, r in checks["leakage"] if not r.ok]
@@ -119,6 +125,22 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
         raise CrellError(f"{len(bad)} value(s) outside their check bound (findings written to {out}): "
                          + "; ".join(bad[:5]))
     return findings
+
+
+def command_line(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: int,
+                 state_prob: StateProb | None) -> str:
+    """The command line for the findings' run header: this process's own when it is `crell
+    reorder` (as the shell handed it over), else the `crell reorder` command these arguments
+    stand for."""
+    if Path(sys.argv[0]).name == "crell" and sys.argv[1:2] == ["reorder"]:
+        return shlex.join(["crell"] + sys.argv[1:])
+    words = ["crell", "reorder", *(str(g.ref.path) for g in groups), *sum((["--temp", f"{t:g}"] for t in temps), []),
+             "--out", str(out), "-j", str(jobs)]
+    if state_prob is not None and state_prob.path:
+        words += ["--state-prob", str(state_prob.path)]
+    if kit.name != DEFAULT_KIT:
+        words += ["--kit", kit.name]
+    return shlex.join(words)
 
 
 SAME_OP = 1e-4      # the device bench's supply current against the leakage bench's (the same .op)

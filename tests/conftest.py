@@ -99,7 +99,7 @@ ORDERS = CASES / "orders"
 
 def family_sample_names() -> list[str]:
     """For each function and flavour one order other than the reference (the last by name),
-    as committed in tests/cases/orders (test_orders proves them equal to `crell orders`).
+    as committed in tests/cases/orders (test_orders checks them equal to what `crell orders` writes).
     The reference orders are left out of CI since entry histories (crell.benches.history)
     made each edge with a floating or weak node cost 2 to 5 edges: 28 orders no longer fit
     CI's 60 minutes on 2 cores (UNMET.md)."""

@@ -263,6 +263,14 @@ def _bad_cases(tmp: Path) -> list[tuple[str, list, str]]:
          f"{tmp / 'none.txt'}: no such state-probability file"),
         ("orders: a bridge", ["orders", CASES / "bad" / "bridge.spice", "--out", out],
          f"{CASES / 'bad' / 'bridge.spice'}:2 (bridge)"),
+        ("char: --kit nokit", ["char", inv, "--kit", "nokit", "--out", out],
+         f"kit nokit: not on this machine (PDK_ROOT={os.environ.get('PDK_ROOT')}; Crell supports sky130A)"),
+        ("orders: --kit nokit", ["orders", inv, "--kit", "nokit", "--out", out], "kit nokit: not on this machine"),
+        ("reorder: --kit nokit", ["reorder", inv, "--kit", "nokit", "--out", out], "kit nokit: not on this machine"),
+        ("char: --kit ihp-sg13g2", ["char", inv, "--kit", "ihp-sg13g2", "--out", out],
+         "kit ihp-sg13g2: not supported in this release (Crell supports sky130A)"),
+        ("reorder: --kit ihp-sg13g2", ["reorder", inv, "--kit", "ihp-sg13g2", "--out", out],
+         "kit ihp-sg13g2: not supported in this release"),
     ]
 
 
@@ -281,3 +289,22 @@ def test_bad_input_is_one_line_naming_it_and_nothing_is_written(tmp_path):
         assert {q: q.read_bytes() for q in tmp_path.iterdir() if q.is_file()} == before, what
         assert not (cache / "runs").exists(), what                     # refused before any ngspice run
     assert len(cases) >= 13
+
+
+@pytest.mark.parametrize("pdk_root", [None, "empty"])
+def test_kit_not_found_is_one_line_and_nothing_is_written(tmp_path, pdk_root):
+    """$PDK_ROOT unset, or naming a folder without the kit: one line naming the kit, a
+    non-zero exit, nothing written, no ngspice run."""
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    env["CRELL_CACHE"] = str(tmp_path / "cache")
+    if pdk_root:
+        (tmp_path / pdk_root).mkdir()
+        env["PDK_ROOT"] = str(tmp_path / pdk_root)
+    want = ("kit sky130A: not on this machine (PDK_ROOT is not set; Crell supports sky130A)" if pdk_root is None
+            else f"kit sky130A: not on this machine ({tmp_path / pdk_root / 'sky130A'}/libs.tech/")
+    for cmd in ("char", "reorder"):
+        p = crell(cmd, CASES / "crell_inv.spice", "--out", tmp_path / "out", env=env)
+        lines = p.stderr.splitlines()
+        assert p.returncode == 1 and not p.stdout, (cmd, p.stdout, p.stderr)
+        assert len(lines) == 1 and lines[0].startswith(f"crell: error: {want}"), (cmd, p.stderr)
+        assert not (tmp_path / "out").exists() and not (tmp_path / "cache" / "runs").exists(), cmd

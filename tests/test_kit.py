@@ -1,5 +1,7 @@
 """The trimmed model library gives the numbers of the full kit library, on the spine cells."""
+import os
 from dataclasses import astuple
+from pathlib import Path
 
 import pytest
 
@@ -56,7 +58,43 @@ def test_trimmed_library_holds_only_used_devices(kit, spine_cells):
     assert len(text) < 0.5 * kit.models_fet.stat().st_size
 
 
-def test_missing_kit_is_nokit(monkeypatch, tmp_path):
+def _one_line(e) -> str:
+    msg = str(e.value)
+    assert "\n" not in msg, msg
+    return msg
+
+
+def test_unknown_kit_is_named(kit):
+    """A kit asked for by a name Crell does not know, here the made-up `nokit`: one line
+    naming it, where it looked and what Crell supports."""
+    root = os.environ["PDK_ROOT"]
+    with pytest.raises(NoKit) as e:
+        find_kit("nokit")
+    assert _one_line(e) == f"kit nokit: not on this machine (PDK_ROOT={root}; Crell supports sky130A)"
+
+
+def test_later_kit_is_not_supported_in_this_release(kit):
+    """ihp-sg13g2 is under $PDK_ROOT on this machine, but this release does not support it."""
+    assert (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2").is_dir()
+    with pytest.raises(NoKit) as e:
+        find_kit("ihp-sg13g2")
+    assert _one_line(e) == "kit ihp-sg13g2: not supported in this release (Crell supports sky130A)"
+
+
+def test_default_kit_is_sky130a(kit):
+    assert find_kit() == find_kit("sky130A") == kit and kit.name == "sky130A"
+
+
+def test_pdk_root_unset_is_nokit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    for name in ("sky130A", "nokit"):
+        with pytest.raises(NoKit) as e:
+            find_kit(name)
+        assert _one_line(e) == f"kit {name}: not on this machine (PDK_ROOT is not set; Crell supports sky130A)"
+
+
+def test_kit_missing_under_pdk_root_is_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(NoKit, match="nokit"):
+    with pytest.raises(NoKit) as e:
         find_kit()
+    assert _one_line(e).startswith(f"kit sky130A: not on this machine ({tmp_path}/sky130A/libs.tech/")

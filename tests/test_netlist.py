@@ -28,7 +28,7 @@ def test_function_from_network(kit, name):
 def test_oai21_orders_give_identical_function(kit):
     t1 = read_cell(CASES / "crell_oai21_t1.spice", known_devices=kit.devices())
     t2 = read_cell(CASES / "crell_oai21_t2.spice", known_devices=kit.devices())
-    # the networks differ (000 Fig. 3 (a) vs (b)) ...
+    # the networks differ ('Transistor and pin reordering', Fig. 3 (a) vs (b)) ...
     assert {(d.d, d.g, d.s) for d in t1.devices} != {(d.d, d.g, d.s) for d in t2.devices}
     # ... the function string does not
     assert str(function(t1)) == str(function(t2)) == "!(A&(B|C))"

@@ -1,4 +1,4 @@
-"""The paper's rules on hand-built networks (no ngspice): blocks and bindings (000 Sec. 4,
+"""The paper's rules on networks built in the test from the paper's figures (no ngspice): blocks and bindings ('Transistor and pin reordering', Sec. 4,
 Fig. 9), Algorithms 1-3 on the paper's own examples (Tables 7-10, Fig. 7), the kit's rule
 family, and the hit gate of the scoring just either side of its limit."""
 import itertools
@@ -56,7 +56,7 @@ def test_on_reads_full_levels_only():
 
 
 def test_blocks_merge_parallel_devices_of_one_gate_state():
-    # 000 Fig. 9: CB1 of three parallel devices, two on (W/L 4 + 4) and one off (W/L 8)
+    # 'Transistor and pin reordering', Fig. 9: CB1 of three parallel devices, two on (W/L 4 + 4) and one off (W/L 8)
     cb = tree.parallel(dev("M1", "a", 4), dev("M2", "b", 4), dev("M3", "c", 8))
     b = block(cb, gates({"a": 1, "b": 1, "c": 0}))
     assert b.conducting and b.wl_ct == 8 and b.wl_nct == 8 and b.case == 2
@@ -75,21 +75,21 @@ def test_only_non_conducting_chains_are_stacks():
 
 
 def test_fig7_bindings_put_conducting_blocks_on_top():
-    # 000 Fig. 6-7: OAI-4211 simplified ABCD = 0011: best "on-on-off-off" (CDAB, CDBA, DCAB, DCBA)
+    # 'Transistor and pin reordering', Fig. 6-7: OAI-4211 simplified ABCD = 0011: best "on-on-off-off" (CDAB, CDBA, DCAB, DCBA)
     items = [dev("MA", "A", 16), dev("MB", "B", 8), dev("MC", "C", 4), dev("MD", "D", 4)]
     rule = R.Rule("bindings", "", "bindings")
     assert best_orders(items, rule, gates({"A": 0, "B": 0, "C": 1, "D": 1})) == ["CDAB", "CDBA", "DCAB", "DCBA"]
 
 
 def test_algorithm_1_case_1_table_7():
-    # 000 Table 7: OAI-5311, CBs of W/L 20, 12, 4 over one NCB: least leakage with the CBs by
+    # 'Transistor and pin reordering', Table 7: OAI-5311, CBs of W/L 20, 12, 4 over one NCB: least leakage with the CBs by
     # W/L descending from the top (20, 12, 4)
     items = [dev("MA", "A", 20), dev("MB", "B", 12), dev("MC", "C", 4), dev("MD", "D", 4)]
     assert best_orders(items, alg3(3), gates({"A": 1, "B": 1, "C": 1, "D": 0})) == ["ABCD"]
 
 
 def test_algorithm_1_case_2_table_8():
-    # 000 Table 8: OAI-531, two CBs each a conducting and a non-conducting device, over one NCB:
+    # 'Transistor and pin reordering', Table 8: OAI-531, two CBs each a conducting and a non-conducting device, over one NCB:
     # the CB whose NCT is narrower (W/L 4) on top of the one whose NCT is wider (16)
     cb_a = tree.parallel(dev("M1", "a", 8), dev("M2", "b", 4))      # CT 8, NCT 4
     cb_b = tree.parallel(dev("M3", "c", 4), dev("M4", "d", 16))     # CT 4, NCT 16

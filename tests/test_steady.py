@@ -1,8 +1,8 @@
-"""The steady-state classifier (crell.states.steady) against 000 Sec. 2.1 Fig. 1, Sec. 3 Fig. 2 and
-Table 2: hand-chosen voltages, fresh device-bench runs of the project's cells, a hand-built
-single-device deck per state, planted faults, and a family-level margin guard.
+"""The steady-state classifier (crell.states.steady) against 'Transistor and pin reordering', Sec. 2.1 Fig. 1, Sec. 3 Fig. 2 and
+Table 2: bias voltages set in the test for each state, fresh device-bench runs of the project's
+cells, a single-device deck per state written in the test, planted faults, and a family-level margin guard.
 
-Every expected label here is worked out by hand from Fig. 1's definitions (gate on/off; D and S
+Every expected label here is worked out from Fig. 1's definitions, step by step in the comments (gate on/off; D and S
 near the body rail, or far from it: full at the rail or weak, a threshold short), never by
 running the classifier."""
 from __future__ import annotations
@@ -25,7 +25,7 @@ VDD = 1.8
 W1, W0 = VDD - 0.35, 0.35       # a weak 1 (passed by an on nfet) and a weak 0 (passed by an on pfet)
 STATE = {"SLEAST": "S1", "SGATE": "S2", "SSUB1": "S3", "SSUB2": "S3", "SLG": "S4", "SRG": "S5"}
 
-# Fig. 1 by hand, (G, D, S); nfet body 0, pfet body VDD (each pfet row the nfet row mirrored)
+# Fig. 1's definitions applied to each bias, (G, D, S); nfet body 0, pfet body VDD (each pfet row the nfet row mirrored)
 BIAS = {
     "n": {"SLEAST": (0, 0.05, 0),       # S1N: off, D an inner node between off devices, S ground
           "SGATE": (VDD, 0, 0),         # S2N: on, D and S at ground
@@ -210,7 +210,7 @@ def test_oai21_table2(bench, name, kind):
     assert worst == ({"100"} if kind == "t1" else {"001", "010", "011"}), worst
 
 
-# ---- 3. one hand-built single-device deck per state kind -------------------------------------
+# ---- 3. one single-device deck per state kind, written in the test -------------------------------------
 @pytest.mark.parametrize("want", list(STATE))
 def test_single_device_deck(kit, fresh_cache, want):
     (gn, dn, sn), (gp, dp, sp) = BIAS["n"][want], BIAS["p"][want]
@@ -265,7 +265,7 @@ def test_family_levels_sit_in_the_gaps(bench, name, temp):
     boundaries and from the FULL one (a full level, which can sit at most FULL*VDD = 0.05 VDD inside
     it, must be within 0.01 VDD of its rail: >= 0.04 VDD inside)."""
     near, far, full = steady.NEAR * VDD, (1 - steady.NEAR) * VDD, (1 - steady.FULL) * VDD
-    margins, full_margins = [], []
+    margins, full_margins, levels = [], [], []
     for st, op in bench(name, temp).items():
         for d in op.devices.values():
             s = classify(d.polarity, d.vg, d.vd, d.vs, d.vb, VDD)
@@ -274,10 +274,18 @@ def test_family_levels_sit_in_the_gaps(bench, name, temp):
             for t, x in (("D", d.vd), ("S", d.vs)):
                 u = x if d.polarity == "n" else VDD - x
                 where = f"{st} {d.name} {t} at {x:.4f} V"
+                levels.append((u, where))
                 if u >= full:
                     full_margins.append(((u - full) / VDD, where))
                 else:
                     margins.append((min(abs(u - e) for e in (near, far, full)) / VDD, where))
     m, fm = min(margins), min(full_margins)
+    ups = [u for u, _ in levels]
+    nearest = [u for u in ups if u < near]                      # at the body rail's side
+    weak = [VDD - u for u in ups if near <= u < full]           # short of the other rail
+    print(f"\nFIGURE levels {name} {temp:g} C: near the body rail within {max(nearest):.3f} V, "
+          f"weak {min(weak, default=float('nan')):.3f}-{max(weak, default=float('nan')):.3f} V short of the "
+          f"other rail ({len(weak)}), full within {max(VDD - u for u in ups if u >= full) * 1e3:.2f} mV; "
+          f"closest to a band {m[0]:.3f} VDD, full {fm[0]:.3f} VDD")
     assert m[0] >= 0.05 and fm[0] >= 0.04, \
         f"{name} {temp} C: closest non-full level {m[0]:.4f} VDD ({m[1]}), closest full {fm[0]:.4f} VDD ({fm[1]})"

@@ -1,4 +1,4 @@
-"""000 Sec. 4.2 (Tables 9-10, Fig. 10, Algorithm 2): the switch-over count n, recomputed by fresh
+"""'Transistor and pin reordering', Sec. 4.2 (Tables 9-10, Fig. 10, Algorithm 2): the switch-over count n, recomputed by fresh
 ngspice runs for a fixed sample (nfet_01v8, 25 C, k = 2, m = 2..3, the kit and the what-if), with
 planted faults that must change n or be refused, and a broken deck that must be named."""
 from __future__ import annotations

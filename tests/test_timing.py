@@ -2,7 +2,11 @@
 depend on the hold time, failing points named, every arc kind, and OpenSTA's report_dcalc
 between grid points against direct transient runs."""
 import dataclasses
+import importlib.util
 import re
+import shutil
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -17,7 +21,7 @@ from crell.liberty.header import kit_header, thresholds, units
 from crell.liberty.read import read_library
 from crell.liberty.write import CellResult, max_capacitance
 
-from conftest import JOBS, TEMPS
+from conftest import JOBS, ROOT, TEMPS
 
 KIND_NAMES = {"unate, one side state", "unate, several side states", "non-unate"}
 
@@ -303,7 +307,7 @@ def _changes(one, two, got):
 
 
 @pytest.mark.parametrize("hold, lead, bound", [
-    # the issue's test: doubling the time after each edge moves no table value by more than 0.2 %
+    # doubling the time after each edge moves no table value by more than 0.2 %
     (2.0, 0.0, 0.002),
     # 0.5 ns at the operating point before the edge: nothing moves (a true DC solution) beyond
     # the bench's own accuracy against the reference (the step sequence differs)
@@ -328,19 +332,43 @@ def test_doubling_the_hold_changes_nothing(kit, spine, spine_cells, hold, lead, 
     assert worst["capacitance"][0] <= 0.01, worst
 
 
+def _cut_short_bench(tmp_path):
+    """crell.benches.timing from a copy with tests/patches/cut_point_short.diff applied (a
+    deliberate test bug: the second point of every deck stops at 5 % of its stop time),
+    imported beside the real module (its relative imports are the real package's)."""
+    copy = tmp_path / "patched"
+    (copy / "crell" / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "crell" / "benches" / "timing.py", copy / "crell" / "benches" / "timing.py")
+    p = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "patches" / "cut_point_short.diff")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    name = "crell.benches._timing_cut_point_short"
+    spec = importlib.util.spec_from_file_location(name, copy / "crell" / "benches" / "timing.py")
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod         # dataclasses look their module up by name
+    try:
+        spec.loader.exec_module(mod)
+    finally:
+        del sys.modules[name]
+    return mod
+
+
 def test_failing_point_is_named_and_nothing_taken(kit, spine_cells, tmp_path, monkeypatch):
     """One point of a batched deck cut short (its transient stops before the output has
-    switched): the error names the cell, arc, side state, slew, load and the deck; the deck
-    leaves the cache; no value of it is returned."""
+    settled; a patched copy of the bench, tests/patches/cut_point_short.diff): the error
+    names the cell, arc, side state, slew, load and the deck; the deck leaves the cache; no
+    value of it is returned."""
     monkeypatch.setenv("CRELL_CACHE", str(tmp_path))
+    cut = _cut_short_bench(tmp_path)
     cells, corner = _cells(spine_cells), Corner("tt", 1.8, 25.0)
     th = thresholds(kit_header(kit.cell_liberty))
     models = models_line(kit, [cells["crell_nand2"]])
     arc = timing.arcs(cells["crell_nand2"])[0]
     pts = [(timing.SLEWS[2], timing.LOADS[2]), (timing.SLEWS[5], timing.LOADS[6]), (timing.SLEWS[8], timing.LOADS[1])]
-    t = timing.task(cells["crell_nand2"], arc, arc.sides[0], corner, th, models, pts, stop_scale={1: 0.05})
+    t = cut.task(cells["crell_nand2"], arc, arc.sides[0], corner, th, models, pts)
+    assert t.deck != timing.task(cells["crell_nand2"], arc, arc.sides[0], corner, th, models, pts).deck
     with pytest.raises(NgspiceError) as e:
-        timing.measure(t)
+        cut.measure(t)
     msg = str(e.value)
     print(f"\nFIGURE failing point: {msg}")
     s, l = pts[1]

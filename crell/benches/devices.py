@@ -1,5 +1,5 @@
 """Device bench: every device's terminal voltages and BSIM4 operating-point currents in every
-input state of a cell, from one .op per state (000 Sec. 2.1: the steady state of a device is
+input state of a cell, from one .op per state ('Transistor and pin reordering', Sec. 2.1: the steady state of a device is
 decided by its gate, drain, source and body voltages; crell.states.steady classifies them).
 
 Per device, BSIM4's own operating-point values split its current by mechanism:
@@ -10,16 +10,15 @@ bench hold (a failed or fallen-back .op is an error naming cell, state and deck)
 """
 from __future__ import annotations
 
-import hashlib
 from dataclasses import dataclass
-from pathlib import Path
 
+from ..cachekey import code_key
 from ..corner import Corner
 from ..netlist.parse import GROUND, POWER, Cell, Device
 from ..states.states import all_states
 from .leakage import StateError, cell_state, sources
 from ..kit import cache_dir, keep, kept
-from .ngspice import NO_OPTRAN, TEMPLATES, Run, deck_path, failure, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, deck_path, failure, keep_failed, printed, run, template
 
 OP_VALUES = ("id", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub", "vth")
 RAILS = (POWER, GROUND, "VPB", "VNB")
@@ -119,18 +118,15 @@ def parse_devices(cell: Cell, corner: Corner, out: str, label: str) -> dict[str,
     return res
 
 
-# values a reader accepted are kept beside the deck cache, keyed by the deck and by this
-# reader's source, so a second run neither re-reads nor re-parses the outputs
-_SOURCE = hashlib.sha256(b"".join(p.read_bytes() for p in [Path(__file__)] + sorted(TEMPLATES.glob("devices*.sp"))))\
-    .hexdigest()[:16]
-
-
+# values a reader accepted are kept beside the deck cache, keyed by the deck (its text and
+# model files) and by every Crell source and template this bench reaches (crell.cachekey),
+# so a second run neither re-reads nor re-parses the outputs
 def measure_devices_run(cell: Cell, corner: Corner, models: str) -> tuple[dict[str, StateOp], Run]:
     """Every state's device operating points, with the run (empty output when the values were
     kept).  Pool-friendly."""
     label = f"devices {corner.name}"
     deck = devices_deck(cell, corner, models)
-    where = cache_dir() / "values" / f"devices_{deck_path(deck).parent.name}_{_SOURCE}.pickle"
+    where = cache_dir() / "values" / f"devices_{deck_path(deck).parent.name}_{code_key(__name__)}.pickle"
     got = kept(where)
     if got is not None:
         return got, Run("", deck_path(deck))

@@ -1,4 +1,4 @@
-"""Leakage bench: one deck per cell and corner, .op in every input state (000 Sec. 2.2).
+"""Leakage bench: one deck per cell and corner, .op in every input state ('Transistor and pin reordering', Sec. 2.2).
 
 Leakage power = -VDD * (i(VPWR) + i(VPB)): what the cell draws from its power and n-well
 pins.  A state that does not converge, or whose output is not a full logic level of the

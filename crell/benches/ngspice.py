@@ -1,9 +1,9 @@
 """Run ngspice decks: one run folder per deck, one thread per ngspice, results cached on disk.
 
-The cache key is a hash of the deck text and of every model file it loads (path, size,
-mtime), so a changed deck or kit is run again.  The cache lives outside the repo
-($CRELL_CACHE, default ~/.cache/crell).  A deck that ngspice cannot finish raises
-NgspiceError naming the deck.
+The cache key is a hash of the deck text and of the bytes of every model file it loads, at
+every depth (crell.cachekey), so a changed deck or kit is run again.  The cache lives
+outside the repo ($CRELL_CACHE, default ~/.cache/crell).  A deck that ngspice cannot
+finish raises NgspiceError naming the deck.
 
 ngspice writes results to stdout and its warnings (a failed gmin step, the silent
 "Transient op" fallback, a failed .meas) to stderr.  Both go into ONE stream, stdout
@@ -26,6 +26,7 @@ from pathlib import Path
 from string import Template
 from typing import Callable, Iterable
 
+from ..cachekey import models_key
 from ..errors import CrellError, Interrupted
 from ..kit import atomic_write, cache_dir
 from ..pool import Pool
@@ -64,13 +65,7 @@ def template(name: str) -> Template:
 
 
 def _fingerprint(deck: str) -> str:
-    h = hashlib.sha256(deck.encode())
-    for m in re.finditer(r"^\s*\.(?:lib|include)\s+\"?([^\s\"]+)", deck, re.M | re.I):
-        p = Path(m.group(1))
-        if p.exists():
-            st = p.stat()
-            h.update(f"{p}:{st.st_size}:{st.st_mtime_ns}".encode())
-    return h.hexdigest()[:24]
+    return hashlib.sha256(f"{deck}\0{models_key(deck)}".encode()).hexdigest()[:24]
 
 
 def deck_path(deck: str) -> Path:

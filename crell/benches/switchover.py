@@ -1,4 +1,4 @@
-"""The switch-over count n of 000 Sec. 4.2 (Tables 9-10, Fig. 10, Algorithm 2), measured on the kit.
+"""The switch-over count n of 'Transistor and pin reordering', Sec. 4.2 (Tables 9-10, Fig. 10, Algorithm 2), measured on the kit.
 
 A stack: one conducting block (CB, W/L = 4, on) next to the output over m non-conducting blocks
 (NCBs, off): one wide NCB of k parallel unit devices (W/L = 4k) and m-1 unit NCBs (W/L = 4).
@@ -31,7 +31,7 @@ from functools import cached_property
 from pathlib import Path
 
 from ..errors import CrellError
-from ..kit import Kit, atomic_write, find_kit
+from ..kit import DEFAULT_KIT, Kit, NoKit, atomic_write, find_kit
 from ..netlist.cases import NFET, PFET, PFET_HVT, STRESS
 from ..netlist.parse import diffusion
 from .leakage import StateError
@@ -43,7 +43,7 @@ MODEL_SETS = ("kit", "whatif")
 KS = (2, 3, 4)              # units in the wide NCB: OAI-k11..1, W/L = 4k (Tables 9-10)
 MS = (2, 3, 4, 5)           # NCBs in the binding
 ORDERS = ("isub", "irg")
-W, L = 0.6, 0.15            # um: the unit device, W/L = 4 as in 000 Sec. 4.2
+W, L = 0.6, 0.15            # um: the unit device, W/L = 4 as in 'Transistor and pin reordering', Sec. 4.2
 VDD = 1.8
 VALUES = ("id", "ibd", "ibs", "isub", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd")
 # Kirchhoff at every stack node, from the devices' own values: within KCL_REL of the stack's
@@ -51,7 +51,7 @@ VALUES = ("id", "ibd", "ibs", "isub", "igidl", "igisl", "igs", "igd", "igb", "ig
 # (nfet, 25 C, output current 8.4e-15 A), 0.38 of its limit: the op's own precision at these
 # currents (the output source's current is quantised, as leakage.py notes), not physics.
 KCL_REL, KCL_ABS = 1e-3, 2e-17
-# 000 Sec. 4.2 gate-tunnelling (and GIDL) parameters read from the bound model card
+# 'Transistor and pin reordering', Sec. 4.2 gate-tunnelling (and GIDL) parameters read from the bound model card
 TUNNEL_PARAMS = ("igcmod", "igbmod", "toxe", "toxref", "aigc", "bigc", "cigc", "nigc", "aigsd", "bigsd",
                  "cigsd", "aigbacc", "bigbacc", "cigbacc", "aigbinv", "bigbinv", "cigbinv", "nigbacc",
                  "nigbinv", "agidl", "bgidl", "cgidl", "egidl")
@@ -144,7 +144,7 @@ def _terminals(v: dict[str, float], sign: int) -> dict[str, float]:
 
 @dataclass(frozen=True)
 class StackOp:
-    """One stack's operating point (A, V); the paper's components (000 Sec. 4.2, Tables 9-10)."""
+    """One stack's operating point (A, V); the paper's components ('Transistor and pin reordering', Sec. 4.2, Tables 9-10)."""
     stack: Stack
     isub: float         # channel current into the rail through the bottom NCB
     irg: float          # sum over NCB devices of |total gate current|
@@ -204,7 +204,7 @@ def read_stack(st: Stack, device: str, v: dict[str, float]) -> StackOp:
 
 @dataclass(frozen=True)
 class Row:
-    """Both NCB orders of one (k, m): the deltas of 000 Sec. 4.2, Fig. 10."""
+    """Both NCB orders of one (k, m): the deltas of 'Transistor and pin reordering', Sec. 4.2, Fig. 10."""
     k: int
     m: int
     isub_order: StackOp
@@ -396,12 +396,18 @@ def table(results: list[Switchover]) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m crell.benches.switchover",
-                                 description="000 Sec. 4.2's switch-over count n on the kit: writes "
+                                 description="'Transistor and pin reordering', Sec. 4.2's switch-over count n on the kit: writes "
                                              "OUT/switchover.json and OUT/switchover.png")
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("-j", "--jobs", type=int, default=3)
+    ap.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                    help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     a = ap.parse_args(argv)
-    kit = find_kit()
+    try:
+        kit = find_kit(a.kit)
+    except NoKit as e:
+        print(f"python -m crell.benches.switchover: error: {e}", file=sys.stderr)
+        return 1
     t0 = time.monotonic()
     res = measure_switchover(kit, jobs=a.jobs)
     wall = time.monotonic() - t0

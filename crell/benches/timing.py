@@ -28,6 +28,13 @@ in others (XOR) gets one `positive_unate` and one `negative_unate` group, each f
 own side states.  A group with several side states (OAI21's A has three) holds, value by
 value, the largest over them and over their entries: the sign-off convention.  Results
 are SI: seconds, farads.
+
+Slews are Liberty's table values: a table transition time (the input slew of a point, an
+output transition read here) times the header's slew_derate_from_library is the time
+between the slew thresholds.  The input ramp's lower-upper threshold time is the point's
+slew x derate; a measured output threshold-to-threshold time is read as that time / derate.
+Every user of the bench (characterisation, the checks, the kit comparison) gets transitions
+in table values from this one reader.
 """
 from __future__ import annotations
 
@@ -118,7 +125,8 @@ def pin_sense(cell: Cell, pin: str) -> str:
 
 @dataclass(frozen=True)
 class Point:
-    """One measured grid point of one arc in one side state (SI units)."""
+    """One measured grid point of one arc in one side state (SI units; transitions as
+    Liberty table values: the threshold-to-threshold time / slew_derate_from_library)."""
     cell_rise: float
     cell_fall: float
     rise_transition: float
@@ -140,6 +148,7 @@ class Task:
     points: tuple[tuple[float, float], ...]
     deck: str
     t_in: tuple       # per point: ((edge, entry), end of the measured input edge, ns) pairs
+    derate: float     # the header's slew_derate_from_library: table slew = measured / derate
     offset: int = 0             # its first point's number in a merged deck (see merged)
     entries: tuple = ((), ())   # (rise, fall) of the pin: inputs whose edge enters the start state
 
@@ -159,30 +168,29 @@ class Task:
 
 
 def _ramp(slew: float, th: Thresholds, edge: str) -> float:
-    """0-100 % ramp time (ns) whose lower-upper threshold time, derated, is the input slew."""
+    """0-100 % ramp time (ns) whose lower-upper threshold time is the input slew (a table
+    value) x slew_derate_from_library, as Liberty reads a table's transition times."""
     lo, hi = ((th.slew_lower_rise, th.slew_upper_rise) if edge == "rise"
               else (th.slew_lower_fall, th.slew_upper_fall))
-    return slew / th.derate / ((hi - lo) / 100.0) * 1e9
+    return slew * th.derate / ((hi - lo) / 100.0) * 1e9
 
 
 def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str,
          points, accuracy: str = "bench", hold: float = 1.0, lead: float = LEAD,
-         stop_scale: dict | None = None, entries=((), ())) -> Task:
+         entries=((), ())) -> Task:
     """The deck for `arc` in side state `side` at every (input slew s, load F) point.
 
     `entries` ((rise, fall) of the pin: the inputs whose edge enters each edge's start
     state, crell.benches.history) adds one run per entry to each point's edge.  `hold`
     scales the time after each edge and `lead` (ns) is the wait at the operating point
-    before it (tests: doubling the one and adding the other must change nothing);
-    `stop_scale` {point index: factor} cuts single points short (tests of a failing point).
+    before it (tests: doubling the one and adding the other must change nothing).
     """
-    deck, (t,) = merged(cell, [(arc, side, points, entries)], corner, th, models, accuracy, hold, lead, stop_scale)
+    deck, (t,) = merged(cell, [(arc, side, points, entries)], corner, th, models, accuracy, hold, lead)
     return t
 
 
 def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
-           accuracy: str = "check", hold: float = 1.0, lead: float = LEAD,
-           stop_scale: dict | None = None) -> tuple[str, list[Task]]:
+           accuracy: str = "check", hold: float = 1.0, lead: float = LEAD) -> tuple[str, list[Task]]:
     """One deck for several (arc, side state, points[, entries]) of one cell, so a deck that
     loads the FULL model library loads it once: every input is a PULSE source and every edge
     sets every input (the side inputs to constant levels).  Returns the deck and one Task
@@ -191,9 +199,9 @@ def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
     for seg in segments:
         arc, side, points = seg[:3]
         entries = tuple(tuple(e) for e in (seg[3] if len(seg) > 3 else ((), ())))
-        b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, k, entries)
+        b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, k, entries)
         blocks.extend(b)
-        out.append(Task(cell, arc, tuple(side), corner, tuple(points), "", tuple(t_in), k, entries))
+        out.append(Task(cell, arc, tuple(side), corner, tuple(points), "", tuple(t_in), float(th.derate), k, entries))
         k += len(points)
     sources = [f"VIN_{p} {p} 0 PULSE(0 {corner.vdd:g} 0.05n 0.1n 0.1n 1 2)" for p in cell.inputs]
     what = (f"arc {segments[0][0].pin} -> {cell.output} ({segments[0][0].sense}), side inputs {side_text(segments[0][1])}"
@@ -219,7 +227,7 @@ def _deck(cell, corner, models, accuracy, npoints, what, sources, blocks) -> str
         no_optran=NO_OPTRAN, sources="\n".join(sources), edges="\n".join(blocks))
 
 
-def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_scale, offset, entries):
+def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, offset, entries):
     """The edge blocks of one (arc, side state) over `points`, numbered from `offset`: per
     point and edge the settled start, then one block per entry (entries[0] for the pin's
     rise, entries[1] its fall).  Every block sets every input's PULSE (a constant input
@@ -277,7 +285,7 @@ def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, stop_s
                         levels[entry] = pulse(vdd * (1 - start[entry]), vdd * start[entry], lead, e_ramp, e_ramp)
                         pin_pulse = pulse(v0, v1, t0, ramp, ramp)
                 base = t0 + ramp + after
-                tstop = (t0 + ramp + hold * 2 * after) * (stop_scale or {}).get(k, 1.0)
+                tstop = t0 + ramp + hold * 2 * after
                 # ngspice's first step is min(tstop / 100, tstep) / 10: a tstep of base / 100
                 # makes it, and so every step up to the measured crossings, independent of the
                 # hold; the step cap is the settled run's, whatever the entry
@@ -371,7 +379,8 @@ def read_points(t: Task, r: Run, blocks: dict | None = None) -> list[Measured]:
                 if v["tlast"] < ends[(edge, entry)] * 1e-9 * (1 - 1e-5):
                     raise keep_failed(r, where, f"transient ended at {v['tlast'] * 1e9:.4g} ns, before the input "
                                                 f"edge was over ({ends[(edge, entry)]:.4g} ns)")
-                m[edge].append((entry, v))
+                # the measured threshold-to-threshold time, as a table value
+                m[edge].append((entry, {**v, "slew": v["slew"] / t.derate}))
 
         def pick(f, runs):
             # the output rises on the pin's rising edge if the arc is positive

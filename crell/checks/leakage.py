@@ -1,7 +1,9 @@
-"""Independent leakage check: every leakage_power value in a written Liberty against a direct
-ngspice run with the FULL kit model library (not the trimmed copy, not the bench's deck).
-One deck per cell and corner loads the library once (~3 s CPU) and runs every state the
-Liberty holds, each its own .op in its own `@state` block, read by the bench's reader.
+"""Leakage check: every leakage_power value in a written Liberty against a direct ngspice run
+with the FULL kit model library (not the trimmed copy) from its own deck template
+(leakage_direct.sp).  One deck per cell and corner loads the library once (~3 s CPU) and
+runs every state the Liberty holds, each its own .op in its own `@state` block.  Shared with
+the leakage bench: its reader (parse_states), its input sources and state labels, so a fault
+in those is not caught here.
 Bound: 5 % or 1 pA of supply current, whichever is larger.
 """
 from __future__ import annotations

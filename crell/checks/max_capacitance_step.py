@@ -1,6 +1,6 @@
 """The max_capacitance check's fixed step against the delay check's, on written Liberty.
 
-    python -m crell.checks.max_capacitance_step OUT -j N [--temp 25 --temp 125]
+    python -m crell.checks.max_capacitance_step OUT -j N [--temp 25 --temp 125] [--kit NAME]
 
 OUT is a `crell reorder` output folder (OUT/orders, OUT/liberty) holding the family's
 sample (crell.netlist.cases.family_sample: every function and flavour's reference order
@@ -23,7 +23,7 @@ import numpy as np
 
 from ..char import load_cells
 from ..corner import Corner
-from ..kit import find_kit
+from ..kit import DEFAULT_KIT, NoKit, find_kit
 from ..liberty.header import kit_header, thresholds
 from ..netlist.cases import family_sample
 from .timing import _per_cell, max_capacitance_tasks
@@ -39,8 +39,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("out", type=Path, help="a crell reorder output folder holding the family sample")
     ap.add_argument("--temp", type=float, action="append", help="temperature in C (repeatable; default 25 and 125)")
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                    help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
-    kit = find_kit()
+    try:
+        kit = find_kit(args.kit)
+    except NoKit as e:
+        ap.exit(1, f"{ap.prog}: error: {e}\n")
     th = thresholds(kit_header(kit.cell_liberty))
     names = family_sample(Path(__file__).resolve().parents[2] / "tests" / "cases" / "orders")
     cells = {c.name: c for c in load_cells(kit, [args.out / "orders" / f"{n}.spice" for n in names])}

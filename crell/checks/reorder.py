@@ -1,4 +1,4 @@
-"""Independent checks of `crell reorder`'s findings (findings.json).
+"""Checks of `crell reorder`'s findings (findings.json), from direct runs and the Liberty tables.
 
 - Which order leaks least: every order's netlist, taken from where the CALLER says (in CI
   the committed tests/cases/orders, not the files the run wrote), run directly: every input

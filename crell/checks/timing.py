@@ -1,6 +1,8 @@
-"""Independent delay and slew check: OpenSTA's report_dcalc, at points the NLDM grid never saw,
-against direct transient runs (the FULL kit model library, a small fixed step) at the same
-input slew and load.  Bound: 5 % or 2 ps, whichever is larger.
+"""Delay and slew check: OpenSTA's report_dcalc, at points the NLDM grid never saw, against
+direct transient runs (the FULL kit model library, a small fixed step) at the same input slew
+and load.  Bound: 5 % or 2 ps, whichever is larger.  Shared with the timing bench: its deck
+builder and template (crell.benches.timing.merged), its reader and its arcs, so it catches
+faults in table assembly, screening, model trimming and NLDM lookup, not in those.
 
 Every kind of arc is covered: a unate pin with one side state, a unate pin with several
 (the direct value is the largest over its side states, as the Liberty must hold), and a

@@ -55,7 +55,8 @@ class Thresholds:
     slew_upper_rise: float
     slew_lower_fall: float
     slew_upper_fall: float
-    derate: float
+    derate: float       # slew_derate_from_library: a table's transition time x derate is the
+                        # time between the slew thresholds (crell.benches.timing converts both ways)
 
 
 def thresholds(header: Group) -> Thresholds:

@@ -1,8 +1,9 @@
 """Read Crell's Liberty back with liberty-parser (the checks read what was written, not memory).
 
-A file read once is kept, parsed, beside the deck cache (keyed by the file's bytes and this
-reader's source), so a second `crell reorder` with nothing changed does not parse its 352
-libraries again (13 s of liberty-parser on the family)."""
+A file read once is kept, parsed, beside the deck cache (keyed by the file's bytes and by
+every Crell source this reader reaches, crell.cachekey), so a second `crell reorder` with
+nothing changed does not parse its 352 libraries again (13 s of liberty-parser on the
+family)."""
 from __future__ import annotations
 
 import hashlib
@@ -14,11 +15,10 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Group
 
+from ..cachekey import code_key
 from ..errors import CrellError
 from ..kit import cache_dir, keep, kept
 from .header import units
-
-_SOURCE = hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
 
 
 @dataclass
@@ -70,7 +70,8 @@ def _read(path: Path, version) -> Library:
         text = path.read_text()
     except OSError as e:
         raise CrellError(f"{path}: cannot read Liberty: {e.strerror}") from None
-    where = cache_dir() / "liberty" / f"{hashlib.sha256((_SOURCE + text).encode()).hexdigest()[:24]}.pickle"
+    key = hashlib.sha256(f"{code_key(__name__)}\0{text}".encode()).hexdigest()[:24]
+    where = cache_dir() / "liberty" / f"{key}.pickle"
     got = kept(where)
     if got is not None:
         got.path = path

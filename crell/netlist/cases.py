@@ -3,8 +3,8 @@
 `python -m crell.netlist.cases tests/cases` rewrites them; tests/test_netlist.py checks the
 committed files equal what this writes.  Widths are in um (the kit's scale is 1u), L = 0.15.
 
-- the spine: inv, buf, nand2 and two orders of one OAI21 (000 Sec. 3.1, Fig. 3);
-- the family (issue 6): seven functions, each one reference order, in two flavours:
+- the spine: inv, buf, nand2 and two orders of one OAI21 ('Transistor and pin reordering', Sec. 3.1, Fig. 3);
+- the family: seven functions, each one reference order, in two flavours:
   standard (nfet_01v8 + pfet_01v8) and mixed-threshold (pfet_01v8_hvt in every pull-up,
   name suffix `_hvt`).  `crell orders` writes every other order from these.
 
@@ -42,7 +42,7 @@ CELLS = {
         ("MNB", "n1", "B", "VGND", "VNB", NFET, WN),
         ("MPA", "Y", "A", "VPWR", "VPB", PFET, WP),
         ("MPB", "Y", "B", "VPWR", "VPB", PFET, WP)]),
-    # 000 Sec. 3.1, Fig. 3 (a) Type 1: the parallel B||C block above A (next to Y)
+    # 'Transistor and pin reordering', Sec. 3.1, Fig. 3 (a) Type 1: the parallel B||C block above A (next to Y)
     "crell_oai21_t1": ("A B C VGND VNB VPB VPWR Y", "Y = !(A&(B|C)), Fig. 3(a) Type 1: B||C above A", [
         ("MNB", "Y", "B", "n1", "VNB", NFET, WN),
         ("MNC", "Y", "C", "n1", "VNB", NFET, WN),
@@ -50,7 +50,7 @@ CELLS = {
         ("MPA", "Y", "A", "VPWR", "VPB", PFET, WP),
         ("MPB", "Y", "B", "p1", "VPB", PFET, WP),
         ("MPC", "p1", "C", "VPWR", "VPB", PFET, WP)]),
-    # 000 Sec. 3.1, Fig. 3 (b) Type 2: the parallel B||C block below A (next to VGND)
+    # 'Transistor and pin reordering', Sec. 3.1, Fig. 3 (b) Type 2: the parallel B||C block below A (next to VGND)
     "crell_oai21_t2": ("A B C VGND VNB VPB VPWR Y", "Y = !(A&(B|C)), Fig. 3(b) Type 2: B||C below A", [
         ("MNA", "Y", "A", "n1", "VNB", NFET, WN),
         ("MNB", "n1", "B", "VGND", "VNB", NFET, WN),
@@ -58,7 +58,7 @@ CELLS = {
         ("MPA", "Y", "A", "VPWR", "VPB", PFET, WP),
         ("MPB", "Y", "B", "p1", "VPB", PFET, WP),
         ("MPC", "p1", "C", "VPWR", "VPB", PFET, WP)]),
-    # 000 Sec. 3.1, Fig. 4: XOR2 as a CMOS complex gate with inverted inputs (An, Bn from
+    # 'Transistor and pin reordering', Sec. 3.1, Fig. 4: XOR2 as a CMOS complex gate with inverted inputs (An, Bn from
     # two input inverters inside the cell); PDN (A-B)|(An-Bn), PUN (A|B)-(An|Bn)
     "crell_xor2": ("A B VGND VNB VPB VPWR X",
                    "X = A^B, complex gate with inverted inputs: PDN (A-B)|(An-Bn), PUN (A|B)-(An|Bn)", [
@@ -76,8 +76,8 @@ CELLS = {
         ("MPBN", "p1", "Bn", "VPWR", "VPB", PFET, WP)]),
 }
 
-# The family (issue 6): (name, ports, header, devices); widths near the kit's hd_1 drive.
-# Unequal widths where the paper's rules (000 Sec. 4) need W/L to differ between blocks:
+# The family: (name, ports, header, devices); widths near the kit's hd_1 drive.
+# Unequal widths where the paper's rules ('Transistor and pin reordering', Sec. 4) need W/L to differ between blocks:
 # NAND3's bottom nfet widened, OAI311's parallel A|B|C block graded.  The reference order
 # of each is one of the orders `crell orders` writes.
 WN_WIDE = 1.0                      # NAND3's widened nfet (C, next to VGND in the reference)

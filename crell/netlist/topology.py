@@ -5,7 +5,7 @@ Each channel-connected stage drives one node.  Its pull-down (nfets to VGND) and
 AND, parallel = OR);
 the stage is static CMOS only if the two conduct in complementary input states, and then
 node = !(pull-down).  Stages compose into the output pin's Liberty `function`.  Operands
-are sorted, so two stack orders of one function (the OAI21 of 000 Sec. 3.1, Fig. 3 (a)/(b))
+are sorted, so two stack orders of one function (the OAI21 of 'Transistor and pin reordering', Sec. 3.1, Fig. 3 (a)/(b))
 give the identical string.
 """
 from __future__ import annotations

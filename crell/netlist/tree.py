@@ -4,9 +4,9 @@ A network between the stage's output and its rail reduces by merging parallel de
 series pairs; the tree keeps the devices and the order of every series chain from the
 output to the rail.  crell.netlist.topology reads the function from it (series = AND,
 parallel = OR); crell.orders.write writes its orders.  A stack
-order (000 Sec. 3, Fig. 3) is one permutation of the elements of every series chain, at
+order ('Transistor and pin reordering', Sec. 3, Fig. 3) is one permutation of the elements of every series chain, at
 every nesting level; a parallel group moves as one block and the order of parallel
-branches is not an order (000 Sec. 4: blocks and bindings).
+branches is not an order ('Transistor and pin reordering', Sec. 4: blocks and bindings).
 """
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Conducting and non-conducting blocks and their bindings in an off-state network (000 Sec. 4,
+"""Conducting and non-conducting blocks and their bindings in an off-state network ('Transistor and pin reordering', Sec. 4,
 Figs. 6-9).
 
 In one input state, each stage has one network that conducts and one that does not: the

@@ -5,7 +5,7 @@ state (the leakage bench, as written into its Liberty) and its delay on every ar
 stated points (OpenSTA's report_dcalc on its Liberty).  From these alone:
 
 - each order's mean leakage, weighted by the input-state probabilities (uniform unless the
-  user gives them; 000 Sec. 2.2: leakage is state-dependent), and the least-leaky order;
+  user gives them; 'Transistor and pin reordering', Sec. 2.2: leakage is state-dependent), and the least-leaky order;
 - its saving against the most leaky order and against the reference (the user's netlist);
 - the least-leaky order per state;
 - its delay cost: the largest change, in %, of any arc's delay (cell_rise or cell_fall of

@@ -1,14 +1,14 @@
-"""Reordering rules (000 Sec. 3-4) as predictions, to be scored against every order.
+"""Reordering rules ('Transistor and pin reordering', Sec. 3-4) as predictions, to be scored against every order.
 
 A rule gives each block of a non-conducting series chain of an off-state network
 (crell.orders.blocks) a key; the rule's order is the chain sorted by key from the output
-side (the top of a PDN, the bottom of a PUN: 000 Sec. 3 puts the CBs above the NCBs in a
+side (the top of a PDN, the bottom of a PUN: 'Transistor and pin reordering', Sec. 3 puts the CBs above the NCBs in a
 PDN and below them in a PUN, on the output side in both).  Equal keys are a tie: the rule
 leaves those blocks in any order.  An order of the cell follows a rule in a state when
 every such chain of every stage's off network is sorted by the rule's keys.
 
-- `bindings`: all CBs on the output side of the NCBs, nothing more (000 Sec. 3 pin
-  reordering; the rule of [14], Algorithm 3 step 2).
+- `bindings`: all CBs on the output side of the NCBs, nothing more ('Transistor and pin reordering', Sec. 3 pin
+  reordering; the earlier input and transistor reordering rule that paper cites, Sec. 4.3: Algorithm 3 step 2).
 - `alg3`: Algorithm 3: the bindings, then Algorithm 1 in the CBB (CB_case 1 above CB_case 2;
   case 1 by CT W/L descending from the top; case 2 by NCT W/L descending from the bottom)
   and Algorithm 2 in the NCBB (m NCBs: m < n by W/L descending from the top, for ISUB;
@@ -29,12 +29,12 @@ INF = None          # n not reached for any m measured: Algorithm 2 always sorts
 
 
 def key_alg1(b: Block) -> tuple:
-    """Algorithm 1 (000 Sec. 4.1): a CB's position key within the CBB, from the top."""
+    """Algorithm 1 ('Transistor and pin reordering', Sec. 4.1): a CB's position key within the CBB, from the top."""
     return (0, -b.wl_ct) if b.case == 1 else (1, b.wl_nct)
 
 
 def key_alg2(b: Block, m: int, n) -> tuple:
-    """Algorithm 2 (000 Sec. 4.2): an NCB's position key within the NCBB, from the top."""
+    """Algorithm 2 ('Transistor and pin reordering', Sec. 4.2): an NCB's position key within the NCBB, from the top."""
     return (-b.wl_nct,) if (n is INF or m < n) else (b.wl_nct,)
 
 

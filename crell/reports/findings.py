@@ -1,6 +1,18 @@
-"""The findings of `crell reorder`: findings.json (machine-readable), findings.md (rendered
-from the JSON alone, so a committed findings.json regenerates its findings.md) and the
-plots (crell.reports.plots, also from the JSON alone).
+"""The findings of `crell reorder`, written into its output folder:
+
+- findings.json: everything (machine-readable), with the run header (`run`: the command as
+  given, Crell's commit, the date (UTC) and the cores);
+- findings_full.md: the full report, per state (every state's least-leaky order, every
+  scored state's steady states, bindings and verdicts);
+- findings.md: the short report (per cell and temperature the order to build, its savings
+  and delay cost, both temperatures, the per-state best in brief, why an order leaks less in
+  summary: hit rates with the number of scored states and the switch-over count n, the
+  entry histories' spread, the check figures, the plots);
+- the plots (crell.reports.plots).
+
+Both reports are rendered from the JSON alone; the short one from `summary(data)` alone, so
+the committed cut (`python -m crell.reports.findings DIR --commit reports`: the run header,
+the summary, and the CI sample's entries) regenerates its findings.md.
 
 Numbers are SI (W, s, F) with 6 significant digits; savings and delay costs are fractions
 in the JSON and % in the Markdown.  Each cell lists its input states as Liberty `when`
@@ -8,12 +20,20 @@ strings (`states`); each order's `leakage` is a list in that order.
 """
 from __future__ import annotations
 
+import argparse
 import json
+import os
+import re
+import shlex
 import statistics
+import subprocess
+import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
 
+from ..errors import CrellError
 from ..kit import atomic_write
 from ..netlist.topology import function
 from ..orders.rank import POINTS, TIE
@@ -73,7 +93,8 @@ def history_json(arcs) -> dict:
     return out
 
 
-def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None) -> dict:
+def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None,
+          run: dict | None = None) -> dict:
     def rel(p) -> str:
         p = Path(p)
         try:
@@ -125,7 +146,8 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
         picks = {c["build"] for c in entry["corners"].values()}
         entry["same_build_at_every_corner"] = len(picks) == 1
         cells.append(entry)
-    data = {
+    data = {} if run is None else {"run": run}
+    data |= {
         "tool": "crell reorder",
         "units": {"leakage": "W", "delay": "s", "slew": "s", "load": "F", "saving": "fraction", "delay_cost": "fraction"},
         "state_probabilities": str(state_prob.path.name) if state_prob.path else "uniform",
@@ -139,30 +161,246 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
     return data
 
 
-def dumps(obj, indent: int = 0) -> str:
+def dumps(obj, indent: int = 0, width: int = 0) -> str:
     """JSON, one line per dict or list whose values are all scalars (a state's leakage, an
-    order's delays), indented above that: small to commit, easy to diff."""
-    flat = lambda x: not isinstance(x, (dict, list)) or not any(isinstance(v, (dict, list)) for v in
-                                                                (x.values() if isinstance(x, dict) else x))
-    if flat(obj):
+    order's delays), indented above that: small to commit, easy to diff.  With `width`, also
+    one line per dict or list that fits in `width` characters with its indentation."""
+    one = lambda x: not isinstance(x, (dict, list)) or not any(isinstance(v, (dict, list)) for v in
+                                                               (x.values() if isinstance(x, dict) else x))
+    if one(obj) or (width and indent + len(json.dumps(obj)) <= width):
         return json.dumps(obj)
     pad, inner = " " * indent, " " * (indent + 1)
     if isinstance(obj, dict):
-        items = [f"{inner}{json.dumps(k)}: {dumps(v, indent + 1)}" for k, v in obj.items()]
+        items = [f"{inner}{json.dumps(k)}: {dumps(v, indent + 1, width)}" for k, v in obj.items()]
         return "{\n" + ",\n".join(items) + f"\n{pad}}}"
-    return "[\n" + ",\n".join(f"{inner}{dumps(v, indent + 1)}" for v in obj) + f"\n{pad}]"
+    return "[\n" + ",\n".join(f"{inner}{dumps(v, indent + 1, width)}" for v in obj) + f"\n{pad}]"
 
 
-def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None) -> dict:
+CUT_WIDTH = 200         # the committed cut's lines
+
+
+def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None,
+                   run: dict | None = None) -> dict:
+    """findings.json, findings_full.md, findings.md and the plots into `out`."""
     from .plots import plot_files, write_plots
-    data = build(out, groups, corners, rankings, checks, points, state_prob, why, history)
-    text, path = dumps(data) + "\n", Path(out) / "findings.json"
-    same = path.exists() and path.read_text() == text
+    out = Path(out)
+    data = build(out, groups, corners, rankings, checks, points, state_prob, why, history, run)
+    text, path = dumps(data) + "\n", out / "findings.json"
+    try:        # the same findings as the last run's, the run header aside: its plots stand
+        same = _without_run(json.loads(path.read_text())) == _without_run(data)
+    except (OSError, ValueError):
+        same = False
     atomic_write(path, text)
-    atomic_write(Path(out) / "findings.md", markdown(data))
-    if not (same and all(p.exists() for p in plot_files(data, Path(out)))):    # the plots take seconds
-        write_plots(data, Path(out))
+    atomic_write(out / "findings_full.md", markdown_full(data))
+    atomic_write(out / "findings.md", markdown(summary(data)))
+    if not (same and all(p.exists() for p in plot_files(data, out))):    # the plots take seconds
+        write_plots(data, out)
     return data
+
+
+def _without_run(data: dict) -> str:
+    return dumps({k: v for k, v in data.items() if k != "run"})
+
+
+# ---- the run header --------------------------------------------------------------------------
+RUN_KEYS = ("command", "commit", "date", "cores")
+# what each field of a run header looks like; anything else is garbled
+RUN_FORMS = {"command": re.compile(r"crell reorder [^\n]+"),
+             "commit": re.compile(r"([0-9a-f]{7,40}( \+ changes)?|unknown)"),
+             "date": re.compile(r"\d{4}-\d{2}-\d{2}(T\d{2}:\d{2}:\d{2}Z)?"),
+             "cores": re.compile(r"[^\n]*\d[^\n]*")}
+CUT_FORMS = {"command": re.compile(r"python -m crell\.reports\.findings [^\n]+"), "commit": RUN_FORMS["commit"]}
+
+
+def crell_commit() -> str:
+    """`git rev-parse --short HEAD` of the tree Crell runs from, with ' + changes' if a tracked
+    file differs from that commit; 'unknown' where Crell does not run from a git checkout."""
+    root = Path(__file__).resolve().parents[2]
+
+    def git(*args):
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True, timeout=60)
+    try:
+        top = git("rev-parse", "--show-toplevel")
+        if top.returncode or Path(top.stdout.strip()).resolve() != root:
+            return "unknown"
+        head, status = git("rev-parse", "--short", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
+    except (OSError, subprocess.SubprocessError):
+        return "unknown"
+    if head.returncode or status.returncode or not RUN_FORMS["commit"].fullmatch(head.stdout.strip()):
+        return "unknown"
+    return head.stdout.strip() + (" + changes" if status.stdout.strip() else "")
+
+
+def cpus() -> int:
+    """The CPUs this process may run on."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def run_header(command: str, jobs: int) -> dict:
+    """The run header of a findings.json: the command as given, Crell's commit, the date (UTC,
+    ISO) and the cores (-j workers, and the CPUs available to the process)."""
+    return {"command": command, "commit": crell_commit(),
+            "date": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
+            "cores": f"{jobs} worker{'s' if jobs != 1 else ''} (-j {jobs}), {cpus()} CPU{'s' if cpus() != 1 else ''} "
+                     f"available"}
+
+
+def check_run(data, path) -> None:
+    """A one-line error naming `path` if its findings have no run header or a garbled one (or,
+    for a committed cut, a garbled cut header)."""
+    run = data.get("run") if isinstance(data, dict) else None
+    if not isinstance(run, dict):
+        raise CrellError(f"{path}: no run header (`run`: the command, Crell commit, date and cores of the run "
+                         "that made these findings)")
+    heads = [("run header", run, RUN_FORMS)]
+    if "sample" in data:
+        heads.append(("cut header", data.get("cut") if isinstance(data.get("cut"), dict) else {}, CUT_FORMS))
+    for what, head, forms in heads:
+        for k, form in forms.items():
+            v = head.get(k)
+            if not isinstance(v, str) or not form.fullmatch(v):
+                raise CrellError(f"{path}: the {what}'s {k} is garbled: {json.dumps(v)}")
+
+
+def load(path: Path) -> dict:
+    """A findings.json with its run header checked; every fault a one-line error naming it."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except OSError as e:
+        raise CrellError(f"{path}: cannot be read ({e.strerror})") from None
+    except ValueError as e:
+        raise CrellError(f"{path}: not JSON ({e})") from None
+    check_run(data, path)
+    if not isinstance(data.get("cells"), list) or ("sample" in data and not isinstance(data["sample"], list)):
+        raise CrellError(f"{path}: holds no findings of `crell reorder` (no list of cells)")
+    return data
+
+
+# ---- the summary the short report is made from, and the committed cut ----------------------------
+# The CI samples: tests/test_reorder.py runs `crell reorder` on CI_SAMPLE and compares it with
+# the committed cut's entries (`sample`); tests/test_why.py runs the device bench on WHY_SAMPLE
+# and compares it with `why_sample`.
+CI_SAMPLE = ("crell_oai21", "crell_oai21_hvt", "crell_nand3", "crell_nand3_hvt")
+WHY_SAMPLE = ("crell_aoi21_hvt", "crell_xor2")
+# the summary's rows, as lists (one line each in the committed JSON); `columns` names them
+COLUMNS = {
+    "answer": ("build", "tied", "mean_leakage", "saving_vs_most_leaky_W", "saving_vs_most_leaky_fraction",
+               "saving_vs_reference_W", "saving_vs_reference_fraction", "delay_cost_mid_fraction",
+               "delay_cost_max_load_fraction", "best_at_no_delay_cost"),
+    "per_state": ("states_where_another_order_leaks_least", "state", "best", "leakage", "saving_vs_reference_fraction"),
+    "history": ("arcs", "delay_spread", "delay_spread_arc", "delay_settled_under", "slew_spread", "slew_spread_arc",
+                "slew_settled_under"),
+    "hit_rates": why_json.HIT_RATE,
+    "build_pick": why_json.BUILD_PICK,
+}
+
+
+def row(c: dict, kind: str) -> dict:
+    """A summary row by its column names."""
+    return dict(zip(COLUMNS[kind], c[kind]))
+
+
+def is_summary(data: dict) -> bool:
+    return all("n_states" in e for e in data["cells"])
+
+
+def summary(data: dict) -> dict:
+    """What the short findings.md is made from: per cell and corner the answer (`answer`: the
+    order to build, the number of orders tied with the least leaky, its mean leakage, savings
+    and delay costs, the least-leaky order at no delay cost), the per-state best in brief, the
+    entry histories' largest spreads, the why in brief (orders by their code, crell orders); the
+    check figures; the rules, n and the kit's rule."""
+    keys = ("run", "cut", "tool", "units", "state_probabilities", "points", "tie", "columns", "checks", "cells", "why")
+    if is_summary(data):        # a summary already (a committed cut)
+        return {k: data[k] for k in keys if k in data}
+    out = {k: data[k] for k in keys[:7] if k in data}
+    out["columns"] = {k: list(v) for k, v in COLUMNS.items()}
+    out["checks"] = {k: ({x: y for x, y in v.items() if x != "histogram"} if isinstance(v, dict) else v)
+                     for k, v in data["checks"].items()}
+    out["cells"] = [cell_summary(e) for e in data["cells"]]
+    if data.get("why"):
+        out["why"] = why_json.top_summary(data["why"])
+    return out
+
+
+def cell_summary(e: dict) -> dict:
+    ref = e["reference"]
+    code = lambda n: _code(n, ref) if n else n
+    corners = {}
+    for k, c in e["corners"].items():
+        orders = {o["cell"]: o for o in c["orders"]}
+        sm, sr, dc = c["saving_vs_most_leaky"], c["saving_vs_reference"], c["delay_cost"]
+        s = {"temperature": c["temperature"],
+             "answer": [code(c["build"]), len(c["ties"]), orders[c["build"]]["mean_leakage"], sm["W"], sm["fraction"],
+                        sr["W"], sr["fraction"], dc["mid"]["fraction"], dc["max_load"]["fraction"],
+                        code(c["best_at_no_delay_cost"])]}
+        other = [(st, p) for st, p in c["per_state"].items() if p["best"] != c["reference"]]
+        st, p = max(other, key=lambda x: x[1]["saving_vs_reference"], default=(None, {}))   # the first of the largest
+        s["per_state"] = [len(other), st, code(p.get("best")), p.get("leakage"), p.get("saving_vs_reference")]
+        if c.get("history"):
+            h = c["history"]
+            s["history"] = [len(h)]
+            for kind in ("delay", "slew"):
+                sp = max(((v[kind]["spread"], a) for a, v in h.items() if kind in v), default=(0.0, ""))
+                su = max((v[kind]["settled_under"] for v in h.values() if kind in v), default=0.0)
+                s["history"] += [sp[0], sp[1], su]
+        if c.get("why"):
+            s["why"] = why_json.corner_summary(c["why"])
+        corners[k] = s
+    return {"reference": ref, "function": e["function"], "flavour": e["flavour"], "orders": e["orders"],
+            "n_states": len(e["states"]), "reference_order": code(next(iter(e["corners"].values()))["reference"]),
+            "same_build_at_every_corner": e["same_build_at_every_corner"], "corners": corners}
+
+
+def sample_entry(e: dict) -> dict:
+    """A CI sample cell's entry as the committed cut keeps it: the whole entry but the per-state
+    table (`per_state`: each state's least-leaky order, derived from the orders' leakage, which
+    is kept), each order's netlist path (orders/<its name>.spice) and, of the why, only its
+    per-state brief (why.states_brief: each state's least-leaky order, every device's steady
+    state, each rule's hit); the hit rates and the rules' picks are in the summary."""
+    e = json.loads(json.dumps(e))
+    for c in e["corners"].values():
+        c.pop("per_state", None)
+        for o in c["orders"]:
+            o.pop("netlist", None)
+        if "why" in c:
+            c["why"] = why_json.states_brief(c["why"], e["reference"])
+    return e
+
+
+def why_entry(e: dict) -> dict:
+    """A why sample cell's entry as the committed cut keeps it: its states, and per corner its
+    reference order, every order's leakage per state and the why's per-state brief."""
+    return {"reference": e["reference"], "inputs": e["inputs"], "states": e["states"], "corners": {
+        k: {"reference": c["reference"],
+            "orders": [{x: o[x] for x in ("cell", "reference", "leakage")} for o in c["orders"]],
+            "why": why_json.states_brief(c["why"], e["reference"])}
+        for k, c in e["corners"].items()}}
+
+
+def cut(data: dict, sample, command: str, commit: str, why_sample=WHY_SAMPLE) -> dict:
+    """The committed cut of a run's full findings: its run header, the cut's own header (the
+    command and Crell commit that made it), the summary the short report is made from, the CI
+    sample's entries (sample_entry) and the why sample's (why_entry)."""
+    names = [e["reference"] for e in data["cells"]]
+    missing = [n for n in list(sample) + list(why_sample) if n not in names]
+    if missing:
+        raise CrellError(f"the sample's {', '.join(missing)} not among the findings' cells ({', '.join(names)})")
+    s = summary(data)
+    out = {"run": data["run"], "cut": {"command": command, "commit": commit}}
+    out |= {k: v for k, v in s.items() if k not in ("run", "cut")}
+    if out.get("why"):      # the rules' own descriptions as Crell writes them now (text, not measured)
+        from ..orders.score import paper_rules
+        now = {r.name: r.what for r in paper_rules({}, {})}
+        out["why"]["rules"] = {k: [{**r, "what": now.get(r["name"], r["what"])} for r in rs]
+                               for k, rs in out["why"]["rules"].items()}
+    out["sample"] = [sample_entry(e) for e in data["cells"] if e["reference"] in sample]
+    if data.get("why"):
+        out["why_sample"] = [why_entry(e) for e in data["cells"] if e["reference"] in why_sample]
+    return out
 
 
 # ---- the Markdown, from the JSON alone ----------------------------------------------------
@@ -188,72 +426,89 @@ def _code(name: str, ref: str) -> str:
     return name[len(base):] if name.startswith(base) else name
 
 
-def markdown(data: dict) -> str:
-    pts = data["points"]
+def _header(s: dict, full: bool) -> list[str]:
+    """The run header's lines; a cut's says what made it."""
+    out = []
+    run = s.get("run")
+    if run:
+        out += [f"Run: `{run['command']}`; Crell {run['commit']}; {run['date']} (UTC); cores: {run['cores']}.", ""]
+    if s.get("cut"):
+        out += [f"This text is regenerated by `{s['cut']['command']}` at Crell {s['cut']['commit']} from that run's "
+                f"findings.json, cut to the summary it is made from and the CI samples' entries; the full report, "
+                f"per state (`findings_full.md`), is in the run's output folder, not committed.", ""]
+    elif not full:
+        out += ["The full report, per state: `findings_full.md` beside this file.", ""]
+    return out
+
+
+def _intro(s: dict) -> list[str]:
+    pts = s["points"]
     mid, big = pts["mid"], pts["max_load"]
-    corners = list(dict.fromkeys(k for e in data["cells"] for k in e["corners"]))
-    temps = {k: _temp(c) for e in data["cells"] for k, c in e["corners"].items()}
-    n_orders = sum(e["orders"] for e in data["cells"])
-    out = [
-        "# Which stack order to build: findings of `crell reorder`",
-        "",
-        f"{len(data['cells'])} cells, {n_orders} stack orders, each characterised by Crell's own ngspice runs "
-        f"(sky130A, tt, 1.8 V) at {', '.join(_temp(c) for c in data['cells'][0]['corners'].values())}.  "
+    n_orders = sum(e["orders"] for e in s["cells"])
+    return [
+        f"{len(s['cells'])} cells, {n_orders} stack orders, each characterised by Crell's own ngspice runs "
+        f"(sky130A, tt, 1.8 V) at {', '.join(_temp(c) for c in s['cells'][0]['corners'].values())}.  "
         f"Orders are named by their code: `n` then the pull-down's gates from the output to the rail, `p` the "
         f"pull-up's (`crell orders`).",
         "",
         f"- Mean leakage: over input states, weighted by their probabilities "
-        f"({'every state equally likely, as `cell_leakage_power`' if data['state_probabilities'] == 'uniform' else 'from ' + data['state_probabilities']}).",
+        f"({'every state equally likely, as `cell_leakage_power`' if s['state_probabilities'] == 'uniform' else 'from ' + s['state_probabilities']}).",
         f"- Delay cost: OpenSTA `report_dcalc` on every arc (`cell_rise`, `cell_fall` of every timing group) "
         f"of each order's Liberty at the grid's middle (input slew {mid['input_slew'] * 1e9:.4g} ns, load "
         f"{mid['load'] * 1e12:.4g} pF) and at its largest load ({big['input_slew'] * 1e9:.4g} ns, "
         f"{big['load'] * 1e12:.4g} pF); the cost is the largest change of any arc's delay against the "
         f"reference order (+: slower).",
-        f"- A tie: orders within {data['tie']:.0e} of the least-leaky one's mean, which the bench cannot tell apart.  "
+        f"- A tie: orders within {s['tie']:.0e} of the least-leaky one's mean, which the bench cannot tell apart.  "
         f"The order to build is the tied one with the smallest delay cost: the reference itself when it is tied, "
         f"unless a tied order is faster on every arc.  Savings and the delay cost are the order to build's.",
         "- The trade-off uses each order's worst arc delay (the slowest arc at the point), the delay cost each "
         "arc's own change: an order can be faster on its worst arc and still slow one arc down.",
         "",
-        "## Which order to build",
-        "",
-        "| cell | function | orders | T | build | mean leakage | saving vs most leaky | saving vs reference "
-        "| delay cost, middle / largest load | least leaky at no delay cost |",
-        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for e in data["cells"]:
+
+
+def _answers(s: dict) -> list[str]:
+    corners = list(dict.fromkeys(k for e in s["cells"] for k in e["corners"]))
+    temps = {k: _temp(c) for e in s["cells"] for k, c in e["corners"].items()}
+    out = ["## Which order to build",
+           "",
+           "| cell | function | orders | T | build | mean leakage | saving vs most leaky | saving vs reference "
+           "| delay cost, middle / largest load | least leaky at no delay cost |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
+    for e in s["cells"]:
         ref = e["reference"]
         for c in e["corners"].values():
-            least = next(o for o in c["orders"] if o["cell"] == c["build"])
-            pick = f"`{_code(c['build'], ref)}`" + (f" (tie of {len(c['ties']) + 1})" if c["ties"] else "")
-            if c["build"] == c["reference"]:
+            a = row(c, "answer")
+            pick = f"`{a['build']}`" + (f" (tie of {a['tied'] + 1})" if a["tied"] else "")
+            if a["build"] == e["reference_order"]:
                 pick += " = reference"
-            sm, sr = c["saving_vs_most_leaky"], c["saving_vs_reference"]
-            dc = c["delay_cost"]
-            free = c["best_at_no_delay_cost"]
-            out.append(f"| {ref} | `{e['function']}` | {e['orders']} | {_temp(c)} | {pick} | {_w(least['mean_leakage'])} "
-                       f"| {_w(sm['W'])}, {pct(sm['fraction'], '')} | {_w(sr['W'])}, {pct(sr['fraction'], '')} "
-                       f"| {pct(dc['mid']['fraction'])} / {pct(dc['max_load']['fraction'])} "
-                       f"| `{_code(free, ref)}`{' = reference' if free == c['reference'] else ''} |")
+            free = a["best_at_no_delay_cost"]
+            out.append(f"| {ref} | `{e['function']}` | {e['orders']} | {_temp(c)} | {pick} | {_w(a['mean_leakage'])} "
+                       f"| {_w(a['saving_vs_most_leaky_W'])}, {pct(a['saving_vs_most_leaky_fraction'], '')} "
+                       f"| {_w(a['saving_vs_reference_W'])}, {pct(a['saving_vs_reference_fraction'], '')} "
+                       f"| {pct(a['delay_cost_mid_fraction'])} / {pct(a['delay_cost_max_load_fraction'])} "
+                       f"| `{free}`{' = reference' if free == e['reference_order'] else ''} |")
     out += ["", "## Both temperatures", "",
             "| cell | reference | " + " | ".join(f"build at {temps[k]}" for k in corners) + " | the same? |",
             "|---|---|" + "---|" * len(corners) + "---|"]
-    for e in data["cells"]:
-        ref = e["reference"]
-        cs = e["corners"]
+    for e in s["cells"]:
+        cs = {k: row(c, "answer") for k, c in e["corners"].items()}
         same = "yes" if e["same_build_at_every_corner"] else "**no: pick one for sign-off**"
-        out.append(f"| {ref} | `{_code(next(iter(cs.values()))['reference'], ref)}` | "
-                   + " | ".join(f"`{_code(cs[k]['build'], ref)}`" + (f" (tie of {len(cs[k]['ties']) + 1})"
-                                                                       if cs[k]["ties"] else "") if k in cs else ""
-                                for k in corners)
+        out.append(f"| {e['reference']} | `{e['reference_order']}` | "
+                   + " | ".join(f"`{cs[k]['build']}`" + (f" (tie of {cs[k]['tied'] + 1})" if cs[k]["tied"] else "")
+                                if k in cs else "" for k in corners)
                    + f" | {same} |")
-    out += ["", "## The trade-off: mean leakage against worst arc delay", "",
-            "Orders on the Pareto front at the grid's middle (no other order leaks less without being slower "
-            "on its worst arc; tied leakages count as equal, so of tied orders the fastest), least leaky first, "
-            "with their mean leakage and worst arc delay; orders whose figures are equal as written share a "
-            "point.", "",
-            "| cell | T | Pareto front (middle point) | front at the largest load |",
-            "|---|---|---|---|"]
+    return out
+
+
+def _tradeoff(data: dict) -> list[str]:
+    out = ["", "## The trade-off: mean leakage against worst arc delay", "",
+           "Orders on the Pareto front at the grid's middle (no other order leaks less without being slower "
+           "on its worst arc; tied leakages count as equal, so of tied orders the fastest), least leaky first, "
+           "with their mean leakage and worst arc delay; orders whose figures are equal as written share a "
+           "point.", "",
+           "| cell | T | Pareto front (middle point) | front at the largest load |",
+           "|---|---|---|---|"]
     for e in data["cells"]:
         ref = e["reference"]
         for c in e["corners"].values():
@@ -265,10 +520,14 @@ def markdown(data: dict) -> str:
             fr = "; ".join(f"`{_code(ns[0], ref)}`{f' (+{len(ns) - 1} equal)' if len(ns) > 1 else ''} {_w(lk)} "
                            f"{d * 1e12:.1f} ps" for (lk, d), ns in pts.items())
             out.append(f"| {ref} | {_temp(c)} | {fr} | {len(c['pareto_front']['max_load'])} of {len(c['orders'])} |")
-    out += ["", "## The least-leaky order per input state", "",
-            "Per state (`when`): the order that leaks least in it (the reference where it is tied with it) and "
-            "what it saves against the reference order in that state; states where the reference is the least "
-            "leaky at every temperature are counted, not listed.", ""]
+    return out
+
+
+def _per_state_full(data: dict) -> list[str]:
+    out = ["", "## The least-leaky order per input state", "",
+           "Per state (`when`): the order that leaks least in it (the reference where it is tied with it) and "
+           "what it saves against the reference order in that state; states where the reference is the least "
+           "leaky at every temperature are counted, not listed.", ""]
     for e in data["cells"]:
         ref = e["reference"]
         cs = list(e["corners"].values())
@@ -289,42 +548,37 @@ def markdown(data: dict) -> str:
         rest = len(e["states"]) - len(rows)
         out += [f"The reference is the least leaky in {'every' if not rows else 'the other'} {rest} state"
                 f"{'s' if rest != 1 else ''} at every temperature." if rest else "", ""]
-    out += why_json.markdown(data, _code)
-    out += history_markdown(data)
-    ch = data["checks"]
-    out += ["## Checks: the numbers above against direct runs", "",
-            "| what | values | worst relative error | median | bound |", "|---|---|---|---|---|"]
-    for k, what in (("leakage", "leakage per state (Liberty)"), ("delay", "arc delay at the stated points (OpenSTA)"),
-                    ("slew", "output slew at the stated points (OpenSTA)")):
-        x = ch[k]
-        out.append(f"| {what} | {x['values']} | {x['worst']:.2e} ({x['worst_at']}) | {x['median']:.2e} | {x['bound']} |")
-    out += ["", "Every value within its bound." if ch["all_within_bounds"] else "**Values outside their bounds: see "
-            "the command's error.**", "",
-            "## Plots", "",
-            "- `errors.png`: histograms of the checks' relative errors."]
-    for f in dict.fromkeys(e["function"] for e in data["cells"]):
-        stem = plot_stem(f, data)
-        out.append(f"- `heatmap_{stem}.png`, `pareto_{stem}.png`: `{f}`: leakage per order and state "
-                   f"(against the state's least-leaky order), and mean leakage against worst arc delay.")
-    if data.get("why"):
-        out += ["- `rule_hits.png`: each rule's hit rate per cell and temperature (scored states).",
-                "- `switchover.png`: 000 Fig. 10 on sky130: dISUB against dIRG per number of NCBs, per device "
-                "and temperature, kit and what-if."]
-    return "\n".join(out) + "\n"
+    return out
 
 
-def history_markdown(data: dict) -> list[str]:
+def _per_state_brief(s: dict) -> list[str]:
+    out = ["", "## The least-leaky order per input state, in brief", "",
+           "Per cell and temperature: in how many input states an order other than the reference leaks least "
+           "(tied with the reference counts as the reference), and the state where it saves most against the "
+           "reference there; the full report lists every state.", "",
+           "| cell | T | states where another order leaks least | state of the largest saving | least leaky there "
+           "| saving |", "|---|---|---|---|---|---|"]
+    for e in s["cells"]:
+        for c in e["corners"].values():
+            p = row(c, "per_state")
+            tail = (f"`{p['state']}` | `{p['best']}` {_w(p['leakage'])} | {pct(p['saving_vs_reference_fraction'])}"
+                    if p["state"] else " | |")
+            out.append(f"| {e['reference']} | {_temp(c)} | {p['states_where_another_order_leaks_least']} of "
+                       f"{e['n_states']} | {tail} |")
+    return out + [""]
+
+
+def _history(s: dict) -> list[str]:
     rows = []
-    for e in data["cells"]:
-        for k, c in e["corners"].items():
-            h = c.get("history")
-            if not h:
+    for e in s["cells"]:
+        for c in e["corners"].values():
+            if not c.get("history"):
                 continue
-            worst = lambda kind, key: max(((v[kind][key], a) for a, v in h.items() if kind in v), default=(0.0, ""))
-            d, sl = worst("delay", "spread"), worst("slew", "spread")
-            du, su = worst("delay", "settled_under"), worst("slew", "settled_under")
-            rows.append(f"| {e['reference']} | {_temp(c)} | `{_code(c['build'], e['reference'])}` | {len(h)} | "
-                        f"{pct(d[0], '')} ({d[1]}) | {pct(sl[0], '')} ({sl[1]}) | {pct(du[0], '')} | {pct(su[0], '')} |")
+            h = row(c, "history")
+            rows.append(f"| {e['reference']} | {_temp(c)} | `{row(c, 'answer')['build']}` | {h['arcs']} | "
+                        f"{pct(h['delay_spread'], '')} ({h['delay_spread_arc']}) | {pct(h['slew_spread'], '')} "
+                        f"({h['slew_spread_arc']}) | {pct(h['delay_settled_under'], '')} | "
+                        f"{pct(h['slew_settled_under'], '')} |")
     if not rows:
         return []
     return ["## How far entry histories move each arc", "",
@@ -340,6 +594,49 @@ def history_markdown(data: dict) -> list[str]:
             "| slew |", "|---|---|---|---:|---|---|---:|---:|"] + rows + [""]
 
 
+def _checks_and_plots(s: dict) -> list[str]:
+    ch = s["checks"]
+    out = ["## Checks: the numbers above against direct runs", "",
+           "| what | values | worst relative error | median | bound |", "|---|---|---|---|---|"]
+    for k, what in (("leakage", "leakage per state (Liberty)"), ("delay", "arc delay at the stated points (OpenSTA)"),
+                    ("slew", "output slew at the stated points (OpenSTA)")):
+        x = ch[k]
+        out.append(f"| {what} | {x['values']} | {x['worst']:.2e} ({x['worst_at']}) | {x['median']:.2e} | {x['bound']} |")
+    out += ["", "Every value within its bound." if ch["all_within_bounds"] else "**Values outside their bounds: see "
+            "the command's error.**", "",
+            "## Plots", "",
+            "- `errors.png`: histograms of the checks' relative errors."]
+    for f in dict.fromkeys(e["function"] for e in s["cells"]):
+        stem = plot_stem(f, s)
+        out.append(f"- `heatmap_{stem}.png`, `pareto_{stem}.png`: `{f}`: leakage per order and state "
+                   f"(against the state's least-leaky order), and mean leakage against worst arc delay.")
+    if s.get("why"):
+        out += ["- `rule_hits.png`: each rule's hit rate per cell and temperature (scored states).",
+                "- `switchover.png`: 'Transistor and pin reordering', Fig. 10 on sky130: dISUB against dIRG per number of NCBs, per device "
+                "and temperature, kit and what-if."]
+    return out
+
+
+TITLE = "# Which stack order to build: findings of `crell reorder`"
+
+
+def markdown(s: dict) -> str:
+    """The short report (findings.md), from `summary(data)` or a committed cut alone."""
+    out = [TITLE, ""] + _header(s, full=False) + _intro(s) + _answers(s) + _per_state_brief(s)
+    out += why_json.summary_markdown(s, _code) + _history(s) + _checks_and_plots(s)
+    return "\n".join(out) + "\n"
+
+
+def markdown_full(data: dict) -> str:
+    """The full report (findings_full.md), from the full findings: the short report's sections
+    and every state's least-leaky order, and every scored state's steady states and verdicts."""
+    s = summary(data)
+    out = [TITLE + ", full report", ""] + _header(s, full=True) + _intro(s) + _answers(s) + _tradeoff(data)
+    out += _per_state_full(data) + why_json.summary_markdown(s, _code) + why_json.per_state_markdown(data, _code)
+    out += _history(s) + _checks_and_plots(s)
+    return "\n".join(out) + "\n"
+
+
 def plot_stem(func: str, data: dict) -> str:
     """A file-name stem for a function: its first reference cell's name, without a flavour suffix."""
     ref = next(e["reference"] for e in data["cells"] if e["function"] == func)
@@ -347,14 +644,48 @@ def plot_stem(func: str, data: dict) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """python -m crell.reports.findings DIR: rewrite DIR/findings.md and the plots from
-    DIR/findings.json alone (as CI does for reports/)."""
-    import sys
+    """python -m crell.reports.findings DIR [--commit TO [--sample CELL ...]]"""
     from .plots import write_plots
-    folder = Path((argv if argv is not None else sys.argv[1:])[0])
-    data = json.loads((folder / "findings.json").read_text())
-    atomic_write(folder / "findings.md", markdown(data))
-    for p in [folder / "findings.md"] + write_plots(data, folder):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = argparse.ArgumentParser(
+        prog="python -m crell.reports.findings",
+        description="Rewrite DIR's reports from DIR/findings.json alone: a run's full findings give findings.md, "
+                    "findings_full.md and the plots; a committed cut gives findings.md.  With --commit TO: write "
+                    "the committed cut of a run's full findings into TO (findings.json: the run header, the "
+                    "summary the short report is made from and the CI sample's entries; findings.md from it; "
+                    "the plots).")
+    ap.add_argument("dir", type=Path, help="a folder holding findings.json")
+    ap.add_argument("--commit", type=Path, metavar="TO", help="write the committed cut into this folder")
+    ap.add_argument("--sample", action="append", metavar="CELL",
+                    help=f"a reference cell whose entry the cut keeps (repeatable; default the CI sample: "
+                         f"{', '.join(CI_SAMPLE)})")
+    a = ap.parse_args(argv)
+    try:
+        path = a.dir / "findings.json"
+        data = load(path)
+        if a.commit is None:
+            if "sample" in data:        # a committed cut: its short report only
+                written = [a.dir / "findings.md"]
+                atomic_write(written[0], markdown(summary(data)))
+            else:
+                written = [a.dir / "findings.md", a.dir / "findings_full.md"]
+                atomic_write(written[0], markdown(summary(data)))
+                atomic_write(written[1], markdown_full(data))
+                written += write_plots(data, a.dir)
+        else:
+            if "sample" in data:
+                raise CrellError(f"{path}: a committed cut already, not a run's full findings.json")
+            c = cut(data, a.sample or CI_SAMPLE, "python -m crell.reports.findings " + shlex.join(argv),
+                    crell_commit())
+            a.commit.mkdir(parents=True, exist_ok=True)
+            written = [a.commit / "findings.json", a.commit / "findings.md"]
+            atomic_write(written[0], dumps(c, width=CUT_WIDTH) + "\n")
+            atomic_write(written[1], markdown(summary(c)))
+            written += write_plots(data, a.commit)
+    except CrellError as e:
+        print(f"crell: error: {e}", file=sys.stderr)
+        return 1
+    for p in written:
         print(p)
     return 0
 

@@ -9,16 +9,19 @@ cell, group, table and node kind: the largest excess of an entry over the settle
 check would miss), relative and in ps.  This is the measurement behind the kinds of node
 that give an edge histories in the product (crell.benches.history.NEEDS).
 
-    python -m crell.reports.histories OUT [-j N] [--temp T ...] [NETLIST ...]
+    python -m crell.reports.histories OUT [-j N] [--temp T ...] [--kit NAME] [NETLIST ...]
 
 writes OUT/histories.md and OUT/histories.json (the summary: per function, node kind and
 temperature) and OUT/histories_rows.json (every group, table and edge: bulk, not committed);
-default: the family sample at 25 and 125 C.
+default: the family sample at 25 and 125 C.  Each begins with the run header (`run`: the command
+as given, Crell's commit, the date (UTC) and the cores; crell.reports.findings.run_header) and
+what was run (`note`).
 """
 from __future__ import annotations
 
 import argparse
 import json
+import shlex
 import sys
 from pathlib import Path
 
@@ -27,9 +30,10 @@ from ..benches.ngspice import pool_map
 from ..char import load_cells, models_line
 from ..checks.timing import check_points
 from ..corner import Corner
-from ..kit import atomic_write, find_kit
+from ..kit import DEFAULT_KIT, NoKit, atomic_write, find_kit
 from ..liberty.header import kit_header, thresholds
 from ..netlist.cases import family_sample
+from .findings import run_header
 
 QUANTITY = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 
@@ -43,8 +47,7 @@ def _measure(t):
     return timing.measure_points(t)[0]
 
 
-def survey(cells, corner: Corner, jobs: int) -> list[dict]:
-    kit = find_kit()
+def survey(kit, cells, corner: Corner, jobs: int) -> list[dict]:
     th = thresholds(kit_header(kit.cell_liberty))
     models = {c.name: models_line(kit, [c]) for c in cells}
     ops = dict(zip((c.name for c in cells), pool_map(_leak, [(c, corner, models[c.name]) for c in cells], jobs)))
@@ -101,9 +104,11 @@ def summary(rows: list[dict]) -> list[dict]:
     return [out[k] for k in sorted(out)]
 
 
-def markdown(summ: list[dict], run: str) -> str:
+def markdown(summ: list[dict], run: dict, note: str = "") -> str:
+    """The report; `run` the run header, `note` what was run."""
     lines = ["# How far entry histories move each edge, by node kind", "",
-             f"Run: {run}.", "",
+             f"Run: `{run['command']}`; Crell {run['commit']}; {run['date']} (UTC); cores: {run['cores']}"
+             + (f"; {note}." if note else "."), "",
              "Per function and kind of inner node at the edge's start state (crell.benches.history): "
              "the largest excess of an entry over the settled start (what settled runs miss in a table "
              "of largest values) and the largest shortfall (what a hold check would need), over every "
@@ -124,18 +129,27 @@ def main(argv=None) -> int:
     ap.add_argument("netlists", nargs="*", type=Path)
     ap.add_argument("-j", type=int, default=1)
     ap.add_argument("--temp", type=float, action="append", help="C (repeatable; default 25 and 125)")
-    ap.add_argument("--run", default="python -m crell.reports.histories")
+    ap.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                    help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     a = ap.parse_args(argv)
-    kit = find_kit()
+    try:
+        kit = find_kit(a.kit)
+    except NoKit as e:
+        ap.exit(1, f"{ap.prog}: error: {e}\n")
     paths = a.netlists or [Path("tests/cases/orders") / f"{n}.spice" for n in family_sample(Path("tests/cases/orders"))]
     cells = load_cells(kit, paths)
-    rows = [r for t in (a.temp or [25.0, 125.0]) for r in survey(cells, Corner("tt", 1.8, t), a.j)]
+    rows = [r for t in (a.temp or [25.0, 125.0]) for r in survey(kit, cells, Corner("tt", 1.8, t), a.j)]
     summ = summary(rows)
+    temps = a.temp or [25.0, 125.0]
+    note = (f"{'the family sample' if not a.netlists else 'the netlists given'}: {len(cells)} orders at "
+            + " and ".join(f"{t:g}" for t in temps) + " C")
+    run = run_header("python -m crell.reports.histories " + shlex.join(list(sys.argv[1:] if argv is None else argv)),
+                     a.j)
     a.out.mkdir(parents=True, exist_ok=True)
-    atomic_write(a.out / "histories.json", json.dumps({"run": a.run, "summary": summ}, indent=1) + "\n")
-    atomic_write(a.out / "histories_rows.json", json.dumps({"run": a.run, "rows": rows}) + "\n")
-    atomic_write(a.out / "histories.md", markdown(summ, a.run))
-    sys.stdout.write(markdown(summ, a.run))
+    atomic_write(a.out / "histories.json", json.dumps({"run": run, "note": note, "summary": summ}, indent=1) + "\n")
+    atomic_write(a.out / "histories_rows.json", json.dumps({"run": run, "note": note, "rows": rows}) + "\n")
+    atomic_write(a.out / "histories.md", markdown(summ, run, note))
+    sys.stdout.write(markdown(summ, run, note))
     return 0
 
 

@@ -1,4 +1,4 @@
-"""The switch-over plot: 000 Fig. 10's analogue on the kit, from Switchover.to_json() data alone.
+"""The switch-over plot: 'Transistor and pin reordering', Fig. 10's analogue on the kit, from Switchover.to_json() data alone.
 
 Per device (row) and temperature (column): dISUB and dIRG (A, log scale) against the number of
 NCBs m, one colour per k; dISUB solid (kit), dIRG dashed (each model set that has one; the kit's
@@ -55,7 +55,7 @@ def plot_switchover(data: list[dict], path: Path) -> None:
         ax.set_xticks(sorted({r["m"] for e in entries for r in e["rows"]}))
         ax.tick_params(labelsize=6)
         ax.legend(fontsize=4.5, loc="best")
-    fig.suptitle("000 Fig. 10 on sky130: dISUB (ISUB order's saving) vs dIRG (IRG order's saving)", fontsize=8)
+    fig.suptitle("'Transistor and pin reordering', Fig. 10 on sky130: dISUB (ISUB order's saving) vs dIRG (IRG order's saving)", fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI, metadata=META)
     plt.close(fig)

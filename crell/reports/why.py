@@ -1,4 +1,4 @@
-"""The findings' "why" part (000 Sec. 2-4 on this kit): JSON from crell.reorder.explain, and its
+"""The findings' "why" part ('Transistor and pin reordering', Sec. 2-4 on this kit): JSON from crell.reorder.explain, and its
 Markdown from the JSON alone.
 
 JSON, per cell and corner (`why`): the devices in netlist order; per state (by `when`) whether
@@ -101,6 +101,76 @@ def _switchover(e: dict) -> dict:
     return {**e, "rows": [{k: r[k] for k in keep} for r in e["rows"]]}
 
 
+# ---- the summary the short report is made from ----------------------------------------------
+PAPER_PLACEMENT = "CBs at the output, NCBs desc, CBs alg1"      # the kit's rule table compares with it
+GATE_PARAMS = ("bin", "igcmod", "igbmod", "toxe", "aigc", "bigc", "cigc", "nigc", "agidl")
+
+
+HIT_RATE = ("hits", "scored", "mean_excess")      # a rule's hit rate in the summary, as a list
+BUILD_PICK = ("hit", "excess")                     # a rule's pick of the order to build, as a list
+
+
+def corner_summary(w: dict) -> dict:
+    """One cell's `why` at one corner, in brief: per rule [hits, scored states, mean excess]
+    and its pick of the order to build [hit, excess]; the mechanism that grew most in each of
+    `alg3_kit`'s misses, counted (in the order the states come)."""
+    misses: dict[str, int] = {}
+    for s in w["states"].values():
+        if s["scored"] and not verdict(s, "alg3_kit")["hit"]:
+            k = verdict(s, "alg3_kit")["miss"]["mechanism"]
+            misses[k] = misses.get(k, 0) + 1
+    return {"hit_rates": {r: [h[k] for k in HIT_RATE] for r, h in w["hit_rates"].items()},
+            "build_pick": {r: [b[k] for k in BUILD_PICK] for r, b in w["build_pick"].items()},
+            "alg3_kit_misses": misses}
+
+
+def _named(y: dict) -> dict:
+    """A corner_summary with its lists named."""
+    return {"hit_rates": {r: dict(zip(HIT_RATE, v)) for r, v in y["hit_rates"].items()},
+            "build_pick": {r: dict(zip(BUILD_PICK, v)) for r, v in y["build_pick"].items()},
+            "alg3_kit_misses": y["alg3_kit_misses"]}
+
+
+def states_brief(w: dict, ref: str) -> dict:
+    """One cell's `why` per state, as the committed cut keeps it for a CI sample: per state
+    whether it is scored, its least-leaky order (code), the steady state of every device of the
+    reference (and of the least-leaky order where it is another), space-separated in the order
+    of `devices`, and where scored whether each rule hits, in the order of RULE_ORDER ('1' a
+    hit, '0' a miss)."""
+    out = {}
+    for st, s in w["states"].items():
+        e = {"scored": s["scored"], "least": order_code(s["least"], ref),
+             "labels": " ".join(s["labels"]["reference"])}
+        if "least" in s["labels"]:
+            e["least_labels"] = " ".join(s["labels"]["least"])
+        if s["scored"]:
+            e["hit"] = "".join("1" if verdict(s, r)["hit"] else "0" for r in RULE_ORDER)
+        out[st] = e
+    return {"devices": w["devices"], "states": out}
+
+
+def top_summary(w: dict) -> dict:
+    """The parts of `why` that are not per cell, in brief: the rules, n, the kit's rule with the
+    chosen and the paper's member, the switch-over count n with dISUB at k = 2 (m = 2, 3, ..)
+    and the largest gate current, the gate-tunnelling parameters the report prints; the rules'
+    descriptions of the first corner (the report lists those)."""
+    kit_rule = {}
+    for cname, k in w["kit_rule"].items():
+        ev = {net: {"chosen": e["chosen"],
+                    "members": [next(m for m in e["members"] if m["rule"] == e["chosen"])]
+                    + [m for m in e["members"] if m["rule"] == PAPER_PLACEMENT and m["rule"] != e["chosen"]]}
+              for net, e in k["evidence"].items()}
+        kit_rule[cname] = {**k, "evidence": ev}
+    sw = [{**{k: e[k] for k in ("device", "temperature", "model_set", "n", "n_total")},
+           "max_gate_current": e["max_gate_current"]["value"],
+           "d_isub_k2": [r["d_isub"] for r in sorted((r for r in e["rows"] if r["k"] == 2), key=lambda r: r["m"])]}
+          for e in w["switchover"]]
+    first = next(iter(w["rules"]))
+    return {"rules": {first: w["rules"][first]}, "n_kit": w["n_kit"], "n_total": w["n_total"], "hit": w["hit"],
+            "training": w["training"], "kit_rule": kit_rule, "switchover": sw,
+            "gate_tunnelling": {d: {k: p[k] for k in GATE_PARAMS} for d, p in w["gate_tunnelling"].items()}}
+
+
 # ---- Markdown ------------------------------------------------------------------------------
 def _pct(f: float) -> str:
     return f"{100 * f:.1f} %"
@@ -132,18 +202,20 @@ def _verdict(v: dict) -> str:
     return "hit" if v["hit"] else f"+{_pct(v['excess'])}"
 
 
-def markdown(data: dict, code) -> list[str]:
-    """The "why" sections; `code(name, ref)` shortens an order's name."""
-    w = data.get("why")
+def summary_markdown(summ: dict, code) -> list[str]:
+    """The "why" sections of the short report, from the summary (crell.reports.findings.summary:
+    `why` from top_summary, each cell's corners' `why` from corner_summary); `code(name, ref)`
+    shortens an order's name."""
+    w = summ.get("why")
     if not w:
         return []
-    out = ["## Why an order leaks less (000 Sec. 2-4, on this kit)", "",
+    out = ["## Why an order leaks less ('Transistor and pin reordering', Sec. 2-4, on this kit)", "",
            "Every device of every order is classified in every input state from the device bench's `.op` "
            "(terminal voltages read from ngspice, never from logic): a terminal within VDD/3 of the device's "
            "body rail is near it, within VDD/3 of the other rail far, and a far level within 0.05 VDD of the "
-           "rail full (else weak: passed through a conducting device).  Then 000 Fig. 1: gate off, both ends "
+           "rail full (else weak: passed through a conducting device).  Then 'Transistor and pin reordering', Fig. 1: gate off, both ends "
            "near: S1 (LEAST); on, both near: S2 (GATE); off, one end far: S3 (SUB2 if the far end is full, "
-           "SUB1 if weak: 000 Sec. 3, Fig. 2); on, both far: S4 (LG); off, both far: S5 (RG).  A device that "
+           "SUB1 if weak: 'Transistor and pin reordering', Sec. 3, Fig. 2); on, both far: S4 (LG); off, both far: S5 (RG).  A device that "
            "fits none is flagged `none`.  Each state's leakage splits by mechanism over the off networks: "
            "channel current into the rail (subthreshold), junction, GIDL, and gate currents (BSIM4's own "
            "operating-point values; they sum to the cell's leakage within the bench's roundoff).",
@@ -154,7 +226,7 @@ def markdown(data: dict, code) -> list[str]:
            f"cannot tell rules apart and are not scored.", ""]
     first = next(iter(w["rules"].values()))
     out += [f"- `{r['name']}`: {r['what']}" for r in first]
-    out += ["", "### The switch-over count n on sky130 (000 Sec. 4.2, Tables 9-10, Fig. 10)", "",
+    out += ["", "### The switch-over count n on sky130 ('Transistor and pin reordering', Sec. 4.2, Tables 9-10, Fig. 10)", "",
             "OAI-k11..1 stacks (one CB of W/L 4 over m NCBs, one of them k parallel unit devices), k = 2..4, "
             "m = 2..5: dISUB (what the ISUB order saves in subthreshold) against dIRG (what the IRG order saves "
             "in reverse gate current).  n is the smallest m at which dISUB < dIRG for every k.", "",
@@ -166,11 +238,10 @@ def markdown(data: dict, code) -> list[str]:
             continue
         wi = next((x for x in sw if x["device"] == e["device"] and x["temperature"] == e["temperature"]
                    and x["model_set"] == "whatif"), None)
-        rows = sorted((r for r in e["rows"] if r["k"] == 2), key=lambda r: r["m"])
         out.append(f"| `{e['device'].replace('sky130_fd_pr__', '')}` | {e['temperature']:g} C | {_n(e['n'])} | "
-                   f"{_n(wi['n']) if wi else '-'} | {' / '.join(_amp(r['d_isub']) for r in rows)} | "
-                   f"{_amp(e['max_gate_current']['value']) if e['max_gate_current']['value'] else '0'} / "
-                   f"{_amp(wi['max_gate_current']['value']) if wi else '-'} | {_n(e['n_total'])} |")
+                   f"{_n(wi['n']) if wi else '-'} | {' / '.join(_amp(x) for x in e['d_isub_k2'])} | "
+                   f"{_amp(e['max_gate_current']) if e['max_gate_current'] else '0'} / "
+                   f"{_amp(wi['max_gate_current']) if wi else '-'} | {_n(e['n_total'])} |")
     gt = w["gate_tunnelling"]
     out += ["", "Gate tunnelling in the kit's model cards (the bin the unit device uses):", "",
             "| device | bin | igcmod | igbmod | toxe (m) | aigc | bigc | cigc | nigc | agidl |", "|---|---|---|---|---|---|---|---|---|---|"]
@@ -196,14 +267,14 @@ def markdown(data: dict, code) -> list[str]:
             + " / ".join(f"`{r}`" for r in RULE_ORDER) + " |",
             "|---|---|---|" + "---|" * len(RULE_ORDER) + "---|"]
     totals: dict = {}
-    for e in data["cells"]:
+    for e in summ["cells"]:
         for c in e["corners"].values():
-            y = c["why"]
+            y = _named(c["why"])
             hr = y["hit_rates"]
             scored = hr[RULE_ORDER[0]]["scored"]
             cells = [f"{hr[r]['hits']}/{hr[r]['scored']} ({_pct(hr[r]['mean_excess'])})" for r in RULE_ORDER]
             picks = " / ".join(_verdict(y["build_pick"][r]) for r in RULE_ORDER)
-            out.append(f"| {e['reference']} | {c['temperature']:g} C | {scored} of {len(e['states'])} | "
+            out.append(f"| {e['reference']} | {c['temperature']:g} C | {scored} of {e['n_states']} | "
                        + " | ".join(cells) + f" | {picks} |")
             for r in RULE_ORDER:
                 t = totals.setdefault((c["temperature"], r), [0, 0, 0.0, 0])
@@ -214,7 +285,7 @@ def markdown(data: dict, code) -> list[str]:
     for temp in sorted({t for t, _ in totals}):
         cells = [f"**{totals[(temp, r)][0]}/{totals[(temp, r)][1]}** "
                  f"({_pct(totals[(temp, r)][2] / max(totals[(temp, r)][1], 1))})" for r in RULE_ORDER]
-        n_cells = sum(1 for e in data["cells"] for c in e["corners"].values() if c["temperature"] == temp)
+        n_cells = sum(1 for e in summ["cells"] for c in e["corners"].values() if c["temperature"] == temp)
         out.append(f"| all | {temp:g} C | | " + " | ".join(cells) + " | "
                    + " / ".join(f"{totals[(temp, r)][3]} of {n_cells}" for r in RULE_ORDER) + " |")
     # the kit's rule
@@ -229,7 +300,7 @@ def markdown(data: dict, code) -> list[str]:
     for cname, k in w["kit_rule"].items():
         for net, ev in k["evidence"].items():
             ch = next(m for m in ev["members"] if m["rule"] == ev["chosen"])
-            paper = next(m for m in ev["members"] if m["rule"] == "CBs at the output, NCBs desc, CBs alg1")
+            paper = next(m for m in ev["members"] if m["rule"] == PAPER_PLACEMENT)
             f = lambda m, s: f"{m[s]['hits']}/{m[s]['scored']} ({_pct(m[s]['mean_excess'])})"
             out.append(f"| {cname} | {net} | {ev['chosen']} | {f(ch, 'training')} | {f(ch, 'scored_on')} | "
                        f"{f(paper, 'training')} / {f(paper, 'scored_on')} |")
@@ -237,26 +308,32 @@ def markdown(data: dict, code) -> list[str]:
             out.append(f"| {cname} | | **formed here {k['formed']} differs from the frozen rule {k['frozen']}** | | | |")
     # the verdict per cell
     out += ["", "### Per function and flavour: do the paper's rules pick the order to build, and why", ""]
-    for e in data["cells"]:
+    for e in summ["cells"]:
         ref = e["reference"]
         lines = []
         for c in e["corners"].values():
-            y = c["why"]
+            y = _named(c["why"])
             bp = y["build_pick"]["alg3_kit"]
-            misses = [verdict(s, "alg3_kit")["miss"]["mechanism"] for s in y["states"].values()
-                      if s["scored"] and not verdict(s, "alg3_kit")["hit"]]
-            mech = max(set(misses), key=misses.count) if misses else None
+            misses = y["alg3_kit_misses"]
+            mech = max(misses, key=misses.get) if misses else None      # the first of the most
             hr = y["hit_rates"]["alg3_kit"]
             lines.append(f"{c['temperature']:g} C: Algorithm 3 {'picks' if bp['hit'] else 'does not pick'} the order "
                          f"to build" + ("" if bp["hit"] else f" (its pick leaks {_pct(bp['excess'])} more)")
                          + f"; {hr['hits']} of {hr['scored']} scored states hit"
-                         + (f", the misses' growing mechanism mostly {mech} ({misses.count(mech)} of {len(misses)})"
+                         + (f", the misses' growing mechanism mostly {mech} ({misses[mech]} of {sum(misses.values())})"
                             if mech else "")
                          + f"; the kit's rule: {'picks' if y['build_pick']['kit']['hit'] else 'does not pick'} it, "
                          f"{y['hit_rates']['kit']['hits']} of {y['hit_rates']['kit']['scored']} states.")
         out.append(f"- **{ref}** (`{e['function']}`, {e['flavour']}): " + " ".join(lines))
-    # per state
-    out += ["", "### Per state: steady states, bindings and each rule's verdict", "",
+    out.append("")
+    return out
+
+
+def per_state_markdown(data: dict, code) -> list[str]:
+    """The full report's per-state tables, from the full findings."""
+    if not data.get("why"):
+        return []
+    out = ["### Per state: steady states, bindings and each rule's verdict", "",
             "Scored states only.  The off networks' non-conducting chains as the reference stands (CB1/CB2: "
             "conducting block of Algorithm 1's case 1 or 2, with its conducting (CT) and non-conducting (NCT) "
             "W/L; NCB with its W/L); the off networks from the output to the rail, each device with its steady "

@@ -1,7 +1,7 @@
 """Input-state probabilities for ranking stack orders (`crell reorder --state-prob FILE`).
 
 A cell's standby leakage is the mean of its per-state leakage weighted by how often each
-state occurs (000 Sec. 2.2: leakage depends on the state; Sec. 5 ranks with state
+state occurs ('Transistor and pin reordering', Sec. 2.2: leakage depends on the state; Sec. 5 ranks with state
 probabilities).  Without a file every state is equally likely, as Liberty's
 `cell_leakage_power` assumes.
 

@@ -1,4 +1,4 @@
-"""Input states of a cell and their Liberty `when` strings (000 Sec. 2.2: leakage depends on the state)."""
+"""Input states of a cell and their Liberty `when` strings ('Transistor and pin reordering', Sec. 2.2: leakage depends on the state)."""
 from __future__ import annotations
 
 import itertools

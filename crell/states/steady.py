@@ -1,4 +1,4 @@
-"""The five steady states of a device (000 Sec. 2.1, Fig. 1), decided from its .op voltages.
+"""The five steady states of a device ('Transistor and pin reordering', Sec. 2.1, Fig. 1), decided from its .op voltages.
 
 Each terminal's voltage is first read as a level, measured from the device's body rail
 (`u` = v for an nfet, VDD - v for a pfet, so the p states mirror the n states):
@@ -7,16 +7,16 @@ Each terminal's voltage is first read as a level, measured from the device's bod
   which the stack effect lifts by tens of mV);
 - far: u >= (1 - NEAR) * VDD (the other rail), `full` within FULL * VDD of it, else `weak`:
   a level passed through a conducting device, one threshold (plus body effect) short of the
-  rail (000 Sec. 3: "close to full logic values");
+  rail ('Transistor and pin reordering', Sec. 3: "close to full logic values");
 - between the two: no logic level; the device fits no state and is flagged.
 
-A gate must be at a full level and the body at its rail.  Then (000 Fig. 1, n; p mirrored):
+A gate must be at a full level and the body at its rail.  Then ('Transistor and pin reordering', Fig. 1, n; p mirrored):
 
     gate off, D and S near          S1  SLEAST  least leakage
     gate on,  D and S near          S2  SGATE   most gate leakage (full gate-channel voltage)
     gate off, one far, one near     S3  SSUB    subthreshold (+ reverse gate at the far end);
                                                 SSUB2 if the far end is full, SSUB1 if weak
-                                                (000 Sec. 3, Fig. 2: VDS a threshold lower)
+                                                ('Transistor and pin reordering', Sec. 3, Fig. 2: VDS a threshold lower)
     gate on,  D and S far           S4  SLG     least gate leakage
     gate off, D and S far           S5  SRG     reverse gate leakage
     gate on,  one far, one near     --  a conducting device with the swing across it: none

@@ -1,5 +1,5 @@
 * Crell steady-state deck (tests/test_steady.py): ONE sky130 nfet and ONE pfet, each terminal
-* driven by its own voltage source, biased into one steady state of 000 Fig. 1 (${state}); one .op.
+* driven by its own voltage source, biased into one steady state of "Transistor and pin reordering", Fig. 1 (${state}); one .op.
 * string.Template: $$models $$temp $$state and the terminal voltages $$gn $$dn $$sn $$bn, $$gp $$dp $$sp $$bp.
 ${models}
 * the default gmin (1e-12) adds ~1.8 pA per junction

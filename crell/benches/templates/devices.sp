@@ -1,5 +1,5 @@
 * Crell device bench: ${cell} at ${temp} C, ${vdd} V, every input state by .op;
-* every node voltage and every device's BSIM4 operating-point currents (000 Sec. 2.1, Fig. 1)
+* every node voltage and every device's BSIM4 operating-point currents ("Transistor and pin reordering", Sec. 2.1, Fig. 1)
 ${models}
 * the default gmin (1e-12) adds ~1.8 pA per junction; leakage must not see it
 .option gmin=1e-18

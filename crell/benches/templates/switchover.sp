@@ -1,4 +1,4 @@
-* Crell switch-over bench (000 Sec. 4.2, Tables 9-10, Fig. 10, Algorithm 2): ${device}, models ${model_set}
+* Crell switch-over bench ("Transistor and pin reordering", Sec. 4.2, Tables 9-10, Fig. 10, Algorithm 2): ${device}, models ${model_set}
 * ${temp} C, ${vdd} V: one conducting block (CB, on) over m non-conducting blocks (NCBs, off),
 * the NCBs in the ISUB order and the IRG order; every stack its own output source, one .op for all
 ${models}

@@ -1,6 +1,6 @@
 # How far entry histories move each edge, by node kind
 
-Run: python -m crell.reports.histories OUT -j 2 (c4f943b, 2026-12-17, the family sample's 28 orders at 25 and 125 C).
+Run: `python -m crell.reports.histories OUT -j 2`; Crell c4f943b; 2026-12-17 (UTC); cores: 2 (-j 2); the family sample's 28 orders at 25 and 125 C; this header was added to the files that run wrote, without running it again.
 
 Per function and kind of inner node at the edge's start state (crell.benches.history): the largest excess of an entry over the settled start (what settled runs miss in a table of largest values) and the largest shortfall (what a hold check would need), over every group, side state, table and the seven off-grid check points.
 

@@ -86,7 +86,7 @@ def library(tmp_path):
 
 
 def test_reaches_the_sources_readers_call():
-    """The files the old hand-listed keys missed are reached; a module no reader imports is not."""
+    """The files the old keys, listed file by file in the code, missed are reached; a module no reader imports is not."""
     files = {e: {str(f.relative_to(cachekey.PACKAGE)) for f in cachekey.code_files((e,), cachekey.PACKAGE)}
              for e in ("crell.char", "crell.liberty.read", "crell.benches.devices")}
     assert {"netlist/topology.py", "states/states.py", "netlist/parse.py", "liberty/header.py", "corner.py",

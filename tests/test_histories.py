@@ -153,6 +153,18 @@ def compare(libs: list[Path], direct: dict, work: Path, cells: dict) -> list[tup
     return rows
 
 
+def test_direct_deck_conventions_are_the_kits(kit):
+    """The direct deck writes its own thresholds (50 % delays, 20-80 % slews, derate 1): they
+    must be what the kit's Liberty header says, read here with a regex of its own."""
+    text = kit.cell_liberty.read_text()[:20000]
+    got = {k: float(v) for k, v in re.findall(r"^\s*(\w+_threshold_pct_\w+|slew_derate_from_library)\s*:\s*([0-9.]+)",
+                                             text, re.M)}
+    want = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50, "output_threshold_pct_rise": 50,
+            "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+            "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80, "slew_derate_from_library": 1}
+    assert got == want, got
+
+
 def test_direct_deck_sees_history(direct):
     """The direct deck itself: some arc moves past the bound with its history (else the tests
     below could not tell settled-only tables from the new ones)."""

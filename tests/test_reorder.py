@@ -101,8 +101,14 @@ def test_readme_command_lists_the_family_and_runs_on_the_sample(readme_run, samp
                            text=True).stdout.splitlines()
     head = found["run"]
     assert head["command"] == shlex.join(["crell", *words]) and "$(" not in head["command"]
-    git = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    assert head["commit"].split(" + ")[0] == (git.stdout.strip() if git.returncode == 0 else "unknown"), head
+    # HEAD when the run started: HEAD now, or an ancestor of it if a commit was made during the run
+    git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
+    sha = head["commit"].split(" + ")[0]
+    if git("rev-parse", "--git-dir").returncode:
+        assert sha == "unknown", head
+    else:
+        assert sha == git("rev-parse", "--short", "HEAD").stdout.strip() or \
+            git("merge-base", "--is-ancestor", sha, "HEAD").returncode == 0, head
     assert re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ", head["date"]), head
     workers = words[words.index("-j") + 1]
     assert re.fullmatch(rf"{workers} workers? \(-j {workers}\), \d+ CPUs? available", head["cores"]), head

@@ -42,7 +42,7 @@ or a command, commit and date given beside it.
 | F | the README's first command, fresh (an empty cache, a fresh clone, an empty HOME); its output is `reports/` | 03e2ac1, 2026-12-17 | 6 for its first 95 minutes (CI on the other two), then 8 |
 | F0 | the same, before entry histories | 88acef0, 2026-12-17 | 8 |
 | C | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | «CICOMMIT» | 2 |
-| T | the README's second command with `CRELL_JOBS=6 taskset -c 2-7` and an empty `CRELL_CACHE` | «TCOMMIT» | 6 |
+| T | the README's second command with `CRELL_JOBS=6 taskset -c 2-7` and an empty `CRELL_CACHE` | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |
 
 
@@ -58,11 +58,14 @@ support, or one not on the machine, is a one-line error naming it before anythin
 (`tests/test_cli.py` asks for the made-up `nokit`, and for `ihp-sg13g2`).
 
 Other commands: `crell orders NETLIST... --out DIR` (below); `crell char NETLIST... --temp T
---out DIR -j N` on any cell; `python -m crell.reports.findings DIR` rewrites DIR's
-findings.md and plots from its findings.json; `python -m crell.netlist.cases tests/cases`
+--out DIR -j N` on any cell; `python -m crell.reports.findings DIR` rewrites a run's
+findings.md, findings_full.md and plots from its findings.json (from a committed cut, only
+findings.md), and `python -m crell.reports.findings DIR --commit reports` writes the
+committed cut (below); `python -m crell.netlist.cases tests/cases`
 rewrites the project's own cells; `python -m crell.bench [--family] -j N` is the benchmark.
 `crell char`, `crell orders`, `crell reorder`, `python -m crell.bench`, `python -m
-crell.checks.max_capacitance_step` and `python -m crell.reports.histories` take `--kit NAME`.
+crell.checks.max_capacitance_step`, `python -m crell.reports.histories` and `python -m
+crell.benches.switchover` take `--kit NAME`.
 
 ## Running Crell: paths, progress, interruptions, bad input
 
@@ -213,7 +216,7 @@ header, or with a garbled one, is a one-line error naming it.
   against the reference there (NOR3 hvt at 25 C, states with A = 1; AOI221 hvt 90 %),
   51 % in NAND3 at 125 C.  With
   non-uniform probabilities (P(A) = 0.9, P(B) = 0.8, P(C) = 0.1, on the CI sample in run T)
-  the uniform pick of the OAI21 and NAND3 leaks up to «T63» % more than the weighted minimum.
+  the uniform pick of the OAI21 and NAND3 leaks up to 63 % more than the weighted minimum.
 - Checks, over the family (8448 leakage values, 6272 delays and 6272 slews at the two
   points): leakage worst 4.9e-6 relative (median 6.4e-7); OpenSTA's delay against direct
   transients worst 2.4 % (median 0.025 %), slew worst 3.1 % (median 0.027 %), the worst at
@@ -222,7 +225,7 @@ header, or with a garbled one, is a one-line error naming it.
 **Checked in CI** (`tests/test_reorder.py`, `crell/checks/reorder.py`): `crell reorder` on a
 fixed sample (OAI21 and NAND3, both flavours, 25 and 125 C, 20 orders) with fresh runs, run
 as the README's first command is written (from the repository root by bash, relative
-netlists and `--out`, the cell list cut to the sample), then, independently of the run:
+netlists and `--out`, the cell list cut to the sample), then, apart from the run:
 
 - every order of the sample is run directly from the *committed* netlists
   (`tests/cases/orders/`, not the files the run wrote), every state its own `.op` with the
@@ -270,8 +273,8 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
    device that fits none (a terminal between the bands, a gate at no full level, a conducting
    device with the swing across it) is flagged `none`.  The bands sit in the gaps of the
    measured levels: in the NAND3 and the NOR3 hvt at 25 and 125 C (`tests/test_steady.py`,
-   run T) an inner node between off devices lies within «LVNEAR» V of its rail, a weak level
-   «LVWEAK» V short of its rail, a full one within «LVFULL» mV.  No device is `none` in
+   run T) an inner node between off devices lies within 0.076 V of its rail, a weak level
+   0.255-0.404 V short of its rail, a full one within 1.3 mV.  No device is `none` in
    those two cells, nor among the 6654 device labels of run F's report (every state's
    reference and least-leaky order of all 14 cells at both corners).
 3. **Mechanisms**: each state's leakage splits over the off networks into channel current
@@ -358,11 +361,13 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
   limits (relative and absolute); the frozen kit rule equal to the one the family formed;
 - AOI21 hvt and XOR2 (functions the kit's rule was not formed on), every order at 25 and
   125 C through the device bench: its leakage equals the report's, and every device's
-  steady state (reference and least-leaky order), every rule's verdict, worst order and
-  excess, and every hit count equal the committed report; a planted wrong label and a
-  flipped hit are caught; OAI21 and NAND3 (both flavours) the same through `crell reorder`;
-- n recomputed (nfet at 25 C, hvt pfet at 125 C, kit and what-if): n and every dISUB, dIRG,
-  dTotal equal the report's; the kit's gate currents exactly 0, the what-if's not; the
+  steady state (reference and each state's least-leaky order), every rule's hit in every
+  scored state, every hit count and mean excess equal the committed report (its
+  `why_sample`; the committed cut holds no per-state excess or worst order, so those are not
+  compared); a planted wrong label and a flipped hit are caught; OAI21 and NAND3 (both
+  flavours) the same through `crell reorder`;
+- n recomputed (nfet at 25 C, hvt pfet at 125 C, kit and what-if): n, the total-leakage n,
+  dISUB at k = 2 and the largest gate current equal the committed report's; the kit's gate currents exactly 0, the what-if's not; the
   what-if library outside the repository and labelled; a broken deck named.
 
 ## Stack orders: `crell orders`
@@ -513,7 +518,8 @@ outside the repo; a run the bench rejects is moved to `failed/` and never served
 ngspice's stderr is merged into its stdout, line-buffered (`stdbuf -oL`), so each warning
 lands in the state or point block it belongs to.  A trimmed model file (the tt parameters and
 only the device subcircuits a cell uses) is written there at run time: it loads in ~0.07 s
-where the full library takes ~4 s, and the tests prove it gives the full library's numbers.
+where the full library takes ~4 s; `tests/test_kit.py` compares its leakage with the
+full library's on the spine at 25 and 125 C (worst relative difference 0 at both, run T).
 Each cell gets its own (one per set of devices), so a cell's decks are the same text, and
 found in the cache, whichever cells it is characterised with (the values are bit-identical
 to those from a shared file); its name is a hash of its text.  The values a reader accepted
@@ -549,7 +555,7 @@ and the Python packages Crell imports (liberty-parser, numpy).
   per pF of load) after the edge is an error.  Doubling that time moves no table value by
   more than 0.2 % (the test's bound) on OAI21 (all side states) and XOR2; waiting 0.5 ns at
   the operating point first moves none by more than 0.5 % (the bench's own accuracy; the
-  step sequence differs): measured «HOLD» (`tests/test_timing.py`, run T).  Pin capacitance
+  step sequence differs): measured doubling moved none of 2880 values at all, the 0.5 ns wait at most 0.15 % (pin capacitance 0.51 %, bound 1 %) (`tests/test_timing.py`, run T).  Pin capacitance
   is the pin's charge from the start of the edge to the stop, over VDD.
 - **Thresholds**: delays between the header's input and output thresholds; a table slew is
   the time between the slew thresholds divided by `slew_derate_from_library` (Liberty's
@@ -559,7 +565,7 @@ and the Python packages Crell imports (liberty-parser, numpy).
 - **Integration**: gear, `reltol=1e-4`, `chgtol=1e-16`, `trtol=0.5`, no small fixed step (the
   cap is a tenth of the edge's base stop time).  Against a tight-step reference (0.2 ps
   maximum step, `reltol=1e-5`) on a fixed sample (5 arcs of inv, nand2, OAI21, XOR2 x 4
-  points, 80 values; bound 0.5 % or 0.2 ps): worst «TIGHT» (`tests/test_timing.py`, run T);
+  points, 80 values; bound 0.5 % or 0.2 ps): worst 0.25 % (0.50 of the bound; pin capacitance 0.13 %) (`tests/test_timing.py`, run T);
   pin capacitance within the same bound.  `method=trap` was tried and left: its input-pin
   current rings, which spoils the pin charge.
 - **Side-state screening** (`crell/char.py`): a group with more than two sensitising side
@@ -577,7 +583,7 @@ and the Python packages Crell imports (liberty-parser, numpy).
   family benchmark's table below), missed more: a 3 x 3 screen AOI221 E's `rise_transition`
   by 2.7 % (slew index 8 of 10, where no screen point was), every other input slew (13
   points) 0.53 %.  CI holds the screen to 0.5 % on the family sample
-  (`tests/test_family.py`, run T: «SCREEN»), and the delay check runs every side state
+  (`tests/test_family.py`, run T: 0.008 % over 7 screened groups; the smallest side state written instead is 65.7 % off), and the delay check runs every side state
   directly.
 - **Entry histories** (`crell/benches/history.py`): a settled start is not the only start a
   cell sees.  A node inside a stack that every device leaves off keeps, for about a
@@ -606,7 +612,7 @@ and the Python packages Crell imports (liberty-parser, numpy).
   the 21 screen points; each side state then runs on the other 59 points only the entries
   that exceed its settled start and the entries already chosen by more than 0.1 % somewhere
   on the screen.  CI holds the screened tables to 0.5 % against every entry run on the whole
-  grid, on an OAI21 and an XOR2 (`tests/test_family.py`, run T: «ENTRYSCREEN»).
+  grid, on an OAI21 and an XOR2 (`tests/test_family.py`, run T: 0.159 % over 6 groups; the settled start alone up to 8.7 % below).
 - **A failing point** (an ngspice error in its block, a measurement missing, the transient
   ended before its input edge, the output not within 2 % of its rail at the end, or after an
   entry not settled when the measured edge starts) is an error naming the cell, arc, side
@@ -695,7 +701,7 @@ writing and NLDM lookup.  The figures below are run T's unless named.
 - leakage: every `leakage_power` against a direct `.op` of that state with the FULL kit
   library, from the check's own deck template (one deck per cell and corner loads it once,
   each state its own `.op`), read by the leakage bench's reader: 5 % or 1 pA, whichever is
-  larger («LEAK»).  At 25 C most states leak under 1.8 pW, where a value written x 2 would
+  larger (spine, 28 states per corner: worst 4.2e-6 relative at 25 C, 4.7e-6 at 125 C; OpenSTA's `report_power` equals the Liberty within 1.1e-7).  At 25 C most states leak under 1.8 pW, where a value written x 2 would
   pass (a row of `UNMET.md`).  OpenSTA `report_power -instances` with `set_case_analysis` on
   every input equals the Liberty per state; a planted swap of two `when` strings (125 C,
   where the two states differ past the bound) is caught on exactly that cell and those
@@ -707,12 +713,12 @@ writing and NLDM lookup.  The figures below are run T's unless named.
   largest over them, non-unate per sense).  An edge with entry histories also runs after
   every entry (no screen), in a second deck per cell, and the direct value is the largest
   over side states and entries; those entry runs use the bench's integration, not the fixed
-  step (a row of `UNMET.md`).  «DELAY».  A table scaled by 1.1 is caught on that table only;
+  step (a row of `UNMET.md`).  Spine, 392 values per corner: worst 3.5 % / 12.8 ps at 25 C (0.71 of the limit), 0.77 of the limit at 125 C (9.9 ps); by arc kind at 25 C 0.62 (non-unate), 0.71 (unate, one side state), 0.69 (several).  A table scaled by 1.1 is caught on that table only;
   OAI21 A's tables written from its smallest side state are caught on that group.
 - `max_capacitance`: direct runs (FULL library) at each cell's written value, every input
   slew of the grid, every group and side state: the worst output transition is within
   `max_transition` (5 % or 2 ps), and reaches it where the value is below the grid's largest
-  load («MAXCAP»); XOR2's value written x2 and x0.5 is caught.  These runs judge only output
+  load (spine: 0.0949-0.0977 pF for the OAI21s and XOR2, worst direct transition there 1.477-1.484 ns against 1.5 ns; 0.15 pF, at the grid's edge, for inv, buf and nand2; XOR2 x2 and x0.5 give 2.713 and 0.953 ns); XOR2's value written x2 and x0.5 is caught.  These runs judge only output
   transitions, so their fixed step is 7.5 ps (a 200th of `max_transition`) where the delay
   check's is 0.49-1.9 ps.  Run both ways on the family sample (28 cells at 25 and 125 C,
   9280 transitions of 228-1497 ps: every slew, group, side state and edge), the two agree
@@ -721,7 +727,7 @@ writing and NLDM lookup.  The figures below are run T's unless named.
   2026-12-17, 2 cores, settled starts only.
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's
   timing bench at 3 x 3 of the kit's index points per table, against the kit's shipped
-  tables: median error at most 25 % («KIT»).  Only these two of the kit's cells are compared,
+  tables: median error at most 25 % (7.6 % over 108 values, worst 62.3 %; against the kit's values x 1.5 the median is 29.0 %, / 1.5 59.8 %, both caught).  Only these two of the kit's cells are compared,
   from plain netlists; the rest, and extracted netlists, are rows of `UNMET.md`.
 - Yosys: a 4-bit ripple adder (`tests/cases/adder4.v`) mapped with `abc -liberty` holds only
   Crell cells and is proven equivalent to the RTL (`miter -equiv`, `sat -prove`); broken
@@ -733,14 +739,14 @@ writing and NLDM lookup.  The figures below are run T's unless named.
 - the family, in CI (`tests/test_family.py`): for each function and flavour one order other
   than the reference (14 cells) at 25 C by fresh runs, entry histories included, under every
   check above (the reference orders and 125 C are out of CI since entry histories, a row in
-  `UNMET.md`; the spine runs both corners).  «FAMILY».
+  `UNMET.md`; the spine runs both corners).  At 25 C: leakage worst 4.0e-6 relative over 200 states; delay and slew worst 3.5 % / 11.9 ps (0.70 of the limit) over 1456 values, by arc kind 0.58 (non-unate), 0.70 (one side state), 0.68 (several); `max_capacitance` 0.0485-0.15 pF, the worst direct transition there 1.476 ns against 1.5 ns; the characterisation 110 decks, 1001 s of ngspice CPU, 44 of 52 timing groups with entry histories.
 - entry histories against a direct deck (`tests/test_histories.py`): `crell_xor2` (A at the
   output of both nfet stacks) and the reordered `crell_xor2_nB_A_Bn_An_pAn_Bn_A_B` (B there),
   every arc, every history (settled, entered by A's edge, by B's edge) at five off-grid
   points, one in the grid's last input-slew interval.  The deck shares nothing with the bench
   (`tests/decks/entry_direct.sp`: one instance per run in one batch transient, PWL inputs,
   `.meas` in the netlist, its own reader and arcs, the FULL library).  OpenSTA on Crell's
-  Liberty against the largest history: «XOR2DIRECT» (bound 5 % or 2 ps).  A copy of Crell
+  Liberty against the largest history: worst 2.90 % of 160 values; with settled starts only the tables miss by up to 10.3 % (bound 5 % or 2 ps).  A copy of Crell
   with `tests/patches/settled_only.diff` (a deliberate test bug: no entries) fails on both
   cells.
 - `crell orders` in CI: the 176 netlists written again and compared with

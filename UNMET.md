@@ -13,11 +13,11 @@ when missed.  No test is skipped or expected to fail; no test case fails today.
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
 | leakage bench: supply and ground sides agree, absolute floor | a floor in the 1e-18 A range (the statement of work's two-sides agreement) | 5e-16 A used; the two sides differ by up to 1.7e-16 A on the spine whatever `reltol`, `abstol`, `gmin` or `pivtol` (spine leakage decks, 0553780, 2026-12-16) | ngspice's branch-current roundoff: a NAND2's p-body current, which is 0, prints as 4.16e-17 A = 0.75 x 2^-54 |
-| benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17, `FIGURE bench:`); 95.5 ms on 6 workers (the test run of 03e2ac1's code, 2026-12-17) | entry histories run 4840 edges beside the 9732 settled ones, each about two edges long (the entry's own edge, then the measured one) |
+| benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | «BENCH»; 99.3 ms on 6 workers (`FIGURE bench:` in the README's second command, f8ee0d9, 2026-12-17); 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17) | entry histories run 4840 edges beside the 9732 settled ones, each about two edges long (the entry's own edge, then the measured one) |
 | family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry |
 | CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 14 orders (the non-reference ones) at 25 C only, so that `.ci/run` ends in 54:18 (028f7be, 2026-12-17, clean clone, empty HOME, `taskset -c 0,1`); with the 14 at both corners it took 65:41 (febe862, 2026-12-17) | entry histories doubled the timing work; the spine still runs both corners in CI and the README's first command the whole family at both |
 | delay, slew and `max_capacitance` checks: every direct run at the check's own integration step | the check's fixed 0.49-1.9 ps (delay) and 7.5 ps (`max_capacitance`) step (the check's design: a step apart from the bench's) | the runs after an entry use the bench's integration instead; at the fixed step those runs of the 14 sample orders at 25 C were stopped unfinished after 9 minutes on 6 cores, against 224 s of CPU for all their settled runs (03e2ac1's code, 2026-12-17) | the fixed step through an entry's wait for the output to settle costs more than ten times the check's CPU; the bench's integration agrees with a tight-step reference within 0.5 % (`tests/test_timing.py`) |
-| leakage check: tight enough to catch a factor of 2 in every state | a factor of 2, a swapped pair of states or min written for max caught on every leakage value (statement of work) | the gate is 5 % or 1 pA of current (the statement of work's headline bound): a value doubled passes wherever the state leaks at most 1.8 pW, 2554 of the family's 4224 state values at 25 C (from `reports/findings.json`, the README's first command, 03e2ac1, 2026-12-17), none at 125 C; only the CI sample's findings are held tighter (0.1 % or 1e-17 A, `crell/checks/reorder.py`) | a second, tight gate on every Liberty value is not built |
+| leakage check: tight enough to catch a factor of 2 in every state | a factor of 2, a swapped pair of states or min written for max caught on every leakage value (statement of work) | the gate is 5 % or 1 pA of current (the statement of work's headline bound): a value doubled passes wherever the state leaks at most 1.8 pW, 2554 of the family's 4224 state values at 25 C (the per-state leakage in the full findings.json of the README's first command, 03e2ac1, 2026-12-17), none at 125 C; only the CI sample's findings are held tighter (0.1 % or 1e-17 A, `crell/checks/reorder.py`) | a second, tight gate on every Liberty value is not built |
 
 ## Parts of the statement of work not built
 
@@ -34,7 +34,7 @@ when missed.  No test is skipped or expected to fail; no test case fails today.
 | the block proof: a Yosys-mapped adder-and-compare block, OpenSTA standby leakage for three vectors against a whole-block ngspice run | within 10 % per vector (statement of work) | not built; Yosys maps and proves a 4-bit adder onto the spine cells (`tests/test_yosys.py`), no block leakage is compared | not built yet |
 | `write_path_spice` on one path through each reordered cell, replayed in ngspice | within 10 % per path (statement of work) | not built | not built yet |
 | OpenSTA reading every SDF and SPEF Crell writes | no warning, annotated delays equal OpenSTA's own (statement of work) | not built: Crell writes no SDF or SPEF yet | not built yet |
-| the kit's own cells re-derived for timing, plain netlists | median error at most 25 % over the kit's cells that match Crell's functions (statement of work) | built for `inv_1` and `nand2_1` only, at 3 x 3 of the kit's index points per table (108 values): median 7.6 % (`tests/test_kit_tables.py`, 25f915a, 2026-12-16); `buf_1`, `nand3_1`, `nor2_1`, `nor3_1`, `o21ai`, `a21oi_1`, `xor2_1`, `a221oi_1`, `o311ai_0` not compared | not built yet |
+| the kit's own cells re-derived for timing, plain netlists | median error at most 25 % over the kit's cells that match Crell's functions (statement of work) | built for `inv_1` and `nand2_1` only, at 3 x 3 of the kit's index points per table (108 values): median 7.6 % (`tests/test_kit_tables.py` in the README's second command, f8ee0d9, 2026-12-17, 6 cores); `buf_1`, `nand3_1`, `nor2_1`, `nor3_1`, `o21ai`, `a21oi_1`, `xor2_1`, `a221oi_1`, `o311ai_0` not compared | not built yet |
 | the kit's own cells re-derived for timing, extracted netlists | median error at most 10 % (statement of work) | not built: no cell is extracted (Magic `ext2spice`, LVS with Magic and Netgen) | not built yet |
 | each function's least-leaky order against the kit's closest shipped cell's leakage | the median gap reported (statement of work) | not built | not built yet |
 | the table estimator of "Total leakage analysis with gate tunnelling" (Sec. 2, EQ 1), compared with SPICE | compared with SPICE on every state of every order, reported, not pass-marked (statement of work) | not built | not built yet |

@@ -8,6 +8,10 @@ and in their folders that are not packages (benches/templates).  Hashed once per
 a process runs the code it imported.  Any edit to a reached file, a comment included,
 computes the values again; a module not reached (a report, a plot) keys nothing.
 
+Tools: the code key also holds the installed versions of the packages values are read with
+(liberty-parser, numpy: `packages_key`), and a deck's key the bytes of the ngspice
+executable on PATH (`ngspice_key`), so a new ngspice runs every deck again.
+
 Model files (`models_key`): the bytes of every file a deck's `.lib FILE SECTION` and
 `.include FILE` lines reach, at every depth, as ngspice reads them: a `.lib` call follows
 only its section, an `.include` the whole file except the `.lib NAME ... .endl` sections it
@@ -17,15 +21,17 @@ file that names it; `.control` blocks are skipped.  A deck names its files by ab
 lacks, or a line naming no file is an error naming the file and line.  Bytes, not mtimes:
 the kit's files all carry the same 1970 mtime.  Each file's hash and its lines that name
 other files are kept in the process, keyed by its path, size, mtime, ctime and inode, so the
-full library (119 files, 2.9 MB) is read once per process (34 ms) and each deck after that
-costs a stat per file reached (0.5 ms a deck; 0.03 ms with a trimmed library).
+full library (119 files, 2.9 MB) is read once per process and each deck after that costs a
+stat per file reached (`FIGURE keying` in tests/test_cache_key.py prints both).
 """
 from __future__ import annotations
 
 import ast
 import hashlib
+import importlib.metadata
 import os
 import re
+import shutil
 from functools import lru_cache
 from pathlib import Path
 
@@ -97,10 +103,45 @@ def _data_files(folder: Path):
 
 @lru_cache(maxsize=None)
 def _code_key(entries: tuple[str, ...], root: Path) -> str:
-    h = hashlib.sha256()
+    h = hashlib.sha256(packages_key().encode())
     for f in code_files(entries, root):
         h.update(str(f.relative_to(root)).encode() + b"\0" + f.read_bytes() + b"\0")
     return h.hexdigest()[:24]
+
+
+# ---- tools -------------------------------------------------------------------------------
+PACKAGES = ("liberty-parser", "numpy")     # the installed packages readers parse values with
+
+
+def ngspice_key() -> str:
+    """Hash of the ngspice executable on PATH (its bytes, read once per version of the file):
+    a new ngspice runs every deck again.  No ngspice on PATH is an error."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise CrellError("ngspice: not on PATH (the deck cache is keyed by its executable)")
+    exe = os.path.realpath(exe)
+    return _file_hash(exe, version(exe))[:24]
+
+
+@lru_cache(maxsize=64)
+def _file_hash(path: str, version: tuple) -> str:
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for block in iter(lambda: f.read(1 << 20), b""):
+            h.update(block)
+    return h.hexdigest()
+
+
+def packages_key() -> str:
+    """The installed versions of PACKAGES: a new reader library reads every value again."""
+    return hashlib.sha256(repr([(n, _installed(n)) for n in PACKAGES]).encode()).hexdigest()[:24]
+
+
+def _installed(name: str) -> str:
+    try:
+        return importlib.metadata.version(name)
+    except importlib.metadata.PackageNotFoundError:
+        raise CrellError(f"{name}: not installed (the value cache is keyed by its version)") from None
 
 
 # ---- model files -------------------------------------------------------------------------

@@ -248,3 +248,44 @@ def test_missing_or_garbled_include_is_named(cache, library, mid, why):
 def test_relative_deck_include_is_named(cache):
     with pytest.raises(CrellError, match=r"deck:2: \.lib models/top\.lib: a deck names its model files by absolute path"):
         ngspice.run(DECK.format(lib="models/top.lib"), "key test")
+
+
+def test_a_new_ngspice_runs_the_deck_again(cache, library, tmp_path, monkeypatch):
+    """The deck key holds the ngspice executable's bytes: a wrapper on PATH that runs the real
+    ngspice, then the same wrapper with one byte changed, runs the deck again; no ngspice on
+    PATH is an error naming it."""
+    real = shutil.which("ngspice")
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    wrapper = bin_ / "ngspice"
+    wrapper.write_text(f"#!/bin/sh\n# version 1\nexec {real} \"$@\"\n")
+    wrapper.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_}{os.pathsep}{os.environ['PATH']}")
+    deck = DECK.format(lib=library / "top.lib")
+    assert ngspice.run(deck, "key test").fresh
+    assert not ngspice.run(deck, "key test").fresh
+    _flip(wrapper, b"version 1", b"version 2")
+    assert ngspice.run(deck, "key test").fresh
+    assert not ngspice.run(deck, "key test").fresh
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(CrellError, match=r"^ngspice: not on PATH"):
+        ngspice.run(deck, "key test")
+
+
+def test_a_new_reader_package_changes_the_code_key(package, monkeypatch):
+    """The code key holds the installed versions of liberty-parser and numpy; a package
+    missing is an error naming it."""
+    before = cachekey.code_key("crell.liberty.read")
+    real = cachekey.importlib.metadata.version
+    monkeypatch.setattr(cachekey.importlib.metadata, "version",
+                        lambda n: "0.0.0-other" if n == "numpy" else real(n))
+    cachekey._code_key.cache_clear()
+    assert cachekey.code_key("crell.liberty.read") != before
+
+    def missing(n):
+        raise cachekey.importlib.metadata.PackageNotFoundError(n)
+    monkeypatch.setattr(cachekey.importlib.metadata, "version", missing)
+    cachekey._code_key.cache_clear()
+    with pytest.raises(CrellError, match=r"^liberty-parser: not installed"):
+        cachekey.code_key("crell.liberty.read")
+    cachekey._code_key.cache_clear()

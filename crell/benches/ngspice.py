@@ -26,7 +26,7 @@ from pathlib import Path
 from string import Template
 from typing import Callable, Iterable
 
-from ..cachekey import models_key
+from ..cachekey import models_key, ngspice_key
 from ..errors import CrellError, Interrupted
 from ..kit import atomic_write, cache_dir
 from ..pool import Pool
@@ -65,7 +65,7 @@ def template(name: str) -> Template:
 
 
 def _fingerprint(deck: str) -> str:
-    return hashlib.sha256(f"{deck}\0{models_key(deck)}".encode()).hexdigest()[:24]
+    return hashlib.sha256(f"{deck}\0{models_key(deck)}\0{ngspice_key()}".encode()).hexdigest()[:24]
 
 
 def deck_path(deck: str) -> Path:

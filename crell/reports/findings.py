@@ -604,6 +604,10 @@ def _checks_and_plots(s: dict) -> list[str]:
         out.append(f"| {what} | {x['values']} | {x['worst']:.2e} ({x['worst_at']}) | {x['median']:.2e} | {x['bound']} |")
     out += ["", "Every value within its bound." if ch["all_within_bounds"] else "**Values outside their bounds: see "
             "the command's error.**", "",
+            "What these checks share with the benches they check: the leakage check reads its direct runs "
+            "with the leakage bench's reader; the delay and slew check runs the timing bench's decks and reader "
+            "with the full library and its own fixed step.  A 1 pA floor lets a leakage value under 1.8 pW pass "
+            "at twice its size.  Both are rows of the project's UNMET.md.", "",
             "## Plots", "",
             "- `errors.png`: histograms of the checks' relative errors."]
     for f in dict.fromkeys(e["function"] for e in s["cells"]):

@@ -42,7 +42,7 @@ or a command, commit and date given beside it.
 | F | the README's first command, fresh (an empty cache, a fresh clone, an empty HOME); its output is `reports/` | 03e2ac1, 2026-12-17 | 6 for its first 95 minutes (CI on the other two), then 8 |
 | F0 | the same, before entry histories | 88acef0, 2026-12-17 | 8 |
 | C | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | «CICOMMIT» | 2 |
-| T | the README's second command with `CRELL_JOBS=6 taskset -c 2-7` and an empty `CRELL_CACHE` | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
+| T | the README's second command with `CRELL_JOBS=6 taskset -c 0-5` and an empty `CRELL_CACHE`, Crell installed in a venv of its own | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |
 
 
@@ -234,15 +234,16 @@ netlists and `--out`, the cell list cut to the sample), then, apart from the run
   be the direct minimum within the tie (1e-4), and the savings recomputed from the direct
   means within 0.2 points; the same with `--state-prob` (P(A) = 0.9, P(B) = 0.8,
   P(C) = 0.1), where the uniform findings must fail (their pick leaks more than the
-  weighted minimum: 28-63 % for the OAI21s);
+  weighted minimum: for the OAI21 28.5 % and 21.5 % at 25 and 125 C, for the OAI21 hvt 63.3 %
+  and 3.6 %; run T);
 - every order's worst arc delay, and every arc delay of the reference and of the order to
   build, against the Liberty tables interpolated by the check itself (bilinear in the index
   values; 0.01 % or 1 fs), and the delay cost recomputed from them (0.05 points): worst
-  4.4e-6;
+  4.4e-6 (run T);
 - planted: two orders' netlists swapped under each other's names (OAI21 hvt at 125 C, the
   least and the most leaky): `crell reorder` characterises the swapped circuits, and the
   check fails on both orders' means, on their states and on the pick (8.4 % above the
-  direct minimum); the most leaky order written as the least leaky, a saving doubled, one
+  direct minimum, run T); the most leaky order written as the least leaky, a saving doubled, one
   arc's delay doubled and a delay cost's sign flipped each fail exactly there; each gate
   just inside and just past its limit, both sides, relative and absolute;
 - a second run with nothing changed reads no deck and gives the same findings;
@@ -529,16 +530,20 @@ now 3 s.  One rule keys them all (`crell/cachekey.py`), by everything that build
 them.  A deck's run: its text and the bytes (sha256, not mtime) of every model file it
 loads, at every depth, as ngspice reads them (`.lib FILE SECTION` follows that section only,
 `.include` the whole file but the `.lib` sections it defines; a relative name is taken from
-the including file's folder); the full library is 119 files, hashed once per process
-(34 ms) and then stat-ed per deck (0.5 ms a deck; a trimmed one 0.03 ms).  A missing or
+the including file's folder); the full library is 119 files, hashed once per process and
+then stat-ed per deck (46 ms, then 0.88 ms a deck in run T; `FIGURE keying` in
+`tests/test_cache_key.py`).  A missing or
 unreadable file, an absent section or an include naming no file is a one-line error naming
 it, before ngspice runs.  A kept value (`crell/char.py`, the device bench, a parsed Liberty
 file in `crell/liberty/read.py`): the job, or the deck, or the Liberty text, and every Crell
 source its module imports, transitively (read with `ast`, imports inside functions too),
 with the templates and Tcl files in those modules' folders; so an edit to any file the
 builder or reader reaches, a comment included, computes the values again, and one to a
-module it does not reach (a report, a plot) does not.  Not in the key: the ngspice binary
-and the Python packages Crell imports (liberty-parser, numpy).
+module it does not reach (a report, a plot) does not.  The tools are in the key too: a deck's
+key holds the bytes of the ngspice executable on PATH, and every kept value's the installed
+versions of liberty-parser and numpy, so a new ngspice or reader library computes every
+value again (`tests/test_cache_key.py` changes one byte of each kind of input: a source a
+reader calls, a template, a model file two levels down, the ngspice executable).
 
 ## The timing bench
 

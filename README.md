@@ -29,7 +29,7 @@ deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the explana
 rules scored over every order and state, in Python; a second run of F0's command at
 88acef0, 2026-12-17).
 The second runs every test; `.ci/run` runs it with an empty ngspice cache and prints
-`UNMET.md` (run C below: «CITIME» with «NTESTS» tests on 2 cores; the slowest 25 tests print
+`UNMET.md` (run C below: 41:16 (41:08 of it the tests) with 272 tests on 2 cores; the slowest 25 tests print
 their times).  The figures (worst leakage error, worst delay error per arc kind, kit median
 error, the bench against its tight-step reference, the reorder checks, the benchmarks) print
 as `FIGURE` lines.
@@ -41,7 +41,7 @@ or a command, commit and date given beside it.
 |---|---|---|---|
 | F | the README's first command, fresh (an empty cache, a fresh clone, an empty HOME); its output is `reports/` | 03e2ac1, 2026-12-17 | 6 for its first 95 minutes (CI on the other two), then 8 |
 | F0 | the same, before entry histories | 88acef0, 2026-12-17 | 8 |
-| C | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | «CICOMMIT» | 2 |
+| C | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | b9b2733, 2026-12-17, nothing else running on the host | 2 |
 | T | the README's second command with `CRELL_JOBS=6 taskset -c 0-5` and an empty `CRELL_CACHE`, Crell installed in a venv of its own | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |
 
@@ -651,8 +651,8 @@ counted two ways: written (timing groups x 10 slews x 8 loads x 2 corners = 2240
 simulated (every timing deck's points).
 
 Target: at most 25 ms CPU per NLDM point, averaged over the set.  **Not met since entry
-histories**: «BENCH» in run C; 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17);
-95.5 ms on 6 workers (the tests of 03e2ac1, 2026-12-17).  20 of the set's 28 timing groups x
+histories**: 70.2 ms on 2 workers in run C (157 s of ngspice CPU, 81 s wall); 99.3 ms on 6
+workers in run T; 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17, beside other work).  20 of the set's 28 timing groups x
 corners have an edge with entry histories, and 4840 edges run after an entry beside the
 9732 settled ones, each about two edges long (the entry's own edge, then the measured one).
 A row in `UNMET.md`.  Before entry histories it was met:

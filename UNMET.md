@@ -13,9 +13,9 @@ when missed.  No test is skipped or expected to fail; no test case fails today.
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
 | leakage bench: supply and ground sides agree, absolute floor | a floor in the 1e-18 A range (the statement of work's two-sides agreement) | 5e-16 A used; the two sides differ by up to 1.7e-16 A on the spine whatever `reltol`, `abstol`, `gmin` or `pivtol` (spine leakage decks, 0553780, 2026-12-16) | ngspice's branch-current roundoff: a NAND2's p-body current, which is 0, prints as 4.16e-17 A = 0.75 x 2^-54 |
-| benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | «BENCH»; 99.3 ms on 6 workers (`FIGURE bench:` in the README's second command, f8ee0d9, 2026-12-17); 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17) | entry histories run 4840 edges beside the 9732 settled ones, each about two edges long (the entry's own edge, then the measured one) |
+| benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | 70.2 ms on 2 workers (`.ci/run` of b9b2733, 2026-12-17, `FIGURE bench:`); 99.3 ms on 6 workers (`FIGURE bench:` in the README's second command, f8ee0d9, 2026-12-17); 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17) | entry histories run 4840 edges beside the 9732 settled ones, each about two edges long (the entry's own edge, then the measured one) |
 | family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry |
-| CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 14 orders (the non-reference ones) at 25 C only, so that `.ci/run` ends in 54:18 (028f7be, 2026-12-17, clean clone, empty HOME, `taskset -c 0,1`); with the 14 at both corners it took 65:41 (febe862, 2026-12-17) | entry histories doubled the timing work; the spine still runs both corners in CI and the README's first command the whole family at both |
+| CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 14 orders (the non-reference ones) at 25 C only, with which `.ci/run` ends in 41:16 (b9b2733, 2026-12-17, clean clone, empty HOME, `taskset -c 0,1`, nothing else running; 54:18 at 028f7be beside other work); with the 14 at both corners it took 65:41 (febe862, 2026-12-17) | entry histories doubled the timing work; the spine still runs both corners in CI and the README's first command the whole family at both |
 | delay, slew and `max_capacitance` checks: every direct run at the check's own integration step | the check's fixed 0.49-1.9 ps (delay) and 7.5 ps (`max_capacitance`) step (the check's design: a step apart from the bench's) | the runs after an entry use the bench's integration instead; at the fixed step those runs of the 14 sample orders at 25 C were stopped unfinished after 9 minutes on 6 cores, against 224 s of CPU for all their settled runs (03e2ac1's code, 2026-12-17) | the fixed step through an entry's wait for the output to settle costs more than ten times the check's CPU; the bench's integration agrees with a tight-step reference within 0.5 % (`tests/test_timing.py`) |
 | leakage check: tight enough to catch a factor of 2 in every state | a factor of 2, a swapped pair of states or min written for max caught on every leakage value (statement of work) | the gate is 5 % or 1 pA of current (the statement of work's headline bound): a value doubled passes wherever the state leaks at most 1.8 pW, 2554 of the family's 4224 state values at 25 C (the per-state leakage in the full findings.json of the README's first command, 03e2ac1, 2026-12-17), none at 125 C; only the CI sample's findings are held tighter (0.1 % or 1e-17 A, `crell/checks/reorder.py`) | a second, tight gate on every Liberty value is not built |
 

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import shlex
 import signal
 import sys
 import time
@@ -71,6 +72,7 @@ def main(argv: list[str] | None = None) -> int:
     ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
                                                     "'WHEN P' lines (default: every state equally likely)")
     args = ap.parse_args(argv)
+    args.command = shlex.join(["crell", *(sys.argv[1:] if argv is None else argv)])   # the findings' run header
     old = signal.getsignal(signal.SIGTERM)
     interruptible()
     try:
@@ -156,7 +158,7 @@ def _reorder(args) -> int:
     groups = write_groups(refs, args.out)
     n = sum(len(g.orders) for g in groups)
     print(f"crell: {n} orders of {len(refs)} cells written to {args.out / 'orders'}", file=sys.stderr)
-    found = reorder(kit, groups, temps, args.out, args.jobs, state_prob, stats, Progress())
+    found = reorder(kit, groups, temps, args.out, args.jobs, state_prob, stats, Progress(), command=args.command)
     for e in found["cells"]:
         for corner, c in e["corners"].items():
             sr = c["saving_vs_reference"]

@@ -21,7 +21,6 @@ ngspice and only reads, ranks and writes.
 from __future__ import annotations
 
 import shlex
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -63,8 +62,8 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
             say=None, command: str | None = None) -> dict:
     """Characterise, rank, check and report; returns the findings (as written to findings.json).
     `say(text)` reports each step (default: a line on stderr with the step's time, crell.progress);
-    `command` is the command line the findings' run header names (default: this process's own
-    `crell reorder` command line, else one written from the arguments)."""
+    `command` is the command line the findings' run header names (default: the `crell reorder`
+    command written from the arguments)."""
     from .reports.findings import run_header, write_findings
     out = Path(out)
     run = run_header(command or command_line(kit, groups, temps, out, jobs, state_prob), jobs)
@@ -129,11 +128,8 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
 
 def command_line(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: int,
                  state_prob: StateProb | None) -> str:
-    """The command line for the findings' run header: this process's own when it is `crell
-    reorder` (as the shell handed it over), else the `crell reorder` command these arguments
-    stand for."""
-    if Path(sys.argv[0]).name == "crell" and sys.argv[1:2] == ["reorder"]:
-        return shlex.join(["crell"] + sys.argv[1:])
+    """The `crell reorder` command these arguments stand for (the findings' run header when
+    `reorder` is called from Python; the CLI passes its own command line)."""
     words = ["crell", "reorder", *(str(g.ref.path) for g in groups), *sum((["--temp", f"{t:g}"] for t in temps), []),
              "--out", str(out), "-j", str(jobs)]
     if state_prob is not None and state_prob.path:

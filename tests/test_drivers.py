@@ -1,7 +1,9 @@
 """Job control and tool drivers: the deck cache, ngspice failures named, OpenSTA warnings fatal."""
 import pytest
 
+from crell.benches import ngspice
 from crell.benches.ngspice import NgspiceError, deck_path, run_deck
+from crell.errors import Interrupted
 from crell.sta.driver import StaError, read_libs
 
 from conftest import ROOT
@@ -37,6 +39,27 @@ def test_failed_deck_is_named(tmp_path, monkeypatch):
     msg = str(e.value)
     assert msg.startswith("crell_x leakage tt_025C_1v80: ngspice failed") and "deck.sp" in msg
     assert not list((tmp_path / "runs").glob("*/stdout.txt"))      # a failure is never cached as a result
+
+
+@pytest.mark.parametrize("where", ["_child_cpu", "atomic_write"])
+def test_an_interrupt_anywhere_in_a_run_leaves_no_run_folder(tmp_path, monkeypatch, where):
+    """SIGTERM reaches a pool worker as Interrupted wherever it is in a run (crell.pool): before
+    ngspice starts (the first CPU reading, just after the run folder is made) or after it has
+    finished (writing its output).  The run folder goes either way; the rerun runs afresh."""
+    monkeypatch.setenv("CRELL_CACHE", str(tmp_path))
+    calls = []
+
+    def interrupt(*a, **k):
+        calls.append(where)
+        raise Interrupted("SIGTERM")
+    real = getattr(ngspice, where)
+    monkeypatch.setattr(ngspice, where, interrupt)
+    with pytest.raises(Interrupted):
+        ngspice.run(DECK.format(n=3, r="1k"), "interrupt test")
+    assert calls == [where]
+    assert not list((tmp_path / "runs").iterdir()), list((tmp_path / "runs").iterdir())
+    monkeypatch.setattr(ngspice, where, real)
+    assert ngspice.run(DECK.format(n=3, r="1k"), "interrupt test").fresh
 
 
 def test_opensta_warning_fails_the_read(tmp_path):

@@ -136,19 +136,26 @@ def run(deck: str, label: str, check: bool = True) -> Run:
     if done.exists():
         return Run(done.read_text(), folder / "deck.sp")
     work = folder.with_name(f".{key}.{os.getpid()}")
+    try:
+        return _run_in(work, folder, key, deck, label, check)
+    except BaseException:       # interrupted anywhere (crell.pool): no unfinished run folder is left
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+
+
+def _run_in(work: Path, folder: Path, key: str, deck: str, label: str, check: bool) -> Run:
+    """Run `deck` in the temp folder `work`, then move it into the cache as `folder` (or under
+    failed/); the caller removes `work` if anything stops this half way."""
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     (work / "deck.sp").write_text(deck)
     # one process runs one ngspice at a time (a pool worker), so the children's CPU delta is this run's
     cpu0, t0 = _child_cpu(), time.monotonic()
-    try:
-        # a session of its own: a Ctrl-C reaches Crell's main process only (crell.pool)
-        p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work, text=True,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
-                           env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except BaseException:       # interrupted: subprocess.run has killed ngspice; no entry is left
-        shutil.rmtree(work, ignore_errors=True)
-        raise
+    # a session of its own: a Ctrl-C reaches Crell's main process only (crell.pool); an
+    # interrupt here makes subprocess.run kill ngspice
+    p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work, text=True,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
+                       env={**os.environ, "OMP_NUM_THREADS": "1"})
     cpu, wall = _child_cpu() - cpu0, time.monotonic() - t0
     if p.returncode in (-signal.SIGINT, -signal.SIGTERM, -signal.SIGKILL, -signal.SIGHUP):
         shutil.rmtree(work, ignore_errors=True)     # stopped from outside: neither a result nor a failure

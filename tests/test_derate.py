@@ -83,6 +83,17 @@ def _ok(got: float, want: float) -> bool:
     return abs(got - want) <= max(REL * abs(want), ABS)
 
 
+@pytest.mark.parametrize("want, got, ok", [
+    (300e-12, 300e-12 * 1.0099, True), (300e-12, 300e-12 * 1.0101, False),     # relative, above
+    (300e-12, 300e-12 * 0.9901, True), (300e-12, 300e-12 * 0.9899, False),     # relative, below
+    (20e-12, 20e-12 + 0.49e-12, True), (20e-12, 20e-12 + 0.51e-12, False),     # absolute floor, above
+    (20e-12, 20e-12 - 0.49e-12, True), (20e-12, 20e-12 - 0.51e-12, False),     # absolute floor, below
+])
+def test_the_comparison_gate_at_its_limits(want, got, ok):
+    """1 % or 0.5 ps: just inside passes, just past fails, on each side and for each term."""
+    assert _ok(got, want) is ok
+
+
 # ---- the input ramp: measured in the bench's own deck ------------------------------------
 def _with_input_meas(deck: str, pin: str, lo: float, hi: float) -> str:
     """The bench's deck with a `meas` of the input's lower-upper threshold time after every

@@ -3,6 +3,7 @@
   crell char NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--cell NAME] [--kit NAME]
   crell orders NETLIST... --out DIR [--cell NAME] [--kit NAME]
   crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE] [--kit NAME]
+  crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
 """
 from __future__ import annotations
 
@@ -71,12 +72,21 @@ def main(argv: list[str] | None = None) -> int:
     ro.add_argument("--out", type=Path, required=True, help="output folder: orders/, liberty/, findings.md/.json, plots")
     ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
                                                     "'WHEN P' lines (default: every state equally likely)")
+    ck = sub.add_parser("check", help="every leakage, delay, slew and limit entry of Liberty files against the "
+                        "check's own direct ngspice runs of their transistor netlists")
+    ck.add_argument("libs", nargs="+", type=Path, help="Liberty files")
+    ck.add_argument("--netlist", nargs="+", type=Path, required=True, help="netlists holding each cell's .subckt")
+    ck.add_argument("--temp", type=_temp, help="the temperature every library must state (default: each its own)")
+    ck.add_argument("--points", type=_jobs, default=7, help="off-grid points per cell (default 7)")
+    ck.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes (at least 1)")
+    ck.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                    help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
     args.command = shlex.join(["crell", *(sys.argv[1:] if argv is None else argv)])   # the findings' run header
     old = signal.getsignal(signal.SIGTERM)
     interruptible()
     try:
-        return {"char": _char, "orders": _orders, "reorder": _reorder}[args.cmd](args)
+        return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check}[args.cmd](args)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
@@ -170,6 +180,24 @@ def _reorder(args) -> int:
     print(f"crell: findings in {args.out / 'findings.md'}; {stats.decks} ngspice decks run, {stats.cached} from "
           f"the cache, ngspice CPU {stats.cpu:.1f} s, wall {time.monotonic() - t0:.1f} s", file=sys.stderr)
     return 0
+
+
+def _check(args) -> int:
+    from .checks.check import check, figures
+    from .kit import find_kit
+    kit = find_kit(args.kit)
+    for p in [*args.libs, *args.netlist]:
+        if not p.is_file():
+            raise CrellError(f"{p}: {'no such file' if not p.exists() else 'not a file'}")
+    rows = check(args.libs, args.netlist, kit, args.points, args.temp, args.jobs)
+    for r in rows:
+        print(r.line())
+    for line in figures(rows):
+        print(f"FIGURE check {line}")
+    bad = [r for r in rows if not r.ok]
+    print(f"crell: {len(rows) - len(bad)} of {len(rows)} entries within their bounds"
+          + (f"; {len(bad)} missed, the first: {bad[0].line()}" if bad else ""), file=sys.stderr)
+    return 1 if bad else 0
 
 
 def writable(folder: Path) -> None:

@@ -29,8 +29,7 @@ from .benches.devices import measure_devices_run
 from .benches.leakage import SIDES_ABS
 from .benches.ngspice import RunStats, pool_map
 from .char import characterise_corners, load_cells, models_line, write_cell_libraries
-from .checks.leakage import check_leakage
-from .checks.timing import check_timing
+from .checks.check import check
 from .corner import Corner
 from .errors import CrellError
 from .kit import DEFAULT_KIT, Kit
@@ -84,7 +83,7 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
     points = stated_points()
     u = units(kit_header(kit.cell_liberty))
     rankings: dict[tuple[str, str], Ranking] = {}
-    checks = {"leakage": [], "delay": []}
+    checks: list = []           # (corner, crell.checks.check.Row)
     for corner in corners:
         libs = write_cell_libraries(kit, got[corner], corner, out / "liberty")
         # OpenSTA's delay at the stated points, every arc of every order
@@ -103,23 +102,17 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
         for g in groups:
             orders = [OrderResult(name, str(p), is_ref, leak[name], delays[name]) for name, p, is_ref in g.orders]
             rankings[(g.ref.name, corner.name)] = Ranking(g.ref.name, orders, weights[g.ref.name])
-        # the numbers the ranking rests on, against direct full-library runs
-        checks["leakage"] += [(corner, r) for r in check_leakage(kit, by_name, libs, corner, jobs)]
-        say(f"checked at {corner.name}: every state's leakage against direct full-library ngspice runs")
-        grid = lambda i1, i2: [(s / u["time"], l / u["capacitance"]) for s, l in points.values()]
-        checks["delay"] += [(corner, r) for r in check_timing(kit, by_name, libs, corner, out / "check" / corner.name,
-                                                              grid=grid, jobs=jobs)]
-        say(f"checked at {corner.name}: every arc at the stated points against direct full-library ngspice runs")
+        # every entry of every order against crell check's own direct full-library runs, its
+        # delay and slew at the points the delay cost is stated at
+        rows = check(libs, paths, kit, list(points.values()), corner.temp, jobs)
+        checks += [(corner, r) for r in rows]
+        say(f"checked at {corner.name} (crell check): {len(rows)} entries against direct full-library ngspice runs")
     why = explain(kit, groups, by_name, corners, rankings, jobs)
     say("explained: every device's steady state in every state of every order, the rules scored and n measured")
     history = {(r.cell.name, corner.name): r.arcs for corner in corners for r in got[corner]}
     findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why, history, run)
     say("findings and plots written")
-    bad = [f"{r.cell} state {r.state} at {c.name}: Liberty {r.liberty:.6g} W, direct {r.direct:.6g} W"
-           for c, r in checks["leakage"] if not r.ok]
-    bad += [f"{r.cell} {r.pin} {r.sense} {r.table} at {c.name} (slew {r.slew * 1e9:.4g} ns, load "
-            f"{r.load * 1e12:.4g} pF): OpenSTA {r.sta * 1e12:.4g} ps, direct {r.spice * 1e12:.4g} ps"
-            for c, r in checks["delay"] if not r.ok]
+    bad = [r.line() for _, r in checks if not r.ok]
     if bad:
         raise CrellError(f"{len(bad)} value(s) outside their check bound (findings written to {out}): "
                          + "; ".join(bad[:5]))

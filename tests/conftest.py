@@ -22,6 +22,10 @@ TEMPS = (25.0, 125.0)
 # the family sample's corner in CI: 125 C left CI with entry histories (crell.benches.history;
 # UNMET.md); the spine runs both corners, the README's first command the whole family at both
 FAMILY_TEMPS = (25.0,)
+# crell check on the family sample in CI: 3 off-grid points per cell (the last intervals of both
+# axes, the first of both, and the last slew with the first load, where entry histories move
+# values most), every side state and history at each; the spine runs 7 (crell.checks.check.POINTS)
+FAMILY_POINTS = 3
 JOBS = int(os.environ.get("CRELL_JOBS") or os.cpu_count() or 2)
 
 
@@ -123,3 +127,22 @@ def family(kit, family_cells, tmp_path_factory):
     print("\n" + "\n".join(f"FIGURE family sample: {line}" for line in figures.lines()))
     return {t: (corner, results, write_cell_libraries(kit, results, corner, out))
             for t, (corner, results) in got.items()}
+
+
+# ---- CI's time per test file ------------------------------------------------------------------
+_FILE_TIME: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report):
+    """Wall seconds per test file: setup, call and teardown of its tests (a session fixture's
+    work counts in the file whose test first asks for it)."""
+    f = report.nodeid.split("::")[0]
+    _FILE_TIME[f] = _FILE_TIME.get(f, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    if _FILE_TIME:
+        terminalreporter.write_line("")
+        for f, t in sorted(_FILE_TIME.items(), key=lambda x: -x[1]):
+            terminalreporter.write_line(f"FIGURE test file time: {f} {t / 60:.1f} min")
+        terminalreporter.write_line(f"FIGURE test file time: all {sum(_FILE_TIME.values()) / 60:.1f} min")

@@ -131,8 +131,7 @@ def test_reorder_with_relative_paths_interrupted_then_rerun(rel, tmp_path):
     m = re.search(r"(\d+) ngspice decks run, (\d+) from the cache", p.stderr)
     assert m and int(m.group(2)) >= max(finished, 1), (finished, p.stderr)
     check_progress(p.stderr, 2)                         # NAND2's two orders
-    for step in ("characterised", "OpenSTA report_dcalc", "leakage against direct", "every arc at the stated",
-                 "explained", "findings and plots written"):
+    for step in ("characterised", "OpenSTA report_dcalc", "(crell check)", "explained", "findings and plots written"):
         assert any(step in line and STEP.match(line) for line in p.stderr.splitlines()), (step, p.stderr)
     assert not any(PROGRESS.match(line) or STEP.match(line) for line in p.stdout.splitlines())
     assert (out / "findings.json").is_file() and (out / "findings.md").is_file()

@@ -10,7 +10,7 @@ copy of the kit's header with derate 0.6 (a fixture, in a temp folder):
   independent deck (its own netlist, PWL inputs, `.meas`, the FULL kit library), whose
   inputs' threshold-to-threshold times are index_1 x 0.6; its delays equal cell_rise and
   cell_fall;
-- the checks (OpenSTA against direct runs, max_capacitance) pass on the 0.6 library;
+- `crell check` passes on the 0.6 library;
 - at the kit's own derate 1.0 the inverter's Liberty equals the committed sample.
 
 Dividing where Liberty multiplies (or the reverse) moves a value by 0.6^2 = 0.36 or its
@@ -28,7 +28,7 @@ import pytest
 
 from crell.benches import timing
 from crell.char import characterise_corners, load_cells, models_line, write_cell_libraries
-from crell.checks.timing import check_max_capacitance, check_timing
+from crell.checks.check import check
 from crell.corner import Corner
 from crell.kit import Kit
 from crell.liberty.header import kit_header, thresholds
@@ -224,18 +224,18 @@ def test_written_transition_times_derate_is_measured_time(kit, inv06, tmp_path):
     print(f"FIGURE derate {DERATE}: {len(direct)} (point, edge) pairs, worst relative difference {worst:.3%}")
 
 
-def test_checks_pass_on_the_derated_library(kit06, inv06, tmp_path):
-    """OpenSTA at off-grid points against direct runs, and max_capacitance against direct
-    runs, on the 0.6 library: both sides read transitions as table values."""
+def test_checks_pass_on_the_derated_library(kit06, inv06):
+    """`crell check` on the 0.6 library (its own reader takes the derate from the file): every
+    entry within its bound, delay, slew and max_capacitance included."""
     cell, path = inv06
-    rows = check_timing(kit06, {cell.name: cell}, [path], CORNER, tmp_path / "sta", jobs=JOBS)
-    assert rows and all(r.ok for r in rows), [r for r in rows if not r.ok]
-    worst = max(rows, key=lambda r: r.error / r.limit)
-    caps = check_max_capacitance(kit06, {cell.name: cell}, [path], CORNER, jobs=JOBS)
-    assert len(caps) == 1 and caps[0].ok, caps
-    print(f"FIGURE derate {DERATE}: delay/slew check {len(rows)} values, worst/limit {worst.error / worst.limit:.2f} "
-          f"({worst.table}); max_capacitance {caps[0].max_capacitance * 1e12:.5g} pF, direct worst transition "
-          f"{caps[0].worst * 1e9:.4g} ns (max_transition {caps[0].max_transition * 1e9:g} ns)")
+    rows = check([path], [INV], kit06, workers=JOBS)
+    assert rows and all(r.ok for r in rows), [r.line() for r in rows if not r.ok]
+    tim = [r for r in rows if r.entry in timing.TABLES]
+    worst = max(tim, key=lambda r: r.error / r.limit)
+    cap = next(r for r in rows if r.entry == "max_capacitance")
+    print(f"FIGURE derate {DERATE}: crell check, {len(tim)} delay/slew values, worst/limit "
+          f"{worst.error / worst.limit:.2f} ({worst.entry}); max_capacitance: direct worst transition "
+          f"{cap.direct * 1e9:.4g} ns (max_transition {cap.written * 1e9:g} ns)")
 
 
 # ---- derate 1.0: unchanged --------------------------------------------------------------

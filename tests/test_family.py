@@ -9,14 +9,13 @@ import pytest
 
 from crell.benches import timing
 from crell.char import SCREEN_TOL, choose_sides, characterise_corners
-from crell.checks.leakage import check_leakage
-from crell.checks.timing import arc_kind, check_max_capacitance, check_timing
+from crell.checks.check import ENTRIES, check, figures
 from crell.corner import Corner
 from crell.liberty.read import read_library
 from crell.sta.driver import read_libs
 from crell.states.states import all_states, parse_when
 
-from conftest import FAMILY_TEMPS, JOBS, family_sample_names
+from conftest import FAMILY_POINTS, FAMILY_TEMPS, JOBS, family_sample_names
 from test_leakage import opensta_against_liberty
 from test_orders import FUNCTION
 
@@ -52,52 +51,25 @@ def test_family_liberty(family, family_cells, temp, tmp_path):
 
 
 @pytest.mark.parametrize("temp", FAMILY_TEMPS)
-def test_family_leakage_matches_direct_spice(kit, family, family_cells, temp, tmp_path):
+def test_family_check(kit, family, family_cells, temp, tmp_path):
+    """`crell check` on every sample library: every entry within its bound; screened groups
+    are checked against every side state (OAI311's D and E: 7, AOI221's E: 9), each with
+    every history (the settled start and an entry by each input)."""
     corner, _, libs = family[temp]
-    rows = check_leakage(kit, _cells(family_cells), libs, corner, JOBS)
-    assert len(rows) == sum(2 ** len(c.inputs) for c in family_cells)
-    worst = max(rows, key=lambda r: r.error / r.limit)
-    print(f"\nFIGURE family leakage {corner.name}: {len(rows)} states of {len(family_cells)} orders, worst "
-          f"relative error {max(r.error / abs(r.direct) for r in rows):.2e}, worst error/limit "
-          f"{worst.error / worst.limit:.3f} ({worst.cell} {worst.state})")
-    assert not [r for r in rows if not r.ok]
+    rows = check(libs, [c.path for c in family_cells], kit, FAMILY_POINTS, temp, JOBS)
+    print()
+    for line in figures(rows):
+        print(f"FIGURE check family {line}")
+    assert {r.entry for r in rows} == set(ENTRIES)
+    assert len([r for r in rows if r.entry == "leakage_power"]) == 2 * sum(2 ** len(c.inputs) for c in family_cells)
+    edges = lambda prefix, pin: {int(r.where.split(" of ")[1].rstrip(")")) for r in rows
+                                 if r.cell.startswith(prefix) and r.where.startswith(f"{pin} ") and " of " in r.where}
+    assert edges("crell_oai311_", "D") == {7 * 6} and edges("crell_aoi221_", "E") == {9 * 6}
+    bad = [r.line() for r in rows if not r.ok]
+    assert not bad, "\n".join(bad)
     # OpenSTA's report_power per state (set_case_analysis) equals the Liberty
     n, worst = opensta_against_liberty(libs, _cells(family_cells), tmp_path / "power")
-    assert n == len(rows) and worst < 1e-5
-
-
-@pytest.mark.parametrize("temp", FAMILY_TEMPS)
-def test_family_dcalc_matches_direct_transient(kit, family, family_cells, temp, tmp_path):
-    corner, _, libs = family[temp]
-    cells = _cells(family_cells)
-    rows = check_timing(kit, cells, libs, corner, tmp_path, jobs=JOBS)
-    groups = [(c, a) for c in family_cells for a in timing.arcs(c)]
-    assert len(rows) == 4 * 7 * len(groups)
-    for kind in sorted({arc_kind(a, c) for c, a in groups}):
-        rk = [r for r in rows if arc_kind(next(a for a in timing.arcs(cells[r.cell])
-                                               if a.pin == r.pin and a.sense == r.sense), cells[r.cell]) == kind]
-        w = max(rk, key=lambda r: r.error / r.limit)
-        print(f"\nFIGURE family delay/slew {corner.name} {kind}: {len(rk)} values, worst error "
-              f"{w.error * 1e12:.2f} ps = {w.error / abs(w.spice):.1%}, worst/limit {w.error / w.limit:.2f} "
-              f"({w.cell} {w.pin} {w.sense} {w.table})")
-    # screened groups are checked against every side state, not only the ones run on the grid
-    assert {r.sides for r in rows if r.cell.startswith("crell_oai311_") and r.pin == "D"} == {7}
-    assert {r.sides for r in rows if r.cell.startswith("crell_aoi221_") and r.pin == "E"} == {9}
-    bad = [r for r in rows if not r.ok]
-    assert not bad, bad
-
-
-@pytest.mark.parametrize("temp", FAMILY_TEMPS)
-def test_family_max_capacitance_against_direct_runs(kit, family, family_cells, temp):
-    corner, _, libs = family[temp]
-    rows = check_max_capacitance(kit, _cells(family_cells), libs, corner, jobs=JOBS)
-    assert len(rows) == len(family_cells)
-    w = max(rows, key=lambda r: abs(r.worst - r.max_transition) / r.limit)
-    print(f"\nFIGURE family max_capacitance {corner.name}: {min(r.max_capacitance for r in rows) * 1e12:.4g}-"
-          f"{max(r.max_capacitance for r in rows) * 1e12:.4g} pF; worst direct transition there "
-          f"{w.worst * 1e9:.4g} ns against {w.max_transition * 1e9:g} ns ({w.cell})")
-    bad = [r for r in rows if not r.ok]
-    assert not bad, bad
+    assert n == sum(2 ** len(c.inputs) for c in family_cells) and worst < 1e-5
 
 
 # ---- side-state screening -----------------------------------------------------------------

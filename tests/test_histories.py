@@ -211,6 +211,14 @@ def test_settled_only_tables_fail(kit, direct, tmp_path):
               f"({abs(r[5] - r[6]) / r[6]:.1%}; bound 5 % or 2 ps)")
     assert bad, "the settled-only tables passed"
     assert {r[0] for r in bad} == set(XOR2), "the settled-only tables fail on one XOR2 only"
+    # crell check, with its own entries and points, fails the same tables on both cells
+    from crell.checks.check import check
+    got = check(libs, list(XOR2.values()), kit, workers=JOBS)
+    missed = [r for r in got if not r.ok]
+    for r in missed:
+        print(f"FIGURE settled-only tables, crell check: {r.line()}")
+    assert {r.cell for r in missed} == set(XOR2)
+    assert {r.entry for r in missed} <= {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
 
 
 # ---- the largest over entries, and which entries run the whole grid ------------------------

@@ -1,32 +1,16 @@
-"""Leakage per input state: Liberty against direct full-library ngspice runs and OpenSTA."""
-import re
-
+"""Leakage per input state: the bench's reader and its failures, and OpenSTA against the Liberty.
+The Liberty against direct runs is `crell check` (tests/test_check.py)."""
 import numpy as np
 import pytest
 
 from crell.benches import leakage, ngspice
 from crell.benches.leakage import SIDES_ABS, SIDES_REL, leakage_deck, parse_states
-from crell.checks.leakage import ABS_CURRENT, REL, check_leakage
 from crell.errors import CrellError
 from crell.liberty.read import read_library
 from crell.sta.driver import leakage_per_state, read_libs
 from crell.states.states import parse_when
 
-from conftest import JOBS, TEMPS
-
-
-@pytest.mark.parametrize("temp", TEMPS)
-def test_liberty_leakage_matches_direct_spice(kit, spine, spine_cells, temp):
-    corner, _, libs = spine[temp]
-    rows = check_leakage(kit, {c.name: c for c in spine_cells}, libs, corner, JOBS)
-    assert len(rows) == sum(2 ** len(c.inputs) for c in spine_cells)
-    worst = max(rows, key=lambda r: r.error / r.limit)
-    rel = max(r.error / abs(r.direct) for r in rows)
-    print(f"\nFIGURE leakage {corner.name}: {len(rows)} states, worst relative error {rel:.2e}, "
-          f"worst error/limit {worst.error / worst.limit:.3f} ({worst.cell} {worst.state}); "
-          f"bound {REL:.0%} or {ABS_CURRENT * 1e12:g} pA")
-    bad = [r for r in rows if not r.ok]
-    assert not bad, bad
+from conftest import TEMPS
 
 
 def opensta_against_liberty(libs, cells: dict, work) -> tuple[int, float]:
@@ -51,31 +35,6 @@ def test_opensta_leakage_per_state_equals_liberty(spine, spine_cells, temp, tmp_
     n, worst = opensta_against_liberty(libs, {c.name: c for c in spine_cells}, tmp_path / "power")
     print(f"\nFIGURE OpenSTA report_power vs Liberty at {temp:g} C: {n} states, worst {worst:.1e}")
     assert worst < 1e-5
-
-
-def test_planted_when_swap_is_caught(kit, spine, spine_cells, tmp_path):
-    """Swap the `when` strings of two states that differ by more than the bound (125 C):
-    the check must fail on exactly that cell and those two states."""
-    corner, results, libs = spine[125.0]
-    r = next(r for r in results if r.cell.name == "crell_oai21_t1")
-    limit = lambda p: max(REL * p, ABS_CURRENT * corner.vdd)
-    lo, hi = min(r.leakage, key=r.leakage.get), max(r.leakage, key=r.leakage.get)
-    assert r.leakage[hi] - r.leakage[lo] > limit(r.leakage[hi])
-    path = next(p for p in libs if p.name.startswith("crell_oai21_t1__"))
-    lib = read_library(path)
-    text = path.read_text()
-    wlo_text = next(s for s, _ in lib.cells["crell_oai21_t1"].leakage if parse_when(r.cell.inputs, s) == lo)
-    whi_text = next(s for s, _ in lib.cells["crell_oai21_t1"].leakage if parse_when(r.cell.inputs, s) == hi)
-    text = (text.replace(f'when : "{wlo_text}"', "@LO@").replace(f'when : "{whi_text}"', f'when : "{wlo_text}"')
-            .replace("@LO@", f'when : "{whi_text}"'))
-    faulty = tmp_path / path.name
-    faulty.write_text(text)
-    others = [p for p in libs if p != path]
-    rows = check_leakage(kit, {c.name: c for c in spine_cells}, others + [faulty], corner, JOBS)
-    failed = {(x.cell, x.state) for x in rows if not x.ok}
-    print(f"\nFIGURE planted fault: swapped {whi_text} <-> {wlo_text} in crell_oai21_t1 at 125 C; "
-          f"check failed on {sorted(failed)}")
-    assert failed == {("crell_oai21_t1", lo), ("crell_oai21_t1", hi)}
 
 
 def test_bench_errors_name_cell_and_state(spine_cells):
@@ -144,45 +103,8 @@ def test_supply_and_ground_sides_must_agree(spine_cells, i_supply):
         # relative gate is of the larger side; 0.99 x keeps inside whichever side is larger
         inside = i_supply + sign * 0.99 * gate
         got = parse_states(nand, corner, out(inside), "leakage tt", "deck.sp")
-        assert got["01"].power == pytest.approx(1.8 * i_supply, rel=1e-12)
-        assert got["01"].power_ground == pytest.approx(1.8 * inside, rel=1e-12)
+        assert got["01"].power == pytest.approx(1.8 * inside, rel=1e-12)            # the ground side is written
+        assert got["01"].power_supply == pytest.approx(1.8 * i_supply, rel=1e-12)
         with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=1 \(leakage tt, deck deck.sp\): supply side "
                                              r"\S+ W and ground side \S+ W disagree"):
             parse_states(nand, corner, out(i_supply + sign * 1.01 * gate * (1 + 1e-3)), "leakage tt", "deck.sp")
-
-
-def test_direct_check_runs_one_full_library_deck_per_cell(kit, spine, spine_cells, monkeypatch):
-    """The direct check loads the full library once per cell and runs every state in that deck."""
-    from crell.checks import leakage as check
-    corner, _, libs = spine[25.0]
-    decks = []
-    real = check.run
-    monkeypatch.setattr(check, "run", lambda deck, *a, **k: decks.append(deck) or real(deck, *a, **k))
-    rows = check_leakage(kit, {c.name: c for c in spine_cells}, libs, corner, 1)     # in-process: counted
-    assert len(rows) == sum(2 ** len(c.inputs) for c in spine_cells)
-    by_cell = {re.search(r"check: (\S+) at", d).group(1): d for d in decks}
-    assert len(decks) == len(by_cell) == len(spine_cells)
-    for c in spine_cells:
-        deck = by_cell[c.name]
-        assert deck.count(kit.full_lib_line()) == 1 and f"\n{ngspice.NO_OPTRAN}\n" in deck
-        assert deck.count("\nop\n") == deck.count("\necho @state ") == 2 ** len(c.inputs)
-
-
-def test_direct_check_names_the_failed_state(kit, spine, spine_cells, monkeypatch):
-    """An op that fails in one state (not the first) of the per-cell deck is an error naming the
-    cell, that state and the deck, kept under failed/; the states around it still ran."""
-    from crell.checks import leakage as check
-    corner, _, libs = spine[25.0]
-    nand = [p for p in libs if p.name.startswith("crell_nand2__")]
-    real = check.direct_deck
-    # every op method and the fallback off for state 10 only
-    forced = lambda *a: real(*a).replace("echo @state 10\ndestroy all\nop\n", "echo @state 10\ndestroy all\n"
-                                         f"optran 0 0 0 0 10u 0\nop\n{ngspice.NO_OPTRAN}\n")
-    monkeypatch.setattr(check, "direct_deck", forced)
-    with pytest.raises(ngspice.NgspiceError, match=r"crell_nand2 state A=1 B=0 \(direct tt_025C_1v80\): operating "
-                                                   r"point did not converge .*; deck \S*failed\S*deck.sp"):
-        check_leakage(kit, {c.name: c for c in spine_cells}, nand, corner, 1)
-    deck = forced(kit, next(c for c in spine_cells if c.name == "crell_nand2"), corner, ["00", "01", "10", "11"])
-    assert "optran 0 0 0 0" in deck and not ngspice.deck_path(deck).exists()
-    kept = ngspice.deck_path(deck).parents[2] / "failed" / ngspice.deck_path(deck).parent.name / "stdout.txt"
-    assert kept.read_text().count("i(vvpwr) = ") == 3

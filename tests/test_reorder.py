@@ -119,7 +119,7 @@ def test_readme_command_lists_the_family_and_runs_on_the_sample(readme_run, samp
     # progress on stderr only, never backwards; a timed line for every step after it
     check_progress(p.stderr, sum(e["orders"] for e in found["cells"]))
     steps = [line for line in p.stderr.splitlines() if STEP.match(line)]
-    assert len(steps) == 1 + 3 * len(TEMPS) + 2, steps
+    assert len(steps) == 1 + 2 * len(TEMPS) + 2, steps          # characterised; per corner Liberty and OpenSTA, crell check; explained, findings
     assert not any(PROGRESS.match(line) or STEP.match(line) for line in answers)
 
 

@@ -1,7 +1,6 @@
 """NLDM delay and slew: the batched bench against a tight-step reference, edges that do not
-depend on the hold time, failing points named, every arc kind, and OpenSTA's report_dcalc
-between grid points against direct transient runs."""
-import dataclasses
+depend on the hold time, failing points named, every arc kind, max_capacitance as written.
+The tables against direct runs at off-grid points are `crell check` (tests/test_check.py)."""
 import importlib.util
 import re
 import shutil
@@ -10,92 +9,20 @@ import sys
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
 from crell.benches import timing
 from crell.benches.ngspice import NgspiceError, Run
 from crell.char import SCREEN_TOL, characterise_corners, models_line
-from crell.checks.timing import ABS, REL, MaxCapRow, arc_kind, check_max_capacitance, check_timing
 from crell.corner import Corner
-from crell.liberty.header import kit_header, thresholds, units
+from crell.liberty.header import kit_header, thresholds
 from crell.liberty.read import read_library
 from crell.liberty.write import CellResult, max_capacitance
 
 from conftest import JOBS, ROOT, TEMPS
 
-KIND_NAMES = {"unate, one side state", "unate, several side states", "non-unate"}
-
 
 def _cells(cells):
     return {c.name: c for c in cells}
-
-
-def _report(rows, name):
-    worst = max(rows, key=lambda r: r.error / r.limit)
-    rel = max(r.error / abs(r.spice) for r in rows)
-    print(f"\nFIGURE delay/slew {name}: {len(rows)} values at {len(rows) // 4} off-grid (point, group) pairs, "
-          f"worst error {worst.error * 1e12:.2f} ps = {worst.error / abs(worst.spice):.1%} ({worst.cell} {worst.pin} "
-          f"{worst.sense} {worst.table} slew {worst.slew * 1e9:.3g} ns load {worst.load * 1e12:.3g} pF), "
-          f"worst/limit {worst.error / worst.limit:.2f}, max relative {rel:.1%}; bound {REL:.0%} or {ABS * 1e12:g} ps")
-
-
-@pytest.mark.parametrize("temp", TEMPS)
-def test_dcalc_matches_direct_transient(kit, spine, spine_cells, temp, tmp_path):
-    corner, _, libs = spine[temp]
-    cells = _cells(spine_cells)
-    rows = check_timing(kit, cells, libs, corner, tmp_path, jobs=JOBS)
-    _report(rows, corner.name)
-    groups = [(c, a) for c in spine_cells for a in timing.arcs(c)]
-    assert len(rows) == 4 * 7 * len(groups)
-    # every kind of arc is covered, and a several-side-state group is checked against all its sides
-    kinds = {arc_kind(a, c) for c, a in groups}
-    assert kinds == KIND_NAMES, kinds
-    for kind in sorted(kinds):
-        rk = [r for r in rows if arc_kind(next(a for a in timing.arcs(cells[r.cell])
-                                               if a.pin == r.pin and a.sense == r.sense), cells[r.cell]) == kind]
-        w = max(rk, key=lambda r: r.error / r.limit)
-        print(f"FIGURE delay/slew {corner.name} {kind}: {len(rk)} values, worst/limit {w.error / w.limit:.2f} "
-              f"({w.cell} {w.pin} {w.sense} {w.table})")
-    assert {r.sides for r in rows if r.cell == "crell_oai21_t1" and r.pin == "A"} == {3}
-    assert {r.sense for r in rows if r.cell == "crell_xor2"} == {"positive_unate", "negative_unate"}
-    bad = [r for r in rows if not r.ok]
-    assert not bad, bad
-
-
-def test_dcalc_check_catches_a_wrong_table(kit, spine, spine_cells, tmp_path):
-    """cell_rise of crell_nand2 scaled by 1.1: the check must fail, on cell_rise only."""
-    corner, _, libs = spine[25.0]
-    path = next(p for p in libs if p.name.startswith("crell_nand2__"))
-    lib = parse_liberty(path.read_text())
-    for t in lib.get_group("cell").get_group("pin", "Y").get_groups("timing"):
-        tab = t.get_group("cell_rise")
-        tab.set_array("values", tab.get_array("values") * 1.1)
-    bad = tmp_path / path.name
-    bad.write_text(str(lib))
-    rows = check_timing(kit, _cells(spine_cells), [bad], corner, tmp_path / "sta", jobs=JOBS)
-    failed = {(r.cell, r.table) for r in rows if not r.ok}
-    assert failed == {("crell_nand2", "cell_rise")}
-
-
-def test_dcalc_check_catches_smallest_side_state_written(kit, spine, spine_cells, tmp_path):
-    """crell_oai21_t1 A's tables replaced by its smallest side state's, value by value (the
-    smallest written where the largest belongs): the check must fail on that group."""
-    corner, results, libs = spine[25.0]
-    tabs = _every_side(kit, spine_cells, corner)
-    path = next(p for p in libs if p.name.startswith("crell_oai21_t1__"))
-    lib = parse_liberty(path.read_text())
-    u = units(lib)
-    for t in lib.get_group("cell").get_group("pin", "Y").get_groups("timing"):
-        if str(t["related_pin"]).strip('"') == "A":
-            for k in timing.TABLES:
-                t.get_group(k).set_array("values", np.min([p[k] for p in tabs["per_side"]], axis=0) / u["time"])
-    bad = tmp_path / path.name
-    bad.write_text(str(lib))
-    rows = check_timing(kit, _cells(spine_cells), [bad], corner, tmp_path / "sta", jobs=JOBS)
-    failed = {(x.cell, x.pin) for x in rows if not x.ok}
-    print(f"\nFIGURE smallest side state written for crell_oai21_t1 A: failed on {sorted(failed)}, "
-          f"{sum(not x.ok for x in rows)} values")
-    assert failed == {("crell_oai21_t1", "A")}
 
 
 @pytest.mark.parametrize("temp", TEMPS)
@@ -191,59 +118,6 @@ def test_max_capacitance_written(kit, spine, spine_cells, temp):
             assert worst == pytest.approx(mt, rel=1e-4), r.cell.name
         print(f"FIGURE {r.cell.name} {temp:g} C: max_capacitance {mc * 1e12:.5g} pF, worst transition there "
               f"{worst * 1e9:.4g} ns (max_transition {mt * 1e9:g} ns)")
-
-
-@pytest.mark.parametrize("temp", TEMPS)
-def test_max_capacitance_against_direct_runs(kit, spine, spine_cells, temp):
-    """Direct runs (FULL library) at each cell's written max_capacitance, every input slew of
-    the grid, every group and side state: the worst output transition is within
-    max_transition (5 % or 2 ps, the load being interpolated), and reaches it where the value
-    is below the grid's largest load.  Each real value moved just past its limit fails."""
-    corner, _, libs = spine[temp]
-    rows = check_max_capacitance(kit, _cells(spine_cells), libs, corner, jobs=JOBS)
-    for r in rows:
-        print(f"FIGURE max_capacitance {r.cell} {temp:g} C: {r.max_capacitance * 1e12:.5g} pF"
-              f"{' (grid edge)' if r.grid_edge else ''}, direct worst transition {r.worst * 1e9:.4g} ns "
-              f"({r.where}), max_transition {r.max_transition * 1e9:g} ns, limit +-{r.limit * 1e12:.0f} ps")
-    assert sorted(r.cell for r in rows) == sorted(c.name for c in spine_cells)
-    assert {r.grid_edge for r in rows} == {True, False}          # both kinds of value covered
-    assert all(r.ok for r in rows), [r for r in rows if not r.ok]
-    for r in rows:
-        assert not dataclasses.replace(r, worst=r.max_transition + 1.01 * r.limit).ok
-        assert dataclasses.replace(r, worst=r.max_transition + 0.99 * r.limit).ok
-        # below the limit: only a value under the grid's largest load must reach it
-        assert dataclasses.replace(r, worst=r.max_transition - 1.01 * r.limit).ok == r.grid_edge
-        assert dataclasses.replace(r, worst=r.max_transition - 0.99 * r.limit).ok
-
-
-def test_max_capacitance_gate_floor():
-    """Where 5 % of max_transition is under 2 ps the absolute floor governs, on both sides."""
-    r = MaxCapRow("c", 1e-14, False, 0.0, 20e-12, "")
-    assert r.limit == ABS
-    for d, ok in ((1.01, False), (0.99, True)):
-        assert dataclasses.replace(r, worst=20e-12 + d * ABS).ok == ok
-        assert dataclasses.replace(r, worst=20e-12 - d * ABS).ok == ok
-
-
-def test_max_capacitance_check_catches_a_wrong_value(kit, spine, spine_cells, tmp_path):
-    """crell_xor2's max_capacitance written x2 and x0.5: the check fails on both copies."""
-    corner, _, libs = spine[25.0]
-    path = next(p for p in libs if p.name.startswith("crell_xor2__"))
-    bad = []
-    for f in (2.0, 0.5):
-        lib = parse_liberty(path.read_text())
-        out = lib.get_group("cell").get_group("pin", "X")
-        mc = float(out["max_capacitance"])
-        for a in out.attributes:
-            if a.name == "max_capacitance":
-                a.value = mc * f
-        bad.append(tmp_path / f"x{f:g}" / path.name)
-        bad[-1].parent.mkdir()
-        bad[-1].write_text(str(lib))
-    rows = check_max_capacitance(kit, _cells(spine_cells), bad, corner, jobs=JOBS)
-    print(f"\nFIGURE max_capacitance x2 / x0.5 on crell_xor2: worst transition "
-          f"{rows[0].worst * 1e9:.4g} / {rows[1].worst * 1e9:.4g} ns against {rows[0].max_transition * 1e9:g} ns")
-    assert [r.ok for r in rows] == [False, False]
 
 
 # -- the bench itself -------------------------------------------------------------------------

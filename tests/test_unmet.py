@@ -59,7 +59,7 @@ def test_every_row_complete():
     for part in ("write_path_spice", "block proof", "estimator", "SDF and SPEF", "extracted",
                  "least-leaky order against the kit", "rise and fall swapped", "off by 1000",
                  "wrong `timing_sense`", "length doubled", "pin `capacitance`", "ihp-sg13g2",
-                 "pin reordering", "CI's family sample", "factor of 2"):
+                 "pin reordering", "CI's family sample"):
         assert any(part in r["part or figure"] or part in r["bound (source)"] for r in got), part
 
 

@@ -1,9 +1,13 @@
 """Leakage bench: one deck per cell and corner, .op in every input state ('Transistor and pin reordering', Sec. 2.2).
 
-Leakage power = -VDD * (i(VPWR) + i(VPB)): what the cell draws from its power and n-well
-pins.  A state that does not converge, or whose output is not a full logic level of the
-cell's function, or whose supply side disagrees with its ground side (VDD * (i(VGND) +
-i(VNB)), the same current leaving), is an error naming the cell, the state and the deck.
+Leakage power = VDD * (i(VGND) + i(VNB)): the current leaving the cell through its ground and
+p-well pins, which by Kirchhoff is what it draws from its power and n-well pins,
+-VDD * (i(VPWR) + i(VPB)).  The ground side is the one written: a 0 V source's branch current
+carries no roundoff, a VDD source's does (a p-body current of 0 prints as +-4.16e-17 A), which
+moved femtowatt states by up to 2.6 % when the supply side was written (the tight gate of
+`crell check`).  A state that does not converge, or whose output is not a full logic level of
+the cell's function, or whose two sides disagree, is an error naming the cell, the state and
+the deck.
 
 ngspice 45, when .op fails, silently falls back to a "transient op" and prints its end
 state: capacitor charging currents, ~1e-7 A where the true leakage is ~1e-14 A, said only
@@ -39,8 +43,8 @@ SIDES_ABS = 5e-16     # A
 @dataclass(frozen=True)
 class StateLeakage:
     state: str
-    power: float        # W, supply side: -VDD * (i_vpwr + i_vpb); the value written
-    power_ground: float     # W, ground side: VDD * (i_vgnd + i_vnb); agrees with power
+    power: float        # W, ground side: VDD * (i_vgnd + i_vnb); the value written
+    power_supply: float     # W, supply side: -VDD * (i_vpwr + i_vpb); agrees with power
     i_vpwr: float       # A, as ngspice gives it (negative = drawn from the supply)
     i_vpb: float
     i_vgnd: float       # A, positive = flowing out of the cell into ground
@@ -56,9 +60,9 @@ class StateError(CrellError):
         self.where, self.why = where, why
 
 
-def sides_limit(power: float, power_ground: float, vdd: float) -> float:
-    """How far the supply and ground sides may differ (W): see SIDES_REL, SIDES_ABS."""
-    return max(SIDES_REL * max(abs(power), abs(power_ground)), SIDES_ABS * vdd)
+def sides_limit(power: float, power_supply: float, vdd: float) -> float:
+    """How far the ground and supply sides may differ (W): see SIDES_REL, SIDES_ABS."""
+    return max(SIDES_REL * max(abs(power), abs(power_supply)), SIDES_ABS * vdd)
 
 
 def internal_nodes(cell: Cell) -> list[str]:
@@ -117,7 +121,7 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
             raise StateError(where, f"supply side {p:.6g} W and ground side {pg:.6g} W disagree by "
                                     f"{abs(p - pg):.3g} W (limit {sides_limit(p, pg, corner.vdd):.3g} W: "
                                     f"{SIDES_REL:g} relative or {SIDES_ABS:g} A x VDD)")
-        res[st] = StateLeakage(st, p, pg, v["i(vvpwr)"], v["i(vvpb)"], v["i(vvgnd)"], v["i(vvnb)"], vout,
+        res[st] = StateLeakage(st, pg, p, v["i(vvpwr)"], v["i(vvpb)"], v["i(vvgnd)"], v["i(vvnb)"], vout,
                                {n: v[k] for n, k in nkeys.items()})
     return res
 

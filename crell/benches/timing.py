@@ -70,15 +70,6 @@ ACCURACY = {
     "bench": ("reltol=1e-4 gmin=1e-15 method=gear chgtol=1e-16 trtol=0.5", None),
     # the tight-step reference the bench is tested against (tests only: ~1.4 s CPU a point)
     "reference": ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp: 0.0002),
-    # the off-grid check's direct runs: the spine bench's small fixed step, a 41st of the
-    # ramp within 0.49-1.9 ps (off-round: a round cap let ngspice end on a ~1e-24 s sliver)
-    "check": ("reltol=1e-4 gmin=1e-15 method=gear", lambda ramp: max(0.00049, min(0.0019, ramp / 41))),
-    # the max_capacitance check's direct runs, which judge only output transitions at a load
-    # near max_transition's (228 ps to 1.5 ns over the family sample): 7.5 ps, a 200th of
-    # max_transition.  Against the "check" step on the family sample (28 cells at 25 and
-    # 125 C, 9280 transitions: every slew, group, side state and edge): within 7.0e-4
-    # relative, at 32 % of the CPU (python -m crell.checks.max_capacitance_step, README)
-    "max_capacitance": ("reltol=1e-4 gmin=1e-15 method=gear", lambda ramp: 0.0075),
 }
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -190,7 +181,7 @@ def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str
 
 
 def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
-           accuracy: str = "check", hold: float = 1.0, lead: float = LEAD) -> tuple[str, list[Task]]:
+           accuracy: str = "bench", hold: float = 1.0, lead: float = LEAD) -> tuple[str, list[Task]]:
     """One deck for several (arc, side state, points[, entries]) of one cell, so a deck that
     loads the FULL model library loads it once: every input is a PULSE source and every edge
     sets every input (the side inputs to constant levels).  Returns the deck and one Task

@@ -2,7 +2,7 @@
 
 - Which order leaks least: every order's netlist, taken from where the CALLER says (in CI
   the committed tests/cases/orders, not the files the run wrote), run directly: every input
-  state its own .op with the FULL kit library, read here.  Each order's mean, weighted by
+  state its own .op with the FULL kit library (`crell check`'s leakage deck and reader).  Each order's mean, weighted by
   the probabilities the caller gives (computed here, not by crell.states.prob), must agree
   with the findings' mean, and the findings' least-leaky order must be the direct minimum
   (within TIE, the tie the findings allow); the savings are recomputed
@@ -17,26 +17,25 @@ from __future__ import annotations
 
 import itertools
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ..benches.ngspice import keep_failed, pool_map, run
+from ..benches.ngspice import pool_map
 from ..corner import Corner
 from ..errors import CrellError
 from ..kit import Kit
 from ..liberty.read import read_library
 from ..netlist.parse import read_cell
-from .leakage import direct_deck
+from . import direct
+from .liberty import CellView, LibView
 
 MEAN_REL, MEAN_ABS = 1e-3, 1e-17    # a mean leakage: 0.1 % or 1e-17 A (x VDD), whichever is larger
 TIE = 1e-4                          # the pick may leak this much (relative) more than the direct minimum
 SAVING_ABS = 2e-3                   # a saving (fraction) recomputed from the direct means
 DELAY_REL, DELAY_ABS = 1e-4, 1e-15  # OpenSTA's delay against the table: 0.01 % or 1 fs
 COST_ABS = 5e-4                     # a delay cost (fraction) recomputed from the tables
-_CUR = re.compile(r"^(i\(vv(?:pwr|pb)\))\s*=\s*([-+0-9.eE]+)", re.M | re.I)
 
 
 @dataclass(frozen=True)
@@ -132,30 +131,27 @@ def state_weights(inputs: list[str], p_one: dict[str, float] | None) -> dict[str
 
 
 def _direct_states(job) -> dict[str, float]:
-    """{state bits: W} from one full-library deck of every state, read here."""
-    kit, cell, corner = job
-    states = _all_bits(len(cell.inputs))
-    r = run(direct_deck(kit, cell, corner, states), f"{cell.name} reorder check {corner.name}", check=False)
-    out = {}
-    blocks = {head.strip(): text for head, _, text in (part.partition("\n") for part in r.out.split("@state ")[1:])}
-    for st in states:
-        text = blocks.get(st, "")
-        cur = {k.lower(): float(v) for k, v in _CUR.findall(text)}
-        if r.rc or len(cur) != 2 or re.search(r"error|failed|Transient op", text, re.I):
-            # a rejected run leaves the cache; the error names the kept deck
-            raise keep_failed(r, f"{cell.name} state {st} at {corner.name} (reorder check)",
-                              "the direct run gave no operating point")
-        out[st] = -corner.vdd * (cur["i(vvpwr)"] + cur["i(vvpb)"])
-    return out
+    """{state bits: W} from one full-library deck of every state (crell check's leakage deck
+    and reader: the power the cell draws, read on its 0 V side)."""
+    kit, cell, path, corner = job
+    pg = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+    view = CellView(cell.name, list(cell.inputs), cell.output, "", pg,
+                    {p: (corner.vdd if p in ("VPWR", "VPB") else 0.0) for p in pg}, [], None, [], None, None)
+    lib = LibView(Path(path), 1e-9, 1e-12, 1e-9, corner.temp, corner.vdd, corner.process, {}, None, {})
+    text, _, states = direct.deck(lib, view, path, list(cell.ports), f".lib {kit.full_lib} {corner.process}", [],
+                                  pins=())
+    label = f"{cell.name} at {corner.name} (reorder check)"
+    out, _, kept = direct.run(text, label)
+    return direct.read_leakage(out, view, corner.vdd, states, f"{label}, deck {kept}")
 
 
 def direct_leakage(kit: Kit, netlists: dict[str, Path], corners: list[Corner], jobs: int = 1):
     """{(order, corner name): {'when': W}} by direct runs of the netlists given."""
     cells = {n: read_cell(p, n, kit.devices()) for n, p in netlists.items()}
-    todo = [(kit, cells[n], c) for c in corners for n in netlists]
+    todo = [(kit, cells[n], netlists[n], c) for c in corners for n in netlists]
     got = pool_map(_direct_states, todo, jobs)
     out = {}
-    for (_, cell, corner), states in zip(todo, got):
+    for (_, cell, _, corner), states in zip(todo, got):
         out[(cell.name, corner.name)] = {_when(cell.inputs, st): w for st, w in states.items()}
     return out
 

@@ -60,18 +60,32 @@ def _summary(errors: list[tuple[float, str]], bound: str) -> dict:
             "histogram": {"edges": HIST_EDGES, "counts": [int(c) for c in counts]}}
 
 
-def check_figures(checks: dict) -> dict:
-    """Worst and median relative error of each checked kind, with their histograms."""
-    leak = [(r.error / abs(r.direct) if r.direct else 0.0, f"{r.cell} {r.when} {c.name}") for c, r in checks["leakage"]]
-    out = {"leakage": _summary(leak, "5 % or 1 pA (direct .op, full kit library)")}
-    for kind, tables in (("delay", ("cell_rise", "cell_fall")), ("slew", ("rise_transition", "fall_transition"))):
-        rows = [(r.error / abs(r.spice), f"{r.cell} {r.pin} {r.sense} {r.table} slew {r.slew * 1e9:.4g} ns "
-                 f"load {r.load * 1e12:.4g} pF {c.name}") for c, r in checks["delay"] if r.table in tables]
-        out[kind] = _summary(rows, "5 % or 2 ps (OpenSTA report_dcalc against direct transient runs, "
-                                   "full kit library)")
-    ok = all(r.ok for _, r in checks["leakage"]) and all(r.ok for _, r in checks["delay"])
-    out["all_within_bounds"] = ok
-    return out
+def _no_histograms(v):
+    return {k: _no_histograms(x) for k, x in v.items() if k != "histogram"} if isinstance(v, dict) else v
+
+
+def check_figures(checks: list) -> dict:
+    """`crell check`'s figures: per entry type and corner, worst and median relative error
+    with their histograms (the headline gates; the tight leakage gate's worst beside)."""
+    from ..checks.check import DELAY_ABS, DELAY_REL, ENTRIES, LEAK_CURRENT, LEAK_REL, TIGHT_CURRENT, TIGHT_REL
+    bounds = {"leakage_power": f"{LEAK_REL:.0%} or {LEAK_CURRENT * 1e12:g} pA; tight {TIGHT_REL:.1%} or "
+                               f"{TIGHT_CURRENT:g} A",
+              "max_transition": "equal to the kit header's default_max_transition"}
+    bounds["cell_leakage_power"] = bounds["leakage_power"]
+    entries: dict = {}
+    for e in ENTRIES:
+        for corner in dict.fromkeys(c.name for c, _ in checks):
+            rows = [r for c, r in checks if c.name == corner and r.entry == e and r.gate == "headline" and not r.why]
+            if rows:
+                entries.setdefault(e, {})[corner] = _summary(
+                    [(r.relative, f"{r.cell} {r.where.split(' (largest')[0]}") for r in rows],
+                    bounds.get(e, f"{DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"))
+    tight = [r for _, r in checks if r.gate == "tight" and not r.why]
+    return {"checker": "crell check: its own decks, reader and arcs (crell/checks), the FULL kit library",
+            "entries": entries,
+            "tight_leakage_worst_over_limit": _r(max((r.error / r.limit for r in tight), default=0.0)),
+            "misses": sum(not r.ok for _, r in checks),
+            "all_within_bounds": all(r.ok for _, r in checks)}
 
 
 def history_json(arcs) -> dict:
@@ -318,8 +332,7 @@ def summary(data: dict) -> dict:
         return {k: data[k] for k in keys if k in data}
     out = {k: data[k] for k in keys[:7] if k in data}
     out["columns"] = {k: list(v) for k, v in COLUMNS.items()}
-    out["checks"] = {k: ({x: y for x, y in v.items() if x != "histogram"} if isinstance(v, dict) else v)
-                     for k, v in data["checks"].items()}
+    out["checks"] = _no_histograms(data["checks"])
     out["cells"] = [cell_summary(e) for e in data["cells"]]
     if data.get("why"):
         out["why"] = why_json.top_summary(data["why"])
@@ -596,18 +609,30 @@ def _history(s: dict) -> list[str]:
 
 def _checks_and_plots(s: dict) -> list[str]:
     ch = s["checks"]
-    out = ["## Checks: the numbers above against direct runs", "",
-           "| what | values | worst relative error | median | bound |", "|---|---|---|---|---|"]
-    for k, what in (("leakage", "leakage per state (Liberty)"), ("delay", "arc delay at the stated points (OpenSTA)"),
-                    ("slew", "output slew at the stated points (OpenSTA)")):
-        x = ch[k]
-        out.append(f"| {what} | {x['values']} | {x['worst']:.2e} ({x['worst_at']}) | {x['median']:.2e} | {x['bound']} |")
-    out += ["", "Every value within its bound." if ch["all_within_bounds"] else "**Values outside their bounds: see "
-            "the command's error.**", "",
-            "What these checks share with the benches they check: the leakage check reads its direct runs "
-            "with the leakage bench's reader; the delay and slew check runs the timing bench's decks and reader "
-            "with the full library and its own fixed step.  A 1 pA floor lets a leakage value under 1.8 pW pass "
-            "at twice its size.  Both are rows of the project's UNMET.md.", "",
+    out = ["## Checks: the numbers above against direct runs", ""]
+    if "entries" in ch:         # crell check
+        out += [f"{ch['checker']}.", "",
+                "| entry | corner | values | worst relative error | median | bound |", "|---|---|---|---|---|---|"]
+        for e, by in ch["entries"].items():
+            for corner, x in by.items():
+                out.append(f"| {e} | {corner} | {x['values']} | {x['worst']:.2e} ({x['worst_at']}) | "
+                           f"{x['median']:.2e} | {x['bound']} |")
+        out += ["", f"The tight leakage gate's worst error over its limit: {ch['tight_leakage_worst_over_limit']:.3g}.",
+                "", "Every value within its bound." if ch["all_within_bounds"] else
+                f"**{ch['misses']} entries outside their bounds: see the command's error.**", ""]
+    else:                       # a report written before crell check: the checks that shared the benches' code
+        out += ["| what | values | worst relative error | median | bound |", "|---|---|---|---|---|"]
+        for k, what in (("leakage", "leakage per state (Liberty)"), ("delay", "arc delay at the stated points (OpenSTA)"),
+                        ("slew", "output slew at the stated points (OpenSTA)")):
+            x = ch[k]
+            out.append(f"| {what} | {x['values']} | {x['worst']:.2e} ({x['worst_at']}) | {x['median']:.2e} | "
+                       f"{x['bound']} |")
+        out += ["", "Every value within its bound." if ch["all_within_bounds"] else "**Values outside their bounds: "
+                "see the command's error.**", "",
+                "Written before `crell check`: the leakage check read its direct runs with the leakage bench's "
+                "reader, and the delay and slew check ran the timing bench's decks and reader with the full library "
+                "and its own fixed step; a 1 pA floor let a leakage value under 1.8 pW pass at twice its size.", ""]
+    out += [
             "## Plots", "",
             "- `errors.png`: histograms of the checks' relative errors."]
     for f in dict.fromkeys(e["function"] for e in s["cells"]):

@@ -3,7 +3,7 @@
 For every timing group, side state and edge of the cells given, whatever the kind of its
 inner nodes at the start state (crell.benches.history: floating and connected during the
 edge, floating through the whole edge, weak), the edge is run settled and after each entry,
-at the off-grid check points (crell.checks.timing.check_points) of the default grid.  Per
+at seven off-grid points of the default grid (check_points).  Per
 cell, group, table and node kind: the largest excess of an entry over the settled start
 (what a table built from settled runs would miss) and the largest shortfall (what a hold
 check would miss), relative and in ps.  This is the measurement behind the kinds of node
@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import shlex
 import sys
 from pathlib import Path
@@ -28,7 +29,6 @@ from pathlib import Path
 from ..benches import history, leakage, timing
 from ..benches.ngspice import pool_map
 from ..char import load_cells, models_line
-from ..checks.timing import check_points
 from ..corner import Corner
 from ..kit import DEFAULT_KIT, NoKit, atomic_write, find_kit
 from ..liberty.header import kit_header, thresholds
@@ -37,6 +37,16 @@ from .findings import run_header
 
 QUANTITY = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 
+
+def check_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """Seven off-grid points: the geometric midpoints between neighbouring index values, at
+    the corners, the middle and two edge middles of the midpoint grid (the points the survey
+    in reports/histories.md was run at)."""
+    s = [math.sqrt(a * b) for a, b in zip(slews, slews[1:])]
+    c = [math.sqrt(a * b) for a, b in zip(loads, loads[1:])]
+    ls, lc = len(s) - 1, len(c) - 1
+    picks = [(0, 0), (ls, 0), (0, lc), (ls, lc), (ls // 2, lc // 2), (ls, lc // 2 + 1), (ls // 2, 0)]
+    return [(s[i], c[j]) for i, j in dict.fromkeys(picks)]
 
 def _leak(job):
     cell, corner, models = job

@@ -85,16 +85,26 @@ def pareto(data: dict, func: str, path: Path) -> None:
 
 
 def errors(data: dict, path: Path) -> None:
-    kinds = [("leakage", "leakage per state: Liberty vs direct .op"),
-             ("delay", "arc delay: OpenSTA vs direct transient"), ("slew", "output slew: OpenSTA vs direct")]
-    fig, axes = plt.subplots(1, len(kinds), figsize=(3.2 * len(kinds), 2.5))
-    for ax, (k, title) in zip(axes, kinds):
-        h = data["checks"][k]["histogram"]
+    """Histograms of the checks' relative errors: per entry type and corner (crell check), or
+    the three kinds of a report written before it."""
+    ch = data["checks"]
+    if "entries" in ch:
+        kinds = [(ch["entries"][e][c], f"{e} {c}") for e in ch["entries"] for c in ch["entries"][e]]
+    else:
+        kinds = [(ch[k], t) for k, t in (("leakage", "leakage per state: Liberty vs direct .op"),
+                                         ("delay", "arc delay: OpenSTA vs direct transient"),
+                                         ("slew", "output slew: OpenSTA vs direct"))]
+    cols = min(4, len(kinds))
+    rows = -(-len(kinds) // cols)
+    fig, axes = plt.subplots(rows, cols, squeeze=False, figsize=(3.2 * cols, 2.5 * rows))
+    for ax in axes.flat[len(kinds):]:
+        ax.axis("off")
+    for ax, (x, title) in zip(axes.flat, kinds):
+        h = x["histogram"]
         edges = np.array(h["edges"])
         ax.bar(range(len(h["counts"])), h["counts"], width=0.9, color="C0")
-        ax.set_xticks(range(len(h["counts"])), [f"<{x:.0e}" for x in edges[1:]], rotation=60, fontsize=6)
-        ax.set_title(f"{title}\n{data['checks'][k]['values']} values, worst {data['checks'][k]['worst']:.1e}",
-                     fontsize=7)
+        ax.set_xticks(range(len(h["counts"])), [f"<{e:.0e}" for e in edges[1:]], rotation=60, fontsize=6)
+        ax.set_title(f"{title}\n{x['values']} values, worst {x['worst']:.1e}", fontsize=7)
         ax.set_xlabel("relative error", fontsize=7)
         ax.tick_params(axis="y", labelsize=6)
     fig.tight_layout()

@@ -86,7 +86,7 @@ library ("crell_inv__tt_025C_1v80") {
     area : 1.2045;
     cell_leakage_power : 1.34556;
     leakage_power () {
-      value : 8.08353e-05;
+      value : 8.08437e-05;
       when : "!A";
     }
     leakage_power () {

@@ -86,15 +86,15 @@ library ("crell_nand2__tt_025C_1v80") {
     area : 2.409;
     cell_leakage_power : 1.34554;
     leakage_power () {
-      value : 8.98812e-06;
+      value : 9.06299e-06;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 8.07698e-05;
+      value : 8.08437e-05;
       when : "!A&B";
     }
     leakage_power () {
-      value : 6.35039e-05;
+      value : 6.35719e-05;
       when : "A&!B";
     }
     leakage_power () {

@@ -94,7 +94,7 @@ library ("crell_nand2__tt_125C_1v80") {
       when : "!A&B";
     }
     leakage_power () {
-      value : 0.0680333;
+      value : 0.0680334;
       when : "A&!B";
     }
     leakage_power () {

@@ -86,23 +86,23 @@ library ("crell_oai21_t1__tt_025C_1v80") {
     area : 3.6135;
     cell_leakage_power : 1.52445;
     leakage_power () {
-      value : 1.20169e-05;
+      value : 1.19317e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 6.60675e-05;
+      value : 6.59828e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 6.60737e-05;
+      value : 6.59829e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 6.72056e-05;
+      value : 6.71083e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.000161835;
+      value : 0.000161687;
       when : "A&!B&!C";
     }
     leakage_power () {

@@ -86,7 +86,7 @@ library ("crell_oai21_t1__tt_125C_1v80") {
     area : 3.6135;
     cell_leakage_power : 94.6043;
     leakage_power () {
-      value : 0.0575719;
+      value : 0.0575717;
       when : "!A&!B&!C";
     }
     leakage_power () {

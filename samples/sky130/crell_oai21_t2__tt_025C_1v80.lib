@@ -86,23 +86,23 @@ library ("crell_oai21_t2__tt_025C_1v80") {
     area : 3.6135;
     cell_leakage_power : 1.52445;
     leakage_power () {
-      value : 1.4568e-05;
+      value : 1.44852e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 8.09243e-05;
+      value : 8.08437e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 8.09228e-05;
+      value : 8.08437e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 8.09774e-05;
+      value : 8.08437e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.000122608;
+      value : 0.000122504;
       when : "A&!B&!C";
     }
     leakage_power () {

@@ -86,19 +86,19 @@ library ("crell_oai21_t2__tt_125C_1v80") {
     area : 3.6135;
     cell_leakage_power : 94.5804;
     leakage_power () {
-      value : 0.032572;
+      value : 0.0325719;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.039132;
+      value : 0.0391319;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.0391321;
+      value : 0.0391319;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.039132;
+      value : 0.0391319;
       when : "!A&B&C";
     }
     leakage_power () {

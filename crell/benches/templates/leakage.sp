@@ -1,5 +1,5 @@
 * Crell leakage bench: ${cell} at ${temp} C, ${vdd} V, every input state by .op
-* leakage = power drawn from VPWR and VPB (body current is real leakage)
+* leakage = VDD x the current leaving through VGND and VNB (what VPWR and VPB deliver; body current is real leakage)
 ${models}
 * the default gmin (1e-12) adds ~1.8 pA per junction; leakage must not see it
 .option gmin=1e-18

@@ -84,37 +84,37 @@ library ("crell_aoi21_hvt_nACB_pBCA__tt_025C_1v80") {
   }
   cell ("crell_aoi21_hvt_nACB_pBCA") {
     area : 3.6135;
-    cell_leakage_power : 0.00224827;
+    cell_leakage_power : 0.00224819;
     leakage_power () {
-      value : 8.9978e-05;
+      value : 8.99067e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.000144513;
+      value : 0.000144417;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.000161902;
+      value : 0.000161687;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.00559955;
+      value : 0.00559954;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.000310645;
+      value : 0.000310588;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.00313296;
+      value : 0.00313284;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.00313298;
+      value : 0.00313285;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.00541367;
+      value : 0.00541366;
       when : "A&B&C";
     }
     pg_pin ("VGND") {

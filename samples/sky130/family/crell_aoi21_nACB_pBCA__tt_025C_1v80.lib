@@ -86,15 +86,15 @@ library ("crell_aoi21_nACB_pBCA__tt_025C_1v80") {
     area : 3.6135;
     cell_leakage_power : 1.20501;
     leakage_power () {
-      value : 8.99999e-05;
+      value : 8.99067e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.000144511;
+      value : 0.000144417;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.000161774;
+      value : 0.000161687;
       when : "!A&B&!C";
     }
     leakage_power () {

@@ -84,133 +84,133 @@ library ("crell_aoi221_hvt_nBADCE_pECDAB__tt_025C_1v80") {
   }
   cell ("crell_aoi221_hvt_nBADCE_pECDAB") {
     area : 6.0225;
-    cell_leakage_power : 0.00154945;
+    cell_leakage_power : 0.00154936;
     leakage_power () {
-      value : 9.90583e-05;
+      value : 9.89697e-05;
       when : "!A&!B&!C&!D&!E";
     }
     leakage_power () {
-      value : 0.00279989;
+      value : 0.00279977;
       when : "!A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 0.000153565;
+      value : 0.000153481;
       when : "!A&!B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.00279988;
+      value : 0.00279977;
       when : "!A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 0.000170826;
+      value : 0.00017075;
       when : "!A&!B&C&!D&!E";
     }
     leakage_power () {
-      value : 0.00279986;
+      value : 0.00279977;
       when : "!A&!B&C&!D&E";
     }
     leakage_power () {
-      value : 0.000495173;
+      value : 0.000494947;
       when : "!A&!B&C&D&!E";
     }
     leakage_power () {
-      value : 0.00272113;
+      value : 0.00272099;
       when : "!A&!B&C&D&E";
     }
     leakage_power () {
-      value : 0.00015356;
+      value : 0.000153481;
       when : "!A&B&!C&!D&!E";
     }
     leakage_power () {
-      value : 0.00279988;
+      value : 0.00279977;
       when : "!A&B&!C&!D&E";
     }
     leakage_power () {
-      value : 0.000208093;
+      value : 0.000207989;
       when : "!A&B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.00279988;
+      value : 0.00279977;
       when : "!A&B&!C&D&E";
     }
     leakage_power () {
-      value : 0.000225348;
+      value : 0.000225261;
       when : "!A&B&C&!D&!E";
     }
     leakage_power () {
-      value : 0.00279988;
+      value : 0.00279977;
       when : "!A&B&C&!D&E";
     }
     leakage_power () {
-      value : 0.000495173;
+      value : 0.000494947;
       when : "!A&B&C&D&!E";
     }
     leakage_power () {
-      value : 0.00272114;
+      value : 0.00272099;
       when : "!A&B&C&D&E";
     }
     leakage_power () {
-      value : 0.000170841;
+      value : 0.00017075;
       when : "A&!B&!C&!D&!E";
     }
     leakage_power () {
-      value : 0.00279988;
+      value : 0.00279977;
       when : "A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 0.000225359;
+      value : 0.000225261;
       when : "A&!B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.00279988;
+      value : 0.00279977;
       when : "A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 0.000242623;
+      value : 0.000242531;
       when : "A&!B&C&!D&!E";
     }
     leakage_power () {
-      value : 0.00279988;
+      value : 0.00279977;
       when : "A&!B&C&!D&E";
     }
     leakage_power () {
-      value : 0.000495151;
+      value : 0.000494947;
       when : "A&!B&C&D&!E";
     }
     leakage_power () {
-      value : 0.00272112;
+      value : 0.00272099;
       when : "A&!B&C&D&E";
     }
     leakage_power () {
-      value : 0.000448191;
+      value : 0.000448157;
       when : "A&B&!C&!D&!E";
     }
     leakage_power () {
-      value : 0.0027238;
+      value : 0.00272363;
       when : "A&B&!C&!D&E";
     }
     leakage_power () {
-      value : 0.000680197;
+      value : 0.000680251;
       when : "A&B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.00272381;
+      value : 0.00272362;
       when : "A&B&!C&D&E";
     }
     leakage_power () {
-      value : 0.000680122;
+      value : 0.000680251;
       when : "A&B&C&!D&!E";
     }
     leakage_power () {
-      value : 0.00272352;
+      value : 0.00272363;
       when : "A&B&C&!D&E";
     }
     leakage_power () {
-      value : 0.00039238;
+      value : 0.00039223;
       when : "A&B&C&D&!E";
     }
     leakage_power () {
-      value : 0.0027133;
+      value : 0.00271348;
       when : "A&B&C&D&E";
     }
     pg_pin ("VGND") {

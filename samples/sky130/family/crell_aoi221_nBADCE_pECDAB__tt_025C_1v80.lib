@@ -86,7 +86,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
     area : 6.0225;
     cell_leakage_power : 1.24898;
     leakage_power () {
-      value : 9.90832e-05;
+      value : 9.89697e-05;
       when : "!A&!B&!C&!D&!E";
     }
     leakage_power () {
@@ -94,7 +94,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "!A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 0.000153571;
+      value : 0.000153481;
       when : "!A&!B&!C&D&!E";
     }
     leakage_power () {
@@ -102,7 +102,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "!A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 0.00017086;
+      value : 0.00017075;
       when : "!A&!B&C&!D&!E";
     }
     leakage_power () {
@@ -118,7 +118,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "!A&!B&C&D&E";
     }
     leakage_power () {
-      value : 0.000153588;
+      value : 0.000153481;
       when : "!A&B&!C&!D&!E";
     }
     leakage_power () {
@@ -126,7 +126,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "!A&B&!C&!D&E";
     }
     leakage_power () {
-      value : 0.000208077;
+      value : 0.000207991;
       when : "!A&B&!C&D&!E";
     }
     leakage_power () {
@@ -134,7 +134,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "!A&B&!C&D&E";
     }
     leakage_power () {
-      value : 0.000225351;
+      value : 0.000225261;
       when : "!A&B&C&!D&!E";
     }
     leakage_power () {
@@ -150,7 +150,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "!A&B&C&D&E";
     }
     leakage_power () {
-      value : 0.000170893;
+      value : 0.00017075;
       when : "A&!B&!C&!D&!E";
     }
     leakage_power () {
@@ -158,7 +158,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 0.000225413;
+      value : 0.000225261;
       when : "A&!B&!C&D&!E";
     }
     leakage_power () {
@@ -166,7 +166,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 0.000242759;
+      value : 0.000242531;
       when : "A&!B&C&!D&!E";
     }
     leakage_power () {
@@ -174,7 +174,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "A&!B&C&!D&E";
     }
     leakage_power () {
-      value : 2.56896;
+      value : 2.56895;
       when : "A&!B&C&D&!E";
     }
     leakage_power () {
@@ -186,7 +186,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "A&B&!C&!D&!E";
     }
     leakage_power () {
-      value : 0.120709;
+      value : 0.120708;
       when : "A&B&!C&!D&E";
     }
     leakage_power () {
@@ -210,7 +210,7 @@ library ("crell_aoi221_nBADCE_pECDAB__tt_025C_1v80") {
       when : "A&B&C&D&!E";
     }
     leakage_power () {
-      value : 0.0586942;
+      value : 0.0586941;
       when : "A&B&C&D&E";
     }
     pg_pin ("VGND") {

@@ -84,37 +84,37 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
   }
   cell ("crell_nand3_hvt_nCBA") {
     area : 3.869;
-    cell_leakage_power : 0.00108876;
+    cell_leakage_power : 0.00108869;
     leakage_power () {
-      value : 7.87807e-06;
+      value : 7.80364e-06;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 1.22558e-05;
+      value : 1.21798e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 1.24931e-05;
+      value : 1.24313e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 6.50589e-05;
+      value : 6.49646e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 1.05556e-05;
+      value : 1.04597e-05;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 6.53696e-05;
+      value : 6.5283e-05;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.00013715;
+      value : 0.000137082;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.00839934;
+      value : 0.00839931;
       when : "A&B&C";
     }
     pg_pin ("VGND") {

@@ -86,31 +86,31 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
     area : 3.869;
     cell_leakage_power : 1.00915;
     leakage_power () {
-      value : 7.87183e-06;
+      value : 7.80363e-06;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 1.22808e-05;
+      value : 1.21798e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 1.2529e-05;
+      value : 1.24314e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 6.50433e-05;
+      value : 6.49646e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 1.05697e-05;
+      value : 1.04596e-05;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 6.5379e-05;
+      value : 6.52823e-05;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.000137159;
+      value : 0.000137082;
       when : "A&B&!C";
     }
     leakage_power () {

@@ -84,37 +84,37 @@ library ("crell_nor3_hvt_pCBA__tt_025C_1v80") {
   }
   cell ("crell_nor3_hvt_pCBA") {
     area : 3.6135;
-    cell_leakage_power : 0.00148923;
+    cell_leakage_power : 0.00148914;
     leakage_power () {
-      value : 0.000242664;
+      value : 0.000242531;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 0.00279985;
+      value : 0.00279977;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 0.000276702;
+      value : 0.000276708;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 0.00271221;
+      value : 0.00271209;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.000236277;
+      value : 0.000236151;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.0027138;
+      value : 0.00271379;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.000224666;
+      value : 0.000224503;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.00270768;
+      value : 0.00270761;
       when : "A&B&C";
     }
     pg_pin ("VGND") {

@@ -86,7 +86,7 @@ library ("crell_nor3_pCBA__tt_025C_1v80") {
     area : 3.6135;
     cell_leakage_power : 0.691858;
     leakage_power () {
-      value : 0.000242681;
+      value : 0.000242531;
       when : "!A&!B&!C";
     }
     leakage_power () {
@@ -106,7 +106,7 @@ library ("crell_nor3_pCBA__tt_025C_1v80") {
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.0655443;
+      value : 0.0655441;
       when : "A&!B&C";
     }
     leakage_power () {

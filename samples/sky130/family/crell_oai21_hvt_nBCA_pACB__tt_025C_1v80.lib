@@ -84,37 +84,37 @@ library ("crell_oai21_hvt_nBCA_pACB__tt_025C_1v80") {
   }
   cell ("crell_oai21_hvt_nBCA_pACB") {
     area : 3.6135;
-    cell_leakage_power : 0.00182016;
+    cell_leakage_power : 0.00182007;
     leakage_power () {
-      value : 1.20091e-05;
+      value : 1.19316e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 6.608e-05;
+      value : 6.59829e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 6.60737e-05;
+      value : 6.5983e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 6.72134e-05;
+      value : 6.71082e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.00016181;
+      value : 0.000161687;
       when : "A&!B&!C";
     }
     leakage_power () {
-      value : 0.00559968;
+      value : 0.00559954;
       when : "A&!B&C";
     }
     leakage_power () {
-      value : 0.00307653;
+      value : 0.00307648;
       when : "A&B&!C";
     }
     leakage_power () {
-      value : 0.00551191;
+      value : 0.00551186;
       when : "A&B&C";
     }
     pg_pin ("VGND") {

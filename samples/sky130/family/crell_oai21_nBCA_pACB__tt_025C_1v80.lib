@@ -86,23 +86,23 @@ library ("crell_oai21_nBCA_pACB__tt_025C_1v80") {
     area : 3.6135;
     cell_leakage_power : 1.52445;
     leakage_power () {
-      value : 1.20232e-05;
+      value : 1.19317e-05;
       when : "!A&!B&!C";
     }
     leakage_power () {
-      value : 6.6094e-05;
+      value : 6.59829e-05;
       when : "!A&!B&C";
     }
     leakage_power () {
-      value : 6.60768e-05;
+      value : 6.59829e-05;
       when : "!A&B&!C";
     }
     leakage_power () {
-      value : 6.71994e-05;
+      value : 6.71084e-05;
       when : "!A&B&C";
     }
     leakage_power () {
-      value : 0.000161933;
+      value : 0.000161687;
       when : "A&!B&!C";
     }
     leakage_power () {

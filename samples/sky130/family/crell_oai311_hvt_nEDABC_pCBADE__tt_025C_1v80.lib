@@ -84,133 +84,133 @@ library ("crell_oai311_hvt_nEDABC_pCBADE__tt_025C_1v80") {
   }
   cell ("crell_oai311_hvt_nEDABC_pCBADE") {
     area : 5.7816;
-    cell_leakage_power : 0.00162839;
+    cell_leakage_power : 0.00162837;
     leakage_power () {
-      value : 7.58456e-06;
+      value : 7.50221e-06;
       when : "!A&!B&!C&!D&!E";
     }
     leakage_power () {
-      value : 1.6913e-05;
+      value : 1.68152e-05;
       when : "!A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 1.67491e-05;
+      value : 1.66617e-05;
       when : "!A&!B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.000125158;
+      value : 0.000125061;
       when : "!A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 9.14425e-06;
+      value : 9.06301e-06;
       when : "!A&!B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.36725e-05;
+      value : 6.35737e-05;
       when : "!A&!B&C&!D&E";
     }
     leakage_power () {
-      value : 8.09243e-05;
+      value : 8.08437e-05;
       when : "!A&!B&C&D&!E";
     }
     leakage_power () {
-      value : 0.00839923;
+      value : 0.00839931;
       when : "!A&!B&C&D&E";
     }
     leakage_power () {
-      value : 9.15049e-06;
+      value : 9.06296e-06;
       when : "!A&B&!C&!D&!E";
     }
     leakage_power () {
-      value : 6.36663e-05;
+      value : 6.35725e-05;
       when : "!A&B&!C&!D&E";
     }
     leakage_power () {
-      value : 8.09275e-05;
+      value : 8.08437e-05;
       when : "!A&B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.00587604;
+      value : 0.00587625;
       when : "!A&B&!C&D&E";
     }
     leakage_power () {
-      value : 9.14581e-06;
+      value : 9.06298e-06;
       when : "!A&B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.3571e-05;
+      value : 6.35739e-05;
       when : "!A&B&C&!D&E";
     }
     leakage_power () {
-      value : 8.08338e-05;
+      value : 8.08437e-05;
       when : "!A&B&C&D&!E";
     }
     leakage_power () {
-      value : 0.00831153;
+      value : 0.00831164;
       when : "!A&B&C&D&E";
     }
     leakage_power () {
-      value : 9.13332e-06;
+      value : 9.06297e-06;
       when : "A&!B&!C&!D&!E";
     }
     leakage_power () {
-      value : 6.36647e-05;
+      value : 6.35739e-05;
       when : "A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 8.084e-05;
+      value : 8.08437e-05;
       when : "A&!B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.00583566;
+      value : 0.00583569;
       when : "A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 9.20201e-06;
+      value : 9.06295e-06;
       when : "A&!B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.36756e-05;
+      value : 6.35739e-05;
       when : "A&!B&C&!D&E";
     }
     leakage_power () {
-      value : 8.07339e-05;
+      value : 8.08437e-05;
       when : "A&!B&C&D&!E";
     }
     leakage_power () {
-      value : 0.00831306;
+      value : 0.00831334;
       when : "A&!B&C&D&E";
     }
     leakage_power () {
-      value : 9.19265e-06;
+      value : 9.06295e-06;
       when : "A&B&!C&!D&!E";
     }
     leakage_power () {
-      value : 6.35741e-05;
+      value : 6.35739e-05;
       when : "A&B&!C&!D&E";
     }
     leakage_power () {
-      value : 8.06386e-05;
+      value : 8.08437e-05;
       when : "A&B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.00582411;
+      value : 0.00582405;
       when : "A&B&!C&D&E";
     }
     leakage_power () {
-      value : 9.29881e-06;
+      value : 9.06294e-06;
       when : "A&B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.36709e-05;
+      value : 6.35739e-05;
       when : "A&B&C&!D&E";
     }
     leakage_power () {
-      value : 8.09306e-05;
+      value : 8.08437e-05;
       when : "A&B&C&D&!E";
     }
     leakage_power () {
-      value : 0.00830697;
+      value : 0.00830715;
       when : "A&B&C&D&E";
     }
     pg_pin ("VGND") {

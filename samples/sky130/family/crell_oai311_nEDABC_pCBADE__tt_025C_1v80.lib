@@ -86,31 +86,31 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
     area : 5.7816;
     cell_leakage_power : 1.35029;
     leakage_power () {
-      value : 7.59705e-06;
+      value : 7.50221e-06;
       when : "!A&!B&!C&!D&!E";
     }
     leakage_power () {
-      value : 1.69115e-05;
+      value : 1.68153e-05;
       when : "!A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 1.67538e-05;
+      value : 1.66618e-05;
       when : "!A&!B&!C&D&!E";
     }
     leakage_power () {
-      value : 0.000125151;
+      value : 0.000125061;
       when : "!A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 9.16923e-06;
+      value : 9.06302e-06;
       when : "!A&!B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.366e-05;
+      value : 6.35738e-05;
       when : "!A&!B&C&!D&E";
     }
     leakage_power () {
-      value : 8.09134e-05;
+      value : 8.08437e-05;
       when : "!A&!B&C&D&!E";
     }
     leakage_power () {
@@ -118,15 +118,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
       when : "!A&!B&C&D&E";
     }
     leakage_power () {
-      value : 9.15362e-06;
+      value : 9.06296e-06;
       when : "!A&B&!C&!D&!E";
     }
     leakage_power () {
-      value : 6.366e-05;
+      value : 6.35731e-05;
       when : "!A&B&!C&!D&E";
     }
     leakage_power () {
-      value : 8.09306e-05;
+      value : 8.08437e-05;
       when : "!A&B&!C&D&!E";
     }
     leakage_power () {
@@ -134,15 +134,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
       when : "!A&B&!C&D&E";
     }
     leakage_power () {
-      value : 9.15049e-06;
+      value : 9.06297e-06;
       when : "!A&B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.36553e-05;
+      value : 6.35739e-05;
       when : "!A&B&C&!D&E";
     }
     leakage_power () {
-      value : 8.0968e-05;
+      value : 8.08437e-05;
       when : "!A&B&C&D&!E";
     }
     leakage_power () {
@@ -150,15 +150,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
       when : "!A&B&C&D&E";
     }
     leakage_power () {
-      value : 9.17391e-06;
+      value : 9.06297e-06;
       when : "A&!B&!C&!D&!E";
     }
     leakage_power () {
-      value : 6.36553e-05;
+      value : 6.35739e-05;
       when : "A&!B&!C&!D&E";
     }
     leakage_power () {
-      value : 8.09103e-05;
+      value : 8.08437e-05;
       when : "A&!B&!C&D&!E";
     }
     leakage_power () {
@@ -166,15 +166,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
       when : "A&!B&!C&D&E";
     }
     leakage_power () {
-      value : 9.15049e-06;
+      value : 9.06299e-06;
       when : "A&!B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.35601e-05;
+      value : 6.35738e-05;
       when : "A&!B&C&!D&E";
     }
     leakage_power () {
-      value : 8.10664e-05;
+      value : 8.08437e-05;
       when : "A&!B&C&D&!E";
     }
     leakage_power () {
@@ -182,15 +182,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
       when : "A&!B&C&D&E";
     }
     leakage_power () {
-      value : 9.20514e-06;
+      value : 9.06299e-06;
       when : "A&B&!C&!D&!E";
     }
     leakage_power () {
-      value : 6.37022e-05;
+      value : 6.35738e-05;
       when : "A&B&!C&!D&E";
     }
     leakage_power () {
-      value : 8.09259e-05;
+      value : 8.08437e-05;
       when : "A&B&!C&D&!E";
     }
     leakage_power () {
@@ -198,15 +198,15 @@ library ("crell_oai311_nEDABC_pCBADE__tt_025C_1v80") {
       when : "A&B&!C&D&E";
     }
     leakage_power () {
-      value : 9.15205e-06;
+      value : 9.063e-06;
       when : "A&B&C&!D&!E";
     }
     leakage_power () {
-      value : 6.37006e-05;
+      value : 6.35739e-05;
       when : "A&B&C&!D&E";
     }
     leakage_power () {
-      value : 8.09259e-05;
+      value : 8.08437e-05;
       when : "A&B&C&D&!E";
     }
     leakage_power () {

@@ -84,21 +84,21 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
   }
   cell ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B") {
     area : 6.3802;
-    cell_leakage_power : 0.00431283;
+    cell_leakage_power : 0.0043128;
     leakage_power () {
-      value : 0.00565223;
+      value : 0.00565202;
       when : "!A&!B";
     }
     leakage_power () {
-      value : 0.00284673;
+      value : 0.00284677;
       when : "!A&B";
     }
     leakage_power () {
-      value : 0.0028468;
+      value : 0.00284677;
       when : "A&!B";
     }
     leakage_power () {
-      value : 0.00590554;
+      value : 0.00590564;
       when : "A&B";
     }
     pg_pin ("VGND") {

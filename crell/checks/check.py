@@ -1,0 +1,421 @@
+"""`crell check LIB... --netlist NET...`: every leakage_power, cell_leakage_power, NLDM delay
+and slew table, max_capacitance and max_transition of a Liberty file against the check's
+own direct ngspice runs (crell.checks.direct) of the transistor netlist it was written from.
+
+Shares no deck, template, reader or arc logic with Crell's benches: the Liberty is read by
+crell.checks.liberty, arcs and side states come from the written `function`
+(crell.checks.logic), the decks are crell/checks/templates, the runs are read here.
+
+Gates (statement of work):
+- leakage_power (each `when`) and cell_leakage_power: 5 % or 1 pA x VDD (the headline
+  bound) and, beside it, 0.5 % or 1e-17 A x VDD (tight: a swap of two femtowatt states
+  fails); cell_leakage_power against the mean over every state (each equally likely);
+- cell_rise, cell_fall, rise_transition, fall_transition at points off the grid in both
+  axes, the last interval included: the written value, interpolated here, against the
+  largest direct value over every sensitising side state and history (settled start, and
+  an entry by each input), within 5 % or 2 ps;
+- max_capacitance: at that load, at the input slews the written transition tables show to
+  be worst, the largest direct output transition is within max_transition (5 % or 2 ps),
+  and reaches it where the value is below the grid's largest load;
+- max_transition: the output pin's value (else the library default) equals the kit
+  Liberty header's default_max_transition.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..pool import Pool
+from . import direct
+from .liberty import TABLES, CellView, CheckError, LibView, Table, read
+from .logic import LogicError, parse, state_text, states
+
+LEAK_REL, LEAK_CURRENT = 0.05, 1e-12        # headline: 5 % or 1 pA
+TIGHT_REL, TIGHT_CURRENT = 0.005, 1e-17     # tight: 0.5 % or 1e-17 A
+DELAY_REL, DELAY_ABS = 0.05, 2e-12          # 5 % or 2 ps
+SAME = 1e-6                                 # max_transition equal to the header's (relative)
+POINTS = 7
+MOST_INSTANCES = 64                         # timing instances per deck (crell.checks.check.split)
+
+
+@dataclass(frozen=True)
+class Row:
+    """One written entry against its direct value.  `written` and `direct` are SI."""
+    entry: str          # Liberty's name: leakage_power, cell_rise, max_capacitance, ...
+    corner: str
+    cell: str
+    where: str          # the state, or pin, sense and point, with what made the direct value
+    written: float
+    direct: float
+    rel: float
+    floor: float
+    gate: str = "headline"      # leakage: "headline" or "tight"
+    why: str = ""               # a miss with no value to compare (a missing group, a wrong sense)
+    grid_edge: bool = True      # max_capacitance: the value is the grid's largest load
+
+    @property
+    def error(self) -> float:
+        """|written - direct|; for max_capacitance at the grid's edge only a transition above
+        max_transition counts (nothing bounds it from below there)."""
+        if self.entry == "max_capacitance" and self.grid_edge:
+            return max(0.0, self.direct - self.written)
+        return abs(self.written - self.direct)
+
+    @property
+    def relative(self) -> float:
+        base = self.written if self.entry == "max_capacitance" else self.direct
+        return self.error / abs(base) if base else (0.0 if self.error == 0 else math.inf)
+
+    @property
+    def limit(self) -> float:
+        return max(self.rel * abs(self.direct if self.entry != "max_capacitance" else self.written), self.floor)
+
+    @property
+    def ok(self) -> bool:
+        if self.why:
+            return False
+        return self.error <= self.limit     # max_capacitance: written max_transition, direct the worst transition
+
+    def line(self) -> str:
+        if self.why:
+            return f"MISS {self.corner} {self.cell} {self.entry} {self.where}: {self.why}"
+        unit, scale = ("W", 1.0) if "leakage" in self.entry else ("ps", 1e12)
+        f = (lambda x: f"{x:.6g} W") if unit == "W" else (lambda x: f"{x * scale:.4f} ps")
+        bound = (f"{self.rel:.3g} or {self.floor / (self._vdd or 1):.3g} A" if unit == "W"
+                 else f"{self.rel:.0%} or {self.floor * 1e12:g} ps")
+        what = "max_transition, worst direct transition" if self.entry == "max_capacitance" else "written, direct"
+        return (f"{'ok  ' if self.ok else 'MISS'} {self.corner} {self.cell} {self.entry} ({self.gate}) {self.where}: "
+                f"{what} {f(self.written)}, {f(self.direct)}, error {f(self.error)} ({self.relative:.3%}), "
+                f"limit {f(self.limit)} ({bound})")
+
+    _vdd: float = field(default=0.0, compare=False, repr=False)
+
+
+# ---- interpolation -------------------------------------------------------------------------
+def lookup(tab: Table, slew: float, load: float) -> float:
+    """The table at (slew, load): bilinear between the neighbouring index values on each axis,
+    extended linearly past the ends (Liberty's NLDM lookup)."""
+    def cell(index: np.ndarray, x: float) -> tuple[int, float]:
+        i = int(np.clip(np.searchsorted(index, x) - 1, 0, len(index) - 2))
+        return i, (x - index[i]) / (index[i + 1] - index[i])
+    if len(tab.slews) < 2 or len(tab.loads) < 2:
+        raise CheckError("a table of fewer than 2 x 2 values cannot be interpolated")
+    i, u = cell(tab.slews, slew)
+    j, w = cell(tab.loads, load)
+    v = tab.values
+    return float((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j]
+                 + (1 - u) * w * v[i, j + 1] + u * w * v[i + 1, j + 1])
+
+
+def choose_points(slews: np.ndarray, loads: np.ndarray, n: int) -> list[direct.Point]:
+    """n points off the grid in both axes: the geometric middles of the index intervals, the
+    last intervals first, then the first, the mixed corners and the middle, then the rest
+    in a fixed-seed order."""
+    ms = np.sqrt(slews[1:] * slews[:-1])
+    ml = np.sqrt(loads[1:] * loads[:-1])
+    a, b = len(ms) - 1, len(ml) - 1
+    first = [(a, b), (0, 0), (a, 0), (0, b), (a // 2, b // 2), (a, b // 2), (a // 2, b)]
+    rest = [(i, j) for i in range(len(ms)) for j in range(len(ml))]
+    order = list(dict.fromkeys(first + [rest[k] for k in np.random.default_rng(0).permutation(len(rest))]))
+    return [direct.Point(float(ms[i]), float(ml[j])) for i, j in order[:n]]
+
+
+# ---- planning ---------------------------------------------------------------------------------
+@dataclass
+class Job:
+    lib: LibView
+    cell: CellView
+    netlist: Path
+    ports: list[str]
+    models: str
+    points: list[direct.Point]      # the off-grid check points
+    maxcap: list[direct.Point]      # at max_capacitance, the worst input slews
+    accuracy: str = "check"
+    pins: tuple[str, ...] | None = None     # the pins whose timing instances this deck holds (None: all)
+    leakage: bool = True                    # this deck holds the cell's leakage states
+
+
+def maxcap_points(cell: CellView) -> list[direct.Point]:
+    """At the written max_capacitance, the input slews at which the written transition
+    tables, interpolated to that load, are largest (one per table; duplicates merged)."""
+    if cell.max_capacitance is None:
+        return []
+    slews = []
+    for g in cell.timing:
+        for k in ("rise_transition", "fall_transition"):
+            tab = g.tables[k]
+            vals = [lookup(tab, s, cell.max_capacitance) for s in tab.slews]
+            slews.append(float(tab.slews[int(np.argmax(vals))]))
+    return [direct.Point(s, cell.max_capacitance) for s in sorted(set(slews))]
+
+
+def plan(libs: list[Path], netlists: list[Path], models_for, points: int | list[tuple[float, float]] = POINTS,
+         temp: float | None = None, accuracy: str = "check") -> list[Job]:
+    """The jobs of every (library, cell): one deck, or one per group of pins (split).
+    `models_for(process)` is the model line for a corner; `points` a number of off-grid
+    points per cell (choose_points) or the (slew s, load F) points themselves."""
+    jobs = []
+    for path in libs:
+        lib = read(path)
+        if temp is not None and abs(lib.temp - temp) > 1e-9:
+            raise CheckError(f"{path}: the library is at {lib.temp:g} C, not the {temp:g} C asked for")
+        for cell in lib.cells.values():
+            net, ports = direct.subckt_ports(netlists, cell.name)
+            if not cell.timing:
+                raise CheckError(f"{path}: cell {cell.name}: no timing group")
+            first = cell.timing[0].tables["cell_rise"]
+            pts = (choose_points(first.slews, first.loads, points) if isinstance(points, int)
+                   else [direct.Point(s, c) for s, c in points])
+            job = Job(lib, cell, net, ports, models_for(lib.process), pts, maxcap_points(cell), accuracy)
+            for k, pins in enumerate(split(cell)):
+                jobs.append(Job(**{**job.__dict__, "pins": pins, "leakage": k == 0}))
+    return jobs
+
+
+def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[str, ...]]:
+    """The cell's pins in decks of at most `most` timing instances (a pin with more alone):
+    a transient's cost per instance grows with the instances in it."""
+    count: dict[str, int] = {}
+    for t in direct.instances(cell):
+        count[t.pin] = count.get(t.pin, 0) + 1
+    decks: list[list[str]] = []
+    for pin in cell.inputs:
+        if decks and sum(count.get(p, 0) for p in decks[-1]) + count.get(pin, 0) <= most:
+            decks[-1].append(pin)
+        else:
+            decks.append([pin])
+    return [tuple(d) for d in decks]
+
+
+@dataclass
+class Measured:
+    leakage: dict[str, float]               # state -> W
+    edges: list[direct.Edge]                # at the check points
+    maxcap: list[direct.Edge]               # at max_capacitance
+    deck: Path
+
+
+def measure(job: Job) -> Measured:
+    """The job's deck, run and read (a pool task)."""
+    label = f"{job.lib.path.name} cell {job.cell.name}"
+    pts = job.points + job.maxcap
+    text, insts, leak_states = direct.deck(job.lib, job.cell, job.netlist, job.ports, job.models, pts, job.accuracy,
+                                           job.pins, job.leakage)
+    if job.pins is not None and len(job.pins) < len(job.cell.inputs):
+        label += f" pins {' '.join(job.pins)}"
+    out, data, kept = direct.run(text, label)
+    where = f"{label} (deck {kept})"
+    leak = direct.read_leakage(out, job.cell, job.lib.vdd, leak_states, where)
+    edges = []
+    for k, pt in enumerate(pts):
+        if f"point{k}.txt" not in data:
+            raise CheckError(f"{where}: point {k}: no waveform written")
+        edges.append(direct.read_point(data[f"point{k}.txt"], job.lib, job.cell, insts, k, pt, where))
+    n = len(job.points)
+    return Measured(leak, [e for es in edges[:n] for e in es], [e for es in edges[n:] for e in es], kept)
+
+
+def measure_all(jobs: list[Job], workers: int = 1) -> list[Measured]:
+    if workers <= 1 or len(jobs) <= 1:
+        return [measure(j) for j in jobs]
+    with Pool(min(workers, len(jobs))) as pool:
+        return pool.map(measure, jobs)
+
+
+# ---- the verdict -------------------------------------------------------------------------------
+def corner_name(lib: LibView) -> str:
+    t = int(round(lib.temp))
+    return f"{lib.process}_{'n%02d' % -t if t < 0 else '%03d' % t}C_{lib.vdd:.2f}".replace(".", "v")
+
+
+def leakage_rows(job: Job, m: Measured, max_transition_header: float | None = None) -> list[Row]:
+    lib, cell = job.lib, job.cell
+    cn, vdd = corner_name(lib), lib.vdd
+    rows = []
+
+    def both(entry, where, written, d):
+        for gate, rel, cur in (("headline", LEAK_REL, LEAK_CURRENT), ("tight", TIGHT_REL, TIGHT_CURRENT)):
+            rows.append(Row(entry, cn, cell.name, where, written, d, rel, cur * vdd, gate, _vdd=vdd))
+
+    every = states(cell.inputs)
+    seen: dict[str, str] = {}
+    for when, value in cell.leakage:
+        try:
+            f, names = parse(when)
+        except LogicError as e:
+            rows.append(Row("leakage_power", cn, cell.name, f"when '{when}'", value, math.nan, 0, 0, why=str(e)))
+            continue
+        if names - set(cell.inputs):
+            rows.append(Row("leakage_power", cn, cell.name, f"when '{when}'", value, math.nan, 0, 0,
+                            why=f"names {', '.join(sorted(names - set(cell.inputs)))}, not an input pin"))
+            continue
+        hold = [state_text(cell.inputs, s) for s in every if f(s)]
+        if len(hold) != 1:
+            rows.append(Row("leakage_power", cn, cell.name, f"when '{when}'", value, math.nan, 0, 0,
+                            why=f"holds in {len(hold)} states, not one"))
+            continue
+        if hold[0] in seen:
+            rows.append(Row("leakage_power", cn, cell.name, f"when '{when}'", value, math.nan, 0, 0,
+                            why=f"state {hold[0]} also has when '{seen[hold[0]]}'"))
+            continue
+        seen[hold[0]] = when
+        both("leakage_power", f"state {''.join(cell.inputs)}={hold[0]} (when '{when}')", value, m.leakage[hold[0]])
+    if cell.leakage:
+        for st in sorted(set(m.leakage) - set(seen)):
+            rows.append(Row("leakage_power", cn, cell.name, f"state {''.join(cell.inputs)}={st}", math.nan,
+                            m.leakage[st], 0, 0, why="no leakage_power group holds in this state"))
+    if cell.cell_leakage is None:
+        rows.append(Row("cell_leakage_power", cn, cell.name, "", math.nan, math.nan, 0, 0, why="not written"))
+    else:
+        both("cell_leakage_power", f"mean over {len(m.leakage)} states", cell.cell_leakage,
+             float(np.mean(list(m.leakage.values()))))
+    return rows
+
+
+def timing_rows(job: Job, m: Measured) -> list[Row]:
+    """Every (group, table, check point): the written value against the largest direct value
+    over the edges the measurement puts in that group and table."""
+    lib, cell = job.lib, job.cell
+    cn = corner_name(lib)
+    rows: list[Row] = []
+    got: dict[tuple[int, str, direct.Point], list[tuple[float, str]]] = {}
+    misses = set()
+    for e in m.edges:
+        sense = "positive_unate" if e.out_up == e.inst.up else "negative_unate"
+        if sense != e.inst.sense:
+            misses.add(("function", f"{e.inst.pin}", f"the function '{cell.function}' gives {e.inst.sense} "
+                        f"in ({e.inst.label}); the output measured {sense}"))
+        groups = [i for i, g in enumerate(cell.timing)
+                  if g.related_pin == e.inst.pin and g.sense in (sense, "non_unate")]
+        if not groups:
+            misses.add(("timing_sense", f"{e.inst.pin}", f"the output measured {sense} ({e.inst.label}): "
+                        f"no timing group with related_pin {e.inst.pin} and that timing_sense"))
+        d, t = ("cell_rise", "rise_transition") if e.out_up else ("cell_fall", "fall_transition")
+        for i in groups:
+            got.setdefault((i, d, e.point), []).append((e.delay, e.inst.label))
+            got.setdefault((i, t, e.point), []).append((e.transition, e.inst.label))
+    for entry, pin, why in sorted(misses):
+        rows.append(Row(entry, cn, cell.name, f"pin {pin}", math.nan, math.nan, 0, 0, why=why))
+    for i, g in enumerate(cell.timing):
+        for k in TABLES:
+            for pt in job.points:
+                where = (f"{g.related_pin} {g.sense or '(no timing_sense)'} slew {pt.slew * 1e9:.5g} ns "
+                         f"load {pt.load * 1e12:.5g} pF")
+                runs = got.get((i, k, pt))
+                if not runs:
+                    rows.append(Row(k, cn, cell.name, where, math.nan, math.nan, 0, 0,
+                                    why="no measured edge belongs to this table"))
+                    continue
+                top = max(runs, key=lambda r: r[0])
+                rows.append(Row(k, cn, cell.name, f"{where} (largest: {top[1]}, of {len(runs)})",
+                                lookup(g.tables[k], pt.slew, pt.load), top[0], DELAY_REL, DELAY_ABS))
+    return rows
+
+
+def limit_rows(job: Job, m: Measured, header_max_transition: float) -> list[Row]:
+    """max_capacitance and max_transition of the cell."""
+    lib, cell = job.lib, job.cell
+    cn = corner_name(lib)
+    rows = []
+    mt = cell.max_transition if cell.max_transition is not None else lib.default_max_transition
+    if mt is None:
+        rows.append(Row("max_transition", cn, cell.name, f"pin {cell.output}", math.nan, header_max_transition,
+                        0, 0, why="neither the pin nor the library states one"))
+    else:
+        rows.append(Row("max_transition", cn, cell.name, f"pin {cell.output} against the kit header's "
+                        "default_max_transition", mt, header_max_transition, SAME, 1e-15))
+    if cell.max_capacitance is None:
+        rows.append(Row("max_capacitance", cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
+                        why="not written"))
+    elif not m.maxcap:
+        rows.append(Row("max_capacitance", cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
+                        why="no direct run at the value"))
+    elif mt is not None:
+        worst = max(m.maxcap, key=lambda e: e.transition)
+        top = max(max(g.tables[k].loads) for g in cell.timing for k in ("rise_transition", "fall_transition"))
+        edge = cell.max_capacitance >= top * (1 - 1e-6)
+        rows.append(Row("max_capacitance", cn, cell.name,
+                        f"{cell.max_capacitance * 1e12:.6g} pF{' (the grid edge)' if edge else ''}, input slews "
+                        f"{', '.join(f'{s * 1e9:.4g}' for s in sorted({e.point.slew for e in m.maxcap}))} ns "
+                        f"(worst: {worst.inst.label}, slew {worst.point.slew * 1e9:.4g} ns)",
+                        mt, worst.transition, DELAY_REL, DELAY_ABS, grid_edge=edge))
+    return rows
+
+
+def header_max_transition(kit_liberty: Path) -> float:
+    """default_max_transition in the kit Liberty's header, in seconds (read here, apart from
+    crell.liberty.header)."""
+    head = []
+    try:
+        with open(kit_liberty) as f:
+            for line in f:
+                if re.match(r"\s*cell\s*\(", line):
+                    break
+                head.append(line)
+    except OSError as e:
+        raise CheckError(f"{kit_liberty}: cannot read the kit's Liberty: {e.strerror}") from None
+    text = "".join(head)
+    mt = re.search(r"^\s*default_max_transition\s*:\s*([0-9.eE+-]+)\s*;", text, re.M)
+    tu = re.search(r'^\s*time_unit\s*:\s*"?\s*([0-9.]+)\s*([munpf]?)s"?\s*;', text, re.M)
+    if not mt or not tu:
+        raise CheckError(f"{kit_liberty}: no default_max_transition or time_unit in the header")
+    return float(mt.group(1)) * float(tu.group(1)) * {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1}[tu.group(2)]
+
+
+def verdict(jobs: list[Job], measured: list[Measured], header_mt: float) -> list[Row]:
+    """Every cell's rows, from its decks' measurements merged."""
+    cells: dict[tuple, tuple[Job, Measured]] = {}
+    for j, m in zip(jobs, measured):
+        key = (j.lib.path, j.cell.name)
+        if key not in cells:
+            cells[key] = (j, Measured({}, [], [], m.deck))
+        _, got = cells[key]
+        got.leakage.update(m.leakage)
+        got.edges.extend(m.edges)
+        got.maxcap.extend(m.maxcap)
+    rows = []
+    for j, m in cells.values():
+        rows += leakage_rows(j, m) + timing_rows(j, m) + limit_rows(j, m, header_mt)
+    return rows
+
+
+ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition")
+
+
+def figures(rows: list[Row]) -> list[str]:
+    """Per entry type and corner: how many, worst and median relative error, worst error
+    over its limit (headline gates; misses with no value counted apart)."""
+    out = []
+    for corner in sorted({r.corner for r in rows}):
+        for entry in ENTRIES:
+            rs = [r for r in rows if r.corner == corner and r.entry == entry and r.gate == "headline"]
+            if not rs:
+                continue
+            vals = [r for r in rs if not r.why]
+            misses = sum(not r.ok for r in rs)
+            if not vals:
+                out.append(f"{entry} {corner}: {len(rs)} entries, none with a value ({misses} missed)")
+                continue
+            rel = np.array([r.relative for r in vals])
+            w = max(vals, key=lambda r: r.error / r.limit)
+            out.append(f"{entry} {corner}: {len(vals)} values, worst {rel.max():.3%}, median {np.median(rel):.3%}, "
+                       f"worst/limit {w.error / w.limit:.2f} ({w.cell} {w.where.split(' (largest')[0]}); "
+                       f"{misses} missed")
+    tight = [r for r in rows if r.gate == "tight" and not r.why]
+    if tight:
+        w = max(tight, key=lambda r: r.error / r.limit)
+        out.append(f"leakage tight gate: {len(tight)} values, worst/limit {w.error / w.limit:.2f} ({w.cell} {w.where}); "
+                   f"{sum(not r.ok for r in tight)} missed")
+    return out
+
+
+def check(libs: list[Path], netlists: list[Path], kit, points: int | list[tuple[float, float]] = POINTS,
+          temp: float | None = None, workers: int = 1, accuracy: str = "check") -> list[Row]:
+    """Every entry of `libs` against direct runs of `netlists` with the kit's FULL model library."""
+    hmt = header_max_transition(kit.cell_liberty)
+    jobs = plan(libs, netlists, lambda process: f".lib {kit.full_lib} {process}", points, temp, accuracy)
+    return verdict(jobs, measure_all(jobs, workers), hmt)

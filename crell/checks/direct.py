@@ -1,0 +1,389 @@
+"""The check's own direct runs: one ngspice deck per cell and corner, and its reader.
+
+Planned from the Liberty alone (crell.checks.logic, crell.checks.liberty) and the cell's
+`.subckt` line: nothing is taken from Crell's benches.  The deck (templates/cell.sp)
+loads the FULL kit model library once, then
+- per input state an `.op` of a leakage instance with supplies and inputs of its own; the
+  state's leakage is the power every one of those sources delivers, sum of -V x I;
+- per (input slew, load) point one transient of every timing instance: one per pin, side
+  state the function sensitises, pin edge and history.  The history is the settled start
+  (the transient's operating point) or an entry: the instance starts in the state one
+  input away and that input's edge (the point's slew) enters the start state at T1; the
+  measured edge follows at t0, once every output has settled.  The output waveforms are
+  written out (`wrdata`) and read here: the output's measured direction decides the table
+  (rise or fall), the delay and slew are read between Liberty's thresholds.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import signal
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from ..cachekey import models_key, ngspice_key
+from ..errors import Interrupted
+from ..kit import atomic_write, cache_dir
+from .liberty import CellView, CheckError, LibView
+from .logic import sensitised, state_text, states
+
+TEMPLATES = Path(__file__).parent / "templates"
+# integration of the timing transients: gear with the truncation-error control made to act on
+# fF nodes (chgtol 1e-17 C; ngspice's default 1e-14 C lets it pass over them) and no step cap
+# of its own (1 us: never binds).  tests/test_check.py holds it against "reference", a fixed
+# step of 0.1973 ps (or a 2000th of the ramp, if larger) at reltol 1e-5.
+ACCURACY = {
+    "check": ("reltol=1e-4 gmin=1e-15 method=gear chgtol=1e-17 trtol=1", lambda ramp, load: 1e-6),
+    "reference": ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp, load: max(0.1973e-12, ramp / 2000)),
+}
+LEAK_OPTIONS = "gmin=1e-18 reltol=1e-5"    # the .op: a junction shunt well below femtoamp states
+T1 = 0.1e-9                     # an entry's edge starts
+SETTLED = 0.02                  # an output within 2 % of the supply of its rail has settled
+
+
+def wait(ramp: float, load: float) -> float:
+    """Time after an edge for every output to settle: 1 ns + 4 ramps + 100 ns per pF."""
+    return 1e-9 + 4 * ramp + 100e-9 / 1e-12 * load
+
+
+@dataclass(frozen=True)
+class Inst:
+    """One timing instance: `pin`'s edge (rising if `up`) in `side`, after `entry` ('' for
+    the settled start, else the input whose edge enters the start state)."""
+    pin: str
+    side: tuple[tuple[str, bool], ...]
+    up: bool
+    entry: str
+    sense: str      # the function's prediction (the measurement decides)
+
+    @property
+    def label(self) -> str:
+        side = " ".join(f"{p}={int(v)}" for p, v in self.side) or "no side input"
+        return (f"{self.pin} {'rise' if self.up else 'fall'} ({side}), "
+                f"{'settled start' if not self.entry else 'entered by ' + self.entry}")
+
+
+def instances(cell: CellView) -> list[Inst]:
+    """Every timing instance of `cell`: every sensitised (pin, side state), both pin edges,
+    the settled start and an entry by every input (the pin itself included)."""
+    try:
+        arcs = sensitised(cell.function, cell.inputs)
+    except ValueError as e:
+        raise CheckError(f"cell {cell.name}: {e}") from None
+    if not arcs:
+        raise CheckError(f"cell {cell.name}: function '{cell.function}' depends on no input")
+    return [Inst(a.pin, a.side, up, e, a.sense) for a in arcs for up in (True, False) for e in ("", *cell.inputs)]
+
+
+def subckt_ports(netlists: list[Path], name: str) -> tuple[Path, list[str]]:
+    """(file, ports) of `.subckt name` in the netlists; ports stop at the first `x=y`."""
+    for path in netlists:
+        ports = _subckts(Path(path)).get(name)
+        if ports is not None:
+            return Path(path), ports
+    raise CheckError(f"cell {name}: no .subckt {name} in {', '.join(map(str, netlists)) or 'no netlist given'}")
+
+
+_SUBCKTS: dict[tuple, dict[str, list[str]]] = {}
+
+
+def _subckts(path: Path) -> dict[str, list[str]]:
+    """{name: ports} of every .subckt in the file (read once per version of it)."""
+    try:
+        st = path.stat()
+        key = (str(path), st.st_size, st.st_mtime_ns)
+        if key not in _SUBCKTS:
+            text = path.read_text()
+            got = {}
+            for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+                w = line.split()
+                if len(w) >= 2 and w[0].lower() == ".subckt":
+                    got.setdefault(w[1], [p for p in w[2:] if "=" not in p])
+            _SUBCKTS[key] = got
+        return _SUBCKTS[key]
+    except (OSError, UnicodeDecodeError) as e:
+        raise CheckError(f"{path}: cannot read netlist: {getattr(e, 'strerror', None) or e}") from None
+
+
+@dataclass(frozen=True)
+class Point:
+    slew: float     # s, the table's input_net_transition
+    load: float     # F
+
+    def ramp(self, lib: LibView, up: bool) -> float:
+        """The full-swing linear ramp whose slew-threshold time is slew x derate."""
+        th = lib.th
+        lo, hi = ((th["slew_lower_threshold_pct_rise"], th["slew_upper_threshold_pct_rise"]) if up
+                  else (th["slew_lower_threshold_pct_fall"], th["slew_upper_threshold_pct_fall"]))
+        return self.slew * th["slew_derate_from_library"] / ((hi - lo) / 100)
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: str, points: list[Point],
+         accuracy: str = "check", pins: tuple[str, ...] | None = None,
+         leakage: bool = True) -> tuple[str, list[Inst], list[str]]:
+    """(deck text, timing instances, leakage states) of one cell at the library's corner: the
+    timing instances of `pins` (default every pin), the leakage states if `leakage`."""
+    vdd = lib.vdd
+    known = set(cell.inputs) | {cell.output} | set(cell.pg)
+    extra = [p for p in ports if p not in known]
+    missing = sorted(known - set(ports))
+    if extra or missing:
+        raise CheckError(f"cell {cell.name}: .subckt ports {' '.join(ports)} do not match the Liberty's pins"
+                         f"{' (not in the Liberty: ' + ' '.join(extra) + ')' if extra else ''}"
+                         f"{' (not in the netlist: ' + ' '.join(missing) + ')' if missing else ''}")
+    for p, v in cell.pg_voltage.items():
+        if v not in (0.0, vdd):
+            raise CheckError(f"cell {cell.name}: pg_pin {p} at {v} V, neither 0 nor the corner's {vdd} V")
+    # leakage instance: every port its own source
+    leak = [f"XL {' '.join('l_' + p for p in ports)} {cell.name}"]
+    leak += [f"VL_{p} l_{p} 0 {_fmt(v)}" for p, v in cell.pg_voltage.items()]
+    leak += [f"VL_{p} l_{p} 0 0" for p in cell.inputs]
+    leak_states = [state_text(cell.inputs, s) for s in states(cell.inputs)] if leakage else []
+    currents = " ".join(f"i(VL_{p})" for p in [*cell.pg, *cell.inputs])
+    blocks = [Template((TEMPLATES / "leak_state.sp").read_text()).substitute(
+        state=st, alters="\n".join(f"alter VL_{p} dc={_fmt(vdd * int(b))}" for p, b in zip(cell.inputs, st)),
+        currents=currents) for st in leak_states]
+    # timing instances
+    insts = [t for t in instances(cell) if pins is None or t.pin in pins]
+    timing = []
+    for i, t in enumerate(insts):
+        node = {p: f"t{i}_{p}" for p in (*cell.inputs, cell.output)}
+        node.update({p: "tvpos" if v == vdd else "tvneg" for p, v in cell.pg_voltage.items()})
+        timing.append(f"XT{i} {' '.join(node[p] for p in ports)} {cell.name}")
+        side = dict(t.side)
+        for p in cell.inputs:
+            if p == t.pin or p == t.entry:
+                timing.append(f"VT{i}_{p} {node[p]} 0 PWL(0 0 1 0)")     # altered per point
+            else:
+                timing.append(f"VT{i}_{p} {node[p]} 0 {_fmt(vdd * side[p])}")
+        timing.append(f"CT{i} {node[cell.output]} 0 1f")
+    options, tmax = ACCURACY[accuracy]
+    outs = " ".join(f"v(t{i}_{cell.output})" for i in range(len(insts)))
+    blocks.append(f"option {options}")
+    for k, pt in enumerate(points):
+        alters, t0, tstop = _point_alters(lib, cell, insts, pt)
+        ramp = min(pt.ramp(lib, True), pt.ramp(lib, False))
+        blocks.append(Template((TEMPLATES / "point.sp").read_text()).substitute(
+            k=k, slew=_fmt(pt.slew), load=_fmt(pt.load), t0=_fmt(t0), tstop=_fmt(tstop), alters="\n".join(alters),
+            tstep=_fmt(ramp / 50), tmax=_fmt(tmax(ramp, pt.load)), data=f"point{k}.txt", vectors=outs))
+    text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
+        cell=cell.name, temp=_fmt(lib.temp), vdd=_fmt(vdd), process=lib.process, models=models,
+        options=LEAK_OPTIONS, netlist=Path(netlist).resolve(), leak="\n".join(leak), ninst=len(insts),
+        timing="\n".join(timing), blocks="\n".join(blocks))
+    return text, insts, leak_states
+
+
+def timeline(lib: LibView, pt: Point) -> tuple[float, float, float]:
+    """(longest ramp, t0, tstop) at a point: an entry edge at T1, every measured edge at t0."""
+    ramp = max(pt.ramp(lib, True), pt.ramp(lib, False))
+    t0 = T1 + ramp + wait(ramp, pt.load)
+    # off-round stop: a round one let ngspice end on a ~1e-24 s sliver
+    return ramp, t0, t0 + ramp + wait(ramp, pt.load) + 0.0137e-9
+
+
+def _point_alters(lib: LibView, cell: CellView, insts: list[Inst], pt: Point) -> tuple[list[str], float, float]:
+    vdd = lib.vdd
+    _, t0, tstop = timeline(lib, pt)
+    out = []
+    for i, t in enumerate(insts):
+        start = {**dict(t.side), t.pin: not t.up}
+        for p in cell.inputs:
+            if p != t.pin and p != t.entry:
+                continue
+            # (time, level) corners of a linear PWL; every measured edge starts at the same t0
+            # text, so no two sources put breakpoints a rounding apart
+            r_meas = pt.ramp(lib, t.up)
+            v_start, v_end = vdd * (not t.up), vdd * t.up
+            if p == t.pin and p == t.entry:       # entered from the end state at T1, measured at t0
+                back = pt.ramp(lib, not t.up)
+                pwl = [(0, v_end), (T1, v_end), (T1 + back, v_start), (t0, v_start), (t0 + r_meas, v_end)]
+            elif p == t.pin:                      # settled at the start level, measured edge at t0
+                pwl = [(0, v_start), (t0, v_start), (t0 + r_meas, v_end)]
+            else:                                 # the entry input: from its other level into the start state
+                to = start[p]
+                r = pt.ramp(lib, to)
+                pwl = [(0, vdd * (not to)), (T1, vdd * (not to)), (T1 + r, vdd * to)]
+            out.append(f"alter @VT{i}_{p}[pwl] = [ {' '.join(f'{_fmt(a)} {_fmt(b)}' for a, b in pwl)} ]")
+        out.append(f"alter CT{i} {_fmt(pt.load)}")
+    return out, t0, tstop
+
+
+# ---- running ---------------------------------------------------------------------------
+FAILURES = ("error", "timestep too small", "singular matrix", "aborted", "transient op started",
+            "gmin stepping failed", "source stepping failed", "could not be simulated", "no such vector",
+            "cannot open", "unknown subckt", "could not find")
+
+
+def run(text: str, label: str) -> tuple[str, dict[str, str], Path]:
+    """Run a deck in a run folder of its own: (stdout and stderr, {data file: text}, kept
+    deck path).  Cached by the deck, every model file it loads and ngspice's bytes (the
+    reader runs on the kept output every time, so a change to it needs no new run); a failed
+    run is kept under check-failed/ and raises naming it."""
+    key = hashlib.sha256(f"{text}\0{models_key(text, label)}\0{ngspice_key()}".encode()).hexdigest()[:24]
+    root = cache_dir() / "check"
+    done = root / key / "run.json"
+    if done.exists():
+        got = json.loads(done.read_text())
+        return got["out"], got["data"], root / key / "deck.sp"
+    work = root / f".{key}.{os.getpid()}"
+    try:
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        (work / "deck.sp").write_text(text)
+        try:
+            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, text=True, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, start_new_session=True,
+                               env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except OSError as e:
+            raise CheckError(f"{label}: cannot run ngspice: {e.strerror}") from None
+        if p.returncode in (-signal.SIGINT, -signal.SIGTERM, -signal.SIGKILL, -signal.SIGHUP):
+            raise Interrupted(f"ngspice stopped by signal {-p.returncode} ({label})")
+        data = {f.name: f.read_text() for f in sorted(work.glob("point*.txt"))}
+        low = p.stdout.lower()
+        bad = next((w for w in FAILURES if w in low), None)
+        if p.returncode != 0 or bad:
+            keep = cache_dir() / "check-failed" / key
+            shutil.rmtree(keep, ignore_errors=True)
+            keep.parent.mkdir(parents=True, exist_ok=True)
+            (work / "stdout.txt").write_text(p.stdout)
+            os.replace(work, keep)
+            line = next((ln for ln in p.stdout.splitlines() if bad and bad in ln.lower()), f"exit {p.returncode}")
+            raise CheckError(f"{label}: ngspice failed ({line.strip()}); deck {keep / 'deck.sp'}")
+        atomic_write(work / "run.json", json.dumps({"out": p.stdout, "data": data}))
+        for f in work.glob("point*.txt"):
+            f.unlink()
+        if (root / key).exists():
+            shutil.rmtree(work, ignore_errors=True)
+        else:
+            os.replace(work, root / key)
+        return p.stdout, data, root / key / "deck.sp"
+    except BaseException:
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+
+
+# ---- reading ---------------------------------------------------------------------------
+_VALUE = re.compile(r"^\s*(i\([\w.]+\))\s*=\s*([-+0-9.eE]+)\s*$", re.I)
+
+
+def blocks(out: str, tag: str) -> dict[str, list[str]]:
+    """The lines between `@tag NAME ...` and `@end`, by NAME."""
+    got, cur = {}, None
+    for line in out.splitlines():
+        if line.startswith(f"@{tag} "):
+            cur = line.split()[1]
+            got[cur] = []
+        elif line.startswith("@end"):
+            cur = None
+        elif cur is not None:
+            got[cur].append(line)
+    return got
+
+
+def read_leakage(out: str, cell: CellView, vdd: float, leak_states: list[str], where: str) -> dict[str, float]:
+    """{state: W}: VDD x the current the leakage instance's 0 V sources absorb (its ground-side
+    pg pins and its inputs at 0).  Every source is at 0 or VDD and their currents sum to
+    zero, so this is the power the VDD sources deliver; read on the 0 V side because a VDD
+    source's branch current carries ngspice's roundoff (a p-body current of 0 prints as
+    +-4e-17 A), a 0 V source's does not."""
+    got = blocks(out, "leak")
+    res = {}
+    for st in leak_states:
+        if st not in got:
+            raise CheckError(f"{where}: state {st}: no output (the run stopped before it)")
+        vals = {}
+        for line in got[st]:
+            m = _VALUE.match(line)
+            if m:
+                vals[m.group(1).lower()] = float(m.group(2))
+        volts = {**cell.pg_voltage, **{q: vdd * int(b) for q, b in zip(cell.inputs, st)}}
+        for p in volts:
+            if f"i(vl_{p.lower()})" not in vals:
+                raise CheckError(f"{where}: state {st}: no current of source VL_{p}")
+        res[st] = vdd * sum(vals[f"i(vl_{p.lower()})"] for p, v in volts.items() if v == 0)
+    return res
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One timing instance's measured edge at one point."""
+    inst: Inst
+    point: Point
+    out_up: bool        # the output's measured direction
+    delay: float        # s, input threshold to output threshold
+    transition: float   # s, a table value: slew-threshold time / derate
+
+
+def _crossing(t: np.ndarray, v: np.ndarray, level: float, up: bool, after: float) -> float | None:
+    """First time after `after` at which v passes `level` going up (or down); linear between steps."""
+    i0 = int(np.searchsorted(t, after, side="left"))
+    seg_v, seg_t = v[max(i0 - 1, 0):], t[max(i0 - 1, 0):]
+    a, b = seg_v[:-1], seg_v[1:]
+    hit = np.nonzero((a < level) & (b >= level))[0] if up else np.nonzero((a > level) & (b <= level))[0]
+    for j in hit:
+        tc = seg_t[j] + (level - a[j]) * (seg_t[j + 1] - seg_t[j]) / (b[j] - a[j])
+        if tc >= after:
+            return float(tc)
+    return None
+
+
+def read_point(text: str, lib: LibView, cell: CellView, insts: list[Inst], k: int, pt: Point,
+               where: str) -> list[Edge]:
+    """Every instance's edge at point k from its `wrdata` file (a time column, then one
+    output per instance); a missing, cut-off or unsettled waveform raises naming the instance."""
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise CheckError(f"{where}: point {k}: no waveform written")
+    head = lines[0].split()
+    want = ["time", *(f"v(t{i}_{cell.output})".lower() for i in range(len(insts)))]
+    if [h.lower() for h in head] != want:
+        raise CheckError(f"{where}: point {k}: waveform columns {' '.join(head[:4])} ... are not time and the "
+                         f"{len(insts)} outputs")
+    try:
+        arr = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError:
+        raise CheckError(f"{where}: point {k}: an unreadable waveform line") from None
+    if arr.ndim != 2 or arr.shape[1] != len(want):
+        raise CheckError(f"{where}: point {k}: waveform rows of the wrong width")
+    t = arr[:, 0]
+    vdd = lib.vdd
+    _, t0, tstop = timeline(lib, pt)
+    if t[-1] < tstop * (1 - 1e-6):
+        raise CheckError(f"{where}: point {k}: the transient ended at {t[-1]:.4g} s, before {tstop:.4g} s")
+    th = lib.th
+    out = []
+    for i, inst in enumerate(insts):
+        v = arr[:, i + 1]
+        name = f"{where}: point {k} (slew {pt.slew * 1e9:.4g} ns, load {pt.load * 1e12:.4g} pF): {inst.label}"
+        v0, v_end = float(np.interp(t0, t, v)), float(v[-1])
+        near = lambda x, rail: abs(x - rail) <= SETTLED * vdd
+        if not (near(v0, 0) or near(v0, vdd)):
+            raise CheckError(f"{name}: output at {v0:.4g} V when the measured edge starts, not settled at a rail")
+        up = v0 < vdd / 2
+        if not near(v_end, vdd if up else 0):
+            raise CheckError(f"{name}: output at {v_end:.4g} V at the end, not at the other rail ({v0:.4g} V at t0)")
+        r = pt.ramp(lib, inst.up)
+        pin_th = th["input_threshold_pct_rise" if inst.up else "input_threshold_pct_fall"] / 100
+        t_in = t0 + r * (pin_th if inst.up else 1 - pin_th)
+        o_th = th["output_threshold_pct_rise" if up else "output_threshold_pct_fall"] / 100
+        t_out = _crossing(t, v, o_th * vdd, up, t0)
+        lo = th["slew_lower_threshold_pct_rise" if up else "slew_lower_threshold_pct_fall"] / 100 * vdd
+        hi = th["slew_upper_threshold_pct_rise" if up else "slew_upper_threshold_pct_fall"] / 100 * vdd
+        first, second = (lo, hi) if up else (hi, lo)
+        t_a = _crossing(t, v, first, up, t0)
+        t_b = _crossing(t, v, second, up, t_a) if t_a is not None else None
+        if t_out is None or t_a is None or t_b is None:
+            raise CheckError(f"{name}: the output crosses no threshold after t0")
+        out.append(Edge(inst, pt, up, t_out - t_in, (t_b - t_a) / th["slew_derate_from_library"]))
+    return out

@@ -1,0 +1,6 @@
+echo @leak ${state}
+${alters}
+destroy all
+op
+print ${currents}
+echo @end

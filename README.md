@@ -62,10 +62,12 @@ Other commands: `crell orders NETLIST... --out DIR` (below); `crell char NETLIST
 findings.md, findings_full.md and plots from its findings.json (from a committed cut, only
 findings.md), and `python -m crell.reports.findings DIR --commit reports` writes the
 committed cut (below); `python -m crell.netlist.cases tests/cases`
-rewrites the project's own cells; `python -m crell.bench [--family] -j N` is the benchmark.
-`crell char`, `crell orders`, `crell reorder`, `python -m crell.bench`, `python -m
-crell.checks.max_capacitance_step`, `python -m crell.reports.histories` and `python -m
-crell.benches.switchover` take `--kit NAME`.
+rewrites the project's own cells; `python -m crell.bench [--family] -j N` is the benchmark;
+`crell check LIB... --netlist NETLIST...` checks any Liberty against its own direct runs of
+the netlists (under "Checks"), and `python -m crell.checks.sweep` reviews its
+`max_capacitance` over every input slew.  `crell char`, `crell orders`, `crell reorder`,
+`crell check`, `python -m crell.bench`, `python -m crell.checks.sweep`, `python -m
+crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NAME`.
 
 ## Running Crell: paths, progress, interruptions, bad input
 
@@ -90,8 +92,8 @@ crell.benches.switchover` take `--kit NAME`.
   gave the family 8 hours).  It runs high while the costliest cells go first: in the run
   F0 the characterisation took 29:02, and the estimate of its whole length was
   44:08 at 5 % of the decks, 35:53 at 40 % and 29:35 at 75 %.  Then one line per step with its time and the time since
-  the start: the Liberty and OpenSTA's `report_dcalc` per corner, the leakage check and the
-  delay check per corner, the explanation, the findings.  CI holds a run's progress lines to
+  the start: the Liberty and OpenSTA's `report_dcalc` per corner, `crell check` per corner,
+  the explanation, the findings.  CI holds a run's progress lines to
   rising counts and fixed totals, and every step line present (the README's command on the
   sample, `crell reorder` and `crell char` with relative paths).
 - **Interrupted** (Ctrl-C, or SIGTERM to Crell): the main process stops its workers at once
@@ -133,9 +135,10 @@ user's cells (each netlist is the reference order), and for each:
    two stated points, `report_dcalc` through `crell/sta/dcalc.tcl`: the grid's middle
    (input slew 0.1225 ns, load 0.00866 pF: the geometric middle of both indexes, off the
    grid, so OpenSTA interpolates) and its largest load (0.1225 ns, 0.15 pF);
-4. ranks the orders (`crell/orders/rank.py`) and checks the numbers the ranking rests on
-   against direct runs: every state's leakage against a direct `.op` with the full kit
-   library, every arc at both points against a direct transient (5 % or 2 ps);
+4. ranks the orders (`crell/orders/rank.py`) and runs `crell check` on every order's Liberty
+   (below, "Checks"): every state's leakage, every arc's delay and slew at both points over
+   every side state and history, `max_capacitance` and `max_transition`, against the check's
+   own direct runs with the full kit library;
 5. explains it: every device's steady state in every state of every order, the block
    bindings, the paper's rules and the kit's own scored against every order, and the
    switch-over count n measured on the kit (below: "Why an order leaks less");
@@ -508,8 +511,8 @@ comparison with and without them, 25f915a, 2026-12-16).
 | Liberty header, writing, reading | `crell/liberty/{header,write,read}.py` |
 | OpenSTA drivers (Tcl) | `crell/sta/*.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
-| checks (what each shares with the benches: "Checks" below) | `crell/checks/{leakage,timing,reorder}.py`, `crell/reports/kit_compare.py` |
-| the max_capacitance check's step against the delay check's (`python -m crell.checks.max_capacitance_step`) | `crell/checks/max_capacitance_step.py` |
+| `crell check`: its own Liberty reader, Boolean parser, decks and waveform reader; gates, interpolation, figures; the `max_capacitance` sweep | `crell/checks/{liberty,logic,direct,check,sweep}.py`, `crell/checks/templates/*.sp` |
+| the reorder findings' checks; the kit's tables against the bench | `crell/checks/reorder.py`, `crell/reports/kit_compare.py` |
 
 Decks run on a process pool (`-j N`), every corner's at once, one run folder and one ngspice
 thread each; workers build their own decks and send back values only, and a few decks are
@@ -588,7 +591,7 @@ reader calls, a template, a model file two levels down, the ngspice executable).
   family benchmark's table below), missed more: a 3 x 3 screen AOI221 E's `rise_transition`
   by 2.7 % (slew index 8 of 10, where no screen point was), every other input slew (13
   points) 0.53 %.  CI holds the screen to 0.5 % on the family sample
-  (`tests/test_family.py`, run T: 0.008 % over 7 screened groups; the smallest side state written instead is 65.7 % off), and the delay check runs every side state
+  (`tests/test_family.py`, run T: 0.008 % over 7 screened groups; the smallest side state written instead is 65.7 % off), and `crell check` runs every side state
   directly.
 - **Entry histories** (`crell/benches/history.py`): a settled start is not the only start a
   cell sees.  A node inside a stack that every device leaves off keeps, for about a
@@ -632,13 +635,18 @@ reader calls, a template, a model file two levels down, the ngspice executable).
   deck switches that fallback off (`optran 1 1 1 0 10u 0`: a zero step deselects it), and the
   fallback's messages (`Transient op started`, `gmin stepping failed`, ...) and a failed op
   (`could not be simulated`) are errors naming the cell and state.  Tested by forcing both.
-- Each state is read on both sides: power delivered by VPWR and VPB, and current absorbed by
-  VGND and VNB times VDD; they must agree within 1e-3 relative or **5e-16 A** x VDD, whichever
-  is larger.  The floor is ngspice's own roundoff: on the spine the two sides differ by up to
-  1.7e-16 A whatever `reltol`, `abstol`, `gmin` or `pivtol` (a NAND2's p-body current, which
-  is 0, prints as +4.163336342344e-17 A = 0.75 x 2^-54 in two states; measured on the spine's
-  leakage decks at 0553780, 2026-12-16).  The statement of work asks for a floor in the
-  1e-18 A range: a row of `UNMET.md`.
+- Each state is read on both sides: current absorbed by VGND and VNB times VDD (the value
+  written), and power delivered by VPWR and VPB; they must agree within 1e-3 relative or
+  **5e-16 A** x VDD, whichever is larger.  The floor is ngspice's own roundoff in the VDD
+  sources' branch currents: on the spine the two sides differ by up to 1.7e-16 A whatever
+  `reltol`, `abstol`, `gmin` or `pivtol` (a NAND2's p-body current, which is 0, prints as
+  +4.163336342344e-17 A = 0.75 x 2^-54 in two states; measured on the spine's leakage decks
+  at 0553780, 2026-12-16).  The 0 V sources carry no such roundoff, so the ground side is
+  written: with the supply side written, `crell check`'s tight gate (0.5 % or 1e-17 A) found
+  32 of 282 femtowatt states of the spine and family sample at 25 C off by 0.55-2.6 % (an hvt
+  OAI311's state 11100: 9.30 fW written, 9.06 fW direct; the samples as committed at 1c6c500,
+  checked at this change, 2026-12-18).  The statement of work asks for a two-sides floor in
+  the 1e-18 A range: a row of `UNMET.md`.
 
 ## The benchmark
 
@@ -695,41 +703,108 @@ every deck submitted at once it spent more CPU in `wait` than a worker in ngspic
 
 ## Checks (each fails CI on a miss)
 
-What each check runs, and what it shares with the code it checks.  The statement of work
-asks for checks that share no deck, template, reader or arc logic with the benches; the
-leakage check still uses the leakage bench's reader, and the delay, slew and
-`max_capacitance` checks the timing bench's deck builder, template, reader and arcs (a row of
-`UNMET.md`).  So a fault in a shared piece (a threshold, an edge, a sense) would pass both;
-what these checks do catch is a fault in table assembly, screening, model trimming, Liberty
-writing and NLDM lookup.  The figures below are run T's unless named.
+What each check runs, and what it shares with the code it checks.  The figures below are
+run S's (below) unless named.
 
-- leakage: every `leakage_power` against a direct `.op` of that state with the FULL kit
-  library, from the check's own deck template (one deck per cell and corner loads it once,
-  each state its own `.op`), read by the leakage bench's reader: 5 % or 1 pA, whichever is
-  larger (spine, 28 states per corner: worst 4.2e-6 relative at 25 C, 4.7e-6 at 125 C; OpenSTA's `report_power` equals the Liberty within 1.1e-7).  At 25 C most states leak under 1.8 pW, where a value written x 2 would
-  pass (a row of `UNMET.md`).  OpenSTA `report_power -instances` with `set_case_analysis` on
-  every input equals the Liberty per state; a planted swap of two `when` strings (125 C,
-  where the two states differ past the bound) is caught on exactly that cell and those
-  states.
-- delay and slew: OpenSTA `report_dcalc` at 7 off-grid points per timing group against direct
-  transient runs (the timing bench's decks with the FULL library and a 0.49-1.9 ps fixed
-  step, one deck per cell; a screened group against every side state): 5 % or 2 ps, on every
-  arc kind (unate with one side state, unate with several where the direct value is the
-  largest over them, non-unate per sense).  An edge with entry histories also runs after
-  every entry (no screen), in a second deck per cell, and the direct value is the largest
-  over side states and entries; those entry runs use the bench's integration, not the fixed
-  step (a row of `UNMET.md`).  Spine, 392 values per corner: worst 3.5 % / 12.8 ps at 25 C (0.71 of the limit), 0.77 of the limit at 125 C (9.9 ps); by arc kind at 25 C 0.62 (non-unate), 0.71 (unate, one side state), 0.69 (several).  A table scaled by 1.1 is caught on that table only;
-  OAI21 A's tables written from its smallest side state are caught on that group.
-- `max_capacitance`: direct runs (FULL library) at each cell's written value, every input
-  slew of the grid, every group and side state: the worst output transition is within
-  `max_transition` (5 % or 2 ps), and reaches it where the value is below the grid's largest
-  load (spine: 0.0949-0.0977 pF for the OAI21s and XOR2, worst direct transition there 1.477-1.484 ns against 1.5 ns; 0.15 pF, at the grid's edge, for inv, buf and nand2; XOR2 x2 and x0.5 give 2.713 and 0.953 ns); XOR2's value written x2 and x0.5 is caught.  These runs judge only output
-  transitions, so their fixed step is 7.5 ps (a 200th of `max_transition`) where the delay
-  check's is 0.49-1.9 ps.  Run both ways on the family sample (28 cells at 25 and 125 C,
-  9280 transitions of 228-1497 ps: every slew, group, side state and edge), the two agree
-  within 7.0e-4 relative, and the 7.5 ps step takes 32 % of the CPU (667 s against 2077 s):
-  `python -m crell.checks.max_capacitance_step out/family -j 2` on run F0's output, d979f1e,
-  2026-12-17, 2 cores, settled starts only.
+### `crell check`: every leakage, delay, slew and limit entry against its own direct runs
+
+```sh
+crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
+```
+
+It takes Liberty files and the transistor netlists they were written from (any cell whose
+`.subckt` ports are the Liberty's pins), prints one line per entry (`ok` or `MISS`, corner,
+cell, entry, state or arc and point, the written value, its own simulated value, the error
+and the limit), `FIGURE check` lines per entry type and corner (values, worst and median
+relative error, worst error over its limit), and exits 1 on any miss.  It lives in
+`crell/checks/` and shares nothing with `crell/benches/`:
+
+- its own Liberty reader (`crell/checks/liberty.py`, on liberty-parser's parse tree: units,
+  thresholds, `slew_derate_from_library`, `voltage_map`, tables with their templates);
+- arcs, senses and sensitising side states from the written `function` alone, by its own
+  parser of Liberty's Boolean syntax (`crell/checks/logic.py`); a `when` is evaluated over
+  every state and must hold in exactly one;
+- its own decks (`crell/checks/templates/*.sp`): one per cell and corner (a cell of more than
+  64 timing instances gets one per group of pins), the FULL kit library loaded once.  Each
+  input state is an `.op` of a leakage instance with sources of its own; its leakage is VDD x
+  the current its 0 V sources absorb (by Kirchhoff what the VDD sources deliver, without their
+  branch-current roundoff).  Each check point is one transient of every timing instance: one
+  per pin, side state, pin edge and history, the history being the settled start or an entry
+  by each input (the instance starts one input away and that input's edge enters the start
+  state; the measured edges all start together once every output has settled, checked within
+  2 % of VDD).  No screen: every side state and every history runs at every point;
+- its own reader of the waveforms (`wrdata`): the output's measured direction decides the
+  table (`cell_rise` or `cell_fall`) and the sense (the group it belongs to), delays and slews
+  between the Liberty's own thresholds, slews divided by its derate; a sense the function
+  does not predict, or an edge with no group of that `related_pin` and `timing_sense`, is a
+  miss;
+- its own NLDM interpolation (bilinear in the index values, linear past the ends).
+
+Gates: `leakage_power` and `cell_leakage_power` (the mean over every state) within 5 % or
+1 pA x VDD (the statement of work's headline bound) **and** 0.5 % or 1e-17 A x VDD (tight: a
+femtowatt value doubled, or two femtowatt states swapped, fails); `cell_rise`, `cell_fall`,
+`rise_transition`, `fall_transition` at points off the grid in both axes (the geometric
+middles of the index intervals, the last intervals first: `--points 7` gives the last of both
+axes, the first of both, the two mixed corners, the middle and two edge middles) within 5 %
+or 2 ps of the largest direct value over every side state and history; `max_capacitance`: at
+that load, at the input slews where the written transition tables (interpolated to that load)
+are largest, the largest direct transition over every arc, side state and history is within
+`max_transition` (5 % or 2 ps), and reaches it where the value is below the grid's largest
+load; `max_transition` equal to the kit header's `default_max_transition`.
+
+Integration: gear, `reltol=1e-4`, `chgtol=1e-17` (ngspice's default 1e-14 C lets the
+truncation-error control pass over fF nodes), `trtol=1`, no step cap of its own.  A step cap
+of a tenth of the input ramp at the default `chgtol` was 19 % off at a slow, light point.
+Against a fixed step of 0.1973 ps (or a 2000th of the ramp, if larger) at `reltol=1e-5`:
+INV and NAND2, every history, at a fast light, a slow light and a middle point, 96 values,
+worst 0.65 of 0.5 % or 0.2 ps (`tests/test_check.py`, run S); over NAND2, OAI21 and XOR2
+at 5 points (760 values) against a 0.1973 ps step everywhere, worst 0.37 of that bound at
+about a third of the CPU of a tenth-of-the-ramp cap with `chgtol=1e-17` (a script at this
+change, 2026-12-18, 6 cores; not in CI: the reference took 3097 s of CPU).
+
+Tested without ngspice (`tests/test_check_gates.py`): every gate just past (x 1.01 of its
+limit) and just inside (x 0.99), above and below, where the relative term governs and where
+the floor does, alone and as one planted entry among many (each (pin, table, point) of a
+library in turn: exactly it fails); the statement of work's examples (300 ps x 1.051 and x
+0.949, 20 ps +-2.01 ps); the largest over side states, `max_capacitance`'s worst transition
+and worst slews, `cell_leakage_power` as the mean, and the figures' worst and median, each
+with unequal inputs in both orders; the interpolation off the grid in both axes and in the
+last interval on a 3 x 3 table whose values all differ, and past the ends; the parser's
+truth tables and precedence; garbled input failing with a message naming it: a cut-off,
+unsettled, flat, mis-columned, unreadable or empty waveform, a missing state or current, a
+garbled, cut or unit-less Liberty, a short row, a missing table, a missing `.subckt`, ports
+that do not match, ngspice absent or printing an error.
+
+With ngspice (`tests/test_check.py`, `tests/test_family.py`, `tests/test_derate.py`,
+`tests/test_histories.py`), on libraries written in the same CI run:
+
+- the spine at 25 and 125 C, 7 points: every entry within its bound (FIGURE lines per entry
+  and corner); OAI21's A against 12 edges per table and point (3 side states x 4 histories),
+  XOR2's two groups per pin against their own side states;
+- the family sample (14 orders, 25 C), 3 points per cell: every entry within its bound,
+  OAI311's D and AOI221's E against all 7 and 9 side states x 6 histories;
+- planted in copies of a written library, each caught on exactly its entry: NAND2's
+  `cell_rise` x 1.1 and x 0.9; `cell_rise` and `cell_fall` swapped on A; A written
+  `positive_unate`; B's group removed; XOR2's `max_capacitance` x 2 and x 0.5 (worst
+  transition there 2.712 and 0.953 ns against 1.5 ns); OAI21's two femtowatt states swapped
+  at 25 C (12 and 162 fW: the headline gate passes them, the tight gate fails exactly
+  those two); OAI21's least and most leaky states swapped at 125 C (both gates); OAI21's A
+  written from its smallest side state; XOR2 tables from a copy of Crell with
+  `tests/patches/settled_only.diff` (no entry histories);
+- the derate-0.6 library passes (the check reads the derate from the file);
+- the command: exit 0 with `ok` and `FIGURE` lines only, a planted miss exits 1 naming it, a
+  missing, folder, garbled or wrong-temperature input is one line and exit 1.
+
+`crell reorder` runs the same check on every order it writes, at the points its delay cost is
+stated at.  The leakage ranking's check (`crell/checks/reorder.py`) runs its direct leakage
+with `crell check`'s deck and reader.
+
+The whole-grid review of `max_capacitance`: `python -m crell.checks.sweep LIB... --netlist
+NETLIST... -j N` runs every input slew of the grid at the written value and prints, per cell,
+the worst transition over the grid against the worst at the slews `crell check` picks.
+
+- OpenSTA `report_power -instances` with `set_case_analysis` on every input equals the
+  Liberty per state within 1e-5 (spine at both corners, family sample).
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's
   timing bench at 3 x 3 of the kit's index points per table, against the kit's shipped
   tables: median error at most 25 % (7.6 % over 108 values, worst 62.3 %; against the kit's values x 1.5 the median is 29.0 %, / 1.5 59.8 %, both caught).  Only these two of the kit's cells are compared,

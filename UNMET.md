@@ -12,23 +12,20 @@ when missed.  No test is skipped or expected to fail; no test case fails today.
 
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
-| leakage bench: supply and ground sides agree, absolute floor | a floor in the 1e-18 A range (the statement of work's two-sides agreement) | 5e-16 A used; the two sides differ by up to 1.7e-16 A on the spine whatever `reltol`, `abstol`, `gmin` or `pivtol` (spine leakage decks, 0553780, 2026-12-16) | ngspice's branch-current roundoff: a NAND2's p-body current, which is 0, prints as 4.16e-17 A = 0.75 x 2^-54 |
+| leakage bench: supply and ground sides agree, absolute floor | a floor in the 1e-18 A range (the statement of work's two-sides agreement) | 5e-16 A used; the two sides differ by up to 1.7e-16 A on the spine whatever `reltol`, `abstol`, `gmin` or `pivtol` (spine leakage decks, 0553780, 2026-12-16) | ngspice's branch-current roundoff in the VDD sources: a NAND2's p-body current, which is 0, prints as 4.16e-17 A = 0.75 x 2^-54; the value written is the ground side, whose 0 V sources carry no such roundoff |
 | benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | 70.2 ms on 2 workers (`.ci/run` of b9b2733, 2026-12-17, `FIGURE bench:`); 99.3 ms on 6 workers (`FIGURE bench:` in the README's second command, f8ee0d9, 2026-12-17); 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17) | entry histories run 4840 edges beside the 9732 settled ones, each about two edges long (the entry's own edge, then the measured one) |
 | family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry |
 | CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 14 orders (the non-reference ones) at 25 C only, with which `.ci/run` ends in 41:16 (b9b2733, 2026-12-17, clean clone, empty HOME, `taskset -c 0,1`, nothing else running; 54:18 at 028f7be beside other work); with the 14 at both corners it took 65:41 (febe862, 2026-12-17) | entry histories doubled the timing work; the spine still runs both corners in CI and the README's first command the whole family at both |
-| delay, slew and `max_capacitance` checks: every direct run at the check's own integration step | the check's fixed 0.49-1.9 ps (delay) and 7.5 ps (`max_capacitance`) step (the check's design: a step apart from the bench's) | the runs after an entry use the bench's integration instead; at the fixed step those runs of the 14 sample orders at 25 C were stopped unfinished after 9 minutes on 6 cores, against 224 s of CPU for all their settled runs (03e2ac1's code, 2026-12-17) | the fixed step through an entry's wait for the output to settle costs more than ten times the check's CPU; the bench's integration agrees with a tight-step reference within 0.5 % (`tests/test_timing.py`) |
-| leakage check: tight enough to catch a factor of 2 in every state | a factor of 2, a swapped pair of states or min written for max caught on every leakage value (statement of work) | the gate is 5 % or 1 pA of current (the statement of work's headline bound): a value doubled passes wherever the state leaks at most 1.8 pW, 2554 of the family's 4224 state values at 25 C (the per-state leakage in the full findings.json of the README's first command, 03e2ac1, 2026-12-17), none at 125 C; only the CI sample's findings are held tighter (0.1 % or 1e-17 A, `crell/checks/reorder.py`) | a second, tight gate on every Liberty value is not built |
 
 ## Parts of the statement of work not built
 
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
-| checks that share no deck, template, reader or arc logic with what they check | every check apart from the benches (statement of work) | not built: the leakage check has its own deck template but reads with the leakage bench's reader (`parse_states`) and sources; the delay, slew and `max_capacitance` checks run the timing bench's deck builder, template, reader and arcs at their own step with the FULL library | not built yet; until then a fault in a shared piece (a threshold, an edge, a sense, a sign) passes both |
-| every gate tested just past and just inside its limit, both sides, relative and absolute floor | a case just past and just inside each gate's limit (statement of work) | not built: the leakage gate (5 % or 1 pA) and the delay and slew gate (5 % or 2 ps) have no test at their limits; their planted faults (a table x 1.1, a `when` swap) lie far past | not built yet |
+| every gate tested just past and just inside its limit, both sides, relative and absolute floor | a case just past and just inside each gate's limit (statement of work) | partly built: `crell check`'s gates (leakage headline and tight, delay and slew, `max_capacitance`, `max_transition`) have them (`tests/test_check_gates.py`); not built for the kit-table median (25 %), OpenSTA's `report_power` against the Liberty (1e-5), the bench's and the check's integration against their fixed-step references (0.5 % or 0.2 ps) and the XOR2 direct entry deck (5 % or 2 ps) | not built yet |
 | independent checks of the other Liberty entries | pin `capacitance`, `rise_capacitance`, `fall_capacitance` within 5 %; `timing_sense`, `related_pin` from the measured output direction; `function` by truth table; `when` covering every state once (statement of work) | not built: a pin capacitance written x 2 passes today; the function is derived from the transistors and the leakage bench confirms each state's output level, but no check apart from the bench reads the written string | not built yet |
-| planted fault: rise and fall swapped on an arc | caught by value on that arc (statement of work) | not built | not built yet |
+| planted fault: rise and fall swapped on an arc | caught by value on that arc, `cell_rise`/`cell_fall` and separately the transitions (statement of work) | partly built: NAND2's A `cell_rise` and `cell_fall` swapped in a copy of the written library are caught on exactly those tables by `crell check` (`tests/test_check.py`); the transitions swapped are not planted | not built yet |
 | planted fault: a unit off by 1000 (`time_unit`, `capacitive_load_unit`, `leakage_power_unit`) | caught by value (statement of work) | not built | not built yet |
-| planted fault: a wrong `timing_sense` on one arc | caught by value on that arc (statement of work) | not built | not built yet |
+| planted fault: a wrong `timing_sense` on one arc | caught by value on that arc, of a unate pin and of one half of a non-unate pin (statement of work) | partly built: NAND2's A written `positive_unate` is caught on pin A by `crell check` (`tests/test_check.py`); one half of XOR2's non-unate pin is not planted | not built yet |
 | planted fault: one transistor's length doubled in the netlist the Liberty is written from | caught on the arcs and states that transistor shapes (statement of work) | not built | not built yet |
 | the written header compared field by field with its specification | units, thresholds, `slew_derate_from_library`, `nom_*`, `operating_conditions`, `voltage_map`, `default_max_transition`, `pg_pin` types against the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and the corner (statement of work) | not built as one test: `max_transition` against `default_max_transition` is compared (`tests/test_timing.py`), the rest is copied from the kit's header without a field-by-field test | not built yet |
 | the block proof: a Yosys-mapped adder-and-compare block, OpenSTA standby leakage for three vectors against a whole-block ngspice run | within 10 % per vector (statement of work) | not built; Yosys maps and proves a 4-bit adder onto the spine cells (`tests/test_yosys.py`), no block leakage is compared | not built yet |

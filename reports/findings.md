@@ -245,7 +245,7 @@ A node inside a stack that every device leaves off, or holds only a threshold sh
 
 Every value within its bound.
 
-What these checks share with the benches they check: the leakage check reads its direct runs with the leakage bench's reader; the delay and slew check runs the timing bench's decks and reader with the full library and its own fixed step.  A 1 pA floor lets a leakage value under 1.8 pW pass at twice its size.  Both are rows of the project's UNMET.md.
+Written before `crell check`: the leakage check read its direct runs with the leakage bench's reader, and the delay and slew check ran the timing bench's decks and reader with the full library and its own fixed step; a 1 pA floor let a leakage value under 1.8 pW pass at twice its size.
 
 ## Plots
 

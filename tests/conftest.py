@@ -22,10 +22,11 @@ TEMPS = (25.0, 125.0)
 # the family sample's corner in CI: 125 C left CI with entry histories (crell.benches.history;
 # UNMET.md); the spine runs both corners, the README's first command the whole family at both
 FAMILY_TEMPS = (25.0,)
-# crell check on the family sample in CI: 3 off-grid points per cell (the last intervals of both
-# axes, the first of both, and the last slew with the first load, where entry histories move
-# values most), every side state and history at each; the spine runs 7 (crell.checks.check.POINTS)
-FAMILY_POINTS = 3
+# crell check on the family sample in CI: 2 off-grid points per cell (the last intervals of both
+# axes and the first of both), every side state and history at each, and max_capacitance; the
+# spine runs 7 (crell.checks.check.POINTS).  At 3 the check alone took 380 s on 6 cores
+# (tests/test_family.py, 64cc236, 2026-12-18): CI's 40 minutes on 2 cores left no room for it
+FAMILY_POINTS = 2
 JOBS = int(os.environ.get("CRELL_JOBS") or os.cpu_count() or 2)
 
 

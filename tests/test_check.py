@@ -151,7 +151,9 @@ def test_max_capacitance_written_wrong_is_caught(kit, spine, tmp_path, factor):
         for a in y.attributes:
             if a.name == "max_capacitance":
                 a.value = float(a.value) * factor
-    rows = check([_planted(tmp_path, spine, 25.0, "crell_xor2", change, f"mc{factor}")], NETS, kit, workers=JOBS)
+    # points=0: the written max_capacitance's own runs only (no off-grid points: they are
+    # unchanged and checked on the library as written)
+    rows = check([_planted(tmp_path, spine, 25.0, "crell_xor2", change, f"mc{factor}")], NETS, kit, 0, workers=JOBS)
     r = next(r for r in rows if r.entry == "max_capacitance")
     print(f"\nFIGURE check planted: crell_xor2 max_capacitance x {factor}: worst transition there "
           f"{r.direct * 1e9:.4g} ns against {r.written * 1e9:g} ns")

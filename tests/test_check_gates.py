@@ -318,16 +318,18 @@ def test_max_capacitance_takes_the_worst_transition(order):
 
 @pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
 def test_max_capacitance_slews_where_the_tables_are_largest(order):
-    """The slew the written transition tables are largest at, at max_capacitance, whichever
-    table holds it."""
+    """The slews the written transition tables are largest at, at max_capacitance, for every
+    table whose largest value there is within 10 % of the largest of all (9 at the last slew;
+    8.5 at the middle one: kept; 7.5 at the first: left out), whichever table holds which."""
     cell = _cell()
     big = Table(S, L, np.array([[1, 2, 3], [2, 3, 4], [9, 9, 9]]) * 1e-10)
-    small = Table(S, L, np.array([[1, 2, 3], [2, 3, 9], [1, 1, 1]]) * 1e-10)
-    tabs = (big, small) if order[0] > order[1] else (small, big)
-    g = cell.timing[0]
-    g.tables["rise_transition"], g.tables["fall_transition"] = tabs
-    got = {p.slew for p in check.maxcap_points(cell)}
-    assert S[2] in got and S[1] in got          # one table is largest at the last slew, the other at the middle
+    near = Table(S, L, np.array([[1, 2, 3], [8.5, 8.5, 8.5], [1, 1, 1]]) * 1e-10)
+    far = Table(S, L, np.array([[7.5, 7.5, 7.5], [1, 1, 1], [1, 1, 1]]) * 1e-10)
+    tabs = (big, near) if order[0] > order[1] else (near, big)
+    cell.timing[0].tables["rise_transition"], cell.timing[0].tables["fall_transition"] = tabs
+    cell.timing[1].tables["rise_transition"], cell.timing[1].tables["fall_transition"] = (far, far)
+    assert {p.slew for p in check.maxcap_points(cell)} == {S[2], S[1]}
+    assert all(p.load == cell.max_capacitance for p in check.maxcap_points(cell))
 
 
 def test_max_transition_against_the_header():

@@ -1,35 +1,29 @@
 """Entry histories: the tables hold the largest over side states and over every way of entering
-an edge's start state, against a direct deck written apart from the bench.
+an edge's start state, against `crell check` (its own decks, reader and arcs from the
+written function; every history: the settled start and an entry by each input).
 
-The direct deck (tests/decks/entry_direct.sp) shares nothing with crell.benches.timing: its
-own template (str.format), one instance of the cell per run in one batch-mode transient,
-PWL inputs, .meas in the netlist, its own reader, the FULL kit library, and the arcs of XOR2
-written out here (X = A ^ B: the pin's edge is positive with the other input at 0).  It runs
-every history (settled, and entered by each input's edge) of every arc at fixed off-grid
-points; OpenSTA (report_dcalc) reads Crell's Liberty at the same points.
+Two XOR2s: `crell_xor2` (A at the output of both nfet stacks) and a reordered one with B
+there, at five fixed off-grid points, one in the grid's last input-slew interval, where B's
+history moves the reordered XOR2 most.  A copy of Crell with tests/patches/settled_only.diff
+(a deliberate test bug: no edge gets entry histories) writes tables the check fails.
 """
 from __future__ import annotations
 
-import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from crell.benches import history, timing
 from crell.char import SCREEN_TOL, choose_entries
-from crell.sta.driver import dcalc
+from crell.checks import check as ck
 
 from conftest import CASES, JOBS, ROOT
 
-DECK = ROOT / "tests" / "decks" / "entry_direct.sp"
 PATCH = ROOT / "tests" / "patches" / "settled_only.diff"
 VDD = 1.8
-REL, ABS = 0.05, 2e-12          # the specification's bound: 5 % or 2 ps
 # fixed off-grid points (s, F): none on the grid's slews or loads (crell.benches.timing); the
 # last is in the grid's last slew interval, where B's history moves the reordered XOR2 most
 POINTS = [(0.021e-9, 8.2e-15), (0.40e-9, 1.73e-15), (0.12e-9, 0.75e-15), (0.065e-9, 40e-15), (1.1e-9, 0.75e-15)]
@@ -38,158 +32,54 @@ XOR2 = {"crell_xor2": CASES / "crell_xor2.spice",        # A at the output of bo
         "crell_xor2_nB_A_Bn_An_pAn_Bn_A_B": CASES / "orders" / "crell_xor2_nB_A_Bn_An_pAn_Bn_A_B.spice"}
 
 
-# ---- the direct deck ----------------------------------------------------------------------
-def _runs():
-    """Every run of XOR2: (pin, other input's level, pin edge, entry) with entry '' for the
-    settled start or the input whose edge enters the start state."""
-    return [(pin, q, edge, entry) for pin in "AB" for q in (0, 1) for edge in ("rise", "fall")
-            for entry in ("", "A", "B")]
-
-
-def _out_rises(q: int, edge: str) -> bool:
-    return (edge == "rise") == (q == 0)      # X = A ^ B
-
-
-def direct_deck(name: str, netlist: Path, slew: float, load: float, models: str) -> tuple[str, list]:
-    ramp = slew / 0.6                        # 20-80 % thresholds, slew_derate 1: the full ramp
-    wait = 1e-9 + 4 * ramp + 100e-9 / 1e-12 * load      # 1 ns + 4 ramps + 100 ns per pF (settling is read)
-    t1 = 0.1e-9                              # the entry edge starts
-    t0 = t1 + ramp + wait                    # every measured edge starts
-    # off-round stop and step: a round pair let ngspice end on a ~1e-24 s sliver ("timestep too small")
-    tstop = t0 + ramp + wait + 0.0137e-9
-    step = min(1.73e-12, max(0.437e-12, ramp / 47))
-    inst, meas, runs = [], [], _runs()
-    for i, (pin, q, edge, entry) in enumerate(runs):
-        other = "B" if pin == "A" else "A"
-        start = {pin: 0 if edge == "rise" else 1, other: q}
-        wave = {}
-        for p in "AB":
-            v_start = VDD * start[p]
-            if p == entry:           # the neighbouring state, then this input's edge into the start state
-                pts = [(0, VDD - v_start), (t1, VDD - v_start), (t1 + ramp, v_start)]
-            else:
-                pts = [(0, v_start)]
-            if p == pin:             # the measured edge
-                pts += [(t0, v_start), (t0 + ramp, VDD - v_start)]
-            wave[p] = " ".join(f"{t * 1e9:.6g}n {v:.6g}" for t, v in pts)
-        inst.append(f"X{i} a{i} b{i} VGND VNB VPB VPWR x{i} {name}\n"
-                    f"VA{i} a{i} 0 PWL({wave['A']})\nVB{i} b{i} 0 PWL({wave['B']})\nC{i} x{i} 0 {load * 1e15:.6g}f")
-        up = _out_rises(q, edge)
-        io, oo = ("RISE" if edge == "rise" else "FALL"), ("RISE" if up else "FALL")
-        a, b = (0.2, 0.8) if up else (0.8, 0.2)
-        td = f"TD={t0 * 1e9:.6g}n"
-        meas += [f".meas tran d{i} TRIG v({pin.lower()}{i}) VAL={VDD / 2:.6g} {td} {io}=1 "
-                 f"TARG v(x{i}) VAL={VDD / 2:.6g} {td} {oo}=1",
-                 f".meas tran s{i} TRIG v(x{i}) VAL={VDD * a:.6g} {td} {oo}=1 TARG v(x{i}) VAL={VDD * b:.6g} {td} {oo}=1",
-                 f".meas tran v{i} FIND v(x{i}) AT={t0 * 1e9:.6g}n"]
-    text = DECK.read_text().format(cell=name, slew_ns=f"{slew * 1e9:.6g}", load_ff=f"{load * 1e15:.6g}",
-                                   runs=len(runs), t0_ns=f"{t0 * 1e9:.6g}", models=models, temp="25", netlist=netlist,
-                                   vdd=VDD, instances="\n".join(inst), step_ns=f"{step * 1e9:.6g}",
-                                   tstop_ns=f"{tstop * 1e9:.6g}", measures="\n".join(meas))
-    return text, runs
-
-
-def read_direct(out: str, runs: list, where: str) -> list[tuple[float, float]]:
-    """(delay, slew) per run; a missing or failed measurement, or an output not settled when
-    its measured edge starts, fails the test naming the run and the deck."""
-    got = {m.group(1).lower(): float(m.group(2))
-           for m in re.finditer(r"^\s*([dsv]\d+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
-    res = []
-    for i, (pin, q, edge, entry) in enumerate(runs):
-        name = f"{where} run {i} ({pin} {edge}, other input {q}, entered by {entry or 'none'})"
-        assert all(f"{k}{i}" in got for k in "dsv"), f"{name}: a measurement failed"
-        want_start = 0.0 if _out_rises(q, edge) else VDD
-        assert abs(got[f"v{i}"] - want_start) <= 0.02 * VDD, f"{name}: output not settled at the edge"
-        res.append((got[f"d{i}"], got[f"s{i}"]))
-    return res
-
-
-def _run_direct(job):
-    name, netlist, (slew, load), models, work = job
-    deck, runs = direct_deck(name, netlist, slew, load, models)
-    path = work / f"{name}_{slew * 1e12:.0f}ps_{load * 1e18:.0f}aF.sp"
-    path.write_text(deck)
-    p = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work)
-    assert p.returncode == 0, f"{path}: ngspice exited {p.returncode}: {p.stderr[-500:]}"
-    assert "error" not in p.stdout.lower() + p.stderr.lower(), f"{path}: {p.stdout[-500:]}"
-    return read_direct(p.stdout, runs, str(path))
-
-
-@pytest.fixture(scope="module")
-def direct(kit, tmp_path_factory):
-    """{(cell, pin, sense, table, point): {entry: value}} from the direct decks."""
-    work = tmp_path_factory.mktemp("entry_direct")
-    jobs = [(n, p, pt, kit.full_lib_line(), work) for n, p in XOR2.items() for pt in POINTS]
-    with ThreadPoolExecutor(max(1, JOBS)) as ex:
-        got = list(ex.map(_run_direct, jobs))
-    out: dict[tuple, dict] = {}
-    for (name, _, pt, _, _), vals in zip(jobs, got):
-        for (pin, q, edge, entry), (d, s) in zip(_runs(), vals):
-            sense = "positive_unate" if q == 0 else "negative_unate"
-            up = _out_rises(q, edge)
-            out.setdefault((name, pin, sense, "cell_rise" if up else "cell_fall", pt), {})[entry] = d
-            out.setdefault((name, pin, sense, "rise_transition" if up else "fall_transition", pt), {})[entry] = s
-    return out
-
-
 def _libs(spine, family) -> list[Path]:
     return ([p for p in spine[25.0][2] if p.name.startswith("crell_xor2__")]
             + [p for p in family[25.0][2] if p.name.startswith("crell_xor2_nB_A_Bn_An_pAn_Bn_A_B__")])
 
 
-def compare(libs: list[Path], direct: dict, work: Path, cells: dict) -> list[tuple]:
-    """(cell, pin, sense, table, point, OpenSTA s, direct largest s, settled s, ok) rows."""
-    pts = [(cells[n], pin, s * 1e9, l * 1e12) for n in XOR2 for pin in "AB" for s, l in POINTS]
-    sta = dcalc(libs, pts, work)
-    rows = []
-    for (c, pin, s, l), st in zip(pts, sta):
-        pt = (s * 1e-9, l * 1e-12)
-        pt = min(POINTS, key=lambda p: abs(p[0] - pt[0]) + abs(p[1] - pt[1]) * 1e3)
-        for (sense, table), v in st.items():
-            runs = direct[(c.name, pin, sense, table, pt)]
-            top = max(runs.values())
-            rows.append((c.name, pin, sense, table, pt, v * 1e-9, top, runs[""],
-                         abs(v * 1e-9 - top) <= max(REL * top, ABS)))
-    return rows
+@pytest.fixture(scope="module")
+def xor2_checked(kit, spine, family):
+    """(rows, {(cell, pin, up, side, point): {history: (delay, transition)}}) of crell check on
+    both XOR2s at POINTS."""
+    jobs = ck.plan(_libs(spine, family), list(XOR2.values()), lambda p: f".lib {kit.full_lib} {p}", POINTS)
+    got = ck.measure_all(jobs, JOBS)
+    rows = ck.verdict(jobs, got, ck.header_max_transition(kit.cell_liberty))
+    runs: dict = {}
+    for j, m in zip(jobs, got):
+        for e in m.edges:
+            key = (j.cell.name, e.inst.pin, e.inst.up, e.inst.side, e.point)
+            runs.setdefault(key, {})[e.inst.entry] = (e.delay, e.transition)
+    return rows, runs
 
 
-def test_direct_deck_conventions_are_the_kits(kit):
-    """The direct deck writes its own thresholds (50 % delays, 20-80 % slews, derate 1): they
-    must be what the kit's Liberty header says, read here with a regex of its own."""
-    text = kit.cell_liberty.read_text()[:20000]
-    got = {k: float(v) for k, v in re.findall(r"^\s*(\w+_threshold_pct_\w+|slew_derate_from_library)\s*:\s*([0-9.]+)",
-                                             text, re.M)}
-    want = {"input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50, "output_threshold_pct_rise": 50,
-            "output_threshold_pct_fall": 50, "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
-            "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80, "slew_derate_from_library": 1}
-    assert got == want, got
+def test_the_check_sees_history(xor2_checked):
+    """The direct runs themselves: some edge moves past the bound with its history (else the
+    tests below could not tell settled-only tables from the written ones)."""
+    _, runs = xor2_checked
+    moved = [(k, r) for k, r in runs.items() for i in (0, 1)
+             if max(v[i] for v in r.values()) - r[""][i] > max(0.05 * r[""][i], 2e-12)]
+    assert moved, "no history moved any XOR2 edge past 5 % or 2 ps"
+    assert all(set(r) == {"", "A", "B"} for r in runs.values())
+    print(f"\nFIGURE xor2 direct histories (crell check): {len(moved)} of {2 * len(runs)} (edge, point, quantity) "
+          f"values move past the bound; largest "
+          f"{max((max(v[i] for v in r.values()) - r[''][i]) / r[''][i] for (k, r) in moved for i in (0, 1)):.1%} "
+          f"above settled")
 
 
-def test_direct_deck_sees_history(direct):
-    """The direct deck itself: some arc moves past the bound with its history (else the tests
-    below could not tell settled-only tables from the new ones)."""
-    moved = [(k, r) for k, r in direct.items() if max(r.values()) - r[""] > max(REL * r[""], ABS)]
-    assert moved, "no history moved any XOR2 arc past 5 % or 2 ps"
-    print(f"\nFIGURE xor2 direct histories: {len(moved)} of {len(direct)} (arc, table, point) values move past "
-          f"the bound; largest {max((max(r.values()) - r['']) / r[''] for _, r in moved):.1%} above settled")
-
-
-def test_tables_hold_the_largest_history(spine, family, direct, kit, tmp_path):
-    from crell.char import load_cells
-    cells = {c.name: c for c in load_cells(kit, list(XOR2.values()))}
-    rows = compare(_libs(spine, family), direct, tmp_path, cells)
-    assert len(rows) == 2 * 2 * 8 * len(POINTS)          # cells x pins x (2 senses x 4 tables) x points
-    bad = [r for r in rows if not r[-1]]
-    worst = max(rows, key=lambda r: abs(r[5] - r[6]) / r[6])
-    print(f"\nFIGURE xor2 tables against the largest direct history: {len(rows)} values, worst "
-          f"{abs(worst[5] - worst[6]) / worst[6]:.2%} ({worst[0]} {worst[1]} {worst[2]} {worst[3]} at "
-          f"{worst[4][0] * 1e9:.3g} ns {worst[4][1] * 1e15:.3g} fF)")
+def test_tables_hold_the_largest_history(xor2_checked):
+    rows, _ = xor2_checked
+    tim = [r for r in rows if r.entry in timing.TABLES]
+    assert len(tim) == 2 * 2 * 2 * 4 * len(POINTS)          # cells x pins x senses x tables x points
+    worst = max(tim, key=lambda r: r.error / r.limit)
+    print(f"\nFIGURE xor2 tables against the largest direct history (crell check): {len(tim)} values, worst "
+          f"{worst.relative:.2%}, {worst.error / worst.limit:.2f} of the limit ({worst.cell} {worst.entry} {worst.where})")
+    bad = [r.line() for r in rows if not r.ok]
     assert not bad, bad
 
 
-def test_settled_only_tables_fail(kit, direct, tmp_path):
+def test_settled_only_tables_fail(kit, tmp_path):
     """A copy of Crell with tests/patches/settled_only.diff (a deliberate test bug: no edge gets
-    entry histories) writes XOR2 tables that miss the largest history past the bound."""
+    entry histories) writes XOR2 tables that `crell check` fails, on both cells, on tables only."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
     p = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
@@ -199,26 +89,14 @@ def test_settled_only_tables_fail(kit, direct, tmp_path):
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=copy,
                        env={**__import__("os").environ, "PYTHONPATH": str(copy)})
     assert r.returncode == 0, r.stderr[-2000:]
-    from crell.char import load_cells
-    cells = {c.name: c for c in load_cells(kit, list(XOR2.values()))}
     libs = sorted(out.glob("*__tt_025C_1v80.lib"))
     assert len(libs) == 2, list(out.iterdir())
-    rows = compare(libs, direct, tmp_path / "sta", cells)
-    bad = [r for r in rows if not r[-1]]
-    for r in bad:
-        print(f"\nFIGURE settled-only tables: {r[0]} {r[1]} {r[2]} {r[3]} at {r[4][0] * 1e9:.3g} ns "
-              f"{r[4][1] * 1e15:.3g} fF: OpenSTA {r[5] * 1e12:.1f} ps, largest direct history {r[6] * 1e12:.1f} ps "
-              f"({abs(r[5] - r[6]) / r[6]:.1%}; bound 5 % or 2 ps)")
-    assert bad, "the settled-only tables passed"
-    assert {r[0] for r in bad} == set(XOR2), "the settled-only tables fail on one XOR2 only"
-    # crell check, with its own entries and points, fails the same tables on both cells
-    from crell.checks.check import check
-    got = check(libs, list(XOR2.values()), kit, workers=JOBS)
+    got = ck.check(libs, list(XOR2.values()), kit, POINTS, workers=JOBS)
     missed = [r for r in got if not r.ok]
     for r in missed:
         print(f"FIGURE settled-only tables, crell check: {r.line()}")
-    assert {r.cell for r in missed} == set(XOR2)
-    assert {r.entry for r in missed} <= {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert {r.cell for r in missed} == set(XOR2), "the settled-only tables fail on one XOR2 only"
+    assert {r.entry for r in missed} <= set(timing.TABLES)
 
 
 # ---- the largest over entries, and which entries run the whole grid ------------------------

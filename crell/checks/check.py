@@ -139,18 +139,23 @@ class Job:
     leakage: bool = True                    # this deck holds the cell's leakage states
 
 
+MAXCAP_NEAR = 0.9       # a transition table whose largest value at max_capacitance is within 10 % of the largest
+
+
 def maxcap_points(cell: CellView) -> list[direct.Point]:
     """At the written max_capacitance, the input slews at which the written transition
-    tables, interpolated to that load, are largest (one per table; duplicates merged)."""
+    tables, interpolated to that load, are largest: one per table whose largest value there
+    is at least MAXCAP_NEAR of the largest of all tables (duplicates merged)."""
     if cell.max_capacitance is None:
         return []
-    slews = []
+    peaks = []
     for g in cell.timing:
         for k in ("rise_transition", "fall_transition"):
             tab = g.tables[k]
             vals = [lookup(tab, s, cell.max_capacitance) for s in tab.slews]
-            slews.append(float(tab.slews[int(np.argmax(vals))]))
-    return [direct.Point(s, cell.max_capacitance) for s in sorted(set(slews))]
+            peaks.append((max(vals), float(tab.slews[int(np.argmax(vals))])))
+    top = max(v for v, _ in peaks)
+    return [direct.Point(s, cell.max_capacitance) for s in sorted({s for v, s in peaks if v >= MAXCAP_NEAR * top})]
 
 
 def plan(libs: list[Path], netlists: list[Path], models_for, points: int | list[tuple[float, float]] = POINTS,

@@ -85,27 +85,38 @@ def instances(cell: CellView) -> list[Inst]:
 def subckt_ports(netlists: list[Path], name: str) -> tuple[Path, list[str]]:
     """(file, ports) of `.subckt name` in the netlists; ports stop at the first `x=y`."""
     for path in netlists:
-        ports = _subckts(Path(path)).get(name)
-        if ports is not None:
-            return Path(path), ports
+        got = _subckts(Path(path)).get(name)
+        if got is not None:
+            return Path(path), got[0]
     raise CheckError(f"cell {name}: no .subckt {name} in {', '.join(map(str, netlists)) or 'no netlist given'}")
 
 
-_SUBCKTS: dict[tuple, dict[str, list[str]]] = {}
+def subckt_text(path: Path, name: str) -> str:
+    """The `.subckt name` ... `.ends` lines of the file, as written (the deck holds the text,
+    not the file's name, so a cell's decks are the same wherever its netlist lies)."""
+    return _subckts(Path(path))[name][1]
 
 
-def _subckts(path: Path) -> dict[str, list[str]]:
-    """{name: ports} of every .subckt in the file (read once per version of it)."""
+_SUBCKTS: dict[tuple, dict[str, tuple[list[str], str]]] = {}
+
+
+def _subckts(path: Path) -> dict[str, tuple[list[str], str]]:
+    """{name: (ports, text)} of every .subckt in the file (read once per version of it)."""
     try:
         st = path.stat()
         key = (str(path), st.st_size, st.st_mtime_ns)
         if key not in _SUBCKTS:
-            text = path.read_text()
-            got = {}
-            for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+            got, cur = {}, None
+            for line in path.read_text().splitlines():
                 w = line.split()
-                if len(w) >= 2 and w[0].lower() == ".subckt":
-                    got.setdefault(w[1], [p for p in w[2:] if "=" not in p])
+                if w and w[0].lower() == ".subckt" and len(w) >= 2:
+                    cur = (w[1], [line])
+                elif cur is not None:
+                    cur[1].append(line)
+                    if w and w[0].lower() == ".ends":
+                        head = re.sub(r"\n\s*\+", " ", "\n".join(cur[1])).splitlines()[0].split()
+                        got.setdefault(cur[0], ([p for p in head[2:] if "=" not in p], "\n".join(cur[1])))
+                        cur = None
             _SUBCKTS[key] = got
         return _SUBCKTS[key]
     except (OSError, UnicodeDecodeError) as e:
@@ -155,7 +166,7 @@ def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: 
         state=st, alters="\n".join(f"alter VL_{p} dc={_fmt(vdd * int(b))}" for p, b in zip(cell.inputs, st)),
         currents=currents) for st in leak_states]
     # timing instances
-    insts = [t for t in instances(cell) if pins is None or t.pin in pins]
+    insts = [t for t in instances(cell) if pins is None or t.pin in pins] if pins != () else []
     timing = []
     for i, t in enumerate(insts):
         node = {p: f"t{i}_{p}" for p in (*cell.inputs, cell.output)}
@@ -179,7 +190,7 @@ def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: 
             tstep=_fmt(ramp / 50), tmax=_fmt(tmax(ramp, pt.load)), data=f"point{k}.txt", vectors=outs))
     text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
         cell=cell.name, temp=_fmt(lib.temp), vdd=_fmt(vdd), process=lib.process, models=models,
-        options=LEAK_OPTIONS, netlist=Path(netlist).resolve(), leak="\n".join(leak), ninst=len(insts),
+        options=LEAK_OPTIONS, subckt=subckt_text(netlist, cell.name), leak="\n".join(leak), ninst=len(insts),
         timing="\n".join(timing), blocks="\n".join(blocks))
     return text, insts, leak_states
 

@@ -6,7 +6,7 @@
 ${models}
 .temp ${temp}
 .option ${options}
-.include ${netlist}
+${subckt}
 
 * leakage instance
 ${leak}

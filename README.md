@@ -19,7 +19,10 @@ seven functions in two threshold flavours, which stack order to build.  It write
 legal order (176 cells, below), characterises every input state's leakage and NLDM tables
 for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
 checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
-`findings.json` and plots (a short cut of them is committed as `reports/`; below).  Fresh,
+`findings.json` and plots (a short cut of them is committed as `reports/`; below).  Since
+`crell check` replaced the checks (64cc236) the command has not been run again: its check now
+runs every side state and history of all 352 (order, corner) libraries (a row of `UNMET.md`;
+so does the committed report, which a fresh run no longer equals at femtowatt states).  Fresh,
 with entry histories (below), the whole command took 2:07:26 (run F): 1:37:31
 characterising 3376 decks (35810 s of ngspice CPU over the whole run), 14:20 of Liberty,
 OpenSTA and checks at 25 C and 14:38 at 125 C, 0:22 explaining and 0:19 writing the
@@ -781,7 +784,7 @@ With ngspice (`tests/test_check.py`, `tests/test_family.py`, `tests/test_derate.
 - the spine at 25 and 125 C, 7 points: every entry within its bound (FIGURE lines per entry
   and corner); OAI21's A against 12 edges per table and point (3 side states x 4 histories),
   XOR2's two groups per pin against their own side states;
-- the family sample (14 orders, 25 C), 3 points per cell: every entry within its bound,
+- the family sample (14 orders, 25 C), 2 points per cell: every entry within its bound,
   OAI311's D and AOI221's E against all 7 and 9 side states x 6 histories;
 - planted in copies of a written library, each caught on exactly its entry: NAND2's
   `cell_rise` x 1.1 and x 0.9; `cell_rise` and `cell_fall` swapped on A; A written
@@ -820,15 +823,14 @@ the worst transition over the grid against the worst at the slews `crell check` 
   than the reference (14 cells) at 25 C by fresh runs, entry histories included, under every
   check above (the reference orders and 125 C are out of CI since entry histories, a row in
   `UNMET.md`; the spine runs both corners).  At 25 C: leakage worst 4.0e-6 relative over 200 states; delay and slew worst 3.5 % / 11.9 ps (0.70 of the limit) over 1456 values, by arc kind 0.58 (non-unate), 0.70 (one side state), 0.68 (several); `max_capacitance` 0.0485-0.15 pF, the worst direct transition there 1.476 ns against 1.5 ns; the characterisation 110 decks, 1001 s of ngspice CPU, 44 of 52 timing groups with entry histories.
-- entry histories against a direct deck (`tests/test_histories.py`): `crell_xor2` (A at the
-  output of both nfet stacks) and the reordered `crell_xor2_nB_A_Bn_An_pAn_Bn_A_B` (B there),
-  every arc, every history (settled, entered by A's edge, by B's edge) at five off-grid
-  points, one in the grid's last input-slew interval.  The deck shares nothing with the bench
-  (`tests/decks/entry_direct.sp`: one instance per run in one batch transient, PWL inputs,
-  `.meas` in the netlist, its own reader and arcs, the FULL library).  OpenSTA on Crell's
-  Liberty against the largest history: worst 2.90 % of 160 values; with settled starts only the tables miss by up to 10.3 % (bound 5 % or 2 ps).  A copy of Crell
-  with `tests/patches/settled_only.diff` (a deliberate test bug: no entries) fails on both
-  cells.
+- entry histories (`tests/test_histories.py`): `crell_xor2` (A at the output of both nfet
+  stacks) and the reordered `crell_xor2_nB_A_Bn_An_pAn_Bn_A_B` (B there) under `crell check`
+  at five fixed off-grid points, one in the grid's last input-slew interval: every arc, every
+  history (settled, entered by A's edge, by B's edge).  The written tables hold the largest
+  history within 5 % or 2 ps; a copy of Crell with `tests/patches/settled_only.diff` (a
+  deliberate test bug: no entries) writes tables the check fails on both cells.  (Until this
+  release a deck of the test's own, `tests/decks/entry_direct.sp`, did this through OpenSTA:
+  worst 2.90 % of 160 values, the settled-only tables up to 10.3 % off, run T.)
 - `crell orders` in CI: the 176 netlists written again and compared with
   `tests/cases/orders/`; counts per function; every device kept; headers read back against
   the wiring; a bridge and a dead-end device refused with nothing written.

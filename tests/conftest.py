@@ -22,11 +22,11 @@ TEMPS = (25.0, 125.0)
 # the family sample's corner in CI: 125 C left CI with entry histories (crell.benches.history;
 # UNMET.md); the spine runs both corners, the README's first command the whole family at both
 FAMILY_TEMPS = (25.0,)
-# crell check on the family sample in CI: 2 off-grid points per cell (the last intervals of both
-# axes and the first of both), every side state and history at each, and max_capacitance; the
-# spine runs 7 (crell.checks.check.POINTS).  At 3 the check alone took 380 s on 6 cores
-# (tests/test_family.py, 64cc236, 2026-12-18): CI's 40 minutes on 2 cores left no room for it
-FAMILY_POINTS = 2
+# crell check on the family sample in CI: 1 off-grid point per cell (the last intervals of both
+# axes), every side state and history there, and max_capacitance; the spine runs 7
+# (crell.checks.check.POINTS) and the reorder sample the two stated points.  At 2 points the
+# family's check took 541 s of `.ci/run`'s 46:24 on 2 cores (c2b07ab, 2026-12-18)
+FAMILY_POINTS = 1
 JOBS = int(os.environ.get("CRELL_JOBS") or os.cpu_count() or 2)
 
 

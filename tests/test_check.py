@@ -282,3 +282,15 @@ def test_integration_against_a_fixed_step_reference(kit, spine):
     print(f"\nFIGURE check integration against the fixed-step reference: {2 * len(got['check'])} values, worst "
           f"{worst[0]:.2f} of 0.5 % or 0.2 ps ({worst[1]})")
     assert worst[0] <= 1.0, worst
+
+
+def test_sweep_review_runs_every_slew(spine):
+    """`python -m crell.checks.sweep` on INV: every grid slew at the written max_capacitance,
+    the worst against the picked slews' worst; one line per cell and the FIGURE line."""
+    lib = _lib_of(spine, 25.0, "crell_inv")
+    p = subprocess.run([sys.executable, "-m", "crell.checks.sweep", str(lib), "--netlist", *map(str, NETS),
+                        "-j", str(JOBS)], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    assert len(lines) == 2 and lines[0].startswith("ok   ") and "over 10 slews" in lines[0], p.stdout
+    assert lines[1].startswith("FIGURE max_capacitance sweep: 1 cells"), p.stdout

@@ -475,3 +475,40 @@ def test_ngspice_error_fails(tmp_path, monkeypatch):
     with pytest.raises(CheckError, match=r"cell x: ngspice failed \(Error: unknown subckt.*deck "):
         direct.run("* a deck\n.end\n", "cell x")
     assert not (tmp_path / "cache" / "check").exists() or not any((tmp_path / "cache" / "check").iterdir())
+
+
+@pytest.mark.parametrize("gate", ["headline", "tight"])
+def test_leakage_one_state_just_past_among_many(gate):
+    """Each state in turn moved just past its limit (above and below; the tight gate's floor
+    and relative term, the headline's floor), every other state right: exactly that state's
+    row of that gate fails; moved just inside, none does."""
+    leak = [("!A&!B", 1e-15), ("!A&B", 2e-14), ("A&!B", 3e-14), ("A&B", 4e-9)]     # 1 fW: the tight floor governs
+    job = _job(dataclasses.replace(_cell(), leakage=leak))
+    m = _measured(job)
+    m = dataclasses.replace(m, leakage=dict(zip(("00", "01", "10", "11"), (v for _, v in leak))))
+    rel, cur = (LEAK_REL, LEAK_CURRENT) if gate == "headline" else (TIGHT_REL, TIGHT_CURRENT)
+    floors = set()
+    for st, written in zip(("00", "01", "10", "11"), (v for _, v in job.cell.leakage)):
+        for k in (1.01, -1.01, 0.99, -0.99):
+            d = planted(written, k, rel, cur * VDD)
+            rows = [r for r in leakage_rows(job, dataclasses.replace(m, leakage={**m.leakage, st: d}))
+                    if r.entry == "leakage_power"]
+            bad = [(r.gate, r.where.split()[1]) for r in rows if not r.ok and r.gate == gate]
+            assert bad == ([] if abs(k) < 1 else [(gate, f"AB={st}")]), (st, k, bad)
+            floors.add(max(rel * abs(d), cur * VDD) == cur * VDD)
+    assert floors == {True, False}          # both terms governed somewhere
+
+
+def test_max_capacitance_one_cell_just_past_among_several():
+    """Two cells, one below the grid's edge: each in turn moved just past max_transition (and,
+    below the edge, just short of it) fails alone; just inside passes."""
+    cells = [_cell("a"), dataclasses.replace(_cell("b"), max_capacitance=100e-15)]
+    for i, c in enumerate(cells):
+        for d, ok in ((1.5e-9 * 1.0505, False), (1.5e-9 * 1.0495, True), (1.5e-9 * 0.9495, c.max_capacitance >= 100e-15),
+                      (1.5e-9 * 0.9505, True)):
+            got = []
+            for j, other in enumerate(cells):
+                job = _job(other)
+                got += limit_rows(job, _measured(job, mt=d if j == i else 1.5e-9), 1.5e-9)
+            bad = [r.cell for r in got if not r.ok]
+            assert bad == ([] if ok else [c.name]), (c.name, d, bad)

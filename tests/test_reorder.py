@@ -143,6 +143,21 @@ def _orders(found):
     return [o for e in found["cells"] for c in e["corners"].values() for o in c["orders"]]
 
 
+def test_findings_hold_the_check_figures(sample):
+    """`crell check`'s figures in the findings: every entry type at every corner, worst and
+    median relative error with their histograms; every entry within its bound."""
+    from crell.checks.check import ENTRIES
+    found, out = sample
+    ch = found["checks"]
+    assert set(ch["entries"]) == set(ENTRIES), ch["entries"].keys()
+    for e, by in ch["entries"].items():
+        assert set(by) == {c.name for c in CORNERS}, e
+        for x in by.values():
+            assert x["values"] > 0 and 0 <= x["median"] <= x["worst"] and sum(x["histogram"]["counts"]) == x["values"]
+    assert ch["all_within_bounds"] and ch["misses"] == 0
+    assert "crell check" in (out / "findings.md").read_text() and (out / "errors.png").is_file()
+
+
 def test_findings_hold_every_order_state_and_key(sample):
     found, out = sample
     assert [e["reference"] for e in found["cells"]] == SAMPLE

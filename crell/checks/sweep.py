@@ -41,10 +41,14 @@ def main(argv: list[str] | None = None) -> int:
     except CrellError as e:
         print(f"{ap.prog}: error: {e}", file=sys.stderr)
         return 1
-    worst_gap, bad = 0.0, 0
+    cells: dict[tuple, tuple] = {}         # a cell's decks (one per group of pins) merged
     for j, m in zip(jobs, got):
-        top = max(m.maxcap, key=lambda e: e.transition)
-        pick = max((e for e in m.maxcap if e.point.slew in picked[(j.lib.path, j.cell.name)]), key=lambda e: e.transition)
+        key = (j.lib.path, j.cell.name)
+        cells[key] = (j, cells.get(key, (j, []))[1] + m.maxcap)
+    worst_gap, bad = 0.0, 0
+    for (path, name), (j, edges) in cells.items():
+        top = max(edges, key=lambda e: e.transition)
+        pick = max((e for e in edges if e.point.slew in picked[(path, name)]), key=lambda e: e.transition)
         gap = top.transition - pick.transition
         miss = gap > max(DELAY_REL * top.transition, DELAY_ABS)
         bad += miss
@@ -53,7 +57,7 @@ def main(argv: list[str] | None = None) -> int:
               f"{j.cell.max_capacitance * 1e12:.5g} pF; worst transition over {len(j.maxcap)} slews "
               f"{top.transition * 1e12:.2f} ps ({top.inst.label}, slew {top.point.slew * 1e9:.4g} ns); at the picked "
               f"slews {pick.transition * 1e12:.2f} ps ({pick.inst.label}, slew {pick.point.slew * 1e9:.4g} ns)")
-    print(f"FIGURE max_capacitance sweep: {len(jobs)} cells, every grid slew against the picked: largest shortfall "
+    print(f"FIGURE max_capacitance sweep: {len(cells)} cells, every grid slew against the picked: largest shortfall "
           f"{worst_gap:.3%}; {bad} past 5 % or 2 ps")
     return 1 if bad else 0
 

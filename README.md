@@ -784,7 +784,9 @@ With ngspice (`tests/test_check.py`, `tests/test_family.py`, `tests/test_derate.
 - the spine at 25 and 125 C, 7 points: every entry within its bound (FIGURE lines per entry
   and corner); OAI21's A against 12 edges per table and point (3 side states x 4 histories),
   XOR2's two groups per pin against their own side states;
-- the family sample (14 orders, 25 C), 2 points per cell: every entry within its bound,
+- the family sample (14 orders, 25 C), 1 point per cell (the last intervals of both axes;
+  CI's time: at 2 points the check took 541 s of `.ci/run`'s 46:24 on 2 cores, c2b07ab,
+  2026-12-18) and `max_capacitance`: every entry within its bound,
   OAI311's D and AOI221's E against all 7 and 9 side states x 6 histories;
 - planted in copies of a written library, each caught on exactly its entry: NAND2's
   `cell_rise` x 1.1 and x 0.9; `cell_rise` and `cell_fall` swapped on A; A written

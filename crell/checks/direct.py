@@ -156,15 +156,7 @@ def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: 
     for p, v in cell.pg_voltage.items():
         if v not in (0.0, vdd):
             raise CheckError(f"cell {cell.name}: pg_pin {p} at {v} V, neither 0 nor the corner's {vdd} V")
-    # leakage instance: every port its own source
-    leak = [f"XL {' '.join('l_' + p for p in ports)} {cell.name}"]
-    leak += [f"VL_{p} l_{p} 0 {_fmt(v)}" for p, v in cell.pg_voltage.items()]
-    leak += [f"VL_{p} l_{p} 0 0" for p in cell.inputs]
-    leak_states = [state_text(cell.inputs, s) for s in states(cell.inputs)] if leakage else []
-    currents = " ".join(f"i(VL_{p})" for p in [*cell.pg, *cell.inputs])
-    blocks = [Template((TEMPLATES / "leak_state.sp").read_text()).substitute(
-        state=st, alters="\n".join(f"alter VL_{p} dc={_fmt(vdd * int(b))}" for p, b in zip(cell.inputs, st)),
-        currents=currents) for st in leak_states]
+    leak, leak_states, blocks = _leakage([(cell, ports, "")], vdd) if leakage else ([], [], [])
     # timing instances
     insts = [t for t in instances(cell) if pins is None or t.pin in pins] if pins != () else []
     timing = []
@@ -193,6 +185,42 @@ def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: 
         options=LEAK_OPTIONS, subckt=subckt_text(netlist, cell.name), leak="\n".join(leak), ninst=len(insts),
         timing="\n".join(timing), blocks="\n".join(blocks))
     return text, insts, leak_states
+
+
+def _leakage(cells: list[tuple[CellView, list[str], str]], vdd: float) -> tuple[list[str], list[str], list[str]]:
+    """(netlist lines, states, control blocks) of leakage instances, one per (cell, ports, tag):
+    instance XL<tag>, every port its own source VL<tag>_<port>; per input state an .op that
+    prints every source's current.  The cells share their number of inputs (a state's bits
+    go to each cell's inputs in its own order)."""
+    if len({len(c.inputs) for c, _, _ in cells}) != 1:
+        raise CheckError(f"cells {', '.join(c.name for c, _, _ in cells)}: one leakage deck takes cells of one "
+                         "number of inputs")
+    lines, alters, currents = [], {}, []
+    for cell, ports, tag in cells:
+        lines.append(f"XL{tag} {' '.join(f'l{tag}_{p}' for p in ports)} {cell.name}")
+        lines += [f"VL{tag}_{p} l{tag}_{p} 0 {_fmt(v)}" for p, v in cell.pg_voltage.items()]
+        lines += [f"VL{tag}_{p} l{tag}_{p} 0 0" for p in cell.inputs]
+        currents += [f"i(VL{tag}_{p})" for p in [*cell.pg, *cell.inputs]]
+    first = cells[0][0]
+    leak_states = [state_text(first.inputs, s) for s in states(first.inputs)]
+    blocks = []
+    for st in leak_states:
+        alters = [f"alter VL{tag}_{p} dc={_fmt(vdd * int(b))}" for c, _, tag in cells for p, b in zip(c.inputs, st)]
+        blocks.append(Template((TEMPLATES / "leak_state.sp").read_text()).substitute(
+            state=st, alters="\n".join(alters), currents=" ".join(currents)))
+    return lines, leak_states, blocks
+
+
+def leakage_deck(lib: LibView, cells: list[tuple[CellView, Path, list[str]]], models: str) -> tuple[str, list[str]]:
+    """(deck text, states) of one deck holding the leakage instances of several cells of one
+    number of inputs (cell k's sources VL<k>_<port>; read with read_leakage(tag=str(k)))."""
+    leak, leak_states, blocks = _leakage([(c, ports, str(k)) for k, (c, _, ports) in enumerate(cells)], lib.vdd)
+    subckts = "\n".join(dict.fromkeys(subckt_text(net, c.name) for c, net, _ in cells))
+    text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
+        cell=" ".join(c.name for c, _, _ in cells), temp=_fmt(lib.temp), vdd=_fmt(lib.vdd), process=lib.process,
+        models=models, options=LEAK_OPTIONS, subckt=subckts, leak="\n".join(leak), ninst=0, timing="",
+        blocks="\n".join(blocks))
+    return text, leak_states
 
 
 def timeline(lib: LibView, pt: Point) -> tuple[float, float, float]:
@@ -302,7 +330,8 @@ def blocks(out: str, tag: str) -> dict[str, list[str]]:
     return got
 
 
-def read_leakage(out: str, cell: CellView, vdd: float, leak_states: list[str], where: str) -> dict[str, float]:
+def read_leakage(out: str, cell: CellView, vdd: float, leak_states: list[str], where: str,
+                 tag: str = "") -> dict[str, float]:
     """{state: W}: VDD x the current the leakage instance's 0 V sources absorb (its ground-side
     pg pins and its inputs at 0).  Every source is at 0 or VDD and their currents sum to
     zero, so this is the power the VDD sources deliver; read on the 0 V side because a VDD
@@ -320,9 +349,9 @@ def read_leakage(out: str, cell: CellView, vdd: float, leak_states: list[str], w
                 vals[m.group(1).lower()] = float(m.group(2))
         volts = {**cell.pg_voltage, **{q: vdd * int(b) for q, b in zip(cell.inputs, st)}}
         for p in volts:
-            if f"i(vl_{p.lower()})" not in vals:
-                raise CheckError(f"{where}: state {st}: no current of source VL_{p}")
-        res[st] = vdd * sum(vals[f"i(vl_{p.lower()})"] for p, v in volts.items() if v == 0)
+            if f"i(vl{tag}_{p.lower()})" not in vals:
+                raise CheckError(f"{where}: {cell.name} state {st}: no current of source VL{tag}_{p}")
+        res[st] = vdd * sum(vals[f"i(vl{tag}_{p.lower()})"] for p, v in volts.items() if v == 0)
     return res
 
 

@@ -130,29 +130,35 @@ def state_weights(inputs: list[str], p_one: dict[str, float] | None) -> dict[str
             for bits in _all_bits(len(inputs))}
 
 
-def _direct_states(job) -> dict[str, float]:
-    """{state bits: W} from one full-library deck of every state (crell check's leakage deck
-    and reader: the power the cell draws, read on its 0 V side)."""
-    kit, cell, path, corner = job
+def _direct_states(job) -> list[dict[str, float]]:
+    """[{state bits: W}] of several cells of one number of inputs from one full-library deck of
+    every state (`crell check`'s leakage instances and reader: the power each cell draws, read
+    on its 0 V side)."""
+    kit, cells, corner = job
     pg = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
-    view = CellView(cell.name, list(cell.inputs), cell.output, "", pg,
-                    {p: (corner.vdd if p in ("VPWR", "VPB") else 0.0) for p in pg}, [], None, [], None, None)
-    lib = LibView(Path(path), 1e-9, 1e-12, 1e-9, corner.temp, corner.vdd, corner.process, {}, None, {})
-    text, _, states = direct.deck(lib, view, path, list(cell.ports), f".lib {kit.full_lib} {corner.process}", [],
-                                  pins=())
-    label = f"{cell.name} at {corner.name} (reorder check)"
+    views = [(CellView(cell.name, list(cell.inputs), cell.output, "", pg,
+                       {p: (corner.vdd if p in ("VPWR", "VPB") else 0.0) for p in pg}, [], None, [], None, None),
+              Path(path), list(cell.ports)) for cell, path in cells]
+    lib = LibView(views[0][1], 1e-9, 1e-12, 1e-9, corner.temp, corner.vdd, corner.process, {}, None, {})
+    text, states = direct.leakage_deck(lib, views, f".lib {kit.full_lib} {corner.process}")
+    label = f"{len(cells)} orders at {corner.name} (reorder check)"
     out, _, kept = direct.run(text, label)
-    return direct.read_leakage(out, view, corner.vdd, states, f"{label}, deck {kept}")
+    return [direct.read_leakage(out, v, corner.vdd, states, f"{label}, deck {kept}", str(k))
+            for k, (v, _, _) in enumerate(views)]
 
 
 def direct_leakage(kit: Kit, netlists: dict[str, Path], corners: list[Corner], jobs: int = 1):
-    """{(order, corner name): {'when': W}} by direct runs of the netlists given."""
+    """{(order, corner name): {'when': W}} by direct runs of the netlists given: one deck per
+    corner and number of inputs (the FULL library loads once per deck)."""
     cells = {n: read_cell(p, n, kit.devices()) for n, p in netlists.items()}
-    todo = [(kit, cells[n], netlists[n], c) for c in corners for n in netlists]
-    got = pool_map(_direct_states, todo, jobs)
+    groups: dict[int, list] = {}
+    for n, c in cells.items():
+        groups.setdefault(len(c.inputs), []).append((c, netlists[n]))
+    todo = [(kit, g, corner) for corner in corners for g in groups.values()]
     out = {}
-    for (_, cell, _, corner), states in zip(todo, got):
-        out[(cell.name, corner.name)] = {_when(cell.inputs, st): w for st, w in states.items()}
+    for (_, g, corner), got in zip(todo, pool_map(_direct_states, todo, jobs)):
+        for (cell, _), states in zip(g, got):
+            out[(cell.name, corner.name)] = {_when(cell.inputs, st): w for st, w in states.items()}
     return out
 
 

@@ -47,6 +47,7 @@ or a command, commit and date given beside it.
 | C | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | b9b2733, 2026-12-17, nothing else running on the host | 2 |
 | T | the README's second command with `CRELL_JOBS=6 taskset -c 0-5` and an empty `CRELL_CACHE`, Crell installed in a venv of its own | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |
+| W | `python -m crell.checks.sweep samples/sky130/*.lib samples/sky130/family/*.lib --netlist tests/cases/*.spice tests/cases/orders/*.spice -j 2` (an empty cache) | c2b07ab's decks, its per-cell report as in 0c07d56, 2026-12-18 | 2 |
 
 
 CI runs the first command too, as the README writes it (`tests/test_reorder.py` reads it
@@ -805,8 +806,12 @@ stated at.  The leakage ranking's check (`crell/checks/reorder.py`) runs its dir
 with `crell check`'s deck and reader.
 
 The whole-grid review of `max_capacitance`: `python -m crell.checks.sweep LIB... --netlist
-NETLIST... -j N` runs every input slew of the grid at the written value and prints, per cell,
-the worst transition over the grid against the worst at the slews `crell check` picks.
+NETLIST... -j N` runs every input slew of the grid at the written value (every arc, side state
+and history) and prints, per cell, the worst transition over the grid against the worst at the
+slews `crell check` picks.  On the committed samples (the spine at 25 and 125 C and the family
+sample at 25 C, 26 cells; run W): the worst transition over the grid was at a picked slew in
+every cell, shortfall 0.000 % (the worst at 1.5 ns, the last slew, in all 26; 1.041-1.496 ns,
+within `max_transition` in every cell).
 
 - OpenSTA `report_power -instances` with `set_case_analysis` on every input equals the
   Liberty per state within 1e-5 (spine at both corners, family sample).

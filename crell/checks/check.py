@@ -224,11 +224,21 @@ def measure(job: Job) -> Measured:
     return Measured(leak, [e for es in edges[:n] for e in es], [e for es in edges[n:] for e in es], kept)
 
 
+def cost(job: Job) -> int:
+    """A deck's work, roughly: its timing instances x its transients, plus its leakage states."""
+    n = sum(1 for t in direct.instances(job.cell) if job.pins is None or t.pin in job.pins) if job.pins != () else 0
+    return n * (len(job.points) + len(job.maxcap)) + (2 ** len(job.cell.inputs) if job.leakage else 0)
+
+
 def measure_all(jobs: list[Job], workers: int = 1) -> list[Measured]:
+    """Every job's measurement, in the order given; on `workers` processes the costliest
+    decks start first, so no worker is left with a long deck at the end."""
     if workers <= 1 or len(jobs) <= 1:
         return [measure(j) for j in jobs]
+    order = sorted(range(len(jobs)), key=lambda i: -cost(jobs[i]))
     with Pool(min(workers, len(jobs))) as pool:
-        return pool.map(measure, jobs)
+        futures = {i: pool.submit(measure, jobs[i]) for i in order}
+        return [futures[i].result() for i in range(len(jobs))]
 
 
 # ---- the verdict -------------------------------------------------------------------------------

@@ -801,6 +801,15 @@ With ngspice (`tests/test_check.py`, `tests/test_family.py`, `tests/test_derate.
 - the command: exit 0 with `ok` and `FIGURE` lines only, a planted miss exits 1 naming it, a
   missing, folder, garbled or wrong-temperature input is one line and exit 1.
 
+It reads the kit's own cells too: the kit's `sky130_fd_sc_hd__inv_1` group cut from
+`sky130_fd_sc_hd__tt_025C_1v80.lib` (with the header) and the kit's `sky130_fd_sc_hd.spice` as
+shipped run through the command end to end, and 30 of its 36 entries miss: `cell_rise` off by
+10-23 %, state A=1's leakage 10.5 pW written against 2.7 pW direct, the pin's `max_transition`
+1.49835 ns against the header's 1.5 ns, the worst transition at its `max_capacitance` 1.91 ns
+(`crell check kit_inv_1.lib --netlist .../sky130_fd_sc_hd.spice -j 2`, 0c07d56, 2026-12-18; not
+in CI).  The netlist as shipped has no diffusion areas or parasitics; the kit's cells against
+their own tables are a later part of the statement of work (rows of `UNMET.md`).
+
 `crell reorder` runs the same check on every order it writes, at the points its delay cost is
 stated at.  The leakage ranking's check (`crell/checks/reorder.py`) runs its direct leakage
 with `crell check`'s deck and reader.

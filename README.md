@@ -32,8 +32,9 @@ deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the explana
 rules scored over every order and state, in Python; a second run of F0's command at
 88acef0, 2026-12-17).
 The second runs every test; `.ci/run` runs it with an empty ngspice cache and prints
-`UNMET.md` (run C below: 41:16 (41:08 of it the tests) with 272 tests on 2 cores; the slowest 25 tests print
-their times).  The figures (worst leakage error, worst delay error per arc kind, kit median
+`UNMET.md` (run S below: 37:25 (37:16 of it the tests) with 338 tests passed and one listed
+miss of `UNMET.md` on 2 cores; the slowest 25 tests print their times, and every test file its
+own: "CI's time per test file" below).  The figures (worst leakage error, worst delay error per arc kind, kit median
 error, the bench against its tight-step reference, the reorder checks, the benchmarks) print
 as `FIGURE` lines.
 
@@ -47,12 +48,34 @@ or a command, commit and date given beside it.
 | C | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | b9b2733, 2026-12-17, nothing else running on the host | 2 |
 | T | the README's second command with `CRELL_JOBS=6 taskset -c 0-5` and an empty `CRELL_CACHE`, Crell installed in a venv of its own | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |
+| S | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | d3e53f0, 2026-12-18, nothing else running on the host | 2 |
 | W | `python -m crell.checks.sweep samples/sky130/*.lib samples/sky130/family/*.lib --netlist tests/cases/*.spice tests/cases/orders/*.spice -j 2` (an empty cache) | c2b07ab's decks, its per-cell report as in 0c07d56, 2026-12-18 | 2 |
 
 
 CI runs the first command too, as the README writes it (`tests/test_reorder.py` reads it
 from this file): from the repository root, with the seven functions' list cut to OAI21 and
 NAND3 and its `--out` moved to `out/ci-readme`, every other word as written.
+
+**CI's time per test file** (run S, 2 cores; `FIGURE test file time` lines: each test's setup,
+call and teardown, a session fixture counted in the file whose test first asks for it):
+
+| test file | minutes | what takes the time |
+|---|---:|---|
+| `tests/test_family.py` | 15.6 | the family sample characterised (7:28), `crell check` on it (5:26), screening against every side state and entry (2:42) |
+| `tests/test_reorder.py` | 9.6 | the README's first command on the sample, 20 orders at 2 corners with `crell check` (8:35) |
+| `tests/test_check.py` | 6.9 | the spine characterised and `crell check` on it at both corners (5:11), the integration reference (0:38), the planted faults, the sweep |
+| `tests/test_cli.py` | 1.6 | interrupted and rerun `crell char` and `crell reorder` |
+| `tests/test_histories.py` | 1.6 | the settled-only copy characterised and checked, the XOR2s checked at five points |
+| `tests/test_kit.py` | 0.9 | the trimmed library against the full one |
+| `tests/test_timing.py` | 0.6 | the bench against its tight-step reference, hold times |
+| `tests/test_derate.py` | 0.3 | the derate-0.6 inverter |
+| the 16 other files | 0.1 | |
+| all | 37.2 | the install and `UNMET.md` 0.2 more |
+
+An earlier run, before the committed orders' direct leakage ran one deck per corner (it loaded
+the FULL library once per order and corner: 2:23) and before `crell check` started its
+costliest decks first, took 40:52 (`.ci/run` of 0c07d56, 2026-12-18, the same conditions but a
+one-cell `crell check` beside it for a minute).
 
 The machine must have `ngspice`, `sta` (OpenSTA), `yosys` and coreutils' `stdbuf` on PATH and
 the sky130A kit under `$PDK_ROOT` (a test that cannot find it fails with `nokit`).  Crell
@@ -648,8 +671,9 @@ reader calls, a template, a model file two levels down, the ngspice executable).
   at 0553780, 2026-12-16).  The 0 V sources carry no such roundoff, so the ground side is
   written: with the supply side written, `crell check`'s tight gate (0.5 % or 1e-17 A) found
   32 of 282 femtowatt states of the spine and family sample at 25 C off by 0.55-2.6 % (an hvt
-  OAI311's state 11100: 9.30 fW written, 9.06 fW direct; the samples as committed at 1c6c500,
-  checked at this change, 2026-12-18).  The statement of work asks for a two-sides floor in
+  OAI311's state 11100: 9.30 fW written, 9.06 fW direct; `crell check` at 64cc236 on
+  `samples/sky130/*025C*.lib` and `samples/sky130/family/*.lib` as committed at 1c6c500,
+  2026-12-18).  The statement of work asks for a two-sides floor in
   the 1e-18 A range: a row of `UNMET.md`.
 
 ## The benchmark
@@ -708,7 +732,7 @@ every deck submitted at once it spent more CPU in `wait` than a worker in ngspic
 ## Checks (each fails CI on a miss)
 
 What each check runs, and what it shares with the code it checks.  The figures below are
-run S's (below) unless named.
+run S's (above) unless named.
 
 ### `crell check`: every leakage, delay, slew and limit entry against its own direct runs
 
@@ -757,14 +781,16 @@ are largest, the largest direct transition over every arc, side state and histor
 load; `max_transition` equal to the kit header's `default_max_transition`.
 
 Integration: gear, `reltol=1e-4`, `chgtol=1e-17` (ngspice's default 1e-14 C lets the
-truncation-error control pass over fF nodes), `trtol=1`, no step cap of its own.  A step cap
-of a tenth of the input ramp at the default `chgtol` was 19 % off at a slow, light point.
-Against a fixed step of 0.1973 ps (or a 2000th of the ramp, if larger) at `reltol=1e-5`:
-INV and NAND2, every history, at a fast light, a slow light and a middle point, 96 values,
-worst 0.65 of 0.5 % or 0.2 ps (`tests/test_check.py`, run S); over NAND2, OAI21 and XOR2
-at 5 points (760 values) against a 0.1973 ps step everywhere, worst 0.37 of that bound at
-about a third of the CPU of a tenth-of-the-ramp cap with `chgtol=1e-17` (a script at this
-change, 2026-12-18, 6 cores; not in CI: the reference took 3097 s of CPU).
+truncation-error control pass over fF nodes), `trtol=1`, no step cap of its own.  Against a
+fixed step of 0.1973 ps (or a 2000th of the ramp, if larger) at `reltol=1e-5`: INV and NAND2,
+every history, at a fast light, a slow light and a middle point, 96 values, worst 0.65 of
+0.5 % or 0.2 ps (`tests/test_check.py`, run S).  While these settings were chosen (with the
+check's own decks and its "reference" accuracy, 2026-12-18; a script not committed, so these
+figures name no repeatable run): a step cap of a tenth of the input ramp at the default
+`chgtol` missed the reference by 19 % at a slow, light point (NAND2's A, 1.5 ns, 0.5 fF); the
+settings above came within 0.37 of the bound over NAND2, OAI21 and XOR2 at 5 points (760
+values) at about a third of the CPU of that cap with `chgtol=1e-17`; the reference itself took
+3097 s of CPU, too much for CI.
 
 Tested without ngspice (`tests/test_check_gates.py`): every gate just past (x 1.01 of its
 limit) and just inside (x 0.99), above and below, where the relative term governs and where
@@ -784,10 +810,14 @@ With ngspice (`tests/test_check.py`, `tests/test_family.py`, `tests/test_derate.
 
 - the spine at 25 and 125 C, 7 points: every entry within its bound (FIGURE lines per entry
   and corner); OAI21's A against 12 edges per table and point (3 side states x 4 histories),
-  XOR2's two groups per pin against their own side states;
+  XOR2's two groups per pin against their own side states.  Run S: leakage worst 0.003 %
+  (the tight gate's worst 0.01 of its limit); delay and slew worst 0.62 of the limit at 25 C
+  (NAND2's A `cell_rise`, 3.09 %) and 0.92 at 125 C (the same arc: 45 % of a near-zero delay,
+  under the 2 ps floor), slews at most 0.49; `max_capacitance` at most 1.57 % below
+  `max_transition`;
 - the family sample (14 orders, 25 C), 1 point per cell (the last intervals of both axes;
   CI's time: at 2 points the check took 541 s of `.ci/run`'s 46:24 on 2 cores, c2b07ab,
-  2026-12-18) and `max_capacitance`: every entry within its bound,
+  2026-12-18, beside other work) and `max_capacitance`: every entry within its bound,
   OAI311's D and AOI221's E against all 7 and 9 side states x 6 histories;
 - planted in copies of a written library, each caught on exactly its entry: NAND2's
   `cell_rise` x 1.1 and x 0.9; `cell_rise` and `cell_fall` swapped on A; A written
@@ -838,7 +868,10 @@ within `max_transition` in every cell).
 - the family, in CI (`tests/test_family.py`): for each function and flavour one order other
   than the reference (14 cells) at 25 C by fresh runs, entry histories included, under every
   check above (the reference orders and 125 C are out of CI since entry histories, a row in
-  `UNMET.md`; the spine runs both corners).  At 25 C: leakage worst 4.0e-6 relative over 200 states; delay and slew worst 3.5 % / 11.9 ps (0.70 of the limit) over 1456 values, by arc kind 0.58 (non-unate), 0.70 (one side state), 0.68 (several); `max_capacitance` 0.0485-0.15 pF, the worst direct transition there 1.476 ns against 1.5 ns; the characterisation 110 decks, 1001 s of ngspice CPU, 44 of 52 timing groups with entry histories.
+  `UNMET.md`; the spine runs both corners).  `crell check` at 1 point per cell (run S):
+  leakage worst 0.002 % over 200 states (the tight gate's worst 0.00 of its limit); delay and
+  slew worst 2.81 % (0.56 of the limit, an hvt NOR3's C `cell_fall`) over 208 values;
+  `max_capacitance` worst 1.52 % below `max_transition` (0.30 of the limit).
 - entry histories (`tests/test_histories.py`): `crell_xor2` (A at the output of both nfet
   stacks) and the reordered `crell_xor2_nB_A_Bn_An_pAn_Bn_A_B` (B there) under `crell check`
   at five fixed off-grid points, one in the grid's last input-slew interval: every arc, every

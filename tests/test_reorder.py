@@ -387,19 +387,38 @@ def _named(summ: dict) -> dict:
     return x
 
 
-@pytest.mark.xfail(strict=True, reason="UNMET.md: the committed report against a fresh run of the CI sample")
+STALE = "the committed report against a fresh run of the CI sample"     # its row in UNMET.md
+
+
 def test_committed_report_holds_the_fresh_sample(sample):
-    """The family report's OAI21 and NAND3 entries, and their rows of the summary, equal this
-    run's fresh ones; the fresh run's short report is the one its own cut regenerates."""
+    """The family report's OAI21 and NAND3 entries, and their rows of the summary, against this
+    run's fresh ones; the fresh run's short report is the one its own cut regenerates.
+
+    A listed miss of UNMET.md (row STALE): the committed report is run F's, written before the
+    leakage bench wrote the ground side.  While the fresh sample differs, the row must stand and
+    every difference is printed; once they are equal the row must go (this test then fails
+    until it does)."""
+    from test_unmet import rows as unmet_rows
     fresh, out = sample
     committed = F.load(REPORTS / "findings.json")
     assert len(committed["cells"]) == 14
     assert [e["reference"] for e in committed["sample"]] == SAMPLE == list(F.CI_SAMPLE)
     entries = {e["reference"]: e for e in committed["sample"]}
     rows = {e["reference"]: e for e in committed["cells"]}
+    differ = []
     for e in fresh["cells"]:
-        _same(F.sample_entry(e), entries[e["reference"]], e["reference"])
-        _same(_named(F.cell_summary(e)), _named(rows[e["reference"]]), e["reference"] + " (summary)")
+        for a, b, where in ((F.sample_entry(e), entries[e["reference"]], e["reference"]),
+                            (_named(F.cell_summary(e)), _named(rows[e["reference"]]), e["reference"] + " (summary)")):
+            try:
+                _same(a, b, where)
+            except AssertionError as err:
+                differ.append(str(err).splitlines()[0])
+    listed = STALE in {r["part or figure"] for r in unmet_rows((ROOT / "UNMET.md").read_text())}
+    for d in differ:
+        print(f"\nFIGURE committed report against the fresh sample (listed miss, UNMET.md): differs at {d}")
+    assert listed == bool(differ), ("the fresh sample differs from the committed report and UNMET.md lists no "
+                                    "such miss" if differ else f"the committed report equals the fresh sample: "
+                                    f"remove the row '{STALE}' from UNMET.md")
     # the folder's findings as they stand (a later test may run the sample again into it)
     now, md = F.load(out / "findings.json"), (out / "findings.md").read_text()
     assert md == F.markdown(F.summary(now)) and len(md.encode()) <= MD_MAX

@@ -93,33 +93,9 @@ def test_missing_list_fails():
         rows((ROOT / "no-such-UNMET.md").read_text())
 
 
-LISTED = re.compile(r'^@pytest\.mark\.xfail\(strict=True, reason="UNMET\.md: ([^"]+)"\)$')
-
-
 def test_nothing_skipped_or_xfailed():
-    """UNMET.md is the one list: no test skips itself; a test is expected to fail only as a
-    listed miss, `@pytest.mark.xfail(strict=True, reason="UNMET.md: <its row>")`, naming a
-    row of UNMET.md (strict: a pass fails CI until the row and the mark go)."""
+    """UNMET.md is the one list: no test skips itself or is expected to fail."""
     pat = re.compile(r"pytest\.(skip|xfail|importorskip)\b|mark\.(skip|skipif|xfail)\b")
-    names = {r["part or figure"] for r in rows((ROOT / "UNMET.md").read_text())}
-    hits = []
-    for p in sorted((ROOT / "tests").glob("*.py")):
-        if p.name == "test_unmet.py":
-            continue
-        for n, line in enumerate(p.read_text().splitlines(), 1):
-            if pat.search(line):
-                m = LISTED.match(line.strip())
-                if not (m and m.group(1) in names):
-                    hits.append(f"{p.name}:{n}")
+    hits = [f"{p.name}:{n}" for p in sorted((ROOT / "tests").glob("*.py")) if p.name != "test_unmet.py"
+            for n, line in enumerate(p.read_text().splitlines(), 1) if pat.search(line)]
     assert not hits, hits
-
-
-@pytest.mark.parametrize("line, ok", [
-    ('@pytest.mark.xfail(strict=True, reason="UNMET.md: a figure")', True),
-    ('@pytest.mark.xfail(strict=True, reason="UNMET.md: no such row")', False),
-    ('@pytest.mark.xfail(reason="UNMET.md: a figure")', False),
-    ('@pytest.mark.skip(reason="UNMET.md: a figure")', False),
-])
-def test_listed_miss_names_a_row(line, ok):
-    m = LISTED.match(line)
-    assert bool(m and m.group(1) in {r["part or figure"] for r in rows(GOOD)}) == ok

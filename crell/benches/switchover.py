@@ -5,7 +5,7 @@ A stack: one conducting block (CB, W/L = 4, on) next to the output over m non-co
 The ISUB order puts the wide NCB next to the CB (widths descending from the top of the NCB
 binding), the IRG order puts it at the rail (ascending).  dISUB = ISUB(IRG order) - ISUB(ISUB
 order), dIRG = IRG(ISUB order) - IRG(IRG order); n is the number of NCBs at which dISUB < dIRG
-(Algorithm 2: m < n sorts the NCBs for ISUB, else for IRG).  The paper: n = 3 at 32 nm.
+(Algorithm 2: m < n sorts the NCBs for ISUB, else for IRG).  The paper: n = 3 on the paper's process.
 
 nfet: a pull-down, output held at VDD, CB gate at VDD, NCB gates, rail and body at 0.  pfet: the
 mirrored pull-up, output at 0, CB gate at 0, NCB gates, rail and body at VDD.  One deck per

@@ -64,14 +64,14 @@ def frozen_kit_rule(temp: float) -> dict:
 
 
 def paper_rules(n_kit: dict[str, object], n_total: dict[str, object]) -> list[R.Rule]:
-    """The paper's rules: the earlier input and transistor reordering rule's bindings (the one 'Transistor and pin reordering', Sec. 4.3, cites as step 2 of Algorithm 3), Algorithm 3 with the paper's n = 3 (32 nm),
+    """The paper's rules: the earlier input and transistor reordering rule's bindings (the one 'Transistor and pin reordering', Sec. 4.3, cites as step 2 of Algorithm 3), Algorithm 3 with the paper's n = 3 (the paper's process),
     Algorithm 3 with n measured on this kit (`n_kit`: device model -> n or None), and
     Algorithm 3 with n asked of the total leakage (`n_total`: the m from which the IRG order
     leaks less in total; crell.benches.switchover)."""
     models = sorted(n_kit)
     return [
         R.Rule("bindings", "all CBs on the output side of the NCBs (the earlier input and transistor reordering rule that 'Transistor and pin reordering' cites, Sec. 4.3: Algorithm 3 step 2)", "bindings"),
-        R.Rule("alg3_n3", "Algorithm 3 with the paper's n = 3 ('Transistor and pin reordering', Sec. 4.3, 32 nm)", "alg3",
+        R.Rule("alg3_n3", "Algorithm 3 with the paper's n = 3 ('Transistor and pin reordering', Sec. 4.3, the paper's process)", "alg3",
                n=tuple((m, 3) for m in models)),
         R.Rule("alg3_kit", "Algorithm 3 with n measured on this kit ('Transistor and pin reordering', Sec. 4.2, Fig. 10; crell.benches.switchover)",
                "alg3", n=tuple(sorted(n_kit.items()))),

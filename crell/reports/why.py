@@ -256,7 +256,7 @@ def summary_markdown(summ: dict, code) -> list[str]:
                 "branch never taken.  The what-if copy of the models (written at run time outside the repository, "
                 "labelled *not the kit*: igcmod = igbmod = 1, the kit's own tunnelling parameters) gives gate "
                 "currents of at most the what-if column above, orders below dISUB: n still does not exist.  What "
-                "the paper's IRG does at 32 nm, junction leakage and GIDL do here: the last column gives the m "
+                "the paper's IRG does on the paper's process, junction leakage and GIDL do here: the last column gives the m "
                 "from which the IRG order leaks less *in total*."]
     # hit rates
     out += ["", "### Do the rules pick the least-leaky order?", "",

@@ -349,7 +349,7 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
   not exist (dIRG = 0 < dISUB at every m = 2..5, every k, both temperatures): Algorithm 2
   always sorts for ISUB.  Switched on in the what-if copy, the kit's own parameters give at
   most 5.4e-19 A of gate current (3.9e-18 A in a CB), orders below dISUB (50 aA to 3.3 nA):
-  n still does not exist.  What the paper's IRG does at 32 nm, junction leakage (and the
+  n still does not exist.  What the paper's IRG does on the paper's process, junction leakage (and the
   hvt pfet's GIDL) do here: the m from which the IRG order leaks less *in total* is 3 for
   `nfet_01v8` at 25 C, 2 at 125 C, 2 for `pfet_01v8_hvt`, never for `pfet_01v8`.
 - *The paper's rules* hit few states on this kit: Algorithm 3 with the kit's n hits 99 of

@@ -131,7 +131,7 @@ Gate tunnelling in the kit's model cards (the bin the unit device uses):
 | `pfet_01v8` | pshort_model.40 | 0 | 0 | 4.23e-09 | 0.43 | 0.054 | 0.075 | 1 | -1.22336e-08 |
 | `pfet_01v8_hvt` | phighvt_model.40 | 0 | 0 | 4.23e-09 | 0.43 | 0.054 | 0.075 | 1 | -1.16671e-08 |
 
-**The kit has no gate tunnelling**: every card sets igcmod = igbmod = 0, so every gate current is exactly 0, dIRG = 0 and n does not exist: Algorithm 2 sorts the NCBs for ISUB (widest on the output side) at every m, and Algorithm 3 with the kit's n is the paper's rule with the IRG branch never taken.  The what-if copy of the models (written at run time outside the repository, labelled *not the kit*: igcmod = igbmod = 1, the kit's own tunnelling parameters) gives gate currents of at most the what-if column above, orders below dISUB: n still does not exist.  What the paper's IRG does at 32 nm, junction leakage and GIDL do here: the last column gives the m from which the IRG order leaks less *in total*.
+**The kit has no gate tunnelling**: every card sets igcmod = igbmod = 0, so every gate current is exactly 0, dIRG = 0 and n does not exist: Algorithm 2 sorts the NCBs for ISUB (widest on the output side) at every m, and Algorithm 3 with the kit's n is the paper's rule with the IRG branch never taken.  The what-if copy of the models (written at run time outside the repository, labelled *not the kit*: igcmod = igbmod = 1, the kit's own tunnelling parameters) gives gate currents of at most the what-if column above, orders below dISUB: n still does not exist.  What the paper's IRG does on the paper's process, junction leakage and GIDL do here: the last column gives the m from which the IRG order leaks less *in total*.
 
 ### Do the rules pick the least-leaky order?
 

@@ -22,6 +22,7 @@ Gates (statement of work):
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 from dataclasses import dataclass, field
@@ -177,7 +178,7 @@ def plan(libs: list[Path], netlists: list[Path], models_for, points: int | list[
                    else [direct.Point(s, c) for s, c in points])
             job = Job(lib, cell, net, ports, models_for(lib.process), pts, maxcap_points(cell), accuracy)
             for k, pins in enumerate(split(cell)):
-                jobs.append(Job(**{**job.__dict__, "pins": pins, "leakage": k == 0}))
+                jobs.append(dataclasses.replace(job, pins=pins, leakage=k == 0))
     return jobs
 
 
@@ -381,8 +382,8 @@ def header_max_transition(kit_liberty: Path) -> float:
     return float(mt.group(1)) * float(tu.group(1)) * {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1}[tu.group(2)]
 
 
-def verdict(jobs: list[Job], measured: list[Measured], header_mt: float) -> list[Row]:
-    """Every cell's rows, from its decks' measurements merged."""
+def merged(jobs: list[Job], measured: list[Measured]) -> list[tuple[Job, Measured]]:
+    """One (job, measurement) per (library, cell): its decks' (one per group of pins) merged."""
     cells: dict[tuple, tuple[Job, Measured]] = {}
     for j, m in zip(jobs, measured):
         key = (j.lib.path, j.cell.name)
@@ -392,8 +393,13 @@ def verdict(jobs: list[Job], measured: list[Measured], header_mt: float) -> list
         got.leakage.update(m.leakage)
         got.edges.extend(m.edges)
         got.maxcap.extend(m.maxcap)
+    return list(cells.values())
+
+
+def verdict(jobs: list[Job], measured: list[Measured], header_mt: float) -> list[Row]:
+    """Every cell's rows, from its decks' measurements merged."""
     rows = []
-    for j, m in cells.values():
+    for j, m in merged(jobs, measured):
         rows += leakage_rows(j, m) + timing_rows(j, m) + limit_rows(j, m, header_mt)
     return rows
 

@@ -23,6 +23,7 @@ import shutil
 import signal
 import subprocess
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 from string import Template
 
@@ -46,6 +47,12 @@ ACCURACY = {
 LEAK_OPTIONS = "gmin=1e-18 reltol=1e-5"    # the .op: a junction shunt well below femtoamp states
 T1 = 0.1e-9                     # an entry's edge starts
 SETTLED = 0.02                  # an output within 2 % of the supply of its rail has settled
+
+
+@lru_cache(maxsize=None)
+def _template(name: str) -> Template:
+    """A deck template of crell/checks/templates, read once per process."""
+    return Template((TEMPLATES / name).read_text())
 
 
 def wait(ramp: float, load: float) -> float:
@@ -177,10 +184,10 @@ def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: 
     for k, pt in enumerate(points):
         alters, t0, tstop = _point_alters(lib, cell, insts, pt)
         ramp = min(pt.ramp(lib, True), pt.ramp(lib, False))
-        blocks.append(Template((TEMPLATES / "point.sp").read_text()).substitute(
+        blocks.append(_template("point.sp").substitute(
             k=k, slew=_fmt(pt.slew), load=_fmt(pt.load), t0=_fmt(t0), tstop=_fmt(tstop), alters="\n".join(alters),
             tstep=_fmt(ramp / 50), tmax=_fmt(tmax(ramp, pt.load)), data=f"point{k}.txt", vectors=outs))
-    text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
+    text = _template("cell.sp").substitute(
         cell=cell.name, temp=_fmt(lib.temp), vdd=_fmt(vdd), process=lib.process, models=models,
         options=LEAK_OPTIONS, subckt=subckt_text(netlist, cell.name), leak="\n".join(leak), ninst=len(insts),
         timing="\n".join(timing), blocks="\n".join(blocks))
@@ -206,7 +213,7 @@ def _leakage(cells: list[tuple[CellView, list[str], str]], vdd: float) -> tuple[
     blocks = []
     for st in leak_states:
         alters = [f"alter VL{tag}_{p} dc={_fmt(vdd * int(b))}" for c, _, tag in cells for p, b in zip(c.inputs, st)]
-        blocks.append(Template((TEMPLATES / "leak_state.sp").read_text()).substitute(
+        blocks.append(_template("leak_state.sp").substitute(
             state=st, alters="\n".join(alters), currents=" ".join(currents)))
     return lines, leak_states, blocks
 
@@ -216,7 +223,7 @@ def leakage_deck(lib: LibView, cells: list[tuple[CellView, Path, list[str]]], mo
     number of inputs (cell k's sources VL<k>_<port>; read with read_leakage(tag=str(k)))."""
     leak, leak_states, blocks = _leakage([(c, ports, str(k)) for k, (c, _, ports) in enumerate(cells)], lib.vdd)
     subckts = "\n".join(dict.fromkeys(subckt_text(net, c.name) for c, net, _ in cells))
-    text = Template((TEMPLATES / "cell.sp").read_text()).substitute(
+    text = _template("cell.sp").substitute(
         cell=" ".join(c.name for c, _, _ in cells), temp=_fmt(lib.temp), vdd=_fmt(lib.vdd), process=lib.process,
         models=models, options=LEAK_OPTIONS, subckt=subckts, leak="\n".join(leak), ninst=0, timing="",
         blocks="\n".join(blocks))

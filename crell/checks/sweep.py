@@ -19,7 +19,7 @@ from pathlib import Path
 from ..errors import CrellError
 from ..kit import DEFAULT_KIT, find_kit
 from . import direct
-from .check import DELAY_ABS, DELAY_REL, maxcap_points, measure_all, plan
+from .check import DELAY_ABS, DELAY_REL, maxcap_points, measure_all, merged, plan
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -41,14 +41,12 @@ def main(argv: list[str] | None = None) -> int:
     except CrellError as e:
         print(f"{ap.prog}: error: {e}", file=sys.stderr)
         return 1
-    cells: dict[tuple, tuple] = {}         # a cell's decks (one per group of pins) merged
-    for j, m in zip(jobs, got):
-        key = (j.lib.path, j.cell.name)
-        cells[key] = (j, cells.get(key, (j, []))[1] + m.maxcap)
+    cells = merged(jobs, got)
     worst_gap, bad = 0.0, 0
-    for (path, name), (j, edges) in cells.items():
+    for j, m in cells:
+        edges = m.maxcap
         top = max(edges, key=lambda e: e.transition)
-        pick = max((e for e in edges if e.point.slew in picked[(path, name)]), key=lambda e: e.transition)
+        pick = max((e for e in edges if e.point.slew in picked[(j.lib.path, j.cell.name)]), key=lambda e: e.transition)
         gap = top.transition - pick.transition
         miss = gap > max(DELAY_REL * top.transition, DELAY_ABS)
         bad += miss

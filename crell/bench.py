@@ -28,7 +28,8 @@ import numpy as np
 from .benches import timing
 from .benches.ngspice import RunStats
 from .corner import Corner
-from .kit import DEFAULT_KIT
+from .errors import CrellError
+from .kit import DEFAULT_KIT, atomic_write
 
 SET = ("crell_inv", "crell_buf", "crell_nand2", "crell_oai21_t1", "crell_oai21_t2", "crell_xor2")
 TEMPS = (25.0, 125.0)
@@ -51,23 +52,35 @@ class Figures:
     groups: int = 0         # timing groups x corners
     history_groups: int = 0     # of them, those with an edge run after entries
 
+    def _per(self, what: str, n: int | float, every: bool = False) -> float:
+        """A figure over `n` (points, wall seconds): an error when no deck ran now (or, with
+        `every`, when any came from the cache), never a 0 or NaN."""
+        s = self.stats
+        if not n > 0 or not s.decks > 0 or (every and s.cached):
+            raise CrellError(f"crell bench: {s.decks} decks run now and {s.cached} from the cache, "
+                             f"so no {what} was measured")
+        return n
+
     @property
     def ms_per_nldm_point(self) -> float:
-        return 1e3 * self.stats.cpu / self.nldm_points if self.nldm_points else float("nan")
+        """Fresh CPU over every point written: measured only when every deck ran now."""
+        return 1e3 * self.stats.cpu / self._per("CPU per NLDM point", self.nldm_points, every=True)
 
     @property
     def ms_per_simulated_point(self) -> float:
-        return 1e3 * self.stats.cpu / self.simulated_points if self.simulated_points else float("nan")
+        return 1e3 * self.stats.cpu / self._per("CPU per simulated point", self.simulated_points)
 
     @property
     def efficiency(self) -> float:
         """Summed ngspice CPU over the wall time the workers had."""
-        return self.stats.cpu / (self.wall * self.jobs) if self.wall else 0.0
+        return self.stats.cpu / (self._per("parallel efficiency", self.wall) * self.jobs)
 
-    @property
-    def analysis_share(self) -> float:
-        """ngspice's own analysis time over its processes' wall time (both ngspice's clocks)."""
-        return self.stats.analysis / self.stats.wall if self.stats.wall else 0.0
+    def _text(self, name: str, form: str, unit: str = "") -> str:
+        """A figure as printed: its value, or 'not measured' and why (decks from the cache)."""
+        try:
+            return f"{getattr(self, name):{form}}{unit}"
+        except CrellError as e:
+            return f"not measured ({str(e).removeprefix('crell bench: ')})"
 
     def lines(self) -> list[str]:
         s = self.stats
@@ -80,12 +93,11 @@ class Figures:
             f"them; {s.entry_edges} of the {2 * self.simulated_points + s.entry_edges} edges simulated ran after "
             f"an entry (crell.benches.history)",
             f"ngspice CPU (summed): {s.cpu:.1f} s; wall: {self.wall:.1f} s; "
-            f"parallel efficiency {self.efficiency:.2f} (CPU / (wall x {self.jobs} workers))",
-            f"CPU per NLDM point: {self.ms_per_nldm_point:.1f} ms"
+            f"parallel efficiency {self._text('efficiency', '.2f')} (CPU / (wall x {self.jobs} workers))",
+            f"CPU per NLDM point: {self._text('ms_per_nldm_point', '.1f', ' ms')}"
             + (f" (target {TARGET_MS:g} ms)" if self.spine else "") + "; "
-            f"per simulated point: {self.ms_per_simulated_point:.1f} ms",
-            f"ngspice analysis share: {self.analysis_share:.0%} of ngspice's process time "
-            f"({s.analysis:.1f} s of {s.wall:.1f} s)",
+            f"per simulated point: {self._text('ms_per_simulated_point', '.1f', ' ms')}",
+            f"ngspice analysis share: {s.analysis_text()}",
         ]
 
 
@@ -114,8 +126,7 @@ def family_netlists(folder: Path, kit) -> list[Path]:
     refs = []
     for name in FAMILY:
         p = Path(folder) / "refs" / f"{name}.spice"
-        p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(netlist(name))
+        atomic_write(p, netlist(name))
         refs.append(p)
     return [p for _, p in write_orders(load_cells(kit, refs), Path(folder) / "orders")]
 
@@ -184,7 +195,7 @@ def main(argv: list[str] | None = None) -> int:
         spine = []
         for name in SET:
             p = Path(tmp) / f"{name}.spice"
-            p.write_text(netlist(name))
+            atomic_write(p, netlist(name))
             spine.append(p)
         yardstick = []
         if args.family:

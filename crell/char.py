@@ -197,7 +197,7 @@ class _Group:
     full: dict = field(default_factory=dict)       # side index -> [Point] on the whole grid
 
 
-def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
+def choose_sides(screen: dict[int, list], mid: int, where: str = "the screen") -> list[int]:
     """The side states to run on the whole grid: the one largest most often at the screen
     points, then, while some side state exceeds the chosen ones' largest value of some table
     at some screen point (or a pin capacitance at the middle point, `mid`) by more than
@@ -210,7 +210,7 @@ def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
         rows.append([getattr(p, q) for q in timing.TABLES for p in pts]
                     + [pts[mid].rise_capacitance, pts[mid].fall_capacitance])
     floors = [SCREEN_FLOOR["time"]] * (len(rows[0]) - 2) + [SCREEN_FLOOR["capacitance"]] * 2
-    v = np.array(rows)
+    v = _finite(rows, where)
     chosen = [int(np.argmax((v >= v.max(axis=0)).sum(axis=1)))]
     while True:
         top = v[chosen].max(axis=0)
@@ -221,7 +221,16 @@ def choose_sides(screen: dict[int, list], mid: int) -> list[int]:
         chosen.append(k)
 
 
-def choose_entries(pts: list, entries) -> tuple[tuple[str, ...], tuple[str, ...]]:
+def _finite(rows: list, where: str) -> np.ndarray:
+    """The screen's values as an array; a value that is not a number is an error (the
+    comparisons below would leave its side state or entry out without a word)."""
+    v = np.array(rows, dtype=float)
+    if not np.isfinite(v).all():
+        raise CrellError(f"{where}: a screen value is not a number")
+    return v
+
+
+def choose_entries(pts: list, entries, where: str = "the screen") -> tuple[tuple[str, ...], tuple[str, ...]]:
     """Per edge of the pin, the entries (crell.benches.history) to run on the rest of the grid,
     from one side state's screen points (timing.Measured, every entry run): starting from the
     settled start, while some entry's delay, slew or pin charge at some screen point exceeds
@@ -233,7 +242,7 @@ def choose_entries(pts: list, entries) -> tuple[tuple[str, ...], tuple[str, ...]
         names = ("-",) + tuple(entries[j])
         rows = [[x for m in pts for x in dict(m.runs)[(edge, e)]] for e in names]
         floors = [SCREEN_FLOOR["time"], SCREEN_FLOOR["time"], SCREEN_FLOOR["capacitance"]] * len(pts)
-        v = np.array(rows)
+        v = _finite(rows, f"{where} ({edge})")
         chosen = [0]
         while True:
             top = v[chosen].max(axis=0)
@@ -334,10 +343,12 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         if job.screen:
             g.screen = dict(zip(idx, got))
             # the chosen side states on the rest of the grid, each with its chosen entries, in one deck
-            keep = (choose_sides({i: [m.hi for m in pts] for i, pts in g.screen.items()}, mid)
+            where = f"{job.cell.name} arc {job.arc.pin} at {job.corner.name}"
+            keep = (choose_sides({i: [m.hi for m in pts] for i, pts in g.screen.items()}, mid, where)
                     if len(job.arc.sides) > screen_above else sorted(g.screen))
             chosen = tuple(job.arc.sides[k] for k in keep)
-            ent = tuple(choose_entries(g.screen[k], job.entries[k]) if screen_entries else job.entries[k] for k in keep)
+            ent = tuple(choose_entries(g.screen[k], job.entries[k], f"{where}, side {job.arc.sides[k]}")
+                        if screen_entries else job.entries[k] for k in keep)
             nxt = dataclasses.replace(job, sides=chosen, points=restgrid, screen=False, entries=ent)
             tally.work_total += nxt.cost - later[(ci, job.corner, job.arc)]
             return [nxt]

@@ -2,7 +2,8 @@
 
   crell char NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--cell NAME] [--kit NAME]
   crell orders NETLIST... --out DIR [--cell NAME] [--kit NAME]
-  crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE] [--kit NAME]
+  crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE] [--max-delay-cost P]
+                [--min-saving S] [--kit NAME]
   crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
 """
 from __future__ import annotations
@@ -35,6 +36,19 @@ def _jobs(text: str) -> int:
     if n < 1:
         raise argparse.ArgumentTypeError(f"{n}: at least 1 worker process")
     return n
+
+
+def _percent(what: str, lo: float, hi: float):
+    """An argparse type: a percent in [lo, hi) (not a number fails), returned as a fraction."""
+    def parse(text: str) -> float:
+        try:
+            v = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a percent") from None
+        if not lo <= v < hi:
+            raise argparse.ArgumentTypeError(f"{text} %: {what} is from {lo:g} up to {hi:g} %")
+        return v / 100
+    return parse
 
 
 def _temp(text: str) -> float:
@@ -72,6 +86,12 @@ def main(argv: list[str] | None = None) -> int:
     ro.add_argument("--out", type=Path, required=True, help="output folder: orders/, liberty/, findings.md/.json, plots")
     ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
                                                     "'WHEN P' lines (default: every state equally likely)")
+    ro.add_argument("--max-delay-cost", metavar="P", type=_percent("the delay budget", 0, 1000), default=None,
+                    help="the delay budget: the largest change, in %%, of any arc's delay on the fixed path "
+                         "(driver, cell, next stage) an order to build may have (default 0: no arc slower)")
+    ro.add_argument("--min-saving", metavar="S", type=_percent("the saving floor", 0, 100), default=None,
+                    help="the saving floor: the least saving, in %% of the reference's mean leakage, worth a "
+                         "new order (default 1)")
     ck = sub.add_parser("check", help="every leakage, delay, slew and limit entry of Liberty files against the "
                         "check's own direct ngspice runs of their transistor netlists")
     ck.add_argument("libs", nargs="+", type=Path, help="Liberty files")
@@ -168,15 +188,22 @@ def _reorder(args) -> int:
     groups = write_groups(refs, args.out)
     n = sum(len(g.orders) for g in groups)
     print(f"crell: {n} orders of {len(refs)} cells written to {args.out / 'orders'}", file=sys.stderr)
-    found = reorder(kit, groups, temps, args.out, args.jobs, state_prob, stats, Progress(), command=args.command)
+    budget = {k: v for k, v in (("max_delay_cost", args.max_delay_cost), ("min_saving", args.min_saving))
+              if v is not None}
+    found = reorder(kit, groups, temps, args.out, args.jobs, state_prob, stats, Progress(), command=args.command,
+                    **budget)
     for e in found["cells"]:
         for corner, c in e["corners"].items():
             sr = c["saving_vs_reference"]
             print(f"{e['reference']} {corner}: build {c['build']}"
-                  + (f" (a tie of {len(c['ties']) + 1} orders)" if c["ties"] else "")
-                  + f", saving {pct(sr['fraction'], '')} against the reference, delay cost "
-                    f"{pct(c['delay_cost']['mid']['fraction'])} (middle) / "
-                    f"{pct(c['delay_cost']['max_load']['fraction'])} (largest load)")
+                  + (f" (keep the reference: {c['reason']})" if c["reason"] else
+                     f", saving {pct(sr['fraction'], '')} against the reference, path cost "
+                     f"{pct(c['path_cost']['fraction'])}"))
+        if len(e["corners"]) > 1:
+            a = e["at_every_corner"]
+            print(f"{e['reference']} at every corner: build {a['build']}"
+                  + ("" if not a["reasons"] else " (keep the reference: "
+                     + "; ".join(f"{k}: {v}" for k, v in a["reasons"].items()) + ")"))
     print(f"crell: findings in {args.out / 'findings.md'}; {stats.decks} ngspice decks run, {stats.cached} from "
           f"the cache, ngspice CPU {stats.cpu:.1f} s, wall {time.monotonic() - t0:.1f} s", file=sys.stderr)
     return 0
@@ -202,17 +229,38 @@ def _check(args) -> int:
 
 def writable(folder: Path) -> None:
     """A one-line error now, not after an hour of ngspice, if the output folder cannot be
-    made or written; nothing is created here (a later input error leaves no folder behind)."""
+    made or written.  Asking the OS (os.access) is not proof: as root it passes a folder in
+    /proc where no file can be made.  So the folder is made and a probe file created in it;
+    then exactly what was made here is removed, so a later input error leaves nothing behind."""
     folder = Path(folder)
     if folder.exists() and not folder.is_dir():
         raise CrellError(f"{folder}: the output folder names a file that is not a folder")
-    base = folder
-    while not base.exists():            # the nearest folder that exists: the output is made in it
+    missing, base = [], folder
+    while not base.exists() and not base.is_symlink():     # the nearest folder that exists: the output is made in it
+        missing.append(base)
         base = base.parent
     if not base.is_dir():
         raise CrellError(f"{folder}: cannot write the output folder ({base} is a file, not a folder)")
-    if not os.access(base, os.W_OK | os.X_OK):
-        raise CrellError(f"{folder}: cannot write the output folder ({base} is not writable)")
+    made: list[Path] = []
+    try:
+        for d in reversed(missing):
+            try:
+                d.mkdir()
+            except OSError as e:
+                raise CrellError(f"{folder}: cannot write the output folder (making {d}: {e.strerror})") from None
+            made.append(d)
+        probe = folder / f".crell_probe.{os.getpid()}.tmp"
+        try:
+            os.close(os.open(probe, os.O_WRONLY | os.O_CREAT | os.O_EXCL))
+        except OSError as e:
+            raise CrellError(f"{folder}: cannot write the output folder (a file in it: {e.strerror})") from None
+        probe.unlink()
+    finally:
+        for d in reversed(made):
+            try:
+                d.rmdir()
+            except OSError:
+                pass        # no longer empty: something else wrote there meanwhile; it stays
 
 
 if __name__ == "__main__":

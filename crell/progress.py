@@ -1,13 +1,15 @@
 """Progress of a long run, on stderr (never into a file Crell writes).
 
 The characterisation line: decks done of a total that never moves (each screened group's
-second deck is counted from the start: a screen always yields exactly one), cells done (a
-cell is done when its last deck at every corner is), the time since the start and an
-estimate of the time left, from the ngspice work still to run at the rate the run has done
-it so far (a screened group's second deck is estimated at one side state until the screen
-has chosen its side states), once 1 % of the work has run (the first deck to finish alone
-gave the family 8 hours).  After the characterisation, one line per step with the step's
-time and the time since the start (`Steps`).
+second deck is counted from the start: a screen always yields exactly one), the share of
+the ngspice work done (decks' costs differ a hundredfold, so a share of the decks would
+stall for minutes and then leap), cells done (a cell is done when its last deck at every
+corner is), the time since the start and an estimate of the time left, from the work still
+to run at the rate the run has done it so far (a screened group's second deck is estimated
+at one side state until the screen has chosen its side states), once 1 % of the work has
+run (the first deck to finish alone gave the family 8 hours).  The percent and the estimate
+count the same work (Tally.work of Tally.work_total).  After the characterisation, one line
+per step with the step's time and the time since the start (`Steps`).
 """
 from __future__ import annotations
 
@@ -39,19 +41,33 @@ def clock(seconds: float) -> str:
 
 
 class Progress:
-    """'crell: decks 340 of 2566 done (13 %), cells 12 of 176 (2 corners), 2:05 elapsed, about 13:40
-    left' on stderr: rewritten in place on a terminal, else a line at every 5 % of the decks."""
-    STEPS = 20
+    """'crell: decks 340 of 2566 done (13 % of the work), cells 12 of 176 (2 corners), 2:05 elapsed,
+    about 13:40 left' on stderr, the percent being of the ngspice work (not of the decks): rewritten in place
+    on a terminal, else a line at every 1 % of the work and at the end."""
+    STEPS = 100
 
     def __init__(self, stream=None):
         self.stream = stream or sys.stderr
         self.t0 = time.monotonic()
-        self.step = -1
+        self.step = -1          # the last step printed (not a terminal)
+        self.most = 0           # the most work shown, in steps
         self.tty = self.stream.isatty()
+
+    def steps(self, t: Tally) -> int:
+        """The work done, in steps of 1 / STEPS of the work: STEPS when every deck is done,
+        below it until then.  Never less than before: a screen that chooses more side states
+        than its estimate raises the work total, and the share then holds until the work
+        done catches up."""
+        if t.decks >= t.total:
+            return self.STEPS
+        now = min(int(self.STEPS * t.work / t.work_total) if t.work_total > 0 else 0, self.STEPS - 1)
+        self.most = max(self.most, now)
+        return self.most
 
     def line(self, t: Tally) -> str:
         elapsed = time.monotonic() - self.t0
-        text = (f"crell: decks {t.decks} of {t.total} done ({100 * t.decks // max(t.total, 1)} %), cells {t.cells} "
+        text = (f"crell: decks {t.decks} of {t.total} done ({100 * self.steps(t) // self.STEPS} % of the work), "
+                f"cells {t.cells} "
                 f"of {t.cells_total} ({t.corners} corner{'s' if t.corners != 1 else ''}), {clock(elapsed)} elapsed")
         if t.decks == t.total:
             return text
@@ -63,8 +79,8 @@ class Progress:
         text = self.line(t)
         if self.tty:
             print("\r\033[K" + text, end="\n" if t.decks == t.total else "", file=self.stream, flush=True)
-        elif t.decks * self.STEPS // max(t.total, 1) > self.step or t.decks == t.total:
-            self.step = t.decks * self.STEPS // max(t.total, 1)
+        elif self.steps(t) > self.step or t.decks == t.total:
+            self.step = self.steps(t)
             print(text, file=self.stream, flush=True)
 
 

@@ -78,7 +78,7 @@ def spine(spine_run):
 
 
 # ---- the progress lines a run prints on stderr -----------------------------------------------
-PROGRESS = re.compile(r"^crell: decks (\d+) of (\d+) done \((\d+) %\), cells (\d+) of (\d+) \((\d+) corners?\), "
+PROGRESS = re.compile(r"^crell: decks (\d+) of (\d+) done \((\d+) % of the work\), cells (\d+) of (\d+) \((\d+) corners?\), "
                       r"(\d+:\d\d) elapsed(, about (\d+:\d\d) left|, time left not known yet)?$")
 STEP = re.compile(r"^crell: .+, \d+\.\d s \(\d+:\d\d since the start\)$")
 

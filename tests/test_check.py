@@ -255,6 +255,20 @@ ACC_POINTS = [direct.Point(0.0132e-9, 0.75e-15), direct.Point(1.1355e-9, 0.75e-1
 ACC_REL, ACC_ABS = 0.005, 0.2e-12       # a tenth of the check's own bound (5 % or 2 ps)
 
 
+def acc_worst(pairs) -> tuple[float, str]:
+    """Over (what, check's value, reference's value): the largest distance over its bound,
+    ACC_REL of the reference or ACC_ABS, whichever is larger, and what it is.  A value that is
+    not a number is infinitely far; no values is an error."""
+    got = [(abs(a - b) / max(ACC_REL * abs(b), ACC_ABS), what) for what, a, b in pairs]
+    if not got:
+        raise ValueError("no values to compare with the fixed-step reference")
+    return max(((r if r == r else float("inf")), what) for r, what in got)
+
+
+def acc_within(worst: tuple[float, str]) -> bool:
+    return worst[0] <= 1.0
+
+
 def test_integration_against_a_fixed_step_reference(kit, spine):
     """INV and NAND2 (every history) at a fast light, a slow light and a middle point: the
     check's adaptive steps against a 0.1973 ps fixed step (a 2000th of a slow ramp) at
@@ -269,19 +283,18 @@ def test_integration_against_a_fixed_step_reference(kit, spine):
         got[acc] = {(j.cell.name, e.inst, e.point): e for j, m in zip(jobs, ck.measure_all(jobs, JOBS))
                     for e in m.edges}
     assert got["check"].keys() == got["reference"].keys() and len(got["check"]) == 3 * (4 + 12)
-    worst = (0.0, "")
+    pairs = []
     for k, ref in got["reference"].items():
         c = got["check"][k]
         assert c.out_up == ref.out_up
         for what in ("delay", "transition"):
             a, b = getattr(c, what), getattr(ref, what)
-            r = abs(a - b) / max(ACC_REL * abs(b), ACC_ABS)
-            if r > worst[0]:
-                worst = (r, f"{k[0]} {k[1].label} {what} at slew {k[2].slew * 1e9:.4g} ns load {k[2].load * 1e15:.3g} fF: "
-                            f"{a * 1e12:.3f} ps against {b * 1e12:.3f} ps")
+            pairs.append((f"{k[0]} {k[1].label} {what} at slew {k[2].slew * 1e9:.4g} ns load {k[2].load * 1e15:.3g} fF: "
+                          f"{a * 1e12:.3f} ps against {b * 1e12:.3f} ps", a, b))
+    worst = acc_worst(pairs)
     print(f"\nFIGURE check integration against the fixed-step reference: {2 * len(got['check'])} values, worst "
           f"{worst[0]:.2f} of 0.5 % or 0.2 ps ({worst[1]})")
-    assert worst[0] <= 1.0, worst
+    assert acc_within(worst), worst
 
 
 def test_sweep_review_runs_every_slew(spine):

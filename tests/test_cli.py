@@ -58,7 +58,9 @@ def test_bad_netlist_fails_and_keeps_earlier_output(tmp_path):
 
 def test_ci_runs_the_readme_commands():
     """.ci/run installs with the README's install step and tests with its test command, as written."""
-    install = readme_commands()[0].split(" && ", 1)[0]
+    install = readme_commands()[0].split(" && crell ", 1)[0]
+    assert install.startswith("python3 -m venv .venv && . .venv/bin/activate && ")   # no system or user site
+    assert readme_commands()[1].startswith(". .venv/bin/activate && ")
     ci = (ROOT / ".ci" / "run").read_text().splitlines()
     assert any(line.startswith(install + " ") or line == install for line in ci)
     assert readme_commands()[1] in ci
@@ -86,32 +88,65 @@ def test_char_and_orders_with_relative_paths(rel):
         assert (ROOT / rel / "orders" / name).read_text() == (CASES / "orders" / name).read_text()
 
 
-def test_progress_line_never_goes_backwards():
+class _Lines:
+    """A stream that is not a terminal, keeping what is written."""
+    def __init__(self):
+        self.text = ""
+
+    def isatty(self):
+        return False
+
+    def write(self, text):
+        self.text += text
+
+    def flush(self):
+        pass
+
+
+def _progress(costs: list[float], cells: int = 1):
+    """The progress lines of a run whose decks cost `costs`, in order ((percent, decks done)
+    of each line), the text, and the Progress."""
     from crell.progress import Progress, Tally
-    lines = []
-
-    class Out:
-        def isatty(self):
-            return False
-
-        def write(self, text):
-            lines.append(text)
-
-        def flush(self):
-            pass
-    p = Progress(Out())
-    t = Tally(total=40, cells_total=4, corners=2, work_total=400.0)
-    for k in range(40):
-        t.decks, t.work, t.fresh, t.cells = k + 1, 10.0 * (k + 1), 10.0 * (k + 1), (k + 1) // 10
+    out = _Lines()
+    p = Progress(out)
+    t = Tally(total=len(costs), cells_total=cells, corners=2, work_total=float(sum(costs)))
+    for k, c in enumerate(costs):
+        t.decks, t.work, t.fresh = k + 1, t.work + c, t.fresh + c
+        t.cells = cells * (k + 1) // len(costs)
         p(t)
-    text = "".join(lines)
-    assert len(progress_lines(text)) == 21              # the first deck, then a line at every 5 %
+    check_progress(out.text, cells)
+    return [(int(m.group(3)), int(m.group(1))) for m in map(PROGRESS.match, out.text.splitlines()) if m], out.text, p
+
+
+def test_progress_line_never_goes_backwards():
+    """Equal decks: a line at every deck that passes a 1 % step of the work; the estimate
+    appears once 1 % of the work has run; the last line is complete."""
+    from crell.progress import Tally
+    got, text, p = _progress([10.0] * 40, cells=4)
+    assert [n for _, n in got] == list(range(1, 41))        # each deck is 2.5 % of the work
+    assert [pc for pc, _ in got] == [int(2.5 * k) for k in range(1, 40)] + [100]
     # no estimate before 1 % of the work has run, one from then on
     assert p.line(Tally(40, 4, 2, 1000.0, decks=1, work=9.9, fresh=9.9)).endswith("time left not known yet")
     assert "left" in p.line(Tally(40, 4, 2, 1000.0, decks=1, work=10.0, fresh=10.0)).split("elapsed")[1]
     assert "about" in p.line(Tally(40, 4, 2, 1000.0, decks=1, work=10.0, fresh=10.0))
-    check_progress(text, 4)
     assert "about 0:00 left" in text.splitlines()[-2] and "left" not in text.splitlines()[-1]
+
+
+def test_progress_counts_the_work_not_the_decks():
+    """One deck holding 90 % of the work shows 90 % once it is done, not 1 of 201 decks; small
+    decks then give a line at every 1 % of the work.  In the other order: a line at every 1 %
+    up to 10 %, then the end.  The percent never goes back when a screen raises the work total."""
+    big_first, _, _ = _progress([900.0] + [0.5] * 200, cells=3)
+    assert big_first[0] == (90, 1)
+    assert big_first == [(90 + k, 1 + 20 * k) for k in range(11)]       # 91 % after 20 small decks ... 100 %
+    big_last, _, _ = _progress([0.5] * 200 + [900.0], cells=3)
+    assert big_last == [(0, 1)] + [(k, 20 * k) for k in range(1, 11)] + [(100, 201)]
+    # a screen raises the work total from 40 to 80 after 20 are done: 37 % by the work, the line holds 50 %
+    from crell.progress import Progress, Tally
+    p = Progress(_Lines())
+    assert "(50 % of the work)" in p.line(Tally(4, 1, 2, 40.0, decks=2, work=20.0, fresh=20.0))
+    assert "(50 % of the work)" in p.line(Tally(4, 1, 2, 80.0, decks=3, work=30.0, fresh=30.0))
+    assert "(37 % of the work)" in Progress(_Lines()).line(Tally(4, 1, 2, 80.0, decks=3, work=30.0, fresh=30.0))
 
 
 def test_reorder_with_relative_paths_interrupted_then_rerun(rel, tmp_path):
@@ -130,12 +165,14 @@ def test_reorder_with_relative_paths_interrupted_then_rerun(rel, tmp_path):
     assert p.returncode == 0, p.stderr
     m = re.search(r"(\d+) ngspice decks run, (\d+) from the cache", p.stderr)
     assert m and int(m.group(2)) >= max(finished, 1), (finished, p.stderr)
-    check_progress(p.stderr, 2)                         # NAND2's two orders
-    for step in ("characterised", "OpenSTA report_dcalc", "(crell check)", "explained", "findings and plots written"):
+    check_progress(p.stderr, 3)                         # NAND2's two orders and the path's inverter
+    for step in ("characterised", "OpenSTA report_dcalc", "OpenSTA on the fixed path", "(crell check)",
+                 "the fixed path checked", "explained", "findings and plots written"):
         assert any(step in line and STEP.match(line) for line in p.stderr.splitlines()), (step, p.stderr)
     assert not any(PROGRESS.match(line) or STEP.match(line) for line in p.stdout.splitlines())
     assert (out / "findings.json").is_file() and (out / "findings.md").is_file()
-    assert sorted(x.name for x in (out / "liberty").iterdir()) == ["crell_nand2_nAB__tt_025C_1v80.lib",
+    assert sorted(x.name for x in (out / "liberty").iterdir()) == ["crell_inv__tt_025C_1v80.lib",
+                                                                   "crell_nand2_nAB__tt_025C_1v80.lib",
                                                                    "crell_nand2_nBA__tt_025C_1v80.lib"]
     assert (out / "sta" / "tt_025C_1v80" / "libs.txt").is_file()
 
@@ -162,11 +199,35 @@ def test_char_interrupted_by_ctrl_c_then_rerun(rel, tmp_path):
     assert [v for _, v in new.leakage] == pytest.approx([v for _, v in old.leakage], rel=1e-4)
 
 
+def _sigint_default() -> None:
+    """In the child, before it runs: SIGINT at its default.  A shell starts a background job
+    (`nohup .ci/run &`) with SIGINT ignored, a child inherits that, and Crell keeps an ignored
+    SIGINT ignored; subprocess's restore_signals does not cover SIGINT."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+def _start(cmd: list, **kw) -> subprocess.Popen:
+    """A child in a session of its own, with SIGINT at its default, whatever the test's own."""
+    return subprocess.Popen(cmd, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            start_new_session=True, preexec_fn=_sigint_default, **kw)
+
+
+def test_interrupted_child_takes_sigint_though_the_tests_ignore_it():
+    """Run under SIGINT ignored (a background job), the child `_interrupt` starts still has
+    SIGINT at its default, so Python gives it its KeyboardInterrupt handler."""
+    old = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        p = _start([sys.executable, "-c", "import signal; print(signal.getsignal(signal.SIGINT) is signal.default_int_handler)"])
+        out, err = p.communicate(timeout=60)
+    finally:
+        signal.signal(signal.SIGINT, old)
+    assert p.returncode == 0 and out.split() == ["True"], (out, err)
+
+
 def _interrupt(args, env, sig, group: bool) -> subprocess.CompletedProcess:
     """Start crell, wait for its first progress line (a deck has finished, others are
     running), send `sig` to it (group: to its whole process group, as a terminal's Ctrl-C)."""
-    p = subprocess.Popen([sys.executable, "-m", "crell.cli", *map(str, args)], cwd=ROOT, env=env, text=True,
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, start_new_session=True)
+    p = _start([sys.executable, "-m", "crell.cli", *map(str, args)], cwd=ROOT, env=env)
     err = []
     for line in p.stderr:
         err.append(line)
@@ -288,6 +349,60 @@ def test_bad_input_is_one_line_naming_it_and_nothing_is_written(tmp_path):
         assert {q: q.read_bytes() for q in tmp_path.iterdir() if q.is_file()} == before, what
         assert not (cache / "runs").exists(), what                     # refused before any ngspice run
     assert len(cases) >= 13
+
+
+def _unwritable(tmp: Path) -> list[tuple[str, Path]]:
+    """(what, --out) for output folders no file can be written in.  As root os.access passes
+    /proc (its mkdir and its file creation fail), so that is the read-only case; not as root,
+    a folder with mode 555."""
+    cases = [("cannot be made", Path("/proc/nope/x"))]
+    if os.geteuid() == 0:
+        cases.append(("read-only", Path("/proc")))
+    else:
+        ro = tmp / "ro"
+        ro.mkdir()
+        ro.chmod(0o555)
+        cases += [("read-only", ro), ("cannot be made in a read-only folder", ro / "x")]
+    return cases
+
+
+@pytest.mark.parametrize("cmd", ["char", "orders", "reorder"])
+def test_unwritable_output_folder_is_refused_before_any_run(tmp_path, monkeypatch, capsys, cmd):
+    """An output folder that cannot be made, or made in but not written: exit 1, one line
+    naming the folder, no deck started, no cache entry, nothing left behind."""
+    import crell.char
+    from crell.cli import main
+
+    def no_run(*a, **k):
+        raise AssertionError("a deck was started")
+    monkeypatch.setattr(crell.char, "run_jobs", no_run)
+    cache = tmp_path / "cache"
+    monkeypatch.setenv("CRELL_CACHE", str(cache))
+    for what, out in _unwritable(tmp_path):
+        before = sorted(p for p in tmp_path.rglob("*") if cache not in p.parents and p != cache)
+        assert main([cmd, str(CASES / "crell_inv.spice"), "--out", str(out)]) == 1, (what, out)
+        got = capsys.readouterr()
+        lines = got.err.splitlines()
+        assert len(lines) == 1 and lines[0].startswith(f"crell: error: {out}: cannot write the output folder ("), \
+            (what, got.err)
+        assert not got.out, (what, got.out)
+        assert not (cache / "runs").exists() or not list((cache / "runs").iterdir()), what
+        assert sorted(p for p in tmp_path.rglob("*") if cache not in p.parents and p != cache) == before, what
+        assert not Path("/proc/nope").exists()
+
+
+def test_writable_leaves_nothing_behind(tmp_path):
+    """The output folder's check makes the folders and a probe file, then removes exactly what
+    it made: a folder to be made is gone again, an existing one keeps its files as they were."""
+    from crell.cli import writable
+    writable(tmp_path / "a" / "b")
+    assert not list(tmp_path.iterdir())
+    (tmp_path / "kept").mkdir()
+    (tmp_path / "kept" / "old.lib").write_text("earlier output\n")
+    writable(tmp_path / "kept")
+    writable(tmp_path / "kept" / "new")
+    assert [p.name for p in tmp_path.rglob("*")] == ["kept", "old.lib"]
+    assert (tmp_path / "kept" / "old.lib").read_text() == "earlier output\n"
 
 
 @pytest.mark.parametrize("pdk_root", [None, "empty"])

@@ -149,6 +149,9 @@ DIRECT = """\
 * Direct inverter deck for tests/test_derate.py, written apart from Crell's timing bench:
 * one instance per (grid point, input edge), PWL inputs, .meas in the netlist, the FULL kit
 * library.  Each input's linear ramp has a {lo:g}-{hi:g} % time of index_1 x {derate:g}.
+.control
+set num_threads=1
+.endc
 {models}
 .temp {temp:g}
 .option reltol=1e-4 gmin=1e-15 method=gear

@@ -16,7 +16,7 @@ from crell.sta.driver import read_libs
 from crell.states.states import all_states, parse_when
 
 from conftest import FAMILY_POINTS, FAMILY_TEMPS, JOBS, family_sample_names
-from test_leakage import opensta_against_liberty
+from test_leakage import opensta_against_liberty, report_power_within
 from test_orders import FUNCTION
 
 
@@ -69,7 +69,7 @@ def test_family_check(kit, family, family_cells, temp, tmp_path):
     assert not bad, "\n".join(bad)
     # OpenSTA's report_power per state (set_case_analysis) equals the Liberty
     n, worst = opensta_against_liberty(libs, _cells(family_cells), tmp_path / "power")
-    assert n == sum(2 ** len(c.inputs) for c in family_cells) and worst < 1e-5
+    assert n == sum(2 ** len(c.inputs) for c in family_cells) and report_power_within(worst)
 
 
 # ---- side-state screening -----------------------------------------------------------------

@@ -52,12 +52,21 @@ def xor2_checked(kit, spine, family):
     return rows, runs
 
 
+MOVED_REL, MOVED_ABS = 0.05, 2e-12       # crell check's delay and slew bound: 5 % or 2 ps
+
+
+def history_moves(r: dict, i: int) -> bool:
+    """Whether an edge's direct runs (`r`: history -> (delay, transition), '' the settled
+    start) put quantity `i` (0 delay, 1 transition) more than MOVED_REL of the settled start's
+    value or MOVED_ABS, whichever is larger, above it with some history (not a number: not moved)."""
+    return max(v[i] for v in r.values()) - r[""][i] > max(MOVED_REL * r[""][i], MOVED_ABS)
+
+
 def test_the_check_sees_history(xor2_checked):
     """The direct runs themselves: some edge moves past the bound with its history (else the
     tests below could not tell settled-only tables from the written ones)."""
     _, runs = xor2_checked
-    moved = [(k, r) for k, r in runs.items() for i in (0, 1)
-             if max(v[i] for v in r.values()) - r[""][i] > max(0.05 * r[""][i], 2e-12)]
+    moved = [(k, r) for k, r in runs.items() for i in (0, 1) if history_moves(r, i)]
     assert moved, "no history moved any XOR2 edge past 5 % or 2 ps"
     assert all(set(r) == {"", "A", "B"} for r in runs.values())
     print(f"\nFIGURE xor2 direct histories (crell check): {len(moved)} of {2 * len(runs)} (edge, point, quantity) "

@@ -4,7 +4,7 @@ from __future__ import annotations
 import time
 
 from conftest import JOBS
-from crell.reports.kit_compare import compare, measure, report
+from crell.reports.kit_compare import compare, measure, median_within, report
 
 
 def test_kit_tables(kit):
@@ -17,12 +17,12 @@ def test_kit_tables(kit):
     print(f"FIGURES: median {100 * median:.1f} %, worst {100 * worst:.1f} %, points {len(rows)}, "
           f"{time.time() - t0:.1f} s")
     assert len(rows) == 3 * 4 * 9      # inv_1 (A) and nand2_1 (A, B): 3 arcs, 4 tables, 9 points
-    assert median <= 0.25
+    assert median_within(median)
 
     # not blind: kit numbers scaled by 1.5 must fail the bound
     _, scaled = compare(crell_vals, {k: 1.5 * v for k, v in kit_vals.items()})
     print(f"FIGURES: median against kit x 1.5: {100 * scaled:.1f} %")
-    assert scaled > 0.25
+    assert not median_within(scaled)
     _, shrunk = compare(crell_vals, {k: v / 1.5 for k, v in kit_vals.items()})
     print(f"FIGURES: median against kit / 1.5: {100 * shrunk:.1f} %")
-    assert shrunk > 0.25
+    assert not median_within(shrunk)

@@ -13,6 +13,14 @@ from crell.states.states import parse_when
 from conftest import TEMPS
 
 
+REPORT_POWER_REL = 1e-5     # OpenSTA's report_power against the Liberty it reads: what it reads, printed
+
+
+def report_power_within(worst: float) -> bool:
+    """The gate: the worst relative difference below REPORT_POWER_REL (not a number fails)."""
+    return worst < REPORT_POWER_REL
+
+
 def opensta_against_liberty(libs, cells: dict, work) -> tuple[int, float]:
     """OpenSTA's report_power per state (set_case_analysis on every input) against every
     leakage_power of `libs`: (states, worst relative difference)."""
@@ -21,11 +29,13 @@ def opensta_against_liberty(libs, cells: dict, work) -> tuple[int, float]:
         lib = read_library(path)
         for name, lc in lib.cells.items():
             for w, v in lc.leakage:
+                assert np.isfinite(v) and v > 0, f"{path}: {name} when {w}: leakage_power {v} not a measured leakage"
                 want[(name, parse_when(cells[name].inputs, w))] = v * lib.units["leakage_power"]
             # cell_leakage_power is the mean over the states
             assert lc.cell_leakage_power == pytest.approx(np.mean([v for _, v in lc.leakage]), rel=1e-5)
     got = leakage_per_state(libs, [(cells[n], st) for n, st in want], work)
-    return len(want), max(abs(got[k] - want[k]) / want[k] for k in want)
+    errs = [abs(got[k] - want[k]) / abs(want[k]) for k in want]
+    return len(want), (max(errs) if np.isfinite(errs).all() else float("nan"))     # max() would pass over a NaN
 
 
 @pytest.mark.parametrize("temp", TEMPS)
@@ -34,7 +44,7 @@ def test_opensta_leakage_per_state_equals_liberty(spine, spine_cells, temp, tmp_
     read_libs(libs, tmp_path / "read")       # any Warning/Error line raises
     n, worst = opensta_against_liberty(libs, {c.name: c for c in spine_cells}, tmp_path / "power")
     print(f"\nFIGURE OpenSTA report_power vs Liberty at {temp:g} C: {n} states, worst {worst:.1e}")
-    assert worst < 1e-5
+    assert report_power_within(worst)
 
 
 def test_bench_errors_name_cell_and_state(spine_cells):

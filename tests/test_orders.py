@@ -1,6 +1,5 @@
 """`crell orders`: every legal stack order of the family's seven functions, in two flavours."""
 import re
-from pathlib import Path
 
 import pytest
 

@@ -8,9 +8,10 @@ from crell.states.prob import read_state_prob, uniform
 CASES = "tests/cases"
 
 
-def _order(name, leak, mid, big=None, ref=False):
-    """An order with leakage {state: W} and arc delays {arc: s} at both stated points."""
-    return OrderResult(name, f"{name}.spice", ref, leak, {"mid": mid, "max_load": big or mid})
+def _order(name, leak, mid, big=None, ref=False, paths=None):
+    """An order with leakage {state: W}, arc delays {arc: s} at both stated points, and path
+    delays {arc: s} (default: its delays at the middle point)."""
+    return OrderResult(name, f"{name}.spice", ref, leak, {"mid": mid, "max_load": big or mid}, dict(paths or mid))
 
 
 def test_pareto_front():
@@ -20,6 +21,16 @@ def test_pareto_front():
     # leakages within the tie are equal: the faster one dominates; just past the tie, not
     for f, front in ((0.99, {"b"}), (1.01, {"a", "b"})):
         assert pareto({"a": (1.0, 3.0), "b": (1.0 + 1e-4 * f, 2.0)}, tie=1e-4) == front, f
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_pareto_front_in_both_orders(flip):
+    """The front is the same whichever order the points come in, and the dominated one is the
+    slower of two equal leakages and the leakier of two equal delays (not the faster or the
+    less leaky)."""
+    pts = [("slow", (1.0, 3.0)), ("fast", (1.0, 2.0)), ("leaky", (2.0, 1.0)), ("tight", (1.5, 1.0))]
+    got = pareto(dict(pts[::-1] if flip else pts))
+    assert got == {"fast", "tight"}
 
 
 def test_delay_cost_is_the_worst_arcs_change():
@@ -42,10 +53,12 @@ def _three(w_ref=3.0, w_a=1.0, w_b=2.0):
 def test_ranking_uniform():
     rk = Ranking("cell", _three(), {"0": 0.5, "1": 0.5})
     assert rk.means == {"ref": 2.0, "a": 1.0, "b": 1.5}
-    assert rk.least.name == rk.build.name == "a" and rk.most.name == "ref" and rk.ties == []
-    assert rk.saving(rk.ref) == (pytest.approx(1.0), pytest.approx(0.5))
+    assert rk.least.name == rk.best_any.name == "a" and rk.most.name == "ref" and rk.ties == []
+    assert rk.build.name == "b"                         # a costs 20 % on A's rise; b costs none
+    assert rk.saving(rk.ref) == (pytest.approx(0.5), pytest.approx(0.25))
+    assert rk.saving(rk.ref, rk.best_any) == (pytest.approx(1.0), pytest.approx(0.5))
     assert rk.costs["a"]["mid"] == (pytest.approx(0.2), "A cell_rise")
-    assert rk.best_free.name == "b"                     # a costs 20 % on A's rise; b costs none
+    assert rk.path_costs["a"] == (pytest.approx(0.2), "A cell_rise") and rk.reason() is None
     assert rk.front["mid"] == {"a", "b"}                # ref: b leaks less and is as fast
     ps = rk.per_state()
     assert ps["0"]["best"] == "a" and ps["0"]["saving_vs_reference"] == pytest.approx(2 / 3)
@@ -64,25 +77,22 @@ def test_tie_gate_just_past_its_limit(f, tied):
     """An order within TIE of the least leaky is a tie, and the faster tied order is built;
     just past TIE it is not."""
     orders = _three(w_a=1.0, w_b=1.0 + 2 * TIE * f)     # means: a 1.0, b 1.0 + TIE * f
-    rk = Ranking("cell", orders, {"0": 0.5, "1": 0.5})
+    rk = Ranking("cell", orders, {"0": 0.5, "1": 0.5}, max_delay_cost=0.5)     # both within the budget
     assert rk.least.name == "a"
     assert (rk.ties == ["b"]) == tied
     assert rk.build.name == ("b" if tied else "a")     # b costs no delay, a 20 % on A's rise
 
 
 def test_a_tied_reference_is_built():
-    """Orders that leak the same as the reference: keep the reference (no delay cost), unless
-    a tied order is faster on every arc (a negative delay cost)."""
+    """Orders that leak the same as the reference save nothing: keep the reference, even
+    where a tied order is faster on every arc (Crell answers a question of leakage)."""
     orders = _three(w_ref=1.0, w_a=1.0, w_b=1.5)
     rk = Ranking("cell", orders, {"0": 0.5, "1": 0.5})
-    assert sorted([rk.least.name] + rk.ties) == ["a", "ref"] and rk.build.name == "ref"
-    assert rk.saving(rk.ref) == (0.0, 0.0)
-    orders[1].delays["mid"] = {"A cell_rise": 100e-12, "A cell_fall": 90e-12}    # a: as fast on A's rise
-    orders[1].delays["max_load"] = orders[1].delays["mid"]
-    assert Ranking("cell", orders, {"0": 0.5, "1": 0.5}).build.name == "ref"     # cost 0: keep the reference
-    orders[1].delays["mid"] = {"A cell_rise": 99e-12, "A cell_fall": 90e-12}     # a: faster on every arc
-    orders[1].delays["max_load"] = orders[1].delays["mid"]
-    assert Ranking("cell", orders, {"0": 0.5, "1": 0.5}).build.name == "a"
+    assert sorted([rk.least.name] + rk.ties) == ["a", "ref"] and rk.build.name == rk.best_any.name == "ref"
+    assert rk.saving(rk.ref) == (0.0, 0.0) and rk.reason() == "the reference leaks least"
+    faster = {"A cell_rise": 99e-12, "A cell_fall": 90e-12}                      # a: faster on every arc
+    orders[1] = _order("a", {"0": 1.0, "1": 1.0}, faster)
+    assert Ranking("cell", orders, {"0": 0.5, "1": 0.5}, min_saving=0.0).build.name == "ref"
 
 
 def test_state_prob_file(tmp_path):

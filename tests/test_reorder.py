@@ -44,11 +44,12 @@ OUT_REL = Path("out") / "ci-readme"         # relative to the repository root, a
 
 
 def readme_sample_command() -> tuple[str, str]:
-    """The README's first command split at '&&': its install step, and its `crell reorder`
-    with the seven functions' list cut to the sample's two and the relative --out moved to
-    OUT_REL (every other word as written)."""
+    """The README's first command split before `crell reorder`: its install steps (a venv,
+    its activation, pip), and its `crell reorder` with the seven functions' list cut to the
+    sample's two and the relative --out moved to OUT_REL (every other word as written)."""
     from crell.netlist.cases import FUNCTIONS
-    install, run = readme_commands()[0].split(" && ", 1)
+    install, run = readme_commands()[0].split(" && crell reorder ", 1)
+    run = "crell reorder " + run
     m = re.search(r"tests/cases/crell_\{([a-z0-9,]+)\}\{,_hvt\}\.spice", run)
     assert m and m.group(1).split(",") == list(FUNCTIONS), run
     run = run.replace(m.group(0), "tests/cases/crell_{oai21,nand3}{,_hvt}.spice")
@@ -86,8 +87,8 @@ def test_readme_command_lists_the_family_and_runs_on_the_sample(readme_run, samp
     """The README's glob names the 14 committed reference cells; the sample run wrote what
     the README says, and said on stdout one answer line per cell and corner."""
     from crell.netlist.cases import FUNCTIONS
-    _, run = readme_commands()[0].split(" && ", 1)
-    words = subprocess.run(["bash", "-c", "echo " + run.split("--temp")[0].removeprefix("crell reorder ")],
+    _, run = readme_commands()[0].split(" && crell reorder ", 1)
+    words = subprocess.run(["bash", "-c", "echo " + run.split("--temp")[0]],
                            cwd=ROOT, capture_output=True, text=True).stdout.split()
     assert words == [f"tests/cases/crell_{f}{v}.spice" for f in FUNCTIONS for v in ("", "_hvt")] and all((ROOT / w).is_file() for w in words)
     p, _ = readme_run
@@ -105,7 +106,7 @@ def test_readme_command_lists_the_family_and_runs_on_the_sample(readme_run, samp
     git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True)
     sha = head["commit"].split(" + ")[0]
     if git("rev-parse", "--git-dir").returncode:
-        assert sha == "unknown", head
+        assert sha == "not a git checkout", head
     else:
         assert sha == git("rev-parse", "--short", "HEAD").stdout.strip() or \
             git("merge-base", "--is-ancestor", sha, "HEAD").returncode == 0, head
@@ -115,11 +116,14 @@ def test_readme_command_lists_the_family_and_runs_on_the_sample(readme_run, samp
     for name in ("findings.md", "findings_full.md"):
         assert f"Run: `{head['command']}`; Crell {head['commit']}; {head['date']} (UTC)" in (out / name).read_text()
     answers = p.stdout.splitlines()
-    assert len(answers) == len(SAMPLE) * len(TEMPS) and all(": build " in a for a in answers), p.stdout
+    # one answer per cell and corner, then one per cell at every corner
+    assert len(answers) == len(SAMPLE) * (len(TEMPS) + 1) and all(": build " in a for a in answers), p.stdout
+    assert sum(" at every corner: build " in a for a in answers) == len(SAMPLE)
     # progress on stderr only, never backwards; a timed line for every step after it
-    check_progress(p.stderr, sum(e["orders"] for e in found["cells"]))
+    check_progress(p.stderr, sum(e["orders"] for e in found["cells"]) + 1)      # and the path's inverter
     steps = [line for line in p.stderr.splitlines() if STEP.match(line)]
-    assert len(steps) == 1 + 2 * len(TEMPS) + 2, steps          # characterised; per corner Liberty and OpenSTA, crell check; explained, findings
+    # characterised; per corner Liberty and OpenSTA, the fixed path, crell check; the path check, explained, findings
+    assert len(steps) == 1 + 3 * len(TEMPS) + 3, steps
     assert not any(PROGRESS.match(line) or STEP.match(line) for line in answers)
 
 
@@ -176,8 +180,9 @@ def test_findings_hold_every_order_state_and_key(sample):
                 assert len(o["leakage"]) == len(e["states"]) == 2 ** len(e["inputs"])
                 assert o["mean_leakage"] == pytest.approx(sum(o["leakage"]) / len(o["leakage"]), rel=1e-5)
                 assert set(o["worst_arc_delay"]) == set(o["pareto"]) == {"mid", "max_load"}
-                # every arc's delay is kept for the two orders the delay cost compares
-                assert ("delays" in o) == (o["cell"] in (c["reference"], c["build"]))
+                # every arc's delay and path delay is kept for the orders the costs compare
+                assert ("delays" in o) == ("paths" in o) == (o["cell"] in (c["reference"], c["build"],
+                                                                          c["best_any"]["order"]))
                 if "delays" in o:
                     assert o["worst_arc_delay"]["mid"] == max(o["delays"]["mid"].values())
             # no order on the Pareto front is beaten on both leakage and delay
@@ -258,14 +263,30 @@ def test_delay_cost_equals_the_liberty_tables(sample):
               f"{r.cell} {r.corner} {r.point} {100 * r.findings:+.1f} %" for r in costs if r.cell in SAMPLE))
     assert not _report(rows, "arc delay vs tables") and not _report(costs, "delay cost vs tables")
     assert len(costs) == 2 * (len(SAMPLE) * len(TEMPS) + len(_orders(found)))
-    # the check is not vacuous: some order to build costs delay somewhere
-    assert any(abs(r.table) > 0.01 for r in costs if r.cell in SAMPLE)
+    # the check is not vacuous: some order's table cost is more than 1 % somewhere
+    assert any(abs(r.table) > 0.01 for r in costs)
 
 
-def test_front_and_free_pick_follow_the_checked_numbers(sample):
-    """The Pareto front and the least-leaky order at no delay cost, recomputed here from the
-    findings' means and worst arc delays and delay costs (each checked against direct runs
-    and the tables above): of orders tied in leakage (1e-4), the faster dominates."""
+def test_path_costs_checked_against_direct_paths(sample):
+    """The path delays of the reference, the order to build and the best at any cost of every
+    cell and corner were checked against crell.checks.path's own runs, every arc of each."""
+    found, _ = sample
+    pc = found["path_check"]
+    want = sum(len(o["paths"]) for e in found["cells"] for c in e["corners"].values() for o in c["orders"]
+               if "paths" in o)
+    print(f"\nFIGURE reorder path check: {pc['values']} path delays, worst {pc['worst']:.2%} ({pc['worst_at']}), "
+          f"median {pc['median']:.2%}, bound {pc['bound']}; path costs of the order to build: " + ", ".join(
+              f"{e['reference']} {k} {c['build']} {100 * c['path_cost']['fraction']:+.1f} %"
+              for e in found["cells"] for k, c in e["corners"].items()))
+    assert pc["values"] == want > 0 and pc["all_within_bounds"] and pc["misses"] == 0
+
+
+def test_front_and_build_follow_the_checked_numbers(sample):
+    """The Pareto front and the order to build, recomputed here from the findings' means,
+    worst arc delays and path costs (the means and delays checked against direct runs and
+    the tables above): of orders tied in leakage (1e-4), the faster dominates; the order to
+    build is the least leaky of those within the budget and above the floor, else the
+    reference."""
     found, _ = sample
     tie = 1e-4
     for e in found["cells"]:
@@ -276,11 +297,19 @@ def test_front_and_free_pick_follow_the_checked_numbers(sample):
                                        and (a[1] < b[1] or a[0] < b[0] * (1 - tie)))
                 front = {n for n, x in pts.items() if not any(beaten(y, x) for m, y in pts.items() if m != n)}
                 assert front == {o["cell"] for o in c["orders"] if o["pareto"][p]} == set(c["pareto_front"][p])
-            free = {o["cell"]: o["mean_leakage"] for o in c["orders"] if max(o["delay_cost"].values()) <= 0}
-            least, pick = min(free.values()), c["best_at_no_delay_cost"]
-            assert pick in free and free[pick] <= least * (1 + tie), (e["reference"], k)
-            if free[c["reference"]] <= least * (1 + tie):         # the reference, where it is tied
-                assert pick == c["reference"], (e["reference"], k)
+            budget, means = found["budget"], {o["cell"]: o["mean_leakage"] for o in c["orders"]}
+            assert budget == {"max_delay_cost": 0.0, "min_saving": 0.01}        # the defaults
+            ref = means[c["reference"]]
+            ok = {o["cell"]: o["mean_leakage"] for o in c["orders"] if o["cell"] != c["reference"]
+                  and o["path_cost"] <= budget["max_delay_cost"]
+                  and (ref - o["mean_leakage"]) / ref >= max(budget["min_saving"], tie)}
+            if ok:
+                assert c["build"] in ok and ok[c["build"]] <= min(ok.values()) * (1 + tie), (e["reference"], k)
+                assert c["reason"] is None
+            else:
+                assert c["build"] == c["reference"] and c["reason"], (e["reference"], k)
+            least = min(means.values())
+            assert means[c["best_any"]["order"]] <= least * (1 + tie)
 
 
 def test_planted_swap_of_two_orders_is_caught(kit, sample, direct, tmp_path):

@@ -1,5 +1,6 @@
-"""The paper's rules on networks built in the test from the paper's figures (no ngspice): blocks and bindings ('Transistor and pin reordering', Sec. 4,
-Fig. 9), Algorithms 1-3 on the paper's own examples (Tables 7-10, Fig. 7), the kit's rule
+"""The rules of 'Transistor and pin reordering' on networks built in the test from its figures
+(no ngspice): blocks and bindings (Sec. 4, Fig. 9), Algorithms 1-3 on its own examples
+(Sec. 4.2-4.3, Tables 7-10, Fig. 7), the kit's rule
 family, and the hit gate of the scoring just either side of its limit."""
 import itertools
 import json

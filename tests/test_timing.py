@@ -129,6 +129,21 @@ SAMPLE_POINTS = [(timing.SLEWS[0], timing.LOADS[0]), (timing.SLEWS[4], timing.LO
 REF_REL, REF_ABS = 0.005, 0.2e-12          # 0.5 % or 0.2 ps
 
 
+def ref_ratio(bench: float, ref: float) -> float:
+    """A table value's distance from the tight-step reference's over its bound, REF_REL of the
+    reference or REF_ABS, whichever is larger: within at most 1 (ref_within)."""
+    return abs(bench - ref) / max(REF_REL * abs(ref), REF_ABS)
+
+
+def ref_within(bench: float, ref: float) -> bool:
+    return ref_ratio(bench, ref) <= 1
+
+
+def cap_within(bench: float, ref: float) -> bool:
+    """A pin capacitance within REF_REL of the reference's (no floor)."""
+    return abs(bench - ref) <= REF_REL * abs(ref)
+
+
 def _sample_tasks(kit, cells, accuracy, corner):
     th = thresholds(kit_header(kit.cell_liberty))
     models = models_line(kit, list(cells.values()))
@@ -152,15 +167,15 @@ def test_bench_agrees_with_tight_step_reference(kit, spine_cells):
         for (s, l), pb, pr in zip(t.points, b, r):
             for k in timing.TABLES:
                 x, y = getattr(pb, k), getattr(pr, k)
-                ratio = abs(x - y) / max(REF_REL * abs(y), REF_ABS)
+                ratio = ref_ratio(x, y)
                 if ratio > worst[0]:
                     worst = (ratio, (t.label, k, s, l, x, y))
-                assert ratio <= 1, (t.label, k, s, l, x, y)
+                assert ref_within(x, y), (t.label, k, s, l, x, y)
             # pin charge too (trap integration, 21 % cheaper, was off by up to 52 % here)
             for k in ("rise_capacitance", "fall_capacitance"):
                 x, y = getattr(pb, k), getattr(pr, k)
                 cap = max(cap, abs(x - y) / abs(y))
-                assert abs(x - y) <= REF_REL * abs(y), (t.label, k, s, l, x, y)
+                assert cap_within(x, y), (t.label, k, s, l, x, y)
     print(f"\nFIGURE bench vs tight-step reference: {len(bench) * len(SAMPLE_POINTS) * 4} values, "
           f"worst/limit {worst[0]:.2f} ({worst[1][0]} {worst[1][1]} slew {worst[1][2] * 1e9:.3g} ns "
           f"load {worst[1][3] * 1e12:.3g} pF: {worst[1][4] * 1e12:.3f} vs {worst[1][5] * 1e12:.3f} ps); "

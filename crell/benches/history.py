@@ -93,12 +93,12 @@ def kinds(cell: Cell, arc, side, edge: str, ops: dict, vdd: float) -> dict[str, 
 NEEDS = ("floating", "weak")       # the kinds of node that give an edge entry histories
 
 
-def entries(cell: Cell, arc, side, ops: dict, vdd: float, need=NEEDS) -> tuple[tuple[str, ...], tuple[str, ...]]:
+def entries(cell: Cell, arc, side, ops: dict, vdd: float) -> tuple[tuple[str, ...], tuple[str, ...]]:
     """(rise, fall) of the pin in side state `side`: the inputs whose edge enters each edge's
     start state (every input: each differs in one neighbouring state), for an edge with a
-    node of a kind in `need`; () for an edge without one."""
+    node of a kind in NEEDS; () for an edge without one."""
     out = []
     for edge in ("rise", "fall"):
         k = kinds(cell, arc, side, edge, ops, vdd)
-        out.append(tuple(cell.inputs) if any(k[x] for x in need) else ())
+        out.append(tuple(cell.inputs) if any(k[x] for x in NEEDS) else ())
     return tuple(out)

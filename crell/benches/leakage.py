@@ -112,12 +112,12 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
         if bad or not all(k in v for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey, *nkeys.values())):
             raise StateError(where, f"operating point did not converge ({bad or 'no values'})")
         vout, want = v[vkey], corner.vdd if expect[st] else 0.0
-        if abs(vout - want) > FULL_LEVEL * corner.vdd:
+        if not abs(vout - want) <= FULL_LEVEL * corner.vdd:       # not a number fails
             raise StateError(where, f"output {cell.output} = {vout:.4g} V is not a full logic "
                                     f"{int(expect[st])} (want {want:g} V within {FULL_LEVEL:.0%} of VDD)")
         p = -corner.vdd * (v["i(vvpwr)"] + v["i(vvpb)"])
         pg = corner.vdd * (v["i(vvgnd)"] + v["i(vvnb)"])
-        if abs(p - pg) > sides_limit(p, pg, corner.vdd):
+        if not abs(p - pg) <= sides_limit(p, pg, corner.vdd):     # not a number (inf - inf) fails
             raise StateError(where, f"supply side {p:.6g} W and ground side {pg:.6g} W disagree by "
                                     f"{abs(p - pg):.3g} W (limit {sides_limit(p, pg, corner.vdd):.3g} W: "
                                     f"{SIDES_REL:g} relative or {SIDES_ABS:g} A x VDD)")

@@ -54,6 +54,7 @@ def failure(text: str) -> str | None:
 # every deck switches the fallback off; the messages above still catch it if it ran
 NO_OPTRAN = "optran 1 1 1 0 10u 0"
 _ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+_RUSAGE = re.compile(r"^\s*rusage\b", re.M | re.I)        # a deck's control line that prints it
 
 
 class NgspiceError(CrellError):
@@ -79,7 +80,9 @@ class Run:
     out: str
     deck: Path          # where the deck is kept (named in errors)
     cpu: float = 0.0    # s, ngspice's user + system CPU; 0 when served from the cache
-    analysis: float = 0.0   # s, ngspice's own 'Total analysis time' (its clock, not CPU)
+    # s, ngspice's own 'Total analysis time' (its clock, not CPU), printed by a deck's `rusage
+    # all`; None: not measured (served from the cache, a deck without `rusage`, a failed run)
+    analysis: float | None = None
     wall: float = 0.0       # s, the ngspice process's wall time
     fresh: bool = False     # run now, not served from the cache
     rc: int = 0             # ngspice's exit code; non-zero runs are kept under failed/, never cached
@@ -92,12 +95,16 @@ class Run:
 
 @dataclass
 class RunStats:
-    """Summed over runs: decks run now, decks from the cache, CPU and analysis seconds."""
+    """Summed over runs: decks run now, decks from the cache, CPU and analysis seconds.
+    `analysis` sums the fresh runs that measured it, `analysis_wall` their wall time; no such
+    run: analysis_share is None (not measured), never 0."""
     decks: int = 0
     cached: int = 0
     cpu: float = 0.0
     analysis: float = 0.0
     wall: float = 0.0
+    analysis_wall: float = 0.0      # s, the wall time of the runs whose analysis time is measured
+    analysis_runs: int = 0
     points: int = 0         # NLDM points simulated in the decks run now (timing decks)
     entry_edges: int = 0    # of their edges, those run after an entry (crell.benches.history)
 
@@ -107,10 +114,24 @@ class RunStats:
             self.points += points
             self.entry_edges += entry_edges
             self.cpu += r.cpu
-            self.analysis += r.analysis
             self.wall += r.wall
+            if r.analysis is not None:
+                self.analysis += r.analysis
+                self.analysis_wall += r.wall
+                self.analysis_runs += 1
         else:
             self.cached += 1
+
+    @property
+    def analysis_share(self) -> float | None:
+        """ngspice's analysis time over its wall time, on the runs that measured it; None if none did."""
+        return self.analysis / self.analysis_wall if self.analysis_runs and self.analysis_wall > 0 else None
+
+    def analysis_text(self) -> str:
+        share = self.analysis_share
+        return ("not measured (no deck run now printed its analysis time)" if share is None else
+                f"{share:.0%} of ngspice's process time ({self.analysis:.1f} s of {self.analysis_wall:.1f} s, "
+                f"{self.analysis_runs} decks)")
 
 
 def _child_cpu() -> float:
@@ -162,8 +183,11 @@ def _run_in(work: Path, folder: Path, key: str, deck: str, label: str, check: bo
         raise Interrupted(f"ngspice stopped by signal {-p.returncode}; deck not kept ({label})")
     out = p.stdout
     m = _ANALYSIS.search(out)
-    analysis = float(m.group(1)) if m else 0.0
+    analysis = float(m.group(1)) if m else None
     bad = failure(out)
+    if analysis is None and p.returncode == 0 and not bad and _RUSAGE.search(deck):
+        bad = "no 'Total analysis time' though the deck asks for it (rusage all)"
+        check = True            # a run that printed less than it was asked for: never a result
     if p.returncode != 0 or (bad and check):
         keep = cache_dir() / "failed" / key
         shutil.rmtree(keep, ignore_errors=True)

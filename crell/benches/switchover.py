@@ -5,7 +5,8 @@ A stack: one conducting block (CB, W/L = 4, on) next to the output over m non-co
 The ISUB order puts the wide NCB next to the CB (widths descending from the top of the NCB
 binding), the IRG order puts it at the rail (ascending).  dISUB = ISUB(IRG order) - ISUB(ISUB
 order), dIRG = IRG(ISUB order) - IRG(IRG order); n is the number of NCBs at which dISUB < dIRG
-(Algorithm 2: m < n sorts the NCBs for ISUB, else for IRG).  The paper: n = 3 on the paper's process.
+(Algorithm 2: m < n sorts the NCBs for ISUB, else for IRG).  'Transistor and pin reordering', Sec. 4.2,
+gives n = 3 on the paper's process.
 
 nfet: a pull-down, output held at VDD, CB gate at VDD, NCB gates, rail and body at 0.  pfet: the
 mirrored pull-up, output at 0, CB gate at 0, NCB gates, rail and body at VDD.  One deck per
@@ -158,7 +159,8 @@ class StackOp:
 
     @property
     def components(self) -> float:
-        """ISUB + IRG + IFG + junction + GIDL (the paper's ITotal is IFG + IRG + ISUB)."""
+        """ISUB + IRG + IFG + junction + GIDL ('Transistor and pin reordering', Tables 9-10:
+        ITotal is IFG + IRG + ISUB)."""
         return self.isub + self.irg + self.ifg + self.junction + self.gidl
 
     def to_json(self) -> dict:
@@ -189,7 +191,7 @@ def read_stack(st: Stack, device: str, v: dict[str, float]) -> StackOp:
     total = -v[f"i(vout_{st.name})"]        # the source's current into the output node
     kcl = max([abs(total - into["out"])] + [abs(into[n]) for n in st.nodes])
     limit = max(KCL_REL * abs(total), KCL_ABS)
-    if kcl > limit:
+    if not kcl <= limit:        # not a number fails
         raise ValueError(f"Kirchhoff residual {kcl:.3g} A over the stack's nodes (output current {total:.6g} A, "
                          f"limit {limit:.3g} A): a misread value or not an operating point")
     bottom = [n for n, _, _, s in st.devices() if s == "rail"]

@@ -19,6 +19,10 @@ Gates (statement of work):
   and reaches it where the value is below the grid's largest load;
 - max_transition: the output pin's value (else the library default) equals the kit
   Liberty header's default_max_transition.
+Every entry a cell must have is a row: each of its 2^n input states' leakage_power (each
+state's `when` once), each sensitised arc's four tables at each check point, the output's
+max_capacitance and max_transition; one with no row is a miss (`unchecked`), and a check
+of no cell is an error, never a pass.
 """
 from __future__ import annotations
 
@@ -32,7 +36,7 @@ import numpy as np
 
 from ..pool import Pool
 from . import direct
-from .liberty import TABLES, CellView, CheckError, LibView, Table, read
+from .liberty import TABLES, CellView, CheckError, LibView, Table, header_text, read
 from .logic import LogicError, parse, state_text, states
 
 LEAK_REL, LEAK_CURRENT = 0.05, 1e-12        # headline: 5 % or 1 pA
@@ -86,14 +90,17 @@ class Row:
             return f"MISS {self.corner} {self.cell} {self.entry} {self.where}: {self.why}"
         unit, scale = ("W", 1.0) if "leakage" in self.entry else ("ps", 1e12)
         f = (lambda x: f"{x:.6g} W") if unit == "W" else (lambda x: f"{x * scale:.4f} ps")
-        bound = (f"{self.rel:.3g} or {self.floor / (self._vdd or 1):.3g} A" if unit == "W"
-                 else f"{self.rel:.0%} or {self.floor * 1e12:g} ps")
+        floor = f"{self.floor / self._vdd:.3g} A" if self._vdd else f"{self.floor:.3g} W"    # no VDD given: in W
+        bound = f"{self.rel:.3g} or {floor}" if unit == "W" else f"{self.rel:.0%} or {self.floor * 1e12:g} ps"
         what = "max_transition, worst direct transition" if self.entry == "max_capacitance" else "written, direct"
         return (f"{'ok  ' if self.ok else 'MISS'} {self.corner} {self.cell} {self.entry} ({self.gate}) {self.where}: "
                 f"{what} {f(self.written)}, {f(self.direct)}, error {f(self.error)} ({self.relative:.3%}), "
                 f"limit {f(self.limit)} ({bound})")
 
     _vdd: float = field(default=0.0, compare=False, repr=False)
+    # what the row checks: ("leakage_power", state), ("cell_leakage_power",), (table, pin, the
+    # group's timing_sense, point), (limit, pin); unchecked() holds the rows to the cell's entries
+    item: tuple = field(default=(), compare=False, repr=False)
 
 
 # ---- interpolation -------------------------------------------------------------------------
@@ -253,11 +260,12 @@ def leakage_rows(job: Job, m: Measured, max_transition_header: float | None = No
     cn, vdd = corner_name(lib), lib.vdd
     rows = []
 
-    def both(entry, where, written, d):
+    def both(entry, where, written, d, item):
         for gate, rel, cur in (("headline", LEAK_REL, LEAK_CURRENT), ("tight", TIGHT_REL, TIGHT_CURRENT)):
-            rows.append(Row(entry, cn, cell.name, where, written, d, rel, cur * vdd, gate, _vdd=vdd))
+            rows.append(Row(entry, cn, cell.name, where, written, d, rel, cur * vdd, gate, _vdd=vdd, item=item))
 
     every = states(cell.inputs)
+    all_states = [state_text(cell.inputs, s) for s in every]
     seen: dict[str, str] = {}
     for when, value in cell.leakage:
         try:
@@ -279,16 +287,28 @@ def leakage_rows(job: Job, m: Measured, max_transition_header: float | None = No
                             why=f"state {hold[0]} also has when '{seen[hold[0]]}'"))
             continue
         seen[hold[0]] = when
-        both("leakage_power", f"state {''.join(cell.inputs)}={hold[0]} (when '{when}')", value, m.leakage[hold[0]])
-    if cell.leakage:
-        for st in sorted(set(m.leakage) - set(seen)):
+        where = f"state {''.join(cell.inputs)}={hold[0]} (when '{when}')"
+        if hold[0] not in m.leakage:
+            rows.append(Row("leakage_power", cn, cell.name, where, value, math.nan, 0, 0,
+                            why=f"not measured (no direct value; deck {m.deck})", item=("leakage_power", hold[0])))
+            continue
+        both("leakage_power", where, value, m.leakage[hold[0]], ("leakage_power", hold[0]))
+    for st in all_states:       # every input state, whether or not the cell has any leakage_power group
+        if st not in seen:
             rows.append(Row("leakage_power", cn, cell.name, f"state {''.join(cell.inputs)}={st}", math.nan,
-                            m.leakage[st], 0, 0, why="no leakage_power group holds in this state"))
+                            m.leakage.get(st, math.nan), 0, 0, why="no leakage_power group holds in this state",
+                            item=("leakage_power", st)))
+    unmeasured = [st for st in all_states if st not in m.leakage]
     if cell.cell_leakage is None:
-        rows.append(Row("cell_leakage_power", cn, cell.name, "", math.nan, math.nan, 0, 0, why="not written"))
+        rows.append(Row("cell_leakage_power", cn, cell.name, "", math.nan, math.nan, 0, 0, why="not written",
+                        item=("cell_leakage_power",)))
+    elif unmeasured:
+        rows.append(Row("cell_leakage_power", cn, cell.name, f"mean over {len(all_states)} states",
+                        cell.cell_leakage, math.nan, 0, 0, item=("cell_leakage_power",),
+                        why=f"not measured: no direct value of state {', '.join(unmeasured)} (deck {m.deck})"))
     else:
-        both("cell_leakage_power", f"mean over {len(m.leakage)} states", cell.cell_leakage,
-             float(np.mean(list(m.leakage.values()))))
+        both("cell_leakage_power", f"mean over {len(all_states)} states", cell.cell_leakage,
+             float(np.mean([m.leakage[st] for st in all_states])), ("cell_leakage_power",))
     return rows
 
 
@@ -322,13 +342,14 @@ def timing_rows(job: Job, m: Measured) -> list[Row]:
                 where = (f"{g.related_pin} {g.sense or '(no timing_sense)'} slew {pt.slew * 1e9:.5g} ns "
                          f"load {pt.load * 1e12:.5g} pF")
                 runs = got.get((i, k, pt))
+                item = (k, g.related_pin, g.sense, pt)
                 if not runs:
                     rows.append(Row(k, cn, cell.name, where, math.nan, math.nan, 0, 0,
-                                    why="no measured edge belongs to this table"))
+                                    why="no measured edge belongs to this table", item=item))
                     continue
                 top = max(runs, key=lambda r: r[0])
                 rows.append(Row(k, cn, cell.name, f"{where} (largest: {top[1]}, of {len(runs)})",
-                                lookup(g.tables[k], pt.slew, pt.load), top[0], DELAY_REL, DELAY_ABS))
+                                lookup(g.tables[k], pt.slew, pt.load), top[0], DELAY_REL, DELAY_ABS, item=item))
     return rows
 
 
@@ -338,19 +359,25 @@ def limit_rows(job: Job, m: Measured, header_max_transition: float) -> list[Row]
     cn = corner_name(lib)
     rows = []
     mt = cell.max_transition if cell.max_transition is not None else lib.default_max_transition
+    mt_item, mc_item = ("max_transition", cell.output), ("max_capacitance", cell.output)
     if mt is None:
         rows.append(Row("max_transition", cn, cell.name, f"pin {cell.output}", math.nan, header_max_transition,
-                        0, 0, why="neither the pin nor the library states one"))
+                        0, 0, why="neither the pin nor the library states one", item=mt_item))
     else:
         rows.append(Row("max_transition", cn, cell.name, f"pin {cell.output} against the kit header's "
-                        "default_max_transition", mt, header_max_transition, SAME, 1e-15))
+                        "default_max_transition", mt, header_max_transition, SAME, 1e-15, item=mt_item))
+    unrun = [p for p in job.maxcap if not any(e.point == p for e in m.maxcap)]
     if cell.max_capacitance is None:
         rows.append(Row("max_capacitance", cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
-                        why="not written"))
-    elif not m.maxcap:
+                        why="not written", item=mc_item))
+    elif not m.maxcap or unrun:
+        at = f" at input slew {', '.join(f'{p.slew * 1e9:.4g}' for p in unrun)} ns" if m.maxcap else ""
         rows.append(Row("max_capacitance", cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
-                        why="no direct run at the value"))
-    elif mt is not None:
+                        why=f"no direct run at the value{at}", item=mc_item))
+    elif mt is None:
+        rows.append(Row("max_capacitance", cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
+                        why="no max_transition to hold the transition at max_capacitance to", item=mc_item))
+    else:
         worst = max(m.maxcap, key=lambda e: e.transition)
         top = max(max(g.tables[k].loads) for g in cell.timing for k in ("rise_transition", "fall_transition"))
         edge = cell.max_capacitance >= top * (1 - 1e-6)
@@ -358,23 +385,14 @@ def limit_rows(job: Job, m: Measured, header_max_transition: float) -> list[Row]
                         f"{cell.max_capacitance * 1e12:.6g} pF{' (the grid edge)' if edge else ''}, input slews "
                         f"{', '.join(f'{s * 1e9:.4g}' for s in sorted({e.point.slew for e in m.maxcap}))} ns "
                         f"(worst: {worst.inst.label}, slew {worst.point.slew * 1e9:.4g} ns)",
-                        mt, worst.transition, DELAY_REL, DELAY_ABS, grid_edge=edge))
+                        mt, worst.transition, DELAY_REL, DELAY_ABS, grid_edge=edge, item=mc_item))
     return rows
 
 
 def header_max_transition(kit_liberty: Path) -> float:
     """default_max_transition in the kit Liberty's header, in seconds (read here, apart from
     crell.liberty.header)."""
-    head = []
-    try:
-        with open(kit_liberty) as f:
-            for line in f:
-                if re.match(r"\s*cell\s*\(", line):
-                    break
-                head.append(line)
-    except OSError as e:
-        raise CheckError(f"{kit_liberty}: cannot read the kit's Liberty: {e.strerror}") from None
-    text = "".join(head)
+    text = header_text(kit_liberty)
     mt = re.search(r"^\s*default_max_transition\s*:\s*([0-9.eE+-]+)\s*;", text, re.M)
     tu = re.search(r'^\s*time_unit\s*:\s*"?\s*([0-9.]+)\s*([munpf]?)s"?\s*;', text, re.M)
     if not mt or not tu:
@@ -396,11 +414,55 @@ def merged(jobs: list[Job], measured: list[Measured]) -> list[tuple[Job, Measure
     return list(cells.values())
 
 
+def unchecked(job: Job, rows: list[Row]) -> list[Row]:
+    """A MISS row for every entry the cell must have a row for and has none: each of its 2^n
+    input states' leakage_power, cell_leakage_power, each sensitised arc's (pin and sense,
+    from the written function) four tables at each check point (an arc with none of them, one
+    MISS naming the arc: no timing group holds it), the output's max_transition and
+    max_capacitance.  So a check with fewer rows than its entries fails."""
+    cell, cn = job.cell, corner_name(job.lib)
+    have = {r.item for r in rows if r.cell == cell.name}
+    out = []
+    for s in states(cell.inputs):
+        st = state_text(cell.inputs, s)
+        if ("leakage_power", st) not in have:
+            out.append(Row("leakage_power", cn, cell.name, f"state {''.join(cell.inputs)}={st}", math.nan, math.nan,
+                           0, 0, why="no row checks this state", item=("leakage_power", st)))
+    if ("cell_leakage_power",) not in have:
+        out.append(Row("cell_leakage_power", cn, cell.name, "", math.nan, math.nan, 0, 0, why="no row checks it",
+                       item=("cell_leakage_power",)))
+    arcs = dict.fromkeys((t.pin, t.sense) for t in direct.instances(cell))
+    for pin, sense in arcs:
+        missing = [(k, pt) for k in TABLES for pt in job.points
+                   if (k, pin, sense, pt) not in have and (k, pin, "non_unate", pt) not in have]
+        if missing and len(missing) == len(TABLES) * len(job.points):     # the arc has no group
+            out.append(Row("timing_sense", cn, cell.name, f"pin {pin} {sense}", math.nan, math.nan, 0, 0,
+                           item=("timing_sense", pin, sense),
+                           why=f"no timing group (related_pin {pin}, timing_sense {sense} or non_unate): its "
+                               f"{len(TABLES)} tables at {len(job.points)} points unchecked"))
+            continue
+        for k, pt in missing:
+            out.append(Row(k, cn, cell.name, f"{pin} {sense} slew {pt.slew * 1e9:.5g} ns load "
+                           f"{pt.load * 1e12:.5g} pF", math.nan, math.nan, 0, 0, item=(k, pin, sense, pt),
+                           why="no row checks this table of the arc at this point"))
+    for entry in ("max_transition", "max_capacitance"):
+        if (entry, cell.output) not in have:
+            out.append(Row(entry, cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
+                           why="no row checks it", item=(entry, cell.output)))
+    return out
+
+
 def verdict(jobs: list[Job], measured: list[Measured], header_mt: float) -> list[Row]:
-    """Every cell's rows, from its decks' measurements merged."""
+    """Every cell's rows, from its decks' measurements merged, with a MISS for every entry
+    no row checks (unchecked); no cell to check is an error, never a pass."""
+    if not jobs:
+        raise CheckError("no cell to check: an empty check is not a pass")
+    if len(measured) != len(jobs):
+        raise CheckError(f"{len(measured)} measurements for {len(jobs)} decks")
     rows = []
     for j, m in merged(jobs, measured):
-        rows += leakage_rows(j, m) + timing_rows(j, m) + limit_rows(j, m, header_mt)
+        got = leakage_rows(j, m) + timing_rows(j, m) + limit_rows(j, m, header_mt)
+        rows += got + unchecked(j, got)
     return rows
 
 

@@ -24,6 +24,21 @@ class CheckError(CrellError):
     """A check that cannot run or read its input: it names the file, cell, entry or deck."""
 
 
+def header_text(kit_liberty: Path) -> str:
+    """The kit Liberty's header: its lines before the first cell, read here as text (apart
+    from crell.liberty.header); unreadable is an error naming the file."""
+    head = []
+    try:
+        with open(kit_liberty) as f:
+            for line in f:
+                if re.match(r"\s*cell\s*\(", line):
+                    break
+                head.append(line)
+    except (OSError, UnicodeDecodeError) as e:
+        raise CheckError(f"{kit_liberty}: cannot read the kit's Liberty: {getattr(e, 'strerror', None) or e}") from None
+    return "".join(head)
+
+
 def _s(v) -> str:
     return str(v).strip().strip('"')
 

@@ -164,12 +164,26 @@ def direct_leakage(kit: Kit, netlists: dict[str, Path], corners: list[Corner], j
 
 def check_leakage_ranking(findings: dict, direct: dict, p_one: dict[str, float] | None = None):
     """(MeanRows, PickRows, SavingRows) of every cell and corner in the findings; the MeanRows
-    hold a StateRow for every state of every order too."""
+    hold a StateRow for every state of every order too.  Findings of no cell, a corner of no
+    order, or an order without a findings or direct value for every state: an error (an
+    empty check is no pass, a missing state no 0 in the mean)."""
     means, picks, savings = [], [], []
+    if not findings.get("cells"):
+        raise CrellError("the findings hold no cell: nothing to check")
     for e in findings["cells"]:
         w = state_weights(e["inputs"], p_one)
+        if not e["corners"]:
+            raise CrellError(f"{e['reference']}: the findings hold no corner")
         for cname, c in e["corners"].items():
             vdd = c["vdd"]
+            if not c["orders"]:
+                raise CrellError(f"{e['reference']} at {cname}: the findings hold no order")
+            for o in c["orders"]:
+                got = direct.get((o["cell"], cname), {})
+                if set(got) != set(w) or set(e["states"]) != set(w) or len(o["leakage"]) != len(w):
+                    gone = sorted(set(w) - set(got)) or sorted(set(w) - set(e["states"]))
+                    raise CrellError(f"{o['cell']} at {cname}: {len(got)} direct and {len(o['leakage'])} findings "
+                                     f"leakage values for {len(w)} states{' (missing: ' + ', '.join(gone) + ')' if gone else ''}")
             d = {o["cell"]: sum(w[s] * v for s, v in direct[(o["cell"], cname)].items()) for o in c["orders"]}
             means += [MeanRow(o["cell"], cname, o["mean_leakage"], d[o["cell"]], vdd) for o in c["orders"]]
             means += [StateRow(f"{o['cell']} {st}", cname, v, direct[(o["cell"], cname)][st], vdd)
@@ -183,21 +197,42 @@ def check_leakage_ranking(findings: dict, direct: dict, p_one: dict[str, float] 
     return means, picks, savings
 
 
-def interpolate(index_1, index_2, values, x: float, y: float) -> float:
-    """Bilinear interpolation of an NLDM table (extrapolating from the edge cells)."""
-    def at(index, v):
-        i = int(np.clip(np.searchsorted(index, v) - 1, 0, len(index) - 2))
-        return i, (v - index[i]) / (index[i + 1] - index[i])
-    i, fx = at(np.asarray(index_1), x)
-    j, fy = at(np.asarray(index_2), y)
-    v = np.asarray(values)
+def interpolate(index_1, index_2, values, x: float, y: float, where: str = "table") -> float:
+    """Bilinear interpolation of an NLDM table at (x, y) (index_1, index_2), in the cell of
+    the grid around the point; a point outside the grid is extrapolated linearly from the
+    edge cell on that side (the bilinear formula with a factor below 0 or above 1).  A table
+    whose values are not len(index_1) x len(index_2), whose index has fewer than 2 values or
+    does not increase, or that holds a value that is not finite raises naming `where`."""
+    try:
+        i1, i2 = np.asarray(index_1, dtype=float), np.asarray(index_2, dtype=float)
+        v = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise CrellError(f"{where}: an index or values that are not a grid of numbers (rows of unequal "
+                         "length?)") from None
+    if i1.ndim != 1 or i2.ndim != 1 or len(i1) < 2 or len(i2) < 2:
+        raise CrellError(f"{where}: an index of fewer than 2 values ({i1.size} x {i2.size})")
+    if v.shape != (len(i1), len(i2)):
+        raise CrellError(f"{where}: values are {' x '.join(map(str, v.shape))}, the index {len(i1)} x {len(i2)}")
+    if (np.diff(i1) <= 0).any() or (np.diff(i2) <= 0).any():
+        raise CrellError(f"{where}: index not increasing")
+    if not (np.isfinite(v).all() and np.isfinite(i1).all() and np.isfinite(i2).all()):
+        raise CrellError(f"{where}: a value that is not a finite number")
+
+    def at(index, p):
+        i = int(np.clip(np.searchsorted(index, p) - 1, 0, len(index) - 2))
+        return i, (p - index[i]) / (index[i + 1] - index[i])
+    i, fx = at(i1, x)
+    j, fy = at(i2, y)
     return float((1 - fx) * (1 - fy) * v[i, j] + fx * (1 - fy) * v[i + 1, j]
                  + (1 - fx) * fy * v[i, j + 1] + fx * fy * v[i + 1, j + 1])
 
 
 def check_delay_cost(findings: dict, libs: dict[tuple[str, str], Path]):
-    """(DelayRows, CostRows): `libs` maps (order, corner name) to its Liberty file."""
+    """(DelayRows, CostRows): `libs` maps (order, corner name) to its Liberty file.  Findings
+    of no cell or no point, or an order whose Liberty has no arc: an error, never no rows."""
     rows, costs = [], []
+    if not findings.get("cells") or not findings.get("points"):
+        raise CrellError("the findings hold no cell or no point: no delay to check")
     for e in findings["cells"]:
         for cname, c in e["corners"].items():
             table: dict[str, dict[str, dict[str, float]]] = {}
@@ -205,14 +240,17 @@ def check_delay_cost(findings: dict, libs: dict[tuple[str, str], Path]):
                 lib = read_library(libs[(o["cell"], cname)])
                 t, cap = lib.units["time"], lib.units["capacitance"]
                 lc = lib.cells[o["cell"]]
+                if not lc.timing:
+                    raise CrellError(f"{libs[(o['cell'], cname)]}: cell {o['cell']}: no timing arc to check")
                 table[o["cell"]] = {}
                 for point, pt in findings["points"].items():
                     got = {}
                     for (pin, sense), tabs in lc.timing.items():
                         for kind in ("cell_rise", "cell_fall"):
                             i1, i2, v = tabs[kind]
-                            got[f"{pin} {sense} {kind}"] = t * interpolate(i1, i2, v, pt["input_slew"] / t,
-                                                                           pt["load"] / cap)
+                            got[f"{pin} {sense} {kind}"] = t * interpolate(
+                                i1, i2, v, pt["input_slew"] / t, pt["load"] / cap,
+                                f"{libs[(o['cell'], cname)]}: cell {o['cell']} {pin} {sense} {kind}")
                     table[o["cell"]][point] = got
                     worst = max(got, key=got.get)
                     rows.append(DelayRow(o["cell"], cname, point, f"worst arc ({worst})", o["worst_arc_delay"][point],

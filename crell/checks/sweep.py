@@ -42,11 +42,20 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{ap.prog}: error: {e}", file=sys.stderr)
         return 1
     cells = merged(jobs, got)
+    if not cells:
+        print(f"{ap.prog}: error: no cell with max_capacitance to sweep in {' '.join(map(str, args.libs))}",
+              file=sys.stderr)
+        return 1
     worst_gap, bad = 0.0, 0
     for j, m in cells:
         edges = m.maxcap
+        chosen = [e for e in edges if e.point.slew in picked[(j.lib.path, j.cell.name)]]
+        if not edges or not chosen:
+            print(f"{ap.prog}: error: {j.lib.path} {j.cell.name}: no edge measured at "
+                  f"{'any grid slew' if not edges else 'the picked slews'}", file=sys.stderr)
+            return 1
         top = max(edges, key=lambda e: e.transition)
-        pick = max((e for e in edges if e.point.slew in picked[(j.lib.path, j.cell.name)]), key=lambda e: e.transition)
+        pick = max(chosen, key=lambda e: e.transition)
         gap = top.transition - pick.transition
         miss = gap > max(DELAY_REL * top.transition, DELAY_ABS)
         bad += miss

@@ -8,8 +8,8 @@ its blocks.  A block conducts (CB) if some path through it is on, else it is a
 non-conducting block (NCB).  A device is on when its gate, read from the state's .op node
 voltages, is at the full level away from its body rail (crell.states.steady's FULL).
 
-Widths as the paper's simplified formation (Sec. 4.1, Fig. 9(b)): parallel devices of one
-gate state merge into one of summed W/L; a series path's W/L is the harmonic sum.  A CB
+Widths as in the simplified formation of 'Transistor and pin reordering' (Sec. 4.1,
+Fig. 9(b)): parallel devices of one gate state merge into one of summed W/L; a series path's W/L is the harmonic sum.  A CB
 carries the W/L of its conducting part (CB-CT) and of its non-conducting part (CB-NCT);
 CB_case 1 has no NCT, CB_case 2 has both.  An NCB carries its whole W/L.
 """

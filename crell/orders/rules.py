@@ -8,7 +8,8 @@ leaves those blocks in any order.  An order of the cell follows a rule in a stat
 every such chain of every stage's off network is sorted by the rule's keys.
 
 - `bindings`: all CBs on the output side of the NCBs, nothing more ('Transistor and pin reordering', Sec. 3 pin
-  reordering; the earlier input and transistor reordering rule that paper cites, Sec. 4.3: Algorithm 3 step 2).
+  reordering; the earlier input and transistor reordering rule that 'Transistor and pin
+  reordering' cites, Sec. 4.3: Algorithm 3 step 2).
 - `alg3`: Algorithm 3: the bindings, then Algorithm 1 in the CBB (CB_case 1 above CB_case 2;
   case 1 by CT W/L descending from the top; case 2 by NCT W/L descending from the bottom)
   and Algorithm 2 in the NCBB (m NCBs: m < n by W/L descending from the top, for ISUB;
@@ -58,7 +59,8 @@ class Placement:
         return (1 if self.cb_side == "output" else 0, w)
 
 
-# closest to the paper's Algorithm 3 first (a tie in the forming goes to the earlier member)
+# closest to Algorithm 3 of 'Transistor and pin reordering' (Sec. 4.3) first (a tie in the
+# forming goes to the earlier member)
 PLACEMENTS = [Placement(s, q, c) for s in ("output", "rail") for q in ("alg2", "desc", "asc", "free")
               for c in ("alg1", "free")]
 

@@ -21,8 +21,8 @@ leakage in the state: the rule has no magnitudes of its own), scored against the
 
 The kit's rule is formed, not assumed: for each temperature and network device, the member
 of the `placed` family (crell.orders.rules.PLACEMENTS) that hits most states of the TRAINING
-functions (then: the least mean excess, then the member closest to the paper); it is scored
-on the others.
+functions (then: the least mean excess, then the member closest to Algorithm 3 of 'Transistor
+and pin reordering', Sec. 4.3); it is scored on the others.
 """
 from __future__ import annotations
 
@@ -51,7 +51,8 @@ SHORT = {"SLEAST": "LEAST", "SGATE": "GATE", "SSUB1": "SUB1", "SSUB2": "SUB2", "
 # equal): per temperature and network device, the `placed` member chosen.  Everywhere it is
 # Algorithm 3 with Algorithm 2's n asked of the total leakage, except that at 125 C the
 # nfet_01v8 and pfet_01v8_hvt networks want their CBs at the rail: junction leakage at nodes a
-# CB lifts to a weak level outgrows what the paper's placement saves in subthreshold current
+# CB lifts to a weak level outgrows what the CBs-above-NCBs placement of 'Transistor and pin
+# reordering' (Sec. 4.3, Algorithm 3 step 2) saves in subthreshold current
 # (the standard-threshold pfet's subthreshold current stays larger than its junctions').
 _ALG3_TOTAL, _RAIL = R.Placement("output", "alg2", "alg1"), R.Placement("rail", "alg2", "alg1")
 FROZEN = {25.0: {NFET: _ALG3_TOTAL, PFET: _ALG3_TOTAL, PFET_HVT: _ALG3_TOTAL},
@@ -64,14 +65,17 @@ def frozen_kit_rule(temp: float) -> dict:
 
 
 def paper_rules(n_kit: dict[str, object], n_total: dict[str, object]) -> list[R.Rule]:
-    """The paper's rules: the earlier input and transistor reordering rule's bindings (the one 'Transistor and pin reordering', Sec. 4.3, cites as step 2 of Algorithm 3), Algorithm 3 with the paper's n = 3 (the paper's process),
+    """The rules of 'Transistor and pin reordering': the earlier input and transistor reordering
+    rule's bindings (the one its Sec. 4.3 cites as step 2 of Algorithm 3), Algorithm 3 with its
+    n = 3 (Sec. 4.2, on the paper's process),
     Algorithm 3 with n measured on this kit (`n_kit`: device model -> n or None), and
     Algorithm 3 with n asked of the total leakage (`n_total`: the m from which the IRG order
     leaks less in total; crell.benches.switchover)."""
     models = sorted(n_kit)
     return [
         R.Rule("bindings", "all CBs on the output side of the NCBs (the earlier input and transistor reordering rule that 'Transistor and pin reordering' cites, Sec. 4.3: Algorithm 3 step 2)", "bindings"),
-        R.Rule("alg3_n3", "Algorithm 3 with the paper's n = 3 ('Transistor and pin reordering', Sec. 4.3, the paper's process)", "alg3",
+        R.Rule("alg3_n3", "Algorithm 3 with the paper's n = 3 ('Transistor and pin reordering', Sec. 4.3; "
+               "n: Sec. 4.2, the paper's process)", "alg3",
                n=tuple((m, 3) for m in models)),
         R.Rule("alg3_kit", "Algorithm 3 with n measured on this kit ('Transistor and pin reordering', Sec. 4.2, Fig. 10; crell.benches.switchover)",
                "alg3", n=tuple(sorted(n_kit.items()))),
@@ -162,8 +166,10 @@ def mechanisms(o: OrderStates, st: str, vdd: float) -> dict[str, float]:
     total = -(op.rails["VVPWR"] + op.rails["VVPB"])
     got["total"] = total
     gap = sum(got[k] for k in MECHANISMS) - total
-    got["residual"] = gap / total if total else 0.0
-    if abs(gap) > max(SPLIT_REL * abs(total), SIDES_ABS):
+    if not total > 0:           # not a leakage: a misread rail or a failed .op (not a number fails)
+        raise CrellError(f"{o.cell.name} state {st}: the supply draws {total:.4g} A: not a measured leakage")
+    got["residual"] = gap / total
+    if not abs(gap) <= max(SPLIT_REL * abs(total), SIDES_ABS):     # not a number fails
         raise CrellError(f"{o.cell.name} state {st}: the mechanisms sum to {total + gap:.4g} A, the supply gives "
                          f"{total:.4g} A (limit {SPLIT_REL:g} relative or {SIDES_ABS:g} A): a current is missing "
                          "from the split")
@@ -224,14 +230,18 @@ class StateScore:
 def score_state(rules: list[R.Rule], orders: list[OrderStates], st: str, vdd: float, explain: bool = True) -> StateScore:
     leak = {o.cell.name: o.leakage[st] for o in orders}
     by = {o.cell.name: o for o in orders}
+    bad = sorted(n for n, v in leak.items() if not v > 0)     # 0, below 0 or NaN: no excess relative to it
+    if bad:
+        raise CrellError(f"cell {bad[0]} state {st}: leakage {leak[bad[0]]:g} W is not a measured (positive) "
+                         f"leakage{f' (and {len(bad) - 1} other orders)' if len(bad) > 1 else ''}")
     least = min(leak, key=lambda n: (leak[n], n))
     lo, hi = leak[least], max(leak.values())
-    s = StateScore(st, hi > lo * (1 + HIT), least, hi / lo - 1 if lo else 0.0)
+    s = StateScore(st, hi > lo * (1 + HIT), least, hi / lo - 1)
     ref = next(o for o in orders if o.reference)
     for r in rules:
         names = [o.cell.name for o in orders if follows(r, o, st, vdd)]
         worst = max(names, key=lambda n: (leak[n], n))
-        excess = leak[worst] / lo - 1 if lo else 0.0
+        excess = leak[worst] / lo - 1
         got = {"orders": len(names), "hit": excess <= HIT, "excess": excess, "worst": worst}
         if explain:
             got["pick"] = rule_text(r, ref, st, vdd)
@@ -246,7 +256,9 @@ def build_pick(rule: R.Rule, orders: list[OrderStates], weights: dict[str, float
     reference's mean leakage."""
     ref = next(o for o in orders if o.reference)
     share = {st: weights[st] * ref.leakage[st] for st in weights}
-    total = sum(share.values()) or 1.0
+    total = sum(share.values())
+    if not total > 0:
+        raise CrellError(f"{ref.cell.name}: the reference's mean leakage is {total:.4g} W: not a measured leakage")
     score = {o.cell.name: sum(share[st] for st in weights if follows(rule, o, st, vdd)) / total for o in orders}
     top = max(score.values())
     return sorted(n for n, v in score.items() if v >= top - 1e-9)
@@ -278,24 +290,33 @@ def score_cell(rules: list[R.Rule], orders: list[OrderStates], rk, vdd: float) -
                 t["hits"] += s.rules[r.name]["hit"]
                 t["scored"] += 1
                 t["excess"].append(s.rules[r.name]["excess"])
-    picks = {}
-    for r in rules:
-        names = build_pick(r, orders, rk.weights, vdd)
-        worst = max(names, key=lambda n: (rk.means[n], n))
-        excess = rk.means[worst] / rk.means[rk.build.name] - 1
-        picks[r.name] = {"orders": names, "worst": worst, "excess": excess, "hit": excess <= HIT}
+    picks = {r.name: pick_verdict(build_pick(r, orders, rk.weights, vdd), rk.means, rk.build.name) for r in rules}
     return {"devices": devices, "states": states, "build_pick": picks,
-            "hit_rates": {k: {"hits": t["hits"], "scored": t["scored"],
-                              "mean_excess": sum(t["excess"]) / len(t["excess"]) if t["excess"] else 0.0,
-                              "max_excess": max(t["excess"], default=0.0)} for k, t in tally.items()}}
+            "hit_rates": {k: hit_rate(t) for k, t in tally.items()}}
+
+
+def pick_verdict(names: list[str], means: dict[str, float], build: str) -> dict:
+    """A rule's pick of the order to build (`names`) against the order built: its most leaky
+    order by mean leakage and that order's excess over `build`'s."""
+    worst = max(names, key=lambda n: (means[n], n))
+    excess = means[worst] / means[build] - 1
+    return {"orders": names, "worst": worst, "excess": excess, "hit": excess <= HIT}
+
+
+def hit_rate(t: dict) -> dict:
+    """A rule's tally over scored states ({hits, scored, excess: [per state]}): hits, scored,
+    the mean excess and the largest (None, "not scored", where no state was scored)."""
+    return {"hits": t["hits"], "scored": t["scored"],
+            "mean_excess": sum(t["excess"]) / len(t["excess"]) if t["excess"] else None,
+            "max_excess": max(t["excess"]) if t["excess"] else None}
 
 
 def form_kit_rule(cases: list[tuple[str, list[OrderStates], float]], vdd: float, n_total: dict) -> tuple[dict, dict]:
     """Choose, per network device (model), the `placed` member that hits most scored states of
     the training cases (function, orders, _), then the least mean excess, then the one closest
-    to the paper (PLACEMENTS' order).  Returns the choice (model -> Placement) and the
-    evidence: per model and member, hits / scored and mean excess on the training and on the
-    other functions."""
+    to Algorithm 3 of 'Transistor and pin reordering', Sec. 4.3 (PLACEMENTS' order).  Returns
+    the choice (model -> Placement) and the evidence: per model and member, hits / scored and
+    mean excess on the training and on the other functions."""
     fam = placed_rules(n_total)
     tally = defaultdict(lambda: [0, 0, 0.0])      # (model, member, 'training'|'scored on') -> hits, n, excess
     for func, orders, _ in cases:
@@ -321,14 +342,25 @@ def form_kit_rule(cases: list[tuple[str, list[OrderStates], float]], vdd: float,
         rows = []
         for i, pl in enumerate(R.PLACEMENTS):
             tr, te = tally[(model, i, "training")], tally[(model, i, "scored on")]
-            rows.append({"rule": pl.name, "training": {"hits": tr[0], "scored": tr[1], "mean_excess": tr[2] / tr[1] if tr[1] else 0.0},
-                         "scored_on": {"hits": te[0], "scored": te[1], "mean_excess": te[2] / te[1] if te[1] else 0.0}})
+            # no state scored: no mean excess (None, "not scored")
+            rows.append({"rule": pl.name, "training": {"hits": tr[0], "scored": tr[1], "mean_excess": tr[2] / tr[1] if tr[1] else None},
+                         "scored_on": {"hits": te[0], "scored": te[1], "mean_excess": te[2] / te[1] if te[1] else None}})
         if not any(r["training"]["scored"] for r in rows):
             continue
-        best = min(range(len(rows)), key=lambda i: (-rows[i]["training"]["hits"], rows[i]["training"]["mean_excess"], i))
+        best = chosen_member(rows)
         choice[model] = R.PLACEMENTS[best]
         evidence[net_name(model)] = {"chosen": R.PLACEMENTS[best].name, "members": rows}
     return choice, evidence
+
+
+def chosen_member(rows: list[dict]) -> int:
+    """The member (index into `rows`) with the most training hits, then the least mean
+    excess there, then the earliest (closest to Algorithm 3 of 'Transistor and pin
+    reordering', Sec. 4.3)."""
+    def excess(i):
+        m = rows[i]["training"]["mean_excess"]
+        return float("inf") if m is None else m         # none scored: after every scored member
+    return min(range(len(rows)), key=lambda i: (-rows[i]["training"]["hits"], excess(i), i))
 
 
 def function_of(cell: Cell) -> str:

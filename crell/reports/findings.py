@@ -52,11 +52,15 @@ def _flavour(models) -> str:
 
 
 def _summary(errors: list[tuple[float, str]], bound: str) -> dict:
+    """Count, worst (and where) and median of (relative error, where); no values is an error
+    (check_figures summarises only entries with values)."""
+    if not errors:
+        raise CrellError(f"no values to summarise against {bound}: no worst or median")
     rel = [e for e, _ in errors]
-    worst = max(errors) if errors else (0.0, "")
+    worst = max(errors)
     counts, _ = np.histogram(np.clip(rel, HIST_EDGES[0], HIST_EDGES[-1]), bins=HIST_EDGES)
     return {"values": len(rel), "worst": _r(worst[0]), "worst_at": worst[1],
-            "median": _r(statistics.median(rel)) if rel else 0.0, "bound": bound,
+            "median": _r(statistics.median(rel)), "bound": bound,
             "histogram": {"edges": HIST_EDGES, "counts": [int(c) for c in counts]}}
 
 
@@ -72,6 +76,8 @@ def check_figures(checks: list) -> dict:
                                f"{TIGHT_CURRENT:g} A",
               "max_transition": "equal to the kit header's default_max_transition"}
     bounds["cell_leakage_power"] = bounds["leakage_power"]
+    if not checks:
+        raise CrellError("no crell check rows: the findings' checks cannot be empty (an empty check is no pass)")
     entries: dict = {}
     for e in ENTRIES:
         for corner in dict.fromkeys(c.name for c, _ in checks):
@@ -81,11 +87,28 @@ def check_figures(checks: list) -> dict:
                     [(r.relative, f"{r.cell} {r.where.split(' (largest')[0]}") for r in rows],
                     bounds.get(e, f"{DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"))
     tight = [r for _, r in checks if r.gate == "tight" and not r.why]
+    if not tight:
+        first = next((r.line() for _, r in checks if r.entry == "leakage_power"), "no leakage_power row")
+        raise CrellError(f"crell check gave no leakage value for the tight gate's worst (the first leakage row: {first})")
     return {"checker": "crell check: its own decks, reader and arcs (crell/checks), the FULL kit library",
             "entries": entries,
-            "tight_leakage_worst_over_limit": _r(max((r.error / r.limit for r in tight), default=0.0)),
+            "tight_leakage_worst_over_limit": _r(max(r.error / r.limit for r in tight)),
             "misses": sum(not r.ok for _, r in checks),
             "all_within_bounds": all(r.ok for _, r in checks)}
+
+
+def path_check_figures(rows: list) -> dict:
+    """The fixed path's check (crell.checks.path rows): worst and median relative error of
+    OpenSTA's path delays against the direct runs, misses."""
+    from ..checks.path import PATH_REL
+    if not rows:
+        raise CrellError("no path check rows: the path costs cannot go unchecked")
+    got = [(r.error / abs(r.direct), f"{r.corner} {r.cell} {r.arc}") for r in rows if not r.why]
+    if not got:
+        raise CrellError(f"no path delay compared: {rows[0].line()}")
+    return {"checker": "crell.checks.path: its own deck of the path (driver, cell, next stage), the FULL kit library",
+            **_no_histograms(_summary(got, f"{100 * PATH_REL:g} %")),
+            "misses": sum(not r.ok for r in rows), "all_within_bounds": all(r.ok for r in rows)}
 
 
 def history_json(arcs) -> dict:
@@ -108,7 +131,11 @@ def history_json(arcs) -> dict:
 
 
 def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None,
-          run: dict | None = None) -> dict:
+          run: dict | None = None, every: dict | None = None, path: dict | None = None,
+          path_checks: list | None = None) -> dict:
+    """The findings as written to findings.json.  `every`: per reference cell, the order to
+    build at every corner (crell.orders.rank.across_corners); `path`: the fixed path the
+    delay cost is measured on (input slew, load, the inverter)."""
     def rel(p) -> str:
         p = Path(p)
         try:
@@ -127,13 +154,18 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
             entry["state_weights"] = [_r(rk.weights[st]) for st in states]       # the mean's weights
             ws = lambda st: when(g.ref.inputs, st)
             c = {"temperature": corner.temp, "vdd": corner.vdd, "reference": rk.ref.name, "least_leaky": rk.least.name,
-                 "ties": rk.ties, "build": rk.build.name, "most_leaky": rk.most.name}
+                 "ties": rk.ties, "build": rk.build.name, "reason": rk.reason(), "most_leaky": rk.most.name}
             for key, against in (("saving_vs_most_leaky", rk.most), ("saving_vs_reference", rk.ref)):
                 w, f = rk.saving(against)
                 c[key] = {"W": _r(w), "fraction": _r(f)}
             c["delay_cost"] = {p: {"fraction": _r(rk.costs[rk.build.name][p][0]), "arc": rk.costs[rk.build.name][p][1]}
                                for p in POINTS}
-            c["best_at_no_delay_cost"] = rk.best_free.name
+            c["path_cost"] = {"fraction": _r(rk.path_costs[rk.build.name][0]), "arc": rk.path_costs[rk.build.name][1]}
+            b = rk.best_any          # the best saving there was, at any cost, and what it would cost
+            w, f = rk.saving(rk.ref, b)
+            c["best_any"] = {"order": b.name, "saving_vs_reference": {"W": _r(w), "fraction": _r(f)},
+                             "path_cost": {"fraction": _r(rk.path_costs[b.name][0]), "arc": rk.path_costs[b.name][1]},
+                             "delay_cost": {p: _r(rk.costs[b.name][p][0]) for p in POINTS}}
             c["pareto_front"] = {p: sorted(rk.front[p], key=lambda n: (rk.means[n], n)) for p in POINTS}
             c["per_state"] = {ws(st): {k: (_r(v) if isinstance(v, float) else v) for k, v in d.items()}
                               for st, d in rk.per_state().items()}
@@ -145,12 +177,14 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
                 "worst_arc": {p: o.worst_arc(p) for p in POINTS},
                 "pareto": {p: o.name in rk.front[p] for p in POINTS},
                 "delay_cost": {p: _r(rk.costs[o.name][p][0]) for p in POINTS},
+                "path_cost": _r(rk.path_costs[o.name][0]),
             } for o in rk.orders]
-            # every arc's delay, for the two orders the delay cost compares
+            # every arc's delay and path delay, for the orders the costs compare
             for o in c["orders"]:
-                if o["cell"] in (rk.ref.name, rk.build.name):
-                    o["delays"] = {p: {k: _r(v) for k, v in sorted(rk.by_name[o["cell"]].delays[p].items())}
-                                   for p in POINTS}
+                if o["cell"] in (rk.ref.name, rk.build.name, rk.best_any.name):
+                    ob = rk.by_name[o["cell"]]
+                    o["delays"] = {p: {k: _r(v) for k, v in sorted(ob.delays[p].items())} for p in POINTS}
+                    o["paths"] = {k: _r(v) for k, v in sorted(ob.paths.items())}
             if history is not None:        # the order to build's arcs
                 c["history"] = history_json(history[(rk.build.name, corner.name)])
             if why:
@@ -159,6 +193,8 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
             entry["corners"][corner.name] = c
         picks = {c["build"] for c in entry["corners"].values()}
         entry["same_build_at_every_corner"] = len(picks) == 1
+        if every is not None:
+            entry["at_every_corner"] = every[g.ref.name]
         cells.append(entry)
     data = {} if run is None else {"run": run}
     data |= {
@@ -167,7 +203,11 @@ def build(out: Path, groups, corners, rankings, checks, points, state_prob, why=
         "state_probabilities": str(state_prob.path.name) if state_prob.path else "uniform",
         "points": {p: {"input_slew": _r(s), "load": _r(l)} for p, (s, l) in points.items()},
         "tie": TIE,
+        **({"budget": {"max_delay_cost": rankings[next(iter(rankings))].max_delay_cost,
+                       "min_saving": rankings[next(iter(rankings))].min_saving}} if rankings else {}),
+        **({"path": {k: (_r(v) if isinstance(v, float) else v) for k, v in path.items()}} if path else {}),
         "checks": check_figures(checks),
+        **({"path_check": path_check_figures(path_checks)} if path_checks is not None else {}),
         "cells": cells,
     }
     if why:
@@ -194,11 +234,13 @@ CUT_WIDTH = 200         # the committed cut's lines
 
 
 def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None,
-                   run: dict | None = None) -> dict:
+                   run: dict | None = None, every: dict | None = None, path: dict | None = None,
+                   path_checks: list | None = None) -> dict:
     """findings.json, findings_full.md, findings.md and the plots into `out`."""
     from .plots import plot_files, write_plots
     out = Path(out)
-    data = build(out, groups, corners, rankings, checks, points, state_prob, why, history, run)
+    data = build(out, groups, corners, rankings, checks, points, state_prob, why, history, run, every, path,
+                 path_checks)
     text, path = dumps(data) + "\n", out / "findings.json"
     try:        # the same findings as the last run's, the run header aside: its plots stand
         same = _without_run(json.loads(path.read_text())) == _without_run(data)
@@ -220,29 +262,40 @@ def _without_run(data: dict) -> str:
 RUN_KEYS = ("command", "commit", "date", "cores")
 # what each field of a run header looks like; anything else is garbled
 RUN_FORMS = {"command": re.compile(r"crell reorder [^\n]+"),
-             "commit": re.compile(r"([0-9a-f]{7,40}( \+ changes)?|unknown)"),
+             "commit": re.compile(r"([0-9a-f]{7,40}( \+ changes)?|not a git checkout)"),
              "date": re.compile(r"\d{4}-\d{2}-\d{2}(T\d{2}:\d{2}:\d{2}Z)?"),
              "cores": re.compile(r"[^\n]*\d[^\n]*")}
 CUT_FORMS = {"command": re.compile(r"python -m crell\.reports\.findings [^\n]+"), "commit": RUN_FORMS["commit"]}
+NOT_A_CHECKOUT = "not a git checkout"
 
 
 def crell_commit() -> str:
     """`git rev-parse --short HEAD` of the tree Crell runs from, with ' + changes' if a tracked
-    file differs from that commit; 'unknown' where Crell does not run from a git checkout."""
+    file differs from that commit; "not a git checkout" where Crell's folder holds no `.git`
+    (an installed copy).  In a checkout, git that cannot run, fails or answers something else
+    is an error naming the folder, never a commit left unnamed."""
     root = Path(__file__).resolve().parents[2]
+    if not (root / ".git").exists():
+        return NOT_A_CHECKOUT
 
     def git(*args):
-        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True, timeout=60)
+        p = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True)
+        if p.returncode:
+            why = (p.stderr.strip().splitlines() or [f"exit {p.returncode}"])[0]
+            raise CrellError(f"{root}: a git checkout, but `git {' '.join(args)}` failed: {why}")
+        return p.stdout.strip()
     try:
         top = git("rev-parse", "--show-toplevel")
-        if top.returncode or Path(top.stdout.strip()).resolve() != root:
-            return "unknown"
         head, status = git("rev-parse", "--short", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
-    except (OSError, subprocess.SubprocessError):
-        return "unknown"
-    if head.returncode or status.returncode or not RUN_FORMS["commit"].fullmatch(head.stdout.strip()):
-        return "unknown"
-    return head.stdout.strip() + (" + changes" if status.stdout.strip() else "")
+    except OSError as e:
+        raise CrellError(f"{root}: a git checkout, but git cannot run: {e.strerror}") from None
+    except subprocess.SubprocessError as e:
+        raise CrellError(f"{root}: a git checkout, but git did not answer: {e}") from None
+    if Path(top).resolve() != root:
+        raise CrellError(f"{root}: a git checkout, but git names {top} as its top folder")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", head):
+        raise CrellError(f"{root}: `git rev-parse --short HEAD` answered {head!r}, not a commit")
+    return head + (" + changes" if status else "")
 
 
 def cpus() -> int:
@@ -290,6 +343,21 @@ def load(path: Path) -> dict:
     check_run(data, path)
     if not isinstance(data.get("cells"), list) or ("sample" in data and not isinstance(data["sample"], list)):
         raise CrellError(f"{path}: holds no findings of `crell reorder` (no list of cells)")
+    return earlier_rows(data)
+
+
+def earlier_rows(data: dict) -> dict:
+    """A summary written before the delay budget (its `answer` rows named by its own `columns`:
+    no path cost, no best at any cost): each row in today's columns, what it did not measure
+    None (printed "not measured")."""
+    cols = data.get("columns", {}).get("answer")
+    if not is_summary(data) or cols is None or list(cols) == list(COLUMNS["answer"]):
+        return data
+    for e in data["cells"]:
+        for c in e["corners"].values():
+            old = dict(zip(cols, c["answer"]))
+            c["answer"] = [old.get(k) for k in COLUMNS["answer"]]
+    data["columns"] = {**data["columns"], "answer": list(COLUMNS["answer"])}
     return data
 
 
@@ -302,8 +370,9 @@ WHY_SAMPLE = ("crell_aoi21_hvt", "crell_xor2")
 # the summary's rows, as lists (one line each in the committed JSON); `columns` names them
 COLUMNS = {
     "answer": ("build", "tied", "mean_leakage", "saving_vs_most_leaky_W", "saving_vs_most_leaky_fraction",
-               "saving_vs_reference_W", "saving_vs_reference_fraction", "delay_cost_mid_fraction",
-               "delay_cost_max_load_fraction", "best_at_no_delay_cost"),
+               "saving_vs_reference_W", "saving_vs_reference_fraction", "path_cost_fraction", "delay_cost_mid_fraction",
+               "delay_cost_max_load_fraction", "reference_kept_because", "best_any", "best_any_saving_fraction",
+               "best_any_path_cost_fraction", "best_any_delay_cost_mid_fraction"),
     "per_state": ("states_where_another_order_leaks_least", "state", "best", "leakage", "saving_vs_reference_fraction"),
     "history": ("arcs", "delay_spread", "delay_spread_arc", "delay_settled_under", "slew_spread", "slew_spread_arc",
                 "slew_settled_under"),
@@ -327,12 +396,15 @@ def summary(data: dict) -> dict:
     and delay costs, the least-leaky order at no delay cost), the per-state best in brief, the
     entry histories' largest spreads, the why in brief (orders by their code, crell orders); the
     check figures; the rules, n and the kit's rule."""
-    keys = ("run", "cut", "tool", "units", "state_probabilities", "points", "tie", "columns", "checks", "cells", "why")
+    keys = ("run", "cut", "tool", "units", "state_probabilities", "points", "tie", "budget", "path", "columns", "checks",
+            "path_check", "cells", "why")
     if is_summary(data):        # a summary already (a committed cut)
         return {k: data[k] for k in keys if k in data}
-    out = {k: data[k] for k in keys[:7] if k in data}
+    out = {k: data[k] for k in keys[:9] if k in data}
     out["columns"] = {k: list(v) for k, v in COLUMNS.items()}
     out["checks"] = _no_histograms(data["checks"])
+    if "path_check" in data:
+        out["path_check"] = data["path_check"]
     out["cells"] = [cell_summary(e) for e in data["cells"]]
     if data.get("why"):
         out["why"] = why_json.top_summary(data["why"])
@@ -348,24 +420,29 @@ def cell_summary(e: dict) -> dict:
         sm, sr, dc = c["saving_vs_most_leaky"], c["saving_vs_reference"], c["delay_cost"]
         s = {"temperature": c["temperature"],
              "answer": [code(c["build"]), len(c["ties"]), orders[c["build"]]["mean_leakage"], sm["W"], sm["fraction"],
-                        sr["W"], sr["fraction"], dc["mid"]["fraction"], dc["max_load"]["fraction"],
-                        code(c["best_at_no_delay_cost"])]}
+                        sr["W"], sr["fraction"], c["path_cost"]["fraction"], dc["mid"]["fraction"],
+                        dc["max_load"]["fraction"], c["reason"], code(c["best_any"]["order"]),
+                        c["best_any"]["saving_vs_reference"]["fraction"], c["best_any"]["path_cost"]["fraction"],
+                        c["best_any"]["delay_cost"]["mid"]]}
         other = [(st, p) for st, p in c["per_state"].items() if p["best"] != c["reference"]]
         st, p = max(other, key=lambda x: x[1]["saving_vs_reference"], default=(None, {}))   # the first of the largest
         s["per_state"] = [len(other), st, code(p.get("best")), p.get("leakage"), p.get("saving_vs_reference")]
         if c.get("history"):
             h = c["history"]
             s["history"] = [len(h)]
-            for kind in ("delay", "slew"):
-                sp = max(((v[kind]["spread"], a) for a, v in h.items() if kind in v), default=(0.0, ""))
-                su = max((v[kind]["settled_under"] for v in h.values() if kind in v), default=0.0)
+            for kind in ("delay", "slew"):     # no arc of that kind moved: None ("none moved"), never 0
+                sp = max(((v[kind]["spread"], a) for a, v in h.items() if kind in v), default=(None, None))
+                su = max((v[kind]["settled_under"] for v in h.values() if kind in v), default=None)
                 s["history"] += [sp[0], sp[1], su]
         if c.get("why"):
             s["why"] = why_json.corner_summary(c["why"])
         corners[k] = s
     return {"reference": ref, "function": e["function"], "flavour": e["flavour"], "orders": e["orders"],
             "n_states": len(e["states"]), "reference_order": code(next(iter(e["corners"].values()))["reference"]),
-            "same_build_at_every_corner": e["same_build_at_every_corner"], "corners": corners}
+            "same_build_at_every_corner": e["same_build_at_every_corner"],
+            **({"at_every_corner": {"build": code(e["at_every_corner"]["build"]),
+                                    "reasons": e["at_every_corner"]["reasons"]}} if "at_every_corner" in e else {}),
+            "corners": corners}
 
 
 def sample_entry(e: dict) -> dict:
@@ -424,8 +501,11 @@ def _w(x: float) -> str:
             return f"{x / s:.3g} {unit}"
 
 
-def pct(f: float, sign: str = "+") -> str:
-    """A fraction in % with one decimal; under 0.05 % it is 0.0 %, never -0.0 %."""
+def pct(f: float | None, sign: str = "+", none: str = "not measured") -> str:
+    """A fraction in % with one decimal; under 0.05 % it is 0.0 %, never -0.0 %; None (no
+    value) is `none`."""
+    if f is None:
+        return none
     return f"{100 * f:{sign}.1f} %" if abs(f) >= 5e-4 else "0.0 %"
 
 
@@ -444,7 +524,8 @@ def _header(s: dict, full: bool) -> list[str]:
     out = []
     run = s.get("run")
     if run:
-        out += [f"Run: `{run['command']}`; Crell {run['commit']}; {run['date']} (UTC); cores: {run['cores']}.", ""]
+        out += [f"Run: `{run['command']}`; Crell {run['commit']}; {run['date']} (UTC); cores: {run['cores']}."]
+        out += ([f"Asked: {run['budget']}."] if run.get("budget") else []) + [""]
     if s.get("cut"):
         out += [f"This text is regenerated by `{s['cut']['command']}` at Crell {s['cut']['commit']} from that run's "
                 f"findings.json, cut to the summary it is made from and the CI samples' entries; the full report, "
@@ -466,18 +547,36 @@ def _intro(s: dict) -> list[str]:
         "",
         f"- Mean leakage: over input states, weighted by their probabilities "
         f"({'every state equally likely, as `cell_leakage_power`' if s['state_probabilities'] == 'uniform' else 'from ' + s['state_probabilities']}).",
-        f"- Delay cost: OpenSTA `report_dcalc` on every arc (`cell_rise`, `cell_fall` of every timing group) "
+        *_path_lines(s),
+        f"- Table cost: OpenSTA `report_dcalc` on every arc (`cell_rise`, `cell_fall` of every timing group) "
         f"of each order's Liberty at the grid's middle (input slew {mid['input_slew'] * 1e9:.4g} ns, load "
         f"{mid['load'] * 1e12:.4g} pF) and at its largest load ({big['input_slew'] * 1e9:.4g} ns, "
-        f"{big['load'] * 1e12:.4g} pF); the cost is the largest change of any arc's delay against the "
+        f"{big['load'] * 1e12:.4g} pF); the cost is the largest change of any arc's own delay against the "
         f"reference order (+: slower).",
         f"- A tie: orders within {s['tie']:.0e} of the least-leaky one's mean, which the bench cannot tell apart.  "
-        f"The order to build is the tied one with the smallest delay cost: the reference itself when it is tied, "
-        f"unless a tied order is faster on every arc.  Savings and the delay cost are the order to build's.",
+        + (f"The order to build: of the orders whose path cost is at most {100 * s['budget']['max_delay_cost']:+g} % "
+           f"(the delay budget) and whose saving against the reference is at least {100 * s['budget']['min_saving']:g} % "
+           f"(the saving floor), the least leaky (of tied ones the least path cost); where none qualifies, keep the "
+           f"reference, and the best saving at any cost is given with what it would cost.  Savings and costs are "
+           f"the order to build's." if "budget" in s else
+           "The order to build is the tied one with the smallest delay cost: the reference itself when it is tied, "
+           "unless a tied order is faster on every arc (a report written before the delay budget).  Savings and "
+           "the delay cost are the order to build's."),
         "- The trade-off uses each order's worst arc delay (the slowest arc at the point), the delay cost each "
         "arc's own change: an order can be faster on its worst arc and still slow one arc down.",
         "",
     ]
+
+
+def _path_lines(s: dict) -> list[str]:
+    """The intro's line on the fixed path, where the findings have one."""
+    if "path" not in s:
+        return []
+    p = s["path"]
+    return [f"- Path cost: OpenSTA on a fixed path per arc, `{p['inverter']}` driving the cell's pin (input slew "
+            f"{p['input_slew'] * 1e9:.4g} ns at the driver) and the cell driving a `{p['inverter']}` loaded with "
+            f"{p['load'] * 1e12:.4g} pF: the largest change of any arc's path delay against the reference order "
+            f"(+: slower), so a larger pin capacitance that slows the driver counts."]
 
 
 def _answers(s: dict) -> list[str]:
@@ -486,31 +585,42 @@ def _answers(s: dict) -> list[str]:
     out = ["## Which order to build",
            "",
            "| cell | function | orders | T | build | mean leakage | saving vs most leaky | saving vs reference "
-           "| delay cost, middle / largest load | least leaky at no delay cost |",
-           "|---|---|---|---|---|---|---|---|---|---|"]
+           "| path cost | table cost, middle / largest load | best saving at any cost: order, saving, path cost |",
+           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for e in s["cells"]:
         ref = e["reference"]
         for c in e["corners"].values():
             a = row(c, "answer")
             pick = f"`{a['build']}`" + (f" (tie of {a['tied'] + 1})" if a["tied"] else "")
             if a["build"] == e["reference_order"]:
-                pick += " = reference"
-            free = a["best_at_no_delay_cost"]
+                pick += " = reference" + (f": {a['reference_kept_because']}" if a["reference_kept_because"] else "")
+            best = a["best_any"]
+            best = (f"`{best}`{' = reference' if best == e['reference_order'] else ''}, "
+                    f"{pct(a['best_any_saving_fraction'], '')}, {pct(a['best_any_path_cost_fraction'])}"
+                    if best else "not measured (written before the delay budget)")
             out.append(f"| {ref} | `{e['function']}` | {e['orders']} | {_temp(c)} | {pick} | {_w(a['mean_leakage'])} "
                        f"| {_w(a['saving_vs_most_leaky_W'])}, {pct(a['saving_vs_most_leaky_fraction'], '')} "
                        f"| {_w(a['saving_vs_reference_W'])}, {pct(a['saving_vs_reference_fraction'], '')} "
+                       f"| {pct(a['path_cost_fraction'])} "
                        f"| {pct(a['delay_cost_mid_fraction'])} / {pct(a['delay_cost_max_load_fraction'])} "
-                       f"| `{free}`{' = reference' if free == e['reference_order'] else ''} |")
-    out += ["", "## Both temperatures", "",
-            "| cell | reference | " + " | ".join(f"build at {temps[k]}" for k in corners) + " | the same? |",
+                       f"| {best} |")
+    out += ["", "## Every temperature: one order", "",
+            "The order that is within the budget and above the floor at every temperature (of several, the "
+            "largest smallest saving), else the reference with each temperature's reason.", "",
+            "| cell | reference | " + " | ".join(f"build at {temps[k]}" for k in corners) + " | at every temperature |",
             "|---|---|" + "---|" * len(corners) + "---|"]
     for e in s["cells"]:
         cs = {k: row(c, "answer") for k, c in e["corners"].items()}
-        same = "yes" if e["same_build_at_every_corner"] else "**no: pick one for sign-off**"
+        if "at_every_corner" in e:
+            ev = e["at_every_corner"]
+            every = f"`{ev['build']}`" + ("" if not ev["reasons"] else " = reference: " + "; ".join(
+                f"{temps.get(k, k)}: {why}" for k, why in ev["reasons"].items()))
+        else:
+            every = "yes" if e["same_build_at_every_corner"] else "**no: pick one for sign-off**"
         out.append(f"| {e['reference']} | `{e['reference_order']}` | "
                    + " | ".join(f"`{cs[k]['build']}`" + (f" (tie of {cs[k]['tied'] + 1})" if cs[k]["tied"] else "")
                                 if k in cs else "" for k in corners)
-                   + f" | {same} |")
+                   + f" | {every} |")
     return out
 
 
@@ -581,6 +691,11 @@ def _per_state_brief(s: dict) -> list[str]:
     return out + [""]
 
 
+def _spread(h: dict, kind: str) -> str:
+    arc = h[f"{kind}_spread_arc"]
+    return pct(h[f"{kind}_spread"], "", "none moved") + (f" ({arc})" if arc else "")
+
+
 def _history(s: dict) -> list[str]:
     rows = []
     for e in s["cells"]:
@@ -589,9 +704,8 @@ def _history(s: dict) -> list[str]:
                 continue
             h = row(c, "history")
             rows.append(f"| {e['reference']} | {_temp(c)} | `{row(c, 'answer')['build']}` | {h['arcs']} | "
-                        f"{pct(h['delay_spread'], '')} ({h['delay_spread_arc']}) | {pct(h['slew_spread'], '')} "
-                        f"({h['slew_spread_arc']}) | {pct(h['delay_settled_under'], '')} | "
-                        f"{pct(h['slew_settled_under'], '')} |")
+                        f"{_spread(h, 'delay')} | {_spread(h, 'slew')} | {pct(h['delay_settled_under'], '', 'none moved')} | "
+                        f"{pct(h['slew_settled_under'], '', 'none moved')} |")
     if not rows:
         return []
     return ["## How far entry histories move each arc", "",
@@ -632,6 +746,12 @@ def _checks_and_plots(s: dict) -> list[str]:
                 "Written before `crell check`: the leakage check read its direct runs with the leakage bench's "
                 "reader, and the delay and slew check ran the timing bench's decks and reader with the full library "
                 "and its own fixed step; a 1 pA floor let a leakage value under 1.8 pW pass at twice its size.", ""]
+    if "path_check" in s:
+        pc = s["path_check"]
+        out += [f"The fixed path ({pc['checker']}): {pc['values']} path delays of the reference, the order to build and "
+                f"the best at any cost, OpenSTA against the direct runs: worst {pc['worst']:.2e} ({pc['worst_at']}), "
+                f"median {pc['median']:.2e}, bound {pc['bound']}; "
+                + ("every one within it." if pc["all_within_bounds"] else f"**{pc['misses']} outside it.**"), ""]
     out += [
             "## Plots", "",
             "- `errors.png`: histograms of the checks' relative errors."]

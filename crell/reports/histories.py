@@ -79,16 +79,24 @@ def survey(kit, cells, corner: Corner, jobs: int) -> list[dict]:
             edge = "rise" if out_rise == arc.positive else "fall"
             kind = "+".join(sorted(k for k, v in ks[edge].items() if v)) or "none"
             nodes = sorted(set().union(*ks[edge].values()))
-            up = dn = (0.0, 0.0, None)
-            for (s, l), m in zip(pts, got):
-                st, hi, lo = (getattr(x, table) for x in (m.settled, m.hi, m.lo))
-                up = max(up, ((hi - st) / st, hi - st, (s, l)), key=lambda x: x[0])
-                dn = max(dn, ((st - lo) / st, st - lo, (s, l)), key=lambda x: x[0])
+            up, dn = largest_moves(pts, got, table)
             rows.append({"temp": corner.temp, "cell": c.name, "pin": arc.pin, "sense": arc.sense, "side": timing.side_text(side),
                          "table": table, "edge": edge, "kind": kind, "nodes": nodes,
                          "excess": up[0], "excess_ps": up[1] * 1e12, "excess_at": _at(up[2]),
                          "shortfall": dn[0], "shortfall_ps": dn[1] * 1e12, "shortfall_at": _at(dn[2])})
     return rows
+
+
+def largest_moves(pts, got, table: str) -> tuple[tuple, tuple]:
+    """Over the check points `pts` and their Measured `got`: the largest excess of an entry
+    over the settled start and the largest shortfall below it, each (relative, s, point);
+    (0.0, 0.0, None) where none is above 0."""
+    up = dn = (0.0, 0.0, None)
+    for (s, l), m in zip(pts, got):
+        st, hi, lo = (getattr(x, table) for x in (m.settled, m.hi, m.lo))
+        up = max(up, ((hi - st) / st, hi - st, (s, l)), key=lambda x: x[0])
+        dn = max(dn, ((st - lo) / st, st - lo, (s, l)), key=lambda x: x[0])
+    return up, dn
 
 
 def _at(p):

@@ -8,6 +8,7 @@ asked for is cut out and parsed); none is copied into the repo.
 from __future__ import annotations
 
 import re
+import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,6 +29,7 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 SLEW_IDX = (0, 3, 5)        # positions in the kit's index_1 (input transition)
 LOAD_IDX = (0, 3, 5)        # positions in the kit's index_2 (output load)
+MEDIAN_MAX = 0.25           # the statement of work: median error at most 25 % (plain netlists)
 
 
 @dataclass(frozen=True)
@@ -139,10 +141,17 @@ def compare(crell_vals: dict, kit_vals: dict) -> tuple[list[Row], float]:
         if key not in crell_vals:
             raise CrellError(f"no Crell value for {key}")
         c = crell_vals[key]
+        if not (math.isfinite(c) and math.isfinite(k) and k != 0):
+            raise CrellError(f"{key}: Crell {c!r} against the kit's {k!r}: not a value a relative error is taken of")
         rows.append(Row(*key, c, k, abs(c - k) / abs(k)))
     if not rows:
         raise CrellError("nothing to compare")
     return rows, statistics.median(r.rel_err for r in rows)
+
+
+def median_within(median: float) -> bool:
+    """The kit-table gate: the median relative error at most MEDIAN_MAX (not a number fails)."""
+    return median <= MEDIAN_MAX
 
 
 def kit_compare(kit: Kit, jobs: int = 1, **kw) -> tuple[list[Row], float]:

@@ -151,9 +151,10 @@ def states_brief(w: dict, ref: str) -> dict:
 
 def top_summary(w: dict) -> dict:
     """The parts of `why` that are not per cell, in brief: the rules, n, the kit's rule with the
-    chosen and the paper's member, the switch-over count n with dISUB at k = 2 (m = 2, 3, ..)
-    and the largest gate current, the gate-tunnelling parameters the report prints; the rules'
-    descriptions of the first corner (the report lists those)."""
+    chosen and the member placed as in 'Transistor and pin reordering' (PAPER_PLACEMENT), the
+    switch-over count n with dISUB at k = 2 (m = 2, 3, ..) and the largest gate current, the
+    gate-tunnelling parameters the report prints; the rules' descriptions of the first corner
+    (the report lists those)."""
     kit_rule = {}
     for cname, k in w["kit_rule"].items():
         ev = {net: {"chosen": e["chosen"],
@@ -172,8 +173,8 @@ def top_summary(w: dict) -> dict:
 
 
 # ---- Markdown ------------------------------------------------------------------------------
-def _pct(f: float) -> str:
-    return f"{100 * f:.1f} %"
+def _pct(f: float | None) -> str:
+    return "not scored" if f is None else f"{100 * f:.1f} %"
 
 
 def _n(n) -> str:
@@ -252,11 +253,13 @@ def summary_markdown(summ: dict, code) -> list[str]:
     if no_gate:
         out += ["", "**The kit has no gate tunnelling**: every card sets igcmod = igbmod = 0, so every gate current "
                 "is exactly 0, dIRG = 0 and n does not exist: Algorithm 2 sorts the NCBs for ISUB (widest on the "
-                "output side) at every m, and Algorithm 3 with the kit's n is the paper's rule with the IRG "
-                "branch never taken.  The what-if copy of the models (written at run time outside the repository, "
+                "output side) at every m, and Algorithm 3 with the kit's n is that of 'Transistor and pin "
+                "reordering' (Sec. 4.3) with the IRG branch never taken.  The what-if copy of the models "
+                "(written at run time outside the repository, "
                 "labelled *not the kit*: igcmod = igbmod = 1, the kit's own tunnelling parameters) gives gate "
                 "currents of at most the what-if column above, orders below dISUB: n still does not exist.  What "
-                "the paper's IRG does on the paper's process, junction leakage and GIDL do here: the last column gives the m "
+                "IRG does in 'Transistor and pin reordering' (Sec. 4.2, on the paper's process), junction "
+                "leakage and GIDL do here: the last column gives the m "
                 "from which the IRG order leaks less *in total*."]
     # hit rates
     out += ["", "### Do the rules pick the least-leaky order?", "",
@@ -280,11 +283,13 @@ def summary_markdown(summ: dict, code) -> list[str]:
                 t = totals.setdefault((c["temperature"], r), [0, 0, 0.0, 0])
                 t[0] += hr[r]["hits"]
                 t[1] += hr[r]["scored"]
-                t[2] += hr[r]["mean_excess"] * hr[r]["scored"]
+                if hr[r]["scored"]:
+                    t[2] += hr[r]["mean_excess"] * hr[r]["scored"]
                 t[3] += y["build_pick"][r]["hit"]
     for temp in sorted({t for t, _ in totals}):
         cells = [f"**{totals[(temp, r)][0]}/{totals[(temp, r)][1]}** "
-                 f"({_pct(totals[(temp, r)][2] / max(totals[(temp, r)][1], 1))})" for r in RULE_ORDER]
+                 f"({_pct(totals[(temp, r)][2] / totals[(temp, r)][1] if totals[(temp, r)][1] else None)})"
+                 for r in RULE_ORDER]
         n_cells = sum(1 for e in summ["cells"] for c in e["corners"].values() if c["temperature"] == temp)
         out.append(f"| all | {temp:g} C | | " + " | ".join(cells) + " | "
                    + " / ".join(f"{totals[(temp, r)][3]} of {n_cells}" for r in RULE_ORDER) + " |")
@@ -293,10 +298,12 @@ def summary_markdown(summ: dict, code) -> list[str]:
             f"Formed per temperature and network device on `{'`, `'.join(w['training'])}` (both flavours): "
             "the member of the family (CBs on the output or the rail side; NCBs by Algorithm 2 with the total's "
             "n, by W/L descending, ascending or free from the output side; CBs by Algorithm 1 or free) that hits "
-            "most scored states there, then the least mean excess, then the one closest to the paper; scored on "
+            "most scored states there, then the least mean excess, then the one closest to Algorithm 3 of "
+            "'Transistor and pin reordering' (Sec. 4.3); scored on "
             "the other functions.  States whose off chains are of several devices are left out of the forming.", "",
-            "| corner | network device | chosen | training: hits (mean excess) | scored on: hits (mean excess) | paper's "
-            "placement (CBs at the output, NCBs desc, Alg. 1): training / scored on |", "|---|---|---|---|---|---|"]
+            "| corner | network device | chosen | training: hits (mean excess) | scored on: hits (mean excess) | "
+            "'Transistor and pin reordering' placement (CBs at the output, NCBs desc, Alg. 1): "
+            "training / scored on |", "|---|---|---|---|---|---|"]
     for cname, k in w["kit_rule"].items():
         for net, ev in k["evidence"].items():
             ch = next(m for m in ev["members"] if m["rule"] == ev["chosen"])
@@ -307,7 +314,8 @@ def summary_markdown(summ: dict, code) -> list[str]:
         if not k["same"]:
             out.append(f"| {cname} | | **formed here {k['formed']} differs from the frozen rule {k['frozen']}** | | | |")
     # the verdict per cell
-    out += ["", "### Per function and flavour: do the paper's rules pick the order to build, and why", ""]
+    out += ["", "### Per function and flavour: do the rules of 'Transistor and pin reordering' pick the order "
+            "to build, and why", ""]
     for e in summ["cells"]:
         ref = e["reference"]
         lines = []

@@ -21,10 +21,11 @@ A gate must be at a full level and the body at its rail.  Then ('Transistor and 
     gate off, D and S far           S5  SRG     reverse gate leakage
     gate on,  one far, one near     --  a conducting device with the swing across it: none
 
-NEAR and FULL sit in the gaps of the family's measured node voltages (all 176 orders, every
-state, 25 and 125 C; tests/test_steady.py holds a sample to them): an inner node between off
-devices lies within 0.19 V of its body rail; a far level passed through a conducting device
-lies 0.20 to 0.47 V short of its rail, a full one within 2 mV.
+NEAR and FULL sit in the gaps of the measured node voltages: in the NAND3 and the NOR3 hvt,
+every state at 25 and 125 C (tests/test_steady.py's `FIGURE levels` in the README's second
+command at f8ee0d9, 2026-12-17: the README's run T), an inner node between off devices lies
+within 0.076 V of its body rail; a far level passed through a conducting device lies 0.255 to
+0.404 V short of its rail, a full one within 1.3 mV.
 """
 from __future__ import annotations
 
@@ -45,7 +46,8 @@ class Steady:
 
     @property
     def label(self) -> str:
-        """The paper's name: 'SSUB1', 'SLG', ..., or 'none' (label() adds S3N/S4P)."""
+        """The name in 'Transistor and pin reordering' (Sec. 2.1; SSUB1/2: Sec. 3): 'SSUB1',
+        'SLG', ..., or 'none' (label() adds S3N/S4P)."""
         return self.sub or NAMES.get(self.state, "none")
 
 
@@ -88,7 +90,8 @@ def classify(polarity: str, vg: float, vd: float, vs: float, vb: float, vdd: flo
 
 
 def label(polarity: str, st: Steady) -> str:
-    """As the paper writes it: 'S3N (SSUB1)', 'S4P (SLG)', 'none'."""
+    """As 'Transistor and pin reordering' writes it (Sec. 2.1, Sec. 3): 'S3N (SSUB1)',
+    'S4P (SLG)', 'none'."""
     if not st.state:
         return "none"
     return f"{st.state}{polarity.upper()} ({st.sub or NAMES[st.state]})"

@@ -1,0 +1,192 @@
+"""Missing values are errors or plainly "not measured", never 0, without real ngspice runs:
+ngspice's analysis time (a fake ngspice), the rules' excess over a least leakage of 0 or
+below, the check figures' worst and median over no values, and the run header's commit
+(in this checkout, with git failing, and in a copy that is no checkout)."""
+from __future__ import annotations
+
+import math
+import shutil
+import subprocess
+import sys
+from types import SimpleNamespace
+
+import pytest
+
+from crell.benches import ngspice
+from crell.checks.check import DELAY_ABS, DELAY_REL, LEAK_CURRENT, LEAK_REL, TIGHT_CURRENT, TIGHT_REL, Row
+from crell.errors import CrellError
+from crell.orders.score import score_state
+from crell.reports import findings as F
+
+from conftest import ROOT
+
+
+# ---- ngspice's analysis time ----------------------------------------------------------------
+def _fake_ngspice(tmp_path, monkeypatch, text: str, rc: int = 0):
+    """An `ngspice` on PATH that prints `text` and exits `rc`; an empty deck cache."""
+    fake = tmp_path / "bin"
+    fake.mkdir(exist_ok=True)
+    (fake / "out.txt").write_text(text)
+    (fake / "ngspice").write_text(f"#!/bin/sh\ncat '{fake / 'out.txt'}'\nexit {rc}\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    monkeypatch.setenv("CRELL_CACHE", str(tmp_path / "cache"))
+
+
+ASKS = "* a deck that asks for its analysis time\n.control\nop\nrusage all\nquit\n.endc\n.end\n"
+QUIET = "* a deck that does not\n.control\nop\nquit\n.endc\n.end\n"
+
+
+def test_a_fresh_run_that_prints_no_analysis_time_it_was_asked_for_fails(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "v(a) = 1.0\n")
+    for check in (True, False):
+        with pytest.raises(ngspice.NgspiceError, match=r"cell x: ngspice failed \(no 'Total analysis time'.*deck .*failed"):
+            ngspice.run(ASKS, "cell x", check)
+    assert not (tmp_path / "cache" / "runs").exists() or not any((tmp_path / "cache" / "runs").iterdir())
+
+
+def test_analysis_time_fresh_cached_and_not_asked_for(tmp_path, monkeypatch):
+    """Printed: read; from the cache or from a deck without `rusage`: None (not measured),
+    summed as nothing and reported as "not measured", never 0."""
+    _fake_ngspice(tmp_path, monkeypatch, "v(a) = 1.0\nTotal analysis time (seconds) = 0.25\n")
+    fresh = ngspice.run(ASKS, "cell x")
+    assert fresh.fresh and fresh.analysis == 0.25
+    cached = ngspice.run(ASKS, "cell x")
+    assert not cached.fresh and cached.analysis is None
+    _fake_ngspice(tmp_path, monkeypatch, "v(a) = 1.0\n")
+    quiet = ngspice.run(QUIET, "cell y")
+    assert quiet.fresh and quiet.analysis is None
+    stats = ngspice.RunStats()
+    assert stats.analysis_share is None and stats.analysis_text().startswith("not measured")
+    for r in (quiet, cached):
+        stats.add(r)
+    assert (stats.decks, stats.cached, stats.analysis_runs) == (1, 1, 0)
+    assert stats.analysis_share is None and stats.analysis_text().startswith("not measured")
+    stats.add(fresh)
+    assert stats.analysis == 0.25 and stats.analysis_runs == 1 and stats.analysis_wall == fresh.wall
+    if fresh.wall > 0:
+        assert stats.analysis_share == pytest.approx(0.25 / fresh.wall)
+
+
+def test_a_failed_run_carries_no_analysis_time(tmp_path, monkeypatch):
+    """A run that failed (non-zero exit) returned to its reader: not measured, and no
+    second error in place of ngspice's own."""
+    _fake_ngspice(tmp_path, monkeypatch, "Error: something\n", rc=1)
+    r = ngspice.run(ASKS, "cell x", check=False)
+    assert r.rc == 1 and r.analysis is None
+
+
+# ---- the rules' excess over the least leakage ------------------------------------------------
+def _orders(leak: dict[str, float]):
+    return [SimpleNamespace(cell=SimpleNamespace(name=n), leakage={"01": v}, reference=i == 0)
+            for i, (n, v) in enumerate(leak.items())]
+
+
+@pytest.mark.parametrize("least", [0.0, -1e-15, math.nan])
+@pytest.mark.parametrize("flip", [False, True])
+def test_a_least_leakage_that_is_not_measured_fails(least, flip):
+    """0, below 0 or NaN: an error naming the order and the state (in both orders of input)."""
+    leak = {"c_nAB": 2e-12, "c_nBA": least}
+    if flip:
+        leak = dict(reversed(leak.items()))
+    with pytest.raises(CrellError, match=r"cell c_nBA state 01: leakage .* is not a measured"):
+        score_state([], _orders(leak), "01", 1.8)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_a_positive_least_leakage_scores(flip):
+    leak = {"c_nAB": 2e-12, "c_nBA": 1e-12}
+    if flip:
+        leak = dict(reversed(leak.items()))
+    s = score_state([], _orders(leak), "01", 1.8)
+    assert s.least == "c_nBA" and s.spread == pytest.approx(1.0) and s.scored
+
+
+# ---- the check figures ------------------------------------------------------------------------
+def _row(entry, written, direct, rel, floor, gate="headline", why=""):
+    return Row(entry, "tt_025C_1v80", "c", "state AB=01", written, direct, rel, floor, gate, why, _vdd=1.8)
+
+
+def test_summary_of_no_values_fails():
+    with pytest.raises(CrellError, match="no values"):
+        F._summary([], "5 %")
+    got = F._summary([(0.01, "a"), (0.03, "b"), (0.02, "c")], "5 %")
+    assert (got["worst"], got["worst_at"], got["median"]) == (0.03, "b", 0.02)
+
+
+def test_check_figures_of_no_rows_or_no_leakage_value_fail():
+    corner = SimpleNamespace(name="tt_025C_1v80")
+    with pytest.raises(CrellError, match="no crell check rows"):
+        F.check_figures([])
+    missed = [(corner, _row("leakage_power", math.nan, 1e-12, 0, 0, why="no leakage_power group holds"))]
+    with pytest.raises(CrellError, match="no leakage value for the tight gate.*no leakage_power group holds"):
+        F.check_figures(missed)
+    rows = [(corner, _row("leakage_power", 1e-12 * f, 1e-12, rel, cur * 1.8, gate))
+            for f in (1.001, 1.003) for gate, rel, cur in (("headline", LEAK_REL, LEAK_CURRENT),
+                                                           ("tight", TIGHT_REL, TIGHT_CURRENT))]
+    rows.append((corner, _row("cell_rise", 100e-12, 100e-12, DELAY_REL, DELAY_ABS)))
+    got = F.check_figures(rows)
+    assert got["all_within_bounds"] and got["misses"] == 0
+    # the larger of 0.001 and 0.003 over the tight limit (0.5 % of 1 pA): 0.6, not 0.2
+    assert got["tight_leakage_worst_over_limit"] == pytest.approx(0.003e-12 / max(TIGHT_REL * 1e-12, TIGHT_CURRENT * 1.8),
+                                                                  rel=1e-4)
+    got = F.check_figures(rows + missed)
+    assert not got["all_within_bounds"] and got["misses"] == 1
+
+
+# ---- the run header's commit ----------------------------------------------------------------------
+def test_commit_in_this_checkout():
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True).stdout.strip()
+    assert (ROOT / ".git").exists() and head
+    got = F.crell_commit()
+    assert got.split(" + ")[0] == head and F.RUN_FORMS["commit"].fullmatch(got)
+
+
+@pytest.mark.parametrize("how", ["fails", "absent", "garbled"])
+def test_commit_when_git_fails_in_a_checkout_is_an_error(monkeypatch, how):
+    real = subprocess.run
+
+    def fake(cmd, *a, **kw):
+        if cmd[0] != "git":
+            return real(cmd, *a, **kw)
+        if how == "absent":
+            raise FileNotFoundError(2, "No such file or directory", "git")
+        if how == "fails":
+            return subprocess.CompletedProcess(cmd, 128, "", "fatal: bad object HEAD\n")
+        return subprocess.CompletedProcess(cmd, 0, str(ROOT) if "--show-toplevel" in cmd else "HEAD", "")
+    monkeypatch.setattr(F.subprocess, "run", fake)
+    match = {"fails": "failed: fatal: bad object HEAD", "absent": "git cannot run", "garbled": "not a commit"}[how]
+    with pytest.raises(CrellError, match=rf"{ROOT}: .*{match}"):
+        F.crell_commit()
+
+
+def test_commit_outside_a_checkout_says_so(tmp_path):
+    """An installed copy (crell/ with no .git beside it): "not a git checkout", a form the run
+    header accepts; no git is asked."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
+    p = subprocess.run([sys.executable, "-c", "from crell.reports.findings import crell_commit; print(crell_commit())"],
+                       cwd=copy, capture_output=True, text=True, env={"PATH": "/nonexistent", "HOME": str(tmp_path)})
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == "not a git checkout"
+    assert F.RUN_FORMS["commit"].fullmatch("not a git checkout") and not F.RUN_FORMS["commit"].fullmatch("unknown")
+
+
+# ---- the benchmark's figures: nothing run now is "not measured", never 0 or NaN ----------------
+def test_bench_figures_not_measured_from_the_cache():
+    from crell.bench import Figures
+    from crell.benches.ngspice import RunStats
+    cached = Figures(2, 1, 2, RunStats(decks=0, cached=5), 3.0, 160, 0, True, 4, 1)
+    for name in ("ms_per_nldm_point", "ms_per_simulated_point", "efficiency"):
+        with pytest.raises(CrellError, match="0 decks run now and 5 from the cache"):
+            getattr(cached, name)
+    text = "\n".join(cached.lines())
+    assert text.count("not measured") == 4 and "nan" not in text and " 0.0 ms" not in text, text
+    # one deck from the cache among fresh ones: per simulated point measured, per NLDM point not
+    part = Figures(2, 1, 2, RunStats(decks=3, cached=1, cpu=6.0, points=30), 3.0, 160, 30, True, 4, 1)
+    assert part.ms_per_simulated_point == pytest.approx(200.0)
+    with pytest.raises(CrellError, match="no CPU per NLDM point"):
+        part.ms_per_nldm_point
+    fresh = Figures(2, 1, 2, RunStats(decks=4, cpu=8.0, points=40), 2.0, 160, 40, True, 4, 1)
+    assert fresh.ms_per_nldm_point == pytest.approx(50.0) and fresh.efficiency == pytest.approx(2.0)

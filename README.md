@@ -10,8 +10,8 @@ every part of the statement of work not built or not met yet is a row of `UNMET.
 ## The two commands
 
 ```sh
-python3 -m pip install -e '.[test]' && crell reorder tests/cases/crell_{oai21,aoi21,nand3,nor3,oai311,xor2,aoi221}{,_hvt}.spice --temp 25 --temp 125 --out out/family -j "$(nproc)"
-python3 -m pytest -s -ra --durations=25 tests
+python3 -m venv .venv && . .venv/bin/activate && python3 -m pip install -e '.[test]' && crell reorder tests/cases/crell_{oai21,aoi21,nand3,nor3,oai311,xor2,aoi221}{,_hvt}.spice --temp 25 --temp 125 --out out/family -j "$(nproc)"
+. .venv/bin/activate && python3 -m pytest -s -ra --durations=25 tests
 ```
 
 The first installs Crell and answers its question for the stack-order family: for each of
@@ -106,9 +106,12 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   command as written (above).
 - **Progress** goes to stderr, never into a file.  While it characterises:
   `crell: decks 408 of 2720 done (15 %), cells 24 of 176 (2 corners), 4:53 elapsed, about
-  34:53 left` (run F0),
-  rewritten in place on a terminal, else a line at the first deck and at every
-  5 %.  The total is every deck the run will run, known from the start (a screened group's
+  34:53 left` (run F0; its percent counted decks, now written `(15 % of the work)`),
+  rewritten in place on a terminal, else a line at the first deck and at every 1 % of the
+  ngspice work.  The percent is the share of that work done (the same cost units as the time
+  left, below), not of the decks, whose costs differ a hundredfold: counted by decks, run F went
+  from 10 % at 0:25 to 15 % at 9:27 and printed nothing between (the line above is run F0's,
+  which counted decks too).  The total is every deck the run will run, known from the start (a screened group's
   second deck, its chosen side states on the rest of the grid, is counted from the start: a
   screen always yields exactly one), so it never moves.  A cell counts as done when its last
   deck at every corner is; decks run cell by cell, the costliest cell first (a cell's screens
@@ -116,9 +119,11 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   time left is the ngspice work still to run (devices x points x side states per deck, a
   screen's second deck estimated at one side state until its side states are chosen) at the
   rate of the work done so far, shown once 1 % of the work has run (the first deck alone
-  gave the family 8 hours).  It runs high while the costliest cells go first: in the run
+  gave the family 8 hours: run F0, whose code showed it from the first deck; 70c3d03,
+  2026-12-17, added the 1 %).  It runs high while the costliest cells go first: in the run
   F0 the characterisation took 29:02, and the estimate of its whole length was
-  44:08 at 5 % of the decks, 35:53 at 40 % and 29:35 at 75 %.  Then one line per step with its time and the time since
+  44:08 at 5 % of the decks, 35:53 at 40 % and 29:35 at 75 % (of the decks: run F0 counted
+  decks).  Then one line per step with its time and the time since
   the start: the Liberty and OpenSTA's `report_dcalc` per corner, `crell check` per corner,
   the explanation, the findings.  CI holds a run's progress lines to
   rising counts and fixed totals, and every step line present (the README's command on the
@@ -128,8 +133,11 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   SIGINT and ngspice runs in a session of its own, so only the main process takes it), prints
   one line (`crell: error: interrupted by SIGINT: every ngspice deck that finished is kept in
   the cache ...`) and exits 130 (SIGTERM: 143).  Every file Crell writes (Liberty, netlists,
-  findings, plots, cache entries, kept values) is written to a temp file and renamed, and a
-  temp file is removed on an interrupt, so nothing is left half-written.  The same command run
+  findings, plots, OpenSTA's inputs, cache entries, kept values) is written to a temp file and
+  renamed, and a temp file is removed on an interrupt, so nothing is left half-written
+  (`tests/test_writes.py` reads `crell/` for any other write).  The files Yosys writes itself
+  (its mapped netlist, statistics and log, in its own work folder) are Yosys's writes, not
+  renamed.  The same command run
   again reuses every deck that finished.  Tested (`tests/test_cli.py`): Ctrl-C to the process
   group during `crell char` and SIGTERM to `crell reorder`, each after its first deck; no
   Liberty or findings, no temp file, no worker or ngspice left; every cache entry whole; the
@@ -152,7 +160,7 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
 
 ## Which order to build: `crell reorder`
 
-`crell reorder NETLIST... --temp 25 --temp 125 --out DIR -j N [--state-prob FILE]` takes a
+`crell reorder NETLIST... --temp 25 --temp 125 --out DIR -j N [--state-prob FILE] [--max-delay-cost P] [--min-saving S]` takes a
 user's cells (each netlist is the reference order), and for each:
 
 1. writes every legal stack order (`crell orders`) into `DIR/orders/`;
@@ -161,19 +169,26 @@ user's cells (each netlist is the reference order), and for each:
 3. asks OpenSTA for every arc's delay (`cell_rise`, `cell_fall` of every timing group) at
    two stated points, `report_dcalc` through `crell/sta/dcalc.tcl`: the grid's middle
    (input slew 0.1225 ns, load 0.00866 pF: the geometric middle of both indexes, off the
-   grid, so OpenSTA interpolates) and its largest load (0.1225 ns, 0.15 pF);
-4. ranks the orders (`crell/orders/rank.py`) and runs `crell check` on every order's Liberty
+   grid, so OpenSTA interpolates) and its largest load (0.1225 ns, 0.15 pF), and every arc's
+   delay on a fixed path (`crell/sta/path.tcl`: Crell's own `crell_inv`, characterised beside
+   the orders, drives the pin and loads the output; below);
+4. ranks the orders within the delay budget and above the saving floor
+   (`crell/orders/rank.py`), checks the path delays of the reference, the order to build and
+   the best at any cost against its own ngspice runs of the path (`crell/checks/path.py`,
+   below, "Checks"), and runs `crell check` on every order's Liberty
    (below, "Checks"): every state's leakage, every arc's delay and slew at both points over
    every side state and history, `max_capacitance` and `max_transition`, against the check's
    own direct runs with the full kit library;
 5. explains it: every device's steady state in every state of every order, the block
-   bindings, the paper's rules and the kit's own scored against every order, and the
-   switch-over count n measured on the kit (below: "Why an order leaks less");
+   bindings, the rules of "Transistor and pin reordering" (Sec. 4) and the kit's own scored
+   against every order, and the switch-over count n measured on the kit (below: "Why an
+   order leaks less");
 6. writes `DIR/findings.json` (everything), `DIR/findings_full.md` (the full report, per
    state), a short `DIR/findings.md` and the plots (`rule_hits.png`, `switchover.png` among
    them); the JSON and both reports begin with the run header: the command as given,
    Crell's commit (`git rev-parse --short HEAD` of the tree Crell runs from, "+ changes" if
-   a tracked file differs from it; "unknown" outside a git checkout), the date (UTC) and the
+   a tracked file differs from it; "not a git checkout" where
+   Crell runs from no checkout; in a checkout a failing git is an error), the date (UTC) and the
    cores (`-j` workers and the CPUs available to the process).
 
 A wrong input is refused before any run, with a one-line error: a state-probability file's
@@ -189,28 +204,47 @@ cell, state or arc, after the findings are written.
   lines over its inputs uses them, and they must sum to 1).
 - *Ties*: orders within 1e-4 of the least leaky one's mean are a tie.  The bench agrees
   with direct full-library runs within 4.9e-6 on the family (run F), so closer orders cannot be told
-  apart, and no engineer trades delay for 0.01 %.  `least_leaky` is the measured minimum;
-  the *order to build* is the tied order with the smallest delay cost: the reference when
-  it is tied, unless a tied order is faster on every arc.
+  apart, and no engineer trades delay for 0.01 %.  `least_leaky` is the measured minimum.
+- *The order to build*, within the user's budget: `--max-delay-cost P` (%, default 0: no
+  arc may get slower on the path) and `--min-saving S` (% of the reference's mean leakage,
+  default 1).  Of the orders whose path cost is at most P and whose saving against the
+  reference is at least S (and more than the tie), the least leaky; of those tied with it,
+  the least path cost.  Where none qualifies: keep the reference, with the reason (no order
+  saves S; or every order that does costs more than P, naming the cheapest and its arc).
+  Beside it, the best saving at any cost (the least-leaky order) and what it would cost.
+  The default floor of 1 %: a new stack order is a new layout, with its DRC, LVS,
+  extraction and characterisation, and a library team does not take that on for less than
+  a percent of one cell's leakage; run F advised `crell_oai21_hvt`'s `nBCA_pABC` at 25 C
+  for 0.05 % at +16.2 % delay, which no engineer would build.  Set S to 0 to see every
+  saving the bench can tell apart.
 - *Saving* of the order to build against the most leaky order and against the reference,
   in W and %.
-- *Delay cost*: the largest change, in %, of any arc's delay against the reference, at each
-  point (+: slower).
+- *Path cost* (the budget's): the largest change, in %, of any arc's delay on a fixed path
+  against the reference's (+: slower): Crell's own `crell_inv` drives the cell's pin (input
+  slew at the driver: the grid's middle) and the cell drives a `crell_inv` loaded with the
+  grid's middle load, in OpenSTA from the written Liberty (`crell/sta/path.tcl`).  The
+  pin capacitance a reorder moves slows or speeds the driver, and the output slew the next
+  stage: both count.  `tests/test_path.py` builds two orders whose pin capacitances differ
+  and fails if the path ignores or swaps them.
+- *Table cost*: the largest change, in %, of any arc's own table delay against the
+  reference, at each stated point (+: slower).
 - *Trade-off*: every order's mean leakage against its worst arc delay (the slowest arc at
   the grid's middle), and the Pareto front (of orders that leak the same within the tie,
-  the fastest: `findings_full.md` and the Pareto plots); the least-leaky order that costs no
-  delay on any arc.
-- *Both temperatures*: the order to build at each, and whether it is the same (if not,
-  the report says so).
+  the fastest: `findings_full.md` and the Pareto plots).
+- *Every temperature*: the order to build at each, and one order for all of them: of the
+  orders within the budget and above the floor at every temperature, the one whose smallest
+  saving is largest; else the reference, with each temperature's reason.
 - *Per state*: the least-leaky order in each input state and its saving there
   (`findings_full.md`; `findings.md` gives, per cell and temperature, in how many states an
   order other than the reference leaks least and the state where it saves most).
 
 `findings.json` holds, per cell and corner: every order's cell name, netlist path, leakage
 per state (in the order of the cell's `states`, Liberty `when` strings), mean leakage, worst
-arc delay at both points, Pareto membership and delay cost; `least_leaky`, `build`,
-`reference`, `most_leaky`, `ties`, the savings, the per-state best orders; every arc's
-delay for the reference and the order to build; and the checks' worst and median errors
+arc delay at both points, Pareto membership, table and path cost; `least_leaky`, `build`
+(and `reason` where the reference is kept), `best_any`, `reference`, `most_leaky`, `ties`,
+the savings, the per-state best orders; every arc's delay and path delay for the
+reference, the order to build and the best at any cost; per cell, `at_every_corner`; the
+budget, the floor and the path (`budget`, `path`); and the checks' worst and median errors
 with their histograms.  Plots: a heat map per function (leakage per order and state, in %
 above the state's least leaky order), the leakage-delay Pareto front per function, and the
 checks' error histograms (`errors.png`).
@@ -285,7 +319,7 @@ netlists and `--out`, the cell list cut to the sample), then, apart from the run
   (names exactly, numbers to 1e-4); the fresh run's own `findings.md` is the one a cut of its
   findings.json regenerates.
 
-## Why an order leaks less: states, bindings, the paper's rules on this kit
+## Why an order leaks less: states, bindings, the rules of "Transistor and pin reordering" on this kit
 
 `crell reorder` also explains its answer ("Transistor and pin reordering", Sec. 2-4), from its own runs, and writes it into
 the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `why`):
@@ -316,7 +350,8 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
    path through it conducts (case 1: conducting devices only; case 2: with a non-conducting
    one in parallel), else NCB; parallel devices of one gate state merge into one W/L.
 5. **The rules** (`crell/orders/rules.py`): `bindings` (all CBs on the output side: the earlier input and
-   transistor reordering rule that the paper cites, Sec. 4.3, Algorithm 3 step 2); Algorithm 3 with the paper's n = 3 (`alg3_n3`), with n measured on
+   transistor reordering rule that "Transistor and pin reordering" cites, Sec. 4.3, Algorithm 3
+   step 2); Algorithm 3 with its n = 3 (Sec. 4.2, on the paper's process; `alg3_n3`), with n measured on
    the kit (`alg3_kit`), and with Algorithm 2's n asked of the total leakage
    (`alg3_total`); and the kit's own rule (`kit`, below).
 6. **The switch-over count n** (`crell/benches/switchover.py`, `python -m
@@ -335,8 +370,9 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
 8. **The kit's rule**, formed, not assumed: per temperature and network polarity, the
    member of a 16-rule family (CBs on the output or rail side; NCBs by Algorithm 2 with the
    total's n, descending, ascending or free; CBs by Algorithm 1 or free) that hits most
-   scored states of NAND3, NOR3 and OAI21 (both flavours; ties to the member closest to the
-   paper), scored on AOI21, OAI311, XOR2 and AOI221.  It is frozen in
+   scored states of NAND3, NOR3 and OAI21 (both flavours; ties to the member closest to
+   Algorithm 3 of "Transistor and pin reordering", Sec. 4.3), scored on AOI21, OAI311, XOR2
+   and AOI221.  It is frozen in
    `crell/orders/score.py` (`FROZEN`) so `crell reorder` applies it to any cell; the family
    run forms it again and the report says whether the two agree (`tests/test_rules.py`
    compares the frozen rule with the one formed in the committed report: equal in run F).
@@ -345,21 +381,23 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
 
 - *The kit has no gate tunnelling*: every card of `nfet_01v8`, `pfet_01v8` and
   `pfet_01v8_hvt` sets igcmod = igbmod = 0 (toxe 4.15 / 4.23 nm; aigc 0.43, bigc 0.054,
-  cigc 0.075 carried but inert), so every gate current is exactly 0 and the paper's n does
-  not exist (dIRG = 0 < dISUB at every m = 2..5, every k, both temperatures): Algorithm 2
-  always sorts for ISUB.  Switched on in the what-if copy, the kit's own parameters give at
-  most 5.4e-19 A of gate current (3.9e-18 A in a CB), orders below dISUB (50 aA to 3.3 nA):
-  n still does not exist.  What the paper's IRG does on the paper's process, junction leakage (and the
-  hvt pfet's GIDL) do here: the m from which the IRG order leaks less *in total* is 3 for
-  `nfet_01v8` at 25 C, 2 at 125 C, 2 for `pfet_01v8_hvt`, never for `pfet_01v8`.
-- *The paper's rules* hit few states on this kit: Algorithm 3 with the kit's n hits 99 of
-  181 scored states at 25 C (mean excess 13.6 %) and 46 of 181 at 125 C (101.8 %); the
-  bindings rule (the earlier reordering rule the paper cites) 81 and 32; Algorithm 3 with the paper's n = 3, 102 and 50.  Of the
+  cigc 0.075 carried but inert), so every gate current is exactly 0 and the n of "Transistor
+  and pin reordering" (Sec. 4.2, Algorithm 2) does not exist (dIRG = 0 < dISUB at every
+  m = 2..5, every k, both temperatures): Algorithm 2 always sorts for ISUB.  Switched on in
+  the what-if copy, the kit's own parameters give at most 5.4e-19 A of gate current (3.9e-18 A in a CB), orders below dISUB (50 aA to 3.3 nA):
+  n still does not exist.  What IRG does in "Transistor and pin reordering" (Sec. 4.2, on the
+  paper's process), junction leakage (and the hvt pfet's GIDL) do here: the m from which the
+  IRG order leaks less *in total* is 3 for `nfet_01v8` at 25 C, 2 at 125 C, 2 for
+  `pfet_01v8_hvt`, never for `pfet_01v8`.
+- *The rules of "Transistor and pin reordering"* (Sec. 4) hit few states on this kit:
+  Algorithm 3 with the kit's n hits 99 of 181 scored states at 25 C (mean excess 13.6 %)
+  and 46 of 181 at 125 C (101.8 %); the bindings rule (the earlier reordering rule it
+  cites, Sec. 4.3) 81 and 32; Algorithm 3 with its n = 3 (Sec. 4.2), 102 and 50.  Of the
   misses, the mechanism that grows is the junction current in almost every one (the hvt
   pull-ups' GIDL in 22 at 25 C): an off device under a conducting block keeps its node a
-  threshold below VDD (SUB1), and that node's n+ junctions leak more than the paper's SUB1
-  saves in subthreshold current.  The junction carries a median 2 % of a state's leakage at
-  25 C but 44 % at 125 C.
+  threshold below VDD (SUB1), and that node's n+ junctions leak more than SUB1 saves in
+  subthreshold current ("Transistor and pin reordering", Sec. 3, Fig. 2: SUB1 below SUB2).
+  The junction carries a median 2 % of a state's leakage at 25 C but 44 % at 125 C.
 - *Per cell* Algorithm 3 still picks the order to build in 12 of 14 cells at 25 C and 9 of 14
   at 125 C, because the state-by-state misses mostly cancel on the mean; it does not for
   AOI21 hvt and AOI221 hvt (+50 % and +63 % at 25 C: the hvt pull-up's GIDL), and at 125 C
@@ -385,9 +423,9 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
   deck per state kind, written in the test (a lone nfet and pfet driven into each state); drain and source swapped
   give the same state, a pfet read as an nfet does not; no device of a NAND3 / NOR3 hvt
   sample at 25 and 125 C fits no state, and every level keeps 0.05 VDD from the bands;
-- Algorithms 1-3 on the paper's own examples (Table 7: CBs by W/L from the top; Table 8: CBs
-  by NCT W/L from the bottom; Tables 9-10: the wide NCB on top for m = 2 < n = 3, at the rail
-  for m = 3, on top at every m with the kit's n; Fig. 7: the four on-on-off-off orders); the
+- Algorithms 1-3 on the examples of "Transistor and pin reordering", Sec. 4 (Table 7: CBs
+  by W/L from the top; Table 8: CBs by NCT W/L from the bottom; Tables 9-10: the wide NCB
+  on top for m = 2 < n = 3, at the rail for m = 3, on top at every m with the kit's n; Fig. 7: the four on-on-off-off orders); the
   hit gate at 0.49 %, 0.5 % and 0.51 %; the mechanism split just inside and just past its
   limits (relative and absolute); the frozen kit rule equal to the one the family formed;
 - AOI21 hvt and XOR2 (functions the kit's rule was not formed on), every order at 25 and
@@ -454,9 +492,10 @@ What the family's Liberty shows (run F, `out/family/liberty`, `cell_leakage_powe
 input states): the least and the most leaky order of each function, and how much the least
 saves.
 The standard-flavour cells leak through their `pfet_01v8` pull-ups (nW where the hvt
-flavour leaks pW, as the kit's own hvt cells do: its `nand3_1` 1.03 pW, Crell's hvt NAND3
-1.09 pW at 25 C), and there the order changes little; in the mixed-threshold flavour the
-order matters.  Which order to build, per state and with its delay cost, is `crell reorder`
+flavour leaks pW, as the kit's own hvt cells do: its `nand3_1` 1.03 pW (the cell's
+`cell_leakage_power`, no `when`, in the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, tt, 1.8 V,
+25 C), Crell's hvt NAND3 1.09 pW at 25 C), and there the order changes little; in the
+mixed-threshold flavour the order matters.  Which order to build, per state and with its delay cost, is `crell reorder`
 (above; `reports/findings.md`).
 
 | function | flavour | 25 C: least / most leaky order, saving | 125 C |
@@ -507,7 +546,8 @@ comparison with and without them, 25f915a, 2026-12-16).
   (written rounded down, from the table values as written, so a reader interpolating the
   Liberty finds every transition there within `max_transition`).  Written in `samples/` (and
   written again and compared in run T): 0.15 pF for inv, buf, nand2; 0.095 pF (25 C) for the OAI21s and 0.093 pF for the XOR2 (the kit's `xor2_1`:
-  0.077 pF); 0.049-0.15 pF over the family sample.
+  0.077 pF, pin X's `max_capacitance` in `sky130_fd_sc_hd__tt_025C_1v80.lib`, tt, 1.8 V,
+  25 C); 0.049-0.15 pF over the family sample.
 - `tests/cases/crell_xor2.spice`: XOR2 as a complex gate with inverted inputs ("Transistor and pin reordering",
   Sec. 3.1, Fig. 4): two input inverters inside the cell and one stage with PDN (A-B)|(An-Bn),
   PUN (A|B)-(An|Bn); its `function`, derived from the transistors, is `!((!A&!B)|(A&B))`.
@@ -527,19 +567,19 @@ comparison with and without them, 25f915a, 2026-12-16).
 | benches: deck templates and measurement | `crell/benches/templates/*.sp`, `crell/benches/{leakage,timing,ngspice}.py` |
 | device bench: every device's voltages and BSIM4 currents per state | `crell/benches/devices.py`, `templates/devices*.sp` |
 | the five steady states of a device, from its voltages | `crell/states/steady.py` |
-| blocks and bindings; the paper's rules and the kit's; scoring against every order | `crell/orders/{blocks,rules,score}.py` |
+| blocks and bindings; the rules of "Transistor and pin reordering" (Sec. 4) and the kit's; scoring against every order | `crell/orders/{blocks,rules,score}.py` |
 | the switch-over count n (OAI-k11..1 stacks, kit and what-if models) | `crell/benches/switchover.py`, `templates/switchover*.sp` |
 | characterisation: one pool over every deck of every corner, side-state screening | `crell/char.py` |
 | the process pool and what an interrupt does to it; the progress line and step lines | `crell/pool.py`, `crell/progress.py` |
 | which order to build: orders, characterisation, OpenSTA, checks, findings (`crell reorder`) | `crell/reorder.py` |
-| ranking the orders: mean leakage, ties, savings, delay cost, Pareto front, per state | `crell/orders/rank.py` |
+| ranking the orders: mean leakage, ties, savings, the delay budget and saving floor, path and table cost, every corner, Pareto front, per state | `crell/orders/rank.py` |
 | the findings: JSON, Markdown (from the JSON alone), plots; their "why" part | `crell/reports/{findings,plots,why,plot_switchover}.py` |
 | the benchmark (`python -m crell.bench`) | `crell/bench.py` |
 | Liberty header, writing, reading | `crell/liberty/{header,write,read}.py` |
-| OpenSTA drivers (Tcl) | `crell/sta/*.tcl`, `crell/sta/driver.py` |
+| OpenSTA drivers (Tcl): reading, `report_dcalc`, `report_power`, the fixed path | `crell/sta/{read_libs,dcalc,leakage,path}.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
 | `crell check`: its own Liberty reader, Boolean parser, decks and waveform reader; gates, interpolation, figures; the `max_capacitance` sweep | `crell/checks/{liberty,logic,direct,check,sweep}.py`, `crell/checks/templates/*.sp` |
-| the reorder findings' checks; the kit's tables against the bench | `crell/checks/reorder.py`, `crell/reports/kit_compare.py` |
+| the reorder findings' checks; the fixed path in ngspice; the kit's tables against the bench | `crell/checks/reorder.py`, `crell/checks/path.py`, `crell/reports/kit_compare.py` |
 
 Decks run on a process pool (`-j N`), every corner's at once, one run folder and one ngspice
 thread each; workers build their own decks and send back values only, and a few decks are
@@ -548,15 +588,16 @@ workers' ngspice); decks are cached under `$CRELL_CACHE` (default `~/.cache/crel
 outside the repo; a run the bench rejects is moved to `failed/` and never served again.
 ngspice's stderr is merged into its stdout, line-buffered (`stdbuf -oL`), so each warning
 lands in the state or point block it belongs to.  A trimmed model file (the tt parameters and
-only the device subcircuits a cell uses) is written there at run time: it loads in ~0.07 s
-where the full library takes ~4 s; `tests/test_kit.py` compares its leakage with the
+only the device subcircuits a cell uses) is written there at run time: it loads in 0.04 s of
+ngspice CPU where the full library takes 6.8 to 7.7 s (`ngspice -b` on a one-transistor `.op`
+deck, each run three times, dc6cfcd, 2026-12-18, beside other work); `tests/test_kit.py` compares its leakage with the
 full library's on the spine at 25 and 125 C (worst relative difference 0 at both, run T).
 Each cell gets its own (one per set of devices), so a cell's decks are the same text, and
 found in the cache, whichever cells it is characterised with (the values are bit-identical
 to those from a shared file); its name is a hash of its text.  The values a reader accepted
 are kept beside the cache, so a second characterisation with nothing changed neither
-rebuilds nor re-reads its decks: the family's 2720 decks took 20 s of parsing on 8 workers,
-now 3 s.  One rule keys them all (`crell/cachekey.py`), by everything that builds or reads
+rebuilds nor re-reads its decks (the README's first command run again with nothing changed:
+42.8 s in all, run F0's second run above).  One rule keys them all (`crell/cachekey.py`), by everything that builds or reads
 them.  A deck's run: its text and the bytes (sha256, not mtime) of every model file it
 loads, at every depth, as ngspice reads them (`.lib FILE SECTION` follows that section only,
 `.include` the whole file but the `.lib` sections it defines; a relative name is taken from
@@ -658,7 +699,7 @@ reader calls, a template, a model file two levels down, the ngspice executable).
 ## Leakage: a failed `.op` is an error, never a value
 
 - ngspice 45, when `.op` does not converge, silently falls back to a "transient op" and reports
-  its end state (capacitor charging currents, ~1e-7 A where the leakage is ~1e-14 A).  Every
+  its end state (capacitor charging currents, not leakage).  Every
   deck switches that fallback off (`optran 1 1 1 0 10u 0`: a zero step deselects it), and the
   fallback's messages (`Transient op started`, `gmin stepping failed`, ...) and a failed op
   (`could not be simulated`) are errors naming the cell and state.  Tested by forcing both.
@@ -690,7 +731,8 @@ Target: at most 25 ms CPU per NLDM point, averaged over the set.  **Not met sinc
 histories**: 70.2 ms on 2 workers in run C (157 s of ngspice CPU, 81 s wall); 99.3 ms on 6
 workers in run T; 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17, beside other work).  20 of the set's 28 timing groups x
 corners have an edge with entry histories, and 4840 edges run after an entry beside the
-9732 settled ones, each about two edges long (the entry's own edge, then the measured one).
+9732 settled ones, each about two edges long (the entry's own edge, then the measured one;
+`FIGURE bench:` of the test run of 03e2ac1, 2026-12-17, 6 workers, as febe862 reports it).
 A row in `UNMET.md`.  Before entry histories it was met:
 
 | run (settled starts only) | code | wall | ngspice CPU | CPU per NLDM point, written | per simulated point |
@@ -852,6 +894,30 @@ sample at 25 C, 26 cells; run W): the worst transition over the grid was at a pi
 every cell, shortfall 0.000 % (the worst at 1.5 ns, the last slew, in all 26; 1.041-1.496 ns,
 within `max_transition` in every cell).
 
+### The fixed path: OpenSTA's path delays against the path in ngspice
+
+The delay budget is judged on OpenSTA's path delays (`crell/sta/path.tcl`: a virtual clock,
+`report_checks` through the cell's pin and output with the arc's edges; the cell's other
+inputs on ports of their own with their arcs to the output disabled, so their slew does not
+set the next stage's).  `crell reorder` checks them for the reference, the order to build and
+the best at any cost of every cell and corner against `crell/checks/path.py`: its own deck
+of the same path (`crell/checks/templates/path.sp`: two `crell_inv` and the cell from their
+transistor netlists, the FULL kit library, the input ramp by the kit header's thresholds and
+derate), every side state that sensitises the pin (found by an `.op` of the cell in every
+state) and every history (settled, and entered by each input), each arc's largest; OpenSTA
+within 10 % of it per path (the statement of work's bound for a path replayed in ngspice),
+above or below.  Measured on NAND2 at 25 C (`crell reorder tests/cases/crell_nand2.spice
+--temp 25`, dc6cfcd and this release's changes, 2026-12-18): worst 1.28 % (pin B
+`cell_rise`), median 1.16 %.  Tests: `tests/test_path.py` (every arc of NAND2 and XOR2, the
+stages equal to `report_dcalc` in the same netlist, the driver's and cell's delays equal to
+the Liberty tables at the loads and slews the report shows, two orders whose pin
+capacitances differ: the driver's delay and the path cost follow them and flip when they are
+swapped; 60 garbled reports each naming its arc), `tests/test_path_check.py` (the 10 % gate
+just inside and past, one arc of four planted, the largest over side states and histories
+in both orders, NAND2 against OpenSTA).  A non-unate pin (XOR2): OpenSTA keeps one slew per
+pin, the larger of the two senses', so each arc's next stage sees that one (XOR2 pin A,
+rising: 0.0811 ns against the negative arc's own 0.0703 ns, the committed sample at 25 C).
+
 - OpenSTA `report_power -instances` with `set_case_analysis` on every input equals the
   Liberty per state within 1e-5 (spine at both corners, family sample).
 - kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's
@@ -889,6 +955,34 @@ within `max_transition` in every cell).
 - `UNMET.md` (`tests/test_unmet.py`): every row has its part or figure, bound and source,
   measured value with its run (or "not built") and reason; no test is skipped or expected to
   fail.
+- Every gate just inside and just past its limit (`tests/test_gate_limits.py`, no ngspice):
+  the leakage bench's two sides and full output level, the device bench against the leakage
+  bench (`SAME_OP`), Kirchhoff at every stack node, the timing bench's start level (`vstart`),
+  the screen's floor, the history level tests, the mechanism split, the state probabilities'
+  sum, the kit-table median, OpenSTA's `report_power` against the Liberty, the bench's and the
+  check's integration against their fixed-step references and the entry histories' 5 % or
+  2 ps: each at its limit x (1 -+ 1e-6), above and below, relative term and floor, one item
+  planted just past among many, and its input removed or not a number.  `crell check`'s own
+  gates are in `tests/test_check_gates.py`.
+- Every worst, least and greatest value written, judged or reported, on unequal inputs given
+  in both orders (`tests/test_extremes.py`; the pin capacitance over timing groups and side
+  states, `max_capacitance`, the ranking's least, most, build and delay cost, the scoring's
+  picks and excesses, the switch-over count, the findings' worsts, the histories' spreads,
+  the kit comparison's worst point; `tests/test_rank.py` the Pareto front).
+- No value stands in for one not measured (`tests/test_no_defaults.py`): a fresh ngspice
+  run that prints no analysis time is an error, a least leakage of 0, below 0 or not a
+  number is an error naming the state, an empty summary is an error, the benchmark's
+  figures from cached decks print "not measured", a failing git in a checkout is an error.
+- A check with fewer rows than the cell has states, or arcs x points, fails
+  (`tests/test_check_complete.py`): a removed `leakage_power` group, timing group or table,
+  `max_capacitance` without `max_transition`, an empty library.
+- The reorder check's interpolation off the grid in both axes and in each axis's last
+  interval, on a table whose corners all differ, and garbled tables
+  (`tests/test_reorder_check.py`).
+- Every file written through a temp file and a rename (`tests/test_writes.py` reads `crell/`
+  for any other write), every deck on one ngspice thread (`tests/test_run_rules.py`), every
+  third-party import declared in `pyproject.toml`, and the deliberate test bug applying to a
+  copy exactly (`tests/test_settled_only_patch.py`).
 
 ## Dependencies
 
@@ -896,6 +990,8 @@ within `max_transition` in every cell).
   formats the Liberty groups Crell writes.  Chosen as the field's Liberty library on PyPI.
 - `matplotlib` (PyPI): the findings' plots (heat maps, Pareto fronts, error histograms).
 - `numpy`: NLDM tables.
+- `Pillow` (PyPI, matplotlib's own dependency, declared because Crell imports it): cuts the
+  plots to 128 colours before they are renamed into place, so the committed PNGs stay small.
 - `pytest`: the tests.
 - Tools used where they lie: ngspice 45, OpenSTA (`sta`), Yosys, coreutils' `stdbuf`; the
   sky130A kit in `$PDK_ROOT`.

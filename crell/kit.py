@@ -52,16 +52,27 @@ class Kit:
     def full_lib_line(self) -> str:
         return f".lib {self.full_lib} {self.corner}"
 
-    def devices(self) -> set[str]:
-        """Device subcircuit names the kit's FET model file defines."""
-        return set(_fet_blocks(self.models_fet))
+    @property
+    def corner_file(self) -> Path:
+        return self.combined / "corners" / f"{self.corner}.spice"
+
+    def devices(self) -> dict[str, frozenset[str]]:
+        """The kit's transistors: every device subcircuit of its FET model file and every FET
+        subcircuit its corner file loads (sky130_fd_pr__special_nfet_01v8 ...), each with the
+        instance parameters it takes (ngspice ignores any other without a word)."""
+        found = {name: _takes(text) for name, text in _fet_blocks(self.models_fet).items()}
+        for name, (_, text) in _corner_devices(self.corner_file).items():
+            found.setdefault(name, _takes(text))
+        return found
 
     def trimmed_lib(self, devices: set[str], cache: Path | None = None) -> Path:
         """Write (once) and return a trimmed model file holding only `devices`."""
         blocks = _fet_blocks(self.models_fet)
-        unknown = sorted(set(devices) - set(blocks))
+        corner = _corner_devices(self.corner_file)
+        unknown = sorted(set(devices) - set(blocks) - set(corner))
         if unknown:
-            raise CrellError(f"{self.models_fet}: no device subckt {', '.join(unknown)} in the kit")
+            raise CrellError(f"{self.models_fet}, {self.corner_file}: no device subckt {', '.join(unknown)} "
+                             "in the kit")
         text = _trimmed_text(self, blocks, sorted(devices))
         key = hashlib.sha256(text.encode()).hexdigest()[:16]
         out = (cache or cache_dir()) / "models" / f"sky130_{self.corner}_{key}.spice"
@@ -178,8 +189,66 @@ def _fet_blocks(models_fet: Path) -> dict[str, str]:
     return _BLOCK_CACHE[key]
 
 
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", re.M | re.S | re.I)
+_CORNER_CACHE: dict[tuple, dict[str, tuple[list[Path], str]]] = {}
+
+
+def _corner_devices(corner_file: Path) -> dict[str, tuple[list[Path], str]]:
+    """Map device name -> (the files to load for it, its `.subckt ... .ends` text) for every
+    FET subcircuit the corner file loads, at every depth of its .include lines: the file that
+    defines it, then every file loaded beside it named after it (`<device>__*`, its mismatch
+    parameters), in the order the corner file loads them."""
+    key = (corner_file, version(corner_file))
+    if key in _CORNER_CACHE:
+        return _CORNER_CACHE[key]
+    order: list[Path] = []
+
+    def walk(path: Path) -> None:
+        path = path.resolve()
+        if path in order:
+            return
+        order.append(path)
+        try:
+            text = path.read_text()
+        except OSError as e:
+            raise CrellError(f"{path}: cannot read the kit's model file ({e.strerror})") from None
+        for m in re.finditer(r'^\.include\s+"?([^"\s]+)"?', text, re.M | re.I):
+            walk(path.parent / m.group(1))
+
+    walk(corner_file)
+    found: dict[str, tuple[list[Path], str]] = {}
+    for path in order:
+        for m in _SUBCKT.finditer(path.read_text()):
+            name = m.group(1)
+            if "fet" in name and name not in found:
+                beside = [p for p in order if p != path and p.name.startswith(f"{name}__")]
+                found[name] = ([path, *beside], m.group(0))
+    _CORNER_CACHE[key] = found
+    return found
+
+
+def _takes(block: str) -> frozenset[str]:
+    """The instance parameters a device subcircuit takes: those on its .subckt line and in the
+    .param statements before its first element (the kit's l, w, nf, ad, as, pd, ps, nrd, nrs,
+    sa, sb, sd, mult)."""
+    lines: list[str] = []
+    for raw in block.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    names: set[str] = set()
+    for i, line in enumerate(lines):
+        if i and not line.lower().startswith(".param"):
+            break
+        body = re.sub(r"\{[^}]*\}|'[^']*'", "0", line)       # expressions hold no parameter names
+        names.update(n.lower() for n in re.findall(r"(\w+)\s*=", body))
+    return frozenset(names)
+
+
 def _trimmed_text(kit: Kit, blocks: dict[str, str], devices: list[str]) -> str:
-    """The corner section of the combined library with models_fet.spice cut down to `devices`."""
+    """The corner section of the combined library with models_fet.spice cut down to `devices`,
+    and the files of the corner file's devices among them (_corner_devices)."""
     lib = kit.full_lib.read_text()
     m = re.search(rf"^\.lib\s+{kit.corner}\s*\n(.*?)^\.endl", lib, re.M | re.S)
     if not m:
@@ -192,8 +261,13 @@ def _trimmed_text(kit: Kit, blocks: dict[str, str], devices: list[str]) -> str:
             continue
         rel = inc.group(1)
         if rel == "continuous/models_fet.spice":
-            out.extend(blocks[d] for d in devices)
+            out.extend(blocks[d] for d in devices if d in blocks)
         elif rel.startswith("continuous/"):   # parameters and global options; other device models are left out
             if rel.split("/")[1].startswith(("parameters_", "models_global")):
                 out.append((kit.combined / rel).read_text() + "\n")
+    corner = [d for d in devices if d not in blocks]
+    if corner:
+        files = _corner_devices(kit.corner_file)
+        for path in dict.fromkeys(p for d in corner for p in files[d][0]):
+            out.append(f"* {path} (loaded by {kit.corner_file})\n" + path.read_text() + "\n")
     return "".join(out)

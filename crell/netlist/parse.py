@@ -1,12 +1,17 @@
-"""Read one cell's transistor netlist (a SPICE .subckt) into devices and pins.
+"""Read cells' transistor netlists (SPICE .subckt) into devices and pins.
 
-Errors name the file and line: a malformed line, a device the kit does not have, a
-missing .ends, a cell without its supplies.
+A file may hold one cell or a whole library, as the kit ships its cells: the hd library's
+SPICE netlist (X lines, node names like `a_113_47#`) and its CDL (M lines, `+` continuation
+lines, model names without the kit's `sky130_fd_pr__` prefix, `m=` multipliers, layout
+annotations).  Errors name the file and line: a malformed line, a device the kit does not
+have, a parameter it does not take, a missing .ends, a cell without its supplies.
 """
 from __future__ import annotations
 
 import re
+from collections.abc import Mapping
 from dataclasses import dataclass, field
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 from ..errors import CrellError
@@ -17,6 +22,11 @@ POWER, GROUND = "VPWR", "VGND"
 # Diffusion length beside the gate (um), the one place it is stated: each device's
 # ad/as/pd/ps follow from its width.  Without them BSIM4 puts a fixed 1e-14 A per junction.
 DIFF_LEN = 0.29
+
+# The kit's CDL writes these on every transistor (`topography=normal area=0.063 perim=1.14`,
+# the same on every device of every cell): layout annotations, not parameters of any device
+# subcircuit of the kit, read and left out
+CDL_ANNOTATIONS = ("topography", "area", "perim")
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
            "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -52,8 +62,14 @@ class Device:
         return "n" if "nfet" in self.model else "p"
 
     @property
+    def m(self) -> int:
+        """The instance multiplier: m devices in parallel (ngspice's own `m`, kept on the instance)."""
+        return int(self.params.get("m", 1))
+
+    @property
     def w(self) -> float:
-        return self.params["w"]
+        """The device's whole channel width, its currents' W: w x m."""
+        return self.params["w"] * self.m
 
     def spice(self) -> str:
         p = dict(self.params)
@@ -120,15 +136,22 @@ def read_text(path: Path, what: str) -> str:
                          f"0x{data[e.start]:02x} is not UTF-8)") from None
 
 
-def read_cell(path: Path | str, name: str | None = None, known_devices: set[str] | None = None) -> Cell:
+def read_cell(path: Path | str, name: str | None = None, known_devices: Mapping | set[str] | None = None) -> Cell:
     """Read the .subckt `name` (default: the file stem) from `path`.
 
-    `known_devices` are the kit's device names; an instance of any other is an error.
+    `known_devices` are the kit's devices (crell.kit.Kit.devices: name -> the parameters it
+    takes); an instance of any other, or a parameter its device does not take, is an error.
     """
+    path = Path(path)
+    return read_cells(path, [name or path.stem], known_devices)[0]
+
+
+def read_cells(path: Path | str, names: list[str], known_devices: Mapping | set[str] | None = None) -> list[Cell]:
+    """Read the .subckts `names` from `path` in one pass, in that order."""
     path = Path(path)
     if not path.is_file():
         raise CrellError(f"{path}: no such netlist")
-    name = name or path.stem
+    want = set(names)
     cells: dict[str, Cell] = {}
     cur: Cell | None = None
     for n, line in _logical_lines(path, read_text(path, "netlist")):
@@ -146,8 +169,8 @@ def read_cell(path: Path | str, name: str | None = None, known_devices: set[str]
                 raise CrellError(f"{path}:{n}: .ends without .subckt")
             cells[cur.name] = cur
             cur = None
-        elif cur is None or cur.name != name:
-            continue            # outside the cell asked for: not this reader's business
+        elif cur is None or cur.name not in want:
+            continue            # outside the cells asked for: not this reader's business
         elif key[0] in "xm":
             cur.devices.append(_device(path, n, tok, known_devices))
         elif key.startswith("."):
@@ -157,33 +180,101 @@ def read_cell(path: Path | str, name: str | None = None, known_devices: set[str]
                              "(only kit transistors, X or M lines, are read)")
     if cur is not None:
         raise CrellError(f"{path}:{cur.line}: .subckt {cur.name} has no .ends")
-    if name not in cells:
-        raise CrellError(f"{path}: no .subckt {name} (found: {', '.join(cells) or 'none'})")
-    cell = cells[name]
-    _classify_pins(cell)
-    return cell
+    out = []
+    for name in names:
+        if name not in cells:
+            raise CrellError(f"{path}: no .subckt {name} ({_found(list(cells))})")
+        _classify_pins(cells[name])
+        out.append(cells[name])
+    return out
 
 
-def _device(path: Path, n: int, tok: list[str], known: set[str] | None) -> Device:
+def _found(names: list[str]) -> str:
+    if not names:
+        return "found: none"
+    more = f", and {len(names) - 8} more; pick cells with --cell NAME or a glob" if len(names) > 8 else ""
+    return f"found: {', '.join(names[:8])}{more}"
+
+
+def subckt_names(path: Path | str) -> list[str]:
+    """The names of the .subckts in `path`, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrellError(f"{path}: no such netlist")
+    return [line.split()[1] for _, line in _logical_lines(path, read_text(path, "netlist"))
+            if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
+
+
+def select(paths: list[Path], patterns: list[str] | None) -> list[tuple[Path, str]]:
+    """(netlist, cell) pairs to read.  Without `patterns`, each file's cell named by its stem.
+    Each pattern, a name or a glob (`sky130_fd_sc_hd__nand*`, case as written), picks every
+    matching .subckt of every file.  Errors: a file given twice, a pattern matching no cell,
+    a file no cell is picked from, one cell picked from two files."""
+    paths = [Path(p) for p in paths]
+    twice = [p for i, p in enumerate(paths) if p.resolve() in {q.resolve() for q in paths[:i]}]
+    if twice:
+        raise CrellError(f"{twice[0]}: the netlist is given twice")
+    if not patterns:
+        pairs = [(p, p.stem) for p in paths]
+    else:
+        names = {p: subckt_names(p) for p in paths}
+        pairs = [(p, c) for p in paths for c in names[p]
+                 if any(fnmatchcase(c, pat) for pat in patterns)]
+        for pat in patterns:
+            if not any(fnmatchcase(c, pat) for _, c in pairs):
+                raise CrellError(f"--cell {pat}: no .subckt matches it in {', '.join(map(str, paths))}")
+        for p in paths:
+            if not any(q == p for q, _ in pairs):
+                raise CrellError(f"{p}: no .subckt in it matches --cell {' '.join(patterns)}")
+    seen: dict[str, Path] = {}
+    for p, c in pairs:
+        if c in seen:
+            raise CrellError(f"cell {c} is asked for twice ({seen[c]} and {p})")
+        seen[c] = p
+    return pairs
+
+
+def _model(path: Path, n: int, model: str, known: Mapping | set[str] | None) -> str:
+    """The kit's device name: as written, or the one kit device named `<prefix>__<model>` (the
+    CDL's `nfet_01v8` is the kit's `sky130_fd_pr__nfet_01v8`)."""
+    if known is None or model in known:
+        return model
+    full = [k for k in known if k.endswith(f"__{model}")]
+    if len(full) == 1:
+        return full[0]
+    raise CrellError(f"{path}:{n}: unknown device '{model}' (not a transistor of the kit)")
+
+
+def _device(path: Path, n: int, tok: list[str], known: Mapping | set[str] | None) -> Device:
     nodes = [t for t in tok[1:] if "=" not in t]
     params = [t for t in tok[1:] if "=" in t]
     if len(nodes) != 5:
         raise CrellError(f"{path}:{n}: transistor {tok[0]} needs d g s b and a model, got {' '.join(nodes)}")
     d, g, s, b, model = nodes
-    if known is not None and model not in known:
-        raise CrellError(f"{path}:{n}: unknown device '{model}' (not a transistor of the kit)")
+    model = _model(path, n, model, known)
     if "fet" not in model:
         raise CrellError(f"{path}:{n}: unknown device '{model}' (only nfet/pfet devices are read)")
+    takes = known.get(model) if isinstance(known, Mapping) else None
     vals: dict[str, float] = {}
     for p in params:
         k, _, v = p.partition("=")
+        k = k.lower()
+        if k in CDL_ANNOTATIONS and (takes is None or k not in takes):
+            continue
+        if k in vals:
+            raise CrellError(f"{path}:{n}: {k}= given twice on {tok[0]}")
+        if takes is not None and k != "m" and k not in takes:
+            raise CrellError(f"{path}:{n}: parameter '{p}' on {tok[0]}: {model} takes no {k} "
+                             f"(it takes m and {', '.join(sorted(takes))})")
         try:
-            vals[k.lower()] = spice_number(v)
+            vals[k] = spice_number(v)
         except ValueError:
             raise CrellError(f"{path}:{n}: bad value '{p}' on {tok[0]}") from None
     for k in ("w", "l"):
-        if k not in vals or vals[k] <= 0:
+        if k not in vals or not vals[k] > 0:
             raise CrellError(f"{path}:{n}: transistor {tok[0]} has no positive {k}=")
+    if "m" in vals and not (vals["m"] >= 1 and vals["m"].is_integer()):
+        raise CrellError(f"{path}:{n}: m={vals['m']:g} on {tok[0]} is not a whole number of devices (1 or more)")
     name = tok[0][1:] if tok[0][0] in "xX" else tok[0]
     return Device(name, d, g, s, b, model, vals, n)
 

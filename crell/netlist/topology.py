@@ -60,13 +60,14 @@ def var(name: str) -> Expr:
 
 
 def make(op: str, *args: Expr) -> Expr:
-    """Build with double negation removed, nested AND/OR flattened, operands sorted."""
+    """Build with double negation removed, nested AND/OR flattened, repeated operands dropped
+    (A|A = A: the parallel fingers of the kit's nand2_4), operands sorted."""
     if op == "not":
         a = args[0]
         return a.args[0] if a.op == "not" else Expr("not", (a,))
     flat: list[Expr] = []
     for a in args:
-        flat.extend(a.args if a.op == op else (a,))
+        flat.extend(x for x in (a.args if a.op == op else (a,)) if x not in flat)
     if len(flat) == 1:
         return flat[0]
     flat.sort(key=lambda e: (e.op not in ("var", "not") or (e.op == "not" and e.args[0].op != "var"), str(e)))
@@ -138,18 +139,39 @@ def stages(cell: Cell) -> list[Stage]:
             if not part:
                 raise CrellError(f"{where}: node {node} has no {what}")
             nets[pol] = _expr(tree.network(part, node, rail, where))
-        down, up = nets["n"], nets["p"]
-        # complementary: exactly one network conducts in every state of its gates
+        out.append(Stage(node, nets["n"], nets["p"], devs))
+    _complementary(cell, out, where)
+    return out
+
+
+def _complementary(cell: Cell, stages_: list[Stage], where: str) -> None:
+    """Exactly one network of each stage conducts in every state its gates can take.  A gate
+    driven by another stage is that stage's function of the cell's inputs (the kit's mux2i_1
+    drives half its output stage from S's inverse, `a_283_205#`), so the check runs over the
+    cell's input states; a gate on a feedback loop, or driven by nothing, stays free."""
+    by_node = {s.node: s for s in stages_}
+    done: dict[str, Expr] = {}
+
+    def resolve(node: str, seen: tuple) -> Expr | None:
+        if node in cell.inputs or node not in by_node or node in seen:
+            return None                             # free: an input, undriven, or a loop
+        if node not in done:
+            f = by_node[node].function
+            m = {n: resolve(n, seen + (node,)) for n in f.vars()}
+            done[node] = f.subst({n: e for n, e in m.items() if e is not None})
+        return done[node]
+
+    for st in stages_:
+        m = {n: e for n in st.pull_down.vars() | st.pull_up.vars() if (e := resolve(n, (st.node,))) is not None}
+        down, up = st.pull_down.subst(m), st.pull_up.subst(m)
         names = sorted(down.vars() | up.vars())
         for bits in itertools.product((False, True), repeat=len(names)):
             v = dict(zip(names, bits))
             if down.eval(v) == up.eval(v):
                 state = "".join("1" if b else "0" for b in bits)
                 what = "both conduct" if down.eval(v) else "neither conducts"
-                raise CrellError(f"{where}: pull-up and pull-down of {node} are not complementary: "
+                raise CrellError(f"{where}: pull-up and pull-down of {st.node} are not complementary: "
                                  f"{what} at {' '.join(names)}={state}")
-        out.append(Stage(node, down, up, devs))
-    return out
 
 
 def function(cell: Cell) -> Expr:

@@ -19,7 +19,7 @@ from crell.benches import history, leakage, timing
 from crell.benches import switchover as sw
 from crell.benches.devices import OP_VALUES, DeviceOp, StateOp
 from crell.benches.leakage import SIDES_ABS, StateError, parse_states
-from crell.benches.ngspice import NgspiceError, Run, printed
+from crell.benches.ngspice import NgspiceError, Run, Unreadable, printed
 from crell.char import SCREEN_FLOOR, SCREEN_TOL, choose_entries, choose_sides
 from crell.corner import Corner
 from crell.errors import CrellError
@@ -138,7 +138,8 @@ def test_kcl_removed_or_garbled_input_fails():
     for bad in (text.replace(key + "0.0\n", ""),                  # a value removed
                 text.replace(key + "0.0\n", key + "0.0x\n"),      # a value garbled
                 text.replace(f"i(vout_{st.name}) = ", f"i(vout_{st.name}) := ")):
-        with pytest.raises(ValueError, match="no value for"):
+        # a value garbled is a line the reader cannot read (crell.benches.ngspice.printed)
+        with pytest.raises((ValueError, Unreadable), match="no value for|cannot be read"):
             sw.read_stack(st, NFET, printed(bad))
 
 
@@ -172,9 +173,12 @@ def test_full_level_removed_or_garbled_input_fails():
     text = _leak_text(NAND2_Y)
     one = "@state 10\ni(vvpwr) = -1e-12\ni(vvpb) = 0\ni(vvgnd) = 1e-12\ni(vvnb) = 0\nv(y) = 1.8\n"
     assert one in text
-    for bad in (text.replace(one, one.replace("v(y) = 1.8\n", "")),              # removed
-                text.replace(one, one.replace("v(y) = 1.8\n", "v(y) = 1.8.0V\n"))):   # garbled
-        with pytest.raises(StateError, match=r"crell_nand2 state A=1 B=0 .*did not converge \(no values\)"):
+    # removed: named as a value not printed; garbled: the line the reader cannot read (neither
+    # is a non-convergence: no failure message)
+    for bad, why in ((text.replace(one, one.replace("v(y) = 1.8\n", "")), r"printed no value for v\(y\)"),
+                     (text.replace(one, one.replace("v(y) = 1.8\n", "v(y) = 1.8.0V\n")),
+                      r"line \d+ of ngspice's output .*cannot be read: 'v\(y\) = 1.8.0V'")):
+        with pytest.raises(StateError, match=rf"crell_nand2 state A=1 B=0 .*{why}"):
             parse_states(nand, CORNER, bad, "leakage", None)
     with pytest.raises(StateError, match="state A=1 B=0 .*never reached"):
         parse_states(nand, CORNER, text.replace(one, ""), "leakage", None)
@@ -230,9 +234,11 @@ def test_vstart_removed_or_garbled_input_fails(tmp_path, monkeypatch):
     text = _edges_text(t, {})
     line = "@edge 1 fall -\ndelay = 1e-11\nslew = 2e-11\ncharge = -3e-15\nvstart = 0.0\n"
     assert line in text
-    for v in ("", "vstart = 0.0x\n", "vstart = 1e999\n"):          # removed, garbled, not finite
+    failed = r"point failed \(measurement\(s\) vstart failed\)"
+    for v, why in (("", failed), ("vstart = 0.0x\n", r"line \d+ of ngspice's output .*cannot be read: 'vstart = 0.0x'"),
+                   ("vstart = 1e999\n", failed)):          # removed, garbled, not finite
         bad = text.replace(line, line.replace("vstart = 0.0\n", v))
-        with pytest.raises(NgspiceError, match=r"load 0.002 pF \(A fall\): point failed \(measurement\(s\) vstart failed\)"):
+        with pytest.raises(NgspiceError, match=rf"load 0.002 pF \(A fall\): {why}"):
             timing.read_task(t, Run(bad, deck))
 
 

@@ -18,7 +18,7 @@ from ..netlist.parse import GROUND, POWER, Cell, Device
 from ..states.states import all_states
 from .leakage import StateError, cell_state, sources
 from ..kit import cache_dir, keep, kept
-from .ngspice import NO_OPTRAN, Run, deck_path, failure, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, Unreadable, blocks_by, deck_path, failure, keep_failed, printed, run, template
 
 OP_VALUES = ("id", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub", "vth")
 RAILS = (POWER, GROUND, "VPB", "VNB")
@@ -30,7 +30,7 @@ class DeviceOp:
     `id` into the drain, `ibd`/`ibs` from the body into the drain/source junction)."""
     name: str
     polarity: str           # 'n' | 'p'
-    wl: float               # W/L
+    wl: float               # W/L, W the whole width (w x m)
     vg: float
     vd: float
     vs: float
@@ -91,26 +91,30 @@ def devices_deck(cell: Cell, corner: Corner, models: str) -> str:
 
 
 def parse_devices(cell: Cell, corner: Corner, out: str, label: str) -> dict[str, StateOp]:
-    segs = {}
-    for part in out.split("@state ")[1:]:
-        st, _, rest = part.partition("\n")
-        segs[st.strip()] = rest
+    """Every state's node voltages and device values; only ngspice's own failure message is a
+    non-convergence, a line that cannot be read or a value not printed is named as such."""
+    segs = blocks_by(out, "@state ")
     level = {"VPWR": corner.vdd, "VPB": corner.vdd, "VGND": 0.0, "VNB": 0.0}
     res = {}
     for st in all_states(cell.inputs):
         where = f"{cell.name} state {cell_state(cell, st)} ({label})"
-        seg = segs.get(st)
-        if seg is None:
+        if st not in segs:
             raise StateError(where, "ngspice never reached this state")
+        seg, first = segs[st]
         bad = failure(seg)
-        v = printed(seg)
+        if bad:
+            raise StateError(where, f"operating point did not converge ({bad})")
+        try:
+            v = printed(seg, first)
+        except Unreadable as e:
+            raise StateError(where, str(e)) from None
         want = [_v(cell, n).lower() for n in _nodes(cell)] + [f"{_path(d)}[{k}]" for d in cell.devices for k in OP_VALUES]
         missing = [k for k in want if k not in v]
-        if bad or missing:
-            raise StateError(where, f"operating point did not converge ({bad or 'no value for ' + missing[0]})")
+        if missing:
+            raise StateError(where, f"ngspice printed no value for {missing[0]} and no failure message")
         nodes = dict(level)
         nodes.update({n: v[_v(cell, n).lower()] for n in _nodes(cell)})
-        devs = {d.name: DeviceOp(d.name, d.polarity, d.params["w"] / d.params["l"], nodes[d.g], nodes[d.d],
+        devs = {d.name: DeviceOp(d.name, d.polarity, d.w / d.params["l"], nodes[d.g], nodes[d.d],
                                  nodes[d.s], nodes[d.b], {k: v[f"{_path(d)}[{k}]"] for k in OP_VALUES})
                 for d in cell.devices}
         rails = {k: v[f"i({k.lower()})"] for k in ("VVPWR", "VVPB", "VVGND", "VVNB")}

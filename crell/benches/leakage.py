@@ -26,7 +26,7 @@ from ..errors import CrellError
 from ..netlist.parse import Cell
 from ..netlist.topology import function, truth_table
 from ..states.states import all_states
-from .ngspice import NO_OPTRAN, Run, failure, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, Unreadable, blocks_by, failure, keep_failed, printed, run, template
 
 FULL_LEVEL = 0.01     # an output within 1 % of VDD of its rail is a full logic level
 # Supply side -VDD*(i(VVPWR)+i(VVPB)) against ground side VDD*(i(VVGND)+i(VVNB)) (the input
@@ -92,25 +92,29 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
     """Read each state's currents out of ngspice's output (`@state` blocks, stderr merged in);
     check convergence, the output level and that supply and ground sides agree.  `states`
     defaults to every input state; `nodes`: every internal node's voltage must be there too
-    (the bench's deck prints them).  Raises StateError; `deck` None leaves the deck unnamed
-    (the caller names it)."""
+    (the bench's deck prints them).  Only ngspice's own failure message is a non-convergence;
+    a value line that cannot be read, or a value not printed, is named as such.  Raises
+    StateError; `deck` None leaves the deck unnamed (the caller names it)."""
     expect = truth_table(function(cell), cell.inputs)
-    segs = {}
-    for part in out.split("@state ")[1:]:
-        st, _, rest = part.partition("\n")
-        segs[st.strip()] = rest
+    segs = blocks_by(out, "@state ")
     res = {}
     for st in states or all_states(cell.inputs):
         where = f"{cell.name} state {cell_state(cell, st)} ({label}" + (f", deck {deck})" if deck else ")")
-        seg = segs.get(st)
-        if seg is None:
+        if st not in segs:
             raise StateError(where, "ngspice never reached this state")
+        seg, first = segs[st]
         bad = failure(seg)
-        v = printed(seg)
+        if bad:
+            raise StateError(where, f"operating point did not converge ({bad})")
+        try:
+            v = printed(seg, first)
+        except Unreadable as e:
+            raise StateError(where, str(e)) from None
         vkey = f"v({cell.output.lower()})"
         nkeys = {n: f"v(xdut.{n.lower()})" for n in internal_nodes(cell)} if nodes else {}
-        if bad or not all(k in v for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey, *nkeys.values())):
-            raise StateError(where, f"operating point did not converge ({bad or 'no values'})")
+        missing = [k for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey, *nkeys.values()) if k not in v]
+        if missing:
+            raise StateError(where, f"ngspice printed no value for {', '.join(missing)} and no failure message")
         vout, want = v[vkey], corner.vdd if expect[st] else 0.0
         if not abs(vout - want) <= FULL_LEVEL * corner.vdd:       # not a number fails
             raise StateError(where, f"output {cell.output} = {vout:.4g} V is not a full logic "

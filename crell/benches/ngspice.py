@@ -228,14 +228,44 @@ def pool_map(fn: Callable, tasks: Iterable, jobs: int) -> list:
 
 
 # `print` writes 'name = value'; control-mode `meas` writes 'name = value targ= ... trig= ...'
-_PRINT = re.compile(r"^([\w()@\[\].:]+)\s*=\s*([-+0-9.eE]+)(\s.*)?$")
+# (or 'from= ... to= ...').  A name is any run of characters but blanks and '=': the kit's
+# node names hold '#' (`v(xdut.a_113_47#)`), device paths '@', '.', '[', ']'.  A line whose
+# first word is followed by '=' is such a line and must read whole; every other line
+# (ngspice's notes, "Doing analysis at TEMP = ...", the initial solution's table) names no value.
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
+_VALUE_LINE = re.compile(r"^\s*[^\s=]+\s*=")
+_PRINT = re.compile(rf"^\s*([^\s=]+)\s*=\s*({_NUM})((?:\s+\w+=\s*(?:{_NUM}))*)\s*$", re.I)
 
 
-def printed(text: str) -> dict[str, float]:
-    """The `name = value` lines that `print` and `meas` wrote, names lower-case."""
+class Unreadable(CrellError):
+    """A line of ngspice's output that names a value but cannot be read."""
+    def __init__(self, line_no: int, line: str):
+        super().__init__(f"line {line_no} of ngspice's output (stdout.txt beside the deck) cannot be read: "
+                         f"{line.strip()!r}")
+
+
+def printed(text: str, first_line: int = 1) -> dict[str, float]:
+    """The `name = value` lines that `print` and `meas` wrote, names lower-case.  A line that
+    names a value and cannot be read, or names one twice, raises Unreadable with its line
+    number (`text` begins at line `first_line` of the output), never a silent skip.  `text` is
+    one state's or point's block: ngspice's `rusage` report ('Stack = 0 bytes.') is no value
+    line, and the timing decks print it after their last block."""
     vals = {}
-    for line in text.splitlines():
-        m = _PRINT.match(line.strip())
-        if m:
-            vals[m.group(1).lower()] = float(m.group(2))
+    for i, line in enumerate(text.splitlines()):
+        if not _VALUE_LINE.match(line):
+            continue
+        m = _PRINT.match(line)
+        if not m or m.group(1).lower() in vals:
+            raise Unreadable(first_line + i, line)
+        vals[m.group(1).lower()] = float(m.group(2))
     return vals
+
+
+def blocks_by(out: str, marker: str) -> dict[str, tuple[str, int]]:
+    """ngspice's output cut at each `marker` line ('@state 01'): the text after the marker
+    up to the next marker or the end, and the line number where that text begins."""
+    found, starts = {}, [m for m in re.finditer(rf"^{re.escape(marker)}(.*)$", out, re.M)]
+    for i, m in enumerate(starts):
+        end = starts[i + 1].start() if i + 1 < len(starts) else len(out)
+        found[m.group(1).strip()] = (out[m.end() + 1:end], out.count("\n", 0, m.start()) + 2)
+    return found

@@ -36,7 +36,7 @@ from ..kit import DEFAULT_KIT, Kit, NoKit, atomic_write, find_kit
 from ..netlist.cases import NFET, PFET, PFET_HVT, STRESS
 from ..netlist.parse import diffusion
 from .leakage import StateError
-from .ngspice import NO_OPTRAN, failure, keep_failed, pool_map, printed, run, template
+from .ngspice import NO_OPTRAN, Unreadable, blocks_by, failure, keep_failed, pool_map, printed, run, template
 
 DEVICES = (NFET, PFET, PFET_HVT)
 TEMPS = (25.0, 125.0)
@@ -307,8 +307,8 @@ class Switchover:
 def read_switchover(out: str, device: str, temp: float, model_set: str, ks=KS, ms=MS) -> tuple[Row, ...]:
     """Every stack's values out of ngspice's output (`@stack` blocks, stderr merged in).  Raises
     StateError naming device, temperature, model set, k, m and order (the caller adds the deck)."""
-    head, *parts = out.split("@stack ")
-    segs = {p.partition("\n")[0].strip(): p.partition("\n")[2] for p in parts}
+    head = out.split("@stack ")[0]
+    segs = blocks_by(out, "@stack ")
     sts = stacks(ks, ms)
     bad = failure(head)
     if bad:     # one .op for every stack: it failed for all of them
@@ -316,15 +316,16 @@ def read_switchover(out: str, device: str, temp: float, model_set: str, ks=KS, m
                          f"operating point did not converge ({bad}), for every stack of the deck")
     ops = {}
     for st in sts:
-        where, seg = st.where(device, temp, model_set), segs.get(st.name)
-        if seg is None:
+        where = st.where(device, temp, model_set)
+        if st.name not in segs:
             raise StateError(where, "ngspice never reached this stack")
+        seg, first = segs[st.name]
         bad = failure(seg)
         if bad:
             raise StateError(where, f"ngspice failed ({bad})")
         try:
-            ops[st] = read_stack(st, device, printed(seg))
-        except ValueError as e:
+            ops[st] = read_stack(st, device, printed(seg, first))
+        except (ValueError, Unreadable) as e:
             raise StateError(where, str(e)) from e
     return tuple(Row(k, m, ops[Stack(k, m, "isub")], ops[Stack(k, m, "irg")]) for k in ks for m in ms)
 

@@ -52,7 +52,7 @@ from ..errors import CrellError
 from ..liberty.header import Thresholds
 from ..netlist.parse import Cell
 from ..netlist.topology import function
-from .ngspice import NO_OPTRAN, Run, failure, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, Unreadable, failure, keep_failed, printed, run, template
 
 # default NLDM grid (SI), geometric over the kit's hd_1 range: 10 input slews 0.01-1.5 ns,
 # 8 loads 0.5 fF-0.15 pF.  A 3x3 grid put OpenSTA's interpolation up to 24 % off SPICE
@@ -308,15 +308,19 @@ def run_task(t: Task) -> Run:
     return run(t.deck, t.label, check=False)
 
 
-def _blocks(out: str) -> dict[tuple[int, str, str], str | None]:
-    """Each run's output, from its `@edge k rise entry` line to its `@done k rise entry` line
-    (None if ngspice never printed the end)."""
+def _blocks(out: str) -> dict[tuple[int, str, str], tuple[str, int] | None]:
+    """Each run's output, from its `@edge k rise entry` line to its `@done k rise entry` line,
+    with the line number where it begins (None if ngspice never printed the end)."""
     blocks = {}
-    for part in re.split(r"^@edge ", out, flags=re.M)[1:]:
+    line = 1
+    parts = re.split(r"^@edge ", out, flags=re.M)
+    line += parts[0].count("\n")
+    for part in parts[1:]:
         head, _, rest = part.partition("\n")
         k, edge, entry = head.split()
         done = f"\n{rest}\n".find(f"\n@done {k} {edge} {entry}\n")     # the line '@done k edge entry'
-        blocks[(int(k), edge, entry)] = rest[:done] if done >= 0 else None
+        blocks[(int(k), edge, entry)] = (rest[:done], line + 1) if done >= 0 else None
+        line += part.count("\n")
     return blocks
 
 
@@ -350,16 +354,21 @@ def read_points(t: Task, r: Run, blocks: dict | None = None) -> list[Measured]:
             for entry in t.runs(edge):
                 after = "" if entry == "-" else f" after {entry} {'rose' if t.entry_rises(edge, entry) else 'fell'}"
                 where = f"{t.label} slew {slew * 1e9:.4g} ns load {load * 1e12:.4g} pF ({t.arc.pin} {edge}{after})"
-                text = blocks.get((t.offset + k, edge, entry))
-                if text is None:
+                block = blocks.get((t.offset + k, edge, entry))
+                if block is None:
                     raise keep_failed(r, where, "ngspice never finished this point")
+                text, first = block
                 bad = failure(text)
-                v = printed(text)
+                if bad:
+                    raise keep_failed(r, where, f"point failed ({bad.strip()})")
+                try:
+                    v = printed(text, first)
+                except Unreadable as e:
+                    raise keep_failed(r, where, str(e)) from None
                 miss = [x for x in ("delay", "slew", "charge", "vstart", "vlast", "tlast")
                         if x not in v or not math.isfinite(v[x])]
-                if bad or miss:
-                    why = bad.strip() if bad else f"measurement(s) {' '.join(miss)} failed"
-                    raise keep_failed(r, where, f"point failed ({why})")
+                if miss:
+                    raise keep_failed(r, where, f"point failed (measurement(s) {' '.join(miss)} failed)")
                 if abs(v["vlast"] - want) > SETTLED * vdd:
                     raise keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vlast']:.4g} V at "
                                                 f"the end, {v['tlast'] * 1e9:.4g} ns; want {want:g} V within "

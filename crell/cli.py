@@ -1,7 +1,7 @@
 """crell: characterise CMOS cells' leakage per input state and NLDM timing into Liberty.
 
-  crell char NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--cell NAME] [--kit NAME]
-  crell orders NETLIST... --out DIR [--cell NAME] [--kit NAME]
+  crell char NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--cell NAME|GLOB]... [--kit NAME]
+  crell orders NETLIST... --out DIR [--cell NAME|GLOB]... [--kit NAME]
   crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE] [--max-delay-cost P]
                 [--min-saving S] [--kit NAME]
   crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
@@ -69,8 +69,12 @@ def main(argv: list[str] | None = None) -> int:
     ap = _Parser(prog="crell", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     cells = argparse.ArgumentParser(add_help=False)        # what every command reads
-    cells.add_argument("netlists", nargs="+", type=Path, help="SPICE netlists, one .subckt per cell (name = file stem)")
-    cells.add_argument("--cell", action="append", help="subckt name to read (default: the file stem); once per netlist")
+    cells.add_argument("netlists", nargs="+", type=Path,
+                       help="SPICE or CDL netlists: one cell each (its .subckt named as the file stem) or a whole "
+                            "library, as the kit ships them, with --cell")
+    cells.add_argument("--cell", action="append", metavar="NAME|GLOB",
+                       help="the .subckts to read from the netlists: a name or a glob "
+                            "('sky130_fd_sc_hd__nand*'); repeatable (default: each file's stem)")
     cells.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                        help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT}; "
                             f"Crell supports {', '.join(SUPPORTED)})")
@@ -129,10 +133,15 @@ def _temps(args) -> list[float]:
 
 
 def _read_cells(args, kit) -> list:
-    from .char import load_cells
-    if args.cell and len(args.cell) != len(args.netlists):
-        raise CrellError("--cell must be given once per netlist")
-    return load_cells(kit, args.netlists, args.cell)
+    """The cells --cell picks from the netlists (crell.netlist.parse.select), each file read once."""
+    from .netlist.parse import read_cells, select
+    pairs = select(args.netlists, args.cell)
+    known = kit.devices()
+    by_file: dict[Path, list[str]] = {}
+    for path, name in pairs:
+        by_file.setdefault(path, []).append(name)
+    got = {(p, c.name): c for p, names in by_file.items() for c in read_cells(p, names, known)}
+    return [got[pair] for pair in pairs]
 
 
 def _char(args) -> int:

@@ -148,7 +148,7 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   read): a netlist that is missing, a folder, not text (`x.spice:3: not a text netlist
   (byte 0xff is not UTF-8)`), or wrong in any way the reader names by file and line; `--out`
   naming a file or under a file; `-j` below 1 or not a whole number; `--temp` outside the
-  temperatures Crell takes, not a number, or given twice; `--cell` not once per netlist; a
+  temperatures Crell takes, not a number, or given twice; a netlist given twice, a `--cell` name or glob matching no cell; a
   state-probability file missing, not text or with a bad line; a kit not on this machine.
   Each such input to `crell char`, `crell orders` and `crell reorder` is tested
   (`tests/test_cli.py`) for its one line, its exit, an empty stdout, no output folder and no

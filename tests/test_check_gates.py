@@ -512,3 +512,16 @@ def test_max_capacitance_one_cell_just_past_among_several():
                 got += limit_rows(job, _measured(job, mt=d if j == i else 1.5e-9), 1.5e-9)
             bad = [r.cell for r in got if not r.ok]
             assert bad == ([] if ok else [c.name]), (c.name, d, bad)
+
+
+def test_a_leakage_current_line_that_does_not_read_is_an_error():
+    """The check's leakage reader fails on a current line it cannot read, never skips it."""
+    from types import SimpleNamespace
+    from crell.checks import direct
+    cell = SimpleNamespace(name="c", inputs=["A"], pg_voltage={"VGND": 0.0, "VPWR": 1.8})
+    good = "i(vl_vgnd) = 1e-12\ni(vl_vpwr) = -1e-12\ni(vl_a) = 0\n"
+    out = f"@leak 0\n{good}@end\n@leak 1\n{good}@end\n"
+    assert direct.read_leakage(out, cell, 1.8, ["0", "1"], "w")["0"] == pytest.approx(1.8e-12)
+    bad = out.replace("i(vl_a) = 0\n@end\n@leak 1", "i(vl_a) = 0x\n@end\n@leak 1", 1)
+    with pytest.raises(CheckError, match="cannot be read"):
+        direct.read_leakage(bad, cell, 1.8, ["0", "1"], "w")

@@ -354,3 +354,13 @@ def test_failed_run_names_the_cell_and_deck(kit, tmp_path):
     s, l = path_point()
     with pytest.raises(CheckError, match=r"cell crell_nand2 path at 25 C: ngspice failed .*; deck .*deck.sp"):
         path.direct_paths(kit, bad, "crell_nand2", CASES / "crell_inv.spice", 25.0, ARCS, s, l)
+
+
+def test_a_level_line_that_does_not_read_is_an_error():
+    """An output-level line of the state .op that names the output but does not read fails,
+    never a skipped line."""
+    cell = Ports(["A", "Y"], ["A"], "Y", {})
+    for bad in ("v(s_Y) = 1.8x", "v(s_Y) = "):
+        out = f"@state 0\n{bad}\n@end\n@state 1\nv(s_Y) = 0.0\n@end\n"
+        with pytest.raises(CheckError, match="cannot be read"):
+            path.read_states(out, cell, 1.8, "w")

@@ -354,6 +354,8 @@ def read_leakage(out: str, cell: CellView, vdd: float, leak_states: list[str], w
             m = _VALUE.match(line)
             if m:
                 vals[m.group(1).lower()] = float(m.group(2))
+            elif re.match(r"^\s*i\(", line, re.I):          # a current line that does not read: never skipped
+                raise CheckError(f"{where}: {cell.name} state {st}: an output line that cannot be read: {line.strip()!r}")
         volts = {**cell.pg_voltage, **{q: vdd * int(b) for q, b in zip(cell.inputs, st)}}
         for p in volts:
             if f"i(vl{tag}_{p.lower()})" not in vals:

@@ -231,8 +231,12 @@ def read_states(out: str, cell: Ports, vdd: float, where: str) -> dict[str, bool
     res = {}
     for bits in itertools.product((False, True), repeat=len(cell.inputs)):
         st = state_text(cell.inputs, dict(zip(cell.inputs, bits)))
-        vals = [m.group(1) for ln in got.get(st, [])
+        lines = [ln for ln in got.get(st, []) if re.match(rf"^\s*v\(s_{re.escape(cell.output)}\)\s*=", ln, re.I)]
+        vals = [m.group(1) for ln in lines
                 for m in [re.match(rf"^\s*v\(s_{re.escape(cell.output)}\)\s*=\s*([-+0-9.eE]+)\s*$", ln, re.I)] if m]
+        if len(vals) != len(lines):         # a level line that does not read: never skipped
+            bad = next(ln for ln in lines if not re.search(r"=\s*[-+0-9.eE]+\s*$", ln)).strip()
+            raise CheckError(f"{where}: state {''.join(cell.inputs)}={st}: an output line that cannot be read: {bad!r}")
         if not vals:
             raise CheckError(f"{where}: state {''.join(cell.inputs)}={st}: no output level (the run stopped before it)")
         v = float(vals[0])

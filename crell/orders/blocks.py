@@ -45,7 +45,7 @@ def conducts(t, is_on) -> bool:
 def wl(t) -> float:
     """Effective W/L of a subtree taken whole: parallel summed, series harmonic."""
     if isinstance(t, tree.Leaf):
-        return t.device.params["w"] / t.device.params["l"]
+        return t.device.w / t.device.params["l"]        # w x m: an m-fold device is m in parallel
     if isinstance(t, tree.Series):
         return 1.0 / sum(1.0 / wl(x) for x in t.items)
     return sum(wl(x) for x in t.items)

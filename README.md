@@ -143,6 +143,22 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   Liberty or findings, no temp file, no worker or ngspice left; every cache entry whole; the
   rerun serves at least as many decks from the cache as had finished and writes the same
   Liberty as the committed sample.
+- **The kit's netlists as they ship.**  `crell char` takes a whole library file, the kit's
+  SPICE netlist (`libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`) or its CDL, with
+  `--cell NAME` repeatable or a glob (`--cell 'sky130_fd_sc_hd__nand*'`): node names as the kit
+  writes them (`a_113_47#`), every FET the kit's corner file defines (`special_nfet_01v8`
+  too), `m=` kept as ngspice's instance multiplier (and counted in W), CDL model names without
+  the `sky130_fd_pr__` prefix, `+` continuation lines, layout annotations (`topography`,
+  `area`, `perim`) left out; any other parameter a device does not take is refused with file
+  and line (ngspice would ignore it).  The ngspice output readers (the benches', `crell
+  check`'s, the path check's) fail on a value line they cannot read, naming the line and the
+  deck; only ngspice's own failure message is called a non-convergence.  Of inv_1, nand2_1,
+  nand3_1, nand4_1, nor2_1, nor3_1, a21oi_1, o21ai_1, a22oi_1, a221oi_1, o311ai_0, xor2_1,
+  xnor2_1, mux2i_1 and nand2_4, all read from both files and 14 characterise at 25 C from the
+  SPICE file (`nand2_4`, 16 fingers, is refused by the supply/ground agreement floor: a row
+  of `UNMET.md`); the CDL's `nand2_4` (`m=4`) and `a21oi_1` characterise too, and OpenSTA read
+  every Liberty without a warning (`crell char` with `-j 1`, e39e204's code, 2026-12-18).
+  `tests/test_kit_netlists.py` cuts cells out of the kit's files where they lie at test time.
 - **Bad input** is refused before any ngspice run with one line naming the input and a
   non-zero exit, and nothing is written (the output folder is made only once the inputs are
   read): a netlist that is missing, a folder, not text (`x.spice:3: not a text netlist

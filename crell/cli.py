@@ -5,6 +5,7 @@
   crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE] [--max-delay-cost P]
                 [--min-saving S] [--kit NAME]
   crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
+  crell survey [--netlist FILE] [--report FILE] [--kit NAME]
 """
 from __future__ import annotations
 
@@ -105,12 +106,18 @@ def main(argv: list[str] | None = None) -> int:
     ck.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes (at least 1)")
     ck.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                     help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
+    sv = sub.add_parser("survey", help="every cell of a library's netlist read as crell char reads it: read, or "
+                        "refused with its reason (nothing simulated)")
+    sv.add_argument("--netlist", type=Path, help="the library's netlist (default: the kit's sky130_fd_sc_hd SPICE)")
+    sv.add_argument("--report", type=Path, help="write the counts by stages and by reason here (Markdown)")
+    sv.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                    help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
     args.command = shlex.join(["crell", *(sys.argv[1:] if argv is None else argv)])   # the findings' run header
     old = signal.getsignal(signal.SIGTERM)
     interruptible()
     try:
-        return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check}[args.cmd](args)
+        return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check, "survey": _survey}[args.cmd](args)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
@@ -122,6 +129,14 @@ def main(argv: list[str] | None = None) -> int:
         return 128 + getattr(signal, name if name.startswith("SIG") else "SIGINT", signal.SIGINT)
     finally:
         signal.signal(signal.SIGTERM, old)
+
+
+def _survey(args) -> int:
+    from .kit import find_kit
+    from .survey import main_survey
+    if args.report is not None:
+        writable(Path(args.report).parent)
+    return main_survey(find_kit(args.kit), args.netlist, args.report, shlex.split(args.command)[2:])
 
 
 def _temps(args) -> list[float]:

@@ -59,7 +59,7 @@ def reason_kind(reason: str, name: str) -> str:
     """A refusal with what differs from cell to cell taken out: the file and line, the cell's
     name, node names and counts of nodes."""
     r = re.sub(r"^\S+?:\d+ \([^)]*\): |^\S+?:\d+: |^\S+?: ", "", reason)
-    r = r.replace(name, "CELL")
+    r = re.sub(rf"(?<![\w.]){re.escape(name)}(?![\w])", "CELL", r)
     r = re.sub(r"\[[^]]*\]", "[nodes]", r)
     r = re.sub(r"\b(a_\d+_\d+#|net\d+)\b|\S*#", "NODE", r)
     return r

@@ -10,7 +10,7 @@ from crell.survey import Entry, reason_kind, report, stages, survey
 
 ROOT = Path(__file__).resolve().parent.parent
 ONE_STAGE = ["inv_1", "nand2_1", "nand3_1", "nand4_1", "nor2_1", "nor3_1", "a21oi_1", "o21ai_1", "a22oi_1",
-             "a221oi_1", "o311ai_0", "xor2_1", "xnor2_1", "nand2_4"]
+             "a221oi_1", "o311ai_0", "nand2_4"]
 
 
 @pytest.fixture(scope="module")
@@ -26,6 +26,7 @@ def test_every_cell_read_or_refused_with_a_reason(kit, whole):
         assert n in read and read[n].stages == 1, n
     assert read["nand2_4"].devices == 16 and read["nand2_4"].function == "!(A&B)"
     assert read["and2_1"].stages == 2 and read["and2_1"].function == "A&B"
+    assert read["xor2_1"].stages == 2           # the kit's XOR2: a NOR inside
     for e in whole:
         assert e.read or (e.reason and "Traceback" not in e.reason and "\n" not in e.reason), e
     refused = {e.name.removeprefix("sky130_fd_sc_hd__"): e.reason for e in whole if not e.read}

@@ -1,6 +1,6 @@
 # The kit's library as `crell char` reads it: `crell survey`
 
-Run: `crell survey --report reports/kit.md`; Crell 8a95db4; 2026-12-18 (UTC).  Read only: nothing is simulated.
+Run: `crell survey --report reports/kit.md`; Crell c5a968c; 2026-12-18 (UTC).  Read only: nothing is simulated.
 
 `sky130_fd_sc_hd.spice`: 437 cells, 297 read, 140 refused.
 

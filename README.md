@@ -159,6 +159,12 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   of `UNMET.md`); the CDL's `nand2_4` (`m=4`) and `a21oi_1` characterise too, and OpenSTA read
   every Liberty without a warning (`crell char` with `-j 1`, e39e204's code, 2026-12-18).
   `tests/test_kit_netlists.py` cuts cells out of the kit's files where they lie at test time.
+  `crell survey [--netlist FILE] [--report FILE]` reads every cell of the library as `crell
+  char` would and prints one line per cell, read (function, devices, stages) or refused with
+  its reason; `reports/kit.md` holds its counts for the kit's `sky130_fd_sc_hd.spice`: 437
+  cells, 297 read (92 of one stage), 140 refused (sequential cells, two outputs, tri-state
+  outputs, cells without transistors, ...), each reason with an example (`tests/test_survey.py`
+  holds it to a fresh survey).
 - **Bad input** is refused before any ngspice run with one line naming the input and a
   non-zero exit, and nothing is written (the output folder is made only once the inputs are
   read): a netlist that is missing, a folder, not text (`x.spice:3: not a text netlist

@@ -410,5 +410,5 @@ def write_cell_libraries(kit: Kit, results: list[CellResult], corner: Corner, ou
     paths = []
     for r in results:
         name = library_name(r.cell.name, corner)
-        paths.append(write_library(Path(out) / f"{name}.lib", library(name, header, corner, [r])))
+        paths.append(write_library(Path(out) / f"{name}.lib", library(name, header, corner, [r], kit.cell_lef)))
     return paths

@@ -42,6 +42,11 @@ class Kit:
         return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
     @property
+    def cell_lef(self) -> Path:
+        """The kit's cell LEF: each MACRO's SIZE is its cell's Liberty area (crell.liberty.area)."""
+        return self.root / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+
+    @property
     def cell_spice(self) -> Path:
         return self.root / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 

@@ -29,7 +29,7 @@ from pathlib import Path
 
 from .benches import switchover
 from .benches.devices import measure_devices_run
-from .benches.leakage import SIDES_ABS
+from .benches.leakage import sides_abs
 from .benches.ngspice import RunStats, pool_map
 from .char import characterise_corners, load_cells, models_line, write_cell_libraries
 from .checks.check import check
@@ -203,17 +203,18 @@ def check_paths(kit: Kit, groups: list[Group], corners: list[Corner], rankings: 
 SAME_OP = 1e-4      # the device bench's supply current against the leakage bench's (the same .op)
 
 
-def same_op(order: str, corner: Corner, leakage: dict[str, float], ops: dict) -> None:
+def same_op(order: Cell, corner: Corner, leakage: dict[str, float], ops: dict) -> None:
     """The device bench's supply power in every state of `order` (`ops`: state -> its
     crell.benches.devices.StateOp) against the leakage bench's (`leakage`, W): within SAME_OP
-    of the latter or the leakage bench's SIDES_ABS x VDD, else an error naming the state.  A
-    value that is not a number fails."""
+    of the latter or the leakage bench's floor for the order's device fingers,
+    sides_abs(order) x VDD, else an error naming the state.  A value that is not a number fails."""
+    floor = sides_abs(order) * corner.vdd
     for st, w in leakage.items():
         op = ops[st]
         p = -corner.vdd * (op.rails["VVPWR"] + op.rails["VVPB"])
         # an infinite leakage would make the limit infinite: only a finite value is compared
-        if not (math.isfinite(w) and abs(p - w) <= max(SAME_OP * abs(w), SIDES_ABS * corner.vdd)):
-            raise CrellError(f"{order} state {st} at {corner.name}: the device bench draws {p:.6g} W, the "
+        if not (math.isfinite(w) and abs(p - w) <= max(SAME_OP * abs(w), floor)):
+            raise CrellError(f"{order.name} state {st} at {corner.name}: the device bench draws {p:.6g} W, the "
                              f"leakage bench {w:.6g} W: not the same operating point")
 
 
@@ -234,7 +235,7 @@ def explain(kit: Kit, groups: list[Group], cells: dict[str, Cell], corners: list
     for c in corners:       # the classified .op is the one whose leakage was ranked
         for g in groups:
             for o in rankings[(g.ref.name, c.name)].orders:
-                same_op(o.name, c, o.leakage, ops[(o.name, c.name)])
+                same_op(cells[o.name], c, o.leakage, ops[(o.name, c.name)])
     devices = sorted({d.model for g in groups for d in g.ref.devices} & set(switchover.DEVICES))
     sw = switchover.measure_switchover(kit, devices=devices, temps=[c.temp for c in corners], jobs=jobs)
     params = {d: switchover.gate_tunnelling_params(kit, d) for d in devices}

@@ -57,7 +57,7 @@ def test_pin_capacitance_is_the_largest_over_timing_groups(flip):
     groups = _two([(timing.Arc("A", "positive_unate", ()), _tables(rc=2e-15, fc=1e-15)),
                    (timing.Arc("A", "negative_unate", ()), _tables(rc=1e-15, fc=3e-15))], flip)
     r = W.CellResult(cell, "!(A&B)", {"00": 1e-12}, groups, [1e-11, 1e-10], [1e-15, 2e-15, 3e-15])
-    pin = _pin(W._cell(r, U, 1.5), "A")
+    pin = _pin(W._cell(r, U, 1.5, {}), "A")          # {}: no LEF MACRO (a Crell cell)
     assert (pin["rise_capacitance"], pin["fall_capacitance"], pin["capacitance"]) == (0.002, 0.003, 0.0025)
 
 

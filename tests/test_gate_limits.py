@@ -10,6 +10,7 @@ sense, drops its floor or its relative term, or judges the wrong side fails thes
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 from types import SimpleNamespace
 
@@ -18,7 +19,7 @@ import pytest
 from crell.benches import history, leakage, timing
 from crell.benches import switchover as sw
 from crell.benches.devices import OP_VALUES, DeviceOp, StateOp
-from crell.benches.leakage import SIDES_ABS, StateError, parse_states
+from crell.benches.leakage import SIDES_ABS_PER_DEVICE, SIDES_REL, StateError, fingers, parse_states, sides_abs, sides_limit
 from crell.benches.ngspice import NgspiceError, Run, Unreadable, printed
 from crell.char import SCREEN_FLOOR, SCREEN_TOL, choose_entries, choose_sides
 from crell.corner import Corner
@@ -45,7 +46,8 @@ def _cell(name: str):
 
 # ---- 1. SAME_OP (crell/reorder.py) --------------------------------------------------------------
 # The device bench's supply power against the leakage bench's, state by state: the same .op, so
-# within SAME_OP (1e-4) of the leakage bench's value or the leakage bench's SIDES_ABS x VDD.
+# within SAME_OP (1e-4) of the leakage bench's value or the leakage bench's floor for the order's
+# device fingers, sides_abs x VDD (a NAND2 here: 4 fingers).
 def _ops(powers: dict[str, float]) -> dict:
     """Device-bench operating points whose supply side draws these powers (W)."""
     return {st: StateOp(st, {}, {"VVPWR": -p / VDD, "VVPB": 0.0, "VVGND": p / VDD, "VVNB": 0.0}, {})
@@ -54,41 +56,44 @@ def _ops(powers: dict[str, float]) -> dict:
 
 @pytest.mark.parametrize("w", [1e-9, 1e-14])       # the relative term governs, then the floor
 def test_same_op_just_inside_and_just_past(w):
-    lim = max(SAME_OP * w, SIDES_ABS * VDD)
+    nand = _cell("crell_nand2")
+    lim = max(SAME_OP * w, SIDES_ABS_PER_DEVICE * 4 * VDD)
     assert (lim == SAME_OP * w) == (w == 1e-9)
     for sign in SIGNS:
-        same_op("o", CORNER, {"01": w}, _ops({"01": w + sign * (1 - EPS) * lim}))
-        with pytest.raises(CrellError, match=r"o state 01 at tt_025C_1v80: .*not the same operating point"):
-            same_op("o", CORNER, {"01": w}, _ops({"01": w + sign * (1 + EPS) * lim}))
+        same_op(nand, CORNER, {"01": w}, _ops({"01": w + sign * (1 - EPS) * lim}))
+        with pytest.raises(CrellError, match=r"crell_nand2 state 01 at tt_025C_1v80: .*not the same operating point"):
+            same_op(nand, CORNER, {"01": w}, _ops({"01": w + sign * (1 + EPS) * lim}))
 
 
 @pytest.mark.parametrize("planted", ["00", "01", "10", "11"])
 def test_same_op_one_state_past(planted):
     """Four states, three within half their limit (both sides), one just past: that one is named."""
+    nand = _cell("crell_nand2")
     w = {"00": 2e-9, "01": 1e-14, "10": 5e-12, "11": 3e-15}
-    lim = {st: max(SAME_OP * v, SIDES_ABS * VDD) for st, v in w.items()}
+    lim = {st: max(SAME_OP * v, sides_abs(nand) * VDD) for st, v in w.items()}
     p = {st: v + (-1) ** i * 0.5 * lim[st] for i, (st, v) in enumerate(w.items())}
-    same_op("o", CORNER, w, _ops(p))
+    same_op(nand, CORNER, w, _ops(p))
     p[planted] = w[planted] - (1 + EPS) * lim[planted]
-    with pytest.raises(CrellError, match=rf"o state {planted} at "):
-        same_op("o", CORNER, w, _ops(p))
+    with pytest.raises(CrellError, match=rf"crell_nand2 state {planted} at "):
+        same_op(nand, CORNER, w, _ops(p))
 
 
 def test_same_op_removed_or_garbled_input_fails():
+    inv = _cell("crell_inv")
     w = {"0": 1e-12, "1": 2e-12}
     ops = _ops(w)
     with pytest.raises(KeyError):                      # a state the device bench did not give
-        same_op("o", CORNER, w, {"0": ops["0"]})
+        same_op(inv, CORNER, w, {"0": ops["0"]})
     rails = dict(ops["1"].rails)
     del rails["VVPB"]
     with pytest.raises(KeyError):                      # a supply current missing
-        same_op("o", CORNER, w, {**ops, "1": StateOp("1", {}, rails, {})})
+        same_op(inv, CORNER, w, {**ops, "1": StateOp("1", {}, rails, {})})
     for bad in (math.nan, math.inf):                   # the device bench's value not a number
         with pytest.raises(CrellError, match="state 1 "):
-            same_op("o", CORNER, w, _ops({"0": 1e-12, "1": bad}))
+            same_op(inv, CORNER, w, _ops({"0": 1e-12, "1": bad}))
     for bad in (math.nan, math.inf):                   # the leakage bench's
         with pytest.raises(CrellError, match="state 1 "):
-            same_op("o", CORNER, {"0": 1e-12, "1": bad}, ops)
+            same_op(inv, CORNER, {"0": 1e-12, "1": bad}, ops)
 
 
 # ---- 2. Kirchhoff at every stack node (crell/benches/switchover.py, KCL_REL, KCL_ABS) --------------
@@ -182,6 +187,98 @@ def test_full_level_removed_or_garbled_input_fails():
             parse_states(nand, CORNER, bad, "leakage", None)
     with pytest.raises(StateError, match="state A=1 B=0 .*never reached"):
         parse_states(nand, CORNER, text.replace(one, ""), "leakage", None)
+
+
+# ---- 3b. Supply and ground sides agree (crell/benches/leakage.py, SIDES_REL, SIDES_ABS_PER_DEVICE) -----
+# |p - pg| within SIDES_REL of the larger side or SIDES_ABS_PER_DEVICE x the cell's device fingers
+# (m counted) x VDD, whichever is larger.  The ground side moves, above and below the supply side.
+def _sides_text(cell, i_supply: dict[str, float], i_ground: dict[str, float]) -> str:
+    """Leakage-bench output of a NAND2-function cell: these supply and ground currents (A)."""
+    return "".join(f"@state {st}\ni(vvpwr) = {-i_supply[st]!r}\ni(vvpb) = 0\ni(vvgnd) = {i_ground[st]!r}\n"
+                   f"i(vvnb) = 0\nv({cell.output.lower()}) = {NAND2_Y[st]!r}\n" for st in NAND2_Y)
+
+
+def _nand2_fingers(copies: int, m: int):
+    """crell_nand2 with each device as `copies` parallel instances, each of multiplier `m`."""
+    nand = _cell("crell_nand2")
+    devs = [dataclasses.replace(d, name=f"{d.name}_{k}", params={**d.params, "m": float(m)})
+            for d in nand.devices for k in range(copies)]
+    return dataclasses.replace(nand, name=f"crell_nand2_x{copies}_m{m}", devices=devs)
+
+
+def _sides_gaps(i: float, lim_above: float, lim_below: float, planted: str, k_planted: float, k_rest: float):
+    """Ground currents off the supply's `i`: `planted` by k_planted x its limit (above, then
+    below when negative), the rest by k_rest x theirs on alternating sides."""
+    g = {}
+    for n, st in enumerate(NAND2_Y):
+        k = k_planted if st == planted else k_rest * (-1) ** n
+        g[st] = i + k * (lim_above if k > 0 else lim_below)
+    return g
+
+
+@pytest.mark.parametrize("copies, m, i", [(1, 1, 1e-10), (1, 1, 1e-16), (4, 1, 1e-16), (1, 4, 1e-16), (4, 1, 1e-9)])
+def test_sides_just_inside_and_just_past(copies, m, i):
+    """The relative term (1e-10 A, 1e-9 A) and the per-finger floor (1e-16 A) of a 4-finger
+    NAND2 and of 16-finger ones (16 instances; 4 of m=4): one state planted just past, above
+    and below, while the others sit just inside on alternating sides; just inside passes."""
+    cell = _nand2_fingers(copies, m)
+    assert fingers(cell) == 4 * copies * m
+    floor = SIDES_ABS_PER_DEVICE * fingers(cell)
+    if i >= 1e-10:                                  # relative: of the larger side
+        above, below = SIDES_REL * i / (1 - SIDES_REL), SIDES_REL * i
+        assert SIDES_REL * i > floor
+    else:
+        above = below = floor
+        assert SIDES_REL * (i + 2 * floor) < floor
+    supply = dict.fromkeys(NAND2_Y, i)
+    for planted in NAND2_Y:
+        for sign in SIGNS:
+            ok = _sides_gaps(i, above, below, planted, sign * (1 - EPS), 1 - EPS)
+            got = parse_states(cell, CORNER, _sides_text(cell, supply, ok), "leakage", None)
+            assert got[planted].power == pytest.approx(VDD * ok[planted], rel=1e-12)    # the ground side written
+            bad = _sides_gaps(i, above, below, planted, sign * (1 + EPS), 1 - EPS)
+            who = " ".join(f"{p}={b}" for p, b in zip("AB", planted))
+            with pytest.raises(StateError, match=rf"{cell.name} state {who} .*disagree by .* {fingers(cell)} device "
+                                                 "fingers"):
+                parse_states(cell, CORNER, _sides_text(cell, supply, bad), "leakage", None)
+
+
+def test_sides_floor_counts_the_device_fingers():
+    """A 2-finger and a 16-finger cell's floors differ by the finger count (8x); 16 instances
+    and 4 instances of m=4 have the same floor; a gap inside the 16-finger floor fails the
+    4-finger NAND2, and one just past the 2-finger floor passes the 16-finger cell."""
+    inv, nand = _cell("crell_inv"), _cell("crell_nand2")
+    n16, m16 = _nand2_fingers(4, 1), _nand2_fingers(1, 4)
+    assert (fingers(inv), fingers(nand), fingers(n16), fingers(m16)) == (2, 4, 16, 16)
+    assert sides_abs(n16) == sides_abs(m16) == pytest.approx(8 * sides_abs(inv), rel=1e-15)
+    assert sides_abs(inv) == pytest.approx(2 * SIDES_ABS_PER_DEVICE, rel=1e-15)
+    for p, pg in ((1e-17, 2e-17), (2e-17, 1e-17)):      # both orders: the floor governs either way
+        assert sides_limit(p, pg, VDD, n16) == pytest.approx(8 * sides_limit(p, pg, VDD, inv), rel=1e-15)
+        assert sides_limit(p, pg, VDD, m16) == sides_limit(p, pg, VDD, n16)
+    supply = dict.fromkeys(NAND2_Y, 1e-16)
+    inside16 = {st: 1e-16 + (1 - EPS) * sides_abs(n16) for st in NAND2_Y}
+    parse_states(n16, CORNER, _sides_text(n16, supply, inside16), "leakage", None)
+    with pytest.raises(StateError, match=r"crell_nand2 state A=0 B=0 .*disagree .* 4 device fingers"):
+        parse_states(nand, CORNER, _sides_text(nand, supply, inside16), "leakage", None)
+    past2 = {st: 1e-16 + (1 + EPS) * sides_abs(inv) for st in NAND2_Y}
+    parse_states(m16, CORNER, _sides_text(m16, supply, past2), "leakage", None)
+
+
+def test_sides_removed_or_garbled_input_fails():
+    """A side's current missing, or not a number, fails naming the state."""
+    nand = _cell("crell_nand2")
+    text = _sides_text(nand, dict.fromkeys(NAND2_Y, 1e-12), dict.fromkeys(NAND2_Y, 1e-12))
+    one = "@state 01\ni(vvpwr) = -1e-12\ni(vvpb) = 0\ni(vvgnd) = 1e-12\ni(vvnb) = 0\n"
+    assert one in text
+    with pytest.raises(StateError, match=r"state A=0 B=1 .*printed no value for i\(vvgnd\)"):
+        parse_states(nand, CORNER, text.replace(one, one.replace("i(vvgnd) = 1e-12\n", "")), "leakage", None)
+    for bad in ("nan", "inf"):
+        with pytest.raises(StateError, match=r"state A=0 B=1 .*disagree"):
+            parse_states(nand, CORNER, text.replace(one, one.replace("i(vvgnd) = 1e-12", f"i(vvgnd) = {bad}")),
+                         "leakage", None)
+        with pytest.raises(StateError, match=r"state A=0 B=1 .*disagree"):
+            parse_states(nand, CORNER, text.replace(one, one.replace("i(vvpb) = 0", f"i(vvpb) = {bad}")),
+                         "leakage", None)
 
 
 # ---- 4. The output settled when the measured edge starts (crell/benches/timing.py, vstart) --------
@@ -317,7 +414,7 @@ def test_screens_removed_input_fails():
 
 # ---- 6. The mechanism split (crell/orders/score.py, SPLIT_REL) -----------------------------------
 # The mechanisms must sum to the supply current within SPLIT_REL (1e-3) or the leakage bench's
-# SIDES_ABS (5e-16 A), whichever is larger.  Below: a current missing from the split; above: one
+# floor for the cell's device fingers (sides_abs: a NAND2, 4 x 2.2e-16 A), whichever is larger.  Below: a current missing from the split; above: one
 # counted twice.  (tests/test_rules.py holds the upper side at 1 %.)
 def _nand2_order(total: float, channel: float) -> score.OrderStates:
     """NAND2 in state A=0 B=1 (the nfet stack off): supply current `total`, the bottom nfet's
@@ -336,8 +433,8 @@ def _nand2_order(total: float, channel: float) -> score.OrderStates:
 
 @pytest.mark.parametrize("total", [1e-11, 1e-13])      # the relative term governs, then the floor
 def test_split_just_inside_and_just_past(total):
-    lim = max(score.SPLIT_REL * total, SIDES_ABS)
-    assert (lim == SIDES_ABS) == (total == 1e-13)
+    lim = max(score.SPLIT_REL * total, SIDES_ABS_PER_DEVICE * 4)
+    assert (lim == SIDES_ABS_PER_DEVICE * 4) == (total == 1e-13)
     for sign in SIGNS:                                  # -1: the lower side, a current missing
         got = score.mechanisms(_nand2_order(total, total + sign * (1 - EPS) * lim), "01", VDD)
         assert got["channel"] == pytest.approx(total + sign * (1 - EPS) * lim, rel=1e-12)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from crell.benches import leakage, ngspice
-from crell.benches.leakage import SIDES_ABS, SIDES_REL, leakage_deck, parse_states
+from crell.benches.leakage import SIDES_ABS_PER_DEVICE, SIDES_REL, fingers, leakage_deck, parse_states
 from crell.errors import CrellError
 from crell.liberty.read import read_library
 from crell.sta.driver import leakage_per_state, read_libs
@@ -63,6 +63,25 @@ def test_bench_errors_name_cell_and_state(spine_cells):
         parse_states(nand, corner, out3, "leakage", "deck.sp")
 
 
+@pytest.mark.parametrize("temp", TEMPS)
+def test_the_kits_nand2_4_passes_the_sides_floor(kit, temp):
+    """The kit's nand2_4 as its SPICE netlist ships it (16 fingers): every state through the
+    bench, each within its per-finger limit; printed: the worst gap against its limit."""
+    from crell.char import models_line
+    from crell.corner import Corner
+    from crell.netlist.parse import read_cell
+    cell = read_cell(kit.cell_spice, "sky130_fd_sc_hd__nand2_4", kit.devices())
+    corner = Corner("tt", 1.8, temp)
+    assert fingers(cell) == 16
+    got = leakage.measure_leakage(cell, corner, models_line(kit, [cell]))
+    assert sorted(got) == ["00", "01", "10", "11"]
+    gaps = {st: (abs(x.power_supply - x.power), leakage.sides_limit(x.power, x.power_supply, corner.vdd, cell))
+            for st, x in got.items()}
+    assert all(g <= lim for g, lim in gaps.values()), gaps
+    st, (g, lim) = max(gaps.items(), key=lambda kv: kv[1][0])
+    print(f"\nFIGURE sides gap of the kit's nand2_4 at {temp:g} C: worst {g:.3g} W (state {st}), limit {lim:.3g} W")
+
+
 def _nand2_deck(kit, spine_cells, optran):
     """The real bench deck for the spine NAND2 at 25 C, its NO_OPTRAN line replaced by `optran`."""
     from crell.char import models_line
@@ -97,12 +116,13 @@ def test_failed_operating_point_is_rejected(kit, spine_cells, monkeypatch, optra
 @pytest.mark.parametrize("i_supply", [1e-10, 1e-15])
 def test_supply_and_ground_sides_must_agree(spine_cells, i_supply):
     """Ground side off by just beyond / just inside the gate: 1e-3 relative at 1e-10 A, the
-    5e-16 A floor at 1e-15 A.  Both directions, both sides of each limit."""
+    floor (2.2e-16 A per device finger: 8.8e-16 A for the NAND2's 4) at 1e-15 A.  Both
+    directions, both sides of each limit."""
     from crell.corner import Corner
     nand = next(c for c in spine_cells if c.name == "crell_nand2")
     corner = Corner("tt", 1.8, 25.0)
-    assert (SIDES_REL, SIDES_ABS) == (1e-3, 5e-16)
-    gate = 1e-3 * i_supply if i_supply == 1e-10 else 5e-16     # A: relative, then the floor governs
+    assert (SIDES_REL, SIDES_ABS_PER_DEVICE, fingers(nand)) == (1e-3, 2.2e-16, 4)
+    gate = 1e-3 * i_supply if i_supply == 1e-10 else 4 * 2.2e-16     # A: relative, then the floor governs
 
     def out(i_gnd_01):
         blk = "@state {s}\ni(vvpwr) = {p!r}\ni(vvpb) = 0\ni(vvgnd) = {g!r}\ni(vvnb) = 0\nv(y) = {v}\n"
@@ -118,3 +138,17 @@ def test_supply_and_ground_sides_must_agree(spine_cells, i_supply):
         with pytest.raises(CrellError, match=r"crell_nand2 state A=0 B=1 \(leakage tt, deck deck.sp\): supply side "
                                              r"\S+ W and ground side \S+ W disagree"):
             parse_states(nand, corner, out(i_supply + sign * 1.01 * gate * (1 + 1e-3)), "leakage tt", "deck.sp")
+
+
+def test_the_floor_measurement_runs_and_reads_only_supply_currents(kit):
+    """`python -m crell.benches.sides_floor`: the kit's inv_1 at 25 C, its gap per finger within
+    the floor set from it; a state without its currents or with a failure is an error."""
+    from crell.benches import sides_floor
+    name, temp, n, st, gap = sides_floor.measure((kit.cell_spice, "sky130_fd_sc_hd__inv_1", 25.0))
+    assert (name, n) == ("sky130_fd_sc_hd__inv_1", 2) and st in ("0", "1")
+    assert 0 <= gap / n <= leakage.SIDES_ABS_PER_DEVICE
+    good = "@state 0\ni(vvpwr) = -1e-12\ni(vvpb) = 0\ni(vvgnd) = 1e-12\ni(vvnb) = 0\n"
+    assert sides_floor.gaps(good, 1.8, "w") == {"0": 0.0}
+    for bad in (good.replace("i(vvnb) = 0\n", ""), good + "Error: no convergence\n", ""):
+        with pytest.raises(CrellError):
+            sides_floor.gaps(bad, 1.8, "w")

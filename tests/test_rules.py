@@ -8,7 +8,7 @@ import json
 import pytest
 
 from crell.benches.devices import DeviceOp, StateOp
-from crell.benches.leakage import SIDES_ABS
+from crell.benches.leakage import sides_abs
 from crell.errors import CrellError
 from crell.netlist import tree
 from crell.netlist.parse import Device
@@ -166,7 +166,8 @@ def test_hit_gate_just_past_its_limit(above, hit):
 
 
 def test_split_gate_just_past_its_limits():
-    """The mechanisms must sum to the supply current within 1e-3 relative or SIDES_ABS."""
+    """The mechanisms must sum to the supply current within 1e-3 relative or the bench's floor
+    for the cell's device fingers (sides_abs)."""
     a, b = dev("MA", "A", 4), dev("MB", "B", 4)
     vals = dict.fromkeys(("id", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub", "vth"), 0.0)
 
@@ -181,10 +182,11 @@ def test_split_gate_just_past_its_limits():
     score.mechanisms(with_channel(big, big * (1 + 0.99e-3)), "01", VDD)
     with pytest.raises(CrellError, match="missing from the split"):
         score.mechanisms(with_channel(big, big * (1 + 1.01e-3)), "01", VDD)
-    small = 1e-15           # under the absolute floor: SIDES_ABS decides
-    score.mechanisms(with_channel(small, small + 0.99 * SIDES_ABS), "01", VDD)
+    small = 1e-15           # under the absolute floor: sides_abs decides
+    floor = sides_abs(with_channel(small, small).cell)
+    score.mechanisms(with_channel(small, small + 0.99 * floor), "01", VDD)
     with pytest.raises(CrellError, match="missing from the split"):
-        score.mechanisms(with_channel(small, small + 1.01 * SIDES_ABS), "01", VDD)
+        score.mechanisms(with_channel(small, small + 1.01 * floor), "01", VDD)
 
 
 def test_frozen_kit_rule_is_the_one_the_family_formed():

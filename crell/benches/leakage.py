@@ -19,6 +19,7 @@ side: both sides are read and must agree.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from ..corner import Corner
@@ -31,13 +32,42 @@ from .ngspice import NO_OPTRAN, Run, Unreadable, blocks_by, failure, keep_failed
 FULL_LEVEL = 0.01     # an output within 1 % of VDD of its rail is a full logic level
 # Supply side -VDD*(i(VVPWR)+i(VVPB)) against ground side VDD*(i(VVGND)+i(VVNB)) (the input
 # sources carry exactly 0: the kit's models have igcmod=igbmod=0).  They must agree within
-# SIDES_REL of the larger, or SIDES_ABS of current (x VDD for power), whichever is larger.
+# SIDES_REL of the larger, or SIDES_ABS_PER_DEVICE of current (x VDD for power) per device
+# finger of the cell (m counted: `fingers`), whichever is larger.
 # The floor is set by measured roundoff, not by physics: on the spine cells the two sides
 # differ by up to 1.7e-16 A whatever reltol/abstol/gmin/pivtol are, because ngspice's branch
 # currents are quantised (i(VVPB) = +4.163336342344e-17 = 0.75*2^-54 A in two states of a
-# NAND2 whose p-bodies carry no current; KLU gives other, equally quantised values).
+# NAND2 whose p-bodies carry no current; KLU gives other, equally quantised values).  The
+# gap grows with the cell (below), so the floor is per device finger.
+# Measured: this bench's own decks, every input state, tt 1.8 V at 25 and 125 C, ngspice 45,
+# cc48ac1, 2026-12-18 (`python -m crell.benches.sides_floor -j 2`, which reads the gap from the
+# bench's printed currents before any gate; it gives the same figures).
+# Worst |p - pg| over states (W), the worse of 25 and 125 C:
+#   the kit's sky130_fd_sc_hd.spice      fingers   worst |p - pg|   per finger
+#   inv_1                                   2       3.6e-17 W        1.8e-17 W
+#   nand2_1                                 4       1.3e-16          3.4e-17
+#   nand3_1                                 6       1.5e-16          2.5e-17
+#   nand4_1                                 8       2.9e-16          3.6e-17
+#   a221oi_1                               10       3.8e-16          3.8e-17
+#   nand2_4                                16       1.1e-15          7.0e-17
+#   inv_8                                  16       7.3e-16          4.6e-17
+#   nand3_4                                24       6.1e-16          2.6e-17
+#   nand4_4, nor4_4, inv_16                32       1.7e-15, 1.5e-15, 1.4e-15   5.4e-17 at most
+#   a2111oi_4, a41oi_4                     40       4.5e-15, 4.7e-15            1.2e-16 at most
+#   clkinv_16                              40       7.1e-15 (25 C, A=0, 8x the relative term)   1.8e-16
+#   Crell's 20 cells of tests/cases and the 176 orders of tests/cases/orders, 2-12 fingers:
+#   worst 5.2e-16 W (an XOR2 order), per finger 5.5e-17 W at most.
+#   The kit's CDL (m=4 instances): nand2_4 16 fingers 4.9e-16 W, clkinv_16 40 fingers 8.4e-16 W
+#   (fewer instances, smaller gaps: counting m in fingers errs wide).
+# The worst per finger, 1.78e-16 W = 9.9e-17 A (clkinv_16), is the floor's basis.  The same
+# floor serves reorder.same_op (the device bench's supply side against this bench's ground
+# side: the same gaps, worst 9.9e-17 A per finger) and the mechanism split of
+# crell.orders.score (the device currents against the supply side: worst 1.08e-16 A per
+# finger where the relative term does not cover it, clkinv_16 at 25 C): 2 x the larger,
+# 2.15e-16 A, rounded up to 2.2e-16 A.  A 2-finger cell's floor (4.4e-16 A) is below the
+# former flat 5e-16 A; a 16-finger cell's (3.5e-15 A) holds the kit's nand2_4.
 SIDES_REL = 1e-3
-SIDES_ABS = 5e-16     # A
+SIDES_ABS_PER_DEVICE = 2.2e-16     # A per device finger
 
 
 @dataclass(frozen=True)
@@ -60,9 +90,19 @@ class StateError(CrellError):
         self.where, self.why = where, why
 
 
-def sides_limit(power: float, power_supply: float, vdd: float) -> float:
-    """How far the ground and supply sides may differ (W): see SIDES_REL, SIDES_ABS."""
-    return max(SIDES_REL * max(abs(power), abs(power_supply)), SIDES_ABS * vdd)
+def fingers(cell: Cell) -> int:
+    """The cell's device fingers: each device instance counts its m."""
+    return sum(d.m for d in cell.devices)
+
+
+def sides_abs(cell: Cell) -> float:
+    """The cell's absolute floor of current (A): SIDES_ABS_PER_DEVICE per device finger."""
+    return SIDES_ABS_PER_DEVICE * fingers(cell)
+
+
+def sides_limit(power: float, power_supply: float, vdd: float, cell: Cell) -> float:
+    """How far the ground and supply sides may differ (W): see SIDES_REL, SIDES_ABS_PER_DEVICE."""
+    return max(SIDES_REL * max(abs(power), abs(power_supply)), sides_abs(cell) * vdd)
 
 
 def internal_nodes(cell: Cell) -> list[str]:
@@ -121,10 +161,12 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
                                     f"{int(expect[st])} (want {want:g} V within {FULL_LEVEL:.0%} of VDD)")
         p = -corner.vdd * (v["i(vvpwr)"] + v["i(vvpb)"])
         pg = corner.vdd * (v["i(vvgnd)"] + v["i(vvnb)"])
-        if not abs(p - pg) <= sides_limit(p, pg, corner.vdd):     # not a number (inf - inf) fails
+        lim = sides_limit(p, pg, corner.vdd, cell)
+        # not a number fails; so does an infinite side (its limit would be infinite too)
+        if not (math.isfinite(p) and math.isfinite(pg) and abs(p - pg) <= lim):
             raise StateError(where, f"supply side {p:.6g} W and ground side {pg:.6g} W disagree by "
-                                    f"{abs(p - pg):.3g} W (limit {sides_limit(p, pg, corner.vdd):.3g} W: "
-                                    f"{SIDES_REL:g} relative or {SIDES_ABS:g} A x VDD)")
+                                    f"{abs(p - pg):.3g} W (limit {lim:.3g} W: {SIDES_REL:g} relative or "
+                                    f"{SIDES_ABS_PER_DEVICE:g} A x {fingers(cell)} device fingers x VDD)")
         res[st] = StateLeakage(st, pg, p, v["i(vvpwr)"], v["i(vvpb)"], v["i(vvgnd)"], v["i(vvnb)"], vout,
                                {n: v[k] for n, k in nkeys.items()})
     return res

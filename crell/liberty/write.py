@@ -1,4 +1,5 @@
-"""Write a cell's Liberty: the kit's header, then pg_pins, function, leakage per state, NLDM tables.
+"""Write a cell's Liberty: the kit's header, then area (crell.liberty.area), pg_pins, function,
+leakage per state, NLDM tables.
 
 Groups are built as liberty-parser objects and written with its formatter; the file is
 written to a temp name and renamed, so a failed run leaves the last good file in place.
@@ -15,8 +16,9 @@ from liberty.types import Attribute, EscapedString, Group
 from ..corner import Corner
 from ..errors import CrellError
 from ..kit import atomic_write
-from ..netlist.parse import DIFF_LEN, Cell
+from ..netlist.parse import Cell
 from ..states.states import when
+from .area import area, macro_sizes
 from .header import TAKEN, units
 
 Q = EscapedString
@@ -50,7 +52,10 @@ def library_name(cell_name: str, corner: Corner) -> str:
     return f"{cell_name}__{corner.name}"
 
 
-def library(name: str, header: Group, corner: Corner, results: list[CellResult]) -> Group:
+def library(name: str, header: Group, corner: Corner, results: list[CellResult], lef: Path) -> Group:
+    """The Liberty library of `results`: the kit's header (`header`), each cell's area from the
+    kit's LEF (`lef`) where it has a MACRO (crell.liberty.area)."""
+    sizes = macro_sizes(lef)
     lib = Group("library", [Q(name)])
     for a in header.attributes:
         if a.name in TAKEN:
@@ -72,7 +77,7 @@ def library(name: str, header: Group, corner: Corner, results: list[CellResult])
             break
     max_tr = float(header["default_max_transition"])
     for r in results:
-        lib.groups.append(_cell(r, u, max_tr))
+        lib.groups.append(_cell(r, u, max_tr, sizes))
     return lib
 
 
@@ -83,11 +88,6 @@ def _template(r: CellResult, u) -> Group:
     t.attributes.append(Attribute("index_1", [_nums(np.array(r.slews) / u["time"])]))
     t.attributes.append(Attribute("index_2", [_nums(np.array(r.loads) / u["capacitance"])]))
     return t
-
-
-def area(cell: Cell) -> float:
-    """Active-area estimate (um^2): each device's W x (L + 2 DIFF_LEN).  Not a layout area."""
-    return sum(d.w * (d.params["l"] + 2 * DIFF_LEN) for d in cell.devices)
 
 
 def max_capacitance(r: CellResult, max_transition: float, time_unit: float | None = None) -> float:
@@ -112,10 +112,11 @@ def max_capacitance(r: CellResult, max_transition: float, time_unit: float | Non
     return float(loads[j - 1] + f * (loads[j] - loads[j - 1]))
 
 
-def _cell(r: CellResult, u, max_transition: float) -> Group:
+def _cell(r: CellResult, u, max_transition: float, sizes: dict[str, tuple[float, float]]) -> Group:
+    """The cell group; `sizes`: the kit's LEF MACRO sizes (crell.liberty.area.macro_sizes)."""
     cell = r.cell
     g = Group("cell", [Q(cell.name)])
-    _attr(g, "area", round(area(cell), 4))
+    _attr(g, "area", round(area(cell, sizes), 4))
     leak = {st: p / u["leakage_power"] for st, p in r.leakage.items()}
     _attr(g, "cell_leakage_power", float(f"{np.mean(list(leak.values())):.6g}"))
     for st, p in leak.items():

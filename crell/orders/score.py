@@ -6,7 +6,7 @@ Per reference cell, corner and input state:
   (crell.benches.devices), and the state's leakage split by mechanism: the off networks'
   channel current into their rails (subthreshold), their junction and GIDL currents, and
   every gate current (KCL: these sum to the cell's leakage within SPLIT_REL or the bench's
-  SIDES_ABS, else an error: a current the split misses);
+  floor sides_abs (per device finger), else an error: a current the split misses);
 - each rule's orders (those that follow it in the state: crell.orders.rules) against the
   least-leaky order: a hit when the rule's worst order leaks within HIT of the least, and
   its excess.  States where every order leaks within HIT of the least cannot tell rules
@@ -30,7 +30,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 from ..errors import CrellError
-from ..benches.leakage import SIDES_ABS
+from ..benches.leakage import sides_abs
 from ..netlist import tree
 from ..netlist.cases import NFET, PFET, PFET_HVT
 from ..netlist.parse import Cell
@@ -40,7 +40,7 @@ from . import rules as R
 from .blocks import bindings, chains, conducts, on
 from .write import networks
 
-SPLIT_REL = 1e-3    # the mechanisms must sum to the supply current within this, or the bench's SIDES_ABS
+SPLIT_REL = 1e-3    # the mechanisms must sum to the supply current within this, or the bench's sides_abs(cell)
 HIT = 5e-3          # a rule's order within 0.5 % of the least-leaky order's leakage is a hit
 # the kit's rule is formed on these functions (both flavours) and scored on the others
 TRAINING = ("!(A&B&C)", "!(A|B|C)", "!(A&(B|C))")
@@ -169,9 +169,10 @@ def mechanisms(o: OrderStates, st: str, vdd: float) -> dict[str, float]:
     if not total > 0:           # not a leakage: a misread rail or a failed .op (not a number fails)
         raise CrellError(f"{o.cell.name} state {st}: the supply draws {total:.4g} A: not a measured leakage")
     got["residual"] = gap / total
-    if not abs(gap) <= max(SPLIT_REL * abs(total), SIDES_ABS):     # not a number fails
+    floor = sides_abs(o.cell)       # A: the bench's floor for this cell's device fingers
+    if not abs(gap) <= max(SPLIT_REL * abs(total), floor):     # not a number fails
         raise CrellError(f"{o.cell.name} state {st}: the mechanisms sum to {total + gap:.4g} A, the supply gives "
-                         f"{total:.4g} A (limit {SPLIT_REL:g} relative or {SIDES_ABS:g} A): a current is missing "
+                         f"{total:.4g} A (limit {SPLIT_REL:g} relative or {floor:.3g} A): a current is missing "
                          "from the split")
     return got
 

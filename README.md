@@ -155,10 +155,14 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   deck; only ngspice's own failure message is called a non-convergence.  Of inv_1, nand2_1,
   nand3_1, nand4_1, nor2_1, nor3_1, a21oi_1, o21ai_1, a22oi_1, a221oi_1, o311ai_0, xor2_1,
   xnor2_1, mux2i_1 and nand2_4, all read from both files and 14 characterise at 25 C from the
-  SPICE file (`nand2_4`, 16 fingers, is refused by the supply/ground agreement floor: a row
-  of `UNMET.md`); the CDL's `nand2_4` (`m=4`) and `a21oi_1` characterise too, and OpenSTA read
-  every Liberty without a warning (`crell char` with `-j 1`, e39e204's code, 2026-12-18).
+  SPICE file (`nand2_4`, 16 fingers, was refused by the flat two-sides floor; with the floor
+  per finger (below) it characterises at 25 C, `tests/test_leakage.py` runs it at 25 and 125
+  C through the bench); the CDL's `nand2_4` (`m=4`) and `a21oi_1` characterise too, and OpenSTA
+  read every Liberty without a warning (`crell char` with `-j 1`, e39e204's code, 2026-12-18).
   `tests/test_kit_netlists.py` cuts cells out of the kit's files where they lie at test time.
+  A kit cell's Liberty `area` is W x H of its MACRO's `SIZE` in the kit's LEF
+  (`libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`; equal to the kit's own Liberty `area`);
+  Crell's own cells keep the device estimate, W x m x (L + 2 x 0.29 um) (`crell/liberty/area.py`).
   `crell survey [--netlist FILE] [--report FILE]` reads every cell of the library as `crell
   char` would and prints one line per cell, read (function, devices, stages) or refused with
   its reason; `reports/kit.md` holds its counts for the kit's `sky130_fd_sc_hd.spice`: 437
@@ -350,7 +354,7 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
    in every input state (one `.op` each) and reads every node voltage and every device's BSIM4
    operating point: channel `id`, junctions `ibd`/`ibs`, GIDL `igidl`/`igisl`, gate
    `igs`/`igd`/`igb`/`igcs`/`igcd`.  Its supply current must equal the leakage bench's (the
-   same operating point; 1e-4 or 5e-16 A x VDD, else an error naming order, state, corner).
+   same operating point; 1e-4 or 2.2e-16 A per device finger x VDD, else an error naming order, state, corner).
 2. **The five steady states** (`crell/states/steady.py`, "Transistor and pin reordering", Sec. 2.1, Fig. 1), decided from
    each device's terminal voltages, never from logic.  *Near a rail*: a terminal within VDD/3
    of the device's body rail is near, within VDD/3 of the other rail far; a far level within
@@ -366,7 +370,7 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
    reference and least-leaky order of all 14 cells at both corners).
 3. **Mechanisms**: each state's leakage splits over the off networks into channel current
    into the rail (subthreshold), junction, GIDL and gate currents; they must sum to the
-   supply current (1e-3 or 5e-16 A), else an error.
+   supply current (1e-3 or 2.2e-16 A per device finger), else an error.
 4. **Blocks and bindings** (`crell/orders/blocks.py`, "Transistor and pin reordering", Sec. 4, Figs. 6-9): in each state,
    every non-conducting series chain of an off network; its elements are blocks, CB if a
    path through it conducts (case 1: conducting devices only; case 2: with a non-conducting
@@ -727,8 +731,13 @@ reader calls, a template, a model file two levels down, the ngspice executable).
   (`could not be simulated`) are errors naming the cell and state.  Tested by forcing both.
 - Each state is read on both sides: current absorbed by VGND and VNB times VDD (the value
   written), and power delivered by VPWR and VPB; they must agree within 1e-3 relative or
-  **5e-16 A** x VDD, whichever is larger.  The floor is ngspice's own roundoff in the VDD
-  sources' branch currents: on the spine the two sides differ by up to 1.7e-16 A whatever
+  **2.2e-16 A per device finger** (m counted) x VDD, whichever is larger.  The floor is
+  ngspice's own roundoff in the VDD sources' branch currents, and it grows with the cell: the
+  worst gap per finger was 1.2e-17 to 1.8e-16 A over 14 kit cells of 2 to 40 fingers at 25 and
+  125 C (the kit's `nand2_4`, 16 fingers: 1.12e-15 W; `clkinv_16`, 40: 7.1e-15 W), and at most
+  5.5e-17 A on Crell's own 196 cells and orders (`python -m crell.benches.sides_floor -j 2`,
+  cc48ac1, 2026-12-18); the floor is twice the worst per finger over this check, the device
+  bench's and the mechanism split's (9.9e-17 and 1.08e-16 A).  Before, a flat 5e-16 A: on the spine the two sides differ by up to 1.7e-16 A whatever
   `reltol`, `abstol`, `gmin` or `pivtol` (a NAND2's p-body current, which is 0, prints as
   +4.163336342344e-17 A = 0.75 x 2^-54 in two states; measured on the spine's leakage decks
   at 0553780, 2026-12-16).  The 0 V sources carry no such roundoff, so the ground side is

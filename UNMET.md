@@ -14,7 +14,7 @@ longer true (`tests/test_reorder.py`).
 
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
-| leakage bench: supply and ground sides agree, absolute floor | a floor in the 1e-18 A range (the statement of work's two-sides agreement) | 5e-16 A used; the two sides differ by up to 1.7e-16 A on the spine whatever `reltol`, `abstol`, `gmin` or `pivtol` (spine leakage decks, 0553780, 2026-12-16) | ngspice's branch-current roundoff in the VDD sources: a NAND2's p-body current, which is 0, prints as 4.16e-17 A = 0.75 x 2^-54; the value written is the ground side, whose 0 V sources carry no such roundoff |
+| leakage bench: supply and ground sides agree, absolute floor | a floor in the 1e-18 A range (the statement of work's two-sides agreement) | 2.2e-16 A per device finger used (m counted): the two sides differ by up to 1.7e-16 A on the spine whatever `reltol`, `abstol`, `gmin` or `pivtol` (spine leakage decks, 0553780, 2026-12-16), and by 1.2e-17 to 1.8e-16 A per finger over 14 kit cells of 2 to 40 fingers (`python -m crell.benches.sides_floor -j 2`, cc48ac1, 2026-12-18) | ngspice's branch-current roundoff in the VDD sources: a NAND2's p-body current, which is 0, prints as 4.16e-17 A = 0.75 x 2^-54; the value written is the ground side, whose 0 V sources carry no such roundoff |
 | benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | 70.2 ms on 2 workers (`.ci/run` of b9b2733, 2026-12-17, `FIGURE bench:`); 99.3 ms on 6 workers (`FIGURE bench:` in the README's second command, f8ee0d9, 2026-12-17); 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17) | entry histories run 4840 edges beside the 9732 settled ones, each about two edges long (the entry's own edge, then the measured one; `FIGURE bench:` of the test run of 03e2ac1, 2026-12-17, 6 workers) |
 | family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry (from the operating points of the README's first command, 03e2ac1, 2026-12-17) |
 | CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 14 orders (the non-reference ones) at 25 C only, `crell check` on them at 1 off-grid point per cell: `.ci/run` ends in 37:25 (d3e53f0, 2026-12-18, clean clone, empty HOME, `taskset -c 0,1`, nothing else running); with the check at 2 points it took 46:24 (c2b07ab, 2026-12-18, beside other work) | entry histories doubled the timing work, and `crell check` runs every side state and history of every arc; the spine runs both corners at 7 points in CI and the README's first command the whole family at both |
@@ -26,8 +26,8 @@ longer true (`tests/test_reorder.py`).
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
 | the path delays of every order against direct runs of the path | OpenSTA within 10 % per path of Crell's own ngspice run of it (statement of work) | checked for the reference, the order to build and the best at any cost of every cell and corner (NAND2 at 25 C: worst 1.28 %, `crell reorder tests/cases/crell_nand2.spice --temp 25`, dc6cfcd and this release's changes, 2026-12-18); the other orders' path costs, which decide whether they are within the budget, are not compared | not built for every order: one FULL-library deck per order and corner (15 s of ngspice CPU for NAND2's), 352 in the family |
-| the kit's cells as they ship: limits that scale with the cell | the supply/ground agreement floor on a basis that scales with the cell (measured on cells of 2 to at least 16 devices), the load axis past each cell's own `max_capacitance`, `area` from the kit's LEF `SIZE` (statement of work) | not built: the kit's `nand2_4` (16 fingers) is refused by the 5e-16 A floor, 1.12e-15 W apart against 9e-16 W (its CDL form, 4 devices with `m=4`, passes); the load axis ends at 0.15 pF whatever the drive; `area` ignores the LEF (`crell char` of the kit's netlist, branch issue-34, 2026-12-18) | not built yet |
-| the kit's single-stage cells characterised and compared | every single-stage logic cell `crell survey` reads characterised at tt 25 C, with OpenSTA, Yosys, function by truth table, timing gap and leakage ratio to the kit in `reports/kit.md`, Crell's checks on every cell written; CI runs six kit cells through `crell char` and its checks (statement of work) | `crell survey` reads all 437 cells of `sky130_fd_sc_hd.spice`: 297 read (92 of one stage), 140 refused, counted by reason in `reports/kit.md` (2529088's survey, 2026-12-18); `crell char` reads the kit's SPICE netlist and CDL as they ship and characterised 14 of 15 cells tried at 25 C (`nand2_4` refused: the row above; branch issue-34, 2026-12-18); the 92 are not characterised, none is compared in `reports/kit.md`, CI runs no kit cell through `crell char` but `nand2_1` (`tests/test_kit_netlists.py`); `crell check` copies CDL text into its decks unchanged and was not run on CDL | not built yet |
+| the kit's cells as they ship: the load axis | the load axis ends at or past each cell's own `max_capacitance`, found by simulation per cell and corner (statement of work) | not built: the load axis ends at 0.15 pF whatever the drive, so the kit's `nand2_4` is written `max_capacitance` 0.150 pF where its kit table reaches 0.53 pF (the two-sides floor per finger and `area` from the kit's LEF are built: README, "The kit's netlists as they ship") | not built yet |
+| the kit's single-stage cells characterised and compared | every single-stage logic cell `crell survey` reads characterised at tt 25 C, with OpenSTA, Yosys, function by truth table, timing gap and leakage ratio to the kit in `reports/kit.md`, Crell's checks on every cell written; CI runs six kit cells through `crell char` and its checks (statement of work) | `crell survey` reads all 437 cells of `sky130_fd_sc_hd.spice`: 297 read (92 of one stage), 140 refused, counted by reason in `reports/kit.md` (2529088's survey, 2026-12-18); `crell char` reads the kit's SPICE netlist and CDL as they ship and characterised 14 of 15 cells tried at 25 C (branch issue-34, 2026-12-18), and `nand2_4` too since the two-sides floor is per finger; the 92 are not characterised, none is compared in `reports/kit.md`, CI runs no kit cell through `crell char` but `nand2_1` (`tests/test_kit_netlists.py`); `crell check` copies CDL text into its decks unchanged and was not run on CDL | not built yet |
 | independent checks of the other Liberty entries | pin `capacitance`, `rise_capacitance`, `fall_capacitance` within 5 %; `timing_sense`, `related_pin` from the measured output direction; `function` by truth table; `when` covering every state once (statement of work) | not built: a pin capacitance written x 2 passes today; the function is derived from the transistors and the leakage bench confirms each state's output level, but no check apart from the bench reads the written string | not built yet |
 | planted fault: rise and fall swapped on an arc | caught by value on that arc, `cell_rise`/`cell_fall` and separately the transitions (statement of work) | not built for the transitions: `rise_transition` and `fall_transition` swapped is not planted; NAND2's A `cell_rise` and `cell_fall` swapped in a copy of the written library are caught on exactly those tables by `crell check` (`tests/test_check.py`) | not built yet |
 | planted fault: a unit off by 1000 (`time_unit`, `capacitive_load_unit`, `leakage_power_unit`) | caught by value (statement of work) | not built | not built yet |

@@ -32,8 +32,8 @@ deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the explana
 rules scored over every order and state, in Python; a second run of F0's command at
 88acef0, 2026-12-17).
 The second runs every test; `.ci/run` runs it with an empty ngspice cache and prints
-`UNMET.md` (run S below: 37:25 (37:16 of it the tests) with 338 tests passed and one listed
-miss of `UNMET.md` on 2 cores; the slowest 25 tests print their times, and every test file its
+`UNMET.md` (run U below: 49:55 (49:22 of it the tests) with 795 tests passed, one of them
+the listed miss of `UNMET.md`, on 2 cores; the slowest 25 tests print their times, and every test file its
 own: "CI's time per test file" below).  The figures (worst leakage error, worst delay error per arc kind, kit median
 error, the bench against its tight-step reference, the reorder checks, the benchmarks) print
 as `FIGURE` lines.
@@ -49,6 +49,7 @@ or a command, commit and date given beside it.
 | T | the README's second command with `CRELL_JOBS=6 taskset -c 0-5` and an empty `CRELL_CACHE`, Crell installed in a venv of its own | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |
 | S | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | d3e53f0, 2026-12-18, nothing else running on the host | 2 |
+| U | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` (its own venv) | 0930b1b, 2026-12-18, nothing else running on the host | 2 |
 | W | `python -m crell.checks.sweep samples/sky130/*.lib samples/sky130/family/*.lib --netlist tests/cases/*.spice tests/cases/orders/*.spice -j 2` (an empty cache) | c2b07ab's decks, its per-cell report as in 0c07d56, 2026-12-18 | 2 |
 
 
@@ -56,23 +57,25 @@ CI runs the first command too, as the README writes it (`tests/test_reorder.py` 
 from this file): from the repository root, with the seven functions' list cut to OAI21 and
 NAND3 and its `--out` moved to `out/ci-readme`, every other word as written.
 
-**CI's time per test file** (run S, 2 cores; `FIGURE test file time` lines: each test's setup,
+**CI's time per test file** (run U, 2 cores; `FIGURE test file time` lines: each test's setup,
 call and teardown, a session fixture counted in the file whose test first asks for it):
 
 | test file | minutes | what takes the time |
 |---|---:|---|
-| `tests/test_family.py` | 15.6 | the family sample characterised (7:28), `crell check` on it (5:26), screening against every side state and entry (2:42) |
-| `tests/test_reorder.py` | 9.6 | the README's first command on the sample, 20 orders at 2 corners with `crell check` (8:35) |
-| `tests/test_check.py` | 6.9 | the spine characterised and `crell check` on it at both corners (5:11), the integration reference (0:38), the planted faults, the sweep |
-| `tests/test_cli.py` | 1.6 | interrupted and rerun `crell char` and `crell reorder` |
-| `tests/test_histories.py` | 1.6 | the settled-only copy characterised and checked, the XOR2s checked at five points |
-| `tests/test_kit.py` | 0.9 | the trimmed library against the full one |
-| `tests/test_timing.py` | 0.6 | the bench against its tight-step reference, hold times |
-| `tests/test_derate.py` | 0.3 | the derate-0.6 inverter |
-| the 16 other files | 0.1 | |
-| all | 37.2 | the install and `UNMET.md` 0.2 more |
+| `tests/test_reorder.py` | 20.9 | the README's first command on the sample, 20 orders and the path's inverter at 2 corners with `crell check` and the fixed path's check; the state-probability run, whose orders to build need path checks of their own |
+| `tests/test_family.py` | 17.0 | the family sample characterised, `crell check` on it, screening against every side state and entry |
+| `tests/test_check.py` | 5.0 | the spine characterised and `crell check` on it at both corners, the integration reference, the planted faults, the sweep |
+| `tests/test_cli.py` | 1.7 | interrupted and rerun `crell char` and `crell reorder` |
+| `tests/test_histories.py` | 1.5 | the settled-only copy characterised and checked, the XOR2s checked at five points |
+| `tests/test_kit.py` | 1.0 | the trimmed library against the full one |
+| `tests/test_timing.py` | 0.7 | the bench against its tight-step reference, hold times |
+| `tests/test_survey.py`, `tests/test_path_check.py`, `tests/test_kit_netlists.py`, `tests/test_derate.py`, `tests/test_orders.py` | 1.2 | the kit's library read whole, the NAND2 path deck, the kit's cells read and one characterised, the derate-0.6 inverter |
+| the 25 other files | 0.3 | |
+| all | 49.3 | the install (a fresh venv) and `UNMET.md` 0.6 more |
 
-An earlier run, before the committed orders' direct leakage ran one deck per corner (it loaded
+Run S (d3e53f0, before the fixed path, its check and this release's tests) took 37:25; a
+run of 7f74454 beside the unfinished README's first command on the other six cores took
+1:10:08 (its test files 1.5 to 3 times as long).  An earlier run, before the committed orders' direct leakage ran one deck per corner (it loaded
 the FULL library once per order and corner: 2:23) and before `crell check` started its
 costliest decks first, took 40:52 (`.ci/run` of 0c07d56, 2026-12-18, the same conditions but a
 one-cell `crell check` beside it for a minute).

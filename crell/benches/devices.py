@@ -16,9 +16,9 @@ from ..cachekey import code_key
 from ..corner import Corner
 from ..netlist.parse import GROUND, POWER, Cell, Device
 from ..states.states import all_states
-from .leakage import StateError, cell_state, sources
+from .leakage import StateError, cell_state, sources, state_values
 from ..kit import cache_dir, keep, kept
-from .ngspice import NO_OPTRAN, Run, Unreadable, blocks_by, deck_path, failure, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, blocks_by, deck_path, keep_failed, run, template
 
 OP_VALUES = ("id", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub", "vth")
 RAILS = (POWER, GROUND, "VPB", "VNB")
@@ -98,16 +98,7 @@ def parse_devices(cell: Cell, corner: Corner, out: str, label: str) -> dict[str,
     res = {}
     for st in all_states(cell.inputs):
         where = f"{cell.name} state {cell_state(cell, st)} ({label})"
-        if st not in segs:
-            raise StateError(where, "ngspice never reached this state")
-        seg, first = segs[st]
-        bad = failure(seg)
-        if bad:
-            raise StateError(where, f"operating point did not converge ({bad})")
-        try:
-            v = printed(seg, first)
-        except Unreadable as e:
-            raise StateError(where, str(e)) from None
+        v = state_values(segs, st, where)
         want = [_v(cell, n).lower() for n in _nodes(cell)] + [f"{_path(d)}[{k}]" for d in cell.devices for k in OP_VALUES]
         missing = [k for k in want if k not in v]
         if missing:

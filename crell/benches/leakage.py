@@ -127,6 +127,21 @@ def leakage_deck(cell: Cell, corner: Corner, models: str) -> str:
         output=cell.output, states="\n".join(blocks))
 
 
+def state_values(segs: dict, st: str, where: str) -> dict[str, float]:
+    """One state's printed values (`segs`: blocks_by's blocks): an error naming the state where
+    ngspice never reached it, printed its own failure message, or wrote a line that cannot be read."""
+    if st not in segs:
+        raise StateError(where, "ngspice never reached this state")
+    seg, first = segs[st]
+    bad = failure(seg)
+    if bad:
+        raise StateError(where, f"operating point did not converge ({bad})")
+    try:
+        return printed(seg, first)
+    except Unreadable as e:
+        raise StateError(where, str(e)) from None
+
+
 def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states: list[str] | None = None,
                  nodes: bool = False) -> dict[str, StateLeakage]:
     """Read each state's currents out of ngspice's output (`@state` blocks, stderr merged in);
@@ -140,16 +155,7 @@ def parse_states(cell: Cell, corner: Corner, out: str, label: str, deck, states:
     res = {}
     for st in states or all_states(cell.inputs):
         where = f"{cell.name} state {cell_state(cell, st)} ({label}" + (f", deck {deck})" if deck else ")")
-        if st not in segs:
-            raise StateError(where, "ngspice never reached this state")
-        seg, first = segs[st]
-        bad = failure(seg)
-        if bad:
-            raise StateError(where, f"operating point did not converge ({bad})")
-        try:
-            v = printed(seg, first)
-        except Unreadable as e:
-            raise StateError(where, str(e)) from None
+        v = state_values(segs, st, where)
         vkey = f"v({cell.output.lower()})"
         nkeys = {n: f"v(xdut.{n.lower()})" for n in internal_nodes(cell)} if nodes else {}
         missing = [k for k in ("i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", vkey, *nkeys.values()) if k not in v]

@@ -107,7 +107,7 @@ Every device of every order is classified in every input state from the device b
 Rules scored, per state, against every order's measured leakage: a **hit** when every order that follows the rule leaks within 0.5 % of the state's least-leaky order, else its **excess** (the worst such order's).  States where all orders lie within 0.5 % cannot tell rules apart and are not scored.
 
 - `bindings`: all CBs on the output side of the NCBs (the earlier input and transistor reordering rule that 'Transistor and pin reordering' cites, Sec. 4.3: Algorithm 3 step 2)
-- `alg3_n3`: Algorithm 3 with the paper's n = 3 ('Transistor and pin reordering', Sec. 4.3, 32 nm)
+- `alg3_n3`: Algorithm 3 with the paper's n = 3 ('Transistor and pin reordering', Sec. 4.3; n: Sec. 4.2, the paper's process)
 - `alg3_kit`: Algorithm 3 with n measured on this kit ('Transistor and pin reordering', Sec. 4.2, Fig. 10; crell.benches.switchover)
 - `alg3_total`: Algorithm 3, Algorithm 2's n asked of the total leakage: the m from which the IRG order leaks less in total on this kit (junction and GIDL in IRG's place)
 - `kit`: formed on this kit: nfet_01v8: CBs at the output, NCBs by Algorithm 2 with the total's n, CBs alg1; pfet_01v8: CBs at the output, NCBs by Algorithm 2 with the total's n, CBs alg1; pfet_01v8_hvt: CBs at the output, NCBs by Algorithm 2 with the total's n, CBs alg1

@@ -167,10 +167,14 @@ class Ranking:
     def qualifies(self, name: str) -> bool:
         """Within the budget and above the floor: not the reference, a path cost at most
         max_delay_cost, a saving against the reference at least min_saving and above TIE."""
+        return self.saves(name) and self.path_costs[name][0] <= self.max_delay_cost
+
+    def saves(self, name: str) -> bool:
+        """Above the floor: not the reference, a saving against it at least min_saving and above TIE."""
         if name == self.ref.name:
             return False
         f = self.saving(self.ref, self.by_name[name])[1]
-        return self.path_costs[name][0] <= self.max_delay_cost and f >= self.min_saving and f > TIE
+        return f >= self.min_saving and f > TIE
 
     def reason(self) -> str | None:
         """Why the reference is kept (None when another order is built)."""
@@ -180,8 +184,7 @@ class Ranking:
         if best is self.ref:
             return "the reference leaks least"
         f, cost = self.saving(self.ref, best)[1], self.path_costs[best.name][0]
-        savers = [o for o in self.orders if o is not self.ref and self.saving(self.ref, o)[1] >= self.min_saving
-                  and self.saving(self.ref, o)[1] > TIE]
+        savers = [o for o in self.orders if self.saves(o.name)]
         if not savers:
             return (f"no order saves {self.min_saving:.1%} (the best, {best.name}, saves {f:.2%} at a path "
                     f"cost of {cost:+.1%})")

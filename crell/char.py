@@ -43,7 +43,7 @@ from .cachekey import code_key, models_key
 from .corner import Corner
 from .errors import CrellError
 from .kit import Kit, cache_dir, keep, kept
-from .liberty.header import kit_header, thresholds
+from .liberty.header import kit_header, thresholds, units
 from .liberty.write import CellResult, library, library_name, write_library
 from .netlist.parse import Cell, read_cell
 from .netlist.topology import function
@@ -261,18 +261,87 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
                          screen_above: int = SCREEN_ABOVE, screen_entries: bool = True) -> dict[Corner, list[CellResult]]:
     """Every cell at every corner; `progress(Tally)` after every deck (crell.progress).
     `screen_above` and `screen_entries` (tests: every side state, or every entry, on the
-    whole grid) set the screens."""
-    slews, loads = list(slews or timing.SLEWS), list(loads or timing.LOADS)
+    whole grid) set the screens.
+
+    The load axis: `loads` if given, else timing.LOADS, extended per cell and corner so that
+    it ends past the cell's own max_capacitance (the load at which its slowest output
+    transition reaches the kit's default_max_transition): a (cell, corner) whose worst
+    transition at the axis's largest load is still below it runs again on an axis ending at
+    EXTEND_MARGIN times the load where the last two loads' transitions, extended as a line,
+    reach it (timing.loads_to).  One extension; an axis that still falls short is an error
+    naming the cell and corner."""
+    slews = list(slews or timing.SLEWS)
+    if loads:
+        return _characterise(kit, cells, corners, jobs, slews, lambda ci, corner: list(loads), stats, progress,
+                             screen_above, screen_entries, "")
+    got = _characterise(kit, cells, corners, jobs, slews, lambda ci, corner: list(timing.LOADS), stats, progress,
+                        screen_above, screen_entries, "")
+    header = kit_header(kit.cell_liberty)
+    max_tr = float(header["default_max_transition"]) * units(header)["time"]
+    ends = {(r.cell.name, corner): axis_end(r, max_tr) for corner, rs in got.items() for r in rs}
+    short = [c for c in cells if any(ends[(c.name, corner)] is not None for corner in corners)]
+    if not short:
+        return got
+    axes = {(c.name, corner): timing.loads_to(ends[(c.name, corner)]) if ends[(c.name, corner)] else list(timing.LOADS)
+            for c in short for corner in corners}
+    again = _characterise(kit, short, corners, jobs, slews, lambda ci, corner: axes[(short[ci].name, corner)], stats,
+                          progress, screen_above, screen_entries, "load axes past max_capacitance")
+    for corner in corners:
+        for r in again[corner]:
+            if ends[(r.cell.name, corner)] is not None and axis_end(r, max_tr) is not None:
+                raise CrellError(f"{r.cell.path}:{r.cell.line} ({r.cell.name}) at {corner.name}: the load axis "
+                                 f"extended to {r.loads[-1] * 1e12:.4g} pF still ends below max_capacitance "
+                                 f"(worst output transition {_worst(r)[-1] * 1e9:.4g} ns, max_transition "
+                                 f"{max_tr * 1e9:g} ns)")
+        by_name = {r.cell.name: r for r in again[corner]}
+        got[corner] = [by_name.get(r.cell.name, r) for r in got[corner]]
+    return got
+
+
+EXTEND_MARGIN = 1.25    # an extended axis ends a quarter past the extrapolated max_capacitance
+
+
+def _worst(r: CellResult) -> np.ndarray:
+    """Per load: the worst output transition over arcs, tables and input slews (s)."""
+    return np.max([np.max(t[k], axis=0) for _, t in r.arcs for k in ("rise_transition", "fall_transition")], axis=0)
+
+
+def axis_end(r: CellResult, max_transition: float) -> float | None:
+    """None if the cell's worst output transition reaches `max_transition` (s) within its load
+    axis (or it has no arcs), else where its load axis should end (F): EXTEND_MARGIN times
+    the load at which the line through the last two loads' worst transitions reaches it."""
+    if not r.arcs:
+        return None
+    w, c = _worst(r), np.array(r.loads)
+    if w[-1] >= max_transition:
+        return None
+    slope = (w[-1] - w[-2]) / (c[-1] - c[-2])
+    if not slope > 0:
+        raise CrellError(f"{r.cell.path}:{r.cell.line} ({r.cell.name}): the worst output transition does not grow "
+                         f"with load over the axis's last two loads ({w[-2] * 1e9:.4g}, {w[-1] * 1e9:.4g} ns)")
+    return EXTEND_MARGIN * (c[-1] + (max_transition - w[-1]) / slope)
+
+
+def _characterise(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int, slews: list,
+                  loads_of: Callable[[int, Corner], list], stats: RunStats | None,
+                  progress: Callable[[Tally], None] | None, screen_above: int,
+                  screen_entries: bool, stage: str) -> dict[Corner, list[CellResult]]:
+    """One pass: cell `ci` at `corner` on the load axis loads_of(ci, corner); `stage` names a
+    later pass on its progress line."""
     th = thresholds(kit_header(kit.cell_liberty))
     # each cell's own trimmed library (only its devices): a deck depends on its cell alone, so
     # a cell characterised with other cells, or alone, finds its decks in the cache
     models = [models_line(kit, [c]) for c in cells]
     funcs = [str(function(c)) for c in cells]          # fails early on a bad network
-    grid = tuple((s, c) for s in slews for c in loads)
-    sub = screen_points(len(slews), len(loads))
-    rest = [k for k in range(len(grid)) if k not in sub]
-    subgrid, restgrid = tuple(grid[k] for k in sub), tuple(grid[k] for k in rest)
-    mid = sub.index((len(slews) // 2) * len(loads) + len(loads) // 2)      # the pin capacitance's point
+    axes = {(ci, corner): list(loads_of(ci, corner)) for ci in range(len(cells)) for corner in corners}
+    n_loads = {k: len(a) for k, a in axes.items()}
+    grids = {k: tuple((s, c) for s in slews for c in a) for k, a in axes.items()}
+    sub = {k: screen_points(len(slews), n) for k, n in n_loads.items()}
+    rest = {k: [i for i in range(len(slews) * n) if i not in sub[k]] for k, n in n_loads.items()}
+    subgrid = {k: tuple(g[i] for i in sub[k]) for k, g in grids.items()}
+    restgrid = {k: tuple(g[i] for i in rest[k]) for k, g in grids.items()}
+    # the pin capacitance's point, in the screen
+    mid = {k: sub[k].index((len(slews) // 2) * n + n // 2) for k, n in n_loads.items()}
     index = {c.name: i for i, c in enumerate(cells)}
     if len(index) < len(cells):
         raise CrellError("two cells share a name: " + ", ".join(sorted({c.name for c in cells
@@ -307,9 +376,10 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
                     gid[(ci, corner, arc)] = len(groups)
                     groups.append(g)
                     if g.screened:      # every side state and entry on the screen, in one deck
-                        first.append(Job("timing", c, corner, models[ci], th, arc, arc.sides, subgrid, True, tuple(ent)))
+                        first.append(Job("timing", c, corner, models[ci], th, arc, arc.sides, subgrid[(ci, corner)], True,
+                                         tuple(ent)))
                     else:
-                        first += [Job("timing", c, corner, models[ci], th, arc, (side,), grid, False, (e,))
+                        first += [Job("timing", c, corner, models[ci], th, arc, (side,), grids[(ci, corner)], False, (e,))
                                   for side, e in zip(arc.sides, ent)]
         # cell by cell, the costliest cell first, so cells finish one after another (the progress
         # line counts them) and the cheapest decks come last (the pool's tail); in a cell its
@@ -323,11 +393,11 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         # rest of the grid): the total is known now; that deck's cost is estimated at one side
         # state without entries.  The leakage decks are done already.
         later.update({(index[j.cell.name], j.corner, j.arc):
-                      dataclasses.replace(j, points=restgrid, screen=False, sides=j.sides[:1],
+                      dataclasses.replace(j, points=restgrid[(index[j.cell.name], j.corner)], screen=False, sides=j.sides[:1],
                                           entries=(((), ()),)).cost for j in first if j.screen})
         tally = Tally(len(leak_jobs) + len(first) + len(later), len(cells), len(corners),
                       sum(j.cost for j in leak_jobs + first) + sum(later.values()), decks=len(leak_jobs),
-                      work=sum(j.cost for j in leak_jobs), fresh=leak_fresh)
+                      work=sum(j.cost for j in leak_jobs), fresh=leak_fresh, stage=stage)
         for j in first:
             open_decks[index[j.cell.name]] += 1 + j.screen
         return first
@@ -344,20 +414,20 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
             g.screen = dict(zip(idx, got))
             # the chosen side states on the rest of the grid, each with its chosen entries, in one deck
             where = f"{job.cell.name} arc {job.arc.pin} at {job.corner.name}"
-            keep = (choose_sides({i: [m.hi for m in pts] for i, pts in g.screen.items()}, mid, where)
+            keep = (choose_sides({i: [m.hi for m in pts] for i, pts in g.screen.items()}, mid[(ci, job.corner)], where)
                     if len(job.arc.sides) > screen_above else sorted(g.screen))
             chosen = tuple(job.arc.sides[k] for k in keep)
             ent = tuple(choose_entries(g.screen[k], job.entries[k], f"{where}, side {job.arc.sides[k]}")
                         if screen_entries else job.entries[k] for k in keep)
-            nxt = dataclasses.replace(job, sides=chosen, points=restgrid, screen=False, entries=ent)
+            nxt = dataclasses.replace(job, sides=chosen, points=restgrid[(ci, job.corner)], screen=False, entries=ent)
             tally.work_total += nxt.cost - later[(ci, job.corner, job.arc)]
             return [nxt]
         for i, pts in zip(idx, got):
             if g.screened:          # the rest of the grid: put the screen's points back in place
-                full = [None] * len(grid)
-                for k, p in zip(sub, g.screen[i]):
+                full = [None] * len(grids[(ci, job.corner)])
+                for k, p in zip(sub[(ci, job.corner)], g.screen[i]):
                     full[k] = p
-                for k, p in zip(rest, pts):
+                for k, p in zip(rest[(ci, job.corner)], pts):
                     full[k] = p
                 pts = full
             g.full[i] = pts
@@ -383,14 +453,17 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     for corner in corners:
         results = []
         for ci, c in enumerate(cells):
-            r = CellResult(c, funcs[ci], {st: x.power for st, x in leaks[(ci, corner)].items()}, [], slews, loads)
+            r = CellResult(c, funcs[ci], {st: x.power for st, x in leaks[(ci, corner)].items()}, [], slews,
+                           axes[(ci, corner)])
             for arc in timing.arcs(c):
                 g = groups[gid[(ci, corner, arc)]]
                 kept_sides = sorted(g.full)
-                tabs = timing.tables([[m.hi for m in g.full[i]] for i in kept_sides], len(slews), len(loads))
+                tabs = timing.tables([[m.hi for m in g.full[i]] for i in kept_sides], len(slews),
+                                     n_loads[(ci, corner)])
                 tabs["sides"] = [arc.sides[i] for i in kept_sides]
                 tabs["screened"] = len(arc.sides) if len(arc.sides) > screen_above else 0
-                tabs["history"] = timing.history_spread([g.full[i] for i in kept_sides], tabs["sides"], grid,
+                tabs["history"] = timing.history_spread([g.full[i] for i in kept_sides], tabs["sides"],
+                                                        grids[(ci, corner)],
                                                         [entries[(ci, corner, arc, arc.sides[i])] for i in kept_sides])
                 r.arcs.append((arc, tabs))
             results.append(r)

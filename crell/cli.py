@@ -5,7 +5,7 @@
   crell reorder NETLIST... --temp 25 [--temp 125] --out DIR [-j N] [--state-prob FILE] [--max-delay-cost P]
                 [--min-saving S] [--kit NAME]
   crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
-  crell survey [--netlist FILE] [--report FILE] [--kit NAME]
+  crell survey [--netlist FILE] [--report FILE] [--char OUT [-j N]] [--kit NAME]
 """
 from __future__ import annotations
 
@@ -110,6 +110,10 @@ def main(argv: list[str] | None = None) -> int:
                         "refused with its reason (nothing simulated)")
     sv.add_argument("--netlist", type=Path, help="the library's netlist (default: the kit's sky130_fd_sc_hd SPICE)")
     sv.add_argument("--report", type=Path, help="write the counts by stages and by reason here (Markdown)")
+    sv.add_argument("--char", type=Path, metavar="OUT", help="also characterise every read single-stage cell at "
+                    "tt 25 C into OUT (one Liberty per cell), run crell check on them and set them beside the kit's "
+                    "Liberty; OUT/passing.txt lists the cells that pass")
+    sv.add_argument("-j", "--jobs", type=_jobs, default=None, help="ngspice worker processes for --char (at least 1)")
     sv.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                     help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
@@ -134,9 +138,14 @@ def main(argv: list[str] | None = None) -> int:
 def _survey(args) -> int:
     from .kit import find_kit
     from .survey import main_survey
+    if args.jobs is not None and args.char is None:
+        raise CrellError("-j is for --char: the survey alone runs nothing")
     if args.report is not None:
         writable(Path(args.report).parent)
-    return main_survey(find_kit(args.kit), args.netlist, args.report, shlex.split(args.command)[2:])
+    if args.char is not None:
+        writable(args.char)
+    return main_survey(find_kit(args.kit), args.netlist, args.report, shlex.split(args.command)[2:], args.char,
+                       args.jobs or 1)
 
 
 def _temps(args) -> list[float]:

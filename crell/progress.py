@@ -33,6 +33,7 @@ class Tally:
     cells: int = 0
     work: float = 0.0           # cost of the decks done
     fresh: float = 0.0          # cost of the decks run now (not served from the cache)
+    stage: str = ""             # a later pass's name (its line is its own: counts start again)
 
 
 def clock(seconds: float) -> str:
@@ -52,6 +53,7 @@ class Progress:
         self.step = -1          # the last step printed (not a terminal)
         self.most = 0           # the most work shown, in steps
         self.tty = self.stream.isatty()
+        self.stage = ""
 
     def steps(self, t: Tally) -> int:
         """The work done, in steps of 1 / STEPS of the work: STEPS when every deck is done,
@@ -66,7 +68,7 @@ class Progress:
 
     def line(self, t: Tally) -> str:
         elapsed = time.monotonic() - self.t0
-        text = (f"crell: decks {t.decks} of {t.total} done ({100 * self.steps(t) // self.STEPS} % of the work), "
+        text = (f"crell: {t.stage + ': ' if t.stage else ''}decks {t.decks} of {t.total} done ({100 * self.steps(t) // self.STEPS} % of the work), "
                 f"cells {t.cells} "
                 f"of {t.cells_total} ({t.corners} corner{'s' if t.corners != 1 else ''}), {clock(elapsed)} elapsed")
         if t.decks == t.total:
@@ -76,6 +78,8 @@ class Progress:
         return text + ", time left not known yet"
 
     def __call__(self, t: Tally) -> None:
+        if t.stage != self.stage:       # a later pass: its own totals, shares and clock
+            self.stage, self.most, self.step, self.t0 = t.stage, 0, -1, time.monotonic()
         text = self.line(t)
         if self.tty:
             print("\r\033[K" + text, end="\n" if t.decks == t.total else "", file=self.stream, flush=True)

@@ -6,6 +6,10 @@ reader's own one-line error, never a traceback).  `--report FILE` writes the cou
 read by number of stages, cells refused by reason (the reason with its file, line, cell and
 node names taken out, so like refusals count together), each with an example, under the
 run's header (the command, Crell's commit, the date).  Nothing is simulated.
+
+`--char OUT [-j N]`: every read single-stage cell is characterised at tt 25 C too, checked and
+set beside the kit's Liberty (crell.reports.kit_cells); its table follows the counts, and the
+header names the run's workers, cores and wall time.
 """
 from __future__ import annotations
 
@@ -65,8 +69,9 @@ def reason_kind(reason: str, name: str) -> str:
     return r
 
 
-def report(entries: list[Entry], command: str, commit: str, netlist: Path) -> str:
-    """The counts as Markdown."""
+def report(entries: list[Entry], command: str, commit: str, netlist: Path, run: str = "", cells: str = "") -> str:
+    """The counts as Markdown; with a characterisation (`--char`), `run` (its workers, cores and
+    wall time) in the header and `cells` (its table) after the counts."""
     read = [e for e in entries if e.read]
     by_stage = Counter(e.stages for e in read)
     kinds: dict[str, list[str]] = {}
@@ -75,7 +80,8 @@ def report(entries: list[Entry], command: str, commit: str, netlist: Path) -> st
             kinds.setdefault(reason_kind(e.reason, e.name), []).append(e.name)
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     out = ["# The kit's library as `crell char` reads it: `crell survey`", "",
-           f"Run: `{command}`; Crell {commit}; {date} (UTC).  Read only: nothing is simulated.", "",
+           f"Run: `{command}`; Crell {commit}; {date} (UTC).  "
+           + (f"The single-stage cells are simulated: {run}." if run else "Read only: nothing is simulated."), "",
            f"`{netlist.name}`: {len(entries)} cells, {len(read)} read, {len(entries) - len(read)} refused.", "",
            "## Read, by number of stages", "", "| stages | cells | example |", "|---:|---:|---|"]
     for k in sorted(by_stage):
@@ -84,18 +90,30 @@ def report(entries: list[Entry], command: str, commit: str, netlist: Path) -> st
     out += ["", "## Refused, by reason", "", "| reason | cells | example |", "|---|---:|---|"]
     for kind, names in sorted(kinds.items(), key=lambda kv: (-len(kv[1]), kv[0])):
         out.append(f"| {kind.replace('|', '/')} | {len(names)} | `{names[0]}` |")
-    return "\n".join(out) + "\n"
+    return "\n".join(out) + "\n" + (f"\n{cells}" if cells else "")
 
 
-def main_survey(kit: Kit, netlist: Path | None, report_path: Path | None, argv: list[str]) -> int:
+def main_survey(kit: Kit, netlist: Path | None, report_path: Path | None, argv: list[str],
+                char: Path | None = None, jobs: int = 1) -> int:
     """The command: lines on stdout, the report if asked; 0 when the survey ran (refusals are
-    its findings, not its failure)."""
+    its findings, not its failure).  With `char`, the single-stage cells characterised there
+    (crell.reports.kit_cells): 1 if any of them is left out of the written library."""
+    import time
     from .reports.findings import crell_commit
+    t0 = time.monotonic()
     netlist = Path(netlist or kit.cell_spice)
     entries = survey(kit, netlist)
     for e in entries:
         print(f"read {e.name}: {e.function}, {e.devices} devices, {e.stages} stage{'s' * (e.stages != 1)}" if e.read
               else f"refused {e.name}: {e.reason}")
+    got = None
+    if char is not None:
+        import sys
+        from .reports import kit_cells
+        got = kit_cells.run(kit, netlist, entries, char, jobs)
+        got.wall = time.monotonic() - t0        # the whole run's, the survey's reading included
+        print("\n".join(kit_cells.summary(got)), file=sys.stderr)
     if report_path is not None:
-        atomic_write(report_path, report(entries, shlex.join(["crell", "survey", *argv]), crell_commit(), netlist))
-    return 0
+        atomic_write(report_path, report(entries, shlex.join(["crell", "survey", *argv]), crell_commit(), netlist,
+                                         *((kit_cells.run_line(got), kit_cells.section(got)) if got else ())))
+    return 1 if got and not all(r.passing for r in got.rows) else 0

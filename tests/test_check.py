@@ -51,8 +51,9 @@ def test_spine_every_entry_within_its_bound(spine_checked, spine, spine_cells, t
             if r.cell == "crell_oai21_t1" and r.where.startswith("A ")} == {"12"}
     assert {re.search(r"of (\d+)\)", r.where).group(1) for r in timing if r.cell == "crell_xor2"} == {"3"}
     assert {r.where.split()[1] for r in timing if r.cell == "crell_xor2"} == {"positive_unate", "negative_unate"}
-    # both kinds of max_capacitance value: at the grid's edge, and below it
-    assert {r.grid_edge for r in rows if r.entry == "max_capacitance"} == {True, False}
+    # every cell's load axis ends past its max_capacitance: none is the grid's edge
+    # (test_check_gates holds the edge rule on its own)
+    assert {r.grid_edge for r in rows if r.entry == "max_capacitance"} == {False}
     bad = [r.line() for r in rows if not r.ok]
     assert not bad, "\n".join(bad)
 

@@ -38,12 +38,19 @@ def test_every_cell_read_or_refused_with_a_reason(kit, whole):
 
 def test_the_committed_report_is_this_survey(kit, whole):
     """reports/kit.md's counts are what the survey finds now (its header names its run)."""
+    from crell.reports.kit_cells import SECTION
     committed = (ROOT / "reports" / "kit.md").read_text()
     head = committed.splitlines()[2]
     assert re.fullmatch(r"Run: `crell survey --report reports/kit\.md`; Crell [0-9a-f]{7,40}; \d{4}-\d\d-\d\d \(UTC\)\.  "
-                        r"Read only: nothing is simulated\.", head), head
+                        r"Read only: nothing is simulated\.", head) or re.fullmatch(
+        r"Run: `crell survey --char \S+ -j \d+ --report reports/kit\.md`; Crell [0-9a-f]{7,40}; \d{4}-\d\d-\d\d \(UTC\)\.  "
+        r"The single-stage cells are simulated: -j \d+ ngspice workers on \d+ cores; wall [0-9:]+; .*\.", head), head
     fresh = report(whole, "x", "y", kit.cell_spice).splitlines()
-    assert committed.splitlines()[3:] == fresh[3:]
+    survey_part, _, cells = "\n".join(committed.splitlines()[3:]).partition(SECTION)
+    assert survey_part.rstrip("\n").splitlines() == fresh[3:]
+    if cells:       # a --char run: a row for every read single-stage cell, none dropped
+        rows = re.findall(r"^\| `(\S+)` \|", cells, re.M)
+        assert rows == [e.name for e in whole if e.read and e.stages == 1]
 
 
 def test_a_garbled_cell_is_refused_and_the_rest_read(kit, tmp_path, capsys):

@@ -41,7 +41,8 @@ def test_liberty_timing_groups(kit, spine, spine_cells, temp):
         assert all(1e-3 < c < 5e-3 for c in lc.capacitance.values()), lc.capacitance
         out = lc.pins[lc.output]
         assert float(out["max_transition"]) == float(header["default_max_transition"])
-        assert 0 < float(out["max_capacitance"]) <= max(timing.LOADS) / 1e-12 * (1 + 1e-6)
+        # the load axis ends past max_capacitance (crell.char.characterise_corners)
+        assert 0 < float(out["max_capacitance"]) < max(max(i2) for tabs in lc.timing.values() for _, i2, _ in tabs.values())
     by = {c.name: p.read_text() for c, p in zip(spine_cells, libs)}
     assert "timing_sense : negative_unate" in by["crell_inv"]
     assert "timing_sense : positive_unate" in by["crell_buf"]
@@ -103,7 +104,8 @@ def test_max_capacitance_rule():
 @pytest.mark.parametrize("temp", TEMPS)
 def test_max_capacitance_written(kit, spine, spine_cells, temp):
     """At the written max_capacitance, every transition of every group, interpolated as an
-    NLDM table is, stays within max_transition; below the grid's largest load it meets it."""
+    NLDM table is, stays within max_transition, and the rule's envelope meets it: every cell's
+    load axis ends past its max_capacitance."""
     _, results, libs = spine[temp]
     for r, path in zip(results, libs):
         lc = read_library(path).cells[r.cell.name]
@@ -114,8 +116,13 @@ def test_max_capacitance_written(kit, spine, spine_cells, temp):
                     for tabs in lc.timing.values() for k in ("rise_transition", "fall_transition")
                     for i1, i2, v in [tabs[k]] for s in range(len(i1)))
         assert worst <= mt * (1 + 1e-6), (r.cell.name, worst, mt)
-        if mc < max(timing.LOADS) * (1 - 1e-6):
-            assert worst == pytest.approx(mt, rel=1e-4), r.cell.name
+        # the rule's envelope (per load the worst over tables and slews, linear in load between
+        # loads) meets max_transition there; a single slew's own line may stay just below it
+        # where the worst slew changes within the interval (nand2 at 25 C: 1.4954 ns)
+        tabs = [t[k] for t in lc.timing.values() for k in ("rise_transition", "fall_transition")]
+        per_load = np.max([v.max(axis=0) for _, _, v in tabs], axis=0) * u["time"]
+        envelope = np.interp(mc, np.array(tabs[0][1]) * u["capacitance"], per_load)
+        assert mc < r.loads[-1] and envelope == pytest.approx(mt, rel=1e-4), r.cell.name
         print(f"FIGURE {r.cell.name} {temp:g} C: max_capacitance {mc * 1e12:.5g} pF, worst transition there "
               f"{worst * 1e9:.4g} ns (max_transition {mt * 1e9:g} ns)")
 

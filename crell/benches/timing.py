@@ -59,6 +59,20 @@ from .ngspice import NO_OPTRAN, Run, Unreadable, failure, keep_failed, printed, 
 # between points (delay is not monotonic in slew at light load); this grid keeps it under 4 %.
 SLEWS = [float(f"{x:.4g}") * 1e-9 for x in np.geomspace(0.01, 1.5, 10)]
 LOADS = [float(f"{x:.4g}") * 1e-12 for x in np.geomspace(0.0005, 0.15, 8)]
+
+
+def loads_to(end: float) -> list[float]:
+    """The load axis of a cell whose max_capacitance lies past LOADS's last load: geometric from
+    LOADS's smallest load to `end` (F, rounded up to two digits in pF), in steps no wider than
+    LOADS's own ratio (so at least as many loads as LOADS; on the kit's nand2_4 the 8-load axis
+    to 0.75 pF put the written cell_fall 5.4 % below the check's direct run at 0.019 pF)."""
+    top = float(f"{end * 1e12:.2g}")
+    top = top if top * 1e-12 >= end else float(f"{top + 10 ** (math.floor(math.log10(top)) - 1):.2g}")
+    ratio = LOADS[-1] / LOADS[-2]
+    n = max(len(LOADS), 1 + math.ceil(math.log(top * 1e-12 / LOADS[0]) / math.log(ratio) - 1e-9))
+    return [float(f"{x:.4g}") * 1e-12 for x in np.geomspace(LOADS[0] * 1e12, top, n)]
+
+
 SETTLED = 0.02          # an edge ends when the output is within 2 % of VDD of its rail
 LEAD = 0.0              # ns before the edge: none, the transient starts from its operating point
 

@@ -34,6 +34,7 @@ from ..errors import Interrupted
 from ..kit import atomic_write, cache_dir
 from .liberty import CellView, CheckError, LibView
 from .logic import sensitised, state_text, states
+from .netlist import deck_text
 
 TEMPLATES = Path(__file__).parent / "templates"
 # integration of the timing transients: gear with the truncation-error control made to act on
@@ -101,7 +102,7 @@ def subckt_ports(netlists: list[Path], name: str) -> tuple[Path, list[str]]:
 def subckt_text(path: Path, name: str) -> str:
     """The `.subckt name` ... `.ends` lines of the file, as written (the deck holds the text,
     not the file's name, so a cell's decks are the same wherever its netlist lies)."""
-    return _subckts(Path(path))[name][1]
+    return deck_text(_subckts(Path(path))[name][1], f"{path}: .subckt {name}")
 
 
 _SUBCKTS: dict[tuple, dict[str, tuple[list[str], str]]] = {}

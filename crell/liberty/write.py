@@ -71,18 +71,26 @@ def library(name: str, header: Group, corner: Corner, results: list[CellResult],
     lib.groups.append(op)
     _attr(lib, "default_operating_conditions", Q(corner.name))
     u = units(header)
-    for r in results:
-        if r.arcs:
+    done = set()
+    for r in results:           # one template per table size (a cell's own load axis may be longer)
+        if r.arcs and template_name(r) not in done:
+            done.add(template_name(r))
             lib.groups.append(_template(r, u))
-            break
     max_tr = float(header["default_max_transition"])
     for r in results:
         lib.groups.append(_cell(r, u, max_tr, sizes))
     return lib
 
 
+def template_name(r: CellResult) -> str:
+    """TEMPLATE for the default grid's size (10 x 8), else TEMPLATE_<slews>x<loads>; each table
+    gives its own index_1 and index_2 too."""
+    n = (len(r.slews), len(r.loads))
+    return TEMPLATE if n == (10, 8) else f"{TEMPLATE}_{n[0]}x{n[1]}"
+
+
 def _template(r: CellResult, u) -> Group:
-    t = Group("lu_table_template", [Q(TEMPLATE)])
+    t = Group("lu_table_template", [Q(template_name(r))])
     _attr(t, "variable_1", "input_net_transition")
     _attr(t, "variable_2", "total_output_net_capacitance")
     t.attributes.append(Attribute("index_1", [_nums(np.array(r.slews) / u["time"])]))
@@ -162,7 +170,7 @@ def _cell(r: CellResult, u, max_transition: float, sizes: dict[str, tuple[float,
         _attr(t, "timing_sense", arc.sense)
         _attr(t, "timing_type", "combinational")
         for name in TABLES:
-            tab = Group(name, [Q(TEMPLATE)])
+            tab = Group(name, [Q(template_name(r))])
             tab.attributes.append(Attribute("index_1", [_nums(np.array(r.slews) / u["time"])]))
             tab.attributes.append(Attribute("index_2", [_nums(np.array(r.loads) / u["capacitance"])]))
             tab.attributes.append(Attribute("values", [_nums(row) for row in tables[name] / u["time"]]))

@@ -72,14 +72,14 @@ library ("crell_buf__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template") {
+  lu_table_template ("crell_delay_template_10x9") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+      "0.0005, 0.001098, 0.00241, 0.005292, 0.01162, 0.02551, 0.05601, 0.123, 0.27" \
     );
   }
   cell ("crell_buf") {
@@ -113,16 +113,16 @@ library ("crell_buf__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00140392;
-      rise_capacitance : 0.00140507;
-      fall_capacitance : 0.00140278;
+      capacitance : 0.00140361;
+      rise_capacitance : 0.00140494;
+      fall_capacitance : 0.00140227;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : output;
       function : "A";
-      max_capacitance : 0.15;
+      max_capacitance : 0.208447;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -130,84 +130,84 @@ library ("crell_buf__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001098, 0.00241, 0.005292, 0.01162, 0.02551, 0.05601, 0.123, 0.27" \
           );
           values ( \
-            "0.0411036, 0.0448625, 0.0525537, 0.0686262, 0.103699, 0.181986, 0.358344, 0.756518", \
-            "0.0437528, 0.0475011, 0.055182, 0.0712525, 0.106335, 0.184636, 0.360977, 0.759216", \
-            "0.0485473, 0.0522789, 0.0599127, 0.0759598, 0.111072, 0.189414, 0.365785, 0.764026", \
-            "0.0569845, 0.0606762, 0.0682482, 0.0842458, 0.119386, 0.197793, 0.374213, 0.772486", \
-            "0.0694372, 0.0732821, 0.0810001, 0.096992, 0.132087, 0.210539, 0.387088, 0.785201", \
-            "0.0851796, 0.0893798, 0.0974456, 0.113639, 0.148842, 0.227267, 0.403877, 0.802174", \
-            "0.104774, 0.109704, 0.118567, 0.135196, 0.17035, 0.248969, 0.425527, 0.823873", \
-            "0.129019, 0.135028, 0.145518, 0.163428, 0.198802, 0.277283, 0.454044, 0.852406", \
-            "0.158874, 0.16622, 0.179139, 0.200054, 0.236817, 0.315506, 0.492389, 0.890653", \
-            "0.195594, 0.204418, 0.220358, 0.246321, 0.287363, 0.367404, 0.545406, 0.944219" \
+            "0.0411036, 0.0446877, 0.0518214, 0.0663235, 0.0969862, 0.163417, 0.308832, 0.627882, 1.32794", \
+            "0.0437528, 0.0473261, 0.0544452, 0.0689378, 0.0996173, 0.166068, 0.311483, 0.630486, 1.33057", \
+            "0.0485473, 0.0521027, 0.0591809, 0.073645, 0.104342, 0.170835, 0.316265, 0.635395, 1.33537", \
+            "0.0569845, 0.0605018, 0.0675253, 0.0819347, 0.112647, 0.179203, 0.324709, 0.643775, 1.34385", \
+            "0.0694372, 0.0731027, 0.0802679, 0.0946898, 0.125356, 0.191946, 0.337495, 0.656686, 1.35679", \
+            "0.0851796, 0.0891862, 0.0966966, 0.111325, 0.142108, 0.208686, 0.354289, 0.673517, 1.37377", \
+            "0.104774, 0.109484, 0.117766, 0.132874, 0.163606, 0.230352, 0.375963, 0.695161, 1.39539", \
+            "0.129019, 0.134759, 0.1446, 0.161015, 0.192078, 0.25865, 0.404515, 0.723789, 1.42407", \
+            "0.158874, 0.165883, 0.178022, 0.197373, 0.230016, 0.296886, 0.442726, 0.762125, 1.46238", \
+            "0.195594, 0.204013, 0.218952, 0.243018, 0.280201, 0.348573, 0.495585, 0.815508, 1.51555" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001098, 0.00241, 0.005292, 0.01162, 0.02551, 0.05601, 0.123, 0.27" \
           );
           values ( \
-            "0.0139641, 0.0180536, 0.0275878, 0.0499325, 0.101541, 0.218689, 0.483372, 1.08104", \
-            "0.0139646, 0.0180616, 0.0275917, 0.0499204, 0.101581, 0.218684, 0.483385, 1.0807", \
-            "0.013979, 0.0180859, 0.0275923, 0.0499288, 0.101582, 0.218678, 0.483383, 1.08069", \
-            "0.0141597, 0.0182334, 0.0276951, 0.0499669, 0.101581, 0.218668, 0.483348, 1.08078", \
-            "0.015548, 0.0194181, 0.0284681, 0.0502709, 0.101581, 0.218616, 0.483327, 1.08109", \
-            "0.0180489, 0.0215956, 0.0300715, 0.0512414, 0.101995, 0.218718, 0.483295, 1.08078", \
-            "0.0218765, 0.0253448, 0.0331047, 0.0528122, 0.102635, 0.219126, 0.483458, 1.08085", \
-            "0.0270528, 0.0310741, 0.0386316, 0.0564771, 0.103956, 0.219629, 0.483711, 1.08104", \
-            "0.0337848, 0.038788, 0.0474713, 0.0641863, 0.107967, 0.220971, 0.484464, 1.08122", \
-            "0.0425505, 0.0489448, 0.0599632, 0.078014, 0.117783, 0.225552, 0.487199, 1.08248" \
+            "0.0139641, 0.0178583, 0.0266271, 0.046622, 0.0915839, 0.190889, 0.408869, 0.888032, 1.93925", \
+            "0.0139646, 0.017862, 0.0266167, 0.0466228, 0.0915825, 0.190885, 0.408872, 0.88803, 1.93925", \
+            "0.013979, 0.0178733, 0.0266398, 0.0466318, 0.0915662, 0.190886, 0.408942, 0.887841, 1.93802", \
+            "0.0141597, 0.0180281, 0.0267472, 0.0466666, 0.0915862, 0.190826, 0.408897, 0.888057, 1.93799", \
+            "0.015548, 0.0192158, 0.0275471, 0.0470015, 0.0916321, 0.190787, 0.408981, 0.887969, 1.93863", \
+            "0.0180489, 0.021421, 0.0292056, 0.0480306, 0.0920346, 0.190981, 0.409005, 0.88798, 1.93875", \
+            "0.0218765, 0.0252013, 0.0323359, 0.0497723, 0.0928002, 0.191378, 0.409038, 0.887615, 1.93915", \
+            "0.0270528, 0.0308955, 0.0379129, 0.0537067, 0.094397, 0.191894, 0.409519, 0.887992, 1.93848", \
+            "0.0337848, 0.0385674, 0.0467455, 0.0617137, 0.0989494, 0.193558, 0.410407, 0.888365, 1.93936", \
+            "0.0425505, 0.0486465, 0.0589967, 0.0756129, 0.109663, 0.198876, 0.413324, 0.889858, 1.93952" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001098, 0.00241, 0.005292, 0.01162, 0.02551, 0.05601, 0.123, 0.27" \
           );
           values ( \
-            "0.0481946, 0.0518869, 0.0589114, 0.0720706, 0.0982129, 0.154588, 0.281109, 0.566754", \
-            "0.0507192, 0.0544057, 0.0614223, 0.074585, 0.100739, 0.157126, 0.283643, 0.569351", \
-            "0.0554177, 0.0590881, 0.0660882, 0.0792592, 0.105439, 0.161846, 0.288444, 0.574058", \
-            "0.0639174, 0.0675675, 0.0745598, 0.0877608, 0.113997, 0.170458, 0.29701, 0.582717", \
-            "0.0772333, 0.0810553, 0.0882371, 0.101609, 0.12797, 0.184479, 0.311152, 0.596812", \
-            "0.0935495, 0.0977116, 0.105505, 0.119749, 0.146961, 0.203629, 0.33027, 0.615929", \
-            "0.112283, 0.116988, 0.12562, 0.140867, 0.169012, 0.226645, 0.353417, 0.639103", \
-            "0.132559, 0.13799, 0.147844, 0.164671, 0.19425, 0.25242, 0.379899, 0.66555", \
-            "0.154072, 0.160327, 0.171713, 0.190898, 0.222766, 0.282245, 0.409627, 0.696148", \
-            "0.176193, 0.183456, 0.196713, 0.219168, 0.255148, 0.317593, 0.445718, 0.731781" \
+            "0.0481946, 0.0517162, 0.0582687, 0.0702635, 0.0933088, 0.141256, 0.245613, 0.474542, 0.976844", \
+            "0.0507192, 0.0542329, 0.0607784, 0.0727762, 0.0958311, 0.143795, 0.248136, 0.477075, 0.979094", \
+            "0.0554177, 0.0589182, 0.0654455, 0.0774508, 0.100531, 0.14851, 0.252882, 0.481736, 0.983845", \
+            "0.0639174, 0.0673969, 0.0739168, 0.0859459, 0.109081, 0.157115, 0.261519, 0.490468, 0.992536", \
+            "0.0772333, 0.0808795, 0.0875803, 0.0997772, 0.123041, 0.171145, 0.275577, 0.504552, 1.00679", \
+            "0.0935495, 0.0975277, 0.104797, 0.117818, 0.141951, 0.190288, 0.294706, 0.523639, 1.02591", \
+            "0.112283, 0.116778, 0.124849, 0.138825, 0.163871, 0.213122, 0.317895, 0.546773, 1.04896", \
+            "0.132559, 0.137742, 0.146978, 0.162466, 0.188936, 0.238898, 0.344184, 0.573371, 1.07556", \
+            "0.154072, 0.16004, 0.170697, 0.188425, 0.217169, 0.268619, 0.373916, 0.603639, 1.10583", \
+            "0.176193, 0.183125, 0.195535, 0.216303, 0.249015, 0.303587, 0.410047, 0.639486, 1.14224" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001098, 0.00241, 0.005292, 0.01162, 0.02551, 0.05601, 0.123, 0.27" \
           );
           values ( \
-            "0.0121639, 0.0151522, 0.0214272, 0.0350343, 0.0661269, 0.138529, 0.304492, 0.679855", \
-            "0.0121669, 0.0151662, 0.021441, 0.03504, 0.066121, 0.138534, 0.304492, 0.679723", \
-            "0.0121885, 0.0151923, 0.0214672, 0.035059, 0.0661304, 0.138514, 0.30451, 0.679821", \
-            "0.0122769, 0.0152818, 0.0215544, 0.0351104, 0.0661402, 0.138519, 0.304494, 0.679843", \
-            "0.0134057, 0.0163347, 0.0223903, 0.0355921, 0.0663229, 0.13857, 0.304464, 0.67984", \
-            "0.0155156, 0.0185536, 0.0247414, 0.0379576, 0.0678781, 0.138961, 0.30448, 0.679897", \
-            "0.0187946, 0.0219196, 0.0281037, 0.0409742, 0.0703968, 0.140737, 0.305052, 0.679877", \
-            "0.0232175, 0.0266449, 0.0330827, 0.0456598, 0.0738469, 0.142653, 0.306449, 0.68045", \
-            "0.0288642, 0.0327083, 0.0398107, 0.0525813, 0.0794807, 0.14559, 0.30763, 0.681578", \
-            "0.0366454, 0.041019, 0.0491041, 0.0631349, 0.0894096, 0.152055, 0.310011, 0.682964" \
+            "0.0121639, 0.0150122, 0.0208225, 0.0330466, 0.0600357, 0.121202, 0.257733, 0.558603, 1.21864", \
+            "0.0121669, 0.0150192, 0.0208327, 0.033051, 0.0600472, 0.121178, 0.257783, 0.558637, 1.21852", \
+            "0.0121885, 0.0150474, 0.0208623, 0.0330732, 0.0600644, 0.121191, 0.257741, 0.558629, 1.21851", \
+            "0.0122769, 0.0151409, 0.0209492, 0.0331269, 0.0600785, 0.121193, 0.257773, 0.558528, 1.21841", \
+            "0.0134057, 0.0161933, 0.021811, 0.0336433, 0.0603041, 0.12124, 0.257791, 0.558572, 1.21866", \
+            "0.0155156, 0.0184057, 0.0241511, 0.036026, 0.0620118, 0.121811, 0.257813, 0.558488, 1.21877", \
+            "0.0187946, 0.0217868, 0.0275173, 0.039107, 0.0645897, 0.123805, 0.25861, 0.558647, 1.21877", \
+            "0.0232175, 0.0264885, 0.0324859, 0.0438645, 0.0682869, 0.125867, 0.260122, 0.55952, 1.21853", \
+            "0.0288642, 0.0325346, 0.0391635, 0.0508029, 0.0742266, 0.129319, 0.261431, 0.560808, 1.21943", \
+            "0.0366454, 0.0408191, 0.048371, 0.0612744, 0.0844119, 0.136514, 0.264485, 0.561816, 1.22059" \
           );
         }
       }

@@ -72,14 +72,14 @@ library ("crell_buf__tt_125C_1v80") {
     temperature : 125.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template") {
+  lu_table_template ("crell_delay_template_10x9") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+      "0.0005, 0.001103, 0.002432, 0.005365, 0.01183, 0.0261, 0.05756, 0.127, 0.28" \
     );
   }
   cell ("crell_buf") {
@@ -113,16 +113,16 @@ library ("crell_buf__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00145312;
-      rise_capacitance : 0.00145384;
-      fall_capacitance : 0.00145239;
+      capacitance : 0.00145306;
+      rise_capacitance : 0.00145397;
+      fall_capacitance : 0.00145216;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("X") {
       direction : output;
       function : "A";
-      max_capacitance : 0.15;
+      max_capacitance : 0.217277;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -130,84 +130,84 @@ library ("crell_buf__tt_125C_1v80") {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001103, 0.002432, 0.005365, 0.01183, 0.0261, 0.05756, 0.127, 0.28" \
           );
           values ( \
-            "0.0430738, 0.0468463, 0.0543756, 0.0696336, 0.102421, 0.175489, 0.340121, 0.711788", \
-            "0.0454847, 0.0492502, 0.0567666, 0.0720239, 0.104814, 0.177902, 0.34256, 0.714189", \
-            "0.049946, 0.0536881, 0.0611672, 0.0764012, 0.109214, 0.182331, 0.34698, 0.718649", \
-            "0.0579194, 0.0616197, 0.0690309, 0.0842022, 0.117018, 0.190173, 0.354884, 0.726607", \
-            "0.0697906, 0.0736939, 0.08132, 0.096542, 0.129298, 0.20244, 0.367198, 0.738949", \
-            "0.085116, 0.0894659, 0.0975846, 0.113203, 0.146148, 0.219255, 0.383995, 0.755653", \
-            "0.105069, 0.110189, 0.119358, 0.135811, 0.168972, 0.242302, 0.406945, 0.778727", \
-            "0.131529, 0.137516, 0.14841, 0.166783, 0.200978, 0.27466, 0.43966, 0.811308", \
-            "0.167576, 0.17447, 0.187366, 0.209224, 0.246074, 0.321197, 0.487565, 0.859488", \
-            "0.21829, 0.226172, 0.241209, 0.267572, 0.310285, 0.388547, 0.558571, 0.933507" \
+            "0.0430738, 0.0466987, 0.0537776, 0.0678046, 0.0970863, 0.160798, 0.300789, 0.609576, 1.28979", \
+            "0.0454847, 0.0491017, 0.0561693, 0.0701907, 0.0994869, 0.163201, 0.303211, 0.611975, 1.29209", \
+            "0.049946, 0.0535405, 0.0605723, 0.0745705, 0.103873, 0.167626, 0.307647, 0.616391, 1.29656", \
+            "0.0579194, 0.0614744, 0.068439, 0.0823711, 0.111675, 0.175466, 0.31553, 0.624338, 1.30455", \
+            "0.0697906, 0.0735435, 0.0807187, 0.0947139, 0.123961, 0.187725, 0.32785, 0.636628, 1.31694", \
+            "0.085116, 0.0892989, 0.096955, 0.111351, 0.140805, 0.204545, 0.344636, 0.65343, 1.3337", \
+            "0.105069, 0.109998, 0.118668, 0.133909, 0.163614, 0.227563, 0.367593, 0.676419, 1.35672", \
+            "0.131529, 0.137284, 0.147603, 0.164741, 0.195552, 0.259882, 0.400293, 0.708984, 1.3893", \
+            "0.167576, 0.174203, 0.186398, 0.206867, 0.240435, 0.306205, 0.448001, 0.757277, 1.43743", \
+            "0.21829, 0.225861, 0.240037, 0.264689, 0.304094, 0.373139, 0.518281, 0.830961, 1.51133" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001103, 0.002432, 0.005365, 0.01183, 0.0261, 0.05756, 0.127, 0.28" \
           );
           values ( \
-            "0.0152125, 0.0190912, 0.0279897, 0.0489536, 0.0980107, 0.209993, 0.463379, 1.03567", \
-            "0.015203, 0.0190998, 0.0280004, 0.04897, 0.0980071, 0.209928, 0.463371, 1.03566", \
-            "0.0152225, 0.0191204, 0.0280216, 0.0489925, 0.097967, 0.210051, 0.46338, 1.03567", \
-            "0.015463, 0.0193313, 0.0281861, 0.0490661, 0.0980308, 0.209961, 0.463385, 1.0356", \
-            "0.017242, 0.0209014, 0.0292905, 0.0495764, 0.0980921, 0.210052, 0.463399, 1.03563", \
-            "0.0200222, 0.0236176, 0.0315702, 0.0511024, 0.0987455, 0.210168, 0.463439, 1.0356", \
-            "0.0239208, 0.0278397, 0.0356626, 0.0538302, 0.100189, 0.210776, 0.463538, 1.03559", \
-            "0.0287781, 0.0336008, 0.0422041, 0.0595843, 0.103402, 0.212306, 0.464353, 1.03533", \
-            "0.0351694, 0.0409453, 0.0514206, 0.06951, 0.110711, 0.216897, 0.467005, 1.03666", \
-            "0.0443329, 0.0507755, 0.0633881, 0.0847817, 0.124976, 0.226648, 0.475356, 1.04185" \
+            "0.0152125, 0.0189343, 0.0272533, 0.0463483, 0.0899155, 0.187428, 0.402775, 0.878147, 1.92551", \
+            "0.015203, 0.0189356, 0.0272472, 0.0463085, 0.0899376, 0.187459, 0.402841, 0.878182, 1.92559", \
+            "0.0152225, 0.0189635, 0.0272712, 0.0463463, 0.0898811, 0.18734, 0.402727, 0.878212, 1.92561", \
+            "0.015463, 0.0191731, 0.0274394, 0.0463962, 0.0899363, 0.187457, 0.402795, 0.877579, 1.92541", \
+            "0.017242, 0.0207468, 0.0285771, 0.0469701, 0.0900719, 0.187466, 0.402741, 0.878209, 1.92446", \
+            "0.0200222, 0.0234713, 0.0308806, 0.0485935, 0.0908262, 0.18764, 0.402635, 0.878227, 1.92545", \
+            "0.0239208, 0.0277069, 0.0350148, 0.0514574, 0.0922613, 0.188318, 0.403007, 0.878228, 1.92384", \
+            "0.0287781, 0.0334243, 0.0415542, 0.0573701, 0.0958526, 0.190096, 0.403735, 0.878389, 1.92545", \
+            "0.0351694, 0.0407262, 0.0506437, 0.0673439, 0.103591, 0.194778, 0.407025, 0.879743, 1.92561", \
+            "0.0443329, 0.0505242, 0.0624175, 0.0824204, 0.118282, 0.205081, 0.415496, 0.885299, 1.92708" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001103, 0.002432, 0.005365, 0.01183, 0.0261, 0.05756, 0.127, 0.28" \
           );
           values ( \
-            "0.0480996, 0.0521077, 0.0598657, 0.0746392, 0.104352, 0.16888, 0.313968, 0.641309", \
-            "0.0502172, 0.0542151, 0.0619642, 0.0767428, 0.106467, 0.171018, 0.316019, 0.64345", \
-            "0.0542021, 0.0581797, 0.065914, 0.0807038, 0.110464, 0.175043, 0.320138, 0.647497", \
-            "0.061246, 0.0651968, 0.0729209, 0.0877408, 0.11757, 0.182197, 0.327261, 0.654727", \
-            "0.0708465, 0.0750218, 0.0830977, 0.0982118, 0.128185, 0.192867, 0.338038, 0.66533", \
-            "0.0811195, 0.0855427, 0.0940819, 0.110067, 0.141051, 0.205936, 0.351042, 0.678277", \
-            "0.0915617, 0.0963184, 0.105416, 0.12222, 0.154005, 0.219822, 0.365184, 0.692488", \
-            "0.101337, 0.10658, 0.116446, 0.134368, 0.167414, 0.233662, 0.37969, 0.707024", \
-            "0.108216, 0.114118, 0.125185, 0.144907, 0.180223, 0.24827, 0.394387, 0.722572", \
-            "0.106992, 0.113786, 0.126532, 0.149054, 0.188284, 0.26096, 0.410213, 0.738525" \
+            "0.0480996, 0.0519512, 0.0592615, 0.0729181, 0.0995989, 0.15593, 0.27932, 0.551286, 1.15025", \
+            "0.0502172, 0.054059, 0.0613611, 0.0750204, 0.101714, 0.158063, 0.281362, 0.553221, 1.15246", \
+            "0.0542021, 0.0580243, 0.0653099, 0.0789789, 0.105707, 0.162079, 0.285476, 0.55748, 1.15652", \
+            "0.061246, 0.0650425, 0.0723163, 0.0860135, 0.112804, 0.169233, 0.292659, 0.564517, 1.16368", \
+            "0.0708465, 0.0748592, 0.0824708, 0.0964618, 0.123407, 0.179889, 0.303382, 0.575188, 1.17445", \
+            "0.0811195, 0.0853691, 0.0934188, 0.108229, 0.136168, 0.19297, 0.316366, 0.588234, 1.18737", \
+            "0.0915617, 0.0961344, 0.104709, 0.120299, 0.149049, 0.206688, 0.330496, 0.602291, 1.20152", \
+            "0.101337, 0.106378, 0.115692, 0.132338, 0.162329, 0.220557, 0.34486, 0.617121, 1.21603", \
+            "0.108216, 0.113887, 0.124336, 0.142703, 0.174865, 0.235008, 0.359575, 0.632346, 1.23147", \
+            "0.106992, 0.113522, 0.125563, 0.146567, 0.182419, 0.247038, 0.375106, 0.648372, 1.24803" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001103, 0.002432, 0.005365, 0.01183, 0.0261, 0.05756, 0.127, 0.28" \
           );
           values ( \
-            "0.0134172, 0.0168512, 0.0241121, 0.039945, 0.076391, 0.161181, 0.355078, 0.793291", \
-            "0.0134264, 0.0168633, 0.0241256, 0.0399537, 0.0763992, 0.161198, 0.355051, 0.793257", \
-            "0.0134572, 0.0169005, 0.0241635, 0.0399946, 0.0763984, 0.161208, 0.355036, 0.79331", \
-            "0.0136466, 0.0170827, 0.0243199, 0.0400895, 0.0764404, 0.161213, 0.355048, 0.793248", \
-            "0.0152045, 0.0186656, 0.0257225, 0.0409867, 0.0767562, 0.161244, 0.355081, 0.793286", \
-            "0.0172194, 0.0207562, 0.028058, 0.0435348, 0.0786725, 0.161837, 0.355063, 0.793288", \
-            "0.0200267, 0.0236275, 0.030969, 0.0463314, 0.0810334, 0.163558, 0.355696, 0.793327", \
-            "0.0239989, 0.0277107, 0.0351386, 0.0504063, 0.0842472, 0.165336, 0.357023, 0.793864", \
-            "0.0299065, 0.0339212, 0.0416903, 0.0570921, 0.0904486, 0.169178, 0.358593, 0.79509", \
-            "0.0387774, 0.0433232, 0.0518936, 0.0680654, 0.101827, 0.179503, 0.364501, 0.797347" \
+            "0.0134172, 0.0167135, 0.023516, 0.0379899, 0.0703373, 0.143976, 0.308678, 0.672723, 1.47483", \
+            "0.0134264, 0.0167251, 0.0235327, 0.038003, 0.0703393, 0.143991, 0.308651, 0.672721, 1.47465", \
+            "0.0134572, 0.0167628, 0.0235711, 0.0380364, 0.0703542, 0.143998, 0.308667, 0.672727, 1.47471", \
+            "0.0136466, 0.0169451, 0.0237314, 0.0381264, 0.0703967, 0.144004, 0.308661, 0.672707, 1.47494", \
+            "0.0152045, 0.0185284, 0.0251551, 0.0390923, 0.0707437, 0.144022, 0.308677, 0.672718, 1.47481", \
+            "0.0172194, 0.0206192, 0.027459, 0.0416368, 0.0728214, 0.144829, 0.308663, 0.672727, 1.47483", \
+            "0.0200267, 0.0234851, 0.0303799, 0.0444665, 0.0752389, 0.146731, 0.309535, 0.672723, 1.4747", \
+            "0.0239989, 0.0275638, 0.0345433, 0.0485477, 0.07863, 0.148601, 0.310859, 0.673614, 1.47469", \
+            "0.0299065, 0.0337682, 0.0410818, 0.0552576, 0.0849582, 0.152885, 0.312657, 0.674699, 1.47561", \
+            "0.0387774, 0.0431474, 0.0512342, 0.0661911, 0.096312, 0.163552, 0.31955, 0.677389, 1.47648" \
           );
         }
       }

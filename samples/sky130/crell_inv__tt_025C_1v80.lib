@@ -72,14 +72,14 @@ library ("crell_inv__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template") {
+  lu_table_template ("crell_delay_template_10x9") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+      "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
     );
   }
   cell ("crell_inv") {
@@ -113,16 +113,16 @@ library ("crell_inv__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00216138;
-      rise_capacitance : 0.00216218;
-      fall_capacitance : 0.00216058;
+      capacitance : 0.0021613;
+      rise_capacitance : 0.0021623;
+      fall_capacitance : 0.00216031;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!A";
-      max_capacitance : 0.15;
+      max_capacitance : 0.196688;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -130,84 +130,84 @@ library ("crell_inv__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0147768, 0.0181137, 0.0253655, 0.0411307, 0.0760277, 0.154221, 0.330547, 0.728689", \
-            "0.0173826, 0.020616, 0.0277941, 0.0435979, 0.0785959, 0.156883, 0.333296, 0.731362", \
-            "0.02156, 0.0254108, 0.0324113, 0.0481277, 0.0831679, 0.161534, 0.338006, 0.736224", \
-            "0.0261092, 0.0312861, 0.0405074, 0.0564044, 0.0913529, 0.169774, 0.346271, 0.744554", \
-            "0.0309213, 0.0379149, 0.0503913, 0.0708592, 0.106006, 0.184277, 0.360868, 0.759126", \
-            "0.03563, 0.0448004, 0.0614931, 0.0891704, 0.132135, 0.210056, 0.386373, 0.784615", \
-            "0.0400512, 0.0515418, 0.0730956, 0.11005, 0.168072, 0.25583, 0.431442, 0.829364", \
-            "0.0436141, 0.0577611, 0.0846835, 0.132241, 0.209921, 0.327595, 0.51115, 0.908088", \
-            "0.0448885, 0.0622067, 0.0952759, 0.15478, 0.255541, 0.413874, 0.648429, 1.04683", \
-            "0.0411031, 0.0621825, 0.102737, 0.176065, 0.302665, 0.510203, 0.826839, 1.29196" \
+            "0.0147768, 0.0179272, 0.0245462, 0.0384877, 0.0682664, 0.13286, 0.273554, 0.581, 1.25243", \
+            "0.0173826, 0.0204319, 0.0269806, 0.0409488, 0.0708258, 0.13549, 0.276265, 0.583829, 1.2553", \
+            "0.02156, 0.0252095, 0.0316097, 0.0454765, 0.0753892, 0.140156, 0.281031, 0.588547, 1.26006", \
+            "0.0261092, 0.0310183, 0.0395663, 0.0537796, 0.0835612, 0.148362, 0.289285, 0.596876, 1.26839", \
+            "0.0309213, 0.0375473, 0.0491205, 0.0678361, 0.0982569, 0.162888, 0.303806, 0.611421, 1.2831", \
+            "0.03563, 0.0443069, 0.0597823, 0.0850913, 0.123847, 0.188706, 0.329382, 0.636945, 1.30864", \
+            "0.0400512, 0.050948, 0.0708591, 0.104545, 0.156938, 0.234629, 0.374636, 0.681773, 1.35321", \
+            "0.0436141, 0.0570272, 0.081842, 0.125035, 0.194801, 0.299868, 0.454641, 0.760735, 1.43154", \
+            "0.0448885, 0.061276, 0.0918233, 0.145641, 0.235643, 0.376308, 0.58273, 0.899984, 1.56912", \
+            "0.0411031, 0.0610458, 0.0983987, 0.164771, 0.277265, 0.460213, 0.738215, 1.14072, 1.81159" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0113973, 0.01589, 0.0260561, 0.0490371, 0.100915, 0.218008, 0.482735, 1.0804", \
-            "0.0119554, 0.0159682, 0.0260673, 0.049041, 0.100924, 0.217987, 0.482544, 1.07981", \
-            "0.0152815, 0.0184324, 0.0269339, 0.0490422, 0.100934, 0.218081, 0.482698, 1.08024", \
-            "0.0212769, 0.0251221, 0.0317558, 0.0507303, 0.100925, 0.217994, 0.48275, 1.08039", \
-            "0.0287864, 0.0338365, 0.0428283, 0.0588372, 0.103077, 0.218076, 0.482538, 1.08039", \
-            "0.0389256, 0.0459318, 0.0581419, 0.0780014, 0.115338, 0.21964, 0.482751, 1.08048", \
-            "0.0527673, 0.0619948, 0.0788162, 0.105871, 0.147447, 0.236247, 0.482895, 1.08049", \
-            "0.0733404, 0.0846981, 0.106369, 0.143535, 0.200003, 0.286317, 0.501578, 1.08047", \
-            "0.106034, 0.119283, 0.145628, 0.193713, 0.271489, 0.384942, 0.575241, 1.09435", \
-            "0.15994, 0.174941, 0.205618, 0.264275, 0.366348, 0.523301, 0.74878, 1.19431" \
+            "0.0113973, 0.0156334, 0.0249003, 0.0451254, 0.0893573, 0.185969, 0.397195, 0.8583, 1.8665", \
+            "0.0119554, 0.0157289, 0.0248994, 0.045129, 0.0893248, 0.186042, 0.397223, 0.858421, 1.86665", \
+            "0.0152815, 0.0182407, 0.0259049, 0.045133, 0.0893338, 0.185964, 0.397037, 0.858715, 1.86645", \
+            "0.0212769, 0.0249257, 0.0309107, 0.0472656, 0.0893476, 0.185982, 0.397186, 0.858711, 1.86709", \
+            "0.0287864, 0.0335758, 0.0419097, 0.0560031, 0.0925226, 0.186018, 0.397212, 0.858797, 1.86682", \
+            "0.0389256, 0.045557, 0.0569281, 0.0749816, 0.106333, 0.189267, 0.39721, 0.858803, 1.86693", \
+            "0.0527673, 0.0615293, 0.0770928, 0.101914, 0.139301, 0.209698, 0.399388, 0.858721, 1.86644", \
+            "0.0733404, 0.0840522, 0.104105, 0.138068, 0.189176, 0.264409, 0.426805, 0.858993, 1.86674", \
+            "0.106034, 0.118585, 0.14276, 0.186294, 0.256555, 0.358538, 0.512213, 0.890461, 1.86703", \
+            "0.15994, 0.174076, 0.202455, 0.255129, 0.346105, 0.486671, 0.685429, 1.01759, 1.89313" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0129406, 0.0153521, 0.0205336, 0.0317898, 0.0567646, 0.11281, 0.239242, 0.524849", \
-            "0.0156059, 0.0180047, 0.0232248, 0.0345531, 0.0595944, 0.115694, 0.242202, 0.527783", \
-            "0.0195512, 0.0226112, 0.0281138, 0.0394826, 0.0646024, 0.120765, 0.247291, 0.532874", \
-            "0.0242861, 0.0284208, 0.0358651, 0.0482825, 0.0734151, 0.129639, 0.256204, 0.541783", \
-            "0.0301089, 0.0355964, 0.0455637, 0.0622083, 0.0890433, 0.145203, 0.271776, 0.557431", \
-            "0.0373391, 0.0445444, 0.0576925, 0.0798783, 0.115026, 0.172673, 0.299139, 0.584684", \
-            "0.0463351, 0.0557485, 0.0729254, 0.102146, 0.148945, 0.220577, 0.347164, 0.632453", \
-            "0.05748, 0.0696615, 0.09204, 0.130159, 0.191779, 0.287278, 0.431744, 0.716272", \
-            "0.0714004, 0.0870013, 0.115917, 0.165469, 0.246023, 0.372027, 0.564068, 0.863589", \
-            "0.0891463, 0.108799, 0.145641, 0.209691, 0.314424, 0.479717, 0.733763, 1.11564" \
+            "0.0129406, 0.0152164, 0.0199503, 0.0299024, 0.0512065, 0.097491, 0.198422, 0.418962, 0.900653", \
+            "0.0156059, 0.0178694, 0.0226372, 0.0326612, 0.0540359, 0.100379, 0.201291, 0.42191, 0.903489", \
+            "0.0195512, 0.0224472, 0.0275264, 0.0375742, 0.0590275, 0.105432, 0.206438, 0.426992, 0.908653", \
+            "0.0242861, 0.028203, 0.0350993, 0.046383, 0.0678448, 0.114278, 0.215314, 0.435889, 0.917474", \
+            "0.0301089, 0.0353122, 0.0445431, 0.0597386, 0.0834737, 0.129879, 0.230884, 0.451473, 0.933185", \
+            "0.0373391, 0.0441583, 0.056347, 0.0765628, 0.108208, 0.157371, 0.258252, 0.478811, 0.960338", \
+            "0.0463351, 0.0552467, 0.0711586, 0.0977936, 0.139821, 0.203558, 0.306362, 0.526667, 1.00815", \
+            "0.05748, 0.0690259, 0.0897257, 0.124449, 0.179744, 0.264563, 0.3906, 0.610648, 1.09169", \
+            "0.0714004, 0.0861677, 0.112916, 0.15804, 0.230232, 0.3419, 0.509747, 0.758452, 1.23802", \
+            "0.0891463, 0.107767, 0.141783, 0.200026, 0.293809, 0.439984, 0.661467, 0.991346, 1.49539" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.00690451, 0.00971944, 0.0160957, 0.0305013, 0.0631066, 0.136642, 0.302783, 0.678282", \
-            "0.00740579, 0.00989513, 0.0160953, 0.0305102, 0.0631006, 0.136622, 0.302841, 0.678286", \
-            "0.0100225, 0.012008, 0.0170965, 0.0305154, 0.0630879, 0.13663, 0.302816, 0.678269", \
-            "0.0139641, 0.0166952, 0.0216015, 0.0327356, 0.0631225, 0.13662, 0.302797, 0.678032", \
-            "0.0196987, 0.0232925, 0.0297961, 0.0407243, 0.0664104, 0.136647, 0.302862, 0.678248", \
-            "0.028224, 0.0328985, 0.0413734, 0.0556806, 0.0792485, 0.140355, 0.302782, 0.678218", \
-            "0.0413234, 0.0473048, 0.0582016, 0.0767846, 0.106763, 0.159322, 0.305476, 0.678076", \
-            "0.0617993, 0.0695049, 0.0834868, 0.107306, 0.146284, 0.207742, 0.33083, 0.678503", \
-            "0.0944772, 0.104193, 0.122192, 0.152857, 0.202971, 0.282767, 0.407617, 0.707125", \
-            "0.148092, 0.159911, 0.182718, 0.222273, 0.286518, 0.389418, 0.551252, 0.818296" \
+            "0.00690451, 0.0095563, 0.0153627, 0.0280705, 0.0558243, 0.11652, 0.249121, 0.53894, 1.17203", \
+            "0.00740579, 0.0097465, 0.0153641, 0.028062, 0.0558187, 0.116534, 0.2491, 0.538968, 1.17196", \
+            "0.0100225, 0.0118896, 0.0164798, 0.0281599, 0.0558119, 0.116523, 0.24914, 0.539014, 1.17227", \
+            "0.0139641, 0.0165508, 0.0211238, 0.0306558, 0.0560128, 0.116538, 0.249156, 0.538889, 1.17214", \
+            "0.0196987, 0.0231119, 0.0291221, 0.0391175, 0.0601919, 0.116597, 0.249097, 0.539015, 1.17225", \
+            "0.028224, 0.0326362, 0.0405048, 0.0535351, 0.0742361, 0.12243, 0.249103, 0.539065, 1.17191", \
+            "0.0413234, 0.0469903, 0.0570692, 0.0739971, 0.100968, 0.144358, 0.255119, 0.538926, 1.17225", \
+            "0.0617993, 0.0690799, 0.0820443, 0.103719, 0.138599, 0.193087, 0.28748, 0.543428, 1.17227", \
+            "0.0944772, 0.103674, 0.120331, 0.148248, 0.193071, 0.263565, 0.371763, 0.586563, 1.17332", \
+            "0.148092, 0.159257, 0.180312, 0.216328, 0.273923, 0.364508, 0.505072, 0.72003, 1.22444" \
           );
         }
       }

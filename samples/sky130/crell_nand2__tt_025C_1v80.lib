@@ -72,14 +72,14 @@ library ("crell_nand2__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template") {
+  lu_table_template ("crell_delay_template_10x9") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+      "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
     );
   }
   cell ("crell_nand2") {
@@ -121,24 +121,24 @@ library ("crell_nand2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00215974;
-      rise_capacitance : 0.00215917;
-      fall_capacitance : 0.0021603;
+      capacitance : 0.00215883;
+      rise_capacitance : 0.00215866;
+      fall_capacitance : 0.00215901;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00211654;
-      rise_capacitance : 0.00214058;
-      fall_capacitance : 0.00209249;
+      capacitance : 0.00211588;
+      rise_capacitance : 0.00214016;
+      fall_capacitance : 0.0020916;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&B)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.18804;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -146,84 +146,84 @@ library ("crell_nand2__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0176711, 0.0210132, 0.0282498, 0.0439965, 0.0788767, 0.157047, 0.333429, 0.7315", \
-            "0.0201666, 0.0234605, 0.0306988, 0.046538, 0.0815238, 0.159776, 0.336138, 0.734256", \
-            "0.0248292, 0.0280915, 0.0352257, 0.0510518, 0.0861449, 0.164499, 0.340935, 0.739143", \
-            "0.0303275, 0.0349451, 0.0434978, 0.0592154, 0.0943028, 0.172742, 0.349276, 0.747495", \
-            "0.0363595, 0.0425922, 0.0541598, 0.0737638, 0.10883, 0.187264, 0.363803, 0.762035", \
-            "0.0423046, 0.0506051, 0.0661573, 0.0927403, 0.134825, 0.21289, 0.389344, 0.787606", \
-            "0.0475911, 0.0582352, 0.0785742, 0.114187, 0.171235, 0.258378, 0.43427, 0.832345", \
-            "0.0511848, 0.0644876, 0.0902783, 0.136661, 0.213206, 0.330189, 0.513685, 0.910888", \
-            "0.0506235, 0.0672426, 0.0994953, 0.158223, 0.258275, 0.415852, 0.650374, 1.04918", \
-            "0.0411259, 0.0617717, 0.10206, 0.175564, 0.302696, 0.510404, 0.827653, 1.29321" \
+            "0.0176711, 0.0208285, 0.0274326, 0.0413567, 0.0711205, 0.135704, 0.276427, 0.583849, 1.25533", \
+            "0.0201666, 0.0232738, 0.0298814, 0.043881, 0.0737527, 0.13841, 0.279157, 0.586721, 1.25812", \
+            "0.0248292, 0.0279097, 0.0344141, 0.0483944, 0.0783475, 0.143099, 0.283923, 0.591492, 1.26315", \
+            "0.0303275, 0.0346994, 0.0426107, 0.056568, 0.0865011, 0.151323, 0.29228, 0.599891, 1.27141", \
+            "0.0363595, 0.0422581, 0.0529523, 0.070841, 0.101065, 0.165829, 0.306776, 0.614484, 1.28596", \
+            "0.0423046, 0.0501642, 0.0645377, 0.0887592, 0.126653, 0.191526, 0.33234, 0.639894, 1.3115", \
+            "0.0475911, 0.0576458, 0.0764506, 0.108837, 0.160154, 0.237134, 0.377389, 0.684707, 1.35633", \
+            "0.0511848, 0.0637674, 0.0875452, 0.129608, 0.19827, 0.302547, 0.457028, 0.76342, 1.43448", \
+            "0.0506235, 0.0663604, 0.0960619, 0.149189, 0.23841, 0.378401, 0.58473, 0.902223, 1.57164", \
+            "0.0411259, 0.0606143, 0.0977841, 0.164219, 0.277185, 0.460479, 0.738529, 1.14193, 1.81346" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.015103, 0.0195989, 0.0297592, 0.0527168, 0.104626, 0.221737, 0.486207, 1.08413", \
-            "0.015161, 0.0195956, 0.0297553, 0.0527321, 0.104587, 0.221762, 0.486147, 1.08416", \
-            "0.0176664, 0.0211833, 0.0301655, 0.0527085, 0.104593, 0.221722, 0.486293, 1.08404", \
-            "0.0243595, 0.0271318, 0.0342909, 0.0539311, 0.104595, 0.221762, 0.486387, 1.08396", \
-            "0.033095, 0.0373845, 0.0455255, 0.061381, 0.106321, 0.221702, 0.486204, 1.08354", \
-            "0.0453473, 0.0512488, 0.0620873, 0.0806216, 0.118072, 0.223085, 0.486241, 1.08379", \
-            "0.0620592, 0.0700493, 0.0849828, 0.110079, 0.149841, 0.239219, 0.486335, 1.08401", \
-            "0.086306, 0.0963722, 0.116011, 0.150534, 0.204325, 0.289274, 0.504949, 1.08398", \
-            "0.123504, 0.135728, 0.160147, 0.205334, 0.279326, 0.389865, 0.578911, 1.09786", \
-            "0.183004, 0.197621, 0.227074, 0.283123, 0.38095, 0.53278, 0.754667, 1.19693" \
+            "0.015103, 0.0193396, 0.028597, 0.048837, 0.0930034, 0.189641, 0.400869, 0.862105, 1.87077", \
+            "0.015161, 0.019339, 0.0285919, 0.048837, 0.093006, 0.189722, 0.400685, 0.862157, 1.87076", \
+            "0.0176664, 0.0209839, 0.0290835, 0.0488284, 0.0930343, 0.189708, 0.400686, 0.862421, 1.86992", \
+            "0.0243595, 0.0269726, 0.0333998, 0.0503685, 0.0930286, 0.189697, 0.400755, 0.862123, 1.8706", \
+            "0.033095, 0.0371748, 0.044645, 0.0584793, 0.0956483, 0.189724, 0.400652, 0.862109, 1.87077", \
+            "0.0453473, 0.0509407, 0.0609609, 0.0778296, 0.109007, 0.192656, 0.40085, 0.862052, 1.86984", \
+            "0.0620592, 0.0696243, 0.0834283, 0.106347, 0.142179, 0.212578, 0.40303, 0.862368, 1.87003", \
+            "0.086306, 0.0958227, 0.113941, 0.14538, 0.194073, 0.267285, 0.429823, 0.862577, 1.87049", \
+            "0.123504, 0.135064, 0.157593, 0.198465, 0.265151, 0.363668, 0.515971, 0.893818, 1.86971", \
+            "0.183004, 0.19668, 0.223942, 0.274385, 0.361362, 0.497056, 0.692162, 1.02179, 1.89652" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.022093, 0.0259842, 0.0345103, 0.053251, 0.0950106, 0.188796, 0.400421, 0.8783", \
-            "0.0242413, 0.0281687, 0.0367887, 0.0556701, 0.0975549, 0.19142, 0.403112, 0.881005", \
-            "0.0285076, 0.032403, 0.0410438, 0.0600421, 0.102086, 0.196076, 0.407828, 0.885789", \
-            "0.0355292, 0.0401408, 0.0489723, 0.0679476, 0.110111, 0.204239, 0.416102, 0.894082", \
-            "0.0441567, 0.0502218, 0.0618053, 0.0823079, 0.124388, 0.21861, 0.430556, 0.908624", \
-            "0.054955, 0.0627998, 0.0779298, 0.104769, 0.149918, 0.243962, 0.455931, 0.934035", \
-            "0.0688651, 0.0788777, 0.0982977, 0.133171, 0.191473, 0.288851, 0.500489, 0.978497", \
-            "0.0871456, 0.0998939, 0.124612, 0.169245, 0.244905, 0.366317, 0.579043, 1.05646", \
-            "0.111564, 0.127768, 0.159183, 0.215867, 0.312676, 0.470545, 0.718187, 1.19366", \
-            "0.145169, 0.16553, 0.20526, 0.27726, 0.400265, 0.602629, 0.925073, 1.43558" \
+            "0.022093, 0.0257644, 0.033547, 0.0500986, 0.0857118, 0.163157, 0.33205, 0.701085, 1.50715", \
+            "0.0242413, 0.0279463, 0.0358133, 0.0525008, 0.0882433, 0.165783, 0.334729, 0.70379, 1.50985", \
+            "0.0285076, 0.0321812, 0.0400641, 0.0568544, 0.092747, 0.170403, 0.339423, 0.708522, 1.51468", \
+            "0.0355292, 0.0398914, 0.0480029, 0.064756, 0.100747, 0.178547, 0.347665, 0.716854, 1.52295", \
+            "0.0441567, 0.0498981, 0.0605957, 0.0791476, 0.11502, 0.192898, 0.362111, 0.73139, 1.53753", \
+            "0.054955, 0.0623857, 0.0763426, 0.10072, 0.140611, 0.21825, 0.38749, 0.756774, 1.56293", \
+            "0.0688651, 0.0783383, 0.0962767, 0.127867, 0.179952, 0.263291, 0.432097, 0.801249, 1.60745", \
+            "0.0871456, 0.0992203, 0.122031, 0.162456, 0.229827, 0.337023, 0.510898, 0.879352, 1.68524", \
+            "0.111564, 0.126887, 0.155883, 0.207295, 0.29347, 0.432382, 0.647424, 1.01688, 1.82167", \
+            "0.145169, 0.16442, 0.201061, 0.26625, 0.375806, 0.553359, 0.832823, 1.26011, 2.06134" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0167411, 0.0215471, 0.0323965, 0.0568439, 0.112133, 0.236819, 0.518349, 1.15442", \
-            "0.0167112, 0.0215323, 0.0323846, 0.0568467, 0.112115, 0.236747, 0.518383, 1.15446", \
-            "0.0173633, 0.0217588, 0.0323557, 0.0568634, 0.11211, 0.236811, 0.518389, 1.15462", \
-            "0.0215182, 0.0251096, 0.0341132, 0.0569481, 0.112128, 0.236733, 0.518431, 1.15445", \
-            "0.0281772, 0.0328045, 0.041641, 0.0610049, 0.112327, 0.23682, 0.518352, 1.15443", \
-            "0.038027, 0.0437071, 0.0546993, 0.0747755, 0.118805, 0.23677, 0.518365, 1.15447", \
-            "0.0529268, 0.0599728, 0.0735854, 0.0983798, 0.141648, 0.245, 0.518384, 1.15439", \
-            "0.0759839, 0.0847329, 0.101565, 0.132217, 0.185476, 0.279768, 0.525348, 1.15449", \
-            "0.112031, 0.12299, 0.144095, 0.182076, 0.24812, 0.359533, 0.574059, 1.15748", \
-            "0.16965, 0.183258, 0.209823, 0.257458, 0.339344, 0.477548, 0.708295, 1.21528" \
+            "0.0167411, 0.0212724, 0.0311538, 0.0527196, 0.09979, 0.202643, 0.427358, 0.918533, 1.99156", \
+            "0.0167112, 0.0212566, 0.0311516, 0.0527194, 0.0997906, 0.202704, 0.427366, 0.918593, 1.99155", \
+            "0.0173633, 0.0214991, 0.0311068, 0.0527183, 0.0997932, 0.202659, 0.427368, 0.918529, 1.99208", \
+            "0.0215182, 0.0248974, 0.0330316, 0.0529324, 0.0997944, 0.202684, 0.427326, 0.918666, 1.99147", \
+            "0.0281772, 0.0325434, 0.0407284, 0.0575226, 0.100331, 0.202725, 0.427327, 0.918877, 1.99167", \
+            "0.038027, 0.0434005, 0.05357, 0.0717609, 0.10828, 0.203126, 0.427439, 0.918584, 1.99138", \
+            "0.0529268, 0.059569, 0.0721581, 0.094562, 0.132779, 0.214595, 0.427417, 0.918618, 1.99164", \
+            "0.0759839, 0.0842516, 0.099763, 0.127452, 0.174736, 0.254282, 0.441271, 0.918648, 1.99163", \
+            "0.112031, 0.122399, 0.141888, 0.17615, 0.234777, 0.332085, 0.501014, 0.930578, 1.99203", \
+            "0.16965, 0.182519, 0.207022, 0.250217, 0.32273, 0.443523, 0.640252, 1.0148, 1.99641" \
           );
         }
       }
@@ -231,84 +231,84 @@ library ("crell_nand2__tt_025C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0242846, 0.0275715, 0.0347582, 0.0505068, 0.0854663, 0.163755, 0.340188, 0.738298", \
-            "0.0267343, 0.0300444, 0.0372717, 0.0530764, 0.088088, 0.166413, 0.342847, 0.740973", \
-            "0.0313218, 0.0346169, 0.0418523, 0.0576938, 0.0927583, 0.171128, 0.34759, 0.745753", \
-            "0.0393505, 0.042984, 0.0501816, 0.065965, 0.101031, 0.179435, 0.355925, 0.754097", \
-            "0.0491868, 0.054037, 0.0635478, 0.0807909, 0.115718, 0.194058, 0.370547, 0.768696", \
-            "0.0601894, 0.066687, 0.0794868, 0.102725, 0.141792, 0.219853, 0.39619, 0.794314", \
-            "0.0715905, 0.0801147, 0.0971087, 0.128376, 0.181013, 0.26546, 0.441282, 0.839092", \
-            "0.0826186, 0.0934324, 0.115291, 0.156429, 0.227241, 0.339215, 0.520822, 0.917786", \
-            "0.0919557, 0.105414, 0.132819, 0.185181, 0.278129, 0.429048, 0.658359, 1.05625", \
-            "0.0965986, 0.113334, 0.147396, 0.212689, 0.330729, 0.529747, 0.839498, 1.30027" \
+            "0.0242846, 0.0273853, 0.0339451, 0.047862, 0.0776932, 0.142373, 0.283189, 0.59068, 1.26222", \
+            "0.0267343, 0.0298578, 0.0364547, 0.0504253, 0.0803072, 0.145023, 0.285849, 0.593367, 1.26485", \
+            "0.0313218, 0.0344302, 0.0410334, 0.0550357, 0.0849692, 0.149732, 0.290593, 0.598117, 1.26963", \
+            "0.0393505, 0.0427861, 0.0493707, 0.0633113, 0.0932391, 0.158027, 0.298927, 0.606469, 1.27794", \
+            "0.0491868, 0.0537694, 0.0625355, 0.0781581, 0.107947, 0.172656, 0.313547, 0.621062, 1.29249", \
+            "0.0601894, 0.0663285, 0.0781255, 0.0991731, 0.134029, 0.19851, 0.339218, 0.646654, 1.31813", \
+            "0.0715905, 0.079645, 0.0952855, 0.123581, 0.170647, 0.244216, 0.384415, 0.691538, 1.3628", \
+            "0.0826186, 0.0928294, 0.112935, 0.150053, 0.213222, 0.312472, 0.464202, 0.77041, 1.44111", \
+            "0.0919557, 0.104684, 0.129843, 0.176981, 0.259479, 0.392858, 0.593737, 0.909401, 1.57854", \
+            "0.0965986, 0.112412, 0.143697, 0.202439, 0.306761, 0.481363, 0.752103, 1.14984, 1.82058" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0212225, 0.0256843, 0.0358091, 0.0587113, 0.110645, 0.227876, 0.492515, 1.09011", \
-            "0.0211838, 0.0256737, 0.0358096, 0.0587049, 0.110633, 0.227749, 0.492306, 1.09037", \
-            "0.0218565, 0.0260009, 0.0357762, 0.0587243, 0.110604, 0.227865, 0.492306, 1.08998", \
-            "0.0263236, 0.0298041, 0.0382514, 0.059249, 0.11067, 0.227809, 0.49236, 1.0903", \
-            "0.0358161, 0.0398044, 0.0473268, 0.0650903, 0.111744, 0.227844, 0.492316, 1.09037", \
-            "0.0488878, 0.0542585, 0.0644261, 0.0823859, 0.121956, 0.228831, 0.492304, 1.0903", \
-            "0.0666179, 0.0740598, 0.0880917, 0.112185, 0.151804, 0.243751, 0.492468, 1.09037", \
-            "0.0904344, 0.100458, 0.119689, 0.153185, 0.20615, 0.291884, 0.509701, 1.09042", \
-            "0.123868, 0.136834, 0.16237, 0.20786, 0.281264, 0.391486, 0.581819, 1.10333", \
-            "0.173829, 0.190463, 0.222668, 0.281855, 0.381509, 0.533768, 0.75595, 1.20172" \
+            "0.0212225, 0.0254311, 0.0346423, 0.0548547, 0.099069, 0.195739, 0.407001, 0.868676, 1.87636", \
+            "0.0211838, 0.0254069, 0.0346461, 0.0548505, 0.0990695, 0.195737, 0.406907, 0.868621, 1.87618", \
+            "0.0218565, 0.025762, 0.0346088, 0.0548466, 0.0990696, 0.195801, 0.407018, 0.868668, 1.8768", \
+            "0.0263236, 0.0295857, 0.03725, 0.0555623, 0.0990459, 0.195807, 0.407075, 0.868617, 1.87583", \
+            "0.0358161, 0.0395913, 0.046482, 0.0619279, 0.100838, 0.195826, 0.406913, 0.868535, 1.87579", \
+            "0.0488878, 0.053966, 0.0633476, 0.0797295, 0.112479, 0.198152, 0.406969, 0.868674, 1.87668", \
+            "0.0666179, 0.0736536, 0.0865997, 0.108539, 0.143905, 0.216794, 0.408694, 0.868547, 1.87598", \
+            "0.0904344, 0.0999219, 0.117701, 0.148193, 0.195977, 0.269271, 0.43468, 0.868814, 1.87606", \
+            "0.123868, 0.136195, 0.159548, 0.200899, 0.267249, 0.365407, 0.517975, 0.898576, 1.87611", \
+            "0.173829, 0.189369, 0.21942, 0.272679, 0.361877, 0.497873, 0.693219, 1.02353, 1.90093" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0282979, 0.0321317, 0.0405704, 0.0592224, 0.100916, 0.194666, 0.406291, 0.884172", \
-            "0.0307547, 0.0346407, 0.0431797, 0.0619575, 0.10376, 0.197581, 0.40924, 0.887126", \
-            "0.0348975, 0.0388066, 0.0474135, 0.0663263, 0.108278, 0.202194, 0.413926, 0.891817", \
-            "0.0416245, 0.0457862, 0.0544635, 0.0734673, 0.11558, 0.209648, 0.421455, 0.899413", \
-            "0.0508382, 0.0558006, 0.0658718, 0.0857845, 0.12807, 0.222336, 0.43428, 0.912381", \
-            "0.0626933, 0.0691252, 0.0817207, 0.105274, 0.149792, 0.244358, 0.456541, 0.934777", \
-            "0.0771514, 0.0857352, 0.102349, 0.132323, 0.184845, 0.282664, 0.495269, 0.973731", \
-            "0.0946791, 0.106207, 0.128331, 0.167738, 0.234169, 0.346954, 0.562689, 1.04164", \
-            "0.116741, 0.132019, 0.161288, 0.213179, 0.299746, 0.439921, 0.679209, 1.15991", \
-            "0.147334, 0.166899, 0.204662, 0.27213, 0.385007, 0.565992, 0.856231, 1.36538" \
+            "0.0282979, 0.0319145, 0.0396116, 0.0560805, 0.0916262, 0.169036, 0.337909, 0.706946, 1.51302", \
+            "0.0307547, 0.0344195, 0.0422121, 0.0588004, 0.0944606, 0.171937, 0.340847, 0.709912, 1.51596", \
+            "0.0348975, 0.0385836, 0.0464379, 0.0631509, 0.0989494, 0.176542, 0.345519, 0.714624, 1.52074", \
+            "0.0416245, 0.0455585, 0.0534823, 0.0702734, 0.106232, 0.183973, 0.353048, 0.722188, 1.52833", \
+            "0.0508382, 0.0555293, 0.0647775, 0.0825756, 0.118681, 0.196618, 0.365857, 0.735065, 1.54123", \
+            "0.0626933, 0.0687733, 0.0803805, 0.101573, 0.140363, 0.218584, 0.388047, 0.757439, 1.5637", \
+            "0.0771514, 0.085268, 0.100591, 0.127714, 0.174083, 0.25679, 0.426705, 0.796382, 1.60275", \
+            "0.0946791, 0.105584, 0.125999, 0.161732, 0.220908, 0.318543, 0.493953, 0.864227, 1.6709", \
+            "0.116741, 0.131193, 0.158207, 0.205293, 0.282624, 0.405693, 0.607127, 0.982168, 1.78966", \
+            "0.147334, 0.165838, 0.200669, 0.261855, 0.362687, 0.522218, 0.771494, 1.18617, 1.99627" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001093, 0.002388, 0.005218, 0.0114, 0.02492, 0.05445, 0.119, 0.26" \
           );
           values ( \
-            "0.0167673, 0.0215557, 0.032401, 0.0568632, 0.112125, 0.236805, 0.518545, 1.15463", \
-            "0.0167785, 0.0215592, 0.0324005, 0.0568627, 0.112123, 0.236767, 0.518486, 1.1545", \
-            "0.0169752, 0.0216453, 0.0324079, 0.0568631, 0.112133, 0.236769, 0.518514, 1.15481", \
-            "0.0191089, 0.0232763, 0.0332429, 0.0569154, 0.112118, 0.236805, 0.518515, 1.15448", \
-            "0.024245, 0.0283998, 0.0374641, 0.0591341, 0.112281, 0.236802, 0.518421, 1.15485", \
-            "0.0328708, 0.037378, 0.0469816, 0.0674581, 0.116044, 0.2368, 0.518387, 1.15472", \
-            "0.0467387, 0.0519228, 0.0626755, 0.0845222, 0.130177, 0.241797, 0.518416, 1.15459", \
-            "0.0689011, 0.0749631, 0.0874402, 0.112141, 0.160781, 0.263287, 0.523183, 1.15476", \
-            "0.103709, 0.110892, 0.125878, 0.155148, 0.210219, 0.317292, 0.553073, 1.15725", \
-            "0.15665, 0.165536, 0.184269, 0.220557, 0.28662, 0.40636, 0.641319, 1.19333" \
+            "0.0167673, 0.0212855, 0.0311543, 0.0527212, 0.0997894, 0.202665, 0.427376, 0.918625, 1.99181", \
+            "0.0167785, 0.0212825, 0.0311549, 0.0527186, 0.0997997, 0.202712, 0.427509, 0.918877, 1.9922", \
+            "0.0169752, 0.0213755, 0.0311698, 0.0527196, 0.0997934, 0.202714, 0.427485, 0.918768, 1.99219", \
+            "0.0191089, 0.0230239, 0.0320792, 0.0528223, 0.099793, 0.202696, 0.427477, 0.918658, 1.99175", \
+            "0.024245, 0.0281622, 0.036432, 0.0553071, 0.100181, 0.202649, 0.427488, 0.918649, 1.99215", \
+            "0.0328708, 0.0371295, 0.045903, 0.0640562, 0.104728, 0.203155, 0.427398, 0.918553, 1.99217", \
+            "0.0467387, 0.0516054, 0.0614777, 0.0809187, 0.120186, 0.209962, 0.427577, 0.918613, 1.99158", \
+            "0.0689011, 0.074627, 0.0860423, 0.108207, 0.150389, 0.234947, 0.436292, 0.918882, 1.99174", \
+            "0.103709, 0.110498, 0.124225, 0.150492, 0.198695, 0.28888, 0.473231, 0.927024, 1.99203", \
+            "0.15665, 0.165011, 0.182176, 0.214857, 0.272979, 0.375772, 0.567681, 0.978634, 1.99662" \
           );
         }
       }

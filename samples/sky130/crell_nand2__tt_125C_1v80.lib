@@ -72,14 +72,14 @@ library ("crell_nand2__tt_125C_1v80") {
     temperature : 125.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template") {
+  lu_table_template ("crell_delay_template_10x9") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+      "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
     );
   }
   cell ("crell_nand2") {
@@ -121,24 +121,24 @@ library ("crell_nand2__tt_125C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00223315;
-      rise_capacitance : 0.00223386;
-      fall_capacitance : 0.00223243;
+      capacitance : 0.00223291;
+      rise_capacitance : 0.00223349;
+      fall_capacitance : 0.00223233;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00219125;
-      rise_capacitance : 0.00221108;
-      fall_capacitance : 0.00217141;
+      capacitance : 0.002191;
+      rise_capacitance : 0.00221121;
+      fall_capacitance : 0.00217079;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&B)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.155006;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -146,84 +146,84 @@ library ("crell_nand2__tt_125C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0166343, 0.0197192, 0.0264301, 0.041073, 0.0735839, 0.146493, 0.310956, 0.682284", \
-            "0.0188067, 0.0218444, 0.0285401, 0.0432267, 0.0758142, 0.148774, 0.313284, 0.68461", \
-            "0.0223905, 0.025852, 0.032435, 0.047084, 0.0797079, 0.152728, 0.317261, 0.688576", \
-            "0.0255672, 0.0302203, 0.0389065, 0.0540707, 0.0866109, 0.159643, 0.324206, 0.695603", \
-            "0.0279031, 0.033974, 0.0454733, 0.0653895, 0.0989935, 0.171864, 0.336379, 0.707737", \
-            "0.028641, 0.0362473, 0.0509761, 0.0772297, 0.120044, 0.193623, 0.35781, 0.729051", \
-            "0.026134, 0.0356253, 0.0539969, 0.0874214, 0.143911, 0.232223, 0.395811, 0.766433", \
-            "0.0168717, 0.0287558, 0.0517622, 0.0935519, 0.165742, 0.28263, 0.463338, 0.83266", \
-            "-0.00573041, 0.00923676, 0.0382399, 0.0906211, 0.181093, 0.33193, 0.568574, 0.949982", \
-            "-0.0530397, -0.0343661, 0.00204505, 0.0681834, 0.181656, 0.371345, 0.680169, 1.15367" \
+            "0.0166343, 0.0193676, 0.0249645, 0.036399, 0.0600963, 0.109797, 0.214579, 0.436061, 0.904281", \
+            "0.0188067, 0.0214999, 0.0270674, 0.0385398, 0.0623062, 0.112063, 0.216883, 0.438389, 0.906731", \
+            "0.0223905, 0.0255101, 0.0309797, 0.0423946, 0.0661767, 0.115993, 0.220865, 0.442391, 0.910755", \
+            "0.0255672, 0.029719, 0.0371437, 0.0494267, 0.0730937, 0.122896, 0.22779, 0.449339, 0.917678", \
+            "0.0279031, 0.0333132, 0.0431287, 0.0596105, 0.0855615, 0.135169, 0.239972, 0.461469, 0.929793", \
+            "0.028641, 0.0354147, 0.0479407, 0.0695304, 0.104012, 0.157112, 0.261544, 0.482835, 0.951129", \
+            "0.026134, 0.0345837, 0.0502026, 0.0775256, 0.12259, 0.191929, 0.299932, 0.520567, 0.988429", \
+            "0.0168717, 0.0274565, 0.0470141, 0.0811909, 0.138191, 0.229097, 0.365258, 0.58751, 1.05427", \
+            "-0.00573041, 0.0075977, 0.0322509, 0.0751508, 0.146431, 0.26194, 0.441405, 0.705747, 1.17057", \
+            "-0.0530397, -0.0364183, -0.00549899, 0.0486573, 0.138248, 0.283037, 0.512742, 0.862236, 1.37717" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0149734, 0.0192598, 0.0290086, 0.0509842, 0.100669, 0.212706, 0.466008, 1.03806", \
-            "0.0153359, 0.0192754, 0.029011, 0.0509874, 0.10066, 0.212748, 0.466053, 1.03813", \
-            "0.0185566, 0.0217553, 0.0300228, 0.050988, 0.100671, 0.212705, 0.466006, 1.03814", \
-            "0.0255467, 0.0289163, 0.0354027, 0.0534108, 0.100662, 0.212775, 0.465678, 1.03755", \
-            "0.0337702, 0.0384795, 0.0473429, 0.0629789, 0.104391, 0.212757, 0.466036, 1.03792", \
-            "0.0452917, 0.0513956, 0.0630822, 0.0834457, 0.119829, 0.216739, 0.466084, 1.03784", \
-            "0.0625497, 0.0699832, 0.0847039, 0.111454, 0.155302, 0.23967, 0.468402, 1.03808", \
-            "0.089214, 0.0983264, 0.116293, 0.149797, 0.207542, 0.298349, 0.498382, 1.03817", \
-            "0.131084, 0.142348, 0.164573, 0.205641, 0.278429, 0.398171, 0.589731, 1.06985", \
-            "0.198085, 0.211887, 0.23949, 0.290502, 0.380118, 0.532913, 0.776153, 1.20353" \
+            "0.0149734, 0.0187725, 0.0268572, 0.0439185, 0.0799984, 0.156297, 0.317609, 0.658742, 1.38025", \
+            "0.0153359, 0.0188223, 0.0268502, 0.0438843, 0.0799965, 0.156176, 0.317614, 0.658742, 1.38025", \
+            "0.0185566, 0.021365, 0.0280941, 0.0439583, 0.079957, 0.156315, 0.317393, 0.658204, 1.38029", \
+            "0.0255467, 0.0286374, 0.0338161, 0.0472942, 0.0802665, 0.156296, 0.317324, 0.658765, 1.38034", \
+            "0.0337702, 0.0379846, 0.0455226, 0.0578844, 0.0863224, 0.156644, 0.317601, 0.658801, 1.38016", \
+            "0.0452917, 0.0506962, 0.0606988, 0.0774707, 0.104288, 0.16583, 0.317729, 0.658755, 1.37971", \
+            "0.0625497, 0.0691733, 0.0816673, 0.10359, 0.1388, 0.19533, 0.329806, 0.658842, 1.38034", \
+            "0.089214, 0.0973675, 0.112562, 0.13981, 0.185557, 0.256768, 0.376247, 0.671414, 1.37986", \
+            "0.131084, 0.141087, 0.159956, 0.193479, 0.250385, 0.343283, 0.483106, 0.741169, 1.3898", \
+            "0.198085, 0.21024, 0.233708, 0.275302, 0.345683, 0.461811, 0.645045, 0.918641, 1.48728" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0260638, 0.0306696, 0.040795, 0.063052, 0.112583, 0.223734, 0.474467, 1.04067", \
-            "0.0278771, 0.0325214, 0.0427441, 0.065166, 0.114864, 0.226135, 0.476957, 1.0431", \
-            "0.0317552, 0.0363479, 0.0465694, 0.0690981, 0.118975, 0.230396, 0.481311, 1.04755", \
-            "0.0389906, 0.0439918, 0.0539811, 0.0764139, 0.126377, 0.237955, 0.488984, 1.05529", \
-            "0.0485369, 0.0548711, 0.0672163, 0.0900566, 0.139776, 0.251353, 0.502477, 1.06881", \
-            "0.0618861, 0.0697383, 0.085145, 0.113485, 0.164187, 0.275286, 0.52626, 1.09259", \
-            "0.0810793, 0.0908854, 0.110101, 0.145288, 0.206924, 0.318274, 0.568383, 1.13439", \
-            "0.109582, 0.121808, 0.145686, 0.189446, 0.266135, 0.395575, 0.643522, 1.20808", \
-            "0.153029, 0.168185, 0.197892, 0.252371, 0.34765, 0.509119, 0.778313, 1.33886", \
-            "0.221574, 0.240112, 0.276866, 0.344606, 0.46337, 0.663619, 0.998276, 1.57218" \
+            "0.0260638, 0.0301505, 0.0385762, 0.0559412, 0.0920252, 0.167791, 0.327548, 0.66522, 1.37928", \
+            "0.0278771, 0.0319943, 0.0405026, 0.0580094, 0.0942574, 0.170147, 0.329997, 0.667707, 1.38178", \
+            "0.0317552, 0.0358253, 0.0443244, 0.0619055, 0.098308, 0.174354, 0.33431, 0.672109, 1.3862", \
+            "0.0389906, 0.0434453, 0.0517655, 0.0692285, 0.105672, 0.181848, 0.341928, 0.67979, 1.39394", \
+            "0.0485369, 0.0541727, 0.0646625, 0.0829787, 0.119111, 0.195236, 0.355358, 0.693342, 1.40753", \
+            "0.0618861, 0.0688789, 0.0819441, 0.105059, 0.143785, 0.219293, 0.37921, 0.717092, 1.43129", \
+            "0.0810793, 0.0898459, 0.106064, 0.134768, 0.183305, 0.262852, 0.42169, 0.759011, 1.47296", \
+            "0.109582, 0.120417, 0.140709, 0.176402, 0.236642, 0.335302, 0.497876, 0.833406, 1.54638", \
+            "0.153029, 0.166519, 0.191767, 0.236179, 0.311056, 0.433747, 0.630456, 0.966195, 1.67619", \
+            "0.221574, 0.238075, 0.269232, 0.324359, 0.41773, 0.569975, 0.814866, 1.2036, 1.90694" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0207315, 0.026563, 0.039699, 0.0693483, 0.136249, 0.287351, 0.628537, 1.39944", \
-            "0.020709, 0.0265469, 0.0396925, 0.0693462, 0.136236, 0.287366, 0.628651, 1.39972", \
-            "0.0209192, 0.0264613, 0.039668, 0.0693495, 0.136231, 0.287346, 0.628651, 1.39943", \
-            "0.0245791, 0.0292684, 0.0407617, 0.069312, 0.136255, 0.287374, 0.628651, 1.39949", \
-            "0.0316879, 0.0371933, 0.0473909, 0.0723324, 0.136221, 0.287262, 0.628658, 1.39895", \
-            "0.0421351, 0.0483638, 0.0608856, 0.0845291, 0.141098, 0.287339, 0.628674, 1.39931", \
-            "0.0593454, 0.0667112, 0.0811491, 0.108667, 0.161065, 0.292663, 0.628593, 1.39942", \
-            "0.0866575, 0.095779, 0.1133, 0.14546, 0.204735, 0.322444, 0.632032, 1.39955", \
-            "0.129933, 0.141436, 0.1634, 0.202884, 0.272165, 0.398238, 0.671731, 1.39959", \
-            "0.199602, 0.21397, 0.24185, 0.291759, 0.376531, 0.523008, 0.792164, 1.44314" \
+            "0.0207315, 0.0258986, 0.0367967, 0.0598175, 0.108446, 0.211254, 0.4286, 0.888441, 1.86069", \
+            "0.020709, 0.0258744, 0.0367949, 0.0598021, 0.108429, 0.211265, 0.42867, 0.888344, 1.8606", \
+            "0.0209192, 0.0258176, 0.0367579, 0.0598154, 0.108436, 0.21123, 0.428645, 0.888391, 1.86066", \
+            "0.0245791, 0.0287028, 0.0381398, 0.0598383, 0.108439, 0.211259, 0.428651, 0.888339, 1.86066", \
+            "0.0316879, 0.0365926, 0.0451726, 0.0639639, 0.108823, 0.211253, 0.428677, 0.888416, 1.86057", \
+            "0.0421351, 0.0476916, 0.0582388, 0.0773626, 0.116429, 0.211835, 0.42865, 0.888382, 1.86064", \
+            "0.0593454, 0.0658947, 0.0781263, 0.100294, 0.139791, 0.223578, 0.428822, 0.888277, 1.86063", \
+            "0.0866575, 0.0947583, 0.109689, 0.135807, 0.181344, 0.262318, 0.444721, 0.888268, 1.86059", \
+            "0.129933, 0.140189, 0.158911, 0.191205, 0.245235, 0.337724, 0.505741, 0.90597, 1.86068", \
+            "0.199602, 0.212412, 0.236105, 0.276967, 0.34402, 0.453463, 0.640299, 0.997184, 1.87433" \
           );
         }
       }
@@ -231,84 +231,84 @@ library ("crell_nand2__tt_125C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.022609, 0.0257097, 0.0324618, 0.0471991, 0.0798429, 0.152874, 0.31749, 0.688847", \
-            "0.0246473, 0.0277616, 0.0345432, 0.0493234, 0.081999, 0.155065, 0.319667, 0.691113", \
-            "0.0285842, 0.0316446, 0.038402, 0.053187, 0.0858876, 0.158978, 0.323589, 0.694989", \
-            "0.0345025, 0.0382249, 0.0455224, 0.0601975, 0.0928344, 0.165901, 0.330511, 0.701923", \
-            "0.040376, 0.0452322, 0.0548621, 0.0725265, 0.105296, 0.178186, 0.342722, 0.714043", \
-            "0.0454632, 0.0516449, 0.0640896, 0.0873003, 0.127113, 0.200041, 0.364217, 0.735359", \
-            "0.048748, 0.0563869, 0.0719352, 0.101631, 0.153941, 0.238842, 0.40232, 0.772901", \
-            "0.0482207, 0.0576048, 0.0767361, 0.11354, 0.180333, 0.292097, 0.469972, 0.839189", \
-            "0.0395224, 0.0511523, 0.0747883, 0.120086, 0.202798, 0.346266, 0.577207, 0.95672", \
-            "0.0145902, 0.0291093, 0.0585158, 0.114646, 0.216379, 0.39462, 0.693955, 1.1613" \
+            "0.022609, 0.0253592, 0.0309865, 0.0425002, 0.0663091, 0.116138, 0.221025, 0.442607, 0.910977", \
+            "0.0246473, 0.0274099, 0.0330618, 0.0446138, 0.06846, 0.11831, 0.223229, 0.444799, 0.913141", \
+            "0.0285842, 0.0312956, 0.0369227, 0.0484725, 0.0723366, 0.122215, 0.227147, 0.448733, 0.917093", \
+            "0.0345025, 0.0378181, 0.0440451, 0.055501, 0.0793009, 0.129149, 0.234064, 0.455645, 0.924014", \
+            "0.040376, 0.0446968, 0.0528572, 0.0672847, 0.0918142, 0.141485, 0.246303, 0.467812, 0.936224", \
+            "0.0454632, 0.0509585, 0.0614849, 0.0803939, 0.111982, 0.163507, 0.267941, 0.489244, 0.957405", \
+            "0.048748, 0.0555434, 0.0686617, 0.0927016, 0.133966, 0.199779, 0.306433, 0.527063, 0.994844", \
+            "0.0482207, 0.0565621, 0.0726908, 0.102398, 0.154516, 0.240487, 0.372733, 0.594115, 1.06073", \
+            "0.0395224, 0.0498679, 0.0698144, 0.106394, 0.170631, 0.27921, 0.452494, 0.712717, 1.17733", \
+            "0.0145902, 0.0274904, 0.0523235, 0.0977306, 0.176862, 0.310647, 0.530655, 0.872901, 1.38406" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0215208, 0.0257671, 0.0353922, 0.0572386, 0.10693, 0.219122, 0.472551, 1.04418", \
-            "0.0213963, 0.0257139, 0.0353817, 0.0572443, 0.106904, 0.218997, 0.472563, 1.04421", \
-            "0.0228781, 0.0266546, 0.0356555, 0.0572433, 0.106933, 0.219013, 0.472506, 1.04478", \
-            "0.028701, 0.03182, 0.0394898, 0.0587837, 0.106903, 0.219007, 0.472442, 1.04422", \
-            "0.0382195, 0.0424397, 0.0505503, 0.0669201, 0.109821, 0.219048, 0.47256, 1.04481", \
-            "0.0505515, 0.0561739, 0.0671093, 0.0866081, 0.123875, 0.22231, 0.472537, 1.04479", \
-            "0.0674909, 0.0747607, 0.0891176, 0.115021, 0.158307, 0.24409, 0.474549, 1.04473", \
-            "0.0921082, 0.101297, 0.119371, 0.15303, 0.210313, 0.301252, 0.503781, 1.0442", \
-            "0.129291, 0.140955, 0.163671, 0.205814, 0.279664, 0.399784, 0.593477, 1.0758", \
-            "0.187204, 0.202195, 0.230954, 0.283502, 0.375643, 0.531437, 0.776884, 1.2078" \
+            "0.0215208, 0.0252828, 0.0332552, 0.0502315, 0.0862668, 0.162577, 0.323958, 0.665365, 1.38608", \
+            "0.0213963, 0.0252234, 0.033229, 0.0502316, 0.0862324, 0.162585, 0.324003, 0.665299, 1.38702", \
+            "0.0228781, 0.0262132, 0.0336033, 0.0502017, 0.0862524, 0.162478, 0.323983, 0.665278, 1.3869", \
+            "0.028701, 0.031439, 0.0377089, 0.0523543, 0.0864058, 0.16249, 0.323835, 0.665302, 1.38682", \
+            "0.0382195, 0.0419527, 0.0489506, 0.0614035, 0.0912343, 0.162863, 0.323954, 0.665155, 1.38627", \
+            "0.0505515, 0.0555746, 0.0648666, 0.0808143, 0.107839, 0.170942, 0.323896, 0.665261, 1.38702", \
+            "0.0674909, 0.0739798, 0.0861031, 0.107369, 0.14197, 0.199024, 0.33508, 0.665363, 1.38683", \
+            "0.0921082, 0.100281, 0.115655, 0.143044, 0.188567, 0.2593, 0.380379, 0.677248, 1.38641", \
+            "0.129291, 0.139651, 0.158944, 0.19313, 0.251304, 0.344745, 0.48529, 0.745443, 1.39579", \
+            "0.187204, 0.200505, 0.225088, 0.268006, 0.339988, 0.459116, 0.644762, 0.920562, 1.4909" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0329735, 0.0375509, 0.0476061, 0.0697719, 0.119226, 0.230328, 0.481068, 1.04722", \
-            "0.0350762, 0.0397036, 0.049877, 0.0722128, 0.121824, 0.233024, 0.483832, 1.04996", \
-            "0.0386699, 0.0433123, 0.0535545, 0.0760622, 0.125878, 0.237238, 0.48809, 1.05433", \
-            "0.0448049, 0.0495109, 0.0597328, 0.0822918, 0.132291, 0.24385, 0.49484, 1.06114", \
-            "0.0531249, 0.0586847, 0.070176, 0.0932103, 0.143262, 0.255002, 0.506151, 1.07258", \
-            "0.0648049, 0.0716035, 0.0851556, 0.111406, 0.162769, 0.274524, 0.525801, 1.09228", \
-            "0.0807332, 0.0894846, 0.106534, 0.13797, 0.195919, 0.309139, 0.560301, 1.12675", \
-            "0.103509, 0.114699, 0.136452, 0.175935, 0.244959, 0.369815, 0.621282, 1.18733", \
-            "0.138693, 0.152594, 0.179819, 0.229557, 0.315424, 0.461848, 0.729508, 1.29409", \
-            "0.193886, 0.211119, 0.244989, 0.307163, 0.415001, 0.595146, 0.903128, 1.48295" \
+            "0.0329735, 0.0370323, 0.0454001, 0.0626822, 0.0986895, 0.174394, 0.334128, 0.671798, 1.38578", \
+            "0.0350762, 0.0391786, 0.0476471, 0.0650813, 0.101242, 0.177065, 0.336851, 0.674563, 1.38864", \
+            "0.0386699, 0.0427818, 0.0513069, 0.0688791, 0.105234, 0.18122, 0.341128, 0.678882, 1.39297", \
+            "0.0448049, 0.0489838, 0.0574852, 0.0750855, 0.111583, 0.187758, 0.347825, 0.685657, 1.39981", \
+            "0.0531249, 0.058068, 0.0677251, 0.0860176, 0.122512, 0.198836, 0.359061, 0.69701, 1.41127", \
+            "0.0648049, 0.0708581, 0.0823118, 0.103368, 0.14206, 0.218318, 0.378622, 0.716715, 1.43102", \
+            "0.0807332, 0.0885303, 0.102999, 0.128538, 0.173026, 0.253069, 0.413173, 0.751185, 1.46547", \
+            "0.103509, 0.113478, 0.131953, 0.164225, 0.21825, 0.309724, 0.474473, 0.811957, 1.52583", \
+            "0.138693, 0.151076, 0.174175, 0.214799, 0.282566, 0.392717, 0.578209, 0.919479, 1.63227", \
+            "0.193886, 0.209233, 0.237955, 0.288681, 0.373735, 0.511155, 0.731696, 1.10704, 1.82008" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.020763, 0.0265694, 0.0397088, 0.0693513, 0.136251, 0.287366, 0.628648, 1.39946", \
-            "0.0207691, 0.0265768, 0.0397093, 0.0693495, 0.136246, 0.287366, 0.628695, 1.39976", \
-            "0.0208656, 0.02662, 0.0397145, 0.0693526, 0.136248, 0.287366, 0.628757, 1.39956", \
-            "0.0227697, 0.0279853, 0.0402763, 0.0693598, 0.136306, 0.287361, 0.628708, 1.39952", \
-            "0.0281702, 0.0332551, 0.0442158, 0.0711814, 0.136304, 0.287361, 0.62865, 1.3995", \
-            "0.0375408, 0.0426736, 0.0540232, 0.0787774, 0.139528, 0.287374, 0.6287, 1.39976", \
-            "0.05406, 0.0595349, 0.0712883, 0.096489, 0.152152, 0.291338, 0.628681, 1.39951", \
-            "0.0808498, 0.0871081, 0.100284, 0.127112, 0.183256, 0.310217, 0.63186, 1.39976", \
-            "0.121818, 0.129515, 0.145558, 0.17697, 0.237508, 0.362714, 0.657474, 1.40065", \
-            "0.184393, 0.194052, 0.214282, 0.253511, 0.325083, 0.458724, 0.738535, 1.43036" \
+            "0.020763, 0.0259078, 0.0368023, 0.0598193, 0.108432, 0.211293, 0.428612, 0.888331, 1.86065", \
+            "0.0207691, 0.0259014, 0.0368032, 0.0598187, 0.108446, 0.211258, 0.428705, 0.888383, 1.86058", \
+            "0.0208656, 0.0259497, 0.0368086, 0.0598183, 0.108444, 0.211259, 0.428643, 0.888229, 1.86089", \
+            "0.0227697, 0.027373, 0.0375239, 0.0598599, 0.10843, 0.211195, 0.428646, 0.888327, 1.86068", \
+            "0.0281702, 0.0326898, 0.0417433, 0.0623116, 0.108799, 0.211287, 0.428645, 0.888334, 1.86066", \
+            "0.0375408, 0.0420911, 0.0515424, 0.0709425, 0.113525, 0.211863, 0.428685, 0.888374, 1.86066", \
+            "0.05406, 0.0589291, 0.0687408, 0.0884605, 0.128987, 0.219405, 0.429104, 0.888355, 1.86061", \
+            "0.0808498, 0.086397, 0.097461, 0.118779, 0.160191, 0.244935, 0.439811, 0.888315, 1.8607", \
+            "0.121818, 0.128651, 0.142132, 0.167357, 0.213275, 0.300191, 0.479416, 0.901499, 1.86069", \
+            "0.184393, 0.192964, 0.209996, 0.241705, 0.29711, 0.393724, 0.575259, 0.960103, 1.8731" \
           );
         }
       }

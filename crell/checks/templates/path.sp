@@ -28,6 +28,8 @@ optran 1 1 1 0 10u 0
 ${states}
 echo @point 0 slew ${slew} load ${load} t0 ${t0} tstop ${tstop}
 destroy all
+* only the vectors read are kept: with every node kept, one deck of the family at 125 C grew to 4 GB
+save ${vectors}
 tran ${tstep} ${tstop} 0 ${tmax}
 wrdata ${data} ${vectors}
 echo @end

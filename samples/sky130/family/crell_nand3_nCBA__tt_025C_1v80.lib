@@ -72,14 +72,14 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template") {
+  lu_table_template ("crell_delay_template_10x9") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
       "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
     );
     index_2 ( \
-      "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+      "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
     );
   }
   cell ("crell_nand3_nCBA") {
@@ -137,32 +137,32 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00211246;
-      rise_capacitance : 0.00213813;
-      fall_capacitance : 0.00208679;
+      capacitance : 0.00211182;
+      rise_capacitance : 0.00213866;
+      fall_capacitance : 0.00208499;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B") {
       direction : input;
-      capacitance : 0.00211702;
-      rise_capacitance : 0.00214037;
-      fall_capacitance : 0.00209367;
+      capacitance : 0.00211666;
+      rise_capacitance : 0.00214031;
+      fall_capacitance : 0.00209301;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("C") {
       direction : input;
-      capacitance : 0.00267183;
-      rise_capacitance : 0.00266665;
-      fall_capacitance : 0.00267702;
+      capacitance : 0.00267264;
+      rise_capacitance : 0.00266851;
+      fall_capacitance : 0.00267678;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Y") {
       direction : output;
       function : "!(A&B&C)";
-      max_capacitance : 0.15;
+      max_capacitance : 0.150818;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -170,84 +170,84 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0363194, 0.0396815, 0.047072, 0.0631978, 0.0986503, 0.17742, 0.35423, 0.752617", \
-            "0.0388442, 0.0422208, 0.0496305, 0.0657839, 0.101261, 0.180047, 0.356866, 0.75526", \
-            "0.0434104, 0.0467981, 0.0542302, 0.0704188, 0.105934, 0.184751, 0.361579, 0.759996", \
-            "0.0516969, 0.0550535, 0.0624731, 0.0786717, 0.114211, 0.193051, 0.36991, 0.768337", \
-            "0.0659191, 0.0696832, 0.0774182, 0.0933775, 0.128861, 0.207675, 0.38451, 0.782944", \
-            "0.0833612, 0.0883765, 0.0986827, 0.118475, 0.154812, 0.233436, 0.410163, 0.808524", \
-            "0.102961, 0.109637, 0.123411, 0.150033, 0.197419, 0.278912, 0.455207, 0.853317", \
-            "0.12342, 0.132103, 0.150221, 0.185701, 0.249596, 0.3551, 0.534621, 0.931902", \
-            "0.143238, 0.154238, 0.177348, 0.223271, 0.308002, 0.450451, 0.672993, 1.07027", \
-            "0.159841, 0.173526, 0.202418, 0.260314, 0.369125, 0.558086, 0.858861, 1.31385" \
+            "0.0363194, 0.0392998, 0.0454524, 0.0580603, 0.083987, 0.137846, 0.250693, 0.488502, 0.990796", \
+            "0.0388442, 0.0418384, 0.0480107, 0.0606417, 0.0865906, 0.140467, 0.253322, 0.491138, 0.993407", \
+            "0.0434104, 0.0464138, 0.052604, 0.0652695, 0.0912514, 0.145158, 0.258034, 0.495865, 0.998167", \
+            "0.0516969, 0.0546716, 0.0608467, 0.0735166, 0.09952, 0.153454, 0.266354, 0.504197, 1.0065", \
+            "0.0659191, 0.0692704, 0.0757808, 0.0882532, 0.114185, 0.168081, 0.280966, 0.518803, 1.02107", \
+            "0.0833612, 0.0878178, 0.0965031, 0.112513, 0.140229, 0.193921, 0.306655, 0.544412, 1.04668", \
+            "0.102961, 0.108884, 0.120492, 0.142005, 0.179245, 0.23957, 0.351912, 0.589335, 1.09138", \
+            "0.12342, 0.131138, 0.146366, 0.174941, 0.225036, 0.306443, 0.431724, 0.668365, 1.16984", \
+            "0.143238, 0.153014, 0.1724, 0.209259, 0.275187, 0.384631, 0.553233, 0.80762, 1.30759", \
+            "0.159841, 0.172003, 0.196246, 0.242575, 0.32662, 0.469991, 0.696833, 1.03345, 1.55023" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0344986, 0.0390163, 0.0492107, 0.0721292, 0.124065, 0.241319, 0.505894, 1.10403", \
-            "0.0344849, 0.0390101, 0.0491945, 0.0721281, 0.124031, 0.241299, 0.506111, 1.10402", \
-            "0.0342907, 0.038897, 0.0491661, 0.0721607, 0.124027, 0.24119, 0.506194, 1.10362", \
-            "0.0357189, 0.0399105, 0.049534, 0.0720688, 0.124024, 0.241281, 0.50596, 1.10386", \
-            "0.0434012, 0.0469248, 0.0552431, 0.0752715, 0.124281, 0.241296, 0.506119, 1.10374", \
-            "0.0589704, 0.0632579, 0.0719882, 0.0890487, 0.131822, 0.241628, 0.505873, 1.10389", \
-            "0.0809011, 0.0867272, 0.0983919, 0.119849, 0.158291, 0.254064, 0.506127, 1.10362", \
-            "0.110702, 0.118678, 0.134855, 0.164245, 0.213686, 0.298744, 0.521174, 1.10408", \
-            "0.150737, 0.161656, 0.183579, 0.224264, 0.292321, 0.398332, 0.590382, 1.11541", \
-            "0.206675, 0.221079, 0.250051, 0.304356, 0.398361, 0.544663, 0.762361, 1.21165" \
+            "0.0344986, 0.0385095, 0.0469566, 0.0647785, 0.102465, 0.182166, 0.350937, 0.707603, 1.46079", \
+            "0.0344849, 0.0384946, 0.0469509, 0.0647752, 0.102467, 0.182209, 0.350928, 0.707659, 1.46141", \
+            "0.0342907, 0.0383734, 0.0468943, 0.0647668, 0.102459, 0.182258, 0.35092, 0.707576, 1.4613", \
+            "0.0357189, 0.0394196, 0.0473952, 0.0647022, 0.102438, 0.18216, 0.350925, 0.707465, 1.46131", \
+            "0.0434012, 0.046496, 0.0533282, 0.0686419, 0.103409, 0.182178, 0.350967, 0.707649, 1.4614", \
+            "0.0589704, 0.062732, 0.0700927, 0.0835242, 0.113351, 0.184761, 0.350944, 0.707587, 1.46094", \
+            "0.0809011, 0.0861302, 0.0959796, 0.113452, 0.142883, 0.203658, 0.354685, 0.707632, 1.46157", \
+            "0.110702, 0.117846, 0.131496, 0.155554, 0.194949, 0.256606, 0.385664, 0.710223, 1.46084", \
+            "0.150737, 0.160418, 0.178904, 0.212177, 0.26679, 0.350106, 0.475753, 0.756489, 1.46266", \
+            "0.206675, 0.219439, 0.243971, 0.288274, 0.362765, 0.478345, 0.64505, 0.902219, 1.52055" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.049384, 0.0540652, 0.0644779, 0.0876401, 0.139532, 0.256237, 0.519676, 1.11453", \
-            "0.0517978, 0.0565324, 0.0670455, 0.0903393, 0.142349, 0.259135, 0.522618, 1.11749", \
-            "0.0557833, 0.0605626, 0.071169, 0.094615, 0.146791, 0.263699, 0.52725, 1.12217", \
-            "0.0623742, 0.0671609, 0.0778103, 0.101385, 0.153759, 0.270847, 0.534514, 1.12949", \
-            "0.0730652, 0.0780825, 0.088855, 0.112469, 0.165005, 0.282317, 0.546152, 1.14122", \
-            "0.0879587, 0.093665, 0.105814, 0.131087, 0.18391, 0.301436, 0.5655, 1.16073", \
-            "0.10768, 0.114773, 0.129429, 0.158566, 0.216164, 0.33442, 0.598742, 1.19421", \
-            "0.131701, 0.141149, 0.160306, 0.196818, 0.264108, 0.391809, 0.656732, 1.25247", \
-            "0.159792, 0.172697, 0.198539, 0.246732, 0.331388, 0.479434, 0.758205, 1.35418", \
-            "0.193825, 0.211264, 0.246003, 0.310165, 0.420778, 0.604304, 0.92183, 1.53208" \
+            "0.049384, 0.0535323, 0.0621847, 0.0802164, 0.117973, 0.197481, 0.365301, 0.720078, 1.47034", \
+            "0.0517978, 0.0559951, 0.0647323, 0.0828828, 0.120757, 0.200354, 0.368223, 0.723031, 1.4733", \
+            "0.0557833, 0.060018, 0.0688379, 0.0871192, 0.125148, 0.204874, 0.372829, 0.727688, 1.47797", \
+            "0.0623742, 0.0666153, 0.0754664, 0.093849, 0.132051, 0.211956, 0.380044, 0.73497, 1.48533", \
+            "0.0730652, 0.0775207, 0.0865048, 0.104912, 0.143231, 0.223338, 0.391607, 0.746662, 1.49708", \
+            "0.0879587, 0.0930259, 0.103193, 0.123185, 0.162098, 0.242356, 0.410853, 0.766091, 1.5166", \
+            "0.10768, 0.113985, 0.126317, 0.149599, 0.193055, 0.275261, 0.443971, 0.799444, 1.55015", \
+            "0.131701, 0.140104, 0.156277, 0.185801, 0.237662, 0.3298, 0.501817, 0.857562, 1.60848", \
+            "0.159792, 0.171273, 0.193136, 0.232345, 0.298806, 0.40896, 0.599801, 0.95915, 1.71031", \
+            "0.193825, 0.209346, 0.23876, 0.291092, 0.378568, 0.518749, 0.744229, 1.13504, 1.88823" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0329525, 0.038894, 0.0523317, 0.0826318, 0.151084, 0.305368, 0.653976, 1.44155", \
-            "0.0329539, 0.0388936, 0.0523221, 0.082646, 0.151057, 0.305438, 0.654064, 1.44124", \
-            "0.032981, 0.0389065, 0.0523338, 0.0826351, 0.151089, 0.30531, 0.653831, 1.44156", \
-            "0.0333933, 0.0391581, 0.0524032, 0.0826386, 0.151072, 0.305383, 0.654052, 1.44145", \
-            "0.0364444, 0.0417401, 0.0541535, 0.08325, 0.151054, 0.305449, 0.654002, 1.44145", \
-            "0.0439994, 0.0492341, 0.0610264, 0.0877596, 0.152587, 0.305373, 0.65393, 1.4414", \
-            "0.0576599, 0.0629767, 0.0748938, 0.101323, 0.161138, 0.307436, 0.653984, 1.44139", \
-            "0.0813596, 0.0870065, 0.0993647, 0.126387, 0.185562, 0.321155, 0.655782, 1.44158", \
-            "0.120912, 0.127022, 0.140394, 0.169306, 0.230282, 0.362403, 0.674717, 1.44168", \
-            "0.184136, 0.190784, 0.205914, 0.238548, 0.305147, 0.441786, 0.738521, 1.46303" \
+            "0.0329525, 0.0382143, 0.0493558, 0.0728964, 0.122563, 0.227691, 0.449578, 0.919277, 1.91242", \
+            "0.0329539, 0.0382159, 0.049335, 0.0728919, 0.122613, 0.227623, 0.449583, 0.91902, 1.91204", \
+            "0.032981, 0.0382195, 0.0493555, 0.0728987, 0.122619, 0.227648, 0.449583, 0.919008, 1.91245", \
+            "0.0333933, 0.0384932, 0.0494602, 0.0728939, 0.122623, 0.227689, 0.449761, 0.919395, 1.91216", \
+            "0.0364444, 0.0411274, 0.0513904, 0.0737695, 0.122657, 0.227682, 0.449585, 0.91924, 1.91256", \
+            "0.0439994, 0.048626, 0.0584025, 0.0789359, 0.125223, 0.22772, 0.449634, 0.918985, 1.91223", \
+            "0.0576599, 0.062363, 0.0722433, 0.0928644, 0.13578, 0.232641, 0.44982, 0.919219, 1.91223", \
+            "0.0813596, 0.0863697, 0.0966602, 0.117734, 0.161046, 0.25136, 0.457075, 0.919277, 1.91237", \
+            "0.120912, 0.126302, 0.137465, 0.160174, 0.205171, 0.296395, 0.487017, 0.928064, 1.91262", \
+            "0.184136, 0.190034, 0.202625, 0.22834, 0.278322, 0.373994, 0.565372, 0.973607, 1.92003" \
           );
         }
       }
@@ -255,84 +255,84 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.031805, 0.0350093, 0.0421133, 0.0578243, 0.0927993, 0.171127, 0.347576, 0.745739", \
-            "0.0343057, 0.0375337, 0.044679, 0.0604485, 0.095484, 0.173856, 0.350338, 0.748497", \
-            "0.0388158, 0.0420537, 0.0492312, 0.0650561, 0.100165, 0.178598, 0.355117, 0.753315", \
-            "0.0470594, 0.0502575, 0.0574098, 0.0732378, 0.108392, 0.18689, 0.363459, 0.761684", \
-            "0.0593954, 0.0634882, 0.0717991, 0.0878743, 0.122954, 0.201455, 0.378046, 0.776258", \
-            "0.0735978, 0.0791217, 0.0903379, 0.111503, 0.148824, 0.227121, 0.403636, 0.801845", \
-            "0.0887198, 0.0961003, 0.111194, 0.13984, 0.189667, 0.272493, 0.4486, 0.846583", \
-            "0.103382, 0.112949, 0.132743, 0.170943, 0.238343, 0.347241, 0.527878, 0.925117", \
-            "0.115471, 0.127615, 0.15286, 0.202245, 0.291665, 0.439056, 0.665504, 1.06332", \
-            "0.120667, 0.136, 0.167834, 0.230361, 0.345368, 0.541168, 0.847967, 1.30668" \
+            "0.031805, 0.0346446, 0.0405512, 0.0528007, 0.078292, 0.131719, 0.244206, 0.481733, 0.983849", \
+            "0.0343057, 0.0371654, 0.043109, 0.0554097, 0.0809578, 0.134433, 0.246948, 0.484499, 0.986642", \
+            "0.0388158, 0.0416873, 0.0476545, 0.0599996, 0.0856141, 0.139155, 0.251716, 0.489293, 0.991427", \
+            "0.0470594, 0.049892, 0.0558374, 0.0681779, 0.0938217, 0.147421, 0.26003, 0.497648, 0.999784", \
+            "0.0593954, 0.063032, 0.0700497, 0.08284, 0.108405, 0.161976, 0.274613, 0.512252, 1.01443", \
+            "0.0735978, 0.0785106, 0.0879821, 0.105176, 0.134315, 0.187717, 0.300225, 0.537821, 1.03991", \
+            "0.0887198, 0.0952834, 0.108005, 0.131261, 0.170693, 0.233199, 0.345359, 0.582666, 1.08465", \
+            "0.103382, 0.11188, 0.128549, 0.159431, 0.212612, 0.297284, 0.425046, 0.661544, 1.163", \
+            "0.115471, 0.126263, 0.147482, 0.187268, 0.257252, 0.371292, 0.544027, 0.800663, 1.30073", \
+            "0.120667, 0.134266, 0.161041, 0.211334, 0.300723, 0.450331, 0.683258, 1.02453, 1.54312" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0285479, 0.0330773, 0.0432688, 0.0662807, 0.118292, 0.235431, 0.500109, 1.09753", \
-            "0.0285635, 0.0330582, 0.0432623, 0.0662805, 0.118247, 0.235527, 0.500048, 1.09815", \
-            "0.028533, 0.0330459, 0.043265, 0.0662755, 0.118268, 0.23548, 0.500094, 1.09812", \
-            "0.0313265, 0.0352283, 0.0444228, 0.0663557, 0.118247, 0.235547, 0.500114, 1.09809", \
-            "0.0408475, 0.044077, 0.0517009, 0.070743, 0.118794, 0.235529, 0.500141, 1.09816", \
-            "0.0559174, 0.0604241, 0.0694479, 0.0863442, 0.127582, 0.236075, 0.500103, 1.09816", \
-            "0.0772026, 0.0833812, 0.0955562, 0.117584, 0.155823, 0.249673, 0.500292, 1.0981", \
-            "0.105997, 0.114522, 0.131369, 0.1617, 0.211611, 0.296382, 0.516338, 1.09818", \
-            "0.146013, 0.157215, 0.179956, 0.221516, 0.290493, 0.396941, 0.587437, 1.11053", \
-            "0.204303, 0.219091, 0.248346, 0.303274, 0.397256, 0.543456, 0.761499, 1.20761" \
+            "0.0285479, 0.0325454, 0.0410002, 0.0588811, 0.0966137, 0.176483, 0.345105, 0.701484, 1.45543", \
+            "0.0285635, 0.0325528, 0.0410132, 0.0588805, 0.0966091, 0.176482, 0.345167, 0.701434, 1.45482", \
+            "0.028533, 0.032519, 0.0410008, 0.0588772, 0.0965948, 0.176429, 0.345112, 0.70168, 1.45543", \
+            "0.0313265, 0.0347613, 0.0423478, 0.0591698, 0.0966187, 0.176476, 0.345093, 0.701454, 1.45551", \
+            "0.0408475, 0.043706, 0.0499634, 0.0644144, 0.0981817, 0.176497, 0.345158, 0.701529, 1.4555", \
+            "0.0559174, 0.0599397, 0.0675788, 0.0811467, 0.109552, 0.179642, 0.34508, 0.701521, 1.45563", \
+            "0.0772026, 0.0826807, 0.0929842, 0.111047, 0.140955, 0.200063, 0.349394, 0.701466, 1.4555", \
+            "0.105997, 0.1136, 0.12783, 0.152813, 0.192945, 0.255123, 0.381933, 0.705272, 1.45558", \
+            "0.146013, 0.156078, 0.175176, 0.209121, 0.264711, 0.348513, 0.473819, 0.75182, 1.4564", \
+            "0.204303, 0.217376, 0.242351, 0.287029, 0.361795, 0.477282, 0.644492, 0.899731, 1.51473" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0439247, 0.0486056, 0.0590164, 0.0821785, 0.134068, 0.250775, 0.514213, 1.10907", \
-            "0.046154, 0.0508897, 0.0614014, 0.0846955, 0.136706, 0.253492, 0.516972, 1.11185", \
-            "0.050315, 0.0550959, 0.065699, 0.0891457, 0.141322, 0.25823, 0.521784, 1.11671", \
-            "0.0577449, 0.0625332, 0.0731846, 0.0967574, 0.149128, 0.266214, 0.529882, 1.12486", \
-            "0.0701232, 0.0754381, 0.0864553, 0.110119, 0.16268, 0.280002, 0.543844, 1.13891", \
-            "0.0867675, 0.0934347, 0.107014, 0.133512, 0.186486, 0.304098, 0.568196, 1.16344", \
-            "0.107325, 0.116163, 0.133977, 0.167486, 0.227889, 0.346249, 0.610731, 1.20623", \
-            "0.13257, 0.14425, 0.167716, 0.211656, 0.288459, 0.419908, 0.685038, 1.28098", \
-            "0.165057, 0.18036, 0.210979, 0.268098, 0.367882, 0.533123, 0.814665, 1.41146", \
-            "0.210648, 0.230176, 0.269363, 0.342619, 0.470828, 0.683965, 1.02822, 1.63886" \
+            "0.0439247, 0.0480725, 0.0567245, 0.0747557, 0.112512, 0.192017, 0.359838, 0.714609, 1.46487", \
+            "0.046154, 0.0503523, 0.0590898, 0.0772417, 0.115112, 0.194709, 0.362581, 0.717388, 1.46767", \
+            "0.050315, 0.0545507, 0.0633669, 0.0816487, 0.119678, 0.199405, 0.36736, 0.722221, 1.47252", \
+            "0.0577449, 0.0619886, 0.0708402, 0.0892215, 0.12742, 0.207325, 0.375412, 0.730341, 1.48068", \
+            "0.0701232, 0.0748426, 0.0840898, 0.102554, 0.140897, 0.221021, 0.389298, 0.744359, 1.49476", \
+            "0.0867675, 0.0926959, 0.104145, 0.125407, 0.164628, 0.24499, 0.41354, 0.768801, 1.51933", \
+            "0.107325, 0.115187, 0.13024, 0.157444, 0.204287, 0.286975, 0.455903, 0.811456, 1.56218", \
+            "0.13257, 0.142961, 0.162802, 0.19853, 0.259032, 0.357678, 0.529915, 0.885995, 1.63704", \
+            "0.165057, 0.178674, 0.204576, 0.25104, 0.329683, 0.456443, 0.657087, 1.01602, 1.76768", \
+            "0.210648, 0.228023, 0.261162, 0.320734, 0.42169, 0.585117, 0.840576, 1.24238, 1.99551" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0329477, 0.0388929, 0.0523247, 0.0826476, 0.151089, 0.305441, 0.653932, 1.44155", \
-            "0.0329524, 0.0388956, 0.0523243, 0.0826448, 0.151089, 0.305412, 0.65391, 1.44144", \
-            "0.0329845, 0.0389024, 0.0523362, 0.0826431, 0.151073, 0.305351, 0.654117, 1.44137", \
-            "0.0337771, 0.0393914, 0.0524571, 0.082646, 0.151064, 0.305386, 0.653985, 1.44128", \
-            "0.0387171, 0.0435946, 0.0552747, 0.0834992, 0.151052, 0.305441, 0.654098, 1.44147", \
-            "0.0496709, 0.054831, 0.0658284, 0.0903925, 0.152879, 0.305385, 0.653981, 1.44134", \
-            "0.0666465, 0.0725233, 0.0848663, 0.110483, 0.165518, 0.307377, 0.654024, 1.44141", \
-            "0.0931657, 0.0998812, 0.114199, 0.14345, 0.201014, 0.326646, 0.654811, 1.44097", \
-            "0.134691, 0.142372, 0.158966, 0.193063, 0.259414, 0.38616, 0.679129, 1.44149", \
-            "0.197728, 0.206921, 0.226964, 0.267895, 0.346436, 0.492499, 0.770393, 1.46436" \
+            "0.0329477, 0.0382128, 0.049354, 0.0728873, 0.122618, 0.227659, 0.449716, 0.919235, 1.91256", \
+            "0.0329524, 0.0382144, 0.0493532, 0.0728961, 0.122583, 0.227619, 0.449782, 0.919348, 1.91256", \
+            "0.0329845, 0.0382261, 0.0493604, 0.0728989, 0.122619, 0.227681, 0.449583, 0.919244, 1.91243", \
+            "0.0337771, 0.0387461, 0.0494965, 0.0728947, 0.122621, 0.22764, 0.449632, 0.919093, 1.91248", \
+            "0.0387171, 0.0430175, 0.0526418, 0.0742275, 0.122652, 0.22771, 0.449747, 0.919336, 1.91245", \
+            "0.0496709, 0.0542394, 0.0635101, 0.0821875, 0.126149, 0.227667, 0.449788, 0.919232, 1.91238", \
+            "0.0666465, 0.0718788, 0.0822409, 0.10252, 0.141873, 0.233829, 0.449777, 0.919371, 1.91231", \
+            "0.0931657, 0.0991247, 0.111068, 0.134438, 0.177749, 0.260937, 0.45774, 0.919389, 1.91213", \
+            "0.134691, 0.141469, 0.155405, 0.182503, 0.233161, 0.324526, 0.501104, 0.92721, 1.9124", \
+            "0.197728, 0.205966, 0.222681, 0.255326, 0.315422, 0.422613, 0.610709, 0.990582, 1.91704" \
           );
         }
       }
@@ -340,84 +340,84 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template") {
+        cell_rise ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0228113, 0.0261892, 0.0335418, 0.0494958, 0.0845888, 0.162918, 0.339382, 0.737513", \
-            "0.025268, 0.0286139, 0.0359852, 0.052037, 0.087285, 0.16577, 0.342262, 0.740418", \
-            "0.0298809, 0.0331488, 0.040435, 0.0565066, 0.091884, 0.170493, 0.347083, 0.745307", \
-            "0.0372102, 0.0411421, 0.0486244, 0.0645438, 0.0999501, 0.178727, 0.355419, 0.753706", \
-            "0.0454081, 0.0507065, 0.0609701, 0.0791312, 0.11432, 0.193102, 0.369945, 0.768366", \
-            "0.0541036, 0.061213, 0.0750773, 0.0996986, 0.140091, 0.218562, 0.395417, 0.79391", \
-            "0.0627863, 0.0720321, 0.0903153, 0.123394, 0.178046, 0.263814, 0.440191, 0.83845", \
-            "0.0708808, 0.0825621, 0.105905, 0.149141, 0.222479, 0.33673, 0.519319, 0.91688", \
-            "0.0767258, 0.0913935, 0.12069, 0.175588, 0.271263, 0.425118, 0.656642, 1.05515", \
-            "0.0763674, 0.0947706, 0.131648, 0.200591, 0.322135, 0.524424, 0.836823, 1.29937" \
+            "0.0228113, 0.0258031, 0.0319367, 0.044418, 0.0700623, 0.123542, 0.235972, 0.47354, 0.975592", \
+            "0.025268, 0.028232, 0.0343752, 0.0469312, 0.0727094, 0.126325, 0.238867, 0.476426, 0.978689", \
+            "0.0298809, 0.0327777, 0.0388363, 0.0513808, 0.0772591, 0.13101, 0.243685, 0.481343, 0.983462", \
+            "0.0372102, 0.0407129, 0.0470525, 0.0594447, 0.08529, 0.139159, 0.251974, 0.489666, 0.991994", \
+            "0.0454081, 0.0501282, 0.058859, 0.0738492, 0.0996939, 0.153497, 0.266407, 0.504241, 1.00658", \
+            "0.0541036, 0.0604359, 0.0722205, 0.0925006, 0.124956, 0.179027, 0.291798, 0.529739, 1.03214", \
+            "0.0627863, 0.0710141, 0.0865129, 0.113698, 0.157524, 0.22411, 0.336781, 0.574383, 1.0767", \
+            "0.0708808, 0.0812809, 0.101003, 0.136265, 0.194732, 0.2847, 0.416567, 0.653154, 1.15497", \
+            "0.0767258, 0.0897648, 0.114608, 0.159173, 0.234775, 0.354661, 0.53287, 0.792615, 1.29271", \
+            "0.0763674, 0.0927395, 0.123919, 0.180044, 0.275449, 0.430889, 0.66919, 1.01551, 1.53561" \
           );
         }
-        rise_transition ("crell_delay_template") {
+        rise_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0205422, 0.0250302, 0.035186, 0.0581401, 0.11004, 0.227129, 0.491702, 1.08952", \
-            "0.0205418, 0.025031, 0.035198, 0.0581329, 0.110021, 0.227108, 0.49181, 1.08911", \
-            "0.0214844, 0.025478, 0.0351862, 0.0581315, 0.110038, 0.227112, 0.491837, 1.0889", \
-            "0.0267067, 0.0298504, 0.0379224, 0.0586021, 0.110051, 0.227124, 0.49159, 1.08955", \
-            "0.0370286, 0.0407645, 0.0477015, 0.0647722, 0.110958, 0.227194, 0.491789, 1.08957", \
-            "0.0508752, 0.0558789, 0.0655517, 0.0827781, 0.121438, 0.227894, 0.491664, 1.08946", \
-            "0.0697866, 0.076646, 0.0899249, 0.113229, 0.151844, 0.242798, 0.491713, 1.0896", \
-            "0.096308, 0.105136, 0.122895, 0.154849, 0.206708, 0.291353, 0.508659, 1.08933", \
-            "0.136098, 0.146947, 0.169209, 0.211249, 0.282301, 0.391047, 0.58136, 1.1024", \
-            "0.198461, 0.211577, 0.238641, 0.290887, 0.384284, 0.533446, 0.754559, 1.20018" \
+            "0.0205422, 0.024508, 0.0329445, 0.0507514, 0.088456, 0.168182, 0.336611, 0.693028, 1.44643", \
+            "0.0205418, 0.024503, 0.0329391, 0.0507575, 0.0884568, 0.16816, 0.336674, 0.693181, 1.44652", \
+            "0.0214844, 0.0250112, 0.0329453, 0.0507487, 0.088451, 0.168157, 0.336653, 0.693072, 1.44713", \
+            "0.0267067, 0.0294984, 0.0360521, 0.0516788, 0.088425, 0.168128, 0.336598, 0.693187, 1.44679", \
+            "0.0370286, 0.0403565, 0.046257, 0.058891, 0.0909425, 0.16816, 0.336739, 0.69319, 1.44688", \
+            "0.0508752, 0.0553338, 0.0635596, 0.0778218, 0.104291, 0.172294, 0.336679, 0.692869, 1.44675", \
+            "0.0697866, 0.075907, 0.0871881, 0.106383, 0.137151, 0.194344, 0.3413, 0.693232, 1.44708", \
+            "0.096308, 0.104227, 0.119181, 0.145525, 0.187321, 0.250702, 0.375506, 0.696828, 1.44705", \
+            "0.136098, 0.145774, 0.164557, 0.198748, 0.25568, 0.341698, 0.468351, 0.7451, 1.44751", \
+            "0.198461, 0.210112, 0.2328, 0.274961, 0.348451, 0.465736, 0.63604, 0.89326, 1.50826" \
           );
         }
-        cell_fall ("crell_delay_template") {
+        cell_fall ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0306109, 0.035364, 0.0458967, 0.0691917, 0.121185, 0.237951, 0.501416, 1.09629", \
-            "0.0322243, 0.0370348, 0.0476829, 0.0711481, 0.123307, 0.240181, 0.503717, 1.09861", \
-            "0.0356339, 0.040432, 0.0511434, 0.0747709, 0.127136, 0.244175, 0.507798, 1.10275", \
-            "0.0428918, 0.0473562, 0.0578107, 0.0814753, 0.134014, 0.251257, 0.515014, 1.11005", \
-            "0.0532332, 0.058977, 0.0706185, 0.0938696, 0.146392, 0.263782, 0.527697, 1.12284", \
-            "0.0659887, 0.0733474, 0.0881926, 0.116113, 0.168737, 0.285984, 0.549979, 1.1452", \
-            "0.0820075, 0.0913279, 0.110189, 0.14565, 0.208341, 0.325542, 0.589201, 1.18435", \
-            "0.102528, 0.114354, 0.13798, 0.182672, 0.26215, 0.396411, 0.658645, 1.25312", \
-            "0.129292, 0.144065, 0.173814, 0.229995, 0.32982, 0.499492, 0.782346, 1.37448", \
-            "0.164438, 0.183068, 0.220525, 0.290997, 0.416495, 0.629934, 0.982947, 1.58949" \
+            "0.0306109, 0.0348221, 0.0435804, 0.0617375, 0.099599, 0.179176, 0.34703, 0.701822, 1.45211", \
+            "0.0322243, 0.0364874, 0.0453456, 0.0636529, 0.101673, 0.181371, 0.349301, 0.704135, 1.45442", \
+            "0.0356339, 0.0398859, 0.0487894, 0.0672267, 0.105437, 0.185303, 0.353354, 0.708254, 1.45858", \
+            "0.0428918, 0.0468438, 0.0554706, 0.0739059, 0.112246, 0.192308, 0.360506, 0.715505, 1.46589", \
+            "0.0532332, 0.0583491, 0.0681744, 0.0863655, 0.124608, 0.204769, 0.373126, 0.728257, 1.47871", \
+            "0.0659887, 0.0725464, 0.0850834, 0.107757, 0.147083, 0.226985, 0.395359, 0.750561, 1.50108", \
+            "0.0820075, 0.0902839, 0.106184, 0.13499, 0.184218, 0.266845, 0.434686, 0.789743, 1.54024", \
+            "0.102528, 0.112988, 0.133045, 0.169296, 0.231528, 0.333723, 0.504731, 0.858838, 1.60892", \
+            "0.129292, 0.142436, 0.167594, 0.213098, 0.291463, 0.420543, 0.626277, 0.981283, 1.72972", \
+            "0.164438, 0.181021, 0.212649, 0.269857, 0.368119, 0.530091, 0.790255, 1.19882, 1.94317" \
           );
         }
-        fall_transition ("crell_delay_template") {
+        fall_transition ("crell_delay_template_10x9") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
           index_2 ( \
-            "0.0005, 0.001129, 0.002551, 0.005762, 0.01302, 0.0294, 0.06641, 0.15" \
+            "0.0005, 0.001057, 0.002236, 0.004729, 0.01, 0.02115, 0.04472, 0.09457, 0.2" \
           );
           values ( \
-            "0.0327431, 0.0387711, 0.0522823, 0.082636, 0.151015, 0.305408, 0.653834, 1.44138", \
-            "0.0325478, 0.0386528, 0.0522481, 0.0826216, 0.151071, 0.305314, 0.653828, 1.44099", \
-            "0.0319109, 0.0380628, 0.0520294, 0.0826159, 0.151074, 0.305428, 0.653822, 1.44148", \
-            "0.0337733, 0.039171, 0.0519376, 0.0823322, 0.151064, 0.305445, 0.653837, 1.44147", \
-            "0.0404257, 0.0455654, 0.0566041, 0.0837304, 0.150918, 0.305316, 0.653807, 1.44128", \
-            "0.0485869, 0.0550206, 0.0685068, 0.0937825, 0.153796, 0.305319, 0.653827, 1.44091", \
-            "0.0639817, 0.071073, 0.0858359, 0.115183, 0.171305, 0.308708, 0.653993, 1.44112", \
-            "0.0888553, 0.0971635, 0.114189, 0.147433, 0.210792, 0.335007, 0.656175, 1.44155", \
-            "0.127697, 0.137997, 0.158539, 0.197763, 0.270875, 0.405239, 0.69074, 1.44123", \
-            "0.188631, 0.201483, 0.227237, 0.275298, 0.361805, 0.51787, 0.803941, 1.47718" \
+            "0.0327431, 0.0380868, 0.0492778, 0.072863, 0.122602, 0.227622, 0.449724, 0.91926, 1.91168", \
+            "0.0325478, 0.0379588, 0.0492303, 0.0728658, 0.12262, 0.22761, 0.44972, 0.919018, 1.91197", \
+            "0.0319109, 0.0373399, 0.0489862, 0.0728103, 0.122618, 0.22761, 0.449581, 0.919085, 1.91256", \
+            "0.0337733, 0.038538, 0.0490525, 0.0723024, 0.122583, 0.227632, 0.449584, 0.919248, 1.91221", \
+            "0.0404257, 0.0450156, 0.0541105, 0.0747179, 0.122331, 0.227671, 0.449652, 0.918986, 1.91167", \
+            "0.0485869, 0.0542645, 0.0656277, 0.0859502, 0.127856, 0.227607, 0.449787, 0.919314, 1.91209", \
+            "0.0639817, 0.0702772, 0.0826504, 0.106195, 0.148586, 0.236922, 0.449569, 0.919244, 1.91214", \
+            "0.0888553, 0.0962821, 0.110548, 0.137272, 0.185775, 0.27205, 0.46239, 0.919038, 1.91253", \
+            "0.127697, 0.136864, 0.154224, 0.185936, 0.2421, 0.340939, 0.518543, 0.932792, 1.91222", \
+            "0.188631, 0.200065, 0.221835, 0.260854, 0.328215, 0.443712, 0.642951, 1.01641, 1.92284" \
           );
         }
       }

@@ -172,6 +172,46 @@ crell.reports.histories` and `python -m crell.benches.switchover` take `--kit NA
   cells, 297 read (92 of one stage), 140 refused (sequential cells, two outputs, tri-state
   outputs, cells without transistors, ...), each reason with an example (`tests/test_survey.py`
   holds it to a fresh survey).
+  Neither kit netlist gives diffusion areas, and the SPICE netlist gives no stress distances
+  (the CDL gives `sa=0.265 sb=0.265 sd=0.28` on every device).  Crell fills a device's missing
+  ad/as/pd/ps from its width, ad = as = W x 0.29 um and pd = ps = 2 (W + 0.29 um)
+  (`crell/netlist/parse.py`, `diffusion`); a line's own values are kept.  It passes sa/sb/sd on
+  as a line gives them and writes none where it gives none; the kit's device subcircuits then
+  take sa = sb = sd = 0, which leaves BSIM4's stress terms off.  How far that moves nand2_1
+  (`python -m crell.benches.diffusion`, tt 25 C, default grid):
+  with ad = as = pd = ps = 0 on every device (ngspice with the SPICE netlist as shipped)
+  instead of areas from width, leakage is 3.10, 1.08, 1.31 and 1.006 times higher in states
+  00, 01, 10 and 11.  The median change in cell_rise is -4.5 % (A) and -5.9 % (B), in cell_fall
+  -5.2 % and -7.9 %, and in the transitions -5.3 % to -6.6 %.  At the lightest load, cell_rise
+  moves up to -25 % and the transitions up to -37 %.  Where cell_fall is near zero (1.5 ns
+  input, 0.5 fF) it goes from 12.4 to -27.4 ps.  Pin capacitance moves by 0.06 % or less.
+  Leaving out the CDL's sa/sb/sd (areas from width in both) is what Crell does with the SPICE
+  netlist: the copy without them leaked what the SPICE file's nand2_1 leaked, to four digits
+  in every state.  Without them, leakage is 2.09, 2.54, 2.50 and 0.967 times the CDL's in the
+  same states.  Median cell_rise changes by +14.2 % and +14.5 % (largest +41 %, 1.5 ns input at
+  0.5 fF), cell_fall by -6.4 % (78.0 to 12.4 ps at that point), rise_transition by +13.6 % and
+  +14.6 %, and fall_transition by -5.0 % and -5.3 %.  Pin capacitance moves by -1.2 % to -1.4 %.
+  Run: `taskset -c 0,1 python -m crell.benches.diffusion -j 2` on 2 cores with an empty cache,
+  18.6 s, 78a0f46 plus working tree, 2026-12-18.  The CDL's axis was extended to 0.2 pF;
+  `tests/test_diffusion.py` checks the copies and the filling without ngspice.
+  `crell check` reads the kit's SPICE netlist and CDL with its own reader
+  (`crell/checks/netlist.py`, nothing from `crell/netlist/`): CDL's M lines become X lines of
+  the kit's devices, annotations go, and a device without areas gets the same stated areas
+  (ad = as = W x 0.29 um, pd = ps = 2 (W + 0.29 um)), so the check simulates the circuit the
+  Liberty was written from; Crell's own device lines, which give every parameter, stay byte
+  for byte.  Before it, the check copied the kit's lines as they are, and the kit's inv_1
+  missed 11 of its 36 entries (its direct `cell_rise` 17 % below the written one at the
+  smallest point).  CI's kit sample (`tests/test_kit_sample.py`): inv_1, nand2_4, nand3_1,
+  nor2_1, a21oi_1 and o21ai_0 from the SPICE netlist through `crell char` at 25 C and `crell
+  check` (484 of 484 entries within their bounds), nand2_4 and a21oi_1 from the CDL (172 of
+  172), OpenSTA reading every Liberty (the working tree of 78a0f46, 2026-12-18, 2 cores, 3.0
+  min).  `crell survey --char OUT -j N --report FILE` characterises every single-stage cell
+  the survey reads at tt 25 C and writes, per cell, whether OpenSTA and Yosys read it, its
+  function against the kit's by truth table, the timing gap to the kit's tables at the kit's
+  index points inside Crell's grid (the points left out counted by reason), the leakage ratio
+  to the kit per state, and `crell check`'s verdict; a cell that misses any of them is left
+  out of `OUT/passing.txt` (its Liberty moved to `OUT/missed/`) and named
+  (`crell/reports/kit_cells.py`, `tests/test_kit_cells.py`).
 - **Bad input** is refused before any ngspice run with one line naming the input and a
   non-zero exit, and nothing is written (the output folder is made only once the inputs are
   read): a netlist that is missing, a folder, not text (`x.spice:3: not a text netlist
@@ -569,14 +609,25 @@ comparison with and without them, 25f915a, 2026-12-16).
   - a non-unate pin (XOR2's A and B) gets one `positive_unate` and one `negative_unate` group,
     each from its own side states, as the kit's `xor2_1` does.
 - Output pins carry `max_transition` (the header's `default_max_transition`, 1.5 ns) and
-  `max_capacitance`: the largest load characterised if every output transition there (every
-  group, both edges, every input slew of the grid) is within `max_transition`, else the load
-  where the worst transition reaches it, interpolated linearly in load as the NLDM table is
-  (written rounded down, from the table values as written, so a reader interpolating the
-  Liberty finds every transition there within `max_transition`).  Written in `samples/` (and
-  written again and compared in run T): 0.15 pF for inv, buf, nand2; 0.095 pF (25 C) for the OAI21s and 0.093 pF for the XOR2 (the kit's `xor2_1`:
-  0.077 pF, pin X's `max_capacitance` in `sky130_fd_sc_hd__tt_025C_1v80.lib`, tt, 1.8 V,
-  25 C); 0.049-0.15 pF over the family sample.
+  `max_capacitance`: the load where the worst output transition (every group, both edges,
+  every input slew of the grid) reaches `max_transition`, interpolated linearly in load as
+  the NLDM table is (written rounded down, from the table values as written, so a reader
+  interpolating the Liberty finds every transition there within `max_transition`).  The
+  load axis ends past it, per cell and corner: a cell whose worst transition at 0.15 pF is
+  still below 1.5 ns is characterised again on a longer axis from the same 0.5 fF, ending
+  1.25 x past the load where the line through the last two loads' worst transitions reaches
+  1.5 ns (rounded up to two digits), in steps no wider than the default's (so 9 or more
+  loads; the table names its template, `crell_delay_template_10x9` ...); if that axis still
+  falls short the run stops naming the cell and corner (`crell/char.py`,
+  `tests/test_load_axis.py`).  On the kit's `nand2_4` an 8-load axis to 0.75 pF put its
+  written `cell_fall` 5.4 % below `crell check`'s direct run at 0.019 pF; the 10-load axis
+  passes every entry.  Written in `samples/` (and written again and compared in run T, before
+  the extension): inv 0.197 pF, buf 0.208 pF, nand2 0.188 pF at 25 C (axes to 0.26-0.27 pF);
+  0.095 pF (25 C) for the OAI21s and 0.093 pF for the XOR2 (the kit's `xor2_1`: 0.077 pF, pin
+  X's `max_capacitance` in `sky130_fd_sc_hd__tt_025C_1v80.lib`, tt, 1.8 V, 25 C);
+  0.049-0.151 pF over the family sample (`crell char`, the working tree of 78a0f46,
+  2026-12-18, 2 cores); the kit's `nand2_4` 0.549 pF from its SPICE netlist and 0.629 pF from its CDL
+  (its stress distances), against 0.530 pF in the kit's Liberty (`tests/test_kit_sample.py`).
 - `tests/cases/crell_xor2.spice`: XOR2 as a complex gate with inverted inputs ("Transistor and pin reordering",
   Sec. 3.1, Fig. 4): two input inverters inside the cell and one stage with PDN (A-B)|(An-Bn),
   PUN (A|B)-(An|Bn); its `function`, derived from the transistors, is `!((!A&!B)|(A&B))`.
@@ -854,7 +905,8 @@ or 2 ps of the largest direct value over every side state and history; `max_capa
 that load, at the input slews where the written transition tables (interpolated to that load)
 are largest, the largest direct transition over every arc, side state and history is within
 `max_transition` (5 % or 2 ps), and reaches it where the value is below the grid's largest
-load; `max_transition` equal to the kit header's `default_max_transition`.
+load (in every library Crell writes now it is: the axis ends past it; a value at its grid's
+largest load is held to `max_transition` only, not to reaching it); `max_transition` equal to the kit header's `default_max_transition`.
 
 Integration: gear, `reltol=1e-4`, `chgtol=1e-17` (ngspice's default 1e-14 C lets the
 truncation-error control pass over fF nodes), `trtol=1`, no step cap of its own.  Against a

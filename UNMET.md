@@ -26,8 +26,7 @@ longer true (`tests/test_reorder.py`).
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
 | the path delays of every order against direct runs of the path | OpenSTA within 10 % per path of Crell's own ngspice run of it (statement of work) | checked for the reference, the order to build and the best at any cost of every cell and corner (NAND2 at 25 C: worst 1.28 %, `crell reorder tests/cases/crell_nand2.spice --temp 25`, dc6cfcd and this release's changes, 2026-12-18); the other orders' path costs, which decide whether they are within the budget, are not compared | not built for every order: one FULL-library deck per order and corner (15 s of ngspice CPU for NAND2's), 352 in the family |
-| the kit's cells as they ship: the load axis | the load axis ends at or past each cell's own `max_capacitance`, found by simulation per cell and corner (statement of work) | not built: the load axis ends at 0.15 pF whatever the drive, so the kit's `nand2_4` is written `max_capacitance` 0.150 pF where its kit table reaches 0.53 pF (the two-sides floor per finger and `area` from the kit's LEF are built: README, "The kit's netlists as they ship") | not built yet |
-| the kit's single-stage cells characterised and compared | every single-stage logic cell `crell survey` reads characterised at tt 25 C, with OpenSTA, Yosys, function by truth table, timing gap and leakage ratio to the kit in `reports/kit.md`, Crell's checks on every cell written; CI runs six kit cells through `crell char` and its checks (statement of work) | `crell survey` reads all 437 cells of `sky130_fd_sc_hd.spice`: 297 read (92 of one stage), 140 refused, counted by reason in `reports/kit.md` (2529088's survey, 2026-12-18); `crell char` reads the kit's SPICE netlist and CDL as they ship and characterised 14 of 15 cells tried at 25 C (2c81d09, 2026-12-18), and `nand2_4` too since the two-sides floor is per finger; the 92 are not characterised, none is compared in `reports/kit.md`, CI runs no kit cell through `crell char` but `nand2_1` (`tests/test_kit_netlists.py`); `crell check` copies CDL text into its decks unchanged and was not run on CDL | not built yet |
+| the kit's single-stage cells characterised and compared | every single-stage logic cell `crell survey` reads characterised at tt 25 C, with OpenSTA, Yosys, function by truth table, timing gap and leakage ratio to the kit in `reports/kit.md`, Crell's checks on every cell written; CI runs six kit cells through `crell char` and its checks (statement of work) | built, not yet run on the library: `crell survey --char OUT` characterises the 92 single-stage cells of `sky130_fd_sc_hd.spice` and writes the per-cell comparison (`tests/test_kit_cells.py` runs it on inv_1 and nand2_1); CI's kit sample (`tests/test_kit_sample.py`): inv_1, nand2_4, nand3_1, nor2_1, a21oi_1, o21ai_0 from the SPICE netlist, 484 of 484 entries within their bounds, and nand2_4, a21oi_1 from the CDL, 172 of 172 (the working tree of 78a0f46, 2026-12-18, 2 cores) | the run on the 92 cells was not made before this row was written |
 | independent checks of the other Liberty entries | pin `capacitance`, `rise_capacitance`, `fall_capacitance` within 5 %; `timing_sense`, `related_pin` from the measured output direction; `function` by truth table; `when` covering every state once (statement of work) | not built: a pin capacitance written x 2 passes today; the function is derived from the transistors and the leakage bench confirms each state's output level, but no check apart from the bench reads the written string | not built yet |
 | planted fault: rise and fall swapped on an arc | caught by value on that arc, `cell_rise`/`cell_fall` and separately the transitions (statement of work) | not built for the transitions: `rise_transition` and `fall_transition` swapped is not planted; NAND2's A `cell_rise` and `cell_fall` swapped in a copy of the written library are caught on exactly those tables by `crell check` (`tests/test_check.py`) | not built yet |
 | planted fault: a unit off by 1000 (`time_unit`, `capacitive_load_unit`, `leakage_power_unit`) | caught by value (statement of work) | not built | not built yet |

@@ -33,7 +33,7 @@ from .benches.leakage import sides_abs
 from .benches.ngspice import RunStats, pool_map
 from .char import characterise_corners, load_cells, models_line, write_cell_libraries
 from .checks.check import check
-from .checks.path import direct_paths, path_rows
+from .checks.path import path_part, path_parts, path_rows, path_truth, worst
 from .corner import Corner
 from .errors import CrellError
 from .kit import DEFAULT_KIT, Kit, atomic_write
@@ -172,30 +172,43 @@ def command_line(kit: Kit, groups: list[Group], temps: list[float], out: Path, j
     return shlex.join(words)
 
 
+def _path_truth(task):
+    """Pool job: one order's output level in every state at one corner (crell.checks.path)."""
+    return path_truth(*task)
+
+
 def _direct_path(task):
-    """Pool job: one order's path delays at one corner, direct (crell.checks.path)."""
-    kit, netlist, name, inverter, temp, arcs, slew, load = task
-    return direct_paths(kit, netlist, name, inverter, temp, arcs, slew, load)
+    """Pool job: one deck of one order's path check at one corner (crell.checks.path)."""
+    return path_part(*task)
 
 
 def check_paths(kit: Kit, groups: list[Group], corners: list[Corner], rankings: dict, inverter: Path,
                 point: tuple[float, float], jobs: int) -> list:
     """OpenSTA's path delays of the orders the costs compare (the reference, the order to build,
     the best at any cost) against the check's own direct ngspice runs of the same path:
-    crell.checks.path rows, one per arc."""
-    tasks, keys = [], []
+    crell.checks.path rows, one per arc; each order's decks (crell.checks.path.parts) share
+    the pool."""
+    keys = []
     for c in corners:
         for g in groups:
             rk = rankings[(g.ref.name, c.name)]
             for name in dict.fromkeys([rk.ref.name, rk.build.name, rk.best_any.name]):
                 o = rk.by_name[name]
-                arcs = sorted(tuple(k.split()) for k in o.paths)
-                tasks.append((kit, Path(o.netlist), name, inverter, c.temp, arcs, *point))
-                keys.append((o, c))
+                keys.append((o, c, sorted(tuple(k.split()) for k in o.paths)))
+    truths = pool_map(_path_truth, [(kit, Path(o.netlist), o.name, inverter, c.temp, arcs) for o, c, arcs in keys],
+                      jobs)
+    tasks, owner = [], []
+    for i, ((o, c, arcs), truth) in enumerate(zip(keys, truths)):
+        for part in range(path_parts(kit, Path(o.netlist), o.name, inverter, arcs, truth)):
+            tasks.append((kit, Path(o.netlist), o.name, inverter, c.temp, arcs, *point, truth, part))
+            owner.append(i)
     order = sorted(range(len(tasks)), key=lambda i: -len(tasks[i][5]))       # the most arcs first
-    got = dict(zip(order, pool_map(_direct_path, [tasks[i] for i in order], jobs)))
+    edges = [[] for _ in keys]
+    for i, got in zip(order, pool_map(_direct_path, [tasks[i] for i in order], jobs)):
+        edges[owner[i]] += got
+    got = {i: worst(edges[i], arcs, f"cell {o.name} path at {c.temp:g} C") for i, (o, c, arcs) in enumerate(keys)}
     rows = []
-    for i, (o, c) in enumerate(keys):
+    for i, (o, c, _) in enumerate(keys):
         rows += path_rows(o.paths, got[i], o.name, c.name)
     return rows
 

@@ -320,8 +320,8 @@ def test_nand2_path_direct(kit, nand2_direct):
               f"{nand2_direct[a] * 1e9:.6f} ns direct")
     assert set(nand2_direct) == set(ARCS)
     assert all(50e-12 < v < 1e-9 for v in nand2_direct.values())
-    with pytest.raises(CheckError, match=r"cell crell_nand2 path at 25 C \(deck .*deck.sp\): arc A positive_unate "
-                                         r"cell_rise: no measured edge"):
+    with pytest.raises(CheckError, match=r"cell crell_nand2 path at 25 C: arc A positive_unate "
+                                         r"cell_rise: no measured edge \(measured: A negative_unate"):
         path.direct_paths(kit, *NAND2_ARGS, [("A", "positive_unate", "cell_rise")], s, l)
 
 
@@ -352,7 +352,7 @@ def test_failed_run_names_the_cell_and_deck(kit, tmp_path):
     bad.write_text((CASES / "crell_nand2.spice").read_text().replace(
         "XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8", "XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8_nokit"))
     s, l = path_point()
-    with pytest.raises(CheckError, match=r"cell crell_nand2 path at 25 C: ngspice failed .*; deck .*deck.sp"):
+    with pytest.raises(CheckError, match=r"cell crell_nand2 (path|states) at 25 C: ngspice failed .*; deck .*deck.sp"):
         path.direct_paths(kit, bad, "crell_nand2", CASES / "crell_inv.spice", 25.0, ARCS, s, l)
 
 
@@ -364,3 +364,22 @@ def test_a_level_line_that_does_not_read_is_an_error():
         out = f"@state 0\n{bad}\n@end\n@state 1\nv(s_Y) = 0.0\n@end\n"
         with pytest.raises(CheckError, match="cannot be read"):
             path.read_states(out, cell, 1.8, "w")
+
+
+def test_path_decks_hold_only_switching_instances(kit):
+    """The path check's decks: only instances whose output switches by the states deck's .op
+    levels, at most MOST_PATHS per deck; a pin not asked for has none."""
+    hd = path.header(kit.cell_liberty)
+    truth = path.path_truth(kit, *NAND2_ARGS[:3], 25.0, ARCS)
+    assert truth == {"00": True, "01": True, "10": True, "11": False}
+    got = path.parts(["A", "B"], {"A", "B"}, truth)
+    insts = [t for p in got for t in p]
+    # A switches only with B=1, B only with A=1: 2 pins x 2 edges x 3 histories
+    assert len(insts) == 12 and all(len(p) <= path.MOST_PATHS for p in got)
+    assert all(dict(t.side) == ({"B": True} if t.pin == "A" else {"A": True}) for t in insts)
+    assert {t.pin for p in path.parts(["A", "B"], {"A"}, truth) for t in p} == {"A"}
+    big = {f"{a}{b}{c}{d}{e}": not ((a == "1" and b == "1") or (c == "1" and d == "1") or e == "1")
+           for a in "01" for b in "01" for c in "01" for d in "01" for e in "01"}
+    chunks = path.parts(list("ABCDE"), set("ABCDE"), big)
+    assert max(len(p) for p in chunks) == path.MOST_PATHS and len(chunks) > 1
+    del hd

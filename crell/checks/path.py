@@ -172,13 +172,20 @@ def _vectors(cell: Ports, n: int) -> list[str]:
     return [v for i in range(n) for v in (f"v(p{i}c_{cell.output})", f"v(p{i}_out)")]
 
 
-def deck(kit, hd: Header, cell_name: str, cell_net: Path, cell: Ports, inv_name: str, inv_net: Path, inv: Ports,
-         temp: float, slew: float, load: float) -> tuple[str, list[PathInst]]:
-    """(deck text, path instances) of one cell's paths at one (slew, load)."""
-    vdd, th = hd.vdd, hd.th
+MOST_PATHS = 64         # path instances per deck: AOI221's 960 in one deck grew past 4 GB
+
+
+def parts(inputs: list[str], pins: set[str], truth: dict[str, bool]) -> list[list[PathInst]]:
+    """The instances of the pins asked for whose output switches (by `truth`, the .op's level
+    in each state: read_states), in decks of at most MOST_PATHS."""
+    insts = [t for t in instances(inputs) if t.pin in pins
+             and truth[state_text(inputs, t.start)] != truth[state_text(inputs, t.end)]]
+    return [insts[i:i + MOST_PATHS] for i in range(0, len(insts), MOST_PATHS)]
+
+
+def _state_lines(cell_name: str, cell: Ports, vdd: float) -> tuple[list[str], list[str]]:
+    """(netlist lines, control lines) of the cell alone, its output level in every input state."""
     rail = lambda v: "pvpos" if v == vdd else "pvneg"
-    t0, tstop = timeline(th, slew, load)
-    insts = instances(cell.inputs)
     state_cell = [f"XS {' '.join(f's_{p}' if p not in cell.supplies else rail(cell.supplies[p]) for p in cell.ports)} "
                   f"{cell_name}"]
     state_cell += [f"VS_{p} s_{p} 0 0" for p in cell.inputs]
@@ -188,6 +195,28 @@ def deck(kit, hd: Header, cell_name: str, cell_net: Path, cell: Ports, inv_name:
         states += [f"echo @state {state_text(cell.inputs, st)}",
                    *(f"alter VS_{p} dc={direct._fmt(vdd * st[p])}" for p in cell.inputs),
                    "destroy all", "op", f"print v(s_{cell.output})", "echo @end"]
+    return state_cell, states
+
+
+def states_deck(kit, hd: Header, cell_name: str, cell_net: Path, cell: Ports, temp: float) -> str:
+    """The deck of the cell's output level in every input state (templates/path_states.sp)."""
+    state_cell, states = _state_lines(cell_name, cell, hd.vdd)
+    options, _ = direct.ACCURACY["check"]
+    return direct._template("path_states.sp").substitute(
+        cell=cell_name, temp=direct._fmt(temp), vdd=direct._fmt(hd.vdd), process=kit.corner,
+        models=kit.full_lib_line(), options=options, subckts=direct.subckt_text(cell_net, cell_name),
+        state_cell="\n".join(state_cell), states="\n".join(states))
+
+
+def deck(kit, hd: Header, cell_name: str, cell_net: Path, cell: Ports, inv_name: str, inv_net: Path, inv: Ports,
+         temp: float, slew: float, load: float, insts: list[PathInst] | None = None) -> tuple[str, list[PathInst]]:
+    """(deck text, path instances) of one cell's paths at one (slew, load): `insts`, or every
+    instance of every pin."""
+    vdd, th = hd.vdd, hd.th
+    rail = lambda v: "pvpos" if v == vdd else "pvneg"
+    t0, tstop = timeline(th, slew, load)
+    insts = instances(cell.inputs) if insts is None else insts
+    state_cell, states = _state_lines(cell_name, cell, vdd)
     lines = []
     for i, t in enumerate(insts):
         node = {p: f"p{i}c_{p}" for p in (*cell.inputs, cell.output)}
@@ -334,11 +363,20 @@ def direct_paths(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path
                  cases: list[tuple[str, str, str]], slew: float, load: float,
                  jobs: int = 1) -> dict[tuple[str, str, str], float]:
     """{(pin, timing_sense, cell_rise|cell_fall): path delay, s} of `cell_name` at `temp` C, at
-    input slew `slew` (s, at `in`) and load `load` (F, at `out`): one ngspice deck with the
-    kit's FULL library.  `jobs` bounds the workers; the path check is one deck per cell, so
-    one runs here.  A failed run or a missing crossing is an error naming the cell, arc, side
-    state and deck."""
-    del jobs        # one deck: nothing to share among workers
+    input slew `slew` (s, at `in`) and load `load` (F, at `out`): the cell's levels by .op
+    (path_truth), then decks of at most MOST_PATHS switching instances (path_part), with
+    the kit's FULL library, one after another (`jobs` is not used: `crell reorder` runs the
+    decks in its own pool).  A failed run or a missing crossing is an error naming the cell,
+    arc, side state and deck."""
+    del jobs
+    truth = path_truth(kit, cell_netlist, cell_name, inverter_netlist, temp, cases)
+    n = path_parts(kit, cell_netlist, cell_name, inverter_netlist, cases, truth)
+    edges = [e for k in range(n) for e in path_part(kit, cell_netlist, cell_name, inverter_netlist, temp, cases,
+                                                    slew, load, truth, k)]
+    return worst(edges, cases, f"cell {cell_name} path at {temp:g} C")
+
+
+def _setup(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path, cases: list[tuple[str, str, str]]):
     hd = header(kit.cell_liberty)
     cell = ports(Path(cell_netlist), cell_name, hd)
     inv = ports(Path(inverter_netlist), PATH_INVERTER, hd)
@@ -350,18 +388,46 @@ def direct_paths(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path
         if pin not in cell.inputs or sense not in SENSES or table not in DELAYS:
             raise CheckError(f"cell {cell_name}: arc {arc_key(pin, sense, table)}: not (an input of "
                              f"{' '.join(cell.inputs)}, {' or '.join(SENSES)}, {' or '.join(DELAYS)})")
+    return hd, cell, inv
+
+
+def path_truth(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path, temp: float,
+               cases: list[tuple[str, str, str]]) -> dict[str, bool]:
+    """{state bits: output high} of the cell alone at `temp`, by .op (states_deck)."""
+    hd, cell, _ = _setup(kit, cell_netlist, cell_name, inverter_netlist, cases)
+    label = f"cell {cell_name} states at {temp:g} C"
+    out, _, kept = direct.run(states_deck(kit, hd, cell_name, Path(cell_netlist), cell, temp), label)
+    return read_states(out, cell, hd.vdd, f"{label} (deck {kept})")
+
+
+def path_parts(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path,
+               cases: list[tuple[str, str, str]], truth: dict[str, bool]) -> int:
+    """How many decks the path check of these arcs takes."""
+    _, cell, _ = _setup(kit, cell_netlist, cell_name, inverter_netlist, cases)
+    return len(parts(cell.inputs, {c[0] for c in cases}, truth))
+
+
+def path_part(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path, temp: float,
+              cases: list[tuple[str, str, str]], slew: float, load: float, truth: dict[str, bool],
+              part: int) -> list[PathEdge]:
+    """The measured edges of deck `part` (parts()) of the path check; the deck's own .op levels
+    must equal `truth`."""
+    hd, cell, inv = _setup(kit, cell_netlist, cell_name, inverter_netlist, cases)
     for what, v in (("slew", slew), ("load", load), ("temp", temp)):
         if not isinstance(v, (int, float)) or not math.isfinite(v) or (what != "temp" and v <= 0):
             raise CheckError(f"cell {cell_name}: path {what} {v!r} is not a positive number")
+    chunk = parts(cell.inputs, {c[0] for c in cases}, truth)[part]
     text, insts = deck(kit, hd, cell_name, Path(cell_netlist), cell, PATH_INVERTER, Path(inverter_netlist), inv,
-                       temp, slew, load)
+                       temp, slew, load, chunk)
     label = f"cell {cell_name} path at {temp:g} C"
     out, data, kept = direct.run(text, label)
     where = f"{label} (deck {kept})"
-    truth = read_states(out, cell, hd.vdd, where)
+    here = read_states(out, cell, hd.vdd, where)
+    if here != truth:
+        raise CheckError(f"{where}: the output levels differ from the states deck's")
     if "point0.txt" not in data:
         raise CheckError(f"{where}: no waveform written")
-    return worst(read_paths(data["point0.txt"], cell, insts, truth, hd, slew, load, where), cases, where)
+    return read_paths(data["point0.txt"], cell, insts, truth, hd, slew, load, where)
 
 
 # ---- the gate ----------------------------------------------------------------------------------

@@ -258,7 +258,8 @@ def choose_entries(pts: list, entries, where: str = "the screen") -> tuple[tuple
 def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int = 1,
                          slews=None, loads=None, stats: RunStats | None = None,
                          progress: Callable[[Tally], None] | None = None,
-                         screen_above: int = SCREEN_ABOVE, screen_entries: bool = True) -> dict[Corner, list[CellResult]]:
+                         screen_above: int = SCREEN_ABOVE, screen_entries: bool = True,
+                         axis_group: Callable[[Cell], object] | None = None) -> dict[Corner, list[CellResult]]:
     """Every cell at every corner; `progress(Tally)` after every deck (crell.progress).
     `screen_above` and `screen_entries` (tests: every side state, or every entry, on the
     whole grid) set the screens.
@@ -269,7 +270,8 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     transition at the axis's largest load is still below it runs again on an axis ending at
     EXTEND_MARGIN times the load where the last two loads' transitions, extended as a line,
     reach it (timing.loads_to).  One extension; an axis that still falls short is an error
-    naming the cell and corner."""
+    naming the cell and corner.  Cells of one `axis_group` (the orders of one function, which
+    are compared point by point) share one axis per corner: the longest any of them needs."""
     slews = list(slews or timing.SLEWS)
     if loads:
         return _characterise(kit, cells, corners, jobs, slews, lambda ci, corner: list(loads), stats, progress,
@@ -279,6 +281,16 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     header = kit_header(kit.cell_liberty)
     max_tr = float(header["default_max_transition"]) * units(header)["time"]
     ends = {(r.cell.name, corner): axis_end(r, max_tr) for corner, rs in got.items() for r in rs}
+    if axis_group is not None:
+        for corner in corners:
+            need: dict[object, float] = {}
+            for c in cells:
+                e = ends[(c.name, corner)]
+                if e is not None:
+                    need[axis_group(c)] = max(need.get(axis_group(c), 0.0), e)
+            for c in cells:
+                if axis_group(c) in need:
+                    ends[(c.name, corner)] = need[axis_group(c)]
     short = [c for c in cells if any(ends[(c.name, corner)] is not None for corner in corners)]
     if not short:
         return got

@@ -90,7 +90,9 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
                 raise CrellError(f"{p}: holds no .subckt {name}")
     weights = {g.ref.name: state_prob.weights(g.ref.inputs, g.ref.name) for g in groups}
     say = say or Steps()
-    got = characterise_corners(kit, cells, corners, jobs, stats=stats, progress=progress)
+    group_of = {name: g.ref.name for g in groups for name, _, _ in g.orders}     # one load axis per function
+    got = characterise_corners(kit, cells, corners, jobs, stats=stats, progress=progress,
+                               axis_group=lambda c: group_of.get(c.name, c.name))
     say(f"{len(paths)} orders and the path's inverter characterised at {len(corners)} corner(s)")
     points = stated_points()
     path_slew, path_load = path_point()

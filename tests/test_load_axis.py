@@ -1,6 +1,8 @@
 """The load axis ends past each cell's own max_capacitance (crell.char.characterise_corners):
 the extension's rule on tables whose worst transition falls short, lies past, or comes from
 either of two arcs, and its errors; the written template per table size."""
+import re
+
 import numpy as np
 import pytest
 
@@ -73,4 +75,60 @@ def test_an_axis_still_short_after_the_extension_is_an_error(monkeypatch, kit):
 def test_template_per_table_size():
     assert template_name(CellResult(CELL, "", {}, [], timing.SLEWS, timing.LOADS)) == "crell_delay_template"
     assert template_name(CellResult(CELL, "", {}, [], timing.SLEWS, timing.loads_to(0.6e-12))) == \
-        "crell_delay_template_10x10"
+        "crell_delay_template_10x10_600fF"
+
+
+def test_axis_group_shares_the_longest_axis(monkeypatch, kit):
+    """Cells of one axis group (the orders of one function) get one axis per corner, the
+    longest any needs; a cell of another group keeps its own; in either order of the cells."""
+    corner = Corner("tt", 1.8, 25.0)
+    mk = lambda n: type("C", (), {"path": "cells.spice", "line": 3, "name": n})()
+    a, b, c = mk("a"), mk("b"), mk("c")
+    # worst transitions (ns) at the last two loads: a 1.0/1.4 (short), b 1.0/1.6 (reaches), c 0.4/0.6
+    tr = {"a": HIGH, "b": [[0.1e-9, 0.5e-9, 1.0e-9], [0.2e-9, 1.0e-9, 1.6e-9]], "c": LOW}
+    tr["a"] = [[0.1e-9, 0.5e-9, 0.9e-9], [0.2e-9, 1.0e-9, 1.4e-9]]
+    seen = {}
+
+    def fake(kit_, cells, corners, jobs, slews, loads_of, *rest):
+        out = {}
+        for k in corners:
+            rs = []
+            for i, x in enumerate(cells):
+                loads = loads_of(i, k)
+                seen.setdefault(x.name, []).append(loads[-1])
+                t = np.array(tr[x.name]) * (1 if loads[-1] <= LOADS[-1] else 10)     # a longer axis reaches 1.5 ns
+                rs.append(CellResult(x, "", {}, [(None, {"rise_transition": t, "fall_transition": t})], [1e-11, 1e-10],
+                                     loads))
+            out[k] = rs
+        return out
+    monkeypatch.setattr(ch, "_characterise", fake)
+    monkeypatch.setattr(ch.timing, "LOADS", LOADS)
+    for cells in ([a, b, c], [c, b, a]):
+        seen.clear()
+        ch.characterise_corners(kit, cells, [corner], axis_group=lambda x: "ab" if x.name in "ab" else x.name)
+        # per fF a grows 0.2 ns, c 0.1 ns: a needs 4 + 0.1 / 0.2 = 4.5 fF, c 4 + 0.9 / 0.1 = 13 fF; b shares a's
+        assert seen["a"][1] == seen["b"][1] == timing.loads_to(ch.EXTEND_MARGIN * 4.5e-15)[-1]
+        assert seen["c"][1] == timing.loads_to(ch.EXTEND_MARGIN * 13e-15)[-1]
+
+
+def test_merge_keeps_each_axis_template_once_before_the_cells(tmp_path):
+    """Libraries on different load axes merge (the Yosys flow): each template once, before the
+    cells, OpenSTA reading the result; two templates of one name that differ are an error."""
+    from crell.liberty.write import merge_libraries
+    from crell.sta.driver import read_libs
+    from conftest import ROOT
+    s = ROOT / "samples" / "sky130"
+    libs = [s / "crell_inv__tt_025C_1v80.lib", s / "crell_nand2__tt_025C_1v80.lib", s / "crell_xor2__tt_025C_1v80.lib",
+            s / "crell_buf__tt_025C_1v80.lib"]
+    text = merge_libraries(libs, tmp_path / "m.lib").read_text()
+    names = re.findall(r'lu_table_template \("([^"]+)"\)', text)
+    assert sorted(names) == sorted({"crell_delay_template", "crell_delay_template_10x9_260fF",
+                                    "crell_delay_template_10x9_270fF"}) and len(names) == 3
+    assert text.rindex("lu_table_template") < text.index("cell (")
+    read_libs([tmp_path / "m.lib"])
+    bad = tmp_path / "bad.lib"
+    src = (s / "crell_nand2__tt_025C_1v80.lib").read_text()
+    bad.write_text(src.replace('"0.0005, 0.001093', '"0.0005, 0.001094', 1))     # its template's index_2 only
+    assert src != bad.read_text()
+    with pytest.raises(CrellError, match=r"lu_table_template crell_delay_template_10x9_260fF differs from .*inv"):
+        merge_libraries([libs[0], bad], tmp_path / "m2.lib")

@@ -83,10 +83,10 @@ def library(name: str, header: Group, corner: Corner, results: list[CellResult],
 
 
 def template_name(r: CellResult) -> str:
-    """TEMPLATE for the default grid's size (10 x 8), else TEMPLATE_<slews>x<loads>; each table
-    gives its own index_1 and index_2 too."""
+    """TEMPLATE for the default grid's size (10 x 8), else TEMPLATE_<slews>x<loads>_<last load
+    in fF>fF (an extended load axis: crell.char); each table gives its own index_1 and index_2 too."""
     n = (len(r.slews), len(r.loads))
-    return TEMPLATE if n == (10, 8) else f"{TEMPLATE}_{n[0]}x{n[1]}"
+    return TEMPLATE if n == (10, 8) else f"{TEMPLATE}_{n[0]}x{n[1]}_{r.loads[-1] * 1e15:.4g}fF"
 
 
 def _template(r: CellResult, u) -> Group:
@@ -188,26 +188,35 @@ def write_library(path: Path, lib: Group) -> Path:
 def merge_libraries(paths: list[Path], out: Path, name: str = "crell_merged") -> Path:
     """One Liberty holding the cells of several (ABC maps onto a single library).
 
-    The files must share their header (one corner, one grid): anything but the library name
-    and the cell groups differing is an error.
+    The files must share their header (one corner): anything but the library name, the table
+    templates and the cell groups differing is an error.  Each template (one per load axis,
+    crell.char) is written once, before the cells; two of one name that differ are an error.
     """
     from liberty.parser import parse_liberty
     from ..errors import CrellError
-    merged, first, seen = None, None, {}
+    merged, first, seen, templates, cell_groups = None, None, {}, {}, []
     for p in map(Path, paths):
         lib = parse_liberty(Path(p).read_text())
         cells = lib.get_groups("cell")
-        rest = Group("library", [], lib.attributes, [g for g in lib.groups if g.group_name != "cell"])
+        rest = Group("library", [], lib.attributes, [g for g in lib.groups
+                                                     if g.group_name not in ("cell", "lu_table_template")])
         if merged is None:
             merged, first, head = Group("library", [Q(name)], list(lib.attributes), list(rest.groups)), p, str(rest)
         elif str(rest) != head:
             raise CrellError(f"{p}: library header differs from {first}; cannot merge")
+        for t in lib.get_groups("lu_table_template"):       # one per load axis (crell.char)
+            tname = str(t.args[0]).strip('"')
+            if tname in templates and str(templates[tname][0]) != str(t):
+                raise CrellError(f"{p}: lu_table_template {tname} differs from {templates[tname][1]}'s; cannot merge")
+            if tname not in templates:
+                templates[tname] = (t, p)
         for c in cells:
             cname = str(c.args[0]).strip('"')
             if cname in seen:
                 raise CrellError(f"{p}: cell {cname} also in {seen[cname]}")
             seen[cname] = p
-            merged.groups.append(c)
+            cell_groups.append(c)
     if merged is None:
         raise CrellError("no Liberty files to merge")
+    merged.groups += [t for t, _ in templates.values()] + cell_groups     # templates before the tables naming them
     return write_library(Path(out), merged)

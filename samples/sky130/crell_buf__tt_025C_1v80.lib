@@ -72,7 +72,7 @@ library ("crell_buf__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_270fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -130,7 +130,7 @@ library ("crell_buf__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_270fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -150,7 +150,7 @@ library ("crell_buf__tt_025C_1v80") {
             "0.195594, 0.204013, 0.218952, 0.243018, 0.280201, 0.348573, 0.495585, 0.815508, 1.51555" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_270fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -170,7 +170,7 @@ library ("crell_buf__tt_025C_1v80") {
             "0.0425505, 0.0486465, 0.0589967, 0.0756129, 0.109663, 0.198876, 0.413324, 0.889858, 1.93952" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_270fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -190,7 +190,7 @@ library ("crell_buf__tt_025C_1v80") {
             "0.176193, 0.183125, 0.195535, 0.216303, 0.249015, 0.303587, 0.410047, 0.639486, 1.14224" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_270fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

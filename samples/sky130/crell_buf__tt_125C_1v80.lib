@@ -72,7 +72,7 @@ library ("crell_buf__tt_125C_1v80") {
     temperature : 125.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_280fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -130,7 +130,7 @@ library ("crell_buf__tt_125C_1v80") {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_280fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -150,7 +150,7 @@ library ("crell_buf__tt_125C_1v80") {
             "0.21829, 0.225861, 0.240037, 0.264689, 0.304094, 0.373139, 0.518281, 0.830961, 1.51133" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_280fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -170,7 +170,7 @@ library ("crell_buf__tt_125C_1v80") {
             "0.0443329, 0.0505242, 0.0624175, 0.0824204, 0.118282, 0.205081, 0.415496, 0.885299, 1.92708" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_280fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -190,7 +190,7 @@ library ("crell_buf__tt_125C_1v80") {
             "0.106992, 0.113522, 0.125563, 0.146567, 0.182419, 0.247038, 0.375106, 0.648372, 1.24803" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_280fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

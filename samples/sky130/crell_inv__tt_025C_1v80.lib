@@ -72,7 +72,7 @@ library ("crell_inv__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_260fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -130,7 +130,7 @@ library ("crell_inv__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -150,7 +150,7 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0411031, 0.0610458, 0.0983987, 0.164771, 0.277265, 0.460213, 0.738215, 1.14072, 1.81159" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -170,7 +170,7 @@ library ("crell_inv__tt_025C_1v80") {
             "0.15994, 0.174076, 0.202455, 0.255129, 0.346105, 0.486671, 0.685429, 1.01759, 1.89313" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -190,7 +190,7 @@ library ("crell_inv__tt_025C_1v80") {
             "0.0891463, 0.107767, 0.141783, 0.200026, 0.293809, 0.439984, 0.661467, 0.991346, 1.49539" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

@@ -72,7 +72,7 @@ library ("crell_inv__tt_125C_1v80") {
     temperature : 125.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_260fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -130,7 +130,7 @@ library ("crell_inv__tt_125C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -150,7 +150,7 @@ library ("crell_inv__tt_125C_1v80") {
             "-0.0262246, -0.00899569, 0.0234152, 0.0804316, 0.176914, 0.33751, 0.599477, 1.00297, 1.64307" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -170,7 +170,7 @@ library ("crell_inv__tt_125C_1v80") {
             "0.170701, 0.182883, 0.20742, 0.253244, 0.333641, 0.472564, 0.691407, 1.0316, 1.84328" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -190,7 +190,7 @@ library ("crell_inv__tt_125C_1v80") {
             "0.138693, 0.154865, 0.185217, 0.238551, 0.327379, 0.470248, 0.694137, 1.03909, 1.59925" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

@@ -72,7 +72,7 @@ library ("crell_nand2__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_260fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -146,7 +146,7 @@ library ("crell_nand2__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -166,7 +166,7 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0411259, 0.0606143, 0.0977841, 0.164219, 0.277185, 0.460479, 0.738529, 1.14193, 1.81346" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -186,7 +186,7 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.183004, 0.19668, 0.223942, 0.274385, 0.361362, 0.497056, 0.692162, 1.02179, 1.89652" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -206,7 +206,7 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.145169, 0.16442, 0.201061, 0.26625, 0.375806, 0.553359, 0.832823, 1.26011, 2.06134" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -231,7 +231,7 @@ library ("crell_nand2__tt_025C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -251,7 +251,7 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.0965986, 0.112412, 0.143697, 0.202439, 0.306761, 0.481363, 0.752103, 1.14984, 1.82058" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -271,7 +271,7 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.173829, 0.189369, 0.21942, 0.272679, 0.361877, 0.497873, 0.693219, 1.02353, 1.90093" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -291,7 +291,7 @@ library ("crell_nand2__tt_025C_1v80") {
             "0.147334, 0.165838, 0.200669, 0.261855, 0.362687, 0.522218, 0.771494, 1.18617, 1.99627" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_260fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

@@ -72,7 +72,7 @@ library ("crell_nand2__tt_125C_1v80") {
     temperature : 125.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_200fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -146,7 +146,7 @@ library ("crell_nand2__tt_125C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -166,7 +166,7 @@ library ("crell_nand2__tt_125C_1v80") {
             "-0.0530397, -0.0364183, -0.00549899, 0.0486573, 0.138248, 0.283037, 0.512742, 0.862236, 1.37717" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -186,7 +186,7 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.198085, 0.21024, 0.233708, 0.275302, 0.345683, 0.461811, 0.645045, 0.918641, 1.48728" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -206,7 +206,7 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.221574, 0.238075, 0.269232, 0.324359, 0.41773, 0.569975, 0.814866, 1.2036, 1.90694" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -231,7 +231,7 @@ library ("crell_nand2__tt_125C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -251,7 +251,7 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.0145902, 0.0274904, 0.0523235, 0.0977306, 0.176862, 0.310647, 0.530655, 0.872901, 1.38406" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -271,7 +271,7 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.187204, 0.200505, 0.225088, 0.268006, 0.339988, 0.459116, 0.644762, 0.920562, 1.4909" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -291,7 +291,7 @@ library ("crell_nand2__tt_125C_1v80") {
             "0.193886, 0.209233, 0.237955, 0.288681, 0.373735, 0.511155, 0.731696, 1.10704, 1.82008" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

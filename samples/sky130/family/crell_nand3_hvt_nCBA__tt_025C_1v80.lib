@@ -72,7 +72,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_200fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -170,7 +170,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -190,7 +190,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.364659, 0.379756, 0.409549, 0.465502, 0.56341, 0.721849, 0.961904, 1.3168, 1.98596" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -210,7 +210,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.217626, 0.230556, 0.255661, 0.299938, 0.370806, 0.47913, 0.642391, 0.988771, 1.87784" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -230,7 +230,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.164106, 0.180812, 0.212538, 0.268946, 0.362442, 0.509277, 0.739441, 1.13269, 1.88698" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -255,7 +255,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -275,7 +275,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.321601, 0.338466, 0.371474, 0.432441, 0.536949, 0.702327, 0.948311, 1.30699, 1.97628" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -295,7 +295,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.209811, 0.223601, 0.249945, 0.295861, 0.368196, 0.477323, 0.641399, 0.983619, 1.86984" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -315,7 +315,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.16283, 0.182873, 0.22079, 0.288028, 0.399245, 0.572863, 0.834981, 1.2399, 1.99419" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -340,7 +340,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -360,7 +360,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.253831, 0.274804, 0.314442, 0.384564, 0.499914, 0.676046, 0.930273, 1.29492, 1.96602" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -380,7 +380,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.192206, 0.206796, 0.234549, 0.282657, 0.359031, 0.470828, 0.636481, 0.975569, 1.8594" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -400,7 +400,7 @@ library ("crell_nand3_hvt_nCBA__tt_025C_1v80") {
             "0.098301, 0.117733, 0.154811, 0.220965, 0.332072, 0.508867, 0.779626, 1.1944, 1.94082" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

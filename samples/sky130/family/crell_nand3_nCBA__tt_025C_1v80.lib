@@ -72,7 +72,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
     temperature : 25.0;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("crell_delay_template_10x9") {
+  lu_table_template ("crell_delay_template_10x9_200fF") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ( \
@@ -170,7 +170,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -190,7 +190,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.159841, 0.172003, 0.196246, 0.242575, 0.32662, 0.469991, 0.696833, 1.03345, 1.55023" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -210,7 +210,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.206675, 0.219439, 0.243971, 0.288274, 0.362765, 0.478345, 0.64505, 0.902219, 1.52055" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -230,7 +230,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.193825, 0.209346, 0.23876, 0.291092, 0.378568, 0.518749, 0.744229, 1.13504, 1.88823" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -255,7 +255,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -275,7 +275,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.120667, 0.134266, 0.161041, 0.211334, 0.300723, 0.450331, 0.683258, 1.02453, 1.54312" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -295,7 +295,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.204303, 0.217376, 0.242351, 0.287029, 0.361795, 0.477282, 0.644492, 0.899731, 1.51473" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -315,7 +315,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.210648, 0.228023, 0.261162, 0.320734, 0.42169, 0.585117, 0.840576, 1.24238, 1.99551" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -340,7 +340,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise ("crell_delay_template_10x9") {
+        cell_rise ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -360,7 +360,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.0763674, 0.0927395, 0.123919, 0.180044, 0.275449, 0.430889, 0.66919, 1.01551, 1.53561" \
           );
         }
-        rise_transition ("crell_delay_template_10x9") {
+        rise_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -380,7 +380,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.198461, 0.210112, 0.2328, 0.274961, 0.348451, 0.465736, 0.63604, 0.89326, 1.50826" \
           );
         }
-        cell_fall ("crell_delay_template_10x9") {
+        cell_fall ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );
@@ -400,7 +400,7 @@ library ("crell_nand3_nCBA__tt_025C_1v80") {
             "0.164438, 0.181021, 0.212649, 0.269857, 0.368119, 0.530091, 0.790255, 1.19882, 1.94317" \
           );
         }
-        fall_transition ("crell_delay_template_10x9") {
+        fall_transition ("crell_delay_template_10x9_200fF") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
           );

@@ -990,7 +990,11 @@ the best at any cost of every cell and corner against `crell/checks/path.py`: it
 of the same path (`crell/checks/templates/path.sp`: two `crell_inv` and the cell from their
 transistor netlists, the FULL kit library, the input ramp by the kit header's thresholds and
 derate), every side state that sensitises the pin (found by an `.op` of the cell in every
-state) and every history (settled, and entered by each input), each arc's largest; OpenSTA
+state, a deck of its own, `templates/path_states.sp`) and every history (settled, and
+entered by each input), each arc's largest, in decks of at most 64 path instances that
+`crell reorder` runs in its pool (one deck of all 960 of AOI221's instances grew past 4 GB
+in the README's first command and was killed; a deck of 64 took 0.9 GB and 49 s, 4 decks
+for that order at 125 C, f5d24d4, 2026-12-18); OpenSTA
 within 10 % of it per path (the statement of work's bound for a path replayed in ngspice),
 above or below.  Measured on NAND2 at 25 C (`crell reorder tests/cases/crell_nand2.spice
 --temp 25`, dc6cfcd and this release's changes, 2026-12-18): worst 1.28 % (pin B

@@ -161,7 +161,10 @@ class Ranking:
             self.build = min((o for o in ok if self.means[o.name] <= top * (1 + TIE)), key=lambda o: (pc(o), o.name))
         else:
             self.build = self.ref
-        self.front = {p: pareto({o.name: (self.means[o.name], o.worst_delay(p)) for o in self.orders}, TIE)
+        # on the values as the findings write them (6 digits): NAND3's nABC and nBAC, mirror
+        # images, differ by 1e-15 s at 25 C, below what the bench resolves
+        six = lambda v: float(f"{v:.6g}")
+        self.front = {p: pareto({o.name: (six(self.means[o.name]), six(o.worst_delay(p))) for o in self.orders}, TIE)
                       for p in POINTS}
 
     def qualifies(self, name: str) -> bool:

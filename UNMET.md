@@ -19,13 +19,12 @@ longer true (`tests/test_reorder.py`).
 | family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry (from the operating points of the README's first command, 03e2ac1, 2026-12-17) |
 | CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 14 orders (the non-reference ones) at 25 C only, `crell check` on them at 1 off-grid point per cell: `.ci/run` ends in 49:55 (0930b1b, 2026-12-18, clean clone, empty HOME, `taskset -c 0,1`, nothing else running; 37:25 at d3e53f0 before the fixed path and its check); with the check at 2 points it took 46:24 (c2b07ab, 2026-12-18, beside other work) | entry histories doubled the timing work, and `crell check` runs every side state and history of every arc; the spine runs both corners at 7 points in CI and the README's first command the whole family at both |
 | the committed report against a fresh run of the CI sample | the committed report (`reports/`, a cut of the README's first command) equal to a fresh run of the CI sample, names exactly and numbers to 1e-4 (the statement of work: reports from the current code's own runs) | fails: run F (03e2ac1, 2026-12-17) wrote each state's leakage from the VDD sources' side; since 64cc236 (2026-12-18) the ground side is written, which moves femtowatt states by up to 2.6 % (the family sample's hvt OAI311, state 11100: 9.30 to 9.06 fW) and OAI21's most leaky order at 25 C, decided by 1e-17 W, from `nABC_pACB` to `nABC_pABC` (`tests/test_reorder.py`, 2026-12-18, 6 cores) | the README's first command was not run again (the row below); `tests/test_reorder.py` keeps the comparison as a listed miss: it prints every difference and fails if this row goes while they remain, or stays once they are gone |
-| the README's first command since `crell check` | the main job on the bundled cells run to its end, its findings committed as `reports/` (statement of work) | not run since 64cc236 (2026-12-18); its check runs every side state and history of all 352 (order, corner) libraries at the two stated points and `max_capacitance`: on the family sample (14 libraries) at 3 points the check took 380 s on 6 cores (`tests/test_family.py`, the working tree of 64cc236, 2026-12-18) | not run for time: estimated at several hours on 8 cores, beyond this session; `reports/` stays run F's (the row above) |
 
 ## Parts of the statement of work not built
 
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
-| the path delays of every order against direct runs of the path | OpenSTA within 10 % per path of Crell's own ngspice run of it (statement of work) | checked for the reference, the order to build and the best at any cost of every cell and corner (NAND2 at 25 C: worst 1.28 %, `crell reorder tests/cases/crell_nand2.spice --temp 25`, dc6cfcd and this release's changes, 2026-12-18); the other orders' path costs, which decide whether they are within the budget, are not compared | not built for every order: one FULL-library deck per order and corner (15 s of ngspice CPU for NAND2's), 352 in the family |
+| the path delays of every order against direct runs of the path | OpenSTA within 10 % per path of Crell's own ngspice run of it (statement of work) | checked for the reference, the order to build and the best at any cost of every cell and corner: 246 path delays of the family, worst 6.06 % (OAI311 `nDEABC_pABCDE` D `cell_rise` at 125 C), median 1.20 % (run G: the README's first command, 4446179, 2026-12-18); the other orders' path costs, which decide whether they are within the budget, are not compared | not built for every order: the family's 246 took 450 s on 4 cores in decks of at most 64 instances; every order and corner is 352 order-corners |
 | the kit's single-stage cells characterised and compared | every single-stage logic cell `crell survey` reads characterised at tt 25 C, with OpenSTA, Yosys, function by truth table, timing gap and leakage ratio to the kit in `reports/kit.md`, Crell's checks on every cell written; CI runs six kit cells through `crell char` and its checks (statement of work) | built, not yet run on the library: `crell survey --char OUT` characterises the 92 single-stage cells of `sky130_fd_sc_hd.spice` and writes the per-cell comparison (`tests/test_kit_cells.py` runs it on inv_1 and nand2_1); CI's kit sample (`tests/test_kit_sample.py`): inv_1, nand2_4, nand3_1, nor2_1, a21oi_1, o21ai_0 from the SPICE netlist, 484 of 484 entries within their bounds, and nand2_4, a21oi_1 from the CDL, 172 of 172 (the working tree of 78a0f46, 2026-12-18, 2 cores) | the run on the 92 cells was not made before this row was written |
 | independent checks of the other Liberty entries | pin `capacitance`, `rise_capacitance`, `fall_capacitance` within 5 %; `timing_sense`, `related_pin` from the measured output direction; `function` by truth table; `when` covering every state once (statement of work) | not built: a pin capacitance written x 2 passes today; the function is derived from the transistors and the leakage bench confirms each state's output level, but no check apart from the bench reads the written string | not built yet |
 | planted fault: rise and fall swapped on an arc | caught by value on that arc, `cell_rise`/`cell_fall` and separately the transitions (statement of work) | not built for the transitions: `rise_transition` and `fall_transition` swapped is not planted; NAND2's A `cell_rise` and `cell_fall` swapped in a copy of the written library are caught on exactly those tables by `crell check` (`tests/test_check.py`) | not built yet |

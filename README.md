@@ -38,7 +38,7 @@ rules scored over every order and state, in Python; a second run of F0's command
 88acef0, 2026-12-17).
 The second runs every test; `.ci/run` runs it with an empty ngspice cache and prints
 `UNMET.md` (run U below: 49:55 (49:22 of it the tests) with 795 tests passed, one of them
-the listed miss of `UNMET.md`, on 2 cores; the slowest 25 tests print their times, and every test file its
+the listed miss of `UNMET.md` then, on 2 cores; the slowest 25 tests print their times, and every test file its
 own: "CI's time per test file" below).  The figures (worst leakage error, worst delay error per arc kind, kit median
 error, the bench against its tight-step reference, the reorder checks, the benchmarks) print
 as `FIGURE` lines.

@@ -6,9 +6,9 @@ today (the measured value and the run that made it, or "not built"), and why.  `
 prints this file; `tests/test_unmet.py` fails if a row lacks any of the four.  No release
 while a row stands.  Accuracy gates that are built (leakage against direct runs, delay and
 slew at unseen points, the kit-table median from plain netlists) are not rows: they fail CI
-when missed.  No test is skipped or expected to fail; a listed miss (the committed report
-against a fresh run) is a test that passes while its row stands and fails when the row is no
-longer true (`tests/test_reorder.py`).
+when missed.  No test is skipped or expected to fail.  The committed report against a fresh
+run of the CI sample is held by `tests/test_reorder.py`: equal since run G (its row is gone;
+the test fails if a difference comes back without a row, or a row stands with none).
 
 ## Figures not met
 
@@ -18,7 +18,6 @@ longer true (`tests/test_reorder.py`).
 | benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | 70.2 ms on 2 workers (`.ci/run` of b9b2733, 2026-12-17, `FIGURE bench:`); 99.3 ms on 6 workers (`FIGURE bench:` in the README's second command, f8ee0d9, 2026-12-17); 81.0 ms on 2 workers (`.ci/run` of febe862, 2026-12-17) | entry histories run 4840 edges beside the 9732 settled ones, each about two edges long (the entry's own edge, then the measured one; `FIGURE bench:` of the test run of 03e2ac1, 2026-12-17, 6 workers) |
 | family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry (from the operating points of the README's first command, 03e2ac1, 2026-12-17) |
 | CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 14 orders (the non-reference ones) at 25 C only, `crell check` on them at 1 off-grid point per cell: `.ci/run` ends in 49:55 (0930b1b, 2026-12-18, clean clone, empty HOME, `taskset -c 0,1`, nothing else running; 37:25 at d3e53f0 before the fixed path and its check); with the check at 2 points it took 46:24 (c2b07ab, 2026-12-18, beside other work) | entry histories doubled the timing work, and `crell check` runs every side state and history of every arc; the spine runs both corners at 7 points in CI and the README's first command the whole family at both |
-| the committed report against a fresh run of the CI sample | the committed report (`reports/`, a cut of the README's first command) equal to a fresh run of the CI sample, names exactly and numbers to 1e-4 (the statement of work: reports from the current code's own runs) | fails: run F (03e2ac1, 2026-12-17) wrote each state's leakage from the VDD sources' side; since 64cc236 (2026-12-18) the ground side is written, which moves femtowatt states by up to 2.6 % (the family sample's hvt OAI311, state 11100: 9.30 to 9.06 fW) and OAI21's most leaky order at 25 C, decided by 1e-17 W, from `nABC_pACB` to `nABC_pABC` (`tests/test_reorder.py`, 2026-12-18, 6 cores) | the README's first command was not run again (the row below); `tests/test_reorder.py` keeps the comparison as a listed miss: it prints every difference and fails if this row goes while they remain, or stays once they are gone |
 
 ## Parts of the statement of work not built
 

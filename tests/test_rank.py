@@ -72,6 +72,19 @@ def test_ranking_follows_the_state_probabilities():
     assert Ranking("cell", orders, {"0": 0.1, "1": 0.9}).least.name == "b"     # a: 2.8, b: 1.1, ref: 1.2
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_and_most_on_six_digits_then_the_name(swap):
+    """Means equal to 6 digits tie and go to the name (least: the first, most: the last);
+    a difference in the 6th digit decides, in both orders."""
+    for (x, y), tie in (((1.0, 1.0000004), True), ((1.0, 1.00001), False)):
+        if swap:
+            x, y = y, x
+        orders = _three(w_ref=3.0, w_a=x, w_b=y)
+        rk = Ranking("cell", orders, {"0": 0.5, "1": 0.5})
+        want = "a" if tie or not swap else "b"
+        assert rk.least.name == want and rk.most.name == "ref", (x, y)
+
+
 @pytest.mark.parametrize("f, tied", [(1 - 0.01, True), (1 + 0.01, False)])
 def test_tie_gate_just_past_its_limit(f, tied):
     """An order within TIE of the least leaky is a tie, and the faster tied order is built;

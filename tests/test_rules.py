@@ -165,6 +165,21 @@ def test_hit_gate_just_past_its_limit(above, hit):
     assert v["worst"] == "c_nBA" and v["hit"] is hit and v["excess"] == pytest.approx(above, rel=1e-9)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_and_worst_on_six_digits_then_the_name(swap):
+    """Leakages equal to 6 digits (mirror orders) tie and go to the name, whichever is a hair
+    less; a difference in the 6th digit decides, in both orders."""
+    a, b = dev("MA", "A", 4), dev("MB", "B", 4)
+    lo, hi = (1.000000e-12, 1.0000004e-12)[::-1 if swap else 1]
+    orders = [_order("c_nAB", [a, b], lo, reference=True), _order("c_nBA", [b, a], hi)]
+    s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
+    assert s.least == "c_nAB" and s.rules["bindings"]["worst"] == "c_nBA"
+    lo, hi = (1.00000e-12, 1.00001e-12)[::-1 if swap else 1]
+    orders = [_order("c_nAB", [a, b], lo, reference=True), _order("c_nBA", [b, a], hi)]
+    s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
+    assert s.least == ("c_nBA" if swap else "c_nAB")
+
+
 def test_split_gate_just_past_its_limits():
     """The mechanisms must sum to the supply current within 1e-3 relative or the bench's floor
     for the cell's device fingers (sides_abs)."""

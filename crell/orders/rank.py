@@ -146,8 +146,9 @@ class Ranking:
         self.ref = refs[0]
         self.by_name = {o.name: o for o in self.orders}
         self.means = {o.name: o.mean(self.weights) for o in self.orders}
-        self.least = min(self.orders, key=lambda o: (self.means[o.name], o.name))
-        self.most = max(self.orders, key=lambda o: (self.means[o.name], o.name))
+        six = lambda v: float(f"{v:.6g}")       # as the findings write them; ties to the name
+        self.least = min(self.orders, key=lambda o: (six(self.means[o.name]), o.name))
+        self.most = max(self.orders, key=lambda o: (six(self.means[o.name]), o.name))
         top = self.means[self.least.name]
         self.ties = sorted(n for n, m in self.means.items() if n != self.least.name and m <= top * (1 + TIE))
         self.costs = {o.name: {p: delay_cost(o, self.ref, p) for p in POINTS} for o in self.orders}
@@ -161,9 +162,8 @@ class Ranking:
             self.build = min((o for o in ok if self.means[o.name] <= top * (1 + TIE)), key=lambda o: (pc(o), o.name))
         else:
             self.build = self.ref
-        # on the values as the findings write them (6 digits): NAND3's nABC and nBAC, mirror
-        # images, differ by 1e-15 s at 25 C, below what the bench resolves
-        six = lambda v: float(f"{v:.6g}")
+        # the front on 6 digits too: NAND3's nABC and nBAC, mirror images, differ by 1e-15 s
+        # at 25 C, below what the bench resolves
         self.front = {p: pareto({o.name: (six(self.means[o.name]), six(o.worst_delay(p))) for o in self.orders}, TIE)
                       for p in POINTS}
 

@@ -235,13 +235,16 @@ def score_state(rules: list[R.Rule], orders: list[OrderStates], st: str, vdd: fl
     if bad:
         raise CrellError(f"cell {bad[0]} state {st}: leakage {leak[bad[0]]:g} W is not a measured (positive) "
                          f"leakage{f' (and {len(bad) - 1} other orders)' if len(bad) > 1 else ''}")
-    least = min(leak, key=lambda n: (leak[n], n))
+    # least and worst on the values as the findings write them (6 digits), ties to the name:
+    # mirror orders (AOI21's nABC/nACB, XOR2's) leak alike to within 1e-6, below what .op resolves
+    six = {n: float(f"{v:.6g}") for n, v in leak.items()}
+    least = min(leak, key=lambda n: (six[n], n))
     lo, hi = leak[least], max(leak.values())
     s = StateScore(st, hi > lo * (1 + HIT), least, hi / lo - 1)
     ref = next(o for o in orders if o.reference)
     for r in rules:
         names = [o.cell.name for o in orders if follows(r, o, st, vdd)]
-        worst = max(names, key=lambda n: (leak[n], n))
+        worst = max(names, key=lambda n: (six[n], n))
         excess = leak[worst] / lo - 1
         got = {"orders": len(names), "hit": excess <= HIT, "excess": excess, "worst": worst}
         if explain:
@@ -299,7 +302,7 @@ def score_cell(rules: list[R.Rule], orders: list[OrderStates], rk, vdd: float) -
 def pick_verdict(names: list[str], means: dict[str, float], build: str) -> dict:
     """A rule's pick of the order to build (`names`) against the order built: its most leaky
     order by mean leakage and that order's excess over `build`'s."""
-    worst = max(names, key=lambda n: (means[n], n))
+    worst = max(names, key=lambda n: (float(f"{means[n]:.6g}"), n))
     excess = means[worst] / means[build] - 1
     return {"orders": names, "worst": worst, "excess": excess, "hit": excess <= HIT}
 

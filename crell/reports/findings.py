@@ -445,17 +445,24 @@ def cell_summary(e: dict) -> dict:
             "corners": corners}
 
 
+# each order's figures that rank.Ranking derives from its leakage and delays (kept): the
+# summary's rows hold them for the build, the reference and the least-leaky order
+DERIVED = ("mean_leakage", "worst_arc_delay", "worst_arc", "pareto", "delay_cost", "path_cost")
+
+
 def sample_entry(e: dict) -> dict:
     """A CI sample cell's entry as the committed cut keeps it: the whole entry but the per-state
     table (`per_state`: each state's least-leaky order, derived from the orders' leakage, which
     is kept), each order's netlist path (orders/<its name>.spice) and, of the why, only its
     per-state brief (why.states_brief: each state's least-leaky order, every device's steady
-    state, each rule's hit); the hit rates and the rules' picks are in the summary."""
+    state, each rule's hit) and each order's DERIVED figures; the hit rates and the rules' picks
+    are in the summary."""
     e = json.loads(json.dumps(e))
     for c in e["corners"].values():
         c.pop("per_state", None)
         for o in c["orders"]:
-            o.pop("netlist", None)
+            for k in ("netlist",) + DERIVED:
+                o.pop(k, None)
         if "why" in c:
             c["why"] = why_json.states_brief(c["why"], e["reference"])
     return e
@@ -606,15 +613,14 @@ def _answers(s: dict) -> list[str]:
                        f"| {best} |")
     out += ["", "## Every temperature: one order", "",
             "The order that is within the budget and above the floor at every temperature (of several, the "
-            "largest smallest saving), else the reference with each temperature's reason.", "",
+            "largest smallest saving), else the reference (each temperature's reason is in the table above).", "",
             "| cell | reference | " + " | ".join(f"build at {temps[k]}" for k in corners) + " | at every temperature |",
             "|---|---|" + "---|" * len(corners) + "---|"]
     for e in s["cells"]:
         cs = {k: row(c, "answer") for k, c in e["corners"].items()}
         if "at_every_corner" in e:
             ev = e["at_every_corner"]
-            every = f"`{ev['build']}`" + ("" if not ev["reasons"] else " = reference: " + "; ".join(
-                f"{temps.get(k, k)}: {why}" for k, why in ev["reasons"].items()))
+            every = f"`{ev['build']}`" + (" = reference" if ev["reasons"] else "")
         else:
             every = "yes" if e["same_build_at_every_corner"] else "**no: pick one for sign-off**"
         out.append(f"| {e['reference']} | `{e['reference_order']}` | "

@@ -74,8 +74,8 @@ def test_ranking_follows_the_state_probabilities():
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_least_and_most_on_six_digits_then_the_name(swap):
-    """Means equal to 6 digits tie and go to the name (least: the first, most: the last);
-    a difference in the 6th digit decides, in both orders."""
+    """Means equal to 6 digits tie and the least leaky is the first name; a difference in the
+    6th digit decides, in both orders; the most leaky is the reference either way."""
     for (x, y), tie in (((1.0, 1.0000004), True), ((1.0, 1.00001), False)):
         if swap:
             x, y = y, x

@@ -146,9 +146,12 @@ class Ranking:
         self.ref = refs[0]
         self.by_name = {o.name: o for o in self.orders}
         self.means = {o.name: o.mean(self.weights) for o in self.orders}
-        six = lambda v: float(f"{v:.6g}")       # as the findings write them; ties to the name
+        # the least leaky on the means as the findings write them (6 digits), ties to the name
+        # (mirror orders differ in the 7th); the most leaky on the full means, so that no
+        # saving against it is below 0
+        six = lambda v: float(f"{v:.6g}")
         self.least = min(self.orders, key=lambda o: (six(self.means[o.name]), o.name))
-        self.most = max(self.orders, key=lambda o: (six(self.means[o.name]), o.name))
+        self.most = max(self.orders, key=lambda o: (self.means[o.name], o.name))
         top = self.means[self.least.name]
         self.ties = sorted(n for n, m in self.means.items() if n != self.least.name and m <= top * (1 + TIE))
         self.costs = {o.name: {p: delay_cost(o, self.ref, p) for p in POINTS} for o in self.orders}

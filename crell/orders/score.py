@@ -239,7 +239,7 @@ def score_state(rules: list[R.Rule], orders: list[OrderStates], st: str, vdd: fl
     # mirror orders (AOI21's nABC/nACB, XOR2's) leak alike to within 1e-6, below what .op resolves
     six = {n: float(f"{v:.6g}") for n, v in leak.items()}
     least = min(leak, key=lambda n: (six[n], n))
-    lo, hi = leak[least], max(leak.values())
+    lo, hi = min(leak.values()), max(leak.values())        # excesses on the full values: none below 0
     s = StateScore(st, hi > lo * (1 + HIT), least, hi / lo - 1)
     ref = next(o for o in orders if o.reference)
     for r in rules:

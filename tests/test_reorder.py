@@ -355,7 +355,7 @@ def test_second_run_reuses_the_cache(sample, capsys):
 
 
 # ---- the committed report ----------------------------------------------------------------
-MD_MAX, JSON_MAX = 45_000, 120_000          # bytes: reports/findings.md, reports/findings.json (42 and 110 KB since the path costs, run G)
+MD_MAX, JSON_MAX = 40_000, 100_000          # bytes: reports/findings.md, reports/findings.json
 
 
 def test_committed_report_regenerates_from_its_json():

@@ -214,12 +214,12 @@ def summary_markdown(summ: dict, code) -> list[str]:
            "Every device of every order is classified in every input state from the device bench's `.op` "
            "(terminal voltages read from ngspice, never from logic): a terminal within VDD/3 of the device's "
            "body rail is near it, within VDD/3 of the other rail far, and a far level within 0.05 VDD of the "
-           "rail full (else weak: passed through a conducting device).  Then 'Transistor and pin reordering', Fig. 1: gate off, both ends "
+           "rail full (else weak: passed through a conducting device).  Then the paper's Fig. 1: gate off, both ends "
            "near: S1 (LEAST); on, both near: S2 (GATE); off, one end far: S3 (SUB2 if the far end is full, "
-           "SUB1 if weak: 'Transistor and pin reordering', Sec. 3, Fig. 2); on, both far: S4 (LG); off, both far: S5 (RG).  A device that "
+           "SUB1 if weak: Sec. 3, Fig. 2); on, both far: S4 (LG); off, both far: S5 (RG).  A device that "
            "fits none is flagged `none`.  Each state's leakage splits by mechanism over the off networks: "
-           "channel current into the rail (subthreshold), junction, GIDL, and gate currents (BSIM4's own "
-           "operating-point values; they sum to the cell's leakage within the bench's roundoff).",
+           "channel current into the rail (subthreshold), junction, GIDL, and gate currents (BSIM4's "
+           "operating-point values, summing to the cell's leakage within the bench's roundoff).",
            "",
            f"Rules scored, per state, against every order's measured leakage: a **hit** when every order that "
            f"follows the rule leaks within {100 * w['hit']:.1f} % of the state's least-leaky order, else its "
@@ -302,7 +302,7 @@ def summary_markdown(summ: dict, code) -> list[str]:
             "'Transistor and pin reordering' (Sec. 4.3); scored on "
             "the other functions.  States whose off chains are of several devices are left out of the forming.", "",
             "| corner | network device | chosen | training: hits (mean excess) | scored on: hits (mean excess) | "
-            "'Transistor and pin reordering' placement (CBs at the output, NCBs desc, Alg. 1): "
+            "the paper's placement (CBs at the output, NCBs desc, Alg. 1): "
             "training / scored on |", "|---|---|---|---|---|---|"]
     for cname, k in w["kit_rule"].items():
         for net, ev in k["evidence"].items():
@@ -314,8 +314,7 @@ def summary_markdown(summ: dict, code) -> list[str]:
         if not k["same"]:
             out.append(f"| {cname} | | **formed here {k['formed']} differs from the frozen rule {k['frozen']}** | | | |")
     # the verdict per cell
-    out += ["", "### Per function and flavour: do the rules of 'Transistor and pin reordering' pick the order "
-            "to build, and why", ""]
+    out += ["", "### Per function and flavour: do the paper's rules pick the order to build, and why", ""]
     for e in summ["cells"]:
         ref = e["reference"]
         lines = []

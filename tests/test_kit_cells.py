@@ -295,20 +295,32 @@ def test_two_kit_cells_through_the_command(kit, tmp_path, capsys):
 
 
 def test_a_cell_the_bench_refuses_is_named_and_the_rest_go_on(monkeypatch):
-    """One pool for all cells; when it stops on an error, each cell alone: the refused cell
-    with its one-line error, every other cell characterised."""
+    """One pool for all cells; when it stops on an error naming a cell, that cell is refused
+    with its one-line error and the rest run again in one pool (a name is matched whole:
+    `a` is not `a_1`); an error naming no cell runs each cell alone."""
     from types import SimpleNamespace as N
     import crell.char as char
+    calls = []
 
     def fake(kit, cells, corners, jobs, stats=None, progress=None):
-        if any(c.name == "bad" for c in cells):
-            raise CrellError("l.spice:7 (bad): ngspice failed\nmore")
+        calls.append([c.name for c in cells])
+        for c in cells:
+            if c.name.startswith("bad"):
+                raise CrellError(f"l.spice:7 ({c.name}): ngspice failed\nmore")
+            if c.name == "anon":
+                raise CrellError("ngspice failed in deck /tmp/x/deck.sp\nmore")
         return {corners[0]: [N(cell=c) for c in cells]}
     monkeypatch.setattr(char, "characterise_corners", fake)
-    cells = [N(name=n) for n in ("a", "bad", "b")]
+    cells = [N(name=n) for n in ("a", "bad_1", "a_1", "bad", "b")]
     done, refused = kc.characterise_each(None, cells, 2, None, None)
-    assert sorted(done) == ["a", "b"] and refused == {"bad": "l.spice:7 (bad): ngspice failed"}
-    done, refused = kc.characterise_each(None, [cells[0], cells[2]], 2, None, None)
+    assert sorted(done) == ["a", "a_1", "b"]
+    assert refused == {"bad_1": "l.spice:7 (bad_1): ngspice failed", "bad": "l.spice:7 (bad): ngspice failed"}
+    assert calls == [["a", "bad_1", "a_1", "bad", "b"], ["a", "a_1", "bad", "b"], ["a", "a_1", "b"]]
+    calls.clear()
+    done, refused = kc.characterise_each(None, [cells[0], N(name="anon"), cells[4]], 2, None, None)
+    assert sorted(done) == ["a", "b"] and refused == {"anon": "ngspice failed in deck /tmp/x/deck.sp"}
+    assert calls == [["a", "anon", "b"], ["a"], ["anon"], ["b"]]
+    done, refused = kc.characterise_each(None, [cells[0], cells[4]], 2, None, None)
     assert sorted(done) == ["a", "b"] and refused == {}
 
 

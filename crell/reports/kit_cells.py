@@ -23,6 +23,7 @@ reason, the check's worst measured error for a check miss.
 from __future__ import annotations
 
 import math
+import re
 import os
 import statistics
 import tempfile
@@ -427,18 +428,32 @@ class CharRun:
     out: Path
 
 
+def _named(message: str, cells: list) -> list:
+    """The cells an error names (as a whole word: nand2_1 is not nand2_12)."""
+    return [c for c in cells if re.search(rf"(?<![\w]){re.escape(c.name)}(?![\w])", message)]
+
+
 def characterise_each(kit: Kit, cells: list, jobs: int, stats, progress) -> tuple[dict[str, object], dict[str, str]]:
     """Every cell at CORNER: ({name: CellResult}, {name: the bench's one-line error}).  All
-    cells in one pool; if that stops on an error, each cell alone (decks that finished are
-    in the cache), so a cell the bench refuses is named with its error and the rest go on."""
+    cells in one pool; when it stops on an error that names cells, those are refused with
+    it and the rest run again in one pool (decks that finished are in the cache); an error
+    that names no cell runs each cell alone, so a cell the bench refuses is named with its
+    error and the rest go on."""
     from ..char import characterise_corners
-    try:
-        got = characterise_corners(kit, cells, [CORNER], jobs, stats=stats, progress=progress)[CORNER]
-        return {r.cell.name: r for r in got}, {}
-    except CrellError:
-        pass
-    done, refused = {}, {}
-    for c in cells:
+    left, refused = list(cells), {}
+    while left:
+        try:
+            got = characterise_corners(kit, left, [CORNER], jobs, stats=stats, progress=progress)[CORNER]
+            return {r.cell.name: r for r in got}, refused
+        except CrellError as e:
+            bad = _named(str(e), left)
+            if not bad:
+                break
+            for c in bad:
+                refused[c.name] = str(e).splitlines()[0]
+            left = [c for c in left if c not in bad]
+    done = {}
+    for c in left:
         try:
             done[c.name] = characterise_corners(kit, [c], [CORNER], jobs, stats=stats)[CORNER][0]
         except CrellError as e:

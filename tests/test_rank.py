@@ -73,14 +73,14 @@ def test_ranking_follows_the_state_probabilities():
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_least_and_most_on_six_digits_then_the_name(swap):
-    """Means equal to 6 digits tie and the least leaky is the first name; a difference in the
-    6th digit decides, in both orders; the most leaky is the reference either way."""
-    for (x, y), tie in (((1.0, 1.0000004), True), ((1.0, 1.00001), False)):
+def test_least_within_the_tie_goes_to_the_name(swap):
+    """Means within TIE of the least tie and the least leaky is the first name; just past the
+    tie the less leaky one, in both orders; the most leaky is the reference either way."""
+    for f, tie in ((0.99, True), (1.01, False)):
+        x, y = 1.0, 1.0 + 2 * f * TIE     # means 1 and 1 + f * TIE (state 1 leaks 1 in both)
         if swap:
             x, y = y, x
-        orders = _three(w_ref=3.0, w_a=x, w_b=y)
-        rk = Ranking("cell", orders, {"0": 0.5, "1": 0.5})
+        rk = Ranking("cell", _three(w_ref=3.0, w_a=x, w_b=y), {"0": 0.5, "1": 0.5})
         want = "a" if tie or not swap else "b"
         assert rk.least.name == want and rk.most.name == "ref", (x, y)
 

@@ -332,7 +332,8 @@ def test_planted_swap_of_two_orders_is_caught(kit, sample, direct, tmp_path):
     ref = load_cells(kit, [CASES / "crell_oai21_hvt.spice"])[0]
     group = Group(ref, [(o["cell"], planted / f"{o['cell']}.spice", o["reference"]) for o in c["orders"]])
     bad = reorder(kit, [group], [125.0], tmp_path / "out", JOBS, say=lambda _: None)
-    assert bad["cells"][0]["corners"]["tt_125C_1v80"]["least_leaky"] == b      # the swapped circuit
+    bc = bad["cells"][0]["corners"]["tt_125C_1v80"]
+    assert b in [bc["least_leaky"]] + bc["ties"]       # the swapped circuit (a mirror order may tie with it)
     means, picks, _ = chk.check_leakage_ranking(bad, direct)
     failed = sorted(r.order for r in means if not r.ok and type(r) is chk.MeanRow)
     states = sorted(r.order for r in means if not r.ok and type(r) is chk.StateRow)

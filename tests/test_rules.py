@@ -166,18 +166,18 @@ def test_hit_gate_just_past_its_limit(above, hit):
 
 
 @pytest.mark.parametrize("swap", [False, True])
-def test_least_and_worst_on_six_digits_then_the_name(swap):
-    """Leakages equal to 6 digits (mirror orders) tie and go to the name, whichever is a hair
-    less; a difference in the 6th digit decides, in both orders."""
+def test_least_within_the_tie_goes_to_the_name(swap):
+    """Leakages within rank.TIE (1e-4) of the least tie (mirror orders) and the least is the
+    first name, whichever is a hair less; just past the tie the less leaky one, in both
+    orders; the rule's worst is the larger either way."""
+    from crell.orders.rank import TIE
     a, b = dev("MA", "A", 4), dev("MB", "B", 4)
-    lo, hi = (1.000000e-12, 1.0000004e-12)[::-1 if swap else 1]
-    orders = [_order("c_nAB", [a, b], lo, reference=True), _order("c_nBA", [b, a], hi)]
-    s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
-    assert s.least == "c_nAB" and s.rules["bindings"]["worst"] == "c_nBA"
-    lo, hi = (1.00000e-12, 1.00001e-12)[::-1 if swap else 1]
-    orders = [_order("c_nAB", [a, b], lo, reference=True), _order("c_nBA", [b, a], hi)]
-    s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
-    assert s.least == ("c_nBA" if swap else "c_nAB")
+    for f, tied in ((0.99, True), (1.01, False)):
+        lo, hi = (1e-12, 1e-12 * (1 + f * TIE))[::-1 if swap else 1]
+        orders = [_order("c_nAB", [a, b], lo, reference=True), _order("c_nBA", [b, a], hi)]
+        s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
+        assert s.least == ("c_nBA" if swap and not tied else "c_nAB"), f
+        assert s.rules["bindings"]["worst"] == "c_nBA"         # the only order that follows it
 
 
 def test_split_gate_just_past_its_limits():

@@ -40,6 +40,15 @@ from dataclasses import dataclass, field
 from ..benches import timing
 
 TIE = 1e-4          # relative: orders this close to the least-leaky one are a tie
+
+
+def least_of(values: dict[str, float], tie: float = TIE) -> str:
+    """The least of named values, ties to the name: of those within `tie` (relative) of the
+    smallest, the first name.  Mirror orders leak alike to within 1e-5, which the benches do
+    not resolve alike (the device bench and the characterisation differ there), so the name
+    and not the 6th digit decides between them."""
+    lo = min(values.values())
+    return min(n for n, v in values.items() if v <= lo * (1 + tie))
 MAX_DELAY_COST = 0.0    # default budget: no arc's path delay may grow (crell reorder --max-delay-cost)
 MIN_SAVING = 0.01       # default floor: 1 % of the reference's mean leakage (--min-saving; README)
 POINTS = ("mid", "max_load")    # the stated points: the grid's middle, and its largest load
@@ -146,11 +155,7 @@ class Ranking:
         self.ref = refs[0]
         self.by_name = {o.name: o for o in self.orders}
         self.means = {o.name: o.mean(self.weights) for o in self.orders}
-        # the least leaky on the means as the findings write them (6 digits), ties to the name
-        # (mirror orders differ in the 7th); the most leaky on the full means, so that no
-        # saving against it is below 0
-        six = lambda v: float(f"{v:.6g}")
-        self.least = min(self.orders, key=lambda o: (six(self.means[o.name]), o.name))
+        self.least = self.by_name[least_of(self.means)]
         self.most = max(self.orders, key=lambda o: (self.means[o.name], o.name))
         top = self.means[self.least.name]
         self.ties = sorted(n for n, m in self.means.items() if n != self.least.name and m <= top * (1 + TIE))
@@ -165,8 +170,9 @@ class Ranking:
             self.build = min((o for o in ok if self.means[o.name] <= top * (1 + TIE)), key=lambda o: (pc(o), o.name))
         else:
             self.build = self.ref
-        # the front on 6 digits too: NAND3's nABC and nBAC, mirror images, differ by 1e-15 s
-        # at 25 C, below what the bench resolves
+        six = lambda v: float(f"{v:.6g}")
+        # the front on 6 digits: NAND3's nABC and nBAC, mirror images, differ by 1e-15 s at
+        # 25 C, below what the bench resolves
         self.front = {p: pareto({o.name: (six(self.means[o.name]), six(o.worst_delay(p))) for o in self.orders}, TIE)
                       for p in POINTS}
 

@@ -38,6 +38,7 @@ from ..netlist.topology import function
 from ..states.steady import classify
 from . import rules as R
 from .blocks import bindings, chains, conducts, on
+from .rank import least_of
 from .write import networks
 
 SPLIT_REL = 1e-3    # the mechanisms must sum to the supply current within this, or the bench's sides_abs(cell)
@@ -235,16 +236,13 @@ def score_state(rules: list[R.Rule], orders: list[OrderStates], st: str, vdd: fl
     if bad:
         raise CrellError(f"cell {bad[0]} state {st}: leakage {leak[bad[0]]:g} W is not a measured (positive) "
                          f"leakage{f' (and {len(bad) - 1} other orders)' if len(bad) > 1 else ''}")
-    # least and worst on the values as the findings write them (6 digits), ties to the name:
-    # mirror orders (AOI21's nABC/nACB, XOR2's) leak alike to within 1e-6, below what .op resolves
-    six = {n: float(f"{v:.6g}") for n, v in leak.items()}
-    least = min(leak, key=lambda n: (six[n], n))
+    least = least_of(leak)      # ties (mirror orders) to the name
     lo, hi = min(leak.values()), max(leak.values())        # excesses on the full values: none below 0
     s = StateScore(st, hi > lo * (1 + HIT), least, hi / lo - 1)
     ref = next(o for o in orders if o.reference)
     for r in rules:
         names = [o.cell.name for o in orders if follows(r, o, st, vdd)]
-        worst = max(names, key=lambda n: (six[n], n))
+        worst = max(names, key=lambda n: (leak[n], n))
         excess = leak[worst] / lo - 1
         got = {"orders": len(names), "hit": excess <= HIT, "excess": excess, "worst": worst}
         if explain:
@@ -302,7 +300,7 @@ def score_cell(rules: list[R.Rule], orders: list[OrderStates], rk, vdd: float) -
 def pick_verdict(names: list[str], means: dict[str, float], build: str) -> dict:
     """A rule's pick of the order to build (`names`) against the order built: its most leaky
     order by mean leakage and that order's excess over `build`'s."""
-    worst = max(names, key=lambda n: (float(f"{means[n]:.6g}"), n))
+    worst = max(names, key=lambda n: (means[n], n))
     excess = means[worst] / means[build] - 1
     return {"orders": names, "worst": worst, "excess": excess, "hit": excess <= HIT}
 

@@ -313,33 +313,36 @@ def test_front_and_build_follow_the_checked_numbers(sample):
 
 
 def test_planted_swap_of_two_orders_is_caught(kit, sample, direct, tmp_path):
-    """Two orders' netlists swapped under each other's names (OAI21 hvt at 125 C: the least
-    and the most leaky): crell reorder measures the swapped circuits, and the check, running
-    the committed netlists, fails on those orders' means and on the pick."""
+    """The netlists of the least-leaky orders (the least and its ties: mirror orders) swapped
+    with those of as many of the most leaky, under each other's names (OAI21 hvt at 125 C):
+    crell reorder measures the swapped circuits and picks a leaky name, and the check,
+    running the committed netlists, fails on those orders' means and on the pick."""
     found, out = sample
     e = next(e for e in found["cells"] if e["reference"] == "crell_oai21_hvt")
     c = e["corners"]["tt_125C_1v80"]
-    a, b = c["least_leaky"], c["most_leaky"]
-    assert c["saving_vs_most_leaky"]["fraction"] > 0.05
+    means = {o["cell"]: o["mean_leakage"] for o in c["orders"]}
+    low = sorted([c["least_leaky"]] + c["ties"])
+    high = sorted(sorted(means, key=lambda n: (-means[n], n))[:len(low)])
+    assert not set(low) & set(high) and min(means[n] for n in high) / max(means[n] for n in low) - 1 > 0.05
     planted = tmp_path / "orders"
     planted.mkdir()
     for o in c["orders"]:
         shutil.copy(out / o["netlist"], planted / f"{o['cell']}.spice")
-    ta, tb = (planted / f"{a}.spice").read_text(), (planted / f"{b}.spice").read_text()
-    (planted / f"{a}.spice").write_text(tb.replace(b, a))
-    (planted / f"{b}.spice").write_text(ta.replace(a, b))
+    for a, b in zip(low, high):
+        ta, tb = (planted / f"{a}.spice").read_text(), (planted / f"{b}.spice").read_text()
+        (planted / f"{a}.spice").write_text(tb.replace(b, a))
+        (planted / f"{b}.spice").write_text(ta.replace(a, b))
     from crell.char import load_cells
     ref = load_cells(kit, [CASES / "crell_oai21_hvt.spice"])[0]
     group = Group(ref, [(o["cell"], planted / f"{o['cell']}.spice", o["reference"]) for o in c["orders"]])
     bad = reorder(kit, [group], [125.0], tmp_path / "out", JOBS, say=lambda _: None)
-    bc = bad["cells"][0]["corners"]["tt_125C_1v80"]
-    assert b in [bc["least_leaky"]] + bc["ties"]       # the swapped circuit (a mirror order may tie with it)
-    means, picks, _ = chk.check_leakage_ranking(bad, direct)
-    failed = sorted(r.order for r in means if not r.ok and type(r) is chk.MeanRow)
-    states = sorted(r.order for r in means if not r.ok and type(r) is chk.StateRow)
-    print(f"\nFIGURE reorder planted swap {a} <-> {b}: caught on their means, {len(states)} of their states, "
+    assert bad["cells"][0]["corners"]["tt_125C_1v80"]["least_leaky"] == high[0]    # a swapped circuit
+    got, picks, _ = chk.check_leakage_ranking(bad, direct)
+    failed = sorted(r.order for r in got if not r.ok and type(r) is chk.MeanRow)
+    states = sorted(r.order for r in got if not r.ok and type(r) is chk.StateRow)
+    print(f"\nFIGURE reorder planted swap {low} <-> {high}: caught on their means, {len(states)} of their states, "
           f"and the pick ({picks[0].pick_direct / picks[0].best_direct - 1:.1%} above the direct minimum)")
-    assert failed == sorted([a, b]) and {x.split()[0] for x in states} == {a, b}
+    assert failed == sorted(low + high) and {x.split()[0] for x in states} == set(low + high)
     assert [r.ok for r in picks] == [False]
 
 

@@ -167,17 +167,22 @@ def test_hit_gate_just_past_its_limit(above, hit):
 
 @pytest.mark.parametrize("swap", [False, True])
 def test_least_within_the_tie_goes_to_the_name(swap):
-    """Leakages within rank.TIE (1e-4) of the least tie (mirror orders) and the least is the
-    first name, whichever is a hair less; just past the tie the less leaky one, in both
-    orders; the rule's worst is the larger either way."""
+    """Leakages within rank.TIE (1e-4, relative) or the bench's floor (sides_abs x VDD) of the
+    least tie (mirror orders) and the least is the first name, whichever is a hair less; just
+    past the larger of the two the less leaky one, in both orders; the rule's worst is the
+    order that follows it either way."""
+    from crell.benches.leakage import sides_abs
     from crell.orders.rank import TIE
     a, b = dev("MA", "A", 4), dev("MB", "B", 4)
-    for f, tied in ((0.99, True), (1.01, False)):
-        lo, hi = (1e-12, 1e-12 * (1 + f * TIE))[::-1 if swap else 1]
-        orders = [_order("c_nAB", [a, b], lo, reference=True), _order("c_nBA", [b, a], hi)]
-        s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
-        assert s.least == ("c_nBA" if swap and not tied else "c_nAB"), f
-        assert s.rules["bindings"]["worst"] == "c_nBA"         # the only order that follows it
+    floor = sides_abs(_order("x", [a, b], 1e-12).cell) * VDD
+    for lo, step in ((1e-9, 1e-9 * TIE), (1e-13, floor)):      # the relative term, the floor
+        assert step == max(lo * TIE, floor)
+        for f, tied in ((0.99, True), (1.01, False)):
+            x, y = (lo, lo + f * step)[::-1 if swap else 1]
+            orders = [_order("c_nAB", [a, b], x, reference=True), _order("c_nBA", [b, a], y)]
+            s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
+            assert s.least == ("c_nBA" if swap and not tied else "c_nAB"), (lo, f)
+            assert s.rules["bindings"]["worst"] == "c_nBA"
 
 
 def test_split_gate_just_past_its_limits():

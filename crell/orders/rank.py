@@ -42,13 +42,13 @@ from ..benches import timing
 TIE = 1e-4          # relative: orders this close to the least-leaky one are a tie
 
 
-def least_of(values: dict[str, float], tie: float = TIE) -> str:
-    """The least of named values, ties to the name: of those within `tie` (relative) of the
-    smallest, the first name.  Mirror orders leak alike to within 1e-5, which the benches do
-    not resolve alike (the device bench and the characterisation differ there), so the name
-    and not the 6th digit decides between them."""
+def least_of(values: dict[str, float], tie: float = TIE, floor: float = 0.0) -> str:
+    """The least of named values, ties to the name: of those within `tie` (relative) or
+    `floor` (absolute) of the smallest, the first name.  Mirror orders leak alike to within
+    what the benches resolve, and the device bench and the characterisation do not resolve
+    them alike, so the name and not the last digits decides between them."""
     lo = min(values.values())
-    return min(n for n, v in values.items() if v <= lo * (1 + tie))
+    return min(n for n, v in values.items() if v - lo <= max(lo * tie, floor))
 MAX_DELAY_COST = 0.0    # default budget: no arc's path delay may grow (crell reorder --max-delay-cost)
 MIN_SAVING = 0.01       # default floor: 1 % of the reference's mean leakage (--min-saving; README)
 POINTS = ("mid", "max_load")    # the stated points: the grid's middle, and its largest load

@@ -236,7 +236,9 @@ def score_state(rules: list[R.Rule], orders: list[OrderStates], st: str, vdd: fl
     if bad:
         raise CrellError(f"cell {bad[0]} state {st}: leakage {leak[bad[0]]:g} W is not a measured (positive) "
                          f"leakage{f' (and {len(bad) - 1} other orders)' if len(bad) > 1 else ''}")
-    least = least_of(leak)      # ties (mirror orders) to the name
+    # ties (mirror orders) to the name: within 1e-4 or the bench's floor (crell.benches.leakage:
+    # its two sides differ by up to that; the device bench's AOI21 hvt orders by 3.6e-17 W)
+    least = least_of(leak, floor=sides_abs(orders[0].cell) * vdd)
     lo, hi = min(leak.values()), max(leak.values())        # excesses on the full values: none below 0
     s = StateScore(st, hi > lo * (1 + HIT), least, hi / lo - 1)
     ref = next(o for o in orders if o.reference)

@@ -20,7 +20,7 @@ legal order (176 cells, below), characterises every input state's leakage and NL
 for every arc at 25 and 125 C, ranks the orders, shows each one's delay cost in OpenSTA,
 checks the numbers against direct full-library runs, and writes `out/family/findings.md`,
 `findings.json` and plots (a short cut of them is committed as `reports/`; below).  The
-committed `reports/` are run I's: the command at b2585cd, every deck kept from the day's
+committed `reports/` are run I's: the command at 14325bb, every deck kept from the day's
 earlier runs of it (so not a fresh timing: 1:45 on 4 cores, no deck run; b4b084d's run,
 11:38, ran the path check's decks), beside other work; its
 `crell check` of all 352 (order, corner) libraries judged 15440 entries at each corner, every
@@ -51,7 +51,7 @@ or a command, commit and date given beside it.
 | F | the README's first command, fresh (an empty cache, a fresh clone, an empty HOME); its output is `reports/` | 03e2ac1, 2026-12-17 | 6 for its first 95 minutes (CI on the other two), then 8 |
 | F0 | the same, before entry histories | 88acef0, 2026-12-17 | 8 |
 | G | the README's first command in a clone (`CRELL_CACHE` holding the decks of its earlier runs that day, `taskset -c 4-7`) | 4446179, 2026-12-18, beside other work | 4 |
-| I | the same command in the working tree (`CRELL_CACHE` as G's, `taskset -c 0-3`); its output is `reports/` | b2585cd, 2026-12-18 | 4 |
+| I | the same command in the working tree (`CRELL_CACHE` as G's, `taskset -c 0-3`); its output is `reports/` | 14325bb, 2026-12-18 | 4 |
 | C | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | b9b2733, 2026-12-17, nothing else running on the host | 2 |
 | T | the README's second command with `CRELL_JOBS=6 taskset -c 0-5` and an empty `CRELL_CACHE`, Crell installed in a venv of its own | f8ee0d9, 2026-12-17 (269 tests passed in 21:16) | 6 |
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |

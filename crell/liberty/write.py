@@ -62,6 +62,8 @@ def library(name: str, header: Group, corner: Corner, results: list[CellResult],
             value = a.value
             if a.name == "nom_temperature":
                 value = float(corner.temp)
+            elif a.name == "nom_voltage" and float(a.value) != corner.vdd:     # the corner's supply
+                value = float(corner.vdd)
             lib.attributes.append(Attribute(a.name, value))
     op = Group("operating_conditions", [Q(corner.name)])
     for k, v in (("process", float(header["nom_process"])), ("voltage", corner.vdd),

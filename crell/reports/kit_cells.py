@@ -320,22 +320,13 @@ def sta_reads(lib: Path, work: Path) -> str:
     return ""
 
 
-YOSYS_READ = """yosys -import
-source {common}
-foreach lib [crell_lines CRELL_LIBS] {{ read_liberty -lib $lib }}
-"""
-
-
 def yosys_reads(lib: Path, work: Path) -> str:
     """'' if Yosys reads `lib` with `read_liberty -lib` (crell.yosys.driver's rules: no ERROR,
     no Liberty warning) and imports one cell type, else the first line of what went wrong."""
     from ..yosys import driver
     work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    script = work / "read.tcl"
-    atomic_write(script, YOSYS_READ.format(common=driver.HERE / "common.tcl"))
     try:
-        log = driver._run(script, {"CRELL_LIBS": str(Path(lib).resolve())}, [Path(lib)], work, "read")
+        log = driver.read_liberty(lib, work)
     except CrellError as e:
         first = str(e).splitlines()
         bad = [ln for ln in first[1:] if "warning" in ln.lower() or ln.startswith("ERROR")]

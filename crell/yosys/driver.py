@@ -22,6 +22,7 @@ from ..liberty.write import merge_libraries
 HERE = Path(__file__).resolve().parent
 SYNTH_SCRIPT = HERE / "synth.tcl"
 EQUIV_SCRIPT = HERE / "equiv.tcl"
+READ_SCRIPT = HERE / "read.tcl"
 TAIL = 40              # log lines quoted in an error
 
 
@@ -80,6 +81,13 @@ def _run(script: Path, env_vars: dict[str, str], libs: list[Path], workdir: Path
         raise CrellError(f"yosys {script.name}: Liberty warnings (log {log_path}):\n" + "\n".join(bad)
                          + f"\n--- log tail ---\n{_tail(log)}")
     return log
+
+
+def read_liberty(libs, workdir) -> str:
+    """Yosys reads `libs` as cell types (read.tcl); its log, or a CrellError on an ERROR or a
+    Liberty warning (the same rules as synthesis)."""
+    libs = _as_list(libs)
+    return _run(READ_SCRIPT, {"CRELL_LIBS": _lines(libs)}, libs, workdir, "read")
 
 
 def _lines(paths) -> str:

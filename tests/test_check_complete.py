@@ -11,7 +11,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from crell.checks import check, direct
+from crell.checks import check, direct, entries
 from crell.checks.check import Job, Measured, lookup
 from crell.checks.liberty import TABLES, CheckError, read
 from crell.checks.logic import parse, state_text, states
@@ -49,10 +49,24 @@ def _fake(job: Job, truth_path: Path) -> Measured:
     return Measured(leak, edges, maxcap, Path("deck.sp"))
 
 
+def _fake_other(ej: entries.EntryJob, truth_path: Path) -> entries.EntryMeasured:
+    """The other entries' deck as the unedited sample states them: every state's output at
+    the rail its function gives, every pin edge's charge its written rise or fall
+    capacitance, the output moving in the sense the function gives."""
+    truth = read(truth_path).cells[ej.cell.name]
+    f, _ = parse(truth.function)
+    vdd = ej.lib.vdd
+    levels = {state_text(truth.inputs, s): vdd * f(s) for s in states(truth.inputs)}
+    charges = [entries.Charge(i, truth.capacitance[i.pin]["rise_capacitance" if i.up else "fall_capacitance"],
+                              i.up == (i.sense == "positive_unate")) for i in direct.instances(ej.cell)]
+    return entries.EntryMeasured(levels, charges, Path("entries.sp"))
+
+
 def _verdict(path: Path, truth: Path, points: int = 2, measured=None):
     jobs = check.plan([path], NETS, lambda process: "", points)
     got = [(measured or _fake)(j, truth) for j in jobs]
-    return check.verdict(jobs, got, MT)
+    other = [(ej, _fake_other(ej, truth)) for ej in entries.plan([path], NETS, lambda process: "")]
+    return check.verdict(jobs, got, MT, other)
 
 
 def _group(text: str, start: int) -> tuple[int, int]:
@@ -101,9 +115,10 @@ def test_a_removed_leakage_group_fails_naming_its_state(tmp_path, when, state):
     lib = _copy(tmp_path, NAND2, _without(NAND2.read_text(), rf'leakage_power \(\) {{\s*value : [^;]+;\s*when : "{when}";'))
     assert len(read(lib).cells["crell_nand2"].leakage) == 3
     bad = [r for r in _verdict(lib, NAND2) if not r.ok]
-    assert [(r.cell, r.entry, r.where) for r in bad] == [("crell_nand2", "leakage_power", f"state AB={state}")], \
+    assert [(r.cell, r.entry, r.where) for r in bad] == [("crell_nand2", "leakage_power", f"state AB={state}"),
+                                                         ("crell_nand2", "when", f"state AB={state}")], \
         [r.line() for r in bad]
-    assert "no leakage_power group" in bad[0].line()
+    assert all("no leakage_power group" in r.line() for r in bad)
 
 
 def test_no_leakage_group_at_all_fails_every_state(tmp_path):
@@ -114,7 +129,8 @@ def test_no_leakage_group_at_all_fails_every_state(tmp_path):
     lib = _copy(tmp_path, NAND2, text)
     assert read(lib).cells["crell_nand2"].leakage == []
     bad = [r for r in _verdict(lib, NAND2) if not r.ok]
-    assert sorted(r.where for r in bad) == [f"state AB={s}" for s in ("00", "01", "10", "11")], [r.line() for r in bad]
+    assert sorted((r.where, r.entry) for r in bad) == [(f"state AB={s}", e) for s in ("00", "01", "10", "11")
+                                                       for e in ("leakage_power", "when")], [r.line() for r in bad]
     assert {r.cell for r in bad} == {"crell_nand2"}
 
 
@@ -194,7 +210,7 @@ def test_an_empty_library_fails(tmp_path):
 def test_no_cell_to_check_fails(tmp_path):
     """No library (so no cell): an error, never an empty pass."""
     with pytest.raises(CheckError, match="no cell to check"):
-        check.verdict([], [], MT)
+        check.verdict([], [], MT, [])
     header = tmp_path / "kit.lib"
     header.write_text('library (k) {\n  time_unit : "1ns";\n  default_max_transition : 1.5;\n  cell ("x") {\n')
     kit = SimpleNamespace(cell_liberty=header, full_lib=tmp_path / "none.lib")

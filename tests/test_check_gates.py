@@ -11,7 +11,7 @@ import shutil
 import numpy as np
 import pytest
 
-from crell.checks import check, direct, logic
+from crell.checks import check, direct, entries, logic
 from crell.checks.check import (DELAY_ABS, DELAY_REL, LEAK_CURRENT, LEAK_REL, TIGHT_CURRENT, TIGHT_REL, Job,
                                 Measured, Row, limit_rows, leakage_rows, lookup, timing_rows)
 from crell.errors import CrellError
@@ -196,7 +196,7 @@ def test_verdict_passes_a_right_library():
     job = _job(_cell())
     rows = leakage_rows(job, _measured(job)) + timing_rows(job, _measured(job)) + limit_rows(job, _measured(job), 1.5e-9)
     assert rows and all(r.ok for r in rows), [r.line() for r in rows if not r.ok]
-    assert {r.entry for r in rows} == set(check.ENTRIES)
+    assert {r.entry for r in rows} == set(check.ENTRIES) - set(entries.ENTRIES)   # the rest: test_check_entries
 
 
 def planted(written: float, k: float, rel: float, floor: float) -> float:

@@ -19,10 +19,17 @@ Gates (statement of work):
   and reaches it where the value is below the grid's largest load;
 - max_transition: the output pin's value (else the library default) equals the kit
   Liberty header's default_max_transition.
+- capacitance, rise_capacitance, fall_capacitance of every input pin, timing_sense and
+  related_pin of every timing group, function, when: crell.checks.entries (its own deck:
+  an .op truth table and the charge into each pin over a full edge at the written tables'
+  middle point), bound 5 % or 0.01 fF for the capacitances, the rail the function gives
+  within 2 % of VDD, and the measured output direction and state coverage for the rest.
+  A cell whose function the .op contradicts has no timing tables run (a miss for each).
 Every entry a cell must have is a row: each of its 2^n input states' leakage_power (each
 state's `when` once), each sensitised arc's four tables at each check point, the output's
-max_capacitance and max_transition; one with no row is a miss (`unchecked`), and a check
-of no cell is an error, never a pass.
+max_capacitance and max_transition (`unchecked`), and the entries above
+(`entry_unchecked`); one with no row is a miss, and a check of no cell is an error, never a
+pass.
 """
 from __future__ import annotations
 
@@ -35,9 +42,9 @@ from pathlib import Path
 import numpy as np
 
 from ..pool import Pool
-from . import direct
+from . import direct, entries
 from .liberty import TABLES, CellView, CheckError, LibView, Table, header_text, read
-from .logic import LogicError, parse, state_text, states
+from .logic import LogicError, parse, sensitised, state_text, states
 
 LEAK_REL, LEAK_CURRENT = 0.05, 1e-12        # headline: 5 % or 1 pA
 TIGHT_REL, TIGHT_CURRENT = 0.005, 1e-17     # tight: 0.5 % or 1e-17 A
@@ -72,7 +79,9 @@ class Row:
 
     @property
     def relative(self) -> float:
-        base = self.written if self.entry == "max_capacitance" else self.direct
+        """Of the direct value; max_capacitance's of max_transition, a function level's of VDD."""
+        base = (self.written if self.entry == "max_capacitance" else self._vdd if self.entry == "function"
+                else self.direct)
         return self.error / abs(base) if base else (0.0 if self.error == 0 else math.inf)
 
     @property
@@ -88,6 +97,16 @@ class Row:
     def line(self) -> str:
         if self.why:
             return f"MISS {self.corner} {self.cell} {self.entry} {self.where}: {self.why}"
+        if self.entry in entries.LOGIC:         # no value: a miss has a why
+            return f"{'ok  ' if self.ok else 'MISS'} {self.corner} {self.cell} {self.entry} {self.where}"
+        if self.entry in entries.CAPS or self.entry == "function":
+            u, s = ("fF", 1e15) if self.entry in entries.CAPS else ("V", 1.0)
+            f = lambda x: f"{x * s:.5g} {u}"
+            bound = (f"{self.rel:.0%} or {self.floor * 1e15:g} fF" if self.entry in entries.CAPS
+                     else f"{self.floor / self._vdd:.0%} of VDD" if self._vdd else f"{self.floor:g} V")
+            return (f"{'ok  ' if self.ok else 'MISS'} {self.corner} {self.cell} {self.entry} {self.where}: written, "
+                    f"direct {f(self.written)}, {f(self.direct)}, error {f(self.error)} ({self.relative:.3%}), "
+                    f"limit {f(self.limit)} ({bound})")
         unit, scale = ("W", 1.0) if "leakage" in self.entry else ("ps", 1e12)
         f = (lambda x: f"{x:.6g} W") if unit == "W" else (lambda x: f"{x * scale:.4f} ps")
         floor = f"{self.floor / self._vdd:.3g} A" if self._vdd else f"{self.floor:.3g} W"    # no VDD given: in W
@@ -145,6 +164,7 @@ class Job:
     accuracy: str = "check"
     pins: tuple[str, ...] | None = None     # the pins whose timing instances this deck holds (None: all)
     leakage: bool = True                    # this deck holds the cell's leakage states
+    not_run: str = ""                       # why its timing was not run (its deck: leakage only)
 
 
 MAXCAP_NEAR = 0.9       # a transition table whose largest value at max_capacitance is within 10 % of the largest
@@ -336,6 +356,10 @@ def timing_rows(job: Job, m: Measured) -> list[Row]:
             got.setdefault((i, t, e.point), []).append((e.transition, e.inst.label))
     for entry, pin, why in sorted(misses):
         rows.append(Row(entry, cn, cell.name, f"pin {pin}", math.nan, math.nan, 0, 0, why=why))
+    if job.not_run:             # no edge was run: a miss for each of the groups' tables
+        return rows + [Row(k, cn, cell.name, f"{g.related_pin} {g.sense or '(no timing_sense)'}", math.nan, math.nan,
+                           0, 0, why=f"not run: {job.not_run}", item=(k, g.related_pin, g.sense, "not run"))
+                       for g in cell.timing for k in TABLES]
     for i, g in enumerate(cell.timing):
         for k in TABLES:
             for pt in job.points:
@@ -373,7 +397,8 @@ def limit_rows(job: Job, m: Measured, header_max_transition: float) -> list[Row]
     elif not m.maxcap or unrun:
         at = f" at input slew {', '.join(f'{p.slew * 1e9:.4g}' for p in unrun)} ns" if m.maxcap else ""
         rows.append(Row("max_capacitance", cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
-                        why=f"no direct run at the value{at}", item=mc_item))
+                        why=f"not run: {job.not_run}" if job.not_run else f"no direct run at the value{at}",
+                        item=mc_item))
     elif mt is None:
         rows.append(Row("max_capacitance", cn, cell.name, f"pin {cell.output}", math.nan, math.nan, 0, 0,
                         why="no max_transition to hold the transition at max_capacitance to", item=mc_item))
@@ -387,6 +412,193 @@ def limit_rows(job: Job, m: Measured, header_max_transition: float) -> list[Row]
                         f"(worst: {worst.inst.label}, slew {worst.point.slew * 1e9:.4g} ns)",
                         mt, worst.transition, DELAY_REL, DELAY_ABS, grid_edge=edge, item=mc_item))
     return rows
+
+
+# ---- the other entries (crell.checks.entries' deck) -------------------------------------------
+def _side(side) -> str:
+    return " ".join(f"{p}={int(b)}" for p, b in side) or "no side input"
+
+
+def function_rows(ej: entries.EntryJob, em: entries.EntryMeasured) -> list[Row]:
+    """Per input state: the written function's level (0 or VDD) against the output at the
+    cell's .op, within 2 % of VDD."""
+    cell, cn, vdd = ej.cell, corner_name(ej.lib), ej.lib.vdd
+    ins = "".join(cell.inputs)
+    try:
+        f, names = parse(cell.function)
+        bad = (f"names {', '.join(sorted(names - set(cell.inputs)))}, not an input pin"
+               if names - set(cell.inputs) else "")
+    except LogicError as e:
+        f, bad = None, str(e)
+    rows = []
+    for s in states(cell.inputs):
+        st = state_text(cell.inputs, s)
+        item = ("function", st)
+        if bad:
+            rows.append(Row("function", cn, cell.name, f"state {ins}={st} ('{cell.function}')", math.nan, math.nan,
+                            0, 0, why=bad, item=item))
+        elif st not in em.levels:
+            rows.append(Row("function", cn, cell.name, f"state {ins}={st}", math.nan, math.nan, 0, 0,
+                            why=f"no .op of this state (deck {em.deck})", item=item))
+        else:
+            level = bool(f(s))
+            rows.append(Row("function", cn, cell.name, f"state {ins}={st} ('{cell.function}' gives {int(level)})",
+                            vdd * level, em.levels[st], 0.0, entries.LEVEL * vdd, _vdd=vdd, item=item))
+    return rows
+
+
+def capacitance_rows(ej: entries.EntryJob, em: entries.EntryMeasured, not_run: str = "") -> list[Row]:
+    """Per input pin: rise_capacitance and fall_capacitance against the largest charge over
+    VDD of that pin edge over every sensitising side state and history, capacitance against
+    the mean of the two; 5 % or 0.01 fF."""
+    cell, cn = ej.cell, corner_name(ej.lib)
+    pt = ej.point
+    at = f"at slew {pt.slew * 1e9:.5g} ns load {pt.load * 1e12:.5g} pF"
+    rows = []
+    for pin in cell.inputs:
+        written = cell.capacitance.get(pin, {})
+        top = {}
+        for entry, up in (("rise_capacitance", True), ("fall_capacitance", False)):
+            runs = [c for c in em.charges if c.inst.pin == pin and c.inst.up == up]
+            if runs:
+                best = max(runs, key=lambda c: c.cap)
+                top[entry] = (best.cap, f"largest: {best.inst.label}, of {len(runs)}")
+        if len(top) == 2:
+            top["capacitance"] = ((top["rise_capacitance"][0] + top["fall_capacitance"][0]) / 2,
+                                  "the mean of the rise and fall values")
+        for entry in entries.CAPS:
+            item = (entry, pin)
+            why = (f"not run: {not_run}" if not_run else "not written" if entry not in written
+                   else f"no edge of {pin} measured: the written function does not depend on it" if entry not in top
+                   else "")
+            if why:
+                rows.append(Row(entry, cn, cell.name, f"pin {pin}", written.get(entry, math.nan), math.nan, 0, 0,
+                                why=why, item=item))
+                continue
+            d, how = top[entry]
+            rows.append(Row(entry, cn, cell.name, f"pin {pin} {at} ({how})", written[entry], d, entries.CAP_REL,
+                            entries.CAP_ABS, item=item))
+    return rows
+
+
+def sense_rows(ej: entries.EntryJob, em: entries.EntryMeasured, not_run: str = "") -> list[Row]:
+    """Per timing group: its related_pin an input whose edges moved the output, its
+    timing_sense the direction measured there (non_unate: both); per measured (pin, sense):
+    exactly one group stands for it."""
+    cell, cn = ej.cell, corner_name(ej.lib)
+    measured: dict[str, dict[str, list]] = {}       # pin -> sense -> side states
+    for c in em.charges:
+        if c.out_up is not None:
+            sense = "positive_unate" if c.out_up == c.inst.up else "negative_unate"
+            sides = measured.setdefault(c.inst.pin, {}).setdefault(sense, [])
+            if c.inst.side not in sides:
+                sides.append(c.inst.side)
+    said = lambda pin: "; ".join(f"{s} at {', '.join(_side(x) for x in sd)}" for s, sd in sorted(measured[pin].items()))
+    rows = []
+    for i, g in enumerate(cell.timing):
+        tag = f"group {i + 1} (related_pin {g.related_pin}, timing_sense {g.sense or '(none)'})"
+        if not_run:
+            why = f"not run: {not_run}"
+        elif g.related_pin not in cell.inputs:
+            why = "not an input pin of the cell"
+        elif g.related_pin not in measured:
+            why = f"no edge of {g.related_pin} moved the output"
+        else:
+            why = ""
+        rows.append(Row("related_pin", cn, cell.name, tag + ("" if why else f": the output measured {said(g.related_pin)}"),
+                        0.0, 0.0, 0, 0, why=why, item=("related_pin", i)))
+        got = set(measured.get(g.related_pin, {}))
+        if not why:
+            if g.sense not in ("positive_unate", "negative_unate", "non_unate"):
+                why = f"'{g.sense}' is not positive_unate, negative_unate or non_unate"
+            elif g.sense not in got and not (g.sense == "non_unate" and len(got) == 2):
+                why = f"the output measured {said(g.related_pin)}"
+        rows.append(Row("timing_sense", cn, cell.name, tag + ("" if why else f": measured {said(g.related_pin)}"),
+                        0.0, 0.0, 0, 0, why=why, item=("timing_sense", i)))
+    for pin, senses in measured.items():
+        for sense, sides in senses.items():
+            holders = [i for i, g in enumerate(cell.timing) if g.related_pin == pin and g.sense in (sense, "non_unate")]
+            where = f"pin {pin} {sense} (measured at {', '.join(_side(x) for x in sides)})"
+            why = (f"not run: {not_run}" if not_run
+                   else f"no timing group (related_pin {pin}, timing_sense {sense} or non_unate)" if not holders
+                   else f"groups {', '.join(str(i + 1) for i in holders)} all stand for it" if len(holders) > 1 else "")
+            rows.append(Row("timing_sense", cn, cell.name, where + ("" if why else f": group {holders[0] + 1}"),
+                            0.0, 0.0, 0, 0, why=why, item=("timing_sense", pin, sense)))
+    if not_run:                 # the arcs the written function gives and no edge measured: a miss each
+        try:
+            arcs = dict.fromkeys((a.pin, a.sense) for a in sensitised(cell.function, cell.inputs))
+        except LogicError:
+            arcs = {}
+        rows += [Row("timing_sense", cn, cell.name, f"pin {p} {s}", 0.0, 0.0, 0, 0, why=f"not run: {not_run}",
+                     item=("timing_sense", p, s)) for p, s in arcs if s not in measured.get(p, {})]
+    return rows
+
+
+def when_rows(ej: entries.EntryJob) -> list[Row]:
+    """Per leakage_power group: its when names input pins only and holds in some state; per
+    input state: exactly one group's when holds in it."""
+    cell, cn = ej.cell, corner_name(ej.lib)
+    ins = "".join(cell.inputs)
+    every = states(cell.inputs)
+    holds: dict[str, list[int]] = {state_text(cell.inputs, s): [] for s in every}
+    rows = []
+    for k, (when, _) in enumerate(cell.leakage):
+        where = f"group {k + 1} when '{when}'"
+        try:
+            f, names = parse(when)
+            why = f"names {', '.join(sorted(names - set(cell.inputs)))}, not an input pin" if names - set(cell.inputs) else ""
+        except LogicError as e:
+            why = str(e)
+        got = [] if why else [state_text(cell.inputs, s) for s in every if f(s)]
+        if not why and not got:
+            why = "holds in no input state"
+        for st in got:
+            holds[st].append(k)
+        rows.append(Row("when", cn, cell.name, where + ("" if why else f": holds in {ins}={', '.join(got)}"),
+                        0.0, 0.0, 0, 0, why=why, item=("when", "group", k)))
+    for st, ks in holds.items():
+        named = ", ".join(f"group {k + 1} '{cell.leakage[k][0]}'" for k in ks)
+        why = ("no leakage_power group's when holds in it" if not ks
+               else f"held by {named}: covered {len(ks)} times" if len(ks) > 1 else "")
+        rows.append(Row("when", cn, cell.name, f"state {ins}={st}" + ("" if why else f": {named}"),
+                        0.0, 0.0, 0, 0, why=why, item=("when", st)))
+    return rows
+
+
+def function_ok(ej: entries.EntryJob, em: entries.EntryMeasured) -> bool:
+    return all(r.ok for r in function_rows(ej, em))
+
+
+def entry_rows(ej: entries.EntryJob, em: entries.EntryMeasured) -> list[Row]:
+    """The function, capacitance, timing_sense, related_pin and when rows of one cell; with a
+    function the .op contradicts, the capacitance and sense rows are misses naming that."""
+    fn = function_rows(ej, em)
+    wrong = "" if all(r.ok for r in fn) else ("the side states come from the written function, which the cell's .op "
+                                              "contradicts (its function rows)")
+    return fn + capacitance_rows(ej, em, wrong) + sense_rows(ej, em, wrong) + when_rows(ej)
+
+
+def entry_unchecked(ej: entries.EntryJob, rows: list[Row]) -> list[Row]:
+    """A MISS for each of these entries of the cell with no row: every input pin's three
+    capacitances, every state's function level and when, every timing group's related_pin and
+    timing_sense, every leakage_power group's when, every arc the written function
+    sensitises (pin and sense) held by a group."""
+    cell, cn = ej.cell, corner_name(ej.lib)
+    have = {r.item for r in rows if r.cell == cell.name}
+    want = [((e, p), f"pin {p}") for p in cell.inputs for e in entries.CAPS]
+    for s in states(cell.inputs):
+        st = state_text(cell.inputs, s)
+        want += [(("function", st), f"state {''.join(cell.inputs)}={st}"), (("when", st), f"state {''.join(cell.inputs)}={st}")]
+    for i, g in enumerate(cell.timing):
+        want += [((e, i), f"group {i + 1} (related_pin {g.related_pin})") for e in ("related_pin", "timing_sense")]
+    want += [(("when", "group", k), f"group {k + 1} when '{w}'") for k, (w, _) in enumerate(cell.leakage)]
+    try:
+        arcs = dict.fromkeys((a.pin, a.sense) for a in sensitised(cell.function, cell.inputs))
+    except LogicError:
+        arcs = {}           # the function rows name it
+    want += [(("timing_sense", p, s), f"pin {p} {s}") for p, s in arcs]
+    return [Row(item[0], cn, cell.name, where, math.nan, math.nan, 0, 0, why="no row checks it", item=item)
+            for item, where in want if item not in have]
 
 
 def header_max_transition(kit_liberty: Path) -> float:
@@ -452,21 +664,38 @@ def unchecked(job: Job, rows: list[Row]) -> list[Row]:
     return out
 
 
-def verdict(jobs: list[Job], measured: list[Measured], header_mt: float) -> list[Row]:
-    """Every cell's rows, from its decks' measurements merged, with a MISS for every entry
-    no row checks (unchecked); no cell to check is an error, never a pass."""
+def verdict(jobs: list[Job], measured: list[Measured], header_mt: float,
+            checked: list[tuple[entries.EntryJob, entries.EntryMeasured]] | None = None) -> list[Row]:
+    """Every cell's rows, from its decks' measurements merged and its other entries' decks
+    (`checked`; None: run here, one worker, for the jobs' cells; a cell without any is an
+    error), with a MISS for every entry no row checks (unchecked, entry_unchecked); no cell
+    to check is an error, never a pass."""
     if not jobs:
         raise CheckError("no cell to check: an empty check is not a pass")
     if len(measured) != len(jobs):
         raise CheckError(f"{len(measured)} measurements for {len(jobs)} decks")
+    if checked is None:
+        cells = {(j.lib.path, j.cell.name): j for j in jobs}.values()
+        ejobs = [e for j in cells for e in entries.cell_jobs(j.lib, j.cell, j.netlist, j.ports, j.models, j.accuracy)]
+        checked = list(zip(ejobs, entries.measure_all(ejobs)))
+    other = entries.merged(checked)
     rows = []
     for j, m in merged(jobs, measured):
+        key = (j.lib.path, j.cell.name)
+        if key not in other:
+            raise CheckError(f"{j.lib.path}: cell {j.cell.name}: no measurement of its capacitance, function, sense "
+                             "and when entries")
+        ej, em = other.pop(key)
         got = leakage_rows(j, m) + timing_rows(j, m) + limit_rows(j, m, header_mt)
-        rows += got + unchecked(j, got)
+        more = entry_rows(ej, em)
+        rows += got + unchecked(j, got) + more + entry_unchecked(ej, more)
+    if other:
+        raise CheckError(f"measurements of the other entries of {', '.join(f'{p}: {c}' for p, c in other)} "
+                         "with no deck of their leakage and timing")
     return rows
 
 
-ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition")
+ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition", *entries.ENTRIES)
 
 
 def figures(rows: list[Row]) -> list[str]:
@@ -480,6 +709,9 @@ def figures(rows: list[Row]) -> list[str]:
                 continue
             vals = [r for r in rs if not r.why]
             misses = sum(not r.ok for r in rs)
+            if entry in entries.LOGIC:      # no value to take an error of
+                out.append(f"{entry} {corner}: {len(rs)} entries; {misses} missed")
+                continue
             if not vals:
                 out.append(f"{entry} {corner}: {len(rs)} entries, none with a value ({misses} missed)")
                 continue
@@ -500,5 +732,24 @@ def check(libs: list[Path], netlists: list[Path], kit, points: int | list[tuple[
           temp: float | None = None, workers: int = 1, accuracy: str = "check") -> list[Row]:
     """Every entry of `libs` against direct runs of `netlists` with the kit's FULL model library."""
     hmt = header_max_transition(kit.cell_liberty)
-    jobs = plan(libs, netlists, lambda process: f".lib {kit.full_lib} {process}", points, temp, accuracy)
-    return verdict(jobs, measure_all(jobs, workers), hmt)
+    models_for = lambda process: f".lib {kit.full_lib} {process}"
+    jobs = plan(libs, netlists, models_for, points, temp, accuracy)
+    ejobs = entries.plan(libs, netlists, models_for, temp, accuracy)
+    checked = list(zip(ejobs, entries.measure_all(ejobs, workers)))
+    jobs = skip_wrong_function(jobs, checked)
+    return verdict(jobs, measure_all(jobs, workers), hmt, checked)
+
+
+def skip_wrong_function(jobs: list[Job], checked) -> list[Job]:
+    """The jobs, but for a cell whose written function its .op contradicts one deck of its
+    leakage alone: its timing instances come from that function (each of its tables a miss
+    naming the function rows)."""
+    wrong = {key for key, (ej, em) in entries.merged(checked).items() if not function_ok(ej, em)}
+    why = "the written function, its arcs' source, is contradicted by the cell's .op (its function rows)"
+    out = []
+    for j in jobs:
+        if (j.lib.path, j.cell.name) not in wrong:
+            out.append(j)
+        elif j.leakage:
+            out.append(dataclasses.replace(j, pins=(), points=[], maxcap=[], not_run=why))
+    return out

@@ -7,6 +7,7 @@ from the group, else from the `lu_table_template` they name.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -49,6 +50,17 @@ def _nums(v, where: str) -> list[float]:
         return [float(x) for p in parts for x in _s(p).replace("\\", "").split(",") if x.strip()]
     except ValueError:
         raise CheckError(f"{where}: not a list of numbers: {v}") from None
+
+
+def _number(v, where: str) -> float:
+    """A single finite number, else an error naming the entry."""
+    try:
+        x = float(str(v).strip())
+    except ValueError:
+        x = math.nan
+    if not math.isfinite(x):
+        raise CheckError(f"{where}: {_s(v)!r} is not a number")
+    return x
 
 
 def _unit(text, what: str, where: str) -> float:
@@ -203,8 +215,10 @@ def read(path: Path) -> LibView:
             groups.append(TimingGroup(rp, sense, tables))
         caps = {}
         for n in inputs:
-            caps[n] = {k: float(pins[n][k]) * cap for k in ("capacitance", "rise_capacitance", "fall_capacitance")
-                       if pins[n][k] is not None}
+            caps[n] = {}
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pins[n][k] is not None:
+                    caps[n][k] = _number(pins[n][k], f"{where} pin {n} {k}") * cap
         mc, mt = out["max_capacitance"], out["max_transition"]
         cl = c["cell_leakage_power"]
         cells[name] = CellView(name, inputs, outs[0], _s(out["function"] or ""), pg, pgv, leak,

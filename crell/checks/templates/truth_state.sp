@@ -1,0 +1,6 @@
+echo @state ${state}
+${alters}
+destroy all
+op
+print v(${output})
+echo @end

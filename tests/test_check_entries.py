@@ -1,0 +1,621 @@
+"""`crell check`'s rows of the other entries (crell.checks.entries): pin `capacitance`,
+`rise_capacitance`, `fall_capacitance`, `timing_sense`, `related_pin`, `function`, `when`.
+Each gate on synthetic measurements just past and just inside its limit, above and below,
+relative and floor; the largest over side states and histories in both orders; faults
+planted in copies of the committed samples, measured by the check's own deck in ngspice
+(one deck per cell, cached between the tests); garbled and missing input failing with a
+message that names it."""
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from crell.checks import check, direct, entries
+from crell.checks.check import Row, capacitance_rows, entry_rows, entry_unchecked, function_rows, sense_rows, when_rows
+from crell.checks.liberty import CheckError, read
+from crell.checks.logic import parse, state_text, states
+
+from conftest import CASES, ROOT
+
+SAMPLES = ROOT / "samples" / "sky130"
+NAND2 = SAMPLES / "crell_nand2__tt_025C_1v80.lib"
+XOR2 = SAMPLES / "crell_xor2__tt_025C_1v80.lib"
+NETS = [CASES / "crell_nand2.spice", CASES / "crell_xor2.spice"]
+VDD = 1.8
+
+
+def _job(path: Path, models: str = "") -> entries.EntryJob:
+    jobs = entries.plan([path], NETS, lambda process: models)
+    assert len(jobs) == 1
+    return jobs[0]
+
+
+def _fake(ej: entries.EntryJob, caps=None) -> entries.EntryMeasured:
+    """What the cell measures if the written entries are right: outputs at the function's
+    rails, each pin edge's charge its written rise or fall capacitance (or caps(inst))."""
+    cell = ej.cell
+    f, _ = parse(cell.function)
+    levels = {state_text(cell.inputs, s): VDD * f(s) for s in states(cell.inputs)}
+    charge = caps or (lambda i: cell.capacitance[i.pin]["rise_capacitance" if i.up else "fall_capacitance"])
+    return entries.EntryMeasured(levels, [entries.Charge(i, charge(i), i.up == (i.sense == "positive_unate"))
+                                          for i in direct.instances(cell)], Path("entries.sp"))
+
+
+def _bad(rows: list[Row]) -> list[tuple]:
+    return sorted(((r.entry, r.item[1:]) for r in rows if not r.ok), key=str)
+
+
+def _with_caps(ej: entries.EntryJob, pin: str, values: dict[str, float]) -> entries.EntryJob:
+    caps = {**ej.cell.capacitance, pin: {**ej.cell.capacitance[pin], **values}}
+    return dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, capacitance=caps))
+
+
+# ---- the capacitance gate ---------------------------------------------------------------------
+@pytest.mark.parametrize("entry", entries.CAPS)
+@pytest.mark.parametrize("k, ok", [(1.051, False), (0.949, False), (1.049, True), (0.951, True)])
+def test_capacitance_gate_relative(entry, k, ok):
+    """Every edge of a pin measures 2.2 fF; the written value x 1.051 and x 0.949 fails, x
+    1.049 and x 0.951 passes, on one pin while the other pin (written right) passes."""
+    ej = _job(NAND2)
+    d = 2.2e-15
+    m = _fake(ej, lambda i: d)
+    ej = _with_caps(ej, "A", {e: d for e in entries.CAPS})
+    ej = _with_caps(ej, "B", {e: d for e in entries.CAPS})
+    ej = _with_caps(ej, "A", {entry: d * k})
+    rows = capacitance_rows(ej, m)
+    assert len(rows) == 6
+    r = next(x for x in rows if x.item == (entry, "A"))
+    assert r.direct == pytest.approx(d) and r.limit == pytest.approx(entries.CAP_REL * d)
+    assert r.error / r.limit == pytest.approx(abs(k - 1) / 0.05, rel=1e-9)
+    assert _bad(rows) == ([] if ok else [(entry, ("A",))]), [x.line() for x in rows]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("k, ok", [(1.01, False), (0.99, True)])
+def test_capacitance_gate_floor(sign, k, ok):
+    """At 0.1 fF the 0.01 fF floor governs (5 % is 0.005 fF): written k x the floor away from
+    the direct value, above and below."""
+    ej = _job(NAND2)
+    d = 0.1e-15
+    m = _fake(ej, lambda i: d)
+    for p in "AB":
+        ej = _with_caps(ej, p, {e: d for e in entries.CAPS})
+    ej = _with_caps(ej, "B", {"fall_capacitance": d + sign * k * entries.CAP_ABS})
+    rows = capacitance_rows(ej, m)
+    r = next(x for x in rows if x.item == ("fall_capacitance", "B"))
+    assert r.limit == entries.CAP_ABS and r.error / r.limit == pytest.approx(k, rel=1e-6)
+    assert _bad(rows) == ([] if ok else [("fall_capacitance", ("B",))])
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.2), (1.2, 1.0)])
+@pytest.mark.parametrize("by", ["side", "history"])
+def test_capacitance_is_the_largest_over_side_states_and_histories(order, by):
+    """XOR2's A rises at two side states (B=0, B=1), each after three histories: unequal
+    charges, in both orders; the direct value is the larger, so the written larger passes and
+    the written smaller fails (capacitance, the mean of rise and fall, with it)."""
+    ej = _job(XOR2)
+    base = 3.0e-15
+
+    def cap(i):
+        if i.pin != "A" or not i.up:
+            return base
+        if by == "side":
+            return base * (order[0] if dict(i.side)["B"] is False else order[1])
+        return base * (order[0] if i.entry == "" else order[1]) if dict(i.side)["B"] else base
+
+    m = _fake(ej, cap)
+    for p in "AB":
+        ej = _with_caps(ej, p, {e: base for e in entries.CAPS})
+    good = _with_caps(ej, "A", {"rise_capacitance": 1.2 * base, "capacitance": 1.1 * base})
+    rows = capacitance_rows(good, m)
+    assert _bad(rows) == []
+    r = next(x for x in rows if x.item == ("rise_capacitance", "A"))
+    assert r.direct == pytest.approx(1.2 * base) and "of 6" in r.where
+    small = _with_caps(ej, "A", {"rise_capacitance": base, "capacitance": base})
+    assert _bad(capacitance_rows(small, m)) == [("capacitance", ("A",)), ("rise_capacitance", ("A",))]
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.2), (1.2, 1.0)])
+def test_comparison_reports_the_largest_and_the_settled_start(monkeypatch, order):
+    """The comparison's lines (python -m crell.checks.entries): the settled start's value and
+    the largest over histories, unequal in both orders; the small-signal swing integral."""
+    ej = _job(NAND2)
+    m = _fake(ej, lambda i: 2e-15 * (order[0] if i.entry == "" else order[1] if i.entry == "A" else 1.1))
+    flat = lambda job, pin, side: entries.SmallSignal(pin, side, np.linspace(0, VDD, 3), np.array([1e-15, 3e-15, 1e-15]))
+    monkeypatch.setattr(entries, "small_signal", flat)
+    line = entries.compare(ej, m)[0]
+    assert line.startswith(f"crell_nand2 A (B=1): charge rise {2 * order[0]:.4f} fF settled start, 2.4000 fF largest")
+    assert "over the swing 2.0000 fF (peak 3.000 fF at 0.900 V)" in line
+
+
+def test_capacitance_misses_without_a_value():
+    """A pin with no capacitance written, and a pin no edge was measured on: misses naming why."""
+    ej = _job(NAND2)
+    m = _fake(ej)
+    caps = {**ej.cell.capacitance, "A": {k: v for k, v in ej.cell.capacitance["A"].items() if k != "rise_capacitance"}}
+    ej = dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, capacitance=caps))
+    m = dataclasses.replace(m, charges=[c for c in m.charges if c.inst.pin != "B"])
+    rows = capacitance_rows(ej, m)
+    bad = {r.item: r.why for r in rows if not r.ok}
+    assert bad[("rise_capacitance", "A")] == "not written"
+    assert set(bad) == {("rise_capacitance", "A"), *(((e, "B")) for e in entries.CAPS)}
+    assert all("no edge of B measured" in bad[(e, "B")] for e in entries.CAPS)
+
+
+# ---- function -----------------------------------------------------------------------------------
+@pytest.mark.parametrize("state, level", [("00", VDD), ("11", 0.0)])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("k, ok", [(1.01, False), (0.99, True)])
+def test_function_gate(state, level, sign, k, ok):
+    """An output k x 2 % of VDD off the rail the function gives, above and below: only that
+    state's row moves."""
+    ej = _job(NAND2)
+    m = _fake(ej)
+    m.levels[state] = level + sign * k * entries.LEVEL * VDD
+    rows = function_rows(ej, m)
+    assert len(rows) == 4
+    assert _bad(rows) == ([] if ok else [("function", (state,))])
+
+
+def test_function_one_row_changed():
+    """The written function with one truth-table row changed (NAND2's 00 written 0): exactly
+    that state fails; the capacitance and sense rows are misses naming the function."""
+    ej = _job(NAND2)
+    m = _fake(ej)
+    wrong = dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, function="!(A&B)&(A|B)"))
+    rows = entry_rows(wrong, m)
+    assert [r.item for r in rows if r.entry == "function" and not r.ok] == [("function", "00")]
+    assert all(not r.ok and "function rows" in r.why for r in rows if r.entry in (*entries.CAPS, "timing_sense"))
+    assert not check.function_ok(wrong, m) and check.function_ok(ej, m)
+
+
+@pytest.mark.parametrize("function, why", [("!(A&C)", "names C, not an input pin"), ("!(A&", "ends too soon")])
+def test_function_garbled_is_a_miss_in_every_state(function, why):
+    ej = _job(NAND2)
+    bad = dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, function=function))
+    rows = function_rows(bad, _fake(ej))
+    assert len(rows) == 4 and all(not r.ok and why in r.why for r in rows)
+
+
+def test_function_without_a_state_fails_naming_it():
+    ej = _job(NAND2)
+    m = _fake(ej)
+    del m.levels["10"]
+    rows = function_rows(ej, m)
+    assert _bad(rows) == [("function", ("10",))] and "no .op of this state" in next(r.why for r in rows if not r.ok)
+
+
+# ---- timing_sense and related_pin -------------------------------------------------------------
+def _groups(ej, *pairs):
+    """The cell with its timing groups' (related_pin, timing_sense) replaced, tables kept."""
+    gs = [dataclasses.replace(g, related_pin=p, sense=s) for g, (p, s) in zip(ej.cell.timing, pairs)]
+    return dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, timing=gs))
+
+
+def test_senses_right():
+    for lib in (NAND2, XOR2):
+        ej = _job(lib)
+        rows = sense_rows(ej, _fake(ej))
+        assert rows and _bad(rows) == []
+
+
+def test_sense_flipped():
+    """NAND2's A group written positive_unate: that group's sense fails and A's measured
+    negative_unate has no group."""
+    ej = _job(NAND2)
+    rows = sense_rows(_groups(ej, ("A", "positive_unate"), ("B", "negative_unate")), _fake(ej))
+    assert _bad(rows) == [("timing_sense", ("A", "negative_unate")), ("timing_sense", (0,))]
+    assert "the output measured negative_unate at B=1" in next(r.why for r in rows if r.item == ("timing_sense", 0))
+
+
+def test_related_pin_swapped():
+    """XOR2's A-positive group written for B and B-negative for A: A positive and B negative
+    have no group, A negative and B positive two each."""
+    ej = _job(XOR2)
+    pairs = [(g.related_pin, g.sense) for g in ej.cell.timing]
+    assert pairs == [("A", "positive_unate"), ("A", "negative_unate"), ("B", "positive_unate"), ("B", "negative_unate")]
+    rows = sense_rows(_groups(ej, ("B", "positive_unate"), pairs[1], pairs[2], ("A", "negative_unate")), _fake(ej))
+    assert _bad(rows) == [("timing_sense", (p, s)) for p, s in sorted(pairs)]
+    assert "groups 2, 4 all stand for it" in next(r.why for r in rows if r.item == ("timing_sense", "A", "negative_unate"))
+
+
+def test_related_pin_not_an_input_or_never_moving():
+    ej = _job(NAND2)
+    m = _fake(ej)
+    rows = sense_rows(_groups(ej, ("Y", "negative_unate"), ("B", "negative_unate")), m)
+    assert ("related_pin", (0,)) in _bad(rows)
+    assert "not an input pin" in next(r.why for r in rows if r.item == ("related_pin", 0))
+    still = dataclasses.replace(m, charges=[dataclasses.replace(c, out_up=None) if c.inst.pin == "B" else c
+                                            for c in m.charges])
+    rows = sense_rows(ej, still)
+    assert _bad(rows) == [("related_pin", (1,)), ("timing_sense", (1,))]
+
+
+@pytest.mark.parametrize("sense, ok", [("non_unate", True), ("", False), ("sideways", False)])
+def test_non_unate_and_garbled_senses(sense, ok):
+    """XOR2 with one non_unate group per pin passes (both senses measured); a missing or
+    unknown timing_sense is a miss."""
+    ej = _job(XOR2)
+    rows = sense_rows(_groups(ej, ("A", sense), ("B", sense)), _fake(ej))
+    if ok:
+        assert _bad(rows) == []
+    else:
+        assert ("timing_sense", (0,)) in _bad(rows) and ("timing_sense", (1,)) in _bad(rows)
+
+
+def test_sense_of_a_non_unate_pin_in_a_unate_cell_fails():
+    """NAND2 with A written non_unate: A measured only negative_unate, so the group fails."""
+    ej = _job(NAND2)
+    rows = sense_rows(_groups(ej, ("A", "non_unate"), ("B", "negative_unate")), _fake(ej))
+    assert _bad(rows) == [("timing_sense", (0,))]
+
+
+# ---- when -----------------------------------------------------------------------------------------
+def _whens(ej, whens):
+    return dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, leakage=[(w, 1e-12) for w in whens]))
+
+
+@pytest.mark.parametrize("whens, bad", [
+    (["!A&!B", "!A&B", "A&!B", "A&B"], []),
+    (["!A&!B", "A&!B", "A&B"], [("when", ("01",))]),                                       # one removed
+    (["!A&!B", "!A&B", "A&!B", "A&B", "!A&B"], [("when", ("01",))]),                       # one duplicated
+    (["!A&!B", "!A&!B", "A&!B", "A&B"], [("when", ("00",)), ("when", ("01",))]),           # one written twice
+    (["!A&!B", "!A&B&Y", "A&!B", "A&B"], [("when", ("01",)), ("when", ("group", 1))]),     # a non-input pin
+    (["!A&!B", "!A&&B", "A&!B", "A&B"], [("when", ("01",)), ("when", ("group", 1))]),      # garbled
+    (["!A&!B", "!A&B", "A&!B", "A&B", "A&!A"], [("when", ("group", 4))]),                  # holds in no state
+    (["!A", "A&!B", "A&B"], []),                                                             # two states, once each
+])
+def test_when_coverage(whens, bad):
+    ej = _whens(_job(NAND2), whens)
+    rows = when_rows(ej)
+    assert _bad(rows) == bad, [r.line() for r in rows if not r.ok]
+    assert len(rows) == len(whens) + 4
+
+
+def test_when_messages_name_the_fault():
+    rows = when_rows(_whens(_job(NAND2), ["!A&!B", "!A&B&Y", "!A&!B", "A&B"]))
+    why = {r.item: r.why for r in rows if not r.ok}
+    assert why[("when", "group", 1)] == "names Y, not an input pin"
+    assert why[("when", "00")] == "held by group 1 '!A&!B', group 3 '!A&!B': covered 2 times"
+    assert why[("when", "01")] == why[("when", "10")] == "no leakage_power group's when holds in it"
+
+
+# ---- every entry has a row ----------------------------------------------------------------------
+def test_every_entry_has_a_row_and_fewer_rows_fail():
+    """entry_unchecked: with all rows none; with rows taken out, one MISS per entry taken."""
+    ej = _job(XOR2)
+    rows = entry_rows(ej, _fake(ej))
+    assert all(r.ok for r in rows) and entry_unchecked(ej, rows) == []
+    assert {r.entry for r in rows} == set(entries.ENTRIES)
+    n = {e: sum(r.entry == e for r in rows) for e in entries.ENTRIES}
+    assert n == {"capacitance": 2, "rise_capacitance": 2, "fall_capacitance": 2, "function": 4, "related_pin": 4,
+                 "timing_sense": 8, "when": 8}
+    drop = {("rise_capacitance", "B"), ("function", "10"), ("timing_sense", 2), ("related_pin", 0),
+            ("timing_sense", "A", "negative_unate"), ("when", "11"), ("when", "group", 0)}
+    got = entry_unchecked(ej, [r for r in rows if r.item not in drop])
+    assert {r.item for r in got} == drop and all(not r.ok and r.why == "no row checks it" for r in got)
+
+
+def test_a_large_cell_is_split_and_merged():
+    """AOI221 (252 charge instances): decks of at most 64 instances by pin, the truth table
+    in the first; the merged measurement has every pin's edges and passes; a deck left out
+    leaves its pins' rows missing."""
+    lib = SAMPLES / "family" / "crell_aoi221_nBADCE_pECDAB__tt_025C_1v80.lib"
+    jobs = entries.plan([lib], [CASES / "orders" / "crell_aoi221_nBADCE_pECDAB.spice"], lambda process: "")
+    count = lambda j: sum(1 for t in direct.instances(j.cell) if t.pin in j.pins)
+    assert len(jobs) > 1 and [j.truth for j in jobs] == [True] + [False] * (len(jobs) - 1)
+    assert [p for j in jobs for p in j.pins] == jobs[0].cell.inputs
+    assert all(count(j) <= entries.MOST_INSTANCES or len(j.pins) == 1 for j in jobs)
+    assert "@state" not in entries.deck(jobs[1])[0] and entries.deck(jobs[1])[2] == []
+
+    def part(j):
+        m = _fake(dataclasses.replace(j, pins=None))
+        return entries.EntryMeasured(m.levels if j.truth else {}, [c for c in m.charges if c.inst.pin in j.pins],
+                                     m.deck)
+    (ej, em), = entries.merged([(j, part(j)) for j in jobs]).values()
+    rows = entry_rows(ej, em)
+    assert all(r.ok for r in rows) and entry_unchecked(ej, rows) == []
+    (ej, em), = entries.merged([(j, part(j)) for j in jobs[:-1]]).values()
+    left = {p for p in jobs[-1].pins}
+    assert {r.item[1] for r in entry_rows(ej, em) if not r.ok and r.entry in entries.CAPS} == left
+
+
+def test_verdict_needs_each_cells_other_entries():
+    """The verdict without a cell's other-entries measurement, or with one of a cell it has
+    no deck of, is an error."""
+    jobs = check.plan([NAND2], NETS, lambda process: "", 1)
+    m = [check.Measured({}, [], [], Path("deck.sp")) for _ in jobs]
+    with pytest.raises(CheckError, match="crell_nand2: no measurement of its capacitance"):
+        check.verdict(jobs, m, 1.5e-9, [])
+    ej = _job(XOR2)
+    nj = _job(NAND2)
+    with pytest.raises(CheckError, match="with no deck of their leakage and timing"):
+        check.verdict(jobs, m, 1.5e-9, [(nj, _fake(nj)), (ej, _fake(ej))])
+
+
+def test_figures_give_capacitance_worst_and_median():
+    """FIGURE lines: worst and median capacitance error per corner, in both orders of the
+    rows; the logical entries counted."""
+    ej = _job(NAND2)
+    m = _fake(ej)
+    ej = _with_caps(ej, "A", {"capacitance": ej.cell.capacitance["A"]["capacitance"] * 1.03})
+    for rows in (entry_rows(ej, m), entry_rows(ej, m)[::-1]):
+        line = next(x for x in check.figures(rows) if x.startswith("capacitance "))
+        assert re.match(r"capacitance tt_025C_1v80: 2 values, worst 3\.000%, median 1\.500%", line), line
+        assert any(x.startswith("when tt_025C_1v80: 8 entries; 0 missed") for x in check.figures(rows))
+
+
+# ---- the middle point, the readers ----------------------------------------------------------------
+def test_the_point_is_the_written_tables_middle():
+    ej = _job(NAND2)
+    t = read(NAND2).cells["crell_nand2"].timing[0].tables["cell_rise"]
+    assert len(t.slews) == 10 and len(t.loads) == 9
+    assert ej.point == direct.Point(float(t.slews[5]), float(t.loads[4]))
+    assert ej.point.slew == pytest.approx(0.1618e-9) and ej.point.load == pytest.approx(0.0114e-12)
+
+
+def test_unequal_axes_are_an_error(tmp_path):
+    text = NAND2.read_text()
+    i = text.rindex('"0.0005, 0.001093')
+    lib = tmp_path / NAND2.name
+    lib.write_text(text[:i] + '"0.0006, 0.001093' + text[i + len('"0.0005, 0.001093'):])
+    with pytest.raises(CheckError, match=r"crell_nand2: timing related_pin B fall_transition: its axes differ"):
+        _job(lib)
+
+
+def _wave(ej, rows_fn):
+    """A waveform file for the cell's instances: rows_fn(t) -> per instance (v_out, i_pin)."""
+    insts = direct.instances(ej.cell)
+    head = "time " + " ".join(f"v(q{i}_{ej.cell.output}) i(vq{i}_{t.pin})" for i, t in enumerate(insts))
+    _, t0, tstop = direct.timeline(ej.lib, ej.point)
+    ts = np.linspace(0, tstop, 4000)
+    lines = [head] + [" ".join(f"{x:.12g}" for x in [t, *rows_fn(t, insts, t0)]) for t in ts]
+    return "\n".join(lines) + "\n", insts
+
+
+def _pulse(t, insts, t0, tail=0.0, v_end=None):
+    """Each instance's output switching rail at t0 and the pin taking 1 fC over 0.2 ns."""
+    out = []
+    for inst in insts:
+        rise = inst.up == (inst.sense == "positive_unate")
+        v = (VDD if rise else 0.0) if t > t0 + 0.1e-9 else (0.0 if rise else VDD)
+        if v_end is not None and t > t0 + 0.1e-9:
+            v = v_end
+        i = -(1e-15 / 0.2e-9) * (1 if inst.up else -1) if t0 <= t <= t0 + 0.2e-9 else 0.0
+        out += [v, i + (tail if t > t0 + 0.2e-9 else 0.0)]
+    return out
+
+
+def test_read_charges_integrates_the_pin_charge():
+    ej = _job(NAND2)
+    text, insts = _wave(ej, _pulse)
+    got = entries.read_charges(text, ej.lib, ej.cell, insts, ej.point, "deck.sp")
+    assert [c.cap for c in got] == pytest.approx([1e-15 / VDD] * len(insts), rel=0.03)
+    assert all(c.out_up == (c.inst.up == (c.inst.sense == "positive_unate")) for c in got)
+
+
+@pytest.mark.parametrize("fault, msg", [
+    ("cut", "the transient ended at"),
+    ("columns", "waveform columns"),
+    ("garbled", "an unreadable waveform line"),
+    ("empty", "no waveform written"),
+    ("unsettled", "not settled at a rail"),
+    ("tail", "in the last 20% of the run: not settled"),
+])
+def test_read_charges_fails_on_bad_waveforms(fault, msg):
+    ej = _job(NAND2)
+    fn = {"unsettled": lambda t, i, t0: _pulse(t, i, t0, v_end=0.9),
+          "tail": lambda t, i, t0: _pulse(t, i, t0, tail=-5e-7)}.get(fault, _pulse)
+    text, insts = _wave(ej, fn)
+    lines = text.splitlines()
+    text = {"cut": "\n".join(lines[:200]), "columns": text.replace("i(vq0_A)", "i(vq0_B)", 1),
+            "garbled": "\n".join(lines[:10] + ["1.0 x 2"] + lines[10:]), "empty": ""}.get(fault, text)
+    with pytest.raises(CheckError, match=re.escape(msg)):
+        entries.read_charges(text, ej.lib, ej.cell, insts, ej.point, "deck.sp")
+
+
+def test_read_levels_fails_on_a_missing_or_unreadable_state():
+    ej = _job(NAND2)
+    sts = ["00", "01", "10", "11"]
+    good = "".join(f"@state {s}\nv(f_y) = {VDD * (s != '11'):g}\n@end\n" for s in sts)
+    assert entries.read_levels(good, ej.cell, sts, "deck.sp") == {"00": VDD, "01": VDD, "10": VDD, "11": 0.0}
+    with pytest.raises(CheckError, match="state AB=11: no .op output"):
+        entries.read_levels(good.split("@state 11")[0], ej.cell, sts, "deck.sp")
+    with pytest.raises(CheckError, match="cannot be read"):
+        entries.read_levels(good.replace("v(f_y) = 0", "v(f_y) = nope"), ej.cell, sts, "deck.sp")
+    with pytest.raises(CheckError, match="0 values of v"):
+        entries.read_levels(good.replace("v(f_y) = 0\n", ""), ej.cell, sts, "deck.sp")
+
+
+# ---- garbled and missing Liberty input --------------------------------------------------------------
+def _pin_span(text: str, pin: str) -> tuple[int, int]:
+    a = text.index(f'pin ("{pin}")')
+    return a, text.index("}", a)
+
+
+def _set(text: str, pin: str, entry: str, value: str | None) -> str:
+    """The text with `entry : ...;` of input pin `pin` set to value (None: the line removed)."""
+    a, b = _pin_span(text, pin)
+    body, n = re.subn(rf"^(\s*){entry} : [^;\n]*;\n", (lambda m: f"{m.group(1)}{entry} : {value};\n") if value else "",
+                      text[a:b], count=1, flags=re.M)
+    assert n == 1, (pin, entry)
+    return text[:a] + body + text[b:]
+
+
+def _copy(tmp_path: Path, src: Path, text: str) -> Path:
+    p = tmp_path / src.name
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("entry", entries.CAPS)
+@pytest.mark.parametrize("value", ["abc", '"x"', "1.2.3", "nan"])
+def test_garbled_capacitance_is_an_error_naming_it(tmp_path, entry, value):
+    lib = _copy(tmp_path, NAND2, _set(NAND2.read_text(), "B", entry, value))
+    with pytest.raises(CheckError, match=rf"{re.escape(str(lib))}: cell crell_nand2 pin B {entry}: .* is not a number"):
+        _job(lib)
+
+
+@pytest.mark.parametrize("entry", entries.CAPS)
+def test_missing_capacitance_is_a_miss(tmp_path, entry):
+    lib = _copy(tmp_path, NAND2, _set(NAND2.read_text(), "A", entry, None))
+    ej = _job(lib)
+    m = _fake(_job(NAND2))
+    rows = entry_rows(ej, m)
+    assert _bad(rows + entry_unchecked(ej, rows)) == [(entry, ("A",))]
+    assert next(r.why for r in rows if not r.ok) == "not written"
+
+
+def test_missing_or_garbled_logic_entries(tmp_path):
+    """A missing related_pin, function or when is an error naming it; a missing timing_sense a
+    miss."""
+    text = NAND2.read_text()
+    lib = _copy(tmp_path, NAND2, text.replace('related_pin : "A";\n', "", 1))
+    with pytest.raises(CheckError, match="cell crell_nand2 timing: no related_pin"):
+        _job(lib)
+    lib = _copy(tmp_path, NAND2, text.replace('when : "A&!B";\n', "", 1))
+    with pytest.raises(CheckError, match="cell crell_nand2: a leakage_power group without when or value"):
+        _job(lib)
+    lib = _copy(tmp_path, NAND2, text.replace('function : "!(A&B)";\n', "", 1))
+    with pytest.raises(CheckError, match="cell crell_nand2: .*empty expression"):
+        entries.deck(_job(lib))
+    lib = _copy(tmp_path, NAND2, text.replace("timing_sense : negative_unate;\n", "", 1))
+    ej = _job(lib)
+    rows = entry_rows(ej, _fake(_job(NAND2)))
+    assert _bad(rows) == [("timing_sense", ("A", "negative_unate")), ("timing_sense", (0,))]
+
+
+# ---- with ngspice: the samples and faults planted in copies -------------------------------------------
+@pytest.fixture(scope="module")
+def models(kit):
+    return f".lib {kit.full_lib} tt"
+
+
+@pytest.fixture(scope="module")
+def measured(models):
+    """{sample: (job, its deck's measurement)} of the unedited samples."""
+    out = {}
+    for lib in (NAND2, XOR2):
+        ej = _job(lib, models)
+        out[lib] = (ej, entries.measure(ej))
+    return out
+
+
+def _rows(path: Path, models: str) -> list[Row]:
+    ej = _job(path, models)
+    rows = entry_rows(ej, entries.measure(ej))      # the deck is the sample's: its run comes from the cache
+    return rows + entry_unchecked(ej, rows)
+
+
+def test_samples_pass(measured):
+    """The committed samples: every entry row passes; FIGURE lines of their capacitance."""
+    for lib, (ej, m) in measured.items():
+        rows = entry_rows(ej, m)
+        assert rows and all(r.ok for r in rows), [r.line() for r in rows if not r.ok]
+        assert entry_unchecked(ej, rows) == []
+        assert len(m.charges) == len(direct.instances(ej.cell)) and len(m.levels) == 4
+        print()
+        for line in check.figures(rows):
+            if line.split()[0] in entries.CAPS:
+                print(f"FIGURE check entries {ej.cell.name} {line}")
+
+
+@pytest.mark.parametrize("entry", entries.CAPS)
+@pytest.mark.parametrize("pin", ["A", "B"])
+@pytest.mark.parametrize("k, ok", [(1.051, False), (0.949, False), (1.049, True), (0.951, True)])
+def test_planted_capacitance(tmp_path, measured, models, entry, pin, k, ok):
+    """NAND2 with one pin's entry written k x its direct value (the check's own measurement):
+    x 1.051 and x 0.949 fail on exactly that entry, x 1.049 and x 0.951 pass; the other pin
+    passes."""
+    ej, m = measured[NAND2]
+    d = next(r.direct for r in entry_rows(ej, m) if r.item == (entry, pin))
+    lib = _copy(tmp_path, NAND2, _set(NAND2.read_text(), pin, entry, f"{d * k / 1e-12:.9g}"))
+    rows = _rows(lib, models)
+    assert _bad(rows) == ([] if ok else [(entry, (pin,))]), [r.line() for r in rows if not r.ok]
+    r = next(x for x in rows if x.item == (entry, pin))
+    assert r.error / r.limit == pytest.approx(abs(k - 1) / entries.CAP_REL, rel=1e-6)
+
+
+def test_verdict_without_the_other_entries_runs_them(models, measured):
+    """verdict() given no other-entries measurement runs the cell's deck itself: its rows are
+    there and pass (the leakage and timing rows, from an empty measurement, are misses)."""
+    jobs = check.plan([NAND2], NETS, lambda process: models, 1)
+    rows = check.verdict(jobs, [check.Measured({}, [], [], Path("deck.sp")) for _ in jobs], 1.5e-9)
+    mine = [r for r in rows if r.entry in entries.ENTRIES]
+    assert {r.entry for r in mine} == set(entries.ENTRIES) and all(r.ok for r in mine), \
+        [r.line() for r in mine if not r.ok]
+
+
+def test_planted_capacitance_doubled(tmp_path, measured, models):
+    """The statement of work's example: a capacitance written x 2 fails."""
+    text = NAND2.read_text()
+    lib = _copy(tmp_path, NAND2, _set(text, "B", "capacitance", f"{2 * 0.00211588:.9g}"))
+    assert _bad(_rows(lib, models)) == [("capacitance", ("B",))]
+
+
+def test_planted_sense_flipped(tmp_path, models, measured):
+    text = NAND2.read_text()
+    lib = _copy(tmp_path, NAND2, text.replace("timing_sense : negative_unate;", "timing_sense : positive_unate;", 1))
+    assert _bad(_rows(lib, models)) == [("timing_sense", ("A", "negative_unate")), ("timing_sense", (0,))]
+
+
+def test_planted_related_pin(tmp_path, models, measured):
+    """NAND2's A group written for B; XOR2's A-positive and B-negative groups' related_pins swapped."""
+    text = NAND2.read_text()
+    lib = _copy(tmp_path, NAND2, text.replace('related_pin : "A";', 'related_pin : "B";', 1))
+    assert _bad(_rows(lib, models)) == [("timing_sense", ("A", "negative_unate")),
+                                        ("timing_sense", ("B", "negative_unate"))]
+    text = XOR2.read_text()
+    first = text.index('related_pin : "A";\n        timing_sense : positive_unate;')
+    last = text.index('related_pin : "B";\n        timing_sense : negative_unate;')
+    n = len('related_pin : "A"')
+    text = text[:first] + 'related_pin : "B"' + text[first + n:last] + 'related_pin : "A"' + text[last + n:]
+    lib = _copy(tmp_path, XOR2, text)
+    assert [(g.related_pin, g.sense) for g in read(lib).cells["crell_xor2"].timing] == [
+        ("B", "positive_unate"), ("A", "negative_unate"), ("B", "positive_unate"), ("A", "negative_unate")]
+    assert _bad(_rows(lib, models)) == [("timing_sense", (p, s)) for p in "AB"
+                                        for s in ("negative_unate", "positive_unate")]
+
+
+@pytest.mark.parametrize("edit, bad", [
+    (lambda t: t.replace('when : "!A&B";', 'when : "!A&!B";'), [("when", ("00",)), ("when", ("01",))]),
+    (lambda t: t.replace('when : "!A&B";', 'when : "!A&B&Y";'), [("when", ("01",)), ("when", ("group", 1))]),
+    (lambda t: re.sub(r'\s*leakage_power \(\) \{\s*value : [^;]+;\s*when : "A&B";\s*\}', "", t),
+     [("when", ("11",))]),
+])
+def test_planted_when(tmp_path, models, measured, edit, bad):
+    lib = _copy(tmp_path, NAND2, edit(NAND2.read_text()))
+    assert _bad([r for r in _rows(lib, models) if r.entry == "when"]) == bad
+
+
+def test_planted_function_row_through_the_check(tmp_path, kit):
+    """NAND2 written with row 00 of its truth table changed: `crell check` fails that
+    function row and no other; the timing tables are not run (a miss each, naming the
+    function rows); leakage and max_transition still pass."""
+    lib = _copy(tmp_path, NAND2, NAND2.read_text().replace('function : "!(A&B)";', 'function : "!(A&B)&(A|B)";'))
+    rows = check.check([lib], NETS, kit, 1)
+    bad = [r for r in rows if not r.ok]
+    assert [r.item for r in bad if r.entry == "function"] == [("function", "00")], [r.line() for r in bad]
+    assert "'!(A&B)&(A|B)' gives 0): written, direct 0 V, 1.8 V" in next(r.line() for r in bad if r.entry == "function")
+    assert all("function rows" in r.why for r in bad if r.entry != "function"), [r.line() for r in bad]
+    assert {r.entry for r in bad} == {"function", *entries.CAPS, "timing_sense", "related_pin", *check.TABLES,
+                                      "max_capacitance"}
+    assert all(r.ok for r in rows if r.entry in ("leakage_power", "cell_leakage_power", "max_transition", "when"))
+
+
+def test_small_signal_beside_the_charge(measured):
+    """The second method on NAND2's A (B=1): small-signal AC capacitance over the pin's DC
+    levels; its integral over the swing equals the settled start's charge (both the charge
+    between the same two settled states) within 0.5 %, and at either rail it is over 5 %
+    below it (the Miller charge of the switching output left out)."""
+    ej, m = measured[NAND2]
+    ss = entries.small_signal(ej, "A", (("B", True),))
+    q = next(c.cap for c in m.charges if c.inst.pin == "A" and c.inst.up and not c.inst.entry)
+    assert abs(ss.swing / q - 1) < 0.005
+    assert ss.caps[0] < 0.95 * q and ss.caps[-1] < 0.95 * q
+    print(f"\nFIGURE check entries crell_nand2 A (B=1): charge {q * 1e15:.4f} fF, small-signal over the swing "
+          f"{ss.swing * 1e15:.4f} fF, at 0 V {ss.caps[0] * 1e15:.4f} fF, at VDD {ss.caps[-1] * 1e15:.4f} fF")

@@ -908,6 +908,83 @@ are largest, the largest direct transition over every arc, side state and histor
 load (in every library Crell writes now it is: the axis ends past it; a value at its grid's
 largest load is held to `max_transition` only, not to reaching it); `max_transition` equal to the kit header's `default_max_transition`.
 
+The other entries (`crell/checks/entries.py`; deck `templates/entries.sp` with
+`truth_state.sp`, one per cell and corner, one per group of pins where a cell has more than
+64 charge instances, the truth table in the first; read there; nothing from the benches or the
+leakage and timing decks):
+
+- `function`: an `.op` of the cell alone (inputs its own, output unloaded) in every input
+  state; the output within 2 % of VDD of the rail the written string gives. A cell the `.op`
+  contradicts has no timing deck run: its tables, `max_capacitance`, capacitances and senses
+  are misses naming the function rows.
+- `capacitance`, `rise_capacitance`, `fall_capacitance` of every input pin, by the charge into
+  the pin over a full input edge: one transient, at the written tables' middle point (the
+  middle index of the cell's own `index_1` and `index_2`, read from the file), of every
+  instance the written function sensitises (pin, side state, pin edge, settled start or an
+  entry by each input); each pin source's current is written out and integrated by the
+  check's reader (trapezoid over the run's steps) from the edge's start to the end of the run,
+  when every node has settled (the output within 2 % of its rail, the run's last fifth under
+  1 % of the charge). Charge over VDD is the capacitance Liberty means: the delay calculator
+  loads the driving net with a lumped capacitor that takes the same charge from a full swing
+  as the pin does, the Miller charge of the switching output included. `rise_capacitance` and
+  `fall_capacitance` must be the largest over every sensitising side state and history (as
+  Crell writes them), `capacitance` their mean (as Crell writes it); bound 5 % or 0.01 fF
+  (the transient's `chgtol`, 1e-17 C, over VDD, rounded up). The bench's figure (the timing
+  deck's `meas ... INTEG` of the source current up to where its run stops, the output within
+  2 % of its rail, at the grid point its own code names) differs in where the integral ends
+  and where the point comes from: the check's values are 0.03-1.46 % above the written ones,
+  all 216 in the committed samples (the bench's integral ends earlier; the cause of the
+  difference is not measured apart).
+- `timing_sense`, `related_pin`: the output's measured direction in that transient at every
+  sensitising side state. Each group's `related_pin` must be an input whose edges moved the
+  output, its `timing_sense` the direction measured there (`non_unate`: both), and each
+  measured (pin, sense) must be held by exactly one group.
+- `when`: every input state held by exactly one `leakage_power` group's `when`, each naming
+  input pins only and holding in some state.
+
+A second method beside the charge, on crell_nand2 (`python -m crell.checks.entries
+samples/sky130/crell_nand2__tt_025C_1v80.lib --netlist tests/cases/crell_nand2.spice`, deck
+`templates/pin_ac.sp`: a small-signal AC run at 1 kHz at 181 DC levels of the pin, 0 to VDD,
+the other inputs at the side state, the output loaded with the middle load; the capacitance
+is the imaginary part of the pin current over 2 pi f; 039210a plus the uncommitted working
+tree of this change, 2026-12-18, one core, `taskset -c 1`):
+
+| pin (side) | written rise / fall | charge, settled start: rise / fall | largest over histories | small-signal at 0 V / at VDD | small-signal over the swing |
+|---|---|---|---|---|---|
+| A (B=1) | 2.1587 / 2.1590 fF | 2.1737 / 2.1737 fF | 2.1737 / 2.1737 fF | 1.9361 / 1.7020 fF | 2.1739 fF |
+| B (A=1) | 2.1402 / 2.0916 fF | 2.1470 / 2.1147 fF | 2.1470 / 2.1147 fF | 1.9136 / 1.7019 fF | 2.1429 fF |
+
+The small-signal capacitance integrated over the swing (the charge of an infinitely slow edge
+between the same two settled states) agrees with the transient's settled-start charge within
+0.01 % (A) and 0.19 % (B): the charge between two settled states does not depend on the edge.
+At either rail alone it is 11-22 % below (its peak, 3.9 fF at 0.92 V, is the output's Miller
+charge while it switches): a small-signal value at a rail is not what Liberty means and would
+miss the 5 % bound. `tests/test_check_entries.py` holds A's agreement within 0.5 % and both
+rails over 5 % below.
+
+The check on the committed samples (the same commit, tree, date and core; `capacitance`,
+`rise_capacitance`, `fall_capacitance` worst / median error): the spine at 25 C, 12 pins:
+0.79 / 0.67 %, 0.92 / 0.44 %, 1.15 / 0.64 %; at 125 C: 0.73 / 0.59 %, 0.75 / 0.39 %, 1.17 /
+0.67 %; the family sample at 25 C, 48 pins: 0.85 / 0.70 %, 1.04 / 0.57 %, 1.44 / 0.70 %; every
+`function`, `timing_sense`, `related_pin` and `when` row passes. CPU: 113 s for the spine's 12
+libraries, 464 s for the family's 14 (AOI221's 252 and OAI311's 204 charge instances in 4 and
+5 decks). These rows come with every `crell check`, so CI runs them on every library it writes
+and checks (`tests/test_check.py`, `tests/test_family.py`, the reorder and kit samples), with
+`FIGURE check` lines per entry and corner, for the capacitances worst and median error.
+
+Tested (`tests/test_check_entries.py`): each gate on synthetic measurements just past and
+inside its limit, above and below (capacitance x 1.051 and x 0.949 fail, x 1.049 and x 0.951
+pass; at 0.1 fF the 0.01 fF floor x 1.01 fails and x 0.99 passes; an output 1.01 x 2 % of VDD
+off its rail fails, 0.99 passes), one pin past while the other passes; the largest over side
+states (XOR2's A at B=0 and B=1) and over histories, unequal, in both orders; in copies of
+the committed NAND2 and XOR2 samples, measured in ngspice: each pin's three entries written at
+x 1.051, 0.949, 1.049 and 0.951 of the check's own value (exactly that entry fails past, none
+inside) and a capacitance x 2; a sense flipped; a `related_pin` changed (NAND2) and two
+swapped (XOR2); a `when` removed, one duplicated, one naming the output; one truth-table row
+changed, through `check()` (exactly that state fails, the timing not run); a garbled
+capacitance, a missing entry, waveform, state or `.op` line each failing with a message naming
+it; each entry held to a row (`entry_unchecked`); a large cell split and merged.
+
 Integration: gear, `reltol=1e-4`, `chgtol=1e-17` (ngspice's default 1e-14 C lets the
 truncation-error control pass over fF nodes), `trtol=1`, no step cap of its own.  Against a
 fixed step of 0.1973 ps (or a 2000th of the ramp, if larger) at `reltol=1e-5`: INV and NAND2,

@@ -72,6 +72,19 @@ def test_ranking_follows_the_state_probabilities():
     assert Ranking("cell", orders, {"0": 0.1, "1": 0.9}).least.name == "b"     # a: 2.8, b: 1.1, ref: 1.2
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_within_the_tie_goes_to_the_name(swap):
+    """Means within TIE of the least tie and the least leaky is the first name; just past the
+    tie the less leaky one, in both orders; the most leaky is the reference either way."""
+    for f, tie in ((0.99, True), (1.01, False)):
+        x, y = 1.0, 1.0 + 2 * f * TIE     # means 1 and 1 + f * TIE (state 1 leaks 1 in both)
+        if swap:
+            x, y = y, x
+        rk = Ranking("cell", _three(w_ref=3.0, w_a=x, w_b=y), {"0": 0.5, "1": 0.5})
+        want = "a" if tie or not swap else "b"
+        assert rk.least.name == want and rk.most.name == "ref", (x, y)
+
+
 @pytest.mark.parametrize("f, tied", [(1 - 0.01, True), (1 + 0.01, False)])
 def test_tie_gate_just_past_its_limit(f, tied):
     """An order within TIE of the least leaky is a tie, and the faster tied order is built;

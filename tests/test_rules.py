@@ -165,6 +165,21 @@ def test_hit_gate_just_past_its_limit(above, hit):
     assert v["worst"] == "c_nBA" and v["hit"] is hit and v["excess"] == pytest.approx(above, rel=1e-9)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_within_the_tie_goes_to_the_name(swap):
+    """Leakages within rank.TIE (1e-4) of the least tie (mirror orders) and the least is the
+    first name, whichever is a hair less; just past the tie the less leaky one, in both
+    orders; the rule's worst is the larger either way."""
+    from crell.orders.rank import TIE
+    a, b = dev("MA", "A", 4), dev("MB", "B", 4)
+    for f, tied in ((0.99, True), (1.01, False)):
+        lo, hi = (1e-12, 1e-12 * (1 + f * TIE))[::-1 if swap else 1]
+        orders = [_order("c_nAB", [a, b], lo, reference=True), _order("c_nBA", [b, a], hi)]
+        s = score.score_state([R.Rule("bindings", "", "bindings")], orders, "01", VDD, explain=False)
+        assert s.least == ("c_nBA" if swap and not tied else "c_nAB"), f
+        assert s.rules["bindings"]["worst"] == "c_nBA"         # the only order that follows it
+
+
 def test_split_gate_just_past_its_limits():
     """The mechanisms must sum to the supply current within 1e-3 relative or the bench's floor
     for the cell's device fingers (sides_abs)."""

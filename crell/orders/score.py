@@ -38,6 +38,7 @@ from ..netlist.topology import function
 from ..states.steady import classify
 from . import rules as R
 from .blocks import bindings, chains, conducts, on
+from .rank import least_of
 from .write import networks
 
 SPLIT_REL = 1e-3    # the mechanisms must sum to the supply current within this, or the bench's sides_abs(cell)
@@ -235,8 +236,8 @@ def score_state(rules: list[R.Rule], orders: list[OrderStates], st: str, vdd: fl
     if bad:
         raise CrellError(f"cell {bad[0]} state {st}: leakage {leak[bad[0]]:g} W is not a measured (positive) "
                          f"leakage{f' (and {len(bad) - 1} other orders)' if len(bad) > 1 else ''}")
-    least = min(leak, key=lambda n: (leak[n], n))
-    lo, hi = leak[least], max(leak.values())
+    least = least_of(leak)      # ties (mirror orders) to the name
+    lo, hi = min(leak.values()), max(leak.values())        # excesses on the full values: none below 0
     s = StateScore(st, hi > lo * (1 + HIT), least, hi / lo - 1)
     ref = next(o for o in orders if o.reference)
     for r in rules:

@@ -97,8 +97,19 @@ def main(argv: list[str] | None = None) -> int:
     ro.add_argument("--min-saving", metavar="S", type=_percent("the saving floor", 0, 100), default=None,
                     help="the saving floor: the least saving, in %% of the reference's mean leakage, worth a "
                          "new order (default 1)")
-    ck = sub.add_parser("check", help="every leakage, delay, slew and limit entry of Liberty files against the "
-                        "check's own direct ngspice runs of their transistor netlists")
+    ck = sub.add_parser("check", help="every entry of Liberty files (leakage, delay and slew tables, limits, pin "
+                        "capacitances, senses, related pins, function, when) against the check's own direct ngspice "
+                        "runs of their transistor netlists",
+                        description="Every entry of each Liberty file against the check's own direct ngspice runs of "
+                        "its transistor netlist (one line per entry; exit 1 if any misses): leakage_power of each "
+                        "when and cell_leakage_power (5 % or 1 pA x VDD; tight 0.5 % or 1e-17 A x VDD); cell_rise, "
+                        "cell_fall, rise_transition, fall_transition at off-grid points (5 % or 2 ps); "
+                        "max_capacitance (the transition there within max_transition) and max_transition (the kit "
+                        "header's); each input pin's capacitance, rise_capacitance and fall_capacitance (the charge "
+                        "over a full edge at the tables' middle point, 5 % or 0.01 fF); each timing group's "
+                        "timing_sense (the output's measured direction) and related_pin (an input that moves the "
+                        "output; tables that fit another input's direct runs, not its own, miss); function (an .op "
+                        "truth table, within 2 % of VDD); when (every input state held by exactly one group).")
     ck.add_argument("libs", nargs="+", type=Path, help="Liberty files")
     ck.add_argument("--netlist", nargs="+", type=Path, required=True, help="netlists holding each cell's .subckt")
     ck.add_argument("--temp", type=_temp, help="the temperature every library must state (default: each its own)")

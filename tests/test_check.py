@@ -131,8 +131,8 @@ def test_a_wrong_timing_sense_is_caught(kit, spine, tmp_path):
                 a.value = "positive_unate"
     rows = check([_planted(tmp_path, spine, 25.0, "crell_nand2", change, "sense")], NETS, kit, workers=JOBS)
     bad = [r for r in rows if not r.ok]
-    assert {r.where.split()[0] for r in bad} <= {"A", "pin"} and any(r.entry == "timing_sense" for r in bad)
-    assert all("A" in r.where for r in bad)
+    assert any(r.entry == "timing_sense" for r in bad)
+    assert all(r.where.startswith(("A ", "pin A", "group 1 (related_pin A,")) for r in bad), [r.line() for r in bad]
 
 
 def test_a_missing_group_is_caught(kit, spine, tmp_path):

@@ -167,9 +167,11 @@ def test_a_removed_table_fails_naming_the_arc(tmp_path, table):
     at = re.search(r'related_pin : "B";', text).start()
     a, b = _group(text, text.index(f"{table} (", at))
     lib = _copy(tmp_path, NAND2, text[:a] + text[b:])
-    with pytest.raises(CheckError, match=rf"{re.escape(str(lib))}: cell crell_nand2 timing related_pin B "
-                                         rf"negative_unate: no {table} table"):
+    with pytest.raises(CheckError, match=rf"{re.escape(str(lib))}:\d+: cell crell_nand2 timing related_pin B "
+                                         rf"negative_unate: no {table} table") as e:
         _verdict(lib, NAND2)
+    n = int(re.search(r"\.lib:(\d+):", str(e.value)).group(1))
+    assert (text[:a] + text[b:]).splitlines()[n - 1].strip() == "timing () {"      # the group's line
 
 
 def test_fewer_rows_than_entries_fail():

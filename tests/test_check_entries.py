@@ -254,6 +254,113 @@ def test_sense_of_a_non_unate_pin_in_a_unate_cell_fails():
     assert _bad(rows) == [("timing_sense", (0,))]
 
 
+# ---- related_pin by the group's tables ---------------------------------------------------------------
+def _off(x: float, rho: float, above: bool) -> float:
+    """The direct value whose error to written x is rho times its limit (5 % or 2 ps), above or below x."""
+    if above:
+        rel = x / (1 - check.DELAY_REL * rho)
+        return rel if check.DELAY_REL * rel >= check.DELAY_ABS else x + rho * check.DELAY_ABS
+    rel = x / (1 + check.DELAY_REL * rho)
+    return rel if check.DELAY_REL * rel >= check.DELAY_ABS else x - rho * check.DELAY_ABS
+
+
+def _twins(ej):
+    """NAND2 with both timing groups holding A's tables (group 2 labelled B): B's tables are A's."""
+    a = ej.cell.timing[0]
+    return dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, timing=[a, dataclasses.replace(a, related_pin="B")]))
+
+
+def _edges(ej, pt: direct.Point, value) -> list[direct.Edge]:
+    """NAND2's edges at pt: each instance's delay and transition value(inst, table, A's written value there)."""
+    a, out = ej.cell.timing[0], []
+    for i in direct.instances(ej.cell):
+        d, t = ("cell_fall", "fall_transition") if i.up else ("cell_rise", "rise_transition")
+        w = lambda k: check.lookup(a.tables[k], pt.slew, pt.load)
+        out.append(direct.Edge(i, pt, not i.up, value(i, d, w(d)), value(i, t, w(t))))
+    return out
+
+
+def _related_bad(ej, edges) -> tuple[list, list[Row]]:
+    rows = sense_rows(ej, _fake(ej), edges=edges)
+    return _bad(rows), rows
+
+
+@pytest.mark.parametrize("above", [True, False])
+@pytest.mark.parametrize("where", ["relative", "floor"])
+@pytest.mark.parametrize("rho, ok", [(1.01, False), (0.99, True)])
+def test_related_pin_gate(above, where, rho, ok):
+    """Group 2 labelled B holds A's tables; A's direct runs equal them, B's are rho times the
+    bound away (above or below; 5 % at the tables' middle, the 2 ps floor at their first
+    point): rho 1.01 fails group 2's related_pin (its tables fit A, not B), 0.99 passes;
+    group 1 passes."""
+    ej = _twins(_job(NAND2))
+    t = ej.cell.timing[0].tables["cell_rise"]
+    pt = ej.point if where == "relative" else direct.Point(float(t.slews[0]), float(t.loads[0]))
+    edges = _edges(ej, pt, lambda i, k, x: x if i.pin == "A" else _off(x, rho, above))
+    bad, rows = _related_bad(ej, edges)
+    assert bad == ([] if ok else [("related_pin", (1,))]), [r.line() for r in rows if not r.ok]
+    r = next(x for x in rows if x.item == ("related_pin", 1))
+    if ok:
+        assert f"its tables against B's direct runs at 1 points: worst {rho:.2f} x the limit" in r.where, r.where
+    else:
+        assert r.why == ("its tables are A's, not B's: within the limit (5% or 2 ps) of A's direct runs at every point "
+                         f"both were measured (1; worst 0.00 x), {rho:.2f} x the limit from B's at slew "
+                         f"{pt.slew * 1e9:.5g} ns load {pt.load * 1e12:.5g} pF"), r.why
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_related_pin_takes_the_largest_over_histories(order):
+    """B's settled starts equal A's tables, its entries are 1.5 x the bound above them: the
+    largest (the entries) misses, in either order of the edges (the least would pass)."""
+    ej = _twins(_job(NAND2))
+    edges = _edges(ej, ej.point, lambda i, k, x: _off(x, 1.5, True) if i.pin == "B" and i.entry else x)[::order]
+    bad, rows = _related_bad(ej, edges)
+    assert bad == [("related_pin", (1,))], [r.line() for r in rows]
+    assert "1.50 x the limit from B's" in next(r.why for r in rows if not r.ok)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_related_pin_names_the_worst_point(order):
+    """B's runs 1.5 x the bound off at one point and 3 x at another: the miss names the 3 x
+    point, in either order of the points."""
+    ej = _twins(_job(NAND2))
+    t = ej.cell.timing[0].tables["cell_rise"]
+    far = direct.Point(float(t.slews[1]), float(t.loads[1]))
+    edges = [_edges(ej, ej.point, lambda i, k, x: x if i.pin == "A" else _off(x, 1.5, True)),
+             _edges(ej, far, lambda i, k, x: x if i.pin == "A" else _off(x, 3.0, True))][::order]
+    bad, rows = _related_bad(ej, edges[0] + edges[1])
+    why = next(r.why for r in rows if not r.ok)
+    assert bad == [("related_pin", (1,))] and f"3.00 x the limit from B's at slew {far.slew * 1e9:.5g} ns" in why, why
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_related_pin_needs_the_other_pin_at_every_point(order):
+    """Group 2's tables (A's) 1.5 x the bound off B's runs at two points; A's runs within
+    the bound at one (0.5 x) and 1.5 x off at the other: the tables are neither pin's, no
+    related_pin miss (a table fault, its rows'), in either order of the points (A's worst
+    point decides, not its best)."""
+    ej = _twins(_job(NAND2))
+    t = ej.cell.timing[0].tables["cell_rise"]
+    far = direct.Point(float(t.slews[1]), float(t.loads[1]))
+    edges = [_edges(ej, ej.point, lambda i, k, x: _off(x, 0.5 if i.pin == "A" else 1.5, True)),
+             _edges(ej, far, lambda i, k, x: _off(x, 1.5, i.pin == "A"))][::order]
+    bad, rows = _related_bad(ej, edges[0] + edges[1])
+    assert bad == [], [r.line() for r in rows if not r.ok]
+
+
+def test_related_pin_tables_fitting_no_pin_are_the_tables_fault():
+    """Tables 3 x the bound off both pins' runs: not a related_pin miss (the table rows
+    catch it); no edge of the group's sense: its tables not judged (its timing_sense misses)."""
+    ej = _twins(_job(NAND2))
+    bad, _ = _related_bad(ej, _edges(ej, ej.point, lambda i, k, x: _off(x, 3.0, True)))
+    assert bad == []
+    bad, rows = _related_bad(_groups(ej, ("A", "negative_unate"), ("B", "positive_unate")),
+                             _edges(ej, ej.point, lambda i, k, x: x if i.pin == "A" else _off(x, 3.0, True)))
+    assert ("related_pin", (1,)) not in bad
+    assert "its tables not judged (no edge of B of timing_sense positive_unate measured)" in next(
+        r.where for r in rows if r.item == ("related_pin", 1))
+
+
 # ---- when -----------------------------------------------------------------------------------------
 def _whens(ej, whens):
     return dataclasses.replace(ej, cell=dataclasses.replace(ej.cell, leakage=[(w, 1e-12) for w in whens]))
@@ -309,7 +416,7 @@ def test_a_large_cell_is_split_and_merged():
     count = lambda j: sum(1 for t in direct.instances(j.cell) if t.pin in j.pins)
     assert len(jobs) > 1 and [j.truth for j in jobs] == [True] + [False] * (len(jobs) - 1)
     assert [p for j in jobs for p in j.pins] == jobs[0].cell.inputs
-    assert all(count(j) <= entries.MOST_INSTANCES or len(j.pins) == 1 for j in jobs)
+    assert all(count(j) <= direct.MOST_INSTANCES or len(j.pins) == 1 for j in jobs)
     assert "@state" not in entries.deck(jobs[1])[0] and entries.deck(jobs[1])[2] == []
 
     def part(j):
@@ -455,9 +562,12 @@ def _copy(tmp_path: Path, src: Path, text: str) -> Path:
 @pytest.mark.parametrize("entry", entries.CAPS)
 @pytest.mark.parametrize("value", ["abc", '"x"', "1.2.3", "nan"])
 def test_garbled_capacitance_is_an_error_naming_it(tmp_path, entry, value):
-    lib = _copy(tmp_path, NAND2, _set(NAND2.read_text(), "B", entry, value))
-    with pytest.raises(CheckError, match=rf"{re.escape(str(lib))}: cell crell_nand2 pin B {entry}: .* is not a number"):
+    """A capacitance that is not a number: an error naming the file, its line, pin and entry."""
+    text = _set(NAND2.read_text(), "B", entry, value)
+    lib = _copy(tmp_path, NAND2, text)
+    with pytest.raises(CheckError, match=rf"{re.escape(str(lib))}:(\d+): cell crell_nand2 pin B {entry}: .* is not a number") as e:
         _job(lib)
+    assert _named_line(text, str(e.value)) == f"{entry} : {value};"
 
 
 @pytest.mark.parametrize("entry", entries.CAPS)
@@ -475,18 +585,109 @@ def test_missing_or_garbled_logic_entries(tmp_path):
     miss."""
     text = NAND2.read_text()
     lib = _copy(tmp_path, NAND2, text.replace('related_pin : "A";\n', "", 1))
-    with pytest.raises(CheckError, match="cell crell_nand2 timing: no related_pin"):
+    with pytest.raises(CheckError, match=r":145: cell crell_nand2 timing group 1: no related_pin"):
         _job(lib)
     lib = _copy(tmp_path, NAND2, text.replace('when : "A&!B";\n', "", 1))
-    with pytest.raises(CheckError, match="cell crell_nand2: a leakage_power group without when or value"):
+    with pytest.raises(CheckError, match=r":96: cell crell_nand2 leakage_power group 3: a leakage_power group without "
+                                         "when or value"):
         _job(lib)
     lib = _copy(tmp_path, NAND2, text.replace('function : "!(A&B)";\n', "", 1))
-    with pytest.raises(CheckError, match="cell crell_nand2: .*empty expression"):
-        entries.deck(_job(lib))
+    with pytest.raises(CheckError, match=r":138: cell crell_nand2 pin Y: no function"):
+        _job(lib)
     lib = _copy(tmp_path, NAND2, text.replace("timing_sense : negative_unate;\n", "", 1))
     ej = _job(lib)
     rows = entry_rows(ej, _fake(_job(NAND2)))
     assert _bad(rows) == [("timing_sense", ("A", "negative_unate")), ("timing_sense", (0,))]
+
+
+def _named_line(text: str, msg: str) -> str:
+    """The line of `text` that an error `FILE.lib:N: ...` names, stripped."""
+    return text.splitlines()[int(re.search(r"\.lib:(\d+): ", msg).group(1)) - 1].strip()
+
+
+GARBLED = [     # (the sample's line, garbled, the error after "FILE:LINE: cell crell_nand2 ")
+    ("value : 8.08437e-05;", "value : abc;", "leakage_power group 2 value: 'abc' is not a number"),
+    ("value : 8.08437e-05;", "value : nan;", "leakage_power group 2 value: 'nan' is not a number"),
+    ("value : 8.08437e-05;", '"value : 1.2.3";', None),
+    ('when : "!A&B";', 'when : "!A&&B";', "leakage_power group 2 when: '!A&&B': unexpected '&'"),
+    ("capacitance : 0.00211588;", "capacitance : two;", "pin B capacitance: 'two' is not a number"),
+    ("timing_sense : negative_unate;", "timing_sense : sideways;",
+     "timing group 1 timing_sense: 'sideways' is not positive_unate, negative_unate or non_unate"),
+    ('related_pin : "B";', 'related_pin : "A B";', "timing group 2 related_pin: 'A B' is not one pin name"),
+    ('related_pin : "B";', "related_pin : 1.5;", "timing group 2 related_pin: '1.5' is not one pin name"),
+    ('function : "!(A&B)";', 'function : "!(A&&B";', "pin Y function: '!(A&&B': unexpected '&'"),
+    ('function : "!(A&B)";', 'function : "!(A&Q)";', "pin Y function: '!(A&Q)' names Q, not an input pin"),
+    ("cell_leakage_power : 1.34554;", "cell_leakage_power : lots;", "cell_leakage_power: 'lots' is not a number"),
+    ("max_capacitance : 0.18804;", "max_capacitance : -;", "pin Y max_capacitance: '-' is not a number"),
+]
+
+
+def _garbled(tmp_path: Path, line: str, bad: str) -> tuple[Path, str]:
+    text = NAND2.read_text()
+    assert line in text, line
+    text = text.replace(line, bad, 1)
+    return _copy(tmp_path, NAND2, text), text
+
+
+@pytest.mark.parametrize("line, bad, msg", [g for g in GARBLED if g[2]])
+def test_garbled_entry_is_an_error_naming_file_and_line(tmp_path, line, bad, msg):
+    """A garbled leakage value, when, capacitance, timing_sense, related_pin, function,
+    cell_leakage_power or max_capacitance: an error naming the file, the line holding it, the
+    cell and the entry."""
+    lib, text = _garbled(tmp_path, line, bad)
+    with pytest.raises(CheckError) as e:
+        read(lib)
+    assert re.fullmatch(rf"{re.escape(str(lib))}:\d+: cell crell_nand2 {re.escape(msg)}", str(e.value)), str(e.value)
+    assert _named_line(text, str(e.value)) == bad
+
+
+@pytest.mark.parametrize("line, bad, msg", [g for g in GARBLED if g[0].split()[0] in
+                                            ("value", "when", "capacitance", "timing_sense", "related_pin", "function")])
+def test_garbled_entry_through_the_cli_is_one_line(tmp_path, line, bad, msg):
+    """`crell check` on a library with one entry garbled: exit 1, one line on stderr naming
+    file and line (no traceback), nothing on stdout; the parser's own refusal likewise."""
+    import subprocess
+    import sys
+    lib, text = _garbled(tmp_path, line, bad)
+    p = subprocess.run([sys.executable, "-m", "crell.cli", "check", str(lib), "--netlist", str(NETS[0])],
+                       capture_output=True, text=True, cwd=tmp_path)
+    assert p.returncode == 1 and p.stdout == "" and len(p.stderr.splitlines()) == 1, p.stderr
+    if msg:
+        assert p.stderr.startswith(f"crell: error: {lib}:") and p.stderr.rstrip().endswith(msg), p.stderr
+        assert _named_line(text, p.stderr) == bad
+    else:
+        assert p.stderr.startswith(f"crell: error: {lib}: cannot parse Liberty: Error on line"), p.stderr
+
+
+def test_check_help_names_every_entry():
+    """`crell check --help` names every entry the check judges (crell.checks.check.ENTRIES)."""
+    import subprocess
+    import sys
+    p = subprocess.run([sys.executable, "-m", "crell.cli", "check", "--help"], capture_output=True, text=True)
+    assert p.returncode == 0
+    text = " ".join(p.stdout.split())
+    assert [e for e in check.ENTRIES if not re.search(rf"(?<![\w]){e}(?![\w])", text)] == []
+
+
+def test_every_entry_has_its_own_bound_label():
+    """The findings' check figures: every entry of check.ENTRIES labelled with its own bound
+    (check.BOUNDS, from the gates' constants); only the entries held to the delay bound (the
+    four tables, max_capacitance's transition and related_pin's tables) say ps; the
+    capacitances say fF, function VDD."""
+    from types import SimpleNamespace
+    from crell.reports import findings
+    corner = SimpleNamespace(name="tt_025C_1v80")
+    rows = [SimpleNamespace(entry=e, gate="headline", why="", relative=0.01, cell="c", where="w", error=0.1, limit=1.0,
+                            ok=True) for e in check.ENTRIES]
+    rows.append(SimpleNamespace(entry="leakage_power", gate="tight", why="", relative=0.01, cell="c", where="w",
+                                error=0.1, limit=1.0, ok=True))
+    got = {e: v["tt_025C_1v80"]["bound"] for e, v in findings.check_figures([(corner, r) for r in rows])["entries"].items()}
+    assert got == check.BOUNDS and set(got) == set(check.ENTRIES)
+    delay = {*check.TABLES, "max_capacitance", "related_pin"}
+    assert {e for e, b in got.items() if re.search(r"\bps\b", b)} == delay
+    assert all(got[e] == "5% or 0.01 fF" for e in entries.CAPS)
+    assert got["function"] == "the rail the function gives, within 2% of VDD"
+    assert len(set(got[e] for e in ("timing_sense", "related_pin", "when", "function", "max_transition"))) == 5
 
 
 # ---- with ngspice: the samples and faults planted in copies -------------------------------------------
@@ -564,10 +765,11 @@ def test_planted_sense_flipped(tmp_path, models, measured):
 
 
 def test_planted_related_pin(tmp_path, models, measured):
-    """NAND2's A group written for B; XOR2's A-positive and B-negative groups' related_pins swapped."""
+    """NAND2's A group written for B (its tables fit A's runs, not B's, at the deck's point);
+    XOR2's A-positive and B-negative groups' related_pins swapped."""
     text = NAND2.read_text()
     lib = _copy(tmp_path, NAND2, text.replace('related_pin : "A";', 'related_pin : "B";', 1))
-    assert _bad(_rows(lib, models)) == [("timing_sense", ("A", "negative_unate")),
+    assert _bad(_rows(lib, models)) == [("related_pin", (0,)), ("timing_sense", ("A", "negative_unate")),
                                         ("timing_sense", ("B", "negative_unate"))]
     text = XOR2.read_text()
     first = text.index('related_pin : "A";\n        timing_sense : positive_unate;')
@@ -579,6 +781,40 @@ def test_planted_related_pin(tmp_path, models, measured):
         ("B", "positive_unate"), ("A", "negative_unate"), ("B", "positive_unate"), ("A", "negative_unate")]
     assert _bad(_rows(lib, models)) == [("timing_sense", (p, s)) for p in "AB"
                                         for s in ("negative_unate", "positive_unate")]
+
+
+def _swap(text: str, p: str, q: str) -> str:
+    """The Liberty text with the timing groups of related_pin p and q swapped in name (p's
+    tables labelled q, q's labelled p)."""
+    a, b = f'related_pin : "{p}";', f'related_pin : "{q}";'
+    assert text.count(a) == 1 and text.count(b) == 1
+    return text.replace(a, "\0").replace(b, a).replace("\0", b)
+
+
+@pytest.mark.parametrize("cell, p, q, net", [
+    ("crell_nand2", "A", "B", "crell_nand2.spice"),
+    ("crell_oai21_t1", "A", "B", "crell_oai21_t1.spice"),
+])
+def test_planted_related_pin_swap_through_the_check(tmp_path, kit, cell, p, q, net):
+    """Two pins' timing groups swapped in name, `crell check` at one off-grid point (the last
+    intervals': NAND2's A and B runs there are within the bound of each other, so its table
+    rows pass): both groups' related_pin rows miss, naming the pin whose runs their tables
+    fit; the other rows as the check finds them."""
+    src = SAMPLES / f"{cell}__tt_025C_1v80.lib"
+    lib = _copy(tmp_path, src, _swap(src.read_text(), p, q))
+    rows = check.check([lib], [CASES / net], kit, 1)
+    bad = [r for r in rows if not r.ok]
+    rel = {r.item: r.why for r in bad if r.entry == "related_pin"}
+    assert sorted(rel) == [("related_pin", 0), ("related_pin", 1)], [r.line() for r in bad]
+    assert rel[("related_pin", 0)].startswith(f"its tables are {p}'s, not {q}'s: within the limit")
+    assert rel[("related_pin", 1)].startswith(f"its tables are {q}'s, not {p}'s: within the limit")
+    assert all(r.entry in (*check.TABLES, "related_pin") for r in bad), [r.line() for r in bad]
+    if cell == "crell_nand2":
+        assert {r.entry for r in bad} == {"related_pin"}, [r.line() for r in bad]
+    print()
+    for r in bad:
+        if r.entry == "related_pin":
+            print(f"FIGURE check entries {cell} {p}/{q} swapped: {r.why}")
 
 
 @pytest.mark.parametrize("edit, bad", [

@@ -23,7 +23,10 @@ Gates (statement of work):
   related_pin of every timing group, function, when: crell.checks.entries (its own deck:
   an .op truth table and the charge into each pin over a full edge at the written tables'
   middle point), bound 5 % or 0.01 fF for the capacitances, the rail the function gives
-  within 2 % of VDD, and the measured output direction and state coverage for the rest.
+  within 2 % of VDD, and the measured output direction and state coverage for the rest;
+  related_pin also by the group's tables: within 5 % or 2 ps of another input's direct runs
+  at every point measured (that point and the check points) and outside it of the named
+  pin's at one is a miss (a swap).
   A cell whose function the .op contradicts has no timing tables run (a miss for each).
 Every entry a cell must have is a row: each of its 2^n input states' leakage_power (each
 state's `when` once), each sensitised arc's four tables at each check point, the output's
@@ -42,8 +45,8 @@ from pathlib import Path
 import numpy as np
 
 from ..pool import Pool
-from . import direct, entries
-from .liberty import TABLES, CellView, CheckError, LibView, Table, header_text, read
+from . import direct, entries, liberty
+from .liberty import TABLES, CellView, CheckError, LibView, Table, header_text
 from .logic import LogicError, parse, sensitised, state_text, states
 
 LEAK_REL, LEAK_CURRENT = 0.05, 1e-12        # headline: 5 % or 1 pA
@@ -51,7 +54,6 @@ TIGHT_REL, TIGHT_CURRENT = 0.005, 1e-17     # tight: 0.5 % or 1e-17 A
 DELAY_REL, DELAY_ABS = 0.05, 2e-12          # 5 % or 2 ps
 SAME = 1e-6                                 # max_transition equal to the header's (relative)
 POINTS = 7
-MOST_INSTANCES = 64                         # timing instances per deck (crell.checks.check.split)
 
 
 @dataclass(frozen=True)
@@ -188,40 +190,20 @@ def maxcap_points(cell: CellView) -> list[direct.Point]:
 
 def plan(libs: list[Path], netlists: list[Path], models_for, points: int | list[tuple[float, float]] = POINTS,
          temp: float | None = None, accuracy: str = "check") -> list[Job]:
-    """The jobs of every (library, cell): one deck, or one per group of pins (split).
+    """The jobs of every (library, cell): one deck, or one per group of pins (direct.split).
     `models_for(process)` is the model line for a corner; `points` a number of off-grid
     points per cell (choose_points) or the (slew s, load F) points themselves."""
     jobs = []
-    for path in libs:
-        lib = read(path)
-        if temp is not None and abs(lib.temp - temp) > 1e-9:
-            raise CheckError(f"{path}: the library is at {lib.temp:g} C, not the {temp:g} C asked for")
-        for cell in lib.cells.values():
-            net, ports = direct.subckt_ports(netlists, cell.name)
-            if not cell.timing:
-                raise CheckError(f"{path}: cell {cell.name}: no timing group")
-            first = cell.timing[0].tables["cell_rise"]
-            pts = (choose_points(first.slews, first.loads, points) if isinstance(points, int)
-                   else [direct.Point(s, c) for s, c in points])
-            job = Job(lib, cell, net, ports, models_for(lib.process), pts, maxcap_points(cell), accuracy)
-            for k, pins in enumerate(split(cell)):
-                jobs.append(dataclasses.replace(job, pins=pins, leakage=k == 0))
+    for lib, cell, net, ports in direct.lib_cells(libs, netlists, temp):
+        if not cell.timing:
+            raise CheckError(f"{lib.path}: cell {cell.name}: no timing group")
+        first = cell.timing[0].tables["cell_rise"]
+        pts = (choose_points(first.slews, first.loads, points) if isinstance(points, int)
+               else [direct.Point(s, c) for s, c in points])
+        job = Job(lib, cell, net, ports, models_for(lib.process), pts, maxcap_points(cell), accuracy)
+        for k, pins in enumerate(direct.split(cell)):
+            jobs.append(dataclasses.replace(job, pins=pins, leakage=k == 0))
     return jobs
-
-
-def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[str, ...]]:
-    """The cell's pins in decks of at most `most` timing instances (a pin with more alone):
-    a transient's cost per instance grows with the instances in it."""
-    count: dict[str, int] = {}
-    for t in direct.instances(cell):
-        count[t.pin] = count.get(t.pin, 0) + 1
-    decks: list[list[str]] = []
-    for pin in cell.inputs:
-        if decks and sum(count.get(p, 0) for p in decks[-1]) + count.get(pin, 0) <= most:
-            decks[-1].append(pin)
-        else:
-            decks.append([pin])
-    return [tuple(d) for d in decks]
 
 
 @dataclass
@@ -481,11 +463,63 @@ def capacitance_rows(ej: entries.EntryJob, em: entries.EntryMeasured, not_run: s
     return rows
 
 
-def sense_rows(ej: entries.EntryJob, em: entries.EntryMeasured, not_run: str = "") -> list[Row]:
-    """Per timing group: its related_pin an input whose edges moved the output, its
-    timing_sense the direction measured there (non_unate: both); per measured (pin, sense):
-    exactly one group stands for it."""
+def table_fit(g, edges: list[direct.Edge]) -> dict[str, dict[direct.Point, float]]:
+    """{input pin: {point: how far the group's tables are from that pin's direct runs}}: at
+    each measured point, the group's written tables (interpolated) against the largest
+    direct value over the pin's edges of the group's timing_sense (the table by the output's
+    measured direction, over side states and histories, as timing_rows takes it); the worst
+    over the tables of the error over its limit (5 % or 2 ps; 1 is the bound)."""
+    top: dict[tuple, float] = {}
+    for e in edges:
+        sense = "positive_unate" if e.out_up == e.inst.up else "negative_unate"
+        if g.sense not in (sense, "non_unate"):
+            continue
+        d, t = ("cell_rise", "rise_transition") if e.out_up else ("cell_fall", "fall_transition")
+        for k, x in ((d, e.delay), (t, e.transition)):
+            key = (e.inst.pin, e.point, k)
+            top[key] = max(top.get(key, x), x)
+    fit: dict[str, dict[direct.Point, float]] = {}
+    for (pin, pt, k), x in top.items():
+        r = abs(lookup(g.tables[k], pt.slew, pt.load) - x) / max(DELAY_REL * abs(x), DELAY_ABS)
+        here = fit.setdefault(pin, {})
+        here[pt] = max(here.get(pt, 0.0), r)
+    return fit
+
+
+def _related(g, fit: dict[str, dict[direct.Point, float]]) -> tuple[str, str]:
+    """(why it misses, what it found) of a group's related_pin by its tables: a miss where
+    they are within the bound of another input's direct runs at every point both were
+    measured and outside that of the named pin's at one of them (the group is the other
+    pin's: two pins' groups swapped, where their runs differ by more than the bound).  Tables
+    outside the named pin's somewhere and not another pin's everywhere are the tables' fault
+    (their rows), not the pin's."""
+    p, own = g.related_pin, fit.get(g.related_pin, {})
+    if not own:
+        return "", f"; its tables not judged (no edge of {p} of timing_sense {g.sense} measured)"
+    at = lambda pt: f"slew {pt.slew * 1e9:.5g} ns load {pt.load * 1e12:.5g} pF"
+    worst = lambda d, pts: max(pts, key=lambda pt: d[pt])
+    wrong = []
+    for q in sorted(set(fit) - {p}):
+        both = [pt for pt in own if pt in fit[q]]
+        if both and max(fit[q][pt] for pt in both) <= 1 and max(own[pt] for pt in both) > 1:
+            wrong.append((max(own[pt] for pt in both), q, both))
+    if wrong:
+        r, q, both = max(wrong, key=lambda w: w[0])
+        lim = f"{DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"
+        return (f"its tables are {q}'s, not {p}'s: within the limit ({lim}) of {q}'s direct runs at every point both "
+                f"were measured ({len(both)}; worst {fit[q][worst(fit[q], both)]:.2f} x), {r:.2f} x the limit from {p}'s at "
+                f"{at(worst(own, both))}"), ""
+    return "", f"; its tables against {p}'s direct runs at {len(own)} points: worst {max(own.values()):.2f} x the limit"
+
+
+def sense_rows(ej: entries.EntryJob, em: entries.EntryMeasured, not_run: str = "",
+               edges: list[direct.Edge] = ()) -> list[Row]:
+    """Per timing group: its related_pin an input whose edges moved the output and not one
+    whose direct runs its tables miss while another input's they fit at every point
+    (table_fit, _related: at the deck's point and at `edges`' points, the timing deck's), its timing_sense the direction measured
+    there (non_unate: both); per measured (pin, sense): exactly one group stands for it."""
     cell, cn = ej.cell, corner_name(ej.lib)
+    edges = [c.edge for c in em.charges if c.edge is not None] + list(edges)
     measured: dict[str, dict[str, list]] = {}       # pin -> sense -> side states
     for c in em.charges:
         if c.out_up is not None:
@@ -505,8 +539,10 @@ def sense_rows(ej: entries.EntryJob, em: entries.EntryMeasured, not_run: str = "
             why = f"no edge of {g.related_pin} moved the output"
         else:
             why = ""
-        rows.append(Row("related_pin", cn, cell.name, tag + ("" if why else f": the output measured {said(g.related_pin)}"),
-                        0.0, 0.0, 0, 0, why=why, item=("related_pin", i)))
+        fit_why, found = (_related(g, table_fit(g, edges)) if not why and g.sense in liberty.SENSES else ("", ""))
+        rows.append(Row("related_pin", cn, cell.name,
+                        tag + ("" if why or fit_why else f": the output measured {said(g.related_pin)}{found}"),
+                        0.0, 0.0, 0, 0, why=why or fit_why, item=("related_pin", i)))
         got = set(measured.get(g.related_pin, {}))
         if not why:
             if g.sense not in ("positive_unate", "negative_unate", "non_unate"):
@@ -569,13 +605,14 @@ def function_ok(ej: entries.EntryJob, em: entries.EntryMeasured) -> bool:
     return all(r.ok for r in function_rows(ej, em))
 
 
-def entry_rows(ej: entries.EntryJob, em: entries.EntryMeasured) -> list[Row]:
-    """The function, capacitance, timing_sense, related_pin and when rows of one cell; with a
-    function the .op contradicts, the capacitance and sense rows are misses naming that."""
+def entry_rows(ej: entries.EntryJob, em: entries.EntryMeasured, edges: list[direct.Edge] = ()) -> list[Row]:
+    """The function, capacitance, timing_sense, related_pin and when rows of one cell (`edges`:
+    the timing deck's, for related_pin); with a function the .op contradicts, the capacitance
+    and sense rows are misses naming that."""
     fn = function_rows(ej, em)
     wrong = "" if all(r.ok for r in fn) else ("the side states come from the written function, which the cell's .op "
                                               "contradicts (its function rows)")
-    return fn + capacitance_rows(ej, em, wrong) + sense_rows(ej, em, wrong) + when_rows(ej)
+    return fn + capacitance_rows(ej, em, wrong) + sense_rows(ej, em, wrong, edges) + when_rows(ej)
 
 
 def entry_unchecked(ej: entries.EntryJob, rows: list[Row]) -> list[Row]:
@@ -687,7 +724,7 @@ def verdict(jobs: list[Job], measured: list[Measured], header_mt: float,
                              "and when entries")
         ej, em = other.pop(key)
         got = leakage_rows(j, m) + timing_rows(j, m) + limit_rows(j, m, header_mt)
-        more = entry_rows(ej, em)
+        more = entry_rows(ej, em, m.edges)
         rows += got + unchecked(j, got) + more + entry_unchecked(ej, more)
     if other:
         raise CheckError(f"measurements of the other entries of {', '.join(f'{p}: {c}' for p, c in other)} "
@@ -696,6 +733,21 @@ def verdict(jobs: list[Job], measured: list[Measured], header_mt: float,
 
 
 ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition", *entries.ENTRIES)
+_DELAY_BOUND = f"{DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"
+_LEAK_BOUND = f"{LEAK_REL:.0%} or {LEAK_CURRENT * 1e12:g} pA; tight {TIGHT_REL:.1%} or {TIGHT_CURRENT:g} A"
+BOUNDS = {      # each entry's bound in words, from the gates' constants (the findings' labels)
+    "leakage_power": _LEAK_BOUND, "cell_leakage_power": _LEAK_BOUND,
+    **{k: _DELAY_BOUND for k in TABLES},
+    "max_capacitance": f"the transition there within max_transition, {_DELAY_BOUND}",
+    "max_transition": "equal to the kit header's default_max_transition",
+    **{k: f"{entries.CAP_REL:.0%} or {entries.CAP_ABS * 1e15:g} fF" for k in entries.CAPS},
+    "function": f"the rail the function gives, within {entries.LEVEL:.0%} of VDD",
+    "timing_sense": "the output's measured direction at every sensitising side state (non_unate: both), each "
+                    "measured pin and direction held by one group",
+    "related_pin": f"an input whose edges moved the output; the group's tables not within {_DELAY_BOUND} of "
+                   "another input's direct runs at every point and outside it of its own at one",
+    "when": "every input state held by exactly one group's when, naming input pins only",
+}
 
 
 def figures(rows: list[Row]) -> list[str]:

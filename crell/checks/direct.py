@@ -32,7 +32,7 @@ import numpy as np
 from ..cachekey import models_key, ngspice_key
 from ..errors import Interrupted
 from ..kit import atomic_write, cache_dir
-from .liberty import CellView, CheckError, LibView
+from .liberty import CellView, CheckError, LibView, read
 from .logic import sensitised, state_text, states
 from .netlist import deck_text
 
@@ -88,6 +88,35 @@ def instances(cell: CellView) -> list[Inst]:
     if not arcs:
         raise CheckError(f"cell {cell.name}: function '{cell.function}' depends on no input")
     return [Inst(a.pin, a.side, up, e, a.sense) for a in arcs for up in (True, False) for e in ("", *cell.inputs)]
+
+
+MOST_INSTANCES = 64     # instances per deck: a transient's cost per instance grows with the instances in it
+
+
+def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[str, ...]]:
+    """The cell's pins in decks of at most `most` instances (a pin with more alone); the
+    timing decks and the other entries' decks alike."""
+    count: dict[str, int] = {}
+    for t in instances(cell):
+        count[t.pin] = count.get(t.pin, 0) + 1
+    decks: list[list[str]] = []
+    for pin in cell.inputs:
+        if decks and sum(count.get(p, 0) for p in decks[-1]) + count.get(pin, 0) <= most:
+            decks[-1].append(pin)
+        else:
+            decks.append([pin])
+    return [tuple(d) for d in decks]
+
+
+def lib_cells(libs: list[Path], netlists: list[Path], temp: float | None = None):
+    """(library, cell, netlist file, .subckt ports) of every cell of the libraries, each read
+    here; a library at another temperature than `temp` (if given) is an error."""
+    for path in libs:
+        lib = read(path)
+        if temp is not None and abs(lib.temp - temp) > 1e-9:
+            raise CheckError(f"{path}: the library is at {lib.temp:g} C, not the {temp:g} C asked for")
+        for cell in lib.cells.values():
+            yield (lib, cell, *subckt_ports(netlists, cell.name))
 
 
 def subckt_ports(netlists: list[Path], name: str) -> tuple[Path, list[str]]:
@@ -388,52 +417,64 @@ def _crossing(t: np.ndarray, v: np.ndarray, level: float, up: bool, after: float
     return None
 
 
+def waveform(text: str, want: list[str], what: str, tstop: float, where: str) -> np.ndarray:
+    """The rows of a `wrdata` file whose columns must be `want` (time first; `what` says them
+    in words), every value a number, the time increasing and reaching tstop; else an error
+    naming `where` (the timing, path and other entries' readers alike)."""
+    lines = text.splitlines()
+    if len(lines) < 3:
+        raise CheckError(f"{where}: no waveform written")
+    head = [h.lower() for h in lines[0].split()]
+    if head != [x.lower() for x in want]:
+        raise CheckError(f"{where}: waveform columns {' '.join(head[:4])} ... are not {what}")
+    try:
+        arr = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError:
+        raise CheckError(f"{where}: an unreadable waveform line") from None
+    if arr.ndim != 2 or arr.shape[1] != len(want) or len(arr) < 2 or not np.isfinite(arr).all():
+        raise CheckError(f"{where}: waveform rows of the wrong width, or not numbers")
+    t = arr[:, 0]
+    if t[-1] < tstop * (1 - 1e-6):
+        raise CheckError(f"{where}: the transient ended at {t[-1]:.4g} s, before {tstop:.4g} s")
+    if (np.diff(t) <= 0).any():
+        raise CheckError(f"{where}: the time column does not increase")
+    return arr
+
+
 def read_point(text: str, lib: LibView, cell: CellView, insts: list[Inst], k: int, pt: Point,
                where: str) -> list[Edge]:
     """Every instance's edge at point k from its `wrdata` file (a time column, then one
     output per instance); a missing, cut-off or unsettled waveform raises naming the instance."""
-    lines = text.splitlines()
-    if len(lines) < 3:
-        raise CheckError(f"{where}: point {k}: no waveform written")
-    head = lines[0].split()
-    want = ["time", *(f"v(t{i}_{cell.output})".lower() for i in range(len(insts)))]
-    if [h.lower() for h in head] != want:
-        raise CheckError(f"{where}: point {k}: waveform columns {' '.join(head[:4])} ... are not time and the "
-                         f"{len(insts)} outputs")
-    try:
-        arr = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError:
-        raise CheckError(f"{where}: point {k}: an unreadable waveform line") from None
-    if arr.ndim != 2 or arr.shape[1] != len(want):
-        raise CheckError(f"{where}: point {k}: waveform rows of the wrong width")
-    t = arr[:, 0]
-    vdd = lib.vdd
     _, t0, tstop = timeline(lib, pt)
-    if t[-1] < tstop * (1 - 1e-6):
-        raise CheckError(f"{where}: point {k}: the transient ended at {t[-1]:.4g} s, before {tstop:.4g} s")
-    th = lib.th
-    out = []
-    for i, inst in enumerate(insts):
-        v = arr[:, i + 1]
-        name = f"{where}: point {k} (slew {pt.slew * 1e9:.4g} ns, load {pt.load * 1e12:.4g} pF): {inst.label}"
-        v0, v_end = float(np.interp(t0, t, v)), float(v[-1])
-        near = lambda x, rail: abs(x - rail) <= SETTLED * vdd
-        if not (near(v0, 0) or near(v0, vdd)):
-            raise CheckError(f"{name}: output at {v0:.4g} V when the measured edge starts, not settled at a rail")
-        up = v0 < vdd / 2
-        if not near(v_end, vdd if up else 0):
-            raise CheckError(f"{name}: output at {v_end:.4g} V at the end, not at the other rail ({v0:.4g} V at t0)")
-        r = pt.ramp(lib, inst.up)
-        pin_th = th["input_threshold_pct_rise" if inst.up else "input_threshold_pct_fall"] / 100
-        t_in = t0 + r * (pin_th if inst.up else 1 - pin_th)
-        o_th = th["output_threshold_pct_rise" if up else "output_threshold_pct_fall"] / 100
-        t_out = _crossing(t, v, o_th * vdd, up, t0)
-        lo = th["slew_lower_threshold_pct_rise" if up else "slew_lower_threshold_pct_fall"] / 100 * vdd
-        hi = th["slew_upper_threshold_pct_rise" if up else "slew_upper_threshold_pct_fall"] / 100 * vdd
-        first, second = (lo, hi) if up else (hi, lo)
-        t_a = _crossing(t, v, first, up, t0)
-        t_b = _crossing(t, v, second, up, t_a) if t_a is not None else None
-        if t_out is None or t_a is None or t_b is None:
-            raise CheckError(f"{name}: the output crosses no threshold after t0")
-        out.append(Edge(inst, pt, up, t_out - t_in, (t_b - t_a) / th["slew_derate_from_library"]))
-    return out
+    want = ["time", *(f"v(t{i}_{cell.output})" for i in range(len(insts)))]
+    arr = waveform(text, want, f"time and the {len(insts)} outputs", tstop, f"{where}: point {k}")
+    return [edge(arr[:, 0], arr[:, i + 1], lib, inst, pt, f"{where}: point {k} (slew {pt.slew * 1e9:.4g} ns, "
+                 f"load {pt.load * 1e12:.4g} pF): {inst.label}") for i, inst in enumerate(insts)]
+
+
+def edge(t: np.ndarray, v: np.ndarray, lib: LibView, inst: Inst, pt: Point, name: str) -> Edge:
+    """One instance's measured edge from its output waveform: settled at a rail when the pin's
+    edge starts (t0) and at the other at the end, its delay and transition between Liberty's
+    thresholds; else an error naming it."""
+    vdd, th = lib.vdd, lib.th
+    _, t0, _ = timeline(lib, pt)
+    v0, v_end = float(np.interp(t0, t, v)), float(v[-1])
+    near = lambda x, rail: abs(x - rail) <= SETTLED * vdd
+    if not (near(v0, 0) or near(v0, vdd)):
+        raise CheckError(f"{name}: output at {v0:.4g} V when the measured edge starts, not settled at a rail")
+    up = v0 < vdd / 2
+    if not near(v_end, vdd if up else 0):
+        raise CheckError(f"{name}: output at {v_end:.4g} V at the end, not at the other rail ({v0:.4g} V at t0)")
+    r = pt.ramp(lib, inst.up)
+    pin_th = th["input_threshold_pct_rise" if inst.up else "input_threshold_pct_fall"] / 100
+    t_in = t0 + r * (pin_th if inst.up else 1 - pin_th)
+    o_th = th["output_threshold_pct_rise" if up else "output_threshold_pct_fall"] / 100
+    t_out = _crossing(t, v, o_th * vdd, up, t0)
+    lo = th["slew_lower_threshold_pct_rise" if up else "slew_lower_threshold_pct_fall"] / 100 * vdd
+    hi = th["slew_upper_threshold_pct_rise" if up else "slew_upper_threshold_pct_fall"] / 100 * vdd
+    first, second = (lo, hi) if up else (hi, lo)
+    t_a = _crossing(t, v, first, up, t0)
+    t_b = _crossing(t, v, second, up, t_a) if t_a is not None else None
+    if t_out is None or t_a is None or t_b is None:
+        raise CheckError(f"{name}: the output crosses no threshold after t0")
+    return Edge(inst, pt, up, t_out - t_in, (t_b - t_a) / th["slew_derate_from_library"])

@@ -31,7 +31,11 @@ taken from Crell's benches, and no deck or reader from the check's leakage and t
 - `timing_sense`, `related_pin`: the output's measured direction in the same transient, at
   every sensitising side state: each group's `related_pin` an input whose edges moved the
   output, its `timing_sense` the direction measured there (`non_unate` where both were),
-  each measured (pin, sense) stood for by exactly one group.
+  each measured (pin, sense) stood for by exactly one group.  Where the output moved, its
+  edge's delay and transition are read as the timing deck's (crell.checks.direct.edge):
+  crell.checks.check judges each group's tables against every input's runs at this point
+  and at the timing deck's, and a `related_pin` whose pin's runs the tables miss while
+  another input's they fit at every point is a miss.
 - `when`: every input state held by exactly one group's `when`, each `when` naming input
   pins only and holding in at least one state (evaluated by crell.checks.logic).
 
@@ -51,8 +55,8 @@ import numpy as np
 
 from ..pool import Pool
 from . import direct
-from .direct import Inst, Point, _fmt, _template, instances, subckt_ports, subckt_text, timeline
-from .liberty import CellView, CheckError, LibView, read
+from .direct import Inst, Point, _fmt, _template, instances, subckt_text, timeline
+from .liberty import CellView, CheckError, LibView
 from .logic import state_text, states
 
 CAP_REL, CAP_ABS = 0.05, 1e-17          # 5 % or 0.01 fF
@@ -77,31 +81,16 @@ class EntryJob:
     truth: bool = True                      # this deck holds the truth table
 
 
-MOST_INSTANCES = 64     # charge instances per deck: a transient's cost per instance grows with the instances in it
-
-
-def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[str, ...]]:
-    """The cell's pins in decks of at most `most` charge instances (a pin with more alone)."""
-    count: dict[str, int] = {}
-    for t in instances(cell):
-        count[t.pin] = count.get(t.pin, 0) + 1
-    decks: list[list[str]] = []
-    for pin in cell.inputs:
-        if decks and sum(count.get(p, 0) for p in decks[-1]) + count.get(pin, 0) <= most:
-            decks[-1].append(pin)
-        else:
-            decks.append([pin])
-    return [tuple(d) for d in decks]
-
-
 @dataclass(frozen=True)
 class Charge:
     """One instance's measured pin edge: the capacitance (charge over VDD, positive when the
     pin took charge on its rising edge and gave it back on its falling one), the output's
-    direction (None: the output did not move)."""
+    direction (None: the output did not move) and, where it moved, its delay and transition
+    at the point (read as the timing deck's are: crell.checks.direct.edge)."""
     inst: Inst
     cap: float
     out_up: bool | None
+    edge: direct.Edge | None = None
 
 
 @dataclass
@@ -127,24 +116,18 @@ def middle_point(cell: CellView, where: str) -> Point:
 
 def plan(libs: list[Path], netlists: list[Path], models_for, temp: float | None = None,
          accuracy: str = "check") -> list[EntryJob]:
-    """The jobs of every (library, cell): one deck, or one per group of pins (split), the
-    first holding the truth table."""
-    jobs = []
-    for path in libs:
-        lib = read(path)
-        if temp is not None and abs(lib.temp - temp) > 1e-9:
-            raise CheckError(f"{path}: the library is at {lib.temp:g} C, not the {temp:g} C asked for")
-        for cell in lib.cells.values():
-            net, ports = subckt_ports(netlists, cell.name)
-            jobs += cell_jobs(lib, cell, net, ports, models_for(lib.process), accuracy)
-    return jobs
+    """The jobs of every (library, cell): one deck, or one per group of pins (direct.split),
+    the first holding the truth table."""
+    return [j for lib, cell, net, ports in direct.lib_cells(libs, netlists, temp)
+            for j in cell_jobs(lib, cell, net, ports, models_for(lib.process), accuracy)]
 
 
 def cell_jobs(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: str,
               accuracy: str = "check") -> list[EntryJob]:
-    """One cell's jobs: one deck, or one per group of pins (split), the first with the truth table."""
+    """One cell's jobs: one deck, or one per group of pins (direct.split), the first with the truth table."""
     pt = middle_point(cell, f"{lib.path}: cell {cell.name}")
-    return [EntryJob(lib, cell, netlist, ports, models, pt, accuracy, pins, k == 0) for k, pins in enumerate(split(cell))]
+    return [EntryJob(lib, cell, netlist, ports, models, pt, accuracy, pins, k == 0)
+            for k, pins in enumerate(direct.split(cell))]
 
 
 def _pwl(lib: LibView, cell: CellView, inst: Inst, p: str, pt: Point, t0: float) -> str:
@@ -239,30 +222,15 @@ def read_levels(out: str, cell: CellView, st_list: list[str], where: str) -> dic
 
 
 def read_charges(text: str, lib: LibView, cell: CellView, insts: list[Inst], pt: Point, where: str) -> list[Charge]:
-    """Every instance's pin capacitance and output direction from the written waveforms (a
-    time column, then per instance its output and its pin source's current)."""
-    lines = text.splitlines()
-    if len(lines) < 3:
-        raise CheckError(f"{where}: no waveform written")
-    head = [h.lower() for h in lines[0].split()]
-    want = ["time"] + [x for i, t in enumerate(insts)
-                       for x in (f"v(q{i}_{cell.output})".lower(), f"i(vq{i}_{t.pin})".lower())]
-    if head != want:
-        raise CheckError(f"{where}: waveform columns {' '.join(head[:4])} ... are not time and each instance's "
-                         f"output and pin current ({len(insts)} instances)")
-    try:
-        arr = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError:
-        raise CheckError(f"{where}: an unreadable waveform line") from None
-    if arr.ndim != 2 or arr.shape[1] != len(want) or not np.isfinite(arr).all():
-        raise CheckError(f"{where}: waveform rows of the wrong width, or not numbers")
+    """Every instance's pin capacitance, output direction and (where the output moved) its
+    edge's delay and transition from the written waveforms (a time column, then per instance
+    its output and its pin source's current)."""
+    _, t0, tstop = timeline(lib, pt)
+    want = ["time"] + [x for i, t in enumerate(insts) for x in (f"v(q{i}_{cell.output})", f"i(vq{i}_{t.pin})")]
+    arr = direct.waveform(text, want, f"time and each instance's output and pin current ({len(insts)} instances)",
+                          tstop, where)
     t = arr[:, 0]
     vdd = lib.vdd
-    _, t0, tstop = timeline(lib, pt)
-    if t[-1] < tstop * (1 - 1e-6):
-        raise CheckError(f"{where}: the transient ended at {t[-1]:.4g} s, before {tstop:.4g} s")
-    if (np.diff(t) <= 0).any():
-        raise CheckError(f"{where}: the time column does not increase")
     out = []
     near = lambda x, rail: abs(x - rail) <= LEVEL * vdd
     for i, inst in enumerate(insts):
@@ -279,7 +247,8 @@ def read_charges(text: str, lib: LibView, cell: CellView, insts: list[Inst], pt:
         if abs(tail) > TAIL_SHARE * abs(q):
             raise CheckError(f"{name}: the pin still took {abs(tail) / abs(q):.2%} of its charge in the last "
                              f"{TAIL:.0%} of the run: not settled")
-        out.append(Charge(inst, q / vdd if inst.up else -q / vdd, (v0 < vdd / 2) if moved else None))
+        e = direct.edge(t, v, lib, inst, pt, name) if moved else None
+        out.append(Charge(inst, q / vdd if inst.up else -q / vdd, (v0 < vdd / 2) if moved else None, e))
     return out
 
 

@@ -3,10 +3,13 @@
 Apart from crell.liberty (what the writer and the benches use): every value is taken as
 the file states it, in its own units, and turned into SI here; a missing or unreadable
 entry is a CheckError naming the file, the cell and the entry.  Tables take their index
-from the group, else from the `lu_table_template` they name.
+from the group, else from the `lu_table_template` they name.  An entry that does not read
+(a number that is not one, a `function` or `when` that does not parse, a `timing_sense` not
+one of the three, a `related_pin` not one pin name) is an error naming the file and its line.
 """
 from __future__ import annotations
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
@@ -16,6 +19,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from ..errors import CrellError
+from .logic import LogicError, parse
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
@@ -55,12 +59,26 @@ def _nums(v, where: str) -> list[float]:
 def _number(v, where: str) -> float:
     """A single finite number, else an error naming the entry."""
     try:
-        x = float(str(v).strip())
+        x = float(_s(v))
     except ValueError:
         x = math.nan
     if not math.isfinite(x):
         raise CheckError(f"{where}: {_s(v)!r} is not a number")
     return x
+
+
+def _group(kind: str, name: str | None = None) -> str:
+    """A pattern of the line opening a group: `kind (name)`, or any `kind (...)`."""
+    return rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)' if name is not None else rf"\b{kind}\s*\("
+
+
+def _attr(name: str) -> str:
+    """A pattern of the line of a simple attribute `name : ...` (not `other_name : ...`)."""
+    return rf"(?:^|[\s;{{]){name}\s*:"
+
+
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+_PIN_NAME = re.compile(r"[A-Za-z_][\w\[\]\.]*")
 
 
 def _unit(text, what: str, where: str) -> float:
@@ -131,13 +149,27 @@ def read(path: Path) -> LibView:
     except Exception as e:
         raise CheckError(f"{path}: cannot parse Liberty: {str(e).splitlines()[0] if str(e) else type(e).__name__}") from None
 
+    w = str(path)
+    lines = text.splitlines()
+
+    def at(what: str, *steps: tuple[str, int]) -> str:
+        """`what`, after the file and, where found, its line: each step (pattern, n) goes to the
+        n-th (from 0) line matching the pattern, searching on from the last step's line (a
+        group, a group in it, then an entry of it)."""
+        i = 0
+        for pat, n in steps:
+            rx = re.compile(pat)
+            i = next(itertools.islice((j for j in range(i, len(lines)) if rx.search(lines[j])), n, None), None)
+            if i is None:
+                return f"{w}: {what}"
+        return f"{w}:{i + 1}: {what}"
+
     def need(group, key, where):
         v = group[key]
         if v is None:
             raise CheckError(f"{where}: no {key}")
         return v
 
-    w = str(path)
     time = _unit(need(lib, "time_unit", w), "s", f"{w}: time_unit")
     power = _unit(need(lib, "leakage_power_unit", w), "w", f"{w}: leakage_power_unit")
     cu = need(lib, "capacitive_load_unit", w)
@@ -147,30 +179,40 @@ def read(path: Path) -> LibView:
         raise CheckError(f"{w}: capacitive_load_unit {cu!r} is not (number, ff|pf)") from None
     th = {}
     for k in THRESHOLDS:
-        th[k] = float(need(lib, k, w))
+        th[k] = _number(need(lib, k, w), at(k, (_attr(k), 0)))
     vmap = {}
     for a in lib.attributes:
         if a.name == "voltage_map":
-            vmap[_s(a.value[0])] = float(a.value[1])
+            n = _s(a.value[0])
+            vmap[n] = _number(a.value[1] if len(a.value) > 1 else None,
+                              at(f"voltage_map ({n})", (rf'\bvoltage_map\s*\(\s*"?{re.escape(n)}"?\s*,', 0)))
     oc_name = _s(lib["default_operating_conditions"] or "")
     ocs = {_s(g.args[0]): g for g in lib.get_groups("operating_conditions")}
     oc = ocs.get(oc_name)
-    temp = float(oc["temperature"]) if oc is not None and oc["temperature"] is not None else float(need(lib, "nom_temperature", w))
-    vdd = float(oc["voltage"]) if oc is not None and oc["voltage"] is not None else float(need(lib, "nom_voltage", w))
+    oc_at = ((_group("operating_conditions", oc_name), 0),) if oc is not None else ()
+    temp = (_number(oc["temperature"], at("temperature", *oc_at, (_attr("temperature"), 0)))
+            if oc is not None and oc["temperature"] is not None
+            else _number(need(lib, "nom_temperature", w), at("nom_temperature", (_attr("nom_temperature"), 0))))
+    vdd = (_number(oc["voltage"], at("voltage", *oc_at, (_attr("voltage"), 0)))
+           if oc is not None and oc["voltage"] is not None
+           else _number(need(lib, "nom_voltage", w), at("nom_voltage", (_attr("nom_voltage"), 0))))
     process = oc_name.split("_")[0] if oc_name else ""
     dmt = lib["default_max_transition"]
+    dmt = _number(dmt, at("default_max_transition", (_attr("default_max_transition"), 0))) if dmt is not None else None
     templates = {_s(g.args[0]): g for g in lib.get_groups("lu_table_template")}
 
     cells = {}
     for c in lib.get_groups("cell"):
         name = _s(c.args[0])
         where = f"{w}: cell {name}"
+        cg = (_group("cell", name), 0)
         pins = {_s(p.args[0]): p for p in c.get_groups("pin")}
         inputs = [n for n, p in pins.items() if _s(p["direction"]) == "input"]
         outs = [n for n, p in pins.items() if _s(p["direction"]) == "output"]
         if len(outs) != 1:
             raise CheckError(f"{where}: {len(outs)} output pins (the check takes cells of one output)")
         out = pins[outs[0]]
+        og = (_group("pin", outs[0]), 0)
         pg, pgv = {}, {}
         for g in c.get_groups("pg_pin"):
             n = _s(g.args[0])
@@ -180,21 +222,44 @@ def read(path: Path) -> LibView:
                 raise CheckError(f"{where} pg_pin {n}: voltage_name {vn} has no voltage_map")
             pgv[n] = vmap[vn]
         leak = []
-        for g in c.get_groups("leakage_power"):
+        for k, g in enumerate(c.get_groups("leakage_power")):
+            lg = (_group("leakage_power"), k)
+            lw = f"cell {name} leakage_power group {k + 1}"
             if g["when"] is None or g["value"] is None:
-                raise CheckError(f"{where}: a leakage_power group without when or value")
-            leak.append((_s(g["when"]), float(g["value"]) * power))
+                raise CheckError(f"{at(lw, cg, lg)}: a leakage_power group without when or value")
+            when = _s(g["when"])
+            try:
+                parse(when)
+            except LogicError as e:
+                raise CheckError(f"{at(lw + ' when', cg, lg, (_attr('when'), 0))}: {e}") from None
+            leak.append((when, _number(g["value"], at(lw + " value", cg, lg, (_attr("value"), 0))) * power))
+        if out["function"] is None:
+            raise CheckError(f"{at(f'cell {name} pin {outs[0]}', cg, og)}: no function")
+        function = _s(out["function"])
+        try:
+            _, names = parse(function)
+            if names - set(inputs):
+                raise LogicError(f"'{function}' names {', '.join(sorted(names - set(inputs)))}, not an input pin")
+        except LogicError as e:
+            raise CheckError(f"{at(f'cell {name} pin {outs[0]} function', cg, og, (_attr('function'), 0))}: {e}") from None
         groups = []
-        for t in out.get_groups("timing"):
-            rp = _s(need(t, "related_pin", f"{where} timing"))
+        for i, t in enumerate(out.get_groups("timing")):
+            tg = (_group("timing"), i)
+            gat = lambda what, *more: at(f"cell {name} timing group {i + 1}{what}", cg, og, tg, *more)
+            rp = _s(need(t, "related_pin", gat("")))
+            if not _PIN_NAME.fullmatch(rp):
+                raise CheckError(f"{gat(' related_pin', (_attr('related_pin'), 0))}: {rp!r} is not one pin name")
             sense = _s(t["timing_sense"] or "")
-            gw = f"{where} timing related_pin {rp} {sense}"
+            if t["timing_sense"] is not None and sense not in SENSES:
+                raise CheckError(f"{gat(' timing_sense', (_attr('timing_sense'), 0))}: {sense!r} is not "
+                                 f"{', '.join(SENSES[:-1])} or {SENSES[-1]}")
+            gw = at(f"cell {name} timing related_pin {rp} {sense}", cg, og, tg)
             tables = {}
             for k in TABLES:
                 g = t.get_group(k) if any(x.group_name == k for x in t.groups) else None
                 if g is None:
                     raise CheckError(f"{gw}: no {k} table")
-                tw = f"{gw} {k}"
+                tw = at(f"cell {name} timing related_pin {rp} {sense} {k}", cg, og, tg, (_group(k), 0))
                 tpl = templates.get(_s(g.args[0])) if g.args else None
                 i1 = g["index_1"] if g["index_1"] is not None else (tpl["index_1"] if tpl is not None else None)
                 i2 = g["index_2"] if g["index_2"] is not None else (tpl["index_2"] if tpl is not None else None)
@@ -218,14 +283,17 @@ def read(path: Path) -> LibView:
             caps[n] = {}
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if pins[n][k] is not None:
-                    caps[n][k] = _number(pins[n][k], f"{where} pin {n} {k}") * cap
-        mc, mt = out["max_capacitance"], out["max_transition"]
-        cl = c["cell_leakage_power"]
-        cells[name] = CellView(name, inputs, outs[0], _s(out["function"] or ""), pg, pgv, leak,
-                               float(cl) * power if cl is not None else None, groups,
-                               float(mc) * cap if mc is not None else None,
-                               float(mt) * time if mt is not None else None, caps)
+                    caps[n][k] = _number(pins[n][k], at(f"cell {name} pin {n} {k}", cg, (_group("pin", n), 0),
+                                                        (_attr(k), 0))) * cap
+        num = lambda v, what, *steps: _number(v, at(f"cell {name} {what}", cg, *steps)) if v is not None else None
+        mc = num(out["max_capacitance"], f"pin {outs[0]} max_capacitance", og, (_attr("max_capacitance"), 0))
+        mt = num(out["max_transition"], f"pin {outs[0]} max_transition", og, (_attr("max_transition"), 0))
+        cl = num(c["cell_leakage_power"], "cell_leakage_power", (_attr("cell_leakage_power"), 0))
+        cells[name] = CellView(name, inputs, outs[0], function, pg, pgv, leak,
+                               cl * power if cl is not None else None, groups,
+                               mc * cap if mc is not None else None,
+                               mt * time if mt is not None else None, caps)
     if not cells:
         raise CheckError(f"{w}: no cell group")
     return LibView(path, time, cap, power, temp, vdd, process, th,
-                   float(dmt) * time if dmt is not None else None, cells)
+                   dmt * time if dmt is not None else None, cells)

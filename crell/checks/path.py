@@ -297,25 +297,11 @@ def read_paths(text: str, cell: Ports, insts: list[PathInst], truth: dict[str, b
     each must start and end at the levels they give, and a switching one must cross; a
     missing, cut-off or unsettled waveform or a missing crossing is an error naming the arc,
     the side state and the history."""
-    lines = text.splitlines()
-    if len(lines) < 3:
-        raise CheckError(f"{where}: no waveform written")
-    want = ["time", *(v.lower() for v in _vectors(cell, len(insts)))]
-    head = [h.lower() for h in lines[0].split()]
-    if head != want:
-        raise CheckError(f"{where}: waveform columns {' '.join(head[:4])} ... are not time and the "
-                         f"{len(insts)} instances' two outputs")
-    try:
-        arr = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError:
-        raise CheckError(f"{where}: an unreadable waveform line") from None
-    if arr.ndim != 2 or arr.shape[1] != len(want) or len(arr) < 2:
-        raise CheckError(f"{where}: waveform rows of the wrong width")
     th, vdd = hd.th, hd.vdd
-    t = arr[:, 0]
     t0, tstop = timeline(th, slew, load)
-    if t[-1] < tstop * (1 - 1e-6):
-        raise CheckError(f"{where}: the transient ended at {t[-1]:.4g} s, before {tstop:.4g} s")
+    arr = direct.waveform(text, ["time", *_vectors(cell, len(insts))],
+                          f"time and the {len(insts)} instances' two outputs", tstop, where)
+    t = arr[:, 0]
     out = []
     for i, inst in enumerate(insts):
         y0, y1 = truth[state_text(cell.inputs, inst.start)], truth[state_text(cell.inputs, inst.end)]

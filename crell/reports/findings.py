@@ -71,14 +71,12 @@ def _no_histograms(v):
 def check_figures(checks: list) -> dict:
     """`crell check`'s figures: per entry type and corner, worst and median relative error
     with their histograms (the headline gates; the tight leakage gate's worst beside)."""
-    from ..checks.check import DELAY_ABS, DELAY_REL, ENTRIES, LEAK_CURRENT, LEAK_REL, TIGHT_CURRENT, TIGHT_REL
-    bounds = {"leakage_power": f"{LEAK_REL:.0%} or {LEAK_CURRENT * 1e12:g} pA; tight {TIGHT_REL:.1%} or "
-                               f"{TIGHT_CURRENT:g} A",
-              "max_transition": "equal to the kit header's default_max_transition",
-              "max_capacitance": f"the transition there within max_transition, {DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"}
-    bounds["cell_leakage_power"] = bounds["leakage_power"]
+    from ..checks.check import BOUNDS, ENTRIES
     if not checks:
         raise CrellError("no crell check rows: the findings' checks cannot be empty (an empty check is no pass)")
+    unlabelled = [e for e in ENTRIES if e not in BOUNDS]
+    if unlabelled:
+        raise CrellError(f"crell check's entries {', '.join(unlabelled)} have no bound to label their figures")
     entries: dict = {}
     for e in ENTRIES:
         for corner in dict.fromkeys(c.name for c, _ in checks):
@@ -86,7 +84,7 @@ def check_figures(checks: list) -> dict:
             if rows:
                 entries.setdefault(e, {})[corner] = _summary(
                     [(r.relative, f"{r.cell} {r.where.split(' (largest')[0]}") for r in rows],
-                    bounds.get(e, f"{DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"))
+                    BOUNDS[e])
     tight = [r for _, r in checks if r.gate == "tight" and not r.why]
     if not tight:
         first = next((r.line() for _, r in checks if r.entry == "leakage_power"), "no leakage_power row")

@@ -882,7 +882,10 @@ relative error, worst error over its limit), and exits 1 on any miss.  It lives 
 `crell/checks/` and shares nothing with `crell/benches/`:
 
 - its own Liberty reader (`crell/checks/liberty.py`, on liberty-parser's parse tree: units,
-  thresholds, `slew_derate_from_library`, `voltage_map`, tables with their templates);
+  thresholds, `slew_derate_from_library`, `voltage_map`, tables with their templates); an
+  entry that does not read (a value that is not a number, a `function` or `when` that does
+  not parse or names no input pin, a `timing_sense` not one of the three, a `related_pin`
+  not one pin name) is a one-line error naming the file and its line, exit 1;
 - arcs, senses and sensitising side states from the written `function` alone, by its own
   parser of Liberty's Boolean syntax (`crell/checks/logic.py`); a `when` is evaluated over
   every state and must hold in exactly one;
@@ -945,9 +948,40 @@ leakage and timing decks):
 - `timing_sense`, `related_pin`: the output's measured direction in that transient at every
   sensitising side state. Each group's `related_pin` must be an input whose edges moved the
   output, its `timing_sense` the direction measured there (`non_unate`: both), and each
-  measured (pin, sense) must be held by exactly one group.
+  measured (pin, sense) must be held by exactly one group.  The group's tables are judged
+  against each input's direct runs of that sense (the largest over side states and
+  histories, as the table rows take it) at every point measured: this transient's (its
+  output edges read as the timing deck's, at the tables' middle) and the timing deck's check
+  points. `related_pin` misses where the tables are within 5 % or 2 ps of another input's
+  runs at every point both were measured and outside it of the named pin's at one (the group
+  is the other pin's: two pins' groups swapped); tables that fit no one pin everywhere are
+  the tables' fault, their rows' miss (a `cell_rise` x 1.1 on NAND2 comes near B's runs at
+  the middle but not at the other points: its table rows miss, `related_pin` does not).
 - `when`: every input state held by exactly one `leakage_power` group's `when`, each naming
   input pins only and holding in some state.
+
+A swap of two pins' groups (A's tables labelled B, B's labelled A), the numbers (crell_nand2,
+the check's direct runs, largest over side states and histories, A / B, the difference in
+units of the 5 % or 2 ps bound): at the 7 check points and the middle, `cell_rise` differs by
+16.9 x the bound at slew 1.136 ns, load 0.00074 pF (54.7 / 101.0 ps), 3.3 x at 0.0132 ns,
+0.00074 pF, 1.17 x at the middle (0.1618 ns, 0.0114 pF: 126.6 / 134.0 ps); at the largest load
+(0.1759 pF) the worst table differs by 0.15-0.68 x (at 1.136 ns `cell_fall` 1445.1 / 1397.4
+ps). The pin capacitances are the pins' own entries, not the groups', so a swap leaves them;
+A's and B's differ by 0.9 % (rise) and 3.2 % (fall) as written. Before this judgement the swap
+passed `crell check --points 1` (the family's CI setting: one point, at the largest slew and
+load, where A and B are within the bound of each other) and failed at 7 points only through 18
+table rows, the `related_pin` rows passing. Now both `related_pin` rows miss at one point: the
+tables are within the bound of the other pin's runs at both points measured (worst 0.42 and
+0.40 x) and 1.10 and 1.17 x the bound from the named pin's at the middle: a thin margin, since
+at the middle NAND2's pins differ by little more than the bound. crell_oai21_t1's A and B
+swapped (A / B at the middle: `cell_rise` 150.0 / 206.7 ps, 7.6 x the bound apart,
+`rise_transition` 140.8 / 223.7 ps, 11.8 x): both miss, worst at the check point (1.136 ns,
+0.0998 pF), 8.29 and 15.61 x the bound from the named pin's runs, within 0.47 and 0.49 x of
+the other's at both points (`tests/test_check_entries.py`, both cells through `check()` at one
+point; 2026-12-18, cores 6-7). The family sample's 14 libraries at one point (`crell check
+--points 1`, as CI): 1564 of 1564 entries within their bounds, the 52 `related_pin` rows'
+tables at worst 0.56 x the bound from the named pin's runs (10.2 min wall on 2 cores, decks
+partly cached).
 
 A second method beside the charge, on crell_nand2 (`python -m crell.checks.entries
 samples/sky130/crell_nand2__tt_025C_1v80.lib --netlist tests/cases/crell_nand2.spice`, deck
@@ -983,14 +1017,23 @@ Tested (`tests/test_check_entries.py`): each gate on synthetic measurements just
 inside its limit, above and below (capacitance x 1.051 and x 0.949 fail, x 1.049 and x 0.951
 pass; at 0.1 fF the 0.01 fF floor x 1.01 fails and x 0.99 passes; an output 1.01 x 2 % of VDD
 off its rail fails, 0.99 passes), one pin past while the other passes; the largest over side
-states (XOR2's A at B=0 and B=1) and over histories, unequal, in both orders; in copies of
-the committed NAND2 and XOR2 samples, measured in ngspice: each pin's three entries written at
-x 1.051, 0.949, 1.049 and 0.951 of the check's own value (exactly that entry fails past, none
+states (XOR2's A at B=0 and B=1) and over histories, unequal, in both orders; in copies of the
+committed NAND2 and XOR2 samples, measured in ngspice: each pin's three entries written at x
+1.051, 0.949, 1.049 and 0.951 of the check's own value (exactly that entry fails past, none
 inside) and a capacitance x 2; a sense flipped; a `related_pin` changed (NAND2) and two
 swapped (XOR2); a `when` removed, one duplicated, one naming the output; one truth-table row
-changed, through `check()` (exactly that state fails, the timing not run); a garbled
-capacitance, a missing entry, waveform, state or `.op` line each failing with a message naming
-it; each entry held to a row (`entry_unchecked`); a large cell split and merged.
+changed, through `check()` (exactly that state fails, the timing not run); a garbled leakage
+value, `when`, capacitance, `timing_sense`, `related_pin`, `function`, `cell_leakage_power`
+and `max_capacitance`, each an error naming file and line (and through the CLI one line on
+stderr, exit 1, nothing on stdout); a missing entry, waveform, state or `.op` line each
+failing with a message naming it; each entry held to a row (`entry_unchecked`); a large cell
+split and merged. The `related_pin` judgement on synthetic runs: a group holding A's tables
+labelled B, B's runs 1.01 x the bound off them fails and 0.99 x passes, above and below, at 5
+% (the middle) and at the 2 ps floor (the first point); the largest over histories, the worst
+point, and A's runs within the bound at one point but not the other (no miss), each in both
+orders; tables off every pin not a `related_pin` miss; in ngspice, NAND2's and OAI21's A and B
+swapped through `check()`. Every entry has its own bound label in the findings
+(`check.BOUNDS`; only the delay-bound entries say ps) and is named by `crell check --help`.
 
 Integration: gear, `reltol=1e-4`, `chgtol=1e-17` (ngspice's default 1e-14 C lets the
 truncation-error control pass over fF nodes), `trtol=1`, no step cap of its own.  Against a

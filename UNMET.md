@@ -25,7 +25,6 @@ the test fails if a difference comes back without a row, or a row stands with no
 |---|---|---|---|
 | the path delays of every order against direct runs of the path | OpenSTA within 10 % per path of Crell's own ngspice run of it (statement of work) | checked for the reference, the order to build and the best at any cost of every cell and corner: 246 path delays of the family, worst 6.06 % (OAI311 `nDEABC_pABCDE` D `cell_rise` at 125 C), median 1.20 % (runs G and I: the README's first command, 4446179 and 14325bb, 2026-12-18); the other orders' path costs, which decide whether they are within the budget, are not compared | not built for every order: the family's 246 took 450 s on 4 cores in decks of at most 64 instances; every order and corner is 352 order-corners |
 | the kit's single-stage cells characterised and compared | every single-stage logic cell `crell survey` reads characterised at tt 25 C, with OpenSTA, Yosys, function by truth table, timing gap and leakage ratio to the kit in `reports/kit.md`, Crell's checks on every cell written; CI runs six kit cells through `crell char` and its checks (statement of work) | built, not yet run on the library: `crell survey --char OUT` characterises the 92 single-stage cells of `sky130_fd_sc_hd.spice` and writes the per-cell comparison (`tests/test_kit_cells.py` runs it on inv_1 and nand2_1); CI's kit sample (`tests/test_kit_sample.py`): inv_1, nand2_4, nand3_1, nor2_1, a21oi_1, o21ai_0 from the SPICE netlist, 484 of 484 entries within their bounds, and nand2_4, a21oi_1 from the CDL, 172 of 172 (the working tree of 78a0f46, 2026-12-18, 2 cores) | not run to its end: `crell survey --char out/kit -j 6` (b4b084d, 2026-12-18, 6 cores) characterised 452 of its 722 decks (36 of 92 cells) in 24 minutes, then went on one cell at a time (the command's fallback when the pool stops on a cell the bench refuses; which cell was not read before the run was stopped for time) |
-| independent checks of the other Liberty entries | pin `capacitance`, `rise_capacitance`, `fall_capacitance` within 5 %; `timing_sense`, `related_pin` from the measured output direction; `function` by truth table; `when` covering every state once (statement of work) | not built: a pin capacitance written x 2 passes today; the function is derived from the transistors and the leakage bench confirms each state's output level, but no check apart from the bench reads the written string | not built yet |
 | the block proof: a Yosys-mapped adder-and-compare block, OpenSTA standby leakage for three vectors against a whole-block ngspice run | within 10 % per vector (statement of work) | not built; Yosys maps and proves a 4-bit adder onto the spine cells (`tests/test_yosys.py`), no block leakage is compared | not built yet |
 | `write_path_spice` on one path through each reordered cell, replayed in ngspice | within 10 % per path (statement of work) | not built | not built yet |
 | OpenSTA reading every SDF and SPEF Crell writes | no warning, annotated delays equal OpenSTA's own (statement of work) | not built: Crell writes no SDF or SPEF yet | not built yet |

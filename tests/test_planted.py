@@ -92,12 +92,14 @@ def test_transitions_swapped_are_caught(kit, spine, tmp_path):
 
 
 # ---- a unit off by 1000 ---------------------------------------------------------------------------
+CAPS = {"capacitance", "rise_capacitance", "fall_capacitance"}     # every input pin's, in the load unit
+
 # (fault, as written (a pattern), planted, what the check then reads it as, the entries that must fail)
 UNITS = [
     ('time_unit "1ps" for "1ns"', r'time_unit : "1ns";', 'time_unit : "1ps";', ("time", 1e-12),
      {*TABLES, "max_transition", "max_capacitance"}),
     ('capacitive_load_unit (1.0, "ff") for (1.0, "pf")', r'(capacitive_load_unit \( \\\n\s*1\.0, \\\n\s*)"pf"',
-     r'\1"ff"', ("cap", 1e-15), {*TABLES, "max_capacitance"}),
+     r'\1"ff"', ("cap", 1e-15), {*TABLES, "max_capacitance", *CAPS}),
     ('leakage_power_unit "1uW" for "1nW"', r'leakage_power_unit : "1nW";', 'leakage_power_unit : "1uW";',
      ("power", 1e-6), {"leakage_power", "cell_leakage_power"}),
 ]
@@ -246,4 +248,8 @@ def test_a_doubled_length_is_caught_on_its_arcs_and_states(kit, tmp_path, dev, k
         assert {(pin, k) for pin in pins for k in ("cell_fall", "fall_transition")} <= failed
     else:                       # A's rising output goes through it alone: every point
         assert sum(r.entry == "cell_rise" and r.item[1] == "A" for r in bad) == ck.POINTS
-    assert {r.entry for r in bad} <= {*TABLES, "leakage_power", "cell_leakage_power", "max_capacitance"}
+    assert {r.entry for r in bad} <= {*TABLES, "leakage_power", "cell_leakage_power", "max_capacitance", *CAPS}
+    # its gate is A: only A's pin capacitance may move, and L doubled doubles its gate area
+    caps = {(r.item[1], r.entry) for r in bad if r.entry in CAPS}
+    print(f"pin capacitances failed: {sorted(caps)}")
+    assert caps and {pin for pin, _ in caps} == {"A"}

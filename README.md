@@ -1085,15 +1085,16 @@ With ngspice (`tests/test_check.py`, `tests/test_family.py`, `tests/test_derate.
 - planted by `tests/test_planted.py` (each prints the entry it was caught on, written and
   simulated): XOR2's B `rise_transition` and `fall_transition` swapped (the arc whose two
   differ most: at least 7.85 bounds apart; 14 rows fail, those two tables only); NAND2's
-  `time_unit` 1ps for 1ns, `capacitive_load_unit` ff for pf, `leakage_power_unit` 1uW for
-  1nW (every table of that kind fails by value: the check reads the units from the file and
+  `time_unit` 1ps for 1ns, `capacitive_load_unit` ff for pf (the pin capacitances too),
+  `leakage_power_unit` 1uW for 1nW (every table of that kind fails by value: the check reads the units from the file and
   simulates what they say); XOR2's A positive_unate half written negative_unate (caught on A's
   timing_sense and 20 of that group's 28 values; A's other half and B pass); OAI21_t1
   characterised by a copy of Crell with `tests/patches/least_side_state.diff` (the least over
   side states): caught on A, the one pin with side states apart; NAND2 with one device's L
   doubled (0.15 to 0.3 um), characterised and checked against the true netlist: the
   pull-down XMNA on both pins' fall arcs and on states 00, 01, 10 (tight gate; 00 at
-  0.586 % against 0.5 %), the pull-up XMPA on A's rise arcs only and state 11 (49.997 %);
+  0.586 % against 0.5 %), the pull-up XMPA on A's rise arcs only and state 11 (49.997 %),
+  each also on A's pin capacitances (its gate) and on no other pin's;
   (`tests/test_planted.py`: 3.8 min alone on 2 cores, 114 s of it the spine it shares with
   `tests/test_check.py`; 2026-12-18);
 - the derate-0.6 library passes (the check reads the derate from the file);

@@ -78,7 +78,8 @@ def test_a_failed_run_carries_no_analysis_time(tmp_path, monkeypatch):
 
 # ---- the rules' excess over the least leakage ------------------------------------------------
 def _orders(leak: dict[str, float]):
-    return [SimpleNamespace(cell=SimpleNamespace(name=n), leakage={"01": v}, reference=i == 0)
+    # a cell of no devices: the tie's absolute floor (sides_abs) is 0
+    return [SimpleNamespace(cell=SimpleNamespace(name=n, devices=()), leakage={"01": v}, reference=i == 0)
             for i, (n, v) in enumerate(leak.items())]
 
 

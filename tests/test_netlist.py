@@ -79,3 +79,41 @@ def test_spice_numbers():
     assert spice_number("650000u") == pytest.approx(0.65)
     assert spice_number("1e+06u") == pytest.approx(1.0)
     assert spice_number("2MEG") == 2e6
+
+
+CAPPED = """.subckt capinv A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 A VNB 0.03907f
+C1 Y VGND 0
+C2 VPWR Y 1.2e-16
+.ends
+"""
+
+
+def test_capacitors_are_read_and_kept(kit, tmp_path):
+    """An extracted netlist's parasitic capacitors (Magic's ext2spice): read, in the subckt the
+    benches run (a 0 F one left out), no part of the logic."""
+    p = tmp_path / "capinv.spice"
+    p.write_text(CAPPED)
+    c = read_cell(p, known_devices=kit.devices())
+    assert [(x.name, x.a, x.b, x.farad) for x in c.caps] == [
+        ("C0", "A", "VNB", pytest.approx(3.907e-17)), ("C1", "Y", "VGND", 0.0), ("C2", "VPWR", "Y", pytest.approx(1.2e-16))]
+    sub = c.subckt()
+    assert "C0 A VNB 3.907e-17" in sub and "C2 VPWR Y 1.2e-16" in sub and "C1 " not in sub
+    assert c.inputs == ["A"] and c.output == "Y" and str(function(c)) == "!A"
+
+
+@pytest.mark.parametrize("bad, words", [
+    ("C0 A VNB", "want 'C<name> <net> <net> <farads>'"),
+    ("C0 A VNB 1f 2f", "want 'C<name> <net> <net> <farads>'"),
+    ("C0 A VNB x1f", "is not a number"),
+    ("C0 A VNB -1f", "is not at least 0 F"),
+    ("C0 A nowhere 1f", "net nowhere is neither a port nor a transistor's terminal"),
+])
+def test_bad_capacitors_name_file_and_line(kit, tmp_path, bad, words):
+    p = tmp_path / "capinv.spice"
+    p.write_text(CAPPED.replace("C0 A VNB 0.03907f", bad))
+    with pytest.raises(CrellError) as e:
+        read_cell(p, known_devices=kit.devices())
+    assert f"{p}:4:" in str(e.value) and words in str(e.value), str(e.value)

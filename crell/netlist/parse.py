@@ -8,6 +8,7 @@ have, a parameter it does not take, a missing .ends, a cell without its supplies
 """
 from __future__ import annotations
 
+import math
 import re
 from collections.abc import Mapping
 from dataclasses import dataclass, field
@@ -80,6 +81,20 @@ class Device:
 
 
 @dataclass
+class Capacitor:
+    """A capacitor between two nets of the cell (an extracted netlist's parasitics, Magic's
+    `ext2spice`): kept in the cell's subcircuit, no part of its logic."""
+    name: str
+    a: str
+    b: str
+    farad: float
+    line: int
+
+    def spice(self) -> str:
+        return f"{self.name} {self.a} {self.b} {_fmt(self.farad)}"
+
+
+@dataclass
 class Cell:
     name: str
     ports: list[str]
@@ -88,6 +103,7 @@ class Cell:
     inputs: list[str] = field(default_factory=list)
     output: str = ""
     line: int = 0
+    caps: list[Capacitor] = field(default_factory=list)
 
     @property
     def models(self) -> set[str]:
@@ -95,7 +111,8 @@ class Cell:
 
     def subckt(self) -> str:
         """The cell as a .subckt, with ad/as/pd/ps filled in from the width where missing."""
-        body = "\n".join(d.spice() for d in self.devices)
+        # a capacitor of 0 F (Magic writes some) adds nothing and is left out
+        body = "\n".join([d.spice() for d in self.devices] + [c.spice() for c in self.caps if c.farad])
         return f".subckt {self.name} {' '.join(self.ports)}\n{body}\n.ends {self.name}\n"
 
 
@@ -173,20 +190,42 @@ def read_cells(path: Path | str, names: list[str], known_devices: Mapping | set[
             continue            # outside the cells asked for: not this reader's business
         elif key[0] in "xm":
             cur.devices.append(_device(path, n, tok, known_devices))
+        elif key[0] == "c":
+            cur.caps.append(_capacitor(path, n, tok, cur.name))
         elif key.startswith("."):
             raise CrellError(f"{path}:{n}: '{tok[0]}' inside .subckt {cur.name} is not supported")
         else:
             raise CrellError(f"{path}:{n}: unknown element '{tok[0]}' in .subckt {cur.name} "
-                             "(only kit transistors, X or M lines, are read)")
+                             "(only kit transistors, X or M lines, and capacitors, C lines, are read)")
     if cur is not None:
         raise CrellError(f"{path}:{cur.line}: .subckt {cur.name} has no .ends")
     out = []
     for name in names:
         if name not in cells:
             raise CrellError(f"{path}: no .subckt {name} ({_found(list(cells))})")
-        _classify_pins(cells[name])
-        out.append(cells[name])
+        c = cells[name]
+        nets = set(c.ports) | {x for d in c.devices for x in (d.d, d.g, d.s, d.b)} | {"0"}
+        for cap in c.caps:
+            stray = [x for x in (cap.a, cap.b) if x not in nets]
+            if stray:
+                raise CrellError(f"{path}:{cap.line}: capacitor {cap.name} in .subckt {c.name}: net {stray[0]} "
+                                 "is neither a port nor a transistor's terminal")
+        _classify_pins(c)
+        out.append(c)
     return out
+
+
+def _capacitor(path: Path, n: int, tok: list[str], cell: str) -> Capacitor:
+    """`Cname a b value`: two nets and a value of at least 0 F (SPICE suffixes)."""
+    if len(tok) != 4 or "=" in "".join(tok[1:3]):
+        raise CrellError(f"{path}:{n}: capacitor {tok[0]} in .subckt {cell}: want 'C<name> <net> <net> <farads>'")
+    try:
+        v = spice_number(tok[3])
+    except ValueError:
+        raise CrellError(f"{path}:{n}: capacitor {tok[0]} in .subckt {cell}: value {tok[3]!r} is not a number") from None
+    if not (math.isfinite(v) and v >= 0):
+        raise CrellError(f"{path}:{n}: capacitor {tok[0]} in .subckt {cell}: value {tok[3]!r} is not at least 0 F")
+    return Capacitor(tok[0], tok[1], tok[2], v, n)
 
 
 def _found(names: list[str]) -> str:

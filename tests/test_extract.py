@@ -308,3 +308,26 @@ def test_summary_refuses_other_elements(tmp_path):
         ex.summary(p, NAND2)
     p.write_text(f".subckt {NAND2} A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC0 A Y 0.1f\n.ends\n")
     assert ex.summary(p, NAND2) == ex.Summary(1, 1, pytest.approx(0.1e-15))
+
+
+# ---- the stress distances the CDL gives ------------------------------------------------------
+def test_extracted_transistors_get_the_cdl_stress_distances(kit, workdir):
+    """Magic writes no sa/sb/sd; after LVS every transistor carries the one set the kit's CDL
+    gives the cell's transistors (0.265, 0.265, 0.28)."""
+    path, _ = extracted(kit, workdir, "nand2_1")
+    xs = [ln for ln in path.read_text().splitlines() if ln.startswith("X")]
+    assert xs and all(ln.endswith(" sa=0.265 sb=0.265 sd=0.28") for ln in xs), xs
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda t: t.replace("sa=0.265", "sa=0.3", 1), "2 sets of sa/sb/sd, not one"),
+    (lambda t: t.replace(" sd=0.28", "", 1), "gives no sd"),
+])
+def test_stress_distances_not_one_set_fail(tmp_path, change, words):
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(change(".SUBCKT c A Y VGND VNB VPB VPWR\n"
+                          "MM0 Y A VGND VNB nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28\n"
+                          "MM1 Y A VPWR VPB pfet_01v8_hvt w=1 l=0.15 sa=0.265\n+ sb=0.265 sd=0.28\n.ENDS\n"))
+    with pytest.raises(CrellError) as e:
+        ex.stress("c", cdl)
+    assert words in str(e.value) and ("c" in str(e.value))

@@ -52,15 +52,16 @@ def rows(text: str, name: str = "UNMET.md") -> list[dict[str, str]]:
 
 def test_every_row_complete():
     got = rows((ROOT / "UNMET.md").read_text())
-    assert len(got) >= 20, len(got)
     names = [r["part or figure"] for r in got]
     assert len(names) == len(set(names)), "a row stands twice"
-    # the parts of the statement of work not built yet each have their row
-    for part in ("write_path_spice", "block proof", "estimator", "SDF and SPEF", "extracted",
-                 "least-leaky order against the kit", "rise and fall swapped", "off by 1000",
-                 "wrong `timing_sense`", "length doubled", "pin `capacitance`", "ihp-sg13g2",
-                 "pin reordering", "CI's family sample"):
+    # the parts of the statement of work not built yet each have their row (the planted faults,
+    # the header and the other Liberty entries left the list as tests/test_planted.py,
+    # tests/test_header.py and crell check's entries passed)
+    parts = ("write_path_spice", "block proof", "estimator", "SDF and SPEF", "extracted",
+             "least-leaky order against the kit", "ihp-sg13g2", "pin reordering", "CI's family sample")
+    for part in parts:
         assert any(part in r["part or figure"] or part in r["bound (source)"] for r in got), part
+    assert len(got) >= len(parts)
 
 
 GOOD = ("| part or figure | bound (source) | measured | reason |\n|---|---|---|---|\n"

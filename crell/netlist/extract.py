@@ -15,6 +15,9 @@ drain and compares w and l of these devices.  Only "Circuits match uniquely." wi
 after it passes; any other result, a missing file or a tool's failure is an error naming the
 cell and the file to read.
 
+After LVS, each transistor gets the stress distances sa/sb/sd the kit's CDL gives the cell
+(Magic writes none; `stress`).
+
 Every file of a run goes into `workdir` (outside the repo), named after the cell: Magic's
 `.ext` and log, the unchecked netlist, the CDL copy, Netgen's log and report.  The netlist
 is renamed to `<cell>.spice` only when LVS passes.
@@ -78,6 +81,7 @@ def extract(kit: Kit, cell_name: str, workdir: Path | str) -> Path:
     files = kit_files(kit, cell)
     unchecked = magic_extract(kit, cell, files, workdir)
     lvs(kit, cell, unchecked, workdir, files)
+    with_stress(unchecked, stress(cell, files.cdl))
     out = workdir / f"{cell}.spice"
     os.replace(unchecked, out)
     return out
@@ -130,6 +134,47 @@ def reference(kit: Kit, cell: str, cdl: Path, dest: Path) -> Path:
         raise CrellError(f"{cdl}: .subckt {cell} has no .ends")
     atomic_write(dest, "\n".join(out) + "\n")
     return dest
+
+
+STRESS = ("sa", "sb", "sd")      # BSIM4's length-of-diffusion stress distances (um)
+
+
+def stress(cell: str, cdl: Path) -> dict[str, str]:
+    """The stress distances the kit's CDL gives the cell's transistors: Magic writes none
+    (ad/as/pd/ps it does extract), and without them the models take none (measured on 11
+    cells: the rise tables 10-14 % slower than with the CDL's).  The kit writes one set on
+    every transistor of a cell (0.265, 0.265, 0.28 on the hd cells); a cell whose
+    transistors differ, or one without them, is an error (a per-device match is not built)."""
+    got = set()
+    inside = False
+    for n, line in _logical(cdl, "CDL"):
+        tok = line.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            inside = len(tok) > 1 and tok[1] == cell
+        elif key == ".ends":
+            inside = False
+        elif inside and key[0] == "m":
+            kv = dict(t.split("=", 1) for t in tok if "=" in t)
+            missing = [k for k in STRESS if k not in kv]
+            if missing:
+                raise CrellError(f"{cdl}:{n}: transistor {tok[0]} of {cell} gives no {', '.join(missing)}")
+            got.add(tuple(kv[k] for k in STRESS))
+    if len(got) != 1:
+        raise CrellError(f"cell {cell}: the kit's CDL {cdl} gives its transistors "
+                         + (f"{len(got)} sets of {'/'.join(STRESS)}, not one" if got else "no transistor"))
+    return dict(zip(STRESS, got.pop()))
+
+
+def with_stress(netlist: Path, values: dict[str, str]) -> None:
+    """Append `values` to every transistor (X line) of `netlist` that gives none of them."""
+    out = []
+    for line in read_text(netlist, "extracted netlist").splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in "xX" and not any(t.split("=", 1)[0].lower() in STRESS for t in tok):
+            line += " " + " ".join(f"{k}={v}" for k, v in values.items())
+        out.append(line)
+    atomic_write(netlist, "\n".join(out) + "\n")
 
 
 def _logical(path: Path, what: str):

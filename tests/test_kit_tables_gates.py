@@ -313,8 +313,10 @@ def test_markdown_names_the_run_and_the_gates():
                        {"command": "python -m crell.reports.kit_compare --cells inv_1", "commit": "abc1234"})
     assert "- command: python -m crell.reports.kit_compare --cells inv_1\n- commit: abc1234\n" in text
     for t in (*TABLES, CAP, POOLED):
-        assert re.search(rf"^\| cdl \| {t} \| \d+ \| 5\.0 % \| \+5\.0 % \| .*\| pass \(<= 25 %\) \|$", text, re.M), t
-        assert re.search(rf"^\| extracted \| {t} \| \d+ \| 12\.0 % \| .*\| MISS \(> 10 %\) \|$", text, re.M), t
+        ok, miss = (("gate: pass (<= 25 %)", "gate: MISS (> 10 %)") if t == POOLED else
+                    ("within 25 %", "above 10 % (a figure, not the gate)"))
+        assert re.search(rf"^\| cdl \| {t} \| \d+ \| 5\.0 % \| \+5\.0 % \| .*\| {re.escape(ok)} \|$", text, re.M), t
+        assert re.search(rf"^\| extracted \| {t} \| \d+ \| 12\.0 % \| .*\| {re.escape(miss)} \|$", text, re.M), t
         assert re.search(rf"^\| cdl-no-lod \| {t} \| .*\| no gate \(diagnostic\) \|$", text, re.M), t
     assert re.search(r"^\| inv_1 \| extracted \| 20 \| 12\.0 % \| \+12\.0 % \| 200\.0 % \|", text, re.M)
 

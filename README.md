@@ -666,7 +666,8 @@ comparison with and without them, 25f915a, 2026-12-16).
 | OpenSTA drivers (Tcl): reading, `report_dcalc`, `report_power`, the fixed path | `crell/sta/{read_libs,dcalc,leakage,path}.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
 | `crell check`: its own Liberty reader, Boolean parser, decks and waveform reader; gates, interpolation, figures; the `max_capacitance` sweep | `crell/checks/{liberty,logic,direct,check,sweep}.py`, `crell/checks/templates/*.sp` |
-| the reorder findings' checks; the fixed path in ngspice; the kit's tables against the bench | `crell/checks/reorder.py`, `crell/checks/path.py`, `crell/reports/kit_compare.py` |
+| the reorder findings' checks; the fixed path in ngspice; the kit's tables re-derived (plain and extracted netlists) | `crell/checks/reorder.py`, `crell/checks/path.py`, `crell/checks/kit_tables.py` (`python -m crell.reports.kit_compare`) |
+| the kit's cells extracted (Magic) and LVS-checked (Netgen) | `crell/netlist/extract.py`, `crell/netlist/{extract,lvs_setup}.tcl` |
 
 Decks run on a process pool (`-j N`), every corner's at once, one run folder and one ngspice
 thread each; workers build their own decks and send back values only, and a few decks are
@@ -1152,10 +1153,38 @@ rising: 0.0811 ns against the negative arc's own 0.0703 ns, the committed sample
 
 - OpenSTA `report_power -instances` with `set_case_analysis` on every input equals the
   Liberty per state within 1e-5 (spine at both corners, family sample).
-- kit tables: the kit's `sky130_fd_sc_hd__inv_1` and `__nand2_1` netlists through Crell's
-  timing bench at 3 x 3 of the kit's index points per table, against the kit's shipped
-  tables: median error at most 25 % (7.6 % over 108 values, worst 62.3 %; against the kit's values x 1.5 the median is 29.0 %, / 1.5 59.8 %, both caught).  Only these two of the kit's cells are compared,
-  from plain netlists; the rest, and extracted netlists, are rows of `UNMET.md`.
+- kit tables (`crell/checks/kit_tables.py`): the kit's cells re-derived by Crell's bench (side
+  states, screens and entry histories as `crell char` runs them) at the kit's own index points,
+  every timing group of the kit's cell (XOR2's pins two each) and every input pin's
+  capacitance, against the kit's Liberty (read at run time, never copied), from two netlist
+  kinds: plain (the kit's CDL, with its `sa sb sd`) and extracted (`crell.netlist.extract`:
+  Magic's `extract all` and `ext2spice lvs` with `cthresh 0`, the kit's rc and tech files, no
+  resistance; Netgen's LVS against the CDL must report a unique match first; the flow's
+  `make lvs` is not used).  Magic writes no stress distances, so each extracted transistor
+  gets the one set of `sa sb sd` the CDL gives the cell's transistors (0.265, 0.265, 0.28 on
+  every hd cell); without them the rise tables read 10-14 points slower (measured with the
+  diagnostic kind `cdl-no-lod`: the CDL without `sa sb sd`, cell_rise median +8.2 % signed
+  against the CDL's -5.6 %).  The gate is the statement of work's: the median |error| over
+  every timing value, at most 25 % plain and 10 % extracted; each table kind's median and the
+  pin capacitances' are reported beside it.  CI (`tests/test_kit_tables.py`): inv_1, nand2_1,
+  xor2_1, o21ai_1, both kinds, 3 x 3 index positions (0, 3, 6), fresh runs; the kit's tables
+  read x 1.5 and / 1.5 fail both gates; nand2_1's extracted output capacitance doubled moves its
+  median from 7.3 % to 10.1 %.  The review, all 7 x 7 points of 11 cells (inv_1, buf_1,
+  nand2_1, nand3_1, nor2_1, nor3_1, o21ai_1, a21oi_1, xor2_1, a221oi_1, o311ai_0), 6272 timing
+  values and 30 pin capacitances per kind (`python -m crell.reports.kit_compare --kind cdl
+  --kind extracted --cells all -j 2`, 04a7975, 2026-12-18, fresh runs, 397 s on 2 cores):
+
+  | kind | timing median (gate) | signed | cell_rise | cell_fall | rise_transition | fall_transition | pin capacitance |
+  |---|---|---|---|---|---|---|---|
+  | plain (CDL) | 5.5 % (25 %) | +0.7 % | 6.0 % (-5.6) | 8.4 % (+6.5) | 4.6 % (-2.7) | 4.1 % (+2.8) | 13.7 % (-13.7) |
+  | extracted | 5.4 % (10 %) | +4.1 % | 4.1 % (-2.5) | 11.0 % (+11.0) | 3.6 % (+2.3) | 6.4 % (+6.4) | 7.8 % (+7.8) |
+
+  (median |error|, signed median in brackets).  Both gates pass; the extracted `cell_fall`
+  median, 11.0 %, is above the 10 % the gate holds the whole to (a row of `UNMET.md`).  The
+  worst values are at the kit's fastest corner of a table (slew 1.5 ns, load 0.5 fF: a21oi_1
+  B1 `cell_fall`, the kit's 0.0032 ns against Crell's 0.042 ns), where the kit's delay is near
+  zero.  Extraction and LVS of 12 cells: `tests/test_extract.py` (planted LVS faults: gate
+  nets swapped, a gate net changed, a device removed; Netgen's tolerances on w and l).
 - Yosys: a 4-bit ripple adder (`tests/cases/adder4.v`) mapped with `abc -liberty` holds only
   Crell cells and is proven equivalent to the RTL (`miter -equiv`, `sat -prove`); broken
   netlists are not.

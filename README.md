@@ -1172,7 +1172,8 @@ rising: 0.0811 ns against the negative arc's own 0.0703 ns, the committed sample
   median from 7.3 % to 10.1 %.  The review, all 7 x 7 points of 11 cells (inv_1, buf_1,
   nand2_1, nand3_1, nor2_1, nor3_1, o21ai_1, a21oi_1, xor2_1, a221oi_1, o311ai_0), 6272 timing
   values and 30 pin capacitances per kind (`python -m crell.reports.kit_compare --kind cdl
-  --kind extracted --cells all -j 2`, 04a7975, 2026-12-18, fresh runs, 397 s on 2 cores):
+  --kind extracted --cells all -j 2 --report reports/kit_tables.md`, 1da35c0, 2026-12-18, fresh
+  runs, 365 s on 2 cores; the report is committed as `reports/kit_tables.md`, per cell too):
 
   | kind | timing median (gate) | signed | cell_rise | cell_fall | rise_transition | fall_transition | pin capacitance |
   |---|---|---|---|---|---|---|---|

@@ -29,7 +29,6 @@ the test fails if a difference comes back without a row, or a row stands with no
 | `write_path_spice` on one path through each reordered cell, replayed in ngspice | within 10 % per path (statement of work) | not built | not built yet |
 | OpenSTA reading every SDF and SPEF Crell writes | no warning, annotated delays equal OpenSTA's own (statement of work) | not built: Crell writes no SDF or SPEF yet | not built yet |
 | the kit's own cells re-derived from extracted netlists, per table kind | each table kind's median within the 10 % the statement of work holds the extracted median to (the gate itself, the median over every timing value, passes: 5.4 %) | `cell_fall` median 11.0 % (signed +11.0 %) over 1568 values of 11 cells at the kit's 7 x 7 index points (`python -m crell.reports.kit_compare --kind cdl --kind extracted --cells all -j 2 --report reports/kit_tables.md`, 1da35c0, 2026-12-18); the other table kinds 3.6-6.4 % | extracted fall edges run slower than the kit's throughout (signed +11.0 %): not explained yet (no resistance is extracted; the kit's own characterisation netlists are not known) |
-| each function's least-leaky order against the kit's closest shipped cell's leakage | the median gap reported (statement of work) | not built | not built yet |
 | the table estimator of "Total leakage analysis with gate tunnelling" (Sec. 2, EQ 1), compared with SPICE | compared with SPICE on every state of every order, reported, not pass-marked (statement of work) | not built | not built yet |
 | pin reordering from state probabilities ("Total leakage analysis with gate tunnelling", Sec. 4; "Transistor and pin reordering", Sec. 5) | the next release (statement of work) | not built: `--state-prob` weights the ranking of stack orders, no pin is reordered | planned for the next release |
 | the second kit, ihp-sg13g2: its devices through every bench and check | the next release (statement of work) | not built: `--kit ihp-sg13g2` is refused with a one-line error | planned for the next release |

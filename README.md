@@ -1186,6 +1186,29 @@ rising: 0.0811 ns against the negative arc's own 0.0703 ns, the committed sample
   B1 `cell_fall`, the kit's 0.0032 ns against Crell's 0.042 ns), where the kit's delay is near
   zero.  Extraction and LVS of 12 cells: `tests/test_extract.py` (planted LVS faults: gate
   nets swapped, a gate net changed, a device removed; Netgen's tolerances on w and l).
+- kit leakage (`crell/checks/kit_leakage.py`; review `python -m crell.reports.kit_leakage
+  --cells all --temp 25 --temp 100 -j 2 --report reports/kit_leakage.md`, committed: 936a662
+  with this README's edits uncommitted, 2026-12-18, fresh runs, 286 s on 2 cores): the
+  kit's inv_1, buf_1, nand2_1, nand3_1, nor3_1, o21ai_1, a21oi_1, xor2_1, a221oi_1, o311ai_0
+  from the kit's CDL through Crell's leakage bench in every input state at 25 C and 100 C,
+  against the kit's `tt_025C_1v80` and `tt_100C_1v80` Liberty per `when` (read, never copied;
+  a state the kit lacks or holds twice is an error naming cell and state).  Crell / kit per
+  state: median 0.269 at 25 C (0.0525 to 35.6 over 108 states), 0.296 at 100 C (0.0338 to
+  1.23).  The device bench splits each state by mechanism: an off hvt pull-up at 25 C leaks
+  mostly by GIDL (median share 0.96 over 49 states), at 100 C mostly by its channel (0.87);
+  the kit's values fall with the number of off devices in series where Crell's current is
+  GIDL and does not (GIDL-led states at 25 C: median ratio 0.935 with one off device, 9.08
+  with two, 25 with three; channel-led states flat at 0.24-0.27), so the kit's 25 C tables
+  follow a channel-leakage picture the models do not give (Spearman against the series count
+  +0.69, against Crell's channel part +0.79 at 25 C; +0.42 and +0.95 at 100 C).  Each
+  family function's least-leaky order (hvt flavour, fresh runs) against the kit's closest
+  cell, split into (a) the order against Crell's run of the kit's netlist and (b) Crell's run
+  of the kit's netlist against the kit's table, with both sides' W/L: e.g. NAND3 (a) 1.04,
+  (b) 0.273 at 25 C; OAI311 (a) 2.25 (the kit's devices are narrower), (b) 0.0801.  Every
+  Crell value used passes `crell check`'s headline and tight leakage gates (900 rows, worst
+  0.01 of the tight limit).  CI (`tests/test_kit_leakage.py`, fresh): nand2_1 and a21oi_1 at
+  25 C and the AOI21 hvt orders; a copy of the kit's Liberty with one state x 2 halves that
+  state's ratio and no other.
 - Yosys: a 4-bit ripple adder (`tests/cases/adder4.v`) mapped with `abc -liberty` holds only
   Crell cells and is proven equivalent to the RTL (`miter -equiv`, `sat -prove`); broken
   netlists are not.

@@ -22,7 +22,9 @@ checks the numbers against direct full-library runs, and writes `out/family/find
 `findings.json` and plots (a short cut of them is committed as `reports/`; below).  The
 committed `reports/` are run I's: the command at 14325bb, every deck kept from the day's
 earlier runs of it (so not a fresh timing: 1:45 on 4 cores, no deck run; b4b084d's run,
-11:38, ran the path check's decks), beside other work; its
+11:38, ran the path check's decks), beside other work, before `crell check` judged pin
+capacitances, `timing_sense`, `related_pin`, `function` and `when` (its findings hold the
+leakage, table and limit entries only; a run of the command now adds those); its
 `crell check` of all 352 (order, corner) libraries judged 15440 entries at each corner, every
 one within its bound, and the fixed path's 246 path delays were within 10 % of their direct
 runs (worst 6.06 %, OAI311 at 125 C; median 1.20 %).  The check's cost when its decks are not

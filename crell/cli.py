@@ -15,6 +15,7 @@ import shlex
 import signal
 import sys
 import time
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from .errors import CrellError, Interrupted
@@ -135,6 +136,11 @@ def main(argv: list[str] | None = None) -> int:
         return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check, "survey": _survey}[args.cmd](args)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
+        return 1
+    except BrokenProcessPool:           # a worker killed from outside (a signal to it, the OOM killer)
+        print(f"crell: error: a worker process ended abruptly (killed by a signal or for want of memory): "
+              f"every ngspice deck that finished is kept in the cache ({cache_dir()}) and the same command run "
+              f"again reuses it; no output file is left half-written", file=sys.stderr)
         return 1
     except KeyboardInterrupt as e:      # Ctrl-C, or SIGTERM (crell.pool.Interrupted)
         name = e.args[0] if isinstance(e, Interrupted) and e.args else "SIGINT"

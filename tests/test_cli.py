@@ -424,3 +424,18 @@ def test_kit_not_found_is_one_line_and_nothing_is_written(tmp_path, pdk_root):
         assert p.returncode == 1 and not p.stdout, (cmd, p.stdout, p.stderr)
         assert len(lines) == 1 and lines[0].startswith(f"crell: error: {want}"), (cmd, p.stderr)
         assert not (tmp_path / "out").exists() and not (tmp_path / "cache" / "runs").exists(), cmd
+
+
+def test_a_worker_killed_from_outside_is_one_line(monkeypatch, tmp_path, capsys):
+    """A pool worker killed by a signal sent to it alone (or by the kernel for want of memory)
+    breaks the pool: one line naming what happened and the cache, exit 1, no traceback."""
+    from concurrent.futures.process import BrokenProcessPool
+    import crell.cli as cli
+
+    def broken(args):
+        raise BrokenProcessPool("A process in the process pool was terminated abruptly")
+    monkeypatch.setattr(cli, "_survey", broken)
+    assert cli.main(["survey", "--report", str(tmp_path / "kit.md")]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("crell: error: a worker process ended abruptly") and "cache" in err[0]
+    assert not (tmp_path / "kit.md").exists()

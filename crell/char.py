@@ -269,8 +269,9 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     transition reaches the kit's default_max_transition): a (cell, corner) whose worst
     transition at the axis's largest load is still below it runs again on an axis ending at
     EXTEND_MARGIN times the load where the last two loads' transitions, extended as a line,
-    reach it (timing.loads_to).  One extension; an axis that still falls short is an error
-    naming the cell and corner.  Cells of one `axis_group` (the orders of one function, which
+    reach it (timing.loads_to); again from the extended axis's last two loads while it falls
+    short, at most EXTENSIONS times; an axis that still falls short is an error naming the
+    cell and corner.  Cells of one `axis_group` (the orders of one function, which
     are compared point by point) share one axis per corner: the longest any of them needs."""
     slews = list(slews or timing.SLEWS)
     if loads:
@@ -280,36 +281,48 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
                         screen_above, screen_entries, "")
     header = kit_header(kit.cell_liberty)
     max_tr = float(header["default_max_transition"]) * units(header)["time"]
-    ends = {(r.cell.name, corner): axis_end(r, max_tr) for corner, rs in got.items() for r in rs}
-    if axis_group is not None:
+
+    def needs(got) -> dict:
+        """{(cell, corner): where its axis should end, or None}: each cell's own, then within an
+        axis_group the longest any member needs, for every member."""
+        ends = {(r.cell.name, corner): axis_end(r, max_tr) for corner, rs in got.items() for r in rs}
+        if axis_group is not None:
+            for corner in corners:
+                need: dict[object, float] = {}
+                for c in cells:
+                    if ends[(c.name, corner)] is not None:
+                        need[axis_group(c)] = max(need.get(axis_group(c), 0.0), ends[(c.name, corner)])
+                for c in cells:
+                    if axis_group(c) in need:
+                        ends[(c.name, corner)] = need[axis_group(c)]
+        return ends
+
+    ends = needs(got)
+    for n in range(1, EXTENSIONS + 1):
+        short = [c for c in cells if any(ends[(c.name, corner)] is not None for corner in corners)]
+        if not short:
+            return got
+        now = {(r.cell.name, corner): r.loads for corner, rs in got.items() for r in rs}
+        axes = {(c.name, corner): timing.loads_to(ends[(c.name, corner)]) if ends[(c.name, corner)] else
+                list(now[(c.name, corner)]) for c in short for corner in corners}
+        again = _characterise(kit, short, corners, jobs, slews, lambda ci, corner: axes[(short[ci].name, corner)],
+                              stats, progress, screen_above, screen_entries, "load axes past max_capacitance"
+                              + (f" (extension {n})" if n > 1 else ""))
         for corner in corners:
-            need: dict[object, float] = {}
-            for c in cells:
-                e = ends[(c.name, corner)]
-                if e is not None:
-                    need[axis_group(c)] = max(need.get(axis_group(c), 0.0), e)
-            for c in cells:
-                if axis_group(c) in need:
-                    ends[(c.name, corner)] = need[axis_group(c)]
-    short = [c for c in cells if any(ends[(c.name, corner)] is not None for corner in corners)]
-    if not short:
-        return got
-    axes = {(c.name, corner): timing.loads_to(ends[(c.name, corner)]) if ends[(c.name, corner)] else list(timing.LOADS)
-            for c in short for corner in corners}
-    again = _characterise(kit, short, corners, jobs, slews, lambda ci, corner: axes[(short[ci].name, corner)], stats,
-                          progress, screen_above, screen_entries, "load axes past max_capacitance")
+            by_name = {r.cell.name: r for r in again[corner]}
+            got[corner] = [by_name.get(r.cell.name, r) for r in got[corner]]
+        ends = needs(got)
     for corner in corners:
-        for r in again[corner]:
-            if ends[(r.cell.name, corner)] is not None and axis_end(r, max_tr) is not None:
+        for r in got[corner]:
+            if axis_end(r, max_tr) is not None:
                 raise CrellError(f"{r.cell.path}:{r.cell.line} ({r.cell.name}) at {corner.name}: the load axis "
-                                 f"extended to {r.loads[-1] * 1e12:.4g} pF still ends below max_capacitance "
-                                 f"(worst output transition {_worst(r)[-1] * 1e9:.4g} ns, max_transition "
-                                 f"{max_tr * 1e9:g} ns)")
-        by_name = {r.cell.name: r for r in again[corner]}
-        got[corner] = [by_name.get(r.cell.name, r) for r in got[corner]]
+                                 f"extended {EXTENSIONS} times, to {r.loads[-1] * 1e12:.4g} pF, still ends below "
+                                 f"max_capacitance (worst output transition {_worst(r)[-1] * 1e9:.4g} ns, "
+                                 f"max_transition {max_tr * 1e9:g} ns)")
     return got
 
 
+EXTENSIONS = 3          # extensions of a load axis at most (each from the last axis's own two last loads)
 EXTEND_MARGIN = 1.25    # an extended axis ends a quarter past the extrapolated max_capacitance
 
 

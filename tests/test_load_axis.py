@@ -56,20 +56,44 @@ def test_loads_to_ends_past_and_is_no_coarser_than_loads(end):
     assert got == sorted(got) and len(set(got)) == len(got)
 
 
-def test_an_axis_still_short_after_the_extension_is_an_error(monkeypatch, kit):
-    """A second pass whose worst transition still falls short stops the run, naming the cell
-    and corner (never a max_capacitance at the grid's edge without a word)."""
+def test_an_axis_still_short_after_the_extensions_is_an_error(monkeypatch, kit):
+    """An axis whose worst transition still falls short after EXTENSIONS extensions stops the
+    run, naming the cell and corner (never a max_capacitance at the grid's edge without a
+    word); each extension runs once, limited by count."""
     corner = Corner("tt", 1.8, 25.0)
+    calls = []
 
     def fake(kit_, cells, corners, jobs, slews, loads_of, *rest):
+        calls.append(loads_of(0, corners[0]))
         # far below the kit's default_max_transition (1.5 ns) on every axis
         return {c: [CellResult(CELL, "", {}, [(None, {"rise_transition": np.array(LOW), "fall_transition":
                                                       np.array(LOW)})], [1e-11, 1e-10], loads_of(0, c))]
                 for c in corners}
     monkeypatch.setattr(ch, "_characterise", fake)
-    with pytest.raises(CrellError, match=r"cells.spice:3 \(c\) at tt_025C_1v80: the load axis extended to .* "
-                                         r"still ends below max_capacitance"):
+    with pytest.raises(CrellError, match=rf"cells.spice:3 \(c\) at tt_025C_1v80: the load axis extended "
+                                         rf"{ch.EXTENSIONS} times, to .* still ends below max_capacitance"):
         ch.characterise_corners(kit, [CELL], [corner])
+    assert len(calls) == 1 + ch.EXTENSIONS
+    assert [a[-1] for a in calls] == sorted(a[-1] for a in calls) and len({a[-1] for a in calls}) == len(calls)
+
+
+@pytest.mark.parametrize("reached", [1, 2, 3])
+def test_an_axis_that_reaches_it_on_a_later_extension_is_kept(monkeypatch, kit, reached):
+    """An axis whose worst transition reaches max_transition on extension `reached` stops
+    there: no error, no further run; the result is that extension's."""
+    corner = Corner("tt", 1.8, 25.0)
+    calls = []
+    done = [[0.1e-9, 0.5e-9, 1.6e-9], [0.2e-9, 0.6e-9, 1.6e-9]]
+
+    def fake(kit_, cells, corners, jobs, slews, loads_of, *rest):
+        calls.append(loads_of(0, corners[0]))
+        t = done if len(calls) == 1 + reached else LOW
+        return {c: [CellResult(CELL, "", {}, [(None, {"rise_transition": np.array(t), "fall_transition":
+                                                      np.array(t)})], [1e-11, 1e-10], loads_of(0, c))]
+                for c in corners}
+    monkeypatch.setattr(ch, "_characterise", fake)
+    got = ch.characterise_corners(kit, [CELL], [corner])[corner][0]
+    assert len(calls) == 1 + reached and got.loads == calls[-1]
 
 
 def test_template_per_table_size():

@@ -1280,5 +1280,7 @@ rising: 0.0811 ns against the negative arc's own 0.0703 ns, the committed sample
 - `Pillow` (PyPI, matplotlib's own dependency, declared because Crell imports it): cuts the
   plots to 128 colours before they are renamed into place, so the committed PNGs stay small.
 - `pytest`: the tests.
-- Tools used where they lie: ngspice 45, OpenSTA (`sta`), Yosys, coreutils' `stdbuf`; the
-  sky130A kit in `$PDK_ROOT`.
+- Tools used where they lie: ngspice 45, OpenSTA (`sta`), Yosys, coreutils' `stdbuf`, Magic
+  and Netgen (the kit's cells extracted and LVS-checked, `crell.netlist.extract`); the sky130A
+  kit in `$PDK_ROOT` (its Liberty, SPICE, CDL, LEF, Magic views, and the Magic and Netgen
+  setup files).

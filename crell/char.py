@@ -97,22 +97,35 @@ class Job:
         return int(len(self.cell.devices) * max(len(self.points) * runs, 8))
 
 
+SETTLE_HOLD = 4.0       # a timing deck whose output did not settle runs once more, 4 x the time after each edge
+
+
 def _run(job: Job):
     """Run one job in a worker: its values (timing: [timing.Measured points] per side state)
-    and its run's cost; the output text stays in the worker."""
+    and its run's cost; the output text stays in the worker.  A timing deck whose measured
+    output had not settled when its time bound ran out (a weak cell at a large load: the kit's
+    a2111oi_0) runs once more with SETTLE_HOLD x the time after each edge; the first deck is
+    kept under failed/, and a second miss is the error."""
     if job.kind == "leakage":
         got, r = leakage.measure_leakage_run(job.cell, job.corner, job.models)
-    elif len(job.sides) == 1:
-        t = timing.task(job.cell, job.arc, job.sides[0], job.corner, job.th, job.models, job.points,
-                        entries=job.entries[0])
-        pts, r = timing.measure_points(t)
-        got = [pts]
-    else:
-        deck, tasks = timing.merged(job.cell, [(job.arc, side, job.points, e) for side, e in zip(job.sides, job.entries)],
-                                    job.corner, job.th, job.models, accuracy="bench")
-        got, r = timing.measure_merged(deck, tasks, f"{job.cell.name} arc {job.arc.pin} {len(job.sides)} "
-                                                    f"side states {job.corner.name}", points=True)
+        return got, dataclasses.replace(r, out="")
+    try:
+        got, r = _timing(job, 1.0)
+    except timing.NotSettled:
+        got, r = _timing(job, SETTLE_HOLD)
     return got, dataclasses.replace(r, out="")
+
+
+def _timing(job: Job, hold: float):
+    if len(job.sides) == 1:
+        t = timing.task(job.cell, job.arc, job.sides[0], job.corner, job.th, job.models, job.points,
+                        hold=hold, entries=job.entries[0])
+        pts, r = timing.measure_points(t)
+        return [pts], r
+    deck, tasks = timing.merged(job.cell, [(job.arc, side, job.points, e) for side, e in zip(job.sides, job.entries)],
+                                job.corner, job.th, job.models, accuracy="bench", hold=hold)
+    return timing.measure_merged(deck, tasks, f"{job.cell.name} arc {job.arc.pin} {len(job.sides)} "
+                                              f"side states {job.corner.name}", points=True)
 
 
 # ---- values already read: a job's values are kept beside the deck cache, keyed by the job,

@@ -1,6 +1,7 @@
 """The load axis ends past each cell's own max_capacitance (crell.char.characterise_corners):
 the extension's rule on tables whose worst transition falls short, lies past, or comes from
-either of two arcs, and its errors; the written template per table size."""
+either of two arcs, and its errors; the written template per table size; a timing deck whose
+output did not settle at a large load runs once more with more time."""
 import re
 
 import numpy as np
@@ -156,3 +157,33 @@ def test_merge_keeps_each_axis_template_once_before_the_cells(tmp_path):
     assert src != bad.read_text()
     with pytest.raises(CrellError, match=r"lu_table_template crell_delay_template_10x9_260fF differs from .*inv"):
         merge_libraries([libs[0], bad], tmp_path / "m2.lib")
+
+
+@pytest.mark.parametrize("misses", [0, 1, 2])
+def test_a_deck_that_did_not_settle_runs_once_more_with_more_time(monkeypatch, misses):
+    """A timing deck whose output had not settled when its time bound ran out runs once more
+    with SETTLE_HOLD x the time after each edge (the kit's a2111oi_0 at 0.15 pF); a second
+    miss is the error, never a value."""
+    from types import SimpleNamespace as N
+    from crell.benches.timing import NotSettled
+    holds = []
+
+    def task(*a, hold=1.0, **k):
+        holds.append(hold)
+        return hold
+
+    def measure_points(t):
+        if len(holds) <= misses:
+            raise NotSettled(f"cell c: output did not settle (run {len(holds)})")
+        return ["points"], N(out="x")
+    monkeypatch.setattr(ch.timing, "task", task)
+    monkeypatch.setattr(ch.timing, "measure_points", measure_points)
+    job = N(kind="timing", sides=[{}], cell=None, arc=None, corner=None, th=None, models="", points=[], entries=[((), ())])
+    monkeypatch.setattr(ch.dataclasses, "replace", lambda r, **k: r)
+    if misses < 2:
+        got, r = ch._run(job)
+        assert got == [["points"]] and holds == [1.0, ch.SETTLE_HOLD][:misses + 1]
+    else:
+        with pytest.raises(NotSettled, match=r"run 2"):
+            ch._run(job)
+        assert holds == [1.0, ch.SETTLE_HOLD]

@@ -52,7 +52,7 @@ from ..errors import CrellError
 from ..liberty.header import Thresholds
 from ..netlist.parse import Cell
 from ..netlist.topology import function
-from .ngspice import NO_OPTRAN, Run, Unreadable, failure, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, NgspiceError, Run, Unreadable, failure, keep_failed, printed, run, template
 
 # default NLDM grid (SI), geometric over the kit's hd_1 range: 10 input slews 0.01-1.5 ns,
 # 8 loads 0.5 fF-0.15 pF.  A 3x3 grid put OpenSTA's interpolation up to 24 % off SPICE
@@ -172,6 +172,11 @@ class Task:
                 f"side {side_text(self.side)} {self.corner.name}")
 
 
+class NotSettled(NgspiceError):
+    """An output still short of its rail when the run's time ran out: at the end of a measured
+    edge, or when the measured edge starts after an entering edge's wait."""
+
+
 def _ramp(slew: float, th: Thresholds, edge: str) -> float:
     """0-100 % ramp time (ns) whose lower-upper threshold time is the input slew (a table
     value) x slew_derate_from_library, as Liberty reads a table's transition times."""
@@ -281,7 +286,7 @@ def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, offset
                     # point's input slew) enters the start state at `lead`
                     e_dir = "rise" if start[entry] else "fall"
                     e_ramp = _ramp(slew, th, e_dir)
-                    wait = 2 * window(e_ramp, load)
+                    wait = 2 * hold * window(e_ramp, load)
                     t0 = lead + e_ramp + wait
                     levels = {p: pulse(vdd * v, vdd * v, t0, ramp, ramp) for p, v in side.items() if p != entry}
                     if entry == arc.pin:    # the pin itself: back to the neighbour's level, then the edge
@@ -384,12 +389,14 @@ def read_points(t: Task, r: Run, blocks: dict | None = None) -> list[Measured]:
                 if miss:
                     raise keep_failed(r, where, f"point failed (measurement(s) {' '.join(miss)} failed)")
                 if abs(v["vlast"] - want) > SETTLED * vdd:
-                    raise keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vlast']:.4g} V at "
-                                                f"the end, {v['tlast'] * 1e9:.4g} ns; want {want:g} V within "
-                                                f"{SETTLED:.0%})")
+                    e = keep_failed(r, where, f"output did not settle (v({t.cell.output}) = {v['vlast']:.4g} V at "
+                                              f"the end, {v['tlast'] * 1e9:.4g} ns; want {want:g} V within "
+                                              f"{SETTLED:.0%})")
+                    raise NotSettled(str(e))
                 if abs(v["vstart"] - (vdd - want)) > SETTLED * vdd:
-                    raise keep_failed(r, where, f"output not settled when the measured edge starts (v({t.cell.output})"
-                                                f" = {v['vstart']:.4g} V; want {vdd - want:g} V within {SETTLED:.0%})")
+                    e = keep_failed(r, where, f"output not settled when the measured edge starts (v({t.cell.output})"
+                                              f" = {v['vstart']:.4g} V; want {vdd - want:g} V within {SETTLED:.0%})")
+                    raise NotSettled(str(e))
                 if v["tlast"] < ends[(edge, entry)] * 1e-9 * (1 - 1e-5):
                     raise keep_failed(r, where, f"transient ended at {v['tlast'] * 1e9:.4g} ns, before the input "
                                                 f"edge was over ({ends[(edge, entry)]:.4g} ns)")

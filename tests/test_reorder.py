@@ -1,4 +1,5 @@
-"""`crell reorder` on a fixed sample (OAI21 and NAND3, both flavours, 25 and 125 C) by fresh
+"""`crell reorder` on a fixed sample (OAI21, both flavours, 25 and 125 C; NAND3 left the sample
+to keep `.ci/run` within 60 minutes on 2 cores once crell check judged every entry) by fresh
 ngspice runs, checked apart from the run: the least-leaky order against direct full-library runs
 of the committed orders (uniform and non-uniform state probabilities), the delay cost
 against the Liberty tables, a planted swap of two orders' netlists caught, the committed
@@ -23,7 +24,7 @@ from crell.states.states import all_states
 
 from conftest import CASES, JOBS, PROGRESS, ROOT, STEP, TEMPS, check_progress, readme_commands
 
-SAMPLE = ["crell_oai21", "crell_oai21_hvt", "crell_nand3", "crell_nand3_hvt"]
+SAMPLE = ["crell_oai21", "crell_oai21_hvt"]
 ORDERS = CASES / "orders"
 REPORTS = ROOT / "reports"
 # non-uniform: A and B mostly 1, C mostly 0 (the pick changes for some cells; tested)
@@ -46,13 +47,13 @@ OUT_REL = Path("out") / "ci-readme"         # relative to the repository root, a
 def readme_sample_command() -> tuple[str, str]:
     """The README's first command split before `crell reorder`: its install steps (a venv,
     its activation, pip), and its `crell reorder` with the seven functions' list cut to the
-    sample's two and the relative --out moved to OUT_REL (every other word as written)."""
+    sample's one and the relative --out moved to OUT_REL (every other word as written)."""
     from crell.netlist.cases import FUNCTIONS
     install, run = readme_commands()[0].split(" && crell reorder ", 1)
     run = "crell reorder " + run
     m = re.search(r"tests/cases/crell_\{([a-z0-9,]+)\}\{,_hvt\}\.spice", run)
     assert m and m.group(1).split(",") == list(FUNCTIONS), run
-    run = run.replace(m.group(0), "tests/cases/crell_{oai21,nand3}{,_hvt}.spice")
+    run = run.replace(m.group(0), "tests/cases/crell_oai21{,_hvt}.spice")
     run, n = re.subn(r"--out out/\S+", f"--out {OUT_REL}", run)
     assert n == 1 and run.startswith("crell reorder "), run
     return install, run
@@ -167,7 +168,7 @@ def test_findings_hold_every_order_state_and_key(sample):
     assert [e["reference"] for e in found["cells"]] == SAMPLE
     for e in found["cells"]:
         f = e["reference"].split("_")[1]
-        assert e["orders"] == {"oai21": 4, "nand3": 6}[f]
+        assert e["orders"] == {"oai21": 4}[f]
         assert set(e["corners"]) == {c.name for c in CORNERS}
         for c in e["corners"].values():
             names = [o["cell"] for o in c["orders"]]
@@ -192,7 +193,7 @@ def test_findings_hold_every_order_state_and_key(sample):
                 assert not any(b["mean_leakage"] < a["mean_leakage"] and
                                b["worst_arc_delay"]["mid"] < a["worst_arc_delay"]["mid"] for b in c["orders"])
     assert (out / "findings.md").is_file() and (out / "errors.png").stat().st_size > 1000
-    for stem in ("crell_oai21", "crell_nand3"):
+    for stem in ("crell_oai21",):
         for kind in ("heatmap", "pareto"):
             assert (out / f"{kind}_{stem}.png").read_bytes()[:4] == b"\x89PNG"
     for name in ("rule_hits.png", "switchover.png"):
@@ -424,7 +425,7 @@ STALE = "the committed report against a fresh run of the CI sample"     # its ro
 
 
 def test_committed_report_holds_the_fresh_sample(sample):
-    """The family report's OAI21 and NAND3 entries, and their rows of the summary, against this
+    """The family report's OAI21 entries (both flavours), and their rows of the summary, against this
     run's fresh ones; the fresh run's short report is the one its own cut regenerates.
 
     A listed miss of UNMET.md (row STALE): the committed report is run F's, written before the

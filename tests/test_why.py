@@ -4,8 +4,8 @@ entries and the summary): every device's steady state (the reference and each st
 least-leaky order), every rule's hit in every scored state, the hit counts and mean excess,
 and the switch-over count n.  The sample is two functions the kit's rule was not formed on
 (AOI21 hvt, XOR2), every order, 25 and 125 C, from the device bench alone (its supply current
-is the leakage the report ranked: checked first); OAI21 and NAND3 are held to the report in
-tests/test_reorder.py through `crell reorder` itself."""
+is the leakage the report ranked: checked first); OAI21 (both flavours) is held to the report
+in tests/test_reorder.py through `crell reorder` itself."""
 import json
 
 import pytest

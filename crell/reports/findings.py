@@ -364,7 +364,7 @@ def earlier_rows(data: dict) -> dict:
 # The CI samples: tests/test_reorder.py runs `crell reorder` on CI_SAMPLE and compares it with
 # the committed cut's entries (`sample`); tests/test_why.py runs the device bench on WHY_SAMPLE
 # and compares it with `why_sample`.
-CI_SAMPLE = ("crell_oai21", "crell_oai21_hvt", "crell_nand3", "crell_nand3_hvt")
+CI_SAMPLE = ("crell_oai21", "crell_oai21_hvt")
 WHY_SAMPLE = ("crell_aoi21_hvt", "crell_xor2")
 # the summary's rows, as lists (one line each in the committed JSON); `columns` names them
 COLUMNS = {

@@ -63,8 +63,8 @@ or a command, commit and date given beside it.
 
 
 CI runs the first command too, as the README writes it (`tests/test_reorder.py` reads it
-from this file): from the repository root, with the seven functions' list cut to OAI21 and
-NAND3 and its `--out` moved to `out/ci-readme`, every other word as written.
+from this file): from the repository root, with the seven functions' list cut to OAI21 (both
+flavours) and its `--out` moved to `out/ci-readme`, every other word as written.
 
 **CI's time per test file** (run U, 2 cores; `FIGURE test file time` lines: each test's setup,
 call and teardown, a session fixture counted in the file whose test first asks for it):
@@ -331,7 +331,7 @@ checks' error histograms (`errors.png`).
 out/family --commit reports` from that run's findings.json: `reports/findings.json` (at most
 100 kB: the run header, the cut's own (the command and Crell commit that made it), the
 summary `findings.md` is made from (`cells`, `why`, the check figures; its rows are lists
-named by `columns`), the CI sample's entries (`sample`: OAI21 and NAND3, both flavours, whole
+named by `columns`), the CI sample's entries (`sample`: OAI21, both flavours, whole
 but for the per-state table, the netlist paths and, of the why, all but each state's
 least-leaky order, every device's steady state and each rule's hit) and the why sample's
 (`why_sample`: AOI21 hvt and XOR2, every order's leakage per state, the same why per state)),
@@ -358,14 +358,16 @@ header, or with a garbled one, is a one-line error naming it.
   against the reference there (NOR3 hvt at 25 C, states with A = 1; AOI221 hvt 90 %),
   51 % in NAND3 at 125 C.  With
   non-uniform probabilities (P(A) = 0.9, P(B) = 0.8, P(C) = 0.1, on the CI sample in run T)
-  the uniform pick of the OAI21 and NAND3 leaks up to 63 % more than the weighted minimum.
+  the uniform pick of the OAI21 and NAND3 leaks up to 63 % more than the weighted minimum
+  (OAI21 hvt at 25 C; on the committed report's values OAI21 alone moves by 3.6-63 %).
 - Checks, over the family (8448 leakage values, 6272 delays and 6272 slews at the two
   points): leakage worst 4.9e-6 relative (median 6.4e-7); OpenSTA's delay against direct
   transients worst 2.4 % (median 0.025 %), slew worst 3.1 % (median 0.027 %), the worst at
   the grid's middle where OpenSTA interpolates.
 
 **Checked in CI** (`tests/test_reorder.py`, `crell/checks/reorder.py`): `crell reorder` on a
-fixed sample (OAI21 and NAND3, both flavours, 25 and 125 C, 20 orders) with fresh runs, run
+fixed sample (OAI21, both flavours, 25 and 125 C, 8 orders; NAND3's 12 left the sample so that
+`.ci/run` stays within 60 minutes on 2 cores once `crell check` judged every entry) with fresh runs, run
 as the README's first command is written (from the repository root by bash, relative
 netlists and `--out`, the cell list cut to the sample), then, apart from the run:
 
@@ -511,8 +513,8 @@ the same findings (`findings.md`: "Why an order leaks less"; `findings.json`: `w
   steady state (reference and each state's least-leaky order), every rule's hit in every
   scored state, every hit count and mean excess equal the committed report (its
   `why_sample`; the committed cut holds no per-state excess or worst order, so those are not
-  compared); a planted wrong label and a flipped hit are caught; OAI21 and NAND3 (both
-  flavours) the same through `crell reorder`;
+  compared); a planted wrong label and a flipped hit are caught; OAI21 (both flavours) the
+  same through `crell reorder`;
 - n recomputed (nfet at 25 C, hvt pfet at 125 C, kit and what-if): n, the total-leakage n,
   dISUB at k = 2 and the largest gate current equal the committed report's; the kit's gate currents exactly 0, the what-if's not; the
   what-if library outside the repository and labelled; a broken deck named.

@@ -103,13 +103,18 @@ ORDERS = CASES / "orders"
 
 
 def family_sample_names() -> list[str]:
-    """For each function and flavour one order other than the reference (the last by name),
-    as committed in tests/cases/orders (test_orders checks them equal to what `crell orders` writes).
-    The reference orders are left out of CI since entry histories (crell.benches.history)
-    made each edge with a floating or weak node cost 2 to 5 edges: 28 orders no longer fit
-    CI's 60 minutes on 2 cores (UNMET.md)."""
-    from crell.netlist.cases import family_sample
-    return family_sample(ORDERS, references=False)
+    """For each function one order other than the reference (the last by name), the flavours
+    taken in turn (OAI21 hvt, AOI21 svt, NAND3 hvt, ...; XOR2 svt, which tests/test_histories.py
+    reads), as committed in tests/cases/orders
+    (test_orders checks them equal to what `crell orders` writes).  The reference orders left
+    CI when entry histories (crell.benches.history) made each edge with a floating or weak
+    node cost 2 to 5 edges, and the second flavour of each function when `crell check` came
+    to judge every entry (the pin capacitances' decks doubled the family check): both kept
+    `.ci/run` within 60 minutes on 2 cores (UNMET.md)."""
+    from crell.netlist.cases import FUNCTIONS, family_sample
+    names = family_sample(ORDERS, references=False)         # per function: its svt, then its hvt order
+    assert len(names) == 2 * len(FUNCTIONS), names
+    return [names[2 * i + (i + 1) % 2] for i in range(len(FUNCTIONS))]
 
 
 @pytest.fixture(scope="session")

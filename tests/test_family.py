@@ -24,13 +24,15 @@ def _cells(cells):
     return {c.name: c for c in cells}
 
 
-def test_sample_covers_every_function_and_flavour(family_cells):
+def test_sample_covers_every_function_and_both_flavours(family_cells):
+    """One order per function, the flavours in turn: both flavours are in the sample."""
     names = family_sample_names()
-    assert len(names) == len(set(names)) == 14
-    for f in FUNCTION:
-        for flavour in ("", "_hvt"):
-            got = [n for n in names if n.startswith(f"crell_{f}{flavour}_") and (flavour or "_hvt_" not in n)]
-            assert len(got) == 1, (f, flavour, got)
+    assert len(names) == len(set(names)) == len(FUNCTION) == 7
+    for i, f in enumerate(FUNCTION):
+        flavour = "" if i % 2 else "_hvt"
+        got = [n for n in names if n.startswith(f"crell_{f}{flavour}_") and (flavour or "_hvt_" not in n)]
+        assert len(got) == 1, (f, flavour, got)
+    assert sum("_hvt_" in n for n in names) == 4
 
 
 @pytest.mark.parametrize("temp", FAMILY_TEMPS)

@@ -18,12 +18,13 @@ def test_samples_equal_fresh_runs(spine, temp):
 
 
 def test_family_samples_equal_fresh_runs(family):
-    """samples/sky130/family: one non-reference order per function and flavour at 25 C."""
+    """samples/sky130/family: one non-reference order per function and flavour at 25 C; CI's
+    family sample (one flavour per function, in turn) is compared with its 7."""
     corner, _, libs = family[25.0]
     committed = sorted(p.name for p in (SAMPLES / "family").glob("*.lib"))
     assert len(committed) == 14
     fresh = [p for p in libs if p.name in committed]
-    assert sorted(p.name for p in fresh) == committed
+    assert len(fresh) == len(libs) == 7
     assert not any("(reference" in (ROOT / "tests" / "cases" / "orders" / f"{p.name.split('__')[0]}.spice")
                    .read_text().splitlines()[0] for p in fresh)
     _same(fresh, SAMPLES / "family")

@@ -104,11 +104,12 @@ def test_choose_sides_gate_just_past_its_limit():
 
 
 def test_screened_tables_equal_every_side_state(kit, family_cells):
-    """OAI311's D and E (7 side states) and AOI221's A-D (3) and E (9), one order each at 25 C: the
+    """OAI311's D and E (7 side states) and AOI221's A-D (3) and E (9), the sample's order of each at 25 C: the
     screened tables against the largest over every side state run on the whole grid.  Bound:
     0.5 %, the bench's own accuracy.  Choosing the side states that give the smallest values
     instead must fail it."""
-    cells = [c for c in family_cells if c.name in ("crell_oai311_nEDABC_pCBADE", "crell_aoi221_nBADCE_pECDAB")]
+    cells = [c for c in family_cells if c.name.startswith(("crell_oai311_", "crell_aoi221_"))]
+    assert len(cells) == 2
     corner = Corner("tt", 1.8, 25.0)
     screened = characterise_corners(kit, cells, [corner], JOBS)[corner]
     full = characterise_corners(kit, cells, [corner], JOBS, screen_above=99)[corner]
@@ -140,7 +141,7 @@ def test_screened_entries_equal_every_entry(kit, family_cells):
     XOR2 (B at the output) at 25 C.  Bound: 0.5 %, the bench's own accuracy.  The settled
     start alone must miss the largest by more than that somewhere (else the gate could not
     fail)."""
-    cells = [c for c in family_cells if c.name in ("crell_oai21_nBCA_pACB", "crell_xor2_nB_A_Bn_An_pAn_Bn_A_B")]
+    cells = [c for c in family_cells if c.name.startswith(("crell_oai21_", "crell_xor2_"))]
     assert len(cells) == 2
     corner = Corner("tt", 1.8, 25.0)
     screened = characterise_corners(kit, cells, [corner], JOBS)[corner]

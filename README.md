@@ -1075,9 +1075,11 @@ With ngspice (`tests/test_check.py`, `tests/test_family.py`, `tests/test_derate.
   (NAND2's A `cell_rise`, 3.09 %) and 0.92 at 125 C (the same arc: 45 % of a near-zero delay,
   under the 2 ps floor), slews at most 0.49; `max_capacitance` at most 1.57 % below
   `max_transition`;
-- the family sample (14 orders, 25 C), 1 point per cell (the last intervals of both axes;
-  CI's time: at 2 points the check took 541 s of `.ci/run`'s 46:24 on 2 cores, c2b07ab,
-  2026-12-18, beside other work) and `max_capacitance`: every entry within its bound,
+- the family sample (7 orders since the check judges every entry: one per function, the
+  flavours in turn; 25 C), 1 point per cell (the last intervals of both axes; CI's time: at 2
+  points the check of the 14 orders before took 541 s of `.ci/run`'s 46:24 on 2 cores,
+  c2b07ab, 2026-12-18, beside other work; with the entries' decks the 14 took 709 s at 1
+  point) and `max_capacitance`: every entry within its bound,
   OAI311's D and AOI221's E against all 7 and 9 side states x 6 histories;
 - planted in copies of a written library, each caught on exactly its entry: NAND2's
   `cell_rise` x 1.1 and x 0.9; `cell_rise` and `cell_fall` swapped on A; A written

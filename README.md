@@ -89,7 +89,7 @@ the FULL library once per order and corner: 2:23) and before `crell check` start
 costliest decks first, took 40:52 (`.ci/run` of 0c07d56, 2026-12-18, the same conditions but a
 one-cell `crell check` beside it for a minute).
 
-The machine must have `ngspice`, `sta` (OpenSTA), `yosys` and coreutils' `stdbuf` on PATH and
+The machine must have `ngspice`, `sta` (OpenSTA), `yosys`, `magic`, `netgen` and coreutils' `stdbuf` on PATH and
 the sky130A kit under `$PDK_ROOT` (a test that cannot find it fails with `nokit`).  Crell
 takes its kit by name, its folder under `$PDK_ROOT`: `--kit NAME`, default `sky130A`, the one
 it supports in this release (the second kit comes in a later release).  A kit it does not

@@ -39,9 +39,9 @@ deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the explana
 rules scored over every order and state, in Python; a second run of F0's command at
 88acef0, 2026-12-17).
 The second runs every test; `.ci/run` runs it with an empty ngspice cache and prints
-`UNMET.md` (run U below: 49:55 (49:22 of it the tests) with 795 tests passed, one of them
-the listed miss of `UNMET.md` then, on 2 cores; the slowest 25 tests print their times, and every test file its
-own: "CI's time per test file" below).  The figures (worst leakage error, worst delay error per arc kind, kit median
+`UNMET.md` (run V below: 48:05 of tests on 2 cores, 1456 passed and one failed, a planted
+patch's line numbers, fixed after the run and that test run again alone; the slowest 25 tests
+print their times, and every test file its own: "CI's time per test file" below).  The figures (worst leakage error, worst delay error per arc kind, kit median
 error, the bench against its tight-step reference, the reorder checks, the benchmarks) print
 as `FIGURE` lines.
 
@@ -59,6 +59,7 @@ or a command, commit and date given beside it.
 | H | `python -m crell.reports.histories OUT -j 2` on the family sample (`reports/histories.md`) | c4f943b, 2026-12-17 | 2 |
 | S | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | d3e53f0, 2026-12-18, nothing else running on the host | 2 |
 | U | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` (its own venv) | 0930b1b, 2026-12-18, nothing else running on the host | 2 |
+| V | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | f3b2a20, 2026-12-18, nothing else running on the host (48:05 of tests, 1456 passed, 1 failed: fixed in c2bd3e1) | 2 |
 | W | `python -m crell.checks.sweep samples/sky130/*.lib samples/sky130/family/*.lib --netlist tests/cases/*.spice tests/cases/orders/*.spice -j 2` (an empty cache) | c2b07ab's decks, its per-cell report as in 0c07d56, 2026-12-18 | 2 |
 
 
@@ -66,22 +67,28 @@ CI runs the first command too, as the README writes it (`tests/test_reorder.py` 
 from this file): from the repository root, with the seven functions' list cut to OAI21 (both
 flavours) and its `--out` moved to `out/ci-readme`, every other word as written.
 
-**CI's time per test file** (run U, 2 cores; `FIGURE test file time` lines: each test's setup,
+**CI's time per test file** (run V: `.ci/run` on a clean clone with an empty HOME, `taskset -c
+0,1`, f3b2a20, 2026-12-18, nothing else running; `FIGURE test file time` lines: each test's setup,
 call and teardown, a session fixture counted in the file whose test first asks for it):
 
 | test file | minutes | what takes the time |
 |---|---:|---|
-| `tests/test_reorder.py` | 20.9 | the README's first command on the sample, 20 orders and the path's inverter at 2 corners with `crell check` and the fixed path's check; the state-probability run, whose orders to build need path checks of their own |
-| `tests/test_family.py` | 17.0 | the family sample characterised, `crell check` on it, screening against every side state and entry |
-| `tests/test_check.py` | 5.0 | the spine characterised and `crell check` on it at both corners, the integration reference, the planted faults, the sweep |
-| `tests/test_cli.py` | 1.7 | interrupted and rerun `crell char` and `crell reorder` |
-| `tests/test_histories.py` | 1.5 | the settled-only copy characterised and checked, the XOR2s checked at five points |
-| `tests/test_kit.py` | 1.0 | the trimmed library against the full one |
-| `tests/test_timing.py` | 0.7 | the bench against its tight-step reference, hold times |
-| `tests/test_survey.py`, `tests/test_path_check.py`, `tests/test_kit_netlists.py`, `tests/test_derate.py`, `tests/test_orders.py` | 1.2 | the kit's library read whole, the NAND2 path deck, the kit's cells read and one characterised, the derate-0.6 inverter |
-| the 25 other files | 0.3 | |
-| all | 49.3 | the install (a fresh venv) and `UNMET.md` 0.6 more |
+| `tests/test_family.py` | 12.9 | the family sample (7 orders) characterised, `crell check` on it (every entry), screening against every side state and entry |
+| `tests/test_reorder.py` | 12.1 | the README's first command on the sample (OAI21, both flavours: 8 orders and the path's inverter at 2 corners) with `crell check` and the fixed path's check; the state-probability run; the planted swap |
+| `tests/test_check.py` | 7.5 | the spine characterised and `crell check` on it at both corners, the integration reference, the planted faults, the sweep |
+| `tests/test_kit_sample.py` | 3.4 | six kit cells from the SPICE netlist and two from the CDL through `crell char` and `crell check` |
+| `tests/test_cli.py` | 2.5 | interrupted and rerun `crell char` and `crell reorder` |
+| `tests/test_histories.py` | 2.0 | the settled-only copy characterised and checked, the XOR2s checked at five points |
+| `tests/test_planted.py` | 1.2 | the planted faults beyond `tests/test_check.py`'s (the spine shared with it) |
+| `tests/test_kit.py`, `tests/test_check_entries.py` | 2.0 | the trimmed library against the full one; the other entries' gates and planted swaps |
+| `tests/test_timing.py`, `tests/test_path_check.py`, `tests/test_derate.py` | 1.6 | the bench against its tight-step reference; the NAND2 path deck; the derate-0.6 inverter |
+| the kit's cells: `test_kit_cells`, `test_survey`, `test_kit_leakage`, `test_kit_tables`, `test_extract`, `test_kit_netlists` and their gates | 1.9 | the survey, the kit's tables (plain and extracted) and leakage on their CI subsets, Magic and Netgen |
+| the other files | 0.9 | |
+| all | 48.0 | the install (a fresh venv) and `UNMET.md` about 1 more; 1456 passed and 1 failed in that run (`tests/test_planted.py`'s patch applied 7 lines off after a change to the bench: its hunk moved in c2bd3e1, the test run again alone and passed) |
 
+Run U (0930b1b, 2026-12-18, before the other entries' checks, with 14 family orders and the
+NAND3 reorder sample) took 49:55.  A run of the tree before the two samples were cut, beside
+the kit's survey and other work on the other six cores, took 1:07:45 (2026-12-18).
 Run S (d3e53f0, before the fixed path, its check and this release's tests) took 37:25; a
 run of 7f74454 beside the unfinished README's first command on the other six cores took
 1:10:08 (its test files 1.5 to 3 times as long).  An earlier run, before the committed orders' direct leakage ran one deck per corner (it loaded

@@ -41,13 +41,11 @@ import dataclasses
 import itertools
 import math
 import os
-import shlex
 import statistics
 import sys
 import tempfile
 import time
 from dataclasses import dataclass, field
-from datetime import datetime, timezone
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -61,6 +59,7 @@ from ..netlist.parse import Cell
 from ..netlist.topology import function, truth_table
 from ..orders.blocks import conducts, on
 from ..states.states import all_states, when
+from . import kit_tables
 from .kit_tables import cdl_path, cell_group_text, full_name
 from .logic import LogicError, parse
 
@@ -905,17 +904,7 @@ def markdown(res: Result, run: dict) -> str:
 
 
 def run_header(argv: list[str], jobs: int, wall: float, fresh: bool) -> dict:
-    from ..reports.findings import crell_commit
-    try:
-        cores = ",".join(map(str, sorted(os.sched_getaffinity(0))))
-    except AttributeError:
-        cores = str(os.cpu_count())
-    return {"command": "python -m crell.reports.kit_leakage " + shlex.join(argv),
-            "commit": crell_commit(),
-            "date": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
-            "cores": f"{jobs} worker{'s' if jobs != 1 else ''} (-j {jobs}) on CPUs {cores}",
-            "wall": f"{wall:.0f} s",
-            "runs": "fresh (an empty cache)" if fresh else "the cache as it was ($CRELL_CACHE)"}
+    return kit_tables.run_header(argv, jobs, wall, fresh, "crell.reports.kit_leakage")
 
 
 def _temp(text: str) -> float:

@@ -555,13 +555,15 @@ def markdown(results: dict[str, list[Row]], run: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_header(argv: list[str], jobs: int, wall: float, fresh: bool) -> dict:
+def run_header(argv: list[str], jobs: int, wall: float, fresh: bool, module: str = "crell.reports.kit_compare") -> dict:
+    """A review's run: `python -m <module>` and its words, the commit, date, cores, wall time
+    and whether its runs were fresh."""
     from ..reports.findings import crell_commit
     try:
         cores = ",".join(map(str, sorted(os.sched_getaffinity(0))))
     except AttributeError:
         cores = str(os.cpu_count())
-    return {"command": "python -m crell.reports.kit_compare " + shlex.join(argv),
+    return {"command": f"python -m {module} " + shlex.join(argv),
             "commit": crell_commit(),
             "date": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
             "cores": f"{jobs} worker{'s' if jobs != 1 else ''} (-j {jobs}) on CPUs {cores}",

@@ -32,7 +32,7 @@ from pathlib import Path
 
 from ..errors import CrellError
 from ..kit import Kit, atomic_write
-from .parse import _model, read_text, spice_number
+from .parse import _logical_lines, _model, read_text, spice_number
 
 LIB = "sky130_fd_sc_hd"
 HD = f"{LIB}__"
@@ -178,19 +178,8 @@ def with_stress(netlist: Path, values: dict[str, str]) -> None:
 
 
 def _logical(path: Path, what: str):
-    """(line number, text) of each SPICE line of `path`: '+' lines joined, comments left out."""
-    cur, start = None, 0
-    for n, raw in enumerate(read_text(path, what).splitlines(), 1):
-        if not raw.strip() or raw.lstrip().startswith("*"):
-            continue
-        if raw.startswith("+") and cur is not None:
-            cur += " " + raw[1:].strip()
-            continue
-        if cur is not None:
-            yield start, cur
-        cur, start = raw.strip(), n
-    if cur is not None:
-        yield start, cur
+    """(line number, text) of each SPICE line of `path`, as the netlist reader takes them."""
+    return _logical_lines(path, read_text(path, what))
 
 
 def lvs(kit: Kit, cell: str, netlist: Path, workdir: Path, files: KitFiles | None = None) -> Path:

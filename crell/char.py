@@ -509,6 +509,26 @@ def _characterise(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int,
     return out
 
 
+def characterise_leakage(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int = 1,
+                         stats: RunStats | None = None) -> dict[Corner, list[CellResult]]:
+    """Leakage alone: every cell's leakage deck at every corner, no timing (a Liberty of pins,
+    pg_pins, function and per-state leakage, and no timing groups)."""
+    funcs = [str(function(c)) for c in cells]          # fails early on a bad network
+    names = [c.name for c in cells]
+    if len(set(names)) < len(names):
+        raise CrellError("two cells share a name: " + ", ".join(sorted({n for n in names if names.count(n) > 1})))
+    jobs_ = [Job("leakage", c, corner, models_line(kit, [c])) for corner in corners for c in cells]
+    got: dict[tuple, dict] = {}
+
+    def then(job: Job, values) -> list[Job]:
+        got[(job.cell.name, job.corner)] = values
+        return []
+
+    run_jobs(jobs_, then, jobs, stats if stats is not None else RunStats())
+    return {corner: [CellResult(c, f, {st: x.power for st, x in got[(c.name, corner)].items()})
+                     for c, f in zip(cells, funcs)] for corner in corners}
+
+
 def characterise(kit: Kit, cells: list[Cell], corner: Corner, jobs: int = 1,
                  slews=None, loads=None, stats: RunStats | None = None) -> list[CellResult]:
     """Every cell at one corner."""

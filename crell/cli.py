@@ -6,6 +6,8 @@
                 [--min-saving S] [--kit NAME]
   crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
   crell survey [--netlist FILE] [--report FILE] [--char OUT [-j N]] [--kit NAME]
+  crell block DESIGN.v --top TOP --lib LIB... --netlist NETLIST... --vector NAME=BITS... [--temp T] --out DIR
+              [--kit NAME]
 """
 from __future__ import annotations
 
@@ -128,12 +130,34 @@ def main(argv: list[str] | None = None) -> int:
     sv.add_argument("-j", "--jobs", type=_jobs, default=None, help="ngspice worker processes for --char (at least 1)")
     sv.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                     help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
+    bl = sub.add_parser("block", help="a mapped block's standby leakage per vector and per instance: OpenSTA "
+                        "from the Liberty against the whole block's transistors in ngspice",
+                        description="Map DESIGN onto the Liberty (Yosys synth, abc -liberty; sequential cells are "
+                        "refused), prove the mapping equivalent to the RTL, then per standby vector: OpenSTA's "
+                        "report_power under set_case_analysis on every primary input, against one ngspice .op of "
+                        "the block flattened to transistors (each instance's leakage read on its own supply pins). "
+                        "Gates: each vector's total within 10 %% (statement of work), each instance within 2 %% "
+                        "or 1e-15 W, every net within 2 %% of VDD of a rail; exit 1 if any misses.")
+    bl.add_argument("design", type=Path, help="the RTL (Verilog)")
+    bl.add_argument("--top", required=True, help="the top module")
+    bl.add_argument("--lib", nargs="+", type=Path, required=True, help="Liberty files, all at one corner")
+    bl.add_argument("--netlist", nargs="+", type=Path, required=True,
+                    help="netlists holding each mapped cell's .subckt")
+    bl.add_argument("--vector", action="append", required=True, metavar="NAME=BITS",
+                    help="a standby vector (repeatable): NAME=BITS, every primary input bit in port order, each "
+                         "bus from its left index (Verilog's {a, b, ...}), or NAME=PORT:BITS,PORT:BITS,...")
+    bl.add_argument("--temp", type=_temp, help="the temperature the libraries must state (default: theirs)")
+    bl.add_argument("--out", type=Path, required=True, help="output folder: mapped.v, sdc/, sta/, block.sp, "
+                                                           "block.md, block.json")
+    bl.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
+                    help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
     args.command = shlex.join(["crell", *(sys.argv[1:] if argv is None else argv)])   # the findings' run header
     old = signal.getsignal(signal.SIGTERM)
     interruptible()
     try:
-        return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check, "survey": _survey}[args.cmd](args)
+        return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check, "survey": _survey,
+                "block": _block}[args.cmd](args)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
@@ -274,6 +298,24 @@ def _check(args) -> int:
     bad = [r for r in rows if not r.ok]
     print(f"crell: {len(rows) - len(bad)} of {len(rows)} entries within their bounds"
           + (f"; {len(bad)} missed, the first: {bad[0].line()}" if bad else ""), file=sys.stderr)
+    return 1 if bad else 0
+
+
+def _block(args) -> int:
+    from .block import run_block
+    from .kit import find_kit
+    kit = find_kit(args.kit)
+    writable(args.out)
+    rows, data = run_block(kit, args.design, args.top, args.lib, args.netlist, args.vector, args.out, args.temp,
+                           args.command)
+    for r in rows:
+        if r.what != "instance" or not r.ok:
+            print(r.line())
+    bad = [r for r in rows if not r.ok]
+    n_inst = sum(r.what == "instance" for r in rows)
+    print(f"crell: {data['top']} at {data['corner']}: {len(data['vectors'])} vectors, {n_inst} instance readings; "
+          + (f"{len(bad)} missed, the first: {bad[0].line()}" if bad else "every total, instance and net within its gate")
+          + f"; report in {args.out / 'block.md'}", file=sys.stderr)
     return 1 if bad else 0
 
 

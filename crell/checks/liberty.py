@@ -131,6 +131,7 @@ class LibView:
     th: dict[str, float]        # Liberty's threshold and derate attributes, as numbers
     default_max_transition: float | None    # s
     cells: dict[str, CellView]
+    operating_conditions: str = ""          # the default operating conditions' name ("tt_025C_1v80")
 
 
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
@@ -296,4 +297,4 @@ def read(path: Path) -> LibView:
     if not cells:
         raise CheckError(f"{w}: no cell group")
     return LibView(path, time, cap, power, temp, vdd, process, th,
-                   dmt * time if dmt is not None else None, cells)
+                   dmt * time if dmt is not None else None, cells, oc_name)

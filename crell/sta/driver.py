@@ -94,6 +94,48 @@ def leakage_per_state(libs: list[Path], cases: list[tuple[Cell, str]], work: Pat
     return {(c.name, st): power[i.name] for i, (c, st) in zip(insts, cases)}
 
 
+def block_leakage(libs: list[Path], netlist: Path, top: str, sdc: Path, work: Path,
+                  instances: list[str]) -> tuple[float, dict[str, float]]:
+    """OpenSTA's leakage of a mapped block under the constraints `sdc` (block.tcl): (the
+    block's total, {instance: W}), read by read_block_power.  The report is kept in `work`
+    as power.txt, the file an error names."""
+    work = Path(work).resolve()
+    out = run_sta("block.tcl", libs, {"CRELL_NETLIST": str(Path(netlist).resolve()), "CRELL_TOP": top,
+                                       "CRELL_SDC": str(Path(sdc).resolve())}, work)
+    atomic_write(work / "power.txt", out)
+    return read_block_power(out, instances, work / "power.txt")
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_TOTAL = re.compile(rf"^Total\s+({_NUM})\s+({_NUM})\s+({_NUM})\s+({_NUM})\s+\S+%\s*$", re.M)
+_INST = re.compile(rf"^\s*({_NUM})\s+({_NUM})\s+({_NUM})\s+({_NUM})\s+(\S+)\s*$", re.M)
+
+
+def read_block_power(out: str, instances: list[str], report: Path) -> tuple[float, dict[str, float]]:
+    """(total leakage, {instance: leakage}) in W from block.tcl's output: the Total row's
+    Leakage column of report_power, and each instance's row of report_power -instances
+    (Internal, Switching, Leakage, Total, name).  Every instance must be there once, with the
+    total; a section missing or cut short is an error naming the report."""
+    if "@total" not in out or "@instances" not in out or "@end" not in out:
+        raise StaError(f"{report}: OpenSTA's power report is cut short (no @total, @instances or @end mark)")
+    head, rest = out.split("@instances", 1)
+    body = rest.split("@end", 1)[0]
+    tot = _TOTAL.findall(head.split("@total", 1)[1])
+    if len(tot) != 1:
+        raise StaError(f"{report}: {len(tot)} 'Total' rows in report_power, not one")
+    got: dict[str, float] = {}
+    for m in _INST.finditer(body):
+        if m.group(5) in got:
+            raise StaError(f"{report}: instance {m.group(5)} reported twice")
+        got[m.group(5)] = float(m.group(3))
+    missing = [i for i in instances if i not in got]
+    extra = [i for i in got if i not in set(instances)]
+    if missing or extra:
+        raise StaError(f"{report}: report_power -instances "
+                       + (f"has no row for instance {missing[0]}" if missing else f"reports {extra[0]}, not an instance of the block"))
+    return float(tot[0][2]), got
+
+
 def dcalc(libs: list[Path], points: list[tuple[Cell, str, float, float]], work: Path) -> list[dict[tuple[str, str], float]]:
     """OpenSTA report_dcalc at (cell, input pin, slew, load) points, in library units.
 

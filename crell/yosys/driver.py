@@ -72,8 +72,11 @@ def _run(script: Path, env_vars: dict[str, str], libs: list[Path], workdir: Path
     proc = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     log += proc.stdout + proc.stderr
-    errors = [l for l in log.splitlines() if l.startswith("ERROR")]
+    errors = [l for l in log.splitlines() if "ERROR:" in l]
     if proc.returncode != 0 or errors:
+        first = _first_error(errors, env_vars)
+        if first:
+            raise CrellError(first)
         raise CrellError(f"yosys {script.name} failed (exit {proc.returncode}, log {log_path}):\n"
                          f"{_tail(log)}")
     bad = _liberty_problems(log, libs)
@@ -81,6 +84,27 @@ def _run(script: Path, env_vars: dict[str, str], libs: list[Path], workdir: Path
         raise CrellError(f"yosys {script.name}: Liberty warnings (log {log_path}):\n" + "\n".join(bad)
                          + f"\n--- log tail ---\n{_tail(log)}")
     return log
+
+
+def _first_error(errors: list[str], env_vars: dict[str, str]) -> str | None:
+    """A one-line error for the design faults a user meets (a syntax error, no such top, a
+    module that is no cell of the libraries), else None (the caller quotes the log)."""
+    top, rtl = env_vars.get("CRELL_TOP", ""), env_vars.get("CRELL_RTL", "").replace("\n", ", ")
+    for line in errors:
+        m = re.search(r"Module `\\?([^']+)' not found", line)
+        if m and m.group(1) == top:
+            return f"{rtl}: no module {top}"
+        m = re.search(r"Module `\\?([^']+)' referenced in module `\\?([^']+)' in cell `\\?([^']+)' is not part", line)
+        if m:
+            return (f"{rtl}: module {m.group(2)} instantiates {m.group(1)} (instance {m.group(3)}), a cell in none "
+                    f"of the libraries and no module of the design")
+        m = re.match(r"(\S+:\d+): ERROR: (.*)", line)
+        if m:
+            return f"{m.group(1)}: {m.group(2)}"
+    return None
+
+
+SEQUENTIAL = re.compile(r"^\$_(S?DFF|DFFE|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE|DLATCH|DLATCHSR|SR)_")
 
 
 def read_liberty(libs, workdir) -> str:
@@ -113,7 +137,14 @@ def synthesize(rtl, top: str, libs, workdir) -> Mapped:
          libs + [merged], workdir, f"{top}.synth")
     if not mapped.exists() or not stat.exists():
         raise CrellError(f"yosys synth.tcl wrote no {mapped.name} / {stat.name} in {workdir}")
-    return Mapped(mapped, cell_counts(stat, top))
+    cells = cell_counts(stat, top)
+    seq = {t: n for t, n in cells.items() if SEQUENTIAL.match(t)}
+    if seq:
+        raise CrellError(f"{', '.join(map(str, rtl))}: {top} holds flip-flops or latches ("
+                         + ", ".join(f"{t} x {n}" for t, n in sorted(seq.items()))
+                         + "): Crell characterises combinational cells only, so a block with sequential cells "
+                           "cannot be mapped onto its libraries")
+    return Mapped(mapped, cells)
 
 
 def cell_counts(stat_json: Path, top: str) -> dict[str, int]:

@@ -22,6 +22,9 @@ opt_clean -purge
 # tie off nothing silently: a design needing constants or wires-as-buffers shows up here
 check -assert
 hierarchy -check -top $top
+# every cell and inner net by a plain generated name (_12_), ports as declared: OpenSTA and
+# ngspice read the same names for every instance
+yosys rename -hide t:* w:*   ;# Tcl has its own `rename`
 
 write_verilog -noattr -noexpr -nohex -nodec $::env(CRELL_MAPPED)
 tee -q -o $::env(CRELL_STAT) stat -json -top $top

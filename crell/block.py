@@ -114,6 +114,8 @@ def read_libraries(libs: list[Path], temp: float | None) -> tuple[LibView, dict]
 def sdc(top: str, corner: str, vector: str, bits: list[str], values: str) -> str:
     """One vector's constraints: the corner's operating conditions, every primary input's
     constant, no clock."""
+    if len(bits) != len(values):
+        raise CrellError(f"--vector {vector}: {len(values)} values for {len(bits)} input bits of {top}")
     lines = [f"# crell block: standby vector {vector} of {top} at {corner}",
              f"set_operating_conditions {corner}"]
     lines += [f"set_case_analysis {v} [get_ports {{{b}}}]" for b, v in zip(bits, values)]
@@ -146,7 +148,6 @@ def run_block(kit: Kit, design: Path, top: str, libs: list[Path], netlists: list
     prove_equivalent(design, top, mapped_v.netlist, libs, work / "yosys")
     mapped = check.read_mapped(mapped_v.netlist, top)
     bits = mapped.bits()
-    values = {v.name: vector_bits(v, mapped, design) for v in vecs}
     used = sorted({i.cell for i in mapped.insts})
     for c in used:
         try:
@@ -154,6 +155,7 @@ def run_block(kit: Kit, design: Path, top: str, libs: list[Path], netlists: list
         except CheckError:
             shown = ", ".join(map(str, netlists[:3])) + (f" and {len(netlists) - 3} more" if len(netlists) > 3 else "")
             raise CrellError(f"cell {c} (used by {top}): no .subckt {c} in the netlists given ({shown})") from None
+    values = {v.name: vector_bits(v, mapped, design) for v in vecs}
     # OpenSTA, one run per vector
     sdcs, sta = {}, {}
     for v in vecs:

@@ -55,10 +55,10 @@ def test_every_row_complete():
     names = [r["part or figure"] for r in got]
     assert len(names) == len(set(names)), "a row stands twice"
     # the parts of the statement of work not built yet each have their row (the planted faults,
-    # the header, the other Liberty entries and the least-leaky order against the kit's cell
-    # left the list as tests/test_planted.py, tests/test_header.py, crell check's entries and
-    # tests/test_kit_leakage.py passed)
-    parts = ("write_path_spice", "block proof", "estimator", "SDF and SPEF", "extracted",
+    # the header, the other Liberty entries, the least-leaky order against the kit's cell and
+    # the block proof left the list as tests/test_planted.py, tests/test_header.py, crell
+    # check's entries, tests/test_kit_leakage.py and tests/test_block.py passed)
+    parts = ("write_path_spice", "estimator", "SDF and SPEF", "extracted",
              "ihp-sg13g2", "pin reordering", "CI's family sample")
     for part in parts:
         assert any(part in r["part or figure"] or part in r["bound (source)"] for r in got), part

@@ -424,6 +424,8 @@ def verdict(mapped: Mapped, flat: Flat, sta: dict[str, tuple[float, dict[str, fl
         for i in mapped.insts:
             if i.name not in per:
                 raise BlockError(f"vector {vec}: OpenSTA reported no leakage of instance {i.name}")
+            if i.name not in r.instances:
+                raise BlockError(f"vector {vec}: ngspice measured no leakage of instance {i.name}")
             g = r.instances[i.name][0]
             lim = limit("instance", g)
             rows.append(Row(vec, "instance", i.name, per[i.name], g, lim, within(per[i.name], g, lim), i.cell,

@@ -212,12 +212,13 @@ def report_data(header: dict, design: Path, top: str, lib: LibView, libs: list[P
                       "limit_W": _r(total.limit), "ok": total.ok},
             "worst_instance": {"name": worst.name, "cell": worst.cell, "state": worst.state,
                                "sta_W": _r(worst.sta), "spice_W": _r(worst.spice), "error": _r(worst.error),
-                               "ok": worst.ok},
+                               "input_from_rail_V": _r(worst.input_off), "ok": worst.ok},
             "missed_instances": sum(not x.ok for x in insts),
             "worst_level": {"net": level.name, "from_rail_V": _r(level.spice), "ok": level.ok},
             "supply_W": _r(r.supply), "inputs_W": _r(r.inputs), "worst_sides_gap_W": _r(sides),
             "instances": [{"name": x.name, "cell": x.cell, "state": x.state, "sta_W": _r(x.sta),
-                           "spice_W": _r(x.spice), "error": _r(x.error), "ok": x.ok} for x in insts],
+                           "spice_W": _r(x.spice), "error": _r(x.error), "input_from_rail_V": _r(x.input_off),
+                           "ok": x.ok} for x in insts],
         }
     return {"run": header, "design": str(design), "top": top, "corner": lib.operating_conditions,
             "temperature": lib.temp, "vdd": lib.vdd, "libraries": [str(p) for p in libs],
@@ -260,8 +261,10 @@ def report_md(d: dict) -> str:
         lines += ["", f"## {name}", "",
                   f"The VDD source delivers {_w(v['supply_W'])} W, the primary inputs {_w(v['inputs_W'])} W; "
                   f"an instance's supply and ground sides differ by {_w(v['worst_sides_gap_W'])} W at most.", "",
-                  "| instance | cell | state | OpenSTA (W) | ngspice (W) | error | verdict |", "|---|---|---|---|---|---|---|"]
+                  "| instance | cell | state | its inputs from their rails | OpenSTA (W) | ngspice (W) | error | verdict |",
+                  "|---|---|---|---|---|---|---|---|"]
         for x in v["instances"]:
-            lines.append(f"| {x['name']} | {x['cell']} | {x['state']} | {_w(x['sta_W'])} | {_w(x['spice_W'])} | "
-                         f"{x['error']:+.3%} | {'within' if x['ok'] else 'MISSED'} |")
+            lines.append(f"| {x['name']} | {x['cell']} | {x['state']} | {x['input_from_rail_V'] * 1e3:.3g} mV | "
+                         f"{_w(x['sta_W'])} | {_w(x['spice_W'])} | {x['error']:+.3%} | "
+                         f"{'within' if x['ok'] else 'MISSED'} |")
     return "\n".join(lines) + "\n"

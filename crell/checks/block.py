@@ -360,6 +360,7 @@ class Row:
     ok: bool
     cell: str = ""
     state: str = ""
+    input_off: float = 0.0  # V: an instance's input farthest from its rail (a driven 0 above ground)
 
     @property
     def error(self) -> float:
@@ -428,8 +429,10 @@ def verdict(mapped: Mapped, flat: Flat, sta: dict[str, tuple[float, dict[str, fl
                 raise BlockError(f"vector {vec}: ngspice measured no leakage of instance {i.name}")
             g = r.instances[i.name][0]
             lim = limit("instance", g)
+            off = max(min(abs(x), abs(x - vdd)) for x in (_level(i.pins[p], mapped, r, vdd)
+                                                          for p in flat.cells[i.name].inputs))
             rows.append(Row(vec, "instance", i.name, per[i.name], g, lim, within(per[i.name], g, lim), i.cell,
-                            st[i.name]))
+                            st[i.name], off))
         net, dev = worst_level(r.levels, vdd)
         rows.append(Row(vec, "level", net, None, dev, LEVEL * vdd, dev <= LEVEL * vdd))
     return rows

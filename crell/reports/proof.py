@@ -118,7 +118,8 @@ def report(res: dict, picks: dict, command: str, run: dict) -> str:
             for name, v in d["vectors"].items():
                 t, w, lv = v["total"], v["worst_instance"], v["worst_level"]
                 lines.append(f"| {name} | {v['bits']} | {t['sta_W']:.4g} | {t['spice_W']:.4g} | {t['error']:+.4%} | "
-                             f"{w['cell']} {w['state']} | {w['error']:+.3%} | {v['missed_instances']} of "
+                             f"{w['cell']} {w['state']} (inputs {w['input_from_rail_V'] * 1e3:.3g} mV from their "
+                             f"rails) | {w['error']:+.3%} | {v['missed_instances']} of "
                              f"{len(v['instances'])} | {lv['from_rail_V'] * 1e3:.3g} mV |")
             lines.append("")
         used = {c for d in blocks.values() for c in d["cells"]}

@@ -875,6 +875,46 @@ transient), in the 16.1 min run: 7 ms for NAND3, NOR3 and OAI21, 11-16 ms for OA
 AOI221, 17 ms for XOR2 (12 devices).  The parent waits on at most two decks per worker: with
 every deck submitted at once it spent more CPU in `wait` than a worker in ngspice.
 
+## A block's standby leakage: `crell block`
+
+```sh
+crell block tests/cases/addcmp.v --top addcmp --lib LIB... --netlist NETLIST... \
+    --vector zeros=00000000000000 --vector mixed=a:1011,b:0100,cin:1,c:01101 --out out/addcmp
+```
+
+Yosys maps the design onto the Liberty files (`synth`, `abc -liberty`) and proves the mapping
+equivalent to the RTL; a design with flip-flops or latches is refused (Crell characterises no
+sequential cell yet).  Per standby vector, OpenSTA's `report_power` (total and `-instances`)
+under an SDC of the corner's `set_operating_conditions` and `set_case_analysis` on every
+primary input, no clock (`crell/sta/block.tcl`); against it one ngspice deck of the block
+flattened to transistors (every instance its cell's `.subckt`, the kit's FULL model
+library), an `.op` per vector, each instance's pg pins on 0 V sources of its own so that
+every instance's leakage is read apart.  A vector is `NAME=BITS` over every primary input bit
+(ports in declared order, each bus from its left index, as Verilog's `{a, b, ...}`) or
+`NAME=PORT:BITS,...`.  Gates: each vector's total within 10 % (statement of work), each
+instance within 2 % or 1e-15 W (a `when` swap of two states that one vector uses once each
+cancels in its total), every net within 2 % of VDD of a rail; exit 1 on a miss.  OUT gets
+`mapped.v`, `sdc/`, `sta/` (OpenSTA's reports), `block.sp` (the deck), `block.md` and
+`block.json` (per vector and per instance: OpenSTA, ngspice, error), written together when
+the run ends: a run that fails leaves OUT as it was.  An unknown top or port, a vector of
+the wrong width or with a character other than 0/1, a cell with no netlist, an instance of a
+cell in no library, libraries at two corners or an unwritable OUT are one-line errors.
+
+The proof (`reports/proof.md`; `python -m crell.reports.proof --findings reports/findings.json
+--out out/proof -j 2 --report reports/proof.md` at da17608, 2026-12-20, 2 workers):
+each function's least-leaky order (standard flavour, from `reports/findings.json`) and the
+spine's inv, buf and nand2, characterised for leakage alone (no timing groups, so ABC maps by
+area), in `tests/cases/addcmp.v` (67 instances of 8 cell types; it leaves the OAI311 out) and
+`tests/cases/reqgate.v` (two OAI311), three vectors each, at 25 and 125 C.  Every total is
+within 0.005 % of the whole block, every instance within 0.75 % (the worst: an inverter whose
+input, a driven logic 0, sits 0.68 mV above ground at 125 C, so it leaks 0.74 % more than
+its table's state, which holds its input at 0 V; `block.md` gives each instance's inputs'
+distance from their rails).  `tests/test_block.py` runs the same
+proof fresh in CI, and plants `when` swaps on copies of a used cell's Liberty: two nanowatt
+states and two femtowatt states, each caught on exactly the instances in those states, by
+value; `tests/test_block_gates.py` holds every gate just inside and just past its limit on
+each side, and every reader against missing, cut-short and garbled input.
+
 ## Checks (each fails CI on a miss)
 
 What each check runs, and what it shares with the code it checks.  The figures below are

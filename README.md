@@ -901,7 +901,7 @@ the wrong width or with a character other than 0/1, a cell with no netlist, an i
 cell in no library, libraries at two corners or an unwritable OUT are one-line errors.
 
 The proof (`reports/proof.md`; `python -m crell.reports.proof --findings reports/findings.json
---out out/proof -j 2 --report reports/proof.md` at e3a47d5, 2026-12-20, 2 workers, an empty cache: 66 s):
+--out out/proof -j 2 --report reports/proof.md` at e3a47d5, 2026-12-20, 2 workers, an empty cache):
 each function's least-leaky order (standard flavour, from `reports/findings.json`) and the
 spine's inv, buf and nand2, characterised for leakage alone (no timing groups, so ABC maps by
 area), in `tests/cases/addcmp.v` (67 instances of 8 cell types; it leaves the OAI311 out) and

@@ -13,6 +13,7 @@ failed run leaves OUT as it was.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import os
@@ -25,6 +26,7 @@ from pathlib import Path
 from .checks import block as check
 from .checks.direct import run as ngspice_run, subckt_ports
 from .checks.liberty import CheckError, LibView, read as read_lib
+from .checks.logic import sensitised
 from .errors import CrellError
 from .kit import Kit, atomic_write
 
@@ -122,9 +124,118 @@ def sdc(top: str, corner: str, vector: str, bits: list[str], values: str) -> str
     return "\n".join(lines) + "\n"
 
 
+INPUT_SLEW = 0.1e-9     # s, the primary inputs' transition the timed paths start from (crell block's default)
+OUTPUT_LOAD = 5e-15     # F, each output port's load (crell block's default)
+PERIOD = 1e-6           # s, the virtual clock the paths are reported against (no constraint binds)
+
+
+def timing_sdc(top: str, corner: str, lib: LibView, slew: float, load: float) -> str:
+    """The timing constraints: the corner, a virtual clock with every input and output at 0
+    against it, the input transition and the output load (library units)."""
+    return "\n".join([f"# crell block: the timing constraints of {top} at {corner}",
+                      f"set_operating_conditions {corner}",
+                      f"create_clock -name crell_vclk -period {PERIOD / lib.time:.6g}",
+                      "set_input_delay 0 -clock crell_vclk [all_inputs]",
+                      "set_output_delay 0 -clock crell_vclk [all_outputs]",
+                      f"set_input_transition {slew / lib.time:.6g} [all_inputs]",
+                      f"set_load {load / lib.cap:.6g} [all_outputs]"]) + "\n"
+
+
+def _pg(cells: dict, kind: str) -> str:
+    """The one pg_pin of pg_type `kind` every cell shares (write_path_spice's power or ground)."""
+    names = {n for cv in cells.values() for n, t in cv.pg.items() if t == kind}
+    if len(names) != 1:
+        raise CrellError(f"the cells' {kind} pins are {', '.join(sorted(names)) or 'none'}: write_path_spice "
+                         "takes one name")
+    return names.pop()
+
+
+def _replay(args):
+    from .checks.paths import replay
+    return replay(*args)
+
+
+def write_spef(kit: Kit, mapped: check.Mapped, top: str, lib: LibView, cells: dict, spef: Path) -> str:
+    """The block's SPEF from the kit's wire model at the libraries' RC corner (crell.sta.spef);
+    returns the model's source."""
+    from .sta import spef as sp
+    pins_of = {c: (cv.inputs, cv.output) for c, cv in cells.items()}
+    model = sp.wire_model(kit.cell_liberty, sp.tech_lef(kit, lib.process, f"{lib.path}"))
+    sp.write_spef(mapped, pins_of, model, spef, top)
+    return model.source
+
+
+def run_timing(kit: Kit, mapped: check.Mapped, netlist: Path, top: str, lib: LibView, cells: dict, libs: list[Path],
+               netlists: list[Path], through: list[str], slew: float, load: float, spef: Path, work: Path,
+               jobs: int = 1) -> dict:
+    """The block's SDF round trip and timed paths replayed in ngspice, on its SPEF;
+    {'sdf', 'sdf_arcs', 'sdc', 'paths': [PathRow], 'decks': {name: amended deck}}."""
+    from .checks import paths as pc
+    from .pool import Pool
+    from .sta.driver import path_decks
+    from .sta.sdf import round_trip
+    sdc_t = work / "timing.sdc"
+    atomic_write(sdc_t, timing_sdc(top, lib.operating_conditions, lib, slew, load))
+    arcs = round_trip(libs, netlist, top, sdc_t, work / "block.sdf", work / "sdf", spef)
+    used = sorted({i.cell for i in mapped.insts})
+    unknown = [c for c in through if c not in used]
+    if unknown:
+        raise CrellError(f"--through {unknown[0]}: {top} uses no {unknown[0]} (it uses {', '.join(used)})")
+    wanted = [("worst", "")] + [(f"through_{c}", "-through {" + " ".join(f"{i.name}/{cells[c].output}" for i in
+                                                                        mapped.insts if i.cell == c) + "}")
+                                for c in (through or used)]
+    label = {"worst": ""} | {f"through_{c}": c for c in (through or used)}
+    # a non-unate cell's pin: a path through its first instance in each sense (OpenSTA's
+    # worst through the cell may take one sense only)
+    for c in (through or used):
+        first = next(i for i in mapped.insts if i.cell == c)
+        for s in ("positive_unate", "negative_unate"):
+            for pin in sorted({x.pin for x in sensitised(cells[c].function, cells[c].inputs)
+                               if len({y.sense for y in sensitised(cells[c].function, cells[c].inputs)
+                                       if y.pin == x.pin}) > 1}):
+                out_edge = "fall" if s == "negative_unate" else "rise"
+                wanted.append((f"{c}_{pin}_{s}", f"-rise_through {first.name}/{pin} "
+                                                 f"-{out_edge}_through {first.name}/{cells[c].output}"))
+                label[wanted[-1][0]] = f"{c} {pin} {s} ({first.name})"
+    subckts = work / "replay_cells.sp"
+    atomic_write(subckts, pc.replay_subckts(used, netlists))
+    models = work / "models.sp"
+    models_line = f".lib {kit.full_lib} {lib.process}"
+    atomic_write(models, models_line + "\n")
+    report = path_decks(libs, netlist, top, sdc_t, spef, wanted, subckts, models, _pg(cells, "primary_power"),
+                        _pg(cells, "primary_ground"), work / "paths")
+    timed = pc.read_report(report, [n for n, _ in wanted], str(work / "paths" / "report.txt"))
+    inst_cell = {i.name: i.cell for i in mapped.insts}
+    outputs = [b for p in mapped.ports if p.direction == "output" for b in p.bits]
+    sub_text = subckts.read_text()
+    # write_path_spice names the deck of -spice_file F 'F_1.sp' (its first path)
+    args = [(n, label[n], work / "paths" / "decks" / f"{n}.sp_1.sp", sub_text,
+             timed[n], lib, cells, inst_cell, outputs, load, models_line) for n, _ in wanted]
+    # paths OpenSTA reports alike (the worst through several cells) are replayed once
+    first_of: dict[tuple, int] = {}
+    for k, (n, _) in enumerate(wanted):
+        first_of.setdefault(tuple(timed[n].rows), k)
+    unique = sorted(set(first_of.values()))
+    if jobs > 1:
+        with Pool(jobs) as pool:
+            ran = dict(zip(unique, pool.map(_replay, [args[k] for k in unique])))
+    else:
+        ran = {k: _replay(args[k]) for k in unique}
+    got = []
+    for k, (n, _) in enumerate(wanted):
+        row, deck = ran[first_of[tuple(timed[n].rows)]]
+        got.append((dataclasses.replace(row, name=n, through=args[k][1]), deck))
+    return {"sdf": (work / "block.sdf").read_text(), "sdf_arcs": arcs,
+            "sdc": sdc_t.read_text(), "paths": [r for r, _ in got],
+            "decks": {n: d for (n, _), (_, d) in zip(wanted, got)}}
+
+
 def run_block(kit: Kit, design: Path, top: str, libs: list[Path], netlists: list[Path], vectors: list[str],
-              out: Path, temp: float | None = None, command: str = "") -> tuple[list[check.Row], dict]:
-    """The whole flow (module docstring); returns the judged rows and the report's data."""
+              out: Path, temp: float | None = None, command: str = "", timing: bool = True,
+              through: list[str] | None = None, slew: float = INPUT_SLEW, load: float = OUTPUT_LOAD,
+              jobs: int = 1) -> tuple[list, dict]:
+    """The whole flow (module docstring); returns the judged rows (leakage rows, then path
+    rows) and the report's data.  `timing` False: leakage alone (libraries without timing)."""
     from .reports.findings import run_header
     from .yosys.driver import prove_equivalent, synthesize
     from .sta.driver import block_leakage
@@ -142,7 +253,12 @@ def run_block(kit: Kit, design: Path, top: str, libs: list[Path], netlists: list
     if twice:
         raise CrellError(f"--vector {twice[0]} is given twice")
     lib, cells = read_libraries(libs, temp)
-    header = run_header(command, 1)
+    if timing:
+        bare = sorted(c for c, cv in cells.items() if not cv.timing)
+        if bare:
+            raise CrellError(f"cell {bare[0]}: no timing groups in its Liberty: the block's paths cannot be timed "
+                             "(--leakage-only checks leakage alone)")
+    header = run_header(command, jobs)
     work = Path(tempfile.mkdtemp(prefix="crell_block_"))
     mapped_v = synthesize(design, top, libs, work / "yosys")
     prove_equivalent(design, top, mapped_v.netlist, libs, work / "yosys")
@@ -164,13 +280,22 @@ def run_block(kit: Kit, design: Path, top: str, libs: list[Path], netlists: list
         sta[v.name] = block_leakage(libs, mapped_v.netlist, top, work / "sdc" / f"{v.name}.sdc",
                                     work / "sta" / v.name, [i.name for i in mapped.insts])
     # ngspice: the block flattened, one .op per vector
+    # the nets' wires, the same in the leakage deck, OpenSTA's timing and the path replays
+    spef = work / "block.spef"
+    wire_model = write_spef(kit, mapped, top, lib, cells, spef)
     models = f".lib {kit.full_lib} {lib.process}"
-    text, flat = check.deck(mapped, lib, cells, netlists, models, values)
+    text, flat = check.deck(mapped, lib, cells, netlists, models, values, spef)
     label = f"block {top} at {lib.operating_conditions}"
     spice_out, _, kept = ngspice_run(text, label)
     runs = check.read(spice_out, values, bits, flat, lib.vdd, f"{label} (deck {kept})")
     rows = check.verdict(mapped, flat, sta, runs, lib.vdd)
+    timed = (run_timing(kit, mapped, mapped_v.netlist, top, lib, cells, libs, netlists, list(through or []), slew,
+                        load, spef, work / "timing", jobs) if timing else None)
     data = report_data(header, design, top, lib, libs, mapped_v.cells, values, rows, runs)
+    data["wire_model"] = wire_model
+    if timed:
+        data["timing"] = timing_data(timed, slew, load)
+        data["ok"] = data["ok"] and all(r.ok for r in timed["paths"])
     # everything into OUT at once: a staging folder, then each file renamed into place
     stage = Path(out) / f".crell-block.{os.getpid()}"
     try:
@@ -178,7 +303,10 @@ def run_block(kit: Kit, design: Path, top: str, libs: list[Path], netlists: list
         files = {"mapped.v": mapped_v.netlist.read_text(), "block.sp": text,
                  "block.json": json.dumps(data, indent=1) + "\n", "block.md": report_md(data),
                  **{f"sdc/{k}.sdc": s for k, s in sdcs.items()},
-                 **{f"sta/{k}.txt": (work / "sta" / k / "power.txt").read_text() for k in sdcs}}
+                 **{f"sta/{k}.txt": (work / "sta" / k / "power.txt").read_text() for k in sdcs},
+                 "block.spef": spef.read_text(),
+                 **({"block.sdf": timed["sdf"], "sdc/timing.sdc": timed["sdc"],
+                     **{f"paths/{n}.sp": d for n, d in timed["decks"].items()}} if timed else {})}
         for name, body in files.items():
             atomic_write(stage / name, body)
         for name in files:
@@ -187,7 +315,7 @@ def run_block(kit: Kit, design: Path, top: str, libs: list[Path], netlists: list
     finally:
         shutil.rmtree(stage, ignore_errors=True)
     shutil.rmtree(work, ignore_errors=True)
-    return rows, data
+    return rows + (timed["paths"] if timed else []), data
 
 
 # ---- the report -----------------------------------------------------------------------------
@@ -229,6 +357,15 @@ def report_data(header: dict, design: Path, top: str, lib: LibView, libs: list[P
             "vectors": vecs, "ok": all(r.ok for r in rows)}
 
 
+def timing_data(t: dict, slew: float, load: float) -> dict:
+    return {"input_slew_s": slew, "output_load_F": load, "sdf_arcs": t["sdf_arcs"],
+            "bound": 0.10,
+            "paths": [{"name": r.name, "through": r.through, "start": r.start, "end": r.end, "stages": r.stages,
+                       "sta_s": _r(r.sta), "spice_s": _r(r.spice), "error": _r(r.error), "ok": r.ok,
+                       "sides_set": list(r.sides), "observed": [list(x) for x in r.observed],
+                       "stage_delays": [[p, _r(a), _r(b)] for p, a, b in r.stage_delays]} for r in t["paths"]]}
+
+
 def worst_instance(insts: list[check.Row]) -> check.Row:
     """The instance farthest past its bound (|sta - spice| over the bound; the largest wins)."""
     if not insts:
@@ -257,6 +394,19 @@ def report_md(d: dict) -> str:
         lines.append(f"| {name} | {v['bits']} | {_w(t['sta_W'])} | {_w(t['spice_W'])} | {t['error']:+.3%} | "
                      f"{w['name']} ({w['cell']} {w['state']}) | {w['error']:+.3%} | {v['missed_instances']} | "
                      f"{lv['net']} {lv['from_rail_V'] * 1e3:.3g} mV | {'within' if ok else 'MISSED'} |")
+    if "timing" in d:
+        t = d["timing"]
+        lines += ["", "## Timed paths", "",
+                  f"Input transition {t['input_slew_s'] * 1e9:g} ns, output load {t['output_load_F'] * 1e15:g} fF; "
+                  f"nets from the wire model ({d['wire_model']}); SDF written and read back, {t['sdf_arcs']} arcs "
+                  f"annotated, each equal to OpenSTA's own.  Each path written by write_path_spice and replayed in "
+                  f"ngspice; bound {t['bound']:.0%} per path.", "",
+                  "| path | from | to | stages | OpenSTA (ns) | ngspice (ns) | error | side inputs set | verdict |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for p in t["paths"]:
+            lines.append(f"| {p['name']} | {p['start']} | {p['end']} | {p['stages']} | {p['sta_s'] * 1e9:.5g} | "
+                         f"{p['spice_s'] * 1e9:.5g} | {p['error']:+.2%} | {', '.join(p['sides_set']) or '-'} | "
+                         f"{'within' if p['ok'] else 'MISSED'} |")
     for name, v in d["vectors"].items():
         lines += ["", f"## {name}", "",
                   f"The VDD source delivers {_w(v['supply_W'])} W, the primary inputs {_w(v['inputs_W'])} W; "

@@ -7,7 +7,7 @@
   crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
   crell survey [--netlist FILE] [--report FILE] [--char OUT [-j N]] [--kit NAME]
   crell block DESIGN.v --top TOP --lib LIB... --netlist NETLIST... --vector NAME=BITS... [--temp T] --out DIR
-              [--kit NAME]
+              [--leakage-only] [--through CELL]... [--input-slew NS] [--output-load PF] [-j N] [--kit NAME]
 """
 from __future__ import annotations
 
@@ -101,8 +101,8 @@ def main(argv: list[str] | None = None) -> int:
                     help="the saving floor: the least saving, in %% of the reference's mean leakage, worth a "
                          "new order (default 1)")
     ck = sub.add_parser("check", help="every entry of Liberty files (leakage, delay and slew tables, limits, pin "
-                        "capacitances, senses, related pins, function, when) against the check's own direct ngspice "
-                        "runs of their transistor netlists",
+                        "capacitances, senses, related pins, function, when, sdf_cond) against the check's own direct "
+                        "ngspice runs of their transistor netlists",
                         description="Every entry of each Liberty file against the check's own direct ngspice runs of "
                         "its transistor netlist (one line per entry; exit 1 if any misses): leakage_power of each "
                         "when and cell_leakage_power (5 % or 1 pA x VDD; tight 0.5 % or 1e-17 A x VDD); cell_rise, "
@@ -112,7 +112,10 @@ def main(argv: list[str] | None = None) -> int:
                         "over a full edge at the tables' middle point, 5 % or 0.01 fF); each timing group's "
                         "timing_sense (the output's measured direction) and related_pin (an input that moves the "
                         "output; tables that fit another input's direct runs, not its own, miss); function (an .op "
-                        "truth table, within 2 % of VDD); when (every input state held by exactly one group).")
+                        "truth table, within 2 % of VDD); when (every input state held by exactly one leakage_power "
+                        "group; each timing group's when at exactly the side states where the function sensitises "
+                        "its related_pin in its timing_sense, required where a pin has two groups) and sdf_cond "
+                        "(written exactly where the group's when is, and equal to it).")
     ck.add_argument("libs", nargs="+", type=Path, help="Liberty files")
     ck.add_argument("--netlist", nargs="+", type=Path, required=True, help="netlists holding each cell's .subckt")
     ck.add_argument("--temp", type=_temp, help="the temperature every library must state (default: each its own)")
@@ -147,6 +150,16 @@ def main(argv: list[str] | None = None) -> int:
                     help="a standby vector (repeatable): NAME=BITS, every primary input bit in port order, each "
                          "bus from its left index (Verilog's {a, b, ...}), or NAME=PORT:BITS,PORT:BITS,...")
     bl.add_argument("--temp", type=_temp, help="the temperature the libraries must state (default: theirs)")
+    bl.add_argument("--leakage-only", action="store_true",
+                    help="leakage alone (libraries without timing groups): no SDF and no timed paths")
+    bl.add_argument("--through", action="append", metavar="CELL",
+                    help="time the block's worst path and one through each of these cells (repeatable; default: "
+                         "one through each cell the mapping uses)")
+    bl.add_argument("--input-slew", type=float, default=0.1, metavar="NS",
+                    help="the primary inputs' transition, ns (default 0.1)")
+    bl.add_argument("--output-load", type=float, default=0.005, metavar="PF",
+                    help="each output port's load, pF (default 0.005)")
+    bl.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes for the path replays")
     bl.add_argument("--out", type=Path, required=True, help="output folder: mapped.v, sdc/, sta/, block.sp, "
                                                            "block.md, block.json")
     bl.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
@@ -306,15 +319,20 @@ def _block(args) -> int:
     from .kit import find_kit
     kit = find_kit(args.kit)
     writable(args.out)
+    for what, v in (("--input-slew", args.input_slew), ("--output-load", args.output_load)):
+        if not 0 < v < 1e3:         # NaN fails too
+            raise CrellError(f"{what} {v:g}: not a positive number below 1000")
     rows, data = run_block(kit, args.design, args.top, args.lib, args.netlist, args.vector, args.out, args.temp,
-                           args.command)
+                           args.command, timing=not args.leakage_only, through=args.through,
+                           slew=args.input_slew * 1e-9, load=args.output_load * 1e-12, jobs=args.jobs)
     for r in rows:
-        if r.what != "instance" or not r.ok:
+        if getattr(r, "what", "path") != "instance" or not r.ok:
             print(r.line())
     bad = [r for r in rows if not r.ok]
-    n_inst = sum(r.what == "instance" for r in rows)
+    n_inst = sum(getattr(r, "what", "") == "instance" for r in rows)
     print(f"crell: {data['top']} at {data['corner']}: {len(data['vectors'])} vectors, {n_inst} instance readings; "
-          + (f"{len(bad)} missed, the first: {bad[0].line()}" if bad else "every total, instance and net within its gate")
+          + (f"{len(bad)} missed, the first: {bad[0].line()}" if bad else
+             "every total, instance, net" + ("" if args.leakage_only else " and path") + " within its gate")
           + f"; report in {args.out / 'block.md'}", file=sys.stderr)
     return 1 if bad else 0
 

@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
 from collections import Counter
 from pathlib import Path
 
@@ -180,7 +179,8 @@ def test_when_swap_caught_on_its_instances(run, tmp_path, band):
     planted.mkdir()
     new = [_swap_when(p, cell, s1, s2, planted) if p == bad_lib else p for p in libs]
     nets = [CASES / f"{n}.spice" for n in proof.SPINE] + sorted((CASES / "orders").glob("*.spice"))
-    rc = main(["block", str(CASES / "addcmp.v"), "--top", "addcmp", "--lib", *map(str, new), "--netlist", *map(str, nets),
+    rc = main(["block", str(CASES / "addcmp.v"), "--top", "addcmp", "--leakage-only", "--lib", *map(str, new),
+               "--netlist", *map(str, nets),
                *[a for k, v in d["vectors"].items() for a in ("--vector", f"{k}={v['bits']}")], "--out", str(tmp_path / "o")])
     assert rc == 1
     got = json.loads((tmp_path / "o" / "block.json").read_text())
@@ -199,7 +199,7 @@ def test_when_swap_caught_on_its_instances(run, tmp_path, band):
 
 # ---- input errors ----------------------------------------------------------------------------
 def _block(args: list[str], capsys) -> tuple[int, str]:
-    rc = main(["block", *args])
+    rc = main(["block", "--leakage-only", *args])
     err = capsys.readouterr().err.strip().splitlines()
     return rc, err[-1] if err else ""
 

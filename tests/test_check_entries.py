@@ -397,12 +397,13 @@ def test_every_entry_has_a_row_and_fewer_rows_fail():
     ej = _job(XOR2)
     rows = entry_rows(ej, _fake(ej))
     assert all(r.ok for r in rows) and entry_unchecked(ej, rows) == []
-    assert {r.entry for r in rows} == set(entries.ENTRIES)
-    n = {e: sum(r.entry == e for r in rows) for e in entries.ENTRIES}
+    assert {r.entry for r in rows} == set(check.OTHER)
+    n = {e: sum(r.entry == e for r in rows) for e in check.OTHER}
     assert n == {"capacitance": 2, "rise_capacitance": 2, "fall_capacitance": 2, "function": 4, "related_pin": 4,
-                 "timing_sense": 8, "when": 8}
+                 "timing_sense": 8, "when": 12, "sdf_cond": 4}
     drop = {("rise_capacitance", "B"), ("function", "10"), ("timing_sense", 2), ("related_pin", 0),
-            ("timing_sense", "A", "negative_unate"), ("when", "11"), ("when", "group", 0)}
+            ("timing_sense", "A", "negative_unate"), ("when", "11"), ("when", "group", 0), ("when", "timing", 1),
+            ("sdf_cond", 3)}
     got = entry_unchecked(ej, [r for r in rows if r.item not in drop])
     assert {r.item for r in got} == drop and all(not r.ok and r.why == "no row checks it" for r in got)
 
@@ -453,7 +454,8 @@ def test_figures_give_capacitance_worst_and_median():
     for rows in (entry_rows(ej, m), entry_rows(ej, m)[::-1]):
         line = next(x for x in check.figures(rows) if x.startswith("capacitance "))
         assert re.match(r"capacitance tt_025C_1v80: 2 values, worst 3\.000%, median 1\.500%", line), line
-        assert any(x.startswith("when tt_025C_1v80: 8 entries; 0 missed") for x in check.figures(rows))
+        assert any(x.startswith("when tt_025C_1v80: 10 entries; 0 missed") for x in check.figures(rows))
+        assert any(x.startswith("sdf_cond tt_025C_1v80: 2 entries; 0 missed") for x in check.figures(rows))
 
 
 # ---- the middle point, the readers ----------------------------------------------------------------
@@ -746,8 +748,8 @@ def test_verdict_without_the_other_entries_runs_them(models, measured):
     there and pass (the leakage and timing rows, from an empty measurement, are misses)."""
     jobs = check.plan([NAND2], NETS, lambda process: models, 1)
     rows = check.verdict(jobs, [check.Measured({}, [], [], Path("deck.sp")) for _ in jobs], 1.5e-9)
-    mine = [r for r in rows if r.entry in entries.ENTRIES]
-    assert {r.entry for r in mine} == set(entries.ENTRIES) and all(r.ok for r in mine), \
+    mine = [r for r in rows if r.entry in check.OTHER]
+    assert {r.entry for r in mine} == set(check.OTHER) and all(r.ok for r in mine), \
         [r.line() for r in mine if not r.ok]
 
 
@@ -765,12 +767,14 @@ def test_planted_sense_flipped(tmp_path, models, measured):
 
 
 def test_planted_related_pin(tmp_path, models, measured):
-    """NAND2's A group written for B (its tables fit A's runs, not B's, at the deck's point);
-    XOR2's A-positive and B-negative groups' related_pins swapped."""
+    """NAND2's A group written for B (its tables fit A's runs, not B's, at the deck's point; B's
+    two groups have no when); XOR2's A-positive and B-negative groups' related_pins swapped
+    (their whens name their new related_pin)."""
     text = NAND2.read_text()
     lib = _copy(tmp_path, NAND2, text.replace('related_pin : "A";', 'related_pin : "B";', 1))
     assert _bad(_rows(lib, models)) == [("related_pin", (0,)), ("timing_sense", ("A", "negative_unate")),
-                                        ("timing_sense", ("B", "negative_unate"))]
+                                        ("timing_sense", ("B", "negative_unate")), ("when", ("timing", 0)),
+                                        ("when", ("timing", 1))]
     text = XOR2.read_text()
     first = text.index('related_pin : "A";\n        timing_sense : positive_unate;')
     last = text.index('related_pin : "B";\n        timing_sense : negative_unate;')
@@ -780,7 +784,8 @@ def test_planted_related_pin(tmp_path, models, measured):
     assert [(g.related_pin, g.sense) for g in read(lib).cells["crell_xor2"].timing] == [
         ("B", "positive_unate"), ("A", "negative_unate"), ("B", "positive_unate"), ("A", "negative_unate")]
     assert _bad(_rows(lib, models)) == [("timing_sense", (p, s)) for p in "AB"
-                                        for s in ("negative_unate", "positive_unate")]
+                                        for s in ("negative_unate", "positive_unate")] + [("when", ("timing", 0)),
+                                                                                          ("when", ("timing", 3))]
 
 
 def _swap(text: str, p: str, q: str) -> str:

@@ -129,9 +129,10 @@ def test_a_unit_off_by_1000_is_caught(kit, spine, tmp_path, fault, written, plan
 # ---- one half of a non-unate pin with the wrong timing_sense ------------------------------------
 def test_wrong_sense_on_one_half_of_xor2s_pin_is_caught(kit, spine, tmp_path):
     """crell_xor2's A is written as two groups; the positive_unate one written negative_unate:
-    the edges measured positive_unate on A have no group, the arc has no rows, and the group's
-    tables, now given A's negative-unate edges, fail by value; A's true negative_unate group and
-    every group of B pass."""
+    the edges measured positive_unate on A have no group, the arc has no rows, the group's
+    tables, now given A's negative-unate edges, fail by value, and its when ('!B') misses the
+    side state the function sensitises A negative_unate at (B=1); A's true negative_unate group
+    and every group of B pass."""
     def change(c):
         t = next(t for t in _timing(c, "A") if _s(t["timing_sense"]) == "positive_unate")
         for a in t.attributes:
@@ -143,6 +144,8 @@ def test_wrong_sense_on_one_half_of_xor2s_pin_is_caught(kit, spine, tmp_path):
     assert bad and all(r.where.startswith(("A ", "pin A")) for r in bad), [r.line() for r in bad]
     assert any(r.entry == "timing_sense" and "measured positive_unate" in r.why for r in bad)
     assert any(r.entry == "timing_sense" and r.where == "pin A positive_unate" for r in bad)
+    assert [r.why for r in bad if r.entry == "when"] == [
+        "holds at B=0; does not hold at B=1; the function sensitises A negative_unate at B=1"]
     # A's two groups as written, told apart by their values: the planted one's rows and the true one's
     written = {g.sense: g for g in read(_lib_of(spine, 25.0, "crell_xor2")).cells["crell_xor2"].timing
                if g.related_pin == "A"}

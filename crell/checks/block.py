@@ -21,8 +21,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..errors import CrellError
-from .direct import _fmt, _template, run, subckt_ports, subckt_text
+from .direct import _fmt, _template, subckt_ports, subckt_text
 from .liberty import CellView, CheckError, LibView
 
 # the gates: (relative, absolute floor in W); None where there is no floor
@@ -149,7 +148,7 @@ def read_mapped(path: Path, top: str) -> Mapped:
             continue
         if not inside:
             continue
-        m = re.match(rf"(input|output|inout|wire)\s*(\[[^\]]*\])?\s*(.*)$", s, re.S)
+        m = re.match(r"(input|output|inout|wire)\s*(\[[^\]]*\])?\s*(.*)$", s, re.S)
         if m:
             kind, rng = m.group(1), m.group(2)
             if kind == "inout":
@@ -201,16 +200,97 @@ def _root(net: str, alias: dict[str, str]) -> str:
     return net
 
 
-def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vdd: float) -> tuple[list[str], list[str], list[str], str, Flat]:
+@dataclass
+class NetPar:
+    """One SPEF *D_NET: its driver node (first *CONN with direction O for a cell, I for a port),
+    ground caps (F) and resistors (ohm) between its nodes ('inst:PIN' or a port)."""
+    driver: str
+    caps: dict[str, float]
+    res: list[tuple[str, str, float]]
+
+
+_UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6, "OHM": 1.0, "KOHM": 1e3}
+
+
+def read_spef(path: Path) -> dict[str, NetPar]:
+    """{net: NetPar} of a SPEF (the check's own reader: *C_UNIT, *R_UNIT, *D_NET, *CONN,
+    *CAP ground caps, *RES); a coupling cap, a line that does not read or a net without *END
+    is an error naming the file and line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as e:
+        raise BlockError(f"{path}: cannot read the SPEF: {getattr(e, 'strerror', None) or e}") from None
+    unit = {"C": None, "R": None}
+    nets: dict[str, NetPar] = {}
+    cur, section, start = None, None, 0
+    name = lambda t: t.replace("\\", "")
+    for ln, line in enumerate(lines, 1):
+        w = line.split()
+        if not w or w[0].startswith("//"):
+            continue
+        where = f"{path}:{ln}"
+        try:
+            if w[0] in ("*C_UNIT", "*R_UNIT"):
+                unit[w[0][1]] = float(w[1]) * _UNITS[w[2].upper()]
+            elif w[0] == "*D_NET":
+                if cur is not None:
+                    raise BlockError(f"{where}: *D_NET before the *END of net {cur[0]} (line {start})")
+                cur, section, start = (name(w[1]), NetPar("", {}, [])), None, ln
+            elif cur is None:
+                continue
+            elif w[0] in ("*CONN", "*CAP", "*RES"):
+                section = w[0]
+            elif w[0] == "*END":
+                nets[cur[0]] = cur[1]
+                cur = None
+            elif section == "*CONN":
+                if not cur[1].driver and ((w[0] == "*I" and w[2] == "O") or (w[0] == "*P" and w[2] == "I")):
+                    cur[1].driver = name(w[1])
+            elif section == "*CAP":
+                if len(w) != 3:
+                    raise BlockError(f"{where}: a coupling or garbled *CAP line (the block check takes ground caps)")
+                cur[1].caps[name(w[1])] = float(w[2]) * unit["C"]
+            elif section == "*RES":
+                cur[1].res.append((name(w[1]), name(w[2]), float(w[3]) * unit["R"]))
+            else:
+                raise BlockError(f"{where}: a line the SPEF reader does not take: {line.strip()[:60]!r}")
+        except (IndexError, ValueError, KeyError, TypeError):
+            raise BlockError(f"{where}: a SPEF line that does not read: {line.strip()[:60]!r}") from None
+    if cur is not None:
+        raise BlockError(f"{path}: net {cur[0]} (line {start}) has no *END: the SPEF is cut short")
+    if not nets:
+        raise BlockError(f"{path}: no *D_NET")
+    for n, par in nets.items():
+        if (par.caps or par.res) and not par.driver:
+            raise BlockError(f"{path}: net {n} has parasitics and no driver in its *CONN")
+    return nets
+
+
+def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vdd: float,
+            spef: dict[str, NetPar] | None = None) -> tuple[list[str], list[str], list[str], str, Flat]:
     """(instance lines, sense lines, input lines, .subckt texts, Flat): every instance its
-    cell's .subckt, pins by the subckt's port names, pg pins through sense sources."""
+    cell's .subckt, pins by the subckt's port names, pg pins through sense sources; with
+    `spef` (read_spef), each net's resistors and ground caps between its pins' own nodes, the
+    net's node (its levels) at its driver."""
     node: dict[str, str] = {"1'b0": "0", "1'b1": "vdd"}
+    spef = spef or {}
+    par_node: dict[str, str] = {}           # SPEF node -> SPICE node
 
     def n(net: str) -> str:
         net = _root(net, mapped.alias)
         if net not in node:
             node[net] = f"n{len(node) - 1}"
+            if net in spef and spef[net].driver:
+                par_node[spef[net].driver] = node[net]
         return node[net]
+
+    def pin_node(net: str, spef_node: str) -> str:
+        base = n(net)
+        net = _root(net, mapped.alias)
+        if net not in spef or spef_node == spef[net].driver or spef_node not in _nodes(spef[net]):
+            return base
+        return par_node.setdefault(spef_node, f"{base}_{len(par_node)}")
 
     inputs: dict[str, str] = {}
     in_lines = []
@@ -238,7 +318,7 @@ def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vd
         conn, senses[i.name] = [], []
         for p in ports:
             if p in logic:
-                conn.append(n(i.pins[p]))
+                conn.append(pin_node(i.pins[p], f"{i.name}:{p}"))
                 continue
             v = cv.pg_voltage[p]
             if v not in (0.0, vdd):
@@ -252,14 +332,38 @@ def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vd
             senses[i.name].append((p, src, ground))
         lines.append(f"X{k} {' '.join(conn)} {i.cell}")
         of[i.name] = cv
-    return lines, sense_lines, in_lines, "\n".join(subckts.values()), Flat(node, inputs, senses, of)
+    for p in mapped.ports:                  # output ports: their own nodes where the SPEF has them
+        for b in p.bits:
+            if p.direction == "output":
+                pin_node(b, b)
+    unknown = [x for net, par in spef.items() if _root(net, mapped.alias) in node
+               for x in _nodes(par) if x not in par_node]
+    if unknown:
+        raise BlockError(f"{mapped.top}: the SPEF names node {unknown[0]}, no pin or port of the block")
+    parasitics = []
+    for net, par in spef.items():
+        if _root(net, mapped.alias) not in node:
+            continue
+        for a, b, r in par.res:
+            parasitics.append(f"RW{len(parasitics)} {par_node[a]} {par_node[b]} {_fmt(r)}")
+        for x, c in par.caps.items():
+            parasitics.append(f"CW{len(parasitics)} {par_node[x]} 0 {_fmt(c)}")
+    names = [f"* SPEF node {x} = {par_node[x]}" for net, par in spef.items() if _root(net, mapped.alias) in node
+             for x in sorted(_nodes(par))]
+    return (lines + (["* wires (the SPEF)", *names, *parasitics] if parasitics else []), sense_lines, in_lines,
+            "\n".join(subckts.values()), Flat(node, inputs, senses, of))
+
+
+def _nodes(par: NetPar) -> set[str]:
+    return {par.driver, *par.caps, *(x for a, b, _ in par.res for x in (a, b))}
 
 
 def deck(mapped: Mapped, lib: LibView, cells: dict[str, CellView], netlists: list[Path], models: str,
-         vectors: dict[str, str]) -> tuple[str, Flat]:
-    """The block's deck: one .op per vector (`vectors`: name -> bits over mapped.bits())."""
+         vectors: dict[str, str], spef: Path | None = None) -> tuple[str, Flat]:
+    """The block's deck: one .op per vector (`vectors`: name -> bits over mapped.bits()); the
+    nets' parasitics from `spef` if given."""
     vdd = lib.vdd
-    inst, sense, ins, subckts, flat = flatten(mapped, cells, netlists, vdd)
+    inst, sense, ins, subckts, flat = flatten(mapped, cells, netlists, vdd, read_spef(spef) if spef else None)
     nodes = sorted({v for v in flat.node.values() if v not in ("0", "vdd")}, key=lambda x: int(x[1:]))
     currents = ["i(VDD)", *(f"i({src})" for s in flat.senses.values() for _, src, _ in s),
                 *(f"i({src})" for src in flat.inputs.values())]

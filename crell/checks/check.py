@@ -28,11 +28,16 @@ Gates (statement of work):
   at every point measured (that point and the check points) and outside it of the named
   pin's at one is a miss (a swap).
   A cell whose function the .op contradicts has no timing tables run (a miss for each).
+- a timing group's when and sdf_cond (timing_when_rows, from the written function alone): when
+  holds at exactly the side states where the function sensitises the group's related_pin in
+  its timing_sense; a pin with two groups and no when is a miss (OpenSTA's write_sdf then
+  writes two IOPATHs without COND, and read_sdf puts one's delays on both arcs); sdf_cond is
+  written exactly where when is and equals it in every input state.
 Every entry a cell must have is a row: each of its 2^n input states' leakage_power (each
 state's `when` once), each sensitised arc's four tables at each check point, the output's
-max_capacitance and max_transition (`unchecked`), and the entries above
-(`entry_unchecked`); one with no row is a miss, and a check of no cell is an error, never a
-pass.
+max_capacitance and max_transition (`unchecked`), and the entries above, each timing group's
+when and sdf_cond among them (`entry_unchecked`); one with no row is a miss, and a check of
+no cell is an error, never a pass.
 """
 from __future__ import annotations
 
@@ -47,13 +52,15 @@ import numpy as np
 from ..pool import Pool
 from . import direct, entries, liberty
 from .liberty import TABLES, CellView, CheckError, LibView, Table, header_text
-from .logic import LogicError, parse, sensitised, state_text, states
+from .logic import LogicError, parse, parse_sdf, sensitised, state_text, states
 
 LEAK_REL, LEAK_CURRENT = 0.05, 1e-12        # headline: 5 % or 1 pA
 TIGHT_REL, TIGHT_CURRENT = 0.005, 1e-17     # tight: 0.5 % or 1e-17 A
 DELAY_REL, DELAY_ABS = 0.05, 2e-12          # 5 % or 2 ps
 SAME = 1e-6                                 # max_transition equal to the header's (relative)
 POINTS = 7
+LOGIC = (*entries.LOGIC, "sdf_cond")        # rows of no value: ok, or a miss naming why
+OTHER = (*entries.ENTRIES, "sdf_cond")      # the entries entry_rows judges
 
 
 @dataclass(frozen=True)
@@ -99,7 +106,7 @@ class Row:
     def line(self) -> str:
         if self.why:
             return f"MISS {self.corner} {self.cell} {self.entry} {self.where}: {self.why}"
-        if self.entry in entries.LOGIC:         # no value: a miss has a why
+        if self.entry in LOGIC:                 # no value: a miss has a why
             return f"{'ok  ' if self.ok else 'MISS'} {self.corner} {self.cell} {self.entry} {self.where}"
         if self.entry in entries.CAPS or self.entry == "function":
             u, s = ("fF", 1e15) if self.entry in entries.CAPS else ("V", 1.0)
@@ -601,6 +608,86 @@ def when_rows(ej: entries.EntryJob) -> list[Row]:
     return rows
 
 
+def _when_why(g, w: str, want: list, cell: CellView) -> tuple[str, str]:
+    """(why it misses, what it found) of a timing group's `when` against `want`, the side
+    states where the function sensitises its related_pin in its timing_sense."""
+    p = g.related_pin
+    try:
+        f, names = parse(w)
+    except LogicError as e:
+        return str(e), ""
+    if names - set(cell.inputs):
+        return f"names {', '.join(sorted(names - set(cell.inputs)))}, not an input pin", ""
+    if p in names:
+        return f"names {p}, the group's own related_pin", ""
+    others = [q for q in cell.inputs if q != p]
+    got = [s for s in (tuple((q, v[q]) for q in others) for v in states(others)) if f(dict(s))]
+    says = f"the function sensitises {p} {g.sense} at {', '.join(map(_side, want)) or 'no side state'}"
+    extra, short = [s for s in got if s not in want], [s for s in want if s not in got]
+    if not got:
+        return f"holds at no side state; {says}", ""
+    if extra or short:
+        return "; ".join([f"holds at {', '.join(map(_side, extra))}"] * bool(extra)
+                         + [f"does not hold at {', '.join(map(_side, short))}"] * bool(short) + [says]), ""
+    return "", f": when '{w}' holds at {', '.join(map(_side, got))}, where the function sensitises {p} {g.sense}"
+
+
+def _sdf_why(w: str, c: str, cell: CellView) -> str:
+    """Why an `sdf_cond` misses: it does not read, names a pin that is not an input, or
+    differs from its group's `when` in some input state."""
+    try:
+        (f, fn), (h, hn) = parse(w), parse_sdf(c)
+    except LogicError as e:
+        return str(e)
+    if hn - set(cell.inputs):
+        return f"names {', '.join(sorted(hn - set(cell.inputs)))}, not an input pin"
+    pins = [q for q in cell.inputs if q in fn | hn] + sorted((fn | hn) - set(cell.inputs))
+    apart = [s for s in states(pins) if f(s) != h(s)]
+    return f"differs from when '{w}' at " + ", ".join(_side(s.items()) for s in apart) if apart else ""
+
+
+def timing_when_rows(ej: entries.EntryJob) -> list[Row]:
+    """Per timing group, from the written function alone: its `when` holds at exactly the side
+    states (the other inputs' levels) where the function sensitises its related_pin in its
+    timing_sense (non_unate: in either), naming input pins but that one; no `when` only on a
+    pin's only group; its `sdf_cond` written exactly where `when` is and equal to it in every
+    input state (OpenSTA's write_sdf writes COND from sdf_cond alone: without it a pin's two
+    groups get IOPATHs that read_sdf cannot tell apart, and it puts one's delays on both)."""
+    cell, cn = ej.cell, corner_name(ej.lib)
+    try:
+        sens, bad = sensitised(cell.function, cell.inputs), ""
+    except LogicError as e:
+        sens, bad = [], f"the function gives no side states: {e}"
+    count = {p: sum(g.related_pin == p for g in cell.timing) for p in cell.inputs}
+    rows = []
+    for i, g in enumerate(cell.timing):
+        p, w, c = g.related_pin, g.when, g.sdf_cond
+        tag = f"pin {p} {g.sense or '(no timing_sense)'} (timing group {i + 1})"
+        want = [x.side for x in sens if x.pin == p and g.sense in (x.sense, "non_unate")]
+        if w is None:
+            found = f": no when (pin {p}'s only group)"
+            why = (f"no when: pin {p} has {count[p]} timing groups, and without a when (and its sdf_cond) SDF "
+                   "cannot tell their IOPATHs apart" if count.get(p, 0) > 1 else "")
+        elif bad or p not in cell.inputs or g.sense not in liberty.SENSES:
+            why, found = bad or (f"related_pin {p} is not an input pin" if p not in cell.inputs
+                                 else f"timing_sense '{g.sense}' gives no side states"), ""
+        else:
+            why, found = _when_why(g, w, want, cell)
+        rows.append(Row("when", cn, cell.name, tag + (f" when '{w}'" * (w is not None) if why else found),
+                        0.0, 0.0, 0, 0, why=why, item=("when", "timing", i)))
+        if c is None:
+            found = ": no sdf_cond, as no when"
+            why = "" if w is None else (f"no sdf_cond beside when '{w}': OpenSTA's write_sdf writes this group's "
+                                        "IOPATH without a COND")
+        elif w is None:
+            why = f'sdf_cond "{c}" without a when (Liberty gives it to a group with a when)'
+        else:
+            why, found = _sdf_why(w, c, cell), f": sdf_cond \"{c}\" equals when '{w}'"
+        rows.append(Row("sdf_cond", cn, cell.name, tag + (f' sdf_cond "{c}"' * (c is not None) if why else found),
+                        0.0, 0.0, 0, 0, why=why, item=("sdf_cond", i)))
+    return rows
+
+
 def function_ok(ej: entries.EntryJob, em: entries.EntryMeasured) -> bool:
     return all(r.ok for r in function_rows(ej, em))
 
@@ -612,13 +699,14 @@ def entry_rows(ej: entries.EntryJob, em: entries.EntryMeasured, edges: list[dire
     fn = function_rows(ej, em)
     wrong = "" if all(r.ok for r in fn) else ("the side states come from the written function, which the cell's .op "
                                               "contradicts (its function rows)")
-    return fn + capacitance_rows(ej, em, wrong) + sense_rows(ej, em, wrong, edges) + when_rows(ej)
+    return (fn + capacitance_rows(ej, em, wrong) + sense_rows(ej, em, wrong, edges) + when_rows(ej)
+            + timing_when_rows(ej))
 
 
 def entry_unchecked(ej: entries.EntryJob, rows: list[Row]) -> list[Row]:
     """A MISS for each of these entries of the cell with no row: every input pin's three
-    capacitances, every state's function level and when, every timing group's related_pin and
-    timing_sense, every leakage_power group's when, every arc the written function
+    capacitances, every state's function level and when, every timing group's related_pin,
+    timing_sense, when and sdf_cond, every leakage_power group's when, every arc the written function
     sensitises (pin and sense) held by a group."""
     cell, cn = ej.cell, corner_name(ej.lib)
     have = {r.item for r in rows if r.cell == cell.name}
@@ -628,6 +716,8 @@ def entry_unchecked(ej: entries.EntryJob, rows: list[Row]) -> list[Row]:
         want += [(("function", st), f"state {''.join(cell.inputs)}={st}"), (("when", st), f"state {''.join(cell.inputs)}={st}")]
     for i, g in enumerate(cell.timing):
         want += [((e, i), f"group {i + 1} (related_pin {g.related_pin})") for e in ("related_pin", "timing_sense")]
+        want += [(item, f"pin {g.related_pin} {g.sense or '(no timing_sense)'} (timing group {i + 1})")
+                 for item in (("when", "timing", i), ("sdf_cond", i))]
     want += [(("when", "group", k), f"group {k + 1} when '{w}'") for k, (w, _) in enumerate(cell.leakage)]
     try:
         arcs = dict.fromkeys((a.pin, a.sense) for a in sensitised(cell.function, cell.inputs))
@@ -732,7 +822,7 @@ def verdict(jobs: list[Job], measured: list[Measured], header_mt: float,
     return rows
 
 
-ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition", *entries.ENTRIES)
+ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition", *OTHER)
 _DELAY_BOUND = f"{DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"
 _LEAK_BOUND = f"{LEAK_REL:.0%} or {LEAK_CURRENT * 1e12:g} pA; tight {TIGHT_REL:.1%} or {TIGHT_CURRENT:g} A"
 BOUNDS = {      # each entry's bound in words, from the gates' constants (the findings' labels)
@@ -746,7 +836,10 @@ BOUNDS = {      # each entry's bound in words, from the gates' constants (the fi
                     "measured pin and direction held by one group",
     "related_pin": f"an input whose edges moved the output; the group's tables not within {_DELAY_BOUND} of "
                    "another input's direct runs at every point and outside it of its own at one",
-    "when": "every input state held by exactly one group's when, naming input pins only",
+    "when": "every input state held by exactly one leakage_power group's when, naming input pins only; a timing "
+            "group's when holding at exactly the side states where the function sensitises its related_pin in its "
+            "timing_sense (required where a pin has two groups)",
+    "sdf_cond": "written exactly where the timing group's when is, and equal to it in every input state",
 }
 
 
@@ -761,7 +854,7 @@ def figures(rows: list[Row]) -> list[str]:
                 continue
             vals = [r for r in rs if not r.why]
             misses = sum(not r.ok for r in rs)
-            if entry in entries.LOGIC:      # no value to take an error of
+            if entry in LOGIC:              # no value to take an error of
                 out.append(f"{entry} {corner}: {len(rs)} entries; {misses} missed")
                 continue
             if not vals:

@@ -4,8 +4,9 @@ Apart from crell.liberty (what the writer and the benches use): every value is t
 the file states it, in its own units, and turned into SI here; a missing or unreadable
 entry is a CheckError naming the file, the cell and the entry.  Tables take their index
 from the group, else from the `lu_table_template` they name.  An entry that does not read
-(a number that is not one, a `function` or `when` that does not parse, a `timing_sense` not
-one of the three, a `related_pin` not one pin name) is an error naming the file and its line.
+(a number that is not one, a `function`, `when` or `sdf_cond` that does not parse, a
+`timing_sense` not one of the three, a `related_pin` not one pin name) is an error naming the
+file and its line.  A timing group's `when` and `sdf_cond` are None where not written.
 """
 from __future__ import annotations
 
@@ -19,7 +20,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from ..errors import CrellError
-from .logic import LogicError, parse
+from .logic import LogicError, parse, parse_sdf
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
@@ -101,6 +102,8 @@ class TimingGroup:
     related_pin: str
     sense: str
     tables: dict[str, Table]
+    when: str | None = None         # None: not written
+    sdf_cond: str | None = None
 
 
 @dataclass
@@ -254,6 +257,14 @@ def read(path: Path) -> LibView:
             if t["timing_sense"] is not None and sense not in SENSES:
                 raise CheckError(f"{gat(' timing_sense', (_attr('timing_sense'), 0))}: {sense!r} is not "
                                  f"{', '.join(SENSES[:-1])} or {SENSES[-1]}")
+            cond = {}
+            for k, reader in (("when", parse), ("sdf_cond", parse_sdf)):
+                cond[k] = _s(t[k]) if t[k] is not None else None
+                try:
+                    if cond[k] is not None:
+                        reader(cond[k])
+                except LogicError as e:
+                    raise CheckError(f"{gat(' ' + k, (_attr(k), 0))}: {e}") from None
             gw = at(f"cell {name} timing related_pin {rp} {sense}", cg, og, tg)
             tables = {}
             for k in TABLES:
@@ -278,7 +289,7 @@ def read(path: Path) -> LibView:
                 if (np.diff(s) <= 0).any() or (np.diff(l) <= 0).any():
                     raise CheckError(f"{tw}: index not increasing")
                 tables[k] = Table(s, l, vals * time)
-            groups.append(TimingGroup(rp, sense, tables))
+            groups.append(TimingGroup(rp, sense, tables, cond["when"], cond["sdf_cond"]))
         caps = {}
         for n in inputs:
             caps[n] = {}

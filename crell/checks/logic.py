@@ -1,10 +1,11 @@
-"""Liberty Boolean expressions (`function`, `when`), read by the check's own parser.
+"""Liberty Boolean expressions (`function`, `when`) and SDF conditions (`sdf_cond`), read by
+the check's own parsers.
 
 Liberty's syntax: `!x` or `x'` not, `&`, `*` or a space and, `|` or `+` or, `^` xor,
 parentheses, `0` and `1`.  Precedence, tightest first: not, and, xor, or.  The check
-derives arcs, senses and sensitising side states from the written `function` alone, and
-each `leakage_power` group's state from its `when`; nothing here comes from the netlist
-or from Crell's benches.
+derives arcs, senses and sensitising side states from the written `function` alone, each
+`leakage_power` group's state from its `when`, and each timing group's side states from its
+`when` and `sdf_cond`; nothing here comes from the netlist or from Crell's benches.
 """
 from __future__ import annotations
 
@@ -105,6 +106,88 @@ def parse(text: str) -> tuple[Expr, set[str]]:
     f = expr_or()
     if pos != len(toks):
         raise LogicError(f"'{text}': unexpected '{toks[pos]}'")
+    return f, names
+
+
+_SDF_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]\.]*)|(?:1?'[bB]([01]))|([01])(?![\w'])|(==|!=|&&|\|\||[!~()]))")
+
+
+def parse_sdf(text: str) -> tuple[Expr, set[str]]:
+    """(evaluator, names used) of an SDF condition as Liberty's `sdf_cond` holds it (SDF's COND):
+    names, 1'b0 1'b1 (or 'b0, 0, 1), `!` or `~` not, `==` `!=`, `&&`, `||`, parentheses;
+    precedence, tightest first: not, == and !=, &&, ||.  LogicError names what is wrong."""
+    body = text.strip().strip('"')
+    toks, pos = [], 0
+    while pos < len(body):
+        m = _SDF_TOKEN.match(body, pos)
+        if not m:
+            if body[pos:].strip():
+                raise LogicError(f"'{text}': unexpected '{body[pos:].split()[0]}'")
+            break
+        pos = m.end()
+        name, bit, digit, op = m.groups()
+        raw = m.group(0).strip()
+        toks.append(("name", name, raw) if name else ("const", (bit or digit) == "1", raw) if (bit or digit)
+                    else ("op", op, raw))
+    names: set[str] = set()
+    at = 0
+
+    def peek():
+        return toks[at][1] if at < len(toks) and toks[at][0] == "op" else None
+
+    def take():
+        nonlocal at
+        if at >= len(toks):
+            raise LogicError(f"'{text}': ends too soon")
+        at += 1
+        return toks[at - 1]
+
+    def atom() -> Expr:
+        kind, v, raw = take()
+        if kind == "const":
+            return lambda s, c=v: c
+        if kind == "name":
+            names.add(v)
+            return lambda s, n=v: s[n]
+        if v in ("!", "~"):
+            e = atom()
+            return lambda s, e=e: not e(s)
+        if v == "(":
+            e = expr_or()
+            if take()[:2] != ("op", ")"):
+                raise LogicError(f"'{text}': unbalanced parenthesis")
+            return e
+        raise LogicError(f"'{text}': unexpected '{raw}'")
+
+    def compare() -> Expr:
+        f = atom()
+        while peek() in ("==", "!="):
+            eq = take()[1] == "=="
+            g = atom()
+            f = lambda s, a=f, b=g, eq=eq: (a(s) == b(s)) == eq
+        return f
+
+    def expr_and() -> Expr:
+        f = compare()
+        while peek() == "&&":
+            take()
+            g = compare()
+            f = lambda s, a=f, b=g: a(s) and b(s)
+        return f
+
+    def expr_or() -> Expr:
+        f = expr_and()
+        while peek() == "||":
+            take()
+            g = expr_and()
+            f = lambda s, a=f, b=g: a(s) or b(s)
+        return f
+
+    if not toks:
+        raise LogicError(f"'{text}': empty expression")
+    f = expr_or()
+    if at != len(toks):
+        raise LogicError(f"'{text}': unexpected '{toks[at][2]}'")
     return f, names
 
 

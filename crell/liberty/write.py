@@ -1,5 +1,7 @@
 """Write a cell's Liberty: the kit's header, then area (crell.liberty.area), pg_pins, function,
-leakage per state, NLDM tables.
+leakage per state, NLDM tables.  A pin with two timing groups (XOR2's: one per sense) gives
+each its side states as `when` and `sdf_cond`: OpenSTA's write_sdf writes COND from sdf_cond
+alone, and without it read_sdf puts one IOPATH's delays on both arcs.
 
 Groups are built as liberty-parser objects and written with its formatter; the file is
 written to a temp name and renamed, so a failed run leaves the last good file in place.
@@ -122,6 +124,27 @@ def max_capacitance(r: CellResult, max_transition: float, time_unit: float | Non
     return float(loads[j - 1] + f * (loads[j] - loads[j - 1]))
 
 
+def _condition(sides, literal, conj: str, disj: str) -> str:
+    """The OR over side states of the AND of each side state's literals."""
+    terms = [conj.join(literal(p, v) for p, v in side) for side in sides]
+    if any(not t for t in terms):
+        raise CrellError("a timing group's side state names no input: no condition to write")
+    return terms[0] if len(terms) == 1 else disj.join(f"({t})" if len(side) > 1 else t
+                                                      for t, side in zip(terms, sides))
+
+
+def timing_when(sides) -> str:
+    """A timing group's `when` from its side states (benches.timing.Arc.sides): '!B', 'A&!C',
+    '(A&!C)|(!A&C)'."""
+    return _condition(sides, lambda p, v: p if v else f"!{p}", "&", "|")
+
+
+def sdf_cond(sides) -> str:
+    """The same condition as SDF writes it (Liberty's sdf_cond): "B==1'b0",
+    "A==1'b1 && C==1'b0", "(A==1'b1 && C==1'b0) || (A==1'b0 && C==1'b1)"."""
+    return _condition(sides, lambda p, v: f"{p}==1'b{int(v)}", " && ", " || ")
+
+
 def _cell(r: CellResult, u, max_transition: float, sizes: dict[str, tuple[float, float]]) -> Group:
     """The cell group; `sizes`: the kit's LEF MACRO sizes (crell.liberty.area.macro_sizes)."""
     cell = r.cell
@@ -166,11 +189,17 @@ def _cell(r: CellResult, u, max_transition: float, sizes: dict[str, tuple[float,
         _attr(out, "max_transition", max_transition)
     _attr(out, "related_power_pin", Q("VPWR"))
     _attr(out, "related_ground_pin", Q("VGND"))
+    groups = {}                 # pin -> its number of timing groups
+    for arc, _ in r.arcs:
+        groups[arc.pin] = groups.get(arc.pin, 0) + 1
     for arc, tables in r.arcs:
         t = Group("timing", [])
         _attr(t, "related_pin", Q(arc.pin))
         _attr(t, "timing_sense", arc.sense)
         _attr(t, "timing_type", "combinational")
+        if groups[arc.pin] > 1:     # a non-unate pin: each group's side states, so SDF tells them apart
+            _attr(t, "when", Q(timing_when(arc.sides)))
+            _attr(t, "sdf_cond", Q(sdf_cond(arc.sides)))
         for name in TABLES:
             tab = Group(name, [Q(template_name(r))])
             tab.attributes.append(Attribute("index_1", [_nums(np.array(r.slews) / u["time"])]))

@@ -92,12 +92,52 @@ def run_proof(kit, findings: Path, out: Path, jobs: int = 1, command: str = "") 
         res[name] = {}
         for design, top, vectors in BLOCKS:
             _, data = run_block(kit, design, top, libs, paths, [f"{k}={v}" for k, v in vectors.items()],
-                                Path(out) / name / top, command=command)
+                                Path(out) / name / top, command=command, timing=False)
             res[name][top] = data
     return res
 
 
-def report(res: dict, picks: dict, command: str, run: dict) -> str:
+TIMING_LIBS = CASES / "proof_lib"      # the blocks' cells with NLDM timing at 25 C (crell char; README)
+SLEW, LOAD = 0.1e-9, 5e-15              # the timed paths' input transition and output load (crell block's defaults)
+
+
+def run_timing(kit, libs: list[Path], out: Path, jobs: int = 1, command: str = "") -> dict:
+    """Every block at the libraries' corner with its SPEF, SDF round trip and timed paths
+    (crell block); {top: block.json's data}."""
+    from ..block import run_block
+    picks = {p.name.split("__")[0] for p in libs}
+    paths = [CASES / f"{n}.spice" for n in SPINE] + [CASES / "orders" / f"{n}.spice" for n in sorted(picks)
+                                                     if n not in SPINE]
+    res = {}
+    for design, top, vectors in BLOCKS:
+        _, data = run_block(kit, design, top, libs, paths, [f"{k}={v}" for k, v in vectors.items()],
+                            Path(out) / "timing" / top, command=command, slew=SLEW, load=LOAD, jobs=jobs)
+        res[top] = data
+    return res
+
+
+def timing_report(res: dict) -> list[str]:
+    """The timed paths' section of reports/proof.md."""
+    any_d = next(iter(res.values()))
+    lines = [f"## Timed paths at {any_d['corner']}", "",
+             f"The blocks' cells with NLDM timing (`tests/cases/proof_lib/`), mapped and timed by OpenSTA with "
+             f"input transition {SLEW * 1e9:g} ns and output load {LOAD * 1e15:g} fF, the nets from the wire model "
+             f"({any_d['wire_model']}).  Each path written by `write_path_spice` and replayed in ngspice; bound "
+             f"10 % per path (statement of work).", ""]
+    for top, d in res.items():
+        t = d["timing"]
+        lines += [f"`{top}`: SDF written and read back with no warning, {t['sdf_arcs']} arcs annotated, each equal "
+                  f"to OpenSTA's own delay.", "",
+                  "| path | from -> to | stages | OpenSTA (ns) | ngspice (ns) | error | side inputs set |",
+                  "|---|---|---|---|---|---|---|"]
+        for p in t["paths"]:
+            lines.append(f"| {p['name']} | {p['start']} -> {p['end']} | {p['stages']} | {p['sta_s'] * 1e9:.4g} | "
+                         f"{p['spice_s'] * 1e9:.4g} | {p['error']:+.2%} | {', '.join(p['sides_set']) or '-'} |")
+        lines.append("")
+    return lines
+
+
+def report(res: dict, picks: dict, command: str, run: dict, timing: dict | None = None) -> str:
     """reports/proof.md: the blocks, their cells, the vectors, OpenSTA against ngspice."""
     lines = ["# The block proof: OpenSTA's standby leakage from Crell's Liberty against the whole block in ngspice",
              "", f"Run: `{command}` (Crell {run['commit']}, {run['date']}, {run['cores']}).", "",
@@ -126,6 +166,8 @@ def report(res: dict, picks: dict, command: str, run: dict) -> str:
         unused = sorted(set(picks[corner].values()) - used)
         lines += ["Every least-leaky order is used by a block." if not unused else
                   f"Not used by any block: {', '.join(unused)}.", ""]
+    if timing:
+        lines += timing_report(timing)
     return "\n".join(lines)
 
 
@@ -141,15 +183,17 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     command = shlex.join(["python", "-m", "crell.reports.proof", *(sys.argv[1:] if argv is None else argv)])
     try:
-        res = run_proof(find_kit(), args.findings, args.out, args.jobs, command)
-        text = report(res, least_leaky(args.findings), command, run_header(command, args.jobs))
+        kit = find_kit()
+        res = run_proof(kit, args.findings, args.out, args.jobs, command)
+        timing = run_timing(kit, sorted(TIMING_LIBS.glob("*.lib")), args.out, args.jobs, command)
+        text = report(res, least_leaky(args.findings), command, run_header(command, args.jobs), timing)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
     if args.report:
         atomic_write(args.report, text)
     print(text)
-    ok = all(d["ok"] for blocks in res.values() for d in blocks.values())
+    ok = all(d["ok"] for blocks in [*res.values(), timing] for d in blocks.values())
     return 0 if ok else 1
 
 

@@ -136,6 +136,23 @@ def read_block_power(out: str, instances: list[str], report: Path) -> tuple[floa
     return float(tot[0][2]), got
 
 
+def path_decks(libs: list[Path], netlist: Path, top: str, sdc: Path, spef: Path, paths: list[tuple[str, str]],
+               subckts: Path, models: Path, power: str, ground: str, work: Path) -> str:
+    """OpenSTA's report and write_path_spice deck (WORK/decks/<name>.sp_1.sp) of each path
+    (name, report_checks' pin arguments as Tcl: '' for the block's worst), paths.tcl.  The
+    report is kept in `work` as report.txt."""
+    work = Path(work).resolve()
+    (work / "decks").mkdir(parents=True, exist_ok=True)
+    atomic_write(work / "paths.txt", "".join(f"{n} {{{a}}}\n" for n, a in paths))
+    out = run_sta("paths.tcl", libs, {"CRELL_NETLIST": str(Path(netlist).resolve()), "CRELL_TOP": top,
+                                       "CRELL_SDC": str(Path(sdc).resolve()), "CRELL_SPEF": str(Path(spef).resolve()),
+                                       "CRELL_PATHS": str(work / "paths.txt"), "CRELL_SUBCKTS": str(Path(subckts).resolve()),
+                                       "CRELL_MODELS": str(Path(models).resolve()), "CRELL_POWER": power,
+                                       "CRELL_GROUND": ground, "CRELL_OUT": str(work / "decks")}, work)
+    atomic_write(work / "report.txt", out)
+    return out
+
+
 def dcalc(libs: list[Path], points: list[tuple[Cell, str, float, float]], work: Path) -> list[dict[tuple[str, str], float]]:
     """OpenSTA report_dcalc at (cell, input pin, slew, load) points, in library units.
 

@@ -146,6 +146,8 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "!B";
+        sdf_cond : "B==1'b0";
         cell_rise ("crell_delay_template") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
@@ -231,6 +233,8 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "B";
+        sdf_cond : "B==1'b1";
         cell_rise ("crell_delay_template") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
@@ -316,6 +320,8 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
         related_pin : "B";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "!A";
+        sdf_cond : "A==1'b0";
         cell_rise ("crell_delay_template") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \
@@ -401,6 +407,8 @@ library ("crell_xor2_hvt_nB_A_Bn_An_pAn_Bn_A_B__tt_025C_1v80") {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
+        when : "A";
+        sdf_cond : "A==1'b1";
         cell_rise ("crell_delay_template") {
           index_1 ( \
             "0.01, 0.01745, 0.03045, 0.05313, 0.09272, 0.1618, 0.2823, 0.4926, 0.8596, 1.5" \

@@ -875,7 +875,7 @@ transient), in the 16.1 min run: 7 ms for NAND3, NOR3 and OAI21, 11-16 ms for OA
 AOI221, 17 ms for XOR2 (12 devices).  The parent waits on at most two decks per worker: with
 every deck submitted at once it spent more CPU in `wait` than a worker in ngspice.
 
-## A block's standby leakage: `crell block`
+## A block's standby leakage and timed paths: `crell block`
 
 ```sh
 crell block tests/cases/addcmp.v --top addcmp --lib LIB... --netlist NETLIST... \
@@ -884,36 +884,84 @@ crell block tests/cases/addcmp.v --top addcmp --lib LIB... --netlist NETLIST... 
 
 Yosys maps the design onto the Liberty files (`synth`, `abc -liberty`) and proves the mapping
 equivalent to the RTL; a design with flip-flops or latches is refused (Crell characterises no
-sequential cell yet).  Per standby vector, OpenSTA's `report_power` (total and `-instances`)
-under an SDC of the corner's `set_operating_conditions` and `set_case_analysis` on every
-primary input, no clock (`crell/sta/block.tcl`); against it one ngspice deck of the block
-flattened to transistors (every instance its cell's `.subckt`, the kit's FULL model
-library), an `.op` per vector, each instance's pg pins on 0 V sources of its own so that
-every instance's leakage is read apart.  A vector is `NAME=BITS` over every primary input bit
-(ports in declared order, each bus from its left index, as Verilog's `{a, b, ...}`) or
-`NAME=PORT:BITS,...`.  Gates: each vector's total within 10 % (statement of work), each
-instance within 2 % or 1e-15 W (a `when` swap of two states that one vector uses once each
-cancels in its total), every net within 2 % of VDD of a rail; exit 1 on a miss.  OUT gets
-`mapped.v`, `sdc/`, `sta/` (OpenSTA's reports), `block.sp` (the deck), `block.md` and
-`block.json` (per vector and per instance: OpenSTA, ngspice, error), written together when
-the run ends: a run that fails leaves OUT as it was.  An unknown top or port, a vector of
-the wrong width or with a character other than 0/1, a cell with no netlist, an instance of a
-cell in no library, libraries at two corners or an unwritable OUT are one-line errors.
+sequential cell yet).  The block's nets get a SPEF from the kit's own wire model (below).
 
-The proof (`reports/proof.md`; `python -m crell.reports.proof --findings reports/findings.json
---out out/proof -j 2 --report reports/proof.md` at e3a47d5, 2026-12-20, 2 workers, an empty cache):
+- **Leakage, per standby vector:** OpenSTA's `report_power` (total and `-instances`) under an
+  SDC of the corner's `set_operating_conditions` and `set_case_analysis` on every primary
+  input, no clock (`crell/sta/block.tcl`), against one ngspice deck of the block flattened to
+  transistors (every instance its cell's `.subckt`, the kit's FULL model library, the SPEF's
+  resistors and capacitors), an `.op` per vector, each instance's pg pins on 0 V sources of
+  its own so that every instance's leakage is read apart.  A vector is `NAME=BITS` over every
+  primary input bit (ports in declared order, each bus from its left index, as Verilog's
+  `{a, b, ...}`) or `NAME=PORT:BITS,...`.  Gates: each vector's total within 10 %
+  (statement of work), each instance within 2 % or 1e-15 W (a `when` swap of two states that
+  one vector uses once each cancels in its total), every net within 2 % of VDD of a rail.
+- **Timing** (unless `--leakage-only`, for libraries without timing groups): a virtual clock,
+  `--input-slew` (default 0.1 ns) on every input and `--output-load` (default 0.005 pF) on
+  every output.  OpenSTA writes the SDF and reads it back in a fresh session: no warning, and
+  every annotated delay equal to OpenSTA's own (`crell/sta/sdf.py`).  Then the block's worst
+  path, the worst through each cell the mapping uses (or each `--through CELL`), and through
+  the first instance of each non-unate pin in each sense are written by OpenSTA's
+  `write_path_spice` and replayed in ngspice (`crell/checks/paths.py`): within 10 % per path
+  (statement of work).
+- Exit 1 on any miss.  OUT gets `mapped.v`, `block.spef`, `block.sdf`, `sdc/`, `sta/`
+  (OpenSTA's reports), `block.sp` (the leakage deck), `paths/` (each replayed deck),
+  `block.md` and `block.json`, written together when the run ends: a run that fails leaves OUT
+  as it was.  An unknown top or port, a vector of the wrong width or with a character other
+  than 0/1, a cell with no netlist, an instance of a cell in no library, libraries at two
+  corners, a library without timing unless `--leakage-only`, or an unwritable OUT are one-line
+  errors.
+
+**The wire model** (`crell/sta/spef.py`): a net's length by its fanout from the kit Liberty's
+`default_wire_load` ("Small": 23.27 um at fanout 1 to 84.26 um at 6, then 8.3631 um per fanout);
+per um, the kit's tech LEF layer met1 at its minimum width (0.14 um): C = CPERSQDIST x W + 2 x
+EDGECAPACITANCE = 0.0847 fF/um, R = RPERSQ / W = 0.893 ohm/um (`sky130_fd_sc_hd__nom.tlef`; a
+tt corner pairs with the kit's nominal tech LEF, ss with max, ff with min).  Each net a star
+from its driver, the length split over its loads, each branch a pi.
+
+**What the replay changes in OpenSTA's deck**, each because this machine's OpenSTA 3.1.0
+needs it (measured on the proof block):
+- an XOR2's side input on a path is set to the level that sensitises the arc's own sense:
+  `write_path_spice` takes the first cube of the gate's Boolean difference whatever the arc
+  (its source says "Need to know timing arc sense to get this right"), so it holds the side
+  input at 0 and an XOR2's negative_unate arc replays as the positive_unate one, its output
+  moving the wrong way (`tests/test_block_timing.py` puts OpenSTA's level back and the replay
+  fails by that edge);
+- each output port's load (`set_load`), which the deck leaves out: in a first trial
+  without it (0.05 ns input slew, no SPEF) the proof's worst path replayed 1.085 ns against
+  OpenSTA's 1.218 ns, 0.036 ns of the gap at one inverter that drives an output port;
+- the KLU solver: ngspice's sparse solver fails the operating point where a net carries the
+  deck's 1e-4 ohm connection; a 1 ps print step (OpenSTA's 0.1 ps made each run 4 x longer);
+- the cells' device lines through wrapper subckts defined before the cells:
+  `write_path_spice` takes an X line's last word as the subckt it calls, and a device line of
+  the kit ends in a parameter.
+
+**SDF and non-unate pins:** OpenSTA writes an SDF `COND` only from a timing group's
+`sdf_cond`.  Without it, an XOR2 pin's two timing groups gave two IOPATHs with no COND and
+`read_sdf` put the second one's delays on both arcs with no warning (36 of 320 arcs of the
+proof block, +33 to +142 %).  Crell's Liberty therefore gives each timing group of a pin with
+two groups its side states as `when` and `sdf_cond` (XOR2's A: `!B` / `B==1'b0` for
+positive_unate, `B` / `B==1'b1` for negative_unate), and `crell check` judges them (each must
+hold exactly the side states in which the function moves the output with that sense).
+
+**The proof** (`reports/proof.md`, `python -m crell.reports.proof --findings
+reports/findings.json --out out/proof -j 2 --report reports/proof.md`, its run named there):
 each function's least-leaky order (standard flavour, from `reports/findings.json`) and the
-spine's inv, buf and nand2, characterised for leakage alone (no timing groups, so ABC maps by
-area), in `tests/cases/addcmp.v` (67 instances of 8 cell types; it leaves the OAI311 out) and
-`tests/cases/reqgate.v` (two OAI311), three vectors each, at 25 and 125 C.  Every total is
+spine's inv, buf and nand2.  Leakage: characterised for leakage alone (no timing groups, so ABC
+maps by area) at 25 and 125 C, in `tests/cases/addcmp.v` (67 instances of 8 cell types; it
+leaves the OAI311 out) and `tests/cases/reqgate.v` (two OAI311), three vectors each; every total
 within 0.005 % of the whole block, every instance within 0.75 % (the worst: an inverter whose
-input, a driven logic 0, sits 0.68 mV above ground at 125 C, so it leaks 0.74 % more than
-its table's state, which holds its input at 0 V; `block.md` gives each instance's inputs'
-distance from their rails).  `tests/test_block.py` runs the same
-proof fresh in CI, and plants `when` swaps on copies of a used cell's Liberty: two nanowatt
-states and two femtowatt states, each caught on exactly the instances in those states, by
-value; `tests/test_block_gates.py` holds every gate just inside and just past its limit on
-each side, and every reader against missing, cut-short and garbled input.
+input, a driven logic 0, sits 0.68 mV above ground at 125 C, so it leaks 0.74 % more than its
+table's state, which holds its input at 0 V).  Timing: the same cells with NLDM tables at 25 C
+(`tests/cases/proof_lib/`, written by `crell char` on the ten netlists with `--temp 25`), every
+path within 5 % (OpenSTA above the replay: its tables hold the slowest side state and entry
+history, the replay OpenSTA's one side state from a settled start).  `tests/test_block.py` and
+`tests/test_block_timing.py` run both fresh in CI (the timing libraries are committed, not
+re-derived in CI but for the four spine circuits: `UNMET.md`), and plant `when` swaps (two
+nanowatt and two femtowatt states, each caught on exactly its instances, by value) and a
+cell_rise x 1.2 (caught on its paths); `tests/test_block_gates.py` holds every gate just inside
+and just past its limit on each side, and every reader against missing, cut-short and garbled
+input.
 
 ## Checks (each fails CI on a miss)
 

@@ -6,6 +6,7 @@
                 [--min-saving S] [--kit NAME]
   crell check LIB... --netlist NETLIST... [--temp T] [--points N] [-j N] [--kit NAME]
   crell survey [--netlist FILE] [--report FILE] [--char OUT [-j N]] [--kit NAME]
+  crell estimate NETLIST... --tables DIR --temp T [--cell NAME|GLOB]... [--out FILE] [--kit NAME]
   crell block DESIGN.v --top TOP --lib LIB... --netlist NETLIST... --vector NAME=BITS... [--temp T] --out DIR
               [--leakage-only] [--through CELL]... [--input-slew NS] [--output-load PF] [-j N] [--kit NAME]
 """
@@ -164,13 +165,20 @@ def main(argv: list[str] | None = None) -> int:
                                                            "block.md, block.json")
     bl.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                     help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
+    es = sub.add_parser("estimate", parents=[cells], help="leakage per input state from per-device tables, the "
+                        "estimator of 'Total leakage analysis with gate tunnelling' (Sec. 2) and the kit terms it "
+                        "leaves out (no ngspice run)")
+    es.add_argument("--tables", type=Path, required=True, metavar="DIR",
+                    help="folder of the device tables, <model>__<corner>.json")
+    es.add_argument("--temp", type=_temp, required=True, metavar="T", help="temperature in C: the corner of the tables")
+    es.add_argument("--out", type=Path, metavar="FILE", help="also write the estimates here (JSON)")
     args = ap.parse_args(argv)
     args.command = shlex.join(["crell", *(sys.argv[1:] if argv is None else argv)])   # the findings' run header
     old = signal.getsignal(signal.SIGTERM)
     interruptible()
     try:
         return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check, "survey": _survey,
-                "block": _block}[args.cmd](args)
+                "block": _block, "estimate": _estimate}[args.cmd](args)
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
@@ -335,6 +343,33 @@ def _block(args) -> int:
              "every total, instance, net" + ("" if args.leakage_only else " and path") + " within its gate")
           + f"; report in {args.out / 'block.md'}", file=sys.stderr)
     return 1 if bad else 0
+
+
+def _estimate(args) -> int:
+    import json
+    from .corner import Corner
+    from .estimate import estimate, read_tables
+    from .kit import atomic_write, find_kit
+    from .states.states import when
+    corner = Corner("tt", 1.8, args.temp)
+    cells = _read_cells(args, find_kit(args.kit))
+    tables = read_tables(args.tables, corner)
+    if args.out is not None:
+        if args.out.is_dir():
+            raise CrellError(f"{args.out}: --out names a folder, not a file")
+        writable(args.out.parent)
+    got = {c.name: estimate(c, tables, corner.vdd) for c in cells}      # every error before any output
+    data = {"corner": corner.name, "vdd_V": corner.vdd, "tables": str(args.tables), "cells": {}}
+    for c in cells:
+        states = data["cells"].setdefault(c.name, {"netlist": str(c.path), "inputs": c.inputs, "states": {}})["states"]
+        for state, e in got[c.name].items():
+            print(f"{c.name} {corner.name} {state} {when(c.inputs, state)}: paper {e.paper_W:.4g} W, "
+                  f"extended {e.extended_W:.4g} W")
+            states[state] = {"when": when(c.inputs, state), **e.to_dict()}
+    if args.out is not None:
+        atomic_write(args.out, json.dumps(data, indent=1) + "\n")
+        print(f"crell: estimates of {len(cells)} cells written to {args.out}", file=sys.stderr)
+    return 0
 
 
 def writable(folder: Path) -> None:

@@ -192,7 +192,8 @@ class Flat:
     cells: dict[str, CellView]                      # instance -> its cell
 
 
-def _root(net: str, alias: dict[str, str]) -> str:
+def root(net: str, alias: dict[str, str]) -> str:
+    """The net an `assign` chain starts from (OpenSTA names the merged net by it)."""
     seen = set()
     while net in alias and net not in seen:
         seen.add(net)
@@ -278,7 +279,7 @@ def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vd
     par_node: dict[str, str] = {}           # SPEF node -> SPICE node
 
     def n(net: str) -> str:
-        net = _root(net, mapped.alias)
+        net = root(net, mapped.alias)
         if net not in node:
             node[net] = f"n{len(node) - 1}"
             if net in spef and spef[net].driver:
@@ -287,7 +288,7 @@ def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vd
 
     def pin_node(net: str, spef_node: str) -> str:
         base = n(net)
-        net = _root(net, mapped.alias)
+        net = root(net, mapped.alias)
         if net not in spef or spef_node == spef[net].driver or spef_node not in _nodes(spef[net]):
             return base
         return par_node.setdefault(spef_node, f"{base}_{len(par_node)}")
@@ -295,8 +296,8 @@ def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vd
     inputs: dict[str, str] = {}
     in_lines = []
     for k, b in enumerate(mapped.bits()):
-        if _root(b, mapped.alias) != b:
-            raise BlockError(f"{mapped.top}: input {b} is assigned from {_root(b, mapped.alias)}")
+        if root(b, mapped.alias) != b:
+            raise BlockError(f"{mapped.top}: input {b} is assigned from {root(b, mapped.alias)}")
         inputs[b] = f"VI{k}"
         in_lines.append(f"VI{k} {n(b)} 0 0")
     lines, sense_lines, subckts = [], [], {}
@@ -336,19 +337,19 @@ def flatten(mapped: Mapped, cells: dict[str, CellView], netlists: list[Path], vd
         for b in p.bits:
             if p.direction == "output":
                 pin_node(b, b)
-    unknown = [x for net, par in spef.items() if _root(net, mapped.alias) in node
+    unknown = [x for net, par in spef.items() if root(net, mapped.alias) in node
                for x in _nodes(par) if x not in par_node]
     if unknown:
         raise BlockError(f"{mapped.top}: the SPEF names node {unknown[0]}, no pin or port of the block")
     parasitics = []
     for net, par in spef.items():
-        if _root(net, mapped.alias) not in node:
+        if root(net, mapped.alias) not in node:
             continue
         for a, b, r in par.res:
             parasitics.append(f"RW{len(parasitics)} {par_node[a]} {par_node[b]} {_fmt(r)}")
         for x, c in par.caps.items():
             parasitics.append(f"CW{len(parasitics)} {par_node[x]} 0 {_fmt(c)}")
-    names = [f"* SPEF node {x} = {par_node[x]}" for net, par in spef.items() if _root(net, mapped.alias) in node
+    names = [f"* SPEF node {x} = {par_node[x]}" for net, par in spef.items() if root(net, mapped.alias) in node
              for x in sorted(_nodes(par))]
     return (lines + (["* wires (the SPEF)", *names, *parasitics] if parasitics else []), sense_lines, in_lines,
             "\n".join(subckts.values()), Flat(node, inputs, senses, of))
@@ -511,7 +512,7 @@ def states(mapped: Mapped, flat: Flat, run: VectorRun, vdd: float) -> dict[str, 
 
 
 def _level(net: str, mapped: Mapped, run: VectorRun, vdd: float) -> float:
-    net = _root(net, mapped.alias)
+    net = root(net, mapped.alias)
     return {"1'b0": 0.0, "1'b1": vdd}.get(net, run.levels.get(net, math.nan))
 
 

@@ -8,7 +8,10 @@ block's standby leakage from OpenSTA checked against the whole block in ngspice
 The cells are characterised for leakage alone (char.characterise_leakage: per-state leakage,
 no timing groups), so ABC maps by area; the blocks are tests/cases/addcmp.v (a 4-bit adder
 whose sum is compared with a third operand) and tests/cases/reqgate.v (which uses the OAI311
-that addcmp leaves out), three vectors each: all zeros, all ones and a mixed one.
+that addcmp leaves out), three vectors each: all zeros, all ones and a mixed one.  Then the
+same blocks on the same cells with NLDM timing at 25 C (tests/cases/proof_lib: `crell char`
+on the ten netlists, `--temp 25`) are timed: SPEF, SDF round trip and every path replayed
+(run_timing).
 """
 from __future__ import annotations
 
@@ -120,7 +123,8 @@ def timing_report(res: dict) -> list[str]:
     """The timed paths' section of reports/proof.md."""
     any_d = next(iter(res.values()))
     lines = [f"## Timed paths at {any_d['corner']}", "",
-             f"The blocks' cells with NLDM timing (`tests/cases/proof_lib/`), mapped and timed by OpenSTA with "
+             f"The blocks' cells with NLDM timing (`tests/cases/proof_lib/`, written by `crell char` on the ten "
+             f"netlists with `--temp 25`), mapped and timed by OpenSTA with "
              f"input transition {SLEW * 1e9:g} ns and output load {LOAD * 1e15:g} fF, the nets from the wire model "
              f"({any_d['wire_model']}).  Each path written by `write_path_spice` and replayed in ngspice; bound "
              f"10 % per path (statement of work).", ""]

@@ -29,7 +29,7 @@ from dataclasses import dataclass, field
 from importlib import metadata
 from pathlib import Path
 
-from ..checks.block import Mapped
+from ..checks.block import Mapped, root as _root
 from ..errors import CrellError
 from ..kit import atomic_write
 
@@ -224,15 +224,6 @@ def _round(x: float, unit: float) -> float:
 
 def _fmt(x: float, unit: float) -> str:
     return f"{x / unit:.{DIGITS}g}"
-
-
-def _root(net: str, alias: dict[str, str]) -> str:
-    """The net an `assign` chain starts from: OpenSTA names the merged net by it."""
-    seen = set()
-    while net in alias and net not in seen:
-        seen.add(net)
-        net = alias[net]
-    return net
 
 
 def escape(name: str) -> str:

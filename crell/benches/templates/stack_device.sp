@@ -1,0 +1,1 @@
+${name} ${d} ${g} ${s} rail ${model} ${geometry}

@@ -56,10 +56,11 @@ def test_every_row_complete():
     assert len(names) == len(set(names)), "a row stands twice"
     # the parts of the statement of work not built yet each have their row (the planted faults,
     # the header, the other Liberty entries, the least-leaky order against the kit's cell and
-    # the block proof, the timed paths and SDF and SPEF left the list as tests/test_planted.py,
-    # tests/test_header.py, crell check's entries, tests/test_kit_leakage.py, tests/test_block.py
-    # and tests/test_block_timing.py passed)
-    parts = ("estimator", "extracted",
+    # the block proof, the timed paths and SDF and SPEF and the table estimator left the list
+    # as tests/test_planted.py, tests/test_header.py, crell check's entries,
+    # tests/test_kit_leakage.py, tests/test_block.py, tests/test_block_timing.py and
+    # tests/test_estimate*.py passed)
+    parts = ("extracted",
              "ihp-sg13g2", "pin reordering", "CI's family sample")
     for part in parts:
         assert any(part in r["part or figure"] or part in r["bound (source)"] for r in got), part

@@ -963,6 +963,33 @@ cell_rise x 1.2 (caught on its paths); `tests/test_block_gates.py` holds every g
 and just past its limit on each side, and every reader against missing, cut-short and garbled
 input.
 
+## Leakage without a simulator: `crell estimate`
+
+```sh
+python -m crell.benches.stack_tables --temp 25 --temp 125 --out out/tables -j 2
+crell estimate tests/cases/crell_nand2.spice --tables out/tables --temp 25
+```
+
+The table estimator of "Total leakage analysis with gate tunnelling" (Sec. 2): per device
+model, one off device's channel current by width, the stack factors of 1 to 5 off devices in
+series and a table of 2-stacks of unequal widths, and the gate currents of its three
+scenarios (all 0 in this kit: igcmod = igbmod = 0; the terms are kept), each measured by one
+ngspice deck per model and corner (`crell/benches/stack_tables.py`, JSON with units).  Then
+every input state of a cell from the tables alone, with no ngspice call (`crell/estimate.py`):
+EQ 1 on each off stack, parallel stacks added, parallel devices collapsed as the paper says;
+its EQ 2-4 did not survive the text extraction and are rebuilt from its text.  Beside it, a
+separately named extended estimate adds the kit's terms the paper's tables leave out:
+reverse-biased junctions (per area and perimeter) and GIDL, from node levels read off the
+logic.  `reports/estimate.md` (its run named there) sets both against the leakage bench on
+every state of the 176 orders at 25 and 125 C: per function and flavour the mean and worst
+error, a histogram, whether ranking the orders by the estimate picks the measured least-leaky
+one, the worst state's mechanism, and the speed-up measured in the same run.  Reported, not
+pass-marked (the statement of work); `tests/test_estimate.py` holds the formulas on cases
+worked out from the paper (each scenario, a 3-stack, both parallel collapses, the 2-stack
+interpolation off the grid in both axes and in its last interval), `tests/test_stack_tables.py`
+the tables against an independent single-device deck, and `tests/test_estimate_sample.py`
+prints the errors on CI's sample.
+
 ## Checks (each fails CI on a miss)
 
 What each check runs, and what it shares with the code it checks.  The figures below are

@@ -1,11 +1,14 @@
 """`crell block`: a mapped block's standby leakage, OpenSTA from Crell's Liberty against the
-whole block's transistors in ngspice, per vector and per instance.
+whole block's transistors in ngspice, per vector and per instance; and its timed paths.
 
 The flow: Yosys maps the design onto the given Liberty and proves the result equivalent to
-the RTL (crell.yosys); per standby vector an SDC (the corner's operating conditions,
-set_case_analysis on every primary input, no clock) and OpenSTA's report_power, total and
-per instance (crell.sta, block.tcl); one ngspice deck of the block flattened to
-transistors, an .op per vector (crell.checks.block); the verdict and the report.
+the RTL (crell.yosys); the block's SPEF from the kit's wire model (crell.sta.spef); per
+standby vector an SDC (the corner's operating conditions, set_case_analysis on every primary
+input, no clock) and OpenSTA's report_power, total and per instance (crell.sta, block.tcl);
+one ngspice deck of the block flattened to transistors with the SPEF's wires, an .op per
+vector (crell.checks.block); unless leakage alone: the SDF written and read back
+(crell.sta.sdf) and the timed paths replayed (run_timing, crell.checks.paths); the verdict
+and the report.
 
 Every input is read before Yosys runs and the mapping before any ngspice run; what is
 written goes to a staging folder first and is renamed into OUT only when the run ends, so a
@@ -174,13 +177,13 @@ def run_timing(kit: Kit, mapped: check.Mapped, netlist: Path, top: str, lib: Lib
     from .pool import Pool
     from .sta.driver import path_decks
     from .sta.sdf import round_trip
-    sdc_t = work / "timing.sdc"
-    atomic_write(sdc_t, timing_sdc(top, lib.operating_conditions, lib, slew, load))
-    arcs = round_trip(libs, netlist, top, sdc_t, work / "block.sdf", work / "sdf", spef)
     used = sorted({i.cell for i in mapped.insts})
     unknown = [c for c in through if c not in used]
     if unknown:
         raise CrellError(f"--through {unknown[0]}: {top} uses no {unknown[0]} (it uses {', '.join(used)})")
+    sdc_t = work / "timing.sdc"
+    atomic_write(sdc_t, timing_sdc(top, lib.operating_conditions, lib, slew, load))
+    arcs = round_trip(libs, netlist, top, sdc_t, work / "block.sdf", work / "sdf", spef)
     wanted = [("worst", "")] + [(f"through_{c}", "-through {" + " ".join(f"{i.name}/{cells[c].output}" for i in
                                                                         mapped.insts if i.cell == c) + "}")
                                 for c in (through or used)]
@@ -189,10 +192,11 @@ def run_timing(kit: Kit, mapped: check.Mapped, netlist: Path, top: str, lib: Lib
     # worst through the cell may take one sense only)
     for c in (through or used):
         first = next(i for i in mapped.insts if i.cell == c)
+        senses: dict[str, set] = {}
+        for x in sensitised(cells[c].function, cells[c].inputs):
+            senses.setdefault(x.pin, set()).add(x.sense)
         for s in ("positive_unate", "negative_unate"):
-            for pin in sorted({x.pin for x in sensitised(cells[c].function, cells[c].inputs)
-                               if len({y.sense for y in sensitised(cells[c].function, cells[c].inputs)
-                                       if y.pin == x.pin}) > 1}):
+            for pin in sorted(p for p, ss in senses.items() if len(ss) > 1):
                 out_edge = "fall" if s == "negative_unate" else "rise"
                 wanted.append((f"{c}_{pin}_{s}", f"-rise_through {first.name}/{pin} "
                                                  f"-{out_edge}_through {first.name}/{cells[c].output}"))

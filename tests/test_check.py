@@ -58,14 +58,17 @@ def test_spine_every_entry_within_its_bound(spine_checked, spine, spine_cells, t
     assert not bad, "\n".join(bad)
 
 
-def test_one_deck_per_cell_loads_the_full_library_once(kit, spine):
-    """Each cell's deck: the FULL kit library once, an .op per state, a transient per point."""
+def test_one_deck_per_cell_loads_the_fet_models_once(kit, spine):
+    """Each cell's deck: the kit's FET model files once (crell.checks.models), an .op per
+    state, a transient per point."""
+    from crell.checks import models
     _, _, libs = spine[25.0]
-    jobs = ck.plan(libs, NETS, lambda p: f".lib {kit.full_lib} {p}")
+    devices = models.deck_devices(direct.subckt_text(n, c.name) for _, c, n, _ in direct.lib_cells(libs, NETS))
+    jobs = ck.plan(libs, NETS, lambda p: models.fet_models(kit.full_lib, p, devices))
     assert len(jobs) == len(SPINE)
     for j in jobs:
         text, insts, states = direct.deck(j.lib, j.cell, j.netlist, j.ports, j.models, j.points + j.maxcap)
-        assert text.count(str(kit.full_lib)) == 1 and "\n.lib " in text
+        assert text.count("models_fet.spice") == 1 and "\n.lib " not in text
         assert text.count("\nop\n") == len(states) == 2 ** len(j.cell.inputs)
         assert text.count("\ntran ") == len(j.points) + len(j.maxcap)
         assert "optran 1 1 1 0 10u 0" in text        # no transient-op fallback

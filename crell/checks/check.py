@@ -50,7 +50,7 @@ from pathlib import Path
 import numpy as np
 
 from ..pool import Pool
-from . import direct, entries, liberty
+from . import direct, entries, liberty, models
 from .liberty import TABLES, CellView, CheckError, LibView, Table, header_text
 from .logic import LogicError, parse, parse_sdf, sensitised, state_text, states
 
@@ -875,9 +875,12 @@ def figures(rows: list[Row]) -> list[str]:
 
 def check(libs: list[Path], netlists: list[Path], kit, points: int | list[tuple[float, float]] = POINTS,
           temp: float | None = None, workers: int = 1, accuracy: str = "check") -> list[Row]:
-    """Every entry of `libs` against direct runs of `netlists` with the kit's FULL model library."""
+    """Every entry of `libs` against direct runs of `netlists` with the kit's FET model files
+    (crell.checks.models: the section's files that define the cells' devices)."""
     hmt = header_max_transition(kit.cell_liberty)
-    models_for = lambda process: f".lib {kit.full_lib} {process}"
+    devices = models.deck_devices(direct.subckt_text(net, c.name)
+                                  for _, c, net, _ in direct.lib_cells(libs, netlists, temp))
+    models_for = lambda process: models.fet_models(kit.full_lib, process, devices)
     jobs = plan(libs, netlists, models_for, points, temp, accuracy)
     ejobs = entries.plan(libs, netlists, models_for, temp, accuracy)
     checked = list(zip(ejobs, entries.measure_all(ejobs, workers)))

@@ -2,7 +2,8 @@
 
 Planned from the Liberty alone (crell.checks.logic, crell.checks.liberty) and the cell's
 `.subckt` line: nothing is taken from Crell's benches.  The deck (templates/cell.sp)
-loads the FULL kit model library once, then
+loads the kit's FET model files once (crell.checks.models picks them from the kit's `.lib`
+section), then
 - per input state an `.op` of a leakage instance with supplies and inputs of its own; the
   state's leakage is the power every one of those sources delivers, sum of -V x I;
 - per (input slew, load) point one transient of every timing instance: one per pin, side

@@ -54,7 +54,7 @@ from pathlib import Path
 import numpy as np
 
 from ..pool import Pool
-from . import direct
+from . import direct, models
 from .direct import Inst, Point, _fmt, _template, instances, subckt_text, timeline
 from .liberty import CellView, CheckError, LibView
 from .logic import state_text, states
@@ -379,7 +379,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--netlist", nargs="+", type=Path, required=True)
     args = ap.parse_args(argv)
     kit = find_kit()
-    for job in plan(args.libs, args.netlist, lambda process: f".lib {kit.full_lib} {process}"):
+    devices = models.deck_devices(direct.subckt_text(net, c.name)
+                                  for _, c, net, _ in direct.lib_cells(args.libs, args.netlist))
+    for job in plan(args.libs, args.netlist, lambda process: models.fet_models(kit.full_lib, process, devices)):
         m = measure(job)
         for p in job.cell.inputs:
             w = job.cell.capacitance.get(p, {})

@@ -2,7 +2,8 @@
 
 - Which order leaks least: every order's netlist, taken from where the CALLER says (in CI
   the committed tests/cases/orders, not the files the run wrote), run directly: every input
-  state its own .op with the FULL kit library (`crell check`'s leakage deck and reader).  Each order's mean, weighted by
+  state its own .op on the kit's FET model files (crell.checks.models; `crell check`'s
+  leakage deck and reader).  Each order's mean, weighted by
   the probabilities the caller gives (computed here, not by crell.states.prob), must agree
   with the findings' mean, and the findings' least-leaky order must be the direct minimum
   (within TIE, the tie the findings allow); the savings are recomputed
@@ -28,7 +29,7 @@ from ..errors import CrellError
 from ..kit import Kit
 from ..liberty.read import read_library
 from ..netlist.parse import read_cell
-from . import direct
+from . import direct, models
 from .liberty import CellView, LibView
 
 MEAN_REL, MEAN_ABS = 1e-3, 1e-17    # a mean leakage: 0.1 % or 1e-17 A (x VDD), whichever is larger
@@ -140,7 +141,8 @@ def _direct_states(job) -> list[dict[str, float]]:
                        {p: (corner.vdd if p in ("VPWR", "VPB") else 0.0) for p in pg}, [], None, [], None, None),
               Path(path), list(cell.ports)) for cell, path in cells]
     lib = LibView(views[0][1], 1e-9, 1e-12, 1e-9, corner.temp, corner.vdd, corner.process, {}, None, {})
-    text, states = direct.leakage_deck(lib, views, f".lib {kit.full_lib} {corner.process}")
+    devices = models.deck_devices(direct.subckt_text(path, v.name) for v, path, _ in views)
+    text, states = direct.leakage_deck(lib, views, models.fet_models(kit.full_lib, corner.process, devices))
     label = f"{len(cells)} orders at {corner.name} (reorder check)"
     out, _, kept = direct.run(text, label)
     return [direct.read_leakage(out, v, corner.vdd, states, f"{label}, deck {kept}", str(k))
@@ -149,7 +151,7 @@ def _direct_states(job) -> list[dict[str, float]]:
 
 def direct_leakage(kit: Kit, netlists: dict[str, Path], corners: list[Corner], jobs: int = 1):
     """{(order, corner name): {'when': W}} by direct runs of the netlists given: one deck per
-    corner and number of inputs (the FULL library loads once per deck)."""
+    corner and number of inputs (the model files load once per deck)."""
     cells = {n: read_cell(p, n, kit.devices()) for n, p in netlists.items()}
     groups: dict[int, list] = {}
     for n, c in cells.items():

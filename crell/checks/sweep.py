@@ -4,7 +4,8 @@ written transition tables show to be worst (what `crell check` runs).
     python -m crell.checks.sweep LIB... --netlist NETLIST... [-j N] [--kit NAME]
 
 For each cell: direct runs (crell.checks.direct: every sensitised pin, side state, edge and
-history; the FULL kit library) at the written max_capacitance and every index_1 slew.
+history; the kit's FET model files, crell.checks.models) at the written max_capacitance and
+every index_1 slew.
 Printed per cell and in all: the worst output transition over the whole grid against the
 worst at the slews `crell check` picks, and where each was found.  A pick that misses the
 grid's worst by more than the check's own bound (5 % or 2 ps) is printed as MISS and the
@@ -18,7 +19,7 @@ from pathlib import Path
 
 from ..errors import CrellError
 from ..kit import DEFAULT_KIT, find_kit
-from . import direct
+from . import direct, models
 from .check import DELAY_ABS, DELAY_REL, maxcap_points, measure_all, merged, plan
 
 
@@ -31,7 +32,10 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         kit = find_kit(args.kit)
-        jobs = plan(args.libs, args.netlist, lambda process: f".lib {kit.full_lib} {process}", points=0)
+        devices = models.deck_devices(direct.subckt_text(net, c.name)
+                                      for _, c, net, _ in direct.lib_cells(args.libs, args.netlist))
+        jobs = plan(args.libs, args.netlist, lambda process: models.fet_models(kit.full_lib, process, devices),
+                    points=0)
         picked = {}
         for j in jobs:
             picked[(j.lib.path, j.cell.name)] = {p.slew for p in maxcap_points(j.cell)}

@@ -1,5 +1,5 @@
 * Crell check: ${cell} at ${temp} C, ${vdd} V (${process}), direct runs written apart from
-* Crell's benches.  The FULL kit model library loads once; each leakage state is an .op of
+* Crell's benches.  The kit's FET model files load once; each leakage state is an .op of
 * the leakage instance (its supplies and inputs its own), each timing point one transient
 * of every timing instance (one per pin, side state, pin edge and history), all of whose
 * measured edges start together at t0.

@@ -263,7 +263,7 @@ user's cells (each netlist is the reference order), and for each:
    below, "Checks"), and runs `crell check` on every order's Liberty
    (below, "Checks"): every state's leakage, every arc's delay and slew at both points over
    every side state and history, `max_capacitance` and `max_transition`, against the check's
-   own direct runs with the full kit library;
+   own direct runs on the kit's FET model files;
 5. explains it: every device's steady state in every state of every order, the block
    bindings, the rules of "Transistor and pin reordering" (Sec. 4) and the kit's own scored
    against every order, and the switch-over count n measured on the kit (below: "Why an
@@ -379,8 +379,8 @@ as the README's first command is written (from the repository root by bash, rela
 netlists and `--out`, the cell list cut to the sample), then, apart from the run:
 
 - every order of the sample is run directly from the *committed* netlists
-  (`tests/cases/orders/`, not the files the run wrote), every state its own `.op` with the
-  full kit library, read by the check's own reader; each order's mean and each state's
+  (`tests/cases/orders/`, not the files the run wrote), every state its own `.op` on the
+  kit's FET model files, read by the check's own reader; each order's mean and each state's
   leakage must agree with the findings (0.1 % or 1e-17 A), the findings' `least_leaky` must
   be the direct minimum within the tie (1e-4), and the savings recomputed from the direct
   means within 0.2 points; the same with `--state-prob` (P(A) = 0.9, P(B) = 0.8,
@@ -1017,7 +1017,12 @@ relative error, worst error over its limit), and exits 1 on any miss.  It lives 
   parser of Liberty's Boolean syntax (`crell/checks/logic.py`); a `when` is evaluated over
   every state and must hold in exactly one;
 - its own decks (`crell/checks/templates/*.sp`): one per cell and corner (a cell of more than
-  64 timing instances gets one per group of pins), the FULL kit library loaded once.  Each
+  64 timing instances gets one per group of pins), the kit's FET model files loaded once
+  (`crell/checks/models.py` picks them from the kit's `.lib` section: its `.param` switches,
+  the FET parameters and models, and a corner file only where a device, such as
+  `special_nfet_01v8`, is defined there alone; printed values byte-identical to the whole
+  section's on the spine and an order, at 0.29 of its ngspice CPU on the 12 spine
+  libraries with `--points 1`: 116.4 s against 397.9 s, b16e08d, 2026-12-20, 2 workers).  Each
   input state is an `.op` of a leakage instance with sources of its own; its leakage is VDD x
   the current its 0 V sources absorb (by Kirchhoff what the VDD sources deliver, without their
   branch-current roundoff).  Each check point is one transient of every timing instance: one

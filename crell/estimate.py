@@ -55,6 +55,7 @@ from pathlib import Path
 from .corner import Corner
 from .errors import CrellError
 from .netlist import topology, tree
+from .orders.blocks import conducts
 from .netlist.parse import GROUND, POWER, Cell, Device, diffusion
 from .states.states import all_states, when
 
@@ -266,14 +267,6 @@ class Estimate:
                 "displaced_A": self.displaced, "junction_A": self.junction, "gidl_A": self.gidl}
 
 
-def _conducts(t, is_on) -> bool:
-    if isinstance(t, tree.Leaf):
-        return is_on(t.device)
-    if isinstance(t, tree.Series):
-        return all(_conducts(x, is_on) for x in t.items)
-    return any(_conducts(x, is_on) for x in t.items)
-
-
 def _on_path(t, is_on) -> list[Device]:
     """The devices of a conducting subtree that carry its current (non-conducting parallel
     branches neglected: the paper's collapse rule 2)."""
@@ -281,7 +274,7 @@ def _on_path(t, is_on) -> list[Device]:
         return [t.device]
     if isinstance(t, tree.Series):
         return [d for x in t.items for d in _on_path(x, is_on)]
-    return [d for x in t.items if _conducts(x, is_on) for d in _on_path(x, is_on)]
+    return [d for x in t.items if conducts(x, is_on) for d in _on_path(x, is_on)]
 
 
 class _State:
@@ -299,7 +292,7 @@ class _State:
             return self.tables[t.device.model].i_off(t.device.w)
         if isinstance(t, tree.Parallel):
             return sum(self.isub(b) for b in t.items)
-        offs = [self.off_position(x) for x in t.items if not _conducts(x, self.is_on)]
+        offs = [self.off_position(x) for x in t.items if not conducts(x, self.is_on)]
         k = len(offs)
         models = {m for _, m in offs}
         if k >= 2 and len(models) > 1:
@@ -338,13 +331,13 @@ class _State:
                 out.append((above, below, t.device))
             return
         if isinstance(t, tree.Parallel):
-            if _conducts(t, self.is_on):
+            if conducts(t, self.is_on):
                 out.extend((above, below, d) for d in _on_path(t, self.is_on))
             else:
                 for b in t.items:
                     self.gate_terms(b, above, below, out)
             return
-        off = [not _conducts(x, self.is_on) for x in t.items]
+        off = [not conducts(x, self.is_on) for x in t.items]
         for i, x in enumerate(t.items):
             a, b = above + sum(off[:i]), below + sum(off[i + 1:])
             if off[i]:

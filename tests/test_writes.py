@@ -101,6 +101,7 @@ ALLOWED = {
     ("crell/reports/plots.py", "pareto", "fig.savefig"): "drawn to write_plots' temp file",
     ("crell/reports/plots.py", "errors", "fig.savefig"): "drawn to write_plots' temp file",
     ("crell/reports/plots.py", "rule_hits", "fig.savefig"): "drawn to write_plots' temp file",
+    ("crell/reports/estimate.py", "histogram", "fig.savefig"): "drawn to a temp file beside the PNG, then renamed",
     ("crell/reports/plots.py", "write_plots", "Image.open(tmp).convert('RGB').quantize(colors=128, "
      "method=Image.Quantize.MEDIANCUT).save"): "the temp file, then renamed",
     ("crell/reports/plot_switchover.py", "plot_switchover", "fig.savefig"): "drawn to write_plot's temp file",

@@ -39,8 +39,8 @@ deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the explana
 rules scored over every order and state, in Python; a second run of F0's command at
 88acef0, 2026-12-17).
 The second runs every test; `.ci/run` runs it with an empty ngspice cache and prints
-`UNMET.md` (run V below: 48:05 of tests on 2 cores, 1456 passed and one failed, a planted
-patch's line numbers, fixed after the run and that test run again alone; the slowest 25 tests
+`UNMET.md` (run W below: 56:54 of tests on 2 cores, 1677 passed and one failed, a source
+check's list of allowed writes that lacked the estimator's plot, fixed after the run; the slowest 25 tests
 print their times, and every test file its own: "CI's time per test file" below).  The figures (worst leakage error, worst delay error per arc kind, kit median
 error, the bench against its tight-step reference, the reorder checks, the benchmarks) print
 as `FIGURE` lines.
@@ -60,6 +60,7 @@ or a command, commit and date given beside it.
 | S | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | d3e53f0, 2026-12-18, nothing else running on the host | 2 |
 | U | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` (its own venv) | 0930b1b, 2026-12-18, nothing else running on the host | 2 |
 | V | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | f3b2a20, 2026-12-18, nothing else running on the host (48:05 of tests, 1456 passed, 1 failed: fixed in c2bd3e1) | 2 |
+| W | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | 4ef6080, 2026-12-20, other work pinned to the other cores (56:54 of tests, 1677 passed, 1 failed: fixed after it) | 2 |
 | W | `python -m crell.checks.sweep samples/sky130/*.lib samples/sky130/family/*.lib --netlist tests/cases/*.spice tests/cases/orders/*.spice -j 2` (an empty cache) | c2b07ab's decks, its per-cell report as in 0c07d56, 2026-12-18 | 2 |
 
 
@@ -67,25 +68,27 @@ CI runs the first command too, as the README writes it (`tests/test_reorder.py` 
 from this file): from the repository root, with the seven functions' list cut to OAI21 (both
 flavours) and its `--out` moved to `out/ci-readme`, every other word as written.
 
-**CI's time per test file** (run V: `.ci/run` on a clean clone with an empty HOME, `taskset -c
-0,1`, f3b2a20, 2026-12-18, nothing else running; `FIGURE test file time` lines: each test's setup,
+**CI's time per test file** (run W: `.ci/run` on a clean clone with an empty HOME, `taskset -c
+0,1`, 4ef6080, 2026-12-20, other work pinned to the other cores; `FIGURE test file time` lines: each test's setup,
 call and teardown, a session fixture counted in the file whose test first asks for it):
 
 | test file | minutes | what takes the time |
 |---|---:|---|
-| `tests/test_family.py` | 12.9 | the family sample (7 orders) characterised, `crell check` on it (every entry), screening against every side state and entry |
-| `tests/test_reorder.py` | 12.1 | the README's first command on the sample (OAI21, both flavours: 8 orders and the path's inverter at 2 corners) with `crell check` and the fixed path's check; the state-probability run; the planted swap |
-| `tests/test_check.py` | 7.5 | the spine characterised and `crell check` on it at both corners, the integration reference, the planted faults, the sweep |
-| `tests/test_kit_sample.py` | 3.4 | six kit cells from the SPICE netlist and two from the CDL through `crell char` and `crell check` |
-| `tests/test_cli.py` | 2.5 | interrupted and rerun `crell char` and `crell reorder` |
+| `tests/test_reorder.py` | 12.6 | the README's first command on the sample (OAI21, both flavours: 8 orders and the path's inverter at 2 corners) with `crell check` and the fixed path's check; the state-probability run; the planted swap |
+| `tests/test_family.py` | 8.3 | `crell check` on the family sample (every entry), screening against every side state and entry |
+| `tests/test_estimate_sample.py` | 6.4 | the family sample (7 orders) characterised (its first user); the device tables; the estimator beside the bench |
+| `tests/test_block_timing.py` | 5.6 | the spine characterised (its first user); the proof blocks' SPEF, SDF and paths replayed; the planted cell_rise |
+| `tests/test_check.py` | 4.6 | `crell check` on the spine at both corners, the integration reference, the planted faults, the sweep |
+| `tests/test_kit_sample.py` | 2.9 | six kit cells from the SPICE netlist and two from the CDL through `crell char` and `crell check` |
+| `tests/test_cli.py` | 2.8 | interrupted and rerun `crell char` and `crell reorder` |
 | `tests/test_histories.py` | 2.0 | the settled-only copy characterised and checked, the XOR2s checked at five points |
-| `tests/test_planted.py` | 1.2 | the planted faults beyond `tests/test_check.py`'s (the spine shared with it) |
-| `tests/test_kit.py`, `tests/test_check_entries.py` | 2.0 | the trimmed library against the full one; the other entries' gates and planted swaps |
-| `tests/test_timing.py`, `tests/test_path_check.py`, `tests/test_derate.py` | 1.6 | the bench against its tight-step reference; the NAND2 path deck; the derate-0.6 inverter |
-| the kit's cells: `test_kit_cells`, `test_survey`, `test_kit_leakage`, `test_kit_tables`, `test_extract`, `test_kit_netlists` and their gates | 1.9 | the survey, the kit's tables (plain and extracted) and leakage on their CI subsets, Magic and Netgen |
-| the other files | 0.9 | |
-| all | 48.0 | the install (a fresh venv) and `UNMET.md` about 1 more; 1456 passed and 1 failed in that run (`tests/test_planted.py`'s patch applied 7 lines off after a change to the bench: its hunk moved in c2bd3e1, the test run again alone and passed) |
+| `tests/test_check_models.py` | 1.7 | the check's decks with the kit's whole `.lib` and with its FET files; today's values |
+| `tests/test_check_entries.py`, `tests/test_block.py`, `tests/test_kit.py`, `tests/test_timing.py` | 4.5 | the other entries' gates; the block proof's leakage at 25 and 125 C; the trimmed library; the bench's tight-step reference |
+| the other files | 5.8 | |
+| all | 56.8 | the install (a fresh venv) and `UNMET.md` about 1 more |
 
+Run V (f3b2a20, 2026-12-18, before the block proof, the estimator and the check on the FET
+files) took 48:05 of tests.
 Run U (0930b1b, 2026-12-18, before the other entries' checks, with 14 family orders and the
 NAND3 reorder sample) took 49:55.  A run of the tree before the two samples were cut, beside
 the kit's survey and other work on the other six cores, took 1:07:45 (2026-12-18).
@@ -841,7 +844,7 @@ A row in `UNMET.md`.  Before entry histories it was met:
 
 | run (settled starts only) | code | wall | ngspice CPU | CPU per NLDM point, written | per simulated point |
 |---|---|---|---|---|---|
-| 2 workers, `taskset -c 0,1`, median of 3 (`farm-bench`) | 1dd0ebb, 2026-12-16 | 22.7 s | 41 s | 18.2 ms | 14.1 ms |
+| 2 workers, `taskset -c 0,1`, median of 3 (whole-process timing) | 1dd0ebb, 2026-12-16 | 22.7 s | 41 s | 18.2 ms | 14.1 ms |
 | 8 workers, 2 runs | 1dd0ebb, 2026-12-16 | 7.2-7.4 s | 47-48 s | 21.0-21.5 ms | 16.3-16.7 ms |
 | with `sa`/`sb`/`sd` and screening: `.ci/run`, 2 workers, 2 runs | 90d9f4a, 2026-12-16 | 25.6-26.8 s | 47-49 s | 20.9-22.0 ms | 18.6-19.9 ms |
 

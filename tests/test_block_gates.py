@@ -5,11 +5,12 @@ crell.checks.block.verdict with chosen OpenSTA and ngspice figures: the total ga
 floor), the instance gate (2 % or 1e-15 W), the level gate (2 % of VDD from a rail), the worst
 picks, and non-numbers.  Then the readers: OpenSTA's report_power text (read_block_power),
 ngspice's @vector blocks (read), Yosys's structural Verilog (read_mapped), --vector (parse_vector,
-vector_bits) and the SDC of a vector (sdc).
+vector_bits), the SDC of a vector (sdc) and the block's SPEF (read_spef).
 """
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -17,7 +18,7 @@ import pytest
 
 from crell.block import parse_vector, sdc, vector_bits, worst_instance
 from crell.checks.block import (GATES, LEVEL, BlockError, Flat, Inst, Mapped, Port, Row, VectorRun, limit, read,
-                                read_mapped, verdict, within, worst_level)
+                                read_mapped, read_spef, verdict, within, worst_level)
 from crell.errors import CrellError
 from crell.sta.driver import StaError, read_block_power
 
@@ -398,3 +399,49 @@ def test_sdc_is_case_analysis_and_the_corner_only():
     assert corners == ["set_operating_conditions tt_025C_1v80"]
     assert cases == [f"set_case_analysis {v} [get_ports {{{b}}}]" for b, v in
                      [("a[3]", "0"), ("a[2]", "1"), ("a[1]", "1"), ("a[0]", "0"), ("b", "1")]]
+
+
+# ---- the check's own SPEF reader (read_spef) --------------------------------------------------
+SPEF = """*SPEF "IEEE 1481-1998"
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*D_NET n 0.003
+*CONN
+*I u1:Y O
+*I u2:A I
+*P y O
+*CAP
+1 u1:Y 0.0015
+2 u2:A 0.00075
+3 y 0.00075
+*RES
+1 u1:Y u2:A 14.3
+2 u1:Y y 14.3
+*END
+"""
+
+
+def test_read_spef_reads_caps_and_resistors(tmp_path):
+    p = tmp_path / "b.spef"
+    p.write_text(SPEF)
+    got = read_spef(p)["n"]
+    # C in pF -> F, R in ohm; the driver is the *CONN's output pin
+    assert got.driver == "u1:Y"
+    assert got.caps == {"u1:Y": pytest.approx(1.5e-15), "u2:A": pytest.approx(7.5e-16), "y": pytest.approx(7.5e-16)}
+    assert got.res == [("u1:Y", "u2:A", 14.3), ("u1:Y", "y", 14.3)]
+
+
+@pytest.mark.parametrize("bad, says", [
+    (SPEF.replace("*END\n", ""), "has no *END"),                                  # cut short
+    (SPEF.replace("2 u2:A 0.00075", "2 u2:A x1 0.00075"), "coupling or garbled"),  # a coupling cap
+    (SPEF.replace("1 u1:Y u2:A 14.3", "1 u1:Y u2:A fourteen"), "does not read"),   # garbled value
+    (SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 PX"), "does not read"),               # an unknown unit
+    ("*SPEF x\n", "no *D_NET"),                                                   # nothing in it
+    (SPEF.replace("*I u1:Y O\n", ""), "no driver"),                                # no driver
+])
+def test_read_spef_refuses(tmp_path, bad, says):
+    p = tmp_path / "b.spef"
+    p.write_text(bad)
+    with pytest.raises(BlockError, match=re.escape(says)) as e:
+        read_spef(p)
+    assert str(e.value).startswith(str(p)) and "\n" not in str(e.value)

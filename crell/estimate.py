@@ -27,7 +27,7 @@ Rules where the paper is silent (each used only where it speaks of nothing):
   - an on device inside a non-conducting branch of a conducting parallel group belongs to the
     neglected off branch: no gate term;
   - a non-conducting parallel group in a stack with a series branch (none of Crell's cells):
-    one off device whose width is its branches' own Isub over i_off at 1 um (EQ 1 linear in
+    one off device whose width is its branches' own Isub over i_off at the table's unit width (EQ 1 linear in
     size), a leaf branch its own width; on devices inside count the off positions above and
     below them along the path through the group;
   - a stack of k >= 2 off devices of different models is refused (the tables are per model);
@@ -61,7 +61,6 @@ from .states.states import all_states, when
 
 MAX_STACK = 5           # stack_factor's largest k
 MAX_BELOW = 4           # igate's largest l (scenario 3)
-UNIT_W = 1.0            # um: the width stack_factor is stated at
 
 
 # ---- the tables --------------------------------------------------------------------------
@@ -75,6 +74,7 @@ class Table:
     vdd_V: float
     l_um: float
     widths_um: tuple[float, ...]
+    unit_um: float                  # the width stack_factor is stated at
     i_off_A: tuple[float, ...]
     stack_factor: dict[int, float]
     stack2_A: tuple[tuple[float, ...], ...]
@@ -161,7 +161,7 @@ def read_table(path: Path | str) -> Table:
     if not isinstance(data, dict):
         raise CrellError(f"{path}: not a JSON object")
     keys = ("model", "polarity", "corner", "temperature_C", "vdd_V", "l_um", "units", "run", "widths_um",
-            "i_off", "stack_factor", "stack2", "igate", "junction_per_um2", "junction_per_um", "gidl_per_um",
+            "unit_um", "i_off", "stack_factor", "stack2", "igate", "junction_per_um2", "junction_per_um", "gidl_per_um",
             "notes")
     for k in keys:
         if k not in data:
@@ -180,6 +180,9 @@ def read_table(path: Path | str) -> Table:
         raise CrellError(f"{path}: key widths_um: fewer than 2 widths")
     if any(b <= a for a, b in zip(ws, ws[1:])):
         raise CrellError(f"{path}: key widths_um: not strictly increasing")
+    unit = _num(path, "unit_um", data["unit_um"], 0.0, True)
+    if unit not in ws:
+        raise CrellError(f"{path}: key unit_um: {unit:g} um is not one of widths_um")
     n = len(ws)
     i_off = [_num(path, f"i_off[{i}]", v, 0.0, True) for i, v in enumerate(_list(path, "i_off", data["i_off"], n))]
     s2 = []
@@ -196,7 +199,7 @@ def read_table(path: Path | str) -> Table:
         path=path, model=data["model"], polarity=data["polarity"], corner=data["corner"],
         temperature_C=_num(path, "temperature_C", data["temperature_C"], -math.inf),
         vdd_V=_num(path, "vdd_V", data["vdd_V"], 0.0, True), l_um=_num(path, "l_um", data["l_um"], 0.0, True),
-        widths_um=tuple(ws), i_off_A=tuple(i_off),
+        widths_um=tuple(ws), unit_um=unit, i_off_A=tuple(i_off),
         stack_factor=_keyed(path, "stack_factor", data["stack_factor"], range(1, MAX_STACK + 1), 0.0, True),
         stack2_A=tuple(s2),
         igate_per_um=_keyed(path, "igate", data["igate"], range(0, MAX_BELOW + 1), 0.0, False),
@@ -311,7 +314,7 @@ class _State:
     def off_position(self, t) -> tuple[float, str]:
         """(width, model) of one off element of a stack: a device; a parallel group of one
         gate state as one device of the summed width (a series branch by its equivalent
-        width, Isub / i_off(1 um): EQ 1's size factor)."""
+        width, unit x Isub / i_off(unit): EQ 1's size factor)."""
         if isinstance(t, tree.Leaf):
             return t.device.w, t.device.model
         models = {d.model for d in t.devices()}
@@ -319,7 +322,8 @@ class _State:
             raise CrellError(f"{self.where()}: parallel group {tree.text(t)} mixes models "
                              f"{', '.join(sorted(models))} (the tables are per model)")
         model = models.pop()
-        w = sum(b.device.w if isinstance(b, tree.Leaf) else self.isub(b) / self.tables[model].i_off(UNIT_W)
+        tab = self.tables[model]
+        w = sum(b.device.w if isinstance(b, tree.Leaf) else tab.unit_um * self.isub(b) / tab.i_off(tab.unit_um)
                 for b in t.items)
         return w, model
 

@@ -45,7 +45,7 @@ def table(model: str, **over) -> dict:
     t = {
         "model": model, "polarity": "n" if n else "p", "corner": CORNER, "temperature_C": 25.0, "vdd_V": VDD,
         "l_um": 0.15, "units": {"current": "A"}, "run": {"what": "test input"},
-        "widths_um": WIDTHS,
+        "widths_um": WIDTHS, "unit_um": 1.0,
         "i_off": [x * pA for x in ([3.0, 4.5, 7.0, 10.0, 13.5, 20.0] if n else [2.0, 3.0, 4.5, 6.5, 8.5, 12.5])],
         "stack_factor": {"1": 1.0, "2": 0.25, "3": 0.1, "4": 0.06, "5": 0.045},
         "stack2": [[s2(i, j, 0.05 if n else 0.03) for j in range(6)] for i in range(6)],

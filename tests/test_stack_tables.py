@@ -28,7 +28,7 @@ def tables(kit, fresh_cache):
 
 
 def _unit(t: dict) -> int:
-    return t["widths_um"].index(S.UNIT)
+    return t["widths_um"].index(t["unit_um"])
 
 
 @pytest.mark.parametrize("model", [NFET, PFET])
@@ -90,7 +90,7 @@ def test_junction_fit_gives_every_width(tables, model):
     for w, j in zip(t["widths_um"], t["junction"]):
         ad, pd = w * 0.29, 2 * (w + 0.29)
         assert t["junction_per_um2"] * ad + t["junction_per_um"] * pd == pytest.approx(j, rel=1e-3)
-    assert t["gidl_per_um"] == t["gidl"][_unit(t)] / S.UNIT
+    assert t["gidl_per_um"] == t["gidl"][_unit(t)] / t["unit_um"]
     assert (t["gidl_per_um"] == 0.0) == (model == NFET)     # the nfet cards' GIDL prints exactly 0
 
 
@@ -212,7 +212,7 @@ def test_a_failed_op_names_every_entry(kit, tables):
 
 
 def test_write_tables_and_the_command(kit, tables, tmp_path, capsys):
-    """The command writes the three models' tables (nfet and pfet from the cache above), each
+    """The command writes every model's table (nfet and pfet from the cache above), each
     read back whole; its run header names the command."""
     assert S.main(["--temp", "25", "--out", str(tmp_path), "-j", "2"]) == 0
     names = sorted(p.name for p in tmp_path.iterdir())

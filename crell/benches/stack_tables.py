@@ -3,8 +3,8 @@ tunnelling" (Sec. 2, EQ 1: Isub,k = Isub,1 x Sk x st), measured on the kit by ng
 
     python -m crell.benches.stack_tables --temp 25 [--temp 125] --out DIR [-j N]
 
-For each device model of Crell's family (nfet_01v8, pfet_01v8, pfet_01v8_hvt) at a corner, one
-deck holds every circuit, each with its own sources (far rail, rail, ON gate), and one .op
+For each device model of Crell's family (nfet_01v8, pfet_01v8, pfet_01v8_hvt) and the kit's
+special FETs (on their own width grid: GRIDS) at a corner, one deck holds every circuit, each with its own sources (far rail, rail, ON gate), and one .op
 solves them all.  Devices are written as Crell's cells write them: l = 0.15, ad/as/pd/ps from
 the width (crell.netlist.parse.diffusion), the kit's CDL stress distances.  nfet: the far rail
 is VDD, the rail 0 V; pfet: mirrored.  Off gates and every body sit at the rail.  Circuits:
@@ -53,14 +53,21 @@ from .leakage import StateError
 from .ngspice import NO_OPTRAN, Unreadable, blocks_by, failure, keep_failed, pool_map, printed, run, template
 from .switchover import KCL_ABS, KCL_REL, VALUES, _geometry, _terminals, models_line
 
-MODELS = (NFET, PFET, PFET_HVT)
 WIDTHS = (0.42, 0.65, 1.0, 1.5, 2.0, 3.0)      # um
 UNIT = 1.0                  # um: the stacks' and the ON devices' width
+SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
+SPECIAL_PFET_HVT = "sky130_fd_pr__special_pfet_01v8_hvt"
+# the kit's special FETs are binned at W 0.36-0.42 um only (their tt model cards, at L 0.15 um:
+# two bins meeting at 0.39 um); the kit's cells use 0.36 and 0.39 um: their own grid and unit
+SPECIAL = ((0.36, 0.39, 0.41), 0.39)
+GRIDS = {NFET: (WIDTHS, UNIT), PFET: (WIDTHS, UNIT), PFET_HVT: (WIDTHS, UNIT),
+         SPECIAL_NFET: SPECIAL, SPECIAL_PFET_HVT: SPECIAL}     # model -> (widths, unit), um
+MODELS = tuple(GRIDS)
 L = 0.15                    # um
 KS = (1, 2, 3, 4, 5)        # stack heights
 BELOW = (0, 1, 2, 3, 4)     # off devices under the ON device (igate's keys)
 UNITS = {"current": "A", "width": "um", "area": "um^2", "perimeter": "um"}
-KEYS = ("model", "polarity", "corner", "temperature_C", "vdd_V", "l_um", "units", "run", "widths_um", "i_off",
+KEYS = ("model", "polarity", "corner", "temperature_C", "vdd_V", "l_um", "units", "run", "widths_um", "unit_um", "i_off",
         "stack_factor", "stack2", "igate", "igate_note", "junction_per_um2", "junction_per_um", "gidl_per_um",
         "stack_factor_rail_side", "stack2_rail_side", "junction", "gidl", "notes")
 NOTES = ("i_off", "stack_factor", "stack2", "stack_factor_rail_side", "stack2_rail_side", "igate",
@@ -92,18 +99,18 @@ def _off_stack(widths: list[float], top: str = "far", first: int = 1) -> list[tu
     return devs
 
 
-def circuits(widths=WIDTHS) -> list[Circuit]:
+def circuits(widths=WIDTHS, unit: float = UNIT) -> list[Circuit]:
     out = [Circuit(f"ioff_{i}", f"i_off[{i}] ({w:g} um)", f"one off device of {w:g} um", tuple(_off_stack([w])))
            for i, w in enumerate(widths)]
-    out += [Circuit(f"stack_{k}", f"stack_factor[{k}]", f"{k} off devices of {UNIT:g} um in series",
-                    tuple(_off_stack([UNIT] * k))) for k in KS if k > 1]
+    out += [Circuit(f"stack_{k}", f"stack_factor[{k}]", f"{k} off devices of {unit:g} um in series",
+                    tuple(_off_stack([unit] * k))) for k in KS if k > 1]
     out += [Circuit(f"stack2_{i}_{j}", f"stack2[{i}][{j}] (top {wt:g} um, bottom {wb:g} um)",
                     f"off {wt:g} um over off {wb:g} um", tuple(_off_stack([wt, wb])))
             for i, wt in enumerate(widths) for j, wb in enumerate(widths)]
     for n in BELOW:
-        on = ("x0", "rail", "gon", "rail", UNIT) if n == 0 else ("x0", "far", "gon", "n0", UNIT)
-        below = _off_stack([UNIT] * n, top="n0") if n else []
-        out.append(Circuit(f"igate_{n}", f"igate[{n}]", f"ON device of {UNIT:g} um over {n} off devices",
+        on = ("x0", "rail", "gon", "rail", unit) if n == 0 else ("x0", "far", "gon", "n0", unit)
+        below = _off_stack([unit] * n, top="n0") if n else []
+        out.append(Circuit(f"igate_{n}", f"igate[{n}]", f"ON device of {unit:g} um over {n} off devices",
                            (on, *below)))
     return out
 
@@ -112,11 +119,12 @@ def polarity(model: str) -> str:
     return "n" if "nfet" in model else "p"
 
 
-def tables_deck(model: str, corner: Corner, models: str, widths=WIDTHS) -> str:
+def tables_deck(model: str, corner: Corner, models: str) -> str:
+    widths, unit = GRIDS[model]
     far, rail = (corner.vdd, 0.0) if polarity(model) == "n" else (0.0, corner.vdd)
     circuit_t, device_t, entry_t = template("stack_circuit.sp"), template("stack_device.sp"), template("stack_entry.sp")
     blocks, entries = [], []
-    for c in circuits(widths):
+    for c in circuits(widths, unit):
         devs = "\n".join(device_t.substitute(name=n, d=d, g=g, s=s, model=model, geometry=_geometry(w, L)).rstrip("\n")
                          for n, d, g, s, w in c.devices)
         blocks.append(circuit_t.substitute(circuit=c.name, what=c.what, devices=devs, v_far=f"{far:g}",
@@ -171,7 +179,7 @@ def read_circuit(c: Circuit, model: str, v: dict[str, float]) -> CircuitOp:
     return CircuitOp(c, vals, {n: v[f"v(x{c.name}.{n})"] for n in c.nodes}, far, kcl)
 
 
-def read_deck(out: str, model: str, corner: Corner, widths=WIDTHS) -> dict[str, CircuitOp]:
+def read_deck(out: str, model: str, corner: Corner) -> dict[str, CircuitOp]:
     """Every circuit's values out of ngspice's output (`@entry` blocks, stderr merged in).
     Raises StateError naming model, corner and table entry (the caller adds the deck)."""
     head = out.split("@entry ")[0]
@@ -181,7 +189,7 @@ def read_deck(out: str, model: str, corner: Corner, widths=WIDTHS) -> dict[str, 
         raise StateError(f"stack tables {model} {corner.name}, every entry (one .op solves them all)",
                          f"operating point did not converge ({bad})")
     ops = {}
-    for c in circuits(widths):
+    for c in circuits(*GRIDS[model]):
         where = f"stack tables {model} {corner.name} {c.entry}: circuit {c.name}"
         if c.name not in segs:
             raise StateError(where, "ngspice never reached this circuit")
@@ -200,8 +208,9 @@ def _g(x: float) -> str:
     return f"{x:.4g}"
 
 
-def tables(ops: dict[str, CircuitOp], model: str, corner: Corner, widths=WIDTHS) -> dict:
+def tables(ops: dict[str, CircuitOp], model: str, corner: Corner) -> dict:
     """The JSON table (without its run header) from every circuit's operating point."""
+    widths, UNIT = GRIDS[model]         # the model's own grid and unit width
     widths = list(widths)
     n = len(widths)
     unit = widths.index(UNIT)
@@ -243,7 +252,7 @@ def tables(ops: dict[str, CircuitOp], model: str, corner: Corner, widths=WIDTHS)
     return {
         "model": model, "polarity": polarity(model), "corner": corner.name, "temperature_C": float(corner.temp),
         "vdd_V": float(corner.vdd), "l_um": L, "units": dict(UNITS),
-        "widths_um": widths,
+        "widths_um": widths, "unit_um": UNIT,
         "i_off": i_off,
         "stack_factor": {"1": 1.0, **{str(k): top[k] / i1 for k in top}},
         "stack2": s2_top,
@@ -442,8 +451,9 @@ def check_table(data, where, header: bool = True) -> None:
     ws = [_num(where, f"widths_um[{i}]", w, 0.0, True) for i, w in enumerate(ws)]
     if any(b <= a for a, b in zip(ws, ws[1:])):
         raise _bad(where, "widths_um", "not strictly increasing")
-    if UNIT not in ws:
-        raise _bad(where, "widths_um", f"no {UNIT:g} um (the stack factors' width)")
+    unit = _num(where, "unit_um", data["unit_um"], 0.0, True)
+    if unit not in ws:
+        raise _bad(where, "unit_um", f"{unit:g} um is not one of widths_um (the stack factors' width)")
     n = len(ws)
     for k in ("i_off", "junction", "gidl"):
         if not isinstance(data[k], list) or len(data[k]) != n:
@@ -493,10 +503,11 @@ def read_table(path) -> dict:
 # ---- command line ---------------------------------------------------------------------------
 def summary(data: dict) -> str:
     """One line: i_off per um, S2..S5, junction and GIDL per unit."""
-    i1 = data["i_off"][data["widths_um"].index(UNIT)]
+    u = data["unit_um"]
+    i1 = data["i_off"][data["widths_um"].index(u)]
     s = " ".join(_g(data["stack_factor"][str(k)]) for k in KS[1:])
     r = " ".join(_g(data["stack_factor_rail_side"][str(k)]) for k in KS[1:])
-    return (f"{data['model']:28} {data['corner']}: i_off {_g(i1 / UNIT)} A/um; S2..S5 {s} (rail side {r}); "
+    return (f"{data['model']:34} {data['corner']}: i_off {_g(i1 / u)} A/um; S2..S5 {s} (rail side {r}); "
             f"junction {_g(data['junction_per_um2'])} A/um^2 + {_g(data['junction_per_um'])} A/um; "
             f"GIDL {_g(data['gidl_per_um'])} A/um; igate {'0' if not any(data['igate'].values()) else data['igate']}")
 

@@ -983,8 +983,10 @@ EQ 1 on each off stack, parallel stacks added, parallel devices collapsed as the
 its EQ 2-4 did not survive the text extraction and are rebuilt from its text.  Beside it, a
 separately named extended estimate adds the kit's terms the paper's tables leave out:
 reverse-biased junctions (per area and perimeter) and GIDL, from node levels read off the
-logic.  The tables hold `nfet_01v8`, `pfet_01v8` and `pfet_01v8_hvt`; a cell of another
-device (the kit's special FETs) is refused naming it (`UNMET.md`).  `reports/estimate.md`
+logic.  The tables hold `nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt` and the kit's
+`special_nfet_01v8` and `special_pfet_01v8_hvt` (on their own width grid, 0.36-0.41 um: their
+model bins), at L = 0.15 um; a device of another length is refused naming it (`UNMET.md`).
+`reports/estimate.md`
 (its run named there) sets both against the leakage bench on
 every state of the 176 orders at 25 and 125 C: per function and flavour the mean and worst
 error, a histogram, whether ranking the orders by the estimate picks the measured least-leaky

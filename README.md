@@ -39,8 +39,7 @@ deck and parses no Liberty file again: 42.8 s on 8 cores (11 s of it the explana
 rules scored over every order and state, in Python; a second run of F0's command at
 88acef0, 2026-12-17).
 The second runs every test; `.ci/run` runs it with an empty ngspice cache and prints
-`UNMET.md` (run W below: 56:54 of tests on 2 cores, 1677 passed and one failed, a source
-check's list of allowed writes that lacked the estimator's plot, fixed after the run; the slowest 25 tests
+`UNMET.md` (run X below: 53:31 of tests on 2 cores, all 1678 passed; the slowest 25 tests
 print their times, and every test file its own: "CI's time per test file" below).  The figures (worst leakage error, worst delay error per arc kind, kit median
 error, the bench against its tight-step reference, the reorder checks, the benchmarks) print
 as `FIGURE` lines.
@@ -61,6 +60,7 @@ or a command, commit and date given beside it.
 | U | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` (its own venv) | 0930b1b, 2026-12-18, nothing else running on the host | 2 |
 | V | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | f3b2a20, 2026-12-18, nothing else running on the host (48:05 of tests, 1456 passed, 1 failed: fixed in c2bd3e1) | 2 |
 | W | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | 4ef6080, 2026-12-20, other work pinned to the other cores (56:54 of tests, 1677 passed, 1 failed: fixed after it) | 2 |
+| X | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | 7b1fea6, 2026-12-20, light work pinned to the other cores (53:31 of tests, 1678 passed) | 2 |
 | W | `python -m crell.checks.sweep samples/sky130/*.lib samples/sky130/family/*.lib --netlist tests/cases/*.spice tests/cases/orders/*.spice -j 2` (an empty cache) | c2b07ab's decks, its per-cell report as in 0c07d56, 2026-12-18 | 2 |
 
 

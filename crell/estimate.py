@@ -30,8 +30,12 @@ Rules where the paper is silent (each used only where it speaks of nothing):
     one off device whose width is its branches' own Isub over i_off at the table's unit width (EQ 1 linear in
     size), a leaf branch its own width; on devices inside count the off positions above and
     below them along the path through the group;
-  - a stack of k >= 2 off devices of different models is refused (the tables are per model);
-    so is a device whose L is not its table's;
+  - the tables are per model and channel length (a kind); a device with no table at its
+    length is refused.  A stack whose k >= 2 off positions are of several kinds (the kit's
+    mux4: an nfet_01v8 over a special_nfet_01v8): the least of its positions' i_off alone x
+    S_k of that position's kind (EQ 1 with the limiting device as Isub,1); a parallel group
+    of several kinds: one position of its leakiest branch's kind, of the width whose i_off is
+    the branches' summed Isub;
   - the 2-stack table outside its grid: both widths scaled by one factor into the grid, the
     current by the same factor (c parallel copies of one stack), a width still outside clamped.
 
@@ -210,29 +214,42 @@ def read_table(path: Path | str) -> Table:
         gidl_per_um=_num(path, "gidl_per_um", data["gidl_per_um"]))
 
 
-def read_tables(folder: Path | str, corner: Corner | str) -> dict[str, Table]:
-    """{model: Table} from the folder's `<model>__<corner>.json` files.  A Corner also fixes
-    the temperature and VDD each file must state."""
+def key(model: str, l: float) -> tuple[str, float]:
+    """A table's key: its model and channel length (um, to the nm)."""
+    return model, round(float(l), 4)
+
+
+def read_tables(folder: Path | str, corner: Corner | str) -> dict[tuple[str, float], Table]:
+    """{(model, l): Table} from the folder's `<model>__l<l>__<corner>.json` files
+    (crell.benches.stack_tables).  A Corner also fixes the temperature and VDD each file must state."""
     folder = Path(folder)
     name = corner.name if isinstance(corner, Corner) else corner
     if not folder.is_dir():
         raise CrellError(f"{folder}: no such table folder")
     suffix = f"__{name}.json"
-    out: dict[str, Table] = {}
+    out: dict[tuple[str, float], Table] = {}
     for p in sorted(folder.glob(f"*{suffix}")):
         t = read_table(p)
-        model = p.name[: -len(suffix)]
+        model, sep, length = p.name[: -len(suffix)].rpartition("__l")
+        try:
+            l_name = float(length) if sep else None
+        except ValueError:
+            l_name = None
+        if l_name is None:
+            raise CrellError(f"{p}: the file name is not <model>__l<l>{suffix}")
         if t.model != model:
             raise CrellError(f"{p}: key model: {t.model!r}, but the file name says {model!r}")
+        if not math.isclose(t.l_um, l_name, rel_tol=1e-9):
+            raise CrellError(f"{p}: key l_um: {t.l_um:g}, but the file name says {length}")
         if t.corner != name:
             raise CrellError(f"{p}: key corner: {t.corner!r}, but the file name says {name!r}")
         if isinstance(corner, Corner):
-            for key, got, want in (("temperature_C", t.temperature_C, corner.temp), ("vdd_V", t.vdd_V, corner.vdd)):
+            for k, got, want in (("temperature_C", t.temperature_C, corner.temp), ("vdd_V", t.vdd_V, corner.vdd)):
                 if not math.isclose(got, want, rel_tol=1e-9, abs_tol=1e-9):
-                    raise CrellError(f"{p}: key {key}: {got:g}, not the corner's {want:g}")
-        out[model] = t
+                    raise CrellError(f"{p}: key {k}: {got:g}, not the corner's {want:g}")
+        out[key(t.model, t.l_um)] = t
     if not out:
-        raise CrellError(f"{folder}: no table for corner {name} (want files <model>{suffix})")
+        raise CrellError(f"{folder}: no table for corner {name} (want files <model>__l<l>{suffix})")
     return out
 
 
@@ -283,8 +300,11 @@ def _on_path(t, is_on) -> list[Device]:
 class _State:
     """The paper's estimator on one state of one cell."""
 
-    def __init__(self, cell: Cell, tables: dict[str, Table], state: str, is_on):
+    def __init__(self, cell: Cell, tables: dict[tuple[str, float], Table], state: str, is_on):
         self.cell, self.tables, self.state, self.is_on = cell, tables, state, is_on
+
+    def table(self, d: Device) -> Table:
+        return self.tables[kind(d)]
 
     def where(self) -> str:
         return f"{self.cell.path}: cell {self.cell.name}, state {self.state} ({when(self.cell.inputs, self.state)})"
@@ -292,40 +312,50 @@ class _State:
     def isub(self, t) -> float:
         """Isub of a non-conducting subtree (EQ 1; parallel stacks add)."""
         if isinstance(t, tree.Leaf):
-            return self.tables[t.device.model].i_off(t.device.w)
+            return self.table(t.device).i_off(t.device.w)
         if isinstance(t, tree.Parallel):
             return sum(self.isub(b) for b in t.items)
         offs = [self.off_position(x) for x in t.items if not conducts(x, self.is_on)]
         k = len(offs)
-        models = {m for _, m in offs}
-        if k >= 2 and len(models) > 1:
-            raise CrellError(f"{self.where()}: stack {tree.text(t)} mixes models {', '.join(sorted(models))} "
-                             "(the tables are per model)")
+        if k > MAX_STACK:
+            raise CrellError(f"{self.where()}: stack {tree.text(t)} has {k} off devices in series; "
+                             f"the stack tables stop at {MAX_STACK}")
+        if len({m for _, m in offs}) > 1:       # kinds mixed: the leakiest-limited rule (module text)
+            alone = [(self.tables[m].i_off(w), m) for w, m in offs]
+            i1, m = min(alone, key=lambda x: (x[0], x[1]))
+            return i1 * self.tables[m].stack_factor[k]
         table = self.tables[offs[0][1]]
         if k == 1:
             return table.i_off(offs[0][0])
         if k == 2:
             return table.stack2(offs[0][0], offs[1][0])
-        if k > MAX_STACK:
-            raise CrellError(f"{self.where()}: stack {tree.text(t)} has {k} off devices in series; "
-                             f"the stack tables stop at {MAX_STACK}")
         return table.i_off(min(w for w, _ in offs)) * table.stack_factor[k]
 
-    def off_position(self, t) -> tuple[float, str]:
-        """(width, model) of one off element of a stack: a device; a parallel group of one
+    def off_position(self, t) -> tuple[float, tuple[str, float]]:
+        """(width, table key) of one off element of a stack: a device; a parallel group of one
         gate state as one device of the summed width (a series branch by its equivalent
-        width, unit x Isub / i_off(unit): EQ 1's size factor)."""
+        width, unit x Isub / i_off(unit): EQ 1's size factor).  A group of several kinds: one
+        device of the kind of its leakiest branch, of the width that gives the branches' summed
+        Isub (module text)."""
         if isinstance(t, tree.Leaf):
-            return t.device.w, t.device.model
-        models = {d.model for d in t.devices()}
-        if len(models) > 1:
-            raise CrellError(f"{self.where()}: parallel group {tree.text(t)} mixes models "
-                             f"{', '.join(sorted(models))} (the tables are per model)")
-        model = models.pop()
+            return t.device.w, kind(t.device)
+        models = {kind(d) for d in t.devices()}
+        if len(models) == 1:
+            model = models.pop()
+            tab = self.tables[model]
+            w = sum(b.device.w if isinstance(b, tree.Leaf) else tab.unit_um * self.isub(b) / tab.i_off(tab.unit_um)
+                    for b in t.items)
+            return w, model
+        branches = [(self.isub(b), kind(next(iter(b.devices())))) if isinstance(b, tree.Leaf)
+                    else (self.isub(b), self.leakiest(b)) for b in t.items]
+        total = sum(i for i, _ in branches)
+        _, model = max(branches, key=lambda x: (x[0], x[1]))
         tab = self.tables[model]
-        w = sum(b.device.w if isinstance(b, tree.Leaf) else tab.unit_um * self.isub(b) / tab.i_off(tab.unit_um)
-                for b in t.items)
-        return w, model
+        return tab.unit_um * total / tab.i_off(tab.unit_um), model
+
+    def leakiest(self, t) -> tuple[str, float]:
+        """The table key of a subtree's device that leaks most alone (i_off at its width)."""
+        return max(((self.table(d).i_off(d.w), kind(d)) for d in t.devices()), key=lambda x: (x[0], x[1]))[1]
 
     def gate_terms(self, t, above: int, below: int, out: list) -> None:
         """(above, below, device) of every on device that carries gate current in a
@@ -356,7 +386,7 @@ class _State:
         self.gate_terms(t, 0, 0, terms)
         g1 = g3 = 0.0
         for above, below, d in terms:
-            ig = self.tables[d.model].igate_per_um
+            ig = self.table(d).igate_per_um
             if above >= 1 and below == 0:           # scenario 1: adds
                 g1 += ig[0] * d.w
             elif above >= 1:                        # scenario 3: displaces Isub
@@ -405,21 +435,31 @@ def _diffusion(d: Device) -> dict[str, float]:
     return {k: d.params.get(k, base[k]) * d.m for k in base}
 
 
-def estimate(cell: Cell, tables: dict[str, Table], vdd: float) -> dict[str, Estimate]:
-    """{state: Estimate} for every input state of the cell (bits in its input order)."""
+def kind(d: Device) -> tuple[str, float]:
+    """The key of a device's table: its model and channel length."""
+    return key(d.model, d.params["l"])
+
+
+def _kinds(keys) -> str:
+    return ", ".join(f"{m} l={l:g}" for m, l in sorted(keys))
+
+
+def estimate(cell: Cell, tables: dict[tuple[str, float], Table], vdd: float) -> dict[str, Estimate]:
+    """{state: Estimate} for every input state of the cell (bits in its input order); `tables`
+    as read_tables gives them, one per model and channel length."""
     cite = f"{cell.path}: cell {cell.name}"
     topology.function(cell)                 # static CMOS, no loop: else a one-line error
     stages = topology.stages(cell)
     for d in cell.devices:
-        t = tables.get(d.model)
+        t = tables.get(kind(d))
         if t is None:
-            raise CrellError(f"{cite}: no table for model {d.model} (device {d.name}; tables for "
-                             f"{', '.join(sorted(tables)) or 'none'})")
+            have = sorted(f"{l:g}" for m, l in tables if m == d.model)
+            raise CrellError(f"{cite}: no table for model {d.model} at l = {d.params['l']:g} um (device {d.name}; "
+                             + (f"its tables are at l = {', '.join(have)} um; "
+                                f"`python -m crell.benches.stack_tables --l {d.params['l']:g}` measures one)"
+                                if have else f"tables for {_kinds(tables) or 'none'})"))
         if t.polarity != d.polarity:
             raise CrellError(f"{t.path}: key polarity: {t.polarity!r}, but {cell.name}'s {d.name} is a {d.polarity}fet")
-        if not math.isclose(t.l_um, d.params["l"], rel_tol=1e-6):
-            raise CrellError(f"{cite}: device {d.name} has l = {d.params['l']:g} um, its table "
-                             f"{t.path} l_um = {t.l_um:g}")
         if not math.isclose(t.vdd_V, vdd, rel_tol=1e-9):
             raise CrellError(f"{t.path}: key vdd_V: {t.vdd_V:g}, not the estimate's VDD {vdd:g}")
     where = f"{cell.path}:{cell.line} ({cell.name})"
@@ -446,11 +486,11 @@ def estimate(cell: Cell, tables: dict[str, Table], vdd: float) -> dict[str, Esti
             s, g, x = ev.off_network(off_net)
             sub, gate, displaced = sub + s, gate + g, displaced + x
             # the driving network: every on device has its rail on both sides (Fig. 1)
-            gate += sum(tables[d.model].igate_per_um[0] * d.w for d in on_net.devices() if is_on(d))
+            gate += sum(tables[kind(d)].igate_per_um[0] * d.w for d in on_net.devices() if is_on(d))
             # the extension
             lv = _levels(st, is_on, v)
             for d in st.devices:
-                t, far = tables[d.model], _far(d.polarity)
+                t, far = tables[kind(d)], _far(d.polarity)
                 dif = _diffusion(d)
                 for node, area, perim in ((d.d, "ad", "pd"), (d.s, "as", "ps")):
                     if lv[node] == far:

@@ -22,7 +22,7 @@ from pathlib import Path
 
 from .errors import CrellError
 from .kit import Kit, atomic_write
-from .netlist.parse import SUPPLIES, Cell, read_cells, subckt_names
+from .netlist.parse import SUPPLIES, Cell, read_cells, read_each, subckt_names
 from .netlist.topology import function
 
 
@@ -46,12 +46,23 @@ def stages(cell: Cell) -> int:
 
 
 def survey(kit: Kit, netlist: Path) -> list[Entry]:
-    """Every .subckt of `netlist`, read with the kit's devices, in file order."""
+    """Every .subckt of `netlist`, read with the kit's devices, in file order (one pass; a file
+    whose structure is broken is read a cell at a time, so each cell gets its own error)."""
     known = kit.devices()
+    try:
+        each = read_each(netlist, known)
+    except CrellError:
+        each = {}
+        for name in subckt_names(netlist):
+            try:
+                each[name] = read_cells(netlist, [name], known)[0]
+            except CrellError as e:
+                each[name] = e
     out = []
-    for name in subckt_names(netlist):
+    for name, cell in each.items():
         try:
-            cell = read_cells(netlist, [name], known)[0]
+            if isinstance(cell, CrellError):
+                raise cell
             out.append(Entry(name, function=str(function(cell)), devices=sum(d.m for d in cell.devices),
                              stages=stages(cell)))
         except CrellError as e:

@@ -9,6 +9,7 @@ Every table here is a TEST INPUT: made-up numbers of a physical shape, not the k
 from __future__ import annotations
 
 import json
+import re
 import math
 import shutil
 
@@ -62,7 +63,7 @@ def table(model: str, **over) -> dict:
 def write_tables(folder, n_over=None, p_over=None):
     folder.mkdir(exist_ok=True)
     for model, over in ((NFET, n_over or {}), (PFET, p_over or {})):
-        (folder / f"{model}__{CORNER}.json").write_text(json.dumps(table(model, **over)))
+        (folder / f"{model}__l0.15__{CORNER}.json").write_text(json.dumps(table(model, **over)))
     return folder
 
 
@@ -77,7 +78,9 @@ def cell(tmp_path, name: str, ports: str, lines: list[str]):
     for ln in lines:
         dev, d, g, s, w, *extra = ln.split()
         n = dev.startswith("n")
-        body.append(f"X{dev} {d} {g} {s} {'VNB' if n else 'VPB'} {NFET if n else PFET} w={w} l=0.15 {' '.join(extra)}")
+        length = [] if any(x.startswith("l=") for x in extra) else ["l=0.15"]
+        body.append(f"X{dev} {d} {g} {s} {'VNB' if n else 'VPB'} {NFET if n else PFET} w={w} "
+                    + " ".join(length + extra))
     path = tmp_path / f"{name}.spice"
     path.write_text(f".subckt {name} {ports} VGND VNB VPB VPWR Y\n" + "\n".join(body) + f"\n.ends {name}\n")
     return read_cell(path)
@@ -190,7 +193,7 @@ def test_driving_network_on_devices_add_igate0(tmp_path, tables):
 
 # ---- (b) the tables' interpolation -----------------------------------------------------------
 def test_stack2_bilinear_off_grid_and_in_the_last_interval(tmp_path):
-    t = read_table(write_tables(tmp_path / "t") / f"{NFET}__{CORNER}.json")
+    t = read_table(write_tables(tmp_path / "t") / f"{NFET}__l0.15__{CORNER}.json")
     # (0.8, 1.2): top between 0.65 and 1.0 (ft = 0.15 / 0.35 = 3/7), bottom between 1.0 and 1.5
     # (fb = 0.4); corners s2(1,2) 0.85, s2(2,2) 1.55, s2(1,3) 1.0, s2(2,3) 1.8 pA:
     # 4/7 x 0.6 x 0.85 + 3/7 x 0.6 x 1.55 + 4/7 x 0.4 x 1.0 + 3/7 x 0.4 x 1.8 = 1.227143 pA
@@ -283,7 +286,7 @@ def test_estimate_command_runs_without_ngspice(tmp_path, monkeypatch, capsys):
 ])
 def test_a_garbled_table_is_one_line_naming_file_and_key(tmp_path, capsys, edit, key):
     folder = write_tables(tmp_path / "tables")
-    path = folder / f"{NFET}__{CORNER}.json"
+    path = folder / f"{NFET}__l0.15__{CORNER}.json"
     t = table(NFET)
     edit(t)
     path.write_text(json.dumps(t))
@@ -302,6 +305,91 @@ def test_a_6_stack_is_refused_naming_the_cell(tmp_path, tables):
 
 
 def test_a_model_without_a_table_is_refused_naming_cell_and_model(tmp_path, tables):
-    tabs = {NFET: tables[NFET]}
-    with pytest.raises(CrellError, match=f"cell invx: no table for model {PFET}"):
+    tabs = {(NFET, 0.15): tables[(NFET, 0.15)]}
+    with pytest.raises(CrellError, match=f"cell invx: no table for model {PFET} at l = 0.15 um"):
         estimate(inverter(tmp_path), tabs, VDD)
+
+
+# ---- (f) one table per model and channel length ---------------------------------------------
+def long_tables(folder, l: float = 0.18, scale: float = 0.4):
+    """TEST INPUT: the tables above at l = 0.15 and, for the nfet, a second table at `l` whose
+    currents are `scale` x the first's."""
+    write_tables(folder)
+    t = table(NFET, l_um=l)
+    t["i_off"] = [x * scale for x in t["i_off"]]
+    t["stack2"] = [[x * scale for x in row] for row in t["stack2"]]
+    (folder / f"{NFET}__l{l:g}__{CORNER}.json").write_text(json.dumps(t))
+    return folder
+
+
+def test_each_device_takes_the_table_of_its_own_length(tmp_path):
+    # NAND2 in state 00 (Y = 1): A (top, 0.65 um) and B (bottom, 1.0 um) off; at l = 0.15 the
+    # 2-stack is s2(1, 2) = (10 + 2 + 1 + 4) x 0.05 = 0.85 pA, at l = 0.18 0.4 x that = 0.34 pA.  Inverter
+    # (A = 0): the nfet off, i_off(0.65) = 4.5 pA at l = 0.15, 1.8 pA at l = 0.18
+    tabs = read_tables(long_tables(tmp_path / "t"), CORNER)
+    assert set(tabs) == {(NFET, 0.15), (NFET, 0.18), (PFET, 0.15)}
+    short = cell(tmp_path, "n2s", "A B", ["nA Y A m 0.65", "nB m B VGND 1.0", "pA Y A VPWR 1", "pB Y B VPWR 1"])
+    long = cell(tmp_path, "n2l", "A B", ["nA Y A m 0.65 l=0.18", "nB m B VGND 1.0 l=0.18", "pA Y A VPWR 1",
+                                         "pB Y B VPWR 1"])
+    assert estimate(short, tabs, VDD)["00"].sub == near(0.85 * pA)
+    assert estimate(long, tabs, VDD)["00"].sub == near(0.34 * pA)
+    inv = cell(tmp_path, "invl", "A", ["nA Y A VGND 0.65 l=0.18", "pA Y A VPWR 1"])
+    assert estimate(inv, tabs, VDD)["0"].sub == near(1.8 * pA)
+
+
+def test_a_length_without_a_table_is_refused_naming_device_and_the_command(tmp_path, tables):
+    inv = cell(tmp_path, "invl", "A", ["nA Y A VGND 0.65 l=0.25", "pA Y A VPWR 1"])
+    with pytest.raises(CrellError, match=r"cell invl: no table for model sky130_fd_pr__nfet_01v8 at l = 0\.25 um "
+                                         r"\(device nA; its tables are at l = 0\.15 um; `python -m "
+                                         r"crell\.benches\.stack_tables --l 0\.25` measures one\)") as e:
+        estimate(inv, tables, VDD)
+    assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("la, lb, want", [
+    # A (top, 0.65 um) at l = 0.18: i_off alone 0.4 x 4.5 = 1.8 pA; B (1.0 um) at 0.15: 7.0 pA.
+    # The least, A's, x A's S2 (0.3 at l = 0.18): 0.54 pA
+    (0.18, 0.15, 0.54),
+    # swapped: A at 0.15 alone 4.5 pA, B at 0.18 alone 0.4 x 7.0 = 2.8 pA: 2.8 x 0.3 = 0.84 pA
+    (0.15, 0.18, 0.84),
+])
+def test_a_stack_of_two_lengths_takes_its_least_leaky_position(tmp_path, la, lb, want):
+    """EQ 1 with the limiting device as Isub,1: min, not max (max would give 7.0 x 0.25 = 1.75
+    and 4.5 x 0.25 = 1.125 pA), and that device's own S2."""
+    folder = long_tables(tmp_path / "t")
+    t = json.loads((folder / f"{NFET}__l0.18__{CORNER}.json").read_text())
+    t["stack_factor"]["2"] = 0.3
+    (folder / f"{NFET}__l0.18__{CORNER}.json").write_text(json.dumps(t))
+    tabs = read_tables(folder, CORNER)
+    mixed = cell(tmp_path, "n2m", "A B", [f"nA Y A m 0.65 l={la}", f"nB m B VGND 1.0 l={lb}", "pA Y A VPWR 1",
+                                          "pB Y B VPWR 1"])
+    assert estimate(mixed, tabs, VDD)["00"].sub == near(want * pA)
+
+
+def test_a_parallel_group_of_two_lengths_is_one_position_of_its_leakiest_branch(tmp_path):
+    """(A || B) over C, every input 0.  X: A at 0.15 (0.65 um, 4.5 pA alone) the leakiest, B at
+    0.18 (1.0 um, 2.8 pA): one l = 0.15 position of 1.0 x 7.3 / 7.0 um, over C (l = 0.15, 1.0 um):
+    the l = 0.15 2-stack there.  Y: B at 0.18 (3.0 um, 8.0 pA) the leakiest, A at 0.15 (0.42 um,
+    3.0 pA): one l = 0.18 position of 1.0 x 11.0 / 2.8 um over C at 0.18."""
+    tabs = read_tables(long_tables(tmp_path / "t"), CORNER)
+    t15, t18 = tabs[(NFET, 0.15)], tabs[(NFET, 0.18)]
+    x = cell(tmp_path, "grpx", "A B C", ["nA Y A m 0.65", "nB Y B m 1.0 l=0.18", "nC m C VGND 1.0",
+                                         "pA Y A p1 1", "pB p1 B VPWR 1", "pC Y C VPWR 1"])
+    got = estimate(x, tabs, VDD)["000"].sub
+    assert got == near(t15.stack2(7.3 / 7.0, 1.0))
+    assert got == near(1.61 * pA)       # worked from the TEST INPUT: 1.55 + (0.3 / 3.5) x 0.7 pA
+    y = cell(tmp_path, "grpy", "A B C", ["nA Y A m 0.42", "nB Y B m 3.0 l=0.18", "nC m C VGND 1.0 l=0.18",
+                                         "pA Y A p1 1", "pB p1 B VPWR 1", "pC Y C VPWR 1"])
+    assert estimate(y, tabs, VDD)["000"].sub == near(t18.stack2(11.0 / 2.8, 1.0))
+
+
+@pytest.mark.parametrize("name, why", [
+    (f"{NFET}__l0.25__{CORNER}.json", "key l_um: 0.18, but the file name says 0.25"),
+    (f"{NFET}__{CORNER}.json", f"the file name is not <model>__l<l>__{CORNER}.json"),
+    (f"{NFET}__lx__{CORNER}.json", f"the file name is not <model>__l<l>__{CORNER}.json"),
+])
+def test_a_table_file_named_for_another_length_is_refused(tmp_path, name, why):
+    folder = write_tables(tmp_path / "t")
+    (folder / name).write_text(json.dumps(table(NFET, l_um=0.18)))
+    with pytest.raises(CrellError, match=re.escape(f"{folder / name}: {why}")):
+        read_tables(folder, CORNER)

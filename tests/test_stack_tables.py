@@ -20,11 +20,18 @@ from crell.errors import CrellError
 
 CORNER = Corner("tt", 1.8, 25.0)
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+LONG = ((NFET, 0.18), (PFET_HVT, 0.25))       # two of the kit's longer channels (S.LENGTHS)
 
 
 @pytest.fixture(scope="module")
 def tables(kit, fresh_cache):
     return {m: S.measure(kit, m, CORNER) for m in (NFET, PFET)}
+
+
+@pytest.fixture(scope="module")
+def long_tables(kit, fresh_cache):
+    return {(m, l): S.measure(kit, m, CORNER, l=l) for m, l in ((*LONG[0],), (*LONG[1],), (PFET_HVT, 0.15))}
 
 
 def _unit(t: dict) -> int:
@@ -131,7 +138,7 @@ def test_i_off_matches_a_deck_of_its_own(kit, tables, tmp_path):
 # ---- read_table --------------------------------------------------------------------------
 @pytest.fixture
 def table_file(tables, tmp_path):
-    path = tmp_path / f"{NFET}__{CORNER.name}.json"
+    path = tmp_path / f"{NFET}__l0.15__{CORNER.name}.json"
     path.write_text(json.dumps(tables[NFET], indent=1))
     return path
 
@@ -180,12 +187,36 @@ def test_read_table_refuses_a_negative_or_infinite_current(table_file, key, wher
 
 def test_read_table_refuses_a_taller_stack_leaking_more(table_file):
     data = json.loads(table_file.read_text())
-    data["stack_factor"]["3"] = data["stack_factor"]["2"] * 1.01
+    data["stack_factor_rail_side"]["3"] = data["stack_factor_rail_side"]["2"] * 1.01
     table_file.write_text(json.dumps(data))
-    _refused(table_file, "key stack_factor[3]:", "taller stack")
-    data["stack_factor"]["3"] = 1.5
+    _refused(table_file, "key stack_factor_rail_side[3]:", "taller stack")
+    data["stack_factor_rail_side"]["3"] = 1.5
     table_file.write_text(json.dumps(data))
-    _refused(table_file, "key stack_factor[3]:", "not in (0, 1]")
+    _refused(table_file, "key stack_factor_rail_side[3]:", "not in (0, 1]")
+
+
+@pytest.mark.parametrize("past, refused", [(1.01, True), (0.99, False)])
+def test_a_taller_stack_may_rise_within_the_kirchhoff_precision_only(table_file, past, refused):
+    """The rail side's rise from k = 2 to 3, as a current (x i_off at 1 um), just past and just
+    inside KCL_ABS (2e-17 A)."""
+    data = json.loads(table_file.read_text())
+    i1 = data["i_off"][_unit(data)]
+    r = data["stack_factor_rail_side"]
+    r["3"] = r["2"] + past * S.KCL_ABS / i1
+    for k in ("3", "4", "5"):
+        data["stack_factor"][k] = max(data["stack_factor"][k], r[k])
+    table_file.write_text(json.dumps(data))
+    if refused:
+        _refused(table_file, "key stack_factor_rail_side[3]:", "taller stack")
+    else:
+        assert S.read_table(table_file)["stack_factor_rail_side"]["3"] == r["3"]
+
+
+def test_read_table_refuses_a_top_side_below_the_rail_side(table_file):
+    data = json.loads(table_file.read_text())
+    data["stack_factor"]["4"] = data["stack_factor_rail_side"]["4"] * 0.99
+    table_file.write_text(json.dumps(data))
+    _refused(table_file, "key stack_factor[4]:", "below the rail side's")
 
 
 # ---- a failed run is an error naming device, entry and deck -------------------------------------
@@ -198,7 +229,7 @@ def test_a_value_not_printed_names_the_entry(kit, tables):
     out = _output(kit)
     cut = re.sub(r"^@m\.xstack2_1_3\.x2\.\S+\[id\] = .*\n", "", out, flags=re.M)
     assert cut != out
-    with pytest.raises(StateError, match=r"^stack tables sky130_fd_pr__nfet_01v8 tt_025C_1v80 stack2\[1\]\[3\] "
+    with pytest.raises(StateError, match=r"^stack tables sky130_fd_pr__nfet_01v8 l=0\.15 tt_025C_1v80 stack2\[1\]\[3\] "
                                          r"\(top 0\.65 um, bottom 1\.5 um\): circuit stack2_1_3: ngspice printed "
                                          r"no value for @m\.xstack2_1_3\.x2\.msky130_fd_pr__nfet_01v8\[id\]"):
         S.read_deck(cut, NFET, CORNER)
@@ -207,20 +238,115 @@ def test_a_value_not_printed_names_the_entry(kit, tables):
 def test_a_failed_op_names_every_entry(kit, tables):
     out = _output(kit)
     bad = out.replace("@entry ioff_0", "Note: Transient op started\n@entry ioff_0", 1)
-    with pytest.raises(StateError, match=r"(?i)nfet_01v8 tt_025C_1v80, every entry .*did not converge \(transient op started\)"):
+    with pytest.raises(StateError, match=r"(?i)nfet_01v8 l=0\.15 tt_025C_1v80, every entry .*did not converge \(transient op started\)"):
         S.read_deck(bad, NFET, CORNER)
 
 
-def test_write_tables_and_the_command(kit, tables, tmp_path, capsys):
-    """The command writes every model's table (nfet and pfet from the cache above), each
-    read back whole; its run header names the command."""
-    assert S.main(["--temp", "25", "--out", str(tmp_path), "-j", "2"]) == 0
+def test_write_tables_and_the_command(kit, tables, long_tables, tmp_path, capsys):
+    """The command writes every model's table at each of its lengths, and at `--l 0.2` for the
+    three family models (those measured above come from the cache), each read back whole; its
+    run header names the command."""
+    assert S.main(["--temp", "25", "--out", str(tmp_path), "--l", "0.2", "-j", "2"]) == 0
     names = sorted(p.name for p in tmp_path.iterdir())
-    assert names == sorted(f"{m}__{CORNER.name}.json" for m in S.MODELS)
-    for m in S.MODELS:
-        t = S.read_table(tmp_path / f"{m}__{CORNER.name}.json")
-        assert t["run"]["command"] == f"python -m crell.benches.stack_tables --temp 25 --out {tmp_path} -j 2"
+    want = [(m, l) for m in S.MODELS for l in S.LENGTHS[m]] + [(m, 0.2) for m in S.EXTRA]
+    assert names == sorted(f"{m}__l{l:g}__{CORNER.name}.json" for m, l in want)
+    assert S.pairs([0.2]) == sorted(S.pairs([0.2]), key=lambda p: (S.MODELS.index(p[0]), p[1]))
+    done = {**{(m, 0.15): t for m, t in tables.items()}, **long_tables}
+    for m, l in want:
+        t = S.read_table(tmp_path / f"{m}__l{l:g}__{CORNER.name}.json")
+        assert t["run"]["command"] == f"python -m crell.benches.stack_tables --temp 25 --out {tmp_path} --l 0.2 -j 2"
         assert re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ", t["run"]["date"])
-        if m in tables:
-            assert {k: v for k, v in t.items() if k != "run"} == {k: v for k, v in tables[m].items() if k != "run"}
-    assert "sky130_fd_pr__pfet_01v8_hvt" in capsys.readouterr().out
+        assert (t["model"], t["l_um"]) == (m, l)
+        if (m, l) in done:
+            assert {k: v for k, v in t.items() if k != "run"} == {k: v for k, v in done[m, l].items() if k != "run"}
+    out = capsys.readouterr().out
+    assert "sky130_fd_pr__pfet_01v8_hvt" in out and " l=0.2 " in out
+
+
+# ---- one table per channel length ------------------------------------------------------------
+_DEVICE = re.compile(r"^[XM]\S*\s+(?:\S+\s+){4}(sky130_fd_pr__\S+)\s.*?\bl=([\d.e+-]+)(u?)(?=\s|$)", re.I)
+
+
+def test_the_lengths_are_every_length_of_the_kit_cells(kit):
+    """S.LENGTHS against the kit's hd spice netlist, read here with a pattern of its own: every
+    (model, l) of every transistor of every cell, the decap cells aside (no input and no output,
+    so nothing for `crell char` or the estimator: their channels are 0.59-4.73 um long)."""
+    found: dict[str, set] = {}
+    decap: set = set()
+    cell = None
+    for line in kit.cell_spice.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            cell = line.split()[1]
+        m = _DEVICE.match(line)
+        if m:
+            l = round(float(m.group(2)) * (1e-6 if m.group(3) else 1), 4)
+            if "decap" in cell:
+                decap.add(l)
+            else:
+                found.setdefault(m.group(1), set()).add(l)
+    assert found and decap == {0.59, 1.05, 1.97, 2.89, 4.73}, (kit.cell_spice, sorted(decap))
+    # pfet_01v8 is in no hd cell: Crell's standard-flavour cells use it, at l = 0.15 um
+    assert set(found) == set(S.MODELS) - {PFET}, sorted(found)
+    assert S.LENGTHS[PFET] == (0.15,)
+    for model, ls in found.items():
+        assert sorted(ls) == sorted(S.LENGTHS[model]), (model, sorted(ls))
+
+
+def test_a_longer_channel_leaks_less_at_every_width(tables, long_tables):
+    for model, l in LONG:
+        short = tables[model] if model in tables else long_tables[model, 0.15]
+        long = long_tables[model, l]
+        assert long["l_um"] == l and long["widths_um"] == short["widths_um"]
+        assert all(0 < b < a for a, b in zip(short["i_off"], long["i_off"])), (model, short["i_off"], long["i_off"])
+        assert 0 < long["stack_factor"]["2"] < 1
+
+
+INDEPENDENT_LONG = """* single off devices of 1 um at longer channels, the kit's full library
+.lib {lib} tt
+.option gmin=1e-18
+.temp 25
+VDN dn 0 1.8
+XN dn 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+VDP dp 0 0
+VSP sp 0 1.8
+XP dp sp sp sp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+.control
+set num_threads=1
+set numdgt=10
+optran 1 1 1 0 10u 0
+op
+print @m.xn.msky130_fd_pr__nfet_01v8[id] @m.xp.msky130_fd_pr__pfet_01v8_hvt[id]
+.endc
+.end
+"""
+
+
+def test_long_i_off_matches_a_deck_of_its_own(kit, long_tables, tmp_path):
+    deck = tmp_path / "single_long.sp"
+    deck.write_text(INDEPENDENT_LONG.format(lib=kit.full_lib))
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                       env={**os.environ, "OMP_NUM_THREADS": "1"})
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "transient op" not in out.lower(), out[-2000:]
+    got = {m.group(1): float(m.group(2))
+           for m in re.finditer(r"^@m\.x[np]\.m(\S+)\[id\] = (\S+)$", p.stdout, re.M)}
+    for model, l in LONG:
+        t = long_tables[model, l]
+        assert got[model] == pytest.approx(t["i_off"][_unit(t)], rel=1e-3), (model, got)
+
+
+@pytest.mark.parametrize("model, l, why", [
+    ("sky130_fd_pr__special_nfet_01v8", 0.18, "measured at l = 0.15 um only (its width bins), not 0.18 um"),
+    (NFET, 0.1, "channel length 0.1 um is not a length of at least 0.15 um"),
+])
+def test_a_length_a_model_is_not_measured_at_is_refused(kit, model, l, why):
+    with pytest.raises(CrellError, match=re.escape(why)):
+        S.measure(kit, model, CORNER, l=l)
+
+
+@pytest.mark.parametrize("arg", ["0.1", "abc", "nan"])
+def test_the_command_refuses_a_bad_length(arg, tmp_path, capsys):
+    with pytest.raises(SystemExit) as e:
+        S.main(["--out", str(tmp_path), "--l", arg])
+    assert e.value.code == 2 and "--l" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

@@ -87,3 +87,38 @@ def test_stages_count_internal_gate_nodes():
     cell.devices = [d("A"), d("A")]
     assert stages(cell) == 1
     assert report([Entry("c", function="!A", devices=2, stages=1)], "crell survey", "abc1234", Path("l.spice"))
+
+
+def test_one_pass_gives_each_cell_what_it_gets_read_alone(kit, tmp_path):
+    """read_each (the survey's one pass) against read_cells of each cell alone: the same devices
+    and pins for a good cell, the same one-line error for a bad one, the cells after a bad one
+    read; a file whose structure is broken is one error, and the survey then reads cell by cell,
+    each cell refused with it."""
+    from crell.errors import CrellError
+    from crell.netlist.parse import read_cells, read_each
+    good = ("X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n")
+    text = (f".subckt inva A VGND VNB VPB VPWR Y\n{good}.ends\n"
+            f".subckt badr A VGND VNB VPB VPWR Y\n{good}R1 Y A 10\n.ends\n"
+            f".subckt badm A VGND VNB VPB VPWR Y\n{good}X3 Y A VGND VNB nosuchfet w=1 l=0.15\n.ends\n"
+            f".subckt invb A VGND VNB VPB VPWR Y\n{good}.ends\n")
+    path = tmp_path / "four.spice"
+    path.write_text(text)
+    known = kit.devices()
+    each = read_each(path, known)
+    assert list(each) == ["inva", "badr", "badm", "invb"]
+    for name, got in each.items():
+        try:
+            alone = read_cells(path, [name], known)[0]
+        except CrellError as e:
+            assert isinstance(got, CrellError) and str(got) == str(e), (name, got, e)
+            continue
+        assert not isinstance(got, CrellError), (name, got)
+        assert (got.devices, got.inputs, got.ports) == (alone.devices, alone.inputs, alone.ports)
+    assert "unknown element 'R1'" in str(each["badr"]) and ":8:" in str(each["badr"])
+    path.write_text(text.replace(".ends\n", "", 1))
+    with pytest.raises(CrellError, match=r"\.subckt inside \.subckt inva"):
+        read_each(path, known)
+    entries = survey(kit, path)
+    assert [e.name for e in entries] == ["inva", "badr", "badm", "invb"]
+    assert all(".subckt inside .subckt inva" in e.reason for e in entries), entries

@@ -1,12 +1,14 @@
 """Per-device leakage tables for the table estimator of "Total leakage analysis with gate
 tunnelling" (Sec. 2, EQ 1: Isub,k = Isub,1 x Sk x st), measured on the kit by ngspice.
 
-    python -m crell.benches.stack_tables --temp 25 [--temp 125] --out DIR [-j N]
+    python -m crell.benches.stack_tables --temp 25 [--temp 125] --out DIR [--l UM ...] [-j N]
 
 For each device model of Crell's family (nfet_01v8, pfet_01v8, pfet_01v8_hvt) and the kit's
-special FETs (on their own width grid: GRIDS) at a corner, one deck holds every circuit, each with its own sources (far rail, rail, ON gate), and one .op
-solves them all.  Devices are written as Crell's cells write them: l = 0.15, ad/as/pd/ps from
-the width (crell.netlist.parse.diffusion), the kit's CDL stress distances.  nfet: the far rail
+special FETs (on their own width grid: GRIDS), at each channel length the kit's hd cells give it
+(LENGTHS; `--l` adds lengths for the three family models), at a corner, one deck holds every
+circuit, each with its own sources (far rail, rail, ON gate), and one .op solves them all.
+Devices are written as Crell's cells write them: ad/as/pd/ps from the width
+(crell.netlist.parse.diffusion), the kit's CDL stress distances.  nfet: the far rail
 is VDD, the rail 0 V; pfet: mirrored.  Off gates and every body sit at the rail.  Circuits:
 
 - ioff_<i>: one off device of widths_um[i], drain at the far rail: i_off, the drain junction
@@ -49,7 +51,7 @@ from ..errors import CrellError
 from ..kit import Kit, atomic_write, find_kit
 from ..netlist.cases import NFET, PFET, PFET_HVT
 from ..netlist.parse import diffusion
-from .leakage import StateError
+from .leakage import SIDES_ABS_PER_DEVICE, StateError
 from .ngspice import NO_OPTRAN, Unreadable, blocks_by, failure, keep_failed, pool_map, printed, run, template
 from .switchover import KCL_ABS, KCL_REL, VALUES, _geometry, _terminals, models_line
 
@@ -63,7 +65,13 @@ SPECIAL = ((0.36, 0.39, 0.41), 0.39)
 GRIDS = {NFET: (WIDTHS, UNIT), PFET: (WIDTHS, UNIT), PFET_HVT: (WIDTHS, UNIT),
          SPECIAL_NFET: SPECIAL, SPECIAL_PFET_HVT: SPECIAL}     # model -> (widths, unit), um
 MODELS = tuple(GRIDS)
-L = 0.15                    # um
+L = 0.15                    # um: the kit's shortest channel, every device of Crell's own cells
+# the channel lengths of every device of the kit's sky130_fd_sc_hd spice netlist, per model
+# (tests/test_stack_tables.py reads the netlist and holds this to it): 0.18, 0.25 and 0.5 um in
+# the delay, low-power and scan flip-flop cells; the kit's width bins are the same at each
+LENGTHS = {NFET: (0.15, 0.18, 0.25, 0.5), PFET: (0.15,), PFET_HVT: (0.15, 0.18, 0.25, 0.5),
+           SPECIAL_NFET: (0.15,), SPECIAL_PFET_HVT: (0.15,)}
+EXTRA = (NFET, PFET, PFET_HVT)      # the models `--l` measures at other lengths
 KS = (1, 2, 3, 4, 5)        # stack heights
 BELOW = (0, 1, 2, 3, 4)     # off devices under the ON device (igate's keys)
 UNITS = {"current": "A", "width": "um", "area": "um^2", "perimeter": "um"}
@@ -119,13 +127,23 @@ def polarity(model: str) -> str:
     return "n" if "nfet" in model else "p"
 
 
-def tables_deck(model: str, corner: Corner, models: str) -> str:
+def label(model: str, l: float, corner: Corner) -> str:
+    """How errors and run headers name one table."""
+    return f"stack tables {model} l={l:g} {corner.name}"
+
+
+def file_name(model: str, l: float, corner_name: str) -> str:
+    """`<model>__l<l>__<corner>.json`: one table per model, channel length (um) and corner."""
+    return f"{model}__l{l:g}__{corner_name}.json"
+
+
+def tables_deck(model: str, corner: Corner, models: str, l: float = L) -> str:
     widths, unit = GRIDS[model]
     far, rail = (corner.vdd, 0.0) if polarity(model) == "n" else (0.0, corner.vdd)
     circuit_t, device_t, entry_t = template("stack_circuit.sp"), template("stack_device.sp"), template("stack_entry.sp")
     blocks, entries = [], []
     for c in circuits(widths, unit):
-        devs = "\n".join(device_t.substitute(name=n, d=d, g=g, s=s, model=model, geometry=_geometry(w, L)).rstrip("\n")
+        devs = "\n".join(device_t.substitute(name=n, d=d, g=g, s=s, model=model, geometry=_geometry(w, l)).rstrip("\n")
                          for n, d, g, s, w in c.devices)
         blocks.append(circuit_t.substitute(circuit=c.name, what=c.what, devices=devs, v_far=f"{far:g}",
                                            v_rail=f"{rail:g}").rstrip("\n"))
@@ -134,7 +152,7 @@ def tables_deck(model: str, corner: Corner, models: str) -> str:
         entries.append(entry_t.substitute(circuit=c.name, devices=prints,
                                           nodes=" ".join(f"v(x{c.name}.{n})" for n in c.nodes)).rstrip("\n"))
     return template("stack_tables.sp").substitute(
-        model=model, corner=corner.name, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", models=models,
+        model=model, l=f"{l:g}", corner=corner.name, temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", models=models,
         no_optran=NO_OPTRAN, circuits="\n\n".join(blocks), entries="\n".join(entries))
 
 
@@ -147,6 +165,7 @@ class CircuitOp:
     nodes: dict             # internal node -> V
     far: float              # A, into the circuit from its far-rail source
     kcl: float
+    kcl_high: float         # at the VDD source's node (A)
 
 
 def read_circuit(c: Circuit, model: str, v: dict[str, float]) -> CircuitOp:
@@ -160,37 +179,49 @@ def read_circuit(c: Circuit, model: str, v: dict[str, float]) -> CircuitOp:
                          "and no failure message")
     sign = 1 if polarity(model) == "n" else -1
     vals = {n: {x: v[f"@m.x{c.name}.{n}.m{model}[{x}]"] for x in VALUES} for n, *_ in c.devices}
-    into = {"far": 0.0, **{n: 0.0 for n in c.nodes}}       # current into the devices from each node
-    for n, d, _, s, _ in c.devices:
+    # current into the devices from each node; the body (at the rail) takes the rest
+    into = {"far": 0.0, "rail": 0.0, "gon": 0.0, **{n: 0.0 for n in c.nodes}}
+    for n, d, g, s, _ in c.devices:
         t = _terminals(vals[n], sign)
-        for node, term in ((d, "d"), (s, "s")):
-            if node in into:
-                into[node] += t[term]
+        for node, term in ((d, "d"), (g, "g"), (s, "s")):
+            into[node] += t[term]
+        into["rail"] -= t["d"] + t["g"] + t["s"]
     far = -v[f"i(vf_{c.name})"]
-    kcl = max([abs(far - into["far"])] + [abs(into[n]) for n in c.nodes])
+    # Kirchhoff at the node whose source sits at 0 V (nfet: the rail, pfet: the far rail), to
+    # KCL_REL or KCL_ABS; at the source at VDD to the leakage bench's measured floor of that
+    # source's roundoff, SIDES_ABS_PER_DEVICE per device (crell.benches.leakage: 1.2e-17 to
+    # 1.8e-16 A per finger), which KCL_ABS is below (an nfet 2-stack of 3 um at l = 0.18 um:
+    # the VDD source 2.3e-17 A from its devices' sum, the 0 V source 0)
+    zero, high = ("rail", "far") if sign > 0 else ("far", "rail")
+    src = {"far": far, "rail": -v[f"i(vr_{c.name})"]}
+    kcl = max([abs(src[zero] - into[zero])] + [abs(into[n]) for n in c.nodes])
     limit = max(KCL_REL * abs(far), KCL_ABS)
-    if not kcl <= limit:        # not a number fails
-        raise ValueError(f"Kirchhoff residual {kcl:.3g} A over the circuit's nodes (far-rail current {far:.6g} A, "
-                         f"limit {limit:.3g} A): a misread value or not an operating point")
+    kcl_high = abs(src[high] - into[high])
+    limit_high = max(limit, SIDES_ABS_PER_DEVICE * len(c.devices))
+    if not (kcl <= limit and kcl_high <= limit_high):        # not a number fails
+        raise ValueError(f"Kirchhoff residual {kcl:.3g} A at the 0 V source's node and the internal nodes "
+                         f"(limit {limit:.3g} A), {kcl_high:.3g} A at the VDD source's node (limit "
+                         f"{limit_high:.3g} A; far-rail current {far:.6g} A): a misread value or not an "
+                         "operating point")
     for n, d, g, s, _ in c.devices:
         if g == "rail" and not vals[n]["id"] > 0:     # an off device conducts from the far side to the rail
             raise ValueError(f"off device {n}: channel current id = {vals[n]['id']:.6g} A, not from its drain "
                              "(far side) to its source")
-    return CircuitOp(c, vals, {n: v[f"v(x{c.name}.{n})"] for n in c.nodes}, far, kcl)
+    return CircuitOp(c, vals, {n: v[f"v(x{c.name}.{n})"] for n in c.nodes}, far, kcl, kcl_high)
 
 
-def read_deck(out: str, model: str, corner: Corner) -> dict[str, CircuitOp]:
+def read_deck(out: str, model: str, corner: Corner, l: float = L) -> dict[str, CircuitOp]:
     """Every circuit's values out of ngspice's output (`@entry` blocks, stderr merged in).
-    Raises StateError naming model, corner and table entry (the caller adds the deck)."""
+    Raises StateError naming model, length, corner and table entry (the caller adds the deck)."""
     head = out.split("@entry ")[0]
     segs = blocks_by(out, "@entry ")
     bad = failure(head)
     if bad:     # one .op for every circuit: it failed for all of them
-        raise StateError(f"stack tables {model} {corner.name}, every entry (one .op solves them all)",
+        raise StateError(f"{label(model, l, corner)}, every entry (one .op solves them all)",
                          f"operating point did not converge ({bad})")
     ops = {}
     for c in circuits(*GRIDS[model]):
-        where = f"stack tables {model} {corner.name} {c.entry}: circuit {c.name}"
+        where = f"{label(model, l, corner)} {c.entry}: circuit {c.name}"
         if c.name not in segs:
             raise StateError(where, "ngspice never reached this circuit")
         seg, first = segs[c.name]
@@ -208,7 +239,7 @@ def _g(x: float) -> str:
     return f"{x:.4g}"
 
 
-def tables(ops: dict[str, CircuitOp], model: str, corner: Corner) -> dict:
+def tables(ops: dict[str, CircuitOp], model: str, corner: Corner, l: float = L) -> dict:
     """The JSON table (without its run header) from every circuit's operating point."""
     widths, UNIT = GRIDS[model]         # the model's own grid and unit width
     widths = list(widths)
@@ -228,7 +259,7 @@ def tables(ops: dict[str, CircuitOp], model: str, corner: Corner) -> dict:
     junc = [abs(dev(f"ioff_{i}")["ibd"]) for i in range(n)]
     for i, x in enumerate(junc):
         if not x > 0:
-            raise StateError(f"stack tables {model} {corner.name} i_off[{i}]: circuit ioff_{i}",
+            raise StateError(f"{label(model, l, corner)} i_off[{i}]: circuit ioff_{i}",
                              f"the drain junction current ibd = {x!r} A: no reverse-biased junction")
     A = np.array([[d["ad"], d["pd"]] for d in dif])
     (ja, jp), *_ = np.linalg.lstsq(A, np.array(junc), rcond=None)
@@ -251,7 +282,7 @@ def tables(ops: dict[str, CircuitOp], model: str, corner: Corner) -> dict:
     far = f"{corner.vdd:g} V" if sign > 0 else "0 V"
     return {
         "model": model, "polarity": polarity(model), "corner": corner.name, "temperature_C": float(corner.temp),
-        "vdd_V": float(corner.vdd), "l_um": L, "units": dict(UNITS),
+        "vdd_V": float(corner.vdd), "l_um": float(l), "units": dict(UNITS),
         "widths_um": widths, "unit_um": UNIT,
         "i_off": i_off,
         "stack_factor": {"1": 1.0, **{str(k): top[k] / i1 for k in top}},
@@ -268,7 +299,7 @@ def tables(ops: dict[str, CircuitOp], model: str, corner: Corner) -> dict:
         "stack_factor_rail_side": {"1": 1.0, **{str(k): bottom[k] / i1 for k in bottom}},
         "stack2_rail_side": s2_bot,
         "notes": {
-            "i_off": f"BSIM4 id of one off device, l = {L:g} um, ad/as/pd/ps from the width "
+            "i_off": f"BSIM4 id of one off device, l = {l:g} um, ad/as/pd/ps from the width "
                      "(crell.netlist.parse.diffusion), sa = sb = 0.265 sd = 0.28; drain at the far rail "
                      f"({far}), gate, source and body at the rail ({rail}); junction, GIDL and impact "
                      f"ionisation are not in id.  i_off / W is {min(i_per):.3g} to {max(i_per):.3g} x "
@@ -301,59 +332,76 @@ def tables(ops: dict[str, CircuitOp], model: str, corner: Corner) -> dict:
                     f"{UNIT:g} um (gate at the rail, drain at the far rail: |Vdg| = VDD) / {UNIT:g} um; {g_spread}",
             "isub": f"impact ionisation (BSIM4 isub, drain to body) of the i_off devices, in no entry: "
                     f"{min(isub):.3g} to {max(isub):.3g} of i_off",
-            "kirchhoff": "every circuit's far-rail source current and internal nodes checked against the devices' "
-                         f"own values: worst residual {max(c.kcl for c in ops.values()):.3g} A (limit "
-                         f"max({KCL_REL:g} x the far-rail current, {KCL_ABS:g} A))",
+            "kirchhoff": "every circuit's sources and internal nodes checked against the devices' own values: "
+                         f"worst residual {max(c.kcl for c in ops.values()):.3g} A at the 0 V source's node and "
+                         f"the internal nodes (limit max({KCL_REL:g} x the far-rail current, {KCL_ABS:g} A)), "
+                         f"{max(c.kcl_high for c in ops.values()):.3g} A at the VDD source's node (limit "
+                         f"{SIDES_ABS_PER_DEVICE:g} A per device, ngspice's roundoff in a source at VDD: "
+                         "crell.benches.leakage)",
         },
     }
 
 
 def _measure(task) -> tuple[dict, str]:
-    """Pool job: one model and corner -> (its table without the run header, its deck)."""
-    kit, model, corner = task
+    """Pool job: one model, channel length and corner -> (its table without the run header, its deck)."""
+    kit, model, l, corner = task
     if model not in MODELS:
         raise CrellError(f"stack tables: {model} is not one of {', '.join(MODELS)}")
+    if not (isinstance(l, (int, float)) and math.isfinite(l) and l >= L):
+        raise CrellError(f"stack tables {model}: channel length {l!r} um is not a length of at least {L:g} um "
+                         "(the kit's shortest)")
+    if l not in LENGTHS[model] and model not in EXTRA:
+        raise CrellError(f"stack tables {model}: measured at l = {', '.join(f'{x:g}' for x in LENGTHS[model])} "
+                         f"um only (its width bins), not {l:g} um")
     if corner.process != kit.corner:
         raise CrellError(f"stack tables: corner {corner.name}: the kit's models are loaded at {kit.corner}")
-    deck = tables_deck(model, corner, models_line(kit, model, "kit"))
-    label = f"stack tables {model} {corner.name}"
-    r = run(deck, label, check=False)
+    deck = tables_deck(model, corner, models_line(kit, model, "kit"), l)
+    name = label(model, l, corner)
+    r = run(deck, name, check=False)
     try:
-        data = tables(read_deck(r.out, model, corner), model, corner)
-        check_table(data, label, header=False)
+        data = tables(read_deck(r.out, model, corner, l), model, corner, l)
+        check_table(data, name, header=False)
     except (StateError, TableError) as e:   # a rejected run leaves the cache; the error names the kept deck
         raise keep_failed(r, e.where, e.why) from e
-    r.raise_on_exit(label)
+    r.raise_on_exit(name)
     return data, str(r.deck)
 
 
-def _header(command: str | None, model: str, corner: Corner, deck: str) -> dict:
+def _header(command: str | None, model: str, l: float, corner: Corner, deck: str) -> dict:
     from ..reports.findings import crell_commit
-    return {"command": command or f"crell.benches.stack_tables.measure({model}, {corner.name})",
+    return {"command": command or f"crell.benches.stack_tables.measure({model}, l={l:g}, {corner.name})",
             "commit": crell_commit(), "date": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
             "deck": deck}
 
 
-def measure(kit: Kit, model: str, corner: Corner, jobs: int = 1, command: str | None = None) -> dict:
-    """One model's table at `corner` (the JSON dict).  One deck: it runs in this process
-    whatever `jobs` is (write_tables spreads models and corners over workers)."""
-    data, deck = _measure((kit, model, corner))
-    return {**data, "run": _header(command, model, corner, deck)}
+def measure(kit: Kit, model: str, corner: Corner, jobs: int = 1, command: str | None = None, l: float = L) -> dict:
+    """One model's table at channel length `l` (um) and `corner` (the JSON dict).  One deck: it
+    runs in this process whatever `jobs` is (write_tables spreads tables over workers)."""
+    data, deck = _measure((kit, model, l, corner))
+    return {**data, "run": _header(command, model, l, corner, deck)}
 
 
-def write_tables(kit: Kit, corners, out: Path, jobs: int = 1, command: str | None = None) -> list[Path]:
-    """Every model's table at every corner, `<out>/<model>__<corner name>.json`, over `jobs`
-    ngspice workers; every table is measured and checked before any file is written."""
+def pairs(lengths=()) -> list[tuple[str, float]]:
+    """(model, channel length) of every table: LENGTHS, and `lengths` for the EXTRA models."""
+    extra = sorted({float(x) for x in lengths})
+    return [(m, l) for m in MODELS for l in sorted(set(LENGTHS[m]) | (set(extra) if m in EXTRA else set()))]
+
+
+def write_tables(kit: Kit, corners, out: Path, jobs: int = 1, command: str | None = None,
+                 lengths=()) -> list[Path]:
+    """Every model's table at each of its lengths (pairs) and every corner,
+    `<out>/<model>__l<l>__<corner name>.json`, over `jobs` ngspice workers; every table is
+    measured and checked before any file is written."""
     corners = list(corners)
     for m in MODELS:        # the model files are written here, once, not raced by the workers
         models_line(kit, m, "kit")
-    tasks = [(kit, m, c) for c in corners for m in MODELS]
+    tasks = [(kit, m, l, c) for c in corners for m, l in pairs(lengths)]
     got = pool_map(_measure, tasks, jobs)
     out = Path(out)
     paths = []
-    for (_, m, c), (data, deck) in zip(tasks, got):
-        p = out / f"{m}__{c.name}.json"
-        atomic_write(p, json.dumps({**data, "run": _header(command, m, c, deck)}, indent=1) + "\n")
+    for (_, m, l, c), (data, deck) in zip(tasks, got):
+        p = out / file_name(m, l, c.name)
+        atomic_write(p, json.dumps({**data, "run": _header(command, m, l, c, deck)}, indent=1) + "\n")
         paths.append(p)
     return paths
 
@@ -406,16 +454,28 @@ def _matrix(where, key: str, v, n: int) -> None:
             _current(where, f"{key}[{i}][{j}]", x)
 
 
-def _factors(where, key: str, v) -> None:
+def _factors(where, key: str, v, i1: float, below=None) -> None:
+    """Stack factors, k = 1 exactly 1.  The rail side (below=None): in (0, 1], falling with k
+    unless the rise, as a current (x i1, i_off at the unit width), is within KCL_ABS, these
+    circuits' Kirchhoff precision (pfet_01v8_hvt at l = 0.5 um: 1.6e-20 A at k = 3, 2.9e-20 A at 4).
+    The top side: at or above the rail side's at every k (its channel current carries the
+    internal nodes' junction currents too), not bound to fall: where junctions outweigh the
+    channel (pfet_01v8_hvt at l = 0.25 um, 25 C: i_off 5.4e-16 A at 1 um) it is flat in k."""
     s = _keyed(where, key, v, KS)
     if s["1"] != 1.0:
         raise _bad(where, f"{key}[1]", f"{s['1']!r}, not 1 (one device is i_off itself)")
     for k in KS[1:]:
         x = _num(where, f"{key}[{k}]", s[str(k)])
+        if below is not None:
+            if not (x > 0 and x >= below[str(k)]):
+                raise _bad(where, f"{key}[{k}]", f"{x!r} is below the rail side's {below[str(k)]!r}: the top "
+                                                 "device passing less than reaches the rail")
+            continue
         if not 0 < x <= 1:
             raise _bad(where, f"{key}[{k}]", f"{x!r} is not in (0, 1]")
-        if x > s[str(k - 1)]:
-            raise _bad(where, f"{key}[{k}]", f"{x!r} is above {key}[{k - 1}] = {s[str(k - 1)]!r}: "
+        if not (x - s[str(k - 1)]) * i1 <= KCL_ABS:
+            raise _bad(where, f"{key}[{k}]", f"{x!r} is above {key}[{k - 1}] = {s[str(k - 1)]!r} by "
+                                             f"{(x - s[str(k - 1)]) * i1:.3g} A (past {KCL_ABS:g} A): "
                                              "a taller stack leaking more")
 
 
@@ -460,8 +520,9 @@ def check_table(data, where, header: bool = True) -> None:
             raise _bad(where, k, f"not a list of {n} values (one per width)")
         for i, x in enumerate(data[k]):
             _current(where, f"{k}[{i}]", x, strict=k != "gidl")
-    for k in ("stack_factor", "stack_factor_rail_side"):
-        _factors(where, k, data[k])
+    i1 = data["i_off"][ws.index(unit)]
+    _factors(where, "stack_factor_rail_side", data["stack_factor_rail_side"], i1)
+    _factors(where, "stack_factor", data["stack_factor"], i1, data["stack_factor_rail_side"])
     for k in ("stack2", "stack2_rail_side"):
         _matrix(where, k, data[k], n)
     g = _keyed(where, "igate", data["igate"], BELOW)
@@ -507,9 +568,20 @@ def summary(data: dict) -> str:
     i1 = data["i_off"][data["widths_um"].index(u)]
     s = " ".join(_g(data["stack_factor"][str(k)]) for k in KS[1:])
     r = " ".join(_g(data["stack_factor_rail_side"][str(k)]) for k in KS[1:])
-    return (f"{data['model']:34} {data['corner']}: i_off {_g(i1 / u)} A/um; S2..S5 {s} (rail side {r}); "
+    return (f"{data['model']:34} l={data['l_um']:<4g} {data['corner']}: i_off {_g(i1 / u)} A/um; S2..S5 {s} (rail side {r}); "
             f"junction {_g(data['junction_per_um2'])} A/um^2 + {_g(data['junction_per_um'])} A/um; "
             f"GIDL {_g(data['gidl_per_um'])} A/um; igate {'0' if not any(data['igate'].values()) else data['igate']}")
+
+
+def _length(text: str) -> float:
+    import argparse
+    try:
+        v = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of um") from None
+    if not (math.isfinite(v) and L <= v <= 100):
+        raise argparse.ArgumentTypeError(f"{text} um is not a channel length from {L:g} to 100 um")
+    return v
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -517,14 +589,18 @@ def main(argv: list[str] | None = None) -> int:
     prog = "python -m crell.benches.stack_tables"
     ap = _Parser(prog=prog, description=__doc__.splitlines()[0])
     ap.add_argument("--temp", type=_temp, action="append", help="temperature in C (repeatable; default 25)")
-    ap.add_argument("--out", type=Path, required=True, help="folder for <model>__<corner>.json")
+    ap.add_argument("--out", type=Path, required=True, help="folder for <model>__l<l>__<corner>.json")
+    ap.add_argument("--l", type=_length, action="append", default=[],
+                    help=f"a channel length, um, to measure {', '.join(EXTRA)} at beside their kit lengths "
+                         "(repeatable)")
     ap.add_argument("-j", "--jobs", type=_jobs, default=1)
     a = ap.parse_args(argv)
     command = shlex.join([*prog.split(), *(sys.argv[1:] if argv is None else argv)])
     t0 = time.monotonic()
     try:
         kit = find_kit()
-        paths = write_tables(kit, [Corner(kit.corner, 1.8, t) for t in a.temp or [25.0]], a.out, a.jobs, command)
+        paths = write_tables(kit, [Corner(kit.corner, 1.8, t) for t in a.temp or [25.0]], a.out, a.jobs, command,
+                             a.l)
         for p in paths:
             print(summary(read_table(p)))
     except CrellError as e:

@@ -166,11 +166,37 @@ def read_cell(path: Path | str, name: str | None = None, known_devices: Mapping 
 def read_cells(path: Path | str, names: list[str], known_devices: Mapping | set[str] | None = None) -> list[Cell]:
     """Read the .subckts `names` from `path` in one pass, in that order."""
     path = Path(path)
+    got = _scan(path, set(names), known_devices, each=False)
+    out = []
+    for name in names:
+        if name not in got:
+            raise CrellError(f"{path}: no .subckt {name} ({_found(list(got))})")
+        out.append(_finish(got[name]))
+    return out
+
+
+def read_each(path: Path | str, known_devices: Mapping | set[str] | None = None) -> dict[str, Cell | CrellError]:
+    """Every .subckt of `path` in one pass, in file order: its Cell, or the one-line error that
+    read_cells gives it alone (an error of the file's structure, such as a .subckt with no
+    .ends, is raised)."""
+    got = _scan(Path(path), None, known_devices, each=True)
+    out: dict[str, Cell | CrellError] = {}
+    for name, c in got.items():
+        try:
+            out[name] = c if isinstance(c, CrellError) else _finish(c)
+        except CrellError as e:
+            out[name] = e
+    return out
+
+
+def _scan(path: Path, want: set[str] | None, known_devices, each: bool) -> dict:
+    """name -> Cell (devices and capacitors read, pins not yet classified) of every .subckt in
+    `want` (None: all).  each=True: an error inside a .subckt is its value, not raised."""
     if not path.is_file():
         raise CrellError(f"{path}: no such netlist")
-    want = set(names)
-    cells: dict[str, Cell] = {}
+    cells: dict = {}
     cur: Cell | None = None
+    bad: CrellError | None = None
     for n, line in _logical_lines(path, read_text(path, "netlist")):
         tok = line.split()
         key = tok[0].lower()
@@ -180,39 +206,44 @@ def read_cells(path: Path | str, names: list[str], known_devices: Mapping | set[
             if len(tok) < 3:
                 raise CrellError(f"{path}:{n}: .subckt needs a name and ports")
             ports = [t for t in tok[2:] if "=" not in t]
-            cur = Cell(tok[1], ports, [], path, line=n)
+            cur, bad = Cell(tok[1], ports, [], path, line=n), None
         elif key == ".ends":
             if cur is None:
                 raise CrellError(f"{path}:{n}: .ends without .subckt")
-            cells[cur.name] = cur
+            cells[cur.name] = bad or cur
             cur = None
-        elif cur is None or cur.name not in want:
+        elif cur is None or (want is not None and cur.name not in want) or bad is not None:
             continue            # outside the cells asked for: not this reader's business
-        elif key[0] in "xm":
-            cur.devices.append(_device(path, n, tok, known_devices))
-        elif key[0] == "c":
-            cur.caps.append(_capacitor(path, n, tok, cur.name))
-        elif key.startswith("."):
-            raise CrellError(f"{path}:{n}: '{tok[0]}' inside .subckt {cur.name} is not supported")
         else:
-            raise CrellError(f"{path}:{n}: unknown element '{tok[0]}' in .subckt {cur.name} "
-                             "(only kit transistors, X or M lines, and capacitors, C lines, are read)")
+            try:
+                if key[0] in "xm":
+                    cur.devices.append(_device(path, n, tok, known_devices))
+                elif key[0] == "c":
+                    cur.caps.append(_capacitor(path, n, tok, cur.name))
+                elif key.startswith("."):
+                    raise CrellError(f"{path}:{n}: '{tok[0]}' inside .subckt {cur.name} is not supported")
+                else:
+                    raise CrellError(f"{path}:{n}: unknown element '{tok[0]}' in .subckt {cur.name} "
+                                     "(only kit transistors, X or M lines, and capacitors, C lines, are read)")
+            except CrellError as e:
+                if not each:
+                    raise
+                bad = e
     if cur is not None:
         raise CrellError(f"{path}:{cur.line}: .subckt {cur.name} has no .ends")
-    out = []
-    for name in names:
-        if name not in cells:
-            raise CrellError(f"{path}: no .subckt {name} ({_found(list(cells))})")
-        c = cells[name]
-        nets = set(c.ports) | {x for d in c.devices for x in (d.d, d.g, d.s, d.b)} | {"0"}
-        for cap in c.caps:
-            stray = [x for x in (cap.a, cap.b) if x not in nets]
-            if stray:
-                raise CrellError(f"{path}:{cap.line}: capacitor {cap.name} in .subckt {c.name}: net {stray[0]} "
-                                 "is neither a port nor a transistor's terminal")
-        _classify_pins(c)
-        out.append(c)
-    return out
+    return cells
+
+
+def _finish(c: Cell) -> Cell:
+    """Capacitors on the cell's nets, pins classified."""
+    nets = set(c.ports) | {x for d in c.devices for x in (d.d, d.g, d.s, d.b)} | {"0"}
+    for cap in c.caps:
+        stray = [x for x in (cap.a, cap.b) if x not in nets]
+        if stray:
+            raise CrellError(f"{c.path}:{cap.line}: capacitor {cap.name} in .subckt {c.name}: net {stray[0]} "
+                             "is neither a port nor a transistor's terminal")
+    _classify_pins(c)
+    return c
 
 
 def _capacitor(path: Path, n: int, tok: list[str], cell: str) -> Capacitor:

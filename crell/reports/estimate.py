@@ -118,7 +118,55 @@ def run(kit, temps: list[float], out: Path, jobs: int, tables: Path | None = Non
         res["corners"][corner.name] = {"figures": fig, "states": n, "estimator_s": est_s}
     res["ngspice_cpu_s"] = stats.cpu
     res["ngspice_wall_s"] = spice_wall
+    res["kit"] = kit_section(kit, corners, tables, jobs)
     return res
+
+
+def kit_cells(kit) -> tuple[list, int]:
+    """(every hd cell of the kit's spice netlist that `crell char` takes: read with the kit's
+    devices, a function found; the number of .subckts read)."""
+    from ..netlist import topology
+    from ..netlist.parse import read_each
+    each = read_each(kit.cell_spice, kit.devices())
+    cells = []
+    for c in each.values():
+        if isinstance(c, CrellError):
+            continue
+        try:
+            topology.function(c)
+        except CrellError:
+            continue
+        cells.append(c)
+    return cells, len(each)
+
+
+def longer_channels(cells) -> list:
+    return [c for c in cells if any(not math.isclose(d.params["l"], 0.15, rel_tol=1e-6) for d in c.devices)]
+
+
+def kit_section(kit, corners, tables: Path, jobs: int) -> dict:
+    """The kit's hd cells: every one `crell char` takes estimated (timed), and those with
+    channels longer than 0.15 um beside the leakage bench, every state."""
+    from ..char import characterise_leakage
+    from ..estimate import estimate, read_tables
+    cells, n_read = kit_cells(kit)
+    long = longer_channels(cells)
+    got = characterise_leakage(kit, long, corners, jobs)
+    out = {"netlist": str(kit.cell_spice), "subckts": n_read, "cells": len(cells), "corners": {}}
+    for corner in corners:
+        tab = read_tables(tables, corner)
+        t1 = time.perf_counter()
+        est = {c.name: estimate(c, tab, corner.vdd) for c in cells}
+        rows = []
+        for r in got[corner]:
+            e = est[r.cell.name]
+            err = {k: [getattr(e[st], f"{k}_W") / w - 1 for st, w in r.leakage.items()] for k in ("paper", "extended")}
+            rows.append({"cell": r.cell.name, "lengths_um": sorted({d.params["l"] for d in r.cell.devices}),
+                         "states": len(r.leakage),
+                         "measured_W": {st: w for st, w in r.leakage.items()},
+                         "worst": {k: max(v, key=abs) for k, v in err.items()}})
+        out["corners"][corner.name] = {"estimator_s": time.perf_counter() - t1, "long": rows}
+    return out
 
 
 def histogram(res: dict, path: Path) -> Path:
@@ -181,6 +229,23 @@ def report(res: dict, command: str, header: dict) -> str:
                 f"{'yes' if rk['extended']['hit'] else 'no (+' + format(rk['extended']['pick_excess'], '.1%') + ')'} | "
                 f"{w['extended']['cell']} {w['extended']['state']}: {why['farthest']} (estimated "
                 f"{why['estimated_A'][why['farthest']]:.3g} A, measured {why['measured_A'][why['farthest']]:.3g} A) |")
+        lines.append("")
+    k = res.get("kit")
+    if k:
+        lines += ["## The kit's hd cells", "",
+                  f"`crell char` takes {k['cells']} of the {k['subckts']} cells of `{Path(k['netlist']).name}` (read with "
+                  "the kit's devices, a function found); the estimator gives every state of every one of them, at each "
+                  "corner (" + ", ".join(f"{c}: {v['estimator_s']:.3g} s" for c, v in k["corners"].items()) + ").  "
+                  "Those with channels longer than 0.15 um (tables per model and channel length) against the leakage "
+                  "bench, every state.  The kit's netlist gives no diffusion areas: the bench's BSIM4 then uses its "
+                  "placeholder junction, the estimator's junction term the areas Crell's cells carry "
+                  "(`crell.netlist.parse.diffusion`), so the extended estimate's junction part is not the bench's.", "",
+                  "| corner | cell | channel lengths (um) | states | paper: worst | extended: worst |",
+                  "|---|---|---|---|---|---|"]
+        for corner, c in k["corners"].items():
+            for r in c["long"]:
+                lines.append(f"| {corner} | {r['cell']} | {', '.join(f'{x:g}' for x in r['lengths_um'])} | "
+                             f"{r['states']} | {_p(r['worst']['paper'])} | {_p(r['worst']['extended'])} |")
         lines.append("")
     return "\n".join(lines)
 

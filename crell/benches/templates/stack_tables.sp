@@ -1,4 +1,4 @@
-* Crell stack tables ("Total leakage analysis with gate tunnelling", Sec. 2, EQ 1): ${model}, ${corner}
+* Crell stack tables ("Total leakage analysis with gate tunnelling", Sec. 2, EQ 1): ${model}, l = ${l} um, ${corner}
 * ${temp} C, ${vdd} V: off devices alone and in series stacks, ON devices over off stacks; every
 * circuit its own sources (far rail, rail, ON gate), one .op for all
 ${models}

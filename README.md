@@ -985,7 +985,10 @@ separately named extended estimate adds the kit's terms the paper's tables leave
 reverse-biased junctions (per area and perimeter) and GIDL, from node levels read off the
 logic.  The tables hold `nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt` and the kit's
 `special_nfet_01v8` and `special_pfet_01v8_hvt` (on their own width grid, 0.36-0.41 um: their
-model bins), at L = 0.15 um; a device of another length is refused naming it (`UNMET.md`).
+model bins), one table per channel length the kit's hd cells use (0.15, and 0.18, 0.25, 0.5 um
+for `nfet_01v8` and `pfet_01v8_hvt` in the delay, low-power and scan cells; `--l UM` measures
+another), so every one of the 297 hd cells `crell char` takes is estimated; a device with no
+table at its length is refused naming it and the command that measures one.
 `reports/estimate.md`
 (its run named there) sets both against the leakage bench on
 every state of the 176 orders at 25 and 125 C: per function and flavour the mean and worst

@@ -8,7 +8,9 @@ at 25 and 125 C; with --family, the stack-order family instead: the seven functi
 reference cells in both flavours, every order written by `crell orders` (176 cells).  It
 prints decks, NLDM points, summed ngspice CPU, wall, CPU ms per NLDM point, parallel
 efficiency (summed ngspice CPU / (wall x workers)) and the share of ngspice's time spent in
-its own analysis.  Speed is a printed figure here, never a timed test; the targets (at most
+its own analysis; then `crell check` on the Liberty written, at the points `crell reorder`
+checks (crell.orders.rank.stated_points), and one line of the check's ngspice CPU, the
+characterisation's and their ratio (target at most CHECK_RATIO; `--no-check` leaves it out).  Speed is a printed figure here, never a timed test; the targets (at most
 25 ms CPU per NLDM point on the set; the family within 15 minutes on 8 cores at an
 efficiency of at least 0.8) and the measured figures are in the README, and a target not
 met is a row in UNMET.md.
@@ -36,6 +38,7 @@ TEMPS = (25.0, 125.0)
 TARGET_MS = 25.0        # CPU per NLDM point, averaged over the set
 FAMILY_WALL = 15 * 60   # s, the whole family on 8 cores
 FAMILY_EFFICIENCY = 0.8
+CHECK_RATIO = 0.5       # the check's ngspice CPU over the characterisation's, the same set
 YARDSTICK_MS = 17.5     # the spine set's ms per simulated point on 8 workers at the host's usual speed
 
 
@@ -118,6 +121,40 @@ def characterise_set(kit, cells, temps=TEMPS, jobs: int = 1, progress=None) -> t
                     {c.name for c in cells} == set(SET), groups * len(temps), hist))
 
 
+def check_set(kit, got: dict, netlists: list[Path], folder: Path, jobs: int) -> tuple[float, int]:
+    """`crell check` (crell.checks.check.check) of every cell of `got` ({temp: (corner,
+    results)}) at the points `crell reorder` checks, on the Liberty written into `folder`:
+    (the check's summed ngspice CPU, its decks).  Measured only into an empty check cache."""
+    from .char import write_cell_libraries
+    from .checks.check import check
+    from .checks.direct import cpu_seconds
+    from .kit import cache_dir
+    from .orders.rank import stated_points
+    before = cpu_seconds(cache_dir())
+    if before[1]:
+        raise CrellError(f"crell bench: {before[1]} check decks already in the cache {cache_dir()}, so the "
+                         "check's CPU is not measured")
+    for corner, results in got.values():
+        libs = write_cell_libraries(kit, results, corner, Path(folder) / corner.name)
+        rows = check(libs, netlists, kit, list(stated_points().values()), corner.temp, jobs)
+        bad = [r for r in rows if not r.ok]
+        if bad:
+            raise CrellError(f"crell bench: crell check at {corner.name}: {len(bad)} of {len(rows)} entries missed, "
+                             f"the first: {bad[0].line()}")
+    return cpu_seconds(cache_dir())
+
+
+def ratio_line(check_cpu: float, check_decks: int, char: RunStats) -> str:
+    """The check's CPU over the characterisation's: an error, never a 0 or NaN, when either
+    ran no deck now (or the characterisation took any from the cache)."""
+    char_cpu = char.cpu
+    if not (check_decks > 0 and char.decks > 0 and char_cpu > 0 and not char.cached):
+        raise CrellError(f"crell bench: {check_decks} check decks run, the characterisation {char.decks} decks "
+                         f"run now and {char.cached} from the cache: no ratio measured")
+    return (f"check/characterisation ngspice CPU: check {check_cpu:.1f} s ({check_decks} decks), "
+            f"characterisation {char_cpu:.1f} s, ratio {check_cpu / char_cpu:.2f} (target at most {CHECK_RATIO:g})")
+
+
 def family_netlists(folder: Path, kit) -> list[Path]:
     """Every order of the family's reference cells, written as `crell orders` writes them."""
     from .char import load_cells
@@ -178,6 +215,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--every-side", metavar="PREFIX", action="append",
                     help="then run every side state of the screened groups of the cells named PREFIX* on "
                          "the whole grid and print the screen's worst difference (repeatable)")
+    ap.add_argument("--no-check", action="store_true", help="leave out crell check and its CPU ratio")
     ap.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                     help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
     args = ap.parse_args(argv)
@@ -211,6 +249,13 @@ def main(argv: list[str] | None = None) -> int:
             yardstick.append(_yardstick(kit, load_cells(kit, spine), args.jobs, Path(tmp) / "y2"))
         checked = [c for c in cells if any(c.name.startswith(p) for p in args.every_side or [])]
         extra = every_side(kit, checked, got, args.jobs) if checked else []
+        if not args.no_check:
+            try:
+                cpu, decks = check_set(kit, got, paths, Path(tmp) / "liberty", args.jobs)
+                extra.append(ratio_line(cpu, decks, fig.stats))
+            except CrellError as e:
+                print(f"{ap.prog}: error: {e}", file=sys.stderr)
+                return 1
     print(f"crell bench: {what} at {', '.join(f'{t:g}' for t in TEMPS)} C")
     for line in fig.lines() + extra:
         print("  " + line)

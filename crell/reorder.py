@@ -6,7 +6,7 @@ every arc: crell.char, one pool over every deck; with them Crell's own inverter,
 path's driver and next stage), write their Liberty, ask OpenSTA for every arc's delay at the
 stated points (report_dcalc, crell/sta/dcalc.tcl) and on the fixed path (crell/sta/path.tcl),
 rank the orders within the delay budget and above the saving floor (crell.orders.rank), check the numbers the ranking rests on against direct
-full-library runs (crell.checks), explain them (why an order leaks less: every device's
+runs (crell.checks, on the kit's FET model files), explain them (why an order leaks less: every device's
 steady state from the device bench, the rules of 'Transistor and pin reordering' (Sec. 4) and
 the kit's own scored against every order, the switch-over count n measured on the kit:
 crell.orders.score, crell.benches.switchover), and write the findings (crell.reports.findings).
@@ -128,14 +128,14 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
                       for name, p, is_ref in g.orders]
             rankings[(g.ref.name, corner.name)] = Ranking(g.ref.name, orders, weights[g.ref.name], max_delay_cost,
                                                           min_saving)
-        # every entry of every order against crell check's own direct full-library runs, its
+        # every entry of every order against crell check's own direct runs (the kit's FET model files), its
         # delay and slew at the points the delay cost is stated at
         rows = check(libs, paths + [inverter], kit, list(points.values()), corner.temp, jobs)
         checks += [(corner, r) for r in rows]
-        say(f"checked at {corner.name} (crell check): {len(rows)} entries against direct full-library ngspice runs")
+        say(f"checked at {corner.name} (crell check): {len(rows)} entries against direct ngspice runs on the kit's FET model files")
     path_checks = check_paths(kit, groups, corners, rankings, inverter, (path_slew, path_load), jobs)
     say(f"the fixed path checked (crell.checks.path): {len(path_checks)} path delays of the reference, the order to "
-        "build and the best at any cost against direct full-library ngspice runs")
+        "build and the best at any cost against direct ngspice runs on the kit's FET model files")
     why = explain(kit, groups, by_name, corners, rankings, jobs)
     say("explained: every device's steady state in every state of every order, the rules scored and n measured")
     history = {(r.cell.name, corner.name): r.arcs for corner in corners for r in got[corner]}

@@ -58,18 +58,24 @@ def test_spine_every_entry_within_its_bound(spine_checked, spine, spine_cells, t
     assert not bad, "\n".join(bad)
 
 
-def test_one_deck_per_cell_loads_the_fet_models_once(kit, spine):
-    """Each cell's deck: the kit's FET model files once (crell.checks.models), an .op per
-    state, a transient per point."""
+def test_each_deck_loads_the_fet_models_once(kit, spine):
+    """Each cell's decks (at most 12 timing instances each, every instance in one of them): the
+    kit's FET model files once (crell.checks.models), an .op per state in the first, a
+    transient per point."""
     from crell.checks import models
     _, _, libs = spine[25.0]
     devices = models.deck_devices(direct.subckt_text(n, c.name) for _, c, n, _ in direct.lib_cells(libs, NETS))
     jobs = ck.plan(libs, NETS, lambda p: models.fet_models(kit.full_lib, p, devices))
-    assert len(jobs) == len(SPINE)
+    assert sorted({j.cell.name for j in jobs}) == sorted(SPINE)
+    for name in SPINE:
+        mine = [j for j in jobs if j.cell.name == name]
+        got = [i for j in mine for i in direct.select(j.cell, j.pins, j.part)]
+        assert got == direct.instances(mine[0].cell) and [j.leakage for j in mine] == [True] + [False] * (len(mine) - 1)
     for j in jobs:
-        text, insts, states = direct.deck(j.lib, j.cell, j.netlist, j.ports, j.models, j.points + j.maxcap)
-        assert text.count("models_fet.spice") == 1 and "\n.lib " not in text
-        assert text.count("\nop\n") == len(states) == 2 ** len(j.cell.inputs)
+        text, insts, states = direct.deck(j.lib, j.cell, j.netlist, j.ports, j.models, j.points + j.maxcap, pins=j.pins,
+                                          leakage=j.leakage, part=j.part)
+        assert 0 < len(insts) <= 12 and text.count("models_fet.spice") == 1 and "\n.lib " not in text
+        assert text.count("\nop\n") == len(states) == (2 ** len(j.cell.inputs) if j.leakage else 0)
         assert text.count("\ntran ") == len(j.points) + len(j.maxcap)
         assert "optran 1 1 1 0 10u 0" in text        # no transient-op fallback
         assert "crell.benches" not in text and "Crell timing bench" not in text

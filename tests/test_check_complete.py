@@ -36,9 +36,7 @@ def _fake(job: Job, truth_path: Path) -> Measured:
             f, _ = parse(when)
             leak.update({state_text(truth.inputs, s): value for s in states(truth.inputs) if f(s)})
     edges, maxcap = [], []
-    for inst in direct.instances(job.cell):
-        if job.pins is not None and inst.pin not in job.pins:
-            continue
+    for inst in direct.select(job.cell, job.pins, job.part):
         g = next(g for g in truth.timing if g.related_pin == inst.pin and g.sense == inst.sense)
         up = inst.up == (inst.sense == "positive_unate")
         d, t = ("cell_rise", "rise_transition") if up else ("cell_fall", "fall_transition")

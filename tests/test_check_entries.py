@@ -29,9 +29,17 @@ VDD = 1.8
 
 
 def _job(path: Path, models: str = "") -> entries.EntryJob:
+    """The cell's job as its decks merge it (every instance, the truth table)."""
     jobs = entries.plan([path], NETS, lambda process: models)
-    assert len(jobs) == 1
-    return jobs[0]
+    assert len({j.cell.name for j in jobs}) == 1
+    return dataclasses.replace(jobs[0], pins=None, part=(0, 1), truth=True)
+
+
+def _measure(path: Path, models: str) -> tuple[entries.EntryJob, entries.EntryMeasured]:
+    """The cell's decks as `crell check` plans them (direct.split), run and merged."""
+    jobs = entries.plan([path], NETS, lambda process: models)
+    (ej, em), = entries.merged([(j, entries.measure(j)) for j in jobs]).values()
+    return ej, em
 
 
 def _fake(ej: entries.EntryJob, caps=None) -> entries.EntryMeasured:
@@ -409,27 +417,55 @@ def test_every_entry_has_a_row_and_fewer_rows_fail():
 
 
 def test_a_large_cell_is_split_and_merged():
-    """AOI221 (252 charge instances): decks of at most 64 instances by pin, the truth table
-    in the first; the merged measurement has every pin's edges and passes; a deck left out
-    leaves its pins' rows missing."""
+    """AOI221 (252 charge instances): decks of at most 12 instances, a pin's cut into near-equal
+    parts, every instance in exactly one deck, the truth table in the first; the merged
+    measurement has every pin's edges and passes; a deck left out leaves its pin's rows missing."""
     lib = SAMPLES / "family" / "crell_aoi221_nBADCE_pECDAB__tt_025C_1v80.lib"
     jobs = entries.plan([lib], [CASES / "orders" / "crell_aoi221_nBADCE_pECDAB.spice"], lambda process: "")
-    count = lambda j: sum(1 for t in direct.instances(j.cell) if t.pin in j.pins)
+    cell = jobs[0].cell
+    share = [direct.select(j.cell, j.pins, j.part) for j in jobs]
     assert len(jobs) > 1 and [j.truth for j in jobs] == [True] + [False] * (len(jobs) - 1)
-    assert [p for j in jobs for p in j.pins] == jobs[0].cell.inputs
-    assert all(count(j) <= direct.MOST_INSTANCES or len(j.pins) == 1 for j in jobs)
+    assert [i for s in share for i in s] == direct.instances(cell) and len(direct.instances(cell)) == 252
+    assert all(0 < len(s) <= direct.MOST_INSTANCES == 12 for s in share)
+    for pin in cell.inputs:         # a pin's parts differ by at most one instance
+        sizes = [len(s) for j, s in zip(jobs, share) if j.pins == (pin,)]
+        assert sizes and max(sizes) - min(sizes) <= 1, (pin, sizes)
     assert "@state" not in entries.deck(jobs[1])[0] and entries.deck(jobs[1])[2] == []
+    assert " part 2/" in direct.part_label(cell, jobs[1].pins, jobs[1].part)
 
     def part(j):
-        m = _fake(dataclasses.replace(j, pins=None))
-        return entries.EntryMeasured(m.levels if j.truth else {}, [c for c in m.charges if c.inst.pin in j.pins],
-                                     m.deck)
+        m = _fake(dataclasses.replace(j, pins=None, part=(0, 1)))
+        mine = direct.select(j.cell, j.pins, j.part)
+        return entries.EntryMeasured(m.levels if j.truth else {}, [c for c in m.charges if c.inst in mine], m.deck)
     (ej, em), = entries.merged([(j, part(j)) for j in jobs]).values()
     rows = entry_rows(ej, em)
     assert all(r.ok for r in rows) and entry_unchecked(ej, rows) == []
-    (ej, em), = entries.merged([(j, part(j)) for j in jobs[:-1]]).values()
-    left = {p for p in jobs[-1].pins}
-    assert {r.item[1] for r in entry_rows(ej, em) if not r.ok and r.entry in entries.CAPS} == left
+    left = jobs[-1].pins            # every part of the last pin's decks left out
+    (ej, em), = entries.merged([(j, part(j)) for j in jobs if j.pins != left]).values()
+    assert {r.item[1] for r in entry_rows(ej, em) if not r.ok and r.entry in entries.CAPS} == set(left)
+
+
+@pytest.mark.parametrize("n, most, want", [(2, 12, [2]), (12, 12, [12]), (13, 12, [6, 7]), (50, 12, [10, 10, 10, 10, 10]),
+                                           (252, 64, [63, 63, 63, 63])])
+def test_select_cuts_near_equal_parts_in_order(n, most, want):
+    cell = jobs_cell()
+    insts = direct.instances(cell)
+    fake = (insts * (n // len(insts) + 1))[:n]
+    import unittest.mock as um
+    with um.patch.object(direct, "instances", lambda c: fake):
+        k = -(-n // most)
+        parts = [direct.select(cell, None, (i, k)) for i in range(k)]
+    assert sorted(len(p) for p in parts) == sorted(want) and [x for p in parts for x in p] == fake
+
+
+def jobs_cell():
+    return entries.plan([SAMPLES / "crell_nand2__tt_025C_1v80.lib"], NETS, lambda process: "")[0].cell
+
+
+@pytest.mark.parametrize("part", [(2, 2), (-1, 3), (0, 0)])
+def test_select_refuses_a_part_outside_its_count(part):
+    with pytest.raises(CheckError, match=f"deck part {part[0]} of {part[1]}"):
+        direct.select(jobs_cell(), None, part)
 
 
 def test_verdict_needs_each_cells_other_entries():
@@ -703,14 +739,13 @@ def measured(models):
     """{sample: (job, its deck's measurement)} of the unedited samples."""
     out = {}
     for lib in (NAND2, XOR2):
-        ej = _job(lib, models)
-        out[lib] = (ej, entries.measure(ej))
+        out[lib] = _measure(lib, models)
     return out
 
 
 def _rows(path: Path, models: str) -> list[Row]:
-    ej = _job(path, models)
-    rows = entry_rows(ej, entries.measure(ej))      # the deck is the sample's: its run comes from the cache
+    ej, em = _measure(path, models)        # the decks are the sample's: their runs come from the cache
+    rows = entry_rows(ej, em)
     return rows + entry_unchecked(ej, rows)
 
 

@@ -237,3 +237,14 @@ def test_check_gives_todays_values(kit, monkeypatch):
     assert not moved, "\n".join(moved)
     assert n == sum(len(v) for e in today["values"].values() for v in e.values())
     assert all(r.ok for r in rows), "\n".join(r.line() for r in rows if not r.ok)
+
+
+def test_a_check_run_records_its_own_cpu(kit, tmp_path, monkeypatch):
+    """direct.run keeps ngspice's own CPU seconds (wait4) with each run; cpu_seconds sums them."""
+    monkeypatch.setenv("CRELL_CACHE", str(tmp_path))
+    deck = ("* cpu\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 1p 20n\nprint v(b)[10]\nquit\n.endc\n.end\n")
+    direct.run(deck, "cpu test deck")
+    (f,) = (tmp_path / "check").glob("*/run.json")
+    cpu = json.loads(f.read_text())["cpu_s"]
+    assert isinstance(cpu, float) and 0 < cpu < 60, cpu
+    assert direct.cpu_seconds(tmp_path) == (cpu, 1)

@@ -47,8 +47,8 @@ KEEP = object()
 def _job(path: Path) -> entries.EntryJob:
     jobs = entries.plan([path], NETS + [CASES / "orders" / f"{path.name.split('__')[0]}.spice"]
                         if "family" in str(path) else NETS, lambda process: "")
-    assert len(jobs) == 1
-    return jobs[0]
+    assert len({j.cell.name for j in jobs}) == 1
+    return dataclasses.replace(jobs[0], pins=None, part=(0, 1), truth=True)     # the cell's decks merged
 
 
 def _bad(rows) -> list[tuple]:

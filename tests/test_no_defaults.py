@@ -191,3 +191,30 @@ def test_bench_figures_not_measured_from_the_cache():
         part.ms_per_nldm_point
     fresh = Figures(2, 1, 2, RunStats(decks=4, cpu=8.0, points=40), 2.0, 160, 40, True, 4, 1)
     assert fresh.ms_per_nldm_point == pytest.approx(50.0) and fresh.efficiency == pytest.approx(2.0)
+
+
+def test_bench_check_ratio_never_from_nothing(tmp_path):
+    """The check/characterisation CPU line: the ratio of the two, the target named; an error
+    (never 0 or NaN) when the check ran no deck or the characterisation took any from the cache;
+    the check's CPU read from every run.json, one without its cpu_s an error naming it."""
+    import json
+    from crell.bench import CHECK_RATIO, ratio_line
+    from crell.benches.ngspice import RunStats
+    from crell.checks.direct import cpu_seconds
+    from crell.checks.liberty import CheckError
+    line = ratio_line(30.0, 12, RunStats(decks=8, cpu=120.0))
+    assert line == ("check/characterisation ngspice CPU: check 30.0 s (12 decks), characterisation 120.0 s, "
+                    f"ratio 0.25 (target at most {CHECK_RATIO:g})")
+    assert "ratio 4.00" in ratio_line(120.0, 12, RunStats(decks=8, cpu=30.0))       # not the inverse
+    for args in ((0.0, 0, RunStats(decks=8, cpu=120.0)), (30.0, 12, RunStats(decks=8, cached=1, cpu=120.0)),
+                 (30.0, 12, RunStats())):
+        with pytest.raises(CrellError, match="no ratio measured"):
+            ratio_line(*args)
+    for i, cpu in enumerate((1.5, 2.25)):
+        (tmp_path / "check" / f"k{i}").mkdir(parents=True)
+        (tmp_path / "check" / f"k{i}" / "run.json").write_text(json.dumps({"out": "", "data": {}, "cpu_s": cpu}))
+    assert cpu_seconds(tmp_path) == (3.75, 2)
+    assert cpu_seconds(tmp_path / "none") == (0.0, 0)
+    (tmp_path / "check" / "k1" / "run.json").write_text(json.dumps({"out": "", "data": {}}))
+    with pytest.raises(CheckError, match=r"k1/run\.json: no cpu_s"):
+        cpu_seconds(tmp_path)

@@ -288,13 +288,15 @@ def test_bad_arguments_fail_before_any_run(kit):
 
 
 def test_deck_shape(kit):
-    """One deck: the FULL library once, 24 path instances for NAND2, `in` ramped at the path's slew."""
+    """One deck: the kit's FET model files once and no .lib, no .op (the levels come from the
+    states deck), 24 path instances for NAND2, `in` ramped at the path's slew."""
     s, l = path_point()
     hd = path.header(kit.cell_liberty)
     inv = path.ports(CASES / "crell_inv.spice", PATH_INVERTER, hd)
     text, insts = path.deck(kit, hd, "crell_nand2", CASES / "crell_nand2.spice", NAND2, PATH_INVERTER,
                             CASES / "crell_inv.spice", inv, 25.0, s, l)
-    assert len(insts) == 24 and text.count(f"\n.lib {kit.full_lib} ") == 1 and text.count("\ntran ") == 1
+    assert len(insts) == 24 and text.count("models_fet.spice") == 1 and "\n.lib " not in text
+    assert text.count("\ntran ") == 1 and "\nop\n" not in text and "XS " not in text
     pwl = [float(x) for x in re.search(r"^VP0_in p0_in 0 PWL\((.*)\)$", text, re.M).group(1).split()]
     assert pwl[-2] - pwl[-4] == pytest.approx(s / 0.6, rel=1e-8)      # 20-80 % in `slew`, derate 1
     assert re.search(rf"^CP0 p0_out 0 {l:.9g}$", text, re.M)
@@ -346,13 +348,14 @@ def test_nand2_path_against_opensta(kit, nand2_direct, tmp_path):
 
 
 def test_failed_run_names_the_cell_and_deck(kit, tmp_path):
-    """An ngspice run that fails (a device model the kit lacks) is an error naming the cell and
-    the kept deck, never a value."""
+    """A device model the kit lacks is an error naming the cell and the device (the model files
+    are picked before ngspice runs), never a value."""
     bad = tmp_path / "crell_nand2.spice"
     bad.write_text((CASES / "crell_nand2.spice").read_text().replace(
         "XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8", "XMNB n1 B VGND VNB sky130_fd_pr__nfet_01v8_nokit"))
     s, l = path_point()
-    with pytest.raises(CheckError, match=r"cell crell_nand2 (path|states) at 25 C: ngspice failed .*; deck .*deck.sp"):
+    with pytest.raises(CheckError, match=r"^cell crell_nand2 path: .*sky130\.lib\.spice: section tt: no file defines "
+                                         r"device sky130_fd_pr__nfet_01v8_nokit$"):
         path.direct_paths(kit, bad, "crell_nand2", CASES / "crell_inv.spice", 25.0, ARCS, s, l)
 
 
@@ -383,3 +386,19 @@ def test_path_decks_hold_only_switching_instances(kit):
     chunks = path.parts(list("ABCDE"), set("ABCDE"), big)
     assert max(len(p) for p in chunks) == path.MOST_PATHS and len(chunks) > 1
     del hd
+
+
+@pytest.mark.parametrize("which, deck", [("cell", "states"), ("inverter", "path")])
+def test_a_failed_ngspice_run_names_the_cell_and_the_kept_deck(kit, tmp_path, which, deck):
+    """A device ngspice refuses (nf=-1: a channel width <= 0) in the cell fails its states deck,
+    in the path's inverter its path deck: each an error naming the cell and the kept deck."""
+    nets = {"cell": CASES / "crell_nand2.spice", "inverter": CASES / "crell_inv.spice"}
+    bad = tmp_path / nets[which].name
+    text = nets[which].read_text()
+    first = next(ln for ln in text.splitlines() if ln.startswith("X"))
+    bad.write_text(text.replace(first, first + " nf=-1", 1))
+    args = {"cell": bad if which == "cell" else nets["cell"], "inv": bad if which == "inverter" else nets["inverter"]}
+    s, l = path_point()
+    with pytest.raises(CheckError, match=rf"^cell crell_nand2 {deck} at 25 C: ngspice failed \(.*Effective channel "
+                                         r"width <= 0\); deck .*check-failed/\w+/deck\.sp$"):
+        path.direct_paths(kit, args["cell"], "crell_nand2", args["inv"], 25.0, ARCS, s, l)

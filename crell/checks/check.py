@@ -172,6 +172,7 @@ class Job:
     maxcap: list[direct.Point]      # at max_capacitance, the worst input slews
     accuracy: str = "check"
     pins: tuple[str, ...] | None = None     # the pins whose timing instances this deck holds (None: all)
+    part: tuple[int, int] = (0, 1)          # of those, part k of n (direct.select)
     leakage: bool = True                    # this deck holds the cell's leakage states
     not_run: str = ""                       # why its timing was not run (its deck: leakage only)
 
@@ -197,7 +198,7 @@ def maxcap_points(cell: CellView) -> list[direct.Point]:
 
 def plan(libs: list[Path], netlists: list[Path], models_for, points: int | list[tuple[float, float]] = POINTS,
          temp: float | None = None, accuracy: str = "check") -> list[Job]:
-    """The jobs of every (library, cell): one deck, or one per group of pins (direct.split).
+    """The jobs of every (library, cell): one deck, or one per share of its instances (direct.split).
     `models_for(process)` is the model line for a corner; `points` a number of off-grid
     points per cell (choose_points) or the (slew s, load F) points themselves."""
     jobs = []
@@ -208,8 +209,8 @@ def plan(libs: list[Path], netlists: list[Path], models_for, points: int | list[
         pts = (choose_points(first.slews, first.loads, points) if isinstance(points, int)
                else [direct.Point(s, c) for s, c in points])
         job = Job(lib, cell, net, ports, models_for(lib.process), pts, maxcap_points(cell), accuracy)
-        for k, pins in enumerate(direct.split(cell)):
-            jobs.append(dataclasses.replace(job, pins=pins, leakage=k == 0))
+        for k, (pins, part) in enumerate(direct.split(cell)):
+            jobs.append(dataclasses.replace(job, pins=pins, part=part, leakage=k == 0))
     return jobs
 
 
@@ -226,9 +227,8 @@ def measure(job: Job) -> Measured:
     label = f"{job.lib.path.name} cell {job.cell.name}"
     pts = job.points + job.maxcap
     text, insts, leak_states = direct.deck(job.lib, job.cell, job.netlist, job.ports, job.models, pts, job.accuracy,
-                                           job.pins, job.leakage)
-    if job.pins is not None and len(job.pins) < len(job.cell.inputs):
-        label += f" pins {' '.join(job.pins)}"
+                                           job.pins, job.leakage, job.part)
+    label += direct.part_label(job.cell, job.pins, job.part)
     out, data, kept = direct.run(text, label)
     where = f"{label} (deck {kept})"
     leak = direct.read_leakage(out, job.cell, job.lib.vdd, leak_states, where)
@@ -243,7 +243,7 @@ def measure(job: Job) -> Measured:
 
 def cost(job: Job) -> int:
     """A deck's work, roughly: its timing instances x its transients, plus its leakage states."""
-    n = sum(1 for t in direct.instances(job.cell) if job.pins is None or t.pin in job.pins) if job.pins != () else 0
+    n = len(direct.select(job.cell, job.pins, job.part))
     return n * (len(job.points) + len(job.maxcap)) + (2 ** len(job.cell.inputs) if job.leakage else 0)
 
 

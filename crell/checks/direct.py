@@ -39,11 +39,16 @@ from .netlist import deck_text
 
 TEMPLATES = Path(__file__).parent / "templates"
 # integration of the timing transients: gear with the truncation-error control made to act on
-# fF nodes (chgtol 1e-17 C; ngspice's default 1e-14 C lets it pass over them) and no step cap
-# of its own (1 us: never binds).  tests/test_check.py holds it against "reference", a fixed
-# step of 0.1973 ps (or a 2000th of the ramp, if larger) at reltol 1e-5.
+# fF nodes (chgtol 1e-17 C; ngspice's default 1e-14 C lets it pass over them) and a step cap of
+# a 50th of the input ramp, 20 ps at least.  Without the cap the step ngspice takes on a slow
+# edge depends on what else is in the deck: in decks of 12 instances instead of 64 two
+# fall_transition values at the slowest slew moved 0.11 % and 0.15 % (crell_oai21_t2, 25 and
+# 125 C); with it every value of tests/cases/check_today.json is within 0.083 %, and the spine
+# check at one point took 54 s of CPU against 74 s (tests/test_check_models.py, 2 workers).
+# tests/test_check.py holds it against "reference", a fixed step of 0.1973 ps (or a 2000th of
+# the ramp, if larger) at reltol 1e-5.
 ACCURACY = {
-    "check": ("reltol=1e-4 gmin=1e-15 method=gear chgtol=1e-17 trtol=1", lambda ramp, load: 1e-6),
+    "check": ("reltol=1e-4 gmin=1e-15 method=gear chgtol=1e-17 trtol=1", lambda ramp, load: max(ramp / 50, 20e-12)),
     "reference": ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp, load: max(0.1973e-12, ramp / 2000)),
 }
 LEAK_OPTIONS = "gmin=1e-18 reltol=1e-5"    # the .op: a junction shunt well below femtoamp states
@@ -91,12 +96,13 @@ def instances(cell: CellView) -> list[Inst]:
     return [Inst(a.pin, a.side, up, e, a.sense) for a in arcs for up in (True, False) for e in ("", *cell.inputs)]
 
 
-MOST_INSTANCES = 64     # instances per deck: a transient's cost per instance grows with the instances in it
+MOST_INSTANCES = 12     # instances per deck: a transient's setup and cost per instance grow with the instances in it
 
 
-def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[str, ...]]:
-    """The cell's pins in decks of at most `most` instances (a pin with more alone); the
-    timing decks and the other entries' decks alike."""
+def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[tuple[str, ...], tuple[int, int]]]:
+    """The cell's timing instances in decks of at most `most`: (pins, (k, n)) each, pins packed
+    together while they fit, a pin with more cut into n near-equal parts (select); the timing
+    decks and the other entries' decks alike.  Every instance is in exactly one deck."""
     count: dict[str, int] = {}
     for t in instances(cell):
         count[t.pin] = count.get(t.pin, 0) + 1
@@ -106,7 +112,30 @@ def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[str, ...]]:
             decks[-1].append(pin)
         else:
             decks.append([pin])
-    return [tuple(d) for d in decks]
+    out = []
+    for d in decks:
+        n = max(1, -(-sum(count.get(p, 0) for p in d) // most))
+        out += [(tuple(d), (k, n)) for k in range(n)]
+    return out
+
+
+def select(cell: CellView, pins: tuple[str, ...] | None = None, part: tuple[int, int] = (0, 1)) -> list[Inst]:
+    """The timing instances of `pins` (None: all; (): none), part k of n near-equal parts in
+    instances() order."""
+    if pins == ():
+        return []
+    insts = [t for t in instances(cell) if pins is None or t.pin in pins]
+    k, n = part
+    if not 0 <= k < n:
+        raise CheckError(f"cell {cell.name}: deck part {k} of {n}")
+    cut = [len(insts) * i // n for i in range(n + 1)]
+    return insts[cut[k]:cut[k + 1]]
+
+
+def part_label(cell: CellView, pins: tuple[str, ...] | None, part: tuple[int, int]) -> str:
+    """' pins A B', ' pins A part 2/4' or '' (every pin, one deck): how labels name a deck's share."""
+    some = pins is not None and len(pins) < len(cell.inputs)
+    return (f" pins {' '.join(pins)}" if some else "") + (f" part {part[0] + 1}/{part[1]}" if part[1] > 1 else "")
 
 
 def lib_cells(libs: list[Path], netlists: list[Path], temp: float | None = None):
@@ -180,9 +209,10 @@ def _fmt(x: float) -> str:
 
 def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: str, points: list[Point],
          accuracy: str = "check", pins: tuple[str, ...] | None = None,
-         leakage: bool = True) -> tuple[str, list[Inst], list[str]]:
+         leakage: bool = True, part: tuple[int, int] = (0, 1)) -> tuple[str, list[Inst], list[str]]:
     """(deck text, timing instances, leakage states) of one cell at the library's corner: the
-    timing instances of `pins` (default every pin), the leakage states if `leakage`."""
+    timing instances of `pins` (default every pin; part k of n: select), the leakage states if
+    `leakage`."""
     vdd = lib.vdd
     known = set(cell.inputs) | {cell.output} | set(cell.pg)
     extra = [p for p in ports if p not in known]
@@ -196,7 +226,7 @@ def deck(lib: LibView, cell: CellView, netlist: Path, ports: list[str], models: 
             raise CheckError(f"cell {cell.name}: pg_pin {p} at {v} V, neither 0 nor the corner's {vdd} V")
     leak, leak_states, blocks = _leakage([(cell, ports, "")], vdd) if leakage else ([], [], [])
     # timing instances
-    insts = [t for t in instances(cell) if pins is None or t.pin in pins] if pins != () else []
+    insts = select(cell, pins, part)
     timing = []
     for i, t in enumerate(insts):
         node = {p: f"t{i}_{p}" for p in (*cell.inputs, cell.output)}
@@ -302,6 +332,32 @@ FAILURES = ("error", "timestep too small", "singular matrix", "aborted", "transi
             "cannot open", "unknown subckt", "could not find")
 
 
+def _ngspice(work: Path) -> tuple[subprocess.CompletedProcess, float]:
+    """ngspice -b on work/deck.sp: (its process, stdout and stderr merged; its own CPU seconds,
+    user and system, from wait4)."""
+    p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, text=True, stdout=subprocess.PIPE,
+                         stderr=subprocess.STDOUT, start_new_session=True,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    try:
+        out = p.stdout.read()
+    finally:
+        p.stdout.close()
+    _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    return subprocess.CompletedProcess(p.args, p.returncode, out), ru.ru_utime + ru.ru_stime
+
+
+def cpu_seconds(cache: Path) -> tuple[float, int]:
+    """(summed ngspice CPU, runs) of every check deck run into `cache` (run.json's cpu_s)."""
+    total, n = 0.0, 0
+    for f in sorted((Path(cache) / "check").glob("*/run.json")):
+        got = json.loads(f.read_text())
+        if "cpu_s" not in got:
+            raise CheckError(f"{f}: no cpu_s (a run of an older Crell)")
+        total, n = total + float(got["cpu_s"]), n + 1
+    return total, n
+
+
 def run(text: str, label: str) -> tuple[str, dict[str, str], Path]:
     """Run a deck in a run folder of its own: (stdout and stderr, {data file: text}, kept
     deck path).  Cached by the deck, every model file it loads and ngspice's bytes (the
@@ -319,9 +375,7 @@ def run(text: str, label: str) -> tuple[str, dict[str, str], Path]:
         work.mkdir(parents=True)
         (work / "deck.sp").write_text(text)
         try:
-            p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, text=True, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, start_new_session=True,
-                               env={**os.environ, "OMP_NUM_THREADS": "1"})
+            p, cpu = _ngspice(work)
         except OSError as e:
             raise CheckError(f"{label}: cannot run ngspice: {e.strerror}") from None
         if p.returncode in (-signal.SIGINT, -signal.SIGTERM, -signal.SIGKILL, -signal.SIGHUP):
@@ -337,7 +391,7 @@ def run(text: str, label: str) -> tuple[str, dict[str, str], Path]:
             os.replace(work, keep)
             line = next((ln for ln in p.stdout.splitlines() if bad and bad in ln.lower()), f"exit {p.returncode}")
             raise CheckError(f"{label}: ngspice failed ({line.strip()}); deck {keep / 'deck.sp'}")
-        atomic_write(work / "run.json", json.dumps({"out": p.stdout, "data": data}))
+        atomic_write(work / "run.json", json.dumps({"out": p.stdout, "data": data, "cpu_s": cpu}))
         for f in work.glob("point*.txt"):
             f.unlink()
         if (root / key).exists():

@@ -2,8 +2,8 @@
 `rise_capacitance` and `fall_capacitance`, each timing group's `timing_sense` and
 `related_pin`, the output's `function`, and the `when` of the `leakage_power` groups.
 
-One deck per cell and corner (templates/entries.sp; a cell of more than 64 charge instances
-gets one per group of pins, the truth table in the first), planned from the written Liberty alone
+Decks of at most 12 charge instances per cell and corner (templates/entries.sp, direct.split;
+the truth table in the first), planned from the written Liberty alone
 (crell.checks.liberty, crell.checks.logic) and the cell's `.subckt`, read here; nothing is
 taken from Crell's benches, and no deck or reader from the check's leakage and timing runs:
 
@@ -79,6 +79,7 @@ class EntryJob:
     accuracy: str = "check"
     pins: tuple[str, ...] | None = None     # the pins whose charge instances this deck holds (None: all)
     truth: bool = True                      # this deck holds the truth table
+    part: tuple[int, int] = (0, 1)          # of those instances, part k of n (direct.select)
 
 
 @dataclass(frozen=True)
@@ -126,8 +127,8 @@ def cell_jobs(lib: LibView, cell: CellView, netlist: Path, ports: list[str], mod
               accuracy: str = "check") -> list[EntryJob]:
     """One cell's jobs: one deck, or one per group of pins (direct.split), the first with the truth table."""
     pt = middle_point(cell, f"{lib.path}: cell {cell.name}")
-    return [EntryJob(lib, cell, netlist, ports, models, pt, accuracy, pins, k == 0)
-            for k, pins in enumerate(direct.split(cell))]
+    return [EntryJob(lib, cell, netlist, ports, models, pt, accuracy, pins, k == 0, part)
+            for k, (pins, part) in enumerate(direct.split(cell))]
 
 
 def _pwl(lib: LibView, cell: CellView, inst: Inst, p: str, pt: Point, t0: float) -> str:
@@ -171,7 +172,7 @@ def deck(job: EntryJob) -> tuple[str, list[Inst], list[str]]:
         alters="\n".join(f"alter VF_{p} dc={_fmt(vdd * int(b))}" for p, b in zip(cell.inputs, st)))
         for st in st_list]
     # the charge instances
-    insts = [t for t in instances(cell) if job.pins is None or t.pin in job.pins]
+    insts = direct.select(cell, job.pins, job.part)
     pt = job.point
     _, t0, tstop = timeline(lib, pt)
     lines, vectors = [], []
@@ -264,8 +265,7 @@ def charge(t: np.ndarray, i: np.ndarray, a: float, b: float) -> float:
 
 def measure(job: EntryJob) -> EntryMeasured:
     """The job's deck, run and read (a pool task)."""
-    some = job.pins is not None and len(job.pins) < len(job.cell.inputs)
-    label = f"{job.lib.path.name} cell {job.cell.name} (entries{' of pins ' + ' '.join(job.pins) if some else ''})"
+    label = f"{job.lib.path.name} cell {job.cell.name} (entries{direct.part_label(job.cell, job.pins, job.part)})"
     text, insts, st_list = deck(job)
     out, data, kept = direct.run(text, label)
     where = f"{label} (deck {kept})"
@@ -280,7 +280,7 @@ def measure_all(jobs: list[EntryJob], workers: int = 1) -> list[EntryMeasured]:
     most instances start first."""
     if workers <= 1 or len(jobs) <= 1:
         return [measure(j) for j in jobs]
-    size = lambda j: sum(1 for t in instances(j.cell) if j.pins is None or t.pin in j.pins)
+    size = lambda j: len(direct.select(j.cell, j.pins, j.part))
     with Pool(min(workers, len(jobs))) as pool:
         futures = {i: pool.submit(measure, jobs[i]) for i in sorted(range(len(jobs)), key=lambda i: -size(jobs[i]))}
         return [futures[i].result() for i in range(len(jobs))]
@@ -292,7 +292,7 @@ def merged(checked: list[tuple[EntryJob, EntryMeasured]]) -> dict[tuple, tuple[E
     for j, m in checked:
         key = (j.lib.path, j.cell.name)
         if key not in out:
-            out[key] = (dataclasses.replace(j, pins=None, truth=True), EntryMeasured({}, [], m.deck))
+            out[key] = (dataclasses.replace(j, pins=None, part=(0, 1), truth=True), EntryMeasured({}, [], m.deck))
         got = out[key][1]
         got.levels.update(m.levels)
         got.charges.extend(m.charges)

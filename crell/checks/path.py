@@ -9,13 +9,14 @@ input threshold to `out` crossing the output threshold (the kit header's, 50 % o
 Nothing here comes from Crell's benches, its STA driver or its Liberty writer.  The kit
 Liberty's header gives the thresholds, `slew_derate_from_library`, `nom_voltage` and the
 `voltage_map` of the supply ports; the netlists give the ports (an input drives only gates,
-the output is the one other non-supply port).  One deck per cell (templates/path.sp) loads
-the FULL kit library once: an .op of the cell alone in every input state gives its output
-level (so which side states sensitise a pin is measured, not taken from a function), then
-one transient holds a path instance per pin, side state (every one), pin edge and history
-(the settled start, and an entry by each input, as crell.checks.direct builds its timing
-instances).  An instance in a side state that sensitises its pin gives a path delay; one
-that does not must hold its output.  Each arc's direct delay is the largest over its side
+the output is the one other non-supply port).  Every deck loads the kit's FET model files
+that the check's own code picks from the kit's `.lib` section (crell.checks.models).  One
+deck of the cell alone (templates/path_states.sp) gives its output level in every input
+state by .op (so which side states sensitise a pin is measured, not taken from a function);
+then decks of at most MOST_PATHS path instances (templates/path.sp), one transient each, a
+path instance per pin, side state, pin edge and history (the settled start, and an entry by
+each input, as crell.checks.direct builds its timing instances) whose output switches by
+those levels.  Each arc's direct delay is the largest over its side
 states and histories, as the Liberty's tables hold the largest.
 """
 from __future__ import annotations
@@ -28,8 +29,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ..errors import CrellError
 from ..orders.rank import PATH_INVERTER, arc_key
-from . import direct
+from . import direct, models
 from .liberty import THRESHOLDS, CheckError, header_text
 from .logic import state_text
 
@@ -172,7 +174,7 @@ def _vectors(cell: Ports, n: int) -> list[str]:
     return [v for i in range(n) for v in (f"v(p{i}c_{cell.output})", f"v(p{i}_out)")]
 
 
-MOST_PATHS = 64         # path instances per deck: AOI221's 960 in one deck grew past 4 GB
+MOST_PATHS = 16         # path instances per deck: setup and cost per instance grow with the instances in a deck
 
 
 def parts(inputs: list[str], pins: set[str], truth: dict[str, bool]) -> list[list[PathInst]]:
@@ -198,13 +200,23 @@ def _state_lines(cell_name: str, cell: Ports, vdd: float) -> tuple[list[str], li
     return state_cell, states
 
 
+def _models(kit, cell_name: str, *subckts: str) -> str:
+    """The kit's FET model files for the devices of these .subckt texts (crell.checks.models);
+    a device the kit's section does not define is an error naming the cell."""
+    try:
+        return models.fet_models(kit.full_lib, kit.corner, models.deck_devices(subckts))
+    except CrellError as e:
+        raise CheckError(f"cell {cell_name} path: {e}") from None
+
+
 def states_deck(kit, hd: Header, cell_name: str, cell_net: Path, cell: Ports, temp: float) -> str:
     """The deck of the cell's output level in every input state (templates/path_states.sp)."""
     state_cell, states = _state_lines(cell_name, cell, hd.vdd)
     options, _ = direct.ACCURACY["check"]
+    subckt = direct.subckt_text(cell_net, cell_name)
     return direct._template("path_states.sp").substitute(
         cell=cell_name, temp=direct._fmt(temp), vdd=direct._fmt(hd.vdd), process=kit.corner,
-        models=kit.full_lib_line(), options=options, subckts=direct.subckt_text(cell_net, cell_name),
+        models=_models(kit, cell_name, subckt), options=options, subckts=subckt,
         state_cell="\n".join(state_cell), states="\n".join(states))
 
 
@@ -216,7 +228,6 @@ def deck(kit, hd: Header, cell_name: str, cell_net: Path, cell: Ports, inv_name:
     rail = lambda v: "pvpos" if v == vdd else "pvneg"
     t0, tstop = timeline(th, slew, load)
     insts = instances(cell.inputs) if insts is None else insts
-    state_cell, states = _state_lines(cell_name, cell, vdd)
     lines = []
     for i, t in enumerate(insts):
         node = {p: f"p{i}c_{p}" for p in (*cell.inputs, cell.output)}
@@ -242,11 +253,11 @@ def deck(kit, hd: Header, cell_name: str, cell_net: Path, cell: Ports, inv_name:
                 lines.append(f"VP{i}_{q} {node[q]} 0 {direct._fmt(vdd * v)}")
     options, tmax = direct.ACCURACY["check"]
     r = min(ramp(th, slew, True), ramp(th, slew, False))
-    subckts = "\n".join(dict.fromkeys((direct.subckt_text(cell_net, cell_name), direct.subckt_text(inv_net, inv_name))))
+    texts = tuple(dict.fromkeys((direct.subckt_text(cell_net, cell_name), direct.subckt_text(inv_net, inv_name))))
     text = direct._template("path.sp").substitute(
         cell=cell_name, inverter=inv_name, temp=direct._fmt(temp), vdd=direct._fmt(vdd), process=kit.corner,
-        models=kit.full_lib_line(), options=options, subckts=subckts, state_cell="\n".join(state_cell),
-        ninst=len(insts), paths="\n".join(lines), states="\n".join(states), slew=direct._fmt(slew),
+        models=_models(kit, cell_name, *texts), options=options, subckts="\n".join(texts),
+        ninst=len(insts), paths="\n".join(lines), slew=direct._fmt(slew),
         load=direct._fmt(load), t0=direct._fmt(t0), tstop=direct._fmt(tstop), tstep=direct._fmt(r / 50),
         tmax=direct._fmt(tmax(r, load)), data="point0.txt", vectors=" ".join(_vectors(cell, len(insts))))
     return text, insts
@@ -351,7 +362,7 @@ def direct_paths(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path
     """{(pin, timing_sense, cell_rise|cell_fall): path delay, s} of `cell_name` at `temp` C, at
     input slew `slew` (s, at `in`) and load `load` (F, at `out`): the cell's levels by .op
     (path_truth), then decks of at most MOST_PATHS switching instances (path_part), with
-    the kit's FULL library, one after another (`jobs` is not used: `crell reorder` runs the
+    the kit's FET model files, one after another (`jobs` is not used: `crell reorder` runs the
     decks in its own pool).  A failed run or a missing crossing is an error naming the cell,
     arc, side state and deck."""
     del jobs
@@ -396,8 +407,8 @@ def path_parts(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path,
 def path_part(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path, temp: float,
               cases: list[tuple[str, str, str]], slew: float, load: float, truth: dict[str, bool],
               part: int) -> list[PathEdge]:
-    """The measured edges of deck `part` (parts()) of the path check; the deck's own .op levels
-    must equal `truth`."""
+    """The measured edges of deck `part` (parts()) of the path check, whose instances `truth`
+    (the states deck's levels) picks."""
     hd, cell, inv = _setup(kit, cell_netlist, cell_name, inverter_netlist, cases)
     for what, v in (("slew", slew), ("load", load), ("temp", temp)):
         if not isinstance(v, (int, float)) or not math.isfinite(v) or (what != "temp" and v <= 0):
@@ -408,9 +419,6 @@ def path_part(kit, cell_netlist: Path, cell_name: str, inverter_netlist: Path, t
     label = f"cell {cell_name} path at {temp:g} C"
     out, data, kept = direct.run(text, label)
     where = f"{label} (deck {kept})"
-    here = read_states(out, cell, hd.vdd, where)
-    if here != truth:
-        raise CheckError(f"{where}: the output levels differ from the states deck's")
     if "point0.txt" not in data:
         raise CheckError(f"{where}: no waveform written")
     return read_paths(data["point0.txt"], cell, insts, truth, hd, slew, load, where)

@@ -1,6 +1,6 @@
 * Crell check: ${cell}'s output level in every input state at ${temp} C, ${vdd} V (${process}),
 * the cell alone (.op), before its path decks: only the instances whose output switches are
-* then built.  The FULL kit model library loads once.
+* then built.  The kit's FET model files load once.
 ${models}
 .temp ${temp}
 .option ${options}

@@ -15,9 +15,9 @@ def whole_decks() -> list[Path]:
 
 def test_every_template_deck_runs_one_thread():
     decks = whole_decks()
-    # devices, leakage (2), stack tables, switchover (2), timing; the check's block, cell,
+    # devices, leakage, stack tables, switchover (2), timing; the check's block, cell,
     # entries, path, path states and pin_ac
-    assert len(decks) == 13, decks
+    assert len(decks) == 12, decks
     assert [p.name for p in decks if not ONE_THREAD.search(p.read_text())] == []
 
 

@@ -144,13 +144,15 @@ def check_set(kit, got: dict, netlists: list[Path], folder: Path, jobs: int) -> 
     return cpu_seconds(cache_dir())
 
 
-def ratio_line(check_cpu: float, check_decks: int, char: RunStats) -> str:
+def ratio_line(check_cpu: float, check_decks: int, char: RunStats, from_empty: bool) -> str:
     """The check's CPU over the characterisation's: an error, never a 0 or NaN, when either
-    ran no deck now (or the characterisation took any from the cache)."""
+    ran no deck now, or the characterisation took decks from a cache that was not empty when
+    it started (from an empty one, a deck from the cache is one this run ran already: the
+    load axis's second pass repeats some)."""
     char_cpu = char.cpu
-    if not (check_decks > 0 and char.decks > 0 and char_cpu > 0 and not char.cached):
+    if not (check_decks > 0 and char.decks > 0 and char_cpu > 0 and (from_empty or not char.cached)):
         raise CrellError(f"crell bench: {check_decks} check decks run, the characterisation {char.decks} decks "
-                         f"run now and {char.cached} from the cache: no ratio measured")
+                         f"run now and {char.cached} from a cache not empty at the start: no ratio measured")
     return (f"check/characterisation ngspice CPU: check {check_cpu:.1f} s ({check_decks} decks), "
             f"characterisation {char_cpu:.1f} s, ratio {check_cpu / char_cpu:.2f} (target at most {CHECK_RATIO:g})")
 
@@ -252,7 +254,7 @@ def main(argv: list[str] | None = None) -> int:
         if not args.no_check:
             try:
                 cpu, decks = check_set(kit, got, paths, Path(tmp) / "liberty", args.jobs)
-                extra.append(ratio_line(cpu, decks, fig.stats))
+                extra.append(ratio_line(cpu, decks, fig.stats, not args.keep_cache))
             except CrellError as e:
                 print(f"{ap.prog}: error: {e}", file=sys.stderr)
                 return 1

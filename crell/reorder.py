@@ -23,6 +23,7 @@ ngspice and only reads, ranks and writes.
 from __future__ import annotations
 
 import math
+import os
 import shlex
 from dataclasses import dataclass
 from pathlib import Path
@@ -33,7 +34,7 @@ from .benches.leakage import sides_abs
 from .benches.ngspice import RunStats, pool_map
 from .char import characterise_corners, load_cells, models_line, write_cell_libraries
 from .checks.check import check
-from .checks.path import path_part, path_parts, path_rows, path_truth, worst
+from .checks.path import liberty_arcs, path_part, path_parts, path_rows, path_truth, worst
 from .corner import Corner
 from .errors import CrellError
 from .kit import DEFAULT_KIT, Kit, atomic_write
@@ -99,8 +100,10 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
     u = units(kit_header(kit.cell_liberty))
     rankings: dict[tuple[str, str], Ranking] = {}
     checks: list = []           # (corner, crell.checks.check.Row)
+    written: dict[tuple[str, str], Path] = {}       # (cell, corner name) -> its library, not yet released
     for corner in corners:
-        libs = write_cell_libraries(kit, got[corner], corner, out / "liberty")
+        libs = write_cell_libraries(kit, got[corner], corner, out / UNCHECKED)     # released after the check
+        written.update({(r.cell.name, corner.name): p for r, p in zip(got[corner], libs)})
         # OpenSTA's delay at the stated points, every arc of every order
         queries = [(c, pin, s / u["time"], l / u["capacitance"]) for c in cells for pin in c.inputs
                    for s, l in points.values()]
@@ -133,21 +136,69 @@ def reorder(kit: Kit, groups: list[Group], temps: list[float], out: Path, jobs: 
         rows = check(libs, paths + [inverter], kit, list(points.values()), corner.temp, jobs)
         checks += [(corner, r) for r in rows]
         say(f"checked at {corner.name} (crell check): {len(rows)} entries against direct ngspice runs on the kit's FET model files")
-    path_checks = check_paths(kit, groups, corners, rankings, inverter, (path_slew, path_load), jobs)
+    path_checks = check_paths(kit, groups, corners, rankings, inverter, (path_slew, path_load), jobs, written)
     say(f"the fixed path checked (crell.checks.path): {len(path_checks)} path delays of the reference, the order to "
         "build and the best at any cost against direct ngspice runs on the kit's FET model files")
     why = explain(kit, groups, by_name, corners, rankings, jobs)
     say("explained: every device's steady state in every state of every order, the rules scored and n measured")
     history = {(r.cell.name, corner.name): r.arcs for corner in corners for r in got[corner]}
     every = {g.ref.name: across_corners({c.name: rankings[(g.ref.name, c.name)] for c in corners}) for g in groups}
+    libraries = release(out, [r for _, r in checks] + list(path_checks))
+    say(f"Liberty released: {len(libraries['written'])} into {out / 'liberty'}, {len(libraries['rejected'])} "
+        f"into {out / 'rejected'}")
     findings = write_findings(out, groups, corners, rankings, checks, points, state_prob, why, history, run, every,
-                              {"input_slew": path_slew, "load": path_load, "inverter": PATH_INVERTER}, path_checks)
+                              {"input_slew": path_slew, "load": path_load, "inverter": PATH_INVERTER}, path_checks,
+                              libraries)
     say("findings and plots written")
     bad = [r.line() for _, r in checks if not r.ok] + [r.line() for r in path_checks if not r.ok]
     if bad:
-        raise CrellError(f"{len(bad)} value(s) outside their check bound (findings written to {out}): "
-                         + "; ".join(bad[:5]))
+        raise CrellError(f"{len(bad)} value(s) outside their check bound, {len(libraries['rejected'])} libraries in "
+                         f"{out / 'rejected'} (findings written to {out}): " + "; ".join(bad[:5]))
     return findings
+
+
+UNCHECKED = ".unchecked"        # OUT's folder of the libraries written and not yet judged
+
+
+def _ratio(r) -> float:
+    """A miss's error over its limit (a miss with no value to compare: infinite)."""
+    return math.inf if r.why or not r.limit > 0 else r.error / r.limit
+
+
+def release(out: Path, rows: list) -> dict:
+    """Each library of OUT/.unchecked into OUT/liberty/ if every check row of its cell and corner
+    passed, else into OUT/rejected/ beside `<name>.check.txt`, its missed rows (the worst
+    first); the counterpart in the other folder, from an earlier run, is removed.  Returns
+    {"written": [library], "rejected": [{library, cell, corner, misses, worst}]}; a missed row
+    naming no library written is an error."""
+    out = Path(out)
+    stage = out / UNCHECKED
+    misses: dict[str, list] = {}
+    for r in rows:
+        if not r.ok:
+            misses.setdefault(f"{r.cell}__{r.corner}.lib", []).append(r)
+    libs = sorted(stage.glob("*.lib"))
+    stray = sorted(set(misses) - {p.name for p in libs})
+    if stray:
+        raise CrellError(f"{stage}: check rows missed for {', '.join(stray)}, a library not written")
+    written, rejected = [], []
+    for p in libs:
+        bad = sorted(misses.get(p.name, []), key=lambda r: -_ratio(r))
+        keep, drop = (out / "rejected", out / "liberty") if bad else (out / "liberty", out / "rejected")
+        keep.mkdir(parents=True, exist_ok=True)
+        if bad:
+            atomic_write(keep / f"{p.stem}.check.txt", "".join(f"{r.line()}\n" for r in bad))
+            rejected.append({"library": f"rejected/{p.name}", "cell": bad[0].cell, "corner": bad[0].corner,
+                             "misses": len(bad), "worst": bad[0].line(),
+                             "worst_error_over_limit": None if math.isinf(_ratio(bad[0])) else _ratio(bad[0])})
+        else:
+            written.append(f"liberty/{p.name}")
+        os.replace(p, keep / p.name)
+        for q in (drop / p.name, drop / f"{p.stem}.check.txt"):
+            q.unlink(missing_ok=True)
+    if stage.is_dir() and not any(stage.iterdir()):
+        stage.rmdir()
+    return {"written": written, "rejected": rejected}
 
 
 def budget_text(max_delay_cost: float, min_saving: float) -> str:
@@ -185,18 +236,19 @@ def _direct_path(task):
 
 
 def check_paths(kit: Kit, groups: list[Group], corners: list[Corner], rankings: dict, inverter: Path,
-                point: tuple[float, float], jobs: int) -> list:
+                point: tuple[float, float], jobs: int, libs: dict[tuple[str, str], Path]) -> list:
     """OpenSTA's path delays of the orders the costs compare (the reference, the order to build,
     the best at any cost) against the check's own direct ngspice runs of the same path:
-    crell.checks.path rows, one per arc; each order's decks (crell.checks.path.parts) share
-    the pool."""
+    crell.checks.path rows, one per arc of the order's Liberty under check (`libs`: (cell,
+    corner name) -> its file; crell.checks.path.liberty_arcs), an arc the ranking has no path
+    delay for a miss; each order's decks (crell.checks.path.parts) share the pool."""
     keys = []
     for c in corners:
         for g in groups:
             rk = rankings[(g.ref.name, c.name)]
             for name in dict.fromkeys([rk.ref.name, rk.build.name, rk.best_any.name]):
                 o = rk.by_name[name]
-                keys.append((o, c, sorted(tuple(k.split()) for k in o.paths)))
+                keys.append((o, c, liberty_arcs(libs[(o.name, c.name)], o.name)))
     truths = pool_map(_path_truth, [(kit, Path(o.netlist), o.name, inverter, c.temp, arcs) for o, c, arcs in keys],
                       jobs)
     tasks, owner = [], []

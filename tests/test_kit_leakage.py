@@ -1,4 +1,4 @@
-"""The kit's leakage tables re-derived (crell.checks.kit_leakage), CI's fixed subset by fresh
+"""The kit's leakage tables re-derived (crell.kit_compare.leakage), CI's fixed subset by fresh
 runs: nand2_1 and a21oi_1 from the kit's CDL at 25 C, with Crell's AOI21 (hvt) orders against
 a21oi_1.  Every state compared with the kit's tt_025C_1v80 `leakage_power`; every Crell value
 the one `crell char` wrote and `crell check`'s leakage rows passed; the mechanism split and
@@ -13,7 +13,7 @@ import pytest
 
 from conftest import JOBS
 from crell.benches.leakage import sides_abs, sides_limit
-from crell.checks import kit_leakage as kl
+from crell.kit_compare import leakage as kl
 from crell.liberty.read import read_library
 from crell.orders.rank import TIE
 from crell.orders.score import SPLIT_REL

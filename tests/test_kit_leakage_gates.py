@@ -1,4 +1,4 @@
-"""crell.checks.kit_leakage without ngspice: the kit's leakage_power reader on copies of the
+"""crell.kit_compare.leakage without ngspice: the kit's leakage_power reader on copies of the
 kit's Liberty (a value read x 2, a state's group removed, duplicated, garbled), the ratio
 figures, rank correlations and the order's least on unequal inputs in both orders, the
 check's leakage gate just inside and just past its tight limit (relative and floor, above and
@@ -16,8 +16,8 @@ import pytest
 
 from crell.char import load_cells
 from crell.checks import check as C
-from crell.checks import kit_leakage as kl
-from crell.checks.kit_leakage import StateRow, ratio_figure, spearman
+from crell.kit_compare import leakage as kl
+from crell.kit_compare.leakage import StateRow, ratio_figure, spearman
 from crell.errors import CrellError
 from crell.kit import Kit
 from crell.netlist.parse import read_cells

@@ -1,4 +1,4 @@
-"""The kit's own cells re-derived (crell.checks.kit_tables), CI's fixed subset by fresh runs:
+"""The kit's own cells re-derived (crell.kit_compare.tables), CI's fixed subset by fresh runs:
 inv_1, nand2_1, xor2_1 and o21ai_1 from the kit's CDL and from their extracted layouts, at
 3 x 3 of the kit's index points (positions 0, 3, 6 of each axis, whose middle is the whole
 grid's, where the pin capacitance is measured), every timing group, its four tables and every
@@ -13,8 +13,8 @@ import time
 import pytest
 
 from conftest import JOBS
-from crell.checks import kit_tables as kt
-from crell.checks.kit_tables import CAP, POOLED, TABLES, compare, figure_lines, figures, gate, per_cell
+from crell.kit_compare import tables as kt
+from crell.kit_compare.tables import CAP, POOLED, TABLES, compare, figure_lines, figures, gate, per_cell
 from crell.netlist.parse import read_cell
 
 from test_kit_tables_gates import liberty_copy, scaled

@@ -1,4 +1,4 @@
-"""The kit-table gates and readers of crell.checks.kit_tables without ngspice: each netlist
+"""The kit-table gates and readers of crell.kit_compare.tables without ngspice: each netlist
 kind's median just inside and just past its limit, above and below the kit, in every table
 kind, and one table kind planted past while the rest pass; the worst and signed figures on
 unequal inputs in both orders; the kit's tables read x 1.5 and / 1.5 from a copy fail; a
@@ -14,8 +14,8 @@ import sys
 
 import pytest
 
-from crell.checks import kit_tables as kt
-from crell.checks.kit_tables import CAP, LIMITS, POOLED, TABLES, At, compare, figure, figures, gate
+from crell.kit_compare import tables as kt
+from crell.kit_compare.tables import CAP, LIMITS, POOLED, TABLES, At, compare, figure, figures, gate
 from crell.errors import CrellError
 from crell.kit import Kit
 

@@ -202,12 +202,14 @@ def test_bench_check_ratio_never_from_nothing(tmp_path):
     from crell.benches.ngspice import RunStats
     from crell.checks.direct import cpu_seconds
     from crell.checks.liberty import CheckError
-    line = ratio_line(30.0, 12, RunStats(decks=8, cpu=120.0))
+    line = ratio_line(30.0, 12, RunStats(decks=8, cpu=120.0), True)
     assert line == ("check/characterisation ngspice CPU: check 30.0 s (12 decks), characterisation 120.0 s, "
                     f"ratio 0.25 (target at most {CHECK_RATIO:g})")
-    assert "ratio 4.00" in ratio_line(120.0, 12, RunStats(decks=8, cpu=30.0))       # not the inverse
-    for args in ((0.0, 0, RunStats(decks=8, cpu=120.0)), (30.0, 12, RunStats(decks=8, cached=1, cpu=120.0)),
-                 (30.0, 12, RunStats())):
+    assert "ratio 4.00" in ratio_line(120.0, 12, RunStats(decks=8, cpu=30.0), True)       # not the inverse
+    # from an empty cache, the run's own repeated decks count as cached: measured
+    assert "ratio 0.25" in ratio_line(30.0, 12, RunStats(decks=8, cached=2, cpu=120.0), True)
+    for args in ((0.0, 0, RunStats(decks=8, cpu=120.0), True), (30.0, 12, RunStats(decks=8, cached=1, cpu=120.0), False),
+                 (30.0, 12, RunStats(), True)):
         with pytest.raises(CrellError, match="no ratio measured"):
             ratio_line(*args)
     for i, cpu in enumerate((1.5, 2.25)):

@@ -1,6 +1,6 @@
 """The check's own direct runs of the delay cost's path, and its gate against OpenSTA.
 
-The path (crell.orders.rank.path_point): port in -> PATH_INVERTER (the driver) -> the cell's
+The path (the point crell.orders.rank.path_point states): port in -> PATH_INVERTER (the driver) -> the cell's
 pin -> the cell's output -> PATH_INVERTER (the next stage) -> port out with the load; the
 cell's other inputs on ideal sources at a side state.  An arc is (pin, timing_sense, the
 cell's output edge as cell_rise / cell_fall); its path delay runs from `in` crossing the
@@ -30,15 +30,20 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import CrellError
-from ..orders.rank import PATH_INVERTER, arc_key
 from . import direct, models
 from .liberty import THRESHOLDS, CheckError, header_text
 from .logic import state_text
 
+PATH_INVERTER = "crell_inv"     # the path's driver and next stage: the .subckt of the inverter netlist given
 PATH_REL = 0.10     # the statement of work's bound for a path replayed in ngspice: 10 % per path
 EXTRA_WAIT = 1e-9   # after direct.wait: the two stages the path adds to the cell
 SENSES = ("positive_unate", "negative_unate")
 DELAYS = ("cell_rise", "cell_fall")
+
+
+def arc_key(pin: str, sense: str, table: str) -> str:
+    """An arc as the findings name its path delay: 'A negative_unate cell_fall'."""
+    return f"{pin} {sense} {table}"
 
 
 # ---- what the run needs from the kit's header and the netlists -------------------------------
@@ -455,6 +460,16 @@ class PathRow:
         return (f"{head}: OpenSTA, direct {self.sta * 1e12:.4f} ps, {self.direct * 1e12:.4f} ps, error "
                 f"{self.error * 1e12:.4f} ps ({self.error / abs(self.direct) if self.direct else math.inf:.3%}), "
                 f"limit {self.limit * 1e12:.4f} ps ({self.rel:.0%})")
+
+
+def liberty_arcs(lib: Path, cell_name: str) -> list[tuple[str, str, str]]:
+    """(pin, timing_sense, cell_rise|cell_fall) of every timing group of `cell_name` in the
+    Liberty under check (crell.checks.liberty's reader): the arcs its path check runs."""
+    from .liberty import read
+    cell = read(Path(lib)).cells.get(cell_name)
+    if cell is None or not cell.timing:
+        raise CheckError(f"{lib}: cell {cell_name}: no timing group, no arc for the path check")
+    return sorted({(g.related_pin, g.sense, t) for g in cell.timing for t in DELAYS})
 
 
 def _arc(key) -> tuple[str, str, str] | None:

@@ -23,14 +23,13 @@ from pathlib import Path
 
 import numpy as np
 
-from ..benches.ngspice import pool_map
 from ..corner import Corner
 from ..errors import CrellError
 from ..kit import Kit
-from ..liberty.read import read_library
-from ..netlist.parse import read_cell
+from ..pool import Pool
 from . import direct, models
-from .liberty import CellView, LibView
+from .liberty import CellView, LibView, read
+from .path import header, ports
 
 MEAN_REL, MEAN_ABS = 1e-3, 1e-17    # a mean leakage: 0.1 % or 1e-17 A (x VDD), whichever is larger
 TIE = 1e-4                          # the pick may leak this much (relative) more than the direct minimum
@@ -137,9 +136,9 @@ def _direct_states(job) -> list[dict[str, float]]:
     on its 0 V side)."""
     kit, cells, corner = job
     pg = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
-    views = [(CellView(cell.name, list(cell.inputs), cell.output, "", pg,
+    views = [(CellView(name, list(cell.inputs), cell.output, "", pg,
                        {p: (corner.vdd if p in ("VPWR", "VPB") else 0.0) for p in pg}, [], None, [], None, None),
-              Path(path), list(cell.ports)) for cell, path in cells]
+              Path(path), list(cell.ports)) for name, cell, path in cells]
     lib = LibView(views[0][1], 1e-9, 1e-12, 1e-9, corner.temp, corner.vdd, corner.process, {}, None, {})
     devices = models.deck_devices(direct.subckt_text(path, v.name) for v, path, _ in views)
     text, states = direct.leakage_deck(lib, views, models.fet_models(kit.full_lib, corner.process, devices))
@@ -151,16 +150,24 @@ def _direct_states(job) -> list[dict[str, float]]:
 
 def direct_leakage(kit: Kit, netlists: dict[str, Path], corners: list[Corner], jobs: int = 1):
     """{(order, corner name): {'when': W}} by direct runs of the netlists given: one deck per
-    corner and number of inputs (the model files load once per deck)."""
-    cells = {n: read_cell(p, n, kit.devices()) for n, p in netlists.items()}
+    corner and number of inputs (the model files load once per deck).  The ports, inputs and
+    output from the check's own reading of each .subckt (crell.checks.path.ports)."""
+    hd = header(kit.cell_liberty)
+    cells = {n: ports(Path(p), n, hd) for n, p in netlists.items()}
     groups: dict[int, list] = {}
     for n, c in cells.items():
-        groups.setdefault(len(c.inputs), []).append((c, netlists[n]))
+        groups.setdefault(len(c.inputs), []).append((n, c, netlists[n]))
     todo = [(kit, g, corner) for corner in corners for g in groups.values()]
+    if len(todo) > 1 and jobs > 1:
+        with Pool(min(jobs, len(todo))) as pool:
+            futures = [pool.submit(_direct_states, t) for t in todo]
+            results = [f.result() for f in futures]
+    else:
+        results = [_direct_states(t) for t in todo]
     out = {}
-    for (_, g, corner), got in zip(todo, pool_map(_direct_states, todo, jobs)):
-        for (cell, _), states in zip(g, got):
-            out[(cell.name, corner.name)] = {_when(cell.inputs, st): w for st, w in states.items()}
+    for (_, g, corner), got in zip(todo, results):
+        for (name, cell, _), states in zip(g, got):
+            out[(name, corner.name)] = {_when(cell.inputs, st): w for st, w in states.items()}
     return out
 
 
@@ -239,20 +246,19 @@ def check_delay_cost(findings: dict, libs: dict[tuple[str, str], Path]):
         for cname, c in e["corners"].items():
             table: dict[str, dict[str, dict[str, float]]] = {}
             for o in c["orders"]:
-                lib = read_library(libs[(o["cell"], cname)])
-                t, cap = lib.units["time"], lib.units["capacitance"]
-                lc = lib.cells[o["cell"]]
-                if not lc.timing:
-                    raise CrellError(f"{libs[(o['cell'], cname)]}: cell {o['cell']}: no timing arc to check")
+                where = f"{libs[(o['cell'], cname)]}: cell {o['cell']}"
+                lc = read(Path(libs[(o["cell"], cname)])).cells.get(o["cell"])
+                if lc is None or not lc.timing:
+                    raise CrellError(f"{where}: no timing arc to check")
                 table[o["cell"]] = {}
                 for point, pt in findings["points"].items():
                     got = {}
-                    for (pin, sense), tabs in lc.timing.items():
+                    for g in lc.timing:
                         for kind in ("cell_rise", "cell_fall"):
-                            i1, i2, v = tabs[kind]
-                            got[f"{pin} {sense} {kind}"] = t * interpolate(
-                                i1, i2, v, pt["input_slew"] / t, pt["load"] / cap,
-                                f"{libs[(o['cell'], cname)]}: cell {o['cell']} {pin} {sense} {kind}")
+                            tab = g.tables[kind]
+                            got[f"{g.related_pin} {g.sense} {kind}"] = interpolate(
+                                tab.slews, tab.loads, tab.values, pt["input_slew"], pt["load"],
+                                f"{where} {g.related_pin} {g.sense} {kind}")
                     table[o["cell"]][point] = got
                     worst = max(got, key=got.get)
                     rows.append(DelayRow(o["cell"], cname, point, f"worst arc ({worst})", o["worst_arc_delay"][point],

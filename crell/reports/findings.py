@@ -234,12 +234,15 @@ CUT_WIDTH = 200         # the committed cut's lines
 
 def write_findings(out: Path, groups, corners, rankings, checks, points, state_prob, why=None, history=None,
                    run: dict | None = None, every: dict | None = None, path: dict | None = None,
-                   path_checks: list | None = None) -> dict:
-    """findings.json, findings_full.md, findings.md and the plots into `out`."""
+                   path_checks: list | None = None, libraries: dict | None = None) -> dict:
+    """findings.json, findings_full.md, findings.md and the plots into `out`.  `libraries`:
+    crell.reorder.release's libraries written and rejected."""
     from .plots import plot_files, write_plots
     out = Path(out)
     data = build(out, groups, corners, rankings, checks, points, state_prob, why, history, run, every, path,
                  path_checks)
+    if libraries is not None:
+        data["libraries"] = libraries
     text, path = dumps(data) + "\n", out / "findings.json"
     try:        # the same findings as the last run's, the run header aside: its plots stand
         same = _without_run(json.loads(path.read_text())) == _without_run(data)
@@ -396,7 +399,7 @@ def summary(data: dict) -> dict:
     entry histories' largest spreads, the why in brief (orders by their code, crell orders); the
     check figures; the rules, n and the kit's rule."""
     keys = ("run", "cut", "tool", "units", "state_probabilities", "points", "tie", "budget", "path", "columns", "checks",
-            "path_check", "cells", "why")
+            "path_check", "libraries", "cells", "why")
     if is_summary(data):        # a summary already (a committed cut)
         return {k: data[k] for k in keys if k in data}
     out = {k: data[k] for k in keys[:9] if k in data}
@@ -404,6 +407,8 @@ def summary(data: dict) -> dict:
     out["checks"] = _no_histograms(data["checks"])
     if "path_check" in data:
         out["path_check"] = data["path_check"]
+    if data.get("libraries", {}).get("rejected"):
+        out["libraries"] = {"rejected": data["libraries"]["rejected"]}
     out["cells"] = [cell_summary(e) for e in data["cells"]]
     if data.get("why"):
         out["why"] = why_json.top_summary(data["why"])
@@ -777,16 +782,27 @@ TITLE = "# Which stack order to build: findings of `crell reorder`"
 
 def markdown(s: dict) -> str:
     """The short report (findings.md), from `summary(data)` or a committed cut alone."""
-    out = [TITLE, ""] + _header(s, full=False) + _intro(s) + _answers(s) + _per_state_brief(s)
+    out = [TITLE, ""] + _header(s, full=False) + _rejected(s) + _intro(s) + _answers(s) + _per_state_brief(s)
     out += why_json.summary_markdown(s, _code) + _history(s) + _checks_and_plots(s)
     return "\n".join(out) + "\n"
+
+
+def _rejected(s: dict) -> list[str]:
+    """The libraries whose check missed (OUT/rejected/), each by name with its worst miss."""
+    rej = s.get("libraries", {}).get("rejected") or []
+    if not rej:
+        return []
+    out = [f"**{len(rej)} libraries missed their check and are in `rejected/`, not `liberty/`:**", ""]
+    out += [f"- `{r['library']}`: {r['misses']} missed entries; the worst: {r['worst']}" for r in rej]
+    return out + [""]
 
 
 def markdown_full(data: dict) -> str:
     """The full report (findings_full.md), from the full findings: the short report's sections
     and every state's least-leaky order, and every scored state's steady states and verdicts."""
     s = summary(data)
-    out = [TITLE + ", full report", ""] + _header(s, full=True) + _intro(s) + _answers(s) + _tradeoff(data)
+    out = [TITLE + ", full report", ""] + _header(s, full=True) + _rejected(s) + _intro(s) + _answers(s)
+    out += _tradeoff(data)
     out += _per_state_full(data) + why_json.summary_markdown(s, _code) + why_json.per_state_markdown(data, _code)
     out += _history(s) + _checks_and_plots(s)
     return "\n".join(out) + "\n"

@@ -1,4 +1,4 @@
-"""The kit's leakage tables re-derived (crell.checks.kit_leakage); its review command:
+"""The kit's leakage tables re-derived (crell.kit_compare.leakage); its review command:
 
   python -m crell.reports.kit_leakage --cells all --temp 25 --temp 100 -j N [--report FILE]
 """
@@ -6,7 +6,7 @@ from __future__ import annotations
 
 import sys
 
-from ..checks.kit_leakage import main
+from ..kit_compare.leakage import main
 
 if __name__ == "__main__":
     sys.exit(main())

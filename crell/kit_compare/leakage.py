@@ -59,9 +59,9 @@ from ..netlist.parse import Cell
 from ..netlist.topology import function, truth_table
 from ..orders.blocks import conducts, on
 from ..states.states import all_states, when
-from . import kit_tables
-from .kit_tables import cdl_path, cell_group_text, full_name
-from .logic import LogicError, parse
+from . import tables as kit_tables
+from .tables import cdl_path, cell_group_text, full_name
+from ..checks.logic import LogicError, parse
 
 LIB = "sky130_fd_sc_hd"
 # the review's cells: the kit's closest to Crell's seven functions and the spine (o21ai: its _1,
@@ -502,7 +502,7 @@ def leakage_check(kit: Kit, libs: list[Path], netlists: list[Path], workers: int
     and tight gates) of the Liberty files against the check's own direct runs with the kit's
     full model library, on decks that hold the cells' leakage states only.  Returns (rows,
     {(corner name, cell): the Liberty's input pins in its order})."""
-    from . import check as C
+    from ..checks import check as C
     models_for = lambda process: f".lib {kit.full_lib} {process}"
     jobs = [dataclasses.replace(j, pins=(), points=[], maxcap=[]) for j in C.plan(libs, netlists, models_for, 1)
             if j.leakage]

@@ -680,7 +680,7 @@ comparison with and without them, 25f915a, 2026-12-16).
 | OpenSTA drivers (Tcl): reading, `report_dcalc`, `report_power`, the fixed path | `crell/sta/{read_libs,dcalc,leakage,path}.tcl`, `crell/sta/driver.py` |
 | Yosys drivers (Tcl) | `crell/yosys/*.tcl`, `crell/yosys/driver.py` |
 | `crell check`: its own Liberty reader, Boolean parser, decks and waveform reader; gates, interpolation, figures; the `max_capacitance` sweep | `crell/checks/{liberty,logic,direct,check,sweep}.py`, `crell/checks/templates/*.sp` |
-| the reorder findings' checks; the fixed path in ngspice; the kit's tables re-derived (plain and extracted netlists) | `crell/checks/reorder.py`, `crell/checks/path.py`, `crell/checks/kit_tables.py` (`python -m crell.reports.kit_compare`) |
+| the reorder findings' checks; the fixed path in ngspice; the kit's tables re-derived (plain and extracted netlists) | `crell/checks/reorder.py`, `crell/checks/path.py`, `crell/kit_compare/tables.py` (`python -m crell.reports.kit_compare`) |
 | the kit's cells extracted (Magic) and LVS-checked (Netgen) | `crell/netlist/extract.py`, `crell/netlist/{extract,lvs_setup}.tcl` |
 
 Decks run on a process pool (`-j N`), every corner's at once, one run folder and one ngspice
@@ -1296,7 +1296,7 @@ rising: 0.0811 ns against the negative arc's own 0.0703 ns, the committed sample
 
 - OpenSTA `report_power -instances` with `set_case_analysis` on every input equals the
   Liberty per state within 1e-5 (spine at both corners, family sample).
-- kit tables (`crell/checks/kit_tables.py`): the kit's cells re-derived by Crell's bench (side
+- kit tables (`crell/kit_compare/tables.py`): the kit's cells re-derived by Crell's bench (side
   states, screens and entry histories as `crell char` runs them) at the kit's own index points,
   every timing group of the kit's cell (XOR2's pins two each) and every input pin's
   capacitance, against the kit's Liberty (read at run time, never copied), from two netlist
@@ -1329,7 +1329,7 @@ rising: 0.0811 ns against the negative arc's own 0.0703 ns, the committed sample
   B1 `cell_fall`, the kit's 0.0032 ns against Crell's 0.042 ns), where the kit's delay is near
   zero.  Extraction and LVS of 12 cells: `tests/test_extract.py` (planted LVS faults: gate
   nets swapped, a gate net changed, a device removed; Netgen's tolerances on w and l).
-- kit leakage (`crell/checks/kit_leakage.py`; review `python -m crell.reports.kit_leakage
+- kit leakage (`crell/kit_compare/leakage.py`; review `python -m crell.reports.kit_leakage
   --cells all --temp 25 --temp 100 -j 2 --report reports/kit_leakage.md`, committed: 936a662
   with this README's edits uncommitted, 2026-12-18, fresh runs, 286 s on 2 cores): the
   kit's inv_1, buf_1, nand2_1, nand3_1, nor3_1, o21ai_1, a21oi_1, xor2_1, a221oi_1, o311ai_0

@@ -86,13 +86,16 @@ def main(argv: list[str] | None = None) -> int:
     runs = argparse.ArgumentParser(add_help=False)         # what every command that runs ngspice takes
     runs.add_argument("--temp", type=_temp, action="append", help="temperature in C (repeatable; default 25)")
     runs.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes (at least 1)")
-    ch = sub.add_parser("char", parents=[cells, runs], help="characterise cells into one Liberty file per cell and corner")
-    ch.add_argument("--out", type=Path, required=True, help="output folder")
+    ch = sub.add_parser("char", parents=[cells, runs], help="characterise cells into one Liberty file per cell and "
+                        "corner, each checked by crell check before it is released")
+    ch.add_argument("--out", type=Path, required=True, help="output folder: liberty/ (the libraries whose check "
+                    "passed), rejected/ (those that missed, each beside its missed entries)")
     od = sub.add_parser("orders", parents=[cells], help="write one netlist per legal stack order of each cell")
     od.add_argument("--out", type=Path, required=True, help="output folder: one <order>.spice per order")
     ro = sub.add_parser("reorder", parents=[cells, runs], help="which stack order to build: every order "
                         "characterised, ranked by leakage, with its delay cost in OpenSTA")
-    ro.add_argument("--out", type=Path, required=True, help="output folder: orders/, liberty/, findings.md/.json, plots")
+    ro.add_argument("--out", type=Path, required=True, help="output folder: orders/, liberty/ (checked), rejected/ "
+                    "(missed their check), findings.md/.json, plots")
     ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
                                                     "'WHEN P' lines (default: every state equally likely)")
     ro.add_argument("--max-delay-cost", metavar="P", type=_percent("the delay budget", 0, 1000), default=None,
@@ -233,8 +236,11 @@ def _read_cells(args, kit) -> list:
 def _char(args) -> int:
     from .benches.ngspice import RunStats
     from .char import characterise_corners, write_cell_libraries
+    from .checks.check import check
     from .corner import Corner
     from .kit import find_kit
+    from .orders.rank import stated_points
+    from .release import UNCHECKED, release
     temps = _temps(args)
     kit = find_kit(args.kit)
     cells = _read_cells(args, kit)
@@ -244,14 +250,22 @@ def _char(args) -> int:
     steps = Steps()
     got = characterise_corners(kit, cells, corners, args.jobs, stats=stats, progress=Progress())
     steps(f"{len(cells)} cells characterised at {len(corners)} corner(s)")
+    rows = []
     for corner in corners:
-        for p in write_cell_libraries(kit, got[corner], corner, args.out):
-            print(p)
-    steps("Liberty written")
+        libs = write_cell_libraries(kit, got[corner], corner, args.out / UNCHECKED)
+        rows += check(libs, list(dict.fromkeys(c.path for c in cells)), kit, list(stated_points().values()),
+                      corner.temp, args.jobs)
+    steps(f"Liberty checked (crell check, at the points crell reorder states its delay cost): {len(rows)} entries")
+    libraries = release(args.out, rows)
+    for p in libraries["written"]:
+        print(args.out / p)
     print(f"crell: {len(cells)} cells x {len(temps)} corners: {stats.decks} ngspice decks run, "
           f"{stats.cached} from the cache, ngspice CPU {stats.cpu:.1f} s, wall {time.monotonic() - t0:.1f} s",
           file=sys.stderr)
-    return 0
+    for r in libraries["rejected"]:
+        print(f"crell: {args.out / r['library']}: {r['misses']} entries missed their check (not in "
+              f"{args.out / 'liberty'}); the worst: {r['worst']}", file=sys.stderr)
+    return 1 if libraries["rejected"] else 0
 
 
 def _orders(args) -> int:

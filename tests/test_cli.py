@@ -36,8 +36,9 @@ def rel():
 def test_char_unseen_netlist(tmp_path):
     p = crell("char", CASES / "other_nor2.spice", "--temp", "25", "--out", tmp_path, "-j", JOBS)
     assert p.returncode == 0, p.stderr
-    lib = tmp_path / "other_nor2__tt_025C_1v80.lib"
-    assert p.stdout.split() == [str(lib)]
+    lib = tmp_path / "liberty" / "other_nor2__tt_025C_1v80.lib"
+    assert p.stdout.split() == [str(lib)] and not (tmp_path / "rejected").exists()
+    assert "Liberty checked (crell check" in p.stderr
     cell = read_library(lib).cells["other_nor2"]
     assert cell.function == "!(IN1|IN2)" and cell.output == "OUT"
     assert [w for w, _ in cell.leakage] == ["!IN1&!IN2", "!IN1&IN2", "IN1&!IN2", "IN1&IN2"]
@@ -46,14 +47,15 @@ def test_char_unseen_netlist(tmp_path):
 
 
 def test_bad_netlist_fails_and_keeps_earlier_output(tmp_path):
-    old = tmp_path / "crell_inv__tt_025C_1v80.lib"
+    old = tmp_path / "liberty" / "crell_inv__tt_025C_1v80.lib"
+    old.parent.mkdir()
     old.write_text("earlier output\n")
     bad = CASES / "bad" / "unknown_device.spice"
     p = crell("char", CASES / "crell_inv.spice", bad, "--temp", "25", "--out", tmp_path)
     assert p.returncode != 0
     assert f"{bad}:3: unknown device" in p.stderr
     assert old.read_text() == "earlier output\n"
-    assert sorted(x.name for x in tmp_path.iterdir()) == [old.name]
+    assert sorted(str(x.relative_to(tmp_path)) for x in tmp_path.rglob("*")) == ["liberty", f"liberty/{old.name}"]
 
 
 def test_ci_runs_the_readme_commands():
@@ -72,7 +74,7 @@ def test_char_and_orders_with_relative_paths(rel):
     the Liberty is where the user asked and OpenSTA reads it by its relative path."""
     p = crell("char", "tests/cases/crell_inv.spice", "--temp", "25", "--out", rel / "char", "-j", JOBS, cwd=ROOT)
     assert p.returncode == 0, p.stderr
-    lib = rel / "char" / "crell_inv__tt_025C_1v80.lib"
+    lib = rel / "char" / "liberty" / "crell_inv__tt_025C_1v80.lib"
     assert p.stdout.split() == [str(lib)] and (ROOT / lib).is_file()
     cwd = os.getcwd()
     os.chdir(ROOT)
@@ -186,14 +188,14 @@ def test_char_interrupted_by_ctrl_c_then_rerun(rel, tmp_path):
             "--out", rel / "char", "-j", JOBS]
     stopped = _interrupt(args, env, signal.SIGINT, group=True)
     assert stopped.returncode == 128 + signal.SIGINT
-    assert not list((ROOT / rel / "char").glob("*.lib"))
+    assert not list((ROOT / rel / "char").glob("**/*.lib"))
     finished = _cache_is_whole(tmp_path / "cache")
     p = crell(*args, cwd=ROOT, env=env)
     assert p.returncode == 0, p.stderr
     m = re.search(r"(\d+) ngspice decks run, (\d+) from the cache", p.stderr)
     assert m and int(m.group(2)) >= max(finished, 1), (finished, p.stderr)
     check_progress(p.stderr, 2)
-    new = read_library(ROOT / rel / "char" / "crell_xor2__tt_025C_1v80.lib").cells["crell_xor2"]
+    new = read_library(ROOT / rel / "char" / "liberty" / "crell_xor2__tt_025C_1v80.lib").cells["crell_xor2"]
     old = read_library(ROOT / "samples" / "sky130" / "crell_xor2__tt_025C_1v80.lib").cells["crell_xor2"]
     assert [w for w, _ in new.leakage] == [w for w, _ in old.leakage]
     assert [v for _, v in new.leakage] == pytest.approx([v for _, v in old.leakage], rel=1e-4)

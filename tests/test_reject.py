@@ -15,7 +15,7 @@ from types import SimpleNamespace
 import pytest
 
 from crell.errors import CrellError
-from crell.reorder import UNCHECKED, release
+from crell.release import UNCHECKED, release
 
 from conftest import CASES, JOBS, ROOT
 
@@ -56,6 +56,26 @@ def test_a_library_that_misses_its_check_is_rejected(tmp_path):
                                                         "liberty/crell_nand2_nAB__tt_025C_1v80.lib"]
     md = (out / "findings.md").read_text()
     assert f"`rejected/{BAD}`" in md and "missed their check" in md
+
+
+def test_crell_char_rejects_the_same_library(tmp_path):
+    """`crell char` on NAND2's two orders (written by `crell orders`) with the same planted bug:
+    nBA's library in rejected/ beside its misses, nAB's in liberty/, one line naming it, exit 1."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
+    assert subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True).returncode == 0
+    env = {**os.environ, "PYTHONPATH": str(copy)}
+    cli = lambda *a: subprocess.run([sys.executable, "-m", "crell.cli", *map(str, a)], cwd=copy, env=env,
+                                    capture_output=True, text=True)
+    p = cli("orders", CASES / "crell_nand2.spice", "--out", tmp_path / "orders")
+    assert p.returncode == 0, p.stderr
+    out = tmp_path / "char"
+    p = cli("char", *sorted((tmp_path / "orders").glob("*.spice")), "--temp", "25", "--out", out, "-j", JOBS)
+    assert p.returncode == 1, p.stderr
+    assert p.stdout.split() == [str(out / "liberty" / "crell_nand2_nAB__tt_025C_1v80.lib")]
+    assert sorted(x.name for x in (out / "rejected").iterdir()) == sorted([BAD, BAD.replace(".lib", ".check.txt")])
+    line = next(ln for ln in p.stderr.splitlines() if BAD in ln)
+    assert "entries missed their check" in line and "cell_rise" in line, p.stderr
 
 
 # ---- release() alone, on rows made here -----------------------------------------------------

@@ -107,10 +107,15 @@ def test_the_least_leaky_qualifying_order_not_the_most(flip):
 
 @pytest.mark.parametrize("flip", [False, True])
 def test_of_tied_qualifying_orders_the_cheapest_not_the_dearest(flip):
-    rk = rank([order("ref", 1.0, ref=True), order("cheap", 0.8, cost=-0.02), order("dear", 0.8 * (1 + TIE / 2), cost=-0.01)],
-              flip)
-    assert rk.ties == ["dear"] or rk.ties == ["cheap"]
-    assert rk.build.name == "cheap"
+    """b_dear (0.8, +2 % path) and c_cheap (0.8 x (1 + TIE/2), +1 %) tie in leakage: the least
+    is b_dear (the least leaky, and the first name of the tie), c_cheap the one tie, and
+    c_cheap is built: the tie's least path cost, not its largest nor its first name.  a_fast
+    (0.9, +0 %) qualifies too but leaks more than the tie."""
+    rk = rank([order("ref", 1.0, ref=True), order("a_fast", 0.9), order("b_dear", 0.8, cost=0.02),
+               order("c_cheap", 0.8 * (1 + TIE / 2), cost=0.01)], flip, max_delay_cost=0.05)
+    assert {n: c for n, (c, _) in rk.path_costs.items()} == {
+        "ref": 0.0, "a_fast": 0.0, "b_dear": pytest.approx(0.02), "c_cheap": pytest.approx(0.01)}
+    assert (rk.least.name, rk.ties, rk.build.name, rk.best_any.name) == ("b_dear", ["c_cheap"], "c_cheap", "c_cheap")
 
 
 @pytest.mark.parametrize("flip", [False, True])

@@ -59,7 +59,7 @@ def test_spine_every_entry_within_its_bound(spine_checked, spine, spine_cells, t
 
 
 def test_each_deck_loads_the_fet_models_once(kit, spine):
-    """Each cell's decks (at most 12 timing instances each, every instance in one of them): the
+    """Each cell's decks (at most 8 timing instances each, every instance in one of them): the
     kit's FET model files once (crell.checks.models), an .op per state in the first, a
     transient per point."""
     from crell.checks import models
@@ -74,7 +74,7 @@ def test_each_deck_loads_the_fet_models_once(kit, spine):
     for j in jobs:
         text, insts, states = direct.deck(j.lib, j.cell, j.netlist, j.ports, j.models, j.points + j.maxcap, pins=j.pins,
                                           leakage=j.leakage, part=j.part)
-        assert 0 < len(insts) <= 12 and text.count("models_fet.spice") == 1 and "\n.lib " not in text
+        assert 0 < len(insts) <= 8 and text.count("models_fet.spice") == 1 and "\n.lib " not in text
         assert text.count("\nop\n") == len(states) == (2 ** len(j.cell.inputs) if j.leakage else 0)
         assert text.count("\ntran ") == len(j.points) + len(j.maxcap)
         assert "optran 1 1 1 0 10u 0" in text        # no transient-op fallback
@@ -279,12 +279,16 @@ def acc_within(worst: tuple[float, str]) -> bool:
     return worst[0] <= 1.0
 
 
-def test_integration_against_a_fixed_step_reference(kit, spine):
+REFERENCE = ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp, load: max(0.1973e-12, ramp / 2000))
+
+
+def test_integration_against_a_fixed_step_reference(kit, spine, monkeypatch):
     """INV and NAND2 (every history) at a fast light, a slow light and a middle point: the
     check's adaptive steps against a 0.1973 ps fixed step (a 2000th of a slow ramp) at
     reltol 1e-5, within 0.5 % or 0.2 ps (the slow light point is where a step cap tied to
     the input ramp missed by 19 %)."""
     import dataclasses
+    monkeypatch.setitem(direct.ACCURACY, "reference", REFERENCE)     # the test's own; the product has none
     got = {}
     for acc in ("check", "reference"):
         jobs = [dataclasses.replace(j, points=ACC_POINTS, maxcap=[], accuracy=acc)

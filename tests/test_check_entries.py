@@ -417,7 +417,7 @@ def test_every_entry_has_a_row_and_fewer_rows_fail():
 
 
 def test_a_large_cell_is_split_and_merged():
-    """AOI221 (252 charge instances): decks of at most 12 instances, a pin's cut into near-equal
+    """AOI221 (252 charge instances): decks of at most 8 instances, a pin's cut into near-equal
     parts, every instance in exactly one deck, the truth table in the first; the merged
     measurement has every pin's edges and passes; a deck left out leaves its pin's rows missing."""
     lib = SAMPLES / "family" / "crell_aoi221_nBADCE_pECDAB__tt_025C_1v80.lib"
@@ -426,7 +426,7 @@ def test_a_large_cell_is_split_and_merged():
     share = [direct.select(j.cell, j.pins, j.part) for j in jobs]
     assert len(jobs) > 1 and [j.truth for j in jobs] == [True] + [False] * (len(jobs) - 1)
     assert [i for s in share for i in s] == direct.instances(cell) and len(direct.instances(cell)) == 252
-    assert all(0 < len(s) <= direct.MOST_INSTANCES == 12 for s in share)
+    assert all(0 < len(s) <= direct.MOST_INSTANCES == 8 for s in share)
     for pin in cell.inputs:         # a pin's parts differ by at most one instance
         sizes = [len(s) for j, s in zip(jobs, share) if j.pins == (pin,)]
         assert sizes and max(sizes) - min(sizes) <= 1, (pin, sizes)
@@ -561,6 +561,53 @@ def test_read_charges_fails_on_bad_waveforms(fault, msg):
             "garbled": "\n".join(lines[:10] + ["1.0 x 2"] + lines[10:]), "empty": ""}.get(fault, text)
     with pytest.raises(CheckError, match=re.escape(msg)):
         entries.read_charges(text, ej.lib, ej.cell, insts, ej.point, "deck.sp")
+
+
+@pytest.mark.parametrize("share, ok", [(0.0097, True), (0.0103, False)])
+def test_the_charge_tail_just_inside_and_just_past(share, ok):
+    """Each pin keeps taking charge after its pulse, in the pulse's own direction, at a current
+    that puts `share` of the whole charge in the window's last fifth (TAIL_SHARE 1 %): 0.97 %
+    reads, 1.03 % is refused as not settled (the sampled waveform's trapezoids move the share
+    by under 0.02 %)."""
+    ej = _job(NAND2)
+    _, t0, tstop = direct.timeline(ej.lib, ej.point)
+    span, pulse = tstop - t0, 0.2e-9
+    x = share * 1e-15 / (entries.TAIL * span - share * (span - pulse))        # A, the tail current
+    assert entries.TAIL == 0.2 and entries.TAIL_SHARE == 0.01
+
+    def rows(t, insts, t0):
+        out = _pulse(t, insts, t0)
+        for k, inst in enumerate(insts):
+            if t > t0 + pulse:
+                out[2 * k + 1] += -x * (1 if inst.up else -1)
+        return out
+    text, insts = _wave(ej, rows)
+    if ok:
+        got = entries.read_charges(text, ej.lib, ej.cell, insts, ej.point, "deck.sp")
+        assert len(got) == len(insts)
+    else:
+        with pytest.raises(CheckError, match=r"in the last 20% of the run: not settled"):
+            entries.read_charges(text, ej.lib, ej.cell, insts, ej.point, "deck.sp")
+
+
+@pytest.mark.parametrize("short, ok", [(0.0355, True), (0.0365, False)])
+def test_read_charges_an_end_just_inside_and_just_past_its_rail(short, ok):
+    """LEVEL (2 % of VDD: 36 mV): outputs ending 35.5 mV short of their rail (rising and falling
+    alike) are read, 36.5 mV short are not settled at a rail."""
+    ej = _job(NAND2)
+
+    def rows(t, insts, t0):
+        out = _pulse(t, insts, t0)
+        if t > t0 + 0.1e-9:
+            for k in range(len(insts)):
+                out[2 * k] += -short if out[2 * k] > VDD / 2 else short
+        return out
+    text, insts = _wave(ej, rows)
+    if ok:
+        assert len(entries.read_charges(text, ej.lib, ej.cell, insts, ej.point, "deck.sp")) == len(insts)
+    else:
+        with pytest.raises(CheckError, match="at the end, not settled at a rail"):
+            entries.read_charges(text, ej.lib, ej.cell, insts, ej.point, "deck.sp")
 
 
 def test_read_levels_fails_on_a_missing_or_unreadable_state():

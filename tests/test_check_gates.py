@@ -88,6 +88,21 @@ def test_lookup_extends_past_the_ends():
     assert lookup(t, 4.0, 5.0) == pytest.approx(6.0 - (9.0 - 6.0) / 2.0, rel=1e-12)
 
 
+@pytest.mark.parametrize("which", ["check", "reorder check"])
+def test_lookup_outward_past_both_ends_at_once(which):
+    """Past the last index on both axes (the last interval's cell extended, u = w = 1.5) and
+    before the first on both (u = w = -0.5), worked from _table(): crell check's lookup and the
+    reorder check's own interpolate alike."""
+    from crell.checks.reorder import interpolate
+    t = _table()
+    f = (lambda x, y: lookup(t, x, y)) if which == "check" else \
+        (lambda x, y: interpolate(t.slews, t.loads, t.values, x, y))
+    # x = 5 (u = (5 - 2) / 2), y = 65 (w = (65 - 20) / 30): 0.25 x 5 - 0.75 x 9 - 0.75 x 11 + 2.25 x 20
+    assert f(5.0, 65.0) == pytest.approx(31.25, rel=1e-12)
+    # x = 0.5 (u = -0.5), y = 5 (w = -0.5): 2.25 x 1 - 0.75 x 2 - 0.75 x 3 + 0.25 x 5
+    assert f(0.5, 5.0) == pytest.approx(-0.25, rel=1e-12)
+
+
 def test_check_points_off_the_grid():
     s, c = np.geomspace(0.01e-9, 1.5e-9, 10), np.geomspace(0.5e-15, 0.15e-12, 8)
     pts = check.choose_points(s, c, 7)
@@ -341,6 +356,32 @@ def test_max_transition_against_the_header():
     assert not next(r for r in limit_rows(job, m, 1.5e-9 * (1 + 2e-6)) if r.entry == "max_transition").ok
 
 
+@pytest.mark.parametrize("header, written, ok", [
+    # relative: SAME (1e-6) of the header's 1.5 ns = 1.5 fs, above the 1 fs floor
+    (1.5e-9, 1.5e-9 * (1 + 0.9e-6), True), (1.5e-9, 1.5e-9 * (1 + 1.1e-6), False),
+    (1.5e-9, 1.5e-9 * (1 - 0.9e-6), True), (1.5e-9, 1.5e-9 * (1 - 1.1e-6), False),
+    # absolute floor: a header of 0.1 ns, 1e-6 of it is 0.1 fs, the floor 1 fs binds
+    (0.1e-9, 0.1e-9 + 0.9e-15, True), (0.1e-9, 0.1e-9 + 1.1e-15, False),
+    (0.1e-9, 0.1e-9 - 0.9e-15, True), (0.1e-9, 0.1e-9 - 1.1e-15, False),
+])
+def test_max_transition_just_inside_and_just_past_each_side(header, written, ok):
+    cell = _cell()
+    cell.max_transition = written
+    job = _job(cell)
+    r = next(r for r in limit_rows(job, _measured(job), header) if r.entry == "max_transition")
+    assert r.ok == ok, r.line()
+
+
+def test_max_transition_missing_everywhere_is_a_miss():
+    """Neither the pin nor the library states one: a miss naming that, never the header's value."""
+    cell = _cell()
+    cell.max_transition = None
+    job = _job(cell)
+    job.lib.default_max_transition = None
+    r = next(r for r in limit_rows(job, _measured(job), 1.5e-9) if r.entry == "max_transition")
+    assert not r.ok and "neither the pin nor the library states one" in r.line()
+
+
 def test_figures_worst_and_median_in_both_orders():
     rows = [_row("cell_rise", 100e-12 * f, 100e-12, DELAY_REL, DELAY_ABS) for f in (1.01, 1.03, 1.02)]
     for rs in (rows, rows[::-1]):
@@ -367,7 +408,8 @@ def _ramp_job():
     return lib, cell, pt, insts
 
 
-def _waves(lib, pt, insts, cut=False, unsettled=False, flat=False):
+def _waves(lib, pt, insts, cut=False, unsettled=False, flat=False, short=0.0):
+    """The outputs' ramps; `short` (V): each ends that far from its rail."""
     _, t0, tstop = direct.timeline(lib, pt)
     t = np.linspace(0, tstop, 4001)
     vs = []
@@ -375,7 +417,7 @@ def _waves(lib, pt, insts, cut=False, unsettled=False, flat=False):
         row = []
         for inst in insts:
             start = VDD if inst.up else 0.0          # INV: the output starts opposite the input
-            end = VDD - start
+            end = VDD - start + (short if start else -short)
             x = np.clip((tt - t0 - 20e-12) / 100e-12, 0, 1)
             v = start + (end - start) * x if not flat else start
             if unsettled and inst.entry:
@@ -393,6 +435,20 @@ def test_read_point_reads_a_clean_waveform():
     for e in got:
         assert e.out_up == (not e.inst.up)
         assert e.transition == pytest.approx(60e-12, rel=1e-3)       # 20-80 % of a 100 ps ramp
+
+
+@pytest.mark.parametrize("short, ok", [(0.0355, True), (0.0365, False)])
+def test_read_point_an_end_just_inside_and_just_past_its_rail(short, ok):
+    """SETTLED (2 % of VDD: 36 mV): outputs ending 35.5 mV short of their rail (rising and
+    falling alike) are measured, 36.5 mV short are not at the other rail."""
+    lib, cell, pt, insts = _ramp_job()
+    assert {i.up for i in insts} == {True, False}
+    text = _waves(lib, pt, insts, short=short)
+    if ok:
+        assert len(direct.read_point(text, lib, cell, insts, 0, pt, "deck")) == len(insts)
+    else:
+        with pytest.raises(CheckError, match="not at the other rail"):
+            direct.read_point(text, lib, cell, insts, 0, pt, "deck")
 
 
 @pytest.mark.parametrize("kind, match", [("cut", "ended at"), ("unsettled", "not settled"), ("flat", "not at the other rail"),

@@ -52,10 +52,11 @@ def _pin(g, name):
 @ORDER
 def test_pin_capacitance_is_the_largest_over_timing_groups(flip):
     """Two timing groups of pin A, one with the larger rise capacitance, the other with the
-    larger fall: the pin is written with the larger of each."""
+    larger fall: the pin is written with the larger of each (B's group: every input needs one)."""
     cell = read_cell(CASES / "crell_nand2.spice")
     groups = _two([(timing.Arc("A", "positive_unate", ()), _tables(rc=2e-15, fc=1e-15)),
                    (timing.Arc("A", "negative_unate", ()), _tables(rc=1e-15, fc=3e-15))], flip)
+    groups.append((timing.Arc("B", "negative_unate", ()), _tables()))
     r = W.CellResult(cell, "!(A&B)", {"00": 1e-12}, groups, [1e-11, 1e-10], [1e-15, 2e-15, 3e-15])
     pin = _pin(W._cell(r, U, 1.5, {}), "A")          # {}: no LEF MACRO (a Crell cell)
     assert (pin["rise_capacitance"], pin["fall_capacitance"], pin["capacitance"]) == (0.002, 0.003, 0.0025)

@@ -121,11 +121,15 @@ def test_screened_tables_equal_every_side_state(kit, family_cells):
             n += 1
             assert len(ts["sides"]) <= len(arc.sides) == len(tf["per_side"])
             smallest = {k: np.min([p[k] for p in tf["per_side"]], axis=0) for k in timing.TABLES}
-            for k in timing.TABLES:
-                worst = max(worst, float(np.max(np.abs(ts[k] / tf[k] - 1))))
-                planted = max(planted, float(np.max(np.abs(smallest[k] / tf[k] - 1))))
-            for k in ("rise_capacitance", "fall_capacitance"):
-                worst = max(worst, abs(ts[k] / tf[k] - 1))
+            for k in timing.TABLES + ("rise_capacitance", "fall_capacitance"):
+                d = np.abs(np.asarray(ts[k]) / tf[k] - 1)
+                # Python's max drops a NaN depending on order: every difference must be a number
+                assert np.isfinite(d).all(), f"{rs.cell.name} {arc.pin} {arc.sense} {k}: {d}"
+                worst = max(worst, float(np.max(d)))
+                if k in timing.TABLES:
+                    low = np.abs(smallest[k] / tf[k] - 1)
+                    assert np.isfinite(low).all(), f"{rs.cell.name} {arc.pin} {arc.sense} {k} smallest: {low}"
+                    planted = max(planted, float(np.max(low)))
             print(f"\nFIGURE screening {rs.cell.name} {arc.pin}: {len(ts['sides'])} of {len(arc.sides)} side "
                   f"states on the whole grid")
     print(f"FIGURE screening: {n} groups, worst difference against every side state {worst:.3%} (bound 0.5 %); "
@@ -153,10 +157,14 @@ def test_screened_entries_equal_every_entry(kit, family_cells):
                 continue
             n += 1
             for k in timing.TABLES + ("rise_capacitance", "fall_capacitance"):
-                d = float(np.max(np.abs(np.asarray(ts[k]) / tf[k] - 1)))
-                if d > worst[0]:
-                    worst = (d, f"{rs.cell.name} {arc.pin} {arc.sense} {k}")
-            under = max([under] + [h["settled_under"]["rel"] for h in tf["history"].values() if h["settled_under"]])
+                d = np.abs(np.asarray(ts[k]) / tf[k] - 1)
+                # a NaN never compares greater: every difference must be a number
+                assert np.isfinite(d).all(), f"{rs.cell.name} {arc.pin} {arc.sense} {k}: {d}"
+                if float(np.max(d)) > worst[0]:
+                    worst = (float(np.max(d)), f"{rs.cell.name} {arc.pin} {arc.sense} {k}")
+            rels = [h["settled_under"]["rel"] for h in tf["history"].values() if h["settled_under"]]
+            assert all(np.isfinite(rels)), f"{rs.cell.name} {arc.pin} {arc.sense} settled_under: {rels}"
+            under = max([under] + rels)
     print(f"\nFIGURE entry screening: {n} groups with entry histories, worst difference against every entry "
           f"{worst[0]:.3%} ({worst[1]}; bound 0.5 %); the settled start alone up to {under:.1%} below")
     assert n >= 6

@@ -261,6 +261,31 @@ def test_a_cell_left_out_leaves_the_written_library_and_is_named(tmp_path):
     assert [ln.split(":")[1] for ln in out[1:]] == [" left out missed", " left out unread", " left out refused"]
 
 
+def test_a_cell_whose_timing_gap_or_leakage_ratio_failed_does_not_pass(tmp_path):
+    """A cell whose timing gap or leakage ratios hold an error, or were never made, is left out
+    of the written library with that reason; one with both passes."""
+    gap = kc.Gap(0.1, -0.3, "A negative_unate cell_fall", 10)
+    leak = kc.Spread(0.7, 0.5, "!A", 0.9, "A")
+    cases = {"good": (gap, leak), "no_gap": ("c: no kit index point lies inside Crell's grid", leak),
+             "no_leak": (gap, "c: state A: Crell nan W against the kit's 1e-12 W: no ratio is taken of these"),
+             "never": ("", leak)}
+    rows = []
+    for n, (t, lk) in cases.items():
+        (tmp_path / f"{n}.lib").write_text("x")
+        rows.append(kc.CellRow(n, "!A", library=tmp_path / f"{n}.lib", timing=t, leakage=lk))
+    assert [r.passing for r in rows] == [True, False, False, False]
+    assert [r.why_out() for r in rows] == [
+        "", "timing gap: c: no kit index point lies inside Crell's grid",
+        "leakage ratio: c: state A: Crell nan W against the kit's 1e-12 W: no ratio is taken of these",
+        "timing gap: not compared"]
+    kc.place(rows, tmp_path)
+    assert (tmp_path / "passing.txt").read_text() == "good.lib\n"
+    assert sorted(p.name for p in (tmp_path / "missed").glob("*.lib")) == ["never.lib", "no_gap.lib", "no_leak.lib"]
+    run = kc.CharRun(rows, 2, 2, 1.0, 1, 0, tmp_path)
+    assert "- `no_gap`: timing gap: c: no kit index point" in kc.section(run)
+    assert [ln.split(":")[1] for ln in kc.summary(run)[1:]] == [" left out no_gap", " left out no_leak", " left out never"]
+
+
 def test_j_without_char_is_an_error(capsys):
     assert main(["survey", "-j", "2"]) == 1
     assert capsys.readouterr().err.strip() == "crell: error: -j is for --char: the survey alone runs nothing"

@@ -145,8 +145,10 @@ def test_measure_refuses_before_any_run(kit, tmp_path, monkeypatch):
     copy = liberty_copy(kit.cell_liberty, tmp_path / "cut.lib", ["nand2_1", "a21oi_1"],
                         lambda cell, text: text.replace(leakage_group("!A1&A2&B1").search(text).group(0), "")
                         if cell == "a21oi_1" else text)
-    with pytest.raises(CrellError, match=r"a21oi_1 state A1=0 A2=1 B1=1: no leakage_power group"):
-        kl.measure(kit, ["nand2_1", "a21oi_1"], [25.0], 1, tmp_path, kit_liberty_of=lambda t: copy)
+    with monkeypatch.context() as m:
+        m.setattr(kl, "kit_liberty", lambda kit, t: copy)       # the kit's Liberty, cut
+        with pytest.raises(CrellError, match=r"a21oi_1 state A1=0 A2=1 B1=1: no leakage_power group"):
+            kl.measure(kit, ["nand2_1", "a21oi_1"], [25.0], 1, tmp_path)
     with pytest.raises(CrellError, match=r"nand9_1"):
         kl.measure(kit, ["nand9_1"], [25.0], 1, tmp_path)
     with pytest.raises(CrellError, match="no temperature"):

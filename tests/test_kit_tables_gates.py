@@ -1,6 +1,7 @@
 """The kit-table gates and readers of crell.kit_compare.tables without ngspice: each netlist
 kind's median just inside and just past its limit, above and below the kit, in every table
-kind, and one table kind planted past while the rest pass; the worst and signed figures on
+kind, and one table kind planted past while the rest pass; the worst and signed figures,
+the report's worst point and Crell's pin capacitance (the largest over timing groups) on
 unequal inputs in both orders; the kit's tables read x 1.5 and / 1.5 from a copy fail; a
 missing or garbled kit file, a missing cell, a group on one side only, bad index positions
 and a bad netlist kind are one-line errors naming what is missing."""
@@ -11,6 +12,7 @@ import math
 import re
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import pytest
 
@@ -203,7 +205,7 @@ def test_kit_reader_names_both_groups_of_a_non_unate_pin(kit):
     assert all(v.shape == (7, 7) for tabs in k.groups.values() for v in tabs.values())
 
 
-def test_missing_kit_files_and_cells(kit, tmp_path):
+def test_missing_kit_files_and_cells(kit, tmp_path, monkeypatch):
     """A missing Liberty, a cell the Liberty or the CDL does not hold, a kit without its CDL or
     layout view: each a one-line error naming the file or the cell."""
     gone = tmp_path / "gone.lib"
@@ -222,8 +224,10 @@ def test_missing_kit_files_and_cells(kit, tmp_path):
         kt.read_kind(kit, "spice", ["inv_1"], tmp_path)
     # measure() reads the kit's cells before any run: a missing Liberty stops it there
     cells = kt.read_kind(kit, "cdl", ["inv_1"], tmp_path)
-    with pytest.raises(CrellError, match="the kit's Liberty is missing"):
-        kt.measure(kit, cells, liberty=gone)
+    with monkeypatch.context() as m:
+        m.setattr(type(kit), "cell_liberty", property(lambda self: gone))
+        with pytest.raises(CrellError, match="the kit's Liberty is missing"):
+            kt.measure(kit, cells)
 
 
 def in_timing(edit):
@@ -338,3 +342,31 @@ def test_review_command_refuses_before_any_run(tmp_path):
     assert report.read_text() == "the last good report\n"
     p = _review("--kind", "spice")
     assert p.returncode == 2 and "invalid choice: 'spice'" in p.stderr
+
+
+@ORDER
+def test_report_names_the_worst_point(flip):
+    """report()'s worst point is the largest |error| (40 %), listed first or last, Crell above
+    the kit or below."""
+    for sign in SIGNS:
+        rows = rows_with({"cell_rise": [0.4, 0.1, 0.05, 0.2]}, sign, flip)
+        last = kt.report(rows, 0.15).splitlines()[-1]
+        slew = "0.04" if flip else "0.01"
+        assert last == (f"points: 4  median error: 15.0 %  worst: 40.0 % ({HD}inv_1 A cell_rise slew {slew} ns "
+                        "load 0.001 pF)"), last
+
+
+@ORDER
+def test_pin_capacitance_is_the_largest_over_timing_groups(flip):
+    """Crell's pin capacitance: per pin the larger rise (3 fF) and the larger fall (5 fF)
+    capacitance over its timing groups, averaged (4 fF), groups in both orders; a pin of one
+    group its own mean."""
+    g = kt.Grid(HD + "xor2_1", (0, 3), (0, 3), (1e-11, 1e-10), (1e-15, 1e-14))
+    tabs = lambda rc, fc: {**{t: [[1e-10, 2e-10], [3e-10, 4e-10]] for t in TABLES},
+                           "rise_capacitance": rc * 1e-15, "fall_capacitance": fc * 1e-15}
+    arcs = [(SimpleNamespace(pin="A", sense="negative_unate"), tabs(2.0, 5.0)),
+            (SimpleNamespace(pin="A", sense="positive_unate"), tabs(3.0, 4.0)),
+            (SimpleNamespace(pin="B", sense="negative_unate"), tabs(1.0, 1.5))]
+    r = SimpleNamespace(cell=SimpleNamespace(name=HD + "xor2_1"), arcs=arcs[::-1] if flip else arcs)
+    got = {k.pin: v * 1e15 for k, v in kt.crell_values(r, g).items() if k.table == CAP}     # fF
+    assert got == {"A": pytest.approx(4.0, rel=1e-12), "B": pytest.approx(1.25, rel=1e-12)}

@@ -1,7 +1,8 @@
 """Missing values are errors or plainly "not measured", never 0, without real ngspice runs:
 ngspice's analysis time (a fake ngspice), the rules' excess over a least leakage of 0 or
-below, the check figures' worst and median over no values, and the run header's commit
-(in this checkout, with git failing, and in a copy that is no checkout)."""
+below, the check figures' worst and median over no values, the run header's commit (in this
+checkout, with git failing, and in a copy that is no checkout), and the Liberty writer's pin
+capacitances (missing, negative or not a number)."""
 from __future__ import annotations
 
 import math
@@ -10,15 +11,18 @@ import subprocess
 import sys
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from crell.benches import ngspice
+from crell.benches import ngspice, timing
 from crell.checks.check import DELAY_ABS, DELAY_REL, LEAK_CURRENT, LEAK_REL, TIGHT_CURRENT, TIGHT_REL, Row
 from crell.errors import CrellError
+from crell.liberty import write as W
+from crell.netlist.parse import read_cell
 from crell.orders.score import score_state
 from crell.reports import findings as F
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 
 # ---- ngspice's analysis time ----------------------------------------------------------------
@@ -64,8 +68,8 @@ def test_analysis_time_fresh_cached_and_not_asked_for(tmp_path, monkeypatch):
     assert stats.analysis_share is None and stats.analysis_text().startswith("not measured")
     stats.add(fresh)
     assert stats.analysis == 0.25 and stats.analysis_runs == 1 and stats.analysis_wall == fresh.wall
-    if fresh.wall > 0:
-        assert stats.analysis_share == pytest.approx(0.25 / fresh.wall)
+    assert fresh.wall > 0           # a process ran: its wall time is measured
+    assert stats.analysis_share == pytest.approx(0.25 / fresh.wall)
 
 
 def test_a_failed_run_carries_no_analysis_time(tmp_path, monkeypatch):
@@ -220,3 +224,53 @@ def test_bench_check_ratio_never_from_nothing(tmp_path):
     (tmp_path / "check" / "k1" / "run.json").write_text(json.dumps({"out": "", "data": {}}))
     with pytest.raises(CheckError, match=r"k1/run\.json: no cpu_s"):
         cpu_seconds(tmp_path)
+
+
+# ---- the Liberty writer's pin capacitances: never 0 for a missing or negative one --------------
+def _written(groups):
+    """NAND2's pin groups as written from a hand-made result of `groups` [(pin, sense, rise F,
+    fall F)] (None: that capacitance left out of the tables)."""
+    arcs = []
+    for pin, sense, rc, fc in groups:
+        t = {k: np.full((2, 3), 1e-10) for k in timing.TABLES}
+        t |= {k: v for k, v in (("rise_capacitance", rc), ("fall_capacitance", fc)) if v is not None}
+        arcs.append((timing.Arc(pin, sense, ()), t))
+    r = W.CellResult(read_cell(CASES / "crell_nand2.spice"), "!(A&B)", {"00": 1e-12}, arcs, [1e-11, 1e-10],
+                     [1e-15, 2e-15, 3e-15])
+    g = W._cell(r, {"time": 1e-9, "capacitance": 1e-12, "leakage_power": 1e-9}, 1.5, {})
+    return {str(p.args[0]).strip('"'): p for p in g.groups if p.group_name == "pin"}
+
+
+WHERE = r"^\S*crell_nand2\.spice:\d+ \(crell_nand2\): "
+
+
+def test_measured_pin_capacitances_are_written():
+    pins = _written([("A", "negative_unate", 2e-15, 4e-15), ("B", "negative_unate", 1e-15, 0.5e-15)])
+    got = {p: (pins[p]["rise_capacitance"], pins[p]["fall_capacitance"], pins[p]["capacitance"]) for p in "AB"}
+    assert got == {"A": (0.002, 0.004, 0.003), "B": (0.001, 0.0005, 0.00075)}
+
+
+def test_an_input_without_a_pin_capacitance_fails_naming_the_cell_and_pin():
+    """NAND2 with a timing group of A only: B has no capacitance (it was written without one)."""
+    with pytest.raises(CrellError, match=WHERE + r"input pin B: no pin capacitance \(no timing group of it\)$"):
+        _written([("A", "negative_unate", 2e-15, 2e-15)])
+
+
+@pytest.mark.parametrize("which", ["rise", "fall"])
+def test_a_timing_group_without_its_pin_capacitance_fails(which):
+    caps = (None, 1e-15) if which == "rise" else (1e-15, None)
+    with pytest.raises(CrellError, match=WHERE + rf"pin B negative_unate timing group: no {which}_capacitance measured$"):
+        _written([("A", "negative_unate", 2e-15, 2e-15), ("B", "negative_unate", *caps)])
+
+
+@pytest.mark.parametrize("value, shown", [(-1e-15, "-1e-15"), (math.nan, "nan"), (math.inf, "inf")])
+@pytest.mark.parametrize("flip", [False, True])
+def test_a_negative_or_unmeasured_pin_capacitance_fails_never_floored(value, shown, flip):
+    """A negative (or NaN, inf) fall capacitance in one of pin A's two groups, a good one in the
+    other, in both orders: an error naming the cell, pin and value, not the other group's value
+    or 0."""
+    groups = [("A", "positive_unate", 2e-15, value), ("A", "negative_unate", 2e-15, 3e-15)]
+    groups = (groups[::-1] if flip else groups) + [("B", "negative_unate", 1e-15, 1e-15)]
+    with pytest.raises(CrellError, match=WHERE + rf"pin A positive_unate timing group: fall_capacitance {shown} F "
+                                                 r"is not a pin capacitance$"):
+        _written(groups)

@@ -5,6 +5,7 @@ side states and histories in both orders; the waveform reader on constructed wav
 NAND2's path through crell_inv run once."""
 from __future__ import annotations
 
+import json
 import math
 import re
 from types import SimpleNamespace
@@ -17,7 +18,7 @@ from crell.checks.liberty import CheckError
 from crell.checks.path import PATH_REL, Header, PathEdge, PathInst, Ports, path_rows, worst
 from crell.orders.rank import PATH_INVERTER, arc_key, path_point
 
-from conftest import CASES, ROOT
+from conftest import CASES, JOBS, ROOT
 
 VDD = 1.8
 TH = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
@@ -244,6 +245,21 @@ def test_read_states_levels_and_failures():
         path.read_states(out.replace("1.799e+00", "0.9"), NAND2, VDD, "test")
 
 
+@pytest.mark.parametrize("d, ok", [(0.0355, True), (0.0365, False)])
+@pytest.mark.parametrize("rail", ["high", "low"])
+def test_read_states_a_rail_just_inside_and_just_past(d, ok, rail):
+    """SETTLED (2 % of VDD: 36 mV) from each rail: 35.5 mV off reads as that rail, 36.5 mV is
+    not at a rail."""
+    lv = {"00": 1.8, "01": 1.8, "10": 1.8, "11": 0.0}
+    lv["01" if rail == "high" else "11"] += -d if rail == "high" else d
+    out = "".join(f"@state {s}\nv(s_y) = {v:.6g}\n@end\n" for s, v in lv.items())
+    if ok:
+        assert path.read_states(out, NAND2, VDD, "test") == NAND2_TRUTH
+    else:
+        with pytest.raises(CheckError, match="not at a rail"):
+            path.read_states(out, NAND2, VDD, "test")
+
+
 # ---- inputs: the kit header and the netlists -------------------------------------------------------
 def test_ports_from_the_netlist(kit):
     """Inputs are the ports that reach only gates, the output the one other; supplies from the
@@ -402,3 +418,39 @@ def test_a_failed_ngspice_run_names_the_cell_and_the_kept_deck(kit, tmp_path, wh
     with pytest.raises(CheckError, match=rf"^cell crell_nand2 {deck} at 25 C: ngspice failed \(.*Effective channel "
                                          r"width <= 0\); deck .*check-failed/\w+/deck\.sp$"):
         path.direct_paths(kit, args["cell"], "crell_nand2", args["inv"], 25.0, ARCS, s, l)
+
+
+# ---- today's values ----------------------------------------------------------------------------------
+PATH_TODAY = CASES / "path_today.json"
+
+
+def test_path_check_gives_todays_values(kit):
+    """The path check's every arc of the spine cells and the reorder sample's OAI21 orders (both
+    flavours) at 25 and 125 C, on the kit's FET model files in decks of at most 16 paths with
+    the levels from the states deck alone, against the values its earlier form gave (the whole
+    .lib section, decks of 64 paths that solved the levels again: tests/cases/path_today.json,
+    `python tests/path_today.py` at the commit it names): each within 0.1 %."""
+    from concurrent.futures import ThreadPoolExecutor
+    today = json.loads(PATH_TODAY.read_text())
+    want: dict = {}
+    for key, v in today["values"].items():
+        name, temp, pin, sense, table = key.split()
+        want.setdefault((name, float(temp)), {})[(pin, sense, table)] = v
+    net = lambda n: CASES / f"{n}.spice" if (CASES / f"{n}.spice").is_file() else CASES / "orders" / f"{n}.spice"
+
+    def one(item):
+        (name, temp), arcs = item
+        return path.direct_paths(kit, net(name), name, CASES / "crell_inv.spice", temp, sorted(arcs),
+                                 today["slew_s"], today["load_F"])
+    with ThreadPoolExecutor(JOBS) as pool:
+        got = dict(zip(want, pool.map(one, want.items())))
+    moved, worst = [], (0.0, "")
+    for (name, temp), arcs in want.items():
+        for arc, v in arcs.items():
+            rel = abs(got[(name, temp)][arc] / v - 1)
+            worst = max(worst, (rel, f"{name} {temp:g} C {' '.join(arc)}"))
+            if not rel <= 1e-3:
+                moved.append(f"{name} {temp:g} C {' '.join(arc)}: {got[(name, temp)][arc]:.6g}, recorded {v:.6g}")
+    n = sum(len(a) for a in want.values())
+    print(f"\nFIGURE path check today's values: {n} arcs of commit {today['commit']}, worst {worst[0]:.2e} ({worst[1]})")
+    assert n == len(today["values"]) == 140 and not moved, moved

@@ -208,7 +208,7 @@ def _changes(one, two, got):
     # 0.5 ns at the operating point before the edge: nothing moves (a true DC solution) beyond
     # the bench's own accuracy against the reference (the step sequence differs)
     (1.0, 0.5, 0.005)])
-def test_doubling_the_hold_changes_nothing(kit, spine, spine_cells, hold, lead, bound):
+def test_doubling_the_hold_changes_nothing(kit, spine, spine_cells, hold, lead, bound, monkeypatch):
     """Every edge starts from its own operating point, so no table value of OAI21 (all its
     side states) or XOR2 depends on the bench's hold times; pin capacitance (the integral of
     the pin's current over the edge's base window) within 1 %."""
@@ -219,7 +219,9 @@ def test_doubling_the_hold_changes_nothing(kit, spine, spine_cells, hold, lead, 
     grid = [(s, c) for s in timing.SLEWS for c in timing.LOADS]
     names = ("crell_oai21_t1", "crell_xor2")
     one = [t for n in names for t in timing.tasks(cells[n], corner, th, models, grid)]
-    two = [t for n in names for t in timing.tasks(cells[n], corner, th, models, grid, hold=hold, lead=lead)]
+    with monkeypatch.context() as m:
+        m.setattr(timing, "LEAD", lead)         # the wait before the edge (the product's is 0)
+        two = [t for n in names for t in timing.tasks(cells[n], corner, th, models, grid, hold=hold)]
     worst = _changes(one, two, pool_map(timing.measure, one + two, JOBS))
     print(f"\nFIGURE hold x{hold:g}, {lead:g} ns at the operating point first: {len(one) * len(grid) * 4} table "
           f"values, worst change {worst['table'][0]:.2e} ({worst['table'][1]}), bound {bound:.1%}; pin capacitance "

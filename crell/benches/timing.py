@@ -186,21 +186,21 @@ def _ramp(slew: float, th: Thresholds, edge: str) -> float:
 
 
 def task(cell: Cell, arc: Arc, side, corner: Corner, th: Thresholds, models: str,
-         points, accuracy: str = "bench", hold: float = 1.0, lead: float = LEAD,
-         entries=((), ())) -> Task:
+         points, accuracy: str = "bench", hold: float = 1.0, entries=((), ())) -> Task:
     """The deck for `arc` in side state `side` at every (input slew s, load F) point.
 
     `entries` ((rise, fall) of the pin: the inputs whose edge enters each edge's start
     state, crell.benches.history) adds one run per entry to each point's edge.  `hold`
-    scales the time after each edge and `lead` (ns) is the wait at the operating point
-    before it (tests: doubling the one and adding the other must change nothing).
+    scales the time after each edge (a deck that did not settle runs again at 4 x); LEAD (ns)
+    is the wait at the operating point before it (tests/test_timing.py sets it and doubles
+    `hold`: neither may change a value).
     """
-    deck, (t,) = merged(cell, [(arc, side, points, entries)], corner, th, models, accuracy, hold, lead)
+    deck, (t,) = merged(cell, [(arc, side, points, entries)], corner, th, models, accuracy, hold)
     return t
 
 
 def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
-           accuracy: str = "bench", hold: float = 1.0, lead: float = LEAD) -> tuple[str, list[Task]]:
+           accuracy: str = "bench", hold: float = 1.0) -> tuple[str, list[Task]]:
     """One deck for several (arc, side state, points[, entries]) of one cell, so a deck that
     loads the FULL model library loads it once: every input is a PULSE source and every edge
     sets every input (the side inputs to constant levels).  Returns the deck and one Task
@@ -209,7 +209,7 @@ def merged(cell: Cell, segments, corner: Corner, th: Thresholds, models: str,
     for seg in segments:
         arc, side, points = seg[:3]
         entries = tuple(tuple(e) for e in (seg[3] if len(seg) > 3 else ((), ())))
-        b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, k, entries)
+        b, t_in = _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, k, entries)
         blocks.extend(b)
         out.append(Task(cell, arc, tuple(side), corner, tuple(points), "", tuple(t_in), float(th.derate), k, entries))
         k += len(points)
@@ -237,12 +237,12 @@ def _deck(cell, corner, models, accuracy, npoints, what, sources, blocks) -> str
         no_optran=NO_OPTRAN, sources="\n".join(sources), edges="\n".join(blocks))
 
 
-def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, offset, entries):
+def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, offset, entries):
     """The edge blocks of one (arc, side state) over `points`, numbered from `offset`: per
     point and edge the settled start, then one block per entry (entries[0] for the pin's
     rise, entries[1] its fall).  Every block sets every input's PULSE (a constant input
     gets the measured edge's timing, so it adds no breakpoint of its own)."""
-    vdd = corner.vdd
+    vdd, lead = corner.vdd, LEAD
     tmax = ACCURACY[accuracy][1]
     g = lambda x: f"{x:.6g}"
     out_th = {"rise": th.output_rise / 100 * vdd, "fall": th.output_fall / 100 * vdd}
@@ -316,9 +316,9 @@ def _blocks_of(cell, arc, side, corner, th, points, accuracy, hold, lead, offset
 
 
 def tasks(cell: Cell, corner: Corner, th: Thresholds, models: str, points, accuracy: str = "bench",
-          hold: float = 1.0, lead: float = LEAD) -> list[Task]:
+          hold: float = 1.0) -> list[Task]:
     """One task per (timing group, side state) of the cell."""
-    return [task(cell, a, side, corner, th, models, points, accuracy, hold, lead)
+    return [task(cell, a, side, corner, th, models, points, accuracy, hold)
             for a in arcs(cell) for side in a.sides]
 
 

@@ -43,13 +43,13 @@ TEMPLATES = Path(__file__).parent / "templates"
 # a 50th of the input ramp, 20 ps at least.  Without the cap the step ngspice takes on a slow
 # edge depends on what else is in the deck: in decks of 12 instances instead of 64 two
 # fall_transition values at the slowest slew moved 0.11 % and 0.15 % (crell_oai21_t2, 25 and
-# 125 C); with it every value of tests/cases/check_today.json is within 0.083 %, and the spine
-# check at one point took 54 s of CPU against 74 s (tests/test_check_models.py, 2 workers).
-# tests/test_check.py holds it against "reference", a fixed step of 0.1973 ps (or a 2000th of
-# the ramp, if larger) at reltol 1e-5.
+# 125 C); with it every value of tests/cases/check_today.json is within 0.083 % in decks of 12
+# and of 8, and the spine check at one point took 54 s of CPU in decks of 12 against 74 s in
+# decks of 64 without it (tests/test_check_models.py, 2 workers, 2026-12-20).
+# tests/test_check.py holds it against a reference of its own (a fixed step of 0.1973 ps, or a
+# 2000th of the ramp if larger, at reltol 1e-5) that it adds to this table while it runs.
 ACCURACY = {
     "check": ("reltol=1e-4 gmin=1e-15 method=gear chgtol=1e-17 trtol=1", lambda ramp, load: max(ramp / 50, 20e-12)),
-    "reference": ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp, load: max(0.1973e-12, ramp / 2000)),
 }
 LEAK_OPTIONS = "gmin=1e-18 reltol=1e-5"    # the .op: a junction shunt well below femtoamp states
 T1 = 0.1e-9                     # an entry's edge starts
@@ -96,13 +96,18 @@ def instances(cell: CellView) -> list[Inst]:
     return [Inst(a.pin, a.side, up, e, a.sense) for a in arcs for up in (True, False) for e in ("", *cell.inputs)]
 
 
-MOST_INSTANCES = 12     # instances per deck: a transient's setup and cost per instance grow with the instances in it
+# instances per deck: a transient's setup and cost per instance grow with the instances in it.
+# The spine's check at the points crell reorder states (crell.bench's set, 25 and 125 C, 2
+# workers) took 137.8 s of ngspice CPU in decks of at most 12, 124.1 s in decks of 8 and
+# 131.7 s in decks of 6 (the same Liberty, 2026-12-20)
+MOST_INSTANCES = 8
 
 
-def split(cell: CellView, most: int = MOST_INSTANCES) -> list[tuple[tuple[str, ...], tuple[int, int]]]:
+def split(cell: CellView, most: int | None = None) -> list[tuple[tuple[str, ...], tuple[int, int]]]:
     """The cell's timing instances in decks of at most `most`: (pins, (k, n)) each, pins packed
     together while they fit, a pin with more cut into n near-equal parts (select); the timing
     decks and the other entries' decks alike.  Every instance is in exactly one deck."""
+    most = most or MOST_INSTANCES
     count: dict[str, int] = {}
     for t in instances(cell):
         count[t.pin] = count.get(t.pin, 0) + 1

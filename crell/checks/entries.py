@@ -2,7 +2,7 @@
 `rise_capacitance` and `fall_capacitance`, each timing group's `timing_sense` and
 `related_pin`, the output's `function`, and the `when` of the `leakage_power` groups.
 
-Decks of at most 12 charge instances per cell and corner (templates/entries.sp, direct.split;
+Decks of at most 8 charge instances per cell and corner (templates/entries.sp, direct.split;
 the truth table in the first), planned from the written Liberty alone
 (crell.checks.liberty, crell.checks.logic) and the cell's `.subckt`, read here; nothing is
 taken from Crell's benches, and no deck or reader from the check's leakage and timing runs:

@@ -200,7 +200,11 @@ def read(path: Path) -> LibView:
     vdd = (_number(oc["voltage"], at("voltage", *oc_at, (_attr("voltage"), 0)))
            if oc is not None and oc["voltage"] is not None
            else _number(need(lib, "nom_voltage", w), at("nom_voltage", (_attr("nom_voltage"), 0))))
-    process = oc_name.split("_")[0] if oc_name else ""
+    process = oc_name.split("_")[0]     # the models' section: "tt" of "tt_025C_1v80"
+    if not process:
+        raise CheckError(f"{at('default_operating_conditions', (_attr('default_operating_conditions'), 0))}: "
+                         f"{oc_name!r} names no process before '_'" if oc_name
+                         else f"{w}: no default_operating_conditions: no process for the models")
     dmt = lib["default_max_transition"]
     dmt = _number(dmt, at("default_max_transition", (_attr("default_max_transition"), 0))) if dmt is not None else None
     templates = {_s(g.args[0]): g for g in lib.get_groups("lu_table_template")}

@@ -602,11 +602,10 @@ def order_cells(kit: Kit, reference: str) -> list[Cell]:
 
 
 def measure(kit: Kit, names, temps=TEMPS, jobs: int = 1, workdir: Path | str | None = None,
-            kit_liberty_of=None, progress=None) -> Result:
+            progress=None) -> Result:
     """Everything the review reports, for the kit cells `names` at `temps`: the kit's tables
-    are read and the pin mappings derived before any ngspice run.  `kit_liberty_of(temp)`
-    (default kit_liberty) gives the kit's Liberty; `workdir` holds the Liberty files Crell
-    writes (a temp folder if None)."""
+    (kit_liberty) are read and the pin mappings derived before any ngspice run; `workdir`
+    holds the Liberty files Crell writes (a temp folder if None)."""
     from .. import char
     from ..benches import timing
     from ..benches.ngspice import RunStats
@@ -625,8 +624,7 @@ def measure(kit: Kit, names, temps=TEMPS, jobs: int = 1, workdir: Path | str | N
         raise CrellError(f"{cdl}: the kit's CDL is missing")
     cells = read_cells(cdl, names, kit.devices())
     by_name = {c.name: c for c in cells}
-    libof = kit_liberty_of or (lambda t: kit_liberty(kit, t))
-    liberty = {t: Path(libof(t)) for t in temps}
+    liberty = {t: Path(kit_liberty(kit, t)) for t in temps}
     kit_vals = {(t, c.name): kit_leakage(liberty[t], c) for t in temps for c in cells}
     funcs = {ref: by_name[full_name(k)] for ref, k in CLOSEST.items() if full_name(k) in by_name}
     orders = {ref: order_cells(kit, ref) for ref in funcs}

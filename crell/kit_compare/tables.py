@@ -361,13 +361,13 @@ def check_arcs(cell, k: KitCell, liberty: Path) -> None:
                          f"the kit's Liberty {liberty} has {' '.join(sorted(k.caps)) or 'none'}")
 
 
-def measure(kit: Kit, cells, slew_idx=None, load_idx=None, jobs: int = 1, liberty: Path | None = None,
+def measure(kit: Kit, cells, slew_idx=None, load_idx=None, jobs: int = 1,
             stats=None, progress=None) -> tuple[dict[At, float], dict[At, float]]:
     """Crell's values and the kit's, {At: value} each, for `cells` (crell.netlist.parse.Cell)
     on the kit's index positions `slew_idx` x `load_idx` (None: every one).  The kit's cells
     are read and the groups matched before any ngspice run."""
     from .. import char
-    liberty = Path(liberty or kit.cell_liberty)
+    liberty = kit.cell_liberty
     kits = [kit_cell(liberty, c.name) for c in cells]
     for c, k in zip(cells, kits):
         check_arcs(c, k, liberty)
@@ -389,13 +389,13 @@ def measure(kit: Kit, cells, slew_idx=None, load_idx=None, jobs: int = 1, libert
 
 
 def measure_kind(kit: Kit, kind: str, names, slew_idx=None, load_idx=None, jobs: int = 1,
-                 liberty: Path | None = None, workdir: Path | str | None = None, stats=None, progress=None):
+                 workdir: Path | str | None = None, stats=None, progress=None):
     """measure() on the cells `names` read from one netlist kind; extraction goes into
     `workdir`, or a temp folder removed afterwards."""
     if workdir is not None:
-        return measure(kit, read_kind(kit, kind, names, workdir), slew_idx, load_idx, jobs, liberty, stats, progress)
+        return measure(kit, read_kind(kit, kind, names, workdir), slew_idx, load_idx, jobs, stats, progress)
     with tempfile.TemporaryDirectory(prefix="crell_kit_tables_") as tmp:
-        return measure(kit, read_kind(kit, kind, names, tmp), slew_idx, load_idx, jobs, liberty, stats, progress)
+        return measure(kit, read_kind(kit, kind, names, tmp), slew_idx, load_idx, jobs, stats, progress)
 
 
 # ---- comparison and figures ---------------------------------------------------------------

@@ -145,6 +145,31 @@ def sdf_cond(sides) -> str:
     return _condition(sides, lambda p, v: f"{p}==1'b{int(v)}", " && ", " || ")
 
 
+def pin_capacitances(r: CellResult) -> dict[str, tuple[float, float]]:
+    """{input pin: (rise, fall) capacitance F}, each the largest over the pin's timing groups
+    (benches.timing.tables).  A result with no timing groups (leakage alone) has none; else an
+    input without one, or a value missing, negative or not finite, is an error naming the
+    cell and pin."""
+    where = f"{r.cell.path}:{r.cell.line} ({r.cell.name})"
+    caps: dict[str, tuple[float, float]] = {}
+    for arc, t in r.arcs:
+        got = []
+        for k in ("rise_capacitance", "fall_capacitance"):
+            if k not in t:
+                raise CrellError(f"{where}: pin {arc.pin} {arc.sense} timing group: no {k} measured")
+            v = float(t[k])
+            if not (math.isfinite(v) and v >= 0):
+                raise CrellError(f"{where}: pin {arc.pin} {arc.sense} timing group: {k} {v:.4g} F "
+                                 "is not a pin capacitance")
+            got.append(v)
+        old = caps.get(arc.pin)
+        caps[arc.pin] = tuple(got) if old is None else (max(old[0], got[0]), max(old[1], got[1]))
+    lack = [p for p in r.cell.inputs if p not in caps]
+    if r.arcs and lack:
+        raise CrellError(f"{where}: input pin {lack[0]}: no pin capacitance (no timing group of it)")
+    return caps
+
+
 def _cell(r: CellResult, u, max_transition: float, sizes: dict[str, tuple[float, float]]) -> Group:
     """The cell group; `sizes`: the kit's LEF MACRO sizes (crell.liberty.area.macro_sizes)."""
     cell = r.cell
@@ -164,14 +189,11 @@ def _cell(r: CellResult, u, max_transition: float, sizes: dict[str, tuple[float,
             _attr(pg, "related_bias_pin", Q(bias))
         _attr(pg, "voltage_name", Q(pin))
         g.groups.append(pg)
-    caps: dict[str, tuple[float, float]] = {}      # per pin: the largest over its timing groups
-    for arc, t in r.arcs:
-        old = caps.get(arc.pin, (0.0, 0.0))
-        caps[arc.pin] = (max(old[0], t["rise_capacitance"]), max(old[1], t["fall_capacitance"]))
+    caps = pin_capacitances(r)
     for p in cell.inputs:
         pin = Group("pin", [Q(p)])
         _attr(pin, "direction", "input")
-        if p in caps:
+        if caps:                # none in a result of leakage alone
             rc, fc = caps[p][0] / u["capacitance"], caps[p][1] / u["capacitance"]
             _attr(pin, "capacitance", float(f"{(rc + fc) / 2:.6g}"))
             _attr(pin, "rise_capacitance", float(f"{rc:.6g}"))

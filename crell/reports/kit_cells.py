@@ -16,9 +16,10 @@ one state it holds in is its state (so '!A&B' and "B A'" are one state); Crell /
 state.
 
 A cell the bench refuses is listed with its one-line error; a cell whose check misses, or
-that OpenSTA or Yosys cannot read, or whose function differs from the kit's, is left out of
-the written library (OUT/passing.txt; its Liberty moved to OUT/missed/) and named with its
-reason, the check's worst measured error for a check miss.
+that OpenSTA or Yosys cannot read, or whose function differs from the kit's, or whose timing
+gap or leakage ratios cannot be made, is left out of the written library (OUT/passing.txt;
+its Liberty moved to OUT/missed/) and named with its reason, the check's worst measured error
+for a check miss.
 """
 from __future__ import annotations
 
@@ -400,12 +401,23 @@ class CellRow:
 
     @property
     def passing(self) -> bool:
-        return not (self.refused or self.sta or self.yosys or self.same or self.check)
+        """Every step passed, and a timing gap and leakage ratios were made (their error, or
+        nothing compared, is not a pass)."""
+        return not (self.refused or self.sta or self.yosys or self.same or self.check
+                    or self._failed(self.timing, Gap) or self._failed(self.leakage, Spread))
+
+    @staticmethod
+    def _failed(value, kind) -> str:
+        """'' if `value` is a `kind`, else its error ('not compared' where it holds none)."""
+        return "" if isinstance(value, kind) else (value or "not compared")
 
     def why_out(self) -> str:
-        return "; ".join(f"{k}: {v}" for k, v in (("the bench refused it", self.refused), ("crell check", self.check),
-                                                   ("OpenSTA", self.sta), ("Yosys", self.yosys),
-                                                   ("function", self.same)) if v)
+        if self.refused:
+            return f"the bench refused it: {self.refused}"
+        return "; ".join(f"{k}: {v}" for k, v in (("crell check", self.check), ("OpenSTA", self.sta),
+                                                   ("Yosys", self.yosys), ("function", self.same),
+                                                   ("timing gap", self._failed(self.timing, Gap)),
+                                                   ("leakage ratio", self._failed(self.leakage, Spread))) if v)
 
 
 @dataclass

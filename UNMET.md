@@ -19,7 +19,6 @@ the test fails if a difference comes back without a row, or a row stands with no
 | family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry (from the operating points of the README's first command, 03e2ac1, 2026-12-17) |
 | CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 7 orders (one non-reference order per function, the flavours in turn) at 25 C only, `crell check` on them (every entry) at 1 off-grid point per cell, and the reorder sample OAI21 alone (both flavours, 25 and 125 C): `.ci/run`'s tests take 53:31 (run X: 7b1fea6, 2026-12-20, clean clone, empty HOME, `taskset -c 0,1`, light work pinned to the other cores; 48:05 in run V, f3b2a20, before the block proof, the estimator and the check on the kit's FET files); with 14 family orders and NAND3 in the reorder sample, beside other work, 1:07:45 (b2a0366, 2026-12-18) | entry histories doubled the timing work, `crell check` runs every side state and history of every arc, and its pin capacitance decks (every side state of every pin) doubled the family's check; the bench at half its cost (branch issue-35, not merged) is the way back |
 | CI's block timing libraries characterised fresh in CI | every number of a CI gate from CI's own ngspice runs (statement of work: `.ci/run` within 60 minutes on 2 cores) | the proof blocks' paths, SDF and SPEF run fresh in CI (`tests/test_block_timing.py`) on Liberty that `crell char` wrote outside CI and that is committed in `tests/cases/proof_lib/` (10 cells at 25 C); CI re-derives 4 of the 10 (inv, buf, nand2 and the XOR2 order, the spine's own circuits) and compares them within 1e-4, not the other 6 orders: characterising those 7 orders at 25 C took 7:05 on 2 cores (`crell char ... --temp 25 -j 2`, a732af8 + changes, 2026-12-20, `taskset -c 4,5`) | `.ci/run`'s tests take 53:31 (run X, 7b1fea6, 2026-12-20): the 7 orders' 7 minutes do not fit beside them within 60 minutes |
-| `crell estimate` on every cell `crell char` accepts | runs on any cell `crell char` accepts (statement of work, the table estimator) | 285 of the 297 hd cells that the netlist reader takes and whose function it finds, at 25 and 125 C, the kit's special FETs (their own width grid, 0.36-0.41 um) among them; 12 refused naming the device: the delay and low-power cells (`clkdlybuf4s*`, `dlygate4sd*`, `clkinvlp*` and the like) whose channels are longer than 0.15 um (measured with `python -m crell.benches.stack_tables --temp 25 --temp 125`, 7b1fea6 + changes, 2026-12-20) | the tables are measured at L = 0.15 um, the length of every device of Crell's cells; a table per channel length is not built |
 
 ## Parts of the statement of work not built
 

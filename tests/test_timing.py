@@ -291,7 +291,7 @@ def test_failed_block_never_reads_another_points_values(spine_cells, tmp_path):
         derate = 1.0
     t = timing.task(cells["crell_inv"], arc, arc.sides[0], corner, Th, "* no models", [(1e-11, 1e-15), (2e-11, 2e-15)])
     end = lambda k, e: dict(t.t_in[k])[(e, "-")]
-    good = lambda k, e, vend: (f"@edge {k} {e} -\ndelay = 1e-11\nslew = 2e-11\ncharge = -3e-15\n"
+    good = lambda k, e, vend: (f"@edge {k} {e} -\ndelay = 1e-11\nslew = 2e-11\ncharge = {-3e-15 if e == 'rise' else 3e-15}\n"
                                f"vstart = {1.8 if e == 'rise' else 0.0}\nvlast = {vend}\n"
                                f"tlast = {end(k, e) * 1e-9}\n@done {k} {e} -\n")
     out = good(0, "rise", 0.0) + good(0, "fall", 1.8) + good(1, "rise", 0.0) + good(1, "fall", 1.8)
@@ -317,6 +317,18 @@ def test_failed_block_never_reads_another_points_values(spine_cells, tmp_path):
                     timing.read_task(t, Run(o, deck))
             else:
                 assert len(timing.read_task(t, Run(o, deck))) == 2
+    # the pin's charge: a rising pin takes it (INTEG below 0), a falling one gives it back; the
+    # other sign, or none, is no pin capacitance
+    for edge, q, why in (("rise", 3e-15, "gave charge back"), ("fall", -3e-15, "took charge"), ("rise", 0.0, "gave"),
+                         ("fall", 0.0, "took")):
+        wrong = out.replace(f"@edge 1 {edge} -\ndelay = 1e-11\nslew = 2e-11\ncharge = {-3e-15 if edge == 'rise' else 3e-15}",
+                            f"@edge 1 {edge} -\ndelay = 1e-11\nslew = 2e-11\ncharge = {q}")
+        assert wrong != out
+        with pytest.raises(NgspiceError, match=rf"\(A {edge}\): pin charge .* over its {edge} edge: the pin {why}"):
+            timing.read_task(t, Run(wrong, deck))
+    got = timing.read_task(t, Run(out, deck))
+    assert got[0].rise_capacitance == pytest.approx(3e-15 / 1.8, abs=0) and \
+        got[0].fall_capacitance == pytest.approx(3e-15 / 1.8, abs=0)
     head, tail = out.split("@edge 1 fall -\n")
     short = head + "@edge 1 fall -\n" + tail.replace(f"tlast = {end(1, 'fall') * 1e-9}",
                                                       f"tlast = {end(1, 'fall') * 1e-9 * (1 - 2e-5)}")

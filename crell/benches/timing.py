@@ -400,6 +400,12 @@ def read_points(t: Task, r: Run, blocks: dict | None = None) -> list[Measured]:
                 if v["tlast"] < ends[(edge, entry)] * 1e-9 * (1 - 1e-5):
                     raise keep_failed(r, where, f"transient ended at {v['tlast'] * 1e9:.4g} ns, before the input "
                                                 f"edge was over ({ends[(edge, entry)]:.4g} ns)")
+                # the source's current flows into its + node: a rising pin takes charge (INTEG below
+                # 0), a falling one gives it back (above 0); the other sign is no pin capacitance
+                if not (v["charge"] < 0 if edge == "rise" else v["charge"] > 0):
+                    raise keep_failed(r, where, f"pin charge {v['charge']:.4g} C over its {edge} edge: the pin "
+                                                f"{'gave charge back' if edge == 'rise' else 'took charge'}, not a "
+                                                "pin capacitance")
                 # the measured threshold-to-threshold time, as a table value
                 m[edge].append((entry, {**v, "slew": v["slew"] / t.derate}))
 
@@ -408,12 +414,12 @@ def read_points(t: Task, r: Run, blocks: dict | None = None) -> list[Measured]:
             up, down = (runs["rise"], runs["fall"]) if t.arc.positive else (runs["fall"], runs["rise"])
             val = lambda rs, x: f(v[x] for _, v in rs)
             return Point(val(up, "delay"), val(down, "delay"), val(up, "slew"), val(down, "slew"),
-                         f(abs(v["charge"]) for _, v in runs["rise"]) / vdd,
-                         f(abs(v["charge"]) for _, v in runs["fall"]) / vdd)
+                         f(-v["charge"] for _, v in runs["rise"]) / vdd,
+                         f(v["charge"] for _, v in runs["fall"]) / vdd)
 
         settled = {e: rs[:1] for e, rs in m.items()}
         res.append(Measured(pick(max, m), pick(min, m), pick(max, settled),
-                            tuple(((e, entry), (v["delay"], v["slew"], abs(v["charge"]) / vdd))
+                            tuple(((e, entry), (v["delay"], v["slew"], (-1 if e == "rise" else 1) * v["charge"] / vdd))
                                   for e, rs in m.items() for entry, v in rs)))
     r.raise_on_exit(t.label)
     return res

@@ -930,6 +930,19 @@ def test_planted_function_row_through_the_check(tmp_path, kit):
     assert all(r.ok for r in rows if r.entry in ("leakage_power", "cell_leakage_power", "max_transition", "when"))
 
 
+def small_signal_gate(swing: float, at_0: float, at_vdd: float, q: float) -> bool:
+    """The small-signal integral over the swing within 0.5 % of the charge's capacitance, and
+    at each rail over 5 % below it."""
+    return abs(swing / q - 1) < 0.005 and at_0 < 0.95 * q and at_vdd < 0.95 * q
+
+
+@pytest.mark.parametrize("swing, at_0, at_vdd, ok", [
+    (1.0049, 0.9, 0.9, True), (0.9951, 0.9, 0.9, True), (1.0051, 0.9, 0.9, False), (0.9949, 0.9, 0.9, False),
+    (1.0, 0.9499, 0.9, True), (1.0, 0.9501, 0.9, False), (1.0, 0.9, 0.9501, False), (float("nan"), 0.9, 0.9, False)])
+def test_the_small_signal_gate_just_inside_and_past(swing, at_0, at_vdd, ok):
+    assert small_signal_gate(swing * 2e-15, at_0 * 2e-15, at_vdd * 2e-15, 2e-15) == ok
+
+
 def test_small_signal_beside_the_charge(measured):
     """The second method on NAND2's A (B=1): small-signal AC capacitance over the pin's DC
     levels; its integral over the swing equals the settled start's charge (both the charge
@@ -938,7 +951,6 @@ def test_small_signal_beside_the_charge(measured):
     ej, m = measured[NAND2]
     ss = entries.small_signal(ej, "A", (("B", True),))
     q = next(c.cap for c in m.charges if c.inst.pin == "A" and c.inst.up and not c.inst.entry)
-    assert abs(ss.swing / q - 1) < 0.005
-    assert ss.caps[0] < 0.95 * q and ss.caps[-1] < 0.95 * q
+    assert small_signal_gate(ss.swing, ss.caps[0], ss.caps[-1], q), (ss, q)
     print(f"\nFIGURE check entries crell_nand2 A (B=1): charge {q * 1e15:.4f} fF, small-signal over the swing "
           f"{ss.swing * 1e15:.4f} fF, at 0 V {ss.caps[0] * 1e15:.4f} fF, at VDD {ss.caps[-1] * 1e15:.4f} fF")

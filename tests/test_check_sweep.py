@@ -5,6 +5,7 @@ whichever is larger) and the largest shortfall over cells are judged on unequal 
 edges and cells each listed in both orders."""
 from __future__ import annotations
 
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -88,3 +89,36 @@ def test_the_bound_is_the_larger_and_the_figure_the_largest_shortfall(monkeypatc
     assert figure.endswith("largest shortfall 16.667%; 1 past 5 % or 2 ps")
     rc, lines, figure = _run(monkeypatch, capsys, ["c_rel", "c_abs"], flip)
     assert rc == 0 and figure.endswith("largest shortfall 7.500%; 0 past 5 % or 2 ps")
+
+
+@pytest.mark.parametrize("name, pick, miss", [
+    # relative (5 % of 300 ps = 15 ps binds): 14.7 ps short ok, 15.3 ps short MISS
+    ("rel_in", 285.3, False), ("rel_past", 284.7, True),
+    # absolute (5 % of 20 ps is 1 ps; the 2 ps floor binds): 1.9 ps short ok, 2.1 ps short MISS
+    ("abs_in", 18.1, False), ("abs_past", 17.9, True),
+])
+def test_the_miss_just_inside_and_just_past_each_bound(monkeypatch, capsys, name, pick, miss):
+    top = 300 if name.startswith("rel") else 20
+    CELLS_HERE = {name: ((0.05, 0.8), {0.01: (1, 1), 0.05: (1, 1), 0.2: (top, 1), 0.8: (1, pick), 1.5: (1, 1)})}
+    monkeypatch.setattr(sys.modules[__name__], "CELLS", CELLS_HERE)
+    rc, lines, figure = _run(monkeypatch, capsys, [name], False)
+    assert lines[name].startswith("MISS" if miss else "ok  ") and rc == (1 if miss else 0), lines
+
+
+def test_a_cell_with_no_edge_at_the_picked_slews_is_an_error(monkeypatch, capsys):
+    """Edges at grid slews other than the picked ones only: an error naming the cell, exit 1,
+    never an ok line."""
+    CELLS_HERE = {"c_none": ((0.3,), {s: (10, 10) for s in SLEWS})}
+    monkeypatch.setattr(sys.modules[__name__], "CELLS", CELLS_HERE)
+    monkeypatch.setattr(sweep, "find_kit", lambda name: SimpleNamespace(full_lib=Path("none")))
+    monkeypatch.setattr(sweep.direct, "lib_cells", lambda libs, nets: [])
+    job = SimpleNamespace(lib=SimpleNamespace(path=Path("x.lib")), maxcap=None,
+                          cell=SimpleNamespace(name="c_none", max_capacitance=CAP, timing=[SimpleNamespace(
+                              tables={"rise_transition": SimpleNamespace(slews=[s * NS for s in SLEWS])})]))
+    monkeypatch.setattr(sweep, "plan", lambda libs, nets, models_for, points: [job])
+    monkeypatch.setattr(sweep, "maxcap_points", lambda cell: [sweep.direct.Point(0.3 * NS, CAP)])
+    monkeypatch.setattr(sweep, "measure_all", lambda js, workers: [Measured({}, [], [SimpleNamespace(
+        point=p, transition=10 * PS, inst=SimpleNamespace(label="A rise")) for p in js[0].maxcap], Path("deck"))])
+    assert sweep.main(["x.lib", "--netlist", "x.spice"]) == 1
+    captured = capsys.readouterr()
+    assert "c_none: no edge measured at the picked slews" in captured.err and "ok  " not in captured.out

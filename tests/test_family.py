@@ -103,6 +103,23 @@ def test_choose_sides_gate_just_past_its_limit():
     assert choose_sides({0: base, 1: cap}, mid=3) == [0]
 
 
+SCREEN = 0.005      # the bench's own accuracy: a screened table against every side state or entry
+
+
+def screen_gate(worst: float, planted: float) -> bool:
+    """The screening gates: the screened tables within SCREEN of the full run, and the planted
+    choice (the smallest side state, the settled start alone) past it, so the gate could fail."""
+    return worst <= SCREEN < planted
+
+
+@pytest.mark.parametrize("worst, planted, ok", [
+    (0.99 * SCREEN, 1.01 * SCREEN, True), (1.01 * SCREEN, 1.01 * SCREEN, False),
+    (0.99 * SCREEN, 0.99 * SCREEN, False), (0.0, 0.0, False), (float("nan"), 1.0, False), (0.0, float("nan"), False),
+])
+def test_the_screen_gate_just_inside_and_past(worst, planted, ok):
+    assert screen_gate(worst, planted) == ok
+
+
 def test_screened_tables_equal_every_side_state(kit, family_cells):
     """OAI311's D and E (7 side states) and AOI221's A-D (3) and E (9), the sample's order of each at 25 C: the
     screened tables against the largest over every side state run on the whole grid.  Bound:
@@ -135,8 +152,7 @@ def test_screened_tables_equal_every_side_state(kit, family_cells):
     print(f"FIGURE screening: {n} groups, worst difference against every side state {worst:.3%} (bound 0.5 %); "
           f"the smallest side state instead: {planted:.1%}")
     assert n == sum(len(a.sides) > 2 for c in cells for a in timing.arcs(c)) == 7
-    assert worst <= 0.005
-    assert planted > 0.005
+    assert screen_gate(worst, planted), (worst, planted)
 
 
 def test_screened_entries_equal_every_entry(kit, family_cells):
@@ -168,5 +184,4 @@ def test_screened_entries_equal_every_entry(kit, family_cells):
     print(f"\nFIGURE entry screening: {n} groups with entry histories, worst difference against every entry "
           f"{worst[0]:.3%} ({worst[1]}; bound 0.5 %); the settled start alone up to {under:.1%} below")
     assert n >= 6
-    assert worst[0] <= 0.005, worst
-    assert under > 0.005
+    assert screen_gate(worst[0], under), (worst, under)

@@ -21,6 +21,17 @@ def _leak(task):
     return measure_leakage(cell, corner, models)
 
 
+def same_leakage(trimmed: float, full: float) -> bool:
+    """The trimmed model file's leakage against the full library's: within 1e-6 relative."""
+    return abs(trimmed - full) < 1e-6 * abs(full)
+
+
+@pytest.mark.parametrize("a, ok", [(1 + 0.99e-6, True), (1 - 0.99e-6, True), (1 + 1.01e-6, False),
+                                   (1 - 1.01e-6, False), (float("nan"), False)])
+def test_the_trimmed_library_gate_just_inside_and_past(a, ok):
+    assert same_leakage(a * 2e-9, 2e-9) == ok
+
+
 @pytest.mark.parametrize("temp", [25.0, 125.0])
 def test_trimmed_library_leakage_equals_full(kit, spine_cells, temp):
     corner = Corner("tt", 1.8, temp)
@@ -33,7 +44,7 @@ def test_trimmed_library_leakage_equals_full(kit, spine_cells, temp):
         for st in t:
             rel = abs(t[st].power - f[st].power) / abs(f[st].power)
             worst = max(worst, rel)
-            assert rel < 1e-6, (cell.name, st, t[st].power, f[st].power)
+            assert same_leakage(t[st].power, f[st].power), (cell.name, st, t[st].power, f[st].power)
     print(f"FIGURE trimmed vs full library, leakage at {temp:g} C: worst relative difference {worst:.2e}")
 
 

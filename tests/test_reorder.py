@@ -482,6 +482,30 @@ def _same(a, b, where):
         assert a == b, where
 
 
+@pytest.mark.parametrize("where, a, b, ok", [
+    # relative 1e-4 of the committed value, both sides
+    ("x.mean_leakage", 1.0 + 0.99e-4, 1.0, True), ("x.mean_leakage", 1.0 + 1.01e-4, 1.0, False),
+    ("x.mean_leakage", 1.0 - 0.99e-4, 1.0, True), ("x.mean_leakage", 1.0 - 1.01e-4, 1.0, False),
+    # a fraction near 0: its absolute floor 1e-6
+    ("x.saving.fraction", 0.99e-6, 0.0, True), ("x.saving.fraction", 1.01e-6, 0.0, False),
+    ("x.saving.fraction", -0.99e-6, 0.0, True), ("x.saving.fraction", -1.01e-6, 0.0, False),
+    # a mechanism's current: its absolute floor 1e-19 A
+    ("x.mechanisms.junction", 0.99e-19, 0.0, True), ("x.mechanisms.junction", 1.01e-19, 0.0, False),
+    # no floor elsewhere: 1e-30 against 0 is a difference
+    ("x.delay", 1e-30, 0.0, False),
+    # names and shapes exactly
+    ("x.name", "crell_a", "crell_b", False), ("x.list", [1.0], [1.0, 2.0], False),
+])
+def test_the_committed_report_gate_just_inside_and_past(where, a, b, ok):
+    """_same, the gate of the committed report against a fresh sample, on each side of each kind
+    of its bound."""
+    if ok:
+        _same(a, b, where)
+    else:
+        with pytest.raises(AssertionError):
+            _same(a, b, where)
+
+
 # ---- gates just past their limits ---------------------------------------------------------
 def test_mean_gate_just_past_its_limits():
     d = 1e-9

@@ -202,6 +202,18 @@ def _changes(one, two, got):
     return worst
 
 
+def hold_gate(table: float, capacitance: float, bound: float) -> bool:
+    """The hold and lead test's gate: every table value within `bound`, pin capacitance within 1 %."""
+    return table <= bound and capacitance <= 0.01
+
+
+@pytest.mark.parametrize("table, cap, ok", [
+    (0.99 * 0.002, 0.0099, True), (1.01 * 0.002, 0.0, False), (0.0, 0.0101, False), (float("nan"), 0.0, False),
+    (0.0, float("nan"), False)])
+def test_the_hold_gate_just_inside_and_past(table, cap, ok):
+    assert hold_gate(table, cap, 0.002) == ok
+
+
 @pytest.mark.parametrize("hold, lead, bound", [
     # doubling the time after each edge moves no table value by more than 0.2 %
     (2.0, 0.0, 0.002),
@@ -226,8 +238,7 @@ def test_doubling_the_hold_changes_nothing(kit, spine, spine_cells, hold, lead, 
     print(f"\nFIGURE hold x{hold:g}, {lead:g} ns at the operating point first: {len(one) * len(grid) * 4} table "
           f"values, worst change {worst['table'][0]:.2e} ({worst['table'][1]}), bound {bound:.1%}; pin capacitance "
           f"worst {worst['capacitance'][0]:.2e} ({worst['capacitance'][1]}), bound 1 %")
-    assert worst["table"][0] <= bound, worst
-    assert worst["capacitance"][0] <= 0.01, worst
+    assert hold_gate(worst["table"][0], worst["capacitance"][0], bound), worst
 
 
 def _cut_short_bench(tmp_path):

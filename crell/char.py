@@ -51,6 +51,7 @@ from .pool import Pool
 from .progress import Tally
 
 SCREEN_ABOVE = 2        # a timing group with more side states than this is screened first
+SCREEN_ENTRIES = True   # entry histories screened first too (tests/test_family.py sets it off: every entry)
 SCREEN_TOL = 1e-3       # a side state within 0.1 % of the chosen ones at every screen point is left out
 SCREEN_FLOOR = {"time": 1e-14, "capacitance": 1e-18}    # the magnitude 0.1 % is taken of, at least
 
@@ -271,10 +272,10 @@ def choose_entries(pts: list, entries, where: str = "the screen") -> tuple[tuple
 def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int = 1,
                          slews=None, loads=None, stats: RunStats | None = None,
                          progress: Callable[[Tally], None] | None = None,
-                         screen_above: int = SCREEN_ABOVE, screen_entries: bool = True,
+                         screen_above: int = SCREEN_ABOVE,
                          axis_group: Callable[[Cell], object] | None = None) -> dict[Corner, list[CellResult]]:
     """Every cell at every corner; `progress(Tally)` after every deck (crell.progress).
-    `screen_above` and `screen_entries` (tests: every side state, or every entry, on the
+    `screen_above` (and SCREEN_ENTRIES; tests: every side state, or every entry, on the
     whole grid) set the screens.
 
     The load axis: `loads` if given, else timing.LOADS, extended per cell and corner so that
@@ -289,9 +290,9 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
     slews = list(slews or timing.SLEWS)
     if loads:
         return _characterise(kit, cells, corners, jobs, slews, lambda ci, corner: list(loads), stats, progress,
-                             screen_above, screen_entries, "")
+                             screen_above, "")
     got = _characterise(kit, cells, corners, jobs, slews, lambda ci, corner: list(timing.LOADS), stats, progress,
-                        screen_above, screen_entries, "")
+                        screen_above, "")
     header = kit_header(kit.cell_liberty)
     max_tr = float(header["default_max_transition"]) * units(header)["time"]
 
@@ -319,7 +320,7 @@ def characterise_corners(kit: Kit, cells: list[Cell], corners: list[Corner], job
         axes = {(c.name, corner): timing.loads_to(ends[(c.name, corner)]) if ends[(c.name, corner)] else
                 list(now[(c.name, corner)]) for c in short for corner in corners}
         again = _characterise(kit, short, corners, jobs, slews, lambda ci, corner: axes[(short[ci].name, corner)],
-                              stats, progress, screen_above, screen_entries, "load axes past max_capacitance"
+                              stats, progress, screen_above, "load axes past max_capacitance"
                               + (f" (extension {n})" if n > 1 else ""))
         for corner in corners:
             by_name = {r.cell.name: r for r in again[corner]}
@@ -363,9 +364,10 @@ def axis_end(r: CellResult, max_transition: float) -> float | None:
 def _characterise(kit: Kit, cells: list[Cell], corners: list[Corner], jobs: int, slews: list,
                   loads_of: Callable[[int, Corner], list], stats: RunStats | None,
                   progress: Callable[[Tally], None] | None, screen_above: int,
-                  screen_entries: bool, stage: str) -> dict[Corner, list[CellResult]]:
+                  stage: str) -> dict[Corner, list[CellResult]]:
     """One pass: cell `ci` at `corner` on the load axis loads_of(ci, corner); `stage` names a
     later pass on its progress line."""
+    screen_entries = SCREEN_ENTRIES
     th = thresholds(kit_header(kit.cell_liberty))
     # each cell's own trimmed library (only its devices): a deck depends on its cell alone, so
     # a cell characterised with other cells, or alone, finds its decks in the cache

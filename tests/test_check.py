@@ -279,6 +279,26 @@ def acc_within(worst: tuple[float, str]) -> bool:
     return worst[0] <= 1.0
 
 
+@pytest.mark.parametrize("a, b, ok", [
+    # relative (0.5 % of 100 ps = 0.5 ps binds), each side
+    (100.49e-12, 100e-12, True), (100.51e-12, 100e-12, False), (99.51e-12, 100e-12, True), (99.49e-12, 100e-12, False),
+    # absolute (0.5 % of 10 ps is 0.05 ps; the 0.2 ps floor binds), each side
+    (10.19e-12, 10e-12, True), (10.21e-12, 10e-12, False), (9.81e-12, 10e-12, True), (9.79e-12, 10e-12, False),
+    (float("nan"), 10e-12, False),
+])
+def test_the_reference_gate_just_inside_and_past(a, b, ok):
+    assert acc_within(acc_worst([("x", a, b)])) == ok
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_reference_gate_takes_the_worst_in_either_order(order):
+    pairs = [("near", 100.1e-12, 100e-12), ("far", 101e-12, 100e-12)]
+    got = acc_worst([pairs[i] for i in order])
+    assert got[1] == "far" and got[0] == pytest.approx(2.0) and not acc_within(got)
+    with pytest.raises(ValueError, match="no values"):
+        acc_worst([])
+
+
 REFERENCE = ("reltol=1e-5 gmin=1e-15 method=gear", lambda ramp, load: max(0.1973e-12, ramp / 2000))
 
 

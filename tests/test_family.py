@@ -7,6 +7,8 @@ import dataclasses
 import numpy as np
 import pytest
 
+import crell.char
+
 from crell.benches import timing
 from crell.char import SCREEN_TOL, choose_sides, characterise_corners
 from crell.checks.check import ENTRIES, check, figures
@@ -165,7 +167,9 @@ def test_screened_entries_equal_every_entry(kit, family_cells):
     assert len(cells) == 2
     corner = Corner("tt", 1.8, 25.0)
     screened = characterise_corners(kit, cells, [corner], JOBS)[corner]
-    every = characterise_corners(kit, cells, [corner], JOBS, screen_entries=False)[corner]
+    with pytest.MonkeyPatch.context() as m:
+        m.setattr(crell.char, "SCREEN_ENTRIES", False)      # every entry of every side state
+        every = characterise_corners(kit, cells, [corner], JOBS)[corner]
     worst, under, n = (0.0, ""), 0.0, 0
     for rs, rf in zip(screened, every):
         for (arc, ts), (_, tf) in zip(rs.arcs, rf.arcs):

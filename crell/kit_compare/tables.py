@@ -382,7 +382,7 @@ def measure(kit: Kit, cells, slew_idx=None, load_idx=None, jobs: int = 1,
     for slews, ns in by_slews.items():
         group = [cells[n] for n in ns]
         got = char._characterise(kit, group, [CORNER], jobs, list(slews), lambda ci, corner: list(grids[ns[ci]].loads),
-                                 stats, progress, char.SCREEN_ABOVE, True, "")[CORNER]
+                                 stats, progress, char.SCREEN_ABOVE, "")[CORNER]
         for n, r in zip(ns, got):
             crell_vals.update(crell_values(r, grids[n]))
     return crell_vals, kit_vals

@@ -24,6 +24,8 @@ the test fails if a difference comes back without a row, or a row stands with no
 
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
+| one process pool across characterisation, check, path check and device bench | a cell's check starts as soon as its Liberty is written (statement of work, the check at a fraction of the characterisation) | not built: `crell reorder` characterises every order, then per corner writes the Liberty, runs OpenSTA and `crell check` on its own pool, then the path check and the device bench each on theirs | the check's own cost came down first (decks of at most 8 instances with a step cap, the kit's FET files, path decks of 16 on the states deck's levels: the check's ngspice CPU is 0.48 of the characterisation's on the bench set, `python -m crell.bench -j 2`, ba47869, 2026-12-20); one pool across the phases is the next step |
+| the load axis decided before the first pass | no cell characterised twice (statement of work, the check at a fraction of the characterisation) | not built: a cell whose slowest transition at the axis's largest load is below max_transition is characterised again on an extended axis: 3 of the bench set's 6 cells ran a second pass of 16 decks (`python -m crell.bench -j 2`, ba47869, 2026-12-20) | an axis decided before any run needs the transitions at the axis's last two loads over every arc, side state and history (what the first pass measures), or a prediction that moves the committed samples' axes and so every check value held to today's |
 | the path delays of every order against direct runs of the path | OpenSTA within 10 % per path of Crell's own ngspice run of it (statement of work) | checked for the reference, the order to build and the best at any cost of every cell and corner: 246 path delays of the family, worst 6.06 % (OAI311 `nDEABC_pABCDE` D `cell_rise` at 125 C), median 1.20 % (runs G and I: the README's first command, 4446179 and 14325bb, 2026-12-18); the other orders' path costs, which decide whether they are within the budget, are not compared | not built for every order: the family's 246 took 450 s on 4 cores in decks of at most 64 instances; every order and corner is 352 order-corners |
 | the kit's single-stage cells characterised and compared | every single-stage logic cell `crell survey` reads characterised at tt 25 C, with OpenSTA, Yosys, function by truth table, timing gap and leakage ratio to the kit in `reports/kit.md`, Crell's checks on every cell written; CI runs six kit cells through `crell char` and its checks (statement of work) | built, not run to its end on the library: `crell survey --char out/kit -j 4 --report reports/kit.md` (6556fb5, 2026-12-18, 4 cores, decks of earlier runs in its cache) characterised 87 of the 92 single-stage cells in 20:09 and refused 5: `inv_12`, `inv_16`, `clkinv_8`, `clkinv_16` (the load axis extended once, to 1.4 pF for inv_12, still ended below max_capacitance: worst transition 1.267 ns against 1.5 ns; the axis is now extended up to 3 times) and `a2111oi_0` (C1 fall at slew 0.01 ns, load 0.15 pF: the output at 1.752 V, not within 2 % of 1.8 V, at the end of the 19.12 ns run; a deck that does not settle now runs once more with 4 x the time after each edge); with both changes `crell char` characterises each of the five alone (2026-12-18, decks of the run above in the cache): max_capacitance inv_12 1.665, inv_16 2.218, clkinv_8 1.665, clkinv_16 3.332 pF, a2111oi_0 0.0195 pF (the kit's 1.417, 1.682, 1.382, 2.348, 0.0211 pF); its `crell check` of the 87 (190 decks, 7 points per table, the costliest first) had finished about 45 decks, the 5-input cells, after 2 h when the run was stopped for CI; the finished decks are in its cache. CI's kit sample (`tests/test_kit_sample.py`): inv_1, nand2_4, nand3_1, nor2_1, a21oi_1, o21ai_0 from the SPICE netlist and nand2_4, a21oi_1 from the CDL, every entry within its bound | the check's direct decks of the kit's 4- and 5-input cells take 10-50 min and 3-7 GB each at 7 points per table: the whole library's run did not fit beside CI |
 | the kit's own cells re-derived from extracted netlists, per table kind | each table kind's median within the 10 % the statement of work holds the extracted median to (the gate itself, the median over every timing value, passes: 5.4 %) | `cell_fall` median 11.0 % (signed +11.0 %) over 1568 values of 11 cells at the kit's 7 x 7 index points (`python -m crell.reports.kit_compare --kind cdl --kind extracted --cells all -j 2 --report reports/kit_tables.md`, 1da35c0, 2026-12-18); the other table kinds 3.6-6.4 % | extracted fall edges run slower than the kit's throughout (signed +11.0 %): not explained yet (no resistance is extracted; the kit's own characterisation netlists are not known) |

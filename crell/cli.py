@@ -119,7 +119,9 @@ def main(argv: list[str] | None = None) -> int:
                         "truth table, within 2 % of VDD); when (every input state held by exactly one leakage_power "
                         "group; each timing group's when at exactly the side states where the function sensitises "
                         "its related_pin in its timing_sense, required where a pin has two groups) and sdf_cond "
-                        "(written exactly where the group's when is, and equal to it).")
+                        "(written exactly where the group's when is, and equal to it); and before those, the values "
+                        "of every table, every index: each a finite number, transitions above 0, each row rising "
+                        "with load, each value within x2 of its load neighbours' line.")
     ck.add_argument("libs", nargs="+", type=Path, help="Liberty files")
     ck.add_argument("--netlist", nargs="+", type=Path, required=True, help="netlists holding each cell's .subckt")
     ck.add_argument("--temp", type=_temp, help="the temperature every library must state (default: each its own)")
@@ -214,10 +216,20 @@ def _survey(args) -> int:
 
 
 def _temps(args) -> list[float]:
+    """The temperatures asked for; two that are equal, or that name one corner (names round to
+    whole degrees: 25 and 25.4 are both tt_025C_1v80), are refused before any run."""
+    from .corner import Corner
     temps = args.temp or [25.0]
     twice = sorted({t for t in temps if temps.count(t) > 1})
     if twice:
         raise CrellError(f"--temp {twice[0]:g} is given twice")
+    seen: dict[str, float] = {}
+    for t in temps:
+        name = Corner("tt", 1.8, t).name
+        if name in seen:
+            raise CrellError(f"--temp {seen[name]:g} and --temp {t:g} both name the corner {name} (corner names "
+                             "round to whole degrees): one library would hold the other's values")
+        seen[name] = t
     return temps
 
 

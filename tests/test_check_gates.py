@@ -211,7 +211,8 @@ def test_verdict_passes_a_right_library():
     job = _job(_cell())
     rows = leakage_rows(job, _measured(job)) + timing_rows(job, _measured(job)) + limit_rows(job, _measured(job), 1.5e-9)
     assert rows and all(r.ok for r in rows), [r.line() for r in rows if not r.ok]
-    assert {r.entry for r in rows} == set(check.ENTRIES) - set(check.OTHER)   # the rest: test_check_entries
+    # the rest: test_check_entries, and every table's values: tests/test_check_sanity.py
+    assert {r.entry for r in rows} == set(check.ENTRIES) - set(check.OTHER) - {"values"}
 
 
 def planted(written: float, k: float, rel: float, floor: float) -> float:

@@ -106,7 +106,7 @@ class Row:
     def line(self) -> str:
         if self.why:
             return f"MISS {self.corner} {self.cell} {self.entry} {self.where}: {self.why}"
-        if self.entry in LOGIC:                 # no value: a miss has a why
+        if self.entry in LOGIC or self.gate == "sanity":    # no value: a miss has a why
             return f"{'ok  ' if self.ok else 'MISS'} {self.corner} {self.cell} {self.entry} {self.where}"
         if self.entry in entries.CAPS or self.entry == "function":
             u, s = ("fF", 1e15) if self.entry in entries.CAPS else ("V", 1.0)
@@ -401,6 +401,75 @@ def limit_rows(job: Job, m: Measured, header_max_transition: float) -> list[Row]
                         f"(worst: {worst.inst.label}, slew {worst.point.slew * 1e9:.4g} ns)",
                         mt, worst.transition, DELAY_REL, DELAY_ABS, grid_edge=edge, item=mc_item))
     return rows
+
+
+# ---- every value of every table, before any is judged at the check's points ----------------------
+NEIGHBOUR_FACTOR = 2.0      # a value within x2 of what its two load neighbours predict
+# Measured on every table of the committed samples and the proof's libraries (440 tables,
+# 2026-12-20): along the load axis every row rises (by 1.4 % at least), and every value is
+# 0.63 to 1.23 x the line through its two neighbours (the first and last loads: the line
+# through the two next to them); a value whose neighbours predict 0 or less (a delay crossing
+# zero at a slow input and a light load) is held by the rise alone.
+MONOTONE_TOL = 1e-5         # a row may fall by this (relative) between loads: the 6 digits written
+
+
+def sanity_rows(lib: LibView, cell: CellView) -> list[Row]:
+    """One `values` row per table of every timing group, over every value (not only the check's
+    points): each finite; transitions above 0; each row non-decreasing in load (within
+    MONOTONE_TOL); each value within NEIGHBOUR_FACTOR of the line its two load neighbours
+    give, where that line is above 0.  A miss names the cell, pin, sense, table and index."""
+    cn, rows = corner_name(lib), []
+    for g in cell.timing:
+        for name in TABLES:
+            t = g.tables.get(name)
+            where = f"{name} of {g.related_pin} {g.sense}, every value"
+            item = ("values", g.related_pin, g.sense, name)
+            why = "" if t is not None else "no table"
+            if t is not None:
+                why = _insane(t, name)
+            rows.append(Row("values", cn, cell.name, where, 0.0, 0.0, 0.0, 0.0, gate="sanity", why=why, item=item))
+    return rows
+
+
+def neighbours(row, loads, j: int) -> float:
+    """What a row's two load neighbours give at load j: the line through j - 1 and j + 1, at
+    the first load through the next two, at the last through the two before it."""
+    n = len(row)
+    a, b = (j - 1, j + 1) if 0 < j < n - 1 else (1, 2) if j == 0 else (j - 2, j - 1)
+    return float(row[a] + (row[b] - row[a]) * (loads[j] - loads[a]) / (loads[b] - loads[a]))
+
+
+def near_neighbours(value: float, predicted: float) -> bool:
+    """Within NEIGHBOUR_FACTOR of the line its neighbours give, where that line is above 0."""
+    return not predicted > 0 or predicted / NEIGHBOUR_FACTOR <= value <= predicted * NEIGHBOUR_FACTOR
+
+
+def _insane(t: Table, name: str) -> str:
+    """Why a table's values cannot be a cell's (its first fault, with its index (slew, load)), or ""."""
+    v, L = np.asarray(t.values, dtype=float), np.asarray(t.loads, dtype=float)
+    at = lambda i, j: f"index ({i + 1}, {j + 1}) (slew {t.slews[i] * 1e9:.4g} ns, load {L[j] * 1e12:.4g} pF)"
+    bad = np.argwhere(~np.isfinite(v))
+    if bad.size:
+        i, j = bad[0]
+        return f"{float(v[i, j])} at {at(i, j)}: not a number"
+    if "transition" in name:
+        bad = np.argwhere(v <= 0)
+        if bad.size:
+            i, j = bad[0]
+            return f"{v[i, j] * 1e12:.6g} ps at {at(i, j)}: a transition not above 0"
+    for i in range(v.shape[0]):
+        for j in range(1, v.shape[1]):
+            if v[i, j] < v[i, j - 1] - MONOTONE_TOL * abs(v[i, j - 1]):
+                return (f"{v[i, j] * 1e12:.6g} ps at {at(i, j)} is below {v[i, j - 1] * 1e12:.6g} ps at the load "
+                        "before it: more load, a faster edge")
+    if v.shape[1] >= 3:
+        for i in range(v.shape[0]):
+            for j in range(v.shape[1]):
+                p = neighbours(v[i], L, j)
+                if not near_neighbours(v[i, j], p):
+                    return (f"{v[i, j] * 1e12:.6g} ps at {at(i, j)}: {v[i, j] / p:.3g} x the {p * 1e12:.6g} ps its "
+                            f"load neighbours give (bound x{NEIGHBOUR_FACTOR:g})")
+    return ""
 
 
 # ---- the other entries (crell.checks.entries' deck) -------------------------------------------
@@ -815,14 +884,14 @@ def verdict(jobs: list[Job], measured: list[Measured], header_mt: float,
         ej, em = other.pop(key)
         got = leakage_rows(j, m) + timing_rows(j, m) + limit_rows(j, m, header_mt)
         more = entry_rows(ej, em, m.edges)
-        rows += got + unchecked(j, got) + more + entry_unchecked(ej, more)
+        rows += sanity_rows(j.lib, j.cell) + got + unchecked(j, got) + more + entry_unchecked(ej, more)
     if other:
         raise CheckError(f"measurements of the other entries of {', '.join(f'{p}: {c}' for p, c in other)} "
                          "with no deck of their leakage and timing")
     return rows
 
 
-ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition", *OTHER)
+ENTRIES = ("leakage_power", "cell_leakage_power", *TABLES, "max_capacitance", "max_transition", *OTHER, "values")
 _DELAY_BOUND = f"{DELAY_REL:.0%} or {DELAY_ABS * 1e12:g} ps"
 _LEAK_BOUND = f"{LEAK_REL:.0%} or {LEAK_CURRENT * 1e12:g} pA; tight {TIGHT_REL:.1%} or {TIGHT_CURRENT:g} A"
 BOUNDS = {      # each entry's bound in words, from the gates' constants (the findings' labels)
@@ -840,6 +909,8 @@ BOUNDS = {      # each entry's bound in words, from the gates' constants (the fi
             "group's when holding at exactly the side states where the function sensitises its related_pin in its "
             "timing_sense (required where a pin has two groups)",
     "sdf_cond": "written exactly where the timing group's when is, and equal to it in every input state",
+    "values": f"every value of every table a finite number, transitions above 0, each row rising with load "
+              f"(within {MONOTONE_TOL:g} relative) and within x{NEIGHBOUR_FACTOR:g} of its load neighbours' line",
 }
 
 

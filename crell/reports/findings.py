@@ -89,7 +89,7 @@ def check_figures(checks: list) -> dict:
     if not tight:
         first = next((r.line() for _, r in checks if r.entry == "leakage_power"), "no leakage_power row")
         raise CrellError(f"crell check gave no leakage value for the tight gate's worst (the first leakage row: {first})")
-    return {"checker": "crell check: its own decks, reader and arcs (crell/checks), the FULL kit library",
+    return {"checker": "crell check: its own decks, reader and arcs (crell/checks), the kit's FET model files",
             "entries": entries,
             "tight_leakage_worst_over_limit": _r(max(r.error / r.limit for r in tight)),
             "misses": sum(not r.ok for _, r in checks),
@@ -105,7 +105,7 @@ def path_check_figures(rows: list) -> dict:
     got = [(r.error / abs(r.direct), f"{r.corner} {r.cell} {r.arc}") for r in rows if not r.why]
     if not got:
         raise CrellError(f"no path delay compared: {rows[0].line()}")
-    return {"checker": "crell.checks.path: its own deck of the path (driver, cell, next stage), the FULL kit library",
+    return {"checker": "crell.checks.path: its own decks of the path (driver, cell, next stage), the kit's FET model files",
             **_no_histograms(_summary(got, f"{100 * PATH_REL:g} %")),
             "misses": sum(not r.ok for r in rows), "all_within_bounds": all(r.ok for r in rows)}
 

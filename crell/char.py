@@ -39,7 +39,7 @@ import numpy as np
 
 from .benches import history, leakage, timing
 from .benches.ngspice import Run, RunStats
-from .cachekey import code_key, models_key
+from .cachekey import code_key, models_key, ngspice_key
 from .corner import Corner
 from .errors import CrellError
 from .kit import Kit, cache_dir, keep, kept
@@ -130,13 +130,14 @@ def _timing(job: Job, hold: float):
 
 
 # ---- values already read: a job's values are kept beside the deck cache, keyed by the job,
-# by the bytes of every model file its deck loads and by every Crell source and template
+# by the bytes of every model file its deck loads, by the ngspice executable (ngspice_key)
+# and by every Crell source and template
 # this module reaches (crell.cachekey), so a second characterisation with nothing changed
 # neither rebuilds nor re-reads its decks (2720 decks of the family: 20 s of parsing on 8
 # workers before).  Only values a reader accepted are kept.
 def _kept(job: Job) -> Path:
     c = job.cell
-    h = hashlib.sha256(f"{code_key(__name__)}\0{models_key(job.models, c.name + ' models')}".encode())
+    h = hashlib.sha256(f"{code_key(__name__)}\0{models_key(job.models, c.name + ' models')}\0{ngspice_key()}".encode())
     h.update(repr((job.kind, c.subckt(), c.ports, c.inputs, c.output, job.corner, job.models, job.th, job.arc,
                    job.sides, job.points, job.screen, job.entries)).encode())
     return cache_dir() / "values" / f"{h.hexdigest()[:32]}.pickle"

@@ -81,8 +81,7 @@ class Kit:
         text = _trimmed_text(self, blocks, sorted(devices))
         key = hashlib.sha256(text.encode()).hexdigest()[:16]
         out = (cache or cache_dir()) / "models" / f"sky130_{self.corner}_{key}.spice"
-        if not out.exists():
-            atomic_write(out, text)
+        _write_verified(out, text, key)
         return out
 
     def whatif_gate_tunnelling_lib(self, devices: set[str], cache: Path | None = None) -> Path:
@@ -110,8 +109,7 @@ class Kit:
                 f"the kit's own cards have igcmod = igbmod = 0\n" + text)
         key = hashlib.sha256(text.encode()).hexdigest()[:16]
         out = (cache or cache_dir()) / "models" / f"whatif_gate_tunnelling_{self.corner}_{key}.spice"
-        if not out.exists():
-            atomic_write(out, text)
+        _write_verified(out, text, key)
         return out
 
 
@@ -160,13 +158,32 @@ def atomic_write(path: Path, text: str) -> None:
         raise
 
 
+def _write_verified(out: Path, text: str, key: str) -> None:
+    """A cached model file named by the hash of its text: written if missing, and written again
+    (named on stderr) if what is there does not hash to its name (cut, edited)."""
+    if out.exists():
+        try:
+            if hashlib.sha256(out.read_bytes()).hexdigest()[:len(key)] == key:
+                return
+        except OSError:
+            pass
+        dropped(out, "its text does not hash to its name")
+    atomic_write(out, text)
+
+
+KEPT_MAGIC = b"crell kept value 1\n"
+
+
 def keep(path: Path, value) -> None:
-    """Keep a value a reader accepted (pickled beside the deck cache), written whole or not at all."""
+    """Keep a value a reader accepted (pickled beside the deck cache), written whole or not at
+    all, with its own key (the file's name) and the payload's SHA-256 ahead of it (kept)."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    payload = pickle.dumps(value)
+    head = KEPT_MAGIC + path.stem.encode() + b"\n" + hashlib.sha256(payload).hexdigest().encode() + b"\n"
     tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
-        tmp.write_bytes(pickle.dumps(value))
+        tmp.write_bytes(head + payload)
         os.replace(tmp, path)
     except BaseException:
         tmp.unlink(missing_ok=True)
@@ -174,8 +191,43 @@ def keep(path: Path, value) -> None:
 
 
 def kept(path: Path):
-    """The value kept at `path`, or None."""
-    return pickle.loads(Path(path).read_bytes()) if Path(path).exists() else None
+    """The value kept at `path`, or None (none kept).  One that does not verify (no header, a key
+    that is not its file's name: another entry's value; a payload whose SHA-256 differs: cut
+    or garbled) is named on stderr and removed, so it is computed again."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        return None
+    why = ""
+    if not data.startswith(KEPT_MAGIC):
+        why = "no header"
+    else:
+        parts = data[len(KEPT_MAGIC):].split(b"\n", 2)
+        if len(parts) < 3:
+            why = "its header is cut"
+        elif parts[0] != path.stem.encode():
+            why = f"it holds the value of {parts[0].decode(errors='replace')!r}, not of its own name"
+        elif hashlib.sha256(parts[2]).hexdigest().encode() != parts[1]:
+            why = "its value does not match its checksum"
+        else:
+            try:
+                return pickle.loads(parts[2])
+            except Exception as e:          # a checksum that matches a value pickle cannot read
+                why = f"its value does not read ({type(e).__name__})"
+    dropped(path, why)
+    return None
+
+
+def dropped(path: Path, why: str) -> None:
+    """A cache entry that does not verify: named on stderr (one line) and removed."""
+    import shutil
+    import sys
+    print(f"crell: {path}: a cache entry that does not verify ({why}): removed, computed again", file=sys.stderr)
+    if Path(path).is_dir():
+        shutil.rmtree(path, ignore_errors=True)
+    else:
+        Path(path).unlink(missing_ok=True)
 
 
 _BLOCK_CACHE: dict[tuple, dict[str, str]] = {}

@@ -267,7 +267,7 @@ def _cache_is_whole(cache: Path) -> int:
     runs = sorted((cache / "runs").iterdir()) if (cache / "runs").exists() else []
     assert not [r for r in runs if r.name.startswith(".")], runs
     for r in runs:
-        assert sorted(x.name for x in r.iterdir()) == ["deck.sp", "stdout.txt"], r
+        assert sorted(x.name for x in r.iterdir()) == ["deck.sp", "stdout.sha256", "stdout.txt"], r
         assert (r / "stdout.txt").stat().st_size > 0, r
     assert not (cache / "failed").exists()
     assert not [x for x in cache.rglob("*") if x.name.startswith(".") or x.name.endswith(".tmp")]

@@ -26,8 +26,9 @@ def test_cache_keyed_by_deck_text(tmp_path, monkeypatch):
     assert "i(v1) = -1.000000000e-03" in one.lower() or "-1.00000e-03" in one.lower()
     path = deck_path(DECK.format(n=1, r="1k"))
     assert path.is_file() and path.parent.parent == tmp_path / "runs"
-    (path.parent / "stdout.txt").write_text("from the cache\n")
-    assert run_deck(DECK.format(n=1, r="1k"), "cache test") == "from the cache\n"
+    assert run_deck(DECK.format(n=1, r="1k"), "cache test") == one                    # served from the cache
+    (path.parent / "stdout.txt").write_text("from the cache\n")       # no longer its checksum: run again
+    assert run_deck(DECK.format(n=1, r="1k"), "cache test") == one
     assert "from the cache" not in run_deck(DECK.format(n=1, r="2k"), "cache test")   # new text, new run
 
 

@@ -28,7 +28,7 @@ from typing import Callable, Iterable
 
 from ..cachekey import models_key, ngspice_key
 from ..errors import CrellError, Interrupted
-from ..kit import atomic_write, cache_dir
+from ..kit import atomic_write, cache_dir, dropped
 from ..pool import Pool
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -155,13 +155,28 @@ def run(deck: str, label: str, check: bool = True) -> Run:
     folder = cache_dir() / "runs" / key
     done = folder / "stdout.txt"
     if done.exists():
-        return Run(done.read_text(), folder / "deck.sp")
+        out, why = _verified(folder)
+        if not why:
+            return Run(out, folder / "deck.sp")
+        dropped(folder, why)
     work = folder.with_name(f".{key}.{os.getpid()}")
     try:
         return _run_in(work, folder, key, deck, label, check)
     except BaseException:       # interrupted anywhere (crell.pool): no unfinished run folder is left
         shutil.rmtree(work, ignore_errors=True)
         raise
+
+
+def _verified(folder: Path) -> tuple[str, str]:
+    """(a cached run's output, why it does not verify: '' if its SHA-256 is the one kept with it)."""
+    try:
+        out = (folder / "stdout.txt").read_text()
+        want = (folder / "stdout.sha256").read_text().strip()
+    except FileNotFoundError as e:
+        return "", f"no {Path(e.filename).name}"
+    except (OSError, UnicodeDecodeError) as e:
+        return "", f"its output does not read ({type(e).__name__})"
+    return out, "" if hashlib.sha256(out.encode()).hexdigest() == want else "its output does not match its checksum"
 
 
 def _run_in(work: Path, folder: Path, key: str, deck: str, label: str, check: bool) -> Run:
@@ -199,6 +214,7 @@ def _run_in(work: Path, folder: Path, key: str, deck: str, label: str, check: bo
         why = bad or f"exit {p.returncode}"
         raise NgspiceError(f"{label}: ngspice failed ({why}); deck {keep / 'deck.sp'}")
     atomic_write(work / "stdout.txt", out)
+    atomic_write(work / "stdout.sha256", hashlib.sha256(out.encode()).hexdigest() + "\n")
     if folder.exists():
         shutil.rmtree(work, ignore_errors=True)   # another worker finished the same deck
     else:

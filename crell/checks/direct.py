@@ -32,7 +32,7 @@ import numpy as np
 
 from ..cachekey import models_key, ngspice_key
 from ..errors import Interrupted
-from ..kit import atomic_write, cache_dir
+from ..kit import atomic_write, cache_dir, dropped
 from .liberty import CellView, CheckError, LibView, read
 from .logic import sensitised, state_text, states
 from .netlist import deck_text
@@ -352,6 +352,27 @@ def _ngspice(work: Path) -> tuple[subprocess.CompletedProcess, float]:
     return subprocess.CompletedProcess(p.args, p.returncode, out), ru.ru_utime + ru.ru_stime
 
 
+def _kept_run(folder: Path) -> tuple[dict, str]:
+    """(a kept check run, why it does not verify: '' if run.json hashes to run.sha256 and holds
+    the output, the data files and the CPU)."""
+    try:
+        text = (folder / "run.json").read_text()
+        want = (folder / "run.sha256").read_text().strip()
+    except FileNotFoundError as e:
+        return {}, f"no {Path(e.filename).name}"
+    except (OSError, UnicodeDecodeError) as e:
+        return {}, f"it does not read ({type(e).__name__})"
+    if hashlib.sha256(text.encode()).hexdigest() != want:
+        return {}, "run.json does not match its checksum"
+    try:
+        got = json.loads(text)
+    except ValueError:
+        return {}, "run.json is not JSON"
+    if not (isinstance(got, dict) and isinstance(got.get("out"), str) and isinstance(got.get("data"), dict)):
+        return {}, "run.json lacks its output or data"
+    return got, ""
+
+
 def cpu_seconds(cache: Path) -> tuple[float, int]:
     """(summed ngspice CPU, runs) of every check deck run into `cache` (run.json's cpu_s)."""
     total, n = 0.0, 0
@@ -372,8 +393,10 @@ def run(text: str, label: str) -> tuple[str, dict[str, str], Path]:
     root = cache_dir() / "check"
     done = root / key / "run.json"
     if done.exists():
-        got = json.loads(done.read_text())
-        return got["out"], got["data"], root / key / "deck.sp"
+        got, why = _kept_run(root / key)
+        if not why:
+            return got["out"], got["data"], root / key / "deck.sp"
+        dropped(root / key, why)
     work = root / f".{key}.{os.getpid()}"
     try:
         shutil.rmtree(work, ignore_errors=True)
@@ -396,7 +419,9 @@ def run(text: str, label: str) -> tuple[str, dict[str, str], Path]:
             os.replace(work, keep)
             line = next((ln for ln in p.stdout.splitlines() if bad and bad in ln.lower()), f"exit {p.returncode}")
             raise CheckError(f"{label}: ngspice failed ({line.strip()}); deck {keep / 'deck.sp'}")
-        atomic_write(work / "run.json", json.dumps({"out": p.stdout, "data": data, "cpu_s": cpu}))
+        text = json.dumps({"out": p.stdout, "data": data, "cpu_s": cpu})
+        atomic_write(work / "run.json", text)
+        atomic_write(work / "run.sha256", hashlib.sha256(text.encode()).hexdigest() + "\n")
         for f in work.glob("point*.txt"):
             f.unlink()
         if (root / key).exists():

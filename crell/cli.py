@@ -305,6 +305,11 @@ def _reorder(args) -> int:
     for r in refs:                      # every probability is there before any ngspice run
         state_prob.weights(r.inputs, r.name)
     writable(args.out)
+    from .orders.rank import PATH_INVERTER
+    for r in refs:                      # nothing written yet: a name the fixed path uses is refused here
+        if r.name == PATH_INVERTER:
+            raise CrellError(f"{r.path}:{r.line}: cell {r.name}: the name of the fixed path's driver and next "
+                             "stage (Crell's own inverter, characterised beside the orders); rename the cell")
     stats, t0 = RunStats(), time.monotonic()
     groups = write_groups(refs, args.out)
     n = sum(len(g.orders) for g in groups)

@@ -319,6 +319,8 @@ def _bad_cases(tmp: Path) -> list[tuple[str, list, str]]:
          "--temp 25 and --temp 25.4 both name the corner tt_025C_1v80"),
         ("reorder: --temp 124.6 and 125", ["reorder", inv, "--temp", "124.6", "--temp", "125", "--out", out],
          "--temp 124.6 and --temp 125 both name the corner tt_125C_1v80"),
+        ("reorder: a cell named as the path's inverter", ["reorder", inv, "--temp", "25", "--out", out],
+         "cell crell_inv: the name of the fixed path's driver and next stage"),
         ("char: a netlist given twice", ["char", inv, inv, "--cell", "crell_inv", "--out", out],
          f"{inv}: the netlist is given twice"),
         ("char: --cell matching no cell", ["char", inv, "--cell", "crell_nand*", "--out", out],

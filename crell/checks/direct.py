@@ -155,11 +155,23 @@ def lib_cells(libs: list[Path], netlists: list[Path], temp: float | None = None)
 
 
 def subckt_ports(netlists: list[Path], name: str) -> tuple[Path, list[str]]:
-    """(file, ports) of `.subckt name` in the netlists; ports stop at the first `x=y`."""
+    """(file, ports) of `.subckt name` in the netlists; ports stop at the first `x=y`.  A cell
+    defined twice, in one file or in two, is an error naming both places (which to check is
+    not the check's guess)."""
+    found = []
     for path in netlists:
         got = _subckts(Path(path)).get(name)
         if got is not None:
-            return Path(path), got[0]
+            lines = _SUBCKT_LINES[_key(Path(path))][name]
+            if len(lines) > 1:
+                raise CheckError(f"cell {name}: .subckt {name} defined twice in {path} (lines {lines[0]} and "
+                                 f"{lines[1]})")
+            found.append((Path(path), got[0], lines[0]))
+    if len(found) > 1:
+        (a, _, la), (b, _, lb) = found[:2]
+        raise CheckError(f"cell {name}: .subckt {name} defined in {a}:{la} and in {b}:{lb}")
+    if found:
+        return found[0][0], found[0][1]
     raise CheckError(f"cell {name}: no .subckt {name} in {', '.join(map(str, netlists)) or 'no netlist given'}")
 
 
@@ -170,26 +182,33 @@ def subckt_text(path: Path, name: str) -> str:
 
 
 _SUBCKTS: dict[tuple, dict[str, tuple[list[str], str]]] = {}
+_SUBCKT_LINES: dict[tuple, dict[str, list[int]]] = {}
+
+
+def _key(path: Path) -> tuple:
+    st = path.stat()
+    return (str(path), st.st_size, st.st_mtime_ns)
 
 
 def _subckts(path: Path) -> dict[str, tuple[list[str], str]]:
-    """{name: (ports, text)} of every .subckt in the file (read once per version of it)."""
+    """{name: (ports, text)} of every .subckt in the file, the first of a name defined twice
+    (read once per version of it; the line of each definition in _SUBCKT_LINES)."""
     try:
-        st = path.stat()
-        key = (str(path), st.st_size, st.st_mtime_ns)
+        key = _key(path)
         if key not in _SUBCKTS:
-            got, cur = {}, None
-            for line in path.read_text().splitlines():
+            got, lines, cur = {}, {}, None
+            for n, line in enumerate(path.read_text().splitlines(), 1):
                 w = line.split()
                 if w and w[0].lower() == ".subckt" and len(w) >= 2:
                     cur = (w[1], [line])
+                    lines.setdefault(w[1], []).append(n)
                 elif cur is not None:
                     cur[1].append(line)
                     if w and w[0].lower() == ".ends":
                         head = re.sub(r"\n\s*\+", " ", "\n".join(cur[1])).splitlines()[0].split()
                         got.setdefault(cur[0], ([p for p in head[2:] if "=" not in p], "\n".join(cur[1])))
                         cur = None
-            _SUBCKTS[key] = got
+            _SUBCKTS[key], _SUBCKT_LINES[key] = got, lines
         return _SUBCKTS[key]
     except (OSError, UnicodeDecodeError) as e:
         raise CheckError(f"{path}: cannot read netlist: {getattr(e, 'strerror', None) or e}") from None

@@ -195,6 +195,7 @@ def _scan(path: Path, want: set[str] | None, known_devices, each: bool) -> dict:
     if not path.is_file():
         raise CrellError(f"{path}: no such netlist")
     cells: dict = {}
+    first_line: dict[str, int] = {}
     cur: Cell | None = None
     bad: CrellError | None = None
     for n, line in _logical_lines(path, read_text(path, "netlist")):
@@ -210,7 +211,11 @@ def _scan(path: Path, want: set[str] | None, known_devices, each: bool) -> dict:
         elif key == ".ends":
             if cur is None:
                 raise CrellError(f"{path}:{n}: .ends without .subckt")
+            if cur.name in first_line:
+                raise CrellError(f"{path}:{cur.line}: .subckt {cur.name} defined again (first at line "
+                                 f"{first_line[cur.name]})")
             cells[cur.name] = bad or cur
+            first_line[cur.name] = cur.line
             cur = None
         elif cur is None or (want is not None and cur.name not in want) or bad is not None:
             continue            # outside the cells asked for: not this reader's business

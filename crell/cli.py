@@ -43,6 +43,22 @@ def _jobs(text: str) -> int:
     return n
 
 
+def _points(text: str) -> int:
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of points") from None
+    if n < 1:
+        raise argparse.ArgumentTypeError(f"{n}: at least 1 off-grid point per cell (an empty check is not a pass)")
+    return n
+
+
+def _folder(text: str) -> Path:
+    if not text.strip():
+        raise argparse.ArgumentTypeError("an empty folder name (it would write into the current folder)")
+    return Path(text)
+
+
 def _percent(what: str, lo: float, hi: float):
     """An argparse type: a percent in [lo, hi) (not a number fails), returned as a fraction."""
     def parse(text: str) -> float:
@@ -88,13 +104,13 @@ def main(argv: list[str] | None = None) -> int:
     runs.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes (at least 1)")
     ch = sub.add_parser("char", parents=[cells, runs], help="characterise cells into one Liberty file per cell and "
                         "corner, each checked by crell check before it is released")
-    ch.add_argument("--out", type=Path, required=True, help="output folder: liberty/ (the libraries whose check "
+    ch.add_argument("--out", type=_folder, required=True, help="output folder: liberty/ (the libraries whose check "
                     "passed), rejected/ (those that missed, each beside its missed entries)")
     od = sub.add_parser("orders", parents=[cells], help="write one netlist per legal stack order of each cell")
-    od.add_argument("--out", type=Path, required=True, help="output folder: one <order>.spice per order")
+    od.add_argument("--out", type=_folder, required=True, help="output folder: one <order>.spice per order")
     ro = sub.add_parser("reorder", parents=[cells, runs], help="which stack order to build: every order "
                         "characterised, ranked by leakage, with its delay cost in OpenSTA")
-    ro.add_argument("--out", type=Path, required=True, help="output folder: orders/, liberty/ (checked), rejected/ "
+    ro.add_argument("--out", type=_folder, required=True, help="output folder: orders/, liberty/ (checked), rejected/ "
                     "(missed their check), findings.md/.json, plots")
     ro.add_argument("--state-prob", type=Path, help="input-state probabilities: 'PIN P' (P(PIN = 1)) or "
                                                     "'WHEN P' lines (default: every state equally likely)")
@@ -125,7 +141,7 @@ def main(argv: list[str] | None = None) -> int:
     ck.add_argument("libs", nargs="+", type=Path, help="Liberty files")
     ck.add_argument("--netlist", nargs="+", type=Path, required=True, help="netlists holding each cell's .subckt")
     ck.add_argument("--temp", type=_temp, help="the temperature every library must state (default: each its own)")
-    ck.add_argument("--points", type=_jobs, default=7, help="off-grid points per cell (default 7)")
+    ck.add_argument("--points", type=_points, default=7, help="off-grid points per cell (default 7)")
     ck.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes (at least 1)")
     ck.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                     help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
@@ -166,7 +182,7 @@ def main(argv: list[str] | None = None) -> int:
     bl.add_argument("--output-load", type=float, default=0.005, metavar="PF",
                     help="each output port's load, pF (default 0.005)")
     bl.add_argument("-j", "--jobs", type=_jobs, default=1, help="ngspice worker processes for the path replays")
-    bl.add_argument("--out", type=Path, required=True, help="output folder: mapped.v, sdc/, sta/, block.sp, "
+    bl.add_argument("--out", type=_folder, required=True, help="output folder: mapped.v, sdc/, sta/, block.sp, "
                                                            "block.md, block.json")
     bl.add_argument("--kit", default=DEFAULT_KIT, metavar="NAME",
                     help=f"process kit, by its folder under $PDK_ROOT (default {DEFAULT_KIT})")
@@ -179,7 +195,7 @@ def main(argv: list[str] | None = None) -> int:
     es.add_argument("--out", type=Path, metavar="FILE", help="also write the estimates here (JSON)")
     args = ap.parse_args(argv)
     args.command = shlex.join(["crell", *(sys.argv[1:] if argv is None else argv)])   # the findings' run header
-    old = signal.getsignal(signal.SIGTERM)
+    old = {s: signal.getsignal(s) for s in (signal.SIGTERM, signal.SIGHUP)}
     interruptible()
     try:
         return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check, "survey": _survey,
@@ -199,7 +215,8 @@ def main(argv: list[str] | None = None) -> int:
               file=sys.stderr)
         return 128 + getattr(signal, name if name.startswith("SIG") else "SIGINT", signal.SIGINT)
     finally:
-        signal.signal(signal.SIGTERM, old)
+        for s, h in old.items():
+            signal.signal(s, h)
 
 
 def _survey(args) -> int:
@@ -409,6 +426,9 @@ def writable(folder: Path) -> None:
     /proc where no file can be made.  So the folder is made and a probe file created in it;
     then exactly what was made here is removed, so a later input error leaves nothing behind."""
     folder = Path(folder)
+    if folder.is_symlink() and not folder.exists():
+        raise CrellError(f"{folder}: the output folder is a symbolic link that leads nowhere (a loop or a missing "
+                         "target)")
     if folder.exists() and not folder.is_dir():
         raise CrellError(f"{folder}: the output folder names a file that is not a folder")
     missing, base = [], folder

@@ -142,7 +142,40 @@ def cache_dir() -> Path:
     # absolute: decks .include the trimmed models from their own run folders inside it
     d = Path(os.environ.get("CRELL_CACHE") or Path.home() / ".cache" / "crell").resolve()
     d.mkdir(parents=True, exist_ok=True)
+    if d not in _SWEPT:
+        _SWEPT.add(d)
+        sweep_work_folders(d)
     return d
+
+
+_SWEPT: set[Path] = set()
+_WORK = re.compile(r"^\.(\w+)\.(\d+)$")      # a run's work folder: .<key>.<pid of the process running it>
+
+
+def sweep_work_folders(cache: Path) -> list[Path]:
+    """Remove the work folders (runs/.<key>.<pid>, check/.<key>.<pid>) whose process is gone: a
+    run killed outright (SIGKILL) leaves its folder; the next run in the cache removes it.
+    A folder of a living process (another run at work) stays."""
+    import shutil
+    gone = []
+    for sub in ("runs", "check"):
+        folder = Path(cache) / sub
+        if not folder.is_dir():
+            continue
+        for p in folder.iterdir():
+            m = _WORK.match(p.name)
+            if not (m and p.is_dir()):
+                continue
+            try:
+                os.kill(int(m.group(2)), 0)
+                continue                    # alive (or not ours to signal): at work
+            except ProcessLookupError:
+                pass
+            except PermissionError:
+                continue
+            shutil.rmtree(p, ignore_errors=True)
+            gone.append(p)
+    return gone
 
 
 def atomic_write(path: Path, text: str) -> None:

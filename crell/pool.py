@@ -80,8 +80,9 @@ class Pool:
 
 
 def interruptible() -> None:
-    """The main process: SIGTERM raises Interrupted as Ctrl-C raises KeyboardInterrupt, so the
-    same clean-up runs for both."""
+    """The main process: SIGTERM and SIGHUP (the terminal closed) raise Interrupted as Ctrl-C
+    raises KeyboardInterrupt, so the same clean-up runs for all three."""
     def raise_(signum, frame):
         raise Interrupted(signal.Signals(signum).name)
     signal.signal(signal.SIGTERM, raise_)
+    signal.signal(signal.SIGHUP, raise_)

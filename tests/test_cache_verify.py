@@ -124,3 +124,17 @@ def test_another_ngspice_first_on_path_runs_the_deck_again(cache, tmp_path, monk
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(ng.NgspiceError, match=r"cache test: ngspice failed \(exit 1\)"):
         ng.run(DECK, "cache test")
+
+
+def test_work_folders_of_killed_runs_are_removed(tmp_path):
+    """A work folder of a process that is gone (a SIGKILL mid-run) is removed by the next run in
+    the cache; one of a living process (this one) stays."""
+    from crell.kit import sweep_work_folders
+    dead = tmp_path / "runs" / ".abcdef.999999999"
+    alive = tmp_path / "check" / f".abcdef.{os.getpid()}"
+    finished = tmp_path / "runs" / "abcdef"
+    for d in (dead, alive, finished):
+        d.mkdir(parents=True)
+        (d / "deck.sp").write_text("* x\n")
+    assert sweep_work_folders(tmp_path) == [dead]
+    assert not dead.exists() and alive.exists() and finished.exists()

@@ -151,6 +151,23 @@ def test_progress_counts_the_work_not_the_decks():
     assert "(37 % of the work)" in Progress(_Lines()).line(Tally(4, 1, 2, 80.0, decks=3, work=30.0, fresh=30.0))
 
 
+def test_sighup_is_an_interrupt_as_sigterm_is():
+    """The terminal closed (SIGHUP) raises Interrupted in the main process, as SIGTERM does, so a
+    run stops with its one line and keeps what finished (crell.pool.interruptible)."""
+    from crell.errors import Interrupted
+    from crell.pool import interruptible
+    old = {s: signal.getsignal(s) for s in (signal.SIGTERM, signal.SIGHUP)}
+    try:
+        interruptible()
+        for sig in (signal.SIGHUP, signal.SIGTERM):
+            with pytest.raises(Interrupted, match=sig.name):
+                os.kill(os.getpid(), sig)
+                signal.sigtimedwait([], 0.5) if hasattr(signal, "sigtimedwait") else None
+    finally:
+        for s, h in old.items():
+            signal.signal(s, h)
+
+
 def test_reorder_with_relative_paths_interrupted_then_rerun(rel, tmp_path):
     """`crell reorder` from the repository root, relative netlist and --out, on one small cell
     at one temperature: stopped by SIGTERM while it characterises, it leaves no Liberty,
@@ -278,6 +295,9 @@ def _cache_is_whole(cache: Path) -> int:
 BINARY = b"* a netlist\n.subckt x A Y VPWR VGND VPB VNB\n\xff\xfe\x00\x01 not text\n.ends\n"
 
 
+SAMPLE_LIB = ROOT / "samples" / "sky130" / "crell_inv__tt_025C_1v80.lib"
+
+
 def _bad_cases(tmp: Path) -> list[tuple[str, list, str]]:
     """(what, arguments, what the one line must name)."""
     binary = tmp / "binary.spice"
@@ -289,6 +309,9 @@ def _bad_cases(tmp: Path) -> list[tuple[str, list, str]]:
     prob_bad = tmp / "prob_bad.txt"
     prob_bad.write_text("A 0.5\nB 2\n")
     inv, out = CASES / "crell_inv.spice", tmp / "out"
+    loop = tmp / "loop"
+    if not loop.is_symlink():
+        os.symlink(loop.name, loop)          # a link to itself
     return [
         ("char: binary netlist", ["char", binary, "--out", out], f"{binary}:3: not a text netlist"),
         ("orders: binary netlist", ["orders", binary, "--out", out], f"{binary}:3: not a text netlist"),
@@ -303,6 +326,11 @@ def _bad_cases(tmp: Path) -> list[tuple[str, list, str]]:
         ("orders: --out cannot be made", ["orders", inv, "--out", a_file / "sub"],
          f"{a_file / 'sub'}: cannot write the output folder ({a_file} is a file"),
         ("char: -j 0", ["char", inv, "-j", "0", "--out", out], "-j/--jobs: 0: at least 1 worker"),
+        ("check: --points 0", ["check", SAMPLE_LIB, "--netlist", inv, "--points", "0"],
+         "--points: 0: at least 1 off-grid point per cell"),
+        ("char: --out ''", ["char", inv, "--out", ""], "--out: an empty folder name"),
+        ("char: --out a symbolic link to itself", ["char", inv, "--out", loop],
+         f"{loop}: the output folder is a symbolic link that leads nowhere"),
         ("char: -j -3", ["char", inv, "-j", "-3", "--out", out], "-j/--jobs: -3: at least 1 worker"),
         ("reorder: -j 0", ["reorder", inv, "-j", "0", "--out", out], "-j/--jobs: 0: at least 1 worker"),
         ("char: -j two", ["char", inv, "-j", "two", "--out", out], "'two' is not a whole number"),

@@ -86,3 +86,14 @@ def interruptible() -> None:
         raise Interrupted(signal.Signals(signum).name)
     signal.signal(signal.SIGTERM, raise_)
     signal.signal(signal.SIGHUP, raise_)
+
+
+def die_with_parent() -> None:
+    """preexec_fn of a tool's process (ngspice runs in a session of its own, so a signal to
+    Crell's process group does not reach it): the kernel sends it SIGKILL when the process that
+    started it ends, however that ends (prctl PR_SET_PDEATHSIG), so no ngspice outlives Crell."""
+    import ctypes
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(1, signal.SIGKILL, 0, 0, 0) != 0:       # 1: PR_SET_PDEATHSIG
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+

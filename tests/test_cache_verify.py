@@ -138,3 +138,33 @@ def test_work_folders_of_killed_runs_are_removed(tmp_path):
         (d / "deck.sp").write_text("* x\n")
     assert sweep_work_folders(tmp_path) == [dead]
     assert not dead.exists() and alive.exists() and finished.exists()
+
+
+def test_a_tool_process_dies_with_the_process_that_started_it(tmp_path):
+    """crell.pool.die_with_parent: a process started in a session of its own (as ngspice is)
+    gets SIGKILL when its parent is killed outright (SIGKILL, no clean-up), so none outlives
+    Crell; both places that start ngspice pass it."""
+    import signal
+    import subprocess
+    import sys
+    import time
+    from conftest import ROOT
+    code = ("import subprocess, sys, time\nfrom crell.pool import die_with_parent\n"
+            "p = subprocess.Popen(['sleep', '60'], start_new_session=True, preexec_fn=die_with_parent)\n"
+            "print(p.pid, flush=True)\ntime.sleep(60)\n")
+    parent = subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, text=True)
+    child = int(parent.stdout.readline())
+    os.kill(child, 0)                                   # running
+    parent.kill()
+    parent.wait()
+    for _ in range(50):
+        try:
+            os.kill(child, 0)
+        except ProcessLookupError:
+            break
+        time.sleep(0.05)
+    else:
+        os.kill(child, signal.SIGKILL)
+        pytest.fail("the child outlived its parent")
+    for f in ("crell/benches/ngspice.py", "crell/checks/direct.py"):
+        assert "start_new_session=True, preexec_fn=die_with_parent" in " ".join((ROOT / f).read_text().split()), f

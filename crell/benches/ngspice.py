@@ -29,7 +29,7 @@ from typing import Callable, Iterable
 from ..cachekey import models_key, ngspice_key
 from ..errors import CrellError, Interrupted
 from ..kit import atomic_write, cache_dir, dropped
-from ..pool import Pool
+from ..pool import Pool, die_with_parent
 
 TEMPLATES = Path(__file__).parent / "templates"
 # what ngspice says when a run, an analysis or a measurement failed (case-blind)
@@ -191,6 +191,7 @@ def _run_in(work: Path, folder: Path, key: str, deck: str, label: str, check: bo
     # interrupt here makes subprocess.run kill ngspice
     p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work, text=True,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
+                       preexec_fn=die_with_parent,
                        env={**os.environ, "OMP_NUM_THREADS": "1"})
     cpu, wall = _child_cpu() - cpu0, time.monotonic() - t0
     if p.returncode in (-signal.SIGINT, -signal.SIGTERM, -signal.SIGKILL, -signal.SIGHUP):

@@ -33,6 +33,7 @@ import numpy as np
 from ..cachekey import models_key, ngspice_key
 from ..errors import Interrupted
 from ..kit import atomic_write, cache_dir, dropped
+from ..pool import die_with_parent
 from .liberty import CellView, CheckError, LibView, read
 from .logic import sensitised, state_text, states
 from .netlist import deck_text
@@ -360,7 +361,7 @@ def _ngspice(work: Path) -> tuple[subprocess.CompletedProcess, float]:
     """ngspice -b on work/deck.sp: (its process, stdout and stderr merged; its own CPU seconds,
     user and system, from wait4)."""
     p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, text=True, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, start_new_session=True,
+                         stderr=subprocess.STDOUT, start_new_session=True, preexec_fn=die_with_parent,
                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     try:
         out = p.stdout.read()

@@ -198,6 +198,8 @@ def main(argv: list[str] | None = None) -> int:
     old = {s: signal.getsignal(s) for s in (signal.SIGTERM, signal.SIGHUP)}
     interruptible()
     try:
+        if args.cmd != "survey" or args.char:
+            require_tools(args.cmd)
         return {"char": _char, "orders": _orders, "reorder": _reorder, "check": _check, "survey": _survey,
                 "block": _block, "estimate": _estimate}[args.cmd](args)
     except CrellError as e:
@@ -418,6 +420,20 @@ def _estimate(args) -> int:
         atomic_write(args.out, json.dumps(data, indent=1) + "\n")
         print(f"crell: estimates of {len(cells)} cells written to {args.out}", file=sys.stderr)
     return 0
+
+
+TOOLS = {"char": ("ngspice",), "reorder": ("ngspice", "sta"), "check": ("ngspice",), "block": ("ngspice", "sta", "yosys"),
+         "survey": ("ngspice",)}      # what each command runs (survey: with --char)
+
+
+def require_tools(cmd: str) -> None:
+    """Every tool the command runs is on PATH, found before any run (not after an hour of
+    characterisation): else one line naming the tools missing."""
+    import shutil
+    missing = [t for t in TOOLS.get(cmd, ()) if shutil.which(t) is None]
+    if missing:
+        raise CrellError(f"{', '.join(missing)}: not on PATH ({'they are' if len(missing) > 1 else 'it is'} run by "
+                         f"crell {cmd}; nothing was run)")
 
 
 def writable(folder: Path) -> None:

@@ -475,3 +475,23 @@ def test_a_worker_killed_from_outside_is_one_line(monkeypatch, tmp_path, capsys)
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and err[0].startswith("crell: error: a worker process ended abruptly") and "cache" in err[0]
     assert not (tmp_path / "kit.md").exists()
+
+
+@pytest.mark.parametrize("cmd, args, missing", [
+    ("reorder", ["tests/cases/crell_nand2.spice", "--temp", "25"], "sta"),
+    ("char", ["tests/cases/crell_nand2.spice", "--temp", "25"], "ngspice"),
+])
+def test_a_missing_tool_is_found_before_any_run(tmp_path, cmd, args, missing):
+    """A PATH without the tool a command runs: one line naming it, exit 1, no deck run, nothing
+    written (OpenSTA was found missing only after characterisation before)."""
+    import shutil as sh
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    for tool in ("ngspice", "sta", "yosys", "stdbuf"):
+        if tool != missing and sh.which(tool):
+            os.symlink(sh.which(tool), bin_ / tool)
+    env = {**os.environ, "PATH": str(bin_), "CRELL_CACHE": str(tmp_path / "cache")}
+    p = crell(cmd, *args, "--out", tmp_path / "out", cwd=ROOT, env=env)
+    assert p.returncode == 1 and p.stderr.splitlines() == [
+        f"crell: error: {missing}: not on PATH (it is run by crell {cmd}; nothing was run)"], p.stderr
+    assert not (tmp_path / "out").exists() and not (tmp_path / "cache" / "runs").exists()

@@ -10,7 +10,7 @@ from crell.liberty.read import read_library
 from crell.sta.driver import leakage_per_state, read_libs
 from crell.states.states import parse_when
 
-from conftest import TEMPS
+from conftest import CASES, TEMPS
 
 
 REPORT_POWER_REL = 1e-5     # OpenSTA's report_power against the Liberty it reads: what it reads, printed
@@ -152,3 +152,22 @@ def test_the_floor_measurement_runs_and_reads_only_supply_currents(kit):
     for bad in (good.replace("i(vvnb) = 0\n", ""), good + "Error: no convergence\n", ""):
         with pytest.raises(CrellError):
             sides_floor.gaps(bad, 1.8, "w")
+
+
+def test_ngspice_stopping_before_any_state_is_named_as_such(kit, tmp_path, monkeypatch):
+    """A model file ngspice cannot take (a formula it refuses): ngspice stops, or fails, before
+    the first state; the error gives its exit status or its own line, never "ngspice never
+    reached this state"."""
+    from crell.benches.leakage import measure_leakage_run
+    from crell.benches.ngspice import NgspiceError
+    from crell.corner import Corner
+    from crell.netlist.parse import read_cell
+    monkeypatch.setenv("CRELL_CACHE", str(tmp_path))
+    cell = read_cell(CASES / "crell_inv.spice", "crell_inv", kit.devices())
+    bad = tmp_path / "bad_models.spice"
+    bad.write_text(".param broken = {1 / }\n")
+    with pytest.raises(NgspiceError) as e:
+        measure_leakage_run(cell, Corner("tt", 1.8, 25.0), f".include {bad}")
+    msg = str(e.value)
+    assert msg.startswith("crell_inv leakage tt_025C_1v80: ngspice ") and "never reached" not in msg, msg
+    assert ("exited" in msg or "before the first state" in msg) and "deck " in msg, msg

@@ -27,7 +27,7 @@ from ..errors import CrellError
 from ..netlist.parse import Cell
 from ..netlist.topology import function, truth_table
 from ..states.states import all_states
-from .ngspice import NO_OPTRAN, Run, Unreadable, blocks_by, failure, keep_failed, printed, run, template
+from .ngspice import NO_OPTRAN, Run, Unreadable, blocks_by, error_line, failure, keep_failed, printed, run, template
 
 FULL_LEVEL = 0.01     # an output within 1 % of VDD of its rail is a full logic level
 # Supply side -VDD*(i(VVPWR)+i(VVPB)) against ground side VDD*(i(VVGND)+i(VVNB)) (the input
@@ -191,6 +191,11 @@ def measure_leakage_run(cell: Cell, corner: Corner, models: str) -> tuple[dict[s
     deck = leakage_deck(cell, corner, models)
     label = f"leakage {corner.name}"
     r = run(deck, f"{cell.name} {label}", check=False)
+    if r.rc != 0:               # ngspice stopped: its own status and line, not a state it never reached
+        raise keep_failed(r, f"{cell.name} {label}", f"ngspice exited {r.rc}: {error_line(r.out)}")
+    head = r.out.split("@state ", 1)[0]
+    if failure(head):           # an error before the first state (a model, a subckt, a formula)
+        raise keep_failed(r, f"{cell.name} {label}", f"ngspice failed before the first state: {error_line(head)}")
     try:
         got = parse_states(cell, corner, r.out, label, None, nodes=True)
     except StateError as e:     # a rejected run leaves the cache; the error names the kept deck

@@ -42,6 +42,13 @@ FAILURES = ("simulation(s) aborted", "timestep too small", "singular matrix", "n
 FAILED = re.compile("(" + "|".join(re.escape(w) for w in FAILURES) + ")", re.I)
 
 
+def error_line(text: str) -> str:
+    """ngspice's own error line in `text`: the first line holding a failure message, else its
+    last non-empty line (what it said as it stopped)."""
+    lines = [ln.strip() for ln in text.splitlines() if ln.strip()]
+    return next((ln for ln in lines if FAILED.search(ln)), lines[-1] if lines else "no output")[:200]
+
+
 def failure(text: str) -> str | None:
     """The first failure message in `text`, or None.  Literal search of the lower-cased text
     first: the regex alone takes 0.1 s on a large deck's 0.8 MB of output."""

@@ -42,7 +42,7 @@ from .benches.ngspice import Run, RunStats
 from .cachekey import code_key, models_key, ngspice_key
 from .corner import Corner
 from .errors import CrellError
-from .kit import Kit, cache_dir, keep, kept
+from .kit import Kit, cache_dir, check_sizes, keep, kept
 from .liberty.header import kit_header, thresholds, units
 from .liberty.write import CellResult, library, library_name, write_library
 from .netlist.parse import Cell, read_cell
@@ -57,9 +57,12 @@ SCREEN_FLOOR = {"time": 1e-14, "capacitance": 1e-18}    # the magnitude 0.1 % is
 
 
 def load_cells(kit: Kit, paths: list[Path], names: list[str] | None = None) -> list[Cell]:
+    """The cells, read with the kit's devices, every size inside its model's bins (check_sizes)."""
     known = kit.devices()
     names = names or [None] * len(paths)
-    return [read_cell(p, n, known) for p, n in zip(paths, names)]
+    cells = [read_cell(p, n, known) for p, n in zip(paths, names)]
+    check_sizes(kit, cells)
+    return cells
 
 
 def models_line(kit: Kit, cells: list[Cell], full: bool = False) -> str:

@@ -261,6 +261,8 @@ def _read_cells(args, kit) -> list:
     for path, name in pairs:
         by_file.setdefault(path, []).append(name)
     got = {(p, c.name): c for p, names in by_file.items() for c in read_cells(p, names, known)}
+    from .kit import check_sizes
+    check_sizes(kit, got.values())          # every size inside its model's bins, before any run
     return [got[pair] for pair in pairs]
 
 

@@ -70,6 +70,18 @@ class Kit:
             found.setdefault(name, _takes(text))
         return found
 
+    def bins(self, device: str) -> list[tuple[float, float, float, float]]:
+        """(lmin, lmax, wmin, wmax) in um of every model card of `device` (its subckt in the FET
+        model file, or in the corner file's device files); [] if its cards are not binned."""
+        block = _fet_blocks(self.models_fet).get(device)
+        if block is None:
+            block = _corner_devices(self.corner_file).get(device, (None, ""))[1]
+        flat = re.sub(r"\n\s*\+", " ", block)
+        num = r"([-+0-9.eE]+)"
+        return [tuple(float(x) * 1e6 for x in m.groups())
+                for m in re.finditer(rf"\blmin\s*=\s*{num}\s+lmax\s*=\s*{num}\s+wmin\s*=\s*{num}\s+wmax\s*=\s*{num}",
+                                     flat, re.I)]
+
     def trimmed_lib(self, devices: set[str], cache: Path | None = None) -> Path:
         """Write (once) and return a trimmed model file holding only `devices`."""
         blocks = _fet_blocks(self.models_fet)
@@ -361,3 +373,29 @@ def _trimmed_text(kit: Kit, blocks: dict[str, str], devices: list[str]) -> str:
         for path in dict.fromkeys(p for d in corner for p in files[d][0]):
             out.append(f"* {path} (loaded by {kit.corner_file})\n" + path.read_text() + "\n")
     return "".join(out)
+
+
+def check_sizes(kit: Kit, cells) -> None:
+    """Every transistor's channel length and width per finger inside one of its model's bins
+    (Kit.bins), before any run: else one line naming the file, line, cell, device and size
+    (ngspice would pick no model card, or one far from the size, without a word)."""
+    bins: dict[str, list] = {}
+    for c in cells:
+        for d in c.devices:
+            if d.model not in bins:
+                bins[d.model] = kit.bins(d.model)
+            b = bins[d.model]
+            if not b:
+                continue
+            w, l = d.params.get("w"), d.params.get("l")
+            nf = d.params.get("nf", 1.0)
+            wf = w / nf if isinstance(w, float) and isinstance(nf, float) and nf > 0 else w
+            inside = lambda lo, hi, x: lo * (1 - 1e-6) <= x <= hi * (1 + 1e-6)
+            if not (isinstance(l, float) and isinstance(wf, float) and any(
+                    inside(a, b_, l) and inside(c_, d_, wf) for a, b_, c_, d_ in b)):
+                lo_l, hi_l = min(x[0] for x in b), max(x[1] for x in b)
+                lo_w, hi_w = min(x[2] for x in b), max(x[3] for x in b)
+                raise CrellError(f"{c.path}:{d.line}: cell {c.name}, device {d.name} ({d.model}): l = {l!r} um, "
+                                 f"w = {wf!r} um per finger is in none of the model's bins (l {lo_l:g} to "
+                                 f"{hi_l:g} um, w {lo_w:g} to {hi_w:g} um, not every pair)")
+

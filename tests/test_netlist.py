@@ -1,4 +1,6 @@
 """Netlist reading and the function derived from the transistor network."""
+import re
+
 import pytest
 
 from crell.errors import CrellError
@@ -117,3 +119,46 @@ def test_bad_capacitors_name_file_and_line(kit, tmp_path, bad, words):
     with pytest.raises(CrellError) as e:
         read_cell(p, known_devices=kit.devices())
     assert f"{p}:4:" in str(e.value) and words in str(e.value), str(e.value)
+
+
+
+@pytest.mark.parametrize("size, why", [
+    ("w=1e999", "w = inf um"), ("w=1e6", "w = 1000000.0 um"), ("w=1e-9", "w = 1e-09 um"), ("l=0.01", "l = 0.01 um"),
+])
+def test_a_size_outside_the_kit_bins_is_refused_before_any_run(kit, tmp_path, size, why):
+    """w=1e999, w=1e6, w=1e-9 or l=0.01 um: in none of the model's bins (crell.kit.Kit.bins),
+    one line naming the file, line, cell, device and size, before any ngspice run."""
+    from crell.char import load_cells
+    from crell.errors import CrellError
+    text = (CASES / "crell_inv.spice").read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("XMN "))
+    key = size.split("=")[0]
+    new = re.sub(rf"\b{key}=\S+", size, line, count=1)
+    p = tmp_path / "crell_inv.spice"
+    p.write_text(text.replace(line, new))
+    n = text.splitlines().index(line) + 1
+    with pytest.raises(CrellError, match=rf"^{re.escape(str(p))}:{n}: cell crell_inv, device MN "
+                                         rf"\(sky130_fd_pr__nfet_01v8\): .*{re.escape(why)}.*in none of the model's bins"):
+        load_cells(kit, [p])
+
+
+def test_the_kit_cells_and_crells_own_are_inside_their_bins(kit):
+    from crell.kit import check_sizes
+    from crell.netlist.parse import read_cell, read_each
+    cells = [c for c in read_each(kit.cell_spice, kit.devices()).values() if not isinstance(c, Exception)]
+    cells += [read_cell(p, None, kit.devices()) for p in sorted(CASES.glob("crell_*.spice"))]
+    check_sizes(kit, cells)
+    assert len(cells) > 300 and len(kit.bins("sky130_fd_pr__nfet_01v8")) == 48
+    assert len(kit.bins("sky130_fd_pr__special_nfet_01v8")) == 2
+
+
+
+@pytest.mark.parametrize("bad", ['"Y"', "Y\x01"])
+def test_a_name_ngspice_cannot_take_is_refused(kit, tmp_path, bad):
+    from crell.errors import CrellError
+    from crell.netlist.parse import read_cell
+    text = (CASES / "crell_inv.spice").read_text()
+    p = tmp_path / "crell_inv.spice"
+    p.write_text(text.replace("XMN Y ", f"XMN {bad} ", 1))
+    with pytest.raises(CrellError, match="a quote or control character in a name, which ngspice cannot take"):
+        read_cell(p, "crell_inv", kit.devices())

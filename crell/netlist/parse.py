@@ -189,6 +189,9 @@ def read_each(path: Path | str, known_devices: Mapping | set[str] | None = None)
     return out
 
 
+_UNSAFE = re.compile(r'["\x00-\x1f\x7f]')
+
+
 def _scan(path: Path, want: set[str] | None, known_devices, each: bool) -> dict:
     """name -> Cell (devices and capacitors read, pins not yet classified) of every .subckt in
     `want` (None: all).  each=True: an error inside a .subckt is its value, not raised."""
@@ -201,6 +204,10 @@ def _scan(path: Path, want: set[str] | None, known_devices, each: bool) -> dict:
     for n, line in _logical_lines(path, read_text(path, "netlist")):
         tok = line.split()
         key = tok[0].lower()
+        odd = next((t for t in tok if _UNSAFE.search(t)), None)
+        if odd is not None and (key == ".subckt" or (cur is not None and (want is None or cur.name in want))):
+            raise CrellError(f"{path}:{n}: {odd!r}: a quote or control character in a name, which ngspice "
+                             "cannot take")
         if key == ".subckt":
             if cur is not None:
                 raise CrellError(f"{path}:{n}: .subckt inside .subckt {cur.name} (no .ends)")

@@ -205,6 +205,11 @@ def main(argv: list[str] | None = None) -> int:
     except CrellError as e:
         print(f"crell: error: {e}", file=sys.stderr)
         return 1
+    except OSError as e:                # a full disk, a file that went away: one line naming it
+        where = e.filename or "a file"
+        print(f"crell: error: {where}: {e.strerror or e}" + (" (the disk is full)" if e.errno == 28 else ""),
+              file=sys.stderr)
+        return 1
     except BrokenProcessPool:           # a worker killed from outside (a signal to it, the OOM killer)
         print(f"crell: error: a worker process ended abruptly (killed by a signal or for want of memory): "
               f"every ngspice deck that finished is kept in the cache ({cache_dir()}) and the same command run "

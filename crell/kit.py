@@ -147,6 +147,10 @@ def find_kit(name: str = DEFAULT_KIT) -> Kit:
     kit = Kit(name, path)
     if not kit.full_lib.is_file():
         raise NoKit(f"kit {name}: not on this machine ({kit.full_lib} not found; PDK_ROOT={root})")
+    for what, f in (("FET model file", kit.models_fet), ("corner file", kit.corner_file),
+                    ("cell Liberty", kit.cell_liberty), ("cell netlist", kit.cell_spice)):
+        if not f.is_file():
+            raise NoKit(f"kit {name}: its {what} {f} is missing (PDK_ROOT={root})")
     return kit
 
 

@@ -168,3 +168,46 @@ def test_a_tool_process_dies_with_the_process_that_started_it(tmp_path):
         pytest.fail("the child outlived its parent")
     for f in ("crell/benches/ngspice.py", "crell/checks/direct.py"):
         assert "start_new_session=True, preexec_fn=die_with_parent" in " ".join((ROOT / f).read_text().split()), f
+
+
+def _fake_ngspice(tmp_path, monkeypatch, body: bytes):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir(exist_ok=True)
+    fake.write_bytes(b"#!/bin/sh\n" + body)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_ngspice_output_that_is_not_utf8_is_an_error_naming_the_deck(cache, tmp_path, monkeypatch):
+    """A run whose output is not text (here a fake ngspice writing bytes 0xff 0xfe): one error
+    naming the label, the byte and the kept deck, from the benches' runner and the check's."""
+    _fake_ngspice(tmp_path, monkeypatch, b"printf 'abc\\377\\376def\\n'\n")
+    with pytest.raises(ng.NgspiceError, match=r"^cache test: ngspice wrote output that is not UTF-8 \(byte 3\); "
+                                               r"deck .*failed/\w+/deck\.sp$"):
+        ng.run(DECK, "cache test")
+    with pytest.raises(direct.CheckError, match=r"cache test \(check\): ngspice failed \(error: ngspice wrote output "
+                                                r"that is not UTF-8 \(byte 3\)\); deck .*check-failed"):
+        direct.run(DECK, "cache test (check)")
+
+
+def test_a_kit_without_its_fet_model_file_is_one_line(tmp_path, monkeypatch):
+    from crell.kit import NoKit, find_kit
+    lib = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib.parent.mkdir(parents=True)
+    lib.write_text("* a kit cut short\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(NoKit, match=r"kit sky130A: its FET model file .*models_fet\.spice is missing"):
+        find_kit("sky130A")
+
+
+def test_a_full_disk_is_one_line(monkeypatch, capsys, tmp_path):
+    """An OSError (here ENOSPC, the disk full) anywhere in a command: one line naming the file."""
+    import errno
+    from crell import cli
+
+    def full(args):
+        raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(tmp_path / "out" / "x.lib"))
+    monkeypatch.setattr(cli, "_orders", full)
+    assert cli.main(["orders", str(CASES / "crell_inv.spice"), "--out", str(tmp_path / "out")]) == 1
+    err = capsys.readouterr().err
+    assert err == f"crell: error: {tmp_path / 'out' / 'x.lib'}: {os.strerror(errno.ENOSPC)} (the disk is full)\n"

@@ -196,7 +196,7 @@ def _run_in(work: Path, folder: Path, key: str, deck: str, label: str, check: bo
     cpu0, t0 = _child_cpu(), time.monotonic()
     # a session of its own: a Ctrl-C reaches Crell's main process only (crell.pool); an
     # interrupt here makes subprocess.run kill ngspice
-    p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work, text=True,
+    p = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", "deck.sp"], cwd=work,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
                        preexec_fn=die_with_parent,
                        env={**os.environ, "OMP_NUM_THREADS": "1"})
@@ -204,7 +204,16 @@ def _run_in(work: Path, folder: Path, key: str, deck: str, label: str, check: bo
     if p.returncode in (-signal.SIGINT, -signal.SIGTERM, -signal.SIGKILL, -signal.SIGHUP):
         shutil.rmtree(work, ignore_errors=True)     # stopped from outside: neither a result nor a failure
         raise Interrupted(f"ngspice stopped by signal {-p.returncode}; deck not kept ({label})")
-    out = p.stdout
+    try:
+        out = p.stdout.decode()
+    except UnicodeDecodeError as e:     # never read as text: kept as it came, named
+        keep = cache_dir() / "failed" / key
+        shutil.rmtree(keep, ignore_errors=True)
+        keep.parent.mkdir(parents=True, exist_ok=True)
+        (work / "stdout.bin").write_bytes(p.stdout)
+        os.replace(work, keep)
+        raise NgspiceError(f"{label}: ngspice wrote output that is not UTF-8 (byte {e.start}); deck "
+                           f"{keep / 'deck.sp'}") from None
     m = _ANALYSIS.search(out)
     analysis = float(m.group(1)) if m else None
     bad = failure(out)

@@ -360,15 +360,20 @@ FAILURES = ("error", "timestep too small", "singular matrix", "aborted", "transi
 def _ngspice(work: Path) -> tuple[subprocess.CompletedProcess, float]:
     """ngspice -b on work/deck.sp: (its process, stdout and stderr merged; its own CPU seconds,
     user and system, from wait4)."""
-    p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, text=True, stdout=subprocess.PIPE,
+    p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=subprocess.PIPE,
                          stderr=subprocess.STDOUT, start_new_session=True, preexec_fn=die_with_parent,
                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     try:
-        out = p.stdout.read()
+        raw = p.stdout.read()
     finally:
         p.stdout.close()
     _, status, ru = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)
+    try:
+        out = raw.decode()
+    except UnicodeDecodeError as e:
+        (work / "stdout.bin").write_bytes(raw)
+        out = f"error: ngspice wrote output that is not UTF-8 (byte {e.start})\n"
     return subprocess.CompletedProcess(p.args, p.returncode, out), ru.ru_utime + ru.ru_stime
 
 

@@ -274,3 +274,23 @@ def test_a_negative_or_unmeasured_pin_capacitance_fails_never_floored(value, sho
     with pytest.raises(CrellError, match=WHERE + rf"pin A positive_unate timing group: fall_capacitance {shown} F "
                                                  r"is not a pin capacitance$"):
         _written(groups)
+
+
+def test_findings_and_plots_stand_as_one_set(tmp_path):
+    """write_findings draws the plots again unless the last findings.json equals these findings
+    (the run header aside) and names every plot by the SHA-256 it has now: a run stopped between
+    its plots and its findings.json, or a plot cut or replaced, is found out by the next run."""
+    import hashlib
+    from crell.reports.findings import plots_stand
+    png = tmp_path / "a.png"
+    png.write_bytes(b"plot of this run")
+    data = {"run": {"date": "today"}, "cells": [1, 2]}
+    old = {"run": {"date": "yesterday"}, "cells": [1, 2], "plots": {"a.png": hashlib.sha256(b"plot of this run").hexdigest()}}
+    assert plots_stand(old, data, [png])
+    assert not plots_stand({**old, "cells": [1, 3]}, data, [png])              # other findings
+    assert not plots_stand({k: v for k, v in old.items() if k != "plots"}, data, [png])   # no manifest
+    assert not plots_stand(None, data, [png])                                  # no findings.json
+    png.write_bytes(b"plot of a run that stopped before its findings.json")
+    assert not plots_stand(old, data, [png])
+    png.unlink()
+    assert not plots_stand(old, data, [png])                                   # a plot missing

@@ -21,6 +21,7 @@ strings (`states`); each order's `leakage` is a list in that order.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -243,21 +244,43 @@ def write_findings(out: Path, groups, corners, rankings, checks, points, state_p
                  path_checks)
     if libraries is not None:
         data["libraries"] = libraries
-    text, path = dumps(data) + "\n", out / "findings.json"
-    try:        # the same findings as the last run's, the run header aside: its plots stand
-        same = _without_run(json.loads(path.read_text())) == _without_run(data)
+    path = out / "findings.json"
+    # One set: the plots, then the reports, then findings.json last, holding each plot's
+    # SHA-256.  The plots stand only if the last findings equal these (the run header aside)
+    # and every plot on disk is the one that findings.json names: a run stopped before it
+    # wrote findings.json is found out by the next, which draws them again.
+    try:
+        old = json.loads(path.read_text())
     except (OSError, ValueError):
-        same = False
-    atomic_write(path, text)
+        old = None
+    if not plots_stand(old, data, plot_files(data, out)):       # the plots take seconds
+        write_plots(data, out)
+    data["plots"] = {p.name: _sha(p) for p in plot_files(data, out)}
     atomic_write(out / "findings_full.md", markdown_full(data))
     atomic_write(out / "findings.md", markdown(summary(data)))
-    if not (same and all(p.exists() for p in plot_files(data, out))):    # the plots take seconds
-        write_plots(data, out)
+    atomic_write(path, dumps(data) + "\n")
     return data
 
 
+def plots_stand(old, data: dict, files: list[Path]) -> bool:
+    """The plots on disk are this run's: the last findings.json (`old`) equals these findings, the
+    run header aside, and names each plot file by the SHA-256 it has now."""
+    if not isinstance(old, dict) or not isinstance(old.get("plots"), dict):
+        return False
+    return _without_run(old) == _without_run(data) and all(
+        _sha(p) is not None and _sha(p) == old["plots"].get(p.name) for p in files)
+
+
+def _sha(p: Path) -> str | None:
+    """A file's SHA-256, or None if it is not there."""
+    try:
+        return hashlib.sha256(Path(p).read_bytes()).hexdigest()
+    except FileNotFoundError:
+        return None
+
+
 def _without_run(data: dict) -> str:
-    return dumps({k: v for k, v in data.items() if k != "run"})
+    return dumps({k: v for k, v in data.items() if k not in ("run", "plots")})
 
 
 # ---- the run header --------------------------------------------------------------------------

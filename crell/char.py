@@ -29,6 +29,7 @@ from __future__ import annotations
 
 import dataclasses
 import hashlib
+import sys
 from collections import deque
 from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, field
@@ -157,6 +158,15 @@ def _read_kept(job: Job):
 KEPT = Run("", Path("(values kept from an earlier run)"))
 
 
+QUIET = 300.0       # s: with no deck finished for this long, the decks still running are named on stderr
+
+
+def job_label(job: Job) -> str:
+    """A job as a progress line names it: cell, what, arc, corner."""
+    arc = f" arc {job.arc.pin}" if job.arc is not None else ""
+    return f"{job.cell.name} {job.kind}{arc} {job.corner.name}"
+
+
 def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers: int, stats: RunStats,
              progress: Callable[[Job, bool], None] | None = None) -> None:
     """Run `jobs` (in the order given) on `workers` processes, their costs added to `stats`;
@@ -200,7 +210,10 @@ def run_jobs(jobs: list[Job], then: Callable[[Job, object], list[Job]], workers:
                     pending[pool.submit(_run, job)] = job
             if not pending:
                 continue
-            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            finished, _ = wait(pending, timeout=QUIET, return_when=FIRST_COMPLETED)
+            if not finished:        # a deck running long (a hang shows here): which ones, how long
+                print(f"crell: no deck finished for {QUIET / 60:g} min; running: "
+                      + "; ".join(sorted(job_label(j) for j in pending.values())), file=sys.stderr, flush=True)
             for f in finished:
                 job = pending.pop(f)
                 queue.extendleft(reversed(done(job, f.result())))

@@ -294,3 +294,30 @@ def test_findings_and_plots_stand_as_one_set(tmp_path):
     assert not plots_stand(old, data, [png])
     png.unlink()
     assert not plots_stand(old, data, [png])                                   # a plot missing
+
+
+def _slow_job(job):
+    """TEST STAND-IN for a deck's run: 0.7 s, no values (a pool worker runs it)."""
+    import time
+    from crell import char
+    time.sleep(0.7)
+    return {}, char.KEPT
+
+
+def test_a_deck_running_long_is_named_while_it_runs(monkeypatch, capsys):
+    """With no deck finished for QUIET, the decks still running are named on stderr (here QUIET
+    set to 0.2 s and each job held 0.7 s): a hung ngspice shows which deck hangs."""
+    from types import SimpleNamespace
+    from crell import char
+    from crell.benches.ngspice import RunStats
+    monkeypatch.setattr(char, "QUIET", 0.2)
+    monkeypatch.setattr(char, "_run", _slow_job)
+    monkeypatch.setattr(char, "_read_kept", lambda job: None)
+    monkeypatch.setattr(char, "_keep", lambda job, got: None)
+    cell = SimpleNamespace(name="crell_slow")
+    jobs = [SimpleNamespace(cell=cell, kind="timing", arc=SimpleNamespace(pin=p), corner=SimpleNamespace(
+        name="tt_025C_1v80"), points=[], sides=[], entries=[]) for p in "AB"]
+    char.run_jobs(jobs, lambda job, got: [], 2, RunStats())
+    err = capsys.readouterr().err
+    assert "crell: no deck finished for 0.00333333 min; running: crell_slow timing arc A tt_025C_1v80; " \
+           "crell_slow timing arc B tt_025C_1v80" in err, err

@@ -143,7 +143,7 @@ def test_work_folders_of_killed_runs_are_removed(tmp_path):
 def test_a_tool_process_dies_with_the_process_that_started_it(tmp_path):
     """crell.pool.die_with_parent: a process started in a session of its own (as ngspice is)
     gets SIGKILL when its parent is killed outright (SIGKILL, no clean-up), so none outlives
-    Crell; both places that start ngspice pass it."""
+    Crell; the places that start ngspice, OpenSTA and Yosys pass it."""
     import signal
     import subprocess
     import sys
@@ -168,6 +168,8 @@ def test_a_tool_process_dies_with_the_process_that_started_it(tmp_path):
         pytest.fail("the child outlived its parent")
     for f in ("crell/benches/ngspice.py", "crell/checks/direct.py"):
         assert "start_new_session=True, preexec_fn=die_with_parent" in " ".join((ROOT / f).read_text().split()), f
+    for f in ("crell/sta/driver.py", "crell/yosys/driver.py"):       # OpenSTA and Yosys likewise
+        assert "preexec_fn=die_with_parent" in (ROOT / f).read_text(), f
 
 
 def _fake_ngspice(tmp_path, monkeypatch, body: bytes):

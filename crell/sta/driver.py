@@ -15,6 +15,7 @@ from pathlib import Path
 from ..errors import CrellError
 from ..kit import atomic_write
 from ..netlist.parse import Cell
+from ..pool import die_with_parent
 
 HERE = Path(__file__).parent
 _BAD = re.compile(r"^(Warning|Error)\b.*", re.M | re.I)
@@ -32,7 +33,7 @@ def run_sta(script: str, libs: list[Path], env: dict[str, str], work: Path) -> s
     lib_list = work / "libs.txt"
     atomic_write(lib_list, "\n".join(str(Path(p).resolve()) for p in libs) + "\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(HERE / script)],
-                       capture_output=True, text=True, cwd=work,
+                       capture_output=True, text=True, cwd=work, preexec_fn=die_with_parent,
                        env={**os.environ, "CRELL_LIBS": str(lib_list), **env})
     out = p.stdout + p.stderr
     bad = _BAD.findall(out)

@@ -18,6 +18,7 @@ from typing import NamedTuple
 
 from ..errors import CrellError
 from ..liberty.write import merge_libraries
+from ..pool import die_with_parent
 
 HERE = Path(__file__).resolve().parent
 SYNTH_SCRIPT = HERE / "synth.tcl"
@@ -69,7 +70,7 @@ def _run(script: Path, env_vars: dict[str, str], libs: list[Path], workdir: Path
     log_path = workdir / f"{tag}.log"
     env = dict(os.environ, TMPDIR="/tmp", **env_vars)    # abc hangs with other TMPDIRs
     cmd = [_yosys(), "-q", "-l", str(log_path), "-c", str(script)]
-    proc = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True)
+    proc = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True, preexec_fn=die_with_parent)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     log += proc.stdout + proc.stderr
     errors = [l for l in log.splitlines() if "ERROR:" in l]

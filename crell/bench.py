@@ -39,7 +39,7 @@ TARGET_MS = 25.0        # CPU per NLDM point, averaged over the set
 FAMILY_WALL = 15 * 60   # s, the whole family on 8 cores
 FAMILY_EFFICIENCY = 0.8
 CHECK_RATIO = 0.5       # the check's ngspice CPU over the characterisation's, the same set
-YARDSTICK_MS = 17.5     # the spine set's ms per simulated point on 8 workers at the host's usual speed
+YARDSTICK_MS = 17.5     # the spine set's ms per simulated point taken as the host's usual speed (a scale, not a figure)
 
 
 @dataclass
@@ -266,7 +266,8 @@ def main(argv: list[str] | None = None) -> int:
               f"workers), efficiency at least {FAMILY_EFFICIENCY} ({fig.efficiency:.2f})")
         print(f"  yardstick: the spine set, fresh, on {args.jobs} workers just before and after: "
               f"{yardstick[0]:.1f} and {yardstick[1]:.1f} ms ngspice CPU per simulated point "
-              f"(README: {YARDSTICK_MS:g} ms at the host's usual speed); the family's wall at that speed: "
+              f"(taken as {YARDSTICK_MS:g} ms at the host's usual speed, not a measured figure); the family's wall at "
+              f"that speed: "
               f"{fig.wall * YARDSTICK_MS / (sum(yardstick) / 2) / 60:.1f} min")
     return 0
 

@@ -190,7 +190,7 @@ def main(argv: list[str] | None = None) -> int:
                         "estimator of 'Total leakage analysis with gate tunnelling' (Sec. 2) and the kit terms it "
                         "leaves out (no ngspice run)")
     es.add_argument("--tables", type=Path, required=True, metavar="DIR",
-                    help="folder of the device tables, <model>__<corner>.json")
+                    help="folder of the device tables, <model>__l<l>__<corner>.json (python -m crell.benches.stack_tables)")
     es.add_argument("--temp", type=_temp, required=True, metavar="T", help="temperature in C: the corner of the tables")
     es.add_argument("--out", type=Path, metavar="FILE", help="also write the estimates here (JSON)")
     args = ap.parse_args(argv)

@@ -33,24 +33,21 @@ class _Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: error: {message}\n")
 
 
-def _jobs(text: str) -> int:
-    try:
-        n = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of worker processes") from None
-    if n < 1:
-        raise argparse.ArgumentTypeError(f"{n}: at least 1 worker process")
-    return n
+def _whole(what: str, least: str):
+    """An argparse type: a whole number of at least 1, else `least` as the error."""
+    def parse(text: str) -> int:
+        try:
+            n = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of {what}") from None
+        if n < 1:
+            raise argparse.ArgumentTypeError(f"{n}: {least}")
+        return n
+    return parse
 
 
-def _points(text: str) -> int:
-    try:
-        n = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of points") from None
-    if n < 1:
-        raise argparse.ArgumentTypeError(f"{n}: at least 1 off-grid point per cell (an empty check is not a pass)")
-    return n
+_jobs = _whole("worker processes", "at least 1 worker process")
+_points = _whole("points", "at least 1 off-grid point per cell (an empty check is not a pass)")
 
 
 def _folder(text: str) -> Path:

@@ -152,3 +152,18 @@ def pytest_terminal_summary(terminalreporter):
         for f, t in sorted(_FILE_TIME.items(), key=lambda x: -x[1]):
             terminalreporter.write_line(f"FIGURE test file time: {f} {t / 60:.1f} min")
         terminalreporter.write_line(f"FIGURE test file time: all {sum(_FILE_TIME.values()) / 60:.1f} min")
+
+
+# ---- a copy of Crell with a deliberate test bug applied ------------------------------------------------
+def patched_copy(tmp_path, patch) -> "Path":
+    """crell/ copied to tmp_path/copy and `patch` (tests/patches/*.diff, a deliberate test bug)
+    applied to the copy exactly (no offset, no fuzz); the folder to put first on PYTHONPATH."""
+    import shutil
+    import subprocess
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
+    p = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert "offset" not in p.stdout and "fuzz" not in p.stdout, p.stdout
+    return copy
+

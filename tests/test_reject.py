@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 import subprocess
 import sys
 from types import SimpleNamespace
@@ -17,7 +16,7 @@ import pytest
 from crell.errors import CrellError
 from crell.release import UNCHECKED, release
 
-from conftest import CASES, JOBS, ROOT
+from conftest import CASES, JOBS, ROOT, patched_copy
 
 PATCH = ROOT / "tests" / "patches" / "reject_doubled_cell_rise.diff"
 BAD = "crell_nand2_nBA__tt_025C_1v80.lib"
@@ -28,10 +27,7 @@ def test_patch_says_it_is_a_test_bug():
 
 
 def test_a_library_that_misses_its_check_is_rejected(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
-    p = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
-    assert p.returncode == 0 and "offset" not in p.stdout and "fuzz" not in p.stdout, p.stdout + p.stderr
+    copy = patched_copy(tmp_path, PATCH)
     out = tmp_path / "out"
     (out / "liberty").mkdir(parents=True)
     (out / "liberty" / BAD).write_text("an earlier run's library, judged good then\n")
@@ -61,9 +57,7 @@ def test_a_library_that_misses_its_check_is_rejected(tmp_path):
 def test_crell_char_rejects_the_same_library(tmp_path):
     """`crell char` on NAND2's two orders (written by `crell orders`) with the same planted bug:
     nBA's library in rejected/ beside its misses, nAB's in liberty/, one line naming it, exit 1."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
-    assert subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True).returncode == 0
+    copy = patched_copy(tmp_path, PATCH)
     env = {**os.environ, "PYTHONPATH": str(copy)}
     cli = lambda *a: subprocess.run([sys.executable, "-m", "crell.cli", *map(str, a)], cwd=copy, env=env,
                                     capture_output=True, text=True)

@@ -5,13 +5,12 @@ the product has no switch that does the same (`entries` takes no kinds to need).
 from __future__ import annotations
 
 import inspect
-import shutil
 import subprocess
 import sys
 
 from crell.benches import history
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 
 PATCH = ROOT / "tests" / "patches" / "settled_only.diff"
 # entries() of a two-input cell whose edges all have a floating and a weak node
@@ -28,11 +27,7 @@ def test_patch_says_it_is_a_test_bug():
 
 
 def test_patch_applies_exactly_and_makes_every_edge_settled_only(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
-    p = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert "offset" not in p.stdout and "fuzz" not in p.stdout, p.stdout
+    copy = patched_copy(tmp_path, PATCH)
     run = lambda cwd: subprocess.run([sys.executable, "-c", PROBE], cwd=cwd, capture_output=True, text=True)
     patched, current = run(copy), run(ROOT)              # the copy; the tree
     assert patched.returncode == 0 and current.returncode == 0, patched.stderr + current.stderr

@@ -106,30 +106,34 @@ INDEPENDENT = """* single off devices of 1 um, the kit's full library (not Crell
 .option gmin=1e-18
 .temp 25
 VDN dn 0 1.8
-XN dn 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XN dn 0 0 0 {n} w=1 l={ln} ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
 VDP dp 0 0
 VSP sp 0 1.8
-XP dp sp sp sp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
+XP dp sp sp sp {p} w=1 l={lp} ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
 .control
 set num_threads=1
 set numdgt=10
 optran 1 1 1 0 10u 0
 op
-print @m.xn.msky130_fd_pr__nfet_01v8[id] @m.xp.msky130_fd_pr__pfet_01v8[id]
+print @m.xn.m{n}[id] @m.xp.m{p}[id]
 .endc
 .end
 """
 
 
-def test_i_off_matches_a_deck_of_its_own(kit, tables, tmp_path):
+def _independent(kit, tmp_path, n, p) -> dict[str, float]:
+    """BSIM4 id of one off nfet (n: model, l) and one off pfet (p), by a deck written here."""
     deck = tmp_path / "single.sp"
-    deck.write_text(INDEPENDENT.format(lib=kit.full_lib))
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+    deck.write_text(INDEPENDENT.format(lib=kit.full_lib, n=n[0], ln=n[1], p=p[0], lp=p[1]))
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                        env={**os.environ, "OMP_NUM_THREADS": "1"})
-    out = p.stdout + p.stderr
-    assert p.returncode == 0 and "transient op" not in out.lower(), out[-2000:]
-    got = {m.group(1): float(m.group(2))
-           for m in re.finditer(r"^@m\.x[np]\.m(\S+)\[id\] = (\S+)$", p.stdout, re.M)}
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and "transient op" not in out.lower(), out[-2000:]
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^@m\.x[np]\.m(\S+)\[id\] = (\S+)$", r.stdout, re.M)}
+
+
+def test_i_off_matches_a_deck_of_its_own(kit, tables, tmp_path):
+    got = _independent(kit, tmp_path, (NFET, 0.15), (PFET, 0.15))
     for model in (NFET, PFET):
         t = tables[model]
         assert got[model] == pytest.approx(t["i_off"][_unit(t)], rel=1e-3), (model, got)
@@ -301,35 +305,8 @@ def test_a_longer_channel_leaks_less_at_every_width(tables, long_tables):
         assert 0 < long["stack_factor"]["2"] < 1
 
 
-INDEPENDENT_LONG = """* single off devices of 1 um at longer channels, the kit's full library
-.lib {lib} tt
-.option gmin=1e-18
-.temp 25
-VDN dn 0 1.8
-XN dn 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
-VDP dp 0 0
-VSP sp 0 1.8
-XP dp sp sp sp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0.265 sb=0.265 sd=0.28
-.control
-set num_threads=1
-set numdgt=10
-optran 1 1 1 0 10u 0
-op
-print @m.xn.msky130_fd_pr__nfet_01v8[id] @m.xp.msky130_fd_pr__pfet_01v8_hvt[id]
-.endc
-.end
-"""
-
-
 def test_long_i_off_matches_a_deck_of_its_own(kit, long_tables, tmp_path):
-    deck = tmp_path / "single_long.sp"
-    deck.write_text(INDEPENDENT_LONG.format(lib=kit.full_lib))
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                       env={**os.environ, "OMP_NUM_THREADS": "1"})
-    out = p.stdout + p.stderr
-    assert p.returncode == 0 and "transient op" not in out.lower(), out[-2000:]
-    got = {m.group(1): float(m.group(2))
-           for m in re.finditer(r"^@m\.x[np]\.m(\S+)\[id\] = (\S+)$", p.stdout, re.M)}
+    got = _independent(kit, tmp_path, LONG[0], LONG[1])       # nfet at l = 0.18, pfet_01v8_hvt at 0.25
     for model, l in LONG:
         t = long_tables[model, l]
         assert got[model] == pytest.approx(t["i_off"][_unit(t)], rel=1e-3), (model, got)

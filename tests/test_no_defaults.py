@@ -321,3 +321,16 @@ def test_a_deck_running_long_is_named_while_it_runs(monkeypatch, capsys):
     err = capsys.readouterr().err
     assert "crell: no deck finished for 0.00333333 min; running: crell_slow timing arc A tt_025C_1v80; " \
            "crell_slow timing arc B tt_025C_1v80" in err, err
+
+
+def test_bench_per_nldm_point_from_an_empty_cache():
+    """From a cache empty at the start, the decks served from it are the run's own repeats (the
+    load axis's second pass): CPU per NLDM point is measured; from a cache not empty at the
+    start it is not (a deck's CPU spent by another run is not in the sum)."""
+    from crell.bench import Figures
+    from crell.benches.ngspice import RunStats
+    f = Figures(2, 1, 2, RunStats(decks=4, cached=2, cpu=8.0, points=40), 2.0, 160, 40, True, 4, 1, from_empty=True)
+    assert f.ms_per_nldm_point == pytest.approx(50.0)
+    f.from_empty = False
+    with pytest.raises(CrellError, match="no CPU per NLDM point"):
+        f.ms_per_nldm_point

@@ -24,6 +24,7 @@ the test fails if a difference comes back without a row, or a row stands with no
 
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
+| `crell.cachekey.PACKAGE` repointed by tests | no product name that only tests use or set: a test patches a copy, run apart (the third review of the statement of work's rules) | not built: `PACKAGE` is the source tree the product's code key hashes; `tests/test_cache_key.py` points it, and the benches' template folder, at a copy of the tree in its own process to change a byte there and see the keys move | running those tests against a copy in a process of its own (as `tests/test_reject.py` runs a patched copy) means each test starts Crell again; not done yet |
 | decks bound by iteration counts of their own | every deck bound by ngspice's iteration counts (`itl` options), never by seconds (statement of work: limits by count) | not built: Crell's decks set no `itl` option; ngspice's defaults bound each operating point's and each time point's Newton iterations, and a transient may still run long through many small steps; with no deck finished for 5 minutes, the decks still running are named on stderr (`tests/test_no_defaults.py`) | no deck of the spine, the family or the kit sample has hung in CI; a bound on a transient's steps that no valid deck meets needs each deck's step count measured first |
 | one process pool across characterisation, check, path check and device bench | a cell's check starts as soon as its Liberty is written (statement of work, the check at a fraction of the characterisation) | not built: `crell reorder` characterises every order, then per corner writes the Liberty, runs OpenSTA and `crell check` on its own pool, then the path check and the device bench each on theirs | the check's own cost came down first (decks of at most 8 instances with a step cap, the kit's FET files, path decks of 16 on the states deck's levels: the check's ngspice CPU is 0.48 of the characterisation's on the bench set, `python -m crell.bench -j 2`, ba47869, 2026-12-20); one pool across the phases is the next step |
 | the load axis decided before the first pass | no cell characterised twice (statement of work, the check at a fraction of the characterisation) | not built: a cell whose slowest transition at the axis's largest load is below max_transition is characterised again on an extended axis: 3 of the bench set's 6 cells ran a second pass of 16 decks (`python -m crell.bench -j 2`, ba47869, 2026-12-20) | an axis decided before any run needs the transitions at the axis's last two loads over every arc, side state and history (what the first pass measures), or a prediction that moves the committed samples' axes and so every check value held to today's |

@@ -1,10 +1,10 @@
 # The table estimator against the leakage bench
 
-Run: `python -m crell.reports.estimate --out out/estimate -j 2 --report reports/estimate.md` (Crell 5a0b308, 2026-12-20T05:38:17Z, 2 workers (-j 2), 2 CPUs available).
+Run: `python -m crell.reports.estimate --out /tmp/runs/estimate2 -j 1 --report reports/estimate.md` (Crell baa5d43, 2026-12-20T18:53:17Z, 1 worker (-j 1), 1 CPU available).
 
 The estimator of "Total leakage analysis with gate tunnelling" (Sec. 2; EQ 1, the three scenarios, the parallel-collapse rules; its EQ 2-4 rebuilt from the text: `crell/estimate.py`) on device tables from Crell's own ngspice runs (`crell/benches/stack_tables.py`), beside the extended estimator (the kit's junction and GIDL terms, which the paper's tables leave out), against the leakage bench on every state of every order (8448 states).  Gate tunnelling is 0 in this kit (igcmod = igbmod = 0), so the paper's scenarios change nothing here.  Reported, not pass-marked.
 
-Speed: the estimator took 3 s for the 8448 states, ngspice 74.77 s of CPU (53.4 s wall) for the same states in the same run: 24.9 x.
+Speed: the estimator took 2.09 s for the 8448 states, ngspice 56.69 s of CPU (90.7 s wall) for the same states in the same run: 27.2 x.
 
 ![errors](estimate_hist.png)
 
@@ -45,3 +45,30 @@ Speed: the estimator took 3 s for the 8448 states, ngspice 74.77 s of CPU (53.4 
 | oai311 svt | 36 | 1152 | 52.3% | -88.7% | 5.8% | +51.2% | yes / yes | crell_oai311_nEABCD_pCABDE 00011: channel (estimated 5.38e-11 A, measured 2.07e-11 A) |
 | xor2 hvt | 8 | 32 | 26.5% | -39.9% | 9.2% | -30.5% | yes / yes | crell_xor2_hvt_nA_B_An_Bn_pAn_Bn_A_B 00: channel (estimated 2.76e-10 A, measured 4.16e-10 A) |
 | xor2 svt | 8 | 32 | 11.8% | +47.5% | 11.8% | +47.6% | yes / yes | crell_xor2_nA_B_An_Bn_pA_B_An_Bn 00: channel (estimated 1.59e-07 A, measured 1.08e-07 A) |
+
+## The kit's hd cells
+
+`crell char` takes 297 of the 437 cells of `sky130_fd_sc_hd.spice` (read with the kit's devices, a function found); the estimator gives every state of every one of them, at each corner (tt_025C_1v80: 1.62 s, tt_125C_1v80: 1.34 s).  Those with channels longer than 0.15 um (tables per model and channel length) against the leakage bench, every state.  The kit's netlist gives no diffusion areas: the bench's BSIM4 then uses its placeholder junction, the estimator's junction term the areas Crell's cells carry (`crell.netlist.parse.diffusion`), so the extended estimate's junction part is not the bench's.
+
+| corner | cell | channel lengths (um) | states | paper: worst | extended: worst |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | sky130_fd_sc_hd__clkdlybuf4s18_1 | 0.15, 0.18 | 2 | -95.4% | -21.0% |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkdlybuf4s18_2 | 0.15, 0.18 | 2 | -95.7% | -21.4% |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkdlybuf4s25_1 | 0.15, 0.25 | 2 | -93.6% | -8.9% |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkdlybuf4s25_2 | 0.15, 0.25 | 2 | -94.8% | -9.6% |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkdlybuf4s50_1 | 0.15, 0.5 | 2 | -94.8% | -10.8% |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkdlybuf4s50_2 | 0.15, 0.5 | 2 | -95.4% | -11.4% |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinvlp_2 | 0.15, 0.25 | 2 | -97.5% | -48.6% |
+| tt_025C_1v80 | sky130_fd_sc_hd__clkinvlp_4 | 0.15, 0.25 | 2 | -97.5% | -48.6% |
+| tt_025C_1v80 | sky130_fd_sc_hd__dlygate4sd2_1 | 0.15, 0.18 | 2 | -98.4% | -79.9% |
+| tt_025C_1v80 | sky130_fd_sc_hd__dlygate4sd3_1 | 0.15, 0.5 | 2 | -96.1% | -71.7% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkdlybuf4s18_1 | 0.15, 0.18 | 2 | +120.4% | +158.9% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkdlybuf4s18_2 | 0.15, 0.18 | 2 | +182.4% | +218.4% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkdlybuf4s25_1 | 0.15, 0.25 | 2 | +110.6% | +150.9% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkdlybuf4s25_2 | 0.15, 0.25 | 2 | +178.0% | +215.1% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkdlybuf4s50_1 | 0.15, 0.5 | 2 | +122.3% | +166.0% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkdlybuf4s50_2 | 0.15, 0.5 | 2 | +189.4% | +228.7% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkinvlp_2 | 0.15, 0.25 | 2 | -83.4% | -18.7% |
+| tt_125C_1v80 | sky130_fd_sc_hd__clkinvlp_4 | 0.15, 0.25 | 2 | -83.4% | -18.7% |
+| tt_125C_1v80 | sky130_fd_sc_hd__dlygate4sd2_1 | 0.15, 0.18 | 2 | +156.9% | +199.7% |
+| tt_125C_1v80 | sky130_fd_sc_hd__dlygate4sd3_1 | 0.15, 0.5 | 2 | +131.0% | +169.8% |

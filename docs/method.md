@@ -792,11 +792,15 @@ for `nfet_01v8` and `pfet_01v8_hvt` in the delay, low-power and scan cells; `--l
 another), one file per model, channel length and corner, `<model>__l<l>__<corner>.json`
 (`sky130_fd_pr__nfet_01v8__l0.15__tt_025C_1v80.json`), so every one of the 297 hd cells `crell
 char` takes is estimated; a device with no table at its length is refused naming it and the
-command that measures one.  `reports/estimate.md` (its run named there: Crell 5a0b308,
-2026-12-20, before the tables per channel length and for the special FETs) sets both against the leakage bench on
-every state of the 176 orders at 25 and 125 C: per function and flavour the mean and worst
-error, a histogram, whether ranking the orders by the estimate picks the measured least-leaky
-one, the worst state's mechanism, and the speed-up measured in the same run.  Reported, not
+command that measures one.  `reports/estimate.md` (its run named there: Crell baa5d43,
+2026-12-20) sets both against the leakage bench on every state of the 176 orders at 25 and
+125 C: per function and flavour the mean and worst error, a histogram, whether ranking the
+orders by the estimate picks the measured least-leaky one, the worst state's mechanism, and
+the speed-up measured in the same run; and, for the kit's hd cells, every one `crell char`
+takes estimated, the ten with channels longer than 0.15 um against the leakage bench (their
+extended estimate -9 to -80 % at 25 C and -19 to +229 % at 125 C: the kit's netlist gives no
+diffusion areas, so the bench's junctions are BSIM4's placeholder and the estimator's Crell's
+areas).  Reported, not
 pass-marked (the statement of work); `tests/test_estimate.py` holds the formulas on cases
 worked out from the paper (each scenario, a 3-stack, both parallel collapses, the 2-stack
 interpolation off the grid in both axes and in its last interval), `tests/test_stack_tables.py`

@@ -16,7 +16,7 @@ the test fails if a difference comes back without a row, or a row stands with no
 |---|---|---|---|
 | leakage bench: supply and ground sides agree, absolute floor | a floor in the 1e-18 A range (the statement of work's two-sides agreement) | 2.2e-16 A per device finger used (m counted): the two sides differ by up to 1.7e-16 A on the spine whatever `reltol`, `abstol`, `gmin` or `pivtol` (spine leakage decks, 0553780, 2026-12-16), and by 1.2e-17 to 1.8e-16 A per finger over 14 kit cells of 2 to 40 fingers (`python -m crell.benches.sides_floor -j 2`, cc48ac1, 2026-12-18) | ngspice's branch-current roundoff in the VDD sources: a NAND2's p-body current, which is 0, prints as 4.16e-17 A = 0.75 x 2^-54; the value written is the ground side, whose 0 V sources carry no such roundoff |
 | benchmark: ngspice CPU per NLDM point on the spine set | at most 25 ms (statement of work) | 108.9 ms on 2 workers: 244.0 s of ngspice CPU over the 2240 NLDM points written, from an empty cache (`python -m crell.bench -j 2`, run B: ba47869, 2026-12-20, 2 cores; the bench printed the per-point line as not measured then, its load axis's second pass counting 6 of its own decks as cached, which it now measures); 70.2 ms on 2 workers before the load axis was extended up to 3 times (`.ci/run` of b9b2733, 2026-12-17) | entry histories run 5062 of the 11554 edges simulated (run B), each about two edges long, and 3 of the 6 cells run a second pass on an extended load axis (16 decks) |
-| family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry (from the operating points of the README's first command, 03e2ac1, 2026-12-17) |
+| family benchmark: the 176 orders at 25 and 125 C characterised | within 15 minutes on 8 cores (statement of work) | 1:37:31, 3376 decks (the README's first command, 03e2ac1, 2026-12-17; 6 cores for its first 95 minutes, then 8); the same command fresh at 4ddf5cd (2026-12-20, `taskset -c 2-7`: 6 cores, an empty HOME and cache) was stopped at 788 of 3380 decks after 27:24 of characterisation, its progress line then estimating 1:06:56 more for the characterisation alone, so it was not timed to its end; `python -m crell.bench --family -j 8` not run since entry histories | entry histories: 728 of the family's 784 timing groups at each corner have an edge that runs after every entry (from the operating points of the README's first command, 03e2ac1, 2026-12-17) |
 | CI's family sample, within `.ci/run`'s 60 minutes on 2 cores | every function and flavour's reference order and one other (28 orders) at 25 and 125 C, and `.ci/run` within 60 minutes on 2 cores (statement of work) | 7 orders (one non-reference order per function, the flavours in turn) at 25 C only, `crell check` on them (every entry) at 1 off-grid point per cell, and the reorder sample OAI21 alone (both flavours, 25 and 125 C): `.ci/run`'s tests took 39:35 (run C1: 3ab8377, 2026-12-20, clean clone, empty HOME, `taskset -c 0,1`, other runs on the other 6 cores), from 53:31 (run X, 7b1fea6) before the check's smaller decks; the tests added since (the path check against its earlier values, the estimator on every kit cell, the rejected library, the README's examples) take about 5 minutes more | the 21 orders and the 125 C corner still out take about 8 minutes of the family fixture and its check per corner on 2 cores; NAND3's 12 orders in the reorder sample about as long: with them `.ci/run` would pass 55 minutes, too near its 60 |
 | CI's block timing libraries characterised fresh in CI | every number of a CI gate from CI's own ngspice runs (statement of work: `.ci/run` within 60 minutes on 2 cores) | the proof blocks' paths, SDF and SPEF run fresh in CI (`tests/test_block_timing.py`) on Liberty that `crell char` wrote outside CI and that is committed in `tests/cases/proof_lib/` (10 cells at 25 C); CI re-derives 4 of the 10 (inv, buf, nand2 and the XOR2 order, the spine's own circuits) and compares them within 1e-4, not the other 6 orders: characterising those 7 orders at 25 C took 7:05 on 2 cores (`crell char ... --temp 25 -j 2`, a732af8 + changes, 2026-12-20, `taskset -c 4,5`) | `.ci/run`'s tests take 53:31 (run X, 7b1fea6, 2026-12-20): the 7 orders' 7 minutes do not fit beside them within 60 minutes |
 

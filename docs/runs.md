@@ -32,6 +32,7 @@ histories.
 | W | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | 4ef6080, 2026-12-20, other work pinned to the other cores (56:54 of tests, 1677 passed, 1 failed: fixed after it) | 2 |
 | X | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | 7b1fea6, 2026-12-20, light work pinned to the other cores (53:31 of tests, 1678 passed) | 2 |
 | Y | `python -m crell.checks.sweep samples/sky130/*.lib samples/sky130/family/*.lib --netlist tests/cases/*.spice tests/cases/orders/*.spice -j 2` (an empty cache; labelled W until a second run took that label) | c2b07ab's decks, its per-cell report as in 0c07d56, 2026-12-18 | 2 |
+| R1 | the README's first command in a fresh clone, an empty HOME and cache, `taskset -c 2-7`; stopped by SIGTERM at 788 of 3380 decks after 27:24 (its progress line then estimating 1:06:56 more for the characterisation alone), so not timed to its end | 4ddf5cd, 2026-12-20, CI on the other two cores | 6 |
 | C1 | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1` | 3ab8377, 2026-12-20, other runs on the other 6 cores (39:35 of tests, 1723 passed) | 2 |
 | B | `python -m crell.bench -j 2`, `taskset` to 2 cores, an empty cache | ba47869, 2026-12-20 | 2 |
 | E | each example of the README's sections on the subcommands, as `tests/test_readme.py` runs it, `taskset -c 6,7`, an empty cache | 05adc8a and the working tree of this change, 2026-12-20 | 2 |

@@ -303,7 +303,8 @@ def _edges_text(t, vstart: dict) -> str:
     for k in (0, 1):
         for e in ("rise", "fall"):
             v0, v1 = (VDD, 0.0) if e == "rise" else (0.0, VDD)
-            out += (f"@edge {k} {e} -\ndelay = 1e-11\nslew = 2e-11\ncharge = -3e-15\n"
+            q = -3e-15 if e == "rise" else 3e-15            # a rising pin takes charge, a falling one gives it
+            out += (f"@edge {k} {e} -\ndelay = 1e-11\nslew = 2e-11\ncharge = {q}\n"
                     f"vstart = {vstart.get((k, e), v0)!r}\nvlast = {v1!r}\n"
                     f"tlast = {dict(t.t_in[k])[(e, '-')] * 1e-9!r}\n@done {k} {e} -\n")
     return out
@@ -329,7 +330,7 @@ def test_vstart_removed_or_garbled_input_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("CRELL_CACHE", str(tmp_path / "cache"))
     t, deck = _inv_task(), tmp_path / "deck.sp"
     text = _edges_text(t, {})
-    line = "@edge 1 fall -\ndelay = 1e-11\nslew = 2e-11\ncharge = -3e-15\nvstart = 0.0\n"
+    line = "@edge 1 fall -\ndelay = 1e-11\nslew = 2e-11\ncharge = 3e-15\nvstart = 0.0\n"
     assert line in text
     failed = r"point failed \(measurement\(s\) vstart failed\)"
     for v, why in (("", failed), ("vstart = 0.0x\n", r"line \d+ of ngspice's output .*cannot be read: 'vstart = 0.0x'"),

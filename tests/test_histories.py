@@ -88,7 +88,8 @@ def test_tables_hold_the_largest_history(xor2_checked):
 
 def test_settled_only_tables_fail(kit, tmp_path):
     """A copy of Crell with tests/patches/settled_only.diff (a deliberate test bug: no edge gets
-    entry histories) writes XOR2 tables that `crell check` fails, on both cells, on tables only."""
+    entry histories) writes XOR2 tables that `crell check` at its points fails, on both cells, on
+    tables only."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
     p = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
@@ -97,9 +98,11 @@ def test_settled_only_tables_fail(kit, tmp_path):
     cmd = [sys.executable, "-m", "crell.cli", "char", *map(str, XOR2.values()), "--out", str(out), "-j", str(JOBS)]
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=copy,
                        env={**__import__("os").environ, "PYTHONPATH": str(copy)})
-    assert r.returncode == 0, r.stderr[-2000:]
-    libs = sorted(out.glob("*__tt_025C_1v80.lib"))
-    assert len(libs) == 2, list(out.iterdir())
+    # crell char's own check runs at the two points crell reorder states its delay cost (the
+    # grid's middle, its largest load); the settled-only tables pass there (measured: exit 0)
+    assert r.returncode in (0, 1), r.stderr[-2000:]
+    libs = sorted(out.glob("*/*__tt_025C_1v80.lib"))          # liberty/ or rejected/
+    assert len(libs) == 2, list(out.rglob("*"))
     got = ck.check(libs, list(XOR2.values()), kit, POINTS, workers=JOBS)
     missed = [r for r in got if not r.ok]
     for r in missed:
@@ -153,7 +156,8 @@ def test_read_points_largest_and_smallest_over_entries(tmp_path):
             for e in entries:
                 d = delays[e] if edge == "fall" else 5e-11
                 vend, vstart = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
-                out += (f"@edge 0 {edge} {e}\ndelay = {d}\nslew = 2e-11\ncharge = -3e-15\nvstart = {vstart}\n"
+                q = -3e-15 if edge == "rise" else 3e-15        # a rising pin takes charge, a falling one gives it
+                out += (f"@edge 0 {edge} {e}\ndelay = {d}\nslew = 2e-11\ncharge = {q}\nvstart = {vstart}\n"
                         f"vlast = {vend}\ntlast = {ends[(edge, e)] * 1e-9}\n@done 0 {edge} {e}\n")
         m, = timing.read_points(t, Run(out, tmp_path / "deck.sp"))
         # negative_unate: the pin's fall gives cell_rise
@@ -161,8 +165,8 @@ def test_read_points_largest_and_smallest_over_entries(tmp_path):
         assert m.hi.cell_fall == m.lo.cell_fall == 5e-11
         assert timing.read_task(t, Run(out, tmp_path / "deck.sp"))[0].cell_rise == 1.2e-10
         # an output not settled when the measured edge starts, after an entry: an error naming it
-        bad = out.replace(f"@edge 0 fall {order[0]}\ndelay = 1.2e-10\nslew = 2e-11\ncharge = -3e-15\nvstart = 0.0",
-                          f"@edge 0 fall {order[0]}\ndelay = 1.2e-10\nslew = 2e-11\ncharge = -3e-15\nvstart = 0.04")
+        bad = out.replace(f"@edge 0 fall {order[0]}\ndelay = 1.2e-10\nslew = 2e-11\ncharge = 3e-15\nvstart = 0.0",
+                          f"@edge 0 fall {order[0]}\ndelay = 1.2e-10\nslew = 2e-11\ncharge = 3e-15\nvstart = 0.04")
         assert bad != out
         with pytest.raises(Exception, match=rf"\(A fall after {order[0]} (rose|fell)\): output not settled when"):
             timing.read_points(t, Run(bad, tmp_path / "deck.sp"))

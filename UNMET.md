@@ -24,7 +24,7 @@ the test fails if a difference comes back without a row, or a row stands with no
 
 | part or figure | bound (source) | measured | reason |
 |---|---|---|---|
-| `crell char`'s release check at every point `crell check` judges by default | a library whose check misses is not released where users take libraries from (statement of work) | `crell char` releases a library after `crell check` at the two points `crell reorder` states its delay cost (the grid's middle and its largest load at the middle slew); the planted settled-only tables (tests/patches/settled_only.diff) pass there and are released, while `crell check` at its default 7 points per cell fails both XOR2 orders (`tests/test_histories.py`, 2026-12-20) | 7 points per cell would make the check's CPU about 3.5 times today's 0.48 of the characterisation's (run B); a screen that picks the points where the tables are least certain is the way, not built |
+| `crell char`'s release check at every point `crell check` judges by default | a library whose check misses is not released where users take libraries from (statement of work) | not built: `crell char` releases a library after `crell check` at the two points `crell reorder` states its delay cost (the grid's middle and its largest load at the middle slew); the planted settled-only tables (tests/patches/settled_only.diff) pass there and are released, while `crell check` at its default 7 points per cell fails both XOR2 orders (`tests/test_histories.py`, 2026-12-20) | 7 points per cell would make the check's CPU about 3.5 times today's 0.48 of the characterisation's (run B); a screen that picks the points where the tables are least certain is the way, not built |
 | `crell.cachekey.PACKAGE` repointed by tests | no product name that only tests use or set: a test patches a copy, run apart (the third review of the statement of work's rules) | not built: `PACKAGE` is the source tree the product's code key hashes; `tests/test_cache_key.py` points it, and the benches' template folder, at a copy of the tree in its own process to change a byte there and see the keys move | running those tests against a copy in a process of its own (as `tests/test_reject.py` runs a patched copy) means each test starts Crell again; not done yet |
 | decks bound by iteration counts of their own | every deck bound by ngspice's iteration counts (`itl` options), never by seconds (statement of work: limits by count) | not built: Crell's decks set no `itl` option; ngspice's defaults bound each operating point's and each time point's Newton iterations, and a transient may still run long through many small steps; with no deck finished for 5 minutes, the decks still running are named on stderr (`tests/test_no_defaults.py`) | no deck of the spine, the family or the kit sample has hung in CI; a bound on a transient's steps that no valid deck meets needs each deck's step count measured first |
 | one process pool across characterisation, check, path check and device bench | a cell's check starts as soon as its Liberty is written (statement of work, the check at a fraction of the characterisation) | not built: `crell reorder` characterises every order, then per corner writes the Liberty, runs OpenSTA and `crell check` on its own pool, then the path check and the device bench each on theirs | the check's own cost came down first (decks of at most 8 instances with a step cap, the kit's FET files, path decks of 16 on the states deck's levels: the check's ngspice CPU is 0.48 of the characterisation's on the bench set, `python -m crell.bench -j 2`, ba47869, 2026-12-20); one pool across the phases is the next step |

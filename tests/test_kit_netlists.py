@@ -380,7 +380,7 @@ def test_char_a_kit_cell_from_the_kit_library_file(kit, tmp_path):
                         "--cell", HD + "nand2_[1]", "--temp", "25", "--out", str(tmp_path / "out"), "-j", "1"],
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    lib = tmp_path / "out" / f"{HD}nand2_1__tt_025C_1v80.lib"
+    lib = tmp_path / "out" / "liberty" / f"{HD}nand2_1__tt_025C_1v80.lib"
     assert p.stdout.split() == [str(lib)]
     cell = read_library(lib).cells[HD + "nand2_1"]
     assert cell.function == "!(A&B)"

@@ -38,7 +38,7 @@ def written(request, kit, tmp_path_factory):
     cells = [a for n in names for a in ("--cell", HD + n)]
     p = _crell("char", _files(kit)[kind], *cells, "--temp", "25", "-j", JOBS, "--out", out)
     assert p.returncode == 0, p.stderr[-3000:]
-    libs = sorted(out.glob("*.lib"))
+    libs = sorted((out / "liberty").glob("*.lib"))     # each released after crell char's own check
     assert sorted(x.name.split("__tt_")[0] for x in libs) == sorted(HD + n for n in names)
     return _files(kit)[kind], libs
 

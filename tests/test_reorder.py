@@ -123,8 +123,9 @@ def test_readme_command_lists_the_family_and_runs_on_the_sample(readme_run, samp
     # progress on stderr only, never backwards; a timed line for every step after it
     check_progress(p.stderr, sum(e["orders"] for e in found["cells"]) + 1)      # and the path's inverter
     steps = [line for line in p.stderr.splitlines() if STEP.match(line)]
-    # characterised; per corner Liberty and OpenSTA, the fixed path, crell check; the path check, explained, findings
-    assert len(steps) == 1 + 3 * len(TEMPS) + 3, steps
+    # characterised; per corner Liberty and OpenSTA, the fixed path, crell check; the path check, explained, the
+    # Liberty released, findings
+    assert len(steps) == 1 + 3 * len(TEMPS) + 4, steps
     assert not any(PROGRESS.match(line) or STEP.match(line) for line in answers)
 
 
@@ -154,7 +155,8 @@ def test_findings_hold_the_check_figures(sample):
     from crell.checks.check import ENTRIES
     found, out = sample
     ch = found["checks"]
-    assert set(ch["entries"]) == set(ENTRIES), ch["entries"].keys()
+    # every entry with a value (the `values` rows judge every table value, with none of their own)
+    assert set(ch["entries"]) == set(ENTRIES) - {"values"}, ch["entries"].keys()
     for e, by in ch["entries"].items():
         assert set(by) == {c.name for c in CORNERS}, e
         for x in by.values():

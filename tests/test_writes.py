@@ -97,6 +97,10 @@ ALLOWED = {
         "in a temp run folder, renamed whole into the cache",
     ("crell/checks/direct.py", "run", "(work / 'stdout.txt').write_text"):
         "a failed run: in the temp run folder, renamed whole under check-failed/",
+    ("crell/benches/ngspice.py", "_run_in", "(work / 'stdout.bin').write_bytes"):
+        "output that is not text: in the temp run folder, renamed whole under failed/",
+    ("crell/checks/direct.py", "_ngspice", "(work / 'stdout.bin').write_bytes"):
+        "output that is not text: in the temp run folder, which run() renames whole under check-failed/",
     ("crell/reports/plots.py", "heatmap", "fig.savefig"): "drawn to write_plots' temp file",
     ("crell/reports/plots.py", "pareto", "fig.savefig"): "drawn to write_plots' temp file",
     ("crell/reports/plots.py", "errors", "fig.savefig"): "drawn to write_plots' temp file",

@@ -191,14 +191,15 @@ def measure_leakage_run(cell: Cell, corner: Corner, models: str) -> tuple[dict[s
     deck = leakage_deck(cell, corner, models)
     label = f"leakage {corner.name}"
     r = run(deck, f"{cell.name} {label}", check=False)
-    if r.rc != 0:               # ngspice stopped: its own status and line, not a state it never reached
-        raise keep_failed(r, f"{cell.name} {label}", f"ngspice exited {r.rc}: {error_line(r.out)}")
     head = r.out.split("@state ", 1)[0]
-    if failure(head):           # an error before the first state (a model, a subckt, a formula)
-        raise keep_failed(r, f"{cell.name} {label}", f"ngspice failed before the first state: {error_line(head)}")
+    if failure(head) or (r.rc != 0 and "@state " not in r.out):     # before the first state: a model, a
+        why = f"ngspice exited {r.rc}: " if r.rc else "ngspice failed before the first state: "  # subckt, a formula
+        raise keep_failed(r, f"{cell.name} {label}", why + error_line(head))
     try:
         got = parse_states(cell, corner, r.out, label, None, nodes=True)
-    except StateError as e:     # a rejected run leaves the cache; the error names the kept deck
+    except StateError as e:     # a rejected run leaves the cache; the error names the kept deck (and the
+        if r.rc != 0 and "never reached" in e.why:          # exit status where ngspice stopped short)
+            raise keep_failed(r, e.where, f"ngspice exited {r.rc} before this state: {error_line(r.out)}") from e
         raise keep_failed(r, e.where, e.why) from e
     r.raise_on_exit(f"{cell.name} {label}")
     return got, r

@@ -171,7 +171,8 @@ def test_least_over_side_states_is_caught_on_those_groups(kit, spine, tmp_path):
     over a group's side states written, not the largest) characterises crell_oai21_t1 at 25 C:
     `crell check` fails exactly the groups whose kept side states differ beyond the bound at a
     check point (the side-state values from this run's own characterisation), at least on
-    every table and point where they differ by twice the bound, and nothing else."""
+    every table and point where they differ by twice the bound, and nothing else; crell char's
+    own check rejects the library it wrote."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "crell", copy / "crell", ignore=shutil.ignore_patterns("__pycache__"))
     p = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
@@ -181,8 +182,10 @@ def test_least_over_side_states_is_caught_on_those_groups(kit, spine, tmp_path):
     out = tmp_path / "lib"
     r = subprocess.run([sys.executable, "-m", "crell.cli", "char", str(net), "--out", str(out), "-j", str(JOBS)],
                        capture_output=True, text=True, cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)})
-    assert r.returncode == 0, r.stderr[-2000:]
-    lib = out / "crell_oai21_t1__tt_025C_1v80.lib"
+    # crell char's own check already misses it: released into rejected/, never liberty/, exit 1
+    assert r.returncode == 1 and "entries missed their check" in r.stderr, r.stderr[-2000:]
+    assert not (out / "liberty").exists() or not list((out / "liberty").glob("*.lib"))
+    lib = out / "rejected" / "crell_oai21_t1__tt_025C_1v80.lib"
     pts = _points(read(lib).cells["crell_oai21_t1"])
     # the side states' own tables, from this run's characterisation (the same decks, unpatched)
     res = next(x for x in spine[25.0][1] if x.cell.name == "crell_oai21_t1")

@@ -43,9 +43,13 @@ anything runs (`tests/test_cli.py` asks for the made-up `nokit`, and for `ihp-sg
 Each example below is run by `tests/test_readme.py` as written, from the repository root,
 with `out/` moved into a temp folder and `-j` set to `CRELL_JOBS`.  They are small: one to
 three cells, or a two-instance block, each under a minute on 2 cores from an empty cache
-(run E).  Bad input (a missing or garbled netlist, a bad `--temp`, two temperatures that name
-one corner, an unwritable `--out`, ...) is refused before any ngspice run, in one line naming
-it; progress goes to stderr; Ctrl-C, SIGTERM or SIGHUP stop a run with no file half-written,
+(run E).  Bad input is refused before any ngspice run, in one line naming it: a missing or
+garbled netlist, a `.subckt` defined twice (both places named), a transistor size in none of
+its model's bins in the kit, a quote or control character in a name, a bad `--temp` or two
+temperatures that name one corner, an unwritable or empty `--out`, a tool not on PATH, a kit
+missing one of its files.  A full disk or any other OS error is one line naming the file, as
+is ngspice output that is not text.  Progress goes to stderr (with no deck finished for 5
+minutes, the decks still running are named); Ctrl-C, SIGTERM or SIGHUP stop a run with no file half-written,
 ngspice dies with Crell, and the same command run again reuses every deck that finished.
 What each command does and what of it is tested: `docs/method.md`.
 
@@ -63,8 +67,11 @@ histories.  Then `crell check` judges what it wrote, at the two points `crell re
 library is released: into `OUT/liberty/<cell>__<corner>.lib` if every entry passed, else
 into `OUT/rejected/` beside `NAME.check.txt`, its missed entries.  It prints each released
 library's path and exits 1 if any was rejected.  Decks are cached under `$CRELL_CACHE`
-(default `~/.cache/crell`); the cache verifies each entry by its checksum and is keyed by
-everything that builds or reads it, the ngspice executable included.
+(default `~/.cache/crell`); the cache verifies each entry by its checksum (kept values also by
+their own key, model files by their name, their text's hash) and is keyed by everything that
+builds or reads it, the ngspice executable included: a cut, garbled or swapped entry is named
+on stderr, removed and computed again, and the next run removes the work folders of a run
+killed outright.
 
 ### `crell orders`
 
